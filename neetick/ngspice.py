@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# ngspice.py  Deck assembly and batch ngspice runs for command benches
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed, stopped early or printed an error."""
+
+
+# ---------------------------------------------------------------- corner
+def corner():
+    """The corner that signoff set for this command bench, as a dict.
+
+    A command bench is run by signoff, which sets SIGNOFF_HEADER and
+    SIGNOFF_NETLIST; without them there is no corner to simulate.
+    """
+    wanted = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    found = {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+    for name in ("res_scale", "cap_scale", "wire_scale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} unset")
+        found[name] = float(value)
+    return found
+
+
+def preamble(where):
+    """The lines that load the corner's models, parameters and the bench's cells."""
+    return [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+
+
+# ---------------------------------------------------------------- running
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file|Undefined parameter|"
+                   r"Too (few|many) parameters for subcircuit", re.M)
+
+
+def run(deck, folder, name, end_time=None, minutes=60):
+    """Write deck to folder/name.sp, run ngspice in batch mode there, return the log text.
+
+    end_time, where given, must be reached: the deck's control section has to
+    print 'reached = <time>' from the last point of its transient.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'})")
+    if end_time is not None:
+        reached = values(log).get("reached")
+        if reached is None or reached < end_time * (1 - 1e-6):
+            raise SimulationError(f"{path}: the transient stopped at {reached} s before {end_time} s")
+    return log
+
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def values(log):
+    """{name: last value} of the lines 'name = number' in a log."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
