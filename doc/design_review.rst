@@ -1,0 +1,145 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  Faults found in the plan and their cover
+.. ------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers with no part in it, who had
+only the requirements and the plan. They worked concrete cases by hand and with
+small sampled loop models, and reported only faults that they could show. A second
+reading of the plan and the specification added the cases R1 to R4. Nothing in
+either review was simulated on circuits. The table below gives each fault, the fix
+now in the plan, and the test or run that covers it. "Pending" marks a cover whose
+part is not built yet; every such item is also on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - ACQUIRE at Ki = 2^-4 handed over to TRACK at 2^-11 in one step while the
+       accumulator still swung 0.1 to 0.46 code, so the first TRACK window was
+       one-sided and set lol in 60 to 87% of sampled hand-offs.
+     - serious
+     - Ki steps 2^-4, 2^-6, 2^-8, 2^-10, 2^-12, one step per balanced window. lol
+       needs two one-sided windows in a row. Lock time is taken at the lock that
+       holds.
+     - Logic tests of the gear steps and of the lol rule (built). The logic bench
+       sweep of fine fraction and phase noise counting false lol, and the
+       lock_time row (pending).
+   * - DR2
+     - The band search could end one band off, the hop step could be 10 codes
+       wrong, and a hop at band 0 or 31 wrapped the 5-bit band.
+     - serious
+     - Each search bit is judged against the target shifted by half a band step.
+       FINE_PRESET uses a 256-cycle count. The hop step comes from a fit of the
+       search counts. The band stops at 0 and 31 and STATUS flags it.
+     - Logic bench cases on band boundaries, in the end bands, beyond both ends,
+       and a drift to a band hop (pending, band search not built).
+   * - DR3
+     - Band overlap was computed over 32 steps where there are 31, and ideal
+       capacitors at cap_scale 0.8 shrank the bank's reach below the ring's corner
+       spread.
+     - serious
+     - ΔC at most 5.6% of the band-0 node capacitance at the worst corner. The
+       fixed load and the bank are MOS capacitance. The corner spread is measured
+       on the ring before the bank is sized.
+     - dco bench rows range_low, range_high, band_overlap and their wire2 twins
+       at every corner. The crossings run before the corners close (pending).
+   * - DR4
+     - The loop bench lost its preset node voltages in reset, started in ACQUIRE,
+       and stopped before lock could rise.
+     - serious
+     - PRESET carries band, fine integer, fraction and start state, is written
+       during RESET, and sends the sequencer straight to TRACK. The DCO and
+       divider start on one reference edge. The run judges the last 64 cycles
+       with lock held high.
+     - loop bench rows lock_typical, lock_corners and static_phase_error. The
+       loop bench prints its CPU minutes.
+   * - DR5
+     - A leg cutting the period by 13.8% raised the frequency by 16%, while the
+       DN leg lowered it by 12.1%. The bandwidth left out the integral path and
+       reached 12.6 MHz.
+     - serious
+     - Both legs are sized for a 13% change of frequency, and Ki tracks at
+       2^-12, which gives 9.0 to 9.8 MHz and at most 0.7 dB of peaking.
+     - Kp measured up and down on the DCO. The model bench at 8 arrival phases,
+       the bandwidth and peaking rows, and the planted fault that doubles the UP
+       leg (pending).
+   * - DR6
+     - With a NAND of 2 × 64 and 32 fins the recurrence needed legs 7 to 9 times
+       a one-fin device, which stacks of four could not give, so steps came out
+       1.3 to 1.7 times too large. The proposal to halve the NAND went the wrong
+       way.
+     - major
+     - The NAND is doubled to 2 × 128 fins down and 64 up, so the half-legs need
+       about 4 times a one-fin device.
+     - dco bench row fine_step and its mismatch twin. The leg-by-leg table of
+       measured steps in the DCO record.
+   * - DR7
+     - The flop resolves in about 34 ps at 0.5 ps of error and without bound at
+       zero, inside the logic clock tree's delay, so flops could split between
+       two decisions.
+     - major
+     - early is captured on the falling edge of ref, half a cycle after the
+       decision, and the flow times it to that edge.
+     - The logic's capture flop (built) and the loop bench's cosim, which samples
+       early on that edge. The flow's setup_slack row (pending).
+   * - DR8
+     - The CPU budget left out the fault reruns and undercounted the loop deck,
+       which came to 30 to 39 minutes a corner.
+     - major
+     - The loop bench repeats only the DCO gain fit near lock. The budget counts
+       the fault reruns. The two-run scheme stands in where a corner's loop run
+       takes over 20 minutes.
+     - The loop bench printing its CPU minutes, and the loop record in the
+       datasheet.
+   * - R1
+     - With the loop in TRACK at fine 24, a fall of the supply to 0.68 V needs
+       code 39. lol sends the loop to ACQUIRE, the integer is held at 30, no
+       window is ever balanced, and ACQUIRE has no band step, so the loop never
+       recovers.
+     - serious
+     - The band step also applies in ACQUIRE, whenever the integer rests at 0 or
+       30 and a window is one-sided.
+     - A logic bench case with a supply step beyond the band (pending, sequencer
+       not built).
+   * - R2
+     - FINE_PRESET has no exit where the preset stays outside 2 to 28 and no
+       further band exists (2.4 GHz at the fast corner needs band 31, code 1),
+       and between bands the recount can land outside as well.
+     - serious
+     - After the recount, or where no further band exists, any preset from 0 to
+       30 is accepted and the sequencer goes to ACQUIRE.
+     - Logic bench cases at both end bands and at a band boundary, at 2.4 GHz too
+       (pending, sequencer not built).
+   * - R3
+     - A loop run starting in TRACK at Ki = 2^-12 moves the code by at most 0.04
+       in 160 cycles, so a reversed flop passes and the static error reflects the
+       preset rather than where the loop settles.
+     - serious
+     - The loop bench presets the code half a step below the DCO bench's code
+       for 3.2 GHz and sets the last gear to 2^-5 through GAIN. The settled code
+       must come back toward the measured code.
+     - Project row loop_code_settles (residual at most 50% of the offset; a
+       reversed integral path reads over 100%).
+   * - R4
+     - MONITOR freezes the accumulator and stops the modulator, so a loop locked
+       at code 12.9 is counted at code 12, 0.18% low, and a good part fails a
+       2-count tolerance.
+     - major
+     - The modulator keeps running on the frozen fraction during the frequency
+       count and stops only for the two gain counts. The row compares the
+       reading with the frequency held before MONITOR.
+     - monitor_frequency row and a logic bench case at a fraction of 0.9
+       (pending, monitor not built).

@@ -1,0 +1,207 @@
+// ------------------------------------------------------------------------------
+// neetick_ctrl.sv  Neetick loop logic top level
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module neetick_ctrl (
+    input  logic        \ref ,
+    input  logic        fb,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+    output logic [31:0] fine,
+    output logic [4:0]  band,
+    output logic        run,
+    output logic        pfd_en,
+    output logic        div_rst_n,
+    output logic [1:0]  div_sel,
+    output logic        lock,
+    output logic        lol
+);
+
+    // ------------------------------------------------------------ clock
+    // ref is a SystemVerilog keyword, so the port is an escaped identifier
+    // and is renamed here once.
+    logic clock;
+
+    assign clock = \ref ;
+
+    // ------------------------------------------------------------ reset
+    logic reset_n;
+
+    reset_sync u_reset_sync (
+        .clock       (clock),
+        .reset_in_n  (rst_n),
+        .reset_out_n (reset_n)
+    );
+
+    // ------------------------------------------------------------ decision capture
+    // The BBPD can take most of a cycle to resolve near lock, so early is
+    // sampled on the falling edge of ref and used on the next rising edge.
+    logic early_sampled;
+
+    always_ff @(negedge clock or negedge reset_n) begin
+        if (!reset_n)
+            early_sampled <= 1'b0;
+        else
+            early_sampled <= early;
+    end
+
+    // ------------------------------------------------------------ registers
+    logic        enable;
+    logic [1:0]  ratio;
+    logic        mode;
+    logic        restart;
+    logic        ratio_changed;
+    logic [4:0]  preset_band;
+    logic [4:0]  preset_integer;
+    logic        preset_track;
+    logic        preset_enable;
+    logic [13:0] preset_fraction;
+    logic [3:0]  first_shift;
+    logic [3:0]  last_shift;
+    logic [3:0]  balanced_limit;
+    logic [3:0]  one_sided_limit;
+
+    logic [2:0]  state;
+    logic [3:0]  shift;
+    logic [4:0]  code;
+    logic [4:0]  next_code;
+    logic [18:0] accumulated;
+    logic        band_limit;
+
+    assign band_limit = (band == 5'd0) || (band == 5'd31);
+
+    register_block u_registers (
+        .clock           (clock),
+        .reset_n         (reset_n),
+        .addr            (addr),
+        .wdata           (wdata),
+        .we              (we),
+        .rdata           (rdata),
+        .lock            (lock),
+        .lol             (lol),
+        .band_limit      (band_limit),
+        .state           (state),
+        .shift           (shift),
+        .code            (code),
+        .integer_part    (accumulated[18:14]),
+        .band            (band),
+        .enable          (enable),
+        .div_sel         (ratio),
+        .mode            (mode),
+        .restart         (restart),
+        .ratio_changed   (ratio_changed),
+        .preset_band     (preset_band),
+        .preset_integer  (preset_integer),
+        .preset_track    (preset_track),
+        .preset_enable   (preset_enable),
+        .preset_fraction (preset_fraction),
+        .first_shift     (first_shift),
+        .last_shift      (last_shift),
+        .balanced_limit  (balanced_limit),
+        .one_sided_limit (one_sided_limit)
+    );
+
+    // ------------------------------------------------------------ sequencer
+    logic in_reset;
+    logic closed_loop;
+    logic tracking;
+    logic clear_detector;
+    logic window_done;
+    logic balanced;
+    logic one_sided;
+
+    sequencer u_sequencer (
+        .clock          (clock),
+        .reset_n        (reset_n),
+        .enable         (enable),
+        .restart        (restart),
+        .ratio_changed  (ratio_changed),
+        .preset_enable  (preset_enable),
+        .preset_track   (preset_track),
+        .first_shift    (first_shift),
+        .last_shift     (last_shift),
+        .window_done    (window_done),
+        .balanced       (balanced),
+        .one_sided      (one_sided),
+        .clear_detector (clear_detector),
+        .state          (state),
+        .shift          (shift),
+        .in_reset       (in_reset),
+        .closed_loop    (closed_loop),
+        .tracking       (tracking),
+        .run            (run),
+        .pfd_en         (pfd_en),
+        .div_rst_n      (div_rst_n),
+        .lock           (lock),
+        .lol            (lol)
+    );
+
+    lock_detector u_lock_detector (
+        .clock          (clock),
+        .reset_n        (reset_n),
+        .clear          (clear_detector),
+        .enable         (closed_loop),
+        .early          (early_sampled),
+        .balanced_limit (balanced_limit),
+        .one_sided_limit (one_sided_limit),
+        .window_done    (window_done),
+        .balanced       (balanced),
+        .one_sided      (one_sided)
+    );
+
+    // ------------------------------------------------------------ integral path
+    // PRESET is applied throughout RESET, so the code lines have settled
+    // before run rises.
+    logic [18:0] start_value;
+
+    assign start_value = preset_enable ? {preset_integer, preset_fraction}
+                                       : {5'd16, 14'd0};
+
+    accumulator u_accumulator (
+        .clock     (clock),
+        .reset_n   (reset_n),
+        .load      (in_reset),
+        .preset    (start_value),
+        .integrate (closed_loop),
+        .early     (early_sampled),
+        .shift     (shift),
+        .value     (accumulated)
+    );
+
+    delta_sigma u_delta_sigma (
+        .clock       (clock),
+        .reset_n     (reset_n),
+        .enable      (closed_loop),
+        .accumulator (accumulated),
+        .next_code   (next_code),
+        .code        (code)
+    );
+
+    // ------------------------------------------------------------ code lines
+    logic [31:0] next_fine;
+
+    thermometer u_thermometer (
+        .code  (next_code),
+        .lines (next_fine)
+    );
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            fine    <= {16'd0, 16'hffff};
+            band    <= 5'd16;
+            div_sel <= 2'd2;
+        end else begin
+            fine <= next_fine;
+            if (in_reset) begin
+                band    <= preset_enable ? preset_band : 5'd16;
+                div_sel <= ratio;
+            end
+        end
+    end
+
+endmodule

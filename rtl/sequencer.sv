@@ -1,0 +1,164 @@
+// ------------------------------------------------------------------------------
+// sequencer.sv  Start-up, gear and lock state machine
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clock,
+    input  logic       reset_n,
+
+    // Control
+    input  logic       enable,
+    input  logic       restart,
+    input  logic       ratio_changed,
+    input  logic       preset_enable,
+    input  logic       preset_track,
+    input  logic [3:0] first_shift,
+    input  logic [3:0] last_shift,
+
+    // Lock detector
+    input  logic       window_done,
+    input  logic       balanced,
+    input  logic       one_sided,
+    output logic       clear_detector,
+
+    // State and gear
+    output logic [2:0] state,
+    output logic [3:0] shift,
+    output logic       in_reset,
+    output logic       closed_loop,
+    output logic       tracking,
+
+    // Block controls
+    output logic       run,
+    output logic       pfd_en,
+    output logic       div_rst_n,
+    output logic       lock,
+    output logic       lol
+);
+
+    // State encoding, with codes kept for the band search and monitor
+    localparam logic [2:0] RESET       = 3'd0;
+    localparam logic [2:0] BAND_SEARCH = 3'd1;
+    localparam logic [2:0] FINE_PRESET = 3'd2;
+    localparam logic [2:0] ACQUIRE     = 3'd3;
+    localparam logic [2:0] TRACK       = 3'd4;
+    localparam logic [2:0] MONITOR     = 3'd5;
+    localparam logic [2:0] CAL_FAIL    = 3'd6;
+
+    localparam logic [3:0] RESET_LAST  = 4'd15;
+
+    logic [2:0] next_state;
+    logic [3:0] next_shift;
+    logic [3:0] geared_shift;
+    logic [3:0] reset_count;
+    logic       one_sided_before;
+    logic       next_lock;
+    logic       next_lol;
+    logic       leave;
+
+    assign in_reset    = (state == RESET);
+    assign closed_loop = (state == ACQUIRE) || (state == TRACK);
+    assign tracking    = (state == TRACK);
+    assign leave       = !enable || restart || ratio_changed;
+
+    // Next gear, stopping at the last one
+    assign geared_shift = ({1'b0, shift} + 5'd2 >= {1'b0, last_shift}) ? last_shift
+                                                                      : shift + 4'd2;
+
+    // Next state
+    always_comb begin
+        next_state = state;
+        next_shift = shift;
+        next_lock  = lock;
+        next_lol   = lol;
+
+        case (state)
+            RESET: begin
+                next_lock = 1'b0;
+                next_lol  = 1'b0;
+                if (enable && reset_count == RESET_LAST) begin
+                    if (preset_enable && preset_track) begin
+                        next_state = TRACK;
+                        next_shift = last_shift;
+                    end else begin
+                        next_state = ACQUIRE;
+                        next_shift = first_shift;
+                    end
+                end
+            end
+
+            ACQUIRE: begin
+                if (leave)
+                    next_state = RESET;
+                else if (window_done && balanced) begin
+                    next_shift = geared_shift;
+                    if (geared_shift == last_shift)
+                        next_state = TRACK;
+                end
+            end
+
+            TRACK: begin
+                if (leave)
+                    next_state = RESET;
+                else if (window_done && one_sided && one_sided_before) begin
+                    next_state = ACQUIRE;
+                    next_shift = first_shift;
+                    next_lol   = 1'b1;
+                end else if (window_done && balanced) begin
+                    next_lock = 1'b1;
+                    next_lol  = 1'b0;
+                end
+            end
+
+            default:
+                next_state = RESET;
+        endcase
+
+        if (next_state != TRACK)
+            next_lock = 1'b0;
+    end
+
+    assign clear_detector = (next_state != state);
+
+    // State registers
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state            <= RESET;
+            shift            <= 4'd4;
+            reset_count      <= '0;
+            one_sided_before <= 1'b0;
+            lock             <= 1'b0;
+            lol              <= 1'b0;
+        end else begin
+            state <= next_state;
+            shift <= next_shift;
+            lock  <= next_lock;
+            lol   <= next_lol;
+
+            if (state != RESET || !enable)
+                reset_count <= '0;
+            else if (reset_count != RESET_LAST)
+                reset_count <= reset_count + 4'd1;
+
+            if (clear_detector)
+                one_sided_before <= 1'b0;
+            else if (window_done)
+                one_sided_before <= one_sided;
+        end
+    end
+
+    // Run, PFD enable and divider release share one edge
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            run       <= 1'b0;
+            pfd_en    <= 1'b0;
+            div_rst_n <= 1'b0;
+        end else begin
+            run       <= (next_state != RESET) && (next_state != CAL_FAIL);
+            pfd_en    <= (next_state == ACQUIRE) || (next_state == TRACK);
+            div_rst_n <= (next_state != RESET) && (next_state != CAL_FAIL);
+        end
+    end
+
+endmodule

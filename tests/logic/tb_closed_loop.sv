@@ -1,0 +1,88 @@
+// ------------------------------------------------------------------------------
+// tb_closed_loop.sv  Acquisition and lock against a sampled loop
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tb_closed_loop;
+
+    `include "host.svh"
+
+    // Proportional gain, fb shift per fine code and cycle, and BBPD noise
+    localparam real KP       = 0.13;
+    localparam real STEP_PS  = 4.9;
+    localparam int  NOISE_FS = 1500;
+    localparam int  SEED     = 7;
+
+    real target   = 20.3;
+    real error_ps = 0.0;
+    int  seed     = SEED;
+    bit  model_on = 0;
+
+    int  lol_events;
+    int  lock_cycle;
+    real code_sum;
+
+    // Phase error after each edge, positive when fb is late
+    always @(posedge clock) begin
+        if (model_on) begin
+            #0.2;
+            error_ps = (1.0 - KP) * error_ps - (dut.code - target) * STEP_PS
+                     + $dist_normal(seed, 0, NOISE_FS) / 1000.0;
+            early = (error_ps < 0.0);
+        end
+    end
+
+    always @(posedge lol) lol_events++;
+
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (!lock && cycles < limit) begin
+            tick();
+            cycles++;
+        end
+    endtask
+
+    initial begin
+        cycle_limit = 20000;
+        power_up();
+        wait_state(ACQUIRE, 30);
+        model_on = 1;
+
+        // ------------------------------------------------------------ acquisition
+        wait_lock(1000, lock_cycle);
+        $display("lock_cycles = %0d", lock_cycle);
+        check(lock, $sformatf("lock %0d cycles after ACQUIRE, within 1000", lock_cycle));
+        check(dut.shift == 4'd12, "last gear in lock");
+        check(lol_events == 0, "no lol on the way to lock");
+
+        // ------------------------------------------------------------ hold
+        code_sum = 0.0;
+        repeat (4096) begin
+            tick();
+            code_sum += dut.code;
+        end
+        check(lock && lol_events == 0, $sformatf("lock held for 4096 cycles, %0d lol", lol_events));
+        check(code_sum / 4096.0 > target - 0.05 && code_sum / 4096.0 < target + 0.05,
+              $sformatf("mean code %f near the target %f", code_sum / 4096.0, target));
+
+        // ------------------------------------------------------------ frequency step
+        target = 25.0;
+        tick(32 * 4);
+        check(lol_events == 1, $sformatf("a 4.7 code step sets lol within 4 windows, %0d", lol_events));
+        check(!lock, "lock dropped after the step");
+        wait_lock(2000, lock_cycle);
+        $display("relock_cycles = %0d", lock_cycle);
+        check(lock, $sformatf("lock again after %0d cycles", lock_cycle));
+        code_sum = 0.0;
+        repeat (1024) begin
+            tick();
+            code_sum += dut.code;
+        end
+        check(code_sum / 1024.0 > target - 0.05 && code_sum / 1024.0 < target + 0.05,
+              $sformatf("mean code %f near the new target", code_sum / 1024.0));
+        check(lol_events == 1, "no further lol");
+
+        finish_bench();
+    end
+
+endmodule

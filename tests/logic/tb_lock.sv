@@ -1,0 +1,102 @@
+// ------------------------------------------------------------------------------
+// tb_lock.sv  Lock and loss-of-lock rules in TRACK
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tb_lock;
+
+    `include "host.svh"
+
+    logic [15:0] value;
+
+    task automatic enter_track();
+        write_register(CTRL, 16'h0015);
+        wait_state(RESET_STATE, 4);
+        wait_state(TRACK, 30);
+        align_window();
+    endtask
+
+    initial begin
+        power_up();
+        write_register(PRESET, preset_word(16, 16, 1));
+        wait_state(TRACK, 30);
+        align_window();
+
+        // ------------------------------------------------------------ lock
+        check(!lock && !lol, "TRACK starts without lock");
+        play_window(16);
+        check(lock && !lol, "balanced window sets lock");
+        read_register(STATUS, value);
+        check(value[1:0] == 2'b01, "STATUS shows lock");
+
+        // ------------------------------------------------------------ one bad window
+        play_window(28);
+        check(lock && !lol && dut.state == TRACK, "one window of 28 early keeps lock");
+        play_window(16);
+        play_window(4);
+        check(lock && !lol, "one window of 28 late keeps lock");
+        play_window(27);
+        check(lock && !lol, "27 early does not count as one-sided");
+        play_window(28);
+        play_window(20);
+        check(lock && !lol, "one-sided windows apart do not set lol");
+
+        // ------------------------------------------------------------ two in a row
+        play_window(28);
+        play_window(31);
+        check(lol && !lock, "two one-sided windows set lol and drop lock");
+        check(dut.state == ACQUIRE && dut.shift == 4'd4, "lol returns to ACQUIRE at the first gear");
+        check(pfd_en && run, "loop stays closed after lol");
+        read_register(STATUS, value);
+        check(value[1:0] == 2'b10 && value[10:8] == ACQUIRE, "STATUS shows lol in ACQUIRE");
+
+        // Relock
+        align_window();
+        repeat (3) play_window(16);
+        check(dut.state == ACQUIRE && lol, "lol held through ACQUIRE");
+        play_window(16);
+        check(dut.state == TRACK && lol && !lock, "back in TRACK, lol still set");
+        play_window(16);
+        check(lock && !lol, "lock again clears lol");
+
+        // Mixed signs count as well
+        play_window(32);
+        play_window(0);
+        check(lol && dut.state == ACQUIRE, "one-sided windows of opposite sign set lol");
+
+        // ------------------------------------------------------------ state change clears the detector
+        enter_track();
+        play_window(16);
+        play_window(29);
+        check(lock, "locked before restart");
+        enter_track();
+        play_window(29);
+        check(!lol && dut.state == TRACK, "restart cleared the first one-sided window");
+        play_window(29);
+        check(lol && dut.state == ACQUIRE, "second one-sided window after restart sets lol");
+
+        // A window cut short by a state change does not count
+        enter_track();
+        repeat (20) decide(1);
+        write_register(CTRL, 16'h0015);
+        wait_state(RESET_STATE, 4);
+        wait_state(TRACK, 30);
+        check(dut.u_lock_detector.position <= 5'd1 && dut.u_lock_detector.early_count <= 6'd1,
+              "state change restarts the window and drops its decisions");
+
+        // ------------------------------------------------------------ threshold from GAIN
+        write_register(GAIN, gain_word(4, 12, 8, 22));
+        enter_track();
+        play_window(22);
+        play_window(10);
+        check(lol, "22 of one sign is one-sided when GAIN says so");
+        write_register(GAIN, gain_word(4, 12, 8, 31));
+        enter_track();
+        play_window(30);
+        play_window(30);
+        check(!lol && dut.state == TRACK, "30 of one sign is not one-sided at 31");
+
+        finish_bench();
+    end
+
+endmodule
