@@ -19,7 +19,7 @@ DIVIDE_SELECT  = 2              # divide by 8
 RESET_AT       = 4.2e-9         # rst_n release, just after a falling ref edge
 RESET_CYCLES   = 16
 JUDGED_CYCLES  = 64
-RUN_CYCLES     = 150            # after run rises: capture, a balanced window, then 64 judged
+RUN_CYCLES     = 132            # after run rises: capture, two windows, then 64 judged with lock high
 TRACK_SHIFT    = 5              # Ki = 2^-5 in TRACK for this run
 PRESET_OFFSET  = -0.5           # codes; the integral path must remove it
 FRACTION_BITS  = 14
@@ -32,14 +32,25 @@ OBSERVED       = {"lock": 42, "lol": 43, "code0": 44, "code1": 45, "code2": 46, 
 
 
 # ---------------------------------------------------------------- preset
+COARSE_BANDS = (0, 8, 16, 24, 31)
+
+
 def preset(where, folder):
-    """Band and fractional code that put the DCO at the target, from the transistor DCO at this corner."""
-    band = dco.band_for(where, TARGET_HZ, folder / "dco")
-    low, high = dco.measure(where, [(band, 8), (band, 24)], folder / "dco")
-    code = 8 + 16 * (TARGET_HZ - low) / (high - low)
-    if not 1 <= code <= 29:
-        raise SystemExit(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at code {code:.2f}")
-    return band, code, (high - low) / 16
+    """Band and fractional code that put the DCO at the target, from the transistor DCO at this corner.
+
+    Code 16 is measured at a few bands, the band nearest the target in
+    period is taken, and the code comes from a straight line through codes 8
+    and 24 of that band. Returns (band, code, Hz per code).
+    """
+    coarse = dco.measure(where, [(band, 16) for band in COARSE_BANDS], folder / "dco_coarse")
+    band = int(round(np.interp(1 / TARGET_HZ, 1 / np.asarray(coarse), COARSE_BANDS)))
+    for attempt in range(3):
+        low, high = dco.measure(where, [(band, 8), (band, 24)], folder / f"dco_band{band}")
+        code = 8 + 16 * (TARGET_HZ - low) / (high - low)
+        if 4 <= code <= 27:
+            return band, code, (high - low) / 16
+        band = min(31, max(0, band + (1 if code < 4 else -1)))
+    raise SystemExit(f"no band reaches {TARGET_HZ / 1e9:g} GHz between codes 4 and 27 (last: band {band}, code {code:.2f})")
 
 
 def gain_register(last_shift):
@@ -90,7 +101,13 @@ def deck(where, stop):
 
     # the PLL and its output load
     lines += ["", "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 neetick",
-              "cphy clk_out 0 {20f*cap_scale}", ""]
+              "cphy clk_out 0 {20f*cap_scale}", "",
+              # With run low the ring rests at high, low, high. The cap bank's
+              # off plates float at DC, which rshunt ties down. The loop runs
+              # at ngspice's default reltol, which saves a fifth of its Newton
+              # iterations; the DCO bench keeps 1e-4 for its 0.2% steps.
+              ".nodeset v(xtop.ph0)={vdd} v(xtop.xdco.ph1)=0 v(xtop.xdco.ph2)={vdd}",
+              ".options method=trap rshunt=1e9 reltol=1e-3", ""]
 
     probes = ["v(ref)", "v(fb)", *(f"v(obs_{name})" for name in OBSERVED), "i(vdd)"]
     lines += [".control", "set num_threads=1",
@@ -98,7 +115,7 @@ def deck(where, stop):
               f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata loop.txt " + " ".join(probes),
-              "let reached = time[length(time)-1]", "print reached", "rusage time", ".endc", ".end"]
+              "let reached = time[length(time)-1]", "print reached", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

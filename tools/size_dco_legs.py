@@ -8,8 +8,14 @@ Each side of the stage is a ladder of 16 half-legs. The half-leg that takes
 side resistance R down by dR must be r = R^2/dR - R, with dR = R0/512 and R0
 the stage resistance (pull-down plus pull-up) at rest with every fine leg off.
 Resistances are V/I at vdd/2 across the device stack with the gates fully on,
-from one DC run of the typical model at 25 C, 0.70 V. The lengths printed
-here are the ones written into circuits/dco_stage.sp.
+from one DC run of the typical model at 25 C, 0.70 V.
+
+A stack does not act in the ring as its DC resistance says. DYNAMIC holds,
+for each side, a scale on the target conductance and a tilt across the
+ladder (from leg 0 to leg 15), so that the period steps of both sides come
+out equal, flat and near 1/512 of the period. Both numbers come from the
+band-0 and band-31 staircases of the typical corner (doc/dco.md, section 3).
+The lengths printed here are the ones in circuits/dco_stage.sp.
 
 Run from the project root: python3 tools/size_dco_legs.py
 """
@@ -24,9 +30,11 @@ import numpy as np
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 VDD = 0.70
-LENGTHS = np.arange(20, 81, 2)
-STACK = {"n": 2, "p": 3}
+LENGTHS = np.arange(20, 121, 2)
+STACK = {"n": 2, "p": 2}
 LEGS = 16
+DYNAMIC = {"n": (0.86, -0.080), "p": (1.245, -0.075)}
+
 
 # ---------------------------------------------------------------- deck
 def deck():
@@ -96,10 +104,12 @@ def main():
     r0 = rest["n"] + rest["p"]
     step = r0 / 512
     print(f"R_n rest {rest['n']:.2f} ohm, R_p rest {rest['p']:.2f} ohm, R0 {r0:.2f} ohm, dR {step:.4f} ohm")
-    print("leg  side  R_before_ohm  r_target_ohm  length_nm")
+    print("leg  side  R_before_ohm  r_target_ohm  length_nm   (r_target includes DYNAMIC)")
     for side in STACK:
         curve = np.array([found[f"v{side}{length}"] for length in LENGTHS])
         for index, target in enumerate(ladder(rest[side], step)):
+            scale, tilt = DYNAMIC[side]
+            target /= scale * (1 + tilt * index / (LEGS - 1))
             if not curve[0] <= target <= curve[-1]:
                 sys.exit(f"size_dco_legs: {side}{index} needs {target:.0f} ohm, outside the stack's reach")
             length = float(np.interp(target, curve, LENGTHS))

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# dco.py  DCO range, band overlap and fine-step bench
+# ------------------------------------------------------------------------------
+import argparse
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from neetick import dco, ngspice, waves  # noqa: E402
+
+STAIRCASE_BANDS = (0, 8, 16, 24, 31)
+GROUPS = ((0, 10), (11, 21), (22, 31))
+MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+MISMATCH_BAND = 16
+PROCESSES = 3
+
+
+# ---------------------------------------------------------------- points
+def group_points(first, last):
+    """Staircases of the group's staircase bands, then code 0 and 31 of its other bands."""
+    points = []
+    for band in range(first, last + 1):
+        if band in STAIRCASE_BANDS:
+            points += [(band, code) for code in range(dco.FINE_CODES)]
+        else:
+            points += [(band, 0), (band, dco.FINE_CODES - 1)]
+    return points
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+# ---------------------------------------------------------------- corner run
+def corner_run(where):
+    folder = where["folder"]
+    jobs = [(f"bands_{first}_{last}", group_points(first, last)) for first, last in GROUPS]
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        futures = [pool.submit(dco.simulate, where, points, folder, name) for name, points in jobs]
+        results = [future.result() for future in futures]
+
+    found = {}
+    for (_, points), (frequencies, _) in zip(jobs, results):
+        found.update(dict(zip(points, frequencies)))
+    ends = {band: (found[(band, 0)], found[(band, dco.FINE_CODES - 1)]) for band in range(dco.BANDS)}
+    staircases = [[found[(band, code)] for code in range(dco.FINE_CODES)] for band in STAIRCASE_BANDS]
+    low, high = dco.range_ends(ends)
+
+    print(f"f_min_ghz = {low / 1e9:.4f}")
+    print(f"f_max_ghz = {high / 1e9:.4f}")
+    print(f"overlap_codes = {dco.least_overlap(ends):.2f}")
+    print(f"step_dev_pct = {dco.worst_step_deviation(staircases):.2f}")
+    for band, staircase in zip(STAIRCASE_BANDS, staircases):
+        print(f"step_dev_band{band}_pct = {dco.step_deviation(staircase):.2f}")
+    print(f"f_band16_code16_ghz = {found[(16, 16)] / 1e9:.4f}")
+
+
+def mismatch_run(where):
+    folder = where["folder"]
+    netlist = where["netlist"].read_text()
+    dco_text = (ngspice.ROOT / "circuits" / "dco.sp").read_text()
+    points = [(MISMATCH_BAND, code) for code in range(dco.FINE_CODES)]
+
+    def one(seed):
+        text = dco.with_mismatch(netlist, dco_text, seed)
+        frequencies, _ = dco.simulate(where, points, folder, f"mismatch_{seed}", dco_text=text)
+        return dco.step_deviation(frequencies)
+
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        deviations = list(pool.map(one, MISMATCH_SEEDS))
+    for seed, deviation in zip(MISMATCH_SEEDS, deviations):
+        print(f"step_dev_seed{seed}_pct = {deviation:.2f}")
+    print(f"step_dev_pct = {max(deviations):.2f}")
+
+
+# ---------------------------------------------------------------- main
+def main():
+    parser = argparse.ArgumentParser(description="DCO bench, run by signoff at one corner")
+    parser.add_argument("--mismatch", action="store_true", help="band-16 staircase over seeded delvtrand draws")
+    arguments = parser.parse_args()
+    started = time.time()
+    try:
+        where = ngspice.corner()
+        where["folder"].mkdir(parents=True, exist_ok=True)
+        if arguments.mismatch:
+            mismatch_run(where)
+        else:
+            corner_run(where)
+    except (ngspice.SimulationError, waves.WaveError, dco.DcoError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"wall_seconds = {time.time() - started:.0f}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

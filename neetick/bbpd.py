@@ -1,0 +1,241 @@
+# ------------------------------------------------------------------------------
+# bbpd.py  Bang-bang flop mismatch offset over seeded samples
+# ------------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import numpy as np
+
+from neetick import ngspice, waves
+
+SIGMA_VT = 0.010            # V, threshold mismatch of every device
+SEEDS = tuple(range(1, 31))
+PERIOD = 2.5e-9             # s, 400 MHz reference
+STEP = 0.1e-12              # s, skew step per cycle
+SPAN = 1.0e-12              # s, each sample sweeps the nominal offset +- SPAN, about 4 sigma
+WIDE_SPAN = 3.0e-12         # s, second try for a sample that did not flip
+COARSE_STEP = 0.5e-12       # s, first nominal sweep
+COARSE_SPAN = 8.0e-12
+EDGE = 15e-12               # s, source edge time
+SCATTER = 0.1e-12           # s, allowed spread of the path difference
+MAX_STEP = 2e-12            # s, larger steps collapse the time step at the source edges
+
+
+class OffsetError(Exception):
+    """A decision sequence or sample set that gives no offset."""
+
+
+# ---------------------------------------------------------------- arithmetic
+def locate_flip(skews, decisions):
+    """Skew at which the decision flips, midway between the two cycles around it.
+
+    skews (s, fb minus ref) must run strictly one way, up or down, and
+    decisions hold 1 (early) or 0 (late) for each cycle. early belongs to the
+    negative side, so a sequence that flips the other way, flips more than
+    once or never flips is an error.
+    """
+    skews = np.asarray(skews, dtype=float)
+    decisions = np.asarray(decisions)
+    if skews.ndim != 1 or skews.shape != decisions.shape or skews.size < 2:
+        raise OffsetError("skews and decisions need the same length, two cycles or more")
+    if not np.all(np.isfinite(skews)):
+        raise OffsetError("a skew is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise OffsetError("a decision is neither 0 nor 1")
+    steps = np.diff(skews)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise OffsetError("the skews do not run one way")
+
+    change = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if change.size == 0:
+        raise OffsetError(f"the decision never flips between {skews[0]:.3g} s and {skews[-1]:.3g} s")
+    if change.size > 1:
+        raise OffsetError(f"the decision flips {change.size} times")
+    index = change[0]
+    rising = steps[0] > 0
+    expected = (1, 0) if rising else (0, 1)
+    if (decisions[index], decisions[index + 1]) != expected:
+        raise OffsetError("the decision flips the wrong way: early is reported for a late fb")
+    return 0.5 * (skews[index] + skews[index + 1])
+
+
+def three_sigma(offsets):
+    """|mean| + 3 sigma of the offsets, with the sample standard deviation.
+
+    The mean is included. It holds the systematic offset of the schematic and
+    the error of a 30-sample mean, and a single part sees both, so leaving it
+    out would understate the worst part. The loop run at nominal already sees
+    the systematic part, so the sum counts it twice, which is on the safe side.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2:
+        raise OffsetError("three_sigma needs two offsets or more")
+    if not np.all(np.isfinite(offsets)):
+        raise OffsetError("an offset is not finite")
+    return abs(float(np.mean(offsets))) + 3.0 * float(np.std(offsets, ddof=1))
+
+
+def sweep_skews(span=SPAN, step=STEP, both_ways=True):
+    """Skew of every cycle, up from -span to +span and, with both_ways, back down."""
+    count = int(round(span / step))
+    up = np.arange(-count, count + 1) * step
+    return np.concatenate([up, up[::-1]]) if both_ways else up
+
+
+# ---------------------------------------------------------------- deck
+def devices(netlist):
+    """Names of the devices in the netlist's bbpd subcircuit."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\s*\.subckt\s+bbpd\b.*?^\s*\.ends\b", text, re.M | re.S | re.I)
+    if not found:
+        raise ngspice.SimulationError(f"{netlist}: no bbpd subcircuit")
+    names = [line.split()[0].lower() for line in found.group(0).split("\n")
+             if re.match(r"\s*[nN]\w*\s", line)]
+    if not names:
+        raise ngspice.SimulationError(f"{netlist}: bbpd has no devices")
+    return names
+
+
+def pwl(name, node, edges, rest_high):
+    """A PWL source that falls (rest_high) or rises at each edge for half a cycle."""
+    high, low = ("{vdd}", "0") if rest_high else ("0", "{vdd}")
+    points = [f"0 {high}"]
+    for edge in edges:
+        back = edge + PERIOD / 2
+        points.append(f"{edge:.6e} {high} {edge + EDGE:.6e} {low}")
+        points.append(f"{back:.6e} {low} {back + EDGE:.6e} {high}")
+    lines = [f"{name} {node} 0 pwl("] + ["+ " + "  ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+    return "\n".join(lines) + ")"
+
+
+def deck(where, names, shifts, skews, wave):
+    """One sweep of the bbpd with a threshold shift on every device."""
+    start = 2 * PERIOD
+    edges = start + np.arange(skews.size) * PERIOD
+    end = edges[-1] + 1.5 * PERIOD
+    alters = [f"alter @n.xbb.{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, shifts)]
+    lines = ["bbpd offset sweep", *ngspice.preamble(where), "",
+             "vdd   vdd   0 {vdd}",
+             f"vref  refv  0 pulse({{vdd}} 0 {start:.6e} {EDGE:.6e} {EDGE:.6e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+             pwl("vfb", "fbv", edges + skews, True),
+             pwl("vfbb", "fbbv", edges + skews, False),
+             "rref  refv  refs {100*res_scale}",
+             "rfb   fbv   fbs  {100*res_scale}",
+             "rfbb  fbbv  fbbs {100*res_scale}",
+             "xdref refs  ref  vdd 0 line_driver",
+             "xdfb  fbs   fb   vdd 0 line_driver",
+             "xdfbb fbbs  fbb  vdd 0 line_driver",
+             "xbb   ref fb fbb early vdd 0 bbpd",
+             "",
+             "* next stage and matched pin loads",
+             "xlate early late vdd 0 line_driver",
+             "Cwe   early 0 {1f*wire_scale*cap_scale}",
+             "Nckfn vdd fb  0   0   nmos_lvt l=20n nfin=8",
+             "Nckfp 0   fb  vdd vdd pmos_lvt l=20n nfin=8",
+             "Nckbn vdd fbb 0   0   nmos_lvt l=20n nfin=8",
+             "Nckbp 0   fbb vdd vdd pmos_lvt l=20n nfin=8",
+             "Ndrn  vdd ref 0   0   nmos_lvt l=20n nfin=1",
+             "Ndrp  0   ref vdd vdd pmos_lvt l=20n nfin=1",
+             "",
+             ".control",
+             "set num_threads=1",
+             "option method=trap",
+             *alters,
+             f"let applied = @n.xbb.{names[0]}[delvtrand]",
+             "print applied",
+             f"tran 1p {end:.6e} 0 {MAX_STEP:.6e}",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"wrdata {wave} v(ref) v(fb) v(early)",
+             "let reached = time[length(time) - 1]",
+             "print reached",
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines), end
+
+
+# ---------------------------------------------------------------- reading
+def decisions_from(time, ref, fb, early, half):
+    """Skew and decision of every ref cycle that has a following rising edge.
+
+    early is read just before the next rising edge of ref, after the SR latch
+    has had the whole cycle. A level near half supply there is an error.
+    """
+    rises = waves.crossings(time, ref, half, "rise")
+    fb_rises = waves.crossings(time, fb, half, "rise")
+    if rises.size < 2 or fb_rises.size == 0:
+        raise waves.WaveError("fewer than two ref edges or no fb edge")
+    skews, bits = [], []
+    for rise, following in zip(rises[:-1], rises[1:]):
+        nearest = fb_rises[np.argmin(np.abs(fb_rises - rise))]
+        if abs(nearest - rise) > PERIOD / 4:
+            raise waves.WaveError(f"no fb edge near the ref edge at {rise:.4g} s")
+        read = following - 0.05 * PERIOD
+        level = float(np.interp(read, time, early))
+        if abs(level - half) < 0.5 * half:
+            raise waves.WaveError(f"early is unresolved ({level:.3f} V) at {read:.4g} s")
+        skews.append(nearest - rise)
+        bits.append(1 if level > half else 0)
+    return np.array(skews), np.array(bits)
+
+
+def sweep(where, folder, name, names, shifts, skews):
+    """Run one sweep and return the pin skew and decision of each cycle."""
+    wave = f"{name}.txt"
+    text, end = deck(where, names, shifts, skews, wave)
+    log = ngspice.run(text, folder, name, end_time=end)
+    applied = ngspice.values(log).get("applied")
+    if applied is None or abs(applied - float(f"{shifts[0]:.6e}")) > 1e-12:
+        raise ngspice.SimulationError(f"{name}: delvtrand was not applied ({applied})")
+    time, signals = waves.read_wrdata(folder / wave, ["v(ref)", "v(fb)", "v(early)"])
+    measured, bits = decisions_from(time, signals["v(ref)"], signals["v(fb)"], signals["v(early)"], where["vdd"] / 2)
+    if measured.size != skews.size:
+        raise waves.WaveError(f"{name}: {measured.size} decisions for {skews.size} cycles")
+    (folder / wave).unlink()
+
+    # The pin skew is the source skew plus a fixed path difference. Reading
+    # it per cycle from the waves is noisier than a fine step.
+    path = float(np.median(measured - skews))
+    scatter = float(np.max(np.abs(measured - skews - path)))
+    if scatter > SCATTER:
+        raise waves.WaveError(f"{name}: pin skew departs from the sources by {scatter:.3g} s")
+    return skews + path, bits
+
+
+def offset_samples(where, folder, seeds=SEEDS):
+    """Decision offset (s) of the bbpd for each seed, at the corner in where.
+
+    Two nominal sweeps find the centre, the first from -COARSE_SPAN to
+    +COARSE_SPAN and the second in steps of STEP around its flip. Then
+    every device of the cell gets delvtrand from a normal draw of sigma
+    SIGMA_VT seeded by the seed, and one transient sweeps the skew up across
+    the centre. The sweep runs one way only, because the bbpd bench finds
+    the same flip sweeping up and down. A sample that does not flip is swept
+    once more over WIDE_SPAN. Any failed run raises.
+    """
+    folder = Path(folder)
+    names = devices(where["netlist"])
+    coarse = sweep_skews(COARSE_SPAN, COARSE_STEP, both_ways=False)
+    pins, bits = sweep(where, folder, "bbpd_coarse", names, np.zeros(len(names)), coarse)
+    centre = locate_flip(pins, bits)
+
+    # source and pin skews differ by the path difference
+    path = float(np.median(pins - coarse))
+    fine = centre - path + sweep_skews(COARSE_STEP, STEP, both_ways=False)
+    pins, bits = sweep(where, folder, "bbpd_nominal", names, np.zeros(len(names)), fine)
+    centre = locate_flip(pins, bits)
+
+    offsets = []
+    for seed in seeds:
+        shifts = np.random.default_rng(seed).normal(0.0, SIGMA_VT, len(names))
+        for span in (SPAN, WIDE_SPAN):
+            skews = centre - path + sweep_skews(span, STEP, both_ways=False)
+            pins, bits = sweep(where, folder, f"bbpd_seed{seed}", names, shifts, skews)
+            try:
+                offsets.append(locate_flip(pins, bits))
+            except OffsetError as error:
+                if span == WIDE_SPAN or "never" not in str(error):
+                    raise
+                continue
+            break
+    return np.array(offsets)

@@ -1,0 +1,303 @@
+# ------------------------------------------------------------------------------
+# dco.py  DCO code schedules, frequency measurement and staircase figures
+# ------------------------------------------------------------------------------
+import math
+import random
+import re
+from pathlib import Path
+
+import numpy as np
+
+from neetick import ngspice, waves
+
+FINE_CODES = 32
+BANDS = 32
+HALF_LEGS = 16
+FINE_LINES = [f"fn{i}" for i in range(HALF_LEGS)] + [f"fpb{i}" for i in range(HALF_LEGS)]
+BAND_LINES = [f"b{i}" for i in range(5)]
+PORTS = (["run"] + [f"fn{i}" for i in range(HALF_LEGS)] + [f"fpb{i}" for i in range(HALF_LEGS)]
+         + ["up", "upb", "dn", "dnb"] + BAND_LINES + ["ph0", "vdd", "vss"])
+SOURCE_OHMS = 1000
+EDGE = 20e-12
+
+
+class DcoError(Exception):
+    """A code, schedule or staircase that the DCO figures can't be taken from."""
+
+
+# ---------------------------------------------------------------- codes
+def levels(band, code):
+    """Logic level (0 or 1) of every fine and band line for one (band, code) point.
+
+    Fine code k turns on k half-legs in the order N0, P0, N1, P1 and so on.
+    fine[2i] drives fn(i) and fine[2i+1] drives fpb(i) inverted.
+    """
+    if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
+        raise DcoError(f"band {band!r} is not an integer from 0 to {BANDS - 1}")
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < FINE_CODES):
+        raise DcoError(f"fine code {code!r} is not an integer from 0 to {FINE_CODES - 1}")
+    fine = [1 if index < code else 0 for index in range(2 * HALF_LEGS)]
+    found = {}
+    for i in range(HALF_LEGS):
+        found[f"fn{i}"] = fine[2 * i]
+        found[f"fpb{i}"] = 1 - fine[2 * i + 1]
+    for i in range(5):
+        found[f"b{i}"] = (band >> i) & 1
+    return found
+
+
+# ---------------------------------------------------------------- staircase figures
+def _frequencies(values, what, length=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise DcoError(f"{what}: needs a list of two or more frequencies")
+    if length is not None and array.size != length:
+        raise DcoError(f"{what}: {array.size} frequencies where {length} are needed")
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise DcoError(f"{what}: a frequency is missing, not finite or not positive")
+    return array
+
+
+def step_deviation(staircase):
+    """Largest deviation of one period step from the mean step, in percent.
+
+    staircase holds the frequencies at fine codes 0 to 31 of one band. The
+    legs are sized for equal period steps, so the steps are T(k) - T(k+1).
+    """
+    frequency = _frequencies(staircase, "staircase", FINE_CODES)
+    steps = -np.diff(1.0 / frequency)
+    mean = steps.mean()
+    if mean <= 0:
+        raise DcoError("staircase: the period does not fall from code 0 to code 31")
+    return float(np.max(np.abs(steps - mean)) / mean * 100)
+
+
+def worst_step_deviation(staircases):
+    """step_deviation over several staircases, the worst of them."""
+    if not staircases:
+        raise DcoError("no staircase given")
+    return max(step_deviation(staircase) for staircase in staircases)
+
+
+def overlap(faster, slower):
+    """Overlap of two neighbouring bands, in fine steps of the faster band.
+
+    faster and slower are (code-0 frequency, code-31 frequency) of bands k and
+    k + 1. The result is how far the slower band's code-31 frequency lies above
+    the faster band's code-0 frequency, in units of the faster band's mean
+    step (f(31) - f(0))/31. So 4 means four of those steps of overlap, and a
+    negative number is a gap between the bands.
+    """
+    low_fast, high_fast = _frequencies(faster, "faster band", 2)
+    low_slow, high_slow = _frequencies(slower, "slower band", 2)
+    if high_fast <= low_fast or high_slow <= low_slow:
+        raise DcoError("a band's code-31 frequency is not above its code-0 frequency")
+    if low_slow >= low_fast:
+        raise DcoError("the slower band is not slower than the faster band")
+    step = (high_fast - low_fast) / (FINE_CODES - 1)
+    return float((high_slow - low_fast) / step)
+
+
+def least_overlap(ends):
+    """Smallest overlap of bands k and k + 1 over every pair of neighbours.
+
+    ends maps each band to its (code-0, code-31) frequencies; bands must be
+    consecutive.
+    """
+    bands = sorted(ends)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise DcoError(f"band ends must cover two or more consecutive bands, not {bands}")
+    return min(overlap(ends[band], ends[band + 1]) for band in bands[:-1])
+
+
+def range_ends(ends):
+    """(lowest frequency: last band at code 0, highest: first band at code 31)."""
+    bands = sorted(ends)
+    if not bands:
+        raise DcoError("no band ends given")
+    low = _frequencies(ends[bands[-1]], f"band {bands[-1]}", 2)[0]
+    high = _frequencies(ends[bands[0]], f"band {bands[0]}", 2)[1]
+    return float(low), float(high)
+
+
+# ---------------------------------------------------------------- schedule
+BAND_ZERO_PERIOD = {"tt": 235e-12, "ss": 300e-12, "ff": 190e-12}
+PERIOD_PER_BAND = 0.036
+MAX_STEP = 6e-12
+BAND_SETTLE = 3
+
+
+def estimated_period(process, band):
+    """Rough period of a band at a corner, used only to size holds and time steps."""
+    return BAND_ZERO_PERIOD.get(process, BAND_ZERO_PERIOD["ss"]) * (1 + PERIOD_PER_BAND * band)
+
+
+def schedule(process, points, settle_cycles, measure_cycles, start):
+    """Holds for the points, in order: a list of (begin, measure_from, end) times.
+
+    A hold that changes the band settles BAND_SETTLE cycles, because the weak
+    plate pull-ups of the bank take that long to recharge a plate.
+    """
+    holds = []
+    time = start
+    previous = None
+    for band, code in points:
+        levels(band, code)
+        period = estimated_period(process, band)
+        begin = time
+        settle = settle_cycles if band == previous else max(settle_cycles, BAND_SETTLE)
+        previous = band
+        measure_from = begin + settle * period
+        time = round((measure_from + measure_cycles * period) / 1e-12) * 1e-12
+        holds.append((begin, measure_from, time))
+    return holds
+
+
+def pwl(values, holds):
+    """PWL pairs for one line that takes values[i] (0 or 1) during holds[i]."""
+    pairs = [f"0 {{{values[0]}*vdd}}"]
+    for index in range(1, len(holds)):
+        if values[index] != values[index - 1]:
+            edge = holds[index][0]
+            pairs.append(f"{edge - EDGE:.6e} {{{values[index - 1]}*vdd}}")
+            pairs.append(f"{edge:.6e} {{{values[index]}*vdd}}")
+    return " ".join(pairs)
+
+
+# ---------------------------------------------------------------- deck
+def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, title="dco staircase"):
+    """ngspice deck that steps the DCO through the points; returns (text, holds, stop time).
+
+    dco_text replaces the include of circuits/dco.sp, for the mismatch runs.
+    The time step is a fortieth of the fastest band's estimated period, and
+    at most 6 ps, because trap collapsed the time step at start-up with 10 ps.
+    """
+    if not points:
+        raise DcoError("no (band, code) points to simulate")
+    process = where.get("process") or "ss"
+    start = 1e-9
+    holds = schedule(process, points, settle_cycles, measure_cycles, start)
+    stop = holds[-1][2]
+    step = min(estimated_period(process, min(band for band, _ in points)) / 40, MAX_STEP)
+    point_levels = [levels(band, code) for band, code in points]
+
+    lines = [f"* {title}", *ngspice.preamble(where)]
+    if dco_text is None:
+        lines.append(f'.include "{ngspice.ROOT / "circuits" / "dco.sp"}"')
+    else:
+        lines.append(dco_text)
+    lines.append("")
+
+    # Supply, run and the proportional legs at rest
+    lines += ["vsupply vdd 0 {vdd}",
+              f"vrun runs 0 pwl(0 0 {start - 300e-12:.4e} 0 {start - 300e-12 + EDGE:.4e} {{vdd}})",
+              f"rrun runs run {SOURCE_OHMS}",
+              "vup ups 0 0", f"rup ups up {SOURCE_OHMS}",
+              "vupb upbs 0 {vdd}", f"rupb upbs upb {SOURCE_OHMS}",
+              "vdn dns 0 0", f"rdn dns dn {SOURCE_OHMS}",
+              "vdnb dnbs 0 {vdd}", f"rdnb dnbs dnb {SOURCE_OHMS}", ""]
+
+    # Code and band lines
+    for name in FINE_LINES + BAND_LINES:
+        values = [entry[name] for entry in point_levels]
+        lines.append(f"v{name} {name}s 0 pwl({pwl(values, holds)})")
+        lines.append(f"r{name} {name}s {name} {SOURCE_OHMS}")
+    lines.append("")
+
+    # DCO with the divider clock input and out_buffer input on ph0
+    lines += ["xdco " + " ".join(PORTS[:-1]) + " 0 dco",
+              "Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
+              "Nloadp loadout ph0 vdd vdd pmos_lvt l=20n nfin=8",
+              "cloadout loadout 0 {0.15f*wire_scale*cap_scale}", "",
+              ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
+              ".options method=trap rshunt=1e9 xmu=0.4", ""]
+
+    lines += [f".tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              "run",
+              "wrdata ph0.dat v(ph0)",
+              "let last = length(time) - 1",
+              "let reached = time[last]",
+              "print reached",
+              f"meas tran supply_current avg i(vsupply) from={start:.6e} to={stop:.6e}",
+              "print supply_current",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", holds, stop
+
+
+def frequencies(time, ph0, holds, level):
+    """Mean frequency of ph0 over the whole cycles in the measuring part of every hold."""
+    found = []
+    edges = waves.crossings(time, ph0, level, "rise")
+    for _, measure_from, end in holds:
+        inside = edges[(edges >= measure_from) & (edges <= end)]
+        if inside.size < 3:
+            raise DcoError(f"fewer than two whole cycles between {measure_from:.4g} s and {end:.4g} s")
+        found.append(waves.frequency(time, ph0, level, measure_from, cycles=inside.size - 1))
+    return found
+
+
+def simulate(where, points, folder, name="dco", dco_text=None, **options):
+    """Run one deck at the corner; return (frequency of each point in Hz, mean supply power in W)."""
+    folder = Path(folder)
+    text, holds, stop = deck(where, points, dco_text=dco_text, **options)
+    log = ngspice.run(text.replace("wrdata ph0.dat", f"wrdata {name}.dat"), folder, name, end_time=stop)
+    current = ngspice.values(log).get("supply_current")
+    if current is None or not math.isfinite(current):
+        raise ngspice.SimulationError(f"{folder / name}.sp: no supply current measured")
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
+    return frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2), -current * where["vdd"]
+
+
+def measure(where, points, folder):
+    """Frequency in Hz of the DCO at each (band, code) point, at the corner in where.
+
+    where is the dict from neetick.ngspice.corner(). One transient steps
+    through the points in the order given.
+    """
+    found, _ = simulate(where, list(points), folder, name="dco_points")
+    return found
+
+
+# ---------------------------------------------------------------- mismatch
+def with_mismatch(netlist, dco_text, seed, sigma=0.010):
+    """Subcircuit text of the dco in which every device has its own delvtrand.
+
+    Each dco_stage and cap_bank instance of dco_text gets a private copy of
+    its subcircuit from netlist, so the draws differ between the three
+    stages and banks. The draws are normal with sigma volts, seeded by seed.
+    """
+    generator = random.Random(seed)
+    flat = re.sub(r"\n\+", " ", netlist)
+    cells = {}
+    for match in re.finditer(r"^\.subckt\s+(\w+)\b.*?^\.ends\b[^\n]*", flat, re.S | re.M | re.I):
+        cells[match.group(1).lower()] = match.group(0)
+    body = re.sub(r"\n\+", " ", dco_text)
+    copies = []
+    for cell in ("dco_stage", "cap_bank"):
+        if cell not in cells:
+            raise DcoError(f"the netlist holds no subcircuit {cell}")
+        instances = re.findall(rf"^(X\w+)\s[^\n]*\s{cell}\s*$", body, re.M | re.I)
+        if not instances:
+            raise DcoError(f"the dco text instantiates no {cell}")
+        for instance in instances:
+            private = f"{cell}_{instance.lower()}"
+            shifted = []
+            for line in cells[cell].split("\n"):
+                if re.match(rf"\.subckt\s+{cell}\b", line, re.I):
+                    line = re.sub(rf"^\.subckt\s+{cell}", f".subckt {private}", line, flags=re.I)
+                elif re.match(r"\.ends\b", line, re.I):
+                    line = f".ends {private}"
+                elif line[:1] in "Nn":
+                    device = line.split("$")[0].rstrip()
+                    line = f"{device} delvtrand={generator.gauss(0.0, sigma):.6f}"
+                shifted.append(line)
+            copies.append("\n".join(shifted))
+            body = re.sub(rf"^({re.escape(instance)}\s[^\n]*\s){cell}(\s*)$", rf"\g<1>{private}\2", body,
+                          flags=re.M | re.I)
+    return "\n".join(copies) + "\n" + body

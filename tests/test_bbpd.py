@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------
+# test_bbpd.py  Flip location and 3-sigma offset arithmetic
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from neetick.bbpd import PERIOD, OffsetError, decisions_from, locate_flip, sweep_skews, three_sigma
+from neetick.waves import WaveError
+
+PS = 1e-12
+
+
+# ---------------------------------------------------------------- flip
+def test_flip_on_a_rising_sweep():
+    skews = np.arange(-10, 11) * 0.5 * PS
+    decisions = (skews < 1.2 * PS).astype(int)
+    assert locate_flip(skews, decisions) == pytest.approx(1.25 * PS, abs=1e-18)
+
+
+def test_flip_on_a_falling_sweep():
+    skews = np.arange(10, -11, -1) * 0.5 * PS
+    decisions = (skews < -2.1 * PS).astype(int)
+    assert locate_flip(skews, decisions) == pytest.approx(-2.25 * PS, abs=1e-18)
+
+
+def test_both_directions_agree_on_one_threshold():
+    up = np.linspace(-4, 4, 41) * PS
+    down = up[::-1]
+    threshold = 0.7 * PS
+    rising = locate_flip(up, (up < threshold).astype(int))
+    falling = locate_flip(down, (down < threshold).astype(int))
+    assert abs(rising - threshold) <= 0.1 * PS
+    assert abs(falling - threshold) <= 0.1 * PS
+
+
+def test_never_flips():
+    skews = np.linspace(-4, 4, 9) * PS
+    with pytest.raises(OffsetError, match="never"):
+        locate_flip(skews, np.ones(9, dtype=int))
+
+
+def test_flips_twice():
+    skews = np.linspace(-4, 4, 9) * PS
+    with pytest.raises(OffsetError, match="2 times"):
+        locate_flip(skews, [1, 1, 1, 0, 0, 1, 1, 1, 1])
+
+
+def test_inverted_decision():
+    skews = np.linspace(-4, 4, 9) * PS
+    with pytest.raises(OffsetError, match="wrong way"):
+        locate_flip(skews, [0, 0, 0, 0, 1, 1, 1, 1, 1])
+
+
+@pytest.mark.parametrize("skews, decisions", [
+    ([0.0, 1e-12, 2e-12], [1, 0]),
+    ([0.0, 1e-12, 2e-12], [1, 0.5, 0]),
+    ([0.0, 2e-12, 1e-12], [1, 0, 0]),
+    ([0.0, float("nan"), 2e-12], [1, 0, 0]),
+    ([0.0], [1]),
+])
+def test_garbled_sequences(skews, decisions):
+    with pytest.raises(OffsetError):
+        locate_flip(skews, decisions)
+
+
+def test_sweep_runs_up_then_down():
+    skews = sweep_skews()
+    middle = skews.size // 2
+    assert np.all(np.diff(skews[:middle]) > 0)
+    assert np.all(np.diff(skews[middle:]) < 0)
+    assert skews[0] == pytest.approx(-skews[middle - 1])
+
+
+# ---------------------------------------------------------------- 3 sigma
+def test_three_sigma_known_answer():
+    offsets = np.array([1.0, 2.0, 3.0, 4.0, 5.0]) * PS
+    expected = 3.0 * PS + 3.0 * np.sqrt(2.5) * PS
+    assert three_sigma(offsets) == pytest.approx(expected, rel=1e-9)
+
+
+def test_three_sigma_takes_the_size_of_a_negative_mean():
+    offsets = np.array([-1.0, -2.0, -3.0, -4.0, -5.0]) * PS
+    assert three_sigma(offsets) == pytest.approx(three_sigma(-offsets), rel=1e-12)
+    assert three_sigma(offsets) > 0
+
+
+def test_three_sigma_of_a_centred_set():
+    offsets = np.array([-1.0, 1.0, -1.0, 1.0]) * PS
+    assert three_sigma(offsets) == pytest.approx(3.0 * np.std(offsets, ddof=1), rel=1e-12)
+
+
+@pytest.mark.parametrize("offsets", [[], [1e-12], [1e-12, float("nan")], [[1e-12, 2e-12]]])
+def test_three_sigma_bad_input(offsets):
+    with pytest.raises(OffsetError):
+        three_sigma(offsets)
+
+
+# ---------------------------------------------------------------- waves
+def square(time, edges, width):
+    """0.7 V pulses of the given width starting at each edge, 2 ps ramps."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level += np.clip((time - edge) / 2e-12 + 0.5, 0, 1) - np.clip((time - edge - width) / 2e-12 + 0.5, 0, 1)
+    return 0.7 * level
+
+
+def waves_for(skews, bits):
+    time = np.arange(0, (len(skews) + 2) * PERIOD, 0.5e-12)
+    ref_edges = PERIOD * (1 + np.arange(len(skews) + 1))
+    ref = square(time, ref_edges, PERIOD / 2)
+    fb = square(time, ref_edges[:-1] + np.asarray(skews), PERIOD / 2)
+    early = np.zeros_like(time)
+    for edge, bit in zip(ref_edges[:-1], bits):
+        early[time >= edge + 50e-12] = 0.7 * bit
+    return time, ref, fb, early
+
+
+def test_decisions_from_waves():
+    skews = [-3e-12, 2e-12, 5e-12]
+    time, ref, fb, early = waves_for(skews, [1, 0, 0])
+    measured, bits = decisions_from(time, ref, fb, early, 0.35)
+    assert measured == pytest.approx(skews, abs=0.01e-12)
+    assert list(bits) == [1, 0, 0]
+
+
+def test_decisions_from_unresolved_early():
+    time, ref, fb, early = waves_for([-3e-12, 2e-12], [1, 0])
+    early[time > 1.5 * PERIOD] = 0.36
+    with pytest.raises(WaveError, match="unresolved"):
+        decisions_from(time, ref, fb, early, 0.35)
+
+
+def test_decisions_from_missing_fb_edge():
+    time, ref, fb, early = waves_for([-3e-12, 2e-12], [1, 0])
+    fb[:] = 0.0
+    with pytest.raises(WaveError):
+        decisions_from(time, ref, fb, early, 0.35)

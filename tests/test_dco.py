@@ -1,0 +1,206 @@
+# ------------------------------------------------------------------------------
+# test_dco.py  Tests of the DCO codes and staircase figures
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from neetick import dco
+
+
+# ---------------------------------------------------------------- helpers
+def staircase(period0=312.5e-12, step=0.61e-12, bumps=None):
+    periods = period0 - step * np.arange(dco.FINE_CODES)
+    for code, extra in (bumps or {}).items():
+        periods[code:] -= extra
+    return list(1 / periods)
+
+
+def band(low, high):
+    return (low, high)
+
+
+# ---------------------------------------------------------------- codes
+def test_code_zero_turns_every_half_leg_off():
+    found = dco.levels(0, 0)
+    assert all(found[f"fn{i}"] == 0 for i in range(16))
+    assert all(found[f"fpb{i}"] == 1 for i in range(16))
+
+
+def test_codes_fill_n_then_p_in_turn():
+    one = dco.levels(0, 1)
+    assert one["fn0"] == 1 and one["fpb0"] == 1 and one["fn1"] == 0
+    two = dco.levels(0, 2)
+    assert two["fn0"] == 1 and two["fpb0"] == 0 and two["fn1"] == 0 and two["fpb1"] == 1
+    top = dco.levels(0, 31)
+    assert sum(top[f"fn{i}"] for i in range(16)) == 16
+    assert sum(1 - top[f"fpb{i}"] for i in range(16)) == 15
+    assert top["fpb15"] == 1
+
+
+def test_band_bits_are_binary_lsb_first():
+    found = dco.levels(22, 0)
+    assert [found[f"b{i}"] for i in range(5)] == [0, 1, 1, 0, 1]
+
+
+@pytest.mark.parametrize("band, code", [(32, 0), (-1, 0), (0, 32), (0, -1), (0, 1.5), ("3", 0)])
+def test_codes_out_of_range_fail(band, code):
+    with pytest.raises(dco.DcoError):
+        dco.levels(band, code)
+
+
+# ---------------------------------------------------------------- step deviation
+def test_equal_period_steps_deviate_by_nothing():
+    assert dco.step_deviation(staircase()) == pytest.approx(0, abs=1e-6)
+
+
+def test_one_double_step_is_found():
+    # 31 steps of 0.61 ps with one of 1.22 ps: the mean is 32/31 of 0.61 ps
+    found = dco.step_deviation(staircase(bumps={10: 0.61e-12}))
+    assert found == pytest.approx((2 - 32 / 31) / (32 / 31) * 100, rel=1e-6)
+
+
+def test_a_missing_step_counts_as_a_deviation():
+    # a step of zero lies the whole mean below it
+    flat = staircase(bumps={20: -0.61e-12})
+    assert dco.step_deviation(flat) == pytest.approx(100, rel=1e-6)
+
+
+def test_frequency_that_falls_with_code_fails():
+    with pytest.raises(dco.DcoError):
+        dco.step_deviation(list(reversed(staircase())))
+
+
+def test_worst_step_deviation_in_either_order():
+    good, bad = staircase(), staircase(bumps={5: 0.3e-12})
+    expected = dco.step_deviation(bad)
+    assert expected > 10
+    assert dco.worst_step_deviation([good, bad]) == pytest.approx(expected)
+    assert dco.worst_step_deviation([bad, good]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [[], staircase()[:31], staircase() + [1e9], [math.nan] * 32,
+                                    [0.0] * 32, [-3e9] * 32, None])
+def test_garbled_staircase_fails(values):
+    with pytest.raises((dco.DcoError, TypeError, ValueError)):
+        dco.step_deviation(values)
+
+
+def test_no_staircase_fails():
+    with pytest.raises(dco.DcoError):
+        dco.worst_step_deviation([])
+
+
+# ---------------------------------------------------------------- overlap
+def test_overlap_counts_steps_of_the_faster_band():
+    # faster band 3.100 to 3.410 GHz, step 10 MHz; slower band tops out at 3.140 GHz
+    assert dco.overlap(band(3.100e9, 3.410e9), band(2.830e9, 3.140e9)) == pytest.approx(4.0)
+
+
+def test_gap_between_bands_is_negative():
+    assert dco.overlap(band(3.100e9, 3.410e9), band(2.770e9, 3.080e9)) == pytest.approx(-2.0)
+
+
+def test_overlap_with_bands_swapped_fails():
+    with pytest.raises(dco.DcoError):
+        dco.overlap(band(2.830e9, 3.140e9), band(3.100e9, 3.410e9))
+
+
+def test_least_overlap_in_either_order():
+    ends = {0: band(3.100e9, 3.410e9), 1: band(2.830e9, 3.140e9), 2: band(2.560e9, 2.900e9)}
+    first = dco.overlap(ends[0], ends[1])
+    second = dco.overlap(ends[1], ends[2])
+    assert second > first
+    assert dco.least_overlap(ends) == pytest.approx(first)
+    swapped = {0: band(3.100e9, 3.410e9), 1: band(2.830e9, 3.200e9), 2: band(2.560e9, 2.870e9)}
+    assert dco.overlap(swapped[1], swapped[2]) < dco.overlap(swapped[0], swapped[1])
+    assert dco.least_overlap(swapped) == pytest.approx(dco.overlap(swapped[1], swapped[2]))
+
+
+@pytest.mark.parametrize("ends", [{}, {0: band(3e9, 3.2e9)}, {0: band(3e9, 3.2e9), 2: band(2e9, 2.2e9)},
+                                  {0: band(3e9, 3.2e9), 1: band(math.nan, 3.1e9)},
+                                  {0: band(3e9, 3.2e9), 1: (2.9e9,)},
+                                  {0: band(3.2e9, 3e9), 1: band(2.9e9, 3.1e9)}])
+def test_garbled_band_ends_fail(ends):
+    with pytest.raises(dco.DcoError):
+        dco.least_overlap(ends)
+
+
+# ---------------------------------------------------------------- range
+def test_range_takes_slowest_code_zero_and_fastest_code_31():
+    ends = {0: band(4.3e9, 4.6e9), 1: band(4.1e9, 4.4e9), 31: band(2.0e9, 2.1e9)}
+    assert dco.range_ends(ends) == (2.0e9, 4.6e9)
+
+
+def test_range_without_ends_fails():
+    with pytest.raises(dco.DcoError):
+        dco.range_ends({})
+
+
+# ---------------------------------------------------------------- measurement
+def test_frequencies_of_a_stepped_square_wave():
+    # 4 GHz for 5 ns, then 2 GHz for 5 ns, sampled at 1 ps
+    time = np.arange(0, 10e-9, 1e-12)
+    phase = np.where(time < 5e-9, 4e9 * time, 20 + 2e9 * (time - 5e-9))
+    wave = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * phase + 0.1))
+    holds = [(0, 1e-9, 5e-9), (5e-9, 6e-9, 10e-9)]
+    found = dco.frequencies(time, wave, holds, 0.35)
+    assert found[0] == pytest.approx(4e9, rel=1e-3)
+    assert found[1] == pytest.approx(2e9, rel=1e-3)
+
+
+def test_hold_without_two_cycles_fails():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 1e9 * time + 0.1))
+    with pytest.raises(dco.DcoError):
+        dco.frequencies(time, wave, [(0, 0.2e-9, 1.5e-9)], 0.35)
+
+
+def test_schedule_holds_follow_each_other():
+    holds = dco.schedule("tt", [(0, 0), (0, 1), (31, 0)], 1.2, 4.5, 1e-9)
+    assert holds[0][0] == pytest.approx(1e-9)
+    for before, after in zip(holds, holds[1:]):
+        assert after[0] == pytest.approx(before[2])
+    assert holds[2][2] - holds[2][0] > 2 * (holds[0][2] - holds[0][0])
+
+
+def test_pwl_switches_only_where_the_level_changes():
+    holds = [(1e-9, 1.2e-9, 2e-9), (2e-9, 2.2e-9, 3e-9), (3e-9, 3.2e-9, 4e-9)]
+    text = dco.pwl([0, 0, 1], holds)
+    assert text.startswith("0 {0*vdd}")
+    assert text.count("{1*vdd}") == 1 and "3.000000e-09 {1*vdd}" in text
+
+
+# ---------------------------------------------------------------- mismatch
+NETLIST = """.subckt dco_stage in out run vdd vss
+Nna out in vss vss nmos_lvt l=20n nfin=2  $ a reason
+.ends dco_stage
+.subckt cap_bank node vdd vss
+Ncfn vss node vss vss nmos_lvt l=40n nfin=4
+.ends cap_bank
+"""
+DCO = """.subckt dco run ph0 vdd vss
+Xstage0 ph2 ph0
++ run vdd vss dco_stage
+Xstage1 ph0 ph2 vdd vdd vss dco_stage
+Xbank0 ph0 vdd vss cap_bank
+.ends dco
+"""
+
+
+def test_mismatch_gives_each_instance_its_own_draws():
+    text = dco.with_mismatch(NETLIST, DCO, seed=3)
+    assert ".subckt dco_stage_xstage0" in text and ".subckt dco_stage_xstage1" in text
+    assert ".subckt cap_bank_xbank0" in text
+    assert "run vdd vss dco_stage_xstage0" in text and "vdd vss cap_bank_xbank0" in text
+    draws = [float(part.split("=")[1]) for part in text.split() if part.startswith("delvtrand=")]
+    assert len(draws) == 3 and len(set(draws)) == 3
+    assert all(abs(draw) < 0.06 for draw in draws)
+    assert text == dco.with_mismatch(NETLIST, DCO, seed=3)
+    assert text != dco.with_mismatch(NETLIST, DCO, seed=4)
+
+
+def test_mismatch_without_the_cells_fails():
+    with pytest.raises(dco.DcoError):
+        dco.with_mismatch(NETLIST.split(".subckt cap_bank")[0], DCO, seed=1)

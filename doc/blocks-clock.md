@@ -1,0 +1,93 @@
+# Clock blocks: divider, reference buffer, output buffer and line driver
+
+## 1. Divider
+
+### 1.1 Design
+
+The divider is a four-flop Johnson counter with one retiming flop on its output, all true single-phase clock (TSPC) flops on one clock. Two inverters buffer clk (ph0) into the flops, so the counter advances on the rising edges of clk. The first inverter is 3 + 3 fins, which is half of the 6 + 6 fins that the DCO allows on ph0.
+
+The feedback gate sets the ratio. It computes d1 = not((q3 or s1) and (q4 or e)), where e is high only for s1 s0 = 00, so divide by 6 takes its feedback from q3, divide by 8 from q4 and divide by 7 from both. A NOR of q2 and the inverse of q3 marks state 0011, which the counter passes once every cycle at every ratio, and the output flop turns it into a fb pulse one clk period wide. A transmission gate that is always on matches the extra inverter in the fbb path, so fb and fbb switch within a few picoseconds of each other.
+
+The select codes are listed below.
+
+| s1 s0 | Ratio | fb at 3.2 GHz in |
+|---|---|---|
+| 00 | 6 | 533 MHz |
+| 01 | 7 | 457 MHz |
+| 10 | 8 | 400 MHz |
+| 11 | 8 | 400 MHz |
+
+The ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | DCO output ph0 |
+| s0, s1 | in | ratio select, static while the counter runs |
+| rst_n | in | reset, active low |
+| fb | out | divided clock, high for one clk period |
+| fbb | out | complement of fb |
+| vdd, vss | supply | |
+
+### 1.2 Reset and start
+
+While rst_n is low the counter is held in state 0001 (q1 q2 q3 q4) and fb is held low. Each flop has its output node and one or two inner nodes forced, so no node is left to leakage when the clock stops. The reset devices do not contend with the flops while clk is high, which is the state of ph0 while run is low. With clk low they draw a small static current in the first and fourth flops but hold the same state.
+
+The first rising edge of fb follows the N-th rising edge of clk after rst_n rises, where N is the selected ratio, and every later rising edge of fb follows every N-th clk edge. The delay from that clk edge to fb is given in section 1.3. State 0001 is the state that follows 0011 at every ratio, so the first divided period is a whole one. When run and rst_n rise on the same reference edge, ph0 falls first, and its first rising edge comes about half a DCO period later. rst_n must be high before that rising edge. The margin is about 150 ps at 3.2 GHz, against a few picoseconds for the reset to release inside the divider.
+
+The divider is not self-correcting from an arbitrary state in divide by 8, as is usual for a Johnson counter. The sequencer resets the divider on every change of div_sel, so the counter always starts from 0001.
+
+### 1.3 Results
+
+The figures below come from the schematic, in the divider testbench at each corner. The clock is a pulse with 40 ps ramps through 400 ohm, rst_n, s0 and s1 come through line drivers, and fb and fbb are loaded with inverters standing for the PFD and BBPD inputs. A ratio passes at a frequency when fb stays low in reset and its k-th rise comes between the kN-th and the next rising clk edge after release, for the first two divided periods.
+
+RESULTS_DIVIDER
+
+Power is taken from the divider supply at 3.2 GHz and divide by 8 over one whole divided period, and it includes the fb and fbb loads. The highest frequency is found in 1 GHz steps above 4.5 GHz with divide by 7, so it is a lower bound within 1 GHz.
+
+## 2. Line driver
+
+The line driver is one inverter of 2 + 2 fins, which stands for the output stage of the logic on every code and control line into the analog blocks. It inverts, so the logic model supplies the complement of each line. One size serves every line, because it drives the heaviest line (run, about 128 NMOS and 64 PMOS fins of gate in DCO stage 0) well within a few hundred picoseconds.
+
+The figures below come from the schematic, in the line_driver testbench. The input is a pulse with 30 ps edges through 500 ohm. The run load is an inverter of 128 + 64 fins with 2 fF of line, and the fine code load is an inverter of 3 + 3 fins with 3 fF of line.
+
+The delays are from the input crossing half supply to the output crossing half supply, taking the slower edge, and the run edge is the slower 20 to 80% transition.
+
+| Corner | Run delay (ps) | Run edge (ps) | Fine line delay (ps) |
+|---|---|---|---|
+| tt_0p70v_25c | 80 | 110 | 24 |
+| ss_0p665v_125c | 110 | 157 | 36 |
+| ff_0p735v_m40c | 61 | 84 | 17 |
+
+## 3. Reference buffer
+
+The reference buffer is two inverters of 2 + 2 and 6 + 6 fins, so ref has the polarity of ref_in. The small first stage keeps the crowbar current low on the 100 ps input edges, and the second stage drives 12 + 12 fins of clock inputs (BBPD 8 + 8, logic 2 + 2, PFD 2 + 2) and the ref net.
+
+The figures below come from the schematic, in the ref_buffer testbench. The input is a 400 MHz pulse with 100 ps edges from 50 ohm. The loads are inverters of the fin counts above with 3 fF for the ref net. Rise and fall times are 20 to 80%.
+
+| Corner | Delay (ps) | Rise (ps) | Fall (ps) | Duty cycle (%) | Power (uW) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 29 | 13 | 12 | 50.1 | 1.2 |
+| ss_0p665v_125c | 36 | 21 | 17 | 50.1 | 1.2 |
+| ff_0p735v_m40c | 23 | 9 | 8 | 50.2 | 1.2 |
+
+The power is well inside the 0.1 mW budget of the architecture.
+
+## 4. Output buffer
+
+The output buffer is three inverters of 2 + 2, 6 + 6 and 18 + 18 fins, a fanout of about 3 a stage. Its first stage is the 2 + 2 fins that the DCO is sized against on ph0. The chain has three stages, so the clock to the PHY is the inverse of ph0.
+
+The figures below come from the schematic, in the out_buffer testbench. The input is a 3.2 GHz pulse with 40 ps ramps through 400 ohm, and the PHY clock input is taken as 20 fF. Power is taken from the buffer supply and includes the 20 fF load.
+
+| Corner | Delay (ps) | Rise (ps) | Fall (ps) | Duty cycle (%) | Power (uW) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 32 | 18 | 14 | 49.1 | 39 |
+| ss_0p665v_125c | 46 | 32 | 24 | 48.4 | 40 |
+| ff_0p735v_m40c | 24 | 10 | 9 | 49.3 | 37 |
+
+The power is well inside the 0.6 mW budget of the architecture. Duty cycle is at the output for an input of exactly 50%.
+
+## 5. Runs not done
+
+The following runs were not made. No block here was run with doubled wire load (wire_scale = 2), and none was run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). The loads on fb, fbb, ref and the code lines are the stated inverter equivalents, not the PFD, BBPD, DCO stage and logic cells. The highest divider frequency at ff_0p735v_m40c is at the top of the search, so it is a lower bound.
+
+The divider bench sets the ngspice option rshunt to 1 Gohm, because its operating point does not converge at ff_0p735v_m40c without it. A deck that contains the divider at that corner will need the same option.
