@@ -6,9 +6,13 @@ CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 BENCHES  = dco dco_mismatch loop ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all build rtl unit check test loop plots $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop $(addprefix sim-,$(BENCHES))
 
 all: build
+
+# ---------------------------------------------------------------- set-up
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 # ---------------------------------------------------------------- build
 build: rtl
@@ -20,7 +24,7 @@ build/rtl/neetick_ctrl.vvp: $(wildcard rtl/*.sv)
 	iverilog -g2012 -Wall -o $@ -s neetick_ctrl $^
 
 # ---------------------------------------------------------------- tests and sign-off
-unit: build
+unit: setup build
 	$(PYTHON) -m pytest -q tests
 
 check:
@@ -33,5 +37,5 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # ---------------------------------------------------------------- main job
-loop: sim-loop
+loop: setup sim-loop
 	$(PYTHON) tools/plot_lock.py build/signoff/neetick.sim.loop/spec/loop doc/plots/lock_transient.png

@@ -57,9 +57,11 @@ def corner_run(where):
     print(f"f_max_ghz = {high / 1e9:.4f}")
     print(f"overlap_codes = {dco.least_overlap(ends):.2f}")
     print(f"step_dev_pct = {dco.worst_step_deviation(staircases):.2f}")
+
+    # Details for the design record, kept off the figures
     for band, staircase in zip(STAIRCASE_BANDS, staircases):
-        print(f"step_dev_band{band}_pct = {dco.step_deviation(staircase):.2f}")
-    print(f"f_band16_code16_ghz = {found[(16, 16)] / 1e9:.4f}")
+        print(f"band {band}: step deviation {dco.step_deviation(staircase):.2f} %", file=sys.stderr)
+    print(f"band 16, code 16: {found[(16, 16)] / 1e9:.4f} GHz", file=sys.stderr)
 
 
 def mismatch_run(where):
@@ -75,9 +77,9 @@ def mismatch_run(where):
 
     with ThreadPoolExecutor(PROCESSES) as pool:
         deviations = list(pool.map(one, MISMATCH_SEEDS))
-    for seed, deviation in zip(MISMATCH_SEEDS, deviations):
-        print(f"step_dev_seed{seed}_pct = {deviation:.2f}")
     print(f"step_dev_pct = {max(deviations):.2f}")
+    for seed, deviation in zip(MISMATCH_SEEDS, deviations):
+        print(f"seed {seed}: step deviation {deviation:.2f} %", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- main
@@ -97,7 +99,9 @@ def main():
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1
     print(f"cpu_minutes = {cpu_minutes():.2f}")
-    print(f"wall_seconds = {time.time() - started:.0f}", file=sys.stderr)
+    if dco.GEAR_RERUNS:
+        print(f"rerun with gear: {', '.join(dco.GEAR_RERUNS)}", file=sys.stderr)
+    print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
     return 0
 
 

@@ -1,4 +1,7 @@
-* dco_stage bench: DCO at band 16, fine code 16, rest, UP and DN
+* dco_stage testbench: DCO frequency, power and proportional gain
+* ------------------------------------------------------------------------------
+* dco_stage.sp  DCO at band 16, code 16, with UP and DN held
+* ------------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supply and run
 vsupply vdd     0  {vdd}

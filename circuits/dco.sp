@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * dco.sp  Three-stage constant-gain NAND ring oscillator
 * ------------------------------------------------------------------------------
-* Not a cell: benches include this file after the dco_stage and cap_bank cells.
+* This is not a cell. Benches include it after the dco_stage and cap_bank cells.
 .subckt dco run
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7
 + fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15

@@ -18,6 +18,7 @@ COARSE_STEP = 0.5e-12       # s, first nominal sweep
 COARSE_SPAN = 8.0e-12
 EDGE = 15e-12               # s, source edge time
 SCATTER = 0.1e-12           # s, allowed spread of the path difference
+LEAD_IN = 2                 # cycles before each sweep
 MAX_STEP = 2e-12            # s, larger steps collapse the time step at the source edges
 
 
@@ -180,8 +181,13 @@ def decisions_from(time, ref, fb, early, half):
 
 
 def sweep(where, folder, name, names, shifts, skews):
-    """Run one sweep and return the pin skew and decision of each cycle."""
+    """Run one sweep and return the pin skew and decision of each cycle.
+
+    LEAD_IN cycles, well to the early side, come first and are dropped,
+    because the first decision after start-up can differ from a settled one.
+    """
     wave = f"{name}.txt"
+    skews = np.concatenate([np.full(LEAD_IN, skews[0] - 5e-12), skews])
     text, end = deck(where, names, shifts, skews, wave)
     log = ngspice.run(text, folder, name, end_time=end)
     applied = ngspice.values(log).get("applied")
@@ -199,7 +205,7 @@ def sweep(where, folder, name, names, shifts, skews):
     scatter = float(np.max(np.abs(measured - skews - path)))
     if scatter > SCATTER:
         raise waves.WaveError(f"{name}: pin skew departs from the sources by {scatter:.3g} s")
-    return skews + path, bits
+    return skews[LEAD_IN:] + path, bits[LEAD_IN:]
 
 
 def offset_samples(where, folder, seeds=SEEDS):

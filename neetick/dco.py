@@ -125,6 +125,7 @@ BAND_ZERO_PERIOD = {"tt": 235e-12, "ss": 300e-12, "ff": 190e-12}
 PERIOD_PER_BAND = 0.036
 MAX_STEP = 6e-12
 BAND_SETTLE = 3
+GEAR_RERUNS = []
 
 
 def estimated_period(process, band):
@@ -165,12 +166,12 @@ def pwl(values, holds):
 
 
 # ---------------------------------------------------------------- deck
-def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, title="dco staircase"):
+def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase"):
     """ngspice deck that steps the DCO through the points; returns (text, holds, stop time).
 
     dco_text replaces the include of circuits/dco.sp, for the mismatch runs.
-    The time step is a fortieth of the fastest band's estimated period, and
-    at most 6 ps, because trap collapsed the time step at start-up with 10 ps.
+    The time step is a fortieth of the fastest band's estimated period and
+    at most 6 ps. method is trap or gear.
     """
     if not points:
         raise DcoError("no (band, code) points to simulate")
@@ -210,7 +211,7 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, ti
               "Nloadp loadout ph0 vdd vdd pmos_lvt l=20n nfin=8",
               "cloadout loadout 0 {0.15f*wire_scale*cap_scale}", "",
               ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
-              ".options method=trap rshunt=1e9 xmu=0.4", ""]
+              f".options method={method} rshunt=1e9", ""]
 
     lines += [f".tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}",
               ".control",
@@ -243,10 +244,22 @@ def frequencies(time, ph0, holds, level):
 
 
 def simulate(where, points, folder, name="dco", dco_text=None, **options):
-    """Run one deck at the corner; return (frequency of each point in Hz, mean supply power in W)."""
+    """Run one deck at the corner; return (frequency of each point in Hz, mean supply power in W).
+
+    A deck whose trap time step collapses is run again with gear, which has
+    not collapsed on these decks (doc/failures/dco-timestep-collapse.md).
+    """
     folder = Path(folder)
     text, holds, stop = deck(where, points, dco_text=dco_text, **options)
-    log = ngspice.run(text.replace("wrdata ph0.dat", f"wrdata {name}.dat"), folder, name, end_time=stop)
+    text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
+    try:
+        log = ngspice.run(text, folder, name, end_time=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or "method=trap" not in text:
+            raise
+        GEAR_RERUNS.append(name)
+        text = text.replace("method=trap", "method=gear")
+        log = ngspice.run(text, folder, name, end_time=stop)
     current = ngspice.values(log).get("supply_current")
     if current is None or not math.isfinite(current):
         raise ngspice.SimulationError(f"{folder / name}.sp: no supply current measured")
@@ -293,7 +306,7 @@ def with_mismatch(netlist, dco_text, seed, sigma=0.010):
                     line = re.sub(rf"^\.subckt\s+{cell}", f".subckt {private}", line, flags=re.I)
                 elif re.match(r"\.ends\b", line, re.I):
                     line = f".ends {private}"
-                elif line[:1] in "Nn":
+                elif line.startswith(("N", "n")):
                     device = line.split("$")[0].rstrip()
                     line = f"{device} delvtrand={generator.gauss(0.0, sigma):.6f}"
                 shifted.append(line)

@@ -2,11 +2,14 @@
 # test_dco.py  Tests of the DCO codes and staircase figures
 # ------------------------------------------------------------------------------
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from neetick import dco
+from neetick import dco, ngspice
 
 
 # ---------------------------------------------------------------- helpers
@@ -174,7 +177,10 @@ def test_pwl_switches_only_where_the_level_changes():
 
 # ---------------------------------------------------------------- mismatch
 NETLIST = """.subckt dco_stage in out run vdd vss
+
+* ---- NAND
 Nna out in vss vss nmos_lvt l=20n nfin=2  $ a reason
+Cnx nx vss 0.15f
 .ends dco_stage
 .subckt cap_bank node vdd vss
 Ncfn vss node vss vss nmos_lvt l=40n nfin=4
@@ -196,6 +202,7 @@ def test_mismatch_gives_each_instance_its_own_draws():
     assert "run vdd vss dco_stage_xstage0" in text and "vdd vss cap_bank_xbank0" in text
     draws = [float(part.split("=")[1]) for part in text.split() if part.startswith("delvtrand=")]
     assert len(draws) == 3 and len(set(draws)) == 3
+    assert all(line.startswith("N") for line in text.split("\n") if "delvtrand" in line)
     assert all(abs(draw) < 0.06 for draw in draws)
     assert text == dco.with_mismatch(NETLIST, DCO, seed=3)
     assert text != dco.with_mismatch(NETLIST, DCO, seed=4)
@@ -204,3 +211,65 @@ def test_mismatch_gives_each_instance_its_own_draws():
 def test_mismatch_without_the_cells_fails():
     with pytest.raises(dco.DcoError):
         dco.with_mismatch(NETLIST.split(".subckt cap_bank")[0], DCO, seed=1)
+
+
+def test_band_change_settles_longer_than_a_code_change():
+    holds = dco.schedule("tt", [(3, 0), (3, 1), (4, 1)], 0.5, 3.2, 0)
+    settle = [measure_from - begin for begin, measure_from, _ in holds]
+    period = dco.estimated_period("tt", 3)
+    assert settle[0] == pytest.approx(dco.BAND_SETTLE * period)
+    assert settle[1] == pytest.approx(0.5 * period)
+    assert settle[2] == pytest.approx(dco.BAND_SETTLE * dco.estimated_period("tt", 4))
+
+
+def test_deck_without_points_fails():
+    with pytest.raises(dco.DcoError):
+        dco.deck({"header": "h", "netlist": "n", "process": "tt"}, [])
+
+
+# ---------------------------------------------------------------- bench
+def test_bench_fails_outside_signoff(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ngspice.ROOT / "benches" / "dco.py")], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "f_min_ghz" not in done.stdout
+
+
+# ---------------------------------------------------------------- gear fallback
+def fake_where(tmp_path):
+    return {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "process": "tt", "vdd": 0.7}
+
+
+def test_collapsed_trap_deck_is_rerun_with_gear(tmp_path, monkeypatch):
+    texts = []
+
+    def run(text, folder, name, end_time=None):
+        texts.append(text)
+        if len(texts) == 1:
+            raise ngspice.SimulationError("x.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-9)")
+        return "supply_current = -2e-3\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(dco.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
+    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level: [3e9] * len(holds))
+    monkeypatch.setattr(dco, "GEAR_RERUNS", [])
+    found, power = dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path, name="fallback")
+    assert "method=trap" in texts[0] and "method=gear" in texts[1]
+    assert dco.GEAR_RERUNS == ["fallback"]
+    assert found == [3e9] and power == pytest.approx(1.4e-3)
+
+
+def test_other_simulation_errors_are_not_retried(tmp_path, monkeypatch):
+    def run(text, folder, name, end_time=None):
+        raise ngspice.SimulationError("x.sp: ngspice failed (Error on line 12)")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError):
+        dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path)
+
+
+def test_missing_supply_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda text, folder, name, end_time=None: "reached = 1e-8\n")
+    with pytest.raises(ngspice.SimulationError):
+        dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path)

@@ -1,6 +1,7 @@
 * ------------------------------------------------------------------------------
 * dco_model.sp  Behavioural ring DCO with band, fine code and legs
 * ------------------------------------------------------------------------------
+
 .subckt dco_model run
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
 + fpb0 fpb1 fpb2 fpb3 fpb4 fpb5 fpb6 fpb7 fpb8 fpb9 fpb10 fpb11 fpb12 fpb13 fpb14 fpb15

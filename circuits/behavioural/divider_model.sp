@@ -1,9 +1,16 @@
 * ------------------------------------------------------------------------------
-* divider_model.sp  Behavioural counter dividing by 6, 7 or 8
+* divider_model.sp  Behavioural Johnson counter dividing by 6, 7 or 8
 * ------------------------------------------------------------------------------
 
 .subckt divider_model clk s0 s1 rst_n fb fbb vdd vss
-+ tdiv=30p tedge=20p rout=50 cin=0.5f
++ tdiv=38p tedge=20p rout=50 cin=0.5f
+
+* ---------------------------------------------------------------- timing
+* Every state node carries 1 pF, so a current of 1 A moves it 1 V/ps and each
+* latch settles with a 1 ps time constant. tlatch is the clk-to-q of one flop,
+* measured on the model, and the rest of tdiv is made up by the ramp timer.
+.param tlatch=4.5p
+.param ttimer={2*(tdiv - tedge/2 - tlatch)}
 
 * ---------------------------------------------------------------- input loads
 Cin_clk clk   vss {cin}
@@ -11,39 +18,77 @@ Cin_s0  s0    vss {cin}
 Cin_s1  s1    vss {cin}
 Cin_rst rst_n vss {cin}
 
-* ---------------------------------------------------------------- input sense
-* The clock is sensed at the time point after it crosses half supply, so the
-* deck's maximum step is the resolution of every fb edge.
-Bmid mid 0 v = 0.5*(v(vdd) + v(vss))
-asense [%vd(clk mid) %vd(s0 mid) %vd(s1 mid) %vd(rst_n mid)] [clkd s0d s1d rstnd] sense
-.model sense adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12
-ainv rstnd rstd hold
-.model hold d_inverter rise_delay=1e-12 fall_delay=1e-12 input_load=0
+* ---------------------------------------------------------------- input levels
+* Levels run from 0 to 1 across 20 mV around half supply.
+* The slaves open at 0.65 of the supply, after every master has closed at half
+* supply, so a slave output can never race through the next master.
+Bclk   clkl  0 v = 0.5 + 0.5*tanh((v(clk,vss) - 0.5*v(vdd,vss))/10m)
+Bopen  open  0 v = 0.5 + 0.5*tanh((v(clk,vss) - 0.65*v(vdd,vss))/10m)
+Bs0    s0l   0 v = 0.5 + 0.5*tanh((v(s0,vss) - 0.5*v(vdd,vss))/10m)
+Bs1    s1l   0 v = 0.5 + 0.5*tanh((v(s1,vss) - 0.5*v(vdd,vss))/10m)
+Breset clear 0 v = 0.5 - 0.5*tanh((v(rst_n,vss) - 0.5*v(vdd,vss))/10m)
 
-* ---------------------------------------------------------------- counter
-* Count c runs 0 to N-1 from reset, so fb first rises on the Nth clock edge
-* after rst_n is released and stays high for N/2 edges (3 of 7 at ratio 7).
-* Table order: inputs c0 c1 c2 s0 s1 fb as bits 0 to 5, outputs c0 c1 c2 fb.
-anext [c0 c1 c2 s0d s1d fbq] [n0 n1 n2 fbn] next
-.model next d_genlut rise_delay=[1e-12] fall_delay=[1e-12] input_load=[0]
-+ table_values="1010100010101000101010101010101010101000101010001010101010101010011000000110010001100110011001100110000001100100011001100110011000011000000111000001111000011110000110000001110000011110000111100000011100000011000000010000000111011111110111111110111111101111"
+* ---------------------------------------------------------------- feedback gate
+* d1 = not((q3 or s1) and (q4 or e)), e high only for s1 s0 = 00
+Bsel  sel 0 v = (1 - v(s1l))*(1 - v(s0l))
+Bd1   d1  0 v = 1 - (v(q3) + v(s1l) - v(q3)*v(s1l))*(v(q4) + v(sel) - v(q4)*v(sel))
+Bmark mark 0 v = (1 - v(q2))*v(q3)
 
-ac0 n0  clkd null rstd c0  c0b  count
-ac1 n1  clkd null rstd c1  c1b  count
-ac2 n2  clkd null rstd c2  c2b  count
-afb fbn clkd null rstd fbq fbqb output
-.model count d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
-+ rise_delay=1e-12 fall_delay=1e-12 data_load=0 clk_load=0 set_load=0 reset_load=0
-* The clock-to-output delay is taken up here, less half an output edge.
-.model output d_dff clk_delay={tdiv - tedge/2 - 1e-12} set_delay=1e-12 reset_delay=1e-12
-+ rise_delay=1e-12 fall_delay=1e-12 data_load=0 clk_load=0 set_load=0 reset_load=0
+* ---------------------------------------------------------------- counter flops
+* Master follows d while clk is low, slave follows master while clk is high,
+* and rst_n low forces both to the reset state 0001.
+Bm1 0 m1 i = (1 - v(clear))*(1 - v(clkl))*(v(d1) - v(m1)) - v(clear)*v(m1)
+Bq1 0 q1 i = (1 - v(clear))*v(open)*(v(m1) - v(q1)) - v(clear)*v(q1)
+Bm2 0 m2 i = (1 - v(clear))*(1 - v(clkl))*(v(q1) - v(m2)) - v(clear)*v(m2)
+Bq2 0 q2 i = (1 - v(clear))*v(open)*(v(m2) - v(q2)) - v(clear)*v(q2)
+Bm3 0 m3 i = (1 - v(clear))*(1 - v(clkl))*(v(q2) - v(m3)) - v(clear)*v(m3)
+Bq3 0 q3 i = (1 - v(clear))*v(open)*(v(m3) - v(q3)) - v(clear)*v(q3)
+Bm4 0 m4 i = (1 - v(clear))*(1 - v(clkl))*(v(q3) - v(m4)) + v(clear)*(1 - v(m4))
+Bq4 0 q4 i = (1 - v(clear))*v(open)*(v(m4) - v(q4)) + v(clear)*(1 - v(q4))
+
+* ---------------------------------------------------------------- output flop
+Bm5 0 m5 i = (1 - v(clear))*(1 - v(clkl))*(v(mark) - v(m5)) - v(clear)*v(m5)
+Bq5 0 q5 i = (1 - v(clear))*v(open)*(v(m5) - v(q5)) - v(clear)*v(q5)
+
+Cm1 m1 0 1p
+Cq1 q1 0 1p
+Cm2 m2 0 1p
+Cq2 q2 0 1p
+Cm3 m3 0 1p
+Cq3 q3 0 1p
+Cm4 m4 0 1p
+Cq4 q4 0 1p
+Cm5 m5 0 1p
+Cq5 q5 0 1p
+Rm1 m1 0 1t
+Rq1 q1 0 1t
+Rm2 m2 0 1t
+Rq2 q2 0 1t
+Rm3 m3 0 1t
+Rq3 q3 0 1t
+Rm4 m4 0 1t
+Rq4 q4 0 1t
+Rm5 m5 0 1t
+Rq5 q5 0 1t
+
+* ---------------------------------------------------------------- delay timer
+* The timer ramps between 0 and 1 in ttimer and switches at 0.5, so both fb
+* edges are delayed by ttimer/2. fb is high for a whole clk period, which is
+* far longer than the ramp.
+Btimer 0 timer i = {1p/ttimer}*(v(q5)*min(1, 20*(1 - v(timer)))
++ - (1 - v(q5))*min(1, 20*v(timer)))
+Ctimer timer 0 1p
+Rtimer timer 0 1t
+Bswitch switch 0 v = 0.5 + 0.5*tanh(50*(v(timer) - 0.5))
 
 * ---------------------------------------------------------------- outputs
-aout [fbq fbqb] [fbn_a fbbn_a] ramp
-.model ramp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=0
-+ t_rise={tedge} t_fall={tedge}
-Bfb  fbs  vss v = v(fbn_a)*v(vdd,vss)
-Bfbb fbbs vss v = v(fbbn_a)*v(vdd,vss)
+* Linear edges of tedge, with fbb the exact complement of fb
+Bramp 0 ramp i = {1p/tedge}*(v(switch)*min(1, 20*(1 - v(ramp)))
++ - (1 - v(switch))*min(1, 20*v(ramp)))
+Cramp ramp 0 1p
+Rramp ramp 0 1t
+Bfb  fbs  vss v = v(ramp)*v(vdd,vss)
+Bfbb fbbs vss v = (1 - v(ramp))*v(vdd,vss)
 Rfb  fbs  fb  {rout}
 Rfbb fbbs fbb {rout}
 

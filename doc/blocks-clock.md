@@ -40,9 +40,15 @@ The divider is not self-correcting from an arbitrary state in divide by 8, as is
 
 The figures below come from the schematic, in the divider testbench at each corner. The clock is a pulse with 40 ps ramps through 400 ohm, rst_n, s0 and s1 come through line drivers, and fb and fbb are loaded with inverters standing for the PFD and BBPD inputs. A ratio passes at a frequency when fb stays low in reset and its k-th rise comes between the kN-th and the next rising clk edge after release, for the first two divided periods.
 
-RESULTS_DIVIDER
+Every select code divided correctly at 3.2 GHz at every corner, and codes 00, 01 and 10 also at 2.0 and 4.5 GHz. The first fb edge followed clk edge 6, 7 or 8 for ratios 6, 7 and 8. Power is taken from the divider supply at 3.2 GHz and divide by 8 over one whole divided period, and it includes the fb and fbb loads. The highest frequency is found in 1 GHz steps above 4.5 GHz with divide by 7, so it is a lower bound within 1 GHz. Skew is fb minus fbb at half supply, for the rising and the falling edge of fb. The remaining figures are listed below.
 
-Power is taken from the divider supply at 3.2 GHz and divide by 8 over one whole divided period, and it includes the fb and fbb loads. The highest frequency is found in 1 GHz steps above 4.5 GHz with divide by 7, so it is a lower bound within 1 GHz.
+| Corner | Highest clk (GHz) | clk to fb (ps) | Skew rise, fall (ps) | fb high (ps) | Power (uW) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 19.5 | 38 | -1.4, -1.5 | 319 | 8.5 |
+| ss_0p665v_125c | 11.5 | 53 | -2.3, -2.4 | 324 | 8.3 |
+| ff_0p735v_m40c | 30.5 or more | 29 | -0.8, -1.0 | 316 | 9.3 |
+
+The power is well inside the 0.6 mW budget of the architecture.
 
 ## 2. Line driver
 
@@ -86,8 +92,24 @@ The figures below come from the schematic, in the out_buffer testbench. The inpu
 
 The power is well inside the 0.6 mW budget of the architecture. Duty cycle is at the output for an input of exactly 50%.
 
-## 5. Runs not done
+## 5. Doubled wire load
 
-The following runs were not made. No block here was run with doubled wire load (wire_scale = 2), and none was run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). The loads on fb, fbb, ref and the code lines are the stated inverter equivalents, not the PFD, BBPD, DCO stage and logic cells. The highest divider frequency at ff_0p735v_m40c is at the top of the search, so it is a lower bound.
+Each block was run once at ss_0p665v_125c with doubled wire load (wire_scale = 2), the layout step for the analog blocks. The figures below come from the schematic with that load.
+
+| Block | Figure | wire_scale = 1 | wire_scale = 2 |
+|---|---|---|---|
+| divider | highest clk (GHz) | 11.5 | 7.5 |
+| divider | clk to fb (ps) | 53 | 73 |
+| divider | skew rise, fall (ps) | -2.3, -2.4 | -3.6, -4.2 |
+| divider | power (uW) | 8.3 | 12.2 |
+| line_driver | run delay (ps) | 110 | 128 |
+| ref_buffer | rise, fall (ps) | 21, 17 | 35, 27 |
+| out_buffer | rise, fall (ps) | 32, 24 | 32, 24 |
+
+Every divider ratio still divided at 2.0, 3.2 and 4.5 GHz, and the first fb edge still followed clk edge N. The ref rise time of 35 ps is the largest change. The output stage of the reference buffer can be raised from 6 to 8 fins if the BBPD needs a sharper clock.
+
+## 6. Runs not done
+
+The doubled wire load was run at the slow corner only, and no block was run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). The loads on fb, fbb, ref and the code lines are the stated inverter equivalents, not the PFD, BBPD, DCO stage and logic cells. The highest divider frequency at ff_0p735v_m40c is at the top of the search, so it is a lower bound.
 
 The divider bench sets the ngspice option rshunt to 1 Gohm, because its operating point does not converge at ff_0p735v_m40c without it. A deck that contains the divider at that corner will need the same option.

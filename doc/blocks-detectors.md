@@ -91,7 +91,7 @@ The PFD and bbpd together draw about 9 µW at 400 MHz at typical, against a budg
 
 ## 3. Mismatch offset
 
-neetick/bbpd.py measures the offset that threshold mismatch adds. `offset_samples(where, folder, seeds)` runs at the corner that signoff sets. Two nominal sweeps find the threshold, in 0.5 ps steps over ±8 ps and then in 0.1 ps steps around the flip. Then for each seed every device in the bbpd cell gets delvtrand from a normal draw of σ = 10 mV seeded by the seed, and one transient at 400 MHz sweeps the skew up in 0.1 ps steps over ±1 ps around the nominal threshold, which is about ±4σ. A sample that does not flip there is swept again over ±3 ps. The decision is read just before the next rising edge of ref. The pin skew is the source skew plus the path difference, which is measured from the waves and must hold to within 0.1 ps. `three_sigma(offsets)` returns |mean| + 3σ.
+neetick/bbpd.py measures the offset that threshold mismatch adds. `offset_samples(where, folder, seeds)` runs at the corner that signoff sets. Two nominal sweeps find the threshold, in 0.5 ps steps over ±8 ps and then in 0.1 ps steps around the flip. Then for each seed every device in the bbpd cell gets delvtrand from a normal draw of σ = 10 mV seeded by the seed, and one transient at 400 MHz sweeps the skew up in 0.1 ps steps over ±1 ps around the nominal threshold, which is about ±4σ. A sample that does not flip there is swept again over ±3 ps. Two lead-in cycles 5 ps to the early side start every sweep and are not counted. The decision is read just before the next rising edge of ref. The pin skew is the source skew plus the path difference, which is measured from the waves and must hold to within 0.1 ps. `three_sigma(offsets)` returns |mean| + 3σ.
 
 delvtrand is an instance parameter of the kit's BSIM-CMG model and is set with `alter` before the transient. The sweep reads the first device's value back and fails if it was not applied. A DC check on one 4-fin nmos_lvt with the TT models at 27 °C (Vgs = 0.35 V, Vds = 0.7 V) gave 26.5 µA nominal, 29.9 µA at delvtrand = +10 mV and 23.3 µA at −10 mV, so a positive delvtrand lowers the threshold.
 
@@ -99,12 +99,12 @@ The 30-sample results at tt_0p70v_25c (seeds 1 to 30, schematic) are given below
 
 | Figure | 0.1 ps steps | 0.02 ps steps | Unit |
 |---|---|---|---|
-| mean | MC_MEAN | −1.333 | ps |
-| σ | MC_SIGMA | 0.245 | ps |
-| three_sigma, abs(mean) + 3σ | MC_THREE | 2.07 | ps |
-| CPU time, one core | MC_MINUTES | 13.7 | min |
+| mean | −1.346 | −1.333 | ps |
+| σ | 0.261 | 0.245 | ps |
+| three_sigma, abs(mean) + 3σ | 2.13 | 2.07 | ps |
+| CPU time, one core | 8.0 | 13.7 | min |
 
-The mean holds the systematic offset of the nominal circuit (−1.30 ps in the bbpd bench). The loop run at nominal already sees that part, so three_sigma counts it twice. The mismatch part alone, 3σ, is about 0.74 ps, inside the 2 ps budget line for mismatch.
+The mean holds the systematic offset of the nominal circuit (−1.30 ps in the bbpd bench). The loop run at nominal already sees that part, so three_sigma counts it twice. The mismatch part alone, 3σ, is 0.74 to 0.78 ps, inside the 2 ps budget line for mismatch. The two runs agree to within 0.05 ps on 29 of the 30 seeds. Seed 5 gave −1.69 ps with 0.1 ps steps and −1.45 ps with 0.02 ps steps, where its sweep began at −1.50 ps. The first decision after start-up can differ from a settled one, which is the likely cause. Every sweep now begins with two lead-in cycles 5 ps to the early side, which moved no seed of the 0.1 ps run by more than 0.005 ps.
 
 ## 4. Running
 

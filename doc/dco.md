@@ -52,7 +52,7 @@ The NAND has 2 × 128 fins in its series pull-down and 64 fins in each pull-up d
 
 The resistances are V/I at vdd/2 across each device stack with its gates fully on, from one DC run of the typical model at 25 °C and 0.70 V (tools/size_dco_legs.py). At rest, with the DN leg on and every fine leg off, the pull-down measures 106.26 Ω and the pull-up 158.24 Ω, so R0 = 264.50 Ω and ΔR = 0.5166 Ω.
 
-The one-fin two-device stacks measure as below in the same run.
+The one-fin two-device stacks measure as below under the same conditions.
 
 | Length (nm) | 20 | 40 | 60 | 80 |
 |---|---:|---:|---:|---:|
@@ -63,49 +63,49 @@ A stack does not act in the ring as its DC resistance says, because the ring edg
 
 ### 3.3 Leg by leg
 
-The recurrence gives every step T0/512, which is 0.720 ps at band 16 of the typical corner (T0 = 368.48 ps). The table below lists the numbers behind each half-leg and the period step it gave in the band-16 staircase of the dco bench at tt_0p70v_25c, wire_scale 1. The 31 steps took 5.75% off the period, and their mean was 0.684 ps.
+The recurrence gives every step T0/512, which is 0.725 ps at band 16 of the typical corner (T0 = 371.15 ps). The table below lists the numbers behind each half-leg and the period step it gave in the band-16 staircase of the dco bench at tt_0p70v_25c, wire_scale 1. The 31 steps took 5.72% off the period, and their mean was 0.685 ps, which is 0.58 ps at 3.2 GHz.
 
 | Step | Half-leg | R before (Ω) | r target (Ω) | Length (nm) | Measured step (ps) | From band mean |
 |---:|:---|---:|---:|---:|---:|---:|
-| 1 | N0 | 106.26 | 25292 | 65.7 | 0.695 | +1.7% |
-| 2 | P0 | 158.24 | 38804 | 63.5 | 0.727 | +6.3% |
-| 3 | N1 | 105.75 | 25181 | 65.2 | 0.676 | −1.1% |
-| 4 | P1 | 157.72 | 38744 | 63.4 | 0.717 | +4.9% |
-| 5 | N2 | 105.23 | 25069 | 64.7 | 0.687 | +0.5% |
-| 6 | P2 | 157.20 | 38685 | 63.2 | 0.700 | +2.4% |
-| 7 | N3 | 104.71 | 24958 | 64.2 | 0.703 | +2.9% |
-| 8 | P3 | 156.69 | 38626 | 63.1 | 0.699 | +2.2% |
-| 9 | N4 | 104.20 | 24846 | 63.7 | 0.684 | +0.1% |
-| 10 | P4 | 156.17 | 38567 | 63.0 | 0.708 | +3.6% |
-| 11 | N5 | 103.68 | 24734 | 63.2 | 0.664 | −2.8% |
-| 12 | P5 | 155.66 | 38508 | 62.8 | 0.703 | +2.9% |
-| 13 | N6 | 103.16 | 24623 | 62.7 | 0.681 | −0.3% |
-| 14 | P6 | 155.14 | 38450 | 62.7 | 0.692 | +1.3% |
-| 15 | N7 | 102.65 | 24511 | 62.2 | 0.687 | +0.5% |
-| 16 | P7 | 154.62 | 38391 | 62.5 | 0.674 | −1.3% |
-| 17 | N8 | 102.13 | 24400 | 61.7 | 0.685 | +0.2% |
-| 18 | P8 | 154.11 | 38334 | 62.4 | 0.689 | +0.7% |
-| 19 | N9 | 101.61 | 24288 | 61.2 | 0.668 | −2.3% |
-| 20 | P9 | 153.59 | 38276 | 62.3 | 0.690 | +0.9% |
-| 21 | N10 | 101.10 | 24177 | 60.6 | 0.668 | −2.3% |
-| 22 | P10 | 153.07 | 38219 | 62.1 | 0.675 | −1.2% |
-| 23 | N11 | 100.58 | 24065 | 60.1 | 0.676 | −1.2% |
-| 24 | P11 | 152.56 | 38161 | 62.0 | 0.660 | −3.4% |
-| 25 | N12 | 100.06 | 23954 | 59.6 | 0.669 | −2.1% |
-| 26 | P12 | 152.04 | 38105 | 61.8 | 0.684 | +0.1% |
-| 27 | N13 | 99.55 | 23842 | 59.1 | 0.663 | −2.9% |
-| 28 | P13 | 151.52 | 38048 | 61.7 | 0.661 | −3.2% |
-| 29 | N14 | 99.03 | 23731 | 58.6 | 0.666 | −2.6% |
-| 30 | P14 | 151.01 | 37992 | 61.6 | 0.659 | −3.5% |
-| 31 | N15 | 98.51 | 23619 | 58.1 | 0.677 | −0.9% |
+| 1 | N0 | 106.26 | 25292 | 65.7 | 0.712 | +4.0% |
+| 2 | P0 | 158.24 | 38804 | 63.5 | 0.697 | +1.7% |
+| 3 | N1 | 105.75 | 25181 | 65.2 | 0.711 | +3.8% |
+| 4 | P1 | 157.72 | 38744 | 63.4 | 0.701 | +2.4% |
+| 5 | N2 | 105.23 | 25069 | 64.7 | 0.690 | +0.8% |
+| 6 | P2 | 157.20 | 38685 | 63.2 | 0.719 | +5.0% |
+| 7 | N3 | 104.71 | 24958 | 64.2 | 0.692 | +1.0% |
+| 8 | P3 | 156.69 | 38626 | 63.1 | 0.697 | +1.9% |
+| 9 | N4 | 104.20 | 24846 | 63.7 | 0.684 | −0.1% |
+| 10 | P4 | 156.17 | 38567 | 63.0 | 0.710 | +3.7% |
+| 11 | N5 | 103.68 | 24734 | 63.2 | 0.672 | −1.9% |
+| 12 | P5 | 155.66 | 38508 | 62.8 | 0.707 | +3.2% |
+| 13 | N6 | 103.16 | 24623 | 62.7 | 0.679 | −0.8% |
+| 14 | P6 | 155.14 | 38450 | 62.7 | 0.696 | +1.7% |
+| 15 | N7 | 102.65 | 24511 | 62.2 | 0.676 | −1.2% |
+| 16 | P7 | 154.62 | 38391 | 62.5 | 0.687 | +0.3% |
+| 17 | N8 | 102.13 | 24400 | 61.7 | 0.677 | −1.1% |
+| 18 | P8 | 154.11 | 38334 | 62.4 | 0.692 | +1.0% |
+| 19 | N9 | 101.61 | 24288 | 61.2 | 0.661 | −3.5% |
+| 20 | P9 | 153.59 | 38276 | 62.3 | 0.693 | +1.3% |
+| 21 | N10 | 101.10 | 24177 | 60.6 | 0.678 | −0.9% |
+| 22 | P10 | 153.07 | 38219 | 62.1 | 0.676 | −1.3% |
+| 23 | N11 | 100.58 | 24065 | 60.1 | 0.665 | −2.8% |
+| 24 | P11 | 152.56 | 38161 | 62.0 | 0.679 | −0.9% |
+| 25 | N12 | 100.06 | 23954 | 59.6 | 0.675 | −1.4% |
+| 26 | P12 | 152.04 | 38105 | 61.8 | 0.667 | −2.6% |
+| 27 | N13 | 99.55 | 23842 | 59.1 | 0.672 | −1.8% |
+| 28 | P13 | 151.52 | 38048 | 61.7 | 0.662 | −3.3% |
+| 29 | N14 | 99.03 | 23731 | 58.6 | 0.669 | −2.3% |
+| 30 | P14 | 151.01 | 37992 | 61.6 | 0.672 | −1.8% |
+| 31 | N15 | 98.51 | 23619 | 58.1 | 0.657 | −4.0% |
 
-The steps fall by about 5% along the ladder, so the tilts overcorrect a little. A smaller tilt would flatten them, but the deviation is well inside the specification's ±20%.
+The steps fall by about 6% along the ladder, so the tilts overcorrect a little. A smaller tilt would flatten them, but the deviation is well inside the specification's ±20%.
 
 ## 4. Proportional legs
 
 Each half of the UP and DN legs is a data device over a switch, both 20 nm, with 19 fins on the pull-down side and 17 on the pull-up side. That makes each half 0.149 of its side of the NAND, so one leg is 13% of the rest conductance, which counts the DN leg as on. The UP leg raises the frequency by Kp and the DN leg, which conducts at rest and turns off while dn is high, lowers it by Kp.
 
-The static shifts below come from the dco_stage bench (band 16, fine code 16, each leg held on for 7 ns).
+The static shifts below come from the dco_stage bench run by signoff sim (band 16, fine code 16, each leg held on for 7 ns).
 
 | Run | Frequency (GHz) | Kp up | Kp down |
 |---|---:|---:|---:|
@@ -138,13 +138,15 @@ The bank's off-state capacitance is large. With every bit off the ring runs at 4
 
 ### 5.3 Band placement
 
-The band step was set by the overlap at the slow corner and the lowest frequency at the fast corner. The fine range is smallest at ss (about 5.4%), so the band-0 to band-1 step must stay below about 4.7% there for 4 codes of overlap. With that step the bank reaches a period ratio of about 2.1 at tt, and band 31 at code 0 must stay below 2.4 GHz at ff. Together these place 3.2 GHz at about band 10 at the typical corner (3.05 GHz at band 12, code 16), below the 12 to 20 that was aimed for. The reach is then:
+The band step was set by the overlap at the slow corner and by the lowest frequency at the fast corner. The fine range is smallest at ss (5.3 to 5.4% of the period), so the step from band 0 to band 1 must stay below about 4.7% there for 4 codes of overlap. With the step chosen, band 31 at code 0 reaches 2.33 GHz at ff, and the bank's period ratio from band 0 to band 31 is 2.1 at tt. Together these place 3.2 GHz near band 10 at the typical corner, below the 12 to 20 that was aimed for. The period step from band 0 to band 1, which sets the least overlap, is listed below with the band that holds 3.2 GHz at code 16.
 
-| Run | 3.2 GHz at |
-|---|---|
-| ss_0p665v_125c | band 2 to 3 |
-| tt_0p70v_25c | band 10 |
-| ff_0p735v_m40c | band 16 to 17 |
+| Run | Band 0 to 1 step | Fine range at band 0 | 3.2 GHz at |
+|---|---:|---:|---|
+| tt_0p70v_25c | 3.95% | 5.93% | band 10 |
+| ss_0p665v_125c | 3.78% | 5.43% | band 2 |
+| ff_0p735v_m40c | 4.39% | 6.57% | band 16 to 17 |
+
+At every corner the band step stays below the 5.6% bound for ΔC and below what that corner's fine range allows for 4 codes of overlap. It shrinks toward band 31, so bands 0 and 1 set the least overlap.
 
 ## 6. Loads and wire estimates
 
@@ -156,36 +158,49 @@ Wire capacitance is estimated at 0.2 fF/µm and scaled by wire_scale and cap_sca
 
 ### 7.1 dco bench
 
-The dco bench (benches/dco.py) gave the figures below, from the schematic.
+The dco bench (benches/dco.py) gave the figures below, from the schematic. The configuration has no [[bench]] entry for it yet, so it was started by hand with the SIGNOFF_ variables set as signoff sets them, with a header that holds the kit's model file, the corner's temperature, vdd and parameters, and reltol=1e-4. The CPU minutes were taken on a shared, loaded machine.
 
 | Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 2.042 | 4.619 | 10.6 | 6.6 | 5.1 |
-| ss_0p665v_125c | 1.657 | 3.596 | 9.7 | 6.1 | 6.0 |
-| ff_0p735v_m40c | FF_MIN | FF_MAX | FF_OVL | FF_DEV | FF_CPU |
-| tt_0p70v_25c, wire_scale 2 | W2_MIN | W2_MAX | W2_OVL | W2_DEV | W2_CPU |
+| tt_0p70v_25c | 2.032 | 4.548 | 10.9 | 7.5 | 7.0 |
+| ss_0p665v_125c | 1.650 | 3.549 | 10.0 | 7.6 | 7.8 |
+| ff_0p735v_m40c | 2.326 | 5.607 | 11.0 | 7.2 | 8.5 |
+| tt_0p70v_25c, wire_scale 2 | 2.009 | 4.407 | 9.9 | 13.6 | 5.2 |
 
-The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. The ends of the band range are below.
+The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. With doubled wire load the worst staircase is band 0, where the pull-up steps (0.399 ps on average) fall 10% below the pull-down steps (0.435 ps), against 0.445 and 0.449 ps with wire_scale 1. The cause of that shift has not been traced. The ends of the band range are below.
 
 | Run | Band 0, code 31 (GHz) | Band 31, code 0 (GHz) | Band 16, code 16 (GHz) |
 |---|---:|---:|---:|
-| tt_0p70v_25c | 4.619 | 2.042 | 2.798 |
-| ss_0p665v_125c | 3.596 | 1.657 | 2.234 |
-| ff_0p735v_m40c | FF_MAX | FF_MIN | FF_B16 |
+| tt_0p70v_25c | 4.548 | 2.032 | 2.778 |
+| ss_0p665v_125c | 3.549 | 1.650 | 2.220 |
+| ff_0p735v_m40c | 5.607 | 2.326 | 3.262 |
 
 ### 7.2 Mismatch
 
-The mismatch mode of the dco bench draws every device's delvtrand from a normal distribution of 10 mV σ, with eight fixed seeds, and runs the band-16 staircase for each. A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). The worst step deviation over the eight seeds was MM_DEV% at tt_0p70v_25c (MM_CPU CPU minutes).
+The mismatch mode of the dco bench draws every device's delvtrand from a normal distribution of 10 mV σ, with eight fixed seeds, and runs the band-16 staircase for each. A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). The worst step deviation over the eight seeds was 9.07% (seed 5) at tt_0p70v_25c, against 5.03% for the same staircase without mismatch, and the run took 7.1 CPU minutes. The eight seeds gave between 6.06% and 9.07%.
 
 ### 7.3 Power
 
-The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load. It was 1.342 mW at 2.778 GHz at tt_0p70v_25c, 0.865 mW at ss_0p665v_125c and 2.122 mW at ff_0p735v_m40c. POWER_32 The budget is 2.5 mW.
+The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load. It was 1.342 mW at 2.778 GHz at tt_0p70v_25c, 0.865 mW at ss_0p665v_125c and 2.122 mW at ff_0p735v_m40c. At 3.2 GHz (3.208 GHz at band 10, code 16) a hand run of neetick.dco.simulate at tt_0p70v_25c read 1.353 mW with the same load. The budget is 2.5 mW.
+
+### 7.4 Crossings
+
+The dco_stage bench was run once, outside CI, at the crossings that the specification's ranges allow. The ring started and both proportional legs held their gain at each of them, as listed below (signoff sim, band 16, code 16).
+
+| Run | Frequency (GHz) | Kp up | Kp down | Power (mW) |
+|---|---:|---:|---:|---:|
+| ss_0p665v_125c at −40 °C | 2.616 | 0.129 | 0.128 | 0.937 |
+| ff_0p735v_m40c at 125 °C and 0.665 V | 2.596 | 0.129 | 0.128 | 1.407 |
+| ss_0p665v_125c with cap_scale 0.8 | 2.238 | 0.131 | 0.130 | 0.864 |
+| ff_0p735v_m40c with cap_scale 1.2 | 3.248 | 0.128 | 0.127 | 2.123 |
+
+The dco bench was not run at the crossings. Each crossing is slower than ff_0p735v_m40c and faster than ss_0p665v_125c, and cap_scale reaches only the wire and local-net estimates, so f_min_ghz and f_max_ghz are bounded by the two corners.
 
 ## 8. Benches
 
-The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources through 1 kΩ, starts the ring with run, and then holds UP and DN high in turn. It prints freq_ghz, power_mw, kp_up and kp_down, and its last measure lies near the end of the run.
+The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources through 1 kΩ, starts the ring with run, and then holds UP and DN high in turn. It prints freq_ghz, power_mw, kp_up and kp_dn, and its last measure lies near the end of the run.
 
-The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 8, 16, 24 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles. The decks run three at a time. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead.
+The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 8, 16, 24 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles. The decks run three at a time. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
 
 The figures are defined in neetick/dco.py as follows:
 
@@ -193,10 +208,11 @@ The figures are defined in neetick/dco.py as follows:
 - overlap_codes is the least, over every pair of bands k and k+1, of (f(k+1, 31) − f(k, 0)) divided by the mean step (f(k, 31) − f(k, 0))/31 of band k. A value of 4 means that the slower band's code-31 frequency lies 4 of the faster band's mean steps above the faster band's code-0 frequency.
 - step_dev_pct is the largest deviation of one period step T(k) − T(k+1) from the mean step of its band, over the staircases, in percent.
 
-The DCO decks need three simulator settings. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks damp trapezoidal integration with `xmu=0.4` and cap the step at 6 ps, because plain trap collapsed its time step in a long ff deck (doc/failures/dco-timestep-collapse.md). The damping reads the frequency high by about 1.5% at band 0 and 0.5% at band 31 against plain trap at tt, and it leaves the fine steps and the overlap as they were.
+The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a fortieth of the fastest band's period and at most 6 ps, and a deck whose time step collapses is run again with gear and named on stderr (doc/failures/dco-timestep-collapse.md). At ff_0p735v_m40c two of the three decks needed gear, which reads the frequency about 0.15% lower than trap and leaves the fine steps and the overlap as they were.
 
 ## 9. Open items
 
 - 3.2 GHz sits near band 10 at the typical corner, not 12 to 20 (section 5.3).
-- The crossings run (slow and cold, fast and hot at low supply, passives against transistors) has not been run.
+- The dco bench (range, overlap and steps) has not been run at the crossings, only the dco_stage bench (section 7.4).
+- At ff_0p735v_m40c the dco bench takes 8.5 CPU minutes, close to the 10 of the CPU budget, because two of its decks fall back to gear.
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.

@@ -2,15 +2,8 @@
 
 ## Cause
 
-loop_behavioural at typical hung in the first nanoseconds of the transient with a stand-in logic module whose output was one 56-bit vector (out_vec[55:0]). The Icarus shim of ngspice 45 (ivlng) keeps each port's value in one 32-bit word. For a wider port the bit mask starts below the highest changed bit, so the loop that hands changed bits to d_cosim never ends once a bit of the low word changes. A module whose changing bits all lay above bit 31 ran, which hid the fault in the first tests.
+loop_behavioural at typical hung in the first nanoseconds of the transient with a scratch logic module whose output was one 56-bit vector (out_vec[55:0]). The Icarus shim of ngspice 45 (ivlng) keeps each port's value in one 32-bit word. For a wider port the bit mask starts below the highest changed bit, so the loop that hands changed bits to d_cosim never ends once a bit of the low word changes. A module whose changing bits all lay above bit 31 ran, which hid the fault in the first tests.
 
 ## Fix
 
-The output is split into two ports of 28 bits, declared high half first:
-
-```
-output wire [55:28] out_hi,
-output wire [27:0]  out_lo
-```
-
-d_cosim lists each port most significant bit first and the ports in declaration order, so the deck's list (o55 down to o0) is unchanged. With the split ports the same deck ran past the logic's first outputs. The cosim wrapper must use ports of at most 32 bits for the same reason.
+The scratch logic was split into two ports of 28 bits, and the deck then ran past the logic's first outputs. The cosim wrapper splits its output the same way (out_vec_low[0:31] and out_vec_high[32:55]) with ascending ranges, so the deck lists the logic's inputs and outputs in bit order, in_vec[0] (ref) and o0 first.

@@ -2,8 +2,8 @@
 
 ## Cause
 
-With the maximum step set to a fortieth of the band period, the deck for bands 22 to 31 of the dco bench ran with 10.5 ps and stopped at 1.4 ns with "Timestep too small" on node run (typical corner). Capping the step at 6 ps cured that deck, but the deck for bands 0 to 10 at ff_0p735v_m40c then stopped the same way at 6.6 ns with a 4.75 ps step. A 10 fF capacitor on run, or a 100 Ω run source, only moved the failure to another time, so the collapse is a convergence failure of plain trapezoidal integration rather than a property of the run input.
+With the maximum step set to a fortieth of the band period, the deck for bands 22 to 31 of the dco bench ran with 10.5 ps and stopped at 1.4 ns with "Timestep too small" on node run (typical corner). Capping the step at 6 ps cured that deck, but the deck for bands 0 to 10 at ff_0p735v_m40c then stopped the same way at 6.6 ns with a 4.75 ps step. A 10 fF capacitor on run, or a 100 Ω run source, only moved the failure to another time. Trap damped with `xmu=0.4` passed that piece but failed the whole ff deck at 24 ns, and it read the frequency 0.43% high. The collapse is a convergence failure of trapezoidal integration in these decks rather than a property of the run input.
 
 ## Fix
 
-The dco bench decks damp the trapezoidal rule slightly with `xmu=0.4` and cap the maximum step at 6 ps. The failing ff deck then ran to its end. Damping biases the frequency upward (on a 30 ns piece of the ss deck for bands 22 to 31, `xmu=0.3` raised it by 1.0% at 6 ps and 0.5% at 3 ps), while plain trap at 6 ps agreed with plain trap at 2 ps within 0.04%, and the fine steps kept their pattern in every case. Gear integration also ran, at 1.6 times the CPU time of trap.
+The dco bench decks run trap with a maximum step of a fortieth of the fastest band's period and at most 6 ps. A deck whose time step collapses is run once more with gear, and the bench names it on stderr. On a 30 ns piece of the ss deck for bands 22 to 31, plain trap at 6 ps agreed with trap at 2 ps within 0.04%, and gear at 6 ps read 0.15% low with the same pattern of fine steps. Gear for every deck was tried too, but it cost 8.3 CPU minutes at tt against 5 to 6 for trap, and with a 10 ps step it cost 11.3 minutes at ff. The dco_stage deck is short, keeps trap and has run at every corner.
