@@ -17,7 +17,8 @@ STAIRCASE_BANDS = (0, 8, 16, 24, 31)
 GROUPS = ((0, 10), (11, 21), (22, 31))
 MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 MISMATCH_BAND = 16
-PROCESSES = 3
+# signoff already runs the corners side by side on every core
+PROCESSES = 1
 
 
 # ---------------------------------------------------------------- points

@@ -114,14 +114,14 @@ N5xp   x5    rst_n vdd vdd pmos_lvt l=20n nfin=1  $ reset, agrees with d low
 * ------------------------------------------------------------------ complementary outputs
 * The always-on transmission gate matches the delay of the extra inverter in
 * the fbb path, so fb and fbb switch together.
-Ntgn   z5_t  vdd   z5  vss nmos_lvt l=20n nfin=1  $ matches inverter below
-Ntgp   z5_t  vss   z5  vdd pmos_lvt l=20n nfin=1  $ matches inverter below
-Nivn   q5    z5    vss vss nmos_lvt l=20n nfin=1  $ matches transmission gate
-Nivp   q5    z5    vdd vdd pmos_lvt l=20n nfin=1  $ matches transmission gate
-Nfbn   fb    z5_t  vss vss nmos_lvt l=20n nfin=2  $ PFD and BBPD inputs
-Nfbp   fb    z5_t  vdd vdd pmos_lvt l=20n nfin=2  $ PFD and BBPD inputs
-Nfbbn  fbb   q5    vss vss nmos_lvt l=20n nfin=2  $ same drive as fb
-Nfbbp  fbb   q5    vdd vdd pmos_lvt l=20n nfin=2  $ same drive as fb
+Ntgn   z5_t  vdd   z5  vss nmos_lvt l=20n nfin=2  $ matches inverter below
+Ntgp   z5_t  vss   z5  vdd pmos_lvt l=20n nfin=2  $ matches inverter below
+Nivn   q5    z5    vss vss nmos_lvt l=20n nfin=2  $ matches transmission gate
+Nivp   q5    z5    vdd vdd pmos_lvt l=20n nfin=2  $ matches transmission gate
+Nfbn   fb    z5_t  vss vss nmos_lvt l=20n nfin=6  $ PFD, BBPD, logic and 40 um of wire in 20 ps
+Nfbp   fb    z5_t  vdd vdd pmos_lvt l=20n nfin=6  $ PFD, BBPD, logic and 40 um of wire in 20 ps
+Nfbbn  fbb   q5    vss vss nmos_lvt l=20n nfin=6  $ same drive as fb
+Nfbbp  fbb   q5    vdd vdd pmos_lvt l=20n nfin=6  $ same drive as fb
 
 * ------------------------------------------------------------------ wire load
 Cw01 clk_b vss {0.15f*wire_scale*cap_scale}

@@ -81,11 +81,18 @@ xload_ref   ref ref_load vdd vss line_driver
 xload_fb    fb fb_load vdd vss line_driver
 xload_early early early_load vdd vss line_driver
 
+* ---------------------------------------------------------------- fbb dummy loads
+* fb and fbb feed the flop as a pair, so fbb carries dummies that match the
+* PFD and logic inputs on fb. A skew between them moves the flop's threshold.
+xdummy_fbb0 fbb fbb_dummy0 vdd vss line_driver
+xdummy_fbb1 fbb fbb_dummy1 vdd vss line_driver
+xdummy_fbb2 fbb fbb_dummy2 vdd vss line_driver
+
 * ---------------------------------------------------------------- wires between blocks
 * 0.15 fF per um of route; lengths from a floorplan of the blocks in a row
 cwire_ref        ref        vss {6.00f*wire_scale*cap_scale}  $ 40 um, ref_buffer to pfd, bbpd and logic
 cwire_fb         fb         vss {6.00f*wire_scale*cap_scale}  $ 40 um, divider to pfd, bbpd and logic
-cwire_fbb        fbb        vss {3.00f*wire_scale*cap_scale}  $ 20 um, divider to bbpd
+cwire_fbb        fbb        vss {6.00f*wire_scale*cap_scale}  $ 40 um, routed beside fb to the bbpd
 cwire_early      early      vss {4.50f*wire_scale*cap_scale}  $ 30 um, bbpd to logic
 cwire_ph0        ph0        vss {3.75f*wire_scale*cap_scale}  $ 25 um, ring to divider and out_buffer
 cwire_up         up         vss {2.25f*wire_scale*cap_scale}  $ 15 um, pfd to dco
@@ -140,4 +147,7 @@ clocal_ref_load   ref_load   vss {0.15f*wire_scale*cap_scale}
 clocal_fb_load    fb_load    vss {0.15f*wire_scale*cap_scale}
 clocal_early_load early_load vss {0.15f*wire_scale*cap_scale}
 clocal_clk_out    clk_out    vss {0.15f*wire_scale*cap_scale}
+clocal_fbb_dummy0 fbb_dummy0 vss {0.15f*wire_scale*cap_scale}
+clocal_fbb_dummy1 fbb_dummy1 vss {0.15f*wire_scale*cap_scale}
+clocal_fbb_dummy2 fbb_dummy2 vss {0.15f*wire_scale*cap_scale}
 .ends neetick

@@ -6,7 +6,7 @@ The behavioural models stand in for the DCO, the divider, the PFD and the BBPD w
 
 Every model is continuous in time, built from B sources and capacitors, with no XSPICE event. Every input is sensed at half of its own vdd to vss, as a level that runs from 0 to 1 across 20 mV, and carries a load of cin. Every output swings from vss to vdd with linear edges of tedge (20 ps) behind a resistance of rout (50 Ω), so it can drive a transistor block. The delays below are measured at half supply, from input to output.
 
-State is held on nodes of 1 pF driven by B-source currents, so a current of 1 A moves a node 1 V/ps. A flop is a master that follows d while the clock is low and a slave that follows the master while the clock is high, each with a 1 ps time constant. The master closes at half supply and the slave opens at 0.65 of the supply, so a slave can never race through the next master. Delays are made by ramp timers, nodes that ramp between 0 and 1 in a set time and switch at 0.5, so an edge is delayed by half the ramp time whatever the pulse width, as long as the pulse outlasts the ramp.
+State is held on nodes of 1 pF driven by B-source currents, so a current of 1 A moves a node 1 V/ps. A flop is a master that follows d while the clock is low and a slave that follows the master while the clock is high, each with a time constant of 1 ps (0.25 ps in the BBPD master). The master closes at half supply and the slave opens at 0.65 of the supply, so a slave can never race through the next master. Delays are made by ramp timers, nodes that ramp between 0 and 1 in a set time and switch at 0.5, so an edge is delayed by half the ramp time whatever the pulse width, as long as the pulse outlasts the ramp.
 
 The DCO runs at
 
@@ -92,6 +92,18 @@ The loop runs to its end and locks. The figures below come from the behavioural 
 
 The mean error sits near the flop's offset of −1.3 ps, as a bang-bang loop should. The fine code dithers between 15, 16 and 17, and the error walks in steps of a few picoseconds between decisions, which is the spread above. The operating point needs dynamic gmin stepping once, after a step of the divider's timer overflows, and then converges.
 
-## 6. Runs not done
+## 6. Transistor swaps
 
-The transistor PFD and flop have not been swapped into the behavioural loop. The models were fitted at the typical corner only. The XSPICE models of the previous revision were not run at reltol 1e-3.
+The transistor PFD (circuits/pfd.sp) and then also the transistor flop (circuits/bbpd.sp) were swapped into scratch copies of the deck, one at a time, with everything else unchanged. With the transistor PFD the up, upb, dn and dnb lines are loaded with the DCO leg gates and wire of the pfd bench (3 × 24 fins and 2.25 fF on each), because the DCO model's own inputs are only cin. The figures below come from the schematic of the swapped blocks with the other blocks behavioural, at the typical corner. The phase error is taken as in section 5, and its standard deviation is computed from the written waveforms.
+
+| Run | Lock rises | Lock, last 64 cycles | Mean (ps) | Std. dev. (ps) | Worst (ps) | Spread (ps) | CPU time (s) |
+|---|---|---|---|---|---|---|---|
+| all behavioural | 206.3 ns | held | −1.57 | 2.51 | 6.6 | 9.4 | 370 |
+| transistor PFD | 206.3 ns | held | −1.76 | 2.08 | 6.8 | 10.5 | 670 |
+| transistor PFD and flop | 126.3 ns | held | −4.70 | 1.49 | 6.8 | 4.0 | 672 |
+
+Every run reached 400 ns and locked. The transistor PFD changed little: the lock came at the same reference edge, the mean error moved by 0.2 ps and the spread by 1 ps, and the CPU time rose by four fifths. The transistor flop moved the mean error to −4.70 ps, 3.4 ps earlier than the offset of −1.3 ps that the bbpd bench measured, and the error then stayed between −6.8 and −2.8 ps. The fine code was 17 in 16 of the last 64 cycles, against 6 with the behavioural flop. The flop bench drives ref, fb and fbb through line drivers, while this loop feeds ref from a 20 ps ramp through 200 Ω and fb and fbb from the divider model's linear 20 ps edges. The flop decides several picoseconds after its clock crosses half supply, so the edge rates are the likely cause of the shift, but that was not checked. The same run locked 80 ns earlier.
+
+## 7. Runs not done
+
+The models were fitted at the typical corner only. The XSPICE models of the previous revision were not run at reltol 1e-3.
