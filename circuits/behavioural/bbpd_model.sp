@@ -28,8 +28,8 @@ Bd   dl   0 v = 0.5 + 0.5*tanh(v(d,db)/10m)
 * ---------------------------------------------------------------- offset
 * A positive offset samples d that much after the clock edge, so the loop
 * settles with fb that much later than ref.
-Bct 0 clkt i = {1p/tclock}*(v(clkl)*limit(20*(1 - v(clkt)), -1, 1) - (1 - v(clkl))*limit(20*v(clkt), -1, 1))
-Bdt 0 datt i = {1p/tdata}*(v(dl)*limit(20*(1 - v(datt)), -1, 1) - (1 - v(dl))*limit(20*v(datt), -1, 1))
+Bct 0 clkt i = {1p/tclock}*(v(clkl)*min(1, 20*(1 - v(clkt))) - (1 - v(clkl))*min(1, 20*v(clkt)))
+Bdt 0 datt i = {1p/tdata}*(v(dl)*min(1, 20*(1 - v(datt))) - (1 - v(dl))*min(1, 20*v(datt)))
 Cct clkt 0 1p
 Cdt datt 0 1p
 Rct clkt 0 1t
@@ -50,13 +50,13 @@ Rq q 0 1t
 Bqc qc 0 v = 0.5 + 0.5*tanh(50*(v(q) - 0.5))
 
 * ---------------------------------------------------------------- decision delay
-Bot 0 outt i = {1p/tout}*(v(qc)*limit(20*(1 - v(outt)), -1, 1) - (1 - v(qc))*limit(20*v(outt), -1, 1))
+Bot 0 outt i = {1p/tout}*(v(qc)*min(1, 20*(1 - v(outt))) - (1 - v(qc))*min(1, 20*v(outt)))
 Cot outt 0 1p
 Rot outt 0 1t
 Boc outc 0 v = 0.5 + 0.5*tanh(50*(v(outt) - 0.5))
 
 * ---------------------------------------------------------------- output
-Bramp 0 ramp i = {1p/tedge}*(v(outc)*limit(20*(1 - v(ramp)), -1, 1) - (1 - v(outc))*limit(20*v(ramp), -1, 1))
+Bramp 0 ramp i = {1p/tedge}*(v(outc)*min(1, 20*(1 - v(ramp))) - (1 - v(outc))*min(1, 20*v(ramp)))
 Cramp ramp 0 1p
 Rramp ramp 0 1t
 Bearly earlys vss v = v(ramp)*v(vdd,vss)

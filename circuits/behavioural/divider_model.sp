@@ -75,16 +75,16 @@ Rq5 q5 0 1t
 * The timer ramps between 0 and 1 in ttimer and switches at 0.5, so both fb
 * edges are delayed by ttimer/2. fb is high for a whole clk period, which is
 * far longer than the ramp.
-Btimer 0 timer i = {1p/ttimer}*(v(q5)*limit(20*(1 - v(timer)), -1, 1)
-+ - (1 - v(q5))*limit(20*v(timer), -1, 1))
+Btimer 0 timer i = {1p/ttimer}*(v(q5)*min(1, 20*(1 - v(timer)))
++ - (1 - v(q5))*min(1, 20*v(timer)))
 Ctimer timer 0 1p
 Rtimer timer 0 1t
 Bswitch switch 0 v = 0.5 + 0.5*tanh(50*(v(timer) - 0.5))
 
 * ---------------------------------------------------------------- outputs
 * Linear edges of tedge, with fbb the exact complement of fb
-Bramp 0 ramp i = {1p/tedge}*(v(switch)*limit(20*(1 - v(ramp)), -1, 1)
-+ - (1 - v(switch))*limit(20*v(ramp), -1, 1))
+Bramp 0 ramp i = {1p/tedge}*(v(switch)*min(1, 20*(1 - v(ramp)))
++ - (1 - v(switch))*min(1, 20*v(ramp)))
 Cramp ramp 0 1p
 Rramp ramp 0 1t
 Bfb  fbs  vss v = v(ramp)*v(vdd,vss)

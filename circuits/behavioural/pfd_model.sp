@@ -28,8 +28,8 @@ Ben  enl  0 v = 0.5 + 0.5*tanh((v(en,vss) - 0.5*v(vdd,vss))/10m)
 * Ramp timers delay both clocks by tdelay/2. They sit ahead of the state,
 * where every input pulse lasts at least a DCO period, so narrow UP and DN
 * pulses are never shortened.
-Brt 0 reft i = {1p/tdelay}*(v(refl)*limit(20*(1 - v(reft)), -1, 1) - (1 - v(refl))*limit(20*v(reft), -1, 1))
-Bft 0 fbt  i = {1p/tdelay}*(v(fbl)*limit(20*(1 - v(fbt)), -1, 1) - (1 - v(fbl))*limit(20*v(fbt), -1, 1))
+Brt 0 reft i = {1p/tdelay}*(v(refl)*min(1, 20*(1 - v(reft))) - (1 - v(refl))*min(1, 20*v(reft)))
+Bft 0 fbt  i = {1p/tdelay}*(v(fbl)*min(1, 20*(1 - v(fbt))) - (1 - v(fbl))*min(1, 20*v(fbt)))
 Crt reft 0 1p
 Cft fbt  0 1p
 Rrt reft 0 1t
@@ -58,8 +58,8 @@ Rdq dq 0 1t
 * the timer passes 0.55 and resets below 0.45. Without that hysteresis the
 * partly asserted clear pulls UP and DN down and stalls the timer halfway.
 * en low holds the flops cleared.
-Bct 0 cleart i = {1p/tclear}*(v(uq)*v(dq)*limit(20*(1 - v(cleart)), -1, 1)
-+ - (1 - v(uq)*v(dq))*limit(20*v(cleart), -1, 1))
+Bct 0 cleart i = {1p/tclear}*(v(uq)*v(dq)*min(1, 20*(1 - v(cleart)))
++ - (1 - v(uq)*v(dq))*min(1, 20*v(cleart)))
 Cct cleart 0 1p
 Rct cleart 0 1t
 Bcs 0 clears i = (0.5 + 0.5*tanh(200*(v(cleart) - 0.55)))*(1 - v(clears))
@@ -70,8 +70,8 @@ Bclr clr 0 v = max(v(clears), 1 - v(enl))
 
 * ---------------------------------------------------------------- outputs
 * Linear edges of tedge, with each complement exact
-Bur 0 upr i = {1p/tedge}*(v(uq)*limit(20*(1 - v(upr)), -1, 1) - (1 - v(uq))*limit(20*v(upr), -1, 1))
-Bdr 0 dnr i = {1p/tedge}*(v(dq)*limit(20*(1 - v(dnr)), -1, 1) - (1 - v(dq))*limit(20*v(dnr), -1, 1))
+Bur 0 upr i = {1p/tedge}*(v(uq)*min(1, 20*(1 - v(upr))) - (1 - v(uq))*min(1, 20*v(upr)))
+Bdr 0 dnr i = {1p/tedge}*(v(dq)*min(1, 20*(1 - v(dnr))) - (1 - v(dq))*min(1, 20*v(dnr)))
 Cur upr 0 1p
 Cdr dnr 0 1p
 Rur upr 0 1t

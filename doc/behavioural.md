@@ -18,7 +18,7 @@ The divider is the Johnson counter of the transistor divider: four flops with th
 
 ## 2. Parameters
 
-Every figure that a corner fit changes is a subcircuit parameter. The defaults, listed below, are the typical figures of the transistor blocks (doc/blocks-clock.md and doc/blocks-detectors.md, schematic, tt_0p70v_25c) where one exists. The PFD's clock-to-output delay and the flop's decision delay are not measured on the transistor blocks, so tclk and tdec keep placeholder values.
+Every figure that a corner fit changes is a subcircuit parameter, with the defaults listed below. The DCO defaults put band 16 at code 16 on 3.2 GHz with the bank step of the architecture. tdiv, treset and offset are the typical figures of the transistor blocks (doc/blocks-clock.md and doc/blocks-detectors.md, schematic, tt_0p70v_25c). tclk and tdec keep placeholder values, because the PFD's clock-to-output delay and the flop's decision delay were not measured on the transistor blocks.
 
 | Model | Parameter | Default | Meaning |
 |---|---|---|---|
@@ -51,7 +51,7 @@ The models were checked on scratch testbenches at 0.70 V and 25 °C that drive t
 | PFD UP and DN width at zero skew | 26 ps | 26.0 ps, 26.0 ps |
 | PFD UP and DN width at +20 ps skew | 46, 26 ps | 45.4, 25.4 ps |
 | BBPD decision flip (fb − ref) | −1.30 ps | between −1.32 and −1.30 ps |
-| BBPD clk to early, 10 ps from the flip | 40 ps | 41 ps |
+| BBPD clk to early, 10 ps from the flip | 40 ps | 40.0 ps |
 
 The DCO rows come from the earlier checks of dco_model and were not rerun, because the DCO model did not change.
 
@@ -106,4 +106,4 @@ Every run reached 400 ns and locked. The transistor PFD changed little: the lock
 
 ## 7. Runs not done
 
-The models were fitted at the typical corner only. The XSPICE models of the previous revision were not run at reltol 1e-3.
+The models were fitted and the loop was run at the typical corner only. The swaps used the behavioural divider and DCO, and the transistor divider and DCO were not swapped in. The 3.4 ps shift of the transistor flop's threshold in the loop was not traced to its cause. The XSPICE models of the previous revision were not run at reltol 1e-3.

@@ -44,9 +44,11 @@ Every select code divided correctly at 3.2 GHz at every corner, and codes 00, 01
 
 | Corner | Highest clk (GHz) | clk to fb (ps) | Skew rise, fall (ps) | fb high (ps) | Power (uW) |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 19.5 | 38 | -1.4, -1.5 | 319 | 8.5 |
-| ss_0p665v_125c | 11.5 | 53 | -2.3, -2.4 | 324 | 8.3 |
-| ff_0p735v_m40c | 30.5 or more | 29 | -0.8, -1.0 | 316 | 9.3 |
+| tt_0p70v_25c | 16.5 | 43 | -5.0, -4.1 | 317 | 8.9 |
+| ss_0p665v_125c | 10.5 | 58 | -7.0, -5.5 | 323 | 8.7 |
+| ff_0p735v_m40c | 22.5 | 34 | -3.7, -3.3 | 313 | 9.8 |
+
+These figures are for the 6-fin fb and fbb inverters. The first output stage had 2-fin inverters, which in the closed loop let fbb fall 19 ps before fb rose, because fb carries the PFD, the logic input and 40 µm of wire (doc/failures/loop-fb-fbb-skew.md). In the testbench the skew is now a few picoseconds, since its fb and fbb loads are equal inverters. In the loop, where fbb carries dummy loads that match fb's, the skew measured 0.7 ps at tt_0p70v_25c (a 110 ns run of the loop deck).
 
 The power is well inside the 0.6 mW budget of the architecture.
 
