@@ -6,7 +6,7 @@ CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 BENCHES  = dco dco_mismatch loop ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop behavioural $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -39,3 +39,8 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 # ---------------------------------------------------------------- main job
 loop: setup sim-loop
 	$(PYTHON) tools/plot_lock.py build/signoff/neetick.sim.loop/spec/loop doc/plots/lock_transient.png
+
+# ---------------------------------------------------------------- longer studies
+behavioural:
+	mkdir -p build/loop_behavioural
+	ngspice -b benches/loop_behavioural.sp | tee build/loop_behavioural/run.log

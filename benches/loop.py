@@ -19,7 +19,7 @@ DIVIDE_SELECT  = 2              # divide by 8
 RESET_AT       = 4.2e-9         # rst_n release, just after a falling ref edge
 RESET_CYCLES   = 16
 JUDGED_CYCLES  = 64
-RUN_CYCLES     = 132            # after run rises: capture, two windows, then 64 judged with lock high
+RUN_CYCLES     = 150            # after run rises: capture, two windows, then 64 judged with lock high
 TRACK_SHIFT    = 5              # Ki = 2^-5 in TRACK for this run
 PRESET_OFFSET  = -0.5           # codes; the integral path must remove it
 FRACTION_BITS  = 14
@@ -34,6 +34,15 @@ OBSERVED       = {"lock": 42, "lol": 43, "code0": 44, "code1": 45, "code2": 46, 
 # ---------------------------------------------------------------- preset
 COARSE_BANDS = (0, 8, 16, 24, 31)
 
+# ph0 as circuits/neetick.sp loads it. Its 25 um of wire alone moves the ring
+# by about two fine codes, so the fit must see the loop's own load.
+PH0_LOAD = ["xfit_divider ph0 0 vdd vdd fit_fb fit_fbb vdd 0 divider",
+            "xfit_out ph0 fit_clk_out vdd 0 out_buffer",
+            "cfit_phy fit_clk_out 0 {20f*cap_scale}",
+            "cfit_wire ph0 0 {3.75f*wire_scale*cap_scale}",
+            "cfit_fb fit_fb 0 {6f*wire_scale*cap_scale}",
+            "cfit_fbb fit_fbb 0 {6f*wire_scale*cap_scale}"]
+
 
 def preset(where, folder):
     """Band and fractional code that put the DCO at the target, from the transistor DCO at this corner.
@@ -42,10 +51,10 @@ def preset(where, folder):
     period is taken, and the code comes from a straight line through codes 8
     and 24 of that band. Returns (band, code, Hz per code).
     """
-    coarse = dco.measure(where, [(band, 16) for band in COARSE_BANDS], folder / "dco_coarse")
+    coarse = dco.measure(where, [(band, 16) for band in COARSE_BANDS], folder / "dco_coarse", PH0_LOAD)
     band = int(round(np.interp(1 / TARGET_HZ, 1 / np.asarray(coarse), COARSE_BANDS)))
     for attempt in range(3):
-        low, high = dco.measure(where, [(band, 8), (band, 24)], folder / f"dco_band{band}")
+        low, high = dco.measure(where, [(band, 8), (band, 24)], folder / f"dco_band{band}", PH0_LOAD)
         code = 8 + 16 * (TARGET_HZ - low) / (high - low)
         if 4 <= code <= 27:
             return band, code, (high - low) / 16

@@ -166,10 +166,18 @@ def pwl(values, holds):
 
 
 # ---------------------------------------------------------------- deck
-def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase"):
+PH0_LOAD = ["Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
+            "Nloadp loadout ph0 vdd vdd pmos_lvt l=20n nfin=8",
+            "cloadout loadout 0 {0.15f*wire_scale*cap_scale}"]
+
+
+def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase",
+         load=None):
     """ngspice deck that steps the DCO through the points; returns (text, holds, stop time).
 
     dco_text replaces the include of circuits/dco.sp, for the mismatch runs.
+    load replaces the lines that load ph0 (PH0_LOAD, an inverter standing
+    for the divider and out_buffer inputs).
     The time step is a fortieth of the fastest band's estimated period and
     at most 6 ps. method is trap or gear.
     """
@@ -206,10 +214,7 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     lines.append("")
 
     # DCO with the divider clock input and out_buffer input on ph0
-    lines += ["xdco " + " ".join(PORTS[:-1]) + " 0 dco",
-              "Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
-              "Nloadp loadout ph0 vdd vdd pmos_lvt l=20n nfin=8",
-              "cloadout loadout 0 {0.15f*wire_scale*cap_scale}", "",
+    lines += ["xdco " + " ".join(PORTS[:-1]) + " 0 dco", *(PH0_LOAD if load is None else load), "",
               ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
               f".options method={method} rshunt=1e9", ""]
 
@@ -267,13 +272,13 @@ def simulate(where, points, folder, name="dco", dco_text=None, **options):
     return frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2), -current * where["vdd"]
 
 
-def measure(where, points, folder):
+def measure(where, points, folder, load=None):
     """Frequency in Hz of the DCO at each (band, code) point, at the corner in where.
 
     where is the dict from neetick.ngspice.corner(). One transient steps
-    through the points in the order given.
+    through the points in the order given. load replaces the ph0 load lines.
     """
-    found, _ = simulate(where, list(points), folder, name="dco_points")
+    found, _ = simulate(where, list(points), folder, name="dco_points", load=load)
     return found
 
 
