@@ -19,7 +19,33 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with its figure. All figures come from `signoff run` on a clean clone at commit ea46bc0, from schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads). Nothing here is from a layout, and the loop model does not exist yet.
+
+| Row | Limit | Figure | Run (bench, corner) | Status |
+|---|---|---|---|---|
+| range_low | at most 2.4 GHz | 2.326 GHz | dco, ff_0p735v_m40c (worst of three) | met |
+| range_high | at least 3.2 GHz | 3.549 GHz | dco, ss_0p665v_125c (worst of three) | met |
+| band_overlap | at least 4 codes | 10.04 codes | dco, ss_0p665v_125c (worst of three) | met |
+| fine_step | at most 20% | 7.62% | dco, ss_0p665v_125c (worst of three) | met |
+| fine_step_mismatch | at most 20% | 9.07% | dco_mismatch, tt_0p70v_25c, 8 seeds | met |
+| range_low_wire2 | at most 2.4 GHz | 2.308 GHz | dco, ff_0p735v_m40c, wire_scale 2 | met |
+| range_high_wire2 | at least 3.2 GHz | 3.401 GHz | dco, ss_0p665v_125c, wire_scale 2 | met |
+| band_overlap_wire2 | at least 4 codes | 8.29 codes | dco, ss_0p665v_125c, wire_scale 2 | met |
+| fine_step_wire2 | at most 20% | 13.58% | dco, tt_0p70v_25c, wire_scale 2 | met |
+| lock_typical | at most 15 ps | 7.02 ps | loop, tt_0p70v_25c | met |
+| lock_corners | at most 15 ps | 7.02 ps at tt, 7.65 ps at ss, no run at ff | loop, every corner | pending |
+| static_phase_error | at most 10 ps | 6.38 ps at tt, 7.26 ps at ss, no run at ff | loop, every corner | pending |
+| power | at most 13 mW | 1.415 mW | loop, tt_0p70v_25c | met |
+| model_agreement, bandwidth, peaking, lock_time, random_jitter, monitor_frequency, monitor_gain | see the limits | none | model bench not built | pending |
+| logic_bench, logic_cases, logic_reset | see the limits | none | logic bench not built | pending |
+| setup_slack, hold_slack, route_violations, unconstrained | see the limits | none | flow not run | pending |
+| reference_spur, supply_jitter (stretch) | -35 dBc, none | none | model bench not built | printed only |
+
+The project's own row loop_code_settles holds the loop's settled code within 50% of the half-code preset offset. It read 17.5% at tt_0p70v_25c and 7.2% at ss_0p665v_125c (bench loop). At ff_0p735v_m40c the loop bench's DCO fit stops on a collapsed time step, so the loop rows have no figure there yet. At the typical corner the loop settled with a mean phase error of −4.26 ps at the flop's inputs, and the flop's 30-sample offset (|mean| + 3σ) was 2.13 ps. The transistor loop bench took 38.4 CPU minutes at tt_0p70v_25c and 35.5 at ss_0p665v_125c, and the whole CI run about 46 minutes of wall time on eight cores. Every open item and its reason is in signoff/pending, and doc/loop.md, doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/logic.md and doc/behavioural.md hold the block records.
+
+The lock transient of that run is below (tools/plot_lock.py). Lock rises at the end of the second 32-cycle window, and the last 64 cycles are judged.
+
+![Lock transient at the typical corner](doc/plots/lock_transient.png)
 
 ## 3. Use
 

@@ -158,14 +158,16 @@ Wire capacitance is estimated at 0.2 fF/µm and scaled by wire_scale and cap_sca
 
 ### 7.1 dco bench
 
-The dco bench (benches/dco.py) gave the figures below, from the schematic. The configuration has no [[bench]] entry for it yet, so it was started by hand with the SIGNOFF_ variables set as signoff sets them, with a header that holds the kit's model file, the corner's temperature, vdd and parameters, and reltol=1e-4. The CPU minutes were taken on a shared, loaded machine.
+The dco bench (benches/dco.py) gave the figures below, from the schematic, in a whole `signoff run` of a clean clone at commit d8a695a, with every corner running side by side on eight cores.
 
 | Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 2.032 | 4.548 | 10.9 | 7.5 | 7.0 |
-| ss_0p665v_125c | 1.650 | 3.549 | 10.0 | 7.6 | 7.8 |
-| ff_0p735v_m40c | 2.326 | 5.607 | 11.0 | 7.2 | 8.5 |
-| tt_0p70v_25c, wire_scale 2 | 2.009 | 4.407 | 9.9 | 13.6 | 5.2 |
+| tt_0p70v_25c | 2.032 | 4.548 | 10.88 | 7.50 | 6.98 |
+| ss_0p665v_125c | 1.650 | 3.549 | 10.04 | 7.62 | 8.34 |
+| ff_0p735v_m40c | 2.326 | 5.607 | 11.02 | 7.17 | 9.80 |
+| tt_0p70v_25c, wire_scale 2 | 2.009 | 4.407 | 9.86 | 13.58 | 6.84 |
+| ss_0p665v_125c, wire_scale 2 | 1.624 | 3.401 | 8.29 | 6.92 | 8.25 |
+| ff_0p735v_m40c, wire_scale 2 | 2.308 | 5.497 | 10.45 | 8.37 | 6.87 |
 
 The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. With doubled wire load the worst staircase is band 0, where the pull-up steps (0.399 ps on average) fall 10% below the pull-down steps (0.435 ps), against 0.445 and 0.449 ps with wire_scale 1. The cause of that shift has not been traced. The ends of the band range are below.
 
@@ -177,7 +179,7 @@ The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overla
 
 ### 7.2 Mismatch
 
-The mismatch mode of the dco bench draws every device's delvtrand from a normal distribution of 10 mV σ, with eight fixed seeds, and runs the band-16 staircase for each. A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). The worst step deviation over the eight seeds was 9.07% (seed 5) at tt_0p70v_25c, against 5.03% for the same staircase without mismatch, and the run took 7.1 CPU minutes. The eight seeds gave between 6.06% and 9.07%.
+The mismatch mode of the dco bench draws every device's delvtrand from a normal distribution of 10 mV σ, with eight fixed seeds, and runs the band-16 staircase for each. A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). The worst step deviation over the eight seeds was 9.07% (seed 5) at tt_0p70v_25c, against 5.03% for the same staircase without mismatch, and the run took 7.1 CPU minutes. The same 9.07% came out of the dco_mismatch bench in the signoff run at commit d8a695a (7.86 CPU minutes). The eight seeds gave between 6.06% and 9.07%.
 
 ### 7.3 Power
 
