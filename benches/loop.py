@@ -53,7 +53,7 @@ def preset(where, folder):
     """
     coarse = dco.measure(where, [(band, 16) for band in COARSE_BANDS], folder / "dco_coarse", PH0_LOAD)
     band = int(round(np.interp(1 / TARGET_HZ, 1 / np.asarray(coarse), COARSE_BANDS)))
-    for attempt in range(3):
+    for _ in range(3):
         low, high = dco.measure(where, [(band, 8), (band, 24)], folder / f"dco_band{band}", PH0_LOAD)
         code = 8 + 16 * (TARGET_HZ - low) / (high - low)
         if 4 <= code <= 27:
@@ -70,8 +70,8 @@ def gain_register(last_shift):
 
 # ---------------------------------------------------------------- logic
 def compile_logic(folder, band, code):
-    integer = int(math.floor(code))
-    fraction = int(round((code - integer) * (1 << FRACTION_BITS))) & ((1 << FRACTION_BITS) - 1)
+    counts = int(round(code * (1 << FRACTION_BITS)))
+    integer, fraction = counts >> FRACTION_BITS, counts & ((1 << FRACTION_BITS) - 1)
     sources = sorted(str(path) for path in (ngspice.ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-o", str(folder / "loop_logic.vvp"), "-s", "loop_logic",
                f"-Ploop_logic.PRESET_BAND={band}", f"-Ploop_logic.PRESET_INTEGER={integer}",
