@@ -1,0 +1,501 @@
+# ------------------------------------------------------------------------------
+# model.py  Sampled loop model of the Neetick PLL
+# ------------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+# ---------------------------------------------------------------- logic constants
+INTEGER_BITS    = 5
+FRACTION_BITS   = 14
+FRACTION_ONE    = 1 << FRACTION_BITS
+INTEGER_LOW     = 0
+INTEGER_HIGH    = 30
+GEAR_SHIFTS     = (4, 6, 8, 10, 12)         # Ki = 2^-shift code per cycle
+TRACK_SHIFT     = GEAR_SHIFTS[-1]
+BANDS           = 32
+FINE_CODES      = 32
+RATIOS          = (6, 7, 8)
+SIGMA_SWEEP_S   = tuple(np.linspace(0.5e-12, 3.0e-12, 11))
+TARGET_MHZ      = 10.0
+
+
+class ModelError(Exception):
+    """Parameters or inputs that the loop model can't use."""
+
+
+# ---------------------------------------------------------------- parameters
+@dataclass
+class Parameters:
+    """Block figures of one corner.
+
+    period_points holds (band, code, period in s) from the DCO runs. Each
+    band listed needs two codes or more, and period_s interpolates linearly
+    in code within a band and in band between listed bands.
+    transfer_shift_s is the worst-phase shift of the next fb edge for each
+    phase error in transfer_skews_s (fb minus ref, positive when fb is late),
+    negative when fb moves earlier, in the sign of neetick.transfer.
+    """
+    corner: str
+    reference_hz: float = 400e6
+    period_points: tuple = field(default=(), kw_only=True)
+    transfer_skews_s: tuple = field(default=(), kw_only=True)
+    transfer_shift_s: tuple = field(default=(), kw_only=True)
+    divider_delay_s: float = field(default=40e-12, kw_only=True)
+    flop_offset_s: float = field(default=0.0, kw_only=True)
+    latency_cycles: int = field(default=2, kw_only=True)
+    kp_up: float = field(default=math.nan, kw_only=True)
+    kp_down: float = field(default=math.nan, kw_only=True)
+
+    def __post_init__(self):
+        if not (math.isfinite(self.reference_hz) and self.reference_hz > 0):
+            raise ModelError(f"reference_hz {self.reference_hz!r} is not a positive number")
+        if self.latency_cycles not in (0, 1, 2, 3):
+            raise ModelError(f"latency of {self.latency_cycles!r} cycles is not 0 to 3")
+        for name in ("divider_delay_s", "flop_offset_s"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} is not finite")
+
+        # Period map
+        bands = {}
+        for point in self.period_points:
+            if len(point) != 3:
+                raise ModelError(f"period point {point!r} is not (band, code, period)")
+            band, code, period = point
+            if not (0 <= band < BANDS and 0 <= code < FINE_CODES):
+                raise ModelError(f"period point {point!r} lies outside bands 0..31 or codes 0..31")
+            if not (math.isfinite(period) and 0 < period < 1e-9):
+                raise ModelError(f"period point {point!r} is not a DCO period")
+            bands.setdefault(int(band), {})[float(code)] = float(period)
+        if not bands:
+            raise ModelError("no DCO period points")
+        if any(len(codes) < 2 for codes in bands.values()):
+            raise ModelError("every band of the period map needs two codes or more")
+        self._bands = np.array(sorted(bands), dtype=float)
+        self._rows = [(np.array(sorted(bands[band])), np.array([bands[band][c] for c in sorted(bands[band])]))
+                      for band in sorted(bands)]
+
+        # Phase transfer
+        skews = np.asarray(self.transfer_skews_s, dtype=float)
+        shifts = np.asarray(self.transfer_shift_s, dtype=float)
+        if skews.ndim != 1 or skews.shape != shifts.shape or skews.size < 3:
+            raise ModelError("the transfer needs matching skews and shifts, three points or more")
+        if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(shifts))):
+            raise ModelError("a transfer point is not finite")
+        if np.any(np.diff(skews) <= 0):
+            raise ModelError("the transfer skews do not rise")
+        if not (skews[0] < 0 < skews[-1]):
+            raise ModelError("the transfer skews must span both signs")
+        self._skews, self._shifts = skews, shifts
+
+    # ---------------------------------------------------------------- DCO
+    def period_s(self, band, code):
+        """DCO period at any band 0..31 and real fine code 0..31."""
+        if not (0 <= band <= BANDS - 1 and 0 <= code <= FINE_CODES - 1):
+            raise ModelError(f"band {band!r}, code {code!r} outside 0..31")
+        by_band = np.array([_line(codes, periods, code) for codes, periods in self._rows])
+        return float(_line(self._bands, by_band, band))
+
+    def code_step_s(self, band, code):
+        """Period taken off by one more fine code, near the given code."""
+        low = min(max(code - 0.5, 0.0), FINE_CODES - 2.0)
+        return self.period_s(band, low) - self.period_s(band, low + 1)
+
+    # ---------------------------------------------------------------- PFD
+    def proportional_s(self, error_s):
+        """D(e): how much earlier the next fb edge comes for a phase error e."""
+        return -float(_line(self._skews, self._shifts, error_s))
+
+    def proportional_gain(self, sigma_s):
+        """Small-signal slope of D for a Gaussian error of sigma_s rms.
+
+        The equivalent gain E[D(e) e] / sigma^2 is taken, which for a smooth
+        D is the mean slope over the error's spread.
+        """
+        if not (math.isfinite(sigma_s) and sigma_s > 0):
+            raise ModelError(f"sigma {sigma_s!r} is not a positive number")
+        nodes, weights = np.polynomial.hermite_e.hermegauss(41)
+        errors = nodes * sigma_s
+        drive = np.array([self.proportional_s(e) for e in errors])
+        return float(np.sum(weights * drive * errors) / np.sum(weights) / sigma_s ** 2)
+
+
+def _line(x, y, at):
+    """Linear interpolation, carried on by the end segments beyond the ends."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size == 1:
+        return y[0]
+    if at <= x[0]:
+        return y[0] + (at - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
+    if at >= x[-1]:
+        return y[-1] + (at - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return np.interp(at, x, y)
+
+
+def lock_point(parameters, ratio):
+    """(band, real code) whose period times ratio is one reference period.
+
+    The band whose code for the target lies nearest 16 is taken.
+    """
+    target = 1.0 / parameters.reference_hz / ratio
+    best = None
+    for band in range(BANDS):
+        slow, fast = parameters.period_s(band, 0), parameters.period_s(band, FINE_CODES - 1)
+        if not (fast <= target <= slow):
+            continue
+        code = (slow - target) / (slow - fast) * (FINE_CODES - 1)
+        if best is None or abs(code - 16) < abs(best[1] - 16):
+            best = (band, code)
+    if best is None:
+        raise ModelError(f"no band reaches {1e-9 / target:.3f} GHz")
+    return best
+
+
+# ---------------------------------------------------------------- typed-in parameters
+# Figures typed in from the block records (dco, pfd and bbpd benches and the
+# divider testbench, schematic) until the model bench has run at the corners.
+# The PFD table is up minus dn pulse width at tt, and the shift is Kp times it.
+_SKEWS_PS     = (-40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40)
+_WIDTH_PS     = (-50.8, -40.6, -30.0, -17.4, -9.0, 1.05, 11.0, 19.2, 31.7, 42.4, 52.6)
+
+_RECORDS = {
+    #  corner            band 16 code 16 (GHz)  band 0 to 1 step  fine range  Kp up  Kp dn  divider (ps)  flop (ps)
+    "tt_0p70v_25c":     (2.778,                 0.0395,           0.0593,     0.129, 0.128, 43,           -1.30),
+    "ss_0p665v_125c":   (2.221,                 0.0378,           0.0543,     0.131, 0.130, 58,           -1.00),
+    "ff_0p735v_m40c":   (3.265,                 0.0439,           0.0657,     0.128, 0.127, 34,           -1.55),
+}
+
+
+def _typed_in(corner):
+    ghz, band_step, fine_range, kp_up, kp_down, divider_ps, flop_ps = _RECORDS[corner]
+
+    # Bands step the period by a share that shrinks toward band 31, and the
+    # fine range is a fixed share of the band's code-0 period.
+    middle = 1e-9 / ghz
+    points = []
+    for band in (0, 4, 8, 12, 16, 20, 24, 28, 31):
+        code_16 = middle * (1 + band_step * 0.8) ** ((band - 16))
+        slow = code_16 / (1 - fine_range * 16 / 31)
+        for code in (0, 16, 31):
+            points.append((band, code, slow * (1 - fine_range * code / 31)))
+    shifts = tuple(-(kp_up if width > 0 else kp_down) * width * 1e-12 for width in _WIDTH_PS)
+    return Parameters(corner, period_points=tuple(points), transfer_skews_s=tuple(s * 1e-12 for s in _SKEWS_PS),
+                      transfer_shift_s=shifts, divider_delay_s=divider_ps * 1e-12, flop_offset_s=flop_ps * 1e-12,
+                      kp_up=kp_up, kp_down=kp_down)
+
+
+def parameters_for(corner_name):
+    """Typed-in parameters of one corner, for tests and the logic bench."""
+    if corner_name not in _RECORDS:
+        raise ModelError(f"no parameters for corner {corner_name!r}")
+    return _typed_in(corner_name)
+
+
+# ---------------------------------------------------------------- plant
+@dataclass
+class Step:
+    fb_times_s: list
+    early: object
+    error_s: object
+
+
+class Plant:
+    """DCO, divider, PFD proportional path and bang-bang flop, one reference cycle a step.
+
+    The DCO phase is continuous over a code change. The shift D(e) that the
+    PFD decides at an edge moves every ph0 edge after the fb edge it compared.
+    jitter_s adds white Gaussian timing noise to every fb edge.
+    """
+
+    def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0):
+        if ratio not in RATIOS:
+            raise ModelError(f"ratio {ratio!r} is not 6, 7 or 8")
+        if not (math.isfinite(jitter_s) and jitter_s >= 0):
+            raise ModelError(f"jitter {jitter_s!r} is not a non-negative number")
+        self.parameters = parameters
+        self.ratio = ratio
+        self.jitter_s = jitter_s
+        self.period_scale = 1.0
+        self.cycle_s = 1.0 / parameters.reference_hz
+        self._random = np.random.default_rng(seed)
+        self._edge = 0                  # reference edges so far
+        self._running = False
+        self._period = None
+        self._next_ph0 = None           # absolute time of the next ph0 rise
+        self._divider_on = False
+        self._count = 0                 # ph0 rises since the last fb or release
+        self._pending = None            # (shift in s, whether it waits for the next fb)
+        self._queue = []                # fb rises due, absolute times
+        self._noise = None
+        self._last_fb = None
+
+    def _draw(self):
+        if self._noise is None:
+            self._noise = self._random.normal(0.0, self.jitter_s) if self.jitter_s > 0 else 0.0
+        return self._noise
+
+    def _walk(self, stop, period, shift_after_fb):
+        """Queue the fb rises of every ph0 edge before stop.
+
+        shift_after_fb, where given, moves every ph0 edge after the next fb
+        rise, which is the one the PFD compared.
+        """
+        edge = self._next_ph0
+        while edge < stop:
+            self._count += 1
+            following = edge + period
+            if self._count >= self.ratio:
+                self._count = 0
+                self._queue.append(edge + self.parameters.divider_delay_s + self._draw())
+                self._noise = None
+                if shift_after_fb is not None:
+                    following = max(following + shift_after_fb, edge)
+                    shift_after_fb = None
+            edge = following
+        self._next_ph0 = edge
+
+    def step(self, band, code, run, pfd_en, div_running):
+        parameters = self.parameters
+        start = self._edge * self.cycle_s
+        stop = start + self.cycle_s
+        self._edge += 1
+        period = parameters.period_s(band, code) * self.period_scale
+
+        # DCO start, stop and code change
+        if not run:
+            self._running = False
+            self._next_ph0 = None
+            self._pending = None
+        elif not self._running:
+            self._running = True
+            self._next_ph0 = start + period
+            self._pending = None
+        else:
+            remaining = (self._next_ph0 - start) / self._period
+            self._next_ph0 = start + remaining * period
+        self._period = period
+
+        # Divider release and reset
+        if not div_running or not run:
+            self._queue = []
+        if not div_running:
+            self._divider_on = False
+            self._count = 0
+            self._pending = None
+        elif not self._divider_on:
+            self._divider_on = True
+            self._count = 0
+
+        # Proportional shift decided at the last edge
+        shift_after_fb = None
+        if self._pending is not None and self._running:
+            shift, waits = self._pending
+            if waits:
+                shift_after_fb = shift
+            else:
+                self._next_ph0 = max(self._next_ph0 + shift, start)
+        self._pending = None
+
+        # Edges in this cycle
+        if self._running and self._divider_on:
+            self._walk(stop, period, shift_after_fb)
+        elif self._running:
+            edges = math.ceil((stop - self._next_ph0) / period) if self._next_ph0 < stop else 0
+            self._next_ph0 += edges * period
+        fb_times = [t for t in self._queue if t < stop]
+        self._queue = [t for t in self._queue if t >= stop]
+        if fb_times:
+            self._last_fb = fb_times[-1]
+        relative = [t - start for t in fb_times]
+
+        # Flop and PFD at the next edge
+        if not self._divider_on:
+            self._last_fb = None
+            return Step([], None, None)
+        if not self._running:
+            self._last_fb = None
+            return Step(relative, False, None)
+        nearest, waits = self._nearest_fb(stop, period)
+        error = nearest - stop
+        early = bool(-self._period < error < parameters.flop_offset_s)
+        if pfd_en:
+            self._pending = (-parameters.proportional_s(error), waits)
+        return Step(relative, early, float(error))
+
+    def _nearest_fb(self, at, period):
+        """fb rise nearest to time at, and whether it is still to be generated.
+
+        A rise not yet queued is looked ahead at the present period.
+        """
+        if self._queue:
+            ahead, waits = self._queue[0], False
+        else:
+            ahead = self._next_ph0 + (self.ratio - self._count - 1) * period + self.parameters.divider_delay_s
+            ahead, waits = ahead + self._draw(), True
+        if self._last_fb is not None and abs(self._last_fb - at) < abs(ahead - at):
+            return self._last_fb, False
+        return ahead, waits
+
+
+# ---------------------------------------------------------------- integral path
+class Accumulator:
+    """Fine-code accumulator of 5 integer and 14 fraction bits, stepped by the flop."""
+
+    def __init__(self, integer, fraction=0, shift=TRACK_SHIFT):
+        if shift not in GEAR_SHIFTS:
+            raise ModelError(f"gear shift {shift!r} is not one of {GEAR_SHIFTS}")
+        self.shift = shift
+        self.counts = int(integer) * FRACTION_ONE + int(fraction)
+        self._clamp()
+
+    def _clamp(self):
+        self.counts = min(max(self.counts, INTEGER_LOW * FRACTION_ONE), INTEGER_HIGH * FRACTION_ONE + FRACTION_ONE - 1)
+
+    def update(self, early):
+        # fb early means a fast DCO, so the code comes down
+        step = FRACTION_ONE >> self.shift
+        self.counts += -step if early else step
+        self._clamp()
+
+    @property
+    def integer(self):
+        return self.counts >> FRACTION_BITS
+
+    @property
+    def fraction(self):
+        return self.counts & (FRACTION_ONE - 1)
+
+
+class Modulator:
+    """First-order 14-bit delta-sigma, whose carry adds one to the fine code."""
+
+    def __init__(self):
+        self.sum = 0
+
+    def code(self, integer, fraction):
+        self.sum += fraction
+        carry = self.sum >> FRACTION_BITS
+        self.sum &= FRACTION_ONE - 1
+        return integer + carry
+
+
+def closed_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_sign=1, seed=1, jitter_s=0.0):
+    """Run the plant with the accumulator, modulator and latency in Python; return the errors.
+
+    The loop starts running at edge 0 with the code given. flop_sign of -1
+    swaps the flop's decision.
+    """
+    plant = Plant(parameters, ratio=ratio, seed=seed, jitter_s=jitter_s)
+    integer = int(math.floor(code))
+    accumulator = Accumulator(integer, round((code - integer) * FRACTION_ONE), shift)
+    modulator = Modulator()
+    codes = [modulator.code(accumulator.integer, accumulator.fraction)] * (parameters.latency_cycles + 1)
+    errors = []
+    for _ in range(cycles):
+        result = plant.step(band, codes[0], True, True, True)
+        errors.append(result.error_s if result.error_s is not None else math.nan)
+
+        # Decision reaches the code after the latency
+        if result.early is not None:
+            accumulator.update(result.early if flop_sign > 0 else not result.early)
+        codes = codes[1:] + [modulator.code(accumulator.integer, accumulator.fraction)]
+    return np.array(errors)
+
+
+# ---------------------------------------------------------------- proportional path
+def step_response(parameters, steps_s, cycles, drift_s, start_error_s=0.0):
+    """Phase errors e[0..cycles-1] of e[n+1] = e[n] - D(e[n]) + c with reference steps.
+
+    A positive reference phase step moves the reference edge earlier, so it
+    adds to the error fb minus ref before the cycle it is keyed to.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ModelError(f"cycles {cycles!r} is not a positive whole number")
+    for value in (drift_s, start_error_s, *steps_s.values()):
+        if not math.isfinite(value):
+            raise ModelError("a step, drift or start error is not finite")
+    errors = np.empty(int(cycles))
+    error = start_error_s
+    for n in range(int(cycles)):
+        if n > 0:
+            error = error - parameters.proportional_s(error) + drift_s
+        error += steps_s.get(n, 0.0)
+        errors[n] = error
+    return errors
+
+
+# ---------------------------------------------------------------- jitter transfer
+def jitter_transfer(parameters, sigma_e_s, ratio=8):
+    """Closed-loop transfer from reference to fb phase, sampled at the reference.
+
+    The proportional path acts within the cycle with the slope of D at
+    sigma_e_s, and the flop is linearised as sqrt(2/pi)/sigma_e_s feeding the
+    tracking gear through the latency to a code that moves the divided
+    period by ratio times the DCO code step.
+    """
+    import control
+
+    band, code = lock_point(parameters, ratio)
+    proportional = parameters.proportional_gain(sigma_e_s)
+    flop = math.sqrt(2 / math.pi) / sigma_e_s
+    integral = ratio * parameters.code_step_s(band, code) * 2.0 ** -TRACK_SHIFT * flop
+    dt = 1.0 / parameters.reference_hz
+    z = control.tf([1, 0], [1], dt)
+    paths = proportional + integral * z ** -parameters.latency_cycles / (1 - z ** -1)
+    loop = z ** -1 / (1 - z ** -1) * paths
+    return control.minreal(control.feedback(loop, 1), verbose=False)
+
+
+def _response(system, hertz):
+    omega = 2 * np.pi * np.asarray(hertz, dtype=float)
+    import control
+    return np.abs(control.frequency_response(system, omega).magnitude).ravel()
+
+
+def _bandwidth_at(parameters, sigma_s, ratio):
+    system = jitter_transfer(parameters, sigma_s, ratio)
+    nyquist = parameters.reference_hz / 2
+    grid = np.linspace(1e5, nyquist * 0.999, 2000)
+    gain = _response(system, grid) / _response(system, [1e3])[0]
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        return nyquist
+    index = below[0]
+    if index == 0:
+        return grid[0]
+    low, high = grid[index - 1], grid[index]
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        value = _response(system, [middle])[0] / _response(system, [1e3])[0]
+        low, high = (middle, high) if value >= 1 / math.sqrt(2) else (low, middle)
+    return 0.5 * (low + high)
+
+
+def _peaking_at(parameters, sigma_s, ratio):
+    system = jitter_transfer(parameters, sigma_s, ratio)
+    grid = np.linspace(1e3, parameters.reference_hz / 2 * 0.999, 4000)
+    gain = _response(system, grid)
+    return float(20 * math.log10(max(gain.max(), 1.0) / gain[0]))
+
+
+def farthest_from(values, target):
+    """The value farthest from target; the first of two at equal distance."""
+    values = list(values)
+    if not values or not all(math.isfinite(v) for v in values):
+        raise ModelError("no finite values to choose from")
+    return max(values, key=lambda v: abs(v - target))
+
+
+def bandwidth_mhz(parameters, sigmas_s=SIGMA_SWEEP_S, ratio=8):
+    """-3 dB bandwidth, the value over sigmas_s farthest from 10 MHz."""
+    return farthest_from([_bandwidth_at(parameters, s, ratio) / 1e6 for s in sigmas_s], TARGET_MHZ)
+
+
+def peaking_db(parameters, sigmas_s=SIGMA_SWEEP_S, ratio=8):
+    """Largest jitter-transfer peaking over sigmas_s."""
+    values = [_peaking_at(parameters, s, ratio) for s in sigmas_s]
+    if not values:
+        raise ModelError("no sigma given")
+    return max(values)

@@ -1,0 +1,210 @@
+# ------------------------------------------------------------------------------
+# test_model.py  Sampled loop model against known answers
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from neetick import model
+
+CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
+
+
+def linear(kp, corner="tt_0p70v_25c", **changes):
+    """Typed-in parameters with a straight D(e) = kp * e."""
+    typed = model.parameters_for(corner)
+    skews = tuple(np.linspace(-100e-12, 100e-12, 21))
+    fields = dict(period_points=typed.period_points, transfer_skews_s=skews,
+                  transfer_shift_s=tuple(-kp * s for s in skews), divider_delay_s=typed.divider_delay_s,
+                  flop_offset_s=typed.flop_offset_s)
+    fields.update(changes)
+    return model.Parameters(corner, **fields)
+
+
+# ---------------------------------------------------------------- parameters
+@pytest.mark.parametrize("corner", CORNERS)
+def test_typed_in_corners_reach_every_ratio(corner):
+    parameters = model.parameters_for(corner)
+    for ratio in model.RATIOS:
+        band, code = model.lock_point(parameters, ratio)
+        assert parameters.period_s(band, code) * ratio == pytest.approx(2.5e-9, rel=1e-9)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(model.ModelError):
+        model.parameters_for("nokit_tt")
+
+
+def test_period_map_interpolates_code_and_band():
+    points = ((0, 0, 300e-12), (0, 31, 280e-12), (10, 0, 400e-12), (10, 31, 380e-12))
+    parameters = linear(0.1, period_points=points)
+    assert parameters.period_s(0, 15.5) == pytest.approx(290e-12)
+    assert parameters.period_s(5, 0) == pytest.approx(350e-12)
+    assert parameters.period_s(5, 31) < parameters.period_s(5, 0)
+
+
+@pytest.mark.parametrize("points", [(), ((0, 0, 300e-12),), ((0, 0, 300e-12), (0, 40, 280e-12)),
+                                    ((0, 0, 300e-12), (0, 31, math.nan))])
+def test_garbled_period_map_fails(points):
+    with pytest.raises(model.ModelError):
+        linear(0.1, period_points=points)
+
+
+@pytest.mark.parametrize("skews, shifts", [((), ()), ((-1e-12, 0.0, 1e-12), (0.0, 0.0)),
+                                           ((1e-12, 0.0, -1e-12), (0.0, 0.0, 0.0)),
+                                           ((1e-12, 2e-12, 3e-12), (0.0, 0.0, 0.0))])
+def test_garbled_transfer_fails(skews, shifts):
+    with pytest.raises(model.ModelError):
+        linear(0.1, transfer_skews_s=skews, transfer_shift_s=shifts)
+
+
+def test_proportional_gain_reads_the_slope_near_zero():
+    # slope 0.26 within 5 ps and 0.13 beyond, as the PFD's faster clear gives
+    skews = np.array([-40, -15, -5, 0, 5, 15, 40]) * 1e-12
+    drive = np.array([-40 * 0.13 - 0.65, -15 * 0.13 - 0.65, -1.3, 0, 1.3, 15 * 0.13 + 0.65, 40 * 0.13 + 0.65]) * 1e-12
+    parameters = linear(0.1, transfer_skews_s=tuple(skews), transfer_shift_s=tuple(-drive))
+    assert parameters.proportional_gain(1e-12) == pytest.approx(0.26, rel=0.02)
+    assert parameters.proportional_gain(30e-12) < 0.2
+
+
+# ---------------------------------------------------------------- proportional path
+def test_proportional_path_decays_by_one_less_kp():
+    errors = model.step_response(linear(0.13), {}, 6, 0.0, start_error_s=40e-12)
+    assert errors == pytest.approx(40e-12 * 0.87 ** np.arange(6), rel=1e-9)
+
+
+def test_steps_and_drift_add_to_the_error():
+    errors = model.step_response(linear(0.0), {2: 150e-12, 4: -150e-12}, 6, -2e-12)
+    assert errors * 1e12 == pytest.approx([0, -2, 146, 144, -8, -10])
+
+
+def test_drift_settles_where_the_path_balances_it():
+    errors = model.step_response(linear(0.25), {}, 200, 2.5e-12)
+    assert errors[-1] == pytest.approx(10e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("cycles", [0, 2.5])
+def test_step_response_rejects_bad_cycles(cycles):
+    with pytest.raises(model.ModelError):
+        model.step_response(linear(0.1), {}, cycles, 0.0)
+
+
+# ---------------------------------------------------------------- plant
+def test_fb_period_is_ratio_times_the_dco_period():
+    parameters = linear(0.13)
+    for ratio in model.RATIOS:
+        plant = model.Plant(parameters, ratio=ratio)
+        band, code = 12, 3
+        times = []
+        for n in range(40):
+            step = plant.step(band, code, True, False, True)
+            times += [n * 2.5e-9 + t for t in step.fb_times_s]
+            assert all(0 <= t < 2.5e-9 for t in step.fb_times_s)
+        assert np.diff(times) == pytest.approx(ratio * parameters.period_s(band, code), rel=1e-9)
+
+
+def test_first_fb_is_one_divided_period_after_run():
+    parameters = linear(0.13)
+    plant = model.Plant(parameters, ratio=8)
+    assert plant.step(11, 9, False, False, False) == model.Step([], None, None)
+    plant.step(11, 9, True, False, True)
+    first = plant.step(11, 9, True, False, True).fb_times_s[0] + 2.5e-9
+    assert first == pytest.approx(8 * parameters.period_s(11, 9) + parameters.divider_delay_s, rel=1e-9)
+
+
+def test_run_low_gives_no_fb_edge():
+    plant = model.Plant(linear(0.13), ratio=8)
+    steps = [plant.step(11, 9, False, True, True) for _ in range(10)]
+    assert all(step.fb_times_s == [] and step.error_s is None and step.early is False for step in steps)
+
+
+def test_period_scale_stretches_the_dco():
+    parameters = linear(0.13)
+    plant = model.Plant(parameters, ratio=8)
+    plant.period_scale = 1.01
+    times = []
+    for n in range(20):
+        times += [n * 2.5e-9 + t for t in plant.step(11, 9, True, False, True).fb_times_s]
+    assert np.diff(times) == pytest.approx(8.08 * parameters.period_s(11, 9), rel=1e-9)
+
+
+def test_flop_reads_early_for_a_fast_dco_and_late_for_a_slow_one():
+    parameters = linear(0.0)
+    band, code = model.lock_point(parameters, 8)
+    for offset, early in ((+1.0, True), (-1.0, False)):
+        plant = model.Plant(parameters, ratio=8)
+        decisions = [plant.step(band, code + offset, True, False, True).early for _ in range(12)]
+        assert decisions[-1] is early
+
+
+def test_proportional_path_pulls_fb_toward_ref():
+    parameters = linear(0.13)
+    band, code = model.lock_point(parameters, 8)
+    plant = model.Plant(parameters, ratio=8)
+    errors = [plant.step(band, code, True, True, True).error_s for _ in range(30)]
+    assert abs(errors[-1]) < 0.05 * abs(errors[1])
+
+
+# ---------------------------------------------------------------- closed loop
+def test_loop_settles_and_a_swapped_flop_diverges():
+    parameters = model.parameters_for("tt_0p70v_25c")
+    band, code = model.lock_point(parameters, 8)
+    right = model.closed_loop(parameters, 400, band, code - 0.5, shift=6)
+    swapped = model.closed_loop(parameters, 400, band, code - 0.5, shift=6, flop_sign=-1)
+    assert abs(np.mean(right[-64:])) < 5e-12
+    assert abs(np.mean(swapped[-64:])) > 100e-12
+
+
+def test_accumulator_holds_the_integer_between_0_and_30():
+    accumulator = model.Accumulator(30, model.FRACTION_ONE - 1, shift=4)
+    accumulator.update(False)
+    assert (accumulator.integer, accumulator.fraction) == (30, model.FRACTION_ONE - 1)
+    accumulator = model.Accumulator(0, 0, shift=4)
+    accumulator.update(True)
+    assert (accumulator.integer, accumulator.fraction) == (0, 0)
+
+
+def test_modulator_carry_averages_to_the_fraction():
+    modulator = model.Modulator()
+    codes = [modulator.code(9, model.FRACTION_ONE // 4) for _ in range(400)]
+    assert set(codes) == {9, 10}
+    assert np.mean(codes) == pytest.approx(9.25)
+
+
+# ---------------------------------------------------------------- jitter transfer
+def test_bandwidth_of_a_first_order_loop():
+    # integral path negligible: closed-loop pole at 1 - kp
+    parameters = linear(0.13)
+    expected = -math.log(0.87) / (2 * math.pi) * 400e6
+    found = model._bandwidth_at(parameters, 1e-6, 8)
+    assert found == pytest.approx(expected, rel=0.1)
+    assert model.peaking_db(parameters, (1e-6,)) < 0.05
+
+
+def test_bandwidth_doubles_with_the_up_leg():
+    single = model.bandwidth_mhz(linear(0.13), (2e-12,))
+    double = model.bandwidth_mhz(linear(0.26), (2e-12,))
+    assert double > 1.8 * single
+
+
+def test_worst_bandwidth_is_farthest_from_ten_in_both_orders():
+    assert model.farthest_from([9.0, 12.0], 10.0) == 12.0
+    assert model.farthest_from([12.0, 9.0], 10.0) == 12.0
+    assert model.farthest_from([7.0, 11.0], 10.0) == 7.0
+    assert model.farthest_from([11.0, 7.0], 10.0) == 7.0
+
+
+def test_peaking_takes_the_largest_in_both_orders():
+    small = linear(0.13)
+    values = [model._peaking_at(small, s, 8) for s in (0.5e-12, 3e-12)]
+    assert values[0] != values[1]
+    assert model.peaking_db(small, (0.5e-12, 3e-12)) == pytest.approx(max(values))
+    assert model.peaking_db(small, (3e-12, 0.5e-12)) == pytest.approx(max(values))
+
+
+def test_farthest_from_rejects_nothing_or_nan():
+    with pytest.raises(model.ModelError):
+        model.farthest_from([], 10.0)
+    with pytest.raises(model.ModelError):
+        model.farthest_from([9.0, math.nan], 10.0)
