@@ -11,10 +11,10 @@ from neetick import bbpd, dco, model, ngspice, waves
 REFERENCE_HZ  = 400e6
 RATIO         = 8
 TARGET_S      = 1 / REFERENCE_HZ / RATIO
-MAP_BANDS     = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-MAP_CODES     = (0, 16, 31)
-BAND_CODES    = (0, 8, 16, 24, 31)
-DELAY_HOLDS   = 8               # holds of the fit code for the divider delay, about 30 DCO cycles
+MAP_BANDS     = (0, 10, 20, 31)
+MAP_CODE      = 16
+BAND_CODES    = (0, 31, 16)
+BAND_MEASURE  = 5.0             # DCO cycles a hold, so that fb rises twice in the band run
 BAND_TRIES    = 3
 SKEWS_S       = tuple(s * 1e-12 for s in (-150, -40, -10, -5, -2, 0, 2, 5, 10, 40, 150))
 PHASES        = 8
@@ -43,15 +43,16 @@ class FitError(Exception):
 
 
 # ---------------------------------------------------------------- DCO
-def dco_run(where, points, folder, name):
-    """Frequency of each (band, code) point and the fb rises of one DCO transient.
+def dco_run(where, points, folder, name, load=LOAD, measure_cycles=3.2):
+    """Frequency of each (band, code) point and the ph0 and fb rises of one DCO transient.
 
     A trap run whose time step collapses is run again with gear, as the dco
     bench does, and the name is added to dco.GEAR_RERUNS.
     """
     folder = Path(folder)
-    text, holds, stop = dco.deck(where, points, load=LOAD, title=f"model fit {name}")
-    text = text.replace("wrdata ph0.dat v(ph0)", f"wrdata {name}.dat v(ph0) v(fit_fb)")
+    text, holds, stop = dco.deck(where, points, load=load, measure_cycles=measure_cycles, title=f"model fit {name}")
+    probes = "v(ph0) v(fit_fb)" if load is LOAD else "v(ph0)"
+    text = text.replace("wrdata ph0.dat v(ph0)", f"wrdata {name}.dat {probes}")
     try:
         ngspice.run(text, folder, name, end_time=stop)
     except ngspice.SimulationError as error:
@@ -59,17 +60,17 @@ def dco_run(where, points, folder, name):
             raise
         dco.GEAR_RERUNS.append(name)
         ngspice.run(text.replace("method=trap", "method=gear"), folder, name, end_time=stop)
-    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)", "v(fit_fb)"])
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", probes.split())
     (folder / f"{name}.dat").unlink()
     half = where["vdd"] / 2
     found = dco.frequencies(time, wave["v(ph0)"], holds, half)
     ph0 = waves.crossings(time, wave["v(ph0)"], half, "rise")
-    fb = waves.crossings(time, wave["v(fit_fb)"], half, "rise")
+    fb = waves.crossings(time, wave["v(fit_fb)"], half, "rise") if load is LOAD else np.array([])
     return found, holds, ph0, fb
 
 
 def check_periods(points, frequencies):
-    """Periods of the points; fails where a band does not slow with code 0 or speed up with code."""
+    """Periods of the points; fails where a band's period does not fall as its code rises."""
     periods = {point: 1 / f for point, f in zip(points, frequencies)}
     for band in sorted({band for band, _ in points}):
         row = sorted((code, periods[(b, code)]) for b, code in periods if b == band)
@@ -78,54 +79,74 @@ def check_periods(points, frequencies):
     return periods
 
 
-def divider_delay(ph0, fb, start, period):
-    """Mean delay from the ph0 rise before each fb rise after start; fails on a bad count."""
+def divider_delay(ph0, fb, start):
+    """Mean delay from the ph0 rise before each fb rise after start.
+
+    Fails unless fb rises twice or more, exactly RATIO ph0 rises apart, with
+    one steady delay shorter than the ph0 period.
+    """
     fb = fb[fb > start]
     if fb.size < 2:
-        raise FitError(f"{fb.size} fb rises in the delay holds, two or more are needed")
-    spacing = np.diff(fb)
-    if np.any(np.abs(spacing / (RATIO * period) - 1) > 0.02):
-        raise FitError(f"fb does not rise every {RATIO} DCO periods ({spacing * 1e12} ps)")
+        raise FitError(f"{fb.size} fb rises after the band settled, two or more are needed")
+    counts = [int(np.count_nonzero((ph0 > first) & (ph0 <= second))) for first, second in zip(fb, fb[1:])]
+    if any(count != RATIO for count in counts):
+        raise FitError(f"fb rises {counts} ph0 rises apart, not {RATIO}")
     delays = []
     for rise in fb:
         before = ph0[ph0 < rise]
-        if before.size == 0:
-            raise FitError("an fb rise has no ph0 rise before it")
-        delays.append(rise - before[-1])
-    delays = np.array(delays)
-    if np.any(delays < 5e-12) or np.any(delays > 0.9 * period) or np.ptp(delays) > 2e-12:
+        if before.size < 2:
+            raise FitError("an fb rise has no whole ph0 period before it")
+        delays.append((rise - before[-1], before[-1] - before[-2]))
+    delays, periods = np.array(delays).T
+    if np.any(delays < 5e-12) or np.any(delays > 0.9 * periods) or np.ptp(delays) > 2e-12:
         raise FitError(f"divider delays {delays * 1e12} ps are not one steady delay under a period")
     return float(np.mean(delays))
 
 
 def dco_fit(where, folder):
-    """Period points of the coarse map and the band for 3.2 GHz, and the divider delay there."""
-    folder = Path(folder)
-    coarse = [(band, code) for band in MAP_BANDS for code in MAP_CODES]
-    frequencies, *_ = dco_run(where, coarse, folder, "fit_map")
-    periods = check_periods(coarse, frequencies)
+    """Period points over every band, the band and code for 3.2 GHz, and the divider delay.
 
-    band = _nearest_band(periods)
+    The ring's period is the product of a band term (the node capacitance)
+    and a code term (the stage resistance). Code 16 is taken at a few bands
+    with the dco bench's light ph0 load, and the band nearest 3.2 GHz is run
+    at codes 0, 31 and 16 with the loop's own load. Its staircase, scaled by
+    each band's code-16 period, fills in the other bands, and the whole map is
+    scaled by the load's effect at that band.
+    """
+    folder = Path(folder)
+    coarse = [(band, MAP_CODE) for band in MAP_BANDS]
+    frequencies, *_ = dco_run(where, coarse, folder, "fit_map", load=None)
+    middle = np.array([1 / f for f in frequencies])
+    if np.any(np.diff(middle) <= 0):
+        raise FitError(f"the code-16 period does not rise with band ({middle * 1e12} ps)")
+
+    band = nearest_band(middle)
     for _ in range(BAND_TRIES):
-        points = [(band, code) for code in BAND_CODES] + [(band, 16)] * DELAY_HOLDS
-        frequencies, holds, ph0, fb = dco_run(where, points, folder, f"fit_band{band}")
-        fine = check_periods(points[:len(BAND_CODES)], frequencies[:len(BAND_CODES)])
-        slow, fast = fine[(band, 0)], fine[(band, 31)]
-        code = (slow - TARGET_S) / (slow - fast) * 31
-        if 2 <= code <= 29 or (band == 0 and code > 29) or (band == 31 and code < 2):
-            periods = {point: value for point, value in periods.items() if point[0] != band} | fine
-            delay = divider_delay(ph0, fb, holds[len(BAND_CODES)][1], 1 / frequencies[-1])
+        points = [(band, code) for code in BAND_CODES]
+        frequencies, holds, ph0, fb = dco_run(where, points, folder, f"fit_band{band}", measure_cycles=BAND_MEASURE)
+        fine = check_periods(points, frequencies)
+        codes = sorted(BAND_CODES)
+        row = np.array([fine[(band, code)] for code in codes])
+        code = float(np.interp(TARGET_S, row[::-1], np.array(codes)[::-1]))
+        inside = 2 <= code <= 29 and row[-1] <= TARGET_S <= row[0]
+        if inside or (band == 0 and row[-1] > TARGET_S) or (band == 31 and row[0] < TARGET_S):
+            delay = divider_delay(ph0, fb, holds[0][1])
+            loaded = fine[(band, MAP_CODE)] / np.interp(band, MAP_BANDS, middle)
+            periods = {}
+            for other, value in zip(MAP_BANDS, middle):
+                if other != band:
+                    periods |= {(other, c): value * loaded * fine[(band, c)] / fine[(band, MAP_CODE)] for c in codes}
+            periods |= fine
             return periods, band, code, delay
-        band = min(31, max(0, band + (1 if code > 29 else -1)))
+        band = min(31, max(0, band + (1 if row[0] < TARGET_S else -1)))
     raise FitError(f"no band puts 3.2 GHz between codes 2 and 29 (last band {band}, code {code:.2f})")
 
 
-def _nearest_band(periods):
-    points = tuple((band, code, period) for (band, code), period in periods.items())
-    rough = model.Parameters("fit", period_points=points, transfer_skews_s=(-1.0, 0.0, 1.0),
-                             transfer_shift_s=(0.0, 0.0, 0.0))
-    band, _ = model.lock_point(rough, RATIO)
-    return band
+def nearest_band(middle):
+    """Band whose interpolated code-16 period is nearest the target."""
+    bands = np.arange(32)
+    estimate = np.interp(bands, MAP_BANDS, middle)
+    return int(bands[np.argmin(np.abs(estimate - TARGET_S))])
 
 
 # ---------------------------------------------------------------- PFD and legs
@@ -185,8 +206,8 @@ def measure_blocks(where, folder):
     """Parameters of the loop model from block runs at the corner in where."""
     folder = Path(folder)
     periods, band, code, delay = dco_fit(where, folder / "dco")
-    skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
     offset = flop_offset(where, folder / "flop")
+    skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
     points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),

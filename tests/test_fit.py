@@ -23,34 +23,34 @@ def edges(count=40, delay=DELAY, ratio=8, period=PERIOD):
 
 def test_divider_delay_is_read_from_the_ph0_rise_before_fb():
     ph0, fb = edges()
-    assert fit.divider_delay(ph0, fb, 0.0, PERIOD) == pytest.approx(DELAY)
+    assert fit.divider_delay(ph0, fb, 0.0) == pytest.approx(DELAY)
 
 
 def test_divider_delay_does_not_depend_on_the_period():
     ph0, fb = edges(delay=60e-12, period=400e-12)
-    assert fit.divider_delay(ph0, fb, 0.0, 400e-12) == pytest.approx(60e-12)
+    assert fit.divider_delay(ph0, fb, 0.0) == pytest.approx(60e-12)
 
 
 @pytest.mark.parametrize("ratio", [6, 7])
 def test_divider_delay_fails_at_the_wrong_ratio(ratio):
     ph0, fb = edges(ratio=ratio)
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb, 0.0, PERIOD)
+        fit.divider_delay(ph0, fb, 0.0)
 
 
 def test_divider_delay_fails_without_fb():
     ph0, fb = edges()
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb[:1], 0.0, PERIOD)
+        fit.divider_delay(ph0, fb[:1], 0.0)
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb, 1.0, PERIOD)
+        fit.divider_delay(ph0, fb, 1.0)
 
 
 def test_divider_delay_fails_on_a_wandering_delay():
     ph0, fb = edges()
     fb = fb + np.arange(fb.size) * 1e-12
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb, 0.0, PERIOD)
+        fit.divider_delay(ph0, fb, 0.0)
 
 
 # ---------------------------------------------------------------- DCO periods
@@ -149,3 +149,58 @@ def test_transfer_fit_fails_on_a_gain_over_one(monkeypatch, tmp_path):
     fake_transfer(monkeypatch, stand_in((9.0,)))
     with pytest.raises(fit.FitError):
         fit.transfer_fit({}, tmp_path, 11, 10)
+
+
+# ---------------------------------------------------------------- DCO map
+def ring_period(band, code, loaded=1.0):
+    """A ring whose period is a band term times a code term."""
+    return 220e-12 * (1 + 0.04 * band) * (1 - 0.06 * code / 31) * loaded
+
+
+def fake_dco(monkeypatch, loaded=1.003, delay=DELAY):
+    runs = []
+
+    def dco_run(where, points, folder, name, load=fit.LOAD, measure_cycles=3.2):
+        runs.append(name)
+        scale = loaded if load is fit.LOAD else 1.0
+        frequencies = [1 / ring_period(band, code, scale) for band, code in points]
+        holds = [(i * 2e-9, i * 2e-9 + 0.5e-9, (i + 1) * 2e-9) for i in range(len(points))]
+        period = ring_period(points[-1][0], 16, scale)
+        ph0 = 1e-9 + np.arange(48) * period
+        return frequencies, holds, ph0, ph0[7::8] + delay
+
+    monkeypatch.setattr(fit, "dco_run", dco_run)
+    return runs
+
+
+def test_dco_fit_finds_the_band_and_code_for_3p2_ghz(monkeypatch, tmp_path):
+    runs = fake_dco(monkeypatch)
+    periods, band, code, delay = fit.dco_fit({}, tmp_path)
+    assert ring_period(band, code, 1.003) == pytest.approx(fit.TARGET_S, rel=2e-3)
+    assert 2 <= code <= 29
+    assert delay == pytest.approx(DELAY)
+    assert runs == ["fit_map", f"fit_band{band}"]
+
+
+def test_dco_map_carries_the_loop_load_to_every_band(monkeypatch, tmp_path):
+    fake_dco(monkeypatch, loaded=1.01)
+    periods, band, _, _ = fit.dco_fit({}, tmp_path)
+    for (other, code), period in periods.items():
+        assert period == pytest.approx(ring_period(other, code, 1.01), rel=1e-3)
+
+
+def test_nearest_band_in_both_orders_of_distance():
+    middle = np.array([ring_period(b, 16) for b in fit.MAP_BANDS])
+    found = fit.nearest_band(middle)
+    estimate = np.interp(np.arange(32), fit.MAP_BANDS, middle)
+    assert abs(estimate[found] - fit.TARGET_S) <= min(abs(estimate[found - 1] - fit.TARGET_S),
+                                                      abs(estimate[found + 1] - fit.TARGET_S))
+
+
+def test_dco_fit_fails_when_band_order_is_reversed(monkeypatch, tmp_path):
+    def dco_run(where, points, folder, name, load=fit.LOAD, measure_cycles=3.2):
+        return [1 / ring_period(31 - band, code) for band, code in points], [], np.array([]), np.array([])
+
+    monkeypatch.setattr(fit, "dco_run", dco_run)
+    with pytest.raises(fit.FitError):
+        fit.dco_fit({}, tmp_path)
