@@ -72,6 +72,8 @@ module neetick_ctrl (
     logic [4:0]  next_code;
     logic [18:0] accumulated;
     logic        band_limit;
+    logic        band_stuck;
+    logic        cal_fail;
 
     assign band_limit = (band == 5'd0) || (band == 5'd31);
 
@@ -85,6 +87,8 @@ module neetick_ctrl (
         .lock            (lock),
         .lol             (lol),
         .band_limit      (band_limit),
+        .band_stuck      (band_stuck),
+        .cal_fail        (cal_fail),
         .state           (state),
         .shift           (shift),
         .code            (code),
@@ -108,6 +112,13 @@ module neetick_ctrl (
 
     // ------------------------------------------------------------ sequencer
     logic in_reset;
+    logic searching;
+    logic presetting;
+    logic search_done;
+    logic preset_done;
+    logic preset_fail;
+    logic hop_faster;
+    logic hop_slower;
     logic closed_loop;
     logic tracking;
     logic clear_detector;
@@ -123,6 +134,14 @@ module neetick_ctrl (
         .ratio_changed  (ratio_changed),
         .preset_enable  (preset_enable),
         .preset_track   (preset_track),
+        .search_done    (search_done),
+        .preset_done    (preset_done),
+        .preset_fail    (preset_fail),
+        .integer_part   (accumulated[18:14]),
+        .band           (band),
+        .hop_faster     (hop_faster),
+        .hop_slower     (hop_slower),
+        .band_stuck     (band_stuck),
         .first_shift    (first_shift),
         .last_shift     (last_shift),
         .window_done    (window_done),
@@ -132,8 +151,11 @@ module neetick_ctrl (
         .state          (state),
         .shift          (shift),
         .in_reset       (in_reset),
+        .searching      (searching),
+        .presetting     (presetting),
         .closed_loop    (closed_loop),
         .tracking       (tracking),
+        .cal_fail       (cal_fail),
         .run            (run),
         .pfd_en         (pfd_en),
         .div_rst_n      (div_rst_n),
@@ -154,19 +176,64 @@ module neetick_ctrl (
         .one_sided      (one_sided)
     );
 
+    // ------------------------------------------------------------ calibration
+    logic [9:0]  fb_count;
+    logic [4:0]  found_integer;
+    logic [18:0] band_step;
+
+    fb_counter u_fb_counter (
+        .clock   (clock),
+        .fb      (fb),
+        .reset_n (reset_n),
+        .count   (fb_count)
+    );
+
+    calibration u_calibration (
+        .clock          (clock),
+        .reset_n        (reset_n),
+        .in_reset       (in_reset),
+        .searching      (searching),
+        .presetting     (presetting),
+        .reset_band     (preset_enable ? preset_band : 5'd16),
+        .hop_faster     (hop_faster),
+        .hop_slower     (hop_slower),
+        .search_done    (search_done),
+        .preset_done    (preset_done),
+        .preset_fail    (preset_fail),
+        .count          (fb_count),
+        .band           (band),
+        .preset_integer (found_integer),
+        .band_step      (band_step)
+    );
+
     // ------------------------------------------------------------ integral path
     // PRESET is applied throughout RESET, so the code lines have settled
     // before run rises.
+    localparam logic [18:0] MAXIMUM = {5'd30, 14'h3fff};
+
     logic [18:0] start_value;
+    logic [18:0] load_value;
+    logic [19:0] raised;
+    logic        load;
 
     assign start_value = preset_enable ? {preset_integer, preset_fraction}
                                        : {5'd16, 14'd0};
 
+    // A band step moves the accumulator the other way by the fitted step
+    assign raised = {1'b0, accumulated} + {1'b0, band_step};
+
+    assign load_value = in_reset    ? start_value
+                      : preset_done ? {found_integer, 14'd0}
+                      : hop_faster  ? ((accumulated < band_step) ? 19'd0 : accumulated - band_step)
+                      : (raised > {1'b0, MAXIMUM}) ? MAXIMUM : raised[18:0];
+
+    assign load = in_reset || preset_done || hop_faster || hop_slower;
+
     accumulator u_accumulator (
         .clock     (clock),
         .reset_n   (reset_n),
-        .load      (in_reset),
-        .preset    (start_value),
+        .load      (load),
+        .preset    (load_value),
         .integrate (closed_loop),
         .early     (early_sampled),
         .shift     (shift),
@@ -193,14 +260,11 @@ module neetick_ctrl (
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             fine    <= {16'd0, 16'hffff};
-            band    <= 5'd16;
             div_sel <= 2'd2;
         end else begin
             fine <= next_fine;
-            if (in_reset) begin
-                band    <= preset_enable ? preset_band : 5'd16;
+            if (in_reset)
                 div_sel <= ratio;
-            end
         end
     end
 

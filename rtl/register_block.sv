@@ -17,6 +17,8 @@ module register_block (
     input  logic        lock,
     input  logic        lol,
     input  logic        band_limit,
+    input  logic        band_stuck,
+    input  logic        cal_fail,
     input  logic [2:0]  state,
     input  logic [3:0]  shift,
     input  logic [4:0]  code,
@@ -107,7 +109,7 @@ module register_block (
     always_comb begin
         case (addr)
             CTRL:            rdata = {12'd0, mode, div_sel, enable};
-            STATUS:          rdata = {shift, 1'b0, state, 3'd0, 1'b0, band_limit, 1'b0, lol, lock};
+            STATUS:          rdata = {shift, 1'b0, state, 2'd0, band_stuck, 1'b0, band_limit, cal_fail, lol, lock};
             CODES:           rdata = {1'b0, band, integer_part, code};
             PRESET:          rdata = {preset_enable, preset_track, 1'b0, preset_integer, 3'd0, preset_band};
             PRESET_FRACTION: rdata = {2'd0, preset_fraction};

@@ -16,6 +16,16 @@ module sequencer (
     input  logic [3:0] first_shift,
     input  logic [3:0] last_shift,
 
+    // Calibration
+    input  logic       search_done,
+    input  logic       preset_done,
+    input  logic       preset_fail,
+    input  logic [4:0] integer_part,
+    input  logic [4:0] band,
+    output logic       hop_faster,
+    output logic       hop_slower,
+    output logic       band_stuck,
+
     // Lock detector
     input  logic       window_done,
     input  logic       balanced,
@@ -26,8 +36,11 @@ module sequencer (
     output logic [2:0] state,
     output logic [3:0] shift,
     output logic       in_reset,
+    output logic       searching,
+    output logic       presetting,
     output logic       closed_loop,
     output logic       tracking,
+    output logic       cal_fail,
 
     // Block controls
     output logic       run,
@@ -37,7 +50,7 @@ module sequencer (
     output logic       lol
 );
 
-    // State encoding, with codes kept for the band search and monitor
+    // State encoding, with a code kept for the monitor
     localparam logic [2:0] RESET       = 3'd0;
     localparam logic [2:0] BAND_SEARCH = 3'd1;
     localparam logic [2:0] FINE_PRESET = 3'd2;
@@ -58,9 +71,36 @@ module sequencer (
     logic       leave;
 
     assign in_reset    = (state == RESET);
+    assign searching   = (state == BAND_SEARCH);
+    assign presetting  = (state == FINE_PRESET);
     assign closed_loop = (state == ACQUIRE) || (state == TRACK);
     assign tracking    = (state == TRACK);
+    assign cal_fail    = (state == CAL_FAIL);
     assign leave       = !enable || restart || ratio_changed;
+
+    // ------------------------------------------------------------ band step
+    // The band steps only after the integer has rested at 0 or 30 through
+    // two whole one-sided windows in a row. A clamp reached during phase
+    // capture leaves within a window and must not move the band.
+    logic high_throughout;
+    logic low_throughout;
+    logic rested_high;
+    logic rested_low;
+    logic rested_high_before;
+    logic rested_low_before;
+    logic want_faster;
+    logic want_slower;
+    logic hop;
+
+    assign rested_high = window_done && one_sided && high_throughout && (integer_part == 5'd30);
+    assign rested_low  = window_done && one_sided && low_throughout  && (integer_part == 5'd0);
+    assign want_faster = closed_loop && rested_high && rested_high_before;
+    assign want_slower = closed_loop && rested_low  && rested_low_before;
+
+    // Band 0 is the fastest; the band never wraps past 0 or 31
+    assign hop_faster  = !leave && want_faster && (band != 5'd0);
+    assign hop_slower  = !leave && want_slower && (band != 5'd31);
+    assign hop         = hop_faster || hop_slower;
 
     // Next gear, stopping at the last one
     assign geared_shift = ({1'b0, shift} + 5'd2 >= {1'b0, last_shift}) ? last_shift
@@ -78,19 +118,43 @@ module sequencer (
                 next_lock = 1'b0;
                 next_lol  = 1'b0;
                 if (enable && reset_count == RESET_LAST) begin
-                    if (preset_enable && preset_track) begin
+                    next_shift = first_shift;
+                    if (!preset_enable)
+                        next_state = BAND_SEARCH;
+                    else if (preset_track) begin
                         next_state = TRACK;
                         next_shift = last_shift;
-                    end else begin
+                    end else
                         next_state = ACQUIRE;
-                        next_shift = first_shift;
-                    end
                 end
+            end
+
+            BAND_SEARCH: begin
+                if (leave)
+                    next_state = RESET;
+                else if (search_done)
+                    next_state = FINE_PRESET;
+            end
+
+            FINE_PRESET: begin
+                if (leave)
+                    next_state = RESET;
+                else if (preset_fail)
+                    next_state = CAL_FAIL;
+                else if (preset_done)
+                    next_state = ACQUIRE;
+            end
+
+            CAL_FAIL: begin
+                if (leave)
+                    next_state = RESET;
             end
 
             ACQUIRE: begin
                 if (leave)
                     next_state = RESET;
+                else if (hop)
+                    next_shift = first_shift;
                 else if (window_done && balanced) begin
                     next_shift = geared_shift;
                     if (geared_shift == last_shift)
@@ -101,7 +165,11 @@ module sequencer (
             TRACK: begin
                 if (leave)
                     next_state = RESET;
-                else if (window_done && one_sided && one_sided_before) begin
+                else if (hop) begin
+                    next_state = ACQUIRE;
+                    next_shift = first_shift;
+                    next_lol   = 1'b1;
+                end else if (window_done && one_sided && one_sided_before) begin
                     next_state = ACQUIRE;
                     next_shift = first_shift;
                     next_lol   = 1'b1;
@@ -119,7 +187,7 @@ module sequencer (
             next_lock = 1'b0;
     end
 
-    assign clear_detector = (next_state != state);
+    assign clear_detector = (next_state != state) || hop;
 
     // State registers
     always_ff @(posedge clock or negedge reset_n) begin
@@ -130,6 +198,11 @@ module sequencer (
             one_sided_before <= 1'b0;
             lock             <= 1'b0;
             lol              <= 1'b0;
+            high_throughout    <= 1'b1;
+            low_throughout     <= 1'b1;
+            rested_high_before <= 1'b0;
+            rested_low_before  <= 1'b0;
+            band_stuck         <= 1'b0;
         end else begin
             state <= next_state;
             shift <= next_shift;
@@ -145,6 +218,31 @@ module sequencer (
                 one_sided_before <= 1'b0;
             else if (window_done)
                 one_sided_before <= one_sided;
+
+            // Integer resting at a clamp
+            if (clear_detector || window_done || !closed_loop) begin
+                high_throughout <= 1'b1;
+                low_throughout  <= 1'b1;
+            end else begin
+                high_throughout <= high_throughout && (integer_part == 5'd30);
+                low_throughout  <= low_throughout  && (integer_part == 5'd0);
+            end
+
+            if (clear_detector) begin
+                rested_high_before <= 1'b0;
+                rested_low_before  <= 1'b0;
+            end else if (window_done) begin
+                rested_high_before <= rested_high;
+                rested_low_before  <= rested_low;
+            end
+
+            // Loop resting beyond an end band
+            if (in_reset)
+                band_stuck <= 1'b0;
+            else if ((want_faster && band == 5'd0) || (want_slower && band == 5'd31))
+                band_stuck <= 1'b1;
+            else if (window_done && !rested_high && !rested_low)
+                band_stuck <= 1'b0;
         end
     end
 

@@ -15,8 +15,11 @@
     localparam logic [3:0] GAIN            = 4'd5;
 
     localparam logic [2:0] RESET_STATE     = 3'd0;
+    localparam logic [2:0] BAND_SEARCH     = 3'd1;
+    localparam logic [2:0] FINE_PRESET     = 3'd2;
     localparam logic [2:0] ACQUIRE         = 3'd3;
     localparam logic [2:0] TRACK           = 3'd4;
+    localparam logic [2:0] CAL_FAIL        = 3'd6;
 
     localparam logic [15:0] GAIN_DEFAULT   = 16'hc8c4;
     localparam logic [18:0] MAXIMUM        = {5'd30, 14'h3fff};
@@ -58,8 +61,11 @@
         .lol       (lol)
     );
 
+    // fb follows ref unless a bench runs its own oscillator
+    bit fb_follows_ref = 1;
+
     always #(PERIOD / 2) clock = ~clock;
-    always @(clock) fb <= #(0.4) clock;
+    always @(clock) if (fb_follows_ref) fb <= #(0.4) clock;
 
     // ---------------------------------------------------------------- watchdog
     int cycle       = 0;

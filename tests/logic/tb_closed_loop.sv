@@ -45,6 +45,7 @@ module tb_closed_loop;
     initial begin
         cycle_limit = 20000;
         power_up();
+        write_register(PRESET, preset_word(16, 16, 0));
         wait_state(ACQUIRE, 30);
         model_on = 1;
 

@@ -19,6 +19,7 @@ module tb_gears;
 
     initial begin
         power_up();
+        write_register(PRESET, preset_word(16, 16, 0));
 
         // ------------------------------------------------------------ default gears
         wait_state(ACQUIRE, 30);

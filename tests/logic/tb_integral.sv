@@ -54,6 +54,8 @@ module tb_integral;
         end
 
         // ------------------------------------------------------------ upper clamp
+        // At band 0 no faster band exists, so the integer rests at its clamp
+        write_register(PRESET, preset_word(0, 16, 1));
         track_with_shift(4);
         highest_code  = 0;
         highest_value = 0;
@@ -70,11 +72,19 @@ module tb_integral;
         check(dut.code >= 5'd30, "fine code stays at the top");
         read_register(CODES, value);
         check(value[9:5] == 5'd30, "CODES integer held at 30");
+        check(band == 5'd0, "band stays at 0 with the integer at 30");
+        read_register(STATUS, value);
+        check(value[5] && value[3], "STATUS flags the loop resting at band 0");
 
         // ------------------------------------------------------------ lower clamp
+        write_register(PRESET, preset_word(31, 16, 1));
+        track_with_shift(4);
         decide(1, 600);
         check(dut.u_accumulator.value == 19'd0, "accumulator held at zero");
         check(dut.code == 5'd0 && fine == 32'd0, "fine code 0 turns every line off");
+        check(band == 5'd31, "band stays at 31 with the integer at 0");
+        read_register(STATUS, value);
+        check(value[5], "STATUS flags the loop resting at band 31");
         decide(0, 1);
         check(dut.u_accumulator.value != 19'd0, "accumulator leaves zero on a late decision");
 

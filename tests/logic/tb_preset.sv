@@ -104,8 +104,9 @@ module tb_preset;
         write_register(PRESET, preset_word(9, 3, 1, 0));
         write_register(CTRL, 16'h0015);
         wait_state(RESET_STATE, 3);
-        wait_state(ACQUIRE, 20);
-        check(band == 5'd16 && dut.code == 5'd16, "without PRESET the loop starts at band 16, fine 16");
+        wait_state(BAND_SEARCH, 20);
+        check(band == 5'd16 && dut.code == 5'd16, "without PRESET the search starts at band 16, fine 16");
+        check(run && div_rst_n && !pfd_en, "the search runs the DCO with the PFD off");
 
         // ------------------------------------------------------------ enable
         write_register(CTRL, 16'h0004);
