@@ -1,0 +1,349 @@
+# ------------------------------------------------------------------------------
+# logic_loop.py  neetick_ctrl on Icarus, closed around the loop model
+# ------------------------------------------------------------------------------
+import heapq
+import importlib
+import json
+import os
+import pickle
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+REFERENCE_PS = 2500
+SAMPLE_PS = 1
+RATIO_SELECT = {6: 0, 7: 1, 8: 2}
+DIVIDER_RATIO = {0: 6, 1: 7, 2: 8, 3: 8}
+
+# State codes of the sequencer
+RESET, BAND_SEARCH, FINE_PRESET, ACQUIRE, TRACK, MONITOR, CAL_FAIL = range(7)
+
+# Register addresses and the reset value of CTRL
+CTRL, STATUS, CODES, PRESET, PRESET_FRACTION, GAIN = range(6)
+OUTPUTS = ("rdata", "fine", "band", "run", "pfd_en", "div_rst_n", "div_sel", "lock", "lol")
+
+# Cycles after rst_n is released until the sequencer leaves RESET
+RESET_CYCLES = 18
+
+# Lock that holds: lock must stay high this long after it rises
+HOLD_CYCLES = 256
+LOCK_LIMIT_CYCLES = 4000
+
+
+class LogicLoopError(Exception):
+    """A closed-loop logic run that failed or never locked."""
+
+
+@dataclass
+class Case:
+    """One closed-loop run of neetick_ctrl against a plant.
+
+    period_scale multiplies the plant's period map from the start, which
+    moves the target across the bands. preset is (band, integer, fraction,
+    track) written through PRESET, or None for the band search. entry_error_s
+    makes the first fb edge come that much late (positive) or early. events
+    are (cycle, kind, value) with kind "scale", "ratio" or "restart", the
+    cycle counted from the release of rst_n.
+    """
+
+    name: str
+    parameters: object
+    ratio: int = 8
+    seed: int = 1
+    jitter_s: float = 0.0
+    period_scale: float = 1.0
+    cycles: int = 2000
+    preset: tuple | None = None
+    entry_error_s: float = 0.0
+    events: list = field(default_factory=list)
+    plant: str = "neetick.model:Plant"
+
+
+def target_scale(parameters, ratio, band, code):
+    """period_scale that puts the DCO target for ratio at a band and real fine code."""
+    target_s = 1.0 / (parameters.reference_hz * ratio)
+    return target_s / parameters.period_s(band, code)
+
+
+def load_plant(name):
+    module, attribute = name.split(":")
+    return getattr(importlib.import_module(module), attribute)
+
+
+# ---------------------------------------------------------------- running Icarus
+def run_cases(cases, folder, extra_path=()):
+    """Runs every case in one Icarus session and returns one trace per case.
+
+    A trace is a dict of per-cycle lists (state, lock, lol, band, code,
+    status, error_ps) from the release of rst_n, and the count of output
+    samples that were unknown.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cases_file = folder / "cases.pkl"
+    results_file = folder / "traces.json"
+    with open(cases_file, "wb") as handle:
+        pickle.dump(list(cases), handle)
+    if results_file.exists():
+        results_file.unlink()
+
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel="neetick_ctrl", build_dir=folder / "build",
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    python_path = os.pathsep.join([str(ROOT), *(str(path) for path in extra_path),
+                                   os.environ.get("PYTHONPATH", "")])
+    environment = {"NEETICK_LOGIC_CASES": str(cases_file),
+                   "NEETICK_LOGIC_TRACES": str(results_file),
+                   "PYTHONPATH": python_path}
+    try:
+        runner.test(test_module="neetick.logic_loop", hdl_toplevel="neetick_ctrl",
+                    build_dir=folder / "build", test_dir=folder, extra_env=environment,
+                    log_file=folder / "sim.log", results_xml=str(folder / "results.xml"))
+    except (SystemExit, subprocess.CalledProcessError, RuntimeError) as problem:
+        raise LogicLoopError(f"Icarus run failed: {problem}") from problem
+    if not results_file.exists():
+        raise LogicLoopError(f"the run wrote no traces; see {folder / 'sim.log'}")
+    traces = json.loads(results_file.read_text())
+    if len(traces) != len(cases):
+        raise LogicLoopError(f"{len(traces)} traces for {len(cases)} cases")
+    for trace in traces:
+        if trace.get("problem"):
+            raise LogicLoopError(f"case {trace['name']}: {trace['problem']}")
+    return traces
+
+
+# ---------------------------------------------------------------- trace figures
+def held_lock_cycle(lock, hold=HOLD_CYCLES):
+    """First cycle of the lock that holds to the end of the trace, or None.
+
+    The trace must run at least hold cycles past that rise, so a lock
+    rising just before the end does not count.
+    """
+    if not lock or not lock[-1]:
+        return None
+    rise = len(lock) - 1
+    while rise > 0 and lock[rise - 1]:
+        rise -= 1
+    if len(lock) - rise < hold:
+        return None
+    return rise
+
+
+def rising_count(levels):
+    """Number of rising edges in a list of levels."""
+    return sum(1 for before, after in zip(levels, levels[1:]) if after and not before)
+
+
+def changes(values):
+    """Number of times a list of values changes."""
+    return sum(1 for before, after in zip(values, values[1:]) if after != before)
+
+
+def lock_time_us(parameters, ratio, folder, seed=1):
+    """Reset to the lock that holds, band search included, in microseconds."""
+    case = Case(name=f"lock_time_{ratio}", parameters=parameters, ratio=ratio, seed=seed,
+                cycles=LOCK_LIMIT_CYCLES)
+    trace = run_cases([case], folder)[0]
+    rise = held_lock_cycle(trace["lock"])
+    if rise is None:
+        raise LogicLoopError(f"lock never held within {LOCK_LIMIT_CYCLES} cycles at ratio {ratio}")
+    return rise * REFERENCE_PS * 1e-6
+
+
+# ---------------------------------------------------------------- inside Icarus
+class Harness:
+    """Drives ref, fb, early and the host port of neetick_ctrl around a plant."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.reference = dut._id("ref", extended=False)
+        self.now_ps = 0
+        self.events = []
+        self.sequence = 0
+
+    # Events are (time in ps, order, signal, level), run in time order
+    def schedule(self, time_ps, signal, level):
+        self.sequence += 1
+        heapq.heappush(self.events, (max(int(round(time_ps)), self.now_ps), self.sequence, signal, level))
+
+    async def advance_to(self, time_ps):
+        from cocotb.triggers import Timer
+
+        while self.events and self.events[0][0] <= time_ps:
+            moment, _, signal, level = heapq.heappop(self.events)
+            if moment > self.now_ps:
+                await Timer(moment - self.now_ps, unit="ps")
+                self.now_ps = moment
+            signal.value = level
+        if time_ps > self.now_ps:
+            await Timer(time_ps - self.now_ps, unit="ps")
+            self.now_ps = time_ps
+
+    def read(self):
+        """Output values, or None for an output that holds X or Z."""
+        values = {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            values[name] = int(value) if value.is_resolvable else None
+        return values
+
+    async def cycle(self, host=None):
+        """One reference cycle: rising edge, sample, falling edge. Returns the sample."""
+        start = self.now_ps
+        self.schedule(start, self.reference, 1)
+        await self.advance_to(start + SAMPLE_PS)
+        sample = self.read()
+        if host is not None:
+            address, data = host
+            self.dut.addr.value = address
+            self.dut.wdata.value = data
+            self.dut.we.value = 1
+        else:
+            self.dut.we.value = 0
+            self.dut.addr.value = STATUS
+        self.schedule(start + REFERENCE_PS // 2, self.reference, 0)
+        return sample
+
+    async def run(self, case):
+        dut = self.dut
+        plant_class = load_plant(case.plant)
+        plant = plant_class(case.parameters, ratio=case.ratio, seed=case.seed, jitter_s=case.jitter_s)
+        plant.period_scale = case.period_scale
+        ratio = case.ratio
+        plant_ratio = case.ratio
+        trace = {"name": case.name, "state": [], "lock": [], "lol": [], "band": [], "code": [],
+                 "status": [], "error_ps": [], "unknown": 0, "problem": ""}
+
+        # Reset, with every input known
+        dut.early.value = 0
+        dut.fb.value = 0
+        dut.we.value = 0
+        dut.addr.value = STATUS
+        dut.wdata.value = 0
+        dut.rst_n.value = 0
+        for _ in range(4):
+            sample = await self.cycle()
+            trace["unknown"] += sum(value is None for value in sample.values())
+        dut.rst_n.value = 1
+
+        # Host writes during RESET
+        writes = [(CTRL, 0x0001 | (RATIO_SELECT[ratio] << 1))]
+        if case.preset is not None:
+            band, integer, fraction, track = case.preset
+            writes += [(PRESET, 0x8000 | (track << 14) | (integer << 8) | band),
+                       (PRESET_FRACTION, fraction)]
+        writes = [None, None, None, *writes]
+
+        events = {}
+        for when, kind, value in case.events:
+            events.setdefault(when, []).append((kind, value))
+
+        early = None
+        previous_host = None
+        entry_pending = case.entry_error_s != 0.0
+        running_before = False
+        for index in range(case.cycles):
+            host = writes[index] if index < len(writes) else None
+            for kind, value in events.get(index, []):
+                if kind == "scale":
+                    plant.period_scale = value
+                elif kind == "ratio":
+                    ratio = value
+                    host = (CTRL, 0x0001 | (RATIO_SELECT[ratio] << 1))
+                elif kind == "restart":
+                    host = (CTRL, 0x0011 | (RATIO_SELECT[ratio] << 1))
+                else:
+                    trace["problem"] = f"unknown event {kind}"
+                    return trace
+
+            edge_ps = self.now_ps
+            if early is not None:
+                dut.early.value = int(early)
+            sample = await self.cycle(host)
+            if any(value is None for value in sample.values()):
+                trace["unknown"] += sum(value is None for value in sample.values())
+                trace["problem"] = f"unknown output at cycle {index}"
+                return trace
+
+            fine = sample["fine"]
+            code = bin(fine).count("1")
+            if fine != (1 << code) - 1:
+                trace["problem"] = f"fine lines {fine:#010x} are not a thermometer code at cycle {index}"
+                return trace
+
+            # A new plant takes up the divider ratio while the divider is held reset
+            running = bool(sample["run"]) and bool(sample["div_rst_n"])
+            selected = DIVIDER_RATIO[sample["div_sel"]]
+            if not running and selected != plant_ratio:
+                scale = plant.period_scale
+                plant_ratio = selected
+                plant = plant_class(case.parameters, ratio=plant_ratio, seed=case.seed + index,
+                                    jitter_s=case.jitter_s)
+                plant.period_scale = scale
+
+            # Entry phase: stretch or shorten the first divided period once
+            scale = plant.period_scale
+            if entry_pending and running and not running_before:
+                plant.period_scale = scale * (1.0 + case.entry_error_s * case.parameters.reference_hz)
+            step = plant.step(sample["band"], code, bool(sample["run"]), bool(sample["pfd_en"]),
+                              bool(sample["div_rst_n"]))
+            if entry_pending and running and not running_before:
+                plant.period_scale = scale
+                entry_pending = False
+            running_before = running
+
+            for fb_time in step.fb_times_s:
+                rise_ps = edge_ps + fb_time * 1e12
+                self.schedule(rise_ps, dut.fb, 1)
+                self.schedule(rise_ps + REFERENCE_PS / 2, dut.fb, 0)
+            early = step.early
+
+            # rdata shows STATUS except just after a write
+            if previous_host is None or not trace["status"]:
+                status = sample["rdata"]
+            else:
+                status = trace["status"][-1]
+            previous_host = host
+            trace["state"].append((status >> 8) & 7)
+            trace["status"].append(status)
+            trace["lock"].append(sample["lock"])
+            trace["lol"].append(sample["lol"])
+            trace["band"].append(sample["band"])
+            trace["code"].append(code)
+            trace["error_ps"].append(None if step.error_s is None else step.error_s * 1e12)
+            await self.advance_to(edge_ps + REFERENCE_PS)
+        return trace
+
+
+def _define_test():
+    try:
+        import cocotb
+    except ImportError:
+        return None
+
+    @cocotb.test()
+    async def closed_loop(dut):
+        """Runs every case named in NEETICK_LOGIC_CASES and writes the traces."""
+        with open(os.environ["NEETICK_LOGIC_CASES"], "rb") as handle:
+            cases = pickle.load(handle)
+        harness = Harness(dut)
+        traces = []
+        for case in cases:
+            try:
+                traces.append(await harness.run(case))
+            except Exception as problem:  # the trace carries it out of the simulator
+                traces.append({"name": case.name, "problem": f"{type(problem).__name__}: {problem}"})
+        with open(os.environ["NEETICK_LOGIC_TRACES"], "w") as handle:
+            json.dump(traces, handle)
+
+    return closed_loop
+
+
+if "NEETICK_LOGIC_CASES" in os.environ and "cocotb" in sys.modules:
+    closed_loop = _define_test()

@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------------------
+# test_logic_loop.py  Closed-loop harness against a stand-in plant
+# ------------------------------------------------------------------------------
+import math
+import random
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from neetick import logic_loop
+
+TESTS = Path(__file__).resolve().parent
+STAND_IN = "test_logic_loop:StandInPlant"
+
+
+# ---------------------------------------------------------------- stand-in plant
+# A small sampled plant with the shape of the loop model: a period map with a
+# switched-capacitor band and constant-step fine code, a divider, a linear
+# proportional path and a noisy bang-bang decision.
+@dataclass
+class StandInParameters:
+    corner: str = "stand_in"
+    reference_hz: float = 400e6
+    base_s: float = 300e-12
+    band_ratio: float = 0.056
+    proportional_gain: float = 0.2
+    divider_delay_s: float = 0.0
+    flop_offset_s: float = 0.0
+    latency_cycles: int = 2
+
+    def period_s(self, band, code):
+        return self.base_s * (1.0 + self.band_ratio * band) * (1.0 - code / 512.0)
+
+
+@dataclass
+class StandInStep:
+    fb_times_s: list
+    early: bool | None
+    error_s: float | None
+
+
+class StandInPlant:
+    def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0):
+        self.parameters = parameters
+        self.ratio = ratio
+        self.random = random.Random(seed)
+        self.jitter_s = jitter_s
+        self.period_scale = 1.0
+        self.cycles_left = None
+        self.last_error_s = None
+
+    def step(self, band, code, run, pfd_en, div_running):
+        reference_s = 1.0 / self.parameters.reference_hz
+        if not (run and div_running):
+            self.cycles_left = None
+            self.last_error_s = None
+            return StandInStep([], None, None)
+        period = self.parameters.period_s(band, code) * self.period_scale
+        if self.cycles_left is None:
+            self.cycles_left = self.ratio + self.parameters.divider_delay_s / period
+
+        # Proportional path: a late fb speeds the next edge
+        if pfd_en and self.last_error_s is not None:
+            shift = -self.parameters.proportional_gain * self.last_error_s
+            self.cycles_left = max(self.cycles_left + shift / period, 1e-3)
+
+        times = []
+        elapsed = 0.0
+        while elapsed + self.cycles_left * period < reference_s:
+            elapsed += self.cycles_left * period
+            times.append(elapsed)
+            self.cycles_left = float(self.ratio)
+        self.cycles_left -= (reference_s - elapsed) / period
+
+        # Error at the next edge from the nearer fb edge
+        after = self.cycles_left * period
+        before = (times[-1] - reference_s) if times else -math.inf
+        error = before if -before < after else after
+        self.last_error_s = error
+        noisy = error + self.random.gauss(0.0, self.jitter_s) + self.parameters.flop_offset_s
+        return StandInStep(times, noisy < 0.0, error)
+
+
+# ---------------------------------------------------------------- harness figures
+def test_held_lock_cycle():
+    lock = [0] * 10 + [1] * 5 + [0] * 3 + [1] * 300
+    assert logic_loop.held_lock_cycle(lock, hold=256) == 18
+
+
+def test_held_lock_cycle_too_short_or_lost():
+    assert logic_loop.held_lock_cycle([0] * 10 + [1] * 100, hold=256) is None
+    assert logic_loop.held_lock_cycle([1] * 300 + [0], hold=256) is None
+    assert logic_loop.held_lock_cycle([], hold=256) is None
+
+
+def test_rising_count_and_changes():
+    assert logic_loop.rising_count([0, 1, 1, 0, 1, 0]) == 2
+    assert logic_loop.rising_count([1, 1, 1]) == 0
+    assert logic_loop.changes([3, 3, 4, 4, 3]) == 2
+
+
+def test_target_scale_places_the_target():
+    parameters = StandInParameters()
+    scale = logic_loop.target_scale(parameters, 8, 10, 20.5)
+    assert parameters.period_s(10, 20.5) * scale == pytest.approx(312.5e-12)
+    assert logic_loop.target_scale(parameters, 6, 10, 20.5) == pytest.approx(scale * 8 / 6)
+
+
+def test_stand_in_plant_divides():
+    plant = StandInPlant(StandInParameters(), ratio=8)
+    plant.period_scale = logic_loop.target_scale(plant.parameters, 8, 16, 16)
+    edges = sum(len(plant.step(16, 16, True, False, True).fb_times_s) for _ in range(100))
+    assert edges in (99, 100)
+    assert plant.step(16, 16, False, False, False).early is None
+
+
+# ---------------------------------------------------------------- closed loop
+@pytest.fixture(scope="module")
+def traces(tmp_path_factory):
+    parameters = StandInParameters()
+    cases = [
+        logic_loop.Case("search_lock", parameters, period_scale=logic_loop.target_scale(parameters, 8, 12, 20.3),
+                        cycles=2500, jitter_s=1.5e-12, plant=STAND_IN),
+        logic_loop.Case("beyond_band_0", parameters, period_scale=logic_loop.target_scale(parameters, 8, 0, 30) * 1.04,
+                        cycles=900, plant=STAND_IN),
+        logic_loop.Case("preset_track", parameters, period_scale=logic_loop.target_scale(parameters, 8, 5, 21.5),
+                        preset=(5, 21, 8192, 1), cycles=600, plant=STAND_IN),
+    ]
+    return logic_loop.run_cases(cases, tmp_path_factory.mktemp("logic_loop"), extra_path=[TESTS])
+
+
+def test_search_locks(traces):
+    trace = traces[0]
+    assert trace["unknown"] == 0
+    assert logic_loop.BAND_SEARCH in trace["state"] and logic_loop.FINE_PRESET in trace["state"]
+    rise = logic_loop.held_lock_cycle(trace["lock"])
+    assert rise is not None and rise < 1200, rise
+    assert abs(trace["band"][-1] - 12) <= 1
+
+
+def test_beyond_band_0_fails_calibration(traces):
+    trace = traces[1]
+    assert trace["state"][-1] == logic_loop.CAL_FAIL
+    assert trace["status"][-1] & 0x4
+
+
+def test_preset_starts_in_track(traces):
+    trace = traces[2]
+    assert logic_loop.BAND_SEARCH not in trace["state"]
+    assert trace["band"][-1] == 5 and logic_loop.held_lock_cycle(trace["lock"], hold=200) is not None
+
+
+def test_missing_plant_fails(tmp_path):
+    case = logic_loop.Case("no_plant", StandInParameters(), plant="test_logic_loop:NoSuchPlant", cycles=20)
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.run_cases([case], tmp_path, extra_path=[TESTS])
