@@ -47,7 +47,9 @@ class Case:
     track) written through PRESET, or None for the band search. entry_error_s
     makes the first fb edge come that much late (positive) or early. events
     are (cycle, kind, value) with kind "scale", "ratio" or "restart", the
-    cycle counted from the release of rst_n.
+    cycle counted from the release of rst_n. A run with stop_after_hold ends
+    once lock has been high that many cycles after the last event, and
+    unknown_inputs_in_reset drives fb and early to X while rst_n is low.
     """
 
     name: str
@@ -61,12 +63,31 @@ class Case:
     entry_error_s: float = 0.0
     events: list = field(default_factory=list)
     plant: str = "neetick.model:Plant"
+    stop_after_hold: int = 0
+    unknown_inputs_in_reset: bool = False
 
 
 def target_scale(parameters, ratio, band, code):
     """period_scale that puts the DCO target for ratio at a band and real fine code."""
     target_s = 1.0 / (parameters.reference_hz * ratio)
     return target_s / parameters.period_s(band, code)
+
+
+class RememberedPeriods:
+    """Parameters whose period map is looked up once per band and code."""
+
+    def __init__(self, parameters):
+        self._parameters = parameters
+        self._periods = {}
+
+    def __getattr__(self, name):
+        return getattr(self._parameters, name)
+
+    def period_s(self, band, code):
+        key = (band, code)
+        if key not in self._periods:
+            self._periods[key] = self._parameters.period_s(band, code)
+        return self._periods[key]
 
 
 def load_plant(name):
@@ -161,8 +182,12 @@ class Harness:
     """Drives ref, fb, early and the host port of neetick_ctrl around a plant."""
 
     def __init__(self, dut):
+        global Logic
+        from cocotb.types import Logic
+
         self.dut = dut
         self.reference = dut._id("ref", extended=False)
+        self.outputs = [(name, getattr(dut, name)._handle) for name in OUTPUTS]
         self.now_ps = 0
         self.events = []
         self.sequence = 0
@@ -186,11 +211,15 @@ class Harness:
             self.now_ps = time_ps
 
     def read(self):
-        """Output values, or None for an output that holds X or Z."""
+        """Output values, or None for an output that holds X or Z.
+
+        The bit strings are read through the simulator handle, because
+        building a LogicArray for every output took most of the run time.
+        """
         values = {}
-        for name in OUTPUTS:
-            value = getattr(self.dut, name).value
-            values[name] = int(value) if value.is_resolvable else None
+        for name, handle in self.outputs:
+            bits = handle.get_signal_val_binstr()
+            values[name] = int(bits, 2) if bits.strip("01") == "" else None
         return values
 
     async def cycle(self, host=None):
@@ -213,7 +242,8 @@ class Harness:
     async def run(self, case):
         dut = self.dut
         plant_class = load_plant(case.plant)
-        plant = plant_class(case.parameters, ratio=case.ratio, seed=case.seed, jitter_s=case.jitter_s)
+        parameters = RememberedPeriods(case.parameters)
+        plant = plant_class(parameters, ratio=case.ratio, seed=case.seed, jitter_s=case.jitter_s)
         plant.period_scale = case.period_scale
         ratio = case.ratio
         plant_ratio = case.ratio
@@ -227,9 +257,14 @@ class Harness:
         dut.addr.value = STATUS
         dut.wdata.value = 0
         dut.rst_n.value = 0
+        if case.unknown_inputs_in_reset:
+            dut.early.value = Logic("X")
+            dut.fb.value = Logic("X")
         for _ in range(4):
             sample = await self.cycle()
             trace["unknown"] += sum(value is None for value in sample.values())
+        dut.early.value = 0
+        dut.fb.value = 0
         dut.rst_n.value = 1
 
         # Host writes during RESET
@@ -248,6 +283,8 @@ class Harness:
         previous_host = None
         entry_pending = case.entry_error_s != 0.0
         running_before = False
+        last_event = max((when for when, _, _ in case.events), default=0)
+        held = 0
         for index in range(case.cycles):
             host = writes[index] if index < len(writes) else None
             for kind, value in events.get(index, []):
@@ -283,7 +320,7 @@ class Harness:
             if not running and selected != plant_ratio:
                 scale = plant.period_scale
                 plant_ratio = selected
-                plant = plant_class(case.parameters, ratio=plant_ratio, seed=case.seed + index,
+                plant = plant_class(parameters, ratio=plant_ratio, seed=case.seed + index,
                                     jitter_s=case.jitter_s)
                 plant.period_scale = scale
 
@@ -318,6 +355,10 @@ class Harness:
             trace["code"].append(code)
             trace["error_ps"].append(None if step.error_s is None else step.error_s * 1e12)
             await self.advance_to(edge_ps + REFERENCE_PS)
+
+            held = held + 1 if sample["lock"] and index > last_event else 0
+            if case.stop_after_hold and held >= case.stop_after_hold:
+                break
         return trace
 
 
