@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop logic, neetick_ctrl, closes the integral path of the PLL and runs its start-up. It is synthesisable SystemVerilog in rtl/, one module a file, and every flop is clocked by ref. The BBPD decision early is sampled on the falling edge of ref and used on the next rising edge. The frequency counter that fb will clock belongs to the band search, which is not built yet, so fb is unused for now.
+The loop logic, neetick_ctrl, closes the integral path of the PLL and runs its start-up and calibration. It is synthesisable SystemVerilog in rtl/, one module a file. Every flop is clocked by ref except the frequency counter, which counts fb in its own domain and passes its count to ref in Gray code. The BBPD decision early is sampled on the falling edge of ref and used on the next rising edge.
 
 The modules are listed below.
 
@@ -11,7 +11,9 @@ The modules are listed below.
 | neetick_ctrl | rtl/neetick_ctrl.sv | top level, decision capture, band and line registers |
 | reset_sync | rtl/reset_sync.sv | two-flop reset synchronizer |
 | register_block | rtl/register_block.sv | host registers |
-| sequencer | rtl/sequencer.sv | states, gears, lock and lol |
+| sequencer | rtl/sequencer.sv | states, gears, lock, lol and band steps |
+| fb_counter | rtl/fb_counter.sv | fb edge count and Gray crossing to ref |
+| calibration | rtl/calibration.sv | band search, fine preset, band register and band step fit |
 | lock_detector | rtl/lock_detector.sv | decision counts over 32-cycle windows |
 | accumulator | rtl/accumulator.sv | integral accumulator with clamp |
 | delta_sigma | rtl/delta_sigma.sv | first-order modulator and fine code register |
@@ -24,7 +26,7 @@ The ports of neetick_ctrl are listed below. Because ref is a SystemVerilog keywo
 | Port | Width | Direction | Use |
 |---|---|---|---|
 | ref | 1 | in | reference clock, 400 MHz |
-| fb | 1 | in | divided clock, not used yet |
+| fb | 1 | in | divided clock, clocks the frequency counter alone |
 | rst_n | 1 | in | reset, asserted asynchronously and released on ref |
 | early | 1 | in | BBPD decision, 1 when fb came first |
 | addr, wdata, we | 4, 16, 1 | in | register write port, sampled on the rising edge of ref |
@@ -41,31 +43,54 @@ Every output except rdata comes straight from a flop, so the code lines and cont
 
 A decision taken by the BBPD at rising edge n is sampled at the falling edge that follows. The accumulator takes it at edge n+1, and the fine code and lines that result change at edge n+2. The loop model must carry these two cycles of latency.
 
-rst_n passes through two flops before it releases the rest of the logic. The sequencer then spends 16 cycles in RESET, so run, div_rst_n and pfd_en rise together on the 18th rising edge of ref after rst_n is released. Writes are accepted from the third edge, and a PRESET written by the 17th edge sets the start of the loop.
+rst_n passes through two flops before it releases the rest of the logic. The sequencer then spends 16 cycles in RESET, so run and div_rst_n rise together on the 18th rising edge of ref after rst_n is released (with pfd_en when PRESET starts the loop closed). Writes are accepted from the third edge, and a PRESET written by the 17th edge sets the start of the loop.
+
+The frequency counter is a 10-bit binary counter on the rising edge of fb with a Gray-coded copy, also clocked by fb. Two flops on ref synchronize the Gray word, and it is decoded back to binary in the ref domain. One bit of the Gray word changes per fb edge, so a sample taken during a change reads the old or the new count. Windows are timed in the ref domain and the count of a window is the difference of two decoded samples, so the synchronizer's latency cancels and a count is good to one fb edge. The fb domain is reset by the same internal reset as the rest of the logic. It needs no synchronizer of its own because fb stands still while the divider is held reset.
 
 ## 4. Sequencer
 
-The state encoding is shown below. Codes are kept for the band search, the fine preset, the monitor and CAL_FAIL, which are not built yet. An unused code returns to RESET.
+The state encoding is shown below. The MONITOR code is reserved for the frequency monitor, which is not built yet, and an unused code returns to RESET.
 
-| Code | State | Built | run | pfd_en | div_rst_n | Leaves when |
-|---|---|---|---|---|---|---|
-| 0 | RESET | yes | 0 | 0 | 0 | 16 cycles with CTRL enable set |
-| 1 | BAND_SEARCH | no | | | | |
-| 2 | FINE_PRESET | no | | | | |
-| 3 | ACQUIRE | yes | 1 | 1 | 1 | a balanced window brings Ki to the last gear |
-| 4 | TRACK | yes | 1 | 1 | 1 | two one-sided windows in a row |
-| 5 | MONITOR | no | | | | |
-| 6 | CAL_FAIL | no | | | | |
+| Code | State | run | pfd_en | div_rst_n | Leaves when |
+|---|---|---|---|---|---|
+| 0 | RESET | 0 | 0 | 0 | 16 cycles with CTRL enable set |
+| 1 | BAND_SEARCH | 1 | 0 | 1 | the fifth search bit is decided |
+| 2 | FINE_PRESET | 1 | 0 | 1 | a preset is accepted (ACQUIRE) or the target is out of range (CAL_FAIL) |
+| 3 | ACQUIRE | 1 | 1 | 1 | a balanced window brings Ki to the last gear |
+| 4 | TRACK | 1 | 1 | 1 | two one-sided windows in a row, or a band step |
+| 5 | MONITOR | | | | reserved |
+| 6 | CAL_FAIL | 0 | 0 | 0 | a restart, a div_sel change, enable low or rst_n |
 
-RESET holds band 16 and fine 16. When the PRESET enable bit is set, RESET instead holds PRESET's band and fine integer, and the accumulator holds the fine integer and PRESET_FRACTION. The preset codes are applied as soon as they are written, so the code lines have settled before the DCO starts. At the end of RESET the sequencer goes to the start state that PRESET names. Without PRESET it goes to ACQUIRE at band 16 and fine 16, in place of the band search.
+RESET holds band 16 and fine 16 and leaves for BAND_SEARCH. When the PRESET enable bit is set, RESET instead holds PRESET's band and fine integer, the accumulator holds the fine integer and PRESET_FRACTION, and the sequencer goes straight to the start state that PRESET names (ACQUIRE or TRACK), skipping the search. The preset codes are applied as soon as they are written, so the code lines have settled before the DCO starts.
 
 ACQUIRE starts at the first gear. Each balanced window moves Ki down by a factor of 4 (two steps of the shift), stopping at the last gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four balanced windows reach TRACK. A start in TRACK from PRESET uses the last gear from the first cycle.
 
 In TRACK the accumulator keeps integrating at the last gear. lock rises at the end of the first balanced window. Two one-sided windows in a row set lol and return the loop to ACQUIRE at the first gear.
 
-A CTRL write that changes div_sel, or that sets the restart bit, returns the loop to RESET from any other state. Clearing the CTRL enable bit does the same and holds RESET. The new div_sel reaches the divider only in RESET, while the divider is held reset. In RESET these writes do not restart the count, so the host can set div_sel during start-up.
+A CTRL write that changes div_sel, or that sets the restart bit, returns the loop to RESET from any other state, CAL_FAIL included, and a new band search follows. Clearing the CTRL enable bit does the same and holds RESET. The new div_sel reaches the divider only in RESET, while the divider is held reset. In RESET these writes do not restart the count, so the host can set div_sel during start-up.
 
-## 5. Integral path
+## 5. Band search and fine preset
+
+The search is a successive approximation on the five band bits, made with the DCO running, the divider released and the PFD off. The fine code stays at 16 throughout. Each bit is tried in turn from bit 4 down. After each band change the logic waits 4 cycles, then counts fb over a window of 32 cycles for bits 4 to 2, 64 cycles for bit 1 and 256 cycles for bit 0. A larger band is slower, so the trial bit is kept while the count is at least the target less half a band step, and cleared otherwise. The search then ends on the band whose fine 16 lies nearest the target. The whole search takes 436 cycles.
+
+At lock fb runs at the reference frequency for every ratio, so the target count is the window length itself (32, 64 or 256), and div_sel enters through the divider. Half a band step is taken as 1/64 of the window's count (1.6 %). The band step of the DCO shrinks from about 5.6 % at band 0 to about 2 % at band 31, so this is half a step near the middle of the range. A count is good to one edge, which is 1.6 % of a 64-cycle window, so near band 31 the search can end one band off. FINE_PRESET then makes up the difference with the fine code.
+
+FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by about 1/496 of itself at every band, so the 256-cycle count moves by about half a count per code and the preset is 16 + 2 × (256 − count). When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first. The rules for the preset are given below, in the order they are applied.
+
+| Preset | Band | Action |
+|---|---|---|
+| 2 to 28 | any | accepted, ACQUIRE |
+| above 28 | 0 | accepted if at most 30, otherwise CAL_FAIL |
+| below 2 | 31 | accepted if at least 0, otherwise CAL_FAIL |
+| outside 2 to 28 | other, after a recount | accepted, held to 0 to 30, ACQUIRE |
+| above 28 | other, first count | band − 1, count again |
+| below 2 | other, first count | band + 1, count again |
+
+CAL_FAIL therefore means that the target lies beyond band 0 at fine 30 or beyond band 31 at fine 0. It stops the DCO, holds the divider reset and sets the cal_fail bit of STATUS.
+
+The search also fits a straight line to its five counts against band, each count scaled to a 256-cycle window, by least squares. A serial divider takes 40 cycles at the start of FINE_PRESET to turn the slope into the band step in fine codes (two codes per count of slope) with 14 fraction bits, held to at most 30 plus the largest fraction. The fit is used by the band steps of section 6. After a PRESET start no search counts exist, and the band step is 16 codes.
+
+## 6. Integral path
 
 The accumulator holds 5 integer and 14 fraction bits. An early decision means the DCO is fast, so Ki is subtracted, and a late decision adds Ki. A larger code gives a faster DCO. Ki is 2^-s codes, where s is the gear's shift (at most 14). The accumulator is held between 0 and 30 plus the largest fraction, so the integer part never leaves 0 to 30.
 
@@ -73,15 +98,17 @@ The modulator adds the 14-bit fraction to its own residue every cycle in ACQUIRE
 
 Code k turns on lines fine[j] for every j below k, in the order N0, P0, N1, P1 and so on. fine[31] is never on.
 
-## 6. Lock detector
+The band steps when the integer part has rested at 30 or at 0 through two successive one-sided windows, in ACQUIRE or in TRACK. Resting means that the integer held that value on every cycle of the window. A clamp reached during phase capture leaves within a window, so it does not move the band. At 30 the band moves down by one (faster) and the band step is taken off the accumulator. At 0 the band moves up by one and the step is added. The loop then returns to ACQUIRE at the first gear, and from TRACK it also sets lol. The band stops at 0 and 31 and never wraps. When a step is called for there, the band stays, and the band_stuck bit of STATUS is set until a window ends with the integer no longer resting, or until RESET.
+
+## 7. Lock detector
 
 The detector counts early decisions over windows of 32 cycles in ACQUIRE and TRACK. A window is balanced when the counts of the two signs differ by at most the GAIN balanced threshold (8). It is one-sided when either sign has at least the GAIN one-sided threshold (28). Every state change clears the window and the record of the last one-sided window.
 
 lock is high only in TRACK. lol is a status flag. It is set on a loss of lock, stays set through ACQUIRE, and is cleared when lock rises again or in RESET.
 
-## 7. Registers
+## 8. Registers
 
-The registers are 16 bits wide and share one write port on ref. rdata is combinational from addr. Unlisted addresses, including the monitor registers 6 to 10, read 0 and ignore writes.
+The registers are 16 bits wide and share one write port on ref. rdata is combinational from addr. Unlisted addresses, including the monitor registers 6 to 10, read 0 and ignore writes. Addresses 0 to 5 keep the layout that benches/cosim/loop_logic.sv uses. The band search added STATUS bits 2 and 5, in bits that were reserved before.
 
 | Address | Name | Access | Reset |
 |---|---|---|---|
@@ -107,9 +134,10 @@ STATUS shows the loop's condition.
 |---|---|---|
 | 0 | lock | lock output |
 | 1 | lol | lol output |
-| 2 | cal_fail | 0, the band search is not built yet |
+| 2 | cal_fail | the sequencer is in CAL_FAIL |
 | 3 | band_limit | band is 0 or 31 |
 | 4 | monitor_pass | 0, the monitor is not built yet |
+| 5 | band_stuck | a band step was called for at band 0 or 31 (section 6) |
 | 10:8 | state | state code from section 4 |
 | 15:12 | shift | Ki shift in use |
 
@@ -128,7 +156,7 @@ PRESET sets the start of the loop.
 | 4:0 | band | 16 | band |
 | 12:8 | integer | 16 | fine integer, 31 is taken as 30 |
 | 14 | track | 0 | 1 starts in TRACK, 0 in ACQUIRE |
-| 15 | enable | 0 | 1 applies the preset |
+| 15 | enable | 0 | 1 applies the preset and skips the band search |
 
 PRESET_FRACTION bits 13:0 hold the fine fraction in units of 2^-14 code.
 
@@ -141,7 +169,7 @@ GAIN sets the gears and the window thresholds.
 | 11:8 | balanced | 8 | largest difference between the signs in a balanced window |
 | 15:12 | one_sided | 12 | decisions of one sign that make a window one-sided, less 16 |
 
-## 8. d_cosim wrapper
+## 9. d_cosim wrapper
 
 benches/cosim/loop_logic.sv wraps neetick_ctrl for ngspice 45's d_cosim on Icarus (simulation "ivlng"). It is compiled with its parameters at the top level, for example `iverilog -g2012 -s loop_logic -Ploop_logic.PRESET_BAND=9 -o loop_logic.vvp benches/cosim/loop_logic.sv rtl/*.sv`. The parameters are listed below.
 
@@ -179,28 +207,88 @@ The Icarus shim connects the leftmost bit of each port first and carries at most
 
 A deck that uses the wrapper must note three things. The d_cosim model needs `delay=1p`, because its default delays every output by 1 ns. sim_args must name the compiled file exactly (for example `loop_logic.vvp`), because a missing file is only a warning and the run goes on without logic. adc_bridge can move an edge by up to one time step.
 
-## 9. Verification
+## 10. Verification
 
-tests/test_rtl.py compiles each testbench in tests/logic/ with iverilog -g2012 and runs it with vvp. Every bench ends with the line `PASS cases=N failures=0` or `FAIL cases=N failures=M`, and a bench that does not compile, does not finish or prints no verdict fails. The top-level benches also count, at every falling edge of ref after reset, any unknown output and any fine word that is not the thermometer of the code in use.
+### 10.1 Unit testbenches
 
-The benches are listed below with their results from the RTL in Icarus 13.
+tests/test_rtl.py compiles each testbench in tests/logic/ with iverilog -g2012 -Wall and runs it with vvp. Every bench ends with the line `PASS cases=N failures=0` or `FAIL cases=N failures=M`, and a bench that does not compile, does not finish or prints no verdict fails. The top-level benches also count, at every falling edge of ref after reset, any unknown output and any fine word that is not the thermometer of the code in use.
+
+The benches are listed below with their results from the RTL in Icarus 13. Apart from tb_calibration, they drive fb as a copy of ref, and those that need the loop closed start it from PRESET.
 
 | Bench | Covers | Cases |
 |---|---|---|
-| tb_integral | sign of the accumulator, step size at each gear, clamp at 0 and 30 | 41 |
+| tb_integral | sign of the accumulator, step size at each gear, clamp at 0 and 30 at the end bands, no band wrap | 48 |
 | tb_delta_sigma | sum over 2^14 cycles for ten fractions, within one count | 40 |
 | tb_thermometer | decode of all 32 codes and the half-leg order | 67 |
 | tb_gears | gear steps on balanced windows, thresholds and gears from GAIN | 30 |
 | tb_lock | lock, lol only after two one-sided windows, clearing on state change | 34 |
-| tb_preset | RESET outputs, PRESET to TRACK and ACQUIRE, start timing, registers, div_sel, enable, restart | 53 |
+| tb_preset | RESET outputs, PRESET to TRACK and ACQUIRE, search without PRESET, start timing, registers, div_sel, enable, restart | 54 |
+| tb_calibration | Gray crossing, search bits and windows, fit, FINE_PRESET rules, CAL_FAIL, restart, div_sel, band steps | 91 |
 | tb_reset_x | no unknown output under random decisions, writes and resets (seed 1) | 762 |
 | tb_loop_logic | wrapper bit map and polarity, parameters, X on the inputs | 2717 |
 | tb_closed_loop | acquisition and lock against a sampled loop with Kp = 0.13 and 1.5 ps of noise (seed 7) | 11 |
+
+tb_calibration runs its own oscillator, whose period is T0 (1 + 0.056 band) (1 − code/512), with T0 set to put the target at a chosen band and real code. It checks that the decoded count trails the true fb edge count by at most one edge on every cycle, that the Gray word changes one bit at a time, and that the search takes 436 cycles. Targets at fine 16 of bands 3, 11, 16, 24 and 29 must end within one band of the target with the preset period within 0.8 % of it. Targets at band 31 code 1 and at band 0 code 29.5 must be accepted at the end band without a band step, a target at band 20 code 30.5 may take one step and must then recount, and targets 3 % beyond either end must end in CAL_FAIL. The fitted band step at band 16 must lie within 35 % of the local step. The band step is checked in TRACK from integer 30 and in ACQUIRE from integer 0 up to band 31, where the band must stop and STATUS must flag it.
 
 In tb_closed_loop the loop locked 352 cycles after entering ACQUIRE at fine 16 with the target at 20.3, and held lock for 4096 cycles with no lol. A step of the target to 25.0 set lol once, and lock returned after 384 cycles.
 
 benches/cosim_smoke.sp runs the wrapper under d_cosim in ngspice with pulse sources and no devices (`ngspice -b benches/cosim_smoke.sp` from the repository root), and test_rtl.py runs it as well. It is not a signoff bench. With band 9 and fine integer 21 preset, run and div_rst_n rose 17.16 reference cycles after rst_n, lock rose after 49.16 cycles, and the observed code was 21 in TRACK at the end of the run.
 
-## 10. Not built yet
+### 10.2 Closed-loop harness
 
-The band search, the fine preset, the frequency monitor, CAL_FAIL, the band hop at integer 0 or 30 and the monitor registers 6 to 10 are not built yet. Their state codes and register addresses are reserved as shown above.
+neetick/logic_loop.py runs neetick_ctrl in Icarus under cocotb and closes the loop around the loop model's Plant (neetick/model.py). It drives ref at 400 MHz. One picosecond after each rising edge it reads the outputs, decodes band and the thermometer code, and calls the plant's step with band, code, run, pfd_en and div_rst_n. It drives fb high at every returned edge time and low half a reference period later, and drives the plant's decision on early one picosecond after the next rising edge, so the falling-edge capture sees it. While the divider is held reset, a change of div_sel gives the plant the new ratio. A case can shift the plant's period map by a constant factor (period_scale), change that factor at a given cycle to make a supply step, write PRESET, change div_sel or set the restart bit. All cases of a run share one Icarus session, each starting with four cycles of rst_n low, and every run is bounded by a count of reference cycles. Any unknown output or any fine word that is not a thermometer code ends a case as failed.
+
+lock_time_us(parameters, ratio, folder, seed) gives the time from the release of rst_n to the rise of the lock that holds, band search included. A lock holds when lock stays high from its rise to the end of the run and for at least 256 cycles. The run is limited to 4000 cycles, and LogicLoopError is raised if no lock holds by then. tests/test_logic_loop.py checks the harness against a small stand-in plant of its own.
+
+### 10.3 Logic bench
+
+benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes. Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases use 1.5 ps of flop noise (jitter_s) unless stated. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
+
+The cases and their pass rules are listed below.
+
+| Case | Runs | Setting | Pass rule |
+|---|---|---|---|
+| reset_known | 1 | fb and early at X while rst_n is low | no output sample holds X or Z |
+| lock | 9 | every corner, 2.4, 2.8 and 3.2 GHz, from reset with the band search | lock holds within 1200 cycles (3 µs), settled error within sigma_e + 2 ps rms |
+| band_boundary | 1 | target half-way between fine 16 of bands 15 and 16 | lock holds within 1200 cycles |
+| band_0, band_31 | 2 | target at code 16 of the end band | lock holds within 1200 cycles at that band |
+| band_31_code_1_2.4ghz | 1 | 2.4 GHz at band 31, code 1 | lock holds within 1200 cycles at band 31 |
+| beyond_band_0, beyond_band_31 | 2 | target 3 % beyond band 0 at fine 30 or band 31 at fine 0 | CAL_FAIL with cal_fail set |
+| gears | 33 | PRESET into ACQUIRE at fine 16, target at 16 plus a fraction of 0 to 0.9 in steps of 0.1 and 0.95, sigma_e of 0, 1.5 and 3 ps | lock holds with no lol, settled error within sigma_e + 2 ps rms |
+| capture | 4 | PRESET into ACQUIRE at code 2 for a target at 2.5 and at code 29 for a target at 28.5, first fb edge 1.2 ns late or early | no band change, lock holds, settled error within 3.5 ps rms |
+| supply_step | 1 | target at band 16, code 20, then the DCO 3 % slower at cycle 1100 | exactly one band step, to band 15, then lock holds again |
+| rest_band_0 | 1 | PRESET TRACK at band 0, code 28, then the DCO 3 % slower | band stays 0, band_stuck set |
+| rest_band_31 | 3 | PRESET TRACK at band 31, code 3, then the DCO 3, 2 or 1 % faster | band stays 31, band_stuck set |
+| div_sel_change | 1 | lock at divide by 8, then div_sel for divide by 6 at cycle 1100 | RESET and a new search, then lock holds again |
+| restart | 1 | lock at divide by 7, then the restart bit at cycle 1100 | RESET and a new search, then lock holds again |
+
+The settled error is the rms phase error at the flop over the last 128 cycles of the run. It catches a modulator that has lost its fraction, which lock and lol alone do not (doc/failures/logic-carry-fault-unseen.md).
+
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit db857e6, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, unknown_outputs = 0 and cpu_minutes = 0.27. Cycles are counted from the release of rst_n.
+
+| Case | Result |
+|---|---|
+| reset_known | pass, no unknown sample |
+| lock, tt_0p70v_25c | pass, lock held from 1.72, 2.27 and 1.80 µs at 2.4, 2.8 and 3.2 GHz (bands 21, 16, 11), 2.07 to 2.36 ps rms |
+| lock, ss_0p665v_125c | pass, 1.72, 2.43 and 2.19 µs (bands 13, 8, 4), 1.93 to 2.23 ps rms |
+| lock, ff_0p735v_m40c | pass, 1.80, 2.43 and 1.72 µs (bands 25, 20, 17), 2.08 to 2.42 ps rms |
+| band_boundary | pass, lock from 1.80 µs at band 17 |
+| band_0, band_31 | pass, lock from 2.27 and 1.96 µs at the end band |
+| band_31_code_1_2.4ghz | pass, lock from 1.80 µs at band 31 |
+| beyond_band_0, beyond_band_31 | pass, CAL_FAIL with cal_fail set |
+| gears | pass in all 33 runs, no lol, lock from cycle 178 to 306, 1.2 to 3.5 ps rms |
+| capture | pass in all 4 runs, no band change, lock from cycle 210 or 242 |
+| supply_step | pass, band 16 to 15 in one step, lock again from cycle 1643 |
+| rest_band_0 | pass, band stayed 0, band_stuck set |
+| rest_band_31, 3 % and 2 % | MISS, the band stepped to 30 (doc/failures/logic-model-flop-window.md) |
+| rest_band_31, 1 % | pass, band stayed 31, band_stuck set |
+| div_sel_change | pass, lock again from cycle 1820 at band 21 |
+| restart | pass, lock again from cycle 2007 at band 16 |
+
+The two misses come from the model's flop, which calls fb late once it is more than one DCO period early. After a 2 or 3 % speed-up the proportional path holds the error near −365 ps, beyond that window, so the integral path receives late decisions and the code climbs.
+
+The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of the repository, it made the bench print failures = 41 of 60 cases, through the settled error of the lock, gear and capture cases.
+
+## 11. Not built yet
+
+The frequency monitor and the monitor registers 6 to 10 are not built yet. The MONITOR state code and the register addresses are reserved as shown above, and the CTRL mode bit is stored but has no effect.
