@@ -181,13 +181,16 @@ def cases():
                      preset=(16, 16, 0, 0), cycles=900, stop_after_hold=HOLD),
                 settled(no_false_lol, sigma), f"target code {16 + fraction:.2f}, sigma_e {sigma * 1e12:.1f} ps")
 
-    # Capture near the clamps at +-1.2 ns of phase, with the codes FINE_PRESET can take
+    # Capture near the clamps at +-1.2 ns of phase, with the codes FINE_PRESET
+    # can take. The first fb edge can't come before a whole divided period, so
+    # the early entry reaches the PFD as 1.3 ns late at the first edge and
+    # 1.2 ns early against the second.
     for target, preset in ((2.5, 2), (28.5, 29)):
         for entry in (1.2e-9, -1.2e-9):
             add(Case(f"capture_{target}_{entry * 1e9:+.1f}ns", typical,
                      period_scale=target_scale(typical, 8, 16, target), preset=(16, preset, 0, 0),
                      entry_error_s=entry, jitter_s=JITTER_S, cycles=1000, stop_after_hold=HOLD),
-                settled(no_band_change, JITTER_S), f"target code {target}, PRESET code {preset}, entry {entry * 1e9:+.1f} ns")
+                settled(no_band_change, JITTER_S), f"target code {target}, PRESET code {preset}, first fb edge {entry * 1e9:+.1f} ns")
 
     # Supply step: the DCO slows by 3 % in TRACK
     step_at = 1100
@@ -244,8 +247,15 @@ def main():
         verdict = "pass" if passed else "MISS"
         print(f"{verdict} {check.case.name}: {detail}; {check.note}", file=sys.stderr)
 
+    # DR1 and DR14 counts over their sweeps
+    false_lol = sum(rising_count(trace["lol"]) for trace in traces if trace["name"].startswith("gears_"))
+    band_moves = sum(changes(after_acquire(trace, "band")) for trace in traces
+                     if trace["name"].startswith("capture_"))
+
     print(f"failures = {failures}")
     print(f"cases = {len(checks)}")
+    print(f"false_lol_events = {false_lol}")
+    print(f"capture_band_changes = {band_moves}")
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)

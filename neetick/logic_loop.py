@@ -45,7 +45,8 @@ class Case:
     period_scale multiplies the plant's period map from the start, which
     moves the target across the bands. preset is (band, integer, fraction,
     track) written through PRESET, or None for the band search. entry_error_s
-    makes the first fb edge come that much late (positive) or early. events
+    puts fb that much late (positive) or early against ref once the loop
+    starts, an early entry from the second reference edge on. events
     are (cycle, kind, value) with kind "scale", "ratio" or "restart", the
     cycle counted from the release of rst_n. A run with stop_after_hold ends
     once lock has been high that many cycles after the last event, and
@@ -324,10 +325,16 @@ class Harness:
                                     jitter_s=case.jitter_s)
                 plant.period_scale = scale
 
-            # Entry phase: stretch or shorten the first divided period once
+            # Entry phase: the DCO runs slow for the first cycle only, which
+            # delays the first fb edge by delay_s whatever the period. An
+            # early entry is made as the same phase one reference period
+            # later, because the first edge can't come before the divider has
+            # counted a whole divided period.
             scale = plant.period_scale
             if entry_pending and running and not running_before:
-                plant.period_scale = scale * (1.0 + case.entry_error_s * case.parameters.reference_hz)
+                cycle_s = 1.0 / case.parameters.reference_hz
+                delay_s = case.entry_error_s if case.entry_error_s > 0 else cycle_s + case.entry_error_s
+                plant.period_scale = scale * cycle_s / (cycle_s - delay_s)
             step = plant.step(sample["band"], code, bool(sample["run"]), bool(sample["pfd_en"]),
                               bool(sample["div_rst_n"]))
             if entry_pending and running and not running_before:

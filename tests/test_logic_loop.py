@@ -155,3 +155,83 @@ def test_missing_plant_fails(tmp_path):
     case = logic_loop.Case("no_plant", StandInParameters(), plant="test_logic_loop:NoSuchPlant", cycles=20)
     with pytest.raises(logic_loop.LogicLoopError):
         logic_loop.run_cases([case], tmp_path, extra_path=[TESTS])
+
+
+# ---------------------------------------------------------------- model plant
+def test_lock_time_with_the_model(tmp_path):
+    from neetick import model
+
+    lock_us = logic_loop.lock_time_us(model.parameters_for("tt_0p70v_25c"), 8, tmp_path)
+    assert 1.0 < lock_us < 3.0
+
+
+def test_lock_time_out_of_range_raises(tmp_path):
+    from neetick import model
+
+    # A DCO near 2 GHz at every band and code can't reach 3.2 GHz
+    points = tuple((band, code, 500e-12 - code * 1e-12) for band in (0, 31) for code in (0, 31))
+    typical = model.parameters_for("tt_0p70v_25c")
+    parameters = model.Parameters("nokit", period_points=points, transfer_skews_s=typical.transfer_skews_s,
+                                  transfer_shift_s=typical.transfer_shift_s)
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.lock_time_us(parameters, 8, tmp_path)
+
+
+# ---------------------------------------------------------------- bench judges
+def bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("logic_bench", TESTS.parent / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def trace_of(length, **lists):
+    trace = {"state": [logic_loop.TRACK] * length, "lock": [1] * length, "lol": [0] * length,
+             "band": [16] * length, "code": [16] * length, "status": [0] * length,
+             "error_ps": [0.0] * length, "unknown": 0}
+    trace.update(lists)
+    return trace
+
+
+def test_settled_rms_known_answer():
+    logic = bench()
+    errors = [3.0, -3.0] * 100
+    assert logic.settled_rms_ps(trace_of(200, error_ps=errors)) == pytest.approx(3.0)
+    assert logic.settled_rms_ps(trace_of(200, error_ps=[5.0 + e for e in errors])) == pytest.approx(3.0)
+    assert logic.settled_rms_ps(trace_of(50, error_ps=errors[:50])) == float("inf")
+
+
+def test_settled_rms_catches_a_doubling():
+    logic = bench()
+    judge = logic.settled(lambda trace: (True, "ok"), 1.5e-12)
+    assert judge(trace_of(200, error_ps=[3.0, -3.0] * 100))[0]
+    assert not judge(trace_of(200, error_ps=[6.0, -6.0] * 100))[0]
+
+
+def test_band_step_judge_needs_the_right_direction():
+    logic = bench()
+    bands = [16] * 200 + [15] * 600
+    lock = [1] * 100 + [0] * 200 + [1] * 500
+    trace = trace_of(800, band=bands, lock=lock)
+    assert logic.one_band_step_then_lock(100, -1)(trace)[0]
+    assert not logic.one_band_step_then_lock(100, +1)(trace)[0]
+    assert not logic.one_band_step_then_lock(100, -1)(trace_of(800, band=[16] * 200 + [15] * 300 + [14] * 300,
+                                                               lock=lock))[0]
+
+
+def test_calibration_failure_needs_state_and_bit():
+    logic = bench()
+    states = [logic_loop.CAL_FAIL] * 10
+    assert logic.fails_calibration(trace_of(10, state=states, status=[0x0604] * 10))[0]
+    assert not logic.fails_calibration(trace_of(10, state=states, status=[0x0600] * 10))[0]
+    assert not logic.fails_calibration(trace_of(10, status=[0x0404] * 10))[0]
+
+
+def test_band_rest_judge_sees_a_wrap():
+    logic = bench()
+    status = [logic.BAND_STUCK_BIT] * 300
+    assert logic.band_rests(31)(trace_of(300, band=[31] * 300, status=status))[0]
+    assert not logic.band_rests(31)(trace_of(300, band=[31] * 200 + [0] * 100, status=status))[0]
+    assert not logic.band_rests(31)(trace_of(300, band=[31] * 300))[0]

@@ -242,7 +242,7 @@ lock_time_us(parameters, ratio, folder, seed) gives the time from the release of
 
 ### 10.3 Logic bench
 
-benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes. Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases use 1.5 ps of flop noise (jitter_s) unless stated. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
+benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts. Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases use 1.5 ps of flop noise (jitter_s) unless stated. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
 
 The cases and their pass rules are listed below.
 
@@ -256,6 +256,8 @@ The cases and their pass rules are listed below.
 | beyond_band_0, beyond_band_31 | 2 | target 3 % beyond band 0 at fine 30 or band 31 at fine 0 | CAL_FAIL with cal_fail set |
 | gears | 33 | PRESET into ACQUIRE at fine 16, target at 16 plus a fraction of 0 to 0.9 in steps of 0.1 and 0.95, sigma_e of 0, 1.5 and 3 ps | lock holds with no lol, settled error within sigma_e + 2 ps rms |
 | capture | 4 | PRESET into ACQUIRE at code 2 for a target at 2.5 and at code 29 for a target at 28.5, first fb edge 1.2 ns late or early | no band change, lock holds, settled error within 3.5 ps rms |
+
+The harness makes an entry error by running the plant's DCO slow for the first reference cycle only. The first fb edge can't come before a whole divided period, so an early entry of 1.2 ns is made as fb 1.3 ns late at the first edge, which is 1.2 ns early against the second. The model's PFD acts on the first edge, so both capture cases start from the late side and pull the code up. The integer rests at 30 for a few cycles in the cases at 28.5, but the early side of the clamp at code 2.5 is not reached by this plant.
 | supply_step | 1 | target at band 16, code 20, then the DCO 3 % slower at cycle 1100 | exactly one band step, to band 15, then lock holds again |
 | rest_band_0 | 1 | PRESET TRACK at band 0, code 28, then the DCO 3 % slower | band stays 0, band_stuck set |
 | rest_band_31 | 3 | PRESET TRACK at band 31, code 3, then the DCO 3, 2 or 1 % faster | band stays 31, band_stuck set |
@@ -264,7 +266,7 @@ The cases and their pass rules are listed below.
 
 The settled error is the rms phase error at the flop over the last 128 cycles of the run. It catches a modulator that has lost its fraction, which lock and lol alone do not (doc/failures/logic-carry-fault-unseen.md).
 
-The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit db857e6, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, unknown_outputs = 0 and cpu_minutes = 0.27. Cycles are counted from the release of rst_n.
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit db857e6, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, unknown_outputs = 0 and cpu_minutes = 0.31. Cycles are counted from the release of rst_n.
 
 | Case | Result |
 |---|---|
@@ -277,7 +279,7 @@ The results below come from `signoff sim signoff/neetick.toml logic --corner tt_
 | band_31_code_1_2.4ghz | pass, lock from 1.80 µs at band 31 |
 | beyond_band_0, beyond_band_31 | pass, CAL_FAIL with cal_fail set |
 | gears | pass in all 33 runs, no lol, lock from cycle 178 to 306, 1.2 to 3.5 ps rms |
-| capture | pass in all 4 runs, no band change, lock from cycle 210 or 242 |
+| capture | pass in all 4 runs, no band change, lock from cycle 242 or 274 |
 | supply_step | pass, band 16 to 15 in one step, lock again from cycle 1643 |
 | rest_band_0 | pass, band stayed 0, band_stuck set |
 | rest_band_31, 3 % and 2 % | MISS, the band stepped to 30 (doc/failures/logic-model-flop-window.md) |
