@@ -46,7 +46,16 @@ def sources(bench):
 
 def test_benches_found():
     assert RTL, "no RTL under rtl/"
-    assert len(BENCHES) >= 9, [bench.name for bench in BENCHES]
+    assert len(BENCHES) >= 10, [bench.name for bench in BENCHES]
+
+
+def test_build_clean(tmp_path):
+    """The top level builds under -Wall with no warning at all."""
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", "neetick_ctrl",
+                               "-o", str(tmp_path / "neetick_ctrl.vvp"), *(str(path) for path in RTL)],
+                              capture_output=True, text=True, cwd=ROOT)
+    assert compiled.returncode == 0 and not compiled.stderr.strip() and not compiled.stdout.strip(), \
+        compiled.stderr
 
 
 @pytest.mark.parametrize("bench", BENCHES, ids=[bench.stem for bench in BENCHES])

@@ -73,7 +73,7 @@ A CTRL write that changes div_sel, or that sets the restart bit, returns the loo
 
 The search is a successive approximation on the five band bits, made with the DCO running, the divider released and the PFD off. The fine code stays at 16 throughout. Each bit is tried in turn from bit 4 down. After each band change the logic waits 4 cycles, then counts fb over a window of 32 cycles for bits 4 to 2, 64 cycles for bit 1 and 256 cycles for bit 0. A larger band is slower, so the trial bit is kept while the count is at least the target less half a band step, and cleared otherwise. The search then ends on the band whose fine 16 lies nearest the target. The whole search takes 436 cycles.
 
-At lock fb runs at the reference frequency for every ratio, so the target count is the window length itself (32, 64 or 256), and div_sel enters through the divider. Half a band step is taken as 1/64 of the window's count (1.6 %). The band step of the DCO shrinks from about 5.6 % at band 0 to about 2 % at band 31, so this is half a step near the middle of the range. A count is good to one edge, which is 1.6 % of a 64-cycle window, so near band 31 the search can end one band off. FINE_PRESET then makes up the difference with the fine code.
+At lock fb runs at the reference frequency for every ratio, so the target count is the window length itself (32, 64 or 256), and div_sel enters through the divider. Half a band step is taken as 1/64 of the window's count (1.6 %). With a bank that adds the same capacitance for every band, the band step shrinks from about 5.6 % at band 0 to about 2 % at band 31, so this is half a step near the middle of the range. A count is good to one edge, which is 1.6 % of a 64-cycle window, so near band 31 the search can end one band off. FINE_PRESET then makes up the difference with the fine code.
 
 FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by about 1/496 of itself at every band, so the 256-cycle count moves by about half a count per code and the preset is 16 + 2 × (256 − count). When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first. The rules for the preset are given below, in the order they are applied.
 
@@ -94,7 +94,7 @@ The search also fits a straight line to its five counts against band, each count
 
 The accumulator holds 5 integer and 14 fraction bits. An early decision means the DCO is fast, so Ki is subtracted, and a late decision adds Ki. A larger code gives a faster DCO. Ki is 2^-s codes, where s is the gear's shift (at most 14). The accumulator is held between 0 and 30 plus the largest fraction, so the integer part never leaves 0 to 30.
 
-The modulator adds the 14-bit fraction to its own residue every cycle in ACQUIRE and TRACK, and the carry adds one to the integer part. The fine code in use is therefore 0 to 31, and over 2^14 cycles its sum equals the integer times 2^14 plus the fraction, within one count. In RESET the residue is cleared and the code is the integer part.
+The modulator adds the 14-bit fraction to its own residue every cycle in ACQUIRE and TRACK, and the carry adds one to the integer part. The fine code in use is therefore 0 to 31, and over 2^14 cycles its sum equals the integer times 2^14 plus the fraction, within one count. Outside ACQUIRE and TRACK the residue is cleared and the code is the integer part.
 
 Code k turns on lines fine[j] for every j below k, in the order N0, P0, N1, P1 and so on. fine[31] is never on.
 
@@ -108,7 +108,7 @@ lock is high only in TRACK. lol is a status flag. It is set on a loss of lock, s
 
 ## 8. Registers
 
-The registers are 16 bits wide and share one write port on ref. rdata is combinational from addr. Unlisted addresses, including the monitor registers 6 to 10, read 0 and ignore writes. Addresses 0 to 5 keep the layout that benches/cosim/loop_logic.sv uses. The band search added STATUS bits 2 and 5, in bits that were reserved before.
+The registers are 16 bits wide and share one write port on ref. rdata is combinational from addr. Unlisted addresses, including the monitor registers 6 to 10, read 0 and ignore writes. Addresses 0 to 5 keep the layout that benches/cosim/loop_logic.sv uses. With the band search, STATUS bit 2 (cal_fail) shows CAL_FAIL, where it read 0 before, and bit 5 (band_stuck) takes a bit that was reserved.
 
 | Address | Name | Access | Reset |
 |---|---|---|---|
@@ -213,7 +213,7 @@ A deck that uses the wrapper must note three things. The d_cosim model needs `de
 
 tests/test_rtl.py compiles each testbench in tests/logic/ with iverilog -g2012 -Wall and runs it with vvp. Every bench ends with the line `PASS cases=N failures=0` or `FAIL cases=N failures=M`, and a bench that does not compile, does not finish or prints no verdict fails. The top-level benches also count, at every falling edge of ref after reset, any unknown output and any fine word that is not the thermometer of the code in use.
 
-The benches are listed below with their results from the RTL in Icarus 13. Apart from tb_calibration, they drive fb as a copy of ref, and those that need the loop closed start it from PRESET.
+The benches are listed below with their results from the RTL in Icarus 13. tb_calibration runs its own oscillator on fb. The others that include tests/logic/host.svh drive fb as a copy of ref, and those that close the loop start it from PRESET.
 
 | Bench | Covers | Cases |
 |---|---|---|
