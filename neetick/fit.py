@@ -14,15 +14,19 @@ TARGET_S      = 1 / REFERENCE_HZ / RATIO
 MAP_BANDS     = (0, 10, 20, 31)
 MAP_CODE      = 16
 BAND_CODES    = (0, 31, 16)
-BAND_MEASURE  = 5.0             # DCO cycles a hold, so that fb rises twice in the band run
 BAND_TRIES    = 3
 SKEWS_S       = tuple(s * 1e-12 for s in (-150, -40, -10, -5, -2, 0, 2, 5, 10, 40, 150))
 PHASES        = 8
 
+# A flop cycle costs about 2.5 s of CPU, so the offset is read to 0.25 ps
+# from six cycles across the -1.0 to -1.55 ps of the bbpd bench.
+FLOP_SKEWS_S  = tuple(s * 1e-12 for s in (-2.5, -2.0, -1.5, -1.0, -0.5, 0.0))
+
 # ph0 carries the loop's own load (divider, out_buffer, PHY input, 25 um of
 # wire), and fb and fbb carry the flop, the PFD, the logic input and their
 # dummies as in the top level, so the divider delay is taken as the loop sees it.
-LOAD = ["xfit_divider ph0 0 vdd vdd fit_fb fit_fbb vdd 0 divider",
+# The divider's reset follows run, as div_rst_n does in the loop.
+LOAD = ["xfit_divider ph0 0 vdd run fit_fb fit_fbb vdd 0 divider",
         "xfit_out     ph0 fit_clk_out vdd 0 out_buffer",
         "xfit_flop    0 fit_fb fit_fbb fit_early vdd 0 bbpd",
         "xfit_pfd     0 fit_fb 0 fit_up fit_upb fit_dn fit_dnb vdd 0 pfd",
@@ -79,23 +83,22 @@ def check_periods(points, frequencies):
     return periods
 
 
-def divider_delay(ph0, fb, start):
-    """Mean delay from the ph0 rise before each fb rise after start.
+def divider_delay(ph0, fb):
+    """Mean delay from the ph0 rise before each fb rise.
 
-    Fails unless fb rises twice or more, exactly RATIO ph0 rises apart, with
-    one steady delay shorter than the ph0 period.
+    The divider leaves reset before the ring starts, so fb must first rise
+    after exactly RATIO ph0 rises and then every RATIO rises, with one
+    steady delay shorter than the ph0 period.
     """
-    fb = fb[fb > start]
-    if fb.size < 2:
-        raise FitError(f"{fb.size} fb rises after the band settled, two or more are needed")
-    counts = [int(np.count_nonzero((ph0 > first) & (ph0 <= second))) for first, second in zip(fb, fb[1:])]
+    if fb.size < 1:
+        raise FitError("fb never rises in the band run")
+    counts = [int(np.count_nonzero(ph0 <= fb[0]))]
+    counts += [int(np.count_nonzero((ph0 > first) & (ph0 <= second))) for first, second in zip(fb, fb[1:])]
     if any(count != RATIO for count in counts):
-        raise FitError(f"fb rises {counts} ph0 rises apart, not {RATIO}")
+        raise FitError(f"fb rises after {counts} ph0 rises, not {RATIO}")
     delays = []
     for rise in fb:
         before = ph0[ph0 < rise]
-        if before.size < 2:
-            raise FitError("an fb rise has no whole ph0 period before it")
         delays.append((rise - before[-1], before[-1] - before[-2]))
     delays, periods = np.array(delays).T
     if np.any(delays < 5e-12) or np.any(delays > 0.9 * periods) or np.ptp(delays) > 2e-12:
@@ -123,14 +126,14 @@ def dco_fit(where, folder):
     band = nearest_band(middle)
     for _ in range(BAND_TRIES):
         points = [(band, code) for code in BAND_CODES]
-        frequencies, holds, ph0, fb = dco_run(where, points, folder, f"fit_band{band}", measure_cycles=BAND_MEASURE)
+        frequencies, holds, ph0, fb = dco_run(where, points, folder, f"fit_band{band}")
         fine = check_periods(points, frequencies)
         codes = sorted(BAND_CODES)
         row = np.array([fine[(band, code)] for code in codes])
         code = float(np.interp(TARGET_S, row[::-1], np.array(codes)[::-1]))
         inside = 2 <= code <= 29 and row[-1] <= TARGET_S <= row[0]
         if inside or (band == 0 and row[-1] > TARGET_S) or (band == 31 and row[0] < TARGET_S):
-            delay = divider_delay(ph0, fb, holds[0][1])
+            delay = divider_delay(ph0, fb)
             loaded = fine[(band, MAP_CODE)] / np.interp(band, MAP_BANDS, middle)
             periods = {}
             for other, value in zip(MAP_BANDS, middle):
@@ -185,17 +188,10 @@ def transfer_fit(where, folder, band, code):
 
 # ---------------------------------------------------------------- flop
 def flop_offset(where, folder):
-    """Decision offset of the nominal flop: a coarse sweep, then a fine one around its flip."""
-    folder = Path(folder)
+    """Decision offset of the nominal flop, from one sweep of FLOP_SKEWS_S."""
     names = bbpd.devices(where["netlist"])
-    none = np.zeros(len(names))
-    coarse = bbpd.sweep_skews(bbpd.COARSE_SPAN, bbpd.COARSE_STEP, both_ways=False)
     try:
-        pins, bits = bbpd.sweep(where, folder, "fit_flop_coarse", names, none, coarse)
-        centre = bbpd.locate_flip(pins, bits)
-        path = float(np.median(pins - coarse))
-        fine = centre - path + bbpd.sweep_skews(bbpd.COARSE_STEP, bbpd.STEP, both_ways=False)
-        pins, bits = bbpd.sweep(where, folder, "fit_flop_fine", names, none, fine)
+        pins, bits = bbpd.sweep(where, Path(folder), "fit_flop", names, np.zeros(len(names)), np.array(FLOP_SKEWS_S))
         return bbpd.locate_flip(pins, bits)
     except bbpd.OffsetError as error:
         raise FitError(f"flop offset: {error}") from None

@@ -15,7 +15,7 @@ DELAY  = 43e-12
 
 
 # ---------------------------------------------------------------- divider delay
-def edges(count=40, delay=DELAY, ratio=8, period=PERIOD):
+def edges(count=20, delay=DELAY, ratio=8, period=PERIOD):
     ph0 = 1e-9 + np.arange(count) * period
     fb = ph0[ratio - 1::ratio] + delay
     return ph0, fb
@@ -23,34 +23,45 @@ def edges(count=40, delay=DELAY, ratio=8, period=PERIOD):
 
 def test_divider_delay_is_read_from_the_ph0_rise_before_fb():
     ph0, fb = edges()
-    assert fit.divider_delay(ph0, fb, 0.0) == pytest.approx(DELAY)
+    assert fit.divider_delay(ph0, fb) == pytest.approx(DELAY)
+    assert fit.divider_delay(ph0, fb[:1]) == pytest.approx(DELAY)
 
 
 def test_divider_delay_does_not_depend_on_the_period():
     ph0, fb = edges(delay=60e-12, period=400e-12)
-    assert fit.divider_delay(ph0, fb, 0.0) == pytest.approx(60e-12)
+    assert fit.divider_delay(ph0, fb) == pytest.approx(60e-12)
 
 
 @pytest.mark.parametrize("ratio", [6, 7])
 def test_divider_delay_fails_at_the_wrong_ratio(ratio):
     ph0, fb = edges(ratio=ratio)
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb, 0.0)
+        fit.divider_delay(ph0, fb)
 
 
 def test_divider_delay_fails_without_fb():
     ph0, fb = edges()
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb[:1], 0.0)
+        fit.divider_delay(ph0, fb[:0])
+
+
+def test_divider_delay_fails_on_a_missed_edge():
+    ph0, fb = edges()
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb, 1.0)
+        fit.divider_delay(ph0, fb[1:])
 
 
 def test_divider_delay_fails_on_a_wandering_delay():
     ph0, fb = edges()
-    fb = fb + np.arange(fb.size) * 1e-12
+    fb = fb + np.arange(fb.size) * 3e-12
     with pytest.raises(fit.FitError):
-        fit.divider_delay(ph0, fb, 0.0)
+        fit.divider_delay(ph0, fb)
+
+
+def test_divider_delay_fails_past_a_period():
+    ph0, fb = edges(delay=0.95 * PERIOD)
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(ph0, fb)
 
 
 # ---------------------------------------------------------------- DCO periods
