@@ -1,0 +1,340 @@
+# ------------------------------------------------------------------------------
+# transfer.py  Phase transfer of the PFD driving the DCO
+# ------------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from neetick import dco, ngspice, waves
+
+
+class TransferError(Exception):
+    """A run or waveform that the phase transfer can't be taken from."""
+
+
+# ---------------------------------------------------------------- result
+@dataclass
+class Transfer:
+    """fb shift against PFD input skew, at several arrival phases of the DCO.
+
+    Skew is fb minus ref at the PFD pins, so a positive skew fires UP. The
+    shift is that of the DCO edges after the pulse against a pulse-free run,
+    negative when they come earlier.
+    """
+
+    skews_s: np.ndarray
+    phases: int
+    shift_s: np.ndarray
+    up_width_s: np.ndarray = field(default=None, repr=False)
+    dn_width_s: np.ndarray = field(default=None, repr=False)
+    arrival: np.ndarray = field(default=None, repr=False)
+    period_s: float = float("nan")
+
+    def __post_init__(self):
+        self.skews_s = np.asarray(self.skews_s, dtype=float)
+        self.shift_s = np.asarray(self.shift_s, dtype=float)
+        if self.skews_s.ndim != 1 or self.skews_s.size < 2:
+            raise TransferError("skews_s must hold two or more skews")
+        if np.any(np.diff(self.skews_s) <= 0):
+            raise TransferError("skews_s must rise strictly")
+        if not isinstance(self.phases, (int, np.integer)) or self.phases < 1:
+            raise TransferError(f"phases must be a positive integer, not {self.phases!r}")
+        if self.shift_s.shape != (self.phases, self.skews_s.size):
+            raise TransferError(f"shift_s is {self.shift_s.shape}, not ({self.phases}, {self.skews_s.size})")
+        if not np.all(np.isfinite(self.skews_s)) or not np.all(np.isfinite(self.shift_s)):
+            raise TransferError("a skew or shift is not finite")
+
+    def _inside(self, value, what):
+        value = waves.finite(value, what)
+        low, high = self.skews_s[0], self.skews_s[-1]
+        if value < low - 1e-18 or value > high + 1e-18:
+            raise TransferError(f"{what} {value:.3g} s is outside the measured skews {low:.3g} to {high:.3g} s")
+        return value
+
+    def curve(self, phase, skew_s):
+        """Shift at one phase, straight-line between measured skews."""
+        return float(np.interp(skew_s, self.skews_s, self.shift_s[phase]))
+
+    def gain(self, skew_s):
+        """Largest -shift/skew over the phases at this skew (positive for a loop that corrects)."""
+        skew_s = self._inside(skew_s, "skew")
+        if abs(skew_s) < 1e-16:
+            raise TransferError("the gain at zero skew is undefined")
+        return max(-self.curve(phase, skew_s) / skew_s for phase in range(self.phases))
+
+    def slope(self, error_s):
+        """Largest |d shift / d skew| over the phases at this error.
+
+        Between two measured skews this is the slope of the segment. At a
+        measured skew inside the range it is the mean of the two segments
+        that meet there.
+        """
+        error_s = self._inside(error_s, "error")
+        skews = self.skews_s
+        hit = np.nonzero(np.isclose(skews, error_s, rtol=0, atol=1e-16))[0]
+        if hit.size and 0 < hit[0] < skews.size - 1:
+            pairs = [(hit[0] - 1, hit[0]), (hit[0], hit[0] + 1)]
+        else:
+            index = int(np.clip(np.searchsorted(skews, error_s) - 1, 0, skews.size - 2))
+            pairs = [(index, index + 1)]
+        worst = 0.0
+        for phase in range(self.phases):
+            shift = self.shift_s[phase]
+            slopes = [(shift[j] - shift[i]) / (skews[j] - skews[i]) for i, j in pairs]
+            worst = max(worst, abs(float(np.mean(slopes))))
+        return worst
+
+
+# ---------------------------------------------------------------- event plan
+SPACING        = 2          # DCO cycles from one event to the next
+LEAD_CYCLES    = 6          # ring start-up before the first event
+FREE_CYCLES    = 12         # pulse-free cycles that give the period
+RUN_AT         = 0.7e-9     # run rises
+ENABLE_AT      = 0.9e-9     # PFD leaves reset
+SOURCE_EDGE    = 20e-12     # source rise and fall times
+SOURCE_OHMS    = 100
+HIGH_TIME      = 0.55       # input high time, in DCO cycles
+MAX_STEP       = 5e-12
+
+
+def event_order(skews_s):
+    """Skews in the order they are fired: smallest first, each -s before +s, so the phase drift stays small."""
+    return sorted(skews_s, key=lambda skew: (abs(skew), skew))
+
+
+def plan(edges, period, skews_s, phases):
+    """Event list [(phase, skew index, first input edge time, reference cycle)] on the pulse-free ph0 edges.
+
+    The earlier of the two input edges lands phase/phases of a period after
+    the reference run's ph0 rising edge of that cycle.
+    """
+    order = event_order(list(skews_s))
+    events = []
+    cycle = LEAD_CYCLES
+    for phase in range(phases):
+        for skew in order:
+            if cycle + SPACING >= edges.size:
+                raise TransferError("the reference run has too few ph0 edges for the events")
+            start = edges[cycle] + period * phase / phases
+            events.append((phase, list(skews_s).index(skew), start, cycle))
+            cycle += SPACING
+    return events
+
+
+def source(edge_times, vdd_name="{vdd}"):
+    """PWL text of an input that rests low and pulses high at each time, high for HIGH_TIME cycles."""
+    pairs = [f"0 0"]
+    for rise, fall in edge_times:
+        pairs += [f"{rise:.6e} 0", f"{rise + SOURCE_EDGE:.6e} {vdd_name}",
+                  f"{fall:.6e} {vdd_name}", f"{fall + SOURCE_EDGE:.6e} 0"]
+    return "pwl(" + " ".join(pairs) + ")"
+
+
+# ---------------------------------------------------------------- deck
+# ph0 loaded as in the dco bench, an inverter standing for the divider and
+# out_buffer inputs, so the band and code from neetick.dco.measure hold here.
+LOAD = dco.PH0_LOAD
+
+
+def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="transfer"):
+    """ngspice deck of the PFD driving the DCO's proportional legs."""
+    levels = dco.levels(band, code)
+    lines = [f"* {name}: PFD driving the DCO", *ngspice.preamble(where),
+             f'.include "{ngspice.ROOT / "circuits" / "dco.sp"}"', ""]
+
+    # supplies, run and enable
+    lines += ["vsupply vdd 0 {vdd}",
+              "vpfd vddp 0 {vdd}",
+              f"vrun runs 0 pwl(0 0 {RUN_AT:.4e} 0 {RUN_AT + SOURCE_EDGE:.4e} {{vdd}})",
+              f"rrun runs run {dco.SOURCE_OHMS}",
+              f"ven ens 0 pwl(0 {{vdd}} {ENABLE_AT:.4e} {{vdd}} {ENABLE_AT + SOURCE_EDGE:.4e} 0)",
+              f"ren ens enx {SOURCE_OHMS}",
+              "xden enx en vdd 0 line_driver", ""]
+
+    # code and band lines, held
+    for line in dco.FINE_LINES + dco.BAND_LINES:
+        lines += [f"v{line} {line}s 0 {{{levels[line]}*vdd}}", f"r{line} {line}s {line} {dco.SOURCE_OHMS}"]
+    lines.append("")
+
+    # ref and fb through the reference squarer, as the loop's ref net
+    lines += [f"vref refs 0 {source(ref_edges)}", f"rref refs refx {SOURCE_OHMS}",
+              "xbref refx ref vdd 0 ref_buffer",
+              f"vfb fbs 0 {source(fb_edges)}", f"rfb fbs fbx {SOURCE_OHMS}",
+              "xbfb fbx fb vdd 0 ref_buffer",
+              "cwref ref 0 {6f*wire_scale*cap_scale}",
+              "cwfb fb 0 {6f*wire_scale*cap_scale}", ""]
+
+    # PFD on its own supply, the DCO's legs and the loop's wire as its load
+    lines += ["xpfd ref fb en up upb dn dnb vddp 0 pfd",
+              "cwup up 0 {2.25f*wire_scale*cap_scale}",
+              "cwupb upb 0 {2.25f*wire_scale*cap_scale}",
+              "cwdn dn 0 {2.25f*wire_scale*cap_scale}",
+              "cwdnb dnb 0 {2.25f*wire_scale*cap_scale}",
+              "xdco " + " ".join(dco.PORTS[:-1]) + " 0 dco", *(LOAD if load is None else load), "",
+              ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
+              ".options method=trap rshunt=1e9", ""]
+
+    lines += [f".tran {MAX_STEP / 5:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              "run",
+              f"wrdata {name}.dat v(ph0) v(ref) v(fb) v(up) v(dn)",
+              "let last = length(time) - 1",
+              "let reached = time[last]",
+              "print reached",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- reading the runs
+PIN_TOLERANCE = 0.3e-12
+
+def match_edges(reference, pulsed, period):
+    """pulsed minus reference time of each ph0 rising edge, edge by edge."""
+    count = min(reference.size, pulsed.size)
+    if count < LEAD_CYCLES + 2:
+        raise TransferError(f"the runs have {reference.size} and {pulsed.size} ph0 edges")
+    difference = pulsed[:count] - reference[:count]
+    if np.any(np.abs(difference) > period / 4):
+        raise TransferError("a pulsed edge moved by more than a quarter period, so edges can't be paired")
+    return difference
+
+
+def pulse_widths(time, value, level, starts, window):
+    """Width of the first pulse that rises within window after each start."""
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    widths = []
+    for start in starts:
+        rise = rises[(rises >= start) & (rises <= start + window)]
+        if rise.size != 1:
+            raise TransferError(f"{rise.size} pulses where one was expected after {start:.4e} s")
+        fall = falls[falls > rise[0]]
+        if fall.size == 0 or fall[0] > start + window:
+            raise TransferError(f"a pulse after {start:.4e} s does not end")
+        widths.append(fall[0] - rise[0])
+    return np.array(widths)
+
+
+def shifts(difference, cycles):
+    """Shift that each event leaves on the ph0 edges.
+
+    Edge c is the last one before the event and edge c + SPACING the first
+    one read after it. The pulse ends within about 1.3 periods of edge c, so
+    the edge read after it has had most of a period to settle.
+    """
+    moved = []
+    for cycle in cycles:
+        if cycle + SPACING >= difference.size:
+            raise TransferError("the run ends before an event has settled")
+        moved.append(difference[cycle + SPACING] - difference[cycle])
+    return np.array(moved)
+
+
+def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
+    """Transfer from the reference edges and the pulsed run's waves."""
+    time, wave = pulsed_run
+    level = vdd / 2
+    difference = match_edges(reference, waves.crossings(time, wave["v(ph0)"], level, "rise"), period)
+    cycles = [event[3] for event in events]
+    moved = shifts(difference, cycles)
+
+    ref_edges = waves.crossings(time, wave["v(ref)"], level, "rise")
+    fb_edges = waves.crossings(time, wave["v(fb)"], level, "rise")
+    if ref_edges.size != len(events) or fb_edges.size != len(events):
+        raise TransferError(f"{ref_edges.size} ref and {fb_edges.size} fb edges for {len(events)} events")
+    window = SPACING * period / 2
+    starts = np.minimum(ref_edges, fb_edges) - 20e-12
+    up = pulse_widths(time, wave["v(up)"], level, starts, window)
+    dn = pulse_widths(time, wave["v(dn)"], level, starts, window)
+
+    shape = (phases, len(skews_s))
+    shift = np.full(shape, np.nan)
+    up_width = np.full(shape, np.nan)
+    dn_width = np.full(shape, np.nan)
+    pin_skew = np.full(shape, np.nan)
+    arrival = np.full(shape, np.nan)
+    for index, (phase, column, _, cycle) in enumerate(events):
+        shift[phase, column] = moved[index]
+        up_width[phase, column] = up[index]
+        dn_width[phase, column] = dn[index]
+        pin_skew[phase, column] = fb_edges[index] - ref_edges[index]
+        arrival[phase, column] = (min(ref_edges[index], fb_edges[index]) - reference[cycle]) / period
+    if np.any(np.isnan(shift)):
+        raise TransferError("an event has no result")
+    error = np.max(np.abs(pin_skew - np.asarray(skews_s)[None, :]))
+    if error > PIN_TOLERANCE:
+        raise TransferError(f"the skew at the PFD pins is {error * 1e12:.2f} ps off the asked-for skew")
+    found = Transfer(np.asarray(skews_s, dtype=float), phases, shift, up_width, dn_width, arrival, period)
+    found.pin_skew_s = pin_skew
+    return found
+
+
+# ---------------------------------------------------------------- measurement
+
+
+def measure(where, folder, band, code, skews_s, phases=8, load=None):
+    """Phase transfer of the transistor PFD driving the transistor DCO at the corner in where.
+
+    band and code hold the DCO (code is rounded to the nearest whole code).
+    skews_s are fb minus ref at the PFD pins, none of them zero. One
+    pulse-free run gives the ph0 edges, and one run fires every (phase,
+    skew) event on them, SPACING cycles apart. load replaces the ph0 load.
+    """
+    skews = np.asarray(skews_s, dtype=float)
+    if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
+        raise TransferError("skews_s must be two or more finite skews")
+    if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
+        raise TransferError("skews_s must rise strictly and hold no zero")
+    if np.max(np.abs(skews)) > 100e-12:
+        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
+    if not isinstance(phases, (int, np.integer)) or not 1 <= phases <= 64:
+        raise TransferError(f"phases must be an integer from 1 to 64, not {phases!r}")
+    code = int(round(float(code)))
+    folder = Path(folder)
+    process = where.get("process") or "ss"
+    estimate = dco.estimated_period(process, band)
+    cycles = LEAD_CYCLES + (phases * skews.size + 1) * SPACING
+    vdd = where["vdd"]
+
+    try:
+        # pulse-free reference, extended by its own period
+        free_stop = RUN_AT + 1.4 * (LEAD_CYCLES + FREE_CYCLES) * estimate
+        text = deck(where, band, code, free_stop, load=load, name="transfer_free")
+        ngspice.run(text, folder, "transfer_free", end_time=free_stop)
+        time, wave = waves.read_wrdata(folder / "transfer_free.dat", ["v(ph0)"])
+        free = waves.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
+        if free.size < LEAD_CYCLES + FREE_CYCLES // 2:
+            raise TransferError(f"the pulse-free DCO gave only {free.size} edges")
+        period = float(np.mean(np.diff(free[LEAD_CYCLES // 2:])))
+        if np.max(np.abs(np.diff(free[LEAD_CYCLES // 2:]) - period)) > 1e-3 * period:
+            raise TransferError("the pulse-free DCO has not settled to one period")
+        last = free.size - 1
+        reference = free[last] + period * (np.arange(cycles + 4) - last)
+        reference[:last + 1] = free
+        stop = reference[cycles] + period
+
+        # one event per phase and skew
+        events = plan(reference, period, skews, phases)
+        ref_times, fb_times = [], []
+        for _, column, start, _ in events:
+            skew = skews[column]
+            ref_at = start - min(skew, 0.0)
+            ref_times.append((ref_at, ref_at + HIGH_TIME * period))
+            fb_times.append((ref_at + skew, ref_at + skew + HIGH_TIME * period))
+        text = deck(where, band, code, stop, ref_times, fb_times, load=load, name="transfer_pulsed")
+        ngspice.run(text, folder, "transfer_pulsed", end_time=stop)
+        pulsed = waves.read_wrdata(folder / "transfer_pulsed.dat", ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
+    except (ngspice.SimulationError, waves.WaveError) as error:
+        raise TransferError(str(error)) from error
+
+    try:
+        return reduce(events, skews, phases, period, reference, pulsed, vdd)
+    except waves.WaveError as error:
+        raise TransferError(str(error)) from error

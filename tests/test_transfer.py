@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------------------
+# test_transfer.py  Tests of the PFD-to-DCO phase transfer
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from neetick import transfer
+from neetick.transfer import Transfer, TransferError
+
+PERIOD = 312.5e-12
+VDD = 0.7
+EDGE = 20e-12
+SKEWS = np.array([-10e-12, -2e-12, 2e-12, 10e-12])
+PHASES = 2
+RESET = 25e-12
+
+
+# ---------------------------------------------------------------- synthetic runs
+def square(edges, width, stop):
+    """Corner points of a wave that rises at each edge and falls width later."""
+    times, values = [0.0], [0.0]
+    for edge in edges:
+        times += [edge - EDGE / 2, edge + EDGE / 2, edge + width - EDGE / 2, edge + width + EDGE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append(stop)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def resample(time, pieces):
+    return np.interp(time, *pieces)
+
+
+def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=False, drop_edge=None,
+              extra_pulse=False):
+    """Reference edges, events and a pulsed run in which each event shifts ph0 by -gain x skew."""
+    count = transfer.LEAD_CYCLES + (PHASES * SKEWS.size + 2) * transfer.SPACING
+    reference = 1e-9 + PERIOD * np.arange(count)
+    events = transfer.plan(reference, PERIOD, SKEWS, PHASES)
+
+    shifted = reference.copy()
+    ref_pins, fb_pins = [], []
+    for phase, column, start, cycle in events:
+        skew = SKEWS[column]
+        gain = gain_up if skew > 0 else gain_dn
+        shifted[cycle + 1:] += -gain * skew * phase_scale[phase]
+        ref_at = start - min(skew, 0.0)
+        ref_pins.append(ref_at)
+        fb_pins.append(ref_at + skew)
+    if swap_inputs:
+        ref_pins, fb_pins = fb_pins, ref_pins
+    if drop_edge is not None:
+        shifted = np.delete(shifted, drop_edge)
+
+    stop = reference[-1] + PERIOD
+    up_rises = [min(r, f) + 10e-12 for r, f in zip(ref_pins, fb_pins)]
+    pieces = {
+        "v(ph0)": square(shifted, PERIOD / 2, stop),
+        "v(ref)": square(ref_pins, 0.5 * PERIOD, stop),
+        "v(fb)": square(fb_pins, 0.5 * PERIOD, stop),
+    }
+    up_edges = [start for start in up_rises]
+    up_widths = [max(f - r, 0.0) + RESET for r, f in zip(ref_pins, fb_pins)]
+    dn_widths = [max(r - f, 0.0) + RESET for r, f in zip(ref_pins, fb_pins)]
+    if extra_pulse:
+        up_edges.append(up_edges[3] + 100e-12)
+        up_widths.append(RESET)
+    time = np.unique(np.concatenate([piece[0] for piece in pieces.values()]
+                                    + [np.linspace(0, stop, 20001)]))
+    wave = {name: resample(time, piece) for name, piece in pieces.items()}
+    wave["v(up)"] = np.zeros_like(time)
+    wave["v(dn)"] = np.zeros_like(time)
+    for start, width in sorted(zip(up_edges, up_widths)):
+        wave["v(up)"] = np.maximum(wave["v(up)"], resample(time, square([start], width, stop)))
+    for start, width in zip(up_rises, dn_widths):
+        wave["v(dn)"] = np.maximum(wave["v(dn)"], resample(time, square([start], width, stop)))
+    return events, reference, (time, wave)
+
+
+def reduced(**options):
+    events, reference, run = synthetic(**options)
+    return transfer.reduce(events, SKEWS, PHASES, PERIOD, reference, run, VDD)
+
+
+# ---------------------------------------------------------------- known answers
+def test_known_gain_is_read_back():
+    found = reduced()
+    assert found.shift_s.shape == (PHASES, SKEWS.size)
+    assert found.gain(10e-12) == pytest.approx(0.13, rel=1e-3)
+    assert found.gain(-2e-12) == pytest.approx(0.13, rel=1e-3)
+    assert found.slope(0.0) == pytest.approx(0.13, rel=1e-3)
+    assert found.shift_s[0, -1] == pytest.approx(-1.3e-12, rel=1e-3)
+
+
+def test_doubled_up_gain_shows_on_the_up_side_only():
+    found = reduced(gain_up=0.26)
+    assert found.gain(10e-12) == pytest.approx(0.26, rel=1e-3)
+    assert found.gain(-10e-12) == pytest.approx(0.13, rel=1e-3)
+
+
+def test_pulse_widths_follow_the_skew():
+    found = reduced()
+    assert found.up_width_s[0, -1] == pytest.approx(10e-12 + RESET, abs=1e-14)
+    assert found.dn_width_s[0, 0] == pytest.approx(10e-12 + RESET, abs=1e-14)
+    assert found.up_width_s[0, 0] == pytest.approx(RESET, abs=1e-14)
+
+
+def test_arrival_phases_are_spread():
+    found = reduced()
+    assert np.allclose(found.arrival[0], 0.0, atol=1e-3)
+    assert np.allclose(found.arrival[1], 0.5, atol=1e-3)
+
+
+# ---------------------------------------------------------------- worst phase and sign
+@pytest.mark.parametrize("scale", [(1.0, 1.6), (1.6, 1.0)])
+def test_worst_phase_is_taken_in_either_order(scale):
+    found = reduced(phase_scale=scale)
+    assert found.gain(10e-12) == pytest.approx(0.13 * 1.6, rel=1e-3)
+    assert found.slope(0.0) == pytest.approx(0.13 * 1.6, rel=1e-3)
+
+
+def test_reversed_legs_give_a_negative_gain():
+    found = reduced(gain_up=-0.13, gain_dn=-0.13)
+    assert found.gain(10e-12) == pytest.approx(-0.13, rel=1e-3)
+
+
+def test_swapped_inputs_fail():
+    with pytest.raises(TransferError):
+        reduced(swap_inputs=True)
+
+
+# ---------------------------------------------------------------- garbled input
+def test_missing_edge_fails():
+    with pytest.raises(TransferError):
+        reduced(drop_edge=20)
+
+
+def test_extra_pulse_fails():
+    with pytest.raises(TransferError):
+        reduced(extra_pulse=True)
+
+
+def test_gain_at_zero_or_outside_fails():
+    found = reduced()
+    with pytest.raises(TransferError):
+        found.gain(0.0)
+    with pytest.raises(TransferError):
+        found.slope(20e-12)
+
+
+@pytest.mark.parametrize("shape", [(2, 3), (3, 4)])
+def test_wrong_shape_fails(shape):
+    with pytest.raises(TransferError):
+        Transfer(SKEWS, 2, np.zeros(shape))
+
+
+def test_unsorted_or_not_finite_fails():
+    with pytest.raises(TransferError):
+        Transfer(SKEWS[::-1], 2, np.zeros((2, 4)))
+    shift = np.zeros((2, 4))
+    shift[1, 2] = np.nan
+    with pytest.raises(TransferError):
+        Transfer(SKEWS, 2, shift)
+
+
+def test_measure_refuses_a_zero_skew(tmp_path):
+    with pytest.raises(TransferError):
+        transfer.measure({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 0.0, 2e-12])
