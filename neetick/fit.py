@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from neetick import bbpd, dco, model, ngspice, waves
+from neetick import dco, model, ngspice, waves
 
 REFERENCE_HZ  = 400e6
 RATIO         = 8
@@ -15,31 +15,50 @@ MAP_BANDS     = (0, 10, 20, 31)
 MAP_CODE      = 16
 BAND_CODES    = (0, 31, 16)
 BAND_TRIES    = 3
-SKEWS_S       = tuple(s * 1e-12 for s in (-150, -40, -10, -5, -2, 0, 2, 5, 10, 40, 150))
+# Each transfer event costs two DCO cycles, so six skews at eight phases is
+# what the bench's CPU budget allows: 2 ps for the slope near lock, 10 ps
+# where the PFD's slope falls toward 1, and 100 ps, the widest the transfer
+# run takes, for the large-signal gain.
+SKEWS_S       = tuple(s * 1e-12 for s in (-100, -10, -2, 2, 10, 100))
 PHASES        = 8
 
-# A flop cycle costs about 2.5 s of CPU, so the offset is read to 0.25 ps
-# from six cycles across the -1.0 to -1.55 ps of the bbpd bench.
-FLOP_SKEWS_S  = tuple(s * 1e-12 for s in (-2.5, -2.0, -1.5, -1.0, -0.5, 0.0))
+# ph0 carries the loop's own load: the divider's clock buffer with the
+# clocked fins it drives, the out_buffer with the PHY input, and 25 um of wire.
+# The divider itself is left out of the DCO runs, because its switching
+# nearly doubles their cost, and its delay is taken in a deck of its own.
+PH0_LOAD = ["Nfit_ckan fit_clk_b ph0       0   0   nmos_lvt l=20n nfin=3",
+            "Nfit_ckap fit_clk_b ph0       vdd vdd pmos_lvt l=20n nfin=3",
+            "Nfit_ckbn fit_clk_i fit_clk_b 0   0   nmos_lvt l=20n nfin=4",
+            "Nfit_ckbp fit_clk_i fit_clk_b vdd vdd pmos_lvt l=20n nfin=4",
+            "Nfit_cksn fit_clk_s fit_clk_i 0   0   nmos_lvt l=20n nfin=10",
+            "Nfit_cksp fit_clk_s fit_clk_i vdd vdd pmos_lvt l=20n nfin=10",
+            "xfit_out  ph0 fit_clk_out vdd 0 out_buffer",
+            "cfit_phy  fit_clk_out 0 {20f*cap_scale}",
+            "cfit_wire ph0         0 {3.75f*wire_scale*cap_scale}",
+            *(f"cfit_{net:<7} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}" for net in ("clk_b", "clk_i", "clk_s"))]
 
-# ph0 carries the loop's own load (divider, out_buffer, PHY input, 25 um of
-# wire), and fb and fbb carry the flop, the PFD, the logic input and their
-# dummies as in the top level, so the divider delay is taken as the loop sees it.
-# The divider's reset follows run, as div_rst_n does in the loop.
-LOAD = ["xfit_divider ph0 0 vdd run fit_fb fit_fbb vdd 0 divider",
-        "xfit_out     ph0 fit_clk_out vdd 0 out_buffer",
-        "xfit_flop    0 fit_fb fit_fbb fit_early vdd 0 bbpd",
-        "xfit_pfd     0 fit_fb 0 fit_up fit_upb fit_dn fit_dnb vdd 0 pfd",
-        "xfit_logic   fit_fb fit_fb_load vdd 0 line_driver",
-        "xfit_dummy0  fit_fbb fit_fbb_dummy0 vdd 0 line_driver",
-        "xfit_dummy1  fit_fbb fit_fbb_dummy1 vdd 0 line_driver",
-        "xfit_dummy2  fit_fbb fit_fbb_dummy2 vdd 0 line_driver",
-        "cfit_phy     fit_clk_out 0 {20f*cap_scale}",
-        "cfit_wire    ph0         0 {3.75f*wire_scale*cap_scale}",
-        "cfit_fb      fit_fb      0 {6f*wire_scale*cap_scale}",
-        "cfit_fbb     fit_fbb     0 {6f*wire_scale*cap_scale}",
-        *(f"cfit_{net:<11} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}"
-          for net in ("early", "up", "upb", "dn", "dnb", "fb_load", "fbb_dummy0", "fbb_dummy1", "fbb_dummy2"))]
+# fb and fbb carry the flop, the PFD, the logic input and the dummies of the
+# top level, so the divider delay is the one the loop sees.
+FB_LOAD = ["xfit_flop   0 fb fbb fit_early vdd 0 bbpd",
+           "xfit_pfd    0 fb 0 fit_up fit_upb fit_dn fit_dnb vdd 0 pfd",
+           "xfit_logic  fb fit_fb_load vdd 0 line_driver",
+           "xfit_dummy0 fbb fit_fbb_dummy0 vdd 0 line_driver",
+           "xfit_dummy1 fbb fit_fbb_dummy1 vdd 0 line_driver",
+           "xfit_dummy2 fbb fit_fbb_dummy2 vdd 0 line_driver",
+           "cfit_fb     fb  0 {6f*wire_scale*cap_scale}",
+           "cfit_fbb    fbb 0 {6f*wire_scale*cap_scale}",
+           *(f"cfit_{net:<11} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}"
+             for net in ("early", "up", "upb", "dn", "dnb", "fb_load", "fbb_dummy0", "fbb_dummy1", "fbb_dummy2"))]
+
+# Clock of the divider deck, as in the divider testbench
+CLOCK_EDGE    = 40e-12
+CLOCK_OHMS    = 400
+RELEASE       = 0.3e-9
+DIVIDER_STEP  = 2e-12
+
+# The bbpd bench's systematic offsets. A sweep of the flop costs about 2.5 s
+# a reference cycle, more than the bench's budget leaves, so it is not rerun.
+FLOP_OFFSET_S = {"tt": -1.30e-12, "ss": -1.00e-12, "ff": -1.55e-12}
 
 
 class FitError(Exception):
@@ -47,16 +66,15 @@ class FitError(Exception):
 
 
 # ---------------------------------------------------------------- DCO
-def dco_run(where, points, folder, name, load=LOAD, measure_cycles=3.2):
-    """Frequency of each (band, code) point and the ph0 and fb rises of one DCO transient.
+def dco_run(where, points, folder, name, load=PH0_LOAD):
+    """Frequency of each (band, code) point from one DCO transient.
 
     A trap run whose time step collapses is run again with gear, as the dco
     bench does, and the name is added to dco.GEAR_RERUNS.
     """
     folder = Path(folder)
-    text, holds, stop = dco.deck(where, points, load=load, measure_cycles=measure_cycles, title=f"model fit {name}")
-    probes = "v(ph0) v(fit_fb)" if load is LOAD else "v(ph0)"
-    text = text.replace("wrdata ph0.dat v(ph0)", f"wrdata {name}.dat {probes}")
+    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}")
+    text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
     try:
         ngspice.run(text, folder, name, end_time=stop)
     except ngspice.SimulationError as error:
@@ -64,13 +82,9 @@ def dco_run(where, points, folder, name, load=LOAD, measure_cycles=3.2):
             raise
         dco.GEAR_RERUNS.append(name)
         ngspice.run(text.replace("method=trap", "method=gear"), folder, name, end_time=stop)
-    time, wave = waves.read_wrdata(folder / f"{name}.dat", probes.split())
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
     (folder / f"{name}.dat").unlink()
-    half = where["vdd"] / 2
-    found = dco.frequencies(time, wave["v(ph0)"], holds, half)
-    ph0 = waves.crossings(time, wave["v(ph0)"], half, "rise")
-    fb = waves.crossings(time, wave["v(fit_fb)"], half, "rise") if load is LOAD else np.array([])
-    return found, holds, ph0, fb
+    return dco.frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2)
 
 
 def check_periods(points, frequencies):
@@ -86,12 +100,12 @@ def check_periods(points, frequencies):
 def divider_delay(ph0, fb):
     """Mean delay from the ph0 rise before each fb rise.
 
-    The divider leaves reset before the ring starts, so fb must first rise
-    after exactly RATIO ph0 rises and then every RATIO rises, with one
-    steady delay shorter than the ph0 period.
+    ph0 holds the clock rises after the divider left reset, so fb must
+    first rise after exactly RATIO of them and then every RATIO rises, with
+    one steady delay shorter than the clock period.
     """
     if fb.size < 1:
-        raise FitError("fb never rises in the band run")
+        raise FitError("fb never rises")
     counts = [int(np.count_nonzero(ph0 <= fb[0]))]
     counts += [int(np.count_nonzero((ph0 > first) & (ph0 <= second))) for first, second in zip(fb, fb[1:])]
     if any(count != RATIO for count in counts):
@@ -106,8 +120,41 @@ def divider_delay(ph0, fb):
     return float(np.mean(delays))
 
 
+def divider_deck(where, period, stop):
+    lines = ["* model fit: divider delay with the loop's fb load", *ngspice.preamble(where), "",
+             "vdd   vdd     0 {vdd}",
+             f"vclk  clk_src 0 pulse({{vdd}} 0 {RELEASE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+             f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
+             f"rclk  clk_src clk {{{CLOCK_OHMS}*res_scale}}",
+             f"vrst  rst_src 0 pwl(0 {{vdd}} {RELEASE - 0.1e-9:.4e} {{vdd}} {RELEASE - 0.08e-9:.4e} 0)",
+             "xdrst rst_src rst_n vdd 0 line_driver",
+             "xdut  clk 0 vdd rst_n fb fbb vdd 0 divider",
+             *FB_LOAD,
+             "cwck  clk 0 {0.5f*wire_scale*cap_scale}", "",
+             ".options method=trap rshunt=1e9", "",
+             f".tran {DIVIDER_STEP / 5:.3e} {stop:.6e} 0 {DIVIDER_STEP:.3e}",
+             ".control", "set num_threads=1", "run",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "wrdata divider.dat v(clk) v(fb)",
+             "let reached = time[length(time) - 1]", "print reached",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def divider_fit(where, folder, period):
+    """Delay from clk to fb of the divider dividing by RATIO at the given clock period."""
+    folder = Path(folder)
+    stop = RELEASE + (2 * RATIO + 1.5) * period
+    ngspice.run(divider_deck(where, period, stop), folder, "divider", end_time=stop)
+    time, wave = waves.read_wrdata(folder / "divider.dat", ["v(clk)", "v(fb)"])
+    (folder / "divider.dat").unlink()
+    half = where["vdd"] / 2
+    clock = waves.crossings(time, wave["v(clk)"], half, "rise")
+    return divider_delay(clock[clock > RELEASE], waves.crossings(time, wave["v(fb)"], half, "rise"))
+
+
 def dco_fit(where, folder):
-    """Period points over every band, the band and code for 3.2 GHz, and the divider delay.
+    """Period points over every band, and the band and code for 3.2 GHz.
 
     The ring's period is the product of a band term (the node capacitance)
     and a code term (the stage resistance). Code 16 is taken at a few bands
@@ -118,7 +165,7 @@ def dco_fit(where, folder):
     """
     folder = Path(folder)
     coarse = [(band, MAP_CODE) for band in MAP_BANDS]
-    frequencies, *_ = dco_run(where, coarse, folder, "fit_map", load=None)
+    frequencies = dco_run(where, coarse, folder, "fit_map", load=None)
     middle = np.array([1 / f for f in frequencies])
     if np.any(np.diff(middle) <= 0):
         raise FitError(f"the code-16 period does not rise with band ({middle * 1e12} ps)")
@@ -126,21 +173,20 @@ def dco_fit(where, folder):
     band = nearest_band(middle)
     for _ in range(BAND_TRIES):
         points = [(band, code) for code in BAND_CODES]
-        frequencies, holds, ph0, fb = dco_run(where, points, folder, f"fit_band{band}")
+        frequencies = dco_run(where, points, folder, f"fit_band{band}")
         fine = check_periods(points, frequencies)
         codes = sorted(BAND_CODES)
         row = np.array([fine[(band, code)] for code in codes])
         code = float(np.interp(TARGET_S, row[::-1], np.array(codes)[::-1]))
         inside = 2 <= code <= 29 and row[-1] <= TARGET_S <= row[0]
         if inside or (band == 0 and row[-1] > TARGET_S) or (band == 31 and row[0] < TARGET_S):
-            delay = divider_delay(ph0, fb)
             loaded = fine[(band, MAP_CODE)] / np.interp(band, MAP_BANDS, middle)
             periods = {}
             for other, value in zip(MAP_BANDS, middle):
                 if other != band:
                     periods |= {(other, c): value * loaded * fine[(band, c)] / fine[(band, MAP_CODE)] for c in codes}
             periods |= fine
-            return periods, band, code, delay
+            return periods, band, code
         band = min(31, max(0, band + (1 if row[0] < TARGET_S else -1)))
     raise FitError(f"no band puts 3.2 GHz between codes 2 and 29 (last band {band}, code {code:.2f})")
 
@@ -154,18 +200,31 @@ def nearest_band(middle):
 
 # ---------------------------------------------------------------- PFD and legs
 def worst_phase_curve(transfer):
-    """The shift of largest magnitude over the phases, at every skew, with its sign."""
+    """Skews and the shift curve of the phase whose slope about zero skew is steepest.
+
+    One whole phase is taken, so the curve stays one the ring can make. Fails
+    unless every phase moves fb earlier as the skew grows through zero and at
+    the two ends, and the chosen curve falls at every skew.
+    """
     shifts = np.asarray(transfer.shift_s, dtype=float)
     skews = np.asarray(transfer.skews_s, dtype=float)
-    if shifts.ndim != 2 or shifts.shape[1] != skews.size or shifts.shape[0] < 1:
+    if shifts.ndim != 2 or skews.ndim != 1 or shifts.shape[1] != skews.size or shifts.shape[0] < 1:
         raise FitError(f"transfer shifts of shape {shifts.shape} for {skews.size} skews")
     if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(skews))):
         raise FitError("a transfer value is not finite")
-    worst = shifts[np.argmax(np.abs(shifts), axis=0), np.arange(skews.size)]
-    wrong = (np.sign(worst) == np.sign(skews)) & (skews != 0)
-    if np.any(wrong):
-        raise FitError(f"fb moves the wrong way at skews {skews[wrong] * 1e12} ps")
-    return skews, worst
+    if skews.size < 3 or not (skews[0] < 0 < skews[-1]) or np.any(np.diff(skews) <= 0):
+        raise FitError("the transfer skews must rise through zero, three or more of them")
+
+    below = int(np.nonzero(skews < 0)[0][-1])
+    above = int(np.nonzero(skews > 0)[0][0])
+    slopes = (shifts[:, above] - shifts[:, below]) / (skews[above] - skews[below])
+    if np.any(slopes >= 0) or np.any(shifts[:, 0] <= 0) or np.any(shifts[:, -1] >= 0):
+        raise FitError(f"fb does not move against the skew at every phase (slopes {slopes})")
+    worst = int(np.argmin(slopes))
+    curve = shifts[worst]
+    if np.any(np.diff(curve) >= 0):
+        raise FitError(f"the shift of phase {worst} does not fall at every skew ({curve * 1e12} ps)")
+    return skews, curve
 
 
 def transfer_fit(where, folder, band, code):
@@ -186,25 +245,18 @@ def transfer_fit(where, folder, band, code):
     return skews, curve, kp_up, kp_down, measured
 
 
-# ---------------------------------------------------------------- flop
-def flop_offset(where, folder):
-    """Decision offset of the nominal flop, from one sweep of FLOP_SKEWS_S."""
-    names = bbpd.devices(where["netlist"])
-    try:
-        pins, bits = bbpd.sweep(where, Path(folder), "fit_flop", names, np.zeros(len(names)), np.array(FLOP_SKEWS_S))
-        return bbpd.locate_flip(pins, bits)
-    except bbpd.OffsetError as error:
-        raise FitError(f"flop offset: {error}") from None
-
-
 # ---------------------------------------------------------------- all blocks
 def measure_blocks(where, folder):
     """Parameters of the loop model from block runs at the corner in where."""
     folder = Path(folder)
-    periods, band, code, delay = dco_fit(where, folder / "dco")
-    offset = flop_offset(where, folder / "flop")
+    periods, band, code = dco_fit(where, folder / "dco")
+    delay = divider_fit(where, folder / "divider", TARGET_S)
     skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
+    process = where.get("process") or where["name"][:2]
+    if process not in FLOP_OFFSET_S:
+        raise FitError(f"no flop offset for process {process!r}")
     points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),
-                            divider_delay_s=delay, flop_offset_s=offset, kp_up=kp_up, kp_down=kp_down)
+                            divider_delay_s=delay, flop_offset_s=FLOP_OFFSET_S[process], kp_up=kp_up,
+                            kp_down=kp_down)

@@ -98,10 +98,18 @@ def stand_in(scales):
     return StandIn(skews, len(scales), shifts)
 
 
-def test_worst_phase_curve_takes_the_largest_shift_in_both_orders():
+def test_worst_phase_curve_takes_the_steepest_phase_in_both_orders():
     for scales in ((1.0, 1.5, 0.8), (0.8, 1.5, 1.0)):
         skews, curve = fit.worst_phase_curve(stand_in(scales))
         assert curve == pytest.approx(-1.5 * 0.13 * skews)
+
+
+def test_worst_phase_curve_keeps_an_offset_at_zero_skew():
+    measured = stand_in((1.0, 1.0))
+    measured.shift_s = measured.shift_s + 1e-12
+    measured.shift_s[1] *= 1.2
+    _, curve = fit.worst_phase_curve(measured)
+    assert curve == pytest.approx(measured.shift_s[1])
 
 
 def test_worst_phase_curve_fails_on_a_reversed_sign():
@@ -111,7 +119,7 @@ def test_worst_phase_curve_fails_on_a_reversed_sign():
         fit.worst_phase_curve(measured)
 
 
-@pytest.mark.parametrize("shape", [(0, 11), (2, 10), (11,)])
+@pytest.mark.parametrize("shape", [(0, 6), (2, 5), (6,)])
 def test_worst_phase_curve_fails_on_a_garbled_table(shape):
     measured = stand_in((1.0,))
     measured.shift_s = np.zeros(shape)
@@ -168,17 +176,13 @@ def ring_period(band, code, loaded=1.0):
     return 220e-12 * (1 + 0.04 * band) * (1 - 0.06 * code / 31) * loaded
 
 
-def fake_dco(monkeypatch, loaded=1.003, delay=DELAY):
+def fake_dco(monkeypatch, loaded=1.003):
     runs = []
 
-    def dco_run(where, points, folder, name, load=fit.LOAD, measure_cycles=3.2):
+    def dco_run(where, points, folder, name, load=fit.PH0_LOAD):
         runs.append(name)
-        scale = loaded if load is fit.LOAD else 1.0
-        frequencies = [1 / ring_period(band, code, scale) for band, code in points]
-        holds = [(i * 2e-9, i * 2e-9 + 0.5e-9, (i + 1) * 2e-9) for i in range(len(points))]
-        period = ring_period(points[-1][0], 16, scale)
-        ph0 = 1e-9 + np.arange(48) * period
-        return frequencies, holds, ph0, ph0[7::8] + delay
+        scale = loaded if load is fit.PH0_LOAD else 1.0
+        return [1 / ring_period(band, code, scale) for band, code in points]
 
     monkeypatch.setattr(fit, "dco_run", dco_run)
     return runs
@@ -186,16 +190,15 @@ def fake_dco(monkeypatch, loaded=1.003, delay=DELAY):
 
 def test_dco_fit_finds_the_band_and_code_for_3p2_ghz(monkeypatch, tmp_path):
     runs = fake_dco(monkeypatch)
-    periods, band, code, delay = fit.dco_fit({}, tmp_path)
+    periods, band, code = fit.dco_fit({}, tmp_path)
     assert ring_period(band, code, 1.003) == pytest.approx(fit.TARGET_S, rel=2e-3)
     assert 2 <= code <= 29
-    assert delay == pytest.approx(DELAY)
     assert runs == ["fit_map", f"fit_band{band}"]
 
 
 def test_dco_map_carries_the_loop_load_to_every_band(monkeypatch, tmp_path):
     fake_dco(monkeypatch, loaded=1.01)
-    periods, band, _, _ = fit.dco_fit({}, tmp_path)
+    periods, band, _ = fit.dco_fit({}, tmp_path)
     for (other, code), period in periods.items():
         assert period == pytest.approx(ring_period(other, code, 1.01), rel=1e-3)
 
@@ -209,8 +212,8 @@ def test_nearest_band_in_both_orders_of_distance():
 
 
 def test_dco_fit_fails_when_band_order_is_reversed(monkeypatch, tmp_path):
-    def dco_run(where, points, folder, name, load=fit.LOAD, measure_cycles=3.2):
-        return [1 / ring_period(31 - band, code) for band, code in points], [], np.array([]), np.array([])
+    def dco_run(where, points, folder, name, load=fit.PH0_LOAD):
+        return [1 / ring_period(31 - band, code) for band, code in points]
 
     monkeypatch.setattr(fit, "dco_run", dco_run)
     with pytest.raises(fit.FitError):
