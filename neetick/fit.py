@@ -26,6 +26,8 @@ PHASES        = 8
 # clocked fins it drives, the out_buffer with the PHY input, and 25 um of wire.
 # The divider itself is left out of the DCO runs, because its switching
 # nearly doubles their cost, and its delay is taken in a deck of its own.
+# clk_s stands for the flops' clocked nodes. With 0.15 fF there the band
+# run's time step collapsed at tt_0p70v_25c under trap and under gear.
 PH0_LOAD = ["Nfit_ckan fit_clk_b ph0       0   0   nmos_lvt l=20n nfin=3",
             "Nfit_ckap fit_clk_b ph0       vdd vdd pmos_lvt l=20n nfin=3",
             "Nfit_ckbn fit_clk_i fit_clk_b 0   0   nmos_lvt l=20n nfin=4",
@@ -35,7 +37,8 @@ PH0_LOAD = ["Nfit_ckan fit_clk_b ph0       0   0   nmos_lvt l=20n nfin=3",
             "xfit_out  ph0 fit_clk_out vdd 0 out_buffer",
             "cfit_phy  fit_clk_out 0 {20f*cap_scale}",
             "cfit_wire ph0         0 {3.75f*wire_scale*cap_scale}",
-            *(f"cfit_{net:<7} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}" for net in ("clk_b", "clk_i", "clk_s"))]
+            *(f"cfit_{net:<7} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}" for net in ("clk_b", "clk_i")),
+            "cfit_clk_s fit_clk_s 0 {2f*cap_scale}"]
 
 # fb and fbb carry the flop, the PFD, the logic input and the dummies of the
 # top level, so the divider delay is the one the loop sees.
