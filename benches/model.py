@@ -46,12 +46,12 @@ def lock_time(parameters, folder):
 
 def record(parameters):
     """The fitted parameters as Python, for the typed-in table of neetick.model."""
-    note("fitted parameters:")
-    note(f"    period_points={tuple((b, c, float(f'{p:.6e}')) for b, c, p in parameters.period_points)!r},")
-    note(f"    transfer_skews_s={tuple(float(f'{s:.4e}') for s in parameters.transfer_skews_s)!r},")
-    note(f"    transfer_shift_s={tuple(float(f'{s:.4e}') for s in parameters.transfer_shift_s)!r},")
-    note(f"    divider_delay_s={parameters.divider_delay_s:.4e}, flop_offset_s={parameters.flop_offset_s:.4e},")
-    note(f"    kp_up={parameters.kp_up:.4f}, kp_down={parameters.kp_down:.4f},")
+    # signoff reads every 'name = number' line of the log, so none is written here
+    note("fitted parameters (period points, transfer skews and shifts, divider delay, Kp up and down):")
+    note(f"    {tuple((b, c, float(f'{p:.6e}')) for b, c, p in parameters.period_points)!r}")
+    note(f"    {tuple(float(f'{s:.4e}') for s in parameters.transfer_skews_s)!r}")
+    note(f"    {tuple(float(f'{s:.4e}') for s in parameters.transfer_shift_s)!r}")
+    note(f"    {parameters.divider_delay_s:.4e} {parameters.kp_up:.4f} {parameters.kp_down:.4f}")
 
 
 # ---------------------------------------------------------------- main

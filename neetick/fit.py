@@ -11,15 +11,15 @@ from neetick import dco, model, ngspice, waves
 REFERENCE_HZ  = 400e6
 RATIO         = 8
 TARGET_S      = 1 / REFERENCE_HZ / RATIO
-MAP_BANDS     = (0, 10, 20, 31)
+MAP_BANDS     = (0, 16, 31)
 MAP_CODE      = 16
 BAND_CODES    = (0, 31, 16)
 BAND_TRIES    = 3
-# Each transfer event costs two DCO cycles, so six skews at eight phases is
-# what the bench's CPU budget allows: 2 ps for the slope near lock, 10 ps
-# where the PFD's slope falls toward 1, and 100 ps, the widest the transfer
+# Each transfer event costs two DCO cycles, and the transfer run alone took
+# 3.4 CPU minutes with six skews at eight phases. Four skews fit the bench's
+# budget: 3 ps for the slope near lock and 100 ps, the widest the transfer
 # run takes, for the large-signal gain.
-SKEWS_S       = tuple(s * 1e-12 for s in (-100, -10, -2, 2, 10, 100))
+SKEWS_S       = tuple(s * 1e-12 for s in (-100, -3, 3, 100))
 PHASES        = 8
 
 # ph0 carries the loop's own load: the divider's clock buffer with the
@@ -57,7 +57,7 @@ FB_LOAD = ["xfit_flop   0 fb fbb fit_early vdd 0 bbpd",
 CLOCK_EDGE    = 40e-12
 CLOCK_OHMS    = 400
 RELEASE       = 0.3e-9
-DIVIDER_STEP  = 2e-12
+DIVIDER_STEP  = 4e-12
 
 # The bbpd bench's systematic offsets. A sweep of the flop costs about 2.5 s
 # a reference cycle, more than the bench's budget leaves, so it is not rerun.

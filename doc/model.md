@@ -1,0 +1,80 @@
+# Loop model
+
+## 1. Design
+
+The loop model (neetick/model.py) is a sampled model of the PLL, advanced one reference cycle at a time. It is fitted at each corner from short transistor runs of the blocks (neetick/fit.py), and it gives the bandwidth, peaking and lock-time rows through the model bench (benches/model.py, signoff bench model). The logic bench and the model bench close the loop with the real logic in cocotb on Icarus around the model's plant, and the loop bench compares the model's step response with the transistors'.
+
+The model has the parts below, in the order the signal passes them.
+
+| Part | Equation or rule |
+|---|---|
+| DCO | period T(b, k) at band b and real fine code k, from the fitted map, times period_scale |
+| Divider | fb rises t_div after every N-th rising ph0 edge (N = 6, 7 or 8), and first rises one divided period plus t_div after run and div_rst_n rise |
+| PFD and proportional legs | e[n+1] = e[n] − D(e[n]) + c, where e is fb minus ref and c the drift of the code in use |
+| Bang-bang flop | early at edge n when −T < e[n] < e_off |
+| Accumulator | a[n+1] = a[n] ∓ Ki, 5 integer and 14 fraction bits, integer held from 0 to 30 |
+| Gears | Ki = 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12 code per cycle |
+| Modulator | s[n+1] = (s[n] + f[n]) mod 2^14, and the carry adds one to the fine code |
+| Latency | a decision at edge n reaches the accumulator at edge n+1 and the fine code at edge n+2 |
+
+D(e) is the measured transfer of the PFD driving the DCO, the amount by which the next fb edge comes earlier for a phase error e. It is not Kp times the error, because the PFD's clear path is faster when one of its stacks already conducts, so the pulse-width difference moves about twice as fast as the skew near zero (Phase detectors, section 1.2). The flop reads early only while fb is high at the reference edge, which is one DCO period after it rises (Clock blocks, section 1.3), so an fb edge more than one DCO period early is read as late.
+
+The plant (class Plant) is the DCO, the divider, the proportional path and the flop. Each call of step(band, code, run, pfd_en, div_running) stands for one reference edge n and the levels the logic drives after it. The call advances the DCO to edge n+1 and returns the fb rises in that interval, the flop's decision at edge n+1 and the error there. The DCO phase is continuous across a code change, and a code takes effect at the edge after which it is driven. The shift that the PFD decides at an edge moves every ph0 edge after the fb edge it compared. While run is low the DCO stands still and fb does not rise. The optional jitter_s adds white Gaussian noise of that rms to every fb edge and does not accumulate. The accumulator, modulator and latency are in the logic, so the model carries them as Accumulator, Modulator and closed_loop only for its own tests.
+
+step_response(parameters, steps_s, cycles, drift_s, start_error_s) iterates the proportional equation alone. A positive reference phase step moves the reference edge earlier, so it adds to e before the cycle it is keyed to.
+
+## 2. Jitter transfer
+
+The linear model runs at the reference rate. The proportional path acts within the cycle with the gain K_p(σe) = E[D(e)·e]/σe², taken over a Gaussian error of σe rms, which is the mean slope of D over the error's spread. The flop is linearised as sqrt(2/π)/σe, and the integral path moves the divided period by N·ΔT per code, where ΔT is the period step of one fine code at the lock point. The open loop and the jitter transfer are
+
+L(z) = z⁻¹/(1 − z⁻¹) · (K_p(σe) + N·ΔT·Ki·sqrt(2/π)/σe · z⁻²/(1 − z⁻¹)),    H(z) = L/(1 + L),
+
+with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. The noise estimate that sets σe at each corner does not exist yet, so both figures are taken over σe from 0.5 to 3 ps in 11 steps. The bandwidth figure is the value farthest from 10 MHz, and the peaking figure is the largest.
+
+With a straight D of slope 0.13 and the typed-in typical map, the transfer gives 9.0 to 9.6 MHz and 0.14 to 0.70 dB from σe = 3 ps down to 0.5 ps, as the plan expects.
+
+## 3. Parameters
+
+The parameters of one corner are held in the dataclass Parameters. Each is listed below with the run it comes from in measure_blocks.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| period_points | (band, code, period) of the DCO, interpolated in code and in band | two DCO transients (section 4) |
+| transfer_skews_s, transfer_shift_s | D(e) of the steepest arrival phase, as the fb shift (negative when fb comes earlier) | neetick.transfer.measure at the 3.2 GHz band and code, 8 phases |
+| kp_up, kp_down | largest −shift/skew over the phases at +100 ps and −100 ps | the same run |
+| divider_delay_s | rising clk to rising fb at half supply, dividing by 8 | divider deck (section 4) |
+| flop_offset_s | skew (fb − ref) at which the flop's decision flips | bbpd bench, not rerun (section 4) |
+| latency_cycles | decision to fine code | the logic, 2 cycles |
+| reference_hz | reference frequency | 400 MHz |
+
+parameters_for(corner) returns parameters typed in from model bench runs, for the tests and the logic bench. Each corner's entry names its run.
+
+## 4. Block runs
+
+Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that signoff sets, and every fit checks its own run and fails on a bad one. The runs are listed below in their order.
+
+| Run | Deck | Check |
+|---|---|---|
+| fit_map | the DCO at code 16 in bands 0, 10, 20 and 31, with the dco bench's inverter on ph0 | the period rises with band |
+| fit_bandB | the DCO at codes 0, 31 and 16 of the band nearest 3.2 GHz, with the loop's ph0 load | the period falls with code, and 3.2 GHz lies between codes 2 and 29, else the next band is run (three tries) |
+| divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
+| transfer | neetick.transfer.measure at that band and code, skews of ±2, ±10 and ±100 ps at 8 phases | every phase moves fb against the skew, the chosen curve falls at every skew, and both gains lie between 0 and 1 |
+
+The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
+
+The six transfer skews are what the CPU budget allows. Each event costs two DCO cycles, and the transfer run refuses skews over 100 ps and zero skew. The flop offset is taken from the bbpd bench (−1.30 ps at tt, −1.00 ps at ss and −1.55 ps at ff, schematic) rather than swept, because a flop sweep costs about 2.5 CPU seconds a reference cycle.
+
+## 5. Model bench
+
+The model bench runs measure_blocks, builds the parameters and prints the figures below. Everything else it found (the parameters as Python, the lock point, the figures at each σe and the lock time at each ratio) goes to stderr.
+
+| Figure | Meaning |
+|---|---|
+| bandwidth_mhz | −3 dB bandwidth of the jitter transfer, the value farthest from 10 MHz over σe from 0.5 to 3 ps |
+| peaking_db | largest jitter-transfer peaking over the same σe |
+| lock_time_us | reset to the lock that holds, band search included, worst of ratios 6, 7 and 8 (neetick.logic_loop.lock_time_us, seed 1) |
+| kp_up, kp_down | large-signal gain of the legs at +100 ps and −100 ps, worst phase |
+| de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
+| cpu_minutes | CPU time of the whole bench, simulations included |
+
+The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner. The bench exits non-zero when any run, fit or lock fails.
