@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # model.py  Loop model fitted at one corner: bandwidth, peaking, lock time
 # ------------------------------------------------------------------------------
+import logging
 import math
 import resource
 import sys
@@ -56,6 +57,7 @@ def record(parameters):
 
 # ---------------------------------------------------------------- main
 def main():
+    logging.basicConfig(stream=sys.stderr, level=logging.INFO, format="%(message)s")
     started = time.time()
     figures = {}
     status = 0

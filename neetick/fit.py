@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # fit.py  Block runs that give the loop model its parameters
 # ------------------------------------------------------------------------------
+import logging
 import math
 from pathlib import Path
 
@@ -62,6 +63,9 @@ DIVIDER_STEP  = 4e-12
 # The bbpd bench's systematic offsets. A sweep of the flop costs about 2.5 s
 # a reference cycle, more than the bench's budget leaves, so it is not rerun.
 FLOP_OFFSET_S = {"tt": -1.30e-12, "ss": -1.00e-12, "ff": -1.55e-12}
+
+
+LOG = logging.getLogger(__name__)
 
 
 class FitError(Exception):
@@ -236,7 +240,8 @@ def transfer_fit(where, folder, band, code):
     except ImportError as error:
         raise FitError(f"the PFD transfer measurement is not available ({error})") from None
     try:
-        measured = transfer.measure(where, Path(folder) / "transfer", band, code, list(SKEWS_S), phases=PHASES)
+        measured = transfer.measure(where, Path(folder) / "transfer", band, code, list(SKEWS_S), phases=PHASES,
+                                    load=PH0_LOAD)
     except transfer.TransferError as error:
         raise FitError(f"PFD transfer: {error}") from None
     skews, curve = worst_phase_curve(measured)
@@ -253,7 +258,11 @@ def measure_blocks(where, folder):
     """Parameters of the loop model from block runs at the corner in where."""
     folder = Path(folder)
     periods, band, code = dco_fit(where, folder / "dco")
+    LOG.info("3.2 GHz at band %d, code %.3f", band, code)
+    LOG.info("period points (band, code, ps): %s",
+             " ".join(f"({b}, {c}, {p * 1e12:.3f})" for (b, c), p in sorted(periods.items())))
     delay = divider_fit(where, folder / "divider", TARGET_S)
+    LOG.info("divider delay %.2f ps", delay * 1e12)
     skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
     process = where.get("process") or where["name"][:2]
     if process not in FLOP_OFFSET_S:

@@ -140,7 +140,7 @@ def fake_transfer(monkeypatch, measured=None, error=None):
     class TransferError(Exception):
         pass
 
-    def measure(where, folder, band, code, skews_s, phases=8):
+    def measure(where, folder, band, code, skews_s, phases=8, load=None):
         if error:
             raise TransferError(error)
         return measured
