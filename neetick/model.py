@@ -145,7 +145,11 @@ def lock_point(parameters, ratio):
         slow, fast = parameters.period_s(band, 0), parameters.period_s(band, FINE_CODES - 1)
         if not (fast <= target <= slow):
             continue
-        code = (slow - target) / (slow - fast) * (FINE_CODES - 1)
+        low, high = 0.0, FINE_CODES - 1.0
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if parameters.period_s(band, middle) > target else (low, middle)
+        code = 0.5 * (low + high)
         if best is None or abs(code - 16) < abs(best[1] - 16):
             best = (band, code)
     if best is None:
@@ -154,43 +158,47 @@ def lock_point(parameters, ratio):
 
 
 # ---------------------------------------------------------------- typed-in parameters
-# Figures typed in from the block records (dco, pfd and bbpd benches and the
-# divider testbench, schematic) until the model bench has run at the corners.
-# The PFD table is up minus dn pulse width at tt, and the shift is Kp times it.
-_SKEWS_PS     = (-40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40)
-_WIDTH_PS     = (-50.8, -40.6, -30.0, -17.4, -9.0, 1.05, 11.0, 19.2, 31.7, 42.4, 52.6)
+# Typed in from the stderr of the model bench (signoff sim, schematic) at
+# commit 2956b84, one run a corner.
+_TT_TRANSFER = dict(transfer_skews_s=(-1e-10, -3e-12, 3e-12, 1e-10),
+                    transfer_shift_s=(1.629e-11, 1.8709e-12, -9.1933e-13, -1.5275e-11),
+                    kp_up=0.1541, kp_down=0.1658)
 
-_RECORDS = {
-    #  corner            band 16 code 16 (GHz)  band 0 to 1 step  fine range  Kp up  Kp dn  divider (ps)  flop (ps)
-    "tt_0p70v_25c":     (2.778,                 0.0395,           0.0593,     0.129, 0.128, 43,           -1.30),
-    "ss_0p665v_125c":   (2.221,                 0.0378,           0.0543,     0.131, 0.130, 58,           -1.00),
-    "ff_0p735v_m40c":   (3.265,                 0.0439,           0.0657,     0.128, 0.127, 34,           -1.55),
+_FITTED = {
+    # model bench, tt_0p70v_25c
+    "tt_0p70v_25c": dict(
+        period_points=((0, 0, 235.802e-12), (0, 16, 228.720e-12), (0, 31, 222.268e-12),
+                       (10, 0, 322.675e-12), (10, 16, 312.984e-12), (10, 31, 304.155e-12),
+                       (16, 0, 374.799e-12), (16, 16, 363.543e-12), (16, 31, 353.287e-12),
+                       (31, 0, 496.902e-12), (31, 16, 481.978e-12), (31, 31, 468.382e-12)),
+        divider_delay_s=58.80e-12, flop_offset_s=-1.30e-12, **_TT_TRANSFER),
+
+    # model bench, ss_0p665v_125c
+    "ss_0p665v_125c": dict(
+        period_points=((0, 0, 301.795e-12), (0, 16, 293.340e-12), (0, 31, 285.582e-12),
+                       (2, 0, 322.757e-12), (2, 16, 313.715e-12), (2, 31, 305.418e-12),
+                       (16, 0, 469.493e-12), (16, 16, 456.339e-12), (16, 31, 444.271e-12),
+                       (31, 0, 614.345e-12), (31, 16, 597.133e-12), (31, 31, 581.342e-12)),
+        transfer_skews_s=(-1e-10, -3e-12, 3e-12, 1e-10),
+        transfer_shift_s=(1.8932e-11, 2.1643e-12, -1.0783e-12, -1.7877e-11),
+        divider_delay_s=83.01e-12, flop_offset_s=-1.00e-12, kp_up=0.1788, kp_down=0.1904),
+
+    # model bench, ff_0p735v_m40c: the DCO map and divider delay. Its transfer
+    # run stopped on a collapsed time step, so the transfer is the tt run's.
+    "ff_0p735v_m40c": dict(
+        period_points=((0, 0, 190.905e-12), (0, 16, 184.517e-12), (0, 31, 178.768e-12),
+                       (16, 0, 317.580e-12), (16, 16, 306.954e-12), (16, 31, 297.390e-12),
+                       (17, 0, 325.138e-12), (17, 16, 314.259e-12), (17, 31, 304.468e-12),
+                       (31, 0, 430.962e-12), (31, 16, 416.542e-12), (31, 31, 403.564e-12)),
+        divider_delay_s=43.69e-12, flop_offset_s=-1.55e-12, **_TT_TRANSFER),
 }
-
-
-def _typed_in(corner):
-    ghz, band_step, fine_range, kp_up, kp_down, divider_ps, flop_ps = _RECORDS[corner]
-
-    # Bands step the period by a share that shrinks toward band 31, and the
-    # fine range is a fixed share of the band's code-0 period.
-    middle = 1e-9 / ghz
-    points = []
-    for band in (0, 4, 8, 12, 16, 20, 24, 28, 31):
-        code_16 = middle * (1 + band_step * 0.8) ** ((band - 16))
-        slow = code_16 / (1 - fine_range * 16 / 31)
-        for code in (0, 16, 31):
-            points.append((band, code, slow * (1 - fine_range * code / 31)))
-    shifts = tuple(-(kp_up if width > 0 else kp_down) * width * 1e-12 for width in _WIDTH_PS)
-    return Parameters(corner, period_points=tuple(points), transfer_skews_s=tuple(s * 1e-12 for s in _SKEWS_PS),
-                      transfer_shift_s=shifts, divider_delay_s=divider_ps * 1e-12, flop_offset_s=flop_ps * 1e-12,
-                      kp_up=kp_up, kp_down=kp_down)
 
 
 def parameters_for(corner_name):
     """Typed-in parameters of one corner, for tests and the logic bench."""
-    if corner_name not in _RECORDS:
+    if corner_name not in _FITTED:
         raise ModelError(f"no parameters for corner {corner_name!r}")
-    return _typed_in(corner_name)
+    return Parameters(corner_name, **_FITTED[corner_name])
 
 
 # ---------------------------------------------------------------- plant

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 import pytest
 
+import neetick
 from neetick import fit
 
 PERIOD = 312.5e-12
@@ -148,6 +149,7 @@ def fake_transfer(monkeypatch, measured=None, error=None):
     module.TransferError = TransferError
     module.measure = measure
     monkeypatch.setitem(sys.modules, "neetick.transfer", module)
+    monkeypatch.setattr(neetick, "transfer", module, raising=False)
 
 
 def test_transfer_fit_gives_the_worst_curve_and_both_gains(monkeypatch, tmp_path):
