@@ -31,7 +31,7 @@ L(z) = z⁻¹/(1 − z⁻¹) · (K_p(σe) + N·ΔT·Ki·sqrt(2/π)/σe · z⁻²
 
 with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. The noise estimate that sets σe at each corner does not exist yet, so both figures are taken over σe from 0.5 to 3 ps in 11 steps. The bandwidth figure is the value farthest from 10 MHz, and the peaking figure is the largest.
 
-With a straight D of slope 0.13 and the typed-in typical map, the transfer gives 9.0 to 9.6 MHz and 0.14 to 0.70 dB from σe = 3 ps down to 0.5 ps, as the plan expects.
+With a straight D of slope 0.13 in place of the measured one and the fitted tt_0p70v_25c map, the transfer gives 9.0 to 9.6 MHz and 0.13 to 0.68 dB from σe = 3 ps down to 0.5 ps, as the plan expects (a check of the model run by hand, not a bench figure).
 
 ## 3. Parameters
 
@@ -78,3 +78,35 @@ The model bench runs measure_blocks, builds the parameters and prints the figure
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
 The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner. The bench exits non-zero when any run, fit or lock fails.
+
+## 6. Results
+
+The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at commit 2956b84, one corner at a time on one core. parameters_for holds the parameters of the same runs.
+
+| Corner | bandwidth_mhz | peaking_db | lock_time_us | kp_up | kp_down | de_slope | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 41.11 | 0.068 | 2.348 | 0.154 | 0.166 | 0.465 | 3.26 |
+| ss_0p665v_125c | 51.97 | 0.048 | 2.268 | 0.179 | 0.190 | 0.540 | 3.53 |
+| ff_0p735v_m40c | none | none | none | none | none | none | 2.11 to the failure |
+
+The block fits of the same runs are listed below. The lock time at each ratio is from seed 1.
+
+| Corner | 3.2 GHz at | Code step at 3.2 GHz (ps) | Divider delay (ps) | Lock time at ratio 6, 7, 8 (µs) |
+|---|---|---:|---:|---|
+| tt_0p70v_25c | band 10, code 16.82 | 0.589 | 58.80 | 1.800, 2.347, 2.347 |
+| ss_0p665v_125c | band 2, code 18.20 | 0.553 | 83.01 | 2.268, 2.268, 2.188 |
+| ff_0p735v_m40c | band 17, code 18.69 | not printed | 43.69 | no run |
+
+The lock time meets the specification's 3 µs at tt and ss, and peaking is far below 2 dB. The bandwidth is three to four times the specification's 12.5 MHz at both corners, because the PFD driving the legs gives a slope of D(e) of 0.47 at tt and 0.54 at ss near lock, where the plan sized the legs for 0.13 (doc/failures/model-bandwidth-over-limit.md). The gain falls only to 0.37 at tt and 0.43 at ss at σe = 3 ps (29.5 and 36.2 MHz), so no noise estimate within the swept range would bring the row inside its limit. The measured transfer also has an offset, in that fb moves 0.47 ps later at zero skew at tt (the mean of the shifts at −3 and +3 ps), so the proportional path alone rests about 1 ps late.
+
+At ff_0p735v_m40c the DCO and divider fits ran, but the pulsed transfer run stopped on a collapsed time step at node run (2.86 ns with the loop's ph0 load, 6.74 ns with the inverter load). neetick.transfer has no fallback for that collapse, so the bench failed there and printed no figures. parameters_for gives the ff corner its own DCO map and divider delay with the tt run's transfer.
+
+The worst over σe is the bandwidth at 0.75 ps at tt and at 0.5 ps at ss, and the peaking at 0.5 ps at both corners. The model reproduces the plan's 9.0 to 9.6 MHz when it is given the planned slope of 0.13 (section 2), so the excess comes from the measured transfer.
+
+## 7. Open items
+
+- The bandwidth row fails at tt and ss by a factor of three to four. The PFD or the proportional legs must be changed, which belongs to their blocks, and the bench will show the change.
+- The ff corner has no model figures until the transfer run gets past its time-step collapse.
+- The transfer is fitted from four skews (section 4), and the flop offset is typed in from the bbpd bench.
+- The model's flop reads an fb edge more than one DCO period early as late, as the transistor divider's one-period fb pulse makes the flop do. The logic bench's band-31 saturation cases meet that window (doc/failures/logic-model-flop-window.md) and stay listed as misses.
+- random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print yet.
