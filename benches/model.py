@@ -29,8 +29,8 @@ def loop_figures(parameters):
     figures = {"bandwidth_mhz": model.bandwidth_mhz(parameters), "peaking_db": model.peaking_db(parameters)}
     for sigma in model.SIGMA_SWEEP_S:
         note(f"sigma_e {sigma * 1e12:.2f} ps: proportional gain {parameters.proportional_gain(sigma):.4f}, "
-             f"bandwidth {model._bandwidth_at(parameters, sigma, fit.RATIO) / 1e6:.3f} MHz, "
-             f"peaking {model._peaking_at(parameters, sigma, fit.RATIO):.3f} dB")
+             f"bandwidth {model.bandwidth_at(parameters, sigma, fit.RATIO) / 1e6:.3f} MHz, "
+             f"peaking {model.peaking_at(parameters, sigma, fit.RATIO):.3f} dB")
     return figures
 
 

@@ -4,10 +4,10 @@
 import math
 from dataclasses import dataclass, field
 
+import control
 import numpy as np
 
 # ---------------------------------------------------------------- logic constants
-INTEGER_BITS    = 5
 FRACTION_BITS   = 14
 FRACTION_ONE    = 1 << FRACTION_BITS
 INTEGER_LOW     = 0
@@ -205,8 +205,8 @@ def parameters_for(corner_name):
 @dataclass
 class Step:
     fb_times_s: list
-    early: object
-    error_s: object
+    early: bool | None
+    error_s: float | None
 
 
 class Plant:
@@ -443,8 +443,6 @@ def jitter_transfer(parameters, sigma_e_s, ratio=8):
     tracking gear through the latency to a code that moves the divided
     period by ratio times the DCO code step.
     """
-    import control
-
     band, code = lock_point(parameters, ratio)
     proportional = parameters.proportional_gain(sigma_e_s)
     flop = math.sqrt(2 / math.pi) / sigma_e_s
@@ -458,11 +456,11 @@ def jitter_transfer(parameters, sigma_e_s, ratio=8):
 
 def _response(system, hertz):
     omega = 2 * np.pi * np.asarray(hertz, dtype=float)
-    import control
     return np.abs(control.frequency_response(system, omega).magnitude).ravel()
 
 
-def _bandwidth_at(parameters, sigma_s, ratio):
+def bandwidth_at(parameters, sigma_s, ratio=8):
+    """-3 dB frequency of the jitter transfer at one sigma_e, in Hz (the Nyquist rate when it never falls)."""
     system = jitter_transfer(parameters, sigma_s, ratio)
     nyquist = parameters.reference_hz / 2
     grid = np.linspace(1e5, nyquist * 0.999, 2000)
@@ -481,7 +479,8 @@ def _bandwidth_at(parameters, sigma_s, ratio):
     return 0.5 * (low + high)
 
 
-def _peaking_at(parameters, sigma_s, ratio):
+def peaking_at(parameters, sigma_s, ratio=8):
+    """Largest gain of the jitter transfer over its low-frequency gain, in dB."""
     system = jitter_transfer(parameters, sigma_s, ratio)
     grid = np.linspace(1e3, parameters.reference_hz / 2 * 0.999, 4000)
     gain = _response(system, grid)
@@ -498,12 +497,12 @@ def farthest_from(values, target):
 
 def bandwidth_mhz(parameters, sigmas_s=SIGMA_SWEEP_S, ratio=8):
     """-3 dB bandwidth, the value over sigmas_s farthest from 10 MHz."""
-    return farthest_from([_bandwidth_at(parameters, s, ratio) / 1e6 for s in sigmas_s], TARGET_MHZ)
+    return farthest_from([bandwidth_at(parameters, s, ratio) / 1e6 for s in sigmas_s], TARGET_MHZ)
 
 
 def peaking_db(parameters, sigmas_s=SIGMA_SWEEP_S, ratio=8):
     """Largest jitter-transfer peaking over sigmas_s."""
-    values = [_peaking_at(parameters, s, ratio) for s in sigmas_s]
+    values = [peaking_at(parameters, s, ratio) for s in sigmas_s]
     if not values:
         raise ModelError("no sigma given")
     return max(values)

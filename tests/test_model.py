@@ -177,7 +177,7 @@ def test_bandwidth_of_a_first_order_loop():
     # integral path negligible: closed-loop pole at 1 - kp
     parameters = linear(0.13)
     expected = -math.log(0.87) / (2 * math.pi) * 400e6
-    found = model._bandwidth_at(parameters, 1e-6, 8)
+    found = model.bandwidth_at(parameters, 1e-6, 8)
     assert found == pytest.approx(expected, rel=0.1)
     assert model.peaking_db(parameters, (1e-6,)) < 0.05
 
@@ -197,7 +197,7 @@ def test_worst_bandwidth_is_farthest_from_ten_in_both_orders():
 
 def test_peaking_takes_the_largest_in_both_orders():
     small = linear(0.13)
-    values = [model._peaking_at(small, s, 8) for s in (0.5e-12, 3e-12)]
+    values = [model.peaking_at(small, s, 8) for s in (0.5e-12, 3e-12)]
     assert values[0] != values[1]
     assert model.peaking_db(small, (0.5e-12, 3e-12)) == pytest.approx(max(values))
     assert model.peaking_db(small, (3e-12, 0.5e-12)) == pytest.approx(max(values))
