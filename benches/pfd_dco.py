@@ -105,6 +105,7 @@ def main():
     print(f"band {band}, code {code}, about {frequency / 1e9:.3f} GHz, period {found.period_s * 1e12:.2f} ps",
           file=sys.stderr)
     print(f"band = {band}")
+    print(f"gear_rerun = {int(found.method == 'gear')}")
     print(f"code = {code}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}")

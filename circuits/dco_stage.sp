@@ -16,17 +16,20 @@ Npb     out    run    vdd    vdd  pmos_lvt l=20n nfin=64   $ holds out high whil
 Cnx     nx     vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- proportional legs
-* Every half is 0.149 of its side of the NAND, so one leg is 13% of the rest
-* conductance, which counts the DN leg as on. Switches sit at the rails so the
-* inner node waits at the rail and the leg acts from the start of an edge.
-Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=19   $ 13% of the rest pull-down
-Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=19   $ matches its data device
-Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=17   $ 13% of the rest pull-up
-Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=17   $ matches its data device
-Ndnd    out    in     dnnx   vss  nmos_lvt l=20n nfin=19   $ on at rest, off while dn is high
-Ndns    dnnx   dnb    vss    vss  nmos_lvt l=20n nfin=19   $ matches its data device
-Ndnq    out    in     dnpx   vdd  pmos_lvt l=20n nfin=17   $ on at rest, off while dn is high
-Ndnt    dnpx   dn     vdd    vdd  pmos_lvt l=20n nfin=17   $ matches its data device
+* Sized from the phase transfer of the PFD driving the ring (bench pfd_dco),
+* not from the DC conductance. Per fin the UP and DN legs move fb alike, about
+* 0.0066 ps per ps of pulse at tt, so both get 17 N and 15 P fins for 0.11 ps
+* per ps of width difference, which the PFD's slope of 1.06 to 1.12 near zero
+* raises to about 0.13. Switches sit at the rails so the inner node waits at
+* the rail and the leg acts from the start of an edge.
+Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=17   $ adds while up is high
+Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=17   $ matches its data device
+Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=15   $ the first cut's N:P ratio
+Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=15   $ matches its data device
+Ndnd    out    in     dnnx   vss  nmos_lvt l=20n nfin=17   $ on at rest, off while dn is high
+Ndns    dnnx   dnb    vss    vss  nmos_lvt l=20n nfin=17   $ matches its data device
+Ndnq    out    in     dnpx   vdd  pmos_lvt l=20n nfin=15   $ on at rest, off while dn is high
+Ndnt    dnpx   dn     vdd    vdd  pmos_lvt l=20n nfin=15   $ matches its data device
 Cupnx   upnx   vss    {0.15f*wire_scale*cap_scale}
 Cuppx   uppx   vss    {0.15f*wire_scale*cap_scale}
 Cdnnx   dnnx   vss    {0.15f*wire_scale*cap_scale}

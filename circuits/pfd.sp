@@ -29,18 +29,11 @@ Nu4n2 u4a  clrb vss  vss nmos_lvt l=20n nfin=2
 Nu4p1 u4   u3   vdd  vdd pmos_lvt l=20n nfin=1
 Nu4p2 u4   clrb vdd  vdd pmos_lvt l=20n nfin=1
 
-* output latch
-Nuqn1 uq   u2   uqa  vss nmos_lvt l=20n nfin=3    $ drives the AOI and both output paths
-Nuqn2 uqa  uqb  vss  vss nmos_lvt l=20n nfin=3
-Nuqp1 uq   u2   vdd  vdd pmos_lvt l=20n nfin=2    $ rising edge of UP
-Nuqp2 uq   uqb  vdd  vdd pmos_lvt l=20n nfin=2
-
-Nubn1 uqb  uq   ubna vss nmos_lvt l=20n nfin=3    $ three in series
-Nubn2 ubna u3   ubnb vss nmos_lvt l=20n nfin=3
-Nubn3 ubnb clrb vss  vss nmos_lvt l=20n nfin=3
-Nubp1 uqb  uq   vdd  vdd pmos_lvt l=20n nfin=1
-Nubp2 uqb  u3   vdd  vdd pmos_lvt l=20n nfin=1
-Nubp3 uqb  clrb vdd  vdd pmos_lvt l=20n nfin=3    $ reset path, sets the falling edge of UP
+* outputs, one for the drivers and one for the clear
+Nuqn  uq   u2   vss  vss nmos_lvt l=20n nfin=3    $ drives both output paths
+Nuqp  uq   u2   vdd  vdd pmos_lvt l=20n nfin=3
+Nurn  ur   u2   vss  vss nmos_lvt l=20n nfin=2    $ keeps the AOI's kickback off uq
+Nurp  ur   u2   vdd  vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- DN flop
 * Same flop clocked by fb
@@ -68,34 +61,44 @@ Nd4n2 d4a  clrb vss  vss nmos_lvt l=20n nfin=2
 Nd4p1 d4   d3   vdd  vdd pmos_lvt l=20n nfin=1
 Nd4p2 d4   clrb vdd  vdd pmos_lvt l=20n nfin=1
 
-Ndqn1 dq   d2   dqa  vss nmos_lvt l=20n nfin=3    $ drives the AOI and both output paths
-Ndqn2 dqa  dqb  vss  vss nmos_lvt l=20n nfin=3
-Ndqp1 dq   d2   vdd  vdd pmos_lvt l=20n nfin=2    $ rising edge of DN
-Ndqp2 dq   dqb  vdd  vdd pmos_lvt l=20n nfin=2
-
-Ndbn1 dqb  dq   dbna vss nmos_lvt l=20n nfin=3    $ three in series
-Ndbn2 dbna d3   dbnb vss nmos_lvt l=20n nfin=3
-Ndbn3 dbnb clrb vss  vss nmos_lvt l=20n nfin=3
-Ndbp1 dqb  dq   vdd  vdd pmos_lvt l=20n nfin=1
-Ndbp2 dqb  d3   vdd  vdd pmos_lvt l=20n nfin=1
-Ndbp3 dqb  clrb vdd  vdd pmos_lvt l=20n nfin=3    $ reset path, sets the falling edge of DN
+Ndqn  dq   d2   vss  vss nmos_lvt l=20n nfin=3    $ drives both output paths
+Ndqp  dq   d2   vdd  vdd pmos_lvt l=20n nfin=3
+Ndrn  dr   d2   vss  vss nmos_lvt l=20n nfin=2    $ keeps the AOI's kickback off dq
+Ndrp  dr   d2   vdd  vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- reset
-* clrb = AOI21(uq, dq, enb), low once both flops are set or while en is low.
-* The reset delay is this one gate, so the shortest pulse is three gate
-* delays. The pull-down is two stacks in opposite order, so the later of uq
-* and dq sees the same stack position whichever it is.
+* clra = AOI21(ur, dr, enb) goes low once both flops are set or while en is
+* low, and reaches the flops as clrb after six inverters. The delay lets the
+* later flop and its output settle before the clear. Without it the earlier
+* flop cleared up to 11 ps after the later one, so the width difference
+* moved 2 ps per ps of skew near zero. u2 and d2 are low exactly from the
+* clock edge to the clear, so the outputs are taken from them and the
+* output latch is left out.
 Nenn  enb  en   vss  vss nmos_lvt l=20n nfin=1    $ off the critical path
 Nenp  enb  en   vdd  vdd pmos_lvt l=20n nfin=1
 
-Nrsn1 clrb uq   rsa  vss nmos_lvt l=20n nfin=4    $ two stacks of two clear 24 fins
-Nrsn2 rsa  dq   vss  vss nmos_lvt l=20n nfin=4
-Nrsn4 clrb dq   rsb  vss nmos_lvt l=20n nfin=4
-Nrsn5 rsb  uq   vss  vss nmos_lvt l=20n nfin=4
-Nrsn3 clrb enb  vss  vss nmos_lvt l=20n nfin=2    $ en only has to hold the clear
+Nrsn1 clra ur   rsa  vss nmos_lvt l=20n nfin=4    $ two stacks in opposite order
+Nrsn2 rsa  dr   vss  vss nmos_lvt l=20n nfin=4
+Nrsn4 clra dr   rsb  vss nmos_lvt l=20n nfin=4
+Nrsn5 rsb  ur   vss  vss nmos_lvt l=20n nfin=4
+Nrsn3 clra enb  vss  vss nmos_lvt l=20n nfin=2    $ en only has to hold the clear
 Nrsp1 rsp  enb  vdd  vdd pmos_lvt l=20n nfin=6    $ in series with either input device
-Nrsp2 clrb uq   rsp  vdd pmos_lvt l=20n nfin=3    $ releases clrb after the pulse
-Nrsp3 clrb dq   rsp  vdd pmos_lvt l=20n nfin=3
+Nrsp2 clra ur   rsp  vdd pmos_lvt l=20n nfin=3
+Nrsp3 clra dr   rsp  vdd pmos_lvt l=20n nfin=3
+
+* clear delay
+Nc1n  cl1  clra vss  vss nmos_lvt l=20n nfin=2
+Nc1p  cl1  clra vdd  vdd pmos_lvt l=20n nfin=2
+Nc2n  cl2  cl1  vss  vss nmos_lvt l=20n nfin=2
+Nc2p  cl2  cl1  vdd  vdd pmos_lvt l=20n nfin=2
+Nc3n  cl3  cl2  vss  vss nmos_lvt l=20n nfin=2
+Nc3p  cl3  cl2  vdd  vdd pmos_lvt l=20n nfin=2
+Nc4n  cl4  cl3  vss  vss nmos_lvt l=20n nfin=2
+Nc4p  cl4  cl3  vdd  vdd pmos_lvt l=20n nfin=2
+Nc5n  cl5  cl4  vss  vss nmos_lvt l=20n nfin=2
+Nc5p  cl5  cl4  vdd  vdd pmos_lvt l=20n nfin=2
+Nc6n  clrb cl5  vss  vss nmos_lvt l=20n nfin=6    $ 16 fins of clear inputs in the two flops
+Nc6p  clrb cl5  vdd  vdd pmos_lvt l=20n nfin=6
 
 * ---------------------------------------------------------------- UP drivers
 * The complement goes through an always-on pass gate in place of the first
@@ -133,10 +136,7 @@ Cu3b  u3b  vss {0.15f*wire_scale*cap_scale}
 Cu4   u4   vss {0.15f*wire_scale*cap_scale}
 Cu4a  u4a  vss {0.15f*wire_scale*cap_scale}
 Cuq   uq   vss {0.15f*wire_scale*cap_scale}
-Cuqa  uqa  vss {0.15f*wire_scale*cap_scale}
-Cuqb  uqb  vss {0.15f*wire_scale*cap_scale}
-Cubna ubna vss {0.15f*wire_scale*cap_scale}
-Cubnb ubnb vss {0.15f*wire_scale*cap_scale}
+Cur   ur   vss {0.15f*wire_scale*cap_scale}
 Cui   ui   vss {0.15f*wire_scale*cap_scale}
 Cut   ut   vss {0.15f*wire_scale*cap_scale}
 
@@ -151,10 +151,7 @@ Cd3b  d3b  vss {0.15f*wire_scale*cap_scale}
 Cd4   d4   vss {0.15f*wire_scale*cap_scale}
 Cd4a  d4a  vss {0.15f*wire_scale*cap_scale}
 Cdq   dq   vss {0.15f*wire_scale*cap_scale}
-Cdqa  dqa  vss {0.15f*wire_scale*cap_scale}
-Cdqb  dqb  vss {0.15f*wire_scale*cap_scale}
-Cdbna dbna vss {0.15f*wire_scale*cap_scale}
-Cdbnb dbnb vss {0.15f*wire_scale*cap_scale}
+Cdr   dr   vss {0.15f*wire_scale*cap_scale}
 Cdi   di   vss {0.15f*wire_scale*cap_scale}
 Cdt   dt   vss {0.15f*wire_scale*cap_scale}
 
@@ -162,5 +159,11 @@ Cenb  enb  vss {0.15f*wire_scale*cap_scale}
 Crsa  rsa  vss {0.15f*wire_scale*cap_scale}
 Crsb  rsb  vss {0.15f*wire_scale*cap_scale}
 Crsp  rsp  vss {0.15f*wire_scale*cap_scale}
+Cclra clra vss {0.15f*wire_scale*cap_scale}
+Ccl1  cl1  vss {0.15f*wire_scale*cap_scale}
+Ccl2  cl2  vss {0.15f*wire_scale*cap_scale}
+Ccl3  cl3  vss {0.15f*wire_scale*cap_scale}
+Ccl4  cl4  vss {0.15f*wire_scale*cap_scale}
+Ccl5  cl5  vss {0.15f*wire_scale*cap_scale}
 Cclrb clrb vss {0.15f*wire_scale*cap_scale}
 .ends pfd

@@ -31,6 +31,7 @@ class Transfer:
     dn_width_s: np.ndarray = field(default=None, repr=False)
     arrival: np.ndarray = field(default=None, repr=False)
     period_s: float = float("nan")
+    method: str = "trap"
 
     def __post_init__(self):
         self.skews_s = np.asarray(self.skews_s, dtype=float)
@@ -96,7 +97,7 @@ ENABLE_AT      = 0.9e-9     # PFD leaves reset
 SOURCE_EDGE    = 20e-12     # source rise and fall times
 SOURCE_OHMS    = 100
 HIGH_TIME      = 0.55       # input high time, in DCO cycles
-MAX_STEP       = 5e-12
+MAX_STEP       = 2e-12      # trap collapsed its step at 5 ps on the ff decks
 
 
 def event_order(skews_s):
@@ -108,13 +109,15 @@ def plan(edges, period, skews_s, phases):
     """Event list [(phase, skew index, first input edge time, reference cycle)] on the pulse-free ph0 edges.
 
     The earlier of the two input edges lands phase/phases of a period after
-    the reference run's ph0 rising edge of that cycle.
+    the reference run's ph0 rising edge of that cycle. The phases run in the
+    inner loop, so that the drift that the pulses leave moves all phases of
+    one skew alike.
     """
     order = event_order(list(skews_s))
     events = []
     cycle = LEAD_CYCLES
-    for phase in range(phases):
-        for skew in order:
+    for skew in order:
+        for phase in range(phases):
             if cycle + SPACING >= edges.size:
                 raise TransferError("the reference run has too few ph0 edges for the events")
             start = edges[cycle] + period * phase / phases
@@ -125,8 +128,9 @@ def plan(edges, period, skews_s, phases):
 
 def source(edge_times, vdd_name="{vdd}"):
     """PWL text of an input that rests low and pulses high at each time, high for HIGH_TIME cycles."""
-    pairs = [f"0 0"]
+    pairs = ["0 0"]
     for rise, fall in edge_times:
+        rise, fall = round(rise, 15), round(fall, 15)
         pairs += [f"{rise:.6e} 0", f"{rise + SOURCE_EDGE:.6e} {vdd_name}",
                   f"{fall:.6e} {vdd_name}", f"{fall + SOURCE_EDGE:.6e} 0"]
     return "pwl(" + " ".join(pairs) + ")"
@@ -138,7 +142,7 @@ def source(edge_times, vdd_name="{vdd}"):
 LOAD = dco.PH0_LOAD
 
 
-def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="transfer"):
+def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="transfer", method="trap"):
     """ngspice deck of the PFD driving the DCO's proportional legs."""
     levels = dco.levels(band, code)
     lines = [f"* {name}: PFD driving the DCO", *ngspice.preamble(where),
@@ -174,7 +178,7 @@ def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="tr
               "cwdnb dnb 0 {2.25f*wire_scale*cap_scale}",
               "xdco " + " ".join(dco.PORTS[:-1]) + " 0 dco", *(LOAD if load is None else load), "",
               ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
-              ".options method=trap rshunt=1e9", ""]
+              f".options method={method} rshunt=1e9", ""]
 
     lines += [f".tran {MAX_STEP / 5:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               ".control",
@@ -196,13 +200,18 @@ def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="tr
 PIN_TOLERANCE = 0.3e-12
 
 def match_edges(reference, pulsed, period):
-    """pulsed minus reference time of each ph0 rising edge, edge by edge."""
+    """pulsed minus reference time of each ph0 rising edge, paired by count from the start.
+
+    The common part of the UP and DN pulses moves the ring a little at every
+    event, so the pulsed edges may drift by more than a period over the run.
+    Pairing by count holds as long as no cycle moves by a quarter period.
+    """
     count = min(reference.size, pulsed.size)
     if count < LEAD_CYCLES + 2:
         raise TransferError(f"the runs have {reference.size} and {pulsed.size} ph0 edges")
     difference = pulsed[:count] - reference[:count]
-    if np.any(np.abs(difference) > period / 4):
-        raise TransferError("a pulsed edge moved by more than a quarter period, so edges can't be paired")
+    if abs(difference[0]) > period / 4 or np.any(np.abs(np.diff(difference)) > period / 4):
+        raise TransferError("a ph0 edge moved by more than a quarter period in one cycle, so edges can't be paired")
     return difference
 
 
@@ -276,37 +285,14 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
     return found
 
 
-# ---------------------------------------------------------------- measurement
-
-
-def measure(where, folder, band, code, skews_s, phases=8, load=None):
-    """Phase transfer of the transistor PFD driving the transistor DCO at the corner in where.
-
-    band and code hold the DCO (code is rounded to the nearest whole code).
-    skews_s are fb minus ref at the PFD pins, none of them zero. One
-    pulse-free run gives the ph0 edges, and one run fires every (phase,
-    skew) event on them, SPACING cycles apart. load replaces the ph0 load.
-    """
-    skews = np.asarray(skews_s, dtype=float)
-    if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
-        raise TransferError("skews_s must be two or more finite skews")
-    if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
-        raise TransferError("skews_s must rise strictly and hold no zero")
-    if np.max(np.abs(skews)) > 100e-12:
-        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
-    if not isinstance(phases, (int, np.integer)) or not 1 <= phases <= 64:
-        raise TransferError(f"phases must be an integer from 1 to 64, not {phases!r}")
-    code = int(round(float(code)))
-    folder = Path(folder)
-    process = where.get("process") or "ss"
-    estimate = dco.estimated_period(process, band)
-    cycles = LEAD_CYCLES + (phases * skews.size + 1) * SPACING
+def simulate(where, folder, band, code, skews, phases, load, cycles, method):
+    """The pulse-free and the pulsed run; returns the arguments of reduce but vdd."""
     vdd = where["vdd"]
-
+    estimate = dco.estimated_period(where.get("process") or "ss", band)
     try:
         # pulse-free reference, extended by its own period
         free_stop = RUN_AT + 1.4 * (LEAD_CYCLES + FREE_CYCLES) * estimate
-        text = deck(where, band, code, free_stop, load=load, name="transfer_free")
+        text = deck(where, band, code, free_stop, load=load, name="transfer_free", method=method)
         ngspice.run(text, folder, "transfer_free", end_time=free_stop)
         time, wave = waves.read_wrdata(folder / "transfer_free.dat", ["v(ph0)"])
         free = waves.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
@@ -328,13 +314,51 @@ def measure(where, folder, band, code, skews_s, phases=8, load=None):
             ref_at = start - min(skew, 0.0)
             ref_times.append((ref_at, ref_at + HIGH_TIME * period))
             fb_times.append((ref_at + skew, ref_at + skew + HIGH_TIME * period))
-        text = deck(where, band, code, stop, ref_times, fb_times, load=load, name="transfer_pulsed")
+        text = deck(where, band, code, stop, ref_times, fb_times, load=load, name="transfer_pulsed", method=method)
         ngspice.run(text, folder, "transfer_pulsed", end_time=stop)
         pulsed = waves.read_wrdata(folder / "transfer_pulsed.dat", ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
     except (ngspice.SimulationError, waves.WaveError) as error:
         raise TransferError(str(error)) from error
 
+    return events, skews, phases, period, reference, pulsed
+
+
+# ---------------------------------------------------------------- measurement
+def measure(where, folder, band, code, skews_s, phases=8, load=None):
+    """Phase transfer of the transistor PFD driving the transistor DCO at the corner in where.
+
+    band and code hold the DCO (code is rounded to the nearest whole code).
+    skews_s are fb minus ref at the PFD pins, none of them zero. One
+    pulse-free run gives the ph0 edges, and one run fires every (phase,
+    skew) event on them, SPACING cycles apart. load replaces the ph0 load.
+    """
+    skews = np.asarray(skews_s, dtype=float)
+    if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
+        raise TransferError("skews_s must be two or more finite skews")
+    if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
+        raise TransferError("skews_s must rise strictly and hold no zero")
+    if np.max(np.abs(skews)) > 100e-12:
+        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
+    if not isinstance(phases, (int, np.integer)) or not 1 <= phases <= 64:
+        raise TransferError(f"phases must be an integer from 1 to 64, not {phases!r}")
+    code = int(round(float(code)))
+    folder = Path(folder)
+    cycles = LEAD_CYCLES + (phases * skews.size + 1) * SPACING
+    vdd = where["vdd"]
+
+    # trap collapsed its step on some of these decks, and gear has not
     try:
-        return reduce(events, skews, phases, period, reference, pulsed, vdd)
+        runs = simulate(where, folder, band, code, skews, phases, load, cycles, "trap")
+        method = "trap"
+    except TransferError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        runs = simulate(where, folder, band, code, skews, phases, load, cycles, "gear")
+        method = "gear"
+
+    try:
+        found = reduce(*runs, vdd)
     except waves.WaveError as error:
         raise TransferError(str(error)) from error
+    found.method = method
+    return found
