@@ -37,12 +37,17 @@ def operating_point(where, folder):
 
 
 # ---------------------------------------------------------------- figures
+def small_signal(found):
+    """Worst-phase least-squares slope of shift against skew over the skews within +-5 ps."""
+    inside = np.abs(found.skews_s) <= SMALL_S + 1e-15
+    if np.count_nonzero(inside) < 3:
+        raise transfer.TransferError("fewer than three skews within 5 ps")
+    skews = found.skews_s[inside]
+    return max(abs(np.polyfit(skews, found.shift_s[phase, inside], 1)[0]) for phase in range(found.phases))
+
+
 def figures(found):
     """Gains and PFD slopes from one transfer."""
-    small = [error for error in (-3.5e-12, 0.0, 3.5e-12)]
-    up_small = max(found.slope(3.5e-12), found.gain(2e-12), found.gain(SMALL_S))
-    dn_small = max(found.slope(-3.5e-12), found.gain(-2e-12), found.gain(-SMALL_S))
-
     difference = np.mean(found.up_width_s - found.dn_width_s, axis=0)
     skews = found.skews_s
 
@@ -51,17 +56,18 @@ def figures(found):
 
     pfd_small = (at(2e-12) - at(-2e-12)) / 4e-12
     pfd_large = 0.5 * ((at(LARGE_S) - at(WIDE_FROM_S)) + (at(-WIDE_FROM_S) - at(-LARGE_S))) / (LARGE_S - WIDE_FROM_S)
+    offset = float(np.mean([found.curve(phase, 0.0) for phase in range(found.phases)]))
     return {
-        "gain_small": max(found.slope(error) for error in small),
+        "gain_small": small_signal(found),
         "gain_large": max(found.gain(LARGE_S), found.gain(-LARGE_S)),
-        "up_gain_small": up_small,
-        "dn_gain_small": dn_small,
+        "up_gain_small": found.slope(3.5e-12),
+        "dn_gain_small": found.slope(-3.5e-12),
         "up_gain_large": found.gain(LARGE_S),
         "dn_gain_large": found.gain(-LARGE_S),
         "pfd_slope_small": pfd_small,
         "pfd_slope_large": pfd_large,
         "slope_ratio": pfd_small / pfd_large,
-        "offset_ps": 1e12 * float(np.mean(found.shift_s[:, skews.size // 2 - 1:skews.size // 2 + 1])),
+        "offset_ps": 1e12 * offset,
         "pin_error_ps": 1e12 * float(np.max(np.abs(found.pin_skew_s - skews[None, :]))),
         "min_pulse_ps": 1e12 * float(min(found.up_width_s.min(), found.dn_width_s.min())),
     }

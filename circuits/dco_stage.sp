@@ -17,19 +17,19 @@ Cnx     nx     vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- proportional legs
 * Sized from the phase transfer of the PFD driving the ring (bench pfd_dco),
-* not from the DC conductance. Per fin the UP and DN legs move fb alike, about
-* 0.0066 ps per ps of pulse at tt, so both get 17 N and 15 P fins for 0.11 ps
-* per ps of width difference, which the PFD's slope of 1.06 to 1.12 near zero
-* raises to about 0.13. Switches sit at the rails so the inner node waits at
-* the rail and the leg acts from the start of an edge.
-Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=17   $ adds while up is high
-Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=17   $ matches its data device
-Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=15   $ the first cut's N:P ratio
-Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=15   $ matches its data device
-Ndnd    out    in     dnnx   vss  nmos_lvt l=20n nfin=17   $ on at rest, off while dn is high
-Ndns    dnnx   dnb    vss    vss  nmos_lvt l=20n nfin=17   $ matches its data device
-Ndnq    out    in     dnpx   vdd  pmos_lvt l=20n nfin=15   $ on at rest, off while dn is high
-Ndnt    dnpx   dn     vdd    vdd  pmos_lvt l=20n nfin=15   $ matches its data device
+* not from the DC conductance. In the ring the two legs move fb alike per fin.
+* 16 N and 14 P fins give about 0.11 ps per ps of width difference at tt, and
+* the PFD's slope of about 1.1 near zero brings the phase gain near 0.13.
+* Switches sit at the rails so the inner node waits at the rail and the leg
+* acts from the start of an edge.
+Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=16   $ adds while up is high
+Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=16   $ matches its data device
+Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=14   $ pull-up half of the leg
+Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=14   $ matches its data device
+Ndnd    out    in     dnnx   vss  nmos_lvt l=20n nfin=16   $ on at rest, off while dn is high
+Ndns    dnnx   dnb    vss    vss  nmos_lvt l=20n nfin=16   $ matches its data device
+Ndnq    out    in     dnpx   vdd  pmos_lvt l=20n nfin=14   $ on at rest, off while dn is high
+Ndnt    dnpx   dn     vdd    vdd  pmos_lvt l=20n nfin=14   $ matches its data device
 Cupnx   upnx   vss    {0.15f*wire_scale*cap_scale}
 Cuppx   uppx   vss    {0.15f*wire_scale*cap_scale}
 Cdnnx   dnnx   vss    {0.15f*wire_scale*cap_scale}

@@ -246,6 +246,33 @@ def shifts(difference, cycles):
     return np.array(moved)
 
 
+def resample(arrival, values, phases):
+    """values at arrivals phase/phases, by trigonometric interpolation through the measured arrivals.
+
+    The events of one skew land a little off the even grid, because earlier
+    events have moved the ring. The shift depends strongly on the arrival
+    (it repeats every third of a period, once for each stage), so it is
+    interpolated rather than taken where it fell.
+    """
+    x = np.mod(np.asarray(arrival, dtype=float), 1.0)
+    columns = [np.ones_like(x)]
+    for harmonic in range(1, (phases - 1) // 2 + 1):
+        columns += [np.cos(2 * np.pi * harmonic * x), np.sin(2 * np.pi * harmonic * x)]
+    if phases % 2 == 0:
+        columns.append(np.cos(np.pi * phases * x))
+    basis = np.stack(columns, axis=1)
+    if np.linalg.cond(basis) > 100:
+        raise TransferError("the arrival phases of one skew are too unevenly spread to interpolate")
+    weights = np.linalg.solve(basis, np.asarray(values, dtype=float))
+    grid = np.arange(phases) / phases
+    even = [np.ones_like(grid)]
+    for harmonic in range(1, (phases - 1) // 2 + 1):
+        even += [np.cos(2 * np.pi * harmonic * grid), np.sin(2 * np.pi * harmonic * grid)]
+    if phases % 2 == 0:
+        even.append(np.cos(np.pi * phases * grid))
+    return np.stack(even, axis=1) @ weights
+
+
 def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
     """Transfer from the reference edges and the pulsed run's waves."""
     time, wave = pulsed_run
@@ -274,14 +301,17 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
         up_width[phase, column] = up[index]
         dn_width[phase, column] = dn[index]
         pin_skew[phase, column] = fb_edges[index] - ref_edges[index]
-        arrival[phase, column] = (min(ref_edges[index], fb_edges[index]) - reference[cycle]) / period
+        ring_edge = reference[cycle] + difference[cycle]
+        arrival[phase, column] = (min(ref_edges[index], fb_edges[index]) - ring_edge) / period
     if np.any(np.isnan(shift)):
         raise TransferError("an event has no result")
     error = np.max(np.abs(pin_skew - np.asarray(skews_s)[None, :]))
     if error > PIN_TOLERANCE:
         raise TransferError(f"the skew at the PFD pins is {error * 1e12:.2f} ps off the asked-for skew")
-    found = Transfer(np.asarray(skews_s, dtype=float), phases, shift, up_width, dn_width, arrival, period)
+    even = np.stack([resample(arrival[:, column], shift[:, column], phases) for column in range(shape[1])], axis=1)
+    found = Transfer(np.asarray(skews_s, dtype=float), phases, even, up_width, dn_width, arrival, period)
     found.pin_skew_s = pin_skew
+    found.event_shift_s = shift
     return found
 
 

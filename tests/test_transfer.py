@@ -107,8 +107,23 @@ def test_pulse_widths_follow_the_skew():
 
 def test_arrival_phases_are_spread():
     found = reduced()
-    assert np.allclose(found.arrival[0], 0.0, atol=1e-3)
-    assert np.allclose(found.arrival[1], 0.5, atol=1e-3)
+    assert np.allclose(found.arrival[0], 0.0, atol=0.02)
+    assert np.allclose(found.arrival[1], 0.5, atol=0.02)
+
+
+def ring_shape(x):
+    return 1.0 + 0.3 * np.cos(6 * np.pi * x + 0.4) + 0.1 * np.sin(2 * np.pi * x)
+
+
+def test_resample_puts_uneven_arrivals_on_the_grid():
+    arrival = np.arange(8) / 8 + 0.004 * np.arange(8) + 0.01
+    found = transfer.resample(arrival, ring_shape(arrival), 8)
+    assert np.allclose(found, ring_shape(np.arange(8) / 8), atol=1e-9)
+
+
+def test_resample_refuses_bunched_arrivals():
+    with pytest.raises(TransferError):
+        transfer.resample(np.full(8, 0.3) + 1e-4 * np.arange(8), np.ones(8), 8)
 
 
 # ---------------------------------------------------------------- worst phase and sign
