@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from neetick import dco, ngspice, waves  # noqa: E402
 
-STAIRCASE_BANDS = (0, 8, 16, 24, 31)
+STAIRCASE_BANDS = (0, 16, 31)
 GROUPS = ((0, 10), (11, 21), (22, 31))
 MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 MISMATCH_BAND = 16
