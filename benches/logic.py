@@ -12,23 +12,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from neetick import logic_loop, model  # noqa: E402
-from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, RESET, TRACK, Case,  # noqa: E402
+from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, RESET, Case,  # noqa: E402
                                 changes, held_lock_cycle, rising_count, target_scale)
 
-CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
-RATIOS = (6, 7, 8)
-HOLD = logic_loop.HOLD_CYCLES
+CORNERS        = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
+RATIOS         = (6, 7, 8)
+HOLD           = logic_loop.HOLD_CYCLES
 
 # Lock from reset must hold within this many cycles (3 us)
-LOCK_LIMIT = 1200
+LOCK_LIMIT     = 1200
 
 # STATUS bits
-CAL_FAIL_BIT = 1 << 2
+CAL_FAIL_BIT   = 1 << 2
 BAND_STUCK_BIT = 1 << 5
 
-FRACTIONS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
-SIGMAS_S = (0.0, 1.5e-12, 3.0e-12)
-JITTER_S = 1.5e-12
+FRACTIONS      = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
+SIGMAS_S       = (0.0, 1.5e-12, 3.0e-12)
+JITTER_S       = 1.5e-12
 
 
 @dataclass
@@ -47,7 +47,7 @@ def cpu_minutes():
 # Settled phase error: rms over the last cycles of a lock, at most the
 # flop noise plus the modulator's own dither
 SETTLED_CYCLES = 128
-DITHER_PS = 2.0
+DITHER_PS      = 2.0
 
 
 # ---------------------------------------------------------------- judges

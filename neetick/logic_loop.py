@@ -7,17 +7,20 @@ import json
 import os
 import pickle
 import subprocess
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+from cocotb.types import Logic
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
-REFERENCE_PS = 2500
-SAMPLE_PS = 1
-RATIO_SELECT = {6: 0, 7: 1, 8: 2}
-DIVIDER_RATIO = {0: 6, 1: 7, 2: 8, 3: 8}
+REFERENCE_PS  = 2500
+SAMPLE_PS     = 1
+RATIO_SELECT  = {6: 0, 7: 1, 8: 2}
+DIVIDER_RATIO = {0: 6, 1: 7, 2: 8}
 
 # State codes of the sequencer
 RESET, BAND_SEARCH, FINE_PRESET, ACQUIRE, TRACK, MONITOR, CAL_FAIL = range(7)
@@ -26,11 +29,8 @@ RESET, BAND_SEARCH, FINE_PRESET, ACQUIRE, TRACK, MONITOR, CAL_FAIL = range(7)
 CTRL, STATUS, CODES, PRESET, PRESET_FRACTION, GAIN = range(6)
 OUTPUTS = ("rdata", "fine", "band", "run", "pfd_en", "div_rst_n", "div_sel", "lock", "lol")
 
-# Cycles after rst_n is released until the sequencer leaves RESET
-RESET_CYCLES = 18
-
 # Lock that holds: lock must stay high this long after it rises
-HOLD_CYCLES = 256
+HOLD_CYCLES       = 256
 LOCK_LIMIT_CYCLES = 4000
 
 
@@ -183,9 +183,6 @@ class Harness:
     """Drives ref, fb, early and the host port of neetick_ctrl around a plant."""
 
     def __init__(self, dut):
-        global Logic
-        from cocotb.types import Logic
-
         self.dut = dut
         self.reference = dut._id("ref", extended=False)
         self.outputs = [(name, getattr(dut, name)._handle) for name in OUTPUTS]
@@ -199,8 +196,6 @@ class Harness:
         heapq.heappush(self.events, (max(int(round(time_ps)), self.now_ps), self.sequence, signal, level))
 
     async def advance_to(self, time_ps):
-        from cocotb.triggers import Timer
-
         while self.events and self.events[0][0] <= time_ps:
             moment, _, signal, level = heapq.heappop(self.events)
             if moment > self.now_ps:
@@ -251,7 +246,7 @@ class Harness:
         trace = {"name": case.name, "state": [], "lock": [], "lol": [], "band": [], "code": [],
                  "status": [], "error_ps": [], "unknown": 0, "problem": ""}
 
-        # Reset, with every input known
+        # Reset
         dut.early.value = 0
         dut.fb.value = 0
         dut.we.value = 0
@@ -369,29 +364,17 @@ class Harness:
         return trace
 
 
-def _define_test():
-    try:
-        import cocotb
-    except ImportError:
-        return None
-
-    @cocotb.test()
-    async def closed_loop(dut):
-        """Runs every case named in NEETICK_LOGIC_CASES and writes the traces."""
-        with open(os.environ["NEETICK_LOGIC_CASES"], "rb") as handle:
-            cases = pickle.load(handle)
-        harness = Harness(dut)
-        traces = []
-        for case in cases:
-            try:
-                traces.append(await harness.run(case))
-            except Exception as problem:  # the trace carries it out of the simulator
-                traces.append({"name": case.name, "problem": f"{type(problem).__name__}: {problem}"})
-        with open(os.environ["NEETICK_LOGIC_TRACES"], "w") as handle:
-            json.dump(traces, handle)
-
-    return closed_loop
-
-
-if "NEETICK_LOGIC_CASES" in os.environ and "cocotb" in sys.modules:
-    closed_loop = _define_test()
+@cocotb.test()
+async def closed_loop(dut):
+    """Runs every case named in NEETICK_LOGIC_CASES and writes the traces."""
+    with open(os.environ["NEETICK_LOGIC_CASES"], "rb") as handle:
+        cases = pickle.load(handle)
+    harness = Harness(dut)
+    traces = []
+    for case in cases:
+        try:
+            traces.append(await harness.run(case))
+        except Exception as problem:  # the trace carries it out of the simulator
+            traces.append({"name": case.name, "problem": f"{type(problem).__name__}: {problem}"})
+    with open(os.environ["NEETICK_LOGIC_TRACES"], "w") as handle:
+        json.dump(traces, handle)
