@@ -25,7 +25,7 @@ DIVIDER_RATIO = {0: 6, 1: 7, 2: 8}
 # State codes of the sequencer
 RESET, BAND_SEARCH, FINE_PRESET, ACQUIRE, TRACK, MONITOR, CAL_FAIL = range(7)
 
-# Register addresses and the reset value of CTRL
+# Register addresses and the outputs read every cycle
 CTRL, STATUS, CODES, PRESET, PRESET_FRACTION, GAIN = range(6)
 OUTPUTS = ("rdata", "fine", "band", "run", "pfd_en", "div_rst_n", "div_sel", "lock", "lol")
 
