@@ -60,12 +60,17 @@ def settled_rms_ps(trace):
     return (sum((error - mean) ** 2 for error in errors) / len(errors)) ** 0.5
 
 
+def settled_limit_ps(sigma_s):
+    return sigma_s * 1e12 + DITHER_PS
+
+
 def settled(judge, sigma_s):
     def combined(trace):
         passed, note = judge(trace)
         rms = settled_rms_ps(trace)
-        limit = sigma_s * 1e12 + DITHER_PS
+        limit = settled_limit_ps(sigma_s)
         return passed and rms <= limit, f"{note}, settled error {rms:.2f} ps rms (limit {limit:.1f})"
+    combined.sigma_s = sigma_s
     return combined
 
 def locks_within(limit, band=None):
@@ -247,6 +252,13 @@ def main():
         verdict = "pass" if passed else "MISS"
         print(f"{verdict} {check.case.name}: {detail}; {check.note}", file=sys.stderr)
 
+    # Cases whose settled error alone is over its limit
+    settled_misses = 0
+    for check, trace in zip(checks, traces):
+        sigma_s = getattr(check.judge, "sigma_s", None)
+        if sigma_s is not None and settled_rms_ps(trace) > settled_limit_ps(sigma_s):
+            settled_misses += 1
+
     # DR1 and DR14 counts over their sweeps
     false_lol = sum(rising_count(trace["lol"]) for trace in traces if trace["name"].startswith("gears_"))
     band_moves = sum(changes(after_acquire(trace, "band")) for trace in traces
@@ -256,6 +268,7 @@ def main():
     print(f"cases = {len(checks)}")
     print(f"false_lol_events = {false_lol}")
     print(f"capture_band_changes = {band_moves}")
+    print(f"settled_misses = {settled_misses}")
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)

@@ -235,3 +235,9 @@ def test_band_rest_judge_sees_a_wrap():
     assert logic.band_rests(31)(trace_of(300, band=[31] * 300, status=status))[0]
     assert not logic.band_rests(31)(trace_of(300, band=[31] * 200 + [0] * 100, status=status))[0]
     assert not logic.band_rests(31)(trace_of(300, band=[31] * 300))[0]
+
+
+def test_settled_judge_carries_its_sigma():
+    logic = bench()
+    assert logic.settled(lambda trace: (True, ""), 3e-12).sigma_s == 3e-12
+    assert logic.settled_limit_ps(1.5e-12) == pytest.approx(3.5)

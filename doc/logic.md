@@ -242,7 +242,7 @@ lock_time_us(parameters, ratio, folder, seed) gives the time from the release of
 
 ### 10.3 Logic bench
 
-benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts. Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases use 1.5 ps of flop noise (jitter_s) unless stated. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
+benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts, and settled_misses (cases whose settled error alone is over its limit). Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases use 1.5 ps of flop noise (jitter_s) unless stated. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
 
 The cases and their pass rules are listed below.
 
@@ -266,7 +266,7 @@ The harness makes an entry error by running the plant's DCO slow for the first r
 
 The settled error is the rms phase error at the flop over the last 128 cycles of the run. It catches a modulator that has lost its fraction, which lock and lol alone do not (doc/failures/logic-carry-fault-unseen.md).
 
-The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 82c2b41, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, unknown_outputs = 0 and cpu_minutes = 0.32. Cycles are counted from the release of rst_n.
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 82c2b41, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, unknown_outputs = 0 and cpu_minutes = 0.32. A run of the same cases from benches/logic.py by hand at the next commit, which adds settled_misses, printed settled_misses = 0 with the other figures unchanged. Cycles are counted from the release of rst_n.
 
 | Case | Result |
 |---|---|
@@ -289,7 +289,7 @@ The results below come from `signoff sim signoff/neetick.toml logic --corner tt_
 
 The two misses come from the model's flop, which calls fb late once it is more than one DCO period early. After a 2 or 3 % speed-up the proportional path holds the error near −365 ps, beyond that window, so the integral path receives late decisions and the code climbs.
 
-The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of the repository, it made the bench print failures = 41 of 60 cases, through the settled error of the lock, gear and capture cases.
+The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of the repository, it made the bench print failures = 41 of 60 cases and settled_misses = 39, through the settled error of the lock, gear and capture cases. The two cases at band 31 miss with or without it, so the logic_bench row alone can't show the fault while they stand, and settled_misses can.
 
 ## 11. Not built yet
 
