@@ -266,7 +266,7 @@ The harness makes an entry error by running the plant's DCO slow for the first r
 
 The settled error is the rms phase error at the flop over the last 128 cycles of the run. It catches a modulator that has lost its fraction, which lock and lol alone do not (doc/failures/logic-carry-fault-unseen.md).
 
-The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 82c2b41, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, unknown_outputs = 0 and cpu_minutes = 0.32. A run of the same cases from benches/logic.py by hand at the next commit, which adds settled_misses, printed settled_misses = 0 with the other figures unchanged. Cycles are counted from the release of rst_n.
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit f242603, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.35. Cycles are counted from the release of rst_n.
 
 | Case | Result |
 |---|---|
