@@ -256,13 +256,13 @@ The cases and their pass rules are listed below.
 | beyond_band_0, beyond_band_31 | 2 | target 3 % beyond band 0 at fine 30 or band 31 at fine 0 | CAL_FAIL with cal_fail set |
 | gears | 33 | PRESET into ACQUIRE at fine 16, target at 16 plus a fraction of 0 to 0.9 in steps of 0.1 and 0.95, sigma_e of 0, 1.5 and 3 ps | lock holds with no lol, settled error within sigma_e + 2 ps rms |
 | capture | 4 | PRESET into ACQUIRE at code 2 for a target at 2.5 and at code 29 for a target at 28.5, first fb edge 1.2 ns late or early | no band change, lock holds, settled error within 3.5 ps rms |
-
-The harness makes an entry error by running the plant's DCO slow for the first reference cycle only. The first fb edge can't come before a whole divided period, so an early entry of 1.2 ns is made as fb 1.3 ns late at the first edge, which is 1.2 ns early against the second. The model's PFD acts on the first edge, so both capture cases start from the late side and pull the code up. The integer rests at 30 for a few cycles in the cases at 28.5, but the early side of the clamp at code 2.5 is not reached by this plant.
 | supply_step | 1 | target at band 16, code 20, then the DCO 3 % slower at cycle 1100 | exactly one band step, to band 15, then lock holds again |
 | rest_band_0 | 1 | PRESET TRACK at band 0, code 28, then the DCO 3 % slower | band stays 0, band_stuck set |
 | rest_band_31 | 3 | PRESET TRACK at band 31, code 3, then the DCO 3, 2 or 1 % faster | band stays 31, band_stuck set |
 | div_sel_change | 1 | lock at divide by 8, then div_sel for divide by 6 at cycle 1100 | RESET and a new search, then lock holds again |
 | restart | 1 | lock at divide by 7, then the restart bit at cycle 1100 | RESET and a new search, then lock holds again |
+
+The harness makes an entry error by running the plant's DCO slow for the first reference cycle only. The first fb edge can't come before a whole divided period, so an early entry of 1.2 ns is made as fb 1.3 ns late at the first edge, which is 1.2 ns early against the second. The model's PFD acts on the first edge, so both capture cases start from the late side and pull the code up. The integer rests at 30 for a few cycles in the cases at 28.5, but the early side of the clamp at code 2.5 is not reached by this plant.
 
 The settled error is the rms phase error at the flop over the last 128 cycles of the run. It catches a modulator that has lost its fraction, which lock and lol alone do not (doc/failures/logic-carry-fault-unseen.md).
 
@@ -287,7 +287,7 @@ The results below come from `signoff sim signoff/neetick.toml logic --corner tt_
 | div_sel_change | pass, lock again from cycle 1820 at band 21 |
 | restart | pass, lock again from cycle 2007 at band 16 |
 
-The two misses come from the model's flop, which calls fb late once it is more than one DCO period early. After a 2 or 3 % speed-up the proportional path holds the error near −365 ps, beyond that window, so the integral path receives late decisions and the code climbs.
+The two misses come from the model's flop, which calls fb late once it is more than one DCO period early. After a 2 % speed-up the proportional path holds the error near −365 ps, and further after 3 %, beyond that window, so the integral path receives late decisions and the code climbs.
 
 The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of the repository, it made the bench print failures = 41 of 60 cases and settled_misses = 39, through the settled error of the lock, gear and capture cases. The two cases at band 31 miss with or without it, so the logic_bench row alone can't show the fault while they stand, and settled_misses can.
 
