@@ -12,23 +12,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from neetick import logic_loop, model  # noqa: E402
-from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, RESET, TRACK, Case,  # noqa: E402
+from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, RESET, Case,  # noqa: E402
                                 changes, held_lock_cycle, rising_count, target_scale)
 
-CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
-RATIOS = (6, 7, 8)
-HOLD = logic_loop.HOLD_CYCLES
+CORNERS        = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
+RATIOS         = (6, 7, 8)
+HOLD           = logic_loop.HOLD_CYCLES
 
 # Lock from reset must hold within this many cycles (3 us)
-LOCK_LIMIT = 1200
+LOCK_LIMIT     = 1200
 
 # STATUS bits
-CAL_FAIL_BIT = 1 << 2
+CAL_FAIL_BIT   = 1 << 2
 BAND_STUCK_BIT = 1 << 5
 
-FRACTIONS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
-SIGMAS_S = (0.0, 1.5e-12, 3.0e-12)
-JITTER_S = 1.5e-12
+FRACTIONS      = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
+SIGMAS_S       = (0.0, 1.5e-12, 3.0e-12)
+JITTER_S       = 1.5e-12
 
 
 @dataclass
@@ -47,7 +47,7 @@ def cpu_minutes():
 # Settled phase error: rms over the last cycles of a lock, at most the
 # flop noise plus the modulator's own dither
 SETTLED_CYCLES = 128
-DITHER_PS = 2.0
+DITHER_PS      = 2.0
 
 
 # ---------------------------------------------------------------- judges
@@ -60,12 +60,17 @@ def settled_rms_ps(trace):
     return (sum((error - mean) ** 2 for error in errors) / len(errors)) ** 0.5
 
 
+def settled_limit_ps(sigma_s):
+    return sigma_s * 1e12 + DITHER_PS
+
+
 def settled(judge, sigma_s):
     def combined(trace):
         passed, note = judge(trace)
         rms = settled_rms_ps(trace)
-        limit = sigma_s * 1e12 + DITHER_PS
+        limit = settled_limit_ps(sigma_s)
         return passed and rms <= limit, f"{note}, settled error {rms:.2f} ps rms (limit {limit:.1f})"
+    combined.sigma_s = sigma_s
     return combined
 
 def locks_within(limit, band=None):
@@ -247,6 +252,13 @@ def main():
         verdict = "pass" if passed else "MISS"
         print(f"{verdict} {check.case.name}: {detail}; {check.note}", file=sys.stderr)
 
+    # Cases whose settled error alone is over its limit
+    settled_misses = 0
+    for check, trace in zip(checks, traces):
+        sigma_s = getattr(check.judge, "sigma_s", None)
+        if sigma_s is not None and settled_rms_ps(trace) > settled_limit_ps(sigma_s):
+            settled_misses += 1
+
     # DR1 and DR14 counts over their sweeps
     false_lol = sum(rising_count(trace["lol"]) for trace in traces if trace["name"].startswith("gears_"))
     band_moves = sum(changes(after_acquire(trace, "band")) for trace in traces
@@ -256,6 +268,7 @@ def main():
     print(f"cases = {len(checks)}")
     print(f"false_lol_events = {false_lol}")
     print(f"capture_band_changes = {band_moves}")
+    print(f"settled_misses = {settled_misses}")
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
