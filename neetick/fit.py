@@ -16,11 +16,11 @@ MAP_BANDS     = (0, 16, 31)
 MAP_CODE      = 16
 BAND_CODES    = (0, 31, 16)
 BAND_TRIES    = 3
-# Each transfer event costs two DCO cycles, and the transfer run alone took
-# 3.4 CPU minutes with six skews at eight phases. Four skews fit the bench's
-# budget: 3 ps for the slope near lock and 100 ps, the widest the transfer
-# run takes, for the large-signal gain.
-SKEWS_S       = tuple(s * 1e-12 for s in (-100, -3, 3, 100))
+# Each transfer event costs two DCO cycles, so four skews at eight phases
+# are taken: 3 ps for the slope near lock and 40 ps for the large-signal
+# gain. Events of 100 ps moved the ring so far that the arrival phases of
+# one skew could no longer be resampled onto an even grid.
+SKEWS_S       = tuple(s * 1e-12 for s in (-40, -3, 3, 40))
 PHASES        = 8
 
 # ph0 carries the loop's own load: the divider's clock buffer with the
@@ -244,6 +244,7 @@ def transfer_fit(where, folder, band, code):
                                     load=PH0_LOAD)
     except transfer.TransferError as error:
         raise FitError(f"PFD transfer: {error}") from None
+    LOG.info("transfer run with %s", getattr(measured, "method", "trap"))
     skews, curve = worst_phase_curve(measured)
     kp_up = measured.gain(float(skews[-1]))
     kp_down = measured.gain(float(skews[0]))
@@ -263,6 +264,7 @@ def measure_blocks(where, folder):
              " ".join(f"({b}, {c}, {p * 1e12:.3f})" for (b, c), p in sorted(periods.items())))
     delay = divider_fit(where, folder / "divider", TARGET_S)
     LOG.info("divider delay %.2f ps", delay * 1e12)
+    LOG.info("transfer at band %d, code %d", band, int(round(code)))
     skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
     process = where.get("process") or where["name"][:2]
     if process not in FLOP_OFFSET_S:
