@@ -158,22 +158,22 @@ def lock_point(parameters, ratio):
 
 
 # ---------------------------------------------------------------- typed-in parameters
-# Typed in from the stderr of the model bench (signoff sim, schematic) at
-# commit 2956b84, one run a corner.
-_TT_TRANSFER = dict(transfer_skews_s=(-1e-10, -3e-12, 3e-12, 1e-10),
-                    transfer_shift_s=(1.629e-11, 1.8709e-12, -9.1933e-13, -1.5275e-11),
-                    kp_up=0.1541, kp_down=0.1658)
+# Typed in from the stderr of the model bench (signoff sim, schematic), one
+# run a corner, each named beside it.
+_TT_TRANSFER = dict(transfer_skews_s=(-4e-11, -3e-12, 3e-12, 4e-11),
+                    transfer_shift_s=(4.9018e-12, 1.3185e-12, 5.869e-13, -3.8069e-12),
+                    kp_up=0.0982, kp_down=0.1336)
 
 _FITTED = {
-    # model bench, tt_0p70v_25c
+    # model bench, tt_0p70v_25c, commit 5ff8556
     "tt_0p70v_25c": dict(
-        period_points=((0, 0, 235.802e-12), (0, 16, 228.720e-12), (0, 31, 222.268e-12),
-                       (10, 0, 322.675e-12), (10, 16, 312.984e-12), (10, 31, 304.155e-12),
-                       (16, 0, 374.799e-12), (16, 16, 363.543e-12), (16, 31, 353.287e-12),
-                       (31, 0, 496.902e-12), (31, 16, 481.978e-12), (31, 31, 468.382e-12)),
+        period_points=((0, 0, 234.147e-12), (0, 16, 225.906e-12), (0, 31, 218.392e-12),
+                       (9, 0, 321.498e-12), (9, 16, 310.183e-12), (9, 31, 299.866e-12),
+                       (16, 0, 389.438e-12), (16, 16, 375.731e-12), (16, 31, 363.234e-12),
+                       (31, 0, 535.068e-12), (31, 16, 516.236e-12), (31, 31, 499.065e-12)),
         divider_delay_s=58.80e-12, flop_offset_s=-1.30e-12, **_TT_TRANSFER),
 
-    # model bench, ss_0p665v_125c
+    # model bench, ss_0p665v_125c, commit 2956b84
     "ss_0p665v_125c": dict(
         period_points=((0, 0, 301.795e-12), (0, 16, 293.340e-12), (0, 31, 285.582e-12),
                        (2, 0, 322.757e-12), (2, 16, 313.715e-12), (2, 31, 305.418e-12),
@@ -183,8 +183,9 @@ _FITTED = {
         transfer_shift_s=(1.8932e-11, 2.1643e-12, -1.0783e-12, -1.7877e-11),
         divider_delay_s=83.01e-12, flop_offset_s=-1.00e-12, kp_up=0.1788, kp_down=0.1904),
 
-    # model bench, ff_0p735v_m40c: the DCO map and divider delay. Its transfer
-    # run stopped on a collapsed time step, so the transfer is the tt run's.
+    # model bench, ff_0p735v_m40c, commit 2956b84: the DCO map and divider
+    # delay. Its transfer run stopped on a collapsed time step, so the
+    # transfer is that of the tt run at commit 5ff8556.
     "ff_0p735v_m40c": dict(
         period_points=((0, 0, 190.905e-12), (0, 16, 184.517e-12), (0, 31, 178.768e-12),
                        (16, 0, 317.580e-12), (16, 16, 306.954e-12), (16, 31, 297.390e-12),

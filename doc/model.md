@@ -41,7 +41,7 @@ The parameters of one corner are held in the dataclass Parameters. Each is liste
 |---|---|---|
 | period_points | (band, code, period) of the DCO, interpolated in code and in band | two DCO transients (section 4) |
 | transfer_skews_s, transfer_shift_s | D(e) of the steepest arrival phase, as the fb shift (negative when fb comes earlier) | neetick.transfer.measure at the 3.2 GHz band and code, 8 phases |
-| kp_up, kp_down | largest −shift/skew over the phases at +100 ps and −100 ps | the same run |
+| kp_up, kp_down | largest −shift/skew over the phases at +40 ps and −40 ps | the same run |
 | divider_delay_s | rising clk to rising fb at half supply, dividing by 8 | divider deck (section 4) |
 | flop_offset_s | skew (fb − ref) at which the flop's decision flips | bbpd bench, not rerun (section 4) |
 | latency_cycles | decision to fine code | the logic, 2 cycles |
@@ -58,11 +58,11 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | fit_map | the DCO at code 16 in bands 0, 16 and 31, with the dco bench's inverter on ph0 | the period rises with band |
 | fit_bandB | the DCO at codes 0, 31 and 16 of the band nearest 3.2 GHz, with the loop's ph0 load | the period falls with code, and 3.2 GHz lies between codes 2 and 29, else the next band is run (three tries) |
 | divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
-| transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±100 ps at 8 phases | every phase moves fb against the skew, the chosen curve falls at every skew, and both gains lie between 0 and 1 |
+| transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | every phase moves fb against the skew, the chosen curve falls at every skew, and both gains lie between 0 and 1 |
 
 The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
-The transfer run is the bench's largest cost. With skews of ±2, ±10 and ±100 ps it took 3.4 CPU minutes alone at tt_0p70v_25c, so the bench uses ±3 and ±100 ps, two DCO cycles an event. The curve between 3 and 100 ps is then a straight line, which gives a shift of −1.9 ps at 10 ps where the six-skew run measured −3.0 ps. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments. The flop offset is taken from the bbpd bench (−1.30 ps at tt, −1.00 ps at ss and −1.55 ps at ff, schematic) rather than swept, because a flop sweep costs about 2.5 CPU seconds a reference cycle.
+The transfer run is the bench's largest cost, two DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset is taken from the bbpd bench (−1.30 ps at tt, −1.00 ps at ss and −1.55 ps at ff, schematic) rather than swept, because a flop sweep costs about 2.5 CPU seconds a reference cycle.
 
 ## 5. Model bench
 
@@ -73,7 +73,7 @@ The model bench runs measure_blocks, builds the parameters and prints the figure
 | bandwidth_mhz | −3 dB bandwidth of the jitter transfer, the value farthest from 10 MHz over σe from 0.5 to 3 ps |
 | peaking_db | largest jitter-transfer peaking over the same σe |
 | lock_time_us | reset to the lock that holds, band search included, worst of ratios 6, 7 and 8 (neetick.logic_loop.lock_time_us, seed 1) |
-| kp_up, kp_down | large-signal gain of the legs at +100 ps and −100 ps, worst phase |
+| kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
