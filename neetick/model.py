@@ -173,15 +173,15 @@ _FITTED = {
                        (31, 0, 535.068e-12), (31, 16, 516.236e-12), (31, 31, 499.065e-12)),
         divider_delay_s=58.80e-12, flop_offset_s=-1.30e-12, **_TT_TRANSFER),
 
-    # model bench, ss_0p665v_125c, commit 2956b84
+    # model bench, ss_0p665v_125c, commit 5ff8556
     "ss_0p665v_125c": dict(
-        period_points=((0, 0, 301.795e-12), (0, 16, 293.340e-12), (0, 31, 285.582e-12),
-                       (2, 0, 322.757e-12), (2, 16, 313.715e-12), (2, 31, 305.418e-12),
-                       (16, 0, 469.493e-12), (16, 16, 456.339e-12), (16, 31, 444.271e-12),
-                       (31, 0, 614.345e-12), (31, 16, 597.133e-12), (31, 31, 581.342e-12)),
-        transfer_skews_s=(-1e-10, -3e-12, 3e-12, 1e-10),
-        transfer_shift_s=(1.8932e-11, 2.1643e-12, -1.0783e-12, -1.7877e-11),
-        divider_delay_s=83.01e-12, flop_offset_s=-1.00e-12, kp_up=0.1788, kp_down=0.1904),
+        period_points=((0, 0, 308.064e-12), (0, 16, 298.097e-12), (0, 31, 288.973e-12),
+                       (1, 0, 320.513e-12), (1, 16, 310.143e-12), (1, 31, 300.650e-12),
+                       (16, 0, 507.250e-12), (16, 16, 490.838e-12), (16, 31, 475.815e-12),
+                       (31, 0, 693.165e-12), (31, 16, 670.738e-12), (31, 31, 650.209e-12)),
+        transfer_skews_s=(-4e-11, -3e-12, 3e-12, 4e-11),
+        transfer_shift_s=(5.6778e-12, 1.0781e-12, 3.5161e-13, -3.2549e-12),
+        divider_delay_s=83.01e-12, flop_offset_s=-1.00e-12, kp_up=0.0870, kp_down=0.1482),
 
     # model bench, ff_0p735v_m40c, commit 2956b84: the DCO map and divider
     # delay. Its transfer run stopped on a collapsed time step, so the

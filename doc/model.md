@@ -81,32 +81,34 @@ The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less 
 
 ## 6. Results
 
-The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at commit 2956b84, one corner at a time on one core. parameters_for holds the parameters of the same runs.
+The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at commit 5ff8556, one corner at a time on one core. That commit holds the PFD that clears after six inverters and the proportional legs sized from the phase transfer. parameters_for holds the parameters of the same runs.
 
 | Corner | bandwidth_mhz | peaking_db | lock_time_us | kp_up | kp_down | de_slope | cpu_minutes |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 41.11 | 0.068 | 2.348 | 0.154 | 0.166 | 0.465 | 3.26 |
-| ss_0p665v_125c | 51.97 | 0.048 | 2.268 | 0.179 | 0.190 | 0.540 | 3.53 |
-| ff_0p735v_m40c | none | none | none | none | none | none | 2.11 to the failure |
+| tt_0p70v_25c | 8.140 | 0.894 | 2.668 | 0.098 | 0.134 | 0.122 | 8.86 |
+| ss_0p665v_125c | 8.153 | 0.839 | 2.428 | 0.087 | 0.148 | 0.121 | 9.33 |
+| ff_0p735v_m40c | none | none | none | none | none | none | none |
 
 The block fits of the same runs are listed below. The lock time at each ratio is from seed 1.
 
-| Corner | 3.2 GHz at | Code step at 3.2 GHz (ps) | Divider delay (ps) | Lock time at ratio 6, 7, 8 (µs) |
-|---|---|---:|---:|---|
-| tt_0p70v_25c | band 10, code 16.82 | 0.589 | 58.80 | 1.800, 2.347, 2.347 |
-| ss_0p665v_125c | band 2, code 18.20 | 0.553 | 83.01 | 2.268, 2.268, 2.188 |
-| ff_0p735v_m40c | band 17, code 18.69 | not printed | 43.69 | no run |
+| Corner | 3.2 GHz at | Divider delay (ps) | Transfer method | Lock time at ratio 6, 7, 8 (µs) |
+|---|---|---:|---|---|
+| tt_0p70v_25c | band 9, code 12.72 | 58.80 | trap | 1.960, 2.667, 2.427 |
+| ss_0p665v_125c | band 1, code 12.36 | 83.01 | trap | 2.427, 1.880, 1.800 |
+| ff_0p735v_m40c | none | none | none | none |
 
-The lock time meets the specification's 3 µs at tt and ss, and peaking is far below 2 dB. The bandwidth is three to four times the specification's 12.5 MHz at both corners, because the PFD driving the legs gives a slope of D(e) of 0.47 at tt and 0.54 at ss near lock, where the plan sized the legs for 0.13 (doc/failures/model-bandwidth-over-limit.md). The gain falls only to 0.37 at tt and 0.43 at ss at σe = 3 ps (29.5 and 36.2 MHz), so no noise estimate within the swept range would bring the row inside its limit. The measured transfer also has an offset, in that fb moves 0.47 ps later at zero skew at tt (the mean of the shifts at −3 and +3 ps), so the proportional path alone rests about 1 ps late.
+At tt_0p70v_25c and ss_0p665v_125c every row holds. The bandwidth runs from 9.25 MHz at σe = 0.5 ps down to 8.14 MHz at 3 ps at tt (9.12 to 8.15 MHz at ss), and the peaking from 0.89 dB down to 0.19 dB (0.84 to 0.18 dB at ss). The worst over σe is the bandwidth at 3 ps and the peaking at 0.5 ps at both corners. The measured transfer has an offset, in that fb moves 0.95 ps later at zero skew (the mean of the shifts at −3 and +3 ps), so the proportional path alone would rest about 8 ps late and the integral path carries the difference. The large-signal gain is 0.098 for UP and 0.134 for DN at ±40 ps at tt (0.087 and 0.148 at ss), so the legs are not matched in the running ring.
 
-At ff_0p735v_m40c the DCO and divider fits ran, but the pulsed transfer run stopped on a collapsed time step at node run (2.86 ns with the loop's ph0 load, 6.74 ns with the inverter load). neetick.transfer has no fallback for that collapse, so the bench failed there and printed no figures. parameters_for gives the ff corner its own DCO map and divider delay with the tt run's transfer.
+The ff_0p735v_m40c run at commit 5ff8556 had not finished when this record was written. At commit 2956b84 its DCO and divider fits ran (band 17, code 18.69, divider delay 43.69 ps) and its transfer run stopped on a collapsed time step, before the transfer run gained its gear rerun. parameters_for gives ff that DCO map and divider delay with the tt transfer of commit 5ff8556.
 
-The worst over σe is the bandwidth at 0.75 ps at tt and at 0.5 ps at ss, and the peaking at 0.5 ps at both corners. The model reproduces the plan's 9.0 to 9.6 MHz when it is given the planned slope of 0.13 (section 2), so the excess comes from the measured transfer.
+The bench took 8.86 CPU minutes at tt and 9.33 at ss, more than twice the 4 minutes that the budget allows a corner. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest since its maximum time step went from 5 ps to 2 ps.
+
+Before the PFD and legs were changed, the same bench at commit 2956b84 gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md), with lock times of 2.35 and 2.27 µs.
 
 ## 7. Open items
 
-- The bandwidth row fails at tt and ss by a factor of three to four. The PFD or the proportional legs must be changed, which belongs to their blocks, and the bench will show the change.
-- The ff corner has no model figures until the transfer run gets past its time-step collapse.
+- The ff_0p735v_m40c corner has no model figures at commit 5ff8556 (section 6).
+- The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 6).
 - The transfer is fitted from four skews (section 4), and the flop offset is typed in from the bbpd bench.
 - The model's flop reads an fb edge more than one DCO period early as late, as the transistor divider's one-period fb pulse makes the flop do. The logic bench's band-31 saturation cases meet that window (doc/failures/logic-model-flop-window.md) and stay listed as misses.
-- random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print yet.
+- random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
