@@ -17,7 +17,7 @@ The model has the parts below, in the order the signal passes them.
 | Modulator | s[n+1] = (s[n] + f[n]) mod 2^14, and the carry adds one to the fine code |
 | Latency | a decision at edge n reaches the accumulator at edge n+1 and the fine code at edge n+2 |
 
-D(e) is the measured transfer of the PFD driving the DCO, the amount by which the next fb edge comes earlier for a phase error e. It is not Kp times the error, because the PFD's clear path is faster when one of its stacks already conducts, so the pulse-width difference moves about twice as fast as the skew near zero (Phase detectors, section 1.2). The flop reads early only while fb is high at the reference edge, which is one DCO period after it rises (Clock blocks, section 1.3), so an fb edge more than one DCO period early is read as late.
+D(e) is the measured transfer of the PFD driving the DCO, the amount by which the next fb edge comes earlier for a phase error e. It is taken as measured rather than as Kp times the error, because the pulse widths, their offset at zero skew and their effect on the ring all depend on the skew and on the phase of the ring at which the pulses arrive (Phase detectors, section 1). The flop reads early only while fb is high at the reference edge, which is one DCO period after it rises (Clock blocks, section 1.3), so an fb edge more than one DCO period early is read as late.
 
 The plant (class Plant) is the DCO, the divider, the proportional path and the flop. Each call of step(band, code, run, pfd_en, div_running) stands for one reference edge n and the levels the logic drives after it. The call advances the DCO to edge n+1 and returns the fb rises in that interval, the flop's decision at edge n+1 and the error there. The DCO phase is continuous across a code change, and a code takes effect at the edge after which it is driven. The shift that the PFD decides at an edge moves every ph0 edge after the fb edge it compared. While run is low the DCO stands still and fb does not rise. The optional jitter_s adds white Gaussian noise of that rms to every fb edge and does not accumulate. The accumulator, modulator and latency are in the logic, so the model carries them as Accumulator, Modulator and closed_loop only for its own tests.
 
@@ -31,7 +31,7 @@ L(z) = z⁻¹/(1 − z⁻¹) · (K_p(σe) + N·ΔT·Ki·sqrt(2/π)/σe · z⁻²
 
 with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. The noise estimate that sets σe at each corner does not exist yet, so both figures are taken over σe from 0.5 to 3 ps in 11 steps. The bandwidth figure is the value farthest from 10 MHz, and the peaking figure is the largest.
 
-With a straight D of slope 0.13 in place of the measured one and the fitted tt_0p70v_25c map, the transfer gives 9.0 to 9.6 MHz and 0.13 to 0.68 dB from σe = 3 ps down to 0.5 ps, as the plan expects (a check of the model run by hand, not a bench figure).
+With a straight D of slope 0.13 in place of the measured one and the tt_0p70v_25c map fitted at commit 2956b84, the transfer gives 9.0 to 9.6 MHz and 0.13 to 0.68 dB from σe = 3 ps down to 0.5 ps, as the plan expects (a check of the model run by hand, not a bench figure).
 
 ## 3. Parameters
 
