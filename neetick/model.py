@@ -183,14 +183,13 @@ _FITTED = {
         transfer_shift_s=(5.6778e-12, 1.0781e-12, 3.5161e-13, -3.2549e-12),
         divider_delay_s=83.01e-12, flop_offset_s=-1.00e-12, kp_up=0.0870, kp_down=0.1482),
 
-    # model bench, ff_0p735v_m40c, commit 2956b84: the DCO map and divider
-    # delay. Its transfer run stopped on a collapsed time step, so the
-    # transfer is that of the tt run at commit 5ff8556.
+    # model bench, ff_0p735v_m40c, commit 5ff8556: the DCO map and divider
+    # delay, with the transfer of the tt run.
     "ff_0p735v_m40c": dict(
-        period_points=((0, 0, 190.905e-12), (0, 16, 184.517e-12), (0, 31, 178.768e-12),
-                       (16, 0, 317.580e-12), (16, 16, 306.954e-12), (16, 31, 297.390e-12),
-                       (17, 0, 325.138e-12), (17, 16, 314.259e-12), (17, 31, 304.468e-12),
-                       (31, 0, 430.962e-12), (31, 16, 416.542e-12), (31, 31, 403.564e-12)),
+        period_points=((0, 0, 183.553e-12), (0, 16, 176.850e-12), (0, 31, 170.719e-12),
+                       (16, 0, 315.780e-12), (16, 16, 304.248e-12), (16, 31, 293.700e-12),
+                       (17, 0, 324.072e-12), (17, 16, 312.237e-12), (17, 31, 301.412e-12),
+                       (31, 0, 440.161e-12), (31, 16, 424.087e-12), (31, 31, 409.385e-12)),
         divider_delay_s=43.69e-12, flop_offset_s=-1.55e-12, **_TT_TRANSFER),
 }
 

@@ -87,7 +87,7 @@ The figures below come from the model fitted to schematic runs, printed by the m
 |---|---:|---:|---:|---:|---:|---:|---:|
 | tt_0p70v_25c | 8.140 | 0.894 | 2.668 | 0.098 | 0.134 | 0.122 | 8.86 |
 | ss_0p665v_125c | 8.153 | 0.839 | 2.428 | 0.087 | 0.148 | 0.121 | 9.33 |
-| ff_0p735v_m40c | none | none | none | none | none | none | none |
+| ff_0p735v_m40c | band 17, code 15.64 | 43.69 | not finished | none | none | none | none |
 
 The block fits of the same runs are listed below. The lock time at each ratio is from seed 1.
 
@@ -95,11 +95,11 @@ The block fits of the same runs are listed below. The lock time at each ratio is
 |---|---|---:|---|---|
 | tt_0p70v_25c | band 9, code 12.72 | 58.80 | trap | 1.960, 2.667, 2.427 |
 | ss_0p665v_125c | band 1, code 12.36 | 83.01 | trap | 2.427, 1.880, 1.800 |
-| ff_0p735v_m40c | none | none | none | none |
+| ff_0p735v_m40c | band 17, code 15.64 | 43.69 | not finished | none |
 
 At tt_0p70v_25c and ss_0p665v_125c every row holds. The bandwidth runs from 9.25 MHz at σe = 0.5 ps down to 8.14 MHz at 3 ps at tt (9.12 to 8.15 MHz at ss), and the peaking from 0.89 dB down to 0.19 dB (0.84 to 0.18 dB at ss). The worst over σe is the bandwidth at 3 ps and the peaking at 0.5 ps at both corners. The measured transfer has an offset, in that fb moves 0.95 ps later at zero skew (the mean of the shifts at −3 and +3 ps), so the proportional path alone would rest about 8 ps late and the integral path carries the difference. The large-signal gain is 0.098 for UP and 0.134 for DN at ±40 ps at tt (0.087 and 0.148 at ss), so the legs are not matched in the running ring.
 
-The ff_0p735v_m40c run at commit 5ff8556 had not finished when this record was written. At commit 2956b84 its DCO and divider fits ran (band 17, code 18.69, divider delay 43.69 ps) and its transfer run stopped on a collapsed time step, before the transfer run gained its gear rerun. parameters_for gives ff that DCO map and divider delay with the tt transfer of commit 5ff8556.
+The ff_0p735v_m40c run at commit 5ff8556 fitted the DCO (band 17, code 15.64) and the divider (43.69 ps) but had not finished its transfer run when this record was written. parameters_for gives ff that DCO map and divider delay with the tt transfer of the same commit. At commit 2956b84 the ff transfer run had stopped on a collapsed time step, before the transfer run gained its gear rerun.
 
 The bench took 8.86 CPU minutes at tt and 9.33 at ss, more than twice the 4 minutes that the budget allows a corner. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest since its maximum time step went from 5 ps to 2 ps.
 
