@@ -160,10 +160,6 @@ def lock_point(parameters, ratio):
 # ---------------------------------------------------------------- typed-in parameters
 # Typed in from the stderr of the model bench (signoff sim, schematic), one
 # run a corner, each named beside it.
-_TT_TRANSFER = dict(transfer_skews_s=(-4e-11, -3e-12, 3e-12, 4e-11),
-                    transfer_shift_s=(4.9018e-12, 1.3185e-12, 5.869e-13, -3.8069e-12),
-                    kp_up=0.0982, kp_down=0.1336)
-
 _FITTED = {
     # model bench, tt_0p70v_25c, commit 5ff8556
     "tt_0p70v_25c": dict(
@@ -171,7 +167,9 @@ _FITTED = {
                        (9, 0, 321.498e-12), (9, 16, 310.183e-12), (9, 31, 299.866e-12),
                        (16, 0, 389.438e-12), (16, 16, 375.731e-12), (16, 31, 363.234e-12),
                        (31, 0, 535.068e-12), (31, 16, 516.236e-12), (31, 31, 499.065e-12)),
-        divider_delay_s=58.80e-12, flop_offset_s=-1.30e-12, **_TT_TRANSFER),
+        transfer_skews_s=(-4e-11, -3e-12, 3e-12, 4e-11),
+        transfer_shift_s=(4.9018e-12, 1.3185e-12, 5.869e-13, -3.8069e-12),
+        divider_delay_s=58.80e-12, flop_offset_s=-1.30e-12, kp_up=0.0982, kp_down=0.1336),
 
     # model bench, ss_0p665v_125c, commit 5ff8556
     "ss_0p665v_125c": dict(
@@ -183,14 +181,15 @@ _FITTED = {
         transfer_shift_s=(5.6778e-12, 1.0781e-12, 3.5161e-13, -3.2549e-12),
         divider_delay_s=83.01e-12, flop_offset_s=-1.00e-12, kp_up=0.0870, kp_down=0.1482),
 
-    # model bench, ff_0p735v_m40c, commit 5ff8556: the DCO map and divider
-    # delay, with the transfer of the tt run.
+    # model bench, ff_0p735v_m40c, commit 5ff8556
     "ff_0p735v_m40c": dict(
         period_points=((0, 0, 183.553e-12), (0, 16, 176.850e-12), (0, 31, 170.719e-12),
                        (16, 0, 315.780e-12), (16, 16, 304.248e-12), (16, 31, 293.700e-12),
                        (17, 0, 324.072e-12), (17, 16, 312.237e-12), (17, 31, 301.412e-12),
                        (31, 0, 440.161e-12), (31, 16, 424.087e-12), (31, 31, 409.385e-12)),
-        divider_delay_s=43.69e-12, flop_offset_s=-1.55e-12, **_TT_TRANSFER),
+        transfer_skews_s=(-4e-11, -3e-12, 3e-12, 4e-11),
+        transfer_shift_s=(4.9112e-12, 6.3906e-13, -1.2978e-13, -3.8669e-12),
+        divider_delay_s=43.69e-12, flop_offset_s=-1.55e-12, kp_up=0.1018, kp_down=0.1228),
 }
 
 

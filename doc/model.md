@@ -87,7 +87,7 @@ The figures below come from the model fitted to schematic runs, printed by the m
 |---|---:|---:|---:|---:|---:|---:|---:|
 | tt_0p70v_25c | 8.140 | 0.894 | 2.668 | 0.098 | 0.134 | 0.122 | 8.86 |
 | ss_0p665v_125c | 8.153 | 0.839 | 2.428 | 0.087 | 0.148 | 0.121 | 9.33 |
-| ff_0p735v_m40c | band 17, code 15.64 | 43.69 | not finished | none | none | none | none |
+| ff_0p735v_m40c | 8.460 | 0.854 | 2.508 | 0.102 | 0.123 | 0.128 | 10.84 |
 
 The block fits of the same runs are listed below. The lock time at each ratio is from seed 1.
 
@@ -95,19 +95,18 @@ The block fits of the same runs are listed below. The lock time at each ratio is
 |---|---|---:|---|---|
 | tt_0p70v_25c | band 9, code 12.72 | 58.80 | trap | 1.960, 2.667, 2.427 |
 | ss_0p665v_125c | band 1, code 12.36 | 83.01 | trap | 2.427, 1.880, 1.800 |
-| ff_0p735v_m40c | band 17, code 15.64 | 43.69 | not finished | none |
+| ff_0p735v_m40c | band 17, code 15.64 | 43.69 | trap | 1.880, 1.880, 2.507 |
 
-At tt_0p70v_25c and ss_0p665v_125c every row holds. The bandwidth runs from 9.25 MHz at σe = 0.5 ps down to 8.14 MHz at 3 ps at tt (9.12 to 8.15 MHz at ss), and the peaking from 0.89 dB down to 0.19 dB (0.84 to 0.18 dB at ss). The worst over σe is the bandwidth at 3 ps and the peaking at 0.5 ps at both corners. The measured transfer has an offset, in that fb moves 0.95 ps later at zero skew (the mean of the shifts at −3 and +3 ps), so the proportional path alone would rest about 8 ps late and the integral path carries the difference. The large-signal gain is 0.098 for UP and 0.134 for DN at ±40 ps at tt (0.087 and 0.148 at ss), so the legs are not matched in the running ring.
+Every row holds at every corner. The bandwidth runs from 9.25 MHz at σe = 0.5 ps down to 8.14 MHz at 3 ps at tt (9.12 to 8.15 MHz at ss, 9.69 to 8.46 MHz at ff), and the peaking from 0.89 dB down to 0.19 dB (0.84 to 0.18 dB at ss, 0.85 to 0.19 dB at ff). The worst over σe is the bandwidth at 3 ps and the peaking at 0.5 ps at every corner. The measured transfer has an offset, in that fb moves 0.95 ps later at zero skew (the mean of the shifts at −3 and +3 ps), so the proportional path alone would rest about 8 ps late and the integral path carries the difference. The large-signal gain is 0.098 for UP and 0.134 for DN at ±40 ps at tt (0.087 and 0.148 at ss), so the legs are not matched in the running ring.
 
-The ff_0p735v_m40c run at commit 5ff8556 fitted the DCO (band 17, code 15.64) and the divider (43.69 ps) but had not finished its transfer run when this record was written. parameters_for gives ff that DCO map and divider delay with the tt transfer of the same commit. At commit 2956b84 the ff transfer run had stopped on a collapsed time step, before the transfer run gained its gear rerun.
+At ff_0p735v_m40c the band run's time step collapsed under trap and the run was repeated with gear, which the dco bench found to read the frequency about 0.15% low. Every other run at every corner used trap.
 
-The bench took 8.86 CPU minutes at tt and 9.33 at ss, more than twice the 4 minutes that the budget allows a corner. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest since its maximum time step went from 5 ps to 2 ps.
+The bench took 8.86 CPU minutes at tt, 9.33 at ss and 10.84 at ff, more than twice the 4 minutes that the budget allows a corner. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest since its maximum time step went from 5 ps to 2 ps.
 
 Before the PFD and legs were changed, the same bench at commit 2956b84 gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md), with lock times of 2.35 and 2.27 µs.
 
 ## 7. Open items
 
-- The ff_0p735v_m40c corner has no model figures at commit 5ff8556 (section 6).
 - The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 6).
 - The transfer is fitted from four skews (section 4), and the flop offset is typed in from the bbpd bench.
 - The model's flop reads an fb edge more than one DCO period early as late, as the transistor divider's one-period fb pulse makes the flop do. The logic bench's band-31 saturation cases meet that window (doc/failures/logic-model-flop-window.md) and stay listed as misses.
