@@ -37,13 +37,18 @@ def operating_point(where, folder):
 
 
 # ---------------------------------------------------------------- figures
-def small_signal(found):
-    """Worst-phase least-squares slope of shift against skew over the skews within +-5 ps."""
-    inside = np.abs(found.skews_s) <= SMALL_S + 1e-15
-    if np.count_nonzero(inside) < 3:
-        raise transfer.TransferError("fewer than three skews within 5 ps")
-    skews = found.skews_s[inside]
-    return max(abs(np.polyfit(skews, found.shift_s[phase, inside], 1)[0]) for phase in range(found.phases))
+def fitted_slope(found, chosen):
+    """Worst-phase least-squares slope of shift against skew over the chosen skews."""
+    chosen = np.isin(np.round(found.skews_s * 1e12), np.round(np.asarray(chosen) * 1e12))
+    if np.count_nonzero(chosen) < 3:
+        raise transfer.TransferError("fewer than three of the chosen skews were measured")
+    skews = found.skews_s[chosen]
+    return max(abs(np.polyfit(skews, found.shift_s[phase, chosen], 1)[0]) for phase in range(found.phases))
+
+
+def wide_gain(found, skew):
+    """Worst-phase gain at skew counted from the shift at zero skew, so that the offset drops out."""
+    return max(-(found.curve(phase, skew) - found.curve(phase, 0.0)) / skew for phase in range(found.phases))
 
 
 def figures(found):
@@ -58,12 +63,14 @@ def figures(found):
     pfd_large = 0.5 * ((at(LARGE_S) - at(WIDE_FROM_S)) + (at(-WIDE_FROM_S) - at(-LARGE_S))) / (LARGE_S - WIDE_FROM_S)
     offset = float(np.mean([found.curve(phase, 0.0) for phase in range(found.phases)]))
     return {
-        "gain_small": small_signal(found),
+        "gain_small": fitted_slope(found, [-5e-12, -2e-12, 2e-12, 5e-12]),
         "gain_large": max(found.gain(LARGE_S), found.gain(-LARGE_S)),
-        "up_gain_small": found.slope(3.5e-12),
-        "dn_gain_small": found.slope(-3.5e-12),
+        "up_gain_small": fitted_slope(found, [-2e-12, 2e-12, 5e-12]),
+        "dn_gain_small": fitted_slope(found, [-5e-12, -2e-12, 2e-12]),
         "up_gain_large": found.gain(LARGE_S),
         "dn_gain_large": found.gain(-LARGE_S),
+        "up_gain_wide": wide_gain(found, LARGE_S),
+        "dn_gain_wide": wide_gain(found, -LARGE_S),
         "pfd_slope_small": pfd_small,
         "pfd_slope_large": pfd_large,
         "slope_ratio": pfd_small / pfd_large,

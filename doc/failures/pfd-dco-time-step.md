@@ -4,4 +4,4 @@ The first pfd_dco runs used a maximum step of 5 ps, a sixtieth of the DCO period
 
 The decks now run with a maximum step of 2 ps. A truncated ff_0p735v_m40c deck then ran to its end, and so did the full runs at every corner. A deck that still collapses with trap is run once more with gear, and the bench prints gear_rerun = 1 when that happened. The smaller step roughly doubles the CPU time of the pulsed run.
 
-The same runs showed a second fault. The common part of the UP and DN pulses moves the ring by up to 2 ps at every event, and over 64 events the pulsed edges drifted by more than a quarter period from the pulse-free ones, so the edge pairing failed. Edges are now paired by count from the start of the run, and a cycle that moves by more than a quarter period still fails the run. The phases now run in the inner loop of the event plan, so the drift moves the eight phases of one skew alike.
+The same runs showed a second fault. The common part of the UP and DN pulses moves the ring by up to 2 ps at every event, and over 64 events the pulsed edges drifted by more than a quarter period from the pulse-free ones, so the edge pairing failed. Edges are now paired by count from the start of the run, and a cycle that moves by more than a quarter period still fails the run. The phases now run in the inner loop of the event plan, so the drift moves the eight phases of one skew alike. The shift depends strongly on the arrival phase (it repeats every third of a period, once for each stage), so the drift still scattered the per-phase slopes by about ±0.03. Each skew's eight shifts are now interpolated onto the even grid of arrivals through their measured arrivals with a trigonometric fit, which brought the per-phase slopes at ±2 ps within 0.118 to 0.138 at tt_0p70v_25c.
