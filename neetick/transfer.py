@@ -247,30 +247,29 @@ def shifts(difference, cycles):
 
 
 def resample(arrival, values, phases):
-    """values at arrivals phase/phases, by trigonometric interpolation through the measured arrivals.
+    """values at arrivals phase/phases, from a least-squares Fourier fit through the measured arrivals.
 
     The events of one skew land a little off the even grid, because earlier
     events have moved the ring. The shift depends strongly on the arrival
     (it repeats every third of a period, once for each stage), so it is
-    interpolated rather than taken where it fell.
+    fitted rather than taken where it fell. The fit holds the harmonics
+    below phases/2. The one at phases/2 is left out, because arrivals a
+    sixteenth of a period off the grid can't tell it apart.
     """
-    x = np.mod(np.asarray(arrival, dtype=float), 1.0)
-    columns = [np.ones_like(x)]
-    for harmonic in range(1, (phases - 1) // 2 + 1):
-        columns += [np.cos(2 * np.pi * harmonic * x), np.sin(2 * np.pi * harmonic * x)]
-    if phases % 2 == 0:
-        columns.append(np.cos(np.pi * phases * x))
-    basis = np.stack(columns, axis=1)
-    if np.linalg.cond(basis) > 100:
+    if phases < 3:
+        return np.asarray(values, dtype=float).copy()
+
+    def basis(x):
+        columns = [np.ones_like(x)]
+        for harmonic in range(1, (phases - 1) // 2 + 1):
+            columns += [np.cos(2 * np.pi * harmonic * x), np.sin(2 * np.pi * harmonic * x)]
+        return np.stack(columns, axis=1)
+
+    measured = basis(np.mod(np.asarray(arrival, dtype=float), 1.0))
+    if np.linalg.cond(measured) > 100:
         raise TransferError("the arrival phases of one skew are too unevenly spread to interpolate")
-    weights = np.linalg.solve(basis, np.asarray(values, dtype=float))
-    grid = np.arange(phases) / phases
-    even = [np.ones_like(grid)]
-    for harmonic in range(1, (phases - 1) // 2 + 1):
-        even += [np.cos(2 * np.pi * harmonic * grid), np.sin(2 * np.pi * harmonic * grid)]
-    if phases % 2 == 0:
-        even.append(np.cos(np.pi * phases * grid))
-    return np.stack(even, axis=1) @ weights
+    weights = np.linalg.lstsq(measured, np.asarray(values, dtype=float), rcond=None)[0]
+    return basis(np.arange(phases) / phases) @ weights
 
 
 def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
