@@ -304,6 +304,8 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
         arrival[phase, column] = (min(ref_edges[index], fb_edges[index]) - ring_edge) / period
     if np.any(np.isnan(shift)):
         raise TransferError("an event has no result")
+    if np.min(arrival) < -0.2 or np.max(arrival) >= 1.0:
+        raise TransferError("earlier events moved the ring so far that an event straddles the edges read around it")
     error = np.max(np.abs(pin_skew - np.asarray(skews_s)[None, :]))
     if error > PIN_TOLERANCE:
         raise TransferError(f"the skew at the PFD pins is {error * 1e12:.2f} ps off the asked-for skew")

@@ -32,7 +32,7 @@ def resample(time, pieces):
 
 
 def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=False, drop_edge=None,
-              extra_pulse=False):
+              extra_pulse=False, offset=0.0):
     """Reference edges, events and a pulsed run in which each event shifts ph0 by -gain x skew."""
     count = transfer.LEAD_CYCLES + (PHASES * SKEWS.size + 2) * transfer.SPACING
     reference = 1e-9 + PERIOD * np.arange(count)
@@ -43,7 +43,7 @@ def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=Fa
     for phase, column, start, cycle in events:
         skew = SKEWS[column]
         gain = gain_up if skew > 0 else gain_dn
-        shifted[cycle + 1:] += -gain * skew * phase_scale[phase]
+        shifted[cycle + 1:] += -gain * skew * phase_scale[phase] + offset
         ref_at = start - min(skew, 0.0)
         ref_pins.append(ref_at)
         fb_pins.append(ref_at + skew)
@@ -153,6 +153,11 @@ def test_missing_edge_fails():
 def test_extra_pulse_fails():
     with pytest.raises(TransferError):
         reduced(extra_pulse=True)
+
+
+def test_ring_drifted_past_the_plan_fails():
+    with pytest.raises(TransferError):
+        reduced(offset=-60e-12)
 
 
 def test_gain_at_zero_or_outside_fails():
