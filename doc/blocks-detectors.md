@@ -4,9 +4,13 @@
 
 ### 1.1 Design
 
-The PFD (circuits/pfd.sp) is a three-state detector built from two edge-triggered NAND flops with D tied high. The UP flop is clocked by ref and the DN flop by fb. Each flop is the six-gate positive-edge NAND flop, so a rising clock edge sets its output latch (uq or dq) and a low clrb clears it. One AOI21 gate closes the loop: clrb = NOT(uq·dq + enb), where enb is the inverse of en. Once both flops are set, clrb falls and clears both, so the reset delay is that one gate plus the clear path of the flops, about three gate delays in all. While en is low, clrb is held low and neither output can rise.
+The PFD (circuits/pfd.sp) is a three-state detector built from two edge-triggered NAND flops with D tied high. The UP flop is clocked by ref and the DN flop by fb. Each flop is the positive-edge NAND flop without its output latch. Its set node (u2 or d2) is low from the rising clock edge until the clear, and an inverter on it gives uq (or dq) for the output drivers. A second, smaller inverter on the same node gives ur (or dr) for the reset gate, so that the gate's switching does not load the output path.
 
-The AOI pull-down is two stacks in parallel with uq and dq in opposite order, so the reset delay does not depend on which input arrives last. Each output is buffered by two inverters. Each complement (upb, dnb) goes through an always-on pass gate and one inverter, so it switches at the same time as its true output.
+One AOI21 gate closes the loop: clra = NOT(ur·dr + enb), where enb is the inverse of en. Its pull-down is two stacks in parallel with ur and dr in opposite order. clra reaches the flops as clrb after six inverters. Once both flops are set, clrb falls and clears both. While en is low, clrb is held low and neither output can rise.
+
+The six inverters make the pulse-width difference follow the skew with a slope close to 1. Without them the clear reached the later flop while its output was still settling, and that flop cleared up to 11 ps before the earlier one, so near zero skew the difference moved 2 ps per ps of skew (doc/failures/pfd-clear-order.md). The cost is a longer common pulse (39 ps at tt_0p70v_25c), during which both proportional legs switch.
+
+Each output is buffered by two inverters. Each complement (upb, dnb) goes through an always-on pass gate and one inverter, so it switches at the same time as its true output.
 
 The ports are listed below.
 
@@ -19,43 +23,154 @@ The ports are listed below.
 | dn, dnb | out | DN pulse and its complement |
 | vdd, vss | supply | |
 
-Each output drives the proportional-leg gates of the three DCO stages, 3 × 24 fins, and 3 × 5 µm of wire taken at 0.15 fF/µm (2.25 fF). up and dnb drive NMOS leg gates, and upb and dn drive PMOS leg gates. The output inverters have 10 fins per device. The up inverter has 13 NMOS fins, because the NMOS gate load slows the falling edge of up and made its pulse 3 ps wider than dn's.
+Each output drives the proportional-leg gates of the three DCO stages and 3 × 5 µm of wire taken at 0.15 fF/µm (2.25 fF). up and dnb drive NMOS leg gates, and upb and dn drive PMOS leg gates. The output inverters have 10 fins per device, and the up inverter has 13 NMOS fins because the NMOS gate load slows the falling edge of up.
 
 ### 1.2 Results
 
-The pfd bench (benches/pfd.sp) drives ref, fb and en from pulse and PWL sources through line_driver cells and loads the outputs with the leg gates and wire above. fb runs 5 ps per cycle slower than ref, so one transient steps the skew from −40 ps to +40 ps. Widths are taken at half supply. The figures below are from the schematic, bench pfd, at each corner.
+The pfd bench (benches/pfd.sp) drives ref, fb and en from pulse and PWL sources through line_driver cells and loads the outputs with the gates of the first-cut legs (3 × 24 fins) and the wire above. fb runs 5 ps per cycle slower than ref, so one transient steps the skew from −40 ps to +40 ps. Widths are taken at half supply. The figures below are from the schematic, bench pfd at each corner, with the circuits of commit 016c13f, which later commits leave unchanged.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Unit |
 |---|---|---|---|---|
-| min_pulse_ps, shorter of up and dn at zero skew | 26.2 | 35.3 | 20.4 | ps |
-| shortest_ps, shortest pulse over the sweep | 20.7 | 26.2 | 16.2 | ps |
-| asymmetry_ps, up minus dn width at zero skew | 1.05 | 0.33 | 1.67 | ps |
-| diff_m40_ps, up minus dn at −40 ps | −50.8 | −56.2 | −47.7 | ps |
-| diff_p40_ps, up minus dn at +40 ps | 52.6 | 56.4 | 50.8 | ps |
-| power_uw, 400 MHz, sweep average | 7.9 | 7.3 | 9.2 | µW |
-| held_mv, largest up or dn while en is low | 0.004 | 0.047 | 0.006 | mV |
+| min_pulse_ps, shorter of up and dn at zero skew | 39.98 | 57.05 | 29.17 | ps |
+| shortest_ps, shortest pulse over the sweep | 39.02 | 55.55 | 28.53 | ps |
+| asymmetry_ps, up minus dn width at zero skew | 1.35 | 0.71 | 1.94 | ps |
+| diff_m40_ps, up minus dn at −40 ps | −39.10 | −39.85 | −38.53 | ps |
+| diff_p40_ps, up minus dn at +40 ps | 41.87 | 41.34 | 42.49 | ps |
+| power_uw, 400 MHz, sweep average | 8.6 | 8.1 | 10.0 | µW |
+| held_mv, largest up or dn while en is low | 0.003 | 0.047 | 0.005 | mV |
 
-The pulse-width transfer at tt_0p70v_25c (bench pfd, schematic) is given below. Skew is fb minus ref at the PFD pins.
+The pulse-width transfer at tt_0p70v_25c (bench pfd, schematic, circuits of commit 016c13f) is given below. Skew is fb minus ref at the PFD pins.
 
 | Skew (ps) | up (ps) | dn (ps) | up − dn (ps) |
 |---|---|---|---|
-| −40 | 21.4 | 72.1 | −50.8 |
-| −30 | 21.3 | 61.9 | −40.6 |
-| −20 | 21.2 | 51.1 | −30.0 |
-| −10 | 21.7 | 39.0 | −17.4 |
-| −5 | 23.3 | 32.4 | −9.0 |
-| 0 | 27.3 | 26.2 | 1.05 |
-| 5 | 33.6 | 22.6 | 11.0 |
-| 10 | 40.4 | 21.2 | 19.2 |
-| 20 | 52.4 | 20.7 | 31.7 |
-| 30 | 63.2 | 20.8 | 42.4 |
-| 40 | 73.5 | 20.9 | 52.6 |
+| −40 | 41.0 | 80.0 | −39.09 |
+| −30 | 40.9 | 70.0 | −29.10 |
+| −20 | 40.8 | 59.9 | −19.10 |
+| −10 | 40.5 | 49.5 | −9.00 |
+| −5 | 40.4 | 44.2 | −3.87 |
+| 0 | 41.3 | 40.0 | 1.35 |
+| 5 | 45.6 | 39.0 | 6.60 |
+| 10 | 50.9 | 39.2 | 11.75 |
+| 20 | 61.3 | 39.4 | 21.86 |
+| 30 | 71.4 | 39.6 | 31.86 |
+| 40 | 81.5 | 39.6 | 41.87 |
 
-There is no dead zone. Beyond about ±15 ps the slope is 1.03 and the difference runs about 10 ps ahead of the skew. Near zero the slope is about 2, because the AOI clears faster when one of its stacks was already conducting, so the later pulse shrinks from 27 ps at zero skew to 21 ps at large skew. The proportional gain for errors under 5 ps is therefore about twice its large-signal value, and a loop model that takes Kp from wide pulses will understate it near lock.
+There is no dead zone. From −40 to +40 ps of skew the difference moves 1.01 ps per ps at every corner (1.29 in the first cut), and at zero skew up is 0.7 to 1.9 ps wider than dn. Near zero the slope is about 1.1. Section 2.3 gives the slope near zero at every corner, measured with the DCO as the load.
 
-## 2. Bang-bang flop
+## 2. PFD driving the DCO
 
-### 2.1 Design
+### 2.1 Bench
+
+The proportional path is measured as the loop uses it: the transistor PFD drives the proportional legs of the transistor DCO, and the result is the shift that each pulse leaves on the DCO's edges. The pfd_dco bench (benches/pfd_dco.py, measurement in neetick/transfer.py) runs at one corner. It first finds the band and whole fine code nearest 3.2 GHz with neetick.dco.measure, with ph0 loaded by the dco bench's inverter. ref and fb come from PWL sources with 20 ps edges through 100 Ω and a ref_buffer each, with the loop's 6 fF of wire on each net. The PFD is enabled through a line_driver and drives the DCO's three stages and the loop's 2.25 fF of wire on each of up, upb, dn and dnb.
+
+A pulse-free run gives the DCO's period and edge times. A second run fires one event every two DCO cycles. Each event is a pair of ref and fb edges with the asked-for skew, and the earlier edge lands at one of 8 arrival phases after a ph0 rising edge. Skew is fb minus ref at the PFD pins (positive fires UP), and the run fails when a pin skew is more than 0.3 ps off the asked-for one. The shift that an event leaves is the change in the pulsed-minus-free time of the ph0 rising edges from the last edge before the event to the second edge after it, negative when fb comes earlier. The skews are fired smallest first, each −s before +s, with the 8 phases of one skew in a row.
+
+The common part of the UP and DN pulses moves the ring by up to 1 ps at every event, so the events land a little off the even grid of arrivals. The shift depends strongly on the arrival (it repeats every third of a period, once for each stage), so each skew's 8 shifts are put on the even grid by a least-squares Fourier fit through their measured arrivals, with the harmonics below the fourth. The run fails when an event lands more than a fifth of a period before its edge or after the next one, because the edges read around it would then straddle the pulse.
+
+Skews of ±2, ±5, ±10 and ±40 ps at 8 phases make 64 events. The decks run with trap and a maximum step of 2 ps, and a deck that collapses its step is run once more with gear, which the bench prints as gear_rerun (doc/failures/pfd-dco-time-step.md). The figures are defined below.
+
+| Figure | Definition |
+|---|---|
+| gain_small | worst phase of the least-squares slope of shift against skew over the skews within ±5 ps |
+| up_gain_small, dn_gain_small | the same over −2, +2 and +5 ps, and over −5, −2 and +2 ps |
+| gain_large | the larger of up_gain_large and dn_gain_large |
+| up_gain_large, dn_gain_large | worst phase of −shift/skew at +40 ps, and at −40 ps |
+| up_gain_wide, dn_gain_wide | worst phase of −(shift − shift at zero)/skew at +40 ps, and at −40 ps |
+| pfd_slope_small | slope of the phase-mean up minus dn width between −2 and +2 ps |
+| pfd_slope_large | mean slope of that difference from 10 to 40 ps on either side |
+| slope_ratio | pfd_slope_small / pfd_slope_large |
+| offset_ps | phase-mean shift at zero skew, interpolated between −2 and +2 ps |
+| min_pulse_ps | shortest up or dn pulse over all events, at half supply |
+
+### 2.2 Proportional legs
+
+Each dco_stage (circuits/dco_stage.sp) holds one UP and one DN leg. On each side a leg is a data device (gate on in) at the output over a switch at the rail. The UP leg conducts while up is high and adds to the stage's drive. The DN leg conducts at rest and turns off while dn is high. The leg sizes are listed below.
+
+| Leg | Devices | NMOS fins | PMOS fins | First cut (NMOS, PMOS) |
+|---|---|---|---|---|
+| UP | Nupd, Nups, Nupq, Nupt | 16 | 14 | 19, 17 |
+| DN | Ndnd, Ndns, Ndnq, Ndnt | 16 | 14 | 19, 17 |
+
+The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic), so per fin the two legs act alike in the ring. The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
+
+Note that the DN leg is part of the stage's rest conductance, so its size enters R0, from which the fine legs are sized. Going from 19 to 16 NMOS fins takes about 2% off the rest pull-down conductance.
+
+### 2.3 Results
+
+The figures below are from the schematic (ngspice 45, pre-layout), bench pfd_dco at each corner. The final runs are at commit ef7d956. The first-cut runs are at commit 8b306b3, whose bench fired the phases in an outer loop with a maximum step of 5 ps and took each shift where its event fell, and their figures are recomputed from the printed tables with the definitions above. The first-cut run at ff_0p735v_m40c stopped on a collapsed time step and was not repeated.
+
+The first-cut and final figures at each corner are listed below. up_gain_wide and dn_gain_wide are −(shift(±40 ps) − shift(0))/±40 ps, the large-signal gains counted from the zero-skew shift.
+
+| Figure | tt first cut | tt final | ss first cut | ss final | ff first cut | ff final |
+|---|---|---|---|---|---|---|
+| gain_small | 0.406 | 0.127 | 0.515 | 0.136 | none | 0.121 |
+| up_gain_small | 0.432 | 0.143 | 0.532 | 0.149 | none | 0.120 |
+| dn_gain_small | 0.407 | 0.135 | 0.519 | 0.140 | none | 0.127 |
+| up_gain_large | 0.191 | 0.102 | 0.243 | 0.103 | none | 0.105 |
+| dn_gain_large | 0.226 | 0.141 | 0.279 | 0.151 | none | 0.126 |
+| up_gain_wide | 0.215 | 0.127 | 0.267 | 0.135 | none | 0.117 |
+| dn_gain_wide | 0.203 | 0.123 | 0.253 | 0.128 | none | 0.119 |
+| pfd_slope_small | 2.333 | 1.102 | 2.573 | 1.143 | none | 1.051 |
+| pfd_slope_large | 1.149 | 1.008 | 1.319 | 1.023 | none | 1.003 |
+| offset_ps | 1.03 | 0.71 | 1.12 | 0.97 | none | 0.36 |
+| min_pulse_ps | 17.31 | 38.67 | 17.14 | 52.50 | none | 29.16 |
+| cpu_minutes | 5.03 | 8.42 | 3.77 | 8.55 | none | 9.87 |
+| band, code | 10, 15 | 9, 11 | 2, 14 | 2, 25 | none | 16, 15 |
+
+The target for the proportional gain is 0.13 within ±15% (0.11 to 0.15), which puts the loop bandwidth near 10 MHz. gain_small and the large-signal gains counted from the zero-skew shift (up_gain_wide, dn_gain_wide) are within it at every corner. The plain secants at ±40 ps (up_gain_large, dn_gain_large) include the zero-skew offset, which adds about offset_ps/40 to the DN side's gain and takes it off the UP side's, so up_gain_large reads 0.102 to 0.105, below 0.11. The offset is a static shift of 0.4 to 1.0 ps a cycle toward a later fb, because during the common pulse the DN leg's removal outweighs the UP leg's addition. The integral path removes it as a constant offset of 0.1 to 0.2 fine code, at 4.9 ps a cycle for one code.
+
+The transfer at tt_0p70v_25c (bench pfd_dco, schematic, commit ef7d956) is given below. Each row is one arrival phase, with the mean measured arrival of its events as a fraction of the DCO period. The entries are the fb shift in ps at each skew in ps, and the last two rows are the phase-mean up and dn widths in ps.
+
+| Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.016 | +5.396 | +2.284 | +1.597 | +1.208 | +0.693 | +0.386 | -0.177 | -3.984 |
+| 1 | 0.138 | +5.041 | +1.679 | +1.120 | +0.746 | +0.274 | -0.063 | -0.728 | -4.014 |
+| 2 | 0.261 | +5.623 | +1.938 | +1.361 | +0.948 | +0.474 | +0.093 | -0.475 | -3.880 |
+| 3 | 0.383 | +5.130 | +2.070 | +1.505 | +1.252 | +0.717 | +0.249 | -0.359 | -4.091 |
+| 4 | 0.506 | +5.239 | +1.650 | +1.001 | +0.650 | +0.150 | -0.187 | -0.729 | -3.787 |
+| 5 | 0.630 | +5.581 | +2.156 | +1.600 | +1.111 | +0.651 | +0.353 | -0.258 | -3.900 |
+| 6 | 0.751 | +4.714 | +1.805 | +1.341 | +1.040 | +0.557 | +0.112 | -0.598 | -4.004 |
+| 7 | 0.875 | +5.219 | +1.774 | +1.075 | +0.737 | +0.232 | -0.134 | -0.634 | -3.648 |
+| up width | | 39.5 | 39.0 | 38.9 | 39.1 | 41.3 | 44.3 | 49.8 | 80.6 |
+| dn width | | 80.3 | 49.6 | 44.2 | 41.1 | 38.9 | 38.7 | 38.9 | 39.4 |
+
+The transfer at ss_0p665v_125c (bench pfd_dco, schematic, commit ef7d956) is given below. Each row is one arrival phase, with the mean measured arrival of its events as a fraction of the DCO period. The entries are the fb shift in ps at each skew in ps, and the last two rows are the phase-mean up and dn widths in ps.
+
+| Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.024 | +5.708 | +2.222 | +1.672 | +1.287 | +0.762 | +0.303 | -0.426 | -4.054 |
+| 1 | 0.147 | +5.888 | +2.043 | +1.411 | +1.021 | +0.492 | +0.078 | -0.462 | -3.899 |
+| 2 | 0.269 | +5.974 | +2.594 | +1.908 | +1.563 | +0.983 | +0.592 | -0.057 | -4.123 |
+| 3 | 0.390 | +5.645 | +2.021 | +1.430 | +1.029 | +0.481 | +0.133 | -0.599 | -4.009 |
+| 4 | 0.513 | +6.021 | +2.263 | +1.643 | +1.174 | +0.685 | +0.316 | -0.289 | -3.997 |
+| 5 | 0.634 | +5.830 | +2.486 | +1.829 | +1.517 | +0.962 | +0.472 | -0.178 | -4.132 |
+| 6 | 0.756 | +5.697 | +1.955 | +1.307 | +0.938 | +0.379 | +0.012 | -0.577 | -3.923 |
+| 7 | 0.878 | +6.036 | +2.485 | +1.859 | +1.394 | +0.874 | +0.540 | -0.109 | -4.057 |
+| up width | | 53.4 | 52.6 | 52.7 | 53.3 | 55.6 | 58.4 | 63.7 | 95.3 |
+| dn width | | 96.1 | 64.6 | 59.3 | 56.6 | 54.3 | 53.7 | 53.6 | 54.4 |
+
+The transfer at ff_0p735v_m40c (bench pfd_dco, schematic, commit ef7d956) is given below. Each row is one arrival phase, with the mean measured arrival of its events as a fraction of the DCO period. The entries are the fb shift in ps at each skew in ps, and the last two rows are the phase-mean up and dn widths in ps.
+
+| Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.028 | +5.034 | +1.742 | +1.109 | +0.682 | +0.215 | -0.105 | -0.620 | -3.935 |
+| 1 | 0.151 | +4.424 | +1.506 | +1.031 | +0.712 | +0.262 | -0.134 | -0.756 | -4.183 |
+| 2 | 0.275 | +4.869 | +1.266 | +0.702 | +0.360 | -0.097 | -0.459 | -0.999 | -4.041 |
+| 3 | 0.399 | +4.852 | +1.797 | +1.163 | +0.769 | +0.318 | -0.013 | -0.553 | -4.069 |
+| 4 | 0.522 | +4.420 | +1.336 | +0.830 | +0.485 | +0.046 | -0.327 | -0.927 | -4.138 |
+| 5 | 0.647 | +5.054 | +1.451 | +0.877 | +0.513 | +0.043 | -0.302 | -0.818 | -3.915 |
+| 6 | 0.771 | +4.562 | +1.657 | +1.110 | +0.804 | +0.351 | -0.031 | -0.624 | -4.107 |
+| 7 | 0.894 | +4.556 | +1.247 | +0.680 | +0.337 | -0.109 | -0.473 | -1.043 | -4.054 |
+| up width | | 30.5 | 30.3 | 30.0 | 30.0 | 32.1 | 35.4 | 40.9 | 71.2 |
+| dn width | | 70.3 | 40.0 | 34.6 | 31.3 | 29.2 | 29.2 | 29.4 | 29.6 |
+
+With the UP leg's fins doubled (tests/faults/fault-up-leg-fins.patch applied to a copy of circuits/dco_stage.sp), the pfd_dco measurement at tt_0p70v_25c was run at commit f70c2f1 outside signoff, with the same corner's models and cells. The common pulse then moved the ring by −3.4 ps an event, so the events fell outside the plan and the run fails its arrival check. Read event by event, the UP side's shift moved by 0.198 ps per ps of skew from 10 to 40 ps and the DN side's by 0.111, against 0.118 and 0.116 without the fault, so the fault raises the UP gain about 1.7 times.
+
+The pulsed run took 7 to 8 CPU minutes a corner on this machine, with the band search under a minute. That is above the 2 minutes aimed at, because the ASAP7 ring needs the 2 ps maximum step.
+
+## 3. Bang-bang flop
+
+### 3.1 Design
 
 The bbpd (circuits/bbpd.sp) is a StrongARM latch clocked by ref, followed by a NAND SR latch. d takes fb and db takes fbb. Each data input passes through two 1-fin inverters before the input pair, because the latch decides on its inputs several picoseconds after the clock crosses half supply and the buffers delay the data by about as much. Without them the decision flipped at +9.5 ps of skew.
 
@@ -74,7 +189,7 @@ The clock input is the tail NMOS (8 fins) and four precharge PMOS (2 fins each),
 
 When the inputs are balanced to within about 0.1 ps, both latch outputs can fall together without splitting. Both SR inputs are then low and early reads 0, so an unresolved cycle is reported as late. The decision is slow only on the early side of the threshold. On the late side the latch splits within 15 ps, because the db branch has already discharged.
 
-### 2.2 Results
+### 3.2 Results
 
 The bbpd bench (benches/bbpd.sp) drives ref, fb and fbb from pulse sources through 100 Ω and line_driver cells. early drives a 2-fin inverter and 1 fF, standing in for one flop input of the logic. Skew is fb minus ref at the bbpd pins, at half supply. Two passes sweep the skew up and then down in 0.25 ps steps from −6 ps to +6 ps, and the offset is the mean of the two flips. The resolution time runs from ref rising to early crossing half supply, with the previous decision opposite. The figures below are from the schematic, bench bbpd.
 
@@ -89,7 +204,7 @@ The offset is within the ±3 ps budget at all three corners. The up and down swe
 
 The PFD and bbpd together draw about 9 µW at 400 MHz at typical, against a budget of 0.3 mW. The clock and data inputs are charged from the driving stage and are not included.
 
-## 3. Mismatch offset
+## 4. Mismatch offset
 
 neetick/bbpd.py measures the offset that threshold mismatch adds. `offset_samples(where, folder, seeds)` runs at the corner that signoff sets. Two nominal sweeps find the threshold, in 0.5 ps steps over ±8 ps and then in 0.1 ps steps around the flip. Then for each seed every device in the bbpd cell gets delvtrand from a normal draw of σ = 10 mV seeded by the seed, and one transient at 400 MHz sweeps the skew up in 0.1 ps steps over ±1 ps around the nominal threshold, which is about ±4σ. A sample that does not flip there is swept again over ±3 ps. Two lead-in cycles 5 ps to the early side start every sweep and are not counted. The decision is read just before the next rising edge of ref. The pin skew is the source skew plus the path difference, which is measured from the waves and must hold to within 0.1 ps. `three_sigma(offsets)` returns |mean| + 3σ.
 
@@ -106,6 +221,6 @@ The 30-sample results at tt_0p70v_25c (seeds 1 to 30, schematic) are given below
 
 The mean holds the systematic offset of the nominal circuit (−1.30 ps in the bbpd bench). The loop run at nominal already sees that part, so three_sigma counts it twice. The mismatch part alone, 3σ, is 0.74 to 0.78 ps, inside the 2 ps budget line for mismatch. The two runs agree to within 0.05 ps on 29 of the 30 seeds. Seed 5 gave −1.69 ps with 0.1 ps steps and −1.45 ps with 0.02 ps steps, where its sweep began at −1.50 ps. The first decision after start-up can differ from a settled one, which is the likely cause. Every sweep now begins with two lead-in cycles 5 ps to the early side, which moved no seed of the 0.1 ps run by more than 0.005 ps.
 
-## 4. Running
+## 5. Running
 
-Each bench runs at one corner with `signoff sim signoff/neetick.toml pfd --corner tt_0p70v_25c` (or bbpd). The pfd bench starts from zero with uic, because the operating point does not converge at ff_0p735v_m40c, and en holds the flops reset while the supplies settle. Both benches fail when a measure is missing, when a sweep does not flip exactly once, or when the run stops before its end.
+Each bench runs at one corner with `signoff sim signoff/neetick.toml pfd --corner tt_0p70v_25c` (or bbpd, or pfd_dco). The pfd bench starts from zero with uic, because the operating point does not converge at ff_0p735v_m40c, and en holds the flops reset while the supplies settle. The pfd and bbpd benches fail when a measure is missing, when a sweep does not flip exactly once, or when the run stops before its end. The pfd_dco bench fails when a run stops early, when an event's pulse or edge is missing or extra, when a pin skew is off, or when the ring drifts past the event plan. tests/test_transfer.py tests its measurement on synthetic waveforms.
