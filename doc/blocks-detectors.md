@@ -134,7 +134,7 @@ The transfer at tt_0p70v_25c (bench pfd_dco, schematic, commit ef7d956) is given
 | up width | | 39.5 | 39.0 | 38.9 | 39.1 | 41.3 | 44.3 | 49.8 | 80.6 |
 | dn width | | 80.3 | 49.6 | 44.2 | 41.1 | 38.9 | 38.7 | 38.9 | 39.4 |
 
-The transfer at ss_0p665v_125c (bench pfd_dco, schematic, commit ef7d956) is given below. Each row is one arrival phase, with the mean measured arrival of its events as a fraction of the DCO period. The entries are the fb shift in ps at each skew in ps, and the last two rows are the phase-mean up and dn widths in ps.
+The transfer at ss_0p665v_125c (bench pfd_dco, schematic, commit ef7d956) is given below, laid out as the table above.
 
 | Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -149,7 +149,7 @@ The transfer at ss_0p665v_125c (bench pfd_dco, schematic, commit ef7d956) is giv
 | up width | | 53.4 | 52.6 | 52.7 | 53.3 | 55.6 | 58.4 | 63.7 | 95.3 |
 | dn width | | 96.1 | 64.6 | 59.3 | 56.6 | 54.3 | 53.7 | 53.6 | 54.4 |
 
-The transfer at ff_0p735v_m40c (bench pfd_dco, schematic, commit ef7d956) is given below. Each row is one arrival phase, with the mean measured arrival of its events as a fraction of the DCO period. The entries are the fb shift in ps at each skew in ps, and the last two rows are the phase-mean up and dn widths in ps.
+The transfer at ff_0p735v_m40c (bench pfd_dco, schematic, commit ef7d956) is given below, laid out as the table above.
 
 | Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
 |---|---|---|---|---|---|---|---|---|---|
