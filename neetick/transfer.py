@@ -197,7 +197,7 @@ def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="tr
 
 
 # ---------------------------------------------------------------- reading the runs
-PIN_TOLERANCE = 0.3e-12
+PIN_TOLERANCE  = 0.3e-12
 
 def match_edges(reference, pulsed, period):
     """pulsed minus reference time of each ph0 rising edge, paired by count from the start.
@@ -231,21 +231,6 @@ def pulse_widths(time, value, level, starts, window):
     return np.array(widths)
 
 
-def shifts(difference, cycles):
-    """Shift that each event leaves on the ph0 edges.
-
-    Edge c is the last one before the event and edge c + SPACING the first
-    one read after it. The pulse ends within about 1.3 periods of edge c, so
-    the edge read after it has had most of a period to settle.
-    """
-    moved = []
-    for cycle in cycles:
-        if cycle + SPACING >= difference.size:
-            raise TransferError("the run ends before an event has settled")
-        moved.append(difference[cycle + SPACING] - difference[cycle])
-    return np.array(moved)
-
-
 def resample(arrival, values, phases):
     """values at arrivals phase/phases, from a least-squares Fourier fit through the measured arrivals.
 
@@ -277,8 +262,7 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
     time, wave = pulsed_run
     level = vdd / 2
     difference = match_edges(reference, waves.crossings(time, wave["v(ph0)"], level, "rise"), period)
-    cycles = [event[3] for event in events]
-    moved = shifts(difference, cycles)
+    ring = reference[:difference.size] + difference
 
     ref_edges = waves.crossings(time, wave["v(ref)"], level, "rise")
     fb_edges = waves.crossings(time, wave["v(fb)"], level, "rise")
@@ -295,17 +279,29 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
     dn_width = np.full(shape, np.nan)
     pin_skew = np.full(shape, np.nan)
     arrival = np.full(shape, np.nan)
-    for index, (phase, column, _, cycle) in enumerate(events):
+    # The pulses leave a common drift that moves later events off their
+    # planned ring cycle, by more than a period where the legs are unequal.
+    # Each event is therefore read between the pulsed ring's own last edge
+    # before it and the last edge before the next event.
+    first = np.minimum(ref_edges, fb_edges)
+    before = np.searchsorted(ring, first, side="right") - 1
+    if np.any(before < 0):
+        raise TransferError("an event comes before the first ring edge")
+    after = np.append(before[1:], before[-1] + SPACING)
+    if after[-1] >= ring.size:
+        raise TransferError("the run ends before the last event has settled")
+    settled = first + np.maximum(up, dn) + period / 4
+    if np.any(ring[after] < settled):
+        raise TransferError("an event's pulse has not ended by the ring edge that reads it")
+    moved = difference[after] - difference[before]
+    for index, (phase, column, _, _) in enumerate(events):
         shift[phase, column] = moved[index]
         up_width[phase, column] = up[index]
         dn_width[phase, column] = dn[index]
         pin_skew[phase, column] = fb_edges[index] - ref_edges[index]
-        ring_edge = reference[cycle] + difference[cycle]
-        arrival[phase, column] = (min(ref_edges[index], fb_edges[index]) - ring_edge) / period
+        arrival[phase, column] = (first[index] - ring[before[index]]) / period
     if np.any(np.isnan(shift)):
         raise TransferError("an event has no result")
-    if np.min(arrival) < -0.2 or np.max(arrival) >= 1.0:
-        raise TransferError("earlier events moved the ring so far that an event straddles the edges read around it")
     error = np.max(np.abs(pin_skew - np.asarray(skews_s)[None, :]))
     if error > PIN_TOLERANCE:
         raise TransferError(f"the skew at the PFD pins is {error * 1e12:.2f} ps off the asked-for skew")

@@ -32,8 +32,12 @@ def resample(time, pieces):
 
 
 def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=False, drop_edge=None,
-              extra_pulse=False, offset=0.0):
-    """Reference edges, events and a pulsed run in which each event shifts ph0 by -gain x skew."""
+              extra_pulse=False, offset=0.0, delay=0.0, after_pins=False):
+    """Reference edges, events and a pulsed run in which each event shifts ph0 by -gain x skew.
+
+    The shift moves the edges from the planned cycle on, or with after_pins
+    every edge that comes after the event's first input edge.
+    """
     count = transfer.LEAD_CYCLES + (PHASES * SKEWS.size + 2) * transfer.SPACING
     reference = 1e-9 + PERIOD * np.arange(count)
     events = transfer.plan(reference, PERIOD, SKEWS, PHASES)
@@ -43,8 +47,12 @@ def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=Fa
     for phase, column, start, cycle in events:
         skew = SKEWS[column]
         gain = gain_up if skew > 0 else gain_dn
-        shifted[cycle + 1:] += -gain * skew * phase_scale[phase] + offset
-        ref_at = start - min(skew, 0.0)
+        ref_at = start - min(skew, 0.0) + delay
+        moved = -gain * skew * phase_scale[phase] + offset
+        if after_pins:
+            shifted[shifted > min(ref_at, ref_at + skew)] += moved
+        else:
+            shifted[cycle + 1:] += moved
         ref_pins.append(ref_at)
         fb_pins.append(ref_at + skew)
     if swap_inputs:
@@ -107,8 +115,11 @@ def test_pulse_widths_follow_the_skew():
 
 def test_arrival_phases_are_spread():
     found = reduced()
-    assert np.allclose(found.arrival[0], 0.0, atol=0.02)
-    assert np.allclose(found.arrival[1], 0.5, atol=0.02)
+    def distance(arrival, phase):
+        return np.abs((arrival - phase + 0.5) % 1.0 - 0.5)
+
+    assert np.all(distance(found.arrival[0], 0.0) < 0.02)
+    assert np.all(distance(found.arrival[1], 0.5) < 0.02)
 
 
 def ring_shape(x):
@@ -155,9 +166,17 @@ def test_extra_pulse_fails():
         reduced(extra_pulse=True)
 
 
-def test_ring_drifted_past_the_plan_fails():
+def test_drift_past_a_period_is_read_from_the_ring_edges():
+    found = reduced(offset=-25e-12, delay=0.3 * PERIOD, after_pins=True)
+    expected = -0.13 * SKEWS[None, :] - 25e-12
+    assert np.allclose(found.event_shift_s, expected, rtol=0, atol=1e-15)
+    assert found.arrival.min() >= 0.0
+    assert found.arrival.max() < 1.0
+
+
+def test_ring_moved_past_a_quarter_period_fails():
     with pytest.raises(TransferError):
-        reduced(offset=-60e-12)
+        reduced(offset=-90e-12)
 
 
 def test_gain_at_zero_or_outside_fails():

@@ -1,5 +1,7 @@
 # Ring stopped at band 0 with 20 nm bank capacitors
 
+This note belongs to the 20 nm attempt recorded in dco-20nm-stacks.md, which is not in the landed circuits.
+
 ## Cause
 
 With 144-fin single-device bank units and the first cut's plate pull-ups of one fin a unit, the ring did not start at band 0. In a hand run at tt the output rang twice and settled at 0.323 V. A bit that is off couples the ring node to its plate through the off-state capacitance, and the plate returns to its rail through the pull-up. One fin a unit put that RC close to the ring period, where the series RC takes the most energy from the node, and the 31 units together loaded the stages below the gain the ring needs.

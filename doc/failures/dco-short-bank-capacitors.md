@@ -1,5 +1,7 @@
 # Range lost when the bank went to 20 nm
 
+This note belongs to the 20 nm attempt recorded in dco-20nm-stacks.md, which is not in the landed circuits.
+
 ## Cause
 
 The first cut drew every bank and fixed-load capacitor 40 nm long. Redrawn as single 20 nm devices with 1.6 times the fins, which matched the full-swing charge at tt, the ring ran 17% slower at band 0 of ss_0p665v_125c (2.95 GHz at code 31 in a hand run, against 3.58 GHz before). A bank capacitor that is off sits with its plate at the far rail, and what remains is overlap and fringe capacitance, which is set by the fins and not by the gate length. Per 100 fins of an NMOS and PMOS pair at tt, the 40 nm devices read 14.0 fF on and 4.5 fF off, while the 20 nm devices read 9.4 fF on and the same 4.5 fF off, so the extra fins loaded band 0 with off-state capacitance. The 20 nm capacitors also follow the corner less (ff over ss 1.36 against 1.51), so more of the resistance spread is left for the bank to cover.
