@@ -6,7 +6,7 @@ CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 BENCHES  = dco dco_mismatch loop ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop behavioural $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop loop-full behavioural $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -37,10 +37,22 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # ---------------------------------------------------------------- main job
-loop: setup sim-loop
-	$(PYTHON) tools/plot_lock.py build/signoff/neetick.sim.loop/spec/loop doc/plots/lock_transient.png
+# signoff writes a command bench's output to its command.log and prints the
+# figures only at the end, so the bench's progress lines are followed there.
+LOOP_RUN = build/signoff/neetick.sim.loop/spec/loop/$(CORNER)
+
+loop: setup
+	mkdir -p build && rm -f $(LOOP_RUN)/command.log
+	signoff sim $(CONFIG) loop --corner $(CORNER) > build/loop.txt 2>&1 & sim=$$!; \
+	tail --pid=$$sim -F -n +1 $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^loop:' & \
+	wait $$sim; status=$$?; sleep 1; cat build/loop.txt; exit $$status
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png
 
 # ---------------------------------------------------------------- longer studies
+# The whole loop on transistors, about 40 CPU minutes a corner
+loop-full: setup
+	LOOP_STUDY=full signoff sim $(CONFIG) loop --corner $(CORNER)
+
 behavioural:
 	mkdir -p build/loop_behavioural
 	ngspice -b benches/loop_behavioural.sp | tee build/loop_behavioural/run.log

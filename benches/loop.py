@@ -1,78 +1,256 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  Closed transistor loop at one corner
+# loop.py  Settling run, transistor run and model comparison
 # ------------------------------------------------------------------------------
 import math
+import os
+import re
 import resource
+import runpy
 import subprocess
 import sys
+import threading
+import time as clock
 
 import numpy as np
 
 from neetick import bbpd, dco, lock, ngspice, waves
 
 # ---------------------------------------------------------------- run plan
-REFERENCE_HZ   = 400e6
-RATIO          = 8
-TARGET_HZ      = REFERENCE_HZ * RATIO
-DIVIDE_SELECT  = 2              # divide by 8
-RESET_AT       = 4.2e-9         # rst_n release, just after a falling ref edge
-RESET_CYCLES   = 16
-JUDGED_CYCLES  = 64
-RUN_CYCLES     = 150            # after run rises: capture, two windows, then 64 judged with lock high
-TRACK_SHIFT    = 5              # Ki = 2^-5 in TRACK for this run
-PRESET_OFFSET  = -0.5           # codes; the integral path must remove it
-FRACTION_BITS  = 14
-FLOP_SEEDS     = range(1, 31)
-MAX_STEP       = 3e-12
-WINDOW         = 150e-12        # a reference edge with no feedback edge this near is no lock
+REFERENCE_HZ    = 400e6
+PERIOD          = 1 / REFERENCE_HZ
+RATIO           = 8
+TARGET_HZ       = REFERENCE_HZ * RATIO
+DIVIDE_SELECT   = 2                 # divide by 8
+METHOD          = "trap"
+SETTLING_STEP   = 3e-12             # maximum step of the fits and the settling run
+TRANSISTOR_STEP = 3e-12             # maximum step of the transistor run
+JUDGED_CYCLES   = 64
+TRACK_SHIFT     = 5                 # Ki = 2^-5 in TRACK
+PRESET_OFFSET   = -0.5              # codes
+FRACTION_BITS   = 14
+COARSE_BANDS    = (0, 16, 31)
+FIT_CODES       = (8, 24)
+LEG_CODE        = 16
+WINDOW          = 400e-12           # a reference edge with no fb edge this near is no lock
+SKEW_TOLERANCE  = 1e-12             # pin figures of the two runs must agree this well
 
-OUTPUT_LINES   = 42             # out_vec bits that drive line drivers
-OBSERVED       = {"lock": 42, "lol": 43, "code0": 44, "code1": 45, "code2": 46, "code3": 47, "code4": 48, "track": 49}
+RESET_AT        = 4.2e-9            # settling run: rst_n release, just after a falling ref edge
+SETTLING_LIMIT  = 700e-9            # settling run: end time if held never rises
+
+START_EDGES     = 2                 # transistor run: ref edges before run rises
+STEP_AFTER      = 4                 # cycles after run to the first reference step
+STEP_SPACING    = 12                # cycles between the two steps
+STEP_SIZE       = 150e-12           # reference delay of each step (s)
+AFTER_SECOND    = 12                # cycles judged after the second step
+
+OUTPUT_LINES    = 42
+OBSERVED        = {"lock": 42, "lol": 43, "code0": 44, "code1": 45, "code2": 46, "code3": 47, "code4": 48,
+                   "track": 49, "held": 50}
+LINE_EDGE       = 20e-12
+
+# ---------------------------------------------------------------- progress
+# signoff collects both streams of a command bench in command.log, and a
+# print to a redirected stdout waits in a buffer, so progress goes to stderr.
+STATE = {"stage": "start", "since": clock.time()}
+CPU_PARTS = {}
 
 
-# ---------------------------------------------------------------- preset
-COARSE_BANDS = (0, 8, 16, 24, 31)
-
-# ph0 as circuits/neetick.sp loads it. Its 25 um of wire alone moves the ring
-# by about two fine codes, so the fit must see the loop's own load.
-PH0_LOAD = ["xfit_divider ph0 0 vdd vdd fit_fb fit_fbb vdd 0 divider",
-            "xfit_out ph0 fit_clk_out vdd 0 out_buffer",
-            "cfit_phy fit_clk_out 0 {20f*cap_scale}",
-            "cfit_wire ph0 0 {3.75f*wire_scale*cap_scale}",
-            "cfit_fb fit_fb 0 {6f*wire_scale*cap_scale}",
-            "cfit_fbb fit_fbb 0 {6f*wire_scale*cap_scale}"]
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def preset(where, folder):
-    """Band and fractional code that put the DCO at the target, from the transistor DCO at this corner.
+def child_seconds():
+    """CPU time of the ngspice runs still going, read from /proc."""
+    total = 0.0
+    ticks = os.sysconf("SC_CLK_TCK")
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            with open(f"/proc/{entry}/stat") as handle:
+                fields = handle.read().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        if int(fields[1]) == os.getpid():
+            total += (int(fields[11]) + int(fields[12])) / ticks
+    return total
 
-    Code 16 is measured at a few bands, the band nearest the target in
-    period is taken, and the code comes from a straight line through codes 8
-    and 24 of that band. Returns (band, code, Hz per code).
+
+def say(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def heartbeat(stop):
+    while not stop.wait(30):
+        minutes = (cpu_seconds() + child_seconds()) / 60
+        say(f"{STATE['stage']}, {clock.time() - STATE['since']:.0f} s in this part, {minutes:.1f} CPU minutes in all")
+
+
+def stage(name):
+    now = cpu_seconds()
+    previous = STATE["stage"]
+    if previous != "start":
+        CPU_PARTS[previous] = now - STATE["cpu"]
+        say(f"{previous} done in {CPU_PARTS[previous] / 60:.2f} CPU minutes")
+    STATE.update(stage=name, since=clock.time(), cpu=now)
+    if name != "end":
+        say(f"{name} started")
+
+
+# ---------------------------------------------------------------- top level text
+def top_level():
+    """Body lines of the neetick subcircuit, continuation lines joined."""
+    text = (ngspice.ROOT / "circuits/neetick.sp").read_text()
+    found = re.search(r"^\.subckt\s+neetick\b(.*?)^\.ends\b", text, re.S | re.M | re.I)
+    if not found:
+        raise ngspice.SimulationError("circuits/neetick.sp holds no neetick subcircuit")
+    joined = re.sub(r"\n\+", " ", found.group(1))
+    lines = [line for line in joined.split("\n") if line.strip() and not line.lstrip().startswith("*")]
+    return lines[0].split(), lines[1:]
+
+
+def instance(lines, name):
+    chosen = [line for line in lines if line.split()[0].lower() == name]
+    if len(chosen) != 1:
+        raise ngspice.SimulationError(f"circuits/neetick.sp has {len(chosen)} instances named {name}")
+    return chosen[0]
+
+
+def grounded(lines):
+    """Lines of the top level placed in a deck's own top level, vss on ground."""
+    return [re.sub(r"(?<=\s)vss(?=\s|$)", "0", line) for line in lines]
+
+
+def replaced(line, old, new):
+    """The instance line with node old renamed new."""
+    words = line.split()
+    if old not in words[1:-1]:
+        raise ngspice.SimulationError(f"{words[0]} has no node {old}")
+    return " ".join([words[0]] + [new if word == old else word for word in words[1:-1]] + [words[-1]])
+
+
+# ---------------------------------------------------------------- fits
+FIT_ON  = {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
+REST    = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+DN_ON   = {"up": 0, "upb": 1, "dn": 1, "dnb": 0}
+
+
+RING_ONLY = ("xdco", "xdivider", "xout", "cwire_ph0", "clocal_clk_out")
+CHARGED   = ("up", "upb", "dn", "dnb", "fn8", "fpb8", "b4")
+
+
+def fit_deck(where, points, legs, ring_only):
+    """Transistor DCO with its loop load on ph0 stepping through points.
+
+    legs holds one dict of up, upb, dn and dnb levels per point. The ring,
+    divider, out_buffer and the fb and fbb loads are those of circuits/neetick.sp,
+    and the PFD's outputs are parked so that the bench drives the legs.
     """
-    coarse = dco.measure(where, [(band, 16) for band in COARSE_BANDS], folder / "dco_coarse", PH0_LOAD)
-    band = int(round(np.interp(1 / TARGET_HZ, 1 / np.asarray(coarse), COARSE_BANDS)))
+    process = where.get("process") or "ss"
+    start = 1e-9
+    holds = dco.schedule(process, points, 0.5, 4.2, start)
+    stop = holds[-1][2]
+    _, body = top_level()
+    keep = [line for line in body if not line.split()[0].lower().startswith("xline")]
+    if ring_only:
+        keep = [line for line in keep if line.split()[0].lower() in RING_ONLY]
+    else:
+        pfd = instance(keep, "xpfd")
+        parked = pfd
+        for node in ("up", "upb", "dn", "dnb"):
+            parked = replaced(parked, node, f"parked_{node}")
+        keep = [parked if line == pfd else line for line in keep]
+
+    lines = ["* loop fit", *ngspice.preamble(where),
+             f'.include "{ngspice.ROOT / "circuits/dco.sp"}"', "", *grounded(keep), "",
+             "vsupply vdd 0 {vdd}",
+             f"vref ref_source 0 pulse(0 {{vdd}} 1.2n 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
+             "rref ref_source ref_in {50*res_scale}", ""]
+
+    levels = [dco.levels(band, code) | legs[index] for index, (band, code) in enumerate(points)]
+    for name in dco.FINE_LINES + dco.BAND_LINES + ["up", "upb", "dn", "dnb"]:
+        values = [entry[name] for entry in levels]
+        lines += [f"v{name} {name}_s 0 pwl({dco.pwl(values, holds)})", f"r{name} {name}_s {name} {dco.SOURCE_OHMS}"]
+    fixed = {"run": f"pwl(0 0 {start - 300e-12:.4e} 0 {start - 280e-12:.4e} {{vdd}})",
+             "pfd_en": "0", "div_rst_n": f"pwl(0 0 {start - 300e-12:.4e} 0 {start - 280e-12:.4e} {{vdd}})",
+             "s0": "{vdd}" if DIVIDE_SELECT & 1 else "0", "s1": "{vdd}" if DIVIDE_SELECT & 2 else "0"}
+    for name, value in fixed.items():
+        lines += [f"v{name} {name}_s 0 {value}", f"r{name} {name}_s {name} {dco.SOURCE_OHMS}"]
+
+    lines += ["", "cphy clk_out 0 {20f*cap_scale}",
+              ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
+              f".options method={METHOD} rshunt=1e9 reltol=1e-3", "",
+              ".control", "set num_threads=1",
+              f"tran {SETTLING_STEP / 5:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e}",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "wrdata fit.txt v(ph0) v(fb) v(fbb) " + " ".join(f"v{name}#branch" for name in CHARGED),
+              "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
+    return "\n".join(lines) + "\n", holds, stop
+
+
+def period_fit(where, folder):
+    """Fitted period law, leg gains and divider pin timing at the corner.
+
+    The first transient measures code 16 over the coarse bands, the band
+    nearest the target is taken, and the second measures two codes there,
+    code 16 with the UP leg on and with the DN leg off, and the divider's pins.
+    """
+    vdd = where["vdd"]
+    points = [(band, LEG_CODE) for band in COARSE_BANDS]
+    text, holds, stop = fit_deck(where, points, [REST] * len(points), True)
+    ngspice.run(text, folder, "fit_bands", end_time=stop, minutes=10)
+    time, signal = waves.read_wrdata(folder / "fit.txt", ["v(ph0)", "vb4#branch"])
+    coarse = np.array(dco.frequencies(time, signal["v(ph0)"], holds, vdd / 2))
+    bank_load = lock.line_charge(time, signal["vb4#branch"], holds[1][0] - 50e-12, holds[1][0] + 450e-12) / vdd
+    say("coarse map " + " ".join(f"band {band} {value / 1e9:.4f} GHz" for band, value in zip(COARSE_BANDS, coarse)))
+    band = int(round(np.interp(1 / TARGET_HZ, 1 / coarse, COARSE_BANDS)))
+
     for _ in range(3):
-        low, high = dco.measure(where, [(band, 8), (band, 24)], folder / f"dco_band{band}", PH0_LOAD)
-        code = 8 + 16 * (TARGET_HZ - low) / (high - low)
+        points = [(band, FIT_CODES[0]), (band, FIT_CODES[1]), (band, LEG_CODE), (band, LEG_CODE)]
+        text, holds, stop = fit_deck(where, points, [REST, REST, FIT_ON, DN_ON], False)
+        ngspice.run(text, folder, f"fit_band{band}", end_time=stop, minutes=10)
+        names = ["v(ph0)", "v(fb)", "v(fbb)", *(f"v{name}#branch" for name in CHARGED)]
+        time, signal = waves.read_wrdata(folder / "fit.txt", names)
+        low, high, up, down = dco.frequencies(time, signal["v(ph0)"], holds, vdd / 2)
+        step = (1 / high - 1 / low) / (FIT_CODES[1] - FIT_CODES[0])
+        zero = 1 / low - FIT_CODES[0] * step
+        code = (1 / TARGET_HZ - zero) / step
         if 4 <= code <= 27:
-            return band, code, (high - low) / 16
+            break
         band = min(31, max(0, band + (1 if code < 4 else -1)))
-    raise SystemExit(f"no band reaches {TARGET_HZ / 1e9:g} GHz between codes 4 and 27 (last: band {band}, code {code:.2f})")
+    else:
+        raise ngspice.SimulationError(f"no band reaches {TARGET_HZ / 1e9:g} GHz between codes 4 and 27")
+
+    middle = 1 / (zero + LEG_CODE * step)
+    anchor = np.interp(band, COARSE_BANDS, 1 / coarse)
+    pins = lock.divider_pins(time, signal["v(ph0)"], signal["v(fb)"], signal["v(fbb)"], vdd, holds[0][1])
+
+    # line loads from the charge each line draws at its step
+    loads = {"b4": bank_load}
+    for name, hold in (("up", 2), ("upb", 2), ("dn", 3), ("dnb", 3), ("fn8", 1), ("fpb8", 1)):
+        begin = holds[hold][0]
+        loads[name] = lock.line_charge(time, signal[f"v{name}#branch"], begin - 50e-12, begin + 250e-12) / vdd
+    return {"band": band, "code": code, "tzero": zero, "tstep": step,
+            "ratios": [float(value) for value in (1 / coarse) / anchor],
+            "kup": up / middle - 1, "kdn": 1 - down / middle, "pins": pins, "loads": loads}
 
 
+# ---------------------------------------------------------------- logic
 def gain_register(last_shift):
     """GAIN with the default first gear and thresholds, and the given last gear."""
     first_shift, balanced, one_sided = 4, 8, 28
     return first_shift | last_shift << 4 | (balanced & 0xF) << 8 | ((one_sided - 16) & 0xF) << 12
 
 
-# ---------------------------------------------------------------- logic
 def compile_logic(folder, band, code):
+    """Build the cosim wrapper with PRESET at band and code; returns the code it holds."""
     counts = int(round(code * (1 << FRACTION_BITS)))
     integer, fraction = counts >> FRACTION_BITS, counts & ((1 << FRACTION_BITS) - 1)
     sources = sorted(str(path) for path in (ngspice.ROOT / "rtl").glob("*.sv"))
+    folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(folder / "loop_logic.vvp"), "-s", "loop_logic",
                f"-Ploop_logic.PRESET_BAND={band}", f"-Ploop_logic.PRESET_INTEGER={integer}",
                f"-Ploop_logic.PRESET_FRACTION={fraction}", "-Ploop_logic.START_TRACK=1",
@@ -80,106 +258,308 @@ def compile_logic(folder, band, code):
                str(ngspice.ROOT / "benches/cosim/loop_logic.sv"), *sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
-        raise SystemExit(f"iverilog failed: {done.stderr.strip()[:400]}")
+        raise ngspice.SimulationError(f"iverilog failed: {done.stderr.strip()[:400]}")
     return integer + fraction / (1 << FRACTION_BITS)
 
 
-# ---------------------------------------------------------------- deck
-def deck(where, stop):
+# ---------------------------------------------------------------- settling run
+MODEL_PORTS = (["run"] + [f"fn{i}" for i in range(16)] + [f"fpb{i}" for i in range(16)]
+               + ["up", "upb", "dn", "dnb"] + [f"b{i}" for i in range(5)] + ["s0", "s1", "div_rst_n", "fb", "fbb"])
+
+
+def settling_deck(where, fit):
+    """Transistor reference buffer, PFD, flop and line drivers around the phase model."""
     vdd = where["vdd"]
-    lines = ["* Neetick closed loop", *ngspice.preamble(where),
-             f'.include "{ngspice.ROOT / "circuits/dco.sp"}"',
-             f'.include "{ngspice.ROOT / "circuits/neetick.sp"}"', ""]
+    _, body = top_level()
+    dropped = ("xdco", "xdivider", "xout", "cwire_ph0")
+    keep = [line for line in body if line.split()[0].lower() not in dropped]
+    pins = fit["pins"]
+    ratios = dict(zip(("ratio0", "ratio16", "ratio31"), fit["ratios"]))
+    # The model's ramp runs the whole swing, so it is 1/0.6 of the 20 to 80 % time.
+    parameters = {"tzero": fit["tzero"], "tstep": fit["tstep"], "ratio0": ratios["ratio0"],
+                  "ratio8": float(np.interp(8, COARSE_BANDS, fit["ratios"])), "ratio16": ratios["ratio16"],
+                  "ratio24": float(np.interp(24, COARSE_BANDS, fit["ratios"])), "ratio31": ratios["ratio31"],
+                  "kup": fit["kup"], "kdn": fit["kdn"], "dfb": pins["fb_delay"], "dfbb": pins["fbb_delay"],
+                  "risefb": pins["fb_rise"] / 0.6, "fallfb": pins["fb_fall"] / 0.6,
+                  "risefbb": pins["fbb_rise"] / 0.6, "fallfbb": pins["fbb_fall"] / 0.6, "fnominal": TARGET_HZ}
+    loads = fit["loads"]
+    line_loads = {name: loads["fn8"] for name in [f"fn{i}" for i in range(16)] + ["run", "div_rst_n", "s0", "s1"]}
+    line_loads |= {f"fpb{i}": loads["fpb8"] for i in range(16)}
+    line_loads |= {f"b{i}": loads["b4"] for i in range(5)}
+    line_loads |= {name: loads[name] for name in ("up", "upb", "dn", "dnb")}
 
-    # supply and reference
-    lines += ["vdd vdd 0 {vdd}",
-              "vref ref_source 0 pulse(0 {vdd} 1.2n 50p 50p 1.2n 2.5n)",
-              "rref ref_source ref_in {50*res_scale}",
-              f"vrst rst_n 0 pwl(0 0 {RESET_AT:.4g} 0 {RESET_AT + 50e-12:.4g} {{vdd}})", ""]
-
-    # logic
-    outputs = [f"o{bit}" for bit in range(56)]
-    lines += [f".model adc_in adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
-              ".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
-              '.model logic d_cosim(simulation="ivlng" delay=1p sim_args=["loop_logic.vvp"])',
-              "aadc [ref fb early rst_n] [ref_d fb_d early_d rst_d] adc_in",
-              "alogic [ref_d fb_d early_d rst_d] [" + " ".join(outputs) + "] logic",
-              "adac [" + " ".join(outputs[:OUTPUT_LINES]) + "] [" + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + "] dac_out",
-              "aobserve [" + " ".join(f"o{bit}" for bit in OBSERVED.values()) + "] [" + " ".join(f"obs_{name}" for name in OBSERVED) + "] dac_out", ""]
-    lines += [f"cobs_{name} obs_{name} 0 1f" for name in OBSERVED]
-
-    # the PLL and its output load
-    lines += ["", "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 neetick",
-              "cphy clk_out 0 {20f*cap_scale}", "",
-              # With run low the ring rests at high, low, high. The cap bank's
-              # off plates float at DC, which rshunt ties down. The loop runs
-              # at ngspice's default reltol, which saves a fifth of its Newton
-              # iterations; the DCO bench keeps 1e-4 for its 0.2% steps.
-              ".nodeset v(xtop.ph0)={vdd} v(xtop.xdco.ph1)=0 v(xtop.xdco.ph2)={vdd}",
-              ".options method=trap rshunt=1e9 reltol=1e-3", ""]
-
-    probes = ["v(ref)", "v(fb)", *(f"v(obs_{name})" for name in OBSERVED), "i(vdd)"]
+    lines = ["* loop settling run", *ngspice.preamble(where),
+             f'.include "{ngspice.ROOT / "circuits/behavioural/phase_model.sp"}"', ""]
+    lines += [".subckt loop_settling " + " ".join(top_level()[0]), *keep,
+              "* ring and divider inputs, loaded as the fit measured them",
+              *(f"cload_{name} {name} vss {value:.4e}" for name, value in line_loads.items()),
+              "xphase " + " ".join(MODEL_PORTS) + " vdd vss phase_model",
+              "+ " + " ".join(f"{name}={value:.6e}" for name, value in parameters.items()),
+              ".ends loop_settling", ""]
+    lines += logic_lines(vdd, RESET_AT)
+    lines += ["xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 loop_settling",
+              f".options method={METHOD} rshunt=1e9 reltol=1e-3", ""]
+    probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", *(f"v(obs_{name})" for name in OBSERVED)]
     lines += [".control", "set num_threads=1",
-              "save ref fb " + " ".join(f"obs_{name}" for name in OBSERVED) + " vdd#branch",
-              f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+              "save ref fb xtop.fbb " + " ".join(f"obs_{name}" for name in OBSERVED),
+              f"stop when v(obs_held) > {vdd / 2:.4f}",
+              f"tran {SETTLING_STEP / 5:.3g} {SETTLING_LIMIT:.6g} 0 {SETTLING_STEP:.3g}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-              "wrdata loop.txt " + " ".join(probes),
+              "wrdata settling.txt " + " ".join(probes),
               "let reached = time[length(time)-1]", "print reached", "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", probes
 
 
-# ---------------------------------------------------------------- measurement
-def judge(folder, vdd, target_code, preset_code, flop_offset):
-    names = ["v(ref)", "v(fb)", *(f"v(obs_{name})" for name in OBSERVED), "i(vdd)"]
-    time, signal = waves.read_wrdata(folder / "loop.txt", names)
+def logic_lines(vdd, reset_at):
+    outputs = [f"o{bit}" for bit in range(56)]
+    lines = ["vdd vdd 0 {vdd}",
+             f"vref ref_source 0 pulse(0 {{vdd}} 1.2n 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
+             "rref ref_source ref_in {50*res_scale}",
+             f"vrst rst_n 0 pwl(0 0 {reset_at:.4g} 0 {reset_at + 50e-12:.4g} {{vdd}})", "",
+             f".model adc_in adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+             ".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
+             '.model logic d_cosim(simulation="ivlng" delay=1p sim_args=["loop_logic.vvp"])',
+             "aadc [ref fb early rst_n] [ref_d fb_d early_d rst_d] adc_in",
+             "alogic [ref_d fb_d early_d rst_d] [" + " ".join(outputs) + "] logic",
+             "adac [" + " ".join(outputs[:OUTPUT_LINES]) + "] [" + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + "] dac_out",
+             "aobserve [" + " ".join(f"o{bit}" for bit in OBSERVED.values()) + "] ["
+             + " ".join(f"obs_{name}" for name in OBSERVED) + "] dac_out", ""]
+    lines += [f"cobs_{name} obs_{name} 0 1f" for name in OBSERVED]
+    return lines + [""]
+
+
+def settling_judge(folder, vdd, fit, preset_code, flop_offset):
+    names = ["v(ref)", "v(fb)", "v(xtop.fbb)", *(f"v(obs_{name})" for name in OBSERVED)]
+    time, signal = waves.read_wrdata(folder / "settling.txt", names)
     half = vdd / 2
+    if signal["v(obs_held)"][-1] < half:
+        raise ngspice.SimulationError(f"lock was not held for {JUDGED_CYCLES} cycles within {SETTLING_LIMIT:.3g} s")
     reference = waves.crossings(time, signal["v(ref)"], half, "rise")
-    reference = reference[reference > RESET_AT + (RESET_CYCLES + 2) / REFERENCE_HZ]
     feedback = waves.crossings(time, signal["v(fb)"], half, "rise")
-    at_edges = {name: np.interp(reference, time, signal[f"v(obs_{name})"]) > half for name in OBSERVED}
-    errors, held = lock.last_window(reference, feedback, at_edges["lock"], JUDGED_CYCLES, WINDOW)
+    started = reference[reference > feedback[0] - PERIOD / 2]
+    at_edges = {name: np.interp(started, time, signal[f"v(obs_{name})"]) > half for name in OBSERVED}
+    errors, held = lock.last_window(started, feedback, at_edges["lock"], JUDGED_CYCLES, WINDOW)
     codes = sum(at_edges[f"code{bit}"][-JUDGED_CYCLES:].astype(int) << bit for bit in range(5))
-
-    start, stop = reference[-JUDGED_CYCLES], reference[-1]
-    inside = (time >= start) & (time <= stop)
-    power = -vdd * np.trapezoid(signal["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
+    trajectory = waves.phase_errors(started, feedback, WINDOW)
+    pins = lock.pin_figures(time, signal["v(fb)"], signal["v(xtop.fbb)"], vdd, started[-JUDGED_CYCLES])
     figures = {
         "lock_error_ps": lock.lock_error(errors) * 1e12 if held else math.nan,
         "static_error_ps": lock.static_error(errors, flop_offset) * 1e12 if held else math.nan,
         "mean_error_ps": float(np.mean(errors)) * 1e12,
-        "flop_offset_ps": flop_offset * 1e12,
-        "lock_held": float(held),
-        "code_residual_pct": lock.code_residual(codes, target_code, preset_code),
-        "mean_code": float(np.mean(codes)),
-        "power_mw": power * 1e3,
+        "code_residual_pct": lock.code_residual(codes, fit["code"], preset_code),
+        "settled_code": float(np.mean(codes)),
+        "settling_cycles": float(started.size),
     }
-    return figures
+    return figures, pins, started, trajectory, at_edges["lock"]
+
+
+# ---------------------------------------------------------------- transistor run
+def modulator_codes(code, cycles):
+    """Fine code of each cycle from a first-order modulator holding code, residue starting at 0."""
+    counts = int(round(code * (1 << FRACTION_BITS)))
+    integer, fraction = counts >> FRACTION_BITS, counts & ((1 << FRACTION_BITS) - 1)
+    residue, found = 0, []
+    for _ in range(cycles):
+        total = residue + fraction
+        carry, residue = total >> FRACTION_BITS, total & ((1 << FRACTION_BITS) - 1)
+        found.append(min(31, integer + carry))
+    return found
+
+
+def reference_edges():
+    """Rising edge times of the reference source, with the two phase steps in them."""
+    count = START_EDGES + STEP_AFTER + STEP_SPACING + AFTER_SECOND + 2
+    edges = 1.2e-9 + np.arange(count) * PERIOD
+    first = START_EDGES + STEP_AFTER
+    edges[first:first + STEP_SPACING] += STEP_SIZE
+    return edges, first, first + STEP_SPACING
+
+
+def source_pwl(name, node, times, levels, edge):
+    """PWL that takes levels[i] from times[i] on, with linear edges."""
+    points = [f"0 {levels[0]}"]
+    for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        if after != before:
+            points.append(f"{when:.6e} {before} {when + edge:.6e} {after}")
+    return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def transistor_deck(where, band, code):
+    """Every block on transistors, code lines replaying the logic, and the stepped reference."""
+    edges, _, _ = reference_edges()
+    stop = edges[-1] + 0.2 * PERIOD
+    high = PERIOD / 2 - 50e-12
+    points = ["0 0"]
+    for edge in edges:
+        points.append(f"{edge:.6e} 0 {edge + 50e-12:.6e} {{vdd}} {edge + 50e-12 + high:.6e} {{vdd}} {edge + 100e-12 + high:.6e} 0")
+    lines = ["* loop transistor run", *ngspice.preamble(where),
+             f'.include "{ngspice.ROOT / "circuits/dco.sp"}"',
+             f'.include "{ngspice.ROOT / "circuits/neetick.sp"}"', "",
+             "vdd vdd 0 {vdd}",
+             "vref ref_source 0 pwl(" + " ".join(points) + ")",
+             "rref ref_source ref_in {50*res_scale}", ""]
+
+    # Lines change where the logic would drive them, just after each reference edge.
+    changes = np.concatenate([[0.0], edges + 40e-12])
+    running = [0] + [1 if index >= START_EDGES else 0 for index in range(edges.size)]
+    codes = [16] + [0] * edges.size
+    sequence = modulator_codes(code, edges.size)
+    for index in range(edges.size):
+        codes[index + 1] = sequence[index] if index >= START_EDGES else sequence[0]
+    codes[0] = sequence[0]
+    levels = {}
+    for bit in range(16):
+        levels[2 * bit] = [0 if value > 2 * bit else 1 for value in codes]
+        levels[2 * bit + 1] = [1 if value > 2 * bit + 1 else 0 for value in codes]
+    for bit in range(5):
+        levels[32 + bit] = [0 if (band >> bit) & 1 else 1] * len(codes)
+    for line in (37, 38, 39):
+        levels[line] = [1 - value for value in running]
+    levels[40] = [0 if DIVIDE_SELECT & 1 else 1] * len(codes)
+    levels[41] = [0 if DIVIDE_SELECT & 2 else 1] * len(codes)
+    for bit in range(OUTPUT_LINES):
+        volts = ["{vdd}" if value else "0" for value in levels[bit]]
+        lines.append(source_pwl(f"vl{bit}", f"l{bit}", changes, volts, LINE_EDGE))
+
+    lines += ["", "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 neetick",
+              "cphy clk_out 0 {20f*cap_scale}",
+              ".nodeset v(xtop.ph0)={vdd} v(xtop.xdco.ph1)=0 v(xtop.xdco.ph2)={vdd}",
+              f".options method={METHOD} rshunt=1e9 reltol=1e-3", ""]
+    probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", "v(xtop.ph0)", "i(vdd)"]
+    lines += [".control", "set num_threads=1",
+              "save ref fb xtop.fbb xtop.ph0 vdd#branch",
+              f"tran {TRANSISTOR_STEP:.3g} {stop:.6g} 0 {TRANSISTOR_STEP:.3g}",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "wrdata transistor.txt " + " ".join(probes),
+              "let reached = time[length(time)-1]", "print reached", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, probes
+
+
+def transistor_judge(folder, vdd, probes):
+    time, signal = waves.read_wrdata(folder / "transistor.txt", probes)
+    half = vdd / 2
+    _, first, second = reference_edges()
+    reference = waves.crossings(time, signal["v(ref)"], half, "rise")
+    feedback = waves.crossings(time, signal["v(fb)"], half, "rise")
+    ring = waves.crossings(time, signal["v(xtop.ph0)"], half, "rise")
+    if reference.size < second + AFTER_SECOND:
+        raise waves.WaveError(f"{reference.size} reference edges where {second + AFTER_SECOND} are needed")
+    counts = lock.ring_counts(ring, feedback)
+    if np.any(counts != RATIO):
+        raise waves.WaveError(f"fb came after {sorted(set(counts.tolist()))} ring cycles, not every {RATIO}")
+
+    errors = waves.phase_errors(reference[START_EDGES + 1:], feedback, WINDOW)
+    base = START_EDGES + 1
+    up_step = errors[first - base:second - base]
+    down_step = errors[second - base:second - base + AFTER_SECOND]
+    lock.check_correction(up_step, -STEP_SIZE)
+    lock.check_correction(down_step, +STEP_SIZE)
+
+    start, stop = reference[START_EDGES + 1], reference[-1]
+    inside = (time >= start) & (time <= stop)
+    power = -vdd * np.trapezoid(signal["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    pins = lock.pin_figures(time, signal["v(fb)"], signal["v(xtop.fbb)"], vdd, start)
+    before = (errors[first - base - 1], errors[second - base - 1])
+    return {"power_mw": power * 1e3}, pins, reference[base:], errors, (up_step, down_step), before
+
+
+# ---------------------------------------------------------------- comparison
+def comparison(where, folder, steps, before):
+    """Decay fits of both steps and the model's response to the same steps.
+
+    Returns (model_error_pct, fitted decays, model decays); the worst step sets the first.
+    """
+    from neetick import agreement, fit, model
+
+    parameters = fit.measure_blocks(where, folder / "blocks")
+    worst, fitted, modelled = 0.0, [], []
+    for trajectory, start, jump in zip(steps, before, (-STEP_SIZE, +STEP_SIZE)):
+        decay, drift = agreement.fit_decay(trajectory)
+        # The model takes the reference step, which moves the error the other way.
+        response = model.step_response(parameters, {0: -jump}, len(trajectory), drift, start_error_s=start)
+        response = np.asarray(response, dtype=float)[-len(trajectory):]
+        worst = max(worst, agreement.model_error_pct(trajectory, response, jump))
+        fitted.append(decay)
+        modelled.append(agreement.fit_decay(response)[0])
+        say(f"step {jump * 1e12:+.0f} ps: transistor {' '.join(f'{value * 1e12:.1f}' for value in trajectory)}")
+        say(f"step {jump * 1e12:+.0f} ps: model      {' '.join(f'{value * 1e12:.1f}' for value in response)}")
+    return worst, fitted, modelled
+
+
+# ---------------------------------------------------------------- main
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan", flush=True)
 
 
 def main():
     where = ngspice.corner()
     folder = where["folder"]
+    beat = threading.Event()
+    threading.Thread(target=heartbeat, args=(beat,), daemon=True).start()
+    figures, problems = {}, []
 
-    band, target_code, step = preset(where, folder)
-    preset_code = compile_logic(folder, band, target_code + PRESET_OFFSET)
-    offsets = bbpd.offset_samples(where, folder / "bbpd", list(FLOP_SEEDS))
+    stage("fits")
+    fit = period_fit(where, folder / "fit")
+    say(f"fit: band {fit['band']}, code {fit['code']:.3f} for {TARGET_HZ / 1e9:g} GHz, "
+        f"kup {fit['kup']:.4f}, kdn {fit['kdn']:.4f}, fb delay {fit['pins']['fb_delay'] * 1e12:.2f} ps")
+
+    stage("flop offset")
+    offsets = bbpd.bisect_offsets(where, folder / "flop")
     flop_offset = bbpd.three_sigma(offsets)
+    say(f"flop: mean {np.mean(offsets) * 1e12:.2f} ps, |mean| + 3 sigma {flop_offset * 1e12:.2f} ps")
 
-    stop = RESET_AT + (RESET_CYCLES + 1 + RUN_CYCLES) / REFERENCE_HZ + 0.5 / REFERENCE_HZ
-    ngspice.run(deck(where, stop), folder, "loop", end_time=stop, minutes=60)
-    figures = judge(folder, where["vdd"], target_code, preset_code, flop_offset)
-    figures |= {"band": band, "target_code": target_code, "preset_code": preset_code, "step_mhz": step / 1e6}
+    stage("settling run")
+    preset_code = compile_logic(folder / "settling", fit["band"], fit["code"] + PRESET_OFFSET)
+    text, _ = settling_deck(where, fit)
+    ngspice.run(text, folder / "settling", "settling", minutes=30)
+    settled, settling_pins, _, _, _ = settling_judge(folder / "settling", where["vdd"], fit, preset_code, flop_offset)
+    say("settling run: " + ", ".join(f"{name} {value:.4g}" for name, value in settled.items()))
+    figures |= settled | {"flop_offset_ps": flop_offset * 1e12, "band": fit["band"], "target_code": fit["code"],
+                          "preset_code": preset_code, "kup": fit["kup"], "kdn": fit["kdn"]}
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    figures["cpu_minutes"] = used / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
+    stage("transistor run")
+    text, stop, probes = transistor_deck(where, fit["band"], settled["settled_code"])
+    ngspice.run(text, folder / "transistor", "transistor", end_time=stop, minutes=30)
+    measured, pins, edges, errors, steps, before = transistor_judge(folder / "transistor", where["vdd"], probes)
+    np.savetxt(folder / "transistor" / "steps.txt", np.column_stack([edges[:errors.size], errors]),
+               header="ref_edge_s error_s")
+    figures |= measured
+    for key in ("skew", "fb_rise", "fbb_fall"):
+        figures[f"pin_{key}_ps"] = pins[key] * 1e12
+        figures[f"pin_{key}_fit_ps"] = settling_pins[key] * 1e12
+        if abs(pins[key] - settling_pins[key]) > SKEW_TOLERANCE:
+            problems.append(f"{key} at the flop pins is {pins[key] * 1e12:.2f} ps on transistors "
+                            f"and {settling_pins[key] * 1e12:.2f} ps in the settling run")
+
+    stage("comparison")
+    try:
+        error_pct, fitted, modelled = comparison(where, folder, steps, before)
+    except ImportError as error:
+        problems.append(f"no model to compare with ({error})")
+    else:
+        figures |= {"model_error_pct": error_pct, "decay_fitted": max(fitted), "decay_model": max(modelled)}
+
+    stage("end")
+    beat.set()
+    for part, seconds in CPU_PARTS.items():
+        figures[f"cpu_minutes_{part.replace(' ', '_')}"] = seconds / 60
+    figures["cpu_minutes"] = cpu_seconds() / 60
+    say("runs: lock_error_ps, static_error_ps, code_residual_pct from the settling run; "
+        "power_mw, pin figures and model_error_pct from the transistor run")
+    report(figures)
+    for problem in problems:
+        say(problem)
+    if problems:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
+    if os.environ.get("LOOP_STUDY") == "full":
+        runpy.run_path(str(ngspice.ROOT / "benches/loop_full.py"), run_name="__main__")
+        sys.exit(0)
     try:
         main()
-    except (ngspice.SimulationError, waves.WaveError) as error:
-        print(f"loop: {error}", file=sys.stderr)
+    except (ngspice.SimulationError, waves.WaveError, bbpd.OffsetError, dco.DcoError) as error:
+        print(f"loop: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -97,12 +97,12 @@ def devices(netlist):
     return names
 
 
-def pwl(name, node, edges, rest_high):
+def pwl(name, node, edges, rest_high, period=PERIOD):
     """A PWL source that falls (rest_high) or rises at each edge for half a cycle."""
     high, low = ("{vdd}", "0") if rest_high else ("0", "{vdd}")
     points = [f"0 {high}"]
     for edge in edges:
-        back = edge + PERIOD / 2
+        back = edge + period / 2
         points.append(f"{edge:.6e} {high} {edge + EDGE:.6e} {low}")
         points.append(f"{back:.6e} {low} {back + EDGE:.6e} {high}")
     lines = [f"{name} {node} 0 pwl("] + ["+ " + "  ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
@@ -156,7 +156,7 @@ def deck(where, names, shifts, skews, wave):
 
 
 # ---------------------------------------------------------------- reading
-def decisions_from(time, ref, fb, early, half):
+def decisions_from(time, ref, fb, early, half, period=PERIOD):
     """Skew and decision of every ref cycle that has a following rising edge.
 
     early is read just before the next rising edge of ref, after the SR latch
@@ -169,9 +169,9 @@ def decisions_from(time, ref, fb, early, half):
     skews, bits = [], []
     for rise, following in zip(rises[:-1], rises[1:]):
         nearest = fb_rises[np.argmin(np.abs(fb_rises - rise))]
-        if abs(nearest - rise) > PERIOD / 4:
+        if abs(nearest - rise) > period / 4:
             raise waves.WaveError(f"no fb edge near the ref edge at {rise:.4g} s")
-        read = following - 0.05 * PERIOD
+        read = following - 0.05 * period
         level = float(np.interp(read, time, early))
         if abs(level - half) < 0.5 * half:
             raise waves.WaveError(f"early is unresolved ({level:.3f} V) at {read:.4g} s")
@@ -244,4 +244,132 @@ def offset_samples(where, folder, seeds=SEEDS):
                     raise
                 continue
             break
+    return np.array(offsets)
+
+
+# ---------------------------------------------------------------- bisection
+SEARCH_SPAN   = 4.0e-12     # s, half the first sample's first interval
+SAMPLE_SPAN   = 1.5e-12     # s, half the first interval of the other samples, about 5 sigma
+SEARCH_POINTS = 4           # skews tried in each round
+SEARCH_ROUNDS = 3           # first sample
+SAMPLE_ROUNDS = 2           # other samples, 0.12 ps at the end
+SEARCH_PERIOD = PERIOD      # 1.25 ns moved the flip by 0.25 ps
+SEARCH_STEP   = 3e-12       # s, maximum step of the search decks; 5 ps collapses at a ref edge
+
+
+def narrow(low, high, skews, decisions):
+    """The interval (low, high) that holds the flip after one round of tries.
+
+    skews rise strictly inside (low, high), and each decision is 1 (early) or
+    0 (late). early belongs to the low side. A decision that disagrees with
+    its neighbours near the flip widens the interval to cover every change,
+    and decisions that are late on the low side and early on the high side
+    are an error.
+    """
+    skews = np.asarray(skews, dtype=float)
+    decisions = np.asarray(decisions)
+    if skews.ndim != 1 or skews.shape != decisions.shape or skews.size == 0:
+        raise OffsetError("skews and decisions need the same length, one try or more")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise OffsetError("a decision is neither 0 nor 1")
+    if not (low < skews[0] and skews[-1] < high and np.all(np.diff(skews) > 0)):
+        raise OffsetError("the skews do not rise inside the interval")
+    late = np.nonzero(decisions == 0)[0]
+    early = np.nonzero(decisions == 1)[0]
+    if late.size and early.size and late.mean() < early.mean():
+        raise OffsetError("the decisions flip the wrong way: early is reported for a late fb")
+    bounds = np.concatenate([[low], skews, [high]])
+    new_low = bounds[late[0]] if late.size else skews[-1]
+    new_high = bounds[early[-1] + 2] if early.size else skews[0]
+    return float(new_low), float(new_high)
+
+
+def tries(low, high, count=SEARCH_POINTS):
+    """count skews that split (low, high) evenly."""
+    return low + (high - low) * np.arange(1, count + 1) / (count + 1)
+
+
+def parallel_deck(where, names, draws, skews, wave):
+    """Every sample's flop with its own drivers and draws, one try per cycle."""
+    samples, cycles = skews.shape
+    period = SEARCH_PERIOD
+    start = period / 2
+    edges = start + np.arange(cycles) * period
+    end = edges[-1] + 1.1 * period
+    lines = ["bbpd offset bisection", *ngspice.preamble(where), "",
+             "vdd   vdd   0 {vdd}",
+             f"vref  refv  0 pulse({{vdd}} 0 {start:.6e} {EDGE:.6e} {EDGE:.6e} {period / 2 - EDGE:.6e} {period:.6e})",
+             "rref  refv  refs {100*res_scale}"]
+    alters, probes = [], []
+    for index in range(samples):
+        tag = f"s{index}"
+        lines += [pwl(f"vfb{tag}", f"fbv{tag}", edges + skews[index], True, period),
+                  pwl(f"vfbb{tag}", f"fbbv{tag}", edges + skews[index], False, period),
+                  f"rfb{tag}   fbv{tag}   fbs{tag}  {{100*res_scale}}",
+                  f"rfbb{tag}  fbbv{tag}  fbbs{tag} {{100*res_scale}}",
+                  f"xdref{tag} refs ref{tag} vdd 0 line_driver",
+                  f"xdfb{tag}  fbs{tag} fb{tag} vdd 0 line_driver",
+                  f"xdfbb{tag} fbbs{tag} fbb{tag} vdd 0 line_driver",
+                  f"xbb{tag}   ref{tag} fb{tag} fbb{tag} early{tag} vdd 0 bbpd",
+                  f"xlate{tag} early{tag} late{tag} vdd 0 line_driver",
+                  f"Cwe{tag}   early{tag} 0 {{1f*wire_scale*cap_scale}}",
+                  f"Nckfn{tag} vdd fb{tag}  0   0   nmos_lvt l=20n nfin=8",
+                  f"Nckfp{tag} 0   fb{tag}  vdd vdd pmos_lvt l=20n nfin=8",
+                  f"Nckbn{tag} vdd fbb{tag} 0   0   nmos_lvt l=20n nfin=8",
+                  f"Nckbp{tag} 0   fbb{tag} vdd vdd pmos_lvt l=20n nfin=8",
+                  f"Ndrn{tag}  vdd ref{tag} 0   0   nmos_lvt l=20n nfin=1",
+                  f"Ndrp{tag}  0   ref{tag} vdd vdd pmos_lvt l=20n nfin=1"]
+        alters += [f"alter @n.xbb{tag}.{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, draws[index])]
+        probes += [f"v(ref{tag})", f"v(fb{tag})", f"v(early{tag})"]
+    lines += ["", ".control", "set num_threads=1", "option method=trap", *alters,
+              f"tran 1p {end:.6e} 0 {SEARCH_STEP:.6e}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {wave} " + " ".join(probes),
+              "let reached = time[length(time) - 1]", "print reached", ".endc", ".end", ""]
+    return "\n".join(lines), end, probes
+
+
+def bisect_offsets(where, folder, seeds=SEEDS):
+    """Decision offset (s, fb minus ref at the pins) of the flop for each seed.
+
+    Each round is one short transient of the sample. It opens with one cycle
+    well to the early side and then tries SEARCH_POINTS skews inside the
+    sample's interval, which shrinks to the tries around its flip. The first
+    sample searches SEARCH_SPAN about zero and also gives the path difference
+    between source and pin skews. The others search SAMPLE_SPAN about the
+    first sample's flip. A flip outside its first interval raises. Samples run
+    one at a time, because in a shared transient every sample's edges would
+    set the time step of all.
+    """
+    folder = Path(folder)
+    names = devices(where["netlist"])
+    path, centre, offsets = None, 0.0, []
+    for seed in seeds:
+        draws = np.random.default_rng(seed).normal(0.0, SIGMA_VT, (1, len(names)))
+        span, rounds = (SEARCH_SPAN, SEARCH_ROUNDS) if path is None else (SAMPLE_SPAN, SAMPLE_ROUNDS)
+        first = (centre - span, centre + span)
+        low, high = first
+        for round_index in range(rounds):
+            shift = path or 0.0
+            sources = np.concatenate([[first[0] - span - shift], tries(low, high) - shift])[None, :]
+            name = f"seed{seed}_round{round_index}"
+            text, end, probes = parallel_deck(where, names, draws, sources, f"{name}.txt")
+            ngspice.run(text, folder, name, end_time=end, minutes=10)
+            time, signals = waves.read_wrdata(folder / f"{name}.txt", probes)
+            (folder / f"{name}.txt").unlink()
+            measured, bits = decisions_from(time, signals["v(refs0)"], signals["v(fbs0)"],
+                                            signals["v(earlys0)"], where["vdd"] / 2, SEARCH_PERIOD)
+            if measured.size != sources.shape[1]:
+                raise waves.WaveError(f"{name}: {measured.size} decisions for {sources.shape[1]} cycles")
+            if path is None:
+                # The first round placed its tries as source skews, so its
+                # interval moves with the path difference.
+                path = float(np.median(measured - sources[0]))
+                first = (first[0] + path, first[1] + path)
+                low, high = first
+            low, high = narrow(low, high, sources[0, 1:] + path, bits[1:])
+        if low == first[0] or high == first[1]:
+            raise OffsetError(f"sample {seed} does not flip within {span:.3g} s of {centre:.3g} s")
+        offsets.append(0.5 * (low + high))
+        centre = offsets[0]
     return np.array(offsets)

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from neetick import bbpd
 from neetick.bbpd import PERIOD, OffsetError, decisions_from, locate_flip, sweep_skews, three_sigma
 from neetick.waves import WaveError
 
@@ -135,3 +136,29 @@ def test_decisions_from_missing_fb_edge():
     fb[:] = 0.0
     with pytest.raises(WaveError):
         decisions_from(time, ref, fb, early, 0.35)
+
+
+# ---------------------------------------------------------------- bisection
+def test_narrow_keeps_the_tries_around_the_flip():
+    assert bbpd.narrow(0, 10, [2, 4, 6, 8], [1, 1, 0, 0]) == (4, 6)
+    assert bbpd.narrow(0, 10, [2, 4, 6, 8], [1, 1, 1, 1]) == (8, 10)
+    assert bbpd.narrow(0, 10, [2, 4, 6, 8], [0, 0, 0, 0]) == (0, 2)
+
+
+def test_narrow_widens_over_a_disagreeing_decision():
+    assert bbpd.narrow(0, 10, [2, 4, 6, 8], [1, 0, 1, 0]) == (2, 8)
+
+
+def test_narrow_rejects_a_reversed_flop():
+    with pytest.raises(bbpd.OffsetError):
+        bbpd.narrow(0, 10, [2, 4, 6, 8], [0, 0, 1, 1])
+
+
+@pytest.mark.parametrize("skews, decisions", [([2, 4], [1]), ([4, 2], [1, 0]), ([0, 4], [1, 0]), ([2, 4], [1, 2])])
+def test_narrow_bad_input(skews, decisions):
+    with pytest.raises(bbpd.OffsetError):
+        bbpd.narrow(0, 10, skews, decisions)
+
+
+def test_tries_split_evenly():
+    assert bbpd.tries(0, 10) == pytest.approx([2, 4, 6, 8])

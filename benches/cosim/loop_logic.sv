@@ -125,6 +125,23 @@ module loop_logic #(
         .lol       (lol)
     );
 
+    // ------------------------------------------------------------ lock hold count
+    // held rises once lock has been high at 64 successive reference edges, so
+    // the bench can stop its transient there.
+    logic [6:0] lock_edges;
+    logic       held;
+
+    always @(posedge reference or negedge reset_n) begin
+        if (!reset_n)
+            lock_edges <= '0;
+        else if (!lock)
+            lock_edges <= '0;
+        else if (lock_edges != 7'd64)
+            lock_edges <= lock_edges + 7'd1;
+    end
+
+    assign held = (lock_edges == 7'd64);
+
     // ------------------------------------------------------------ outputs
     // Every driven line passes an inverting line driver, so each leaves here
     // inverted. fine[2i+1] is not inverted because its block input is fpb(i).
@@ -146,7 +163,8 @@ module loop_logic #(
         out_vec[43]    = lol;
         out_vec[48:44] = u_ctrl.code;
         out_vec[49]    = u_ctrl.tracking;
-        out_vec[55:50] = '0;
+        out_vec[50]    = held;
+        out_vec[55:51] = '0;
     end
 
     // Bit by bit, because the port ranges ascend
