@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  Closed transistor loop at one corner
+# loop_full.py  Whole transistor loop at one corner, a longer study
 # ------------------------------------------------------------------------------
 import math
 import resource
