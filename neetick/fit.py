@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+# fit.py  Block runs that give the loop model its parameters
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+from neetick import dco, model, ngspice, waves
+
+REFERENCE_HZ  = 400e6
+RATIO         = 8
+TARGET_S      = 1 / REFERENCE_HZ / RATIO
+MAP_BANDS     = (0, 10, 20, 31)
+MAP_CODE      = 16
+BAND_CODES    = (0, 31, 16)
+BAND_TRIES    = 3
+# Each transfer event costs two DCO cycles, so six skews at eight phases is
+# what the bench's CPU budget allows: 2 ps for the slope near lock, 10 ps
+# where the PFD's slope falls toward 1, and 100 ps, the widest the transfer
+# run takes, for the large-signal gain.
+SKEWS_S       = tuple(s * 1e-12 for s in (-100, -10, -2, 2, 10, 100))
+PHASES        = 8
+
+# ph0 carries the loop's own load: the divider's clock buffer with the
+# clocked fins it drives, the out_buffer with the PHY input, and 25 um of wire.
+# The divider itself is left out of the DCO runs, because its switching
+# nearly doubles their cost, and its delay is taken in a deck of its own.
+# clk_s stands for the flops' clocked nodes. With 0.15 fF there the band
+# run's time step collapsed at tt_0p70v_25c under trap and under gear.
+PH0_LOAD = ["Nfit_ckan fit_clk_b ph0       0   0   nmos_lvt l=20n nfin=3",
+            "Nfit_ckap fit_clk_b ph0       vdd vdd pmos_lvt l=20n nfin=3",
+            "Nfit_ckbn fit_clk_i fit_clk_b 0   0   nmos_lvt l=20n nfin=4",
+            "Nfit_ckbp fit_clk_i fit_clk_b vdd vdd pmos_lvt l=20n nfin=4",
+            "Nfit_cksn fit_clk_s fit_clk_i 0   0   nmos_lvt l=20n nfin=10",
+            "Nfit_cksp fit_clk_s fit_clk_i vdd vdd pmos_lvt l=20n nfin=10",
+            "xfit_out  ph0 fit_clk_out vdd 0 out_buffer",
+            "cfit_phy  fit_clk_out 0 {20f*cap_scale}",
+            "cfit_wire ph0         0 {3.75f*wire_scale*cap_scale}",
+            *(f"cfit_{net:<7} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}" for net in ("clk_b", "clk_i")),
+            "cfit_clk_s fit_clk_s 0 {2f*cap_scale}"]
+
+# fb and fbb carry the flop, the PFD, the logic input and the dummies of the
+# top level, so the divider delay is the one the loop sees.
+FB_LOAD = ["xfit_flop   0 fb fbb fit_early vdd 0 bbpd",
+           "xfit_pfd    0 fb 0 fit_up fit_upb fit_dn fit_dnb vdd 0 pfd",
+           "xfit_logic  fb fit_fb_load vdd 0 line_driver",
+           "xfit_dummy0 fbb fit_fbb_dummy0 vdd 0 line_driver",
+           "xfit_dummy1 fbb fit_fbb_dummy1 vdd 0 line_driver",
+           "xfit_dummy2 fbb fit_fbb_dummy2 vdd 0 line_driver",
+           "cfit_fb     fb  0 {6f*wire_scale*cap_scale}",
+           "cfit_fbb    fbb 0 {6f*wire_scale*cap_scale}",
+           *(f"cfit_{net:<11} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}"
+             for net in ("early", "up", "upb", "dn", "dnb", "fb_load", "fbb_dummy0", "fbb_dummy1", "fbb_dummy2"))]
+
+# Clock of the divider deck, as in the divider testbench
+CLOCK_EDGE    = 40e-12
+CLOCK_OHMS    = 400
+RELEASE       = 0.3e-9
+DIVIDER_STEP  = 2e-12
+
+# The bbpd bench's systematic offsets. A sweep of the flop costs about 2.5 s
+# a reference cycle, more than the bench's budget leaves, so it is not rerun.
+FLOP_OFFSET_S = {"tt": -1.30e-12, "ss": -1.00e-12, "ff": -1.55e-12}
+
+
+class FitError(Exception):
+    """A block run whose result can't be fitted."""
+
+
+# ---------------------------------------------------------------- DCO
+def dco_run(where, points, folder, name, load=PH0_LOAD):
+    """Frequency of each (band, code) point from one DCO transient.
+
+    A trap run whose time step collapses is run again with gear, as the dco
+    bench does, and the name is added to dco.GEAR_RERUNS.
+    """
+    folder = Path(folder)
+    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}")
+    text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
+    try:
+        ngspice.run(text, folder, name, end_time=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        dco.GEAR_RERUNS.append(name)
+        ngspice.run(text.replace("method=trap", "method=gear"), folder, name, end_time=stop)
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
+    (folder / f"{name}.dat").unlink()
+    return dco.frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2)
+
+
+def check_periods(points, frequencies):
+    """Periods of the points; fails where a band's period does not fall as its code rises."""
+    periods = {point: 1 / f for point, f in zip(points, frequencies)}
+    for band in sorted({band for band, _ in points}):
+        row = sorted((code, periods[(b, code)]) for b, code in periods if b == band)
+        if any(later >= earlier for (_, earlier), (_, later) in zip(row, row[1:])):
+            raise FitError(f"band {band}: the period does not fall with the fine code ({row})")
+    return periods
+
+
+def divider_delay(ph0, fb):
+    """Mean delay from the ph0 rise before each fb rise.
+
+    ph0 holds the clock rises after the divider left reset, so fb must
+    first rise after exactly RATIO of them and then every RATIO rises, with
+    one steady delay shorter than the clock period.
+    """
+    if fb.size < 1:
+        raise FitError("fb never rises")
+    counts = [int(np.count_nonzero(ph0 <= fb[0]))]
+    counts += [int(np.count_nonzero((ph0 > first) & (ph0 <= second))) for first, second in zip(fb, fb[1:])]
+    if any(count != RATIO for count in counts):
+        raise FitError(f"fb rises after {counts} ph0 rises, not {RATIO}")
+    delays = []
+    for rise in fb:
+        before = ph0[ph0 < rise]
+        delays.append((rise - before[-1], before[-1] - before[-2]))
+    delays, periods = np.array(delays).T
+    if np.any(delays < 5e-12) or np.any(delays > 0.9 * periods) or np.ptp(delays) > 2e-12:
+        raise FitError(f"divider delays {delays * 1e12} ps are not one steady delay under a period")
+    return float(np.mean(delays))
+
+
+def divider_deck(where, period, stop):
+    lines = ["* model fit: divider delay with the loop's fb load", *ngspice.preamble(where), "",
+             "vdd   vdd     0 {vdd}",
+             f"vclk  clk_src 0 pulse({{vdd}} 0 {RELEASE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+             f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
+             f"rclk  clk_src clk {{{CLOCK_OHMS}*res_scale}}",
+             f"vrst  rst_src 0 pwl(0 {{vdd}} {RELEASE - 0.1e-9:.4e} {{vdd}} {RELEASE - 0.08e-9:.4e} 0)",
+             "xdrst rst_src rst_n vdd 0 line_driver",
+             "xdut  clk 0 vdd rst_n fb fbb vdd 0 divider",
+             *FB_LOAD,
+             "cwck  clk 0 {0.5f*wire_scale*cap_scale}", "",
+             ".options method=trap rshunt=1e9", "",
+             f".tran {DIVIDER_STEP / 5:.3e} {stop:.6e} 0 {DIVIDER_STEP:.3e}",
+             ".control", "set num_threads=1", "run",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "wrdata divider.dat v(clk) v(fb)",
+             "let reached = time[length(time) - 1]", "print reached",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def divider_fit(where, folder, period):
+    """Delay from clk to fb of the divider dividing by RATIO at the given clock period."""
+    folder = Path(folder)
+    stop = RELEASE + (2 * RATIO + 1.5) * period
+    ngspice.run(divider_deck(where, period, stop), folder, "divider", end_time=stop)
+    time, wave = waves.read_wrdata(folder / "divider.dat", ["v(clk)", "v(fb)"])
+    (folder / "divider.dat").unlink()
+    half = where["vdd"] / 2
+    clock = waves.crossings(time, wave["v(clk)"], half, "rise")
+    return divider_delay(clock[clock > RELEASE], waves.crossings(time, wave["v(fb)"], half, "rise"))
+
+
+def dco_fit(where, folder):
+    """Period points over every band, and the band and code for 3.2 GHz.
+
+    The ring's period is the product of a band term (the node capacitance)
+    and a code term (the stage resistance). Code 16 is taken at a few bands
+    with the dco bench's light ph0 load, and the band nearest 3.2 GHz is run
+    at codes 0, 31 and 16 with the loop's own load. Its staircase, scaled by
+    each band's code-16 period, fills in the other bands, and the whole map is
+    scaled by the load's effect at that band.
+    """
+    folder = Path(folder)
+    coarse = [(band, MAP_CODE) for band in MAP_BANDS]
+    frequencies = dco_run(where, coarse, folder, "fit_map", load=None)
+    middle = np.array([1 / f for f in frequencies])
+    if np.any(np.diff(middle) <= 0):
+        raise FitError(f"the code-16 period does not rise with band ({middle * 1e12} ps)")
+
+    band = nearest_band(middle)
+    for _ in range(BAND_TRIES):
+        points = [(band, code) for code in BAND_CODES]
+        frequencies = dco_run(where, points, folder, f"fit_band{band}")
+        fine = check_periods(points, frequencies)
+        codes = sorted(BAND_CODES)
+        row = np.array([fine[(band, code)] for code in codes])
+        code = float(np.interp(TARGET_S, row[::-1], np.array(codes)[::-1]))
+        inside = 2 <= code <= 29 and row[-1] <= TARGET_S <= row[0]
+        if inside or (band == 0 and row[-1] > TARGET_S) or (band == 31 and row[0] < TARGET_S):
+            loaded = fine[(band, MAP_CODE)] / np.interp(band, MAP_BANDS, middle)
+            periods = {}
+            for other, value in zip(MAP_BANDS, middle):
+                if other != band:
+                    periods |= {(other, c): value * loaded * fine[(band, c)] / fine[(band, MAP_CODE)] for c in codes}
+            periods |= fine
+            return periods, band, code
+        band = min(31, max(0, band + (1 if row[0] < TARGET_S else -1)))
+    raise FitError(f"no band puts 3.2 GHz between codes 2 and 29 (last band {band}, code {code:.2f})")
+
+
+def nearest_band(middle):
+    """Band whose interpolated code-16 period is nearest the target."""
+    bands = np.arange(32)
+    estimate = np.interp(bands, MAP_BANDS, middle)
+    return int(bands[np.argmin(np.abs(estimate - TARGET_S))])
+
+
+# ---------------------------------------------------------------- PFD and legs
+def worst_phase_curve(transfer):
+    """Skews and the shift curve of the phase whose slope about zero skew is steepest.
+
+    One whole phase is taken, so the curve stays one the ring can make. Fails
+    unless every phase moves fb earlier as the skew grows through zero and at
+    the two ends, and the chosen curve falls at every skew.
+    """
+    shifts = np.asarray(transfer.shift_s, dtype=float)
+    skews = np.asarray(transfer.skews_s, dtype=float)
+    if shifts.ndim != 2 or skews.ndim != 1 or shifts.shape[1] != skews.size or shifts.shape[0] < 1:
+        raise FitError(f"transfer shifts of shape {shifts.shape} for {skews.size} skews")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(skews))):
+        raise FitError("a transfer value is not finite")
+    if skews.size < 3 or not (skews[0] < 0 < skews[-1]) or np.any(np.diff(skews) <= 0):
+        raise FitError("the transfer skews must rise through zero, three or more of them")
+
+    below = int(np.nonzero(skews < 0)[0][-1])
+    above = int(np.nonzero(skews > 0)[0][0])
+    slopes = (shifts[:, above] - shifts[:, below]) / (skews[above] - skews[below])
+    if np.any(slopes >= 0) or np.any(shifts[:, 0] <= 0) or np.any(shifts[:, -1] >= 0):
+        raise FitError(f"fb does not move against the skew at every phase (slopes {slopes})")
+    worst = int(np.argmin(slopes))
+    curve = shifts[worst]
+    if np.any(np.diff(curve) >= 0):
+        raise FitError(f"the shift of phase {worst} does not fall at every skew ({curve * 1e12} ps)")
+    return skews, curve
+
+
+def transfer_fit(where, folder, band, code):
+    try:
+        from neetick import transfer
+    except ImportError as error:
+        raise FitError(f"the PFD transfer measurement is not available ({error})") from None
+    try:
+        measured = transfer.measure(where, Path(folder) / "transfer", band, code, list(SKEWS_S), phases=PHASES)
+    except transfer.TransferError as error:
+        raise FitError(f"PFD transfer: {error}") from None
+    skews, curve = worst_phase_curve(measured)
+    kp_up = measured.gain(float(skews[-1]))
+    kp_down = measured.gain(float(skews[0]))
+    for name, value in (("Kp up", kp_up), ("Kp down", kp_down)):
+        if not (math.isfinite(value) and 0 < value < 1):
+            raise FitError(f"{name} of {value!r} is not a gain between 0 and 1")
+    return skews, curve, kp_up, kp_down, measured
+
+
+# ---------------------------------------------------------------- all blocks
+def measure_blocks(where, folder):
+    """Parameters of the loop model from block runs at the corner in where."""
+    folder = Path(folder)
+    periods, band, code = dco_fit(where, folder / "dco")
+    delay = divider_fit(where, folder / "divider", TARGET_S)
+    skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
+    process = where.get("process") or where["name"][:2]
+    if process not in FLOP_OFFSET_S:
+        raise FitError(f"no flop offset for process {process!r}")
+    points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
+    return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
+                            transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),
+                            divider_delay_s=delay, flop_offset_s=FLOP_OFFSET_S[process], kp_up=kp_up,
+                            kp_down=kp_down)

@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------------
+# test_fit.py  Block fits on synthetic runs
+# ------------------------------------------------------------------------------
+import sys
+import types
+from dataclasses import dataclass
+
+import numpy as np
+import pytest
+
+from neetick import fit
+
+PERIOD = 312.5e-12
+DELAY  = 43e-12
+
+
+# ---------------------------------------------------------------- divider delay
+def edges(count=20, delay=DELAY, ratio=8, period=PERIOD):
+    ph0 = 1e-9 + np.arange(count) * period
+    fb = ph0[ratio - 1::ratio] + delay
+    return ph0, fb
+
+
+def test_divider_delay_is_read_from_the_ph0_rise_before_fb():
+    ph0, fb = edges()
+    assert fit.divider_delay(ph0, fb) == pytest.approx(DELAY)
+    assert fit.divider_delay(ph0, fb[:1]) == pytest.approx(DELAY)
+
+
+def test_divider_delay_does_not_depend_on_the_period():
+    ph0, fb = edges(delay=60e-12, period=400e-12)
+    assert fit.divider_delay(ph0, fb) == pytest.approx(60e-12)
+
+
+@pytest.mark.parametrize("ratio", [6, 7])
+def test_divider_delay_fails_at_the_wrong_ratio(ratio):
+    ph0, fb = edges(ratio=ratio)
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(ph0, fb)
+
+
+def test_divider_delay_fails_without_fb():
+    ph0, fb = edges()
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(ph0, fb[:0])
+
+
+def test_divider_delay_fails_on_a_missed_edge():
+    ph0, fb = edges()
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(ph0, fb[1:])
+
+
+def test_divider_delay_fails_on_a_wandering_delay():
+    ph0, fb = edges()
+    fb = fb + np.arange(fb.size) * 3e-12
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(ph0, fb)
+
+
+def test_divider_delay_fails_past_a_period():
+    ph0, fb = edges(delay=0.95 * PERIOD)
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(ph0, fb)
+
+
+# ---------------------------------------------------------------- DCO periods
+def test_periods_fall_with_code():
+    points = [(3, 0), (3, 16), (3, 31)]
+    periods = fit.check_periods(points, [3.0e9, 3.1e9, 3.2e9])
+    assert periods[(3, 31)] == pytest.approx(1 / 3.2e9)
+
+
+@pytest.mark.parametrize("frequencies", [[3.2e9, 3.1e9, 3.0e9], [3.0e9, 3.2e9, 3.1e9], [3.0e9, 3.0e9, 3.2e9]])
+def test_periods_that_do_not_fall_fail(frequencies):
+    with pytest.raises(fit.FitError):
+        fit.check_periods([(3, 0), (3, 16), (3, 31)], frequencies)
+
+
+# ---------------------------------------------------------------- transfer
+@dataclass
+class StandIn:
+    skews_s: np.ndarray
+    phases: int
+    shift_s: np.ndarray
+
+    def gain(self, skew_s):
+        column = int(np.argmin(np.abs(self.skews_s - skew_s)))
+        return float(np.max(-self.shift_s[:, column] / skew_s))
+
+    def slope(self, error_s):
+        return 0.0
+
+
+def stand_in(scales):
+    skews = np.array(fit.SKEWS_S)
+    shifts = np.array([-scale * 0.13 * skews for scale in scales])
+    return StandIn(skews, len(scales), shifts)
+
+
+def test_worst_phase_curve_takes_the_steepest_phase_in_both_orders():
+    for scales in ((1.0, 1.5, 0.8), (0.8, 1.5, 1.0)):
+        skews, curve = fit.worst_phase_curve(stand_in(scales))
+        assert curve == pytest.approx(-1.5 * 0.13 * skews)
+
+
+def test_worst_phase_curve_keeps_an_offset_at_zero_skew():
+    measured = stand_in((1.0, 1.0))
+    measured.shift_s = measured.shift_s + 1e-12
+    measured.shift_s[1] *= 1.2
+    _, curve = fit.worst_phase_curve(measured)
+    assert curve == pytest.approx(measured.shift_s[1])
+
+
+def test_worst_phase_curve_fails_on_a_reversed_sign():
+    measured = stand_in((1.0, 1.0))
+    measured.shift_s = -measured.shift_s
+    with pytest.raises(fit.FitError):
+        fit.worst_phase_curve(measured)
+
+
+@pytest.mark.parametrize("shape", [(0, 6), (2, 5), (6,)])
+def test_worst_phase_curve_fails_on_a_garbled_table(shape):
+    measured = stand_in((1.0,))
+    measured.shift_s = np.zeros(shape)
+    with pytest.raises(fit.FitError):
+        fit.worst_phase_curve(measured)
+
+
+def test_worst_phase_curve_fails_on_nan():
+    measured = stand_in((1.0, 1.0))
+    measured.shift_s[1, 3] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.worst_phase_curve(measured)
+
+
+def fake_transfer(monkeypatch, measured=None, error=None):
+    module = types.ModuleType("neetick.transfer")
+
+    class TransferError(Exception):
+        pass
+
+    def measure(where, folder, band, code, skews_s, phases=8):
+        if error:
+            raise TransferError(error)
+        return measured
+
+    module.TransferError = TransferError
+    module.measure = measure
+    monkeypatch.setitem(sys.modules, "neetick.transfer", module)
+
+
+def test_transfer_fit_gives_the_worst_curve_and_both_gains(monkeypatch, tmp_path):
+    fake_transfer(monkeypatch, stand_in((1.0, 1.2)))
+    skews, curve, kp_up, kp_down, _ = fit.transfer_fit({}, tmp_path, 11, 10)
+    assert curve == pytest.approx(-1.2 * 0.13 * skews)
+    assert kp_up == pytest.approx(0.156)
+    assert kp_down == pytest.approx(0.156)
+
+
+def test_transfer_fit_fails_when_the_run_fails(monkeypatch, tmp_path):
+    fake_transfer(monkeypatch, error="ngspice failed")
+    with pytest.raises(fit.FitError):
+        fit.transfer_fit({}, tmp_path, 11, 10)
+
+
+def test_transfer_fit_fails_on_a_gain_over_one(monkeypatch, tmp_path):
+    fake_transfer(monkeypatch, stand_in((9.0,)))
+    with pytest.raises(fit.FitError):
+        fit.transfer_fit({}, tmp_path, 11, 10)
+
+
+# ---------------------------------------------------------------- DCO map
+def ring_period(band, code, loaded=1.0):
+    """A ring whose period is a band term times a code term."""
+    return 220e-12 * (1 + 0.04 * band) * (1 - 0.06 * code / 31) * loaded
+
+
+def fake_dco(monkeypatch, loaded=1.003):
+    runs = []
+
+    def dco_run(where, points, folder, name, load=fit.PH0_LOAD):
+        runs.append(name)
+        scale = loaded if load is fit.PH0_LOAD else 1.0
+        return [1 / ring_period(band, code, scale) for band, code in points]
+
+    monkeypatch.setattr(fit, "dco_run", dco_run)
+    return runs
+
+
+def test_dco_fit_finds_the_band_and_code_for_3p2_ghz(monkeypatch, tmp_path):
+    runs = fake_dco(monkeypatch)
+    periods, band, code = fit.dco_fit({}, tmp_path)
+    assert ring_period(band, code, 1.003) == pytest.approx(fit.TARGET_S, rel=2e-3)
+    assert 2 <= code <= 29
+    assert runs == ["fit_map", f"fit_band{band}"]
+
+
+def test_dco_map_carries_the_loop_load_to_every_band(monkeypatch, tmp_path):
+    fake_dco(monkeypatch, loaded=1.01)
+    periods, band, _ = fit.dco_fit({}, tmp_path)
+    for (other, code), period in periods.items():
+        assert period == pytest.approx(ring_period(other, code, 1.01), rel=1e-3)
+
+
+def test_nearest_band_in_both_orders_of_distance():
+    middle = np.array([ring_period(b, 16) for b in fit.MAP_BANDS])
+    found = fit.nearest_band(middle)
+    estimate = np.interp(np.arange(32), fit.MAP_BANDS, middle)
+    assert abs(estimate[found] - fit.TARGET_S) <= min(abs(estimate[found - 1] - fit.TARGET_S),
+                                                      abs(estimate[found + 1] - fit.TARGET_S))
+
+
+def test_dco_fit_fails_when_band_order_is_reversed(monkeypatch, tmp_path):
+    def dco_run(where, points, folder, name, load=fit.PH0_LOAD):
+        return [1 / ring_period(31 - band, code) for band, code in points]
+
+    monkeypatch.setattr(fit, "dco_run", dco_run)
+    with pytest.raises(fit.FitError):
+        fit.dco_fit({}, tmp_path)
