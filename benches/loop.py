@@ -23,7 +23,7 @@ RATIO           = 8
 TARGET_HZ       = REFERENCE_HZ * RATIO
 DIVIDE_SELECT   = 2                 # divide by 8
 METHOD          = "trap"
-SETTLING_STEP   = 3e-12             # maximum step of the fits and the settling run
+SETTLING_STEP   = 5e-12             # maximum step of the fits and the settling run
 TRANSISTOR_STEP = 3e-12             # maximum step of the transistor run
 JUDGED_CYCLES   = 64
 TRACK_SHIFT     = 5                 # Ki = 2^-5 in TRACK
@@ -41,7 +41,7 @@ SETTLING_LIMIT  = 700e-9            # settling run: end time if held never rises
 START_EDGES     = 2                 # transistor run: ref edges before run rises
 STEP_AFTER      = 4                 # cycles after run to the first reference step
 STEP_SPACING    = 12                # cycles between the two steps
-STEP_SIZE       = 150e-12           # reference delay of each step (s)
+STEP_SIZE       = 150e-12           # reference phase step (s), positive is an earlier edge
 AFTER_SECOND    = 12                # cycles judged after the second step
 
 OUTPUT_LINES    = 42
@@ -371,7 +371,7 @@ def reference_edges():
     count = START_EDGES + STEP_AFTER + STEP_SPACING + AFTER_SECOND + 2
     edges = 1.2e-9 + np.arange(count) * PERIOD
     first = START_EDGES + STEP_AFTER
-    edges[first:first + STEP_SPACING] += STEP_SIZE
+    edges[first:first + STEP_SPACING] -= STEP_SIZE
     return edges, first, first + STEP_SPACING
 
 
@@ -452,8 +452,8 @@ def transistor_judge(folder, vdd, probes):
     base = START_EDGES + 1
     up_step = errors[first - base:second - base]
     down_step = errors[second - base:second - base + AFTER_SECOND]
-    lock.check_correction(up_step, -STEP_SIZE)
-    lock.check_correction(down_step, +STEP_SIZE)
+    lock.check_correction(up_step, +STEP_SIZE)
+    lock.check_correction(down_step, -STEP_SIZE)
 
     start, stop = reference[START_EDGES + 1], reference[-1]
     inside = (time >= start) & (time <= stop)
@@ -473,11 +473,11 @@ def comparison(where, folder, steps, before):
 
     parameters = fit.measure_blocks(where, folder / "blocks")
     worst, fitted, modelled = 0.0, [], []
-    for trajectory, start, jump in zip(steps, before, (-STEP_SIZE, +STEP_SIZE)):
+    for trajectory, start, jump in zip(steps, before, (+STEP_SIZE, -STEP_SIZE)):
         decay, drift = agreement.fit_decay(trajectory)
-        # The model takes the reference step, which moves the error the other way.
-        response = model.step_response(parameters, {0: -jump}, len(trajectory), drift, start_error_s=start)
-        response = np.asarray(response, dtype=float)[-len(trajectory):]
+        # The model starts from the error of the cycle before the step.
+        response = model.step_response(parameters, {1: jump}, len(trajectory) + 1, drift, start_error_s=start)
+        response = np.asarray(response, dtype=float)[1:]
         worst = max(worst, agreement.model_error_pct(trajectory, response, jump))
         fitted.append(decay)
         modelled.append(agreement.fit_decay(response)[0])

@@ -254,7 +254,7 @@ SEARCH_POINTS = 4           # skews tried in each round
 SEARCH_ROUNDS = 3           # first sample
 SAMPLE_ROUNDS = 2           # other samples, 0.12 ps at the end
 SEARCH_PERIOD = PERIOD      # 1.25 ns moved the flip by 0.25 ps
-SEARCH_STEP   = 3e-12       # s, maximum step of the search decks; 5 ps collapses at a ref edge
+SEARCH_STEP   = MAX_STEP    # 3 ps collapsed at a ref edge
 
 
 def narrow(low, high, skews, decisions):
