@@ -23,7 +23,7 @@ RATIO           = 8
 TARGET_HZ       = REFERENCE_HZ * RATIO
 DIVIDE_SELECT   = 2                 # divide by 8
 METHOD          = "trap"
-SETTLING_STEP   = 5e-12             # maximum step of the fits and the settling run
+SETTLING_STEP   = 3e-12             # maximum step of the fits and the settling run
 TRANSISTOR_STEP = 3e-12             # maximum step of the transistor run
 JUDGED_CYCLES   = 64
 TRACK_SHIFT     = 5                 # Ki = 2^-5 in TRACK
@@ -133,7 +133,7 @@ def replaced(line, old, new):
 
 
 # ---------------------------------------------------------------- fits
-FIT_ON  = {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
+UP_ON  = {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
 REST    = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
 DN_ON   = {"up": 0, "upb": 1, "dn": 1, "dnb": 0}
 
@@ -210,7 +210,7 @@ def period_fit(where, folder):
 
     for _ in range(3):
         points = [(band, FIT_CODES[0]), (band, FIT_CODES[1]), (band, LEG_CODE), (band, LEG_CODE)]
-        text, holds, stop = fit_deck(where, points, [REST, REST, FIT_ON, DN_ON], False)
+        text, holds, stop = fit_deck(where, points, [REST, REST, UP_ON, DN_ON], False)
         ngspice.run(text, folder, f"fit_band{band}", end_time=stop, minutes=10)
         names = ["v(ph0)", "v(fb)", "v(fbb)", *(f"v{name}#branch" for name in CHARGED)]
         time, signal = waves.read_wrdata(folder / "fit.txt", names)

@@ -250,9 +250,9 @@ def offset_samples(where, folder, seeds=SEEDS):
 # ---------------------------------------------------------------- bisection
 SEARCH_SPAN   = 4.0e-12     # s, half the first sample's first interval
 SAMPLE_SPAN   = 1.5e-12     # s, half the first interval of the other samples, about 5 sigma
-SEARCH_POINTS = 4           # skews tried in each round
-SEARCH_ROUNDS = 3           # first sample
-SAMPLE_ROUNDS = 2           # other samples, 0.12 ps at the end
+SEARCH_POINTS = 4           # skews tried in each round of the first sample
+SEARCH_ROUNDS = 3           # 0.13 ps at the end
+SAMPLE_POINTS = 9           # skews tried by each other sample in one round, 0.3 ps apart
 SEARCH_PERIOD = PERIOD      # 1.25 ns moved the flip by 0.25 ps
 SEARCH_STEP   = MAX_STEP    # 3 ps collapsed at a ref edge
 
@@ -284,7 +284,7 @@ def narrow(low, high, skews, decisions):
     return float(new_low), float(new_high)
 
 
-def tries(low, high, count=SEARCH_POINTS):
+def tries(low, high, count):
     """count skews that split (low, high) evenly."""
     return low + (high - low) * np.arange(1, count + 1) / (count + 1)
 
@@ -333,12 +333,12 @@ def bisect_offsets(where, folder, seeds=SEEDS):
     """Decision offset (s, fb minus ref at the pins) of the flop for each seed.
 
     Each round is one short transient of the sample. It opens with one cycle
-    well to the early side and then tries SEARCH_POINTS skews inside the
+    well to the early side and then tries evenly spaced skews inside the
     sample's interval, which shrinks to the tries around its flip. The first
-    sample searches SEARCH_SPAN about zero and also gives the path difference
-    between source and pin skews. The others search SAMPLE_SPAN about the
-    first sample's flip. A flip outside its first interval raises. Samples run
-    one at a time, because in a shared transient every sample's edges would
+    sample searches SEARCH_SPAN about zero in SEARCH_ROUNDS rounds and also
+    gives the path difference between source and pin skews. The others try
+    SAMPLE_POINTS skews within SAMPLE_SPAN of the first sample's flip. A flip
+    outside its first interval raises. Samples run one at a time, because in a shared transient every sample's edges would
     set the time step of all.
     """
     folder = Path(folder)
@@ -346,12 +346,15 @@ def bisect_offsets(where, folder, seeds=SEEDS):
     path, centre, offsets = None, 0.0, []
     for seed in seeds:
         draws = np.random.default_rng(seed).normal(0.0, SIGMA_VT, (1, len(names)))
-        span, rounds = (SEARCH_SPAN, SEARCH_ROUNDS) if path is None else (SAMPLE_SPAN, SAMPLE_ROUNDS)
+        if path is None:
+            span, rounds, points = SEARCH_SPAN, SEARCH_ROUNDS, SEARCH_POINTS
+        else:
+            span, rounds, points = SAMPLE_SPAN, 1, SAMPLE_POINTS
         first = (centre - span, centre + span)
         low, high = first
         for round_index in range(rounds):
             shift = path or 0.0
-            sources = np.concatenate([[first[0] - span - shift], tries(low, high) - shift])[None, :]
+            sources = np.concatenate([[first[0] - span - shift], tries(low, high, points) - shift])[None, :]
             name = f"seed{seed}_round{round_index}"
             text, end, probes = parallel_deck(where, names, draws, sources, f"{name}.txt")
             ngspice.run(text, folder, name, end_time=end, minutes=10)

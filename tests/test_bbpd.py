@@ -161,4 +161,4 @@ def test_narrow_bad_input(skews, decisions):
 
 
 def test_tries_split_evenly():
-    assert bbpd.tries(0, 10) == pytest.approx([2, 4, 6, 8])
+    assert bbpd.tries(0, 10, 4) == pytest.approx([2, 4, 6, 8])

@@ -1,51 +1,79 @@
-# Closed loop on transistors
+# Closed loop
 
 ## 1. Design
 
-The loop bench (benches/loop.py, signoff bench loop) closes the whole PLL at 3.2 GHz with every analog block as transistors and the logic in d_cosim. It runs at each corner in the following order.
+The loop bench (benches/loop.py, signoff bench loop) judges the closed loop at 3.2 GHz at every corner with two runs, because a whole transistor loop took 36 to 41 CPU minutes a corner. The settling run closes the loop around the real logic with a behavioural DCO and divider fitted at the corner, and gives the lock and static phase error. The transistor run has every block on transistors, starts in lock, and gives the power and the response to two reference phase steps. The bench then compares that response with the loop model. Every figure names the run that made it, on stderr and in section 6.
 
-1. The transistor DCO is measured at code 16 in bands 0, 8, 16, 24 and 31. The band nearest 3.2 GHz is taken, and codes 8 and 24 of that band give the fractional code for 3.2 GHz and the gain per code.
-2. The flop's offset is measured on 30 seeded mismatch samples (delvtrand of 10 mV σ on every device, neetick/bbpd.py), and |mean| + 3σ is kept.
-3. The logic wrapper is compiled with PRESET set to that band and to the code for 3.2 GHz less half a code, a start in TRACK, and GAIN's last gear at 2^-5. The wrapper writes these registers during RESET as a host would.
-4. One transient of 423 ns runs the top level circuits/neetick.sp with its 48 line drivers, a 400 MHz reference with 50 ps edges behind 50 Ω, and 20 fF on clk_out for the PHY's clock input.
+The bench runs the parts below in order at each corner. All of them are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is kept between corners or runs.
 
-run, div_rst_n and pfd_en rise together on the 18th reference edge after rst_n, so the DCO and divider start on one edge and the run begins with their start-up phase error. The bench then judges the last 64 reference cycles. The figures are listed below.
+| Part | Simulates | Gives |
+|---|---|---|
+| fits | transistor DCO with its ph0 load, divider with the fb and fbb loads of the top level | period against band and code, leg gains, divider delays and edge times, line loads |
+| flop offset | transistor flop, 30 seeded samples of 10 mV σ | \|mean\| + 3σ of the decision offset |
+| settling run | transistor ref_buffer, PFD, flop and line drivers, logic in d_cosim, phase model | lock_error_ps, static_error_ps, code_residual_pct, settled code |
+| transistor run | circuits/neetick.sp with out_buffer and the PHY load | power_mw, phase trajectory, fb count, pin skew and edge times |
+| comparison | loop model with blocks fitted by neetick/fit.py | model_error_pct, decay_fitted, decay_model |
+
+## 2. Fits
+
+The first fit transient steps the transistor DCO through code 16 of bands 0, 16 and 31 with the ring, divider, out_buffer and ph0 wire of the top level. The band nearest 3.2 GHz in period is taken. The second transient runs codes 8 and 24 of that band, then code 16 with the UP leg held on and with the DN leg held off, on the top level with its line drivers removed and the PFD's outputs parked, so the divider sees the flop, PFD and logic loads on fb and fbb. If the code for 3.2 GHz falls outside 4 to 27, the band steps once and the second transient is run again, three times at most.
+
+The divider's delays and edge times are medians over the fb edges of the second transient. The loads of the up, upb, dn, dnb, fn and fpb lines are the charge each draws through its 1 kΩ source at its step, divided by the supply, and the band lines take the charge of b4 at the first band change. The settling run places these loads on the lines in place of the DCO and divider inputs.
+
+The fits and the settling run both use trap with a 5 ps maximum step and reltol 1e-3. A collapsed step stops the bench, because no fit falls back to another method or step (doc/failures/loop-settling-time-step.md).
+
+## 3. Settling run
+
+The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is a 400 MHz pulse with 50 ps edges behind 50 Ω. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's last gear at 2^-5 and divide by 8. It writes the registers during RESET as a host would.
+
+The wrapper also drives held, which rises once lock has been high at 64 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). The last 64 reference edges are judged. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|
-| lock_error_ps | largest \|fb − ref\| at half supply at the flop's inputs, over the last 64 cycles, if lock was high at every one of their edges, otherwise nan |
+| lock_error_ps | largest \|fb − ref\| at half supply at the flop's inputs over the judged cycles, nan unless lock was high at every one |
 | static_error_ps | \|mean fb − ref\| over the same cycles plus the flop's \|mean\| + 3σ offset, under the same condition |
-| code_residual_pct | distance of the mean fine code in use from the code for 3.2 GHz, as a share of the half-code preset offset |
-| power_mw | supply power of every analog block and line driver over the same cycles |
-| cpu_minutes | CPU time of the whole bench, simulations included |
+| code_residual_pct | distance of the mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset |
+| settled_code | mean fine code over the judged cycles, which the transistor run starts from |
 
-The half-code offset and the fast last gear make the integral path do visible work within the run. A reversed flop or accumulator sign drives the code away from the measured code, so code_residual_pct reads over 100, and the project row loop_code_settles holds it at 50 or less.
+A reversed flop or accumulator sign drives the code away from the fitted code, so code_residual_pct reads over 100, and the project row loop_code_settles holds it at 50 or less.
 
-## 2. Simulation cost
+The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and four skews inside the sample's interval, and the interval shrinks to the two skews around the flip (doc/failures/loop-flop-shared-transient.md).
 
-The transistor loop holds 681 transistors, counted below.
+## 4. Transistor run
 
-| Block | Instances | Transistors each | Transistors |
-|---|---:|---:|---:|
-| dco_stage | 3 | 76 | 228 |
-| cap_bank | 3 | 42 | 126 |
-| dco dummy loads | 2 | 2 | 4 |
-| divider | 1 | 92 | 92 |
-| pfd | 1 | 86 | 86 |
-| bbpd | 1 | 39 | 39 |
-| ref_buffer | 1 | 4 | 4 |
-| out_buffer | 1 | 6 | 6 |
-| line_driver | 48 | 2 | 96 |
+The transistor run simulates circuits/neetick.sp with every block on transistors and 20 fF on clk_out for the PHY's clock input, with trap, a 3 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the run starts in lock after two cycles. Over the 30 cycles of the run the integral path at 2^-12 a cycle could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with 20 ps edges.
 
-The transient uses trapezoidal integration with a 3 ps maximum step and ngspice's default reltol of 1e-3. With a 10 ps step the time step collapsed in the first 100 ps, and with gear and a 6 ps step it collapsed at 53.8 ns. In the first loop run (bench loop, tt_0p70v_25c, before the fb fix of section 3) the 378 ns transient took 1690 s, which is 4.47 s of CPU a nanosecond, over 128,303 time points and 445,446 Newton iterations. Device evaluation took 89% of it. The 49 ns before run rises cost about 2.9 s a nanosecond and the running loop about 4.7. The flop's 30 samples add about 8 minutes and the DCO fit under a minute, so the bench took 36.7 CPU minutes.
+Four cycles after run rises, the reference source moves its edges 150 ps earlier, and twelve cycles later back. The step is made in the bench's own source, never inside the IP. The run stops 12 cycles after the second step. The bench fails unless every check below holds.
 
-That is over the 20 minutes a corner at which the plan puts the specification's two-run scheme in place of the whole transistor loop. The two-run scheme is not built yet and stands on the pending list. The behavioural loop that its settling run needs now locks (doc/behavioural.md).
+| Check | Condition |
+|---|---|
+| count | every fb period holds exactly 8 rising ph0 edges |
+| correction | after each step the error starts on the side of the step by at least half of it, and each of the next three cycles brings it closer to zero without crossing |
+| pins | the fb − fbb skew (fbb falling minus fb rising) and the 20 to 80% times of fb rising and fbb falling at the flop's inputs lie within 1 ps of the settling run's |
 
-## 3. Runs
+power_mw is the supply power of every block and line driver from the first fb edge to the end of the run.
 
-The first run at tt_0p70v_25c held lock but settled 12.9 ps late on average, with lock_error_ps of 15.005 and static_error_ps of 14.99, and the code hardly moved (code_residual_pct 90). A 110 ns rerun with the flop's inputs saved showed fbb leading fb by 19 ps, which moved the flop's threshold (doc/failures/loop-fb-fbb-skew.md). After the divider's output stage was strengthened and fbb got matching dummy loads, a 110 ns rerun showed 0.7 ps of skew and every decision late while fb was late, and the code rose as it should.
+## 5. Comparison with the model
 
-The runs of the loop bench in whole `signoff run`s of clean clones are listed below, with the figures it printed. Commit d8a695a fitted the DCO with the dco bench's inverter load on ph0, and commit ea46bc0 with the loop's own ph0 load (the divider and out_buffer inputs, the PHY load and 25 µm of wire).
+For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The model's parameters come from neetick.fit.measure_blocks at the same corner, and neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. model_error_pct is the larger of the two steps' neetick.agreement.model_error_pct. decay_fitted and decay_model are the larger of the two steps' fitted a on the transistor and on the model trajectories.
+
+## 6. Results
+
+The results of the loop bench are listed below, with the run that made each figure. They come from `signoff sim signoff/neetick.toml loop` runs of the schematic (ngspice 45, ASAP7 predictive models, pre-layout), at the commit given.
+
+RESULTS_TABLE
+
+## 7. CPU time
+
+The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
+
+CPU_TABLE
+
+## 8. Whole transistor loop
+
+`make loop-full CORNER=NAME` runs the first cut's whole transistor loop (benches/loop_full.py) through the loop bench's signoff entry. It fits the DCO, measures the flop on 30 samples by a sweep, and runs one transient of 423 ns with the logic in d_cosim, judging the last 64 cycles. It takes 36 to 41 CPU minutes a corner, so it is a longer study and is not part of sign-off.
+
+Its runs in whole `signoff run`s of clean clones, when it was still the loop bench, are listed below. Commit d8a695a fitted the DCO with the dco bench's inverter load on ph0, and commit ea46bc0 with the loop's own ph0 load (the divider and out_buffer inputs, the PHY load and 25 µm of wire).
 
 | Commit | Corner | Lock held | lock_error_ps | static_error_ps | Mean error (ps) | Code for 3.2 GHz, fit | Mean code | code_residual_pct | power_mw | cpu_minutes |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -56,9 +84,10 @@ The runs of the loop bench in whole `signoff run`s of clean clones are listed be
 | ea46bc0 | ss_0p665v_125c | yes | 7.65 | 7.26 | −4.84 | 18.12 | 18.16 | 7.2 | 0.957 | 35.5 |
 | ea46bc0 | ff_0p735v_m40c | no run | | | | | | | | |
 
-At d8a695a the fitted code was about two codes low at tt and three at ss, because the fit's ph0 load lacked the 25 µm of wire that the loop carries, which slows the ring by about 0.35%. The loop needed most of its run to pull the code up, and lock was not high through the last 64 cycles. At ff_0p735v_m40c the flop's second offset sample stopped on a collapsed time step at d8a695a, and at ea46bc0 the DCO fit with the divider on ph0 stopped the same way, so the loop did not run at that corner. Both stand on the pending list until the corners are closed.
+At d8a695a the fitted code was about two codes low at tt and three at ss, because the fit's ph0 load lacked the 25 µm of wire that the loop carries. At ff_0p735v_m40c the flop's second offset sample stopped on a collapsed time step at d8a695a, and at ea46bc0 the DCO fit with the divider on ph0 stopped the same way, so the loop did not run at that corner. The first run at tt had settled 12.9 ps late, because fbb led fb by 19 ps at the flop (doc/failures/loop-fb-fbb-skew.md). The whole loop was not run again after it moved to loop-full.
 
+The transistor loop holds 681 transistors. In the first loop run at tt the 378 ns transient took 1690 s, 4.47 s of CPU a nanosecond over 128,303 time points, and device evaluation took 89% of it.
 
-## 4. Behavioural loop and swaps
+## 9. Behavioural loop and swaps
 
-The loop was also closed on behavioural DCO, divider, PFD and flop models with the same logic (benches/loop_behavioural.sp, `make behavioural`). It locks at typical, and swapping in the transistor PFD and then the transistor flop kept lock (doc/behavioural.md, section 6). The transistor divider and DCO were not swapped in one at a time. The whole transistor loop above was run directly instead.
+The loop was also closed on behavioural DCO, divider, PFD and flop models with the same logic (benches/loop_behavioural.sp, `make behavioural`). It locks at typical, and swapping in the transistor PFD and then the transistor flop kept lock (doc/behavioural.md, section 7).

@@ -1,0 +1,9 @@
+# Settling run and fits stopped on a collapsed time step
+
+## Cause
+
+The settling run took 1.66 CPU seconds a nanosecond at typical with a 3 ps maximum step (40,720 time points in 120 ns), which puts the whole run near 10 minutes against the 5 in the budget. Device evaluation of the reference buffer, PFD, flop and 42 line drivers took 86% of it. A larger step stopped with "Timestep too small" within the first 100 ps at 8, 10 and 20 ps, with trap, with trap damped by xmu = 0.4, and with a 50 ps d_cosim delay. The fit decks stopped the same way at 6 ps (on ph0, at a band change) and at 20 ps (on the reference buffer).
+
+## Fix
+
+The fits and the settling run share trap with a 5 ps maximum step and a 1 ps first step, which both pass at typical. That cost 1.1 CPU seconds a nanosecond in the first 30 ns of the settling run. No fit falls back to another method or step, so a collapse at another corner stops the bench.
