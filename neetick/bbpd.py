@@ -338,8 +338,8 @@ def bisect_offsets(where, folder, seeds=SEEDS):
     sample searches SEARCH_SPAN about zero in SEARCH_ROUNDS rounds and also
     gives the path difference between source and pin skews. The others try
     SAMPLE_POINTS skews within SAMPLE_SPAN of the first sample's flip. A flip
-    outside its first interval raises. Samples run one at a time, because in a shared transient every sample's edges would
-    set the time step of all.
+    outside its first interval raises. Samples run one at a time, because in a
+    shared transient every sample's edges would set the time step of all.
     """
     folder = Path(folder)
     names = devices(where["netlist"])

@@ -20,7 +20,7 @@ The first fit transient steps the transistor DCO through code 16 of bands 0, 16 
 
 The divider's delays and edge times are medians over the fb edges of the second transient. The loads of the up, upb, dn, dnb, fn and fpb lines are the charge each draws through its 1 kΩ source at its step, divided by the supply, and the band lines take the charge of b4 at the first band change. The settling run places these loads on the lines in place of the DCO and divider inputs.
 
-The fits and the settling run both use trap with a 5 ps maximum step and reltol 1e-3. A collapsed step stops the bench, because no fit falls back to another method or step (doc/failures/loop-settling-time-step.md).
+The fits and the settling run both use trap with a 3 ps maximum step and reltol 1e-3. A collapsed step stops the bench, because no fit falls back to another method or step (doc/failures/loop-settling-time-step.md).
 
 ## 3. Settling run
 
@@ -37,7 +37,7 @@ The wrapper also drives held, which rises once lock has been high at 64 successi
 
 A reversed flop or accumulator sign drives the code away from the fitted code, so code_residual_pct reads over 100, and the project row loop_code_settles holds it at 50 or less.
 
-The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and four skews inside the sample's interval, and the interval shrinks to the two skews around the flip (doc/failures/loop-flop-shared-transient.md).
+The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and a few skews inside the sample's interval, which shrinks to the two skews around the flip. The first sample searches ±4 ps in three rounds of four skews, and the others search ±1.5 ps about its flip in one round of nine (doc/failures/loop-flop-shared-transient.md).
 
 ## 4. Transistor run
 

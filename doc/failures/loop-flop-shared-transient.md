@@ -6,4 +6,4 @@ The 30 mismatch samples of the flop were first put in one deck, each with its ow
 
 ## Fix
 
-Each sample runs alone at the 2.5 ns period with a 2 ps maximum step, in rounds of one early lead-in cycle and four tries. The first sample searches ±4 ps in three rounds and gives the path difference between the source and pin skews. The other 29 search ±1.5 ps about its flip in two rounds, which ends on an interval of 0.12 ps. At 3 ps the second sample's second round stopped on refs, so the step stays at 2 ps.
+Each sample runs alone at the 2.5 ns period with a 2 ps maximum step. The first sample searches ±4 ps in three rounds of one early lead-in cycle and four tries, which ends on an interval of 0.13 ps and gives the path difference between the source and pin skews. The other 29 try nine skews 0.3 ps apart within ±1.5 ps of its flip in one round. At 3 ps the second sample's second round stopped on refs, so the step stays at 2 ps. The search with two rounds for every sample took 8.25 CPU minutes at typical and gave |mean| + 3σ = 2.11 ps, against 2.13 ps from the sweep of the first loop bench.

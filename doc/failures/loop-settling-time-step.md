@@ -6,4 +6,4 @@ The settling run took 1.66 CPU seconds a nanosecond at typical with a 3 ps maxim
 
 ## Fix
 
-The fits and the settling run share trap with a 5 ps maximum step and a 1 ps first step, which both pass at typical. That cost 1.1 CPU seconds a nanosecond in the first 30 ns of the settling run. No fit falls back to another method or step, so a collapse at another corner stops the bench.
+A 5 ps step passed both fits and the first 30 ns of the settling run at typical, at 1.1 CPU seconds a nanosecond, but the whole settling run then stopped at 53.8 ns, just after run rose. The fits and the settling run therefore share trap with a 3 ps maximum step, as the transistor run does, and the settling run costs about 10 CPU minutes. No fit falls back to another method or step, so a collapse at another corner stops the bench.
