@@ -254,7 +254,7 @@ SEARCH_POINTS = 4           # skews tried in each round of the first sample
 SEARCH_ROUNDS = 3           # 0.13 ps at the end
 SAMPLE_POINTS = 9           # skews tried by each other sample in one round, 0.3 ps apart
 SEARCH_PERIOD = PERIOD      # 1.25 ns moved the flip by 0.25 ps
-SEARCH_STEP   = MAX_STEP    # 3 ps, or a first step of 1 ps at ff, collapsed at a ref edge
+SEARCH_STEP   = MAX_STEP    # trap collapsed at a ref edge at 3 ps, and at ff at 2 ps
 
 
 def narrow(low, high, skews, decisions):
@@ -321,8 +321,8 @@ def parallel_deck(where, names, draws, skews, wave):
                   f"Ndrp{tag}  0   ref{tag} vdd vdd pmos_lvt l=20n nfin=1"]
         alters += [f"alter @n.xbb{tag}.{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, draws[index])]
         probes += [f"v(ref{tag})", f"v(fb{tag})", f"v(early{tag})"]
-    lines += ["", ".control", "set num_threads=1", "option method=trap", *alters,
-              f"tran 0.1p {end:.6e} 0 {SEARCH_STEP:.6e}",
+    lines += ["", ".control", "set num_threads=1", "option method=gear", *alters,
+              f"tran 1p {end:.6e} 0 {SEARCH_STEP:.6e}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {wave} " + " ".join(probes),
               "let reached = time[length(time) - 1]", "print reached", ".endc", ".end", ""]
