@@ -344,7 +344,8 @@ def settling_judge(folder, vdd, fit, preset_code, flop_offset):
     pins = lock.pin_figures(time, signal["v(fb)"], signal["v(xtop.fbb)"], vdd, started[-JUDGED_CYCLES])
     figures = {
         "lock_error_ps": lock.lock_error(errors) * 1e12 if held else math.nan,
-        "static_error_ps": lock.static_error(errors, flop_offset) * 1e12 if held else math.nan,
+        "static_error_ps": (lock.static_error(errors, flop_offset) * 1e12
+                            if held and math.isfinite(flop_offset) else math.nan),
         "mean_error_ps": float(np.mean(errors)) * 1e12,
         "code_residual_pct": lock.code_residual(codes, fit["code"], preset_code),
         "settled_code": float(np.mean(codes)),
@@ -504,10 +505,17 @@ def main():
     say(f"fit: band {fit['band']}, code {fit['code']:.3f} for {TARGET_HZ / 1e9:g} GHz, "
         f"kup {fit['kup']:.4f}, kdn {fit['kdn']:.4f}, fb delay {fit['pins']['fb_delay'] * 1e12:.2f} ps")
 
+    # A failed search leaves static_error_ps without a figure, and the bench
+    # still runs on so that the other figures of the corner are printed.
     stage("flop offset")
-    offsets = bbpd.bisect_offsets(where, folder / "flop")
-    flop_offset = bbpd.three_sigma(offsets)
-    say(f"flop: mean {np.mean(offsets) * 1e12:.2f} ps, |mean| + 3 sigma {flop_offset * 1e12:.2f} ps")
+    try:
+        offsets = bbpd.bisect_offsets(where, folder / "flop")
+    except (ngspice.SimulationError, waves.WaveError, bbpd.OffsetError) as error:
+        problems.append(f"flop offset: {error}")
+        flop_offset = math.nan
+    else:
+        flop_offset = bbpd.three_sigma(offsets)
+        say(f"flop: mean {np.mean(offsets) * 1e12:.2f} ps, |mean| + 3 sigma {flop_offset * 1e12:.2f} ps")
 
     stage("settling run")
     preset_code = compile_logic(folder / "settling", fit["band"], fit["code"] + PRESET_OFFSET)

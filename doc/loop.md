@@ -41,7 +41,7 @@ The flop's offset comes from a search on each of 30 samples, each with a normal 
 
 ## 4. Transistor run
 
-The transistor run simulates circuits/neetick.sp with every block on transistors and 20 fF on clk_out for the PHY's clock input, with trap, a 3 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the run starts in lock after two cycles. Over the 30 cycles of the run the integral path at 2^-12 a cycle could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with 20 ps edges.
+The transistor run simulates circuits/neetick.sp with every block on transistors and 20 fF on clk_out for the PHY's clock input, with trap, a 3 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the loop starts in lock after a start of two cycles. Over the 30 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with 20 ps edges.
 
 Four cycles after run rises, the reference source moves its edges 150 ps earlier, and twelve cycles later back. The step is made in the bench's own source, never inside the IP. The run stops 12 cycles after the second step. The bench fails unless every check below holds.
 

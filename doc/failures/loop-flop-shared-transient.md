@@ -8,4 +8,4 @@ The 30 mismatch samples of the flop were first put in one deck, each with its ow
 
 Each sample runs alone at the 2.5 ns period with a 2 ps maximum step. The first sample searches ±4 ps in three rounds of one early lead-in cycle and four tries, which ends on an interval of 0.13 ps and gives the path difference between the source and pin skews. The other 29 try nine skews 0.3 ps apart within ±1.5 ps of its flip in one round. At 3 ps the second sample's second round stopped on refs, so the step stays at 2 ps. The search with two rounds for every sample took 8.25 CPU minutes at typical and gave |mean| + 3σ = 2.11 ps, against 2.13 ps from the sweep of the first loop bench.
 
-At ff_0p735v_m40c the first sample's third round then stopped on refs at a ref edge, where a try puts the fb edge about 1.4 ps before the ref edge. A first step of 0.1 ps instead of 1 ps passed that deck with trap at 2 ps, and so did gear at 2 ps. The search keeps trap with the 0.1 ps first step, as the bbpd bench does with trap, at about a third more CPU time on that deck.
+The search then stopped at ff_0p735v_m40c, which is recorded in doc/failures/loop-flop-ff-time-step.md.
