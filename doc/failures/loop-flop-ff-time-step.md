@@ -14,4 +14,4 @@ Each failing deck passed when rerun with the next setting, so the collapse depen
 
 ## Fix
 
-None yet, and the loop bench has no figure at ff_0p735v_m40c. From commit COMMIT on, a failed search leaves static_error_ps without a figure and the bench runs on to its other figures, then exits with an error. The next step is to give refs, fbs and fbbs a real source capacitance and a smooth source edge, so that no breakpoint of a source falls within a picosecond of another, and to rerun the search at ff.
+None yet, and the loop bench has no figure at ff_0p735v_m40c. From commit f1ac7c3 on, a failed search leaves static_error_ps without a figure and the bench runs on to its other figures, then exits with an error. The next step is to give refs, fbs and fbbs a real source capacitance and a smooth source edge, so that no breakpoint of a source falls within a picosecond of another, and to rerun the search at ff.
