@@ -61,13 +61,63 @@ For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first s
 
 The results of the loop bench are listed below, with the run that made each figure. They come from `signoff sim signoff/neetick.toml loop` runs of the schematic (ngspice 45, ASAP7 predictive models, pre-layout), at the commit given.
 
-RESULTS_TABLE
+The figures at typical are listed below. They come from commit 31805c4, in which the flop search used trap. At ss_0p665v_125c and ff_0p735v_m40c the bench has no figure yet (sections 6.2 and 6.3).
+
+| Figure | Run | tt_0p70v_25c | Limit |
+|---|---|---:|---|
+| lock_error_ps | settling run | 5.81 | at most 15 |
+| static_error_ps | settling run and flop search | 5.90 | at most 10 |
+| mean error (ps) | settling run | −3.79 | |
+| flop_offset_ps, \|mean\| + 3σ | flop search | 2.12 (mean −1.38) | |
+| code_residual_pct | settling run | 84.7 | at most 50 (project row) |
+| band, fitted code for 3.2 GHz | fits | 10, 16.44 | |
+| settled_code | settling run | 16.86 | |
+| kup, kdn | fits | 0.1326, 0.1303 | |
+| power_mw | transistor run | 1.415 | at most 13 |
+| fb − fbb skew at the flop (ps) | transistor run, settling run | −0.71, −0.72 | within 1 ps of each other |
+| fb rise, 20 to 80% (ps) | transistor run, settling run | 24.09, 24.12 | within 1 ps of each other |
+| fbb fall, 20 to 80% (ps) | transistor run, settling run | 15.46, 15.52 | within 1 ps of each other |
+| model_error_pct | transistor run and model | 17.3 | at most 20 |
+| decay_fitted, decay_model | transistor run, model | 0.882, 0.860 | |
+
+Every check of the transistor run held. fb came every 8 ring cycles, and both steps were corrected with the right sign. The trajectories of the two steps are listed below, in picoseconds from the first stepped cycle, as the bench printed them.
+
+| Step | Run | Errors (ps) |
+|---|---|---|
+| +150 ps | transistor run | 141.8, 119.8, 103.9, 84.2, 67.1, 52.3, 39.5, 28.4, 18.7, 15.0, 7.5, 1.4 |
+| +150 ps | model | 144.3, 117.7, 94.7, 74.8, 57.6, 42.7, 29.8, 18.6, 9.0, 0.8, −4.5, −7.8 |
+| −150 ps | transistor run | −152.6, −133.5, −117.0, −102.5, −85.3, −74.1, −64.7, −56.5, −49.5, −43.6, −38.5, −29.7 |
+| −150 ps | model | −147.5, −123.2, −102.3, −84.3, −68.9, −55.6, −44.3, −34.5, −26.0, −18.8, −12.6, −7.2 |
+
+The transistor loop recovers more slowly from the −150 ps step than from the +150 ps one, and the largest difference from the model (17.3% of the step) falls at its end. The cause of that asymmetry was not traced.
+
+### 6.1 Code residual
+
+The settling run settled 0.42 code above the fitted code for 3.2 GHz, so loop_code_settles reads 84.7% against its limit of 50, and the row is missed at typical. The code sat at 17 with short dips to 16 while the phase error ran in a sawtooth from −6 to −2 ps (doc/plots/lock_transient.png). With a mean error of −3.8 ps the DN pulses are wider than the UP pulses, which slows the model DCO, and the integral path makes up for it with a higher code. At the PFD's slope of about 2 near zero that accounts for about 0.2 code, so half of the residual is not explained. The first loop bench, with the same mean error on transistors, read 17.5%. The cause was not traced further.
+
+### 6.2 ss_0p665v_125c
+
+SS_TEXT
+
+### 6.3 ff_0p735v_m40c
+
+The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb delay 45.35 ps), but the flop search stopped on a collapsed time step at three commits in a row (doc/failures/loop-flop-ff-time-step.md), so the settling and transistor runs were not reached. From commit f1ac7c3 on the bench runs past a failed search to its other figures, but it was not run at ff after that change.
+
 
 ## 7. CPU time
 
 The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
 
-CPU_TABLE
+| Part | Budget | tt_0p70v_25c, 31805c4 |
+|---|---:|---:|
+| fits | 1 | 1.64 |
+| flop offset | 2 | 6.83 |
+| settling run | 5 | 11.52 |
+| transistor run | 6 | 10.85 |
+| comparison (neetick.fit.measure_blocks and the model) | | 4.34 |
+| whole bench | 14 | 35.19 |
+
+The bench is 2.5 times over its budget. The settling run cannot take a step above 3 ps (doc/failures/loop-settling-time-step.md), and it holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The transistor run of 79 ns cost 8.2 CPU seconds a nanosecond, against 4.47 in the first whole loop, although both use trap at 3 ps. The flop search costs about 13 s a sample at 2 ps (doc/failures/loop-flop-shared-transient.md). The comparison reruns the model bench's block fits. `make loop` therefore takes about 35 minutes on one core at typical, not 15.
 
 ## 8. Whole transistor loop
 
