@@ -131,6 +131,6 @@ Every run reached 400 ns and locked. The transistor PFD changed little: the lock
 
 ## 8. Runs not done
 
-The models of sections 3 to 7 were fitted and the loop was run at the typical corner only. The swaps used the behavioural divider and DCO, and the transistor divider and DCO were not swapped in. The 3.4 ps shift of the transistor flop's threshold in the loop was not traced to its cause. The XSPICE models of the previous revision were not run at reltol 1e-3.
+The models of section 1 were fitted and the loop was run at the typical corner only. The swaps used the behavioural divider and DCO, and the transistor divider and DCO were not swapped in. The 3.4 ps shift of the transistor flop's threshold in the loop was not traced to its cause. The XSPICE models of the previous revision were not run at reltol 1e-3.
 
 The phase model of section 2 was not checked on a scratch testbench of its own. It was checked only inside the loop bench, where the settling run at typical (commit 31805c4) gave fb − fbb skew and edge times at the flop within 0.06 ps of the transistor run (doc/loop.md, section 6), and its fb count and leg response were not measured apart from the loop.
