@@ -512,6 +512,7 @@ def main():
         offsets = bbpd.bisect_offsets(where, folder / "flop")
     except (ngspice.SimulationError, waves.WaveError, bbpd.OffsetError) as error:
         problems.append(f"flop offset: {error}")
+        say(problems[-1])
         flop_offset = math.nan
     else:
         flop_offset = bbpd.three_sigma(offsets)

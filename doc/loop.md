@@ -101,8 +101,7 @@ SS_TEXT
 
 ### 6.3 ff_0p735v_m40c
 
-The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb delay 45.35 ps), but the flop search stopped on a collapsed time step at three commits in a row (doc/failures/loop-flop-ff-time-step.md), so the settling and transistor runs were not reached. From commit f1ac7c3 on the bench runs past a failed search to its other figures, but it was not run at ff after that change.
-
+The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb delay 45.35 ps), but the flop search stopped on a collapsed time step at three commits in a row (doc/failures/loop-flop-ff-time-step.md). At commit 7f044bd the bench ran on past the failed search, and the settling run then stopped on a collapsed time step at 61.2 ns, just after run rose (doc/failures/loop-settling-time-step.md). The loop bench therefore has no figure at ff yet, and every loop row stays open there.
 
 ## 7. CPU time
 
