@@ -61,7 +61,7 @@ For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first s
 
 The results of the loop bench are listed below, with the run that made each figure. They come from `signoff sim signoff/neetick.toml loop` runs of the schematic (ngspice 45, ASAP7 predictive models, pre-layout), at the commit given.
 
-The figures at typical are listed below. They come from commit 31805c4, in which the flop search used trap. At ss_0p665v_125c and ff_0p735v_m40c the bench has no figure yet (sections 6.2 and 6.3).
+The figures at typical are listed below. They come from commit 31805c4, in which the flop search used trap. Sections 6.2 and 6.3 give what the bench reached at ss_0p665v_125c and ff_0p735v_m40c.
 
 | Figure | Run | tt_0p70v_25c | Limit |
 |---|---|---:|---|
@@ -97,7 +97,20 @@ The settling run settled 0.42 code above the fitted code for 3.2 GHz, so loop_co
 
 ### 6.2 ss_0p665v_125c
 
-SS_TEXT
+At ss_0p665v_125c the bench ran at commit ff56c56, with the flop search on gear. The fits and the settling run gave the figures below. The transistor run and the comparison were still running when this record was written, so power_mw, the pin checks and model_error_pct have no figure at ss here.
+
+| Figure | Run | ss_0p665v_125c | Limit |
+|---|---|---:|---|
+| lock_error_ps | settling run | 7.16 | at most 15 |
+| static_error_ps | settling run and flop search | 6.78 | at most 10 |
+| mean error (ps) | settling run | −4.50 | |
+| flop_offset_ps, \|mean\| + 3σ | flop search | 2.28 (mean −0.87) | |
+| code_residual_pct | settling run | 107.9 | at most 50 (project row) |
+| band, fitted code for 3.2 GHz | fits | 2, 17.70 | |
+| settled_code | settling run | 18.23 | |
+| kup, kdn | fits | 0.1454, 0.1396 | |
+
+The code moved up from the preset of 17.20 past the fitted code to 18.23, so the residual of 107.9% is an overshoot of the same kind as at typical, not a reversed integral path, although the row reads it as one. The CPU minutes were 2.13 for the fits, 7.45 for the flop search and 13.25 for the settling run.
 
 ### 6.3 ff_0p735v_m40c
 
