@@ -97,7 +97,7 @@ The settling run settled 0.42 code above the fitted code for 3.2 GHz, so loop_co
 
 ### 6.2 ss_0p665v_125c
 
-At ss_0p665v_125c the bench ran at commit ff56c56, with the flop search on gear. The fits and the settling run gave the figures below. The transistor run and the comparison were still running when this record was written, so power_mw, the pin checks and model_error_pct have no figure at ss here.
+At ss_0p665v_125c the bench ran at commit ff56c56, with the flop search on gear, and every check of the transistor run held. The fits and the settling run gave the figures below. The transistor run gave power_mw = 0.957, an fb − fbb skew at the flop of -2.89 ps against -2.91 ps in the settling run, fb rise times of 39.94 and 40.00 ps and fbb fall times of 24.66 and 24.67 ps. The comparison gave model_error_pct = 17.0, decay_fitted = 0.858 and decay_model = 0.840. The transistor run took 10.72 CPU minutes, the comparison 4.65, and the whole bench 38.20.
 
 | Figure | Run | ss_0p665v_125c | Limit |
 |---|---|---:|---|
@@ -127,7 +127,7 @@ The CPU minutes of each part, as the bench printed them, are listed below. The b
 | settling run | 5 | 11.52 |
 | transistor run | 6 | 10.85 |
 | comparison (neetick.fit.measure_blocks and the model) | | 4.34 |
-| whole bench | 14 | 35.19 |
+| whole bench | 14 | 35.19 (38.20 at ss, ff56c56) |
 
 The bench is 2.5 times over its budget. The settling run cannot take a step above 3 ps (doc/failures/loop-settling-time-step.md), and it holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The transistor run of 79 ns cost 8.2 CPU seconds a nanosecond, against 4.47 in the first whole loop, although both use trap at 3 ps. The flop search costs about 13 s a sample at 2 ps (doc/failures/loop-flop-shared-transient.md). The comparison reruns the model bench's block fits. `make loop` therefore takes about 35 minutes on one core at typical, not 15.
 
