@@ -89,7 +89,9 @@ class Transfer:
 
 
 # ---------------------------------------------------------------- event plan
-SPACING        = 2          # DCO cycles from one event to the next
+SPACING        = 3          # DCO cycles from one event to the next
+READ_CYCLES    = 2          # DCO cycles from the edge before an event to the one that reads it
+EARLY_ARRIVAL  = 0.2        # periods before a ring edge that an event may come and still follow it
 LEAD_CYCLES    = 6          # ring start-up before the first event
 FREE_CYCLES    = 12         # pulse-free cycles that give the period
 RUN_AT         = 0.7e-9     # run rises
@@ -281,17 +283,19 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
     arrival = np.full(shape, np.nan)
     # The pulses leave a common drift that moves later events off their
     # planned ring cycle, by more than a period where the legs are unequal.
-    # Each event is therefore read between the pulsed ring's own last edge
-    # before it and the last edge before the next event.
+    # Each event is therefore read from the pulsed ring's own edges: the last
+    # one before it (an event up to a fifth of a period early still counts as
+    # after it, as planned for phase 0) and the one READ_CYCLES later.
     first = np.minimum(ref_edges, fb_edges)
-    before = np.searchsorted(ring, first, side="right") - 1
+    before = np.searchsorted(ring, first + EARLY_ARRIVAL * period, side="right") - 1
     if np.any(before < 0):
         raise TransferError("an event comes before the first ring edge")
-    after = np.append(before[1:], before[-1] + SPACING)
+    after = before + READ_CYCLES
     if after[-1] >= ring.size:
         raise TransferError("the run ends before the last event has settled")
-    settled = first + np.maximum(up, dn) + period / 4
-    if np.any(ring[after] < settled):
+    if np.any(after[:-1] > before[1:]):
+        raise TransferError("an event starts before the edge that reads the one before it")
+    if np.any(ring[after] < first + np.maximum(up, dn) + period / 4):
         raise TransferError("an event's pulse has not ended by the ring edge that reads it")
     moved = difference[after] - difference[before]
     for index, (phase, column, _, _) in enumerate(events):

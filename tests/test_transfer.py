@@ -36,7 +36,8 @@ def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=Fa
     """Reference edges, events and a pulsed run in which each event shifts ph0 by -gain x skew.
 
     The shift moves the edges from the planned cycle on, or with after_pins
-    every edge that comes after the event's first input edge.
+    every edge that comes more than EARLY_ARRIVAL periods after the event's
+    first input edge, which the reading counts as already under way.
     """
     count = transfer.LEAD_CYCLES + (PHASES * SKEWS.size + 2) * transfer.SPACING
     reference = 1e-9 + PERIOD * np.arange(count)
@@ -50,7 +51,7 @@ def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=Fa
         ref_at = start - min(skew, 0.0) + delay
         moved = -gain * skew * phase_scale[phase] + offset
         if after_pins:
-            shifted[shifted > min(ref_at, ref_at + skew)] += moved
+            shifted[shifted > min(ref_at, ref_at + skew) + transfer.EARLY_ARRIVAL * PERIOD] += moved
         else:
             shifted[cycle + 1:] += moved
         ref_pins.append(ref_at)
@@ -167,11 +168,11 @@ def test_extra_pulse_fails():
 
 
 def test_drift_past_a_period_is_read_from_the_ring_edges():
-    found = reduced(offset=-25e-12, delay=0.3 * PERIOD, after_pins=True)
-    expected = -0.13 * SKEWS[None, :] - 25e-12
+    found = reduced(offset=-30e-12, delay=0.3 * PERIOD, after_pins=True)
+    expected = -0.13 * SKEWS[None, :] - 30e-12
     assert np.allclose(found.event_shift_s, expected, rtol=0, atol=1e-15)
-    assert found.arrival.min() >= 0.0
-    assert found.arrival.max() < 1.0
+    assert found.arrival.min() >= -transfer.EARLY_ARRIVAL
+    assert found.arrival.max() < 1.0 - transfer.EARLY_ARRIVAL
 
 
 def test_ring_moved_past_a_quarter_period_fails():
