@@ -4,9 +4,9 @@
 CONFIG  ?= signoff/neetick.toml
 CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
-BENCHES  = dco dco_mismatch loop ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
+BENCHES  = dco dco_mismatch loop model logic ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop loop-full behavioural $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop loop-full transfer behavioural $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -54,6 +54,10 @@ loop: setup
 # The whole first-cut loop on transistors, about 40 CPU minutes a corner
 loop-full: setup
 	LOOP_STUDY=full signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# PFD driving the DCO at eight skews, about 9 CPU minutes a corner
+transfer: setup
+	signoff sim studies/transfer.toml pfd_dco --corner $(CORNER)
 
 behavioural:
 	mkdir -p build/loop_behavioural

@@ -34,9 +34,9 @@ part is not built yet; every such item is also on the pending list.
      - Ki steps 2^-4, 2^-6, 2^-8, 2^-10, 2^-12, one step per balanced window. lol
        needs two one-sided windows in a row. Lock time is taken at the lock that
        holds.
-     - Logic tests of the gear steps and of the lol rule (built). The logic bench
-       sweep of fine fraction and phase noise counting false lol, and the
-       lock_time row (pending).
+     - Logic tests of the gear steps and of the lol rule. The logic bench sweep
+       of fine fraction and phase noise, which counts false lol events (none in
+       33 runs), and the lock_time row at every corner.
    * - DR2
      - The band search could end one band off, the hop step could be 10 codes
        wrong, and a hop at band 0 or 31 wrapped the 5-bit band.
@@ -44,8 +44,10 @@ part is not built yet; every such item is also on the pending list.
      - Each search bit is judged against the target shifted by half a band step.
        FINE_PRESET uses a 256-cycle count. The hop step comes from a fit of the
        search counts. The band stops at 0 and 31 and STATUS flags it.
-     - Logic bench cases on band boundaries, in the end bands, beyond both ends,
-       and a drift to a band hop (pending, band search not built).
+     - Logic bench cases on a band boundary, in band 0, in band 31, beyond both
+       ends (CAL_FAIL), a supply step to a band hop, and the integer resting at
+       bands 0 and 31. Two of the band-31 rest cases are listed misses
+       (pending).
    * - DR3
      - Band overlap was computed over 32 steps where there are 31, and ideal
        capacitors at cap_scale 0.8 shrank the bank's reach below the ring's corner
@@ -74,8 +76,8 @@ part is not built yet; every such item is also on the pending list.
      - Both legs are sized for a 13% change of frequency, and Ki tracks at
        2^-12, which gives 9.0 to 9.8 MHz and at most 0.7 dB of peaking.
      - Kp measured up and down on the DCO. The model bench at 8 arrival phases,
-       the bandwidth and peaking rows, and the planted fault that doubles the UP
-       leg (pending).
+       the bandwidth and peaking rows, and fault-up-leg-fins, which doubles the
+       UP leg and must fail the bandwidth row.
    * - DR6
      - With a NAND of 2 × 64 and 32 fins the recurrence needed legs 7 to 9 times
        a one-fin device, which stacks of four could not give, so steps came out
@@ -112,8 +114,8 @@ part is not built yet; every such item is also on the pending list.
      - serious
      - The band step also applies in ACQUIRE, whenever the integer rests at 0 or
        30 and a window is one-sided.
-     - A logic bench case with a supply step beyond the band (pending, sequencer
-       not built).
+     - The logic bench's supply_step case, in which the band steps once and the
+       loop relocks.
    * - R2
      - FINE_PRESET has no exit where the preset stays outside 2 to 28 and no
        further band exists (2.4 GHz at the fast corner needs band 31, code 1),
@@ -121,8 +123,8 @@ part is not built yet; every such item is also on the pending list.
      - serious
      - After the recount, or where no further band exists, any preset from 0 to
        30 is accepted and the sequencer goes to ACQUIRE.
-     - Logic bench cases at both end bands and at a band boundary, at 2.4 GHz too
-       (pending, sequencer not built).
+     - Logic bench cases at both end bands, at a band boundary and at 2.4 GHz
+       where it needs code 1 of band 31.
    * - R3
      - A loop run starting in TRACK at Ki = 2^-12 moves the code by at most 0.04
        in 160 cycles, so a reversed flop passes and the static error reflects the
@@ -143,3 +145,88 @@ part is not built yet; every such item is also on the pending list.
        reading with the frequency held before MONITOR.
      - monitor_frequency row and a logic bench case at a fraction of 0.9
        (pending, monitor not built).
+
+2. Review of the first transistor loop
+======================================
+
+The first loop's netlists, benches, block records and lock waveform were read
+against the kit and the specification, and the changed plan was read again by a
+reviewer with no part in it, by reading and arithmetic. The table below gives
+each finding in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - The fine half-legs were drawn 58 to 66 nm long and the bank and load
+       capacitors 40 nm, where the kit has one drawn gate length of 20 nm and
+       model cards for that length alone.
+     - serious
+     - Every device 20 nm with whole fins. A half-leg is a stack of one-fin
+       data devices over a switch whose fins trim it, picked by its measured
+       step in the ring. Bank capacitors are 20 nm devices sized in fins.
+     - tests/test_device_lengths.py, which lists cap_bank and dco_stage as
+       misses. The 20 nm stacks were built and met the dco rows at tt, tt with
+       doubled wires and ss, but the dco bench failed at ff and took 15 to 20
+       CPU minutes a run, so the first-cut devices stay (pending,
+       doc/failures/dco-20nm-stacks.md).
+   * - DR10
+     - The PFD cleared faster when one of its stacks already conducted, so its
+       pulse-width slope was 2 near zero, and the legs acted twice as strongly
+       in the running ring as their static shift said. The bandwidth at lock
+       would have been near 20 MHz.
+     - serious
+     - The PFD clears through six inverters from outputs taken at the set
+       nodes, so its slope is 1.05 to 1.14 near zero. The legs are sized from
+       the measured phase transfer (16 NMOS and 14 PMOS fins).
+     - The transfer study (make transfer) at every corner, the model bench's
+       transfer at 8 arrival phases, the bandwidth and peaking rows at every
+       corner, and fault-up-leg-fins, which must fail the bandwidth row.
+   * - DR11
+     - A short transistor run after a small step could not tell Kp from a
+       residual code error.
+     - serious
+     - Steps of +150 ps and -150 ps in the reference source, a fit of
+       e[n+1] = a e[n] + c to each step, and the model driven with the same
+       drift c.
+     - loop.model_error_pct at every corner (no figure at ff, pending), and
+       tests/test_agreement.py, in which a dead proportional path and legs at
+       60% fail.
+   * - DR12
+     - A behavioural divider whose fbb is the exact complement of fb could not
+       show the skew that set the first loop's static error.
+     - serious
+     - The phase model has separate fb and fbb outputs whose delays and edges
+       are fitted from the transistor divider under the flop's load. The
+       transistor run fails the bench when the pins differ from the fit by more
+       than 1 ps.
+     - The static_phase_error row and the transistor run's pin check.
+   * - DR13
+     - The whole sign-off did not fit a machine of two cores, and a corner's
+       transistor loop took over 30 minutes.
+     - serious
+     - The two-run loop bench, the flop offset by bisection, three staircases
+       in the dco bench, and a budget of 160 core-minutes.
+     - .ci/run prints every bench's CPU minutes. The loop bench still takes
+       about 35 to 38 CPU minutes a corner and the whole run is over 160
+       core-minutes (pending).
+   * - DR14
+     - The band step in ACQUIRE could fire during phase capture, while the
+       accumulator clamped at 30 for a reachable target.
+     - moderate
+     - The band steps only after two successive one-sided windows with the
+       integer resting at 0 or 30.
+     - Logic bench cases at codes 2.5 and 28.5 entered at +1.2 and -1.2 ns,
+       which count no band change, beside the supply-step case, which steps
+       once.
+   * - DR15
+     - A phase step made by delaying run put an ideal delay inside the IP.
+     - moderate
+     - The step is made in the bench's reference source.
+     - benches/loop.py, whose transistor run steps its own reference source.
