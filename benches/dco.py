@@ -23,18 +23,13 @@ PROCESSES = 1
 
 # ---------------------------------------------------------------- points
 def group_points(first, last):
-    """Every code of the staircase bands and codes 0 and 31 of the others, band by band.
-
-    Each band starts at the code that the band before ended on. A change of
-    band then leaves the fine lines alone, because turning all 31 of them over
-    together with a band bit collapsed the trap time step.
-    """
+    """Staircases of the group's staircase bands, then code 0 and 31 of its other bands."""
     points = []
     for band in range(first, last + 1):
-        codes = list(range(dco.FINE_CODES)) if band in STAIRCASE_BANDS else [0, dco.FINE_CODES - 1]
-        if points and points[-1][1] == codes[-1]:
-            codes.reverse()
-        points += [(band, code) for code in codes]
+        if band in STAIRCASE_BANDS:
+            points += [(band, code) for code in range(dco.FINE_CODES)]
+        else:
+            points += [(band, 0), (band, dco.FINE_CODES - 1)]
     return points
 
 

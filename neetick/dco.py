@@ -122,7 +122,7 @@ def range_ends(ends):
 
 # ---------------------------------------------------------------- schedule
 BAND_ZERO_PERIOD = {"tt": 235e-12, "ss": 300e-12, "ff": 190e-12}
-PERIOD_PER_BAND = 0.036
+PERIOD_PER_BAND = 0.042
 MAX_STEP = 6e-12
 BAND_SETTLE = 3
 GEAR_RERUNS = []
