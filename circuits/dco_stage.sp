@@ -16,16 +16,16 @@ Npb     out    run    vdd    vdd  pmos_lvt l=20n nfin=64   $ holds out high whil
 Cnx     nx     vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- proportional legs
-* Sized from the phase transfer of the PFD driving the ring (bench pfd_dco),
-* not from the DC conductance. In the ring the two legs move fb alike per fin.
-* 16 N and 14 P fins give about 0.11 ps per ps of width difference at tt, and
-* the PFD's slope of about 1.1 near zero brings the phase gain near 0.13.
-* Switches sit at the rails so the inner node waits at the rail and the leg
-* acts from the start of an edge.
-Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=16   $ adds while up is high
-Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=16   $ matches its data device
-Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=14   $ pull-up half of the leg
-Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=14   $ matches its data device
+* Sized from the phase transfer of the PFD driving the ring (make transfer),
+* not from the DC conductance. The DN leg is 16 N and 14 P fins. With an
+* equal UP leg the common part of the two pulses left fb about 0.8 ps late
+* every cycle at tt, so the UP leg is 19 and 17 fins, which brings that
+* offset under 0.1 ps. Switches sit at the rails so the inner node waits at
+* the rail and the leg acts from the start of an edge.
+Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=19   $ adds while up is high
+Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=19   $ matches its data device
+Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=17   $ pull-up half of the leg
+Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=17   $ matches its data device
 Ndnd    out    in     dnnx   vss  nmos_lvt l=20n nfin=16   $ on at rest, off while dn is high
 Ndns    dnnx   dnb    vss    vss  nmos_lvt l=20n nfin=16   $ matches its data device
 Ndnq    out    in     dnpx   vdd  pmos_lvt l=20n nfin=14   $ on at rest, off while dn is high
