@@ -63,9 +63,9 @@ There is no dead zone. From −40 to +40 ps of skew the difference moves 1.01 ps
 
 The proportional path is measured as the loop uses it: the transistor PFD drives the proportional legs of the transistor DCO, and the result is the shift that each pulse leaves on the DCO's edges. The pfd_dco bench (benches/pfd_dco.py, measurement in neetick/transfer.py) runs at one corner. It first finds the band and whole fine code nearest 3.2 GHz with neetick.dco.measure, with ph0 loaded by the dco bench's inverter. ref and fb come from PWL sources with 20 ps edges through 100 Ω and a ref_buffer each, with the loop's 6 fF of wire on each net. The PFD is enabled through a line_driver and drives the DCO's three stages and the loop's 2.25 fF of wire on each of up, upb, dn and dnb.
 
-A pulse-free run gives the DCO's period and edge times. A second run fires one event every two DCO cycles. Each event is a pair of ref and fb edges with the asked-for skew, and the earlier edge lands at one of 8 arrival phases after a ph0 rising edge. Skew is fb minus ref at the PFD pins (positive fires UP), and the run fails when a pin skew is more than 0.3 ps off the asked-for one. The shift that an event leaves is the change in the pulsed-minus-free time of the ph0 rising edges from the last edge before the event to the second edge after it, negative when fb comes earlier. The skews are fired smallest first, each −s before +s, with the 8 phases of one skew in a row.
+A pulse-free run gives the DCO's period and edge times. A second run fires one event every three DCO cycles. Each event is a pair of ref and fb edges with the asked-for skew, and the earlier edge lands at one of 8 arrival phases after a ph0 rising edge. Skew is fb minus ref at the PFD pins (positive fires UP), and the run fails when a pin skew is more than 0.3 ps off the asked-for one. The shift that an event leaves is the change in the pulsed-minus-free time of the ph0 rising edges from the pulsed ring's last edge before the event to the second edge after that one, negative when fb comes earlier. An event up to a fifth of a period before a ring edge counts as after it, as planned for phase 0. The skews are fired smallest first, each −s before +s, with the 8 phases of one skew in a row.
 
-The common part of the UP and DN pulses moves the ring by up to 1 ps at every event, so the events land a little off the even grid of arrivals. The shift depends strongly on the arrival (it repeats every third of a period, once for each stage), so each skew's 8 shifts are put on the even grid by a least-squares Fourier fit through their measured arrivals, with the harmonics below the fourth. The run fails when an event lands more than a fifth of a period before its edge or after the next one, because the edges read around it would then straddle the pulse.
+The common part of the UP and DN pulses moves the ring at every event, by up to 1 ps with the design's legs and by about 3.4 ps with the UP leg doubled, so the events drift off their planned ring cycles, by more than a period in the second case. Each event is therefore read from the pulsed ring's own edges, and the run fails only when an event's pulse has not ended by the edge that reads it, or when the next event starts before that edge. The shift depends strongly on the arrival (it repeats every third of a period, once for each stage), so each skew's 8 shifts are put on the even grid by a least-squares Fourier fit through their measured arrivals, with the harmonics below the fourth. 
 
 Skews of ±2, ±5, ±10 and ±40 ps at 8 phases make 64 events. The decks run with trap and a maximum step of 2 ps, and a deck that collapses its step is run once more with gear, which the bench prints as gear_rerun (doc/failures/pfd-dco-time-step.md). The figures are defined below.
 
@@ -88,10 +88,23 @@ Each dco_stage (circuits/dco_stage.sp) holds one UP and one DN leg. On each side
 
 | Leg | Devices | NMOS fins | PMOS fins | First cut (NMOS, PMOS) |
 |---|---|---|---|---|
-| UP | Nupd, Nups, Nupq, Nupt | 16 | 14 | 19, 17 |
+| UP | Nupd, Nups, Nupq, Nupt | 19 | 17 | 19, 17 |
 | DN | Ndnd, Ndns, Ndnq, Ndnt | 16 | 14 | 19, 17 |
 
 The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic), so per fin the two legs act alike in the ring. The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
+
+With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop, which locks where the flop balances about 4 ps early, settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins. The model bench's transfer at tt_0p70v_25c then gave a zero-skew offset of 0.05 ps, a small-signal slope of 0.149 and large-signal gains of 0.143 (UP) and 0.116 (DN) at 40 ps, against 0.95 ps, 0.144, 0.098 and 0.137 with equal legs (bench model, schematic, hand runs at commits a97d5f9 and f0fa91d). The transfer study with these legs (make transfer, tt_0p70v_25c, schematic, commit a97d5f9, events three ring cycles apart) gave the figures below. The tables of section 2.3 are from the equal legs.
+
+| Figure | tt_0p70v_25c |
+|---|---:|
+| gain_small | 0.149 |
+| up_gain_small, dn_gain_small | 0.154, 0.153 |
+| up_gain_large, dn_gain_large | 0.147, 0.120 |
+| up_gain_wide, dn_gain_wide | 0.151, 0.127 |
+| pfd_slope_small, pfd_slope_large | 1.109, 1.009 |
+| offset_ps | −0.14 |
+| min_pulse_ps | 38.7 |
+| cpu_minutes | 9.97 |
 
 Note that the DN leg is part of the stage's rest conductance, so its size enters R0, from which the fine legs are sized. Going from 19 to 16 NMOS fins takes about 2% off the rest pull-down conductance.
 

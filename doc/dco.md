@@ -103,9 +103,9 @@ The steps fall by about 6% along the ladder, so the tilts overcorrect a little. 
 
 ## 4. Proportional legs
 
-Each half of the UP and DN legs is a data device over a switch, both 20 nm, with 19 fins on the pull-down side and 17 on the pull-up side. That makes each half 0.149 of its side of the NAND, so one leg is 13% of the rest conductance, which counts the DN leg as on. The UP leg raises the frequency by Kp and the DN leg, which conducts at rest and turns off while dn is high, lowers it by Kp.
+Each half of the UP and DN legs is a data device over a switch, both 20 nm. The UP leg raises the frequency while up is high, and the DN leg, which conducts at rest and turns off while dn is high, lowers it. The legs are sized from the phase transfer of the PFD driving the ring, not from their static shift (Phase detectors record, section 2.2): the UP leg has 19 NMOS and 17 PMOS fins and the DN leg 16 and 14. With these legs the dco_stage bench read kp_up 0.132 and kp_dn 0.109 at 2.722 GHz at tt_0p70v_25c (signoff sim, schematic, commit a97d5f9).
 
-The static shifts below come from the dco_stage bench run by signoff sim (band 16, fine code 16, each leg held on for 7 ns).
+The first cut had 19 and 17 fins in both legs, which made each half 0.149 of its side of the NAND and one leg 13% of the rest conductance. Its static shifts below come from the dco_stage bench run by signoff sim (band 16, fine code 16, each leg held on for 7 ns).
 
 | Run | Frequency (GHz) | Kp up | Kp down |
 |---|---:|---:|---:|
@@ -202,7 +202,7 @@ The dco bench was not run at the crossings. Each crossing is slower than ff_0p73
 
 The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources through 1 kΩ, starts the ring with run, and then holds UP and DN high in turn. It prints freq_ghz, power_mw, kp_up and kp_dn, and its last measure lies near the end of the run.
 
-The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 8, 16, 24 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles. The decks run three at a time. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
+The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles of a period estimated from the band. The estimate grows by 4.2% a band, so that it covers the slowest case, ff_0p735v_m40c with doubled wires, where 3.6% a band left a hold at band 13 with two rising edges (doc/failures/dco-bench-window-ff.md). The decks run one at a time, because signoff already runs the corners side by side. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
 
 The figures are defined in neetick/dco.py as follows:
 

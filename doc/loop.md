@@ -59,43 +59,45 @@ For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first s
 
 ## 6. Results
 
-The results of the loop bench are listed below, with the run that made each figure. They come from `signoff sim signoff/neetick.toml loop` runs of the schematic (ngspice 45, ASAP7 predictive models, pre-layout), at the commit given.
+The results of the loop bench are listed below, with the run that made each figure. They come from a whole `signoff run` of a clean clone at commit a97d5f9 (.ci/run on eight cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
-The figures at typical are listed below. They come from commit 31805c4, in which the flop search used trap. Sections 6.2 and 6.3 give what the bench reached at ss_0p665v_125c and ff_0p735v_m40c.
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | Limit |
+|---|---|---:|---:|---|
+| lock_error_ps | settling run | 8.94 | 7.55 | at most 15 |
+| static_error_ps | settling run and flop search | 5.91 | 6.14 | at most 10 |
+| mean error (ps) | settling run | −3.98 | −3.86 | |
+| flop_offset_ps, \|mean\| + 3σ | flop search | 1.94 | 2.28 | |
+| code_residual_pct | settling run | 8.56 | 2.28 | at most 50 (project row) |
+| band, fitted code for 3.2 GHz | fits | 9, 13.44 | 1, 10.59 | |
+| settled_code | settling run | 13.48 | 10.58 | |
+| kup, kdn | fits | 0.136, 0.111 | 0.150, 0.120 | |
+| power_mw | transistor run | 1.383 | 0.932 | at most 13 (tt) |
+| fb − fbb skew at the flop (ps) | transistor run, settling run | −0.72, −0.73 | −2.89, −2.90 | within 1 ps of each other |
+| fb rise, 20 to 80% (ps) | transistor run, settling run | 24.10, 24.21 | 39.92, 40.07 | within 1 ps of each other |
+| fbb fall, 20 to 80% (ps) | transistor run, settling run | 15.46, 15.49 | 24.66, 24.66 | within 1 ps of each other |
+| model_error_pct | transistor run and model | 5.77 | 5.51 | at most 20 |
+| decay_fitted, decay_model | transistor run, model | 0.893, 0.890 | 0.873, 0.883 | |
+| cpu_minutes | whole bench | 37.5 | 38.4 | 14 (budget) |
 
-| Figure | Run | tt_0p70v_25c | Limit |
-|---|---|---:|---|
-| lock_error_ps | settling run | 5.81 | at most 15 |
-| static_error_ps | settling run and flop search | 5.90 | at most 10 |
-| mean error (ps) | settling run | −3.79 | |
-| flop_offset_ps, \|mean\| + 3σ | flop search | 2.12 (mean −1.38) | |
-| code_residual_pct | settling run | 84.7 | at most 50 (project row) |
-| band, fitted code for 3.2 GHz | fits | 10, 16.44 | |
-| settled_code | settling run | 16.86 | |
-| kup, kdn | fits | 0.1326, 0.1303 | |
-| power_mw | transistor run | 1.415 | at most 13 |
-| fb − fbb skew at the flop (ps) | transistor run, settling run | −0.71, −0.72 | within 1 ps of each other |
-| fb rise, 20 to 80% (ps) | transistor run, settling run | 24.09, 24.12 | within 1 ps of each other |
-| fbb fall, 20 to 80% (ps) | transistor run, settling run | 15.46, 15.52 | within 1 ps of each other |
-| model_error_pct | transistor run and model | 17.3 | at most 20 |
-| decay_fitted, decay_model | transistor run, model | 0.882, 0.860 | |
+Every check of the transistor run held at both corners. At ff_0p735v_m40c the fits passed, the flop search stopped on a collapsed time step at node refs (seed 7, 1.3 ns) and the settling run stopped the same way at 73.8 ns, so the bench failed there after about 5 CPU minutes and the loop rows have no figure at ff (section 6.3).
 
-Every check of the transistor run held. fb came every 8 ring cycles, and both steps were corrected with the right sign. The trajectories of the two steps are listed below, in picoseconds from the first stepped cycle, as the bench printed them.
+The earlier runs below were made with equal UP and DN legs of 16 and 14 fins (commit f0fa91d, `signoff sim`, one corner at a time). The settling run then settled 0.24 code above the fitted code at tt and 0.28 at ss, and loop_code_settles was missed at ss (doc/failures/loop-code-offset.md).
 
-| Step | Run | Errors (ps) |
-|---|---|---|
-| +150 ps | transistor run | 141.8, 119.8, 103.9, 84.2, 67.1, 52.3, 39.5, 28.4, 18.7, 15.0, 7.5, 1.4 |
-| +150 ps | model | 144.3, 117.7, 94.7, 74.8, 57.6, 42.7, 29.8, 18.6, 9.0, 0.8, −4.5, −7.8 |
-| −150 ps | transistor run | −152.6, −133.5, −117.0, −102.5, −85.3, −74.1, −64.7, −56.5, −49.5, −43.6, −38.5, −29.7 |
-| −150 ps | model | −147.5, −123.2, −102.3, −84.3, −68.9, −55.6, −44.3, −34.5, −26.0, −18.8, −12.6, −7.2 |
+| Figure | tt_0p70v_25c, f0fa91d | ss_0p665v_125c, f0fa91d |
+|---|---:|---:|
+| lock_error_ps | 8.03 | 8.40 |
+| static_error_ps | 6.05 | 6.50 |
+| code_residual_pct | 47.17 | 56.35 |
+| model_error_pct | 9.47 | 4.64 |
+| power_mw | 1.380 | 0.930 |
 
-The transistor loop recovers more slowly from the −150 ps step than from the +150 ps one, and the largest difference from the model (17.3% of the step) falls at its end. The cause of that asymmetry was not traced.
+The runs before the PFD change, with the first cut's PFD and legs of 19 and 17 fins, are listed in sections 6.1 and 6.2 as they were recorded (commits 31805c4 and ff56c56).
 
-### 6.1 Code residual
+### 6.1 Code residual with the first-cut PFD
 
 The settling run settled 0.42 code above the fitted code for 3.2 GHz, so loop_code_settles reads 84.7% against its limit of 50, and the row is missed at typical. The code sat at 17 with short dips to 16 while the phase error ran in a sawtooth from −6 to −2 ps (doc/plots/lock_transient.png). With a mean error of −3.8 ps the DN pulses are wider than the UP pulses, which slows the model DCO, and the integral path makes up for it with a higher code. At the PFD's slope of about 2 near zero that accounts for about 0.2 code, so half of the residual is not explained. The first loop bench, with the same mean error on transistors, read 17.5%. The cause was not traced further.
 
-### 6.2 ss_0p665v_125c
+### 6.2 ss_0p665v_125c with the first-cut PFD
 
 At ss_0p665v_125c the bench ran at commit ff56c56, with the flop search on gear, and every check of the transistor run held. The fits and the settling run gave the figures below. The transistor run gave power_mw = 0.957, an fb − fbb skew at the flop of -2.89 ps against -2.91 ps in the settling run, fb rise times of 39.94 and 40.00 ps and fbb fall times of 24.66 and 24.67 ps. The comparison gave model_error_pct = 17.0, decay_fitted = 0.858 and decay_model = 0.840. The transistor run took 10.72 CPU minutes, the comparison 4.65, and the whole bench 38.20.
 
@@ -114,20 +116,22 @@ The code moved up from the preset of 17.20 past the fitted code to 18.23, so the
 
 ### 6.3 ff_0p735v_m40c
 
-The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb delay 45.35 ps), but the flop search stopped on a collapsed time step at three commits in a row (doc/failures/loop-flop-ff-time-step.md). At commit 7f044bd the bench ran on past the failed search, and the settling run then stopped on a collapsed time step at 61.2 ns, just after run rose (doc/failures/loop-settling-time-step.md). The loop bench therefore has no figure at ff yet, and every loop row stays open there.
+The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb delay 45.35 ps), but the flop search stopped on a collapsed time step at three commits in a row (doc/failures/loop-flop-ff-time-step.md). At commit 7f044bd the bench ran on past the failed search, and the settling run then stopped on a collapsed time step at 61.2 ns, just after run rose (doc/failures/loop-settling-time-step.md). At commit a97d5f9 the flop search stopped at seed 7 on node refs at 1.3 ns and the settling run at 73.8 ns. The loop bench therefore has no figure at ff yet, and every loop row stays open there.
 
 ## 7. CPU time
 
 The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
 
-| Part | Budget | tt_0p70v_25c, 31805c4 |
-|---|---:|---:|
-| fits | 1 | 1.64 |
-| flop offset | 2 | 6.83 |
-| settling run | 5 | 11.52 |
-| transistor run | 6 | 10.85 |
-| comparison (neetick.fit.measure_blocks and the model) | | 4.34 |
-| whole bench | 14 | 35.19 (38.20 at ss, ff56c56) |
+| Part | Budget | tt_0p70v_25c, 31805c4 | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 |
+|---|---:|---:|---:|---:|
+| fits | 1 | 1.64 | 1.75 | 1.85 |
+| flop offset | 2 | 6.83 | 7.39 | 5.95 |
+| settling run | 5 | 11.52 | 10.60 | 11.53 |
+| transistor run | 6 | 10.85 | 10.85 | 10.94 |
+| comparison (neetick.fit.measure_blocks and the model) | | 4.34 | 6.89 | 8.17 |
+| whole bench | 14 | 35.19 | 37.49 | 38.44 |
+
+The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The comparison grew when the transfer run went to one event every three ring cycles.
 
 The bench is 2.5 times over its budget. The settling run cannot take a step above 3 ps (doc/failures/loop-settling-time-step.md), and it holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The transistor run of 79 ns cost 8.2 CPU seconds a nanosecond, against 4.47 in the first whole loop, although both use trap at 3 ps. The flop search costs about 13 s a sample at 2 ps (doc/failures/loop-flop-shared-transient.md). The comparison reruns the model bench's block fits. `make loop` therefore takes about 35 minutes on one core at typical, not 15.
 

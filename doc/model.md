@@ -62,7 +62,7 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 
 The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
-The transfer run is the bench's largest cost, two DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset is taken from the bbpd bench (−1.30 ps at tt, −1.00 ps at ss and −1.55 ps at ff, schematic) rather than swept, because a flop sweep costs about 2.5 CPU seconds a reference cycle.
+The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset is taken from the bbpd bench (−1.30 ps at tt, −1.00 ps at ss and −1.55 ps at ff, schematic) rather than swept, because a flop sweep costs about 2.5 CPU seconds a reference cycle.
 
 ## 5. Model bench
 
@@ -81,29 +81,31 @@ The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less 
 
 ## 6. Results
 
-The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at commit 5ff8556, one corner at a time on one core. That commit holds the PFD that clears after six inverters and the proportional legs sized from the phase transfer. parameters_for holds the parameters of the same runs.
+The figures below come from the model fitted to schematic runs, printed by the model bench in a whole `signoff run` of a clean clone at commit a97d5f9 (.ci/run on eight cores). That commit holds the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
 | Corner | bandwidth_mhz | peaking_db | lock_time_us | kp_up | kp_down | de_slope | cpu_minutes |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 8.140 | 0.894 | 2.668 | 0.098 | 0.134 | 0.122 | 8.86 |
-| ss_0p665v_125c | 8.153 | 0.839 | 2.428 | 0.087 | 0.148 | 0.121 | 9.33 |
-| ff_0p735v_m40c | 8.460 | 0.854 | 2.508 | 0.102 | 0.123 | 0.128 | 10.84 |
+| tt_0p70v_25c | 10.968 | 0.562 | 2.428 | 0.143 | 0.116 | 0.149 | 7.19 |
+| ss_0p665v_125c | 11.592 | 0.473 | 2.348 | 0.165 | 0.125 | 0.159 | 6.61 |
+| ff_0p735v_m40c | 11.028 | 0.600 | 2.588 | 0.145 | 0.111 | 0.149 | 7.18 |
 
 The block fits of the same runs are listed below. The lock time at each ratio is from seed 1.
 
 | Corner | 3.2 GHz at | Divider delay (ps) | Transfer method | Lock time at ratio 6, 7, 8 (µs) |
 |---|---|---:|---|---|
-| tt_0p70v_25c | band 9, code 12.72 | 58.80 | trap | 1.960, 2.667, 2.427 |
-| ss_0p665v_125c | band 1, code 12.36 | 83.01 | trap | 2.427, 1.880, 1.800 |
-| ff_0p735v_m40c | band 17, code 15.64 | 43.69 | trap | 1.880, 1.880, 2.507 |
+| tt_0p70v_25c | band 9, code 13.44 | 58.80 | trap | 2.427, 1.800, 2.347 |
+| ss_0p665v_125c | band 1, code 11.13 | 83.01 | trap | 1.800, 2.268, 2.347 |
+| ff_0p735v_m40c | band 16, code 17.01 | 43.69 | trap | 2.507, 2.268, 2.587 |
 
-Every row holds at every corner. The bandwidth runs from 9.25 MHz at σe = 0.5 ps down to 8.14 MHz at 3 ps at tt (9.12 to 8.15 MHz at ss, 9.69 to 8.46 MHz at ff), and the peaking from 0.89 dB down to 0.19 dB (0.84 to 0.18 dB at ss, 0.85 to 0.19 dB at ff). The worst over σe is the bandwidth at 3 ps and the peaking at 0.5 ps at every corner. The measured transfer has an offset, in that fb moves 0.95 ps later at zero skew (the mean of the shifts at −3 and +3 ps), so the proportional path alone would rest about 8 ps late and the integral path carries the difference. The large-signal gain is 0.098 for UP and 0.134 for DN at ±40 ps at tt (0.087 and 0.148 at ss), so the legs are not matched in the running ring.
+Every row holds at every corner. The bandwidth runs from 10.97 MHz at σe = 0.5 ps down to 9.87 MHz at 3 ps at tt (11.59 to 10.69 MHz at ss, 11.03 to 9.92 MHz at ff), and the peaking from 0.56 dB down to 0.12 dB (0.47 to 0.10 dB at ss, 0.60 to 0.13 dB at ff). The worst over σe is the bandwidth and the peaking at 0.5 ps at every corner. The least margin is the bandwidth at ss, 0.91 MHz below the limit of 12.5. With the UP leg at 19 and 17 fins the transfer's offset at zero skew is 0.05 ps at tt, against 0.95 ps with equal legs (doc/failures/loop-code-offset.md).
 
-At ff_0p735v_m40c the band run's time step collapsed under trap and the run was repeated with gear, which the dco bench found to read the frequency about 0.15% low. Every other run at every corner used trap.
+With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires.
 
-The bench took 8.86 CPU minutes at tt, 9.33 at ss and 10.84 at ff, more than twice the 4 minutes that the budget allows a corner. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest since its maximum time step went from 5 ps to 2 ps.
+The bench took 6.6 to 7.2 CPU minutes a corner, close to twice the 4 minutes that the budget allows. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest.
 
-Before the PFD and legs were changed, the same bench at commit 2956b84 gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md), with lock times of 2.35 and 2.27 µs.
+The earlier runs of the same bench are kept below for the record. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
+
+parameters_for still holds the fits of commit 5ff8556, so the logic bench runs on the plant of the 20 nm attempt with equal legs. Their large-signal UP gains (0.098, 0.087 and 0.102) are about 0.6 times those of the fits above, and their DN gains about 1.1 times.
 
 ## 7. Open items
 
