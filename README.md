@@ -19,31 +19,47 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure. All figures come from `signoff run` on a clean clone at commit ea46bc0, from schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads). Nothing here is from a layout, and the loop model does not exist yet.
+The table below gives every row of the specification with its figure at each corner, its least margin and the corner where that margin falls. Unless a row says otherwise, the figures come from `.ci/run` on a clean clone at commit a97d5f9 (a whole `signoff run` on eight cores). dco, dco_mismatch and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. Nothing here is from a layout.
 
-| Row | Limit | Figure | Run (bench, corner) | Status |
-|---|---|---|---|---|
-| range_low | at most 2.4 GHz | 2.326 GHz | dco, ff_0p735v_m40c (worst of three) | met |
-| range_high | at least 3.2 GHz | 3.549 GHz | dco, ss_0p665v_125c (worst of three) | met |
-| band_overlap | at least 4 codes | 10.04 codes | dco, ss_0p665v_125c (worst of three) | met |
-| fine_step | at most 20% | 7.62% | dco, ss_0p665v_125c (worst of three) | met |
-| fine_step_mismatch | at most 20% | 9.07% | dco_mismatch, tt_0p70v_25c, 8 seeds | met |
-| range_low_wire2 | at most 2.4 GHz | 2.308 GHz | dco, ff_0p735v_m40c, wire_scale 2 | met |
-| range_high_wire2 | at least 3.2 GHz | 3.401 GHz | dco, ss_0p665v_125c, wire_scale 2 | met |
-| band_overlap_wire2 | at least 4 codes | 8.29 codes | dco, ss_0p665v_125c, wire_scale 2 | met |
-| fine_step_wire2 | at most 20% | 13.58% | dco, tt_0p70v_25c, wire_scale 2 | met |
-| lock_typical | at most 15 ps | 7.02 ps | loop, tt_0p70v_25c | met |
-| lock_corners | at most 15 ps | 7.02 ps at tt, 7.65 ps at ss, no run at ff | loop, every corner | pending |
-| static_phase_error | at most 10 ps | 6.38 ps at tt, 7.26 ps at ss, no run at ff | loop, every corner | pending |
-| power | at most 13 mW | 1.415 mW | loop, tt_0p70v_25c | met |
-| model_agreement, bandwidth, peaking, lock_time, random_jitter, monitor_frequency, monitor_gain | see the limits | none | model bench not built | pending |
-| logic_bench, logic_cases, logic_reset | see the limits | none | logic bench not built | pending |
-| setup_slack, hold_slack, route_violations, unconstrained | see the limits | none | flow not run | pending |
-| reference_spur, supply_jitter (stretch) | -35 dBc, none | none | model bench not built | printed only |
+| Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Bench, source | Status |
+|---|---|---:|---:|---:|---|---|---|
+| range_low | at most 2.4 GHz | 1.990 | 1.616 | 2.277 | 5.1% (ff) | dco, schematic | met |
+| range_high | at least 3.2 GHz | 4.452 | 3.473 | 5.492 | 8.5% (ss) | dco, schematic | met |
+| band_overlap | at least 4 codes | 11.40 | 10.57 | 11.48 | 6.57 codes (ss) | dco, schematic | met |
+| fine_step | at most 20% | 8.36 | 5.78 | 6.71 | 11.6 points (tt) | dco, schematic | met |
+| fine_step_mismatch | at most 20% | 9.21 | | | 10.8 points (tt, 8 seeds) | dco_mismatch, schematic | met |
+| range_low_wire2 | at most 2.4 GHz | 1.967 | 1.590 | 2.260 | 5.8% (ff) | dco, wire_scale 2, schematic | met |
+| range_high_wire2 | at least 3.2 GHz | 4.316 | 3.329 | 5.386 | 4.0% (ss) | dco, wire_scale 2, schematic | met |
+| band_overlap_wire2 | at least 4 codes | 10.42 | 8.99 | 10.91 | 4.99 codes (ss) | dco, wire_scale 2, schematic | met |
+| fine_step_wire2 | at most 20% | 11.08 | 8.23 | 8.27 | 8.9 points (tt) | dco, wire_scale 2, schematic | met |
+| lock_typical | at most 15 ps | 8.94 | | | 6.06 ps (tt) | loop, settling run, schematic | met |
+| lock_corners | at most 15 ps | 8.94 | 7.55 | no figure | 6.06 ps (tt) | loop, settling run, schematic | pending (ff) |
+| static_phase_error | at most 10 ps | 5.91 | 6.14 | no figure | 3.86 ps (ss) | loop, settling run and flop search, schematic | pending (ff) |
+| power | at most 13 mW | 1.383 | | | 11.6 mW (tt) | loop, transistor run, schematic | met |
+| model_agreement | at most 20% | 5.77 | 5.51 | no figure | 14.2 points (tt) | loop, transistor run against the model | pending (ff) |
+| bandwidth | 7.5 to 12.5 MHz | 10.97 | 11.59 | 11.03 | 0.91 MHz (ss) | model | met |
+| peaking | at most 2 dB | 0.56 | 0.47 | 0.60 | 1.40 dB (ff) | model | met |
+| lock_time | at most 3 µs | 2.43 | 2.35 | 2.59 | 0.41 µs (ff) | model with the logic | met |
+| random_jitter | at most 5 ps | | not built | | | model | pending |
+| monitor_frequency, monitor_gain | 0.05%, 10% | not built | not built | not built | | model with the logic | pending |
+| logic_bench | 0 failed cases | 3 | | | | logic, model with the logic | pending |
+| logic_cases | at least 8 cases | 60 | | | 52 cases | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | | | logic | met |
+| setup_slack, hold_slack, route_violations, unconstrained | see the limits | not built | | | | flow | pending |
+| reference_spur, supply_jitter (stretch) | −35 dBc, none | not built | | | | model | printed only |
 
-The project's own row loop_code_settles holds the loop's settled code within 50% of the half-code preset offset. It read 17.5% at tt_0p70v_25c and 7.2% at ss_0p665v_125c (bench loop). At ff_0p735v_m40c the loop bench's DCO fit stops on a collapsed time step, so the loop rows have no figure there yet. At the typical corner the loop settled with a mean phase error of −4.26 ps at the flop's inputs, and the flop's 30-sample offset (|mean| + 3σ) was 2.13 ps. The transistor loop bench took 38.4 CPU minutes at tt_0p70v_25c and 35.5 at ss_0p665v_125c, and the whole CI run about 46 minutes of wall time on eight cores. Every open item and its reason is in signoff/pending, and doc/loop.md, doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/logic.md and doc/behavioural.md hold the block records.
+The logic rows come from `signoff sim` of the logic bench at commit a9e6ff7, after the model's typed-in parameters were brought to the fits of the run above. The bandwidth and peaking rows take the worst over σe from 0.5 to 3 ps, because the noise estimate that sets σe does not exist yet. The power row counts every analog block and line driver, and the logic's power is not included.
 
-The lock transient of that run is below (tools/plot_lock.py). Lock rises at the end of the second 32-cycle window, and the last 64 cycles are judged.
+The project's own rows are listed below, from the same run.
+
+| Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Bench, source | Status |
+|---|---|---:|---:|---:|---|---|
+| loop_code_settles | at most 50% | 8.56 | 2.28 | no figure | loop, settling run, schematic | pending (ff) |
+| logic_settled | at most 0 cases | 1 | | | logic, model with the logic | pending |
+
+At ff_0p735v_m40c the loop bench's flop search and settling run stop on a collapsed time step, so the loop rows have no figure there. The two planted faults are built but not caught yet, and the whole run took 214 CPU minutes against the budget of 160. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
+
+The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the same run at commit a97d5f9. The settling run (behavioural DCO and divider) holds lock from about 210 ns, with the code dithering between 13 and 14, and the transistor run corrects both reference phase steps with the right sign.
 
 ![Lock transient at the typical corner](doc/plots/lock_transient.png)
 

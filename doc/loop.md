@@ -95,7 +95,7 @@ The runs before the PFD change, with the first cut's PFD and legs of 19 and 17 f
 
 ### 6.1 Code residual with the first-cut PFD
 
-The settling run settled 0.42 code above the fitted code for 3.2 GHz, so loop_code_settles reads 84.7% against its limit of 50, and the row is missed at typical. The code sat at 17 with short dips to 16 while the phase error ran in a sawtooth from −6 to −2 ps (doc/plots/lock_transient.png). With a mean error of −3.8 ps the DN pulses are wider than the UP pulses, which slows the model DCO, and the integral path makes up for it with a higher code. At the PFD's slope of about 2 near zero that accounts for about 0.2 code, so half of the residual is not explained. The first loop bench, with the same mean error on transistors, read 17.5%. The cause was not traced further.
+At commit 31805c4 the settling run settled 0.42 code above the fitted code for 3.2 GHz, so loop_code_settles read 84.7% against its limit of 50. The code sat at 17 with short dips to 16 while the phase error ran in a sawtooth from −6 to −2 ps. With a mean error of −3.8 ps the DN pulses are wider than the UP pulses, which slows the model DCO, and the integral path makes up for it with a higher code. At the PFD's slope of about 2 near zero that accounts for about 0.2 code, so half of the residual is not explained. The first loop bench, with the same mean error on transistors, read 17.5%. The cause was not traced further.
 
 ### 6.2 ss_0p665v_125c with the first-cut PFD
 
