@@ -105,7 +105,7 @@ The bench took 6.6 to 7.2 CPU minutes a corner, close to twice the 4 minutes tha
 
 The earlier runs of the same bench are kept below for the record. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
 
-parameters_for still holds the fits of commit 5ff8556, so the logic bench runs on the plant of the 20 nm attempt with equal legs. Their large-signal UP gains (0.098, 0.087 and 0.102) are about 0.6 times those of the fits above, and their DN gains about 1.1 times.
+parameters_for holds the fits of this run, typed in from the bench's stderr. With them the agreement test of legs at 60% reads 18.9% of the step at tt, under the 20% limit, so that test stands as a listed miss (signoff/pending).
 
 ## 7. Open items
 
