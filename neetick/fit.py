@@ -210,8 +210,9 @@ def worst_phase_curve(transfer):
     """Skews and the shift curve of the phase whose slope about zero skew is steepest.
 
     One whole phase is taken, so the curve stays one the ring can make. Fails
-    unless every phase moves fb earlier as the skew grows through zero and at
-    the two ends, and the chosen curve falls at every skew.
+    unless that phase moves fb earlier as the skew grows through zero. The
+    ends are kept as measured, so a leg that loses to the other leg's common
+    pulse at large skews reaches the model as it is.
     """
     shifts = np.asarray(transfer.shift_s, dtype=float)
     skews = np.asarray(transfer.skews_s, dtype=float)
@@ -225,13 +226,10 @@ def worst_phase_curve(transfer):
     below = int(np.nonzero(skews < 0)[0][-1])
     above = int(np.nonzero(skews > 0)[0][0])
     slopes = (shifts[:, above] - shifts[:, below]) / (skews[above] - skews[below])
-    if np.any(slopes >= 0) or np.any(shifts[:, 0] <= 0) or np.any(shifts[:, -1] >= 0):
-        raise FitError(f"fb does not move against the skew at every phase (slopes {slopes})")
     worst = int(np.argmin(slopes))
-    curve = shifts[worst]
-    if np.any(np.diff(curve) >= 0):
-        raise FitError(f"the shift of phase {worst} does not fall at every skew ({curve * 1e12} ps)")
-    return skews, curve
+    if slopes[worst] >= 0:
+        raise FitError(f"fb does not move against the skew near zero at any phase (slopes {slopes})")
+    return skews, shifts[worst]
 
 
 def transfer_fit(where, folder, band, code):
@@ -249,8 +247,8 @@ def transfer_fit(where, folder, band, code):
     kp_up = measured.gain(float(skews[-1]))
     kp_down = measured.gain(float(skews[0]))
     for name, value in (("Kp up", kp_up), ("Kp down", kp_down)):
-        if not (math.isfinite(value) and 0 < value < 1):
-            raise FitError(f"{name} of {value!r} is not a gain between 0 and 1")
+        if not (math.isfinite(value) and value < 1):
+            raise FitError(f"{name} of {value!r} is not a finite gain below 1")
     return skews, curve, kp_up, kp_down, measured
 
 

@@ -120,6 +120,21 @@ def test_worst_phase_curve_fails_on_a_reversed_sign():
         fit.worst_phase_curve(measured)
 
 
+def test_worst_phase_curve_keeps_ends_that_bend_back():
+    # UP leg twice the DN leg: its common pulse outweighs DN at large early skews
+    measured = stand_in((1.0, 1.0))
+    measured.shift_s[1] = -0.2 * measured.skews_s - 10e-12 * (measured.skews_s / measured.skews_s[0]) ** 2
+    skews, curve = fit.worst_phase_curve(measured)
+    assert curve[0] < 0
+    assert curve == pytest.approx(measured.shift_s[1])
+
+
+def test_worst_phase_curve_takes_the_correcting_phase_over_a_reversed_one():
+    for order in ((-1.0, 1.2), (1.2, -1.0)):
+        _, curve = fit.worst_phase_curve(stand_in(order))
+        assert curve == pytest.approx(-1.2 * 0.13 * np.array(fit.SKEWS_S))
+
+
 @pytest.mark.parametrize("shape", [(0, 6), (2, 5), (6,)])
 def test_worst_phase_curve_fails_on_a_garbled_table(shape):
     measured = stand_in((1.0,))

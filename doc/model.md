@@ -99,7 +99,7 @@ The block fits of the same runs are listed below. The lock time at each ratio is
 
 Every row holds at every corner. The bandwidth runs from 10.97 MHz at σe = 0.5 ps down to 9.87 MHz at 3 ps at tt (11.59 to 10.69 MHz at ss, 11.03 to 9.92 MHz at ff), and the peaking from 0.56 dB down to 0.12 dB (0.47 to 0.10 dB at ss, 0.60 to 0.13 dB at ff). The worst over σe is the bandwidth and the peaking at 0.5 ps at every corner. The least margin is the bandwidth at ss, 0.91 MHz below the limit of 12.5. With the UP leg at 19 and 17 fins the transfer's offset at zero skew is 0.05 ps at tt, against 0.95 ps with equal legs (doc/failures/loop-code-offset.md).
 
-With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires.
+With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of this change on top of 9f01ee5) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.
 
 The bench took 6.6 to 7.2 CPU minutes a corner, close to twice the 4 minutes that the budget allows. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest.
 
