@@ -124,7 +124,7 @@ def test_worst_phase_curve_keeps_ends_that_bend_back():
     # UP leg twice the DN leg: its common pulse outweighs DN at large early skews
     measured = stand_in((1.0, 1.0))
     measured.shift_s[1] = -0.2 * measured.skews_s - 10e-12 * (measured.skews_s / measured.skews_s[0]) ** 2
-    skews, curve = fit.worst_phase_curve(measured)
+    _, curve = fit.worst_phase_curve(measured)
     assert curve[0] < 0
     assert curve == pytest.approx(measured.shift_s[1])
 

@@ -58,7 +58,7 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | fit_map | the DCO at code 16 in bands 0, 16 and 31, with the dco bench's inverter on ph0 | the period rises with band |
 | fit_bandB | the DCO at codes 0, 31 and 16 of the band nearest 3.2 GHz, with the loop's ph0 load | the period falls with code, and 3.2 GHz lies between codes 2 and 29, else the next band is run (three tries) |
 | divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
-| transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | every phase moves fb against the skew, the chosen curve falls at every skew, and both gains lie between 0 and 1 |
+| transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
 
 The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
@@ -99,7 +99,7 @@ The block fits of the same runs are listed below. The lock time at each ratio is
 
 Every row holds at every corner. The bandwidth runs from 10.97 MHz at σe = 0.5 ps down to 9.87 MHz at 3 ps at tt (11.59 to 10.69 MHz at ss, 11.03 to 9.92 MHz at ff), and the peaking from 0.56 dB down to 0.12 dB (0.47 to 0.10 dB at ss, 0.60 to 0.13 dB at ff). The worst over σe is the bandwidth and the peaking at 0.5 ps at every corner. The least margin is the bandwidth at ss, 0.91 MHz below the limit of 12.5. With the UP leg at 19 and 17 fins the transfer's offset at zero skew is 0.05 ps at tt, against 0.95 ps with equal legs (doc/failures/loop-code-offset.md).
 
-With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of this change on top of 9f01ee5) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.
+With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.
 
 The bench took 6.6 to 7.2 CPU minutes a corner, close to twice the 4 minutes that the budget allows. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest.
 
