@@ -57,7 +57,7 @@ The project's own rows are listed below, from the same run.
 | loop_code_settles | at most 50% | 8.56 | 2.28 | no figure | loop, settling run, schematic | pending (ff) |
 | logic_settled | at most 0 cases | 1 | | | logic, model with the logic | pending |
 
-At ff_0p735v_m40c the loop bench's flop search and settling run stop on a collapsed time step, so the loop rows have no figure there. The two planted faults are built but not caught yet. The whole run took 214 CPU minutes against the budget of 160, and a second whole run at commit 534c535 took 251 CPU minutes and 66 minutes of wall time on eight cores, with the verdict SIGNOFF OPEN. The run on two cores under taskset was not made, because it would take about two hours. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
+At ff_0p735v_m40c the loop bench's flop search and settling run stop on a collapsed time step, so the loop rows have no figure there. fault-up-leg-fins fails the bandwidth row: the model bench on a patched copy at commit 49af5b7 gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff (model fitted to schematic runs). fault-dsm-carry is not caught yet, because its row logic_settled misses without it too. The whole run took 214 CPU minutes against the budget of 160, and a second whole run at commit 534c535 took 251 CPU minutes and 66 minutes of wall time on eight cores, with the verdict SIGNOFF OPEN. The run on two cores under taskset was not made, because it would take about two hours. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
 
 The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the same run at commit a97d5f9. The settling run (behavioural DCO and divider) holds lock from about 210 ns, with the code dithering between 13 and 14, and the transistor run corrects both reference phase steps with the right sign.
 
