@@ -104,7 +104,7 @@ def run_cases(cases, folder, extra_path=()):
     status, error_ps) from the release of rst_n, and the count of output
     samples that were unknown.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cases_file = folder / "cases.pkl"
     results_file = folder / "traces.json"

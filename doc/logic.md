@@ -287,7 +287,9 @@ The results below come from `signoff sim signoff/neetick.toml logic --corner tt_
 | div_sel_change | pass, lock again from cycle 1820 at band 21 |
 | restart | pass, lock again from cycle 2007 at band 16 |
 
-The two misses come from the model's flop, which calls fb late once it is more than one DCO period early. After a 2 % speed-up the proportional path holds the error near −365 ps, and further after 3 %, beyond that window, so the integral path receives late decisions and the code climbs.
+The two misses come from the flop's early window, which is one DCO period wide because the divider's fb is high for one clk period, and the model's flop keeps that window. After a 2 % speed-up the proportional path holds the error near −365 ps, and further after 3 %, beyond that window, so the integral path receives late decisions and the code climbs.
+
+The same bench at commit f8add2f, after the typed-in parameters were brought to the fits of commit a97d5f9, printed failures = 3 and settled_misses = 1. The third miss is gears_0.95_0.0ps, which ends in one lol with 2.72 ps rms. Without flop noise the loop there rests at a whole code, where the first-order modulator does not dither, and the decisions stay early for two windows (doc/failures/logic-gears-noiseless-idle.md).
 
 The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of the repository, it made the bench print failures = 41 of 60 cases and settled_misses = 39, through the settled error of the lock, gear and capture cases. The two cases at band 31 miss with or without it, so the logic_bench row alone can't show the fault while they stand, and settled_misses can.
 
