@@ -1,4 +1,4 @@
-* divider testbench: ratio, first edge after reset, speed, skew and power
+* divider testbench: ratio, first edge after reset, fb width, speed, skew and power
 * ------------------------------------------------------------------------------
 * divider.sp  Divider ratio, release, speed and power testbench
 * ------------------------------------------------------------------------------
@@ -119,6 +119,23 @@ while searching > 0
       let t_edge = tc1 + (k*ratio - 1)*tp
       let early = fb_rise * (t_now lt t_edge)
       let on_time = fb_rise * (t_now lt (t_edge + tp))
+      if abs(mean(early)*length(early) - (k - 1)) > 0.5
+        let bad = 1
+      end
+      if abs(mean(on_time)*length(on_time) - k) > 0.5
+        let bad = 1
+      end
+      let k = k + 1
+    end
+
+*   the k-th fb fall between clk edges k*ratio + floor(ratio/2) and the next
+    let fb_fall = fb_was * (1 - fb_now)
+    let half = floor(ratio/2)
+    let k = 1
+    while k < periods
+      let t_edge = tc1 + (k*ratio + half - 1)*tp
+      let early = fb_fall * (t_now lt t_edge)
+      let on_time = fb_fall * (t_now lt (t_edge + tp))
       if abs(mean(early)*length(early) - (k - 1)) > 0.5
         let bad = 1
       end

@@ -91,12 +91,16 @@ N4en   q4_m  y4    vss vss nmos_lvt l=20n nfin=1  $ minimum TSPC
 N4rp   q4    rst_n vdd vdd pmos_lvt l=20n nfin=1  $ reset
 N4rn   y4    rst   vss vss nmos_lvt l=20n nfin=1  $ reset
 
-* ------------------------------------------------------------------ terminal state decode
-* dt = (not q2) and q3, true in state 0011 only
+* ------------------------------------------------------------------ output set and hold
+* dt = (not q2) and (q3 or fb) sets fb in state 0011 and holds it while q2
+* stays low, so fb is high for 3, 3 and 4 clk periods at ratios 6, 7 and 8.
+* fb itself is needed, because state 0001 follows both reset and 0011.
 Ndtp2  dt_p  q2    vdd vdd pmos_lvt l=20n nfin=1  $ minimum
 Ndtp3  dt    z3    dt_p vdd pmos_lvt l=20n nfin=1 $ minimum
+Ndtp5  dt    z5    dt_p vdd pmos_lvt l=20n nfin=1 $ minimum
 Ndtn2  dt    q2    vss vss nmos_lvt l=20n nfin=1  $ minimum
-Ndtn3  dt    z3    vss vss nmos_lvt l=20n nfin=1  $ minimum
+Ndtn3  dt    z3    dt_n vss nmos_lvt l=20n nfin=1 $ minimum
+Ndtn5  dt_n  z5    vss vss nmos_lvt l=20n nfin=1  $ minimum
 
 * ------------------------------------------------------------------ output flop (reset low)
 N5ap   x5_m  dt    vdd vdd pmos_lvt l=20n nfin=1  $ minimum TSPC
@@ -170,5 +174,6 @@ Cw43 z5    vss {0.15f*wire_scale*cap_scale}
 Cw44 z5_m  vss {0.15f*wire_scale*cap_scale}
 Cw45 z5_t  vss {0.15f*wire_scale*cap_scale}
 Cw46 q5    vss {0.15f*wire_scale*cap_scale}
+Cw47 dt_n  vss {0.15f*wire_scale*cap_scale}
 
 .ends divider

@@ -200,6 +200,13 @@ def parameters_for(corner_name):
 
 
 # ---------------------------------------------------------------- plant
+def fb_high_cycles(ratio):
+    """DCO periods for which the divider holds fb high after each rise."""
+    if ratio not in RATIOS:
+        raise ModelError(f"ratio {ratio!r} is not 6, 7 or 8")
+    return ratio // 2
+
+
 @dataclass
 class Step:
     fb_times_s: list
@@ -212,7 +219,9 @@ class Plant:
 
     The DCO phase is continuous over a code change. The shift D(e) that the
     PFD decides at an edge moves every ph0 edge after the fb edge it compared.
-    jitter_s adds white Gaussian timing noise to every fb edge.
+    jitter_s adds white Gaussian timing noise to every fb edge. The flop
+    reads early while fb is still high at the reference edge, so an fb edge
+    more than fb_high_cycles DCO periods ahead of ref is read as late.
     """
 
     def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0):
@@ -325,7 +334,7 @@ class Plant:
             return Step(relative, False, None)
         nearest, waits = self._nearest_fb(stop, period)
         error = nearest - stop
-        early = bool(-self._period < error < parameters.flop_offset_s)
+        early = bool(-fb_high_cycles(self.ratio) * self._period < error < parameters.flop_offset_s)
         if pfd_en:
             self._pending = (-parameters.proportional_s(error), waits)
         return Step(relative, early, float(error))

@@ -138,6 +138,30 @@ def test_flop_reads_early_for_a_fast_dco_and_late_for_a_slow_one():
         assert decisions[-1] is early
 
 
+def fixed_lead(ratio, lead_cycles):
+    """Flop decision and error of a plant at lock whose fb leads ref by lead_cycles DCO periods."""
+    parameters = linear(0.0)
+    band, code = model.lock_point(parameters, ratio)
+    period = parameters.period_s(band, code)
+    plant = model.Plant(linear(0.0, divider_delay_s=-lead_cycles * period), ratio=ratio)
+    steps = [plant.step(band, code, True, False, True) for _ in range(12)]
+    return steps[-1], period
+
+
+@pytest.mark.parametrize("ratio, lead, early", [(8, 2.0, True), (8, 0.5, True), (6, 2.5, True),
+                                                (7, 2.5, True), (7, 3.4, False), (8, -0.5, False)])
+def test_flop_window_is_fb_high_time(ratio, lead, early):
+    step, period = fixed_lead(ratio, lead)
+    assert step.error_s == pytest.approx(-lead * period, abs=0.01e-12)
+    assert step.early is early
+
+
+def test_fb_high_cycles_of_each_ratio():
+    assert [model.fb_high_cycles(ratio) for ratio in (6, 7, 8)] == [3, 3, 4]
+    with pytest.raises(model.ModelError):
+        model.fb_high_cycles(9)
+
+
 def test_proportional_path_pulls_fb_toward_ref():
     parameters = linear(0.13)
     band, code = model.lock_point(parameters, 8)

@@ -32,7 +32,8 @@ Breset clear 0 v = 0.5 - 0.5*tanh((v(rst_n,vss) - 0.5*v(vdd,vss))/10m)
 * d1 = not((q3 or s1) and (q4 or e)), e high only for s1 s0 = 00
 Bsel  sel 0 v = (1 - v(s1l))*(1 - v(s0l))
 Bd1   d1  0 v = 1 - (v(q3) + v(s1l) - v(q3)*v(s1l))*(v(q4) + v(sel) - v(q4)*v(sel))
-Bmark mark 0 v = (1 - v(q2))*v(q3)
+* mark sets fb in state 0011 and holds it while q2 stays low
+Bmark mark 0 v = (1 - v(q2))*(v(q3) + v(q5) - v(q3)*v(q5))
 
 * ---------------------------------------------------------------- counter flops
 * Master follows d while clk is low, slave follows master while clk is high,
@@ -73,8 +74,8 @@ Rq5 q5 0 1t
 
 * ---------------------------------------------------------------- delay timer
 * The timer ramps between 0 and 1 in ttimer and switches at 0.5, so both fb
-* edges are delayed by ttimer/2. fb is high for a whole clk period, which is
-* far longer than the ramp.
+* edges are delayed by ttimer/2. fb is high for three or four clk periods,
+* which is far longer than the ramp.
 Btimer 0 timer i = {1p/ttimer}*(v(q5)*min(1, 20*(1 - v(timer)))
 + - (1 - v(q5))*min(1, 20*v(timer)))
 Ctimer timer 0 1p

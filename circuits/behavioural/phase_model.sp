@@ -67,14 +67,17 @@ Clagfbb lagfbb 0 1p
 
 * ---------------------------------------------------------------- counter window
 * ph0 first rises 2/3 of a cycle after run, so the Nth rising edge comes at
-* phase N - 1/3. fb is high for one ring cycle from there. Counts before
-* phase N/2 are masked, because the counter starts from reset.
-Bxfb  xfb  0 v = (v(lagfb) + 1/3)/v(ratio) - floor((v(lagfb) + 1/3)/v(ratio) + 0.5)
-Bxfbb xfbb 0 v = (v(lagfbb) + 1/3)/v(ratio) - floor((v(lagfbb) + 1/3)/v(ratio) + 0.5)
+* phase N - 1/3. fb is high from there for floor(N/2) ring cycles, as in the
+* divider. xfb wraps a quarter of the divided period before the rise, so the
+* fall near half the period keeps its whole ramp. Counts before phase N/2 are
+* masked, because the counter starts from reset.
+Bhigh high 0 v = floor(v(ratio)/2 + 0.25)/v(ratio)
+Bxfb  xfb  0 v = (v(lagfb) + 1/3)/v(ratio) - floor((v(lagfb) + 1/3)/v(ratio) + 0.25)
+Bxfbb xfbb 0 v = (v(lagfbb) + 1/3)/v(ratio) - floor((v(lagfbb) + 1/3)/v(ratio) + 0.25)
 Bwfb  wfb  0 v = (1 - v(clear))*on(v(lagfb) - v(ratio)/2)
-+ *min(on(v(xfb)*v(ratio)/(risefb*fnominal) + 0.5), on((1/v(ratio) - v(xfb))*v(ratio)/(fallfb*fnominal) + 0.5))
++ *min(on(v(xfb)*v(ratio)/(risefb*fnominal) + 0.5), on((v(high) - v(xfb))*v(ratio)/(fallfb*fnominal) + 0.5))
 Bwfbb wfbb 0 v = (1 - v(clear))*on(v(lagfbb) - v(ratio)/2)
-+ *min(on(v(xfbb)*v(ratio)/(fallfbb*fnominal) + 0.5), on((1/v(ratio) - v(xfbb))*v(ratio)/(risefbb*fnominal) + 0.5))
++ *min(on(v(xfbb)*v(ratio)/(fallfbb*fnominal) + 0.5), on((v(high) - v(xfbb))*v(ratio)/(risefbb*fnominal) + 0.5))
 
 * ---------------------------------------------------------------- outputs
 Bfb  fbs  vss v = v(wfb)*v(vdd,vss)
