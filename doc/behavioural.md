@@ -14,7 +14,7 @@ f = (fzero / (1 + dcap·band) + step·code) · (1 + kpup·UP − kpdn·DN)
 
 where band is b4 to b0 in binary, code is the number of fn lines high plus fpb lines low, and UP and DN run from 0 to 1 with the voltages of up − upb and dn − dnb. The UP and DN terms add, as the leg conductances do, so equal pulses cancel. The phase is integrated on a capacitor in cycles and ph0 is high for phase fractions from 0.5 to 1. With run low the phase rests at a whole number plus 5/6 and ph0 is held high, so ph0 first falls a sixth of a period after run rises, as stage 0 of the ring does.
 
-The divider is the Johnson counter of the transistor divider: four flops with the feedback d1 = not((q3 or s1) and (q4 or e)), a mark for state 0011 and a retiming flop, so fb is one clk period wide and first rises tdiv after the Nth rising clk edge after rst_n is released. rst_n low holds the counter in 0001 and fb low, and fbb is the exact complement of fb. The PFD has two flops with D tied high, clocked by ref and fb through a timer of tclk. When both are set a timer starts, and at its threshold a clear latch clears both flops, which sets the pulse width at zero skew to treset. en low holds the clear. The BBPD delays clk and d − db by ramp timers whose difference is the offset, decides on the delayed clock and drives early through a timer of tdec.
+The divider is the Johnson counter of the transistor divider: four flops with the feedback d1 = not((q3 or s1) and (q4 or e)) and a retiming flop whose input (not q2) and (q3 or fb) sets fb after state 0011 and holds it while q2 is low. fb is high for 3, 3 and 4 clk periods at divide by 6, 7 and 8 and first rises tdiv after the Nth rising clk edge after rst_n is released. rst_n low holds the counter in 0001 and fb low, and fbb is the exact complement of fb. The PFD has two flops with D tied high, clocked by ref and fb through a timer of tclk. When both are set a timer starts, and at its threshold a clear latch clears both flops, which sets the pulse width at zero skew to treset. en low holds the clear. The BBPD delays clk and d − db by ramp timers whose difference is the offset, decides on the delayed clock and drives early through a timer of tdec.
 
 ## 2. Phase model of the settling run
 
@@ -26,7 +26,7 @@ f = (1 + kup·UP − kdn·DN) / ((tzero + tstep·code) · r(band))
 
 where code and band are read from the line levels as in dco_model, UP and DN from up − upb and dn − dnb, and r(band) interpolates the coarse map of code 16 over bands 0, 16 and 31, normalised to 1 at the fitted band. The period is linear in code because the legs are sized for equal period steps.
 
-Each output follows the phase through a first-order lag whose time constant is that output's fitted delay. A lag delays a phase ramp by exactly its time constant, so in lock each edge comes its own delay after the ring edge that clocks it, and a leg pulse reaches the output about as it does through the counter. fb is high for one ring cycle from phase N − 1/3, where N is 6, 7 or 8 from s1 and s0, because ph0 first rises 2/3 of a cycle after run. The counts before phase N/2 are masked so that no fb edge comes out of reset. fbb is a separate window of its own delay and edge times, not the complement of fb. Each edge is a linear ramp whose length is the fitted 20 to 80% time divided by 0.6, behind rout (50 Ω).
+Each output follows the phase through a first-order lag whose time constant is that output's fitted delay. A lag delays a phase ramp by exactly its time constant, so in lock each edge comes its own delay after the ring edge that clocks it, and a leg pulse reaches the output about as it does through the counter. fb is high for ⌊N/2⌋ ring cycles from phase N − 1/3, where N is 6, 7 or 8 from s1 and s0, as in the transistor divider, because ph0 first rises 2/3 of a cycle after run. The window wraps a quarter of the divided period before each rise, so the fall keeps its whole ramp. The counts before phase N/2 are masked so that no fb edge comes out of reset. fbb is a separate window of its own delay and edge times, not the complement of fb. Each edge is a linear ramp whose length is the fitted 20 to 80% time divided by 0.6, behind rout (50 Ω).
 
 The loop bench fits every parameter at the corner and passes them on the instance line. They are listed below.
 

@@ -6,16 +6,18 @@
 
 The divider is a four-flop Johnson counter with one retiming flop on its output, all true single-phase clock (TSPC) flops on one clock. Two inverters buffer clk (ph0) into the flops, so the counter advances on the rising edges of clk. The first inverter is 3 + 3 fins, which is half of the 6 + 6 fins that the DCO allows on ph0.
 
-The feedback gate sets the ratio. It computes d1 = not((q3 or s1) and (q4 or e)), where e is high only for s1 s0 = 00, so divide by 6 takes its feedback from q3, divide by 8 from q4 and divide by 7 from both. A NOR of q2 and the inverse of q3 marks state 0011, which the counter passes once every cycle at every ratio, and the output flop turns it into a fb pulse one clk period wide. A transmission gate that is always on matches the extra inverter in the fbb path, so fb and fbb switch within a few picoseconds of each other.
+The feedback gate sets the ratio. It computes d1 = not((q3 or s1) and (q4 or e)), where e is high only for s1 s0 = 00, so divide by 6 takes its feedback from q3, divide by 8 from q4 and divide by 7 from both. The output flop sets fb after state 0011, which the counter passes once every cycle at every ratio, and holds it while q2 stays low. Its input is dt = (not q2) and (q3 or fb), an AOI gate of q2, the inverse of q3 and the flop's own inverted output z5. q2 stays low for two states after 0011 at divide by 6 and 7 and for three at divide by 8, so fb is high for 3, 3 and 4 clk periods, which is half the divided period at divide by 6 and 8 and 3/7 of it at divide by 7. The flop's output has to be part of the gate, because state 0001 follows both reset and 0011. No decode of the counter state alone can keep fb low through the first divided period and also hold it high after 0011.
+
+The width matters to the bang-bang flop, which reads early only while fb is still high at the rising ref edge. A one-period fb made it read a lead of more than one DCO period as late. With the wider fb an fb edge up to 3 or 4 DCO periods ahead of ref is read as early. The PFD is unaffected, because both of its flops are edge-triggered and the ref flop already sees a clock that is high for half a period. A transmission gate that is always on matches the extra inverter in the fbb path, so fb and fbb switch within a few picoseconds of each other.
 
 The select codes are listed below.
 
-| s1 s0 | Ratio | fb at 3.2 GHz in |
-|---|---|---|
-| 00 | 6 | 533 MHz |
-| 01 | 7 | 457 MHz |
-| 10 | 8 | 400 MHz |
-| 11 | 8 | 400 MHz |
+| s1 s0 | Ratio | fb at 3.2 GHz in | fb high (clk periods) |
+|---|---|---|---|
+| 00 | 6 | 533 MHz | 3 |
+| 01 | 7 | 457 MHz | 3 |
+| 10 | 8 | 400 MHz | 4 |
+| 11 | 8 | 400 MHz | 4 |
 
 The ports are listed below.
 
@@ -24,7 +26,7 @@ The ports are listed below.
 | clk | in | DCO output ph0 |
 | s0, s1 | in | ratio select, static while the counter runs |
 | rst_n | in | reset, active low |
-| fb | out | divided clock, high for one clk period |
+| fb | out | divided clock, high for 3 clk periods at divide by 6 and 7 and 4 at divide by 8 |
 | fbb | out | complement of fb |
 | vdd, vss | supply | |
 
@@ -32,7 +34,7 @@ The ports are listed below.
 
 While rst_n is low the counter is held in state 0001 (q1 q2 q3 q4) and fb is held low. Each flop has its output node and one or two inner nodes forced, so no node is left to leakage when the clock stops. The reset devices do not contend with the flops while clk is high, which is the state of ph0 while run is low. With clk low they draw a small static current in the first and fourth flops but hold the same state.
 
-The first rising edge of fb follows the N-th rising edge of clk after rst_n rises, where N is the selected ratio, and every later rising edge of fb follows every N-th clk edge. The delay from that clk edge to fb is given in section 1.3. State 0001 is the state that follows 0011 at every ratio, so the first divided period is a whole one. When run and rst_n rise on the same reference edge, ph0 falls first, and its first rising edge comes about half a DCO period later. rst_n must be high before that rising edge. The margin is about 150 ps at 3.2 GHz, against a few picoseconds for the reset to release inside the divider.
+The first rising edge of fb follows the N-th rising edge of clk after rst_n rises, where N is the selected ratio, and every later rising edge of fb follows every N-th clk edge. The delay from that clk edge to fb is given in section 1.3. State 0001 is the state that follows 0011 at every ratio, so the first divided period is a whole one. fb stays low through it, because the output gate holds fb only once it is high. When run and rst_n rise on the same reference edge, ph0 falls first, and its first rising edge comes about half a DCO period later. rst_n must be high before that rising edge. The margin is about 150 ps at 3.2 GHz, against a few picoseconds for the reset to release inside the divider.
 
 The divider is not self-correcting from an arbitrary state in divide by 8, as is usual for a Johnson counter. The sequencer resets the divider on every change of div_sel, so the counter always starts from 0001.
 

@@ -11,13 +11,13 @@ The model has the parts below, in the order the signal passes them.
 | DCO | period T(b, k) at band b and real fine code k, from the fitted map, times period_scale |
 | Divider | fb rises t_div after every N-th rising ph0 edge (N = 6, 7 or 8), and first rises one divided period plus t_div after run and div_rst_n rise |
 | PFD and proportional legs | e[n+1] = e[n] − D(e[n]) + c, where e is fb minus ref and c the drift of the code in use |
-| Bang-bang flop | early at edge n when −T < e[n] < e_off |
+| Bang-bang flop | early at edge n when −⌊N/2⌋·T < e[n] < e_off |
 | Accumulator | a[n+1] = a[n] ∓ Ki, 5 integer and 14 fraction bits, integer held from 0 to 30 |
 | Gears | Ki = 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12 code per cycle |
 | Modulator | s[n+1] = (s[n] + f[n]) mod 2^14, and the carry adds one to the fine code |
 | Latency | a decision at edge n reaches the accumulator at edge n+1 and the fine code at edge n+2 |
 
-D(e) is the measured transfer of the PFD driving the DCO, the amount by which the next fb edge comes earlier for a phase error e. It is taken as measured rather than as Kp times the error, because the pulse widths, their offset at zero skew and their effect on the ring all depend on the skew and on the phase of the ring at which the pulses arrive (Phase detectors, section 1). The flop reads early only while fb is high at the reference edge, which is one DCO period after it rises (Clock blocks, section 1.3), so an fb edge more than one DCO period early is read as late.
+D(e) is the measured transfer of the PFD driving the DCO, the amount by which the next fb edge comes earlier for a phase error e. It is taken as measured rather than as Kp times the error, because the pulse widths, their offset at zero skew and their effect on the ring all depend on the skew and on the phase of the ring at which the pulses arrive (Phase detectors, section 1). The flop reads early only while fb is high at the reference edge. The divider holds fb high for ⌊N/2⌋ DCO periods after it rises (3, 3 and 4 at N = 6, 7 and 8, Clock blocks, section 1.1), so an fb edge more than that many periods early is read as late. The window is given by fb_high_cycles(ratio).
 
 The plant (class Plant) is the DCO, the divider, the proportional path and the flop. Each call of step(band, code, run, pfd_en, div_running) stands for one reference edge n and the levels the logic drives after it. The call advances the DCO to edge n+1 and returns the fb rises in that interval, the flop's decision at edge n+1 and the error there. The DCO phase is continuous across a code change, and a code takes effect at the edge after which it is driven. The shift that the PFD decides at an edge moves every ph0 edge after the fb edge it compared. While run is low the DCO stands still and fb does not rise. The optional jitter_s adds white Gaussian noise of that rms to every fb edge and does not accumulate. The accumulator, modulator and latency are in the logic, so the model carries them as Accumulator, Modulator and closed_loop only for its own tests.
 
@@ -111,5 +111,4 @@ parameters_for holds the fits of this run, typed in from the bench's stderr. Wit
 
 - The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 6).
 - The transfer is fitted from four skews (section 4), and the flop offset is typed in from the bbpd bench.
-- The model's flop reads an fb edge more than one DCO period early as late, as the transistor divider's one-period fb pulse makes the flop do. The logic bench's band-31 saturation cases meet that window (doc/failures/logic-model-flop-window.md) and stay listed as misses.
 - random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
