@@ -75,10 +75,8 @@ def test_there_are_circuits_to_read():
     assert len(CIRCUITS) >= 10
 
 
-# Listed misses: the first-cut fine legs and bank still use 40 to 66 nm
-# devices. The 20 nm stacks did not yet hold the dco rows at every corner
-# (doc/failures/dco-20nm-stacks.md), so these two stay on the pending list.
-LONG_DEVICES = {"cap_bank.sp", "dco_stage.sp"}
+# Listed misses: none at present. A circuit named here is expected to fail.
+LONG_DEVICES = set()
 
 
 def listed(path):
