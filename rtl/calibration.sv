@@ -103,8 +103,9 @@ module calibration (
     logic [12:0] sum_square;
 
     // ------------------------------------------------------------ fine preset
-    // The 256-cycle count moves by about half a count per fine code at
-    // every band, so the preset is 16 plus two codes per count of error.
+    // The 256-cycle count moves by 0.53 to 0.63 of a count per fine code
+    // over the corners, so the preset is 16 plus 7/4 of a code per count
+    // of error, rounded.
     logic               recounted;
     logic [9:0]         last_measured;
     logic signed [12:0] preset_value;
@@ -116,7 +117,10 @@ module calibration (
     logic               in_range;
     logic [4:0]         clamped;
 
-    assign preset_value = 13'sd16 + 13'sd2 * (13'sd256 - $signed({3'd0, last_measured}));
+    logic signed [12:0] count_error;
+
+    assign count_error  = 13'sd256 - $signed({3'd0, last_measured});
+    assign preset_value = 13'sd16 + ((13'sd7 * count_error + 13'sd2) >>> 2);
     assign evaluate     = presetting && fit_done && !need_count;
     assign too_slow     = preset_value > 13'sd28;
     assign too_fast     = preset_value < 13'sd2;

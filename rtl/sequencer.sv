@@ -61,11 +61,16 @@ module sequencer (
 
     localparam logic [3:0] RESET_LAST  = 4'd15;
 
+    // At the last gear a noiseless loop resting on a whole code gives runs
+    // of one sign up to sqrt(2/Ki), about 91 cycles, which can fill three
+    // windows. lol takes four in a row, so such a rest keeps lock.
+    localparam logic [1:0] LOL_BEFORE  = 2'd3;
+
     logic [2:0] next_state;
     logic [3:0] next_shift;
     logic [3:0] geared_shift;
     logic [3:0] reset_count;
-    logic       one_sided_before;
+    logic [1:0] one_sided_run;
     logic       next_lock;
     logic       next_lol;
     logic       leave;
@@ -169,7 +174,7 @@ module sequencer (
                     next_state = ACQUIRE;
                     next_shift = first_shift;
                     next_lol   = 1'b1;
-                end else if (window_done && one_sided && one_sided_before) begin
+                end else if (window_done && one_sided && one_sided_run == LOL_BEFORE) begin
                     next_state = ACQUIRE;
                     next_shift = first_shift;
                     next_lol   = 1'b1;
@@ -195,7 +200,7 @@ module sequencer (
             state            <= RESET;
             shift            <= 4'd4;
             reset_count      <= '0;
-            one_sided_before <= 1'b0;
+            one_sided_run    <= '0;
             lock             <= 1'b0;
             lol              <= 1'b0;
             high_throughout    <= 1'b1;
@@ -215,9 +220,11 @@ module sequencer (
                 reset_count <= reset_count + 4'd1;
 
             if (clear_detector)
-                one_sided_before <= 1'b0;
-            else if (window_done)
-                one_sided_before <= one_sided;
+                one_sided_run <= '0;
+            else if (window_done && !one_sided)
+                one_sided_run <= '0;
+            else if (window_done && one_sided_run != LOL_BEFORE)
+                one_sided_run <= one_sided_run + 2'd1;
 
             // Integer resting at a clamp
             if (clear_detector || window_done || !closed_loop) begin

@@ -41,10 +41,18 @@ module tb_lock;
         play_window(20);
         check(lock && !lol, "one-sided windows apart do not set lol");
 
-        // ------------------------------------------------------------ two in a row
+        // ------------------------------------------------------------ four in a row
         play_window(28);
         play_window(31);
-        check(lol && !lock, "two one-sided windows set lol and drop lock");
+        play_window(30);
+        check(lock && !lol, "three one-sided windows in a row keep lock");
+        play_window(16);
+        play_window(29);
+        play_window(29);
+        play_window(29);
+        check(lock && !lol && dut.state == TRACK, "a balanced window restarts the count");
+        play_window(28);
+        check(lol && !lock, "four one-sided windows set lol and drop lock");
         check(dut.state == ACQUIRE && dut.shift == 4'd4, "lol returns to ACQUIRE at the first gear");
         check(pfd_en && run, "loop stays closed after lol");
         read_register(STATUS, value);
@@ -62,18 +70,24 @@ module tb_lock;
         // Mixed signs count as well
         play_window(32);
         play_window(0);
+        play_window(32);
+        play_window(0);
         check(lol && dut.state == ACQUIRE, "one-sided windows of opposite sign set lol");
 
         // ------------------------------------------------------------ state change clears the detector
         enter_track();
         play_window(16);
         play_window(29);
+        play_window(29);
+        play_window(29);
         check(lock, "locked before restart");
         enter_track();
         play_window(29);
-        check(!lol && dut.state == TRACK, "restart cleared the first one-sided window");
         play_window(29);
-        check(lol && dut.state == ACQUIRE, "second one-sided window after restart sets lol");
+        play_window(29);
+        check(!lol && dut.state == TRACK, "restart cleared the earlier one-sided windows");
+        play_window(29);
+        check(lol && dut.state == ACQUIRE, "fourth one-sided window after restart sets lol");
 
         // A window cut short by a state change does not count
         enter_track();
@@ -89,11 +103,12 @@ module tb_lock;
         enter_track();
         play_window(22);
         play_window(10);
+        play_window(22);
+        play_window(10);
         check(lol, "22 of one sign is one-sided when GAIN says so");
         write_register(GAIN, gain_word(4, 12, 8, 31));
         enter_track();
-        play_window(30);
-        play_window(30);
+        repeat (4) play_window(30);
         check(!lol && dut.state == TRACK, "30 of one sign is not one-sided at 31");
 
         finish_bench();
