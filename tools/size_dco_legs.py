@@ -1,24 +1,21 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# size_dco_legs.py  Fine-leg gate lengths of dco_stage from the recurrence
+# size_dco_legs.py  Fine half-leg stacks of dco_stage from measured steps
 # ------------------------------------------------------------------------------
-"""Print the gate length of every fine half-leg of dco_stage.
+"""Pick the switch fins of every fine half-leg of dco_stage from its measured period step.
 
-Each side of the stage is a ladder of 16 half-legs. The half-leg that takes
-side resistance R down by dR must be r = R^2/dR - R, with dR = R0/512 and R0
-the stage resistance (pull-down plus pull-up) at rest with every fine leg off.
-Resistances are V/I at vdd/2 across the device stack with the gates fully on,
-from one DC run of the typical model at 25 C, 0.70 V.
+A half-leg is two one-fin data devices over a switch of 1 to 16 fins. The
+script reads the legs from circuits/dco_stage.sp, runs the band-16 staircase
+of the ring at the typical corner (or reads one saved with --staircase), and
+gives every half-leg the switch whose DC conductance, scaled by target over
+measured step, comes nearest. This is one pass from one staircase. The picks
+are printed, or written with --write, and are not checked by a second run.
+--identical runs the same staircase with every switch at one fin instead.
 
-A stack does not act in the ring as its DC resistance says. DYNAMIC holds,
-for each side, a scale on the target conductance and a tilt across the
-ladder (from leg 0 to leg 15), so that the period steps of both sides come
-out equal, flat and near 1/512 of the period. Both numbers come from the
-band-0 and band-31 staircases of the typical corner (doc/dco.md, section 3).
-The lengths printed here are the ones in circuits/dco_stage.sp.
-
-Run from the project root: python3 tools/size_dco_legs.py
+Run from the project root: python3 tools/size_dco_legs.py [--write | --identical]
 """
+import argparse
+import json
 import os
 import re
 import subprocess
@@ -28,93 +25,208 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from neetick import dco  # noqa: E402
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+STAGE = ROOT / "circuits" / "dco_stage.sp"
 VDD = 0.70
-LENGTHS = np.arange(20, 121, 2)
-STACK = {"n": 2, "p": 2}
+TEMP = 25
+BAND = 16
 LEGS = 16
-DYNAMIC = {"n": (0.86, -0.080), "p": (1.245, -0.075)}
+# Every pull-up leg is already at one fin and steps 1.14 to 1.31 x T0/512 at
+# band 16, so the steps aim at 1.12 x T0/512 rather than T0/512.
+STEP_SCALE = 1.12
+STACK = {"n": 2, "p": 2}
+SWITCH_FINS = tuple(range(1, 17))
+DATA_FINS = (1,)
+SIDES = {"n": ("fn", "nmos_lvt", "vss", "fn{i}", "pull-down"),
+         "p": ("fp", "pmos_lvt", "vdd", "fpb{i}", "pull-up")}
 
 
-# ---------------------------------------------------------------- deck
-def deck():
-    lines = ["* fine-leg sizing, typical, 25 C",
+# ---------------------------------------------------------------- menu
+def menu_deck():
+    lines = ["* fine half-leg menu, typical, 25 C",
              f".include {PDK}/models/ngspice/7nm_TT.pm",
-             ".temp 25",
+             f".temp {TEMP}",
              f"vdd vdd 0 {VDD}",
              f"vhalf half 0 {VDD / 2}"]
-
-    # Rest pull-down: NAND stack with the DN half-leg on
-    lines += ["vrn rn half 0",
-              "Nna rn vdd rnx 0 nmos_lvt l=20n nfin=128",
-              "Nnb rnx vdd 0 0 nmos_lvt l=20n nfin=128",
-              "Ndna rn vdd dnx 0 nmos_lvt l=20n nfin=19",
-              "Ndnb dnx vdd 0 0 nmos_lvt l=20n nfin=19"]
-
-    # Rest pull-up: NAND device with the DN half-leg on
-    lines += ["vrp rp half 0",
-              "Npa rp 0 vdd vdd pmos_lvt l=20n nfin=64",
-              "Ndpa rp 0 dpx vdd pmos_lvt l=20n nfin=17",
-              "Ndpb dpx 0 vdd vdd pmos_lvt l=20n nfin=17"]
-
-    # One-fin half-leg stacks against length
     for side, depth in STACK.items():
         rail, gate, model = ("0", "vdd", "nmos_lvt") if side == "n" else ("vdd", "0", "pmos_lvt")
-        for length in LENGTHS:
-            name = f"{side}{length}"
-            lines.append(f"v{name} {name}d half 0")
-            node = f"{name}d"
-            for index in range(depth):
-                following = rail if index == depth - 1 else f"{name}x{index}"
-                lines.append(f"N{name}_{index} {node} {gate} {following} {rail} {model} l={length}n nfin=1")
-                node = following
-
-    probes = ["vrn", "vrp"] + [f"v{side}{length}" for side in STACK for length in LENGTHS]
+        for data in DATA_FINS:
+            for switch in SWITCH_FINS:
+                name = f"{side}d{data}f{switch}"
+                lines.append(f"v{name} {name}o half 0")
+                node = f"{name}o"
+                for index in range(depth):
+                    lines.append(f"N{name}_{index} {node} {gate} {name}x{index} {rail} {model} l=20n nfin={data}")
+                    node = f"{name}x{index}"
+                lines.append(f"N{name}_s {node} {gate} {rail} {rail} {model} l=20n nfin={switch}")
     lines += [".control", "set num_threads=1", "op"]
-    lines += [f"print i({probe})" for probe in probes]
+    lines += [f"print i(v{side}d{data}f{switch})" for side in STACK for data in DATA_FINS for switch in SWITCH_FINS]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def resistances():
+def menu():
+    """{side: {(data fins, switch fins): DC conductance in S}} at half supply, gates fully on."""
     with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(f"osdi {PDK}/models/osdi/bsimcmg.osdi\nset ng_nomodcheck\n")
-        Path(folder, "legs.sp").write_text(deck())
-        done = subprocess.run(["ngspice", "-b", "legs.sp"], cwd=folder, capture_output=True, text=True)
-    found = {name: VDD / 2 / abs(float(value)) for name, value in re.findall(r"i\((\w+)\) = (\S+)", done.stdout)}
-    if done.returncode != 0 or len(found) != 2 + len(STACK) * LENGTHS.size:
-        sys.exit(f"size_dco_legs: the DC run failed\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return found
+        Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/models/osdi/bsimcmg.osdi\n")
+        Path(folder, "menu.sp").write_text(menu_deck())
+        done = subprocess.run(["ngspice", "-b", "menu.sp"], cwd=folder, capture_output=True, text=True)
+    found = {name: abs(float(value)) / (VDD / 2) for name, value in re.findall(r"i\(v(\w+)\) = (\S+)", done.stdout)}
+    wanted = len(STACK) * len(DATA_FINS) * len(SWITCH_FINS)
+    if done.returncode != 0 or len(found) != wanted:
+        sys.exit(f"size_dco_legs: the menu run failed\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return {side: {(data, switch): found[f"{side}d{data}f{switch}"] for data in DATA_FINS for switch in SWITCH_FINS}
+            for side in STACK}
 
 
-# ---------------------------------------------------------------- recurrence
-def ladder(side_rest, step):
-    """Resistance each half-leg of one side must have, in switching order."""
-    targets = []
-    side = side_rest
-    for _ in range(LEGS):
-        targets.append(side * side / step - side)
-        side = side - step
-    return targets
+# ---------------------------------------------------------------- netlist
+def read_choice(text):
+    """{(side, leg): (stack, data fins, switch fins)} from the fine-leg devices of dco_stage."""
+    choice = {}
+    for side, (prefix, *_rest) in SIDES.items():
+        for leg in range(LEGS):
+            data = re.findall(rf"^N{prefix}{leg}d\d+\s.*?nfin=(\d+)", text, re.M)
+            switch = re.findall(rf"^N{prefix}{leg}s\s.*?nfin=(\d+)", text, re.M)
+            if not data or len(switch) != 1 or len(set(data)) != 1:
+                raise ValueError(f"half-leg {side.upper()}{leg}: no stack of equal data devices over one switch")
+            choice[(side, leg)] = (len(data), int(data[0]), int(switch[0]))
+    return choice
+
+
+def render(choice):
+    """The fine-leg lines of dco_stage for a choice."""
+    lines = []
+    for side, (prefix, model, rail, gate, title) in SIDES.items():
+        lines.append(f"* {'-' * 64} fine legs, {title}")
+        for leg in range(LEGS):
+            stack, data, switch = choice[(side, leg)]
+            node = "out"
+            for index in range(stack):
+                inner = f"{prefix}{leg}x{index}"
+                label = f"{side.upper()}{leg} stack" if index else f"{side.upper()}{leg}, {stack} x {data} fin"
+                lines.append(f"N{prefix}{leg}d{index:<2} {node:<7}in     {inner:<7}{rail}  {model} l=20n nfin={data}"
+                             f"  $ {label}")
+                node = inner
+            name = f"N{prefix}{leg}s"
+            lines.append(f"{name:<8}{node:<7}{gate.format(i=leg):<7}{rail:<7}{rail}  {model} l=20n nfin={switch}"
+                         f"  $ trims {side.upper()}{leg}")
+            for index in range(stack):
+                inner = f"{prefix}{leg}x{index}"
+                lines.append(f"{'C' + inner:<8}{inner:<7}vss    {{0.15f*wire_scale*cap_scale}}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def with_choice(text, choice):
+    start = text.index("* " + "-" * 64 + " fine legs, pull-down")
+    end = text.index(".ends dco_stage")
+    return text[:start] + render(choice) + "\n" + text[end:]
+
+
+# ---------------------------------------------------------------- staircase
+def where_typical(folder, stage):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       f"osdi {PDK}/models/osdi/bsimcmg.osdi\n")
+    header = folder / "header.spice"
+    header.write_text(f".include {PDK}/models/ngspice/7nm_TT.pm\n.option seed=1 reltol=1e-4\n.temp {TEMP}\n"
+                      f".param vdd={VDD}\n.param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(stage + (ROOT / "circuits" / "cap_bank.sp").read_text())
+    return {"name": "tt_0p70v_25c", "process": "tt", "vdd": VDD, "temp": TEMP, "header": header,
+            "netlist": netlist, "folder": folder, "seed": "1", "res_scale": 1.0, "cap_scale": 1.0,
+            "wire_scale": 1.0}
+
+
+def run_staircase(stage):
+    with tempfile.TemporaryDirectory() as folder:
+        where = where_typical(folder, stage)
+        points = [(BAND, code) for code in range(dco.FINE_CODES)]
+        frequencies, _ = dco.simulate(where, points, folder, "legs")
+    return np.array(frequencies)
+
+
+# ---------------------------------------------------------------- picking
+def step_leg(step):
+    """Half-leg that step k (1 to 31) turns on, in the order N0, P0, N1, P1 and so on."""
+    return ("n" if step % 2 else "p"), (step - 1) // 2
+
+
+def pick(choice, frequencies, conductance):
+    """New choice and one row per step: (step, side, leg, measured s, target s, old, new).
+
+    Every step is aimed at STEP_SCALE x T0/512 of the staircase's own code-0
+    period. Each leg gets the (data, switch) fins whose DC conductance is
+    nearest its own times target/measured, on a log scale.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (dco.FINE_CODES,) or not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise ValueError(f"the staircase must be {dco.FINE_CODES} positive frequencies")
+    periods = 1.0 / frequencies
+    steps = -np.diff(periods)
+    if np.any(steps <= 0):
+        bad = [int(step) for step in np.flatnonzero(steps <= 0) + 1]
+        raise ValueError(f"the period does not fall at steps {bad}")
+    target = STEP_SCALE * periods[0] / 512
+    picked = dict(choice)
+    rows = []
+    for step in range(1, dco.FINE_CODES):
+        side, leg = step_leg(step)
+        stack, data, switch = choice[(side, leg)]
+        if stack != STACK[side]:
+            raise ValueError(f"{side.upper()}{leg} has {stack} data devices where the side uses {STACK[side]}")
+        wanted = conductance[side][(data, switch)] * target / steps[step - 1]
+        best = min(conductance[side], key=lambda key: abs(np.log(conductance[side][key] / wanted)))
+        picked[(side, leg)] = (stack, *best)
+        rows.append((step, side, leg, steps[step - 1], target, (data, switch), best))
+
+    # P15 is never reached by codes 0 to 31, so it copies P14
+    picked[("p", LEGS - 1)] = picked[("p", LEGS - 2)]
+    return picked, rows
 
 
 def main():
-    found = resistances()
-    rest = {"n": found["vrn"], "p": found["vrp"]}
-    r0 = rest["n"] + rest["p"]
-    step = r0 / 512
-    print(f"R_n rest {rest['n']:.2f} ohm, R_p rest {rest['p']:.2f} ohm, R0 {r0:.2f} ohm, dR {step:.4f} ohm")
-    print("leg  side  R_before_ohm  r_target_ohm  length_nm   (r_target includes DYNAMIC)")
-    for side in STACK:
-        curve = np.array([found[f"v{side}{length}"] for length in LENGTHS])
-        for index, target in enumerate(ladder(rest[side], step)):
-            scale, tilt = DYNAMIC[side]
-            target /= scale * (1 + tilt * index / (LEGS - 1))
-            if not curve[0] <= target <= curve[-1]:
-                sys.exit(f"size_dco_legs: {side}{index} needs {target:.0f} ohm, outside the stack's reach")
-            length = float(np.interp(target, curve, LENGTHS))
-            before = rest[side] - index * step
-            print(f"{side.upper()}{index:<3} {side:>4}  {before:12.2f}  {target:12.0f}  {length:9.1f}")
+    parser = argparse.ArgumentParser(description="fine half-leg picks from the band-16 staircase at tt")
+    parser.add_argument("--staircase", type=Path, help="JSON list of the 32 band-16 frequencies in Hz")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--write", action="store_true", help="write the picks into circuits/dco_stage.sp")
+    mode.add_argument("--identical", action="store_true", help="staircase with every switch at one fin")
+    arguments = parser.parse_args()
+
+    text = STAGE.read_text()
+    choice = read_choice(text)
+    if arguments.identical:
+        same = {key: (STACK[key[0]], 1, 1) for key in choice}
+        frequencies = run_staircase(with_choice(text, same))
+        periods = 1.0 / np.asarray(frequencies)
+        print(f"band {BAND}, tt, identical legs: T0 {periods[0] * 1e12:.2f} ps, "
+              f"step deviation {dco.step_deviation(frequencies):.2f} %")
+        print("step  leg   measured_ps")
+        for step, measured in enumerate(-np.diff(periods), start=1):
+            side, leg = step_leg(step)
+            print(f"{step:4d}  {side.upper()}{leg:<3} {measured * 1e12:11.3f}")
+        return
+
+    conductance = menu()
+    frequencies = json.loads(arguments.staircase.read_text()) if arguments.staircase else run_staircase(text)
+    try:
+        picked, rows = pick(choice, frequencies, conductance)
+    except ValueError as error:
+        sys.exit(f"size_dco_legs: {error}")
+
+    print(f"band {BAND}, tt: T0 {1e12 / frequencies[0]:.2f} ps, step deviation {dco.step_deviation(frequencies):.2f} %")
+    print("step  leg   measured_ps  target_ps  (data, switch) now  picked")
+    for step, side, leg, measured, target, now, best in rows:
+        print(f"{step:4d}  {side.upper()}{leg:<3} {measured * 1e12:11.3f}  {target * 1e12:9.3f}  {str(now):>18}  {best}")
+    changed = sum(picked[key] != choice[key] for key in choice)
+    print(f"{changed} half-legs change")
+    if arguments.write and changed:
+        STAGE.write_text(with_choice(text, picked))
 
 
 if __name__ == "__main__":
