@@ -171,11 +171,9 @@ each finding in the same form as section 1.
      - Every device 20 nm with whole fins. A half-leg is a stack of one-fin
        data devices over a switch whose fins trim it, picked by its measured
        step in the ring. Bank capacitors are 20 nm devices sized in fins.
-     - tests/test_device_lengths.py, which lists cap_bank and dco_stage as
-       misses. The 20 nm stacks were built and met the dco rows at tt, tt with
-       doubled wires and ss, but the dco bench failed at ff and took 15 to 20
-       CPU minutes a run, so the first-cut devices stay (pending,
-       doc/failures/dco-20nm-stacks.md).
+     - tests/test_device_lengths.py, with no listed misses. The 20 nm stage
+       and bank of commit b9a54c7 met every dco row at every corner and the
+       dco_mismatch row at tt (DCO design record, section 7).
    * - DR10
      - The PFD cleared faster when one of its stacks already conducted, so its
        pulse-width slope was 2 near zero, and the legs acted twice as strongly

@@ -4,7 +4,7 @@
 
 The DCO is a ring of three dco_stage cells, each loaded by its own cap_bank. A stage is a NAND2 (A = in, B = run) in parallel with 16 pull-down and 16 pull-up fine half-legs and with the UP and DN proportional legs. Only stage 0 is gated by run. The B inputs of stages 1 and 2 are tied to vdd, so with run low the ring rests at ph0 high, ph1 low and ph2 high, and exactly one edge starts when run rises.
 
-Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on, so fine[2i] drives fn(i) and fine[2i+1] drives fpb(i) inverted. Each side is a ladder of 16 half-legs sized by the recurrence r_i = R_{i-1}²/ΔR − R_{i-1}, with ΔR = R0/512 and R0 the stage resistance (pull-down plus pull-up) at rest. Every step then takes the same ΔR off the stage resistance and the same time off the period. The band (b4 to b0) adds binary-weighted switched MOS capacitance to every ring node. Band 0 is the fastest band and band 31 the slowest.
+Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on, so fine[2i] drives fn(i) and fine[2i+1] drives fpb(i) inverted. Each side is a ladder of 16 half-legs. For every step to take the same time off the period, each leg must be a little stronger than the one before, as the recurrence r_i = R_{i-1}²/ΔR − R_{i-1} gives for resistances, with ΔR = R0/512 and R0 the stage resistance (pull-down plus pull-up) at rest. The legs are two-device stacks whose switch fins are trimmed toward a common measured step (section 3). The band (b4 to b0) adds binary-weighted switched MOS capacitance to every ring node. Band 0 is the fastest band and band 31 the slowest.
 
 All figures in this record come from schematic simulation (ngspice 45, ASAP7 BSIM-CMG models, pre-layout, estimated wire loads).
 
@@ -46,64 +46,60 @@ The dco (circuits/dco.sp) is not a cell. Benches include it after the dco_stage 
 
 ### 3.1 Stage and legs
 
-The NAND has 2 × 128 fins in its series pull-down and 64 fins in each pull-up device. Each half-leg is a one-fin data device (gate on in) at the output over a one-fin switch at the rail. The switch sits at the rail so that the inner node waits at its rail and the leg helps from the start of an edge (see doc/failures/dco-leg-order.md). The weak legs get their resistance from gate length, between 58 and 66 nm, which also keeps flicker noise down.
+The NAND has 2 × 128 fins in its series pull-down and 64 fins in each pull-up device. Every half-leg is two one-fin data devices in series (gates on in) at the output, over a switch at the rail, and every device is 20 nm long. The switch sits at the rail so that the inner nodes wait at their rail and the leg helps from the start of an edge (failure note "Fine steps too small with the switch at the output"). The switch fins trim the leg, because a wider switch takes less of the stack's voltage and makes the leg stronger. Stacks of three and four data devices lost the fine range at band 0, because their inner nodes do not settle within the edge of a fast band (failure note "Fine range lost at band 0 with long leg stacks").
 
 ### 3.2 Sizing
 
-The resistances are V/I at vdd/2 across each device stack with its gates fully on, from one DC run of the typical model at 25 °C and 0.70 V (tools/size_dco_legs.py). At rest, with the DN leg on and every fine leg off, the pull-down measures 106.26 Ω and the pull-up 158.24 Ω, so R0 = 264.50 Ω and ΔR = 0.5166 Ω.
+A stack does not act in the ring as its DC resistance says, so the legs are trimmed from the period steps that they make in the ring. tools/size_dco_legs.py runs the band-16 staircase at tt_0p70v_25c (the deck of the dco_mismatch bench without the draws) and aims every step at 1.12 × T0/512, where T0 is the period at code 0. For each half-leg it picks the switch whose DC conductance comes nearest to the leg's own conductance times the target over the measured step. The conductances are those of the two data devices over a switch of 1 to 16 fins, with the gates fully on and vdd/2 across, from one DC run of the typical model at 25 °C and 0.70 V.
 
-The one-fin two-device stacks measure as below under the same conditions.
+The target sits above T0/512 because a two-device leg with a one-fin switch steps close to T0/512 at band 0 (hand runs, failure note "Fine range lost at band 0 with long leg stacks") but 1.0 to 1.3 times it at band 16, and no leg can be made weaker than a one-fin switch allows. Every pull-up leg is at that minimum, so the pull-up side is not trimmed and its steps fall from 0.95 to 0.84 ps along the ladder. The pull-down legs get 1 to 3 switch fins.
 
-| Length (nm) | 20 | 40 | 60 | 80 |
-|---|---:|---:|---:|---:|
-| NMOS stack (Ω) | 15620 | 19690 | 24033 | 28499 |
-| PMOS stack (Ω) | 21224 | 29117 | 37342 | 45670 |
-
-A stack does not act in the ring as its DC resistance says, because the ring edges are fast and the devices are long. The recurrence targets are therefore divided by a scale and a tilt for each side, taken from the band-0 and band-31 staircases at the typical corner with earlier lengths. The pull-down target conductance is scaled by 0.86 with a tilt of −8% from leg 0 to leg 15, and the pull-up by 1.245 with a tilt of −7.5%. The script interpolates each length from a 2 nm grid of stacks from 20 to 120 nm.
+The script makes one pass from one staircase, and its picks are not confirmed by a second run. From the present legs the pass would move seven pull-down legs (N4 to N8 back to one fin, N14 and N15 to two), because those steps measure above the target. These picks were neither written nor run on the dco bench.
 
 ### 3.3 Leg by leg
 
-The recurrence gives every step T0/512, which is 0.725 ps at band 16 of the typical corner (T0 = 371.15 ps). The table below lists the numbers behind each half-leg and the period step it gave in the band-16 staircase of the dco bench at tt_0p70v_25c, wire_scale 1. The 31 steps took 5.72% off the period, and their mean was 0.685 ps, which is 0.58 ps at 3.2 GHz.
+The table below lists every half-leg in the order that the code turns them on, with its stack, its period step in the band-16 staircase and the step that the same position gives when every switch is one fin. The figures come from `python3 tools/size_dco_legs.py` and `python3 tools/size_dco_legs.py --identical` at commit 582b3fa on the circuits of commit b9a54c7 (schematic, tt_0p70v_25c, wire_scale 1, one ngspice run of about 1 CPU minute each). T0 was 373.33 ps, so the target is 0.817 ps for every step. P15 is never turned on, because code 31 turns on 31 half-legs.
 
-| Step | Half-leg | R before (Ω) | r target (Ω) | Length (nm) | Measured step (ps) | From band mean |
-|---:|:---|---:|---:|---:|---:|---:|
-| 1 | N0 | 106.26 | 25292 | 65.7 | 0.712 | +4.0% |
-| 2 | P0 | 158.24 | 38804 | 63.5 | 0.697 | +1.7% |
-| 3 | N1 | 105.75 | 25181 | 65.2 | 0.711 | +3.8% |
-| 4 | P1 | 157.72 | 38744 | 63.4 | 0.701 | +2.4% |
-| 5 | N2 | 105.23 | 25069 | 64.7 | 0.690 | +0.8% |
-| 6 | P2 | 157.20 | 38685 | 63.2 | 0.719 | +5.0% |
-| 7 | N3 | 104.71 | 24958 | 64.2 | 0.692 | +1.0% |
-| 8 | P3 | 156.69 | 38626 | 63.1 | 0.697 | +1.9% |
-| 9 | N4 | 104.20 | 24846 | 63.7 | 0.684 | −0.1% |
-| 10 | P4 | 156.17 | 38567 | 63.0 | 0.710 | +3.7% |
-| 11 | N5 | 103.68 | 24734 | 63.2 | 0.672 | −1.9% |
-| 12 | P5 | 155.66 | 38508 | 62.8 | 0.707 | +3.2% |
-| 13 | N6 | 103.16 | 24623 | 62.7 | 0.679 | −0.8% |
-| 14 | P6 | 155.14 | 38450 | 62.7 | 0.696 | +1.7% |
-| 15 | N7 | 102.65 | 24511 | 62.2 | 0.676 | −1.2% |
-| 16 | P7 | 154.62 | 38391 | 62.5 | 0.687 | +0.3% |
-| 17 | N8 | 102.13 | 24400 | 61.7 | 0.677 | −1.1% |
-| 18 | P8 | 154.11 | 38334 | 62.4 | 0.692 | +1.0% |
-| 19 | N9 | 101.61 | 24288 | 61.2 | 0.661 | −3.5% |
-| 20 | P9 | 153.59 | 38276 | 62.3 | 0.693 | +1.3% |
-| 21 | N10 | 101.10 | 24177 | 60.6 | 0.678 | −0.9% |
-| 22 | P10 | 153.07 | 38219 | 62.1 | 0.676 | −1.3% |
-| 23 | N11 | 100.58 | 24065 | 60.1 | 0.665 | −2.8% |
-| 24 | P11 | 152.56 | 38161 | 62.0 | 0.679 | −0.9% |
-| 25 | N12 | 100.06 | 23954 | 59.6 | 0.675 | −1.4% |
-| 26 | P12 | 152.04 | 38105 | 61.8 | 0.667 | −2.6% |
-| 27 | N13 | 99.55 | 23842 | 59.1 | 0.672 | −1.8% |
-| 28 | P13 | 151.52 | 38048 | 61.7 | 0.662 | −3.3% |
-| 29 | N14 | 99.03 | 23731 | 58.6 | 0.669 | −2.3% |
-| 30 | P14 | 151.01 | 37992 | 61.6 | 0.672 | −1.8% |
-| 31 | N15 | 98.51 | 23619 | 58.1 | 0.657 | −4.0% |
+| Step | Half-leg | Data devices | Switch fins | Target (ps) | Measured (ps) | From mean | Identical legs (ps) |
+|---:|:---|:---|---:|---:|---:|---:|---:|
+| 1 | N0 | 2 × 1 fin | 1 | 0.817 | 0.842 | −4.9% | 0.841 |
+| 2 | P0 | 2 × 1 fin | 1 | 0.817 | 0.949 | +7.2% | 0.954 |
+| 3 | N1 | 2 × 1 fin | 1 | 0.817 | 0.838 | −5.3% | 0.836 |
+| 4 | P1 | 2 × 1 fin | 1 | 0.817 | 0.943 | +6.6% | 0.945 |
+| 5 | N2 | 2 × 1 fin | 1 | 0.817 | 0.819 | −7.5% | 0.820 |
+| 6 | P2 | 2 × 1 fin | 1 | 0.817 | 0.941 | +6.3% | 0.936 |
+| 7 | N3 | 2 × 1 fin | 1 | 0.817 | 0.821 | −7.2% | 0.815 |
+| 8 | P3 | 2 × 1 fin | 1 | 0.817 | 0.925 | +4.5% | 0.923 |
+| 9 | N4 | 2 × 1 fin | 2 | 0.817 | 0.936 | +5.8% | 0.809 |
+| 10 | P4 | 2 × 1 fin | 1 | 0.817 | 0.918 | +3.7% | 0.915 |
+| 11 | N5 | 2 × 1 fin | 2 | 0.817 | 0.919 | +3.8% | 0.807 |
+| 12 | P5 | 2 × 1 fin | 1 | 0.817 | 0.910 | +2.8% | 0.918 |
+| 13 | N6 | 2 × 1 fin | 2 | 0.817 | 0.925 | +4.5% | 0.784 |
+| 14 | P6 | 2 × 1 fin | 1 | 0.817 | 0.898 | +1.5% | 0.895 |
+| 15 | N7 | 2 × 1 fin | 2 | 0.817 | 0.905 | +2.3% | 0.792 |
+| 16 | P7 | 2 × 1 fin | 1 | 0.817 | 0.896 | +1.3% | 0.891 |
+| 17 | N8 | 2 × 1 fin | 2 | 0.817 | 0.896 | +1.3% | 0.781 |
+| 18 | P8 | 2 × 1 fin | 1 | 0.817 | 0.894 | +1.0% | 0.883 |
+| 19 | N9 | 2 × 1 fin | 2 | 0.817 | 0.876 | −1.0% | 0.770 |
+| 20 | P9 | 2 × 1 fin | 1 | 0.817 | 0.889 | +0.5% | 0.884 |
+| 21 | N10 | 2 × 1 fin | 2 | 0.817 | 0.879 | −0.7% | 0.750 |
+| 22 | P10 | 2 × 1 fin | 1 | 0.817 | 0.860 | −2.8% | 0.882 |
+| 23 | N11 | 2 × 1 fin | 2 | 0.817 | 0.863 | −2.5% | 0.761 |
+| 24 | P11 | 2 × 1 fin | 1 | 0.817 | 0.875 | −1.1% | 0.864 |
+| 25 | N12 | 2 × 1 fin | 2 | 0.817 | 0.857 | −3.2% | 0.756 |
+| 26 | P12 | 2 × 1 fin | 1 | 0.817 | 0.851 | −3.8% | 0.845 |
+| 27 | N13 | 2 × 1 fin | 2 | 0.817 | 0.861 | −2.7% | 0.747 |
+| 28 | P13 | 2 × 1 fin | 1 | 0.817 | 0.837 | −5.4% | 0.842 |
+| 29 | N14 | 2 × 1 fin | 3 | 0.817 | 0.890 | +0.6% | 0.751 |
+| 30 | P14 | 2 × 1 fin | 1 | 0.817 | 0.840 | −5.1% | 0.829 |
+| 31 | N15 | 2 × 1 fin | 3 | 0.817 | 0.880 | −0.6% | 0.735 |
+| – | P15 | 2 × 1 fin | 1 | – | not reached | | not reached |
 
-The steps fall by about 6% along the ladder, so the tilts overcorrect a little. A smaller tilt would flatten them, but the deviation is well inside the specification's ±20%.
+The 31 trimmed steps have a mean of 0.885 ps and take 7.35% off the period, and the step deviation of the staircase is 7.47%. With identical legs the deviation is 13.85%, because the pull-down steps fall from 0.841 to 0.735 ps along the ladder. With the extra switch fins of N4 to N15 every pull-down step lies between 0.82 and 0.94 ps. The largest deviations left are N2 and N3 at −7.5% and −7.2%, and P0 at +7.2%. The band-16 staircase of the dco bench at the same corner (commit b9a54c7) read 9.85%. Its deck reaches band 16 through other bands, and the difference from the 7.47% here has not been traced.
 
 ## 4. Proportional legs
 
-Each half of the UP and DN legs is a data device over a switch, both 20 nm. The UP leg raises the frequency while up is high, and the DN leg, which conducts at rest and turns off while dn is high, lowers it. The legs are sized from the phase transfer of the PFD driving the ring, not from their static shift (Phase detectors record, section 2.2): the UP leg has 19 NMOS and 17 PMOS fins and the DN leg 16 and 14. With these legs the dco_stage bench read kp_up 0.132 and kp_dn 0.109 at 2.722 GHz at tt_0p70v_25c (signoff sim, schematic, commit a97d5f9).
+Each half of the UP and DN legs is a data device over a switch, both 20 nm. The UP leg raises the frequency while up is high, and the DN leg, which conducts at rest and turns off while dn is high, lowers it. The legs are sized from the phase transfer of the PFD driving the ring, not from their static shift (Phase detectors record, section 2.2): the UP leg has 19 NMOS and 17 PMOS fins and the DN leg 16 and 14. With these legs the dco_stage bench read kp_up 0.132 and kp_dn 0.109 at 2.722 GHz at tt_0p70v_25c (signoff sim, schematic, commit a97d5f9). That stage still had the first-cut fine legs and bank, and the dco_stage bench has not been run on the 20 nm stage of commit b9a54c7.
 
 The first cut had 19 and 17 fins in both legs, which made each half 0.149 of its side of the NAND and one leg 13% of the rest conductance. Its static shifts below come from the dco_stage bench run by signoff sim (band 16, fine code 16, each leg held on for 7 ns).
 
@@ -120,33 +116,35 @@ The loop sees these legs only for the width of a PFD pulse, and the shift then d
 
 ### 5.1 Corner spread
 
-Before the bank was sized, the ring was run with the fixed load alone (hand runs of neetick.dco.simulate with the final stage and a cap_bank holding only its fixed load, wire_scale 1). The results are below.
-
-| Corner | Code 0 (GHz) | Code 31 (GHz) |
-|---|---:|---:|
-| tt_0p70v_25c | 6.894 | 7.244 |
-| ss_0p665v_125c | 5.508 | 5.748 |
-| ff_0p735v_m40c | 8.028 | 8.506 |
-
-The spread from ss to ff is 1.46, well below the 1.8 that the liberty suggested, because the fixed load and the device capacitance are MOS capacitance and follow the corner. With the whole bank the spread is 1.56 at band 0 and 1.41 at band 31. The range closes with MOS capacitance, so no starving header is needed.
+The fixed load and the bank are MOS capacitance and follow the corner, so the range closes without a starving header. In the dco bench runs of commit b9a54c7 (section 7.1) the ratio of ff_0p735v_m40c to ss_0p665v_125c is 1.58 at band 0, code 31 and 1.55 at band 31, code 0.
 
 ### 5.2 Bank
 
-Every bit has an NMOS capacitor whose plate is switched to vss and a PMOS capacitor whose plate is switched to vdd, both 40 nm long with 70 fins a unit. A local inverter drives the PMOS switch. When a bit is off, a weak device pulls the NMOS plate to vdd and the PMOS plate to vss, so neither plate can swing past a rail and turn its own switch on. The complementary pair loads the rising and falling edges alike, which keeps the pull-up and pull-down steps equal at every band (see doc/failures/dco-nmos-only-bank.md). The switches have 16 fins a unit, so every bit has the same switch time constant of about 3 ps. The fixed load is 700 fins of NMOS and 700 fins of PMOS capacitor, 40 nm long.
+Every bit is an NMOS and a PMOS capacitor of equal fins with their gates joined on a plate. A transmission gate joins the plate to the ring node while the bit is high, and a local inverter of the band bit drives its PMOS half. While the bit is low, a keeper NMOS holds the plate at vss so that it never floats, and the node sees only the overlap of the switch. A 20 nm capacitor with its gate on the node would leave about half of its on-state capacitance there when off, and the bank could not reach the period ratio of the range (failure note "Range lost when the bank went to 20 nm"). The NMOS half loads the upper part of the swing and the PMOS half the lower part, so the rising and falling edges see the same added load (failure note "Fine steps unbalanced with an NMOS-only bank").
 
-The bank's off-state capacitance is large. With every bit off the ring runs at 4.28 GHz at tt, against 6.89 GHz with the fixed load alone, and that limits the period ratio that the bank can reach.
+The devices of each bit are listed below in fins. Every device is 20 nm long.
+
+| Bit | Weight | NMOS and PMOS capacitor | Switch, each half | Keeper | Inverter, each half |
+|---|---:|---:|---:|---:|---:|
+| b0 | 1 | 92 | 10 | 1 | 1 |
+| b1 | 2 | 184 | 20 | 2 | 1 |
+| b2 | 4 | 368 | 40 | 4 | 1 |
+| b3 | 8 | 736 | 80 | 8 | 1 |
+| b4 | 16 | 1472 | 160 | 16 | 1 |
+
+The switch and keeper scale with the capacitor, so every bit is sized for the same plate time constant, near 3 ps. The fixed load is an NMOS and a PMOS capacitor of 1650 fins each with their gates on the node. It sets band 0 together with the stage and the wire load.
 
 ### 5.3 Band placement
 
-The band step was set by the overlap at the slow corner and by the lowest frequency at the fast corner. The fine range is smallest at ss (5.3 to 5.4% of the period), so the step from band 0 to band 1 must stay below about 4.7% there for 4 codes of overlap. With the step chosen, band 31 at code 0 reaches 2.33 GHz at ff, and the bank's period ratio from band 0 to band 31 is 2.1 at tt. Together these place 3.2 GHz near band 10 at the typical corner, below the 12 to 20 that was aimed for. The period step from band 0 to band 1, which sets the least overlap, is listed below with the band that holds 3.2 GHz at code 16.
+The band step was set by the overlap at the slow corner and by the lowest frequency at the fast corner. Band 31 at code 0 reaches 2.254 GHz at ff_0p735v_m40c, and the period ratio from band 0 to band 31 at code 0 is 2.42 at tt_0p70v_25c. This places 3.2 GHz in bands 10 and 11 at the typical corner, below the 12 to 20 that was aimed for. The table below gives, for each run at wire_scale 1, the period step from band 0 to band 1, which sets the least overlap, the fine range at band 0 and the bands whose range holds 3.2 GHz. The figures were read back from the waveforms of the dco bench runs of commit b9a54c7 (schematic) with the bench's own hold schedule, which reproduces every figure that the bench printed.
 
-| Run | Band 0 to 1 step | Fine range at band 0 | 3.2 GHz at |
+| Run | Band 0 to 1 step | Fine range at band 0 | 3.2 GHz in |
 |---|---:|---:|---|
-| tt_0p70v_25c | 3.95% | 5.93% | band 10 |
-| ss_0p665v_125c | 3.78% | 5.43% | band 2 |
-| ff_0p735v_m40c | 4.39% | 6.57% | band 16 to 17 |
+| tt_0p70v_25c | 4.26% | 6.27% | bands 10 and 11 |
+| ss_0p665v_125c | 4.23% | 5.97% | bands 3 and 4 |
+| ff_0p735v_m40c | 4.29% | 6.50% | bands 17 to 19 |
 
-At every corner the band step stays below the 5.6% bound for ΔC and below what that corner's fine range allows for 4 codes of overlap. It shrinks toward band 31, so bands 0 and 1 set the least overlap.
+With doubled wire load the band step stays the same within 0.05 points, and the fine range at band 0 shrinks to 5.42% at tt and 4.87% at ss. The band step shrinks toward band 31 (2.1% from band 30 to band 31), so bands 0 and 1 set the least overlap.
 
 ## 6. Loads and wire estimates
 
@@ -158,36 +156,40 @@ Wire capacitance is estimated at 0.2 fF/µm and scaled by wire_scale and cap_sca
 
 ### 7.1 dco bench
 
-The dco bench (benches/dco.py) gave the figures below, from the schematic, in a whole `signoff run` of a clean clone at commit d8a695a, with every corner running side by side on eight cores.
+The dco bench (benches/dco.py) gave the figures below, from the schematic, in one `signoff sim` of each corner at commit b9a54c7. Every row was met.
 
 | Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 2.032 | 4.548 | 10.88 | 7.50 | 6.98 |
-| ss_0p665v_125c | 1.650 | 3.549 | 10.04 | 7.62 | 8.34 |
-| ff_0p735v_m40c | 2.326 | 5.607 | 11.02 | 7.17 | 9.80 |
-| tt_0p70v_25c, wire_scale 2 | 2.009 | 4.407 | 9.86 | 13.58 | 6.84 |
-| ss_0p665v_125c, wire_scale 2 | 1.624 | 3.401 | 8.29 | 6.92 | 8.25 |
-| ff_0p735v_m40c, wire_scale 2 | 2.308 | 5.497 | 10.45 | 8.37 | 6.87 |
+| tt_0p70v_25c | 1.8611 | 4.8112 | 11.32 | 10.56 | 5.62 |
+| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6782 | 8.41 | 18.10 | 5.34 |
+| ss_0p665v_125c | 1.4545 | 3.7263 | 10.59 | 11.45 | 6.21 |
+| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5895 | 6.23 | 18.89 | 6.03 |
+| ff_0p735v_m40c | 2.2536 | 5.8920 | 11.83 | 11.67 | 6.86 |
+| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7805 | 10.03 | 13.77 | 5.69 |
 
-The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. With doubled wire load the worst staircase is band 0, where the pull-up steps (0.399 ps on average) fall 10% below the pull-down steps (0.435 ps), against 0.445 and 0.449 ps with wire_scale 1. The cause of that shift has not been traced. The ends of the band range are below.
+The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. The worst staircase is band 0 in every run. With doubled wire load its pull-up steps fall well below its pull-down steps (0.368 against 0.421 ps on average at tt and 0.426 against 0.492 ps at ss), where wire_scale 1 gives 0.441 against 0.455 ps at tt. These averages were read back from the run's waveforms as in section 5.3. The cause of the shift has not been traced, and it leaves 1.1 points of margin at ss. The ends of the band range and the middle point are listed below (wire_scale 1).
 
 | Run | Band 0, code 31 (GHz) | Band 31, code 0 (GHz) | Band 16, code 16 (GHz) |
 |---|---:|---:|---:|
-| tt_0p70v_25c | 4.548 | 2.032 | 2.778 |
-| ss_0p665v_125c | 3.549 | 1.650 | 2.220 |
-| ff_0p735v_m40c | 5.607 | 2.326 | 3.262 |
+| tt_0p70v_25c | 4.811 | 1.861 | 2.786 |
+| ss_0p665v_125c | 3.726 | 1.455 | 2.169 |
+| ff_0p735v_m40c | 5.892 | 2.254 | 3.380 |
 
 ### 7.2 Mismatch
 
-The mismatch mode of the dco bench draws every device's delvtrand from a normal distribution of 10 mV σ, with eight fixed seeds, and runs the band-16 staircase for each. A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). The worst step deviation over the eight seeds was 9.07% (seed 5) at tt_0p70v_25c, against 5.03% for the same staircase without mismatch, and the run took 7.1 CPU minutes. The same 9.07% came out of the dco_mismatch bench in the signoff run at commit d8a695a (7.86 CPU minutes). The eight seeds gave between 6.06% and 9.07%.
+The mismatch mode of the dco bench draws every device's delvtrand from a normal distribution of 10 mV σ, with eight fixed seeds, and runs the band-16 staircase for each. A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). The dco_mismatch bench (`signoff sim`, tt_0p70v_25c, schematic, commit b9a54c7) read a worst step deviation of 11.35% against the limit of 20%, and took 7.92 CPU minutes. The same staircase without mismatch reads 7.47% (section 3.3). The deviation of each seed is listed below.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| Step deviation (%) | 9.68 | 11.35 | 10.37 | 8.29 | 10.17 | 9.59 | 10.52 | 8.91 |
 
 ### 7.3 Power
 
-The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load. It was 1.342 mW at 2.778 GHz at tt_0p70v_25c, 0.865 mW at ss_0p665v_125c and 2.122 mW at ff_0p735v_m40c. At 3.2 GHz (3.208 GHz at band 10, code 16) a hand run of neetick.dco.simulate at tt_0p70v_25c read 1.353 mW with the same load. The budget is 2.5 mW.
+The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load. With the first-cut stage (58 to 66 nm fine legs, 40 nm capacitors) it read 1.342 mW at 2.778 GHz at tt_0p70v_25c, 0.865 mW at ss_0p665v_125c and 2.122 mW at ff_0p735v_m40c. The budget is 2.5 mW. The dco_stage bench has not been run on the 20 nm stage.
 
 ### 7.4 Crossings
 
-The dco_stage bench was run once, outside CI, at the crossings that the specification's ranges allow. The ring started and both proportional legs held their gain at each of them, as listed below (signoff sim, band 16, code 16).
+The dco_stage bench was run once, outside CI, at the crossings that the specification's ranges allow, with the first-cut stage (58 to 66 nm fine legs, 40 nm capacitors). The ring started and both proportional legs held their gain at each of them, as listed below (signoff sim, band 16, code 16).
 
 | Run | Frequency (GHz) | Kp up | Kp down | Power (mW) |
 |---|---:|---:|---:|---:|
@@ -210,11 +212,13 @@ The figures are defined in neetick/dco.py as follows:
 - overlap_codes is the least, over every pair of bands k and k+1, of (f(k+1, 31) − f(k, 0)) divided by the mean step (f(k, 31) − f(k, 0))/31 of band k. A value of 4 means that the slower band's code-31 frequency lies 4 of the faster band's mean steps above the faster band's code-0 frequency.
 - step_dev_pct is the largest deviation of one period step T(k) − T(k+1) from the mean step of its band, over the staircases, in percent.
 
-The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a fortieth of the fastest band's period and at most 6 ps, and a deck whose time step collapses is run again with gear and named on stderr (doc/failures/dco-timestep-collapse.md). At ff_0p735v_m40c two of the three decks needed gear, which reads the frequency about 0.15% lower than trap and leaves the fine steps and the overlap as they were.
+The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a fortieth of the fastest band's period and at most 6 ps, and a deck whose time step collapses is run again with gear and named on stderr (doc/failures/dco-timestep-collapse.md). In the runs of commit b9a54c7 only the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) needed gear. On the first-cut stage gear read the frequency about 0.15% lower than trap and left the fine steps and the overlap as they were.
 
 ## 9. Open items
 
-- 3.2 GHz sits near band 10 at the typical corner, not 12 to 20 (section 5.3).
-- The dco bench (range, overlap and steps) has not been run at the crossings, only the dco_stage bench (section 7.4).
-- At ff_0p735v_m40c the dco bench takes 8.5 CPU minutes, close to the 10 of the CPU budget, because two of its decks fall back to gear.
+- 3.2 GHz sits in bands 10 and 11 at the typical corner, not 12 to 20 (section 5.3).
+- With doubled wire load the band-0 pull-up steps fall below the pull-down steps, and step_dev_pct reaches 18.89% at ss_0p665v_125c (section 7.1). The cause has not been traced.
+- A second pass of tools/size_dco_legs.py would move seven pull-down legs, and it has not been tried (section 3.2).
+- The dco_stage bench (Kp, power) and the crossings have not been run on the 20 nm stage (sections 4, 7.3 and 7.4).
+- The dco bench has not been run at the crossings, only the dco_stage bench (section 7.4).
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.

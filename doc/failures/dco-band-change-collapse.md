@@ -1,6 +1,6 @@
 # Time step collapse at a band change
 
-This note belongs to the 20 nm attempt recorded in dco-20nm-stacks.md, which is not in the landed circuits.
+This note belongs to the 20 nm design, whose first attempt is recorded in the failure note "First 20 nm DCO failed at the fast corner" and which landed at commit b9a54c7.
 
 ## Cause
 
@@ -11,3 +11,5 @@ At first the change also turned all 31 fine lines over, from code 31 of band 0 t
 ## Fix
 
 Not found yet. The gear rerun stays in place and the bench names the rerun deck on stderr. In the dco bench at tt_0p70v_25c the decks for bands 0 to 10 and 22 to 31 were rerun and the run took 20.37 CPU minutes, against 14.69 with wire_scale 2, where no deck collapsed. At ff_0p735v_m40c the deck for bands 11 to 21 collapsed under gear as well, at 21.7 ns, so the bench failed there and gave no figures.
+
+With the transmission-gate bank of commit b9a54c7 every deck at tt_0p70v_25c and ss_0p665v_125c ran under trap, and only the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) fell back to gear, which finished (dco bench, signoff sim, schematic). The cause of the collapse was not traced.

@@ -1,6 +1,6 @@
 # Ring stopped at band 0 with 20 nm bank capacitors
 
-This note belongs to the 20 nm attempt recorded in dco-20nm-stacks.md, which is not in the landed circuits.
+This note belongs to the first 20 nm attempt, recorded in the failure note "First 20 nm DCO failed at the fast corner". The bank that landed at commit b9a54c7 joins each capacitor to the node through a transmission gate, with a keeper of one fin a unit, instead of the plate pull-ups described below.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # Range lost when the bank went to 20 nm
 
-This note belongs to the 20 nm attempt recorded in dco-20nm-stacks.md, which is not in the landed circuits.
+This note belongs to the first 20 nm attempt, recorded in the failure note "First 20 nm DCO failed at the fast corner". The bank that landed at commit b9a54c7 joins each capacitor to the node through a transmission gate instead of the stack described below.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # Fine range lost at band 0 with long leg stacks
 
-This note belongs to the 20 nm attempt recorded in dco-20nm-stacks.md, which is not in the landed circuits.
+This note belongs to the 20 nm design, whose first attempt is recorded in the failure note "First 20 nm DCO failed at the fast corner" and which landed at commit b9a54c7.
 
 ## Cause
 
