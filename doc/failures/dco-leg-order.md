@@ -6,4 +6,4 @@ The first half-legs had their switch next to the output and their data devices n
 
 ## Fix
 
-The data device now sits at the output and the switch at the rail, so the inner node waits at its rail. Both sides are two-device stacks. The same staircases then gave 5.3% at tt, with pull-up steps about 0.6 of the pull-down steps. The remaining difference between the DC model and the ring is carried by the DYNAMIC scale and tilt of tools/size_dco_legs.py.
+The data device now sits at the output and the switch at the rail, so the inner node waits at its rail. Both sides are two-device stacks. The same staircases then gave 5.3% at tt, with pull-up steps about 0.6 of the pull-down steps. The remaining difference between the DC model and the ring was then carried by a scale and tilt in the sizing script. The 20 nm legs are trimmed from their measured steps instead (DCO design record, section 3.2).
