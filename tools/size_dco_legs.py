@@ -2,15 +2,10 @@
 # ------------------------------------------------------------------------------
 # size_dco_legs.py  Fine half-leg stacks of dco_stage from measured steps
 # ------------------------------------------------------------------------------
-"""Pick the switch fins of every fine half-leg of dco_stage from its measured period step.
+"""Switch fins of every fine half-leg of dco_stage from its measured period step.
 
-A half-leg is two one-fin data devices over a switch of 1 to 16 fins. The
-script reads the legs from circuits/dco_stage.sp, runs the band-16 staircase
-of the ring at the typical corner (or reads one saved with --staircase), and
-gives every half-leg the switch whose DC conductance, scaled by target over
-measured step, comes nearest. This is one pass from one staircase. The picks
-are printed, or written with --write, and are not checked by a second run.
---identical runs the same staircase with every switch at one fin instead.
+The picks come from one band-16 staircase at tt and are not checked by a
+second run.
 
 Run from the project root: python3 tools/size_dco_legs.py [--write | --identical]
 """
