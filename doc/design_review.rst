@@ -32,7 +32,8 @@ part is not built yet; every such item is also on the pending list.
        one-sided and set lol in 60 to 87% of sampled hand-offs.
      - serious
      - Ki steps 2^-4, 2^-6, 2^-8, 2^-10, 2^-12, one step per balanced window. lol
-       needs two one-sided windows in a row. Lock time is taken at the lock that
+       needs four one-sided windows in a row, because a noiseless rest at a
+       whole code holds one sign for up to 91 cycles. Lock time is taken at the lock that
        holds.
      - Logic tests of the gear steps and of the lol rule. The logic bench sweep
        of fine fraction and phase noise, which counts false lol events (none in

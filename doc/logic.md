@@ -57,7 +57,7 @@ The state encoding is shown below. The MONITOR code is reserved for the frequenc
 | 1 | BAND_SEARCH | 1 | 0 | 1 | the fifth search bit is decided |
 | 2 | FINE_PRESET | 1 | 0 | 1 | a preset is accepted (ACQUIRE) or the target is out of range (CAL_FAIL) |
 | 3 | ACQUIRE | 1 | 1 | 1 | a balanced window brings Ki to the last gear |
-| 4 | TRACK | 1 | 1 | 1 | two one-sided windows in a row, or a band step |
+| 4 | TRACK | 1 | 1 | 1 | four one-sided windows in a row, or a band step |
 | 5 | MONITOR | | | | reserved |
 | 6 | CAL_FAIL | 0 | 0 | 0 | a restart, a div_sel change, enable low or rst_n |
 
@@ -75,7 +75,7 @@ The search is a successive approximation on the five band bits, made with the DC
 
 At lock fb runs at the reference frequency for every ratio, so the target count is the window length itself (32, 64 or 256), and div_sel enters through the divider. Half a band step is taken as 1/64 of the window's count (1.6 %). With a bank that adds the same capacitance for every band, the band step shrinks from about 5.6 % at band 0 to about 2 % at band 31, so this is half a step near the middle of the range. A count is good to one edge, which is 1.6 % of a 64-cycle window, so near band 31 the search can end one band off. FINE_PRESET then makes up the difference with the fine code.
 
-FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by about 1/496 of itself at every band, so the 256-cycle count moves by about half a count per code and the preset is 16 + 2 × (256 − count). When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first. The rules for the preset are given below, in the order they are applied.
+FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by 1/490 to 1/405 of itself over bands and corners (model bench fits of the 20 nm DCO at commit 7b1a674), so the 256-cycle count moves by 0.53 to 0.63 of a count per code and the preset is 16 + 7/4 × (256 − count), rounded to the nearest code. When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first. The rules for the preset are given below, in the order they are applied.
 
 | Preset | Band | Action |
 |---|---|---|
@@ -88,7 +88,7 @@ FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code 
 
 CAL_FAIL therefore means that the target lies beyond band 0 at fine 30 or beyond band 31 at fine 0. It stops the DCO, holds the divider reset and sets the cal_fail bit of STATUS.
 
-The search also fits a straight line to its five counts against band, each count scaled to a 256-cycle window, by least squares. A serial divider takes 40 cycles at the start of FINE_PRESET to turn the slope into the band step in fine codes (two codes per count of slope) with 14 fraction bits, held to at most 30 plus the largest fraction. The fit is used by the band steps of section 6. After a PRESET start no search counts exist, and the band step is 16 codes.
+The search also fits a straight line to its five counts against band, each count scaled to a 256-cycle window, by least squares. A serial divider takes 40 cycles at the start of FINE_PRESET to turn the slope into the band step in fine codes (two codes per count of slope, up to 20 % more than the 20 nm DCO needs, which ACQUIRE takes up) with 14 fraction bits, held to at most 30 plus the largest fraction. The fit is used by the band steps of section 6. After a PRESET start no search counts exist, and the band step is 16 codes.
 
 ## 6. Integral path
 
@@ -102,7 +102,9 @@ The band steps when the integer part has rested at 30 or at 0 through two succes
 
 ## 7. Lock detector
 
-The detector counts early decisions over windows of 32 cycles in ACQUIRE and TRACK. A window is balanced when the counts of the two signs differ by at most the GAIN balanced threshold (8). It is one-sided when either sign has at least the GAIN one-sided threshold (28). Every state change clears the window and the record of the last one-sided window.
+The detector counts early decisions over windows of 32 cycles in ACQUIRE and TRACK. A window is balanced when the counts of the two signs differ by at most the GAIN balanced threshold (8). It is one-sided when either sign has at least the GAIN one-sided threshold (28). In TRACK, lol is set by four one-sided windows in a row. Every state change clears the window and the count of one-sided windows.
+
+Four windows are needed because of the first-order modulator. A noiseless loop whose resting code falls within a few Ki of a whole code holds that code on every cycle, so the error rests just on one side of the flop until the accumulator has moved far enough for one other code to come out. At Ki = 2^-12 that takes up to sqrt(2/Ki), about 91 cycles, which can fill three windows. Two windows in a row, as first built, set a false lol there (gears_0.95_0.0ps, doc/failures/logic-gears-noiseless-idle.md). A real loss of lock keeps one sign for far longer, and is flagged 128 cycles (0.32 µs) after it starts.
 
 lock is high only in TRACK. lol is a status flag. It is set on a loss of lock, stays set through ACQUIRE, and is cleared when lock rises again or in RESET.
 
@@ -221,7 +223,7 @@ The benches are listed below with their results from the RTL in Icarus 13. tb_ca
 | tb_delta_sigma | sum over 2^14 cycles for ten fractions, within one count | 40 |
 | tb_thermometer | decode of all 32 codes and the half-leg order | 67 |
 | tb_gears | gear steps on balanced windows, thresholds and gears from GAIN | 30 |
-| tb_lock | lock, lol only after two one-sided windows, clearing on state change | 34 |
+| tb_lock | lock, lol only after four one-sided windows in a row, clearing on state change | 36 |
 | tb_preset | RESET outputs, PRESET to TRACK and ACQUIRE, search without PRESET, start timing, registers, div_sel, enable, restart | 54 |
 | tb_calibration | Gray crossing, search bits and windows, fit, FINE_PRESET rules, CAL_FAIL, restart, div_sel, band steps | 91 |
 | tb_reset_x | no unknown output under random decisions, writes and resets (seed 1) | 762 |
@@ -266,32 +268,29 @@ The harness makes an entry error by running the plant's DCO slow for the first r
 
 The settled error is the rms phase error at the flop over the last 128 cycles of the run. It catches a modulator that has lost its fraction, which lock and lol alone do not (doc/failures/logic-carry-fault-unseen.md).
 
-The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit f242603, on the RTL in Icarus 13 with the model's typed-in parameters, not from the schematic. The bench printed failures = 2, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.35. Cycles are counted from the release of rst_n.
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 2d0594a, on the RTL in Icarus 13 with the model's typed-in parameters of the 20 nm DCO, not from the schematic. The bench printed failures = 0, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.24. Cycles are counted from the release of rst_n.
 
 | Case | Result |
 |---|---|
 | reset_known | pass, no unknown sample |
-| lock, tt_0p70v_25c | pass, lock held from 1.72, 2.27 and 1.80 µs at 2.4, 2.8 and 3.2 GHz (bands 21, 16, 11), 2.07 to 2.36 ps rms |
-| lock, ss_0p665v_125c | pass, 1.72, 2.43 and 2.19 µs (bands 13, 8, 4), 1.93 to 2.23 ps rms |
-| lock, ff_0p735v_m40c | pass, 1.80, 2.43 and 1.72 µs (bands 25, 20, 17), 2.08 to 2.42 ps rms |
-| band_boundary | pass, lock from 1.80 µs at band 17 |
-| band_0, band_31 | pass, lock from 2.27 and 1.96 µs at the end band |
-| band_31_code_1_2.4ghz | pass, lock from 1.80 µs at band 31 |
+| lock, tt_0p70v_25c | pass, lock held from 1.64, 2.35 and 1.80 µs at 2.4, 2.8 and 3.2 GHz (bands 21, 16, 11), 2.20 to 2.32 ps rms |
+| lock, ss_0p665v_125c | pass, 2.27, 1.80 and 1.88 µs (bands 12, 7, 3), 2.18 to 2.27 ps rms |
+| lock, ff_0p735v_m40c | pass, 2.43, 1.80 and 2.59 µs (bands 30, 23, 18), 2.18 to 2.47 ps rms |
+| band_boundary | pass, lock from 1.88 µs at band 17 |
+| band_0, band_31 | pass, lock from 2.43 and 2.04 µs at the end band |
+| band_31_code_1_2.4ghz | pass, lock from 1.88 µs at band 31 |
 | beyond_band_0, beyond_band_31 | pass, CAL_FAIL with cal_fail set |
-| gears | pass in all 33 runs, no lol, lock from cycle 178 to 306, 1.2 to 3.5 ps rms |
-| capture | pass in all 4 runs, no band change, lock from cycle 242 or 274 |
-| supply_step | pass, band 16 to 15 in one step, lock again from cycle 1643 |
+| gears | pass in all 33 runs, no lol, lock from cycle 210 to 338, 1.41 to 3.65 ps rms |
+| capture | pass in all 4 runs, no band change, lock from cycle 274 to 306 |
+| supply_step | pass, band 16 to 15 in one step, lock again from cycle 1707 |
 | rest_band_0 | pass, band stayed 0, band_stuck set |
-| rest_band_31, 3 % and 2 % | MISS, the band stepped to 30 (doc/failures/logic-model-flop-window.md) |
-| rest_band_31, 1 % | pass, band stayed 31, band_stuck set |
-| div_sel_change | pass, lock again from cycle 1820 at band 21 |
-| restart | pass, lock again from cycle 2007 at band 16 |
+| rest_band_31, 3, 2 and 1 % | pass, band stayed 31, band_stuck set |
+| div_sel_change | pass, lock again from cycle 1756 at band 21 |
+| restart | pass, lock again from cycle 2103 at band 16 |
 
-The two misses come from the flop's early window, which is one DCO period wide because the divider's fb is high for one clk period, and the model's flop keeps that window. After a 2 % speed-up the proportional path holds the error near −365 ps, and further after 3 %, beyond that window, so the integral path receives late decisions and the code climbs.
+Three changes made the earlier misses pass. The divider now holds fb high for half the divided period, so the flop reads a lead of up to 3 or 4 DCO periods as early and the band-31 cases rest at band 31 (doc/failures/logic-model-flop-window.md). lol takes four one-sided windows (section 7), so gears_0.95_0.0ps no longer sets a false lol (doc/failures/logic-gears-noiseless-idle.md). The fine preset takes 7/4 of a code per count, so 2.4 GHz at band 31 code 1 is preset inside the range with the 20 nm DCO, where 2 codes a count gave −2 and CAL_FAIL.
 
-The same bench at commit f8add2f, after the typed-in parameters were brought to the fits of commit a97d5f9, printed failures = 3 and settled_misses = 1. The third miss is gears_0.95_0.0ps, which ends in one lol with 2.72 ps rms. Without flop noise the loop there rests at a whole code, where the first-order modulator does not dither, and the decisions stay early for two windows (doc/failures/logic-gears-noiseless-idle.md).
-
-The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of the repository, it made the bench print failures = 41 of 60 cases and settled_misses = 39, through the settled error of the lock, gear and capture cases. The two cases at band 31 miss with or without it, so the logic_bench row alone can't show the fault while they stand, and settled_misses can.
+The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of commit 2d0594a, it made the bench print failures = 43 of 60 cases and settled_misses = 42, through the settled error of the lock, gear and capture cases, so both the logic_bench and logic_settled rows miss with it.
 
 ## 11. Not built yet
 

@@ -14,4 +14,4 @@ The logic bench case gears_0.95_0.0ps (target code 16.95, no flop noise, typed-i
 
 ## Fix
 
-None landed. Each change was reverted, so the case stands as a listed miss of the logic_bench and logic_settled rows, and the fault that the logic_settled row must catch (fault-dsm-carry) can't be judged while it misses. A fix not yet tried is a lock detector that tells a run resting at the threshold from a growing error.
+lol in TRACK now needs four one-sided windows in a row (Logic, section 7). A resting run of one sign lasts at most about sqrt(2/Ki), 91 cycles at 2^-12, which can fill three windows but not four, while a real loss of lock keeps one sign far longer. With this rule and the typed-in parameters of the first-cut DCO, the case set no lol and held 1.02 ps rms, but lock never rose, because the resting pattern gave no balanced window in TRACK. With the typed-in parameters of the 20 nm DCO (commit 2d0594a) the logic bench passed every case, gears_0.95_0.0ps with lock from cycle 338 and 1.41 ps rms. The same rule let the model bench's lock at 3.2 GHz hold at ff_0p735v_m40c, where the loop rested at code 18 of band 18 for a target at 18.03 and two windows had set lol again and again. A rest that gives no balanced window in TRACK can still hold lock off, and no case of the logic bench shows it at present.
