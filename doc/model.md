@@ -81,31 +81,31 @@ The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less 
 
 ## 6. Results
 
-The figures below come from the model fitted to schematic runs, printed by the model bench in a whole `signoff run` of a clean clone at commit a97d5f9 (.ci/run on eight cores). That commit holds the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
+The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at each corner at commit 0152bae. That commit holds the 20 nm DCO (DCO design record, section 3), the divider whose fb is high for half the divided period, the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
 | Corner | bandwidth_mhz | peaking_db | lock_time_us | kp_up | kp_down | de_slope | cpu_minutes |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 10.968 | 0.562 | 2.428 | 0.143 | 0.116 | 0.149 | 7.19 |
-| ss_0p665v_125c | 11.592 | 0.473 | 2.348 | 0.165 | 0.125 | 0.159 | 6.61 |
-| ff_0p735v_m40c | 11.028 | 0.600 | 2.588 | 0.145 | 0.111 | 0.149 | 7.18 |
+| tt_0p70v_25c | 11.275 | 0.639 | 2.348 | 0.142 | 0.118 | 0.152 | 4.44 |
+| ss_0p665v_125c | 9.275 | 0.668 | 2.428 | 0.143 | 0.112 | 0.138 | 4.40 |
+| ff_0p735v_m40c | 11.911 | 0.609 | 2.588 | 0.155 | 0.119 | 0.161 | 5.07 |
 
 The block fits of the same runs are listed below. The lock time at each ratio is from seed 1.
 
-| Corner | 3.2 GHz at | Divider delay (ps) | Transfer method | Lock time at ratio 6, 7, 8 (µs) |
-|---|---|---:|---|---|
-| tt_0p70v_25c | band 9, code 13.44 | 58.80 | trap | 2.427, 1.800, 2.347 |
-| ss_0p665v_125c | band 1, code 11.13 | 83.01 | trap | 1.800, 2.268, 2.347 |
-| ff_0p735v_m40c | band 16, code 17.01 | 43.69 | trap | 2.507, 2.268, 2.587 |
+| Corner | 3.2 GHz at | Code step (ps) | Divider delay (ps) | Transfer method | Lock time at ratio 6, 7, 8 (µs) |
+|---|---|---:|---:|---|---|
+| tt_0p70v_25c | band 10, code 10.72 | 0.736 | 60.82 | trap | 1.640, 2.347, 1.720 |
+| ss_0p665v_125c | band 3, code 17.59 | 0.648 | 85.53 | trap | 2.427, 1.880, 1.880 |
+| ff_0p735v_m40c | band 18, code 18.03 | 0.775 | 45.36 | trap | 2.507, 1.800, 2.587 |
 
-Every row holds at every corner. The bandwidth runs from 10.97 MHz at σe = 0.5 ps down to 9.87 MHz at 3 ps at tt (11.59 to 10.69 MHz at ss, 11.03 to 9.92 MHz at ff), and the peaking from 0.56 dB down to 0.12 dB (0.47 to 0.10 dB at ss, 0.60 to 0.13 dB at ff). The worst over σe is the bandwidth and the peaking at 0.5 ps at every corner. The least margin is the bandwidth at ss, 0.91 MHz below the limit of 12.5. With the UP leg at 19 and 17 fins the transfer's offset at zero skew is 0.05 ps at tt, against 0.95 ps with equal legs (doc/failures/loop-code-offset.md).
+Every row holds at every corner. The bandwidth runs from 11.28 MHz at σe = 0.5 ps down to 10.03 MHz at 3 ps at tt (10.26 to 9.27 MHz at ss, 11.91 to 10.71 MHz at ff), and the peaking from 0.64 dB down to 0.14 dB (0.67 to 0.14 dB at ss, 0.61 to 0.13 dB at ff). The row takes the σe of least margin, which is 3 ps at ss and 0.5 ps at tt and ff. The least margin is the bandwidth at ff, 0.59 MHz below the limit of 12.5, and the lock time at ff, 0.41 µs under 3 µs. At ff the loop at 3.2 GHz rests at code 18 for a target at 18.03, and before lol took four one-sided windows it never held lock there (doc/failures/logic-gears-noiseless-idle.md).
 
-With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.
+With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.57 MHz at tt on a copy of commit 0152bae (signoff sim, schematic). Earlier it gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.
 
-The bench took 6.6 to 7.2 CPU minutes a corner, close to twice the 4 minutes that the budget allows. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest.
+The bench took 4.4 to 5.1 CPU minutes a corner in these runs, made four at a time on eight cores, against the 4 minutes that the budget allows. The earlier whole run at commit a97d5f9 took 6.6 to 7.2 a corner with every bench running at once. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest.
 
-The earlier runs of the same bench are kept below for the record. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
+The earlier runs of the same bench are kept below for the record. At commit a97d5f9, with the first-cut DCO and the one-period fb, it gave 10.97, 11.59 and 11.03 MHz, 0.56, 0.47 and 0.60 dB and 2.43, 2.35 and 2.59 µs at tt, ss and ff. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
 
-parameters_for holds the fits of this run, typed in from the bench's stderr. With them the agreement test of legs at 60% reads 18.9% of the step at tt, under the 20% limit, so that test stands as a listed miss (signoff/pending).
+parameters_for holds the fits of these runs, typed in from the bench's stderr at commit 2d0594a. With them the agreement test of legs at 60% reads 18.9% of the step at tt, under the 20% limit, so that test stands as a listed miss (signoff/pending).
 
 ## 7. Open items
 
