@@ -23,8 +23,11 @@ RATIO           = 8
 TARGET_HZ       = REFERENCE_HZ * RATIO
 DIVIDE_SELECT   = 2                 # divide by 8
 METHOD          = "trap"
-SETTLING_STEP   = 3e-12             # maximum step of the fits and the settling run
-TRANSISTOR_STEP = 3e-12             # maximum step of the transistor run
+# Every trap run stopped on a collapsed step at ff_0p735v_m40c with 3 ps,
+# whatever the reference source, and ran to its end with 2 ps.
+SETTLING_STEP   = 2e-12             # maximum step of the fits and the settling run
+TRANSISTOR_STEP = 2e-12             # maximum step of the transistor run
+OPTIONS         = f".options method={METHOD} rshunt=1e9 reltol=1e-3"
 JUDGED_CYCLES   = 64
 TRACK_SHIFT     = 5                 # Ki = 2^-5 in TRACK
 PRESET_OFFSET   = -0.5              # codes
@@ -48,6 +51,9 @@ OUTPUT_LINES    = 42
 OBSERVED        = {"lock": 42, "lol": 43, "code0": 44, "code1": 45, "code2": 46, "code3": 47, "code4": 48,
                    "track": 49, "held": 50}
 LINE_EDGE       = 20e-12
+REFERENCE_EDGE  = 50e-12
+REFERENCE_START = 1.2e-9            # first rising edge of the reference source
+REFERENCE_CAP   = "40f"             # source capacitance on ref_in
 
 # ---------------------------------------------------------------- progress
 # signoff collects both streams of a command bench in command.log, and a
@@ -132,6 +138,30 @@ def replaced(line, old, new):
     return " ".join([words[0]] + [new if word == old else word for word in words[1:-1]] + [words[-1]])
 
 
+# ---------------------------------------------------------------- reference source
+# Every run drives ref_in through 50 ohms from a tanh source, with a source
+# capacitance on ref_in. With an ideal PWL source and only the buffer's gate
+# on ref_in, the time step collapsed on ref_in at ff_0p735v_m40c.
+def reference_periodic():
+    """The 400 MHz reference as one smooth periodic source, rising first at REFERENCE_START."""
+    gain = 2 * math.atanh(0.8) * PERIOD / (2 * math.pi * 0.8 * REFERENCE_EDGE)
+    centre = REFERENCE_START + REFERENCE_EDGE / 2
+    return [f"bref ref_source 0 v={{vdd}}*0.5*(1+tanh({gain:.6f}*sin({2 * math.pi / PERIOD:.8e}*(time-{centre:.6e}))))",
+            "rref ref_source ref_in {50*res_scale}",
+            f"cref ref_in 0 {{{REFERENCE_CAP}*cap_scale}}"]
+
+
+def reference_stepped(edges):
+    """The reference with a rising edge at each of edges, high for half a period."""
+    times, levels = [0.0], [0]
+    for edge in edges:
+        times += [edge, edge + PERIOD / 2]
+        levels += [1, 0]
+    return [ngspice.smooth_source("bref", "ref_source", times, levels, REFERENCE_EDGE),
+            "rref ref_source ref_in {50*res_scale}",
+            f"cref ref_in 0 {{{REFERENCE_CAP}*cap_scale}}"]
+
+
 # ---------------------------------------------------------------- fits
 UP_ON  = {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
 REST    = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
@@ -166,9 +196,7 @@ def fit_deck(where, points, legs, ring_only):
 
     lines = ["* loop fit", *ngspice.preamble(where),
              f'.include "{ngspice.ROOT / "circuits/dco.sp"}"', "", *grounded(keep), "",
-             "vsupply vdd 0 {vdd}",
-             f"vref ref_source 0 pulse(0 {{vdd}} 1.2n 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
-             "rref ref_source ref_in {50*res_scale}", ""]
+             "vsupply vdd 0 {vdd}", *reference_periodic(), ""]
 
     levels = [dco.levels(band, code) | legs[index] for index, (band, code) in enumerate(points)]
     for name in dco.FINE_LINES + dco.BAND_LINES + ["up", "upb", "dn", "dnb"]:
@@ -182,7 +210,7 @@ def fit_deck(where, points, legs, ring_only):
 
     lines += ["", "cphy clk_out 0 {20f*cap_scale}",
               ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
-              f".options method={METHOD} rshunt=1e9 reltol=1e-3", "",
+              OPTIONS, "",
               ".control", "set num_threads=1",
               f"tran {SETTLING_STEP / 5:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -298,7 +326,7 @@ def settling_deck(where, fit):
               ".ends loop_settling", ""]
     lines += logic_lines(vdd, RESET_AT)
     lines += ["xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 loop_settling",
-              f".options method={METHOD} rshunt=1e9 reltol=1e-3", ""]
+              OPTIONS, ""]
     probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", *(f"v(obs_{name})" for name in OBSERVED)]
     lines += [".control", "set num_threads=1",
               "save ref fb xtop.fbb " + " ".join(f"obs_{name}" for name in OBSERVED),
@@ -312,9 +340,7 @@ def settling_deck(where, fit):
 
 def logic_lines(vdd, reset_at):
     outputs = [f"o{bit}" for bit in range(56)]
-    lines = ["vdd vdd 0 {vdd}",
-             f"vref ref_source 0 pulse(0 {{vdd}} 1.2n 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
-             "rref ref_source ref_in {50*res_scale}",
+    lines = ["vdd vdd 0 {vdd}", *reference_periodic(),
              f"vrst rst_n 0 pwl(0 0 {reset_at:.4g} 0 {reset_at + 50e-12:.4g} {{vdd}})", "",
              f".model adc_in adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
              ".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
@@ -370,35 +396,20 @@ def modulator_codes(code, cycles):
 def reference_edges():
     """Rising edge times of the reference source, with the two phase steps in them."""
     count = START_EDGES + STEP_AFTER + STEP_SPACING + AFTER_SECOND + 2
-    edges = 1.2e-9 + np.arange(count) * PERIOD
+    edges = REFERENCE_START + np.arange(count) * PERIOD
     first = START_EDGES + STEP_AFTER
     edges[first:first + STEP_SPACING] -= STEP_SIZE
     return edges, first, first + STEP_SPACING
-
-
-def source_pwl(name, node, times, levels, edge):
-    """PWL that takes levels[i] from times[i] on, with linear edges."""
-    points = [f"0 {levels[0]}"]
-    for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
-        if after != before:
-            points.append(f"{when:.6e} {before} {when + edge:.6e} {after}")
-    return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
 def transistor_deck(where, band, code):
     """Every block on transistors, code lines replaying the logic, and the stepped reference."""
     edges, _, _ = reference_edges()
     stop = edges[-1] + 0.2 * PERIOD
-    high = PERIOD / 2 - 50e-12
-    points = ["0 0"]
-    for edge in edges:
-        points.append(f"{edge:.6e} 0 {edge + 50e-12:.6e} {{vdd}} {edge + 50e-12 + high:.6e} {{vdd}} {edge + 100e-12 + high:.6e} 0")
     lines = ["* loop transistor run", *ngspice.preamble(where),
              f'.include "{ngspice.ROOT / "circuits/dco.sp"}"',
              f'.include "{ngspice.ROOT / "circuits/neetick.sp"}"', "",
-             "vdd vdd 0 {vdd}",
-             "vref ref_source 0 pwl(" + " ".join(points) + ")",
-             "rref ref_source ref_in {50*res_scale}", ""]
+             "vdd vdd 0 {vdd}", *reference_stepped(edges), ""]
 
     # Lines change where the logic would drive them, just after each reference edge.
     changes = np.concatenate([[0.0], edges + 40e-12])
@@ -419,13 +430,12 @@ def transistor_deck(where, band, code):
     levels[40] = [0 if DIVIDE_SELECT & 1 else 1] * len(codes)
     levels[41] = [0 if DIVIDE_SELECT & 2 else 1] * len(codes)
     for bit in range(OUTPUT_LINES):
-        volts = ["{vdd}" if value else "0" for value in levels[bit]]
-        lines.append(source_pwl(f"vl{bit}", f"l{bit}", changes, volts, LINE_EDGE))
+        lines.append(ngspice.smooth_source(f"bl{bit}", f"l{bit}", changes, levels[bit], LINE_EDGE))
 
     lines += ["", "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 neetick",
               "cphy clk_out 0 {20f*cap_scale}",
               ".nodeset v(xtop.ph0)={vdd} v(xtop.xdco.ph1)=0 v(xtop.xdco.ph2)={vdd}",
-              f".options method={METHOD} rshunt=1e9 reltol=1e-3", ""]
+              OPTIONS, ""]
     probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", "v(xtop.ph0)", "i(vdd)"]
     lines += [".control", "set num_threads=1",
               "save ref fb xtop.fbb xtop.ph0 vdd#branch",

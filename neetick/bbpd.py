@@ -20,6 +20,11 @@ EDGE = 15e-12               # s, source edge time
 SCATTER = 0.1e-12           # s, allowed spread of the path difference
 LEAD_IN = 2                 # cycles before each sweep
 MAX_STEP = 2e-12            # s, larger steps collapse the time step at the source edges
+SOURCE_CAP = "5f"           # source capacitance on each driver input of the search
+# The default chgtol of 1e-14 C exceeds the whole charge of a node of a few
+# fF, so the truncation error never shortens a step. At ff_0p735v_m40c a
+# full step across a switching driver then left Newton with no solution.
+CHARGE_TOLERANCE = 1e-16    # C
 
 
 class OffsetError(Exception):
@@ -107,6 +112,16 @@ def pwl(name, node, edges, rest_high, period=PERIOD):
         points.append(f"{back:.6e} {low} {back + EDGE:.6e} {high}")
     lines = [f"{name} {node} 0 pwl("] + ["+ " + "  ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
     return "\n".join(lines) + ")"
+
+
+def smooth_edges(name, node, starts, rest_high, period=PERIOD):
+    """A smooth source that leaves its rest level at each start for half a cycle."""
+    rest, away = (1, 0) if rest_high else (0, 1)
+    times, levels = [0.0], [rest]
+    for start in starts:
+        times += [start, start + period / 2]
+        levels += [away, rest]
+    return ngspice.smooth_source(name, node, times, levels, EDGE)
 
 
 def deck(where, names, shifts, skews, wave):
@@ -298,15 +313,18 @@ def parallel_deck(where, names, draws, skews, wave):
     end = edges[-1] + 1.1 * period
     lines = ["bbpd offset bisection", *ngspice.preamble(where), "",
              "vdd   vdd   0 {vdd}",
-             f"vref  refv  0 pulse({{vdd}} 0 {start:.6e} {EDGE:.6e} {EDGE:.6e} {period / 2 - EDGE:.6e} {period:.6e})",
-             "rref  refv  refs {100*res_scale}"]
+             smooth_edges("bref", "refv", start + np.arange(cycles + 1) * period, True, period),
+             "rref  refv  refs {100*res_scale}",
+             f"cref  refs  0    {{{SOURCE_CAP}*cap_scale}}"]
     alters, probes = [], []
     for index in range(samples):
         tag = f"s{index}"
-        lines += [pwl(f"vfb{tag}", f"fbv{tag}", edges + skews[index], True, period),
-                  pwl(f"vfbb{tag}", f"fbbv{tag}", edges + skews[index], False, period),
+        lines += [smooth_edges(f"bfb{tag}", f"fbv{tag}", edges + skews[index], True, period),
+                  smooth_edges(f"bfbb{tag}", f"fbbv{tag}", edges + skews[index], False, period),
                   f"rfb{tag}   fbv{tag}   fbs{tag}  {{100*res_scale}}",
                   f"rfbb{tag}  fbbv{tag}  fbbs{tag} {{100*res_scale}}",
+                  f"cfb{tag}   fbs{tag}   0    {{{SOURCE_CAP}*cap_scale}}",
+                  f"cfbb{tag}  fbbs{tag}  0    {{{SOURCE_CAP}*cap_scale}}",
                   f"xdref{tag} refs ref{tag} vdd 0 line_driver",
                   f"xdfb{tag}  fbs{tag} fb{tag} vdd 0 line_driver",
                   f"xdfbb{tag} fbbs{tag} fbb{tag} vdd 0 line_driver",
@@ -321,7 +339,7 @@ def parallel_deck(where, names, draws, skews, wave):
                   f"Ndrp{tag}  0   ref{tag} vdd vdd pmos_lvt l=20n nfin=1"]
         alters += [f"alter @n.xbb{tag}.{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, draws[index])]
         probes += [f"v(ref{tag})", f"v(fb{tag})", f"v(early{tag})"]
-    lines += ["", ".control", "set num_threads=1", "option method=gear", *alters,
+    lines += ["", ".control", "set num_threads=1", f"option method=gear chgtol={CHARGE_TOLERANCE:g}", *alters,
               f"tran 1p {end:.6e} 0 {SEARCH_STEP:.6e}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {wave} " + " ".join(probes),

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # ngspice.py  Deck assembly and batch ngspice runs for command benches
 # ------------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -45,6 +46,29 @@ def corner():
 def preamble(where):
     """The lines that load the corner's models, parameters and the bench's cells."""
     return [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+
+
+# ---------------------------------------------------------------- sources
+def smooth_source(name, node, times, levels, edge, per_line=4):
+    """A B source from ground to node that takes levels[i] (times vdd) from times[i] on.
+
+    Each change is a tanh edge centred where a linear ramp of edge starting
+    at times[i] crosses its middle, with the ramp's 10 to 90% time. A B
+    source sets no breakpoints, so the edges of two sources never force a
+    tiny step between them, and the wave has no corner.
+    """
+    if len(times) != len(levels) or not levels:
+        raise SimulationError(f"{name}: {len(times)} times for {len(levels)} levels")
+    if not edge > 0:
+        raise SimulationError(f"{name}: edge of {edge!r} s")
+    rate = 2 * math.atanh(0.8) / (0.8 * edge)
+    terms = []
+    for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        if after != before:
+            terms.append(f"{0.5 * (after - before):+g}*(1+tanh({rate:.6e}*(time-{when + edge / 2:.6e})))")
+    lines = [f"{name} {node} 0 v={{vdd}}*({levels[0]:g}"]
+    lines += ["+ " + "".join(terms[i:i + per_line]) for i in range(0, len(terms), per_line)]
+    return "\n".join(lines) + ")"
 
 
 # ---------------------------------------------------------------- running
