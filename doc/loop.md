@@ -20,11 +20,13 @@ The first fit transient steps the transistor DCO through code 16 of bands 0, 16 
 
 The divider's delays and edge times are medians over the fb edges of the second transient. The loads of the up, upb, dn, dnb, fn and fpb lines are the charge each draws through its 1 kΩ source at its step, divided by the supply, and the band lines take the charge of b4 at the first band change. The settling run places these loads on the lines in place of the DCO and divider inputs.
 
-The fits and the settling run both use trap with a 3 ps maximum step and reltol 1e-3. A collapsed step stops the bench, because no fit falls back to another method or step (doc/failures/loop-settling-time-step.md).
+The fits and the settling run both use trap with a 2 ps maximum step and reltol 1e-3. With 3 ps every trap run of the bench stopped on a collapsed step at ff_0p735v_m40c. A collapsed step stops the bench, because no fit falls back to another method or step (failure note "Settling run and fits stopped on a collapsed time step").
+
+Every run drives ref_in through 50 Ω from a B source with tanh edges, whose 10 to 90% time (40 ps) is that of a 50 ps ramp, and 40 fF of source capacitance sits on ref_in. The source sets no breakpoints. With an ideal PWL source and only the buffer's gate on ref_in, the transistor run stopped on ref_in at ff_0p735v_m40c.
 
 ## 3. Settling run
 
-The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is a 400 MHz pulse with 50 ps edges behind 50 Ω. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's last gear at 2^-5 and divide by 8. It writes the registers during RESET as a host would.
+The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is the 400 MHz tanh source of section 2, written as one periodic expression. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's last gear at 2^-5 and divide by 8. It writes the registers during RESET as a host would.
 
 The wrapper also drives held, which rises once lock has been high at 64 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). The last 64 reference edges are judged. The figures are listed below.
 
@@ -37,11 +39,11 @@ The wrapper also drives held, which rises once lock has been high at 64 successi
 
 A reversed flop or accumulator sign drives the code away from the fitted code, so code_residual_pct reads over 100, and the project row loop_code_settles holds it at 50 or less.
 
-The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and a few skews inside the sample's interval, which shrinks to the two skews around the flip. The first sample searches ±4 ps in three rounds of four skews, and the others search ±1.5 ps about its flip in one round of nine (doc/failures/loop-flop-shared-transient.md).
+The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and a few skews inside the sample's interval, which shrinks to the two skews around the flip. The first sample searches ±4 ps in three rounds of four skews, and the others search ±1.5 ps about its flip in one round of nine (doc/failures/loop-flop-shared-transient.md). The search decks drive refs, fbs and fbbs through 100 Ω from tanh sources with the 10 to 90% time of a 15 ps ramp, with 5 fF on each of the three nodes, and run with gear, a 2 ps maximum step and chgtol = 1e-16 C. The default chgtol of 1e-14 C let the step collapse at ff_0p735v_m40c (failure note "Flop search stops on the reference source node at ff").
 
 ## 4. Transistor run
 
-The transistor run simulates circuits/neetick.sp with every block on transistors and 20 fF on clk_out for the PHY's clock input, with trap, a 3 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the loop starts in lock after a start of two cycles. Over the 30 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with 20 ps edges.
+The transistor run simulates circuits/neetick.sp with every block on transistors and 20 fF on clk_out for the PHY's clock input, with trap, a 2 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the loop starts in lock after a start of two cycles. Over the 30 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by tanh sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with the 10 to 90% time of a 20 ps ramp.
 
 Four cycles after run rises, the reference source moves its edges 150 ps earlier, and twelve cycles later back. The step is made in the bench's own source, never inside the IP. The run stops 12 cycles after the second step. The bench fails unless every check below holds.
 
@@ -59,7 +61,29 @@ For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first s
 
 ## 6. Results
 
-The results of the loop bench are listed below, with the run that made each figure. They come from a whole `signoff run` of a clean clone at commit a97d5f9 (.ci/run on eight cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
+The results of the loop bench at commit ce00efe are listed below, with the run that made each figure. They come from `signoff sim` of the loop bench at one corner at a time, two benches at once on a shared machine, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the tanh reference source with 40 fF on ref_in, the 2 ps trap step and the flop search with chgtol = 1e-16 C (section 2). ss_0p665v_125c was not run at that commit.
+
+| Figure | Run | tt_0p70v_25c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---|
+| lock_error_ps | settling run | 10.52 | 8.50 | at most 15 |
+| static_error_ps | settling run and flop search | 6.40 | 5.73 | at most 10 |
+| mean error (ps) | settling run | −4.10 | −3.65 | |
+| flop_offset_ps, \|mean\| + 3σ | flop search | 2.30 (mean −1.57) | 2.07 (mean −1.54) | |
+| code_residual_pct | settling run | 9.36 | 19.89 | at most 50 (project row) |
+| band, fitted code for 3.2 GHz | fits | 9, 13.36 | 16, 16.78 | |
+| settled_code | settling run | 13.41 | 16.88 | |
+| kup, kdn | fits | 0.136, 0.111 | 0.131, 0.108 | |
+| power_mw | transistor run | 1.382 | 2.142 | at most 13 (tt) |
+| fb − fbb skew at the flop (ps) | transistor run, settling run | −0.75, −0.76 | 0.58, 0.56 | within 1 ps of each other |
+| fb rise, 20 to 80% (ps) | transistor run, settling run | 24.03, 24.14 | 15.11, 15.24 | within 1 ps of each other |
+| fbb fall, 20 to 80% (ps) | transistor run, settling run | 15.37, 15.42 | 9.85, 9.88 | within 1 ps of each other |
+| model_error_pct | transistor run and model | 4.21 | 6.13 | at most 20 |
+| decay_fitted, decay_model | transistor run, model | 0.891, 0.890 | 0.900, 0.881 | |
+| cpu_minutes | whole bench | 20.97 | 21.75 | 14 (budget) |
+
+Every check of the transistor run held at both corners. At typical the lock error grew from 8.94 to 10.52 ps and the static error from 5.91 to 6.40 ps against the run of commit a97d5f9 below, with the same band and nearly the same fitted code. The cause was not traced.
+
+The earlier results below come from a whole `signoff run` of a clean clone at commit a97d5f9 (.ci/run on eight cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
 | Figure | Run | tt_0p70v_25c | ss_0p665v_125c | Limit |
 |---|---|---:|---:|---|
@@ -79,7 +103,7 @@ The results of the loop bench are listed below, with the run that made each figu
 | decay_fitted, decay_model | transistor run, model | 0.893, 0.890 | 0.873, 0.883 | |
 | cpu_minutes | whole bench | 37.5 | 38.4 | 14 (budget) |
 
-Every check of the transistor run held at both corners. At ff_0p735v_m40c the fits passed, the flop search stopped on a collapsed time step at node refs (seed 7, 1.3 ns) and the settling run stopped the same way at 73.8 ns, so the bench failed there after about 5 CPU minutes and the loop rows have no figure at ff (section 6.3).
+Every check of the transistor run held at both corners. At ff_0p735v_m40c the fits passed, the flop search stopped on a collapsed time step at node refs (seed 7, 1.3 ns) and the settling run stopped the same way at 73.8 ns, so the bench failed there after about 5 CPU minutes (section 6.3).
 
 The earlier runs below were made with equal UP and DN legs of 16 and 14 fins (commit f0fa91d, `signoff sim`, one corner at a time). The settling run then settled 0.24 code above the fitted code at tt and 0.28 at ss, and loop_code_settles was missed at ss (doc/failures/loop-code-offset.md).
 
@@ -116,24 +140,24 @@ The code moved up from the preset of 17.20 past the fitted code to 18.23, so the
 
 ### 6.3 ff_0p735v_m40c
 
-The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb delay 45.35 ps), but the flop search stopped on a collapsed time step at three commits in a row (doc/failures/loop-flop-ff-time-step.md). At commit 7f044bd the bench ran on past the failed search, and the settling run then stopped on a collapsed time step at 61.2 ns, just after run rose (doc/failures/loop-settling-time-step.md). At commit a97d5f9 the flop search stopped at seed 7 on node refs at 1.3 ns and the settling run at 73.8 ns. The loop bench therefore has no figure at ff yet, and every loop row stays open there.
+The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb delay 45.35 ps), but the flop search stopped on a collapsed time step at three commits in a row (doc/failures/loop-flop-ff-time-step.md). At commit 7f044bd the bench ran on past the failed search, and the settling run then stopped on a collapsed time step at 61.2 ns, just after run rose (doc/failures/loop-settling-time-step.md). At commit a97d5f9 the flop search stopped at seed 7 on node refs at 1.3 ns and the settling run at 73.8 ns. From commit ce00efe on, the bench runs to its end at ff, and its figures there are in the first table of this section.
 
 ## 7. CPU time
 
 The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
 
-| Part | Budget | tt_0p70v_25c, 31805c4 | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 |
-|---|---:|---:|---:|---:|
-| fits | 1 | 1.64 | 1.75 | 1.85 |
-| flop offset | 2 | 6.83 | 7.39 | 5.95 |
-| settling run | 5 | 11.52 | 10.60 | 11.53 |
-| transistor run | 6 | 10.85 | 10.85 | 10.94 |
-| comparison (neetick.fit.measure_blocks and the model) | | 4.34 | 6.89 | 8.17 |
-| whole bench | 14 | 35.19 | 37.49 | 38.44 |
+| Part | Budget | tt_0p70v_25c, 31805c4 | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ff_0p735v_m40c, ce00efe |
+|---|---:|---:|---:|---:|---:|---:|
+| fits | 1 | 1.64 | 1.75 | 1.85 | 1.28 | 1.18 |
+| flop offset | 2 | 6.83 | 7.39 | 5.95 | 3.40 | 3.94 |
+| settling run | 5 | 11.52 | 10.60 | 11.53 | 6.66 | 6.57 |
+| transistor run | 6 | 10.85 | 10.85 | 10.94 | 6.74 | 6.27 |
+| comparison (neetick.fit.measure_blocks and the model) | | 4.34 | 6.89 | 8.17 | 2.88 | 3.78 |
+| whole bench | 14 | 35.19 | 37.49 | 38.44 | 20.97 | 21.75 |
 
-The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The comparison grew when the transfer run went to one event every three ring cycles.
+The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The comparison grew when the transfer run went to one event every three ring cycles. The ce00efe figures come from `signoff sim` with two benches running at once.
 
-The bench is 2.5 times over its budget. The settling run cannot take a step above 3 ps (doc/failures/loop-settling-time-step.md), and it holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The transistor run of 79 ns cost 8.2 CPU seconds a nanosecond, against 4.47 in the first whole loop, although both use trap at 3 ps. The flop search costs about 13 s a sample at 2 ps (doc/failures/loop-flop-shared-transient.md). The comparison reruns the model bench's block fits. `make loop` therefore takes about 35 minutes on one core at typical, not 15.
+The bench is 1.5 times over its budget. The trap runs cannot take a step above 2 ps at ff_0p735v_m40c (failure note "Settling run and fits stopped on a collapsed time step"), and the settling run holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The comparison reruns the model bench's block fits. `make loop` therefore takes about 21 minutes on one core at typical, not 15.
 
 ## 8. Whole transistor loop
 
