@@ -61,27 +61,27 @@ For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first s
 
 ## 6. Results
 
-The results of the loop bench at commit ce00efe are listed below, with the run that made each figure. They come from `signoff sim` of the loop bench at one corner at a time, two benches at once on a shared machine, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the tanh reference source with 40 fF on ref_in, the 2 ps trap step and the flop search with chgtol = 1e-16 C (section 2). ss_0p665v_125c was not run at that commit.
+The results of the loop bench at commit ce00efe are listed below, with the run that made each figure. They come from `signoff sim` of the loop bench at one corner at a time, two benches at once on a shared machine, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the tanh reference source with 40 fF on ref_in, the 2 ps trap step and the flop search with chgtol = 1e-16 C (section 2). The ss_0p665v_125c run was made last, with the machine more heavily loaded, so its CPU minutes read high.
 
-| Figure | Run | tt_0p70v_25c | ff_0p735v_m40c | Limit |
-|---|---|---:|---:|---|
-| lock_error_ps | settling run | 10.52 | 8.50 | at most 15 |
-| static_error_ps | settling run and flop search | 6.40 | 5.73 | at most 10 |
-| mean error (ps) | settling run | −4.10 | −3.65 | |
-| flop_offset_ps, \|mean\| + 3σ | flop search | 2.30 (mean −1.57) | 2.07 (mean −1.54) | |
-| code_residual_pct | settling run | 9.36 | 19.89 | at most 50 (project row) |
-| band, fitted code for 3.2 GHz | fits | 9, 13.36 | 16, 16.78 | |
-| settled_code | settling run | 13.41 | 16.88 | |
-| kup, kdn | fits | 0.136, 0.111 | 0.131, 0.108 | |
-| power_mw | transistor run | 1.382 | 2.142 | at most 13 (tt) |
-| fb − fbb skew at the flop (ps) | transistor run, settling run | −0.75, −0.76 | 0.58, 0.56 | within 1 ps of each other |
-| fb rise, 20 to 80% (ps) | transistor run, settling run | 24.03, 24.14 | 15.11, 15.24 | within 1 ps of each other |
-| fbb fall, 20 to 80% (ps) | transistor run, settling run | 15.37, 15.42 | 9.85, 9.88 | within 1 ps of each other |
-| model_error_pct | transistor run and model | 4.21 | 6.13 | at most 20 |
-| decay_fitted, decay_model | transistor run, model | 0.891, 0.890 | 0.900, 0.881 | |
-| cpu_minutes | whole bench | 20.97 | 21.75 | 14 (budget) |
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| lock_error_ps | settling run | 10.52 | 8.24 | 8.50 | at most 15 |
+| static_error_ps | settling run and flop search | 6.40 | 6.04 | 5.73 | at most 10 |
+| mean error (ps) | settling run | −4.10 | −3.58 | −3.65 | |
+| flop_offset_ps, \|mean\| + 3σ | flop search | 2.30 (mean −1.57) | 2.46 (mean −1.03) | 2.07 (mean −1.54) | |
+| code_residual_pct | settling run | 9.36 | 0.03 | 19.89 | at most 50 (project row) |
+| band, fitted code for 3.2 GHz | fits | 9, 13.36 | 1, 10.50 | 16, 16.78 | |
+| settled_code | settling run | 13.41 | 10.50 | 16.88 | |
+| kup, kdn | fits | 0.136, 0.111 | 0.150, 0.120 | 0.131, 0.108 | |
+| power_mw | transistor run | 1.382 | 0.932 | 2.142 | at most 13 (tt) |
+| fb − fbb skew at the flop (ps) | transistor run, settling run | −0.75, −0.76 | −2.91, −2.92 | 0.58, 0.56 | within 1 ps of each other |
+| fb rise, 20 to 80% (ps) | transistor run, settling run | 24.03, 24.14 | 39.88, 40.05 | 15.11, 15.24 | within 1 ps of each other |
+| fbb fall, 20 to 80% (ps) | transistor run, settling run | 15.37, 15.42 | 24.61, 24.62 | 9.85, 9.88 | within 1 ps of each other |
+| model_error_pct | transistor run and model | 4.21 | 6.14 | 6.13 | at most 20 |
+| decay_fitted, decay_model | transistor run, model | 0.891, 0.890 | 0.870, 0.883 | 0.900, 0.881 | |
+| cpu_minutes | whole bench | 20.97 | 26.41 | 21.75 | 14 (budget) |
 
-Every check of the transistor run held at both corners. At typical the lock error grew from 8.94 to 10.52 ps and the static error from 5.91 to 6.40 ps against the run of commit a97d5f9 below, with the same band and nearly the same fitted code. The cause was not traced.
+Every check of the transistor run held at the three corners. At typical the lock error grew from 8.94 to 10.52 ps and the static error from 5.91 to 6.40 ps against the run of commit a97d5f9 below, with the same band and nearly the same fitted code. The cause was not traced.
 
 The earlier results below come from a whole `signoff run` of a clean clone at commit a97d5f9 (.ci/run on eight cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
@@ -146,14 +146,14 @@ The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb de
 
 The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
 
-| Part | Budget | tt_0p70v_25c, 31805c4 | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ff_0p735v_m40c, ce00efe |
-|---|---:|---:|---:|---:|---:|---:|
-| fits | 1 | 1.64 | 1.75 | 1.85 | 1.28 | 1.18 |
-| flop offset | 2 | 6.83 | 7.39 | 5.95 | 3.40 | 3.94 |
-| settling run | 5 | 11.52 | 10.60 | 11.53 | 6.66 | 6.57 |
-| transistor run | 6 | 10.85 | 10.85 | 10.94 | 6.74 | 6.27 |
-| comparison (neetick.fit.measure_blocks and the model) | | 4.34 | 6.89 | 8.17 | 2.88 | 3.78 |
-| whole bench | 14 | 35.19 | 37.49 | 38.44 | 20.97 | 21.75 |
+| Part | Budget | tt_0p70v_25c, 31805c4 | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ss_0p665v_125c, ce00efe | ff_0p735v_m40c, ce00efe |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| fits | 1 | 1.64 | 1.75 | 1.85 | 1.28 | 1.31 | 1.18 |
+| flop offset | 2 | 6.83 | 7.39 | 5.95 | 3.40 | 4.62 | 3.94 |
+| settling run | 5 | 11.52 | 10.60 | 11.53 | 6.66 | 8.93 | 6.57 |
+| transistor run | 6 | 10.85 | 10.85 | 10.94 | 6.74 | 8.22 | 6.27 |
+| comparison (neetick.fit.measure_blocks and the model) | | 4.34 | 6.89 | 8.17 | 2.88 | 3.32 | 3.78 |
+| whole bench | 14 | 35.19 | 37.49 | 38.44 | 20.97 | 26.41 | 21.75 |
 
 The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The comparison grew when the transfer run went to one event every three ring cycles. The ce00efe figures come from `signoff sim` with two benches running at once.
 
