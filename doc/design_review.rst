@@ -47,8 +47,8 @@ part is not built yet; every such item is also on the pending list.
        search counts. The band stops at 0 and 31 and STATUS flags it.
      - Logic bench cases on a band boundary, in band 0, in band 31, beyond both
        ends (CAL_FAIL), a supply step to a band hop, and the integer resting at
-       bands 0 and 31. Two of the band-31 rest cases are listed misses
-       (pending).
+       bands 0 and 31. Every case passed at commit 2d0594a, after the divider
+       came to hold fb high for half the divided period.
    * - DR3
      - Band overlap was computed over 32 steps where there are 31, and ideal
        capacitors at cap_scale 0.8 shrank the bank's reach below the ring's corner
@@ -194,9 +194,10 @@ each finding in the same form as section 1.
      - Steps of +150 ps and -150 ps in the reference source, a fit of
        e[n+1] = a e[n] + c to each step, and the model driven with the same
        drift c.
-     - loop.model_error_pct at every corner (no figure at ff, pending), and
-       tests/test_agreement.py, in which a dead proportional path and legs at
-       60% fail.
+     - loop.model_error_pct at every corner (6.55, 5.00 and 3.75% at tt, ss
+       and ff at commit d2632b0), and tests/test_agreement.py, in which a dead
+       proportional path fails and legs at 60% stand as a listed miss
+       (pending).
    * - DR12
      - A behavioural divider whose fbb is the exact complement of fb could not
        show the skew that set the first loop's static error.
@@ -212,9 +213,10 @@ each finding in the same form as section 1.
      - serious
      - The two-run loop bench, the flop offset by bisection, three staircases
        in the dco bench, and a budget of 160 core-minutes.
-     - .ci/run prints every bench's CPU minutes. The loop bench still takes
-       about 35 to 38 CPU minutes a corner and the whole run is over 160
-       core-minutes (pending).
+     - .ci/run prints every bench's CPU minutes. Under taskset -c 0,1 at
+       commit d2632b0 it took 75 minutes of wall time, and its command
+       benches 131.8 CPU minutes with both faults. The loop bench takes 19.5
+       to 20.7 CPU minutes a corner, over its 14 (pending, main-job-time).
    * - DR14
      - The band step in ACQUIRE could fire during phase capture, while the
        accumulator clamped at 30 for a reachable target.

@@ -19,47 +19,47 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure at each corner, its least margin and the corner where that margin falls. Unless a row says otherwise, the figures come from `.ci/run` on a clean clone at commit a97d5f9 (a whole `signoff run` on eight cores). dco, dco_mismatch and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. Nothing here is from a layout.
+The table below gives every row of the specification with its figure at each corner, its least margin and the corner where that margin falls. The figures come from `.ci/run` on a clean clone at commit d2632b0, run under `taskset -c 0,1` (a whole `signoff run` on two cores). dco, dco_mismatch and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. Nothing here is from a layout.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Bench, source | Status |
 |---|---|---:|---:|---:|---|---|---|
-| range_low | at most 2.4 GHz | 1.990 | 1.616 | 2.277 | 5.1% (ff) | dco, schematic | met |
-| range_high | at least 3.2 GHz | 4.452 | 3.473 | 5.492 | 8.5% (ss) | dco, schematic | met |
-| band_overlap | at least 4 codes | 11.40 | 10.57 | 11.48 | 6.57 codes (ss) | dco, schematic | met |
-| fine_step | at most 20% | 8.36 | 5.78 | 6.71 | 11.6 points (tt) | dco, schematic | met |
-| fine_step_mismatch | at most 20% | 9.21 | | | 10.8 points (tt, 8 seeds) | dco_mismatch, schematic | met |
-| range_low_wire2 | at most 2.4 GHz | 1.967 | 1.590 | 2.260 | 5.8% (ff) | dco, wire_scale 2, schematic | met |
-| range_high_wire2 | at least 3.2 GHz | 4.316 | 3.329 | 5.386 | 4.0% (ss) | dco, wire_scale 2, schematic | met |
-| band_overlap_wire2 | at least 4 codes | 10.42 | 8.99 | 10.91 | 4.99 codes (ss) | dco, wire_scale 2, schematic | met |
-| fine_step_wire2 | at most 20% | 11.08 | 8.23 | 8.27 | 8.9 points (tt) | dco, wire_scale 2, schematic | met |
-| lock_typical | at most 15 ps | 8.94 | | | 6.06 ps (tt) | loop, settling run, schematic | met |
-| lock_corners | at most 15 ps | 8.94 | 7.55 | 8.50 | 6.06 ps (tt) | loop, settling run, schematic | met |
-| static_phase_error | at most 10 ps | 5.91 | 6.14 | 5.73 | 3.86 ps (ss) | loop, settling run and flop search, schematic | met |
-| power | at most 13 mW | 1.383 | | | 11.6 mW (tt) | loop, transistor run, schematic | met |
-| model_agreement | at most 20% | 5.77 | 5.51 | 6.13 | 13.9 points (ff) | loop, transistor run against the model | met |
-| bandwidth | 7.5 to 12.5 MHz | 10.97 | 11.59 | 11.03 | 0.91 MHz (ss) | model | met |
-| peaking | at most 2 dB | 0.56 | 0.47 | 0.60 | 1.40 dB (ff) | model | met |
-| lock_time | at most 3 µs | 2.43 | 2.35 | 2.59 | 0.41 µs (ff) | model with the logic | met |
+| range_low | at most 2.4 GHz | 1.861 | 1.455 | 2.254 | 6.1% (ff) | dco, schematic | met |
+| range_high | at least 3.2 GHz | 4.811 | 3.726 | 5.892 | 16.4% (ss) | dco, schematic | met |
+| band_overlap | at least 4 codes | 11.32 | 10.59 | 11.83 | 6.59 codes (ss) | dco, schematic | met |
+| fine_step | at most 20% | 10.56 | 11.45 | 11.67 | 8.3 points (ff) | dco, schematic | met |
+| fine_step_mismatch | at most 20% | 11.35 | | | 8.7 points (tt, 8 seeds) | dco_mismatch, schematic | met |
+| range_low_wire2 | at most 2.4 GHz | 1.841 | 1.434 | 2.237 | 6.8% (ff) | dco, wire_scale 2, schematic | met |
+| range_high_wire2 | at least 3.2 GHz | 4.678 | 3.590 | 5.781 | 12.2% (ss) | dco, wire_scale 2, schematic | met |
+| band_overlap_wire2 | at least 4 codes | 8.41 | 6.23 | 10.03 | 2.23 codes (ss) | dco, wire_scale 2, schematic | met |
+| fine_step_wire2 | at most 20% | 18.10 | 18.89 | 13.77 | 1.1 points (ss) | dco, wire_scale 2, schematic | met |
+| lock_typical | at most 15 ps | 10.16 | | | 4.84 ps (tt) | loop, settling run, schematic | met |
+| lock_corners | at most 15 ps | 10.16 | 7.34 | 9.53 | 4.84 ps (tt) | loop, settling run, schematic | met |
+| static_phase_error | at most 10 ps | 5.74 | 5.34 | 6.11 | 3.89 ps (ff) | loop, settling run and flop search, schematic | met |
+| power | at most 13 mW | 1.422 | | | 11.6 mW (tt) | loop, transistor run, schematic | met |
+| model_agreement | at most 20% | 6.55 | 5.00 | 3.75 | 13.5 points (tt) | loop, transistor run against the model | met |
+| bandwidth | 7.5 to 12.5 MHz | 11.27 | 9.27 | 11.91 | 0.59 MHz (ff) | model | met |
+| peaking | at most 2 dB | 0.64 | 0.67 | 0.61 | 1.33 dB (ss) | model | met |
+| lock_time | at most 3 µs | 2.35 | 2.43 | 2.59 | 0.41 µs (ff) | model with the logic | met |
 | random_jitter | at most 5 ps | | not built | | | model | pending |
 | monitor_frequency, monitor_gain | 0.05%, 10% | not built | not built | not built | | model with the logic | pending |
-| logic_bench | 0 failed cases | 3 | | | | logic, model with the logic | pending |
+| logic_bench | 0 failed cases | 0 | | | | logic, model with the logic | met |
 | logic_cases | at least 8 cases | 60 | | | 52 cases | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | | logic | met |
 | setup_slack, hold_slack, route_violations, unconstrained | see the limits | not built | | | | flow | pending |
 | reference_spur, supply_jitter (stretch) | −35 dBc, none | not built | | | | model | printed only |
 
-The logic rows come from `signoff sim` of the logic bench at commit a9e6ff7, after the model's typed-in parameters were brought to the fits of the run above. The bandwidth and peaking rows take the worst over σe from 0.5 to 3 ps, because the noise estimate that sets σe does not exist yet. The power row counts every analog block and line driver, and the logic's power is not included.
+The bandwidth and peaking rows take the σe of least margin from 0.5 to 3 ps, because the noise estimate that sets σe does not exist yet. The power row counts every analog block and line driver, and the logic's power is not included.
 
 The project's own rows are listed below, from the same run.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Bench, source | Status |
 |---|---|---:|---:|---:|---|---|
-| loop_code_settles | at most 50% | 8.56 | 2.28 | 19.89 | loop, settling run, schematic | met |
-| logic_settled | at most 0 cases | 1 | | | logic, model with the logic | pending |
+| loop_code_settles | at most 50% | 5.28 | 6.92 | 15.17 | loop, settling run, schematic | met |
+| logic_settled | at most 0 cases | 0 | | | logic, model with the logic | met |
 
-The ff_0p735v_m40c figures of the loop rows come from `signoff sim` of the loop bench at commit ce00efe, whose trap runs take a 2 ps step behind a tanh reference source and whose flop search runs with chgtol = 1e-16 C. At tt_0p70v_25c the same commit gave 10.52 ps of lock error, 6.40 ps of static error, 4.21% of model error, 9.36% of code residual and 1.382 mW, and at ss_0p665v_125c 8.24 ps, 6.04 ps, 6.14%, 0.03% and 0.932 mW (Closed loop, section 6). fault-up-leg-fins fails the bandwidth row: the model bench on a patched copy at commit 49af5b7 gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff (model fitted to schematic runs). fault-dsm-carry is not caught yet, because its row logic_settled misses without it too. The whole run took 214 CPU minutes against the budget of 160, and a second whole run at commit 534c535 took 251 CPU minutes and 66 minutes of wall time on eight cores, with the verdict SIGNOFF OPEN. The run on two cores under taskset was not made, because it would take about two hours. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
+Both planted faults were caught in the same run. fault-up-leg-fins fails the bandwidth row (16.57, 16.62 and 18.44 MHz at tt, ss and ff, model fitted to schematic runs), and fault-dsm-carry fails logic_settled (42 settled misses and 43 failed cases of 60). The run ended with SIGNOFF OPEN, 22 of 29 specification items met, the other seven standing on signoff/pending, and both faults caught. It took 75 minutes of wall time on two cores, and the command benches took 131.8 CPU minutes against the budget of 160 (loop 59.8, dco 41.4, model 20.4 with the fault runs, dco_mismatch 10.0, logic 0.3). Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
 
-The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the same run at commit a97d5f9. The settling run (behavioural DCO and divider) holds lock from about 210 ns, with the code dithering between 13 and 14, and the transistor run corrects both reference phase steps with the right sign.
+The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the same run at commit d2632b0. The settling run (behavioural DCO and divider) holds lock from about 210 ns, with the code dithering between 22 and 23, and the transistor run corrects both reference phase steps with the right sign.
 
 ![Lock transient at the typical corner](doc/plots/lock_transient.png)
 
@@ -69,7 +69,7 @@ Two commands do all the set-up on a fresh machine of this kind. Each installs th
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; it takes about 21 CPU minutes |
+| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; it took 19.6 CPU minutes in the two-core run above |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/neetick.toml`); .ci/run calls it and then prints the CPU minutes of every bench run |
 
 `make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, loop, model, logic, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Three longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes) and `make behavioural`.

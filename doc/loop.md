@@ -61,7 +61,29 @@ For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first s
 
 ## 6. Results
 
-The results of the loop bench at commit ce00efe are listed below, with the run that made each figure. They come from `signoff sim` of the loop bench at one corner at a time, two benches at once on a shared machine, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the tanh reference source with 40 fF on ref_in, the 2 ps trap step and the flop search with chgtol = 1e-16 C (section 2). The ss_0p665v_125c run was made last, with the machine more heavily loaded, so its CPU minutes read high.
+The results of the loop bench at commit d2632b0 are listed below, with the run that made each figure. They come from the whole `signoff run` of `.ci/run` on a clean clone under `taskset -c 0,1` (two cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the 20 nm DCO, the divider whose fb is high for half the divided period, the tanh reference source, the 2 ps trap step and the logic whose lol takes four one-sided windows.
+
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| lock_error_ps | settling run | 10.16 | 7.34 | 9.53 | at most 15 |
+| static_error_ps | settling run and flop search | 5.74 | 5.34 | 6.11 | at most 10 |
+| mean error (ps) | settling run | −3.43 | −2.87 | −4.03 | |
+| flop_offset_ps, \|mean\| + 3σ | flop search | 2.30 (mean −1.57) | 2.46 (mean −1.03) | 2.07 (mean −1.54) | |
+| code_residual_pct | settling run | 5.28 | 6.92 | 15.17 | at most 50 (project row) |
+| band, fitted code for 3.2 GHz | fits | 11, 22.71 | 3, 17.20 | 18, 17.39 | |
+| settled_code | settling run | 22.73 | 17.23 | 17.47 | |
+| kup, kdn | fits | 0.136, 0.111 | 0.131, 0.108 | 0.139, 0.112 | |
+| power_mw | transistor run | 1.422 | 0.915 | 2.188 | at most 13 (tt) |
+| fb − fbb skew at the flop (ps) | transistor run, settling run | −0.93, −0.96 | −3.17, −3.19 | 0.47, 0.45 | within 1 ps of each other |
+| fb rise, 20 to 80% (ps) | transistor run, settling run | 24.47, 24.58 | 40.51, 40.69 | 15.45, 15.59 | within 1 ps of each other |
+| fbb fall, 20 to 80% (ps) | transistor run, settling run | 15.40, 15.45 | 24.65, 24.70 | 9.88, 9.91 | within 1 ps of each other |
+| model_error_pct | transistor run and model | 6.55 | 5.00 | 3.75 | at most 20 |
+| decay_fitted, decay_model | transistor run, model | 0.884, 0.889 | 0.884, 0.897 | 0.878, 0.872 | |
+| cpu_minutes | whole bench | 19.58 | 19.47 | 20.72 | 14 (budget) |
+
+Every row and every check of the transistor run held at the three corners.
+
+The earlier results of the loop bench at commit ce00efe, with the first-cut DCO, are listed below, with the run that made each figure. They come from `signoff sim` of the loop bench at one corner at a time, two benches at once on a shared machine, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the tanh reference source with 40 fF on ref_in, the 2 ps trap step and the flop search with chgtol = 1e-16 C (section 2). The ss_0p665v_125c run was made last, with the machine more heavily loaded, so its CPU minutes read high.
 
 | Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---|---:|---:|---:|---|
@@ -146,18 +168,18 @@ The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb de
 
 The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
 
-| Part | Budget | tt_0p70v_25c, 31805c4 | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ss_0p665v_125c, ce00efe | ff_0p735v_m40c, ce00efe |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| fits | 1 | 1.64 | 1.75 | 1.85 | 1.28 | 1.31 | 1.18 |
-| flop offset | 2 | 6.83 | 7.39 | 5.95 | 3.40 | 4.62 | 3.94 |
-| settling run | 5 | 11.52 | 10.60 | 11.53 | 6.66 | 8.93 | 6.57 |
-| transistor run | 6 | 10.85 | 10.85 | 10.94 | 6.74 | 8.22 | 6.27 |
-| comparison (neetick.fit.measure_blocks and the model) | | 4.34 | 6.89 | 8.17 | 2.88 | 3.32 | 3.78 |
-| whole bench | 14 | 35.19 | 37.49 | 38.44 | 20.97 | 26.41 | 21.75 |
+| Part | Budget | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ff_0p735v_m40c, ce00efe | tt_0p70v_25c, d2632b0 | ss_0p665v_125c, d2632b0 | ff_0p735v_m40c, d2632b0 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| fits | 1 | 1.75 | 1.85 | 1.28 | 1.18 | 1.15 | 1.13 | 1.09 |
+| flop offset | 2 | 7.39 | 5.95 | 3.40 | 3.94 | 3.08 | 3.18 | 3.20 |
+| settling run | 5 | 10.60 | 11.53 | 6.66 | 6.57 | 5.94 | 6.01 | 5.98 |
+| transistor run | 6 | 10.85 | 10.94 | 6.74 | 6.27 | 6.32 | 6.27 | 6.81 |
+| comparison (neetick.fit.measure_blocks and the model) | | 6.89 | 8.17 | 2.88 | 3.78 | 3.09 | 2.88 | 3.64 |
+| whole bench | 14 | 37.49 | 38.44 | 20.97 | 21.75 | 19.58 | 19.47 | 20.72 |
 
-The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The comparison grew when the transfer run went to one event every three ring cycles. The ce00efe figures come from `signoff sim` with two benches running at once.
+The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The ce00efe figures come from `signoff sim` with two benches running at once. The d2632b0 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone, which took 75 minutes of wall time (4511 s, from the package install to the pending list) and ended with SIGNOFF OPEN. Its command benches took 131.8 CPU minutes with both planted faults, within the budget of 160 core-minutes: loop 59.8, dco 41.4 (six runs), model 20.4 (three corners and three under fault-up-leg-fins), dco_mismatch 10.0 and logic 0.3.
 
-The bench is 1.5 times over its budget. The trap runs cannot take a step above 2 ps at ff_0p735v_m40c (failure note "Settling run and fits stopped on a collapsed time step"), and the settling run holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The comparison reruns the model bench's block fits. `make loop` therefore takes about 21 minutes on one core at typical, not 15.
+The bench is 1.4 times over its budget of 14 minutes a corner. The trap runs cannot take a step above 2 ps at ff_0p735v_m40c (failure note "Settling run and fits stopped on a collapsed time step"), and the settling run holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The comparison reruns the model bench's block fits, and a comparison from the bench's own fits saved no measurable time, because the transfer run is most of it. `make loop` therefore takes about 20 minutes on one core at typical, not 15.
 
 ## 8. Whole transistor loop
 
