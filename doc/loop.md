@@ -59,7 +59,7 @@ power_mw is the supply power of every block and line driver from the first fb ed
 
 For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The model's parameters come from neetick.fit.measure_blocks at the same corner, and neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. model_error_pct is the larger of the two steps' neetick.agreement.model_error_pct. decay_fitted and decay_model are the larger of the two steps' fitted a on the transistor and on the model trajectories.
 
-The DCO runs of neetick.fit.measure_blocks rerun with gear when a trap run collapses, as the model bench's do, and the loop bench neither reports nor fails on that. In the two-core run at commit d2632b0 the band-18 DCO fit of the comparison at ff_0p735v_m40c reran with gear, so its model parameters there come from a fallback run. The item stands on the pending list.
+The DCO runs of neetick.fit.measure_blocks rerun with gear when a trap run collapses, as the model bench's do, and so can the transfer run. The loop bench neither reports nor fails on that. In the two-core run at commit d2632b0 the band-18 DCO fit of the comparison at ff_0p735v_m40c reran with gear, so its model parameters there come from a fallback run. The item stands on the pending list.
 
 ## 6. Results
 
