@@ -153,11 +153,7 @@ def reference_periodic():
 
 def reference_stepped(edges):
     """The reference with a rising edge at each of edges, high for half a period."""
-    times, levels = [0.0], [0]
-    for edge in edges:
-        times += [edge, edge + PERIOD / 2]
-        levels += [1, 0]
-    return [ngspice.smooth_source("bref", "ref_source", times, levels, REFERENCE_EDGE),
+    return [ngspice.smooth_pulses("bref", "ref_source", edges, PERIOD / 2, False, REFERENCE_EDGE),
             "rref ref_source ref_in {50*res_scale}",
             f"cref ref_in 0 {{{REFERENCE_CAP}*cap_scale}}"]
 

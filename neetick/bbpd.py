@@ -114,16 +114,6 @@ def pwl(name, node, edges, rest_high, period=PERIOD):
     return "\n".join(lines) + ")"
 
 
-def smooth_edges(name, node, starts, rest_high, period=PERIOD):
-    """A smooth source that leaves its rest level at each start for half a cycle."""
-    rest, away = (1, 0) if rest_high else (0, 1)
-    times, levels = [0.0], [rest]
-    for start in starts:
-        times += [start, start + period / 2]
-        levels += [away, rest]
-    return ngspice.smooth_source(name, node, times, levels, EDGE)
-
-
 def deck(where, names, shifts, skews, wave):
     """One sweep of the bbpd with a threshold shift on every device."""
     start = 2 * PERIOD
@@ -313,14 +303,14 @@ def parallel_deck(where, names, draws, skews, wave):
     end = edges[-1] + 1.1 * period
     lines = ["bbpd offset bisection", *ngspice.preamble(where), "",
              "vdd   vdd   0 {vdd}",
-             smooth_edges("bref", "refv", start + np.arange(cycles + 1) * period, True, period),
+             ngspice.smooth_pulses("bref", "refv", start + np.arange(cycles + 1) * period, period / 2, True, EDGE),
              "rref  refv  refs {100*res_scale}",
              f"cref  refs  0    {{{SOURCE_CAP}*cap_scale}}"]
     alters, probes = [], []
     for index in range(samples):
         tag = f"s{index}"
-        lines += [smooth_edges(f"bfb{tag}", f"fbv{tag}", edges + skews[index], True, period),
-                  smooth_edges(f"bfbb{tag}", f"fbbv{tag}", edges + skews[index], False, period),
+        lines += [ngspice.smooth_pulses(f"bfb{tag}", f"fbv{tag}", edges + skews[index], period / 2, True, EDGE),
+                  ngspice.smooth_pulses(f"bfbb{tag}", f"fbbv{tag}", edges + skews[index], period / 2, False, EDGE),
                   f"rfb{tag}   fbv{tag}   fbs{tag}  {{100*res_scale}}",
                   f"rfbb{tag}  fbbv{tag}  fbbs{tag} {{100*res_scale}}",
                   f"cfb{tag}   fbs{tag}   0    {{{SOURCE_CAP}*cap_scale}}",

@@ -71,6 +71,16 @@ def smooth_source(name, node, times, levels, edge, per_line=4):
     return "\n".join(lines) + ")"
 
 
+def smooth_pulses(name, node, starts, width, rest_high, edge):
+    """A smooth source that leaves its rest level at each of starts for width."""
+    rest, away = (1, 0) if rest_high else (0, 1)
+    times, levels = [0.0], [rest]
+    for start in starts:
+        times += [start, start + width]
+        levels += [away, rest]
+    return smooth_source(name, node, times, levels, edge)
+
+
 # ---------------------------------------------------------------- running
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|Undefined parameter|"

@@ -76,8 +76,8 @@ def test_bad_source_input(times, levels, edge):
 def test_flop_fb_falls_at_each_start_for_half_a_cycle():
     starts = np.array([1.25e-9, 3.75e-9])
     time = np.arange(0, 6e-9, 0.05 * PS)
-    rest_high = evaluate(bbpd.smooth_edges("bfb", "fbv", starts, True), time)
-    rest_low = evaluate(bbpd.smooth_edges("bfbb", "fbbv", starts, False), time)
+    rest_high = evaluate(ngspice.smooth_pulses("bfb", "fbv", starts, bbpd.PERIOD / 2, True, bbpd.EDGE), time)
+    rest_low = evaluate(ngspice.smooth_pulses("bfbb", "fbbv", starts, bbpd.PERIOD / 2, False, bbpd.EDGE), time)
     assert rest_high + rest_low == pytest.approx(np.full(time.size, VDD), abs=1e-9)
     half = np.interp([1e-9, 2e-9, 3e-9, 4.5e-9], time, rest_high)
     assert half == pytest.approx([VDD, 0.0, VDD, 0.0], abs=1e-9)
