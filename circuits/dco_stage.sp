@@ -9,7 +9,7 @@
 + up upb dn dnb vdd vss
 
 * ---------------------------------------------------------------- NAND2
-Nna     out    in     nx     vss  nmos_lvt l=20n nfin=128  $ strong side, so a one-fin half-leg is a 1/512 step
+Nna     out    in     nx     vss  nmos_lvt l=20n nfin=128  $ sets R0, against which a two-device half-leg steps near T0/512
 Nnb     nx     run    vss    vss  nmos_lvt l=20n nfin=128  $ run device, matched to the data device
 Npa     out    in     vdd    vdd  pmos_lvt l=20n nfin=64   $ half the pull-down fins, one device instead of two
 Npb     out    run    vdd    vdd  pmos_lvt l=20n nfin=64   $ holds out high while run is low
@@ -36,166 +36,172 @@ Cdnnx   dnnx   vss    {0.15f*wire_scale*cap_scale}
 Cdnpx   dnpx   vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- fine legs, pull-down
+* Two one-fin data devices over a switch at the rail. The switch fins are
+* picked from the band-16 staircase at tt so that every step comes near
+* 1.12 T0/512, and grow along the ladder because a one-fin leg steps less
+* the more legs are already on (tools/size_dco_legs.py).
 Nfn0d0  out    in     fn0x0  vss  nmos_lvt l=20n nfin=1  $ N0, 2 x 1 fin
 Nfn0d1  fn0x0  in     fn0x1  vss  nmos_lvt l=20n nfin=1  $ N0 stack
-Nfn0s   fn0x1  fn0    vss    vss  nmos_lvt l=20n nfin=1  $ trims N0
+Nfn0s   fn0x1  fn0    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn0x0  fn0x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn0x1  fn0x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn1d0  out    in     fn1x0  vss  nmos_lvt l=20n nfin=1  $ N1, 2 x 1 fin
 Nfn1d1  fn1x0  in     fn1x1  vss  nmos_lvt l=20n nfin=1  $ N1 stack
-Nfn1s   fn1x1  fn1    vss    vss  nmos_lvt l=20n nfin=1  $ trims N1
+Nfn1s   fn1x1  fn1    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn1x0  fn1x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn1x1  fn1x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn2d0  out    in     fn2x0  vss  nmos_lvt l=20n nfin=1  $ N2, 2 x 1 fin
 Nfn2d1  fn2x0  in     fn2x1  vss  nmos_lvt l=20n nfin=1  $ N2 stack
-Nfn2s   fn2x1  fn2    vss    vss  nmos_lvt l=20n nfin=1  $ trims N2
+Nfn2s   fn2x1  fn2    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn2x0  fn2x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn2x1  fn2x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn3d0  out    in     fn3x0  vss  nmos_lvt l=20n nfin=1  $ N3, 2 x 1 fin
 Nfn3d1  fn3x0  in     fn3x1  vss  nmos_lvt l=20n nfin=1  $ N3 stack
-Nfn3s   fn3x1  fn3    vss    vss  nmos_lvt l=20n nfin=1  $ trims N3
+Nfn3s   fn3x1  fn3    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn3x0  fn3x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn3x1  fn3x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn4d0  out    in     fn4x0  vss  nmos_lvt l=20n nfin=1  $ N4, 2 x 1 fin
 Nfn4d1  fn4x0  in     fn4x1  vss  nmos_lvt l=20n nfin=1  $ N4 stack
-Nfn4s   fn4x1  fn4    vss    vss  nmos_lvt l=20n nfin=2  $ trims N4
+Nfn4s   fn4x1  fn4    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N4 to the common target
 Cfn4x0  fn4x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn4x1  fn4x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn5d0  out    in     fn5x0  vss  nmos_lvt l=20n nfin=1  $ N5, 2 x 1 fin
 Nfn5d1  fn5x0  in     fn5x1  vss  nmos_lvt l=20n nfin=1  $ N5 stack
-Nfn5s   fn5x1  fn5    vss    vss  nmos_lvt l=20n nfin=2  $ trims N5
+Nfn5s   fn5x1  fn5    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N5 to the common target
 Cfn5x0  fn5x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn5x1  fn5x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn6d0  out    in     fn6x0  vss  nmos_lvt l=20n nfin=1  $ N6, 2 x 1 fin
 Nfn6d1  fn6x0  in     fn6x1  vss  nmos_lvt l=20n nfin=1  $ N6 stack
-Nfn6s   fn6x1  fn6    vss    vss  nmos_lvt l=20n nfin=2  $ trims N6
+Nfn6s   fn6x1  fn6    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N6 to the common target
 Cfn6x0  fn6x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn6x1  fn6x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn7d0  out    in     fn7x0  vss  nmos_lvt l=20n nfin=1  $ N7, 2 x 1 fin
 Nfn7d1  fn7x0  in     fn7x1  vss  nmos_lvt l=20n nfin=1  $ N7 stack
-Nfn7s   fn7x1  fn7    vss    vss  nmos_lvt l=20n nfin=2  $ trims N7
+Nfn7s   fn7x1  fn7    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N7 to the common target
 Cfn7x0  fn7x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn7x1  fn7x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn8d0  out    in     fn8x0  vss  nmos_lvt l=20n nfin=1  $ N8, 2 x 1 fin
 Nfn8d1  fn8x0  in     fn8x1  vss  nmos_lvt l=20n nfin=1  $ N8 stack
-Nfn8s   fn8x1  fn8    vss    vss  nmos_lvt l=20n nfin=2  $ trims N8
+Nfn8s   fn8x1  fn8    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N8 to the common target
 Cfn8x0  fn8x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn8x1  fn8x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn9d0  out    in     fn9x0  vss  nmos_lvt l=20n nfin=1  $ N9, 2 x 1 fin
 Nfn9d1  fn9x0  in     fn9x1  vss  nmos_lvt l=20n nfin=1  $ N9 stack
-Nfn9s   fn9x1  fn9    vss    vss  nmos_lvt l=20n nfin=2  $ trims N9
+Nfn9s   fn9x1  fn9    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N9 to the common target
 Cfn9x0  fn9x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn9x1  fn9x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn10d0  out    in     fn10x0 vss  nmos_lvt l=20n nfin=1  $ N10, 2 x 1 fin
 Nfn10d1  fn10x0 in     fn10x1 vss  nmos_lvt l=20n nfin=1  $ N10 stack
-Nfn10s  fn10x1 fn10   vss    vss  nmos_lvt l=20n nfin=2  $ trims N10
+Nfn10s  fn10x1 fn10   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N10 to the common target
 Cfn10x0 fn10x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn10x1 fn10x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn11d0  out    in     fn11x0 vss  nmos_lvt l=20n nfin=1  $ N11, 2 x 1 fin
 Nfn11d1  fn11x0 in     fn11x1 vss  nmos_lvt l=20n nfin=1  $ N11 stack
-Nfn11s  fn11x1 fn11   vss    vss  nmos_lvt l=20n nfin=2  $ trims N11
+Nfn11s  fn11x1 fn11   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N11 to the common target
 Cfn11x0 fn11x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn11x1 fn11x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn12d0  out    in     fn12x0 vss  nmos_lvt l=20n nfin=1  $ N12, 2 x 1 fin
 Nfn12d1  fn12x0 in     fn12x1 vss  nmos_lvt l=20n nfin=1  $ N12 stack
-Nfn12s  fn12x1 fn12   vss    vss  nmos_lvt l=20n nfin=2  $ trims N12
+Nfn12s  fn12x1 fn12   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N12 to the common target
 Cfn12x0 fn12x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn12x1 fn12x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn13d0  out    in     fn13x0 vss  nmos_lvt l=20n nfin=1  $ N13, 2 x 1 fin
 Nfn13d1  fn13x0 in     fn13x1 vss  nmos_lvt l=20n nfin=1  $ N13 stack
-Nfn13s  fn13x1 fn13   vss    vss  nmos_lvt l=20n nfin=2  $ trims N13
+Nfn13s  fn13x1 fn13   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N13 to the common target
 Cfn13x0 fn13x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn13x1 fn13x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn14d0  out    in     fn14x0 vss  nmos_lvt l=20n nfin=1  $ N14, 2 x 1 fin
 Nfn14d1  fn14x0 in     fn14x1 vss  nmos_lvt l=20n nfin=1  $ N14 stack
-Nfn14s  fn14x1 fn14   vss    vss  nmos_lvt l=20n nfin=3  $ trims N14
+Nfn14s  fn14x1 fn14   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins lift the step of N14 to the common target
 Cfn14x0 fn14x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn14x1 fn14x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn15d0  out    in     fn15x0 vss  nmos_lvt l=20n nfin=1  $ N15, 2 x 1 fin
 Nfn15d1  fn15x0 in     fn15x1 vss  nmos_lvt l=20n nfin=1  $ N15 stack
-Nfn15s  fn15x1 fn15   vss    vss  nmos_lvt l=20n nfin=3  $ trims N15
+Nfn15s  fn15x1 fn15   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins lift the step of N15 to the common target
 Cfn15x0 fn15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn15x1 fn15x1 vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- fine legs, pull-up
+* Every pull-up half-leg is at the one-fin minimum, so its steps fall from
+* about 0.95 to 0.84 ps along the ladder and are not trimmed.
 Nfp0d0  out    in     fp0x0  vdd  pmos_lvt l=20n nfin=1  $ P0, 2 x 1 fin
 Nfp0d1  fp0x0  in     fp0x1  vdd  pmos_lvt l=20n nfin=1  $ P0 stack
-Nfp0s   fp0x1  fpb0   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P0
+Nfp0s   fp0x1  fpb0   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp0x0  fp0x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp0x1  fp0x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp1d0  out    in     fp1x0  vdd  pmos_lvt l=20n nfin=1  $ P1, 2 x 1 fin
 Nfp1d1  fp1x0  in     fp1x1  vdd  pmos_lvt l=20n nfin=1  $ P1 stack
-Nfp1s   fp1x1  fpb1   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P1
+Nfp1s   fp1x1  fpb1   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp1x0  fp1x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp1x1  fp1x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp2d0  out    in     fp2x0  vdd  pmos_lvt l=20n nfin=1  $ P2, 2 x 1 fin
 Nfp2d1  fp2x0  in     fp2x1  vdd  pmos_lvt l=20n nfin=1  $ P2 stack
-Nfp2s   fp2x1  fpb2   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P2
+Nfp2s   fp2x1  fpb2   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp2x0  fp2x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp2x1  fp2x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp3d0  out    in     fp3x0  vdd  pmos_lvt l=20n nfin=1  $ P3, 2 x 1 fin
 Nfp3d1  fp3x0  in     fp3x1  vdd  pmos_lvt l=20n nfin=1  $ P3 stack
-Nfp3s   fp3x1  fpb3   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P3
+Nfp3s   fp3x1  fpb3   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp3x0  fp3x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp3x1  fp3x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp4d0  out    in     fp4x0  vdd  pmos_lvt l=20n nfin=1  $ P4, 2 x 1 fin
 Nfp4d1  fp4x0  in     fp4x1  vdd  pmos_lvt l=20n nfin=1  $ P4 stack
-Nfp4s   fp4x1  fpb4   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P4
+Nfp4s   fp4x1  fpb4   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp4x0  fp4x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp4x1  fp4x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp5d0  out    in     fp5x0  vdd  pmos_lvt l=20n nfin=1  $ P5, 2 x 1 fin
 Nfp5d1  fp5x0  in     fp5x1  vdd  pmos_lvt l=20n nfin=1  $ P5 stack
-Nfp5s   fp5x1  fpb5   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P5
+Nfp5s   fp5x1  fpb5   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp5x0  fp5x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp5x1  fp5x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp6d0  out    in     fp6x0  vdd  pmos_lvt l=20n nfin=1  $ P6, 2 x 1 fin
 Nfp6d1  fp6x0  in     fp6x1  vdd  pmos_lvt l=20n nfin=1  $ P6 stack
-Nfp6s   fp6x1  fpb6   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P6
+Nfp6s   fp6x1  fpb6   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp6x0  fp6x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp6x1  fp6x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp7d0  out    in     fp7x0  vdd  pmos_lvt l=20n nfin=1  $ P7, 2 x 1 fin
 Nfp7d1  fp7x0  in     fp7x1  vdd  pmos_lvt l=20n nfin=1  $ P7 stack
-Nfp7s   fp7x1  fpb7   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P7
+Nfp7s   fp7x1  fpb7   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp7x0  fp7x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp7x1  fp7x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp8d0  out    in     fp8x0  vdd  pmos_lvt l=20n nfin=1  $ P8, 2 x 1 fin
 Nfp8d1  fp8x0  in     fp8x1  vdd  pmos_lvt l=20n nfin=1  $ P8 stack
-Nfp8s   fp8x1  fpb8   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P8
+Nfp8s   fp8x1  fpb8   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp8x0  fp8x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp8x1  fp8x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp9d0  out    in     fp9x0  vdd  pmos_lvt l=20n nfin=1  $ P9, 2 x 1 fin
 Nfp9d1  fp9x0  in     fp9x1  vdd  pmos_lvt l=20n nfin=1  $ P9 stack
-Nfp9s   fp9x1  fpb9   vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P9
+Nfp9s   fp9x1  fpb9   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp9x0  fp9x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp9x1  fp9x1  vss    {0.15f*wire_scale*cap_scale}
 Nfp10d0  out    in     fp10x0 vdd  pmos_lvt l=20n nfin=1  $ P10, 2 x 1 fin
 Nfp10d1  fp10x0 in     fp10x1 vdd  pmos_lvt l=20n nfin=1  $ P10 stack
-Nfp10s  fp10x1 fpb10  vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P10
+Nfp10s  fp10x1 fpb10  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp10x0 fp10x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp10x1 fp10x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp11d0  out    in     fp11x0 vdd  pmos_lvt l=20n nfin=1  $ P11, 2 x 1 fin
 Nfp11d1  fp11x0 in     fp11x1 vdd  pmos_lvt l=20n nfin=1  $ P11 stack
-Nfp11s  fp11x1 fpb11  vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P11
+Nfp11s  fp11x1 fpb11  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp11x0 fp11x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp11x1 fp11x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp12d0  out    in     fp12x0 vdd  pmos_lvt l=20n nfin=1  $ P12, 2 x 1 fin
 Nfp12d1  fp12x0 in     fp12x1 vdd  pmos_lvt l=20n nfin=1  $ P12 stack
-Nfp12s  fp12x1 fpb12  vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P12
+Nfp12s  fp12x1 fpb12  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp12x0 fp12x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp12x1 fp12x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp13d0  out    in     fp13x0 vdd  pmos_lvt l=20n nfin=1  $ P13, 2 x 1 fin
 Nfp13d1  fp13x0 in     fp13x1 vdd  pmos_lvt l=20n nfin=1  $ P13 stack
-Nfp13s  fp13x1 fpb13  vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P13
+Nfp13s  fp13x1 fpb13  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp13x0 fp13x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp13x1 fp13x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp14d0  out    in     fp14x0 vdd  pmos_lvt l=20n nfin=1  $ P14, 2 x 1 fin
 Nfp14d1  fp14x0 in     fp14x1 vdd  pmos_lvt l=20n nfin=1  $ P14 stack
-Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P14
+Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp14x0 fp14x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp14x1 fp14x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp15d0  out    in     fp15x0 vdd  pmos_lvt l=20n nfin=1  $ P15, 2 x 1 fin
 Nfp15d1  fp15x0 in     fp15x1 vdd  pmos_lvt l=20n nfin=1  $ P15 stack
-Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=1  $ trims P15
+Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfp15x0 fp15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp15x1 fp15x1 vss    {0.15f*wire_scale*cap_scale}
 

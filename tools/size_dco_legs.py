@@ -93,11 +93,23 @@ def read_choice(text):
     return choice
 
 
+# Written under each ladder's title by render
+NOTES = {
+    "n": ("* Two one-fin data devices over a switch at the rail. The switch fins are\n"
+          "* picked from the band-16 staircase at tt so that every step comes near\n"
+          "* 1.12 T0/512, and grow along the ladder because a one-fin leg steps less\n"
+          "* the more legs are already on (tools/size_dco_legs.py)."),
+    "p": ("* Every pull-up half-leg is at the one-fin minimum, so its steps fall from\n"
+          "* about 0.95 to 0.84 ps along the ladder and are not trimmed."),
+}
+
+
 def render(choice):
     """The fine-leg lines of dco_stage for a choice."""
     lines = []
     for side, (prefix, model, rail, gate, title) in SIDES.items():
         lines.append(f"* {'-' * 64} fine legs, {title}")
+        lines += [NOTES[side]]
         for leg in range(LEGS):
             stack, data, switch = choice[(side, leg)]
             node = "out"
@@ -108,8 +120,10 @@ def render(choice):
                              f"  $ {label}")
                 node = inner
             name = f"N{prefix}{leg}s"
+            reason = ("one fin, the weakest trim" if switch == 1
+                      else f"{switch} fins lift the step of {side.upper()}{leg} to the common target")
             lines.append(f"{name:<8}{node:<7}{gate.format(i=leg):<7}{rail:<7}{rail}  {model} l=20n nfin={switch}"
-                         f"  $ trims {side.upper()}{leg}")
+                         f"  $ {reason}")
             for index in range(stack):
                 inner = f"{prefix}{leg}x{index}"
                 lines.append(f"{'C' + inner:<8}{inner:<7}vss    {{0.15f*wire_scale*cap_scale}}")

@@ -183,6 +183,10 @@ The mismatch mode of the dco bench draws every device's delvtrand from a normal 
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | Step deviation (%) | 9.68 | 11.35 | 10.37 | 8.29 | 10.17 | 9.59 | 10.52 | 8.91 |
 
+### 7.2.1 Swing at 3.2 GHz
+
+In the loop bench's transistor run at tt_0p70v_25c (two-core `.ci/run` at commit d2632b0, band 11, schematic) ph0 swings from 0.009 to 0.660 V at 3.2 GHz, so the ring node stops 40 mV short of the 0.70 V supply. The divider bench meets its count checks at 2.0, 3.2 and 4.5 GHz with its own ph0 drive, and in that run fb rose once a reference cycle, with every per-cycle phase error of the run within 160 ps. A corner with a smaller swing has not been looked for.
+
 ### 7.3 Power
 
 The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load. With the first-cut stage (58 to 66 nm fine legs, 40 nm capacitors) it read 1.342 mW at 2.778 GHz at tt_0p70v_25c, 0.865 mW at ss_0p665v_125c and 2.122 mW at ff_0p735v_m40c. The budget is 2.5 mW. The dco_stage bench has not been run on the 20 nm stage.
