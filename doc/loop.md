@@ -179,7 +179,7 @@ The CPU minutes of each part, as the bench printed them, are listed below. The b
 | comparison (neetick.fit.measure_blocks and the model) | | 6.89 | 8.17 | 2.88 | 3.78 | 3.09 | 2.88 | 3.64 |
 | whole bench | 14 | 37.49 | 38.44 | 20.97 | 21.75 | 19.58 | 19.47 | 20.72 |
 
-The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The ce00efe figures come from `signoff sim` with two benches running at once. The d2632b0 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone, which took 75 minutes of wall time (4511 s, from the package install to the pending list) and ended with SIGNOFF OPEN. Its command benches took 131.8 CPU minutes with both planted faults, within the budget of 160 core-minutes: loop 59.8, dco 41.4 (six runs), model 20.4 (three corners and three under fault-up-leg-fins), dco_mismatch 10.0 and logic 0.3.
+The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The ce00efe figures come from `signoff sim` with two benches running at once. The d2632b0 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone, which took 75 minutes of wall time (4511 s, from the package install to the pending list) and ended with SIGNOFF OPEN. Its command benches took 131.8 CPU minutes with both planted faults, within the budget of 160 core-minutes: loop 59.8, dco 41.4 (six runs), model 20.4 (three corners and three under fault-up-leg-fins), dco_mismatch 10.0 and logic 0.3. A second run of the same kind at commit 121fa26, after the flop search and the stepped reference came to share one pulse source, took 73 minutes of wall time (4382 s) and 128.9 CPU minutes (loop 65.6), with the same verdict and 22 of 29 items met.
 
 The bench is 1.4 times over its budget of 14 minutes a corner. The trap runs cannot take a step above 2 ps at ff_0p735v_m40c (failure note "Settling run and fits stopped on a collapsed time step"), and the settling run holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The comparison reruns the model bench's block fits, and a comparison from the bench's own fits saved no measurable time, because the transfer run is most of it. `make loop` therefore takes about 20 minutes on one core at typical, not 15.
 
