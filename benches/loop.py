@@ -14,7 +14,8 @@ import time as clock
 
 import numpy as np
 
-from neetick import bbpd, dco, lock, ngspice, waves
+from neetick import agreement, bbpd, dco, lock, model, ngspice, waves
+from neetick import fit as blocks
 
 # ---------------------------------------------------------------- run plan
 REFERENCE_HZ    = 400e6
@@ -23,11 +24,12 @@ RATIO           = 8
 TARGET_HZ       = REFERENCE_HZ * RATIO
 DIVIDE_SELECT   = 2                 # divide by 8
 METHOD          = "trap"
+SOLVER          = "rshunt=1e9 reltol=1e-3"
 # Every trap run stopped on a collapsed step at ff_0p735v_m40c with 3 ps,
 # whatever the reference source, and ran to its end with 2 ps.
 SETTLING_STEP   = 2e-12             # maximum step of the fits and the settling run
 TRANSISTOR_STEP = 2e-12             # maximum step of the transistor run
-OPTIONS         = f".options method={METHOD} rshunt=1e9 reltol=1e-3"
+OPTIONS         = f".options method={METHOD} {SOLVER}"
 JUDGED_CYCLES   = 64
 TRACK_SHIFT     = 5                 # Ki = 2^-5 in TRACK
 PRESET_OFFSET   = -0.5              # codes
@@ -471,14 +473,26 @@ def transistor_judge(folder, vdd, probes):
 
 
 # ---------------------------------------------------------------- comparison
-def comparison(where, folder, steps, before):
+def comparison_parameters(where, folder, fit):
+    """Loop model of the transistor run: the bench's own DCO fit and a transfer run at its band and code.
+
+    The transfer run takes the transistor run's method, options and step,
+    and a collapse of its time step fails the bench rather than falling back.
+    """
+    skews, curve, kp_up, kp_down, _ = blocks.transfer_fit(where, folder, fit["band"], int(round(fit["code"])),
+                                                          methods=(METHOD,), max_step=TRANSISTOR_STEP,
+                                                          options=SOLVER)
+    periods = tuple((fit["band"], code, fit["tzero"] + code * fit["tstep"]) for code in FIT_CODES)
+    return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=periods,
+                            transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),
+                            divider_delay_s=fit["pins"]["fb_delay"], kp_up=kp_up, kp_down=kp_down)
+
+
+def comparison(parameters, steps, before):
     """Decay fits of both steps and the model's response to the same steps.
 
     Returns (model_error_pct, fitted decays, model decays); the worst step sets the first.
     """
-    from neetick import agreement, fit, model
-
-    parameters = fit.measure_blocks(where, folder / "blocks")
     worst, fitted, modelled = 0.0, [], []
     for trajectory, start, jump in zip(steps, before, (+STEP_SIZE, -STEP_SIZE)):
         decay, drift = agreement.fit_decay(trajectory)
@@ -490,6 +504,7 @@ def comparison(where, folder, steps, before):
         modelled.append(agreement.fit_decay(response)[0])
         say(f"step {jump * 1e12:+.0f} ps: transistor {' '.join(f'{value * 1e12:.1f}' for value in trajectory)}")
         say(f"step {jump * 1e12:+.0f} ps: model      {' '.join(f'{value * 1e12:.1f}' for value in response)}")
+        say(f"step {jump * 1e12:+.0f} ps: decay {decay:.4f} on transistors, {modelled[-1]:.4f} in the model")
     return worst, fitted, modelled
 
 
@@ -549,9 +564,10 @@ def main():
 
     stage("comparison")
     try:
-        error_pct, fitted, modelled = comparison(where, folder, steps, before)
-    except ImportError as error:
-        problems.append(f"no model to compare with ({error})")
+        parameters = comparison_parameters(where, folder / "comparison", fit)
+        error_pct, fitted, modelled = comparison(parameters, steps, before)
+    except (blocks.FitError, model.ModelError, agreement.AgreementError) as error:
+        problems.append(f"comparison: {error}")
     else:
         figures |= {"model_error_pct": error_pct, "decay_fitted": max(fitted), "decay_model": max(modelled)}
 

@@ -337,7 +337,7 @@ def parallel_deck(where, names, draws, skews, wave):
     return "\n".join(lines), end, probes
 
 
-def bisect_offsets(where, folder, seeds=SEEDS):
+def bisect_offsets(where, folder, seeds=SEEDS, sigma_vt=SIGMA_VT):
     """Decision offset (s, fb minus ref at the pins) of the flop for each seed.
 
     Each round is one short transient of the sample. It opens with one cycle
@@ -348,12 +348,13 @@ def bisect_offsets(where, folder, seeds=SEEDS):
     SAMPLE_POINTS skews within SAMPLE_SPAN of the first sample's flip. A flip
     outside its first interval raises. Samples run one at a time, because in a
     shared transient every sample's edges would set the time step of all.
+    sigma_vt of 0 gives the flop without mismatch.
     """
     folder = Path(folder)
     names = devices(where["netlist"])
     path, centre, offsets = None, 0.0, []
     for seed in seeds:
-        draws = np.random.default_rng(seed).normal(0.0, SIGMA_VT, (1, len(names)))
+        draws = np.random.default_rng(seed).normal(0.0, sigma_vt, (1, len(names)))
         if path is None:
             span, rounds, points = SEARCH_SPAN, SEARCH_ROUNDS, SEARCH_POINTS
         else:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from neetick import dco, model, ngspice, waves
+from neetick import bbpd, dco, model, ngspice, waves
 
 REFERENCE_HZ  = 400e6
 RATIO         = 8
@@ -59,11 +59,6 @@ CLOCK_EDGE    = 40e-12
 CLOCK_OHMS    = 400
 RELEASE       = 0.3e-9
 DIVIDER_STEP  = 4e-12
-
-# The bbpd bench's systematic offsets. A sweep of the flop costs about 2.5 s
-# a reference cycle, more than the bench's budget leaves, so it is not rerun.
-FLOP_OFFSET_S = {"tt": -1.30e-12, "ss": -1.00e-12, "ff": -1.55e-12}
-
 
 LOG = logging.getLogger(__name__)
 
@@ -232,14 +227,15 @@ def worst_phase_curve(transfer):
     return skews, shifts[worst]
 
 
-def transfer_fit(where, folder, band, code):
+def transfer_fit(where, folder, band, code, **settings):
+    """Worst-phase transfer curve and both leg gains; settings go to neetick.transfer.measure."""
     try:
         from neetick import transfer
     except ImportError as error:
         raise FitError(f"the PFD transfer measurement is not available ({error})") from None
     try:
         measured = transfer.measure(where, Path(folder) / "transfer", band, code, list(SKEWS_S), phases=PHASES,
-                                    load=PH0_LOAD)
+                                    load=PH0_LOAD, **settings)
     except transfer.TransferError as error:
         raise FitError(f"PFD transfer: {error}") from None
     LOG.info("transfer run with %s", getattr(measured, "method", "trap"))
@@ -250,6 +246,15 @@ def transfer_fit(where, folder, band, code):
         if not (math.isfinite(value) and value < 1):
             raise FitError(f"{name} of {value!r} is not a finite gain below 1")
     return skews, curve, kp_up, kp_down, measured
+
+
+# ---------------------------------------------------------------- flop
+def flop_offset(where, folder):
+    """Systematic decision offset of the flop, searched without mismatch."""
+    try:
+        return float(bbpd.bisect_offsets(where, folder, seeds=(1,), sigma_vt=0.0)[0])
+    except (ngspice.SimulationError, waves.WaveError, bbpd.OffsetError) as error:
+        raise FitError(f"flop offset: {error}") from None
 
 
 # ---------------------------------------------------------------- all blocks
@@ -264,11 +269,10 @@ def measure_blocks(where, folder):
     LOG.info("divider delay %.2f ps", delay * 1e12)
     LOG.info("transfer at band %d, code %d", band, int(round(code)))
     skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
-    process = where.get("process") or where["name"][:2]
-    if process not in FLOP_OFFSET_S:
-        raise FitError(f"no flop offset for process {process!r}")
+    offset = flop_offset(where, folder / "flop")
+    LOG.info("flop offset %.2f ps", offset * 1e12)
     points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),
-                            divider_delay_s=delay, flop_offset_s=FLOP_OFFSET_S[process], kp_up=kp_up,
+                            divider_delay_s=delay, flop_offset_s=offset, kp_up=kp_up,
                             kp_down=kp_down)

@@ -144,7 +144,8 @@ def source(edge_times, vdd_name="{vdd}"):
 LOAD = dco.PH0_LOAD
 
 
-def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="transfer", method="trap"):
+def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="transfer", method="trap",
+         max_step=MAX_STEP, options="rshunt=1e9"):
     """ngspice deck of the PFD driving the DCO's proportional legs."""
     levels = dco.levels(band, code)
     lines = [f"* {name}: PFD driving the DCO", *ngspice.preamble(where),
@@ -180,9 +181,9 @@ def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="tr
               "cwdnb dnb 0 {2.25f*wire_scale*cap_scale}",
               "xdco " + " ".join(dco.PORTS[:-1]) + " 0 dco", *(LOAD if load is None else load), "",
               ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
-              f".options method={method} rshunt=1e9", ""]
+              f".options method={method} {options}", ""]
 
-    lines += [f".tran {MAX_STEP / 5:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+    lines += [f".tran {max_step / 5:.3e} {stop:.6e} 0 {max_step:.3e}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -316,14 +317,15 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
     return found
 
 
-def simulate(where, folder, band, code, skews, phases, load, cycles, method):
+def simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options):
     """The pulse-free and the pulsed run; returns the arguments of reduce but vdd."""
     vdd = where["vdd"]
     estimate = dco.estimated_period(where.get("process") or "ss", band)
     try:
         # pulse-free reference, extended by its own period
         free_stop = RUN_AT + 1.4 * (LEAD_CYCLES + FREE_CYCLES) * estimate
-        text = deck(where, band, code, free_stop, load=load, name="transfer_free", method=method)
+        settings = {"load": load, "method": method, "max_step": max_step, "options": options}
+        text = deck(where, band, code, free_stop, name="transfer_free", **settings)
         ngspice.run(text, folder, "transfer_free", end_time=free_stop)
         time, wave = waves.read_wrdata(folder / "transfer_free.dat", ["v(ph0)"])
         free = waves.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
@@ -345,7 +347,7 @@ def simulate(where, folder, band, code, skews, phases, load, cycles, method):
             ref_at = start - min(skew, 0.0)
             ref_times.append((ref_at, ref_at + HIGH_TIME * period))
             fb_times.append((ref_at + skew, ref_at + skew + HIGH_TIME * period))
-        text = deck(where, band, code, stop, ref_times, fb_times, load=load, name="transfer_pulsed", method=method)
+        text = deck(where, band, code, stop, ref_times, fb_times, name="transfer_pulsed", **settings)
         ngspice.run(text, folder, "transfer_pulsed", end_time=stop)
         pulsed = waves.read_wrdata(folder / "transfer_pulsed.dat", ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
     except (ngspice.SimulationError, waves.WaveError) as error:
@@ -355,13 +357,16 @@ def simulate(where, folder, band, code, skews, phases, load, cycles, method):
 
 
 # ---------------------------------------------------------------- measurement
-def measure(where, folder, band, code, skews_s, phases=8, load=None):
+def measure(where, folder, band, code, skews_s, phases=8, load=None, methods=("trap", "gear"),
+            max_step=MAX_STEP, options="rshunt=1e9"):
     """Phase transfer of the transistor PFD driving the transistor DCO at the corner in where.
 
     band and code hold the DCO (code is rounded to the nearest whole code).
     skews_s are fb minus ref at the PFD pins, none of them zero. One
     pulse-free run gives the ph0 edges, and one run fires every (phase,
     skew) event on them, SPACING cycles apart. load replaces the ph0 load.
+    Both runs use the first of methods with max_step and options, and the
+    next method only where a run's time step collapsed.
     """
     skews = np.asarray(skews_s, dtype=float)
     if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
@@ -372,20 +377,20 @@ def measure(where, folder, band, code, skews_s, phases=8, load=None):
         raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
     if not isinstance(phases, (int, np.integer)) or not 1 <= phases <= 64:
         raise TransferError(f"phases must be an integer from 1 to 64, not {phases!r}")
+    if not methods:
+        raise TransferError("no integration method given")
     code = int(round(float(code)))
     folder = Path(folder)
     cycles = LEAD_CYCLES + (phases * skews.size + 1) * SPACING
     vdd = where["vdd"]
 
-    # trap collapsed its step on some of these decks, and gear has not
-    try:
-        runs = simulate(where, folder, band, code, skews, phases, load, cycles, "trap")
-        method = "trap"
-    except TransferError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        runs = simulate(where, folder, band, code, skews, phases, load, cycles, "gear")
-        method = "gear"
+    for index, method in enumerate(methods):
+        try:
+            runs = simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options)
+            break
+        except TransferError as error:
+            if index == len(methods) - 1 or "timestep too small" not in str(error).lower():
+                raise
 
     try:
         found = reduce(*runs, vdd)

@@ -62,17 +62,44 @@ def test_dead_proportional_path_fails():
     assert worst_difference(transistor_run(0.0)) > 20
 
 
-# Listed miss: with the tt fits of the signoff run of a97d5f9 (phase gain
-# about 0.15) legs at 60% stay 18.9% of the step from the model over the
-# twelve cycles after each step, under the 20% that model_agreement allows.
-@pytest.mark.xfail(strict=True, reason="listed miss: legs at 60% read 18.9% with the present fits")
 def test_legs_at_sixty_percent_fail():
     assert worst_difference(transistor_run(0.6)) > 20
 
 
-def test_model_error_is_a_share_of_the_step():
-    assert agreement.model_error_pct([0, 10e-12, 5e-12], [0, 0, 5e-12], -100e-12) == pytest.approx(10)
-    assert agreement.model_error_pct([0, 0, 5e-12], [0, 10e-12, 5e-12], 100e-12) == pytest.approx(10)
+def test_legs_at_one_and_a_half_fail():
+    assert worst_difference(transistor_run(1.5)) > 20
+
+
+def test_trajectory_error_is_a_share_of_the_step():
+    assert agreement.trajectory_error_pct([0, 10e-12, 5e-12], [0, 0, 5e-12], -100e-12) == pytest.approx(10)
+    assert agreement.trajectory_error_pct([0, 0, 5e-12], [0, 10e-12, 5e-12], 100e-12) == pytest.approx(10)
+
+
+def decaying(a, start=150e-12, drift=-2e-12, cycles=12):
+    errors = [start]
+    for _ in range(cycles - 1):
+        errors.append(a * errors[-1] + drift)
+    return errors
+
+
+def test_gain_error_is_a_share_of_the_model_gain():
+    assert agreement.gain_error_pct(decaying(0.94), decaying(0.88)) == pytest.approx(50)
+    assert agreement.gain_error_pct(decaying(0.82), decaying(0.88)) == pytest.approx(50)
+    assert agreement.gain_error_pct(decaying(0.88), decaying(0.94)) == pytest.approx(100)
+
+
+def test_model_error_takes_the_larger_part():
+    slow, model_trajectory = decaying(0.94), decaying(0.88)
+    trajectory = agreement.trajectory_error_pct(slow, model_trajectory, 150e-12)
+    assert trajectory < 50
+    assert agreement.model_error_pct(slow, model_trajectory, 150e-12) == pytest.approx(50)
+    shifted = [value + 45e-12 for value in model_trajectory]
+    assert agreement.model_error_pct(shifted, model_trajectory, 150e-12) == pytest.approx(30)
+
+
+def test_a_model_that_does_not_settle_fails():
+    with pytest.raises(agreement.AgreementError):
+        agreement.gain_error_pct(decaying(0.88), decaying(1.05))
 
 
 # ---------------------------------------------------------------- garbled input
@@ -89,6 +116,8 @@ def test_model_error_is_a_share_of_the_step():
 def test_garbled_comparison_fails(transistor, modelled, step):
     with pytest.raises(agreement.AgreementError):
         agreement.model_error_pct(transistor, modelled, step)
+    with pytest.raises(agreement.AgreementError):
+        agreement.trajectory_error_pct(transistor, modelled, step)
 
 
 @pytest.mark.parametrize("errors", [[], [1e-12, 2e-12], [1e-12, math.nan, 2e-12], [[1e-12, 2e-12, 3e-12]],

@@ -150,13 +150,15 @@ def test_worst_phase_curve_fails_on_nan():
         fit.worst_phase_curve(measured)
 
 
-def fake_transfer(monkeypatch, measured=None, error=None):
+def fake_transfer(monkeypatch, measured=None, error=None, asked=None):
     module = types.ModuleType("neetick.transfer")
+    asked = [] if asked is None else asked
 
     class TransferError(Exception):
         pass
 
-    def measure(where, folder, band, code, skews_s, phases=8, load=None):
+    def measure(where, folder, band, code, skews_s, phases=8, load=None, **settings):
+        asked.append(settings)
         if error:
             raise TransferError(error)
         return measured
@@ -173,6 +175,13 @@ def test_transfer_fit_gives_the_worst_curve_and_both_gains(monkeypatch, tmp_path
     assert curve == pytest.approx(-1.2 * 0.13 * skews)
     assert kp_up == pytest.approx(0.156)
     assert kp_down == pytest.approx(0.156)
+
+
+def test_transfer_fit_passes_the_run_settings_on(monkeypatch, tmp_path):
+    asked = []
+    fake_transfer(monkeypatch, stand_in((1.0,)), asked=asked)
+    fit.transfer_fit({}, tmp_path, 11, 10, methods=("trap",), max_step=2e-12)
+    assert asked == [{"methods": ("trap",), "max_step": 2e-12}]
 
 
 def test_transfer_fit_fails_when_the_run_fails(monkeypatch, tmp_path):
@@ -235,3 +244,25 @@ def test_dco_fit_fails_when_band_order_is_reversed(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "dco_run", dco_run)
     with pytest.raises(fit.FitError):
         fit.dco_fit({}, tmp_path)
+
+
+# ---------------------------------------------------------------- flop offset
+def test_flop_offset_is_searched_without_mismatch(monkeypatch, tmp_path):
+    asked = {}
+
+    def bisect_offsets(where, folder, seeds, sigma_vt):
+        asked.update(seeds=seeds, sigma_vt=sigma_vt)
+        return np.array([-1.3e-12])
+
+    monkeypatch.setattr(fit.bbpd, "bisect_offsets", bisect_offsets)
+    assert fit.flop_offset({}, tmp_path) == pytest.approx(-1.3e-12)
+    assert asked == {"seeds": (1,), "sigma_vt": 0.0}
+
+
+def test_flop_offset_fails_when_the_search_fails(monkeypatch, tmp_path):
+    def bisect_offsets(where, folder, seeds, sigma_vt):
+        raise fit.bbpd.OffsetError("sample 1 does not flip within 4e-12 s of 0 s")
+
+    monkeypatch.setattr(fit.bbpd, "bisect_offsets", bisect_offsets)
+    with pytest.raises(fit.FitError):
+        fit.flop_offset({}, tmp_path)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from neetick import ngspice
+from neetick import model, ngspice
 
 SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parent.parent / "benches/loop.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -55,3 +55,40 @@ def test_top_level_has_the_swapped_instances():
     assert ports[:5] == ["ref_in", "clk_out", "ref", "fb", "early"]
     for name in ("xdco", "xdivider", "xpfd", "xout"):
         assert bench.instance(body, name)
+
+
+# ---------------------------------------------------------------- comparison
+def stepped_run(parameters, leg_scale, jump, start=-3e-12, drift=-1e-12, cycles=12):
+    """Errors from the stepped cycle on, for legs leg_scale times the model's."""
+    errors = [start + jump]
+    for _ in range(cycles - 1):
+        errors.append(errors[-1] - leg_scale * parameters.proportional_s(errors[-1]) + drift)
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("leg_scale, within", [(1.0, True), (0.6, False), (0.0, False), (1.5, False)])
+def test_comparison_judges_the_leg_strength(leg_scale, within):
+    parameters = model.parameters_for("tt_0p70v_25c")
+    jumps = (bench.STEP_SIZE, -bench.STEP_SIZE)
+    steps = [stepped_run(parameters, leg_scale, jump) for jump in jumps]
+    worst, fitted, modelled = bench.comparison(parameters, steps, (-3e-12, -3e-12))
+    assert (worst <= 20) == within
+    assert len(fitted) == len(modelled) == 2
+
+
+def test_comparison_model_takes_the_bench_fit_and_its_run_settings(monkeypatch, tmp_path):
+    asked = {}
+
+    def transfer_fit(where, folder, band, code, **settings):
+        asked.update(band=band, code=code, **settings)
+        skews = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
+        return skews, -0.13 * skews, 0.14, 0.12, None
+
+    monkeypatch.setattr(bench.blocks, "transfer_fit", transfer_fit)
+    fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": 61e-12}}
+    parameters = bench.comparison_parameters({"name": "tt_0p70v_25c"}, tmp_path, fit)
+    assert asked == {"band": 11, "code": 23, "methods": (bench.METHOD,), "max_step": bench.TRANSISTOR_STEP,
+                     "options": bench.SOLVER}
+    assert parameters.period_s(11, 8) == pytest.approx(324e-12)
+    assert parameters.divider_delay_s == 61e-12
+    assert parameters.proportional_s(10e-12) == pytest.approx(0.13 * 10e-12)

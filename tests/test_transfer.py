@@ -206,3 +206,38 @@ def test_unsorted_or_not_finite_fails():
 def test_measure_refuses_a_zero_skew(tmp_path):
     with pytest.raises(TransferError):
         transfer.measure({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 0.0, 2e-12])
+
+
+# ---------------------------------------------------------------- integration methods
+def collapsing(monkeypatch, collapses):
+    """simulate stand-in that collapses for the methods named; returns the methods tried."""
+    tried = []
+
+    def simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options):
+        tried.append((method, max_step, options))
+        if method in collapses:
+            raise TransferError("transfer_pulsed.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+        raise TransferError("stop here")
+
+    monkeypatch.setattr(transfer, "simulate", simulate)
+    return tried
+
+
+def test_measure_falls_back_only_where_allowed(monkeypatch, tmp_path):
+    tried = collapsing(monkeypatch, {"trap"})
+    with pytest.raises(TransferError, match="stop here"):
+        transfer.measure({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 2e-12])
+    assert [entry[0] for entry in tried] == ["trap", "gear"]
+
+
+def test_measure_with_one_method_fails_on_a_collapse(monkeypatch, tmp_path):
+    tried = collapsing(monkeypatch, {"trap"})
+    with pytest.raises(TransferError, match="Timestep too small"):
+        transfer.measure({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 2e-12], methods=("trap",),
+                         max_step=3e-12, options="rshunt=1e9 reltol=1e-3")
+    assert tried == [("trap", 3e-12, "rshunt=1e9 reltol=1e-3")]
+
+
+def test_measure_without_a_method_fails(tmp_path):
+    with pytest.raises(TransferError):
+        transfer.measure({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 2e-12], methods=())
