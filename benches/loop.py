@@ -25,10 +25,10 @@ TARGET_HZ       = REFERENCE_HZ * RATIO
 DIVIDE_SELECT   = 2                 # divide by 8
 METHOD          = "trap"
 SOLVER          = "rshunt=1e9 reltol=1e-3"
-# Maximum step of every run, the largest that each process corner survives.
-# At ff every step from 2.5 to 10 ps stopped on a collapsed step on the
-# reference path or on ph0 as the ring started; 4 ps ran at tt and ss.
-MAX_STEPS       = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+# Every trap run stopped on a collapsed step at ff_0p735v_m40c with 3 ps,
+# whatever the reference source, and ran to its end with 2 ps.
+SETTLING_STEP   = 2e-12             # maximum step of the fits and the settling run
+TRANSISTOR_STEP = 2e-12             # maximum step of the transistor run
 OPTIONS         = f".options method={METHOD} {SOLVER}"
 JUDGED_CYCLES   = 64
 TRACK_SHIFT     = 5                 # Ki = 2^-5 in TRACK
@@ -56,14 +56,6 @@ LINE_EDGE       = 20e-12
 REFERENCE_EDGE  = 50e-12
 REFERENCE_START = 1.2e-9            # first rising edge of the reference source
 REFERENCE_CAP   = "40f"             # source capacitance on ref_in
-
-def max_step(where):
-    """Maximum time step of the fits and runs at the corner."""
-    process = where.get("process") or where["name"][:2]
-    if process not in MAX_STEPS:
-        raise ngspice.SimulationError(f"no maximum step for process {process!r}")
-    return MAX_STEPS[process]
-
 
 # ---------------------------------------------------------------- progress
 # signoff collects both streams of a command bench in command.log, and a
@@ -218,7 +210,7 @@ def fit_deck(where, points, legs, ring_only):
               ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
               OPTIONS, "",
               ".control", "set num_threads=1",
-              f"tran {max_step(where) / 5:.3e} {stop:.6e} 0 {max_step(where):.3e}",
+              f"tran {SETTLING_STEP / 5:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata fit.txt v(ph0) v(fb) v(fbb) " + " ".join(f"v{name}#branch" for name in CHARGED),
               "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
@@ -337,7 +329,7 @@ def settling_deck(where, fit):
     lines += [".control", "set num_threads=1",
               "save ref fb xtop.fbb " + " ".join(f"obs_{name}" for name in OBSERVED),
               f"stop when v(obs_held) > {vdd / 2:.4f}",
-              f"tran {max_step(where) / 5:.3g} {SETTLING_LIMIT:.6g} 0 {max_step(where):.3g}",
+              f"tran {SETTLING_STEP / 5:.3g} {SETTLING_LIMIT:.6g} 0 {SETTLING_STEP:.3g}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata settling.txt " + " ".join(probes),
               "let reached = time[length(time)-1]", "print reached", "rusage all", ".endc", ".end"]
@@ -445,7 +437,7 @@ def transistor_deck(where, band, code):
     probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", "v(xtop.ph0)", "i(vdd)"]
     lines += [".control", "set num_threads=1",
               "save ref fb xtop.fbb xtop.ph0 vdd#branch",
-              f"tran {max_step(where):.3g} {stop:.6g} 0 {max_step(where):.3g}",
+              f"tran {TRANSISTOR_STEP:.3g} {stop:.6g} 0 {TRANSISTOR_STEP:.3g}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata transistor.txt " + " ".join(probes),
               "let reached = time[length(time)-1]", "print reached", "rusage all", ".endc", ".end"]
@@ -488,7 +480,7 @@ def comparison_parameters(where, folder, fit):
     and a collapse of its time step fails the bench rather than falling back.
     """
     skews, curve, kp_up, kp_down, _ = blocks.transfer_fit(where, folder, fit["band"], int(round(fit["code"])),
-                                                          methods=(METHOD,), max_step=max_step(where),
+                                                          methods=(METHOD,), max_step=TRANSISTOR_STEP,
                                                           options=SOLVER)
     periods = tuple((fit["band"], code, fit["tzero"] + code * fit["tstep"]) for code in FIT_CODES)
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=periods,

@@ -86,16 +86,9 @@ def test_comparison_model_takes_the_bench_fit_and_its_run_settings(monkeypatch, 
 
     monkeypatch.setattr(bench.blocks, "transfer_fit", transfer_fit)
     fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": 61e-12}}
-    parameters = bench.comparison_parameters({"name": "tt_0p70v_25c", "process": "tt"}, tmp_path, fit)
-    assert asked == {"band": 11, "code": 23, "methods": (bench.METHOD,), "max_step": bench.MAX_STEPS["tt"],
+    parameters = bench.comparison_parameters({"name": "tt_0p70v_25c"}, tmp_path, fit)
+    assert asked == {"band": 11, "code": 23, "methods": (bench.METHOD,), "max_step": bench.TRANSISTOR_STEP,
                      "options": bench.SOLVER}
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
     assert parameters.divider_delay_s == 61e-12
     assert parameters.proportional_s(10e-12) == pytest.approx(0.13 * 10e-12)
-
-
-def test_max_step_by_process():
-    assert bench.max_step({"name": "ff_0p735v_m40c", "process": "ff"}) == 2e-12
-    assert bench.max_step({"name": "tt_0p70v_25c", "process": ""}) == bench.MAX_STEPS["tt"]
-    with pytest.raises(ngspice.SimulationError):
-        bench.max_step({"name": "nokit_corner", "process": "xx"})
