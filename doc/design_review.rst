@@ -194,10 +194,11 @@ each finding in the same form as section 1.
      - Steps of +150 ps and -150 ps in the reference source, a fit of
        e[n+1] = a e[n] + c to each step, and the model driven with the same
        drift c.
-     - loop.model_error_pct at every corner (6.55, 5.00 and 3.75% at tt, ss
-       and ff at commit d2632b0), and tests/test_agreement.py, in which a dead
-       proportional path fails and legs at 60% stand as a listed miss
-       (pending).
+     - loop.model_error_pct at every corner, and tests/test_agreement.py and
+       tests/test_loop_bench.py, in which a matching trajectory with drift
+       passes and a dead proportional path and legs at 60% fail (DR18).
+       The comparison's transfer run uses the transistor run's method and
+       step and fails the bench on a collapse.
    * - DR12
      - A behavioural divider whose fbb is the exact complement of fb could not
        show the skew that set the first loop's static error.
@@ -213,10 +214,10 @@ each finding in the same form as section 1.
      - serious
      - The two-run loop bench, the flop offset by bisection, three staircases
        in the dco bench, and a budget of 160 core-minutes.
-     - .ci/run prints every bench's CPU minutes. Under taskset -c 0,1 at
-       commit d2632b0 it took 75 minutes of wall time, and its command
-       benches 131.8 CPU minutes with both faults. The loop bench takes 19.5
-       to 20.7 CPU minutes a corner, over its 14 (pending, main-job-time).
+     - .ci/run prints every bench's CPU minutes, and one run under
+       taskset -c 0,1 is made before each landing (Closed loop, section 7).
+       The loop bench is over its 14 CPU minutes a corner (pending,
+       main-job-time).
    * - DR14
      - The band step in ACQUIRE could fire during phase capture, while the
        accumulator clamped at 30 for a reachable target.
@@ -231,3 +232,60 @@ each finding in the same form as section 1.
      - moderate
      - The step is made in the bench's reference source.
      - benches/loop.py, whose transistor run steps its own reference source.
+
+3. Review of the logic, the model and the two-run loop
+======================================================
+
+This review reran the whole sign-off on a clean clone, ran the main job as a new
+user would, drove the logic with an independent plant, and read the design as a
+PLL designer. The table below gives each finding in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - At ss_0p665v_125c a supply 1 mV low moves the ring by 0.147%, which
+       leaves about 32 ps of standing error, and at 2^-12 the integral path
+       needs about 2,900 cycles, so four one-sided windows set lol in TRACK.
+     - serious
+     - In TRACK a one-sided window raises the gear and a balanced one lowers
+       it, and lol needs two one-sided windows at the first gear.
+     - Logic-bench supply-step cases in TRACK and the dco bench's supply
+       sensitivity (pending, not built).
+   * - DR17
+     - The lock time came from one noiseless run a ratio. With accumulating
+       period noise of 0.75 ps a cycle, 2 of 144 seeded runs passed 3 us.
+     - serious
+     - The plant's noise accumulates, the lock time is the worst of 16 or
+       more seeds a ratio, and the logic's worst case is cut.
+     - model.lock_time_us over seeds at every corner (pending, not built).
+   * - DR18
+     - Legs at 60% of the model's stayed 18.9% of the step from the model
+       over twelve cycles, inside the 20% limit.
+     - serious
+     - model_error_pct is the larger of the trajectory difference and the
+       relative difference of the fitted loop gain 1 - a.
+     - tests/test_agreement.py (legs at 60% read 40%) and
+       tests/test_loop_bench.py, and loop.model_error_pct at every corner.
+   * - DR19
+     - The fine step reads 18.89% at ss with doubled wires, and mismatch is
+       never drawn there.
+     - serious
+     - Both ladders trimmed at the worst band and corner, the lock band's
+       staircase added, and a mismatch row at ss with doubled wires.
+     - fine_step and fine_step_wire2 at every corner and the project row for
+       mismatch at ss (pending, not built).
+   * - DR20
+     - The lock rows are taken at a last gear of 2^-5, where the limit cycle
+       is about 11 ps, not at the product's 2^-12.
+     - moderate
+     - The records say so, and the loop bench prints the model's closed-loop
+       rms error at the same gear beside the settling run's.
+     - The loop bench's printed pair and its project row (pending, not
+       built).

@@ -344,8 +344,9 @@ def bisect_offsets(where, folder, seeds=SEEDS, sigma_vt=SIGMA_VT):
     well to the early side and then tries evenly spaced skews inside the
     sample's interval, which shrinks to the tries around its flip. The first
     sample searches SEARCH_SPAN about zero in SEARCH_ROUNDS rounds and also
-    gives the path difference between source and pin skews. The others try
-    SAMPLE_POINTS skews within SAMPLE_SPAN of the first sample's flip. A flip
+    gives the path difference between source and pin skews that places the
+    others' tries. The others try SAMPLE_POINTS skews within SAMPLE_SPAN of
+    the first sample's flip, each judged at its own measured pin skews. A flip
     outside its first interval raises. Samples run one at a time, because in a
     shared transient every sample's edges would set the time step of all.
     sigma_vt of 0 gives the flop without mismatch.
@@ -373,13 +374,16 @@ def bisect_offsets(where, folder, seeds=SEEDS, sigma_vt=SIGMA_VT):
                                             signals["v(earlys0)"], where["vdd"] / 2, SEARCH_PERIOD)
             if measured.size != sources.shape[1]:
                 raise waves.WaveError(f"{name}: {measured.size} decisions for {sources.shape[1]} cycles")
+            # Each draw loads the flop's inputs differently, so every sample
+            # reads its own path difference from its pins.
+            own = float(np.median(measured - sources[0]))
             if path is None:
                 # The first round placed its tries as source skews, so its
                 # interval moves with the path difference.
-                path = float(np.median(measured - sources[0]))
+                path = own
                 first = (first[0] + path, first[1] + path)
                 low, high = first
-            low, high = narrow(low, high, sources[0, 1:] + path, bits[1:])
+            low, high = narrow(low, high, sources[0, 1:] + own, bits[1:])
         if low == first[0] or high == first[1]:
             raise OffsetError(f"sample {seed} does not flip within {span:.3g} s of {centre:.3g} s")
         offsets.append(0.5 * (low + high))

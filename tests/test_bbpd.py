@@ -162,3 +162,51 @@ def test_narrow_bad_input(skews, decisions):
 
 def test_tries_split_evenly():
     assert bbpd.tries(0, 10, 4) == pytest.approx([2, 4, 6, 8])
+
+
+# ---------------------------------------------------------------- search on a stand-in flop
+def stand_in_flop(monkeypatch, path_spread):
+    """A flop whose offset and source-to-pin path both follow its draws; returns the true offsets."""
+    truth = []
+
+    def flop(draws):
+        path = 0.2 * PS + path_spread * np.tanh(draws[0, 0] / 0.01)
+        offset = -1.5 * PS + 0.4 * PS * np.tanh(draws[0, 1] / 0.01)
+        return path, offset
+
+    def parallel_deck(where, names, draws, sources, wave):
+        state["sources"], state["flop"] = sources[0], flop(draws)
+        if not truth or truth[-1][0] is not draws:
+            truth.append((draws, flop(draws)[1]))
+        return "", 1e-9, ["v(refs0)", "v(fbs0)", "v(earlys0)"]
+
+    def decisions(time, ref, fb, early, half, period):
+        path, offset = state["flop"]
+        pins = state["sources"] + path
+        return pins, (pins < offset).astype(int)
+
+    state = {}
+    monkeypatch.setattr(bbpd, "devices", lambda netlist: ["n1", "n2", "n3"])
+    monkeypatch.setattr(bbpd, "parallel_deck", parallel_deck)
+    monkeypatch.setattr(bbpd.ngspice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(bbpd.waves, "read_wrdata", lambda path, names: (None, dict.fromkeys(names)))
+    monkeypatch.setattr(bbpd, "decisions_from", decisions)
+    monkeypatch.setattr(bbpd.Path, "unlink", lambda self: None)
+    return truth
+
+
+@pytest.mark.parametrize("path_spread", [0.0, 0.2 * PS])
+def test_search_finds_each_offset_with_its_own_path(monkeypatch, tmp_path, path_spread):
+    truth = stand_in_flop(monkeypatch, path_spread)
+    offsets = bbpd.bisect_offsets({"netlist": "cells", "vdd": 0.7}, tmp_path, seeds=range(1, 9))
+    expected = np.array([offset for _, offset in truth])
+    assert offsets.size == 8
+    # the first sample ends on 8/25 ps and the others on 0.3 ps intervals
+    assert np.max(np.abs(offsets - expected)) <= 0.15 * PS + 1e-18
+
+
+def test_search_without_mismatch_draws_nothing(monkeypatch, tmp_path):
+    truth = stand_in_flop(monkeypatch, 0.2 * PS)
+    offsets = bbpd.bisect_offsets({"netlist": "cells", "vdd": 0.7}, tmp_path, seeds=(1,), sigma_vt=0.0)
+    assert offsets == pytest.approx([-1.5 * PS], abs=0.07 * PS)
+    assert not np.any(truth[0][0])

@@ -12,7 +12,7 @@ The bench runs the parts below in order at each corner. All of them are simulate
 | flop offset | transistor flop, 30 seeded samples of 10 mV σ | \|mean\| + 3σ of the decision offset |
 | settling run | transistor ref_buffer, PFD, flop and line drivers, logic in d_cosim, phase model | lock_error_ps, static_error_ps, code_residual_pct, settled code |
 | transistor run | circuits/neetick.sp with out_buffer and the PHY load | power_mw, phase trajectory, fb count, pin skew and edge times |
-| comparison | loop model with blocks fitted by neetick/fit.py | model_error_pct, decay_fitted, decay_model |
+| comparison | transistor PFD driving the transistor DCO at the fitted band and code, and the loop model | model_error_pct, decay_fitted, decay_model |
 
 ## 2. Fits
 
@@ -57,9 +57,16 @@ power_mw is the supply power of every block and line driver from the first fb ed
 
 ## 5. Comparison with the model
 
-For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The model's parameters come from neetick.fit.measure_blocks at the same corner, and neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. model_error_pct is the larger of the two steps' neetick.agreement.model_error_pct. decay_fitted and decay_model are the larger of the two steps' fitted a on the transistor and on the model trajectories.
+For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The loop model is built from the bench's own fit at the corner and one more block run, the transfer of the transistor PFD driving the transistor DCO (neetick.transfer.measure through neetick.fit.transfer_fit) at the fitted band and whole code, with skews of ±3 and ±40 ps at 8 arrival phases, as the model bench takes it. The transfer run uses the transistor run's method, options and 2 ps step, and a collapsed time step there fails the bench, as it does in every other run of the bench. The proportional path alone acts over the dozen cycles after a step, so the model's response needs only D(e), and the period map comes from the two codes of the fit.
 
-The DCO runs of neetick.fit.measure_blocks rerun with gear when a trap run collapses, as the model bench's do, and so can the transfer run. The loop bench neither reports nor fails on that. In the two-core run at commit d2632b0 the band-18 DCO fit of the comparison at ff_0p735v_m40c reran with gear, so its model parameters there come from a fallback run. The item stands on the pending list.
+neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. For each step the bench takes the larger of two differences (neetick.agreement.model_error_pct):
+
+| Part | Meaning |
+|---|---|
+| trajectory | largest \|transistor − model\| over the cycles after the step, as a share of the step |
+| loop gain | \|(1 − a) on transistors − (1 − a) of the model\| as a share of the model's 1 − a, with a fitted to both trajectories |
+
+model_error_pct is the larger of the two steps' figures. Over twelve cycles at a decay of about 0.88 the trajectory alone cannot show legs at 60% of the model's strength (18.9% of the step), while the loop gain reads them at 40%. tests/test_agreement.py and tests/test_loop_bench.py hold the cases: a matching trajectory with drift passes, and legs at 60% and 150% and a dead proportional path, each started off zero with a drift, fail. decay_fitted and decay_model are the larger of the two steps' fitted a on the transistor and on the model trajectories.
 
 ## 6. Results
 

@@ -43,7 +43,7 @@ The parameters of one corner are held in the dataclass Parameters. Each is liste
 | transfer_skews_s, transfer_shift_s | D(e) of the steepest arrival phase, as the fb shift (negative when fb comes earlier) | neetick.transfer.measure at the 3.2 GHz band and code, 8 phases |
 | kp_up, kp_down | largest −shift/skew over the phases at +40 ps and −40 ps | the same run |
 | divider_delay_s | rising clk to rising fb at half supply, dividing by 8 | divider deck (section 4) |
-| flop_offset_s | skew (fb − ref) at which the flop's decision flips | bbpd bench, not rerun (section 4) |
+| flop_offset_s | skew (fb − ref) at which the flop's decision flips, without mismatch | flop search (section 4) |
 | latency_cycles | decision to fine code | the logic, 2 cycles |
 | reference_hz | reference frequency | 400 MHz |
 
@@ -59,10 +59,11 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | fit_bandB | the DCO at codes 0, 31 and 16 of the band nearest 3.2 GHz, with the loop's ph0 load | the period falls with code, and 3.2 GHz lies between codes 2 and 29, else the next band is run (three tries) |
 | divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
 | transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
+| flop | the loop bench's offset search on the bbpd cell with no mismatch, fb and fbb from line drivers | the decision flips once within ±4 ps |
 
 The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
-The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset is taken from the bbpd bench (−1.30 ps at tt, −1.00 ps at ss and −1.55 ps at ff, schematic) rather than swept, because a flop sweep costs about 2.5 CPU seconds a reference cycle.
+The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds. At tt_0p70v_25c it gave −1.50 ps (signoff sim at commit 96cb651, schematic), against the −1.30 ps of the bbpd bench's sweep that the bench used to take as typed in.
 
 ## 5. Model bench
 
@@ -105,10 +106,11 @@ The bench took 4.4 to 5.1 CPU minutes a corner in these runs, made four at a tim
 
 The earlier runs of the same bench are kept below for the record. At commit a97d5f9, with the first-cut DCO and the one-period fb, it gave 10.97, 11.59 and 11.03 MHz, 0.56, 0.47 and 0.60 dB and 2.43, 2.35 and 2.59 µs at tt, ss and ff. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
 
-parameters_for holds the fits of these runs, typed in from the bench's stderr at commit 2d0594a. With them the agreement test of legs at 60% reads 18.9% of the step at tt, under the 20% limit, so that test stands as a listed miss (signoff/pending).
+parameters_for holds the fits of these runs, typed in from the bench's stderr at commit 2d0594a. With them legs at 60% stayed 18.9% of the step from the model over the twelve cycles after each step, under the 20% limit, so the comparison now also takes the difference of the fitted loop gain 1 − a (Closed loop, section 5), and such legs read 40%.
 
 ## 7. Open items
 
 - The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 6).
-- The transfer is fitted from four skews (section 4), and the flop offset is typed in from the bbpd bench.
+- The transfer is fitted from four skews (section 4).
+- The DCO runs and the transfer run rerun with gear where a trap run's time step collapses, and the bench does not fail on that.
 - random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.

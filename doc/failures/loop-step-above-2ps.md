@@ -1,0 +1,22 @@
+# Loop bench runs above a 2 ps step stop on a collapsed time step
+
+## Cause
+
+The settling run and the transistor run take nearly every step at the 2 ps maximum, because the default chgtol of 1e-14 C is larger than the charge of these nodes and the truncation error never limits a step (settling run at tt_0p70v_25c: 184,732 time points and 402,037 iterations, transistor run: 39,608 and 125,979). A 4 ps step would save about 1.7 CPU minutes of settling run and 3.4 of transistor run a corner, which is what `make loop` needs to finish within 15 minutes on one core.
+
+Scratch copies of the loop bench at commit 2c309ff were run with `signoff sim` at the steps below, with chgtol = 1e-16 C so that the truncation error shortens the steps across edges, and a last pair with the default chgtol at 4 ps (commit 09020a8). Each copy ran once.
+
+| Step and chgtol | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| 10 ps, 1e-16 C | fit stopped at 1.08 ns on ph0 | not run | fit stopped at 0.77 ns on ph0 |
+| 5 ps, 1e-16 C | transistor run stopped at 8.75 ns on ref_in | not run | fit stopped at 1.77 ns on ph0 |
+| 4 ps, 1e-16 C | ran to the end | not run | fit stopped at 6.75 ns on xref.ref_b |
+| 3 ps, 1e-16 C | not run | not run | fit stopped at 1.25 ns on xref.ref_b |
+| 2.5 ps, 1e-16 C | ran to the end | ran to the end | transistor run stopped at 13.74 ns on ref_in |
+| 4 ps, 1e-14 C | settling run stopped at 191.3 ns | settling and transistor runs ran to the end | not run (2 ps kept) |
+
+The stops fall on the reference path, ref_in or the reference buffer's inner node about 20 to 30 ps after a reference edge, or on ph0 within 1.1 ns of the ring starting. Gear with chgtol = 1e-16 C stopped within 31 ps in the ff band-18 fit at 5 and 10 ps. Where a run reached its end, band, kup and kdn agreed with the 2 ps runs to 0.0001 and the pin figures within 0.17 ps. The fitted code for 3.2 GHz rose with the step, as trap's error does, by 0.042 codes at 2 ps, 0.072 at 2.5 ps and 0.17 at 4 ps against a 1 ps fit of the same deck at tt. With chgtol = 1e-16 C at 2 ps the settling run took 14% more iterations.
+
+## Fix
+
+None yet. Every run of the loop bench keeps trap, the default chgtol and a 2 ps maximum step, because no larger step ran at every corner, and 4 ps, which ran at tt with chgtol = 1e-16 C, stopped there with the default chgtol. A cure of the collapses on the reference path and at the ring's start would allow about 4 ps. `make loop` stays over its 15 minutes on one core (signoff/pending, main-job-time).
