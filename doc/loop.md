@@ -70,6 +70,22 @@ model_error_pct is the larger of the two steps' figures. Over twelve cycles at a
 
 ## 6. Results
 
+The results of the loop bench at commit abfdd44 are listed below, with the run that made each figure. They come from the whole `signoff run` of `.ci/run` on a clean clone under `taskset -c 0,1` (two cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit compares the transistor run with a model built from the bench's own fit and a transfer run on the transistor run's settings, takes the loop-gain difference into model_error_pct, and reads every flop sample at its own pin skews. The fits, the settling run and the transistor run are those of d2632b0, and they repeated its time points and figures exactly.
+
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| lock_error_ps | settling run | 10.16 | 7.34 | 9.53 | at most 15 |
+| static_error_ps | settling run and flop search | 5.81 | 5.41 | 6.15 | at most 10 |
+| flop_offset_ps, \|mean\| + 3σ | flop search | 2.38 (mean −1.55) | 2.54 (mean −1.02) | 2.11 (mean −1.51) | |
+| code_residual_pct | settling run | 5.28 | 6.92 | 15.17 | at most 50 (project row) |
+| power_mw | transistor run | 1.422 | 0.915 | 2.188 | at most 13 (tt) |
+| model_error_pct | transistor run and model | 17.15 | 12.05 | 4.75 | at most 20 |
+| decay after +150 ps, transistor and model | transistor run, model | 0.884, 0.861 | 0.874, 0.857 | 0.857, 0.857 | |
+| decay after −150 ps, transistor and model | transistor run, model | 0.874, 0.889 | 0.884, 0.897 | 0.878, 0.872 | |
+| cpu_minutes | whole bench | 24.83 | 24.79 | 25.19 | 14 (budget) |
+
+Every check of the transistor run held at the three corners, and the pin figures are those of d2632b0 below. The flop offsets rose by 0.04 to 0.08 ps against d2632b0, because every sample is now read at its own pin skews (doc/failures/loop-flop-sample-path.md). model_error_pct is set by the loop gain at tt and ss, where after the +150 ps step the model's 1 − a is 21% and 13% larger than the transistor run's, and by the trajectory at ff. The model's D(e) is the transfer of the steepest of eight arrival phases, while the transistor run's pulses arrive at whatever phase the ring is in.
+
 The results of the loop bench at commit d2632b0 are listed below, with the run that made each figure. They come from the whole `signoff run` of `.ci/run` on a clean clone under `taskset -c 0,1` (two cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit holds the 20 nm DCO, the divider whose fb is high for half the divided period, the tanh reference source, the 2 ps trap step and the logic whose lol takes four one-sided windows.
 
 | Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
@@ -177,18 +193,20 @@ The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb de
 
 The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
 
-| Part | Budget | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ff_0p735v_m40c, ce00efe | tt_0p70v_25c, d2632b0 | ss_0p665v_125c, d2632b0 | ff_0p735v_m40c, d2632b0 |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| fits | 1 | 1.75 | 1.85 | 1.28 | 1.18 | 1.15 | 1.13 | 1.09 |
-| flop offset | 2 | 7.39 | 5.95 | 3.40 | 3.94 | 3.08 | 3.18 | 3.20 |
-| settling run | 5 | 10.60 | 11.53 | 6.66 | 6.57 | 5.94 | 6.01 | 5.98 |
-| transistor run | 6 | 10.85 | 10.94 | 6.74 | 6.27 | 6.32 | 6.27 | 6.81 |
-| comparison (neetick.fit.measure_blocks and the model) | | 6.89 | 8.17 | 2.88 | 3.78 | 3.09 | 2.88 | 3.64 |
-| whole bench | 14 | 37.49 | 38.44 | 20.97 | 21.75 | 19.58 | 19.47 | 20.72 |
+| Part | Budget | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ff_0p735v_m40c, ce00efe | tt_0p70v_25c, d2632b0 | ss_0p665v_125c, d2632b0 | ff_0p735v_m40c, d2632b0 | tt_0p70v_25c, abfdd44 | ss_0p665v_125c, abfdd44 | ff_0p735v_m40c, abfdd44 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| fits | 1 | 1.75 | 1.85 | 1.28 | 1.18 | 1.15 | 1.13 | 1.09 | 1.38 | 1.49 | 1.33 |
+| flop offset | 2 | 7.39 | 5.95 | 3.40 | 3.94 | 3.08 | 3.18 | 3.20 | 3.91 | 3.87 | 4.52 |
+| settling run | 5 | 10.60 | 11.53 | 6.66 | 6.57 | 5.94 | 6.01 | 5.98 | 7.81 | 8.15 | 7.68 |
+| transistor run | 6 | 10.85 | 10.94 | 6.74 | 6.27 | 6.32 | 6.27 | 6.81 | 8.19 | 8.21 | 8.06 |
+| comparison (the model's blocks, then from abfdd44 the transfer run alone) | | 6.89 | 8.17 | 2.88 | 3.78 | 3.09 | 2.88 | 3.64 | 3.51 | 3.04 | 3.58 |
+| whole bench | 14 | 37.49 | 38.44 | 20.97 | 21.75 | 19.58 | 19.47 | 20.72 | 24.83 | 24.79 | 25.19 |
 
 The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The ce00efe figures come from `signoff sim` with two benches running at once. The d2632b0 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone, which took 75 minutes of wall time (4511 s, from the package install to the pending list) and ended with SIGNOFF OPEN. Its command benches took 131.8 CPU minutes with both planted faults, within the budget of 160 core-minutes: loop 59.8, dco 41.4 (six runs), model 20.4 (three corners and three under fault-up-leg-fins), dco_mismatch 10.0 and logic 0.3. A second run of the same kind at commit 121fa26, after the flop search and the stepped reference came to share one pulse source, took 73 minutes of wall time (4382 s) and 128.9 CPU minutes (loop 65.6), with the same verdict and 22 of 29 items met.
 
-The bench is 1.4 times over its budget of 14 minutes a corner. The trap runs cannot take a step above 2 ps at ff_0p735v_m40c (failure note "Settling run and fits stopped on a collapsed time step"), and the settling run holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold. The comparison reruns the model bench's block fits, and a comparison from the bench's own fits saved no measurable time, because the transfer run is most of it. `make loop` therefore takes about 20 minutes on one core at typical, not 15.
+The abfdd44 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone, which took 88 minutes of wall time (5266 s) and 152.9 CPU minutes with both planted faults (loop 74.8, dco 39.7, model 29.3, dco_mismatch 8.3, logic 0.8). Its transistor run took 125,979 iterations at tt, exactly as at d2632b0, in 491 s of analysis against the 6.32 CPU minutes of the whole part there, so the machine was about 30% slower and the figures of the two runs do not compare part by part.
+
+The bench is 1.8 times over its budget of 14 minutes a corner in that run, and `make loop` is over the 15 minutes on one core that the main job is held to. Three cuts were tried. The comparison now takes the bench's own fit and only the transfer run, which leaves out two DCO runs and the divider deck (about 40 CPU seconds). Larger time steps with the truncation error made active stopped on a collapsed step at ff, and a 4 ps step at tt and ss alone stopped the settling run at tt (failure note "Loop bench runs above a 2 ps step stop on a collapsed time step"). A 3 ps step in the flop search ran at every corner and would save about a minute, but 4 ps already stopped one ff deck, so the search keeps 2 ps. The trap runs cannot take a step above 2 ps at ff_0p735v_m40c, the settling run holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold, and the transfer run is most of the comparison.
 
 ## 8. Whole transistor loop
 

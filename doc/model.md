@@ -98,6 +98,8 @@ The block fits of the same runs are listed below. The lock time at each ratio is
 | ss_0p665v_125c | band 3, code 17.59 | 0.648 | 85.53 | trap | 2.427, 1.880, 1.880 |
 | ff_0p735v_m40c | band 18, code 18.03 | 0.775 | 45.36 | trap | 2.507, 1.800, 2.587 |
 
+In the whole two-core `.ci/run` at commit abfdd44 (schematic), where the bench searches the flop offset itself, the offsets came out at −1.48, −0.95 and −1.49 ps at tt, ss and ff, against the −1.30, −1.00 and −1.55 ps typed in before. The bandwidth, peaking, gains and block fits were as above. The lock time moved to 2.428, 2.507 and 2.748 µs (ratio 7 at tt, 6 at ss and 8 at ff), so its least margin is now 0.25 µs at ff. The bench took 4.77, 4.38 and 5.40 CPU minutes.
+
 Every row holds at every corner. The bandwidth runs from 11.28 MHz at σe = 0.5 ps down to 10.03 MHz at 3 ps at tt (10.26 to 9.27 MHz at ss, 11.91 to 10.71 MHz at ff), and the peaking from 0.64 dB down to 0.14 dB (0.67 to 0.14 dB at ss, 0.61 to 0.13 dB at ff). The row takes the σe of least margin, which is 3 ps at ss and 0.5 ps at tt and ff. The least margin is the bandwidth at ff, 0.59 MHz below the limit of 12.5, and the lock time at ff, 0.41 µs under 3 µs. At ff the loop at 3.2 GHz rests at code 18 for a target at 18.03, and before lol took four one-sided windows it never held lock there (doc/failures/logic-gears-noiseless-idle.md).
 
 With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.57 MHz at tt on a copy of commit 0152bae (signoff sim, schematic). Earlier it gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.

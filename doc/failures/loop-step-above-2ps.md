@@ -17,6 +17,8 @@ Scratch copies of the loop bench at commit 2c309ff were run with `signoff sim` a
 
 The stops fall on the reference path, ref_in or the reference buffer's inner node about 20 to 30 ps after a reference edge, or on ph0 within 1.1 ns of the ring starting. Gear with chgtol = 1e-16 C stopped within 31 ps in the ff band-18 fit at 5 and 10 ps. Where a run reached its end, band, kup and kdn agreed with the 2 ps runs to 0.0001 and the pin figures within 0.17 ps. The fitted code for 3.2 GHz rose with the step, as trap's error does, by 0.042 codes at 2 ps, 0.072 at 2.5 ps and 0.17 at 4 ps against a 1 ps fit of the same deck at tt. With chgtol = 1e-16 C at 2 ps the settling run took 14% more iterations.
 
+The flop offset search (gear, chgtol = 1e-16 C, 2 ps) was tried the same way, as the whole 30-sample search at each corner and by rerunning each of its 32 decks with only the step changed. At 3 ps it ran to its end at every corner with offsets within 0.004 ps of the 2 ps search but for one sample that moved by one 0.3 ps interval, and saved about a quarter of its iterations (about 1 CPU minute a corner). At 4 ps one of eight ff decks tried stopped, at 5 ps 15 of 32 ff decks stopped, and at 10 ps 7 to 20 of 32 decks reached their end at each corner. Every stop was on refs, the search's reference source node.
+
 ## Fix
 
-None yet. Every run of the loop bench keeps trap, the default chgtol and a 2 ps maximum step, because no larger step ran at every corner, and 4 ps, which ran at tt with chgtol = 1e-16 C, stopped there with the default chgtol. A cure of the collapses on the reference path and at the ring's start would allow about 4 ps. `make loop` stays over its 15 minutes on one core (signoff/pending, main-job-time).
+None yet. The fits, the settling run and the transistor run keep trap, the default chgtol and a 2 ps maximum step, because no larger step ran at every corner, and 4 ps, which ran at tt with chgtol = 1e-16 C, stopped there with the default chgtol. The flop search keeps its 2 ps as well, because 3 ps sits one step below a setting that stops at ff. A cure of the collapses on the reference path and at the ring's start would allow about 4 ps. `make loop` stays over its 15 minutes on one core (signoff/pending, main-job-time).
