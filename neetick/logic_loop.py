@@ -58,6 +58,7 @@ class Case:
     ratio: int = 8
     seed: int = 1
     jitter_s: float = 0.0
+    period_jitter_s: float = 0.0
     period_scale: float = 1.0
     cycles: int = 2000
     preset: tuple | None = None
@@ -239,7 +240,8 @@ class Harness:
         dut = self.dut
         plant_class = load_plant(case.plant)
         parameters = RememberedPeriods(case.parameters)
-        plant = plant_class(parameters, ratio=case.ratio, seed=case.seed, jitter_s=case.jitter_s)
+        plant = plant_class(parameters, ratio=case.ratio, seed=case.seed, jitter_s=case.jitter_s,
+                            period_jitter_s=case.period_jitter_s)
         plant.period_scale = case.period_scale
         ratio = case.ratio
         plant_ratio = case.ratio
@@ -317,7 +319,7 @@ class Harness:
                 scale = plant.period_scale
                 plant_ratio = selected
                 plant = plant_class(parameters, ratio=plant_ratio, seed=case.seed + index,
-                                    jitter_s=case.jitter_s)
+                                    jitter_s=case.jitter_s, period_jitter_s=case.period_jitter_s)
                 plant.period_scale = scale
 
             # Entry phase: the DCO runs slow for the first cycle only, which

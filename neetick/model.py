@@ -220,19 +220,25 @@ class Plant:
 
     The DCO phase is continuous over a code change. The shift D(e) that the
     PFD decides at an edge moves every ph0 edge after the fb edge it compared.
-    jitter_s adds white Gaussian timing noise to every fb edge. The flop
+    jitter_s adds white Gaussian timing noise to every fb edge.
+    period_jitter_s is the DCO's own noise: each reference cycle the ring's
+    phase moves by a fresh Gaussian draw of that rms, and the moves add up
+    from cycle to cycle as a free-running ring's do, until the loop takes
+    them out. The flop
     reads early while fb is still high at the reference edge, so an fb edge
     more than fb_high_cycles DCO periods ahead of ref is read as late.
     """
 
-    def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0):
+    def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0, period_jitter_s=0.0):
         if ratio not in RATIOS:
             raise ModelError(f"ratio {ratio!r} is not 6, 7 or 8")
-        if not (math.isfinite(jitter_s) and jitter_s >= 0):
-            raise ModelError(f"jitter {jitter_s!r} is not a non-negative number")
+        for name, value in (("jitter", jitter_s), ("period jitter", period_jitter_s)):
+            if not (math.isfinite(value) and value >= 0):
+                raise ModelError(f"{name} {value!r} is not a non-negative number")
         self.parameters = parameters
         self.ratio = ratio
         self.jitter_s = jitter_s
+        self.period_jitter_s = period_jitter_s
         self.period_scale = 1.0
         self.cycle_s = 1.0 / parameters.reference_hz
         self._random = np.random.default_rng(seed)
@@ -291,6 +297,9 @@ class Plant:
         else:
             remaining = (self._next_ph0 - start) / self._period
             self._next_ph0 = start + remaining * period
+            if self.period_jitter_s > 0:
+                # The ring's phase walks: this cycle's draw moves every later edge
+                self._next_ph0 = max(self._next_ph0 + self._random.normal(0.0, self.period_jitter_s), start)
         self._period = period
 
         # Divider release and reset

@@ -41,7 +41,7 @@ class StandInStep:
 
 
 class StandInPlant:
-    def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0):
+    def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0, period_jitter_s=0.0):
         self.parameters = parameters
         self.ratio = ratio
         self.random = random.Random(seed)

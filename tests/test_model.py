@@ -104,6 +104,33 @@ def test_fb_period_is_ratio_times_the_dco_period():
         assert np.diff(times) == pytest.approx(ratio * parameters.period_s(band, code), rel=1e-9)
 
 
+def fb_times(plant, band, code, cycles):
+    times = []
+    for n in range(cycles):
+        times += [n * 2.5e-9 + t for t in plant.step(band, code, True, False, True).fb_times_s]
+    return np.array(times)
+
+
+@pytest.mark.parametrize("sigma", [0.5e-12, 2e-12])
+def test_period_jitter_accumulates_from_cycle_to_cycle(sigma):
+    # Open loop, the ring's phase walks: the displacement of the fb edge
+    # after n reference cycles has a variance of n times sigma squared
+    parameters = linear(0.13)
+    quiet = fb_times(model.Plant(parameters, ratio=8), 12, 3, 400)
+    edges = len(quiet) - 2
+    moved = np.array([fb_times(model.Plant(parameters, ratio=8, seed=seed, period_jitter_s=sigma), 12, 3, 400)[:edges]
+                      - quiet[:edges] for seed in range(200)])
+    for edge in (edges // 4, edges - 1):
+        cycles = quiet[edge] / 2.5e-9
+        assert np.std(moved[:, edge]) == pytest.approx(sigma * math.sqrt(cycles), rel=0.2)
+
+
+@pytest.mark.parametrize("sigma", [-1e-12, math.nan])
+def test_garbled_period_jitter_fails(sigma):
+    with pytest.raises(model.ModelError):
+        model.Plant(linear(0.13), period_jitter_s=sigma)
+
+
 def test_first_fb_is_one_divided_period_after_run():
     parameters = linear(0.13)
     plant = model.Plant(parameters, ratio=8)
