@@ -34,15 +34,84 @@ def loop_figures(parameters):
     return figures
 
 
-def lock_time(parameters, folder):
-    """Worst lock time over the three ratios, from the logic driving the model."""
+# Noise seeds of the logic runs and the DCO's period jitter a reference cycle
+SEEDS           = range(1, 17)
+PERIOD_JITTER_S = 0.75e-12
+STRESS_JITTER_S = 1.5e-12
+LOCK_LIMIT_US   = 3.0
+
+
+def logic_cases(parameters):
+    """Lock runs at both noise levels and quiet TRACK runs, for one Icarus session."""
     from neetick import logic_loop
 
-    times = {}
-    for ratio in model.RATIOS:
-        times[ratio] = logic_loop.lock_time_us(parameters, ratio, folder / f"logic_ratio{ratio}", seed=1)
-        note(f"ratio {ratio}: lock holds after {times[ratio]:.3f} us")
-    return max(times.values())
+    cases = []
+    for label, sigma in (("lock", PERIOD_JITTER_S), ("stress", STRESS_JITTER_S)):
+        for ratio in model.RATIOS:
+            for seed in SEEDS:
+                cases.append(logic_loop.Case(f"{label}_ratio{ratio}_seed{seed}", parameters, ratio=ratio,
+                                             seed=seed, period_jitter_s=sigma,
+                                             cycles=logic_loop.LOCK_LIMIT_CYCLES,
+                                             stop_after_hold=logic_loop.HOLD_CYCLES))
+
+    # TRACK through PRESET at the lock point, with no write to GAIN
+    band, code = model.lock_point(parameters, fit.RATIO)
+    integer, fraction = divmod(round(code * 2 ** 14), 2 ** 14)
+    for seed in SEEDS:
+        cases.append(logic_loop.Case(f"track_seed{seed}", parameters, ratio=fit.RATIO, seed=seed,
+                                     period_jitter_s=PERIOD_JITTER_S, preset=(band, integer, fraction, 1),
+                                     cycles=logic_loop.TRACK_CYCLES))
+    return cases
+
+
+def logic_figures(traces):
+    """Figures of the logic runs by case name, and the problems that stopped any of them."""
+    from neetick import logic_loop
+
+    figures = {}
+    problems = []
+    for label, figure in (("lock", "lock_time_us"), ("stress", "lock_time_stress_us")):
+        worst_by_ratio = {}
+        for ratio in model.RATIOS:
+            times = {}
+            for seed in SEEDS:
+                name = f"{label}_ratio{ratio}_seed{seed}"
+                try:
+                    times[name] = logic_loop.held_lock_us(traces.get(name))
+                except logic_loop.LogicLoopError as error:
+                    problems.append(f"{name}: {error}")
+            if len(times) < len(SEEDS):
+                continue
+            name, value = logic_loop.worst(times)
+            over = sum(1 for time_us in times.values() if time_us > LOCK_LIMIT_US)
+            note(f"{label} at ratio {ratio}: worst {name}, lock holds after {value:.3f} us; "
+                 f"{over} of {len(times)} seeds over {LOCK_LIMIT_US:g} us")
+            worst_by_ratio[name] = value
+        if len(worst_by_ratio) == len(model.RATIOS):
+            figures[figure] = logic_loop.worst(worst_by_ratio)[1]
+
+    track = {"track_rms_ps": logic_loop.track_rms_ps, "track_above_last_gear_pct": logic_loop.above_gear_pct}
+    for figure, measure in track.items():
+        values = {}
+        for seed in SEEDS:
+            name = f"track_seed{seed}"
+            try:
+                values[name] = measure(traces.get(name))
+            except logic_loop.LogicLoopError as error:
+                problems.append(f"{name}: {error}")
+        if len(values) == len(SEEDS):
+            name, value = logic_loop.worst(values)
+            note(f"{figure}: worst {name}, {value:.3f}")
+            figures[figure] = value
+    return figures, problems
+
+
+def run_logic(parameters, folder):
+    from neetick import logic_loop
+
+    cases = logic_cases(parameters)
+    traces = logic_loop.run_cases(cases, folder / "logic")
+    return logic_figures({case.name: trace for case, trace in zip(cases, traces)})
 
 
 def record(parameters):
@@ -74,7 +143,11 @@ def main():
         figures["kp_down"] = parameters.kp_down
         figures["de_slope"] = parameters.proportional_gain(0.5e-12)
         figures |= loop_figures(parameters)
-        figures["lock_time_us"] = lock_time(parameters, folder)
+        logic, problems = run_logic(parameters, folder)
+        figures |= logic
+        for problem in problems:
+            note(f"model bench failed: {problem}")
+        status = 1 if problems else 0
     except (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError) as error:
         note(f"model bench failed: {error}")
         status = 1

@@ -4,6 +4,7 @@
 import heapq
 import importlib
 import json
+import math
 import os
 import pickle
 import subprocess
@@ -32,6 +33,11 @@ OUTPUTS = ("rdata", "fine", "band", "run", "pfd_en", "div_rst_n", "div_sel", "lo
 # Lock that holds: lock must stay high this long after it rises
 HOLD_CYCLES       = 256
 LOCK_LIMIT_CYCLES = 4000
+
+# Quiet TRACK runs: the last half is judged, against GAIN's reset last gear
+TRACK_CYCLES = 2048
+TRACK_JUDGED = 1024
+LAST_SHIFT   = 12
 
 
 class LogicLoopError(Exception):
@@ -168,15 +174,75 @@ def changes(values):
     return sum(1 for before, after in zip(values, values[1:]) if after != before)
 
 
-def lock_time_us(parameters, ratio, folder, seed=1):
+def _series(trace, key):
+    values = trace.get(key) if isinstance(trace, dict) else None
+    if not isinstance(values, list) or not values:
+        name = trace.get("name", "?") if isinstance(trace, dict) else "?"
+        raise LogicLoopError(f"trace {name} has no {key}")
+    return values
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def held_lock_us(trace, hold=HOLD_CYCLES):
+    """Release of rst_n to the rise of the lock that holds, in microseconds."""
+    lock = _series(trace, "lock")
+    if any(level not in (0, 1) or isinstance(level, float) for level in lock):
+        raise LogicLoopError(f"trace {trace.get('name', '?')}: lock is not a list of 0 and 1")
+    rise = held_lock_cycle(lock, hold)
+    if rise is None:
+        raise LogicLoopError(f"trace {trace.get('name', '?')}: lock never held {hold} cycles "
+                             f"within {len(lock)}")
+    return rise * REFERENCE_PS * 1e-6
+
+
+def worst(figures):
+    """(name, value) of the largest of a dict of figures."""
+    if not figures:
+        raise LogicLoopError("no figures to take the worst of")
+    for name, value in figures.items():
+        if not _number(value):
+            raise LogicLoopError(f"figure {name} is {value!r}")
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+def judged_stretch(trace, key, judged=TRACK_JUDGED, cycles=TRACK_CYCLES):
+    """The last judged values of a trace that ran at least cycles."""
+    values = _series(trace, key)
+    if len(values) < cycles:
+        raise LogicLoopError(f"trace {trace.get('name', '?')} ran {len(values)} cycles, "
+                             f"{cycles} are needed")
+    stretch = values[-judged:]
+    if not all(_number(value) for value in stretch):
+        raise LogicLoopError(f"trace {trace.get('name', '?')}: {key} holds a value that is not a number "
+                             f"in its last {judged} cycles")
+    return stretch
+
+
+def track_rms_ps(trace, judged=TRACK_JUDGED, cycles=TRACK_CYCLES):
+    """rms phase error about its mean over the judged stretch, in ps."""
+    errors = judged_stretch(trace, "error_ps", judged, cycles)
+    mean = sum(errors) / len(errors)
+    return math.sqrt(sum((error - mean) ** 2 for error in errors) / len(errors))
+
+
+def above_gear_pct(trace, last_shift=LAST_SHIFT, judged=TRACK_JUDGED, cycles=TRACK_CYCLES):
+    """Share of the judged stretch whose STATUS shift is below last_shift, in %."""
+    words = judged_stretch(trace, "status", judged, cycles)
+    if not all(isinstance(word, int) and 0 <= word <= 0xFFFF for word in words):
+        raise LogicLoopError(f"trace {trace.get('name', '?')}: a STATUS word is not 16 bits")
+    above = sum(1 for word in words if (word >> 12) < last_shift)
+    return 100.0 * above / len(words)
+
+
+def lock_time_us(parameters, ratio, folder, seed=1, period_jitter_s=0.0):
     """Reset to the lock that holds, band search included, in microseconds."""
     case = Case(name=f"lock_time_{ratio}", parameters=parameters, ratio=ratio, seed=seed,
-                cycles=LOCK_LIMIT_CYCLES)
-    trace = run_cases([case], folder)[0]
-    rise = held_lock_cycle(trace["lock"])
-    if rise is None:
-        raise LogicLoopError(f"lock never held within {LOCK_LIMIT_CYCLES} cycles at ratio {ratio}")
-    return rise * REFERENCE_PS * 1e-6
+                period_jitter_s=period_jitter_s, cycles=LOCK_LIMIT_CYCLES, stop_after_hold=HOLD_CYCLES)
+    return held_lock_us(run_cases([case], folder)[0])
 
 
 # ---------------------------------------------------------------- inside Icarus

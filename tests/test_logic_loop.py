@@ -100,6 +100,109 @@ def test_rising_count_and_changes():
     assert logic_loop.changes([3, 3, 4, 4, 3]) == 2
 
 
+def held_trace(rise, length, name="held"):
+    return {"name": name, "lock": [0] * rise + [1] * (length - rise)}
+
+
+def test_held_lock_us_known_answer():
+    assert logic_loop.held_lock_us(held_trace(400, 656)) == pytest.approx(1.0)
+    assert logic_loop.held_lock_us(held_trace(800, 1056)) == pytest.approx(2.0)
+    relock = {"lock": [0] * 100 + [1] * 300 + [0] * 200 + [1] * 256}
+    assert logic_loop.held_lock_us(relock) == pytest.approx(600 * 2.5e-3)
+
+
+@pytest.mark.parametrize("trace", [
+    {},
+    {"lock": []},
+    {"name": "short", "lock": [0] * 400 + [1] * 255},
+    {"name": "lost", "lock": [0] * 400 + [1] * 300 + [0]},
+    {"name": "garbled", "lock": [0] * 400 + [1] * 100 + [None] + [1] * 256},
+    {"name": "two", "lock": [0] * 400 + [2] * 256},
+    None,
+])
+def test_held_lock_us_fails_on_a_bad_trace(trace):
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.held_lock_us(trace)
+
+
+def test_worst_in_both_orders():
+    assert logic_loop.worst({"seed1": 1.8, "seed2": 2.6}) == ("seed2", 2.6)
+    assert logic_loop.worst({"seed2": 2.6, "seed1": 1.8}) == ("seed2", 2.6)
+    assert logic_loop.worst({"seed1": -3.0, "seed2": -1.0}) == ("seed2", -1.0)
+
+
+@pytest.mark.parametrize("figures", [{}, {"seed1": 1.0, "seed2": math.nan}, {"seed1": math.inf},
+                                     {"seed1": None}, {"seed1": "2.0"}])
+def test_worst_fails_on_missing_figures(figures):
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.worst(figures)
+
+
+def quiet_trace(errors=None, shifts=None, length=2048):
+    errors = errors if errors is not None else [0.0] * length
+    shifts = shifts if shifts is not None else [12] * length
+    status = [(shift << 12) | (logic_loop.TRACK << 8) | 0x1 for shift in shifts]
+    return {"name": "quiet", "error_ps": errors, "status": status}
+
+
+def test_track_rms_known_answer():
+    # 40 ps of entry error in the first half is not judged
+    errors = [40.0] * 1024 + [5.0 + 3.0 * (-1) ** n for n in range(1024)]
+    assert logic_loop.track_rms_ps(quiet_trace(errors)) == pytest.approx(3.0)
+    assert logic_loop.track_rms_ps(quiet_trace([2.0 * e for e in errors])) == pytest.approx(6.0)
+
+
+def test_track_rms_is_about_the_mean():
+    ramp = [0.0] * 1024 + [-2.0 + 4.0 * n / 1023 for n in range(1024)]
+    rms = logic_loop.track_rms_ps(quiet_trace(ramp))
+    assert rms == pytest.approx(logic_loop.track_rms_ps(quiet_trace([e + 7.0 for e in ramp])))
+    assert rms == pytest.approx(2.0 / math.sqrt(3), rel=2e-3)
+
+
+@pytest.mark.parametrize("errors", [
+    [1.0, -1.0] * 1000,
+    [1.0, -1.0] * 1023 + [None, 1.0],
+    [1.0, -1.0] * 1023 + [math.nan, 1.0],
+    [1.0, -1.0] * 1023 + ["1.0", 1.0],
+])
+def test_track_rms_fails_on_a_short_or_garbled_trace(errors):
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.track_rms_ps(quiet_trace(errors))
+
+
+def test_track_rms_fails_without_errors():
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.track_rms_ps({"name": "no_errors", "status": [0xC401] * 2048})
+
+
+def test_above_gear_known_answer():
+    shifts = [4] * 1024 + [12] * 768 + [10] * 192 + [11] * 64
+    assert logic_loop.above_gear_pct(quiet_trace(shifts=shifts)) == pytest.approx(25.0)
+    slower = [12] * 1024 + [13] * 512 + [14] * 512
+    assert logic_loop.above_gear_pct(quiet_trace(shifts=slower)) == 0.0
+    assert logic_loop.above_gear_pct(quiet_trace(shifts=[12] * 1024 + [6] * 1024)) == 100.0
+
+
+def test_above_gear_reads_the_shift_field_only():
+    # State, lock and band flags below bit 12 must not count as a gear
+    status = [0x0000] * 1024 + [0xC000 | 0x07FF] * 512 + [0xB000] * 512
+    assert logic_loop.above_gear_pct({"status": status}) == pytest.approx(50.0)
+    assert logic_loop.above_gear_pct({"status": status}, last_shift=11) == 0.0
+
+
+@pytest.mark.parametrize("status", [
+    [0xC000] * 2000,
+    [0xC000] * 2047 + [None],
+    [0xC000] * 2047 + [0x10000],
+    [0xC000] * 2047 + [-1],
+    [0xC000] * 2047 + [12.0],
+    [],
+])
+def test_above_gear_fails_on_a_short_or_garbled_trace(status):
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.above_gear_pct({"status": status})
+
+
 def test_target_scale_places_the_target():
     parameters = StandInParameters()
     scale = logic_loop.target_scale(parameters, 8, 10, 20.5)
@@ -161,7 +264,8 @@ def test_missing_plant_fails(tmp_path):
 def test_lock_time_with_the_model(tmp_path):
     from neetick import model
 
-    lock_us = logic_loop.lock_time_us(model.parameters_for("tt_0p70v_25c"), 8, tmp_path)
+    lock_us = logic_loop.lock_time_us(model.parameters_for("tt_0p70v_25c"), 8, tmp_path, seed=3,
+                                      period_jitter_s=0.75e-12)
     assert 1.0 < lock_us < 3.0
 
 

@@ -259,28 +259,3 @@ def test_farthest_from_rejects_nothing_or_nan():
         model.farthest_from([], 10.0)
     with pytest.raises(model.ModelError):
         model.farthest_from([9.0, math.nan], 10.0)
-
-
-# ---------------------------------------------------------------- model bench
-def bench_module():
-    import importlib.util
-    from pathlib import Path
-
-    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-@pytest.mark.parametrize("times", [{6: 1.5, 7: 2.9, 8: 2.0}, {6: 2.9, 7: 1.5, 8: 2.0}, {6: 2.0, 7: 1.5, 8: 2.9}])
-def test_lock_time_is_the_worst_ratio(monkeypatch, tmp_path, times):
-    import sys
-    import types
-
-    fake = types.ModuleType("neetick.logic_loop")
-    fake.lock_time_us = lambda parameters, ratio, folder, seed=1: times[ratio]
-    monkeypatch.setitem(sys.modules, "neetick.logic_loop", fake)
-    import neetick
-    monkeypatch.setattr(neetick, "logic_loop", fake, raising=False)
-    assert bench_module().lock_time(model.parameters_for("tt_0p70v_25c"), tmp_path) == 2.9

@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py  Logic runs and seed figures of the model bench
+# ------------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from neetick import logic_loop, model
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ---------------------------------------------------------------- cases
+def test_cases_cover_every_ratio_seed_and_noise():
+    module = bench()
+    parameters = model.parameters_for("tt_0p70v_25c")
+    cases = module.logic_cases(parameters)
+    names = [case.name for case in cases]
+    assert len(names) == len(set(names)) == 2 * 3 * 16 + 16
+
+    lock = [case for case in cases if case.name.startswith("lock_")]
+    stress = [case for case in cases if case.name.startswith("stress_")]
+    assert {(case.ratio, case.seed) for case in lock} == {(r, s) for r in (6, 7, 8) for s in range(1, 17)}
+    assert {case.period_jitter_s for case in lock} == {0.75e-12}
+    assert {case.period_jitter_s for case in stress} == {1.5e-12}
+    for case in lock + stress:
+        assert case.jitter_s == 0.0 and case.preset is None and not case.events
+        assert case.stop_after_hold == logic_loop.HOLD_CYCLES
+        assert case.cycles == logic_loop.LOCK_LIMIT_CYCLES
+
+
+def test_track_cases_start_at_the_lock_point():
+    module = bench()
+    parameters = model.parameters_for("ss_0p665v_125c")
+    band, code = model.lock_point(parameters, 8)
+    track = [case for case in module.logic_cases(parameters) if case.name.startswith("track_")]
+    assert sorted(case.seed for case in track) == list(range(1, 17))
+    for case in track:
+        preset_band, integer, fraction, start_in_track = case.preset
+        assert (preset_band, start_in_track) == (band, 1)
+        assert 0 <= fraction < 2 ** 14
+        assert integer + fraction / 2 ** 14 == pytest.approx(code, abs=2 ** -14)
+        assert case.ratio == 8 and case.period_jitter_s == 0.75e-12 and case.jitter_s == 0.0
+        assert case.cycles == logic_loop.TRACK_CYCLES and case.stop_after_hold == 0
+        assert not case.events
+
+
+# ---------------------------------------------------------------- seed figures
+def stand_in_traces(rises, stress_rises=None, errors=None, shifts=None):
+    """Lock traces rising at rises[(ratio, seed)] (cycle 400 otherwise) and quiet TRACK traces."""
+    traces = {}
+    for label, chosen in (("lock", rises), ("stress", stress_rises or {})):
+        for ratio in (6, 7, 8):
+            for seed in range(1, 17):
+                rise = chosen.get((ratio, seed), 400)
+                traces[f"{label}_ratio{ratio}_seed{seed}"] = {"lock": [0] * rise + [1] * 256}
+    for seed in range(1, 17):
+        error = (errors or {}).get(seed, 1.0)
+        shift = (shifts or {}).get(seed, 12)
+        traces[f"track_seed{seed}"] = {"error_ps": [error * (-1) ** n - 1.2 for n in range(2048)],
+                                       "status": [(12 << 12) | 0x401] * 1792 + [(shift << 12) | 0x401] * 256}
+    return traces
+
+
+@pytest.mark.parametrize("worst_at", [(6, 1), (7, 16), (8, 9)])
+def test_lock_time_is_the_worst_seed_and_ratio(worst_at):
+    figures, problems = bench().logic_figures(stand_in_traces({worst_at: 1000, (7, 3): 600}))
+    assert problems == []
+    assert figures["lock_time_us"] == pytest.approx(2.5)
+    assert figures["lock_time_stress_us"] == pytest.approx(1.0)
+
+
+def test_stress_figure_is_its_own():
+    figures, _ = bench().logic_figures(stand_in_traces({}, stress_rises={(7, 5): 1280}))
+    assert figures["lock_time_us"] == pytest.approx(1.0)
+    assert figures["lock_time_stress_us"] == pytest.approx(3.2)
+
+
+def test_track_figures_take_the_worst_seed():
+    figures, problems = bench().logic_figures(stand_in_traces({}, errors={2: 2.0, 15: 3.0},
+                                                              shifts={4: 10, 11: 12}))
+    assert problems == []
+    assert figures["track_rms_ps"] == pytest.approx(3.0)
+    assert figures["track_above_last_gear_pct"] == pytest.approx(25.0)
+
+
+def test_a_lock_that_never_holds_fails():
+    traces = stand_in_traces({})
+    traces["lock_ratio8_seed7"] = {"lock": [0] * 3900 + [1] * 100}
+    figures, problems = bench().logic_figures(traces)
+    assert "lock_time_us" not in figures and len(problems) == 1
+    assert "lock_ratio8_seed7" in problems[0]
+    assert "lock_time_stress_us" in figures
+
+
+@pytest.mark.parametrize("name", ["stress_ratio6_seed16", "track_seed1"])
+def test_a_missing_trace_fails(name):
+    traces = stand_in_traces({})
+    del traces[name]
+    figures, problems = bench().logic_figures(traces)
+    assert problems and name in problems[0]
+
+
+def test_a_short_track_trace_fails():
+    traces = stand_in_traces({})
+    traces["track_seed5"]["error_ps"] = traces["track_seed5"]["error_ps"][:1500]
+    figures, problems = bench().logic_figures(traces)
+    assert "track_rms_ps" not in figures and "track_above_last_gear_pct" in figures
+    assert len(problems) == 1 and "track_seed5" in problems[0]
