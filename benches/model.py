@@ -109,8 +109,10 @@ def logic_figures(traces):
 def run_logic(parameters, folder):
     from neetick import logic_loop
 
+    started = cpu_minutes()
     cases = logic_cases(parameters)
     traces = logic_loop.run_cases(cases, folder / "logic")
+    note(f"logic runs: {len(cases)} cases in one session, {cpu_minutes() - started:.2f} CPU minutes")
     return logic_figures({case.name: trace for case, trace in zip(cases, traces)})
 
 

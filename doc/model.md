@@ -19,7 +19,7 @@ The model has the parts below, in the order the signal passes them.
 
 D(e) is the measured transfer of the PFD driving the DCO, the amount by which the next fb edge comes earlier for a phase error e. It is taken as measured rather than as Kp times the error, because the pulse widths, their offset at zero skew and their effect on the ring all depend on the skew and on the phase of the ring at which the pulses arrive (Phase detectors, section 1). The flop reads early only while fb is high at the reference edge. The divider holds fb high for ⌊N/2⌋ DCO periods after it rises (3, 3 and 4 at N = 6, 7 and 8, Clock blocks, section 1.1), so an fb edge more than that many periods early is read as late. The window is given by fb_high_cycles(ratio).
 
-The plant (class Plant) is the DCO, the divider, the proportional path and the flop. Each call of step(band, code, run, pfd_en, div_running) stands for one reference edge n and the levels the logic drives after it. The call advances the DCO to edge n+1 and returns the fb rises in that interval, the flop's decision at edge n+1 and the error there. The DCO phase is continuous across a code change, and a code takes effect at the edge after which it is driven. The shift that the PFD decides at an edge moves every ph0 edge after the fb edge it compared. While run is low the DCO stands still and fb does not rise. The optional jitter_s adds white Gaussian noise of that rms to every fb edge and does not accumulate. The accumulator, modulator and latency are in the logic, so the model carries them as Accumulator, Modulator and closed_loop only for its own tests.
+The plant (class Plant) is the DCO, the divider, the proportional path and the flop. Each call of step(band, code, run, pfd_en, div_running) stands for one reference edge n and the levels the logic drives after it. The call advances the DCO to edge n+1 and returns the fb rises in that interval, the flop's decision at edge n+1 and the error there. The DCO phase is continuous across a code change, and a code takes effect at the edge after which it is driven. The shift that the PFD decides at an edge moves every ph0 edge after the fb edge it compared. While run is low the DCO stands still and fb does not rise. The optional jitter_s adds white Gaussian noise of that rms to every fb edge and does not accumulate. The optional period_jitter_s is the DCO's own noise. Every reference cycle it moves the ring's phase by a fresh Gaussian draw of that rms, and the moves add up from cycle to cycle as a free-running ring's do until the loop takes them out. The accumulator, modulator and latency are in the logic, so the model carries them as Accumulator, Modulator and closed_loop only for its own tests.
 
 step_response(parameters, steps_s, cycles, drift_s, start_error_s) iterates the proportional equation alone. A positive reference phase step moves the reference edge earlier, so it adds to e before the cycle it is keyed to.
 
@@ -67,20 +67,64 @@ The transfer run is the bench's largest cost, three DCO cycles an event at a max
 
 ## 5. Model bench
 
-The model bench runs measure_blocks, builds the parameters and prints the figures below. Everything else it found (the parameters as Python, the lock point, the figures at each σe and the lock time at each ratio) goes to stderr.
+The model bench runs measure_blocks, builds the parameters, runs the logic against the fitted plant and prints the figures below. Everything else it found (the parameters as Python, the lock point, the figures at each σe and the worst seed at each ratio) goes to stderr.
 
 | Figure | Meaning |
 |---|---|
 | bandwidth_mhz | −3 dB bandwidth of the jitter transfer, the value farthest from 10 MHz over σe from 0.5 to 3 ps |
 | peaking_db | largest jitter-transfer peaking over the same σe |
-| lock_time_us | reset to the lock that holds, band search included, worst of ratios 6, 7 and 8 (neetick.logic_loop.lock_time_us, seed 1) |
+| lock_time_us | release of rst_n to the rise of the lock that holds, band search included, worst over 16 seeds at each of ratios 6, 7 and 8, with 0.75 ps rms of period jitter a cycle |
+| lock_time_stress_us | the same with 1.5 ps rms a cycle |
+| track_rms_ps | rms phase error about its mean in TRACK at the reset value of GAIN, worst over 16 seeds |
+| track_above_last_gear_pct | share of the same cycles whose integral gear is faster than GAIN's last gear, worst over the seeds |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
-The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner. The bench exits non-zero when any run, fit or lock fails.
+The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner. lock_time_stress_us, track_rms_ps and track_above_last_gear_pct have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
 
-## 6. Results
+### 5.1 Logic runs
+
+The logic runs use the fitted parameters of the corner, with the plant's white jitter_s at zero and its period_jitter_s as listed. They are listed below, and every run is made in one Icarus session (neetick.logic_loop.run_cases), because a session costs about 10 s to start.
+
+| Runs | Ratios | Seeds | Period jitter (ps rms a cycle) | Start | End |
+|---|---|---|---:|---|---|
+| lock_ratioN_seedS | 6, 7, 8 | 1 to 16 | 0.75 | reset, band search | 256 cycles of held lock, or 4000 cycles |
+| stress_ratioN_seedS | 6, 7, 8 | 1 to 16 | 1.5 | reset, band search | 256 cycles of held lock, or 4000 cycles |
+| track_seedS | 8 | 1 to 16 | 0.75 | PRESET into TRACK at the lock point, GAIN at reset | 2048 cycles |
+
+The lock time of a run is held_lock_us, the first cycle of the lock that stays high for 256 cycles to the end of the trace, times 2.5 ns. A lock that rises and falls again does not count, and a run that ends without a held lock raises LogicLoopError. The bench takes the worst seed at each ratio and then the worst ratio (neetick.logic_loop.worst).
+
+The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the integer part of its real code and the remainder as a 14-bit fraction. GAIN keeps its reset value, whose last gear is shift 12 (2^-12 code a cycle). The first 1024 cycles hold the entry from the divider's release and the phase capture, so only the last 1024 cycles are judged. track_rms_ps (neetick.logic_loop.track_rms_ps) is the rms of error_ps about its mean over those cycles. The mean is the static phase error, mostly the flop's decision offset (−1.2 to −1.5 ps over the seeds at tt), which the static phase error row and its budget already carry, and the bang-bang gain depends on the spread about the point where the loop settles. The rms about the mean is therefore the σe of section 2. track_above_last_gear_pct (neetick.logic_loop.above_gear_pct) counts the judged cycles whose STATUS[15:12] is below 12. A return to ACQUIRE after lol restarts at the first gear, so it counts as well. Neither figure reads how the logic chooses its gear.
+
+## 6. Lock time and tracking
+
+The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench at commit eb81634 (schematic) with `signoff sim signoff/neetick.toml model --corner tt_0p70v_25c -j 1` and the same command at ss_0p665v_125c and ff_0p735v_m40c. The logic is that of commit 473218b, whose TRACK state keeps GAIN's last gear. The plant's period jitter is 0.75 ps rms a cycle (1.5 ps for the stress figure) with seeds 1 to 16 at every ratio. This level stands in for each corner's own σe until the noise estimate of the random_jitter row exists.
+
+| Corner | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct | cpu_minutes |
+|---|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 3.308 | 3.080 | 2.411 | 0 | 4.57 |
+| ss_0p665v_125c | 3.228 | 3.228 | 2.236 | 0 | 5.08 |
+| ff_0p735v_m40c | 2.908 | 3.308 | 1.895 | 0 | 5.77 |
+
+The lock_time row is missed at tt and ss. The worst seed at each ratio is given below as the bench printed it on stderr, with the number of the 16 seeds over 3 µs in parentheses.
+
+| Corner | Jitter (ps a cycle) | Ratio 6 (µs) | Ratio 7 (µs) | Ratio 8 (µs) |
+|---|---:|---|---|---|
+| tt_0p70v_25c | 0.75 | 1.960, seed 8 (0) | 3.307, seed 13 (1) | 2.200, seed 8 (0) |
+| ss_0p665v_125c | 0.75 | 3.228, seed 3 (1) | 2.360, seed 3 (0) | 2.360, seed 8 (0) |
+| ff_0p735v_m40c | 0.75 | 2.907, seed 11 (0) | 2.120, seed 15 (0) | 2.907, seed 10 (0) |
+| tt_0p70v_25c | 1.5 | 2.587, seed 5 (0) | 3.067, seed 12 (2) | 3.080, seed 8 (1) |
+| ss_0p665v_125c | 1.5 | 3.228, seed 13 (2) | 2.520, seed 12 (0) | 2.600, seed 14 (0) |
+| ff_0p735v_m40c | 1.5 | 3.307, seed 13 (2) | 2.840, seed 3 (0) | 3.147, seed 9 (2) |
+
+The worst run at tt (ratio 7, seed 13) spent 18 cycles in RESET, 436 in BAND_SEARCH, 261 in FINE_PRESET, which recounted, and 416 in ACQUIRE, and its lock rose 192 cycles after it entered TRACK. The search and the preset take what the lock-time budget allows, but the gear steps and the windows up to the lock in TRACK take 608 cycles where the budget has 160. Every lock run at every corner spent 436 cycles in the search and 42 in FINE_PRESET, or 261 where it recounted, so the rest of the spread comes from the closed-loop states. Note that a lock time is quantised by the 32-cycle windows of the lock detector.
+
+In the TRACK runs lock rose 50 to 370 cycles after the release, every judged cycle was in TRACK, and no run of the bench set lol. The mean error over the judged cycles was −1.2 to −1.5 ps at tt, −0.8 to −1.1 ps at ss and −1.2 to −1.7 ps at ff. track_above_last_gear_pct reads 0 at every corner because this logic never leaves the last gear in TRACK, so the figure means something only once a gear rule acts there.
+
+With every case in one session the logic runs take 0.55 to 0.62 CPU minutes at tt (typed-in parameters, measured alone), against 0.50 for the three single runs of seed 1 that the bench made before, which each ran the whole 4000 cycles in a session of its own. The whole bench took 4.56 CPU minutes at tt before the change and 4.57 after, both runs made at the same time on this machine.
+
+## 7. Results
 
 The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at each corner at commit 0152bae. That commit holds the 20 nm DCO (DCO design record, section 3), the divider whose fb is high for half the divided period, the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
@@ -90,7 +134,7 @@ The figures below come from the model fitted to schematic runs, printed by the m
 | ss_0p665v_125c | 9.275 | 0.668 | 2.428 | 0.143 | 0.112 | 0.138 | 4.40 |
 | ff_0p735v_m40c | 11.911 | 0.609 | 2.588 | 0.155 | 0.119 | 0.161 | 5.07 |
 
-The block fits of the same runs are listed below. The lock time at each ratio is from seed 1.
+The block fits of the same runs are listed below. The lock time at each ratio is from seed 1 with a noiseless plant, as the bench measured it then.
 
 | Corner | 3.2 GHz at | Code step (ps) | Divider delay (ps) | Transfer method | Lock time at ratio 6, 7, 8 (µs) |
 |---|---|---:|---:|---|---|
@@ -104,15 +148,17 @@ Every row holds at every corner. The bandwidth runs from 11.28 MHz at σe = 0.5 
 
 With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.57 MHz at tt on a copy of commit 0152bae (signoff sim, schematic). Earlier it gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.
 
-The bench took 4.4 to 5.1 CPU minutes a corner in these runs, made four at a time on eight cores, against the 4 minutes that the budget allows. The earlier whole run at commit a97d5f9 took 6.6 to 7.2 a corner with every bench running at once. The two DCO runs and the divider deck take about 1.2 minutes and the three lock-time runs about 0.3, and the transfer run takes the rest.
+The bench took 4.4 to 5.1 CPU minutes a corner in these runs, made four at a time on eight cores, against the 4 minutes that the budget allows. The earlier whole run at commit a97d5f9 took 6.6 to 7.2 a corner with every bench running at once. The two DCO runs and the divider deck take about 1.2 minutes and the logic runs about 0.6 (section 6), and the transfer run takes the rest.
 
 The earlier runs of the same bench are kept below for the record. At commit a97d5f9, with the first-cut DCO and the one-period fb, it gave 10.97, 11.59 and 11.03 MHz, 0.56, 0.47 and 0.60 dB and 2.43, 2.35 and 2.59 µs at tt, ss and ff. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
 
 parameters_for holds the fits of these runs, typed in from the bench's stderr at commit 2d0594a. With them legs at 60% stayed 18.9% of the step from the model over the twelve cycles after each step, under the 20% limit, so the comparison now also takes the difference of the fitted loop gain 1 − a (Closed loop, section 5), and such legs read 40%.
 
-## 7. Open items
+## 8. Open items
 
-- The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 6).
+- The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 7).
 - The transfer is fitted from four skews (section 4).
 - The DCO runs and the transfer run rerun with gear where a trap run's time step collapses, and the bench does not fail on that.
+- lock_time_us is over 3 µs at tt and ss with 0.75 ps of period jitter a cycle (section 6), with the logic of commit 473218b.
+- The period jitter of the logic runs is fixed at 0.75 ps a cycle until the noise estimate gives each corner's σe.
 - random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
