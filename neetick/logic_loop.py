@@ -34,10 +34,10 @@ OUTPUTS = ("rdata", "fine", "band", "run", "pfd_en", "div_rst_n", "div_sel", "lo
 HOLD_CYCLES       = 256
 LOCK_LIMIT_CYCLES = 4000
 
-# Quiet TRACK runs: the last half is judged, against GAIN's reset last gear
+# Quiet TRACK runs, judged over their last half
 TRACK_CYCLES = 2048
 TRACK_JUDGED = 1024
-LAST_SHIFT   = 12
+LAST_SHIFT   = 12       # GAIN's reset last gear
 
 
 class LogicLoopError(Exception):
