@@ -121,7 +121,7 @@ module calibration (
 
     assign count_error  = 13'sd256 - $signed({3'd0, last_measured});
     assign preset_value = 13'sd16 + ((13'sd7 * count_error + 13'sd2) >>> 2);
-    assign evaluate     = presetting && fit_done && !need_count;
+    assign evaluate     = presetting && !need_count;
     assign too_slow     = preset_value > 13'sd28;
     assign too_fast     = preset_value < 13'sd2;
     assign acceptable       = !too_slow && !too_fast;
@@ -157,7 +157,9 @@ module calibration (
 
     // ------------------------------------------------------------ band step fit
     // Least-squares slope of the search counts against band, by a serial
-    // divider that runs at the start of FINE_PRESET.
+    // divider started on entry to FINE_PRESET. The preset does not wait for
+    // it: the divider finishes within 40 cycles, in ACQUIRE if need be, and
+    // a band step takes two closed-loop windows at least.
     logic signed [24:0] numerator;
     logic        [15:0] denominator;
     logic        [39:0] dividend;
@@ -267,7 +269,7 @@ module calibration (
                     remainder <= trial;
                     quotient  <= {quotient[38:0], 1'b0};
                 end
-            end else if (fit_done && presetting) begin
+            end else if (fit_done) begin
                 band_step <= (quotient > {21'd0, STEP_MAXIMUM}) ? STEP_MAXIMUM : quotient[18:0];
             end
 

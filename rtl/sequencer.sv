@@ -61,16 +61,13 @@ module sequencer (
 
     localparam logic [3:0] RESET_LAST  = 4'd15;
 
-    // At the last gear a noiseless loop resting on a whole code gives runs
-    // of one sign up to sqrt(2/Ki), about 91 cycles, which can fill three
-    // windows. lol takes four in a row, so such a rest keeps lock.
-    localparam logic [1:0] LOL_BEFORE  = 2'd3;
-
     logic [2:0] next_state;
     logic [3:0] next_shift;
     logic [3:0] geared_shift;
+    logic [3:0] raised_shift;
     logic [3:0] reset_count;
-    logic [1:0] one_sided_run;
+    logic       at_first_gear;
+    logic       first_gear_one_sided;
     logic       next_lock;
     logic       next_lol;
     logic       leave;
@@ -107,9 +104,12 @@ module sequencer (
     assign hop_slower  = !leave && want_slower && (band != 5'd31);
     assign hop         = hop_faster || hop_slower;
 
-    // Next gear, stopping at the last one
-    assign geared_shift = ({1'b0, shift} + 5'd2 >= {1'b0, last_shift}) ? last_shift
-                                                                      : shift + 4'd2;
+    // Gear steps, stopping at the last and first gears
+    assign geared_shift  = ({1'b0, shift} + 5'd2 >= {1'b0, last_shift}) ? last_shift
+                                                                       : shift + 4'd2;
+    assign raised_shift  = ({1'b0, shift} <= {1'b0, first_shift} + 5'd2) ? first_shift
+                                                                        : shift - 4'd2;
+    assign at_first_gear = (shift == first_shift);
 
     // Next state
     always_comb begin
@@ -155,12 +155,15 @@ module sequencer (
                     next_state = RESET;
             end
 
+            // A slow proportional path correlates the decisions, so a window
+            // that is merely not one-sided already steps the gear down.
+            // Waiting for a balanced window there cost up to 300 cycles.
             ACQUIRE: begin
                 if (leave)
                     next_state = RESET;
                 else if (hop)
                     next_shift = first_shift;
-                else if (window_done && balanced) begin
+                else if (window_done && !one_sided) begin
                     next_shift = geared_shift;
                     if (geared_shift == last_shift)
                         next_state = TRACK;
@@ -174,13 +177,16 @@ module sequencer (
                     next_state = ACQUIRE;
                     next_shift = first_shift;
                     next_lol   = 1'b1;
-                end else if (window_done && one_sided && one_sided_run == LOL_BEFORE) begin
+                end else if (window_done && one_sided && at_first_gear && first_gear_one_sided) begin
                     next_state = ACQUIRE;
                     next_shift = first_shift;
                     next_lol   = 1'b1;
-                end else if (window_done && balanced) begin
-                    next_lock = 1'b1;
-                    next_lol  = 1'b0;
+                end else if (window_done && one_sided)
+                    next_shift = raised_shift;
+                else if (window_done && balanced) begin
+                    next_shift = geared_shift;
+                    next_lock  = 1'b1;
+                    next_lol   = 1'b0;
                 end
             end
 
@@ -200,7 +206,7 @@ module sequencer (
             state            <= RESET;
             shift            <= 4'd4;
             reset_count      <= '0;
-            one_sided_run    <= '0;
+            first_gear_one_sided <= 1'b0;
             lock             <= 1'b0;
             lol              <= 1'b0;
             high_throughout    <= 1'b1;
@@ -219,12 +225,11 @@ module sequencer (
             else if (reset_count != RESET_LAST)
                 reset_count <= reset_count + 4'd1;
 
+            // One-sided window taken at the first gear
             if (clear_detector)
-                one_sided_run <= '0;
-            else if (window_done && !one_sided)
-                one_sided_run <= '0;
-            else if (window_done && one_sided_run != LOL_BEFORE)
-                one_sided_run <= one_sided_run + 2'd1;
+                first_gear_one_sided <= 1'b0;
+            else if (window_done)
+                first_gear_one_sided <= one_sided && at_first_gear;
 
             // Integer resting at a clamp
             if (clear_detector || window_done || !closed_loop) begin

@@ -18,9 +18,12 @@ module tb_closed_loop;
     int  seed     = SEED;
     bit  model_on = 0;
 
-    int  lol_events;
-    int  lock_cycle;
-    real code_sum;
+    int       lol_events;
+    int       lock_cycle;
+    int       settle_cycles;
+    real      code_sum;
+    bit       lock_dropped;
+    bit [3:0] lowest_shift;
 
     // Phase error after each edge, positive when fb is late
     always @(posedge clock) begin
@@ -66,10 +69,42 @@ module tb_closed_loop;
         check(code_sum / 4096.0 > target - 0.05 && code_sum / 4096.0 < target + 0.05,
               $sformatf("mean code %f near the target %f", code_sum / 4096.0, target));
 
-        // ------------------------------------------------------------ frequency step
-        target = 25.0;
-        tick(32 * 4);
-        check(lol_events == 1, $sformatf("a 4.7 code step sets lol within 4 windows, %0d", lol_events));
+        // ------------------------------------------------------------ small frequency step
+        // 0.7 code (0.15 %) is followed by raised gears with lock held
+        target = 21.0;
+        lowest_shift = dut.shift;
+        lock_dropped = 0;
+        repeat (32 * 8) begin
+            tick();
+            if (dut.shift < lowest_shift)
+                lowest_shift = dut.shift;
+            if (!lock)
+                lock_dropped = 1;
+        end
+        check(lowest_shift <= 4'd10, $sformatf("a 0.7 code step raises the gear, to shift %0d", lowest_shift));
+        check(!lock_dropped && lol_events == 0, $sformatf("lock held through the step, %0d lol", lol_events));
+        settle_cycles = 0;
+        while (dut.shift != 4'd12 && settle_cycles < 2000) begin
+            tick();
+            settle_cycles++;
+        end
+        $display("gear_return_cycles = %0d", settle_cycles + 32 * 8);
+        check(dut.shift == 4'd12, "last gear again after the step");
+        code_sum = 0.0;
+        repeat (1024) begin
+            tick();
+            code_sum += dut.code;
+        end
+        check(code_sum / 1024.0 > target - 0.05 && code_sum / 1024.0 < target + 0.05,
+              $sformatf("mean code %f near the new target", code_sum / 1024.0));
+        check(lock && lol_events == 0, "no lol after the step");
+
+        // ------------------------------------------------------------ large frequency step
+        // 4.7 codes leave the decisions one-sided through four raised gears
+        // and two windows at the first gear
+        target = 25.7;
+        tick(32 * 6);
+        check(lol_events == 1, $sformatf("a 4.7 code step sets lol within 6 windows, %0d", lol_events));
         check(!lock, "lock dropped after the step");
         wait_lock(2000, lock_cycle);
         $display("relock_cycles = %0d", lock_cycle);

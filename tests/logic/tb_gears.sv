@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// tb_gears.sv  Gear steps on balanced windows in ACQUIRE
+// tb_gears.sv  Gear steps in ACQUIRE and TRACK
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -30,21 +30,45 @@ module tb_gears;
         check(value[15:12] == 4'd4 && value[10:8] == ACQUIRE, "STATUS shows the gear and ACQUIRE");
 
         align_window();
-        window_then(21, 4, ACQUIRE);
-        window_then(11, 4, ACQUIRE);
-        window_then(20, 6, ACQUIRE);
-        window_then(12, 8, ACQUIRE);
-        window_then(22, 8, ACQUIRE);
+        window_then(29, 4, ACQUIRE);
+        window_then(3, 4, ACQUIRE);
+        window_then(21, 6, ACQUIRE);
+        window_then(28, 6, ACQUIRE);
+        window_then(27, 8, ACQUIRE);
         window_then(16, 10, ACQUIRE);
         check(!lock, "no lock in ACQUIRE");
-        window_then(17, 12, TRACK);
+        window_then(5, 12, TRACK);
         check(!lock, "lock waits for a balanced window in TRACK");
         read_register(STATUS, value);
         check(value[15:12] == 4'd12 && value[10:8] == TRACK, "STATUS shows the last gear and TRACK");
 
         align_window();
+        window_then(21, 12, TRACK);
+        check(!lock, "a window of 21 is not balanced");
         window_then(15, 12, TRACK);
         check(lock, "lock after a balanced window in TRACK");
+
+        // ------------------------------------------------------------ TRACK gears
+        window_then(28, 10, TRACK);
+        check(lock && !lol, "a one-sided window raises the gear and keeps lock");
+        read_register(STATUS, value);
+        check(value[15:12] == 4'd10, "STATUS shows the raised gear");
+        window_then(24, 10, TRACK);
+        window_then(16, 12, TRACK);
+        window_then(16, 12, TRACK);
+        window_then(0, 10, TRACK);
+        window_then(32, 8, TRACK);
+        window_then(30, 6, TRACK);
+        window_then(20, 8, TRACK);
+        window_then(4, 6, TRACK);
+        window_then(2, 4, TRACK);
+        check(lock && !lol, "lock held while the gear rises to the first");
+        window_then(12, 6, TRACK);
+        window_then(29, 4, TRACK);
+        window_then(16, 6, TRACK);
+        window_then(29, 4, TRACK);
+        window_then(23, 4, TRACK);
+        check(lock && !lol, "one-sided windows at the first gear apart keep lock");
 
         // ------------------------------------------------------------ thresholds from GAIN
         write_register(GAIN, gain_word(6, 10, 4, 28));
@@ -54,9 +78,16 @@ module tb_gears;
         wait_state(ACQUIRE, 30);
         check(dut.shift == 4'd6, "first gear from GAIN");
         align_window();
-        window_then(19, 6, ACQUIRE);
-        window_then(18, 8, ACQUIRE);
+        window_then(29, 6, ACQUIRE);
+        window_then(19, 8, ACQUIRE);
         window_then(14, 10, TRACK);
+        window_then(19, 10, TRACK);
+        check(!lock, "19 of 32 is not balanced at 4");
+        window_then(18, 10, TRACK);
+        check(lock, "18 of 32 is balanced at 4");
+        window_then(31, 8, TRACK);
+        window_then(31, 6, TRACK);
+        window_then(18, 8, TRACK);
 
         // ------------------------------------------------------------ odd gear span
         write_register(GAIN, gain_word(5, 12, 8, 28));
@@ -68,6 +99,31 @@ module tb_gears;
         window_then(16, 9, ACQUIRE);
         window_then(16, 11, ACQUIRE);
         window_then(16, 12, TRACK);
+        window_then(30, 10, TRACK);
+        window_then(30, 8, TRACK);
+        window_then(30, 6, TRACK);
+        window_then(30, 5, TRACK);
+        check(!lol, "the raised gear stops at the first");
+        window_then(16, 7, TRACK);
+        window_then(16, 9, TRACK);
+        window_then(16, 11, TRACK);
+        window_then(16, 12, TRACK);
+        window_then(16, 12, TRACK);
+
+        // ------------------------------------------------------------ adjacent gears
+        // The loop bench's settling run tracks at 2^-5 with 2^-4 above it
+        write_register(GAIN, gain_word(4, 5, 8, 28));
+        write_register(PRESET, preset_word(16, 16, 1));
+        write_register(CTRL, 16'h0015);
+        wait_state(RESET_STATE, 4);
+        wait_state(TRACK, 30);
+        check(dut.shift == 4'd5, "PRESET starts TRACK at the last gear");
+        align_window();
+        window_then(16, 5, TRACK);
+        window_then(28, 4, TRACK);
+        window_then(27, 4, TRACK);
+        window_then(16, 5, TRACK);
+        check(lock && !lol, "lock held over a raise between adjacent gears");
 
         finish_bench();
     end

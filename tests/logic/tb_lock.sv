@@ -32,27 +32,31 @@ module tb_lock;
         // ------------------------------------------------------------ one bad window
         play_window(28);
         check(lock && !lol && dut.state == TRACK, "one window of 28 early keeps lock");
+        check(dut.shift == 4'd10, "one window of 28 early raises the gear");
         play_window(16);
         play_window(4);
         check(lock && !lol, "one window of 28 late keeps lock");
+        play_window(16);
         play_window(27);
-        check(lock && !lol, "27 early does not count as one-sided");
-        play_window(28);
-        play_window(20);
-        check(lock && !lol, "one-sided windows apart do not set lol");
+        check(lock && !lol && dut.shift == 4'd12, "27 early does not count as one-sided");
 
-        // ------------------------------------------------------------ four in a row
+        // ------------------------------------------------------------ first gear
         play_window(28);
         play_window(31);
         play_window(30);
-        check(lock && !lol, "three one-sided windows in a row keep lock");
+        play_window(28);
+        check(lock && !lol && dut.shift == 4'd4, "four one-sided windows reach the first gear and keep lock");
+        play_window(29);
+        check(lock && !lol && dut.state == TRACK, "one one-sided window at the first gear keeps lock");
         play_window(16);
         play_window(29);
         play_window(29);
-        play_window(29);
         check(lock && !lol && dut.state == TRACK, "a balanced window restarts the count");
+        play_window(23);
+        play_window(29);
+        check(lock && !lol && dut.state == TRACK, "a window of 23 restarts the count");
         play_window(28);
-        check(lol && !lock, "four one-sided windows set lol and drop lock");
+        check(lol && !lock, "two one-sided windows at the first gear set lol and drop lock");
         check(dut.state == ACQUIRE && dut.shift == 4'd4, "lol returns to ACQUIRE at the first gear");
         check(pfd_en && run, "loop stays closed after lol");
         read_register(STATUS, value);
@@ -72,22 +76,22 @@ module tb_lock;
         play_window(0);
         play_window(32);
         play_window(0);
+        play_window(32);
+        check(lock && !lol, "five one-sided windows of either sign keep lock");
+        play_window(0);
         check(lol && dut.state == ACQUIRE, "one-sided windows of opposite sign set lol");
 
         // ------------------------------------------------------------ state change clears the detector
         enter_track();
         play_window(16);
-        play_window(29);
-        play_window(29);
-        play_window(29);
-        check(lock, "locked before restart");
+        repeat (5) play_window(29);
+        check(lock && dut.shift == 4'd4, "locked at the first gear before restart");
         enter_track();
-        play_window(29);
-        play_window(29);
-        play_window(29);
+        check(dut.shift == 4'd12, "restart returns to the last gear");
+        repeat (5) play_window(29);
         check(!lol && dut.state == TRACK, "restart cleared the earlier one-sided windows");
         play_window(29);
-        check(lol && dut.state == ACQUIRE, "fourth one-sided window after restart sets lol");
+        check(lol && dut.state == ACQUIRE, "sixth one-sided window after restart sets lol");
 
         // A window cut short by a state change does not count
         enter_track();
@@ -101,15 +105,24 @@ module tb_lock;
         // ------------------------------------------------------------ threshold from GAIN
         write_register(GAIN, gain_word(4, 12, 8, 22));
         enter_track();
-        play_window(22);
-        play_window(10);
-        play_window(22);
-        play_window(10);
+        repeat (3) begin
+            play_window(22);
+            play_window(10);
+        end
         check(lol, "22 of one sign is one-sided when GAIN says so");
         write_register(GAIN, gain_word(4, 12, 8, 31));
         enter_track();
-        repeat (4) play_window(30);
-        check(!lol && dut.state == TRACK, "30 of one sign is not one-sided at 31");
+        repeat (6) play_window(30);
+        check(!lol && dut.state == TRACK && dut.shift == 4'd12, "30 of one sign is not one-sided at 31");
+
+        // ------------------------------------------------------------ single gear
+        write_register(GAIN, gain_word(12, 12, 8, 28));
+        enter_track();
+        play_window(16);
+        play_window(29);
+        check(lock && !lol, "one one-sided window keeps lock when the gears are one");
+        play_window(29);
+        check(lol && dut.state == ACQUIRE, "two one-sided windows set lol when the gears are one");
 
         finish_bench();
     end
