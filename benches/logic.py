@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from neetick import logic_loop, model  # noqa: E402
-from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, RESET, Case,  # noqa: E402
+from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, FINE_PRESET, RESET, TRACK, Case,  # noqa: E402
                                 changes, held_lock_cycle, rising_count, target_scale)
 
 CORNERS        = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
@@ -28,7 +28,18 @@ BAND_STUCK_BIT = 1 << 5
 
 FRACTIONS      = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
 SIGMAS_S       = (0.0, 1.5e-12, 3.0e-12)
-JITTER_S       = 1.5e-12
+
+# The DCO's own noise walks its phase by PERIOD_JITTER_S a cycle. The
+# proportional path, decaying about 0.86 a cycle, holds the error at the
+# flop to sigma_p / sqrt(1 - 0.86^2), about twice sigma_p.
+PERIOD_JITTER_S = 0.75e-12
+SIGMA_E_S       = 2.0 * PERIOD_JITTER_S
+
+# Period steps in TRACK, with the cycle of the step
+STEPS          = (0.00015, 0.0015, 0.015)
+STEP_AT        = 300
+STEP_HOLD      = 512
+WINDOW         = 32
 
 
 @dataclass
@@ -72,6 +83,88 @@ def settled(judge, sigma_s):
         return passed and rms <= limit, f"{note}, settled error {rms:.2f} ps rms (limit {limit:.1f})"
     combined.sigma_s = sigma_s
     return combined
+
+# ---------------------------------------------------------------- step figures
+def resting_error_ps(trace):
+    """Mean error over the last cycles of the run, where the loop rests."""
+    errors = [error for error in trace["error_ps"][-SETTLED_CYCLES:] if error is not None]
+    if len(errors) < SETTLED_CYCLES:
+        raise ValueError(f"fewer than {SETTLED_CYCLES} errors at the end of {trace.get('name', 'the trace')}")
+    return sum(errors) / len(errors)
+
+
+def peak_error_ps(trace, start):
+    """Largest |error| from cycle start on."""
+    errors = [abs(error) for error in trace["error_ps"][start:] if error is not None]
+    if not errors:
+        raise ValueError(f"no error after cycle {start} in {trace.get('name', 'the trace')}")
+    return max(errors)
+
+
+def settle_cycles(trace, start, limit_ps):
+    """Cycles after start until the error stays settled, or None.
+
+    The error is settled from a cycle on when every later whole window of
+    32 cycles has an rms distance from the resting error within limit_ps.
+    Windows are counted from start, and a window holding an unknown error
+    is not settled.
+    """
+    resting = resting_error_ps(trace)
+    errors = trace["error_ps"]
+    windows = range(start, len(errors) - WINDOW + 1, WINDOW)
+    if not windows:
+        raise ValueError(f"no whole window after cycle {start} in {trace.get('name', 'the trace')}")
+    settled_from = None
+    for first in windows:
+        window = errors[first:first + WINDOW]
+        quiet = None not in window and \
+            (sum((error - resting) ** 2 for error in window) / WINDOW) ** 0.5 <= limit_ps
+        if not quiet:
+            settled_from = None
+        elif settled_from is None:
+            settled_from = first
+    return None if settled_from is None else settled_from - start
+
+
+def band_steps_at_limit(trace, start):
+    """Band changes after start, and how many came without the code at 0 or 31 first.
+
+    The integer rests at its clamp as code 31 (30 plus the full fraction)
+    or code 0, so a band step is allowed only after one of those codes
+    since the last change.
+    """
+    steps = 0
+    unearned = 0
+    at_limit = False
+    for before, after, code in zip(trace["band"][start:], trace["band"][start + 1:], trace["code"][start:]):
+        at_limit = at_limit or code in (0, 31)
+        if after != before:
+            steps += 1
+            unearned += not at_limit
+            at_limit = False
+    return steps, unearned
+
+
+def follows_step(size, limit_ps):
+    """Judge of a period step in TRACK at the cycle STEP_AT."""
+    def judge(trace):
+        locked = (len(trace["lock"]) > STEP_AT and trace["lock"][STEP_AT - 1]
+                  and trace["state"][STEP_AT - 1] == TRACK)
+        events = rising_count(trace["lol"][STEP_AT - 1:])
+        peak = peak_error_ps(trace, STEP_AT)
+        settle = settle_cycles(trace, STEP_AT, limit_ps)
+        steps, unearned = band_steps_at_limit(trace, STEP_AT - 1)
+        rise = held_lock_cycle(trace["lock"])
+        if abs(size) < 0.01:
+            passed = locked and events == 0 and steps == 0 and settle is not None
+        else:
+            passed = locked and unearned == 0 and rise is not None and settle is not None
+        shown = "never" if settle is None else f"{settle} cycles"
+        return passed, (f"locked before the step {int(bool(locked))}, {events} lol events, peak error {peak:.1f} ps, "
+                        f"settled after {shown}, {steps} band steps ({unearned} without the integer at a limit), "
+                        f"lock held from cycle {rise}")
+    return judge
+
 
 def locks_within(limit, band=None):
     def judge(trace):
@@ -135,11 +228,54 @@ def relocks_after(event_cycle):
     return judge
 
 
+# ---------------------------------------------------------------- lock phases
+PHASES = (("reset", RESET), ("band_search", BAND_SEARCH), ("fine_preset", FINE_PRESET),
+          ("acquire", ACQUIRE), ("track", TRACK))
+
+
+def phase_cycles(trace):
+    """Cycles spent in each state up to the rise of the lock that holds.
+
+    A loop that falls back from TRACK adds its second stay in ACQUIRE and
+    TRACK to the first, so the phases always sum to the lock cycle.
+    """
+    rise = held_lock_cycle(trace["lock"])
+    if rise is None:
+        raise ValueError(f"no lock holds in {trace.get('name', 'the trace')}")
+    states = trace["state"][:rise]
+    known = {state for _, state in PHASES}
+    stray = sorted(set(states) - known)
+    if stray:
+        raise ValueError(f"state {stray[0]} before the lock that holds")
+    return {name: states.count(state) for name, state in PHASES}
+
+
 def reset_known(trace):
     return trace["unknown"] == 0, f"{trace['unknown']} unknown output samples"
 
 
 # ---------------------------------------------------------------- cases
+def lock_point(parameters, ratio):
+    """Band and real fine code of the target, the band whose code lies nearest 15.5."""
+    target_s = 1.0 / (parameters.reference_hz * ratio)
+    best = None
+    for band in range(32):
+        low, high = 0.0, 31.0
+        if not parameters.period_s(band, high) <= target_s <= parameters.period_s(band, low):
+            continue
+        for _ in range(40):
+            middle = (low + high) / 2
+            if parameters.period_s(band, middle) > target_s:
+                low = middle
+            else:
+                high = middle
+        if best is None or abs(low - 15.5) < abs(best[1] - 15.5):
+            best = (band, low)
+    if best is None:
+        raise ValueError(f"no band reaches {1e-9 / target_s:.3f} GHz at {parameters.corner}")
+    return best
+
+
 def cases():
     typical = model.parameters_for("tt_0p70v_25c")
     checks = []
@@ -154,31 +290,33 @@ def cases():
     for corner in CORNERS:
         parameters = model.parameters_for(corner)
         for ratio in RATIOS:
-            add(Case(f"lock_{corner}_{ratio * 0.4:.1f}ghz", parameters, ratio=ratio, jitter_s=JITTER_S,
-                     cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
-                settled(locks_within(LOCK_LIMIT), JITTER_S))
+            add(Case(f"lock_{corner}_{ratio * 0.4:.1f}ghz", parameters, ratio=ratio,
+                     period_jitter_s=PERIOD_JITTER_S, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
+                settled(locks_within(LOCK_LIMIT), SIGMA_E_S))
 
     # Targets placed by a shifted period map
     step = (typical.period_s(15, 16) / typical.period_s(16, 16) - 1.0) / 2.0
     boundary = target_scale(typical, 8, 16, 16) * (1.0 + step)
-    add(Case("band_boundary", typical, period_scale=boundary, jitter_s=JITTER_S,
+    add(Case("band_boundary", typical, period_scale=boundary, period_jitter_s=PERIOD_JITTER_S,
              cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT), "target half-way between fine 16 of bands 15 and 16")
-    add(Case("band_0", typical, period_scale=target_scale(typical, 8, 0, 16), jitter_s=JITTER_S,
+    add(Case("band_0", typical, period_scale=target_scale(typical, 8, 0, 16), period_jitter_s=PERIOD_JITTER_S,
              cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT, band=0), "target at band 0, code 16")
-    add(Case("band_31", typical, period_scale=target_scale(typical, 8, 31, 16), jitter_s=JITTER_S,
+    add(Case("band_31", typical, period_scale=target_scale(typical, 8, 31, 16), period_jitter_s=PERIOD_JITTER_S,
              cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT, band=31), "target at band 31, code 16")
     add(Case("band_31_code_1_2.4ghz", typical, ratio=6, period_scale=target_scale(typical, 6, 31, 1.0),
-             jitter_s=JITTER_S, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
+             period_jitter_s=PERIOD_JITTER_S, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT, band=31), "2.4 GHz at band 31, code 1")
     add(Case("beyond_band_0", typical, period_scale=target_scale(typical, 8, 0, 30) * 1.03, cycles=900),
         fails_calibration, "target 3 % faster than band 0 at fine 30")
     add(Case("beyond_band_31", typical, period_scale=target_scale(typical, 8, 31, 0) / 1.03, cycles=900),
         fails_calibration, "target 3 % slower than band 31 at fine 0")
 
-    # Gear shift over the fine fraction, from PRESET into ACQUIRE at fine 16
+    # Gear shift over the fine fraction, from PRESET into ACQUIRE at fine 16.
+    # White noise at the flop is kept here, because the sweep sets sigma_e
+    # itself, down to a noiseless rest.
     for sigma in SIGMAS_S:
         for fraction in FRACTIONS:
             add(Case(f"gears_{fraction:.2f}_{sigma * 1e12:.1f}ps", typical,
@@ -194,37 +332,50 @@ def cases():
         for entry in (1.2e-9, -1.2e-9):
             add(Case(f"capture_{target}_{entry * 1e9:+.1f}ns", typical,
                      period_scale=target_scale(typical, 8, 16, target), preset=(16, preset, 0, 0),
-                     entry_error_s=entry, jitter_s=JITTER_S, cycles=1000, stop_after_hold=HOLD),
-                settled(no_band_change, JITTER_S), f"target code {target}, PRESET code {preset}, first fb edge {entry * 1e9:+.1f} ns")
+                     entry_error_s=entry, period_jitter_s=PERIOD_JITTER_S, cycles=1000, stop_after_hold=HOLD),
+                settled(no_band_change, SIGMA_E_S), f"target code {target}, PRESET code {preset}, first fb edge {entry * 1e9:+.1f} ns")
 
     # Supply step: the DCO slows by 3 % in TRACK
     step_at = 1100
     scale = target_scale(typical, 8, 16, 20.0)
-    add(Case("supply_step", typical, period_scale=scale, jitter_s=JITTER_S, cycles=step_at + 1500,
+    add(Case("supply_step", typical, period_scale=scale, period_jitter_s=PERIOD_JITTER_S, cycles=step_at + 1500,
              events=[(step_at, "scale", scale * 1.03)], stop_after_hold=HOLD),
         one_band_step_then_lock(step_at, -1), "target at band 16, code 20, then 3 % slower")
 
     # Integer saturating in TRACK at the end bands
     scale = target_scale(typical, 8, 0, 28.0)
-    add(Case("rest_band_0", typical, period_scale=scale, preset=(0, 28, 0, 1), jitter_s=JITTER_S,
+    add(Case("rest_band_0", typical, period_scale=scale, preset=(0, 28, 0, 1), period_jitter_s=PERIOD_JITTER_S,
              cycles=1200, events=[(300, "scale", scale * 1.03)]),
         band_rests(0), "PRESET TRACK at band 0, code 28, then 3 % slower")
     scale = target_scale(typical, 8, 31, 3.0)
-    add(Case("rest_band_31", typical, period_scale=scale, preset=(31, 3, 0, 1), jitter_s=JITTER_S,
+    add(Case("rest_band_31", typical, period_scale=scale, preset=(31, 3, 0, 1), period_jitter_s=PERIOD_JITTER_S,
              cycles=1200, events=[(300, "scale", scale / 1.03)]),
         band_rests(31), "PRESET TRACK at band 31, code 3, then 3 % faster")
-    add(Case("rest_band_31_small_step", typical, period_scale=scale, preset=(31, 3, 0, 1), jitter_s=JITTER_S,
+    add(Case("rest_band_31_small_step", typical, period_scale=scale, preset=(31, 3, 0, 1), period_jitter_s=PERIOD_JITTER_S,
              cycles=1200, events=[(300, "scale", scale / 1.02)]),
         band_rests(31), "PRESET TRACK at band 31, code 3, then 2 % faster")
-    add(Case("rest_band_31_1pct", typical, period_scale=scale, preset=(31, 3, 0, 1), jitter_s=JITTER_S,
+    add(Case("rest_band_31_1pct", typical, period_scale=scale, preset=(31, 3, 0, 1), period_jitter_s=PERIOD_JITTER_S,
              cycles=1200, events=[(300, "scale", scale / 1.01)]),
         band_rests(31), "PRESET TRACK at band 31, code 3, then 1 % faster")
 
+    # Period steps in TRACK at reset GAIN, from PRESET at the target
+    for corner in CORNERS:
+        parameters = model.parameters_for(corner)
+        band, code = lock_point(parameters, 8)
+        preset = (band, int(code), int(round((code % 1) * 2 ** 14)) % 2 ** 14, 1)
+        for size in STEPS:
+            for sign in (1, -1):
+                add(Case(f"step_{corner}_{sign * size * 100:+.3f}pct", parameters, preset=preset,
+                         period_jitter_s=PERIOD_JITTER_S, cycles=STEP_AT + 1500,
+                         events=[(STEP_AT, "scale", 1.0 + sign * size)], stop_after_hold=STEP_HOLD),
+                    follows_step(size, settled_limit_ps(SIGMA_E_S)),
+                    f"3.2 GHz at band {band}, code {code:.2f}, then the period {sign * size * 100:+.3f} %")
+
     # Mode changes in lock
-    add(Case("div_sel_change", typical, ratio=8, jitter_s=JITTER_S, cycles=1100 + LOCK_LIMIT + HOLD,
+    add(Case("div_sel_change", typical, ratio=8, period_jitter_s=PERIOD_JITTER_S, cycles=1100 + LOCK_LIMIT + HOLD,
              events=[(1100, "ratio", 6)], stop_after_hold=HOLD),
         relocks_after(1100), "divide by 8, then by 6")
-    add(Case("restart", typical, ratio=7, jitter_s=JITTER_S, cycles=1100 + LOCK_LIMIT + HOLD,
+    add(Case("restart", typical, ratio=7, period_jitter_s=PERIOD_JITTER_S, cycles=1100 + LOCK_LIMIT + HOLD,
              events=[(1100, "restart", 1)], stop_after_hold=HOLD),
         relocks_after(1100), "divide by 7, restart bit")
     return checks

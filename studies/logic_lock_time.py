@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic_lock_time.py  Lock time and its phases over noise seeds
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic as bench  # noqa: E402
+from neetick import logic_loop, model  # noqa: E402
+from neetick.logic_loop import Case, held_lock_cycle  # noqa: E402
+
+SEEDS         = range(1, 17)
+NOISES_S      = (0.75e-12, 1.5e-12)
+LIMIT_CYCLES  = 1200
+RUN_CYCLES    = logic_loop.LOCK_LIMIT_CYCLES
+
+
+def cases(noises_s):
+    made = []
+    for noise in noises_s:
+        for corner in bench.CORNERS:
+            parameters = model.parameters_for(corner)
+            for ratio in bench.RATIOS:
+                for seed in SEEDS:
+                    made.append(Case(f"{corner}/{ratio}/{seed}/{noise * 1e12:.2f}", parameters, ratio=ratio,
+                                     seed=seed, period_jitter_s=noise, cycles=RUN_CYCLES,
+                                     stop_after_hold=logic_loop.HOLD_CYCLES))
+    return made
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default="build/studies/logic_lock_time")
+    parser.add_argument("--noise-ps", type=float, nargs="*", default=[n * 1e12 for n in NOISES_S])
+    arguments = parser.parse_args()
+
+    made = cases([noise * 1e-12 for noise in arguments.noise_ps])
+    traces = logic_loop.run_cases(made, arguments.folder)
+
+    rows = []
+    for case, trace in zip(made, traces):
+        corner, ratio, seed, noise = case.name.split("/")
+        rise = held_lock_cycle(trace["lock"])
+        phases = bench.phase_cycles(trace) if rise is not None else None
+        rows.append({"corner": corner, "ratio": int(ratio), "seed": int(seed), "noise_ps": float(noise),
+                     "lock_cycle": rise, "phases": phases, "lol": logic_loop.rising_count(trace["lol"])})
+    Path(arguments.folder, "rows.json").write_text(json.dumps(rows, indent=1))
+
+    # Worst seed of each ratio at each corner
+    names = [name for name, _ in bench.PHASES]
+    print(f"{'noise':>5} {'corner':<15} {'ratio':>5} {'seed':>4} {'lock':>5} "
+          + " ".join(f"{name:>11}" for name in names) + "  over")
+    for noise in arguments.noise_ps:
+        worst_all = None
+        for corner in bench.CORNERS:
+            for ratio in bench.RATIOS:
+                group = [row for row in rows if row["corner"] == corner and row["ratio"] == ratio
+                         and abs(row["noise_ps"] - noise) < 1e-6]
+                over = sum(row["lock_cycle"] is None or row["lock_cycle"] > LIMIT_CYCLES for row in group)
+                worst = max(group, key=lambda row: float("inf") if row["lock_cycle"] is None else row["lock_cycle"])
+                if worst_all is None or (worst["lock_cycle"] or 10 ** 9) > (worst_all["lock_cycle"] or 10 ** 9):
+                    worst_all = worst
+                phases = worst["phases"] or {}
+                print(f"{noise:5.2f} {corner:<15} {ratio:5d} {worst['seed']:4d} {str(worst['lock_cycle']):>5} "
+                      + " ".join(f"{phases.get(name, '-'):>11}" for name in names) + f"  {over}")
+        cycle = worst_all["lock_cycle"]
+        shown = "never" if cycle is None else f"{cycle} cycles ({cycle * 2.5e-3:.3f} us)"
+        print(f"worst at {noise:.2f} ps a cycle: {shown}, {worst_all['corner']}, divide by {worst_all['ratio']}, "
+              f"seed {worst_all['seed']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
