@@ -155,9 +155,9 @@ module sequencer (
                     next_state = RESET;
             end
 
-            // A slow proportional path correlates the decisions, so a window
-            // that is merely not one-sided already steps the gear down.
-            // Waiting for a balanced window there cost up to 300 cycles.
+            // A window that is not one-sided steps the gear down. The slow
+            // proportional path correlates the decisions, so waiting for a
+            // balanced window at every gear stalled the lock under noise.
             ACQUIRE: begin
                 if (leave)
                     next_state = RESET;
@@ -170,6 +170,7 @@ module sequencer (
                 end
             end
 
+            // Gear follows the error, lol only at the first gear
             TRACK: begin
                 if (leave)
                     next_state = RESET;
@@ -203,17 +204,17 @@ module sequencer (
     // State registers
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            state            <= RESET;
-            shift            <= 4'd4;
-            reset_count      <= '0;
+            state                <= RESET;
+            shift                <= 4'd4;
+            reset_count          <= '0;
             first_gear_one_sided <= 1'b0;
-            lock             <= 1'b0;
-            lol              <= 1'b0;
-            high_throughout    <= 1'b1;
-            low_throughout     <= 1'b1;
-            rested_high_before <= 1'b0;
-            rested_low_before  <= 1'b0;
-            band_stuck         <= 1'b0;
+            lock                 <= 1'b0;
+            lol                  <= 1'b0;
+            high_throughout      <= 1'b1;
+            low_throughout       <= 1'b1;
+            rested_high_before   <= 1'b0;
+            rested_low_before    <= 1'b0;
+            band_stuck           <= 1'b0;
         end else begin
             state <= next_state;
             shift <= next_shift;
