@@ -46,7 +46,9 @@ class Case:
     moves the target across the bands. preset is (band, integer, fraction,
     track) written through PRESET, or None for the band search. entry_error_s
     puts fb that much late (positive) or early against ref once the loop
-    starts, an early entry from the second reference edge on. events
+    starts, an early entry from the second reference edge on. jitter_s is
+    white timing noise on every fb edge and period_jitter_s the DCO's own
+    noise, which walks its phase from cycle to cycle. events
     are (cycle, kind, value) with kind "scale", "ratio" or "restart", the
     cycle counted from the release of rst_n. A run with stop_after_hold ends
     once lock has been high that many cycles after the last event, and
