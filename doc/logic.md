@@ -56,16 +56,16 @@ The state encoding is shown below. The MONITOR code is reserved for the frequenc
 | 0 | RESET | 0 | 0 | 0 | 16 cycles with CTRL enable set |
 | 1 | BAND_SEARCH | 1 | 0 | 1 | the fifth search bit is decided |
 | 2 | FINE_PRESET | 1 | 0 | 1 | a preset is accepted (ACQUIRE) or the target is out of range (CAL_FAIL) |
-| 3 | ACQUIRE | 1 | 1 | 1 | a balanced window brings Ki to the last gear |
-| 4 | TRACK | 1 | 1 | 1 | four one-sided windows in a row, or a band step |
+| 3 | ACQUIRE | 1 | 1 | 1 | a window that is not one-sided brings Ki to the last gear |
+| 4 | TRACK | 1 | 1 | 1 | two one-sided windows in a row at the first gear, or a band step |
 | 5 | MONITOR | | | | reserved |
 | 6 | CAL_FAIL | 0 | 0 | 0 | a restart, a div_sel change, enable low or rst_n |
 
 RESET holds band 16 and fine 16 and leaves for BAND_SEARCH. When the PRESET enable bit is set, RESET instead holds PRESET's band and fine integer, the accumulator holds the fine integer and PRESET_FRACTION, and the sequencer goes straight to the start state that PRESET names (ACQUIRE or TRACK), skipping the search. The preset codes are applied as soon as they are written, so the code lines have settled before the DCO starts.
 
-ACQUIRE starts at the first gear. Each balanced window moves Ki down by a factor of 4 (two steps of the shift), stopping at the last gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four balanced windows reach TRACK. A start in TRACK from PRESET uses the last gear from the first cycle.
+ACQUIRE starts at the first gear. Each window that is not one-sided moves Ki down by one gear, a factor of 4 (two steps of the shift), and a one-sided window holds the gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four windows reach TRACK when none is one-sided. A balanced window is not required here. The proportional path decays only about 0.86 a cycle, so successive decisions are correlated, and even at lock only about half of the windows are balanced (56 % at 0.75 ps of DCO noise a cycle, 44 % at 1.5 ps). Waiting for one at every gear made ACQUIRE take up to 448 cycles (section 10.4). A start in TRACK from PRESET uses the last gear from the first cycle.
 
-In TRACK the accumulator keeps integrating at the last gear. lock rises at the end of the first balanced window. Two one-sided windows in a row set lol and return the loop to ACQUIRE at the first gear.
+In TRACK the gear follows the error. A one-sided window raises Ki by one gear, toward GAIN's first gear and never past it, and a balanced window lowers it again, never below GAIN's last gear. A window that is neither leaves the gear as it is. lock rises at the end of the first balanced window and stays high while the gear is raised. lol is set only by two one-sided windows in a row taken at the first gear, and the loop then returns to ACQUIRE at the first gear. From the last gear of the reset GAIN a loss of lock therefore takes six one-sided windows (192 cycles): four raise Ki to 2^-4 and two more find it still one-sided. STATUS[15:12] shows the gear in use.
 
 A CTRL write that changes div_sel, or that sets the restart bit, returns the loop to RESET from any other state, CAL_FAIL included, and a new band search follows. Clearing the CTRL enable bit does the same and holds RESET. The new div_sel reaches the divider only in RESET, while the divider is held reset. In RESET these writes do not restart the count, so the host can set div_sel during start-up.
 
@@ -75,7 +75,7 @@ The search is a successive approximation on the five band bits, made with the DC
 
 At lock fb runs at the reference frequency for every ratio, so the target count is the window length itself (32, 64 or 256), and div_sel enters through the divider. Half a band step is taken as 1/64 of the window's count (1.6 %). With a bank that adds the same capacitance for every band, the band step shrinks from about 5.6 % at band 0 to about 2 % at band 31, so this is half a step near the middle of the range. A count is good to one edge, which is 1.6 % of a 64-cycle window, so near band 31 the search can end one band off. FINE_PRESET then makes up the difference with the fine code.
 
-FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by 1/490 to 1/405 of itself over bands and corners (model bench fits of the 20 nm DCO at commit 7b1a674), so the 256-cycle count moves by 0.53 to 0.63 of a count per code and the preset is 16 + 7/4 × (256 − count), rounded to the nearest code. When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first. The rules for the preset are given below, in the order they are applied.
+FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by 1/490 to 1/405 of itself over bands and corners (model bench fits of the 20 nm DCO at commit 7b1a674), so the 256-cycle count moves by 0.53 to 0.63 of a count per code and the preset is 16 + 7/4 × (256 − count), rounded to the nearest code. When the search kept bit 0, the last count was taken at the chosen band and the preset is set on the first cycle of FINE_PRESET. When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first (261 cycles in all). The fitted band step cannot replace that count, because at the typed-in model it differs from the local step by 12 to 70 % (1 to 6 codes), against the one count (1.75 codes) of the preset itself. The rules for the preset are given below, in the order they are applied.
 
 | Preset | Band | Action |
 |---|---|---|
@@ -88,7 +88,7 @@ FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code 
 
 CAL_FAIL therefore means that the target lies beyond band 0 at fine 30 or beyond band 31 at fine 0. It stops the DCO, holds the divider reset and sets the cal_fail bit of STATUS.
 
-The search also fits a straight line to its five counts against band, each count scaled to a 256-cycle window, by least squares. A serial divider takes 40 cycles at the start of FINE_PRESET to turn the slope into the band step in fine codes (two codes per count of slope, up to 20 % more than the 20 nm DCO needs, which ACQUIRE takes up) with 14 fraction bits, held to at most 30 plus the largest fraction. The fit is used by the band steps of section 6. After a PRESET start no search counts exist, and the band step is 16 codes.
+The search also fits a straight line to its five counts against band, each count scaled to a 256-cycle window, by least squares. A serial divider, started on entry to FINE_PRESET, takes 40 cycles to turn the slope into the band step in fine codes (two codes per count of slope, up to 20 % more than the 20 nm DCO needs, which ACQUIRE takes up) with 14 fraction bits, held to at most 30 plus the largest fraction. The fit is used by the band steps of section 6 alone, so the preset does not wait for it, and the divider finishes in ACQUIRE when the preset is accepted at once. A band step needs two closed-loop windows, so the fitted step is always in place first. After a PRESET start no search counts exist, and the band step is 16 codes.
 
 ## 6. Integral path
 
@@ -102,9 +102,9 @@ The band steps when the integer part has rested at 30 or at 0 through two succes
 
 ## 7. Lock detector
 
-The detector counts early decisions over windows of 32 cycles in ACQUIRE and TRACK. A window is balanced when the counts of the two signs differ by at most the GAIN balanced threshold (8). It is one-sided when either sign has at least the GAIN one-sided threshold (28). In TRACK, lol is set by four one-sided windows in a row. Every state change clears the window and the count of one-sided windows.
+The detector counts early decisions over windows of 32 cycles in ACQUIRE and TRACK. A window is balanced when the counts of the two signs differ by at most the GAIN balanced threshold (8). It is one-sided when either sign has at least the GAIN one-sided threshold (28). The sequencer uses each window as section 4 describes. Every state change clears the window and the record of a one-sided window at the first gear.
 
-Four windows are needed because of the first-order modulator. A noiseless loop whose resting code falls within a few Ki of a whole code holds that code on every cycle, so the error rests just on one side of the flop until the accumulator has moved far enough for one other code to come out. At Ki = 2^-12 that takes up to sqrt(2/Ki), about 91 cycles, which can fill three windows. Two windows in a row, as first built, set a false lol there (gears_0.95_0.0ps, doc/failures/logic-gears-noiseless-idle.md). A real loss of lock keeps one sign for far longer, and is flagged 128 cycles (0.32 µs) after it starts.
+A noiseless loop whose resting code falls within a few Ki of a whole code holds that code on every cycle, so the error rests just on one side of the flop until the accumulator has moved far enough for one other code to come out. At Ki = 2^-12 that takes up to sqrt(2/Ki), about 91 cycles, which can fill three windows (gears_0.95_0.0ps, doc/failures/logic-gears-noiseless-idle.md). In TRACK such a rest now raises the gear, which shortens the runs, and lol needs two more one-sided windows at the first gear, so the rest keeps lock. A real loss of lock keeps one sign for far longer, and is flagged 192 cycles (0.48 µs) after it starts.
 
 lock is high only in TRACK. lol is a status flag. It is set on a loss of lock, stays set through ACQUIRE, and is cleared when lock rises again or in RESET.
 
@@ -222,29 +222,29 @@ The benches are listed below with their results from the RTL in Icarus 13. tb_ca
 | tb_integral | sign of the accumulator, step size at each gear, clamp at 0 and 30 at the end bands, no band wrap | 48 |
 | tb_delta_sigma | sum over 2^14 cycles for ten fractions, within one count | 40 |
 | tb_thermometer | decode of all 32 codes and the half-leg order | 67 |
-| tb_gears | gear steps on balanced windows, thresholds and gears from GAIN | 30 |
-| tb_lock | lock, lol only after four one-sided windows in a row, clearing on state change | 36 |
+| tb_gears | gear steps in ACQUIRE and TRACK, first and last gear stops, thresholds and gears from GAIN, adjacent gears | 76 |
+| tb_lock | lock, lol only after two one-sided windows in a row at the first gear, clearing on state change, a single gear | 44 |
 | tb_preset | RESET outputs, PRESET to TRACK and ACQUIRE, search without PRESET, start timing, registers, div_sel, enable, restart | 54 |
 | tb_calibration | Gray crossing, search bits and windows, fit, FINE_PRESET rules, CAL_FAIL, restart, div_sel, band steps | 91 |
 | tb_reset_x | no unknown output under random decisions, writes and resets (seed 1) | 762 |
 | tb_loop_logic | wrapper bit map and polarity, parameters, X on the inputs | 2717 |
-| tb_closed_loop | acquisition and lock against a sampled loop with Kp = 0.13 and 1.5 ps of noise (seed 7) | 11 |
+| tb_closed_loop | acquisition and lock against a sampled loop with Kp = 0.13 and 1.5 ps of noise (seed 7), small and large frequency steps | 16 |
 
 tb_calibration runs its own oscillator, whose period is T0 (1 + 0.056 band) (1 − code/512), with T0 set to put the target at a chosen band and real code. It checks that the decoded count trails the true fb edge count by at most one edge on every cycle, that the Gray word changes one bit at a time, and that the search takes 436 cycles. Targets at fine 16 of bands 3, 11, 16, 24 and 29 must end within one band of the target with the preset period within 0.8 % of it. Targets at band 31 code 1 and at band 0 code 29.5 must be accepted at the end band without a band step, a target at band 20 code 30.5 may take one step and must then recount, and targets 3 % beyond either end must end in CAL_FAIL. The fitted band step at band 16 must lie within 35 % of the local step. The band step is checked in TRACK from integer 30 and in ACQUIRE from integer 0 up to band 31, where the band must stop and STATUS must flag it.
 
-In tb_closed_loop the loop locked 352 cycles after entering ACQUIRE at fine 16 with the target at 20.3, and held lock for 4096 cycles with no lol. A step of the target to 25.0 set lol once, and lock returned after 384 cycles.
+In tb_closed_loop the loop locked 256 cycles after entering ACQUIRE at fine 16 with the target at 20.3, and held lock for 4096 cycles with no lol. A step of the target to 21.0 (0.7 code, about 0.15 %) raised the gear and kept lock, and the gear was back at 2^-12 after 288 cycles. A further step to 25.7 (4.7 codes) set lol once within six windows, and lock returned after 288 cycles.
 
 benches/cosim_smoke.sp runs the wrapper under d_cosim in ngspice with pulse sources and no devices (`ngspice -b benches/cosim_smoke.sp` from the repository root), and test_rtl.py runs it as well. It is not a signoff bench. With band 9 and fine integer 21 preset, run and div_rst_n rose 17.16 reference cycles after rst_n, lock rose after 49.16 cycles, and the observed code was 21 in TRACK at the end of the run.
 
 ### 10.2 Closed-loop harness
 
-neetick/logic_loop.py runs neetick_ctrl in Icarus under cocotb and closes the loop around the loop model's Plant (neetick/model.py). It drives ref at 400 MHz. One picosecond after each rising edge it reads the outputs, decodes band and the thermometer code, and calls the plant's step with band, code, run, pfd_en and div_rst_n. It drives fb high at every returned edge time and low half a reference period later, and drives the plant's decision on early one picosecond after the next rising edge, so the falling-edge capture sees it. While the divider is held reset, a change of div_sel gives the plant the new ratio. A case can shift the plant's period map by a constant factor (period_scale), change that factor at a given cycle to make a supply step, write PRESET, change div_sel or set the restart bit. All cases of a run share one Icarus session, each starting with four cycles of rst_n low, and every run is bounded by a count of reference cycles. Any unknown output or any fine word that is not a thermometer code ends a case as failed.
+neetick/logic_loop.py runs neetick_ctrl in Icarus under cocotb and closes the loop around the loop model's Plant (neetick/model.py). It drives ref at 400 MHz. One picosecond after each rising edge it reads the outputs, decodes band and the thermometer code, and calls the plant's step with band, code, run, pfd_en and div_rst_n. It drives fb high at every returned edge time and low half a reference period later, and drives the plant's decision on early one picosecond after the next rising edge, so the falling-edge capture sees it. While the divider is held reset, a change of div_sel gives the plant the new ratio. The plant carries two kinds of noise. jitter_s is white timing noise on every fb edge, and period_jitter_s is the DCO's own noise, which walks the ring's phase by a fresh draw each reference cycle until the loop takes it out. A case can shift the plant's period map by a constant factor (period_scale), change that factor at a given cycle to make a supply step, write PRESET, change div_sel or set the restart bit. All cases of a run share one Icarus session, each starting with four cycles of rst_n low, and every run is bounded by a count of reference cycles. Any unknown output or any fine word that is not a thermometer code ends a case as failed.
 
 lock_time_us(parameters, ratio, folder, seed) gives the time from the release of rst_n to the rise of the lock that holds, band search included. A lock holds when lock stays high from its rise to the end of the run and for at least 256 cycles. The run is limited to 4000 cycles, and LogicLoopError is raised if no lock holds by then. tests/test_logic_loop.py checks the harness against a small stand-in plant of its own.
 
 ### 10.3 Logic bench
 
-benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts, and settled_misses (cases whose settled error alone is over its limit). Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases use 1.5 ps of flop noise (jitter_s) unless stated. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
+benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts, and settled_misses (cases whose settled error alone is over its limit). Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases carry the DCO's accumulating noise of 0.75 ps rms a cycle (period_jitter_s), which the proportional path holds to a sigma_e of about 1.5 ps at the flop, twice the noise a cycle for a decay of about 0.86. The gear sweep alone keeps white flop noise (jitter_s), because it sets sigma_e directly, down to a noiseless rest. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
 
 The cases and their pass rules are listed below.
 
@@ -258,6 +258,7 @@ The cases and their pass rules are listed below.
 | beyond_band_0, beyond_band_31 | 2 | target 3 % beyond band 0 at fine 30 or band 31 at fine 0 | CAL_FAIL with cal_fail set |
 | gears | 33 | PRESET into ACQUIRE at fine 16, target at 16 plus a fraction of 0 to 0.9 in steps of 0.1 and 0.95, sigma_e of 0, 1.5 and 3 ps | lock holds with no lol, settled error within sigma_e + 2 ps rms |
 | capture | 4 | PRESET into ACQUIRE at code 2 for a target at 2.5 and at code 29 for a target at 28.5, first fb edge 1.2 ns late or early | no band change, lock holds, settled error within 3.5 ps rms |
+| step | 18 | every corner, PRESET into TRACK at reset GAIN at the band and real code of 3.2 GHz, then the DCO period stepped by ±0.015, ±0.15 or ±1.5 % at cycle 300 | locked in TRACK before the step, a band step only after the code has reached 0 or 31, the error settles, and for ±0.015 and ±0.15 % no lol and no band step, for ±1.5 % a lock that holds at the end |
 | supply_step | 1 | target at band 16, code 20, then the DCO 3 % slower at cycle 1100 | exactly one band step, to band 15, then lock holds again |
 | rest_band_0 | 1 | PRESET TRACK at band 0, code 28, then the DCO 3 % slower | band stays 0, band_stuck set |
 | rest_band_31 | 3 | PRESET TRACK at band 31, code 3, then the DCO 3, 2 or 1 % faster | band stays 31, band_stuck set |
@@ -268,29 +269,80 @@ The harness makes an entry error by running the plant's DCO slow for the first r
 
 The settled error is the rms phase error at the flop over the last 128 cycles of the run. It catches a modulator that has lost its fraction, which lock and lol alone do not (doc/failures/logic-carry-fault-unseen.md).
 
-The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 2d0594a, on the RTL in Icarus 13 with the model's typed-in parameters of the 20 nm DCO, not from the schematic. The bench printed failures = 0, cases = 60, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.24. Cycles are counted from the release of rst_n.
+Each step case prints its lol events, its peak |error| from the step on and its settling time. The error has settled at the first cycle from which every later 32-cycle window, counted from the step, has an rms distance from the resting error within sigma_e + 2 ps (3.5 ps). The resting error is the mean over the last 128 cycles, so the flop offset does not count as an error. The period steps of ±0.015, ±0.15 and ±1.5 % are those of 0.1, 1 and 10 mV of supply at the slow corner. The integer rests at its clamp as code 31 or 0, so a band step is allowed only after one of those codes has been seen.
+
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 11a761f, on the RTL in Icarus 13 driving the typed-in model parameters of the 20 nm DCO, not the schematic. The bench printed failures = 0, cases = 78, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.35. Cycles are counted from the release of rst_n.
 
 | Case | Result |
 |---|---|
 | reset_known | pass, no unknown sample |
-| lock, tt_0p70v_25c | pass, lock held from 1.64, 2.35 and 1.80 µs at 2.4, 2.8 and 3.2 GHz (bands 21, 16, 11), 2.20 to 2.32 ps rms |
-| lock, ss_0p665v_125c | pass, 2.27, 1.80 and 1.88 µs (bands 12, 7, 3), 2.18 to 2.27 ps rms |
-| lock, ff_0p735v_m40c | pass, 2.43, 1.80 and 2.59 µs (bands 30, 23, 18), 2.18 to 2.47 ps rms |
-| band_boundary | pass, lock from 1.88 µs at band 17 |
-| band_0, band_31 | pass, lock from 2.43 and 2.04 µs at the end band |
-| band_31_code_1_2.4ghz | pass, lock from 1.88 µs at band 31 |
+| lock, tt_0p70v_25c | pass, lock held from 1.86, 2.67 and 1.78 µs at 2.4, 2.8 and 3.2 GHz (bands 21, 16, 11), 2.03 to 2.36 ps rms |
+| lock, ss_0p665v_125c | pass, 2.27, 1.70 and 1.70 µs (bands 12, 7, 3), 2.11 to 2.32 ps rms |
+| lock, ff_0p735v_m40c | pass, 2.51, 1.70 and 2.59 µs (bands 30, 23, 18), 1.59 to 2.33 ps rms |
+| band_boundary | pass, lock from 1.86 µs at band 17 |
+| band_0, band_31 | pass, lock from 2.43 and 1.70 µs at the end band |
+| band_31_code_1_2.4ghz | pass, lock from 1.54 µs at band 31 |
 | beyond_band_0, beyond_band_31 | pass, CAL_FAIL with cal_fail set |
-| gears | pass in all 33 runs, no lol, lock from cycle 210 to 338, 1.41 to 3.65 ps rms |
-| capture | pass in all 4 runs, no band change, lock from cycle 274 to 306 |
+| gears | pass in all 33 runs, no lol, lock from cycle 178 to 242, 1.41 to 3.65 ps rms |
+| capture | pass in all 4 runs, no band change, lock from cycle 242, 1.98 to 2.14 ps rms |
 | supply_step | pass, band 16 to 15 in one step, lock again from cycle 1707 |
 | rest_band_0 | pass, band stayed 0, band_stuck set |
 | rest_band_31, 3, 2 and 1 % | pass, band stayed 31, band_stuck set |
-| div_sel_change | pass, lock again from cycle 1756 at band 21 |
-| restart | pass, lock again from cycle 2103 at band 16 |
+| div_sel_change | pass, lock again from cycle 1715 at band 21 |
+| restart | pass, lock again from cycle 2071 at band 16 |
 
-Three changes made the earlier misses pass. The divider now holds fb high for half the divided period, so the flop reads a lead of up to 3 or 4 DCO periods as early and the band-31 cases rest at band 31 (doc/failures/logic-model-flop-window.md). lol takes four one-sided windows (section 7), so gears_0.95_0.0ps no longer sets a false lol (doc/failures/logic-gears-noiseless-idle.md). The fine preset takes 7/4 of a code per count, so 2.4 GHz at band 31 code 1 is preset inside the range with the 20 nm DCO, where 2 codes a count gave −2 and CAL_FAIL.
+The step cases are listed below. Each started in TRACK at reset GAIN from PRESET at the band and code of 3.2 GHz (band 10, code 10.72 at tt, band 3, code 17.59 at ss and band 18, code 18.03 at ff), and every one passed with no band step.
 
-The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied by hand to a copy of commit 2d0594a, it made the bench print failures = 43 of 60 cases and settled_misses = 42, through the settled error of the lock, gear and capture cases, so both the logic_bench and logic_settled rows miss with it.
+| Corner | Step | lol events | Peak error, ps | Settled after, cycles |
+|---|---|---|---|---|
+| tt_0p70v_25c | +0.015 % | 0 | 8.0 | 96 |
+| tt_0p70v_25c | −0.015 % | 0 | 9.3 | 0 |
+| tt_0p70v_25c | +0.15 % | 0 | 29.3 | 192 |
+| tt_0p70v_25c | −0.15 % | 0 | 36.9 | 320 |
+| tt_0p70v_25c | +1.5 % | 1 | 271.2 | 608 |
+| tt_0p70v_25c | −1.5 % | 1 | 340.7 | 320 |
+| ss_0p665v_125c | +0.015 % | 0 | 8.9 | 96 |
+| ss_0p665v_125c | −0.015 % | 0 | 8.8 | 0 |
+| ss_0p665v_125c | +0.15 % | 0 | 28.8 | 320 |
+| ss_0p665v_125c | −0.15 % | 0 | 40.2 | 192 |
+| ss_0p665v_125c | +1.5 % | 1 | 264.6 | 320 |
+| ss_0p665v_125c | −1.5 % | 1 | 365.4 | 288 |
+| ff_0p735v_m40c | +0.015 % | 0 | 9.8 | 32 |
+| ff_0p735v_m40c | −0.015 % | 0 | 9.2 | 0 |
+| ff_0p735v_m40c | +0.15 % | 0 | 25.9 | 192 |
+| ff_0p735v_m40c | −0.15 % | 0 | 32.0 | 192 |
+| ff_0p735v_m40c | +1.5 % | 1 | 262.1 | 352 |
+| ff_0p735v_m40c | −1.5 % | 1 | 295.8 | 448 |
+
+A step of 0.015 % (0.07 code) moves the error by about 3 ps, so its peak of 8 to 10 ps comes from the DCO's noise over the run. The 0.15 % steps raise the gear and are followed with lock held. The 1.5 % steps (about 7 codes) set lol after six one-sided windows, and lock held again from cycle 754 at every corner, 454 cycles after the step.
+
+Earlier misses were made to pass by three changes. The divider holds fb high for half the divided period, so the flop reads a lead of up to 3 or 4 DCO periods as early and the band-31 cases rest at band 31 (doc/failures/logic-model-flop-window.md). lol needs more than the two or three one-sided windows that a noiseless rest can fill (section 7), so gears_0.95_0.0ps sets no false lol (doc/failures/logic-gears-noiseless-idle.md). The fine preset takes 7/4 of a code per count, so 2.4 GHz at band 31 code 1 is preset inside the range with the 20 nm DCO, where 2 codes a count gave −2 and CAL_FAIL.
+
+The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied to a copy of commit 11a761f and run there as `SIGNOFF_DIR=/tmp/h_logic_fault_run PYTHONPATH=. python3 benches/logic.py`, it made the bench print failures = 59 of 78 cases and settled_misses = 41. The misses come from the settled error of the lock, gear and capture cases and from 17 of the 18 step cases, which never settle, so both the logic_bench and logic_settled rows miss with it.
+
+### 10.4 Lock time over noise
+
+The lock time depends on the DCO's noise, so it is taken as the worst over 16 fixed seeds (1 to 16) at each ratio and corner, band search included, with every run limited to 4000 cycles. studies/logic_lock_time.py runs all 288 cases of both noise levels in one Icarus session and prints the phases of the worst seed of each ratio. The figures below come from `PYTHONPATH=. python3 studies/logic_lock_time.py` at commit 11a761f, on the RTL in Icarus 13 driving the typed-in model of each corner. The run took 78 s of CPU.
+
+With 0.75 ps rms of DCO noise a cycle every one of the 144 runs held lock within 1200 cycles (3 µs). The worst was 1099 cycles (2.75 µs) at ff_0p735v_m40c, divide by 8, seed 5, and the mean was 822 cycles. The phases of the worst seed of each ratio are given below, in cycles. TRACK counts the cycles until the lock that holds rises.
+
+| Corner | Ratio | Seed | Lock | RESET | BAND_SEARCH | FINE_PRESET | ACQUIRE | TRACK |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 6 | 1 | 743 | 18 | 436 | 1 | 160 | 128 |
+| tt_0p70v_25c | 7 | 1 | 1067 | 18 | 436 | 261 | 224 | 128 |
+| tt_0p70v_25c | 8 | 8 | 775 | 18 | 436 | 1 | 192 | 128 |
+| ss_0p665v_125c | 6 | 6 | 1067 | 18 | 436 | 261 | 128 | 224 |
+| ss_0p665v_125c | 7 | 16 | 839 | 18 | 436 | 1 | 256 | 128 |
+| ss_0p665v_125c | 8 | 8 | 775 | 18 | 436 | 1 | 192 | 128 |
+| ff_0p735v_m40c | 6 | 4 | 1035 | 18 | 436 | 261 | 224 | 96 |
+| ff_0p735v_m40c | 7 | 3 | 711 | 18 | 436 | 1 | 160 | 96 |
+| ff_0p735v_m40c | 8 | 5 | 1099 | 18 | 436 | 261 | 256 | 128 |
+
+With 1.5 ps rms a cycle, which gates nothing, every run held lock within 1200 cycles as well. The worst was 1131 cycles (2.83 µs) at ss_0p665v_125c, divide by 6, seed 15.
+
+The worst cases are set by the recount and by the closed-loop windows. RESET and BAND_SEARCH take a fixed 454 cycles. FINE_PRESET takes 1 cycle where the search kept bit 0 and 261 where it cleared it. The recount is made at every seed for tt divide by 7, ss divide by 6 and ff divide by 6 and 8, and at some seeds for tt divide by 6, and every worst seed above 1000 cycles has it. ACQUIRE and TRACK together took 160 to 384 cycles, where 160 is the least they can take. The budget of 936 cycles in the architecture therefore holds in the recount cases only when ACQUIRE and TRACK take their least, and the worst seed exceeds it by 163 cycles.
+
+The same study on the logic of commit 473218b gave a worst of 1195 cycles (2.99 µs, tt_0p70v_25c, divide by 7, seed 15) at 0.75 ps and 1387 cycles (3.47 µs, ss_0p665v_125c, divide by 6, seed 13) at 1.5 ps, where 12 of 144 runs missed 1200 cycles. That logic waited for a balanced window at every gear of ACQUIRE, which alone took up to 448 cycles at 0.75 ps and 544 at 1.5 ps. The change is described in doc/failures/logic-acquire-correlated-windows.md.
 
 ## 11. Not built yet
 
