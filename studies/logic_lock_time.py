@@ -21,16 +21,16 @@ LIMIT_CYCLES  = 1200
 RUN_CYCLES    = logic_loop.LOCK_LIMIT_CYCLES
 
 
-def cases(noises_s):
+def cases(noises_s, seeds=SEEDS, run_out=False):
     made = []
+    hold = 0 if run_out else logic_loop.HOLD_CYCLES
     for noise in noises_s:
         for corner in bench.CORNERS:
             parameters = model.parameters_for(corner)
             for ratio in bench.RATIOS:
-                for seed in SEEDS:
+                for seed in seeds:
                     made.append(Case(f"{corner}/{ratio}/{seed}/{noise * 1e12:.2f}", parameters, ratio=ratio,
-                                     seed=seed, period_jitter_s=noise, cycles=RUN_CYCLES,
-                                     stop_after_hold=logic_loop.HOLD_CYCLES))
+                                     seed=seed, period_jitter_s=noise, cycles=RUN_CYCLES, stop_after_hold=hold))
     return made
 
 
@@ -38,9 +38,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default="build/studies/logic_lock_time")
     parser.add_argument("--noise-ps", type=float, nargs="*", default=[n * 1e12 for n in NOISES_S])
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1 to this")
+    parser.add_argument("--run-out", action="store_true",
+                        help=f"run every case the whole {RUN_CYCLES} cycles, so a later loss of lock shows")
     arguments = parser.parse_args()
 
-    made = cases([noise * 1e-12 for noise in arguments.noise_ps])
+    made = cases([noise * 1e-12 for noise in arguments.noise_ps], range(1, arguments.seeds + 1), arguments.run_out)
     traces = logic_loop.run_cases(made, arguments.folder)
 
     rows = []
@@ -55,7 +58,7 @@ def main():
     # Worst seed of each ratio at each corner
     names = [name for name, _ in bench.PHASES]
     print(f"{'noise':>5} {'corner':<15} {'ratio':>5} {'seed':>4} {'lock':>5} "
-          + " ".join(f"{name:>11}" for name in names) + "  over")
+          + " ".join(f"{name:>11}" for name in names) + "  over  lol")
     for noise in arguments.noise_ps:
         worst_all = None
         for corner in bench.CORNERS:
@@ -67,8 +70,9 @@ def main():
                 if worst_all is None or (worst["lock_cycle"] or 10 ** 9) > (worst_all["lock_cycle"] or 10 ** 9):
                     worst_all = worst
                 phases = worst["phases"] or {}
+                lol = sum(row["lol"] for row in group)
                 print(f"{noise:5.2f} {corner:<15} {ratio:5d} {worst['seed']:4d} {str(worst['lock_cycle']):>5} "
-                      + " ".join(f"{phases.get(name, '-'):>11}" for name in names) + f"  {over}")
+                      + " ".join(f"{phases.get(name, '-'):>11}" for name in names) + f"  {over:4d} {lol:4d}")
         cycle = worst_all["lock_cycle"]
         shown = "never" if cycle is None else f"{cycle} cycles ({cycle * 2.5e-3:.3f} us)"
         print(f"worst at {noise:.2f} ps a cycle: {shown}, {worst_all['corner']}, divide by {worst_all['ratio']}, "
