@@ -338,9 +338,9 @@ With 0.75 ps rms of DCO noise a cycle every one of the 144 runs held lock within
 | ff_0p735v_m40c | 7 | 3 | 711 | 18 | 436 | 1 | 160 | 96 |
 | ff_0p735v_m40c | 8 | 5 | 1099 | 18 | 436 | 261 | 256 | 128 |
 
-With 1.5 ps rms a cycle, which gates nothing, every run held lock within 1200 cycles as well. The worst was 1131 cycles (2.83 µs) at ss_0p665v_125c, divide by 6, seed 15. The same study with `--run-out` (commit 97a2d30) gave the same lock cycles at every seed of both levels and no lol in any of the 288 runs, so each lock held to cycle 4000.
+With 1.5 ps rms a cycle, which gates nothing, every run held lock within 1200 cycles as well. The worst was 1131 cycles (2.83 µs) at ss_0p665v_125c, divide by 6, seed 15. The same study with `--run-out` (commit 0779f47) gave the same lock cycles at every seed of both levels and no lol in any of the 288 runs, so each lock held to cycle 4000.
 
-Less noise is not slower until the noise is gone. With `--noise-ps 0.25 0.4` (commit 11a761f) the worst was 1131 cycles at both levels. With `--noise-ps 0 --seeds 1 --run-out` (commit 97a2d30) every ratio locked within 971 cycles except ff_0p735v_m40c, divide by 8, which took 1323 cycles (3.31 µs). There the loop rests at code 18 for a target at 18.03, the modulator puts out 18 in long runs, and the windows stay unbalanced at every gear until one happens to balance. The same command run on the logic of commit 473218b gave 3531 cycles there, with two lol after a lock had held 256 cycles. The model bench's lock_time_us runs one noiseless seed at present, so it reads this case.
+Less noise is not slower until the noise is gone. With `--noise-ps 0.25 0.4` (commit 11a761f) the worst was 1131 cycles at both levels. With `--noise-ps 0 --seeds 1 --run-out` (commit 0779f47) every ratio locked within 971 cycles except ff_0p735v_m40c, divide by 8, which took 1323 cycles (3.31 µs). There the loop rests at code 18 for a target at 18.03, the modulator puts out 18 in long runs, and the windows stay unbalanced at every gear until one happens to balance. The same command run on the logic of commit 473218b gave 3531 cycles there, with two lol after a lock had held 256 cycles. The model bench's lock_time_us runs one noiseless seed at present, so it reads this case.
 
 The worst cases are set by the recount and by the closed-loop windows. RESET and BAND_SEARCH take a fixed 454 cycles. FINE_PRESET takes 1 cycle where the search kept bit 0 and 261 where it cleared it. The recount is made at every seed for tt divide by 7, ss divide by 6 and ff divide by 6 and 8, and at some seeds for tt divide by 6, and every worst seed above 1000 cycles has it. ACQUIRE and TRACK together took 160 to 384 cycles, where 160 is the least they can take. The budget of 936 cycles in the architecture therefore holds in the recount cases only when ACQUIRE and TRACK take their least, and the worst seed exceeds it by 163 cycles.
 
