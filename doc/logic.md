@@ -63,7 +63,7 @@ The state encoding is shown below. The MONITOR code is reserved for the frequenc
 
 RESET holds band 16 and fine 16 and leaves for BAND_SEARCH. When the PRESET enable bit is set, RESET instead holds PRESET's band and fine integer, the accumulator holds the fine integer and PRESET_FRACTION, and the sequencer goes straight to the start state that PRESET names (ACQUIRE or TRACK), skipping the search. The preset codes are applied as soon as they are written, so the code lines have settled before the DCO starts.
 
-ACQUIRE starts at the first gear. Each window that is not one-sided moves Ki down by one gear, a factor of 4 (two steps of the shift), and a one-sided window holds the gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four windows reach TRACK when none is one-sided. A balanced window is not required here. The proportional path decays only about 0.86 a cycle, so successive decisions are correlated, and even at lock only about half of the windows are balanced (56 % at 0.75 ps of DCO noise a cycle, 44 % at 1.5 ps). Waiting for one at every gear made ACQUIRE take up to 448 cycles (section 10.4). A start in TRACK from PRESET uses the last gear from the first cycle.
+ACQUIRE starts at the first gear. Each window that is not one-sided moves Ki down by one gear, a factor of 4 (two steps of the shift), and a one-sided window holds the gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four windows reach TRACK when none is one-sided. A balanced window is not required here. The proportional path decays only about 0.86 a cycle, so successive decisions are correlated, and even at lock only about half of the windows are balanced (56 % at 0.75 ps of DCO noise a cycle, 44 % at 1.5 ps). Waiting for one at every gear made ACQUIRE take up to 448 cycles at 0.75 ps a cycle (section 10.4). A start in TRACK from PRESET uses the last gear from the first cycle.
 
 In TRACK the gear follows the error. A one-sided window raises Ki by one gear, toward GAIN's first gear and never past it, and a balanced window lowers it again, never below GAIN's last gear. A window that is neither leaves the gear as it is. lock rises at the end of the first balanced window and stays high while the gear is raised. lol is set only by two one-sided windows in a row taken at the first gear, and the loop then returns to ACQUIRE at the first gear. From the last gear of the reset GAIN a loss of lock therefore takes six one-sided windows (192 cycles): four raise Ki to 2^-4 and two more find it still one-sided. STATUS[15:12] shows the gear in use.
 
@@ -75,7 +75,7 @@ The search is a successive approximation on the five band bits, made with the DC
 
 At lock fb runs at the reference frequency for every ratio, so the target count is the window length itself (32, 64 or 256), and div_sel enters through the divider. Half a band step is taken as 1/64 of the window's count (1.6 %). With a bank that adds the same capacitance for every band, the band step shrinks from about 5.6 % at band 0 to about 2 % at band 31, so this is half a step near the middle of the range. A count is good to one edge, which is 1.6 % of a 64-cycle window, so near band 31 the search can end one band off. FINE_PRESET then makes up the difference with the fine code.
 
-FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by 1/490 to 1/405 of itself over bands and corners (model bench fits of the 20 nm DCO at commit 7b1a674), so the 256-cycle count moves by 0.53 to 0.63 of a count per code and the preset is 16 + 7/4 × (256 − count), rounded to the nearest code. When the search kept bit 0, the last count was taken at the chosen band and the preset is set on the first cycle of FINE_PRESET. When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first (261 cycles in all). The fitted band step cannot replace that count, because at the typed-in model it differs from the local step by 12 to 70 % (1 to 6 codes), against the one count (1.75 codes) of the preset itself. The rules for the preset are given below, in the order they are applied.
+FINE_PRESET sets the fine integer from the last 256-cycle count. Each fine code moves the period by 1/490 to 1/405 of itself over bands and corners (model bench fits of the 20 nm DCO at commit 7b1a674), so the 256-cycle count moves by 0.53 to 0.63 of a count per code and the preset is 16 + 7/4 × (256 − count), rounded to the nearest code. When the search kept bit 0, the last count was taken at the chosen band and the preset is set on the first cycle of FINE_PRESET. When the search cleared bit 0, the last count was taken at the band above, so FINE_PRESET counts 256 cycles again at the chosen band first (261 cycles in all). The fitted band step cannot replace that count. It is one straight line over the whole range, while the band step shrinks from band 0 to band 31, and a Python estimate of the search and fit on the typed-in period maps put it 4 to 71 % (0.6 to 5.8 codes) from the local step at the nine lock targets, against the one count (1.75 codes) of the preset itself. The rules for the preset are given below, in the order they are applied.
 
 | Preset | Band | Action |
 |---|---|---|
