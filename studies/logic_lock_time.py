@@ -21,6 +21,18 @@ LIMIT_CYCLES  = 1200
 RUN_CYCLES    = logic_loop.LOCK_LIMIT_CYCLES
 
 
+def lock_order(row):
+    """Sort key of a row by its lock cycle, a run that never held being the latest."""
+    return float("inf") if row["lock_cycle"] is None else row["lock_cycle"]
+
+
+def worst_row(rows):
+    """Row of the latest lock, the first such row on a tie."""
+    if not rows:
+        raise ValueError("no runs to take the worst of")
+    return max(rows, key=lock_order)
+
+
 def cases(noises_s, seeds=SEEDS, run_out=False):
     made = []
     hold = 0 if run_out else logic_loop.HOLD_CYCLES
@@ -59,20 +71,20 @@ def main():
     names = [name for name, _ in bench.PHASES]
     print(f"{'noise':>5} {'corner':<15} {'ratio':>5} {'seed':>4} {'lock':>5} "
           + " ".join(f"{name:>11}" for name in names) + "  over  lol")
-    for noise in arguments.noise_ps:
-        worst_all = None
+    for noise in sorted({row["noise_ps"] for row in rows}):
+        worsts = []
         for corner in bench.CORNERS:
             for ratio in bench.RATIOS:
                 group = [row for row in rows if row["corner"] == corner and row["ratio"] == ratio
-                         and abs(row["noise_ps"] - noise) < 1e-6]
-                over = sum(row["lock_cycle"] is None or row["lock_cycle"] > LIMIT_CYCLES for row in group)
-                worst = max(group, key=lambda row: float("inf") if row["lock_cycle"] is None else row["lock_cycle"])
-                if worst_all is None or (worst["lock_cycle"] or 10 ** 9) > (worst_all["lock_cycle"] or 10 ** 9):
-                    worst_all = worst
+                         and row["noise_ps"] == noise]
+                over = sum(lock_order(row) > LIMIT_CYCLES for row in group)
+                worst = worst_row(group)
+                worsts.append(worst)
                 phases = worst["phases"] or {}
                 lol = sum(row["lol"] for row in group)
                 print(f"{noise:5.2f} {corner:<15} {ratio:5d} {worst['seed']:4d} {str(worst['lock_cycle']):>5} "
                       + " ".join(f"{phases.get(name, '-'):>11}" for name in names) + f"  {over:4d} {lol:4d}")
+        worst_all = worst_row(worsts)
         cycle = worst_all["lock_cycle"]
         shown = "never" if cycle is None else f"{cycle} cycles ({cycle * 2.5e-3:.3f} us)"
         print(f"worst at {noise:.2f} ps a cycle: {shown}, {worst_all['corner']}, divide by {worst_all['ratio']}, "

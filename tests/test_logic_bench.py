@@ -228,3 +228,27 @@ def test_step_needs_lock_before_it():
     trace["lock"][:bench.STEP_AT] = [0] * bench.STEP_AT
     trace["state"][:bench.STEP_AT] = [ACQUIRE] * bench.STEP_AT
     assert not bench.follows_step(0.0015, LIMIT_PS)(trace)[0]
+
+
+# ---------------------------------------------------------------- lock time study
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies"))
+
+import logic_lock_time as study  # noqa: E402
+
+
+def test_worst_row_in_either_order():
+    early = {"lock_cycle": 900, "seed": 1}
+    late = {"lock_cycle": 1100, "seed": 2}
+    assert study.worst_row([early, late]) is late
+    assert study.worst_row([late, early]) is late
+
+
+def test_worst_row_never_held_is_worst():
+    never = {"lock_cycle": None, "seed": 3}
+    assert study.worst_row([{"lock_cycle": 1100, "seed": 2}, never]) is never
+    assert study.worst_row([never, {"lock_cycle": 0, "seed": 4}]) is never
+
+
+def test_worst_row_needs_runs():
+    with pytest.raises(ValueError):
+        study.worst_row([])
