@@ -12,8 +12,15 @@ FRACTION_BITS   = 14
 FRACTION_ONE    = 1 << FRACTION_BITS
 INTEGER_LOW     = 0
 INTEGER_HIGH    = 30
-GEAR_SHIFTS     = (4, 6, 8, 10, 12)         # Ki = 2^-shift code per cycle
+GEAR_SHIFTS     = (4, 6, 8, 10, 12)         # Ki = 2^-shift code per cycle, reset GAIN
+FIRST_SHIFT     = GEAR_SHIFTS[0]
 TRACK_SHIFT     = GEAR_SHIFTS[-1]
+GEAR_STEP       = 2                         # shift change of one gear step
+SHIFT_LIMIT     = FRACTION_BITS             # the accumulator clips larger shifts
+WINDOW_CYCLES   = 32
+BALANCED_LIMIT  = 8                         # largest imbalance of a balanced window
+ONE_SIDED_COUNT = 28                        # decisions of one sign in a one-sided window
+LOL_WINDOWS     = 2                         # one-sided windows at the first gear before lol
 BANDS           = 32
 FINE_CODES      = 32
 RATIOS          = (6, 7, 8)
@@ -369,9 +376,7 @@ class Accumulator:
     """Fine-code accumulator of 5 integer and 14 fraction bits, stepped by the flop."""
 
     def __init__(self, integer, fraction=0, shift=TRACK_SHIFT):
-        if shift not in GEAR_SHIFTS:
-            raise ModelError(f"gear shift {shift!r} is not one of {GEAR_SHIFTS}")
-        self.shift = shift
+        self.shift = _checked_shift(shift, "gear shift")
         self.counts = int(integer) * FRACTION_ONE + int(fraction)
         self._clamp()
 
@@ -406,27 +411,144 @@ class Modulator:
         return integer + carry
 
 
-def closed_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_sign=1, seed=1, jitter_s=0.0):
-    """Run the plant with the accumulator, modulator and latency in Python; return the errors.
+def _checked_shift(shift, name):
+    if isinstance(shift, bool) or not isinstance(shift, (int, np.integer)) or not 0 <= shift <= SHIFT_LIMIT:
+        raise ModelError(f"{name} {shift!r} is not a whole shift from 0 to {SHIFT_LIMIT}")
+    return int(shift)
 
-    The loop starts running at edge 0 with the code given. flop_sign of -1
-    swaps the flop's decision.
+
+# ---------------------------------------------------------------- gear rule
+ACQUIRE = "ACQUIRE"
+TRACK   = "TRACK"
+
+
+class GearRule:
+    """Lock detector windows and the gear of ACQUIRE and TRACK.
+
+    Every 32 decisions make a window. In ACQUIRE a balanced window takes Ki
+    one step down, and reaching the last gear enters TRACK. In TRACK a
+    one-sided window takes Ki one step up, never past the first gear, and a
+    balanced window one step down, never past the last. Two one-sided
+    windows in a row, both decided at the first gear, set lol and return to
+    ACQUIRE at the first gear.
     """
-    plant = Plant(parameters, ratio=ratio, seed=seed, jitter_s=jitter_s)
+
+    def __init__(self, first_shift=FIRST_SHIFT, last_shift=TRACK_SHIFT, track=True):
+        self.first_shift = _checked_shift(first_shift, "first gear")
+        self.last_shift = _checked_shift(last_shift, "last gear")
+        if self.first_shift > self.last_shift:
+            raise ModelError(f"first gear 2^-{first_shift} is slower than last gear 2^-{last_shift}")
+        self.state = TRACK if track else ACQUIRE
+        self.shift = self.last_shift if track else self.first_shift
+        self.lol = False
+        self.lol_events = 0
+        self._position = 0
+        self._early = 0
+        self._one_sided_run = 0
+
+    def decide(self, early):
+        """Count one decision; returns True when it closed a window."""
+        self._position += 1
+        self._early += bool(early)
+        if self._position < WINDOW_CYCLES:
+            return False
+        early_total, late_total = self._early, WINDOW_CYCLES - self._early
+        self._position, self._early = 0, 0
+        balanced = abs(early_total - late_total) <= BALANCED_LIMIT
+        one_sided = max(early_total, late_total) >= ONE_SIDED_COUNT
+        down = min(self.shift + GEAR_STEP, self.last_shift)
+
+        if self.state == ACQUIRE:
+            if balanced:
+                self.shift = down
+                if self.shift == self.last_shift:
+                    self.state = TRACK
+            return True
+
+        if not one_sided:
+            self._one_sided_run = 0
+            if balanced:
+                self.lol = False
+                self.shift = down
+        elif self.shift != self.first_shift:
+            self._one_sided_run = 0
+            self.shift = max(self.shift - GEAR_STEP, self.first_shift)
+        else:
+            self._one_sided_run += 1
+            if self._one_sided_run >= LOL_WINDOWS:
+                self._one_sided_run = 0
+                self.lol = True
+                self.lol_events += 1
+                self.state = ACQUIRE
+        return True
+
+
+# ---------------------------------------------------------------- closed loop
+@dataclass
+class LoopRun:
+    """One closed-loop run, one entry a reference cycle.
+
+    shifts holds the gear in use at each decision, and lol_cycles the cycles
+    whose window set lol.
+    """
+    errors: np.ndarray
+    codes: np.ndarray
+    shifts: np.ndarray
+    states: list
+    lol_cycles: list
+
+
+def run_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_sign=1, seed=1, jitter_s=0.0,
+             first_shift=FIRST_SHIFT, period_jitter_s=0.0, period_steps=None):
+    """Run the plant with the accumulator, modulator, gear rule and latency in Python.
+
+    The loop starts running in TRACK at edge 0 with the code given and Ki at
+    the last gear, shift. first_shift is GAIN's first gear. period_steps maps
+    a cycle to the scale of the DCO period from that cycle on. flop_sign of
+    -1 swaps the flop's decision. The band is held, so the band step of a
+    clamped integer is not modelled.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ModelError(f"cycles {cycles!r} is not a positive whole number")
+    steps = dict(period_steps or {})
+    for cycle, scale in steps.items():
+        if not (math.isfinite(scale) and 0.5 < scale < 2.0):
+            raise ModelError(f"period scale {scale!r} at cycle {cycle!r} is not near 1")
+
+    plant = Plant(parameters, ratio=ratio, seed=seed, jitter_s=jitter_s, period_jitter_s=period_jitter_s)
+    rule = GearRule(first_shift, shift, track=True)
     integer = int(math.floor(code))
-    accumulator = Accumulator(integer, round((code - integer) * FRACTION_ONE), shift)
+    accumulator = Accumulator(integer, round((code - integer) * FRACTION_ONE), rule.shift)
     modulator = Modulator()
     codes = [modulator.code(accumulator.integer, accumulator.fraction)] * (parameters.latency_cycles + 1)
-    errors = []
-    for _ in range(cycles):
+    errors, used, shifts, states, lol_cycles = [], [], [], [], []
+    for cycle in range(int(cycles)):
+        if cycle in steps:
+            plant.period_scale = steps[cycle]
         result = plant.step(band, codes[0], True, True, True)
         errors.append(result.error_s if result.error_s is not None else math.nan)
+        used.append(codes[0])
+        shifts.append(rule.shift)
+        states.append(rule.state)
 
         # Decision reaches the code after the latency
         if result.early is not None:
-            accumulator.update(result.early if flop_sign > 0 else not result.early)
+            early = result.early if flop_sign > 0 else not result.early
+            accumulator.shift = rule.shift
+            accumulator.update(early)
+            events = rule.lol_events
+            rule.decide(early)
+            if rule.lol_events > events:
+                lol_cycles.append(cycle)
         codes = codes[1:] + [modulator.code(accumulator.integer, accumulator.fraction)]
-    return np.array(errors)
+    return LoopRun(np.array(errors), np.array(used), np.array(shifts), states, lol_cycles)
+
+
+def closed_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_sign=1, seed=1, jitter_s=0.0,
+                first_shift=FIRST_SHIFT, period_jitter_s=0.0, period_steps=None):
+    """Phase errors of run_loop, one a reference cycle."""
+    return run_loop(parameters, cycles, band, code, ratio, shift, flop_sign, seed, jitter_s,
+                    first_shift, period_jitter_s, period_steps).errors
 
 
 # ---------------------------------------------------------------- proportional path

@@ -207,6 +207,131 @@ def test_loop_settles_and_a_swapped_flop_diverges():
     assert abs(np.mean(swapped[-64:])) > 100e-12
 
 
+# ---------------------------------------------------------------- gear rule
+def window(rule, early_count):
+    """Feed one window with early_count early decisions; returns the gear after it."""
+    decisions = [True] * early_count + [False] * (model.WINDOW_CYCLES - early_count)
+    closed = [rule.decide(early) for early in decisions]
+    assert closed == [False] * (model.WINDOW_CYCLES - 1) + [True]
+    return rule.shift
+
+
+def test_balanced_windows_keep_the_last_gear():
+    rule = model.GearRule(4, 12)
+    assert [window(rule, count) for count in (16, 20, 12, 16)] == [12, 12, 12, 12]
+    assert rule.state == model.TRACK and not rule.lol
+
+
+@pytest.mark.parametrize("early_count", [28, 32, 4, 0])
+def test_one_sided_window_of_either_sign_raises_one_step(early_count):
+    rule = model.GearRule(4, 12)
+    assert window(rule, early_count) == 10
+    assert window(rule, 16) == 12
+
+
+@pytest.mark.parametrize("early_count", [27, 21, 11, 5])
+def test_window_neither_balanced_nor_one_sided_holds_the_gear(early_count):
+    rule = model.GearRule(4, 12)
+    window(rule, 28)
+    assert window(rule, early_count) == 10
+
+
+def test_balanced_limit_is_an_imbalance_of_8():
+    rule = model.GearRule(4, 12)
+    window(rule, 0)
+    window(rule, 0)
+    assert window(rule, 21) == 8
+    assert window(rule, 20) == 10
+    assert window(rule, 11) == 10
+    assert window(rule, 12) == 12
+
+
+def test_gears_clip_at_the_first_and_last():
+    rule = model.GearRule(4, 5)
+    assert window(rule, 30) == 4
+    assert window(rule, 16) == 5
+    assert window(rule, 16) == 5
+    rule = model.GearRule(4, 12)
+    assert [window(rule, 30) for _ in range(4)] == [10, 8, 6, 4]
+
+
+def test_lol_takes_two_one_sided_windows_at_the_first_gear():
+    rule = model.GearRule(4, 5)
+    window(rule, 32)
+    assert rule.shift == 4 and not rule.lol
+    window(rule, 32)
+    assert not rule.lol
+    window(rule, 0)
+    assert rule.lol and rule.lol_events == 1
+    assert (rule.state, rule.shift) == (model.ACQUIRE, 4)
+
+
+def test_a_window_between_restarts_the_lol_count():
+    rule = model.GearRule(4, 5)
+    for count in (32, 32, 24, 32, 24, 0):
+        window(rule, count)
+    assert not rule.lol and rule.state == model.TRACK
+
+
+def test_acquire_steps_down_to_track_after_lol():
+    rule = model.GearRule(4, 12)
+    for _ in range(6):
+        window(rule, 32)
+    assert rule.lol_events == 1 and rule.state == model.ACQUIRE
+    assert window(rule, 32) == 4
+    assert [window(rule, 16) for _ in range(4)] == [6, 8, 10, 12]
+    assert rule.state == model.TRACK and rule.lol
+    window(rule, 16)
+    assert not rule.lol
+
+
+@pytest.mark.parametrize("first, last", [(6, 4), (4, 15), (-1, 12), (4.5, 12), (None, 12), (True, 12)])
+def test_garbled_gears_fail(first, last):
+    with pytest.raises(model.ModelError):
+        model.GearRule(first, last)
+
+
+# ---------------------------------------------------------------- gears in the closed loop
+def test_quiet_loop_rests_at_the_last_gear():
+    parameters = model.parameters_for("tt_0p70v_25c")
+    band, code = model.lock_point(parameters, 8)
+    runs = [model.run_loop(parameters, 1024, band, code)]
+    runs += [model.run_loop(parameters, 1024, band, code, seed=seed, jitter_s=1e-12) for seed in range(1, 17)]
+    for run in runs:
+        assert np.all(run.shifts[128:] == 12)
+        assert run.lol_cycles == []
+
+
+def test_frequency_step_raises_the_gear_and_it_returns():
+    parameters = model.parameters_for("tt_0p70v_25c")
+    band, code = model.lock_point(parameters, 8)
+    run = model.run_loop(parameters, 1500, band, code, period_steps={256: 1.0015})
+    assert np.all(run.shifts[128:256] == 12)
+    assert run.shifts[256:].min() == 4
+    assert np.all(run.shifts[-256:] == 12)
+    assert run.lol_cycles == []
+    assert np.max(np.abs(run.errors[256:])) > 5 * np.max(np.abs(run.errors[128:256]))
+    assert abs(np.mean(run.errors[-256:])) < 3e-12
+
+
+@pytest.mark.parametrize("first, last, lol_at", [(4, 12, 6 * 32 - 1), (4, 5, 3 * 32 - 1), (6, 6, 2 * 32 - 1)])
+def test_swapped_flop_sets_lol_after_two_windows_at_the_first_gear(first, last, lol_at):
+    parameters = model.parameters_for("tt_0p70v_25c")
+    band, code = model.lock_point(parameters, 8)
+    run = model.run_loop(parameters, lol_at + 2, band, code, shift=last, first_shift=first, flop_sign=-1)
+    assert run.lol_cycles == [lol_at]
+    assert run.shifts[lol_at] == first and run.states[lol_at] == model.TRACK
+
+
+@pytest.mark.parametrize("changes", [dict(cycles=0), dict(cycles=12.5), dict(period_steps={10: math.nan}),
+                                     dict(period_steps={10: 0.0}), dict(shift=16), dict(first_shift=8, shift=6)])
+def test_garbled_loop_inputs_fail(changes):
+    parameters = model.parameters_for("tt_0p70v_25c")
+    arguments = dict(cycles=100, band=10, code=10.7) | changes
+    with pytest.raises(model.ModelError):
+        model.run_loop(parameters, **arguments)
+
+
 def test_accumulator_holds_the_integer_between_0_and_30():
     accumulator = model.Accumulator(30, model.FRACTION_ONE - 1, shift=4)
     accumulator.update(False)
