@@ -31,7 +31,8 @@ SETTLING_STEP   = 2e-12             # maximum step of the fits and the settling 
 TRANSISTOR_STEP = 2e-12             # maximum step of the transistor run
 OPTIONS         = f".options method={METHOD} {SOLVER}"
 JUDGED_CYCLES   = 64
-TRACK_SHIFT     = 5                 # Ki = 2^-5 in TRACK
+FIRST_SHIFT     = 4                 # GAIN's first gear, Ki = 2^-4
+TRACK_SHIFT     = 5                 # GAIN's last gear, Ki = 2^-5
 PRESET_OFFSET   = -0.5              # codes
 FRACTION_BITS   = 14
 COARSE_BANDS    = (0, 16, 31)
@@ -267,8 +268,8 @@ def period_fit(where, folder):
 # ---------------------------------------------------------------- logic
 def gain_register(last_shift):
     """GAIN with the default first gear and thresholds, and the given last gear."""
-    first_shift, balanced, one_sided = 4, 8, 28
-    return first_shift | last_shift << 4 | (balanced & 0xF) << 8 | ((one_sided - 16) & 0xF) << 12
+    balanced, one_sided = 8, 28
+    return FIRST_SHIFT | last_shift << 4 | (balanced & 0xF) << 8 | ((one_sided - 16) & 0xF) << 12
 
 
 def compile_logic(folder, band, code):
@@ -368,6 +369,7 @@ def settling_judge(folder, vdd, fit, preset_code, flop_offset):
     pins = lock.pin_figures(time, signal["v(fb)"], signal["v(xtop.fbb)"], vdd, started[-JUDGED_CYCLES])
     figures = {
         "lock_error_ps": lock.lock_error(errors) * 1e12 if held else math.nan,
+        "limit_cycle_ps": limit_cycle(errors) * 1e12 if held and np.all(np.isfinite(errors)) else math.nan,
         "static_error_ps": (lock.static_error(errors, flop_offset) * 1e12
                             if held and math.isfinite(flop_offset) else math.nan),
         "mean_error_ps": float(np.mean(errors)) * 1e12,
@@ -508,6 +510,37 @@ def comparison(parameters, steps, before):
     return worst, fitted, modelled
 
 
+# ---------------------------------------------------------------- limit cycle
+def limit_cycle(errors):
+    """rms of the phase errors about their own mean, over the last JUDGED_CYCLES."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < JUDGED_CYCLES:
+        raise waves.WaveError(f"the limit cycle needs {JUDGED_CYCLES} phase errors, not {errors.size}")
+    errors = errors[-JUDGED_CYCLES:]
+    if not np.all(np.isfinite(errors)):
+        raise waves.WaveError("a judged phase error is missing")
+    return float(np.std(errors))
+
+
+def limit_cycle_error_pct(model_s, transistor_s):
+    """Difference of the model's limit cycle from the settling run's, as a share of the latter."""
+    for name, value in (("model", model_s), ("settling run", transistor_s)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value >= 0):
+            raise waves.WaveError(f"the {name} limit cycle {value!r} is not a magnitude")
+    if transistor_s <= 0:
+        raise waves.WaveError("the settling run shows no limit cycle to compare with")
+    return 100.0 * abs(model_s - transistor_s) / transistor_s
+
+
+def model_limit_cycle(parameters, band, preset_code, cycles):
+    """Limit cycle of the loop model started as the settling run starts, noiseless."""
+    if int(cycles) != cycles or cycles < JUDGED_CYCLES:
+        raise model.ModelError(f"{cycles!r} cycles are too few to judge {JUDGED_CYCLES}")
+    errors = model.closed_loop(parameters, int(cycles), band, preset_code, ratio=RATIO,
+                               shift=TRACK_SHIFT, first_shift=FIRST_SHIFT)
+    return limit_cycle(errors)
+
+
 # ---------------------------------------------------------------- main
 def report(figures):
     for name, value in figures.items():
@@ -571,13 +604,31 @@ def main():
     else:
         figures |= {"model_error_pct": error_pct, "decay_fitted": max(fitted), "decay_model": max(modelled)}
 
+    # The settling run's flop carries no mismatch, so the model takes that
+    # flop's own offset from one search without mismatch, not the mean of
+    # the samples above.
+    stage("limit cycle")
+    try:
+        if "model_error_pct" not in figures:
+            raise model.ModelError("the comparison gave no model")
+        parameters.flop_offset_s = blocks.flop_offset(where, folder / "limit_cycle")
+        modelled_s = model_limit_cycle(parameters, fit["band"], preset_code, settled["settling_cycles"])
+        transistor_s = settled["limit_cycle_ps"] * 1e-12
+        figures |= {"limit_cycle_model_ps": modelled_s * 1e12, "nominal_flop_offset_ps": parameters.flop_offset_s * 1e12,
+                    "limit_cycle_error_pct": limit_cycle_error_pct(modelled_s, transistor_s)}
+        say(f"limit cycle over the last {JUDGED_CYCLES} cycles: {transistor_s * 1e12:.3f} ps rms in the settling run, "
+            f"{modelled_s * 1e12:.3f} ps in the model, flop offset {parameters.flop_offset_s * 1e12:.2f} ps")
+    except (blocks.FitError, model.ModelError, waves.WaveError) as error:
+        problems.append(f"limit cycle: {error}")
+
     stage("end")
     beat.set()
     for part, seconds in CPU_PARTS.items():
         figures[f"cpu_minutes_{part.replace(' ', '_')}"] = seconds / 60
     figures["cpu_minutes"] = cpu_seconds() / 60
     say("runs: lock_error_ps, static_error_ps, code_residual_pct from the settling run; "
-        "power_mw, pin figures and model_error_pct from the transistor run")
+        "power_mw, pin figures and model_error_pct from the transistor run; "
+        "limit_cycle_model_ps from the model started as the settling run")
     report(figures)
     for problem in problems:
         say(problem)

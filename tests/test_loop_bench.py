@@ -2,6 +2,7 @@
 # test_loop_bench.py  Stimulus and deck pieces of the loop bench
 # ------------------------------------------------------------------------------
 import importlib.util
+import math
 from pathlib import Path
 
 import numpy as np
@@ -92,3 +93,71 @@ def test_comparison_model_takes_the_bench_fit_and_its_run_settings(monkeypatch, 
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
     assert parameters.divider_delay_s == 61e-12
     assert parameters.proportional_s(10e-12) == pytest.approx(0.13 * 10e-12)
+
+
+# ---------------------------------------------------------------- limit cycle
+def sine(amplitude, cycles=64, period=16, mean=0.0):
+    return mean + amplitude * np.sin(2 * np.pi * np.arange(cycles) / period)
+
+
+def test_limit_cycle_of_a_sine_is_its_rms():
+    assert bench.limit_cycle(sine(6e-12)) == pytest.approx(6e-12 / np.sqrt(2))
+    assert bench.limit_cycle(sine(12e-12)) == pytest.approx(2 * bench.limit_cycle(sine(6e-12)))
+
+
+def test_limit_cycle_leaves_out_the_mean_and_the_start():
+    centred = bench.limit_cycle(sine(6e-12))
+    assert bench.limit_cycle(sine(6e-12, mean=-3.4e-12)) == pytest.approx(centred)
+    started = np.concatenate([np.full(64, 80e-12), sine(6e-12)])
+    assert bench.limit_cycle(started) == pytest.approx(centred)
+
+
+@pytest.mark.parametrize("errors", [sine(6e-12, cycles=63), np.array([]), np.append(sine(6e-12)[:-1], np.nan),
+                                    np.ones((2, 64)) * 1e-12])
+def test_limit_cycle_of_missing_errors_fails(errors):
+    with pytest.raises(bench.waves.WaveError):
+        bench.limit_cycle(errors)
+
+
+@pytest.mark.parametrize("modelled, transistor, expected", [(2e-12, 4e-12, 50.0), (4e-12, 2e-12, 100.0),
+                                                            (8e-12, 4e-12, 100.0), (4.4e-12, 4e-12, 10.0)])
+def test_limit_cycle_error_is_a_share_of_the_settling_run(modelled, transistor, expected):
+    assert bench.limit_cycle_error_pct(modelled, transistor) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("modelled, transistor", [(2e-12, 0.0), (math.nan, 2e-12), (2e-12, math.nan),
+                                                  (-2e-12, 2e-12), (2e-12, math.inf), (None, 2e-12)])
+def test_limit_cycle_error_of_a_garbled_figure_fails(modelled, transistor):
+    with pytest.raises(bench.waves.WaveError):
+        bench.limit_cycle_error_pct(modelled, transistor)
+
+
+def test_model_limit_cycle_runs_the_settling_gears_and_cycles(monkeypatch):
+    asked = {}
+
+    def closed_loop(parameters, cycles, band, code, **settings):
+        asked.update(cycles=cycles, band=band, code=code, **settings)
+        return np.concatenate([np.full(cycles - 64, 50e-12), sine(6e-12)])
+
+    monkeypatch.setattr(bench.model, "closed_loop", closed_loop)
+    found = bench.model_limit_cycle(model.parameters_for("tt_0p70v_25c"), 11, 22.208, 128.0)
+    assert found == pytest.approx(6e-12 / np.sqrt(2))
+    assert asked == {"cycles": 128, "band": 11, "code": 22.208, "ratio": 8, "shift": 5, "first_shift": 4}
+
+
+@pytest.mark.parametrize("cycles", [63, 100.5])
+def test_model_limit_cycle_needs_the_judged_cycles(cycles):
+    with pytest.raises(model.ModelError):
+        bench.model_limit_cycle(model.parameters_for("tt_0p70v_25c"), 11, 22.208, cycles)
+
+
+def test_model_limit_cycle_of_the_typed_in_loop():
+    parameters = model.parameters_for("tt_0p70v_25c")
+    band, code = model.lock_point(parameters, 8)
+    found = bench.model_limit_cycle(parameters, band, code - 0.5, 128)
+    assert 0.5e-12 < found < 6e-12
+
+
+def test_gain_register_holds_both_gears_and_the_thresholds():
+    value = bench.gain_register(bench.TRACK_SHIFT)
+    assert (value & 0xF, value >> 4 & 0xF, value >> 8 & 0xF, 16 + (value >> 12 & 0xF)) == (4, 5, 8, 28)
