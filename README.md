@@ -48,6 +48,13 @@ The table below gives every row of the specification with its figure at each cor
 | setup_slack, hold_slack, route_violations, unconstrained | see the limits | not built | | | | flow | pending |
 | reference_spur, supply_jitter (stretch) | −35 dBc, none | not built | | | | model | printed only |
 
+The rows lock_typical, lock_corners and static_phase_error come from the settling run at a last gear of 2^-5, a legal GAIN setting and the worst for the limit cycle (Closed loop, section 3). The product resets GAIN to gears of 2^-4 and 2^-12, and the model bench's model.track_rms_ps gives the error there. Both are listed below.
+
+| Figure | GAIN gears | Bench, source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---:|---:|---:|
+| lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 10.16 | 7.34 | 9.53 |
+| model.track_rms_ps | 2^-4 and 2^-12, the reset value | model | see the model bench | see the model bench | see the model bench |
+
 The bandwidth and peaking rows take the σe of least margin from 0.5 to 3 ps, because the noise estimate that sets σe does not exist yet. The power row counts every analog block and line driver, and the logic's power is not included. model_agreement is the larger of the trajectory difference and the difference of the fitted loop gain 1 − a (Closed loop, section 5). At tt the gain sets it: after the +150 ps step 1 − a is 0.116 on transistors and 0.139 in the model, whose D(e) is that of the steepest of eight arrival phases.
 
 The project's own rows are listed below, from the same run.
