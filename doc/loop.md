@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop bench (benches/loop.py, signoff bench loop) judges the closed loop at 3.2 GHz at every corner with two runs, because a whole transistor loop took 36 to 41 CPU minutes a corner. The settling run closes the loop around the real logic with a behavioural DCO and divider fitted at the corner, and gives the lock and static phase error. The transistor run has every block on transistors, starts in lock, and gives the power and the response to two reference phase steps. The bench then compares that response with the loop model. Every figure names the run that made it, on stderr and in section 6.
+The loop bench (benches/loop.py, signoff bench loop) judges the closed loop at 3.2 GHz at every corner with two runs, because a whole transistor loop took 36 to 41 CPU minutes a corner. The settling run closes the loop around the real logic with a behavioural DCO and divider fitted at the corner, and gives the lock and static phase error. The transistor run has every block on transistors, starts in lock, and gives the power and the response to two reference phase steps. The bench then compares that response with the loop model, and compares the settling run's limit cycle with the model's closed loop started the same way. Every figure names the run that made it, on stderr and in section 6.
 
 The bench runs the parts below in order at each corner. All of them are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is kept between corners or runs.
 
@@ -13,6 +13,7 @@ The bench runs the parts below in order at each corner. All of them are simulate
 | settling run | transistor ref_buffer, PFD, flop and line drivers, logic in d_cosim, phase model | lock_error_ps, static_error_ps, code_residual_pct, settled code |
 | transistor run | circuits/neetick.sp with out_buffer and the PHY load | power_mw, phase trajectory, fb count, pin skew and edge times |
 | comparison | transistor PFD driving the transistor DCO at the fitted band and code, and the loop model | model_error_pct, decay_fitted, decay_model |
+| limit cycle | transistor flop without mismatch, and the loop model's closed loop | nominal_flop_offset_ps, limit_cycle_model_ps, limit_cycle_error_pct |
 
 ## 2. Fits
 
@@ -26,7 +27,7 @@ Every run drives ref_in through 50 Ω from a B source with tanh edges, whose 10 
 
 ## 3. Settling run
 
-The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is the 400 MHz tanh source of section 2, written as one periodic expression. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's last gear at 2^-5 and divide by 8. It writes the registers during RESET as a host would.
+The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is the 400 MHz tanh source of section 2, written as one periodic expression. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's first gear at 2^-4 and last gear at 2^-5, and divide by 8. It writes the registers during RESET as a host would.
 
 The wrapper also drives held, which rises once lock has been high at 64 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). The last 64 reference edges are judged. The figures are listed below.
 
@@ -36,8 +37,16 @@ The wrapper also drives held, which rises once lock has been high at 64 successi
 | static_error_ps | \|mean fb − ref\| over the same cycles plus the flop's \|mean\| + 3σ offset, under the same condition |
 | code_residual_pct | distance of the mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset |
 | settled_code | mean fine code over the judged cycles, which the transistor run starts from |
+| limit_cycle_ps | rms of fb − ref about its mean over the judged cycles, under the same condition as lock_error_ps (section 5.1) |
 
 A reversed flop or accumulator sign drives the code away from the fitted code, so code_residual_pct reads over 100, and the project row loop_code_settles holds it at 50 or less.
+
+The lock rows lock_typical, lock_corners and static_phase_error are therefore taken at a last gear of 2^-5, a legal GAIN setting and the worst for the limit cycle. At that gear the bang-bang integral path drives a limit cycle of about Ki·N·step/Kp², 12.7 ps peak to peak (3.15 ps rms) at typical, which with the mean error of −3.4 ps makes up the lock error of 10.2 ps. The product resets GAIN to gears of 2^-4 and 2^-12, where no transistor run looks. The error at the reset GAIN is given by the model bench as model.track_rms_ps, the rms phase error of the loop model in TRACK. The two settings are listed below.
+
+| GAIN gears | Run | Figures | Values |
+|---|---|---|---|
+| 2^-4 and 2^-5, written by the loop bench | settling run | lock_error_ps, static_error_ps, limit_cycle_ps | section 6 |
+| 2^-4 and 2^-12, the reset value | loop model in the model bench | model.track_rms_ps | see the model bench |
 
 The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and a few skews inside the sample's interval, which shrinks to the two skews around the flip. The first sample searches ±4 ps in three rounds of four skews, and the others search ±1.5 ps about its flip in one round of nine (doc/failures/loop-flop-shared-transient.md). The tries are placed with the first sample's difference between source and pin skew, and every sample's decisions are read against its own measured pin skews (doc/failures/loop-flop-sample-path.md). The search decks drive refs, fbs and fbbs through 100 Ω from tanh sources with the 10 to 90% time of a 15 ps ramp, with 5 fF on each of the three nodes, and run with gear, a 2 ps maximum step and chgtol = 1e-16 C. The default chgtol of 1e-14 C let the step collapse at ff_0p735v_m40c (failure note "Flop search stops on the reference source node at ff").
 
@@ -68,7 +77,41 @@ neetick.model.step_response runs from the error of the cycle before the step wit
 
 model_error_pct is the larger of the two steps' figures. Over twelve cycles at a decay of about 0.88 the trajectory alone cannot show legs at 60% of the model's strength (18.9% of the step), while the loop gain reads them at 40%. tests/test_agreement.py and tests/test_loop_bench.py hold the cases: a matching trajectory with drift passes, and legs at 60% and 150% and a dead proportional path, each started off zero with a drift, fail. decay_fitted and decay_model are the larger of the two steps' fitted a on the transistor and on the model trajectories.
 
+### 5.1 Limit cycle
+
+The integral path is compared with the model through the limit cycle of the settling run. Once the comparison's model is built, the bench searches the offset of the flop with no mismatch drawn (one sample, three rounds of four skews about zero, as in section 3) and gives it to the model. neetick.model.closed_loop then runs with those parameters at the settling run's gears (2^-4 and 2^-5), fitted band and preset code, from TRACK, without noise as the settling run has none, for as many reference cycles as the settling run counted from its first fb edge. The model carries the logic's gear rule in TRACK: windows of 32 decisions, a window of 28 or more of one sign raises Ki one gear step (2 in shift) up to the first gear, a window whose two counts differ by 8 or less lowers it again to the last gear, and two one-sided windows in a row at the first gear set lol. The figures are listed below.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| limit_cycle_ps | settling run | rms of fb − ref about its mean over the last 64 cycles, the ones that lock_error_ps judges |
+| limit_cycle_model_ps | model | the same over the model run's last 64 cycles |
+| limit_cycle_error_pct | both | 100 · \|model − settling run\| / settling run |
+| nominal_flop_offset_ps | flop search without mismatch | offset that the model's flop takes, fb − ref at the pins |
+
+The project row limit_cycle_agreement holds limit_cycle_error_pct at 20 or less.
+
+The rms is taken about each run's own mean, not about zero. The mean is the static error, which static_phase_error judges, and in the model it rests on the flop offset and on the pin paths that the model leaves out (the reference buffer and the fb − fbb skew at the flop). An rms about zero would therefore compare offsets more than the integral path.
+
+The settling run's flop has no mismatch, so the model takes the offset of that flop and not the mean of the 30 samples of section 3, which differs from it by a few tenths of a picosecond. The 64-cycle rms is sensitive to the offset, because the offset sets where the dither sits on D(e) and where the judged cycles fall in a limit cycle of about 32 cycles. With the model built from the run of commit abfdd44 at tt_0p70v_25c, it read 2.21, 2.69, 2.20, 2.29 and 2.64 ps with offsets of 0, −1.00, −1.30, −1.48 and −1.55 ps (−1.48 ps is the search without mismatch, and −1.55 ps the mean of the samples). The search took 0.24 CPU minutes at tt, and the model run takes under 2 ms.
+
+tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads its rms with or without a mean and after a start transient, and twice the amplitude reads twice. The difference is taken as a share of the settling run in both orders. Fewer than 64 errors, a missing error, or a figure that is not a finite magnitude fails. tests/test_model.py holds the gear rule's cases: balanced windows keep the last gear, one-sided windows of either sign raise it, the gear clips at both ends, lol comes exactly after the second one-sided window at the first gear, a quiet loop stays at the last gear, and a frequency step of 0.15% raises the gear to the first and lets it return without lol.
+
 ## 6. Results
+
+The limit-cycle pair was first run at commit f95c258 at tt_0p70v_25c alone, with `signoff sim` while other benches shared the machine, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). The fits, the flop search, the settling run, the transistor run and the comparison repeated the abfdd44 figures below exactly. The logic at that commit still has the earlier TRACK rule, without gear raises and with lol after four one-sided windows. Neither the settling run nor the model left 2^-5 during the run, so the rule did not enter the pair. The figures are listed below.
+
+| Figure | Run | tt_0p70v_25c | Limit |
+|---|---|---:|---|
+| limit_cycle_ps | settling run | 3.147 | |
+| limit_cycle_model_ps | model | 2.295 | |
+| limit_cycle_error_pct | settling run and model | 27.07 | at most 20 (project row), missed |
+| nominal_flop_offset_ps | flop search without mismatch | −1.48 | |
+| mean error over the judged cycles (ps) | settling run, model | −3.43, −1.72 | |
+| decay a near lock, fitted with the code | settling run, model | 0.888, 0.870 | |
+| cpu_minutes_limit_cycle | flop search and model | 0.24 | |
+| cpu_minutes | whole bench | 23.71 | 14 (budget) |
+
+limit_cycle_agreement is missed at typical. A fit of e[n+1] = a·e[n] + b·code[n+1] + c to the last 88 cycles of each run gives a = 0.888 in the settling run and 0.870 in the model, with b = −5.63 and −5.86 ps a code. The model's proportional path near lock is thus about 16% stronger (1 − a of 0.130 against 0.112). The limit cycle goes as Ki·N·step/Kp², so the model's should be about (0.112/0.130)² × 5.86/5.63 = 0.77 of the settling run's, and 0.73 was found. The settling run's decay agrees with the transistor run's after the +150 ps step (0.884), so the difference lies in the model's D(e), which is the transfer of the steepest of eight arrival phases and also sets model_error_pct at typical. The model also starts 68.5 ps late, where the settling run starts at −2.9 ps. In a longer model run the rms over later 64-cycle windows falls to 1.9 to 2.0 ps, so the start adds about 0.3 ps to the model's figure. The model was not changed to meet the row.
 
 The results of the loop bench at commit abfdd44 are listed below, with the run that made each figure. They come from the whole `signoff run` of `.ci/run` on a clean clone under `taskset -c 0,1` (two cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit compares the transistor run with a model built from the bench's own fit and a transfer run on the transistor run's settings, takes the loop-gain difference into model_error_pct, and reads every flop sample at its own pin skews. The fits, the settling run and the transistor run are those of d2632b0, and they repeated its time points and figures exactly.
 
@@ -201,6 +244,8 @@ The CPU minutes of each part, as the bench printed them, are listed below. The b
 | transistor run | 6 | 10.85 | 10.94 | 6.74 | 6.27 | 6.32 | 6.27 | 6.81 | 8.19 | 8.21 | 8.06 |
 | comparison (the model's blocks, then from abfdd44 the transfer run alone) | | 6.89 | 8.17 | 2.88 | 3.78 | 3.09 | 2.88 | 3.64 | 3.51 | 3.04 | 3.58 |
 | whole bench | 14 | 37.49 | 38.44 | 20.97 | 21.75 | 19.58 | 19.47 | 20.72 | 24.83 | 24.79 | 25.19 |
+
+The limit-cycle part, the flop search without mismatch and the model run, adds 0.24 CPU minutes a corner, measured at tt_0p70v_25c at commit f95c258, where the whole bench took 23.71.
 
 The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The ce00efe figures come from `signoff sim` with two benches running at once. The d2632b0 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone, which took 75 minutes of wall time (4511 s, from the package install to the pending list) and ended with SIGNOFF OPEN. Its command benches took 131.8 CPU minutes with both planted faults, within the budget of 160 core-minutes: loop 59.8, dco 41.4 (six runs), model 20.4 (three corners and three under fault-up-leg-fins), dco_mismatch 10.0 and logic 0.3. A second run of the same kind at commit 121fa26, after the flop search and the stepped reference came to share one pulse source, took 73 minutes of wall time (4382 s) and 128.9 CPU minutes (loop 65.6), with the same verdict and 22 of 29 items met.
 
