@@ -475,15 +475,30 @@ def transistor_judge(folder, vdd, probes):
 
 
 # ---------------------------------------------------------------- comparison
+def centre_slope(skews, shifts):
+    """Slope of the shift between the two skews either side of zero."""
+    below = int(np.nonzero(np.asarray(skews) < 0)[0][-1])
+    return (shifts[below + 1] - shifts[below]) / (skews[below + 1] - skews[below])
+
+
 def comparison_parameters(where, folder, fit):
     """Loop model of the transistor run: the bench's own DCO fit and a transfer run at its band and code.
 
     The transfer run takes the transistor run's method, options and step,
     and a collapse of its time step fails the bench rather than falling back.
+    In the running loop every PFD pulse starts one divider delay after the
+    ph0 edge that made fb, so the model takes the transfer at that arrival
+    phase. The model bench's rows keep the steepest phase, a bound over
+    every divider delay.
     """
-    skews, curve, kp_up, kp_down, _ = blocks.transfer_fit(where, folder, fit["band"], int(round(fit["code"])),
-                                                          methods=(METHOD,), max_step=TRANSISTOR_STEP,
-                                                          options=SOLVER)
+    skews, worst, _, _, measured = blocks.transfer_fit(where, folder, fit["band"], int(round(fit["code"])),
+                                                       methods=(METHOD,), max_step=TRANSISTOR_STEP,
+                                                       options=SOLVER)
+    arrival = blocks.arrival_phase(fit["pins"]["fb_delay"], measured.period_s)
+    skews, curve = blocks.phase_curve(measured, arrival)
+    kp_up, kp_down = -curve[-1] / skews[-1], -curve[0] / skews[0]
+    say(f"comparison: arrival phase {arrival:.3f} of a period, slope about zero {-centre_slope(skews, curve):.4f} "
+        f"against {-centre_slope(skews, worst):.4f} at the steepest phase")
     periods = tuple((fit["band"], code, fit["tzero"] + code * fit["tstep"]) for code in FIT_CODES)
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=periods,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),

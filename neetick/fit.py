@@ -227,6 +227,37 @@ def worst_phase_curve(transfer):
     return skews, shifts[worst]
 
 
+def arrival_phase(delay_s, period_s):
+    """Phase of the DCO, in periods from 0 to 1, at which an input edge delay_s after a ph0 rise arrives."""
+    for name, value in (("delay", delay_s), ("period", period_s)):
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise FitError(f"the {name} {value!r} is not a number")
+    if period_s <= 0 or delay_s < 0:
+        raise FitError(f"a delay of {delay_s!r} s on a period of {period_s!r} s gives no arrival phase")
+    return float((delay_s / period_s) % 1.0)
+
+
+def phase_curve(transfer, arrival):
+    """Skews and the shift curve at one arrival phase, straight-line between the measured phases.
+
+    Row p of the transfer holds arrivals p/phases of a period, and the phase
+    wraps from the last row back to the first.
+    """
+    shifts = np.asarray(transfer.shift_s, dtype=float)
+    skews = np.asarray(transfer.skews_s, dtype=float)
+    if shifts.ndim != 2 or skews.ndim != 1 or shifts.shape[1] != skews.size or shifts.shape[0] < 1:
+        raise FitError(f"transfer shifts of shape {shifts.shape} for {skews.size} skews")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(skews))):
+        raise FitError("a transfer value is not finite")
+    if not (isinstance(arrival, (int, float, np.floating)) and 0.0 <= arrival < 1.0):
+        raise FitError(f"arrival phase {arrival!r} is not within one period")
+    position = arrival * shifts.shape[0]
+    below = int(math.floor(position)) % shifts.shape[0]
+    above = (below + 1) % shifts.shape[0]
+    weight = position - math.floor(position)
+    return skews, (1.0 - weight) * shifts[below] + weight * shifts[above]
+
+
 def transfer_fit(where, folder, band, code, **settings):
     """Worst-phase transfer curve and both leg gains; settings go to neetick.transfer.measure."""
     try:

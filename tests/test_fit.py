@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_fit.py  Block fits on synthetic runs
 # ------------------------------------------------------------------------------
+import math
 import sys
 import types
 from dataclasses import dataclass
@@ -266,3 +267,44 @@ def test_flop_offset_fails_when_the_search_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(fit.bbpd, "bisect_offsets", bisect_offsets)
     with pytest.raises(fit.FitError):
         fit.flop_offset({}, tmp_path)
+
+
+# ---------------------------------------------------------------- arrival phase
+def test_arrival_phase_of_a_delay():
+    assert fit.arrival_phase(64e-12, 320e-12) == pytest.approx(0.2)
+    assert fit.arrival_phase(384e-12, 320e-12) == pytest.approx(0.2)
+    assert fit.arrival_phase(0.0, 320e-12) == 0.0
+
+
+@pytest.mark.parametrize("delay, period", [(-1e-12, 320e-12), (64e-12, 0.0), (math.nan, 320e-12), (64e-12, "320p")])
+def test_garbled_arrival_phase_fails(delay, period):
+    with pytest.raises(fit.FitError):
+        fit.arrival_phase(delay, period)
+
+
+def test_phase_curve_takes_a_measured_phase_and_interpolates_between():
+    measured = stand_in((1.0, 2.0, 3.0, 4.0))
+    skews = np.array(fit.SKEWS_S)
+    _, curve = fit.phase_curve(measured, 0.25)
+    assert curve == pytest.approx(-2.0 * 0.13 * skews)
+    _, curve = fit.phase_curve(measured, 0.375)
+    assert curve == pytest.approx(-2.5 * 0.13 * skews)
+
+
+def test_phase_curve_wraps_from_the_last_phase_to_the_first():
+    measured = stand_in((1.0, 2.0, 3.0, 4.0))
+    _, curve = fit.phase_curve(measured, 0.875)
+    assert curve == pytest.approx(-2.5 * 0.13 * np.array(fit.SKEWS_S))
+
+
+@pytest.mark.parametrize("arrival", [1.0, -0.1, math.nan, None])
+def test_phase_curve_fails_outside_one_period(arrival):
+    with pytest.raises(fit.FitError):
+        fit.phase_curve(stand_in((1.0, 2.0)), arrival)
+
+
+def test_phase_curve_fails_on_a_garbled_transfer():
+    measured = stand_in((1.0, 2.0))
+    measured.shift_s[1, 2] = math.nan
+    with pytest.raises(fit.FitError):
+        fit.phase_curve(measured, 0.5)

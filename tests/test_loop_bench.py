@@ -77,22 +77,39 @@ def test_comparison_judges_the_leg_strength(leg_scale, within):
     assert len(fitted) == len(modelled) == 2
 
 
-def test_comparison_model_takes_the_bench_fit_and_its_run_settings(monkeypatch, tmp_path):
+PHASED_SKEWS = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
+
+
+class PhasedTransfer:
+    """Eight arrival phases whose slopes rise from 0.10 to 0.17, on a 305 ps ring."""
+
+    skews_s = PHASED_SKEWS
+    phases = 8
+    period_s = 305e-12
+    shift_s = np.array([-(0.10 + 0.01 * phase) * PHASED_SKEWS for phase in range(8)])
+
+
+@pytest.mark.parametrize("delay", [61e-12, 366e-12])
+def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_phase(monkeypatch, tmp_path, delay):
     asked = {}
 
     def transfer_fit(where, folder, band, code, **settings):
         asked.update(band=band, code=code, **settings)
-        skews = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
-        return skews, -0.13 * skews, 0.14, 0.12, None
+        measured = PhasedTransfer()
+        return measured.skews_s, measured.shift_s[7], 0.17, 0.17, measured
 
     monkeypatch.setattr(bench.blocks, "transfer_fit", transfer_fit)
-    fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": 61e-12}}
+    fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": delay}}
     parameters = bench.comparison_parameters({"name": "tt_0p70v_25c"}, tmp_path, fit)
     assert asked == {"band": 11, "code": 23, "methods": (bench.METHOD,), "max_step": bench.TRANSISTOR_STEP,
                      "options": bench.SOLVER}
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
-    assert parameters.divider_delay_s == 61e-12
-    assert parameters.proportional_s(10e-12) == pytest.approx(0.13 * 10e-12)
+    assert parameters.divider_delay_s == delay
+
+    # A delay of 61 ps is 0.2 of the period, between phases 1 and 2
+    assert parameters.proportional_s(10e-12) == pytest.approx(0.116 * 10e-12)
+    assert parameters.kp_up == pytest.approx(0.116)
+    assert parameters.kp_down == pytest.approx(0.116)
 
 
 # ---------------------------------------------------------------- limit cycle
