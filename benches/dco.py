@@ -64,6 +64,17 @@ def corner_run(where):
         print(f"band {band}: step deviation {dco.step_deviation(staircase):.2f} %", file=sys.stderr)
     print(f"band 16, code 16: {found[(16, 16)] / 1e9:.4f} GHz", file=sys.stderr)
 
+    # Supply sensitivity at the lock point
+    band, code = dco.lock_code(ends)
+    before = cpu_minutes()
+    nearest = min(max(round(code), 0), dco.FINE_CODES - 1)
+    (low_vdd, low_hz), (high_vdd, high_hz) = dco.supply_runs(where, band, nearest, folder)
+    print(f"supply_pct_per_mv = {dco.supply_sensitivity(low_hz, high_hz, low_vdd, high_vdd):.4f}")
+    print(f"lock at band {band}, code {code:.2f}: supply runs at code {nearest}", file=sys.stderr)
+    for vdd, frequency in ((low_vdd, low_hz), (high_vdd, high_hz)):
+        print(f"band {band}, code {nearest}, {vdd:.3f} V: {frequency / 1e9:.4f} GHz", file=sys.stderr)
+    print(f"supply runs: {cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
+
 
 def mismatch_run(where):
     folder = where["folder"]

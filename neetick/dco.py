@@ -282,6 +282,97 @@ def measure(where, points, folder, load=None):
     return found
 
 
+# ---------------------------------------------------------------- supply sensitivity
+LOCK_HZ = 3.2e9
+SUPPLY_STEP_V = 0.010
+# Short holds do, because the ring is settled a cycle after run rises and the
+# runs are noiseless. At tt, holds of 12 and 24 cycles read the same to 5e-5 %/mV.
+SUPPLY_SETTLE_CYCLES = 3
+SUPPLY_MEASURE_CYCLES = 6
+SUPPLY_PARAMETER = re.compile(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
+
+
+def lock_code(ends, target_hz=LOCK_HZ):
+    """(band, real code) that gives target_hz, in the band whose code lies nearest 16.
+
+    ends maps bands to their (code-0, code-31) frequencies. The period is
+    taken as linear in code between the two ends, as the ladders are sized.
+    """
+    if not ends:
+        raise DcoError("no band ends given")
+    if not (isinstance(target_hz, (int, float)) and math.isfinite(target_hz) and target_hz > 0):
+        raise DcoError(f"target frequency {target_hz!r} is not a positive number")
+    target = 1.0 / target_hz
+    best = None
+    for band in sorted(ends):
+        low, high = _frequencies(ends[band], f"band {band}", 2)
+        if high <= low:
+            raise DcoError(f"band {band}: the code-31 frequency is not above the code-0 frequency")
+        slow, fast = 1.0 / low, 1.0 / high
+        if not fast <= target <= slow:
+            continue
+        code = (slow - target) / (slow - fast) * (FINE_CODES - 1)
+        if best is None or abs(code - 16) < abs(best[1] - 16):
+            best = (band, float(code))
+    if best is None:
+        raise DcoError(f"no band holds {target_hz / 1e9:.3f} GHz")
+    return best
+
+
+def supply_sensitivity(low_hz, high_hz, low_vdd, high_vdd):
+    """Frequency change in percent a millivolt, from runs at two supplies.
+
+    The change is taken against the mean of the two frequencies, so it is
+    the centred estimate at the supply halfway between. It is positive when
+    the frequency rises with the supply.
+    """
+    low, high, low_vdd, high_vdd = (_positive(value, what) for value, what in
+                                    ((low_hz, "low-supply frequency"), (high_hz, "high-supply frequency"),
+                                     (low_vdd, "low supply"), (high_vdd, "high supply")))
+    step_mv = (high_vdd - low_vdd) * 1e3
+    if abs(step_mv) < 1e-3:
+        raise DcoError(f"supplies {low_vdd} V and {high_vdd} V are not apart")
+    return float((high - low) / (0.5 * (high + low)) / step_mv * 100)
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise DcoError(f"{what}: {value!r} is not a number")
+    if not (math.isfinite(value) and value > 0):
+        raise DcoError(f"{what}: {value!r} is not positive and finite")
+    return float(value)
+
+
+def with_supply(header_text, vdd):
+    """Corner header text with its vdd parameter set to vdd volts."""
+    if len(SUPPLY_PARAMETER.findall(header_text)) != 1:
+        raise DcoError("the corner header does not set vdd exactly once")
+    return SUPPLY_PARAMETER.sub(f".param vdd={vdd:.6g}", header_text)
+
+
+def supply_runs(where, band, code, folder):
+    """Frequencies at one (band, code) on the corner's supply less and plus SUPPLY_STEP_V.
+
+    Returns ((low vdd, low Hz), (high vdd, high Hz)). The whole deck moves
+    with vdd, code and band lines and run included.
+    """
+    folder = Path(folder)
+    header_text = Path(where["header"]).read_text()
+    set_to = SUPPLY_PARAMETER.findall(header_text)
+    if len(set_to) != 1 or abs(float(set_to[0]) - where["vdd"]) > 1e-6:
+        raise DcoError(f"the corner header sets vdd to {set_to}, not once to {where['vdd']} V")
+    found = []
+    for name, sign in (("supply_low", -1), ("supply_high", 1)):
+        vdd = round(where["vdd"] + sign * SUPPLY_STEP_V, 6)
+        header = folder / f"{name}_header.spice"
+        header.write_text(with_supply(header_text, vdd))
+        moved = dict(where, header=header, vdd=vdd)
+        frequencies_hz, _ = simulate(moved, [(band, code)], folder, name, settle_cycles=SUPPLY_SETTLE_CYCLES,
+                                     measure_cycles=SUPPLY_MEASURE_CYCLES, title=f"dco at {vdd:.3f} V")
+        found.append((vdd, frequencies_hz[0]))
+    return tuple(found)
+
+
 # ---------------------------------------------------------------- mismatch
 def with_mismatch(netlist, dco_text, seed, sigma=0.010):
     """Subcircuit text of the dco in which every device has its own delvtrand.

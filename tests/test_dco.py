@@ -227,6 +227,116 @@ def test_deck_without_points_fails():
         dco.deck({"header": "h", "netlist": "n", "process": "tt"}, [])
 
 
+# ---------------------------------------------------------------- supply sensitivity
+def linear_band(slow_ps, step_ps=0.6):
+    return band(1 / (slow_ps * 1e-12), 1 / ((slow_ps - 31 * step_ps) * 1e-12))
+
+
+def test_two_percent_over_20_mv_is_a_tenth_of_a_percent_a_millivolt():
+    assert dco.supply_sensitivity(0.99e9, 1.01e9, 0.69, 0.71) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_frequency_falling_with_supply_reads_negative():
+    assert dco.supply_sensitivity(1.01e9, 0.99e9, 0.69, 0.71) == pytest.approx(-0.1, rel=1e-9)
+
+
+def test_supplies_given_high_first_read_the_same():
+    assert dco.supply_sensitivity(1.01e9, 0.99e9, 0.71, 0.69) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_slow_corner_runs_of_the_ring():
+    # 3.1758 GHz at 0.655 V and 3.2230 GHz at 0.665 V
+    expected = (3.2230 - 3.1758) / ((3.2230 + 3.1758) / 2) / 10 * 100
+    assert expected == pytest.approx(0.1475, abs=1e-4)
+    assert dco.supply_sensitivity(3.1758e9, 3.2230e9, 0.655, 0.665) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, low_vdd, high_vdd", [
+    (None, 1e9, 0.69, 0.71), (1e9, math.nan, 0.69, 0.71), (0.0, 1e9, 0.69, 0.71), (-1e9, 1e9, 0.69, 0.71),
+    ("3e9", 1e9, 0.69, 0.71), (1e9, 1.01e9, 0.70, 0.70), (1e9, 1.01e9, None, 0.71), (1e9, 1.01e9, 0.69, math.inf),
+    (1e9, 1.01e9, -0.69, 0.71), (1e9, 1.01e9, "0.69", 0.71)])
+def test_garbled_supply_runs_fail(low, high, low_vdd, high_vdd):
+    with pytest.raises((dco.DcoError, TypeError, ValueError)):
+        dco.supply_sensitivity(low, high, low_vdd, high_vdd)
+
+
+def test_lock_code_of_a_linear_band():
+    # 320 ps at code 0 and 0.6 ps a code, so 312.5 ps lies at code 12.5
+    band_found, code = dco.lock_code({4: linear_band(320)}, 3.2e9)
+    assert band_found == 4 and code == pytest.approx(12.5, rel=1e-6)
+
+
+def test_lock_code_takes_the_band_nearest_code_16_in_either_order():
+    # codes 12.5 and 21.0 for 312.5 ps
+    near, far = linear_band(320), linear_band(325.1)
+    assert dco.lock_code({3: near, 4: far}) == (3, pytest.approx(12.5, rel=1e-6))
+    assert dco.lock_code({3: far, 4: near}) == (4, pytest.approx(12.5, rel=1e-6))
+    # codes 9.0 and 21.0
+    assert dco.lock_code({3: linear_band(317.9), 4: far})[0] == 4
+    assert dco.lock_code({3: far, 4: linear_band(317.9)})[0] == 3
+
+
+@pytest.mark.parametrize("ends", [{}, {0: linear_band(350)}, {0: linear_band(300)},
+                                  {0: band(math.nan, 3.3e9)}, {0: (3.1e9,)}, {0: band(3.3e9, 3.1e9)},
+                                  {0: None}])
+def test_lock_code_without_a_band_for_the_target_fails(ends):
+    with pytest.raises((dco.DcoError, TypeError, ValueError)):
+        dco.lock_code(ends)
+
+
+HEADER = """* tt_0p70v_25c
+.include /models/7nm_TT.pm
+.temp 25
+.param vdd=0.70
+.param wire_scale=1.0
+"""
+
+
+def test_supply_header_moves_only_vdd():
+    moved = dco.with_supply(HEADER, 0.69)
+    assert ".param vdd=0.69\n" in moved and "vdd=0.70" not in moved
+    assert moved.replace(".param vdd=0.69", ".param vdd=0.70") == HEADER
+
+
+@pytest.mark.parametrize("text", ["* no supply\n.temp 25\n", HEADER + ".param vdd=0.71\n"])
+def test_header_without_one_supply_fails(text):
+    with pytest.raises(dco.DcoError):
+        dco.with_supply(text, 0.69)
+
+
+def test_supply_runs_from_a_header_of_another_supply_fail(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    with pytest.raises(dco.DcoError):
+        dco.supply_runs(dict(fake_where(tmp_path), header=header, vdd=0.665), 3, 17, tmp_path)
+
+
+def test_supply_runs_move_the_whole_deck(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    texts = []
+
+    def run(text, folder, name, end_time=None):
+        texts.append(text)
+        return "supply_current = -1e-3\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(dco.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
+    levels = []
+    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level: levels.append(level) or [level * 1e10])
+    where = dict(fake_where(tmp_path), header=header, vdd=0.70)
+    low, high = dco.supply_runs(where, 11, 17, tmp_path)
+
+    assert low[0] == pytest.approx(0.69) and high[0] == pytest.approx(0.71)
+    assert levels == [pytest.approx(0.345), pytest.approx(0.355)]
+    assert low[1] < high[1]
+    for text, vdd in zip(texts, ("0.69", "0.71")):
+        included = text.split('.include "')[1].split('"')[0]
+        assert f".param vdd={vdd}\n" in open(included).read()
+        assert "vsupply vdd 0 {vdd}" in text and "{1*vdd}" in text
+    assert header.read_text() == HEADER
+
+
 # ---------------------------------------------------------------- bench
 def test_bench_fails_outside_signoff(tmp_path):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
