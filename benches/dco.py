@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# dco.py  DCO range, band overlap and fine-step bench
+# dco.py  DCO range, overlap, fine-step and supply bench
 # ------------------------------------------------------------------------------
 import argparse
 import resource

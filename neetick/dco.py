@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# dco.py  DCO code schedules, frequency measurement and staircase figures
+# dco.py  DCO codes, frequency measurement, staircase and supply figures
 # ------------------------------------------------------------------------------
 import math
 import random
