@@ -204,17 +204,35 @@ The dco_stage bench was run once, outside CI, at the crossings that the specific
 
 The dco bench was not run at the crossings. Each crossing is slower than ff_0p735v_m40c and faster than ss_0p665v_125c, and cap_scale reaches only the wire and local-net estimates, so f_min_ghz and f_max_ghz are bounded by the two corners.
 
+### 7.5 Supply sensitivity
+
+The ring has no supply rejection, so its frequency follows vdd through the drive of every stage. The dco bench measures this at the point where the loop will lock at 3.2 GHz, and prints it as supply_pct_per_mv. A millivolt at the slow corner moves the ring by about 0.15%, which is the input that the gear rule in TRACK is sized for (Design review, finding DR16). No row gates the figure. The supply_jitter row of the model uses it.
+
+The figures below come from the schematic on transistors (ngspice 45, ASAP7 BSIM-CMG models, estimated wire loads) in `signoff sim signoff/neetick.toml dco --corner CORNER` at commit c8078ed, which runs both wire scales of each corner. The lock code is the real code for 3.2 GHz from the band ends of the same run, and the supply runs use it rounded to the nearest code.
+
+| Run | Band | Lock code | Code run | At vdd − 10 mV (GHz) | At vdd + 10 mV (GHz) | supply_pct_per_mv |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 11 | 21.62 | 22 | 3.1611 | 3.2472 | 0.1345 |
+| tt_0p70v_25c, wire_scale 2 | 10 | 15.58 | 16 | 3.1598 | 3.2470 | 0.1361 |
+| ss_0p665v_125c | 3 | 14.39 | 14 | 3.1494 | 3.2472 | 0.1530 |
+| ss_0p665v_125c, wire_scale 2 | 2 | 8.89 | 9 | 3.1503 | 3.2500 | 0.1558 |
+| ff_0p735v_m40c | 18 | 17.59 | 18 | 3.1759 | 3.2422 | 0.1033 |
+| ff_0p735v_m40c, wire_scale 2 | 18 | 21.49 | 21 | 3.1641 | 3.2310 | 0.1046 |
+
+The figure is positive because the frequency rises with the supply. At ss it lies close to the 0.147% a millivolt that the design review's run from 0.655 to 0.665 V gave at band 3, code 17. The two supply decks add 0.16 to 0.25 CPU minutes to each run of the bench, as the bench reports on stderr.
+
 ## 8. Benches
 
 The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources through 1 kΩ, starts the ring with run, and then holds UP and DN high in turn. It prints freq_ghz, power_mw, kp_up and kp_dn, and its last measure lies near the end of the run.
 
-The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles of a period estimated from the band. The estimate grows by 4.2% a band, so that it covers the slowest case, ff_0p735v_m40c with doubled wires, where 3.6% a band left a hold at band 13 with two rising edges (doc/failures/dco-bench-window-ff.md). The decks run one at a time, because signoff already runs the corners side by side. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
+The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles of a period estimated from the band. The estimate grows by 4.2% a band, so that it covers the slowest case, ff_0p735v_m40c with doubled wires, where 3.6% a band left a hold at band 13 with two rising edges (doc/failures/dco-bench-window-ff.md). The decks run one at a time, because signoff already runs the corners side by side. After the three decks, two short decks hold the lock point (section 7.5) at the corner supply less and plus 10 mV. Each of them includes a copy of the corner header with only the vdd parameter changed, so the ring, the code and band lines and run all move together, as they will when the line drivers share the ring's supply. A hold settles for three cycles and is measured over six, because the ring is settled a cycle after run rises and the runs are noiseless. The bench fails when no band holds 3.2 GHz or when the header does not set vdd exactly once to the corner supply. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
 
 The figures are defined in neetick/dco.py as follows:
 
 - f_min_ghz is band 31 at code 0, and f_max_ghz is band 0 at code 31.
 - overlap_codes is the least, over every pair of bands k and k+1, of (f(k+1, 31) − f(k, 0)) divided by the mean step (f(k, 31) − f(k, 0))/31 of band k. A value of 4 means that the slower band's code-31 frequency lies 4 of the faster band's mean steps above the faster band's code-0 frequency.
 - step_dev_pct is the largest deviation of one period step T(k) − T(k+1) from the mean step of its band, over the staircases, in percent.
+- supply_pct_per_mv is (f₊ − f₋) / ((f₊ + f₋)/2) / 20 mV, in percent a millivolt, where f₊ and f₋ are the frequencies at the corner supply plus and less 10 mV. It is taken at the band whose code for 3.2 GHz lies nearest 16, with the period linear in code between the band ends, and at that code rounded.
 
 The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a fortieth of the fastest band's period and at most 6 ps, and a deck whose time step collapses is run again with gear and named on stderr (doc/failures/dco-timestep-collapse.md). In the runs of commit b9a54c7 only the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) needed gear. On the first-cut stage gear read the frequency about 0.15% lower than trap and left the fine steps and the overlap as they were.
 
