@@ -256,15 +256,20 @@ PLL designer. The table below gives each finding in the same form as section 1.
      - serious
      - In TRACK a one-sided window raises the gear and a balanced one lowers
        it, and lol needs two one-sided windows at the first gear.
-     - Logic-bench supply-step cases in TRACK and the dco bench's supply
-       sensitivity (pending, not built).
+     - Logic-bench period steps of 0.015, 0.15 and 1.5% either way in TRACK
+       at the model of every corner (no lol for the two smaller steps, relock
+       after the largest), tests/logic/tb_gears.sv and tb_lock.sv, the model's
+       closed loop in tests/test_model.py, and dco.supply_pct_per_mv at every
+       corner and wire scale.
    * - DR17
      - The lock time came from one noiseless run a ratio. With accumulating
        period noise of 0.75 ps a cycle, 2 of 144 seeded runs passed 3 us.
      - serious
      - The plant's noise accumulates, the lock time is the worst of 16 or
        more seeds a ratio, and the logic's worst case is cut.
-     - model.lock_time_us over seeds at every corner (pending, not built).
+     - model.lock_time_us, the worst of 16 seeds a ratio with 0.75 ps a
+       cycle, and model.lock_time_stress_us at 1.5 ps a cycle, at every
+       corner; ACQUIRE steps its gear on any window that is not one-sided.
    * - DR18
      - Legs at 60% of the model's stayed 18.9% of the step from the model
        over twelve cycles, inside the 20% limit.
@@ -287,5 +292,7 @@ PLL designer. The table below gives each finding in the same form as section 1.
      - moderate
      - The records say so, and the loop bench prints the model's closed-loop
        rms error at the same gear beside the settling run's.
-     - The loop bench's printed pair and its project row (pending, not
-       built).
+     - loop.limit_cycle_ps beside loop.limit_cycle_model_ps at every corner
+       and the project row limit_cycle_agreement, which is missed at ss and
+       ff and stands on signoff/pending; model.track_rms_ps gives the error
+       at the reset GAIN.
