@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure at each corner, its least margin and the corner where that margin falls. The figures come from `.ci/run` on a clean clone at commit abfdd44, run under `taskset -c 0,1` (a whole `signoff run` on two cores). dco, dco_mismatch and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. Nothing here is from a layout.
+The table below gives every row of the specification with its figure at each corner, its least margin and the corner where that margin falls. The figures come from `.ci/run` on a clean clone at commit 4d4debf, run under `taskset -c 0,1` (a whole `signoff run` on two cores). dco, dco_mismatch and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. Nothing here is from a layout.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Bench, source | Status |
 |---|---|---:|---:|---:|---|---|---|
@@ -36,14 +36,14 @@ The table below gives every row of the specification with its figure at each cor
 | lock_corners | at most 15 ps | 10.16 | 7.34 | 9.53 | 4.84 ps (tt) | loop, settling run, schematic | met |
 | static_phase_error | at most 10 ps | 5.81 | 5.41 | 6.15 | 3.85 ps (ff) | loop, settling run and flop search, schematic | met |
 | power | at most 13 mW | 1.422 | | | 11.6 mW (tt) | loop, transistor run, schematic | met |
-| model_agreement | at most 20% | 17.15 | 12.05 | 4.75 | 2.85 points (tt) | loop, transistor run against the model | met |
+| model_agreement | at most 20% | 13.61 | 10.90 | 14.05 | 5.95 points (ff) | loop, transistor run against the model | met |
 | bandwidth | 7.5 to 12.5 MHz | 11.27 | 9.27 | 11.91 | 0.59 MHz (ff) | model | met |
 | peaking | at most 2 dB | 0.64 | 0.67 | 0.61 | 1.33 dB (ss) | model | met |
-| lock_time | at most 3 µs | 2.43 | 2.51 | 2.75 | 0.25 µs (ff) | model with the logic | met |
+| lock_time | at most 3 µs | 2.67 | 2.59 | 2.75 | 0.25 µs (ff) | model with the logic, worst of 16 seeds a ratio, 0.75 ps a cycle of DCO jitter | met |
 | random_jitter | at most 5 ps | | not built | | | model | pending |
 | monitor_frequency, monitor_gain | 0.05%, 10% | not built | not built | not built | | model with the logic | pending |
 | logic_bench | 0 failed cases | 0 | | | | logic, model with the logic | met |
-| logic_cases | at least 8 cases | 60 | | | 52 cases | logic | met |
+| logic_cases | at least 8 cases | 78 | | | 70 cases | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | | logic | met |
 | setup_slack, hold_slack, route_violations, unconstrained | see the limits | not built | | | | flow | pending |
 | reference_spur, supply_jitter (stretch) | −35 dBc, none | not built | | | | model | printed only |
@@ -53,9 +53,9 @@ The rows lock_typical, lock_corners and static_phase_error come from the settlin
 | Figure | GAIN gears | Bench, source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---:|---:|---:|
 | lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 10.16 | 7.34 | 9.53 |
-| model.track_rms_ps | 2^-4 and 2^-12, the reset value | model | see the model bench | see the model bench | see the model bench |
+| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, 0.75 ps a cycle of DCO jitter | 2.41 | 2.24 | 2.07 |
 
-The bandwidth and peaking rows take the σe of least margin from 0.5 to 3 ps, because the noise estimate that sets σe does not exist yet. The power row counts every analog block and line driver, and the logic's power is not included. model_agreement is the larger of the trajectory difference and the difference of the fitted loop gain 1 − a (Closed loop, section 5). At tt the gain sets it: after the +150 ps step 1 − a is 0.116 on transistors and 0.139 in the model, whose D(e) is that of the steepest of eight arrival phases.
+The bandwidth and peaking rows take the σe of least margin from 0.5 to 3 ps, because the noise estimate that sets σe does not exist yet. The power row counts every analog block and line driver, and the logic's power is not included. model_agreement is the larger of the trajectory difference and the difference of the fitted loop gain 1 − a (Closed loop, section 5). The model takes the PFD transfer at the loop's own arrival phase, one divider delay after the ph0 edge, and its loop gain came within 1.7% of the transistor run's at every corner; the trajectory sets the figure at ff.
 
 The project's own rows are listed below, from the same run.
 
@@ -63,8 +63,9 @@ The project's own rows are listed below, from the same run.
 |---|---|---:|---:|---:|---|---|
 | loop_code_settles | at most 50% | 5.28 | 6.92 | 15.17 | loop, settling run, schematic | met |
 | logic_settled | at most 0 cases | 0 | | | logic, model with the logic | met |
+| limit_cycle_agreement | at most 20% | 0.66 | 59.8 | 24.8 | loop, settling run against the model | missed at ss and ff, pending with three attempts |
 
-Both planted faults were caught in the same run. fault-up-leg-fins fails the bandwidth row (16.57, 16.62 and 18.44 MHz at tt, ss and ff, model fitted to schematic runs), and fault-dsm-carry fails logic_settled (42 settled misses and 43 failed cases of 60). The run ended with SIGNOFF OPEN, 22 of 29 specification items met, the other seven standing on signoff/pending, and both faults caught. It took 88 minutes of wall time on two cores (5266 s), and the command benches took 152.9 CPU minutes against the budget of 160 (loop 74.8, dco 39.7, model 29.3 with the fault runs, dco_mismatch 8.3, logic 0.8). The loop bench's transistor run took exactly the iterations of the run at d2632b0 (125,979) but 30% more CPU time, so this machine was slower than that run's. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
+Both planted faults were caught in the same run. fault-up-leg-fins fails the bandwidth row (16.57, 16.62 and 18.44 MHz at tt, ss and ff, model fitted to schematic runs), and fault-dsm-carry fails logic_settled (41 settled misses and 59 failed cases of 78). The run ended with SIGNOFF OPEN, 22 of 30 specification items met, the other eight standing on signoff/pending, and both faults caught. It took 78 minutes of wall time on two cores (4691 s), and the command benches took 138.55 CPU minutes against the budget of 160 (loop 66.09, dco 38.69, model 24.82 with the fault runs, dco_mismatch 8.35, logic 0.60); 513 unit tests passed. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
 
 The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the run at commit d2632b0. The run at abfdd44 repeated its settling and transistor runs point for point, and the plot drawn from it is the same file. The settling run (behavioural DCO and divider) holds lock from about 210 ns, with the code dithering between 22 and 23, and the transistor run corrects both reference phase steps with the right sign.
 
@@ -76,7 +77,7 @@ Two commands do all the set-up on a fresh machine of this kind. Each installs th
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; it took 24.8 CPU minutes in the two-core run above, over the 15 that the main job is held to (signoff/pending, main-job-time) |
+| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; it took 22.6 CPU minutes in the two-core run above, over the 15 that the main job is held to (signoff/pending, main-job-time) |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/neetick.toml`); .ci/run calls it and then prints the CPU minutes of every bench run |
 
 `make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, loop, model, logic, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Three longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes) and `make behavioural`.

@@ -68,6 +68,8 @@ power_mw is the supply power of every block and line driver from the first fb ed
 
 For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The loop model is built from the bench's own fit at the corner and one more block run, the transfer of the transistor PFD driving the transistor DCO (neetick.transfer.measure through neetick.fit.transfer_fit) at the fitted band and whole code, with skews of ±3 and ±40 ps at 8 arrival phases, as the model bench takes it. The transfer run uses the transistor run's method, options and 2 ps step, and a collapsed time step there fails the bench, as it does in every other run of the bench. The proportional path alone acts over the dozen cycles after a step, so the model's response needs only D(e), and the period map comes from the two codes of the fit.
 
+The model takes D(e) at the loop's own arrival phase and not at the steepest of the eight phases. In the running loop every PFD pulse starts one divider delay after the ph0 edge that made fb, so the pulse always meets the ring at the phase fb_delay / T modulo one period (neetick.fit.arrival_phase), and the curve there is interpolated between the two measured phases on either side of it (neetick.fit.phase_curve). The arrival phases were 0.206, 0.290 and 0.150 of a period at tt, ss and ff, where the slope of D(e) between ±3 ps was 0.131, 0.134 and 0.131 against 0.152, 0.138 and 0.161 at the steepest phase. The model bench keeps the steepest phase for its rows, a bound over every divider delay and ratio.
+
 neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. For each step the bench takes the larger of two differences (neetick.agreement.model_error_pct):
 
 | Part | Meaning |
@@ -98,20 +100,23 @@ tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads
 
 ## 6. Results
 
-The limit-cycle pair was first run at commit f95c258 at tt_0p70v_25c alone, with `signoff sim` while other benches shared the machine, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). The fits, the flop search, the settling run, the transistor run and the comparison repeated the abfdd44 figures below exactly. The logic at that commit still has the earlier TRACK rule, without gear raises and with lol after four one-sided windows. Neither the settling run nor the model left 2^-5 during the run, so the rule did not enter the pair. The figures are listed below.
+The results of the loop bench at commit 4d4debf are listed below. They come from the whole `signoff run` of `.ci/run` on a clean clone under `taskset -c 0,1` (two cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout), and the model figures from the loop model built from that run. That commit adds the limit-cycle pair with the model at the loop's arrival phase (sections 5 and 5.1) and the logic's TRACK gear rule. The fits, the settling run and the transistor run repeated the figures of abfdd44.
 
-| Figure | Run | tt_0p70v_25c | Limit |
-|---|---|---:|---|
-| limit_cycle_ps | settling run | 3.147 | |
-| limit_cycle_model_ps | model | 2.295 | |
-| limit_cycle_error_pct | settling run and model | 27.07 | at most 20 (project row), missed |
-| nominal_flop_offset_ps | flop search without mismatch | −1.48 | |
-| mean error over the judged cycles (ps) | settling run, model | −3.43, −1.72 | |
-| decay a near lock, fitted with the code | settling run, model | 0.888, 0.870 | |
-| cpu_minutes_limit_cycle | flop search and model | 0.24 | |
-| cpu_minutes | whole bench | 23.71 | 14 (budget) |
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| lock_error_ps | settling run | 10.16 | 7.34 | 9.53 | at most 15 |
+| static_error_ps | settling run and flop search | 5.81 | 5.41 | 6.15 | at most 10 |
+| code_residual_pct | settling run | 5.28 | 6.92 | 15.17 | at most 50 (project row) |
+| power_mw | transistor run | 1.422 | 0.915 | 2.188 | at most 13 (tt) |
+| model_error_pct | transistor run and model | 13.61 | 10.90 | 14.05 | at most 20 |
+| decay of the step that sets model_error_pct, transistor and model | transistor run, model | 0.884, 0.883 (+150 ps) | 0.884, 0.894 (−150 ps) | 0.878, 0.893 (−150 ps) | |
+| limit_cycle_ps | settling run | 3.147 | 1.736 | 3.012 | |
+| limit_cycle_model_ps | model | 3.126 | 2.775 | 2.265 | |
+| limit_cycle_error_pct | settling run and model | 0.66 | 59.8 | 24.8 | at most 20 (project row), missed at ss and ff |
+| nominal_flop_offset_ps | flop search without mismatch | −1.48 | −0.95 | −1.49 | |
+| cpu_minutes | whole bench | 22.59 | 22.07 | 21.43 | 14 (budget) |
 
-limit_cycle_agreement is missed at typical. A fit of e[n+1] = a·e[n] + b·code[n+1] + c to the last 88 cycles of each run gives a = 0.888 in the settling run and 0.870 in the model, with b = −5.63 and −5.86 ps a code. The model's proportional path near lock is thus about 16% stronger (1 − a of 0.130 against 0.112). The limit cycle goes as Ki·N·step/Kp², so the model's should be about (0.112/0.130)² × 5.86/5.63 = 0.77 of the settling run's, and 0.73 was found. The settling run's decay agrees with the transistor run's after the +150 ps step (0.884), so the difference lies in the model's D(e), which is the transfer of the steepest of eight arrival phases and also sets model_error_pct at typical. The model also starts 68.5 ps late, where the settling run starts at −2.9 ps. In a longer model run the rms over later 64-cycle windows falls to 1.9 to 2.0 ps, so the start adds about 0.3 ps to the model's figure. The model was not changed to meet the row.
+With D(e) at the arrival phase the model's loop gain came within 1.7% of the transistor run's at every corner, and model_error_pct fell from 17.15, 12.05 and 4.75 at abfdd44 to 13.61, 10.90 and 14.05; at ff the trajectory now sets it. limit_cycle_agreement is met at tt and missed at ss and ff. A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, and in one long model run at ss the 64-cycle figure ranged from 1.56 to 2.78 ps as the window moved, wider than the row's 20%. The three attempts (the steepest phase's D(e), which gave 27.07% at tt at commit f95c258; the arrival phase's D(e); the model started from the settling run's own entry error) are in the failure note "Limit-cycle comparison misses at ss and ff", and the row stands on signoff/pending with its figures.
 
 The results of the loop bench at commit abfdd44 are listed below, with the run that made each figure. They come from the whole `signoff run` of `.ci/run` on a clean clone under `taskset -c 0,1` (two cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout). That commit compares the transistor run with a model built from the bench's own fit and a transfer run on the transistor run's settings, takes the loop-gain difference into model_error_pct, and reads every flop sample at its own pin skews. The fits, the settling run and the transistor run are those of d2632b0, and they repeated its time points and figures exactly.
 
@@ -245,7 +250,7 @@ The CPU minutes of each part, as the bench printed them, are listed below. The b
 | comparison (the model's blocks, then from abfdd44 the transfer run alone) | | 6.89 | 8.17 | 2.88 | 3.78 | 3.09 | 2.88 | 3.64 | 3.51 | 3.04 | 3.58 |
 | whole bench | 14 | 37.49 | 38.44 | 20.97 | 21.75 | 19.58 | 19.47 | 20.72 | 24.83 | 24.79 | 25.19 |
 
-The limit-cycle part, the flop search without mismatch and the model run, adds 0.24 CPU minutes a corner, measured at tt_0p70v_25c at commit f95c258, where the whole bench took 23.71.
+The limit-cycle part, the flop search without mismatch and the model run, adds 0.24 CPU minutes a corner, measured at tt_0p70v_25c at commit f95c258, where the whole bench took 23.71. In the two-core `.ci/run` at commit 4d4debf the bench took 22.59, 22.07 and 21.43 CPU minutes at tt, ss and ff; at tt the parts were fits 1.22, flop search 3.66, settling run 6.96, transistor run 7.67, comparison 2.87 and limit cycle 0.19. That run took 78 minutes of wall time (4691 s) and 138.55 CPU minutes with both planted faults (loop 66.09, dco 38.69, model 24.82 with the fault runs, dco_mismatch 8.35, logic 0.60).
 
 The a97d5f9 figures come from a whole signoff run on eight cores, in which every core was busy. The ce00efe figures come from `signoff sim` with two benches running at once. The d2632b0 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone, which took 75 minutes of wall time (4511 s, from the package install to the pending list) and ended with SIGNOFF OPEN. Its command benches took 131.8 CPU minutes with both planted faults, within the budget of 160 core-minutes: loop 59.8, dco 41.4 (six runs), model 20.4 (three corners and three under fault-up-leg-fins), dco_mismatch 10.0 and logic 0.3. A second run of the same kind at commit 121fa26, after the flop search and the stepped reference came to share one pulse source, took 73 minutes of wall time (4382 s) and 128.9 CPU minutes (loop 65.6), with the same verdict and 22 of 29 items met.
 

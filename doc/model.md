@@ -122,6 +122,16 @@ The worst run at tt (ratio 7, seed 13) spent 18 cycles in RESET, 436 in BAND_SEA
 
 In the TRACK runs lock rose 50 to 370 cycles after the release, every judged cycle was in TRACK, and no run of the bench set lol. The mean error over the judged cycles was −1.2 to −1.5 ps at tt, −0.8 to −1.1 ps at ss and −1.2 to −1.7 ps at ff. track_above_last_gear_pct reads 0 at every corner because this logic never leaves the last gear in TRACK, so the figure means something only once a gear rule acts there.
 
+The same figures at commit 4d4debf, whose logic carries the TRACK gear rule and an ACQUIRE that steps its gear down on any window that is not one-sided (Logic record), are listed below. They were printed by the model bench in the two-core `.ci/run` on a clean clone at that commit (model fitted to schematic runs, the same noise and seeds).
+
+| Corner | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct | cpu_minutes |
+|---|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 2.67 | 2.75 | 2.41 | 3.1 | 3.90 |
+| ss_0p665v_125c | 2.59 | 2.59 | 2.24 | 15.6 | 4.45 |
+| ff_0p735v_m40c | 2.75 | 2.99 | 2.07 | 43.75 | 4.42 |
+
+lock_time is met at every corner, with its least margin 0.25 µs at ff. track_above_last_gear_pct is not near zero, as was expected of a quiet loop. Near lock the decisions are correlated by the proportional path's decay of about 0.87 a cycle, so a window of 32 decisions holds about two independent samples, and about one window in ten comes out one-sided (28 or more of one sign) in a loop that has no step at all. Each such window raises the gear by one step for at least one window. The cost is small: the raised gear adds a dither of the integral path of a fraction of a fine code, track_rms_ps stays within 2.1 to 2.4 ps, and no run set lol. The figure is recorded as found; a rule that looks at two windows before raising the gear would lower it, and has not been tried.
+
 With every case in one session the logic runs take 0.55 to 0.62 CPU minutes at tt (typed-in parameters, measured alone), against 0.50 for the three single runs of seed 1 that the bench made before, which each ran the whole 4000 cycles in a session of its own. The whole bench took 4.56 CPU minutes at tt before the change and 4.57 after, both runs made at the same time on this machine.
 
 ## 7. Results
@@ -159,6 +169,6 @@ parameters_for holds the fits of these runs, typed in from the bench's stderr at
 - The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 7).
 - The transfer is fitted from four skews (section 4).
 - The DCO runs and the transfer run rerun with gear where a trap run's time step collapses, and the bench does not fail on that.
-- lock_time_us is over 3 µs at tt and ss with 0.75 ps of period jitter a cycle (section 6), with the logic of commit 473218b.
+- track_above_last_gear_pct is 3.1, 15.6 and 43.75% at tt, ss and ff in a quiet loop (section 6), where near zero was expected.
 - The period jitter of the logic runs is fixed at 0.75 ps a cycle until the noise estimate gives each corner's σe.
 - random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
