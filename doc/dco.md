@@ -134,6 +134,40 @@ The devices of each bit are listed below in fins. Every device is 20 nm long.
 
 The switch and keeper scale with the capacitor, so every bit is sized for the same plate time constant, near 3 ps. The fixed load is an NMOS and a PMOS capacitor of 1650 fins each with their gates on the node. It sets band 0 together with the stage and the wire load.
 
+### 5.2.1 Bank bench
+
+The bank bench (benches/bank.py, a command bench) measures the capacitance that each bit switches onto a ring node. One deck holds six copies of cap_bank, one with every bit low and five with a single bit high. Each bank node hangs on its own zero-volt source from one bias source, and an .ac analysis at 100 MHz is run with the bias at 0.1, 0.3, 0.5, 0.7 and 0.9 times vdd. A node's capacitance is the imaginary part of its source's current divided by 2πf, and a bit's switched capacitance is its bank's node capacitance less that of the bank with every bit low. The conductance of the keepers and switches falls in the real part and does not enter the figure. The levels are the middles of five equal parts of the swing, so the mean over them is a bit's charge over the swing divided by vdd.
+
+The bench prints the figures below. The measurement is in neetick/bank.py. The band step DNL and the error of every bit at every level go to stderr, where the DNL is the largest departure of any of the 31 band steps from the LSB, in LSB, taken from the mean capacitances.
+
+| Figure | Definition |
+|---|---|
+| weight_error_pct | largest deviation, over the bits and the five levels, of a bit's switched capacitance from 2^i times the LSB's, in percent |
+| cap_b0_ff to cap_b4_ff | switched capacitance of each bit, mean over the five levels, in fF |
+| cpu_minutes | CPU time of the bench and its ngspice run |
+
+The project row bank_weights holds weight_error_pct to at most 3.3%. At the carry from band 15 to band 16 the band step is 1 + 16e(4) − 8e(3) − 4e(2) − 2e(1) LSB, where e(i) is the relative error of bit i against 2^i times the LSB, so errors of e on every bit in the worst signs move that step by 30e. A limit of 1/30 keeps every band step between 0 and 2 LSB, and the bands stay monotonic with none missed.
+
+The figures below come from the schematic (ngspice 45, ASAP7 BSIM-CMG models, estimated wire loads) in `signoff sim signoff/neetick.toml bank --corner CORNER -j 1` at commit bf7bb5b. The row was met at every corner. The bench reported 0.013, 0.018 and 0.011 CPU minutes at tt, ss and ff, and each `signoff sim` took under 2 s of wall time.
+
+| Run | b0 (fF) | b1 (fF) | b2 (fF) | b3 (fF) | b4 (fF) | weight_error_pct | Worst bit | Band step DNL (LSB) |
+|---|---:|---:|---:|---:|---:|---:|---|---:|
+| tt_0p70v_25c | 9.470 | 18.789 | 37.429 | 74.707 | 149.260 | 1.581 | b4 at 0.9 vdd | 0.064 |
+| ss_0p665v_125c | 8.396 | 16.613 | 33.048 | 65.922 | 131.686 | 2.160 | b4 at 0.1 vdd | 0.082 |
+| ff_0p735v_m40c | 11.262 | 22.405 | 44.689 | 89.258 | 178.390 | 1.056 | b4 at 0.7 vdd | 0.043 |
+
+Every higher bit reads light against the LSB by nearly the same share at every level. Each plate carries the same wire estimate (Cpl0 to Cpl4, 0.15 fF times wire_scale and cap_scale), which is not binary weighted, and it accounts for the figure at each corner within 0.03 points (0.15 fF is 1.58% of the LSB at tt). With wire_scale 2 (`--at wire_scale=2`, same commit) weight_error_pct reads 3.104% at tt, 4.235% at ss and 2.081% at ff, so it would miss the limit at ss, while the band step DNL stays at 0.164 LSB there because the error is common to every bit. No row is run at doubled wire load for the bank.
+
+The planted fault fault-bank-msb joins both halves of the MSB's transmission gate to the plate of b3, the 8× capacitor, in place of the MSB's own. The patch was applied to a clone of commit bf7bb5b and the bench was run at each corner as above. Every run missed the row, as listed below.
+
+| Run | b4 (fF) | weight_error_pct | Worst bit |
+|---|---:|---:|---|
+| tt_0p70v_25c | 85.446 | 49.538 | b4 at 0.1 vdd |
+| ss_0p665v_125c | 76.834 | 49.516 | b4 at 0.1 vdd |
+| ff_0p735v_m40c | 100.029 | 49.512 | b4 at 0.1 vdd |
+
+With the fault, b3 also reads about 3.5% heavy, because the MSB switch's own junctions then sit on its plate. The fault has not been run by `signoff run` yet. A fault run there starts with a clean run of the whole specification, so it is left to the next whole sign-off run.
+
 ### 5.3 Band placement
 
 The band step was set by the overlap at the slow corner and by the lowest frequency at the fast corner. Band 31 at code 0 reaches 2.254 GHz at ff_0p735v_m40c, and the period ratio from band 0 to band 31 at code 0 is 2.42 at tt_0p70v_25c. This places 3.2 GHz in bands 10 and 11 at the typical corner, below the 12 to 20 that was aimed for. The table below gives, for each run at wire_scale 1, the period step from band 0 to band 1, which sets the least overlap, the fine range at band 0 and the bands whose range holds 3.2 GHz. The figures were read back from the waveforms of the dco bench runs of commit b9a54c7 (schematic) with the bench's own hold schedule, which reproduces every figure that the bench printed.
