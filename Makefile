@@ -6,7 +6,7 @@ CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 BENCHES  = dco dco_mismatch loop model logic ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop loop-full transfer behavioural $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop loop-full transfer jitter behavioural $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -58,6 +58,10 @@ loop-full: setup
 # PFD driving the DCO at eight skews, about 9 CPU minutes a corner
 transfer: setup
 	signoff sim studies/transfer.toml pfd_dco --corner $(CORNER)
+
+# Random jitter estimate on the typed-in fits, about 4 CPU minutes a corner
+jitter: setup
+	signoff sim studies/jitter.toml jitter --corner $(CORNER) -j 1
 
 behavioural:
 	mkdir -p build/loop_behavioural

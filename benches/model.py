@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import dco, fit, model, ngspice, waves  # noqa: E402
+from neetick import dco, fit, jitter, model, ngspice, waves  # noqa: E402
 
 
 def cpu_minutes():
@@ -25,8 +25,9 @@ def note(text):
 
 
 # ---------------------------------------------------------------- figures
-def loop_figures(parameters):
-    figures = {"bandwidth_mhz": model.bandwidth_mhz(parameters), "peaking_db": model.peaking_db(parameters)}
+def loop_figures(parameters, sigma_e_s):
+    figures = {"bandwidth_mhz": model.bandwidth_mhz(parameters, (sigma_e_s,)),
+               "peaking_db": model.peaking_db(parameters, (sigma_e_s,))}
     for sigma in model.SIGMA_SWEEP_S:
         note(f"sigma_e {sigma * 1e12:.2f} ps: proportional gain {parameters.proportional_gain(sigma):.4f}, "
              f"bandwidth {model.bandwidth_at(parameters, sigma, fit.RATIO) / 1e6:.3f} MHz, "
@@ -34,23 +35,26 @@ def loop_figures(parameters):
     return figures
 
 
-# Noise seeds of the logic runs and the DCO's period jitter a reference cycle
+# Noise seeds of the logic runs and the stress level of the DCO's walk
 SEEDS           = range(1, 17)
-PERIOD_JITTER_S = 0.75e-12
 STRESS_JITTER_S = 1.5e-12
 LOCK_LIMIT_US   = 3.0
 
 
-def logic_cases(parameters):
-    """Lock runs at both noise levels and quiet TRACK runs, for one Icarus session."""
+def logic_cases(parameters, noise):
+    """Lock runs at both noise levels and quiet TRACK runs, for one Icarus session.
+
+    noise is the corner's jitter.Noise: the ring's walk a reference cycle
+    and the white noise of every fb edge.
+    """
     from neetick import logic_loop
 
     cases = []
-    for label, sigma in (("lock", PERIOD_JITTER_S), ("stress", STRESS_JITTER_S)):
+    for label, walk, edge in (("lock", noise.walk_s, noise.edge_s), ("stress", STRESS_JITTER_S, 0.0)):
         for ratio in model.RATIOS:
             for seed in SEEDS:
                 cases.append(logic_loop.Case(f"{label}_ratio{ratio}_seed{seed}", parameters, ratio=ratio,
-                                             seed=seed, period_jitter_s=sigma,
+                                             seed=seed, period_jitter_s=walk, jitter_s=edge,
                                              cycles=logic_loop.LOCK_LIMIT_CYCLES,
                                              stop_after_hold=logic_loop.HOLD_CYCLES))
 
@@ -59,7 +63,8 @@ def logic_cases(parameters):
     integer, fraction = divmod(round(code * 2 ** 14), 2 ** 14)
     for seed in SEEDS:
         cases.append(logic_loop.Case(f"track_seed{seed}", parameters, ratio=fit.RATIO, seed=seed,
-                                     period_jitter_s=PERIOD_JITTER_S, preset=(band, integer, fraction, 1),
+                                     period_jitter_s=noise.walk_s, jitter_s=noise.edge_s,
+                                     preset=(band, integer, fraction, 1),
                                      cycles=logic_loop.TRACK_CYCLES))
     return cases
 
@@ -106,14 +111,78 @@ def logic_figures(traces):
     return figures, problems
 
 
-def run_logic(parameters, folder):
+def run_logic(parameters, noise, folder):
     from neetick import logic_loop
 
     started = cpu_minutes()
-    cases = logic_cases(parameters)
+    cases = logic_cases(parameters, noise)
     traces = logic_loop.run_cases(cases, folder / "logic")
     note(f"logic runs: {len(cases)} cases in one session, {cpu_minutes() - started:.2f} CPU minutes")
     return logic_figures({case.name: trace for case, trace in zip(cases, traces)})
+
+
+# ---------------------------------------------------------------- random jitter
+# The ISF and .noise runs cost about 4 CPU minutes, so the bench makes them
+# at the row's corner only and takes the other corners' noise from their
+# recorded estimates (make jitter CORNER=...).
+JITTER_CORNERS = ("ss_0p665v_125c",)
+
+
+def jitter_figures(where, parameters, folder):
+    """(figures, noise) of the corner: estimated here at JITTER_CORNERS, recorded elsewhere."""
+    if where["name"] not in JITTER_CORNERS:
+        noise = jitter.recorded(where["name"])
+        note(f"noise of {where['name']} as recorded: sigma_e {noise.sigma_e_s * 1e12:.3f} ps, "
+             f"walk {noise.walk_s * 1e12:.3f} ps a cycle, fb edges {noise.edge_s * 1e12:.3f} ps")
+        (fraction, quantization), _ = jitter.quantization(parameters)
+        note(f"quantization worst at fraction {fraction:.2f}")
+        return {"quantization_ps": quantization * 1e12, "sigma_e_ps": noise.sigma_e_s * 1e12}, noise
+
+    started = cpu_minutes()
+    estimate, table = jitter.estimate(where, parameters, folder / "jitter")
+    jitter.write_table(table, folder / "jitter" / "phase_noise.csv")
+    report_estimate(estimate)
+    note(f"jitter estimate: {cpu_minutes() - started:.2f} CPU minutes")
+    figures = {"jitter_ps": estimate.jitter_s * 1e12, "quantization_ps": estimate.quantization_s * 1e12,
+               "sigma_e_ps": estimate.sigma_e_s * 1e12}
+    return figures, estimate.noise()
+
+
+def report_estimate(estimate):
+    """The estimate's parts on stderr, and the line for the recorded table of neetick.jitter."""
+    note(f"random jitter estimate at {estimate.corner} (.noise and ISF), band {estimate.band}, code {estimate.code}")
+    note(f"    ISF of ph0: gamma rms {estimate.gamma_rms:.4f}, gamma dc {estimate.gamma_dc:.4f}, "
+         f"qmax {estimate.qmax_c * 1e15:.2f} fC")
+    note(f"    free ring {estimate.phase_noise_1mhz_dbc:.2f} dBc/Hz at 1 MHz, walk {estimate.walk_s * 1e12:.4f} ps "
+         f"a reference cycle")
+    note(f"    fb edges: " + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in estimate.edge_s.items()))
+    note(f"    sigma_e {estimate.sigma_e_s * 1e12:.4f} ps; quantization error {estimate.quantization_error_s * 1e12:.4f} ps")
+    note(f"    1 to 200 MHz: DCO {estimate.dco_s * 1e12:.4f} ps (flicker {estimate.dco_flicker_s * 1e12:.4f}), "
+         f"edges {estimate.edges_out_s * 1e12:.4f} ps, quantization {estimate.quantization_s * 1e12:.4f} ps "
+         f"(fraction {estimate.quantization_fraction:.2f}), total {estimate.jitter_s * 1e12:.4f} ps")
+    noise = estimate.noise()
+    note(f"    recorded: {estimate.corner!r}: ({noise.sigma_e_s:.4e}, {noise.walk_s:.4e}, {noise.edge_s:.4e}),")
+
+
+def jitter_main():
+    """make jitter: the estimate alone, on the corner's typed-in fits."""
+    started = time.time()
+    try:
+        where = ngspice.corner()
+        folder = Path(where["folder"])
+        folder.mkdir(parents=True, exist_ok=True)
+        estimate, table = jitter.estimate(where, model.parameters_for(where["name"]), folder / "jitter")
+        jitter.write_table(table, folder / "jitter" / "phase_noise.csv")
+    except (ngspice.SimulationError, waves.WaveError, model.ModelError, jitter.JitterError) as error:
+        note(f"jitter estimate failed: {error}")
+        return 1
+    report_estimate(estimate)
+    for name, value in (("jitter_ps", estimate.jitter_s), ("quantization_ps", estimate.quantization_s),
+                        ("sigma_e_ps", estimate.sigma_e_s), ("walk_ps", estimate.walk_s)):
+        print(f"{name} = {value * 1e12:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    note(f"wall time {time.time() - started:.0f} s")
+    return 0
 
 
 def record(parameters):
@@ -144,13 +213,16 @@ def main():
         figures["kp_up"] = parameters.kp_up
         figures["kp_down"] = parameters.kp_down
         figures["de_slope"] = parameters.proportional_gain(0.5e-12)
-        figures |= loop_figures(parameters)
-        logic, problems = run_logic(parameters, folder)
+        noise_figures, noise = jitter_figures(where, parameters, folder)
+        figures |= noise_figures
+        figures |= loop_figures(parameters, noise.sigma_e_s)
+        logic, problems = run_logic(parameters, noise, folder)
         figures |= logic
         for problem in problems:
             note(f"model bench failed: {problem}")
         status = 1 if problems else 0
-    except (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError) as error:
+    except (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError,
+            jitter.JitterError) as error:
         note(f"model bench failed: {error}")
         status = 1
     except ImportError as error:
@@ -170,4 +242,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(jitter_main() if "--jitter" in sys.argv[1:] else main())

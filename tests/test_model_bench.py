@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from neetick import logic_loop, model
+from neetick import jitter, logic_loop, model
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+NOISE = jitter.Noise(2.1e-12, 0.31e-12, 0.64e-12)
 
 
 def bench():
@@ -22,17 +23,17 @@ def bench():
 def test_cases_cover_every_ratio_seed_and_noise():
     module = bench()
     parameters = model.parameters_for("tt_0p70v_25c")
-    cases = module.logic_cases(parameters)
+    cases = module.logic_cases(parameters, NOISE)
     names = [case.name for case in cases]
     assert len(names) == len(set(names)) == 2 * 3 * 16 + 16
 
     lock = [case for case in cases if case.name.startswith("lock_")]
     stress = [case for case in cases if case.name.startswith("stress_")]
     assert {(case.ratio, case.seed) for case in lock} == {(r, s) for r in (6, 7, 8) for s in range(1, 17)}
-    assert {case.period_jitter_s for case in lock} == {0.75e-12}
-    assert {case.period_jitter_s for case in stress} == {1.5e-12}
+    assert {(case.period_jitter_s, case.jitter_s) for case in lock} == {(0.31e-12, 0.64e-12)}
+    assert {(case.period_jitter_s, case.jitter_s) for case in stress} == {(1.5e-12, 0.0)}
     for case in lock + stress:
-        assert case.jitter_s == 0.0 and case.preset is None and not case.events
+        assert case.preset is None and not case.events
         assert case.stop_after_hold == logic_loop.HOLD_CYCLES
         assert case.cycles == logic_loop.LOCK_LIMIT_CYCLES
 
@@ -41,14 +42,14 @@ def test_track_cases_start_at_the_lock_point():
     module = bench()
     parameters = model.parameters_for("ss_0p665v_125c")
     band, code = model.lock_point(parameters, 8)
-    track = [case for case in module.logic_cases(parameters) if case.name.startswith("track_")]
+    track = [case for case in module.logic_cases(parameters, NOISE) if case.name.startswith("track_")]
     assert sorted(case.seed for case in track) == list(range(1, 17))
     for case in track:
         preset_band, integer, fraction, start_in_track = case.preset
         assert (preset_band, start_in_track) == (band, 1)
         assert 0 <= fraction < 2 ** 14
         assert integer + fraction / 2 ** 14 == pytest.approx(code, abs=2 ** -14)
-        assert case.ratio == 8 and case.period_jitter_s == 0.75e-12 and case.jitter_s == 0.0
+        assert case.ratio == 8 and case.period_jitter_s == 0.31e-12 and case.jitter_s == 0.64e-12
         assert case.cycles == logic_loop.TRACK_CYCLES and case.stop_after_hold == 0
         assert not case.events
 

@@ -1,0 +1,576 @@
+# ------------------------------------------------------------------------------
+# jitter.py  Random jitter estimate from .noise and the ISF
+# ------------------------------------------------------------------------------
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from neetick import dco, fit, model, ngspice, waves
+
+BOLTZMANN        = 1.380649e-23
+RING_NODES       = ("ph0", "ph1", "ph2")
+KICKS            = 32
+KICK_SPACING     = 4                   # DCO cycles from one kick to the next, plus 1/KICKS of a cycle
+KICK_CHARGE_C    = 0.2e-15
+KICK_WIDTH_S     = 1e-12               # half base of the triangular kick
+LEAD_CYCLES      = 8
+STEPS_PER_CYCLE  = 200
+BIAS_SAMPLES     = 24
+NOISE_FREQUENCIES = (1e3, 3.2e9, 2)     # start, stop, points a decade
+CAPACITANCE_HZ   = 1e9
+BAND_LOW_HZ      = 1e6
+BAND_HIGH_HZ     = 200e6
+FLICKER_FLOOR_HZ = 1e3
+OUTPUT_HZ        = fit.REFERENCE_HZ * fit.RATIO
+
+
+class JitterError(Exception):
+    """A run, waveform or spectrum that the jitter estimate can't be taken from."""
+
+
+# ---------------------------------------------------------------- decks
+def flat_dco():
+    """circuits/dco.sp without its subckt wrapper, so ph1 and ph2 are top-level nets."""
+    text = (ngspice.ROOT / "circuits" / "dco.sp").read_text()
+    lines, inside_header = [], False
+    for line in text.split("\n"):
+        if re.match(r"\s*\.subckt\b", line, re.I):
+            inside_header = True
+            continue
+        if inside_header and line.startswith("+"):
+            continue
+        inside_header = False
+        if re.match(r"\s*\.ends\b", line, re.I):
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def _static_lines(band, code):
+    found = dco.levels(band, code)
+    lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {{{found[name]}*vdd}}" for name in dco.FINE_LINES + dco.BAND_LINES]
+    return lines
+
+
+def kick_times(first_rise_s, period_s, kicks=KICKS, spacing=KICK_SPACING):
+    """Centres of the kicks, each 1/kicks of a cycle later in phase than the one before."""
+    if not (kicks >= 2 and spacing >= 2 and period_s > 0):
+        raise JitterError(f"{kicks} kicks every {spacing} cycles of {period_s!r} s can't map a cycle")
+    step = spacing * period_s + period_s / kicks
+    return [first_rise_s + 0.5 * period_s / kicks + k * step for k in range(kicks)]
+
+
+def isf_deck(where, band, code, period_s):
+    """Transient of the ring with small charge kicks into ph0; returns (text, kick times, stop)."""
+    start = 1e-9
+    first = start + LEAD_CYCLES * period_s
+    kicks = kick_times(first, period_s)
+    stop = kicks[-1] + (KICK_SPACING + 1) * period_s
+    peak = KICK_CHARGE_C / KICK_WIDTH_S
+    pairs = ["0 0"]
+    for centre in kicks:
+        pairs.append(f"{centre - KICK_WIDTH_S:.6e} 0 {centre:.6e} {peak:.6e} {centre + KICK_WIDTH_S:.6e} 0")
+    step = period_s / STEPS_PER_CYCLE
+    lines = ["* dco impulse sensitivity", *ngspice.preamble(where), flat_dco(), "",
+             *_static_lines(band, code),
+             f"vrun run 0 pwl(0 0 {start - 300e-12:.4e} 0 {start - 300e-12 + dco.EDGE:.4e} {{vdd}})",
+             *fit.PH0_LOAD, "",
+             "* charge kicks into ph0",
+             "ikick 0 ph0 pwl(" + " ".join(pairs) + ")", "",
+             ".nodeset v(ph0)={vdd} v(ph1)=0 v(ph2)={vdd}",
+             ".options method=trap rshunt=1e9", "",
+             f".tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "run", "wrdata isf.dat v(ph0) v(ph1) v(ph2)",
+             "let reached = time[length(time) - 1]", "print reached", ".endc", ".end"]
+    return "\n".join(lines) + "\n", kicks, stop
+
+
+def noise_deck(where, band, code, samples):
+    """.noise and a capacitance .ac with the ring nodes held at each sample's voltages.
+
+    samples holds (v(ph0), v(ph1), v(ph2)). The held nodes' sources carry
+    the current noise, read as volts on a 1 ohm transresistance.
+    """
+    start, stop, points = NOISE_FREQUENCIES
+    lines = ["* dco current noise at points of the cycle", *ngspice.preamble(where), flat_dco(), "",
+             *_static_lines(band, code), "vrun run 0 {vdd}", *fit.PH0_LOAD, ""]
+    first = samples[0]
+    for index, node in enumerate(RING_NODES):
+        source = "dc {:.6f} ac 1".format(first[index]) if index == 0 else f"dc {first[index]:.6f}"
+        lines += [f"vhold{index} {node} 0 {source}", f"hsense{index} sense{index} 0 vhold{index} 1"]
+    # The default sparse solver is kept, because KLU breaks .noise.
+    lines += ["", ".options rshunt=1e9", ".control", "set num_threads=1", "set wr_vecnames", "option numdgt=12"]
+    plot = 0
+    for number, voltages in enumerate(samples):
+        for index in range(len(RING_NODES)):
+            lines.append(f"alter vhold{index} dc = {voltages[index]:.6f}")
+        for index in range(len(RING_NODES)):
+            lines.append(f"noise v(sense{index}) vhold0 dec {points} {start:.3e} {stop:.3e}")
+            plot += 2
+            lines.append(f"setplot noise{plot - 1}")
+            lines.append(f"wrdata noise_{number}_{index}.dat onoise_spectrum")
+        lines.append(f"ac lin 1 {CAPACITANCE_HZ:.3e} {CAPACITANCE_HZ:.3e}")
+        lines.append(f"let hold_capacitance_{number} = -imag(i(vhold0))/(2*pi*{CAPACITANCE_HZ:.3e})")
+        lines.append(f"print hold_capacitance_{number}")
+    lines += ["let finished = 1", "print finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- reading
+def read_spectrum(path):
+    """(frequency, current density in A^2/Hz) from a wrdata file of onoise_spectrum.
+
+    ngspice writes the spectrum as a root density, so it is squared here.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise JitterError(f"{path}: no such spectrum file")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or [word.lower() for word in lines[0].split()] != ["frequency", "onoise_spectrum"]:
+        raise JitterError(f"{path}: the header is not 'frequency onoise_spectrum'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise JitterError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
+        if len(rows[-1]) != 2:
+            raise JitterError(f"{path}:{number}: {len(rows[-1])} values where two are needed")
+    data = np.array(rows)
+    if data.shape[0] < 3 or not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(data[:, 1] < 0):
+        raise JitterError(f"{path}: fewer than three points, or a frequency or density that is not valid")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def capacitances(log, samples):
+    """The held ph0 node's capacitance at every sample, from the noise deck's log."""
+    found = ngspice.values(log)
+    if found.get("finished") != 1:
+        raise JitterError("the noise deck did not run to its end")
+    values = []
+    for number in range(samples):
+        value = found.get(f"hold_capacitance_{number}")
+        if value is None or not (math.isfinite(value) and value > 0):
+            raise JitterError(f"no positive capacitance at sample {number}")
+        values.append(value)
+    return np.array(values)
+
+
+# ---------------------------------------------------------------- measurements
+def white_and_flicker(frequency, density):
+    """(white A^2/Hz, flicker K in A^2) of density = white + K/f, least squares on relative error."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 3:
+        raise JitterError("frequency and density need the same length, three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))) or np.any(frequency <= 0):
+        raise JitterError("a frequency or density is not finite, or a frequency is not positive")
+    if np.any(density <= 0):
+        raise JitterError("a density is not positive")
+    basis = np.column_stack([np.ones_like(frequency), 1.0 / frequency]) / density[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)
+    return float(max(white, 0.0)), float(max(flicker, 0.0))
+
+
+def cycle_phases(time, wave, level, at):
+    """Phase (0 to 1) of each time in at, counted from the last rise of wave through level."""
+    rises = waves.crossings(time, wave, level, "rise")
+    at = np.asarray(at, dtype=float)
+    place = np.searchsorted(rises, at) - 1
+    if rises.size < 3 or np.any(place < 0) or np.any(place + 1 >= rises.size):
+        raise JitterError("a time lies outside the whole cycles of the wave")
+    return (at - rises[place]) / (rises[place + 1] - rises[place])
+
+
+def isf(rises, kicks, charge_c, settle_cycles=2):
+    """Phases of the kicks and the phase shift per unit charge (rad/C) of each.
+
+    rises are the kicked node's rising crossings and kicks the kick centres.
+    A kick that moves the edges earlier advances the phase, which is
+    positive. The free period is the median of the periods between
+    settle_cycles after one kick and the next kick.
+    """
+    rises = np.asarray(rises, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size < 2 or rises.size < 3 or not charge_c > 0:
+        raise JitterError("the ISF needs two kicks or more, rising edges and a positive charge")
+    if np.any(np.diff(kicks) <= 0) or np.any(np.diff(rises) <= 0):
+        raise JitterError("kicks and rises must both come in order")
+    before = np.searchsorted(rises, kicks - KICK_WIDTH_S) - 1
+    if before[0] < 1 or rises[-1] < kicks[-1] + settle_cycles * np.median(np.diff(rises)):
+        raise JitterError("a kick has no whole cycle before it or no settled cycles after it")
+    ends = list(before[1:]) + [rises.size - 1]
+
+    free = []
+    for kick, end in zip(kicks, ends):
+        settled = rises[(rises > kick) & (np.arange(rises.size) <= end)][settle_cycles:]
+        free += list(np.diff(settled))
+    if len(free) < 1:
+        raise JitterError(f"no settled cycles between kicks {settle_cycles} cycles apart")
+    period = float(np.median(free))
+
+    phases, shifts = [], []
+    for kick, first, end in zip(kicks, before, ends):
+        moved = (rises[end] - rises[first]) - (end - first) * period
+        phases.append((kick - rises[first]) / period)
+        shifts.append(-2 * math.pi * moved / period / charge_c)
+    phases = np.array(phases)
+    if np.any(phases < 0) or np.any(phases >= 1.0 + 1e-9):
+        raise JitterError("a kick's phase is not within the cycle after its last rise")
+    return np.mod(phases, 1.0), np.array(shifts), period
+
+
+def periodic(phases, values, at):
+    """Values at phases 0 to 1 interpolated in straight lines at the points at, wrapping at 1."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.size < 2 or not np.all(np.isfinite(values)):
+        raise JitterError("phases and values need the same length, two points or more, all finite")
+    order = np.argsort(phases)
+    return np.interp(np.mod(at, 1.0), phases[order], values[order], period=1.0)
+
+
+def isf_figures(phases, sensitivity, qmax_c, points=1000):
+    """(Gamma rms, Gamma dc) of the normalised ISF, Gamma = sensitivity x qmax."""
+    if not (math.isfinite(qmax_c) and qmax_c > 0):
+        raise JitterError(f"qmax {qmax_c!r} is not a positive charge")
+    grid = (np.arange(points) + 0.5) / points
+    gamma = periodic(phases, sensitivity, grid) * qmax_c
+    return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
+
+
+def phase_noise(offsets_hz, white_terms, flicker_terms):
+    """Single-sideband phase noise L(f), as a ratio, of a ring in the Hajimiri-Lee form.
+
+    white_terms is the sum over nodes of the mean over the cycle of h^2 S_white
+    (h the phase shift per unit charge in rad/C), and flicker_terms the sum of
+    (mean of h sqrt(K))^2, so the flicker part goes through the ISF's dc value.
+    """
+    offsets = np.asarray(offsets_hz, dtype=float)
+    if np.any(offsets <= 0) or white_terms < 0 or flicker_terms < 0:
+        raise JitterError("offsets must be positive and the noise terms not negative")
+    return (white_terms + flicker_terms / offsets) / (2 * (2 * math.pi * offsets) ** 2)
+
+
+def node_terms(sample_phases, sensitivity_phases, sensitivity, whites, flickers):
+    """(white term, flicker term) of one node from its densities at the sample phases."""
+    h = periodic(sensitivity_phases, sensitivity, sample_phases)
+    whites, flickers = np.asarray(whites, dtype=float), np.asarray(flickers, dtype=float)
+    if whites.shape != h.shape or flickers.shape != h.shape:
+        raise JitterError("one white and one flicker density are needed at every sample")
+    return float(np.mean(h ** 2 * whites)), float(np.mean(h * np.sqrt(flickers)) ** 2)
+
+
+def time_density(phase_noise_ratio, carrier_hz=OUTPUT_HZ):
+    """Single-sided timing density (s^2/Hz) of an L(f) at the carrier."""
+    return 2 * np.asarray(phase_noise_ratio, dtype=float) / (2 * math.pi * carrier_hz) ** 2
+
+
+def integrated_rms(frequency, density, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_HZ):
+    """rms of a single-sided density integrated from low_hz to high_hz, straight lines in log f."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise JitterError("frequency and density need the same length, rising, two points or more")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise JitterError("a density is missing, negative or not finite")
+    if frequency[0] > low_hz * (1 + 1e-9) or frequency[-1] < high_hz * (1 - 1e-9):
+        raise JitterError(f"the density does not span {low_hz:.3g} to {high_hz:.3g} Hz")
+    grid = np.geomspace(low_hz, high_hz, 4000)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    return float(math.sqrt(np.trapezoid(values * grid, np.log(grid))))
+
+
+def cycle_walk_s(white_ratio_at, offset_hz, frequency, flicker_density, cycle_s, carrier_hz=OUTPUT_HZ):
+    """rms phase walk of the ring over one reference cycle, in s.
+
+    The white part (1/f^2) adds up as a random walk, sigma^2 = c T with
+    c = L(f) f^2 / f0^2. The flicker part's timing density is integrated
+    through 4 sin^2(pi f T) from FLICKER_FLOOR_HZ to half the carrier.
+    """
+    if not (white_ratio_at >= 0 and offset_hz > 0 and cycle_s > 0):
+        raise JitterError("the white phase noise, its offset and the cycle must be positive")
+    walk = white_ratio_at * offset_hz ** 2 / carrier_hz ** 2 * cycle_s
+    frequency = np.asarray(frequency, dtype=float)
+    grid = np.geomspace(FLICKER_FLOOR_HZ, carrier_hz / 2, 4000)
+    flicker = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(flicker_density, 1e-300))))
+    walk += np.trapezoid(flicker * 4 * np.sin(math.pi * grid * cycle_s) ** 2 * grid, np.log(grid))
+    return float(math.sqrt(walk))
+
+
+# ---------------------------------------------------------------- loop
+def transfer_magnitudes(parameters, sigma_e_s, frequency, ratio=fit.RATIO):
+    """(|H|^2, |1 - H|^2) of the linearised loop at GAIN's reset last gear, at the frequencies."""
+    system = model.jitter_transfer(parameters, sigma_e_s, ratio)
+    import control
+
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    response = control.frequency_response(system, omega)
+    closed = np.asarray(response.complex).ravel()
+    return np.abs(closed) ** 2, np.abs(1 - closed) ** 2
+
+
+def error_sigma_s(parameters, walk_s, edge_s, quantization_error_s, ratio=fit.RATIO, rounds=40):
+    """Rms phase error at the flop in TRACK, taken to its fixed point.
+
+    The ring walks by walk_s a reference cycle, every fb edge carries
+    edge_s of white noise, and quantization_error_s (the noiseless loop's own
+    error) adds in power. The flop's gain depends on the answer, so the
+    linearised loop is solved again until sigma_e settles.
+    """
+    for name, value in (("walk", walk_s), ("edge noise", edge_s), ("quantization error", quantization_error_s)):
+        if not (math.isfinite(value) and value >= 0):
+            raise JitterError(f"{name} {value!r} is not a non-negative number")
+    reference_hz = parameters.reference_hz
+    grid = np.linspace(0.0, reference_hz / 2, 20001)[1:]
+    z = np.exp(-2j * np.pi * grid / reference_hz)
+    sigma = max(quantization_error_s, walk_s, edge_s, 0.1e-12)
+    for _ in range(rounds):
+        _, error = transfer_magnitudes(parameters, sigma, grid, ratio)
+        walk = walk_s ** 2 * np.mean(error / np.abs(1 - z) ** 2)
+        edge = edge_s ** 2 * np.mean(error)
+        updated = math.sqrt(walk + edge + quantization_error_s ** 2)
+        if abs(updated - sigma) < 1e-16:
+            return updated
+        sigma = updated
+    return sigma
+
+
+# ---------------------------------------------------------------- quantization
+def band_rms(errors_s, sample_hz, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_HZ):
+    """rms of a sampled sequence about its mean within low_hz to high_hz, from its periodogram."""
+    errors = np.asarray(errors_s, dtype=float)
+    if errors.ndim != 1 or errors.size < 64 or not np.all(np.isfinite(errors)):
+        raise JitterError("the sequence needs 64 finite samples or more")
+    spectrum = np.fft.rfft(errors - errors.mean())
+    frequency = np.fft.rfftfreq(errors.size, 1 / sample_hz)
+    power = np.abs(spectrum) ** 2 / errors.size ** 2
+    power[1:] *= 2
+    if errors.size % 2 == 0:
+        power[-1] /= 2
+    inside = (frequency >= low_hz) & (frequency <= high_hz * (1 + 1e-9))
+    return float(math.sqrt(power[inside].sum()))
+
+
+def worst(values):
+    """(key, value) of the largest value; the first of equal ones."""
+    if not values or not all(math.isfinite(v) for v in values.values()):
+        raise JitterError("no finite values to choose from")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+FRACTIONS     = tuple(round(0.05 * k, 2) for k in range(20))
+QUANT_CYCLES  = 8192
+QUANT_SETTLE  = 2048
+
+
+def quantization(parameters, ratio=fit.RATIO, fractions=FRACTIONS, cycles=QUANT_CYCLES):
+    """Worst in-band jitter and worst full-band error of the noiseless loop over fine fractions.
+
+    The DCO period is scaled so that the lock code sits at the fraction
+    over the lock point's integer code. Returns ((fraction, in-band rms),
+    (fraction, error rms)).
+    """
+    band, code = model.lock_point(parameters, ratio)
+    target = 1.0 / parameters.reference_hz / ratio
+    in_band, error = {}, {}
+    for fraction in fractions:
+        start = math.floor(code) + fraction
+        scale = target / parameters.period_s(band, start)
+        run = model.run_loop(parameters, cycles, band, start, ratio=ratio, period_steps={0: scale})
+        settled = run.errors[QUANT_SETTLE:]
+        in_band[fraction] = band_rms(settled, parameters.reference_hz)
+        error[fraction] = float(np.std(settled))
+    return worst(in_band), worst(error)
+
+
+# ---------------------------------------------------------------- edge noise
+@dataclass
+class EdgeBound:
+    """White timing noise of one block's edge from kT/C at each switching node."""
+    name: str
+    nodes: int
+    capacitance_f: float
+    slew_v_per_s: float
+    excess: float = 2.0
+
+    def sigma_s(self, temperature_c):
+        if not (self.nodes > 0 and self.capacitance_f > 0 and self.slew_v_per_s > 0 and self.excess > 0):
+            raise JitterError(f"{self.name}: the bound needs positive nodes, capacitance, slew and excess")
+        voltage = math.sqrt(self.excess * BOLTZMANN * (temperature_c + 273.15) / self.capacitance_f)
+        return math.sqrt(self.nodes) * voltage / self.slew_v_per_s
+
+
+# Every block edge is bounded at the slow corner's edges: a smallest switching
+# node of 0.5 fF, an excess factor of 2 over kT/C, and the ref buffer's 21 ps
+# 20-80% edge at ss (42 ps for the nodes inside the divider, PFD and flop).
+EDGE_SLEW_REF = 0.6 * 0.665 / 21e-12
+EDGE_SLEW_IN  = 0.6 * 0.665 / 42e-12
+EDGE_BOUNDS = (EdgeBound("ref_buffer", 2, 0.5e-15, EDGE_SLEW_REF),
+               EdgeBound("pfd",        6, 0.5e-15, EDGE_SLEW_IN),
+               EdgeBound("divider",    6, 0.5e-15, EDGE_SLEW_IN),
+               EdgeBound("bbpd",       4, 0.5e-15, EDGE_SLEW_IN))
+
+
+# ---------------------------------------------------------------- estimate
+@dataclass
+class Noise:
+    """What the loop sees of a corner's noise, all in s rms."""
+    sigma_e_s: float
+    walk_s: float
+    edge_s: float
+
+    def __post_init__(self):
+        for name in ("sigma_e_s", "walk_s", "edge_s"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 20e-12:
+                raise JitterError(f"{name} {value!r} is not a timing noise from 0 to 20 ps")
+        if not self.sigma_e_s > 0:
+            raise JitterError("sigma_e must be positive")
+
+
+@dataclass
+class Estimate:
+    corner: str
+    band: int
+    code: int
+    gamma_rms: float
+    gamma_dc: float
+    qmax_c: float
+    phase_noise_1mhz_dbc: float
+    walk_s: float
+    edge_s: dict
+    sigma_e_s: float
+    quantization_s: float
+    quantization_fraction: float
+    quantization_error_s: float
+    dco_s: float
+    dco_flicker_s: float
+    edges_out_s: float
+    jitter_s: float
+
+    def noise(self):
+        return Noise(self.sigma_e_s, self.walk_s, math.sqrt(sum(v ** 2 for v in self.edge_s.values())))
+
+
+def offsets():
+    return np.geomspace(FLICKER_FLOOR_HZ, OUTPUT_HZ / 2, 600)
+
+
+def ring_terms(rises, kicks, time, wave, vdd, band, code, where, folder):
+    """ISF of ph0 and the noise of every ring node at BIAS_SAMPLES points of the cycle before the kicks."""
+    phases, sensitivity, period = isf(rises, kicks, KICK_CHARGE_C)
+    clean = rises[rises < kicks[0] - KICK_WIDTH_S]
+    if clean.size < 2:
+        raise JitterError("no whole cycle before the first kick")
+    at = clean[-2] + (np.arange(BIAS_SAMPLES) + 0.5) / BIAS_SAMPLES * (clean[-1] - clean[-2])
+    samples = [tuple(float(np.interp(t, time, wave[node])) for node in RING_NODES) for t in at]
+    log = ngspice.run(noise_deck(where, band, code, samples), folder, "noise")
+    capacitance = capacitances(log, len(samples))
+
+    white_terms, flicker_terms = 0.0, 0.0
+    for index, node in enumerate(RING_NODES):
+        node_phases = cycle_phases(time, wave[node], vdd / 2, at)
+        fits = [white_and_flicker(*read_spectrum(Path(folder) / f"noise_{number}_{index}.dat"))
+                for number in range(len(samples))]
+        white, flicker = node_terms(node_phases, phases, sensitivity, [w for w, _ in fits], [k for _, k in fits])
+        white_terms += white
+        flicker_terms += flicker
+    qmax = float(np.mean(capacitance)) * vdd
+    gamma_rms, gamma_dc = isf_figures(phases, sensitivity, qmax)
+    return white_terms, flicker_terms, gamma_rms, gamma_dc, qmax, period
+
+
+@dataclass
+class Ring:
+    """Free-running ring noise at the lock band and code: the Hajimiri-Lee terms and the ISF figures."""
+    band: int
+    code: int
+    white_terms: float
+    flicker_terms: float
+    gamma_rms: float
+    gamma_dc: float
+    qmax_c: float
+
+
+def ring_noise(where, parameters, folder, ratio=fit.RATIO):
+    """ISF and .noise runs of the ring at the lock band and the whole code nearest the lock code."""
+    folder = Path(folder)
+    band, real_code = model.lock_point(parameters, ratio)
+    code = int(min(max(round(real_code), 0), model.FINE_CODES - 1))
+    vdd = where["vdd"]
+    text, kicks, stop = isf_deck(where, band, code, parameters.period_s(band, code))
+    ngspice.run(text, folder, "isf", end_time=stop)
+    time, wave = waves.read_wrdata(folder / "isf.dat", [f"v({node})" for node in RING_NODES])
+    (folder / "isf.dat").unlink()
+    wave = {node: wave[f"v({node})"] for node in RING_NODES}
+    rises = waves.crossings(time, wave["ph0"], vdd / 2, "rise")
+    terms = ring_terms(rises, np.array(kicks), time, wave, vdd, band, code, where, folder)
+    return Ring(band, code, *terms[:5])
+
+
+def estimate(where, parameters, folder, ratio=fit.RATIO):
+    """Random jitter of the loop at the corner in where; returns (Estimate, table by source)."""
+    return shaped(where, parameters, ring_noise(where, parameters, folder, ratio), ratio)
+
+
+def shaped(where, parameters, ring, ratio=fit.RATIO):
+    """The ring's noise, the edges' bounds and the quantization through the loop at its own sigma_e."""
+    # Free-running ring
+    grid = offsets()
+    flicker_ratio = phase_noise(grid, 0.0, ring.flicker_terms)
+    cycle_s = 1.0 / parameters.reference_hz
+    white_1mhz = float(phase_noise([1e6], ring.white_terms, 0.0)[0])
+    walk = cycle_walk_s(white_1mhz, 1e6, grid, time_density(flicker_ratio), cycle_s)
+
+    # Edges, quantization and sigma_e
+    edges = {bound.name: bound.sigma_s(where["temp"]) for bound in EDGE_BOUNDS}
+    edge_total = math.sqrt(sum(value ** 2 for value in edges.values()))
+    (fraction, quantization_s), (_, quantization_error) = quantization(parameters, ratio)
+    sigma_e = error_sigma_s(parameters, walk, edge_total, quantization_error, ratio)
+
+    # Shaped by the loop
+    frequency = np.geomspace(FLICKER_FLOOR_HZ, parameters.reference_hz / 2, 500)
+    closed, error = transfer_magnitudes(parameters, sigma_e, frequency, ratio)
+    white = phase_noise(frequency, ring.white_terms, 0.0)
+    flicker = phase_noise(frequency, 0.0, ring.flicker_terms)
+    table = {"offset_hz": frequency, "dco_free_dbc": 10 * np.log10(white + flicker),
+             "dco_white": time_density(white) * error, "dco_flicker": time_density(flicker) * error}
+    for name, sigma in edges.items():
+        table[name] = 2 * sigma ** 2 / parameters.reference_hz * closed
+    dco = integrated_rms(frequency, table["dco_white"] + table["dco_flicker"])
+    dco_flicker = integrated_rms(frequency, table["dco_flicker"])
+    edges_out = integrated_rms(frequency, sum(table[name] for name in edges))
+    random = math.sqrt(dco ** 2 + edges_out ** 2)
+    at_1mhz = float(10 * np.log10(phase_noise([1e6], ring.white_terms, ring.flicker_terms)[0]))
+    result = Estimate(where["name"], ring.band, ring.code, ring.gamma_rms, ring.gamma_dc, ring.qmax_c, at_1mhz,
+                      walk, edges, sigma_e, quantization_s, fraction, quantization_error, dco, dco_flicker,
+                      edges_out, math.sqrt(random ** 2 + quantization_s ** 2))
+    return result, table
+
+
+def write_table(table, path):
+    """The phase noise by source as CSV: offset, free ring in dBc/Hz, then output timing densities."""
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, delimiter=",", header=",".join(names), comments="", fmt="%.6e")
+
+
+# ---------------------------------------------------------------- recorded estimates
+# Typed in from the stderr of `make jitter CORNER=...` (signoff sim of
+# studies/jitter.toml, schematic with the typed-in fits), one run a corner.
+_RECORDED = {}
+
+
+def recorded(corner_name):
+    """Noise of one corner's recorded estimate."""
+    if corner_name not in _RECORDED:
+        raise JitterError(f"no recorded jitter estimate for corner {corner_name!r}")
+    return Noise(*_RECORDED[corner_name])
