@@ -565,8 +565,14 @@ def write_table(table, path):
 
 # ---------------------------------------------------------------- recorded estimates
 # Typed in from the stderr of `make jitter CORNER=...` (signoff sim of
-# studies/jitter.toml, schematic with the typed-in fits), one run a corner.
-_RECORDED = {}
+# studies/jitter.toml, schematic with the typed-in fits), one run a corner:
+# (sigma_e, the ring's walk a reference cycle, the white noise of an fb edge).
+_RECORDED = {
+    # make jitter, tt_0p70v_25c, commit fe5a429
+    "tt_0p70v_25c":   (2.5801e-12, 2.2530e-13, 1.7350e-12),
+    # make jitter, ff_0p735v_m40c, commit fe5a429
+    "ff_0p735v_m40c": (2.5149e-12, 1.6819e-13, 1.5343e-12),
+}
 
 
 def recorded(corner_name):

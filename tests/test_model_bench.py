@@ -116,3 +116,22 @@ def test_a_short_track_trace_fails():
     figures, problems = bench().logic_figures(traces)
     assert "track_rms_ps" not in figures and "track_above_last_gear_pct" in figures
     assert len(problems) == 1 and "track_seed5" in problems[0]
+
+
+# ---------------------------------------------------------------- noise of the corner
+def test_recorded_corners_take_their_own_noise(tmp_path):
+    module = bench()
+    parameters = model.parameters_for("tt_0p70v_25c")
+    where = {"name": "tt_0p70v_25c"}
+    figures, noise = module.jitter_figures(where, parameters, tmp_path)
+    assert noise == jitter.recorded("tt_0p70v_25c")
+    assert figures["sigma_e_ps"] == pytest.approx(noise.sigma_e_s * 1e12)
+    assert "jitter_ps" not in figures and figures["quantization_ps"] > 0
+    assert module.loop_figures(parameters, noise.sigma_e_s)["bandwidth_mhz"] == pytest.approx(
+        model.bandwidth_at(parameters, noise.sigma_e_s) / 1e6)
+
+
+def test_a_corner_without_a_recorded_estimate_fails(tmp_path):
+    module = bench()
+    with pytest.raises(jitter.JitterError):
+        module.jitter_figures({"name": "nokit_corner"}, model.parameters_for("tt_0p70v_25c"), tmp_path)
