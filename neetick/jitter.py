@@ -6,25 +6,26 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import control
 import numpy as np
 
 from neetick import dco, fit, model, ngspice, waves
 
-BOLTZMANN        = 1.380649e-23
-RING_NODES       = ("ph0", "ph1", "ph2")
-KICKS            = 32
-KICK_SPACING     = 4                   # DCO cycles from one kick to the next, plus 1/KICKS of a cycle
-KICK_CHARGE_C    = 0.2e-15
-KICK_WIDTH_S     = 1e-12               # half base of the triangular kick
-LEAD_CYCLES      = 8
-STEPS_PER_CYCLE  = 200
-BIAS_SAMPLES     = 24
-NOISE_FREQUENCIES = (1e3, 3.2e9, 2)     # start, stop, points a decade
-CAPACITANCE_HZ   = 1e9
-BAND_LOW_HZ      = 1e6
-BAND_HIGH_HZ     = 200e6
-FLICKER_FLOOR_HZ = 1e3
-OUTPUT_HZ        = fit.REFERENCE_HZ * fit.RATIO
+BOLTZMANN         = 1.380649e-23
+RING_NODES        = ("ph0", "ph1", "ph2")
+KICKS             = 32
+KICK_SPACING      = 4                  # DCO cycles from one kick to the next, plus 1/KICKS of a cycle
+KICK_CHARGE_C     = 0.2e-15
+KICK_WIDTH_S      = 1e-12              # half base of the triangular kick
+LEAD_CYCLES       = 8
+STEPS_PER_CYCLE   = 200
+BIAS_SAMPLES      = 24
+NOISE_FREQUENCIES = (1e3, 3.2e9, 2)    # start, stop, points a decade
+CAPACITANCE_HZ    = 1e9
+BAND_LOW_HZ       = 1e6
+BAND_HIGH_HZ      = 200e6
+FLICKER_FLOOR_HZ  = 1e3
+OUTPUT_HZ         = fit.REFERENCE_HZ * fit.RATIO
 
 
 class JitterError(Exception):
@@ -308,8 +309,6 @@ def cycle_walk_s(white_ratio_at, offset_hz, frequency, flicker_density, cycle_s,
 def transfer_magnitudes(parameters, sigma_e_s, frequency, ratio=fit.RATIO):
     """(|H|^2, |1 - H|^2) of the linearised loop at GAIN's reset last gear, at the frequencies."""
     system = model.jitter_transfer(parameters, sigma_e_s, ratio)
-    import control
-
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     response = control.frequency_response(system, omega)
     closed = np.asarray(response.complex).ravel()
@@ -366,9 +365,9 @@ def worst(values):
     return key, values[key]
 
 
-FRACTIONS     = tuple(round(0.05 * k, 2) for k in range(20))
-QUANT_CYCLES  = 8192
-QUANT_SETTLE  = 2048
+FRACTIONS    = tuple(round(0.05 * k, 2) for k in range(20))
+QUANT_CYCLES = 8192
+QUANT_SETTLE = 2048
 
 
 def quantization(parameters, ratio=fit.RATIO, fractions=FRACTIONS, cycles=QUANT_CYCLES):

@@ -162,6 +162,16 @@ def test_error_sigma_of_the_walk_matches_the_impulse_response():
     assert sigma == pytest.approx(0.3e-12 * math.sqrt(np.sum((np.ravel(response) * cycle) ** 2)), rel=0.03)
 
 
+def test_transfer_passes_low_offsets_to_the_output_and_not_to_the_error():
+    parameters = model.parameters_for("ss_0p665v_125c")
+    closed, error = jitter.transfer_magnitudes(parameters, 2e-12, [1e3, 100e6])
+    assert closed[0] == pytest.approx(1.0, abs=1e-3) and error[0] < 1e-6
+    assert closed[1] < 0.2 and error[1] > 0.8
+    bandwidth = model.bandwidth_at(parameters, 2e-12)
+    edge, _ = jitter.transfer_magnitudes(parameters, 2e-12, [bandwidth])
+    assert edge[0] == pytest.approx(0.5 * closed[0], rel=0.01)
+
+
 def test_error_sigma_adds_quantization_in_power():
     parameters = model.parameters_for("ss_0p665v_125c")
     assert jitter.error_sigma_s(parameters, 0.0, 0.0, 1.5e-12) == pytest.approx(1.5e-12, rel=1e-9)

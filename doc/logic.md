@@ -244,7 +244,7 @@ lock_time_us(parameters, ratio, folder, seed) gives the time from the release of
 
 ### 10.3 Logic bench
 
-benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts, and settled_misses (cases whose settled error alone is over its limit). Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases carry the DCO's accumulating noise of 0.75 ps rms a cycle (period_jitter_s), which the proportional path holds to a sigma_e of about 1.5 ps at the flop, twice the noise a cycle for a decay of about 0.86. The gear sweep alone keeps white flop noise (jitter_s), because it sets sigma_e directly, down to a noiseless rest. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
+benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts, and settled_misses (cases whose settled error alone is over its limit). Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases carry the typical corner's recorded noise from the random jitter estimate (Random jitter estimate, section 3): the DCO's accumulating walk of 0.225 ps rms a cycle (period_jitter_s) and 1.735 ps rms of white noise on every fb edge (jitter_s), for a sigma_e of 2.58 ps at the flop. The cases before commit 032596b carried 0.75 ps a cycle of walk alone and took sigma_e as 1.5 ps. The gear sweep alone keeps white flop noise (jitter_s), because it sets sigma_e directly, down to a noiseless rest. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
 
 The cases and their pass rules are listed below.
 

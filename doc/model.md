@@ -29,7 +29,7 @@ The linear model runs at the reference rate. The proportional path acts within t
 
 L(z) = z⁻¹/(1 − z⁻¹) · (K_p(σe) + N·ΔT·Ki·sqrt(2/π)/σe · z⁻²/(1 − z⁻¹)),    H(z) = L/(1 + L),
 
-with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. The noise estimate that sets σe at each corner does not exist yet, so both figures are taken over σe from 0.5 to 3 ps in 11 steps. The bandwidth figure is the value farthest from 10 MHz, and the peaking figure is the largest.
+with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. Both are taken at the corner's σe from the random jitter estimate (Random jitter estimate, section 1.5). The bench still lists both figures over σe from 0.5 to 3 ps in 11 steps on stderr.
 
 With a straight D of slope 0.13 in place of the measured one and the tt_0p70v_25c map fitted at commit 2956b84, the transfer gives 9.0 to 9.6 MHz and 0.13 to 0.68 dB from σe = 3 ps down to 0.5 ps, as the plan expects (a check of the model run by hand, not a bench figure).
 
@@ -71,10 +71,11 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 
 | Figure | Meaning |
 |---|---|
-| bandwidth_mhz | −3 dB bandwidth of the jitter transfer, the value farthest from 10 MHz over σe from 0.5 to 3 ps |
-| peaking_db | largest jitter-transfer peaking over the same σe |
-| lock_time_us | release of rst_n to the rise of the lock that holds, band search included, worst over 16 seeds at each of ratios 6, 7 and 8, with 0.75 ps rms of period jitter a cycle |
-| lock_time_stress_us | the same with 1.5 ps rms a cycle |
+| bandwidth_mhz | −3 dB bandwidth of the jitter transfer at the corner's σe |
+| peaking_db | jitter-transfer peaking at the same σe |
+| sigma_e_ps, quantization_ps, jitter_ps | the corner's σe, the noiseless loop's in-band error and, at ss_0p665v_125c only, the random jitter estimate (Random jitter estimate, section 4) |
+| lock_time_us | release of rst_n to the rise of the lock that holds, band search included, worst over 16 seeds at each of ratios 6, 7 and 8, with the corner's estimated ring walk and fb-edge noise |
+| lock_time_stress_us | the same with 1.5 ps rms a cycle of ring walk and no fb-edge noise |
 | track_rms_ps | rms phase error about its mean in TRACK at the reset value of GAIN, worst over 16 seeds |
 | track_above_last_gear_pct | share of the same cycles whose integral gear is faster than GAIN's last gear, worst over the seeds |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
@@ -85,13 +86,13 @@ The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less 
 
 ### 5.1 Logic runs
 
-The logic runs use the fitted parameters of the corner, with the plant's white jitter_s at zero and its period_jitter_s as listed. They are listed below, and every run is made in one Icarus session (neetick.logic_loop.run_cases), because a session costs about 10 s to start.
+The logic runs use the fitted parameters of the corner, with the plant's period_jitter_s and white jitter_s as listed. Walk is the ring's walk a reference cycle from the random jitter estimate, and edge the root sum of squares of its fb-edge bounds (0.307 and 2.005 ps at ss_0p665v_125c, 0.225 and 1.735 ps at tt_0p70v_25c, 0.168 and 1.534 ps at ff_0p735v_m40c). They are listed below, and every run is made in one Icarus session (neetick.logic_loop.run_cases), because a session costs about 10 s to start.
 
-| Runs | Ratios | Seeds | Period jitter (ps rms a cycle) | Start | End |
-|---|---|---|---:|---|---|
-| lock_ratioN_seedS | 6, 7, 8 | 1 to 16 | 0.75 | reset, band search | 256 cycles of held lock, or 4000 cycles |
-| stress_ratioN_seedS | 6, 7, 8 | 1 to 16 | 1.5 | reset, band search | 256 cycles of held lock, or 4000 cycles |
-| track_seedS | 8 | 1 to 16 | 0.75 | PRESET into TRACK at the lock point, GAIN at reset | 2048 cycles |
+| Runs | Ratios | Seeds | Period jitter (ps rms a cycle) | fb-edge jitter (ps rms) | Start | End |
+|---|---|---|---|---|---|---|
+| lock_ratioN_seedS | 6, 7, 8 | 1 to 16 | walk | edge | reset, band search | 256 cycles of held lock, or 4000 cycles |
+| stress_ratioN_seedS | 6, 7, 8 | 1 to 16 | 1.5 | 0 | reset, band search | 256 cycles of held lock, or 4000 cycles |
+| track_seedS | 8 | 1 to 16 | walk | edge | PRESET into TRACK at the lock point, GAIN at reset | 2048 cycles |
 
 The lock time of a run is held_lock_us, the first cycle of the lock that stays high for 256 cycles to the end of the trace, times 2.5 ns. A lock that rises and falls again does not count, and a run that ends without a held lock raises LogicLoopError. The bench takes the worst seed at each ratio and then the worst ratio (neetick.logic_loop.worst).
 
@@ -160,6 +161,16 @@ With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy)
 
 The bench took 4.4 to 5.1 CPU minutes a corner in these runs, made four at a time on eight cores, against the 4 minutes that the budget allows. The earlier whole run at commit a97d5f9 took 6.6 to 7.2 a corner with every bench running at once. The two DCO runs and the divider deck take about 1.2 minutes and the logic runs about 0.6 (section 6), and the transfer run takes the rest.
 
+The figures below come from the model bench with each corner's σe, ring walk and fb-edge noise from the random jitter estimate (Random jitter estimate, sections 2 and 3), `signoff sim signoff/neetick.toml model --corner NAME -j 1`, at commit fe5a429 for ss_0p665v_125c and 032596b for tt_0p70v_25c and ff_0p735v_m40c (model fitted to schematic runs). At ss the bench estimated the noise itself, and at tt and ff it took the recorded estimates. The lock and TRACK figures are the worst of 16 seeds.
+
+| Corner | σe (ps) | bandwidth_mhz | peaking_db | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 2.580 | 10.170 | 0.155 | 2.428 | 2.748 | 2.693 | 0 | 3.73 |
+| ss_0p665v_125c | 2.667 | 9.345 | 0.155 | 2.428 | 2.588 | 2.712 | 0 | 8.52 |
+| ff_0p735v_m40c | 2.515 | 10.868 | 0.149 | 2.508 | 2.988 | 2.093 | 0 | 4.51 |
+
+Every row holds at every corner. The bandwidth row's least margin is now 1.63 MHz at ff, and the lock_time row's is 0.49 µs at ff. The bench at ss took 8.52 CPU minutes, of which 4.66 were the jitter estimate. track_above_last_gear_pct is 0 at every corner with the white fb-edge noise in the plant, where it read 3.1 to 43.75% with 0.75 ps a cycle of walk alone.
+
 The earlier runs of the same bench are kept below for the record. At commit a97d5f9, with the first-cut DCO and the one-period fb, it gave 10.97, 11.59 and 11.03 MHz, 0.56, 0.47 and 0.60 dB and 2.43, 2.35 and 2.59 µs at tt, ss and ff. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
 
 parameters_for holds the fits of these runs, typed in from the bench's stderr at commit 2d0594a. With them legs at 60% stayed 18.9% of the step from the model over the twelve cycles after each step, under the 20% limit, so the comparison now also takes the difference of the fitted loop gain 1 − a (Closed loop, section 5), and such legs read 40%.
@@ -169,6 +180,6 @@ parameters_for holds the fits of these runs, typed in from the bench's stderr at
 - The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 7).
 - The transfer is fitted from four skews (section 4).
 - The DCO runs and the transfer run rerun with gear where a trap run's time step collapses, and the bench does not fail on that.
-- track_above_last_gear_pct is 3.1, 15.6 and 43.75% at tt, ss and ff in a quiet loop (section 6), where near zero was expected.
-- The period jitter of the logic runs is fixed at 0.75 ps a cycle until the noise estimate gives each corner's σe.
-- random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
+- track_above_last_gear_pct was 3.1, 15.6 and 43.75% at tt, ss and ff with 0.75 ps a cycle of walk alone (section 6), and is 0 with the estimated noise (section 7). The rule was not changed in between.
+- The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change.
+- monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.

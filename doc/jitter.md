@@ -1,0 +1,115 @@
+# Random jitter estimate
+
+## 1. Design
+
+The random jitter of Neetick is an estimate, not a simulation of noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the DCO's phase noise is built from two separate runs: the impulse sensitivity function (ISF) of the ring from a noiseless transient with small charge kicks, and the current noise of the ring's devices from .noise at operating points sampled across one cycle. The two are combined in the Hajimiri-Lee form and shaped by the linearised loop model. The reference buffer, PFD, divider and bang-bang flop enter as bounds, and the modulator's quantization comes from the loop model run without noise. The measurement code is neetick/jitter.py, and the model bench (benches/model.py) runs it at ss_0p665v_125c, the only corner of the random_jitter row. A noiseless run's jitter is never given as random jitter.
+
+Every figure in this record comes from the ASAP7 predictive models in ngspice 45, pre-layout, with the loop model fitted to schematic runs of the blocks.
+
+### 1.1 ISF of the ring
+
+One transient runs the DCO at the band and the whole fine code nearest the 3.2 GHz lock point, with the model bench's ph0 load and the code lines held by ideal sources. After 8 free cycles, 32 triangular kicks of 0.2 fC and 2 ps base are injected into ph0. The kicks are 4 cycles plus 1/32 of a cycle apart, so each lands at a different phase of the cycle. The run uses trap with a largest step of 1/200 of the period.
+
+The phase shift of a kick is the change, from the last ph0 rise before it to the last ph0 rise before the next kick, of the edge times less whole periods of the free ring. The free period is the median of the periods from two cycles after each kick to the next kick. A kick that moves the edges earlier is a positive shift. The shift per unit charge h(x), in rad/C, against the kick's phase x after the ph0 rise is the ISF divided by q_max. Γ(x) = h(x)·q_max is given with q_max = C·vdd, where C is the capacitance of ph0 at 1 GHz with the other ring nodes held, averaged over the cycle.
+
+The kick must be small enough for the ring to respond linearly. At ss_0p665v_125c, two runs of the same deck outside the bench (typed-in fits of neetick/model.py, code of commit fe5a429) with kicks of 0.2 and 0.4 fC gave an rms of h of 8.879 and 8.881 rad/pC and a dc value of 0.523 and 0.567 rad/pC.
+
+### 1.2 Device noise
+
+Twenty-four instants are taken evenly over the free cycle just before the first kick. At each, a DC deck holds ph0, ph1 and ph2 at their transient voltages with voltage sources, and the stacks' inner nodes find their own operating point. The .noise analysis reads the current in each holding source through a 1 Ω transresistance, from 1 kHz to 3.2 GHz at 2 points a decade, with ngspice's default sparse solver, because KLU breaks .noise. Each density is fitted as S(f) = S_w + K/f by least squares on the relative error. The proportional legs are part of every stage, so their noise is in these densities. The noise of the logic's line drivers on the code lines is left out.
+
+### 1.3 Phase noise of the ring
+
+The single-sideband phase noise of the free-running ring is taken as
+
+L(Δf) = [Σ_nodes ⟨h²·S_w⟩ + Σ_nodes ⟨h·√K⟩² / Δf] / (2·(2π·Δf)²),
+
+where ⟨ ⟩ is the mean over the 24 instants and each node's h is read at that node's own phase after its own rise. The thermal part therefore goes through Γrms with the noise's variation over the cycle, and the flicker part goes through Γdc. ph1 and ph2 take the ISF measured on ph0, because the three stages are the same cell with matched loads.
+
+The ring's walk over one reference cycle T_ref is σ_w² = c·T_ref with c = L(Δf)·Δf²/f0² for the thermal part, plus the flicker part's timing density integrated through 4·sin²(π·f·T_ref) from 1 kHz to f0/2, where f0 = 3.2 GHz.
+
+### 1.4 Edges outside the ring
+
+No .noise run of the reference buffer, PFD, divider or flop is made. Each enters as white timing noise on every fb edge, bounded by the kT/C noise of its switching nodes over the slew at the crossing. Every node is taken at 0.5 fF, below the smallest switching node of these blocks, with an excess factor of 2 over kT/C, and at the slow corner's edge rate. The reference buffer's nodes take its 21 ps rise time at ss_0p665v_125c (20 to 80%), and the nodes inside the other blocks take twice that. The same slews are used at every corner, and only the temperature changes. The bounds are listed below.
+
+| Block | Switching nodes on the path | Slew (mV/ps) | Bound at ss_0p665v_125c (ps rms an edge) |
+|---|---:|---:|---:|
+| ref_buffer | 2 | 19.0 | 0.349 |
+| pfd | 6 | 9.5 | 1.209 |
+| divider | 6 | 9.5 | 1.209 |
+| bbpd | 4 | 9.5 | 0.987 |
+
+### 1.5 Loop and σe
+
+The loop is the jitter transfer of the loop model (Loop model, section 2) with GAIN at its reset value, whose last gear is 2^-12 in TRACK. The ring's noise reaches the output through 1 − H, and the edge noise through H, as a white density of 2σ²/f_ref from 0 to f_ref/2. The output jitter is the rms of these densities from 1 to 200 MHz.
+
+The flop's linearised gain depends on σe, the rms phase error at the flop in TRACK, so σe is found as a fixed point. The ring walks by σ_w a reference cycle through (1 − H)/(1 − z⁻¹), the edge noise passes through 1 − H, and the noiseless loop's own error (section 1.6) adds in power. The bandwidth and peaking rows take this σe at each corner. The logic runs of the model bench take σ_w as the DCO's period jitter a reference cycle and the root sum of squares of the four edge bounds as the white noise of every fb edge, and the logic bench takes the same figures of tt_0p70v_25c.
+
+### 1.6 Quantization
+
+The loop model runs without noise at the reset value of GAIN for 8192 reference cycles at each fine fraction from 0 to 0.95 in steps of 0.05. The DCO period is scaled so that the lock code sits at that fraction above the lock point's whole code. The first 2048 cycles are dropped, and the rms of the phase error within 1 to 200 MHz is taken from its periodogram. quantization_ps is the worst fraction. The noiseless loop's error holds the flop's bang-bang cycle as well as the modulator's, and this run can't separate them.
+
+## 2. Results at the slow corner
+
+The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit fe5a429. They are estimates from .noise and the ISF, with the loop model fitted to schematic runs. The plan's budget is set beside each source.
+
+| Source, 1 to 200 MHz | Budget (ps rms) | Estimate (ps rms) |
+|---|---:|---:|
+| DCO thermal and flicker after the loop | 2.5 | 0.592 (flicker 0.077) |
+| ΔΣ quantization, noiseless loop, worst fraction (0.05) | 1.4 | 1.556 |
+| reference buffer, PFD and proportional legs | 1.0 | 0.328 (legs in the DCO figure) |
+| divider and BBPD | 0.5 | 0.407 |
+| total, root sum of squares | 3.1 | 1.746 |
+
+model.jitter_ps is 1.746 ps against the specification's 5 ps, and model.quantization_ps is 1.556 ps. Quantization is the largest part and exceeds its budget of 1.4 ps by 0.16 ps, while the total stays within its budget. The ring and loop figures of the same run are listed below.
+
+| Figure | Value |
+|---|---:|
+| lock band, whole code | 3, 18 |
+| Γrms, Γdc of ph0 | 1.159, 0.074 |
+| q_max | 130.5 fC |
+| L(1 MHz), free ring | −93.75 dBc/Hz |
+| ring walk a reference cycle | 0.307 ps |
+| noiseless loop error, full band | 1.556 ps |
+| σe | 2.667 ps |
+| bandwidth_mhz, peaking_db at that σe | 9.345, 0.155 |
+| CPU of the estimate (ISF and .noise runs, quantization) | 4.66 minutes |
+
+The phase noise by source is drawn below by tools/plot_phase_noise.py from the same run's phase_noise.csv. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same.
+
+![Phase noise by source at the slow corner](plots/phase_noise.png)
+
+## 3. Other corners
+
+The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost about 4.5 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `make jitter CORNER=...` (studies/jitter.toml, the same estimate on the typed-in fits of neetick/model.py) at commit fe5a429. These are estimates from .noise and the ISF as well.
+
+| Corner | Band, code | Γrms | L(1 MHz) (dBc/Hz) | Walk (ps) | Edges (ps rms an edge) | σe (ps) | DCO, edges, quantization (ps) | Total (ps) | CPU (minutes) |
+|---|---|---:|---:|---:|---:|---:|---|---:|---:|
+| tt_0p70v_25c | 10, 11 | 1.210 | −96.16 | 0.225 | 1.735 | 2.580 | 0.422, 0.474, 1.794 | 1.903 | 4.40 |
+| ss_0p665v_125c | 3, 18 | 1.159 | −93.75 | 0.307 | 2.005 | 2.667 | 0.592, 0.523, 1.556 | 1.746 | 4.66 |
+| ff_0p735v_m40c | 18, 18 | 1.277 | −98.44 | 0.168 | 1.534 | 2.515 | 0.307, 0.434, 1.916 | 1.988 | 5.94 |
+
+The ss row is the model bench's own estimate. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. At ss its parts are 2.08 ps from the edge bounds, 1.56 ps from the noiseless loop's error and 0.61 ps from the ring's walk, in power.
+
+## 4. Use
+
+The model bench prints the figures below. jitter_ps appears only at ss_0p665v_125c, and at the other corners sigma_e_ps is the recorded one.
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | random jitter from 1 to 200 MHz, root sum of squares of the ring, the edge bounds and quantization_ps (estimate) |
+| quantization_ps | worst in-band rms of the noiseless loop over the fine fractions |
+| sigma_e_ps | rms phase error at the flop in TRACK, which sets bandwidth_mhz and peaking_db |
+
+`make jitter CORNER=NAME` runs the estimate alone in about 4.5 CPU minutes and prints a line `recorded: ...` on stderr for the table in neetick/jitter.py. tests/test_jitter.py checks each measurement on signals with known answers.
+
+## 5. Limits
+
+The figure rests on the following assumptions and omissions.
+
+- The ISF and densities are taken at one whole code, while the locked loop dithers between the two codes around the lock code.
+- ph1 and ph2 use ph0's ISF. Only ph0 was kicked.
+- The operating points are quasi-static, with the ring nodes held, so the densities are those of the stationary circuit at each instant.
+- The reference buffer, PFD, divider and flop are bounds, not .noise runs, and their flicker noise is left out.
+- The reference input's own noise and the supply's noise are not included.
+- The edge bounds are the largest part of σe (section 3). Where they are conservative, .noise runs of those blocks would give a smaller σe and a higher bandwidth figure.
