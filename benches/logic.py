@@ -36,6 +36,7 @@ TYPICAL_NOISE   = jitter.recorded("tt_0p70v_25c")
 PERIOD_JITTER_S = TYPICAL_NOISE.walk_s
 EDGE_JITTER_S   = TYPICAL_NOISE.edge_s
 SIGMA_E_S       = TYPICAL_NOISE.sigma_e_s
+NOISE           = dict(period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S)
 
 # Period steps in TRACK, with the cycle of the step
 STEPS          = (0.00015, 0.0015, 0.015)
@@ -293,23 +294,23 @@ def cases():
         parameters = model.parameters_for(corner)
         for ratio in RATIOS:
             add(Case(f"lock_{corner}_{ratio * 0.4:.1f}ghz", parameters, ratio=ratio,
-                     period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
+                     **NOISE, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
                 settled(locks_within(LOCK_LIMIT), SIGMA_E_S))
 
     # Targets placed by a shifted period map
     step = (typical.period_s(15, 16) / typical.period_s(16, 16) - 1.0) / 2.0
     boundary = target_scale(typical, 8, 16, 16) * (1.0 + step)
-    add(Case("band_boundary", typical, period_scale=boundary, period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S,
+    add(Case("band_boundary", typical, period_scale=boundary, **NOISE,
              cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT), "target half-way between fine 16 of bands 15 and 16")
-    add(Case("band_0", typical, period_scale=target_scale(typical, 8, 0, 16), period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S,
+    add(Case("band_0", typical, period_scale=target_scale(typical, 8, 0, 16), **NOISE,
              cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT, band=0), "target at band 0, code 16")
-    add(Case("band_31", typical, period_scale=target_scale(typical, 8, 31, 16), period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S,
+    add(Case("band_31", typical, period_scale=target_scale(typical, 8, 31, 16), **NOISE,
              cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT, band=31), "target at band 31, code 16")
     add(Case("band_31_code_1_2.4ghz", typical, ratio=6, period_scale=target_scale(typical, 6, 31, 1.0),
-             period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
+             **NOISE, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
         locks_within(LOCK_LIMIT, band=31), "2.4 GHz at band 31, code 1")
     add(Case("beyond_band_0", typical, period_scale=target_scale(typical, 8, 0, 30) * 1.03, cycles=900),
         fails_calibration, "target 3 % faster than band 0 at fine 30")
@@ -334,29 +335,29 @@ def cases():
         for entry in (1.2e-9, -1.2e-9):
             add(Case(f"capture_{target}_{entry * 1e9:+.1f}ns", typical,
                      period_scale=target_scale(typical, 8, 16, target), preset=(16, preset, 0, 0),
-                     entry_error_s=entry, period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S, cycles=1000, stop_after_hold=HOLD),
+                     entry_error_s=entry, **NOISE, cycles=1000, stop_after_hold=HOLD),
                 settled(no_band_change, SIGMA_E_S), f"target code {target}, PRESET code {preset}, first fb edge {entry * 1e9:+.1f} ns")
 
     # Supply step: the DCO slows by 3 % in TRACK
     step_at = 1100
     scale = target_scale(typical, 8, 16, 20.0)
-    add(Case("supply_step", typical, period_scale=scale, period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S, cycles=step_at + 1500,
+    add(Case("supply_step", typical, period_scale=scale, **NOISE, cycles=step_at + 1500,
              events=[(step_at, "scale", scale * 1.03)], stop_after_hold=HOLD),
         one_band_step_then_lock(step_at, -1), "target at band 16, code 20, then 3 % slower")
 
     # Integer saturating in TRACK at the end bands
     scale = target_scale(typical, 8, 0, 28.0)
-    add(Case("rest_band_0", typical, period_scale=scale, preset=(0, 28, 0, 1), period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S,
+    add(Case("rest_band_0", typical, period_scale=scale, preset=(0, 28, 0, 1), **NOISE,
              cycles=1200, events=[(300, "scale", scale * 1.03)]),
         band_rests(0), "PRESET TRACK at band 0, code 28, then 3 % slower")
     scale = target_scale(typical, 8, 31, 3.0)
-    add(Case("rest_band_31", typical, period_scale=scale, preset=(31, 3, 0, 1), period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S,
+    add(Case("rest_band_31", typical, period_scale=scale, preset=(31, 3, 0, 1), **NOISE,
              cycles=1200, events=[(300, "scale", scale / 1.03)]),
         band_rests(31), "PRESET TRACK at band 31, code 3, then 3 % faster")
-    add(Case("rest_band_31_small_step", typical, period_scale=scale, preset=(31, 3, 0, 1), period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S,
+    add(Case("rest_band_31_small_step", typical, period_scale=scale, preset=(31, 3, 0, 1), **NOISE,
              cycles=1200, events=[(300, "scale", scale / 1.02)]),
         band_rests(31), "PRESET TRACK at band 31, code 3, then 2 % faster")
-    add(Case("rest_band_31_1pct", typical, period_scale=scale, preset=(31, 3, 0, 1), period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S,
+    add(Case("rest_band_31_1pct", typical, period_scale=scale, preset=(31, 3, 0, 1), **NOISE,
              cycles=1200, events=[(300, "scale", scale / 1.01)]),
         band_rests(31), "PRESET TRACK at band 31, code 3, then 1 % faster")
 
@@ -368,16 +369,16 @@ def cases():
         for size in STEPS:
             for sign in (1, -1):
                 add(Case(f"step_{corner}_{sign * size * 100:+.3f}pct", parameters, preset=preset,
-                         period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S, cycles=STEP_AT + 1500,
+                         **NOISE, cycles=STEP_AT + 1500,
                          events=[(STEP_AT, "scale", 1.0 + sign * size)], stop_after_hold=STEP_HOLD),
                     follows_step(size, settled_limit_ps(SIGMA_E_S)),
                     f"3.2 GHz at band {band}, code {code:.2f}, then the period {sign * size * 100:+.3f} %")
 
     # Mode changes in lock
-    add(Case("div_sel_change", typical, ratio=8, period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S, cycles=1100 + LOCK_LIMIT + HOLD,
+    add(Case("div_sel_change", typical, ratio=8, **NOISE, cycles=1100 + LOCK_LIMIT + HOLD,
              events=[(1100, "ratio", 6)], stop_after_hold=HOLD),
         relocks_after(1100), "divide by 8, then by 6")
-    add(Case("restart", typical, ratio=7, period_jitter_s=PERIOD_JITTER_S, jitter_s=EDGE_JITTER_S, cycles=1100 + LOCK_LIMIT + HOLD,
+    add(Case("restart", typical, ratio=7, **NOISE, cycles=1100 + LOCK_LIMIT + HOLD,
              events=[(1100, "restart", 1)], stop_after_hold=HOLD),
         relocks_after(1100), "divide by 7, restart bit")
     return checks
