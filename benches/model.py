@@ -122,7 +122,7 @@ def run_logic(parameters, noise, folder):
 
 
 # ---------------------------------------------------------------- random jitter
-# The ISF and .noise runs cost about 4 CPU minutes, so the bench makes them
+# The ISF and .noise runs cost about 4.5 CPU minutes, so the bench makes them
 # at the row's corner only and takes the other corners' noise from their
 # recorded estimates (make jitter CORNER=...).
 JITTER_CORNERS = ("ss_0p665v_125c",)
@@ -155,7 +155,7 @@ def report_estimate(estimate):
          f"qmax {estimate.qmax_c * 1e15:.2f} fC")
     note(f"    free ring {estimate.phase_noise_1mhz_dbc:.2f} dBc/Hz at 1 MHz, walk {estimate.walk_s * 1e12:.4f} ps "
          f"a reference cycle")
-    note(f"    fb edges: " + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in estimate.edge_s.items()))
+    note("    fb edges: " + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in estimate.edge_s.items()))
     note(f"    sigma_e {estimate.sigma_e_s * 1e12:.4f} ps; quantization error {estimate.quantization_error_s * 1e12:.4f} ps")
     note(f"    1 to 200 MHz: DCO {estimate.dco_s * 1e12:.4f} ps (flicker {estimate.dco_flicker_s * 1e12:.4f}), "
          f"edges {estimate.edges_out_s * 1e12:.4f} ps, quantization {estimate.quantization_s * 1e12:.4f} ps "

@@ -465,7 +465,7 @@ def offsets():
 
 def ring_terms(rises, kicks, time, wave, vdd, band, code, where, folder):
     """ISF of ph0 and the noise of every ring node at BIAS_SAMPLES points of the cycle before the kicks."""
-    phases, sensitivity, period = isf(rises, kicks, KICK_CHARGE_C)
+    phases, sensitivity, _ = isf(rises, kicks, KICK_CHARGE_C)
     clean = rises[rises < kicks[0] - KICK_WIDTH_S]
     if clean.size < 2:
         raise JitterError("no whole cycle before the first kick")
@@ -484,7 +484,7 @@ def ring_terms(rises, kicks, time, wave, vdd, band, code, where, folder):
         flicker_terms += flicker
     qmax = float(np.mean(capacitance)) * vdd
     gamma_rms, gamma_dc = isf_figures(phases, sensitivity, qmax)
-    return white_terms, flicker_terms, gamma_rms, gamma_dc, qmax, period
+    return white_terms, flicker_terms, gamma_rms, gamma_dc, qmax
 
 
 @dataclass
@@ -512,7 +512,7 @@ def ring_noise(where, parameters, folder, ratio=fit.RATIO):
     wave = {node: wave[f"v({node})"] for node in RING_NODES}
     rises = waves.crossings(time, wave["ph0"], vdd / 2, "rise")
     terms = ring_terms(rises, np.array(kicks), time, wave, vdd, band, code, where, folder)
-    return Ring(band, code, *terms[:5])
+    return Ring(band, code, *terms)
 
 
 def estimate(where, parameters, folder, ratio=fit.RATIO):
