@@ -105,8 +105,8 @@ def noise_deck(where, band, code, samples):
     for index, node in enumerate(RING_NODES):
         source = "dc {:.6f} ac 1".format(first[index]) if index == 0 else f"dc {first[index]:.6f}"
         lines += [f"vhold{index} {node} 0 {source}", f"hsense{index} sense{index} 0 vhold{index} 1"]
-    # The default sparse solver is kept, because KLU breaks .noise.
-    lines += ["", ".options rshunt=1e9", ".control", "set num_threads=1", "set wr_vecnames", "option numdgt=12"]
+    # Sparse is asked for by name, because KLU breaks .noise.
+    lines += ["", ".options rshunt=1e9 sparse", ".control", "set num_threads=1", "set wr_vecnames", "option numdgt=12"]
     plot = 0
     for number, voltages in enumerate(samples):
         for index in range(len(RING_NODES)):

@@ -268,7 +268,7 @@ def test_decks_hold_the_ring_at_top_level():
     where = {"header": "header.spice", "netlist": "cells.spice"}
     samples = [(0.1, 0.5, 0.6), (0.2, 0.4, 0.6)]
     deck = jitter.noise_deck(where, 3, 18, samples)
-    assert "klu" not in deck.lower()
+    assert "klu" not in deck.lower() and ".options rshunt=1e9 sparse" in deck
     assert deck.count("alter vhold") == 6 and deck.count("\nnoise ") == 6
     assert "setplot noise1\n" in deck and "setplot noise11\n" in deck and "setplot noise13" not in deck
     text, kicks, stop = jitter.isf_deck(where, 3, 18, PERIOD)
