@@ -16,7 +16,7 @@ The kick must be small enough for the ring to respond linearly. At ss_0p665v_125
 
 ### 1.2 Device noise
 
-Twenty-four instants are taken evenly over the free cycle just before the first kick. At each, a DC deck holds ph0, ph1 and ph2 at their transient voltages with voltage sources, and the stacks' inner nodes find their own operating point. The .noise analysis reads the current in each holding source through a 1 Ω transresistance, from 1 kHz to 3.2 GHz at 2 points a decade, with ngspice's default sparse solver, because KLU breaks .noise. Each density is fitted as S(f) = S_w + K/f by least squares on the relative error. The proportional legs are part of every stage, so their noise is in these densities. The noise of the logic's line drivers on the code lines is left out.
+Twenty-four instants are taken evenly over the free cycle just before the first kick. At each, a DC deck holds ph0, ph1 and ph2 at their transient voltages with voltage sources, and the stacks' inner nodes find their own operating point. The .noise analysis reads the current in each holding source through a 1 Ω transresistance, from 1 kHz to 3.2 GHz at 2 points a decade, with the sparse solver asked for by name, because KLU breaks .noise. Each density is fitted as S(f) = S_w + K/f by least squares on the relative error. The proportional legs are part of every stage, so their noise is in these densities. The noise of the logic's line drivers on the code lines is left out.
 
 ### 1.3 Phase noise of the ring
 
@@ -51,7 +51,7 @@ The loop model runs without noise at the reset value of GAIN for 8192 reference 
 
 ## 2. Results at the slow corner
 
-The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit fe5a429. They are estimates from .noise and the ISF, with the loop model fitted to schematic runs. The plan's budget is set beside each source.
+The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit fe5a429, and the same command at commit 737ce86 printed the same figures. They are estimates from .noise and the ISF, with the loop model fitted to schematic runs. The budget of the architecture (section 6) is set beside each source.
 
 | Source, 1 to 200 MHz | Budget (ps rms) | Estimate (ps rms) |
 |---|---:|---:|
@@ -73,15 +73,15 @@ model.jitter_ps is 1.746 ps against the specification's 5 ps, and model.quantiza
 | noiseless loop error, full band | 1.556 ps |
 | σe | 2.667 ps |
 | bandwidth_mhz, peaking_db at that σe | 9.345, 0.155 |
-| CPU of the estimate (ISF and .noise runs, quantization) | 4.66 minutes |
+| CPU of the estimate (ISF and .noise runs, quantization) | 4.66 minutes (4.72 at 737ce86) |
 
-The phase noise by source is drawn below by tools/plot_phase_noise.py from the same run's phase_noise.csv. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same.
+The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the run at commit 737ce86. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same.
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
 ## 3. Other corners
 
-The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost about 4.5 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `make jitter CORNER=...` (studies/jitter.toml, the same estimate on the typed-in fits of neetick/model.py) at commit fe5a429. These are estimates from .noise and the ISF as well.
+The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 4.4 to 5.9 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `make jitter CORNER=...` (studies/jitter.toml, the same estimate on the typed-in fits of neetick/model.py) at commit fe5a429. These are estimates from .noise and the ISF as well.
 
 | Corner | Band, code | Γrms | L(1 MHz) (dBc/Hz) | Walk (ps) | Edges (ps rms an edge) | σe (ps) | DCO, edges, quantization (ps) | Total (ps) | CPU (minutes) |
 |---|---|---:|---:|---:|---:|---:|---|---:|---:|
@@ -89,7 +89,7 @@ The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost
 | ss_0p665v_125c | 3, 18 | 1.159 | −93.75 | 0.307 | 2.005 | 2.667 | 0.592, 0.523, 1.556 | 1.746 | 4.66 |
 | ff_0p735v_m40c | 18, 18 | 1.277 | −98.44 | 0.168 | 1.534 | 2.515 | 0.307, 0.434, 1.916 | 1.988 | 5.94 |
 
-The ss row is the model bench's own estimate. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. At ss its parts are 2.08 ps from the edge bounds, 1.56 ps from the noiseless loop's error and 0.61 ps from the ring's walk, in power.
+The ss row is the model bench's own estimate. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. At ss its parts are 2.08 ps from the edge bounds, 1.56 ps from the noiseless loop's error and 0.61 ps from the ring's walk, in power. The quantization at tt and ff in this table is taken on the typed-in fits. On its own fits the model bench printed a quantization_ps of 2.006 ps at tt and 1.922 ps at ff (Loop model, section 7), which also exceed the 1.4 ps of the budget.
 
 ## 4. Use
 
@@ -101,7 +101,7 @@ The model bench prints the figures below. jitter_ps appears only at ss_0p665v_12
 | quantization_ps | worst in-band rms of the noiseless loop over the fine fractions |
 | sigma_e_ps | rms phase error at the flop in TRACK, which sets bandwidth_mhz and peaking_db |
 
-`make jitter CORNER=NAME` runs the estimate alone in about 4.5 CPU minutes and prints a line `recorded: ...` on stderr for the table in neetick/jitter.py. tests/test_jitter.py checks each measurement on signals with known answers.
+`make jitter CORNER=NAME` runs the estimate alone in 4.4 to 5.9 CPU minutes and prints a line `recorded: ...` on stderr for the table in neetick/jitter.py. tests/test_jitter.py checks each measurement on signals with known answers.
 
 ## 5. Limits
 

@@ -169,7 +169,7 @@ The figures below come from the model bench with each corner's σe, ring walk an
 | ss_0p665v_125c | 2.667 | 9.345 | 0.155 | 2.428 | 2.588 | 2.712 | 0 | 8.52 |
 | ff_0p735v_m40c | 2.515 | 10.868 | 0.149 | 2.508 | 2.988 | 2.093 | 0 | 4.51 |
 
-Every row holds at every corner. The bandwidth row's least margin is now 1.63 MHz at ff, and the lock_time row's is 0.49 µs at ff. The bench at ss took 8.52 CPU minutes, of which 4.66 were the jitter estimate. track_above_last_gear_pct is 0 at every corner with the white fb-edge noise in the plant, where it read 3.1 to 43.75% with 0.75 ps a cycle of walk alone.
+The same commands at commit 737ce86 printed the same figures at every corner, in 8.58, 3.98 and 4.62 CPU minutes at ss, tt and ff. Every row holds at every corner. The bandwidth row's least margin is now 1.63 MHz at ff, and the lock_time row's is 0.49 µs at ff. The bench at ss took 8.52 CPU minutes, of which 4.66 were the jitter estimate. track_above_last_gear_pct is 0 at every corner with the white fb-edge noise in the plant, where it read 3.1 to 43.75% with 0.75 ps a cycle of walk alone.
 
 The earlier runs of the same bench are kept below for the record. At commit a97d5f9, with the first-cut DCO and the one-period fb, it gave 10.97, 11.59 and 11.03 MHz, 0.56, 0.47 and 0.60 dB and 2.43, 2.35 and 2.59 µs at tt, ss and ff. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
 
