@@ -24,7 +24,7 @@ The single-sideband phase noise of the free-running ring is taken as
 
 L(Δf) = [Σ_nodes ⟨h²·S_w⟩ + Σ_nodes ⟨h·√K⟩² / Δf] / (2·(2π·Δf)²),
 
-where ⟨ ⟩ is the mean over the 24 instants and each node's h is read at that node's own phase after its own rise. The thermal part therefore goes through Γrms with the noise's variation over the cycle, and the flicker part goes through Γdc. ph1 and ph2 take the ISF measured on ph0, because the three stages are the same cell with matched loads.
+where ⟨ ⟩ is the mean over the 24 instants and each node's h is read at that node's own phase after its own rise. The thermal part therefore goes through Γrms with the noise's variation over the cycle, and the flicker part goes through Γdc. ph1 and ph2 take the ISF measured on ph0, because the three stages are the same cell with matched loads. A run of the same deck with the kicks on ph1 (outside the bench, typed-in fits, code of commit 737ce86, ss_0p665v_125c) gave an rms of h of 8.922 rad/pC and a dc value of 0.534 rad/pC, within 0.5% and 2% of ph0's.
 
 The ring's walk over one reference cycle T_ref is σ_w² = c·T_ref with c = L(Δf)·Δf²/f0² for the thermal part, plus the flicker part's timing density integrated through 4·sin²(π·f·T_ref) from 1 kHz to f0/2, where f0 = 3.2 GHz.
 
@@ -108,7 +108,7 @@ The model bench prints the figures below. jitter_ps appears only at ss_0p665v_12
 The figure rests on the following assumptions and omissions.
 
 - The ISF and densities are taken at one whole code, while the locked loop dithers between the two codes around the lock code.
-- ph1 and ph2 use ph0's ISF. Only ph0 was kicked.
+- ph1 and ph2 use ph0's ISF. ph2 was never kicked, and ph1 only in the check of section 1.3.
 - The operating points are quasi-static, with the ring nodes held, so the densities are those of the stationary circuit at each instant.
 - The reference buffer, PFD, divider and flop are bounds, not .noise runs, and their flicker noise is left out.
 - The reference input's own noise and the supply's noise are not included.
