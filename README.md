@@ -40,7 +40,7 @@ The table below gives every row of the specification with its figure at each cor
 | bandwidth | 7.5 to 12.5 MHz | 11.27 | 9.27 | 11.91 | 0.59 MHz (ff) | model | met |
 | peaking | at most 2 dB | 0.64 | 0.67 | 0.61 | 1.33 dB (ss) | model | met |
 | lock_time | at most 3 µs | 2.67 | 2.59 | 2.75 | 0.25 µs (ff) | model with the logic, worst of 16 seeds a ratio, 0.75 ps a cycle of DCO jitter | met |
-| random_jitter | at most 5 ps | | not built | | | model | pending |
+| random_jitter | at most 5 ps | | 1.746 | | 3.25 ps (ss) | model, estimate from .noise and the impulse sensitivity function, `signoff sim` at 737ce86 | met |
 | monitor_frequency, monitor_gain | 0.05%, 10% | not built | not built | not built | | model with the logic | pending |
 | logic_bench | 0 failed cases | 0 | | | | logic, model with the logic | met |
 | logic_cases | at least 8 cases | 78 | | | 70 cases | logic | met |
@@ -55,7 +55,7 @@ The rows lock_typical, lock_corners and static_phase_error come from the settlin
 | lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 10.16 | 7.34 | 9.53 |
 | model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, 0.75 ps a cycle of DCO jitter | 2.41 | 2.24 | 2.07 |
 
-The bandwidth and peaking rows take the σe of least margin from 0.5 to 3 ps, because the noise estimate that sets σe does not exist yet. The power row counts every analog block and line driver, and the logic's power is not included. model_agreement is the larger of the trajectory difference and the difference of the fitted loop gain 1 − a (Closed loop, section 5). The model takes the PFD transfer at the loop's own arrival phase, one divider delay after the ph0 edge, and its loop gain came within 1.7% of the transistor run's at every corner; the trajectory sets the figure at ff.
+The random-jitter figure is an estimate, not a simulation of noise: ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). From that commit on, the bandwidth and peaking rows take the σe that the estimate gives at each corner, and the lock-time runs take its ring walk and edge noise; in `signoff sim` at 737ce86 the model bench read bandwidth 10.17, 9.35 and 10.87 MHz, peaking 0.155, 0.155 and 0.149 dB and lock_time 2.43, 2.43 and 2.51 µs at tt, ss and ff. The table above keeps the figures of 4d4debf until the next whole run. The power row counts every analog block and line driver, and the logic's power is not included. model_agreement is the larger of the trajectory difference and the difference of the fitted loop gain 1 − a (Closed loop, section 5). The model takes the PFD transfer at the loop's own arrival phase, one divider delay after the ph0 edge, and its loop gain came within 1.7% of the transistor run's at every corner; the trajectory sets the figure at ff.
 
 The project's own rows are listed below, from the same run.
 
