@@ -163,8 +163,6 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
-    if dco.GEAR_RERUNS:
-        note(f"rerun with gear: {', '.join(dco.GEAR_RERUNS)}")
     note(f"wall time {time.time() - started:.0f} s")
     return status
 

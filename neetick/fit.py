@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import logging
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,12 @@ BAND_TRIES    = 3
 # one skew could no longer be resampled onto an even grid.
 SKEWS_S       = tuple(s * 1e-12 for s in (-40, -3, 3, 40))
 PHASES        = 8
+
+# The DCO and transfer runs take the loop bench's trap at a 2 ps maximum step,
+# and no run of the fit takes another method. At 6 ps the ff band run
+# collapsed on node run, and its gear rerun read the period 0.6 ps long.
+METHOD        = "trap"
+MAX_STEP      = 2e-12
 
 # ph0 carries the loop's own load: the divider's clock buffer with the
 # clocked fins it drives, the out_buffer with the PHY input, and 25 um of wire.
@@ -71,19 +78,22 @@ class FitError(Exception):
 def dco_run(where, points, folder, name, load=PH0_LOAD):
     """Frequency of each (band, code) point from one DCO transient.
 
-    A trap run whose time step collapses is run again with gear, as the dco
-    bench does, and the name is added to dco.GEAR_RERUNS.
+    The run takes METHOD at MAX_STEP and nothing else, so a collapsed time
+    step fails the fit.
     """
     folder = Path(folder)
-    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}")
+    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD)
+    text, count = re.subn(r"^\.tran .*$", f".tran {MAX_STEP / 5:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", text, flags=re.M)
+    if count != 1:
+        raise FitError(f"DCO run {name}: the deck holds {count} .tran lines, not one")
     text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
     try:
         ngspice.run(text, folder, name, end_time=stop)
     except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        dco.GEAR_RERUNS.append(name)
-        ngspice.run(text.replace("method=trap", "method=gear"), folder, name, end_time=stop)
+        if "timestep too small" in str(error).lower():
+            raise FitError(f"DCO run {name}: the {METHOD} time step collapsed, and the fit takes no other "
+                           f"method ({error})") from None
+        raise
     time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
     (folder / f"{name}.dat").unlink()
     return dco.frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2)
@@ -264,12 +274,16 @@ def transfer_fit(where, folder, band, code, **settings):
         from neetick import transfer
     except ImportError as error:
         raise FitError(f"the PFD transfer measurement is not available ({error})") from None
+    settings = {"methods": (METHOD,), "max_step": MAX_STEP} | settings
     try:
         measured = transfer.measure(where, Path(folder) / "transfer", band, code, list(SKEWS_S), phases=PHASES,
                                     load=PH0_LOAD, **settings)
     except transfer.TransferError as error:
         raise FitError(f"PFD transfer: {error}") from None
-    LOG.info("transfer run with %s", getattr(measured, "method", "trap"))
+    method = getattr(measured, "method", None)
+    if method not in settings["methods"][:1]:
+        raise FitError(f"PFD transfer: the run took {method!r} where {settings['methods'][0]} was asked for")
+    LOG.info("transfer run with %s", method)
     skews, curve = worst_phase_curve(measured)
     kp_up = measured.gain(float(skews[-1]))
     kp_down = measured.gain(float(skews[0]))

@@ -389,8 +389,11 @@ def measure(where, folder, band, code, skews_s, phases=8, load=None, methods=("t
             runs = simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options)
             break
         except TransferError as error:
-            if index == len(methods) - 1 or "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower():
                 raise
+            if index == len(methods) - 1:
+                raise TransferError(f"the {method} time step collapsed at a {max_step * 1e12:g} ps maximum step, "
+                                    f"and no other method is allowed ({error})") from error
 
     try:
         found = reduce(*runs, vdd)

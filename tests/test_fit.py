@@ -2,6 +2,7 @@
 # test_fit.py  Block fits on synthetic runs
 # ------------------------------------------------------------------------------
 import math
+import re
 import sys
 import types
 from dataclasses import dataclass
@@ -85,6 +86,7 @@ class StandIn:
     skews_s: np.ndarray
     phases: int
     shift_s: np.ndarray
+    method: str = "trap"
 
     def gain(self, skew_s):
         column = int(np.argmin(np.abs(self.skews_s - skew_s)))
@@ -185,6 +187,37 @@ def test_transfer_fit_passes_the_run_settings_on(monkeypatch, tmp_path):
     assert asked == [{"methods": ("trap",), "max_step": 2e-12}]
 
 
+def test_transfer_fit_asks_for_trap_alone(monkeypatch, tmp_path):
+    asked = []
+    fake_transfer(monkeypatch, stand_in((1.0,)), asked=asked)
+    fit.transfer_fit({}, tmp_path, 11, 10)
+    assert asked == [{"methods": ("trap",), "max_step": 2e-12}]
+
+
+@pytest.mark.parametrize("settings", [{}, {"methods": ("trap", "gear")}])
+def test_transfer_fit_fails_on_a_run_that_fell_back(monkeypatch, tmp_path, settings):
+    measured = stand_in((1.0,))
+    measured.method = "gear"
+    fake_transfer(monkeypatch, measured)
+    with pytest.raises(fit.FitError, match="gear"):
+        fit.transfer_fit({}, tmp_path, 11, 10, **settings)
+
+
+def test_transfer_fit_fails_on_a_collapse_without_a_rerun(monkeypatch, tmp_path):
+    from neetick import transfer
+
+    tried = []
+
+    def simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options):
+        tried.append(method)
+        raise transfer.TransferError("transfer_pulsed.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+
+    monkeypatch.setattr(transfer, "simulate", simulate)
+    with pytest.raises(fit.FitError, match="collapsed"):
+        fit.transfer_fit({"process": "tt", "vdd": 0.7}, tmp_path, 11, 10)
+    assert tried == ["trap"]
+
+
 def test_transfer_fit_fails_when_the_run_fails(monkeypatch, tmp_path):
     fake_transfer(monkeypatch, error="ngspice failed")
     with pytest.raises(fit.FitError):
@@ -245,6 +278,48 @@ def test_dco_fit_fails_when_band_order_is_reversed(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "dco_run", dco_run)
     with pytest.raises(fit.FitError):
         fit.dco_fit({}, tmp_path)
+
+
+# ---------------------------------------------------------------- DCO runs
+def where_for_runs(tmp_path):
+    return {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "process": "tt", "vdd": 0.7}
+
+
+def test_dco_run_fails_on_a_collapse_without_a_rerun(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, end_time=None):
+        decks.append(text)
+        raise fit.ngspice.SimulationError("fit_band11.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; "
+                                          "time = 1.9e-09)")
+
+    monkeypatch.setattr(fit.ngspice, "run", run)
+    with pytest.raises(fit.FitError, match="fit_band11: the trap time step collapsed"):
+        fit.dco_run(where_for_runs(tmp_path), [(11, 0), (11, 31)], tmp_path, "fit_band11")
+    assert len(decks) == 1
+    assert "method=trap" in decks[0] and "method=gear" not in decks[0]
+    assert re.search(r"^\.tran \S+ \S+ 0 2\.000e-12$", decks[0], re.M)
+
+
+def test_dco_run_passes_other_failures_on(monkeypatch, tmp_path):
+    calls = []
+
+    def run(text, folder, name, end_time=None):
+        calls.append(name)
+        raise fit.ngspice.SimulationError("fit_map.sp: ngspice failed (Error on line 12)")
+
+    monkeypatch.setattr(fit.ngspice, "run", run)
+    with pytest.raises(fit.ngspice.SimulationError, match="line 12"):
+        fit.dco_run(where_for_runs(tmp_path), [(0, 16)], tmp_path, "fit_map")
+    assert calls == ["fit_map"]
+
+
+def test_dco_run_reads_the_run_it_made(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit.ngspice, "run", lambda text, folder, name, end_time=None: "reached = 1e-8\n")
+    monkeypatch.setattr(fit.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
+    (tmp_path / "fit_map.dat").write_text("")
+    monkeypatch.setattr(fit.dco, "frequencies", lambda time, wave, holds, level: [3.2e9] * len(holds))
+    assert fit.dco_run(where_for_runs(tmp_path), [(0, 16), (16, 16)], tmp_path, "fit_map") == [3.2e9, 3.2e9]
 
 
 # ---------------------------------------------------------------- flop offset

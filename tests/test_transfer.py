@@ -232,7 +232,7 @@ def test_measure_falls_back_only_where_allowed(monkeypatch, tmp_path):
 
 def test_measure_with_one_method_fails_on_a_collapse(monkeypatch, tmp_path):
     tried = collapsing(monkeypatch, {"trap"})
-    with pytest.raises(TransferError, match="Timestep too small"):
+    with pytest.raises(TransferError, match="no other method.*Timestep too small"):
         transfer.measure({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 2e-12], methods=("trap",),
                          max_step=3e-12, options="rshunt=1e9 reltol=1e-3")
     assert tried == [("trap", 3e-12, "rshunt=1e9 reltol=1e-3")]
