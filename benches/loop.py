@@ -395,7 +395,7 @@ def modulator_codes(code, cycles):
 
 def reference_edges():
     """Rising edge times of the reference source, with the two phase steps in them."""
-    count = START_EDGES + STEP_AFTER + STEP_SPACING + AFTER_SECOND + 2
+    count = START_EDGES + STEP_AFTER + STEP_SPACING + AFTER_SECOND
     edges = REFERENCE_START + np.arange(count) * PERIOD
     first = START_EDGES + STEP_AFTER
     edges[first:first + STEP_SPACING] -= STEP_SIZE

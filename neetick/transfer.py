@@ -93,7 +93,9 @@ SPACING        = 3          # DCO cycles from one event to the next
 READ_CYCLES    = 2          # DCO cycles from the edge before an event to the one that reads it
 EARLY_ARRIVAL  = 0.2        # periods before a ring edge that an event may come and still follow it
 LEAD_CYCLES    = 6          # ring start-up before the first event
-FREE_CYCLES    = 12         # pulse-free cycles that give the period
+# The ring has started after three cycles, and its later cycles agree within
+# 1 fs, so eight free cycles give the period.
+FREE_CYCLES    = 8          # pulse-free cycles that give the period
 RUN_AT         = 0.7e-9     # run rises
 ENABLE_AT      = 0.9e-9     # PFD leaves reset
 SOURCE_EDGE    = 20e-12     # source rise and fall times
