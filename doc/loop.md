@@ -258,6 +258,20 @@ The abfdd44 figures come from `.ci/run` under `taskset -c 0,1` on a clean clone,
 
 The bench is 1.8 times over its budget of 14 minutes a corner in that run, and `make loop` is over the 15 minutes on one core that the main job is held to. Three cuts were tried. The comparison now takes the bench's own fit and only the transfer run, which leaves out two DCO runs and the divider deck (about 40 CPU seconds). Larger time steps with the truncation error made active stopped on a collapsed step at ff, and a 4 ps step at tt and ss alone stopped the settling run at tt (failure note "Loop bench runs above a 2 ps step stop on a collapsed time step"). A 3 ps step in the flop search ran at every corner and would save about a minute, but 4 ps already stopped one ff deck, so the search keeps 2 ps. The trap runs cannot take a step above 2 ps at ff_0p735v_m40c, the settling run holds 128 cycles after run rises, because lock rises at the end of the second 32-cycle window and 64 cycles must then hold, and the transfer run is most of the comparison.
 
+The transistor run ran two reference cycles past the last judged one until commit 1814fc6, and the comparison's transfer run held a pulse-free run of about 28 ring cycles. At commit 38ddb8f the transistor run ends 0.2 periods after the last judged reference edge, and the pulse-free run holds about 20 cycles. The loop bench was run with `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c -j 1` at both commits, one run at a time on an otherwise shared machine. The parts are listed below.
+
+| Part | tt_0p70v_25c, 1814fc6 | tt_0p70v_25c, 38ddb8f |
+|---|---:|---:|
+| fits | 1.15 | 1.19 |
+| flop offset | 3.55 | 3.50 |
+| settling run | 6.68 | 6.67 |
+| transistor run | 6.96 | 6.42 |
+| comparison | 2.67 | 2.45 |
+| limit cycle | 0.18 | 0.18 |
+| whole bench | 21.22 | 20.43 |
+
+Every figure of the settling run, the fits and the flop search was the same in both runs, and the phase steps of the transistor run were equal point for point. power_mw moved from 1.42178 to 1.42207 mW and pin_skew_ps from −0.9263 to −0.9255 ps, because the power and pin figures are taken over two fewer cycles. model_error_pct moved from 13.615 to 13.606% and limit_cycle_error_pct from 0.656 to 0.657%, through the transfer's period. The bench is still 1.5 times over its budget of 14 minutes.
+
 ## 8. Whole transistor loop
 
 `make loop-full CORNER=NAME` runs the first cut's whole transistor loop (benches/loop_full.py) through the loop bench's signoff entry. It fits the DCO, measures the flop on 30 samples by a sweep, and runs one transient of 423 ns with the logic in d_cosim, judging the last 64 cycles. It takes 36 to 41 CPU minutes a corner, so it is a longer study and is not part of sign-off.

@@ -61,6 +61,15 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
 | flop | the loop bench's offset search on the bbpd cell with no mismatch, fb and fbb from line drivers | the decision flips once within ±4 ps |
 
+Each run takes the integration method and maximum step below, and none falls back to another method. A run whose time step collapses, or a transfer run that reports another method, raises FitError, so the bench fails and prints no figure (failure note "Time step collapse in the band run").
+
+| Run | Method | Maximum step |
+|---|---|---|
+| fit_map, fit_bandB | trap | 2 ps, as the loop bench's fits |
+| divider | trap | 4 ps |
+| transfer | trap | 2 ps, as the loop bench's comparison |
+| flop | gear, chgtol 1e-16 C | 2 ps, as the loop bench's search |
+
 The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
 The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds. At tt_0p70v_25c it gave −1.50 ps (signoff sim at commit 96cb651, schematic), against the −1.30 ps of the bbpd bench's sweep that the bench used to take as typed in.
@@ -164,11 +173,25 @@ The earlier runs of the same bench are kept below for the record. At commit a97d
 
 parameters_for holds the fits of these runs, typed in from the bench's stderr at commit 2d0594a. With them legs at 60% stayed 18.9% of the step from the model over the twelve cycles after each step, under the 20% limit, so the comparison now also takes the difference of the fitted loop gain 1 − a (Closed loop, section 5), and such legs read 40%.
 
+### 7.1 Integration method and CPU time
+
+Until commit 1814fc6 the DCO runs took the dco bench's step (a fortieth of the fastest band's period, at most 6 ps) and were rerun with gear where trap collapsed, and the transfer run could fall back to gear as well. The model bench at that commit, run with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner, reran one run with gear, fit_band18 at ff_0p735v_m40c, whose gear run read the periods about 0.6 ps long. At commit 38ddb8f the DCO runs take trap at 2 ps, the pulse-free transfer run holds 8 free cycles in place of 12, and no run falls back. The same command gave the figures below (model fitted to schematic runs). No run collapsed.
+
+| Corner | Commit | 3.2 GHz at | bandwidth_mhz | peaking_db | lock_time_us | track_rms_ps | de_slope | cpu_minutes |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 1814fc6 | band 11, code 23.152 | 11.275 | 0.639 | 2.668 | 2.411 | 0.1520 | 3.74 |
+| tt_0p70v_25c | 38ddb8f | band 11, code 22.752 | 11.264 | 0.641 | 2.588 | 2.359 | 0.1518 | 4.01 |
+| ss_0p665v_125c | 1814fc6 | band 3, code 17.59 | 9.275 | 0.668 | 2.588 | 2.242 | 0.1385 | 3.78 |
+| ss_0p665v_125c | 38ddb8f | band 3, code 17.084 | 9.252 | 0.674 | 2.588 | 2.281 | 0.1379 | 4.09 |
+| ff_0p735v_m40c | 1814fc6 (gear rerun) | band 18, code 18.03 | 11.911 | 0.609 | 2.748 | 2.068 | 0.1606 | 4.47 |
+| ff_0p735v_m40c | 38ddb8f | band 18, code 17.330 | 11.947 | 0.605 | 2.588 | 2.420 | 0.1611 | 4.29 |
+
+The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 ps and gear both read the period long. The transfer run then took code 17 in place of 18 at ss and ff, which moved the bandwidth by under 0.4%. At tt the transfer stayed at code 23, and the shorter pulse-free run moved its shifts by at most 0.001 ps (de_slope 0.1520 to 0.1518). The lock-time and tracking figures follow the new lock point through the logic runs. The 2 ps DCO runs cost about 0.3 CPU minutes a corner more than the 6 ps ones, and the shorter pulse-free run saves about 0.1, so the bench is now over its budget of 4 minutes at every corner on this machine. Cutting the transfer run's reltol to the loop bench's 1e-3 was tried on the tt transfer alone and saved 2% of its time while moving de_slope by 0.1%, so it was not taken.
+
 ## 8. Open items
 
-- The bench exceeds its CPU budget of 4 minutes a corner, because of the transfer run (section 7).
+- The bench exceeds its CPU budget of 4 minutes a corner (4.01 to 4.29 at commit 38ddb8f, section 7.1), because of the transfer run and the 2 ps DCO runs.
 - The transfer is fitted from four skews (section 4).
-- The DCO runs and the transfer run rerun with gear where a trap run's time step collapses, and the bench does not fail on that.
 - track_above_last_gear_pct is 3.1, 15.6 and 43.75% at tt, ss and ff in a quiet loop (section 6), where near zero was expected.
 - The period jitter of the logic runs is fixed at 0.75 ps a cycle until the noise estimate gives each corner's σe.
 - random_jitter, monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
