@@ -93,7 +93,9 @@ SPACING        = 3          # DCO cycles from one event to the next
 READ_CYCLES    = 2          # DCO cycles from the edge before an event to the one that reads it
 EARLY_ARRIVAL  = 0.2        # periods before a ring edge that an event may come and still follow it
 LEAD_CYCLES    = 6          # ring start-up before the first event
-FREE_CYCLES    = 12         # pulse-free cycles that give the period
+# The ring has started after three cycles, and its later cycles agree within
+# 1 fs, so eight free cycles give the period.
+FREE_CYCLES    = 8          # pulse-free cycles that give the period
 RUN_AT         = 0.7e-9     # run rises
 ENABLE_AT      = 0.9e-9     # PFD leaves reset
 SOURCE_EDGE    = 20e-12     # source rise and fall times
@@ -389,8 +391,11 @@ def measure(where, folder, band, code, skews_s, phases=8, load=None, methods=("t
             runs = simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options)
             break
         except TransferError as error:
-            if index == len(methods) - 1 or "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower():
                 raise
+            if index == len(methods) - 1:
+                raise TransferError(f"the {method} time step collapsed at a {max_step * 1e12:g} ps maximum step, "
+                                    f"and no other method is allowed ({error})") from error
 
     try:
         found = reduce(*runs, vdd)
