@@ -6,7 +6,7 @@ CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 BENCHES  = dco dco_mismatch loop model logic ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop loop-full transfer behavioural $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop loop-full transfer behavioural wire2 crossings $(CROSSINGS) $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -62,3 +62,55 @@ transfer: setup
 behavioural:
 	mkdir -p build/loop_behavioural
 	ngspice -b benches/loop_behavioural.sp | tee build/loop_behavioural/run.log
+
+# Every non-DCO row at every corner with every wire load doubled, two benches
+# at a time. -k carries on past a missed row, so every run leaves its report.
+CORNERS    = tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+WIRE2_RUNS = $(addprefix wire2-loop-,$(CORNERS)) $(addprefix wire2-model-,$(CORNERS)) wire2-dco_mismatch-tt_0p70v_25c
+
+wire2:
+	$(MAKE) -k -j 2 -O $(WIRE2_RUNS)
+
+WIRE2_SIM  = signoff sim $(CONFIG) $(word 2,$(subst -, ,$@)) --corner $* --at wire_scale=2 -j 1 \
+             --out build/signoff/wire2_$(word 2,$(subst -, ,$@))_$*
+
+wire2-loop-%:
+	$(WIRE2_SIM)
+
+wire2-model-%:
+	$(WIRE2_SIM)
+
+wire2-dco_mismatch-%:
+	$(WIRE2_SIM)
+
+# Each block's shortest bench once at the crossings of the specification's
+# ranges. FinFETs at low supply can be slower cold than hot, so ss is run cold
+# at both supply ends.
+BLOCK_BENCHES = ref_buffer dco_stage divider pfd bbpd out_buffer line_driver dco
+CROSSINGS     = cross_ss_cold_0p665 cross_ss_cold_0p735 cross_ff_hot_0p665 cross_ss_passive_0p8 cross_ff_passive_1p2
+CROSS_SIM     = signoff sim $(CONFIG) $(BLOCK_BENCHES) -j 1 --out build/signoff/$@
+
+crossings:
+	$(MAKE) -k -j 2 -O $(CROSSINGS)
+
+cross_ss_cold_0p665:
+	$(CROSS_SIM) --corner ss_0p665v_125c --at temp=-40
+
+cross_ss_cold_0p735:
+	$(CROSS_SIM) --corner ss_0p665v_125c --at temp=-40 --at vdd=0.735
+
+cross_ff_hot_0p665:
+	$(CROSS_SIM) --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
+
+# The dco_stage and pfd decks hold no resistor that res_scale reaches, and
+# signoff refuses a setting that a deck never uses, so they take cap_scale alone.
+# The second run goes ahead when the first misses a row, and the target fails.
+RES_BENCHES = $(filter-out dco_stage pfd,$(BLOCK_BENCHES))
+
+cross_ss_passive_0p8:
+	signoff sim $(CONFIG) $(RES_BENCHES) -j 1 --out build/signoff/$@ --corner ss_0p665v_125c --at res_scale=0.8 --at cap_scale=0.8; \
+	status=$$?; signoff sim $(CONFIG) dco_stage pfd -j 1 --out build/signoff/$@_caps --corner ss_0p665v_125c --at cap_scale=0.8 && exit $$status
+
+cross_ff_passive_1p2:
+	signoff sim $(CONFIG) $(RES_BENCHES) -j 1 --out build/signoff/$@ --corner ff_0p735v_m40c --at res_scale=1.2 --at cap_scale=1.2; \
+	status=$$?; signoff sim $(CONFIG) dco_stage pfd -j 1 --out build/signoff/$@_caps --corner ff_0p735v_m40c --at cap_scale=1.2 && exit $$status
