@@ -58,7 +58,11 @@ part is not built yet; every such item is also on the pending list.
        fixed load and the bank are MOS capacitance. The corner spread is measured
        on the ring before the bank is sized.
      - dco bench rows range_low, range_high, band_overlap and their wire2 twins
-       at every corner. The crossings run before the corners close (pending).
+       at every corner. The crossings run (make crossings at 1814fc6, Margins,
+       section 3) met range_low, range_high and band_overlap at every crossing
+       where the dco bench could measure; it missed fine_step_wire2 at ff with
+       passives at 1.2 (22.76%) and could not measure at ff, 125 °C, 0.665 V
+       (pending).
    * - DR4
      - The loop bench lost its preset node voltages in reset, started in ACQUIRE,
        and stopped before lock could rise.
@@ -285,7 +289,9 @@ PLL designer. The table below gives each finding in the same form as section 1.
      - Both ladders trimmed at the worst band and corner, the lock band's
        staircase added, and a mismatch row at ss with doubled wires.
      - fine_step and fine_step_wire2 at every corner and the project row for
-       mismatch at ss (pending, not built).
+       mismatch at ss (pending: a trimmed four-times-wider stage met the dco
+       rows at tt and ss but moved model_agreement past its limit at ss and ff,
+       so the first ladders stay; failure note on the wider stage).
    * - DR20
      - The lock rows are taken at a last gear of 2^-5, where the limit cycle
        is about 11 ps, not at the product's 2^-12.

@@ -65,7 +65,7 @@ The project's own rows are listed below, from the same run.
 | logic_settled | at most 0 cases | 0 | | | logic, model with the logic | met |
 | limit_cycle_agreement | at most 20% | 0.66 | 59.8 | 24.8 | loop, settling run against the model | missed at ss and ff, pending with three attempts |
 
-Both planted faults were caught in the same run. fault-up-leg-fins fails the bandwidth row (16.57, 16.62 and 18.44 MHz at tt, ss and ff, model fitted to schematic runs), and fault-dsm-carry fails logic_settled (41 settled misses and 59 failed cases of 78). The run ended with SIGNOFF OPEN, 22 of 30 specification items met, the other eight standing on signoff/pending, and both faults caught. It took 78 minutes of wall time on two cores (4691 s), and the command benches took 138.55 CPU minutes against the budget of 160 (loop 66.09, dco 38.69, model 24.82 with the fault runs, dco_mismatch 8.35, logic 0.60); 513 unit tests passed. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md and doc/behavioural.md, and doc/design_review.rst holds the review with the test that covers each finding.
+Both planted faults were caught in the same run. fault-up-leg-fins fails the bandwidth row (16.57, 16.62 and 18.44 MHz at tt, ss and ff, model fitted to schematic runs), and fault-dsm-carry fails logic_settled (41 settled misses and 59 failed cases of 78). The run ended with SIGNOFF OPEN, 22 of 30 specification items met, the other eight standing on signoff/pending, and both faults caught. It took 78 minutes of wall time on two cores (4691 s), and the command benches took 138.55 CPU minutes against the budget of 160 (loop 66.09, dco 38.69, model 24.82 with the fault runs, dco_mismatch 8.35, logic 0.60); 513 unit tests passed. Every open item and its reason is in signoff/pending. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md, doc/behavioural.md and doc/jitter.md, doc/margins.md holds every margin at both wire scales and the crossings, and doc/design_review.rst holds the review with the test that covers each finding.
 
 The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the run at commit d2632b0. The run at abfdd44 repeated its settling and transistor runs point for point, and the plot drawn from it is the same file. The settling run (behavioural DCO and divider) holds lock from about 210 ns, with the code dithering between 22 and 23, and the transistor run corrects both reference phase steps with the right sign.
 

@@ -114,6 +114,6 @@ Every divider ratio still divided at 2.0, 3.2 and 4.5 GHz, and the first fb edge
 
 ## 6. Runs not done
 
-The doubled wire load was run at the slow corner only, and no block was run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). The loads on fb, fbb, ref and the code lines are the stated inverter equivalents, not the PFD, BBPD, DCO stage and logic cells. The highest divider frequency at ff_0p735v_m40c is at the top of the search, so it is a lower bound.
+Each block's bench was run once at the crossings of the specification's ranges (slow and cold at both supplies, fast and hot at low supply, passives against transistors), and the results are in the margins record, section 3. The loads on fb, fbb, ref and the code lines are the stated inverter equivalents, not the PFD, BBPD, DCO stage and logic cells. The highest divider frequency at ff_0p735v_m40c is at the top of the search, so it is a lower bound.
 
 The divider bench sets the ngspice option rshunt to 1 Gohm, because its operating point does not converge at ff_0p735v_m40c without it. A deck that contains the divider at that corner will need the same option.

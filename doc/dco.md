@@ -236,7 +236,7 @@ The dco_stage bench was run once, outside CI, at the crossings that the specific
 | ss_0p665v_125c with cap_scale 0.8 | 2.238 | 0.131 | 0.130 | 0.864 |
 | ff_0p735v_m40c with cap_scale 1.2 | 3.248 | 0.128 | 0.127 | 2.123 |
 
-The dco bench was not run at the crossings. Each crossing is slower than ff_0p735v_m40c and faster than ss_0p665v_125c, and cap_scale reaches only the wire and local-net estimates, so f_min_ghz and f_max_ghz are bounded by the two corners.
+The dco bench and the dco_stage bench on the 20 nm stage were later run at the same crossings by `make crossings` at commit 1814fc6, and the results are in the margins record, section 3.
 
 ### 7.5 Supply sensitivity
 
@@ -276,5 +276,5 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 - With doubled wire load the band-0 pull-up steps fall below the pull-down steps, and step_dev_pct reaches 18.89% at ss_0p665v_125c (section 7.1). The cause has not been traced.
 - A second pass of tools/size_dco_legs.py would move seven pull-down legs, and it has not been tried (section 3.2).
 - The dco_stage bench (Kp, power) and the crossings have not been run on the 20 nm stage (sections 4, 7.3 and 7.4).
-- The dco bench has not been run at the crossings, only the dco_stage bench (section 7.4).
+- At the crossings the dco bench missed fine_step_wire2 at ff with passives at 1.2 (22.76%) and could not measure at ff, 125 °C, 0.665 V, where its hold is too short for the ring (margins record, section 3).
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.
