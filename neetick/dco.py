@@ -172,7 +172,7 @@ PH0_LOAD = ["Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
 
 
 def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase",
-         load=None):
+         load=None, max_step=MAX_STEP):
     """ngspice deck that steps the DCO through the points; returns (text, holds, stop time).
 
     dco_text replaces the include of circuits/dco.sp, for the mismatch runs.
@@ -187,7 +187,7 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     start = 1e-9
     holds = schedule(process, points, settle_cycles, measure_cycles, start)
     stop = holds[-1][2]
-    step = min(estimated_period(process, min(band for band, _ in points)) / 40, MAX_STEP)
+    step = min(estimated_period(process, min(band for band, _ in points)) / 40, max_step)
     point_levels = [levels(band, code) for band, code in points]
 
     lines = [f"* {title}", *ngspice.preamble(where)]

@@ -82,10 +82,7 @@ def dco_run(where, points, folder, name, load=PH0_LOAD):
     step fails the fit.
     """
     folder = Path(folder)
-    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD)
-    text, count = re.subn(r"^\.tran .*$", f".tran {MAX_STEP / 5:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", text, flags=re.M)
-    if count != 1:
-        raise FitError(f"DCO run {name}: the deck holds {count} .tran lines, not one")
+    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD, max_step=MAX_STEP)
     text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
     try:
         ngspice.run(text, folder, name, end_time=stop)
