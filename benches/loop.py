@@ -484,21 +484,19 @@ def centre_slope(skews, shifts):
 def comparison_parameters(where, folder, fit):
     """Loop model of the transistor run: the bench's own DCO fit and a transfer run at its band and code.
 
-    The transfer run takes the transistor run's method, options and step,
-    and a collapse of its time step fails the bench rather than falling back.
     In the running loop every PFD pulse starts one divider delay after the
-    ph0 edge that made fb, so the model takes the transfer at that arrival
-    phase. The model bench's rows keep the steepest phase, a bound over
-    every divider delay.
+    ph0 edge that made fb, so the transfer is measured at that arrival phase
+    alone. It takes the transistor run's method, options and step, and a
+    collapse of its time step fails the bench rather than falling back. The
+    model bench's rows keep the steepest of eight phases, a bound over every
+    divider delay.
     """
-    skews, worst, _, _, measured = blocks.transfer_fit(where, folder, fit["band"], int(round(fit["code"])),
-                                                       methods=(METHOD,), max_step=TRANSISTOR_STEP,
-                                                       options=SOLVER)
-    arrival = blocks.arrival_phase(fit["pins"]["fb_delay"], measured.period_s)
-    skews, curve = blocks.phase_curve(measured, arrival)
-    kp_up, kp_down = -curve[-1] / skews[-1], -curve[0] / skews[0]
-    say(f"comparison: arrival phase {arrival:.3f} of a period, slope about zero {-centre_slope(skews, curve):.4f} "
-        f"against {-centre_slope(skews, worst):.4f} at the steepest phase")
+    skews, curve, kp_up, kp_down, measured = blocks.transfer_at(where, folder, fit["band"], int(round(fit["code"])),
+                                                                fit["pins"]["fb_delay"], method=METHOD,
+                                                                max_step=TRANSISTOR_STEP, options=SOLVER)
+    landed = " ".join(f"{value:.3f}" for value in np.ravel(measured.arrival))
+    say(f"comparison: arrival phase {measured.arrival_phase:.3f} of a period, events landed at {landed}, "
+        f"slope about zero {-centre_slope(skews, curve):.4f}")
     periods = tuple((fit["band"], code, fit["tzero"] + code * fit["tstep"]) for code in FIT_CODES)
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=periods,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),

@@ -244,27 +244,6 @@ def arrival_phase(delay_s, period_s):
     return float((delay_s / period_s) % 1.0)
 
 
-def phase_curve(transfer, arrival):
-    """Skews and the shift curve at one arrival phase, straight-line between the measured phases.
-
-    Row p of the transfer holds arrivals p/phases of a period, and the phase
-    wraps from the last row back to the first.
-    """
-    shifts = np.asarray(transfer.shift_s, dtype=float)
-    skews = np.asarray(transfer.skews_s, dtype=float)
-    if shifts.ndim != 2 or skews.ndim != 1 or shifts.shape[1] != skews.size or shifts.shape[0] < 1:
-        raise FitError(f"transfer shifts of shape {shifts.shape} for {skews.size} skews")
-    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(skews))):
-        raise FitError("a transfer value is not finite")
-    if not (isinstance(arrival, (int, float, np.floating)) and 0.0 <= arrival < 1.0):
-        raise FitError(f"arrival phase {arrival!r} is not within one period")
-    position = arrival * shifts.shape[0]
-    below = int(math.floor(position)) % shifts.shape[0]
-    above = (below + 1) % shifts.shape[0]
-    weight = position - math.floor(position)
-    return skews, (1.0 - weight) * shifts[below] + weight * shifts[above]
-
-
 def transfer_fit(where, folder, band, code, **settings):
     """Worst-phase transfer curve and both leg gains; settings go to neetick.transfer.measure."""
     try:
@@ -281,6 +260,34 @@ def transfer_fit(where, folder, band, code, **settings):
     if method not in settings["methods"][:1]:
         raise FitError(f"PFD transfer: the run took {method!r} where {settings['methods'][0]} was asked for")
     LOG.info("transfer run with %s", method)
+    skews, curve = worst_phase_curve(measured)
+    kp_up = measured.gain(float(skews[-1]))
+    kp_down = measured.gain(float(skews[0]))
+    for name, value in (("Kp up", kp_up), ("Kp down", kp_down)):
+        if not (math.isfinite(value) and value < 1):
+            raise FitError(f"{name} of {value!r} is not a finite gain below 1")
+    return skews, curve, kp_up, kp_down, measured
+
+
+def transfer_at(where, folder, band, code, delay_s, **settings):
+    """Transfer curve and both leg gains at the arrival phase of an input delay_s after a ph0 rise.
+
+    settings go to neetick.transfer.measure_at, which takes one method and
+    never falls back to another.
+    """
+    try:
+        from neetick import transfer
+    except ImportError as error:
+        raise FitError(f"the PFD transfer measurement is not available ({error})") from None
+    settings = {"method": METHOD, "max_step": MAX_STEP} | settings
+    try:
+        measured = transfer.measure_at(where, Path(folder) / "transfer", band, code, list(SKEWS_S),
+                                       lambda period: arrival_phase(delay_s, period), load=PH0_LOAD, **settings)
+    except transfer.TransferError as error:
+        raise FitError(f"PFD transfer: {error}") from None
+    if getattr(measured, "method", None) != settings["method"]:
+        raise FitError(f"PFD transfer: the run took {getattr(measured, 'method', None)!r} "
+                       f"where {settings['method']} was asked for")
     skews, curve = worst_phase_curve(measured)
     kp_up = measured.gain(float(skews[-1]))
     kp_down = measured.gain(float(skews[0]))

@@ -32,6 +32,7 @@ class Transfer:
     arrival: np.ndarray = field(default=None, repr=False)
     period_s: float = float("nan")
     method: str = "trap"
+    arrival_phase: float = float("nan")
 
     def __post_init__(self):
         self.skews_s = np.asarray(self.skews_s, dtype=float)
@@ -103,31 +104,55 @@ SOURCE_OHMS    = 100
 HIGH_TIME      = 0.55       # input high time, in DCO cycles
 MAX_STEP       = 2e-12      # trap collapsed its step at 5 ps on the ff decks
 
+# One-phase transfer
+DRIFT_SKEW     = 10e-12     # summed |skew| that may come before an event of the same run
+ARRIVAL_SPREAD = 0.02       # periods an event may land off the asked arrival phase
+PROBE_AT       = 0.15e-9    # buffer-delay edge of the pulse-free run, with the ring and PFD held
+PROBE_HIGH     = 0.3e-9
+
 
 def event_order(skews_s):
     """Skews in the order they are fired: smallest first, each -s before +s, so the phase drift stays small."""
     return sorted(skews_s, key=lambda skew: (abs(skew), skew))
 
 
-def plan(edges, period, skews_s, phases):
+def plan(edges, period, skews_s, phases, offset=0.0, fired=None):
     """Event list [(phase, skew index, first input edge time, reference cycle)] on the pulse-free ph0 edges.
 
-    The earlier of the two input edges lands phase/phases of a period after
-    the reference run's ph0 rising edge of that cycle. The phases run in the
-    inner loop, so that the drift that the pulses leave moves all phases of
-    one skew alike.
+    The earlier of the two input edges lands phase/phases of a period plus
+    offset after the reference run's ph0 rising edge of that cycle. The
+    phases run in the inner loop, so that the drift that the pulses leave
+    moves all phases of one skew alike. fired, where given, holds the skews
+    of this run, and the skew index still counts in skews_s.
     """
-    order = event_order(list(skews_s))
+    order = event_order(list(skews_s if fired is None else fired))
     events = []
     cycle = LEAD_CYCLES
     for skew in order:
         for phase in range(phases):
             if cycle + SPACING >= edges.size:
                 raise TransferError("the reference run has too few ph0 edges for the events")
-            start = edges[cycle] + period * phase / phases
+            start = edges[cycle] + period * phase / phases + offset
             events.append((phase, list(skews_s).index(skew), start, cycle))
             cycle += SPACING
     return events
+
+
+def event_groups(skews_s, limit=None):
+    """Skews split into pulsed runs, in firing order, so that no event follows more than limit of summed |skew|.
+
+    Each event leaves the ring moved by about the gain times its skew, and
+    every later event of the run lands that much off its planned phase.
+    """
+    limit = DRIFT_SKEW if limit is None else limit
+    groups, fired = [], math.inf
+    for skew in event_order(list(skews_s)):
+        if fired > limit:
+            groups.append([])
+            fired = 0.0
+        groups[-1].append(skew)
+        fired += abs(skew)
+    return groups
 
 
 def source(edge_times, vdd_name="{vdd}"):
@@ -262,8 +287,8 @@ def resample(arrival, values, phases):
     return basis(np.arange(phases) / phases) @ weights
 
 
-def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
-    """Transfer from the reference edges and the pulsed run's waves."""
+def read_events(events, period, reference, pulsed_run, vdd):
+    """Ring shift, pulse widths, pin skew and arrival phase of every event of one pulsed run."""
     time, wave = pulsed_run
     level = vdd / 2
     difference = match_edges(reference, waves.crossings(time, wave["v(ph0)"], level, "rise"), period)
@@ -278,12 +303,6 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
     up = pulse_widths(time, wave["v(up)"], level, starts, window)
     dn = pulse_widths(time, wave["v(dn)"], level, starts, window)
 
-    shape = (phases, len(skews_s))
-    shift = np.full(shape, np.nan)
-    up_width = np.full(shape, np.nan)
-    dn_width = np.full(shape, np.nan)
-    pin_skew = np.full(shape, np.nan)
-    arrival = np.full(shape, np.nan)
     # The pulses leave a common drift that moves later events off their
     # planned ring cycle, by more than a period where the legs are unequal.
     # Each event is therefore read from the pulsed ring's own edges: the last
@@ -300,55 +319,133 @@ def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
         raise TransferError("an event starts before the edge that reads the one before it")
     if np.any(ring[after] < first + np.maximum(up, dn) + period / 4):
         raise TransferError("an event's pulse has not ended by the ring edge that reads it")
-    moved = difference[after] - difference[before]
+    return {"shift": difference[after] - difference[before], "up": up, "dn": dn,
+            "pin_skew": fb_edges - ref_edges, "arrival": (first - ring[before]) / period}
+
+
+def tabled(events, read, shape):
+    """The per-event figures of read placed in (phase, skew) tables."""
+    tables = {name: np.full(shape, np.nan) for name in read}
     for index, (phase, column, _, _) in enumerate(events):
-        shift[phase, column] = moved[index]
-        up_width[phase, column] = up[index]
-        dn_width[phase, column] = dn[index]
-        pin_skew[phase, column] = fb_edges[index] - ref_edges[index]
-        arrival[phase, column] = (first[index] - ring[before[index]]) / period
-    if np.any(np.isnan(shift)):
+        for name, values in read.items():
+            tables[name][phase, column] = values[index]
+    if np.any(np.isnan(tables["shift"])):
         raise TransferError("an event has no result")
+    return tables
+
+
+def check_pins(pin_skew, skews_s):
     error = np.max(np.abs(pin_skew - np.asarray(skews_s)[None, :]))
     if error > PIN_TOLERANCE:
         raise TransferError(f"the skew at the PFD pins is {error * 1e12:.2f} ps off the asked-for skew")
-    even = np.stack([resample(arrival[:, column], shift[:, column], phases) for column in range(shape[1])], axis=1)
-    found = Transfer(np.asarray(skews_s, dtype=float), phases, even, up_width, dn_width, arrival, period)
-    found.pin_skew_s = pin_skew
+
+
+def reduce(events, skews_s, phases, period, reference, pulsed_run, vdd):
+    """Transfer from the reference edges and the pulsed run's waves."""
+    read = read_events(events, period, reference, pulsed_run, vdd)
+    tables = tabled(events, read, (phases, len(skews_s)))
+    check_pins(tables["pin_skew"], skews_s)
+    arrival, shift = tables["arrival"], tables["shift"]
+    even = np.stack([resample(arrival[:, column], shift[:, column], phases) for column in range(shift.shape[1])], axis=1)
+    found = Transfer(np.asarray(skews_s, dtype=float), phases, even, tables["up"], tables["dn"], arrival, period)
+    found.pin_skew_s = tables["pin_skew"]
     found.event_shift_s = shift
     return found
 
 
-def simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options):
-    """The pulse-free and the pulsed run; returns the arguments of reduce but vdd."""
+def reduce_at(runs, skews_s, arrival, period, reference, vdd):
+    """One-phase transfer from pulsed runs [(events, waves)] whose events were planned at arrival.
+
+    Every event must land within ARRIVAL_SPREAD of arrival, and its shift is
+    taken as it was measured.
+    """
+    if not (isinstance(arrival, (int, float, np.floating)) and 0.0 <= arrival < 1.0):
+        raise TransferError(f"arrival phase {arrival!r} is not within one period")
+    shape = (1, len(skews_s))
+    tables = {}
+    for events, pulsed_run in runs:
+        read = read_events(events, period, reference, pulsed_run, vdd)
+        for name, values in read.items():
+            tables.setdefault(name, np.full(shape, np.nan))
+            for index, (_, column, _, _) in enumerate(events):
+                if not np.isnan(tables[name][0, column]):
+                    raise TransferError(f"skew {skews_s[column] * 1e12:g} ps was fired twice")
+                tables[name][0, column] = values[index]
+    if not tables or np.any(np.isnan(tables["shift"])):
+        raise TransferError("a skew has no event")
+    check_pins(tables["pin_skew"], skews_s)
+    landed = (tables["arrival"] - arrival + 0.5) % 1.0 - 0.5
+    if np.max(np.abs(landed)) > ARRIVAL_SPREAD:
+        raise TransferError(f"events landed up to {np.max(np.abs(landed)):.3f} of a period off "
+                            f"the arrival phase {arrival:.3f}")
+    found = Transfer(np.asarray(skews_s, dtype=float), 1, tables["shift"], tables["up"], tables["dn"],
+                     tables["arrival"], period, arrival_phase=float(arrival))
+    found.pin_skew_s = tables["pin_skew"]
+    found.event_shift_s = tables["shift"]
+    return found
+
+
+def buffer_delay(time, wave, vdd, rise_at):
+    """Delay from the input sources' rise at rise_at to the first rise of ref and fb at the PFD pins."""
+    delays = []
+    for name in ("v(ref)", "v(fb)"):
+        rises = waves.crossings(time, wave[name], vdd / 2, "rise")
+        if rises.size != 1:
+            raise TransferError(f"{name} rises {rises.size} times in the pulse-free run, not once")
+        delays.append(rises[0] - rise_at)
+    if min(delays) <= 0 or abs(delays[0] - delays[1]) > PIN_TOLERANCE:
+        raise TransferError(f"buffer delays of {delays[0] * 1e12:.2f} and {delays[1] * 1e12:.2f} ps "
+                            "are not one positive delay")
+    return float(np.mean(delays))
+
+
+def free_run(where, folder, band, code, cycles, settings, probe=False):
+    """Pulse-free run: (period, reference ph0 edges extended to cycles + 4, waves).
+
+    With probe, ref and fb pulse once at PROBE_AT, while run is low and the
+    PFD is held in reset, so that the buffer delay is read without moving
+    the ring.
+    """
     vdd = where["vdd"]
     estimate = dco.estimated_period(where.get("process") or "ss", band)
+    free_stop = RUN_AT + 1.4 * (LEAD_CYCLES + FREE_CYCLES) * estimate
+    probes = [(PROBE_AT, PROBE_AT + PROBE_HIGH)] if probe else []
+    text = deck(where, band, code, free_stop, probes, probes, name="transfer_free", **settings)
+    ngspice.run(text, folder, "transfer_free", end_time=free_stop)
+    time, wave = waves.read_wrdata(folder / "transfer_free.dat", ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
+    free = waves.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
+    if free.size < LEAD_CYCLES + FREE_CYCLES // 2:
+        raise TransferError(f"the pulse-free DCO gave only {free.size} edges")
+    period = float(np.mean(np.diff(free[LEAD_CYCLES // 2:])))
+    if np.max(np.abs(np.diff(free[LEAD_CYCLES // 2:]) - period)) > 1e-3 * period:
+        raise TransferError("the pulse-free DCO has not settled to one period")
+    last = free.size - 1
+    reference = free[last] + period * (np.arange(cycles + 4) - last)
+    reference[:last + 1] = free
+    return period, reference, (time, wave)
+
+
+def input_times(events, skews, period):
+    """Source (rise, fall) times of ref and fb for the events."""
+    ref_times, fb_times = [], []
+    for _, column, start, _ in events:
+        skew = skews[column]
+        ref_at = start - min(skew, 0.0)
+        ref_times.append((ref_at, ref_at + HIGH_TIME * period))
+        fb_times.append((ref_at + skew, ref_at + skew + HIGH_TIME * period))
+    return ref_times, fb_times
+
+
+def simulate(where, folder, band, code, skews, phases, load, cycles, method, max_step, options):
+    """The pulse-free and the pulsed run; returns the arguments of reduce but vdd."""
+    settings = {"load": load, "method": method, "max_step": max_step, "options": options}
     try:
-        # pulse-free reference, extended by its own period
-        free_stop = RUN_AT + 1.4 * (LEAD_CYCLES + FREE_CYCLES) * estimate
-        settings = {"load": load, "method": method, "max_step": max_step, "options": options}
-        text = deck(where, band, code, free_stop, name="transfer_free", **settings)
-        ngspice.run(text, folder, "transfer_free", end_time=free_stop)
-        time, wave = waves.read_wrdata(folder / "transfer_free.dat", ["v(ph0)"])
-        free = waves.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
-        if free.size < LEAD_CYCLES + FREE_CYCLES // 2:
-            raise TransferError(f"the pulse-free DCO gave only {free.size} edges")
-        period = float(np.mean(np.diff(free[LEAD_CYCLES // 2:])))
-        if np.max(np.abs(np.diff(free[LEAD_CYCLES // 2:]) - period)) > 1e-3 * period:
-            raise TransferError("the pulse-free DCO has not settled to one period")
-        last = free.size - 1
-        reference = free[last] + period * (np.arange(cycles + 4) - last)
-        reference[:last + 1] = free
+        period, reference, _ = free_run(where, folder, band, code, cycles, settings)
         stop = reference[cycles] + period
 
         # one event per phase and skew
         events = plan(reference, period, skews, phases)
-        ref_times, fb_times = [], []
-        for _, column, start, _ in events:
-            skew = skews[column]
-            ref_at = start - min(skew, 0.0)
-            ref_times.append((ref_at, ref_at + HIGH_TIME * period))
-            fb_times.append((ref_at + skew, ref_at + skew + HIGH_TIME * period))
+        ref_times, fb_times = input_times(events, skews, period)
         text = deck(where, band, code, stop, ref_times, fb_times, name="transfer_pulsed", **settings)
         ngspice.run(text, folder, "transfer_pulsed", end_time=stop)
         pulsed = waves.read_wrdata(folder / "transfer_pulsed.dat", ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
@@ -356,6 +453,37 @@ def simulate(where, folder, band, code, skews, phases, load, cycles, method, max
         raise TransferError(str(error)) from error
 
     return events, skews, phases, period, reference, pulsed
+
+
+def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_step, options):
+    """The probed pulse-free run and one pulsed run per event group; returns the arguments of reduce_at but vdd."""
+    vdd = where["vdd"]
+    settings = {"load": load, "method": method, "max_step": max_step, "options": options}
+    groups = event_groups(skews)
+    cycles = LEAD_CYCLES + (max(len(group) for group in groups) + 1) * SPACING
+    try:
+        period, reference, (time, wave) = free_run(where, folder, band, code, cycles, settings, probe=True)
+        for name in ("v(up)", "v(dn)"):
+            if waves.crossings(time, wave[name], vdd / 2, "rise").size:
+                raise TransferError(f"{name} pulsed in the pulse-free run, so the PFD was not held in reset")
+        delay = buffer_delay(time, wave, vdd, PROBE_AT)
+        arrival = phase_of(period)
+
+        # events planned so that the earlier input reaches its pin at the arrival phase
+        runs = []
+        for index, group in enumerate(groups):
+            events = plan(reference, period, skews, 1, offset=arrival * period - delay, fired=group)
+            stop = reference[LEAD_CYCLES + (len(group) + 1) * SPACING] + period
+            ref_times, fb_times = input_times(events, skews, period)
+            name = f"transfer_pulsed{index}"
+            text = deck(where, band, code, stop, ref_times, fb_times, name=name, **settings)
+            ngspice.run(text, folder, name, end_time=stop)
+            runs.append((events, waves.read_wrdata(folder / f"{name}.dat",
+                                                   ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])))
+    except (ngspice.SimulationError, waves.WaveError) as error:
+        raise TransferError(str(error)) from error
+
+    return runs, skews, arrival, period, reference
 
 
 # ---------------------------------------------------------------- measurement
@@ -399,6 +527,37 @@ def measure(where, folder, band, code, skews_s, phases=8, load=None, methods=("t
 
     try:
         found = reduce(*runs, vdd)
+    except waves.WaveError as error:
+        raise TransferError(str(error)) from error
+    found.method = method
+    return found
+
+
+def measure_at(where, folder, band, code, skews_s, phase_of, load=None, method="trap", max_step=MAX_STEP,
+               options="rshunt=1e9"):
+    """Phase transfer of the transistor PFD driving the transistor DCO at one arrival phase.
+
+    phase_of takes the pulse-free ring's period and gives the arrival phase,
+    at which the earlier input reaches its PFD pin. Every run takes method
+    with max_step and options, and a collapsed time step fails.
+    """
+    skews = np.asarray(skews_s, dtype=float)
+    if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
+        raise TransferError("skews_s must be two or more finite skews")
+    if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
+        raise TransferError("skews_s must rise strictly and hold no zero")
+    if np.max(np.abs(skews)) > 100e-12:
+        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
+    code = int(round(float(code)))
+    try:
+        runs = simulate_at(where, Path(folder), band, code, list(skews), phase_of, load, method, max_step, options)
+    except TransferError as error:
+        if "timestep too small" in str(error).lower():
+            raise TransferError(f"the {method} time step collapsed at a {max_step * 1e12:g} ps maximum step, "
+                                f"and no other method is allowed ({error})") from error
+        raise
+    try:
+        found = reduce_at(*runs, where["vdd"])
     except waves.WaveError as error:
         raise TransferError(str(error)) from error
     found.method = method

@@ -357,29 +357,67 @@ def test_garbled_arrival_phase_fails(delay, period):
         fit.arrival_phase(delay, period)
 
 
-def test_phase_curve_takes_a_measured_phase_and_interpolates_between():
-    measured = stand_in((1.0, 2.0, 3.0, 4.0))
-    skews = np.array(fit.SKEWS_S)
-    _, curve = fit.phase_curve(measured, 0.25)
-    assert curve == pytest.approx(-2.0 * 0.13 * skews)
-    _, curve = fit.phase_curve(measured, 0.375)
-    assert curve == pytest.approx(-2.5 * 0.13 * skews)
+# ---------------------------------------------------------------- transfer at the arrival phase
+def fake_transfer_at(monkeypatch, measured=None, error=None, asked=None):
+    module = types.ModuleType("neetick.transfer")
+    asked = [] if asked is None else asked
+
+    class TransferError(Exception):
+        pass
+
+    def measure_at(where, folder, band, code, skews_s, phase_of, load=None, **settings):
+        asked.append(settings | {"phase": phase_of(PERIOD)})
+        if error:
+            raise TransferError(error)
+        return measured
+
+    module.TransferError = TransferError
+    module.measure_at = measure_at
+    monkeypatch.setitem(sys.modules, "neetick.transfer", module)
+    monkeypatch.setattr(neetick, "transfer", module, raising=False)
 
 
-def test_phase_curve_wraps_from_the_last_phase_to_the_first():
-    measured = stand_in((1.0, 2.0, 3.0, 4.0))
-    _, curve = fit.phase_curve(measured, 0.875)
-    assert curve == pytest.approx(-2.5 * 0.13 * np.array(fit.SKEWS_S))
+@pytest.mark.parametrize("scale", [1.0, 1.5])
+def test_transfer_at_gives_the_measured_curve_and_both_gains(monkeypatch, tmp_path, scale):
+    asked = []
+    fake_transfer_at(monkeypatch, stand_in((scale,)), asked=asked)
+    skews, curve, kp_up, kp_down, _ = fit.transfer_at({}, tmp_path, 11, 10, 62.5e-12)
+    assert curve == pytest.approx(-scale * 0.13 * skews)
+    assert kp_up == pytest.approx(scale * 0.13)
+    assert kp_down == pytest.approx(scale * 0.13)
+    assert asked == [{"method": "trap", "max_step": 2e-12, "phase": pytest.approx(0.2)}]
 
 
-@pytest.mark.parametrize("arrival", [1.0, -0.1, math.nan, None])
-def test_phase_curve_fails_outside_one_period(arrival):
+def test_transfer_at_passes_the_run_settings_on(monkeypatch, tmp_path):
+    asked = []
+    fake_transfer_at(monkeypatch, stand_in((1.0,)), asked=asked)
+    fit.transfer_at({}, tmp_path, 11, 10, 375e-12, max_step=3e-12, options="rshunt=1e9 reltol=1e-3")
+    assert asked == [{"method": "trap", "max_step": 3e-12, "options": "rshunt=1e9 reltol=1e-3",
+                      "phase": pytest.approx(0.2)}]
+
+
+def test_transfer_at_fails_on_another_method(monkeypatch, tmp_path):
+    measured = stand_in((1.0,))
+    measured.method = "gear"
+    fake_transfer_at(monkeypatch, measured)
+    with pytest.raises(fit.FitError, match="gear"):
+        fit.transfer_at({}, tmp_path, 11, 10, 62.5e-12)
+
+
+def test_transfer_at_fails_on_a_reversed_sign(monkeypatch, tmp_path):
+    fake_transfer_at(monkeypatch, stand_in((-1.0,)))
     with pytest.raises(fit.FitError):
-        fit.phase_curve(stand_in((1.0, 2.0)), arrival)
+        fit.transfer_at({}, tmp_path, 11, 10, 62.5e-12)
 
 
-def test_phase_curve_fails_on_a_garbled_transfer():
-    measured = stand_in((1.0, 2.0))
-    measured.shift_s[1, 2] = math.nan
+def test_transfer_at_fails_on_a_failed_run(monkeypatch, tmp_path):
+    fake_transfer_at(monkeypatch, error="events landed up to 0.050 of a period off")
+    with pytest.raises(fit.FitError, match="landed"):
+        fit.transfer_at({}, tmp_path, 11, 10, 62.5e-12)
+
+
+@pytest.mark.parametrize("delay", [-1e-12, math.nan])
+def test_transfer_at_fails_on_a_garbled_delay(monkeypatch, tmp_path, delay):
+    fake_transfer_at(monkeypatch, stand_in((1.0,)))
     with pytest.raises(fit.FitError):
-        fit.phase_curve(measured, 0.5)
+        fit.transfer_at({}, tmp_path, 11, 10, delay)

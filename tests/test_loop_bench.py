@@ -77,39 +77,50 @@ def test_comparison_judges_the_leg_strength(leg_scale, within):
     assert len(fitted) == len(modelled) == 2
 
 
-PHASED_SKEWS = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
+ARRIVAL_SKEWS = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
 
 
-class PhasedTransfer:
-    """Eight arrival phases whose slopes rise from 0.10 to 0.17, on a 305 ps ring."""
+class ArrivalTransfer:
+    """One arrival phase on a 305 ps ring, UP side at 0.116 and DN side at 0.104."""
 
-    skews_s = PHASED_SKEWS
-    phases = 8
+    skews_s = ARRIVAL_SKEWS
+    phases = 1
     period_s = 305e-12
-    shift_s = np.array([-(0.10 + 0.01 * phase) * PHASED_SKEWS for phase in range(8)])
+    shift_s = np.array([np.where(ARRIVAL_SKEWS > 0, -0.116, -0.104) * ARRIVAL_SKEWS])
+    arrival = np.full((1, 4), 0.2)
+    method = "trap"
 
 
 @pytest.mark.parametrize("delay", [61e-12, 366e-12])
 def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_phase(monkeypatch, tmp_path, delay):
     asked = {}
 
-    def transfer_fit(where, folder, band, code, **settings):
-        asked.update(band=band, code=code, **settings)
-        measured = PhasedTransfer()
-        return measured.skews_s, measured.shift_s[7], 0.17, 0.17, measured
+    def transfer_at(where, folder, band, code, delay_s, **settings):
+        asked.update(band=band, code=code, delay=delay_s, **settings)
+        measured = ArrivalTransfer()
+        measured.arrival_phase = bench.blocks.arrival_phase(delay_s, measured.period_s)
+        return measured.skews_s, measured.shift_s[0], 0.116, 0.104, measured
 
-    monkeypatch.setattr(bench.blocks, "transfer_fit", transfer_fit)
+    monkeypatch.setattr(bench.blocks, "transfer_at", transfer_at)
     fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": delay}}
     parameters = bench.comparison_parameters({"name": "tt_0p70v_25c"}, tmp_path, fit)
-    assert asked == {"band": 11, "code": 23, "methods": (bench.METHOD,), "max_step": bench.TRANSISTOR_STEP,
-                     "options": bench.SOLVER}
+    assert asked == {"band": 11, "code": 23, "delay": delay, "method": bench.METHOD,
+                     "max_step": bench.TRANSISTOR_STEP, "options": bench.SOLVER}
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
     assert parameters.divider_delay_s == delay
-
-    # A delay of 61 ps is 0.2 of the period, between phases 1 and 2
     assert parameters.proportional_s(10e-12) == pytest.approx(0.116 * 10e-12)
-    assert parameters.kp_up == pytest.approx(0.116)
-    assert parameters.kp_down == pytest.approx(0.116)
+    assert parameters.proportional_s(-10e-12) == pytest.approx(-0.104 * 10e-12)
+    assert (parameters.kp_up, parameters.kp_down) == (0.116, 0.104)
+
+
+def test_comparison_fails_on_a_failed_transfer(monkeypatch, tmp_path):
+    def transfer_at(where, folder, band, code, delay_s, **settings):
+        raise bench.blocks.FitError("PFD transfer: events landed up to 0.050 of a period off the arrival phase 0.200")
+
+    monkeypatch.setattr(bench.blocks, "transfer_at", transfer_at)
+    fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": 61e-12}}
+    with pytest.raises(bench.blocks.FitError):
+        bench.comparison_parameters({"name": "tt_0p70v_25c"}, tmp_path, fit)
 
 
 # ---------------------------------------------------------------- limit cycle

@@ -62,6 +62,11 @@ def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=Fa
         shifted = np.delete(shifted, drop_edge)
 
     stop = reference[-1] + PERIOD
+    return events, reference, pulsed_waves(shifted, ref_pins, fb_pins, stop, extra_pulse)
+
+
+def pulsed_waves(shifted, ref_pins, fb_pins, stop, extra_pulse=False):
+    """Waves of a pulsed run whose PFD pulses UP by fb - ref and DN by ref - fb, each with the reset width."""
     up_rises = [min(r, f) + 10e-12 for r, f in zip(ref_pins, fb_pins)]
     pieces = {
         "v(ph0)": square(shifted, PERIOD / 2, stop),
@@ -83,7 +88,7 @@ def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=Fa
         wave["v(up)"] = np.maximum(wave["v(up)"], resample(time, square([start], width, stop)))
     for start, width in zip(up_rises, dn_widths):
         wave["v(dn)"] = np.maximum(wave["v(dn)"], resample(time, square([start], width, stop)))
-    return events, reference, (time, wave)
+    return time, wave
 
 
 def reduced(**options):
@@ -241,3 +246,143 @@ def test_measure_with_one_method_fails_on_a_collapse(monkeypatch, tmp_path):
 def test_measure_without_a_method_fails(tmp_path):
     with pytest.raises(TransferError):
         transfer.measure({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 2e-12], methods=())
+
+
+# ---------------------------------------------------------------- one arrival phase
+BUFFER = 30e-12
+
+
+def synthetic_at(arrival=0.2, gain_up=0.13, gain_dn=0.13, planned_buffer=BUFFER, swap_inputs=False,
+                 drop_edge=None, groups=None):
+    """Pulsed runs of the one-phase transfer, planned with planned_buffer and delayed by BUFFER to the pins."""
+    count = transfer.LEAD_CYCLES + (SKEWS.size + 2) * transfer.SPACING
+    reference = 1e-9 + PERIOD * np.arange(count)
+    runs = []
+    for group in transfer.event_groups(SKEWS) if groups is None else groups:
+        events = transfer.plan(reference, PERIOD, SKEWS, 1, offset=arrival * PERIOD - planned_buffer, fired=group)
+        shifted = reference.copy()
+        ref_pins, fb_pins = [], []
+        for _, column, start, _ in events:
+            skew = SKEWS[column]
+            ref_at = start - min(skew, 0.0) + BUFFER
+            moved = -(gain_up if skew > 0 else gain_dn) * skew
+            shifted[shifted > min(ref_at, ref_at + skew) + transfer.EARLY_ARRIVAL * PERIOD] += moved
+            ref_pins.append(ref_at)
+            fb_pins.append(ref_at + skew)
+        if swap_inputs:
+            ref_pins, fb_pins = fb_pins, ref_pins
+        if drop_edge is not None:
+            shifted = np.delete(shifted, drop_edge)
+        runs.append((events, pulsed_waves(shifted, ref_pins, fb_pins, reference[-1] + PERIOD)))
+    return runs, reference
+
+
+def reduced_at(arrival=0.2, **options):
+    runs, reference = synthetic_at(arrival=arrival, **options)
+    return transfer.reduce_at(runs, SKEWS, arrival, PERIOD, reference, VDD)
+
+
+def test_groups_keep_the_drift_before_each_event_small():
+    assert transfer.event_groups([-40e-12, -3e-12, 3e-12, 40e-12]) == [[-3e-12, 3e-12, -40e-12], [40e-12]]
+    assert transfer.event_groups(SKEWS, limit=1.0) == [list(transfer.event_order(list(SKEWS)))]
+    assert transfer.event_groups(SKEWS, limit=0.0) == [[skew] for skew in transfer.event_order(list(SKEWS))]
+
+
+@pytest.mark.parametrize("arrival", [0.2, 0.9])
+def test_one_phase_gain_is_read_back_at_the_arrival(arrival):
+    found = reduced_at(arrival)
+    assert found.shift_s.shape == (1, SKEWS.size)
+    assert found.shift_s[0] == pytest.approx(-0.13 * SKEWS, rel=1e-3)
+    assert found.gain(10e-12) == pytest.approx(0.13, rel=1e-3)
+    assert found.arrival_phase == arrival
+    landed = (found.arrival - arrival + 0.5) % 1.0 - 0.5
+    assert np.all(np.abs(landed) < 0.01)
+
+
+def test_one_phase_doubled_up_gain_shows_on_the_up_side_only():
+    found = reduced_at(gain_up=0.26)
+    assert found.gain(10e-12) == pytest.approx(0.26, rel=1e-3)
+    assert found.gain(-10e-12) == pytest.approx(0.13, rel=1e-3)
+    assert found.up_width_s[0, -1] == pytest.approx(10e-12 + RESET, abs=1e-14)
+
+
+def test_one_phase_events_planned_off_the_arrival_fail():
+    with pytest.raises(TransferError, match="landed"):
+        reduced_at(planned_buffer=BUFFER - 12e-12)
+    with pytest.raises(TransferError, match="landed"):
+        reduced_at(planned_buffer=BUFFER + 12e-12)
+
+
+def test_one_phase_events_after_a_large_skew_fail():
+    with pytest.raises(TransferError, match="landed"):
+        reduced_at(gain_dn=0.8, groups=[list(transfer.event_order(list(SKEWS)))])
+
+
+def test_one_phase_swapped_inputs_fail():
+    with pytest.raises(TransferError):
+        reduced_at(swap_inputs=True)
+
+
+def test_one_phase_missing_edge_fails():
+    with pytest.raises(TransferError):
+        reduced_at(drop_edge=8)
+
+
+def test_one_phase_missing_or_repeated_run_fails():
+    runs, reference = synthetic_at()
+    with pytest.raises(TransferError, match="no event"):
+        transfer.reduce_at(runs[:1], SKEWS, 0.2, PERIOD, reference, VDD)
+    with pytest.raises(TransferError, match="twice"):
+        transfer.reduce_at(runs + runs[1:], SKEWS, 0.2, PERIOD, reference, VDD)
+    with pytest.raises(TransferError):
+        transfer.reduce_at([], SKEWS, 0.2, PERIOD, reference, VDD)
+
+
+@pytest.mark.parametrize("arrival", [1.0, -0.1, float("nan"), None])
+def test_one_phase_garbled_arrival_fails(arrival):
+    runs, reference = synthetic_at()
+    with pytest.raises(TransferError):
+        transfer.reduce_at(runs, SKEWS, arrival, PERIOD, reference, VDD)
+
+
+# ---------------------------------------------------------------- buffer delay
+def probed(ref_delay=BUFFER, fb_delay=BUFFER, ref_pulses=1):
+    stop = 1e-9
+    pins = [transfer.PROBE_AT + ref_delay + PERIOD * index for index in range(ref_pulses)]
+    pieces = {"v(ref)": square(pins, 100e-12, stop), "v(fb)": square([transfer.PROBE_AT + fb_delay], 100e-12, stop)}
+    time = np.linspace(0, stop, 20001)
+    return time, {name: resample(time, piece) for name, piece in pieces.items()}
+
+
+def test_buffer_delay_is_read_from_the_probe():
+    time, wave = probed()
+    assert transfer.buffer_delay(time, wave, VDD, transfer.PROBE_AT) == pytest.approx(BUFFER, abs=1e-14)
+    time, wave = probed(2 * BUFFER, 2 * BUFFER)
+    assert transfer.buffer_delay(time, wave, VDD, transfer.PROBE_AT) == pytest.approx(2 * BUFFER, abs=1e-14)
+
+
+@pytest.mark.parametrize("options", [{"fb_delay": 2 * BUFFER}, {"ref_delay": 2 * BUFFER}, {"ref_pulses": 0},
+                                     {"ref_pulses": 2}, {"ref_delay": -10e-12, "fb_delay": -10e-12}])
+def test_garbled_probe_fails(options):
+    time, wave = probed(**options)
+    with pytest.raises(TransferError):
+        transfer.buffer_delay(time, wave, VDD, transfer.PROBE_AT)
+
+
+def test_measure_at_fails_on_a_collapse_without_another_method(monkeypatch, tmp_path):
+    tried = []
+
+    def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_step, options):
+        tried.append((method, max_step, options))
+        raise TransferError("transfer_pulsed0.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+
+    monkeypatch.setattr(transfer, "simulate_at", simulate_at)
+    with pytest.raises(TransferError, match="no other method.*Timestep too small"):
+        transfer.measure_at({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 2e-12], lambda period: 0.2,
+                            max_step=2e-12, options="rshunt=1e9 reltol=1e-3")
+    assert tried == [("trap", 2e-12, "rshunt=1e9 reltol=1e-3")]
+
+
+def test_measure_at_refuses_a_zero_skew(tmp_path):
+    with pytest.raises(TransferError):
+        transfer.measure_at({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 0.0, 2e-12], lambda period: 0.2)
