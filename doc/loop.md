@@ -12,7 +12,7 @@ The bench runs the parts below in order at each corner. All of them are simulate
 | flop offset | transistor flop, 30 seeded samples of 10 mV σ | \|mean\| + 3σ of the decision offset |
 | settling run | transistor ref_buffer, PFD, flop and line drivers, logic in d_cosim, phase model | lock_error_ps, static_error_ps, code_residual_pct, settled code |
 | transistor run | circuits/neetick.sp with out_buffer and the PHY load | power_mw, phase trajectory, fb count, pin skew and edge times |
-| comparison | transistor PFD driving the transistor DCO at the fitted band and code, and the loop model | model_error_pct, decay_fitted, decay_model |
+| comparison | transistor PFD driving the transistor DCO at the fitted band and code and the loop's arrival phase, and the loop model | model_error_pct, decay_fitted, decay_model |
 | limit cycle | transistor flop without mismatch, and the loop model's closed loop | nominal_flop_offset_ps, limit_cycle_model_ps, limit_cycle_error_pct |
 
 ## 2. Fits
@@ -66,9 +66,23 @@ power_mw is the supply power of every block and line driver from the first fb ed
 
 ## 5. Comparison with the model
 
-For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The loop model is built from the bench's own fit at the corner and one more block run, the transfer of the transistor PFD driving the transistor DCO (neetick.transfer.measure through neetick.fit.transfer_fit) at the fitted band and whole code, with skews of ±3 and ±40 ps at 8 arrival phases, as the model bench takes it. The transfer run uses the transistor run's method, options and 2 ps step, and a collapsed time step there fails the bench, as it does in every other run of the bench. The proportional path alone acts over the dozen cycles after a step, so the model's response needs only D(e), and the period map comes from the two codes of the fit.
+For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The loop model is built from the bench's own fit at the corner and one more block measurement, the transfer of the transistor PFD driving the transistor DCO (neetick.transfer.measure_at through neetick.fit.transfer_at) at the fitted band and whole code, with skews of ±3 and ±40 ps. Every run of the transfer uses the transistor run's method, options and 2 ps step, and a collapsed time step there fails the bench, as it does in every other run of the bench. The proportional path alone acts over the dozen cycles after a step, so the model's response needs only D(e), and the period map comes from the two codes of the fit.
 
-The model takes D(e) at the loop's own arrival phase and not at the steepest of the eight phases. In the running loop every PFD pulse starts one divider delay after the ph0 edge that made fb, so the pulse always meets the ring at the phase fb_delay / T modulo one period (neetick.fit.arrival_phase), and the curve there is interpolated between the two measured phases on either side of it (neetick.fit.phase_curve). The arrival phases were 0.206, 0.290 and 0.150 of a period at tt, ss and ff, where the slope of D(e) between ±3 ps was 0.131, 0.134 and 0.131 against 0.152, 0.138 and 0.161 at the steepest phase. The model bench keeps the steepest phase for its rows, a bound over every divider delay and ratio.
+D(e) is measured at the loop's own arrival phase alone. In the running loop every PFD pulse starts one divider delay after the ph0 edge that made fb, so the pulse always meets the ring at the phase fb_delay / T modulo one period (neetick.fit.arrival_phase). fb_delay comes from the fits and T from the transfer's pulse-free run, so both are known before any pulse is fired. The model bench keeps the steepest of eight phases for its rows, a bound over every divider delay and ratio.
+
+The transfer is made of the three runs listed below, all on the transfer deck of neetick.transfer with the loop's ph0 load.
+
+| Run | Events | Gives |
+|---|---|---|
+| pulse-free | none, and one ref and fb edge at 0.15 ns while run is low and the PFD is held in reset | T, the ph0 edges that the events are planned on, and the delay of the input buffers from source to PFD pin |
+| first pulsed | −3, +3 and −40 ps, three ring cycles apart | shifts at those skews |
+| second pulsed | +40 ps | shift at +40 ps |
+
+Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps), and every later event of the same run lands that much off its planned phase. No event is therefore fired after more than 10 ps of summed skew in its run, which puts the +40 ps event in a run of its own. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The bench fails unless every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
+
+tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb.
+
+Until commit d879d28 the comparison ran the model bench's transfer at eight phases and interpolated the curve at the arrival phase between the two phases on either side, after each skew's eight shifts had been fitted onto an even grid of phases. The arrival phases were then 0.206, 0.290 and 0.150 of a period at tt, ss and ff, where the slope of D(e) between ±3 ps was 0.131, 0.134 and 0.131 against 0.152, 0.138 and 0.161 at the steepest phase. Section 6 gives the figures of the measurement at the arrival phase itself.
 
 neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. For each step the bench takes the larger of two differences (neetick.agreement.model_error_pct):
 
@@ -99,6 +113,26 @@ The settling run's flop has no mismatch, so the model takes the offset of that f
 tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads its rms with or without a mean and after a start transient, and twice the amplitude reads twice. The difference is taken as a share of the settling run in both orders. Fewer than 64 errors, a missing error, or a figure that is not a finite magnitude fails. tests/test_model.py holds the gear rule's cases: balanced windows keep the last gear, one-sided windows of either sign raise it, the gear clips at both ends, lol comes exactly after the second one-sided window at the first gear, a quiet loop stays at the last gear, and a frequency step of 0.15% raises the gear to the first and lets it return without lol.
 
 ## 6. Results
+
+The results of the loop bench at commit d879d28 are listed below. They come from `signoff sim signoff/neetick.toml loop` at the three corners with `-j 3`, on a machine shared with other runs, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout), and the model figures from the loop model built from that run. That commit measures the transfer at the loop's arrival phase alone (section 5). The fits, the flop search, the settling run and the transistor run repeated every figure of 4d4debf.
+
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| lock_error_ps | settling run | 10.16 | 7.34 | 9.53 | at most 15 |
+| static_error_ps | settling run and flop search | 5.81 | 5.41 | 6.15 | at most 10 |
+| code_residual_pct | settling run | 5.28 | 6.92 | 15.17 | at most 50 (project row) |
+| power_mw | transistor run | 1.422 | 0.915 | 2.188 | at most 13 (tt) |
+| arrival phase, where the events landed | transfer runs | 0.206, 0.206 to 0.208 | 0.290, 0.289 to 0.290 | 0.150, 0.150 to 0.152 | within 0.02 |
+| slope of D(e) between ±3 ps | transfer runs | 0.1353 | 0.1337 | 0.1237 | |
+| model_error_pct | transistor run and model | 9.05 | 12.67 | 14.02 | at most 20 |
+| decay of the step that sets model_error_pct, transistor and model | transistor run, model | 0.884, 0.873 (+150 ps) | 0.874, 0.856 (+150 ps) | 0.878, 0.893 (−150 ps) | |
+| limit_cycle_ps | settling run | 3.147 | 1.736 | 3.012 | |
+| limit_cycle_model_ps | model | 2.935 | 2.622 | 2.552 | |
+| limit_cycle_error_pct | settling run and model | 6.71 | 51.0 | 15.3 | at most 20 (project row), missed at ss |
+| nominal_flop_offset_ps | flop search without mismatch | −1.48 | −0.95 | −1.49 | |
+| cpu_minutes | whole bench | 19.54 | 19.60 | 19.52 | 14 (budget) |
+
+model_error_pct moved from 13.61, 10.90 and 14.05 at 4d4debf to 9.05, 12.67 and 14.02, because D(e) is now measured where the loop's pulses arrive instead of being interpolated between two phases of the eight-phase transfer. The slope about zero rose by 3% at tt, stayed within 0.3% at ss and fell by 6% at ff against the interpolated curve. The response to a 150 ps step rests mostly on the ±40 ps points, whose interpolated values the earlier runs did not print, so their change is not known. The loop-gain difference now sets model_error_pct at every corner. After the +150 ps step the model's 1 − a is 10% larger than the transistor run's at tt and 15% larger at ss, and after the −150 ps step it is 12% smaller at ff. The trajectories of both steps stay within 7% of the step at every corner. The limit-cycle figures moved through the same D(e). limit_cycle_agreement is now met at tt and ff and missed at ss, where it stays on signoff/pending. Because the 64-cycle rms of a noiseless bang-bang loop is not periodic (section 5.1), the ff figure of 15.3% does not show that the row will hold there.
 
 The results of the loop bench at commit 4d4debf are listed below. They come from the whole `signoff run` of `.ci/run` on a clean clone under `taskset -c 0,1` (two cores), from the schematic (ngspice 45, ASAP7 predictive models, pre-layout), and the model figures from the loop model built from that run. That commit adds the limit-cycle pair with the model at the loop's arrival phase (sections 5 and 5.1) and the logic's TRACK gear rule. The fits, the settling run and the transistor run repeated the figures of abfdd44.
 
@@ -271,6 +305,22 @@ The transistor run ran two reference cycles past the last judged one until commi
 | whole bench | 21.22 | 20.43 |
 
 Every figure of the settling run, the fits and the flop search was the same in both runs, and the phase steps of the transistor run were equal point for point. power_mw moved from 1.42178 to 1.42207 mW and pin_skew_ps from −0.9263 to −0.9255 ps, because the power and pin figures are taken over two fewer cycles. model_error_pct moved from 13.615 to 13.606% and limit_cycle_error_pct from 0.656 to 0.657%, through the transfer's period. The bench is still 1.5 times over its budget of 14 minutes.
+
+At commit d879d28 the comparison measures the transfer at the arrival phase alone (section 5). Its three runs end at 7.43, 6.84 and 4.97 ns at tt, about 19 ns in all, where the eight-phase transfer's pulse-free run and its run of 32 events end at about 41 ns in all by the same plan. The bench was run with `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 3`, three corners at once on a machine shared with other runs. The parts are listed below.
+
+| Part | tt_0p70v_25c, d879d28 | ss_0p665v_125c, d879d28 | ff_0p735v_m40c, d879d28 |
+|---|---:|---:|---:|
+| fits | 1.15 | 1.32 | 1.27 |
+| flop offset | 3.29 | 3.28 | 3.40 |
+| settling run | 6.61 | 6.74 | 6.63 |
+| transistor run | 7.13 | 6.83 | 6.85 |
+| comparison | 1.15 | 1.21 | 1.18 |
+| limit cycle | 0.17 | 0.18 | 0.17 |
+| whole bench | 19.54 | 19.60 | 19.52 |
+
+The comparison fell from 2.45 CPU minutes at tt (38ddb8f) to 1.15, and from 2.87 at tt in the two-core `.ci/run` of 4d4debf. Over three corners it saves about 4 CPU minutes of the sign-off. The transistor run read 7.13 at tt against 6.42 at 38ddb8f with the same figures, so the machine was slower in this run, and the whole bench is not compared part by part with the earlier runs. The bench is still 1.4 times over its budget of 14 minutes.
+
+The fits and the flop search were checked for work that the bench already has. Both fit transients are used (the first picks the band, the second gives the period law, leg gains, divider pins and line loads), and the transfer's pulse-free run can't take the fit's periods, because it carries the transfer deck's ph0 load in place of the top level. The limit-cycle part repeats the first flop sample's search of three rounds of four tries within ±4 ps, on a flop without mismatch. Started from the first sample's flip it would need one round, but that saves under 0.1 CPU minutes a corner and coarsens the offset to which the limit cycle is sensitive, so it was not changed.
 
 ## 8. Whole transistor loop
 
