@@ -20,14 +20,27 @@ MISMATCH_BAND = 16
 # signoff already runs the corners side by side on every core
 PROCESSES = 1
 
+# Edges by cubic interpolation, one whole cycle a hold. The window of 2.3
+# estimated periods still holds two rising edges with the ring 10% slower
+# than its estimate. At 40 steps a cycle trap moved single band-0 periods at
+# tt by up to 4% of a fine step, so the fastest band takes 60.
+MEASUREMENT = {"precise": True, "settle_cycles": 0.5, "measure_cycles": 2.3, "steps_per_cycle": 60}
+TUNING_CODE = 16
+TUNING_FILE = "tuning.csv"
+
 
 # ---------------------------------------------------------------- points
-def group_points(first, last):
-    """Staircases of the group's staircase bands, then code 0 and 31 of its other bands."""
+def group_points(first, last, tuning=False):
+    """Staircases of the group's staircase bands, then code 0 and 31 of its other bands.
+
+    tuning adds code 16 between the two ends of every other band.
+    """
     points = []
     for band in range(first, last + 1):
         if band in STAIRCASE_BANDS:
             points += [(band, code) for code in range(dco.FINE_CODES)]
+        elif tuning:
+            points += [(band, 0), (band, TUNING_CODE), (band, dco.FINE_CODES - 1)]
         else:
             points += [(band, 0), (band, dco.FINE_CODES - 1)]
     return points
@@ -39,40 +52,62 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+def write_tuning(path, corner, rows):
+    lines = ["corner,band,code,frequency_ghz,deck"]
+    lines += [f"{corner},{band},{code},{frequency / 1e9:.6f},{deck}" for deck, band, code, frequency in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # ---------------------------------------------------------------- corner run
-def corner_run(where):
+def corner_run(where, tuning=False):
     folder = where["folder"]
-    jobs = [(f"bands_{first}_{last}", group_points(first, last)) for first, last in GROUPS]
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        futures = [pool.submit(dco.simulate, where, points, folder, name) for name, points in jobs]
-        results = [future.result() for future in futures]
-
-    found = {}
-    for (_, points), (frequencies, _) in zip(jobs, results):
-        found.update(dict(zip(points, frequencies)))
+    found, rows = {}, []
+    for first, last in GROUPS:
+        name = f"bands_{first}_{last}"
+        points = group_points(first, last, tuning)
+        frequencies, _ = dco.simulate(where, points, folder, name, **MEASUREMENT)
+        found.update(zip(points, frequencies))
+        rows += [(name, band, code, frequency) for (band, code), frequency in zip(points, frequencies)]
     ends = {band: (found[(band, 0)], found[(band, dco.FINE_CODES - 1)]) for band in range(dco.BANDS)}
-    staircases = [[found[(band, code)] for code in range(dco.FINE_CODES)] for band in STAIRCASE_BANDS]
-    low, high = dco.range_ends(ends)
+    staircases = {band: [found[(band, code)] for code in range(dco.FINE_CODES)] for band in STAIRCASE_BANDS}
 
+    # Staircase of the band that locks at 3.2 GHz
+    lock_band, lock_code = dco.lock_code(ends)
+    if lock_band not in staircases:
+        name = f"lock_band_{lock_band}"
+        points = [(lock_band, code) for code in range(dco.FINE_CODES)]
+        frequencies, _ = dco.simulate(where, points, folder, name, **MEASUREMENT)
+        staircases[lock_band] = frequencies
+        rows += [(name, band, code, frequency) for (band, code), frequency in zip(points, frequencies)]
+
+    low, high = dco.range_ends(ends)
     print(f"f_min_ghz = {low / 1e9:.4f}")
     print(f"f_max_ghz = {high / 1e9:.4f}")
     print(f"overlap_codes = {dco.least_overlap(ends):.2f}")
-    print(f"step_dev_pct = {dco.worst_step_deviation(staircases):.2f}")
+    print(f"step_dev_pct = {dco.worst_step_deviation(list(staircases.values())):.2f}")
 
     # Details for the design record, kept off the figures
-    for band, staircase in zip(STAIRCASE_BANDS, staircases):
-        print(f"band {band}: step deviation {dco.step_deviation(staircase):.2f} %", file=sys.stderr)
+    for band, staircase in staircases.items():
+        role = " (lock band)" if band == lock_band else ""
+        print(f"band {band}{role}: step deviation {dco.step_deviation(staircase):.2f} %", file=sys.stderr)
     print(f"band 16, code 16: {found[(16, 16)] / 1e9:.4f} GHz", file=sys.stderr)
+    print(f"lock at band {lock_band}, code {lock_code:.2f}", file=sys.stderr)
+    if tuning:
+        write_tuning(folder / TUNING_FILE, where["name"], rows)
+        print(f"tuning points: {folder / TUNING_FILE}", file=sys.stderr)
+        return
 
-    # Supply sensitivity at the lock point
-    band, code = dco.lock_code(ends)
+    # No row reads the supply figure with doubled wires, so those runs are left out there.
+    if where["wire_scale"] != 1:
+        print("supply runs: left out at this wire scale", file=sys.stderr)
+        return
     before = cpu_minutes()
-    nearest = min(max(round(code), 0), dco.FINE_CODES - 1)
-    (low_vdd, low_hz), (high_vdd, high_hz) = dco.supply_runs(where, band, nearest, folder)
+    nearest = min(max(round(lock_code), 0), dco.FINE_CODES - 1)
+    (low_vdd, low_hz), (high_vdd, high_hz) = dco.supply_runs(where, lock_band, nearest, folder)
     print(f"supply_pct_per_mv = {dco.supply_sensitivity(low_hz, high_hz, low_vdd, high_vdd):.4f}")
-    print(f"lock at band {band}, code {code:.2f}: supply runs at code {nearest}", file=sys.stderr)
+    print(f"supply runs at band {lock_band}, code {nearest}", file=sys.stderr)
     for vdd, frequency in ((low_vdd, low_hz), (high_vdd, high_hz)):
-        print(f"band {band}, code {nearest}, {vdd:.3f} V: {frequency / 1e9:.4f} GHz", file=sys.stderr)
+        print(f"band {lock_band}, code {nearest}, {vdd:.3f} V: {frequency / 1e9:.4f} GHz", file=sys.stderr)
     print(f"supply runs: {cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
 
 
@@ -98,6 +133,8 @@ def mismatch_run(where):
 def main():
     parser = argparse.ArgumentParser(description="DCO bench, run by signoff at one corner")
     parser.add_argument("--mismatch", action="store_true", help="band-16 staircase over seeded delvtrand draws")
+    parser.add_argument("--tuning", action="store_true",
+                        help="adds code 16 at every band and writes each point's frequency to tuning.csv")
     arguments = parser.parse_args()
     started = time.time()
     try:
@@ -106,7 +143,7 @@ def main():
         if arguments.mismatch:
             mismatch_run(where)
         else:
-            corner_run(where)
+            corner_run(where, arguments.tuning)
     except (ngspice.SimulationError, waves.WaveError, dco.DcoError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1

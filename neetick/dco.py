@@ -121,30 +121,53 @@ def range_ends(ends):
 
 
 # ---------------------------------------------------------------- schedule
-BAND_ZERO_PERIOD = {"tt": 235e-12, "ss": 300e-12, "ff": 190e-12}
-PERIOD_PER_BAND = 0.042
+BAND_ZERO_PERIOD  = {"tt": 235e-12, "ss": 300e-12, "ff": 190e-12}
+# supply and temperature at which each band-zero period holds
+REFERENCE_CORNER  = {"tt": (0.70, 25.0), "ss": (0.665, 125.0), "ff": (0.735, -40.0)}
+PERIOD_PER_BAND   = 0.042
+PERIOD_PER_MV     = 0.002
+PERIOD_PER_KELVIN = 0.0015
 MAX_STEP = 6e-12
 BAND_SETTLE = 3
 GEAR_RERUNS = []
 
 
-def estimated_period(process, band):
-    """Rough period of a band at a corner, used only to size holds and time steps."""
-    return BAND_ZERO_PERIOD.get(process, BAND_ZERO_PERIOD["ss"]) * (1 + PERIOD_PER_BAND * band)
+def estimated_period(process, band, vdd=None, temp=None):
+    """Rough period of a band at a corner, used only to size holds and time steps.
+
+    Each process letter has its band-zero period at its own corner supply and
+    temperature. A lower supply or a higher temperature than that lengthens
+    the estimate by PERIOD_PER_MV and PERIOD_PER_KELVIN.
+    """
+    letter = process if process in BAND_ZERO_PERIOD else "ss"
+    reference_vdd, reference_temp = REFERENCE_CORNER[letter]
+    stretch = 1.0
+    # The estimate never shrinks away from the corner, because at low supply
+    # the ring can run slower cold than hot, and a long hold only costs time.
+    if vdd is not None:
+        _positive(vdd, "supply")
+        stretch *= 1 + PERIOD_PER_MV * max(0.0, (reference_vdd - vdd) * 1e3)
+    if temp is not None:
+        if isinstance(temp, bool) or not isinstance(temp, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(temp):
+            raise DcoError(f"temperature {temp!r} is not a finite number")
+        stretch *= 1 + PERIOD_PER_KELVIN * max(0.0, temp - reference_temp)
+    return BAND_ZERO_PERIOD[letter] * (1 + PERIOD_PER_BAND * band) * stretch
 
 
-def schedule(process, points, settle_cycles, measure_cycles, start):
+def schedule(process, points, settle_cycles, measure_cycles, start, vdd=None, temp=None):
     """Holds for the points, in order: a list of (begin, measure_from, end) times.
 
     A hold that changes the band settles BAND_SETTLE cycles, because the weak
-    plate pull-ups of the bank take that long to recharge a plate.
+    plate pull-ups of the bank take that long to recharge a plate. vdd and
+    temp, where given, stretch the period estimate as estimated_period does.
     """
     holds = []
     time = start
     previous = None
     for band, code in points:
         levels(band, code)
-        period = estimated_period(process, band)
+        period = estimated_period(process, band, vdd, temp)
         begin = time
         settle = settle_cycles if band == previous else max(settle_cycles, BAND_SETTLE)
         previous = band
@@ -172,22 +195,23 @@ PH0_LOAD = ["Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
 
 
 def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase",
-         load=None, max_step=MAX_STEP):
+         load=None, max_step=MAX_STEP, steps_per_cycle=40):
     """ngspice deck that steps the DCO through the points; returns (text, holds, stop time).
 
     dco_text replaces the include of circuits/dco.sp, for the mismatch runs.
     load replaces the lines that load ph0 (PH0_LOAD, an inverter standing
     for the divider and out_buffer inputs).
-    The time step is a fortieth of the fastest band's estimated period and
-    at most 6 ps. method is trap or gear.
+    The time step is the fastest band's estimated period over
+    steps_per_cycle, and at most max_step. method is trap or gear.
     """
     if not points:
         raise DcoError("no (band, code) points to simulate")
     process = where.get("process") or "ss"
+    vdd, temp = where.get("vdd"), where.get("temp")
     start = 1e-9
-    holds = schedule(process, points, settle_cycles, measure_cycles, start)
+    holds = schedule(process, points, settle_cycles, measure_cycles, start, vdd, temp)
     stop = holds[-1][2]
-    step = min(estimated_period(process, min(band for band, _ in points)) / 40, max_step)
+    step = min(estimated_period(process, min(band for band, _ in points), vdd, temp) / steps_per_cycle, max_step)
     point_levels = [levels(band, code) for band, code in points]
 
     lines = [f"* {title}", *ngspice.preamble(where)]
@@ -236,23 +260,73 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     return "\n".join(lines) + "\n", holds, stop
 
 
-def frequencies(time, ph0, holds, level):
-    """Mean frequency of ph0 over the whole cycles in the measuring part of every hold."""
+def rising_edges(time, wave, level):
+    """Times at which wave rises through level, each from a cubic through four samples.
+
+    The time is interpolated as a cubic in the value through the two samples
+    on either side of the crossing. An edge without two samples on each side,
+    or whose four samples do not rise monotonically, is taken linearly. Of
+    samples at the same time the first is kept.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(wave, dtype=float) - level
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise DcoError("time and wave need the same length, two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) < 0):
+        raise DcoError("time must not fall and every sample must be finite")
+
+    # ngspice writes a breakpoint twice at the same time
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, value = time[keep], value[keep]
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    edges = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+    inner = (index >= 1) & (index + 2 < time.size)
+    chosen = index[inner]
+    around = chosen[:, None] + np.arange(-1, 3)[None, :]
+    t, v = time[around], value[around]
+    rising = np.all(np.diff(v, axis=1) > 0, axis=1)
+    cubic = np.zeros(chosen.size)
+    for j in range(4):
+        others = [k for k in range(4) if k != j]
+        weight = np.prod([(0 - v[:, k]) / (v[:, j] - v[:, k]) for k in others], axis=0)
+        cubic += weight * t[:, j]
+    edges[np.nonzero(inner)[0][rising]] = cubic[rising]
+    return edges
+
+
+def frequencies(time, ph0, holds, level, precise=False):
+    """Mean frequency of ph0 over the whole cycles in the measuring part of every hold.
+
+    precise takes the edges by rising_edges, needs one whole cycle where two
+    are needed otherwise, and counts no edge in the last EDGE of a hold, while
+    the next point's code lines already move.
+    """
     found = []
-    edges = waves.crossings(time, ph0, level, "rise")
+    if not precise:
+        edges = waves.crossings(time, ph0, level, "rise")
+        for _, measure_from, end in holds:
+            inside = edges[(edges >= measure_from) & (edges <= end)]
+            if inside.size < 3:
+                raise DcoError(f"fewer than two whole cycles between {measure_from:.4g} s and {end:.4g} s")
+            found.append(waves.frequency(time, ph0, level, measure_from, cycles=inside.size - 1))
+        return found
+
+    edges = rising_edges(time, ph0, level)
     for _, measure_from, end in holds:
-        inside = edges[(edges >= measure_from) & (edges <= end)]
-        if inside.size < 3:
-            raise DcoError(f"fewer than two whole cycles between {measure_from:.4g} s and {end:.4g} s")
-        found.append(waves.frequency(time, ph0, level, measure_from, cycles=inside.size - 1))
+        inside = edges[(edges >= measure_from) & (edges <= end - EDGE)]
+        if inside.size < 2:
+            raise DcoError(f"no whole cycle between {measure_from:.4g} s and {end - EDGE:.4g} s")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
     return found
 
 
-def simulate(where, points, folder, name="dco", dco_text=None, **options):
+def simulate(where, points, folder, name="dco", dco_text=None, precise=False, **options):
     """Run one deck at the corner; return (frequency of each point in Hz, mean supply power in W).
 
     A deck whose trap time step collapses is run again with gear, which has
     not collapsed on these decks (doc/failures/dco-timestep-collapse.md).
+    precise is passed to frequencies.
     """
     folder = Path(folder)
     text, holds, stop = deck(where, points, dco_text=dco_text, **options)
@@ -269,7 +343,7 @@ def simulate(where, points, folder, name="dco", dco_text=None, **options):
     if current is None or not math.isfinite(current):
         raise ngspice.SimulationError(f"{folder / name}.sp: no supply current measured")
     time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
-    return frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2), -current * where["vdd"]
+    return frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2, precise), -current * where["vdd"]
 
 
 def measure(where, points, folder, load=None):

@@ -175,6 +175,109 @@ def test_pwl_switches_only_where_the_level_changes():
     assert text.count("{1*vdd}") == 1 and "3.000000e-09 {1*vdd}" in text
 
 
+def sine(frequency=4e9, step=6e-12, stop=3e-9, phase=0.3):
+    time = np.arange(0, stop, step)
+    return time, 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def sine_rises(frequency=4e9, stop=3e-9, phase=0.3, level=0.35):
+    angle = math.asin((level - 0.35) / 0.35)
+    first = ((angle - phase) % (2 * np.pi)) / (2 * np.pi * frequency)
+    return np.arange(first, stop, 1 / frequency)
+
+
+def test_cubic_edges_of_a_coarse_sine_beat_linear_ones():
+    # 42 samples a cycle, as the dco decks take at band 0, crossed off the inflection
+    time, wave = sine()
+    expected = sine_rises(level=0.5)
+    cubic = dco.rising_edges(time, wave, 0.5)
+    linear = dco.waves.crossings(time, wave, 0.5, "rise")
+    assert cubic.size == expected.size
+    assert np.max(np.abs(cubic - expected)) < 15e-15
+    assert np.max(np.abs(linear - expected)) > 4 * np.max(np.abs(cubic - expected))
+
+
+def test_cubic_edges_take_rising_edges_only():
+    time, wave = sine()
+    falls = dco.rising_edges(time, 0.7 - wave, 0.35)
+    assert np.min(np.abs(falls[:, None] - sine_rises()[None, :])) > 50e-12
+
+
+def test_repeated_breakpoint_samples_are_dropped():
+    time, wave = sine()
+    doubled_time = np.insert(time, 100, time[100])
+    doubled_wave = np.insert(wave, 100, wave[100])
+    assert dco.rising_edges(doubled_time, doubled_wave, 0.35) == pytest.approx(dco.rising_edges(time, wave, 0.35))
+
+
+@pytest.mark.parametrize("time, wave", [([0.0], [0.1]), ([0.0, 1.0, 2.0], [0.1, 0.2]), ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+                                        ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0]), ([[0.0, 1.0]], [[0.0, 1.0]])])
+def test_garbled_wave_fails(time, wave):
+    with pytest.raises(dco.DcoError):
+        dco.rising_edges(time, wave, 0.35)
+
+
+def test_precise_frequencies_need_one_cycle_and_skip_the_next_code_edge():
+    time, wave = sine(stop=2e-9)
+    rises = sine_rises(stop=2e-9)
+    hold = (0.0, rises[0] - 5e-12, rises[1] + 1.5 * dco.EDGE)
+    assert dco.frequencies(time, wave, [hold], 0.35, precise=True) == [pytest.approx(4e9, rel=1e-6)]
+    with pytest.raises(dco.DcoError):
+        dco.frequencies(time, wave, [hold], 0.35)
+    # the second edge lies in the last EDGE of the hold, while the next code moves
+    with pytest.raises(dco.DcoError):
+        dco.frequencies(time, wave, [(0.0, rises[0] - 5e-12, rises[1] + dco.EDGE / 2)], 0.35, precise=True)
+
+
+def test_precise_frequencies_of_two_holds():
+    time = np.arange(0, 10e-9, 5e-12)
+    phase = np.where(time < 5e-9, 4e9 * time, 20 + 2e9 * (time - 5e-9))
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * phase + 0.1)
+    found = dco.frequencies(time, wave, [(0, 1e-9, 2e-9), (5e-9, 6e-9, 7.2e-9)], 0.35, precise=True)
+    assert found == [pytest.approx(4e9, rel=1e-5), pytest.approx(2e9, rel=1e-5)]
+
+
+# ---------------------------------------------------------------- period estimate
+@pytest.mark.parametrize("process, vdd, temp, band_zero", [("tt", 0.70, 25, 235e-12), ("ss", 0.665, 125, 300e-12),
+                                                           ("ff", 0.735, -40, 190e-12)])
+def test_period_estimate_at_the_corners_is_that_of_the_process(process, vdd, temp, band_zero):
+    assert dco.estimated_period(process, 0, vdd, temp) == band_zero
+    assert dco.estimated_period(process, 20, vdd, temp) == dco.estimated_period(process, 20)
+
+
+def test_period_estimate_covers_fast_transistors_hot_at_low_supply():
+    # dco_stage at band 16, code 16: 3.380 GHz at ff_0p735v_m40c, 2.691 GHz at 125 C and 0.665 V
+    slower = 3.380 / 2.691
+    stretch = dco.estimated_period("ff", 16, 0.665, 125) / dco.estimated_period("ff", 16)
+    assert stretch > slower
+    assert stretch < 2 * slower
+
+
+def test_period_estimate_grows_with_heat_and_falling_supply_alone():
+    base = dco.estimated_period("tt", 5, 0.70, 25)
+    assert dco.estimated_period("tt", 5, 0.69, 25) > base
+    assert dco.estimated_period("tt", 5, 0.70, 35) > base
+    assert dco.estimated_period("tt", 5, 0.735, -40) == base
+
+
+@pytest.mark.parametrize("vdd, temp", [(-0.7, 25), (math.nan, 25), (0.7, math.inf), (0.7, "25"), ("0.7", 25)])
+def test_garbled_corner_of_the_estimate_fails(vdd, temp):
+    with pytest.raises(dco.DcoError):
+        dco.estimated_period("tt", 0, vdd, temp)
+
+
+def test_holds_at_the_hot_crossing_hold_a_whole_cycle():
+    # a ring 3% slower than the stretched estimate, at every band
+    points = [(band, code) for band in (0, 13, 31) for code in (0, 31)]
+    holds = dco.schedule("ff", points, 0.5, 2.3, 1e-9, 0.665, 125)
+    for (band, _), (_, measure_from, end) in zip(points, holds):
+        period = 1.03 * dco.estimated_period("ff", band, 0.665, 125)
+        assert (end - dco.EDGE - measure_from) >= 2 * period
+    short = dco.schedule("ff", points, 0.5, 2.3, 1e-9)
+    period = 1.03 * dco.estimated_period("ff", 0, 0.665, 125)
+    assert short[0][2] - dco.EDGE - short[0][1] < 2 * period
+
+
 # ---------------------------------------------------------------- mismatch
 NETLIST = """.subckt dco_stage in out run vdd vss
 
@@ -323,7 +426,7 @@ def test_supply_runs_move_the_whole_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", run)
     monkeypatch.setattr(dco.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
     levels = []
-    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level: levels.append(level) or [level * 1e10])
+    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level, precise=False: levels.append(level) or [level * 1e10])
     where = dict(fake_where(tmp_path), header=header, vdd=0.70)
     low, high = dco.supply_runs(where, 11, 17, tmp_path)
 
@@ -362,7 +465,7 @@ def test_collapsed_trap_deck_is_rerun_with_gear(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ngspice, "run", run)
     monkeypatch.setattr(dco.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
-    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level: [3e9] * len(holds))
+    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level, precise=False: [3e9] * len(holds))
     monkeypatch.setattr(dco, "GEAR_RERUNS", [])
     found, power = dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path, name="fallback")
     assert "method=trap" in texts[0] and "method=gear" in texts[1]
