@@ -6,7 +6,7 @@ CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 BENCHES  = dco dco_mismatch bank loop model logic ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop loop-full transfer jitter behavioural wire2 crossings $(CROSSINGS) $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop loop-full transfer jitter behavioural wire2 crossings tuning $(CROSSINGS) $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -118,3 +118,18 @@ cross_ss_passive_0p8:
 cross_ff_passive_1p2:
 	signoff sim $(CONFIG) $(RES_BENCHES) -j 1 --out build/signoff/$@ --corner ff_0p735v_m40c --at res_scale=1.2 --at cap_scale=1.2; \
 	status=$$?; signoff sim $(CONFIG) dco_stage pfd -j 1 --out build/signoff/$@_caps --corner ff_0p735v_m40c --at cap_scale=1.2 && exit $$status
+
+# ---------------------------------------------------------------- tuning curves
+# The dco bench with code 16 at every band, about 6 CPU minutes a corner, two
+# corners at a time. The curves are drawn from the three tuning.csv files.
+TUNING_OUT  ?= build/signoff
+TUNING_RUNS  = $(addprefix tuning-,$(CORNERS))
+
+.PHONY: $(TUNING_RUNS)
+
+tuning: setup
+	$(MAKE) -k -j 2 -O $(TUNING_RUNS)
+	$(PYTHON) tools/plot_tuning.py doc/plots/tuning_curves.png $(addprefix $(TUNING_OUT)/tuning_,$(CORNERS))
+
+$(TUNING_RUNS): tuning-%:
+	signoff sim studies/tuning.toml dco_tuning --corner $* -j 1 --out $(TUNING_OUT)/tuning_$*

@@ -20,11 +20,12 @@ MISMATCH_BAND = 16
 # signoff already runs the corners side by side on every core
 PROCESSES = 1
 
-# Edges by cubic interpolation, one whole cycle a hold. The window of 2.3
-# estimated periods still holds two rising edges with the ring 10% slower
-# than its estimate. At 40 steps a cycle trap moved single band-0 periods at
-# tt by up to 4% of a fine step, so the fastest band takes 60.
-MEASUREMENT = {"precise": True, "settle_cycles": 0.5, "measure_cycles": 2.3, "steps_per_cycle": 60}
+# Edges by cubic interpolation, one whole cycle a hold from rise to rise or
+# from fall to fall. With ph0 high for 44 to 50% of a cycle, a window of 1.85
+# estimated periods holds one with the ring 10% slower than its estimate. At
+# 40 steps a cycle trap moved single band-0 periods at tt by up to 4% of a
+# fine step, so the fastest band of a deck takes 60.
+MEASUREMENT = {"precise": True, "settle_cycles": 0.5, "measure_cycles": 1.85, "steps_per_cycle": 60}
 TUNING_CODE = 16
 TUNING_FILE = "tuning.csv"
 

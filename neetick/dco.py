@@ -281,26 +281,28 @@ def rising_edges(time, wave, level):
     index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
     edges = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
-    inner = (index >= 1) & (index + 2 < time.size)
-    chosen = index[inner]
-    around = chosen[:, None] + np.arange(-1, 3)[None, :]
+    inner = np.nonzero((index >= 1) & (index + 2 < time.size))[0]
+    around = index[inner][:, None] + np.arange(-1, 3)[None, :]
     t, v = time[around], value[around]
     rising = np.all(np.diff(v, axis=1) > 0, axis=1)
-    cubic = np.zeros(chosen.size)
+    t, v = t[rising], v[rising]
+    cubic = np.zeros(len(t))
     for j in range(4):
         others = [k for k in range(4) if k != j]
         weight = np.prod([(0 - v[:, k]) / (v[:, j] - v[:, k]) for k in others], axis=0)
         cubic += weight * t[:, j]
-    edges[np.nonzero(inner)[0][rising]] = cubic[rising]
+    edges[inner[rising]] = cubic
     return edges
 
 
 def frequencies(time, ph0, holds, level, precise=False):
     """Mean frequency of ph0 over the whole cycles in the measuring part of every hold.
 
-    precise takes the edges by rising_edges, needs one whole cycle where two
-    are needed otherwise, and counts no edge in the last EDGE of a hold, while
-    the next point's code lines already move.
+    Without precise, every hold needs two whole cycles from rising edge to
+    rising edge. precise takes the edges by rising_edges, counts whole cycles
+    from rise to rise and from fall to fall, needs one of either, and counts
+    no edge in the last EDGE of a hold, while the next point's code lines
+    already move.
     """
     found = []
     if not precise:
@@ -312,12 +314,18 @@ def frequencies(time, ph0, holds, level, precise=False):
             found.append(waves.frequency(time, ph0, level, measure_from, cycles=inside.size - 1))
         return found
 
-    edges = rising_edges(time, ph0, level)
+    rises = rising_edges(time, ph0, level)
+    falls = rising_edges(time, -np.asarray(ph0, dtype=float), -level)
     for _, measure_from, end in holds:
-        inside = edges[(edges >= measure_from) & (edges <= end - EDGE)]
-        if inside.size < 2:
+        cycles, span = 0, 0.0
+        for edges in (rises, falls):
+            inside = edges[(edges >= measure_from) & (edges <= end - EDGE)]
+            if inside.size >= 2:
+                cycles += inside.size - 1
+                span += inside[-1] - inside[0]
+        if cycles == 0:
             raise DcoError(f"no whole cycle between {measure_from:.4g} s and {end - EDGE:.4g} s")
-        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+        found.append(cycles / span)
     return found
 
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_dco.py  Tests of the DCO codes and staircase figures
 # ------------------------------------------------------------------------------
+import importlib.util
 import math
 import os
 import subprocess
@@ -227,6 +228,31 @@ def test_precise_frequencies_need_one_cycle_and_skip_the_next_code_edge():
     # the second edge lies in the last EDGE of the hold, while the next code moves
     with pytest.raises(dco.DcoError):
         dco.frequencies(time, wave, [(0.0, rises[0] - 5e-12, rises[1] + dco.EDGE / 2)], 0.35, precise=True)
+
+
+def test_precise_frequencies_take_a_cycle_from_fall_to_fall():
+    time, wave = sine(stop=2e-9)
+    rises = sine_rises(stop=2e-9)
+    # one rising edge inside, and the falls 125 ps after rises 0 and 1
+    hold = (0.0, rises[0] + 10e-12, rises[1] + 150e-12)
+    assert dco.frequencies(time, wave, [hold], 0.35, precise=True) == [pytest.approx(4e9, rel=1e-6)]
+    with pytest.raises(dco.DcoError):
+        dco.frequencies(time, wave, [(0.0, rises[0] + 10e-12, rises[1] + 140e-12)], 0.35, precise=True)
+
+
+def test_precise_frequency_pools_rising_and_falling_cycles():
+    # rises every 250 ps, falls 100 ps after each rise but the last, which comes 10 ps late
+    time = np.arange(0, 1.2e-9, 1e-12)
+    rises = np.array([0.1e-9, 0.35e-9, 0.6e-9, 0.85e-9])
+    falls = rises + 100e-12
+    falls[-1] += 10e-12
+    high = np.zeros_like(time, dtype=bool)
+    for rise, fall in zip(rises, falls):
+        high |= (time >= rise) & (time < fall)
+    wave = np.where(high, 0.7, 0.0)
+    hold = (0.0, 0.05e-9, 1.1e-9)
+    expected = 6 / (3 * 250e-12 + 3 * 250e-12 + 10e-12)
+    assert dco.frequencies(time, wave, [hold], 0.35, precise=True) == [pytest.approx(expected, rel=1e-4)]
 
 
 def test_precise_frequencies_of_two_holds():
@@ -486,3 +512,89 @@ def test_missing_supply_current_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", lambda text, folder, name, end_time=None: "reached = 1e-8\n")
     with pytest.raises(ngspice.SimulationError):
         dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path)
+
+
+# ---------------------------------------------------------------- corner run
+def bench_module():
+    spec = importlib.util.spec_from_file_location("dco_bench", ngspice.ROOT / "benches" / "dco.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ring(lock_band, bumped=None):
+    """Frequencies of a ring that reaches 3.2 GHz at code 16 of lock_band, with one doubled step in bumped."""
+    def frequency(band, code):
+        step = 0.6e-12
+        period = 312.5e-12 + 16 * step + 8e-12 * (band - lock_band) - step * code
+        if band == bumped and code >= 10:
+            period -= step
+        return 1 / period
+    return frequency
+
+
+def fake_runs(monkeypatch, frequency, wire_scale=1.0):
+    decks = []
+
+    def simulate(where, points, folder, name="dco", **options):
+        decks.append((name, list(points), options))
+        return [frequency(band, code) for band, code in points], 1e-3
+
+    supply = []
+    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "supply_runs", lambda *arguments: supply.append(arguments) or ((0.69, 3.1e9), (0.71, 3.2e9)))
+    return decks, supply
+
+
+def where_at(tmp_path, wire_scale=1.0):
+    return {"folder": tmp_path, "name": "tt_0p70v_25c", "wire_scale": wire_scale, "process": "tt", "vdd": 0.7}
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_lock_band_staircase_enters_the_step_figure(tmp_path, monkeypatch, capsys):
+    bench = bench_module()
+    decks, supply = fake_runs(monkeypatch, ring(11, bumped=11))
+    bench.corner_run(where_at(tmp_path))
+    names = [name for name, _, _ in decks]
+    assert names == ["bands_0_10", "bands_11_21", "bands_22_31", "lock_band_11"]
+    assert decks[-1][1] == [(11, code) for code in range(32)]
+    assert all(options["precise"] for _, _, options in decks)
+    staircase = [ring(11, bumped=11)(11, code) for code in range(32)]
+    figures = printed(capsys.readouterr().out)
+    assert figures["step_dev_pct"] == pytest.approx(dco.step_deviation(staircase), abs=0.01)
+    assert figures["step_dev_pct"] > 50
+    assert len(supply) == 1 and supply[0][1:3] == (11, 16)
+
+
+def test_lock_band_among_the_staircases_is_not_run_twice(tmp_path, monkeypatch, capsys):
+    bench = bench_module()
+    decks, _ = fake_runs(monkeypatch, ring(16, bumped=31))
+    bench.corner_run(where_at(tmp_path))
+    assert [name for name, _, _ in decks] == ["bands_0_10", "bands_11_21", "bands_22_31"]
+    figures = printed(capsys.readouterr().out)
+    assert figures["step_dev_pct"] == pytest.approx(dco.step_deviation([ring(16, 31)(31, code) for code in range(32)]),
+                                                    abs=0.01)
+
+
+def test_no_supply_runs_with_doubled_wires(tmp_path, monkeypatch, capsys):
+    bench = bench_module()
+    _, supply = fake_runs(monkeypatch, ring(11))
+    bench.corner_run(where_at(tmp_path, wire_scale=2.0))
+    assert supply == []
+    assert "supply_pct_per_mv" not in printed(capsys.readouterr().out)
+
+
+def test_tuning_writes_code_16_of_every_band(tmp_path, monkeypatch, capsys):
+    bench = bench_module()
+    decks, supply = fake_runs(monkeypatch, ring(11))
+    bench.corner_run(where_at(tmp_path), tuning=True)
+    rows = (tmp_path / "tuning.csv").read_text().splitlines()
+    assert rows[0] == "corner,band,code,frequency_ghz,deck"
+    found = {(int(band), int(code)) for _, band, code, _, _ in (row.split(",") for row in rows[1:])}
+    assert all((band, 16) in found for band in range(32))
+    assert all((11, code) in found for code in range(32))
+    assert supply == []
+    assert "supply_pct_per_mv" not in printed(capsys.readouterr().out)
