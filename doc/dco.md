@@ -95,7 +95,7 @@ The table below lists every half-leg in the order that the code turns them on, w
 | 31 | N15 | 2 × 1 fin | 3 | 0.817 | 0.880 | −0.6% | 0.735 |
 | – | P15 | 2 × 1 fin | 1 | – | not reached | | not reached |
 
-The 31 trimmed steps have a mean of 0.885 ps and take 7.35% off the period, and the step deviation of the staircase is 7.47%. With identical legs the deviation is 13.85%, because the pull-down steps fall from 0.841 to 0.735 ps along the ladder. With the extra switch fins of N4 to N15 every pull-down step lies between 0.82 and 0.94 ps. The largest deviations left are N2 and N3 at −7.5% and −7.2%, and P0 at +7.2%. The band-16 staircase of the dco bench at the same corner (commit b9a54c7) read 9.85%. Its deck reaches band 16 through other bands, and the difference from the 7.47% here has not been traced.
+The 31 trimmed steps have a mean of 0.885 ps and take 7.35% off the period, and the step deviation of the staircase is 7.47%. With identical legs the deviation is 13.85%, because the pull-down steps fall from 0.841 to 0.735 ps along the ladder. With the extra switch fins of N4 to N15 every pull-down step lies between 0.82 and 0.94 ps. The largest deviations left are N2 and N3 at −7.5% and −7.2%, and P0 at +7.2%. The band-16 staircase of the dco bench at the same corner read 9.85% at commit b9a54c7 and reads 7.81% at commit 28a486d (schematic, tt_0p70v_25c, wire_scale 1), where the bench takes its edges by cubic interpolation (section 7.1). Most of the earlier difference from the 7.47% here came from the bench's linear edges. The table itself comes from the sizing script, which still takes linear edges over two or more cycles a hold, and the script was not run again.
 
 ## 4. Proportional legs
 
@@ -190,24 +190,50 @@ Wire capacitance is estimated at 0.2 fF/µm and scaled by wire_scale and cap_sca
 
 ### 7.1 dco bench
 
-The dco bench (benches/dco.py) gave the figures below, from the schematic, in one `signoff sim` of each corner at commit b9a54c7. Every row was met.
+The dco bench (benches/dco.py) gave the figures below, from the schematic, in one `signoff sim signoff/neetick.toml dco --corner CORNER -j 1` of each corner at commit 28a486d, which runs both wire scales. Every row was met.
 
 | Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1.8611 | 4.8112 | 11.32 | 10.56 | 5.62 |
-| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6782 | 8.41 | 18.10 | 5.34 |
-| ss_0p665v_125c | 1.4545 | 3.7263 | 10.59 | 11.45 | 6.21 |
-| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5895 | 6.23 | 18.89 | 6.03 |
+| tt_0p70v_25c | 1.8611 | 4.8142 | 11.28 | 9.09 | 4.60 |
+| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6811 | 8.37 | 13.82 | 4.01 |
+| ss_0p665v_125c | 1.4545 | 3.7283 | 10.55 | 10.15 | 4.74 |
+| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5912 | 6.22 | 13.92 | 4.62 |
+| ff_0p735v_m40c | 2.2535 | 5.8941 | 11.82 | 11.26 | 5.62 |
+| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7827 | 9.98 | 14.27 | 3.92 |
+
+The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. step_dev_pct is the worst of four staircases, at bands 0, 16 and 31 and at the band that locks at 3.2 GHz, whose deviations the bench prints on stderr. They are listed below from the same runs.
+
+| Run | Band 0 (%) | Band 16 (%) | Band 31 (%) | Lock band | Lock band (%) |
+|---|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 9.09 | 7.81 | 7.70 | 11 | 7.29 |
+| tt_0p70v_25c, wire_scale 2 | 13.82 | 7.67 | 7.10 | 10 | 9.81 |
+| ss_0p665v_125c | 8.16 | 10.15 | 10.02 | 3 | 7.14 |
+| ss_0p665v_125c, wire_scale 2 | 13.92 | 7.69 | 8.31 | 2 | 12.56 |
+| ff_0p735v_m40c | 11.26 | 9.21 | 9.04 | 18 | 8.92 |
+| ff_0p735v_m40c, wire_scale 2 | 14.27 | 10.18 | 10.03 | 18 | 10.50 |
+
+Band 0 is the worst staircase in every run with doubled wires. The lock band's staircase stays below band 0's in every run.
+
+The same command at commit 6c0f6f8, before the measurement was changed, gave the figures below at tt and ss (the figures of ff are those of commit b9a54c7, with the same bench).
+
+| Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
+|---|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 1.8611 | 4.8112 | 11.32 | 10.56 | 5.55 |
+| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6782 | 8.41 | 18.10 | 5.36 |
+| ss_0p665v_125c | 1.4545 | 3.7263 | 10.59 | 11.45 | 6.42 |
+| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5895 | 6.23 | 18.89 | 5.71 |
 | ff_0p735v_m40c | 2.2536 | 5.8920 | 11.83 | 11.67 | 6.86 |
 | ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7805 | 10.03 | 13.77 | 5.69 |
 
-The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. The worst staircase is band 0 in every run. With doubled wire load its pull-up steps fall well below its pull-down steps (0.368 against 0.421 ps on average at tt and 0.426 against 0.492 ps at ss), where wire_scale 1 gives 0.441 against 0.455 ps at tt. These averages were read back from the run's waveforms as in section 5.3. The cause of the shift has not been traced, and it leaves 1.1 points of margin at ss. The ends of the band range and the middle point are listed below (wire_scale 1).
+The step figures moved because the earlier bench took its edges by linear interpolation, which put single band-0 steps up to 7% of a step away from a reference run with a 1 ps maximum step (failure note "Fine-step figure inflated by the edge measurement"). That reference, the band-0 staircase with doubled wires in the deck of commit 6c0f6f8, reads 13.58% at tt and 13.83% at ss, where the bench now gives 13.82% and 13.92%. At ff with doubled wires the step figure rose from 13.77% to 14.27%, and no reference run was made at ff. f_max_ghz rose by 0.04 to 0.06% because band 0 now runs at 60 steps a cycle, and trap at 40 read the ring slightly slow. f_min_ghz moved by 0.0001 GHz at most, and overlap_codes by 0.05 codes at most. The pull-up and pull-down averages that the earlier record gave for band 0 with doubled wires were read with linear edges, and they were not read again.
+
+The ends of the band range and the middle point are listed below (wire_scale 1, commit 28a486d).
 
 | Run | Band 0, code 31 (GHz) | Band 31, code 0 (GHz) | Band 16, code 16 (GHz) |
 |---|---:|---:|---:|
-| tt_0p70v_25c | 4.811 | 1.861 | 2.786 |
-| ss_0p665v_125c | 3.726 | 1.455 | 2.169 |
-| ff_0p735v_m40c | 5.892 | 2.254 | 3.380 |
+| tt_0p70v_25c | 4.8142 | 1.8611 | 2.7861 |
+| ss_0p665v_125c | 3.7283 | 1.4545 | 2.1694 |
+| ff_0p735v_m40c | 5.8941 | 2.2535 | 3.3857 |
 
 ### 7.2 Mismatch
 
@@ -238,6 +264,15 @@ The dco_stage bench was run once, outside CI, at the crossings that the specific
 
 The dco bench and the dco_stage bench on the 20 nm stage were later run at the same crossings by `make crossings` at commit 1814fc6, and the results are in the margins record, section 3.
 
+At ff_0p735v_m40c with 125 °C and 0.665 V that run could not measure, because the holds were sized for the ff corner itself (failure note "DCO bench hold too short at fast and hot with low supply"). With the period estimate that follows supply and temperature, `signoff sim signoff/neetick.toml dco --corner ff_0p735v_m40c --at vdd=0.665 --at temp=125 -j 1` at commit 28a486d gave the figures below (schematic).
+
+| Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | Lock band | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---:|
+| wire_scale 1 | 1.7938 | 4.6793 | 11.89 | 10.93 | 10 | 5.09 |
+| wire_scale 2 | 1.7802 | 4.5885 | 9.92 | 14.32 | 9 | 5.58 |
+
+Every dco row and its twin was met there. Band 16 at code 16 ran at 2.6903 GHz, 26% slower than at ff_0p735v_m40c (3.3857 GHz), so the ring lies between the tt and ss corners. The stretched estimate was 42% longer than at ff, which lengthens every hold, and the run took 5.09 and 5.58 CPU minutes against 5.62 and 3.92 at ff_0p735v_m40c. The staircases read 10.93, 8.26, 8.56 and 9.57% at bands 0, 16, 31 and 10 (wire_scale 1) and 14.32, 9.28, 9.22 and 11.21% at bands 0, 16, 31 and 9 (wire_scale 2), and supply_pct_per_mv read 0.1281 at band 10, code 21.
+
 ### 7.5 Supply sensitivity
 
 The ring has no supply rejection, so its frequency follows vdd through the drive of every stage. The dco bench measures this at the point where the loop will lock at 3.2 GHz, and prints it as supply_pct_per_mv. A millivolt at the slow corner moves the ring by about 0.15%, which is the input that the gear rule in TRACK is sized for (Design review, finding DR16). No row gates the figure. The supply_jitter row of the model uses it.
@@ -253,13 +288,43 @@ The figures below come from the schematic on transistors (ngspice 45, ASAP7 BSIM
 | ff_0p735v_m40c | 18 | 17.59 | 18 | 3.1759 | 3.2422 | 0.1033 |
 | ff_0p735v_m40c, wire_scale 2 | 18 | 21.49 | 21 | 3.1641 | 3.2310 | 0.1046 |
 
-The figure is positive because the frequency rises with the supply. At ss it lies close to the 0.147% a millivolt that the design review's run from 0.655 to 0.665 V gave at band 3, code 17. The two supply decks add 0.16 to 0.25 CPU minutes to each run of the bench, as the bench reports on stderr.
+The figure is positive because the frequency rises with the supply. At ss it lies close to the 0.147% a millivolt that the design review's run from 0.655 to 0.665 V gave at band 3, code 17. The two supply decks add 0.13 to 0.25 CPU minutes to each run of the bench, as the bench reports on stderr. From commit 9232838 on they run at wire_scale 1 only, and the doubled-wire lines above are those of commit c8078ed. At commit 28a486d they gave 0.1345 at tt, 0.1530 at ss and 0.1034 at ff, against 0.1345, 0.1530 and 0.1033 at commit c8078ed.
+
+### 7.6 Tuning curves
+
+`make tuning` runs the dco bench with `--tuning` at the three corners, outside CI, through studies/tuning.toml, two corners at a time. It adds code 16 to every band and writes every point to tuning.csv in its run folder, and tools/plot_tuning.py draws doc/plots/tuning_curves.png from the three files. The plot below was drawn by tools/plot_tuning.py from the runs of the three targets of `make tuning` at commit 28a486d (schematic, wire_scale 1), which took 4.89, 5.58 and 4.93 CPU minutes at tt, ss and ff. It shows the frequency against fine code at bands 0, 16 and 31 and at the lock band, and the frequency against band at code 16.
+
+![DCO tuning curves at the three corners](plots/tuning_curves.png)
+
+Every curve falls monotonically with band at code 16 at every corner. The band step at code 16 is about 4.2% from band 0 to band 1 and 2.1% from band 30 to band 31, but only 0.61% at tt, 0.71% at ss and 0.67% at ff from band 15 to band 16, against about 3.0% for the steps either side. That step is the carry into the bank's MSB. The bank bench reads a band step DNL of at most 0.08 LSB at that carry (section 5.2.1), so the small step in the ring does not come from the bits' small-signal weights, and its cause has not been traced. The overlap of bands 15 and 16 is larger for it, so no row moves, but the band search and the straight-line band fit of the logic see uneven bands there.
+
+### 7.7 CPU time
+
+A dco deck takes its time points at the maximum step almost everywhere, so its cost follows the simulated time divided by that step. The fixed cost of a deck (parsing and the operating point) is about 3 s, which is why each supply deck of 4 ns costs about 0.07 CPU minutes. The PWL code edges and the output write cost little. The cost of the typical run at wire_scale 1 is split below by deck, from the ngspice logs of the two runs.
+
+| Deck | Simulated (ns), 6c0f6f8 | Time points, 6c0f6f8 | Simulated (ns), 28a486d | Time points, 28a486d |
+|---|---:|---:|---:|---:|
+| bands 0 to 10 | 58.1 | 11262 | 40.1 | 10554 |
+| bands 11 to 21 | 87.4 | 14879 | 59.8 | 10894 |
+| bands 22 to 31 | 110.2 | 18660 | 74.9 | 12830 |
+| lock band 11 | | | 27.7 | 5094 |
+| supply, two decks | 8.2 | 1400 | 8.2 | 1410 |
+| total | 263.9 | 46201 | 210.7 | 40782 |
+
+The holds were cut from 3.2 measured cycles to 1.85, which takes about a third off the simulated time of the three decks, and the supply decks were left out with doubled wires. Part of that pays for the lock band's staircase (about 28 ns a run) and for 60 steps a cycle at the fastest band of a deck, in place of 40. Over the four runs of tt and ss the bench took 17.97 CPU minutes at commit 28a486d against 23.04 at 6c0f6f8, 22% less. At ff the two runs took 5.62 and 3.92 CPU minutes against 6.86 and 5.69 at commit b9a54c7. The six runs that CI makes came to 27.51 CPU minutes, against 35.59 for the same six runs at 6c0f6f8 (tt and ss) and b9a54c7 (ff), so the bench's share of the sign-off falls by about 8 CPU minutes. The CPU time of one run varies by several percent with the load of the machine.
+
 
 ## 8. Benches
 
 The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources through 1 kΩ, starts the ring with run, and then holds UP and DN high in turn. It prints freq_ghz, power_mw, kp_up and kp_dn, and its last measure lies near the end of the run.
 
-The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles of a period estimated from the band. The estimate grows by 4.2% a band, so that it covers the slowest case, ff_0p735v_m40c with doubled wires, where 3.6% a band left a hold at band 13 with two rising edges (doc/failures/dco-bench-window-ff.md). The decks run one at a time, because signoff already runs the corners side by side. After the three decks, two short decks hold the lock point (section 7.5) at the corner supply less and plus 10 mV. Each of them includes a copy of the corner header with only the vdd parameter changed, so the ring, the code and band lines and run all move together, as they will when the line drivers share the ring's supply. A hold settles for three cycles and is measured over six, because the ring is settled a cycle after run rises and the runs are noiseless. The bench fails when no band holds 3.2 GHz or when the header does not set vdd exactly once to the corner supply. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
+The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A fourth deck then runs every code of the band that locks at 3.2 GHz (neetick.dco.lock_code on the band ends of the first three), unless that band is already a staircase band. The decks run one at a time, because signoff already runs the corners side by side.
+
+A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over 1.85 cycles of a period estimated from the band and the corner. Every edge of ph0 is taken at half supply by a cubic through the four samples around it, and the hold's frequency is the mean over its whole cycles from rising edge to rising edge and from falling edge to falling edge. No edge in the last 20 ps of a hold is counted, because the next point's code lines move from then on. With ph0 high for 44 to 50% of a cycle, the window holds at least one whole cycle while the ring runs up to 10% slower than its estimate. The estimate is 235, 300 and 190 ps at band 0 for the tt, ss and ff models at their own corners, grows by 4.2% a band, and grows by 0.2% a millivolt below that corner's supply and by 0.15% a kelvin above its temperature. It never shrinks, because FinFETs at low supply can run slower cold than hot. The 4.2% a band covers ff_0p735v_m40c with doubled wires (failure note "DCO bench hold too short at the fast corner with doubled wires"), and the supply and temperature terms cover ff at 125 °C and 0.665 V (failure note "DCO bench hold too short at fast and hot with low supply").
+
+At wire_scale 1, two short decks then hold the lock point (section 7.5) at the corner supply less and plus 10 mV. Each of them includes a copy of the corner header with only the vdd parameter changed, so the ring, the code and band lines and run all move together, as they will when the line drivers share the ring's supply. A hold settles for three cycles and is measured over six by linear edges, because the ring is settled a cycle after run rises and the runs are noiseless. The bench fails when no band holds 3.2 GHz or when the header does not set vdd exactly once to the corner supply. No row reads supply_pct_per_mv, and the supply_jitter stretch row of the model, which is to take it, has no doubled-wire twin. With doubled wires the bench therefore leaves these decks out and prints no figure.
+
+`--tuning` adds code 16 to every band that is not a staircase band, leaves out the supply decks and writes every point's frequency to tuning.csv in the run folder (section 7.6). `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner. measure, the mismatch mode and tools/size_dco_legs.py still take linear edges over two whole rising-edge cycles a hold.
 
 The figures are defined in neetick/dco.py as follows:
 
@@ -268,13 +333,15 @@ The figures are defined in neetick/dco.py as follows:
 - step_dev_pct is the largest deviation of one period step T(k) − T(k+1) from the mean step of its band, over the staircases, in percent.
 - supply_pct_per_mv is (f₊ − f₋) / ((f₊ + f₋)/2) / 20 mV, in percent a millivolt, where f₊ and f₋ are the frequencies at the corner supply plus and less 10 mV. It is taken at the band whose code for 3.2 GHz lies nearest 16, with the period linear in code between the band ends, and at that code rounded.
 
-The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a fortieth of the fastest band's period and at most 6 ps, and a deck whose time step collapses is run again with gear and named on stderr (doc/failures/dco-timestep-collapse.md). In the runs of commit b9a54c7 only the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) needed gear. On the first-cut stage gear read the frequency about 0.15% lower than trap and left the fine steps and the overlap as they were.
+The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a sixtieth of the fastest band's period and at most 6 ps (a fortieth for measure and the mismatch mode), and a deck whose time step collapses is run again with gear and named on stderr (doc/failures/dco-timestep-collapse.md). In the runs of commit b9a54c7 only the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) needed gear, and in those of commit 28a486d (section 7.1) no deck did. On the first-cut stage gear read the frequency about 0.15% lower than trap and left the fine steps and the overlap as they were.
 
 ## 9. Open items
 
 - 3.2 GHz sits in bands 10 and 11 at the typical corner, not 12 to 20 (section 5.3).
-- With doubled wire load the band-0 pull-up steps fall below the pull-down steps, and step_dev_pct reaches 18.89% at ss_0p665v_125c (section 7.1). The cause has not been traced.
+- With doubled wires band 0 is the worst staircase at every corner (13.82 to 14.27%, section 7.1). Only band 0 was checked against a 1 ps reference run, at tt and ss with doubled wires.
+- measure, the mismatch mode of the dco bench and tools/size_dco_legs.py still take linear edges, so the dco_mismatch figure and the leg table carry the kind of error that the step figure had (section 3.3).
 - A second pass of tools/size_dco_legs.py would move seven pull-down legs, and it has not been tried (section 3.2).
-- The dco_stage bench (Kp, power) and the crossings have not been run on the 20 nm stage (sections 4, 7.3 and 7.4).
-- At the crossings the dco bench missed fine_step_wire2 at ff with passives at 1.2 (22.76%) and could not measure at ff, 125 °C, 0.665 V, where its hold is too short for the ring (margins record, section 3).
+- The dco_stage bench (Kp, power) has not been run on the 20 nm stage at the corners (sections 4 and 7.3).
+- At the crossings the dco bench missed fine_step_wire2 at ff with passives at 1.2 (22.76%, margins record, section 3), with linear edges. That crossing has not been run again.
+- The ring's band step from band 15 to band 16 is a fifth of its neighbours' at every corner (section 7.6), and the cause has not been traced.
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.

@@ -145,7 +145,7 @@ Three cases failed, and none was mended.
 
 The bbpd bench stopped at ss_0p665v_125c with −40 °C and 0.735 V. Its two sweeps flipped between −2.30 and −2.06 ps, which gives an offset of −2.18 ps. At −2.06 and −1.80 ps the latch did not split within 0.9 of a cycle in either sweep, and early was read low. In the resolution runs 0.5 ps on either side of the offset resolved in 55 and 132 ps and 0.1 ps to the late side in 70 ps, but 0.1 ps to the early side left early uncrossed at the falling edge of ref, 1.25 ns after the decision, so the bench quit. The same cold crossing at 0.665 V passed with 368 ps. Whether the latch is slow there or decides the other way after the opposite decision of the run's first cycle was not looked at. The logic captures early at that falling edge, so a late decision there is a miss of the block itself. At ss with passives at 0.8, resolution_01_ps reached 1215 ps, 35 ps short of the same edge.
 
-The dco bench stopped at ff_0p735v_m40c with 125 °C and 0.665 V, at both wire scales, with "fewer than two whole cycles between 1.57e-09 s and 2.178e-09 s". The bench sizes each hold from a period estimate chosen by the process letter alone (190 ps at band 0 for ff, DCO design record, section 8). At this crossing the ring is slower than at tt (2.691 GHz at band 16, code 16 in the dco_stage bench, against 3.380 GHz at ff), so the 3.2 estimated cycles of the band-0 hold hold fewer than two whole cycles. The mend belongs to the bench's hold schedule, which the DCO record owns, and was not made. The dco_stage figures suggest that the ranges lie between those of ss_0p665v_125c and tt_0p70v_25c there, but no dco row was measured.
+The dco bench stopped at ff_0p735v_m40c with 125 °C and 0.665 V, at both wire scales, with "fewer than two whole cycles between 1.57e-09 s and 2.178e-09 s". The bench sizes each hold from a period estimate chosen by the process letter alone (190 ps at band 0 for ff, DCO design record, section 8). At this crossing the ring is slower than at tt (2.691 GHz at band 16, code 16 in the dco_stage bench, against 3.380 GHz at ff), so the 3.2 estimated cycles of the band-0 hold hold fewer than two whole cycles. The mend belongs to the bench's hold schedule, which the DCO record owns. The bench now stretches its period estimate by supply and temperature, and at commit 28a486d it met every dco row and twin at this crossing (DCO design record, section 7.4). The dco_stage figures suggest that the ranges lie between those of ss_0p665v_125c and tt_0p70v_25c there, but no dco row was measured.
 
 fine_step_wire2 read 22.76% at ff_0p735v_m40c with passives at 1.2, over its limit of 20. The same twin reads 13.77% at the ff corner (DCO design record, section 7.1), so the larger capacitance spread moves the worst step by 9 points with doubled wires. The fine ladders are being trimmed again, and the row must be run here again on the new ladders. The dco_stage and pfd runs of this crossing were not reached, because the make target stopped after the missed row; the target now goes on to them.
 
