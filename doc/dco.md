@@ -311,7 +311,7 @@ A dco deck takes its time points at the maximum step almost everywhere, so its c
 | supply, two decks | 8.2 | 1400 | 8.2 | 1410 |
 | total | 263.9 | 46201 | 210.7 | 40782 |
 
-The holds were cut from 3.2 measured cycles to 1.85, which takes about a third off the simulated time of the three decks, and the supply decks were left out with doubled wires. Part of that pays for the lock band's staircase (about 28 ns a run) and for 60 steps a cycle at the fastest band of a deck, in place of 40. Over the four runs of tt and ss the bench took 17.97 CPU minutes at commit 28a486d against 23.04 at 6c0f6f8, 22% less. At ff the two runs took 5.62 and 3.92 CPU minutes against 6.86 and 5.69 at commit b9a54c7. The six runs that CI makes came to 27.51 CPU minutes, against 35.59 for the same six runs at 6c0f6f8 (tt and ss) and b9a54c7 (ff), so the bench's share of the sign-off falls by about 8 CPU minutes. The CPU time of one run varies by several percent with the load of the machine.
+The holds were cut from 3.2 measured cycles to 1.85, which takes about a third off the simulated time of the three decks, and the supply decks were left out with doubled wires. The cut alone was checked against commit 9232838, which had the cubic edges and 60 steps a cycle but measured 2.3 cycles from rising edge to rising edge. There step_dev_pct read 9.12, 13.60, 10.09 and 13.83% at tt, tt with doubled wires, ss and ss with doubled wires, against 9.09, 13.82, 10.15 and 13.92% at 28a486d, and f_min_ghz, f_max_ghz and overlap_codes were the same to the digits printed. Part of that pays for the lock band's staircase (about 28 ns a run) and for 60 steps a cycle at the fastest band of a deck, in place of 40. Over the four runs of tt and ss the bench took 17.97 CPU minutes at commit 28a486d against 23.04 at 6c0f6f8, 22% less. At ff the two runs took 5.62 and 3.92 CPU minutes against 6.86 and 5.69 at commit b9a54c7. The six runs that CI makes came to 27.51 CPU minutes, against 35.59 for the same six runs at 6c0f6f8 (tt and ss) and b9a54c7 (ff), so the bench's share of the sign-off falls by about 8 CPU minutes. The CPU time of one run varies by several percent with the load of the machine.
 
 
 ## 8. Benches
