@@ -15,8 +15,6 @@ from neetick import dco, ngspice, waves  # noqa: E402
 
 STAIRCASE_BANDS = (0, 16, 31)
 GROUPS = ((0, 10), (11, 21), (22, 31))
-MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
-MISMATCH_BAND = 16
 # signoff already runs the corners side by side on every core
 PROCESSES = 1
 
@@ -76,37 +74,15 @@ def corner_run(where):
     print(f"supply runs: {cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
 
 
-def mismatch_run(where):
-    folder = where["folder"]
-    netlist = where["netlist"].read_text()
-    dco_text = (ngspice.ROOT / "circuits" / "dco.sp").read_text()
-    points = [(MISMATCH_BAND, code) for code in range(dco.FINE_CODES)]
-
-    def one(seed):
-        text = dco.with_mismatch(netlist, dco_text, seed)
-        frequencies, _ = dco.simulate(where, points, folder, f"mismatch_{seed}", dco_text=text)
-        return dco.step_deviation(frequencies)
-
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        deviations = list(pool.map(one, MISMATCH_SEEDS))
-    print(f"step_dev_pct = {max(deviations):.2f}")
-    for seed, deviation in zip(MISMATCH_SEEDS, deviations):
-        print(f"seed {seed}: step deviation {deviation:.2f} %", file=sys.stderr)
-
-
 # ---------------------------------------------------------------- main
 def main():
     parser = argparse.ArgumentParser(description="DCO bench, run by signoff at one corner")
-    parser.add_argument("--mismatch", action="store_true", help="band-16 staircase over seeded delvtrand draws")
-    arguments = parser.parse_args()
+    parser.parse_args()
     started = time.time()
     try:
         where = ngspice.corner()
         where["folder"].mkdir(parents=True, exist_ok=True)
-        if arguments.mismatch:
-            mismatch_run(where)
-        else:
-            corner_run(where)
+        corner_run(where)
     except (ngspice.SimulationError, waves.WaveError, dco.DcoError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1

@@ -259,7 +259,7 @@ The figure is positive because the frequency rises with the supply. At ss it lie
 
 The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources through 1 kΩ, starts the ring with run, and then holds UP and DN high in turn. It prints freq_ghz, power_mw, kp_up and kp_dn, and its last measure lies near the end of the run.
 
-The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles of a period estimated from the band. The estimate grows by 4.2% a band, so that it covers the slowest case, ff_0p735v_m40c with doubled wires, where 3.6% a band left a hold at band 13 with two rising edges (doc/failures/dco-bench-window-ff.md). The decks run one at a time, because signoff already runs the corners side by side. After the three decks, two short decks hold the lock point (section 7.5) at the corner supply less and plus 10 mV. Each of them includes a copy of the corner header with only the vdd parameter changed, so the ring, the code and band lines and run all move together, as they will when the line drivers share the ring's supply. A hold settles for three cycles and is measured over six, because the ring is settled a cycle after run rises and the runs are noiseless. The bench fails when no band holds 3.2 GHz or when the header does not set vdd exactly once to the corner supply. `--mismatch` runs the band-16 staircase for seeds 1 to 8 instead. Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
+The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles of a period estimated from the band. The estimate grows by 4.2% a band, so that it covers the slowest case, ff_0p735v_m40c with doubled wires, where 3.6% a band left a hold at band 13 with two rising edges (doc/failures/dco-bench-window-ff.md). The decks run one at a time, because signoff already runs the corners side by side. After the three decks, two short decks hold the lock point (section 7.5) at the corner supply less and plus 10 mV. Each of them includes a copy of the corner header with only the vdd parameter changed, so the ring, the code and band lines and run all move together, as they will when the line drivers share the ring's supply. A hold settles for three cycles and is measured over six, because the ring is settled a cycle after run rises and the runs are noiseless. The bench fails when no band holds 3.2 GHz or when the header does not set vdd exactly once to the corner supply. The band-16 staircase for seeds 1 to 8 is a bench of its own, benches/dco_mismatch.py (section 7.2). Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
 
 The figures are defined in neetick/dco.py as follows:
 
