@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # dco_mismatch.py  DCO fine steps under seeded threshold mismatch
 # ------------------------------------------------------------------------------
+import argparse
 import resource
 import sys
 import time
@@ -12,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from neetick import dco, ngspice, waves  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
-BAND = 16
+SIGMA_V = 0.010
+TYPICAL_BAND = 16
+FASTEST_BAND = 0
 
 
 def cpu_minutes():
@@ -21,31 +24,66 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+# ---------------------------------------------------------------- nominal ends
+def nominal_measure(where, folder):
+    """measure(points) for dco.lock_band: one deck without mismatch for each call."""
+    calls = []
+
+    def measure(points):
+        calls.append(points)
+        frequencies, _ = dco.simulate(where, points, folder, f"nominal_{len(calls)}")
+        return frequencies
+
+    return measure
+
+
+def staircase_bands(where, folder, lock):
+    """Bands to step under mismatch and the measured ends of each, without mismatch."""
+    measure = nominal_measure(where, folder)
+    if not lock:
+        found = measure([(TYPICAL_BAND, 0), (TYPICAL_BAND, dco.FINE_CODES - 1)])
+        return [TYPICAL_BAND], {TYPICAL_BAND: tuple(found)}
+    band, code, ends = dco.lock_band(measure, also=(FASTEST_BAND,))
+    print(f"lock at band {band}, code {code:.2f}", file=sys.stderr)
+    return list(dict.fromkeys((FASTEST_BAND, band))), ends
+
+
 # ---------------------------------------------------------------- seeds
-def mismatch_run(where):
+def mismatch_run(where, lock):
     folder = where["folder"]
     netlist = where["netlist"].read_text()
     dco_text = (ngspice.ROOT / "circuits" / "dco.sp").read_text()
-    points = [(BAND, code) for code in range(dco.FINE_CODES)]
 
-    deviations = []
+    before = cpu_minutes()
+    bands, ends = staircase_bands(where, folder, lock)
+    print(f"nominal ends: {cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
+
+    # Every staircase of a seed in one deck
+    points = [(band, code) for band in bands for code in range(dco.FINE_CODES)]
+    periods = dco.period_bounds(ends, points)
+    deviations = {}
     for seed in SEEDS:
-        text = dco.with_mismatch(netlist, dco_text, seed)
-        frequencies, _ = dco.simulate(where, points, folder, f"mismatch_{seed}", dco_text=text)
-        deviations.append(dco.step_deviation(frequencies))
+        text = dco.with_mismatch(netlist, dco_text, seed, SIGMA_V)
+        found = dco.staircase_periods(where, points, periods, folder, f"mismatch_{seed}", dco_text=text)
+        for band, deviation in dco.staircase_deviations(found, bands).items():
+            deviations[(seed, band)] = deviation
 
-    print(f"step_dev_pct = {max(deviations):.2f}")
-    for seed, deviation in zip(SEEDS, deviations):
-        print(f"seed {seed}: step deviation {deviation:.2f} %", file=sys.stderr)
+    print(f"step_dev_pct = {max(deviations.values()):.2f}")
+    for (seed, band), deviation in deviations.items():
+        print(f"seed {seed}, band {band}: step deviation {deviation:.2f} %", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- main
 def main():
+    parser = argparse.ArgumentParser(description="DCO fine steps over seeded delvtrand draws, run by signoff")
+    parser.add_argument("--lock-band", action="store_true",
+                        help="band 0 and the band that locks at 3.2 GHz, in place of band 16")
+    arguments = parser.parse_args()
     started = time.time()
     try:
         where = ngspice.corner()
         where["folder"].mkdir(parents=True, exist_ok=True)
-        mismatch_run(where)
+        mismatch_run(where, arguments.lock_band)
     except (ngspice.SimulationError, waves.WaveError, dco.DcoError) as error:
         print(f"dco_mismatch bench failed: {error}", file=sys.stderr)
         return 1

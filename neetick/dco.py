@@ -410,3 +410,209 @@ def with_mismatch(netlist, dco_text, seed, sigma=0.010):
             body = re.sub(rf"^({re.escape(instance)}\s[^\n]*\s){cell}(\s*)$", rf"\g<1>{private}\2", body,
                           flags=re.M | re.I)
     return "\n".join(copies) + "\n" + body
+
+
+# ---------------------------------------------------------------- lock band search
+def _measured(values, count, what):
+    array = np.asarray(values, dtype=float)
+    if array.shape != (count,):
+        raise DcoError(f"{what}: {array.size} frequencies where {count} are needed")
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise DcoError(f"{what}: a frequency is missing, not finite or not positive")
+    return array
+
+
+def lock_band(measure, target_hz=LOCK_HZ, also=()):
+    """(band, real code, ends) of lock_code's choice, from a bisection on band.
+
+    measure(points) returns the frequency of each (band, code) point. The
+    bisection at code 16 finds the last band still at or above target_hz;
+    the target's code lies at or below 16 in that band and above 16 in the
+    next, so lock_code on the ends of those two alone picks the band that it
+    would pick from every band. The ends of the bands in also are measured in
+    the same call, and ends holds every band measured.
+    """
+    if not (isinstance(target_hz, (int, float)) and math.isfinite(target_hz) and target_hz > 0):
+        raise DcoError(f"target frequency {target_hz!r} is not a positive number")
+    middle = FINE_CODES // 2
+
+    # Bisection at the middle code
+    probed = {}
+    fast, slow = -1, BANDS
+    while slow - fast > 1:
+        band = (fast + slow) // 2
+        probed[band] = _measured(measure([(band, middle)]), 1, f"band {band}, code {middle}")[0]
+        if probed[band] >= target_hz:
+            fast = band
+        else:
+            slow = band
+    order = sorted(probed)
+    if any(probed[lower] <= probed[higher] for lower, higher in zip(order, order[1:])):
+        raise DcoError("the frequency at the middle code does not fall with band")
+
+    # Ends of the two bands around the target
+    candidates = [band for band in (fast, slow) if 0 <= band < BANDS]
+    bands = list(dict.fromkeys(candidates + [int(band) for band in also]))
+    points = [(band, code) for band in bands for code in (0, FINE_CODES - 1)]
+    found = _measured(measure(points), len(points), "band ends")
+    ends = {band: (found[2 * index], found[2 * index + 1]) for index, band in enumerate(bands)}
+    if len(candidates) == 2 and not all(ends[fast][i] > ends[slow][i] for i in (0, 1)):
+        raise DcoError(f"band {slow} is not slower than band {fast} at both ends")
+    band, code = lock_code({band: ends[band] for band in candidates}, target_hz)
+    return band, code, ends
+
+
+# ---------------------------------------------------------------- mismatch staircases
+# The staircases under mismatch settle each point for half a cycle, take
+# whole periods from both edges over 1.6 cycles and stop 0.3 cycles short of
+# the next code, all sized from the measured band ends with a margin, where
+# the dco bench's schedule takes 3.7 cycles of the rough estimate. A code
+# line starts to move 20 ps before its hold and reaches ph0 through the ring,
+# so a cycle that ends within about 0.2 cycles of the next hold reads 10 to
+# 15 fs short at tt. The crossings are cubic, which takes the scatter of one
+# period from 8.5 fs to under 1 fs at tt.
+STAIRCASE_SETTLE_CYCLES = 0.5
+STAIRCASE_MEASURE_CYCLES = 1.6
+STAIRCASE_GUARD_CYCLES = 0.3
+PERIOD_MARGIN = 1.05
+
+
+def cubic_crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, on the cubic through four samples around each crossing."""
+    if edge not in ("rise", "fall"):
+        raise DcoError(f"edge is rise or fall, not {edge!r}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
+        raise DcoError("time and value need the same length, four points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise DcoError("time must rise and every sample must be finite")
+    above = value >= 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1]] if edge == "rise" else index[~above[index + 1]]
+    first = np.clip(index - 1, 0, time.size - 4)
+    knots = first[:, None] + np.arange(4)
+    times, values = time[knots], value[knots]
+
+    def cubic(at):
+        total = np.zeros_like(at)
+        for j in range(4):
+            weight = values[:, j].copy()
+            for m in range(4):
+                if m != j:
+                    weight *= (at - times[:, m]) / (times[:, j] - times[:, m])
+            total += weight
+        return total
+
+    # Bisection keeps the root inside the sample interval that brackets it
+    low, high = time[index].copy(), time[index + 1].copy()
+    low_value = value[index]
+    for _ in range(48):
+        middle = 0.5 * (low + high)
+        middle_value = cubic(middle)
+        same = np.sign(middle_value) == np.sign(low_value)
+        low = np.where(same, middle, low)
+        low_value = np.where(same, middle_value, low_value)
+        high = np.where(same, high, middle)
+    return 0.5 * (low + high)
+
+
+def hold_periods(time, wave, holds, level):
+    """Mean period (s) of each hold, from every whole rise-to-rise and fall-to-fall cycle in its measuring part."""
+    edges = [cubic_crossings(time, wave, level, edge) for edge in ("rise", "fall")]
+    found = []
+    for _, measure_from, end in holds:
+        cycles = []
+        for crossing in edges:
+            inside = crossing[(crossing >= measure_from) & (crossing <= end)]
+            cycles += list(np.diff(inside))
+        if not cycles:
+            raise DcoError(f"no whole cycle between {measure_from:.4g} s and {end:.4g} s")
+        found.append(float(np.mean(cycles)))
+    return found
+
+
+def period_bounds(ends, points, margin=PERIOD_MARGIN):
+    """Period (s) that bounds each (band, code) point, linear in code between the band's measured ends."""
+    found = []
+    for band, code in points:
+        levels(band, code)
+        if band not in ends:
+            raise DcoError(f"band {band} has no measured ends")
+        low, high = _frequencies(ends[band], f"band {band}", 2)
+        if high <= low:
+            raise DcoError(f"band {band}: the code-31 frequency is not above the code-0 frequency")
+        found.append(margin * (1 / low + (1 / high - 1 / low) * code / (FINE_CODES - 1)))
+    return found
+
+
+def bounded_holds(points, periods, settle_cycles=STAIRCASE_SETTLE_CYCLES,
+                  measure_cycles=STAIRCASE_MEASURE_CYCLES, guard_cycles=STAIRCASE_GUARD_CYCLES, start=1e-9):
+    """Holds as schedule gives them, sized from a period for each point in place of the estimate.
+
+    Each measuring part ends guard_cycles before the next hold begins.
+    """
+    if len(points) != len(periods) or not points:
+        raise DcoError(f"{len(periods)} periods for {len(points)} points")
+    holds = []
+    time = start
+    previous = None
+    for (band, code), period in zip(points, periods):
+        levels(band, code)
+        if not (math.isfinite(period) and period > 0):
+            raise DcoError(f"band {band}, code {code}: period {period!r}")
+        settle = settle_cycles if band == previous else max(settle_cycles, BAND_SETTLE)
+        previous = band
+        begin = time
+        measure_from = begin + settle * period
+        end = measure_from + measure_cycles * period
+        time = round((end + guard_cycles * period) / 1e-12) * 1e-12
+        holds.append((begin, measure_from, end))
+    return holds
+
+
+def retimed(text, points, holds):
+    """A deck from deck() with its code and band lines, stop time and power window moved to the holds."""
+    stop = holds[-1][2]
+    point_levels = [levels(band, code) for band, code in points]
+    for name in FINE_LINES + BAND_LINES:
+        line = re.compile(rf"^v{name} {name}s 0 pwl\(.*\)$", re.M)
+        if len(line.findall(text)) != 1:
+            raise DcoError(f"the deck has no single source for {name}")
+        values = [entry[name] for entry in point_levels]
+        text = line.sub(lambda _: f"v{name} {name}s 0 pwl({pwl(values, holds)})", text)
+    for pattern, replacement in ((r"^(\.tran \S+ )\S+( 0 \S+)$", rf"\g<1>{stop:.6e}\g<2>"),
+                                 (r"^(meas tran supply_current .* to=)\S+$", rf"\g<1>{stop:.6e}")):
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        if count != 1:
+            raise DcoError(f"the deck has no single line for {pattern}")
+    return text, stop
+
+
+def staircase_periods(where, points, periods, folder, name, dco_text=None):
+    """Run one deck through the points with holds sized from periods; return each point's period in s."""
+    folder = Path(folder)
+    holds = bounded_holds(points, periods)
+    text, _, _ = deck(where, points, dco_text=dco_text, title="dco mismatch staircase")
+    text, stop = retimed(text, points, holds)
+    text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
+    try:
+        ngspice.run(text, folder, name, end_time=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or "method=trap" not in text:
+            raise
+        GEAR_RERUNS.append(name)
+        ngspice.run(text.replace("method=trap", "method=gear"), folder, name, end_time=stop)
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
+    return hold_periods(time, wave["v(ph0)"], holds, where["vdd"] / 2)
+
+
+def staircase_deviations(periods, bands):
+    """{band: step_deviation} of consecutive 32-point staircases of periods (s), one for each band in order."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (len(bands) * FINE_CODES,) or not bands:
+        raise DcoError(f"{periods.size} periods for {len(bands)} staircases of {FINE_CODES}")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise DcoError("a period is missing, not finite or not positive")
+    staircases = periods.reshape(len(bands), FINE_CODES)
+    return {band: step_deviation(1 / staircase) for band, staircase in zip(bands, staircases)}
