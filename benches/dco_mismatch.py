@@ -26,13 +26,15 @@ def cpu_minutes():
 
 # ---------------------------------------------------------------- nominal ends
 def nominal_measure(where, folder):
-    """measure(points) for dco.lock_band: one deck without mismatch for each call."""
+    """measure(points) for dco.lock_band: one deck without mismatch for each call, held by the estimated period."""
     calls = []
+    process = where.get("process") or "ss"
 
     def measure(points):
         calls.append(points)
-        frequencies, _ = dco.simulate(where, points, folder, f"nominal_{len(calls)}")
-        return frequencies
+        periods = [dco.estimated_period(process, band) for band, _ in points]
+        found = dco.staircase_periods(where, points, periods, folder, f"nominal_{len(calls)}")
+        return [1 / period for period in found]
 
     return measure
 

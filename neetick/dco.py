@@ -464,17 +464,19 @@ def lock_band(measure, target_hz=LOCK_HZ, also=()):
 
 # ---------------------------------------------------------------- mismatch staircases
 # The staircases under mismatch settle each point for half a cycle, take
-# whole periods from both edges over 1.6 cycles and stop 0.3 cycles short of
-# the next code, all sized from the measured band ends with a margin, where
-# the dco bench's schedule takes 3.7 cycles of the rough estimate. A code
-# line starts to move 20 ps before its hold and reaches ph0 through the ring,
-# so a cycle that ends within about 0.2 cycles of the next hold reads 10 to
-# 15 fs short at tt. The crossings are cubic, which takes the scatter of one
-# period from 8.5 fs to under 1 fs at tt.
+# every whole period of both edges of the three ring nodes over 1.35 cycles
+# and stop 0.3 cycles short of the next code, all sized from the measured
+# band ends with a margin, where the dco bench's schedule takes 3.7 cycles of
+# the rough estimate. The six edges of a period lie at most a stage delay
+# apart, so 1.35 cycles always hold a whole period of one of them. A cycle
+# that ends within about 0.2 cycles of the next code's ramp read 10 to 15 fs
+# short at tt, hence the guard. The crossings are cubic, which takes the
+# scatter of one period from 8.5 fs to under 1 fs at tt.
 STAIRCASE_SETTLE_CYCLES = 0.5
-STAIRCASE_MEASURE_CYCLES = 1.6
+STAIRCASE_MEASURE_CYCLES = 1.35
 STAIRCASE_GUARD_CYCLES = 0.3
 PERIOD_MARGIN = 1.05
+RING_NODES = ("v(ph0)", "v(xdco.ph1)", "v(xdco.ph2)")
 
 
 def cubic_crossings(time, value, level, edge="rise"):
@@ -517,9 +519,13 @@ def cubic_crossings(time, value, level, edge="rise"):
     return 0.5 * (low + high)
 
 
-def hold_periods(time, wave, holds, level):
-    """Mean period (s) of each hold, from every whole rise-to-rise and fall-to-fall cycle in its measuring part."""
-    edges = [cubic_crossings(time, wave, level, edge) for edge in ("rise", "fall")]
+def hold_periods(time, nodes, holds, level):
+    """Mean period (s) of each hold, from every whole rise-to-rise and fall-to-fall cycle in its measuring part.
+
+    nodes is one wave or a list of waves of the same ring, whose cycles all count.
+    """
+    nodes = [nodes] if np.ndim(nodes) == 1 else list(nodes)
+    edges = [cubic_crossings(time, wave, level, edge) for wave in nodes for edge in ("rise", "fall")]
     found = []
     for _, measure_from, end in holds:
         cycles = []
@@ -595,7 +601,9 @@ def staircase_periods(where, points, periods, folder, name, dco_text=None):
     holds = bounded_holds(points, periods)
     text, _, _ = deck(where, points, dco_text=dco_text, title="dco mismatch staircase")
     text, stop = retimed(text, points, holds)
-    text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
+    if text.count("wrdata ph0.dat v(ph0)\n") != 1:
+        raise DcoError("the deck does not write ph0 in one wrdata line")
+    text = text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat {' '.join(RING_NODES)}\n")
     try:
         ngspice.run(text, folder, name, end_time=stop)
     except ngspice.SimulationError as error:
@@ -603,8 +611,8 @@ def staircase_periods(where, points, periods, folder, name, dco_text=None):
             raise
         GEAR_RERUNS.append(name)
         ngspice.run(text.replace("method=trap", "method=gear"), folder, name, end_time=stop)
-    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
-    return hold_periods(time, wave["v(ph0)"], holds, where["vdd"] / 2)
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", list(RING_NODES))
+    return hold_periods(time, [wave[node] for node in RING_NODES], holds, where["vdd"] / 2)
 
 
 def staircase_deviations(periods, bands):

@@ -107,6 +107,17 @@ def test_hold_periods_read_each_hold_on_its_own():
     assert found == pytest.approx(periods, abs=5e-15)
 
 
+def test_three_ring_nodes_fill_a_window_that_one_node_cannot():
+    period = 330e-12
+    time = np.arange(0, 8 * period, 6e-12)
+    nodes = [0.35 + 0.35 * np.sin(2 * math.pi * (time / period - shift)) for shift in (0.0, 1 / 3, 2 / 3)]
+    # ph0 rises at 0, T, 2T and falls at T/2, 3T/2 and so on
+    hold = [(2.0 * period, 2.05 * period, 3.3 * period)]
+    with pytest.raises(dco.DcoError):
+        dco.hold_periods(time, nodes[0], hold, 0.35)
+    assert dco.hold_periods(time, nodes, hold, 0.35) == pytest.approx([period], abs=2e-15)
+
+
 def test_hold_without_a_whole_cycle_fails():
     time, wave, holds = stepped_sine([320e-12, 310e-12])
     begin, measure_from, _ = holds[1]
