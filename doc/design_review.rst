@@ -288,10 +288,12 @@ PLL designer. The table below gives each finding in the same form as section 1.
      - serious
      - Both ladders trimmed at the worst band and corner, the lock band's
        staircase added, and a mismatch row at ss with doubled wires.
-     - fine_step and fine_step_wire2 at every corner and the project row for
-       mismatch at ss (pending: a trimmed four-times-wider stage met the dco
-       rows at tt and ss but moved model_agreement past its limit at ss and ff,
-       so the first ladders stay; failure note on the wider stage).
+     - fine_step and fine_step_wire2 at every corner, and the project row
+       fine_step_mismatch_slow_wire2 (bench dco_mismatch_slow, bands 0 and
+       the lock band at ss with doubled wires). The ladder trim is pending: a
+       trimmed four-times-wider stage met the dco rows at tt and ss but moved
+       model_agreement past its limit at ss and ff, so the first ladders stay
+       (failure note on the wider stage).
    * - DR20
      - The lock rows are taken at a last gear of 2^-5, where the limit cycle
        is about 11 ps, not at the product's 2^-12.

@@ -50,7 +50,7 @@ The NAND has 2 × 128 fins in its series pull-down and 64 fins in each pull-up d
 
 ### 3.2 Sizing
 
-A stack does not act in the ring as its DC resistance says, so the legs are trimmed from the period steps that they make in the ring. tools/size_dco_legs.py runs the band-16 staircase at tt_0p70v_25c (the deck of the dco_mismatch bench without the draws) and aims every step at 1.12 × T0/512, where T0 is the period at code 0. For each half-leg it picks the switch whose DC conductance comes nearest to the leg's own conductance times the target over the measured step. The conductances are those of the two data devices over a switch of 1 to 16 fins, with the gates fully on and vdd/2 across, from one DC run of the typical model at 25 °C and 0.70 V.
+A stack does not act in the ring as its DC resistance says, so the legs are trimmed from the period steps that they make in the ring. tools/size_dco_legs.py runs the band-16 staircase at tt_0p70v_25c (the dco bench's deck for one band, without mismatch) and aims every step at 1.12 × T0/512, where T0 is the period at code 0. For each half-leg it picks the switch whose DC conductance comes nearest to the leg's own conductance times the target over the measured step. The conductances are those of the two data devices over a switch of 1 to 16 fins, with the gates fully on and vdd/2 across, from one DC run of the typical model at 25 °C and 0.70 V.
 
 The target sits above T0/512 because a two-device leg with a one-fin switch steps close to T0/512 at band 0 (hand runs, failure note "Fine range lost at band 0 with long leg stacks") but 1.0 to 1.3 times it at band 16, and no leg can be made weaker than a one-fin switch allows. Every pull-up leg is at that minimum, so the pull-up side is not trimmed and its steps fall from 0.95 to 0.84 ps along the ladder. The pull-down legs get 1 to 3 switch fins.
 
@@ -211,13 +211,44 @@ The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overla
 
 ### 7.2 Mismatch
 
-The mismatch mode of the dco bench draws every device's delvtrand from a normal distribution of 10 mV σ, with eight fixed seeds, and runs the band-16 staircase for each. A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). The dco_mismatch bench (`signoff sim`, tt_0p70v_25c, schematic, commit b9a54c7) read a worst step deviation of 11.35% against the limit of 20%, and took 7.92 CPU minutes. The same staircase without mismatch reads 7.47% (section 3.3). The deviation of each seed is listed below.
+benches/dco_mismatch.py draws every device's delvtrand from a normal distribution of 10 mV σ, with the fixed seeds 1 to 8, and gives each stage and bank its own copy of its subcircuit (neetick.dco.with_mismatch). A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). Two command benches run the script, as listed below.
+
+| Bench | Row | Corner | Staircases |
+|---|---|---|---|
+| dco_mismatch | fine_step_mismatch (specification, at most 20%) | tt_0p70v_25c | band 16 |
+| dco_mismatch_slow (`--lock-band`) | fine_step_mismatch_slow_wire2 (project, at most 20%) | ss_0p665v_125c, wire_scale 2 | band 0 and the band that locks at 3.2 GHz |
+
+Before the seeds, each bench runs the DCO without mismatch. dco_mismatch measures the ends (codes 0 and 31) of band 16. dco_mismatch_slow bisects on band at code 16 for the last band that still runs at 3.2 GHz or above, which took five one-point decks at ss, and then measures the ends of that band, the next band and band 0 in one deck. The code for a fixed frequency rises with band, so only those two bands can hold 3.2 GHz at the code nearest 16, and neetick.dco.lock_code then picks the band as the dco bench does. Every seed then runs one deck that holds all of its staircases, and the figure is the worst step deviation over seeds and bands.
+
+#### 7.2.1 Staircase timing
+
+Each point settles for half a cycle (three cycles after a band change), is measured over 1.35 cycles and ends 0.3 cycles before the next code. A cycle here is the period from the measured band ends, linear in code, times 1.05. The seeds moved the period by −2.1% to +1.5% from that line at ss_0p665v_125c with doubled wires. The period of a point is the mean of every whole period between like crossings (rise to rise, fall to fall) of ph0, ph1 and ph2 in the measuring part, and each crossing is found on the cubic through the four time points around it. The six crossings of a period lie at most a stage delay apart, so 1.35 cycles always hold a whole period of one of them. The bench fails when a point has none. The guard before the next code and the cubic crossings are explained in failure note "Mismatch staircase read off by a point with short holds". The decks before this change used the dco bench's schedule, which holds each point for 3.7 cycles of the rough period estimate, and linear crossings of ph0 alone.
+
+The table below compares the two. All runs are schematic, seeds 1 to 8. The rows marked "read again" are the old waveforms measured with other crossings, not new simulations. The old decks at ss were run by a script outside signoff (the old schedule through neetick.dco.simulate, both staircases in one deck a seed, on the header and netlist of the dco_mismatch_slow run), because no bench ran them there. The CPU minutes were taken while other benches shared the machine, so the count of time points is the steadier measure of cost.
+
+| Deck | Crossings | tt_0p70v_25c, band 16 (%) | ss_0p665v_125c, wire_scale 2, bands 0 and 2 (%) | Time points, tt and ss | CPU minutes, tt and ss |
+|---|---|---:|---:|---:|---:|
+| old schedule (6c0f6f8 at tt) | linear, ph0 | 11.35 | 25.65 | 66,220 and 105,136 | 7.86 and 12.83 |
+| old schedule, read again | cubic, ph0 | 11.04 | 19.65 | | |
+| old schedule, read again | cubic, ph0, 0.3-cycle guard | 11.02 | 19.02 | | |
+| short holds, ph0 over 1.6 cycles (80b2a55) | cubic, ph0 | 11.19 | 18.96 | 43,595 and 74,862 | 5.58 and 8.46 |
+| short holds, three nodes over 1.35 cycles (77f8cd1) | cubic, three nodes | 11.05 | 19.23 | 39,428 and 67,131 | 4.22 and 7.41 |
+
+Against the old decks read with the same crossings and guard, the present decks move the figure by 0.03 points at tt and 0.21 points at ss, and no seed by more than 0.14 points at tt and 0.33 points at ss. The ph0-only decks of 80b2a55 came closer at ss (0.06 points) but cost about 11% more time points. Against the 11.35% that the old bench printed at tt they move it by 0.30 points, which is the error of the old linear crossings rather than of the decks. The time points include the runs without mismatch (615 at tt, 3,547 at ss).
+
+#### 7.2.2 Results
+
+The dco_mismatch bench (`signoff sim`, tt_0p70v_25c, wire_scale 1, schematic, commit 77f8cd1) read a worst step deviation of 11.05% against the limit of 20%. The same staircase without mismatch read 7.47% with the old decks (section 3.3). The dco_mismatch_slow bench (`signoff sim`, ss_0p665v_125c, wire_scale 2, schematic, commit 77f8cd1) found the lock band at band 2, code 8.88 (the dco bench gives 8.89 there, section 7.5), and read 19.23%, which meets the limit of 20% by 0.77 points. The deviation of each seed is listed below.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| Step deviation (%) | 9.68 | 11.35 | 10.37 | 8.29 | 10.17 | 9.59 | 10.52 | 8.91 |
+| tt_0p70v_25c, band 16 (%) | 10.11 | 11.05 | 9.92 | 8.97 | 8.78 | 10.89 | 9.61 | 8.23 |
+| ss_0p665v_125c, wire_scale 2, band 0 (%) | 18.59 | 14.69 | 13.85 | 16.24 | 17.55 | 13.50 | 19.23 | 17.26 |
+| ss_0p665v_125c, wire_scale 2, band 2 (%) | 17.26 | 13.12 | 12.59 | 14.67 | 16.34 | 12.15 | 17.75 | 15.71 |
 
-### 7.2.1 Swing at 3.2 GHz
+Band 0 is the worse staircase for every seed at ss, as it is without mismatch in the dco bench (section 7.1). The two benches took 4.22 and 7.41 CPU minutes in these runs, 11.63 together against 7.86 for the old dco_mismatch bench at tt alone, so the slow row adds 3.77 CPU minutes to the sign-off. Of the 7.41, the runs without mismatch took 0.52.
+
+#### 7.2.3 Swing at 3.2 GHz
 
 In the loop bench's transistor run at tt_0p70v_25c (two-core `.ci/run` at commit d2632b0, band 11, schematic) ph0 swings from 0.009 to 0.660 V at 3.2 GHz, so the ring node stops 40 mV short of the 0.70 V supply. The divider bench meets its count checks at 2.0, 3.2 and 4.5 GHz with its own ph0 drive, and in that run fb rose once a reference cycle, with every per-cycle phase error of the run within 160 ps. A corner with a smaller swing has not been looked for.
 
@@ -261,6 +292,8 @@ The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources 
 
 The dco bench is a command bench, `python3 benches/dco.py`. It reads the corner through neetick.ngspice.corner() and fails when signoff has not set it. Three decks, one for bands 0 to 10, one for 11 to 21 and one for 22 to 31, step the band and fine code with PWL sources through 1 kΩ. The staircase bands (0, 16 and 31) run every code and the other bands run codes 0 and 31. A hold that changes only the code settles for half a cycle and a hold that changes the band for three, and each hold is then measured over about three cycles of a period estimated from the band. The estimate grows by 4.2% a band, so that it covers the slowest case, ff_0p735v_m40c with doubled wires, where 3.6% a band left a hold at band 13 with two rising edges (doc/failures/dco-bench-window-ff.md). The decks run one at a time, because signoff already runs the corners side by side. After the three decks, two short decks hold the lock point (section 7.5) at the corner supply less and plus 10 mV. Each of them includes a copy of the corner header with only the vdd parameter changed, so the ring, the code and band lines and run all move together, as they will when the line drivers share the ring's supply. A hold settles for three cycles and is measured over six, because the ring is settled a cycle after run rises and the runs are noiseless. The bench fails when no band holds 3.2 GHz or when the header does not set vdd exactly once to the corner supply. The band-16 staircase for seeds 1 to 8 is a bench of its own, benches/dco_mismatch.py (section 7.2). Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner.
 
+The dco_mismatch and dco_mismatch_slow benches are the command bench `python3 benches/dco_mismatch.py`, the second with `--lock-band` (section 7.2). They read the corner as the dco bench does and print step_dev_pct and cpu_minutes. They fail when a deck fails or stops early, when no band holds 3.2 GHz, when the frequency at code 16 does not fall with band, or when a point holds no whole period. signoff runs a bench only at the corners and wire scales of the rows that use it, so dco_mismatch runs at tt_0p70v_25c alone and dco_mismatch_slow at ss_0p665v_125c with wire_scale 2 alone.
+
 The figures are defined in neetick/dco.py as follows:
 
 - f_min_ghz is band 31 at code 0, and f_max_ghz is band 0 at code 31.
@@ -278,3 +311,5 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 - The dco_stage bench (Kp, power) and the crossings have not been run on the 20 nm stage (sections 4, 7.3 and 7.4).
 - At the crossings the dco bench missed fine_step_wire2 at ff with passives at 1.2 (22.76%) and could not measure at ff, 125 °C, 0.665 V, where its hold is too short for the ring (margins record, section 3).
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.
+- fine_step_mismatch_slow_wire2 reads 19.23% on the first ladders, 0.77 points inside its limit, and the present decks agree with the old ones to about 0.2 points at ss (section 7.2.1). It has not been run on trimmed ladders.
+- The dco bench still measures with linear crossings of ph0 and with holds that run up to the next code. In the mismatch staircases at ss with doubled wires that way of measuring read 25.65% where cubic crossings read 19.65% from the same waveforms (section 7.2.1), so its step_dev_pct figures may carry a like error. They have not been read again.
