@@ -464,18 +464,18 @@ def lock_band(measure, target_hz=LOCK_HZ, also=()):
 
 # ---------------------------------------------------------------- mismatch staircases
 # The staircases under mismatch settle each point for half a cycle, take
-# every whole period of both edges of the three ring nodes over 1.35 cycles
-# and stop 0.3 cycles short of the next code, all sized from the measured
+# every whole period of both edges of the three ring nodes over 1.25 cycles
+# and stop 0.25 cycles short of the next code, all sized from the measured
 # band ends with a margin, where the dco bench's schedule takes 3.7 cycles of
-# the rough estimate. The six edges of a period lie at most a stage delay
-# apart, so 1.35 cycles always hold a whole period of one of them. A cycle
-# that ends within about 0.2 cycles of the next code's ramp read 10 to 15 fs
-# short at tt, hence the guard. The crossings are cubic, which takes the
-# scatter of one period from 8.5 fs to under 1 fs at tt.
+# the rough estimate. The six edges of a period lie at most 0.21 cycles
+# apart at tt and ss, so 1.25 cycles hold a whole period of one of them. A
+# cycle that ends within about 0.15 cycles of the next code's ramp read 9 to
+# 14 fs short at tt, hence the guard. The crossings are cubic, which takes
+# the scatter of one period from 8.5 fs to under 1 fs at tt.
 STAIRCASE_SETTLE_CYCLES = 0.5
-STAIRCASE_MEASURE_CYCLES = 1.35
-STAIRCASE_GUARD_CYCLES = 0.3
-PERIOD_MARGIN = 1.05
+STAIRCASE_MEASURE_CYCLES = 1.25
+STAIRCASE_GUARD_CYCLES = 0.25
+PERIOD_MARGIN = 1.03
 RING_NODES = ("v(ph0)", "v(xdco.ph1)", "v(xdco.ph2)")
 
 

@@ -185,7 +185,7 @@ def test_period_bounds_follow_the_code_between_the_ends():
     ends = {3: (1 / 320e-12, 1 / 300e-12)}
     found = dco.period_bounds(ends, [(3, 0), (3, 31)], margin=1.0)
     assert found == pytest.approx([320e-12, 300e-12], rel=1e-12)
-    assert dco.period_bounds(ends, [(3, 0)])[0] == pytest.approx(1.05 * 320e-12, rel=1e-12)
+    assert dco.period_bounds(ends, [(3, 0)], margin=1.05)[0] == pytest.approx(1.05 * 320e-12, rel=1e-12)
 
 
 def test_period_bounds_of_an_unmeasured_band_fail():
