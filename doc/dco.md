@@ -222,7 +222,7 @@ Before the seeds, each bench runs the DCO without mismatch. dco_mismatch measure
 
 #### 7.2.1 Staircase timing
 
-Each point settles for half a cycle (three cycles after a band change), is measured over 1.35 cycles and ends 0.3 cycles before the next code. A cycle here is the period from the measured band ends, linear in code, times 1.05. The seeds moved the period by −2.1% to +1.5% from that line at ss_0p665v_125c with doubled wires. The period of a point is the mean of every whole period between like crossings (rise to rise, fall to fall) of ph0, ph1 and ph2 in the measuring part, and each crossing is found on the cubic through the four time points around it. The six crossings of a period lie at most a stage delay apart, so 1.35 cycles always hold a whole period of one of them. The bench fails when a point has none. The guard before the next code and the cubic crossings are explained in failure note "Mismatch staircase read off by a point with short holds". The decks before this change used the dco bench's schedule, which holds each point for 3.7 cycles of the rough period estimate, and linear crossings of ph0 alone.
+Each point settles for half a cycle (three cycles after a band change), is measured over 1.25 cycles and ends 0.25 cycles before the next code. A cycle here is the period from the measured band ends, linear in code, times 1.03. The seeds moved the period by −2.1% to +1.5% from that line at ss_0p665v_125c with doubled wires. The period of a point is the mean of every whole period between like crossings (rise to rise, fall to fall) of ph0, ph1 and ph2 in the measuring part, and each crossing is found on the cubic through the four time points around it. The six crossings of a period lie at most 0.21 cycles apart at tt and at ss with doubled wires, so 1.25 cycles hold a whole period of one of them while a seed runs less than 6% slower than the line. The bench fails when a point has none. The guard before the next code and the cubic crossings are explained in failure note "Mismatch staircase read off by a point with short holds". The decks before this change used the dco bench's schedule, which holds each point for 3.7 cycles of the rough period estimate, and linear crossings of ph0 alone.
 
 The table below compares the two. All runs are schematic, seeds 1 to 8. The rows marked "read again" are the old waveforms measured with other crossings, not new simulations. The old decks at ss were run by a script outside signoff (the old schedule through neetick.dco.simulate, both staircases in one deck a seed, on the header and netlist of the dco_mismatch_slow run), because no bench ran them there. The CPU minutes were taken while other benches shared the machine, so the count of time points is the steadier measure of cost.
 
@@ -231,22 +231,23 @@ The table below compares the two. All runs are schematic, seeds 1 to 8. The rows
 | old schedule (6c0f6f8 at tt) | linear, ph0 | 11.35 | 25.65 | 66,220 and 105,136 | 7.86 and 12.83 |
 | old schedule, read again | cubic, ph0 | 11.04 | 19.65 | | |
 | old schedule, read again | cubic, ph0, 0.3-cycle guard | 11.02 | 19.02 | | |
-| short holds, ph0 over 1.6 cycles (80b2a55) | cubic, ph0 | 11.19 | 18.96 | 43,595 and 74,862 | 5.58 and 8.46 |
-| short holds, three nodes over 1.35 cycles (77f8cd1) | cubic, three nodes | 11.05 | 19.23 | 39,428 and 67,131 | 4.22 and 7.41 |
+| short holds, ph0 over 1.6 cycles, 0.3 guard, 1.05 margin (80b2a55) | cubic, ph0 | 11.19 | 18.96 | 43,595 and 74,862 | 5.58 and 8.46 |
+| short holds, three nodes over 1.35 cycles, 0.3 guard, 1.05 margin (77f8cd1) | cubic, three nodes | 11.05 | 19.23 | 39,428 and 67,131 | 4.22 and 7.41 |
+| short holds, three nodes over 1.25 cycles, 0.25 guard, 1.03 margin (bb265a1) | cubic, three nodes | 11.17 | 19.39 | 36,322 and 62,015 | 4.16 and 6.99 |
 
-Against the old decks read with the same crossings and guard, the present decks move the figure by 0.03 points at tt and 0.21 points at ss, and no seed by more than 0.14 points at tt and 0.33 points at ss. The ph0-only decks of 80b2a55 came closer at ss (0.06 points) but cost about 11% more time points. Against the 11.35% that the old bench printed at tt they move it by 0.30 points, which is the error of the old linear crossings rather than of the decks. The time points include the runs without mismatch (615 at tt, 3,547 at ss).
+The present decks are those of bb265a1. Against the 11.35% that the old bench printed at tt they move the figure by 0.18 points, and against the old decks read with cubic crossings and the guard by 0.15 points at tt (no seed by more than 0.25) and by 0.37 points at ss, where seed 7 at band 0, which sets the figure, moved the most. The longer windows of 77f8cd1 came within 0.03 points at tt and 0.21 at ss, and the ph0-only decks of 80b2a55 within 0.17 and 0.06, but they cost 8% and 20% more time points than bb265a1. Fewer cycles in the average leave more of the 1 to 3 fs that a settled period wanders from cycle to cycle, so the shorter the window, the further a seed can move. The time points include the runs without mismatch (599 at tt and 3,471 at ss in bb265a1).
 
 #### 7.2.2 Results
 
-The dco_mismatch bench (`signoff sim`, tt_0p70v_25c, wire_scale 1, schematic, commit 77f8cd1) read a worst step deviation of 11.05% against the limit of 20%. The same staircase without mismatch read 7.47% with the old decks (section 3.3). The dco_mismatch_slow bench (`signoff sim`, ss_0p665v_125c, wire_scale 2, schematic, commit 77f8cd1) found the lock band at band 2, code 8.88 (the dco bench gives 8.89 there, section 7.5), and read 19.23%, which meets the limit of 20% by 0.77 points. The deviation of each seed is listed below.
+The dco_mismatch bench (`signoff sim`, tt_0p70v_25c, wire_scale 1, schematic, commit bb265a1) read a worst step deviation of 11.17% against the limit of 20%. The same staircase without mismatch read 7.47% with the old decks (section 3.3). The dco_mismatch_slow bench (`signoff sim`, ss_0p665v_125c, wire_scale 2, schematic, commit bb265a1) found the lock band at band 2, code 8.88 (the dco bench gives 8.89 there, section 7.5), and read 19.39%, which meets the limit of 20% by 0.61 points. The deviation of each seed is listed below.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c, band 16 (%) | 10.11 | 11.05 | 9.92 | 8.97 | 8.78 | 10.89 | 9.61 | 8.23 |
-| ss_0p665v_125c, wire_scale 2, band 0 (%) | 18.59 | 14.69 | 13.85 | 16.24 | 17.55 | 13.50 | 19.23 | 17.26 |
-| ss_0p665v_125c, wire_scale 2, band 2 (%) | 17.26 | 13.12 | 12.59 | 14.67 | 16.34 | 12.15 | 17.75 | 15.71 |
+| tt_0p70v_25c, band 16 (%) | 10.09 | 11.17 | 9.97 | 8.99 | 8.48 | 11.04 | 9.56 | 8.25 |
+| ss_0p665v_125c, wire_scale 2, band 0 (%) | 18.66 | 14.81 | 13.87 | 16.24 | 17.64 | 13.42 | 19.39 | 17.40 |
+| ss_0p665v_125c, wire_scale 2, band 2 (%) | 17.12 | 13.06 | 12.53 | 14.63 | 16.31 | 12.12 | 17.61 | 15.84 |
 
-Band 0 is the worse staircase for every seed at ss, as it is without mismatch in the dco bench (section 7.1). The two benches took 4.22 and 7.41 CPU minutes in these runs, 11.63 together against 7.86 for the old dco_mismatch bench at tt alone, so the slow row adds 3.77 CPU minutes to the sign-off. Of the 7.41, the runs without mismatch took 0.52.
+Band 0 is the worse staircase for every seed at ss, as it is without mismatch in the dco bench (section 7.1). The two benches took 4.16 and 6.99 CPU minutes in these runs, 11.15 together against 7.86 for the old dco_mismatch bench at tt alone, so the slow row adds 3.29 CPU minutes to the sign-off. Of the 6.99, the runs without mismatch took 0.44. The CPU time of the same decks moved by up to 40% with the load of the machine (4.22 and 5.90 minutes for two runs of 77f8cd1 at tt), and the time points, 98,337 against 66,220, put the increase at 49%, or 4.1 CPU minutes at the 8.35 that the old bench took in the last whole run.
 
 #### 7.2.3 Swing at 3.2 GHz
 
@@ -311,5 +312,5 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 - The dco_stage bench (Kp, power) and the crossings have not been run on the 20 nm stage (sections 4, 7.3 and 7.4).
 - At the crossings the dco bench missed fine_step_wire2 at ff with passives at 1.2 (22.76%) and could not measure at ff, 125 °C, 0.665 V, where its hold is too short for the ring (margins record, section 3).
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.
-- fine_step_mismatch_slow_wire2 reads 19.23% on the first ladders, 0.77 points inside its limit, and the present decks agree with the old ones to about 0.2 points at ss (section 7.2.1). It has not been run on trimmed ladders.
+- fine_step_mismatch_slow_wire2 reads 19.39% on the first ladders, 0.61 points inside its limit, and the present decks read 0.37 points above the old ones at ss (section 7.2.1). It has not been run on trimmed ladders.
 - The dco bench still measures with linear crossings of ph0 and with holds that run up to the next code. In the mismatch staircases at ss with doubled wires that way of measuring read 25.65% where cubic crossings read 19.65% from the same waveforms (section 7.2.1), so its step_dev_pct figures may carry a like error. They have not been read again.

@@ -8,4 +8,4 @@ The old measurement also carries the error of linear interpolation between time 
 
 ## Fix
 
-Each hold ends 0.3 cycles before the next code begins, and the crossings are cubic. With that guard the short holds read 11.19% at tt (commit 80b2a55), against 11.02% for the old decks read the same way, and 18.96% at ss with doubled wires, against 19.02% (section 7.2 of the DCO design record).
+Each hold ends a guard before the next code begins, and the crossings are cubic. With a guard of 0.3 cycles the short holds read 11.19% at tt (commit 80b2a55), against 11.02% for the old decks read the same way, and 18.96% at ss with doubled wires, against 19.02%. The decks of commit bb265a1 keep a guard of 0.25 cycles and read 11.17% and 19.39% (DCO design record, section 7.2).
