@@ -548,57 +548,16 @@ def lock_band(measure, target_hz=LOCK_HZ, also=()):
 # The staircases under mismatch settle each point for half a cycle, take
 # every whole period of both edges of the three ring nodes over 1.25 cycles
 # and stop 0.25 cycles short of the next code, all sized from the measured
-# band ends with a margin, where the dco bench's schedule takes 3.7 cycles of
-# the rough estimate. The six edges of a period lie at most 0.21 cycles
+# band ends with a margin. The six edges of a period lie at most 0.21 cycles
 # apart at tt and ss, so 1.25 cycles hold a whole period of one of them. A
 # cycle that ends within about 0.15 cycles of the next code's ramp read 9 to
-# 14 fs short at tt, hence the guard. The crossings are cubic, which takes
-# the scatter of one period from 8.5 fs to under 1 fs at tt.
+# 14 fs short at tt, hence the guard. The edges are cubic (rising_edges),
+# which takes the scatter of one period from 8.5 fs to under 1 fs at tt.
 STAIRCASE_SETTLE_CYCLES = 0.5
 STAIRCASE_MEASURE_CYCLES = 1.25
 STAIRCASE_GUARD_CYCLES = 0.25
 PERIOD_MARGIN = 1.03
 RING_NODES = ("v(ph0)", "v(xdco.ph1)", "v(xdco.ph2)")
-
-
-def cubic_crossings(time, value, level, edge="rise"):
-    """Times at which value crosses level, on the cubic through four samples around each crossing."""
-    if edge not in ("rise", "fall"):
-        raise DcoError(f"edge is rise or fall, not {edge!r}")
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float) - level
-    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
-        raise DcoError("time and value need the same length, four points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
-        raise DcoError("time must rise and every sample must be finite")
-    above = value >= 0
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1]] if edge == "rise" else index[~above[index + 1]]
-    first = np.clip(index - 1, 0, time.size - 4)
-    knots = first[:, None] + np.arange(4)
-    times, values = time[knots], value[knots]
-
-    def cubic(at):
-        total = np.zeros_like(at)
-        for j in range(4):
-            weight = values[:, j].copy()
-            for m in range(4):
-                if m != j:
-                    weight *= (at - times[:, m]) / (times[:, j] - times[:, m])
-            total += weight
-        return total
-
-    # Bisection keeps the root inside the sample interval that brackets it
-    low, high = time[index].copy(), time[index + 1].copy()
-    low_value = value[index]
-    for _ in range(48):
-        middle = 0.5 * (low + high)
-        middle_value = cubic(middle)
-        same = np.sign(middle_value) == np.sign(low_value)
-        low = np.where(same, middle, low)
-        low_value = np.where(same, middle_value, low_value)
-        high = np.where(same, high, middle)
-    return 0.5 * (low + high)
 
 
 def hold_periods(time, nodes, holds, level):
@@ -607,7 +566,7 @@ def hold_periods(time, nodes, holds, level):
     nodes is one wave or a list of waves of the same ring, whose cycles all count.
     """
     nodes = [nodes] if np.ndim(nodes) == 1 else list(nodes)
-    edges = [cubic_crossings(time, wave, level, edge) for wave in nodes for edge in ("rise", "fall")]
+    edges = [rising_edges(time, sign * np.asarray(wave, dtype=float), sign * level) for wave in nodes for sign in (1, -1)]
     found = []
     for _, measure_from, end in holds:
         cycles = []
