@@ -121,15 +121,15 @@ The block benches gave the figures below.
 |---|---|---:|---:|---:|---:|---:|
 | ref_buffer | delay, rise, fall (ps) | 35.7, 16.5, 14.0 | 31.2, 15.2, 13.2 | 26.0, 12.2, 10.7 | 32.1, 17.2, 14.1 | 25.3, 10.7, 9.8 |
 | ref_buffer | duty cycle (%), power (µW) | 50.13, 1.06 | 50.13, 1.33 | 50.11, 1.15 | 50.08, 0.94 | 50.17, 1.52 |
-| dco_stage | freq_ghz, power_mw | 2.563, 0.945 | 2.840, 1.343 | 2.691, 1.405 | 2.186, 0.864 | not run |
-| dco_stage | kp_up, kp_dn | 0.142, 0.115 | 0.142, 0.115 | 0.140, 0.113 | 0.141, 0.114 | not run |
+| dco_stage | freq_ghz, power_mw | 2.563, 0.945 | 2.840, 1.343 | 2.691, 1.405 | 2.186, 0.864 | 3.366, 2.124 |
+| dco_stage | kp_up, kp_dn | 0.142, 0.115 | 0.142, 0.115 | 0.140, 0.113 | 0.141, 0.114 | 0.139, 0.113 |
 | divider | count errors at 2.0, 3.2, 4.5 GHz and code 11 | 0 | 0 | 0 | 0 | 0 |
 | divider | first fb edge for 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 |
 | divider | highest clk (GHz), clk to fb (ps) | 11.5, 53.8 | 13.5, 47.7 | 15.5, 43.5 | 11.5, 54.6 | 18.5, 38.0 |
 | divider | skew rise, fall (ps), power (µW) | −6.1, −4.1, 7.1 | −5.3, −4.3, 9.1 | −5.1, −4.2, 8.8 | −6.8, −5.2, 7.1 | −4.0, −3.6, 10.9 |
-| pfd | min_pulse_ps, shortest_ps, asymmetry_ps | 48.34, 47.35, 1.37 | 43.00, 42.11, 1.23 | 37.79, 36.70, 1.30 | 51.47, 50.09, 0.96 | not run |
-| pfd | diff_m40_ps, diff_p40_ps | −38.95, 41.73 | −39.11, 41.59 | −39.38, 42.04 | −39.66, 41.65 | not run |
-| pfd | held_mv, power_uw | 0.002, 7.47 | 0.002, 9.36 | 0.058, 8.83 | 0.047, 7.13 | not run |
+| pfd | min_pulse_ps, shortest_ps, asymmetry_ps | 48.34, 47.35, 1.37 | 43.00, 42.11, 1.23 | 37.79, 36.70, 1.30 | 51.47, 50.09, 0.96 | 31.88, 31.17, 1.79 |
+| pfd | diff_m40_ps, diff_p40_ps | −38.95, 41.73 | −39.11, 41.59 | −39.38, 42.04 | −39.66, 41.65 | −38.66, 42.28 |
+| pfd | held_mv, power_uw | 0.002, 7.47 | 0.002, 9.36 | 0.058, 8.83 | 0.047, 7.13 | 0.003, 11.25 |
 | bbpd | offset_ps | −2.145 | failed | −0.055 | −0.040 | −1.765 |
 | bbpd | resolution_05_ps, resolution_01_ps | 103, 368 | failed | 548, 942 | 784, 1215 | 65, 923 |
 | bbpd | power_uw | 0.86 | failed | 1.44 | 1.11 | 1.44 |
@@ -141,13 +141,13 @@ Every block bench that ran passed its own checks except bbpd at ss cold, 0.735 V
 
 ### 3.3 Failures
 
-Three cases failed, and none was mended.
+Three cases failed. Two are mended, and the bbpd case is traced but not mended.
 
-The bbpd bench stopped at ss_0p665v_125c with −40 °C and 0.735 V. Its two sweeps flipped between −2.30 and −2.06 ps, which gives an offset of −2.18 ps. At −2.06 and −1.80 ps the latch did not split within 0.9 of a cycle in either sweep, and early was read low. In the resolution runs 0.5 ps on either side of the offset resolved in 55 and 132 ps and 0.1 ps to the late side in 70 ps, but 0.1 ps to the early side left early uncrossed at the falling edge of ref, 1.25 ns after the decision, so the bench quit. The same cold crossing at 0.665 V passed with 368 ps. Whether the latch is slow there or decides the other way after the opposite decision of the run's first cycle was not looked at. The logic captures early at that falling edge, so a late decision there is a miss of the block itself. At ss with passives at 0.8, resolution_01_ps reached 1215 ps, 35 ps short of the same edge.
+The bbpd bench stopped at ss_0p665v_125c with −40 °C and 0.735 V. Its two sweeps flipped between −2.30 and −2.06 ps, which gives an offset of −2.18 ps. At −2.06 and −1.80 ps the latch did not split within 0.9 of a cycle in either sweep, and early was read low. In the resolution runs 0.5 ps on either side of the offset resolved in 55 and 132 ps and 0.1 ps to the late side in 70 ps, but 0.1 ps to the early side left early uncrossed at the falling edge of ref, 1.25 ns after the decision, so the bench quit. The same cold crossing at 0.665 V passed with 368 ps. A transient of the sweep at commit 890e6fe shows the cause. A late fb edge turns off the input device under the side that leads, and the StrongARM then rests half split for the whole evaluation (failure note "BBPD latch rests half split when the data edge is late"). Bleeds that give that side its path back resolved it, but moved the offset by 2.5 ps, and were not taken. The logic captures early at that falling edge, so a late decision there is a miss of the block itself. At ss with passives at 0.8, resolution_01_ps reached 1215 ps, 35 ps short of the same edge.
 
 The dco bench stopped at ff_0p735v_m40c with 125 °C and 0.665 V, at both wire scales, with "fewer than two whole cycles between 1.57e-09 s and 2.178e-09 s". The bench sizes each hold from a period estimate chosen by the process letter alone (190 ps at band 0 for ff, DCO design record, section 8). At this crossing the ring is slower than at tt (2.691 GHz at band 16, code 16 in the dco_stage bench, against 3.380 GHz at ff), so the 3.2 estimated cycles of the band-0 hold hold fewer than two whole cycles. The mend belongs to the bench's hold schedule, which the DCO record owns. The bench now stretches its period estimate by supply and temperature, and at commit 28a486d it met every dco row and twin at this crossing (DCO design record, section 7.4). The dco_stage figures suggest that the ranges lie between those of ss_0p665v_125c and tt_0p70v_25c there, but no dco row was measured.
 
-fine_step_wire2 read 22.76% at ff_0p735v_m40c with passives at 1.2, over its limit of 20. The same twin reads 13.77% at the ff corner (DCO design record, section 7.1), so the larger capacitance spread moves the worst step by 9 points with doubled wires. The fine ladders are being trimmed again, and the row must be run here again on the new ladders. The dco_stage and pfd runs of this crossing were not reached, because the make target stopped after the missed row; the target now goes on to them.
+fine_step_wire2 read 22.76% at ff_0p735v_m40c with passives at 1.2, over its limit of 20. Most of that was the bench's own error: it took ph0's edges by linear interpolation, which put single band-0 steps up to 7% of a step off (failure note "Fine-step figure inflated by the edge measurement"). With cubic edges, at commit ff4c746, the same crossing with doubled wires read f_min_ghz 2.2221, f_max_ghz 5.676, overlap_codes 7.82 and step_dev_pct 17.30%, every row met (`signoff sim` of the dco bench with res_scale, cap_scale and wire_scale set, 4.35 CPU minutes). The dco_stage and pfd benches of this crossing, run at the same commit with cap_scale 1.2 alone, passed their own checks (table above).
 
 ## 4. Running
 
@@ -158,6 +158,4 @@ fine_step_wire2 read 22.76% at ff_0p735v_m40c with passives at 1.2, over its lim
 - model_agreement is missed at ff_0p735v_m40c with doubled wires (25.58%, section 2.3).
 - static_phase_error keeps 0.80 ps at ss with doubled wires, because the flop's offset follows the load on its surroundings (section 2.3). At ss the bbpd bench's offset moved from −1.00 ps at the corner to −0.04 ps with passives at 0.8.
 - bbpd fails its own resolution check at ss, −40 °C, 0.735 V (section 3.3).
-- The dco bench cannot run at ff, 125 °C, 0.665 V (section 3.3).
-- fine_step_wire2 is missed at ff with passives at 1.2 (22.76%), and the dco_stage and pfd benches were not run at that crossing.
-- The dco and dco_mismatch rows will be run again on the trimmed ladders, at both wire scales and at the crossings.
+- The other crossings of the dco bench were run with linear edges and have not been run again with cubic ones.
