@@ -291,7 +291,9 @@ PLL designer. The table below gives each finding in the same form as section 1.
      - fine_step and fine_step_wire2 at every corner and the project row for
        mismatch at ss (pending: a trimmed four-times-wider stage met the dco
        rows at tt and ss but moved model_agreement past its limit at ss and ff,
-       so the first ladders stay; failure note on the wider stage).
+       and a trimmed twice-as-wide stage met the dco rows where it was run but
+       missed model_agreement at ff and cost about 8.5 more CPU minutes in the
+       dco bench, so the first ladders stay; failure notes on both stages).
    * - DR20
      - The lock rows are taken at a last gear of 2^-5, where the limit cycle
        is about 11 ps, not at the product's 2^-12.

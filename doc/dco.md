@@ -273,7 +273,7 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 ## 9. Open items
 
 - 3.2 GHz sits in bands 10 and 11 at the typical corner, not 12 to 20 (section 5.3).
-- With doubled wire load the band-0 pull-up steps fall below the pull-down steps, and step_dev_pct reaches 18.89% at ss_0p665v_125c (section 7.1). The cause has not been traced.
+- With doubled wire load the band-0 pull-up steps fall below the pull-down steps, and step_dev_pct reaches 18.89% at ss_0p665v_125c (section 7.1). The cause has not been traced. Two stages with both ladders trimmed were built and held back: a four-times-wider stage and a twice-as-wide stage with 2-fin legs. Both met the dco rows where they were run, and both moved model_agreement away from the model, past its limit at ff, and made the dco bench longer (failure notes "A four-times-wider stage moves the loop gain away from the model" and "A twice-as-wide stage with trimmed 2-fin legs").
 - A second pass of tools/size_dco_legs.py would move seven pull-down legs, and it has not been tried (section 3.2).
 - The dco_stage bench (Kp, power) and the crossings have not been run on the 20 nm stage (sections 4, 7.3 and 7.4).
 - At the crossings the dco bench missed fine_step_wire2 at ff with passives at 1.2 (22.76%) and could not measure at ff, 125 °C, 0.665 V, where its hold is too short for the ring (margins record, section 3).
