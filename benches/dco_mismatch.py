@@ -90,8 +90,6 @@ def main():
         print(f"dco_mismatch bench failed: {error}", file=sys.stderr)
         return 1
     print(f"cpu_minutes = {cpu_minutes():.2f}")
-    if dco.GEAR_RERUNS:
-        print(f"rerun with gear: {', '.join(dco.GEAR_RERUNS)}", file=sys.stderr)
     print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
     return 0
 

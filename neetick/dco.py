@@ -129,7 +129,6 @@ PERIOD_PER_MV     = 0.002
 PERIOD_PER_KELVIN = 0.0015
 MAX_STEP = 6e-12
 BAND_SETTLE = 3
-GEAR_RERUNS = []
 
 
 def estimated_period(process, band, vdd=None, temp=None):
@@ -332,21 +331,13 @@ def frequencies(time, ph0, holds, level, precise=False):
 def simulate(where, points, folder, name="dco", dco_text=None, precise=False, **options):
     """Run one deck at the corner; return (frequency of each point in Hz, mean supply power in W).
 
-    A deck whose trap time step collapses is run again with gear, which has
-    not collapsed on these decks (doc/failures/dco-timestep-collapse.md).
-    precise is passed to frequencies.
+    A deck whose time step collapses fails, and is never rerun with another
+    method. precise is passed to frequencies.
     """
     folder = Path(folder)
     text, holds, stop = deck(where, points, dco_text=dco_text, **options)
     text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
-    try:
-        log = ngspice.run(text, folder, name, end_time=stop)
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or "method=trap" not in text:
-            raise
-        GEAR_RERUNS.append(name)
-        text = text.replace("method=trap", "method=gear")
-        log = ngspice.run(text, folder, name, end_time=stop)
+    log = ngspice.run(text, folder, name, end_time=stop)
     current = ngspice.values(log).get("supply_current")
     if current is None or not math.isfinite(current):
         raise ngspice.SimulationError(f"{folder / name}.sp: no supply current measured")
@@ -645,13 +636,7 @@ def staircase_periods(where, points, periods, folder, name, dco_text=None):
     if text.count("wrdata ph0.dat v(ph0)\n") != 1:
         raise DcoError("the deck does not write ph0 in one wrdata line")
     text = text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat {' '.join(RING_NODES)}\n")
-    try:
-        ngspice.run(text, folder, name, end_time=stop)
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or "method=trap" not in text:
-            raise
-        GEAR_RERUNS.append(name)
-        ngspice.run(text.replace("method=trap", "method=gear"), folder, name, end_time=stop)
+    ngspice.run(text, folder, name, end_time=stop)
     time, wave = waves.read_wrdata(folder / f"{name}.dat", list(RING_NODES))
     return hold_periods(time, [wave[node] for node in RING_NODES], holds, where["vdd"] / 2)
 

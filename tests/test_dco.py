@@ -475,28 +475,36 @@ def test_bench_fails_outside_signoff(tmp_path):
     assert "f_min_ghz" not in done.stdout
 
 
-# ---------------------------------------------------------------- gear fallback
+# ---------------------------------------------------------------- no method fallback
 def fake_where(tmp_path):
     return {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "process": "tt", "vdd": 0.7}
 
 
-def test_collapsed_trap_deck_is_rerun_with_gear(tmp_path, monkeypatch):
+def test_collapsed_trap_deck_fails_without_a_rerun(tmp_path, monkeypatch):
     texts = []
 
     def run(text, folder, name, end_time=None):
         texts.append(text)
-        if len(texts) == 1:
-            raise ngspice.SimulationError("x.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-9)")
-        return "supply_current = -2e-3\n"
+        raise ngspice.SimulationError("x.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-9)")
 
     monkeypatch.setattr(ngspice, "run", run)
-    monkeypatch.setattr(dco.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
-    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level, precise=False: [3e9] * len(holds))
-    monkeypatch.setattr(dco, "GEAR_RERUNS", [])
-    found, power = dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path, name="fallback")
-    assert "method=trap" in texts[0] and "method=gear" in texts[1]
-    assert dco.GEAR_RERUNS == ["fallback"]
-    assert found == [3e9] and power == pytest.approx(1.4e-3)
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path, name="collapse")
+    assert len(texts) == 1 and "method=trap" in texts[0]
+
+
+def test_collapsed_mismatch_deck_fails_without_a_rerun(tmp_path, monkeypatch):
+    texts = []
+
+    def run(text, folder, name, end_time=None):
+        texts.append(text)
+        raise ngspice.SimulationError("x.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-9)")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    points = [(16, code) for code in range(dco.FINE_CODES)]
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        dco.staircase_periods(fake_where(tmp_path), points, [300e-12] * len(points), tmp_path, "collapse")
+    assert len(texts) == 1
 
 
 def test_other_simulation_errors_are_not_retried(tmp_path, monkeypatch):

@@ -367,7 +367,7 @@ The figures are defined in neetick/dco.py as follows:
 - step_dev_pct is the largest deviation of one period step T(k) − T(k+1) from the mean step of its band, over the staircases, in percent.
 - supply_pct_per_mv is (f₊ − f₋) / ((f₊ + f₋)/2) / 20 mV, in percent a millivolt, where f₊ and f₋ are the frequencies at the corner supply plus and less 10 mV. It is taken at the band whose code for 3.2 GHz lies nearest 16, with the period linear in code between the band ends, and at that code rounded.
 
-The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a sixtieth of the fastest band's period and at most 6 ps (a fortieth for measure and the mismatch mode), and a deck whose time step collapses is run again with gear and named on stderr (doc/failures/dco-timestep-collapse.md). In the runs of commit b9a54c7 only the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) needed gear, and in those of commit 28a486d (section 7.1) no deck did. On the first-cut stage gear read the frequency about 0.15% lower than trap and left the fine steps and the overlap as they were.
+The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a sixtieth of the fastest band's period and at most 6 ps (a fortieth for measure and the mismatch mode), and a deck whose time step collapses fails the bench, with no rerun in another method (doc/failures/dco-timestep-collapse.md). In the runs of commit b9a54c7 the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) collapsed at 6 ps and was rerun with gear, which the bench then still did. At a sixtieth of the period that deck runs at 4.6 ps, and in the runs of commit 28a486d (section 7.1) and the whole sign-off at 99527b3 no deck of the dco or mismatch benches collapsed, so the rerun was removed. On the first-cut stage gear read the frequency about 0.15% lower than trap and left the fine steps and the overlap as they were.
 
 ## 9. Open items
 
