@@ -16,7 +16,7 @@ The wire_scale 1 figures come from the two-core `.ci/run` on a clean clone at co
 signoff sim signoff/neetick.toml BENCH --corner CORNER --at wire_scale=2 -j 1 --out build/signoff/wire2_BENCH_CORNER
 ```
 
-The dco rows and their wire_scale 2 twins are both from the 4d4debf run, with the first fine ladders. Both ladders are being trimmed again, so the dco and dco_mismatch rows will be run again on the new ladders, and the dco_mismatch figure below belongs to the first ladders.
+The dco rows, their wire_scale 2 twins and the two mismatch rows come from `.ci/run` on a clean clone at commit 99527b3, where the dco and mismatch benches take ph0's edges on a cubic (failure note "Fine-step figure inflated by the edge measurement"), on the first fine ladders. The wire_scale 2 figure of fine_step_mismatch is from `make wire2` at 1814fc6, with linear edges. The loop and model rows keep the pair of runs above, and the README gives their wire_scale 1 figures at 99527b3.
 
 ### 2.2 Rows
 
@@ -24,11 +24,12 @@ The table below gives each row's figure at both wire scales side by side, and th
 
 | Row | Limit | Bench, source | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | Least margin, wire 1 | Least margin, wire 2 |
 |---|---|---|---:|---:|---:|---:|---:|---:|---|---|
-| range_low (GHz) | at most 2.4 | dco, schematic | 1.861 | 1.841 | 1.455 | 1.434 | 2.254 | 2.237 | 0.146 (ff) | 0.163 (ff) |
-| range_high (GHz) | at least 3.2 | dco, schematic | 4.811 | 4.678 | 3.726 | 3.590 | 5.892 | 5.781 | 0.526 (ss) | 0.390 (ss) |
-| band_overlap (codes) | at least 4 | dco, schematic | 11.32 | 8.41 | 10.59 | 6.23 | 11.83 | 10.03 | 6.59 (ss) | 2.23 (ss) |
-| fine_step (%) | at most 20 | dco, schematic | 10.56 | 18.10 | 11.45 | 18.89 | 11.67 | 13.77 | 8.33 (ff) | 1.11 (ss) |
-| fine_step_mismatch (%) | at most 20 | dco_mismatch, schematic, 8 seeds | 11.35 | 11.92 | | | | | 8.65 (tt) | 8.08 (tt) |
+| range_low (GHz) | at most 2.4 | dco, schematic | 1.861 | 1.841 | 1.454 | 1.434 | 2.253 | 2.237 | 0.147 (ff) | 0.163 (ff) |
+| range_high (GHz) | at least 3.2 | dco, schematic | 4.814 | 4.681 | 3.728 | 3.591 | 5.894 | 5.783 | 0.528 (ss) | 0.391 (ss) |
+| band_overlap (codes) | at least 4 | dco, schematic | 11.28 | 8.37 | 10.55 | 6.22 | 11.82 | 9.98 | 6.55 (ss) | 2.22 (ss) |
+| fine_step (%) | at most 20 | dco, schematic | 9.09 | 13.82 | 10.15 | 13.92 | 11.26 | 14.27 | 8.74 (ff) | 5.73 (ff) |
+| fine_step_mismatch (%) | at most 20 | dco_mismatch, schematic, 8 seeds | 11.17 | 11.92 | | | | | 8.83 (tt) | 8.08 (tt) |
+| fine_step_mismatch_slow_wire2 (%) | at most 20 | dco_mismatch_slow, schematic, 8 seeds, bands 0 and 2 | | | | 19.15 | | | | 0.85 (ss) |
 | lock_typical, lock_corners (ps) | at most 15 | loop, settling run, schematic | 10.16 | 8.48 | 7.34 | 8.26 | 9.53 | 9.06 | 4.84 (tt) | 5.94 (ff) |
 | static_phase_error (ps) | at most 10 | loop, settling run and flop search, schematic | 5.81 | 9.11 | 5.41 | 9.20 | 6.15 | 7.05 | 3.85 (ff) | 0.80 (ss) |
 | power (mW) | at most 13 | loop, transistor run, schematic | 1.422 | 1.426 | | | | | 11.58 (tt) | 11.57 (tt) |
