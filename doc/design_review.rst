@@ -60,9 +60,9 @@ part is not built yet; every such item is also on the pending list.
      - dco bench rows range_low, range_high, band_overlap and their wire2 twins
        at every corner. The crossings run (make crossings at 1814fc6, Margins,
        section 3) met range_low, range_high and band_overlap at every crossing
-       where the dco bench could measure; it missed fine_step_wire2 at ff with
-       passives at 1.2 (22.76%) and could not measure at ff, 125 °C, 0.665 V
-       (pending).
+       where the dco bench could measure. With cubic edges (commits 28a486d
+       and ff4c746) the dco bench met every dco row and twin at ff, 125 °C,
+       0.665 V and at ff with passives at 1.2 (fine_step_wire2 17.30%).
    * - DR4
      - The loop bench lost its preset node voltages in reset, started in ACQUIRE,
        and stopped before lock could rise.
@@ -288,9 +288,11 @@ PLL designer. The table below gives each finding in the same form as section 1.
      - serious
      - Both ladders trimmed at the worst band and corner, the lock band's
        staircase added, and a mismatch row at ss with doubled wires.
-     - fine_step and fine_step_wire2 at every corner, and the project row
-       fine_step_mismatch_slow_wire2 (bench dco_mismatch_slow, bands 0 and
-       the lock band at ss with doubled wires). The ladder trim is pending: a
+     - fine_step and fine_step_wire2 at every corner with the lock band's
+       staircase, and the project row fine_step_mismatch_slow_wire2 (bench
+       dco_mismatch_slow, bands 0 and the lock band at ss with doubled
+       wires), all met at 99527b3. Most of the 18.89% was the bench's linear
+       edges, and cubic edges read 13.92% there. The ladder trim is pending: a
        trimmed four-times-wider stage met the dco rows at tt and ss but moved
        model_agreement past its limit at ss and ff, and a trimmed
        twice-as-wide stage met the dco rows where it was run but missed

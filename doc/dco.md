@@ -377,7 +377,7 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 - Two stages with both ladders trimmed were built and held back: a four-times-wider stage and a twice-as-wide stage with 2-fin legs. Both met the dco rows where they were run, with the bench's earlier linear edges, and both moved model_agreement away from the model, past its limit at ff, and made the dco bench longer (failure notes "A four-times-wider stage moves the loop gain away from the model" and "A twice-as-wide stage with trimmed 2-fin legs").
 - A second pass of tools/size_dco_legs.py would move seven pull-down legs, and it has not been tried (section 3.2).
 - The dco_stage bench (Kp, power) has not been run on the 20 nm stage at the corners (sections 4 and 7.3).
-- At the crossings the dco bench missed fine_step_wire2 at ff with passives at 1.2 (22.76%, margins record, section 3), with linear edges. That crossing has not been run again.
+- At the crossing of ff with passives at 1.2 the dco bench read fine_step_wire2 at 22.76% with linear edges and 17.30% with cubic edges at commit ff4c746 (margins record, section 3). The other crossings have not been run again with cubic edges.
 - The ring's band step from band 15 to band 16 is a fifth of its neighbours' at every corner (section 7.6), and the cause has not been traced.
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.
 - fine_step_mismatch_slow_wire2 reads 19.39% on the first ladders, 0.61 points inside its limit, and the present decks read 0.37 points above the old ones at ss (section 7.2.1). It has not been run on trimmed ladders.
