@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `.ci/run` on a clean clone at commit 99527b3, run under `taskset -c 2-7` with an empty HOME. The benches are deterministic, and the two-core run of section 2.1 is the one that shows the budget. dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
+The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `.ci/run` on a clean clone at commit 99527b3, run under `taskset -c 2-7` with an empty HOME. The two-core run of section 2.1, at commit 74f0074, printed the same figure for every row and corner. dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
 
 | Row | Limit | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---:|---:|---:|---|---|
@@ -74,7 +74,20 @@ The rows lock_typical, lock_corners and static_phase_error come from the settlin
 
 ### 2.1 Sign-off run
 
-The run ended with SIGNOFF OPEN: 25 of 32 specification and project items met, the other seven standing on signoff/pending, and all three planted faults caught. fault-bank-msb fails bank_weights (49.51 to 49.54%), fault-up-leg-fins fails the bandwidth row (15.24 to 17.36 MHz) and fault-dsm-carry fails logic_settled (41 cases). 670 unit tests passed. The command benches took 129.97 CPU minutes with the fault reruns, against the budget of 160 (loop 56.80, model 31.58, dco 28.87, dco_mismatch_slow 7.65, dco_mismatch 4.41, logic 0.56, bank 0.10), and the run took 32 minutes of wall time on six cores. Every open item and its reason is in signoff/pending.
+The whole `.ci/run` was run on a clean clone at commit 74f0074 under `taskset -c 0,1` with an empty HOME. It passed in 70 minutes of wall time (4212 s), 671 unit tests passed, and the run ended with SIGNOFF OPEN: 25 of 32 specification and project items met, the other seven standing on signoff/pending, and all three planted faults caught. Its bench figures are those of the table above, line for line. fault-bank-msb fails bank_weights (49.51 to 49.54%), fault-up-leg-fins fails the bandwidth row (15.24 to 17.36 MHz) and fault-dsm-carry fails logic_settled (41 cases). The command benches took 117.48 CPU minutes with the fault reruns, against the budget of 160, as listed below.
+
+| Bench | Runs | CPU minutes |
+|---|---|---:|
+| loop | three corners | 51.29 |
+| model | three corners and the bandwidth fault at three corners, the jitter estimate at ss in both | 29.91 |
+| dco | three corners at wire_scale 1 and 2 | 25.35 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.57 |
+| dco_mismatch | tt_0p70v_25c | 3.76 |
+| logic | one run and the modulator fault | 0.50 |
+| bank | three corners and the bank fault at three corners | 0.09 |
+| total | | 117.48 |
+
+The six-core run at 99527b3 took 32 minutes of wall time and 129.97 CPU minutes on a machine that was running other simulations. Every open item and its reason is in signoff/pending.
 
 The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md, doc/behavioural.md and doc/jitter.md. doc/margins.md holds every margin at both wire scales and the crossings, and doc/design_review.rst holds the review with the test that covers each finding. The DCO's tuning curves, drawn by tools/plot_tuning.py from `make tuning` (DCO design record, section 7.6), are below.
 
