@@ -297,7 +297,9 @@ PLL designer. The table below gives each finding in the same form as section 1.
        model_agreement past its limit at ss and ff, and a trimmed
        twice-as-wide stage met the dco rows where it was run but missed
        model_agreement at ff and cost about 8.5 more CPU minutes in the dco
-       bench, so the first ladders stay (failure notes on both stages).
+       bench. A third trim of the switch fins alone met every dco row but was
+       held back until the loop bench runs on it, so the first ladders stay
+       (failure notes on the three attempts).
    * - DR20
      - The lock rows are taken at a last gear of 2^-5, where the limit cycle
        is about 11 ps, not at the product's 2^-12.

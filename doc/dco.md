@@ -374,7 +374,7 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 - 3.2 GHz sits in bands 10 and 11 at the typical corner, not 12 to 20 (section 5.3).
 - With doubled wires band 0 is the worst staircase at every corner (13.82 to 14.27%, section 7.1). Only band 0 was checked against a 1 ps reference run, at tt and ss with doubled wires.
 - measure and tools/size_dco_legs.py still take linear edges, so the leg table carries the kind of error that the step figure had (section 3.3). The mismatch benches take cubic crossings of their own, over shorter holds than the dco bench (section 7.2).
-- Two stages with both ladders trimmed were built and held back: a four-times-wider stage and a twice-as-wide stage with 2-fin legs. Both met the dco rows where they were run, with the bench's earlier linear edges, and both moved model_agreement away from the model, past its limit at ff, and made the dco bench longer (failure notes "A four-times-wider stage moves the loop gain away from the model" and "A twice-as-wide stage with trimmed 2-fin legs").
+- Two stages with both ladders trimmed were built and held back: a four-times-wider stage and a twice-as-wide stage with 2-fin legs. Both met the dco rows where they were run, with the bench's earlier linear edges, and both moved model_agreement away from the model, past its limit at ff, and made the dco bench longer (failure notes "A four-times-wider stage moves the loop gain away from the model" and "A twice-as-wide stage with trimmed 2-fin legs"). A third trim moved only switch fins of the first stage and met every dco row with cubic edges, but it was held back because the loop bench had not run on it (failure note "Pull-down trim from band 16 overshoots at band 0").
 - A second pass of tools/size_dco_legs.py would move seven pull-down legs, and it has not been tried (section 3.2).
 - The dco_stage bench (Kp, power) has not been run on the 20 nm stage at the corners (sections 4 and 7.3).
 - At the crossing of ff with passives at 1.2 the dco bench read fine_step_wire2 at 22.76% with linear edges and 17.30% with cubic edges at commit ff4c746 (margins record, section 3). The other crossings have not been run again with cubic edges.

@@ -2,7 +2,7 @@
 
 ## Cause
 
-The first ladders were trimmed from the band-16 staircase at tt_0p70v_25c, where the one-fin pull-down steps fall by about 13% along the ladder, so N4 to N13 took two switch fins and N14 and N15 three. Every pull-up half-leg stayed at one fin (Design review, DR19). At band 0 the one-fin pull-down steps fall by only 0.7% a leg, and a second switch fin adds 16 to 18% to a step, so N4 stepped 13.9% above the mean at ss_0p665v_125c with doubled wires while P14 stepped 13.4% below it. tools/size_dco_legs.py, which now reads a staircase as the dco bench does and splits it by half-leg, gave the band-0 staircases below (schematic, wire_scale 2, commit 168ca10, about 0.6 CPU minutes each).
+The first ladders were trimmed from the band-16 staircase at tt_0p70v_25c, where the one-fin pull-down steps fall by about 13% along the ladder, so N4 to N13 took two switch fins and N14 and N15 three. Every pull-up half-leg stayed at one fin (Design review, DR19). At band 0 the one-fin pull-down steps fall by only 0.7% a leg, and a second switch fin adds 16 to 18% to a step, so N4 stepped 13.9% above the mean at ss_0p665v_125c with doubled wires while P14 stepped 13.4% below it. A version of tools/size_dco_legs.py that reads a staircase as the dco bench does and splits it by half-leg, kept with the trimmed legs and not in the product, gave the band-0 staircases below (schematic, wire_scale 2, commit 168ca10, about 0.6 CPU minutes each).
 
 | Corner | Step deviation | Pull-down mean step (ps) | Pull-up mean step (ps) | Worst pull-down | Worst pull-up |
 |---|---:|---:|---:|---:|---:|
@@ -10,7 +10,7 @@ The first ladders were trimmed from the band-16 staircase at tt_0p70v_25c, where
 | ss_0p665v_125c | 13.92% | 0.4916 | 0.4275 | N4, +13.9% | P14, −13.4% |
 | ff_0p735v_m40c | 14.27% | 0.3732 | 0.3229 | N4, +14.3% | P14, −13.2% |
 
-At band 16 the pull-up side steps higher than the pull-down side (1.146 ps against 1.077 ps at ss_0p665v_125c, wire_scale 1), the opposite of band 0. A trim of one band therefore moves the other. Three trims that gave one fin to N0 up to N7 or N8 and two or three fins to the pull-up from P7 or P8 on read 10.59 to 11.99% at band 0 at ss with doubled wires but 17.74 to 18.67% at band 16 at ss with normal wires, where the first ladders read 10.01% in the tool. The tool's own one-pass trim toward the band-0 mean step (`--mean`) picks the same kind of ladder, and it was not run.
+At band 16 the pull-up side steps higher than the pull-down side (1.146 ps against 1.077 ps at ss_0p665v_125c, wire_scale 1), the opposite of band 0. A trim of one band therefore moves the other. Three trims that gave one fin to N0 up to N7 or N8 and two or three fins to the pull-up from P7 or P8 on read 10.59 to 11.99% at band 0 at ss with doubled wires but 17.74 to 18.67% at band 16 at ss with normal wires, where the first ladders read 10.01% in the tool. That version's one-pass trim toward the band-0 mean step picks the same kind of ladder, and it was not run.
 
 ## Fix
 
@@ -52,4 +52,4 @@ dco_mismatch at tt (band 16, seeds 1 to 8, the trimmed legs on commit 168ca10) r
 
 The loop bench, the model bench's fits and the dco_stage bench were not run on the trimmed legs. The NAND and the proportional legs, which set Kp, are unchanged, and the mean fine step is held, but model_agreement has not been measured with these legs.
 
-The trimmed legs were not taken into the product. The loop bench and the model bench's fits had not been run on them, and the whole sign-off could not be run again, so model_agreement on these legs is unknown. The trim also moved the worst mismatch staircase to tt, where fine_step_mismatch lost 5 points of margin, while the least margin of every dco and mismatch row rose from 0.85 to 1.77 points. The first ladders stay until the loop bench has run on the trimmed ones.
+The trimmed legs and that version of the sizing tool were not taken into the product. The loop bench and the model bench's fits had not been run on them, and the whole sign-off could not be run again, so model_agreement on these legs is unknown. The trim also moved the worst mismatch staircase to tt, where fine_step_mismatch lost 5 points of margin, while the least margin of every dco and mismatch row rose from 0.85 to 1.77 points. The first ladders stay until the loop bench has run on the trimmed ones.
