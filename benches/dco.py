@@ -3,15 +3,13 @@
 # dco.py  DCO range, overlap, fine-step and supply bench
 # ------------------------------------------------------------------------------
 import argparse
-import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import dco, ngspice, waves  # noqa: E402
+from neetick import dco, ngspice  # noqa: E402
 
 STAIRCASE_BANDS = (0, 16, 31)
 GROUPS = ((0, 10), (11, 21), (22, 31))
@@ -43,12 +41,6 @@ def group_points(first, last, tuning=False):
         else:
             points += [(band, 0), (band, dco.FINE_CODES - 1)]
     return points
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def write_tuning(path, corner, rows):
@@ -100,14 +92,14 @@ def corner_run(where, tuning=False):
     if where["wire_scale"] != 1:
         print("supply runs: left out at this wire scale", file=sys.stderr)
         return
-    before = cpu_minutes()
+    before = ngspice.cpu_minutes()
     nearest = min(max(round(lock_code), 0), dco.FINE_CODES - 1)
     (low_vdd, low_hz), (high_vdd, high_hz) = dco.supply_runs(where, lock_band, nearest, folder)
     print(f"supply_pct_per_mv = {dco.supply_sensitivity(low_hz, high_hz, low_vdd, high_vdd):.4f}")
     print(f"supply runs at band {lock_band}, code {nearest}", file=sys.stderr)
     for vdd, frequency in ((low_vdd, low_hz), (high_vdd, high_hz)):
         print(f"band {lock_band}, code {nearest}, {vdd:.3f} V: {frequency / 1e9:.4f} GHz", file=sys.stderr)
-    print(f"supply runs: {cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
+    print(f"supply runs: {ngspice.cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- main
@@ -116,17 +108,7 @@ def main():
     parser.add_argument("--tuning", action="store_true",
                         help="adds code 16 at every band and writes each point's frequency to tuning.csv")
     arguments = parser.parse_args()
-    started = time.time()
-    try:
-        where = ngspice.corner()
-        where["folder"].mkdir(parents=True, exist_ok=True)
-        corner_run(where, arguments.tuning)
-    except (ngspice.SimulationError, waves.WaveError, dco.DcoError) as error:
-        print(f"dco bench failed: {error}", file=sys.stderr)
-        return 1
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
-    print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
-    return 0
+    return dco.run_bench("dco", lambda where: corner_run(where, arguments.tuning))
 
 
 if __name__ == "__main__":

@@ -3,25 +3,17 @@
 # dco_mismatch.py  DCO fine steps under seeded threshold mismatch
 # ------------------------------------------------------------------------------
 import argparse
-import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import dco, ngspice, waves  # noqa: E402
+from neetick import dco, ngspice  # noqa: E402
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 SIGMA_V = 0.010
 TYPICAL_BAND = 16
 FASTEST_BAND = 0
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # ---------------------------------------------------------------- nominal ends
@@ -56,9 +48,9 @@ def mismatch_run(where, lock):
     netlist = where["netlist"].read_text()
     dco_text = (ngspice.ROOT / "circuits" / "dco.sp").read_text()
 
-    before = cpu_minutes()
+    before = ngspice.cpu_minutes()
     bands, ends = staircase_bands(where, folder, lock)
-    print(f"nominal ends: {cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
+    print(f"nominal ends: {ngspice.cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
 
     # Every staircase of a seed in one deck
     points = [(band, code) for band in bands for code in range(dco.FINE_CODES)]
@@ -81,17 +73,7 @@ def main():
     parser.add_argument("--lock-band", action="store_true",
                         help="band 0 and the band that locks at 3.2 GHz, in place of band 16")
     arguments = parser.parse_args()
-    started = time.time()
-    try:
-        where = ngspice.corner()
-        where["folder"].mkdir(parents=True, exist_ok=True)
-        mismatch_run(where, arguments.lock_band)
-    except (ngspice.SimulationError, waves.WaveError, dco.DcoError) as error:
-        print(f"dco_mismatch bench failed: {error}", file=sys.stderr)
-        return 1
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
-    print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
-    return 0
+    return dco.run_bench("dco_mismatch", lambda where: mismatch_run(where, arguments.lock_band))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@
 import math
 import random
 import re
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -650,3 +652,19 @@ def staircase_deviations(periods, bands):
         raise DcoError("a period is missing, not finite or not positive")
     staircases = periods.reshape(len(bands), FINE_CODES)
     return {band: step_deviation(1 / staircase) for band, staircase in zip(bands, staircases)}
+
+
+# ---------------------------------------------------------------- bench
+def run_bench(label, run):
+    """Main of a DCO command bench: run(where) at signoff's corner, then its CPU minutes; exit status."""
+    started = time.time()
+    try:
+        where = ngspice.corner()
+        where["folder"].mkdir(parents=True, exist_ok=True)
+        run(where)
+    except (ngspice.SimulationError, waves.WaveError, DcoError) as error:
+        print(f"{label} bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
+    print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
+    return 0

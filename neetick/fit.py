@@ -244,6 +244,17 @@ def arrival_phase(delay_s, period_s):
     return float((delay_s / period_s) % 1.0)
 
 
+def leg_gains(measured):
+    """(skews, worst-phase curve, Kp up, Kp down, measured) of a transfer run."""
+    skews, curve = worst_phase_curve(measured)
+    kp_up = measured.gain(float(skews[-1]))
+    kp_down = measured.gain(float(skews[0]))
+    for name, value in (("Kp up", kp_up), ("Kp down", kp_down)):
+        if not (math.isfinite(value) and value < 1):
+            raise FitError(f"{name} of {value!r} is not a finite gain below 1")
+    return skews, curve, kp_up, kp_down, measured
+
+
 def transfer_fit(where, folder, band, code, **settings):
     """Worst-phase transfer curve and both leg gains; settings go to neetick.transfer.measure."""
     try:
@@ -260,13 +271,7 @@ def transfer_fit(where, folder, band, code, **settings):
     if method not in settings["methods"][:1]:
         raise FitError(f"PFD transfer: the run took {method!r} where {settings['methods'][0]} was asked for")
     LOG.info("transfer run with %s", method)
-    skews, curve = worst_phase_curve(measured)
-    kp_up = measured.gain(float(skews[-1]))
-    kp_down = measured.gain(float(skews[0]))
-    for name, value in (("Kp up", kp_up), ("Kp down", kp_down)):
-        if not (math.isfinite(value) and value < 1):
-            raise FitError(f"{name} of {value!r} is not a finite gain below 1")
-    return skews, curve, kp_up, kp_down, measured
+    return leg_gains(measured)
 
 
 def transfer_at(where, folder, band, code, delay_s, **settings):
@@ -288,13 +293,7 @@ def transfer_at(where, folder, band, code, delay_s, **settings):
     if getattr(measured, "method", None) != settings["method"]:
         raise FitError(f"PFD transfer: the run took {getattr(measured, 'method', None)!r} "
                        f"where {settings['method']} was asked for")
-    skews, curve = worst_phase_curve(measured)
-    kp_up = measured.gain(float(skews[-1]))
-    kp_down = measured.gain(float(skews[0]))
-    for name, value in (("Kp up", kp_up), ("Kp down", kp_down)):
-        if not (math.isfinite(value) and value < 1):
-            raise FitError(f"{name} of {value!r} is not a finite gain below 1")
-    return skews, curve, kp_up, kp_down, measured
+    return leg_gains(measured)
 
 
 # ---------------------------------------------------------------- flop

@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class SimulationError(Exception):
     """An ngspice run that failed, stopped early or printed an error."""
+
+
+def cpu_minutes():
+    """CPU minutes of this process and of every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # ---------------------------------------------------------------- corner

@@ -487,6 +487,18 @@ def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_st
 
 
 # ---------------------------------------------------------------- measurement
+def checked_skews(skews_s):
+    """skews_s as an array, or TransferError where they can't be fired one per cycle."""
+    skews = np.asarray(skews_s, dtype=float)
+    if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
+        raise TransferError("skews_s must be two or more finite skews")
+    if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
+        raise TransferError("skews_s must rise strictly and hold no zero")
+    if np.max(np.abs(skews)) > 100e-12:
+        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
+    return skews
+
+
 def measure(where, folder, band, code, skews_s, phases=8, load=None, methods=("trap", "gear"),
             max_step=MAX_STEP, options="rshunt=1e9"):
     """Phase transfer of the transistor PFD driving the transistor DCO at the corner in where.
@@ -498,13 +510,7 @@ def measure(where, folder, band, code, skews_s, phases=8, load=None, methods=("t
     Both runs use the first of methods with max_step and options, and the
     next method only where a run's time step collapsed.
     """
-    skews = np.asarray(skews_s, dtype=float)
-    if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
-        raise TransferError("skews_s must be two or more finite skews")
-    if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
-        raise TransferError("skews_s must rise strictly and hold no zero")
-    if np.max(np.abs(skews)) > 100e-12:
-        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
+    skews = checked_skews(skews_s)
     if not isinstance(phases, (int, np.integer)) or not 1 <= phases <= 64:
         raise TransferError(f"phases must be an integer from 1 to 64, not {phases!r}")
     if not methods:
@@ -541,13 +547,7 @@ def measure_at(where, folder, band, code, skews_s, phase_of, load=None, method="
     at which the earlier input reaches its PFD pin. Every run takes method
     with max_step and options, and a collapsed time step fails.
     """
-    skews = np.asarray(skews_s, dtype=float)
-    if skews.ndim != 1 or skews.size < 2 or not np.all(np.isfinite(skews)):
-        raise TransferError("skews_s must be two or more finite skews")
-    if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
-        raise TransferError("skews_s must rise strictly and hold no zero")
-    if np.max(np.abs(skews)) > 100e-12:
-        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
+    skews = checked_skews(skews_s)
     code = int(round(float(code)))
     try:
         runs = simulate_at(where, Path(folder), band, code, list(skews), phase_of, load, method, max_step, options)

@@ -480,7 +480,8 @@ def fake_where(tmp_path):
     return {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "process": "tt", "vdd": 0.7}
 
 
-def test_collapsed_trap_deck_fails_without_a_rerun(tmp_path, monkeypatch):
+def collapsing_run(monkeypatch):
+    """ngspice.run stand-in whose time step always collapses; returns the decks it was given."""
     texts = []
 
     def run(text, folder, name, end_time=None):
@@ -488,19 +489,18 @@ def test_collapsed_trap_deck_fails_without_a_rerun(tmp_path, monkeypatch):
         raise ngspice.SimulationError("x.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-9)")
 
     monkeypatch.setattr(ngspice, "run", run)
+    return texts
+
+
+def test_collapsed_trap_deck_fails_without_a_rerun(tmp_path, monkeypatch):
+    texts = collapsing_run(monkeypatch)
     with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
         dco.simulate(fake_where(tmp_path), [(16, 16)], tmp_path, name="collapse")
     assert len(texts) == 1 and "method=trap" in texts[0]
 
 
 def test_collapsed_mismatch_deck_fails_without_a_rerun(tmp_path, monkeypatch):
-    texts = []
-
-    def run(text, folder, name, end_time=None):
-        texts.append(text)
-        raise ngspice.SimulationError("x.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-9)")
-
-    monkeypatch.setattr(ngspice, "run", run)
+    texts = collapsing_run(monkeypatch)
     points = [(16, code) for code in range(dco.FINE_CODES)]
     with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
         dco.staircase_periods(fake_where(tmp_path), points, [300e-12] * len(points), tmp_path, "collapse")
