@@ -379,5 +379,6 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 - The dco_stage bench (Kp, power) has not been run on the 20 nm stage at the corners (sections 4 and 7.3).
 - At the crossing of ff with passives at 1.2 the dco bench read fine_step_wire2 at 22.76% with linear edges and 17.30% with cubic edges at commit ff4c746 (margins record, section 3). The other crossings have not been run again with cubic edges.
 - The ring's band step from band 15 to band 16 is a fifth of its neighbours' at every corner (section 7.6), and the cause has not been traced.
+- ph0 does not reach the supply rail. In the dco bench's waveforms of the two-core run at 74f0074 it peaks at 0.659 to 0.674 V at tt (0.70 V), 0.614 to 0.630 V at ss (0.665 V) and 0.696 to 0.711 V at ff (0.735 V), lowest in the bands with the most bank capacitance, and falls to within 12 mV of ground. The edges are taken at half supply, so the figures do not depend on it, but the divider and out_buffer see the shorter swing. It has not been traced.
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.
 - fine_step_mismatch_slow_wire2 reads 19.39% on the first ladders, 0.61 points inside its limit, and the present decks read 0.37 points above the old ones at ss (section 7.2.1). It has not been run on trimmed ladders.
