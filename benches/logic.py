@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # logic.py  Self-checking closed-loop bench of the loop logic
 # ------------------------------------------------------------------------------
+import math
 import os
 import resource
 import sys
@@ -12,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from neetick import jitter, logic_loop, model  # noqa: E402
-from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, FINE_PRESET, RESET, TRACK, Case,  # noqa: E402
+from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, RESET, TRACK, Case,  # noqa: E402
                                 changes, held_lock_cycle, rising_count, target_scale)
 
 CORNERS        = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
@@ -28,6 +29,7 @@ BAND_STUCK_BIT = 1 << 5
 
 FRACTIONS      = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
 SIGMAS_S       = (0.0, 1.5e-12, 3.0e-12)
+REST_FRACTIONS = (0.03, 0.97)
 
 # Noise of the typical corner's recorded jitter estimate: the DCO's walk a
 # reference cycle, the white noise of every fb edge, and the sigma_e they
@@ -231,28 +233,6 @@ def relocks_after(event_cycle):
     return judge
 
 
-# ---------------------------------------------------------------- lock phases
-PHASES = (("reset", RESET), ("band_search", BAND_SEARCH), ("fine_preset", FINE_PRESET),
-          ("acquire", ACQUIRE), ("track", TRACK))
-
-
-def phase_cycles(trace):
-    """Cycles spent in each state up to the rise of the lock that holds.
-
-    A loop that falls back from TRACK adds its second stay in ACQUIRE and
-    TRACK to the first, so the phases always sum to the lock cycle.
-    """
-    rise = held_lock_cycle(trace["lock"])
-    if rise is None:
-        raise ValueError(f"no lock holds in {trace.get('name', 'the trace')}")
-    states = trace["state"][:rise]
-    known = {state for _, state in PHASES}
-    stray = sorted(set(states) - known)
-    if stray:
-        raise ValueError(f"state {stray[0]} before the lock that holds")
-    return {name: states.count(state) for name, state in PHASES}
-
-
 def reset_known(trace):
     return trace["unknown"] == 0, f"{trace['unknown']} unknown output samples"
 
@@ -296,6 +276,19 @@ def cases():
             add(Case(f"lock_{corner}_{ratio * 0.4:.1f}ghz", parameters, ratio=ratio,
                      **NOISE, cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
                 settled(locks_within(LOCK_LIMIT), SIGMA_E_S))
+
+    # Noiseless lock with the target just above and below a whole code, where
+    # the first-order modulator rests on one code for about 33 cycles
+    for corner in CORNERS:
+        parameters = model.parameters_for(corner)
+        for ratio in RATIOS:
+            band, code = lock_point(parameters, ratio)
+            for fraction in REST_FRACTIONS:
+                add(Case(f"idle_{corner}_{ratio * 0.4:.1f}ghz_{fraction:.2f}", parameters, ratio=ratio,
+                         period_scale=target_scale(parameters, ratio, band, math.floor(code) + fraction),
+                         cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
+                    settled(locks_within(LOCK_LIMIT), 0.0),
+                    f"no noise, target at band {band}, code {math.floor(code) + fraction:.2f}")
 
     # Targets placed by a shifted period map
     step = (typical.period_s(15, 16) / typical.period_s(16, 16) - 1.0) / 2.0

@@ -38,19 +38,35 @@ def loop_figures(parameters, sigma_e_s):
 # Noise seeds of the logic runs and the stress level of the DCO's walk
 SEEDS           = range(1, 17)
 STRESS_JITTER_S = 1.5e-12
+HALF_EDGE_S     = 0.5e-12
 LOCK_LIMIT_US   = 3.0
 
 
+def noise_sets(noise):
+    """(label, ring walk, edge noise) of the lock runs and of the quiet TRACK runs.
+
+    The lock time must hold with the edge blocks' noise at its bound and at
+    zero, because their white noise would otherwise be what breaks up the
+    modulator's rests.
+    """
+    lock = (("lock_bound", noise.walk_s, noise.edge_s), ("lock_zero", noise.walk_s, 0.0),
+            ("stress", STRESS_JITTER_S, 0.0))
+    track = (("track_zero", noise.walk_s, 0.0), ("track_half", noise.walk_s, HALF_EDGE_S),
+             ("track_bound", noise.walk_s, noise.edge_s))
+    return lock, track
+
+
 def logic_cases(parameters, noise):
-    """Lock runs at both noise levels and quiet TRACK runs, for one Icarus session.
+    """Lock runs and quiet TRACK runs at every noise set, for one Icarus session.
 
     noise is the corner's jitter.Noise: the ring's walk a reference cycle
     and the white noise of every fb edge.
     """
     from neetick import logic_loop
 
+    lock_sets, track_sets = noise_sets(noise)
     cases = []
-    for label, walk, edge in (("lock", noise.walk_s, noise.edge_s), ("stress", STRESS_JITTER_S, 0.0)):
+    for label, walk, edge in lock_sets:
         for ratio in model.RATIOS:
             for seed in SEEDS:
                 cases.append(logic_loop.Case(f"{label}_ratio{ratio}_seed{seed}", parameters, ratio=ratio,
@@ -61,12 +77,35 @@ def logic_cases(parameters, noise):
     # TRACK through PRESET at the lock point, with no write to GAIN
     band, code = model.lock_point(parameters, fit.RATIO)
     integer, fraction = divmod(round(code * 2 ** 14), 2 ** 14)
-    for seed in SEEDS:
-        cases.append(logic_loop.Case(f"track_seed{seed}", parameters, ratio=fit.RATIO, seed=seed,
-                                     period_jitter_s=noise.walk_s, jitter_s=noise.edge_s,
-                                     preset=(band, integer, fraction, 1),
-                                     cycles=logic_loop.TRACK_CYCLES))
+    for label, walk, edge in track_sets:
+        for seed in SEEDS:
+            cases.append(logic_loop.Case(f"{label}_seed{seed}", parameters, ratio=fit.RATIO, seed=seed,
+                                         period_jitter_s=walk, jitter_s=edge,
+                                         preset=(band, integer, fraction, 1),
+                                         cycles=logic_loop.TRACK_CYCLES))
     return cases
+
+
+def worst_of_seeds(traces, prefix, measure, problems, pick=None):
+    """(case, value) of the worst seed of one set, or None when a seed failed."""
+    from neetick import logic_loop
+
+    values = {}
+    for seed in SEEDS:
+        name = f"{prefix}_seed{seed}"
+        try:
+            values[name] = measure(traces.get(name))
+        except logic_loop.LogicLoopError as error:
+            problems.append(f"{name}: {error}")
+    if len(values) < len(SEEDS):
+        return None
+    return (pick or logic_loop.worst)(values)
+
+
+# Figure names of the noise sets
+LOCK_FIGURES  = {"lock_bound": "lock_time_edge_bound_us", "lock_zero": "lock_time_edge_zero_us",
+                 "stress": "lock_time_stress_us"}
+TRACK_FIGURES = {"track_zero": "", "track_half": "_half", "track_bound": "_bound"}
 
 
 def logic_figures(traces):
@@ -75,39 +114,38 @@ def logic_figures(traces):
 
     figures = {}
     problems = []
-    for label, figure in (("lock", "lock_time_us"), ("stress", "lock_time_stress_us")):
+    for label, figure in LOCK_FIGURES.items():
         worst_by_ratio = {}
         for ratio in model.RATIOS:
-            times = {}
-            for seed in SEEDS:
-                name = f"{label}_ratio{ratio}_seed{seed}"
-                try:
-                    times[name] = logic_loop.held_lock_us(traces.get(name))
-                except logic_loop.LogicLoopError as error:
-                    problems.append(f"{name}: {error}")
-            if len(times) < len(SEEDS):
+            found = worst_of_seeds(traces, f"{label}_ratio{ratio}", logic_loop.held_lock_us, problems)
+            if found is None:
                 continue
-            name, value = logic_loop.worst(times)
-            over = sum(1 for time_us in times.values() if time_us > LOCK_LIMIT_US)
-            note(f"{label} at ratio {ratio}: worst {name}, lock holds after {value:.3f} us; "
-                 f"{over} of {len(times)} seeds over {LOCK_LIMIT_US:g} us")
+            name, value = found
+            over = sum(1 for seed in SEEDS
+                       if logic_loop.held_lock_us(traces[f"{label}_ratio{ratio}_seed{seed}"]) > LOCK_LIMIT_US)
+            phases = ", ".join(f"{state} {cycles}" for state, cycles in logic_loop.phase_cycles(traces[name]).items())
+            note(f"{label} at ratio {ratio}: worst {name}, lock holds after {value:.3f} us ({phases}); "
+                 f"{over} of {len(SEEDS)} seeds over {LOCK_LIMIT_US:g} us")
             worst_by_ratio[name] = value
         if len(worst_by_ratio) == len(model.RATIOS):
             figures[figure] = logic_loop.worst(worst_by_ratio)[1]
+    both = [figures.get(LOCK_FIGURES[label]) for label in ("lock_bound", "lock_zero")]
+    if None not in both:
+        figures["lock_time_us"] = max(both)
 
-    track = {"track_rms_ps": logic_loop.track_rms_ps, "track_above_last_gear_pct": logic_loop.above_gear_pct}
-    for figure, measure in track.items():
-        values = {}
-        for seed in SEEDS:
-            name = f"track_seed{seed}"
-            try:
-                values[name] = measure(traces.get(name))
-            except logic_loop.LogicLoopError as error:
-                problems.append(f"{name}: {error}")
-        if len(values) == len(SEEDS):
-            name, value = logic_loop.worst(values)
-            note(f"{figure}: worst {name}, {value:.3f}")
-            figures[figure] = value
+    found = worst_of_seeds(traces, "track_bound", logic_loop.track_rms_ps, problems)
+    if found is not None:
+        note(f"track_rms_ps: worst {found[0]}, {found[1]:.3f}")
+        figures["track_rms_ps"] = found[1]
+    for label, suffix in TRACK_FIGURES.items():
+        above = worst_of_seeds(traces, label, logic_loop.above_gear_pct, problems)
+        highest = worst_of_seeds(traces, label, logic_loop.highest_gear_shift, problems, pick=logic_loop.least)
+        if above is None or highest is None:
+            continue
+        note(f"{label}: worst {above[0]}, {above[1]:.2f}% of cycles above the last gear; "
+             f"highest gear 2^-{highest[1]} in {highest[0]}")
+        figures[f"track_above_last_gear{suffix}_pct"] = above[1]
+        figures[f"track_highest_gear{suffix}"] = highest[1]
     return figures, problems
 
 

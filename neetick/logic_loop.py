@@ -211,6 +211,33 @@ def worst(figures):
     return name, figures[name]
 
 
+PHASES = (("reset", RESET), ("band_search", BAND_SEARCH), ("fine_preset", FINE_PRESET),
+          ("acquire", ACQUIRE), ("track", TRACK))
+
+
+def phase_cycles(trace):
+    """Cycles spent in each state up to the rise of the lock that holds.
+
+    A loop that falls back from TRACK adds its second stay in ACQUIRE and
+    TRACK to the first, so the phases always sum to the lock cycle.
+    """
+    rise = held_lock_cycle(_series(trace, "lock"))
+    if rise is None:
+        raise LogicLoopError(f"no lock holds in {trace.get('name', 'the trace')}")
+    states = _series(trace, "state")[:rise]
+    known = {state for _, state in PHASES}
+    stray = sorted(set(states) - known)
+    if stray:
+        raise LogicLoopError(f"state {stray[0]} before the lock that holds")
+    return {name: states.count(state) for name, state in PHASES}
+
+
+def least(figures):
+    """(name, value) of the smallest of a dict of figures."""
+    name, value = worst({name: -value if _number(value) else value for name, value in figures.items()})
+    return name, -value
+
+
 def judged_stretch(trace, key, judged=TRACK_JUDGED, cycles=TRACK_CYCLES):
     """The last judged values of a trace that ran at least cycles."""
     values = _series(trace, key)
@@ -238,6 +265,14 @@ def above_gear_pct(trace, last_shift=LAST_SHIFT, judged=TRACK_JUDGED, cycles=TRA
         raise LogicLoopError(f"trace {trace.get('name', '?')}: a STATUS word is not 16 bits")
     above = sum(1 for word in words if (word >> 12) < last_shift)
     return 100.0 * above / len(words)
+
+
+def highest_gear_shift(trace, judged=TRACK_JUDGED, cycles=TRACK_CYCLES):
+    """Smallest STATUS shift over the judged stretch, so the fastest gear reached (Ki = 2^-shift)."""
+    words = judged_stretch(trace, "status", judged, cycles)
+    if not all(isinstance(word, int) and 0 <= word <= 0xFFFF for word in words):
+        raise LogicLoopError(f"trace {trace.get('name', '?')}: a STATUS word is not 16 bits")
+    return min(word >> 12 for word in words)
 
 
 def lock_time_us(parameters, ratio, folder, seed=1, period_jitter_s=0.0):

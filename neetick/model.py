@@ -423,14 +423,15 @@ TRACK   = "TRACK"
 
 
 class GearRule:
-    """Lock detector windows and the gear of ACQUIRE and TRACK.
+    """Lock detector windows and the gear of ACQUIRE and TRACK, as the logic has them.
 
-    Every 32 decisions make a window. In ACQUIRE a balanced window takes Ki
-    one step down, and reaching the last gear enters TRACK. In TRACK a
-    one-sided window takes Ki one step up, never past the first gear, and a
-    balanced window one step down, never past the last. Two one-sided
-    windows in a row, both decided at the first gear, set lol and return to
-    ACQUIRE at the first gear.
+    Every 32 decisions make a window. In ACQUIRE a window that is not
+    one-sided takes Ki one step down, and reaching the last gear enters
+    TRACK. In TRACK a window that is one-sided with the same sign as the one
+    before it takes Ki one step up, never past the first gear, and lol
+    follows when that happens at the first gear after a one-sided window
+    there. A window that is not one-sided sets lock, and a balanced one
+    also takes Ki one step down, never past the last gear.
     """
 
     def __init__(self, first_shift=FIRST_SHIFT, last_shift=TRACK_SHIFT, track=True):
@@ -440,11 +441,13 @@ class GearRule:
             raise ModelError(f"first gear 2^-{first_shift} is slower than last gear 2^-{last_shift}")
         self.state = TRACK if track else ACQUIRE
         self.shift = self.last_shift if track else self.first_shift
+        self.lock = False
         self.lol = False
         self.lol_events = 0
         self._position = 0
         self._early = 0
-        self._one_sided_run = 0
+        self._last_sign = None          # sign of the last window when it was one-sided
+        self._first_gear_one_sided = False
 
     def decide(self, early):
         """Count one decision; returns True when it closed a window."""
@@ -456,31 +459,41 @@ class GearRule:
         self._position, self._early = 0, 0
         balanced = abs(early_total - late_total) <= BALANCED_LIMIT
         one_sided = max(early_total, late_total) >= ONE_SIDED_COUNT
+        sign = early_total > late_total
+        repeated = one_sided and self._last_sign == sign
+        at_first = self.shift == self.first_shift
+        first_gear_before = self._first_gear_one_sided
+        self._last_sign = sign if one_sided else None
+        self._first_gear_one_sided = one_sided and at_first
         down = min(self.shift + GEAR_STEP, self.last_shift)
 
         if self.state == ACQUIRE:
-            if balanced:
+            if not one_sided:
                 self.shift = down
                 if self.shift == self.last_shift:
-                    self.state = TRACK
+                    self._enter(TRACK)
             return True
 
-        if not one_sided:
-            self._one_sided_run = 0
-            if balanced:
-                self.lol = False
-                self.shift = down
-        elif self.shift != self.first_shift:
-            self._one_sided_run = 0
+        if repeated and at_first and first_gear_before:
+            self.lol = True
+            self.lol_events += 1
+            self.shift = self.first_shift
+            self._enter(ACQUIRE)
+        elif repeated:
             self.shift = max(self.shift - GEAR_STEP, self.first_shift)
-        else:
-            self._one_sided_run += 1
-            if self._one_sided_run >= LOL_WINDOWS:
-                self._one_sided_run = 0
-                self.lol = True
-                self.lol_events += 1
-                self.state = ACQUIRE
+        elif not one_sided:
+            self.lock = True
+            self.lol = False
+            if balanced:
+                self.shift = down
         return True
+
+    def _enter(self, state):
+        # A state change clears the window record, as the logic's detector does
+        self.state = state
+        self.lock = False
+        self._last_sign = None
+        self._first_gear_one_sided = False
 
 
 # ---------------------------------------------------------------- closed loop

@@ -13,7 +13,8 @@ module lock_detector (
     input  logic [3:0] one_sided_limit,
     output logic       window_done,
     output logic       balanced,
-    output logic       one_sided
+    output logic       one_sided,
+    output logic       mostly_early
 );
 
     logic [4:0] position;
@@ -32,10 +33,11 @@ module lock_detector (
     // The one-sided count is 16 plus the GAIN field
     assign one_sided_count = {2'b01, one_sided_limit};
 
-    assign window_done = enable && (position == 5'd31);
-    assign balanced    = imbalance <= {2'b00, balanced_limit};
-    assign one_sided   = (early_total >= one_sided_count)
-                      || (late_total >= one_sided_count);
+    assign window_done  = enable && (position == 5'd31);
+    assign mostly_early = early_total > late_total;
+    assign balanced     = imbalance <= {2'b00, balanced_limit};
+    assign one_sided    = (early_total >= one_sided_count)
+                       || (late_total >= one_sided_count);
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin

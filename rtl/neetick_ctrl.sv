@@ -125,6 +125,7 @@ module neetick_ctrl (
     logic window_done;
     logic balanced;
     logic one_sided;
+    logic mostly_early;
 
     sequencer u_sequencer (
         .clock          (clock),
@@ -147,6 +148,7 @@ module neetick_ctrl (
         .window_done    (window_done),
         .balanced       (balanced),
         .one_sided      (one_sided),
+        .mostly_early   (mostly_early),
         .clear_detector (clear_detector),
         .state          (state),
         .shift          (shift),
@@ -173,7 +175,8 @@ module neetick_ctrl (
         .one_sided_limit (one_sided_limit),
         .window_done    (window_done),
         .balanced       (balanced),
-        .one_sided      (one_sided)
+        .one_sided      (one_sided),
+        .mostly_early   (mostly_early)
     );
 
     // ------------------------------------------------------------ calibration

@@ -30,6 +30,7 @@ module sequencer (
     input  logic       window_done,
     input  logic       balanced,
     input  logic       one_sided,
+    input  logic       mostly_early,
     output logic       clear_detector,
 
     // State and gear
@@ -68,6 +69,9 @@ module sequencer (
     logic [3:0] reset_count;
     logic       at_first_gear;
     logic       first_gear_one_sided;
+    logic       last_one_sided;
+    logic       last_mostly_early;
+    logic       repeated;
     logic       next_lock;
     logic       next_lol;
     logic       leave;
@@ -110,6 +114,9 @@ module sequencer (
     assign raised_shift  = ({1'b0, shift} <= {1'b0, first_shift} + 5'd2) ? first_shift
                                                                         : shift - 4'd2;
     assign at_first_gear = (shift == first_shift);
+
+    // One-sided twice in a row with one sign, as a frequency error is
+    assign repeated      = one_sided && last_one_sided && (mostly_early == last_mostly_early);
 
     // Next state
     always_comb begin
@@ -170,7 +177,10 @@ module sequencer (
                 end
             end
 
-            // Gear follows the error, lol only at the first gear
+            // Gear follows the error, lol only at the first gear. Near lock
+            // the decisions are correlated over about 16 cycles, so a single
+            // one-sided window, such as the modulator's rest near a whole
+            // code gives, neither raises the gear nor holds lock off.
             TRACK: begin
                 if (leave)
                     next_state = RESET;
@@ -178,16 +188,17 @@ module sequencer (
                     next_state = ACQUIRE;
                     next_shift = first_shift;
                     next_lol   = 1'b1;
-                end else if (window_done && one_sided && at_first_gear && first_gear_one_sided) begin
+                end else if (window_done && repeated && at_first_gear && first_gear_one_sided) begin
                     next_state = ACQUIRE;
                     next_shift = first_shift;
                     next_lol   = 1'b1;
-                end else if (window_done && one_sided)
+                end else if (window_done && repeated)
                     next_shift = raised_shift;
-                else if (window_done && balanced) begin
-                    next_shift = geared_shift;
-                    next_lock  = 1'b1;
-                    next_lol   = 1'b0;
+                else if (window_done && !one_sided) begin
+                    if (balanced)
+                        next_shift = geared_shift;
+                    next_lock = 1'b1;
+                    next_lol  = 1'b0;
                 end
             end
 
@@ -208,6 +219,8 @@ module sequencer (
             shift                <= 4'd4;
             reset_count          <= '0;
             first_gear_one_sided <= 1'b0;
+            last_one_sided       <= 1'b0;
+            last_mostly_early    <= 1'b0;
             lock                 <= 1'b0;
             lol                  <= 1'b0;
             high_throughout      <= 1'b1;
@@ -231,6 +244,14 @@ module sequencer (
                 first_gear_one_sided <= 1'b0;
             else if (window_done)
                 first_gear_one_sided <= one_sided && at_first_gear;
+
+            // Sign of the last window
+            if (clear_detector)
+                last_one_sided <= 1'b0;
+            else if (window_done) begin
+                last_one_sided    <= one_sided;
+                last_mostly_early <= mostly_early;
+            end
 
             // Integer resting at a clamp
             if (clear_detector || window_done || !closed_loop) begin

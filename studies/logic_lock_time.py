@@ -62,13 +62,13 @@ def main():
     for case, trace in zip(made, traces):
         corner, ratio, seed, noise = case.name.split("/")
         rise = held_lock_cycle(trace["lock"])
-        phases = bench.phase_cycles(trace) if rise is not None else None
+        phases = logic_loop.phase_cycles(trace) if rise is not None else None
         rows.append({"corner": corner, "ratio": int(ratio), "seed": int(seed), "noise_ps": float(noise),
                      "lock_cycle": rise, "phases": phases, "lol": logic_loop.rising_count(trace["lol"])})
     Path(arguments.folder, "rows.json").write_text(json.dumps(rows, indent=1))
 
     # Worst seed of each ratio at each corner
-    names = [name for name, _ in bench.PHASES]
+    names = [name for name, _ in logic_loop.PHASES]
     print(f"{'noise':>5} {'corner':<15} {'ratio':>5} {'seed':>4} {'lock':>5} "
           + " ".join(f"{name:>11}" for name in names) + "  over  lol")
     for noise in sorted({row["noise_ps"] for row in rows}):

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import logic as bench  # noqa: E402
+from neetick import logic_loop  # noqa: E402
 from neetick.logic_loop import ACQUIRE, BAND_SEARCH, CAL_FAIL, FINE_PRESET, RESET, TRACK  # noqa: E402
 
 LIMIT_PS = 3.5
@@ -119,14 +120,14 @@ def phase_trace(states, lock_from):
 
 def test_phases_sum_to_the_lock():
     states = [RESET] * 18 + [BAND_SEARCH] * 436 + [FINE_PRESET] * 261 + [ACQUIRE] * 128 + [TRACK] * 300
-    phases = bench.phase_cycles(phase_trace(states, 18 + 436 + 261 + 128 + 32))
+    phases = logic_loop.phase_cycles(phase_trace(states, 18 + 436 + 261 + 128 + 32))
     assert phases == {"reset": 18, "band_search": 436, "fine_preset": 261, "acquire": 128, "track": 32}
 
 
 def test_phases_add_a_second_stay():
     states = [RESET] * 18 + [BAND_SEARCH] * 436 + [FINE_PRESET] * 1 + [ACQUIRE] * 128 + [TRACK] * 64 \
         + [ACQUIRE] * 160 + [TRACK] * 400
-    phases = bench.phase_cycles(phase_trace(states, 18 + 436 + 1 + 128 + 64 + 160 + 96))
+    phases = logic_loop.phase_cycles(phase_trace(states, 18 + 436 + 1 + 128 + 64 + 160 + 96))
     assert phases["acquire"] == 288 and phases["track"] == 160
 
 
@@ -135,8 +136,8 @@ def test_phases_add_a_second_stay():
     ([RESET] * 18 + [CAL_FAIL] * 10 + [TRACK] * 400, 100),
 ])
 def test_phases_fail_without_a_held_lock(states, lock_from):
-    with pytest.raises(ValueError):
-        bench.phase_cycles(phase_trace(states, lock_from))
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.phase_cycles(phase_trace(states, lock_from))
 
 
 # ---------------------------------------------------------------- lock point

@@ -203,6 +203,29 @@ def test_above_gear_fails_on_a_short_or_garbled_trace(status):
         logic_loop.above_gear_pct({"status": status})
 
 
+def test_highest_gear_known_answer():
+    shifts = [4] * 1024 + [12] * 768 + [8] * 192 + [10] * 64
+    assert logic_loop.highest_gear_shift(quiet_trace(shifts=shifts)) == 8
+    assert logic_loop.highest_gear_shift(quiet_trace(shifts=[12] * 2048)) == 12
+    status = [0x0000] * 1024 + [0xC000 | 0x0FFF] * 1024
+    assert logic_loop.highest_gear_shift({"status": status}) == 12
+
+
+@pytest.mark.parametrize("status", [[0xC000] * 2000, [0xC000] * 2047 + [None], [0xC000] * 2047 + [0x10000], []])
+def test_highest_gear_fails_on_a_short_or_garbled_trace(status):
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.highest_gear_shift({"status": status})
+
+
+def test_least_in_both_orders():
+    assert logic_loop.least({"seed1": 8, "seed2": 12}) == ("seed1", 8)
+    assert logic_loop.least({"seed2": 12, "seed1": 8}) == ("seed1", 8)
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.least({})
+    with pytest.raises(logic_loop.LogicLoopError):
+        logic_loop.least({"seed1": 8, "seed2": None})
+
+
 def test_target_scale_places_the_target():
     parameters = StandInParameters()
     scale = logic_loop.target_scale(parameters, 8, 10, 20.5)

@@ -216,30 +216,55 @@ def window(rule, early_count):
     return rule.shift
 
 
-def test_balanced_windows_keep_the_last_gear():
+def test_balanced_windows_keep_the_last_gear_and_set_lock():
     rule = model.GearRule(4, 12)
+    assert not rule.lock
     assert [window(rule, count) for count in (16, 20, 12, 16)] == [12, 12, 12, 12]
-    assert rule.state == model.TRACK and not rule.lol
+    assert rule.state == model.TRACK and rule.lock and not rule.lol
 
 
 @pytest.mark.parametrize("early_count", [28, 32, 4, 0])
-def test_one_sided_window_of_either_sign_raises_one_step(early_count):
+def test_one_sided_window_alone_holds_the_gear(early_count):
     rule = model.GearRule(4, 12)
+    assert window(rule, early_count) == 12
+    assert not rule.lock
+
+
+@pytest.mark.parametrize("early_count", [28, 32, 4, 0])
+def test_two_one_sided_windows_of_one_sign_raise_one_step(early_count):
+    rule = model.GearRule(4, 12)
+    window(rule, early_count)
     assert window(rule, early_count) == 10
-    assert window(rule, 16) == 12
+    assert window(rule, early_count) == 8
+    assert window(rule, 16) == 10
+
+
+@pytest.mark.parametrize("counts", [(28, 4), (4, 28), (32, 0), (0, 32)])
+def test_one_sided_windows_of_opposite_signs_hold_the_gear(counts):
+    rule = model.GearRule(4, 12)
+    assert [window(rule, count) for count in counts * 3] == [12] * 6
+    assert rule.lol_events == 0
 
 
 @pytest.mark.parametrize("early_count", [27, 21, 11, 5])
-def test_window_neither_balanced_nor_one_sided_holds_the_gear(early_count):
+def test_window_neither_balanced_nor_one_sided_holds_the_gear_and_sets_lock(early_count):
     rule = model.GearRule(4, 12)
     window(rule, 28)
+    window(rule, 28)
     assert window(rule, early_count) == 10
+    assert rule.lock
+
+
+def test_a_window_between_restarts_the_raise():
+    rule = model.GearRule(4, 12)
+    assert [window(rule, count) for count in (30, 24, 30, 21, 30, 30)] == [12, 12, 12, 12, 12, 10]
 
 
 def test_balanced_limit_is_an_imbalance_of_8():
     rule = model.GearRule(4, 12)
-    window(rule, 0)
-    window(rule, 0)
+    for _ in range(3):
+        window(rule, 0)
+    assert rule.shift == 8
     assert window(rule, 21) == 8
     assert window(rule, 20) == 10
     assert window(rule, 11) == 10
@@ -248,41 +273,52 @@ def test_balanced_limit_is_an_imbalance_of_8():
 
 def test_gears_clip_at_the_first_and_last():
     rule = model.GearRule(4, 5)
+    window(rule, 30)
     assert window(rule, 30) == 4
     assert window(rule, 16) == 5
     assert window(rule, 16) == 5
     rule = model.GearRule(4, 12)
-    assert [window(rule, 30) for _ in range(4)] == [10, 8, 6, 4]
+    assert [window(rule, 30) for _ in range(5)] == [12, 10, 8, 6, 4]
 
 
-def test_lol_takes_two_one_sided_windows_at_the_first_gear():
+def test_lol_takes_a_repeated_window_at_the_first_gear_after_one_there():
     rule = model.GearRule(4, 5)
+    window(rule, 32)
     window(rule, 32)
     assert rule.shift == 4 and not rule.lol
     window(rule, 32)
     assert not rule.lol
-    window(rule, 0)
+    window(rule, 32)
     assert rule.lol and rule.lol_events == 1
     assert (rule.state, rule.shift) == (model.ACQUIRE, 4)
 
 
-def test_a_window_between_restarts_the_lol_count():
-    rule = model.GearRule(4, 5)
-    for count in (32, 32, 24, 32, 24, 0):
+def test_alternating_one_sided_windows_at_the_first_gear_set_no_lol():
+    rule = model.GearRule(4, 4)
+    for count in (32, 0) * 4:
         window(rule, count)
     assert not rule.lol and rule.state == model.TRACK
 
 
-def test_acquire_steps_down_to_track_after_lol():
+def test_lol_from_the_last_gear_takes_seven_windows():
     rule = model.GearRule(4, 12)
     for _ in range(6):
         window(rule, 32)
+    assert rule.lol_events == 0
+    window(rule, 32)
+    assert rule.lol_events == 1 and rule.state == model.ACQUIRE and not rule.lock
+
+
+def test_acquire_steps_down_on_windows_that_are_not_one_sided():
+    rule = model.GearRule(4, 12)
+    for _ in range(7):
+        window(rule, 32)
     assert rule.lol_events == 1 and rule.state == model.ACQUIRE
     assert window(rule, 32) == 4
-    assert [window(rule, 16) for _ in range(4)] == [6, 8, 10, 12]
-    assert rule.state == model.TRACK and rule.lol
-    window(rule, 16)
-    assert not rule.lol
+    assert [window(rule, count) for count in (16, 22, 9, 16)] == [6, 8, 10, 12]
+    assert rule.state == model.TRACK and rule.lol and not rule.lock
+    window(rule, 22)
+    assert rule.lock and not rule.lol
 
 
 @pytest.mark.parametrize("first, last", [(6, 4), (4, 15), (-1, 12), (4.5, 12), (None, 12), (True, 12)])
@@ -314,8 +350,8 @@ def test_frequency_step_raises_the_gear_and_it_returns():
     assert abs(np.mean(run.errors[-256:])) < 3e-12
 
 
-@pytest.mark.parametrize("first, last, lol_at", [(4, 12, 6 * 32 - 1), (4, 5, 3 * 32 - 1), (6, 6, 2 * 32 - 1)])
-def test_swapped_flop_sets_lol_after_two_windows_at_the_first_gear(first, last, lol_at):
+@pytest.mark.parametrize("first, last, lol_at", [(4, 12, 7 * 32 - 1), (4, 5, 4 * 32 - 1), (6, 6, 2 * 32 - 1)])
+def test_swapped_flop_sets_lol_after_repeated_windows_at_the_first_gear(first, last, lol_at):
     parameters = model.parameters_for("tt_0p70v_25c")
     band, code = model.lock_point(parameters, 8)
     run = model.run_loop(parameters, lol_at + 2, band, code, shift=last, first_shift=first, flop_sign=-1)

@@ -25,49 +25,59 @@ def test_cases_cover_every_ratio_seed_and_noise():
     parameters = model.parameters_for("tt_0p70v_25c")
     cases = module.logic_cases(parameters, NOISE)
     names = [case.name for case in cases]
-    assert len(names) == len(set(names)) == 2 * 3 * 16 + 16
+    assert len(names) == len(set(names)) == 3 * 3 * 16 + 3 * 16
 
-    lock = [case for case in cases if case.name.startswith("lock_")]
-    stress = [case for case in cases if case.name.startswith("stress_")]
-    assert {(case.ratio, case.seed) for case in lock} == {(r, s) for r in (6, 7, 8) for s in range(1, 17)}
-    assert {(case.period_jitter_s, case.jitter_s) for case in lock} == {(0.31e-12, 0.64e-12)}
-    assert {(case.period_jitter_s, case.jitter_s) for case in stress} == {(1.5e-12, 0.0)}
-    for case in lock + stress:
-        assert case.preset is None and not case.events
-        assert case.stop_after_hold == logic_loop.HOLD_CYCLES
-        assert case.cycles == logic_loop.LOCK_LIMIT_CYCLES
+    noise = {"lock_bound": (0.31e-12, 0.64e-12), "lock_zero": (0.31e-12, 0.0), "stress": (1.5e-12, 0.0)}
+    for label, (walk, edge) in noise.items():
+        chosen = [case for case in cases if case.name.startswith(label + "_")]
+        assert {(case.ratio, case.seed) for case in chosen} == {(r, s) for r in (6, 7, 8) for s in range(1, 17)}
+        assert {(case.period_jitter_s, case.jitter_s) for case in chosen} == {(walk, edge)}
+        for case in chosen:
+            assert case.preset is None and not case.events
+            assert case.stop_after_hold == logic_loop.HOLD_CYCLES
+            assert case.cycles == logic_loop.LOCK_LIMIT_CYCLES
 
 
-def test_track_cases_start_at_the_lock_point():
+@pytest.mark.parametrize("label, edge", [("track_zero", 0.0), ("track_half", 0.5e-12), ("track_bound", 0.64e-12)])
+def test_track_cases_start_at_the_lock_point(label, edge):
     module = bench()
     parameters = model.parameters_for("ss_0p665v_125c")
     band, code = model.lock_point(parameters, 8)
-    track = [case for case in module.logic_cases(parameters, NOISE) if case.name.startswith("track_")]
+    track = [case for case in module.logic_cases(parameters, NOISE) if case.name.startswith(label + "_")]
     assert sorted(case.seed for case in track) == list(range(1, 17))
     for case in track:
         preset_band, integer, fraction, start_in_track = case.preset
         assert (preset_band, start_in_track) == (band, 1)
         assert 0 <= fraction < 2 ** 14
         assert integer + fraction / 2 ** 14 == pytest.approx(code, abs=2 ** -14)
-        assert case.ratio == 8 and case.period_jitter_s == 0.31e-12 and case.jitter_s == 0.64e-12
+        assert case.ratio == 8 and case.period_jitter_s == 0.31e-12 and case.jitter_s == edge
         assert case.cycles == logic_loop.TRACK_CYCLES and case.stop_after_hold == 0
         assert not case.events
 
 
 # ---------------------------------------------------------------- seed figures
-def stand_in_traces(rises, stress_rises=None, errors=None, shifts=None):
-    """Lock traces rising at rises[(ratio, seed)] (cycle 400 otherwise) and quiet TRACK traces."""
+TRACK_SETS = ("track_zero", "track_half", "track_bound")
+
+
+def stand_in_traces(rises, zero_rises=None, stress_rises=None, errors=None, shifts=None):
+    """Lock traces rising at rises[(ratio, seed)] (cycle 400 otherwise) and quiet TRACK traces.
+
+    errors and shifts, keyed by (set, seed), set a TRACK trace's error
+    amplitude and the gear of its last 256 cycles.
+    """
     traces = {}
-    for label, chosen in (("lock", rises), ("stress", stress_rises or {})):
+    for label, chosen in (("lock_bound", rises), ("lock_zero", zero_rises or {}), ("stress", stress_rises or {})):
         for ratio in (6, 7, 8):
             for seed in range(1, 17):
                 rise = chosen.get((ratio, seed), 400)
-                traces[f"{label}_ratio{ratio}_seed{seed}"] = {"lock": [0] * rise + [1] * 256}
-    for seed in range(1, 17):
-        error = (errors or {}).get(seed, 1.0)
-        shift = (shifts or {}).get(seed, 12)
-        traces[f"track_seed{seed}"] = {"error_ps": [error * (-1) ** n - 1.2 for n in range(2048)],
-                                       "status": [(12 << 12) | 0x401] * 1792 + [(shift << 12) | 0x401] * 256}
+                traces[f"{label}_ratio{ratio}_seed{seed}"] = {"lock": [0] * rise + [1] * 256,
+                                                             "state": [logic_loop.ACQUIRE] * rise + [logic_loop.TRACK] * 256}
+    for label in TRACK_SETS:
+        for seed in range(1, 17):
+            error = (errors or {}).get((label, seed), 1.0)
+            shift = (shifts or {}).get((label, seed), 12)
+            traces[f"{label}_seed{seed}"] = {"error_ps": [error * (-1) ** n - 1.2 for n in range(2048)],
+                                             "status": [(12 << 12) | 0x401] * 1792 + [(shift << 12) | 0x401] * 256}
     return traces
 
 
@@ -76,7 +86,17 @@ def test_lock_time_is_the_worst_seed_and_ratio(worst_at):
     figures, problems = bench().logic_figures(stand_in_traces({worst_at: 1000, (7, 3): 600}))
     assert problems == []
     assert figures["lock_time_us"] == pytest.approx(2.5)
+    assert figures["lock_time_edge_bound_us"] == pytest.approx(2.5)
+    assert figures["lock_time_edge_zero_us"] == pytest.approx(1.0)
     assert figures["lock_time_stress_us"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("bound, zero", [(1000, 1100), (1100, 1000)])
+def test_lock_time_is_the_worse_of_both_edge_sets(bound, zero):
+    figures, _ = bench().logic_figures(stand_in_traces({(8, 2): bound}, zero_rises={(6, 9): zero}))
+    assert figures["lock_time_us"] == pytest.approx(2.75)
+    assert figures["lock_time_edge_bound_us"] == pytest.approx(bound * 2.5e-3)
+    assert figures["lock_time_edge_zero_us"] == pytest.approx(zero * 2.5e-3)
 
 
 def test_stress_figure_is_its_own():
@@ -85,24 +105,35 @@ def test_stress_figure_is_its_own():
     assert figures["lock_time_stress_us"] == pytest.approx(3.2)
 
 
-def test_track_figures_take_the_worst_seed():
-    figures, problems = bench().logic_figures(stand_in_traces({}, errors={2: 2.0, 15: 3.0},
-                                                              shifts={4: 10, 11: 12}))
+def test_track_figures_take_the_worst_seed_of_their_own_set():
+    errors = {("track_bound", 2): 2.0, ("track_bound", 15): 3.0, ("track_zero", 3): 9.0}
+    shifts = {("track_zero", 4): 10, ("track_zero", 11): 8, ("track_half", 6): 6, ("track_bound", 1): 4}
+    figures, problems = bench().logic_figures(stand_in_traces({}, errors=errors, shifts=shifts))
     assert problems == []
     assert figures["track_rms_ps"] == pytest.approx(3.0)
     assert figures["track_above_last_gear_pct"] == pytest.approx(25.0)
+    assert figures["track_highest_gear"] == 8
+    assert figures["track_above_last_gear_half_pct"] == pytest.approx(25.0)
+    assert figures["track_highest_gear_half"] == 6
+    assert figures["track_highest_gear_bound"] == 4
+
+
+def test_a_quiet_set_at_the_last_gear_reads_zero():
+    figures, _ = bench().logic_figures(stand_in_traces({}))
+    assert figures["track_above_last_gear_pct"] == 0.0
+    assert figures["track_highest_gear"] == 12
 
 
 def test_a_lock_that_never_holds_fails():
     traces = stand_in_traces({})
-    traces["lock_ratio8_seed7"] = {"lock": [0] * 3900 + [1] * 100}
+    traces["lock_zero_ratio8_seed7"] = {"lock": [0] * 3900 + [1] * 100, "state": [logic_loop.TRACK] * 4000}
     figures, problems = bench().logic_figures(traces)
-    assert "lock_time_us" not in figures and len(problems) == 1
-    assert "lock_ratio8_seed7" in problems[0]
-    assert "lock_time_stress_us" in figures
+    assert "lock_time_us" not in figures and "lock_time_edge_zero_us" not in figures and len(problems) == 1
+    assert "lock_zero_ratio8_seed7" in problems[0]
+    assert "lock_time_stress_us" in figures and "lock_time_edge_bound_us" in figures
 
 
-@pytest.mark.parametrize("name", ["stress_ratio6_seed16", "track_seed1"])
+@pytest.mark.parametrize("name", ["stress_ratio6_seed16", "track_zero_seed1", "lock_bound_ratio7_seed3"])
 def test_a_missing_trace_fails(name):
     traces = stand_in_traces({})
     del traces[name]
@@ -112,11 +143,10 @@ def test_a_missing_trace_fails(name):
 
 def test_a_short_track_trace_fails():
     traces = stand_in_traces({})
-    traces["track_seed5"]["error_ps"] = traces["track_seed5"]["error_ps"][:1500]
+    traces["track_bound_seed5"]["error_ps"] = traces["track_bound_seed5"]["error_ps"][:1500]
     figures, problems = bench().logic_figures(traces)
-    assert "track_rms_ps" not in figures and "track_above_last_gear_pct" in figures
-    assert len(problems) == 1 and "track_seed5" in problems[0]
-
+    assert "track_rms_ps" not in figures and "track_above_last_gear_bound_pct" in figures
+    assert len(problems) == 1 and "track_bound_seed5" in problems[0]
 
 # ---------------------------------------------------------------- noise of the corner
 def test_recorded_corners_take_their_own_noise(tmp_path):

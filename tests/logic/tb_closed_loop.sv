@@ -60,12 +60,17 @@ module tb_closed_loop;
         check(lol_events == 0, "no lol on the way to lock");
 
         // ------------------------------------------------------------ hold
+        // Single one-sided windows come up here and hold the gear
         code_sum = 0.0;
+        lowest_shift = dut.shift;
         repeat (4096) begin
             tick();
             code_sum += dut.code;
+            if (dut.shift < lowest_shift)
+                lowest_shift = dut.shift;
         end
         check(lock && lol_events == 0, $sformatf("lock held for 4096 cycles, %0d lol", lol_events));
+        check(lowest_shift == 4'd12, $sformatf("last gear held for 4096 cycles, lowest shift %0d", lowest_shift));
         check(code_sum / 4096.0 > target - 0.05 && code_sum / 4096.0 < target + 0.05,
               $sformatf("mean code %f near the target %f", code_sum / 4096.0, target));
 
@@ -100,11 +105,14 @@ module tb_closed_loop;
         check(lock && lol_events == 0, "no lol after the step");
 
         // ------------------------------------------------------------ large frequency step
-        // 4.7 codes leave the decisions one-sided through four raised gears
-        // and two windows at the first gear
+        // 4.7 codes leave the decisions one-sided through one held gear,
+        // four raised gears and two windows at the first gear. The step
+        // lands on a window start, as every wait above ends on one.
         target = 25.7;
         tick(32 * 6);
-        check(lol_events == 1, $sformatf("a 4.7 code step sets lol within 6 windows, %0d", lol_events));
+        check(lock && lol_events == 0, $sformatf("lock held for 6 windows after the step, %0d lol", lol_events));
+        tick(32);
+        check(lol_events == 1, $sformatf("a 4.7 code step sets lol within 7 windows, %0d", lol_events));
         check(!lock, "lock dropped after the step");
         wait_lock(2000, lock_cycle);
         $display("relock_cycles = %0d", lock_cycle);

@@ -38,37 +38,58 @@ module tb_gears;
         window_then(16, 10, ACQUIRE);
         check(!lock, "no lock in ACQUIRE");
         window_then(5, 12, TRACK);
-        check(!lock, "lock waits for a balanced window in TRACK");
+        check(!lock, "lock waits for a window in TRACK");
         read_register(STATUS, value);
         check(value[15:12] == 4'd12 && value[10:8] == TRACK, "STATUS shows the last gear and TRACK");
 
         align_window();
         window_then(21, 12, TRACK);
-        check(!lock, "a window of 21 is not balanced");
+        check(lock && !lol, "a window of 21 sets lock");
         window_then(15, 12, TRACK);
-        check(lock, "lock after a balanced window in TRACK");
+        check(lock, "lock held after a balanced window");
 
         // ------------------------------------------------------------ TRACK gears
+        window_then(28, 12, TRACK);
+        check(lock && !lol, "a single one-sided window holds the gear and lock");
         window_then(28, 10, TRACK);
-        check(lock && !lol, "a one-sided window raises the gear and keeps lock");
+        check(lock && !lol, "two early one-sided windows raise the gear and keep lock");
         read_register(STATUS, value);
         check(value[15:12] == 4'd10, "STATUS shows the raised gear");
+        window_then(21, 10, TRACK);
+        check(lock && !lol, "a window of 21 keeps the raised gear and lock");
         window_then(24, 10, TRACK);
         window_then(16, 12, TRACK);
         window_then(16, 12, TRACK);
-        window_then(0, 10, TRACK);
-        window_then(32, 8, TRACK);
-        window_then(30, 6, TRACK);
-        window_then(20, 8, TRACK);
-        window_then(4, 6, TRACK);
-        window_then(2, 4, TRACK);
+
+        // Opposite signs
+        window_then(0, 12, TRACK);
+        window_then(32, 12, TRACK);
+        window_then(0, 12, TRACK);
+        check(lock && !lol, "one-sided windows of opposite sign hold the gear and lock");
+
+        // Late windows up to the first gear
+        window_then(2, 10, TRACK);
+        window_then(4, 8, TRACK);
+        window_then(3, 6, TRACK);
+        window_then(1, 4, TRACK);
         check(lock && !lol, "lock held while the gear rises to the first");
-        window_then(12, 6, TRACK);
-        window_then(29, 4, TRACK);
-        window_then(16, 6, TRACK);
+        window_then(32, 4, TRACK);
+        window_then(0, 4, TRACK);
+        window_then(32, 4, TRACK);
+        check(lock && !lol, "one-sided windows of opposite sign at the first gear keep lock");
+
+        // Windows apart
+        window_then(23, 4, TRACK);
         window_then(29, 4, TRACK);
         window_then(23, 4, TRACK);
+        window_then(29, 4, TRACK);
         check(lock && !lol, "one-sided windows at the first gear apart keep lock");
+        window_then(12, 6, TRACK);
+        window_then(29, 6, TRACK);
+        window_then(20, 8, TRACK);
+        window_then(29, 8, TRACK);
+        window_then(23, 8, TRACK);
+        check(lock && !lol, "one-sided windows apart hold the gear and lock");
 
         // ------------------------------------------------------------ thresholds from GAIN
         write_register(GAIN, gain_word(6, 10, 4, 28));
@@ -82,11 +103,18 @@ module tb_gears;
         window_then(19, 8, ACQUIRE);
         window_then(14, 10, TRACK);
         window_then(19, 10, TRACK);
-        check(!lock, "19 of 32 is not balanced at 4");
+        check(lock, "a window of 19 sets lock");
+        window_then(31, 10, TRACK);
+        window_then(31, 8, TRACK);
+        window_then(19, 8, TRACK);
+        check(lock && dut.shift == 4'd8, "19 of 32 is not balanced at 4 and holds the gear");
         window_then(18, 10, TRACK);
-        check(lock, "18 of 32 is balanced at 4");
+        check(lock && dut.shift == 4'd10, "18 of 32 is balanced at 4 and lowers the gear");
+        window_then(31, 10, TRACK);
         window_then(31, 8, TRACK);
         window_then(31, 6, TRACK);
+        window_then(31, 6, TRACK);
+        check(!lol, "the raised gear stops at the first from GAIN");
         window_then(18, 8, TRACK);
 
         // ------------------------------------------------------------ odd gear span
@@ -99,6 +127,7 @@ module tb_gears;
         window_then(16, 9, ACQUIRE);
         window_then(16, 11, ACQUIRE);
         window_then(16, 12, TRACK);
+        window_then(30, 12, TRACK);
         window_then(30, 10, TRACK);
         window_then(30, 8, TRACK);
         window_then(30, 6, TRACK);
@@ -120,6 +149,7 @@ module tb_gears;
         check(dut.shift == 4'd5, "PRESET starts TRACK at the last gear");
         align_window();
         window_then(16, 5, TRACK);
+        window_then(28, 5, TRACK);
         window_then(28, 4, TRACK);
         window_then(27, 4, TRACK);
         window_then(16, 5, TRACK);
