@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic as bench  # noqa: E402
 from neetick import logic_loop, model  # noqa: E402
-from neetick.logic_loop import Case, held_lock_cycle  # noqa: E402
+from neetick.logic_loop import Case, held_lock_cycle, target_scale  # noqa: E402
 
 SEEDS         = range(1, 17)
 NOISES_S      = (0.75e-12, 1.5e-12)
@@ -33,16 +34,26 @@ def worst_row(rows):
     return max(rows, key=lock_order)
 
 
-def cases(noises_s, seeds=SEEDS, run_out=False):
+def cases(noises_s, seeds=SEEDS, run_out=False, edge_s=0.0, fractions=(None,)):
+    """One case a corner, ratio, seed, walk and target fraction.
+
+    A fraction places the target that far above the whole code below the
+    model's lock point, by scaling the period map; None keeps the map.
+    """
     made = []
     hold = 0 if run_out else logic_loop.HOLD_CYCLES
     for noise in noises_s:
         for corner in bench.CORNERS:
             parameters = model.parameters_for(corner)
             for ratio in bench.RATIOS:
-                for seed in seeds:
-                    made.append(Case(f"{corner}/{ratio}/{seed}/{noise * 1e12:.2f}", parameters, ratio=ratio,
-                                     seed=seed, period_jitter_s=noise, cycles=RUN_CYCLES, stop_after_hold=hold))
+                band, code = model.lock_point(parameters, ratio)
+                for fraction in fractions:
+                    scale = 1.0 if fraction is None else target_scale(parameters, ratio, band,
+                                                                       math.floor(code) + fraction)
+                    for seed in seeds:
+                        made.append(Case(f"{corner}/{ratio}/{seed}/{noise * 1e12:.2f}/{fraction}", parameters,
+                                         ratio=ratio, seed=seed, period_jitter_s=noise, jitter_s=edge_s,
+                                         period_scale=scale, cycles=RUN_CYCLES, stop_after_hold=hold))
     return made
 
 
@@ -51,25 +62,30 @@ def main():
     parser.add_argument("--folder", default="build/studies/logic_lock_time")
     parser.add_argument("--noise-ps", type=float, nargs="*", default=[n * 1e12 for n in NOISES_S])
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1 to this")
+    parser.add_argument("--edge-ps", type=float, default=0.0, help="white noise on every fb edge, ps rms")
+    parser.add_argument("--fractions", type=float, nargs="*", default=[None],
+                        help="targets this far above the whole code below the lock point")
     parser.add_argument("--run-out", action="store_true",
                         help=f"run every case the whole {RUN_CYCLES} cycles, so a later loss of lock shows")
     arguments = parser.parse_args()
 
-    made = cases([noise * 1e-12 for noise in arguments.noise_ps], range(1, arguments.seeds + 1), arguments.run_out)
+    made = cases([noise * 1e-12 for noise in arguments.noise_ps], range(1, arguments.seeds + 1), arguments.run_out,
+                 arguments.edge_ps * 1e-12, arguments.fractions)
     traces = logic_loop.run_cases(made, arguments.folder)
 
     rows = []
     for case, trace in zip(made, traces):
-        corner, ratio, seed, noise = case.name.split("/")
+        corner, ratio, seed, noise, fraction = case.name.split("/")
         rise = held_lock_cycle(trace["lock"])
         phases = logic_loop.phase_cycles(trace) if rise is not None else None
         rows.append({"corner": corner, "ratio": int(ratio), "seed": int(seed), "noise_ps": float(noise),
+                     "fraction": None if fraction == "None" else float(fraction),
                      "lock_cycle": rise, "phases": phases, "lol": logic_loop.rising_count(trace["lol"])})
     Path(arguments.folder, "rows.json").write_text(json.dumps(rows, indent=1))
 
     # Worst seed of each ratio at each corner
     names = [name for name, _ in logic_loop.PHASES]
-    print(f"{'noise':>5} {'corner':<15} {'ratio':>5} {'seed':>4} {'lock':>5} "
+    print(f"{'noise':>5} {'corner':<15} {'ratio':>5} {'seed':>4} {'frac':>5} {'lock':>5} "
           + " ".join(f"{name:>11}" for name in names) + "  over  lol")
     for noise in sorted({row["noise_ps"] for row in rows}):
         worsts = []
@@ -82,13 +98,14 @@ def main():
                 worsts.append(worst)
                 phases = worst["phases"] or {}
                 lol = sum(row["lol"] for row in group)
-                print(f"{noise:5.2f} {corner:<15} {ratio:5d} {worst['seed']:4d} {str(worst['lock_cycle']):>5} "
+                print(f"{noise:5.2f} {corner:<15} {ratio:5d} {worst['seed']:4d} {str(worst['fraction']):>5} "
+                      f"{str(worst['lock_cycle']):>5} "
                       + " ".join(f"{phases.get(name, '-'):>11}" for name in names) + f"  {over:4d} {lol:4d}")
         worst_all = worst_row(worsts)
         cycle = worst_all["lock_cycle"]
         shown = "never" if cycle is None else f"{cycle} cycles ({cycle * 2.5e-3:.3f} us)"
         print(f"worst at {noise:.2f} ps a cycle: {shown}, {worst_all['corner']}, divide by {worst_all['ratio']}, "
-              f"seed {worst_all['seed']}")
+              f"seed {worst_all['seed']}, fraction {worst_all['fraction']}")
     return 0
 
 

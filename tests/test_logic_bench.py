@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_logic_bench.py  Figures and judges of the logic bench
 # ------------------------------------------------------------------------------
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import logic as bench  # noqa: E402
-from neetick import logic_loop  # noqa: E402
+from neetick import logic_loop, model  # noqa: E402
 from neetick.logic_loop import ACQUIRE, BAND_SEARCH, CAL_FAIL, FINE_PRESET, RESET, TRACK  # noqa: E402
 
 LIMIT_PS = 3.5
@@ -253,3 +254,17 @@ def test_worst_row_never_held_is_worst():
 def test_worst_row_needs_runs():
     with pytest.raises(ValueError):
         study.worst_row([])
+
+
+def test_study_places_each_fraction_above_the_whole_code():
+    made = study.cases([0.0], seeds=[1], edge_s=0.5e-12, fractions=[0.03, 0.97])
+    assert len(made) == 3 * 3 * 2
+    for case in made:
+        corner, ratio, _, _, fraction = case.name.split("/")
+        band, code = model.lock_point(case.parameters, int(ratio))
+        target = 1.0 / (case.parameters.reference_hz * int(ratio))
+        placed = case.parameters.period_s(band, math.floor(code) + float(fraction)) * case.period_scale
+        assert placed == pytest.approx(target, rel=1e-9)
+        assert case.jitter_s == 0.5e-12 and case.period_jitter_s == 0.0
+    kept = study.cases([0.75e-12], seeds=[1, 2])
+    assert {case.period_scale for case in kept} == {1.0} and len(kept) == 3 * 3 * 2
