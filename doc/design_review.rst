@@ -259,7 +259,8 @@ PLL designer. The table below gives each finding in the same form as section 1.
        needs about 2,900 cycles, so four one-sided windows set lol in TRACK.
      - serious
      - In TRACK a one-sided window raises the gear and a balanced one lowers
-       it, and lol needs two one-sided windows at the first gear.
+       it, and lol needs two one-sided windows at the first gear. Since DR21
+       the raise and lol need two one-sided windows of one sign in a row.
      - Logic-bench period steps of 0.015, 0.15 and 1.5% either way in TRACK
        at the model of every corner (no lol for the two smaller steps, relock
        after the largest), tests/logic/tb_gears.sv and tb_lock.sv, the model's
@@ -310,3 +311,59 @@ PLL designer. The table below gives each finding in the same form as section 1.
        and the project row limit_cycle_agreement, which is missed at ss and
        ff and stands on signoff/pending; model.track_rms_ps gives the error
        at the reset GAIN.
+
+4. Review of the corners, the jitter estimate and tracking
+==========================================================
+
+This review reran the whole sign-off on a clean clone, ran the main job as a new
+user would, drove the logic with the independent plant, and read the design as a
+PLL designer with short runs of the project's own loop model. The table below
+gives the findings that concern tracking, the modulator and the jitter estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - At ff_0p735v_m40c in TRACK with the estimated walk and 0.2 ps of edge
+       noise, seeds 1 to 8, the worst seed spent 21.9% of its cycles above
+       2^-12 and reached 2^-8, because a single one-sided window raised the
+       gear and a quiet loop's decisions are correlated.
+     - serious
+     - A gear rises only on a one-sided window of the same sign as the one
+       before it, in the logic and in the model's GearRule; lol needs such a
+       window at the first gear after one there.
+     - model.track_above_last_gear_pct and track_highest_gear at every corner
+       (16 seeds, estimated walk, no edge noise) under the project row
+       track_quiet, with the same figures at 0.5 ps and at the bound printed
+       beside them; the step cases of the logic bench (DR16) keep their
+       results.
+   * - DR22
+     - Two equal and opposite ISF lobes with one independent flicker source on
+       each give about 0 where 2A² is right, so the ring's flicker nearly
+       cancels in the estimate.
+     - serious for the estimate
+     - Flicker and white terms are summed in power over independent device
+       groups, and the walk and σe that feed the lock-time, TRACK, bandwidth
+       and peaking runs come from the corrected estimate.
+     - tests/test_jitter.py (two opposite lobes) and model.jitter_ps at ss
+       from the corrected estimate.
+   * - DR25
+     - Noiseless, ff_0p735v_m40c at divide by 8 held lock only from 3.31 µs,
+       because the first-order modulator rests on code 18 for about 33 cycles
+       at a time and the windows never balanced; the lock time was met only
+       with the edge-noise bound on every fb edge.
+     - serious
+     - The first-order modulator stays and the windows accept its rests: one
+       one-sided window moves no gear, and lock rises on a TRACK window that
+       is not one-sided. A one-bit LFSR dither did not shorten the rests and
+       a second-order modulator missed logic_settled, so neither was taken
+       (failure note "A noiseless rest beside a whole code held lock off").
+     - model.lock_time_us as the worse of the edge noise at its bound and at
+       zero, 16 seeds at each ratio, and the logic bench's noiseless cases at
+       fractions 0.03 and 0.97 at every corner and ratio.

@@ -57,7 +57,7 @@ The state encoding is shown below. The MONITOR code is reserved for the frequenc
 | 1 | BAND_SEARCH | 1 | 0 | 1 | the fifth search bit is decided |
 | 2 | FINE_PRESET | 1 | 0 | 1 | a preset is accepted (ACQUIRE) or the target is out of range (CAL_FAIL) |
 | 3 | ACQUIRE | 1 | 1 | 1 | a window that is not one-sided brings Ki to the last gear |
-| 4 | TRACK | 1 | 1 | 1 | two one-sided windows in a row at the first gear, or a band step |
+| 4 | TRACK | 1 | 1 | 1 | a repeated one-sided window at the first gear after one there, or a band step |
 | 5 | MONITOR | | | | reserved |
 | 6 | CAL_FAIL | 0 | 0 | 0 | a restart, a div_sel change, enable low or rst_n |
 
@@ -65,7 +65,7 @@ RESET holds band 16 and fine 16 and leaves for BAND_SEARCH. When the PRESET enab
 
 ACQUIRE starts at the first gear. Each window that is not one-sided moves Ki down by one gear, a factor of 4 (two steps of the shift), and a one-sided window holds the gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four windows reach TRACK when none is one-sided. A balanced window is not required here. The proportional path decays only about 0.86 a cycle, so successive decisions are correlated, and even at lock only about half of the windows are balanced (56 % at 0.75 ps of DCO noise a cycle, 44 % at 1.5 ps). Waiting for one at every gear made ACQUIRE take up to 448 cycles at 0.75 ps a cycle (section 10.4). A start in TRACK from PRESET uses the last gear from the first cycle.
 
-In TRACK the gear follows the error. A one-sided window raises Ki by one gear, toward GAIN's first gear and never past it, and a balanced window lowers it again, never below GAIN's last gear. A window that is neither leaves the gear as it is. lock rises at the end of the first balanced window and stays high while the gear is raised. lol is set only by two one-sided windows in a row taken at the first gear, and the loop then returns to ACQUIRE at the first gear. From the last gear of the reset GAIN a loss of lock therefore takes six one-sided windows (192 cycles): four raise Ki to 2^-4 and two more find it still one-sided. STATUS[15:12] shows the gear in use.
+In TRACK the gear follows the error. A window that is one-sided with the same sign as the window before it raises Ki by one gear, toward GAIN's first gear and never past it. A single one-sided window, or two of opposite sign, hold the gear. Near lock the decisions are correlated by the proportional path's decay of about 0.87 a cycle, so a window holds about two independent samples and a quiet loop gives a one-sided window now and then, while a frequency error keeps its sign from window to window (doc/failures/logic-track-correlated-raise.md). A window that is not one-sided sets lock and clears lol, and a balanced window also lowers Ki by one gear, never below GAIN's last gear. lock therefore rises at the end of the first TRACK window that is not one-sided, so after two such windows in a row, counting the ACQUIRE window that handed over. It stays high while the gear is raised. lol is set only by a repeated one-sided window taken at the first gear when the window before it was also one-sided at the first gear, and the loop then returns to ACQUIRE at the first gear. From the last gear of the reset GAIN a steady frequency error therefore sets lol after seven one-sided windows (224 cycles): the first holds, four raise Ki to 2^-4, the sixth is decided there after a window at 2^-6, and the seventh sets lol. STATUS[15:12] shows the gear in use.
 
 A CTRL write that changes div_sel, or that sets the restart bit, returns the loop to RESET from any other state, CAL_FAIL included, and a new band search follows. Clearing the CTRL enable bit does the same and holds RESET. The new div_sel reaches the divider only in RESET, while the divider is held reset. In RESET these writes do not restart the count, so the host can set div_sel during start-up.
 
@@ -104,7 +104,7 @@ The band steps when the integer part has rested at 30 or at 0 through two succes
 
 The detector counts early decisions over windows of 32 cycles in ACQUIRE and TRACK. A window is balanced when the counts of the two signs differ by at most the GAIN balanced threshold (8). It is one-sided when either sign has at least the GAIN one-sided threshold (28). The sequencer uses each window as section 4 describes. Every state change clears the window and the record of a one-sided window at the first gear.
 
-A noiseless loop whose resting code falls within a few Ki of a whole code holds that code on every cycle, so the error rests just on one side of the flop until the accumulator has moved far enough for one other code to come out. At Ki = 2^-12 that takes up to sqrt(2/Ki), about 91 cycles, which can fill three windows (gears_0.95_0.0ps, doc/failures/logic-gears-noiseless-idle.md). In TRACK such a rest now raises the gear, which shortens the runs, and lol needs two more one-sided windows at the first gear, so the rest keeps lock. A real loss of lock keeps one sign for far longer, and is flagged 192 cycles (0.48 µs) after it starts.
+A noiseless loop whose resting code falls within a few Ki of a whole code holds that code on every cycle, so the error rests just on one side of the flop until the accumulator has moved far enough for one other code to come out. At Ki = 2^-12 that takes up to sqrt(2/Ki), about 91 cycles, and a target a few hundredths of a code off a whole code leaves the modulator on one code for about 33 cycles at a time. Such rests give single one-sided windows and windows that are neither balanced nor one-sided. Under the TRACK rules of section 4 a single one-sided window moves nothing and a window that is not one-sided sets lock, so the rests neither raise the gear nor hold lock off (doc/failures/logic-gears-noiseless-idle.md, doc/failures/logic-modulator-rest-holds-lock.md). A real loss of lock keeps one sign for far longer, and is flagged 224 cycles (0.56 µs) after it starts.
 
 lock is high only in TRACK. lol is a status flag. It is set on a loss of lock, stays set through ACQUIRE, and is cleared when lock rises again or in RESET.
 
@@ -222,17 +222,17 @@ The benches are listed below with their results from the RTL in Icarus 13. tb_ca
 | tb_integral | sign of the accumulator, step size at each gear, clamp at 0 and 30 at the end bands, no band wrap | 48 |
 | tb_delta_sigma | sum over 2^14 cycles for ten fractions, within one count | 40 |
 | tb_thermometer | decode of all 32 codes and the half-leg order | 67 |
-| tb_gears | gear steps in ACQUIRE and TRACK, first and last gear stops, thresholds and gears from GAIN, adjacent gears | 76 |
-| tb_lock | lock, lol only after two one-sided windows in a row at the first gear, clearing on state change, a single gear | 44 |
+| tb_gears | gear steps in ACQUIRE and TRACK, raises on repeated windows of one sign only, first and last gear stops, thresholds and gears from GAIN, adjacent gears | 100 |
+| tb_lock | lock on a window that is not one-sided, lol only on a repeated window at the first gear after one there, seven windows from the last gear, alternating signs, clearing on state change, a single gear | 62 |
 | tb_preset | RESET outputs, PRESET to TRACK and ACQUIRE, search without PRESET, start timing, registers, div_sel, enable, restart | 54 |
 | tb_calibration | Gray crossing, search bits and windows, fit, FINE_PRESET rules, CAL_FAIL, restart, div_sel, band steps | 91 |
 | tb_reset_x | no unknown output under random decisions, writes and resets (seed 1) | 762 |
 | tb_loop_logic | wrapper bit map and polarity, parameters, X on the inputs | 2717 |
-| tb_closed_loop | acquisition and lock against a sampled loop with Kp = 0.13 and 1.5 ps of noise (seed 7), small and large frequency steps | 16 |
+| tb_closed_loop | acquisition and lock against a sampled loop with Kp = 0.13 and 1.5 ps of noise (seed 7), the last gear held for 4096 cycles, small and large frequency steps | 18 |
 
 tb_calibration runs its own oscillator, whose period is T0 (1 + 0.056 band) (1 − code/512), with T0 set to put the target at a chosen band and real code. It checks that the decoded count trails the true fb edge count by at most one edge on every cycle, that the Gray word changes one bit at a time, and that the search takes 436 cycles. Targets at fine 16 of bands 3, 11, 16, 24 and 29 must end within one band of the target with the preset period within 0.8 % of it. Targets at band 31 code 1 and at band 0 code 29.5 must be accepted at the end band without a band step, a target at band 20 code 30.5 may take one step and must then recount, and targets 3 % beyond either end must end in CAL_FAIL. The fitted band step at band 16 must lie within 35 % of the local step. The band step is checked in TRACK from integer 30 and in ACQUIRE from integer 0 up to band 31, where the band must stop and STATUS must flag it.
 
-In tb_closed_loop the loop locked 256 cycles after entering ACQUIRE at fine 16 with the target at 20.3, and held lock for 4096 cycles with no lol. A step of the target to 21.0 (0.7 code, about 0.15 %) raised the gear and kept lock, and the gear was back at 2^-12 after 288 cycles. A further step to 25.7 (4.7 codes) set lol once within six windows, and lock returned after 288 cycles.
+In tb_closed_loop the loop locked 224 cycles after entering ACQUIRE at fine 16 with the target at 20.3, and held lock and the last gear for 4096 cycles with no lol. A step of the target to 21.0 (0.7 code, about 0.15 %) raised the gear and kept lock, and the gear was back at 2^-12 after 736 cycles (288 with the rule of commit 5173e55, which lowered it on a balanced window as well but raised it on any one-sided window). A further step to 25.7 (4.7 codes) kept lock for six windows and set lol in the seventh, and lock returned after 192 cycles. These figures come from the RTL of commit 335e208.
 
 benches/cosim_smoke.sp runs the wrapper under d_cosim in ngspice with pulse sources and no devices (`ngspice -b benches/cosim_smoke.sp` from the repository root), and test_rtl.py runs it as well. It is not a signoff bench. With band 9 and fine integer 21 preset, run and div_rst_n rose 17.16 reference cycles after rst_n, lock rose after 49.16 cycles, and the observed code was 21 in TRACK at the end of the run.
 
@@ -252,6 +252,7 @@ The cases and their pass rules are listed below.
 |---|---|---|---|
 | reset_known | 1 | fb and early at X while rst_n is low | no output sample holds X or Z |
 | lock | 9 | every corner, 2.4, 2.8 and 3.2 GHz, from reset with the band search | lock holds within 1200 cycles (3 µs), settled error within sigma_e + 2 ps rms |
+| idle | 18 | every corner and ratio, no noise, target at 0.03 and 0.97 of a code above the whole code below the lock point, from reset | lock holds within 1200 cycles, settled error within 2 ps rms |
 | band_boundary | 1 | target half-way between fine 16 of bands 15 and 16 | lock holds within 1200 cycles |
 | band_0, band_31 | 2 | target at code 16 of the end band | lock holds within 1200 cycles at that band |
 | band_31_code_1_2.4ghz | 1 | 2.4 GHz at band 31, code 1 | lock holds within 1200 cycles at band 31 |

@@ -83,15 +83,18 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | bandwidth_mhz | −3 dB bandwidth of the jitter transfer at the corner's σe |
 | peaking_db | jitter-transfer peaking at the same σe |
 | sigma_e_ps, quantization_ps, jitter_ps | the corner's σe, the noiseless loop's in-band error and, at ss_0p665v_125c only, the random jitter estimate (Random jitter estimate, section 4) |
-| lock_time_us | release of rst_n to the rise of the lock that holds, band search included, worst over 16 seeds at each of ratios 6, 7 and 8, with the corner's estimated ring walk and fb-edge noise |
+| lock_time_us | release of rst_n to the rise of the lock that holds, band search included, worst over 16 seeds at each of ratios 6, 7 and 8 with the corner's estimated ring walk, the worse of the fb-edge noise at its bound and at zero |
+| lock_time_edge_bound_us, lock_time_edge_zero_us | the same for each fb-edge noise set alone |
 | lock_time_stress_us | the same with 1.5 ps rms a cycle of ring walk and no fb-edge noise |
-| track_rms_ps | rms phase error about its mean in TRACK at the reset value of GAIN, worst over 16 seeds |
-| track_above_last_gear_pct | share of the same cycles whose integral gear is faster than GAIN's last gear, worst over the seeds |
+| track_rms_ps | rms phase error about its mean in TRACK at the reset value of GAIN, worst over 16 seeds, with the fb-edge noise at its bound |
+| track_above_last_gear_pct, track_highest_gear | share of the judged TRACK cycles whose integral gear is faster than GAIN's last gear, and the smallest shift reached (Ki = 2^-shift), worst over 16 seeds, with the ring walk and no fb-edge noise |
+| track_above_last_gear_half_pct, track_highest_gear_half | the same with 0.5 ps rms of fb-edge noise |
+| track_above_last_gear_bound_pct, track_highest_gear_bound | the same with the fb-edge noise at its bound |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
-The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner. lock_time_stress_us, track_rms_ps and track_above_last_gear_pct have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
+The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
 
 ### 5.1 Logic runs
 
@@ -99,13 +102,14 @@ The logic runs use the fitted parameters of the corner, with the plant's period_
 
 | Runs | Ratios | Seeds | Period jitter (ps rms a cycle) | fb-edge jitter (ps rms) | Start | End |
 |---|---|---|---|---|---|---|
-| lock_ratioN_seedS | 6, 7, 8 | 1 to 16 | walk | edge | reset, band search | 256 cycles of held lock, or 4000 cycles |
+| lock_bound_ratioN_seedS | 6, 7, 8 | 1 to 16 | walk | edge | reset, band search | 256 cycles of held lock, or 4000 cycles |
+| lock_zero_ratioN_seedS | 6, 7, 8 | 1 to 16 | walk | 0 | reset, band search | 256 cycles of held lock, or 4000 cycles |
 | stress_ratioN_seedS | 6, 7, 8 | 1 to 16 | 1.5 | 0 | reset, band search | 256 cycles of held lock, or 4000 cycles |
-| track_seedS | 8 | 1 to 16 | walk | edge | PRESET into TRACK at the lock point, GAIN at reset | 2048 cycles |
+| track_zero_seedS, track_half_seedS, track_bound_seedS | 8 | 1 to 16 | walk | 0, 0.5 and edge | PRESET into TRACK at the lock point, GAIN at reset | 2048 cycles |
 
-The lock time of a run is held_lock_us, the first cycle of the lock that stays high for 256 cycles to the end of the trace, times 2.5 ns. A lock that rises and falls again does not count, and a run that ends without a held lock raises LogicLoopError. The bench takes the worst seed at each ratio and then the worst ratio (neetick.logic_loop.worst).
+The lock time of a run is held_lock_us, the first cycle of the lock that stays high for 256 cycles to the end of the trace, times 2.5 ns. A lock that rises and falls again does not count, and a run that ends without a held lock raises LogicLoopError. The bench takes the worst seed at each ratio and then the worst ratio (neetick.logic_loop.worst), and prints the cycles that the worst seed of each ratio spent in each state on stderr. The edge blocks' noise is a bound, so the lock time must hold with it at zero as well, where nothing but the ring's walk breaks up the modulator's rests.
 
-The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the integer part of its real code and the remainder as a 14-bit fraction. GAIN keeps its reset value, whose last gear is shift 12 (2^-12 code a cycle). The first 1024 cycles hold the entry from the divider's release and the phase capture, so only the last 1024 cycles are judged. track_rms_ps (neetick.logic_loop.track_rms_ps) is the rms of error_ps about its mean over those cycles. The mean is the static phase error, mostly the flop's decision offset (−1.2 to −1.5 ps over the seeds at tt), which the static phase error row and its budget already carry, and the bang-bang gain depends on the spread about the point where the loop settles. The rms about the mean is therefore the σe of section 2. track_above_last_gear_pct (neetick.logic_loop.above_gear_pct) counts the judged cycles whose STATUS[15:12] is below 12. A return to ACQUIRE after lol restarts at the first gear, so it counts as well. Neither figure reads how the logic chooses its gear.
+The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the integer part of its real code and the remainder as a 14-bit fraction. GAIN keeps its reset value, whose last gear is shift 12 (2^-12 code a cycle). The first 1024 cycles hold the entry from the divider's release and the phase capture, so only the last 1024 cycles are judged. track_rms_ps (neetick.logic_loop.track_rms_ps) is the rms of error_ps about its mean over those cycles. The mean is the static phase error, mostly the flop's decision offset (−1.2 to −1.5 ps over the seeds at tt), which the static phase error row and its budget already carry, and the bang-bang gain depends on the spread about the point where the loop settles. The rms about the mean is therefore the σe of section 2. track_above_last_gear_pct (neetick.logic_loop.above_gear_pct) counts the judged cycles whose STATUS[15:12] is below 12, and track_highest_gear (neetick.logic_loop.highest_gear_shift) is the smallest STATUS[15:12] among them. A return to ACQUIRE after lol restarts at the first gear, so it counts as well. Neither figure reads how the logic chooses its gear.
 
 ## 6. Lock time and tracking
 
