@@ -134,9 +134,9 @@ def jitter_figures(where, parameters, folder):
         noise = jitter.recorded(where["name"])
         note(f"noise of {where['name']} as recorded: sigma_e {noise.sigma_e_s * 1e12:.3f} ps, "
              f"walk {noise.walk_s * 1e12:.3f} ps a cycle, fb edges {noise.edge_s * 1e12:.3f} ps")
-        (fraction, quantization), _ = jitter.quantization(parameters)
-        note(f"quantization worst at fraction {fraction:.2f}")
-        return {"quantization_ps": quantization * 1e12, "sigma_e_ps": noise.sigma_e_s * 1e12}, noise
+        quantized = jitter.quantization(parameters)
+        note(f"quantization worst at fraction {quantized.fraction:.2f}")
+        return {"quantization_ps": quantized.in_band_s * 1e12, "sigma_e_ps": noise.sigma_e_s * 1e12}, noise
 
     started = cpu_minutes()
     estimate, table = jitter.estimate(where, parameters, folder / "jitter")
@@ -153,11 +153,17 @@ def report_estimate(estimate):
     note(f"random jitter estimate at {estimate.corner} (.noise and ISF), band {estimate.band}, code {estimate.code}")
     note(f"    ISF of ph0: gamma rms {estimate.gamma_rms:.4f}, gamma dc {estimate.gamma_dc:.4f}, "
          f"qmax {estimate.qmax_c * 1e15:.2f} fC")
-    note(f"    free ring {estimate.phase_noise_1mhz_dbc:.2f} dBc/Hz at 1 MHz, walk {estimate.walk_s * 1e12:.4f} ps "
+    note("    gamma dc weighted by each group's flicker: "
+         + ", ".join(f"{name} {value:.4f}" for name, value in estimate.gamma_dc_groups.items()))
+    note(f"    free ring {estimate.ring_hz / 1e9:.4f} GHz, {estimate.ring_power_w * 1e6:.1f} uW from the ring's "
+         f"own supply, {estimate.phase_noise_1mhz_dbc:.2f} dBc/Hz at 1 MHz, walk {estimate.walk_s * 1e12:.4f} ps "
          f"a reference cycle")
+    note(f"    figure of merit at 1 MHz {estimate.figure_of_merit_db:.2f} dB, ideal ring's bound "
+         f"{estimate.bound_db:.2f} dB")
     note("    fb edges: " + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in estimate.edge_s.items()))
     note(f"    sigma_e {estimate.sigma_e_s * 1e12:.4f} ps; quantization error {estimate.quantization_error_s * 1e12:.4f} ps")
-    note(f"    1 to 200 MHz: DCO {estimate.dco_s * 1e12:.4f} ps (flicker {estimate.dco_flicker_s * 1e12:.4f}), "
+    note(f"    1 to 200 MHz: DCO {estimate.dco_s * 1e12:.4f} ps (white {estimate.dco_white_s * 1e12:.4f}, "
+         f"flicker {estimate.dco_flicker_s * 1e12:.4f}), "
          f"edges {estimate.edges_out_s * 1e12:.4f} ps, quantization {estimate.quantization_s * 1e12:.4f} ps "
          f"(fraction {estimate.quantization_fraction:.2f}), total {estimate.jitter_s * 1e12:.4f} ps")
     noise = estimate.noise()

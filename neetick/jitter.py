@@ -26,6 +26,13 @@ BAND_LOW_HZ       = 1e6
 BAND_HIGH_HZ      = 200e6
 FLICKER_FLOOR_HZ  = 1e3
 OUTPUT_HZ         = fit.REFERENCE_HZ * fit.RATIO
+POWER_CYCLES      = 4
+STAGES            = {"ph0": "xstage0", "ph1": "xstage1", "ph2": "xstage2"}
+SUM_TOLERANCE     = 1e-3               # devices against the node's own total
+ONE_OVER_F_SPREAD = 0.05
+ONE_OVER_F_TOP_HZ = 1e6                # K is read below this, where the node's transfer is flat
+NEGLIGIBLE        = 1e-6               # of the node's total, below which a device's shape is not checked
+BOUND_FACTOR      = 7.33               # Abidi's long-channel bound of an ideal CMOS ring
 
 
 class JitterError(Exception):
@@ -79,24 +86,31 @@ def isf_deck(where, band, code, period_s):
     step = period_s / STEPS_PER_CYCLE
     lines = ["* dco impulse sensitivity", *ngspice.preamble(where), flat_dco(), "",
              *_static_lines(band, code),
-             f"vrun run 0 pwl(0 0 {start - 300e-12:.4e} 0 {start - 300e-12 + dco.EDGE:.4e} {{vdd}})",
-             *fit.PH0_LOAD, "",
+             f"vrun run 0 pwl(0 0 {start - 300e-12:.4e} 0 {start - 300e-12 + dco.EDGE:.4e} {{vdd}})", "",
+             "* ph0 load on its own supply, so vsupply carries the ring alone",
+             "vload vdd_load 0 {vdd}", *separate_load(), "",
              "* charge kicks into ph0",
              "ikick 0 ph0 pwl(" + " ".join(pairs) + ")", "",
              ".nodeset v(ph0)={vdd} v(ph1)=0 v(ph2)={vdd}",
              ".options method=trap rshunt=1e9", "",
              f".tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-             "run", "wrdata isf.dat v(ph0) v(ph1) v(ph2)",
+             "run", "wrdata isf.dat v(ph0) v(ph1) v(ph2) i(vsupply)",
              "let reached = time[length(time) - 1]", "print reached", ".endc", ".end"]
     return "\n".join(lines) + "\n", kicks, stop
 
 
-def noise_deck(where, band, code, samples):
+def separate_load():
+    """fit.PH0_LOAD with its supply on vdd_load."""
+    return [re.sub(r"\bvdd\b", "vdd_load", line) for line in fit.PH0_LOAD]
+
+
+def noise_deck(where, band, code, samples, devices):
     """.noise and a capacitance .ac with the ring nodes held at each sample's voltages.
 
     samples holds (v(ph0), v(ph1), v(ph2)). The held nodes' sources carry
-    the current noise, read as volts on a 1 ohm transresistance.
+    the current noise, read as volts on a 1 ohm transresistance. Every
+    device's own total and flicker density is written beside the node's.
     """
     start, stop, points = NOISE_FREQUENCIES
     lines = ["* dco current noise at points of the cycle", *ngspice.preamble(where), flat_dco(), "",
@@ -106,47 +120,148 @@ def noise_deck(where, band, code, samples):
         source = "dc {:.6f} ac 1".format(first[index]) if index == 0 else f"dc {first[index]:.6f}"
         lines += [f"vhold{index} {node} 0 {source}", f"hsense{index} sense{index} 0 vhold{index} 1"]
     # Sparse is asked for by name, because KLU breaks .noise.
-    lines += ["", ".options rshunt=1e9 sparse", ".control", "set num_threads=1", "set wr_vecnames", "option numdgt=12"]
-    plot = 0
+    lines += ["", ".options rshunt=1e9 sparse", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              "option numdgt=12"]
+    columns = " ".join(f"onoise_{name} onoise_{name}_1overf" for name in devices)
     for number, voltages in enumerate(samples):
         for index in range(len(RING_NODES)):
             lines.append(f"alter vhold{index} dc = {voltages[index]:.6f}")
+        # A summary every point makes ngspice keep each device's own densities. They
+        # take about 0.5 GB a run, so every plot is dropped once written, and the
+        # next run's spectra are noise1 again.
         for index in range(len(RING_NODES)):
-            lines.append(f"noise v(sense{index}) vhold0 dec {points} {start:.3e} {stop:.3e}")
-            plot += 2
-            lines.append(f"setplot noise{plot - 1}")
-            lines.append(f"wrdata noise_{number}_{index}.dat onoise_spectrum")
-        lines.append(f"ac lin 1 {CAPACITANCE_HZ:.3e} {CAPACITANCE_HZ:.3e}")
-        lines.append(f"let hold_capacitance_{number} = -imag(i(vhold0))/(2*pi*{CAPACITANCE_HZ:.3e})")
-        lines.append(f"print hold_capacitance_{number}")
+            lines += [f"noise v(sense{index}) vhold0 dec {points} {start:.3e} {stop:.3e} 1", "setplot noise1",
+                      f"wrdata noise_{number}_{index}.dat onoise_spectrum {columns}", "destroy all"]
+        lines += [f"ac lin 1 {CAPACITANCE_HZ:.3e} {CAPACITANCE_HZ:.3e}",
+                  f"let hold_capacitance_{number} = -imag(i(vhold0))/(2*pi*{CAPACITANCE_HZ:.3e})",
+                  f"print hold_capacitance_{number}", "destroy all"]
     lines += ["let finished = 1", "print finished", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------- reading
-def read_spectrum(path):
-    """(frequency, current density in A^2/Hz) from a wrdata file of onoise_spectrum.
+# ---------------------------------------------------------------- noise sources
+def _cards(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    cards = []
+    for line in text.split("\n"):
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            cards.append(line.strip())
+    return cards
 
-    ngspice writes the spectrum as a root density, so it is squared here.
+
+def _transistor(card):
+    words = card.split()
+    polarity = [kind for kind in ("nmos", "pmos") if len(words) > 5 and words[5].lower().startswith(kind)]
+    if len(polarity) != 1:
+        raise JitterError(f"no nmos or pmos model on the device line {card[:60]!r}")
+    return words[0].lower(), polarity[0]
+
+
+def noise_devices(netlist_text, top_text):
+    """{noise name: (instance, 'nmos' or 'pmos')} of every transistor in the top level and its subcircuits.
+
+    ngspice names a device inside instance x the noise output n.x.device, in
+    lower case, and a top-level device by its own name.
+    """
+    bodies, inside = {}, None
+    for card in _cards(netlist_text):
+        words = card.split()
+        if words[0].lower() == ".subckt":
+            inside = bodies.setdefault(words[1].lower(), [])
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside is not None:
+            inside.append(card)
+
+    found = {}
+    for card in _cards(top_text):
+        first = card[0].lower()
+        if first == "n":
+            name, polarity = _transistor(card)
+            found[name] = ("", polarity)
+        elif first == "x":
+            words = [word for word in card.split() if "=" not in word]
+            instance, cell = words[0].lower(), words[-1].lower()
+            if cell not in bodies:
+                raise JitterError(f"instance {instance}: no subcircuit {cell} in the netlist")
+            for inner in bodies[cell]:
+                if inner[0].lower() == "x":
+                    raise JitterError(f"subcircuit {cell} holds an instance, which is not read")
+                if inner[0].lower() == "n":
+                    name, polarity = _transistor(inner)
+                    found[f"n.{instance}.{name}"] = (instance, polarity)
+    if not found:
+        raise JitterError("no transistors in the noise deck")
+    return found
+
+
+def read_sources(path, devices):
+    """(frequency, node total, {device: (total, flicker)}), densities in A^2/Hz, of one node's noise run.
+
+    ngspice writes root densities, so they are squared here. The devices'
+    totals must add up to the node's, so that none is left out.
     """
     path = Path(path)
     if not path.is_file():
         raise JitterError(f"{path}: no such spectrum file")
     lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or [word.lower() for word in lines[0].split()] != ["frequency", "onoise_spectrum"]:
-        raise JitterError(f"{path}: the header is not 'frequency onoise_spectrum'")
+    header = [word.lower() for word in lines[0].split()] if lines else []
+    if header[:2] != ["frequency", "onoise_spectrum"]:
+        raise JitterError(f"{path}: the header does not begin with 'frequency onoise_spectrum'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         try:
             rows.append([float(word) for word in line.split()])
         except ValueError:
             raise JitterError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
-        if len(rows[-1]) != 2:
-            raise JitterError(f"{path}:{number}: {len(rows[-1])} values where two are needed")
+        if len(rows[-1]) != len(header):
+            raise JitterError(f"{path}:{number}: {len(rows[-1])} values where the header has {len(header)}")
     data = np.array(rows)
-    if data.shape[0] < 3 or not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(data[:, 1] < 0):
+    if len(rows) < 3 or not np.all(np.isfinite(data)) or np.any(data < 0) or np.any(np.diff(data[:, 0]) <= 0) \
+            or data[0, 0] <= 0:
         raise JitterError(f"{path}: fewer than three points, or a frequency or density that is not valid")
-    return data[:, 0], data[:, 1] ** 2
+    column = {name: data[:, index] ** 2 for index, name in enumerate(header)}
+    missing = [name for name in devices if f"onoise_{name}" not in column or f"onoise_{name}_1overf" not in column]
+    if missing:
+        raise JitterError(f"{path}: no density of {', '.join(missing[:3])}")
+
+    sources = {name: (column[f"onoise_{name}"], column[f"onoise_{name}_1overf"]) for name in devices}
+    node = column["onoise_spectrum"]
+    summed = sum(total for total, _ in sources.values())
+    if not np.all(node > 0) or np.any(np.abs(summed - node) > SUM_TOLERANCE * node):
+        raise JitterError(f"{path}: the devices' densities do not add up to the node's")
+    return data[:, 0], node, sources
+
+
+def device_densities(frequency, total, flicker, floor=0.0):
+    """(white A^2/Hz, flicker K in A^2) of one device from its total and its flicker density.
+
+    K is read below ONE_OVER_F_TOP_HZ, where the flicker density must fall
+    as 1/f unless it lies under floor there. A device that reaches the node
+    only through capacitance (the ph0 load's later stages) rises with f
+    instead, far below the floor. The white part is the median of the rest
+    over frequency.
+    """
+    frequency, total, flicker = (np.asarray(values, dtype=float) for values in (frequency, total, flicker))
+    if not (frequency.shape == total.shape == flicker.shape) or frequency.size < 3:
+        raise JitterError("frequency, total and flicker need the same length, three points or more")
+    if not np.all(np.isfinite(np.concatenate([frequency, total, flicker]))) or np.any(frequency <= 0) \
+            or np.any(total < 0) or np.any(flicker < 0):
+        raise JitterError("a frequency or density is negative or not finite")
+    low = frequency <= ONE_OVER_F_TOP_HZ
+    if np.count_nonzero(low) < 3:
+        raise JitterError(f"fewer than three points up to {ONE_OVER_F_TOP_HZ:.3g} Hz")
+    products = (flicker * frequency)[low]
+    constant = float(np.median(products))
+    if np.any(flicker[low] > floor) and np.any(np.abs(products - constant) > ONE_OVER_F_SPREAD * constant):
+        raise JitterError("the flicker density does not fall as 1/f")
+    rest = total - flicker
+    if np.any(rest < -SUM_TOLERANCE * total):
+        raise JitterError("a flicker density exceeds the device's total")
+    return float(np.median(np.maximum(rest, 0.0))), constant
 
 
 def capacitances(log, samples):
@@ -164,21 +279,6 @@ def capacitances(log, samples):
 
 
 # ---------------------------------------------------------------- measurements
-def white_and_flicker(frequency, density):
-    """(white A^2/Hz, flicker K in A^2) of density = white + K/f, least squares on relative error."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or frequency.size < 3:
-        raise JitterError("frequency and density need the same length, three points or more")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))) or np.any(frequency <= 0):
-        raise JitterError("a frequency or density is not finite, or a frequency is not positive")
-    if np.any(density <= 0):
-        raise JitterError("a density is not positive")
-    basis = np.column_stack([np.ones_like(frequency), 1.0 / frequency]) / density[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)
-    return float(max(white, 0.0)), float(max(flicker, 0.0))
-
-
 def cycle_phases(time, wave, level, at):
     """Phase (0 to 1) of each time in at, counted from the last rise of wave through level."""
     rises = waves.crossings(time, wave, level, "rise")
@@ -249,9 +349,10 @@ def isf_figures(phases, sensitivity, qmax_c, points=1000):
 def phase_noise(offsets_hz, white_terms, flicker_terms):
     """Single-sideband phase noise L(f), as a ratio, of a ring in the Hajimiri-Lee form.
 
-    white_terms is the sum over nodes of the mean over the cycle of h^2 S_white
-    (h the phase shift per unit charge in rad/C), and flicker_terms the sum of
-    (mean of h sqrt(K))^2, so the flicker part goes through the ISF's dc value.
+    white_terms is the sum over independent sources of the mean over the
+    cycle of h^2 S_white (h the phase shift per unit charge in rad/C), and
+    flicker_terms the sum over sources of (mean of h sqrt(K))^2, so each
+    source's flicker goes through its own effective ISF's dc value.
     """
     offsets = np.asarray(offsets_hz, dtype=float)
     if np.any(offsets <= 0) or white_terms < 0 or flicker_terms < 0:
@@ -259,13 +360,61 @@ def phase_noise(offsets_hz, white_terms, flicker_terms):
     return (white_terms + flicker_terms / offsets) / (2 * (2 * math.pi * offsets) ** 2)
 
 
-def node_terms(sample_phases, sensitivity_phases, sensitivity, whites, flickers):
-    """(white term, flicker term) of one node from its densities at the sample phases."""
+def source_terms(sample_phases, sensitivity_phases, sensitivity, whites, flickers):
+    """(white terms, flicker terms) of each independent source on one node.
+
+    whites and flickers hold one row a sample and one column a source. A
+    source's flicker term is the square of its own cycle mean of h sqrt(K),
+    so the pull-up and pull-down of a node add in power and never cancel.
+    """
     h = periodic(sensitivity_phases, sensitivity, sample_phases)
     whites, flickers = np.asarray(whites, dtype=float), np.asarray(flickers, dtype=float)
-    if whites.shape != h.shape or flickers.shape != h.shape:
-        raise JitterError("one white and one flicker density are needed at every sample")
-    return float(np.mean(h ** 2 * whites)), float(np.mean(h * np.sqrt(flickers)) ** 2)
+    if whites.ndim != 2 or whites.shape != flickers.shape or whites.shape[0] != h.size:
+        raise JitterError("one white and one flicker density are needed for every source at every sample")
+    if not (np.all(np.isfinite(whites)) and np.all(np.isfinite(flickers))) or np.any(whites < 0) or np.any(flickers < 0):
+        raise JitterError("a density is negative or not finite")
+    white = np.mean(h[:, None] ** 2 * whites, axis=0)
+    flicker = np.mean(h[:, None] * np.sqrt(flickers), axis=0) ** 2
+    return white, flicker
+
+
+def effective_gamma_dc(flicker_terms, flicker_mean, qmax_c):
+    """Gamma dc of a group of sources: with the group's K summed and averaged over the cycle it gives
+    the group's summed flicker terms."""
+    if not (flicker_mean > 0 and flicker_terms >= 0 and qmax_c > 0):
+        raise JitterError("a group needs flicker noise, terms that are not negative and a positive qmax")
+    return float(qmax_c * math.sqrt(flicker_terms / flicker_mean))
+
+
+def mean_power_w(time, current, start_s, stop_s, vdd):
+    """Mean power drawn from a supply from start_s to stop_s; current is the source's, into its + end."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 3 or not np.all(np.isfinite(current)):
+        raise JitterError("time and current need the same length, three points or more, all finite")
+    if not (time[0] <= start_s < stop_s <= time[-1]):
+        raise JitterError(f"{start_s!r} to {stop_s!r} s is not inside the run")
+    inside = (time > start_s) & (time < stop_s)
+    grid = np.concatenate([[start_s], time[inside], [stop_s]])
+    drawn = -np.interp(grid, time, current)
+    power = vdd * np.trapezoid(drawn, grid) / (stop_s - start_s)
+    if not power > 0:
+        raise JitterError(f"the supply delivers {power!r} W, which is not a positive power")
+    return float(power)
+
+
+def figure_of_merit_db(phase_noise_dbc, offset_hz, carrier_hz, power_w):
+    """FoM = -L(offset) + 20 log10(f0 / offset) - 10 log10(P / 1 mW)."""
+    if not (offset_hz > 0 and carrier_hz > 0 and power_w > 0 and math.isfinite(phase_noise_dbc)):
+        raise JitterError("the figure of merit needs a finite L and positive offset, carrier and power")
+    return -phase_noise_dbc + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_w / 1e-3)
+
+
+def ring_bound_db(temperature_c):
+    """Figure of merit of an ideal long-channel CMOS ring, L = 7.33 kT/P (f0/offset)^2."""
+    kelvin = temperature_c + 273.15
+    if not kelvin > 0:
+        raise JitterError(f"{temperature_c!r} C is below absolute zero")
+    return -10 * math.log10(BOUND_FACTOR * BOLTZMANN * kelvin / 1e-3)
 
 
 def time_density(phase_noise_ratio, carrier_hz=OUTPUT_HZ):
@@ -342,19 +491,50 @@ def error_sigma_s(parameters, walk_s, edge_s, quantization_error_s, ratio=fit.RA
 
 
 # ---------------------------------------------------------------- quantization
-def band_rms(errors_s, sample_hz, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_HZ):
-    """rms of a sampled sequence about its mean within low_hz to high_hz, from its periodogram."""
+def periodogram(errors_s, sample_hz):
+    """(bin frequencies, single-sided power in each bin) of a sampled sequence about its mean."""
     errors = np.asarray(errors_s, dtype=float)
     if errors.ndim != 1 or errors.size < 64 or not np.all(np.isfinite(errors)):
         raise JitterError("the sequence needs 64 finite samples or more")
+    if not sample_hz > 0:
+        raise JitterError(f"sample rate {sample_hz!r} is not positive")
     spectrum = np.fft.rfft(errors - errors.mean())
     frequency = np.fft.rfftfreq(errors.size, 1 / sample_hz)
     power = np.abs(spectrum) ** 2 / errors.size ** 2
     power[1:] *= 2
     if errors.size % 2 == 0:
         power[-1] /= 2
+    return frequency, power
+
+
+def band_rms(errors_s, sample_hz, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_HZ):
+    """rms of a sampled sequence about its mean within low_hz to high_hz, from its periodogram."""
+    frequency, power = periodogram(errors_s, sample_hz)
     inside = (frequency >= low_hz) & (frequency <= high_hz * (1 + 1e-9))
     return float(math.sqrt(power[inside].sum()))
+
+
+def error_density(errors_s, sample_hz, frequency):
+    """Single-sided density (s^2/Hz) of a sampled sequence at the rising frequencies given.
+
+    Each bin's power is spread evenly over its width and summed between the
+    geometric midpoints of the frequencies, so the density keeps the
+    periodogram's power. Below one bin width there is no estimate, so the
+    density is nan there.
+    """
+    bins, power = periodogram(errors_s, sample_hz)
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise JitterError("the frequencies must be positive and rising, two or more")
+    width = bins[1]
+    edges = np.concatenate([[0.0], bins + width / 2])
+    cumulative = np.concatenate([[0.0], np.cumsum(power)])
+    middles = np.sqrt(frequency[1:] * frequency[:-1])
+    low = np.concatenate([[frequency[0] ** 2 / middles[0]], middles])
+    high = np.concatenate([middles, [frequency[-1] ** 2 / middles[-1]]])
+    density = (np.interp(high, edges, cumulative) - np.interp(low, edges, cumulative)) / (high - low)
+    density[frequency < width] = math.nan
+    return density
 
 
 def worst(values):
@@ -370,24 +550,34 @@ QUANT_CYCLES = 8192
 QUANT_SETTLE = 2048
 
 
+@dataclass
+class Quantization:
+    """The noiseless loop over the fine fractions: worst in-band rms, worst full-band error."""
+    fraction: float
+    in_band_s: float
+    error_fraction: float
+    error_s: float
+    errors_s: np.ndarray                 # settled errors at the worst in-band fraction
+
+
 def quantization(parameters, ratio=fit.RATIO, fractions=FRACTIONS, cycles=QUANT_CYCLES):
     """Worst in-band jitter and worst full-band error of the noiseless loop over fine fractions.
 
     The DCO period is scaled so that the lock code sits at the fraction
-    over the lock point's integer code. Returns ((fraction, in-band rms),
-    (fraction, error rms)).
+    over the lock point's integer code.
     """
     band, code = model.lock_point(parameters, ratio)
     target = 1.0 / parameters.reference_hz / ratio
-    in_band, error = {}, {}
+    in_band, error, settled = {}, {}, {}
     for fraction in fractions:
         start = math.floor(code) + fraction
         scale = target / parameters.period_s(band, start)
         run = model.run_loop(parameters, cycles, band, start, ratio=ratio, period_steps={0: scale})
-        settled = run.errors[QUANT_SETTLE:]
-        in_band[fraction] = band_rms(settled, parameters.reference_hz)
-        error[fraction] = float(np.std(settled))
-    return worst(in_band), worst(error)
+        settled[fraction] = run.errors[QUANT_SETTLE:]
+        in_band[fraction] = band_rms(settled[fraction], parameters.reference_hz)
+        error[fraction] = float(np.std(settled[fraction]))
+    (fraction, in_band_s), (error_fraction, error_s) = worst(in_band), worst(error)
+    return Quantization(fraction, in_band_s, error_fraction, error_s, settled[fraction])
 
 
 # ---------------------------------------------------------------- edge noise
@@ -442,8 +632,13 @@ class Estimate:
     code: int
     gamma_rms: float
     gamma_dc: float
+    gamma_dc_groups: dict
     qmax_c: float
+    ring_hz: float
+    ring_power_w: float
     phase_noise_1mhz_dbc: float
+    figure_of_merit_db: float
+    bound_db: float
     walk_s: float
     edge_s: dict
     sigma_e_s: float
@@ -451,6 +646,7 @@ class Estimate:
     quantization_fraction: float
     quantization_error_s: float
     dco_s: float
+    dco_white_s: float
     dco_flicker_s: float
     edges_out_s: float
     jitter_s: float
@@ -463,40 +659,78 @@ def offsets():
     return np.geomspace(FLICKER_FLOOR_HZ, OUTPUT_HZ / 2, 600)
 
 
+GROUPS = ("pull_up", "pull_down")
+
+
+def group_of(node, instance, polarity):
+    """pull_up or pull_down for a device of the stage that drives node, otherwise other."""
+    if instance != STAGES[node]:
+        return "other"
+    return "pull_up" if polarity == "pmos" else "pull_down"
+
+
 def ring_terms(rises, kicks, time, wave, vdd, band, code, where, folder):
-    """ISF of ph0 and the noise of every ring node at BIAS_SAMPLES points of the cycle before the kicks."""
+    """ISF of ph0 and the noise of every device on every ring node, summed in power over the devices.
+
+    Each device is an independent source on each node it reaches. The
+    densities are taken at BIAS_SAMPLES points of the cycle before the kicks.
+    Returns the white and flicker terms, the ISF figures, Gamma dc of each
+    group and qmax.
+    """
     phases, sensitivity, _ = isf(rises, kicks, KICK_CHARGE_C)
     clean = rises[rises < kicks[0] - KICK_WIDTH_S]
     if clean.size < 2:
         raise JitterError("no whole cycle before the first kick")
     at = clean[-2] + (np.arange(BIAS_SAMPLES) + 0.5) / BIAS_SAMPLES * (clean[-1] - clean[-2])
     samples = [tuple(float(np.interp(t, time, wave[node])) for node in RING_NODES) for t in at]
-    log = ngspice.run(noise_deck(where, band, code, samples), folder, "noise")
-    capacitance = capacitances(log, len(samples))
+    netlist = Path(where["netlist"])
+    if not netlist.is_file():
+        raise JitterError(f"{netlist}: no such netlist")
+    devices = noise_devices(netlist.read_text(), flat_dco() + "\n" + "\n".join(fit.PH0_LOAD))
+    names = sorted(devices)
+    log = ngspice.run(noise_deck(where, band, code, samples, names), folder, "noise")
+    qmax = float(np.mean(capacitances(log, len(samples)))) * vdd
 
+    # Per device, then summed in power
     white_terms, flicker_terms = 0.0, 0.0
+    groups = {name: [0.0, 0.0] for name in GROUPS + ("other",)}
     for index, node in enumerate(RING_NODES):
         node_phases = cycle_phases(time, wave[node], vdd / 2, at)
-        fits = [white_and_flicker(*read_spectrum(Path(folder) / f"noise_{number}_{index}.dat"))
-                for number in range(len(samples))]
-        white, flicker = node_terms(node_phases, phases, sensitivity, [w for w, _ in fits], [k for _, k in fits])
-        white_terms += white
-        flicker_terms += flicker
-    qmax = float(np.mean(capacitance)) * vdd
+        whites = np.zeros((len(samples), len(names)))
+        flickers = np.zeros_like(whites)
+        for number in range(len(samples)):
+            path = Path(folder) / f"noise_{number}_{index}.dat"
+            frequency, node_total, sources = read_sources(path, names)
+            floor = NEGLIGIBLE * node_total[frequency <= ONE_OVER_F_TOP_HZ].min()
+            for column, name in enumerate(names):
+                whites[number, column], flickers[number, column] = device_densities(frequency, *sources[name], floor)
+            path.unlink()
+        white, flicker = source_terms(node_phases, phases, sensitivity, whites, flickers)
+        white_terms += float(white.sum())
+        flicker_terms += float(flicker.sum())
+        for column, name in enumerate(names):
+            group = groups[group_of(node, *devices[name])]
+            group[0] += flicker[column]
+            group[1] += flickers[:, column].mean()
+
     gamma_rms, gamma_dc = isf_figures(phases, sensitivity, qmax)
-    return white_terms, flicker_terms, gamma_rms, gamma_dc, qmax
+    gamma_groups = {name: effective_gamma_dc(*groups[name], qmax) for name in GROUPS}
+    return white_terms, flicker_terms, gamma_rms, gamma_dc, gamma_groups, qmax
 
 
 @dataclass
 class Ring:
-    """Free-running ring noise at the lock band and code: the Hajimiri-Lee terms and the ISF figures."""
+    """Free-running ring noise at the lock band and code: the Hajimiri-Lee terms, ISF figures and power."""
     band: int
     code: int
     white_terms: float
     flicker_terms: float
     gamma_rms: float
     gamma_dc: float
+    gamma_dc_groups: dict
     qmax_c: float
+    frequency_hz: float
+    power_w: float
 
 
 def ring_noise(where, parameters, folder, ratio=fit.RATIO):
@@ -507,12 +741,23 @@ def ring_noise(where, parameters, folder, ratio=fit.RATIO):
     vdd = where["vdd"]
     text, kicks, stop = isf_deck(where, band, code, parameters.period_s(band, code))
     ngspice.run(text, folder, "isf", end_time=stop)
-    time, wave = waves.read_wrdata(folder / "isf.dat", [f"v({node})" for node in RING_NODES])
+    columns = [f"v({node})" for node in RING_NODES] + ["i(vsupply)"]
+    time, wave = waves.read_wrdata(folder / "isf.dat", columns)
     (folder / "isf.dat").unlink()
+    current = wave["i(vsupply)"]
     wave = {node: wave[f"v({node})"] for node in RING_NODES}
     rises = waves.crossings(time, wave["ph0"], vdd / 2, "rise")
-    terms = ring_terms(rises, np.array(kicks), time, wave, vdd, band, code, where, folder)
-    return Ring(band, code, *terms)
+
+    # Ring power over whole cycles before the kicks
+    clean = rises[rises < kicks[0] - KICK_WIDTH_S]
+    if clean.size < POWER_CYCLES + 1:
+        raise JitterError(f"fewer than {POWER_CYCLES} whole cycles before the first kick")
+    power = mean_power_w(time, current, clean[-1 - POWER_CYCLES], clean[-1], vdd)
+    frequency = POWER_CYCLES / (clean[-1] - clean[-1 - POWER_CYCLES])
+
+    white, flicker, gamma_rms, gamma_dc, groups, qmax = ring_terms(rises, np.array(kicks), time, wave, vdd, band,
+                                                                   code, where, folder)
+    return Ring(band, code, white, flicker, gamma_rms, gamma_dc, groups, qmax, frequency, power)
 
 
 def estimate(where, parameters, folder, ratio=fit.RATIO):
@@ -528,12 +773,14 @@ def shaped(where, parameters, ring, ratio=fit.RATIO):
     cycle_s = 1.0 / parameters.reference_hz
     white_1mhz = float(phase_noise([1e6], ring.white_terms, 0.0)[0])
     walk = cycle_walk_s(white_1mhz, 1e6, grid, time_density(flicker_ratio), cycle_s)
+    at_1mhz = float(10 * np.log10(phase_noise([1e6], ring.white_terms, ring.flicker_terms)[0]))
+    merit = figure_of_merit_db(at_1mhz, 1e6, ring.frequency_hz, ring.power_w)
 
     # Edges, quantization and sigma_e
     edges = {bound.name: bound.sigma_s(where["temp"]) for bound in EDGE_BOUNDS}
     edge_total = math.sqrt(sum(value ** 2 for value in edges.values()))
-    (fraction, quantization_s), (_, quantization_error) = quantization(parameters, ratio)
-    sigma_e = error_sigma_s(parameters, walk, edge_total, quantization_error, ratio)
+    quantized = quantization(parameters, ratio)
+    sigma_e = error_sigma_s(parameters, walk, edge_total, quantized.error_s, ratio)
 
     # Shaped by the loop
     frequency = np.geomspace(FLICKER_FLOOR_HZ, parameters.reference_hz / 2, 500)
@@ -544,14 +791,16 @@ def shaped(where, parameters, ring, ratio=fit.RATIO):
              "dco_white": time_density(white) * error, "dco_flicker": time_density(flicker) * error}
     for name, sigma in edges.items():
         table[name] = 2 * sigma ** 2 / parameters.reference_hz * closed
-    dco = integrated_rms(frequency, table["dco_white"] + table["dco_flicker"])
+    table["quantization"] = error_density(quantized.errors_s, parameters.reference_hz, frequency)
+    dco_white = integrated_rms(frequency, table["dco_white"])
     dco_flicker = integrated_rms(frequency, table["dco_flicker"])
     edges_out = integrated_rms(frequency, sum(table[name] for name in edges))
-    random = math.sqrt(dco ** 2 + edges_out ** 2)
-    at_1mhz = float(10 * np.log10(phase_noise([1e6], ring.white_terms, ring.flicker_terms)[0]))
-    result = Estimate(where["name"], ring.band, ring.code, ring.gamma_rms, ring.gamma_dc, ring.qmax_c, at_1mhz,
-                      walk, edges, sigma_e, quantization_s, fraction, quantization_error, dco, dco_flicker,
-                      edges_out, math.sqrt(random ** 2 + quantization_s ** 2))
+    dco = math.sqrt(dco_white ** 2 + dco_flicker ** 2)
+    total = math.sqrt(dco ** 2 + edges_out ** 2 + quantized.in_band_s ** 2)
+    result = Estimate(where["name"], ring.band, ring.code, ring.gamma_rms, ring.gamma_dc, ring.gamma_dc_groups,
+                      ring.qmax_c, ring.frequency_hz, ring.power_w, at_1mhz, merit, ring_bound_db(where["temp"]),
+                      walk, edges, sigma_e, quantized.in_band_s, quantized.fraction, quantized.error_s, dco,
+                      dco_white, dco_flicker, edges_out, total)
     return result, table
 
 

@@ -92,22 +92,37 @@ def test_cycle_phases_of_a_square_wave():
 
 
 # ---------------------------------------------------------------- densities
-def test_white_and_flicker_recovered():
+def test_device_densities_split_white_and_flicker():
     frequency = np.geomspace(1e3, 3.2e9, 14)
-    white, flicker = jitter.white_and_flicker(frequency, 1e-22 + 1e-16 / frequency)
-    assert white == pytest.approx(1e-22, rel=1e-3)
-    assert flicker == pytest.approx(1e-16, rel=1e-3)
-    doubled, _ = jitter.white_and_flicker(frequency, 2e-22 + 1e-16 / frequency)
-    assert doubled == pytest.approx(2e-22, rel=1e-3)
+    flicker = 1e-16 / frequency
+    white, constant = jitter.device_densities(frequency, 1e-22 + flicker, flicker)
+    assert white == pytest.approx(1e-22, rel=1e-9)
+    assert constant == pytest.approx(1e-16, rel=1e-9)
+    doubled, _ = jitter.device_densities(frequency, 2e-22 + flicker, flicker)
+    assert doubled == pytest.approx(2e-22, rel=1e-9)
+    assert jitter.device_densities(frequency, np.zeros(14), np.zeros(14)) == (0.0, 0.0)
 
 
-def test_white_and_flicker_fails_on_garbled_input():
+def test_device_densities_fail_on_garbled_input():
+    frequency = np.geomspace(1e3, 1e9, 5)
+    flicker = 1e-16 / frequency
     with pytest.raises(jitter.JitterError):
-        jitter.white_and_flicker([1e3, 1e6], [1.0, 1.0])
+        jitter.device_densities(frequency[:2], flicker[:2], flicker[:2])
     with pytest.raises(jitter.JitterError):
-        jitter.white_and_flicker([1e3, 1e6, 1e9], [1.0, math.nan, 1.0])
+        jitter.device_densities(frequency, 1e-22 + flicker, 1e-16 / frequency ** 2)
     with pytest.raises(jitter.JitterError):
-        jitter.white_and_flicker([1e3, 1e6, 1e9], [1.0, 0.0, 1.0])
+        jitter.device_densities(frequency, 0.5 * flicker, flicker)
+    with pytest.raises(jitter.JitterError):
+        jitter.device_densities(frequency, np.append(flicker[:4], math.nan), flicker)
+
+
+def test_device_densities_pass_a_coupled_device_under_the_floor():
+    frequency = np.geomspace(1e3, 1e9, 13)
+    rising = 1e-40 * frequency ** 2
+    white, constant = jitter.device_densities(frequency, rising, rising, floor=1e-20)
+    assert white == 0.0 and constant < 1e-40 * 1e6 ** 3
+    with pytest.raises(jitter.JitterError):
+        jitter.device_densities(frequency, rising, rising, floor=1e-40)
 
 
 def test_integrated_white_density():
@@ -139,14 +154,62 @@ def test_phase_noise_and_walk():
         jitter.phase_noise([0.0], white, 0.0)
 
 
-def test_node_terms_weight_the_density_by_the_isf():
+def test_source_terms_weight_each_source_by_the_isf():
     phases = np.array([0.0, 0.5])
     sensitivity = np.array([2.0, 2.0])
-    white, flicker = jitter.node_terms([0.1, 0.6], phases, sensitivity, [1.0, 3.0], [4.0, 4.0])
-    assert white == pytest.approx(8.0)
-    assert flicker == pytest.approx(16.0)
+    white, flicker = jitter.source_terms([0.1, 0.6], phases, sensitivity, [[1.0], [3.0]], [[4.0], [4.0]])
+    assert white == pytest.approx([8.0])
+    assert flicker == pytest.approx([16.0])
     with pytest.raises(jitter.JitterError):
-        jitter.node_terms([0.1, 0.6], phases, sensitivity, [1.0], [4.0, 4.0])
+        jitter.source_terms([0.1, 0.6], phases, sensitivity, [[1.0]], [[4.0], [4.0]])
+    with pytest.raises(jitter.JitterError):
+        jitter.source_terms([0.1, 0.6], phases, sensitivity, [[1.0], [-1.0]], [[4.0], [4.0]])
+
+
+def test_opposite_lobes_add_their_flicker_in_power():
+    # One lobe of +h while the pull-up conducts, one of -h while the pull-down does
+    phases = (np.arange(400) + 0.5) / 400
+    rising = phases < 0.5
+    sensitivity = np.where(rising, 3.0, -3.0)
+    flickers = np.column_stack([np.where(rising, 4.0, 0.0), np.where(rising, 0.0, 4.0)])
+    _, flicker = jitter.source_terms(phases, phases, sensitivity, np.zeros_like(flickers), flickers)
+    each = (3.0 * 2.0 / 2) ** 2
+    assert flicker == pytest.approx([each, each], rel=1e-9)
+    assert flicker.sum() == pytest.approx(2 * each, rel=1e-9)
+    _, lumped = jitter.source_terms(phases, phases, sensitivity, np.zeros((400, 1)), flickers.sum(axis=1)[:, None])
+    assert lumped[0] < 1e-9 * each
+
+
+def test_effective_gamma_dc_of_a_group():
+    assert jitter.effective_gamma_dc(9.0, 4.0, 2.0) == pytest.approx(3.0)
+    assert jitter.effective_gamma_dc(36.0, 4.0, 2.0) == pytest.approx(6.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.effective_gamma_dc(1.0, 0.0, 2.0)
+
+
+def test_ring_power_of_a_known_current():
+    time = np.linspace(0, 10 * PERIOD, 5001)
+    current = -(1e-3 + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD))
+    assert jitter.mean_power_w(time, current, 2 * PERIOD, 6 * PERIOD, 0.7) == pytest.approx(0.7e-3, rel=1e-6)
+    assert jitter.mean_power_w(time, 2 * current, 2 * PERIOD, 6 * PERIOD, 0.7) == pytest.approx(1.4e-3, rel=1e-6)
+    with pytest.raises(jitter.JitterError):
+        jitter.mean_power_w(time, -current, 2 * PERIOD, 6 * PERIOD, 0.7)
+    with pytest.raises(jitter.JitterError):
+        jitter.mean_power_w(time, current, 2 * PERIOD, 11 * PERIOD, 0.7)
+    with pytest.raises(jitter.JitterError):
+        jitter.mean_power_w(time, np.append(current[:-1], math.nan), 2 * PERIOD, 6 * PERIOD, 0.7)
+
+
+def test_figure_of_merit_and_the_ideal_ring():
+    assert jitter.figure_of_merit_db(-100.0, 1e6, 3.2e9, 1e-3) == pytest.approx(100 + 20 * math.log10(3200))
+    assert jitter.figure_of_merit_db(-100.0, 1e6, 3.2e9, 2e-3) == pytest.approx(170.10 - 3.01, abs=0.01)
+    assert jitter.figure_of_merit_db(-97.0, 1e6, 3.2e9, 1e-3) == pytest.approx(170.10 - 3.0, abs=0.01)
+    assert jitter.ring_bound_db(26.85) == pytest.approx(165.18, abs=0.01)
+    assert jitter.ring_bound_db(125.0) == pytest.approx(165.18 - 10 * math.log10(398.15 / 300), abs=0.01)
+    with pytest.raises(jitter.JitterError):
+        jitter.figure_of_merit_db(-100.0, 1e6, 3.2e9, 0.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.ring_bound_db(-300.0)
 
 
 # ---------------------------------------------------------------- loop
@@ -206,10 +269,31 @@ def test_worst_in_both_orders():
 
 def test_quantization_takes_the_worst_fraction():
     parameters = model.parameters_for("ss_0p665v_125c")
-    (fraction, value), (_, error) = jitter.quantization(parameters, fractions=(0.0, 0.5), cycles=4096)
-    single = {f: jitter.quantization(parameters, fractions=(f,), cycles=4096)[0][1] for f in (0.0, 0.5)}
-    assert value == max(single.values()) and fraction == max(single, key=single.get)
-    assert 0 < value <= error
+    both = jitter.quantization(parameters, fractions=(0.0, 0.5), cycles=4096)
+    single = {f: jitter.quantization(parameters, fractions=(f,), cycles=4096) for f in (0.0, 0.5)}
+    assert both.in_band_s == max(q.in_band_s for q in single.values())
+    assert both.fraction == max(single, key=lambda f: single[f].in_band_s)
+    assert np.array_equal(both.errors_s, single[both.fraction].errors_s)
+    assert 0 < both.in_band_s <= both.error_s
+
+
+def test_error_density_keeps_the_band_power():
+    rate = 400e6
+    errors = np.random.default_rng(7).normal(0.0, 1e-12, 6144)
+    frequency = np.geomspace(1e3, rate / 2, 500)
+    density = jitter.error_density(errors, rate, frequency)
+    known = np.isfinite(density)
+    assert not np.any(known[frequency < rate / 6144]) and np.all(known[frequency >= rate / 6144])
+    inside = (frequency > 1e6) & (frequency < 100e6)
+    assert np.mean(density[inside]) == pytest.approx(2 * np.var(errors) / rate, rel=0.1)
+    band = jitter.integrated_rms(frequency[known], density[known])
+    assert band == pytest.approx(jitter.band_rms(errors, rate), rel=0.03)
+    doubled = jitter.error_density(2 * errors, rate, frequency)
+    assert doubled[inside] == pytest.approx(4 * density[inside], rel=1e-9)
+    with pytest.raises(jitter.JitterError):
+        jitter.error_density(errors[:10], rate, frequency)
+    with pytest.raises(jitter.JitterError):
+        jitter.error_density(errors, rate, frequency[::-1])
 
 
 # ---------------------------------------------------------------- edges and noise
@@ -231,24 +315,65 @@ def test_noise_rejects_garbled_figures():
 
 
 # ---------------------------------------------------------------- reading
-def test_read_spectrum_squares_the_root_density(tmp_path):
-    path = tmp_path / "noise.dat"
-    path.write_text(" frequency onoise_spectrum\n1e3 2e-11\n1e6 2e-12\n1e9 1e-12\n")
-    frequency, density = jitter.read_spectrum(path)
+def spectra_file(path, rows, names=("n.xstage0.npa", "n.xstage0.nna")):
+    header = ["frequency", "onoise_spectrum"] + [f"onoise_{name}{end}" for name in names for end in ("", "_1overf")]
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(row) + "\n" for row in rows))
+    return path
+
+
+def test_read_sources_squares_the_root_densities(tmp_path):
+    # Devices of 3 and 4 add to the node's 5
+    rows = [[f"{f:g}", "5e-11", "3e-11", "2e-11", "4e-11", "1e-11"] for f in (1e3, 1e6, 1e9)]
+    frequency, node, sources = jitter.read_sources(spectra_file(tmp_path / "n.dat", rows),
+                                                   ["n.xstage0.npa", "n.xstage0.nna"])
     assert frequency.tolist() == [1e3, 1e6, 1e9]
-    assert density == pytest.approx([4e-22, 4e-24, 1e-24])
+    assert node == pytest.approx([25e-22] * 3)
+    assert sources["n.xstage0.npa"][0] == pytest.approx([9e-22] * 3)
+    assert sources["n.xstage0.npa"][1] == pytest.approx([4e-22] * 3)
+    assert sources["n.xstage0.nna"][0] == pytest.approx([16e-22] * 3)
 
 
-@pytest.mark.parametrize("text", ["", " time v(a)\n1 2\n2 3\n3 4\n", " frequency onoise_spectrum\n1e3 2e-11\n1e6 x\n1e9 1\n",
-                                  " frequency onoise_spectrum\n1e3 2e-11\n1e6 1e-12\n",
-                                  " frequency onoise_spectrum\n1e3 2e-11\n1e6 nan\n1e9 1e-12\n"])
-def test_read_spectrum_fails_on_garbled_files(tmp_path, text):
-    path = tmp_path / "noise.dat"
-    path.write_text(text)
+@pytest.mark.parametrize("change", ["short", "missing", "garbled", "nan", "sum", "header"])
+def test_read_sources_fails_on_garbled_files(tmp_path, change):
+    rows = [[f"{f:g}", "5e-11", "3e-11", "2e-11", "4e-11", "1e-11"] for f in (1e3, 1e6, 1e9)]
+    names = ["n.xstage0.npa", "n.xstage0.nna"]
+    if change == "short":
+        rows = rows[:2]
+    elif change == "missing":
+        names.append("n.xstage0.nnb")
+    elif change == "garbled":
+        rows[1][3] = "x"
+    elif change == "nan":
+        rows[1][2] = "nan"
+    elif change == "sum":
+        rows[2][1] = "6e-11"
+    path = spectra_file(tmp_path / "n.dat", rows)
+    if change == "header":
+        path.write_text(path.read_text().replace("onoise_spectrum", "inoise_spectrum"))
     with pytest.raises(jitter.JitterError):
-        jitter.read_spectrum(path)
+        jitter.read_sources(path, names)
     with pytest.raises(jitter.JitterError):
-        jitter.read_spectrum(tmp_path / "missing.dat")
+        jitter.read_sources(tmp_path / "missing.dat", names)
+
+
+def test_noise_devices_name_every_transistor():
+    netlist = """.subckt cell a b vdd vss
+Npa a b vdd vdd pmos_lvt l=20n nfin=2 $ pull-up
+Nna a b nx vss
++ nmos_lvt l=20n nfin=2
+Cx nx vss 1f
+.ends cell
+"""
+    top = "Xone p q vdd vss cell\nNdum r q 0 0 nmos_lvt l=20n nfin=1\nvsupply vdd 0 1"
+    assert jitter.noise_devices(netlist, top) == {"n.xone.npa": ("xone", "pmos"), "n.xone.nna": ("xone", "nmos"),
+                                                  "ndum": ("", "nmos")}
+    assert jitter.group_of("ph0", "xstage0", "pmos") == "pull_up"
+    assert jitter.group_of("ph1", "xstage1", "nmos") == "pull_down"
+    assert jitter.group_of("ph0", "xstage1", "pmos") == "other"
+    with pytest.raises(jitter.JitterError):
+        jitter.noise_devices(netlist, "Xone p q vdd vss nokit_cell")
+    with pytest.raises(jitter.JitterError):
+        jitter.noise_devices(netlist.replace("pmos_lvt", "res"), top)
 
 
 def test_capacitances_need_every_sample_and_the_end():
@@ -267,10 +392,17 @@ def test_decks_hold_the_ring_at_top_level():
     assert "Xstage0 ph2 ph0 run" in flat
     where = {"header": "header.spice", "netlist": "cells.spice"}
     samples = [(0.1, 0.5, 0.6), (0.2, 0.4, 0.6)]
-    deck = jitter.noise_deck(where, 3, 18, samples)
+    deck = jitter.noise_deck(where, 3, 18, samples, ["n.xstage0.npa", "ndum1n"])
     assert "klu" not in deck.lower() and ".options rshunt=1e9 sparse" in deck
     assert deck.count("alter vhold") == 6 and deck.count("\nnoise ") == 6
-    assert "setplot noise1\n" in deck and "setplot noise11\n" in deck and "setplot noise13" not in deck
+    assert deck.count(" 3.200e+09 1\n") == 6
+    assert deck.count("onoise_spectrum onoise_n.xstage0.npa onoise_n.xstage0.npa_1overf "
+                      "onoise_ndum1n onoise_ndum1n_1overf\n") == 6
+    assert deck.count("setplot noise1\n") == 6 and "setplot noise3" not in deck
+    assert deck.count("destroy all\n") == 8
     text, kicks, stop = jitter.isf_deck(where, 3, 18, PERIOD)
     assert len(kicks) == jitter.KICKS and stop > kicks[-1] + jitter.KICK_SPACING * PERIOD
-    assert "ikick 0 ph0" in text and "method=trap" in text
+    assert "ikick 0 ph0" in text and "method=trap" in text and "i(vsupply)" in text
+    load = jitter.separate_load()
+    assert len(load) == len(jitter.fit.PH0_LOAD) and not any(" vdd " in line + " " for line in load)
+    assert "vdd_load" in text and all(line in text for line in load)
