@@ -14,7 +14,8 @@ import numpy as np
 CARRIER_HZ = 3.2e9
 LABELS = {"dco_white": "DCO thermal, after the loop", "dco_flicker": "DCO flicker, after the loop",
           "ref_buffer": "reference buffer (kT/C bound)", "pfd": "PFD (kT/C bound)",
-          "divider": "divider (kT/C bound)", "bbpd": "bang-bang flop (kT/C bound)"}
+          "divider": "divider (kT/C bound)", "bbpd": "bang-bang flop (kT/C bound)",
+          "quantization": "quantization, noiseless loop at the worst fraction"}
 
 
 def only(run, name):
@@ -42,8 +43,12 @@ def main(run, output, caption):
     axes.semilogx(offset, table["dco_free_dbc"], "k--", label="DCO free-running")
     for name, label in LABELS.items():
         axes.semilogx(offset, 10 * np.log10(np.maximum(table[name] * scale, 1e-30)), label=label)
+
+    # The quantization density is nan below one bin of its periodogram, so the total starts there
     total = sum(table[name] for name in LABELS)
-    axes.semilogx(offset, 10 * np.log10(total * scale), "k", linewidth=2, label="total random, closed loop")
+    if np.count_nonzero(np.isfinite(total)) < 10:
+        raise SystemExit(f"{path}: fewer than ten offsets with every source")
+    axes.semilogx(offset, 10 * np.log10(total * scale), "k", linewidth=2, label="total, closed loop")
     axes.axvspan(1e6, 200e6, color="0.92", zorder=0)
     axes.set_xlim(1e4, offset[-1])
     axes.set_ylim(-170, -60)
