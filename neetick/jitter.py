@@ -816,10 +816,10 @@ def write_table(table, path):
 # studies/jitter.toml, schematic with the typed-in fits), one run a corner:
 # (sigma_e, the ring's walk a reference cycle, the white noise of an fb edge).
 _RECORDED = {
-    # make jitter, tt_0p70v_25c, commit fe5a429
-    "tt_0p70v_25c":   (2.5801e-12, 2.2530e-13, 1.7350e-12),
-    # make jitter, ff_0p735v_m40c, commit fe5a429
-    "ff_0p735v_m40c": (2.5149e-12, 1.6819e-13, 1.5343e-12),
+    # signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1, commit b38ebe0
+    "tt_0p70v_25c":   (2.5818e-12, 2.3045e-13, 1.7350e-12),
+    # signoff sim studies/jitter.toml jitter --corner ff_0p735v_m40c -j 1, commit b38ebe0
+    "ff_0p735v_m40c": (2.5163e-12, 1.7391e-13, 1.5343e-12),
 }
 
 

@@ -292,6 +292,20 @@ def test_error_density_keeps_the_band_power():
     assert doubled[inside] == pytest.approx(4 * density[inside], rel=1e-9)
     with pytest.raises(jitter.JitterError):
         jitter.error_density(errors[:10], rate, frequency)
+
+
+def test_error_density_keeps_the_power_of_tones():
+    rate = 400e6
+    n = np.arange(8192)
+    errors = 1e-12 * np.sin(2 * np.pi * 700 / 8192 * n) + 0.5e-12 * np.sin(2 * np.pi * 4000 / 8192 * n)
+    frequency = np.geomspace(1e3, rate / 2, 500)
+    middles = np.sqrt(frequency[1:] * frequency[:-1])
+    low = np.concatenate([[frequency[0] ** 2 / middles[0]], middles])
+    high = np.concatenate([middles, [frequency[-1] ** 2 / middles[-1]]])
+    density = np.nan_to_num(jitter.error_density(errors, rate, frequency))
+    inside = frequency >= 1e6
+    assert math.sqrt(np.sum((density * (high - low))[inside])) == pytest.approx(jitter.band_rms(errors, rate), rel=1e-6)
+    assert jitter.band_rms(errors, rate) == pytest.approx(math.sqrt(0.5 + 0.125) * 1e-12, rel=1e-6)
     with pytest.raises(jitter.JitterError):
         jitter.error_density(errors, rate, frequency[::-1])
 
