@@ -16,17 +16,31 @@ The kick must be small enough for the ring to respond linearly. At ss_0p665v_125
 
 ### 1.2 Device noise
 
-Twenty-four instants are taken evenly over the free cycle just before the first kick. At each, a DC deck holds ph0, ph1 and ph2 at their transient voltages with voltage sources, and the stacks' inner nodes find their own operating point. The .noise analysis reads the current in each holding source through a 1 Ω transresistance, from 1 kHz to 3.2 GHz at 2 points a decade, with the sparse solver asked for by name, because KLU breaks .noise. Each density is fitted as S(f) = S_w + K/f by least squares on the relative error. The proportional legs are part of every stage, so their noise is in these densities. The noise of the logic's line drivers on the code lines is left out.
+Twenty-four instants are taken evenly over the free cycle just before the first kick. At each, a DC deck holds ph0, ph1 and ph2 at their transient voltages with voltage sources, and the stacks' inner nodes find their own operating point. The .noise analysis reads the current in each holding source through a 1 Ω transresistance, from 1 kHz to 3.2 GHz at 2 points a decade, with the sparse solver asked for by name, because KLU breaks .noise.
+
+Each .noise run asks for a summary at every point, so ngspice 45 keeps the density of every device of the OSDI BSIM-CMG model in the noise1 plot, as its total (onoise_n.xstage0.npa, for example) and its 1/f part (onoise_n.xstage0.npa_1overf). The deck writes both for all 451 transistors of the ring, its banks, the dummy loads and the ph0 load. The device totals must add up to the node's own within 0.1% at every frequency, otherwise the estimate stops. A device's flicker constant K is the median of f·S_1/f from 1 kHz to 1 MHz, where the density must fall as 1/f within 5%, and its white density S_w is the median over frequency of the rest of its total. Devices of the ph0 load's later stages reach the node only through capacitance, and their densities, below 10⁻⁶ of the node's, are not held to the 1/f shape. The proportional legs are part of every stage, so their noise is included. The noise of the logic's line drivers on the code lines is left out.
 
 ### 1.3 Phase noise of the ring
 
 The single-sideband phase noise of the free-running ring is taken as
 
-L(Δf) = [Σ_nodes ⟨h²·S_w⟩ + Σ_nodes ⟨h·√K⟩² / Δf] / (2·(2π·Δf)²),
+L(Δf) = [Σ_n Σ_d ⟨h_n²·S_w,dn⟩ + Σ_n Σ_d ⟨h_n·√K_dn⟩² / Δf] / (2·(2π·Δf)²),
 
-where ⟨ ⟩ is the mean over the 24 instants and each node's h is read at that node's own phase after its own rise. The thermal part therefore goes through Γrms with the noise's variation over the cycle, and the flicker part goes through Γdc. ph1 and ph2 take the ISF measured on ph0, because the three stages are the same cell with matched loads. A run of the same deck with the kicks on ph1 (outside the bench, typed-in fits, code of commit 737ce86, ss_0p665v_125c) gave an rms of h of 8.922 rad/pC and a dc value of 0.534 rad/pC, within 0.5% and 2% of ph0's.
+where n runs over the ring nodes, d over the devices, S_w,dn and K_dn are device d's densities on node n, and ⟨ ⟩ is the mean over the 24 instants. Each node's h is read at that node's own phase after its own rise. Every device is an independent source, so the terms add in power. The thermal part goes through Γrms with each device's variation over the cycle, and each device's flicker goes through the dc value of its own effective ISF, h·√K_dn. The pull-up of a node conducts on the rising edge, where h is positive, and the pull-down on the falling edge, where h is negative, so their flicker terms add and never cancel. The small part of a device's noise that reaches a second node is taken as independent of its part on the first.
+
+The effective Γdc of a group (the pull-up or pull-down devices of the three stages) is the one that gives the group's flicker terms from its flicker constant averaged over the cycle,
+
+Γdc,group = q_max·√(Σ_group ⟨h·√K⟩² / Σ_group ⟨K⟩).
+
+ph1 and ph2 take the ISF measured on ph0, because the three stages are the same cell with matched loads. A run of the same deck with the kicks on ph1 (outside the bench, typed-in fits, code of commit 737ce86, ss_0p665v_125c) gave an rms of h of 8.922 rad/pC and a dc value of 0.534 rad/pC, within 0.5% and 2% of ph0's.
 
 The ring's walk over one reference cycle T_ref is σ_w² = c·T_ref with c = L(Δf)·Δf²/f0² for the thermal part, plus the flicker part's timing density integrated through 4·sin²(π·f·T_ref) from 1 kHz to f0/2, where f0 = 3.2 GHz.
+
+The ring's power is the mean power from its own supply over four free cycles before the first kick, in the ISF transient. The ph0 load is on a supply of its own there, so the figure holds the three stages with their proportional and fine legs, the banks and the dummy loads, and the charge the ring puts into the ph0 load's input. The figure of merit at 1 MHz is
+
+FoM = −L(Δf) + 20·log10(f0/Δf) − 10·log10(P/1 mW),
+
+with f0 the free ring's frequency. It is set beside the bound of an ideal long-channel CMOS ring, L_min = 7.33·kT/P·(f0/Δf)² (Abidi, "Phase noise and jitter in CMOS ring oscillators", IEEE Journal of Solid-State Circuits, 2006), which is a FoM of 165.2 dB at 300 K and 163.9 dB at 125 °C.
 
 ### 1.4 Edges outside the ring
 
@@ -47,49 +61,64 @@ The flop's linearised gain depends on σe, the rms phase error at the flop in TR
 
 ### 1.6 Quantization
 
-The loop model runs without noise at the reset value of GAIN for 8192 reference cycles at each fine fraction from 0 to 0.95 in steps of 0.05. The DCO period is scaled so that the lock code sits at that fraction above the lock point's whole code. The first 2048 cycles are dropped, and the rms of the phase error within 1 to 200 MHz is taken from its periodogram. quantization_ps is the worst fraction. The noiseless loop's error holds the flop's bang-bang cycle as well as the modulator's, and this run can't separate them.
+The loop model runs without noise at the reset value of GAIN for 8192 reference cycles at each fine fraction from 0 to 0.95 in steps of 0.05. The DCO period is scaled so that the lock code sits at that fraction above the lock point's whole code. The first 2048 cycles are dropped, and the rms of the phase error within 1 to 200 MHz is taken from its periodogram. quantization_ps is the worst fraction. The noiseless loop's error holds the flop's bang-bang cycle as well as the modulator's, and this run can't separate them. The error sequence of the worst fraction is also written to the phase noise table as a timing density, with each periodogram bin's power spread over its width and summed between neighbouring offsets of the table, so that its power is kept. Below one bin (65 kHz) the column holds no value.
 
 ## 2. Results at the slow corner
 
-The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit fe5a429, and the same command at commit 737ce86 printed the same figures. They are estimates from .noise and the ISF, with the loop model fitted to schematic runs. The budget of the architecture (section 6) is set beside each source.
+The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit b38ebe0. They are estimates from .noise and the ISF on the schematic, with the loop model fitted to schematic runs of the blocks. The bench's own fits put the lock point at code 17.08 of band 3, so the ring runs at code 17. The budget of the architecture (section 6) is set beside each source.
 
 | Source, 1 to 200 MHz | Budget (ps rms) | Estimate (ps rms) |
 |---|---:|---:|
-| DCO thermal and flicker after the loop | 2.5 | 0.592 (flicker 0.077) |
-| ΔΣ quantization, noiseless loop, worst fraction (0.05) | 1.4 | 1.556 |
+| DCO thermal and flicker after the loop | 2.5 | 0.617 (thermal 0.587, flicker 0.190) |
+| ΔΣ quantization, noiseless loop, worst fraction (0.05) | 1.4 | 1.559 |
 | reference buffer, PFD and proportional legs | 1.0 | 0.328 (legs in the DCO figure) |
 | divider and BBPD | 0.5 | 0.407 |
-| total, root sum of squares | 3.1 | 1.746 |
+| total, root sum of squares | 3.1 | 1.756 |
 
-model.jitter_ps is 1.746 ps against the specification's 5 ps, and model.quantization_ps is 1.556 ps. Quantization is the largest part and exceeds its budget of 1.4 ps by 0.16 ps, while the total stays within its budget. The ring and loop figures of the same run are listed below.
+model.jitter_ps is 1.756 ps against the specification's 5 ps, and model.quantization_ps is 1.559 ps. Quantization is the largest part and exceeds its budget of 1.4 ps by 0.16 ps, while the total stays within its budget. With the flicker taken device by device, the ring's flicker after the loop is 0.190 ps instead of the 0.077 ps of the node-total form (commit fe5a429), and the DCO figure rises from 0.592 to 0.617 ps. The ring and loop figures of the same run are listed below.
 
 | Figure | Value |
 |---|---:|
-| lock band, whole code | 3, 18 |
-| Γrms, Γdc of ph0 | 1.159, 0.074 |
-| q_max | 130.5 fC |
-| L(1 MHz), free ring | −93.75 dBc/Hz |
-| ring walk a reference cycle | 0.307 ps |
-| noiseless loop error, full band | 1.556 ps |
-| σe | 2.667 ps |
-| bandwidth_mhz, peaking_db at that σe | 9.345, 0.155 |
-| CPU of the estimate (ISF and .noise runs, quantization) | 4.66 minutes (4.72 at 737ce86) |
+| lock band, whole code | 3, 17 |
+| Γrms, Γdc of ph0 | 1.162, 0.080 |
+| Γdc of the pull-up and pull-down groups (section 1.3) | 0.738, 0.603 |
+| q_max | 130.6 fC |
+| free ring frequency, ring power | 3.200 GHz, 846 µW |
+| L(1 MHz), free ring | −92.12 dBc/Hz |
+| ring walk a reference cycle | 0.311 ps |
+| noiseless loop error, full band | 1.559 ps |
+| σe | 2.671 ps |
+| bandwidth_mhz, peaking_db at that σe | 9.319, 0.155 |
+| CPU of the estimate (ISF and .noise runs, quantization) | 5.37 minutes |
+| CPU of the whole bench | 9.68 minutes |
 
-The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the run at commit 737ce86. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same.
+The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the same run. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and most of its power lies in a tone near 33.5 MHz with its harmonics. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
 ## 3. Other corners
 
-The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 4.4 to 5.9 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `make jitter CORNER=...` (studies/jitter.toml, the same estimate on the typed-in fits of neetick/model.py) at commit fe5a429. These are estimates from .noise and the ISF as well.
+The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 5 to 7 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1` and the same command at ff_0p735v_m40c (`make jitter CORNER=...`, the same estimate on the typed-in fits of neetick/model.py) at commit b38ebe0. These are estimates from .noise and the ISF on the schematic as well.
 
-| Corner | Band, code | Γrms | L(1 MHz) (dBc/Hz) | Walk (ps) | Edges (ps rms an edge) | σe (ps) | DCO, edges, quantization (ps) | Total (ps) | CPU (minutes) |
-|---|---|---:|---:|---:|---:|---:|---|---:|---:|
-| tt_0p70v_25c | 10, 11 | 1.210 | −96.16 | 0.225 | 1.735 | 2.580 | 0.422, 0.474, 1.794 | 1.903 | 4.40 |
-| ss_0p665v_125c | 3, 18 | 1.159 | −93.75 | 0.307 | 2.005 | 2.667 | 0.592, 0.523, 1.556 | 1.746 | 4.66 |
-| ff_0p735v_m40c | 18, 18 | 1.277 | −98.44 | 0.168 | 1.534 | 2.515 | 0.307, 0.434, 1.916 | 1.988 | 5.94 |
+| Corner | Band, code | Γrms | Γdc | Γdc pull-up, pull-down | L(1 MHz) (dBc/Hz) | Walk (ps) | Edges (ps rms an edge) | σe (ps) | DCO thermal, flicker (ps) | DCO, edges, quantization (ps) | Total (ps) | CPU (minutes) |
+|---|---|---:|---:|---|---:|---:|---:|---:|---|---|---:|---:|
+| tt_0p70v_25c | 10, 11 | 1.210 | 0.065 | 0.752, 0.645 | −93.73 | 0.230 | 1.735 | 2.582 | 0.414, 0.174 | 0.449, 0.474, 1.794 | 1.909 | 5.54 |
+| ss_0p665v_125c | 3, 17 | 1.162 | 0.080 | 0.738, 0.603 | −92.12 | 0.311 | 2.005 | 2.671 | 0.587, 0.190 | 0.617, 0.522, 1.559 | 1.756 | 5.37 |
+| ff_0p735v_m40c | 18, 18 | 1.277 | 0.047 | 0.774, 0.691 | −95.34 | 0.174 | 1.534 | 2.516 | 0.300, 0.150 | 0.335, 0.434, 1.916 | 1.993 | 7.11 |
 
-The ss row is the model bench's own estimate. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. At ss its parts are 2.08 ps from the edge bounds, 1.56 ps from the noiseless loop's error and 0.61 ps from the ring's walk, in power. The quantization at tt and ff in this table is taken on the typed-in fits. On its own fits the model bench printed a quantization_ps of 2.006 ps at tt and 1.922 ps at ff (Loop model, section 7), which also exceed the 1.4 ps of the budget.
+The ss row is the model bench's own estimate, and its CPU figure is that of the estimate within the bench. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. The quantization at tt and ff in this table is taken on the typed-in fits, and the worst fraction is 0.05 at tt and 0.15 at ff.
+
+### 3.1 Figure of merit of the ring
+
+The ring's figure of merit at 1 MHz (section 1.3) is given below at each corner, with the power from the ring's own supply in the ISF transient of the same run.
+
+| Corner | f0 (GHz) | Ring power (µW) | L(1 MHz) (dBc/Hz) | FoM (dB) | Ideal ring's bound (dB) | Below the bound (dB) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 3.219 | 1319 | −93.73 | 162.68 | 165.20 | 2.52 |
+| ss_0p665v_125c | 3.200 | 846 | −92.12 | 162.95 | 163.95 | 1.00 |
+| ff_0p735v_m40c | 3.217 | 2129 | −95.34 | 162.21 | 166.27 | 4.06 |
+
+The estimate stays 1.0 to 4.1 dB below the ideal ring's bound at every corner. The free ring's flicker corner is 1.07 MHz at tt_0p70v_25c, 0.61 MHz at ss_0p665v_125c and 1.58 MHz at ff_0p735v_m40c (from the flicker and thermal lines of each run's table), so part of the gap at 1 MHz is flicker, which the bound leaves out. The gap is largest at ff_0p735v_m40c, where the flicker corner is highest and the ring draws the most power.
 
 ## 4. Use
 
@@ -101,7 +130,7 @@ The model bench prints the figures below. jitter_ps appears only at ss_0p665v_12
 | quantization_ps | worst in-band rms of the noiseless loop over the fine fractions |
 | sigma_e_ps | rms phase error at the flop in TRACK, which sets bandwidth_mhz and peaking_db |
 
-`make jitter CORNER=NAME` runs the estimate alone in 4.4 to 5.9 CPU minutes and prints a line `recorded: ...` on stderr for the table in neetick/jitter.py. tests/test_jitter.py checks each measurement on signals with known answers.
+`make jitter CORNER=NAME` runs the estimate alone in 5.5 to 7.1 CPU minutes and prints a line `recorded: ...` on stderr for the table in neetick/jitter.py. tests/test_jitter.py checks each measurement on signals with known answers.
 
 ## 5. Limits
 
@@ -109,7 +138,8 @@ The figure rests on the following assumptions and omissions.
 
 - The ISF and densities are taken at one whole code, while the locked loop dithers between the two codes around the lock code.
 - ph1 and ph2 use ph0's ISF. ph2 was never kicked, and ph1 only in the check of section 1.3.
+- A device's noise on a second ring node is taken as independent of its noise on the first, because that part was below 2·10⁻⁴ of the second node's total in the one sample checked (ss_0p665v_125c, outside the bench).
 - The operating points are quasi-static, with the ring nodes held, so the densities are those of the stationary circuit at each instant.
 - The reference buffer, PFD, divider and flop are bounds, not .noise runs, and their flicker noise is left out.
 - The reference input's own noise and the supply's noise are not included.
-- The edge bounds are the largest part of σe (section 3). Where they are conservative, .noise runs of those blocks would give a smaller σe and a higher bandwidth figure.
+- The edge bounds are the largest part of σe. Where they are conservative, .noise runs of those blocks would give a smaller σe and a higher bandwidth figure.
