@@ -348,11 +348,15 @@ gives the findings that concern tracking, the modulator and the jitter estimate.
        each give about 0 where 2A² is right, so the ring's flicker nearly
        cancels in the estimate.
      - serious for the estimate
-     - Flicker and white terms are summed in power over independent device
-       groups, and the walk and σe that feed the lock-time, TRACK, bandwidth
-       and peaking runs come from the corrected estimate.
-     - tests/test_jitter.py (two opposite lobes) and model.jitter_ps at ss
-       from the corrected estimate.
+     - Each device's total and 1/f densities are read from ngspice's noise1
+       plot, every device is an independent source and the terms add in
+       power, and the device totals must add up to the node's within 0.1%.
+       The walk and σe that feed the lock-time, TRACK, bandwidth and peaking
+       runs come from the corrected estimate (flicker after the loop 0.190
+       ps at ss, where it read 0.077).
+     - tests/test_jitter.py (two opposite lobes give 2A², per-device file
+       checks) and model.jitter_ps at ss, 1.756 ps at b38ebe0, with the tt
+       and ff noise typed in from studies/jitter.toml at the same commit.
    * - DR25
      - Noiseless, ff_0p735v_m40c at divide by 8 held lock only from 3.31 µs,
        because the first-order modulator rests on code 18 for about 33 cycles
