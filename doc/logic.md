@@ -94,7 +94,7 @@ The search also fits a straight line to its five counts against band, each count
 
 The accumulator holds 5 integer and 14 fraction bits. An early decision means the DCO is fast, so Ki is subtracted, and a late decision adds Ki. A larger code gives a faster DCO. Ki is 2^-s codes, where s is the gear's shift (at most 14). The accumulator is held between 0 and 30 plus the largest fraction, so the integer part never leaves 0 to 30.
 
-The modulator adds the 14-bit fraction to its own residue every cycle in ACQUIRE and TRACK, and the carry adds one to the integer part. The fine code in use is therefore 0 to 31, and over 2^14 cycles its sum equals the integer times 2^14 plus the fraction, within one count. Outside ACQUIRE and TRACK the residue is cleared and the code is the integer part.
+The modulator adds the 14-bit fraction to its own residue every cycle in ACQUIRE and TRACK, and the carry adds one to the integer part. The fine code in use is therefore 0 to 31, and over 2^14 cycles its sum equals the integer times 2^14 plus the fraction, within one count. Outside ACQUIRE and TRACK the residue is cleared and the code is the integer part. A fraction near a whole code leaves the code on one value for about the inverse of its distance from that code in cycles, 33 cycles at 0.03. The first order is kept for its error, which is the smallest a modulator of whole codes can have, and the windows of section 7 accept these rests. A second-order MASH 1-1 broke the rests up but raised the noiseless loop's error past the 2 ps that the logic bench allows a settled noiseless case (doc/failures/logic-modulator-rest-holds-lock.md).
 
 Code k turns on lines fine[j] for every j below k, in the order N0, P0, N1, P1 and so on. fine[31] is never on.
 
@@ -272,21 +272,22 @@ The settled error is the rms phase error at the flop over the last 128 cycles of
 
 Each step case prints its lol events, its peak |error| from the step on and its settling time. The error has settled at the first cycle from which every later 32-cycle window, counted from the step, has an rms distance from the resting error within sigma_e + 2 ps (3.5 ps). The resting error is the mean over the last 128 cycles, so the flop offset does not count as an error. The period steps of ±0.015, ±0.15 and ±1.5 % are those of 0.1, 1 and 10 mV of supply at the slow corner. The integer rests at its clamp as code 31 or 0, so a band step is allowed only after one of those codes has been seen.
 
-The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 11a761f, on the RTL in Icarus 13 driving the typed-in model parameters of the 20 nm DCO, not the schematic. The bench printed failures = 0, cases = 78, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.35. Cycles are counted from the release of rst_n.
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 43ccaea, on the RTL in Icarus 13 driving the typed-in model parameters of the 20 nm DCO, not the schematic, with the typical corner's noise of that commit (walk 0.230 ps a cycle, sigma_e 2.58 ps). The bench printed failures = 0, cases = 96, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.39. Cycles are counted from the release of rst_n.
 
 | Case | Result |
 |---|---|
 | reset_known | pass, no unknown sample |
-| lock, tt_0p70v_25c | pass, lock held from 1.86, 2.67 and 1.78 µs at 2.4, 2.8 and 3.2 GHz (bands 21, 16, 11), 2.03 to 2.36 ps rms |
-| lock, ss_0p665v_125c | pass, 2.27, 1.70 and 1.70 µs (bands 12, 7, 3), 2.11 to 2.32 ps rms |
-| lock, ff_0p735v_m40c | pass, 2.51, 1.70 and 2.59 µs (bands 30, 23, 18), 1.59 to 2.33 ps rms |
-| band_boundary | pass, lock from 1.86 µs at band 17 |
+| lock, tt_0p70v_25c | pass, lock held from 1.54, 2.43 and 1.70 µs at 2.4, 2.8 and 3.2 GHz (bands 21, 16, 11), 2.50 to 2.80 ps rms |
+| lock, ss_0p665v_125c | pass, 2.27, 1.70 and 1.70 µs (bands 12, 7, 3), 2.08 to 2.33 ps rms |
+| lock, ff_0p735v_m40c | pass, 2.43, 1.62 and 2.35 µs (bands 30, 23, 18), 2.37 to 2.86 ps rms |
+| idle, 18 runs | pass, no noise, lock held from 1.54 to 2.59 µs (the latest ff_0p735v_m40c, 2.4 GHz, fraction 0.03), 1.12 to 1.86 ps rms |
+| band_boundary | pass, lock from 1.78 µs at band 17 |
 | band_0, band_31 | pass, lock from 2.43 and 1.70 µs at the end band |
 | band_31_code_1_2.4ghz | pass, lock from 1.54 µs at band 31 |
 | beyond_band_0, beyond_band_31 | pass, CAL_FAIL with cal_fail set |
 | gears | pass in all 33 runs, no lol, lock from cycle 178 to 242, 1.41 to 3.65 ps rms |
-| capture | pass in all 4 runs, no band change, lock from cycle 242, 1.98 to 2.14 ps rms |
-| supply_step | pass, band 16 to 15 in one step, lock again from cycle 1707 |
+| capture | pass in all 4 runs, no band change, lock from cycle 242, 2.55 to 2.65 ps rms |
+| supply_step | pass, band 16 to 15 in one step, lock again from cycle 1739 |
 | rest_band_0 | pass, band stayed 0, band_stuck set |
 | rest_band_31, 3, 2 and 1 % | pass, band stayed 31, band_stuck set |
 | div_sel_change | pass, lock again from cycle 1715 at band 21 |
@@ -296,36 +297,54 @@ The step cases are listed below. Each started in TRACK at reset GAIN from PRESET
 
 | Corner | Step | lol events | Peak error, ps | Settled after, cycles |
 |---|---|---|---|---|
-| tt_0p70v_25c | +0.015 % | 0 | 8.0 | 96 |
-| tt_0p70v_25c | −0.015 % | 0 | 9.3 | 0 |
-| tt_0p70v_25c | +0.15 % | 0 | 29.3 | 192 |
-| tt_0p70v_25c | −0.15 % | 0 | 36.9 | 320 |
-| tt_0p70v_25c | +1.5 % | 1 | 271.2 | 608 |
-| tt_0p70v_25c | −1.5 % | 1 | 340.7 | 320 |
-| ss_0p665v_125c | +0.015 % | 0 | 8.9 | 96 |
-| ss_0p665v_125c | −0.015 % | 0 | 8.8 | 0 |
-| ss_0p665v_125c | +0.15 % | 0 | 28.8 | 320 |
-| ss_0p665v_125c | −0.15 % | 0 | 40.2 | 192 |
-| ss_0p665v_125c | +1.5 % | 1 | 264.6 | 320 |
-| ss_0p665v_125c | −1.5 % | 1 | 365.4 | 288 |
-| ff_0p735v_m40c | +0.015 % | 0 | 9.8 | 32 |
-| ff_0p735v_m40c | −0.015 % | 0 | 9.2 | 0 |
-| ff_0p735v_m40c | +0.15 % | 0 | 25.9 | 192 |
-| ff_0p735v_m40c | −0.15 % | 0 | 32.0 | 192 |
-| ff_0p735v_m40c | +1.5 % | 1 | 262.1 | 352 |
-| ff_0p735v_m40c | −1.5 % | 1 | 295.8 | 448 |
+| tt_0p70v_25c | +0.015 % | 0 | 8.2 | 0 |
+| tt_0p70v_25c | −0.015 % | 0 | 10.4 | 0 |
+| tt_0p70v_25c | +0.15 % | 0 | 31.9 | 192 |
+| tt_0p70v_25c | −0.15 % | 0 | 39.3 | 224 |
+| tt_0p70v_25c | +1.5 % | 1 | 272.8 | 320 |
+| tt_0p70v_25c | −1.5 % | 1 | 344.4 | 320 |
+| ss_0p665v_125c | +0.015 % | 0 | 8.8 | 0 |
+| ss_0p665v_125c | −0.015 % | 0 | 9.2 | 0 |
+| ss_0p665v_125c | +0.15 % | 0 | 31.7 | 192 |
+| ss_0p665v_125c | −0.15 % | 0 | 42.6 | 224 |
+| ss_0p665v_125c | +1.5 % | 1 | 267.6 | 320 |
+| ss_0p665v_125c | −1.5 % | 1 | 369.7 | 320 |
+| ff_0p735v_m40c | +0.015 % | 0 | 9.1 | 0 |
+| ff_0p735v_m40c | −0.015 % | 0 | 10.0 | 0 |
+| ff_0p735v_m40c | +0.15 % | 0 | 29.0 | 224 |
+| ff_0p735v_m40c | −0.15 % | 0 | 36.4 | 192 |
+| ff_0p735v_m40c | +1.5 % | 1 | 265.6 | 288 |
+| ff_0p735v_m40c | −1.5 % | 1 | 300.5 | 320 |
 
-A step of 0.015 % (0.07 code) moves the error by about 3 ps, so its peak of 8 to 10 ps comes from the DCO's noise over the run. The 0.15 % steps raise the gear and are followed with lock held. The 1.5 % steps (about 7 codes) set lol after six one-sided windows, and lock held again from cycle 754 at every corner, 454 cycles after the step.
+A step of 0.015 % (0.07 code) moves the error by about 3 ps, so its peak of 8 to 10 ps comes from the DCO's noise over the run. The 0.15 % steps raise the gear after two one-sided windows of one sign and are followed with lock held. The 1.5 % steps (about 7 codes) set lol after seven one-sided windows, and lock held again from cycle 722 to 754, 422 to 454 cycles after the step.
 
 Earlier misses were made to pass by three changes. The divider holds fb high for half the divided period, so the flop reads a lead of up to 3 or 4 DCO periods as early and the band-31 cases rest at band 31 (doc/failures/logic-model-flop-window.md). lol needs more than the two or three one-sided windows that a noiseless rest can fill (section 7), so gears_0.95_0.0ps sets no false lol (doc/failures/logic-gears-noiseless-idle.md). The fine preset takes 7/4 of a code per count, so 2.4 GHz at band 31 code 1 is preset inside the range with the 20 nm DCO, where 2 codes a count gave −2 and CAL_FAIL.
 
-The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied to a copy of commit 11a761f and run there as `SIGNOFF_DIR=/tmp/h_logic_fault_run PYTHONPATH=. python3 benches/logic.py`, it made the bench print failures = 59 of 78 cases and settled_misses = 41. The misses come from the settled error of the lock, gear and capture cases and from 17 of the 18 step cases, which never settle, so both the logic_bench and logic_settled rows miss with it.
+The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied to a copy of commit 335e208 and run there as `SIGNOFF_DIR=/tmp/lb_fault PYTHONPATH=. python3 benches/logic.py`, it made the bench print failures = 74 of 96 cases and settled_misses = 59, so both the logic_bench and logic_settled rows miss with it. The modulator itself is unchanged, so the patch applies as before.
 
 ### 10.4 Lock time over noise
 
 The lock time depends on the DCO's noise, so it is taken as the worst over 16 fixed seeds (1 to 16) at each ratio and corner, band search included, with every run limited to 4000 cycles. studies/logic_lock_time.py runs all 288 cases of both noise levels in one Icarus session and prints the phases of the worst seed of each ratio. A run stops once lock has held 256 cycles, unless `--run-out` is given, which runs every case the whole 4000 cycles so that a later loss of lock shows. The figures below come from `PYTHONPATH=. python3 studies/logic_lock_time.py` at commit 11a761f, on the RTL in Icarus 13 driving the typed-in model of each corner. The run took 78 s of CPU.
 
-With 0.75 ps rms of DCO noise a cycle every one of the 144 runs held lock within 1200 cycles (3 µs). The worst was 1099 cycles (2.75 µs) at ff_0p735v_m40c, divide by 8, seed 5, and the mean was 822 cycles. The phases of the worst seed of each ratio are given below, in cycles. TRACK counts the cycles until the lock that holds rises.
+`--edge-ps` adds white noise on every fb edge, and `--fractions` places the target at each given fraction of a code above the whole code below the model's lock point.
+
+With the TRACK rules of section 4, `PYTHONPATH=. python3 studies/logic_lock_time.py --noise-ps 0 --seeds 1 --fractions 0 0.01 0.02 0.03 0.05 0.1 0.3 0.5 0.7 0.9 0.95 0.97 0.98 0.99` at commit 84e6f62 held lock within 1035 cycles (2.59 µs) in all 126 noiseless runs, the worst at ff_0p735v_m40c, divide by 6, fraction 0.03. The same study with `--noise-ps 0.25` (walk alone, no edge noise, 144 runs) gave a worst of 1035 cycles as well, at ff_0p735v_m40c, divide by 8, seed 8, with no lol. The phases of the worst run of each ratio are given below, in cycles.
+
+| Corner | Ratio | Noiseless worst fraction | Lock | FINE_PRESET | ACQUIRE | TRACK | Walk 0.25 ps, worst seed | Lock | FINE_PRESET | ACQUIRE | TRACK |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 6 | 0.5 | 711 | 1 | 224 | 32 | 1 | 615 | 1 | 128 | 32 |
+| tt_0p70v_25c | 7 | 0.1 | 1003 | 261 | 192 | 96 | 1 | 971 | 261 | 224 | 32 |
+| tt_0p70v_25c | 8 | 0.5 | 1003 | 261 | 256 | 32 | 1 | 679 | 1 | 192 | 32 |
+| ss_0p665v_125c | 6 | 0.99 | 1003 | 261 | 256 | 32 | 1 | 907 | 261 | 160 | 32 |
+| ss_0p665v_125c | 7 | 0.97 | 839 | 1 | 288 | 96 | 15 | 711 | 1 | 224 | 32 |
+| ss_0p665v_125c | 8 | 0.97 | 743 | 1 | 256 | 32 | 1 | 679 | 1 | 192 | 32 |
+| ff_0p735v_m40c | 6 | 0.03 | 1035 | 261 | 288 | 32 | 2 | 1003 | 261 | 256 | 32 |
+| ff_0p735v_m40c | 7 | 0.03 | 775 | 1 | 224 | 96 | 1 | 647 | 1 | 160 | 32 |
+| ff_0p735v_m40c | 8 | 0.0 | 971 | 261 | 224 | 32 | 8 | 1035 | 261 | 288 | 32 |
+
+RESET and BAND_SEARCH take 18 and 436 cycles in every run. TRACK now takes 32 cycles up to the lock in most worst runs, where the balanced window that the earlier rule waited for took up to 288. The remaining spread is the recount of FINE_PRESET and the windows of ACQUIRE. The model bench gives the same phases at each corner with the corner's own fitted model and estimated noise, with the edge noise at its bound and at zero (Loop model, section 6).
+
+The paragraphs below record the study on earlier logic. With 0.75 ps rms of DCO noise a cycle every one of the 144 runs held lock within 1200 cycles (3 µs). The worst was 1099 cycles (2.75 µs) at ff_0p735v_m40c, divide by 8, seed 5, and the mean was 822 cycles. The phases of the worst seed of each ratio are given below, in cycles. TRACK counts the cycles until the lock that holds rises.
 
 | Corner | Ratio | Seed | Lock | RESET | BAND_SEARCH | FINE_PRESET | ACQUIRE | TRACK |
 |---|---|---|---|---|---|---|---|---|
