@@ -94,7 +94,7 @@ The search also fits a straight line to its five counts against band, each count
 
 The accumulator holds 5 integer and 14 fraction bits. An early decision means the DCO is fast, so Ki is subtracted, and a late decision adds Ki. A larger code gives a faster DCO. Ki is 2^-s codes, where s is the gear's shift (at most 14). The accumulator is held between 0 and 30 plus the largest fraction, so the integer part never leaves 0 to 30.
 
-The modulator adds the 14-bit fraction to its own residue every cycle in ACQUIRE and TRACK, and the carry adds one to the integer part. The fine code in use is therefore 0 to 31, and over 2^14 cycles its sum equals the integer times 2^14 plus the fraction, within one count. Outside ACQUIRE and TRACK the residue is cleared and the code is the integer part. A fraction near a whole code leaves the code on one value for about the inverse of its distance from that code in cycles, 33 cycles at 0.03. The first order is kept for its error, which is the smallest a modulator of whole codes can have, and the windows of section 7 accept these rests. A second-order MASH 1-1 broke the rests up but raised the noiseless loop's error past the 2 ps that the logic bench allows a settled noiseless case (doc/failures/logic-modulator-rest-holds-lock.md).
+The modulator adds the 14-bit fraction to its own residue every cycle in ACQUIRE and TRACK, and the carry adds one to the integer part. The fine code in use is therefore 0 to 31, and over 2^14 cycles its sum equals the integer times 2^14 plus the fraction, within one count. Outside ACQUIRE and TRACK the residue is cleared and the code is the integer part. A fraction near a whole code leaves the code on one value for about the inverse of its distance from that code in cycles, 33 cycles at 0.03. The first order is kept because its phase error stays within one code for one cycle, the least that whole codes allow, and the windows of section 7 accept these rests. A second-order MASH 1-1 broke the rests up but raised the noiseless loop's error past the 2 ps that the logic bench allows a settled noiseless case (doc/failures/logic-modulator-rest-holds-lock.md).
 
 Code k turns on lines fine[j] for every j below k, in the order N0, P0, N1, P1 and so on. fine[31] is never on.
 
