@@ -31,6 +31,7 @@ SETTLING_STEP   = 2e-12             # maximum step of the fits and the settling 
 TRANSISTOR_STEP = 2e-12             # maximum step of the transistor run
 OPTIONS         = f".options method={METHOD} {SOLVER}"
 JUDGED_CYCLES   = 64
+HELD_CYCLES     = 128               # the cosim wrapper's held: lock high at this many edges
 FIRST_SHIFT     = 4                 # GAIN's first gear, Ki = 2^-4
 TRACK_SHIFT     = 5                 # GAIN's last gear, Ki = 2^-5
 PRESET_OFFSET   = -0.5              # codes
@@ -358,7 +359,7 @@ def settling_judge(folder, vdd, fit, preset_code, flop_offset):
     time, signal = waves.read_wrdata(folder / "settling.txt", names)
     half = vdd / 2
     if signal["v(obs_held)"][-1] < half:
-        raise ngspice.SimulationError(f"lock was not held for {JUDGED_CYCLES} cycles within {SETTLING_LIMIT:.3g} s")
+        raise ngspice.SimulationError(f"lock was not held for {HELD_CYCLES} cycles within {SETTLING_LIMIT:.3g} s")
     reference = waves.crossings(time, signal["v(ref)"], half, "rise")
     feedback = waves.crossings(time, signal["v(fb)"], half, "rise")
     started = reference[reference > feedback[0] - PERIOD / 2]

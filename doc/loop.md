@@ -29,7 +29,7 @@ Every run drives ref_in through 50 Ω from a B source with tanh edges, whose 10 
 
 The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is the 400 MHz tanh source of section 2, written as one periodic expression. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's first gear at 2^-4 and last gear at 2^-5, and divide by 8. It writes the registers during RESET as a host would.
 
-The wrapper also drives held, which rises once lock has been high at 64 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). The last 64 reference edges are judged. The figures are listed below.
+The wrapper also drives held, which rises once lock has been high at 128 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). The last 64 reference edges are judged. Lock rises on the first TRACK window that is not one-sided (Logic record, section 4), which at the fastest gear comes 32 cycles after the start, so held waits 128 edges to leave the judged cycles at least 64 edges after lock (64 edges sufficed while lock waited for a balanced window). The figures are listed below.
 
 | Figure | Meaning |
 |---|---|

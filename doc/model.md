@@ -113,6 +113,30 @@ The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the in
 
 ## 6. Lock time and tracking
 
+The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench at commit 43ccaea (model fitted to schematic runs) with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner. The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of the corrected jitter estimate (walk 0.230, 0.311 and 0.174 ps a cycle and σe 2.58, 2.67 and 2.52 ps at tt, ss and ff).
+
+| Corner | lock_time_edge_bound_us | lock_time_edge_zero_us | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) | track_highest_gear | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---|---:|---:|
+| tt_0p70v_25c | 2.428 | 2.348 | 2.428 | 2.508 | 2.70 | 0, 0, 0 | 12 | 4.68 |
+| ss_0p665v_125c | 2.508 | 2.588 | 2.588 | 2.588 | 2.78 | 0, 0, 0 | 12 | 10.77 |
+| ff_0p735v_m40c | 2.428 | 2.508 | 2.508 | 2.588 | 2.54 | 0, 0, 0 | 12 | 4.87 |
+
+lock_time is met at every corner with both edge-noise sets, its least margin 0.41 µs at ss with the edge noise at zero, and no seed of either set passed 3 µs. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. The cycles that the worst seed of each ratio spent in each state are listed below, with the edge noise at its bound and at zero. RESET took 18 cycles and BAND_SEARCH 436 in every run.
+
+| Corner | Ratio | Bound: seed, lock (µs) | FINE_PRESET, ACQUIRE, TRACK | Zero: seed, lock (µs) | FINE_PRESET, ACQUIRE, TRACK |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 6 | 1, 2.268 | 261, 160, 32 | 1, 2.268 | 261, 160, 32 |
+| tt_0p70v_25c | 7 | 6, 2.427 | 261, 224, 32 | 1, 2.347 | 261, 192, 32 |
+| tt_0p70v_25c | 8 | 1, 1.617 | 1, 160, 32 | 1, 1.537 | 1, 128, 32 |
+| ss_0p665v_125c | 6 | 1, 2.507 | 261, 256, 32 | 5, 2.587 | 261, 288, 32 |
+| ss_0p665v_125c | 7 | 7, 1.777 | 1, 224, 32 | 1, 1.777 | 1, 224, 32 |
+| ss_0p665v_125c | 8 | 8, 1.617 | 1, 160, 32 | 3, 1.698 | 1, 192, 32 |
+| ff_0p735v_m40c | 6 | 1, 2.427 | 261, 224, 32 | 2, 2.507 | 261, 256, 32 |
+| ff_0p735v_m40c | 7 | 1, 1.698 | 1, 192, 32 | 1, 1.698 | 1, 192, 32 |
+| ff_0p735v_m40c | 8 | 1, 2.347 | 261, 192, 32 | 1, 2.347 | 261, 192, 32 |
+
+Lock now rises on the first window in TRACK, so the spread lies in the recount of FINE_PRESET and the windows of ACQUIRE. The logic runs took 0.82 to 0.88 CPU minutes a corner for their 192 cases. The earlier figures below are kept for the record.
+
 The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench at commit eb81634 (schematic) with `signoff sim signoff/neetick.toml model --corner tt_0p70v_25c -j 1` and the same command at ss_0p665v_125c and ff_0p735v_m40c. The logic is that of commit 473218b, whose TRACK state keeps GAIN's last gear. The plant's period jitter is 0.75 ps rms a cycle (1.5 ps for the stress figure) with seeds 1 to 16 at every ratio. This level stands in for each corner's own σe until the noise estimate of the random_jitter row exists.
 
 | Corner | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct | cpu_minutes |
@@ -144,7 +168,7 @@ The same figures at commit 4d4debf, whose logic carries the TRACK gear rule and 
 | ss_0p665v_125c | 2.59 | 2.59 | 2.24 | 15.6 | 4.45 |
 | ff_0p735v_m40c | 2.75 | 2.99 | 2.07 | 43.75 | 4.42 |
 
-lock_time is met at every corner, with its least margin 0.25 µs at ff. track_above_last_gear_pct is not near zero, as was expected of a quiet loop. Near lock the decisions are correlated by the proportional path's decay of about 0.87 a cycle, so a window of 32 decisions holds about two independent samples, and about one window in ten comes out one-sided (28 or more of one sign) in a loop that has no step at all. Each such window raises the gear by one step for at least one window. The cost is small: the raised gear adds a dither of the integral path of a fraction of a fine code, track_rms_ps stays within 2.1 to 2.4 ps, and no run set lol. The figure is recorded as found; a rule that looks at two windows before raising the gear would lower it, and has not been tried.
+lock_time is met at every corner, with its least margin 0.25 µs at ff. track_above_last_gear_pct is not near zero, as was expected of a quiet loop. Near lock the decisions are correlated by the proportional path's decay of about 0.87 a cycle, so a window of 32 decisions holds about two independent samples, and about one window in ten comes out one-sided (28 or more of one sign) in a loop that has no step at all. Each such window raises the gear by one step for at least one window. The cost is small: the raised gear adds a dither of the integral path of a fraction of a fine code, track_rms_ps stays within 2.1 to 2.4 ps, and no run set lol. A rule that raises the gear only on two one-sided windows of one sign took the figure to 0 at every corner (above, and doc/failures/logic-track-correlated-raise.md).
 
 With every case in one session the logic runs take 0.55 to 0.62 CPU minutes at tt (typed-in parameters, measured alone), against 0.50 for the three single runs of seed 1 that the bench made before, which each ran the whole 4000 cycles in a session of its own. The whole bench took 4.56 CPU minutes at tt before the change and 4.57 after, both runs made at the same time on this machine.
 
@@ -207,6 +231,5 @@ The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 p
 
 - The bench exceeds its CPU budget of 4 minutes a corner (4.01 to 4.29 at commit 38ddb8f, section 7.1), because of the transfer run and the 2 ps DCO runs.
 - The transfer is fitted from four skews (section 4).
-- track_above_last_gear_pct was 3.1, 15.6 and 43.75% at tt, ss and ff with 0.75 ps a cycle of walk alone (section 6), and is 0 with the estimated noise (section 7). The rule was not changed in between.
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change.
 - monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
