@@ -114,6 +114,21 @@ tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads
 
 ## 6. Results
 
+With lock rising on the first TRACK window that is not one-sided and held after 128 edges of lock, the loop bench gave the figures below (`signoff sim signoff/neetick.toml loop --corner C -j 1`, schematic, the ss and ff runs on the tree of commit 0439ca9 and the tt run on a copy of commit 43ccaea with the same change to benches/cosim/loop_logic.sv). Every row is met but limit_cycle_agreement at tt and ss, which stands on signoff/pending. The settling run held lock for its 128 edges 160 cycles after the start at every corner. The comparison's figure moves with the code that the settling run settles at (failure note "Model agreement moved with the settled code when lock came sooner").
+
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| lock_error_ps | settling run | 10.16 | 6.42 | 9.53 | at most 15 |
+| static_error_ps | settling run and flop search | 6.02 | 5.21 | 5.96 | at most 10 |
+| code_residual_pct | settling run | 17.78 | 13.17 | 15.17 | at most 50 (project row) |
+| settled_code | settling run | 22.80 | 17.27 | 17.47 | |
+| power_mw | transistor run | 1.422 | 0.915 | 2.188 | at most 13 (tt) |
+| model_error_pct | transistor run and model | 5.10 | 15.14 | 14.02 | at most 20 |
+| limit_cycle_error_pct | settling run and model | 20.50 | 27.76 | 14.88 | at most 20 (project row, pending) |
+| cpu_minutes | whole bench, three benches at once on a shared machine | 23.02 | 21.55 | 21.64 | |
+
+The results of earlier commits follow.
+
 The results of the loop bench at commit d879d28 are listed below. They come from `signoff sim signoff/neetick.toml loop` at the three corners with `-j 3`, on a machine shared with other runs, from the schematic (ngspice 45, ASAP7 predictive models, pre-layout), and the model figures from the loop model built from that run. That commit measures the transfer at the loop's arrival phase alone (section 5). The fits, the flop search, the settling run and the transistor run repeated every figure of 4d4debf.
 
 | Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |

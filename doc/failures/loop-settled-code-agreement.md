@@ -1,0 +1,18 @@
+# Model agreement moved with the settled code when lock came sooner
+
+## Cause
+
+With lock rising on the first TRACK window that is not one-sided, the settling run's held flag rose 96 cycles after the start, where it had risen after 128 with lock on a balanced window. The judged 64 cycles then began 32 cycles after the start, and the mean code over them, which the transistor run replays, moved from 22.73 to 22.69 at tt. The loop bench at commit 43ccaea (`signoff sim signoff/neetick.toml loop --corner C -j 1`, schematic) read model_agreement 22.28% at tt and 22.65% at ss against 20, with 9.05% and 12.67% before. Both the code residual and the lock error had settled (4.10% and 10.28 ps at tt), so the loop itself did not change. The comparison fits a decay to 12 cycles of the transistor trajectory, and the replayed modulator sequence kicks that trajectory by a fine code's 4.9 ps on some cycles and not others, so a settled code 0.04 code away gives another pattern of kicks and another fitted decay. The model's trajectory carries a constant drift and no kicks.
+
+## Attempts
+
+| Attempt | Run | tt | ss | ff |
+|---|---|---|---|---|
+| held after 64 edges of lock, lock on a window that is not one-sided | loop bench at 43ccaea | 22.28% (settled code 22.69) | 22.65% (17.19) | 13.78% (17.44) |
+| the same logic with lock on a balanced window again | loop bench at tt on a copy of 43ccaea | 9.05% (22.73), as at 74f0074 | not run | not run |
+| the model driven by the replayed code of each cycle instead of a constant drift | the ss run's transistor steps, fits and transfer rerun by a script outside the project, not kept | not run (the script's transfer run stopped) | 17.6%, and 20.6 to 27.1% with the code sequence moved by one or two cycles | not run |
+| held after 128 edges of lock | loop bench with the change of commit 0439ca9 (tt on a copy of 43ccaea with the same change) | 5.10% (22.80) | 15.14% (17.27) | 14.02% (17.47) |
+
+## Fix
+
+The settling run now stops once lock has been high at 128 edges, so its judged cycles lie at least 64 edges after lock, as they did while lock waited for a balanced window. The settling run costs about 2 CPU minutes a corner more. The comparison's sensitivity to the replayed code stays: a model that replays the same code sequence would remove it, and the one trial above did not settle which cycle each code belongs to.
