@@ -342,7 +342,21 @@ With the TRACK rules of section 4, `PYTHONPATH=. python3 studies/logic_lock_time
 | ff_0p735v_m40c | 7 | 0.03 | 775 | 1 | 224 | 96 | 1 | 647 | 1 | 160 | 32 |
 | ff_0p735v_m40c | 8 | 0.0 | 971 | 261 | 224 | 32 | 8 | 1035 | 261 | 288 | 32 |
 
-RESET and BAND_SEARCH take 18 and 436 cycles in every run. TRACK now takes 32 cycles up to the lock in most worst runs, where the balanced window that the earlier rule waited for took up to 288. The remaining spread is the recount of FINE_PRESET and the windows of ACQUIRE. The model bench gives the same phases at each corner with the corner's own fitted model and estimated noise, with the edge noise at its bound and at zero (Loop model, section 6).
+RESET and BAND_SEARCH take 18 and 436 cycles in every run. TRACK now takes 32 cycles up to the lock in most worst runs, where the balanced window that the earlier rule waited for took up to 288. The remaining spread is the recount of FINE_PRESET and the windows of ACQUIRE.
+
+The model bench runs the same logic on each corner's own fitted model with the corner's estimated walk, at 16 seeds a ratio, once with the edge noise at its bound and once at zero (Loop model, section 6). At commit 43ccaea (`signoff sim signoff/neetick.toml model --corner C -j 1`, model fitted to schematic runs) no seed of either set passed 3 µs. The cycles that the worst seed of each ratio spent in each state are listed below. RESET took 18 cycles and BAND_SEARCH 436 in every run.
+
+| Corner | Ratio | Bound: seed, lock (µs) | FINE_PRESET, ACQUIRE, TRACK | Zero: seed, lock (µs) | FINE_PRESET, ACQUIRE, TRACK |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 6 | 1, 2.268 | 261, 160, 32 | 1, 2.268 | 261, 160, 32 |
+| tt_0p70v_25c | 7 | 6, 2.427 | 261, 224, 32 | 1, 2.347 | 261, 192, 32 |
+| tt_0p70v_25c | 8 | 1, 1.617 | 1, 160, 32 | 1, 1.537 | 1, 128, 32 |
+| ss_0p665v_125c | 6 | 1, 2.507 | 261, 256, 32 | 5, 2.587 | 261, 288, 32 |
+| ss_0p665v_125c | 7 | 7, 1.777 | 1, 224, 32 | 1, 1.777 | 1, 224, 32 |
+| ss_0p665v_125c | 8 | 8, 1.617 | 1, 160, 32 | 3, 1.698 | 1, 192, 32 |
+| ff_0p735v_m40c | 6 | 1, 2.427 | 261, 224, 32 | 2, 2.507 | 261, 256, 32 |
+| ff_0p735v_m40c | 7 | 1, 1.698 | 1, 192, 32 | 1, 1.698 | 1, 192, 32 |
+| ff_0p735v_m40c | 8 | 1, 2.347 | 261, 192, 32 | 1, 2.347 | 261, 192, 32 |
 
 The paragraphs below record the study on earlier logic. With 0.75 ps rms of DCO noise a cycle every one of the 144 runs held lock within 1200 cycles (3 µs). The worst was 1099 cycles (2.75 µs) at ff_0p735v_m40c, divide by 8, seed 5, and the mean was 822 cycles. The phases of the worst seed of each ratio are given below, in cycles. TRACK counts the cycles until the lock that holds rises.
 

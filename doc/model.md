@@ -121,21 +121,7 @@ The figures below come from the logic on Icarus driving the model fitted at each
 | ss_0p665v_125c | 2.508 | 2.588 | 2.588 | 2.588 | 2.78 | 0, 0, 0 | 12 | 10.77 |
 | ff_0p735v_m40c | 2.428 | 2.508 | 2.508 | 2.588 | 2.54 | 0, 0, 0 | 12 | 4.87 |
 
-lock_time is met at every corner with both edge-noise sets, its least margin 0.41 µs at ss with the edge noise at zero, and no seed of either set passed 3 µs. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. The cycles that the worst seed of each ratio spent in each state are listed below, with the edge noise at its bound and at zero. RESET took 18 cycles and BAND_SEARCH 436 in every run.
-
-| Corner | Ratio | Bound: seed, lock (µs) | FINE_PRESET, ACQUIRE, TRACK | Zero: seed, lock (µs) | FINE_PRESET, ACQUIRE, TRACK |
-|---|---|---|---|---|---|
-| tt_0p70v_25c | 6 | 1, 2.268 | 261, 160, 32 | 1, 2.268 | 261, 160, 32 |
-| tt_0p70v_25c | 7 | 6, 2.427 | 261, 224, 32 | 1, 2.347 | 261, 192, 32 |
-| tt_0p70v_25c | 8 | 1, 1.617 | 1, 160, 32 | 1, 1.537 | 1, 128, 32 |
-| ss_0p665v_125c | 6 | 1, 2.507 | 261, 256, 32 | 5, 2.587 | 261, 288, 32 |
-| ss_0p665v_125c | 7 | 7, 1.777 | 1, 224, 32 | 1, 1.777 | 1, 224, 32 |
-| ss_0p665v_125c | 8 | 8, 1.617 | 1, 160, 32 | 3, 1.698 | 1, 192, 32 |
-| ff_0p735v_m40c | 6 | 1, 2.427 | 261, 224, 32 | 2, 2.507 | 261, 256, 32 |
-| ff_0p735v_m40c | 7 | 1, 1.698 | 1, 192, 32 | 1, 1.698 | 1, 192, 32 |
-| ff_0p735v_m40c | 8 | 1, 2.347 | 261, 192, 32 | 1, 2.347 | 261, 192, 32 |
-
-Lock now rises on the first window in TRACK, so the spread lies in the recount of FINE_PRESET and the windows of ACQUIRE. The logic runs took 0.82 to 0.88 CPU minutes a corner for their 192 cases. The earlier figures below are kept for the record.
+lock_time is met at every corner with both edge-noise sets, its least margin 0.41 µs at ss with the edge noise at zero, and no seed of either set passed 3 µs. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. The cycles that the worst seed of each ratio spent in each state, with the edge noise at its bound and at zero, are listed in the logic record (section 10.4). Lock now rises on the first window in TRACK, so the spread lies in the recount of FINE_PRESET and the windows of ACQUIRE. The logic runs took 0.82 to 0.88 CPU minutes a corner for their 192 cases. The earlier figures below are kept for the record.
 
 The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench at commit eb81634 (schematic) with `signoff sim signoff/neetick.toml model --corner tt_0p70v_25c -j 1` and the same command at ss_0p665v_125c and ff_0p735v_m40c. The logic is that of commit 473218b, whose TRACK state keeps GAIN's last gear. The plant's period jitter is 0.75 ps rms a cycle (1.5 ps for the stress figure) with seeds 1 to 16 at every ratio. This level stands in for each corner's own σe until the noise estimate of the random_jitter row exists.
 
