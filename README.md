@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `.ci/run` on a clean clone at commit 99527b3, run under `taskset -c 2-7` with an empty HOME. The two-core run of section 2.1, at commit 74f0074, printed the same figure for every row and corner. dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
+The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of the two-core `.ci/run` on a clean clone at commit 1b5f5f0 (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
 
 | Row | Limit | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---:|---:|---:|---|---|
@@ -33,67 +33,69 @@ The table below gives every row of the specification and of the project with its
 | band_overlap_wire2 | at least 4 codes | dco | 8.37 | 6.22 | 9.98 | 2.22 (ss) | met |
 | fine_step_wire2 | at most 20 % | dco | 13.82 | 13.92 | 14.27 | 5.73 (ff) | met |
 | lock_typical | at most 15 ps | loop | 10.16 |  |  | 4.841 (tt) | met |
-| lock_corners | at most 15 ps | loop | 10.16 | 7.343 | 9.535 | 4.841 (tt) | met |
-| static_phase_error | at most 10 ps | loop | 5.813 | 5.415 | 6.146 | 3.854 (ff) | met |
+| lock_corners | at most 15 ps | loop | 10.16 | 6.415 | 9.535 | 4.841 (tt) | met |
+| static_phase_error | at most 10 ps | loop | 6.024 | 5.206 | 5.963 | 3.976 (tt) | met |
 | power | at most 13 mW | loop | 1.422 |  |  | 11.58 (tt) | met |
-| model_agreement | at most 20 % | loop | 9.049 | 12.67 | 14.02 | 5.984 (ff) | met |
+| model_agreement | at most 20 % | loop | 5.102 | 15.14 | 14.02 | 4.856 (ss) | met |
 | bandwidth | 7.5 to 12.5 MHz | model | 10.16 | 9.319 | 10.9 | 1.6 (ff) | met |
-| peaking | at most 2 dB | model | 0.1558 | 0.1553 | 0.148 | 1.844 (tt) | met |
-| lock_time | at most 3 us | model | 2.507 | 2.748 | 2.587 | 0.2525 (ss) | met |
-| random_jitter | at most 5 ps | model |  | 1.748 |  | 3.252 (ss) | met |
+| peaking | at most 2 dB | model | 0.1558 | 0.1552 | 0.1479 | 1.844 (tt) | met |
+| lock_time | at most 3 us | model | 2.428 | 2.587 | 2.507 | 0.4125 (ss) | met |
+| random_jitter | at most 5 ps | model |  | 1.756 |  | 3.244 (ss) | met |
 | monitor_frequency | at most 0.05 % | model |  |  |  |  | no figure |
 | monitor_gain | at most 10 % | model |  |  |  |  | no figure |
 | reference_spur | at most -35 dBc | model |  |  |  |  | no figure, stretch |
 | supply_jitter | none | model |  |  |  |  | no figure, stretch |
 | logic_bench | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
-| logic_cases | at least 8 cases | logic | 78 |  |  | 70 (tt) | met |
+| logic_cases | at least 8 cases | logic | 96 |  |  | 88 (tt) | met |
 | logic_reset | at most 0 outputs | logic | 0 |  |  | 0 (tt) | met |
 | setup_slack | at least 0 ns | flow |  |  |  |  | no figure |
 | hold_slack | at least 0 ns | flow |  |  |  |  | no figure |
 | route_violations | at most 0 violations | flow |  |  |  |  | no figure |
 | unconstrained | at most 0 endpoints | flow |  |  |  |  | no figure |
-| loop_code_settles | at most 50 % | loop | 5.279 | 6.921 | 15.17 | 34.83 (ff) | met |
-| limit_cycle_agreement | at most 20 % | loop | 6.715 | 51.03 | 15.29 | -31.03 (ss) | missed |
+| loop_code_settles | at most 50 % | loop | 17.78 | 13.17 | 15.17 | 32.22 (tt) | met |
+| limit_cycle_agreement | at most 20 % | loop | 20.5 | 27.76 | 14.88 | -7.758 (ss) | missed |
+| track_quiet | at most 1 % | model | 0 | 0 | 0 | 1 (ff) | met |
 | logic_settled | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
 | bank_weights | at most 3.3 % | bank | 1.581 | 2.16 | 1.056 | 1.14 (ss) | met |
 | fine_step_mismatch_slow_wire2 | at most 20 % | dco_mismatch_slow |  | 19.15 |  | 0.85 (ss) | met |
 
-A blank cell is a corner where the row is not judged. The rows without a figure are the monitor, the flow and the two stretch rows, which are not built yet and stand on signoff/pending. limit_cycle_agreement is missed at ss_0p665v_125c after three recorded attempts (failure note "Limit-cycle comparison misses at ss and ff").
+A blank cell is a corner where the row is not judged. The rows without a figure are the monitor, the flow and the two stretch rows, which are not built yet and stand on signoff/pending. limit_cycle_agreement is missed at tt_0p70v_25c and ss_0p665v_125c after three recorded attempts (failure note "Limit-cycle comparison misses at ss and ff").
 
-The dco rows moved in this run because the dco bench now takes each ph0 edge on a cubic through four samples. With linear edges the figures of 4d4debf read fine_step_wire2 18.10, 18.89 and 13.77% at tt, ss and ff, and a run with a 1 ps maximum step reads the band-0 staircase with doubled wires at 13.58% at tt and 13.83% at ss (failure note "Fine-step figure inflated by the edge measurement"). model_agreement moved because the loop bench now measures the PFD transfer at the loop's own arrival phase rather than between two of eight phases (Closed loop, section 6).
+The loop, lock-time and jitter rows moved in this run for three reasons. In TRACK the logic now raises its gear only on two one-sided windows of one sign and sets lock on any window that is not one-sided (Loop logic, section 4), so a quiet loop stays at the last gear and the modulator's rests beside a whole code no longer hold lock off. The model bench's lock time is the worse of two sets of 16 seeds a ratio, with the edge blocks' noise at its bound and at zero, and the project row track_quiet holds the share of quiet TRACK cycles above the last gear. The settling run now stops after 128 edges of lock, which moved the code it settles at and with it model_agreement (failure note "Model agreement moved with the settled code when lock came sooner"). The jitter estimate takes the ring's flicker device by device, which raised the ring's flicker after the loop at ss from 0.077 to 0.190 ps (Random jitter estimate, section 2).
 
-The random-jitter figure is an estimate, not a simulation of noise. ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). The bandwidth and peaking rows are taken at the σe that the estimate gives at each corner (2.58, 2.67 and 2.51 ps at tt, ss and ff), and the lock-time runs take its ring walk and edge noise. The power row counts every analog block and line driver, and the logic's power is not included. At ss and ff the loop bench printed 0.915 and 2.188 mW.
+The random-jitter figure is an estimate, not a simulation of noise. ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). The bandwidth and peaking rows are taken at the σe that the estimate gives at each corner (2.58, 2.67 and 2.52 ps at tt, ss and ff), and the lock-time runs take its ring walk and edge noise. The power row counts every analog block and line driver, and the logic's power is not included. At ss and ff the loop bench printed 0.915 and 2.188 mW.
 
 The rows lock_typical, lock_corners and static_phase_error come from the settling run at a last gear of 2^-5, a legal GAIN setting and the worst for the limit cycle (Closed loop, section 3). The product resets GAIN to gears of 2^-4 and 2^-12, and the model bench's track_rms_ps gives the error there, from the same run.
 
 | Figure | GAIN gears | Bench, source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---:|---:|---:|
-| loop.lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 10.16 | 7.34 | 9.53 |
-| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.62 | 2.79 | 2.55 |
+| loop.lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 10.16 | 6.42 | 9.53 |
+| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.70 | 2.78 | 2.54 |
+| model.track_above_last_gear_pct | reset value | model with the logic, worst of 16 seeds, estimated walk, edge noise at zero, 0.5 ps and its bound | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.79 | 1.56 | 1.92 |
 
 ### 2.1 Sign-off run
 
-The whole `.ci/run` was run on a clean clone at commit 74f0074 under `taskset -c 0,1` with an empty HOME. It passed in 70 minutes of wall time (4212 s), 671 unit tests passed, and the run ended with SIGNOFF OPEN: 25 of 32 specification and project items met, the other seven standing on signoff/pending, and all three planted faults caught. Its bench figures are those of the table above, line for line. fault-bank-msb fails bank_weights (49.51 to 49.54%), fault-up-leg-fins fails the bandwidth row (15.24 to 17.36 MHz) and fault-dsm-carry fails logic_settled (41 cases). The command benches took 117.48 CPU minutes with the fault reruns, against the budget of 160, as listed below.
+The whole `.ci/run` was run on a clean clone at commit 1b5f5f0 under `taskset -c 0,1` with an empty HOME and nothing beside the clone. It exited 0 in 97 minutes of wall time, 711 unit tests passed, and the run ended with SIGNOFF OPEN: 26 of 33 specification and project items met, the other seven standing on signoff/pending, and all three planted faults caught. Its bench figures are those of the table above. fault-bank-msb fails bank_weights (49.51 to 49.54%), fault-up-leg-fins fails the bandwidth row (15.26 to 17.36 MHz) and fault-dsm-carry fails logic_settled (59 cases). The command benches took 161.29 CPU minutes with the fault reruns, 1.29 over the budget of 160, as listed below. The dco and mismatch benches, whose code did not change, took 20 to 48% more CPU than in the run at 74f0074, and the loop and model benches grew with the longer settling run and the added logic runs. The overrun stands on signoff/pending (ci-cpu-budget).
 
 | Bench | Runs | CPU minutes |
 |---|---|---:|
-| loop | three corners | 51.29 |
-| model | three corners and the bandwidth fault at three corners, the jitter estimate at ss in both | 29.91 |
-| dco | three corners at wire_scale 1 and 2 | 25.35 |
-| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.57 |
-| dco_mismatch | tt_0p70v_25c | 3.76 |
-| logic | one run and the modulator fault | 0.50 |
-| bank | three corners and the bank fault at three corners | 0.09 |
-| total | | 117.48 |
+| loop | three corners | 70.14 |
+| model | three corners and the bandwidth fault at three corners, the jitter estimate at ss in both | 45.46 |
+| dco | three corners at wire_scale 1 and 2 | 30.45 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 9.72 |
+| dco_mismatch | tt_0p70v_25c | 4.65 |
+| logic | one run and the modulator fault | 0.76 |
+| bank | three corners and the bank fault at three corners | 0.11 |
+| total | | 161.29 |
 
-The six-core run at 99527b3 took 32 minutes of wall time and 129.97 CPU minutes on a machine that was running other simulations. Every open item and its reason is in signoff/pending.
+The two-core run at 74f0074 took 70 minutes of wall time and 117.48 CPU minutes. Every open item and its reason is in signoff/pending.
 
 The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md, doc/behavioural.md and doc/jitter.md. doc/margins.md holds every margin at both wire scales and the crossings, and doc/design_review.rst holds the review with the test that covers each finding. The DCO's tuning curves, drawn by tools/plot_tuning.py from `make tuning` (DCO design record, section 7.6), are below.
 
 ![DCO tuning curves at the three corners](doc/plots/tuning_curves.png)
 
-The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the run at commit d2632b0. The run at abfdd44 repeated its settling and transistor runs point for point, and the plot drawn from it is the same file. The settling run (behavioural DCO and divider) holds lock from about 210 ns, with the code dithering between 22 and 23, and the transistor run corrects both reference phase steps with the right sign.
+The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the two-core `.ci/run` at commit 1b5f5f0. The settling run (behavioural DCO and divider) sets lock at about 130 ns, after its first TRACK window that is not one-sided, and holds it with the code dithering between 22 and 23, and the transistor run corrects both reference phase steps with the right sign.
 
 ![Lock transient at the typical corner](doc/plots/lock_transient.png)
 
@@ -103,7 +105,7 @@ Two commands do all the set-up on a fresh machine of this kind. Each installs th
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; the loop bench took 17.40 CPU minutes at tt in the two-core run of section 2.1, over the 15 that the main job is held to (signoff/pending, main-job-time) |
+| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; the loop bench took 23.11 CPU minutes at tt in the two-core run of section 2.1, over the 15 that the main job is held to (signoff/pending, main-job-time) |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/neetick.toml`); .ci/run calls it and then prints the CPU minutes of every bench run |
 
 `make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, dco_mismatch_slow, bank, loop, model, logic, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Four longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes), `make tuning` (the DCO's tuning curves at the three corners, drawn to doc/plots/tuning_curves.png) and `make behavioural`.
