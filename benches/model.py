@@ -86,8 +86,8 @@ def logic_cases(parameters, noise):
     return cases
 
 
-def worst_of_seeds(traces, prefix, measure, problems, pick=None):
-    """(case, value) of the worst seed of one set, or None when a seed failed."""
+def seed_values(traces, prefix, measure, problems):
+    """{case: value} of every seed of one set, or None when a seed failed."""
     from neetick import logic_loop
 
     values = {}
@@ -97,9 +97,7 @@ def worst_of_seeds(traces, prefix, measure, problems, pick=None):
             values[name] = measure(traces.get(name))
         except logic_loop.LogicLoopError as error:
             problems.append(f"{name}: {error}")
-    if len(values) < len(SEEDS):
-        return None
-    return (pick or logic_loop.worst)(values)
+    return values if len(values) == len(SEEDS) else None
 
 
 # Figure names of the noise sets
@@ -117,12 +115,11 @@ def logic_figures(traces):
     for label, figure in LOCK_FIGURES.items():
         worst_by_ratio = {}
         for ratio in model.RATIOS:
-            found = worst_of_seeds(traces, f"{label}_ratio{ratio}", logic_loop.held_lock_us, problems)
-            if found is None:
+            times = seed_values(traces, f"{label}_ratio{ratio}", logic_loop.held_lock_us, problems)
+            if times is None:
                 continue
-            name, value = found
-            over = sum(1 for seed in SEEDS
-                       if logic_loop.held_lock_us(traces[f"{label}_ratio{ratio}_seed{seed}"]) > LOCK_LIMIT_US)
+            name, value = logic_loop.worst(times)
+            over = sum(1 for time_us in times.values() if time_us > LOCK_LIMIT_US)
             phases = ", ".join(f"{state} {cycles}" for state, cycles in logic_loop.phase_cycles(traces[name]).items())
             note(f"{label} at ratio {ratio}: worst {name}, lock holds after {value:.3f} us ({phases}); "
                  f"{over} of {len(SEEDS)} seeds over {LOCK_LIMIT_US:g} us")
@@ -133,15 +130,17 @@ def logic_figures(traces):
     if None not in both:
         figures["lock_time_us"] = max(both)
 
-    found = worst_of_seeds(traces, "track_bound", logic_loop.track_rms_ps, problems)
-    if found is not None:
+    rms = seed_values(traces, "track_bound", logic_loop.track_rms_ps, problems)
+    if rms is not None:
+        found = logic_loop.worst(rms)
         note(f"track_rms_ps: worst {found[0]}, {found[1]:.3f}")
         figures["track_rms_ps"] = found[1]
     for label, suffix in TRACK_FIGURES.items():
-        above = worst_of_seeds(traces, label, logic_loop.above_gear_pct, problems)
-        highest = worst_of_seeds(traces, label, logic_loop.highest_gear_shift, problems, pick=logic_loop.least)
-        if above is None or highest is None:
+        shares = seed_values(traces, label, logic_loop.above_gear_pct, problems)
+        shifts = seed_values(traces, label, logic_loop.highest_gear_shift, problems)
+        if shares is None or shifts is None:
             continue
+        above, highest = logic_loop.worst(shares), logic_loop.least(shifts)
         note(f"{label}: worst {above[0]}, {above[1]:.2f}% of cycles above the last gear; "
              f"highest gear 2^-{highest[1]} in {highest[0]}")
         figures[f"track_above_last_gear{suffix}_pct"] = above[1]
