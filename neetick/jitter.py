@@ -13,13 +13,13 @@ from neetick import dco, fit, model, ngspice, waves
 
 BOLTZMANN         = 1.380649e-23
 RING_NODES        = ("ph0", "ph1", "ph2")
-KICKS             = 32
+KICKS             = 16
 KICK_SPACING      = 4                  # DCO cycles from one kick to the next, plus 1/KICKS of a cycle
 KICK_CHARGE_C     = 0.2e-15
 KICK_WIDTH_S      = 1e-12              # half base of the triangular kick
 LEAD_CYCLES       = 8
 STEPS_PER_CYCLE   = 200
-BIAS_SAMPLES      = 24
+BIAS_SAMPLES      = 12
 NOISE_FREQUENCIES = (1e3, 3.2e9, 2)    # start, stop, points a decade
 CAPACITANCE_HZ    = 1e9
 BAND_LOW_HZ       = 1e6

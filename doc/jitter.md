@@ -8,15 +8,26 @@ Every figure in this record comes from the ASAP7 predictive models in ngspice 45
 
 ### 1.1 ISF of the ring
 
-One transient runs the DCO at the band and the whole fine code nearest the 3.2 GHz lock point, with the model bench's ph0 load and the code lines held by ideal sources. After 8 free cycles, 32 triangular kicks of 0.2 fC and 2 ps base are injected into ph0. The kicks are 4 cycles plus 1/32 of a cycle apart, so each lands at a different phase of the cycle. The run uses trap with a largest step of 1/200 of the period.
+One transient runs the DCO at the band and the whole fine code nearest the 3.2 GHz lock point, with the model bench's ph0 load and the code lines held by ideal sources. After 8 free cycles, 16 triangular kicks of 0.2 fC and 2 ps base are injected into ph0. The kicks are 4 cycles plus 1/16 of a cycle apart, so each lands at a different phase of the cycle. The run uses trap with a largest step of 1/200 of the period.
 
 The phase shift of a kick is the change, from the last ph0 rise before it to the last ph0 rise before the next kick, of the edge times less whole periods of the free ring. The free period is the median of the periods from two cycles after each kick to the next kick. A kick that moves the edges earlier is a positive shift. The shift per unit charge h(x), in rad/C, against the kick's phase x after the ph0 rise is the ISF divided by q_max. Γ(x) = h(x)·q_max is given with q_max = C·vdd, where C is the capacitance of ph0 at 1 GHz with the other ring nodes held, averaged over the cycle.
 
 The kick must be small enough for the ring to respond linearly. At ss_0p665v_125c, two runs of the same deck outside the bench (typed-in fits of neetick/model.py, code of commit fe5a429) with kicks of 0.2 and 0.4 fC gave an rms of h of 8.879 and 8.881 rad/pC and a dc value of 0.523 and 0.567 rad/pC.
 
+The ISF is sampled at 16 phases and the device noise at 12 instants a cycle, half the counts that the estimate was first built with, to hold the two runs to about 3 CPU minutes. Both settings were run with `make jitter CORNER=ss_0p665v_125c` on the typed-in fits at commit 11ae826 (band 3, code 18), side by side on the same machine. The smaller counts read the ring's noise 1.5% lower and the total 0.2% lower.
+
+| Figure | 32 kicks, 24 instants | 16 kicks, 12 instants |
+|---|---:|---:|
+| Γrms, Γdc of ph0 | 1.1585, 0.0683 | 1.1468, 0.0682 |
+| L(1 MHz), free ring (dBc/Hz) | −92.14 | −92.25 |
+| ring walk a reference cycle (ps) | 0.3108 | 0.3061 |
+| DCO thermal, flicker after the loop (ps) | 0.5862, 0.1885 | 0.5771, 0.1869 |
+| total from 1 to 200 MHz (ps) | 1.7613 | 1.7582 |
+| CPU of the study (minutes) | 8.38 | 4.49 |
+
 ### 1.2 Device noise
 
-Twenty-four instants are taken evenly over the free cycle just before the first kick. At each, a DC deck holds ph0, ph1 and ph2 at their transient voltages with voltage sources, and the stacks' inner nodes find their own operating point. The .noise analysis reads the current in each holding source through a 1 Ω transresistance, from 1 kHz to 3.2 GHz at 2 points a decade, with the sparse solver asked for by name, because KLU breaks .noise.
+Twelve instants are taken evenly over the free cycle just before the first kick. At each, a DC deck holds ph0, ph1 and ph2 at their transient voltages with voltage sources, and the stacks' inner nodes find their own operating point. The .noise analysis reads the current in each holding source through a 1 Ω transresistance, from 1 kHz to 3.2 GHz at 2 points a decade, with the sparse solver asked for by name, because KLU breaks .noise.
 
 Each .noise run asks for a summary at every point, so ngspice 45 keeps the density of every device of the OSDI BSIM-CMG model in the noise1 plot, as its total (onoise_n.xstage0.npa, for example) and its 1/f part (onoise_n.xstage0.npa_1overf). The deck writes both for all 451 transistors of the ring, its banks, the dummy loads and the ph0 load. The device totals must add up to the node's own within 0.1% at every frequency, otherwise the estimate stops. A device's flicker constant K is the median of f·S_1/f from 1 kHz to 1 MHz, where the density must fall as 1/f within 5%, and its white density S_w is the median over frequency of the rest of its total. Devices of the ph0 load's later stages reach the node only through capacitance, and their densities, below 10⁻⁶ of the node's, are not held to the 1/f shape. The proportional legs are part of every stage, so their noise is included. The noise of the logic's line drivers on the code lines is left out.
 
@@ -26,7 +37,7 @@ The single-sideband phase noise of the free-running ring is taken as
 
 L(Δf) = [Σ_n Σ_d ⟨h_n²·S_w,dn⟩ + Σ_n Σ_d ⟨h_n·√K_dn⟩² / Δf] / (2·(2π·Δf)²),
 
-where n runs over the ring nodes, d over the devices, S_w,dn and K_dn are device d's densities on node n, and ⟨ ⟩ is the mean over the 24 instants. Each node's h is read at that node's own phase after its own rise. Every device is an independent source, so the terms add in power. The thermal part goes through Γrms with each device's variation over the cycle, and each device's flicker goes through the dc value of its own effective ISF, h·√K_dn. The pull-up of a node conducts on the rising edge, where h is positive, and the pull-down on the falling edge, where h is negative, so their flicker terms add and never cancel. The small part of a device's noise that reaches a second node is taken as independent of its part on the first.
+where n runs over the ring nodes, d over the devices, S_w,dn and K_dn are device d's densities on node n, and ⟨ ⟩ is the mean over the 12 instants. Each node's h is read at that node's own phase after its own rise. Every device is an independent source, so the terms add in power. The thermal part goes through Γrms with each device's variation over the cycle, and each device's flicker goes through the dc value of its own effective ISF, h·√K_dn. The pull-up of a node conducts on the rising edge, where h is positive, and the pull-down on the falling edge, where h is negative, so their flicker terms add and never cancel. The small part of a device's noise that reaches a second node is taken as independent of its part on the first.
 
 The effective Γdc of a group (the pull-up or pull-down devices of the three stages) is the one that gives the group's flicker terms from its flicker constant averaged over the cycle,
 
@@ -65,7 +76,7 @@ The loop model runs without noise at the reset value of GAIN for 8192 reference 
 
 ## 2. Results at the slow corner
 
-The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit b38ebe0. They are estimates from .noise and the ISF on the schematic, with the loop model fitted to schematic runs of the blocks. The bench's own fits put the lock point at code 17.08 of band 3, so the ring runs at code 17. The budget of the architecture (section 6) is set beside each source.
+The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit b38ebe0, with 32 kicks and 24 instants a cycle. They are estimates from .noise and the ISF on the schematic, with the loop model fitted to schematic runs of the blocks. The bench's own fits put the lock point at code 17.08 of band 3, so the ring runs at code 17. The budget of the architecture (section 6) is set beside each source.
 
 | Source, 1 to 200 MHz | Budget (ps rms) | Estimate (ps rms) |
 |---|---:|---:|
@@ -98,7 +109,7 @@ The phase noise by source is drawn below by tools/plot_phase_noise.py from phase
 
 ## 3. Other corners
 
-The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 5 to 7 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1` and the same command at ff_0p735v_m40c (`make jitter CORNER=...`, the same estimate on the typed-in fits of neetick/model.py) at commit b38ebe0. These are estimates from .noise and the ISF on the schematic as well.
+The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 3 to 4 CPU minutes a corner, and the bandwidth fault reruns the model bench at every corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1` and the same command at ff_0p735v_m40c (`make jitter CORNER=...`, the same estimate on the typed-in fits of neetick/model.py) at commit b38ebe0, with 32 kicks and 24 instants a cycle (section 1.2). These are estimates from .noise and the ISF on the schematic as well.
 
 | Corner | Band, code | Γrms | Γdc | Γdc pull-up, pull-down | L(1 MHz) (dBc/Hz) | Walk (ps) | Edges (ps rms an edge) | σe (ps) | DCO thermal, flicker (ps) | DCO, edges, quantization (ps) | Total (ps) | CPU (minutes) |
 |---|---|---:|---:|---|---:|---:|---:|---:|---|---|---:|---:|
@@ -130,7 +141,7 @@ The model bench prints the figures below. jitter_ps appears only at ss_0p665v_12
 | quantization_ps | worst in-band rms of the noiseless loop over the fine fractions |
 | sigma_e_ps | rms phase error at the flop in TRACK, which sets bandwidth_mhz and peaking_db |
 
-`make jitter CORNER=NAME` runs the estimate alone in 5.5 to 7.1 CPU minutes and prints a line `recorded: ...` on stderr for the table in neetick/jitter.py. tests/test_jitter.py checks each measurement on signals with known answers.
+`make jitter CORNER=NAME` runs the estimate alone in about 4.5 CPU minutes and prints a line `recorded: ...` on stderr for the table in neetick/jitter.py. tests/test_jitter.py checks each measurement on signals with known answers.
 
 ## 5. Limits
 
