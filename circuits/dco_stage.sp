@@ -37,9 +37,10 @@ Cdnpx   dnpx   vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- fine legs, pull-down
 * Two one-fin data devices over a switch at the rail. The switch fins are
-* picked from the band-16 staircase at tt so that every step comes near
-* 1.12 T0/512, and grow along the ladder because a one-fin leg steps less
-* the more legs are already on (tools/size_dco_legs.py).
+* picked for the least worst step over band 0 at ss and ff with doubled
+* wires and band 16 at ss and ff, and grow along the ladder because a leg
+* steps less the more legs are already on. One switch fin moves a step by
+* 16 to 23% in the ring, which is the finest trim the kit allows.
 Nfn0d0  out    in     fn0x0  vss  nmos_lvt l=20n nfin=1  $ N0, 2 x 1 fin
 Nfn0d1  fn0x0  in     fn0x1  vss  nmos_lvt l=20n nfin=1  $ N0 stack
 Nfn0s   fn0x1  fn0    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
@@ -62,12 +63,12 @@ Cfn3x0  fn3x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn3x1  fn3x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn4d0  out    in     fn4x0  vss  nmos_lvt l=20n nfin=1  $ N4, 2 x 1 fin
 Nfn4d1  fn4x0  in     fn4x1  vss  nmos_lvt l=20n nfin=1  $ N4 stack
-Nfn4s   fn4x1  fn4    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N4 to the common target
+Nfn4s   fn4x1  fn4    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, 2 stepped 14% high at band 0
 Cfn4x0  fn4x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn4x1  fn4x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn5d0  out    in     fn5x0  vss  nmos_lvt l=20n nfin=1  $ N5, 2 x 1 fin
 Nfn5d1  fn5x0  in     fn5x1  vss  nmos_lvt l=20n nfin=1  $ N5 stack
-Nfn5s   fn5x1  fn5    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N5 to the common target
+Nfn5s   fn5x1  fn5    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, 2 stepped 14% high at band 0
 Cfn5x0  fn5x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn5x1  fn5x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn6d0  out    in     fn6x0  vss  nmos_lvt l=20n nfin=1  $ N6, 2 x 1 fin
@@ -102,12 +103,12 @@ Cfn11x0 fn11x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn11x1 fn11x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn12d0  out    in     fn12x0 vss  nmos_lvt l=20n nfin=1  $ N12, 2 x 1 fin
 Nfn12d1  fn12x0 in     fn12x1 vss  nmos_lvt l=20n nfin=1  $ N12 stack
-Nfn12s  fn12x1 fn12   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N12 to the common target
+Nfn12s  fn12x1 fn12   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins, the step falls late in the ladder
 Cfn12x0 fn12x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn12x1 fn12x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn13d0  out    in     fn13x0 vss  nmos_lvt l=20n nfin=1  $ N13, 2 x 1 fin
 Nfn13d1  fn13x0 in     fn13x1 vss  nmos_lvt l=20n nfin=1  $ N13 stack
-Nfn13s  fn13x1 fn13   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N13 to the common target
+Nfn13s  fn13x1 fn13   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins, the step falls late in the ladder
 Cfn13x0 fn13x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn13x1 fn13x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn14d0  out    in     fn14x0 vss  nmos_lvt l=20n nfin=1  $ N14, 2 x 1 fin
@@ -122,8 +123,9 @@ Cfn15x0 fn15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn15x1 fn15x1 vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- fine legs, pull-up
-* Every pull-up half-leg is at the one-fin minimum, so its steps fall from
-* about 0.95 to 0.84 ps along the ladder and are not trimmed.
+* The pull-up steps fall along the ladder as the pull-down ones do, so the
+* last two switches take a second fin. The rest stay at one fin, because a
+* second fin there overshoots band 0.
 Nfp0d0  out    in     fp0x0  vdd  pmos_lvt l=20n nfin=1  $ P0, 2 x 1 fin
 Nfp0d1  fp0x0  in     fp0x1  vdd  pmos_lvt l=20n nfin=1  $ P0 stack
 Nfp0s   fp0x1  fpb0   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
@@ -196,12 +198,12 @@ Cfp13x0 fp13x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp13x1 fp13x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp14d0  out    in     fp14x0 vdd  pmos_lvt l=20n nfin=1  $ P14, 2 x 1 fin
 Nfp14d1  fp14x0 in     fp14x1 vdd  pmos_lvt l=20n nfin=1  $ P14 stack
-Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
+Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=2  $ 2 fins, one stepped 13% low at band 0
 Cfp14x0 fp14x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp14x1 fp14x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp15d0  out    in     fp15x0 vdd  pmos_lvt l=20n nfin=1  $ P15, 2 x 1 fin
 Nfp15d1  fp15x0 in     fp15x1 vdd  pmos_lvt l=20n nfin=1  $ P15 stack
-Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
+Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=2  $ 2 fins, one stepped 13% low at band 0
 Cfp15x0 fp15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp15x1 fp15x1 vss    {0.15f*wire_scale*cap_scale}
 
