@@ -6,7 +6,7 @@ CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 BENCHES  = dco dco_mismatch dco_mismatch_slow bank loop model logic ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop loop-full transfer jitter behavioural wire2 crossings tuning $(CROSSINGS) $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop loop-full transfer jitter behavioural wire2 crossings tuning mismatch-study $(CROSSINGS) $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -133,3 +133,21 @@ tuning: setup
 
 $(TUNING_RUNS): tuning-%:
 	signoff sim studies/tuning.toml dco_tuning --corner $* -j 1 --out $(TUNING_OUT)/tuning_$*
+
+# ---------------------------------------------------------------- mismatch study
+# The dco_mismatch_slow staircases (band 0 and the lock band, ss, doubled
+# wires) over seeds 1 to 32 in four groups of eight, four at a time, each in
+# its own run folder. About 7 CPU minutes a group.
+MISMATCH_OUT    ?= build/signoff
+MISMATCH_GROUPS  = 1_8 9_16 17_24 25_32
+MISMATCH_RUNS    = $(addprefix mismatch-,$(MISMATCH_GROUPS))
+
+.PHONY: $(MISMATCH_RUNS)
+
+mismatch-study: setup
+	$(MAKE) -k -j 4 -O $(MISMATCH_RUNS)
+	$(PYTHON) tools/mismatch_study.py $(addprefix $(MISMATCH_OUT)/,$(MISMATCH_RUNS))
+
+$(MISMATCH_RUNS): mismatch-%:
+	signoff sim studies/mismatch.toml mismatch_$* --corner ss_0p665v_125c --at wire_scale=2 -j 1 \
+	    --out $(MISMATCH_OUT)/$@

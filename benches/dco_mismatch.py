@@ -8,9 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import dco, ngspice  # noqa: E402
+from neetick import dco, mismatch_study, ngspice  # noqa: E402
 
-SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+SEEDS = "1-8"
 SIGMA_V = 0.010
 TYPICAL_BAND = 16
 FASTEST_BAND = 0
@@ -43,7 +43,7 @@ def staircase_bands(where, folder, lock):
 
 
 # ---------------------------------------------------------------- seeds
-def mismatch_run(where, lock):
+def mismatch_run(where, lock, seeds):
     folder = where["folder"]
     netlist = where["netlist"].read_text()
     dco_text = (ngspice.ROOT / "circuits" / "dco.sp").read_text()
@@ -56,12 +56,13 @@ def mismatch_run(where, lock):
     points = [(band, code) for band in bands for code in range(dco.FINE_CODES)]
     periods = dco.period_bounds(ends, points)
     deviations = {}
-    for seed in SEEDS:
+    for seed in seeds:
         text = dco.with_mismatch(netlist, dco_text, seed, SIGMA_V)
         found = dco.staircase_periods(where, points, periods, folder, f"mismatch_{seed}", dco_text=text)
         for band, deviation in dco.staircase_deviations(found, bands).items():
             deviations[(seed, band)] = deviation
 
+    mismatch_study.write_deviations(folder / mismatch_study.DEVIATIONS_FILE, deviations)
     print(f"step_dev_pct = {max(deviations.values()):.2f}")
     for (seed, band), deviation in deviations.items():
         print(f"seed {seed}, band {band}: step deviation {deviation:.2f} %", file=sys.stderr)
@@ -72,8 +73,14 @@ def main():
     parser = argparse.ArgumentParser(description="DCO fine steps over seeded delvtrand draws, run by signoff")
     parser.add_argument("--lock-band", action="store_true",
                         help="band 0 and the band that locks at 3.2 GHz, in place of band 16")
+    parser.add_argument("--seeds", default=SEEDS,
+                        help="fixed seeds as a range and list, for example 9-16 or 1,4,7 (default %(default)s)")
     arguments = parser.parse_args()
-    return dco.run_bench("dco_mismatch", lambda where: mismatch_run(where, arguments.lock_band))
+    try:
+        seeds = mismatch_study.parse_seeds(arguments.seeds)
+    except mismatch_study.StudyError as error:
+        parser.error(str(error))
+    return dco.run_bench("dco_mismatch", lambda where: mismatch_run(where, arguments.lock_band, seeds))
 
 
 if __name__ == "__main__":
