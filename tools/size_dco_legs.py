@@ -93,23 +93,38 @@ def read_choice(text):
     return choice
 
 
-# Written under each ladder's title by render
+# Written under each ladder's title by render when the stage has no note
 NOTES = {
-    "n": ("* Two one-fin data devices over a switch at the rail. The switch fins are\n"
-          "* picked from the band-16 staircase at tt so that every step comes near\n"
-          "* 1.12 T0/512, and grow along the ladder because a one-fin leg steps less\n"
-          "* the more legs are already on (tools/size_dco_legs.py)."),
-    "p": ("* Every pull-up half-leg is at the one-fin minimum, so its steps fall from\n"
-          "* about 0.95 to 0.84 ps along the ladder and are not trimmed."),
+    "n": "* Two one-fin data devices over a switch at the rail, trimmed by switch fins.",
+    "p": "* Two one-fin data devices over a switch at the rail, trimmed by switch fins.",
 }
 
 
-def render(choice):
-    """The fine-leg lines of dco_stage for a choice."""
+def written(text):
+    """(notes, reasons) of the stage text: each ladder's note and each switch's (fins, comment)."""
+    notes, reasons = {}, {}
+    for side, (prefix, _model, _rail, _gate, title) in SIDES.items():
+        found = re.search(rf"^\* -+ fine legs, {title}\n((?:\*[^\n]*\n)+)", text, re.M)
+        if found:
+            notes[side] = found.group(1).rstrip("\n")
+        for leg in range(LEGS):
+            switch = re.search(rf"^N{prefix}{leg}s\s.*?nfin=(\d+)\s+\$\s*(.*?)\s*$", text, re.M)
+            if switch:
+                reasons[(side, leg)] = (int(switch.group(1)), switch.group(2))
+    return notes, reasons
+
+
+def render(choice, notes=None, reasons=None):
+    """The fine-leg lines of dco_stage for a choice.
+
+    notes and reasons, as written() reads them, keep the stage's own ladder
+    notes and the comment of every switch whose fins stay the same.
+    """
+    notes, reasons = notes or {}, reasons or {}
     lines = []
     for side, (prefix, model, rail, gate, title) in SIDES.items():
         lines.append(f"* {'-' * 64} fine legs, {title}")
-        lines += [NOTES[side]]
+        lines += [notes.get(side, NOTES[side])]
         for leg in range(LEGS):
             stack, data, switch = choice[(side, leg)]
             node = "out"
@@ -122,6 +137,9 @@ def render(choice):
             name = f"N{prefix}{leg}s"
             reason = ("one fin, the weakest trim" if switch == 1
                       else f"{switch} fins lift the step of {side.upper()}{leg} to the common target")
+            kept = reasons.get((side, leg))
+            if kept and kept[0] == switch:
+                reason = kept[1]
             lines.append(f"{name:<8}{node:<7}{gate.format(i=leg):<7}{rail:<7}{rail}  {model} l=20n nfin={switch}"
                          f"  $ {reason}")
             for index in range(stack):
@@ -134,7 +152,7 @@ def render(choice):
 def with_choice(text, choice):
     start = text.index("* " + "-" * 64 + " fine legs, pull-down")
     end = text.index(".ends dco_stage")
-    return text[:start] + render(choice) + "\n" + text[end:]
+    return text[:start] + render(choice, *written(text)) + "\n" + text[end:]
 
 
 # ---------------------------------------------------------------- staircase
