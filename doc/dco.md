@@ -50,52 +50,66 @@ The NAND has 2 × 128 fins in its series pull-down and 64 fins in each pull-up d
 
 ### 3.2 Sizing
 
-A stack does not act in the ring as its DC resistance says, so the legs are trimmed from the period steps that they make in the ring. tools/size_dco_legs.py runs the band-16 staircase at tt_0p70v_25c (the dco bench's deck for one band, without mismatch) and aims every step at 1.12 × T0/512, where T0 is the period at code 0. For each half-leg it picks the switch whose DC conductance comes nearest to the leg's own conductance times the target over the measured step. The conductances are those of the two data devices over a switch of 1 to 16 fins, with the gates fully on and vdd/2 across, from one DC run of the typical model at 25 °C and 0.70 V.
+A stack does not act in the ring as its DC resistance says, so the legs are trimmed from the period steps that they make in the ring. One more switch fin moves a leg's step by 16 to 23% in the ring, and no leg can be made weaker than a one-fin switch allows, so no choice of whole fins puts every step on the mean. The switch fins were picked by a search over the staircases that the dco bench runs: band 0 at ss_0p665v_125c and ff_0p735v_m40c with doubled wires, band 16 at ss_0p665v_125c with normal wires and band 16 at ff_0p735v_m40c with doubled wires. Each half-leg's step was scaled by the measured effect of one more fin, and the pick has the least worst deviation over the four staircases with the mean step held within 3% (failure note "Pull-down trim from band 16 overshoots at band 0").
 
-The target sits above T0/512 because a two-device leg with a one-fin switch steps close to T0/512 at band 0 (hand runs, failure note "Fine range lost at band 0 with long leg stacks") but 1.0 to 1.3 times it at band 16, and no leg can be made weaker than a one-fin switch allows. Every pull-up leg is at that minimum, so the pull-up side is not trimmed and its steps fall from 0.95 to 0.84 ps along the ladder. The pull-down legs get 1 to 3 switch fins.
+The switch fins of the taken ladders are listed below.
 
-The script makes one pass from one staircase, and its picks are not confirmed by a second run. From the present legs the pass would move seven pull-down legs (N4 to N8 back to one fin, N14 and N15 to two), because those steps measure above the target. These picks were neither written nor run on the dco bench.
+| Half-legs | Switch fins |
+|---|---:|
+| N0 to N5 | 1 |
+| N6 to N11 | 2 |
+| N12 to N15 | 3 |
+| P0 to P13 | 1 |
+| P14, P15 | 2 |
+
+The pull-down switches grow along the ladder because a leg steps less the more legs are already on. The pull-up side has its own trim at P14, the step where its one-fin steps fall furthest. P15 is never turned on, because code 31 turns on 31 half-legs, and it is drawn like P14.
+
+The two ladders cannot both be trimmed for every staircase, because the ratio of the pull-up to the pull-down step moves with band and wire load. At ss_0p665v_125c the pull-up steps are 11% smaller than the pull-down ones at band 0 with doubled wires, equal at band 0 with normal wires and 9% larger at band 16 with normal wires (section 3.3). A second fin on P12 and P13 as well took band 0 with doubled wires from 12.59 to 11.94% but band 16 from 13.62 to 14.42%, and it was not taken (failure note "Second pull-up fins at P12 and P13 overshoot band 16"). The first ladders, trimmed from the band-16 staircase at tt alone by tools/size_dco_legs.py, had every pull-up switch at one fin, and their band-0 staircase with doubled wires read 13.92% at ss with P14 13.4% below the mean.
+
+tools/size_dco_legs.py, which picks switch fins from one band-16 staircase at tt, is no longer used for the ladders. tools/leg_steps.py reads any staircase back from the waveforms of a dco bench run and names each step by its half-leg and switch fins.
 
 ### 3.3 Leg by leg
 
-The table below lists every half-leg in the order that the code turns them on, with its stack, its period step in the band-16 staircase and the step that the same position gives when every switch is one fin. The figures come from `python3 tools/size_dco_legs.py` and `python3 tools/size_dco_legs.py --identical` at commit 582b3fa on the circuits of commit b9a54c7 (schematic, tt_0p70v_25c, wire_scale 1, one ngspice run of about 1 CPU minute each). T0 was 373.33 ps, so the target is 0.817 ps for every step. P15 is never turned on, because code 31 turns on 31 half-legs.
+The table below lists every half-leg in the order that the code turns them on, with its switch fins and its period step in two staircases at ss_0p665v_125c: band 0 with doubled wires, which the slow mismatch row steps, and band 16 with normal wires, the worst staircase of every run (13.62%). The steps were read back by `python3 tools/leg_steps.py RUN/spec/dco/CORNER BAND` from the waveforms of `signoff sim signoff/neetick.toml dco --corner ss_0p665v_125c -j 1 --out RUN` at commit f3e857b (schematic, both wire scales in one run). The identical-leg columns come from the same command on a copy of that commit with every switch at one fin. Every half-leg has two one-fin data devices.
 
-| Step | Half-leg | Data devices | Switch fins | Target (ps) | Measured (ps) | From mean | Identical legs (ps) |
-|---:|:---|:---|---:|---:|---:|---:|---:|
-| 1 | N0 | 2 × 1 fin | 1 | 0.817 | 0.842 | −4.9% | 0.841 |
-| 2 | P0 | 2 × 1 fin | 1 | 0.817 | 0.949 | +7.2% | 0.954 |
-| 3 | N1 | 2 × 1 fin | 1 | 0.817 | 0.838 | −5.3% | 0.836 |
-| 4 | P1 | 2 × 1 fin | 1 | 0.817 | 0.943 | +6.6% | 0.945 |
-| 5 | N2 | 2 × 1 fin | 1 | 0.817 | 0.819 | −7.5% | 0.820 |
-| 6 | P2 | 2 × 1 fin | 1 | 0.817 | 0.941 | +6.3% | 0.936 |
-| 7 | N3 | 2 × 1 fin | 1 | 0.817 | 0.821 | −7.2% | 0.815 |
-| 8 | P3 | 2 × 1 fin | 1 | 0.817 | 0.925 | +4.5% | 0.923 |
-| 9 | N4 | 2 × 1 fin | 2 | 0.817 | 0.936 | +5.8% | 0.809 |
-| 10 | P4 | 2 × 1 fin | 1 | 0.817 | 0.918 | +3.7% | 0.915 |
-| 11 | N5 | 2 × 1 fin | 2 | 0.817 | 0.919 | +3.8% | 0.807 |
-| 12 | P5 | 2 × 1 fin | 1 | 0.817 | 0.910 | +2.8% | 0.918 |
-| 13 | N6 | 2 × 1 fin | 2 | 0.817 | 0.925 | +4.5% | 0.784 |
-| 14 | P6 | 2 × 1 fin | 1 | 0.817 | 0.898 | +1.5% | 0.895 |
-| 15 | N7 | 2 × 1 fin | 2 | 0.817 | 0.905 | +2.3% | 0.792 |
-| 16 | P7 | 2 × 1 fin | 1 | 0.817 | 0.896 | +1.3% | 0.891 |
-| 17 | N8 | 2 × 1 fin | 2 | 0.817 | 0.896 | +1.3% | 0.781 |
-| 18 | P8 | 2 × 1 fin | 1 | 0.817 | 0.894 | +1.0% | 0.883 |
-| 19 | N9 | 2 × 1 fin | 2 | 0.817 | 0.876 | −1.0% | 0.770 |
-| 20 | P9 | 2 × 1 fin | 1 | 0.817 | 0.889 | +0.5% | 0.884 |
-| 21 | N10 | 2 × 1 fin | 2 | 0.817 | 0.879 | −0.7% | 0.750 |
-| 22 | P10 | 2 × 1 fin | 1 | 0.817 | 0.860 | −2.8% | 0.882 |
-| 23 | N11 | 2 × 1 fin | 2 | 0.817 | 0.863 | −2.5% | 0.761 |
-| 24 | P11 | 2 × 1 fin | 1 | 0.817 | 0.875 | −1.1% | 0.864 |
-| 25 | N12 | 2 × 1 fin | 2 | 0.817 | 0.857 | −3.2% | 0.756 |
-| 26 | P12 | 2 × 1 fin | 1 | 0.817 | 0.851 | −3.8% | 0.845 |
-| 27 | N13 | 2 × 1 fin | 2 | 0.817 | 0.861 | −2.7% | 0.747 |
-| 28 | P13 | 2 × 1 fin | 1 | 0.817 | 0.837 | −5.4% | 0.842 |
-| 29 | N14 | 2 × 1 fin | 3 | 0.817 | 0.890 | +0.6% | 0.751 |
-| 30 | P14 | 2 × 1 fin | 1 | 0.817 | 0.840 | −5.1% | 0.829 |
-| 31 | N15 | 2 × 1 fin | 3 | 0.817 | 0.880 | −0.6% | 0.735 |
-| – | P15 | 2 × 1 fin | 1 | – | not reached | | not reached |
+| Step | Half-leg | Switch fins | Band 0, wire_scale 2 (ps) | From mean | Identical legs (ps) | Band 16, wire_scale 1 (ps) | From mean | Identical legs (ps) |
+|---:|:---|---:|---:|---:|---:|---:|---:|---:|
+| 1 | N0 | 1 | 0.4578 | −0.62% | 0.4582 | 1.0364 | −6.76% | 1.0374 |
+| 2 | P0 | 1 | 0.4583 | −0.52% | 0.4583 | 1.2241 | +10.14% | 1.2231 |
+| 3 | N1 | 1 | 0.4552 | −1.19% | 0.4560 | 1.0269 | −7.60% | 1.0272 |
+| 4 | P1 | 1 | 0.4535 | −1.55% | 0.4531 | 1.2113 | +8.98% | 1.2114 |
+| 5 | N2 | 1 | 0.4516 | −1.97% | 0.4517 | 1.0173 | −8.47% | 1.0178 |
+| 6 | P2 | 1 | 0.4485 | −2.64% | 0.4488 | 1.2003 | +7.99% | 1.1999 |
+| 7 | N3 | 1 | 0.4482 | −2.69% | 0.4484 | 1.0077 | −9.33% | 1.0082 |
+| 8 | P3 | 1 | 0.4441 | −3.60% | 0.4442 | 1.1880 | +6.89% | 1.1890 |
+| 9 | N4 | 1 | 0.4441 | −3.60% | 0.4445 | 0.9984 | −10.17% | 0.9983 |
+| 10 | P4 | 1 | 0.4402 | −4.43% | 0.4397 | 1.1776 | +5.95% | 1.1773 |
+| 11 | N5 | 1 | 0.4401 | −4.46% | 0.4410 | 0.9885 | −11.06% | 0.9888 |
+| 12 | P5 | 1 | 0.4360 | −5.35% | 0.4358 | 1.1671 | +5.01% | 1.1666 |
+| 13 | N6 | 2 | 0.5162 | +12.07% | 0.4368 | 1.1283 | +1.52% | 0.9801 |
+| 14 | P6 | 1 | 0.4309 | −6.47% | 0.4303 | 1.1578 | +4.17% | 1.1554 |
+| 15 | N7 | 2 | 0.5117 | +11.08% | 0.4344 | 1.1168 | +0.48% | 0.9712 |
+| 16 | P7 | 1 | 0.4262 | −7.49% | 0.4266 | 1.1446 | +2.99% | 1.1448 |
+| 17 | N8 | 2 | 0.5081 | +10.30% | 0.4308 | 1.1061 | −0.48% | 0.9616 |
+| 18 | P8 | 1 | 0.4222 | −8.34% | 0.4226 | 1.1346 | +2.09% | 1.1345 |
+| 19 | N9 | 2 | 0.5028 | +9.16% | 0.4271 | 1.0945 | −1.52% | 0.9531 |
+| 20 | P9 | 1 | 0.4188 | −9.09% | 0.4189 | 1.1237 | +1.10% | 1.1238 |
+| 21 | N10 | 2 | 0.4986 | +8.25% | 0.4232 | 1.0832 | −2.54% | 0.9440 |
+| 22 | P10 | 1 | 0.4143 | −10.07% | 0.4147 | 1.1134 | +0.17% | 1.1146 |
+| 23 | N11 | 2 | 0.4936 | +7.16% | 0.4201 | 1.0716 | −3.59% | 0.9347 |
+| 24 | P11 | 1 | 0.4107 | −10.85% | 0.4109 | 1.1034 | −0.72% | 1.1036 |
+| 25 | N12 | 3 | 0.5185 | +12.57% | 0.4171 | 1.1162 | +0.43% | 0.9272 |
+| 26 | P12 | 1 | 0.4068 | −11.69% | 0.4066 | 1.0935 | −1.61% | 1.0935 |
+| 27 | N13 | 3 | 0.5142 | +11.62% | 0.4133 | 1.1046 | −0.62% | 0.9180 |
+| 28 | P13 | 1 | 0.4026 | −12.59% | 0.4031 | 1.0831 | −2.55% | 1.0844 |
+| 29 | N14 | 3 | 0.5095 | +10.61% | 0.4103 | 1.0923 | −1.72% | 0.9104 |
+| 30 | P14 | 2 | 0.4919 | +6.78% | 0.3991 | 1.2629 | +13.62% | 1.0740 |
+| 31 | N15 | 3 | 0.5050 | +9.63% | 0.4070 | 1.0805 | −2.78% | 0.9016 |
+| – | P15 | 2 | not reached | | | not reached | | |
 
-The 31 trimmed steps have a mean of 0.885 ps and take 7.35% off the period, and the step deviation of the staircase is 7.47%. With identical legs the deviation is 13.85%, because the pull-down steps fall from 0.841 to 0.735 ps along the ladder. With the extra switch fins of N4 to N15 every pull-down step lies between 0.82 and 0.94 ps. The largest deviations left are N2 and N3 at −7.5% and −7.2%, and P0 at +7.2%. The band-16 staircase of the dco bench at the same corner read 9.85% at commit b9a54c7 and reads 7.81% at commit 28a486d (schematic, tt_0p70v_25c, wire_scale 1), where the bench takes its edges by cubic interpolation (section 7.1). Most of the earlier difference from the 7.47% here came from the bench's linear edges. The table itself comes from the sizing script, which still takes linear edges over two or more cycles a hold, and the script was not run again.
+The mean step is 0.4607 ps at band 0 with doubled wires (T0 = 292.73 ps) and 1.1114 ps at band 16 with normal wires (T0 = 479.04 ps). At band 0 the one-fin pull-down steps N0 to N5 fall from −0.6% to −4.5%, the two-fin ones N6 to N11 from +12.1% to +7.2%, and the three-fin ones N12 to N15 from +12.6% to +9.6%. The pull-up steps fall from −0.5% at P0 to −12.6% at P13, and P14 with its second fin steps +6.8%. At band 16 the pull-up steps are the larger, and P14 sets the staircase at +13.6%.
+
+With every switch at one fin the same staircases read 7.20% at band 0 with doubled wires and 16.04% at band 16 with normal wires (12.59% and 13.62% trimmed). At band 0 the identical pull-down steps fall by 11% along the ladder, from 0.458 to 0.407 ps, and the pull-up ones by 13%, from 0.458 to 0.399 ps, and at band 16 the pull-up steps average 18% above the pull-down ones. The trim lowers the worst staircase of the corner from 16.04% to 13.62%, and it costs band 0 with doubled wires, where the extra fins step 7 to 13% above the mean.
 
 ## 4. Proportional legs
 
@@ -190,29 +204,42 @@ Wire capacitance is estimated at 0.2 fF/µm and scaled by wire_scale and cap_sca
 
 ### 7.1 dco bench
 
-The dco bench (benches/dco.py) gave the figures below, from the schematic, in one `signoff sim signoff/neetick.toml dco --corner CORNER -j 1` of each corner at commit 28a486d, which runs both wire scales. Every row was met.
+The dco bench (benches/dco.py) gave the figures below on the taken ladders, from the schematic, in one `signoff sim signoff/neetick.toml dco --corner CORNER -j 1 --out DIR` of each corner, which runs both wire scales. The tt run was made at commit 8797f12 and the ss and ff runs at f3e857b, which holds the same circuits and dco bench. Every row was met.
 
 | Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1.8611 | 4.8142 | 11.28 | 9.09 | 4.60 |
-| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6811 | 8.37 | 13.82 | 4.01 |
-| ss_0p665v_125c | 1.4545 | 3.7283 | 10.55 | 10.15 | 4.74 |
-| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5912 | 6.22 | 13.92 | 4.62 |
-| ff_0p735v_m40c | 2.2535 | 5.8941 | 11.82 | 11.26 | 5.62 |
-| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7827 | 9.98 | 14.27 | 3.92 |
+| tt_0p70v_25c | 1.8611 | 4.8144 | 11.29 | 11.73 | 5.47 |
+| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6813 | 8.37 | 11.80 | 5.15 |
+| ss_0p665v_125c | 1.4545 | 3.7286 | 10.56 | 13.62 | 6.04 |
+| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5913 | 6.22 | 12.59 | 5.50 |
+| ff_0p735v_m40c | 2.2535 | 5.8942 | 11.81 | 9.74 | 5.36 |
+| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7828 | 9.98 | 12.60 | 5.62 |
 
 The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. step_dev_pct is the worst of four staircases, at bands 0, 16 and 31 and at the band that locks at 3.2 GHz, whose deviations the bench prints on stderr. They are listed below from the same runs.
 
 | Run | Band 0 (%) | Band 16 (%) | Band 31 (%) | Lock band | Lock band (%) |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 9.09 | 7.81 | 7.70 | 11 | 7.29 |
-| tt_0p70v_25c, wire_scale 2 | 13.82 | 7.67 | 7.10 | 10 | 9.81 |
-| ss_0p665v_125c | 8.16 | 10.15 | 10.02 | 3 | 7.14 |
-| ss_0p665v_125c, wire_scale 2 | 13.92 | 7.69 | 8.31 | 2 | 12.56 |
-| ff_0p735v_m40c | 11.26 | 9.21 | 9.04 | 18 | 8.92 |
-| ff_0p735v_m40c, wire_scale 2 | 14.27 | 10.18 | 10.03 | 18 | 10.50 |
+| tt_0p70v_25c | 9.40 | 11.73 | 11.35 | 11 | 10.31 |
+| tt_0p70v_25c, wire_scale 2 | 11.80 | 10.81 | 10.65 | 10 | 9.05 |
+| ss_0p665v_125c | 10.39 | 13.62 | 13.18 | 3 | 10.71 |
+| ss_0p665v_125c, wire_scale 2 | 12.59 | 12.15 | 12.09 | 2 | 11.30 |
+| ff_0p735v_m40c | 9.74 | 8.62 | 8.08 | 18 | 7.79 |
+| ff_0p735v_m40c, wire_scale 2 | 12.60 | 8.49 | 8.29 | 18 | 8.32 |
 
-Band 0 is the worst staircase in every run with doubled wires. The lock band's staircase stays below band 0's in every run.
+Against the first ladders, fine_step_wire2 fell from 13.82, 13.92 and 14.27% to 11.80, 12.59 and 12.60% at tt, ss and ff, and fine_step rose from 9.09 to 11.73% at tt and from 10.15 to 13.62% at ss and fell from 11.26 to 9.74% at ff. The worst staircase over every run fell from 14.27 to 13.62%. With doubled wires band 0 is still the worst staircase at every corner, and with normal wires band 16 is at tt and ss. f_min_ghz, f_max_ghz and overlap_codes moved by 0.0003 GHz and 0.01 codes at most, and supply_pct_per_mv read 0.1346, 0.1530 and 0.1033 at tt, ss and ff (0.1345, 0.1530 and 0.1034 on the first ladders).
+
+The ladders do not change the cost of the decks. The tt run at wire_scale 1 took 40,764 time points over its six decks against 40,782 on the first ladders at commit 28a486d (section 7.7), and the CPU minutes above were taken on a machine shared with other runs, where the first ladders' six runs took 4.01 to 5.62 minutes each at 28a486d.
+
+The first ladders (commit 28a486d) gave the figures below in the same command.
+
+| Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | Band 0 (%) | Band 16 (%) | Band 31 (%) | Lock band (%) | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 1.8611 | 4.8142 | 11.28 | 9.09 | 9.09 | 7.81 | 7.70 | 7.29 (band 11) | 4.60 |
+| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6811 | 8.37 | 13.82 | 13.82 | 7.67 | 7.10 | 9.81 (band 10) | 4.01 |
+| ss_0p665v_125c | 1.4545 | 3.7283 | 10.55 | 10.15 | 8.16 | 10.15 | 10.02 | 7.14 (band 3) | 4.74 |
+| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5912 | 6.22 | 13.92 | 13.92 | 7.69 | 8.31 | 12.56 (band 2) | 4.62 |
+| ff_0p735v_m40c | 2.2535 | 5.8941 | 11.82 | 11.26 | 11.26 | 9.21 | 9.04 | 8.92 (band 18) | 5.62 |
+| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7827 | 9.98 | 14.27 | 14.27 | 10.18 | 10.03 | 10.50 (band 18) | 3.92 |
 
 The same command at commit 6c0f6f8, before the measurement was changed, gave the figures below at tt and ss (the figures of ff are those of commit b9a54c7, with the same bench).
 
@@ -225,19 +252,19 @@ The same command at commit 6c0f6f8, before the measurement was changed, gave the
 | ff_0p735v_m40c | 2.2536 | 5.8920 | 11.83 | 11.67 | 6.86 |
 | ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7805 | 10.03 | 13.77 | 5.69 |
 
-The step figures moved because the earlier bench took its edges by linear interpolation, which put single band-0 steps up to 7% of a step away from a reference run with a 1 ps maximum step (failure note "Fine-step figure inflated by the edge measurement"). That reference, the band-0 staircase with doubled wires in the deck of commit 6c0f6f8, reads 13.58% at tt and 13.83% at ss, where the bench now gives 13.82% and 13.92%. At ff with doubled wires the step figure rose from 13.77% to 14.27%, and no reference run was made at ff. f_max_ghz rose by 0.04 to 0.06% because band 0 now runs at 60 steps a cycle, and trap at 40 read the ring slightly slow. f_min_ghz moved by 0.0001 GHz at most, and overlap_codes by 0.05 codes at most. The pull-up and pull-down averages that the earlier record gave for band 0 with doubled wires were read with linear edges, and they were not read again.
+The step figures moved because the earlier bench took its edges by linear interpolation, which put single band-0 steps up to 7% of a step away from a reference run with a 1 ps maximum step (failure note "Fine-step figure inflated by the edge measurement"). That reference, the band-0 staircase with doubled wires in the deck of commit 6c0f6f8, reads 13.58% at tt and 13.83% at ss, where the bench with cubic edges gave 13.82% and 13.92% on the same ladders at 28a486d. At ff with doubled wires the step figure rose from 13.77% to 14.27%, and no reference run was made at ff. f_max_ghz rose by 0.04 to 0.06% because band 0 now runs at 60 steps a cycle, and trap at 40 read the ring slightly slow. f_min_ghz moved by 0.0001 GHz at most, and overlap_codes by 0.05 codes at most. The pull-up and pull-down averages that the earlier record gave for band 0 with doubled wires were read with linear edges, and they were not read again.
 
-The ends of the band range and the middle point are listed below (wire_scale 1, commit 28a486d).
+The ends of the band range and the middle point are listed below (wire_scale 1, taken ladders, the runs of the first table of this section).
 
 | Run | Band 0, code 31 (GHz) | Band 31, code 0 (GHz) | Band 16, code 16 (GHz) |
 |---|---:|---:|---:|
-| tt_0p70v_25c | 4.8142 | 1.8611 | 2.7861 |
-| ss_0p665v_125c | 3.7283 | 1.4545 | 2.1694 |
-| ff_0p735v_m40c | 5.8941 | 2.2535 | 3.3857 |
+| tt_0p70v_25c | 4.8144 | 1.8611 | 2.7843 |
+| ss_0p665v_125c | 3.7286 | 1.4545 | 2.1680 |
+| ff_0p735v_m40c | 5.8942 | 2.2535 | 3.3833 |
 
 ### 7.2 Mismatch
 
-benches/dco_mismatch.py draws every device's delvtrand from a normal distribution of 10 mV σ, with the fixed seeds 1 to 8, and gives each stage and bank its own copy of its subcircuit (neetick.dco.with_mismatch). A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). Two command benches run the script, as listed below.
+benches/dco_mismatch.py draws every device's delvtrand from a normal distribution of 10 mV σ, with the fixed seeds 1 to 8 (others with `--seeds`), and gives each stage and bank its own copy of its subcircuit (neetick.dco.with_mismatch). A check at tt showed that delvtrand exists as an instance parameter of the BSIM-CMG model and acts (30 mV on a one-fin NMOS moved its current by 5.5%). Two command benches run the script, as listed below.
 
 | Bench | Row | Corner | Staircases |
 |---|---|---|---|
@@ -265,7 +292,17 @@ The present decks are those of bb265a1. Against the 11.35% that the old bench pr
 
 #### 7.2.2 Results
 
-The dco_mismatch bench (`signoff sim`, tt_0p70v_25c, wire_scale 1, schematic, commit bb265a1) read a worst step deviation of 11.17% against the limit of 20%. The same staircase without mismatch read 7.47% with the old decks (section 3.3). The dco_mismatch_slow bench (`signoff sim`, ss_0p665v_125c, wire_scale 2, schematic, commit bb265a1) found the lock band at band 2, code 8.88 (the dco bench gives 8.89 there, section 7.5), and read 19.39%, which meets the limit of 20% by 0.61 points. The deviation of each seed is listed below.
+On the taken ladders the dco_mismatch bench (`signoff sim signoff/neetick.toml dco_mismatch --corner tt_0p70v_25c -j 1`, schematic, commit f3e857b) read a worst step deviation of 16.26% against the limit of 20%, and the dco_mismatch_slow bench (`signoff sim signoff/neetick.toml dco_mismatch_slow --corner ss_0p665v_125c --at wire_scale=2 -j 1`, same commit) found the lock band at band 2, code 8.86, and read 18.23%. The deviation of each seed is listed below.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c, band 16 (%) | 9.21 | 15.60 | 12.20 | 12.24 | 10.68 | 16.26 | 11.88 | 9.85 |
+| ss_0p665v_125c, wire_scale 2, band 0 (%) | 18.23 | 15.04 | 13.89 | 16.53 | 17.59 | 14.51 | 14.68 | 17.82 |
+| ss_0p665v_125c, wire_scale 2, band 2 (%) | 16.41 | 13.25 | 12.57 | 14.77 | 16.38 | 12.91 | 13.05 | 16.11 |
+
+Band 0 is the worse staircase for every seed at ss, as it is without mismatch in the dco bench (section 7.1). The two benches took 4.96 and 9.05 CPU minutes on a machine shared with other runs. Their decks took 36,315 and 61,999 time points, against 36,322 and 62,015 on the first ladders at commit bb265a1, so the ladders leave their cost unchanged.
+
+On the first ladders the same benches (commit bb265a1) read 11.17% at tt and 19.39% at ss, where the trim gives 16.26% and 18.23%. The trim moved the worst seed at tt from 11.17% to 16.26%, because band 16 at tt now steps 11.73% without mismatch against 7.81%. The seeds of the first ladders are listed below.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -273,11 +310,25 @@ The dco_mismatch bench (`signoff sim`, tt_0p70v_25c, wire_scale 1, schematic, co
 | ss_0p665v_125c, wire_scale 2, band 0 (%) | 18.66 | 14.81 | 13.87 | 16.24 | 17.64 | 13.42 | 19.39 | 17.40 |
 | ss_0p665v_125c, wire_scale 2, band 2 (%) | 17.12 | 13.06 | 12.53 | 14.63 | 16.31 | 12.12 | 17.61 | 15.84 |
 
-Band 0 is the worse staircase for every seed at ss, as it is without mismatch in the dco bench (section 7.1). The two benches took 4.16 and 6.99 CPU minutes in these runs, 11.15 together against 7.86 for the old dco_mismatch bench at tt alone, so the slow row adds 3.29 CPU minutes to the sign-off. Of the 6.99, the runs without mismatch took 0.44. The CPU time of the same decks moved by up to 40% with the load of the machine (4.22 and 5.90 minutes for two runs of 77f8cd1 at tt), and the time points, 98,337 against 66,220, put the increase at 49%, or 4.1 CPU minutes at the 8.35 that the old bench took in the last whole run.
+When the slow row was added, the two benches took 4.16 and 6.99 CPU minutes, 11.15 together against 7.86 for the old dco_mismatch bench at tt alone, so the slow row added 3.29 CPU minutes to the sign-off. The CPU time of the same decks moved by up to 40% with the load of the machine (4.22 and 5.90 minutes for two runs of 77f8cd1 at tt), and the time points, 98,337 against 66,220, put the increase at 49%, or 4.1 CPU minutes at the 8.35 that the old bench took in the last whole run.
 
 #### 7.2.3 Swing at 3.2 GHz
 
 In the loop bench's transistor run at tt_0p70v_25c (two-core `.ci/run` at commit d2632b0, band 11, schematic) ph0 swings from 0.009 to 0.660 V at 3.2 GHz, so the ring node stops 40 mV short of the 0.70 V supply. The divider bench meets its count checks at 2.0, 3.2 and 4.5 GHz with its own ph0 drive, and in that run fb rose once a reference cycle, with every per-cycle phase error of the run within 160 ps. A corner with a smaller swing has not been looked for.
+
+#### 7.2.4 Mismatch study
+
+The slow row judges the worst of eight seeds, which says little about the tail. `make mismatch-study` runs the dco_mismatch_slow staircases (band 0 and the lock band at ss_0p665v_125c with doubled wires, 10 mV σ) over the fixed seeds 1 to 32, outside CI. studies/mismatch.toml holds four benches of eight seeds each (`benches/dco_mismatch.py --lock-band --seeds 1-8` and so on), which make runs four at a time, each with `-j 1` in its own run folder under MISMATCH_OUT. Each run writes the deviation of every seed and band to step_deviations.csv, and tools/mismatch_study.py then prints the count, mean, sample σ, mean + 3σ and worst over the seeds, for each band and for the worse band of each seed. It fails when a run folder has no deviation file, when a file is garbled, when a seed lies in two runs or when fewer than 32 seeds are read.
+
+The study on the taken ladders gave the figures below (the four runs of the target with MISMATCH_OUT=/tmp/runs/ladder-study, made at commit f3e857b four at a time, then tools/mismatch_study.py on them, schematic). The runs took 8.49, 9.51, 9.10 and 8.20 CPU minutes.
+
+| Staircase | Seeds | Mean (%) | σ (%) | Mean + 3σ (%) | Worst (%) | CI row, worst of seeds 1 to 8 (%) |
+|---|---:|---:|---:|---:|---:|---:|
+| band 0 | 32 | 16.00 | 1.76 | 21.27 | 20.29 (seed 22) | 18.23 |
+| band 2 (lock band) | 32 | 14.43 | 1.68 | 19.47 | 18.52 (seed 22) | 16.41 |
+| worse band of each seed | 32 | 16.00 | 1.76 | 21.27 | 20.29 (seed 22) | 18.23 |
+
+Band 0 is the worse band for every seed but seed 13, where band 2 reads 0.01 points higher. Band 0's mean + 3σ of 21.27% lies 1.27 points over the limit of 20%, and seed 22 steps 20.29%, so about 1% of parts would exceed the limit if the deviation is normal. On the first ladders the eight seeds of the CI row gave a mean of 16.43%, σ of 2.22% and mean + 3σ of 23.1%. The group of seeds 1 to 8 repeated the CI row's 18.23% exactly. Switch fins move the staircase without mismatch, which is 12.59% at band 0 here, but not the spread that the one-fin leg devices add, and a smaller spread would need wider leg devices, as in the two wider stages that were not taken (section 9).
 
 ### 7.3 Power
 
@@ -358,7 +409,7 @@ At wire_scale 1, two short decks then hold the lock point (section 7.5) at the c
 
 `--tuning` adds code 16 to every band that is not a staircase band, leaves out the supply decks and writes every point's frequency to tuning.csv in the run folder (section 7.6). The band-16 staircase for seeds 1 to 8 is a bench of its own, benches/dco_mismatch.py (section 7.2). Other benches can call neetick.dco.measure(where, points, folder), which returns the frequency in Hz of each (band, code) point from one transient at the current corner. measure and tools/size_dco_legs.py still take linear edges over two whole rising-edge cycles a hold.
 
-The dco_mismatch and dco_mismatch_slow benches are the command bench `python3 benches/dco_mismatch.py`, the second with `--lock-band` (section 7.2). They read the corner as the dco bench does and print step_dev_pct and cpu_minutes. They fail when a deck fails or stops early, when no band holds 3.2 GHz, when the frequency at code 16 does not fall with band, or when a point holds no whole period. signoff runs a bench only at the corners and wire scales of the rows that use it, so dco_mismatch runs at tt_0p70v_25c alone and dco_mismatch_slow at ss_0p665v_125c with wire_scale 2 alone.
+The dco_mismatch and dco_mismatch_slow benches are the command bench `python3 benches/dco_mismatch.py`, the second with `--lock-band` (section 7.2). They read the corner as the dco bench does and print step_dev_pct and cpu_minutes. They fail when a deck fails or stops early, when no band holds 3.2 GHz, when the frequency at code 16 does not fall with band, or when a point holds no whole period. signoff runs a bench only at the corners and wire scales of the rows that use it, so dco_mismatch runs at tt_0p70v_25c alone and dco_mismatch_slow at ss_0p665v_125c with wire_scale 2 alone. `--seeds` gives the script other fixed seeds as a range or list (for example 9-16), and every run writes the deviation of each seed and band to step_deviations.csv in its run folder, which the mismatch study reads (section 7.2.4).
 
 The figures are defined in neetick/dco.py as follows:
 
@@ -372,13 +423,15 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 ## 9. Open items
 
 - 3.2 GHz sits in bands 10 and 11 at the typical corner, not 12 to 20 (section 5.3).
-- With doubled wires band 0 is the worst staircase at every corner (13.82 to 14.27%, section 7.1). Only band 0 was checked against a 1 ps reference run, at tt and ss with doubled wires.
-- measure and tools/size_dco_legs.py still take linear edges, so the leg table carries the kind of error that the step figure had (section 3.3). The mismatch benches take cubic crossings of their own, over shorter holds than the dco bench (section 7.2).
-- Two stages with both ladders trimmed were built and held back: a four-times-wider stage and a twice-as-wide stage with 2-fin legs. Both met the dco rows where they were run, with the bench's earlier linear edges, and both moved model_agreement away from the model, past its limit at ff, and made the dco bench longer (failure notes "A four-times-wider stage moves the loop gain away from the model" and "A twice-as-wide stage with trimmed 2-fin legs"). A third trim moved only switch fins of the first stage and met every dco row with cubic edges, but it was held back because the loop bench had not run on it (failure note "Pull-down trim from band 16 overshoots at band 0").
-- A second pass of tools/size_dco_legs.py would move seven pull-down legs, and it has not been tried (section 3.2).
+- The mismatch study at ss_0p665v_125c with doubled wires gives a mean + 3σ of 21.27% at band 0 over 32 seeds, and seed 22 steps 20.29%, over the limit of 20% that the CI row meets with 18.23% on seeds 1 to 8 (section 7.2.4). Switch fins cannot lower the spread.
+- model_agreement holds on the taken ladders with 0.75 points left at ss (19.25%), and it moved by +12.3, +4.1 and −8.5 points at tt, ss and ff with the fitted code step (failure note "Pull-down trim from band 16 overshoots at band 0").
+- With doubled wires band 0 is the worst staircase at every corner (11.80 to 12.60%, section 7.1), and with normal wires band 16 is at tt and ss (11.73 and 13.62%). Only band 0 of the first ladders was checked against a 1 ps reference run, at tt and ss with doubled wires.
+- The ratio of the pull-up to the pull-down step moves with band and wire load, and one switch fin moves a step by 16 to 23%, so the trim cannot bring every staircase below about 12% (section 3.2).
+- measure and tools/size_dco_legs.py still take linear edges. The leg table is read back from the dco bench's cubic edges (section 3.3), and the mismatch benches take cubic crossings of their own, over shorter holds than the dco bench (section 7.2).
+- Two wider stages with both ladders trimmed were built and not taken: a four-times-wider stage and a twice-as-wide stage with 2-fin legs. Both met the dco rows where they were run, with the bench's earlier linear edges, and both moved model_agreement away from the model, past its limit at ff, and made the dco bench longer (failure notes "A four-times-wider stage moves the loop gain away from the model" and "A twice-as-wide stage with trimmed 2-fin legs").
 - The dco_stage bench (Kp, power) has not been run on the 20 nm stage at the corners (sections 4 and 7.3).
-- At the crossing of ff with passives at 1.2 the dco bench read fine_step_wire2 at 22.76% with linear edges and 17.30% with cubic edges at commit ff4c746 (margins record, section 3). The other crossings have not been run again with cubic edges.
+- At the crossing of ff with passives at 1.2 the dco bench read fine_step_wire2 at 22.76% with linear edges and 17.30% with cubic edges at commit ff4c746 on the first ladders (margins record, section 3). The crossings have not been run on the taken ladders.
 - The ring's band step from band 15 to band 16 is a fifth of its neighbours' at every corner (section 7.6), and the cause has not been traced.
 - ph0 does not reach the supply rail. In the dco bench's waveforms of the two-core run at 74f0074 it peaks at 0.659 to 0.674 V at tt (0.70 V), 0.614 to 0.630 V at ss (0.665 V) and 0.696 to 0.711 V at ff (0.735 V), lowest in the bands with the most bank capacitance, and falls to within 12 mV of ground. The edges are taken at half supply, so the figures do not depend on it, but the divider and out_buffer see the shorter swing. It has not been traced.
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.
-- fine_step_mismatch_slow_wire2 reads 19.39% on the first ladders, 0.61 points inside its limit, and the present decks read 0.37 points above the old ones at ss (section 7.2.1). It has not been run on trimmed ladders.
+- The tuning curves (section 7.6) and the crossings have not been run again on the taken ladders.
