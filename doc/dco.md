@@ -397,6 +397,40 @@ A dco deck takes its time points at the maximum step almost everywhere, so its c
 The holds were cut from 3.2 measured cycles to 1.85, which takes about a third off the simulated time of the three decks, and the supply decks were left out with doubled wires. The cut alone was checked against commit 9232838, which had the cubic edges and 60 steps a cycle but measured 2.3 cycles from rising edge to rising edge. There step_dev_pct read 9.12, 13.60, 10.09 and 13.83% at tt, tt with doubled wires, ss and ss with doubled wires, against 9.09, 13.82, 10.15 and 13.92% at 28a486d, and f_min_ghz, f_max_ghz and overlap_codes were the same to the digits printed. Part of that pays for the lock band's staircase (about 28 ns a run) and for 60 steps a cycle at the fastest band of a deck, in place of 40. Over the four runs of tt and ss the bench took 17.97 CPU minutes at commit 28a486d against 23.04 at 6c0f6f8, 22% less. At ff the two runs took 5.62 and 3.92 CPU minutes against 6.86 and 5.69 at commit b9a54c7. The six runs that CI makes came to 27.51 CPU minutes, against 35.59 for the same six runs at 6c0f6f8 (tt and ss) and b9a54c7 (ff), so the bench's share of the sign-off falls by about 8 CPU minutes. The CPU time of one run varies by several percent with the load of the machine.
 
 
+### 7.8 Loop and model on the taken ladders
+
+The loop bench and the model bench ran on the taken ladders at every corner (`signoff sim signoff/neetick.toml loop --corner C -j 1` at commit 8797f12 and `signoff sim signoff/neetick.toml model --corner C -j 1` at f3e857b, which holds the same circuits, schematic). Every loop and model row was met, as listed below. The first ladders' loop figures are those of the closed-loop record, section 6 (commit 0439ca9), and their model figures come from the same model command at commit 897f523.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | First ladders (tt, ss, ff) | Limit |
+|---|---:|---:|---:|---|---|
+| loop.model_error_pct | 17.39 | 19.25 | 5.49 | 5.10, 15.14, 14.02 | at most 20 |
+| loop decay, transistor run and model | 0.898, 0.877 | 0.883, 0.896 | 0.888, 0.893 | | |
+| loop.lock_error_ps | 11.51 | 7.23 | 8.68 | 10.16, 6.42, 9.53 | at most 15 |
+| loop.static_error_ps | 5.54 | 5.25 | 5.60 | 6.02, 5.21, 5.96 | at most 10 |
+| loop.code_residual_pct | 12.90 | 16.94 | 17.10 | 17.78, 13.17, 15.17 | at most 50 |
+| loop.settled_code | 23.02 | 17.42 | 17.64 | 22.80, 17.27, 17.47 | |
+| loop.power_mw | 1.422 | 0.915 | 2.189 | 1.422, 0.915, 2.188 | at most 13 (tt) |
+| loop.limit_cycle_error_pct | 15.09 | 28.62 | 61.62 | 20.50, 27.76, 14.88 | at most 20 (pending) |
+| loop cpu_minutes | 24.61 | 24.04 | 24.17 | 23.02, 21.55, 21.64 | |
+| model.bandwidth_mhz | 10.153 | 9.341 | 10.874 | 10.160, 9.319, 10.900 | 7.5 to 12.5 |
+| model.peaking_db | 0.153 | 0.157 | 0.151 | 0.156, 0.155, 0.148 | at most 2 |
+| model.lock_time_us | 2.428 | 2.348 | 2.348 | 2.428, 2.588, 2.508 | at most 3 |
+| model.track_above_last_gear_pct | 0 | 0 | 0 | 0, 0, 0 | at most 1 |
+| model.jitter_ps | | 1.780 | | 1.752 (ss) | at most 5 (ss) |
+| model cpu_minutes | 5.73 | 8.87 | 5.62 | 5.01, 8.05, 5.31 | |
+
+The fits of the model bench moved as listed below. The period points at codes 0 and 31 moved by 0.03 ps at most, and the code-16 points grew by 0.13 to 0.26 ps, because N4 and N5 now step less. The fitted code step at the lock point follows them. The transfer shifts moved by 0.01 ps at most, and the divider delay and the flop offset did not move. The typed-in parameters of neetick/model.py were not changed.
+
+| Fit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| lock point, first ladders to taken | band 10, code 10.332 to 10.506 | band 3, code 17.084 to 17.325 | band 18, code 17.330 to 17.594 |
+| code step at the lock point (ps) | 0.7373 to 0.7242 (−1.8%) | 0.6483 to 0.6614 (+2.0%) | 0.7739 to 0.7895 (+2.0%) |
+| kp_up | 0.14229 to 0.14244 | 0.14359 to 0.14367 | 0.15579 to 0.15560 |
+| kp_down | 0.11784 to 0.11793 | 0.11234 to 0.11243 | 0.11877 to 0.11887 |
+| de_slope | 0.15180 to 0.15166 | 0.13788 to 0.13826 | 0.16111 to 0.16060 |
+
+model_error_pct moved by +12.3, +4.1 and −8.5 points and holds with 0.75 points left at ss. At tt the transistor run decayed 0.898 a cycle after the step that sets the figure, against 0.877 in the model, so the loop-gain difference sets it there. The settled code moved by 0.15 to 0.22 codes, which also moves the figure (failure note "Model agreement moved with the settled code when lock came sooner"). limit_cycle_agreement, on the pending list, reads 61.62% at ff, where it read 14.88%, and is met at tt with 15.09%.
+
 ## 8. Benches
 
 The dco_stage bench is a deck. It sets band 16 and fine code 16 from DC sources through 1 kΩ, starts the ring with run, and then holds UP and DN high in turn. It prints freq_ghz, power_mw, kp_up and kp_dn, and its last measure lies near the end of the run.

@@ -52,24 +52,6 @@ dco_mismatch at tt (band 16, seeds 1 to 8, the trimmed legs on commit 168ca10) r
 
 ## Result on the loop
 
-The trim was first held back, because the loop bench and the model bench had not run on it. It was then committed as 8797f12, and both benches ran at every corner on it (`signoff sim signoff/neetick.toml loop --corner C -j 1` at 8797f12 and `signoff sim signoff/neetick.toml model --corner C -j 1` at f3e857b, which holds the same circuits, schematic). Every loop and model row was met, as listed below. The first ladders' loop figures are those of the loop record at 0439ca9.
-
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | First ladders (tt, ss, ff) | Limit |
-|---|---:|---:|---:|---|---|
-| model_error_pct | 17.39 | 19.25 | 5.49 | 5.10, 15.14, 14.02 | at most 20 |
-| decay, transistor run and model | 0.898, 0.877 | 0.883, 0.896 | 0.888, 0.893 | | |
-| lock_error_ps | 11.51 | 7.23 | 8.68 | 10.16, 6.42, 9.53 | at most 15 |
-| static_error_ps | 5.54 | 5.25 | 5.60 | 6.02, 5.21, 5.96 | at most 10 |
-| code_residual_pct | 12.90 | 16.94 | 17.10 | 17.78, 13.17, 15.17 | at most 50 |
-| power_mw | 1.422 | 0.915 | 2.189 | 1.422, 0.915, 2.188 | at most 13 (tt) |
-| limit_cycle_error_pct | 15.09 | 28.62 | 61.62 | 20.50, 27.76, 14.88 | at most 20 (pending) |
-| bandwidth_mhz | 10.153 | 9.341 | 10.874 | | 7.5 to 12.5 |
-| peaking_db | 0.153 | 0.157 | 0.151 | | at most 2 |
-| lock_time_us | 2.428 | 2.348 | 2.348 | | at most 3 |
-| jitter_ps | | 1.780 | | | at most 5 (ss) |
-| loop cpu_minutes | 24.61 | 24.04 | 24.17 | | |
-| model cpu_minutes | 5.73 | 8.87 | 5.62 | | |
-
-model_agreement holds at every corner, with 0.75 points left at ss. It moved by +12.3, +4.1 and −8.5 points at tt, ss and ff, through the loop gain of the +150 ps or −150 ps step. The model bench fits the period at codes 0, 16 and 31 of four bands, and the trim moved the code-16 point by up to 0.3 ps, so the fitted code step at the lock point moved by −1.8%, +2.0% and +2.0% at tt, ss and ff (DCO design record, section 7.8). The comparison's figure also moves with the code that the settling run settles at (failure note "Model agreement moved with the settled code when lock came sooner"), and the settled code moved by 0.22, 0.15 and 0.17 codes. limit_cycle_agreement, already on the pending list, now reads 61.62% at ff, where it read 14.88%. A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles (failure note "Limit-cycle comparison misses at ss and ff").
+The trim was first held back, because the loop bench and the model bench had not run on it. It was then committed as 8797f12, and both benches ran on it at every corner, where every loop and model row was met (DCO design record, section 7.8). model_error_pct read 17.39, 19.25 and 5.49% at tt, ss and ff, against 5.10, 15.14 and 14.02% on the first ladders, so it holds with 0.75 points left at ss. The model bench fits the period at codes 0, 16 and 31 of four bands, and the trim lengthened the code-16 period by 0.13 to 0.26 ps, so the fitted code step at the lock point moved by −1.8%, +2.0% and +2.0% at tt, ss and ff. The comparison's figure also moves with the code that the settling run settles at (failure note "Model agreement moved with the settled code when lock came sooner"). limit_cycle_agreement, already on the pending list, read 61.62% at ff, where it read 14.88%.
 
 The trim was taken. The first ladders are kept in this note for the record.
