@@ -123,9 +123,10 @@ Cfn15x0 fn15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn15x1 fn15x1 vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- fine legs, pull-up
-* The pull-up steps fall along the ladder as the pull-down ones do, so the
-* last two switches take a second fin. The rest stay at one fin, because a
-* second fin there overshoots band 0.
+* The pull-up steps fall along the ladder as the pull-down ones do, so P14
+* takes a second fin. The rest stay at one fin, because the pull-up steps run
+* 9% above the pull-down ones at band 16 and a second fin on P12 and P13
+* took that staircase from 13.6 to 14.4% at ss.
 Nfp0d0  out    in     fp0x0  vdd  pmos_lvt l=20n nfin=1  $ P0, 2 x 1 fin
 Nfp0d1  fp0x0  in     fp0x1  vdd  pmos_lvt l=20n nfin=1  $ P0 stack
 Nfp0s   fp0x1  fpb0   vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, the weakest trim
@@ -198,12 +199,12 @@ Cfp13x0 fp13x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp13x1 fp13x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp14d0  out    in     fp14x0 vdd  pmos_lvt l=20n nfin=1  $ P14, 2 x 1 fin
 Nfp14d1  fp14x0 in     fp14x1 vdd  pmos_lvt l=20n nfin=1  $ P14 stack
-Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=2  $ 2 fins, one stepped 13% low at band 0
+Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=2  $ 2 fins, one fin stepped 13% low at band 0
 Cfp14x0 fp14x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp14x1 fp14x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp15d0  out    in     fp15x0 vdd  pmos_lvt l=20n nfin=1  $ P15, 2 x 1 fin
 Nfp15d1  fp15x0 in     fp15x1 vdd  pmos_lvt l=20n nfin=1  $ P15 stack
-Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=2  $ 2 fins, one stepped 13% low at band 0
+Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=2  $ as P14, never on since code 31 stops at P14
 Cfp15x0 fp15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp15x1 fp15x1 vss    {0.15f*wire_scale*cap_scale}
 
