@@ -70,7 +70,7 @@ tools/size_dco_legs.py, which picks switch fins from one band-16 staircase at tt
 
 ### 3.3 Leg by leg
 
-The table below lists every half-leg in the order that the code turns them on, with its switch fins and its period step in two staircases at ss_0p665v_125c: band 0 with doubled wires, which the slow mismatch row steps, and band 16 with normal wires, the worst staircase of every run (13.62%). The steps were read back by `python3 tools/leg_steps.py RUN/spec/dco/CORNER BAND` from the waveforms of `signoff sim signoff/neetick.toml dco --corner ss_0p665v_125c -j 1 --out RUN` at commit f3e857b (schematic, both wire scales in one run). The identical-leg columns come from the same command on a copy of that commit with every switch at one fin. Every half-leg has two one-fin data devices.
+The table below lists every half-leg in the order that the code turns them on, with its switch fins and its period step in two staircases at ss_0p665v_125c: band 0 with doubled wires, which the slow mismatch row steps, and band 16 with normal wires, the worst staircase of all six dco runs (13.62%). The steps were read back by `python3 tools/leg_steps.py RUN/spec/dco/CORNER BAND` from the waveforms of `signoff sim signoff/neetick.toml dco --corner ss_0p665v_125c -j 1 --out RUN` at commit f3e857b (schematic, both wire scales in one run). The identical-leg columns come from the same command on a copy of that commit with every switch at one fin. Every half-leg has two one-fin data devices.
 
 | Step | Half-leg | Switch fins | Band 0, wire_scale 2 (ps) | From mean | Identical legs (ps) | Band 16, wire_scale 1 (ps) | From mean | Identical legs (ps) |
 |---:|:---|---:|---:|---:|---:|---:|---:|---:|
@@ -330,6 +330,10 @@ The study on the taken ladders gave the figures below (the four runs of the targ
 
 Band 0 is the worse band for every seed but seed 13, where band 2 reads 0.01 points higher. Band 0's mean + 3σ of 21.27% lies 1.27 points over the limit of 20%, and seed 22 steps 20.29%, so about 1% of parts would exceed the limit if the deviation is normal. On the first ladders the eight seeds of the CI row gave a mean of 16.43%, σ of 2.22% and mean + 3σ of 23.1%. The group of seeds 1 to 8 repeated the CI row's 18.23% exactly. Switch fins move the staircase without mismatch, which is 12.59% at band 0 here, but not the spread that the one-fin leg devices add, and a smaller spread would need wider leg devices, as in the two wider stages that were not taken (section 9).
 
+The same study on a copy of commit f3e857b with every switch at one fin (the identical legs of section 3.3, run the same way) gave a mean of 10.21%, σ of 1.59% and mean + 3σ of 14.99% at band 0, and 15.31% over the worse band of each seed, with seed 1 the worst at 13.60%. Its staircase without mismatch reads 7.20% at band 0 there, against 12.59% trimmed, and the seeds add about 3 points to the mean in both cases. The tail therefore follows the staircase without mismatch, and every extra switch fin at band 0 with doubled wires is a step 7 to 13% above the mean (section 3.3). The identical legs are not a choice: they read 16.04% at band 16 at ss without mismatch, and the dco_mismatch bench on them (tt, band 16, seeds 1 to 8) read 17.62% against 16.26% trimmed.
+
+A copy with every switch at two fins, run the same way, gave a mean + 3σ of 18.29% over the worse band of each seed (band 2 the worse for 29 of the 32 seeds, seed 13 the worst at 16.09%). Its staircases without mismatch read 9.37% at band 0 with doubled wires but 18.17% at band 16 at ss and 15.90% at tt, because its mean step is 11% larger than the taken ladders' at band 0 and the pull-up steps at band 16 are 21% above the pull-down ones (dco bench at ss and tt on that copy). Neither copy was run on the loop or model bench, and neither was taken. A trim that meets the tail as well needs a finer quantum than one switch fin on a one-fin base, for example switches of two or more fins with one fin as the trim and a stage ratio that evens the two ladders at band 16.
+
 ### 7.3 Power
 
 The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load. With the first-cut stage (58 to 66 nm fine legs, 40 nm capacitors) it read 1.342 mW at 2.778 GHz at tt_0p70v_25c, 0.865 mW at ss_0p665v_125c and 2.122 mW at ff_0p735v_m40c. The budget is 2.5 mW. The dco_stage bench has not been run on the 20 nm stage.
@@ -457,7 +461,7 @@ The DCO decks need two simulator settings beyond the usual ones. Every deck sets
 ## 9. Open items
 
 - 3.2 GHz sits in bands 10 and 11 at the typical corner, not 12 to 20 (section 5.3).
-- The mismatch study at ss_0p665v_125c with doubled wires gives a mean + 3σ of 21.27% at band 0 over 32 seeds, and seed 22 steps 20.29%, over the limit of 20% that the CI row meets with 18.23% on seeds 1 to 8 (section 7.2.4). Switch fins cannot lower the spread.
+- The mismatch study at ss_0p665v_125c with doubled wires gives a mean + 3σ of 21.27% at band 0 over 32 seeds, and seed 22 steps 20.29%, over the limit of 20% that the CI row meets with 18.23% on seeds 1 to 8 (section 7.2.4). The tail follows the staircase without mismatch, and the one-fin trim quantum keeps band 0 with doubled wires near 12.6%. Copies with every switch at one and at two fins met the tail (14.99% and 18.29%) but read 16.04% and 18.17% at band 16 at ss, and neither ran on the loop.
 - model_agreement holds on the taken ladders with 0.75 points left at ss (19.25%), and it moved by +12.3, +4.1 and −8.5 points at tt, ss and ff with the fitted code step (failure note "Pull-down trim from band 16 overshoots at band 0").
 - With doubled wires band 0 is the worst staircase at every corner (11.80 to 12.60%, section 7.1), and with normal wires band 16 is at tt and ss (11.73 and 13.62%). Only band 0 of the first ladders was checked against a 1 ps reference run, at tt and ss with doubled wires.
 - The ratio of the pull-up to the pull-down step moves with band and wire load, and one switch fin moves a step by 16 to 23%, so the trim cannot bring every staircase below about 12% (section 3.2).
