@@ -320,7 +320,7 @@ In the loop bench's transistor run at tt_0p70v_25c (two-core `.ci/run` at commit
 
 The slow row judges the worst of eight seeds, which says little about the tail. `make mismatch-study` runs the dco_mismatch_slow staircases (band 0 and the lock band at ss_0p665v_125c with doubled wires, 10 mV σ) over the fixed seeds 1 to 32, outside CI. studies/mismatch.toml holds four benches of eight seeds each (`benches/dco_mismatch.py --lock-band --seeds 1-8` and so on), which make runs four at a time, each with `-j 1` in its own run folder under MISMATCH_OUT. Each run writes the deviation of every seed and band to step_deviations.csv, and tools/mismatch_study.py then prints the count, mean, sample σ, mean + 3σ and worst over the seeds, for each band and for the worse band of each seed. It fails when a run folder has no deviation file, when a file is garbled, when a seed lies in two runs or when fewer than 32 seeds are read.
 
-The study on the taken ladders gave the figures below (the four runs of the target with MISMATCH_OUT=/tmp/runs/ladder-study, made at commit f3e857b four at a time, then tools/mismatch_study.py on them, schematic). The runs took 8.49, 9.51, 9.10 and 8.20 CPU minutes.
+The study on the taken ladders gave the figures below (`make mismatch-study` with MISMATCH_OUT set to a folder of its own, commit 9e5eb96, whose devices are those of 8797f12, schematic). Its four runs took 7.72, 7.91, 7.94 and 7.93 CPU minutes and about 9 minutes of wall time together. The four seed groups made once before at commit f3e857b, each by its own make target beside other runs, gave the same figures to the last digit in 8.49, 9.51, 9.10 and 8.20 CPU minutes.
 
 | Staircase | Seeds | Mean (%) | σ (%) | Mean + 3σ (%) | Worst (%) | CI row, worst of seeds 1 to 8 (%) |
 |---|---:|---:|---:|---:|---:|---:|
