@@ -140,8 +140,8 @@ def deck(where, names, shifts, skews, wave):
              "Nckfp 0   fb  vdd vdd pmos_lvt l=20n nfin=8",
              "Nckbn vdd fbb 0   0   nmos_lvt l=20n nfin=8",
              "Nckbp 0   fbb vdd vdd pmos_lvt l=20n nfin=8",
-             "Ndrn  vdd ref 0   0   nmos_lvt l=20n nfin=1",
-             "Ndrp  0   ref vdd vdd pmos_lvt l=20n nfin=1",
+             "Ndrn  vdd ref 0   0   nmos_lvt l=20n nfin=3",
+             "Ndrp  0   ref vdd vdd pmos_lvt l=20n nfin=3",
              "",
              ".control",
              "set num_threads=1",
@@ -325,8 +325,8 @@ def parallel_deck(where, names, draws, skews, wave):
                   f"Nckfp{tag} 0   fb{tag}  vdd vdd pmos_lvt l=20n nfin=8",
                   f"Nckbn{tag} vdd fbb{tag} 0   0   nmos_lvt l=20n nfin=8",
                   f"Nckbp{tag} 0   fbb{tag} vdd vdd pmos_lvt l=20n nfin=8",
-                  f"Ndrn{tag}  vdd ref{tag} 0   0   nmos_lvt l=20n nfin=1",
-                  f"Ndrp{tag}  0   ref{tag} vdd vdd pmos_lvt l=20n nfin=1"]
+                  f"Ndrn{tag}  vdd ref{tag} 0   0   nmos_lvt l=20n nfin=3",
+                  f"Ndrp{tag}  0   ref{tag} vdd vdd pmos_lvt l=20n nfin=3"]
         alters += [f"alter @n.xbb{tag}.{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, draws[index])]
         probes += [f"v(ref{tag})", f"v(fb{tag})", f"v(early{tag})"]
     lines += ["", ".control", "set num_threads=1", f"option method=gear chgtol={CHARGE_TOLERANCE:g}", *alters,
@@ -389,3 +389,49 @@ def bisect_offsets(where, folder, seeds=SEEDS, sigma_vt=SIGMA_VT):
         offsets.append(0.5 * (low + high))
         centre = offsets[0]
     return np.array(offsets)
+
+
+# ---------------------------------------------------------------- crossing
+# ss devices at the cold end and the high supply, where a late data edge
+# once left the latch half split
+CROSSING_MODELS = "7nm_SS.pm"
+CROSSING_TEMP   = -40
+CROSSING_VDD    = 0.735
+CROSSING_FIGURES = ("dead_zone_ps", "offset_ps", "resolution_05_ps", "resolution_01_ps", "power_uw")
+
+
+def crossing_header(header):
+    """The corner header that signoff wrote, moved to the crossing.
+
+    The model card, temperature and supply are replaced, and the options and
+    scale parameters are kept. Each of the three lines must occur exactly
+    once.
+    """
+    rules = ((r"7nm_(TT|SS|FF)\.pm", CROSSING_MODELS),
+             (r"^\.temp\s+\S+\s*$", f".temp {CROSSING_TEMP}"),
+             (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={CROSSING_VDD}"))
+    for pattern, replacement in rules:
+        header, count = re.subn(pattern, replacement, header, flags=re.M | re.I)
+        if count != 1:
+            raise ngspice.SimulationError(f"the corner header holds {count} lines matching {pattern}")
+    return header
+
+
+def crossing_deck(header, netlist, bench):
+    """The bbpd bench deck with the crossing's header and the cells of netlist."""
+    title, _, body = bench.partition("\n")
+    if ".control" not in body:
+        raise ngspice.SimulationError("the bbpd bench has no control section")
+    return "\n".join([title, crossing_header(header), f'.include "{netlist}"', body])
+
+
+def crossing_figures(log):
+    """The figures of a finished bbpd bench run, read from its log."""
+    found = ngspice.values(log)
+    missing = [name for name in CROSSING_FIGURES if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the bbpd bench printed no {', '.join(missing)}")
+    figures = {name: found[name] for name in CROSSING_FIGURES}
+    if figures["dead_zone_ps"] < 0 or figures["resolution_01_ps"] <= 0:
+        raise ngspice.SimulationError("the bbpd bench printed a negative dead zone or resolution time")
+    return figures

@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_bbpd.py  Flip location and 3-sigma offset arithmetic
+# test_bbpd.py  Flop offset arithmetic and the crossing bench reader
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from neetick import bbpd
 from neetick.bbpd import PERIOD, OffsetError, decisions_from, locate_flip, sweep_skews, three_sigma
+from neetick.ngspice import SimulationError
 from neetick.waves import WaveError
 
 PS = 1e-12
@@ -210,3 +213,51 @@ def test_search_without_mismatch_draws_nothing(monkeypatch, tmp_path):
     offsets = bbpd.bisect_offsets({"netlist": "cells", "vdd": 0.7}, tmp_path, seeds=(1,), sigma_vt=0.0)
     assert offsets == pytest.approx([-1.5 * PS], abs=0.07 * PS)
     assert not np.any(truth[0][0])
+
+
+# ---------------------------------------------------------------- crossing
+CASES = Path(__file__).parent / "cases"
+HEADER = """* tt_0p70v_25c
+.include /pdk/asap7/models/ngspice/7nm_TT.pm
+.option seed=1 reltol=1e-4
+.temp 25
+.param vdd=0.7
+.param res_scale=1.0
+.param cap_scale=1.0
+.param wire_scale=2.0
+"""
+
+
+def test_crossing_header_moves_models_temperature_and_supply():
+    header = bbpd.crossing_header(HEADER)
+    assert "7nm_SS.pm" in header and "7nm_TT.pm" not in header
+    assert "\n.temp -40\n" in header and "\n.param vdd=0.735\n" in header
+    assert ".param wire_scale=2.0" in header and "reltol=1e-4" in header
+
+
+@pytest.mark.parametrize("line", [".temp 25\n", ".param vdd=0.7\n", "7nm_TT.pm"])
+def test_crossing_header_without_a_line_fails(line):
+    with pytest.raises(SimulationError):
+        bbpd.crossing_header(HEADER.replace(line, ""))
+
+
+def test_crossing_deck_keeps_the_title_first():
+    deck = bbpd.crossing_deck(HEADER, "cells.spice", "bbpd bench\nvdd vdd 0 {vdd}\n.control\n.endc\n.end\n")
+    lines = deck.split("\n")
+    assert lines[0] == "bbpd bench"
+    assert deck.index(".temp -40") < deck.index('.include "cells.spice"') < deck.index("vdd vdd 0")
+
+
+def test_crossing_figures_from_a_log():
+    figures = bbpd.crossing_figures((CASES / "bbpd_crossing.log").read_text())
+    assert figures["dead_zone_ps"] == pytest.approx(0.08)
+    assert figures["offset_ps"] == pytest.approx(-0.797517)
+    assert figures["resolution_01_ps"] == pytest.approx(53.102)
+
+
+@pytest.mark.parametrize("change", [("dead_zone_ps = 0.08", ""), ("dead_zone_ps = 0.08", "dead_zone_ps = soon"),
+                                    ("resolution_01_ps = 53.102", "resolution_01_ps = -1")])
+def test_crossing_figures_missing_or_garbled_fail(change):
+    log = (CASES / "bbpd_crossing.log").read_text().replace(*change)
+    with pytest.raises(SimulationError):
+        bbpd.crossing_figures(log)
