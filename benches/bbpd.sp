@@ -17,10 +17,15 @@ vfb   fbv   0 pulse({vdd} 0 2.497n 15p 15p 1.235n 2.5005n)
 vfbb  fbbv  0 pulse(0 {vdd} 2.497n 15p 15p 1.235n 2.5005n)
 
 * 100 ohm source impedance. A source wired straight to a gate collapses the
-* time step at its breakpoints.
+* time step at its breakpoints. 100 ohm on a bare driver input still left a
+* time constant of 0.02 ps, and trap collapsed there at ff_0p735v_m40c when
+* an fb breakpoint fell 1 ps before a ref one, so each input carries 5 fF.
 rref  refv  refs {100*res_scale}
 rfb   fbv   fbs  {100*res_scale}
 rfbb  fbbv  fbbs {100*res_scale}
+cref  refs  0    {5f*cap_scale}
+cfb   fbs   0    {5f*cap_scale}
+cfbb  fbbs  0    {5f*cap_scale}
 
 xdref refs  ref  vdd 0 line_driver
 xdfb  fbs   fb   vdd 0 line_driver
