@@ -16,10 +16,8 @@ vref  refv  0 pulse({vdd} 0 2.5n 15p 15p 1.235n 2.5n)
 vfb   fbv   0 pulse({vdd} 0 2.497n 15p 15p 1.235n 2.5005n)
 vfbb  fbbv  0 pulse(0 {vdd} 2.497n 15p 15p 1.235n 2.5005n)
 
-* 100 ohm source impedance. A source wired straight to a gate collapses the
-* time step at its breakpoints. 100 ohm on a bare driver input still left a
-* time constant of 0.02 ps, and trap collapsed there at ff_0p735v_m40c when
-* an fb breakpoint fell 1 ps before a ref one, so each input carries 5 fF.
+* 100 ohm source impedance and 5 fF. A source wired straight to a gate
+* collapses the time step at its breakpoints.
 rref  refv  refs {100*res_scale}
 rfb   fbv   fbs  {100*res_scale}
 rfbb  fbbv  fbbs {100*res_scale}
@@ -51,7 +49,10 @@ Ndrp  0     ref  vdd vdd pmos_lvt l=20n nfin=3
 * ---------------------------------------------------------------- analysis
 .control
 set num_threads=1
-option method=trap
+* The default chgtol of 1e-14 C is more than a node of a few fF holds, so
+* the truncation error never shortened a step, and at ff_0p735v_m40c a
+* full step across a switching driver left Newton without a solution.
+option method=trap chgtol=1e-16
 
 * ---------------------------------------------------------------- sweeps
 * Pass 1 sweeps up in 0.5 ps steps over the +-3 ps budget, and pass 2 down
