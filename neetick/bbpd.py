@@ -393,23 +393,26 @@ def bisect_offsets(where, folder, seeds=SEEDS, sigma_vt=SIGMA_VT):
 
 # ---------------------------------------------------------------- crossing
 # ss devices at the cold end and the high supply, where a late data edge
-# once left the latch half split
-CROSSING_MODELS = "7nm_SS.pm"
-CROSSING_TEMP   = -40
-CROSSING_VDD    = 0.735
+# once left the latch half split, with the ss corner's passives
+CROSSING_MODELS  = "7nm_SS.pm"
+CROSSING_TEMP    = -40
+CROSSING_VDD     = 0.735
+CROSSING_PASSIVE = 1.2
 CROSSING_FIGURES = ("dead_zone_ps", "offset_ps", "resolution_05_ps", "resolution_01_ps", "power_uw")
 
 
 def crossing_header(header):
     """The corner header that signoff wrote, moved to the crossing.
 
-    The model card, temperature and supply are replaced, and the options and
-    scale parameters are kept. Each of the three lines must occur exactly
-    once.
+    The model card, temperature, supply and passive scales are replaced, and
+    the options and wire_scale are kept. Each of the five lines must occur
+    exactly once.
     """
     rules = ((r"7nm_(TT|SS|FF)\.pm", CROSSING_MODELS),
              (r"^\.temp\s+\S+\s*$", f".temp {CROSSING_TEMP}"),
-             (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={CROSSING_VDD}"))
+             (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={CROSSING_VDD}"),
+             (r"^\.param\s+res_scale\s*=\s*\S+\s*$", f".param res_scale={CROSSING_PASSIVE}"),
+             (r"^\.param\s+cap_scale\s*=\s*\S+\s*$", f".param cap_scale={CROSSING_PASSIVE}"))
     for pattern, replacement in rules:
         header, count = re.subn(pattern, replacement, header, flags=re.M | re.I)
         if count != 1:

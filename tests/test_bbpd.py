@@ -232,10 +232,11 @@ def test_crossing_header_moves_models_temperature_and_supply():
     header = bbpd.crossing_header(HEADER)
     assert "7nm_SS.pm" in header and "7nm_TT.pm" not in header
     assert "\n.temp -40\n" in header and "\n.param vdd=0.735\n" in header
+    assert "\n.param res_scale=1.2\n" in header and "\n.param cap_scale=1.2\n" in header
     assert ".param wire_scale=2.0" in header and "reltol=1e-4" in header
 
 
-@pytest.mark.parametrize("line", [".temp 25\n", ".param vdd=0.7\n", "7nm_TT.pm"])
+@pytest.mark.parametrize("line", [".temp 25\n", ".param vdd=0.7\n", "7nm_TT.pm", ".param cap_scale=1.0\n"])
 def test_crossing_header_without_a_line_fails(line):
     with pytest.raises(SimulationError):
         bbpd.crossing_header(HEADER.replace(line, ""))
