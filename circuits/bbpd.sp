@@ -6,13 +6,13 @@
 * ---------------------------------------------------------------- input buffers
 * The latch decides on its inputs a few picoseconds after the clock crosses
 * half supply, and two inverters on each input delay the data by as much.
-* Each delay node carries about 0.3 fF of device capacitance against its
-* 0.15 fF of wire. The latch's own nodes slow with wire as well, and these
-* sizes give the delay about the same share of wire, so the offset holds
-* when the wire load doubles.
-Nd1n  dm    d     vss vss nmos_lvt l=20n nfin=3   $ 2 fins moved the offset 0.5 ps with the wire
+* Each delay node holds about 0.3 fF of device capacitance against its
+* 0.15 fF of wire. The decision itself slows with wire, and these sizes give
+* the delay about the same share of wire, so the offset holds when the wire
+* load doubles.
+Nd1n  dm    d     vss vss nmos_lvt l=20n nfin=3   $ with the 2-fin stage, 0.34 ps between wire scales
 Nd1p  dm    d     vdd vdd pmos_lvt l=20n nfin=3
-Nd2n  di    dm    vss vss nmos_lvt l=20n nfin=2   $ 3 fins left the offset 0.4 ps early
+Nd2n  di    dm    vss vss nmos_lvt l=20n nfin=2   $ drives the 4-fin input device
 Nd2p  di    dm    vdd vdd pmos_lvt l=20n nfin=2
 Nb1n  dbm   db    vss vss nmos_lvt l=20n nfin=3   $ same as the d side
 Nb1p  dbm   db    vdd vdd pmos_lvt l=20n nfin=3
@@ -25,10 +25,10 @@ Nb2p  dib   dbm   vdd vdd pmos_lvt l=20n nfin=2
 * under the side that leads. The always-on shunt between xd and xdb then
 * gives that side its path to the tail through the other input device, so
 * the latch regenerates whatever the data does after the decision.
-Ntail tail  clk  vss  vss nmos_lvt l=20n nfin=4   $ 8 fins put the offset 1.1 ps early
+Ntail tail  clk  vss  vss nmos_lvt l=20n nfin=4   $ 8 fins put the offset 1.1 ps early at ss
 Nind  xd    di   tail vss nmos_lvt l=20n nfin=4   $ input pair
 Nindb xdb   dib  tail vss nmos_lvt l=20n nfin=4
-Nsh   xd    vdd  xdb  vss nmos_lvt l=20n nfin=1   $ shunt, the weakest device without a stack
+Nsh   xd    vdd  xdb  vss nmos_lvt l=20n nfin=1   $ a stack failed the operating point at -40 C
 
 Nlnd  outd  outdb xd  vss nmos_lvt l=20n nfin=4   $ latch NMOS as wide as the input pair
 Nlndb outdb outd  xdb vss nmos_lvt l=20n nfin=4

@@ -185,35 +185,68 @@ The pulsed run took 7 to 8 CPU minutes a corner on this machine, with the band s
 
 ### 3.1 Design
 
-The bbpd (circuits/bbpd.sp) is a StrongARM latch clocked by ref, followed by a NAND SR latch. d takes fb and db takes fbb. Each data input passes through two 1-fin inverters before the input pair, because the latch decides on its inputs several picoseconds after the clock crosses half supply and the buffers delay the data by about as much. Without them the decision flipped at +9.5 ps of skew.
+The bbpd (circuits/bbpd.sp) is a StrongARM latch clocked by ref, followed by a NAND SR latch. d takes fb and db takes fbb. Each data input passes through two inverters before the input pair, because the latch decides on its inputs a few picoseconds after the clock crosses half supply and the inverters delay the data by about as much.
 
 The latch outputs outd and outdb are precharged high while ref is low. When d was high at the rising edge of ref, outd falls first. Each latch output reaches the SR latch through two inverters, so the held decision does not load outd and outdb unequally. The SR latch sets q when outd falls and holds it while the latch is precharged. early buffers q through one inverter, and the other latch node carries a matched dummy inverter.
+
+Near lock the fb edge is still moving when ref rises. A late fb edge can turn off the input device under the side that leads, and without a path to the tail that side stopped part way down and the latch rested half split (failure note "BBPD latch rests half split when the data edge is late"). An always-on 1-fin NMOS joins xd and xdb, as in the improved sense-amplifier flip-flop (Nikolić et al., IEEE JSSC 2000, section II). The leading side then discharges through the shunt and the other input device, and the latch regenerates whatever the data does after the decision.
+
+Every internal node of the cell carries 0.15 fF × wire_scale of wire. The decision itself slows when that wire doubles, and a data delay with too small a share of wire leaves the decision point moving with the wire load (failure note "BBPD offset followed the latch's own wire load"). The delay inverters are sized so that each delay node holds about 0.3 fF of device capacitance against its 0.15 fF of wire, estimated from the gate charge of a 1 + 1 fin inverter at tt (0.115 fF), and so that the delay's share of wire is about that of the latch. The 4-fin tail places the offset near zero.
 
 The ports are listed below.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | ref, decision on its rising edge |
-| d, db | in | fb and fbb from the divider |
+| d, db | in | fb and fbb from the divider, 3 + 3 fins each |
 | early | out | 1 when fb rose before ref, held until the next decision |
 | vdd, vss | supply | |
 
-The clock input is the tail NMOS (8 fins) and four precharge PMOS (2 fins each), which is the 8 + 8 fin budget.
+The devices are sized as below. Every device is 20 nm long.
 
-When the inputs are balanced to within about 0.1 ps, both latch outputs can fall together without splitting. Both SR inputs are then low and early reads 0, so an unresolved cycle is reported as late. The decision is slow only on the early side of the threshold. On the late side the latch splits within 15 ps, because the db branch has already discharged.
+| Devices | Fins | Reason |
+|---|---|---|
+| first delay inverters (Nd1, Nb1) | 3 + 3 | delay node set by device capacitance, about the latch's share of wire |
+| second delay inverters (Nd2, Nb2) | 2 + 2 | with the first, holds the offset within 0.34 ps between wire scales |
+| tail | 4 | offset near zero, 8 fins put it 1.1 ps early |
+| input pair, latch NMOS | 4 each | |
+| shunt between xd and xdb, gate at vdd | 1 | regeneration after the input turns off |
+| latch PMOS | 2 each | |
+| precharge PMOS on outd, outdb, xd, xdb | 2 each | precharge within the low half of ref |
+| SR latch, early and dummy inverters | 1 and 2 | as before the change |
+
+The clock input is the tail (4 fins) and the four precharge PMOS (2 fins each).
 
 ### 3.2 Results
 
-The bbpd bench (benches/bbpd.sp) drives ref, fb and fbb from pulse sources through 100 Ω and line_driver cells. early drives a 2-fin inverter and 1 fF, standing in for one flop input of the logic. Skew is fb minus ref at the bbpd pins, at half supply. Two passes sweep the skew up and then down in 0.25 ps steps from −6 ps to +6 ps, and the offset is the mean of the two flips. The resolution time runs from ref rising to early crossing half supply, with the previous decision opposite. The figures below are from the schematic, bench bbpd.
+The bbpd bench (benches/bbpd.sp) drives ref, fb and fbb from pulse sources through 100 Ω, with 5 fF on each node, and line_driver cells. early drives a 2-fin inverter and 1 fF, standing in for one flop input of the logic, and the ref pin carries the gate load of a data pin. Skew is fb minus ref at the bbpd pins, at half supply. The first pass sweeps the skew up in 0.5 ps steps from −3 to +3 ps, and the second down in 1 ps steps. Each must flip exactly once, and the two flips must lie within 1 ps. The third pass sweeps up in 0.05 ps steps over ±0.5 ps around the first flip and gives the offset, read to ±0.025 ps. It also counts the cycles whose outd and outdb are not half a supply apart within 1 ns of ref, and dead_zone_ps is that count times 0.05 ps. The resolution time runs from ref rising to early crossing half supply, with the previous decision opposite. The third pass and the resolution runs take time steps of at most 1 ps (failure note "BBPD offset moved with the time step").
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Unit |
-|---|---|---|---|---|
-| offset_ps, systematic decision offset | −1.30 | −1.00 | −1.55 | ps |
-| resolution_05_ps, 0.5 ps from the offset | 124 | 649 | 47 | ps |
-| resolution_01_ps, 0.1 ps from the offset | 803 | 1042 | 198 | ps |
-| power_uw, 400 MHz, clock input excluded | 1.1 | 1.3 | 1.3 | µW |
+The figures below are from the schematic, `signoff sim signoff/neetick.toml bbpd --corner CORNER -j 1` at commit 47ca948, with `--at wire_scale=2` for the second scale.
 
-The offset is within the ±3 ps budget at all three corners. The up and down sweeps flip at the same skew to within one step, so the decision has no hysteresis. The logic captures early on the falling edge of ref, 1250 ps after the decision. At ss_0p665v_125c an error of 0.1 ps leaves about 200 ps of that half cycle, and less the delay of the logic's clock tree. Errors of a few hundredths of a picosecond can still be unresolved at capture, as item DR7 of the design review expects.
+| Figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | Unit |
+|---|---:|---:|---:|---:|---:|---:|---|
+| offset_ps, systematic decision offset | 0.058 | 0.295 | 0.576 | 0.914 | −0.343 | −0.195 | ps |
+| change between wire scales | | 0.237 | | 0.338 | | 0.148 | ps |
+| dead_zone_ps | 0 | 0 | 0 | 0 | 0 | 0 | ps |
+| resolution_05_ps, 0.5 ps from the offset | 51.5 | 70.7 | 77.7 | 111.4 | 35.8 | 46.3 | ps |
+| resolution_01_ps, 0.1 ps from the offset | 55.6 | 76.6 | 85.2 | 121.4 | 39.4 | 50.3 | ps |
+| power_uw, 400 MHz, clock input excluded | 0.86 | 1.17 | 0.91 | 1.25 | 0.95 | 1.22 | µW |
+
+The flop without the shunt and with 1-fin delay inverters read −1.30, −1.00 and −1.55 ps with 0.25 ps steps, 803, 1042 and 198 ps at 0.1 ps, and moved by −1.61, −2.89 and −0.79 ps with doubled wires (Margins, section 2.3). Its offset read with this bench at tt was −1.24 ps, with a dead zone of 0.12 ps, and at ss, −40 °C and 0.735 V it had a dead zone of 0.36 ps. Those two runs were scratch copies of the bench deck, not signoff runs.
+
+The bench was also run at the crossings of `make crossings` with the same command and the settings listed below.
+
+| Crossing | Settings | offset_ps | dead_zone_ps | resolution_05_ps, resolution_01_ps | power_uw |
+|---|---|---:|---:|---|---:|
+| ss cold, 0.665 V | ss_0p665v_125c, temp −40 | 0.236 | 0 | 66.1, 73.0 | 0.75 |
+| ss cold, 0.735 V | ss_0p665v_125c, temp −40, vdd 0.735 | −0.006 | 0 | 57.2, 61.9 | 0.93 |
+| ff hot, 0.665 V | ff_0p735v_m40c, temp 125, vdd 0.665 | −0.244 | 0 | 47.0, 51.4 | 1.02 |
+| ss, passives 0.8 | ss_0p665v_125c, res_scale 0.8, cap_scale 0.8 | 0.378 | 0 | 66.3, 72.0 | 0.79 |
+| ff, passives 1.2 | ff_0p735v_m40c, res_scale 1.2, cap_scale 1.2 | −0.285 | 0 | 41.0, 44.1 | 1.09 |
+
+No cycle of any fine sweep failed to split within 1 ns, and ±0.1 ps resolved within 122 ps everywhere, well before the falling edge of ref 1250 ps after the decision, where the logic captures early. The offset lies within 0.92 ps of zero and inside the ±3 ps budget. The bench took 0.93 to 1.02 CPU minutes a run (user time of `signoff sim`), against 1.35 at tt before the change.
+
+The bbpd_crossing bench (benches/bbpd_crossing.py) runs the same deck at ss devices and passives, −40 °C and 0.735 V whatever corner starts it. It takes the header that signoff writes, replaces the model card, temperature, supply and passive scales, and keeps the options and wire_scale. Its project row bbpd_dead_zone_crossing holds dead_zone_ps at 0.2 ps or less. tests/test_bbpd.py tests the header change and the reading of the figures.
 
 The PFD and bbpd together draw about 9 µW at 400 MHz at typical, against a budget of 0.3 mW. The clock and data inputs are charged from the driving stage and are not included.
 

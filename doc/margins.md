@@ -58,7 +58,7 @@ static_phase_error kept 0.89 ps at tt and 0.80 ps at ss. The flop's offset grew 
 | mean of the samples (ps) | flop search | −1.55 | −3.16 | −1.02 | −3.88 | −1.51 | −2.34 |
 | nominal_flop_offset_ps | flop search without mismatch | −1.48 | −3.09 | −0.95 | −3.84 | −1.49 | −2.28 |
 
-The flop cell carries no wire load of its own, so the change comes from the loads of the search around it (the early net and the line drivers of ref, fb and fbb). The cause has not been traced further.
+Every internal node of the flop cell carries 0.15 fF × wire_scale of its own wire. The flop's one-fin delay inverters drove nodes whose delay that wire set and did not follow the latch's decision point, so the nominal offset moved with the wire load while the spread of the samples hardly changed. The flop has since been changed so that its offset moves by at most 0.34 ps between wire scales in the bbpd bench (Phase detectors, section 3.2). The figures of this section are those of the earlier flop.
 
 bandwidth reached 12.41 MHz at ff, 0.09 MHz inside the limit of 12.5, where kp_up rose to 0.143 and de_slope to 0.168. fine_step kept 1.11 points at ss with the first ladders (DCO design record, section 7.1).
 
@@ -142,9 +142,9 @@ Every block bench that ran passed its own checks except bbpd at ss cold, 0.735 V
 
 ### 3.3 Failures
 
-Three cases failed. Two are mended, and the bbpd case is traced but not mended.
+Three cases failed, and all three are mended.
 
-The bbpd bench stopped at ss_0p665v_125c with −40 °C and 0.735 V. Its two sweeps flipped between −2.30 and −2.06 ps, which gives an offset of −2.18 ps. At −2.06 and −1.80 ps the latch did not split within 0.9 of a cycle in either sweep, and early was read low. In the resolution runs 0.5 ps on either side of the offset resolved in 55 and 132 ps and 0.1 ps to the late side in 70 ps, but 0.1 ps to the early side left early uncrossed at the falling edge of ref, 1.25 ns after the decision, so the bench quit. The same cold crossing at 0.665 V passed with 368 ps. A transient of the sweep at commit 890e6fe shows the cause. A late fb edge turns off the input device under the side that leads, and the StrongARM then rests half split for the whole evaluation (failure note "BBPD latch rests half split when the data edge is late"). Bleeds that give that side its path back resolved it, but moved the offset by 2.5 ps, and were not taken. The logic captures early at that falling edge, so a late decision there is a miss of the block itself. At ss with passives at 0.8, resolution_01_ps reached 1215 ps, 35 ps short of the same edge.
+The bbpd bench stopped at ss_0p665v_125c with −40 °C and 0.735 V. Its two sweeps flipped between −2.30 and −2.06 ps, which gives an offset of −2.18 ps. At −2.06 and −1.80 ps the latch did not split within 0.9 of a cycle in either sweep, and early was read low. In the resolution runs 0.5 ps on either side of the offset resolved in 55 and 132 ps and 0.1 ps to the late side in 70 ps, but 0.1 ps to the early side left early uncrossed at the falling edge of ref, 1.25 ns after the decision, so the bench quit. The same cold crossing at 0.665 V passed with 368 ps. A transient of the sweep at commit 890e6fe shows the cause. A late fb edge turns off the input device under the side that leads, and the StrongARM then rests half split for the whole evaluation (failure note "BBPD latch rests half split when the data edge is late"). Bleeds that give that side its path back resolved it, but moved the offset by 2.5 ps, and were not taken. The logic captures early at that falling edge, so a late decision there is a miss of the block itself. At ss with passives at 0.8, resolution_01_ps reached 1215 ps, 35 ps short of the same edge. The flop now has an always-on shunt between the input pair's drains, and at commit 47ca948 the bbpd bench passed at all five crossings with no unresolved skew in 0.05 ps steps and at most 73 ps at 0.1 ps (Phase detectors, section 3.2). The table above keeps the figures of the earlier flop.
 
 The dco bench stopped at ff_0p735v_m40c with 125 °C and 0.665 V, at both wire scales, with "fewer than two whole cycles between 1.57e-09 s and 2.178e-09 s". The bench sizes each hold from a period estimate chosen by the process letter alone (190 ps at band 0 for ff, DCO design record, section 8). At this crossing the ring is slower than at tt (2.691 GHz at band 16, code 16 in the dco_stage bench, against 3.380 GHz at ff), so the 3.2 estimated cycles of the band-0 hold hold fewer than two whole cycles. The mend belongs to the bench's hold schedule, which the DCO record owns. The bench now stretches its period estimate by supply and temperature, and at commit 28a486d it met every dco row and twin at this crossing (DCO design record, section 7.4). The dco_stage figures suggest that the ranges lie between those of ss_0p665v_125c and tt_0p70v_25c there, but no dco row was measured.
 
@@ -158,5 +158,4 @@ fine_step_wire2 read 22.76% at ff_0p735v_m40c with passives at 1.2, over its lim
 
 - model_agreement is missed at ff_0p735v_m40c with doubled wires (25.58%, section 2.3).
 - static_phase_error keeps 0.80 ps at ss with doubled wires, because the flop's offset follows the load on its surroundings (section 2.3). At ss the bbpd bench's offset moved from −1.00 ps at the corner to −0.04 ps with passives at 0.8.
-- bbpd fails its own resolution check at ss, −40 °C, 0.735 V (section 3.3).
 - The other crossings of the dco bench were run with linear edges and have not been run again with cubic ones.
