@@ -267,6 +267,17 @@ The 30-sample results at tt_0p70v_25c (seeds 1 to 30, schematic) are given below
 
 The mean holds the systematic offset of the nominal circuit (−1.30 ps in the bbpd bench). The loop run at nominal already sees that part, so three_sigma counts it twice. The mismatch part alone, 3σ, is 0.74 to 0.78 ps, inside the 2 ps budget line for mismatch. The two runs agree to within 0.05 ps on 29 of the 30 seeds. Seed 5 gave −1.69 ps with 0.1 ps steps and −1.45 ps with 0.02 ps steps, where its sweep began at −1.50 ps. The first decision after start-up can differ from a settled one, which is the likely cause. Every sweep now begins with two lead-in cycles 5 ps to the early side, which moved no seed of the 0.1 ps run by more than 0.005 ps.
 
+The table above belongs to the flop before the shunt. The loop bench's flop search (bisection on the same 30 seeds, Closed loop, section 3) gave the figures below for the present flop, from `signoff sim signoff/neetick.toml loop --corner CORNER -j 1` at commit 47ca948, on the schematic. The search runs with gear and steps of at most 2 ps, and its nominal offset lies within 0.04 ps of the bbpd bench's.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Unit |
+|---|---:|---:|---:|---|
+| mean of the 30 samples | −0.00 | 0.46 | −0.44 | ps |
+| flop_offset_ps, \|mean\| + 3σ | 0.75 | 1.44 | 1.08 | ps |
+| nominal_flop_offset_ps, search without mismatch | 0.10 | 0.58 | −0.38 | ps |
+| CPU time of the search | 4.18 | 4.08 | 4.24 | min |
+
+3σ is 0.75, 0.98 and 0.64 ps, against 0.83, 1.52 and 0.60 ps for the earlier flop at 4d4debf (Margins, section 2.3). The search cost 3.66 CPU minutes at tt in the two-core run at 4d4debf. On this machine, loaded by other runs, a loop run of the earlier flop the same morning took 4.39, 4.33 and 4.54 CPU minutes for the same search at tt, ss and ff, so the change did not add to its cost. A side-by-side run of both flops on a quiet machine was not made.
+
 ## 5. Running
 
-Each bench runs at one corner with `signoff sim signoff/neetick.toml pfd --corner tt_0p70v_25c` (or bbpd, or pfd_dco). The pfd bench starts from zero with uic, because the operating point does not converge at ff_0p735v_m40c, and en holds the flops reset while the supplies settle. The pfd and bbpd benches fail when a measure is missing, when a sweep does not flip exactly once, or when the run stops before its end. The pfd_dco bench fails when a run stops early, when an event's pulse or edge is missing or extra, when a pin skew is off, or when the ring drifts past the event plan. tests/test_transfer.py tests its measurement on synthetic waveforms.
+Each bench runs at one corner with `signoff sim signoff/neetick.toml pfd --corner tt_0p70v_25c` (or bbpd, or pfd_dco). The pfd bench starts from zero with uic, because the operating point does not converge at ff_0p735v_m40c, and en holds the flops reset while the supplies settle. The pfd and bbpd benches fail when a measure is missing, when a sweep does not flip exactly once, or when the run stops before its end. The bbpd bench also fails when its two coarse flips lie more than 1 ps apart or early is unresolved at the falling edge of ref. `signoff sim signoff/neetick.toml bbpd_crossing` runs the bbpd deck at the crossing of section 3.2 in about one CPU minute, whatever corner is named. The pfd_dco bench fails when a run stops early, when an event's pulse or edge is missing or extra, when a pin skew is off, or when the ring drifts past the event plan. tests/test_transfer.py tests its measurement on synthetic waveforms.
