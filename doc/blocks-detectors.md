@@ -248,6 +248,22 @@ No cycle of any fine sweep failed to split within 1 ns, and ±0.1 ps resolved wi
 
 The bbpd_crossing bench (benches/bbpd_crossing.py) runs the same deck at ss devices and passives, −40 °C and 0.735 V whatever corner starts it. It takes the header that signoff writes, replaces the model card, temperature, supply and passive scales, and keeps the options and wire_scale. Its project row bbpd_dead_zone_crossing holds dead_zone_ps at 0.2 ps or less. tests/test_bbpd.py tests the header change and the reading of the figures.
 
+The loop bench was run with the present flop at the three corners, and at tt and ss with doubled wires, each with `signoff sim signoff/neetick.toml loop --corner CORNER -j 1` (and `--at wire_scale=2`) at commit 47ca948, on the schematic. Its figures are listed below, with the margins record's figures of the earlier flop at 4d4debf and 1814fc6 for comparison.
+
+| Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | Limit |
+|---|---:|---:|---:|---:|---:|---|
+| static_error_ps | 1.35 | 2.70 | 2.21 | 2.80 | 9.15 | at most 10 |
+| static_error_ps, earlier flop | 5.81 | 5.41 | 6.15 | 9.11 | 9.20 | |
+| mean_error_ps, settling run | −0.60 | 1.25 | −1.13 | 1.76 | 7.30 | |
+| lock_error_ps | 4.70 | 4.25 | 5.96 | 9.52 | 11.43 | at most 15 |
+| code_residual_pct | 2.15 | 8.70 | 5.79 | 14.17 | 54.41, missed | at most 50 |
+| model_error_pct | 32.50, missed | 7.47 | 23.10, missed | 18.07 | 27.89, missed | at most 20 |
+| limit_cycle_error_pct | 14.00 | 6.08 | 0.04 | 30.50, missed | 40.56, missed | at most 20 |
+| power_mw | 1.422 | 0.915 | 2.188 | 1.426 | 0.932 | at most 13 |
+| cpu_minutes, whole bench | 23.44 | 22.84 | 23.29 | 21.88 | 21.73 | |
+
+static_phase_error gained 3.2 to 4.5 ps of margin with normal wires. model_agreement was missed at tt and ff. The transistor run replays the logic's codes, so the flop enters it only as the load on ref, fb and fbb. A run of the earlier flop on a copy of the same commit at tt read 5.10% (decay 0.879 on transistors and 0.877 in the model after the −150 ps step, against 0.917 and 0.877 with the present flop), so the change of loads is the likely cause, but it was not traced. That copy also read static_error_ps 6.16 ps and limit_cycle_error_pct 20.50%. The wire_scale 2 run at ss did not settle within its 160 cycles (code_residual_pct 54.41%), and its static error comes from the settling run's mean error and not from the flop.
+
 The PFD and bbpd together draw about 9 µW at 400 MHz at typical, against a budget of 0.3 mW. The clock and data inputs are charged from the driving stage and are not included.
 
 ## 4. Mismatch offset
@@ -276,7 +292,7 @@ The table above belongs to the flop before the shunt. The loop bench's flop sear
 | nominal_flop_offset_ps, search without mismatch | 0.10 | 0.58 | −0.38 | ps |
 | CPU time of the search | 4.18 | 4.08 | 4.24 | min |
 
-3σ is 0.75, 0.98 and 0.64 ps, against 0.83, 1.52 and 0.60 ps for the earlier flop at 4d4debf (Margins, section 2.3). The search cost 3.66 CPU minutes at tt in the two-core run at 4d4debf. On this machine, loaded by other runs, a loop run of the earlier flop the same morning took 4.39, 4.33 and 4.54 CPU minutes for the same search at tt, ss and ff, so the change did not add to its cost. A side-by-side run of both flops on a quiet machine was not made.
+3σ is 0.75, 0.98 and 0.64 ps, against 0.83, 1.52 and 0.60 ps for the earlier flop at 4d4debf (Margins, section 2.3). The search cost 3.66 CPU minutes at tt in the two-core run at 4d4debf, on a quieter machine. On this machine, loaded by other runs, the earlier flop on a copy of commit 47ca948 took 4.03 CPU minutes for the same search at tt, against 4.18 for the present flop, so the search costs about 4% more at tt. The wire_scale 2 runs took 3.73 and 3.91 CPU minutes at tt and ss. The earlier flop was not run at ss and ff on the same commit.
 
 ## 5. Running
 

@@ -157,5 +157,5 @@ fine_step_wire2 read 22.76% at ff_0p735v_m40c with passives at 1.2, over its lim
 ## 5. Open items
 
 - model_agreement is missed at ff_0p735v_m40c with doubled wires (25.58%, section 2.3).
-- static_phase_error keeps 0.80 ps at ss with doubled wires, because the flop's offset follows the load on its surroundings (section 2.3). At ss the bbpd bench's offset moved from −1.00 ps at the corner to −0.04 ps with passives at 0.8.
+- static_phase_error kept 0.80 ps at ss with doubled wires with the earlier flop, whose offset followed its own wire load (section 2.3). With the present flop at commit 47ca948 the loop bench read 9.15 ps at ss and 2.80 ps at tt with doubled wires (flop_offset_ps 1.85 and 1.04 ps), and ff was not run. At ss the settling run's mean error was +7.30 ps and its code 54.4% of the half-code preset offset from the fitted code, so loop_code_settles was missed there, and model_agreement (27.89%) and limit_cycle_agreement (40.56%) were missed as well. The static error there comes from the settling run and not from the flop.
 - The other crossings of the dco bench were run with linear edges and have not been run again with cubic ones.
