@@ -264,6 +264,21 @@ The loop bench was run with the present flop at the three corners, and at tt and
 
 static_phase_error gained 3.2 to 4.5 ps of margin with normal wires. model_agreement was missed at tt and ff. The transistor run replays the logic's codes, so the flop enters it only as the load on ref, fb and fbb. A run of the earlier flop on a copy of the same commit at tt read 5.10% (decay 0.879 on transistors and 0.877 in the model after the −150 ps step, against 0.917 and 0.877 with the present flop), so the change of loads is the likely cause, but it was not traced. That copy also read static_error_ps 6.16 ps and limit_cycle_error_pct 20.50%. The wire_scale 2 run at ss did not settle within its 160 cycles (code_residual_pct 54.41%), and its static error comes from the settling run's mean error and not from the flop.
 
+With the trimmed fine ladders of the DCO record as well, the same command at the three corners (a merge of the present flop and the trimmed ladders, 5f6d03f, with the circuits of 8b39aea) met every loop row except limit_cycle_agreement at tt, which stands on the pending list.
+
+| Figure | tt | ss | ff | Limit |
+|---|---:|---:|---:|---|
+| static_error_ps | 1.22 | 2.85 | 2.56 | at most 10 |
+| lock_error_ps | 6.87 | 5.74 | 8.10 | at most 15 |
+| code_residual_pct | 3.52 | 8.06 | 10.85 | at most 50 |
+| model_error_pct | 17.31 | 17.56 | 16.95 | at most 20 |
+| decay on transistors, in the model | 0.898, 0.877 | 0.880, 0.896 | 0.902, 0.893 | |
+| limit_cycle_error_pct | 35.62, missed | 3.99 | 19.95 | at most 20 |
+| power_mw | 1.422 | 0.915 | 2.189 | at most 13 |
+| cpu_minutes, whole bench | 20.60 | 20.56 | 20.60 | |
+
+model_agreement is met there with 2.4 to 3.1 points left, but it moved by 15 points at tt between the runs with the earlier and the trimmed ladders, so the row rests on a comparison that is sensitive to small changes of the loop.
+
 The PFD and bbpd together draw about 9 µW at 400 MHz at typical, against a budget of 0.3 mW. The clock and data inputs are charged from the driving stage and are not included.
 
 ## 4. Mismatch offset
