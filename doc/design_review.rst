@@ -298,9 +298,10 @@ PLL designer. The table below gives each finding in the same form as section 1.
        model_agreement past its limit at ss and ff, and a trimmed
        twice-as-wide stage met the dco rows where it was run but missed
        model_agreement at ff and cost about 8.5 more CPU minutes in the dco
-       bench. A third trim of the switch fins alone met every dco row but was
-       held back until the loop bench runs on it, so the first ladders stay
-       (failure notes on the three attempts).
+       bench. A third trim of the switch fins alone (N4 and N5 at one fin,
+       N12 and N13 at three, P14 and P15 at two) met every dco row, and with
+       the loop and model benches run on it at every corner it was taken
+       (DR24). The first two attempts have failure notes of their own.
    * - DR20
      - The lock rows are taken at a last gear of 2^-5, where the limit cycle
        is about 11 ps, not at the product's 2^-12.
@@ -318,7 +319,8 @@ PLL designer. The table below gives each finding in the same form as section 1.
 This review reran the whole sign-off on a clean clone, ran the main job as a new
 user would, drove the logic with the independent plant, and read the design as a
 PLL designer with short runs of the project's own loop model. The table below
-gives the findings that concern tracking, the modulator and the jitter estimate.
+gives its findings on tracking, the modulator, the jitter estimate, the flop and
+the fine ladders.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +373,35 @@ gives the findings that concern tracking, the modulator and the jitter estimate.
      - model.lock_time_us as the worse of the edge noise at its bound and at
        zero, 16 seeds at each ratio, and the logic bench's noiseless cases at
        fractions 0.03 and 0.97 at every corner and ratio.
+   * - DR23
+     - At ss_0p665v_125c, -40 °C and 0.735 V a late fb edge turned off the
+       input device under the leading side and the StrongARM rested half
+       split through the whole evaluation. With doubled wires the flop's
+       nominal offset moved by 2.9 ps at ss, because its one-fin delay
+       inverters drove nodes set by wire load.
+     - serious
+     - An always-on one-fin device between the input pair's drains, as in
+       the improved sense-amplifier flip-flop, so the leading side keeps a
+       path to the tail. The data delay is 3-fin and 2-fin inverters whose
+       device capacitance outweighs the wire, and a 4-fin tail re-centres the
+       offset.
+     - The project row bbpd_dead_zone_crossing (bench bbpd_crossing at ss
+       devices and passives, -40 °C and 0.735 V, 0 ps at 89e9385), the bbpd
+       bench's dead_zone_ps and offset read in 0.05 ps steps at every corner,
+       crossing and wire scale (offset moves 0.15 to 0.34 ps between wire
+       scales at 47ca948), and static_phase_error at every corner (1.22,
+       2.85 and 2.56 ps at 5f6d03f). make wire2 is not yet rerun on it, and
+       the ss loop with doubled wires read 9.15 ps of static error
+       (signoff/pending).
+   * - DR24
+     - The pull-up ladder was untrimmed, and the slow mismatch row rested on
+       the worst of eight seeds with a mean + 3σ of 23.1%.
+     - moderate
+     - The third trim is taken after the loop and model benches met every
+       row on it at every corner (model_agreement 17.31, 17.56 and 16.95%
+       with the shunt flop). P14 is the pull-up ladder's trim, since P15 is
+       never turned on. A 32-seed study outside CI gives the tail.
+     - fine_step, fine_step_wire2 and fine_step_mismatch_slow_wire2 at every
+       corner with the trimmed ladders, and make mismatch-study, whose mean +
+       3σ of 21.27% at band 0 is still over the 20% limit
+       (signoff/pending, DCO record).
