@@ -390,9 +390,10 @@ the fine ladders.
        bench's dead_zone_ps and offset read in 0.05 ps steps at every corner,
        crossing and wire scale (offset moves 0.15 to 0.34 ps between wire
        scales at 47ca948), and static_phase_error at every corner (1.22,
-       2.85 and 2.56 ps at 5f6d03f). make wire2 is not yet rerun on it, and
-       the ss loop with doubled wires read 9.15 ps of static error
-       (signoff/pending).
+       2.85 and 2.56 ps at 5f6d03f). With doubled wires (make wire2 targets
+       at 3709a44) the flop search's nominal offset moves at most 0.38 ps,
+       but the ss settling run does not settle and reads 9.23 ps of static
+       error (margins record, signoff/pending).
    * - DR24
      - The pull-up ladder was untrimmed, and the slow mismatch row rested on
        the worst of eight seeds with a mean + 3σ of 23.1%.
