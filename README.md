@@ -19,28 +19,28 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of the two-core `.ci/run` on a clean clone at commit 1b5f5f0 (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
+The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of the two-core `.ci/run` on a clean clone at commit 834ffa0 (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
 
 | Row | Limit | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---:|---:|---:|---|---|
 | range_low | at most 2.4 GHz | dco | 1.861 | 1.454 | 2.253 | 0.1465 (ff) | met |
-| range_high | at least 3.2 GHz | dco | 4.814 | 3.728 | 5.894 | 0.5283 (ss) | met |
-| band_overlap | at least 4 codes | dco | 11.28 | 10.55 | 11.82 | 6.55 (ss) | met |
-| fine_step | at most 20 % | dco | 9.09 | 10.15 | 11.26 | 8.74 (ff) | met |
-| fine_step_mismatch | at most 20 % | dco_mismatch | 11.17 |  |  | 8.83 (tt) | met |
+| range_high | at least 3.2 GHz | dco | 4.814 | 3.729 | 5.894 | 0.5286 (ss) | met |
+| band_overlap | at least 4 codes | dco | 11.29 | 10.56 | 11.81 | 6.56 (ss) | met |
+| fine_step | at most 20 % | dco | 11.73 | 13.62 | 9.74 | 6.38 (ss) | met |
+| fine_step_mismatch | at most 20 % | dco_mismatch | 16.26 |  |  | 3.74 (tt) | met |
 | range_low_wire2 | at most 2.4 GHz | dco | 1.841 | 1.434 | 2.237 | 0.1626 (ff) | met |
-| range_high_wire2 | at least 3.2 GHz | dco | 4.681 | 3.591 | 5.783 | 0.3912 (ss) | met |
+| range_high_wire2 | at least 3.2 GHz | dco | 4.681 | 3.591 | 5.783 | 0.3913 (ss) | met |
 | band_overlap_wire2 | at least 4 codes | dco | 8.37 | 6.22 | 9.98 | 2.22 (ss) | met |
-| fine_step_wire2 | at most 20 % | dco | 13.82 | 13.92 | 14.27 | 5.73 (ff) | met |
-| lock_typical | at most 15 ps | loop | 10.16 |  |  | 4.841 (tt) | met |
-| lock_corners | at most 15 ps | loop | 10.16 | 6.415 | 9.535 | 4.841 (tt) | met |
-| static_phase_error | at most 10 ps | loop | 6.024 | 5.206 | 5.963 | 3.976 (tt) | met |
+| fine_step_wire2 | at most 20 % | dco | 11.8 | 12.59 | 12.6 | 7.4 (ff) | met |
+| lock_typical | at most 15 ps | loop | 6.869 |  |  | 8.131 (tt) | met |
+| lock_corners | at most 15 ps | loop | 6.869 | 5.745 | 8.095 | 6.905 (ff) | met |
+| static_phase_error | at most 10 ps | loop | 1.217 | 2.854 | 2.558 | 7.146 (ss) | met |
 | power | at most 13 mW | loop | 1.422 |  |  | 11.58 (tt) | met |
-| model_agreement | at most 20 % | loop | 5.102 | 15.14 | 14.02 | 4.856 (ss) | met |
-| bandwidth | 7.5 to 12.5 MHz | model | 10.16 | 9.319 | 10.9 | 1.6 (ff) | met |
-| peaking | at most 2 dB | model | 0.1558 | 0.1552 | 0.1479 | 1.844 (tt) | met |
-| lock_time | at most 3 us | model | 2.428 | 2.587 | 2.507 | 0.4125 (ss) | met |
-| random_jitter | at most 5 ps | model |  | 1.756 |  | 3.244 (ss) | met |
+| model_agreement | at most 20 % | loop | 17.31 | 17.56 | 16.95 | 2.438 (ss) | met |
+| bandwidth | 7.5 to 12.5 MHz | model | 10.15 | 9.34 | 10.87 | 1.626 (ff) | met |
+| peaking | at most 2 dB | model | 0.1533 | 0.1564 | 0.1514 | 1.844 (ss) | met |
+| lock_time | at most 3 us | model | 2.428 | 2.348 | 2.348 | 0.5725 (tt) | met |
+| random_jitter | at most 5 ps | model |  | 1.788 |  | 3.212 (ss) | met |
 | monitor_frequency | at most 0.05 % | model |  |  |  |  | no figure |
 | monitor_gain | at most 10 % | model |  |  |  |  | no figure |
 | reference_spur | at most -35 dBc | model |  |  |  |  | no figure, stretch |
@@ -52,42 +52,44 @@ The table below gives every row of the specification and of the project with its
 | hold_slack | at least 0 ns | flow |  |  |  |  | no figure |
 | route_violations | at most 0 violations | flow |  |  |  |  | no figure |
 | unconstrained | at most 0 endpoints | flow |  |  |  |  | no figure |
-| loop_code_settles | at most 50 % | loop | 17.78 | 13.17 | 15.17 | 32.22 (tt) | met |
-| limit_cycle_agreement | at most 20 % | loop | 20.5 | 27.76 | 14.88 | -7.758 (ss) | missed |
+| loop_code_settles | at most 50 % | loop | 3.521 | 8.059 | 10.85 | 39.15 (ff) | met |
+| limit_cycle_agreement | at most 20 % | loop | 35.62 | 3.985 | 19.95 | -15.62 (tt) | missed |
 | track_quiet | at most 1 % | model | 0 | 0 | 0 | 1 (ff) | met |
 | logic_settled | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
 | bank_weights | at most 3.3 % | bank | 1.581 | 2.16 | 1.056 | 1.14 (ss) | met |
-| fine_step_mismatch_slow_wire2 | at most 20 % | dco_mismatch_slow |  | 19.15 |  | 0.85 (ss) | met |
+| fine_step_mismatch_slow_wire2 | at most 20 % | dco_mismatch_slow |  | 18.23 |  | 1.77 (ss) | met |
+| bbpd_dead_zone_crossing | at most 0.2 ps | bbpd_crossing | 0 |  |  | 0.2 (tt) | met |
 
-A blank cell is a corner where the row is not judged. The rows without a figure are the monitor, the flow and the two stretch rows, which are not built yet and stand on signoff/pending. limit_cycle_agreement is missed at tt_0p70v_25c and ss_0p665v_125c after three recorded attempts (failure note "Limit-cycle comparison misses at ss and ff").
+A blank cell is a corner where the row is not judged. The rows without a figure are the monitor, the flow and the two stretch rows, which are not built yet and stand on signoff/pending. limit_cycle_agreement is missed at tt_0p70v_25c after three recorded attempts (failure note "Limit-cycle comparison misses at ss and ff").
 
-The loop, lock-time and jitter rows moved in this run for three reasons. In TRACK the logic now raises its gear only on two one-sided windows of one sign and sets lock on any window that is not one-sided (Loop logic, section 4), so a quiet loop stays at the last gear and the modulator's rests beside a whole code no longer hold lock off. The model bench's lock time is the worse of two sets of 16 seeds a ratio, with the edge blocks' noise at its bound and at zero, and the project row track_quiet holds the share of quiet TRACK cycles above the last gear. The settling run now stops after 128 edges of lock, which moved the code it settles at and with it model_agreement (failure note "Model agreement moved with the settled code when lock came sooner"). The jitter estimate takes the ring's flicker device by device, which raised the ring's flicker after the loop at ss from 0.077 to 0.190 ps (Random jitter estimate, section 2).
+The loop and dco rows moved in this run for two reasons. The bang-bang flop has an always-on device between its input pair's drains, so it regenerates whatever the data does after the decision, and a data delay whose device capacitance outweighs its wire (Phase detectors, section 3). Its offset lies within 0.6 ps of zero, which took static_phase_error from 5.2 to 6.0 ps down to 1.2 to 2.9 ps, and the project row bbpd_dead_zone_crossing holds the flop at the crossing where the earlier one rested half split. The fine ladders carry the third trim of their switch fins on both sides (DCO design record, section 3), which moved fine_step and fine_step_mismatch_slow_wire2 and, with the flop, model_agreement. The jitter estimate samples the ISF at 16 phases and the device noise at 12 instants a cycle (Random jitter estimate, section 1.2).
 
-The random-jitter figure is an estimate, not a simulation of noise. ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). The bandwidth and peaking rows are taken at the σe that the estimate gives at each corner (2.58, 2.67 and 2.52 ps at tt, ss and ff), and the lock-time runs take its ring walk and edge noise. The power row counts every analog block and line driver, and the logic's power is not included. At ss and ff the loop bench printed 0.915 and 2.188 mW.
+The random-jitter figure is an estimate, not a simulation of noise. ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). The bandwidth and peaking rows are taken at the σe that the estimate gives at each corner (2.58, 2.69 and 2.52 ps at tt, ss and ff), and the lock-time runs take its ring walk and edge noise. The power row counts every analog block and line driver, and the logic's power is not included. At ss and ff the loop bench printed 0.915 and 2.188 mW.
 
 The rows lock_typical, lock_corners and static_phase_error come from the settling run at a last gear of 2^-5, a legal GAIN setting and the worst for the limit cycle (Closed loop, section 3). The product resets GAIN to gears of 2^-4 and 2^-12, and the model bench's track_rms_ps gives the error there, from the same run.
 
 | Figure | GAIN gears | Bench, source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---:|---:|---:|
-| loop.lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 10.16 | 6.42 | 9.53 |
-| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.70 | 2.78 | 2.54 |
+| loop.lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 6.87 | 5.74 | 8.10 |
+| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.55 | 2.74 | 2.58 |
 | model.track_above_last_gear_pct | reset value | model with the logic, worst of 16 seeds, estimated walk, edge noise at zero, 0.5 ps and its bound | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.79 | 1.56 | 1.92 |
+| model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.76 | 1.60 | 2.17 |
 
 ### 2.1 Sign-off run
 
-The whole `.ci/run` was run on a clean clone at commit 1b5f5f0 under `taskset -c 0,1` with an empty HOME and nothing beside the clone. It exited 0 in 97 minutes of wall time, 711 unit tests passed, and the run ended with SIGNOFF OPEN: 26 of 33 specification and project items met, the other seven standing on signoff/pending, and all three planted faults caught. Its bench figures are those of the table above. fault-bank-msb fails bank_weights (49.51 to 49.54%), fault-up-leg-fins fails the bandwidth row (15.26 to 17.36 MHz) and fault-dsm-carry fails logic_settled (59 cases). The command benches took 161.29 CPU minutes with the fault reruns, 1.29 over the budget of 160, as listed below. The dco and mismatch benches, whose code did not change, took 20 to 48% more CPU than in the run at 74f0074, and the loop and model benches grew with the longer settling run and the added logic runs. The overrun stands on signoff/pending (ci-cpu-budget).
+The whole `.ci/run` was run on a clean clone at commit 834ffa0 under `taskset -c 0,1` with an empty HOME and nothing beside the clone. It exited 0 in about 100 minutes of wall time, 760 unit tests passed, and the run ended with SIGNOFF OPEN: 27 of 34 specification and project items met, the other seven standing on signoff/pending, and all three planted faults caught. Its bench figures are those of the table above. The command benches took 172.36 CPU minutes with the fault reruns, 12.36 over the budget of 160, as listed below. The same loop bench at ff_0p735v_m40c took 20.60 CPU minutes alone on this machine at 5f6d03f with the same circuits, against 29.30 here, and the dco bench, whose time points did not change, took 32.74 against 30.45 at 1b5f5f0, so the machine ran slower than in either earlier run. The jitter estimate within the model bench took 4.41 CPU minutes at ss against 6.44 at 1b5f5f0. The overrun stands on signoff/pending (ci-cpu-budget).
 
 | Bench | Runs | CPU minutes |
 |---|---|---:|
-| loop | three corners | 70.14 |
-| model | three corners and the bandwidth fault at three corners, the jitter estimate at ss in both | 45.46 |
-| dco | three corners at wire_scale 1 and 2 | 30.45 |
-| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 9.72 |
-| dco_mismatch | tt_0p70v_25c | 4.65 |
-| logic | one run and the modulator fault | 0.76 |
-| bank | three corners and the bank fault at three corners | 0.11 |
-| total | | 161.29 |
+| loop | three corners | 78.60 |
+| model | three corners and the bandwidth fault at three corners, the jitter estimate at ss in both | 45.12 |
+| dco | three corners at wire_scale 1 and 2 | 32.74 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 8.90 |
+| dco_mismatch | tt_0p70v_25c | 5.03 |
+| bbpd_crossing | one run | 0.98 |
+| logic | one run and the modulator fault | 0.88 |
+| bank | three corners and the bank fault at three corners | 0.12 |
+| total | | 172.36 |
 
 The two-core run at 74f0074 took 70 minutes of wall time and 117.48 CPU minutes. Every open item and its reason is in signoff/pending.
 
@@ -95,7 +97,7 @@ The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, 
 
 ![DCO tuning curves at the three corners](doc/plots/tuning_curves.png)
 
-The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the two-core `.ci/run` at commit 1b5f5f0. The settling run (behavioural DCO and divider) sets lock at about 130 ns, after its first TRACK window that is not one-sided, and holds it with the code dithering between 22 and 23, and the transistor run corrects both reference phase steps with the right sign.
+The lock transient below is drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the two-core `.ci/run` at commit 834ffa0. The settling run (behavioural DCO and divider) sets lock at about 130 ns, after its first TRACK window that is not one-sided, and holds it with the code dithering between 22 and 23, and the transistor run corrects both reference phase steps with the right sign.
 
 ![Lock transient at the typical corner](doc/plots/lock_transient.png)
 

@@ -103,6 +103,20 @@ model.jitter_ps is 1.756 ps against the specification's 5 ps, and model.quantiza
 | CPU of the estimate (ISF and .noise runs, quantization) | 5.37 minutes |
 | CPU of the whole bench | 9.68 minutes |
 
+The same bench in the two-core `.ci/run` at commit 834ffa0, with 16 kicks and 12 instants a cycle, the trimmed fine ladders and the shunt flop, estimated the figures below. The fits put the lock point at code 17 of band 3 again, and the worst fraction moved to 0.90.
+
+| Figure | Value |
+|---|---:|
+| Γrms, Γdc of ph0 | 1.148, 0.079 |
+| Γdc of the pull-up and pull-down groups | 0.728, 0.597 |
+| L(1 MHz), free ring | −92.26 dBc/Hz |
+| ring walk a reference cycle | 0.305 ps |
+| DCO after the loop (thermal, flicker) | 0.605 ps (0.575, 0.188) |
+| edges, quantization (fraction 0.90) | 0.523 ps, 1.599 ps |
+| model.jitter_ps | 1.788 ps |
+| σe, bandwidth_mhz, peaking_db | 2.692 ps, 9.340, 0.156 |
+| CPU of the estimate, of the whole bench | 4.41, 11.22 minutes |
+
 The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the same run. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and most of its power lies in a tone near 33.5 MHz with its harmonics. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
