@@ -60,17 +60,30 @@ def _frequencies(values, what, length=None):
     return array
 
 
+def period_steps(staircase):
+    """Period steps T(k) - T(k+1) in s of one band's frequencies at fine codes 0 to 31."""
+    frequency = _frequencies(staircase, "staircase", FINE_CODES)
+    steps = -np.diff(1.0 / frequency)
+    if steps.mean() <= 0:
+        raise DcoError("staircase: the period does not fall from code 0 to code 31")
+    return steps
+
+
+def step_leg(step):
+    """(side, index) of the half-leg that fine step k (1 to 31) turns on: n0, p0, n1, p1 and so on."""
+    if not 1 <= step < FINE_CODES:
+        raise DcoError(f"fine step {step} is not one of 1 to {FINE_CODES - 1}")
+    return ("n" if step % 2 else "p"), (step - 1) // 2
+
+
 def step_deviation(staircase):
     """Largest deviation of one period step from the mean step, in percent.
 
-    staircase holds the frequencies at fine codes 0 to 31 of one band. The
-    legs are sized for equal period steps, so the steps are T(k) - T(k+1).
+    The legs are sized for equal period steps, so every step of the
+    staircase is held against their mean.
     """
-    frequency = _frequencies(staircase, "staircase", FINE_CODES)
-    steps = -np.diff(1.0 / frequency)
+    steps = period_steps(staircase)
     mean = steps.mean()
-    if mean <= 0:
-        raise DcoError("staircase: the period does not fall from code 0 to code 31")
     return float(np.max(np.abs(steps - mean)) / mean * 100)
 
 

@@ -96,6 +96,28 @@ def test_no_staircase_fails():
         dco.worst_step_deviation([])
 
 
+def test_period_steps_of_a_known_staircase():
+    steps = dco.period_steps(staircase(bumps={10: 0.61e-12}))
+    assert steps.shape == (31,)
+    assert steps[0] == pytest.approx(0.61e-12, rel=1e-6)
+    assert steps[10] == pytest.approx(1.22e-12, rel=1e-6)
+
+
+def test_period_steps_of_a_rising_period_fail():
+    with pytest.raises(dco.DcoError):
+        dco.period_steps(list(reversed(staircase())))
+
+
+def test_steps_alternate_from_pull_down():
+    assert [dco.step_leg(step) for step in (1, 2, 3, 30, 31)] == [("n", 0), ("p", 0), ("n", 1), ("p", 14), ("n", 15)]
+
+
+@pytest.mark.parametrize("step", [0, 32, -1])
+def test_step_outside_the_ladder_fails(step):
+    with pytest.raises(dco.DcoError):
+        dco.step_leg(step)
+
+
 # ---------------------------------------------------------------- overlap
 def test_overlap_counts_steps_of_the_faster_band():
     # faster band 3.100 to 3.410 GHz, step 10 MHz; slower band tops out at 3.140 GHz

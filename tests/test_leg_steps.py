@@ -67,10 +67,6 @@ def run_folder(tmp_path, scale=None, fins=None, cut=0):
 
 
 # ---------------------------------------------------------------- known answers
-def test_steps_alternate_from_pull_down():
-    assert [legs.step_leg(step) for step in (1, 2, 3, 30, 31)] == ["N0", "P0", "N1", "P14", "N15"]
-
-
 def test_staircase_of_a_known_wave(tmp_path):
     folder = run_folder(tmp_path, scale={8: 1.2})
     found = legs.staircase(folder, 0)

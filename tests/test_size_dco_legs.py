@@ -39,10 +39,6 @@ def uniform(switch=2):
 
 
 # ---------------------------------------------------------------- netlist
-def test_steps_alternate_from_pull_down():
-    assert [legs.step_leg(step) for step in (1, 2, 3, 31)] == [("n", 0), ("p", 0), ("n", 1), ("n", 15)]
-
-
 def test_stage_is_read_and_rendered_back_unchanged():
     choice = legs.read_choice(STAGE)
     assert len(choice) == 32

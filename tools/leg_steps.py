@@ -65,11 +65,6 @@ def deck_of(band):
     return f"lock_band_{band}", [(band, code) for code in range(dco.FINE_CODES)]
 
 
-def step_leg(step):
-    """Half-leg that step k (1 to 31) turns on, in the order N0, P0, N1, P1 and so on."""
-    return f"{'N' if step % 2 else 'P'}{(step - 1) // 2}"
-
-
 # ---------------------------------------------------------------- staircase
 def staircase(folder, band):
     """Frequencies (Hz) of codes 0 to 31 of a band, read back from the run's waveforms."""
@@ -91,12 +86,12 @@ def staircase(folder, band):
 
 def leg_table(frequencies, fins):
     """[(step, half-leg, switch fins, step in s, deviation from the mean step in %)] of a staircase."""
-    dco.step_deviation(frequencies)
-    steps = -np.diff(1.0 / np.asarray(frequencies, dtype=float))
+    steps = dco.period_steps(frequencies)
     mean = steps.mean()
     rows = []
     for step, value in enumerate(steps, start=1):
-        leg = step_leg(step)
+        side, index = dco.step_leg(step)
+        leg = f"{side.upper()}{index}"
         rows.append((step, leg, fins[leg], float(value), float((value - mean) / mean * 100)))
     return rows
 

@@ -179,11 +179,6 @@ def run_staircase(stage):
 
 
 # ---------------------------------------------------------------- picking
-def step_leg(step):
-    """Half-leg that step k (1 to 31) turns on, in the order N0, P0, N1, P1 and so on."""
-    return ("n" if step % 2 else "p"), (step - 1) // 2
-
-
 def pick(choice, frequencies, conductance):
     """New choice and one row per step: (step, side, leg, measured s, target s, old, new).
 
@@ -203,7 +198,7 @@ def pick(choice, frequencies, conductance):
     picked = dict(choice)
     rows = []
     for step in range(1, dco.FINE_CODES):
-        side, leg = step_leg(step)
+        side, leg = dco.step_leg(step)
         stack, data, switch = choice[(side, leg)]
         if stack != STACK[side]:
             raise ValueError(f"{side.upper()}{leg} has {stack} data devices where the side uses {STACK[side]}")
@@ -235,7 +230,7 @@ def main():
               f"step deviation {dco.step_deviation(frequencies):.2f} %")
         print("step  leg   measured_ps")
         for step, measured in enumerate(-np.diff(periods), start=1):
-            side, leg = step_leg(step)
+            side, leg = dco.step_leg(step)
             print(f"{step:4d}  {side.upper()}{leg:<3} {measured * 1e12:11.3f}")
         return
 
