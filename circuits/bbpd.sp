@@ -28,7 +28,7 @@ Nb2p  dib   dbm   vdd vdd pmos_lvt l=20n nfin=2
 Ntail tail  clk  vss  vss nmos_lvt l=20n nfin=4   $ 8 fins put the offset 1.1 ps early at ss
 Nind  xd    di   tail vss nmos_lvt l=20n nfin=4   $ input pair
 Nindb xdb   dib  tail vss nmos_lvt l=20n nfin=4
-Nsh   xd    vdd  xdb  vss nmos_lvt l=20n nfin=1   $ a stack failed the operating point at -40 C
+Nsh   xd    vdd  xdb  vss nmos_lvt l=20n nfin=1   $ the weakest single device, a stack failed the operating point at -40 C
 
 Nlnd  outd  outdb xd  vss nmos_lvt l=20n nfin=4   $ latch NMOS as wide as the input pair
 Nlndb outdb outd  xdb vss nmos_lvt l=20n nfin=4
