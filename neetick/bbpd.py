@@ -259,7 +259,11 @@ SEARCH_POINTS = 4           # skews tried in each round of the first sample
 SEARCH_ROUNDS = 3           # 0.13 ps at the end
 SAMPLE_POINTS = 9           # skews tried by each other sample in one round, 0.3 ps apart
 SEARCH_PERIOD = PERIOD      # 1.25 ns moved the flip by 0.25 ps
-SEARCH_STEP   = MAX_STEP    # trap collapsed at a ref edge at 3 ps, and at ff at 2 ps
+# With chgtol = 1e-16 C trap ran every search deck of the three corners at
+# 5 ps, where gear stopped on refs at ff within 35 ps; both agreed with gear
+# at 2 ps within one 0.3 ps interval a sample, at about half the CPU time.
+SEARCH_METHOD = "trap"
+SEARCH_STEP   = 5e-12       # s
 
 
 def narrow(low, high, skews, decisions):
@@ -329,7 +333,7 @@ def parallel_deck(where, names, draws, skews, wave):
                   f"Ndrp{tag}  0   ref{tag} vdd vdd pmos_lvt l=20n nfin=3"]
         alters += [f"alter @n.xbb{tag}.{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, draws[index])]
         probes += [f"v(ref{tag})", f"v(fb{tag})", f"v(early{tag})"]
-    lines += ["", ".control", "set num_threads=1", f"option method=gear chgtol={CHARGE_TOLERANCE:g}", *alters,
+    lines += ["", ".control", "set num_threads=1", f"option method={SEARCH_METHOD} chgtol={CHARGE_TOLERANCE:g}", *alters,
               f"tran 1p {end:.6e} 0 {SEARCH_STEP:.6e}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {wave} " + " ".join(probes),

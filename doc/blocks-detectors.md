@@ -298,7 +298,7 @@ The 30-sample results at tt_0p70v_25c (seeds 1 to 30, schematic) are given below
 
 The mean holds the systematic offset of the nominal circuit (−1.30 ps in the bbpd bench). The loop run at nominal already sees that part, so three_sigma counts it twice. The mismatch part alone, 3σ, is 0.74 to 0.78 ps, inside the 2 ps budget line for mismatch. The two runs agree to within 0.05 ps on 29 of the 30 seeds. Seed 5 gave −1.69 ps with 0.1 ps steps and −1.45 ps with 0.02 ps steps, where its sweep began at −1.50 ps. The first decision after start-up can differ from a settled one, which is the likely cause. Every sweep now begins with two lead-in cycles 5 ps to the early side, which moved no seed of the 0.1 ps run by more than 0.005 ps.
 
-The table above belongs to the flop before the shunt. The loop bench's flop search (bisection on the same 30 seeds, Closed loop, section 3) gave the figures below for the present flop, from `signoff sim signoff/neetick.toml loop --corner CORNER -j 1` at commit 47ca948, on the schematic. The search runs with gear and steps of at most 2 ps, and its nominal offset lies within 0.04 ps of the bbpd bench's.
+The table above belongs to the flop before the shunt. The loop bench's flop search (bisection on the same 30 seeds, Closed loop, section 3) gave the figures below for the present flop, from `signoff sim signoff/neetick.toml loop --corner CORNER -j 1` at commit 47ca948, on the schematic. At that commit the search ran with gear and steps of at most 2 ps (trap at 5 ps since, Closed loop, section 3), and its nominal offset lay within 0.04 ps of the bbpd bench's.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Unit |
 |---|---:|---:|---:|---|

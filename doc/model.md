@@ -68,7 +68,7 @@ Each run takes the integration method and maximum step below, and none falls bac
 | fit_map, fit_bandB | trap | 2 ps, as the loop bench's fits |
 | divider | trap | 4 ps |
 | transfer | trap | 2 ps, as the loop bench's comparison |
-| flop | gear, chgtol 1e-16 C | 2 ps, as the loop bench's search |
+| flop | trap, chgtol 1e-16 C | 5 ps, as the loop bench's search |
 
 The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 

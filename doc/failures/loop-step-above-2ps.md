@@ -21,4 +21,19 @@ The flop offset search (gear, chgtol = 1e-16 C, 2 ps) was tried the same way, as
 
 ## Fix
 
-None yet. The fits, the settling run and the transistor run keep trap, the default chgtol and a 2 ps maximum step, because no larger step ran at every corner, and 4 ps, which ran at tt with chgtol = 1e-16 C, stopped there with the default chgtol. The flop search keeps its 2 ps as well, because 3 ps sits one step below a setting that stops at ff. A cure of the collapses on the reference path and at the ring's start would allow about 4 ps. `make loop` stays over its 15 minutes on one core (signoff/pending, main-job-time).
+None yet. The fits, the settling run and the transistor run keep trap, the default chgtol and a 2 ps maximum step, because no larger step ran at every corner, and 4 ps, which ran at tt with chgtol = 1e-16 C, stopped there with the default chgtol. The flop search kept its 2 ps as well at first, because 3 ps sat one step below a setting that stopped at ff. A cure of the collapses on the reference path and at the ring's start would allow about 4 ps. `make loop` stays over its 15 minutes on one core (signoff/pending, main-job-time).
+
+## Later fix for the flop search
+
+Trap with chgtol = 1e-16 C, which had not been tried on the search, ran at 5 ps. Scratch runs of neetick.bbpd.bisect_offsets on the corner headers of the two-core .ci/run at commit c248b4c (30 samples and the sample without mismatch, each corner once) gave the figures below against the search as run there (gear, 2 ps). Gear with chgtol = 1e-16 C and gmin = 1e-15 S stopped at ff on refs within 30 ps of the start at 5 ps, as plain gear did. Trap at 4 and 5 ps with gmin = 1e-15 S, and gear at 5 ps, stopped the settling run at tt and at ff, so the other runs keep their 2 ps.
+
+| Corner, wire scale | \|mean\| + 3σ, gear 2 ps | \|mean\| + 3σ, trap 5 ps | samples that moved | CPU minutes, gear 2 ps and trap 5 ps, six searches at once |
+|---|---|---|---|---|
+| tt_0p70v_25c, 1 | 0.752 ps | 0.752 ps | none beyond 0.01 ps | 4.55 and 2.25 |
+| ss_0p665v_125c, 1 | 1.444 ps | 1.489 ps | 2 of 30 by one 0.3 ps interval | 4.44 and 2.30 |
+| ff_0p735v_m40c, 1 | 1.076 ps | 1.029 ps | 2 of 30 by one 0.3 ps interval | 4.68 and 2.52 |
+| tt_0p70v_25c, 2 | not run | 1.105 ps | | 1.91 |
+| ss_0p665v_125c, 2 | not run | 1.934 ps | | 2.00 |
+| ff_0p735v_m40c, 2 | not run | 0.956 ps | | 2.03 |
+
+The search now runs trap at 5 ps with chgtol = 1e-16 C, and a collapse still fails the bench.
