@@ -210,8 +210,13 @@ each finding in the same form as section 1.
      - The phase model has separate fb and fbb outputs whose delays and edges
        are fitted from the transistor divider under the flop's load. The
        transistor run fails the bench when the pins differ from the fit by more
-       than 1 ps.
-     - The static_phase_error row and the transistor run's pin check.
+       than 1 ps. With doubled wires at ss the fits put fbb's fall 9.3 ps
+       before fb's rise and the loop did not settle; a matched output stage
+       mends it but moved model_agreement past its limit and is not taken
+       (failure note "fb and fbb drift apart as the wire load grows").
+     - The static_phase_error row and the transistor run's pin check; make
+       wire2 for the doubled wires (signoff/pending,
+       wire2-static-error-margin).
    * - DR13
      - The whole sign-off did not fit a machine of two cores, and a corner's
        transistor loop took over 30 minutes.

@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of the two-core `.ci/run` on a clean clone at commit 834ffa0 (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
+The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of the two-core `.ci/run` on a clean clone at commit ec25a0b (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
 
 | Row | Limit | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---:|---:|---:|---|---|
@@ -34,7 +34,7 @@ The table below gives every row of the specification and of the project with its
 | fine_step_wire2 | at most 20 % | dco | 11.8 | 12.59 | 12.6 | 7.4 (ff) | met |
 | lock_typical | at most 15 ps | loop | 6.869 |  |  | 8.131 (tt) | met |
 | lock_corners | at most 15 ps | loop | 6.869 | 5.745 | 8.095 | 6.905 (ff) | met |
-| static_phase_error | at most 10 ps | loop | 1.217 | 2.854 | 2.558 | 7.146 (ss) | met |
+| static_phase_error | at most 10 ps | loop | 1.217 | 2.898 | 2.511 | 7.102 (ss) | met |
 | power | at most 13 mW | loop | 1.422 |  |  | 11.58 (tt) | met |
 | model_agreement | at most 20 % | loop | 17.31 | 17.56 | 16.95 | 2.438 (ss) | met |
 | bandwidth | 7.5 to 12.5 MHz | model | 10.15 | 9.34 | 10.87 | 1.626 (ff) | met |
@@ -77,21 +77,21 @@ The rows lock_typical, lock_corners and static_phase_error come from the settlin
 
 ### 2.1 Sign-off run
 
-The whole `.ci/run` was run on a clean clone at commit 834ffa0 under `taskset -c 0,1` with an empty HOME and nothing beside the clone. It exited 0 in about 100 minutes of wall time, 760 unit tests passed, and the run ended with SIGNOFF OPEN: 27 of 34 specification and project items met, the other seven standing on signoff/pending, and all three planted faults caught. Its bench figures are those of the table above. The command benches took 172.36 CPU minutes with the fault reruns, 12.36 over the budget of 160, as listed below. The same loop bench at ff_0p735v_m40c took 20.60 CPU minutes alone on this machine at 5f6d03f with the same circuits, against 29.30 here, and the dco bench, whose time points did not change, took 32.74 against 30.45 at 1b5f5f0, so the machine ran slower than in either earlier run. The jitter estimate within the model bench took 4.41 CPU minutes at ss against 6.44 at 1b5f5f0. The overrun stands on signoff/pending (ci-cpu-budget).
+The whole `.ci/run` was run on a clean clone at commit ec25a0b under `taskset -c 0,1` with an empty HOME and the specification's folder beside the clone. It exited 0 in 105 minutes of wall time, 764 unit tests passed, and the run ended with SIGNOFF OPEN: 27 of 34 specification and project items met, the other seven standing on signoff/pending, the lock comparison passed, and all three planted faults were caught. Its bench figures are those of the table above. That commit runs the loop bench's flop offset search on trap at a 5 ps step, which took it from 3.97 to 4.46 CPU minutes a corner in the two-core run at c248b4c to 1.95 to 2.19 here; every other figure of the table repeats that run's but static_phase_error at ss and ff, which moved by 0.04 and 0.05 ps with the search. The command benches took 175.22 CPU minutes with the fault reruns, 15.22 over the budget of 160, as listed below. The machine ran slower again: the transistor run of the loop bench, whose circuits and time points did not change, took 10.75, 10.79 and 8.95 CPU minutes at tt, ss and ff against 8.36 at tt at 834ffa0, and the dco_mismatch_slow bench 10.56 against 8.90. Other simulations of this project shared the machine through the last 60 minutes of the run, from the loop bench's settling runs on, with up to 18 other processes from its model bench on. The overrun stands on signoff/pending (ci-cpu-budget).
 
 | Bench | Runs | CPU minutes |
 |---|---|---:|
-| loop | three corners | 78.60 |
-| model | three corners and the bandwidth fault at three corners, the jitter estimate at ss in both | 45.12 |
-| dco | three corners at wire_scale 1 and 2 | 32.74 |
-| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 8.90 |
-| dco_mismatch | tt_0p70v_25c | 5.03 |
-| bbpd_crossing | one run | 0.98 |
-| logic | one run and the modulator fault | 0.88 |
-| bank | three corners and the bank fault at three corners | 0.12 |
-| total | | 172.36 |
+| loop | three corners | 77.83 |
+| model | three corners and the bandwidth fault at three corners, the jitter estimate at ss in both | 42.62 |
+| dco | three corners at wire_scale 1 and 2 | 36.08 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 10.56 |
+| dco_mismatch | tt_0p70v_25c | 6.32 |
+| bbpd_crossing | one run | 1.04 |
+| logic | one run and the modulator fault | 0.64 |
+| bank | three corners and the bank fault at three corners | 0.13 |
+| total | | 175.22 |
 
-The two-core run at 74f0074 took 70 minutes of wall time and 117.48 CPU minutes. Every open item and its reason is in signoff/pending.
+The two-core run at 834ffa0 took about 100 minutes of wall time and 172.36 CPU minutes, and the one at 74f0074 70 minutes and 117.48 CPU minutes. Every open item and its reason is in signoff/pending.
 
 The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md, doc/behavioural.md and doc/jitter.md. doc/margins.md holds every margin at both wire scales and the crossings, and doc/design_review.rst holds the review with the test that covers each finding. The DCO's tuning curves, drawn by tools/plot_tuning.py from `make tuning` (DCO design record, section 7.6), are below.
 
@@ -107,7 +107,7 @@ Two commands do all the set-up on a fresh machine of this kind. Each installs th
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; the loop bench took 23.11 CPU minutes at tt in the two-core run of section 2.1, over the 15 that the main job is held to (signoff/pending, main-job-time) |
+| `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; the loop bench took 26.33 CPU minutes at tt in the two-core run of section 2.1, over the 15 that the main job is held to (signoff/pending, main-job-time) |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/neetick.toml`); .ci/run calls it and then prints the CPU minutes of every bench run |
 
 `make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, dco_mismatch_slow, bank, loop, model, logic, bbpd_crossing, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes), `make jitter CORNER=NAME` (the random-jitter estimate on the typed-in fits), `make wire2` and `make crossings` (every row with doubled wire loads and every block at the crossings of the ranges, doc/margins.md), `make mismatch-study` (the slow mismatch staircases over 32 seeds, DCO design record), `make tuning` (the DCO's tuning curves at the three corners, drawn to doc/plots/tuning_curves.png) and `make behavioural`.

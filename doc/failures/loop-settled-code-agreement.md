@@ -16,3 +16,18 @@ With lock rising on the first TRACK window that is not one-sided, the settling r
 ## Fix
 
 The settling run now stops once lock has been high at 128 edges, so its judged cycles lie at least 64 edges after lock, as they did while lock waited for a balanced window. The settling run costs about 2 CPU minutes a corner more. The comparison's sensitivity to the replayed code stays: a model that replays the same code sequence would remove it, and the one trial above did not settle which cycle each code belongs to.
+
+## The transfer beyond 40 ps
+
+The model's decay after the +150 ps step is faster than the transistors' at every corner (0.856 against 0.880 at ss and ff in the two-core .ci/run at commit ec25a0b), while the comparison's transfer stops at ±40 ps and the model carries D(e) on to the step's 180 ps by its end segment. The comparison was rerun by a scratch script on the transistor runs that the loop bench had written, with the bench's own fits and comparison code, once with the bench's skews, which repeated its figures exactly, and once with ±100 ps added to the transfer at the arrival phase. D(e) kept nearly its slope from 40 to 100 ps (13.8 ps at +100 ps against 5.5 at +40 ps at tt), and model_agreement moved both ways.
+
+| Transistor runs | Transfer skews | tt | ss | ff |
+|---|---|---:|---:|---:|
+| .ci/run at ec25a0b | ±3 and ±40 ps, as in the bench | 17.31% | 17.56% | 16.95% |
+| .ci/run at ec25a0b | ±3, ±40 and ±100 ps | 18.08% | 13.77% | 19.29% |
+| loop bench with the divider's third variant (failure note "fb and fbb drift apart as the wire load grows") | ±3 and ±40 ps | 17.29% | 23.20% | 22.82% |
+| the same | ±3, ±40 and ±100 ps | 17.83% | 15.99% | 19.45% |
+| the same with doubled wires | ±3 and ±40 ps | 18.34% | 15.76% | 22.60% |
+| the same with doubled wires | ±3, ±40 and ±100 ps | 11.41% | 23.82% | 12.90% |
+
+The wider transfer moved the figure by up to 8 points either way, and its worst case over the three sets of runs stayed above 20% (23.82% at ss with doubled wires), so it was not taken. The figure's spread over runs that differ in the settled code or a few picoseconds of fb timing is about as wide as its margin, which is what keeps a change of the loop that is right in every other row, such as the divider's matched fb and fbb edges, from being taken.

@@ -25,7 +25,7 @@ None yet. The fits, the settling run and the transistor run keep trap, the defau
 
 ## Later fix for the flop search
 
-Trap with chgtol = 1e-16 C, which had not been tried on the search, ran at 5 ps. Scratch runs of neetick.bbpd.bisect_offsets on the corner headers of the two-core .ci/run at commit c248b4c (30 samples and the sample without mismatch, each corner once) gave the figures below against the search as run there (gear, 2 ps). Gear with chgtol = 1e-16 C and gmin = 1e-15 S stopped at ff on refs within 30 ps of the start at 5 ps, as plain gear did. Trap at 4 and 5 ps with gmin = 1e-15 S, and gear at 5 ps, stopped the settling run at tt and at ff, so the other runs keep their 2 ps.
+Trap with chgtol = 1e-16 C, which had not been tried on the search, ran at 5 ps. Scratch runs of neetick.bbpd.bisect_offsets on the corner headers of the two-core .ci/run at commit c248b4c (30 samples and the sample without mismatch, each corner once) gave the figures below against the search as run there (gear, 2 ps). Gear with chgtol = 1e-16 C and gmin = 1e-15 S stopped at ff on refs within 30 ps of the start at 5 ps, as plain gear did. Scratch copies of the settling deck of that run stopped at tt and at ff with trap at 4 ps and gmin = 1e-15 S (at 51.3 and 21.2 ns) and with gear at 5 ps with and without it (at 48.8 ns and 58 ps), so the other runs keep their 2 ps.
 
 | Corner, wire scale | \|mean\| + 3σ, gear 2 ps | \|mean\| + 3σ, trap 5 ps | samples that moved | CPU minutes, gear 2 ps and trap 5 ps, six searches at once |
 |---|---|---|---|---|
