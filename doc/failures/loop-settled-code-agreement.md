@@ -30,4 +30,17 @@ The model's decay after the +150 ps step is faster than the transistors' at ever
 | the same with doubled wires | ±3 and ±40 ps | 18.34% | 15.76% | 22.60% |
 | the same with doubled wires | ±3, ±40 and ±100 ps | 11.41% | 23.82% | 12.90% |
 
-The wider transfer moved the figure by up to 8 points either way, and its worst case over the three sets of runs stayed above 20% (23.82% at ss with doubled wires), so it was not taken. The figure's spread over runs that differ in the settled code or a few picoseconds of fb timing is about as wide as its margin, which is what keeps a change of the loop that is right in every other row, such as the divider's matched fb and fbb edges, from being taken.
+The wider transfer moved the figure by up to 8 points either way, and its worst case over the three sets of runs stayed above 20% (23.82% at ss with doubled wires), so it was not taken.
+
+The transfer at the arrival phase places the earlier input at that phase, while in the loop the divider places fb there and an early reference comes up to 0.5 of a ring period before it, so an UP pulse of the +150 ps step meets the ring at another phase than the transfer measured. A scratch copy of neetick/transfer.py that places fb at the arrival phase and the reference the skew before it, and checks fb's phase, was run the same way on the same transistor runs.
+
+| Transistor runs | Transfer skews, fb at the arrival phase | tt | ss | ff |
+|---|---|---:|---:|---:|
+| .ci/run at ec25a0b | ±3 and ±40 ps | 17.33% | 17.47% | 12.02% |
+| .ci/run at ec25a0b | ±3, ±40 and ±100 ps | 16.13% | 13.82% | 19.31% |
+| the divider's third variant | ±3 and ±40 ps | 17.33% | 21.71% | 18.02% |
+| the same | ±3, ±40 and ±100 ps | 15.63% | 15.94% | 5.74% |
+| the same with doubled wires | ±3 and ±40 ps | 18.44% | 15.74% | 22.60% |
+| the same with doubled wires | ±3, ±40 and ±100 ps | 11.42% | 23.79% | 12.90% |
+
+Placing fb moved the figures by up to 5 points and left a case above 20% in each set, so it was not taken either. Neither change shows the comparison's spread to come from the transfer's range or its placement. The replayed code's kicks on the 12-cycle trajectories, which the Cause section names, have not been tested as its source. The figure's spread over runs that differ in the settled code or a few picoseconds of fb timing is about as wide as its margin, which is what keeps a change of the loop that is right in every other row, such as the divider's matched fb and fbb edges, from being taken.
