@@ -50,5 +50,8 @@ Three more checks were run by scratch scripts on the transistor runs of the two-
 - The replayed code's kicks. A model that adds to its constant drift, in each cycle, eight times the period step of the fine code that the transistor run replayed in that cycle, less the mean of those terms over the trajectory, read 17.31, 18.16 and 19.95% at tt, ss and ff, or 17.31, 18.82 and 25.24% with the codes one cycle earlier, against 17.31, 17.56 and 16.95% with the constant drift. At tt the replayed code stays at 23 through both trajectories, so it has no kicks and still reads 17.31%: the figure there is set by the loop gain, the model's 1 − a being 12% (+150 ps step) and 21% (−150 ps step) larger than the transistor run's.
 - The read of each transfer event. Reading the shift 4 or 7 ring cycles after the event, with events 6 or 9 cycles apart, in place of 2 and 3, moved D(e) by at most 0.01 ps and the figure by at most 0.2 points, so the shift an event leaves does not relax within 7 cycles.
 - Skews of ±100 and ±180 ps with fb at the arrival phase. The ideal fb source then lands up to 0.43 of a period off the arrival phase on the pulsed ring at ss, because a long UP pulse moves the ring before fb arrives, where in the loop fb follows the ring through the divider; at tt and ff the bench's own check stopped the transfer (events 0.026 and 0.038 of a period off). The source-driven transfer therefore cannot stand for the loop at the steps' 150 to 180 ps.
+- The ring's load. The transfer with the transistor divider (dividing by 8, fb and fbb under the flop's, PFD's and logic's loads), the out_buffer and the ph0 wire on ph0, in place of the stand-in load, gave the same D(e) within 0.01 ps and the same figures at the three corners.
+
+The differences left between the transfer deck and the transistor run are the fine and band lines, held by ideal sources in the one and by line drivers in the other, and the PFD's inputs, squared source edges in the one and the divider's fb under the flop's load in the other.
 
 After the +150 ps step the model's loop gain 1 − a is larger than the transistor run's at every corner (0.127, 0.144 and 0.144 against 0.113, 0.120 and 0.120 at tt, ss and ff), and after the −150 ps step larger at tt and ff and smaller at ss. What sets that difference has not been found. The figure's spread over runs that differ in the settled code or a few picoseconds of fb timing is about as wide as its margin, which is what keeps a change of the loop that is right in every other row, such as the divider's matched fb and fbb edges, from being taken.
