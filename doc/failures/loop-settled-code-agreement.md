@@ -52,6 +52,8 @@ Three more checks were run by scratch scripts on the transistor runs of the two-
 - Skews of ±100 and ±180 ps with fb at the arrival phase. The ideal fb source then lands up to 0.43 of a period off the arrival phase on the pulsed ring at ss, because a long UP pulse moves the ring before fb arrives, where in the loop fb follows the ring through the divider; at tt and ff the bench's own check stopped the transfer (events 0.026 and 0.038 of a period off). The source-driven transfer therefore cannot stand for the loop at the steps' 150 to 180 ps.
 - The ring's load. The transfer with the transistor divider (dividing by 8, fb and fbb under the flop's, PFD's and logic's loads), the out_buffer and the ph0 wire on ph0, in place of the stand-in load, gave the same D(e) within 0.01 ps and the same figures at the three corners.
 
-The differences left between the transfer deck and the transistor run are the fine and band lines, held by ideal sources in the one and by line drivers in the other, and the PFD's inputs, squared source edges in the one and the divider's fb under the flop's load in the other.
+- The code lines. The transfer with every fine and band line driven through a line driver with its 20 µm of wire, as in the top level, in place of an ideal source through a resistor, moved D(e) by at most 0.02 ps and the figures by at most 0.04 points.
+
+The transfer is measured to ±40 ps, and the model carries its end segments on to the steps' 150 to 180 ps, where a pulse spans about half a ring period and the legs' effect per picosecond need not stay that of the arrival phase. That has not been tested, because sources cannot place such events on the ring (above); a transfer whose fb comes from the ring through the divider could.
 
 After the +150 ps step the model's loop gain 1 − a is larger than the transistor run's at every corner (0.127, 0.144 and 0.144 against 0.113, 0.120 and 0.120 at tt, ss and ff), and after the −150 ps step larger at tt and ff and smaller at ss. What sets that difference has not been found. The figure's spread over runs that differ in the settled code or a few picoseconds of fb timing is about as wide as its margin, which is what keeps a change of the loop that is right in every other row, such as the divider's matched fb and fbb edges, from being taken.
