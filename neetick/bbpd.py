@@ -260,8 +260,9 @@ SEARCH_ROUNDS = 3           # 0.13 ps at the end
 SAMPLE_POINTS = 9           # skews tried by each other sample in one round, 0.3 ps apart
 SEARCH_PERIOD = PERIOD      # 1.25 ns moved the flip by 0.25 ps
 # With chgtol = 1e-16 C trap ran every search deck of the three corners at
-# 5 ps, where gear stopped on refs at ff within 35 ps; both agreed with gear
-# at 2 ps within one 0.3 ps interval a sample, at about half the CPU time.
+# 5 ps, where gear at 5 ps stopped on refs at ff within 35 ps of the start.
+# Its offsets agreed with gear's at 2 ps within one 0.3 ps interval a
+# sample, at about half the CPU time.
 SEARCH_METHOD = "trap"
 SEARCH_STEP   = 5e-12       # s
 

@@ -27,7 +27,7 @@ None yet. The fits, the settling run and the transistor run keep trap, the defau
 
 Trap with chgtol = 1e-16 C, which had not been tried on the search, ran at 5 ps. Scratch runs of neetick.bbpd.bisect_offsets on the corner headers of the two-core .ci/run at commit c248b4c (30 samples and the sample without mismatch, each corner once) gave the figures below against the search as run there (gear, 2 ps). Gear with chgtol = 1e-16 C and gmin = 1e-15 S stopped at ff on refs within 30 ps of the start at 5 ps, as plain gear did. Scratch copies of the settling deck of that run stopped at tt and at ff with trap at 4 ps and gmin = 1e-15 S (at 51.3 and 21.2 ns) and with gear at 5 ps with and without it (at 48.8 ns and 58 ps), so the other runs keep their 2 ps.
 
-| Corner, wire scale | \|mean\| + 3σ, gear 2 ps | \|mean\| + 3σ, trap 5 ps | samples that moved | CPU minutes, gear 2 ps and trap 5 ps, six searches at once |
+| Corner, wire scale | \|mean\| + 3σ, gear 2 ps | \|mean\| + 3σ, trap 5 ps | samples that moved | CPU minutes, gear 2 ps and trap 5 ps, with six to fourteen runs on the machine |
 |---|---|---|---|---|
 | tt_0p70v_25c, 1 | 0.752 ps | 0.752 ps | none beyond 0.01 ps | 4.55 and 2.25 |
 | ss_0p665v_125c, 1 | 1.444 ps | 1.489 ps | 2 of 30 by one 0.3 ps interval | 4.44 and 2.30 |
