@@ -51,7 +51,7 @@ Three rows missed with doubled wires, and one kept less than a tenth of its limi
 
 The model bench stopped at ff_0p735v_m40c with doubled wires. Its fits put 3.2 GHz at band 18, code 23.13, and the pulsed PFD transfer there collapsed its time step at 20.7 ns, so bandwidth, peaking, lock_time and track_quiet have no figure at that corner and scale (failure note "Model bench's PFD transfer collapses at ff with doubled wires"). The same bench ran to its end at every corner with wire_scale 1.
 
-At ss_0p665v_125c with doubled wires the settling run did not settle within its 160 cycles. Its mean code stayed 55.46% of the half-code preset offset from the fitted code, which misses loop_code_settles, and its mean error of +7.38 ps leaves static_phase_error at 9.23 ps, 0.77 ps inside the limit. The flop contributes only its |mean| + 3σ of 1.85 ps there, so the standing error comes from the settling run and not from the flop. The same corner with wire_scale 1 settled to 8.06% and 2.85 ps. The cause was traced after these runs to the divider's output stage: fb rises through a 6-fin PMOS and fbb falls through a 6-fin NMOS about 1.6 times as strong at ss, so the loop's fits put fbb's fall 3.40 ps before fb's rise with wire_scale 1 and 9.31 ps before it with doubled wires, and the flop, which decides where the two cross, moved with the wire while the PFD, which sees fb alone, did not. A stage with fbb's pull-down at 4 fins and a 3-fin inverter before it holds the skew within 0.24 ps between wire scales and settled this corner to 10.17% and 4.39 ps in the loop bench, but it moved model_agreement to 23.20 and 22.82% at ss and ff with wire_scale 1 and was not taken (failure note "fb and fbb drift apart as the wire load grows").
+At ss_0p665v_125c with doubled wires the settling run did not settle within its 160 cycles. Its mean code stayed 55.46% of the half-code preset offset from the fitted code, which misses loop_code_settles, and its mean error of +7.38 ps leaves static_phase_error at 9.23 ps, 0.77 ps inside the limit. The flop contributes only its |mean| + 3σ of 1.85 ps there, so the standing error comes from the settling run and not from the flop. The same corner with wire_scale 1 settled to 8.06% and 2.85 ps. The cause was traced after these runs to the divider's output stage: fb rises through a 6-fin PMOS and fbb falls through a 6-fin NMOS, and at ss fbb's fall was 1.6 times as fast as fb's rise, so the loop's fits put fbb's fall 3.40 ps before fb's rise with wire_scale 1 and 9.31 ps before it with doubled wires, and the flop, which decides where the two cross, moved with the wire while the PFD, which sees fb alone, did not. A stage with fbb's pull-down at 4 fins and a 3-fin inverter before it holds the skew within 0.24 ps between wire scales and settled this corner to 10.17% and 4.39 ps in the loop bench, but it moved model_agreement to 23.20 and 22.82% at ss and ff with wire_scale 1 and was not taken (failure note "fb and fbb drift apart as the wire load grows").
 
 limit_cycle_agreement read 20.67, 37.15 and 19.92% at tt, ss and ff with doubled wires and 35.62% at tt with wire_scale 1. A 64-cycle window of a noiseless bang-bang cycle spreads wider than the row allows (failure note "Limit-cycle comparison misses at ss and ff"), and the row stands on signoff/pending.
 

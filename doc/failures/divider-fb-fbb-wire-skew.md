@@ -2,7 +2,7 @@
 
 ## Cause
 
-With doubled wires at ss_0p665v_125c the settling run held its mean error at +7.38 ps and its mean code 55.46% of the preset offset from the fitted code (make wire2 targets at 3709a44), where wire_scale 1 gave +1.41 ps and 8.06%. The loop locks the rise of fb, and the flop decides where fb rising crosses fbb falling. fb rises through the 6-fin PMOS of its output inverter, and fbb falls through the 6-fin NMOS of its own, which is about 1.6 times as strong at ss. fbb therefore fell before fb rose and with a faster edge, and both grew with the wire load. The crossing of the pair came earlier than fb's own half-supply point, so the flop read fb as late until fb's rise came late by that much, while the PFD, which sees fb alone, pushed against it. The integral path then held the code off the target to balance that push.
+With doubled wires at ss_0p665v_125c the settling run held its mean error at +7.38 ps and its mean code 55.46% of the preset offset from the fitted code (make wire2 targets at 3709a44), where wire_scale 1 gave +1.41 ps and 8.06%. The loop locks the rise of fb, and the flop decides where fb rising crosses fbb falling. fb rises through the 6-fin PMOS of its output inverter, and fbb falls through the 6-fin NMOS of its own, and at ss that fall was 1.6 times as fast as fb's rise under the loads of the top level. fbb therefore fell before fb rose and with a faster edge, and both grew with the wire load. The crossing of the pair came earlier than fb's own half-supply point, so the flop read fb as late until fb's rise came late by that much, while the PFD, which sees fb alone, pushed against it. The integral path then held the code off the target to balance that push.
 
 The loop bench's fits (period_fit of benches/loop.py, the loop's own fit deck with circuits/neetick.sp) gave the pin figures below at ss_0p665v_125c. The skew is fbb's fall minus fb's rise at half supply, and the edges are 20 to 80% times.
 
