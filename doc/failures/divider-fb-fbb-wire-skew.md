@@ -46,4 +46,4 @@ lock_error_ps stayed within 5.4 to 9.8 ps and power within 0.92 to 2.19 mW. The 
 
 ## Not taken
 
-With the third variant the loop settles at ss with doubled wires, as it does with wire_scale 1, and static_phase_error keeps at least 5.6 ps of margin at every corner and wire scale. model_agreement, however, misses at ss and ff with wire_scale 1 (23.20 and 22.82%), so the divider keeps the stage as built and the row with doubled wires stays on signoff/pending. Both steps' trajectories and the loop's other rows barely moved, and the model's decay after the +150 ps step (0.857 at ss and ff) is faster than the transistors' (0.890 and 0.889) in these runs as in the run as built (0.856 and 0.856 against 0.880 and 0.881), so the comparison sits near its limit whatever the divider does (failure note "Model agreement moved with the settled code when lock came sooner"). The stage is to be taken once the comparison holds its margin.
+With the third variant the loop settles at ss with doubled wires, as it does with wire_scale 1, and static_phase_error keeps at least 5.6 ps of margin at every corner and wire scale. model_agreement, however, misses at ss and ff with wire_scale 1 (23.20 and 22.82%), so the divider keeps the stage as built and the row with doubled wires stays on signoff/pending. limit_cycle_agreement, which stands on signoff/pending, also moved to 44.18% at ff. The model's decay after the +150 ps step (0.857 at ss and ff) is faster than the transistors' (0.890 and 0.889) in these runs as in the run as built (0.856 and 0.856 against 0.880 and 0.881), so the comparison sits near its limit whatever the divider does (failure note "Model agreement moved with the settled code when lock came sooner"). The stage is to be taken once the comparison holds its margin.
