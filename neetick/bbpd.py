@@ -19,7 +19,7 @@ COARSE_SPAN = 8.0e-12
 EDGE = 15e-12               # s, source edge time
 SCATTER = 0.1e-12           # s, allowed spread of the path difference
 LEAD_IN = 2                 # cycles before each sweep
-MAX_STEP = 2e-12            # s, larger steps collapse the time step at the source edges
+MAX_STEP = 2e-12            # s, step of the sweep deck; larger ones collapsed at its source edges
 SOURCE_CAP = "5f"           # source capacitance on each driver input of the search
 # The default chgtol of 1e-14 C exceeds the whole charge of a node of a few
 # fF, so the truncation error never shortens a step. At ff_0p735v_m40c a
