@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import dco, fit, jitter, model, ngspice, waves  # noqa: E402
+from neetick import dco, fit, jitter, model, ngspice, ripple, waves  # noqa: E402
 
 
 def cpu_minutes():
@@ -228,6 +228,39 @@ def jitter_main():
     return 0
 
 
+# ---------------------------------------------------------------- supply ripple
+def ripple_cases(noise):
+    """{name: (seed, fb-edge noise, ring walk)}: noiseless, and 16 seeds with the corner's noise."""
+    cases = {"zero": (1, 0.0, 0.0)}
+    cases |= {f"noise_seed{seed}": (seed, noise.edge_s, noise.walk_s) for seed in SEEDS}
+    return cases
+
+
+def supply_figures(where, parameters, noise, folder):
+    """supply_jitter_ps from the loop model with the ring's period rippled, and the ring's sensitivity."""
+    started = cpu_minutes()
+    band, code = model.lock_point(parameters, fit.RATIO)
+    sensitivity = fit.supply_fit(where, folder / "supply", band, round(code))
+    note(f"ring supply sensitivity at band {band}, code {round(code)}: {sensitivity:.4f} %/mV")
+
+    cases = ripple_cases(noise)
+    figure = {}
+    for ripple_mv in ripple.RIPPLES_MV:
+        for frequency in ripple.FREQUENCIES_HZ:
+            results = {name: ripple.run(parameters, band, code, sensitivity, ripple_mv, frequency, *case)
+                       for name, case in cases.items()}
+            name, found = ripple.worst(results)
+            note(f"ripple {ripple_mv:g} mV at {frequency / 1e6:g} MHz: peak {found.peak_ps:.1f} ps, "
+                 f"rms {found.rms_ps:.2f} ps ({name}), lol events {found.lol_events}, noiseless rms "
+                 f"{results['zero'].rms_ps:.2f} ps")
+            if ripple_mv == ripple.FIGURE_MV:
+                figure[frequency] = found
+    lol = ripple.lol_band(figure)
+    note(f"lol at {ripple.FIGURE_MV:g} mV: " + (f"{lol[0] / 1e6:g} to {lol[1] / 1e6:g} MHz" if lol else "none"))
+    note(f"supply ripple runs: {cpu_minutes() - started:.2f} CPU minutes")
+    return {"supply_pct_per_mv": sensitivity, "supply_jitter_ps": max(found.rms_ps for found in figure.values())}
+
+
 def record(parameters):
     """The fitted parameters as Python, for the typed-in table of neetick.model."""
     # signoff reads every 'name = number' line of the log, so none is written here
@@ -259,13 +292,14 @@ def main():
         noise_figures, noise = jitter_figures(where, parameters, folder)
         figures |= noise_figures
         figures |= loop_figures(parameters, noise.sigma_e_s)
+        figures |= supply_figures(where, parameters, noise, folder)
         logic, problems = run_logic(parameters, noise, folder)
         figures |= logic
         for problem in problems:
             note(f"model bench failed: {problem}")
         status = 1 if problems else 0
     except (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError,
-            jitter.JitterError) as error:
+            jitter.JitterError, ripple.RippleError) as error:
         note(f"model bench failed: {error}")
         status = 1
     except ImportError as error:

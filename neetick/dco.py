@@ -438,11 +438,10 @@ def with_supply(header_text, vdd):
     return SUPPLY_PARAMETER.sub(f".param vdd={vdd:.6g}", header_text)
 
 
-def supply_runs(where, band, code, folder):
-    """Frequencies at one (band, code) on the corner's supply less and plus SUPPLY_STEP_V.
+def supply_corners(where, folder):
+    """[(name, where)] at the corner's supply less and plus SUPPLY_STEP_V, each with a header of its own.
 
-    Returns ((low vdd, low Hz), (high vdd, high Hz)). The whole deck moves
-    with vdd, code and band lines and run included.
+    The whole deck moves with vdd, code and band lines and run included.
     """
     folder = Path(folder)
     header_text = Path(where["header"]).read_text()
@@ -454,10 +453,20 @@ def supply_runs(where, band, code, folder):
         vdd = round(where["vdd"] + sign * SUPPLY_STEP_V, 6)
         header = folder / f"{name}_header.spice"
         header.write_text(with_supply(header_text, vdd))
-        moved = dict(where, header=header, vdd=vdd)
+        found.append((name, dict(where, header=header, vdd=vdd)))
+    return found
+
+
+def supply_runs(where, band, code, folder):
+    """Frequencies at one (band, code) on the corner's supply less and plus SUPPLY_STEP_V.
+
+    Returns ((low vdd, low Hz), (high vdd, high Hz)).
+    """
+    found = []
+    for name, moved in supply_corners(where, folder):
         frequencies_hz, _ = simulate(moved, [(band, code)], folder, name, settle_cycles=SUPPLY_SETTLE_CYCLES,
-                                     measure_cycles=SUPPLY_MEASURE_CYCLES, title=f"dco at {vdd:.3f} V")
-        found.append((vdd, frequencies_hz[0]))
+                                     measure_cycles=SUPPLY_MEASURE_CYCLES, title=f"dco at {moved['vdd']:.3f} V")
+        found.append((moved["vdd"], frequencies_hz[0]))
     return tuple(found)
 
 

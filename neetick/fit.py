@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # fit.py  Block runs that give the loop model its parameters
 # ------------------------------------------------------------------------------
+import dataclasses
 import logging
 import math
 import re
@@ -75,14 +76,15 @@ class FitError(Exception):
 
 
 # ---------------------------------------------------------------- DCO
-def dco_run(where, points, folder, name, load=PH0_LOAD):
+def dco_run(where, points, folder, name, load=PH0_LOAD, **holds):
     """Frequency of each (band, code) point from one DCO transient.
 
     The run takes METHOD at MAX_STEP and nothing else, so a collapsed time
-    step fails the fit.
+    step fails the fit. holds (settle_cycles, measure_cycles) go to dco.deck.
     """
     folder = Path(folder)
-    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD, max_step=MAX_STEP)
+    text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD,
+                                 max_step=MAX_STEP, **holds)
     text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
     try:
         ngspice.run(text, folder, name, end_time=stop)
@@ -305,22 +307,51 @@ def flop_offset(where, folder):
         raise FitError(f"flop offset: {error}") from None
 
 
+# ---------------------------------------------------------------- supply
+def supply_fit(where, folder, band, code):
+    """Ring frequency change in percent a millivolt at one (band, code), from the corner's supply -+10 mV.
+
+    Both runs take the DCO fit's method, step and ph0 load, with the dco
+    bench's supply holds.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = []
+    for name, moved in dco.supply_corners(where, folder):
+        frequencies = dco_run(moved, [(band, code)], folder, f"fit_{name}", settle_cycles=dco.SUPPLY_SETTLE_CYCLES,
+                              measure_cycles=dco.SUPPLY_MEASURE_CYCLES)
+        LOG.info("%s: %.4f GHz at %.3f V", name, frequencies[0] / 1e9, moved["vdd"])
+        found.append((moved["vdd"], frequencies[0]))
+    (low_vdd, low_hz), (high_vdd, high_hz) = found
+    return dco.supply_sensitivity(low_hz, high_hz, low_vdd, high_vdd)
+
+
 # ---------------------------------------------------------------- all blocks
-def measure_blocks(where, folder):
-    """Parameters of the loop model from block runs at the corner in where."""
+def measure_gain_blocks(where, folder):
+    """Parameters from the DCO and transfer runs alone.
+
+    The divider delay and flop offset keep the model's defaults, so the
+    result serves the jitter transfer and nothing that times an edge.
+    """
     folder = Path(folder)
     periods, band, code = dco_fit(where, folder / "dco")
     LOG.info("3.2 GHz at band %d, code %.3f", band, code)
     LOG.info("period points (band, code, ps): %s",
              " ".join(f"({b}, {c}, {p * 1e12:.3f})" for (b, c), p in sorted(periods.items())))
-    delay = divider_fit(where, folder / "divider", TARGET_S)
-    LOG.info("divider delay %.2f ps", delay * 1e12)
     LOG.info("transfer at band %d, code %d", band, int(round(code)))
     skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
-    offset = flop_offset(where, folder / "flop")
-    LOG.info("flop offset %.2f ps", offset * 1e12)
     points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
-                            transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),
-                            divider_delay_s=delay, flop_offset_s=offset, kp_up=kp_up,
+                            transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve), kp_up=kp_up,
                             kp_down=kp_down)
+
+
+def measure_blocks(where, folder):
+    """Parameters of the loop model from block runs at the corner in where."""
+    folder = Path(folder)
+    gains = measure_gain_blocks(where, folder)
+    delay = divider_fit(where, folder / "divider", TARGET_S)
+    LOG.info("divider delay %.2f ps", delay * 1e12)
+    offset = flop_offset(where, folder / "flop")
+    LOG.info("flop offset %.2f ps", offset * 1e12)
+    return dataclasses.replace(gains, divider_delay_s=delay, flop_offset_s=offset)

@@ -421,3 +421,55 @@ def test_transfer_at_fails_on_a_garbled_delay(monkeypatch, tmp_path, delay):
     fake_transfer_at(monkeypatch, stand_in((1.0,)))
     with pytest.raises(fit.FitError):
         fit.transfer_at({}, tmp_path, 11, 10, delay)
+
+
+# ---------------------------------------------------------------- supply
+def test_supply_fit_moves_the_supply_both_ways_at_the_fit_settings(monkeypatch, tmp_path):
+    (tmp_path / "h.sp").write_text(".lib models tt\n.param vdd=0.7\n")
+    runs = []
+
+    def dco_run(where, points, folder, name, load=fit.PH0_LOAD, **holds):
+        runs.append((name, where["vdd"], points, load, holds))
+        assert f".param vdd={where['vdd']:g}" in where["header"].read_text()
+        return [3.2e9 * (1 + 0.0015 * (where["vdd"] - 0.7) * 1e3)]
+
+    monkeypatch.setattr(fit, "dco_run", dco_run)
+    assert fit.supply_fit(where_for_runs(tmp_path), tmp_path / "supply", 3, 17) == pytest.approx(0.15, rel=1e-6)
+    assert [(name, vdd) for name, vdd, *_ in runs] == [("fit_supply_low", 0.69), ("fit_supply_high", 0.71)]
+    assert all(points == [(3, 17)] and load is fit.PH0_LOAD for _, _, points, load, _ in runs)
+    assert runs[0][4] == {"settle_cycles": fit.dco.SUPPLY_SETTLE_CYCLES, "measure_cycles": fit.dco.SUPPLY_MEASURE_CYCLES}
+
+
+def test_supply_fit_reads_a_falling_frequency_as_negative(monkeypatch, tmp_path):
+    (tmp_path / "h.sp").write_text(".param vdd=0.7\n")
+    monkeypatch.setattr(fit, "dco_run", lambda where, *rest, **holds: [3.2e9 * (1 - 0.0015 * (where["vdd"] - 0.7) * 1e3)])
+    assert fit.supply_fit(where_for_runs(tmp_path), tmp_path, 3, 17) == pytest.approx(-0.15, rel=1e-6)
+
+
+@pytest.mark.parametrize("header", [None, ".lib models tt\n", ".param vdd=0.665\n"])
+def test_supply_fit_without_the_corner_supply_fails(monkeypatch, tmp_path, header):
+    if header is not None:
+        (tmp_path / "h.sp").write_text(header)
+    monkeypatch.setattr(fit, "dco_run", lambda *arguments, **holds: [3.2e9])
+    with pytest.raises((fit.dco.DcoError, OSError)):
+        fit.supply_fit(where_for_runs(tmp_path), tmp_path, 3, 17)
+
+
+def test_supply_fit_fails_on_a_missing_frequency(monkeypatch, tmp_path):
+    (tmp_path / "h.sp").write_text(".param vdd=0.7\n")
+    monkeypatch.setattr(fit, "dco_run", lambda *arguments, **holds: [math.nan])
+    with pytest.raises(fit.dco.DcoError):
+        fit.supply_fit(where_for_runs(tmp_path), tmp_path, 3, 17)
+
+
+# ---------------------------------------------------------------- gain blocks
+def test_gain_blocks_run_only_the_dco_and_transfer(monkeypatch, tmp_path):
+    periods = {(3, c): 320e-12 - 0.65e-12 * c for c in (0, 16, 31)} | {(16, c): 470e-12 - 0.9e-12 * c for c in (0, 16, 31)}
+    monkeypatch.setattr(fit, "dco_fit", lambda where, folder: (periods, 3, 11.5))
+    curve = (4e-12, 0.4e-12, -0.4e-12, -5e-12)
+    monkeypatch.setattr(fit, "transfer_fit", lambda where, folder, band, code: (fit.SKEWS_S, curve, 0.14, 0.11, None))
+    for name in ("divider_fit", "flop_offset"):
+        monkeypatch.setattr(fit, name, lambda *arguments: pytest.fail("a run the transfer does not need"))
+    parameters = fit.measure_gain_blocks({"name": "tt_0p70v_25c"}, tmp_path)
+    assert parameters.kp_up == 0.14 and parameters.transfer_shift_s == curve
+    assert parameters.period_s(3, 16) == pytest.approx(periods[(3, 16)])
