@@ -261,6 +261,36 @@ def supply_figures(where, parameters, noise, folder):
     return {"supply_pct_per_mv": sensitivity, "supply_jitter_ps": max(found.rms_ps for found in figure.values())}
 
 
+# ---------------------------------------------------------------- bandwidth bench
+def bandwidth_main():
+    """The bandwidth bench: DCO and transfer fits and the jitter transfer at the corner's recorded sigma_e."""
+    logging.basicConfig(stream=sys.stderr, level=logging.INFO, format="%(message)s")
+    started = time.time()
+    figures = {}
+    status = 0
+    try:
+        where = ngspice.corner()
+        folder = Path(where["folder"])
+        folder.mkdir(parents=True, exist_ok=True)
+        parameters = fit.measure_gain_blocks(where, folder)
+        band, code = model.lock_point(parameters, fit.RATIO)
+        noise = jitter.recorded(where["name"])
+        note(f"3.2 GHz at band {band}, code {code:.3f}; recorded sigma_e {noise.sigma_e_s * 1e12:.3f} ps")
+        figures = {"kp_up": parameters.kp_up, "kp_down": parameters.kp_down,
+                   "de_slope": parameters.proportional_gain(0.5e-12)}
+        figures |= loop_figures(parameters, noise.sigma_e_s)
+    except (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError,
+            jitter.JitterError) as error:
+        note(f"bandwidth bench failed: {error}")
+        status = 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    note(f"wall time {time.time() - started:.0f} s")
+    return status
+
+
 def record(parameters):
     """The fitted parameters as Python, for the typed-in table of neetick.model."""
     # signoff reads every 'name = number' line of the log, so none is written here
@@ -317,4 +347,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(jitter_main() if "--jitter" in sys.argv[1:] else main())
+    MAINS = {"--jitter": jitter_main, "--fits": bandwidth_main}
+    sys.exit(next((MAINS[flag] for flag in sys.argv[1:] if flag in MAINS), main)())

@@ -165,3 +165,60 @@ def test_a_corner_without_a_recorded_estimate_fails(tmp_path):
     module = bench()
     with pytest.raises(jitter.JitterError):
         module.jitter_figures({"name": "nokit_corner"}, model.parameters_for("tt_0p70v_25c"), tmp_path)
+
+
+# ---------------------------------------------------------------- bandwidth bench
+def short_bench(monkeypatch, tmp_path, corner):
+    module = bench()
+    monkeypatch.setattr(module.ngspice, "corner", lambda: {"name": corner, "folder": tmp_path})
+    monkeypatch.setattr(module.fit, "measure_gain_blocks", lambda where, folder: model.parameters_for("tt_0p70v_25c"))
+    for name in ("measure_blocks", "supply_fit", "divider_fit", "flop_offset"):
+        monkeypatch.setattr(module.fit, name, lambda *arguments: pytest.fail("a run the bandwidth does not need"))
+    monkeypatch.setattr(module, "run_logic", lambda *arguments: pytest.fail("logic runs in the bandwidth bench"))
+    return module
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_the_bandwidth_bench_takes_the_recorded_sigma_e(monkeypatch, tmp_path, capsys):
+    module = short_bench(monkeypatch, tmp_path, "tt_0p70v_25c")
+    assert module.bandwidth_main() == 0
+    figures = printed(capsys.readouterr().out)
+    sigma = jitter.recorded("tt_0p70v_25c").sigma_e_s
+    parameters = model.parameters_for("tt_0p70v_25c")
+    assert figures["bandwidth_mhz"] == pytest.approx(model.bandwidth_at(parameters, sigma) / 1e6, rel=1e-5)
+    assert figures["kp_up"] == pytest.approx(parameters.kp_up, rel=1e-5) and "cpu_minutes" in figures
+
+
+def test_the_bandwidth_bench_fails_without_a_recorded_sigma_e(monkeypatch, tmp_path, capsys):
+    module = short_bench(monkeypatch, tmp_path, "nokit_corner")
+    assert module.bandwidth_main() == 1
+    assert "bandwidth_mhz" not in printed(capsys.readouterr().out)
+
+
+# ---------------------------------------------------------------- supply ripple
+def test_ripple_runs_cover_the_noiseless_loop_and_16_seeds():
+    cases = bench().ripple_cases(NOISE)
+    assert cases["zero"] == (1, 0.0, 0.0)
+    assert {cases[f"noise_seed{seed}"] for seed in range(1, 17)} == {(seed, NOISE.edge_s, NOISE.walk_s)
+                                                                      for seed in range(1, 17)}
+    assert len(cases) == 17
+
+
+def test_supply_jitter_is_the_worst_rms_at_ten_millivolts(monkeypatch, tmp_path):
+    module = bench()
+    monkeypatch.setattr(module.fit, "supply_fit", lambda *arguments: 0.15)
+    calls = []
+
+    def run(parameters, band, code, sensitivity, ripple_mv, frequency, seed, edge, walk):
+        calls.append((ripple_mv, frequency, seed))
+        rms = ripple_mv * (100 if frequency == 1e6 and seed == 3 and edge > 0 else 10)
+        return module.ripple.Result(peak_ps=3 * rms, rms_ps=rms, lol_events=int(rms > 500))
+
+    monkeypatch.setattr(module.ripple, "run", run)
+    figures = module.supply_figures({"name": "ss_0p665v_125c"}, model.parameters_for("ss_0p665v_125c"), NOISE,
+                                    tmp_path)
+    assert figures == {"supply_pct_per_mv": 0.15, "supply_jitter_ps": 1000}
+    assert len(calls) == 2 * len(module.ripple.FREQUENCIES_HZ) * 17
