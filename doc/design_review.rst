@@ -411,3 +411,37 @@ the fine ladders.
        corner with the trimmed ladders, and make mismatch-study, whose mean +
        3σ of 21.27% at band 0 is still over the 20% limit
        (signoff/pending, DCO record).
+
+5. Review of the self-test plan, the stretch rows and the comparison
+====================================================================
+
+One reviewer read the requirements, the plan and the logic for the parts still to
+be built, with short runs of the project's own closed-loop model. The table below
+gives its finding on supply ripple in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - neetick.model.run_loop at ss_0p665v_125c (band 3, code 17.59, divide by
+       8, TRACK gear rule, no noise) with the ring's period modulated as a sine
+       at 0.153% a millivolt. 10 mV of ripple at 0.5 to 2 MHz gave 231 to 237
+       ps rms and 4 to 5 lol events in 5000 judged cycles, and 1 mV at 2 to 5
+       MHz gave 16 to 19 ps rms. The linear jitter transfer holds the flop at
+       σe and the last gear, so it cannot show an error of a hundred σe or a
+       loss of lock.
+     - serious for the product (stretch row)
+     - The model bench measures df/dVdd at its own lock band with two ring
+       runs at ±10 mV, runs the closed loop with the period modulated from
+       0.1 to 100 MHz and prints model.supply_jitter_ps as the worst rms
+       error. A supply-regulated or supply-compensated ring is the first
+       design step once the specification stands.
+     - The stretch row supply_jitter at every corner, with the ripple table,
+       the lol counts and the ripple band that sets lol in the loop model
+       record (section 8). The figure is an estimate from the loop model.

@@ -818,6 +818,9 @@ def write_table(table, path):
 _RECORDED = {
     # signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1, commit b38ebe0
     "tt_0p70v_25c":   (2.5818e-12, 2.3045e-13, 1.7350e-12),
+    # signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1, commit 9db2432; only the bandwidth
+    # bench reads it, since the model bench estimates its own noise at this corner
+    "ss_0p665v_125c": (2.6917e-12, 3.0511e-13, 2.0050e-12),
     # signoff sim studies/jitter.toml jitter --corner ff_0p735v_m40c -j 1, commit b38ebe0
     "ff_0p735v_m40c": (2.5163e-12, 1.7391e-13, 1.5343e-12),
 }
