@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop model (neetick/model.py) is a sampled model of the PLL, advanced one reference cycle at a time. It is fitted at each corner from short transistor runs of the blocks (neetick/fit.py), and it gives the bandwidth, peaking and lock-time rows through the model bench (benches/model.py, signoff bench model). The logic bench and the model bench close the loop with the real logic in cocotb on Icarus around the model's plant, and the loop bench compares the model's step response with the transistors'.
+The loop model (neetick/model.py) is a sampled model of the PLL, advanced one reference cycle at a time. It is fitted at each corner from short transistor runs of the blocks (neetick/fit.py), and it gives the bandwidth, peaking and lock-time rows and the supply_jitter stretch row through the model bench (benches/model.py, signoff bench model). The short bandwidth bench of the same script gives the project row fitted_bandwidth (section 5.2). The logic bench and the model bench close the loop with the real logic in cocotb on Icarus around the model's plant, and the loop bench compares the model's step response with the transistors'.
 
 The model has the parts below, in the order the signal passes them.
 
@@ -60,12 +60,13 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
 | transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
 | flop | the loop bench's offset search on the bbpd cell with no mismatch, fb and fbb from line drivers | the decision flips once within ±4 ps |
+| fit_supply_low, fit_supply_high | the DCO at the lock band and integer code with the loop's ph0 load, the whole deck at the corner's supply less and plus 10 mV | the header sets vdd once to the corner's supply, and both frequencies are finite and positive |
 
 Each run takes the integration method and maximum step below, and none falls back to another method. A run whose time step collapses, or a transfer run that reports another method, raises FitError, so the bench fails and prints no figure (failure note "Time step collapse in the band run").
 
 | Run | Method | Maximum step |
 |---|---|---|
-| fit_map, fit_bandB | trap | 2 ps, as the loop bench's fits |
+| fit_map, fit_bandB, fit_supply_low, fit_supply_high | trap | 2 ps, as the loop bench's fits |
 | divider | trap | 4 ps |
 | transfer | trap | 2 ps, as the loop bench's comparison |
 | flop | trap, chgtol 1e-16 C | 5 ps, as the loop bench's search |
@@ -92,9 +93,11 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | track_above_last_gear_bound_pct, track_highest_gear_bound | the same with the fb-edge noise at its bound |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
+| supply_pct_per_mv | the ring's frequency change with its supply at the lock band (section 8) |
+| supply_jitter_ps | worst rms phase error of the loop model under 10 mV of supply ripple (section 8) |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
-The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
+The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner, supply_jitter_ps is a stretch row that gates nothing, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
 
 ### 5.1 Logic runs
 
@@ -213,9 +216,64 @@ Until commit 1814fc6 the DCO runs took the dco bench's step (a fortieth of the f
 
 The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 ps and gear both read the period long. The transfer run then took code 17 in place of 18 at ss and ff, which moved the bandwidth by under 0.4%. At tt the transfer stayed at code 23, and the shorter pulse-free run moved its shifts by at most 0.001 ps (de_slope 0.1520 to 0.1518). The lock-time and tracking figures follow the new lock point through the logic runs. The 2 ps DCO runs cost about 0.3 CPU minutes a corner more than the 6 ps ones, and the shorter pulse-free run saves about 0.1, so the bench is now over its budget of 4 minutes at every corner on this machine. Cutting the transfer run's reltol to the loop bench's 1e-3 was tried on the tt transfer alone and saved 2% of its time while moving de_slope by 0.1%, so it was not taken.
 
-## 8. Open items
+## 8. Supply ripple
+
+The ring's frequency follows its supply, so ripple on the supply modulates the DCO period and the loop must track it out. The model bench measures that sensitivity at its own lock band and integer code with two ring runs, fit_supply_low and fit_supply_high, at the corner's supply less and plus 10 mV. They take the DCO fit's trap at 2 ps and the loop's ph0 load, with three cycles to settle and six to measure as in the dco bench's supply runs. The bench then runs neetick.model.run_loop in TRACK at GAIN's reset gears (last gear 2^-12, first gear 2^-4) from the lock point at divide by 8, with the ring's period scaled every reference cycle by the mean of the ripple's sine over that cycle (neetick.ripple). A run lasts 5000 cycles and the last 4000 are judged, which hold a whole number of periods at each of the 14 ripple frequencies from 0.1 to 100 MHz.
+
+Each frequency and amplitude gets 17 runs. One is noiseless, and seeds 1 to 16 carry the corner's ring walk and its fb-edge noise at the bound, those of the logic runs (section 5.1). The worst rms of the 17 is taken, with the largest peak and the largest lol count among them, and lol events are counted within the judged cycles only. supply_jitter_ps is the worst of those rms errors over the frequencies at 10 mV. The bench prints the same three figures at 1 and 10 mV for every frequency on stderr. The figure is an estimate from the loop model fitted to schematic runs, not a transistor run, and the stretch row supply_jitter gates nothing. The linear jitter transfer of section 2 is not used for it, because that transfer holds the flop at σe and the gear at the last one, while 10 mV of ripple takes the error about a hundred σe from lock (Design review, DR29).
+
+The figures below come from the model bench, `signoff sim signoff/neetick.toml model --corner C -j 1`, at commit 9db2432 for ss_0p665v_125c, c532966 for tt_0p70v_25c and a985d94 for ff_0p735v_m40c, whose model bench code is the same. They are estimates from the loop model fitted to schematic runs. The ring walk and fb-edge noise of the noisy runs were the bench's own estimate at ss (0.305 and 2.005 ps) and the recorded values at tt and ff (0.230 and 1.735 ps, 0.174 and 1.534 ps).
+
+| Corner | Lock band, code | supply_pct_per_mv (%/mV) | supply_jitter_ps | Worst ripple frequency (MHz) | Ripple band that sets lol at 10 mV (MHz) | Ripple runs (CPU minutes) | Bench (CPU minutes) |
+|---|---|---:|---:|---:|---|---:|---:|
+| tt_0p70v_25c | 10, 11 | 0.1347 | 222.0 | 0.8 | 0.5 to 2 | 0.84 | 4.88 |
+| ss_0p665v_125c | 3, 17 | 0.1539 | 356.7 | 0.2 | 0.2 to 3.2 | 0.98 | 7.39 |
+| ff_0p735v_m40c | 18, 18 | 0.1036 | 174.4 | 1 | 0.5 to 2 | 0.90 | 4.83 |
+
+The ripple runs at 10 mV gave the figures below at each frequency, as peak error (ps), rms error (ps) and lol events in the 4000 judged cycles, each the worst of the 17 runs.
+
+| Ripple frequency (MHz) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---:|---|---|---|
+| 0.1 | 28, 6.3, 0 | 35, 7.7, 0 | 21, 5.6, 0 |
+| 0.2 | 456, 185.2, 0 | 690, 356.7, 1 | 41, 11.4, 0 |
+| 0.5 | 422, 209.8, 2 | 708, 292.6, 3 | 385, 166.6, 3 |
+| 0.8 | 484, 222.0, 4 | 556, 254.8, 3 | 360, 164.4, 4 |
+| 1 | 443, 189.9, 3 | 562, 255.1, 3 | 368, 174.4, 4 |
+| 1.6 | 470, 220.4, 4 | 506, 243.4, 5 | 317, 144.4, 4 |
+| 2 | 418, 200.0, 4 | 494, 232.7, 4 | 296, 146.2, 5 |
+| 3.2 | 404, 200.2, 0 | 478, 229.3, 1 | 263, 134.4, 0 |
+| 5 | 256, 165.3, 0 | 307, 193.5, 0 | 184, 119.4, 0 |
+| 8 | 216, 139.3, 0 | 256, 162.1, 0 | 159, 102.7, 0 |
+| 10 | 193, 124.0, 0 | 228, 143.5, 0 | 144, 92.2, 0 |
+| 20 | 118, 74.7, 0 | 138, 85.7, 0 | 93, 57.2, 0 |
+| 50 | 54, 31.9, 0 | 63, 36.4, 0 | 46, 24.8, 0 |
+| 100 | 32, 16.0, 0 | 37, 18.1, 0 | 27, 12.6, 0 |
+
+The same runs at 1 mV are listed below in the same form. No run at 1 mV set lol.
+
+| Ripple frequency (MHz) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---:|---|---|---|
+| 0.1 | 13, 3.4, 0 | 14, 3.8, 0 | 12, 3.4, 0 |
+| 0.2 | 14, 3.9, 0 | 16, 4.4, 0 | 15, 3.9, 0 |
+| 0.5 | 31, 9.0, 0 | 38, 9.7, 0 | 23, 7.1, 0 |
+| 0.8 | 42, 12.5, 0 | 52, 13.4, 0 | 34, 9.7, 0 |
+| 1 | 48, 12.4, 0 | 59, 14.8, 0 | 35, 9.0, 0 |
+| 1.6 | 52, 14.0, 0 | 53, 16.1, 0 | 39, 11.7, 0 |
+| 2 | 52, 16.1, 0 | 60, 20.4, 0 | 38, 11.3, 0 |
+| 3.2 | 47, 19.0, 0 | 53, 22.3, 0 | 34, 13.8, 0 |
+| 5 | 32, 16.4, 0 | 38, 19.2, 0 | 26, 12.1, 0 |
+| 8 | 28, 13.9, 0 | 33, 16.2, 0 | 25, 10.5, 0 |
+| 10 | 26, 12.4, 0 | 30, 14.4, 0 | 22, 9.5, 0 |
+| 20 | 20, 7.8, 0 | 23, 8.9, 0 | 16, 6.3, 0 |
+| 50 | 13, 4.1, 0 | 15, 4.6, 0 | 12, 3.6, 0 |
+| 100 | 11, 3.0, 0 | 14, 3.3, 0 | 11, 2.9, 0 |
+
+Lol occurs from 0.5 to 2 MHz at every corner and reaches 0.2 and 3.2 MHz at ss, the corner with the most sensitive ring. Over that band the rms error is 55 to 110 times σe. At 0.2 MHz the outcome depends on the run. At ss the noiseless run lost lock there (292 ps rms), and at tt the worst run reached 185 ps with no lol event inside the judged cycles, while at ff every run held lock (11.4 ps). Ripple at 0.1 MHz is slow enough for the integral path to track, and above the bandwidth the error falls with frequency to 13 to 18 ps rms at 100 MHz. With 1 mV the loop holds lock at every frequency and corner, but the error still peaks at 14 to 22 ps rms near 3.2 MHz, five to eight times σe. The review's own case (typed-in ss fits, 0.153 %/mV, noiseless, 5000 judged cycles) gave 231 to 237 ps rms with 4 to 5 lol events at 0.5 to 2 MHz and 16 to 19 ps at 1 mV and 2 to 5 MHz. The bench's ss runs give 233 to 293 ps with 3 to 5 events and 19 to 22 ps over the same bands. The supply ripple runs cost 0.84 to 0.98 CPU minutes a corner, the two ring runs included.
+
+## 9. Open items
 
 - The bench exceeds its CPU budget of 4 minutes a corner (4.01 to 4.29 at commit 38ddb8f, section 7.1), because of the transfer run and the 2 ps DCO runs.
 - The transfer is fitted from four skews (section 4).
-- The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change.
-- monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
+- The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change. The bandwidth bench takes the recorded noise at every corner, ss_0p665v_125c included.
+- monitor_frequency, monitor_gain and reference_spur are model rows that this bench does not print.
+- In the loop model 10 mV of supply ripple near the loop bandwidth sets lol at every corner (section 8). A supply-regulated or supply-compensated ring is the first design step once the specification stands.
