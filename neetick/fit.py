@@ -76,15 +76,15 @@ class FitError(Exception):
 
 
 # ---------------------------------------------------------------- DCO
-def dco_run(where, points, folder, name, load=PH0_LOAD, **holds):
+def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
     """Frequency of each (band, code) point from one DCO transient.
 
     The run takes METHOD at MAX_STEP and nothing else, so a collapsed time
-    step fails the fit. holds (settle_cycles, measure_cycles) go to dco.deck.
+    step fails the fit. hold_cycles (settle_cycles, measure_cycles) go to dco.deck.
     """
     folder = Path(folder)
     text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD,
-                                 max_step=MAX_STEP, **holds)
+                                 max_step=MAX_STEP, **hold_cycles)
     text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
     try:
         ngspice.run(text, folder, name, end_time=stop)
