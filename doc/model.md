@@ -114,6 +114,22 @@ The lock time of a run is held_lock_us, the first cycle of the lock that stays h
 
 The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the integer part of its real code and the remainder as a 14-bit fraction. GAIN keeps its reset value, whose last gear is shift 12 (2^-12 code a cycle). The first 1024 cycles hold the entry from the divider's release and the phase capture, so only the last 1024 cycles are judged. track_rms_ps (neetick.logic_loop.track_rms_ps) is the rms of error_ps about its mean over those cycles. The mean is the static phase error, mostly the flop's decision offset (−1.2 to −1.5 ps over the seeds at tt), which the static phase error row and its budget already carry, and the bang-bang gain depends on the spread about the point where the loop settles. The rms about the mean is therefore the σe of section 2. track_above_last_gear_pct (neetick.logic_loop.above_gear_pct) counts the judged cycles whose STATUS[15:12] is below 12, and track_highest_gear (neetick.logic_loop.highest_gear_shift) is the smallest STATUS[15:12] among them. A return to ACQUIRE after lol restarts at the first gear, so it counts as well. Neither figure reads how the logic chooses its gear.
 
+### 5.2 Bandwidth bench
+
+The bandwidth bench (signoff bench bandwidth, `PYTHONPATH=. python3 benches/model.py --fits`) makes only the runs that the jitter transfer needs. These are fit_map, fit_bandB and the transfer run, with the decks, method and step of the model bench (neetick.fit.measure_gain_blocks). The divider deck, the flop search, the jitter estimate, the supply runs and the logic runs are left out. The parameters then keep the model's default divider delay and flop offset, which the transfer does not use, so they must not be taken for anything that times an edge. σe is the corner's recorded value in neetick.jitter at every corner. At ss_0p665v_125c that is the model bench's own estimate at commit 9db2432, typed in, while the model bench itself estimates σe anew there. The bench prints bandwidth_mhz, peaking_db, kp_up, kp_down, de_slope and cpu_minutes.
+
+The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz at every corner, the limits of the specification's bandwidth row. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 5 to 8 CPU minutes a corner and the fault reruns its bench at every corner.
+
+The figures below come from `signoff sim signoff/neetick.toml bandwidth --corner C -j 1` at each corner (model fitted to schematic runs), one run at a time on one core. The clean runs were made in the worktree at commits a985d94 to 55b50e8, whose bench code differs only in an argument's name. The fault runs were made in a copy of commit a985d94 with tests/faults/fault-up-leg-fins.patch applied by `patch -p1`. The whole unit test suite ran at the lowest priority on the same core through these runs, so the CPU figures may read a little high.
+
+| Corner | bandwidth_mhz | kp_up | kp_down | cpu_minutes | bandwidth_mhz with the fault | kp_up with the fault | kp_down with the fault | cpu_minutes with the fault |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 10.153 | 0.142 | 0.118 | 2.82 | 15.535 | 0.401 | 0.005 | 3.21 |
+| ss_0p665v_125c | 9.340 | 0.144 | 0.112 | 3.14 | 15.584 | 0.439 | −0.039 | 3.30 |
+| ff_0p735v_m40c | 10.874 | 0.156 | 0.119 | 3.31 | 17.253 | 0.409 | 0.030 | 3.06 |
+
+The clean figures equal the model bench's own bandwidth_mhz at each corner (10.153, 9.340 and 10.874 MHz), since the fits and σe are the same. With the fault the row fails at every corner. The doubled UP leg also takes kp_down, the gain at −40 ps, to near zero (−0.039 to 0.030). The bench took 2.82 to 3.31 CPU minutes a corner, against 4.83 to 7.39 for the model bench in section 8.
+
 ## 6. Lock time and tracking
 
 The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench at commit 43ccaea (model fitted to schematic runs) with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner. The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of the corrected jitter estimate (walk 0.230, 0.311 and 0.174 ps a cycle and σe 2.58, 2.67 and 2.52 ps at tt, ss and ff).
