@@ -199,7 +199,7 @@ In the whole two-core `.ci/run` at commit abfdd44 (schematic), where the bench s
 
 Every row holds at every corner. The bandwidth runs from 11.28 MHz at σe = 0.5 ps down to 10.03 MHz at 3 ps at tt (10.26 to 9.27 MHz at ss, 11.91 to 10.71 MHz at ff), and the peaking from 0.64 dB down to 0.14 dB (0.67 to 0.14 dB at ss, 0.61 to 0.13 dB at ff). The row takes the σe of least margin, which is 3 ps at ss and 0.5 ps at tt and ff. The least margin is the bandwidth at ff, 0.59 MHz below the limit of 12.5, and the lock time at ff, 0.41 µs under 3 µs. At ff the loop at 3.2 GHz rests at code 18 for a target at 18.03, and before lol took four one-sided windows it never held lock there (doc/failures/logic-gears-noiseless-idle.md).
 
-With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.57 MHz at tt on a copy of commit 0152bae (signoff sim, schematic). Earlier it gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure.
+With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.57 MHz at tt on a copy of commit 0152bae (signoff sim, schematic). Earlier it gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure. The fault is now aimed at the project row fitted_bandwidth of the shorter bandwidth bench (section 5.2).
 
 The bench took 4.4 to 5.1 CPU minutes a corner in these runs, made four at a time on eight cores, against the 4 minutes that the budget allows. The earlier whole run at commit a97d5f9 took 6.6 to 7.2 a corner with every bench running at once. The two DCO runs and the divider deck take about 1.2 minutes and the logic runs about 0.6 (section 6), and the transfer run takes the rest.
 
