@@ -12,9 +12,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import jitter, logic_loop, model  # noqa: E402
-from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, RESET, TRACK, Case,  # noqa: E402
-                                changes, held_lock_cycle, rising_count, target_scale)
+from neetick import jitter, logic_loop, model, monitor  # noqa: E402
+from neetick.logic_loop import (ACQUIRE, BAND_SEARCH, CAL_FAIL, MON_CODE, MON_COUNT, MON_GAIN,  # noqa: E402
+                                MON_TARGET, MONITOR, MONITOR_DONE_BIT, MONITOR_PASS_BIT, RESET,
+                                REQUEST_DROPPED_BIT, TRACK, Case, changes, held_lock_cycle,
+                                rising_count, target_scale)
 
 CORNERS        = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
 RATIOS         = (6, 7, 8)
@@ -52,6 +54,7 @@ class Check:
     case: Case
     judge: object
     note: str = ""
+    baseline: str = ""
 
 
 def cpu_minutes():
@@ -237,6 +240,76 @@ def reset_known(trace):
     return trace["unknown"] == 0, f"{trace['unknown']} unknown output samples"
 
 
+# ---------------------------------------------------------------- monitor judges
+MONITOR_HOLD   = 256
+MONITOR_TARGET = 4096
+MONITOR_TOL    = 2
+FAILING_TARGET = 4104
+
+
+def gain_codes(trace, low_code):
+    """Codes on the lines through the gain counts, which must be MON_CODE and MON_CODE + 16 alone."""
+    request, done = trace["requests"][-1], trace["done_cycles"][-1]
+    seen = {code for code, state in zip(trace["code"][request:done], trace["state"][request:done])
+            if state == MONITOR}
+    return {low_code, low_code + 16} <= seen
+
+
+def monitor_passes(expect_pass, low_code):
+    """A request in lock: counts done, pass bit as expected, lock again within 3 us."""
+    def judge(trace):
+        if not trace["requests"] or not trace["done_cycles"]:
+            return False, f"requests at {trace['requests']}, done at {trace['done_cycles']}"
+        done = trace["done_cycles"][-1]
+        status = trace["status"][done]
+        passed_bit = bool(status & MONITOR_PASS_BIT)
+        try:
+            count = monitor.count_of(monitor.read(trace, MON_COUNT))
+            gain = monitor.gain_of(monitor.read(trace, MON_GAIN))
+        except monitor.MonitorError as error:
+            return False, str(error)
+        rise = held_lock_cycle(trace["lock"])
+        relock = None if rise is None else rise - done
+        codes = gain_codes(trace, low_code)
+        passed = (passed_bit == expect_pass and abs(count - MONITOR_TARGET) <= MONITOR_TOL and gain > 0
+                  and codes and relock is not None and relock <= LOCK_LIMIT)
+        return passed, (f"MON_COUNT {count}, MON_GAIN {gain}, pass bit {int(passed_bit)}, "
+                        f"gain codes {low_code} and {low_code + 16} {'seen' if codes else 'MISSING'}, "
+                        f"lock again {relock} cycles after the counts")
+    return judge
+
+
+def search_untouched(trace, baseline):
+    """A request during the band search is dropped and leaves the search as it was."""
+    dropped = bool(trace["status"][-1] & REQUEST_DROPPED_BIT)
+    entered = MONITOR in trace["state"]
+    end = trace["state"].index(ACQUIRE) if ACQUIRE in trace["state"] else len(trace["state"])
+    same = trace["band"][:end] == baseline["band"][:end] and trace["code"][:end] == baseline["code"][:end]
+    rise = held_lock_cycle(trace["lock"])
+    return (dropped and not entered and same and rise is not None,
+            f"request dropped bit {int(dropped)}, MONITOR entered {int(entered)}, "
+            f"search as without the request {int(same)}, lock from cycle {rise}")
+
+
+def aborted_count():
+    """A first count passes; a second, cut short, leads to RESET and no stale bit."""
+    def judge(trace):
+        if len(trace["requests"]) != 2 or len(trace["done_cycles"]) != 1:
+            return False, f"requests at {trace['requests']}, done at {trace['done_cycles']}"
+        first_pass = bool(trace["status"][trace["done_cycles"][0]] & MONITOR_PASS_BIT)
+        request = trace["requests"][-1]
+        states = trace["state"][request:]
+        counting = MONITOR in states
+        reset = counting and RESET in states[states.index(MONITOR):]
+        final = trace["status"][-1]
+        stale = bool(final & (MONITOR_PASS_BIT | MONITOR_DONE_BIT))
+        rise = held_lock_cycle(trace["lock"])
+        passed = first_pass and counting and reset and not stale and rise is not None and rise > request
+        return passed, (f"first count pass bit {int(first_pass)}, second count reached RESET {int(reset)}, "
+                        f"done or pass bit left {int(stale)}, lock again from cycle {rise}")
+    return judge
+
+
 # ---------------------------------------------------------------- cases
 def lock_point(parameters, ratio):
     """Band and real fine code of the target, the band whose code lies nearest 15.5."""
@@ -263,8 +336,8 @@ def cases():
     typical = model.parameters_for("tt_0p70v_25c")
     checks = []
 
-    def add(case, judge, note=""):
-        checks.append(Check(case, judge, note))
+    def add(case, judge, note="", baseline=""):
+        checks.append(Check(case, judge, note, baseline))
 
     add(Case("reset_known", typical, cycles=40, unknown_inputs_in_reset=True), reset_known,
         "fb and early at X while rst_n is low")
@@ -374,6 +447,26 @@ def cases():
     add(Case("restart", typical, ratio=7, **NOISE, cycles=1100 + LOCK_LIMIT + HOLD,
              events=[(1100, "restart", 1)], stop_after_hold=HOLD),
         relocks_after(1100), "divide by 7, restart bit")
+
+    # Monitor in lock at every ratio, MON_CODE 0, 15 and its reset value 8
+    for ratio, low_code in ((6, 0), (7, 15), (8, 8)):
+        for name, target in (("pass", MONITOR_TARGET), ("fail", FAILING_TARGET)):
+            add(Case(f"monitor_{name}_{ratio * 0.4:.1f}ghz_code{low_code}", typical, ratio=ratio, **NOISE,
+                     writes=[(MON_TARGET, target), (MON_CODE, low_code)], monitor_after_hold=MONITOR_HOLD,
+                     cycles=20000, stop_after_hold=HOLD),
+                monitor_passes(target == MONITOR_TARGET, low_code),
+                f"MON_TARGET {target}, MON_CODE {low_code}")
+
+    # Requests the monitor must drop or cut short
+    add(Case("monitor_in_search", typical, ratio=8, **NOISE, events=[(200, "monitor", 1)],
+             cycles=LOCK_LIMIT + HOLD, stop_after_hold=HOLD),
+        search_untouched, "request at cycle 200", baseline="lock_tt_0p70v_25c_3.2ghz")
+    for kind, value, offset, when in (("ratio", 6, 2000, "frequency count"), ("restart", 1, 7000, "low-code count"),
+                                      ("reset", 3, 11000, "high-code count")):
+        add(Case(f"monitor_{kind}_in_count", typical, ratio=8, **NOISE, monitor_after_hold=MONITOR_HOLD,
+                 monitor_requests=2, monitor_events=[(offset, kind, value)], cycles=34000,
+                 stop_after_hold=HOLD),
+            aborted_count(), f"{kind} {offset} cycles into the second request, in its {when}")
     return checks
 
 
@@ -391,8 +484,12 @@ def main():
 
     failures = 0
     unknown = 0
+    by_name = {check.case.name: trace for check, trace in zip(checks, traces)}
     for check, trace in zip(checks, traces):
-        passed, detail = check.judge(trace)
+        if check.baseline:
+            passed, detail = check.judge(trace, by_name[check.baseline])
+        else:
+            passed, detail = check.judge(trace)
         passed = passed and trace["unknown"] == 0
         unknown += trace["unknown"]
         failures += not passed

@@ -158,6 +158,80 @@ def run_logic(parameters, noise, folder):
     return logic_figures({case.name: trace for case, trace in zip(cases, traces)})
 
 
+# ---------------------------------------------------------------- monitor
+# Noiseless runs from reset at every ratio, with the target placed at these
+# fractions of a code in the lock band, and MON_CODE at its reset value.
+MONITOR_FRACTIONS = (0.03, 0.5, 0.97)
+MONITOR_CODE      = 8
+MONITOR_HOLD      = 256
+MONITOR_CYCLES    = 20000
+
+
+def monitor_cases(parameters):
+    from neetick import logic_loop
+
+    cases = []
+    for ratio in model.RATIOS:
+        band, code = model.lock_point(parameters, ratio)
+        for fraction in MONITOR_FRACTIONS:
+            scale = logic_loop.target_scale(parameters, ratio, band, math.floor(code) + fraction)
+            cases.append(logic_loop.Case(f"monitor_ratio{ratio}_fraction{fraction:.2f}", parameters, ratio=ratio,
+                                         period_scale=scale, monitor_after_hold=MONITOR_HOLD, record_fb=True,
+                                         cycles=MONITOR_CYCLES, stop_after_hold=logic_loop.HOLD_CYCLES))
+    return cases
+
+
+def monitor_figures(where, parameters, folder):
+    """Worst frequency and gain errors of the monitor's readings over ratios and fractions.
+
+    The frequency reading is held against the mean fb frequency of the
+    locked stretch before the request. The gain reading is held against
+    the count difference that two transistor runs of the ring give at the
+    band in use, codes MON_CODE and MON_CODE + 16, scaled as the case's
+    plant is.
+    """
+    from neetick import logic_loop, monitor
+
+    started = cpu_minutes()
+    cases = monitor_cases(parameters)
+    traces = logic_loop.run_cases(cases, folder / "monitor")
+    logic_minutes = cpu_minutes() - started
+
+    readings = {}
+    for case, trace in zip(cases, traces):
+        if len(trace["requests"]) != 1 or len(trace["done_cycles"]) != 1:
+            raise monitor.MonitorError(f"{case.name}: requests at {trace['requests']}, "
+                                       f"counts done at {trace['done_cycles']}")
+        request = trace["requests"][0]
+        held_hz = monitor.held_fb_hz(trace["fb_rises"], request - MONITOR_HOLD, request)
+        readings[case.name] = (case, trace["band"][request], held_hz,
+                               monitor.count_of(monitor.read(trace, monitor.MON_COUNT)),
+                               monitor.gain_of(monitor.read(trace, monitor.MON_GAIN)))
+
+    points = sorted({(band, code) for _, band, *_ in readings.values()
+                     for code in (MONITOR_CODE, MONITOR_CODE + monitor.GAIN_CODES)})
+    frequencies = fit.dco_run(where, points, folder, "monitor_gain")
+    periods = fit.check_periods(points, frequencies)
+
+    frequency_errors = {}
+    gain_errors = {}
+    for name, (case, band, held_hz, count, gain) in readings.items():
+        expected = monitor.expected_count(held_hz, parameters.reference_hz)
+        low, high = (periods[(band, code)] * case.period_scale
+                     for code in (MONITOR_CODE, MONITOR_CODE + monitor.GAIN_CODES))
+        expected_gain = monitor.expected_gain(low, high, case.ratio, parameters.reference_hz)
+        frequency_errors[name] = abs(monitor.error_pct(count, expected))
+        gain_errors[name] = abs(monitor.error_pct(gain, expected_gain))
+        note(f"{name}: band {band}, MON_COUNT {count} against {expected:.2f}, "
+             f"MON_GAIN {gain} against {expected_gain:.2f} from the ring")
+    worst_frequency = logic_loop.worst(frequency_errors)
+    worst_gain = logic_loop.worst(gain_errors)
+    note(f"monitor: frequency worst {worst_frequency[0]} {worst_frequency[1]:.4f}%, gain worst {worst_gain[0]} "
+         f"{worst_gain[1]:.3f}%; {logic_minutes:.2f} CPU minutes in Icarus, "
+         f"{cpu_minutes() - started:.2f} with the ring runs")
+    return {"monitor_freq_err_pct": worst_frequency[1], "monitor_gain_err_pct": worst_gain[1]}
+
+
 # ---------------------------------------------------------------- random jitter
 # The ISF and .noise runs cost about 4.5 CPU minutes, so the bench makes them
 # at the row's corner only and takes the other corners' noise from their
@@ -261,6 +335,7 @@ def main():
         figures |= loop_figures(parameters, noise.sigma_e_s)
         logic, problems = run_logic(parameters, noise, folder)
         figures |= logic
+        figures |= monitor_figures(where, parameters, folder)
         for problem in problems:
             note(f"model bench failed: {problem}")
         status = 1 if problems else 0

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import heapq
 import importlib
+from collections import deque
 import json
 import math
 import os
@@ -27,8 +28,17 @@ DIVIDER_RATIO = {0: 6, 1: 7, 2: 8}
 RESET, BAND_SEARCH, FINE_PRESET, ACQUIRE, TRACK, MONITOR, CAL_FAIL = range(7)
 
 # Register addresses and the outputs read every cycle
-CTRL, STATUS, CODES, PRESET, PRESET_FRACTION, GAIN = range(6)
+(CTRL, STATUS, CODES, PRESET, PRESET_FRACTION, GAIN,
+ MON_TARGET, MON_TOL, MON_COUNT, MON_GAIN, MON_CODE) = range(11)
 OUTPUTS = ("rdata", "fine", "band", "run", "pfd_en", "div_rst_n", "div_sel", "lock", "lol")
+
+# CTRL and STATUS bits
+ENABLE_BIT          = 1 << 0
+MONITOR_BIT         = 1 << 3
+RESTART_BIT         = 1 << 4
+MONITOR_DONE_BIT    = 1 << 4
+MONITOR_PASS_BIT    = 1 << 6
+REQUEST_DROPPED_BIT = 1 << 7
 
 # Lock that holds: lock must stay high this long after it rises
 HOLD_CYCLES       = 256
@@ -59,6 +69,15 @@ class Case:
     cycle counted from the release of rst_n. A run with stop_after_hold ends
     once lock has been high that many cycles after the last event, and
     unknown_inputs_in_reset drives fb and early to X while rst_n is low.
+
+    The monitor is requested at a "monitor" event, or monitor_requests times,
+    each once lock has held monitor_after_hold cycles. monitor_events are
+    (cycles after the last request, kind, value) with kind "ratio",
+    "restart" or "reset" (rst_n low for value cycles), and any of them ends
+    the requests. When STATUS shows the monitor done, MON_COUNT and MON_GAIN
+    are read into the trace. writes are (address, data) written
+    after CTRL at every release of rst_n, and record_fb keeps the time of
+    every fb rise.
     """
 
     name: str
@@ -75,6 +94,11 @@ class Case:
     plant: str = "neetick.model:Plant"
     stop_after_hold: int = 0
     unknown_inputs_in_reset: bool = False
+    monitor_after_hold: int = 0
+    monitor_requests: int = 1
+    monitor_events: list = field(default_factory=list)
+    writes: list = field(default_factory=list)
+    record_fb: bool = False
 
 
 def target_scale(parameters, ratio, band, code):
@@ -323,12 +347,19 @@ class Harness:
         return values
 
     async def cycle(self, host=None):
-        """One reference cycle: rising edge, sample, falling edge. Returns the sample."""
+        """One reference cycle: rising edge, sample, falling edge. Returns the sample.
+
+        host is (address, data) for a write or (address, None) for a read,
+        whose value shows in the next cycle's sample.
+        """
         start = self.now_ps
         self.schedule(start, self.reference, 1)
         await self.advance_to(start + SAMPLE_PS)
         sample = self.read()
-        if host is not None:
+        if host is not None and host[1] is None:
+            self.dut.we.value = 0
+            self.dut.addr.value = host[0]
+        elif host is not None:
             address, data = host
             self.dut.addr.value = address
             self.dut.wdata.value = data
@@ -369,36 +400,76 @@ class Harness:
         dut.rst_n.value = 1
 
         # Host writes during RESET
-        writes = [(CTRL, 0x0001 | (RATIO_SELECT[ratio] << 1))]
-        if case.preset is not None:
-            band, integer, fraction, track = case.preset
-            writes += [(PRESET, 0x8000 | (track << 14) | (integer << 8) | band),
-                       (PRESET_FRACTION, fraction)]
-        writes = [None, None, None, *writes]
+        def control(extra=0):
+            return (CTRL, ENABLE_BIT | (RATIO_SELECT[ratio] << 1) | extra)
+
+        def startup_writes():
+            writes = [None, None, None, control(), *case.writes]
+            if case.preset is not None:
+                band, integer, fraction, track = case.preset
+                writes += [(PRESET, 0x8000 | (track << 14) | (integer << 8) | band),
+                           (PRESET_FRACTION, fraction)]
+            return deque(writes)
+
+        host_queue = startup_writes()
 
         events = {}
         for when, kind, value in case.events:
             events.setdefault(when, []).append((kind, value))
 
+        trace |= {"reads": [], "requests": [], "done_cycles": [], "fb_rises": []}
         early = None
         previous_host = None
         entry_pending = case.entry_error_s != 0.0
         running_before = False
         last_event = max((when for when, _, _ in case.events), default=0)
         held = 0
+        lock_streak = 0
+        reset_left = 0
+        requests_left = case.monitor_requests if case.monitor_after_hold else 0
+        awaiting_done = False
         for index in range(case.cycles):
-            host = writes[index] if index < len(writes) else None
+            host = None
             for kind, value in events.get(index, []):
+                last_event = max(last_event, index)
                 if kind == "scale":
                     plant.period_scale = value
                 elif kind == "ratio":
                     ratio = value
-                    host = (CTRL, 0x0001 | (RATIO_SELECT[ratio] << 1))
+                    host = control()
                 elif kind == "restart":
-                    host = (CTRL, 0x0011 | (RATIO_SELECT[ratio] << 1))
+                    host = control(RESTART_BIT)
+                elif kind == "monitor":
+                    host = control(MONITOR_BIT)
+                elif kind == "reset":
+                    dut.rst_n.value = 0
+                    reset_left = value
+                    host_queue.clear()
                 else:
                     trace["problem"] = f"unknown event {kind}"
                     return trace
+                if kind in ("ratio", "restart", "reset") and trace["requests"]:
+                    requests_left = 0
+                    awaiting_done = False
+                if kind == "monitor":
+                    trace["requests"].append(index)
+                    awaiting_done = True
+            if requests_left and not awaiting_done and host is None and lock_streak >= case.monitor_after_hold:
+                host = control(MONITOR_BIT)
+                trace["requests"].append(index)
+                last_event = index
+                requests_left -= 1
+                awaiting_done = True
+                if not requests_left:
+                    for offset, kind, value in case.monitor_events:
+                        events.setdefault(index + offset, []).append((kind, value))
+            if reset_left:
+                reset_left -= 1
+                if not reset_left:
+                    dut.rst_n.value = 1
+                    host_queue = startup_writes()
+            elif host is None and host_queue:
+                host = host_queue.popleft()
 
             edge_ps = self.now_ps
             if early is not None:
@@ -446,13 +517,17 @@ class Harness:
                 rise_ps = edge_ps + fb_time * 1e12
                 self.schedule(rise_ps, dut.fb, 1)
                 self.schedule(rise_ps + REFERENCE_PS / 2, dut.fb, 0)
+                if case.record_fb:
+                    trace["fb_rises"].append([index, rise_ps])
             early = step.early
 
-            # rdata shows STATUS except just after a write
+            # rdata shows STATUS except just after a write or a read
             if previous_host is None or not trace["status"]:
                 status = sample["rdata"]
             else:
                 status = trace["status"][-1]
+                if previous_host[1] is None:
+                    trace["reads"].append([index - 1, previous_host[0], sample["rdata"]])
             previous_host = host
             trace["state"].append((status >> 8) & 7)
             trace["status"].append(status)
@@ -463,8 +538,17 @@ class Harness:
             trace["error_ps"].append(None if step.error_s is None else step.error_s * 1e12)
             await self.advance_to(edge_ps + REFERENCE_PS)
 
+            # Results are read once the counts are done
+            # The done bit of an earlier count clears two edges after the request
+            if awaiting_done and index > trace["requests"][-1] + 3 and status & MONITOR_DONE_BIT:
+                trace["done_cycles"].append(index)
+                host_queue.extend([(MON_COUNT, None), (MON_GAIN, None)])
+                last_event = index + 2
+                awaiting_done = False
+
+            lock_streak = lock_streak + 1 if sample["lock"] else 0
             held = held + 1 if sample["lock"] and index > last_event else 0
-            if case.stop_after_hold and held >= case.stop_after_hold:
+            if case.stop_after_hold and held >= case.stop_after_hold and not (requests_left or awaiting_done):
                 break
         return trace
 

@@ -3,21 +3,23 @@
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module fb_counter (
-    input  logic       clock,
-    input  logic       fb,
-    input  logic       reset_n,
-    output logic [9:0] count
+module fb_counter #(
+    parameter int WIDTH = 13
+) (
+    input  logic             clock,
+    input  logic             fb,
+    input  logic             reset_n,
+    output logic [WIDTH-1:0] count
 );
 
     // ------------------------------------------------------------ fb domain
     // fb stands still while the divider is held reset, so reset_n can be
     // released on ref without a synchronizer of its own in this domain.
-    logic [9:0] binary_fb;
-    logic [9:0] binary_next;
-    logic [9:0] gray_fb;
+    logic [WIDTH-1:0] binary_fb;
+    logic [WIDTH-1:0] binary_next;
+    logic [WIDTH-1:0] gray_fb;
 
-    assign binary_next = binary_fb + 10'd1;
+    assign binary_next = binary_fb + 1'b1;
 
     always_ff @(posedge fb or negedge reset_n) begin
         if (!reset_n) begin
@@ -32,8 +34,8 @@ module fb_counter (
     // ------------------------------------------------------------ ref domain
     // Only one bit of gray_fb changes per fb edge, so a sample caught
     // mid-change is the old or the new count, never a mixture.
-    logic [9:0] gray_meta;
-    logic [9:0] gray_sync;
+    logic [WIDTH-1:0] gray_meta;
+    logic [WIDTH-1:0] gray_sync;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -46,10 +48,10 @@ module fb_counter (
     end
 
     // Gray to binary
-    function automatic logic [9:0] binary_of(input logic [9:0] gray);
-        logic [9:0] binary;
-        binary[9] = gray[9];
-        for (int i = 8; i >= 0; i--)
+    function automatic logic [WIDTH-1:0] binary_of(input logic [WIDTH-1:0] gray);
+        logic [WIDTH-1:0] binary;
+        binary[WIDTH-1] = gray[WIDTH-1];
+        for (int i = WIDTH - 2; i >= 0; i--)
             binary[i] = binary[i + 1] ^ gray[i];
         return binary;
     endfunction

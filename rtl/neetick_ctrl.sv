@@ -53,7 +53,7 @@ module neetick_ctrl (
     // ------------------------------------------------------------ registers
     logic        enable;
     logic [1:0]  ratio;
-    logic        mode;
+    logic        monitor_request;
     logic        restart;
     logic        ratio_changed;
     logic [4:0]  preset_band;
@@ -65,6 +65,9 @@ module neetick_ctrl (
     logic [3:0]  last_shift;
     logic [3:0]  balanced_limit;
     logic [3:0]  one_sided_limit;
+    logic [15:0] monitor_target;
+    logic [15:0] monitor_tolerance;
+    logic [3:0]  monitor_code;
 
     logic [2:0]  state;
     logic [3:0]  shift;
@@ -74,40 +77,53 @@ module neetick_ctrl (
     logic        band_limit;
     logic        band_stuck;
     logic        cal_fail;
+    logic        monitor_done;
+    logic        monitor_pass;
+    logic        request_dropped;
+    logic [12:0] frequency_count;
+    logic [13:0] gain_count;
 
     assign band_limit = (band == 5'd0) || (band == 5'd31);
 
     register_block u_registers (
-        .clock           (clock),
-        .reset_n         (reset_n),
-        .addr            (addr),
-        .wdata           (wdata),
-        .we              (we),
-        .rdata           (rdata),
-        .lock            (lock),
-        .lol             (lol),
-        .band_limit      (band_limit),
-        .band_stuck      (band_stuck),
-        .cal_fail        (cal_fail),
-        .state           (state),
-        .shift           (shift),
-        .code            (code),
-        .integer_part    (accumulated[18:14]),
-        .band            (band),
-        .enable          (enable),
-        .div_sel         (ratio),
-        .mode            (mode),
-        .restart         (restart),
-        .ratio_changed   (ratio_changed),
-        .preset_band     (preset_band),
-        .preset_integer  (preset_integer),
-        .preset_track    (preset_track),
-        .preset_enable   (preset_enable),
-        .preset_fraction (preset_fraction),
-        .first_shift     (first_shift),
-        .last_shift      (last_shift),
-        .balanced_limit  (balanced_limit),
-        .one_sided_limit (one_sided_limit)
+        .clock             (clock),
+        .reset_n           (reset_n),
+        .addr              (addr),
+        .wdata             (wdata),
+        .we                (we),
+        .rdata             (rdata),
+        .lock              (lock),
+        .lol               (lol),
+        .band_limit        (band_limit),
+        .band_stuck        (band_stuck),
+        .cal_fail          (cal_fail),
+        .state             (state),
+        .shift             (shift),
+        .code              (code),
+        .integer_part      (accumulated[18:14]),
+        .band              (band),
+        .monitor_done      (monitor_done),
+        .monitor_pass      (monitor_pass),
+        .request_dropped   (request_dropped),
+        .frequency_count   (frequency_count),
+        .gain_count        (gain_count),
+        .enable            (enable),
+        .div_sel           (ratio),
+        .monitor_request   (monitor_request),
+        .restart           (restart),
+        .ratio_changed     (ratio_changed),
+        .preset_band       (preset_band),
+        .preset_integer    (preset_integer),
+        .preset_track      (preset_track),
+        .preset_enable     (preset_enable),
+        .preset_fraction   (preset_fraction),
+        .first_shift       (first_shift),
+        .last_shift        (last_shift),
+        .balanced_limit    (balanced_limit),
+        .one_sided_limit   (one_sided_limit),
+        .monitor_target    (monitor_target),
+        .monitor_tolerance (monitor_tolerance),
+        .monitor_code      (monitor_code)
     );
 
     // ------------------------------------------------------------ sequencer
@@ -126,61 +142,72 @@ module neetick_ctrl (
     logic balanced;
     logic one_sided;
     logic mostly_early;
+    logic monitor_finished;
+    logic monitor_accepted;
+    logic monitor_dropped;
+    logic monitoring;
+    logic leave;
 
     sequencer u_sequencer (
-        .clock          (clock),
-        .reset_n        (reset_n),
-        .enable         (enable),
-        .restart        (restart),
-        .ratio_changed  (ratio_changed),
-        .preset_enable  (preset_enable),
-        .preset_track   (preset_track),
-        .search_done    (search_done),
-        .preset_done    (preset_done),
-        .preset_fail    (preset_fail),
-        .integer_part   (accumulated[18:14]),
-        .band           (band),
-        .hop_faster     (hop_faster),
-        .hop_slower     (hop_slower),
-        .band_stuck     (band_stuck),
-        .first_shift    (first_shift),
-        .last_shift     (last_shift),
-        .window_done    (window_done),
-        .balanced       (balanced),
-        .one_sided      (one_sided),
-        .mostly_early   (mostly_early),
-        .clear_detector (clear_detector),
-        .state          (state),
-        .shift          (shift),
-        .in_reset       (in_reset),
-        .searching      (searching),
-        .presetting     (presetting),
-        .closed_loop    (closed_loop),
-        .tracking       (tracking),
-        .cal_fail       (cal_fail),
-        .run            (run),
-        .pfd_en         (pfd_en),
-        .div_rst_n      (div_rst_n),
-        .lock           (lock),
-        .lol            (lol)
+        .clock            (clock),
+        .reset_n          (reset_n),
+        .enable           (enable),
+        .restart          (restart),
+        .ratio_changed    (ratio_changed),
+        .preset_enable    (preset_enable),
+        .preset_track     (preset_track),
+        .monitor_request  (monitor_request),
+        .monitor_finished (monitor_finished),
+        .monitor_accepted (monitor_accepted),
+        .monitor_dropped  (monitor_dropped),
+        .monitoring       (monitoring),
+        .leave            (leave),
+        .search_done      (search_done),
+        .preset_done      (preset_done),
+        .preset_fail      (preset_fail),
+        .integer_part     (accumulated[18:14]),
+        .band             (band),
+        .hop_faster       (hop_faster),
+        .hop_slower       (hop_slower),
+        .band_stuck       (band_stuck),
+        .first_shift      (first_shift),
+        .last_shift       (last_shift),
+        .window_done      (window_done),
+        .balanced         (balanced),
+        .one_sided        (one_sided),
+        .mostly_early     (mostly_early),
+        .clear_detector   (clear_detector),
+        .state            (state),
+        .shift            (shift),
+        .in_reset         (in_reset),
+        .searching        (searching),
+        .presetting       (presetting),
+        .closed_loop      (closed_loop),
+        .tracking         (tracking),
+        .cal_fail         (cal_fail),
+        .run              (run),
+        .pfd_en           (pfd_en),
+        .div_rst_n        (div_rst_n),
+        .lock             (lock),
+        .lol              (lol)
     );
 
     lock_detector u_lock_detector (
-        .clock          (clock),
-        .reset_n        (reset_n),
-        .clear          (clear_detector),
-        .enable         (closed_loop),
-        .early          (early_sampled),
-        .balanced_limit (balanced_limit),
+        .clock           (clock),
+        .reset_n         (reset_n),
+        .clear           (clear_detector),
+        .enable          (closed_loop),
+        .early           (early_sampled),
+        .balanced_limit  (balanced_limit),
         .one_sided_limit (one_sided_limit),
-        .window_done    (window_done),
-        .balanced       (balanced),
-        .one_sided      (one_sided),
-        .mostly_early   (mostly_early)
+        .window_done     (window_done),
+        .balanced        (balanced),
+        .one_sided       (one_sided),
+        .mostly_early    (mostly_early)
     );
 
     // ------------------------------------------------------------ calibration
-    logic [9:0]  fb_count;
+    logic [12:0] fb_count;
     logic [4:0]  found_integer;
     logic [18:0] band_step;
 
@@ -203,7 +230,7 @@ module neetick_ctrl (
         .search_done    (search_done),
         .preset_done    (preset_done),
         .preset_fail    (preset_fail),
-        .count          (fb_count),
+        .count          (fb_count[9:0]),
         .band           (band),
         .preset_integer (found_integer),
         .band_step      (band_step)
@@ -243,10 +270,38 @@ module neetick_ctrl (
         .value     (accumulated)
     );
 
+    // ------------------------------------------------------------ monitor
+    logic       dither;
+    logic       drive;
+    logic [4:0] drive_code;
+
+    monitor u_monitor (
+        .clock           (clock),
+        .reset_n         (reset_n),
+        .accepted        (monitor_accepted),
+        .dropped         (monitor_dropped),
+        .active          (monitoring),
+        .in_reset        (in_reset),
+        .abort           (leave),
+        .finished        (monitor_finished),
+        .count           (fb_count),
+        .target          (monitor_target),
+        .tolerance       (monitor_tolerance),
+        .low_code        (monitor_code),
+        .frequency_count (frequency_count),
+        .gain_count      (gain_count),
+        .done            (monitor_done),
+        .pass            (monitor_pass),
+        .request_dropped (request_dropped),
+        .dither          (dither),
+        .drive           (drive),
+        .drive_code      (drive_code)
+    );
+
     delta_sigma u_delta_sigma (
         .clock       (clock),
         .reset_n     (reset_n),
-        .enable      (closed_loop),
+        .enable      (closed_loop || dither),
         .accumulator (accumulated),
         .next_code   (next_code),
         .code        (code)
@@ -254,18 +309,24 @@ module neetick_ctrl (
 
     // ------------------------------------------------------------ code lines
     logic [31:0] next_fine;
+    logic [4:0]  line_code;
+    logic [4:0]  decoded_code;
+
+    assign decoded_code = drive ? drive_code : next_code;
 
     thermometer u_thermometer (
-        .code  (next_code),
+        .code  (decoded_code),
         .lines (next_fine)
     );
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            fine    <= {16'd0, 16'hffff};
-            div_sel <= 2'd2;
+            fine      <= {16'd0, 16'hffff};
+            line_code <= 5'd16;
+            div_sel   <= 2'd2;
         end else begin
-            fine <= next_fine;
+            fine      <= next_fine;
+            line_code <= decoded_code;
             if (in_reset)
                 div_sel <= ratio;
         end

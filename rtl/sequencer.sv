@@ -16,6 +16,14 @@ module sequencer (
     input  logic [3:0] first_shift,
     input  logic [3:0] last_shift,
 
+    // Monitor
+    input  logic       monitor_request,
+    input  logic       monitor_finished,
+    output logic       monitor_accepted,
+    output logic       monitor_dropped,
+    output logic       monitoring,
+    output logic       leave,
+
     // Calibration
     input  logic       search_done,
     input  logic       preset_done,
@@ -51,7 +59,7 @@ module sequencer (
     output logic       lol
 );
 
-    // State encoding, with a code kept for the monitor
+    // State encoding
     localparam logic [2:0] RESET       = 3'd0;
     localparam logic [2:0] BAND_SEARCH = 3'd1;
     localparam logic [2:0] FINE_PRESET = 3'd2;
@@ -74,7 +82,6 @@ module sequencer (
     logic       repeated;
     logic       next_lock;
     logic       next_lol;
-    logic       leave;
 
     assign in_reset    = (state == RESET);
     assign searching   = (state == BAND_SEARCH);
@@ -82,7 +89,12 @@ module sequencer (
     assign closed_loop = (state == ACQUIRE) || (state == TRACK);
     assign tracking    = (state == TRACK);
     assign cal_fail    = (state == CAL_FAIL);
+    assign monitoring  = (state == MONITOR);
     assign leave       = !enable || restart || ratio_changed;
+
+    // The monitor is taken only from a held lock
+    assign monitor_accepted = monitor_request && tracking && lock && !leave;
+    assign monitor_dropped  = monitor_request && !monitor_accepted;
 
     // ------------------------------------------------------------ band step
     // The band steps only after the integer has rested at 0 or 30 through
@@ -104,8 +116,8 @@ module sequencer (
     assign want_slower = closed_loop && rested_low  && rested_low_before;
 
     // Band 0 is the fastest; the band never wraps past 0 or 31
-    assign hop_faster  = !leave && want_faster && (band != 5'd0);
-    assign hop_slower  = !leave && want_slower && (band != 5'd31);
+    assign hop_faster  = !leave && !monitor_accepted && want_faster && (band != 5'd0);
+    assign hop_slower  = !leave && !monitor_accepted && want_slower && (band != 5'd31);
     assign hop         = hop_faster || hop_slower;
 
     // Gear steps, stopping at the last and first gears
@@ -184,6 +196,8 @@ module sequencer (
             TRACK: begin
                 if (leave)
                     next_state = RESET;
+                else if (monitor_accepted)
+                    next_state = MONITOR;
                 else if (hop) begin
                     next_state = ACQUIRE;
                     next_shift = first_shift;
@@ -199,6 +213,16 @@ module sequencer (
                         next_shift = geared_shift;
                     next_lock = 1'b1;
                     next_lol  = 1'b0;
+                end
+            end
+
+            // The accumulator stays frozen, so ACQUIRE starts at the code held
+            MONITOR: begin
+                if (leave)
+                    next_state = RESET;
+                else if (monitor_finished) begin
+                    next_state = ACQUIRE;
+                    next_shift = first_shift;
                 end
             end
 

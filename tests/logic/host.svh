@@ -89,10 +89,10 @@
             if (^{rdata, fine, band, run, pfd_en, div_rst_n, div_sel, lock, lol} === 1'bx) begin
                 unknowns++;
                 $display("FAIL unknown output at %0t ps", $time);
-            end else if (fine !== (32'hffff_ffff >> (32 - dut.code))) begin
+            end else if (fine !== (32'hffff_ffff >> (32 - dut.line_code))) begin
                 unknowns++;
                 $display("FAIL fine %h is not the thermometer of code %0d at %0t ps",
-                         fine, dut.code, $time);
+                         fine, dut.line_code, $time);
             end
         end
     end

@@ -41,7 +41,7 @@ module tb_calibration;
     int edges_history[4];
     int crossing_misses = 0;
     int crossing_checks = 0;
-    logic [9:0] last_gray = '0;
+    logic [12:0] last_gray = '0;
     int gray_misses = 0;
 
     always @(posedge fb) fb_edges++;
@@ -58,9 +58,9 @@ module tb_calibration;
     always @(posedge clock) begin
         if (!fb_follows_ref && reset_n_seen()) begin
             int lag;
-            lag = (edges_history[2] - int'(dut.u_fb_counter.count)) & 1023;
+            lag = (edges_history[2] - int'(dut.u_fb_counter.count)) & 8191;
             crossing_checks++;
-            if (lag > 1 && lag < 1022)
+            if (lag > 1 && lag < 8190)
                 crossing_misses++;
         end
         edges_history[3] = edges_history[2];

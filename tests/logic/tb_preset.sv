@@ -10,6 +10,16 @@ module tb_preset;
     logic [15:0] value;
     int          edges;
 
+    // MON_TARGET, MON_TOL, MON_COUNT, MON_GAIN and MON_CODE, then unused
+    function automatic logic [15:0] monitor_reset(input int address);
+        case (address)
+            6:       return 16'd4096;
+            7:       return 16'd2;
+            10:      return 16'd8;
+            default: return 16'd0;
+        endcase
+    endfunction
+
     // Counts rising edges of ref from the release of rst_n until run rises
     task automatic edges_to_run(output int count);
         count = 0;
@@ -77,7 +87,7 @@ module tb_preset;
         check(value == 16'h0003, "CTRL reads back without the restart bit");
         for (int address = 6; address < 16; address++) begin
             read_register(address[3:0], value);
-            check(value == 16'h0000, $sformatf("address %0d reads 0", address));
+            check(value == monitor_reset(address), $sformatf("address %0d reads %0d", address, value));
         end
 
         // ------------------------------------------------------------ div_sel outside RESET
