@@ -411,3 +411,44 @@ the fine ladders.
        corner with the trimmed ladders, and make mismatch-study, whose mean +
        3σ of 21.27% at band 0 is still over the 20% limit
        (signoff/pending, DCO record).
+   * - DR26
+     - The fb counter, its Gray copy and its synchronizer were 10 bits
+       wide, sized for the 256-cycle search. A monitor window of 4096
+       cycles holds 4096 fb edges in lock at every ratio, which read 0, so
+       no reading could equal MON_TARGET and the pass bit never set.
+     - serious
+     - A 13-bit counter, Gray copy and synchronizer. The band search and
+       fine preset take the low 10 bits, so their counts are as before.
+     - The logic bench's monitor_pass and monitor_fail cases at ÷6, ÷7 and
+       ÷8 (MON_COUNT 4096 in each), tb_monitor (MON_COUNT reads 4096 with
+       fb tied to ref), and model.monitor_freq_err_pct at every corner
+       (0.025, 0.025 and 0.025% at tt, ss and ff, model bench at 073b48c, limit 0.05).
+   * - DR27
+     - CTRL's mode field was a level, so a monitor left requested would
+       enter MONITOR again about 160 cycles after every return to TRACK.
+       Lock would be high for about one cycle in 12,460, and no STATUS bit
+       said the counts were done.
+     - serious
+     - The request is a self-clearing CTRL bit, taken only in TRACK with
+       lock high. A request at any other time is dropped and sets STATUS's
+       request_dropped bit. STATUS gains monitor_done and monitor_pass, and
+       the results are held until the next request. A div_sel change, a
+       restart or rst_n during a count returns to RESET, which clears both
+       bits.
+     - The logic bench's monitor_pass and monitor_fail cases (lock again
+       160 to 224 cycles after the counts and held), monitor_in_search
+       (dropped, flagged, search unchanged), the three cases cut short in
+       a count (no bit left), and tb_monitor (requests in RESET and in
+       TRACK before lock dropped).
+   * - DR28
+     - MON_CODE + 16 through the accumulator ran past code 31 or into the
+       integer clamp at 30. At ff, band 18, ÷8, MON_CODE 20 asked for code
+       36, which wrapped to 4, and MON_CODE 15 read 156 counts instead of
+       167.
+     - moderate
+     - MON_CODE is 4 bits (0 to 15), and the two gain codes drive the
+       thermometer decoder directly with the modulator stopped.
+     - The logic bench's cases at MON_CODE 0 and 15 (codes 0 and 16, 15 and
+       31 on the lines), tb_monitor (MON_CODE 0, 8 and 15), and
+       model.monitor_gain_err_pct at every corner (5.54, 8.43 and 1.43% at
+       tt, ss and ff, model bench at 073b48c, limit 10).

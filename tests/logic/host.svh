@@ -13,12 +13,18 @@
     localparam logic [3:0] PRESET          = 4'd3;
     localparam logic [3:0] PRESET_FRACTION = 4'd4;
     localparam logic [3:0] GAIN            = 4'd5;
+    localparam logic [3:0] MON_TARGET      = 4'd6;
+    localparam logic [3:0] MON_TOL         = 4'd7;
+    localparam logic [3:0] MON_COUNT       = 4'd8;
+    localparam logic [3:0] MON_GAIN        = 4'd9;
+    localparam logic [3:0] MON_CODE        = 4'd10;
 
     localparam logic [2:0] RESET_STATE     = 3'd0;
     localparam logic [2:0] BAND_SEARCH     = 3'd1;
     localparam logic [2:0] FINE_PRESET     = 3'd2;
     localparam logic [2:0] ACQUIRE         = 3'd3;
     localparam logic [2:0] TRACK           = 3'd4;
+    localparam logic [2:0] MONITOR         = 3'd5;
     localparam logic [2:0] CAL_FAIL        = 3'd6;
 
     localparam logic [15:0] GAIN_DEFAULT   = 16'hc8c4;

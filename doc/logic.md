@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop logic, neetick_ctrl, closes the integral path of the PLL and runs its start-up and calibration. It is synthesisable SystemVerilog in rtl/, one module a file. Every flop is clocked by ref except the frequency counter, which counts fb in its own domain and passes its count to ref in Gray code. The BBPD decision early is sampled on the falling edge of ref and used on the next rising edge.
+The loop logic, neetick_ctrl, closes the integral path of the PLL and runs its start-up, calibration and self-test monitor. It is synthesisable SystemVerilog in rtl/, one module a file. Every flop is clocked by ref except the frequency counter, which counts fb in its own domain and passes its count to ref in Gray code. The BBPD decision early is sampled on the falling edge of ref and used on the next rising edge.
 
 The modules are listed below.
 
@@ -18,6 +18,7 @@ The modules are listed below.
 | accumulator | rtl/accumulator.sv | integral accumulator with clamp |
 | delta_sigma | rtl/delta_sigma.sv | first-order modulator and fine code register |
 | thermometer | rtl/thermometer.sv | code to line decode |
+| monitor | rtl/monitor.sv | open-loop frequency and gain counts |
 
 ## 2. Ports
 
@@ -45,11 +46,11 @@ A decision taken by the BBPD at rising edge n is sampled at the falling edge tha
 
 rst_n passes through two flops before it releases the rest of the logic. The sequencer then spends 16 cycles in RESET, so run and div_rst_n rise together on the 18th rising edge of ref after rst_n is released (with pfd_en when PRESET starts the loop closed). Writes are accepted from the third edge, and a PRESET written by the 17th edge sets the start of the loop.
 
-The frequency counter is a 10-bit binary counter on the rising edge of fb with a Gray-coded copy, also clocked by fb. Two flops on ref synchronize the Gray word, and it is decoded back to binary in the ref domain. One bit of the Gray word changes per fb edge, so a sample taken during a change reads the old or the new count. Windows are timed in the ref domain and the count of a window is the difference of two decoded samples, so the synchronizer's latency cancels and a count is good to one fb edge. The fb domain is reset by the same internal reset as the rest of the logic. It needs no synchronizer of its own because fb stands still while the divider is held reset.
+The frequency counter is a 13-bit binary counter on the rising edge of fb with a Gray-coded copy, also clocked by fb. A monitor window of 4096 cycles holds about 4096 fb edges in lock and up to about 4400 at a gain code far from the lock code, which a 10-bit count would wrap four times. The band search and fine preset take the low 10 bits, so their counts are as before. Two flops on ref synchronize the Gray word, and it is decoded back to binary in the ref domain. One bit of the Gray word changes per fb edge, so a sample taken during a change reads the old or the new count. Windows are timed in the ref domain and the count of a window is the difference of two decoded samples, so the synchronizer's latency cancels and a count is good to one fb edge. The fb domain is reset by the same internal reset as the rest of the logic. It needs no synchronizer of its own because fb stands still while the divider is held reset.
 
 ## 4. Sequencer
 
-The state encoding is shown below. The MONITOR code is reserved for the frequency monitor, which is not built yet, and an unused code returns to RESET.
+The state encoding is shown below. An unused code returns to RESET.
 
 | Code | State | run | pfd_en | div_rst_n | Leaves when |
 |---|---|---|---|---|---|
@@ -58,16 +59,16 @@ The state encoding is shown below. The MONITOR code is reserved for the frequenc
 | 2 | FINE_PRESET | 1 | 0 | 1 | a preset is accepted (ACQUIRE) or the target is out of range (CAL_FAIL) |
 | 3 | ACQUIRE | 1 | 1 | 1 | a window that is not one-sided brings Ki to the last gear |
 | 4 | TRACK | 1 | 1 | 1 | a repeated one-sided window at the first gear after one there, or a band step |
-| 5 | MONITOR | | | | reserved |
+| 5 | MONITOR | 1 | 0 | 1 | the three counts of the monitor are done (ACQUIRE, section 8) |
 | 6 | CAL_FAIL | 0 | 0 | 0 | a restart, a div_sel change, enable low or rst_n |
 
 RESET holds band 16 and fine 16 and leaves for BAND_SEARCH. When the PRESET enable bit is set, RESET instead holds PRESET's band and fine integer, the accumulator holds the fine integer and PRESET_FRACTION, and the sequencer goes straight to the start state that PRESET names (ACQUIRE or TRACK), skipping the search. The preset codes are applied as soon as they are written, so the code lines have settled before the DCO starts.
 
-ACQUIRE starts at the first gear. Each window that is not one-sided moves Ki down by one gear, a factor of 4 (two steps of the shift), and a one-sided window holds the gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four windows reach TRACK when none is one-sided. A balanced window is not required here. The proportional path decays only about 0.86 a cycle, so successive decisions are correlated, and even at lock only about half of the windows are balanced (56 % at 0.75 ps of DCO noise a cycle, 44 % at 1.5 ps). Waiting for one at every gear made ACQUIRE take up to 448 cycles at 0.75 ps a cycle (section 10.4). A start in TRACK from PRESET uses the last gear from the first cycle.
+ACQUIRE starts at the first gear. Each window that is not one-sided moves Ki down by one gear, a factor of 4 (two steps of the shift), and a one-sided window holds the gear. The window that brings Ki to the last gear also hands over to TRACK. With the reset value of GAIN the gears are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12, so four windows reach TRACK when none is one-sided. A balanced window is not required here. The proportional path decays only about 0.86 a cycle, so successive decisions are correlated, and even at lock only about half of the windows are balanced (56 % at 0.75 ps of DCO noise a cycle, 44 % at 1.5 ps). Waiting for one at every gear made ACQUIRE take up to 448 cycles at 0.75 ps a cycle (section 11.4). A start in TRACK from PRESET uses the last gear from the first cycle.
 
 In TRACK the gear follows the error. A window that is one-sided with the same sign as the window before it raises Ki by one gear, toward GAIN's first gear and never past it. A single one-sided window, or two of opposite sign, hold the gear. Near lock the decisions are correlated by the proportional path's decay of about 0.87 a cycle, so a window holds about two independent samples and a quiet loop gives a one-sided window now and then, while a frequency error keeps its sign from window to window (doc/failures/logic-track-correlated-raise.md). A window that is not one-sided sets lock and clears lol, and a balanced window also lowers Ki by one gear, never below GAIN's last gear. lock therefore rises at the end of the first TRACK window that is not one-sided, so after two such windows in a row, counting the ACQUIRE window that handed over. It stays high while the gear is raised. lol is set only by a repeated one-sided window taken at the first gear when the window before it was also one-sided at the first gear, and the loop then returns to ACQUIRE at the first gear. From the last gear of the reset GAIN a steady frequency error therefore sets lol after seven one-sided windows (224 cycles): the first holds, four raise Ki to 2^-4, the sixth is decided there after a window at 2^-6, and the seventh sets lol. STATUS[15:12] shows the gear in use.
 
-A CTRL write that changes div_sel, or that sets the restart bit, returns the loop to RESET from any other state, CAL_FAIL included, and a new band search follows. Clearing the CTRL enable bit does the same and holds RESET. The new div_sel reaches the divider only in RESET, while the divider is held reset. In RESET these writes do not restart the count, so the host can set div_sel during start-up.
+A CTRL write that changes div_sel, or that sets the restart bit, returns the loop to RESET from any other state, CAL_FAIL and MONITOR included, and a new band search follows. Clearing the CTRL enable bit does the same and holds RESET. The new div_sel reaches the divider only in RESET, while the divider is held reset. In RESET these writes do not restart the count, so the host can set div_sel during start-up.
 
 ## 5. Band search and fine preset
 
@@ -108,9 +109,27 @@ A noiseless loop whose resting code falls within a few Ki of a whole code holds 
 
 lock is high only in TRACK. lol is a status flag. It is set on a loss of lock, stays set through ACQUIRE, and is cleared when lock rises again or in RESET.
 
-## 8. Registers
+## 8. Monitor
 
-The registers are 16 bits wide and share one write port on ref. rdata is combinational from addr. Unlisted addresses, including the monitor registers 6 to 10, read 0 and ignore writes. Addresses 0 to 5 keep the layout that benches/cosim/loop_logic.sv uses. With the band search, STATUS bit 2 (cal_fail) shows CAL_FAIL, where it read 0 before, and bit 5 (band_stuck) takes a bit that was reserved.
+The monitor checks the DCO with the loop held open. It counts fb over windows of 4096 reference cycles, once at the code the loop held and twice at fixed fine codes 16 apart, and reports the first count and the difference of the other two. One count is 0.024 % of the frequency. In lock fb runs at the reference rate at every ratio, so a locked loop counts 4096.
+
+The host requests the monitor by writing CTRL with the monitor bit set, and the bit clears itself as restart does. The sequencer takes the request only in TRACK with lock high. A request in any other state, or in TRACK before lock, is dropped and sets STATUS bit 7 (request_dropped), which stays set until a request is taken or rst_n is asserted. A dropped request changes nothing else, so a band search in progress goes on as before.
+
+When the request is taken, the sequencer enters MONITOR, the done and pass bits clear and MON_COUNT and MON_GAIN read 0. pfd_en falls and the accumulator is frozen. The three counts are listed below in the order they are made. Each starts after 8 cycles of settling, which cover the code register and the two-flop synchronizer, so MONITOR lasts 12,312 cycles (30.8 µs).
+
+| Count | Fine code | Window | Result |
+|---|---|---|---|
+| frequency | the held code, with the modulator dithering the frozen fraction | 4096 cycles | MON_COUNT |
+| low | MON_CODE, modulator stopped | 4096 cycles | held inside the monitor |
+| high | MON_CODE + 16, modulator stopped | 4096 cycles | MON_GAIN, the high count less the low count |
+
+The two gain codes drive the thermometer decoder directly and never pass through the accumulator, whose integer clamps at 30. MON_CODE is 4 bits wide, so both codes lie within 0 to 31. When the last count ends, STATUS bit 4 (monitor_done) is set, and STATUS bit 6 (monitor_pass) is set if MON_COUNT lies within MON_TOL of MON_TARGET. The sequencer then returns to ACQUIRE at the first gear, starting from the frozen accumulator, and the loop locks again. MON_COUNT and MON_GAIN are held until the next request.
+
+A change of div_sel, a restart, enable low or rst_n during a count returns the loop to RESET. RESET clears the done and pass bits, so a count that was cut short leaves no pass bit, neither its own nor an earlier one.
+
+## 9. Registers
+
+The registers are 16 bits wide and share one write port on ref. rdata is combinational from addr. Addresses 11 to 15 read 0 and ignore writes. Addresses 0 to 5 keep the layout that benches/cosim/loop_logic.sv uses. With the band search, STATUS bit 2 (cal_fail) shows CAL_FAIL, where it read 0 before, and bit 5 (band_stuck) takes a bit that was reserved.
 
 | Address | Name | Access | Reset |
 |---|---|---|---|
@@ -120,6 +139,11 @@ The registers are 16 bits wide and share one write port on ref. rdata is combina
 | 3 | PRESET | read and write | 0x1010 |
 | 4 | PRESET_FRACTION | read and write | 0x0000 |
 | 5 | GAIN | read and write | 0xC8C4 |
+| 6 | MON_TARGET | read and write | 0x1000 |
+| 7 | MON_TOL | read and write | 0x0002 |
+| 8 | MON_COUNT | read | 0x0000 |
+| 9 | MON_GAIN | read | 0x0000 |
+| 10 | MON_CODE | read and write | 0x0008 |
 
 CTRL holds the run controls.
 
@@ -127,7 +151,7 @@ CTRL holds the run controls.
 |---|---|---|---|
 | 0 | enable | 1 | 0 holds RESET |
 | 2:1 | div_sel | 2 | divider ratio, 2 divides by 8 |
-| 3 | mode | 0 | 1 selects the monitor, which is not built yet |
+| 3 | monitor | 0 | writing 1 requests the monitor (section 8), reads 0 |
 | 4 | restart | 0 | writing 1 returns to RESET, reads 0 |
 
 STATUS shows the loop's condition.
@@ -138,8 +162,10 @@ STATUS shows the loop's condition.
 | 1 | lol | lol output |
 | 2 | cal_fail | the sequencer is in CAL_FAIL |
 | 3 | band_limit | band is 0 or 31 |
-| 4 | monitor_pass | 0, the monitor is not built yet |
+| 4 | monitor_done | the counts of the last monitor request are done |
 | 5 | band_stuck | a band step was called for at band 0 or 31 (section 6) |
+| 6 | monitor_pass | MON_COUNT lay within MON_TOL of MON_TARGET when the counts were done |
+| 7 | request_dropped | a monitor request was dropped since the last one taken |
 | 10:8 | state | state code from section 4 |
 | 15:12 | shift | Ki shift in use |
 
@@ -171,7 +197,17 @@ GAIN sets the gears and the window thresholds.
 | 11:8 | balanced | 8 | largest difference between the signs in a balanced window |
 | 15:12 | one_sided | 12 | decisions of one sign that make a window one-sided, less 16 |
 
-## 9. d_cosim wrapper
+The monitor registers hold the fields below.
+
+| Register | Bits | Reset | Meaning |
+|---|---|---|---|
+| MON_TARGET | 15:0 | 4096 | expected frequency count |
+| MON_TOL | 15:0 | 2 | largest difference between MON_COUNT and MON_TARGET that passes |
+| MON_COUNT | 12:0 | 0 | fb edges in the frequency count |
+| MON_GAIN | 15:0 | 0 | high count less low count, two's complement |
+| MON_CODE | 3:0 | 8 | fine code of the low count |
+
+## 10. d_cosim wrapper
 
 benches/cosim/loop_logic.sv wraps neetick_ctrl for ngspice 45's d_cosim on Icarus (simulation "ivlng"). It is compiled with its parameters at the top level, for example `iverilog -g2012 -s loop_logic -Ploop_logic.PRESET_BAND=9 -o loop_logic.vvp benches/cosim/loop_logic.sv rtl/*.sv`. The parameters are listed below.
 
@@ -209,9 +245,9 @@ The Icarus shim connects the leftmost bit of each port first and carries at most
 
 A deck that uses the wrapper must note three things. The d_cosim model needs `delay=1p`, because its default delays every output by 1 ns. sim_args must name the compiled file exactly (for example `loop_logic.vvp`), because a missing file is only a warning and the run goes on without logic. adc_bridge can move an edge by up to one time step.
 
-## 10. Verification
+## 11. Verification
 
-### 10.1 Unit testbenches
+### 11.1 Unit testbenches
 
 tests/test_rtl.py compiles each testbench in tests/logic/ with iverilog -g2012 -Wall and runs it with vvp. Every bench ends with the line `PASS cases=N failures=0` or `FAIL cases=N failures=M`, and a bench that does not compile, does not finish or prints no verdict fails. The top-level benches also count, at every falling edge of ref after reset, any unknown output and any fine word that is not the thermometer of the code in use.
 
@@ -224,9 +260,10 @@ The benches are listed below with their results from the RTL in Icarus 13. tb_ca
 | tb_thermometer | decode of all 32 codes and the half-leg order | 67 |
 | tb_gears | gear steps in ACQUIRE and TRACK, raises on repeated windows of one sign only, first and last gear stops, thresholds and gears from GAIN, adjacent gears | 100 |
 | tb_lock | lock on a window that is not one-sided, lol only on a repeated window at the first gear after one there, seven windows from the last gear, alternating signs, clearing on state change, a single gear | 62 |
-| tb_preset | RESET outputs, PRESET to TRACK and ACQUIRE, search without PRESET, start timing, registers, div_sel, enable, restart | 54 |
+| tb_preset | RESET outputs, PRESET to TRACK and ACQUIRE, search without PRESET, start timing, registers and their reset values, div_sel, enable, restart | 54 |
 | tb_calibration | Gray crossing, search bits and windows, fit, FINE_PRESET rules, CAL_FAIL, restart, div_sel, band steps | 91 |
 | tb_reset_x | no unknown output under random decisions, writes and resets (seed 1) | 762 |
+| tb_monitor | requests dropped in RESET and before lock, counts of 4096 with fb tied to ref, MON_CODE 8, 0 and 15 on the lines, accumulator frozen and pfd_en low through MONITOR, pass bit at MON_TARGET 4096, 4098, 4094 and 4099 with MON_TOL 2, results held after the loop locks again, restart during a count | 50 |
 | tb_loop_logic | wrapper bit map and polarity, parameters, X on the inputs | 2717 |
 | tb_closed_loop | acquisition and lock against a sampled loop with Kp = 0.13 and 1.5 ps of noise (seed 7), the last gear held for 4096 cycles, small and large frequency steps | 18 |
 
@@ -236,13 +273,13 @@ In tb_closed_loop the loop locked 224 cycles after entering ACQUIRE at fine 16 w
 
 benches/cosim_smoke.sp runs the wrapper under d_cosim in ngspice with pulse sources and no devices (`ngspice -b benches/cosim_smoke.sp` from the repository root), and test_rtl.py runs it as well. It is not a signoff bench. With band 9 and fine integer 21 preset, run and div_rst_n rose 17.16 reference cycles after rst_n, lock rose after 49.16 cycles, and the observed code was 21 in TRACK at the end of the run.
 
-### 10.2 Closed-loop harness
+### 11.2 Closed-loop harness
 
-neetick/logic_loop.py runs neetick_ctrl in Icarus under cocotb and closes the loop around the loop model's Plant (neetick/model.py). It drives ref at 400 MHz. One picosecond after each rising edge it reads the outputs, decodes band and the thermometer code, and calls the plant's step with band, code, run, pfd_en and div_rst_n. It drives fb high at every returned edge time and low half a reference period later, and drives the plant's decision on early one picosecond after the next rising edge, so the falling-edge capture sees it. While the divider is held reset, a change of div_sel gives the plant the new ratio. The plant carries two kinds of noise. jitter_s is white timing noise on every fb edge, and period_jitter_s is the DCO's own noise, which walks the ring's phase by a fresh draw each reference cycle until the loop takes it out. A case can shift the plant's period map by a constant factor (period_scale), change that factor at a given cycle to make a supply step, write PRESET, change div_sel or set the restart bit. All cases of a run share one Icarus session, each starting with four cycles of rst_n low, and every run is bounded by a count of reference cycles. Any unknown output or any fine word that is not a thermometer code ends a case as failed.
+neetick/logic_loop.py runs neetick_ctrl in Icarus under cocotb and closes the loop around the loop model's Plant (neetick/model.py). It drives ref at 400 MHz. One picosecond after each rising edge it reads the outputs, decodes band and the thermometer code, and calls the plant's step with band, code, run, pfd_en and div_rst_n. It drives fb high at every returned edge time and low half a reference period later, and drives the plant's decision on early one picosecond after the next rising edge, so the falling-edge capture sees it. While the divider is held reset, a change of div_sel gives the plant the new ratio. The plant carries two kinds of noise. jitter_s is white timing noise on every fb edge, and period_jitter_s is the DCO's own noise, which walks the ring's phase by a fresh draw each reference cycle until the loop takes it out. A case can shift the plant's period map by a constant factor (period_scale), change that factor at a given cycle to make a supply step, write PRESET or any other register during RESET, change div_sel or set the restart bit. It can request the monitor at a given cycle or once lock has held a given number of cycles, change div_sel, restart or pulse rst_n a given number of cycles after that request, and read MON_COUNT and MON_GAIN once STATUS shows the counts done. All cases of a run share one Icarus session, each starting with four cycles of rst_n low, and every run is bounded by a count of reference cycles. Any unknown output or any fine word that is not a thermometer code ends a case as failed.
 
 lock_time_us(parameters, ratio, folder, seed) gives the time from the release of rst_n to the rise of the lock that holds, band search included. A lock holds when lock stays high from its rise to the end of the run and for at least 256 cycles. The run is limited to 4000 cycles, and LogicLoopError is raised if no lock holds by then. tests/test_logic_loop.py checks the harness against a small stand-in plant of its own.
 
-### 10.3 Logic bench
+### 11.3 Logic bench
 
 benches/logic.py is the command bench logic. It runs once, with the typed-in model parameters of every corner (model.parameters_for), and prints failures, cases, unknown_outputs and cpu_minutes, with false_lol_events (lol rises over the gear sweep) and capture_band_changes (band changes over the capture cases) for the design review's counts, and settled_misses (cases whose settled error alone is over its limit). Every case and its detail are printed on stderr, each marked pass or MISS. Fixed seeds are used throughout. The cases carry the typical corner's recorded noise from the random jitter estimate (Random jitter estimate, section 3): the DCO's accumulating walk of 0.225 ps rms a cycle (period_jitter_s) and 1.735 ps rms of white noise on every fb edge (jitter_s), for a sigma_e of 2.58 ps at the flop. The cases before commit 032596b carried 0.75 ps a cycle of walk alone and took sigma_e as 1.5 ps. The gear sweep alone keeps white flop noise (jitter_s), because it sets sigma_e directly, down to a noiseless rest. A target that the typed-in DCO does not place where a case needs it is made by scaling the plant's period map, and the case states where the target lies.
 
@@ -265,6 +302,9 @@ The cases and their pass rules are listed below.
 | rest_band_31 | 3 | PRESET TRACK at band 31, code 3, then the DCO 3, 2 or 1 % faster | band stays 31, band_stuck set |
 | div_sel_change | 1 | lock at divide by 8, then div_sel for divide by 6 at cycle 1100 | RESET and a new search, then lock holds again |
 | restart | 1 | lock at divide by 7, then the restart bit at cycle 1100 | RESET and a new search, then lock holds again |
+| monitor_pass, monitor_fail | 6 | from reset at 2.4, 2.8 and 3.2 GHz with MON_CODE 0, 15 and 8, the monitor requested after 256 cycles of lock, MON_TARGET 4096 or 4104 with MON_TOL 2 | MON_COUNT within 2 of 4096, pass bit set for 4096 and clear for 4104, MON_GAIN above 0, both gain codes seen on the lines, lock holds again within 1200 cycles of the counts' end |
+| monitor_in_search | 1 | lock at divide by 8, the monitor requested at cycle 200 during the band search | request_dropped set, MONITOR never entered, bands and codes up to ACQUIRE as in lock_tt_0p70v_25c_3.2ghz, lock holds |
+| monitor_ratio_in_count, monitor_restart_in_count, monitor_reset_in_count | 3 | a first monitor count that passes, then a second request cut by div_sel for divide by 6 in its frequency count, by the restart bit in its low-code count, or by 3 cycles of rst_n in its high-code count | RESET follows, neither done nor pass is left set, lock holds again, no unknown output |
 
 The harness makes an entry error by running the plant's DCO slow for the first reference cycle only. The first fb edge can't come before a whole divided period, so an early entry of 1.2 ns is made as fb 1.3 ns late at the first edge, which is 1.2 ns early against the second. The model's PFD acts on the first edge, so both capture cases start from the late side and pull the code up. The integer rests at 30 for a few cycles in the cases at 28.5, but the early side of the clamp at code 2.5 is not reached by this plant.
 
@@ -272,7 +312,7 @@ The settled error is the rms phase error at the flop over the last 128 cycles of
 
 Each step case prints its lol events, its peak |error| from the step on and its settling time. The error has settled at the first cycle from which every later 32-cycle window, counted from the step, has an rms distance from the resting error within sigma_e + 2 ps (3.5 ps). The resting error is the mean over the last 128 cycles, so the flop offset does not count as an error. The period steps of ±0.015, ±0.15 and ±1.5 % are those of 0.1, 1 and 10 mV of supply at the slow corner. The integer rests at its clamp as code 31 or 0, so a band step is allowed only after one of those codes has been seen.
 
-The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 43ccaea, on the RTL in Icarus 13 driving the typed-in model parameters of the 20 nm DCO, not the schematic, with the typical corner's noise of that commit (walk 0.230 ps a cycle, sigma_e 2.58 ps). The bench printed failures = 0, cases = 96, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.39. Cycles are counted from the release of rst_n.
+The results below come from `signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 073b48c, on the RTL in Icarus 13 driving the typed-in model parameters of the 20 nm DCO, not the schematic, with the typical corner's noise (walk 0.230 ps a cycle, sigma_e 2.58 ps). The bench printed failures = 0, cases = 106, false_lol_events = 0 (gear sweep), capture_band_changes = 0, settled_misses = 0, unknown_outputs = 0 and cpu_minutes = 0.55. The 96 cases that came before the monitor gave the same figures as at commit 43ccaea. Cycles are counted from the release of rst_n.
 
 | Case | Result |
 |---|---|
@@ -292,6 +332,13 @@ The results below come from `signoff sim signoff/neetick.toml logic --corner tt_
 | rest_band_31, 3, 2 and 1 % | pass, band stayed 31, band_stuck set |
 | div_sel_change | pass, lock again from cycle 1715 at band 21 |
 | restart | pass, lock again from cycle 2071 at band 16 |
+| monitor_pass, monitor_fail, 2.4 GHz, MON_CODE 0 | pass, MON_COUNT 4096, MON_GAIN 151, pass bit 1 and 0, lock again 224 cycles after the counts |
+| monitor_pass, monitor_fail, 2.8 GHz, MON_CODE 15 | pass, MON_COUNT 4096, MON_GAIN 154, pass bit 1 and 0, lock again after 160 cycles |
+| monitor_pass, monitor_fail, 3.2 GHz, MON_CODE 8 | pass, MON_COUNT 4096, MON_GAIN 152, pass bit 1 and 0, lock again after 192 cycles |
+| monitor_in_search | pass, request dropped and flagged, search unchanged, lock from cycle 679 as without the request |
+| monitor_ratio_in_count | pass, RESET, no done or pass bit left, lock again from cycle 16312 at divide by 6 |
+| monitor_restart_in_count | pass, RESET, no done or pass bit left, lock again from cycle 21376 |
+| monitor_reset_in_count | pass, RESET, no done or pass bit left and no unknown output, lock again from cycle 25377 |
 
 The step cases are listed below. Each started in TRACK at reset GAIN from PRESET at the band and code of 3.2 GHz (band 10, code 10.72 at tt, band 3, code 17.59 at ss and band 18, code 18.03 at ff), and every one passed with no band step.
 
@@ -320,9 +367,9 @@ A step of 0.015 % (0.07 code) moves the error by about 3 ps, so its peak of 8 to
 
 Earlier misses were made to pass by three changes. The divider holds fb high for half the divided period, so the flop reads a lead of up to 3 or 4 DCO periods as early and the band-31 cases rest at band 31 (doc/failures/logic-model-flop-window.md). lol needs more than the two or three one-sided windows that a noiseless rest can fill (section 7), so gears_0.95_0.0ps sets no false lol (doc/failures/logic-gears-noiseless-idle.md). The fine preset takes 7/4 of a code per count, so 2.4 GHz at band 31 code 1 is preset inside the range with the 20 nm DCO, where 2 codes a count gave −2 and CAL_FAIL.
 
-The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied to a copy of commit 335e208 and run there as `SIGNOFF_DIR=/tmp/lb_fault PYTHONPATH=. python3 benches/logic.py`, it made the bench print failures = 74 of 96 cases and settled_misses = 59, so both the logic_bench and logic_settled rows miss with it. The modulator itself is unchanged, so the patch applies as before.
+The planted fault tests/faults/fault-dsm-carry.patch drops the modulator's carry. Applied to a copy of commit 073b48c and run there as `SIGNOFF_DIR=build/logic PYTHONPATH=. python3 benches/logic.py`, it made the bench print failures = 80 of 106 cases and settled_misses = 59, so both the logic_bench and logic_settled rows miss with it. The modulator itself is unchanged, so the patch applies as before.
 
-### 10.4 Lock time over noise
+### 11.4 Lock time over noise
 
 The lock time depends on the DCO's noise, so it is taken as the worst over 16 fixed seeds (1 to 16) at each ratio and corner, band search included, with every run limited to 4000 cycles. studies/logic_lock_time.py runs all 288 cases of both noise levels in one Icarus session and prints the phases of the worst seed of each ratio. A run stops once lock has held 256 cycles, unless `--run-out` is given, which runs every case the whole 4000 cycles so that a later loss of lock shows. The figures below come from `PYTHONPATH=. python3 studies/logic_lock_time.py` at commit 11a761f, on the RTL in Icarus 13 driving the typed-in model of each corner. The run took 78 s of CPU.
 
@@ -379,7 +426,3 @@ Less noise is not slower until the noise is gone. With `--noise-ps 0.25 0.4` (co
 The worst cases are set by the recount and by the closed-loop windows. RESET and BAND_SEARCH take a fixed 454 cycles. FINE_PRESET takes 1 cycle where the search kept bit 0 and 261 where it cleared it. The recount is made at every seed for tt divide by 7, ss divide by 6 and ff divide by 6 and 8, and at some seeds for tt divide by 6, and every worst seed above 1000 cycles has it. ACQUIRE and TRACK together took 160 to 384 cycles, where 160 is the least they can take. The budget of 936 cycles in the architecture therefore holds in the recount cases only when ACQUIRE and TRACK take their least, and the worst seed exceeds it by 163 cycles.
 
 The same study on the logic of commit 473218b gave a worst of 1195 cycles (2.99 µs, tt_0p70v_25c, divide by 7, seed 15) at 0.75 ps and 1387 cycles (3.47 µs, ss_0p665v_125c, divide by 6, seed 13) at 1.5 ps, where 12 of 144 runs missed 1200 cycles. That logic waited for a balanced window at every gear of ACQUIRE, which alone took up to 448 cycles at 0.75 ps and 544 at 1.5 ps. The change is described in doc/failures/logic-acquire-correlated-windows.md.
-
-## 11. Not built yet
-
-The frequency monitor and the monitor registers 6 to 10 are not built yet. The MONITOR state code and the register addresses are reserved as shown above, and the CTRL mode bit is stored but has no effect.

@@ -90,11 +90,13 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | track_above_last_gear_pct, track_highest_gear | share of the judged TRACK cycles whose integral gear is faster than GAIN's last gear, and the smallest shift reached (Ki = 2^-shift), worst over 16 seeds, with the ring walk and no fb-edge noise |
 | track_above_last_gear_half_pct, track_highest_gear_half | the same with 0.5 ps rms of fb-edge noise |
 | track_above_last_gear_bound_pct, track_highest_gear_bound | the same with the fb-edge noise at its bound |
+| monitor_freq_err_pct | largest difference between MON_COUNT and the count that the mean fb frequency held before the request would give, worst over ratios and fractions |
+| monitor_gain_err_pct | largest difference between MON_GAIN and the count difference that the ring on transistors gives over the same 16 codes, worst over ratios and fractions |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
-The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
+The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less, lock_time_us at 3 or less, monitor_freq_err_pct at 0.05 or less and monitor_gain_err_pct at 10 or less at every corner, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
 
 ### 5.1 Logic runs
 
@@ -106,10 +108,17 @@ The logic runs use the fitted parameters of the corner, with the plant's period_
 | lock_zero_ratioN_seedS | 6, 7, 8 | 1 to 16 | walk | 0 | reset, band search | 256 cycles of held lock, or 4000 cycles |
 | stress_ratioN_seedS | 6, 7, 8 | 1 to 16 | 1.5 | 0 | reset, band search | 256 cycles of held lock, or 4000 cycles |
 | track_zero_seedS, track_half_seedS, track_bound_seedS | 8 | 1 to 16 | walk | 0, 0.5 and edge | PRESET into TRACK at the lock point, GAIN at reset | 2048 cycles |
+| monitor_ratioN_fractionF | 6, 7, 8 | 1 | 0 | 0 | reset, band search, target at 0.03, 0.5 or 0.97 of a code above the whole code below model.lock_point | 256 cycles of held lock after the counts, or 20000 cycles |
 
 The lock time of a run is held_lock_us, the first cycle of the lock that stays high for 256 cycles to the end of the trace, times 2.5 ns. A lock that rises and falls again does not count, and a run that ends without a held lock raises LogicLoopError. The bench takes the worst seed at each ratio and then the worst ratio (neetick.logic_loop.worst), and prints the cycles that the worst seed of each ratio spent in each state on stderr. The edge blocks' noise is a bound, so the lock time must hold with it at zero as well, where nothing but the ring's walk breaks up the modulator's rests.
 
 The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the integer part of its real code and the remainder as a 14-bit fraction. GAIN keeps its reset value, whose last gear is shift 12 (2^-12 code a cycle). The first 1024 cycles hold the entry from the divider's release and the phase capture, so only the last 1024 cycles are judged. track_rms_ps (neetick.logic_loop.track_rms_ps) is the rms of error_ps about its mean over those cycles. The mean is the static phase error, mostly the flop's decision offset (−1.2 to −1.5 ps over the seeds at tt), which the static phase error row and its budget already carry, and the bang-bang gain depends on the spread about the point where the loop settles. The rms about the mean is therefore the σe of section 2. track_above_last_gear_pct (neetick.logic_loop.above_gear_pct) counts the judged cycles whose STATUS[15:12] is below 12, and track_highest_gear (neetick.logic_loop.highest_gear_shift) is the smallest STATUS[15:12] among them. A return to ACQUIRE after lol restarts at the first gear, so it counts as well. Neither figure reads how the logic chooses its gear.
+
+### 5.2 Monitor runs
+
+The monitor runs are made in an Icarus session of their own, with registers at their reset values (MON_TARGET 4096, MON_TOL 2, MON_CODE 8). Each run requests the monitor once lock has held 256 cycles and reads MON_COUNT and MON_GAIN when STATUS shows the counts done. The plant carries no noise, because 16 seeds of nine runs of 13,000 cycles would cost about 6 CPU minutes a corner.
+
+The frequency reading is judged against the mean fb frequency over the 256 locked cycles before the request, taken from the fb rise times, as a count over 4096 reference cycles. The gain reading is judged against one transistor run of the ring (neetick.fit.dco_run, trap at 2 ps with the loop's ph0 load, as the fits) at codes 8 and 24 of every band that the runs locked at. The count difference that those periods give at the run's ratio, with the periods scaled by the run's period_scale as the plant's are, is the expected MON_GAIN. The readers are neetick/monitor.py, and a reading that is missing, is not a 16-bit word, or lies more than 50 % from its expected value fails the bench with no figure.
 
 ## 6. Lock time and tracking
 
@@ -213,9 +222,27 @@ Until commit 1814fc6 the DCO runs took the dco bench's step (a fortieth of the f
 
 The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 ps and gear both read the period long. The transfer run then took code 17 in place of 18 at ss and ff, which moved the bandwidth by under 0.4%. At tt the transfer stayed at code 23, and the shorter pulse-free run moved its shifts by at most 0.001 ps (de_slope 0.1520 to 0.1518). The lock-time and tracking figures follow the new lock point through the logic runs. The 2 ps DCO runs cost about 0.3 CPU minutes a corner more than the 6 ps ones, and the shorter pulse-free run saves about 0.1, so the bench is now over its budget of 4 minutes at every corner on this machine. Cutting the transfer run's reltol to the loop bench's 1e-3 was tried on the tt transfer alone and saved 2% of its time while moving de_slope by 0.1%, so it was not taken.
 
+### 7.2 Monitor
+
+The figures below come from `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 073b48c, the logic in Icarus driving the model fitted to schematic runs, with the gain judged against transistor runs of the ring (section 5.2). Each is the worst of nine noiseless runs at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97.
+
+| Corner | monitor_freq_err_pct | monitor_gain_err_pct | Worst gain run | MON_GAIN at ratio 8, read and from the ring | Monitor CPU minutes | cpu_minutes |
+|---|---:|---:|---|---|---:|---:|
+| tt_0p70v_25c | 0.0251 | 5.54 | ratio 6, band 21, 153 against 161.98 | 151 to 152 against 150.92 to 151.25 | 0.90 | 4.98 |
+| ss_0p665v_125c | 0.0247 | 8.43 | ratio 6, band 12, 137 against 149.61 | 137 against 136.73 to 137.00 | 0.96 | 7.32 |
+| ff_0p735v_m40c | 0.0248 | 1.43 | ratio 7, band 23, 165 against 162.67 | 163 to 165 against 162.34 to 162.73 | 0.92 | 5.26 |
+
+Every frequency reading lay within one count of the held frequency (4095 to 4097 against 4095.97 to 4096.04), which is the counter's own resolution of 0.024 %. The loop returned to ACQUIRE after the counts and locked again in every run.
+
+At ratio 8 the gain reading lies within the 2 counts of quantization of the ring's own difference, because the lock band is the band that the fits run at all three codes. At ratios 6 and 7 the plant's staircase is the fit band's, scaled by each band's code-16 period (section 4), while the ring's own step at those bands is larger at tt and ss, by 5.5 % at band 21 at tt and 9.2 % at band 12 at ss. monitor_gain_err_pct therefore measures the plant's period map at bands away from the fit band as much as the monitor, and its least margin is 1.57 % at ss.
+
+The monitor runs and the ring run at two codes of each lock band add 0.90 to 0.96 CPU minutes a corner, of which the Icarus session takes 0.34 to 0.39.
+
 ## 8. Open items
 
 - The bench exceeds its CPU budget of 4 minutes a corner (4.01 to 4.29 at commit 38ddb8f, section 7.1), because of the transfer run and the 2 ps DCO runs.
 - The transfer is fitted from four skews (section 4).
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change.
-- monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
+- reference_spur and supply_jitter are model rows that this bench does not print.
+- The monitor figures are taken with a noiseless plant, not over 16 seeds (section 5.2).
+- monitor_gain_err_pct carries the plant's staircase error at the bands of ratios 6 and 7, up to 8.43 % at ss (section 7.2).
