@@ -123,7 +123,7 @@ When the request is taken, the sequencer enters MONITOR, the done and pass bits 
 | low | MON_CODE, modulator stopped | 4096 cycles | held inside the monitor |
 | high | MON_CODE + 16, modulator stopped | 4096 cycles | MON_GAIN, the high count less the low count |
 
-The two gain codes drive the thermometer decoder directly and never pass through the accumulator, whose integer clamps at 30. MON_CODE is 4 bits wide, so both codes lie within 0 to 31. When the last count ends, STATUS bit 4 (monitor_done) is set, and STATUS bit 6 (monitor_pass) is set if MON_COUNT lies within MON_TOL of MON_TARGET. The sequencer then returns to ACQUIRE at the first gear, starting from the frozen accumulator, and the loop locks again. MON_COUNT and MON_GAIN are held until the next request.
+The two gain codes drive the thermometer decoder directly and never pass through the accumulator, whose integer clamps at 30. CODES keeps showing the modulator's code during the gain counts, not the code on the lines. MON_CODE is 4 bits wide, so both codes lie within 0 to 31. When the last count ends, STATUS bit 4 (monitor_done) is set, and STATUS bit 6 (monitor_pass) is set if MON_COUNT lies within MON_TOL of MON_TARGET. The sequencer then returns to ACQUIRE at the first gear, starting from the frozen accumulator, and the loop locks again. MON_COUNT and MON_GAIN are held until the next request.
 
 A change of div_sel, a restart, enable low or rst_n during a count returns the loop to RESET. RESET clears the done and pass bits, so a count that was cut short leaves no pass bit, neither its own nor an earlier one.
 
