@@ -236,7 +236,7 @@ Every frequency reading lay within one count of the held frequency (4095 to 4097
 
 At ratio 8 the gain reading lies within the 2 counts of quantization of the ring's own difference, because the lock band is the band that the fits run at all three codes. At ratios 6 and 7 the plant's staircase is the fit band's, scaled by each band's code-16 period (section 4), while the ring's own step at those bands is larger at tt and ss, by 5.5 % at band 21 at tt and 9.2 % at band 12 at ss. monitor_gain_err_pct therefore measures the plant's period map at bands away from the fit band as much as the monitor, and its least margin is 1.57 % at ss.
 
-The monitor runs and the ring run at two codes of each lock band add 0.90 to 0.96 CPU minutes a corner, of which the Icarus session takes 0.34 to 0.39.
+The monitor runs and the ring run at two codes of each lock band add 0.90 to 0.96 CPU minutes a corner, of which the Icarus session takes 0.34 to 0.39. The same command at commit 76f1b6d, before the monitor, took 4.24, 6.57 and 4.21 CPU minutes at tt, ss and ff on the same machine, against 4.98, 7.32 and 5.26 here.
 
 ## 8. Open items
 
