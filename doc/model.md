@@ -121,7 +121,7 @@ The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the in
 
 The bandwidth bench (signoff bench bandwidth, `PYTHONPATH=. python3 benches/model.py --fits`) makes only the runs that the jitter transfer needs. These are fit_map, fit_bandB and the transfer run, with the decks, method and step of the model bench (neetick.fit.measure_gain_blocks). The divider deck, the flop search, the jitter estimate, the supply runs and the logic runs are left out. The parameters then keep the model's default divider delay and flop offset, which the transfer does not use, so they must not be taken for anything that times an edge. σe is the corner's recorded value in neetick.jitter at every corner. At ss_0p665v_125c that is the model bench's own estimate at commit 9db2432, typed in, while the model bench itself estimates σe anew there. The bench prints bandwidth_mhz, peaking_db, kp_up, kp_down, de_slope and cpu_minutes.
 
-The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz at every corner, the limits of the specification's bandwidth row. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 5 to 8 CPU minutes a corner and the fault reruns its bench at every corner.
+The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz, the limits of the specification's bandwidth row, at ff_0p735v_m40c alone. The proportional gain and the bandwidth are highest there, so a leg that grew fails there first, and one corner keeps the fault's reruns to about 3 CPU minutes. The specification's bandwidth row still holds every corner through the model bench. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 5 to 8 CPU minutes a corner and a fault reruns its bench at every corner that its row holds.
 
 The figures below come from `signoff sim signoff/neetick.toml bandwidth --corner C -j 1` at each corner (model fitted to schematic runs), one run at a time on one core. The clean runs were made in the worktree at commits a985d94 to 55b50e8, whose bench code differs only in an argument's name. The fault runs were made in a copy of commit a985d94 with tests/faults/fault-up-leg-fins.patch applied by `patch -p1`. The whole unit test suite ran at the lowest priority on the same core through these runs, so the CPU figures may read a little high.
 
