@@ -116,15 +116,18 @@ N5rp   z5    rst_n vdd vdd pmos_lvt l=20n nfin=1  $ reset
 N5xp   x5    rst_n vdd vdd pmos_lvt l=20n nfin=1  $ reset, agrees with d low
 
 * ------------------------------------------------------------------ complementary outputs
-* The always-on transmission gate matches the delay of the extra inverter in
-* the fbb path, so fb and fbb switch together.
-Ntgn   z5_t  vdd   z5  vss nmos_lvt l=20n nfin=2  $ matches inverter below
-Ntgp   z5_t  vss   z5  vdd pmos_lvt l=20n nfin=2  $ matches inverter below
-Nivn   q5    z5    vss vss nmos_lvt l=20n nfin=2  $ matches transmission gate
-Nivp   q5    z5    vdd vdd pmos_lvt l=20n nfin=2  $ matches transmission gate
+* fb rises through a PMOS and fbb falls through an NMOS, which is the faster
+* edge at every corner. The fbb pull-down is cut to 4 fins to match fb's
+* rise, and its inverter is widened to 3 fins to take back the half-supply
+* delay that the slower fall adds, so the pair crosses at fb's own midpoint
+* whatever the wire load.
+Ntgn   z5_t  vdd   z5  vss nmos_lvt l=20n nfin=2  $ delay of the fb path's extra stage
+Ntgp   z5_t  vss   z5  vdd pmos_lvt l=20n nfin=2  $ delay of the fb path's extra stage
+Nivn   q5    z5    vss vss nmos_lvt l=20n nfin=3  $ early enough to cancel the slower fbb fall
+Nivp   q5    z5    vdd vdd pmos_lvt l=20n nfin=3  $ early enough to cancel the slower fbb fall
 Nfbn   fb    z5_t  vss vss nmos_lvt l=20n nfin=6  $ PFD, BBPD, logic and 40 um of wire in 20 ps
 Nfbp   fb    z5_t  vdd vdd pmos_lvt l=20n nfin=6  $ PFD, BBPD, logic and 40 um of wire in 20 ps
-Nfbbn  fbb   q5    vss vss nmos_lvt l=20n nfin=6  $ same drive as fb
+Nfbbn  fbb   q5    vss vss nmos_lvt l=20n nfin=4  $ fall matched to fb's rise through 6 PMOS fins
 Nfbbp  fbb   q5    vdd vdd pmos_lvt l=20n nfin=6  $ same drive as fb
 
 * ------------------------------------------------------------------ wire load
