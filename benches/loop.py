@@ -31,7 +31,7 @@ SETTLING_STEP   = 2e-12             # maximum step of the fits and the settling 
 TRANSISTOR_STEP = 2e-12             # maximum step of the transistor run
 OPTIONS         = f".options method={METHOD} {SOLVER}"
 JUDGED_CYCLES   = 64
-HELD_CYCLES     = 128               # the cosim wrapper's held: lock high at this many edges
+HELD_CYCLES     = 64                # the cosim wrapper's held: lock high at this many edges
 FIRST_SHIFT     = 4                 # GAIN's first gear, Ki = 2^-4
 TRACK_SHIFT     = 5                 # GAIN's last gear, Ki = 2^-5
 PRESET_OFFSET   = -0.5              # codes

@@ -126,10 +126,8 @@ module loop_logic #(
     );
 
     // ------------------------------------------------------------ lock hold count
-    // held rises once lock has been high at 128 successive reference edges, so
-    // the bench can stop its transient there. Lock rises on the first TRACK
-    // window that is not one-sided, so 128 edges leave the judged last 64
-    // at least 64 edges after it.
+    // held rises once lock has been high at 64 successive reference edges, so
+    // the bench can stop its transient there and judge exactly those edges.
     logic [7:0] lock_edges;
     logic       held;
 
@@ -138,11 +136,11 @@ module loop_logic #(
             lock_edges <= '0;
         else if (!lock)
             lock_edges <= '0;
-        else if (lock_edges != 8'd128)
+        else if (lock_edges != 8'd64)
             lock_edges <= lock_edges + 8'd1;
     end
 
-    assign held = (lock_edges == 8'd128);
+    assign held = (lock_edges == 8'd64);
 
     // ------------------------------------------------------------ outputs
     // Every driven line passes an inverting line driver, so each leaves here
