@@ -565,9 +565,40 @@ def closed_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop
 
 
 # ---------------------------------------------------------------- proportional path
-def step_response(parameters, steps_s, cycles, drift_s, start_error_s=0.0):
-    """Phase errors e[0..cycles-1] of e[n+1] = e[n] - D(e[n]) + c with reference steps.
+def _early_advance(parameters, length_s):
+    """Advance of the ring over the first length_s of an UP pulse, beyond a pulse of no width."""
+    if length_s <= 0:
+        return 0.0
+    return max(parameters.proportional_s(length_s) - parameters.proportional_s(0.0), 0.0)
 
+
+def measured_error(parameters, phase_s):
+    """Error at the PFD for an fb edge that would come phase_s after ref with no pulse.
+
+    fb leaves the divider one divider delay d after the ph0 edge that makes
+    it. An UP pulse that starts before that ph0 edge speeds up the ring
+    under it, so the error e that ends the pulse solves e + A(e - d) = phase,
+    where A is the early advance. A DN pulse starts at fb and can't move it.
+    """
+    delay = parameters.divider_delay_s
+    if phase_s <= delay:
+        return phase_s
+    low, high = delay, phase_s
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if middle + _early_advance(parameters, middle - delay) < phase_s:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def step_response(parameters, steps_s, cycles, drift_s, start_error_s=0.0):
+    """Phase errors e[0..cycles-1] of the loop's step map with reference steps.
+
+    The map runs on the phase p that fb would have with no pulse in its own
+    cycle: p[n+1] = p[n] - D(e[n]) + c, and e[n] = measured_error(p[n]). Where
+    e stays within the divider delay this is e[n+1] = e[n] - D(e[n]) + c.
     A positive reference phase step moves the reference edge earlier, so it
     adds to the error fb minus ref before the cycle it is keyed to.
     """
@@ -577,11 +608,14 @@ def step_response(parameters, steps_s, cycles, drift_s, start_error_s=0.0):
         if not math.isfinite(value):
             raise ModelError("a step, drift or start error is not finite")
     errors = np.empty(int(cycles))
+    delay = parameters.divider_delay_s
     error = start_error_s
+    phase = error + (_early_advance(parameters, error - delay) if error > delay else 0.0)
     for n in range(int(cycles)):
         if n > 0:
-            error = error - parameters.proportional_s(error) + drift_s
-        error += steps_s.get(n, 0.0)
+            phase = phase - parameters.proportional_s(error) + drift_s
+        phase += steps_s.get(n, 0.0)
+        error = measured_error(parameters, phase)
         errors[n] = error
     return errors
 

@@ -15,12 +15,12 @@ CYCLES  = 30
 
 def transistor_run(leg_scale):
     """A loop whose legs act leg_scale times as strongly as the model's."""
-    parameters = model.parameters_for("tt_0p70v_25c")
-    errors = [0.0]
-    for n in range(1, CYCLES):
-        error = errors[-1]
-        errors.append(error - leg_scale * parameters.proportional_s(error) + DRIFT_S + STEPS_S.get(n, 0.0))
-    return np.array(errors)
+    typed = model.parameters_for("tt_0p70v_25c")
+    scaled = model.Parameters(typed.corner, period_points=typed.period_points,
+                              transfer_skews_s=typed.transfer_skews_s,
+                              transfer_shift_s=tuple(leg_scale * value for value in typed.transfer_shift_s),
+                              divider_delay_s=typed.divider_delay_s)
+    return model.step_response(scaled, STEPS_S, CYCLES, DRIFT_S)
 
 
 def worst_difference(trajectory):

@@ -84,6 +84,51 @@ def test_drift_settles_where_the_path_balances_it():
     assert errors[-1] == pytest.approx(10e-12, rel=1e-6)
 
 
+# ---------------------------------------------------------------- step map with the divider delay
+def ratios(errors):
+    errors = np.asarray(errors)
+    return errors[1:] / errors[:-1]
+
+
+def test_pulse_longer_than_the_divider_delay_decays_by_one_over_one_plus_kp():
+    parameters = linear(0.13, divider_delay_s=30e-12)
+    errors = model.step_response(parameters, {1: 150e-12}, 6, 0.0)
+    assert errors[1] == pytest.approx((150e-12 + 0.13 * 30e-12) / 1.13, rel=1e-9)
+    assert np.all(errors[1:] > 30e-12)
+    assert ratios(errors[1:]) == pytest.approx(np.full(4, 1 / 1.13), rel=1e-9)
+
+
+def test_pulse_within_the_divider_delay_decays_by_one_less_kp():
+    parameters = linear(0.13, divider_delay_s=60e-12)
+    errors = model.step_response(parameters, {}, 6, 0.0, start_error_s=50e-12)
+    assert errors == pytest.approx(50e-12 * 0.87 ** np.arange(6), rel=1e-9)
+
+
+def test_dn_pulse_is_not_coupled_whatever_its_length():
+    parameters = linear(0.13, divider_delay_s=30e-12)
+    errors = model.step_response(parameters, {1: -150e-12}, 6, 0.0)
+    assert errors[1] == pytest.approx(-150e-12, rel=1e-9)
+    assert ratios(errors[1:]) == pytest.approx(np.full(4, 0.87), rel=1e-9)
+
+
+def test_long_pulse_crosses_into_the_uncoupled_map():
+    parameters = linear(0.2, divider_delay_s=40e-12)
+    errors = model.step_response(parameters, {1: 100e-12}, 12, 0.0)
+    pairs = list(zip(errors[1:-1], errors[2:]))
+    coupled = [after / before for before, after in pairs if after > 40e-12]
+    plain = [after / before for before, after in pairs if before <= 40e-12]
+    assert coupled and plain
+    assert coupled == pytest.approx([1 / 1.2] * len(coupled), rel=1e-9)
+    assert plain == pytest.approx([0.8] * len(plain), rel=1e-9)
+
+
+def test_measured_error_solves_the_coupling():
+    parameters = linear(0.13, divider_delay_s=60e-12)
+    assert model.measured_error(parameters, 40e-12) == pytest.approx(40e-12, rel=1e-12)
+    assert model.measured_error(parameters, -150e-12) == pytest.approx(-150e-12, rel=1e-12)
+    assert model.measured_error(parameters, 160e-12) == pytest.approx((160e-12 + 0.13 * 60e-12) / 1.13, rel=1e-9)
+
+
 @pytest.mark.parametrize("cycles", [0, 2.5])
 def test_step_response_rejects_bad_cycles(cycles):
     with pytest.raises(model.ModelError):
