@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # loop.py  Settling run, transistor run and model comparison
 # ------------------------------------------------------------------------------
+import json
 import math
 import os
 import re
@@ -524,6 +525,17 @@ def comparison(parameters, steps, before):
     return worst, fitted, modelled
 
 
+def keep_comparison(folder, parameters, steps, before):
+    """Write what the comparison compares, so that a model change can be judged on the run's own files."""
+    kept = {"corner": parameters.corner, "divider_delay_s": parameters.divider_delay_s,
+            "period_points": [list(point) for point in parameters.period_points],
+            "transfer_skews_s": list(parameters.transfer_skews_s), "transfer_shift_s": list(parameters.transfer_shift_s),
+            "kp_up": parameters.kp_up, "kp_down": parameters.kp_down, "step_s": [STEP_SIZE, -STEP_SIZE],
+            "before_s": [float(value) for value in before], "steps_s": [[float(value) for value in step] for step in steps]}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "comparison.json").write_text(json.dumps(kept, indent=1) + "\n")
+
+
 # ---------------------------------------------------------------- limit cycle
 def limit_cycle(errors):
     """rms of the phase errors about their own mean, over the last JUDGED_CYCLES."""
@@ -612,6 +624,7 @@ def main():
     stage("comparison")
     try:
         parameters = comparison_parameters(where, folder / "comparison", fit)
+        keep_comparison(folder / "comparison", parameters, steps, before)
         error_pct, fitted, modelled = comparison(parameters, steps, before)
     except (blocks.FitError, model.ModelError, agreement.AgreementError) as error:
         problems.append(f"comparison: {error}")

@@ -2,6 +2,7 @@
 # test_loop_bench.py  Stimulus and deck pieces of the loop bench
 # ------------------------------------------------------------------------------
 import importlib.util
+import json
 import math
 from pathlib import Path
 
@@ -61,10 +62,11 @@ def test_top_level_has_the_swapped_instances():
 # ---------------------------------------------------------------- comparison
 def stepped_run(parameters, leg_scale, jump, start=-3e-12, drift=-1e-12, cycles=12):
     """Errors from the stepped cycle on, for legs leg_scale times the model's."""
-    errors = [start + jump]
-    for _ in range(cycles - 1):
-        errors.append(errors[-1] - leg_scale * parameters.proportional_s(errors[-1]) + drift)
-    return np.array(errors)
+    scaled = model.Parameters(parameters.corner, period_points=parameters.period_points,
+                              transfer_skews_s=parameters.transfer_skews_s,
+                              transfer_shift_s=tuple(leg_scale * value for value in parameters.transfer_shift_s),
+                              divider_delay_s=parameters.divider_delay_s)
+    return model.step_response(scaled, {1: jump}, cycles + 1, drift, start_error_s=start)[1:]
 
 
 @pytest.mark.parametrize("leg_scale, within", [(1.0, True), (0.6, False), (0.0, False), (1.5, False)])
@@ -75,6 +77,17 @@ def test_comparison_judges_the_leg_strength(leg_scale, within):
     worst, fitted, modelled = bench.comparison(parameters, steps, (-3e-12, -3e-12))
     assert (worst <= 20) == within
     assert len(fitted) == len(modelled) == 2
+
+
+def test_kept_comparison_reads_back(tmp_path):
+    parameters = model.parameters_for("tt_0p70v_25c")
+    steps = [stepped_run(parameters, 1.0, jump) for jump in (bench.STEP_SIZE, -bench.STEP_SIZE)]
+    bench.keep_comparison(tmp_path, parameters, steps, (-3e-12, -2e-12))
+    kept = json.loads((tmp_path / "comparison.json").read_text())
+    assert kept["divider_delay_s"] == parameters.divider_delay_s
+    assert kept["transfer_shift_s"] == list(parameters.transfer_shift_s)
+    assert kept["before_s"] == [-3e-12, -2e-12]
+    assert kept["steps_s"][1] == pytest.approx(list(steps[1]))
 
 
 ARRIVAL_SKEWS = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
