@@ -500,21 +500,40 @@ def comparison_parameters(where, folder, fit):
     say(f"comparison: arrival phase {measured.arrival_phase:.3f} of a period, events landed at {landed}, "
         f"slope about zero {-centre_slope(skews, curve):.4f}")
     periods = tuple((fit["band"], code, fit["tzero"] + code * fit["tstep"]) for code in FIT_CODES)
+    say(f"comparison: UP reaches the legs {measured.up_delay_s * 1e12:.2f} ps after ref")
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=periods,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),
-                            divider_delay_s=fit["pins"]["fb_delay"], kp_up=kp_up, kp_down=kp_down)
+                            divider_delay_s=fit["pins"]["fb_delay"], leg_delay_s=measured.up_delay_s,
+                            kp_up=kp_up, kp_down=kp_down)
 
 
-def comparison(parameters, steps, before):
-    """Decay fits of both steps and the model's response to the same steps.
+def code_kicks(step_s, settled_code):
+    """fb move of each cycle's replayed fine code beyond their mean, for each step's model cycles.
+
+    The model's cycle n runs from edge first + n - 2 to first + n - 1, and
+    the code driven after edge m is the modulator's code m.
+    """
+    edges, first, second = reference_edges()
+    codes = np.array(modulator_codes(settled_code, edges.size), dtype=float)
+    kicks = []
+    for start in (first, second):
+        length = (second - first if start == first else AFTER_SECOND) + 1
+        used = np.concatenate([[codes[start - 1]], codes[start - 1:start - 2 + length]])
+        kicks.append(RATIO * step_s * (used - used[1:].mean()))
+    return kicks
+
+
+def comparison(parameters, steps, before, kicks=(None, None)):
+    """Decay fits of both steps and the model's response to the same steps and code kicks.
 
     Returns (model_error_pct, fitted decays, model decays); the worst step sets the first.
     """
     worst, fitted, modelled = 0.0, [], []
-    for trajectory, start, jump in zip(steps, before, (+STEP_SIZE, -STEP_SIZE)):
+    for trajectory, start, jump, kick in zip(steps, before, (+STEP_SIZE, -STEP_SIZE), kicks):
         decay, drift = agreement.fit_decay(trajectory)
         # The model starts from the error of the cycle before the step.
-        response = model.step_response(parameters, {1: jump}, len(trajectory) + 1, drift, start_error_s=start)
+        response = model.step_response(parameters, {1: jump}, len(trajectory) + 1, drift, start_error_s=start,
+                                       kicks_s=kick)
         response = np.asarray(response, dtype=float)[1:]
         worst = max(worst, agreement.model_error_pct(trajectory, response, jump))
         fitted.append(decay)
@@ -525,9 +544,10 @@ def comparison(parameters, steps, before):
     return worst, fitted, modelled
 
 
-def keep_comparison(folder, parameters, steps, before):
+def keep_comparison(folder, parameters, steps, before, kicks):
     """Write what the comparison compares, so that a model change can be judged on the run's own files."""
     kept = {"corner": parameters.corner, "divider_delay_s": parameters.divider_delay_s,
+            "leg_delay_s": parameters.leg_delay_s, "kicks_s": [[float(value) for value in kick] for kick in kicks],
             "period_points": [list(point) for point in parameters.period_points],
             "transfer_skews_s": list(parameters.transfer_skews_s), "transfer_shift_s": list(parameters.transfer_shift_s),
             "kp_up": parameters.kp_up, "kp_down": parameters.kp_down, "step_s": [STEP_SIZE, -STEP_SIZE],
@@ -624,8 +644,9 @@ def main():
     stage("comparison")
     try:
         parameters = comparison_parameters(where, folder / "comparison", fit)
-        keep_comparison(folder / "comparison", parameters, steps, before)
-        error_pct, fitted, modelled = comparison(parameters, steps, before)
+        kicks = code_kicks(fit["tstep"], settled["settled_code"])
+        keep_comparison(folder / "comparison", parameters, steps, before, kicks)
+        error_pct, fitted, modelled = comparison(parameters, steps, before, kicks)
     except (blocks.FitError, model.ModelError, agreement.AgreementError) as error:
         problems.append(f"comparison: {error}")
     else:

@@ -43,6 +43,7 @@ class Parameters:
     transfer_shift_s is the worst-phase shift of the next fb edge for each
     phase error in transfer_skews_s (fb minus ref, positive when fb is late),
     negative when fb moves earlier, in the sign of neetick.transfer.
+    leg_delay_s is the time from ref at the PFD to the UP line at the legs.
     """
     corner: str
     reference_hz: float = 400e6
@@ -50,6 +51,7 @@ class Parameters:
     transfer_skews_s: tuple = field(default=(), kw_only=True)
     transfer_shift_s: tuple = field(default=(), kw_only=True)
     divider_delay_s: float = field(default=40e-12, kw_only=True)
+    leg_delay_s: float = field(default=0.0, kw_only=True)
     flop_offset_s: float = field(default=0.0, kw_only=True)
     latency_cycles: int = field(default=2, kw_only=True)
     kp_up: float = field(default=math.nan, kw_only=True)
@@ -60,7 +62,7 @@ class Parameters:
             raise ModelError(f"reference_hz {self.reference_hz!r} is not a positive number")
         if self.latency_cycles not in (0, 1, 2, 3):
             raise ModelError(f"latency of {self.latency_cycles!r} cycles is not 0 to 3")
-        for name in ("divider_delay_s", "flop_offset_s"):
+        for name in ("divider_delay_s", "leg_delay_s", "flop_offset_s"):
             if not math.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not finite")
 
@@ -575,45 +577,51 @@ def _early_advance(parameters, length_s):
 def measured_error(parameters, phase_s):
     """Error at the PFD for an fb edge that would come phase_s after ref with no pulse.
 
-    fb leaves the divider one divider delay d after the ph0 edge that makes
-    it. An UP pulse that starts before that ph0 edge speeds up the ring
-    under it, so the error e that ends the pulse solves e + A(e - d) = phase,
-    where A is the early advance. A DN pulse starts at fb and can't move it.
+    fb leaves the divider d after the ph0 edge that makes it, and UP reaches
+    the legs t_leg after ref. Where UP arrives before that ph0 edge it speeds
+    up the ring under it, so the error e that ends the pulse solves
+    e + A(e - d - t_leg) = phase, where A is the early advance. A DN pulse
+    starts at fb and can't move it.
     """
-    delay = parameters.divider_delay_s
-    if phase_s <= delay:
+    lead = parameters.divider_delay_s + parameters.leg_delay_s
+    if phase_s <= lead:
         return phase_s
-    low, high = delay, phase_s
+    low, high = lead, phase_s
     for _ in range(80):
         middle = 0.5 * (low + high)
-        if middle + _early_advance(parameters, middle - delay) < phase_s:
+        if middle + _early_advance(parameters, middle - lead) < phase_s:
             low = middle
         else:
             high = middle
     return 0.5 * (low + high)
 
 
-def step_response(parameters, steps_s, cycles, drift_s, start_error_s=0.0):
+def step_response(parameters, steps_s, cycles, drift_s, start_error_s=0.0, kicks_s=None):
     """Phase errors e[0..cycles-1] of the loop's step map with reference steps.
 
     The map runs on the phase p that fb would have with no pulse in its own
-    cycle: p[n+1] = p[n] - D(e[n]) + c, and e[n] = measured_error(p[n]). Where
-    e stays within the divider delay this is e[n+1] = e[n] - D(e[n]) + c.
+    cycle: p[n+1] = p[n] - D(e[n]) + c + k[n+1], and e[n] = measured_error(p[n]).
+    Where e stays within the divider and leg delays this is the plain map
+    e[n+1] = e[n] - D(e[n]) + c. kicks_s, where given, holds k for every
+    cycle, the fb move of the fine code in use beyond the mean that c holds.
     A positive reference phase step moves the reference edge earlier, so it
     adds to the error fb minus ref before the cycle it is keyed to.
     """
     if int(cycles) != cycles or cycles < 1:
         raise ModelError(f"cycles {cycles!r} is not a positive whole number")
-    for value in (drift_s, start_error_s, *steps_s.values()):
+    kicks = np.zeros(int(cycles)) if kicks_s is None else np.asarray(kicks_s, dtype=float)
+    if kicks.shape != (int(cycles),):
+        raise ModelError(f"{kicks.size} kicks for {int(cycles)} cycles")
+    for value in (drift_s, start_error_s, *steps_s.values(), *kicks):
         if not math.isfinite(value):
-            raise ModelError("a step, drift or start error is not finite")
+            raise ModelError("a step, drift, kick or start error is not finite")
     errors = np.empty(int(cycles))
-    delay = parameters.divider_delay_s
+    lead = parameters.divider_delay_s + parameters.leg_delay_s
     error = start_error_s
-    phase = error + (_early_advance(parameters, error - delay) if error > delay else 0.0)
+    phase = error + (_early_advance(parameters, error - lead) if error > lead else 0.0)
     for n in range(int(cycles)):
         if n > 0:
-            phase = phase - parameters.proportional_s(error) + drift_s
+            phase = phase - parameters.proportional_s(error) + drift_s + kicks[n]
         phase += steps_s.get(n, 0.0)
         error = measured_error(parameters, phase)
         errors[n] = error

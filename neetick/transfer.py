@@ -319,7 +319,12 @@ def read_events(events, period, reference, pulsed_run, vdd):
         raise TransferError("an event starts before the edge that reads the one before it")
     if np.any(ring[after] < first + np.maximum(up, dn) + period / 4):
         raise TransferError("an event's pulse has not ended by the ring edge that reads it")
-    return {"shift": difference[after] - difference[before], "up": up, "dn": dn,
+    up_rises = waves.crossings(time, wave["v(up)"], level, "rise")
+    following = np.searchsorted(up_rises, starts)
+    up_delay = np.full(starts.size, np.nan)
+    found = following < up_rises.size
+    up_delay[found] = up_rises[following[found]] - ref_edges[found]
+    return {"shift": difference[after] - difference[before], "up": up, "dn": dn, "up_delay": up_delay,
             "pin_skew": fb_edges - ref_edges, "arrival": (first - ring[before]) / period}
 
 
@@ -382,6 +387,13 @@ def reduce_at(runs, skews_s, arrival, period, reference, vdd):
                      tables["arrival"], period, arrival_phase=float(arrival))
     found.pin_skew_s = tables["pin_skew"]
     found.event_shift_s = tables["shift"]
+
+    # UP rises on ref only where fb comes later, so only those events time the UP line
+    fired_up = np.asarray(skews_s) > 0
+    delays = tables["up_delay"][0, fired_up]
+    if delays.size and not np.all(np.isfinite(delays) & (delays > 0)):
+        raise TransferError("an UP pulse does not follow its ref edge")
+    found.up_delay_s = float(np.mean(delays)) if delays.size else float("nan")
     return found
 
 

@@ -82,12 +82,27 @@ def test_comparison_judges_the_leg_strength(leg_scale, within):
 def test_kept_comparison_reads_back(tmp_path):
     parameters = model.parameters_for("tt_0p70v_25c")
     steps = [stepped_run(parameters, 1.0, jump) for jump in (bench.STEP_SIZE, -bench.STEP_SIZE)]
-    bench.keep_comparison(tmp_path, parameters, steps, (-3e-12, -2e-12))
+    bench.keep_comparison(tmp_path, parameters, steps, (-3e-12, -2e-12), bench.code_kicks(-0.75e-12, 22.5))
     kept = json.loads((tmp_path / "comparison.json").read_text())
     assert kept["divider_delay_s"] == parameters.divider_delay_s
     assert kept["transfer_shift_s"] == list(parameters.transfer_shift_s)
     assert kept["before_s"] == [-3e-12, -2e-12]
     assert kept["steps_s"][1] == pytest.approx(list(steps[1]))
+
+
+def test_code_kicks_follow_the_replayed_codes():
+    up, down = bench.code_kicks(-0.75e-12, 22.5)
+    edges, first, second = bench.reference_edges()
+    codes = np.array(bench.modulator_codes(22.5, edges.size), dtype=float)
+    assert up.size == second - first + 1 and down.size == bench.AFTER_SECOND + 1
+    assert set(codes[first - 1:second - 1]) == {22.0, 23.0}
+    assert up[1:] == pytest.approx(8 * -0.75e-12 * (codes[first - 1:second - 1] - 22.5), abs=1e-18)
+    assert down[1:].mean() == pytest.approx(0.0, abs=1e-18)
+
+
+def test_code_kicks_vanish_on_a_whole_code():
+    for kick in bench.code_kicks(-0.75e-12, 23.0):
+        assert kick == pytest.approx(np.zeros(kick.size), abs=1e-18)
 
 
 ARRIVAL_SKEWS = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
@@ -102,6 +117,7 @@ class ArrivalTransfer:
     shift_s = np.array([np.where(ARRIVAL_SKEWS > 0, -0.116, -0.104) * ARRIVAL_SKEWS])
     arrival = np.full((1, 4), 0.2)
     method = "trap"
+    up_delay_s = 44e-12
 
 
 @pytest.mark.parametrize("delay", [61e-12, 366e-12])
@@ -121,6 +137,7 @@ def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_p
                      "max_step": bench.TRANSISTOR_STEP, "options": bench.SOLVER}
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
     assert parameters.divider_delay_s == delay
+    assert parameters.leg_delay_s == 44e-12
     assert parameters.proportional_s(10e-12) == pytest.approx(0.116 * 10e-12)
     assert parameters.proportional_s(-10e-12) == pytest.approx(-0.104 * 10e-12)
     assert (parameters.kp_up, parameters.kp_down) == (0.116, 0.104)

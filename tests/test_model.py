@@ -129,6 +129,21 @@ def test_measured_error_solves_the_coupling():
     assert model.measured_error(parameters, 160e-12) == pytest.approx((160e-12 + 0.13 * 60e-12) / 1.13, rel=1e-9)
 
 
+def test_leg_delay_holds_off_the_coupling():
+    parameters = linear(0.13, divider_delay_s=30e-12, leg_delay_s=40e-12)
+    assert model.measured_error(parameters, 65e-12) == pytest.approx(65e-12, rel=1e-12)
+    assert model.measured_error(parameters, 170e-12) == pytest.approx((170e-12 + 0.13 * 70e-12) / 1.13, rel=1e-9)
+
+
+def test_kicks_add_to_the_phase_in_their_cycle():
+    errors = model.step_response(linear(0.0), {}, 4, 0.0, kicks_s=[5e-12, 1e-12, -3e-12, 2e-12])
+    assert errors * 1e12 == pytest.approx([0, 1, -2, 0])
+    with pytest.raises(model.ModelError):
+        model.step_response(linear(0.0), {}, 4, 0.0, kicks_s=[0.0, 1e-12])
+    with pytest.raises(model.ModelError):
+        model.step_response(linear(0.0), {}, 2, 0.0, kicks_s=[0.0, math.nan])
+
+
 @pytest.mark.parametrize("cycles", [0, 2.5])
 def test_step_response_rejects_bad_cycles(cycles):
     with pytest.raises(model.ModelError):

@@ -299,6 +299,11 @@ def test_one_phase_gain_is_read_back_at_the_arrival(arrival):
     assert np.all(np.abs(landed) < 0.01)
 
 
+def test_one_phase_reads_the_up_delay_from_ref():
+    # the synthetic PFD raises UP 10 ps after the earlier input
+    assert reduced_at().up_delay_s == pytest.approx(10e-12, rel=1e-3)
+
+
 def test_one_phase_doubled_up_gain_shows_on_the_up_side_only():
     found = reduced_at(gain_up=0.26)
     assert found.gain(10e-12) == pytest.approx(0.26, rel=1e-3)
