@@ -29,6 +29,10 @@ PHASES        = 8
 # collapsed on node run, and its gear rerun read the period 0.6 ps long.
 METHOD        = "trap"
 MAX_STEP      = 2e-12
+# The eight-phase transfer takes the loop bench's reltol. With the kit
+# header's 1e-4 the ff run with doubled wires collapsed its step on the PFD
+# supply at band 18, code 23.
+TRANSFER_OPTIONS = "rshunt=1e9 reltol=1e-3"
 
 # ph0 carries the loop's own load: the divider's clock buffer with the
 # clocked fins it drives, the out_buffer with the PHY input, and 25 um of wire.
@@ -261,7 +265,7 @@ def transfer_fit(where, folder, band, code, **settings):
         from neetick import transfer
     except ImportError as error:
         raise FitError(f"the PFD transfer measurement is not available ({error})") from None
-    settings = {"methods": (METHOD,), "max_step": MAX_STEP} | settings
+    settings = {"methods": (METHOD,), "max_step": MAX_STEP, "options": TRANSFER_OPTIONS} | settings
     try:
         measured = transfer.measure(where, Path(folder) / "transfer", band, code, list(SKEWS_S), phases=PHASES,
                                     load=PH0_LOAD, **settings)

@@ -183,15 +183,15 @@ def test_transfer_fit_gives_the_worst_curve_and_both_gains(monkeypatch, tmp_path
 def test_transfer_fit_passes_the_run_settings_on(monkeypatch, tmp_path):
     asked = []
     fake_transfer(monkeypatch, stand_in((1.0,)), asked=asked)
-    fit.transfer_fit({}, tmp_path, 11, 10, methods=("trap",), max_step=2e-12)
-    assert asked == [{"methods": ("trap",), "max_step": 2e-12}]
+    fit.transfer_fit({}, tmp_path, 11, 10, methods=("trap",), max_step=2e-12, options="rshunt=1e9")
+    assert asked == [{"methods": ("trap",), "max_step": 2e-12, "options": "rshunt=1e9"}]
 
 
 def test_transfer_fit_asks_for_trap_alone(monkeypatch, tmp_path):
     asked = []
     fake_transfer(monkeypatch, stand_in((1.0,)), asked=asked)
     fit.transfer_fit({}, tmp_path, 11, 10)
-    assert asked == [{"methods": ("trap",), "max_step": 2e-12}]
+    assert asked == [{"methods": ("trap",), "max_step": 2e-12, "options": "rshunt=1e9 reltol=1e-3"}]
 
 
 @pytest.mark.parametrize("settings", [{}, {"methods": ("trap", "gear")}])
