@@ -10,7 +10,7 @@ The model has the parts below, in the order the signal passes them.
 |---|---|
 | DCO | period T(b, k) at band b and real fine code k, from the fitted map, times period_scale |
 | Divider | fb rises t_div after every N-th rising ph0 edge (N = 6, 7 or 8), and first rises one divided period plus t_div after run and div_rst_n rise |
-| PFD and proportional legs | e[n+1] = e[n] − D(e[n]) + c, where e is fb minus ref and c the drift of the code in use |
+| PFD and proportional legs | e[n+1] = e[n] − D(e[n]) + c, where e is fb minus ref and c the drift of the code in use, and the in-cycle coupling of section 1.1 where e exceeds d + t_leg |
 | Bang-bang flop | early at edge n when −⌊N/2⌋·T < e[n] < e_off |
 | Accumulator | a[n+1] = a[n] ∓ Ki, 5 integer and 14 fraction bits, integer held from 0 to 30 |
 | Gears | Ki = 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12 code per cycle |
@@ -21,7 +21,24 @@ D(e) is the measured transfer of the PFD driving the DCO, the amount by which th
 
 The plant (class Plant) is the DCO, the divider, the proportional path and the flop. Each call of step(band, code, run, pfd_en, div_running) stands for one reference edge n and the levels the logic drives after it. The call advances the DCO to edge n+1 and returns the fb rises in that interval, the flop's decision at edge n+1 and the error there. The DCO phase is continuous across a code change, and a code takes effect at the edge after which it is driven. The shift that the PFD decides at an edge moves every ph0 edge after the fb edge it compared. While run is low the DCO stands still and fb does not rise. The optional jitter_s adds white Gaussian noise of that rms to every fb edge and does not accumulate. The optional period_jitter_s is the DCO's own noise. Every reference cycle it moves the ring's phase by a fresh Gaussian draw of that rms, and the moves add up from cycle to cycle as a free-running ring's do until the loop takes them out. The accumulator, modulator and latency are in the logic, so the model carries them as Accumulator, Modulator and closed_loop only for its own tests.
 
-step_response(parameters, steps_s, cycles, drift_s, start_error_s) iterates the proportional equation alone. A positive reference phase step moves the reference edge earlier, so it adds to e before the cycle it is keyed to.
+step_response(parameters, steps_s, cycles, drift_s, start_error_s, kicks_s) iterates the proportional path alone, as section 1.1 describes. A positive reference phase step moves the reference edge earlier, so it adds to e before the cycle it is keyed to.
+
+### 1.1 Step map
+
+D(e) is measured with fb from a source, so a pulse of width e moves the ring by D(e) and leaves that fb edge where it was. In the loop fb comes from the ring through the divider, d after the ph0 edge that makes it (d is the fitted fb delay). UP rises on ref and reaches the legs t_leg later. When UP reaches the legs before that ph0 edge, the faster ring brings the ph0 edge, and with it the fb edge that ends the pulse, earlier within the same cycle. The step map therefore runs on the phase p that fb would have with no pulse in its own cycle.
+
+| Quantity | Rule |
+|---|---|
+| next phase | p[n+1] = p[n] − D(e[n]) + c + k[n+1] |
+| measured error, p ≤ d + t_leg | e = p |
+| measured error, p > d + t_leg | e solves e + A(e − d − t_leg) = p |
+| early advance | A(x) = D(x) − D(0) for x > 0, held at zero or above |
+
+For a straight D of slope k this gives e = (p + k·(d + t_leg))/(1 + k), and while the error stays above d + t_leg the decay is 1/(1 + k) per cycle instead of 1 − k. A DN pulse starts at fb and cannot move it, so the negative side keeps the plain map. The kicks k[n] are optional and stand for the fine code of each cycle beyond the mean that c already holds. The loop bench fills them from the codes that its transistor run replays (Closed loop, section 5).
+
+t_leg is read from the comparison's transfer runs, as the delay from ref at the PFD pin to the rise of UP at the legs, averaged over the events with fb late. It was 44.3, 64.0 and 32.2 ps at tt, ss and ff with wire_scale 1, and 88.7 ps at ss with wire_scale 2 (loop bench at commit 28f7d32, schematic). The closed-loop plant (class Plant) keeps the plain map. Its limit cycle stays within about ±10 ps, far inside d + t_leg, but the errors of an acquisition can reach further, and the lock-time runs do not carry the coupling yet.
+
+tests/test_model.py holds the cases of the step map. A pulse longer than d decays at 1/(1 + k), one within d at 1 − k, a −150 ps step keeps 1 − k, a long pulse crosses from the coupled map into the plain one, t_leg holds the coupling off, and kicks add to the phase of their own cycle.
 
 ## 2. Jitter transfer
 
@@ -217,5 +234,6 @@ The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 p
 
 - The bench exceeds its CPU budget of 4 minutes a corner (4.01 to 4.29 at commit 38ddb8f, section 7.1), because of the transfer run and the 2 ps DCO runs.
 - The transfer is fitted from four skews (section 4).
+- The closed-loop plant does not carry the in-cycle coupling of section 1.1, so lock-time runs whose errors pass d + t_leg see the plain map.
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change.
 - monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
