@@ -44,6 +44,6 @@ The third variant was then run through the loop bench (`signoff sim signoff/neet
 
 lock_error_ps stayed within 5.4 to 9.8 ps and power within 0.92 to 2.19 mW. The model bench's rows held at every corner (bandwidth 9.34 to 10.87 MHz, peaking at most 0.156 dB, lock_time at most 2.43 µs, track_quiet 0%, jitter_ps 1.787 ps at ss).
 
-## Not taken
+## Fix
 
-With the third variant the loop settles at ss with doubled wires, as it does with wire_scale 1, and static_phase_error keeps at least 5.6 ps of margin at every corner and wire scale. model_agreement, however, misses at ss and ff with wire_scale 1 (23.20 and 22.82%), so the divider keeps the stage as built and the row with doubled wires stays on signoff/pending. limit_cycle_agreement, which stands on signoff/pending, also moved to 44.18% at ff. The model's decay after the +150 ps step (0.857 at ss and ff) is faster than the transistors' (0.890 and 0.889) in these runs as in the run as built (0.856 and 0.856 against 0.880 and 0.881), so the comparison sits near its limit whatever the divider does (failure note "Model agreement moved with the settled code when lock came sooner"). The stage is to be taken once the comparison holds its margin.
+The third variant is taken in circuits/divider.sp at commit 32ba4b1: the fbb pull-down has 4 fins and the inverter ahead of it 3. It was held back at first because model_agreement then missed at ss and ff with wire_scale 1 (23.20 and 22.82% in the runs above). That miss came from the comparison's model, which left out the UP pulse that moves its own fb edge and the fine codes that the transistor run replays (failure note "Comparison's model left out the loop's own fb edge"). With the model mended, the loop bench meets every row of the stage at every corner and wire scale (Closed loop, section 6).
