@@ -29,7 +29,7 @@ Every run drives ref_in through 50 Ω from a B source with tanh edges, whose 10 
 
 The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is the 400 MHz tanh source of section 2, written as one periodic expression. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's first gear at 2^-4 and last gear at 2^-5, and divide by 8. It writes the registers during RESET as a host would.
 
-The wrapper also drives held, which rises once lock has been high at 128 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). The last 64 reference edges are judged. Lock rises on the first TRACK window that is not one-sided (Logic record, section 4), which at the fastest gear comes 32 cycles after the start, so held waits 128 edges to leave the judged cycles at least 64 edges after lock (64 edges sufficed while lock waited for a balanced window). The figures are listed below.
+The wrapper also drives held, which rises once lock has been high at 64 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). Those 64 reference edges are judged. Lock rises on the first TRACK window that is not one-sided (Logic record, section 4), which at the fastest gear comes 32 cycles after the start, so the run ends after 96 cycles at every corner and wire scale. Until commit 28f7d32 held waited for 128 edges, because the comparison's figure moved with the settled code that the shorter run gives (failure note "Model agreement moved with the settled code when lock came sooner"). The model now replays the codes of the transistor run (section 5), which removes the cause named there. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|
@@ -84,14 +84,20 @@ tests/test_transfer.py holds the cases of the one-phase transfer. A known gain i
 
 Until commit d879d28 the comparison ran the model bench's transfer at eight phases and interpolated the curve at the arrival phase between the two phases on either side, after each skew's eight shifts had been fitted onto an even grid of phases. The arrival phases were then 0.206, 0.290 and 0.150 of a period at tt, ss and ff, where the slope of D(e) between ±3 ps was 0.131, 0.134 and 0.131 against 0.152, 0.138 and 0.161 at the steepest phase. Section 6 gives the figures of the measurement at the arrival phase itself.
 
-neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. For each step the bench takes the larger of two differences (neetick.agreement.model_error_pct):
+neetick.model.step_response runs from the error of the cycle before the step with the same step and the same c. It follows the loop rather than the transfer deck (Loop model, section 1.1). fb is made from the ring, d after a ph0 edge, so an UP pulse that reaches the legs before that edge brings the fb edge that ends it earlier. The +150 ps step starts in that regime at every corner. The model takes d from the fits (fb_delay) and the delay t_leg from ref to UP at the legs from the transfer runs. The DN side has no such coupling.
+
+The transistor run replays the modulator's codes for the settled code, so its trajectory carries a kick of N·ΔT for every cycle at the upper code (about 6 ps at tt). The model is given the same codes. In its cycle from reference edge m to m + 1 it adds N·ΔT·(q[m] − q̄), where q[m] is the code driven after edge m, q̄ is the mean of those codes over the judged cycles and ΔT is the fitted period step. The mean stays in c. The kicks must follow the exact settled code (a multiple of 1/64). In scratch reruns of the comparison on the runs of commit 28f7d32, codes moved by one cycle changed the figure by up to 24 points, and the settled code rounded to four digits by up to 8.
+
+The bench writes the comparison's inputs to comparison/comparison.json in its run folder (the model's D(e), d, t_leg, kicks, start errors and both transistor trajectories), so a model change can be judged on a finished run without new transistor runs.
+
+For each step the bench takes the larger of two differences (neetick.agreement.model_error_pct):
 
 | Part | Meaning |
 |---|---|
 | trajectory | largest \|transistor − model\| over the cycles after the step, as a share of the step |
 | loop gain | \|(1 − a) on transistors − (1 − a) of the model\| as a share of the model's 1 − a, with a fitted to both trajectories |
 
-model_error_pct is the larger of the two steps' figures. Over twelve cycles at a decay of about 0.88 the trajectory alone cannot show legs at 60% of the model's strength (18.9% of the step), while the loop gain reads them at 40%. tests/test_agreement.py and tests/test_loop_bench.py hold the cases: a matching trajectory with drift passes, and legs at 60% and 150% and a dead proportional path, each started off zero with a drift, fail. decay_fitted and decay_model are the larger of the two steps' fitted a on the transistor and on the model trajectories.
+model_error_pct is the larger of the two steps' figures. Over twelve cycles at a decay of about 0.88 the trajectory alone cannot show legs at 60% of the model's strength (18.9% of the step), while the loop gain reads them at 40%. tests/test_agreement.py and tests/test_loop_bench.py hold the cases: a matching trajectory with drift passes, and legs at 60% and 150% and a dead proportional path, each started off zero with a drift, fail. The synthetic trajectories follow the coupled map. The code kicks are checked against the replayed sequence and vanish on a whole code, and tests/test_transfer.py reads back a known UP delay. decay_fitted and decay_model are the larger of the two steps' fitted a on the transistor and on the model trajectories.
 
 ### 5.1 Limit cycle
 
@@ -114,18 +120,21 @@ tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads
 
 ## 6. Results
 
-With lock rising on the first TRACK window that is not one-sided and held after 128 edges of lock, the loop bench gave the figures below (`signoff sim signoff/neetick.toml loop --corner C -j 1`, schematic, the ss and ff runs on the tree of commit 0439ca9 and the tt run on a copy of commit 43ccaea with the same change to benches/cosim/loop_logic.sv). Every row is met but limit_cycle_agreement at tt and ss, which stands on signoff/pending. The settling run held lock for its 128 edges 160 cycles after the start at every corner. The comparison's figure moves with the code that the settling run settles at (failure note "Model agreement moved with the settled code when lock came sooner").
+The design as it stands, with the divider's matched fb and fbb stage, the settling run held for 64 edges of lock and the comparison of section 5, gave the figures below from the schematic. Each comes from `signoff sim signoff/neetick.toml loop --corner C -j 1`, with `--at wire_scale=2` for doubled wires, the tt and ss runs with wire_scale 1 at commit a034fb8 and the other four at e95362b, whose loop bench is the same. Every row is met but limit_cycle_agreement at tt and ff, which stands on signoff/pending. The settling run held lock for its 64 edges 96 cycles after the start in every run.
 
-| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
-|---|---|---:|---:|---:|---|
-| lock_error_ps | settling run | 10.16 | 6.42 | 9.53 | at most 15 |
-| static_error_ps | settling run and flop search | 6.02 | 5.21 | 5.96 | at most 10 |
-| code_residual_pct | settling run | 17.78 | 13.17 | 15.17 | at most 50 (project row) |
-| settled_code | settling run | 22.80 | 17.27 | 17.47 | |
-| power_mw | transistor run | 1.422 | 0.915 | 2.188 | at most 13 (tt) |
-| model_error_pct | transistor run and model | 5.10 | 15.14 | 14.02 | at most 20 |
-| limit_cycle_error_pct | settling run and model | 20.50 | 27.76 | 14.88 | at most 20 (project row, pending) |
-| cpu_minutes | whole bench, three benches at once on a shared machine | 23.02 | 21.55 | 21.64 | |
+| Figure | Run | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
+|---|---|---:|---:|---:|---:|---:|---:|---|
+| lock_error_ps | settling run | 9.17 | 5.80 | 8.95 | 8.15 | 9.70 | 8.71 | at most 15 |
+| static_error_ps | settling run and flop search | 2.49 | 2.43 | 2.81 | 4.23 | 4.62 | 3.51 | at most 10, with 2 ps of margin |
+| code_residual_pct | settling run | 8.98 | 14.31 | 1.48 | 2.98 | 5.46 | 1.69 | at most 50 (project row) |
+| settled_code | settling run | 22.91 | 17.27 | 17.56 | 19.30 | 17.16 | 11.34 | |
+| power_mw | transistor run | 1.422 | 0.915 | 2.189 | 1.427 | 0.932 | 2.173 | at most 13 (tt) |
+| pin_skew_ps | transistor run | −0.78 | −1.67 | −0.13 | −0.53 | −1.84 | −0.03 | |
+| model_error_pct | transistor run and model | 15.68 | 8.93 | 10.31 | 8.26 | 18.87 | 12.93 | at most 20 |
+| decay_fitted, decay_model | transistor run and model | 0.889, 0.893 | 0.903, 0.911 | 0.883, 0.881 | 0.879, 0.885 | 0.905, 0.883 | 0.883, 0.883 | |
+| t_leg (ps) | comparison's transfer | 44.28 | 64.03 | 32.22 | 58.36 | 88.74 | 39.81 | |
+| limit_cycle_error_pct | settling run and model | 36.26 | 7.73 | 24.90 | 33.43 | 7.22 | 10.41 | at most 20 (project row, pending) |
+| cpu_minutes | whole bench, four at once on a shared machine | 14.75 | 14.85 | 14.65 | 14.55 | 14.39 | 14.66 | |
 
 The results of earlier commits follow.
 
@@ -336,6 +345,20 @@ At commit d879d28 the comparison measures the transfer at the arrival phase alon
 The comparison fell from 2.45 CPU minutes at tt (38ddb8f) to 1.15, and from 2.87 at tt in the two-core `.ci/run` of 4d4debf. Over three corners it saves about 4 CPU minutes of the sign-off. The transistor run read 7.13 at tt against 6.42 at 38ddb8f with the same figures, so the machine was slower in this run, and the whole bench is not compared part by part with the earlier runs. The bench is still 1.4 times over its budget of 14 minutes.
 
 The fits and the flop search were checked for work that the bench already has. Both fit transients are used (the first picks the band, the second gives the period law, leg gains, divider pins and line loads), and the transfer's pulse-free run can't take the fit's periods, because it carries the transfer deck's ph0 load in place of the top level. The limit-cycle part repeats the first flop sample's search of three rounds of four tries within ±4 ps, on a flop without mismatch. Started from the first sample's flip it would need one round, but that saves under 0.1 CPU minutes a corner and coarsens the offset to which the limit cycle is sensitive, so it was not changed.
+
+At commit a034fb8 the settling run stops once lock has held at 64 edges, which ends it after 96 cycles in place of about 160 (section 3). The bench was run with `signoff sim signoff/neetick.toml loop --corner C -j 1` at each corner, one run a core with three more of these runs and other simulations on the eight-core machine (the ff run at e95362b, whose loop bench is the same). The parts are listed below.
+
+| Part | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| fits | 1.23 | 1.30 | 1.16 |
+| flop offset | 1.48 | 1.43 | 1.40 |
+| settling run | 4.33 | 4.54 | 4.31 |
+| transistor run | 6.51 | 6.46 | 6.61 |
+| comparison | 1.10 | 1.01 | 1.06 |
+| limit cycle | 0.07 | 0.08 | 0.07 |
+| whole bench | 14.75 | 14.85 | 14.65 |
+
+The bench is within the 20 CPU minutes a corner allowed to a bench on the critical path, 0.65 to 0.85 above the budget of 14 given at the top of this section, and the typical corner is within the 15 minutes on one core of the main job. The transistor run, of the same length as in the two-core `.ci/run` at ec25a0b, took 10.75 there, so a run on a busier machine can take up to about 1.6 times these figures. No other part was cut. The transistor run keeps its four cycles before the first step and twelve after each, and no run takes a step above the 2 ps that ff_0p735v_m40c survives.
 
 ## 8. Whole transistor loop
 
