@@ -8,7 +8,7 @@ The divider is a four-flop Johnson counter with one retiming flop on its output,
 
 The feedback gate sets the ratio. It computes d1 = not((q3 or s1) and (q4 or e)), where e is high only for s1 s0 = 00, so divide by 6 takes its feedback from q3, divide by 8 from q4 and divide by 7 from both. The output flop sets fb after state 0011, which the counter passes once every cycle at every ratio, and holds it while q2 stays low. Its input is dt = (not q2) and (q3 or fb), an AOI gate of q2, the inverse of q3 and the flop's own inverted output z5. q2 stays low for two states after 0011 at divide by 6 and 7 and for three at divide by 8, so fb is high for 3, 3 and 4 clk periods, which is half the divided period at divide by 6 and 8 and 3/7 of it at divide by 7. The flop's output has to be part of the gate, because state 0001 follows both reset and 0011. No decode of the counter state alone can keep fb low through the first divided period and also hold it high after 0011.
 
-The width matters to the bang-bang flop, which reads early only while fb is still high at the rising ref edge. A one-period fb made it read a lead of more than one DCO period as late. With the wider fb an fb edge up to 3 or 4 DCO periods ahead of ref is read as early. The PFD is unaffected, because both of its flops are edge-triggered and the ref flop already sees a clock that is high for half a period. A transmission gate that is always on matches the extra inverter in the fbb path, so fb and fbb switch within a few picoseconds of each other.
+The width matters to the bang-bang flop, which reads early only while fb is still high at the rising ref edge. A one-period fb made it read a lead of more than one DCO period as late. With the wider fb an fb edge up to 3 or 4 DCO periods ahead of ref is read as early. The PFD is unaffected, because both of its flops are edge-triggered and the ref flop already sees a clock that is high for half a period. A transmission gate that is always on matches the extra inverter in the fbb path. fb rises through a 6-fin PMOS, and fbb falls through an NMOS of 4 fins, so the two edges are equally steep under the loads of the top level. The inverter ahead of fbb's driver has 3 fins, which takes back the delay that the slower fall adds, and fbb's fall stays within 2 ps of fb's rise at every corner and wire scale in the loop bench (failure note "fb and fbb drift apart as the wire load grows").
 
 The select codes are listed below.
 
@@ -46,11 +46,11 @@ Every select code divided correctly at 3.2 GHz at every corner, and codes 00, 01
 
 | Corner | Highest clk (GHz) | clk to fb (ps) | Skew rise, fall (ps) | fb high (ps) | Power (uW) |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 16.5 | 43 | -5.0, -4.1 | 317 | 8.9 |
-| ss_0p665v_125c | 10.5 | 58 | -7.0, -5.5 | 323 | 8.7 |
-| ff_0p735v_m40c | 22.5 | 34 | -3.7, -3.3 | 313 | 9.8 |
+| tt_0p70v_25c | 13.5 | 47 | -2.3, -0.5 | 1253 | 8.5 |
+| ss_0p665v_125c | 9.5 | 62 | -3.5, -0.6 | 1258 | 8.4 |
+| ff_0p735v_m40c | 19.5 | 37 | -1.6, -0.5 | 1249 | 9.5 |
 
-These figures are for the 6-fin fb and fbb inverters. The first output stage had 2-fin inverters, which in the closed loop let fbb fall 19 ps before fb rose, because fb carries the PFD, the logic input and 40 µm of wire (doc/failures/loop-fb-fbb-skew.md). In the testbench the skew is now a few picoseconds, since its fb and fbb loads are equal inverters. In the loop, where fbb carries dummy loads that match fb's, the skew measured 0.7 ps at tt_0p70v_25c (a 110 ns run of the loop deck).
+These figures are for the output stage of section 1 and come from `signoff sim signoff/neetick.toml divider --corner C -j 1` at commit e95362b. fb is high for four clk periods at divide by 8. The first output stage had 2-fin inverters, which in the closed loop let fbb fall 19 ps before fb rose, because fb carries the PFD, the logic input and 40 µm of wire (doc/failures/loop-fb-fbb-skew.md). In the testbench the fb and fbb loads are equal inverters, so its skew does not show the loop's. In the loop bench's transistor run, under the loads of the top level, fbb's fall came 0.03 to 1.84 ps before fb's rise at every corner and wire scale (Closed loop, section 6).
 
 The power is well inside the 0.6 mW budget of the architecture.
 
@@ -98,14 +98,14 @@ The power is well inside the 0.6 mW budget of the architecture. Duty cycle is at
 
 ## 5. Doubled wire load
 
-Each block was run once at ss_0p665v_125c with doubled wire load (wire_scale = 2), the layout step for the analog blocks. The figures below come from the schematic with that load.
+Each block was run once at ss_0p665v_125c with doubled wire load (wire_scale = 2), the layout step for the analog blocks. The figures below come from the schematic with that load. The divider's rows were rerun with its present output stage at commit e95362b.
 
 | Block | Figure | wire_scale = 1 | wire_scale = 2 |
 |---|---|---|---|
-| divider | highest clk (GHz) | 11.5 | 7.5 |
-| divider | clk to fb (ps) | 53 | 73 |
-| divider | skew rise, fall (ps) | -2.3, -2.4 | -3.6, -4.2 |
-| divider | power (uW) | 8.3 | 12.2 |
+| divider | highest clk (GHz) | 9.5 | 7.5 |
+| divider | clk to fb (ps) | 62 | 77 |
+| divider | skew rise, fall (ps) | -3.5, -0.6 | -4.2, -0.8 |
+| divider | power (uW) | 8.4 | 12.0 |
 | line_driver | run delay (ps) | 110 | 128 |
 | ref_buffer | rise, fall (ps) | 21, 17 | 35, 27 |
 | out_buffer | rise, fall (ps) | 32, 24 | 32, 24 |
