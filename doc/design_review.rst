@@ -411,3 +411,44 @@ the fine ladders.
        corner with the trimmed ladders, and make mismatch-study, whose mean +
        3σ of 21.27% at band 0 is still over the 20% limit
        (signoff/pending, DCO record).
+
+5. Review of the comparison and the divider's output stage
+==========================================================
+
+This review read the loop record, the failure notes on the settled-code
+agreement and on fb and fbb, and the model's step map, and worked the step
+map with the in-cycle coupling by hand. The table below gives its finding on
+the comparison and the divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - The comparison's step map took D(e) from a transfer whose fb is a
+       source. In the loop fb comes from the ring through the divider, so an
+       UP pulse that reaches the legs before the ph0 edge that makes fb moves
+       the fb edge that ends it, and the decay over such cycles is 1/(1 + k)
+       rather than 1 − k. The divider's matched output stage (fbb pull-down
+       4 fins, inverter 3 fins) was held back on that comparison, and the
+       stage as built left 0.77 ps of static-error margin and missed
+       loop_code_settles (55.46%) at ss_0p665v_125c with doubled wires.
+     - serious
+     - The matched stage is taken. The step map runs on the phase fb would
+       have with no pulse and counts the coupling from d + t_leg after ref,
+       where t_leg is the delay from ref to UP at the legs read from the
+       transfer runs, and the model replays the transistor run's fine codes.
+       D(e) measured on the DN side out to −150 ps moved ss with doubled
+       wires to 26.08%, so the transfer keeps ±3 and ±40 ps (failure note
+       "Comparison's model left out the loop's own fb edge").
+     - model_agreement 15.68, 8.93 and 10.31% at tt, ss and ff and 8.26,
+       18.87 and 12.93% with doubled wires; static_phase_error at most
+       4.62 ps and loop_code_settles at most 14.31% at every corner and wire
+       scale (loop bench at a034fb8 and e95362b, closed-loop record). The
+       step-map cases of tests/test_model.py: a pulse longer than d decays at
+       1/(1 + k), a shorter one and every DN pulse at 1 − k.
