@@ -46,4 +46,4 @@ lock_error_ps stayed within 5.4 to 9.8 ps and power within 0.92 to 2.19 mW. The 
 
 ## Fix
 
-The third variant is taken in circuits/divider.sp at commit 32ba4b1: the fbb pull-down has 4 fins and the inverter ahead of it 3. It was held back at first because model_agreement then missed at ss and ff with wire_scale 1 (23.20 and 22.82% in the runs above). That miss came from the comparison's model, which left out the UP pulse that moves its own fb edge and the fine codes that the transistor run replays (failure note "Comparison's model left out the loop's own fb edge"). With the model mended, the loop bench meets every row of the stage at every corner and wire scale (Closed loop, section 6).
+The third variant is taken in circuits/divider.sp at commit 32ba4b1: the fbb pull-down has 4 fins and the inverter ahead of it 3. It was held back at first because model_agreement then missed at ss and ff with wire_scale 1 (23.20 and 22.82% in the runs above). That miss came from the comparison's model, which left out the UP pulse that moves its own fb edge and the fine codes that the transistor run replays (failure note "Comparison's model left out the loop's own fb edge"). With the model mended, the loop bench meets model_agreement, static_phase_error and loop_code_settles at every corner and wire scale (Closed loop, section 6).

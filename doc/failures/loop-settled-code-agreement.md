@@ -17,6 +17,10 @@ With lock rising on the first TRACK window that is not one-sided, the settling r
 
 The settling run now stops once lock has been high at 128 edges, so its judged cycles lie at least 64 edges after lock, as they did while lock waited for a balanced window. The settling run costs about 2 CPU minutes a corner more. The comparison's sensitivity to the replayed code stays: a model that replays the same code sequence would remove it, and the one trial above did not settle which cycle each code belongs to.
 
+## Later fix
+
+Since commit 28f7d32 the settling run stops after 64 edges of lock again, which saves about 2 CPU minutes a corner. The comparison's model now replays the fine codes of the transistor run and carries the UP pulse that moves its own fb edge (failure note "Comparison's model left out the loop's own fb edge"), and model_agreement reads at most 18.87% at every corner and wire scale with the divider's matched stage.
+
 ## The transfer beyond 40 ps
 
 The model's decay after the +150 ps step is faster than the transistors' at every corner (0.856 against 0.880 at ss and ff in the two-core .ci/run at commit ec25a0b), while the comparison's transfer stops at ±40 ps and the model carries D(e) on to the step's 180 ps by its end segment. The comparison was rerun by a scratch script on the transistor runs that the loop bench had written, with the bench's own fits and comparison code, once with the bench's skews, which repeated its figures exactly, and once with ±100 ps added to the transfer at the arrival phase. D(e) kept nearly its slope from 40 to 100 ps (13.8 ps at +100 ps against 5.5 at +40 ps at tt), and model_agreement moved both ways.
