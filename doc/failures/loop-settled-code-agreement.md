@@ -19,7 +19,7 @@ The settling run now stops once lock has been high at 128 edges, so its judged c
 
 ## Later fix
 
-Since commit 28f7d32 the settling run stops after 64 edges of lock again, which saves about 2 CPU minutes a corner. The comparison's model now replays the fine codes of the transistor run and carries the UP pulse that moves its own fb edge (failure note "Comparison's model left out the loop's own fb edge"), and model_agreement reads at most 18.87% at every corner and wire scale with the divider's matched stage.
+Since commit 28f7d32 the settling run stops after 64 edges of lock again, 96 cycles after its start in place of about 160. The comparison's model now replays the fine codes of the transistor run and carries the UP pulse that moves its own fb edge (failure note "Comparison's model left out the loop's own fb edge"), and model_agreement reads at most 18.87% at every corner and wire scale with the divider's matched stage.
 
 ## The transfer beyond 40 ps
 
