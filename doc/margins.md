@@ -12,12 +12,12 @@ The specification's ranges (0.665 to 0.735 V, −40 to 125 °C, passives ±20%) 
 
 Every figure of this record comes from the schematic, and the model rows from the loop model fitted to schematic runs at the same corner and wire scale. The design is the one with the shunt flop (Phase detectors, section 3) and the trimmed fine ladders (DCO design record, section 3).
 
-- The loop and model figures with wire_scale 1 come from `signoff sim signoff/neetick.toml BENCH --corner CORNER -j 1` at the three corners on a merge of both changes (5f6d03f, with the circuits and benches of 3709a44).
-- The wire_scale 2 figures of the loop, model and dco_mismatch benches come from the `make wire2` targets at commit 3709a44, run eight at a time beside the crossings of section 3. Each ran the command below.
+- The loop and model figures come from the divider with its matched fb and fbb output stage (Clock blocks, section 1) and the loop bench's comparison of that design (Closed loop, section 5). They were run with the command below, with `--at wire_scale=2 --out build/signoff/NAME` for doubled wires, one run a core and four at once. The loop runs at tt and ss with wire_scale 1 are at commit a034fb8, and every other loop and model run is at e95362b.
+- The wire_scale 2 figure of the dco_mismatch bench comes from the `make wire2` target at commit 3709a44.
 - The dco rows and their wire_scale 2 twins, fine_step_mismatch with wire_scale 1 and fine_step_mismatch_slow_wire2 come from the same command on the trimmed ladders at 8797f12 and f3e857b (DCO design record, section 7.1).
 
 ```
-signoff sim signoff/neetick.toml BENCH --corner CORNER --at wire_scale=2 -j 1 --out build/signoff/wire2_BENCH_CORNER
+signoff sim signoff/neetick.toml BENCH --corner CORNER -j 1
 ```
 
 ### 2.2 Rows
@@ -32,36 +32,38 @@ The table below gives each row's figure at both wire scales side by side, and th
 | fine_step (%) | at most 20 | dco, schematic | 11.73 | 11.80 | 13.62 | 12.59 | 9.74 | 12.60 | 6.38 (ss) | 7.40 (ff) |
 | fine_step_mismatch (%) | at most 20 | dco_mismatch, schematic, 8 seeds | 16.26 | 15.77 |  |  |  |  | 3.74 (tt) | 4.23 (tt) |
 | fine_step_mismatch_slow_wire2 (%) | at most 20 | dco_mismatch_slow, schematic, 8 seeds, bands 0 and 2 |  |  |  | 18.23 |  |  |  | 1.77 (ss) |
-| lock_typical, lock_corners (ps) | at most 15 | loop, settling run, schematic | 6.87 | 5.63 | 5.74 | 12.00 | 8.10 | 5.90 | 6.90 (ff) | 3.00 (ss) |
-| static_phase_error (ps) | at most 10 | loop, settling run and flop search, schematic | 1.22 | 3.11 | 2.85 | 9.23 | 2.56 | 1.24 | 7.15 (ss) | 0.77 (ss) |
-| power (mW) | at most 13 | loop, transistor run, schematic | 1.422 | 1.426 |  |  |  |  | 11.58 (tt) | 11.57 (tt) |
-| model_agreement (%) | at most 20 | loop, transistor run against the model | 17.31 | 14.33 | 17.56 | 11.44 | 16.95 | 14.53 | 2.44 (ss) | 5.47 (ff) |
-| loop_code_settles (%) | at most 50 | loop, settling run, schematic | 3.52 | 15.48 | 8.06 | 55.46 | 10.85 | 7.69 | 39.15 (ff) | −5.46 (ss), missed |
-| limit_cycle_agreement (%) | at most 20 | loop, settling run against the model | 35.62 | 20.67 | 3.99 | 37.15 | 19.95 | 19.92 | −15.62 (tt), missed | −17.15 (ss), missed |
-| bandwidth (MHz) | 7.5 to 12.5 | model | 10.15 | 10.10 | 9.34 | 10.00 | 10.87 | failed | 1.63 (ff) | 2.40 (tt) |
-| peaking (dB) | at most 2 | model | 0.15 | 0.14 | 0.16 | 0.12 | 0.15 | failed | 1.84 (ss) | 1.86 (tt) |
-| lock_time (µs) | at most 3 | model with the logic, worst of 16 seeds a ratio | 2.43 | 2.43 | 2.35 | 2.51 | 2.35 | failed | 0.57 (tt) | 0.49 (ss) |
-| track_quiet (%) | at most 1 | model with the logic, worst of 16 seeds | 0 | 0 | 0 | 0 | 0 | failed | 1.00 (tt) | 1.00 (tt) |
+| lock_typical, lock_corners (ps) | at most 15 | loop, settling run, schematic | 9.17 | 8.15 | 5.80 | 9.70 | 8.95 | 8.71 | 5.83 (tt) | 5.30 (ss) |
+| static_phase_error (ps) | at most 10 | loop, settling run and flop search, schematic | 2.49 | 4.23 | 2.43 | 4.62 | 2.81 | 3.51 | 7.19 (ff) | 5.38 (ss) |
+| power (mW) | at most 13 | loop, transistor run, schematic | 1.422 | 1.427 |  |  |  |  | 11.58 (tt) | 11.57 (tt) |
+| model_agreement (%) | at most 20 | loop, transistor run against the model | 15.68 | 8.26 | 8.93 | 18.87 | 10.31 | 12.93 | 4.32 (tt) | 1.13 (ss) |
+| loop_code_settles (%) | at most 50 | loop, settling run, schematic | 8.98 | 2.98 | 14.31 | 5.46 | 1.48 | 1.69 | 35.69 (ss) | 44.54 (ss) |
+| limit_cycle_agreement (%) | at most 20 | loop, settling run against the model | 36.26 | 33.43 | 7.73 | 7.22 | 24.90 | 10.41 | −16.26 (tt), missed | −13.43 (tt), missed |
+| bandwidth (MHz) | 7.5 to 12.5 | model | 10.16 | 10.11 | 9.34 | 10.01 | 10.87 | 11.18 | 1.63 (ff) | 1.32 (ff) |
+| peaking (dB) | at most 2 | model | 0.15 | 0.14 | 0.16 | 0.12 | 0.15 | 0.13 | 1.84 (ss) | 1.86 (tt) |
+| lock_time (µs) | at most 3 | model with the logic, worst of 16 seeds a ratio | 2.43 | 2.43 | 2.35 | 2.51 | 2.35 | 2.51 | 0.57 (tt) | 0.49 (ss, ff) |
+| track_quiet (%) | at most 1 | model with the logic, worst of 16 seeds | 0 | 0 | 0 | 0 | 0 | 0 | 1.00 | 1.00 |
 
-loop_code_settles, limit_cycle_agreement and track_quiet are the project's own rows. The power row is judged at tt, and the loop bench printed 0.931 and 2.173 mW at ss and ff with doubled wires (0.915 and 2.189 mW with wire_scale 1).
+loop_code_settles, limit_cycle_agreement and track_quiet are the project's own rows. The power row is judged at tt, and the loop bench printed 0.932 and 2.173 mW at ss and ff with doubled wires (0.915 and 2.189 mW with wire_scale 1).
 
 ### 2.3 Rows that moved
 
-Three rows missed with doubled wires, and one kept less than a tenth of its limit.
+One row misses with doubled wires as with wire_scale 1, and one keeps less than a tenth of its limit.
 
-The model bench stopped at ff_0p735v_m40c with doubled wires. Its fits put 3.2 GHz at band 18, code 23.13, and the pulsed PFD transfer there collapsed its time step at 20.7 ns, so bandwidth, peaking, lock_time and track_quiet have no figure at that corner and scale (failure note "Model bench's PFD transfer collapses at ff with doubled wires"). The same bench ran to its end at every corner with wire_scale 1.
+The divider's output stage now matches fbb's fall to fb's rise (fbb pull-down 4 fins, a 3-fin inverter before it). With the stage as built, fbb fell 3.40 ps before fb rose at ss_0p665v_125c with wire_scale 1 and 9.31 ps before it with doubled wires, and the flop, which decides where the two cross, moved with the wire while the PFD, which sees fb alone, did not. The settling run at ss with doubled wires then held a mean error of +7.38 ps, read 9.23 ps of static error (0.77 ps of margin) and missed loop_code_settles at 55.46% (make wire2 targets at 3709a44). With the matched stage fbb's fall comes 0.03 to 1.84 ps before fb's rise at the flop's pins at every corner and wire scale, and the same corner reads 4.62 ps and 5.46% (failure note "fb and fbb drift apart as the wire load grows").
 
-At ss_0p665v_125c with doubled wires the settling run did not settle within its 160 cycles. Its mean code stayed 55.46% of the half-code preset offset from the fitted code, which misses loop_code_settles, and its mean error of +7.38 ps leaves static_phase_error at 9.23 ps, 0.77 ps inside the limit. The flop contributes only its |mean| + 3σ of 1.85 ps there, so the standing error comes from the settling run and not from the flop. The same corner with wire_scale 1 settled to 8.06% and 2.85 ps. The cause was traced after these runs to the divider's output stage: fb rises through a 6-fin PMOS and fbb falls through a 6-fin NMOS, and at ss fbb's fall was 1.6 times as fast as fb's rise, so the loop's fits put fbb's fall 3.40 ps before fb's rise with wire_scale 1 and 9.31 ps before it with doubled wires, and the flop, which decides where the two cross, moved with the wire while the PFD, which sees fb alone, did not. A stage with fbb's pull-down at 4 fins and a 3-fin inverter before it holds the skew within 0.24 ps between wire scales and settled this corner to 10.17% and 4.39 ps in the loop bench, but it moved model_agreement to 23.20 and 22.82% at ss and ff with wire_scale 1 and was not taken (failure note "fb and fbb drift apart as the wire load grows").
+The model bench ran to its end at ff_0p735v_m40c with doubled wires, where its pulsed PFD transfer had collapsed its time step at 3709a44. The eight-phase transfer now takes the loop bench's reltol of 1e-3 (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
 
-limit_cycle_agreement read 20.67, 37.15 and 19.92% at tt, ss and ff with doubled wires and 35.62% at tt with wire_scale 1. A 64-cycle window of a noiseless bang-bang cycle spreads wider than the row allows (failure note "Limit-cycle comparison misses at ss and ff"), and the row stands on signoff/pending.
+model_agreement reads 18.87% at ss with doubled wires, 1.13 points inside its limit, on the −150 ps step. The model's trajectory there comes within 8.4 ps of the transistors' at every cycle, but its fitted loop gain is 23% above theirs (failure note "Comparison's model left out the loop's own fb edge").
 
-model_agreement, which the earlier flop and ladders missed at ff with doubled wires (25.58% at 1814fc6), read 14.33, 11.44 and 14.53% with doubled wires. The flop's offset now moves little with its wire load, as listed below (wire_scale 1 from 5f6d03f, wire_scale 2 from 3709a44).
+limit_cycle_agreement reads 36.26 and 33.43% at tt with wire_scale 1 and 2, and 24.90% at ff with wire_scale 1. A 64-cycle window of a noiseless bang-bang cycle spreads wider than the row allows (failure note "Limit-cycle comparison misses at ss and ff"), and the row stands on signoff/pending.
+
+The flop's offset moves little with its wire load, as listed below (loop bench, the runs of section 2.1).
 
 | Figure | Run | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 |
 |---|---|---:|---:|---:|---:|---:|---:|
-| flop_offset_ps, \|mean\| + 3σ (ps) | flop search, 30 samples | 0.75 | 1.04 | 1.44 | 1.85 | 1.08 | 0.95 |
-| mean of the samples (ps) | flop search | 0.00 | 0.22 | 0.46 | 0.77 | −0.44 | −0.29 |
-| nominal_flop_offset_ps | flop search without mismatch | 0.10 | 0.35 | 0.58 | 0.96 | −0.38 | −0.19 |
+| flop_offset_ps, \|mean\| + 3σ (ps) | flop search, 30 samples | 0.75 | 1.10 | 1.49 | 1.93 | 1.03 | 0.96 |
+| mean of the samples (ps) | flop search | 0.00 | 0.21 | 0.45 | 0.75 | −0.45 | −0.30 |
+| nominal_flop_offset_ps | flop search without mismatch | 0.10 | 0.34 | 0.58 | 0.96 | −0.38 | −0.26 |
 
 Every internal node of the flop cell carries 0.15 fF × wire_scale of its own wire. The earlier flop's one-fin delay inverters drove nodes whose delay that wire set, and its nominal offset moved by up to 2.9 ps between wire scales. The present delay inverters hold about twice their wire in device capacitance, and the nominal offset moves by at most 0.38 ps.
 
@@ -72,17 +74,18 @@ The loop and model benches printed the figures below with doubled wires. They ha
 | Figure | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---:|---:|---:|
 | band, code for 3.2 GHz | loop, fit | 10, 19.31 | 2, 17.18 | 17, 11.35 |
-| fb delay (ps) | loop, fit | 85.70 | 126.87 | 59.48 |
+| fb delay (ps) | loop, fit | 88.39 | 130.22 | 61.71 |
+| t_leg (ps) | loop, comparison's transfer | 58.36 | 88.74 | 39.81 |
 | kup, kdn | loop, fit | 0.1354, 0.1109 | 0.1297, 0.1076 | 0.1390, 0.1128 |
-| decay_fitted, decay_model | loop, comparison | 0.883, 0.894 | 0.889, 0.875 | 0.879, 0.875 |
-| limit_cycle_ps, limit_cycle_model_ps | loop, settling run and model | 1.984, 2.394 | 2.017, 1.268 | 2.423, 2.905 |
-| kp_up, kp_down, de_slope | model | 0.133, 0.130, 0.150 | 0.136, 0.135, 0.149 | failed |
-| lock_time_stress_us | model with the logic | 2.59 | 2.75 | failed |
-| track_rms_ps | model with the logic | 2.54 | 2.58 | failed |
+| decay_fitted, decay_model | loop, comparison | 0.879, 0.885 | 0.905, 0.883 | 0.883, 0.883 |
+| limit_cycle_ps, limit_cycle_model_ps | loop, settling run and model | 2.076, 2.770 | 3.029, 3.248 | 3.120, 2.795 |
+| kp_up, kp_down, de_slope | model | 0.133, 0.130, 0.151 | 0.136, 0.135, 0.149 | 0.143, 0.123, 0.168 |
+| lock_time_stress_us | model with the logic | 2.59 | 2.75 | 2.51 |
+| track_rms_ps | model with the logic | 2.56 | 2.66 | 2.45 |
 | jitter_ps (estimate) | model, .noise and the ISF | | 1.519 | |
-| cpu_minutes, loop / model | both | 21.16 / 4.43 | 20.77 / 7.19 | 21.06 / 2.53 |
+| cpu_minutes, loop / model | both | 14.55 / 3.65 | 14.39 / 5.70 | 14.66 / 4.04 |
 
-dco_mismatch took 4.22 CPU minutes. The model bench prints no figure for monitor_frequency, monitor_gain, reference_spur or supply_jitter, which are not built, and signoff reported them as not measured.
+dco_mismatch took 4.22 CPU minutes at 3709a44. The model bench prints no figure for monitor_frequency, monitor_gain, reference_spur or supply_jitter, which are not built, and signoff reported them as not measured.
 
 ## 3. Crossings
 
@@ -151,6 +154,5 @@ The ref_buffer, divider, out_buffer and dco_stage powers stay far inside their b
 
 ## 5. Open items
 
-- The model bench's PFD transfer collapses at ff_0p735v_m40c with doubled wires, so its rows have no figure there (section 2.3).
-- At ss_0p665v_125c with doubled wires the settling run does not settle, loop_code_settles is missed (55.46%) and static_phase_error keeps 0.77 ps; the cause is the divider's fb and fbb edges, and the stage that mends it waits on model_agreement (section 2.3).
-- limit_cycle_agreement is missed at tt with both wire scales and at ss with doubled wires.
+- limit_cycle_agreement is missed at tt with both wire scales and at ff with wire_scale 1.
+- model_agreement keeps 1.13 points of its limit at ss with doubled wires (section 2.3).
