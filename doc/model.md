@@ -228,11 +228,20 @@ Until commit 1814fc6 the DCO runs took the dco bench's step (a fortieth of the f
 | ff_0p735v_m40c | 1814fc6 (gear rerun) | band 18, code 18.03 | 11.911 | 0.609 | 2.748 | 2.068 | 0.1606 | 4.47 |
 | ff_0p735v_m40c | 38ddb8f | band 18, code 17.330 | 11.947 | 0.605 | 2.588 | 2.420 | 0.1611 | 4.29 |
 
-The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 ps and gear both read the period long. The transfer run then took code 17 in place of 18 at ss and ff, which moved the bandwidth by under 0.4%. At tt the transfer stayed at code 23, and the shorter pulse-free run moved its shifts by at most 0.001 ps (de_slope 0.1520 to 0.1518). The lock-time and tracking figures follow the new lock point through the logic runs. The 2 ps DCO runs cost about 0.3 CPU minutes a corner more than the 6 ps ones, and the shorter pulse-free run saves about 0.1, so the bench is now over its budget of 4 minutes at every corner on this machine. Cutting the transfer run's reltol to the loop bench's 1e-3 was tried on the tt transfer alone and saved 2% of its time while moving de_slope by 0.1%, so it was not taken.
+The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 ps and gear both read the period long. The transfer run then took code 17 in place of 18 at ss and ff, which moved the bandwidth by under 0.4%. At tt the transfer stayed at code 23, and the shorter pulse-free run moved its shifts by at most 0.001 ps (de_slope 0.1520 to 0.1518). The lock-time and tracking figures follow the new lock point through the logic runs. The 2 ps DCO runs cost about 0.3 CPU minutes a corner more than the 6 ps ones, and the shorter pulse-free run saves about 0.1, so the bench is now over its budget of 4 minutes at every corner on this machine. Cutting the transfer run's reltol to the loop bench's 1e-3 was tried on the tt transfer alone and saved 2% of its time while moving de_slope by 0.1%. It was taken at commit e95362b, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires"). With it the bench gave the figures below (`signoff sim signoff/neetick.toml model --corner C -j 1`, with `--at wire_scale=2` for doubled wires, schematic, one run a core with other simulations on the machine).
+
+| Corner, wire scale | bandwidth_mhz | peaking_db | lock_time_us | track_above_last_gear_pct | de_slope | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c, 1 | 10.156 | 0.153 | 2.428 | 0 | 0.1517 | 4.11 |
+| ss_0p665v_125c, 1 | 9.335 | 0.157 | 2.348 | 0 | 0.1382 | 6.54 |
+| ff_0p735v_m40c, 1 | 10.871 | 0.151 | 2.348 | 0 | 0.1605 | 3.72 |
+| tt_0p70v_25c, 2 | 10.106 | 0.145 | 2.428 | 0 | 0.1506 | 3.65 |
+| ss_0p665v_125c, 2 | 10.005 | 0.122 | 2.508 | 0 | 0.1493 | 5.70 |
+| ff_0p735v_m40c, 2 | 11.185 | 0.134 | 2.508 | 0 | 0.1681 | 4.04 |
 
 ## 8. Open items
 
-- The bench exceeds its CPU budget of 4 minutes a corner (4.01 to 4.29 at commit 38ddb8f, section 7.1), because of the transfer run and the 2 ps DCO runs.
+- The bench exceeds its CPU budget of 4 minutes a corner at tt and ss (4.11 and 6.54 at commit e95362b, section 7.1), because of the transfer run, the 2 ps DCO runs and, at ss, the jitter estimate.
 - The transfer is fitted from four skews (section 4).
 - The closed-loop plant does not carry the in-cycle coupling of section 1.1, so lock-time runs whose errors pass d + t_leg see the plain map.
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change.
