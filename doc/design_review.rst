@@ -416,8 +416,11 @@ the fine ladders.
 ====================================================================
 
 One reviewer read the requirements, the plan and the logic for the parts still to
-be built, with short runs of the project's own closed-loop model. The table below
-gives its findings on the monitor and on supply ripple in the same form as section 1.
+be built, with short runs of the project's own closed-loop model. The comparison
+finding comes from the loop record, the failure notes on the settled-code
+agreement and on fb and fbb, and the model's step map, worked by hand with the
+in-cycle coupling. The table below gives the findings in the same form as
+section 1.
 
 .. list-table::
    :header-rows: 1
@@ -487,3 +490,26 @@ gives its findings on the monitor and on supply ripple in the same form as secti
        the lol counts and the ripple band that sets lol in the loop model
        record (section 8). The figure is an estimate from the loop model.
 
+   * - DR31
+     - The comparison's step map took D(e) from a transfer whose fb is a
+       source. In the loop fb comes from the ring through the divider, so an
+       UP pulse that reaches the legs before the ph0 edge that makes fb moves
+       the fb edge that ends it, and the decay over such cycles is 1/(1 + k)
+       rather than 1 − k. The divider's matched output stage (fbb pull-down
+       4 fins, inverter 3 fins) was held back on that comparison, and the
+       stage as built left 0.77 ps of static-error margin and missed
+       loop_code_settles (55.46%) at ss_0p665v_125c with doubled wires.
+     - serious
+     - The matched stage is taken. The step map runs on the phase fb would
+       have with no pulse and counts the coupling from d + t_leg after ref,
+       where t_leg is the delay from ref to UP at the legs read from the
+       transfer runs, and the model replays the transistor run's fine codes.
+       D(e) measured on the DN side out to −150 ps moved ss with doubled
+       wires to 26.08%, so the transfer keeps ±3 and ±40 ps (failure note
+       "Comparison's model left out the loop's own fb edge").
+     - model_agreement 15.68, 8.93 and 10.31% at tt, ss and ff and 8.26,
+       18.87 and 12.93% with doubled wires; static_phase_error at most
+       4.62 ps and loop_code_settles at most 14.31% at every corner and wire
+       scale (loop bench at a034fb8 and e95362b, closed-loop record). The
+       step-map cases of tests/test_model.py: a pulse longer than d decays at
+       1/(1 + k), a shorter one and every DN pulse at 1 − k.

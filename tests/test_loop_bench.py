@@ -2,6 +2,7 @@
 # test_loop_bench.py  Stimulus and deck pieces of the loop bench
 # ------------------------------------------------------------------------------
 import importlib.util
+import json
 import math
 from pathlib import Path
 
@@ -61,10 +62,11 @@ def test_top_level_has_the_swapped_instances():
 # ---------------------------------------------------------------- comparison
 def stepped_run(parameters, leg_scale, jump, start=-3e-12, drift=-1e-12, cycles=12):
     """Errors from the stepped cycle on, for legs leg_scale times the model's."""
-    errors = [start + jump]
-    for _ in range(cycles - 1):
-        errors.append(errors[-1] - leg_scale * parameters.proportional_s(errors[-1]) + drift)
-    return np.array(errors)
+    scaled = model.Parameters(parameters.corner, period_points=parameters.period_points,
+                              transfer_skews_s=parameters.transfer_skews_s,
+                              transfer_shift_s=tuple(leg_scale * value for value in parameters.transfer_shift_s),
+                              divider_delay_s=parameters.divider_delay_s)
+    return model.step_response(scaled, {1: jump}, cycles + 1, drift, start_error_s=start)[1:]
 
 
 @pytest.mark.parametrize("leg_scale, within", [(1.0, True), (0.6, False), (0.0, False), (1.5, False)])
@@ -75,6 +77,32 @@ def test_comparison_judges_the_leg_strength(leg_scale, within):
     worst, fitted, modelled = bench.comparison(parameters, steps, (-3e-12, -3e-12))
     assert (worst <= 20) == within
     assert len(fitted) == len(modelled) == 2
+
+
+def test_kept_comparison_reads_back(tmp_path):
+    parameters = model.parameters_for("tt_0p70v_25c")
+    steps = [stepped_run(parameters, 1.0, jump) for jump in (bench.STEP_SIZE, -bench.STEP_SIZE)]
+    bench.keep_comparison(tmp_path, parameters, steps, (-3e-12, -2e-12), bench.code_kicks(-0.75e-12, 22.5))
+    kept = json.loads((tmp_path / "comparison.json").read_text())
+    assert kept["divider_delay_s"] == parameters.divider_delay_s
+    assert kept["transfer_shift_s"] == list(parameters.transfer_shift_s)
+    assert kept["before_s"] == [-3e-12, -2e-12]
+    assert kept["steps_s"][1] == pytest.approx(list(steps[1]))
+
+
+def test_code_kicks_follow_the_replayed_codes():
+    up, down = bench.code_kicks(-0.75e-12, 22.5)
+    edges, first, second = bench.reference_edges()
+    codes = np.array(bench.modulator_codes(22.5, edges.size), dtype=float)
+    assert up.size == second - first + 1 and down.size == bench.AFTER_SECOND + 1
+    assert set(codes[first - 1:second - 1]) == {22.0, 23.0}
+    assert up[1:] == pytest.approx(8 * -0.75e-12 * (codes[first - 1:second - 1] - 22.5), abs=1e-18)
+    assert down[1:].mean() == pytest.approx(0.0, abs=1e-18)
+
+
+def test_code_kicks_vanish_on_a_whole_code():
+    for kick in bench.code_kicks(-0.75e-12, 23.0):
+        assert kick == pytest.approx(np.zeros(kick.size), abs=1e-18)
 
 
 ARRIVAL_SKEWS = np.array([-40e-12, -3e-12, 3e-12, 40e-12])
@@ -89,6 +117,7 @@ class ArrivalTransfer:
     shift_s = np.array([np.where(ARRIVAL_SKEWS > 0, -0.116, -0.104) * ARRIVAL_SKEWS])
     arrival = np.full((1, 4), 0.2)
     method = "trap"
+    up_delay_s = 44e-12
 
 
 @pytest.mark.parametrize("delay", [61e-12, 366e-12])
@@ -108,6 +137,7 @@ def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_p
                      "max_step": bench.TRANSISTOR_STEP, "options": bench.SOLVER}
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
     assert parameters.divider_delay_s == delay
+    assert parameters.leg_delay_s == 44e-12
     assert parameters.proportional_s(10e-12) == pytest.approx(0.116 * 10e-12)
     assert parameters.proportional_s(-10e-12) == pytest.approx(-0.104 * 10e-12)
     assert (parameters.kp_up, parameters.kp_down) == (0.116, 0.104)
