@@ -4,7 +4,7 @@
 CONFIG  ?= signoff/neetick.toml
 CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
-BENCHES  = dco dco_mismatch dco_mismatch_slow bank loop model logic bbpd_crossing ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
+BENCHES  = dco dco_mismatch dco_mismatch_slow bank loop model bandwidth logic bbpd_crossing ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
 .PHONY: all setup build rtl unit check test loop loop-full transfer jitter behavioural wire2 crossings tuning mismatch-study $(CROSSINGS) $(addprefix sim-,$(BENCHES))
 
