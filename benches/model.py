@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import dco, fit, jitter, model, ngspice, waves  # noqa: E402
+from neetick import dco, fit, jitter, model, ngspice, spur, waves  # noqa: E402
 
 
 def cpu_minutes():
@@ -238,6 +238,21 @@ def record(parameters):
     note(f"    {parameters.divider_delay_s:.4e} {parameters.kp_up:.4f} {parameters.kp_down:.4f}")
 
 
+# ---------------------------------------------------------------- reference spur
+def spur_figures(transfer, parameters):
+    """Reference spur of the kick that the PFD's pulses leave at lock.
+
+    The kick is taken at zero skew and at the flop offset, where the model
+    holds the loop, at every arrival phase of the transfer.
+    """
+    kick = spur.lock_kick_s(transfer, (0.0, parameters.flop_offset_s))
+    level = spur.sideband_dbc(kick, fit.RATIO * fit.REFERENCE_HZ)
+    at_zero = spur.lock_kick_s(transfer, (0.0,))
+    note(f"kick at lock {kick * 1e12:+.3f} ps (zero skew {at_zero * 1e12:+.3f} ps, flop offset "
+         f"{parameters.flop_offset_s * 1e12:+.2f} ps), reference spur {level:.2f} dBc")
+    return {"ref_spur_dbc": level}
+
+
 # ---------------------------------------------------------------- main
 def main():
     logging.basicConfig(stream=sys.stderr, level=logging.INFO, format="%(message)s")
@@ -248,7 +263,7 @@ def main():
         where = ngspice.corner()
         folder = Path(where["folder"])
         folder.mkdir(parents=True, exist_ok=True)
-        parameters = fit.measure_blocks(where, folder)
+        parameters = fit.measure_blocks(where, folder, keep=(blocks := {}))
         record(parameters)
         band, code = model.lock_point(parameters, fit.RATIO)
         note(f"3.2 GHz at band {band}, code {code:.3f}; code step {parameters.code_step_s(band, code) * 1e12:.4f} ps; "
@@ -261,6 +276,7 @@ def main():
         figures |= loop_figures(parameters, noise.sigma_e_s)
         logic, problems = run_logic(parameters, noise, folder)
         figures |= logic
+        figures |= spur_figures(blocks["transfer"], parameters)
         for problem in problems:
             note(f"model bench failed: {problem}")
         status = 1 if problems else 0

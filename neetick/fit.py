@@ -306,8 +306,12 @@ def flop_offset(where, folder):
 
 
 # ---------------------------------------------------------------- all blocks
-def measure_blocks(where, folder):
-    """Parameters of the loop model from block runs at the corner in where."""
+def measure_blocks(where, folder, keep=None):
+    """Parameters of the loop model from block runs at the corner in where.
+
+    keep, where given, is a dict that takes the measured transfer of every
+    phase under "transfer".
+    """
     folder = Path(folder)
     periods, band, code = dco_fit(where, folder / "dco")
     LOG.info("3.2 GHz at band %d, code %.3f", band, code)
@@ -316,7 +320,9 @@ def measure_blocks(where, folder):
     delay = divider_fit(where, folder / "divider", TARGET_S)
     LOG.info("divider delay %.2f ps", delay * 1e12)
     LOG.info("transfer at band %d, code %d", band, int(round(code)))
-    skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
+    skews, curve, kp_up, kp_down, measured = transfer_fit(where, folder, band, int(round(code)))
+    if keep is not None:
+        keep["transfer"] = measured
     offset = flop_offset(where, folder / "flop")
     LOG.info("flop offset %.2f ps", offset * 1e12)
     points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
