@@ -411,3 +411,18 @@ the fine ladders.
        corner with the trimmed ladders, and make mismatch-study, whose mean +
        3σ of 21.27% at band 0 is still over the 20% limit
        (signoff/pending, DCO record).
+   * - DR32
+     - The model bench read kp_up 0.142, 0.144 and 0.156 against kp_down
+       0.118, 0.112 and 0.119 at tt, ss and ff (76f1b6d), so DR5 had come
+       back: the UP legs were 21 to 31% stronger, which makes the bandwidth
+       depend on the sign of the error and leaves a kick every cycle.
+     - moderate
+     - The UP leg is cut from 19 and 17 to 18 and 15 fins. kp_up / kp_down
+       reads 0.985, 0.925 and 1.101 at tt, ss and ff (7cb94f7), so the 5%
+       match holds at tt only. At fixed fins the ratio rises by 0.15 to 0.18
+       from ss to ff, which neither a whole fin nor a PFD width trim narrows
+       (Phase detectors, section 2.2). The loop record gives the split's
+       cost, and it stays on the pending list.
+     - kp_up and kp_down at every corner in the model bench, and the stretch
+       row reference_spur (model.ref_spur_dbc, −54.0, −52.7 and −58.3 dBc at
+       7cb94f7).

@@ -88,23 +88,33 @@ Each dco_stage (circuits/dco_stage.sp) holds one UP and one DN leg. On each side
 
 | Leg | Devices | NMOS fins | PMOS fins | First cut (NMOS, PMOS) |
 |---|---|---|---|---|
-| UP | Nupd, Nups, Nupq, Nupt | 19 | 17 | 19, 17 |
+| UP | Nupd, Nups, Nupq, Nupt | 18 | 15 | 19, 17 |
 | DN | Ndnd, Ndns, Ndnq, Ndnt | 16 | 14 | 19, 17 |
 
-The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic), so per fin the two legs act alike in the ring. The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
+The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic). The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
 
-With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop, which locks where the flop balances about 4 ps early, settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins. The model bench's transfer at tt_0p70v_25c then gave a zero-skew offset of 0.05 ps, a small-signal slope of 0.149 and large-signal gains of 0.143 (UP) and 0.116 (DN) at 40 ps, against 0.95 ps, 0.144, 0.098 and 0.137 with equal legs (bench model, schematic, hand runs at commits a97d5f9 and f0fa91d). The transfer study with these legs (make transfer, tt_0p70v_25c, schematic, commit a97d5f9, events three ring cycles apart) gave the figures below. The tables of section 2.3 are from the equal legs.
+The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). An UP leg of 19 and 17 fins then held the zero-skew shift near 0.05 ps at tt, but the model bench read kp_up 21 to 31% above kp_down at its three corners.
 
-| Figure | tt_0p70v_25c |
-|---|---:|
-| gain_small | 0.149 |
-| up_gain_small, dn_gain_small | 0.154, 0.153 |
-| up_gain_large, dn_gain_large | 0.147, 0.120 |
-| up_gain_wide, dn_gain_wide | 0.151, 0.127 |
-| pfd_slope_small, pfd_slope_large | 1.109, 1.009 |
-| offset_ps | −0.14 |
-| min_pulse_ps | 38.7 |
-| cpu_minutes | 9.97 |
+The fin sets tried for the UP leg are listed below. Each figure is the eight-phase transfer of neetick.transfer.measure (skews ±3 and ±40 ps, trap at a 2 ps step, the loop's ph0 load) at the 3.2 GHz band and code typed into neetick.model for the corner, run outside signoff with the corner's models on the cells of commit 7cb94f7 and the UP leg's fins changed in a copy (schematic). The ratio is kp_up / kp_down, and the shift is the range over the eight phases at zero skew.
+
+| UP leg (NMOS, PMOS) | Ratio at tt | Ratio at ss | Ratio at ff | Zero-skew shift at tt (ps) |
+|---|---:|---:|---:|---|
+| 16, 14 | 0.700 | | | +0.36 to +1.00 |
+| 19, 17 | 1.208 | | | −0.48 to +0.19 |
+| 18, 16 | 1.060 | 1.040 | 1.186 | −0.19 to +0.45 |
+| 17, 16 | 1.035 | 0.968 | | −0.04 to +0.56 |
+| 18, 15 | 0.988 | 0.923 | 1.100 | −0.06 to +0.64 |
+
+One PMOS fin moves the ratio by 0.07 at tt and 0.12 at ss, and one NMOS fin by 0.025 at tt and 0.07 at ss. At fixed fins the ratio rises by 0.15 to 0.18 from ss to ff, which is wider than the ±5% band, so no whole-fin set holds every corner within 5%. A trim of the PFD's pulse widths moves kp_up − kp_down by about the same amount at every corner, and it cannot take out that spread either. The UP leg of 18 and 15 fins gives the smallest worst-corner split of the sets tried, and the model bench's figures with it are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 7cb94f7, model fitted to schematic runs). The split and the spur it costs are taken up in the loop record (section 10).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| transfer at (band, whole code) | 11, 23 | 3, 17 | 18, 17 |
+| kp_up | 0.1267 | 0.1177 | 0.1418 |
+| kp_down | 0.1286 | 0.1273 | 0.1288 |
+| kp_up / kp_down | 0.985 | 0.925 | 1.101 |
+| de_slope | 0.152 | 0.132 | 0.156 |
+| zero-skew shift, largest over the phases (ps) | +0.624 | +0.726 | +0.353 |
 
 Note that the DN leg is part of the stage's rest conductance, so its size enters R0, from which the fine legs are sized. Going from 19 to 16 NMOS fins takes about 2% off the rest pull-down conductance.
 
@@ -178,6 +188,8 @@ The transfer at ff_0p735v_m40c (bench pfd_dco, schematic, commit ef7d956) is giv
 | dn width | | 70.3 | 40.0 | 34.6 | 31.3 | 29.2 | 29.2 | 29.4 | 29.6 |
 
 With the UP leg's fins doubled (tests/faults/fault-up-leg-fins.patch applied to a copy of circuits/dco_stage.sp), the pfd_dco measurement at tt_0p70v_25c was run at commit f70c2f1 outside signoff, with the same corner's models and cells. The common pulse then moved the ring by −3.4 ps an event, so the events fell outside the plan and the run fails its arrival check. Read event by event, the UP side's shift moved by 0.198 ps per ps of skew from 10 to 40 ps and the DN side's by 0.111, against 0.118 and 0.116 without the fault, so the fault raises the UP gain about 1.7 times.
+
+With the present UP leg doubled to 36 and 30 fins by the same patch, the model bench at ff_0p735v_m40c (commit 7cb94f7 in a copy, model fitted to schematic runs) read kp_up 0.357 against kp_down 0.051 and a bandwidth of 18.42 MHz, past the row's 12.5 MHz.
 
 The pulsed run took 7 to 8 CPU minutes a corner on this machine, with the band search under a minute. That is above the 2 minutes aimed at, because the ASAP7 ring needs the 2 ps maximum step.
 

@@ -359,3 +359,24 @@ The transistor loop holds 681 transistors. In the first loop run at tt the 378 n
 ## 9. Behavioural loop and swaps
 
 The loop was also closed on behavioural DCO, divider, PFD and flop models with the same logic (benches/loop_behavioural.sp, `make behavioural`). It locks at typical, and swapping in the transistor PFD and then the transistor flop kept lock (doc/behavioural.md, section 7).
+
+## 10. Proportional legs and reference spur
+
+The UP leg is 18 N and 15 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 7cb94f7, model fitted to schematic runs).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| kp_up | 0.1267 | 0.1177 | 0.1418 |
+| kp_down | 0.1286 | 0.1273 | 0.1288 |
+| kp_up / kp_down | 0.985 | 0.925 | 1.101 |
+| bandwidth_mhz | 10.150 | 8.843 | 10.586 |
+| peaking_db | 0.153 | 0.172 | 0.159 |
+| kick at lock (ps, positive when fb comes later) | +0.624 | +0.726 | +0.378 |
+| ref_spur_dbc | −54.0 | −52.7 | −58.3 |
+
+The two sides match within 5% at tt, and not at ss (7.5% low) or ff (10.1% high). At fixed fins the ratio rises by 0.15 to 0.18 from ss to ff, and both a whole fin and a trim of the PFD's pulse widths move it at every corner alike, so the legs centre the spread rather than close it (failure note "UP and DN leg gains split across corners"). The split costs the loop in two ways.
+
+1. The proportional step differs with the sign of the error by up to 10%. The bandwidth and peaking rows carry this, because the model takes D(e) of the steepest phase with both sides in it, and they read 8.8 to 10.6 MHz and at most 0.17 dB.
+2. The kick at lock holds the reset pulse pair and the legs' difference. It is +0.38 to +0.73 ps a cycle toward a later fb, which puts the reference spur at −52.7 to −58.3 dBc, 17.7 dB or more under the stretch row's −35 dBc. In the sizing runs at tt the largest zero-skew shift over the phases was 0.48 ps with the earlier 19 and 17 fins and 0.64 ps with 18 and 15 (Phase detectors, section 2.2), so the present legs cost about 2.5 dB of spur at tt.
+
+The split stays on signoff/pending as leg-gain-split. The loop bench's own fit of the legs (kup and kdn in section 6) is the static frequency shift with one leg held on or off at code 16, which the settling run's phase model takes. It leaves out the common pulse and the ring's response to short pulses, so it does not measure the match above.

@@ -92,6 +92,7 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | track_above_last_gear_bound_pct, track_highest_gear_bound | the same with the fb-edge noise at its bound |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
+| ref_spur_dbc | first reference sideband of the 3.2 GHz output from the PFD's kick at lock (section 5.2) |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
 The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less and lock_time_us at 3 or less at every corner, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
@@ -110,6 +111,12 @@ The logic runs use the fitted parameters of the corner, with the plant's period_
 The lock time of a run is held_lock_us, the first cycle of the lock that stays high for 256 cycles to the end of the trace, times 2.5 ns. A lock that rises and falls again does not count, and a run that ends without a held lock raises LogicLoopError. The bench takes the worst seed at each ratio and then the worst ratio (neetick.logic_loop.worst), and prints the cycles that the worst seed of each ratio spent in each state on stderr. The edge blocks' noise is a bound, so the lock time must hold with it at zero as well, where nothing but the ring's walk breaks up the modulator's rests.
 
 The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the integer part of its real code and the remainder as a 14-bit fraction. GAIN keeps its reset value, whose last gear is shift 12 (2^-12 code a cycle). The first 1024 cycles hold the entry from the divider's release and the phase capture, so only the last 1024 cycles are judged. track_rms_ps (neetick.logic_loop.track_rms_ps) is the rms of error_ps about its mean over those cycles. The mean is the static phase error, mostly the flop's decision offset (−1.2 to −1.5 ps over the seeds at tt), which the static phase error row and its budget already carry, and the bang-bang gain depends on the spread about the point where the loop settles. The rms about the mean is therefore the σe of section 2. track_above_last_gear_pct (neetick.logic_loop.above_gear_pct) counts the judged cycles whose STATUS[15:12] is below 12, and track_highest_gear (neetick.logic_loop.highest_gear_shift) is the smallest STATUS[15:12] among them. A return to ACQUIRE after lol restarts at the first gear, so it counts as well. Neither figure reads how the logic chooses its gear.
+
+### 5.2 Reference spur
+
+In lock the PFD still fires a pair of reset pulses every reference cycle, and the proportional legs leave a small shift on the ring each time. The shift is read from the bench's own eight-phase transfer (section 4) at zero skew and at the flop offset, where the model holds the loop, each interpolated between the −3 and +3 ps events. The largest of these 16 values in size is the kick (neetick.spur.lock_kick_s). The reset pulse pair and any difference between the UP and DN legs are both in it.
+
+The ring integrates each kick into a step of phase, and the integral path holds the mean phase by pulling the frequency back over the rest of the cycle. The output therefore carries a sawtooth of phase whose step is the kick, whatever the loop's gains. Its fundamental at 400 MHz has an amplitude of kick/π in time, and the first sideband of the 3.2 GHz carrier lies 20·log10(3.2 GHz × kick) below it (neetick.spur.sideband_dbc), −49.9 dBc for a kick of 1 ps. The closed form reads up to 0.1 dB above an FFT of the sawtooth-modulated carrier for kicks up to 3 ps (tests/test_spur.py). The bench prints the level as ref_spur_dbc and the kick on stderr. The specification's stretch row holds it at −35 dBc or less, and gates nothing.
 
 ## 6. Lock time and tracking
 
@@ -159,6 +166,18 @@ lock_time is met at every corner, with its least margin 0.25 µs at ff. track_ab
 With every case in one session the logic runs take 0.55 to 0.62 CPU minutes at tt (typed-in parameters, measured alone), against 0.50 for the three single runs of seed 1 that the bench made before, which each ran the whole 4000 cycles in a session of its own. The whole bench took 4.56 CPU minutes at tt before the change and 4.57 after, both runs made at the same time on this machine.
 
 ## 7. Results
+
+The figures below come from the model fitted to schematic runs, printed by the model bench with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner at commit 7cb94f7, which holds the UP leg of 18 and 15 fins (Phase detectors, section 2.2) and prints ref_spur_dbc. Two benches ran at once on a shared machine. The rows bandwidth, peaking, lock_time, track_quiet and reference_spur are met at every corner and random_jitter at ss (1.79 ps), and track_above_last_gear_pct reads 0 at every corner with every edge-noise set.
+
+| Corner | bandwidth_mhz | peaking_db | lock_time_us | lock_time_stress_us | track_rms_ps | kp_up | kp_down | de_slope | Kick at lock (ps) | ref_spur_dbc | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 10.150 | 0.153 | 2.348 | 2.508 | 2.68 | 0.127 | 0.129 | 0.152 | +0.624 | −54.0 | 3.66 |
+| ss_0p665v_125c | 8.843 | 0.172 | 2.428 | 2.588 | 2.77 | 0.118 | 0.127 | 0.132 | +0.726 | −52.7 | 6.37 |
+| ff_0p735v_m40c | 10.586 | 0.159 | 2.428 | 2.588 | 2.56 | 0.142 | 0.129 | 0.156 | +0.378 | −58.3 | 4.18 |
+
+The kick is taken at zero skew at tt and ss and at the flop offset (−0.38 ps) at ff. With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy of the same commit) the bench at ff_0p735v_m40c read kp_up 0.357, kp_down 0.051 and bandwidth_mhz 18.42, which misses the bandwidth row, and a kick of −4.10 ps that puts ref_spur_dbc at −37.6.
+
+The earlier results follow.
 
 The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at each corner at commit 0152bae. That commit holds the 20 nm DCO (DCO design record, section 3), the divider whose fb is high for half the divided period, the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
@@ -218,4 +237,4 @@ The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 p
 - The bench exceeds its CPU budget of 4 minutes a corner (4.01 to 4.29 at commit 38ddb8f, section 7.1), because of the transfer run and the 2 ps DCO runs.
 - The transfer is fitted from four skews (section 4).
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change.
-- monitor_frequency, monitor_gain, reference_spur and supply_jitter are model rows that this bench does not print.
+- monitor_frequency, monitor_gain and supply_jitter are model rows that this bench does not print.
