@@ -17,18 +17,15 @@ Cnx     nx     vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- proportional legs
 * Sized from the phase transfer of the PFD driving the ring (make transfer),
-* not from the DC conductance. Both pulses are on for the 30 to 54 ps of the
-* reset, during which the UP leg adds what the DN leg removes, so a difference
-* between the legs shows about three times over in the gains at 40 ps. At
-* equal fins kp_up read 0.70 of kp_down at tt, and 19 and 17 fins overshot
-* to 1.21. At fixed fins the ratio still rises by about 0.18 from ss to ff,
-* so 18 and 15 fins put tt near 1 and split the rest between ss and ff.
-* Switches sit at the rails so the inner node waits at the rail and the leg
-* acts from the start of an edge.
-Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=18   $ adds while up is high, one fin moves the ratio 3% at tt
-Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=18   $ matches its data device
-Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=15   $ pull-up half, 16 fins read 1.19 at ff
-Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=15   $ matches its data device
+* not from the DC conductance. The DN leg is 16 N and 14 P fins. With an
+* equal UP leg the common part of the two pulses left fb about 0.8 ps late
+* every cycle at tt, so the UP leg is 19 and 17 fins, which brings that
+* offset under 0.1 ps. Switches sit at the rails so the inner node waits at
+* the rail and the leg acts from the start of an edge.
+Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=19   $ adds while up is high
+Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=19   $ matches its data device
+Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=17   $ pull-up half of the leg
+Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=17   $ matches its data device
 Ndnd    out    in     dnnx   vss  nmos_lvt l=20n nfin=16   $ on at rest, off while dn is high
 Ndns    dnnx   dnb    vss    vss  nmos_lvt l=20n nfin=16   $ matches its data device
 Ndnq    out    in     dnpx   vdd  pmos_lvt l=20n nfin=14   $ on at rest, off while dn is high
