@@ -20,8 +20,10 @@ Cnx     nx     vss    {0.15f*wire_scale*cap_scale}
 * not from the DC conductance. The DN leg is 16 N and 14 P fins. With an
 * equal UP leg the common part of the two pulses left fb about 0.8 ps late
 * every cycle at tt, so the UP leg is 19 and 17 fins, which brings that
-* offset under 0.1 ps. Switches sit at the rails so the inner node waits at
-* the rail and the leg acts from the start of an edge.
+* offset under 0.1 ps. That leaves kp_up 21 to 31% above kp_down, and 18
+* and 15 fins, which matched tt, missed model_agreement at ff. Switches sit
+* at the rails so the inner node waits at the rail and the leg acts from
+* the start of an edge.
 Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=19   $ adds while up is high
 Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=19   $ matches its data device
 Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=17   $ pull-up half of the leg

@@ -417,12 +417,12 @@ the fine ladders.
        back: the UP legs were 21 to 31% stronger, which makes the bandwidth
        depend on the sign of the error and leaves a kick every cycle.
      - moderate
-     - The UP leg is cut from 19 and 17 to 18 and 15 fins. kp_up / kp_down
-       reads 0.985, 0.925 and 1.101 at tt, ss and ff (7cb94f7), so the 5%
-       match holds at tt only. At fixed fins the ratio rises by 0.15 to 0.18
-       from ss to ff, which neither a whole fin nor a PFD width trim narrows
-       (Phase detectors, section 2.2). The loop record gives the split's
-       cost, and it stays on the pending list.
+     - Not fixed. A smaller UP leg lowers the ratio faster at ss than at ff,
+       so with tt within 5% the ratio spans 0.15 to 0.18 from ss to ff, and a
+       PFD width trim moves every corner alike (Phase detectors, section
+       2.2). The best set, 18 and 15 fins, read 0.985, 0.925 and 1.101 but
+       missed model_agreement at ff with 41.56% (7cb94f7), so the UP leg
+       stays at 19 and 17. The loop record gives the spur that the split
+       costs, and the item stays on the pending list.
      - kp_up and kp_down at every corner in the model bench, and the stretch
-       row reference_spur (model.ref_spur_dbc, −54.0, −52.7 and −58.3 dBc at
-       7cb94f7).
+       row reference_spur (model.ref_spur_dbc, −56.4, −54.9 and −55.1 dBc at 5ce66bb).

@@ -88,12 +88,21 @@ Each dco_stage (circuits/dco_stage.sp) holds one UP and one DN leg. On each side
 
 | Leg | Devices | NMOS fins | PMOS fins | First cut (NMOS, PMOS) |
 |---|---|---|---|---|
-| UP | Nupd, Nups, Nupq, Nupt | 18 | 15 | 19, 17 |
+| UP | Nupd, Nups, Nupq, Nupt | 19 | 17 | 19, 17 |
 | DN | Ndnd, Ndns, Ndnq, Ndnt | 16 | 14 | 19, 17 |
 
 The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic). The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
 
-The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). An UP leg of 19 and 17 fins then held the zero-skew shift near 0.05 ps at tt, but the model bench read kp_up 21 to 31% above kp_down at its three corners.
+The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins, which holds the zero-skew shift near zero but leaves kp_up 21 to 31% above kp_down. The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| transfer at (band, whole code) | 11, 23 | 3, 17 | 18, 18 |
+| kp_up | 0.1424 | 0.1437 | 0.1556 |
+| kp_down | 0.1179 | 0.1124 | 0.1189 |
+| kp_up / kp_down | 1.208 | 1.278 | 1.309 |
+| de_slope | 0.152 | 0.138 | 0.161 |
+| zero-skew shift, largest over the phases (ps) | −0.460 | −0.486 | −0.549 |
 
 The fin sets tried for the UP leg are listed below. Each figure is the eight-phase transfer of neetick.transfer.measure (skews ±3 and ±40 ps, trap at a 2 ps step, the loop's ph0 load) at the 3.2 GHz band and code typed into neetick.model for the corner, run outside signoff with the corner's models on the cells of commit 7cb94f7 and the UP leg's fins changed in a copy (schematic). The ratio is kp_up / kp_down, and the shift is the range over the eight phases at zero skew.
 
@@ -105,16 +114,7 @@ The fin sets tried for the UP leg are listed below. Each figure is the eight-pha
 | 17, 16 | 1.035 | 0.968 | | −0.04 to +0.56 |
 | 18, 15 | 0.988 | 0.923 | 1.100 | −0.06 to +0.64 |
 
-One PMOS fin moves the ratio by 0.07 at tt and 0.12 at ss, and one NMOS fin by 0.025 at tt and 0.07 at ss. At fixed fins the ratio rises by 0.15 to 0.18 from ss to ff, which is wider than the ±5% band, so no whole-fin set holds every corner within 5%. A trim of the PFD's pulse widths moves kp_up − kp_down by about the same amount at every corner, and it cannot take out that spread either. The UP leg of 18 and 15 fins gives the smallest worst-corner split of the sets tried, and the model bench's figures with it are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 7cb94f7, model fitted to schematic runs). The split and the spur it costs are taken up in the loop record (section 10).
-
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---|---:|---:|---:|
-| transfer at (band, whole code) | 11, 23 | 3, 17 | 18, 17 |
-| kp_up | 0.1267 | 0.1177 | 0.1418 |
-| kp_down | 0.1286 | 0.1273 | 0.1288 |
-| kp_up / kp_down | 0.985 | 0.925 | 1.101 |
-| de_slope | 0.152 | 0.132 | 0.156 |
-| zero-skew shift, largest over the phases (ps) | +0.624 | +0.726 | +0.353 |
+One PMOS fin moves the ratio by 0.07 at tt, 0.12 at ss and 0.09 at ff, and one NMOS fin by 0.025 at tt and 0.07 at ss. Cutting the UP leg therefore lowers ss fastest, and by the time tt is within 5% the ratio rises by 0.15 to 0.18 from ss to ff, wider than the ±5% band, so no whole-fin set of the UP leg alone holds every corner within 5%. A trim of the PFD's pulse widths moves kp_up − kp_down by about the same amount at every corner, and it cannot take out that spread either. The set with the smallest worst-corner split, 18 and 15 fins, read 0.985, 0.925 and 1.101 in the model bench at tt, ss and ff (commit 7cb94f7), but the loop bench then missed model_agreement at ff with 41.56%, so it was not taken (failure note "UP and DN leg gains split across corners"). The split and the spur it costs are taken up in the loop record (section 10).
 
 Note that the DN leg is part of the stage's rest conductance, so its size enters R0, from which the fine legs are sized. Going from 19 to 16 NMOS fins takes about 2% off the rest pull-down conductance.
 
@@ -188,8 +188,6 @@ The transfer at ff_0p735v_m40c (bench pfd_dco, schematic, commit ef7d956) is giv
 | dn width | | 70.3 | 40.0 | 34.6 | 31.3 | 29.2 | 29.2 | 29.4 | 29.6 |
 
 With the UP leg's fins doubled (tests/faults/fault-up-leg-fins.patch applied to a copy of circuits/dco_stage.sp), the pfd_dco measurement at tt_0p70v_25c was run at commit f70c2f1 outside signoff, with the same corner's models and cells. The common pulse then moved the ring by −3.4 ps an event, so the events fell outside the plan and the run fails its arrival check. Read event by event, the UP side's shift moved by 0.198 ps per ps of skew from 10 to 40 ps and the DN side's by 0.111, against 0.118 and 0.116 without the fault, so the fault raises the UP gain about 1.7 times.
-
-With the present UP leg doubled to 36 and 30 fins by the same patch, the model bench at ff_0p735v_m40c (commit 7cb94f7 in a copy, model fitted to schematic runs) read kp_up 0.357 against kp_down 0.051 and a bandwidth of 18.42 MHz, past the row's 12.5 MHz.
 
 The pulsed run took 7 to 8 CPU minutes a corner on this machine, with the band search under a minute. That is above the 2 minutes aimed at, because the ASAP7 ring needs the 2 ps maximum step.
 

@@ -362,21 +362,37 @@ The loop was also closed on behavioural DCO, divider, PFD and flop models with t
 
 ## 10. Proportional legs and reference spur
 
-The UP leg is 18 N and 15 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 7cb94f7, model fitted to schematic runs).
+The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| kp_up | 0.1267 | 0.1177 | 0.1418 |
-| kp_down | 0.1286 | 0.1273 | 0.1288 |
-| kp_up / kp_down | 0.985 | 0.925 | 1.101 |
-| bandwidth_mhz | 10.150 | 8.843 | 10.586 |
-| peaking_db | 0.153 | 0.172 | 0.159 |
-| kick at lock (ps, positive when fb comes later) | +0.624 | +0.726 | +0.378 |
-| ref_spur_dbc | −54.0 | −52.7 | −58.3 |
+| kp_up | 0.1424 | 0.1437 | 0.1556 |
+| kp_down | 0.1179 | 0.1124 | 0.1189 |
+| kp_up / kp_down | 1.208 | 1.278 | 1.309 |
+| bandwidth_mhz | 10.153 | 9.340 | 10.874 |
+| peaking_db | 0.153 | 0.156 | 0.151 |
+| kick at lock (ps, positive when fb comes later) | −0.472 | −0.564 | −0.549 |
+| ref_spur_dbc | −56.4 | −54.9 | −55.1 |
 
-The two sides match within 5% at tt, and not at ss (7.5% low) or ff (10.1% high). At fixed fins the ratio rises by 0.15 to 0.18 from ss to ff, and both a whole fin and a trim of the PFD's pulse widths move it at every corner alike, so the legs centre the spread rather than close it (failure note "UP and DN leg gains split across corners"). The split costs the loop in two ways.
+The two sides do not match within 5% at any corner. The UP leg was sized to null the shift that the reset pulse pair leaves at zero skew, and a smaller UP leg lowers the ratio faster at ss than at ff, so that with tt within 5% the ratio rises by 0.15 to 0.18 from ss to ff, which neither a whole fin nor a trim of the PFD's pulse widths narrows (failure note "UP and DN leg gains split across corners"). The split costs the loop in two ways.
 
-1. The proportional step differs with the sign of the error by up to 10%. The bandwidth and peaking rows carry this, because the model takes D(e) of the steepest phase with both sides in it, and they read 8.8 to 10.6 MHz and at most 0.17 dB.
-2. The kick at lock holds the reset pulse pair and the legs' difference. It is +0.38 to +0.73 ps a cycle toward a later fb, which puts the reference spur at −52.7 to −58.3 dBc, 17.7 dB or more under the stretch row's −35 dBc. In the sizing runs at tt the largest zero-skew shift over the phases was 0.48 ps with the earlier 19 and 17 fins and 0.64 ps with 18 and 15 (Phase detectors, section 2.2), so the present legs cost about 2.5 dB of spur at tt.
+1. The proportional step is 21 to 31% larger for a late fb than for an early one. The bandwidth and peaking rows carry this, because the model takes D(e) of the steepest phase with both sides in it.
+2. The kick at lock holds the reset pulse pair and the legs' difference, and it sets the reference spur. It is −0.47, −0.56 and −0.55 ps a cycle at tt, ss and ff, which puts the reference spur at −54.9 to −56.4 dBc, 19.9 dB or more under the stretch row's −35 dBc. With the 18 and 15 fins below it read −52.7 to −58.3 dBc, so matching the legs does not lower the spur, which is set by the zero-skew shift of the pulse pair rather than by the gains at ±40 ps.
 
-The split stays on signoff/pending as leg-gain-split. The loop bench's own fit of the legs (kup and kdn in section 6) is the static frequency shift with one leg held on or off at code 16, which the settling run's phase model takes. It leaves out the common pulse and the ring's response to short pulses, so it does not measure the match above.
+The set of 18 and 15 fins, which gave the smallest worst-corner split, was run through the model and loop benches at commit 7cb94f7 and not taken. Its figures are listed below.
+
+| Figure | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| kp_up / kp_down | model | 0.985 | 0.925 | 1.101 | |
+| bandwidth_mhz | model | 10.150 | 8.843 | 10.586 | 7.5 to 12.5 |
+| kick at lock (ps) | model | +0.624 | +0.726 | +0.378 | |
+| ref_spur_dbc | model | −54.0 | −52.7 | −58.3 | at most −35 (stretch) |
+| lock_error_ps | loop | 7.13 | 6.89 | 8.27 | at most 15 |
+| static_error_ps | loop | 1.16 | 3.24 | 2.83 | at most 10 |
+| code_residual_pct | loop | 11.94 | 12.06 | 18.49 | at most 50 |
+| model_error_pct | loop | 15.53 | 15.16 | 41.56 | at most 20, missed at ff |
+| limit_cycle_error_pct | loop | 42.41 | 11.78 | 10.03 | at most 20 (pending) |
+
+At ff the transistor run decayed 0.853 a cycle after the −150 ps step and 0.892 after the +150 ps step, against 0.896 and 0.866 in the model, whose D(e) comes from events of ±40 ps at the loop's arrival phase. The split stays on signoff/pending as leg-gain-split.
+
+The loop bench's own fit of the legs (kup and kdn in section 6) is the static frequency shift with one leg held on or off at code 16, which the settling run's phase model takes. It leaves out the common pulse and the ring's response to short pulses, so it does not measure the split above.

@@ -167,15 +167,15 @@ With every case in one session the logic runs take 0.55 to 0.62 CPU minutes at t
 
 ## 7. Results
 
-The figures below come from the model fitted to schematic runs, printed by the model bench with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner at commit 7cb94f7, which holds the UP leg of 18 and 15 fins (Phase detectors, section 2.2) and prints ref_spur_dbc. Two benches ran at once on a shared machine. The rows bandwidth, peaking, lock_time, track_quiet and reference_spur are met at every corner and random_jitter at ss (1.79 ps), and track_above_last_gear_pct reads 0 at every corner with every edge-noise set.
+The figures below come from the model fitted to schematic runs, printed by the model bench with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner at commit 5ce66bb, which prints ref_spur_dbc. The legs are those of commit 0152bae below. Two benches ran at once on a shared machine. The rows bandwidth, peaking, lock_time, track_quiet and reference_spur are met at every corner and random_jitter at ss (1.79 ps), and track_above_last_gear_pct reads 0 at every corner with every edge-noise set.
 
 | Corner | bandwidth_mhz | peaking_db | lock_time_us | lock_time_stress_us | track_rms_ps | kp_up | kp_down | de_slope | Kick at lock (ps) | ref_spur_dbc | cpu_minutes |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 10.150 | 0.153 | 2.348 | 2.508 | 2.68 | 0.127 | 0.129 | 0.152 | +0.624 | −54.0 | 3.66 |
-| ss_0p665v_125c | 8.843 | 0.172 | 2.428 | 2.588 | 2.77 | 0.118 | 0.127 | 0.132 | +0.726 | −52.7 | 6.37 |
-| ff_0p735v_m40c | 10.586 | 0.159 | 2.428 | 2.588 | 2.56 | 0.142 | 0.129 | 0.156 | +0.378 | −58.3 | 4.18 |
+| tt_0p70v_25c | 10.153 | 0.153 | 2.428 | 2.587 | 2.55 | 0.142 | 0.118 | 0.152 | −0.472 | −56.4 | 3.60 |
+| ss_0p665v_125c | 9.340 | 0.156 | 2.348 | 2.507 | 2.72 | 0.144 | 0.112 | 0.138 | −0.564 | −54.9 | 6.39 |
+| ff_0p735v_m40c | 10.874 | 0.151 | 2.348 | 2.667 | 2.60 | 0.156 | 0.119 | 0.161 | −0.549 | −55.1 | 3.63 |
 
-The kick is taken at zero skew at tt and ss and at the flop offset (−0.38 ps) at ff. With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy of the same commit) the bench at ff_0p735v_m40c read kp_up 0.357, kp_down 0.051 and bandwidth_mhz 18.42, which misses the bandwidth row, and a kick of −4.10 ps that puts ref_spur_dbc at −37.6.
+The kick is taken at the flop offset at tt and ss and at zero skew at ff. The model bench with the UP leg at 18 and 15 fins (commit 7cb94f7) read kp_up / kp_down 0.985, 0.925 and 1.101 and ref_spur_dbc −54.0, −52.7 and −58.3 dBc, and with that leg doubled (the fault patch applied to a copy) it read a bandwidth of 18.42 MHz at ff_0p735v_m40c, past the row (Closed loop, section 10).
 
 The earlier results follow.
 
