@@ -420,7 +420,7 @@ the fine ladders.
      - Not fixed. A smaller UP leg lowers the ratio faster at ss than at ff,
        so with tt within 5% the ratio spans 0.15 to 0.18 from ss to ff, and a
        PFD width trim moves every corner alike (Phase detectors, section
-       2.2). The best set, 18 and 15 fins, read 0.985, 0.925 and 1.101 but
+       2.2). The best set, 18 and 15 fins, read 0.985, 0.924 and 1.101 but
        missed model_agreement at ff with 41.56% (7cb94f7), so the UP leg
        stays at 19 and 17. The loop record gives the spur that the split
        costs, and the item stays on the pending list.

@@ -93,7 +93,7 @@ Each dco_stage (circuits/dco_stage.sp) holds one UP and one DN leg. On each side
 
 The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic). The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
 
-The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins, which holds the zero-skew shift near zero but leaves kp_up 21 to 31% above kp_down. The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
+The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins, which holds the phase-mean zero-skew shift near zero but leaves kp_up 21 to 31% above kp_down. The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
@@ -114,7 +114,7 @@ The fin sets tried for the UP leg are listed below. Each figure is the eight-pha
 | 17, 16 | 1.035 | 0.968 | | −0.04 to +0.56 |
 | 18, 15 | 0.988 | 0.923 | 1.100 | −0.06 to +0.64 |
 
-One PMOS fin moves the ratio by 0.07 at tt, 0.12 at ss and 0.09 at ff, and one NMOS fin by 0.025 at tt and 0.07 at ss. Cutting the UP leg therefore lowers ss fastest, and by the time tt is within 5% the ratio rises by 0.15 to 0.18 from ss to ff, wider than the ±5% band, so no whole-fin set of the UP leg alone holds every corner within 5%. A trim of the PFD's pulse widths moves kp_up − kp_down by about the same amount at every corner, and it cannot take out that spread either. The set with the smallest worst-corner split, 18 and 15 fins, read 0.985, 0.925 and 1.101 in the model bench at tt, ss and ff (commit 7cb94f7), but the loop bench then missed model_agreement at ff with 41.56%, so it was not taken (failure note "UP and DN leg gains split across corners"). The split and the spur it costs are taken up in the loop record (section 10).
+One PMOS fin moves the ratio by 0.07 at tt, 0.12 at ss and 0.09 at ff, and one NMOS fin by 0.025 at tt and 0.07 at ss. Cutting the UP leg therefore lowers ss fastest, and by the time tt is within 5% the ratio rises by 0.15 to 0.18 from ss to ff, wider than the ±5% band, so no whole-fin set of the UP leg alone holds every corner within 5%. A trim of the PFD's pulse widths moves kp_up − kp_down by about the same amount at every corner, and it cannot take out that spread either. The set with the smallest worst-corner split, 18 and 15 fins, read 0.985, 0.924 and 1.101 in the model bench at tt, ss and ff (commit 7cb94f7), but the loop bench then missed model_agreement at ff with 41.56%, so it was not taken (failure note "UP and DN leg gains split across corners"). The split and the spur it costs are taken up in the closed-loop record (section 10).
 
 Note that the DN leg is part of the stage's rest conductance, so its size enters R0, from which the fine legs are sized. Going from 19 to 16 NMOS fins takes about 2% off the rest pull-down conductance.
 

@@ -319,7 +319,7 @@ The transistor run ran two reference cycles past the last judged one until commi
 | limit cycle | 0.18 | 0.18 |
 | whole bench | 21.22 | 20.43 |
 
-Every figure of the settling run, the fits and the flop search was the same in both runs, and the phase steps of the transistor run were equal point for point. power_mw moved from 1.42178 to 1.42207 mW and pin_skew_ps from −0.9263 to −0.9255 ps, because the power and pin figures are taken over two fewer cycles. model_error_pct moved from 13.615 to 13.606% and limit_cycle_error_pct from 0.656 to 0.657%, through the transfer's period. The bench is still 1.5 times over its budget of 14 minutes.
+Every figure of the settling run, the fits and the flop search was the same in both runs, and the phase steps of the transistor run were equal point for point. power_mw moved from 1.42178 to 1.42207 mW and pin_skew_ps from −0.9263 to −0.9245 ps, because the power and pin figures are taken over two fewer cycles. model_error_pct moved from 13.615 to 13.606% and limit_cycle_error_pct from 0.656 to 0.657%, through the transfer's period. The bench is still 1.5 times over its budget of 14 minutes.
 
 At commit d879d28 the comparison measures the transfer at the arrival phase alone (section 5). Its three runs end at 7.43, 6.84 and 4.97 ns at tt, about 19 ns in all, where the eight-phase transfer's pulse-free run and its run of 32 events end at about 41 ns in all by the same plan. The bench was run with `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 3`, three corners at once on a machine shared with other runs. The parts are listed below.
 
@@ -383,7 +383,7 @@ The set of 18 and 15 fins, which gave the smallest worst-corner split, was run t
 
 | Figure | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---|---:|---:|---:|---|
-| kp_up / kp_down | model | 0.985 | 0.925 | 1.101 | |
+| kp_up / kp_down | model | 0.985 | 0.924 | 1.101 | |
 | bandwidth_mhz | model | 10.150 | 8.843 | 10.586 | 7.5 to 12.5 |
 | kick at lock (ps) | model | +0.624 | +0.726 | +0.378 | |
 | ref_spur_dbc | model | −54.0 | −52.7 | −58.3 | at most −35 (stretch) |

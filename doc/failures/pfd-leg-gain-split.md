@@ -6,7 +6,7 @@ With the UP leg at 19 N and 17 P fins and the DN leg at 16 and 14, the model ben
 
 ## Attempt
 
-The UP leg was cut to 18 and 15 fins, the set with the smallest worst-corner split. The model bench read kp_up / kp_down 0.985, 0.925 and 1.101 and met every row at every corner (commit 7cb94f7). The loop bench at the same commit met every row at tt and ss, but at ff model_agreement read 41.56% against its limit of 20. After the −150 ps step the transistor run decayed 0.853 a cycle and the model 0.896, while after the +150 ps step they decayed 0.892 and 0.866, so the model's D(e), taken from events of ±40 ps at the loop's arrival phase, did not carry the new legs' balance out to the 120 ps errors of the steps.
+The UP leg was cut to 18 and 15 fins, the set with the smallest worst-corner split. The model bench read kp_up / kp_down 0.985, 0.924 and 1.101 and met every row at every corner (commit 7cb94f7). The loop bench at the same commit met every row at tt and ss, but at ff model_agreement read 41.56% against its limit of 20. After the −150 ps step the transistor run decayed 0.853 a cycle and the model 0.896, while after the +150 ps step they decayed 0.892 and 0.866, so the model's D(e), taken from events of ±40 ps at the loop's arrival phase, did not carry the new legs' balance out to the 120 ps errors of the steps.
 
 ## Fix
 
