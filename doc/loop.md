@@ -393,6 +393,6 @@ The set of 18 and 15 fins, which gave the smallest worst-corner split, was run t
 | model_error_pct | loop | 15.53 | 15.16 | 41.56 | at most 20, missed at ff |
 | limit_cycle_error_pct | loop | 42.41 | 11.78 | 10.03 | at most 20 (pending) |
 
-At ff the transistor run decayed 0.853 a cycle after the −150 ps step and 0.892 after the +150 ps step, against 0.896 and 0.866 in the model, whose D(e) comes from events of ±40 ps at the loop's arrival phase. The split stays on signoff/pending as leg-gain-split.
+At ff the transistor run decayed 0.853 a cycle after the −150 ps step and 0.892 after the +150 ps step, against 0.896 and 0.866 in the model, whose D(e) comes from events of ±40 ps at the loop's arrival phase. An UP leg of 18 and 16 fins, run on a copy of commit 5ce66bb, met every loop row but limit_cycle_agreement at every corner (model_error_pct 7.38, 18.14 and 17.76%, limit_cycle_error_pct 40.97, 31.72 and 10.43%) and read kp_up / kp_down 1.059 and 1.187 in the model bench at tt and ff, with ref_spur_dbc −57.1 and −59.7. At ss that model bench stopped in its random jitter estimate (σe returned as 0.28 s), so the set was not taken. The split stays on signoff/pending as leg-gain-split.
 
 The loop bench's own fit of the legs (kup and kdn in section 6) is the static frequency shift with one leg held on or off at code 16, which the settling run's phase model takes. It leaves out the common pulse and the ring's response to short pulses, so it does not measure the split above.

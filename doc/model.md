@@ -175,7 +175,7 @@ The figures below come from the model fitted to schematic runs, printed by the m
 | ss_0p665v_125c | 9.340 | 0.156 | 2.348 | 2.507 | 2.72 | 0.144 | 0.112 | 0.138 | −0.564 | −54.9 | 6.39 |
 | ff_0p735v_m40c | 10.874 | 0.151 | 2.348 | 2.667 | 2.60 | 0.156 | 0.119 | 0.161 | −0.549 | −55.1 | 3.63 |
 
-The kick is taken at the flop offset at tt and ss and at zero skew at ff. The model bench with the UP leg at 18 and 15 fins (commit 7cb94f7) read kp_up / kp_down 0.985, 0.924 and 1.101 and ref_spur_dbc −54.0, −52.7 and −58.3 dBc, and with that leg doubled (the fault patch applied to a copy) it read a bandwidth of 18.42 MHz at ff_0p735v_m40c, past the row (Closed loop, section 10).
+The kick is taken at the flop offset at tt and ss and at zero skew at ff. With the present UP leg doubled to 38 and 34 fins (tests/faults/fault-up-leg-fins.patch applied to a copy of commit 369a3c0) the bench at ff_0p735v_m40c read kp_up 0.409, kp_down 0.030 and a bandwidth of 17.25 MHz, past the row. The model bench with the UP leg at 18 and 15 fins (commit 7cb94f7) read kp_up / kp_down 0.985, 0.924 and 1.101 and ref_spur_dbc −54.0, −52.7 and −58.3 dBc, and with that leg doubled (the fault patch applied to a copy) it read a bandwidth of 18.42 MHz at ff_0p735v_m40c, past the row (Closed loop, section 10).
 
 The earlier results follow.
 

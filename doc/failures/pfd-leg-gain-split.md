@@ -10,4 +10,4 @@ The UP leg was cut to 18 and 15 fins, the set with the smallest worst-corner spl
 
 ## Fix
 
-The UP leg was put back to 19 and 17 fins (commit 5ce66bb), and the split stays on signoff/pending as leg-gain-split. A set whose PMOS to NMOS proportion matches the DN leg's (18 and 16 fins, ratio 1.06, 1.04 and 1.19 in the transfer runs) is the next candidate, and it must hold model_agreement at every corner.
+The UP leg was put back to 19 and 17 fins (commit 5ce66bb), and the split stays on signoff/pending as leg-gain-split. 18 and 16 fins, whose PMOS to NMOS proportion (0.89) is close to the DN leg's (0.88), were then run on a copy of commit 5ce66bb. The loop bench met every row but the pending limit_cycle_agreement at every corner (model_agreement 7.38, 18.14 and 17.76%), and the model bench read kp_up / kp_down 1.059 and 1.187 at tt and ff with every row met. At ss the model bench stopped in its random jitter estimate, which returned a σe of 0.28 s, so it printed no figure there and the set was not taken. It is the next candidate once that estimate runs at ss.
