@@ -421,8 +421,11 @@ the fine ladders.
        so with tt within 5% the ratio spans 0.15 to 0.18 from ss to ff, and a
        PFD width trim moves every corner alike (Phase detectors, section
        2.2). The best set, 18 and 15 fins, read 0.985, 0.924 and 1.101 but
-       missed model_agreement at ff with 41.56% (7cb94f7), so the UP leg
-       stays at 19 and 17. The loop record gives the spur that the split
-       costs, and the item stays on the pending list.
+       missed model_agreement at ff with 41.56% (7cb94f7). 18 and 16 fins met
+       every loop row but the pending limit_cycle_agreement, read 1.059 and
+       1.187 at tt and ff, and stopped the model bench's jitter estimate at
+       ss. The UP leg stays at 19 and 17, the closed-loop record gives the
+       spur that the split costs, and the item stays on the pending list.
      - kp_up and kp_down at every corner in the model bench, and the stretch
-       row reference_spur (model.ref_spur_dbc, −56.4, −54.9 and −55.1 dBc at 5ce66bb).
+       row reference_spur (model.ref_spur_dbc, −56.4, −54.9 and −55.1 dBc
+       at 5ce66bb).
