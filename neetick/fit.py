@@ -331,11 +331,14 @@ def supply_fit(where, folder, band, code):
 
 
 # ---------------------------------------------------------------- all blocks
-def measure_gain_blocks(where, folder):
+def measure_gain_blocks(where, folder, keep=None):
     """Parameters from the DCO and transfer runs alone.
 
     The divider delay and flop offset keep the model's defaults, so the
     result serves the jitter transfer and nothing that times an edge.
+
+    keep, where given, is a dict that takes the measured transfer of every
+    phase under "transfer".
     """
     folder = Path(folder)
     periods, band, code = dco_fit(where, folder / "dco")
@@ -343,17 +346,19 @@ def measure_gain_blocks(where, folder):
     LOG.info("period points (band, code, ps): %s",
              " ".join(f"({b}, {c}, {p * 1e12:.3f})" for (b, c), p in sorted(periods.items())))
     LOG.info("transfer at band %d, code %d", band, int(round(code)))
-    skews, curve, kp_up, kp_down, _ = transfer_fit(where, folder, band, int(round(code)))
+    skews, curve, kp_up, kp_down, measured = transfer_fit(where, folder, band, int(round(code)))
+    if keep is not None:
+        keep["transfer"] = measured
     points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve), kp_up=kp_up,
                             kp_down=kp_down)
 
 
-def measure_blocks(where, folder):
+def measure_blocks(where, folder, keep=None):
     """Parameters of the loop model from block runs at the corner in where."""
     folder = Path(folder)
-    gains = measure_gain_blocks(where, folder)
+    gains = measure_gain_blocks(where, folder, keep)
     delay = divider_fit(where, folder / "divider", TARGET_S)
     LOG.info("divider delay %.2f ps", delay * 1e12)
     offset = flop_offset(where, folder / "flop")

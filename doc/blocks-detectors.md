@@ -91,20 +91,30 @@ Each dco_stage (circuits/dco_stage.sp) holds one UP and one DN leg. On each side
 | UP | Nupd, Nups, Nupq, Nupt | 19 | 17 | 19, 17 |
 | DN | Ndnd, Ndns, Ndnq, Ndnt | 16 | 14 | 19, 17 |
 
-The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic), so per fin the two legs act alike in the ring. The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
+The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic). The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
 
-With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop, which locks where the flop balances about 4 ps early, settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins. The model bench's transfer at tt_0p70v_25c then gave a zero-skew offset of 0.05 ps, a small-signal slope of 0.149 and large-signal gains of 0.143 (UP) and 0.116 (DN) at 40 ps, against 0.95 ps, 0.144, 0.098 and 0.137 with equal legs (bench model, schematic, hand runs at commits a97d5f9 and f0fa91d). The transfer study with these legs (make transfer, tt_0p70v_25c, schematic, commit a97d5f9, events three ring cycles apart) gave the figures below. The tables of section 2.3 are from the equal legs.
+The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins, which holds the phase-mean zero-skew shift near zero but leaves kp_up 21 to 31% above kp_down. The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
 
-| Figure | tt_0p70v_25c |
-|---|---:|
-| gain_small | 0.149 |
-| up_gain_small, dn_gain_small | 0.154, 0.153 |
-| up_gain_large, dn_gain_large | 0.147, 0.120 |
-| up_gain_wide, dn_gain_wide | 0.151, 0.127 |
-| pfd_slope_small, pfd_slope_large | 1.109, 1.009 |
-| offset_ps | −0.14 |
-| min_pulse_ps | 38.7 |
-| cpu_minutes | 9.97 |
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| transfer at (band, whole code) | 11, 23 | 3, 17 | 18, 18 |
+| kp_up | 0.1424 | 0.1437 | 0.1556 |
+| kp_down | 0.1179 | 0.1124 | 0.1189 |
+| kp_up / kp_down | 1.208 | 1.278 | 1.309 |
+| de_slope | 0.152 | 0.138 | 0.161 |
+| zero-skew shift, largest over the phases (ps) | −0.460 | −0.486 | −0.549 |
+
+The fin sets tried for the UP leg are listed below. Each figure is the eight-phase transfer of neetick.transfer.measure (skews ±3 and ±40 ps, trap at a 2 ps step, the loop's ph0 load) at the 3.2 GHz band and code typed into neetick.model for the corner, run outside signoff with the corner's models on the cells of commit 7cb94f7 and the UP leg's fins changed in a copy (schematic). The ratio is kp_up / kp_down, and the shift is the range over the eight phases at zero skew.
+
+| UP leg (NMOS, PMOS) | Ratio at tt | Ratio at ss | Ratio at ff | Zero-skew shift at tt (ps) |
+|---|---:|---:|---:|---|
+| 16, 14 | 0.700 | | | +0.36 to +1.00 |
+| 19, 17 | 1.208 | | | −0.48 to +0.19 |
+| 18, 16 | 1.060 | 1.040 | 1.186 | −0.19 to +0.45 |
+| 17, 16 | 1.035 | 0.968 | | −0.04 to +0.56 |
+| 18, 15 | 0.988 | 0.923 | 1.100 | −0.06 to +0.64 |
+
+One PMOS fin moves the ratio by 0.07 at tt, 0.12 at ss and 0.09 at ff, and one NMOS fin by 0.025 at tt and 0.07 at ss. Cutting the UP leg therefore lowers ss fastest, and by the time tt is within 5% the ratio rises by 0.15 to 0.18 from ss to ff, wider than the ±5% band, so no whole-fin set of the UP leg alone holds every corner within 5%. A trim of the PFD's pulse widths moves kp_up − kp_down by about the same amount at every corner, and it cannot take out that spread either. The set with the smallest worst-corner split, 18 and 15 fins, read 0.985, 0.924 and 1.101 in the model bench at tt, ss and ff (commit 7cb94f7), but the loop bench then missed model_agreement at ff with 41.56%, so it was not taken (failure note "UP and DN leg gains split across corners"). The split and the spur it costs are taken up in the closed-loop record (section 10).
 
 Note that the DN leg is part of the stage's rest conductance, so its size enters R0, from which the fine legs are sized. Going from 19 to 16 NMOS fins takes about 2% off the rest pull-down conductance.
 

@@ -328,7 +328,7 @@ The transistor run ran two reference cycles past the last judged one until commi
 | limit cycle | 0.18 | 0.18 |
 | whole bench | 21.22 | 20.43 |
 
-Every figure of the settling run, the fits and the flop search was the same in both runs, and the phase steps of the transistor run were equal point for point. power_mw moved from 1.42178 to 1.42207 mW and pin_skew_ps from −0.9263 to −0.9255 ps, because the power and pin figures are taken over two fewer cycles. model_error_pct moved from 13.615 to 13.606% and limit_cycle_error_pct from 0.656 to 0.657%, through the transfer's period. The bench is still 1.5 times over its budget of 14 minutes.
+Every figure of the settling run, the fits and the flop search was the same in both runs, and the phase steps of the transistor run were equal point for point. power_mw moved from 1.42178 to 1.42207 mW and pin_skew_ps from −0.9263 to −0.9245 ps, because the power and pin figures are taken over two fewer cycles. model_error_pct moved from 13.615 to 13.606% and limit_cycle_error_pct from 0.656 to 0.657%, through the transfer's period. The bench is still 1.5 times over its budget of 14 minutes.
 
 At commit d879d28 the comparison measures the transfer at the arrival phase alone (section 5). Its three runs end at 7.43, 6.84 and 4.97 ns at tt, about 19 ns in all, where the eight-phase transfer's pulse-free run and its run of 32 events end at about 41 ns in all by the same plan. The bench was run with `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 3`, three corners at once on a machine shared with other runs. The parts are listed below.
 
@@ -382,3 +382,40 @@ The transistor loop holds 681 transistors. In the first loop run at tt the 378 n
 ## 9. Behavioural loop and swaps
 
 The loop was also closed on behavioural DCO, divider, PFD and flop models with the same logic (benches/loop_behavioural.sp, `make behavioural`). It locks at typical, and swapping in the transistor PFD and then the transistor flop kept lock (doc/behavioural.md, section 7).
+
+## 10. Proportional legs and reference spur
+
+The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| kp_up | 0.1424 | 0.1437 | 0.1556 |
+| kp_down | 0.1179 | 0.1124 | 0.1189 |
+| kp_up / kp_down | 1.208 | 1.278 | 1.309 |
+| bandwidth_mhz | 10.153 | 9.340 | 10.874 |
+| peaking_db | 0.153 | 0.156 | 0.151 |
+| kick at lock (ps, positive when fb comes later) | −0.472 | −0.564 | −0.549 |
+| ref_spur_dbc | −56.4 | −54.9 | −55.1 |
+
+The two sides do not match within 5% at any corner. The UP leg was sized to null the shift that the reset pulse pair leaves at zero skew, and a smaller UP leg lowers the ratio faster at ss than at ff, so that with tt within 5% the ratio rises by 0.15 to 0.18 from ss to ff, which neither a whole fin nor a trim of the PFD's pulse widths narrows (failure note "UP and DN leg gains split across corners"). The split costs the loop in two ways.
+
+1. The proportional step is 21 to 31% larger for a late fb than for an early one. The bandwidth and peaking rows carry this, because the model takes D(e) of the steepest phase with both sides in it.
+2. The kick at lock holds the reset pulse pair and the legs' difference, and it sets the reference spur. It is −0.47, −0.56 and −0.55 ps a cycle at tt, ss and ff, which puts the reference spur at −54.9 to −56.4 dBc, 19.9 dB or more under the stretch row's −35 dBc. With the 18 and 15 fins below it read −52.7 to −58.3 dBc, so matching the legs does not lower the spur, which is set by the zero-skew shift of the pulse pair rather than by the gains at ±40 ps.
+
+The set of 18 and 15 fins, which gave the smallest worst-corner split, was run through the model and loop benches at commit 7cb94f7 and not taken. Its figures are listed below.
+
+| Figure | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| kp_up / kp_down | model | 0.985 | 0.924 | 1.101 | |
+| bandwidth_mhz | model | 10.150 | 8.843 | 10.586 | 7.5 to 12.5 |
+| kick at lock (ps) | model | +0.624 | +0.726 | +0.378 | |
+| ref_spur_dbc | model | −54.0 | −52.7 | −58.3 | at most −35 (stretch) |
+| lock_error_ps | loop | 7.13 | 6.89 | 8.27 | at most 15 |
+| static_error_ps | loop | 1.16 | 3.24 | 2.83 | at most 10 |
+| code_residual_pct | loop | 11.94 | 12.06 | 18.49 | at most 50 |
+| model_error_pct | loop | 15.53 | 15.16 | 41.56 | at most 20, missed at ff |
+| limit_cycle_error_pct | loop | 42.41 | 11.78 | 10.03 | at most 20 (pending) |
+
+At ff the transistor run decayed 0.853 a cycle after the −150 ps step and 0.892 after the +150 ps step, against 0.896 and 0.866 in the model, whose D(e) comes from events of ±40 ps at the loop's arrival phase. An UP leg of 18 and 16 fins, run on a copy of commit 5ce66bb, met every loop row but limit_cycle_agreement at every corner (model_error_pct 7.38, 18.14 and 17.76%, limit_cycle_error_pct 40.97, 31.72 and 10.43%) and read kp_up / kp_down 1.059 and 1.187 in the model bench at tt and ff, with ref_spur_dbc −57.1 and −59.7. At ss that model bench stopped in its random jitter estimate (σe returned as 0.28 s), so the set was not taken. The split stays on signoff/pending as leg-gain-split.
+
+The loop bench's own fit of the legs (kup and kdn in section 6) is the static frequency shift with one leg held on or off at code 16, which the settling run's phase model takes. It leaves out the common pulse and the ring's response to short pulses, so it does not measure the split above.

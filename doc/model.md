@@ -114,6 +114,7 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
 | supply_pct_per_mv | the ring's frequency change with its supply at the lock band (section 8) |
 | supply_jitter_ps | worst rms phase error of the loop model under 10 mV of supply ripple (section 8) |
+| ref_spur_dbc | first reference sideband of the 3.2 GHz output from the PFD's kick at lock (section 5.4) |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
 The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less, lock_time_us at 3 or less, monitor_freq_err_pct at 0.05 or less and monitor_gain_err_pct at 10 or less at every corner, supply_jitter_ps is a stretch row that gates nothing, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
@@ -155,6 +156,12 @@ The clean figures equal the model bench's own bandwidth_mhz at each corner (10.1
 The monitor runs are made in an Icarus session of their own, with registers at their reset values (MON_TARGET 4096, MON_TOL 2, MON_CODE 8). Each run requests the monitor once lock has held 256 cycles and reads MON_COUNT and MON_GAIN when STATUS shows the counts done. The plant carries no noise. The ring's walk of about 0.3 ps a reference cycle adds about 19 ps (0.3 ps × √4096) over a 4096-cycle count, against the 2.5 ns of one count, and 16 seeds of nine runs of 13,000 cycles would cost about 6 CPU minutes a corner.
 
 The frequency reading is judged against the mean fb frequency over the 256 locked cycles before the request, taken from the fb rise times, as a count over 4096 reference cycles. The gain reading is judged against one transistor run of the ring (neetick.fit.dco_run, trap at 2 ps with the loop's ph0 load, as the fits) at codes 8 and 24 of every band that the runs locked at. The count difference that those periods give at the run's ratio, with the periods scaled by the run's period_scale as the plant's are, is the expected MON_GAIN. The readers are neetick/monitor.py, and a reading that is missing, is not a 16-bit word, or lies more than 50 % from its expected value fails the bench with no figure.
+
+### 5.4 Reference spur
+
+In lock the PFD still fires a pair of reset pulses every reference cycle, and the proportional legs leave a small shift on the ring each time. The shift is read from the bench's own eight-phase transfer (section 4) at zero skew and at the flop offset, where the model holds the loop, each interpolated between the −3 and +3 ps events. The largest of these 16 values in size is the kick (neetick.spur.lock_kick_s). The reset pulse pair and any difference between the UP and DN legs are both in it.
+
+The ring integrates each kick into a step of phase, and the integral path holds the mean phase by pulling the frequency back over the rest of the cycle. The output therefore carries a sawtooth of phase whose step is the kick, whatever the loop's gains. Its fundamental at 400 MHz has an amplitude of kick/π in time, and the first sideband of the 3.2 GHz carrier lies 20·log10(3.2 GHz × kick) below it (neetick.spur.sideband_dbc), −49.9 dBc for a kick of 1 ps. The closed form reads up to 0.1 dB above an FFT of the sawtooth-modulated carrier for kicks up to 3 ps (tests/test_spur.py). The bench prints the level as ref_spur_dbc and the kick on stderr. The specification's stretch row holds it at −35 dBc or less, and gates nothing.
 
 ## 6. Lock time and tracking
 
@@ -204,6 +211,18 @@ lock_time is met at every corner, with its least margin 0.25 µs at ff. track_ab
 With every case in one session the logic runs take 0.55 to 0.62 CPU minutes at tt (typed-in parameters, measured alone), against 0.50 for the three single runs of seed 1 that the bench made before, which each ran the whole 4000 cycles in a session of its own. The whole bench took 4.56 CPU minutes at tt before the change and 4.57 after, both runs made at the same time on this machine.
 
 ## 7. Results
+
+The figures below come from the model fitted to schematic runs, printed by the model bench with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner at commit 5ce66bb, which prints ref_spur_dbc. The legs are those of commit 0152bae below. Two benches ran at once on a shared machine. The rows bandwidth, peaking, lock_time, track_quiet and reference_spur are met at every corner and random_jitter at ss (1.79 ps), and track_above_last_gear_pct reads 0 at every corner with every edge-noise set.
+
+| Corner | bandwidth_mhz | peaking_db | lock_time_us | lock_time_stress_us | track_rms_ps | kp_up | kp_down | de_slope | Kick at lock (ps) | ref_spur_dbc | cpu_minutes |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 10.153 | 0.153 | 2.428 | 2.587 | 2.55 | 0.142 | 0.118 | 0.152 | −0.472 | −56.4 | 3.60 |
+| ss_0p665v_125c | 9.340 | 0.156 | 2.348 | 2.507 | 2.72 | 0.144 | 0.112 | 0.138 | −0.564 | −54.9 | 6.39 |
+| ff_0p735v_m40c | 10.874 | 0.151 | 2.348 | 2.667 | 2.60 | 0.156 | 0.119 | 0.161 | −0.549 | −55.1 | 3.63 |
+
+The kick is taken at the flop offset at tt and ss and at zero skew at ff. With the present UP leg doubled to 38 and 34 fins (tests/faults/fault-up-leg-fins.patch applied to a copy of commit 369a3c0) the bench at ff_0p735v_m40c read kp_up 0.409, kp_down 0.030 and a bandwidth of 17.25 MHz, past the row. The model bench with the UP leg at 18 and 15 fins (commit 7cb94f7) read kp_up / kp_down 0.985, 0.924 and 1.101 and ref_spur_dbc −54.0, −52.7 and −58.3 dBc, and with that leg doubled (the fault patch applied to a copy) it read a bandwidth of 18.42 MHz at ff_0p735v_m40c, past the row (Closed loop, section 10).
+
+The earlier results follow.
 
 The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at each corner at commit 0152bae. That commit holds the 20 nm DCO (DCO design record, section 3), the divider whose fb is high for half the divided period, the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
 
