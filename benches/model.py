@@ -335,6 +335,27 @@ def supply_figures(where, parameters, noise, folder):
     return {"supply_pct_per_mv": sensitivity, "supply_jitter_ps": max(found.rms_ps for found in figure.values())}
 
 
+# ---------------------------------------------------------------- bench frame
+BENCH_ERRORS = (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError,
+                jitter.JitterError, ripple.RippleError)
+
+
+def corner_folder():
+    where = ngspice.corner()
+    folder = Path(where["folder"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return where, folder
+
+
+def finish(figures, started, status):
+    """Every figure as name = value, then the bench's CPU time; returns status."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    note(f"wall time {time.time() - started:.0f} s")
+    return status
+
+
 # ---------------------------------------------------------------- bandwidth bench
 def bandwidth_main():
     """The bandwidth bench: DCO and transfer fits and the jitter transfer at the corner's recorded sigma_e."""
@@ -343,9 +364,7 @@ def bandwidth_main():
     figures = {}
     status = 0
     try:
-        where = ngspice.corner()
-        folder = Path(where["folder"])
-        folder.mkdir(parents=True, exist_ok=True)
+        where, folder = corner_folder()
         parameters = fit.measure_gain_blocks(where, folder)
         band, code = model.lock_point(parameters, fit.RATIO)
         noise = jitter.recorded(where["name"])
@@ -353,16 +372,10 @@ def bandwidth_main():
         figures = {"kp_up": parameters.kp_up, "kp_down": parameters.kp_down,
                    "de_slope": parameters.proportional_gain(0.5e-12)}
         figures |= loop_figures(parameters, noise.sigma_e_s)
-    except (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError,
-            jitter.JitterError) as error:
+    except BENCH_ERRORS as error:
         note(f"bandwidth bench failed: {error}")
         status = 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
-    note(f"wall time {time.time() - started:.0f} s")
-    return status
+    return finish(figures, started, status)
 
 
 def record(parameters):
@@ -397,9 +410,7 @@ def main():
     figures = {}
     status = 0
     try:
-        where = ngspice.corner()
-        folder = Path(where["folder"])
-        folder.mkdir(parents=True, exist_ok=True)
+        where, folder = corner_folder()
         parameters = fit.measure_blocks(where, folder, keep=(blocks := {}))
         record(parameters)
         band, code = model.lock_point(parameters, fit.RATIO)
@@ -419,8 +430,7 @@ def main():
         for problem in problems:
             note(f"model bench failed: {problem}")
         status = 1 if problems else 0
-    except (ngspice.SimulationError, waves.WaveError, dco.DcoError, fit.FitError, model.ModelError,
-            jitter.JitterError, ripple.RippleError) as error:
+    except BENCH_ERRORS as error:
         note(f"model bench failed: {error}")
         status = 1
     except ImportError as error:
@@ -430,11 +440,7 @@ def main():
         note(f"model bench failed: {type(error).__name__}: {error}")
         status = 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
-    note(f"wall time {time.time() - started:.0f} s")
-    return status
+    return finish(figures, started, status)
 
 
 if __name__ == "__main__":
