@@ -90,3 +90,13 @@ def test_missing_run_folder_and_boundless_row_fail(tmp_path):
     bad = project(other, '[[spec]]\nname = "x"\nfigure = "dco.x"\n')
     with pytest.raises(results_table.TableError):
         results_table.rows(bad)
+
+
+def test_stretch_row_without_a_bound_is_printed_only(tmp_path):
+    config = project(tmp_path, '[[spec]]\nname = "supply_jitter"\nfigure = "model.supply_jitter_ps"\n'
+                     'unit = "ps"\nstretch = true\n')
+    spec = tmp_path / "spec"
+    for corner, value in zip(results_table.CORNERS, (222.0, 356.5, 174.3)):
+        log(spec, "model", corner, f"supply_jitter_ps = {value}\n")
+    lines = results_table.table(config, spec).splitlines()
+    assert lines[2] == "| supply_jitter | none | model | 222 | 356.5 | 174.3 |  | printed only, stretch |"

@@ -80,10 +80,10 @@ def margin(row, value):
 
 def least_margin(row, values):
     """(margin, corner) of the corner with the least margin; values maps corners to figures or None."""
-    measured = [(margin(row, value), corner) for corner, value in values.items() if value is not None]
-    if not measured or ("max" not in row and "min" not in row):
+    if "max" not in row and "min" not in row:
         return None
-    return min(measured)
+    measured = [(margin(row, value), corner) for corner, value in values.items() if value is not None]
+    return min(measured) if measured else None
 
 
 def limit_text(row):

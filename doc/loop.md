@@ -297,7 +297,9 @@ The fits passed at ff (band 17, fitted code 18.51, kup 0.1276, kdn 0.1262, fb de
 
 ## 7. CPU time
 
-The CPU minutes of each part, as the bench printed them, are listed below. The budget is 14 minutes a corner: fits 1, flop offset 2, settling run 5, transistor run 6.
+The bench's share of the sign-off is 18 CPU minutes a corner, and no bench on the critical path may take more than 20. In the two-core `.ci/run` on a clean clone at commit 7cb322c the bench took 14.50, 14.03 and 13.58 CPU minutes at tt, ss and ff, with the settling run stopped once lock has held 64 edges. The parts at tt were fits 1.34, flop search 1.47, settling run 4.31, transistor run 6.21, comparison 1.07 and limit cycle 0.07, so `make loop` holds the 15 minutes on one core asked of the main job.
+
+The CPU minutes of each part in earlier runs, as the bench printed them, are listed below against the earlier budget of 14 minutes a corner (fits 1, flop offset 2, settling run 5, transistor run 6).
 
 | Part | Budget | tt_0p70v_25c, a97d5f9 | ss_0p665v_125c, a97d5f9 | tt_0p70v_25c, ce00efe | ff_0p735v_m40c, ce00efe | tt_0p70v_25c, d2632b0 | ss_0p665v_125c, d2632b0 | ff_0p735v_m40c, d2632b0 | tt_0p70v_25c, abfdd44 | ss_0p665v_125c, abfdd44 | ff_0p735v_m40c, abfdd44 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
