@@ -12,8 +12,9 @@ The specification's ranges (0.665 to 0.735 V, −40 to 125 °C, passives ±20%) 
 
 Every figure of this record comes from the schematic, and the model rows from the loop model fitted to schematic runs at the same corner and wire scale. The design is the one with the shunt flop (Phase detectors, section 3) and the trimmed fine ladders (DCO design record, section 3).
 
-- The loop and model figures come from the divider with its matched fb and fbb output stage (Clock blocks, section 1) and the loop bench's comparison of that design (Closed loop, section 5). They were run with the command below, with `--at wire_scale=2 --out build/signoff/NAME` for doubled wires, one run a core and four at once. The loop runs at tt and ss with wire_scale 1 are at commit a034fb8, and every other loop and model run is at e95362b.
-- The wire_scale 2 figure of the dco_mismatch bench comes from the `make wire2` target at commit 3709a44.
+- The loop and model figures come from the divider with its matched fb and fbb output stage (Clock blocks, section 1) and the loop bench's comparison of that design (Closed loop, section 5). With wire_scale 1 they come from the two-core `.ci/run` on a clean clone at commit 7cb322c, and with wire_scale 2 from the `make wire2` targets at the same commit, six runs at once on six cores. The same figures came out of the command below at commits a034fb8 and e95362b, whose loop code and circuits are those of 7cb322c.
+- The monitor, reference spur and supply ripple rows come from the same two runs.
+- The wire_scale 2 figure of the dco_mismatch bench comes from the `make wire2` target at commit 7cb322c, which gave the 15.77% of the earlier run at 3709a44.
 - The dco rows and their wire_scale 2 twins, fine_step_mismatch with wire_scale 1 and fine_step_mismatch_slow_wire2 come from the same command on the trimmed ladders at 8797f12 and f3e857b (DCO design record, section 7.1).
 
 ```
@@ -42,12 +43,16 @@ The table below gives each row's figure at both wire scales side by side, and th
 | peaking (dB) | at most 2 | model | 0.15 | 0.14 | 0.16 | 0.12 | 0.15 | 0.13 | 1.84 (ss) | 1.86 (tt) |
 | lock_time (µs) | at most 3 | model with the logic, worst of 16 seeds a ratio | 2.43 | 2.43 | 2.35 | 2.51 | 2.35 | 2.51 | 0.57 (tt) | 0.49 (ss, ff) |
 | track_quiet (%) | at most 1 | model with the logic, worst of 16 seeds | 0 | 0 | 0 | 0 | 0 | 0 | 1.00 | 1.00 |
+| monitor_frequency (%) | at most 0.05 | model with the logic, nine noiseless runs | 0.0251 | 0.0241 | 0.0004 | 0.0249 | 0.0248 | 0.0242 | 0.0249 (tt) | 0.0251 (ss) |
+| monitor_gain (%) | at most 10 | model with the logic against the ring on transistors, nine noiseless runs | 5.54 | 8.69 | 8.43 | 14.51 | 1.43 | 1.29 | 1.57 (ss) | −4.51 (ss), missed |
+| reference_spur (dBc), stretch | at most −35 | model, kick from the schematic transfer | −56.43 | −53.52 | −54.87 | −53.90 | −55.09 | −60.42 | 19.87 (ss) | 18.48 (tt) |
+| supply_jitter (ps rms), stretch | none | model, worst of 17 runs a frequency | 222.0 | 276.6 | 356.5 | 252.6 | 174.3 | 178.7 | | |
 
 loop_code_settles, limit_cycle_agreement and track_quiet are the project's own rows. The power row is judged at tt, and the loop bench printed 0.932 and 2.173 mW at ss and ff with doubled wires (0.915 and 2.189 mW with wire_scale 1).
 
 ### 2.3 Rows that moved
 
-One row misses with doubled wires as with wire_scale 1, and one keeps less than a tenth of its limit.
+Two rows miss with doubled wires, limit_cycle_agreement as with wire_scale 1 and monitor_gain at ss alone, and one keeps less than a tenth of its limit.
 
 The divider's output stage now matches fbb's fall to fb's rise (fbb pull-down 4 fins, a 3-fin inverter before it). With the stage as built, fbb fell 3.40 ps before fb rose at ss_0p665v_125c with wire_scale 1 and 9.31 ps before it with doubled wires, and the flop, which decides where the two cross, moved with the wire while the PFD, which sees fb alone, did not. The settling run at ss with doubled wires then held a mean error of +7.38 ps, read 9.23 ps of static error (0.77 ps of margin) and missed loop_code_settles at 55.46% (make wire2 targets at 3709a44). With the matched stage fbb's fall comes 0.03 to 1.84 ps before fb's rise at the flop's pins at every corner and wire scale, and the same corner reads 4.62 ps and 5.46% (failure note "fb and fbb drift apart as the wire load grows").
 
@@ -56,6 +61,8 @@ The model bench ran to its end at ff_0p735v_m40c with doubled wires, where its p
 model_agreement reads 18.87% at ss with doubled wires, 1.13 points inside its limit, on the −150 ps step. The model's trajectory there comes within 8.4 ps of the transistors' at every cycle, but its fitted loop gain is 23% above theirs (failure note "Comparison's model left out the loop's own fb edge").
 
 limit_cycle_agreement reads 36.26 and 33.43% at tt with wire_scale 1 and 2, and 24.90% at ff with wire_scale 1. A 64-cycle window of a noiseless bang-bang cycle spreads wider than the row allows (failure note "Limit-cycle comparison misses at ss and ff"), and the row stands on signoff/pending.
+
+monitor_gain reads 14.51% at ss with doubled wires. MON_GAIN read 111 to 113 counts at every ratio there, against 129.9 counts from the ring at band 11 (ratio 6), 120.4 at band 6 (ratio 7) and 111.6 at band 2 (ratio 8). At ratio 8 the lock band is the band that the fits measure at every code, and the reading lies within a count of the ring's. At ratios 6 and 7 the plant's fine staircase is the fit band's, scaled by each band's code-16 period, while the ring's own step at those bands is larger, and more so with doubled wires. The monitor therefore reads the plant correctly, and the plant's staircase away from the fit band is what misses. The item stands on signoff/pending (monitor-gain-plant-staircase).
 
 The flop's offset moves little with its wire load, as listed below (loop bench, the runs of section 2.1).
 
