@@ -490,6 +490,24 @@ section 1.
        the lol counts and the ripple band that sets lol in the loop model
        record (section 8). The figure is an estimate from the loop model.
 
+   * - DR30
+     - The two-core run at ec25a0b took 175.22 CPU minutes with no flow,
+       monitor or stretch row, the loop bench about 26 a corner, and the
+       UP-leg fault reran the whole model bench at three corners (19.3 CPU
+       minutes). A flow of about 10 CPU minutes and a fault that reruns it
+       would bring the whole run to about 199.
+     - serious
+     - The UP-leg fault is aimed at the project row fitted_bandwidth of a
+       bandwidth bench that runs only the DCO and transfer fits, held at
+       ff_0p735v_m40c where the proportional gain is highest (2.94 CPU
+       minutes under the fault). The settling run stops once lock has held
+       64 edges. The flow's fault is to be aimed at a short constraints
+       bench when the flow is built.
+     - The two-core .ci/run on a clean clone at 7cb322c: 106.22 CPU minutes
+       with the three faults, 56 minutes of wall time, the loop bench 13.58
+       to 14.50 CPU minutes a corner and no bench over 20 (README, section
+       2.1). The flow and its fault are not built yet and stand on
+       signoff/pending.
    * - DR31
      - The comparison's step map took D(e) from a transfer whose fb is a
        source. In the loop fb comes from the ring through the divider, so an
