@@ -133,4 +133,4 @@ Every run reached 400 ns and locked. The transistor PFD changed little: the lock
 
 The models of section 1 were fitted and the loop was run at the typical corner only. The swaps used the behavioural divider and DCO, and the transistor divider and DCO were not swapped in. The 3.4 ps shift of the transistor flop's threshold in the loop was not traced to its cause. The XSPICE models of the previous revision were not run at reltol 1e-3.
 
-The phase model of section 2 was not checked on a scratch testbench of its own. It was checked only inside the loop bench, where the settling run at typical (commit 31805c4) gave fb − fbb skew and edge times at the flop within 0.06 ps of the transistor run (doc/loop.md, section 6), and its fb count and leg response were not measured apart from the loop.
+The phase model of section 2 was not checked on a scratch testbench of its own. It was checked only inside the loop bench, where the settling run at typical (commit 31805c4) gave fb − fbb skew and edge times at the flop within 0.06 ps of the transistor run, and every loop bench run checks them within 1 ps (Closed loop, section 4). Its fb count and leg response were not measured apart from the loop.

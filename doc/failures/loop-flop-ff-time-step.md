@@ -31,4 +31,4 @@ The sources alone did not cure the search. The decks below were run at ff_0p735v
 | seed 4 and seed 8, first round | tanh sources, 5 fF and chgtol = 1e-16 C | ran to their end |
 | seed 4, first round | tanh sources, 5 fF and a 1 ps step, or trap | ran to its end |
 
-The stops that were looked at (seeds 7 and 8) came as the input of the driver behind the flop crossed about 0.4 V. The default chgtol of 1e-14 C is larger than the whole charge of these nodes, so the truncation error never shortened a step, and the likely cause is that a whole step across a switching driver left Newton with no solution. With chgtol = 1e-16 C the whole search ran to its end at ff_0p735v_m40c and at tt_0p70v_25c in the loop bench at commit ce00efe (Closed loop, section 6). The decks above took 20 to 40% more CPU time with it, and the whole search at tt_0p70v_25c took 3.40 CPU minutes, about as before.
+The stops that were looked at (seeds 7 and 8) came as the input of the driver behind the flop crossed about 0.4 V. The default chgtol of 1e-14 C is larger than the whole charge of these nodes, so the truncation error never shortened a step, and the likely cause is that a whole step across a switching driver left Newton with no solution. With chgtol = 1e-16 C the whole search ran to its end at ff_0p735v_m40c and at tt_0p70v_25c in the loop bench at commit ce00efe. The decks above took 20 to 40% more CPU time with it, and the whole search at tt_0p70v_25c took 3.40 CPU minutes, about as before.

@@ -32,4 +32,4 @@ The source change alone did not cure the collapse at ff_0p735v_m40c. The variant
 
 The transistor run at ff_0p735v_m40c (band 16, code 16.845) stopped on ref_in at 6.29 ns with its PWL reference, at 28.73 ns with the tanh reference and 40 fF, at 1.25 ns with 150 fF, and at 13.75 ns with 40 fF and chgtol = 1e-16 C. With the tanh reference, 40 fF and a 2 ps step it ran to its end in 460 CPU seconds. The fit at band 16 with the tanh reference, 3 ps and chgtol = 1e-16 C stopped at 6.25 ns on the reference buffer's inner node, and passed with 2 ps.
 
-The whole loop bench then ran to its end at every corner at commit ce00efe and met its rows there (Closed loop, section 6). The 2 ps step makes every trap run longer, and the whole bench took 21.0 CPU minutes at tt_0p70v_25c.
+The whole loop bench then ran to its end at every corner at commit ce00efe and met its rows there. The 2 ps step makes every trap run longer, and the whole bench took 21.0 CPU minutes at tt_0p70v_25c.
