@@ -48,8 +48,6 @@ L(z) = z⁻¹/(1 − z⁻¹) · (K_p(σe) + N·ΔT·Ki·sqrt(2/π)/σe · z⁻²
 
 with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. Both are taken at the corner's σe from the random jitter estimate (Random jitter estimate, section 1.5). The bench still lists both figures over σe from 0.5 to 3 ps in 11 steps on stderr.
 
-With a straight D of slope 0.13 in place of the measured one and the tt_0p70v_25c map fitted at commit 2956b84, the transfer gives 9.0 to 9.6 MHz and 0.13 to 0.68 dB from σe = 3 ps down to 0.5 ps, as the plan expects (a check of the model run by hand, not a bench figure).
-
 ## 3. Parameters
 
 The parameters of one corner are held in the dataclass Parameters. Each is listed below with the run it comes from in measure_blocks.
@@ -64,7 +62,13 @@ The parameters of one corner are held in the dataclass Parameters. Each is liste
 | latency_cycles | decision to fine code | the logic, 2 cycles |
 | reference_hz | reference frequency | 400 MHz |
 
-parameters_for(corner) returns parameters typed in from model bench runs, for the tests and the logic bench. Each corner's entry names its run.
+parameters_for(corner) returns parameters typed in from model bench runs, for the tests and the logic bench. Each corner's entry names its run, made on the 20 nm DCO with the first fine ladders before the DCO runs took trap at 2 ps, and the ff entry comes from a gear rerun (signoff/pending, typed-in-model-parameters). Their lock points are listed below.
+
+| Corner | 3.2 GHz at | Code step (ps) | Divider delay (ps) |
+|---|---|---:|---:|
+| tt_0p70v_25c | band 10, code 10.72 | 0.736 | 60.82 |
+| ss_0p665v_125c | band 3, code 17.59 | 0.648 | 85.53 |
+| ff_0p735v_m40c | band 18, code 18.03 | 0.775 | 45.36 |
 
 ## 4. Block runs
 
@@ -90,7 +94,7 @@ Each run takes the integration method and maximum step below, and none falls bac
 
 The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
-The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds. At tt_0p70v_25c it gave −1.50 ps (signoff sim at commit 96cb651, schematic), against the −1.30 ps of the bbpd bench's sweep that the bench used to take as typed in.
+The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds.
 
 ## 5. Model bench
 
@@ -141,15 +145,7 @@ The bandwidth bench (signoff bench bandwidth, `PYTHONPATH=. python3 benches/mode
 
 The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz, the limits of the specification's bandwidth row, at ff_0p735v_m40c alone. The proportional gain and the bandwidth are highest there, so a leg that grew fails there first, and one corner keeps the fault's reruns to about 3 CPU minutes. The specification's bandwidth row still holds every corner through the model bench. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 5 to 8 CPU minutes a corner and a fault reruns its bench at every corner that its row holds.
 
-The figures below come from `signoff sim signoff/neetick.toml bandwidth --corner C -j 1` at each corner (model fitted to schematic runs), one run at a time on one core. The clean runs were made in the worktree at commits a985d94 to 55b50e8, whose bench code differs only in an argument's name. The fault runs were made in a copy of commit a985d94 with tests/faults/fault-up-leg-fins.patch applied by `patch -p1`. The whole unit test suite ran at the lowest priority on the same core through these runs, so the CPU figures may read a little high.
-
-| Corner | bandwidth_mhz | kp_up | kp_down | cpu_minutes | bandwidth_mhz with the fault | kp_up with the fault | kp_down with the fault | cpu_minutes with the fault |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 10.153 | 0.142 | 0.118 | 2.82 | 15.535 | 0.401 | 0.005 | 3.21 |
-| ss_0p665v_125c | 9.340 | 0.144 | 0.112 | 3.14 | 15.584 | 0.439 | −0.039 | 3.30 |
-| ff_0p735v_m40c | 10.874 | 0.156 | 0.119 | 3.31 | 17.253 | 0.409 | 0.030 | 3.06 |
-
-The clean figures equal the model bench's own bandwidth_mhz at each corner (10.153, 9.340 and 10.874 MHz), since the fits and σe are the same. With the fault the row fails at every corner. The doubled UP leg also takes kp_down, the gain at −40 ps, to near zero (−0.039 to 0.030). The bench took 2.82 to 3.31 CPU minutes a corner, against 4.83 to 7.39 for the model bench in section 8.
+In the two-core `.ci/run` at commit 7cb322c the bench read 10.87 MHz at ff_0p735v_m40c in 3.17 CPU minutes, equal to the model bench's own bandwidth_mhz there, since the fits and σe are the same. Under the fault its rerun read 17.24 MHz in 2.94 CPU minutes, and the row failed as it must. The fault also takes kp_down, the gain at −40 ps, to near zero. With the patch applied to a copy of commit a985d94, whose eight-phase transfer still ran at the header's reltol, the bench read kp_up 0.401, 0.439 and 0.409 and kp_down 0.005, −0.039 and 0.030 at tt, ss and ff.
 
 ### 5.3 Monitor runs
 
@@ -165,144 +161,52 @@ The ring integrates each kick into a step of phase, and the integral path holds 
 
 ## 6. Lock time and tracking
 
-The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench at commit 43ccaea (model fitted to schematic runs) with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner. The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of the corrected jitter estimate (walk 0.230, 0.311 and 0.174 ps a cycle and σe 2.58, 2.67 and 2.52 ps at tt, ss and ff).
+The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench in the two-core `.ci/run` on a clean clone at commit 7cb322c (model fitted to schematic runs). The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of the random jitter estimate (section 5.1).
 
-| Corner | lock_time_edge_bound_us | lock_time_edge_zero_us | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) | track_highest_gear | cpu_minutes |
-|---|---:|---:|---:|---:|---:|---|---:|---:|
-| tt_0p70v_25c | 2.428 | 2.348 | 2.428 | 2.508 | 2.70 | 0, 0, 0 | 12 | 4.68 |
-| ss_0p665v_125c | 2.508 | 2.588 | 2.588 | 2.588 | 2.78 | 0, 0, 0 | 12 | 10.77 |
-| ff_0p735v_m40c | 2.428 | 2.508 | 2.508 | 2.588 | 2.54 | 0, 0, 0 | 12 | 4.87 |
+| Corner | lock_time_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) |
+|---|---:|---:|---|
+| tt_0p70v_25c | 2.428 | 2.66 | 0, 0, 0 |
+| ss_0p665v_125c | 2.348 | 2.77 | 0, 0, 0 |
+| ff_0p735v_m40c | 2.348 | 2.62 | 0, 0, 0 |
 
-lock_time is met at every corner with both edge-noise sets, its least margin 0.41 µs at ss with the edge noise at zero, and no seed of either set passed 3 µs. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. The cycles that the worst seed of each ratio spent in each state, with the edge noise at its bound and at zero, are listed in the logic record (section 10.4). Lock now rises on the first window in TRACK, so the spread lies in the recount of FINE_PRESET and the windows of ACQUIRE. The logic runs took 0.82 to 0.88 CPU minutes a corner for their 192 cases. The earlier figures below are kept for the record.
-
-The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench at commit eb81634 (schematic) with `signoff sim signoff/neetick.toml model --corner tt_0p70v_25c -j 1` and the same command at ss_0p665v_125c and ff_0p735v_m40c. The logic is that of commit 473218b, whose TRACK state keeps GAIN's last gear. The plant's period jitter is 0.75 ps rms a cycle (1.5 ps for the stress figure) with seeds 1 to 16 at every ratio. This level stands in for each corner's own σe until the noise estimate of the random_jitter row exists.
-
-| Corner | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct | cpu_minutes |
-|---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 3.308 | 3.080 | 2.411 | 0 | 4.57 |
-| ss_0p665v_125c | 3.228 | 3.228 | 2.236 | 0 | 5.08 |
-| ff_0p735v_m40c | 2.908 | 3.308 | 1.895 | 0 | 5.77 |
-
-The lock_time row is missed at tt and ss. The worst seed at each ratio is given below as the bench printed it on stderr, with the number of the 16 seeds over 3 µs in parentheses.
-
-| Corner | Jitter (ps a cycle) | Ratio 6 (µs) | Ratio 7 (µs) | Ratio 8 (µs) |
-|---|---:|---|---|---|
-| tt_0p70v_25c | 0.75 | 1.960, seed 8 (0) | 3.307, seed 13 (1) | 2.200, seed 8 (0) |
-| ss_0p665v_125c | 0.75 | 3.228, seed 3 (1) | 2.360, seed 3 (0) | 2.360, seed 8 (0) |
-| ff_0p735v_m40c | 0.75 | 2.907, seed 11 (0) | 2.120, seed 15 (0) | 2.907, seed 10 (0) |
-| tt_0p70v_25c | 1.5 | 2.587, seed 5 (0) | 3.067, seed 12 (2) | 3.080, seed 8 (1) |
-| ss_0p665v_125c | 1.5 | 3.228, seed 13 (2) | 2.520, seed 12 (0) | 2.600, seed 14 (0) |
-| ff_0p735v_m40c | 1.5 | 3.307, seed 13 (2) | 2.840, seed 3 (0) | 3.147, seed 9 (2) |
-
-The worst run at tt (ratio 7, seed 13) spent 18 cycles in RESET, 436 in BAND_SEARCH, 261 in FINE_PRESET, which recounted, and 416 in ACQUIRE, and its lock rose 192 cycles after it entered TRACK. The search and the preset take what the lock-time budget allows, but the gear steps and the windows up to the lock in TRACK take 608 cycles where the budget has 160. Every lock run at every corner spent 436 cycles in the search and 42 in FINE_PRESET, or 261 where it recounted, so the rest of the spread comes from the closed-loop states. Note that a lock time is quantised by the 32-cycle windows of the lock detector.
-
-In the TRACK runs lock rose 50 to 370 cycles after the release, every judged cycle was in TRACK, and no run of the bench set lol. The mean error over the judged cycles was −1.2 to −1.5 ps at tt, −0.8 to −1.1 ps at ss and −1.2 to −1.7 ps at ff. track_above_last_gear_pct reads 0 at every corner because this logic never leaves the last gear in TRACK, so the figure means something only once a gear rule acts there.
-
-The same figures at commit 4d4debf, whose logic carries the TRACK gear rule and an ACQUIRE that steps its gear down on any window that is not one-sided (Logic record), are listed below. They were printed by the model bench in the two-core `.ci/run` on a clean clone at that commit (model fitted to schematic runs, the same noise and seeds).
-
-| Corner | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct | cpu_minutes |
-|---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 2.67 | 2.75 | 2.41 | 3.1 | 3.90 |
-| ss_0p665v_125c | 2.59 | 2.59 | 2.24 | 15.6 | 4.45 |
-| ff_0p735v_m40c | 2.75 | 2.99 | 2.07 | 43.75 | 4.42 |
-
-lock_time is met at every corner, with its least margin 0.25 µs at ff. track_above_last_gear_pct is not near zero, as was expected of a quiet loop. Near lock the decisions are correlated by the proportional path's decay of about 0.87 a cycle, so a window of 32 decisions holds about two independent samples, and about one window in ten comes out one-sided (28 or more of one sign) in a loop that has no step at all. Each such window raises the gear by one step for at least one window. The cost is small: the raised gear adds a dither of the integral path of a fraction of a fine code, track_rms_ps stays within 2.1 to 2.4 ps, and no run set lol. A rule that raises the gear only on two one-sided windows of one sign took the figure to 0 at every corner (above, and doc/failures/logic-track-correlated-raise.md).
-
-With every case in one session the logic runs take 0.55 to 0.62 CPU minutes at tt (typed-in parameters, measured alone), against 0.50 for the three single runs of seed 1 that the bench made before, which each ran the whole 4000 cycles in a session of its own. The whole bench took 4.56 CPU minutes at tt before the change and 4.57 after, both runs made at the same time on this machine.
+lock_time is met at every corner, with its least margin 0.57 µs at tt. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. Lock rises on the first window in TRACK, so the spread of the lock time lies in the recount of FINE_PRESET and the windows of ACQUIRE. The cycles that the worst seed of each ratio spent in each state are listed in the logic record (section 11.4) for the model bench at commit 43ccaea, which ran the same logic.
 
 ## 7. Results
 
-The figures below come from the model fitted to schematic runs, printed by the model bench with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner at commit 5ce66bb, which prints ref_spur_dbc. The legs are those of commit 0152bae below. Two benches ran at once on a shared machine. The rows bandwidth, peaking, lock_time, track_quiet and reference_spur are met at every corner and random_jitter at ss (1.79 ps), and track_above_last_gear_pct reads 0 at every corner with every edge-noise set.
+The figures below come from the model bench in the two-core `.ci/run` on a clean clone at commit 7cb322c, with the model fitted to schematic runs. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10), and the figures with doubled wires in the margins record (section 2.2).
 
-| Corner | bandwidth_mhz | peaking_db | lock_time_us | lock_time_stress_us | track_rms_ps | kp_up | kp_down | de_slope | Kick at lock (ps) | ref_spur_dbc | cpu_minutes |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 10.153 | 0.153 | 2.428 | 2.587 | 2.55 | 0.142 | 0.118 | 0.152 | −0.472 | −56.4 | 3.60 |
-| ss_0p665v_125c | 9.340 | 0.156 | 2.348 | 2.507 | 2.72 | 0.144 | 0.112 | 0.138 | −0.564 | −54.9 | 6.39 |
-| ff_0p735v_m40c | 10.874 | 0.151 | 2.348 | 2.667 | 2.60 | 0.156 | 0.119 | 0.161 | −0.549 | −55.1 | 3.63 |
-
-The kick is taken at the flop offset at tt and ss and at zero skew at ff. With the present UP leg doubled to 38 and 34 fins (tests/faults/fault-up-leg-fins.patch applied to a copy of commit 369a3c0) the bench at ff_0p735v_m40c read kp_up 0.409, kp_down 0.030 and a bandwidth of 17.25 MHz, past the row. The model bench with the UP leg at 18 and 15 fins (commit 7cb94f7) read kp_up / kp_down 0.985, 0.924 and 1.101 and ref_spur_dbc −54.0, −52.7 and −58.3 dBc, and with that leg doubled (the fault patch applied to a copy) it read a bandwidth of 18.42 MHz at ff_0p735v_m40c, past the row (Closed loop, section 10).
-
-The earlier results follow.
-
-The figures below come from the model fitted to schematic runs, printed by the model bench in `signoff sim` at each corner at commit 0152bae. That commit holds the 20 nm DCO (DCO design record, section 3), the divider whose fb is high for half the divided period, the PFD that clears after six inverters, the UP leg of 19 and 17 fins and the DN leg of 16 and 14.
-
-| Corner | bandwidth_mhz | peaking_db | lock_time_us | kp_up | kp_down | de_slope | cpu_minutes |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 11.275 | 0.639 | 2.348 | 0.142 | 0.118 | 0.152 | 4.44 |
-| ss_0p665v_125c | 9.275 | 0.668 | 2.428 | 0.143 | 0.112 | 0.138 | 4.40 |
-| ff_0p735v_m40c | 11.911 | 0.609 | 2.588 | 0.155 | 0.119 | 0.161 | 5.07 |
-
-The block fits of the same runs are listed below. The lock time at each ratio is from seed 1 with a noiseless plant, as the bench measured it then.
-
-| Corner | 3.2 GHz at | Code step (ps) | Divider delay (ps) | Transfer method | Lock time at ratio 6, 7, 8 (µs) |
-|---|---|---:|---:|---|---|
-| tt_0p70v_25c | band 10, code 10.72 | 0.736 | 60.82 | trap | 1.640, 2.347, 1.720 |
-| ss_0p665v_125c | band 3, code 17.59 | 0.648 | 85.53 | trap | 2.427, 1.880, 1.880 |
-| ff_0p735v_m40c | band 18, code 18.03 | 0.775 | 45.36 | trap | 2.507, 1.800, 2.587 |
-
-In the whole two-core `.ci/run` at commit abfdd44 (schematic), where the bench searches the flop offset itself, the offsets came out at −1.48, −0.95 and −1.49 ps at tt, ss and ff, against the −1.30, −1.00 and −1.55 ps typed in before. The bandwidth, peaking, gains and block fits were as above. The lock time moved to 2.428, 2.507 and 2.748 µs (ratio 7 at tt, 6 at ss and 8 at ff), so its least margin is now 0.25 µs at ff. The bench took 4.77, 4.38 and 5.40 CPU minutes.
-
-Every row holds at every corner. The bandwidth runs from 11.28 MHz at σe = 0.5 ps down to 10.03 MHz at 3 ps at tt (10.26 to 9.27 MHz at ss, 11.91 to 10.71 MHz at ff), and the peaking from 0.64 dB down to 0.14 dB (0.67 to 0.14 dB at ss, 0.61 to 0.13 dB at ff). The row takes the σe of least margin, which is 3 ps at ss and 0.5 ps at tt and ff. The least margin is the bandwidth at ff, 0.59 MHz below the limit of 12.5, and the lock time at ff, 0.41 µs under 3 µs. At ff the loop at 3.2 GHz rests at code 18 for a target at 18.03, and before lol took four one-sided windows it never held lock there (doc/failures/logic-gears-noiseless-idle.md).
-
-With the UP leg doubled (tests/faults/fault-up-leg-fins.patch applied to a copy) the bench gave 16.57 MHz at tt on a copy of commit 0152bae (signoff sim, schematic). Earlier it gave 16.06 MHz at tt (signoff sim, commit 085a264 with equal legs before the fault, so the UP leg was 32 and 28 fins), so the bandwidth row fails as the fault requires. After the fit was changed to take the steepest phase's curve as measured, ends included, and to require only that it corrects near zero skew, the model bench on a patched copy (signoff sim, schematic, fit of commit 49af5b7) gave 18.48, 19.59 and 16.47 MHz at tt, ss and ff. Before that change the fit stopped at its end-point sign check under the fault, so the row had no figure. The fault is now aimed at the project row fitted_bandwidth of the shorter bandwidth bench (section 5.2).
-
-The bench took 4.4 to 5.1 CPU minutes a corner in these runs, made four at a time on eight cores, against the 4 minutes that the budget allows. The earlier whole run at commit a97d5f9 took 6.6 to 7.2 a corner with every bench running at once. The two DCO runs and the divider deck take about 1.2 minutes and the logic runs about 0.6 (section 6), and the transfer run takes the rest.
-
-The figures below come from the model bench with each corner's σe, ring walk and fb-edge noise from the random jitter estimate (Random jitter estimate, sections 2 and 3), `signoff sim signoff/neetick.toml model --corner NAME -j 1`, at commit fe5a429 for ss_0p665v_125c and 032596b for tt_0p70v_25c and ff_0p735v_m40c (model fitted to schematic runs). At ss the bench estimated the noise itself, and at tt and ff it took the recorded estimates. The lock and TRACK figures are the worst of 16 seeds.
-
-| Corner | σe (ps) | bandwidth_mhz | peaking_db | lock_time_us | lock_time_stress_us | track_rms_ps | track_above_last_gear_pct | cpu_minutes |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 2.580 | 10.170 | 0.155 | 2.428 | 2.748 | 2.693 | 0 | 3.73 |
-| ss_0p665v_125c | 2.667 | 9.345 | 0.155 | 2.428 | 2.588 | 2.712 | 0 | 8.52 |
-| ff_0p735v_m40c | 2.515 | 10.868 | 0.149 | 2.508 | 2.988 | 2.093 | 0 | 4.51 |
-
-The same commands at commit 737ce86 printed the same figures at every corner, in 8.58, 3.98 and 4.62 CPU minutes at ss, tt and ff. Every row holds at every corner. The bandwidth row's least margin is now 1.63 MHz at ff, and the lock_time row's is 0.49 µs at ff. The bench at ss took 8.52 CPU minutes, of which 4.66 were the jitter estimate. track_above_last_gear_pct is 0 at every corner with the white fb-edge noise in the plant, where it read 3.1 to 43.75% with 0.75 ps a cycle of walk alone.
-
-The earlier runs of the same bench are kept below for the record. At commit a97d5f9, with the first-cut DCO and the one-period fb, it gave 10.97, 11.59 and 11.03 MHz, 0.56, 0.47 and 0.60 dB and 2.43, 2.35 and 2.59 µs at tt, ss and ff. At commit 5ff8556, with the 20 nm DCO attempt (doc/failures/dco-20nm-stacks.md) and equal legs of 16 and 14 fins, it gave 8.14, 8.15 and 8.46 MHz at tt, ss and ff. Before the PFD and legs were changed, at commit 2956b84, it gave 41.1 MHz at tt and 52.0 MHz at ss (doc/failures/model-bandwidth-over-limit.md).
-
-parameters_for holds the fits of these runs, typed in from the bench's stderr at commit 2d0594a. With them legs at 60% stayed 18.9% of the step from the model over the twelve cycles after each step, under the 20% limit, so the comparison now also takes the difference of the fitted loop gain 1 − a (Closed loop, section 5), and such legs read 40%.
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---:|---:|---:|---|
+| bandwidth_mhz | 10.16 | 9.34 | 10.87 | 7.5 to 12.5 |
+| peaking_db | 0.153 | 0.157 | 0.151 | at most 2 |
+| lock_time_us | 2.428 | 2.348 | 2.348 | at most 3 |
+| track_above_last_gear_pct | 0 | 0 | 0 | at most 1 (project row track_quiet) |
+| jitter_ps (estimate) | | 1.787 | | at most 5, at ss |
+| monitor_freq_err_pct | 0.0251 | 0.0004 | 0.0248 | at most 0.05 |
+| monitor_gain_err_pct | 5.54 | 8.43 | 1.43 | at most 10 |
+| ref_spur_dbc | −56.43 | −54.87 | −55.09 | at most −35 (stretch) |
+| supply_jitter_ps (estimate) | 222.0 | 356.5 | 174.3 | none (stretch) |
+| cpu_minutes | 5.45 | 7.78 | 5.59 | |
 
 ### 7.1 Integration method and CPU time
 
-In the two-core `.ci/run` on a clean clone at commit 7cb322c the model bench took 5.45, 7.78 and 5.59 CPU minutes at tt, ss and ff, 18.82 over the three corners against the plan's share of 22, with the jitter estimate at ss, the supply runs and the monitor runs. The bandwidth bench took 3.17 at ff and 2.94 under the UP-leg fault. Every DCO and transfer run takes trap at 2 ps and none falls back to another method.
-
-Until commit 1814fc6 the DCO runs took the dco bench's step (a fortieth of the fastest band's period, at most 6 ps) and were rerun with gear where trap collapsed, and the transfer run could fall back to gear as well. The model bench at that commit, run with `signoff sim signoff/neetick.toml model --corner C -j 1` at each corner, reran one run with gear, fit_band18 at ff_0p735v_m40c, whose gear run read the periods about 0.6 ps long. At commit 38ddb8f the DCO runs take trap at 2 ps, the pulse-free transfer run holds 8 free cycles in place of 12, and no run falls back. The same command gave the figures below (model fitted to schematic runs). No run collapsed.
-
-| Corner | Commit | 3.2 GHz at | bandwidth_mhz | peaking_db | lock_time_us | track_rms_ps | de_slope | cpu_minutes |
-|---|---|---|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1814fc6 | band 11, code 23.152 | 11.275 | 0.639 | 2.668 | 2.411 | 0.1520 | 3.74 |
-| tt_0p70v_25c | 38ddb8f | band 11, code 22.752 | 11.264 | 0.641 | 2.588 | 2.359 | 0.1518 | 4.01 |
-| ss_0p665v_125c | 1814fc6 | band 3, code 17.59 | 9.275 | 0.668 | 2.588 | 2.242 | 0.1385 | 3.78 |
-| ss_0p665v_125c | 38ddb8f | band 3, code 17.084 | 9.252 | 0.674 | 2.588 | 2.281 | 0.1379 | 4.09 |
-| ff_0p735v_m40c | 1814fc6 (gear rerun) | band 18, code 18.03 | 11.911 | 0.609 | 2.748 | 2.068 | 0.1606 | 4.47 |
-| ff_0p735v_m40c | 38ddb8f | band 18, code 17.330 | 11.947 | 0.605 | 2.588 | 2.420 | 0.1611 | 4.29 |
-
-The 2 ps step moved the fitted code down by 0.4 to 0.7 code, because trap at 6 ps and gear both read the period long. The transfer run then took code 17 in place of 18 at ss and ff, which moved the bandwidth by under 0.4%. At tt the transfer stayed at code 23, and the shorter pulse-free run moved its shifts by at most 0.001 ps (de_slope 0.1520 to 0.1518). The lock-time and tracking figures follow the new lock point through the logic runs. The 2 ps DCO runs cost about 0.3 CPU minutes a corner more than the 6 ps ones, and the shorter pulse-free run saves about 0.1, so the bench is now over its budget of 4 minutes at every corner on this machine. Cutting the transfer run's reltol to the loop bench's 1e-3 was tried on the tt transfer alone and saved 2% of its time while moving de_slope by 0.1%. It was taken at commit e95362b, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires"). With it the bench gave the figures below (`signoff sim signoff/neetick.toml model --corner C -j 1`, with `--at wire_scale=2` for doubled wires, schematic, one run a core with other simulations on the machine).
-
-| Corner, wire scale | bandwidth_mhz | peaking_db | lock_time_us | track_above_last_gear_pct | de_slope | cpu_minutes |
-|---|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c, 1 | 10.156 | 0.153 | 2.428 | 0 | 0.1517 | 4.11 |
-| ss_0p665v_125c, 1 | 9.335 | 0.157 | 2.348 | 0 | 0.1382 | 6.54 |
-| ff_0p735v_m40c, 1 | 10.871 | 0.151 | 2.348 | 0 | 0.1605 | 3.72 |
-| tt_0p70v_25c, 2 | 10.106 | 0.145 | 2.428 | 0 | 0.1506 | 3.65 |
-| ss_0p665v_125c, 2 | 10.005 | 0.122 | 2.508 | 0 | 0.1493 | 5.70 |
-| ff_0p735v_m40c, 2 | 11.185 | 0.134 | 2.508 | 0 | 0.1681 | 4.04 |
+The model bench took 18.82 CPU minutes over the three corners in that run, against the plan's share of 22, with the jitter estimate at ss, the supply runs and the monitor runs. Every DCO and transfer run takes trap at 2 ps and none falls back to another method, because gear read the ring's periods about 0.6 ps long and put the fitted code at ff about 0.7 code high (failure note "Time step collapse in the band run"). The eight-phase transfer takes the loop bench's reltol of 1e-3, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
 
 ### 7.2 Monitor
 
-The figures below come from `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 073b48c, the logic in Icarus driving the model fitted to schematic runs, with the gain judged against transistor runs of the ring (section 5.3). Each is the worst of nine noiseless runs at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97.
+The monitor figures of section 7 are each the worst of nine noiseless runs at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97, with the gain judged against transistor runs of the ring (section 5.3). The readings behind them are listed below from `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 073b48c, whose monitor_gain_err_pct is that of the run at 7cb322c at every corner.
 
-| Corner | monitor_freq_err_pct | monitor_gain_err_pct | Worst gain run | MON_GAIN at ratio 8, read and from the ring | Monitor CPU minutes | cpu_minutes |
-|---|---:|---:|---|---|---:|---:|
-| tt_0p70v_25c | 0.0251 | 5.54 | ratio 6, band 21, 153 against 161.98 | 151 to 152 against 150.92 to 151.25 | 0.90 | 4.98 |
-| ss_0p665v_125c | 0.0247 | 8.43 | ratio 6, band 12, 137 against 149.61 | 137 against 136.73 to 137.00 | 0.96 | 7.32 |
-| ff_0p735v_m40c | 0.0248 | 1.43 | ratio 7, band 23, 165 against 162.67 | 163 to 165 against 162.34 to 162.73 | 0.92 | 5.26 |
+| Corner | Worst gain run | MON_GAIN at ratio 8, read and from the ring | Monitor CPU minutes |
+|---|---|---|---:|
+| tt_0p70v_25c | ratio 6, band 21, 153 against 161.98 | 151 to 152 against 150.92 to 151.25 | 0.90 |
+| ss_0p665v_125c | ratio 6, band 12, 137 against 149.61 | 137 against 136.73 to 137.00 | 0.96 |
+| ff_0p735v_m40c | ratio 7, band 23, 165 against 162.67 | 163 to 165 against 162.34 to 162.73 | 0.92 |
 
-Every frequency reading lay within one count of the held frequency (4095 to 4097 against 4095.97 to 4096.04), which is the counter's own resolution of 0.024 %. The loop returned to ACQUIRE after the counts and locked again in every run.
+Every frequency reading of those runs lay within one count of the held frequency (4095 to 4097 against 4095.97 to 4096.04), which is the counter's own resolution of 0.024 %. The loop returned to ACQUIRE after the counts and locked again in every run.
 
-At ratio 8 the gain reading lies within the 2 counts of quantization of the ring's own difference, because the lock band is the band that the fits run at all three codes. At ratios 6 and 7 the plant's staircase is the fit band's, scaled by each band's code-16 period (section 4), while the ring's own step at those bands is larger at tt and ss, by 5.5 % at band 21 at tt and 9.2 % at band 12 at ss. monitor_gain_err_pct therefore measures the plant's period map at bands away from the fit band as much as the monitor, and its least margin is 1.57 % at ss.
+At ratio 8 the gain reading lies within the 2 counts of quantization of the ring's own difference, because the lock band is the band that the fits run at all three codes. At ratios 6 and 7 the plant's staircase is the fit band's, scaled by each band's code-16 period (section 4), while the ring's own step at those bands is larger at tt and ss, by 5.5 % at band 21 at tt and 9.2 % at band 12 at ss. monitor_gain_err_pct therefore measures the plant's period map at bands away from the fit band as much as the monitor, and its least margin is 1.57 % at ss. With doubled wires it reads 14.51 % at ss, past its limit (Margins, section 2.3).
 
-The monitor runs and the ring run at two codes of each lock band add 0.90 to 0.96 CPU minutes a corner, of which the Icarus session takes 0.34 to 0.39. The same command at commit 76f1b6d, before the monitor, took 4.24, 6.57 and 4.21 CPU minutes at tt, ss and ff on the same machine, against 4.98, 7.32 and 5.26 here.
+The monitor runs and the ring run at two codes of each lock band add 0.90 to 0.96 CPU minutes a corner, of which the Icarus session takes 0.34 to 0.39.
 
 ## 8. Supply ripple
 
@@ -312,11 +216,13 @@ Each frequency and amplitude gets 17 runs. One is noiseless, and seeds 1 to 16 c
 
 The figures below come from the model bench, `signoff sim signoff/neetick.toml model --corner C -j 1`, at commit 9db2432 for ss_0p665v_125c, c532966 for tt_0p70v_25c and a985d94 for ff_0p735v_m40c, whose model bench code is the same. They are estimates from the loop model fitted to schematic runs. The ring walk and fb-edge noise of the noisy runs were the bench's own estimate at ss (0.305 and 2.005 ps) and the recorded values at tt and ff (0.230 and 1.735 ps, 0.174 and 1.534 ps).
 
-| Corner | Lock band, code | supply_pct_per_mv (%/mV) | supply_jitter_ps | Worst ripple frequency (MHz) | Ripple band that sets lol at 10 mV (MHz) | Ripple runs (CPU minutes) | Bench (CPU minutes) |
-|---|---|---:|---:|---:|---|---:|---:|
-| tt_0p70v_25c | 10, 11 | 0.1347 | 222.0 | 0.8 | 0.5 to 2 | 0.84 | 4.88 |
-| ss_0p665v_125c | 3, 17 | 0.1539 | 356.7 | 0.2 | 0.2 to 3.2 | 0.98 | 7.39 |
-| ff_0p735v_m40c | 18, 18 | 0.1036 | 174.4 | 1 | 0.5 to 2 | 0.90 | 4.83 |
+| Corner | Lock band, code | supply_pct_per_mv (%/mV) | Worst ripple frequency (MHz) | Ripple band that sets lol at 10 mV (MHz) | Ripple runs (CPU minutes) |
+|---|---|---:|---:|---|---:|
+| tt_0p70v_25c | 10, 11 | 0.1347 | 0.8 | 0.5 to 2 | 0.84 |
+| ss_0p665v_125c | 3, 17 | 0.1539 | 0.2 | 0.2 to 3.2 | 0.98 |
+| ff_0p735v_m40c | 18, 18 | 0.1036 | 1 | 0.5 to 2 | 0.90 |
+
+The same bench in the two-core `.ci/run` at 7cb322c printed supply_jitter_ps of 222.0, 356.5 and 174.3 ps at tt, ss and ff (section 7).
 
 The ripple runs at 10 mV gave the figures below at each frequency, as peak error (ps), rms error (ps) and lol events in the 4000 judged cycles, each the worst of the 17 runs.
 
@@ -365,4 +271,4 @@ Lol occurs from 0.5 to 2 MHz at every corner and reaches 0.2 and 3.2 MHz at ss, 
 - The closed-loop plant does not carry the in-cycle coupling of section 1.1, so lock-time runs whose errors pass d + t_leg see the plain map.
 - In the loop model 10 mV of supply ripple near the loop bandwidth sets lol at every corner (section 8). A supply-regulated or supply-compensated ring is the first design step once the specification stands.
 - The monitor figures are taken with a noiseless plant, not over 16 seeds (section 5.3).
-- monitor_gain_err_pct carries the plant's staircase error at the bands of ratios 6 and 7, up to 8.43 % at ss (section 7.2).
+- monitor_gain_err_pct carries the plant's staircase error at the bands of ratios 6 and 7, up to 8.43 % at ss, and 14.51 % at ss with doubled wires, past its limit (section 7.2).
