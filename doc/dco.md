@@ -64,7 +64,7 @@ The switch fins of the taken ladders are listed below.
 
 The pull-down switches grow along the ladder because a leg steps less the more legs are already on. The pull-up side has its own trim at P14, the step where its one-fin steps fall furthest. P15 is never turned on, because code 31 turns on 31 half-legs, and it is drawn like P14.
 
-The two ladders cannot both be trimmed for every staircase, because the ratio of the pull-up to the pull-down step moves with band and wire load. At ss_0p665v_125c the pull-up steps are 11% smaller than the pull-down ones at band 0 with doubled wires, equal at band 0 with normal wires and 9% larger at band 16 with normal wires (section 3.3). A second fin on P12 and P13 as well took band 0 with doubled wires from 12.59 to 11.94% but band 16 from 13.62 to 14.42%, and it was not taken (failure note "Second pull-up fins at P12 and P13 overshoot band 16"). The first ladders, trimmed from the band-16 staircase at tt alone by tools/size_dco_legs.py, had every pull-up switch at one fin, and their band-0 staircase with doubled wires read 13.92% at ss with P14 13.4% below the mean.
+The two ladders cannot both be trimmed for every staircase, because the ratio of the pull-up to the pull-down step moves with band and wire load. At ss_0p665v_125c the pull-up steps are 11% smaller than the pull-down ones at band 0 with doubled wires, equal at band 0 with normal wires and 9% larger at band 16 with normal wires (section 3.3). A second fin on P12 and P13 was therefore not taken (failure note "Second pull-up fins at P12 and P13 overshoot band 16").
 
 tools/size_dco_legs.py, which picks switch fins from one band-16 staircase at tt, is no longer used for the ladders. tools/leg_steps.py reads any staircase back from the waveforms of a dco bench run and names each step by its half-leg and switch fins.
 
@@ -113,16 +113,7 @@ With every switch at one fin the same staircases read 7.20% at band 0 with doubl
 
 ## 4. Proportional legs
 
-Each half of the UP and DN legs is a data device over a switch, both 20 nm. The UP leg raises the frequency while up is high, and the DN leg, which conducts at rest and turns off while dn is high, lowers it. The legs are sized from the phase transfer of the PFD driving the ring, not from their static shift (Phase detectors record, section 2.2): the UP leg has 19 NMOS and 17 PMOS fins and the DN leg 16 and 14. With these legs the dco_stage bench read kp_up 0.132 and kp_dn 0.109 at 2.722 GHz at tt_0p70v_25c (signoff sim, schematic, commit a97d5f9). That stage still had the first-cut fine legs and bank, and the dco_stage bench has not been run on the 20 nm stage of commit b9a54c7.
-
-The first cut had 19 and 17 fins in both legs, which made each half 0.149 of its side of the NAND and one leg 13% of the rest conductance. Its static shifts below come from the dco_stage bench run by signoff sim (band 16, fine code 16, each leg held on for 7 ns).
-
-| Run | Frequency (GHz) | Kp up | Kp down |
-|---|---:|---:|---:|
-| tt_0p70v_25c | 2.778 | 0.129 | 0.128 |
-| ss_0p665v_125c | 2.221 | 0.131 | 0.130 |
-| ff_0p735v_m40c | 3.265 | 0.128 | 0.127 |
-| tt_0p70v_25c, wire_scale 2 | 2.732 | 0.129 | 0.128 |
+Each half of the UP and DN legs is a data device over a switch, both 20 nm. The UP leg raises the frequency while up is high, and the DN leg, which conducts at rest and turns off while dn is high, lowers it. The legs are sized from the phase transfer of the PFD driving the ring, not from their static shift (Phase detectors record, section 2.2): the UP leg has 19 NMOS and 17 PMOS fins and the DN leg 16 and 14. The dco_stage bench, which holds each leg on for 7 ns at band 16 and code 16, has been run on the 20 nm stage only at the crossings of the margins record, where it read kp_up 0.140 to 0.142 and kp_dn 0.113 to 0.115 (`make crossings` at 3709a44, schematic).
 
 The loop sees these legs only for the width of a PFD pulse, and the shift then depends on the ring phase at which the pulse arrives. That dependence is measured by the model bench, not here.
 
@@ -130,7 +121,7 @@ The loop sees these legs only for the width of a PFD pulse, and the shift then d
 
 ### 5.1 Corner spread
 
-The fixed load and the bank are MOS capacitance and follow the corner, so the range closes without a starving header. In the dco bench runs of commit b9a54c7 (section 7.1) the ratio of ff_0p735v_m40c to ss_0p665v_125c is 1.58 at band 0, code 31 and 1.55 at band 31, code 0.
+The fixed load and the bank are MOS capacitance and follow the corner, so the range closes without a starving header. In the dco bench runs of section 7.1 the ratio of ff_0p735v_m40c to ss_0p665v_125c is 1.58 at band 0, code 31 and 1.55 at band 31, code 0.
 
 ### 5.2 Bank
 
@@ -162,7 +153,7 @@ The bench prints the figures below. The measurement is in neetick/bank.py. The b
 
 The project row bank_weights holds weight_error_pct to at most 3.3%. At the carry from band 15 to band 16 the band step is 1 + 16e(4) − 8e(3) − 4e(2) − 2e(1) LSB, where e(i) is the relative error of bit i against 2^i times the LSB, so errors of e on every bit in the worst signs move that step by 30e. A limit of 1/30 keeps every band step between 0 and 2 LSB, and the bands stay monotonic with none missed.
 
-The figures below come from the schematic (ngspice 45, ASAP7 BSIM-CMG models, estimated wire loads) in `signoff sim signoff/neetick.toml bank --corner CORNER -j 1` at commit bf7bb5b. The row was met at every corner. The bench reported 0.013, 0.018 and 0.011 CPU minutes at tt, ss and ff, and each `signoff sim` took under 2 s of wall time.
+The figures below come from the schematic (ngspice 45, ASAP7 BSIM-CMG models, estimated wire loads) in `signoff sim signoff/neetick.toml bank --corner CORNER -j 1` at commit bf7bb5b. The row was met at every corner, and the two-core `.ci/run` at 7cb322c gave the same weight_error_pct at every corner. The bench reported 0.013, 0.018 and 0.011 CPU minutes at tt, ss and ff, and each `signoff sim` took under 2 s of wall time.
 
 | Run | b0 (fF) | b1 (fF) | b2 (fF) | b3 (fF) | b4 (fF) | weight_error_pct | Worst bit | Band step DNL (LSB) |
 |---|---:|---:|---:|---:|---:|---:|---|---:|
@@ -180,7 +171,7 @@ The planted fault fault-bank-msb joins both halves of the MSB's transmission gat
 | ss_0p665v_125c | 76.834 | 49.516 | b4 at 0.1 vdd |
 | ff_0p735v_m40c | 100.029 | 49.512 | b4 at 0.1 vdd |
 
-With the fault, b3 also reads about 3.5% heavy, because the MSB switch's own junctions then sit on its plate. The fault has not been run by `signoff run` yet. A fault run there starts with a clean run of the whole specification, so it is left to the next whole sign-off run.
+With the fault, b3 also reads about 3.5% heavy, because the MSB switch's own junctions then sit on its plate. In the two-core `.ci/run` at 7cb322c signoff ran the fault at every corner and caught it.
 
 ### 5.3 Band placement
 
@@ -204,18 +195,18 @@ Wire capacitance is estimated at 0.2 fF/µm and scaled by wire_scale and cap_sca
 
 ### 7.1 dco bench
 
-The dco bench (benches/dco.py) gave the figures below on the taken ladders, from the schematic, in one `signoff sim signoff/neetick.toml dco --corner CORNER -j 1 --out DIR` of each corner, which runs both wire scales. The tt run was made at commit 8797f12 and the ss and ff runs at f3e857b, which holds the same circuits and dco bench. Every row was met.
+The dco bench (benches/dco.py) gave the figures below on the taken ladders, from the schematic, in the two-core `.ci/run` on a clean clone at commit 7cb322c. They repeat every figure of one `signoff sim signoff/neetick.toml dco --corner CORNER -j 1 --out DIR` of each corner, which runs both wire scales, at commit 8797f12 for tt and f3e857b for ss and ff, whose circuits and dco bench are those of 7cb322c. Every row was met.
 
 | Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1.8611 | 4.8144 | 11.29 | 11.73 | 5.47 |
-| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6813 | 8.37 | 11.80 | 5.15 |
-| ss_0p665v_125c | 1.4545 | 3.7286 | 10.56 | 13.62 | 6.04 |
-| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5913 | 6.22 | 12.59 | 5.50 |
-| ff_0p735v_m40c | 2.2535 | 5.8942 | 11.81 | 9.74 | 5.36 |
-| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7828 | 9.98 | 12.60 | 5.62 |
+| tt_0p70v_25c | 1.8611 | 4.8144 | 11.29 | 11.73 | 4.32 |
+| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6813 | 8.37 | 11.80 | 4.10 |
+| ss_0p665v_125c | 1.4545 | 3.7286 | 10.56 | 13.62 | 4.67 |
+| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5913 | 6.22 | 12.59 | 4.38 |
+| ff_0p735v_m40c | 2.2535 | 5.8942 | 11.81 | 9.74 | 4.51 |
+| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7828 | 9.98 | 12.60 | 4.28 |
 
-The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. step_dev_pct is the worst of four staircases, at bands 0, 16 and 31 and at the band that locks at 3.2 GHz, whose deviations the bench prints on stderr. They are listed below from the same runs.
+The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. step_dev_pct is the worst of four staircases, at bands 0, 16 and 31 and at the band that locks at 3.2 GHz, whose deviations the bench prints on stderr. They are listed below from the signoff sim runs at 8797f12 and f3e857b.
 
 | Run | Band 0 (%) | Band 16 (%) | Band 31 (%) | Lock band | Lock band (%) |
 |---|---:|---:|---:|---:|---:|
@@ -226,33 +217,7 @@ The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overla
 | ff_0p735v_m40c | 9.74 | 8.62 | 8.08 | 18 | 7.79 |
 | ff_0p735v_m40c, wire_scale 2 | 12.60 | 8.49 | 8.29 | 18 | 8.32 |
 
-Against the first ladders, fine_step_wire2 fell from 13.82, 13.92 and 14.27% to 11.80, 12.59 and 12.60% at tt, ss and ff, and fine_step rose from 9.09 to 11.73% at tt and from 10.15 to 13.62% at ss and fell from 11.26 to 9.74% at ff. The worst staircase over every run fell from 14.27 to 13.62%. With doubled wires band 0 is still the worst staircase at every corner, and with normal wires band 16 is at tt and ss. f_min_ghz, f_max_ghz and overlap_codes moved by 0.0003 GHz and 0.01 codes at most, and supply_pct_per_mv read 0.1346, 0.1530 and 0.1033 at tt, ss and ff (0.1345, 0.1530 and 0.1034 on the first ladders).
-
-The ladders do not change the cost of the decks. The tt run at wire_scale 1 took 40,764 time points over its six decks against 40,782 on the first ladders at commit 28a486d (section 7.7), and the CPU minutes above were taken on a machine shared with other runs, where the first ladders' six runs took 4.01 to 5.62 minutes each at 28a486d.
-
-The first ladders (commit 28a486d) gave the figures below in the same command.
-
-| Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | Band 0 (%) | Band 16 (%) | Band 31 (%) | Lock band (%) | cpu_minutes |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1.8611 | 4.8142 | 11.28 | 9.09 | 9.09 | 7.81 | 7.70 | 7.29 (band 11) | 4.60 |
-| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6811 | 8.37 | 13.82 | 13.82 | 7.67 | 7.10 | 9.81 (band 10) | 4.01 |
-| ss_0p665v_125c | 1.4545 | 3.7283 | 10.55 | 10.15 | 8.16 | 10.15 | 10.02 | 7.14 (band 3) | 4.74 |
-| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5912 | 6.22 | 13.92 | 13.92 | 7.69 | 8.31 | 12.56 (band 2) | 4.62 |
-| ff_0p735v_m40c | 2.2535 | 5.8941 | 11.82 | 11.26 | 11.26 | 9.21 | 9.04 | 8.92 (band 18) | 5.62 |
-| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7827 | 9.98 | 14.27 | 14.27 | 10.18 | 10.03 | 10.50 (band 18) | 3.92 |
-
-The same command at commit 6c0f6f8, before the measurement was changed, gave the figures below at tt and ss (the figures of ff are those of commit b9a54c7, with the same bench).
-
-| Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | cpu_minutes |
-|---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1.8611 | 4.8112 | 11.32 | 10.56 | 5.55 |
-| tt_0p70v_25c, wire_scale 2 | 1.8414 | 4.6782 | 8.41 | 18.10 | 5.36 |
-| ss_0p665v_125c | 1.4545 | 3.7263 | 10.59 | 11.45 | 6.42 |
-| ss_0p665v_125c, wire_scale 2 | 1.4340 | 3.5895 | 6.23 | 18.89 | 5.71 |
-| ff_0p735v_m40c | 2.2536 | 5.8920 | 11.83 | 11.67 | 6.86 |
-| ff_0p735v_m40c, wire_scale 2 | 2.2374 | 5.7805 | 10.03 | 13.77 | 5.69 |
-
-The step figures moved because the earlier bench took its edges by linear interpolation, which put single band-0 steps up to 7% of a step away from a reference run with a 1 ps maximum step (failure note "Fine-step figure inflated by the edge measurement"). That reference, the band-0 staircase with doubled wires in the deck of commit 6c0f6f8, reads 13.58% at tt and 13.83% at ss, where the bench with cubic edges gave 13.82% and 13.92% on the same ladders at 28a486d. At ff with doubled wires the step figure rose from 13.77% to 14.27%, and no reference run was made at ff. f_max_ghz rose by 0.04 to 0.06% because band 0 now runs at 60 steps a cycle, and trap at 40 read the ring slightly slow. f_min_ghz moved by 0.0001 GHz at most, and overlap_codes by 0.05 codes at most. The pull-up and pull-down averages that the earlier record gave for band 0 with doubled wires were read with linear edges, and they were not read again.
+With doubled wires band 0 is the worst staircase at every corner, and with normal wires band 16 is at tt and ss. The staircases of the first ladders and of the earlier edge measurement are in failure notes "Pull-down trim from band 16 overshoots at band 0" and "Fine-step figure inflated by the edge measurement".
 
 The ends of the band range and the middle point are listed below (wire_scale 1, taken ladders, the runs of the first table of this section).
 
@@ -275,24 +240,11 @@ Before the seeds, each bench runs the DCO without mismatch. dco_mismatch measure
 
 #### 7.2.1 Staircase timing
 
-Each point settles for half a cycle (three cycles after a band change), is measured over 1.25 cycles and ends 0.25 cycles before the next code. A cycle here is the period from the measured band ends, linear in code, times 1.03. The seeds moved the period by −2.1% to +1.5% from that line at ss_0p665v_125c with doubled wires. The period of a point is the mean of every whole period between like crossings (rise to rise, fall to fall) of ph0, ph1 and ph2 in the measuring part, and each crossing is found on the cubic through the four time points around it. The six crossings of a period lie at most 0.21 cycles apart at tt and at ss with doubled wires, so 1.25 cycles hold a whole period of one of them while a seed runs less than 6% slower than the line. The bench fails when a point has none. The guard before the next code and the cubic crossings are explained in failure note "Mismatch staircase read off by a point with short holds". The decks before this change used the dco bench's schedule, which holds each point for 3.7 cycles of the rough period estimate, and linear crossings of ph0 alone.
-
-The table below compares the two. All runs are schematic, seeds 1 to 8. The rows marked "read again" are the old waveforms measured with other crossings, not new simulations. The old decks at ss were run by a script outside signoff (the old schedule through neetick.dco.simulate, both staircases in one deck a seed, on the header and netlist of the dco_mismatch_slow run), because no bench ran them there. The CPU minutes were taken while other benches shared the machine, so the count of time points is the steadier measure of cost.
-
-| Deck | Crossings | tt_0p70v_25c, band 16 (%) | ss_0p665v_125c, wire_scale 2, bands 0 and 2 (%) | Time points, tt and ss | CPU minutes, tt and ss |
-|---|---|---:|---:|---:|---:|
-| old schedule (6c0f6f8 at tt) | linear, ph0 | 11.35 | 25.65 | 66,220 and 105,136 | 7.86 and 12.83 |
-| old schedule, read again | cubic, ph0 | 11.04 | 19.65 | | |
-| old schedule, read again | cubic, ph0, 0.3-cycle guard | 11.02 | 19.02 | | |
-| short holds, ph0 over 1.6 cycles, 0.3 guard, 1.05 margin (80b2a55) | cubic, ph0 | 11.19 | 18.96 | 43,595 and 74,862 | 5.58 and 8.46 |
-| short holds, three nodes over 1.35 cycles, 0.3 guard, 1.05 margin (77f8cd1) | cubic, three nodes | 11.05 | 19.23 | 39,428 and 67,131 | 4.22 and 7.41 |
-| short holds, three nodes over 1.25 cycles, 0.25 guard, 1.03 margin (bb265a1) | cubic, three nodes | 11.17 | 19.39 | 36,322 and 62,015 | 4.16 and 6.99 |
-
-The present decks are those of bb265a1. Against the 11.35% that the old bench printed at tt they move the figure by 0.18 points, and against the old decks read with cubic crossings and the guard by 0.15 points at tt (no seed by more than 0.25) and by 0.37 points at ss, where seed 7 at band 0, which sets the figure, moved the most. The longer windows of 77f8cd1 came within 0.03 points at tt and 0.21 at ss, and the ph0-only decks of 80b2a55 within 0.17 and 0.06, but they cost 8% and 20% more time points than bb265a1. Fewer cycles in the average leave more of the 1 to 3 fs that a settled period wanders from cycle to cycle, so the shorter the window, the further a seed can move. The time points include the runs without mismatch (599 at tt and 3,471 at ss in bb265a1).
+Each point settles for half a cycle (three cycles after a band change), is measured over 1.25 cycles and ends 0.25 cycles before the next code. A cycle here is the period from the measured band ends, linear in code, times 1.03. The seeds moved the period by −2.1% to +1.5% from that line at ss_0p665v_125c with doubled wires. The period of a point is the mean of every whole period between like crossings (rise to rise, fall to fall) of ph0, ph1 and ph2 in the measuring part, and each crossing is found on the cubic through the four time points around it. The six crossings of a period lie at most 0.21 cycles apart at tt and at ss with doubled wires, so 1.25 cycles hold a whole period of one of them while a seed runs less than 6% slower than the line. The bench fails when a point has none. The guard before the next code and the cubic crossings are explained in failure note "Mismatch staircase read off by a point with short holds".
 
 #### 7.2.2 Results
 
-On the taken ladders the dco_mismatch bench (`signoff sim signoff/neetick.toml dco_mismatch --corner tt_0p70v_25c -j 1`, schematic, commit f3e857b) read a worst step deviation of 16.26% against the limit of 20%, and the dco_mismatch_slow bench (`signoff sim signoff/neetick.toml dco_mismatch_slow --corner ss_0p665v_125c --at wire_scale=2 -j 1`, same commit) found the lock band at band 2, code 8.86, and read 18.23%. The deviation of each seed is listed below.
+On the taken ladders the dco_mismatch bench read a worst step deviation of 16.26% against the limit of 20%, and the dco_mismatch_slow bench found the lock band at band 2, code 8.86, and read 18.23%, in the two-core `.ci/run` at 7cb322c (schematic) and in `signoff sim signoff/neetick.toml dco_mismatch --corner tt_0p70v_25c -j 1` and `signoff sim signoff/neetick.toml dco_mismatch_slow --corner ss_0p665v_125c --at wire_scale=2 -j 1` at commit f3e857b. The deviation of each seed is listed below from the f3e857b runs.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -300,17 +252,7 @@ On the taken ladders the dco_mismatch bench (`signoff sim signoff/neetick.toml d
 | ss_0p665v_125c, wire_scale 2, band 0 (%) | 18.23 | 15.04 | 13.89 | 16.53 | 17.59 | 14.51 | 14.68 | 17.82 |
 | ss_0p665v_125c, wire_scale 2, band 2 (%) | 16.41 | 13.25 | 12.57 | 14.77 | 16.38 | 12.91 | 13.05 | 16.11 |
 
-Band 0 is the worse staircase for every seed at ss, as it is without mismatch in the dco bench (section 7.1). The two benches took 4.96 and 9.05 CPU minutes on a machine shared with other runs. Their decks took 36,315 and 61,999 time points, against 36,322 and 62,015 on the first ladders at commit bb265a1, so the ladders leave their cost unchanged.
-
-On the first ladders the same benches (commit bb265a1) read 11.17% at tt and 19.39% at ss, where the trim gives 16.26% and 18.23%. The trim moved the worst seed at tt from 11.17% to 16.26%, because band 16 at tt now steps 11.73% without mismatch against 7.81%. The seeds of the first ladders are listed below.
-
-| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c, band 16 (%) | 10.09 | 11.17 | 9.97 | 8.99 | 8.48 | 11.04 | 9.56 | 8.25 |
-| ss_0p665v_125c, wire_scale 2, band 0 (%) | 18.66 | 14.81 | 13.87 | 16.24 | 17.64 | 13.42 | 19.39 | 17.40 |
-| ss_0p665v_125c, wire_scale 2, band 2 (%) | 17.12 | 13.06 | 12.53 | 14.63 | 16.31 | 12.12 | 17.61 | 15.84 |
-
-When the slow row was added, the two benches took 4.16 and 6.99 CPU minutes, 11.15 together against 7.86 for the old dco_mismatch bench at tt alone, so the slow row added 3.29 CPU minutes to the sign-off. The CPU time of the same decks moved by up to 40% with the load of the machine (4.22 and 5.90 minutes for two runs of 77f8cd1 at tt), and the time points, 98,337 against 66,220, put the increase at 49%, or 4.1 CPU minutes at the 8.35 that the old bench took in the last whole run.
+Band 0 is the worse staircase for every seed at ss, as it is without mismatch in the dco bench (section 7.1). The two benches took 4.17 and 6.79 CPU minutes in the two-core run.
 
 #### 7.2.3 Swing at 3.2 GHz
 
@@ -328,54 +270,23 @@ The study on the taken ladders gave the figures below (`make mismatch-study` wit
 | band 2 (lock band) | 32 | 14.43 | 1.68 | 19.47 | 18.52 (seed 22) | 16.41 |
 | worse band of each seed | 32 | 16.00 | 1.76 | 21.27 | 20.29 (seed 22) | 18.23 |
 
-Band 0 is the worse band for every seed but seed 13, where band 2 reads 0.01 points higher. Band 0's mean + 3σ of 21.27% lies 1.27 points over the limit of 20%, and seed 22 steps 20.29%, so about 1% of parts would exceed the limit if the deviation is normal. On the first ladders the eight seeds of the CI row gave a mean of 16.43%, σ of 2.22% and mean + 3σ of 23.1%. The group of seeds 1 to 8 repeated the CI row's 18.23% exactly. Switch fins move the staircase without mismatch, which is 12.59% at band 0 here, but not the spread that the one-fin leg devices add, and a smaller spread would need wider leg devices, as in the two wider stages that were not taken (section 9).
+Band 0 is the worse band for every seed but seed 13, where band 2 reads 0.01 points higher. Band 0's mean + 3σ of 21.27% lies 1.27 points over the limit of 20%, and seed 22 steps 20.29%, so about 1% of parts would exceed the limit if the deviation is normal. The group of seeds 1 to 8 repeated the CI row's 18.23% exactly. Switch fins move the staircase without mismatch, which is 12.59% at band 0 here, but not the spread that the one-fin leg devices add, and a smaller spread would need wider leg devices, as in the two wider stages that were not taken (section 9).
 
-The same study on a copy of commit f3e857b with every switch at one fin (the identical legs of section 3.3, run the same way) gave a mean of 10.21%, σ of 1.59% and mean + 3σ of 14.99% at band 0, and 15.31% over the worse band of each seed, with seed 1 the worst at 13.60%. Its staircase without mismatch reads 7.20% at band 0 there, against 12.59% trimmed, and the seeds add about 3 points to the mean in both cases. The tail therefore follows the staircase without mismatch, and every extra switch fin at band 0 with doubled wires is a step 7 to 13% above the mean (section 3.3). The identical legs are not a choice: they read 16.04% at band 16 at ss without mismatch, and the dco_mismatch bench on them (tt, band 16, seeds 1 to 8) read 17.62% against 16.26% trimmed.
-
-A copy with every switch at two fins, run the same way, gave a mean + 3σ of 18.29% over the worse band of each seed (band 2 the worse for 29 of the 32 seeds, seed 13 the worst at 16.09%). Its staircases without mismatch read 9.37% at band 0 with doubled wires but 18.17% at band 16 at ss and 15.90% at tt, because its mean step is 11% larger than the taken ladders' at band 0 and the pull-up steps at band 16 are 21% above the pull-down ones (dco bench at ss and tt on that copy). Neither copy was run on the loop or model bench, and neither was taken. A trim that meets the tail as well needs a finer quantum than one switch fin on a one-fin base, for example switches of two or more fins with one fin as the trim and a stage ratio that evens the two ladders at band 16.
+Copies with every switch at one fin and at two fins met the tail (15.31% and 18.29% over the worse band of each seed) but stepped 16.04% and 18.17% at band 16 at ss without mismatch, and neither was taken (failure note "Mismatch tail at band 0 over the limit with doubled wires"). A trim that meets the tail as well needs a finer quantum than one switch fin on a one-fin base.
 
 ### 7.3 Power
 
-The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load. With the first-cut stage (58 to 66 nm fine legs, 40 nm capacitors) it read 1.342 mW at 2.778 GHz at tt_0p70v_25c, 0.865 mW at ss_0p665v_125c and 2.122 mW at ff_0p735v_m40c. The budget is 2.5 mW. The dco_stage bench has not been run on the 20 nm stage.
+The dco_stage bench reads the supply power at band 16, code 16, with the ph0 load, against a budget of 2.5 mW. It has been run on the 20 nm stage only at the crossings, where it read 0.863 to 2.122 mW (margins record, section 3.2). The loop bench's power row holds the whole DCO in the loop (Closed loop, section 6).
 
 ### 7.4 Crossings
 
-The dco_stage bench was run once, outside CI, at the crossings that the specification's ranges allow, with the first-cut stage (58 to 66 nm fine legs, 40 nm capacitors). The ring started and both proportional legs held their gain at each of them, as listed below (signoff sim, band 16, code 16).
-
-| Run | Frequency (GHz) | Kp up | Kp down | Power (mW) |
-|---|---:|---:|---:|---:|
-| ss_0p665v_125c at −40 °C | 2.616 | 0.129 | 0.128 | 0.937 |
-| ff_0p735v_m40c at 125 °C and 0.665 V | 2.596 | 0.129 | 0.128 | 1.407 |
-| ss_0p665v_125c with cap_scale 0.8 | 2.238 | 0.131 | 0.130 | 0.864 |
-| ff_0p735v_m40c with cap_scale 1.2 | 3.248 | 0.128 | 0.127 | 2.123 |
-
-The dco bench and the dco_stage bench on the 20 nm stage were later run at the same crossings by `make crossings` at commit 1814fc6, and the results are in the margins record, section 3.
-
-At ff_0p735v_m40c with 125 °C and 0.665 V that run could not measure, because the holds were sized for the ff corner itself (failure note "DCO bench hold too short at fast and hot with low supply"). With the period estimate that follows supply and temperature, `signoff sim signoff/neetick.toml dco --corner ff_0p735v_m40c --at vdd=0.665 --at temp=125 -j 1` at commit 28a486d gave the figures below (schematic).
-
-| Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | Lock band | cpu_minutes |
-|---|---:|---:|---:|---:|---:|---:|
-| wire_scale 1 | 1.7938 | 4.6793 | 11.89 | 10.93 | 10 | 5.09 |
-| wire_scale 2 | 1.7802 | 4.5885 | 9.92 | 14.32 | 9 | 5.58 |
-
-Every dco row and its twin was met there. Band 16 at code 16 ran at 2.6903 GHz, 26% slower than at ff_0p735v_m40c (3.3857 GHz), so the ring lies between the tt and ss corners. The stretched estimate was 42% longer than at ff, which lengthens every hold, and the run took 5.09 and 5.58 CPU minutes against 5.62 and 3.92 at ff_0p735v_m40c. The staircases read 10.93, 8.26, 8.56 and 9.57% at bands 0, 16, 31 and 10 (wire_scale 1) and 14.32, 9.28, 9.22 and 11.21% at bands 0, 16, 31 and 9 (wire_scale 2), and supply_pct_per_mv read 0.1281 at band 10, code 21.
+The dco bench and the dco_stage bench were run at the crossings of the specification's ranges by `make crossings` at commit 3709a44, on the taken ladders, and the results are in the margins record, section 3. At ff_0p735v_m40c with 125 °C and 0.665 V the hold estimate follows supply and temperature, because a hold sized for the corner itself could not measure there (failure note "DCO bench hold too short at fast and hot with low supply").
 
 ### 7.5 Supply sensitivity
 
 The ring has no supply rejection, so its frequency follows vdd through the drive of every stage. The dco bench measures this at the point where the loop will lock at 3.2 GHz, and prints it as supply_pct_per_mv. A millivolt at the slow corner moves the ring by about 0.15%, which is the input that the gear rule in TRACK is sized for (Design review, finding DR16). No row gates the figure. The supply_jitter row of the model uses it.
 
-The figures below come from the schematic on transistors (ngspice 45, ASAP7 BSIM-CMG models, estimated wire loads) in `signoff sim signoff/neetick.toml dco --corner CORNER` at commit c8078ed, which runs both wire scales of each corner. The lock code is the real code for 3.2 GHz from the band ends of the same run, and the supply runs use it rounded to the nearest code.
-
-| Run | Band | Lock code | Code run | At vdd − 10 mV (GHz) | At vdd + 10 mV (GHz) | supply_pct_per_mv |
-|---|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 11 | 21.62 | 22 | 3.1611 | 3.2472 | 0.1345 |
-| tt_0p70v_25c, wire_scale 2 | 10 | 15.58 | 16 | 3.1598 | 3.2470 | 0.1361 |
-| ss_0p665v_125c | 3 | 14.39 | 14 | 3.1494 | 3.2472 | 0.1530 |
-| ss_0p665v_125c, wire_scale 2 | 2 | 8.89 | 9 | 3.1503 | 3.2500 | 0.1558 |
-| ff_0p735v_m40c | 18 | 17.59 | 18 | 3.1759 | 3.2422 | 0.1033 |
-| ff_0p735v_m40c, wire_scale 2 | 18 | 21.49 | 21 | 3.1641 | 3.2310 | 0.1046 |
-
-The figure is positive because the frequency rises with the supply. At ss it lies close to the 0.147% a millivolt that the design review's run from 0.655 to 0.665 V gave at band 3, code 17. The two supply decks add 0.13 to 0.25 CPU minutes to each run of the bench, as the bench reports on stderr. From commit 9232838 on they run at wire_scale 1 only, and the doubled-wire lines above are those of commit c8078ed. At commit 28a486d they gave 0.1345 at tt, 0.1530 at ss and 0.1034 at ff, against 0.1345, 0.1530 and 0.1033 at commit c8078ed.
+On the taken ladders the dco bench read supply_pct_per_mv of 0.1346, 0.1530 and 0.1033 at tt, ss and ff, in the signoff sim runs of section 7.1. The lock code is the real code for 3.2 GHz from the band ends of the same run, and the supply runs use it rounded to the nearest code. The figure is positive because the frequency rises with the supply. At ss it lies close to the 0.147% a millivolt that the design review's run from 0.655 to 0.665 V gave at band 3, code 17. The two supply decks add 0.13 to 0.25 CPU minutes to each run of the bench, and they run at wire_scale 1 only.
 
 ### 7.6 Tuning curves
 
@@ -387,53 +298,18 @@ Every curve falls monotonically with band at code 16 at every corner. The band s
 
 ### 7.7 CPU time
 
-A dco deck takes its time points at the maximum step almost everywhere, so its cost follows the simulated time divided by that step. The fixed cost of a deck (parsing and the operating point) is about 3 s, which is why each supply deck of 4 ns costs about 0.07 CPU minutes. The PWL code edges and the output write cost little. The cost of the typical run at wire_scale 1 is split below by deck, from the ngspice logs of the two runs.
+A dco deck takes its time points at the maximum step almost everywhere, so its cost follows the simulated time divided by that step. The fixed cost of a deck (parsing and the operating point) is about 3 s, which is why each supply deck of 4 ns costs about 0.07 CPU minutes. The PWL code edges and the output write cost little. The cost of the typical run at wire_scale 1 is split below by deck, from the ngspice log of the run at commit 28a486d, whose decks and time points are those of the taken ladders within 0.1%.
 
-| Deck | Simulated (ns), 6c0f6f8 | Time points, 6c0f6f8 | Simulated (ns), 28a486d | Time points, 28a486d |
-|---|---:|---:|---:|---:|
-| bands 0 to 10 | 58.1 | 11262 | 40.1 | 10554 |
-| bands 11 to 21 | 87.4 | 14879 | 59.8 | 10894 |
-| bands 22 to 31 | 110.2 | 18660 | 74.9 | 12830 |
-| lock band 11 | | | 27.7 | 5094 |
-| supply, two decks | 8.2 | 1400 | 8.2 | 1410 |
-| total | 263.9 | 46201 | 210.7 | 40782 |
+| Deck | Simulated (ns) | Time points |
+|---|---:|---:|
+| bands 0 to 10 | 40.1 | 10554 |
+| bands 11 to 21 | 59.8 | 10894 |
+| bands 22 to 31 | 74.9 | 12830 |
+| lock band 11 | 27.7 | 5094 |
+| supply, two decks | 8.2 | 1410 |
+| total | 210.7 | 40782 |
 
-The holds were cut from 3.2 measured cycles to 1.85, which takes about a third off the simulated time of the three decks, and the supply decks were left out with doubled wires. The cut alone was checked against commit 9232838, which had the cubic edges and 60 steps a cycle but measured 2.3 cycles from rising edge to rising edge. There step_dev_pct read 9.12, 13.60, 10.09 and 13.83% at tt, tt with doubled wires, ss and ss with doubled wires, against 9.09, 13.82, 10.15 and 13.92% at 28a486d, and f_min_ghz, f_max_ghz and overlap_codes were the same to the digits printed. Part of that pays for the lock band's staircase (about 28 ns a run) and for 60 steps a cycle at the fastest band of a deck, in place of 40. Over the four runs of tt and ss the bench took 17.97 CPU minutes at commit 28a486d against 23.04 at 6c0f6f8, 22% less. At ff the two runs took 5.62 and 3.92 CPU minutes against 6.86 and 5.69 at commit b9a54c7. The six runs that CI makes came to 27.51 CPU minutes, against 35.59 for the same six runs at 6c0f6f8 (tt and ss) and b9a54c7 (ff), so the bench's share of the sign-off falls by about 8 CPU minutes. The CPU time of one run varies by several percent with the load of the machine.
-
-
-### 7.8 Loop and model on the taken ladders
-
-The loop bench and the model bench ran on the taken ladders at every corner (`signoff sim signoff/neetick.toml loop --corner C -j 1` at commit 8797f12 and `signoff sim signoff/neetick.toml model --corner C -j 1` at f3e857b, which holds the same circuits, schematic). Every loop and model row was met, as listed below. The first ladders' loop figures are those of the closed-loop record, section 6 (commit 0439ca9), and their model figures come from the same model command at commit 897f523.
-
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | First ladders (tt, ss, ff) | Limit |
-|---|---:|---:|---:|---|---|
-| loop.model_error_pct | 17.39 | 19.25 | 5.49 | 5.10, 15.14, 14.02 | at most 20 |
-| loop decay, transistor run and model | 0.898, 0.877 | 0.883, 0.896 | 0.888, 0.893 | | |
-| loop.lock_error_ps | 11.51 | 7.23 | 8.68 | 10.16, 6.42, 9.53 | at most 15 |
-| loop.static_error_ps | 5.54 | 5.25 | 5.60 | 6.02, 5.21, 5.96 | at most 10 |
-| loop.code_residual_pct | 12.90 | 16.94 | 17.10 | 17.78, 13.17, 15.17 | at most 50 |
-| loop.settled_code | 23.02 | 17.42 | 17.64 | 22.80, 17.27, 17.47 | |
-| loop.power_mw | 1.422 | 0.915 | 2.189 | 1.422, 0.915, 2.188 | at most 13 (tt) |
-| loop.limit_cycle_error_pct | 15.09 | 28.62 | 61.62 | 20.50, 27.76, 14.88 | at most 20 (pending) |
-| loop cpu_minutes | 24.61 | 24.04 | 24.17 | 23.02, 21.55, 21.64 | |
-| model.bandwidth_mhz | 10.153 | 9.341 | 10.874 | 10.160, 9.319, 10.900 | 7.5 to 12.5 |
-| model.peaking_db | 0.153 | 0.157 | 0.151 | 0.156, 0.155, 0.148 | at most 2 |
-| model.lock_time_us | 2.428 | 2.348 | 2.348 | 2.428, 2.588, 2.508 | at most 3 |
-| model.track_above_last_gear_pct | 0 | 0 | 0 | 0, 0, 0 | at most 1 |
-| model.jitter_ps | | 1.780 | | 1.752 (ss) | at most 5 (ss) |
-| model cpu_minutes | 5.73 | 8.87 | 5.62 | 5.01, 8.05, 5.31 | |
-
-The fits of the model bench moved as listed below. The period points at codes 0 and 31 moved by 0.03 ps at most, and the code-16 points grew by 0.13 to 0.26 ps, because N4 and N5 now step less. The fitted code step at the lock point follows them. The transfer shifts moved by 0.01 ps at most, and the divider delay and the flop offset did not move. The typed-in parameters of neetick/model.py were not changed.
-
-| Fit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---|---|---|---|
-| lock point, first ladders to taken | band 10, code 10.332 to 10.506 | band 3, code 17.084 to 17.325 | band 18, code 17.330 to 17.594 |
-| code step at the lock point (ps) | 0.7373 to 0.7242 (−1.8%) | 0.6483 to 0.6614 (+2.0%) | 0.7739 to 0.7895 (+2.0%) |
-| kp_up | 0.14229 to 0.14244 | 0.14359 to 0.14367 | 0.15579 to 0.15560 |
-| kp_down | 0.11784 to 0.11793 | 0.11234 to 0.11243 | 0.11877 to 0.11887 |
-| de_slope | 0.15180 to 0.15166 | 0.13788 to 0.13826 | 0.16111 to 0.16060 |
-
-model_error_pct moved by +12.3, +4.1 and −8.5 points and holds with 0.75 points left at ss. At tt the transistor run decayed 0.898 a cycle after the step that sets the figure, against 0.877 in the model, so the loop-gain difference sets it there. The settled code moved by 0.15 to 0.22 codes, which also moves the figure (failure note "Model agreement moved with the settled code when lock came sooner"). limit_cycle_agreement, on the pending list, reads 61.62% at ff, where it read 14.88%, and is met at tt with 15.09%.
+Each hold is measured over 1.85 cycles, and the supply decks are left out with doubled wires. The six runs that CI makes took 26.26 CPU minutes in the two-core `.ci/run` at 7cb322c. The CPU time of one run varies by several percent with the load of the machine.
 
 ## 8. Benches
 
@@ -456,20 +332,18 @@ The figures are defined in neetick/dco.py as follows:
 - step_dev_pct is the largest deviation of one period step T(k) − T(k+1) from the mean step of its band, over the staircases, in percent.
 - supply_pct_per_mv is (f₊ − f₋) / ((f₊ + f₋)/2) / 20 mV, in percent a millivolt, where f₊ and f₋ are the frequencies at the corner supply plus and less 10 mV. It is taken at the band whose code for 3.2 GHz lies nearest 16, with the period linear in code between the band ends, and at that code rounded.
 
-The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a sixtieth of the fastest band's period and at most 6 ps (a fortieth for measure and the mismatch mode), and a deck whose time step collapses fails the bench, with no rerun in another method (doc/failures/dco-timestep-collapse.md). In the runs of commit b9a54c7 the deck for bands 11 to 21 at ff_0p735v_m40c (wire_scale 1) collapsed at 6 ps and was rerun with gear, which the bench then still did. At a sixtieth of the period that deck runs at 4.6 ps, and in the runs of commit 28a486d (section 7.1) and the whole sign-off at 99527b3 no deck of the dco or mismatch benches collapsed, so the rerun was removed. On the first-cut stage gear read the frequency about 0.15% lower than trap and left the fine steps and the overlap as they were.
+The DCO decks need two simulator settings beyond the usual ones. Every deck sets `.options rshunt=1e9`, because the inner nodes of legs that are fully off have no DC path (doc/failures/dco-floating-leg-nodes.md). The dco bench decks run trap with a maximum step of a sixtieth of the fastest band's period and at most 6 ps (a fortieth for measure and the mismatch mode), and a deck whose time step collapses fails the bench, with no rerun in another method (doc/failures/dco-timestep-collapse.md).
 
 ## 9. Open items
 
 - 3.2 GHz sits in bands 10 and 11 at the typical corner, not 12 to 20 (section 5.3).
-- The mismatch study at ss_0p665v_125c with doubled wires gives a mean + 3σ of 21.27% at band 0 over 32 seeds, and seed 22 steps 20.29%, over the limit of 20% that the CI row meets with 18.23% on seeds 1 to 8 (section 7.2.4). The tail follows the staircase without mismatch, and the one-fin trim quantum keeps band 0 with doubled wires near 12.6%. Copies with every switch at one and at two fins met the tail (14.99% and 18.29%) but read 16.04% and 18.17% at band 16 at ss, and neither ran on the loop.
-- model_agreement holds on the taken ladders with 0.75 points left at ss (19.25%), and it moved by +12.3, +4.1 and −8.5 points at tt, ss and ff with the fitted code step (failure note "Pull-down trim from band 16 overshoots at band 0").
+- The mismatch study at ss_0p665v_125c with doubled wires gives a mean + 3σ of 21.27% at band 0 over 32 seeds, and seed 22 steps 20.29%, over the limit of 20% that the CI row meets with 18.23% on seeds 1 to 8 (section 7.2.4). The tail follows the staircase without mismatch, and the one-fin trim quantum keeps band 0 with doubled wires near 12.6%. Copies with every switch at one and at two fins met the tail but stepped 16.04% and 18.17% at band 16 at ss, and neither ran on the loop (failure note "Mismatch tail at band 0 over the limit with doubled wires").
 - With doubled wires band 0 is the worst staircase at every corner (11.80 to 12.60%, section 7.1), and with normal wires band 16 is at tt and ss (11.73 and 13.62%). Only band 0 of the first ladders was checked against a 1 ps reference run, at tt and ss with doubled wires.
 - The ratio of the pull-up to the pull-down step moves with band and wire load, and one switch fin moves a step by 16 to 23%, so the trim cannot bring every staircase below about 12% (section 3.2).
 - measure and tools/size_dco_legs.py still take linear edges. The leg table is read back from the dco bench's cubic edges (section 3.3), and the mismatch benches take cubic crossings of their own, over shorter holds than the dco bench (section 7.2).
 - Two wider stages with both ladders trimmed were built and not taken: a four-times-wider stage and a twice-as-wide stage with 2-fin legs. Both met the dco rows where they were run, with the bench's earlier linear edges, and both moved model_agreement away from the model, past its limit at ff, and made the dco bench longer (failure notes "A four-times-wider stage moves the loop gain away from the model" and "A twice-as-wide stage with trimmed 2-fin legs").
-- The dco_stage bench (Kp, power) has not been run on the 20 nm stage at the corners (sections 4 and 7.3).
-- At the crossing of ff with passives at 1.2 the dco bench read fine_step_wire2 at 22.76% with linear edges and 17.30% with cubic edges at commit ff4c746 on the first ladders (margins record, section 3). The crossings have not been run on the taken ladders.
+- The dco_stage bench (Kp, power) has been run on the 20 nm stage only at the crossings, not at the corners (sections 4 and 7.3).
 - The ring's band step from band 15 to band 16 is a fifth of its neighbours' at every corner (section 7.6), and the cause has not been traced.
 - ph0 does not reach the supply rail. In the dco bench's waveforms of the two-core run at 74f0074 it peaks at 0.659 to 0.674 V at tt (0.70 V), 0.614 to 0.630 V at ss (0.665 V) and 0.696 to 0.711 V at ff (0.735 V), lowest in the bands with the most bank capacitance, and falls to within 12 mV of ground. The edges are taken at half supply, so the figures do not depend on it, but the divider and out_buffer see the shorter swing. It has not been traced.
 - The dco_stage bench holds UP and DN statically. Kp against the arrival phase of a pulse is left to the model bench.
-- The tuning curves (section 7.6) and the crossings have not been run again on the taken ladders.
+- The tuning curves (section 7.6) have not been run again on the taken ladders.

@@ -52,6 +52,6 @@ dco_mismatch at tt (band 16, seeds 1 to 8, the trimmed legs on commit 168ca10) r
 
 ## Result on the loop
 
-The trim was first held back, because the loop bench and the model bench had not run on it. It was then committed as 8797f12, and both benches ran on it at every corner, where every loop and model row was met (DCO design record, section 7.8). model_error_pct read 17.39, 19.25 and 5.49% at tt, ss and ff, against 5.10, 15.14 and 14.02% on the first ladders, so it holds with 0.75 points left at ss. The model bench fits the period at codes 0, 16 and 31 of four bands, and the trim lengthened the code-16 period by 0.13 to 0.26 ps, so the fitted code step at the lock point moved by −1.8%, +2.0% and +2.0% at tt, ss and ff. The comparison's figure also moves with the code that the settling run settles at (failure note "Model agreement moved with the settled code when lock came sooner"). limit_cycle_agreement, already on the pending list, read 61.62% at ff, where it read 14.88%.
+The trim was first held back, because the loop bench and the model bench had not run on it. It was then committed as 8797f12, and both benches ran on it at every corner, where every loop and model row was met (`signoff sim signoff/neetick.toml loop --corner C -j 1` at 8797f12 and `signoff sim signoff/neetick.toml model --corner C -j 1` at f3e857b, schematic). model_error_pct read 17.39, 19.25 and 5.49% at tt, ss and ff, against 5.10, 15.14 and 14.02% on the first ladders, so it holds with 0.75 points left at ss. The model bench fits the period at codes 0, 16 and 31 of four bands, and the trim lengthened the code-16 period by 0.13 to 0.26 ps, so the fitted code step at the lock point moved by −1.8%, +2.0% and +2.0% at tt, ss and ff. The comparison's figure also moves with the code that the settling run settles at (failure note "Model agreement moved with the settled code when lock came sooner"). limit_cycle_agreement, already on the pending list, read 61.62% at ff, where it read 14.88%.
 
 The trim was taken. The first ladders are kept in this note for the record.
