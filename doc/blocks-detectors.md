@@ -55,7 +55,7 @@ The pulse-width transfer at tt_0p70v_25c (bench pfd, schematic, circuits of comm
 | 30 | 71.4 | 39.6 | 31.86 |
 | 40 | 81.5 | 39.6 | 41.87 |
 
-There is no dead zone. From −40 to +40 ps of skew the difference moves 1.01 ps per ps at every corner (1.29 in the first cut), and at zero skew up is 0.7 to 1.9 ps wider than dn. Near zero the slope is about 1.1. Section 2.3 gives the slope near zero at every corner, measured with the DCO as the load.
+There is no dead zone. From −40 to +40 ps of skew the difference moves 1.01 ps per ps at every corner (1.29 in the first cut), and at zero skew up is 0.7 to 1.9 ps wider than dn. Near zero the slope is about 1.1. Section 2.2 gives the small-signal slope at every corner (de_slope), measured with the DCO as the load.
 
 ## 2. PFD driving the DCO
 
@@ -91,9 +91,9 @@ Each dco_stage (circuits/dco_stage.sp) holds one UP and one DN leg. On each side
 | UP | Nupd, Nups, Nupq, Nupt | 19 | 17 | 19, 17 |
 | DN | Ndnd, Ndns, Ndnq, Ndnt | 16 | 14 | 19, 17 |
 
-The legs are sized from the measured transfer, not from their DC conductance. With the new PFD and legs of 17 and 15 fins, the shift moved by 0.118 ps per ps of skew from 10 to 40 ps on the UP side and by 0.116 on the DN side at tt_0p70v_25c (bench pfd_dco, commit 7f58cbe, schematic). The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and 16 and 14 fins put both near 0.13.
+The legs are sized from the measured transfer, not from their DC conductance. The PFD's slope of about 1.1 near zero lifts the small-signal gain above the large-signal one by the same factor, and a DN leg of 16 and 14 fins puts both near 0.13.
 
-The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb (section 2.3), and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins, which holds the phase-mean zero-skew shift near zero but leaves kp_up 21 to 31% above kp_down. The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
+The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c, 39 ps at tt_0p70v_25c and 54 ps at ss_0p665v_125c), and during that time the UP leg adds what the DN leg removes. A difference between the legs therefore acts once for the 40 ps of skew and twice more through the common pulse, so kp_up and kp_down at ±40 ps differ by about three times the legs' own difference, and the zero-skew shift moves with them. With both legs at 16 and 14 fins the transfer kept an offset of 0.4 to 1.0 ps a cycle toward a later fb, and the loop settled a quarter of a code above the fitted code (doc/failures/loop-code-offset.md). The UP leg was therefore made 19 and 17 fins, which holds the phase-mean zero-skew shift near zero but leaves kp_up 21 to 31% above kp_down. The model bench's figures with these legs are listed below (`signoff sim signoff/neetick.toml model --corner C -j 1`, commit 5ce66bb, model fitted to schematic runs).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
@@ -104,92 +104,13 @@ The UP and DN pulses overlap for the whole reset delay (30 ps at ff_0p735v_m40c,
 | de_slope | 0.152 | 0.138 | 0.161 |
 | zero-skew shift, largest over the phases (ps) | −0.460 | −0.486 | −0.549 |
 
-The fin sets tried for the UP leg are listed below. Each figure is the eight-phase transfer of neetick.transfer.measure (skews ±3 and ±40 ps, trap at a 2 ps step, the loop's ph0 load) at the 3.2 GHz band and code typed into neetick.model for the corner, run outside signoff with the corner's models on the cells of commit 7cb94f7 and the UP leg's fins changed in a copy (schematic). The ratio is kp_up / kp_down, and the shift is the range over the eight phases at zero skew.
-
-| UP leg (NMOS, PMOS) | Ratio at tt | Ratio at ss | Ratio at ff | Zero-skew shift at tt (ps) |
-|---|---:|---:|---:|---|
-| 16, 14 | 0.700 | | | +0.36 to +1.00 |
-| 19, 17 | 1.208 | | | −0.48 to +0.19 |
-| 18, 16 | 1.060 | 1.040 | 1.186 | −0.19 to +0.45 |
-| 17, 16 | 1.035 | 0.968 | | −0.04 to +0.56 |
-| 18, 15 | 0.988 | 0.923 | 1.100 | −0.06 to +0.64 |
-
-One PMOS fin moves the ratio by 0.07 at tt, 0.12 at ss and 0.09 at ff, and one NMOS fin by 0.025 at tt and 0.07 at ss. Cutting the UP leg therefore lowers ss fastest, and by the time tt is within 5% the ratio rises by 0.15 to 0.18 from ss to ff, wider than the ±5% band, so no whole-fin set of the UP leg alone holds every corner within 5%. A trim of the PFD's pulse widths moves kp_up − kp_down by about the same amount at every corner, and it cannot take out that spread either. The set with the smallest worst-corner split, 18 and 15 fins, read 0.985, 0.924 and 1.101 in the model bench at tt, ss and ff (commit 7cb94f7), but the loop bench then missed model_agreement at ff with 41.56%, so it was not taken (failure note "UP and DN leg gains split across corners"). The split and the spur it costs are taken up in the closed-loop record (section 10).
+A smaller UP leg lowers the ratio of the gains faster at ss than at ff, so no whole-fin set of the UP leg alone holds every corner within 5%, and a trim of the PFD's pulse widths moves every corner alike. Five fin sets were compared in the transfer, and 18 and 15 fins and 18 and 16 fins were run through the model and loop benches and not taken (failure note "UP and DN leg gains split across corners"). The split and the spur it costs are taken up in the closed-loop record (section 10).
 
 Note that the DN leg is part of the stage's rest conductance, so its size enters R0, from which the fine legs are sized. Going from 19 to 16 NMOS fins takes about 2% off the rest pull-down conductance.
 
 ### 2.3 Results
 
-The figures below are from the schematic (ngspice 45, pre-layout), bench pfd_dco at each corner. The final runs are at commit ef7d956. The first-cut runs are at commit 8b306b3, whose bench fired the phases in an outer loop with a maximum step of 5 ps and took each shift where its event fell, and their figures are recomputed from the printed tables with the definitions above. The first-cut run at ff_0p735v_m40c stopped on a collapsed time step and was not repeated.
-
-The first-cut and final figures at each corner are listed below. up_gain_wide and dn_gain_wide are −(shift(±40 ps) − shift(0))/±40 ps, the large-signal gains counted from the zero-skew shift.
-
-| Figure | tt first cut | tt final | ss first cut | ss final | ff first cut | ff final |
-|---|---|---|---|---|---|---|
-| gain_small | 0.406 | 0.127 | 0.515 | 0.136 | none | 0.121 |
-| up_gain_small | 0.432 | 0.143 | 0.532 | 0.149 | none | 0.120 |
-| dn_gain_small | 0.407 | 0.135 | 0.519 | 0.140 | none | 0.127 |
-| up_gain_large | 0.191 | 0.102 | 0.243 | 0.103 | none | 0.105 |
-| dn_gain_large | 0.226 | 0.141 | 0.279 | 0.151 | none | 0.126 |
-| up_gain_wide | 0.215 | 0.127 | 0.267 | 0.135 | none | 0.117 |
-| dn_gain_wide | 0.203 | 0.123 | 0.253 | 0.128 | none | 0.119 |
-| pfd_slope_small | 2.333 | 1.102 | 2.573 | 1.143 | none | 1.051 |
-| pfd_slope_large | 1.149 | 1.008 | 1.319 | 1.023 | none | 1.003 |
-| offset_ps | 1.03 | 0.71 | 1.12 | 0.97 | none | 0.36 |
-| min_pulse_ps | 17.31 | 38.67 | 17.14 | 52.50 | none | 29.16 |
-| cpu_minutes | 5.03 | 8.42 | 3.77 | 8.55 | none | 9.87 |
-| band, code | 10, 15 | 9, 11 | 2, 14 | 2, 25 | none | 16, 15 |
-
-The target for the proportional gain is 0.13 within ±15% (0.11 to 0.15), which puts the loop bandwidth near 10 MHz. gain_small and the large-signal gains counted from the zero-skew shift (up_gain_wide, dn_gain_wide) are within it at every corner. The plain secants at ±40 ps (up_gain_large, dn_gain_large) include the zero-skew offset, which adds about offset_ps/40 to the DN side's gain and takes it off the UP side's, so up_gain_large reads 0.102 to 0.105, below 0.11. The offset is a static shift of 0.4 to 1.0 ps a cycle toward a later fb, because during the common pulse the DN leg's removal outweighs the UP leg's addition. The integral path removes it as a constant offset of 0.1 to 0.2 fine code, at 4.9 ps a cycle for one code.
-
-The transfer at tt_0p70v_25c (bench pfd_dco, schematic, commit ef7d956) is given below. Each row is one arrival phase, with the mean measured arrival of its events as a fraction of the DCO period. The entries are the fb shift in ps at each skew in ps, and the last two rows are the phase-mean up and dn widths in ps.
-
-| Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.016 | +5.396 | +2.284 | +1.597 | +1.208 | +0.693 | +0.386 | -0.177 | -3.984 |
-| 1 | 0.138 | +5.041 | +1.679 | +1.120 | +0.746 | +0.274 | -0.063 | -0.728 | -4.014 |
-| 2 | 0.261 | +5.623 | +1.938 | +1.361 | +0.948 | +0.474 | +0.093 | -0.475 | -3.880 |
-| 3 | 0.383 | +5.130 | +2.070 | +1.505 | +1.252 | +0.717 | +0.249 | -0.359 | -4.091 |
-| 4 | 0.506 | +5.239 | +1.650 | +1.001 | +0.650 | +0.150 | -0.187 | -0.729 | -3.787 |
-| 5 | 0.630 | +5.581 | +2.156 | +1.600 | +1.111 | +0.651 | +0.353 | -0.258 | -3.900 |
-| 6 | 0.751 | +4.714 | +1.805 | +1.341 | +1.040 | +0.557 | +0.112 | -0.598 | -4.004 |
-| 7 | 0.875 | +5.219 | +1.774 | +1.075 | +0.737 | +0.232 | -0.134 | -0.634 | -3.648 |
-| up width | | 39.5 | 39.0 | 38.9 | 39.1 | 41.3 | 44.3 | 49.8 | 80.6 |
-| dn width | | 80.3 | 49.6 | 44.2 | 41.1 | 38.9 | 38.7 | 38.9 | 39.4 |
-
-The transfer at ss_0p665v_125c (bench pfd_dco, schematic, commit ef7d956) is given below, laid out as the table above.
-
-| Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.024 | +5.708 | +2.222 | +1.672 | +1.287 | +0.762 | +0.303 | -0.426 | -4.054 |
-| 1 | 0.147 | +5.888 | +2.043 | +1.411 | +1.021 | +0.492 | +0.078 | -0.462 | -3.899 |
-| 2 | 0.269 | +5.974 | +2.594 | +1.908 | +1.563 | +0.983 | +0.592 | -0.057 | -4.123 |
-| 3 | 0.390 | +5.645 | +2.021 | +1.430 | +1.029 | +0.481 | +0.133 | -0.599 | -4.009 |
-| 4 | 0.513 | +6.021 | +2.263 | +1.643 | +1.174 | +0.685 | +0.316 | -0.289 | -3.997 |
-| 5 | 0.634 | +5.830 | +2.486 | +1.829 | +1.517 | +0.962 | +0.472 | -0.178 | -4.132 |
-| 6 | 0.756 | +5.697 | +1.955 | +1.307 | +0.938 | +0.379 | +0.012 | -0.577 | -3.923 |
-| 7 | 0.878 | +6.036 | +2.485 | +1.859 | +1.394 | +0.874 | +0.540 | -0.109 | -4.057 |
-| up width | | 53.4 | 52.6 | 52.7 | 53.3 | 55.6 | 58.4 | 63.7 | 95.3 |
-| dn width | | 96.1 | 64.6 | 59.3 | 56.6 | 54.3 | 53.7 | 53.6 | 54.4 |
-
-The transfer at ff_0p735v_m40c (bench pfd_dco, schematic, commit ef7d956) is given below, laid out as the table above.
-
-| Phase | Arrival | -40 | -10 | -5 | -2 | +2 | +5 | +10 | +40 |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.028 | +5.034 | +1.742 | +1.109 | +0.682 | +0.215 | -0.105 | -0.620 | -3.935 |
-| 1 | 0.151 | +4.424 | +1.506 | +1.031 | +0.712 | +0.262 | -0.134 | -0.756 | -4.183 |
-| 2 | 0.275 | +4.869 | +1.266 | +0.702 | +0.360 | -0.097 | -0.459 | -0.999 | -4.041 |
-| 3 | 0.399 | +4.852 | +1.797 | +1.163 | +0.769 | +0.318 | -0.013 | -0.553 | -4.069 |
-| 4 | 0.522 | +4.420 | +1.336 | +0.830 | +0.485 | +0.046 | -0.327 | -0.927 | -4.138 |
-| 5 | 0.647 | +5.054 | +1.451 | +0.877 | +0.513 | +0.043 | -0.302 | -0.818 | -3.915 |
-| 6 | 0.771 | +4.562 | +1.657 | +1.110 | +0.804 | +0.351 | -0.031 | -0.624 | -4.107 |
-| 7 | 0.894 | +4.556 | +1.247 | +0.680 | +0.337 | -0.109 | -0.473 | -1.043 | -4.054 |
-| up width | | 30.5 | 30.3 | 30.0 | 30.0 | 32.1 | 35.4 | 40.9 | 71.2 |
-| dn width | | 70.3 | 40.0 | 34.6 | 31.3 | 29.2 | 29.2 | 29.4 | 29.6 |
-
-With the UP leg's fins doubled (tests/faults/fault-up-leg-fins.patch applied to a copy of circuits/dco_stage.sp), the pfd_dco measurement at tt_0p70v_25c was run at commit f70c2f1 outside signoff, with the same corner's models and cells. The common pulse then moved the ring by −3.4 ps an event, so the events fell outside the plan and the run fails its arrival check. Read event by event, the UP side's shift moved by 0.198 ps per ps of skew from 10 to 40 ps and the DN side's by 0.111, against 0.118 and 0.116 without the fault, so the fault raises the UP gain about 1.7 times.
-
-The pulsed run took 7 to 8 CPU minutes a corner on this machine, with the band search under a minute. That is above the 2 minutes aimed at, because the ASAP7 ring needs the 2 ps maximum step.
+The target for the proportional gain is 0.13 within ±15% (0.11 to 0.15), which puts the loop bandwidth near 10 MHz. The pfd_dco bench has not been run with the present UP leg of 19 and 17 fins. The model bench's eight-phase transfer makes the same measurement at skews of ±3 and ±40 ps at every corner and gives the figures of section 2.2. The runs of this bench with the first-cut PFD and with equal legs are in failure notes "PFD clear timing set by the order of arrival" and "Settled code above the fitted code with equal proportional legs". Its pulsed run took 7 to 8 CPU minutes a corner at commit ef7d956, because the ASAP7 ring needs the 2 ps maximum step.
 
 ## 3. Bang-bang flop
 
@@ -242,8 +163,6 @@ The figures below are from the schematic, `signoff sim signoff/neetick.toml bbpd
 | resolution_01_ps, 0.1 ps from the offset | 55.6 | 76.6 | 85.2 | 121.4 | 39.4 | 50.3 | ps |
 | power_uw, 400 MHz, clock input excluded | 0.86 | 1.17 | 0.91 | 1.25 | 0.95 | 1.22 | µW |
 
-The flop without the shunt and with 1-fin delay inverters read −1.30, −1.00 and −1.55 ps with 0.25 ps steps, 803, 1042 and 198 ps at 0.1 ps, and moved by −1.61, −2.89 and −0.79 ps with doubled wires (Margins, section 2.3). Its offset read with this bench at tt was −1.24 ps, with a dead zone of 0.12 ps, and at ss, −40 °C and 0.735 V it had a dead zone of 0.36 ps. Those two runs were scratch copies of the bench deck, not signoff runs.
-
 The bench was also run at the crossings of `make crossings` with the same command and the settings listed below.
 
 | Crossing | Settings | offset_ps | dead_zone_ps | resolution_05_ps, resolution_01_ps | power_uw |
@@ -254,40 +173,11 @@ The bench was also run at the crossings of `make crossings` with the same comman
 | ss, passives 0.8 | ss_0p665v_125c, res_scale 0.8, cap_scale 0.8 | 0.378 | 0 | 66.3, 72.0 | 0.79 |
 | ff, passives 1.2 | ff_0p735v_m40c, res_scale 1.2, cap_scale 1.2 | −0.285 | 0 | 41.0, 44.1 | 1.09 |
 
-No cycle of any fine sweep failed to split within 1 ns, and ±0.1 ps resolved within 122 ps everywhere, well before the falling edge of ref 1250 ps after the decision, where the logic captures early. The offset lies within 0.92 ps of zero and inside the ±3 ps budget. The bench took 0.93 to 1.02 CPU minutes a run (user time of `signoff sim`), against 1.35 at tt before the change.
+No cycle of any fine sweep failed to split within 1 ns, and ±0.1 ps resolved within 122 ps everywhere, well before the falling edge of ref 1250 ps after the decision, where the logic captures early. The offset lies within 0.92 ps of zero and inside the ±3 ps budget. The bench took 0.93 to 1.02 CPU minutes a run (user time of `signoff sim`).
 
 The bbpd_crossing bench (benches/bbpd_crossing.py) runs the same deck at ss devices and passives, −40 °C and 0.735 V whatever corner starts it. It takes the header that signoff writes, replaces the model card, temperature, supply and passive scales, and keeps the options and wire_scale. Its project row bbpd_dead_zone_crossing holds dead_zone_ps at 0.2 ps or less. tests/test_bbpd.py tests the header change and the reading of the figures.
 
-The loop bench was run with the present flop at the three corners, and at tt and ss with doubled wires, each with `signoff sim signoff/neetick.toml loop --corner CORNER -j 1` (and `--at wire_scale=2`) at commit 47ca948, on the schematic. Its figures are listed below, with the margins record's figures of the earlier flop at 4d4debf and 1814fc6 for comparison.
-
-| Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | Limit |
-|---|---:|---:|---:|---:|---:|---|
-| static_error_ps | 1.35 | 2.70 | 2.21 | 2.80 | 9.15 | at most 10 |
-| static_error_ps, earlier flop | 5.81 | 5.41 | 6.15 | 9.11 | 9.20 | |
-| mean_error_ps, settling run | −0.60 | 1.25 | −1.13 | 1.76 | 7.30 | |
-| lock_error_ps | 4.70 | 4.25 | 5.96 | 9.52 | 11.43 | at most 15 |
-| code_residual_pct | 2.15 | 8.70 | 5.79 | 14.17 | 54.41, missed | at most 50 |
-| model_error_pct | 32.50, missed | 7.47 | 23.10, missed | 18.07 | 27.89, missed | at most 20 |
-| limit_cycle_error_pct | 14.00 | 6.08 | 0.04 | 30.50, missed | 40.56, missed | at most 20 |
-| power_mw | 1.422 | 0.915 | 2.188 | 1.426 | 0.932 | at most 13 |
-| cpu_minutes, whole bench | 23.44 | 22.84 | 23.29 | 21.88 | 21.73 | |
-
-static_phase_error gained 3.2 to 4.5 ps of margin with normal wires. model_agreement was missed at tt and ff. The transistor run replays the logic's codes, so the flop enters it only as the load on ref, fb and fbb. A run of the earlier flop on a copy of the same commit at tt read 5.10% (decay 0.879 on transistors and 0.877 in the model after the −150 ps step, against 0.917 and 0.877 with the present flop), so the change of loads is the likely cause, but it was not traced. That copy also read static_error_ps 6.16 ps and limit_cycle_error_pct 20.50%. The wire_scale 2 run at ss did not settle within its 160 cycles (code_residual_pct 54.41%), and its static error comes from the settling run's mean error and not from the flop.
-
-With the trimmed fine ladders of the DCO record as well, the same command at the three corners (a merge of the present flop and the trimmed ladders, 5f6d03f, with the circuits of 8b39aea) met every loop row except limit_cycle_agreement at tt, which stands on the pending list.
-
-| Figure | tt | ss | ff | Limit |
-|---|---:|---:|---:|---|
-| static_error_ps | 1.22 | 2.85 | 2.56 | at most 10 |
-| lock_error_ps | 6.87 | 5.74 | 8.10 | at most 15 |
-| code_residual_pct | 3.52 | 8.06 | 10.85 | at most 50 |
-| model_error_pct | 17.31 | 17.56 | 16.95 | at most 20 |
-| decay on transistors, in the model | 0.898, 0.877 | 0.880, 0.896 | 0.902, 0.893 | |
-| limit_cycle_error_pct | 35.62, missed | 3.99 | 19.95 | at most 20 |
-| power_mw | 1.422 | 0.915 | 2.189 | at most 13 |
-| cpu_minutes, whole bench | 20.60 | 20.56 | 20.60 | |
-
-model_agreement is met there with 2.4 to 3.1 points left, but it moved by 15 points at tt between the runs with the earlier and the trimmed ladders, so the row rests on a comparison that is sensitive to small changes of the loop.
+In the loop the flop meets static_phase_error with at least 7.19 ps of margin with wire_scale 1 and 5.38 ps with doubled wires (Closed loop, section 6, and Margins, section 2.2). The first loop runs with this flop, which missed model_agreement at tt and ff before the trimmed ladders and the comparison's coupling were in, are in failure note "Loop model agreement missed after the flop change".
 
 The PFD and bbpd together draw about 9 µW at 400 MHz at typical, against a budget of 0.3 mW. The clock and data inputs are charged from the driving stage and are not included.
 
@@ -297,27 +187,17 @@ neetick/bbpd.py measures the offset that threshold mismatch adds. `offset_sample
 
 delvtrand is an instance parameter of the kit's BSIM-CMG model and is set with `alter` before the transient. The sweep reads the first device's value back and fails if it was not applied. A DC check on one 4-fin nmos_lvt with the TT models at 27 °C (Vgs = 0.35 V, Vds = 0.7 V) gave 26.5 µA nominal, 29.9 µA at delvtrand = +10 mV and 23.3 µA at −10 mV, so a positive delvtrand lowers the threshold.
 
-The 30-sample results at tt_0p70v_25c (seeds 1 to 30, schematic) are given below. Both runs called offset_samples outside signoff with the corner's models and parameters. The second run used 0.02 ps steps over ±0.2 ps, and every sample outside that range needed a second sweep over ±1 ps.
+The mean of the samples holds the systematic offset of the nominal circuit as well. The loop run at nominal already sees that part, so three_sigma counts it twice, and the mismatch part alone is 3σ. The first decision after start-up can differ from a settled one, so every sweep begins with two lead-in cycles 5 ps to the early side (failure note "Offset sweep read the first cycle after start-up").
 
-| Figure | 0.1 ps steps | 0.02 ps steps | Unit |
-|---|---|---|---|
-| mean | −1.346 | −1.333 | ps |
-| σ | 0.261 | 0.245 | ps |
-| three_sigma, abs(mean) + 3σ | 2.13 | 2.07 | ps |
-| CPU time, one core | 8.0 | 13.7 | min |
-
-The mean holds the systematic offset of the nominal circuit (−1.30 ps in the bbpd bench). The loop run at nominal already sees that part, so three_sigma counts it twice. The mismatch part alone, 3σ, is 0.74 to 0.78 ps, inside the 2 ps budget line for mismatch. The two runs agree to within 0.05 ps on 29 of the 30 seeds. Seed 5 gave −1.69 ps with 0.1 ps steps and −1.45 ps with 0.02 ps steps, where its sweep began at −1.50 ps. The first decision after start-up can differ from a settled one, which is the likely cause. Every sweep now begins with two lead-in cycles 5 ps to the early side, which moved no seed of the 0.1 ps run by more than 0.005 ps.
-
-The table above belongs to the flop before the shunt. The loop bench's flop search (bisection on the same 30 seeds, Closed loop, section 3) gave the figures below for the present flop, from `signoff sim signoff/neetick.toml loop --corner CORNER -j 1` at commit 47ca948, on the schematic. At that commit the search ran with gear and steps of at most 2 ps (trap at 5 ps since, Closed loop, section 3), and its nominal offset lay within 0.04 ps of the bbpd bench's.
+The loop bench's flop search (bisection on the same 30 seeds, Closed loop, section 3) gave the figures below for the present flop in the two-core `.ci/run` at 7cb322c, on the schematic, with trap at 5 ps steps and chgtol = 1e-16 C.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Unit |
 |---|---:|---:|---:|---|
-| mean of the 30 samples | −0.00 | 0.46 | −0.44 | ps |
-| flop_offset_ps, \|mean\| + 3σ | 0.75 | 1.44 | 1.08 | ps |
+| mean of the 30 samples | 0.00 | 0.45 | −0.45 | ps |
+| flop_offset_ps, \|mean\| + 3σ | 0.75 | 1.49 | 1.03 | ps |
 | nominal_flop_offset_ps, search without mismatch | 0.10 | 0.58 | −0.38 | ps |
-| CPU time of the search | 4.18 | 4.08 | 4.24 | min |
 
-3σ is 0.75, 0.98 and 0.64 ps, against 0.83, 1.52 and 0.60 ps for the earlier flop at 4d4debf (Margins, section 2.3). The search cost 3.66 CPU minutes at tt in the two-core run at 4d4debf, on a quieter machine. On this machine, loaded by other runs, the earlier flop on a copy of commit 47ca948 took 4.03 CPU minutes for the same search at tt, against 4.18 for the present flop, so the search costs about 4% more at tt. The wire_scale 2 runs took 3.73 and 3.91 CPU minutes at tt and ss. The earlier flop was not run at ss and ff on the same commit.
+The search took 1.47 CPU minutes at tt in that run. The figures with doubled wires are in the margins record (section 2.3).
 
 ## 5. Running
 
