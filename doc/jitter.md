@@ -76,66 +76,36 @@ The loop model runs without noise at the reset value of GAIN for 8192 reference 
 
 ## 2. Results at the slow corner
 
-The figures below come from the model bench at ss_0p665v_125c, `signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1`, at commit b38ebe0, with 32 kicks and 24 instants a cycle. They are estimates from .noise and the ISF on the schematic, with the loop model fitted to schematic runs of the blocks. The bench's own fits put the lock point at code 17.08 of band 3, so the ring runs at code 17. The budget of the architecture (section 6) is set beside each source.
+The model bench estimates the figure at ss_0p665v_125c in every run. In the two-core `.ci/run` on a clean clone at commit 7cb322c it gave model.jitter_ps 1.787 ps against the specification's 5 ps, with σe 2.69 ps and model.quantization_ps 1.60 ps. The parts of the estimate are listed below from the same bench in the two-core `.ci/run` at commit 834ffa0, whose ring, fine ladders and flop are those of 7cb322c and whose total was 1.788 ps. They are estimates from .noise and the ISF on the schematic, with the loop model fitted to schematic runs of the blocks, 16 kicks and 12 instants a cycle. The fits put the lock point at code 17 of band 3, and the worst fraction was 0.90. The budget of the architecture is set beside each source.
 
 | Source, 1 to 200 MHz | Budget (ps rms) | Estimate (ps rms) |
 |---|---:|---:|
-| DCO thermal and flicker after the loop | 2.5 | 0.617 (thermal 0.587, flicker 0.190) |
-| ΔΣ quantization, noiseless loop, worst fraction (0.05) | 1.4 | 1.559 |
-| reference buffer, PFD and proportional legs | 1.0 | 0.328 (legs in the DCO figure) |
-| divider and BBPD | 0.5 | 0.407 |
-| total, root sum of squares | 3.1 | 1.756 |
+| DCO thermal and flicker after the loop | 2.5 | 0.605 (thermal 0.575, flicker 0.188) |
+| ΔΣ quantization, noiseless loop, worst fraction (0.90) | 1.4 | 1.599 |
+| edge bounds of the reference buffer and PFD (proportional legs in the DCO figure), and of the divider and BBPD | 1.0 and 0.5 | 0.523 together |
+| total, root sum of squares | 3.1 | 1.788 |
 
-model.jitter_ps is 1.756 ps against the specification's 5 ps, and model.quantization_ps is 1.559 ps. Quantization is the largest part and exceeds its budget of 1.4 ps by 0.16 ps, while the total stays within its budget. With the flicker taken device by device, the ring's flicker after the loop is 0.190 ps instead of the 0.077 ps of the node-total form (commit fe5a429), and the DCO figure rises from 0.592 to 0.617 ps. The ring and loop figures of the same run are listed below.
+Quantization is the largest part and exceeds its budget of 1.4 ps by 0.2 ps, while the total stays within its budget. The ring figures of the same run are in the ss row of section 3. The estimate took 4.41 CPU minutes of that run's model bench.
 
-| Figure | Value |
-|---|---:|
-| lock band, whole code | 3, 17 |
-| Γrms, Γdc of ph0 | 1.162, 0.080 |
-| Γdc of the pull-up and pull-down groups (section 1.3) | 0.738, 0.603 |
-| q_max | 130.6 fC |
-| free ring frequency, ring power | 3.200 GHz, 846 µW |
-| L(1 MHz), free ring | −92.12 dBc/Hz |
-| ring walk a reference cycle | 0.311 ps |
-| noiseless loop error, full band | 1.559 ps |
-| σe | 2.671 ps |
-| bandwidth_mhz, peaking_db at that σe | 9.319, 0.155 |
-| CPU of the estimate (ISF and .noise runs, quantization) | 5.37 minutes |
-| CPU of the whole bench | 9.68 minutes |
-
-The same bench in the two-core `.ci/run` at commit 834ffa0, with 16 kicks and 12 instants a cycle, the trimmed fine ladders and the shunt flop, estimated the figures below. The fits put the lock point at code 17 of band 3 again, and the worst fraction moved to 0.90.
-
-| Figure | Value |
-|---|---:|
-| Γrms, Γdc of ph0 | 1.148, 0.079 |
-| Γdc of the pull-up and pull-down groups | 0.728, 0.597 |
-| L(1 MHz), free ring | −92.26 dBc/Hz |
-| ring walk a reference cycle | 0.305 ps |
-| DCO after the loop (thermal, flicker) | 0.605 ps (0.575, 0.188) |
-| edges, quantization (fraction 0.90) | 0.523 ps, 1.599 ps |
-| model.jitter_ps | 1.788 ps |
-| σe, bandwidth_mhz, peaking_db | 2.692 ps, 9.340, 0.156 |
-| CPU of the estimate, of the whole bench | 4.41, 11.22 minutes |
-
-The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the same run. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and most of its power lies in a tone near 33.5 MHz with its harmonics. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
+The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the run at 834ffa0. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and most of its power lies in a tone near 33.5 MHz with its harmonics. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
 ## 3. Other corners
 
-The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 3 to 4 CPU minutes a corner, and the bandwidth fault reruns the model bench at every corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1` and the same command at ff_0p735v_m40c (`make jitter CORNER=...`, the same estimate on the typed-in fits of neetick/model.py) at commit b38ebe0, with 32 kicks and 24 instants a cycle (section 1.2). These are estimates from .noise and the ISF on the schematic as well.
+The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 3 to 4 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1` and the same command at ff_0p735v_m40c (`make jitter CORNER=...`, the same estimate on the typed-in fits of neetick/model.py) at commit b38ebe0, with 32 kicks and 24 instants a cycle on the first fine ladders (section 1.1). The ss row is the model bench's own estimate at 834ffa0 (section 2). These are estimates from .noise and the ISF on the schematic as well.
 
 | Corner | Band, code | Γrms | Γdc | Γdc pull-up, pull-down | L(1 MHz) (dBc/Hz) | Walk (ps) | Edges (ps rms an edge) | σe (ps) | DCO thermal, flicker (ps) | DCO, edges, quantization (ps) | Total (ps) | CPU (minutes) |
 |---|---|---:|---:|---|---:|---:|---:|---:|---|---|---:|---:|
 | tt_0p70v_25c | 10, 11 | 1.210 | 0.065 | 0.752, 0.645 | −93.73 | 0.230 | 1.735 | 2.582 | 0.414, 0.174 | 0.449, 0.474, 1.794 | 1.909 | 5.54 |
-| ss_0p665v_125c | 3, 17 | 1.162 | 0.080 | 0.738, 0.603 | −92.12 | 0.311 | 2.005 | 2.671 | 0.587, 0.190 | 0.617, 0.522, 1.559 | 1.756 | 5.37 |
+| ss_0p665v_125c | 3, 17 | 1.148 | 0.079 | 0.728, 0.597 | −92.26 | 0.305 | 2.005 | 2.692 | 0.575, 0.188 | 0.605, 0.523, 1.599 | 1.788 | 4.41 |
 | ff_0p735v_m40c | 18, 18 | 1.277 | 0.047 | 0.774, 0.691 | −95.34 | 0.174 | 1.534 | 2.516 | 0.300, 0.150 | 0.335, 0.434, 1.916 | 1.993 | 7.11 |
 
-The ss row is the model bench's own estimate, and its CPU figure is that of the estimate within the bench. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. The quantization at tt and ff in this table is taken on the typed-in fits, and the worst fraction is 0.05 at tt and 0.15 at ff.
+The CPU figure of the ss row is that of the estimate within the bench. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. The quantization at tt and ff in this table is taken on the typed-in fits, and the worst fraction is 0.05 at tt and 0.15 at ff.
 
 ### 3.1 Figure of merit of the ring
 
-The ring's figure of merit at 1 MHz (section 1.3) is given below at each corner, with the power from the ring's own supply in the ISF transient of the same run.
+The ring's figure of merit at 1 MHz (section 1.3) is given below at each corner from the estimates of commit b38ebe0 on the first fine ladders (the ss one from the model bench there), with the power from the ring's own supply in the ISF transient of the same run.
 
 | Corner | f0 (GHz) | Ring power (µW) | L(1 MHz) (dBc/Hz) | FoM (dB) | Ideal ring's bound (dB) | Below the bound (dB) |
 |---|---:|---:|---:|---:|---:|---:|
