@@ -175,7 +175,7 @@ The bench was also run at the crossings of `make crossings` with the same comman
 
 No cycle of any fine sweep failed to split within 1 ns, and ±0.1 ps resolved within 122 ps everywhere, well before the falling edge of ref 1250 ps after the decision, where the logic captures early. The offset lies within 0.92 ps of zero and inside the ±3 ps budget. The bench took 0.93 to 1.02 CPU minutes a run (user time of `signoff sim`).
 
-The bbpd_crossing bench (benches/bbpd_crossing.py) runs the same deck at ss devices and passives, −40 °C and 0.735 V whatever corner starts it. It takes the header that signoff writes, replaces the model card, temperature, supply and passive scales, and keeps the options and wire_scale. Its project row bbpd_dead_zone_crossing holds dead_zone_ps at 0.2 ps or less. tests/test_bbpd.py tests the header change and the reading of the figures.
+The bbpd_crossing bench (benches/bbpd_crossing.py) runs the same deck at ss devices and passives, −40 °C and 0.735 V whatever corner starts it. It takes the header that signoff writes, replaces the model card, temperature, supply and passive scales, and keeps the options and wire_scale. Its project row bbpd_dead_zone_crossing holds dead_zone_ps at 0.2 ps or less. It read 0 ps in the two-core `.ci/run` at 7cb322c. tests/test_bbpd.py tests the header change and the reading of the figures.
 
 In the loop the flop meets static_phase_error with at least 7.19 ps of margin with wire_scale 1 and 5.38 ps with doubled wires (Closed loop, section 6, and Margins, section 2.2). The first loop runs with this flop, which missed model_agreement at tt and ff before the trimmed ladders and the comparison's coupling were in, are in failure note "Loop model agreement missed after the flop change".
 

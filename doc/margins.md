@@ -54,9 +54,9 @@ loop_code_settles, limit_cycle_agreement and track_quiet are the project's own r
 
 Two rows miss with doubled wires, limit_cycle_agreement as with wire_scale 1 and monitor_gain at ss alone, and one keeps less than a tenth of its limit.
 
-The divider's output stage now matches fbb's fall to fb's rise (fbb pull-down 4 fins, a 3-fin inverter before it). With the stage as built, fbb fell 3.40 ps before fb rose at ss_0p665v_125c with wire_scale 1 and 9.31 ps before it with doubled wires, and the flop, which decides where the two cross, moved with the wire while the PFD, which sees fb alone, did not. The settling run at ss with doubled wires then held a mean error of +7.38 ps, read 9.23 ps of static error (0.77 ps of margin) and missed loop_code_settles at 55.46% (make wire2 targets at 3709a44). With the matched stage fbb's fall comes 0.03 to 1.84 ps before fb's rise at the flop's pins at every corner and wire scale, and the same corner reads 4.62 ps and 5.46% (failure note "fb and fbb drift apart as the wire load grows").
+The divider's output stage matches fbb's fall to fb's rise (fbb pull-down 4 fins, a 3-fin inverter before it), so the flop, which decides where the two cross, no longer moves with the wire while the PFD, which sees fb alone, stays put. fbb's fall comes 0.03 to 1.84 ps before fb's rise at the flop's pins at every corner and wire scale, and ss with doubled wires reads 4.62 ps of static error and a code residual of 5.46%. The stage that came before it missed loop_code_settles there (failure note "fb and fbb drift apart as the wire load grows").
 
-The model bench ran to its end at ff_0p735v_m40c with doubled wires, where its pulsed PFD transfer had collapsed its time step at 3709a44. The eight-phase transfer now takes the loop bench's reltol of 1e-3 (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
+The model bench's eight-phase transfer takes the loop bench's reltol of 1e-3, without which it collapsed its time step at ff_0p735v_m40c with doubled wires (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
 
 model_agreement reads 18.87% at ss with doubled wires, 1.13 points inside its limit, on the −150 ps step. The model's trajectory there comes within 8.4 ps of the transistors' at every cycle, but its fitted loop gain is 23% above theirs (failure note "Comparison's model left out the loop's own fb edge").
 
@@ -72,7 +72,7 @@ The flop's offset moves little with its wire load, as listed below (loop bench, 
 | mean of the samples (ps) | flop search | 0.00 | 0.21 | 0.45 | 0.75 | −0.45 | −0.30 |
 | nominal_flop_offset_ps | flop search without mismatch | 0.10 | 0.34 | 0.58 | 0.96 | −0.38 | −0.26 |
 
-Every internal node of the flop cell carries 0.15 fF × wire_scale of its own wire. The earlier flop's one-fin delay inverters drove nodes whose delay that wire set, and its nominal offset moved by up to 2.9 ps between wire scales. The present delay inverters hold about twice their wire in device capacitance, and the nominal offset moves by at most 0.38 ps.
+Every internal node of the flop cell carries 0.15 fF × wire_scale of its own wire. The delay inverters hold about twice their wire in device capacitance, and the nominal offset moves by at most 0.38 ps between wire scales (failure note "BBPD offset followed the latch's own wire load").
 
 ### 2.4 Other figures
 
@@ -90,15 +90,13 @@ The loop and model benches printed the figures below with doubled wires. They ha
 | lock_time_stress_us | model with the logic | 2.59 | 2.75 | 2.51 |
 | track_rms_ps | model with the logic | 2.56 | 2.66 | 2.45 |
 | jitter_ps (estimate) | model, .noise and the ISF | | 1.519 | |
-| cpu_minutes, loop / model | both | 14.55 / 3.65 | 14.39 / 5.70 | 14.66 / 4.04 |
-
-dco_mismatch took 4.22 CPU minutes at 3709a44. The model bench prints no figure for monitor_frequency, monitor_gain, reference_spur or supply_jitter, which are not built, and signoff reported them as not measured.
+| cpu_minutes, loop / model, signoff sim at e95362b | both | 14.55 / 3.65 | 14.39 / 5.70 | 14.66 / 4.04 |
 
 ## 3. Crossings
 
 ### 3.1 Runs
 
-Each block's shortest bench was run once, outside CI, at the crossings listed below, with the `make crossings` targets at commit 3709a44 on the schematic (wire_scale 1), eight runs at a time beside the wire2 runs. Every run is one `signoff sim signoff/neetick.toml BENCHES -j 1` with the corner and settings given. Several `--at` settings apply together. The dco bench also ran its wire_scale 2 twins at each crossing, because signoff runs the twin rows of a bench it is given.
+Each block's shortest bench was run once, outside CI, at the crossings listed below, with the `make crossings` targets at commit 3709a44 on the schematic (wire_scale 1), eight runs at a time beside the wire2 runs. Every run is one `signoff sim signoff/neetick.toml BENCHES -j 1` with the corner and settings given. Several `--at` settings apply together. The dco bench also ran its wire_scale 2 twins at each crossing, because signoff runs the twin rows of a bench it is given. The divider then had its output stage as built, before the matched fbb stage of commit 32ba4b1.
 
 | Crossing | Run folder | Corner | Settings |
 |---|---|---|---|
@@ -129,7 +127,7 @@ The dco bench is judged by the specification's dco rows and their twins.
 | step_dev_pct, wire_scale 2 | 12.74 | 12.75 | 12.74 | 13.08 | 16.44 |
 | cpu_minutes, wire_scale 1 and 2 | 5.56, 5.17 | 5.90, 5.80 | 5.11, 5.08 | 5.16, 5.23 | 4.75, 4.59 |
 
-The dco bench at ff with 125 °C and 0.665 V, which stopped at 1814fc6 on a hold sized for the process alone, now runs to its end with the hold stretched by supply and temperature. The fine step at ff with passives at 1.2 and doubled wires, 22.76% at 1814fc6 with linear edges, reads 16.44% with cubic edges and the trimmed ladders.
+The dco bench at ff with 125 °C and 0.665 V runs with its hold stretched by supply and temperature (failure note "DCO bench hold too short at fast and hot with low supply"). The fine step at ff with passives at 1.2 and doubled wires, 16.44%, is the largest of the crossings.
 
 The block benches gave the figures below.
 
@@ -153,13 +151,15 @@ The block benches gave the figures below.
 | out_buffer | duty cycle (%), power (µW) | 48.90, 39.7 | 49.09, 48.8 | 49.31, 30.5 | 48.90, 28.7 | 49.27, 50.8 |
 | line_driver | run delay, run edge, fine delay (ps) | 90.4, 119.9, 31.9 | 83.8, 112.8, 28.9 | 76.2, 110.3, 19.2 | 104.0, 147.6, 27.3 | 63.5, 88.1, 20.6 |
 
-The ref_buffer, divider, out_buffer and dco_stage powers stay far inside their budgets (Clock blocks, sections 1 to 4, and DCO design record, section 7.3), and every bbpd offset lies within 0.4 ps of zero, inside its ±3 ps budget. The flop resolved ±0.1 ps within 73 ps at every crossing, well before the falling edge of ref 1250 ps after the decision, where the logic captures early. The earlier flop rested half split at ss cold, 0.735 V and took up to 1215 ps at ss with passives at 0.8 (make crossings at 1814fc6, failure note "BBPD latch rests half split when the data edge is late").
+The ref_buffer, divider, out_buffer and dco_stage powers stay far inside their budgets (Clock blocks, sections 1 to 4, and DCO design record, section 7.3), and every bbpd offset lies within 0.4 ps of zero, inside its ±3 ps budget. The flop resolved ±0.1 ps within 73 ps at every crossing, well before the falling edge of ref 1250 ps after the decision, where the logic captures early. The shunt between the flop's input nodes keeps it from resting half split at ss cold, 0.735 V (failure note "BBPD latch rests half split when the data edge is late").
 
 ## 4. Running
 
-`make wire2` and `make crossings` run the studies of sections 2 and 3, two benches at a time, and each run leaves its log in build/signoff. Both exit non-zero when a row is missed or a bench fails. The runs of this record took 21.16, 20.77 and 21.06 CPU minutes for the loop bench, 4.43, 7.19 and 2.53 for the model bench and 4.22 for dco_mismatch. Run eight at a time, the wire2 and crossing targets together took 28 minutes of wall time.
+`make wire2` and `make crossings` run the studies of sections 2 and 3, two benches at a time, and each run leaves its log in build/signoff. Both exit non-zero when a row is missed or a bench fails.
 
 ## 5. Open items
 
 - limit_cycle_agreement is missed at tt with both wire scales and at ff with wire_scale 1.
 - model_agreement keeps 1.13 points of its limit at ss with doubled wires (section 2.3).
+- monitor_gain is missed at ss with doubled wires (14.51%), from the plant's fine staircase away from the fit band (section 2.3).
+- The crossings of section 3 ran the divider's output stage as it was before the matched fbb stage, and they have not been run again since.
