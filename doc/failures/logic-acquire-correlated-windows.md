@@ -22,4 +22,4 @@ Raising the gear on a one-sided window made ACQUIRE worse, because at 2^-6 the s
 
 ## Fix
 
-In ACQUIRE a window that is not one-sided steps Ki down by one gear and a one-sided window holds it (Logic, section 4). The preset is set on the first cycle of FINE_PRESET, and the band step divider finishes in the background. At commit 11a761f the worst lock was 1099 cycles (2.75 µs) at 0.75 ps a cycle and 1131 cycles (2.83 µs) at 1.5 ps, with no run over 1200 cycles at either level. The recount of FINE_PRESET was kept, since the fitted band step can be off the local step by more than half (Logic, section 5), and it remains in every worst case above 1000 cycles (Logic, section 10.4).
+In ACQUIRE a window that is not one-sided steps Ki down by one gear and a one-sided window holds it (Logic, section 4). The preset is set on the first cycle of FINE_PRESET, and the band step divider finishes in the background. At commit 11a761f the worst lock was 1099 cycles (2.75 µs) at 0.75 ps a cycle and 1131 cycles (2.83 µs) at 1.5 ps, with no run over 1200 cycles at either level. The recount of FINE_PRESET was kept, since the fitted band step can be off the local step by more than half (Logic, section 5), and it remains in every worst case above 1000 cycles (Logic, section 11.4).

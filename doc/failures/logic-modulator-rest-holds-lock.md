@@ -2,7 +2,7 @@
 
 ## Cause
 
-With the target a few hundredths of a code above or below a whole code, the first-order modulator puts out the same code for about 1/0.03 = 33 cycles at a time, and without noise the flop's decisions follow that pattern. Noiseless, ff_0p735v_m40c at divide by 8 (target at code 18.03 of band 18) held lock only from cycle 1323 (3.31 µs), with the logic of commit 0779f47 (Logic, section 10.4). The lock time row read within 3 µs only because the edge blocks' white noise bound broke the pattern up.
+With the target a few hundredths of a code above or below a whole code, the first-order modulator puts out the same code for about 1/0.03 = 33 cycles at a time, and without noise the flop's decisions follow that pattern. Noiseless, ff_0p735v_m40c at divide by 8 (target at code 18.03 of band 18) held lock only from cycle 1323 (3.31 µs), with the logic of commit 0779f47 (Logic, section 11.4). The lock time row read within 3 µs only because the edge blocks' white noise bound broke the pattern up.
 
 With the repeated-window gear rule alone, on the typed-in model parameters, lock came within 1195 cycles in a noiseless sweep of 14 fractions at every corner and ratio, but 2 of 144 seeded runs with a walk alone (0.225, 0.20 and 0.168 ps a cycle at tt, ss and ff, no edge noise) took 1227 cycles (ff_0p735v_m40c, divide by 8, seeds 5 and 13). Their traces showed ACQUIRE done by cycle 939 and the code resting at 18, and then nine windows in TRACK with 11, 22, 22, 11, 26, 11, 27, 9 and 20 early decisions. None was one-sided, and none but the last was balanced, which lock then needed.
 

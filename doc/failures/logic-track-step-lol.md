@@ -8,4 +8,4 @@ The step cases of the logic bench (benches/logic.py at commit 11a761f) were run 
 
 ## Fix
 
-In TRACK a one-sided window raises Ki by one gear, toward GAIN's first gear, and a balanced window lowers it again, never below the last gear. lol is set only by two one-sided windows in a row at the first gear, and lock stays high while the gear is raised (Logic, section 4). At commit 11a761f none of the 12 small steps set lol at any corner, and the ±1.5 % steps set lol once each and locked again 454 cycles after the step (Logic, section 10.3).
+In TRACK a one-sided window raises Ki by one gear, toward GAIN's first gear, and a balanced window lowers it again, never below the last gear. lol is set only by two one-sided windows in a row at the first gear, and lock stays high while the gear is raised (Logic, section 4). At commit 11a761f none of the 12 small steps set lol at any corner, and the ±1.5 % steps set lol once each and locked again 454 cycles after the step (Logic, section 11.3).
