@@ -45,7 +45,7 @@ The lock rows lock_typical, lock_corners and static_phase_error are therefore ta
 
 | GAIN gears | Run | Figures | Values |
 |---|---|---|---|
-| 2^-4 and 2^-5, written by the loop bench | settling run | lock_error_ps, static_error_ps, limit_cycle_ps | section 6 |
+| 2^-4 and 2^-5, written by the loop bench | settling run | lock_error_ps, static_error_ps, limit_cycle_ps | section 6, and limit_cycle_ps with doubled wires in the margins record (section 2.4) |
 | 2^-4 and 2^-12, the reset value | loop model in the model bench | model.track_rms_ps | see the model bench |
 
 The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and a few skews inside the sample's interval, which shrinks to the two skews around the flip. The first sample searches ±4 ps in three rounds of four skews, and the others search ±1.5 ps about its flip in one round of nine (doc/failures/loop-flop-shared-transient.md). The tries are placed with the first sample's difference between source and pin skew, and every sample's decisions are read against its own measured pin skews (doc/failures/loop-flop-sample-path.md). The search decks drive refs, fbs and fbbs through 100 Ω from tanh sources with the 10 to 90% time of a 15 ps ramp, with 5 fF on each of the three nodes, and run with trap, a 5 ps maximum step and chgtol = 1e-16 C. The default chgtol of 1e-14 C let the step collapse at ff_0p735v_m40c (failure notes "Flop search stops on the reference source node at ff" and "Loop bench runs above a 2 ps step stop on a collapsed time step").
