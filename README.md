@@ -4,6 +4,8 @@ Neetick is a hybrid integer-N PLL for the clock and strobe timing of an LPDDR-cl
 
 The oscillator is a constant-gain DCO: a ring of three NAND stages, each with 16 tri-state legs whose NMOS and PMOS halves switch apart. The recurrence r_i = R_{i-1}²/ΔR − R_{i-1} with ΔR = R0/512 asks each leg to be a little stronger than the one before, so that every one of the 31 fine steps moves the period by the same amount, and the loop's bandwidth and damping hold over code, band and corner. Every device is 20 nm long, so each half-leg is a stack of two one-fin devices over a switch whose fins are trimmed from the period step it gives in the ring. A five-bit bank of MOS capacitors behind transmission gates sets the band. A NAND-based PFD switches a pair of proportional legs in every stage for the width of its pulses, which sets the bandwidth. A StrongARM bang-bang flop feeds a digital accumulator clocked by the reference, whose fraction drives a first-order ΔΣ modulator on the fine code.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the registers, the operating conditions and every figure with the run that made it.
+
 ## 1. Block diagram
 
 ```

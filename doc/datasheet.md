@@ -1,0 +1,589 @@
+# Neetick hybrid integer-N PLL
+
+Neetick multiplies a 400 MHz reference by 6, 7 or 8 to 2.4, 2.8 or 3.2 GHz for the clock and strobe timing of an LPDDR-class DRAM PHY. It is built on ASAP7 low-threshold FinFETs at 0.70 V ±5% from −40 to 125 °C. The oscillator is a constant-gain DCO, a ring of three NAND stages whose 31 fine steps are sized to move the period by equal amounts, so the loop's bandwidth and damping hold over code, band and corner. A NAND-based PFD drives proportional legs in every stage for the width of its pulses, and a bang-bang flop feeds a digital accumulator and a first-order ΔΣ modulator on the fine code. A logic block runs start-up, band search, lock detection, a self-test monitor and the register port.
+
+The analog blocks are SPICE subcircuits in circuits/ and the logic is SystemVerilog in rtl/. Every figure in this datasheet comes from one of three sources, and each says which: schematic simulation (ngspice 45, the kit's predictive models, junction areas and estimated wire loads), the sampled loop model fitted at each corner to schematic runs of the blocks, or the logic simulated in Icarus 13. No analog block has been laid out, so no figure comes from an extracted layout.
+
+Unless a table names another run, its figures come from the two-core `.ci/run` on a clean clone at commit 7cb322c, the whole sign-off under `taskset -c 0,1`. The doubled-wire figures come from `make wire2` at the same commit.
+
+## 1. Features
+
+- Output of 2.4, 2.8 or 3.2 GHz from a 400 MHz reference, with the ratio set by register.
+- Constant-gain DCO with 32 fine codes whose steps are set by a resistance recurrence, and a 5-bit switched MOS capacitor bank of 32 bands.
+- Linear proportional path from the PFD and digital integral path from a StrongARM bang-bang flop.
+- First-order ΔΣ modulator on the fine code, with 5 integer and 14 fraction bits in the accumulator.
+- Start-up sequencer with band search, fine preset, gear-shifted acquisition and lock and loss-of-lock detection.
+- Self-test monitor that counts the divided clock with the loop open and estimates the DCO gain in situ.
+- 16-bit register port of 11 registers on the reference clock.
+- Every device is 20 nm long with a whole number of fins.
+
+## 2. Block diagram
+
+The signal flow is shown below.
+
+```
+ref_in ─► ref_buffer ─ref─┬─────────────► pfd ──up, upb, dn, dnb──┐
+                          ├──► bbpd ─early─► logic ─fine[31:0]────┤
+                          │                  (clk = ref)  band[4:0], run
+                          │                    ▲   │               ▼
+                          │          fb ───────┘   └─pfd_en   dco (3 × dco_stage + cap_bank) ─ph0─► out_buffer ─► clk_out
+                          └──── fb ◄── divider ÷6/7/8 ◄──────────────────────────────────────ph0
+```
+
+The PFD compares ref with the divided clock fb, and its UP and DN pulses switch a pair of proportional legs in every DCO stage. The bang-bang flop decides at each ref edge whether fb came first, and the logic adds or subtracts Ki on its accumulator. The modulator dithers the fine code with the accumulator's fraction. The band is set by the band search at start-up and stepped by the logic when the fine code rests at an end of its range. The output buffer is a chain of three inverters, so clk_out is the inverse of ph0.
+
+## 3. Pins
+
+The pins of the IP are listed below. ref_in, clk_out, vdd and vss belong to the analog top level (circuits/neetick.sp), and the others to the logic (rtl/neetick_ctrl.sv).
+
+| Pin | Width | Direction | Function |
+|---|---:|---|---|
+| ref_in | 1 | in | 400 MHz reference |
+| clk_out | 1 | out | output clock, the inverse of ph0, to the PHY's clock input |
+| rst_n | 1 | in | reset, asserted asynchronously and released on ref through two flops |
+| addr | 4 | in | register address |
+| wdata | 16 | in | register write data |
+| we | 1 | in | register write enable |
+| rdata | 16 | out | register read data |
+| lock | 1 | out | lock, high only in TRACK |
+| lol | 1 | out | loss of lock |
+| vdd, vss | 1 each | supply | 0.70 V supply of every analog block and line driver |
+
+The logic and the analog top level are joined by the nets below. In the benches a line_driver cell (one inverter of 2 + 2 fins) stands for the logic's output stage on each line into the analog blocks.
+
+| Net | Width | From | To | Function |
+|---|---:|---|---|---|
+| ref | 1 | ref_buffer | pfd, bbpd, logic | reference clock |
+| fb | 1 | divider | pfd, bbpd, logic | divided clock, which alone clocks the logic's frequency counter |
+| fbb | 1 | divider | bbpd | complement of fb |
+| early | 1 | bbpd | logic | 1 when fb rose first, sampled on the falling edge of ref |
+| fine | 32 | logic | dco | thermometer code, fine[2i] to fn(i) and fine[2i+1] to fpb(i) inverted |
+| band | 5 | logic | dco | cap_bank bits b0 to b4 |
+| run | 1 | logic | dco | ring enable, gates stage 0 alone |
+| pfd_en | 1 | logic | pfd | proportional path enable |
+| div_rst_n | 1 | logic | divider | divider reset |
+| div_sel | 2 | logic | divider | ratio select s0 and s1 |
+| up, upb, dn, dnb | 1 each | pfd | dco | proportional pulses |
+| ph0 | 1 | dco | divider, out_buffer | ring output |
+
+Every logic input and output is synchronous to ref, except fb and early. The register port is sampled on the rising edge of ref, and rdata follows addr without a clock. Writes are accepted from the third rising edge of ref after rst_n is released. run and div_rst_n rise together on the 18th rising edge, so a PRESET written by the 17th edge sets the start of the loop. Every output except rdata comes straight from a flop, and every output is known from the moment rst_n is asserted.
+
+## 4. Registers
+
+The register map is given below. Every register is 16 bits wide, and addresses 11 to 15 read 0 and ignore writes.
+
+| Address | Name | Access | Reset | Contents |
+|---:|---|---|---|---|
+| 0 | CTRL | read and write | 0x0005 | enable, div_sel, monitor request, restart |
+| 1 | STATUS | read | | lock, flags, state and gear |
+| 2 | CODES | read | | codes in use |
+| 3 | PRESET | read and write | 0x1010 | start band, fine integer and state |
+| 4 | PRESET_FRACTION | read and write | 0x0000 | start fine fraction |
+| 5 | GAIN | read and write | 0xC8C4 | gears and window thresholds |
+| 6 | MON_TARGET | read and write | 0x1000 | expected monitor count |
+| 7 | MON_TOL | read and write | 0x0002 | allowed monitor difference |
+| 8 | MON_COUNT | read | 0x0000 | last frequency count |
+| 9 | MON_GAIN | read | 0x0000 | last gain count |
+| 10 | MON_CODE | read and write | 0x0008 | lower fine code of the gain count |
+
+CTRL holds the run controls. The monitor and restart bits clear themselves and read 0.
+
+| Bits | Field | Reset | Meaning |
+|---|---|---:|---|
+| 0 | enable | 1 | 0 holds RESET |
+| 2:1 | div_sel | 2 | ratio, 0 divides by 6, 1 by 7, 2 and 3 by 8 |
+| 3 | monitor | 0 | 1 requests the monitor (section 11) |
+| 4 | restart | 0 | 1 returns to RESET |
+
+A write that changes div_sel, sets restart or clears enable returns the loop to RESET from any state, and a new band search follows. In RESET these writes do not restart the count, so the host can set div_sel during start-up. The new ratio reaches the divider only in RESET, while the divider is held reset.
+
+STATUS shows the state of the loop. Bit 11 reads 0.
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 0 | lock | lock output |
+| 1 | lol | lol output |
+| 2 | cal_fail | the sequencer is in CAL_FAIL |
+| 3 | band_limit | band is 0 or 31 |
+| 4 | monitor_done | the counts of the last monitor request are done |
+| 5 | band_stuck | a band step was called for at band 0 or 31 |
+| 6 | monitor_pass | MON_COUNT lay within MON_TOL of MON_TARGET |
+| 7 | request_dropped | a monitor request was dropped since the last one taken |
+| 10:8 | state | 0 RESET, 1 BAND_SEARCH, 2 FINE_PRESET, 3 ACQUIRE, 4 TRACK, 5 MONITOR, 6 CAL_FAIL |
+| 15:12 | shift | Ki shift in use (Ki = 2^-shift code a cycle) |
+
+CODES shows the codes in use. During the monitor's gain counts it keeps the modulator's code, not the code on the lines.
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 4:0 | code | fine code driving the lines |
+| 9:5 | integer | accumulator integer part |
+| 14:10 | band | band driving the bank |
+
+PRESET and PRESET_FRACTION set the start of the loop. With the enable bit set, RESET holds these codes and the sequencer goes straight to ACQUIRE or TRACK with no band search. The codes are applied as soon as they are written.
+
+| Register | Bits | Field | Reset | Meaning |
+|---|---|---|---:|---|
+| PRESET | 4:0 | band | 16 | start band |
+| PRESET | 12:8 | integer | 16 | start fine integer, 31 is taken as 30 |
+| PRESET | 14 | track | 0 | 1 starts in TRACK, 0 in ACQUIRE |
+| PRESET | 15 | enable | 0 | 1 applies the preset |
+| PRESET_FRACTION | 13:0 | fraction | 0 | start fine fraction in units of 2^-14 code |
+
+GAIN sets the integral gears and the lock windows. The reset value gives gears of 2^-4 to 2^-12, and a window of 32 decisions is balanced when the two signs differ by 8 or less and one-sided when one sign has 28 or more.
+
+| Bits | Field | Reset | Meaning |
+|---|---|---:|---|
+| 3:0 | first | 4 | Ki shift of the first gear |
+| 7:4 | last | 12 | Ki shift of the last gear |
+| 11:8 | balanced | 8 | largest difference between the signs in a balanced window |
+| 15:12 | one_sided | 12 | decisions of one sign that make a window one-sided, less 16 |
+
+The monitor registers are listed below.
+
+| Register | Bits | Reset | Meaning |
+|---|---|---:|---|
+| MON_TARGET | 15:0 | 4096 | expected frequency count |
+| MON_TOL | 15:0 | 2 | largest difference from MON_TARGET that passes |
+| MON_COUNT | 12:0 | 0 | fb edges in the frequency count |
+| MON_GAIN | 15:0 | 0 | high count less low count, two's complement |
+| MON_CODE | 3:0 | 8 | fine code of the low count, the high count is taken at MON_CODE + 16 |
+
+## 5. Operating conditions
+
+The sign-off corners are listed below. Resistors and capacitors are ideal with a spread of 20% over corners (res_scale and cap_scale), and wire_scale multiplies every estimated wire load.
+
+| Corner | Process | Supply (V) | Temperature (°C) | res_scale, cap_scale | wire_scale |
+|---|---|---:|---:|---:|---:|
+| tt_0p70v_25c | tt | 0.700 | 25 | 1.0 | 1 |
+| ss_0p665v_125c | ss | 0.665 | 125 | 1.2 | 1 |
+| ff_0p735v_m40c | ff | 0.735 | −40 | 0.8 | 1 |
+
+The output frequencies are listed below for the 400 MHz reference.
+
+| div_sel | Ratio | clk_out (GHz) | fb high (DCO periods) |
+|---:|---:|---:|---:|
+| 0 | 6 | 2.4 | 3 |
+| 1 | 7 | 2.8 | 3 |
+| 2 (reset), 3 | 8 | 3.2 | 4 |
+
+The benches drive ref_in through 50 Ω with edges whose 10 to 90% time is 40 ps, with 40 fF on ref_in, and load clk_out with 20 fF for the PHY's clock input. Wires are estimated at 0.2 fF/µm and every local net inside a cell carries 0.15 fF. Doubled wire loads (wire_scale 2) stand in for the layout, and their figures are in sections 6.1 and 6.3.
+
+The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are covered by the loop model and the logic. The crossings that the ranges allow outside the three corners (slow and cold at both supplies, fast and hot at low supply, passives against transistors) were run once on every block's shortest bench outside the sign-off (`make crossings` at commit 3709a44, schematic). Every bench passed its own checks there and every dco row and its wire2 twin was met (Margins, section 3).
+
+## 6. Electrical characteristics
+
+### 6.1 Specification rows
+
+The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 8.3).
+
+| Row | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
+|---|---|---|---|---:|---:|---:|---|---|
+| range_low (GHz) | at most 2.4 | dco | schematic | 1.861 | 1.454 | 2.253 | 0.147 (ff) | met |
+| range_high (GHz) | at least 3.2 | dco | schematic | 4.814 | 3.729 | 5.894 | 0.529 (ss) | met |
+| band_overlap (codes) | at least 4 | dco | schematic | 11.29 | 10.56 | 11.81 | 6.56 (ss) | met |
+| fine_step (%) | at most 20 | dco | schematic | 11.73 | 13.62 | 9.74 | 6.38 (ss) | met |
+| fine_step_mismatch (%) | at most 20 | dco_mismatch | schematic, 8 seeds | 16.26 | | | 3.74 (tt) | met |
+| range_low_wire2 (GHz) | at most 2.4 | dco | schematic | 1.841 | 1.434 | 2.237 | 0.163 (ff) | met |
+| range_high_wire2 (GHz) | at least 3.2 | dco | schematic | 4.681 | 3.591 | 5.783 | 0.391 (ss) | met |
+| band_overlap_wire2 (codes) | at least 4 | dco | schematic | 8.37 | 6.22 | 9.98 | 2.22 (ss) | met |
+| fine_step_wire2 (%) | at most 20 | dco | schematic | 11.80 | 12.59 | 12.60 | 7.40 (ff) | met |
+| lock_typical (ps) | at most 15 | loop, settling run | schematic | 9.17 | | | 5.83 (tt) | met |
+| lock_corners (ps) | at most 15 | loop, settling run | schematic | 9.17 | 5.80 | 8.95 | 5.83 (tt) | met |
+| static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.49 | 2.43 | 2.81 | 7.19 (ff) | met |
+| power (mW) | at most 13 | loop, transistor run | schematic | 1.422 | | | 11.58 (tt) | met |
+| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 15.68 | 8.93 | 10.31 | 4.32 (tt) | met |
+| bandwidth (MHz) | 7.5 to 12.5 | model | model | 10.16 | 9.34 | 10.87 | 1.63 (ff) | met |
+| peaking (dB) | at most 2 | model | model | 0.153 | 0.157 | 0.151 | 1.84 (ss) | met |
+| lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.428 | 2.348 | 2.348 | 0.572 (tt) | met |
+| random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model | | 1.787 | | 3.213 (ss) | met |
+| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.0251 | 0.0004 | 0.0248 | 0.0249 (tt) | met |
+| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 5.54 | 8.43 | 1.43 | 1.57 (ss) | met |
+| reference_spur (dBc) | at most −35 | model | model, kick from the schematic transfer | −56.43 | −54.87 | −55.09 | 19.87 (ss) | met, stretch |
+| supply_jitter (ps rms) | none | model | estimate from the model | 222.0 | 356.5 | 174.3 | | printed, stretch |
+| logic_bench (cases) | at most 0 | logic | logic in Icarus with the typed-in model | 0 | | | 0 (tt) | met |
+| logic_cases (cases) | at least 8 | logic | logic in Icarus | 106 | | | 98 (tt) | met |
+| logic_reset (outputs) | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
+| setup_slack (ns) | at least 0 | flow | routed logic | | | | | section 12 |
+| hold_slack (ns) | at least 0 | flow | routed logic | | | | | section 12 |
+| route_violations | at most 0 | flow | routed logic | | | | | section 12 |
+| unconstrained (endpoints) | at most 0 | flow | routed logic | | | | | section 12 |
+
+The rows are defined as follows, where the name alone does not say it.
+
+- band_overlap is the least overlap of two neighbouring bands, in fine steps of the faster band. fine_step is the largest deviation of one period step from the mean step of its band, over bands 0, 16 and 31 and the band that locks at 3.2 GHz.
+- fine_step_mismatch is the worst fine_step at band 16 over seeds 1 to 8 of 10 mV σ threshold mismatch on every device.
+- lock_typical and lock_corners are the largest phase error at the flop's inputs over the 64 judged cycles of the settling run, with lock high at every one. The settling run takes GAIN gears of 2^-4 and 2^-5, not the reset value (section 8.3).
+- static_phase_error is the mean phase error over the same cycles plus the flop's |mean| + 3σ decision offset over 30 mismatch samples (0.75, 1.49 and 1.03 ps at tt, ss and ff).
+- power is the supply power of every analog block and line driver in lock at 3.2 GHz. The logic's power is not included. The loop bench printed 0.915 and 2.189 mW at ss and ff.
+- model_agreement is the larger of the trajectory difference and the loop-gain difference between the transistor run and the model after reference phase steps of +150 and −150 ps, as a share of the step.
+- random_jitter is integrated from 1 to 200 MHz and includes the modulator's quantization (section 9).
+- monitor_frequency and monitor_gain are the worst of nine noiseless runs a corner (section 11).
+- supply_jitter is the worst rms phase error under 10 mV of supply ripple at 14 frequencies from 0.1 to 100 MHz (section 10).
+
+### 6.2 Project rows
+
+The project holds the further rows below, each aimed at a fault or a weakness that the specification's rows would not show.
+
+| Row | Measures | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
+|---|---|---|---|---|---:|---:|---:|---|---|
+| loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 8.98 | 14.31 | 1.48 | 35.69 (ss) | met |
+| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 36.26 | 7.73 | 24.90 | −16.26 (tt) | missed, out of reach (section 13.3) |
+| track_quiet (%) | share of 1024 TRACK cycles above GAIN's reset last gear, worst of 16 seeds, with the ring's walk and the edge noise at zero | at most 1 | model | model with the logic in Icarus | 0 | 0 | 0 | 1 (every corner) | met |
+| logic_settled (cases) | lock, gear and capture cases whose rms error over the last 128 cycles exceeds σe + 2 ps | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
+| bank_weights (%) | largest deviation of a bank bit's switched capacitance from 2^i times the LSB's, at five bias levels | at most 3.3 | bank | schematic | 1.581 | 2.160 | 1.056 | 1.14 (ss) | met |
+| fine_step_mismatch_slow_wire2 (%) | worst fine-step deviation over seeds 1 to 8 at band 0 and the lock band, with doubled wires | at most 20 | dco_mismatch_slow | schematic | | 18.23 | | 1.77 (ss) | met |
+| bbpd_dead_zone_crossing (ps) | width of the skews at which the flop's outputs are not split within 1 ns, at ss devices, −40 °C and 0.735 V | at most 0.2 | bbpd_crossing | schematic | 0 | | | 0.2 (tt) | met |
+| fitted_bandwidth (MHz) | bandwidth from the DCO and transfer fits alone | 7.5 to 12.5 | bandwidth | model | | | 10.87 | 1.63 (ff) | met |
+
+The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c.
+
+### 6.3 Doubled wire load
+
+The table below gives the rows of the loop bench, the model bench and fine_step_mismatch with every wire load doubled. The figures come from the `make wire2` targets at commit 7cb322c, which run those three benches, and the source of each row is that of its wire_scale 1 row. The dco rows have their wire2 twins in section 6.1.
+
+| Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
+|---|---|---:|---:|---:|---|---|
+| fine_step_mismatch (%) | at most 20 | 15.77 | | | 4.23 (tt) | met |
+| lock_typical, lock_corners (ps) | at most 15 | 8.15 | 9.70 | 8.71 | 5.30 (ss) | met |
+| static_phase_error (ps) | at most 10 | 4.23 | 4.62 | 3.51 | 5.38 (ss) | met |
+| power (mW) | at most 13 | 1.427 | | | 11.57 (tt) | met |
+| model_agreement (%) | at most 20 | 8.26 | 18.87 | 12.93 | 1.13 (ss) | met |
+| loop_code_settles (%) | at most 50 | 2.98 | 5.46 | 1.69 | 44.54 (ss) | met |
+| limit_cycle_agreement (%) | at most 20 | 33.43 | 7.22 | 10.41 | −13.43 (tt) | missed |
+| bandwidth (MHz) | 7.5 to 12.5 | 10.11 | 10.01 | 11.18 | 1.32 (ff) | met |
+| peaking (dB) | at most 2 | 0.14 | 0.12 | 0.13 | 1.86 (tt) | met |
+| lock_time (µs) | at most 3 | 2.43 | 2.51 | 2.51 | 0.49 (ss, ff) | met |
+| track_quiet (%) | at most 1 | 0 | 0 | 0 | 1 (every corner) | met |
+| monitor_frequency (%) | at most 0.05 | 0.0241 | 0.0249 | 0.0242 | 0.0251 (ss) | met |
+| monitor_gain (%) | at most 10 | 8.69 | 14.51 | 1.29 | −4.51 (ss) | missed |
+| reference_spur (dBc) | at most −35 | −53.52 | −53.90 | −60.42 | 18.48 (tt) | met, stretch |
+| supply_jitter (ps rms) | none | 276.6 | 252.6 | 178.7 | | printed, stretch |
+
+Two rows miss with doubled wires. limit_cycle_agreement misses for the reason it misses with normal wires (section 13.3). monitor_gain misses at ss because the loop model's fine staircase away from the band it fits is too small there, and the monitor reads the model within a count (section 11). model_agreement keeps 1.13 points of its limit at ss. With normal and with doubled wires the divider's matched output stage holds fbb's fall within 1.84 ps of fb's rise at the flop's pins (loop bench at commits a034fb8 and e95362b). The loop bench printed 0.932 and 2.173 mW at ss and ff.
+
+The bank, logic, bandwidth and bbpd_crossing benches are not run with doubled wires. The bank bench was run so once (`signoff sim signoff/neetick.toml bank --corner C --at wire_scale=2 -j 1` at commit bf7bb5b, schematic) and read a weight error of 3.104, 4.235 and 2.081% at tt, ss and ff, over the bank_weights limit at ss. The band step DNL stayed at 0.164 LSB there, because the extra wire on every plate is common to every bit.
+
+## 7. Constant-gain DCO
+
+### 7.1 Stage
+
+Each dco_stage is a NAND2 (input A on the ring, input B on run) with 16 pull-down and 16 pull-up fine half-legs and the UP and DN proportional legs in parallel. Only stage 0 is gated by run, so with run low the ring rests at ph0 high, ph1 low and ph2 high and exactly one edge starts when run rises. Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on. Code 31 turns on 31 half-legs, so P15 is never on.
+
+The devices of the stage are listed below. Every device is 20 nm long, so a weak device is a stack.
+
+| Devices | NMOS fins | PMOS fins | Arrangement |
+|---|---:|---:|---|
+| NAND pull-down | 128 and 128 in series | | data device over the run device |
+| NAND pull-up | | 64 and 64 in parallel | data device and run device |
+| UP leg | 19 and 19 | 17 and 17 | data device over a switch on up (upb), on while up is high |
+| DN leg | 16 and 16 | 14 and 14 | data device over a switch on dnb (dn), off while dn is high |
+| fine half-leg | 1, 1 and 1 to 3 | 1, 1 and 1 or 2 | two one-fin data devices over a switch at the rail (section 7.2) |
+
+### 7.2 Fine legs
+
+For every step to take the same time off the period, each half-leg must be a little stronger than the one before. The recurrence r_i = R_{i-1}²/ΔR − R_{i-1} gives this for resistances, with ΔR = R0/512, where R0 is the stage resistance with every leg off and R_{i-1} the resistance of that side before the step. A stack does not act in the ring as its DC resistance says, so the switch fins of each half-leg were picked from the period steps measured in the ring. One switch fin moves a step by 16 to 23%, which is the finest trim the kit allows.
+
+The switch fins of the ladders are listed below. Every half-leg has two one-fin data devices.
+
+| Half-legs | Switch fins |
+|---|---:|
+| N0 to N5 | 1 |
+| N6 to N11 | 2 |
+| N12 to N15 | 3 |
+| P0 to P13 | 1 |
+| P14, P15 | 2 |
+
+The table below gives the period step that each half-leg gives in the ring at ss_0p665v_125c, in two staircases: band 0 with doubled wires, which the slow mismatch row steps, and band 16 with normal wires, the worst staircase of the six dco runs. The target of every step is the mean step of its band, 0.4607 ps at band 0 (T0 = 292.73 ps) and 1.1114 ps at band 16 (T0 = 479.04 ps). The identical-leg columns give the step with every switch at one fin, which shows what the trim changes. The steps were read back by tools/leg_steps.py from `signoff sim signoff/neetick.toml dco --corner ss_0p665v_125c -j 1` at commit f3e857b (schematic), whose devices are those of 7cb322c, and the identical legs from the same command on a copy with every switch at one fin.
+
+| Step | Half-leg | Switch fins | Band 0, wire_scale 2 (ps) | From the mean | Identical legs (ps) | Band 16, wire_scale 1 (ps) | From the mean | Identical legs (ps) |
+|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| 1 | N0 | 1 | 0.4578 | −0.62% | 0.4582 | 1.0364 | −6.76% | 1.0374 |
+| 2 | P0 | 1 | 0.4583 | −0.52% | 0.4583 | 1.2241 | +10.14% | 1.2231 |
+| 3 | N1 | 1 | 0.4552 | −1.19% | 0.4560 | 1.0269 | −7.60% | 1.0272 |
+| 4 | P1 | 1 | 0.4535 | −1.55% | 0.4531 | 1.2113 | +8.98% | 1.2114 |
+| 5 | N2 | 1 | 0.4516 | −1.97% | 0.4517 | 1.0173 | −8.47% | 1.0178 |
+| 6 | P2 | 1 | 0.4485 | −2.64% | 0.4488 | 1.2003 | +7.99% | 1.1999 |
+| 7 | N3 | 1 | 0.4482 | −2.69% | 0.4484 | 1.0077 | −9.33% | 1.0082 |
+| 8 | P3 | 1 | 0.4441 | −3.60% | 0.4442 | 1.1880 | +6.89% | 1.1890 |
+| 9 | N4 | 1 | 0.4441 | −3.60% | 0.4445 | 0.9984 | −10.17% | 0.9983 |
+| 10 | P4 | 1 | 0.4402 | −4.43% | 0.4397 | 1.1776 | +5.95% | 1.1773 |
+| 11 | N5 | 1 | 0.4401 | −4.46% | 0.4410 | 0.9885 | −11.06% | 0.9888 |
+| 12 | P5 | 1 | 0.4360 | −5.35% | 0.4358 | 1.1671 | +5.01% | 1.1666 |
+| 13 | N6 | 2 | 0.5162 | +12.07% | 0.4368 | 1.1283 | +1.52% | 0.9801 |
+| 14 | P6 | 1 | 0.4309 | −6.47% | 0.4303 | 1.1578 | +4.17% | 1.1554 |
+| 15 | N7 | 2 | 0.5117 | +11.08% | 0.4344 | 1.1168 | +0.48% | 0.9712 |
+| 16 | P7 | 1 | 0.4262 | −7.49% | 0.4266 | 1.1446 | +2.99% | 1.1448 |
+| 17 | N8 | 2 | 0.5081 | +10.30% | 0.4308 | 1.1061 | −0.48% | 0.9616 |
+| 18 | P8 | 1 | 0.4222 | −8.34% | 0.4226 | 1.1346 | +2.09% | 1.1345 |
+| 19 | N9 | 2 | 0.5028 | +9.16% | 0.4271 | 1.0945 | −1.52% | 0.9531 |
+| 20 | P9 | 1 | 0.4188 | −9.09% | 0.4189 | 1.1237 | +1.10% | 1.1238 |
+| 21 | N10 | 2 | 0.4986 | +8.25% | 0.4232 | 1.0832 | −2.54% | 0.9440 |
+| 22 | P10 | 1 | 0.4143 | −10.07% | 0.4147 | 1.1134 | +0.17% | 1.1146 |
+| 23 | N11 | 2 | 0.4936 | +7.16% | 0.4201 | 1.0716 | −3.59% | 0.9347 |
+| 24 | P11 | 1 | 0.4107 | −10.85% | 0.4109 | 1.1034 | −0.72% | 1.1036 |
+| 25 | N12 | 3 | 0.5185 | +12.57% | 0.4171 | 1.1162 | +0.43% | 0.9272 |
+| 26 | P12 | 1 | 0.4068 | −11.69% | 0.4066 | 1.0935 | −1.61% | 1.0935 |
+| 27 | N13 | 3 | 0.5142 | +11.62% | 0.4133 | 1.1046 | −0.62% | 0.9180 |
+| 28 | P13 | 1 | 0.4026 | −12.59% | 0.4031 | 1.0831 | −2.55% | 1.0844 |
+| 29 | N14 | 3 | 0.5095 | +10.61% | 0.4103 | 1.0923 | −1.72% | 0.9104 |
+| 30 | P14 | 2 | 0.4919 | +6.78% | 0.3991 | 1.2629 | +13.62% | 1.0740 |
+| 31 | N15 | 3 | 0.5050 | +9.63% | 0.4070 | 1.0805 | −2.78% | 0.9016 |
+
+With identical legs the pull-down steps fall by 11% along the ladder at band 0 and the pull-up steps by 13%, and the two staircases read 7.20% and 16.04%. The trimmed ladders read 12.59% and 13.62%. The trim cannot bring every staircase much below 12%, because the ratio of the pull-up to the pull-down step moves with band and wire load (the pull-up steps are 11% smaller at band 0 with doubled wires and 9% larger at band 16) and because one fin is the finest trim.
+
+### 7.3 Coarse bank
+
+Every bit of the bank is an NMOS and a PMOS capacitor of equal fins with their gates joined on a plate, which a transmission gate joins to the ring node while the bit is high. While the bit is low a keeper holds the plate at vss. Band 0 is the fastest band and band 31 the slowest. The devices of each bit are listed below in fins, together with the capacitance each bit switches, from the bank bench (`signoff sim signoff/neetick.toml bank --corner C -j 1` at commit bf7bb5b, schematic, mean over five bias levels). The two-core run at 7cb322c gave the same bank_weights figures.
+
+| Bit | Weight | Capacitor, NMOS and PMOS | Switch, each half | Keeper | tt_0p70v_25c (fF) | ss_0p665v_125c (fF) | ff_0p735v_m40c (fF) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| b0 | 1 | 92 | 10 | 1 | 9.470 | 8.396 | 11.262 |
+| b1 | 2 | 184 | 20 | 2 | 18.789 | 16.613 | 22.405 |
+| b2 | 4 | 368 | 40 | 4 | 37.429 | 33.048 | 44.689 |
+| b3 | 8 | 736 | 80 | 8 | 74.707 | 65.922 | 89.258 |
+| b4 | 16 | 1472 | 160 | 16 | 149.260 | 131.686 | 178.390 |
+
+A fixed load of an NMOS and a PMOS capacitor of 1650 fins each sits on every ring node. In the dco bench runs of the taken ladders (commit 8797f12 at tt and f3e857b at ss and ff, schematic) 3.2 GHz locks at band 11 at tt, band 3 at ss and band 18 at ff with normal wires, and at bands 10, 2 and 18 with doubled wires.
+
+The tuning curves below were drawn by tools/plot_tuning.py from `make tuning` at commit 28a486d (schematic, wire_scale 1). That commit holds the first ladders, whose switches differ from section 7.2, and the curves have not been drawn again on the present ladders. In those runs the band step from band 15 to band 16 was 0.61% at tt, 0.71% at ss and 0.67% at ff, against about 3.0% for the steps either side. This is the carry into the bank's MSB, and its cause has not been traced. No row moves with it, but the band search and the logic's straight-line band fit see uneven bands there.
+
+![DCO tuning curves at the three corners](plots/tuning_curves.png)
+
+## 8. Loop dynamics
+
+### 8.1 Proportional and integral paths
+
+A phase error e at the PFD turns the proportional legs on for the width of its pulses and moves the next fb edge by D(e), the measured transfer of the PFD driving the DCO. The loop model takes D(e) as measured at eight arrival phases and uses the steepest. The integral path adds ±Ki a cycle, and a decision reaches the fine code two reference cycles after the edge that made it. The bandwidth and peaking rows are taken from the jitter transfer of the loop model at GAIN's reset last gear (2^-12), with the flop linearised at the σe of the jitter estimate.
+
+The gains of the proportional path are listed below. kp_up and kp_down are the large-signal gains at +40 and −40 ps from the model bench (`signoff sim signoff/neetick.toml model --corner C -j 1` at commit 5ce66bb, model fitted to schematic runs), and σe, track_rms_ps and quantization_ps come from the model bench in the two-core run at 7cb322c.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| kp_up | 0.142 | 0.144 | 0.156 |
+| kp_down | 0.118 | 0.112 | 0.119 |
+| kp_up / kp_down | 1.208 | 1.278 | 1.309 |
+| slope of D(e) near lock (de_slope) | 0.152 | 0.138 | 0.161 |
+| σe at the flop (ps) | 2.58 | 2.69 | 2.52 |
+| track_rms_ps, rms error in TRACK at the reset GAIN, worst of 16 seeds | 2.66 | 2.77 | 2.62 |
+| quantization_ps, noiseless loop at the reset GAIN, worst fine fraction | 1.76 | 1.60 | 2.17 |
+
+The UP legs are 21 to 31% stronger than the DN legs, so the proportional step is larger for a late fb than for an early one. The bandwidth and peaking rows carry this split, because D(e) holds both sides. The split stands on the pending list (section 13.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
+
+### 8.2 Start-up and gears
+
+The sequencer runs the states below. Every state change clears the lock detector. The cycle counts are reference cycles of 2.5 ns.
+
+| Code | State | Loop | run, pfd_en, div_rst_n | Action | Leaves when |
+|---:|---|---|---|---|---|
+| 0 | RESET | open | 0, 0, 0 | band 16, fine 16, or the PRESET codes | after 16 cycles with enable set, to BAND_SEARCH or to the PRESET state |
+| 1 | BAND_SEARCH | open | 1, 0, 1 | successive approximation on the five band bits at fine 16, 32-cycle counts for bits 4 to 2, 64 for bit 1 and 256 for bit 0 | the fifth bit is decided, after 436 cycles |
+| 2 | FINE_PRESET | open | 1, 0, 1 | fine integer 16 + 7/4 × (256 − count), with one recount of 261 cycles when bit 0 was cleared | a preset is accepted (ACQUIRE) or the target lies beyond the range (CAL_FAIL) |
+| 3 | ACQUIRE | closed | 1, 1, 1 | Ki from the first gear down one gear (a factor of 4) on each window that is not one-sided | the window that brings Ki to the last gear |
+| 4 | TRACK | closed | 1, 1, 1 | gear follows the error, lock set on each window that is not one-sided | lol or a band step (ACQUIRE), a monitor request (MONITOR) |
+| 5 | MONITOR | open | 1, 0, 1 | the three counts of section 11 | the counts are done (ACQUIRE) |
+| 6 | CAL_FAIL | open | 0, 0, 0 | cal_fail set | restart, div_sel change, enable low or rst_n |
+
+With the reset GAIN the gears of ACQUIRE are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12 code a cycle, so four windows that are not one-sided reach TRACK. In TRACK a one-sided window with the same sign as the window before it raises Ki by one gear, never past the first. A single one-sided window, or two of opposite sign, hold the gear, because near lock the proportional path's decay of about 0.87 a cycle leaves only about two independent decisions in a window. A balanced window lowers Ki by one gear, never below the last. lock rises at the end of the first TRACK window that is not one-sided and stays high while the gear is raised. lol is set only by a one-sided window at the first gear that follows another one there, and the loop then returns to ACQUIRE. From the last gear a steady frequency error therefore sets lol after seven one-sided windows (224 cycles, 0.56 µs).
+
+When the accumulator's integer part rests at 30 or at 0 through two successive one-sided windows, the band steps by one, the accumulator moves by the band step that the search fitted, and the loop returns to ACQUIRE. The band stops at 0 and 31 and never wraps, and band_stuck flags a step that was called for there. CAL_FAIL means the target lies beyond band 0 at fine 30 or beyond band 31 at fine 0.
+
+The fixed part of start-up is 18 cycles to run and 436 cycles of search. FINE_PRESET takes 1 cycle, or 261 with the recount, and ACQUIRE and TRACK take at least 160 cycles together. The lock_time row of section 6.1 is the worst of 16 seeds at each of ratios 6, 7 and 8, band search included, with the edge noise both at its bound and at zero.
+
+### 8.3 Lock error at the fastest tracking gear
+
+The lock rows lock_typical, lock_corners and static_phase_error come from the loop bench's settling run, which closes the loop around the real logic with the transistor reference buffer, PFD, flop and line drivers and a behavioural DCO and divider fitted at the corner. The run writes PRESET half a code below the fitted code for 3.2 GHz, starts in TRACK with GAIN gears of 2^-4 and 2^-5, and stops once lock has held for 64 reference edges. 2^-5 is a legal GAIN setting and the worst for the bang-bang limit cycle, so these rows describe a faster tracking gear than the product's reset value. The error at the reset GAIN comes from the model bench, as listed below.
+
+| Figure | GAIN gears | Bench and source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---:|---:|---:|
+| lock error, largest over 64 cycles (ps) | 2^-4 and 2^-5 | loop, settling run, schematic | 9.17 | 5.80 | 8.95 |
+| track_rms_ps, rms about the mean (ps) | 2^-4 and 2^-12 (reset) | model with the logic, worst of 16 seeds | 2.66 | 2.77 | 2.62 |
+| track_above_last_gear_pct (%), edge noise at zero, 0.5 ps and its bound | 2^-4 and 2^-12 (reset) | model with the logic, worst of 16 seeds | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+
+The lock transient below was drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the two-core run at 7cb322c. The settling run sets lock at about 130 ns and holds it for 64 edges, with the fine code dithering between 22 and 24 about its settled 22.91. The transistor run, with every block on transistors and started in lock, corrects both reference phase steps of +150 and −150 ps with the right sign.
+
+![Lock transient at the typical corner](plots/lock_transient.png)
+
+### 8.4 Frequency steps
+
+The logic bench steps the DCO period in TRACK at the reset GAIN, from PRESET at the 3.2 GHz lock point of each corner (`signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 073b48c, logic in Icarus driving the typed-in model of each corner with the typical corner's noise, one fixed seed a case). Steps of 0.015, 0.15 and 1.5% are those of 0.1, 1 and 10 mV of supply at the slow corner. The outcome of each case is listed below.
+
+| Step | lol events | Outcome |
+|---|---:|---|
+| ±0.015% | 0 | lock held, no band step |
+| ±0.15% | 0 | gear raised after two one-sided windows of one sign, lock held, no band step |
+| ±1.5% | 1 | lol after seven one-sided windows, lock held again 422 to 454 cycles after the step |
+
+## 9. Random jitter
+
+The random jitter is an estimate, not a simulation of noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's phase noise is built from its impulse sensitivity function, taken from charge kicks in a noiseless transient, and from .noise of every device of the ring at 12 operating points across one cycle, each device's flicker taken through its own effective ISF. The loop model's jitter transfer shapes it. The reference buffer, PFD, divider and flop enter as kT/C bounds on every fb edge (0.5 fF a node, an excess factor of 2 and the slow corner's edge rates), not as .noise runs, and the modulator's quantization comes from the loop model run without noise at the worst fine fraction. The figure is integrated from 1 to 200 MHz.
+
+The estimate by source is listed below against the budget of the design. The ss column comes from the model bench (`signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1` at commit b38ebe0), and the tt and ff columns from the same estimate on the typed-in fits (`signoff sim studies/jitter.toml jitter --corner C -j 1` at b38ebe0). All are estimates on the schematic with the loop model fitted to schematic runs. Commit b38ebe0 holds the earlier switch fins of N4, N5, N12, N13, P14 and P15 (2, 2, 2, 2, 1 and 1), and the estimate has not been broken down by source on the present ladders. The random_jitter row is judged at ss alone, where the two-core run at 7cb322c estimated 1.787 ps in total.
+
+| Source, 1 to 200 MHz (ps rms) | Budget, ss | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|---:|
+| DCO thermal and flicker after the loop | 2.5 | 0.449 | 0.617 | 0.335 |
+| ΔΣ quantization, noiseless loop, worst fraction | 1.4 | 1.794 | 1.559 | 1.916 |
+| reference buffer, PFD, divider and flop bounds | 1.1 | 0.474 | 0.522 | 0.434 |
+| total, root sum of squares | 3.1 | 1.909 | 1.756 | 1.993 |
+
+The budget's lines for the reference buffer, PFD and legs (1.0 ps) and for the divider and flop (0.5 ps) are summed in power in the third line, and the legs' noise is part of the DCO line. Quantization is the largest part at every corner and exceeds its line of the budget, while the total stays within its own. Most of its power lies in a tone near 33.5 MHz and its harmonics.
+
+The ring's own figures from the same runs are listed below. The ideal ring's bound is 7.33·kT/P·(f0/Δf)² (Abidi, "Phase noise and jitter in CMOS ring oscillators", IEEE Journal of Solid-State Circuits, 2006).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| band, whole code | 10, 11 | 3, 17 | 18, 18 |
+| L(1 MHz), free ring (dBc/Hz) | −93.73 | −92.12 | −95.34 |
+| ring walk a reference cycle (ps) | 0.230 | 0.311 | 0.174 |
+| ring power (µW) | 1319 | 846 | 2129 |
+| figure of merit at 1 MHz (dB) | 162.68 | 162.95 | 162.21 |
+| below the ideal ring's bound (dB) | 2.52 | 1.00 | 4.06 |
+| flicker corner of the free ring (MHz) | 1.07 | 0.61 | 1.58 |
+
+The phase noise by source at the slow corner is drawn below by tools/plot_phase_noise.py from the model bench's run at commit b38ebe0. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz. The PFD and divider lines coincide because their bounds are the same, and the total line starts at 65 kHz, the lowest offset of the quantization line.
+
+![Phase noise by source at the slow corner](plots/phase_noise.png)
+
+The estimate leaves out the noise of the reference input and of the supply. It takes the ISF and device noise at one whole code, while the locked loop dithers between two codes, and it gives ph1 and ph2 the ISF measured on ph0. The edge bounds are the largest part of σe, so .noise runs of those blocks would give a smaller σe where the bounds are conservative.
+
+## 10. Supply sensitivity
+
+The ring has no supply rejection, so its frequency follows vdd through the drive of every stage. The sensitivity at the band and code that lock at 3.2 GHz is listed below. The dco bench figures come from the runs of section 7.3 (schematic, ring and lines moved together by ±10 mV), and the model bench figures from its own lock band (`signoff sim signoff/neetick.toml model --corner C -j 1` at commit c532966 at tt, 9db2432 at ss and a985d94 at ff, schematic ring runs).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| dco bench, supply_pct_per_mv (%/mV) | 0.1346 | 0.1530 | 0.1033 |
+| model bench, lock band and code | 10, 11 | 3, 17 | 18, 18 |
+| model bench, supply_pct_per_mv (%/mV) | 0.1347 | 0.1539 | 0.1036 |
+
+The stretch row supply_jitter (section 6.1) runs the closed loop model in TRACK at the reset GAIN with the ring's period modulated by 10 mV of ripple, 17 runs at each of 14 frequencies (one noiseless and seeds 1 to 16 with the ring's walk and the edge bounds), and takes the worst rms error of the last 4000 of 5000 cycles. It is an estimate from the loop model, not a transistor run, and it gates nothing. The ripple table below comes from the model bench runs above. Each cell gives the worst rms error of the 17 runs in ps and, at 10 mV, the largest count of lol events in the 4000 judged cycles.
+
+| Ripple (MHz) | tt, 10 mV | ss, 10 mV | ff, 10 mV | tt, 1 mV | ss, 1 mV | ff, 1 mV |
+|---:|---:|---:|---:|---:|---:|---:|
+| 0.1 | 6.3 (0) | 7.7 (0) | 5.6 (0) | 3.4 | 3.8 | 3.4 |
+| 0.2 | 185.2 (0) | 356.7 (1) | 11.4 (0) | 3.9 | 4.4 | 3.9 |
+| 0.5 | 209.8 (2) | 292.6 (3) | 166.6 (3) | 9.0 | 9.7 | 7.1 |
+| 0.8 | 222.0 (4) | 254.8 (3) | 164.4 (4) | 12.5 | 13.4 | 9.7 |
+| 1 | 189.9 (3) | 255.1 (3) | 174.4 (4) | 12.4 | 14.8 | 9.0 |
+| 1.6 | 220.4 (4) | 243.4 (5) | 144.4 (4) | 14.0 | 16.1 | 11.7 |
+| 2 | 200.0 (4) | 232.7 (4) | 146.2 (5) | 16.1 | 20.4 | 11.3 |
+| 3.2 | 200.2 (0) | 229.3 (1) | 134.4 (0) | 19.0 | 22.3 | 13.8 |
+| 5 | 165.3 (0) | 193.5 (0) | 119.4 (0) | 16.4 | 19.2 | 12.1 |
+| 8 | 139.3 (0) | 162.1 (0) | 102.7 (0) | 13.9 | 16.2 | 10.5 |
+| 10 | 124.0 (0) | 143.5 (0) | 92.2 (0) | 12.4 | 14.4 | 9.5 |
+| 20 | 74.7 (0) | 85.7 (0) | 57.2 (0) | 7.8 | 8.9 | 6.3 |
+| 50 | 31.9 (0) | 36.4 (0) | 24.8 (0) | 4.1 | 4.6 | 3.6 |
+| 100 | 16.0 (0) | 18.1 (0) | 12.6 (0) | 3.0 | 3.3 | 2.9 |
+
+10 mV of ripple near the loop bandwidth sets lol from 0.5 to 2 MHz at every corner and from 0.2 to 3.2 MHz at ss. With 1 mV the loop holds lock at every frequency, but the error still peaks at 14 to 22 ps rms near 3.2 MHz. A supply-regulated or supply-compensated ring is the first design step after the specification.
+
+## 11. Self-test monitor
+
+The monitor checks the DCO with the loop held open. The host sets the monitor bit of CTRL, and the sequencer takes the request only in TRACK with lock high. A request at any other time is dropped, sets request_dropped and changes nothing else. When the request is taken, monitor_done and monitor_pass clear, MON_COUNT and MON_GAIN read 0, pfd_en falls and the accumulator is frozen. The monitor then makes the three counts below, each of fb over 4096 reference cycles after 8 cycles of settling, so MONITOR lasts 12,312 cycles (30.8 µs).
+
+| Count | Fine code | Result |
+|---|---|---|
+| frequency | the held code, with the modulator dithering the frozen fraction | MON_COUNT |
+| low | MON_CODE, modulator stopped, driven straight to the thermometer decoder | held inside the monitor |
+| high | MON_CODE + 16, the same way | MON_GAIN, the high count less the low count |
+
+At the end monitor_done is set, and monitor_pass is set when MON_COUNT lies within MON_TOL of MON_TARGET. The loop then returns to ACQUIRE from the frozen accumulator and locks again, and the results are held until the next request. In lock fb runs at the reference rate at every ratio, so a locked loop counts 4096, and one count is 0.024% of the frequency. The fb counter and its Gray copy are 13 bits wide. A div_sel change, a restart, enable low or rst_n during a count returns to RESET, which clears monitor_done and monitor_pass.
+
+The monitor rows of section 6.1 are the worst of nine noiseless runs a corner (ratios 6, 7 and 8, target at fractions 0.03, 0.5 and 0.97 of a code) with the registers at reset values. The frequency reading is judged against the mean fb frequency over the 256 locked cycles before the request, and the gain reading against transistor runs of the ring at codes 8 and 24 of each lock band. The readings of the model bench at commit 073b48c (`signoff sim signoff/neetick.toml model --corner C -j 1`, logic in Icarus driving the model fitted to schematic runs) are listed below.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| MON_COUNT, all runs | 4095 to 4097 | 4095 to 4097 | 4095 to 4097 |
+| MON_GAIN at ratio 8, read and from the ring | 151 to 152, 150.92 to 151.25 | 137, 136.73 to 137.00 | 163 to 165, 162.34 to 162.73 |
+| worst gain run, read and from the ring | ratio 6, band 21, 153 and 161.98 | ratio 6, band 12, 137 and 149.61 | ratio 7, band 23, 165 and 162.67 |
+
+Every frequency reading lay within one count of the held frequency. At ratio 8 the gain reading lies within its 2 counts of quantization of the ring's own difference. At ratios 6 and 7 the loop model's fine staircase is that of the band it fits, scaled by each band's code-16 period, while the ring's own step at those bands is larger, so monitor_gain carries the model's error as much as the monitor's. With doubled wires this misses at ss (section 6.3). The runs are noiseless, and the ring's walk adds about 19 ps over a count against the 2.5 ns of one count.
+
+The logic bench's monitor cases (the run of section 8.4) requested the monitor after 256 cycles of lock at 2.4, 2.8 and 3.2 GHz with MON_CODE 0, 15 and 8. MON_COUNT read 4096 in every case, MON_GAIN was above 0, the pass bit was set for MON_TARGET 4096 and clear for 4104 with MON_TOL 2, and lock held again 160 to 224 cycles after the counts. A request during the band search was dropped and flagged, and a count cut short by a ratio change, a restart or rst_n left neither done nor pass set.
+
+## 12. Logic implementation
+
+The logic is synthesised, placed and routed by the kit's stock OpenROAD flow on asap7 through one short script, and timed at the slow and fast corners with a 5% derate. A separate constraints bench runs synthesis and one OpenSTA session on the netlist and the SDC, so that a clock left out of the constraints shows without a rerun of the flow. The figures of both are listed below. The power row of section 6.1 does not include the logic.
+
+| Figure | Limit | Unit | Value |
+|---|---|---|---:|
+| setup slack at the slow corner | at least 0 | ns | FLOW |
+| hold slack at the fast corner | at least 0 | ns | FLOW |
+| route violations | at most 0 | violations | FLOW |
+| unconstrained endpoints, flow | at most 0 | endpoints | FLOW |
+| unconstrained endpoints, constraints bench | at most 0 | endpoints | FLOW |
+| cell count | | cells | FLOW |
+| area | | µm² | FLOW |
+| power at 400 MHz | | mW | FLOW |
+
+The routed logic is shown below.
+
+![Routed logic](plots/routed_logic.png)
+
+## 13. Verification status
+
+### 13.1 Sign-off run
+
+The whole `.ci/run` at commit 7cb322c exited 0 in 56 minutes of wall time on two cores, and 869 unit tests passed. It ended with SIGNOFF OPEN: 30 of the 35 specification and project rows were met, and the other five stand on the pending list. The lock check passed and all three planted faults of that commit were caught. The benches took the CPU minutes below, fault reruns included.
+
+| Bench | Runs | CPU minutes |
+|---|---|---:|
+| loop | three corners | 42.11 |
+| dco | three corners at wire_scale 1 and 2 | 26.26 |
+| model | three corners, the jitter estimate at ss | 18.82 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.79 |
+| bandwidth | ff_0p735v_m40c and the UP-leg fault there | 6.11 |
+| dco_mismatch | tt_0p70v_25c | 4.17 |
+| logic | one run and the modulator fault | 1.12 |
+| bbpd_crossing | one run | 0.75 |
+| bank | three corners and the bank fault at three corners | 0.09 |
+| total | | 106.22 |
+
+The whole sign-off is held to 160 CPU minutes with its fault reruns, and no bench on the critical path may take more than 20 a corner. The run took 106.22, and its longest bench was the loop bench at 14.50 a corner (tt). The flow bench, the constraints bench and the fb-clock fault were not in that run.
+
+### 13.2 Open items
+
+The open items of the sign-off are listed below with their figures and reasons. Each row item is still run and printed.
+
+| Item | Status | Figure and reason |
+|---|---|---|
+| limit_cycle_agreement | missed, out of reach | 36.26, 7.73 and 24.90% at tt, ss and ff (limit 20). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 13.3). |
+| setup_slack, hold_slack, route_violations, unconstrained | not built at 7cb322c | The logic had not been through the kit's OpenROAD flow (section 12). |
+| fault-flow-fb-clock | not built at 7cb322c | The planted fault that leaves the fb clock out of the constraints needs the flow (section 13.4). |
+| typed-in-model-parameters | open | The loop model's typed-in parameters hold fits from before the 2 ps DCO runs, and the ff entry comes from a gear rerun (code 18.03 where trap at 2 ps gives 17.33). The logic bench and the recorded jitter corners use them. |
+| jitter-edge-bounds | open | The reference buffer, PFD, divider and flop enter the jitter estimate as kT/C bounds (0.349, 1.209, 1.209 and 0.987 ps an edge at ss), not .noise runs. They give 0.522 ps of the 1.756 ps estimate at ss (model bench at b38ebe0). |
+| jitter-recorded-corners | open | The ring noise of tt and ff (σe 2.582 and 2.516 ps, walk 0.230 and 0.174 ps a cycle) is typed in from the jitter study at b38ebe0 and not recomputed, because the estimate costs 5.5 to 7.1 CPU minutes a corner. |
+| transfer-bench-outside-ci | open | The eight-skew transfer of the PFD driving the DCO is a study of about 9 CPU minutes a corner (`make transfer`). In the sign-off the model bench measures skews of 3 and 40 ps at 8 phases. |
+| transfer-study-gear-fallback | open | The transfer study outside the sign-off can still fall back to gear after trap. The model and loop benches pass trap alone and fail on a collapsed step. |
+| transistor-run-without-logic | open | The loop bench's transistor run replays the modulator's code sequence from sources instead of running the logic, which would need its 16-cycle reset first. |
+| monitor-noise-seeds | open | The monitor rows come from nine noiseless runs a corner, not the worst of 16 seeds. The ring's walk adds about 19 ps over a 4096-cycle count against 2.5 ns a count, and 16 seeds would add about 6 CPU minutes a corner. |
+| monitor-gain-plant-staircase | open | The loop model's fine staircase away from its fit band sets monitor_gain at ratios 6 and 7. With doubled wires it reads 14.51% at ss (limit 10, make wire2 at 7cb322c). There the ring gives 129.9, 120.4 and 111.6 counts at ratios 6, 7 and 8, and the monitor read the model's own staircase within a count. The next step is to fit the staircase at the lock band of every ratio. |
+| supply-ripple-lol | open | 10 mV of ripple sets lol at 0.5 to 2 MHz at every corner in the loop model (section 10), because the ring moves 0.10 to 0.15% a millivolt. |
+| wire2-limit-cycle | missed with doubled wires | limit_cycle_error_pct reads 33.43, 7.22 and 10.41% at tt, ss and ff with doubled wires, for the reason of limit_cycle_agreement. |
+| leg-gain-split | missed | kp_up / kp_down reads 1.208, 1.278 and 1.309 against a match within 5% at every corner. A smaller UP leg lowers ss fastest, and 18 and 15 fins (0.985, 0.924 and 1.101) missed model_agreement at ff with 41.56% (loop bench at 7cb94f7). 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so they were not taken. |
+| fine-step-trim | open | Every fine-step row is met, but `make mismatch-study` at 9e5eb96 (seeds 1 to 32, ss, wire_scale 2) gives a mean of 16.00%, σ of 1.76% and mean + 3σ of 21.27% at band 0, with seed 22 at 20.29%. One switch fin moves a step by 16 to 23% and is the finest trim. |
+
+### 13.3 Row out of reach
+
+limit_cycle_agreement compares the rms phase error about its mean over the settling run's 64 judged cycles with that of the loop model's closed loop started at the same band, preset code and gears (2^-4 and 2^-5), with no noise. The three attempts below were compared with the settling runs of the loop bench at commit b0f324c (failure note "Limit-cycle comparison misses at ss and ff"). Attempt 2 is the bench's own output, attempt 1 at tt is the bench's output at commit 6379815, and the rest were replayed from the saved transfer and settling runs.
+
+| Model | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| settling run (ps rms) | 3.147 | 1.736 | 3.012 |
+| 1. D(e) of the steepest of eight arrival phases | 27.1% | 19.1% | 6.3% |
+| 2. D(e) at the loop's arrival phase | 0.7% | 59.8% | 24.8% |
+| 3. as 2, started at the settling run's first error | 29.1% | 59.8% | 32.9% |
+
+In one 2048-cycle model run, successive 64-cycle windows read 2.05 to 3.13 ps at tt, 1.56 to 2.78 ps at ss and 2.00 to 3.08 ps at ff, and moving the flop offset by ±0.3 ps moved the judged window from 2.07 to 2.78 ps at ss. That spread is wider than the ±20% that the row allows, so no model can be shown to meet it from one window. A judged stretch of about 512 cycles would take the settling run from about 4.4 to about 25 CPU minutes a corner, which the CPU budget does not hold. The row is therefore out of reach and stays printed as unmet. Its figure at 7cb322c is 36.26% at tt, and the best worst-corner figure of the attempts is 27.1% (attempt 1).
+
+### 13.4 Planted faults
+
+Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy, and whose first lines say that it is a deliberate test bug. The faults are listed below with the row each is aimed at and its figure under the fault in the two-core run at 7cb322c.
+
+| Fault | Slip | Aimed at | Figure under the fault | Result |
+|---|---|---|---|---|
+| fault-up-leg-fins | UP proportional leg doubled in every DCO stage | fitted_bandwidth | 17.24 MHz at ff (limit 12.5) | caught |
+| fault-dsm-carry | modulator drops its carry | logic_settled | 59 cases (limit 0) | caught |
+| fault-bank-msb | MSB switch joined to the 8× plate of b3 | bank_weights | 49.512 to 49.538% at the three corners (limit 3.3) | caught |
+| fault-flow-fb-clock | fb clock left out of the SDC | unconstrained endpoints of the constraints bench | FLOW | FLOW |
