@@ -167,7 +167,7 @@ The output frequencies are listed below for the 400 MHz reference.
 | 1 | 7 | 2.8 | 3 |
 | 2 (reset), 3 | 8 | 3.2 | 4 |
 
-The benches drive ref_in through 50 Ω with edges whose 10 to 90% time is 40 ps, with 40 fF on ref_in, and load clk_out with 20 fF for the PHY's clock input. Wires are estimated at 0.2 fF/µm and every local net inside a cell carries 0.15 fF. Doubled wire loads (wire_scale 2) stand in for the layout, and their figures are in sections 6.1 and 6.3.
+The loop bench drives ref_in through 50 Ω with edges whose 10 to 90% time is 40 ps, with 40 fF on ref_in, and loads clk_out with 20 fF for the PHY's clock input. Every net carries a wire load estimated from its length, and every local net inside a cell carries 0.15 fF. Doubled wire loads (wire_scale 2) stand in for the layout, and their figures are in sections 6.1 and 6.3.
 
 The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are covered by the loop model and the logic. The crossings that the ranges allow outside the three corners (slow and cold at both supplies, fast and hot at low supply, passives against transistors) were run once on every block's shortest bench outside the sign-off (`make crossings` at commit 3709a44, schematic). Every bench passed its own checks there and every dco row and its wire2 twin was met (Margins, section 3).
 
@@ -392,7 +392,7 @@ The fixed part of start-up is 18 cycles to run and 436 cycles of search. FINE_PR
 
 ### 8.3 Lock error at the fastest tracking gear
 
-The lock rows lock_typical, lock_corners and static_phase_error come from the loop bench's settling run, which closes the loop around the real logic with the transistor reference buffer, PFD, flop and line drivers and a behavioural DCO and divider fitted at the corner. The run writes PRESET half a code below the fitted code for 3.2 GHz, starts in TRACK with GAIN gears of 2^-4 and 2^-5, and stops once lock has held for 64 reference edges. 2^-5 is a legal GAIN setting and the worst for the bang-bang limit cycle, so these rows describe a faster tracking gear than the product's reset value. The error at the reset GAIN comes from the model bench, as listed below.
+The lock rows lock_typical, lock_corners and static_phase_error come from the loop bench's settling run, which closes the loop around the real logic with the transistor reference buffer, PFD, flop and line drivers and a behavioural DCO and divider fitted at the corner. The run writes PRESET half a code below the fitted code for 3.2 GHz, starts in TRACK with GAIN gears of 2^-4 and 2^-5, and stops once lock has held for 64 reference edges. 2^-5 is a legal GAIN setting and the worst for the bang-bang limit cycle, so these rows describe a faster tracking gear than the product's reset value (Design review, DR20). The error at the reset GAIN comes from the model bench, as listed below.
 
 | Figure | GAIN gears | Bench and source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---:|---:|---:|
