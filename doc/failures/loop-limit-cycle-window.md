@@ -20,6 +20,10 @@ The figure itself is the problem. A noiseless bang-bang loop with a first-order 
 
 None yet. The bench keeps version 2, because the PFD pulse of the running loop arrives one divider delay after the ph0 edge that made fb, and the comparison rows then read model_error_pct of 13.61, 10.90 and 14.05% (17.15, 12.05 and 4.75% with version 1). The row stands on signoff/pending with its figures. Version 1 has the smallest worst corner (27.1%), and it is not taken back, because its 19.1% at ss and 6.3% at ff lie inside the same spread. A judged stretch long enough to average the limit cycle (about 512 cycles) would take the settling run from 7.3 to about 30 CPU minutes a corner, an estimate scaled from its 128 cycles, which the CPU budget of 160 minutes does not hold.
 
+## Attempts
+
+Each of the three versions of the table above has its own record: "Limit-cycle model on the steepest phase's transfer", "Limit-cycle model on the loop's arrival phase" and "Limit-cycle model started at the settling run's entry error". signoff/neetick.toml marks the row out of reach with those three records, so it is still run and printed, and stands on signoff/pending with its best figure.
+
 ## Sensitivity to the flop offset
 
 With the model built from the loop bench run of commit abfdd44 at tt_0p70v_25c, the judged 64-cycle rms read 2.21, 2.69, 2.20, 2.29 and 2.64 ps with flop offsets of 0, −1.00, −1.30, −1.48 and −1.55 ps (−1.48 ps was the search without mismatch and −1.55 ps the mean of the 30 samples). The offset sets where the dither sits on D(e) and where the judged cycles fall in a limit cycle of about 32 cycles, so the model takes the offset of the settling run's own flop, which has no mismatch.
