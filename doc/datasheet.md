@@ -427,7 +427,7 @@ The estimate by source is listed below against the budget of the design. The ss 
 | reference buffer, PFD, divider and flop bounds | 1.1 | 0.474 | 0.522 | 0.434 |
 | total, root sum of squares | 3.1 | 1.909 | 1.756 | 1.993 |
 
-The budget's lines for the reference buffer, PFD and legs (1.0 ps) and for the divider and flop (0.5 ps) are summed in power in the third line, and the legs' noise is part of the DCO line. Quantization is the largest part at every corner and exceeds its line of the budget, while the total stays within its own. Most of its power lies in a tone near 33.5 MHz and its harmonics.
+The budget's lines for the reference buffer, PFD and legs (1.0 ps) and for the divider and flop (0.5 ps) are summed in power in the third line, and the legs' noise is part of the DCO line. Quantization is the largest part at every corner and exceeds its line of the budget, while the total stays within its own. In the run of the plot below most of its power lies in a tone near 25 MHz and its harmonics, the strongest near 50 MHz.
 
 The ring's own figures from the same runs are listed below. The ideal ring's bound is 7.33·kT/P·(f0/Δf)² (Abidi, "Phase noise and jitter in CMOS ring oscillators", IEEE Journal of Solid-State Circuits, 2006).
 
@@ -441,7 +441,7 @@ The ring's own figures from the same runs are listed below. The ideal ring's bou
 | below the ideal ring's bound (dB) | 2.52 | 1.00 | 4.06 |
 | flicker corner of the free ring (MHz) | 1.07 | 0.61 | 1.58 |
 
-The phase noise by source at the slow corner is drawn below by tools/plot_phase_noise.py from the model bench's run at commit b38ebe0. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz. The PFD and divider lines coincide because their bounds are the same, and the total line starts at 65 kHz, the lowest offset of the quantization line.
+The phase noise by source at the slow corner is drawn below by tools/plot_phase_noise.py from the model bench's run at ss_0p665v_125c in the two-core `.ci/run` at commit 7cb322c. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz. The PFD and divider lines coincide because their bounds are the same, and the total line starts at 65 kHz, the lowest offset of the quantization line.
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 

@@ -87,7 +87,7 @@ The model bench estimates the figure at ss_0p665v_125c in every run. In the two-
 
 Quantization is the largest part and exceeds its budget of 1.4 ps by 0.2 ps, while the total stays within its budget. The ring figures of the same run are in the ss row of section 3. The estimate took 4.41 CPU minutes of that run's model bench.
 
-The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the run at 834ffa0. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and most of its power lies in a tone near 33.5 MHz with its harmonics. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
+The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the model bench at ss_0p665v_125c in the two-core `.ci/run` at 7cb322c. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and in this run most of its power lies in a tone near 25 MHz and its harmonics, the strongest near 50 MHz. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
