@@ -314,9 +314,10 @@ PLL designer. The table below gives each finding in the same form as section 1.
      - The records say so, and the loop bench prints the model's closed-loop
        rms error at the same gear beside the settling run's.
      - loop.limit_cycle_ps beside loop.limit_cycle_model_ps at every corner
-       and the project row limit_cycle_agreement, which is missed at ss and
-       ff and stands on signoff/pending; model.track_rms_ps gives the error
-       at the reset GAIN.
+       and the project row limit_cycle_agreement, which is missed at tt and
+       ff (36.26 and 24.90% in the two-core run at 7cb322c), is marked out of
+       reach with three recorded attempts and stands on signoff/pending;
+       model.track_rms_ps gives the error at the reset GAIN.
 
 4. Review of the corners, the jitter estimate and tracking
 ==========================================================
