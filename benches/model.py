@@ -159,75 +159,109 @@ def run_logic(parameters, noise, folder):
 
 
 # ---------------------------------------------------------------- monitor
-# Noiseless runs from reset at every ratio, with the target placed at these
-# fractions of a code in the lock band, and MON_CODE at its reset value.
+# Runs from reset at every ratio with MON_CODE at its reset value and the
+# target placed at these fractions of a code in the lock band. One run a
+# fraction is noiseless, and the seeded runs cycle through the fractions.
 MONITOR_FRACTIONS = (0.03, 0.5, 0.97)
 MONITOR_CODE      = 8
 MONITOR_HOLD      = 256
 MONITOR_CYCLES    = 20000
 
 
-def monitor_cases(parameters):
+def monitor_noise_sets(noise):
+    """(label, ring walk, edge noise) of the seeded monitor runs."""
+    return (("monitor_bound", noise.walk_s, noise.edge_s), ("monitor_zero", noise.walk_s, 0.0))
+
+
+def monitor_cases(parameters, noise):
     from neetick import logic_loop
+
+    def case(name, ratio, band, code, fraction, **settings):
+        scale = logic_loop.target_scale(parameters, ratio, band, math.floor(code) + fraction)
+        return logic_loop.Case(name, parameters, ratio=ratio, period_scale=scale, monitor_after_hold=MONITOR_HOLD,
+                               record_fb=True, cycles=MONITOR_CYCLES, stop_after_hold=logic_loop.HOLD_CYCLES,
+                               **settings)
 
     cases = []
     for ratio in model.RATIOS:
         band, code = model.lock_point(parameters, ratio)
         for fraction in MONITOR_FRACTIONS:
-            scale = logic_loop.target_scale(parameters, ratio, band, math.floor(code) + fraction)
-            cases.append(logic_loop.Case(f"monitor_ratio{ratio}_fraction{fraction:.2f}", parameters, ratio=ratio,
-                                         period_scale=scale, monitor_after_hold=MONITOR_HOLD, record_fb=True,
-                                         cycles=MONITOR_CYCLES, stop_after_hold=logic_loop.HOLD_CYCLES))
+            cases.append(case(f"monitor_ratio{ratio}_fraction{fraction:.2f}", ratio, band, code, fraction))
+        for label, walk, edge in monitor_noise_sets(noise):
+            for seed in SEEDS:
+                fraction = MONITOR_FRACTIONS[(seed - 1) % len(MONITOR_FRACTIONS)]
+                cases.append(case(f"{label}_ratio{ratio}_seed{seed}", ratio, band, code, fraction, seed=seed,
+                                  period_jitter_s=walk, jitter_s=edge))
     return cases
 
 
-def monitor_figures(where, parameters, folder):
-    """Worst frequency and gain errors of the monitor's readings over ratios and fractions.
+def monitor_reading(case, trace, reference_hz):
+    """(band, expected count, count held before the request, MON_COUNT, MON_GAIN) of one run."""
+    from neetick import monitor
 
-    The frequency reading is held against the mean fb frequency of the
-    locked stretch before the request. The gain reading is held against
-    the count difference that two transistor runs of the ring give at the
-    band in use, codes MON_CODE and MON_CODE + 16, scaled as the case's
-    plant is.
+    if len(trace["requests"]) != 1 or len(trace["done_cycles"]) != 1:
+        raise monitor.MonitorError(f"{case.name}: requests at {trace['requests']}, "
+                                   f"counts done at {trace['done_cycles']}")
+    request = trace["requests"][0]
+    first, end = monitor.frequency_window(trace["state"], request)
+    window_hz = monitor.mean_fb_hz(trace["fb_rises"], first, end)
+    held_hz = monitor.mean_fb_hz(trace["fb_rises"], request - MONITOR_HOLD, request)
+    return (trace["band"][request], monitor.expected_count(window_hz, reference_hz),
+            monitor.expected_count(held_hz, reference_hz),
+            monitor.count_of(monitor.read(trace, monitor.MON_COUNT)),
+            monitor.gain_of(monitor.read(trace, monitor.MON_GAIN)))
+
+
+def monitor_figures(where, parameters, noise, folder, ring_bands=()):
+    """Worst frequency and gain errors of the monitor's readings over every run.
+
+    The frequency reading is held against the mean fb frequency over its
+    own counting window. The gain reading is held against the count
+    difference that two transistor runs of the ring give at the band in
+    use, codes MON_CODE and MON_CODE + 16, scaled as the case's plant is.
     """
     from neetick import logic_loop, monitor
 
     started = cpu_minutes()
-    cases = monitor_cases(parameters)
+    cases = monitor_cases(parameters, noise)
     traces = logic_loop.run_cases(cases, folder / "monitor")
     logic_minutes = cpu_minutes() - started
+    readings = {case.name: (case, *monitor_reading(case, trace, parameters.reference_hz))
+                for case, trace in zip(cases, traces)}
 
-    readings = {}
-    for case, trace in zip(cases, traces):
-        if len(trace["requests"]) != 1 or len(trace["done_cycles"]) != 1:
-            raise monitor.MonitorError(f"{case.name}: requests at {trace['requests']}, "
-                                       f"counts done at {trace['done_cycles']}")
-        request = trace["requests"][0]
-        held_hz = monitor.held_fb_hz(trace["fb_rises"], request - MONITOR_HOLD, request)
-        readings[case.name] = (case, trace["band"][request], held_hz,
-                               monitor.count_of(monitor.read(trace, monitor.MON_COUNT)),
-                               monitor.gain_of(monitor.read(trace, monitor.MON_GAIN)))
-
+    # Ring runs at both gain codes of every band locked at
     points = sorted({(band, code) for _, band, *_ in readings.values()
                      for code in (MONITOR_CODE, MONITOR_CODE + monitor.GAIN_CODES)})
     frequencies = fit.dco_run(where, points, folder, "monitor_gain")
     periods = fit.check_periods(points, frequencies)
+    locked = sorted({band for band, _ in points})
+    note(f"monitor runs locked at bands {locked}; the plant holds ring rows at bands {list(ring_bands)}")
 
     frequency_errors = {}
     gain_errors = {}
-    for name, (case, band, held_hz, count, gain) in readings.items():
-        expected = monitor.expected_count(held_hz, parameters.reference_hz)
+    for name, (case, band, expected, held, count, gain) in readings.items():
         low, high = (periods[(band, code)] * case.period_scale
                      for code in (MONITOR_CODE, MONITOR_CODE + monitor.GAIN_CODES))
         expected_gain = monitor.expected_gain(low, high, case.ratio, parameters.reference_hz)
         frequency_errors[name] = abs(monitor.error_pct(count, expected))
         gain_errors[name] = abs(monitor.error_pct(gain, expected_gain))
-        note(f"{name}: band {band}, MON_COUNT {count} against {expected:.2f}, "
-             f"MON_GAIN {gain} against {expected_gain:.2f} from the ring")
+        if "_fraction" in name:
+            note(f"{name}: band {band}, MON_COUNT {count} against {expected:.2f} over its window "
+                 f"({held:.2f} held before), MON_GAIN {gain} against {expected_gain:.2f} from the ring")
+
+    for label, *_ in monitor_noise_sets(noise):
+        for ratio in model.RATIOS:
+            names = [f"{label}_ratio{ratio}_seed{seed}" for seed in SEEDS]
+            frequency = logic_loop.worst({name: frequency_errors[name] for name in names})
+            gain = logic_loop.worst({name: gain_errors[name] for name in names})
+            shift = max(abs(readings[name][2] - readings[name][3]) for name in names)
+            note(f"{label} at ratio {ratio}: frequency worst {frequency[0]} {frequency[1]:.4f}%, gain worst "
+                 f"{gain[0]} {gain[1]:.3f}%; window and held counts differ by up to {shift:.2f}")
+
     worst_frequency = logic_loop.worst(frequency_errors)
     worst_gain = logic_loop.worst(gain_errors)
-    note(f"monitor: frequency worst {worst_frequency[0]} {worst_frequency[1]:.4f}%, gain worst {worst_gain[0]} "
-         f"{worst_gain[1]:.3f}%; {logic_minutes:.2f} CPU minutes in Icarus, "
+    note(f"monitor over {len(cases)} runs: frequency worst {worst_frequency[0]} {worst_frequency[1]:.4f}%, "
+         f"gain worst {worst_gain[0]} {worst_gain[1]:.3f}%; {logic_minutes:.2f} CPU minutes in Icarus, "
          f"{cpu_minutes() - started:.2f} with the ring runs")
     return {"monitor_freq_err_pct": worst_frequency[1], "monitor_gain_err_pct": worst_gain[1]}
 
@@ -413,6 +447,10 @@ def main():
         where, folder = corner_folder()
         parameters = fit.measure_blocks(where, folder, keep=(blocks := {}))
         record(parameters)
+        for ratio in model.RATIOS:
+            band, code = model.lock_point(parameters, ratio)
+            note(f"ratio {ratio}: lock point at band {band}, code {code:.3f}, code step "
+                 f"{parameters.code_step_s(band, code) * 1e12:.4f} ps; ring rows at bands {list(blocks['ring_bands'])}")
         band, code = model.lock_point(parameters, fit.RATIO)
         note(f"3.2 GHz at band {band}, code {code:.3f}; code step {parameters.code_step_s(band, code) * 1e12:.4f} ps; "
              f"divider delay {parameters.divider_delay_s * 1e12:.2f} ps; flop offset {parameters.flop_offset_s * 1e12:.2f} ps")
@@ -425,7 +463,7 @@ def main():
         figures |= supply_figures(where, parameters, noise, folder)
         logic, problems = run_logic(parameters, noise, folder)
         figures |= logic
-        figures |= monitor_figures(where, parameters, folder)
+        figures |= monitor_figures(where, parameters, noise, folder, blocks["ring_bands"])
         figures |= spur_figures(blocks["transfer"], parameters)
         for problem in problems:
             note(f"model bench failed: {problem}")

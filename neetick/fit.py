@@ -213,6 +213,42 @@ def nearest_band(middle):
     return int(bands[np.argmin(np.abs(estimate - TARGET_S))])
 
 
+def lock_band_fit(where, folder, parameters, fitted_bands):
+    """(parameters, bands with ring rows) whose map holds the ring's own staircase at every ratio's lock band.
+
+    The map's other bands carry the fit band's staircase, while the ring's
+    step grows with band. Every lock band not in fitted_bands is run at
+    BAND_CODES with the loop's ph0 load, and its points replace the map's.
+    """
+    folder = Path(folder)
+    periods = {(band, code): period for band, code, period in parameters.period_points}
+    fitted = set(fitted_bands)
+
+    def unfitted():
+        return sorted({model.lock_point(parameters, ratio)[0] for ratio in model.RATIOS} - fitted)
+
+    # New rows can move a ratio to a band next to them, so the lock bands are taken again
+    for _ in range(BAND_TRIES):
+        bands = unfitted()
+        if not bands:
+            break
+        points = [(band, code) for band in bands for code in BAND_CODES]
+        frequencies = dco_run(where, points, folder, "fit_lock_band" + "_".join(str(band) for band in bands))
+        if len(frequencies) != len(points) or not all(math.isfinite(f) and f > 0 for f in frequencies):
+            raise FitError(f"lock band run at bands {bands}: frequencies {list(frequencies)} for {len(points)} points")
+        measured = check_periods(points, frequencies)
+        LOG.info("lock bands %s run: %s", bands,
+                 " ".join(f"({b}, {c}, {p * 1e12:.3f})" for (b, c), p in sorted(measured.items())))
+        periods = {point: period for point, period in periods.items() if point[0] not in bands} | measured
+        fitted |= set(bands)
+        parameters = dataclasses.replace(parameters, period_points=tuple(
+            (band, code, period) for (band, code), period in sorted(periods.items())))
+
+    if unfitted():
+        raise FitError(f"the lock bands still move after {BAND_TRIES} runs (bands {unfitted()} not run)")
+    return parameters, tuple(sorted(fitted))
+
+
 # ---------------------------------------------------------------- PFD and legs
 def worst_phase_curve(transfer):
     """Skews and the shift curve of the phase whose slope about zero skew is steepest.
@@ -349,6 +385,7 @@ def measure_gain_blocks(where, folder, keep=None):
     skews, curve, kp_up, kp_down, measured = transfer_fit(where, folder, band, int(round(code)))
     if keep is not None:
         keep["transfer"] = measured
+        keep["fit_band"] = band
     points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
                             transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve), kp_up=kp_up,
@@ -358,7 +395,9 @@ def measure_gain_blocks(where, folder, keep=None):
 def measure_blocks(where, folder, keep=None):
     """Parameters of the loop model from block runs at the corner in where."""
     folder = Path(folder)
+    keep = {} if keep is None else keep
     gains = measure_gain_blocks(where, folder, keep)
+    gains, keep["ring_bands"] = lock_band_fit(where, folder / "dco", gains, (keep["fit_band"],))
     delay = divider_fit(where, folder / "divider", TARGET_S)
     LOG.info("divider delay %.2f ps", delay * 1e12)
     offset = flop_offset(where, folder / "flop")

@@ -4,8 +4,10 @@
 import math
 
 WINDOW_CYCLES = 4096
+SETTLE_CYCLES = 8
 COUNT_BITS    = 13
 GAIN_CODES    = 16
+MONITOR_STATE = 5
 
 # A reading further than this from its expected value is taken as wrapped
 PLAUSIBLE     = 0.5
@@ -51,7 +53,27 @@ def gain_of(word):
     return value
 
 
-def held_fb_hz(rises_ps, first_cycle, last_cycle):
+def frequency_window(states, request):
+    """(first, end) cycles of the frequency count that followed a request at cycle request.
+
+    The count starts SETTLE_CYCLES after the sequencer enters MONITOR and
+    lasts WINDOW_CYCLES, all of them in MONITOR.
+    """
+    if not isinstance(states, list) or not all(isinstance(state, int) and not isinstance(state, bool)
+                                               for state in states):
+        raise MonitorError("the state trace is not a list of state codes")
+    entry = next((cycle for cycle in range(max(request, 0), len(states)) if states[cycle] == MONITOR_STATE), None)
+    if entry is None:
+        raise MonitorError(f"the sequencer never entered MONITOR after the request at cycle {request}")
+    first = entry + SETTLE_CYCLES
+    end = first + WINDOW_CYCLES
+    if end > len(states) or any(state != MONITOR_STATE for state in states[entry:end]):
+        raise MonitorError(f"the sequencer left MONITOR or the trace ended before cycle {end} "
+                           f"of the count that started at cycle {first}")
+    return first, end
+
+
+def mean_fb_hz(rises_ps, first_cycle, last_cycle):
     """Mean fb frequency from the rises whose cycle lies in [first_cycle, last_cycle)."""
     times = [time_ps for cycle, time_ps in rises_ps if first_cycle <= cycle < last_cycle]
     if len(times) < 2 or times[-1] <= times[0]:

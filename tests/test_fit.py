@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 import neetick
-from neetick import fit
+from neetick import fit, model
 
 PERIOD = 312.5e-12
 DELAY  = 43e-12
@@ -473,3 +473,65 @@ def test_gain_blocks_run_only_the_dco_and_transfer(monkeypatch, tmp_path):
     parameters = fit.measure_gain_blocks({"name": "tt_0p70v_25c"}, tmp_path)
     assert parameters.kp_up == 0.14 and parameters.transfer_shift_s == curve
     assert parameters.period_s(3, 16) == pytest.approx(periods[(3, 16)])
+
+
+# ---------------------------------------------------------------- lock bands
+def steep_ring_period(band, code, loaded=1.0):
+    """A ring whose fine step grows with band, as the transistor ring's does."""
+    return 220e-12 * (1 + 0.04 * band) * (1 - (0.05 + 0.002 * band) * code / 31) * loaded
+
+
+def fake_steep_dco(monkeypatch, frequency=None):
+    runs = []
+
+    def dco_run(where, points, folder, name, load=fit.PH0_LOAD):
+        runs.append((name, list(points)))
+        scale = 1.003 if load is fit.PH0_LOAD else 1.0
+        found = [1 / steep_ring_period(band, code, scale) for band, code in points]
+        return found if frequency is None else [frequency(band, code, value) for (band, code), value
+                                                in zip(points, found)]
+
+    monkeypatch.setattr(fit, "dco_run", dco_run)
+    return runs
+
+
+def steep_parameters(monkeypatch, tmp_path):
+    fake_steep_dco(monkeypatch)
+    periods, band, _ = fit.dco_fit({}, tmp_path)
+    points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
+    return model.Parameters("tt_0p70v_25c", period_points=points, transfer_skews_s=(-40e-12, 0.0, 40e-12),
+                            transfer_shift_s=(5e-12, 0.0, -5e-12)), band
+
+
+def test_every_lock_band_takes_the_ring_step(monkeypatch, tmp_path):
+    parameters, band = steep_parameters(monkeypatch, tmp_path)
+    bands = {model.lock_point(parameters, ratio)[0] for ratio in model.RATIOS}
+    before = {b: parameters.period_s(b, 8) - parameters.period_s(b, 24) for b in bands}
+    runs = fake_steep_dco(monkeypatch)
+    fitted, ring_bands = fit.lock_band_fit({}, tmp_path, parameters, (band,))
+    assert band not in {b for _, points in runs for b, _ in points}
+    for ratio in model.RATIOS:
+        lock_band, _ = model.lock_point(fitted, ratio)
+        assert lock_band in ring_bands
+        ring_step = steep_ring_period(lock_band, 8, 1.003) - steep_ring_period(lock_band, 24, 1.003)
+        assert fitted.period_s(lock_band, 8) - fitted.period_s(lock_band, 24) == pytest.approx(ring_step, rel=1e-9)
+    # The fit band's staircase scaled by band is short of the ring's step away from the fit band
+    assert any(before[b] < 0.97 * (steep_ring_period(b, 8, 1.003) - steep_ring_period(b, 24, 1.003))
+               for b in bands if b != band)
+
+
+def test_lock_bands_already_fitted_run_nothing(monkeypatch, tmp_path):
+    parameters, _ = steep_parameters(monkeypatch, tmp_path)
+    bands = tuple({model.lock_point(parameters, ratio)[0] for ratio in model.RATIOS})
+    runs = fake_steep_dco(monkeypatch)
+    fitted, ring_bands = fit.lock_band_fit({}, tmp_path, parameters, bands)
+    assert runs == [] and fitted is parameters and set(ring_bands) == set(bands)
+
+
+@pytest.mark.parametrize("garble", [lambda band, code, value: math.nan,
+                                    lambda band, code, value: 1 / steep_ring_period(band, 31 - code)])
+def test_a_garbled_lock_band_run_fails(monkeypatch, tmp_path, garble):
+    parameters, band = steep_parameters(monkeypatch, tmp_path)
+    fake_steep_dco(monkeypatch, garble)
+    with pytest.raises(fit.FitError):
+        fit.lock_band_fit({}, tmp_path, parameters, (band,))

@@ -89,12 +89,12 @@ def test_gain_error_of_a_known_difference():
 # ---------------------------------------------------------------- held frequency
 def test_held_frequency_of_a_known_edge_train():
     rises = [[cycle, 1000.0 + cycle * 2499.0] for cycle in range(300)]
-    assert monitor.held_fb_hz(rises, 44, 300) == pytest.approx(1 / 2499e-12)
+    assert monitor.mean_fb_hz(rises, 44, 300) == pytest.approx(1 / 2499e-12)
 
 
 def test_held_frequency_without_edges_fails():
     with pytest.raises(monitor.MonitorError):
-        monitor.held_fb_hz([[5, 100.0]], 0, 300)
+        monitor.mean_fb_hz([[5, 100.0]], 0, 300)
 
 
 # ---------------------------------------------------------------- worst of cases
