@@ -18,6 +18,10 @@ MAP_BANDS     = (0, 16, 31)
 MAP_CODE      = 16
 BAND_CODES    = (0, 31, 16)
 BAND_TRIES    = 3
+# The logic's band search can end a band either side of model.lock_point, so
+# those bands are run too. The ring's staircase lies within 0.04 ps of a
+# straight line at code 16 at tt and ss, so two codes a band are run.
+LOCK_BAND_CODES = (0, 31)
 # Each transfer event costs two DCO cycles, so four skews at eight phases
 # are taken: 3 ps for the slope near lock and 40 ps for the large-signal
 # gain. Events of 100 ps moved the ring so far that the arrival phases of
@@ -214,25 +218,28 @@ def nearest_band(middle):
 
 
 def lock_band_fit(where, folder, parameters, fitted_bands):
-    """(parameters, bands with ring rows) whose map holds the ring's own staircase at every ratio's lock band.
+    """(parameters, bands with ring rows) whose map holds the ring's own staircase about every ratio's lock band.
 
     The map's other bands carry the fit band's staircase, while the ring's
-    step grows with band. Every lock band not in fitted_bands is run at
-    BAND_CODES with the loop's ph0 load, and its points replace the map's.
+    step grows with band. Every band within one of a lock band and not in
+    fitted_bands is run at LOCK_BAND_CODES with the loop's ph0 load, and its
+    points replace the map's there.
     """
     folder = Path(folder)
     periods = {(band, code): period for band, code, period in parameters.period_points}
     fitted = set(fitted_bands)
 
     def unfitted():
-        return sorted({model.lock_point(parameters, ratio)[0] for ratio in model.RATIOS} - fitted)
+        locks = {model.lock_point(parameters, ratio)[0] for ratio in model.RATIOS}
+        near = {band + step for band in locks for step in (-1, 0, 1)}
+        return sorted({band for band in near if 0 <= band < model.BANDS} - fitted)
 
-    # New rows can move a ratio to a band next to them, so the lock bands are taken again
+    # New rows can move a lock point by a band, so the bands are taken again
     for _ in range(BAND_TRIES):
         bands = unfitted()
         if not bands:
             break
-        points = [(band, code) for band in bands for code in BAND_CODES]
+        points = [(band, code) for band in bands for code in LOCK_BAND_CODES]
         frequencies = dco_run(where, points, folder, "fit_lock_band" + "_".join(str(band) for band in bands))
         if len(frequencies) != len(points) or not all(math.isfinite(f) and f > 0 for f in frequencies):
             raise FitError(f"lock band run at bands {bands}: frequencies {list(frequencies)} for {len(points)} points")

@@ -510,9 +510,10 @@ def test_every_lock_band_takes_the_ring_step(monkeypatch, tmp_path):
     runs = fake_steep_dco(monkeypatch)
     fitted, ring_bands = fit.lock_band_fit({}, tmp_path, parameters, (band,))
     assert band not in {b for _, points in runs for b, _ in points}
+    assert {code for _, points in runs for _, code in points} == set(fit.LOCK_BAND_CODES)
     for ratio in model.RATIOS:
         lock_band, _ = model.lock_point(fitted, ratio)
-        assert lock_band in ring_bands
+        assert {lock_band - 1, lock_band, lock_band + 1} <= set(ring_bands)
         ring_step = steep_ring_period(lock_band, 8, 1.003) - steep_ring_period(lock_band, 24, 1.003)
         assert fitted.period_s(lock_band, 8) - fitted.period_s(lock_band, 24) == pytest.approx(ring_step, rel=1e-9)
     # The fit band's staircase scaled by band is short of the ring's step away from the fit band
@@ -522,7 +523,7 @@ def test_every_lock_band_takes_the_ring_step(monkeypatch, tmp_path):
 
 def test_lock_bands_already_fitted_run_nothing(monkeypatch, tmp_path):
     parameters, _ = steep_parameters(monkeypatch, tmp_path)
-    bands = tuple({model.lock_point(parameters, ratio)[0] for ratio in model.RATIOS})
+    bands = tuple({model.lock_point(parameters, ratio)[0] + step for ratio in model.RATIOS for step in (-1, 0, 1)})
     runs = fake_steep_dco(monkeypatch)
     fitted, ring_bands = fit.lock_band_fit({}, tmp_path, parameters, bands)
     assert runs == [] and fitted is parameters and set(ring_bands) == set(bands)

@@ -222,3 +222,79 @@ def test_supply_jitter_is_the_worst_rms_at_ten_millivolts(monkeypatch, tmp_path)
                                     tmp_path)
     assert figures == {"supply_pct_per_mv": 0.15, "supply_jitter_ps": 1000}
     assert len(calls) == 2 * len(module.ripple.FREQUENCIES_HZ) * 17
+
+
+# ---------------------------------------------------------------- monitor
+def test_monitor_cases_hold_nine_noiseless_runs_and_16_seeds_a_ratio_and_set():
+    module = bench()
+    cases = module.monitor_cases(model.parameters_for("tt_0p70v_25c"), NOISE)
+    names = [case.name for case in cases]
+    assert len(names) == len(set(names)) == 9 + 2 * 3 * 16
+    noiseless = [case for case in cases if "_fraction" in case.name]
+    assert len(noiseless) == 9 and {(case.period_jitter_s, case.jitter_s) for case in noiseless} == {(0.0, 0.0)}
+    for label, edge in (("monitor_bound", 0.64e-12), ("monitor_zero", 0.0)):
+        chosen = [case for case in cases if case.name.startswith(label + "_")]
+        assert {(case.ratio, case.seed) for case in chosen} == {(r, s) for r in (6, 7, 8) for s in range(1, 17)}
+        assert {(case.period_jitter_s, case.jitter_s) for case in chosen} == {(0.31e-12, edge)}
+        by_ratio = {}
+        for case in chosen:
+            by_ratio.setdefault(case.ratio, set()).add(round(case.period_scale, 12))
+        assert all(len(scales) == 3 for scales in by_ratio.values())
+
+
+LOW_PERIOD, HIGH_PERIOD = 300e-12, 292e-12
+
+
+def monitor_trace(case, count_step=0, gain_factor=1.0, reads=True):
+    """A run whose fb runs at 400 MHz through its window, reading MON_COUNT and MON_GAIN off by the given amounts."""
+    from neetick import monitor
+
+    entry = 900
+    cycles = entry + 3 * (monitor.SETTLE_CYCLES + monitor.WINDOW_CYCLES) + 400
+    states = [logic_loop.TRACK] * entry + [monitor.MONITOR_STATE] * (cycles - entry - 400) + [logic_loop.TRACK] * 400
+    gain = monitor.expected_gain(LOW_PERIOD * case.period_scale, HIGH_PERIOD * case.period_scale, case.ratio, 400e6)
+    words = [[cycles - 300, monitor.MON_COUNT, 4096 + count_step], [cycles - 299, monitor.MON_GAIN,
+                                                                     round(gain * gain_factor)]]
+    return {"name": case.name, "requests": [entry - 2], "done_cycles": [cycles - 302], "state": states,
+            "band": [11] * cycles, "fb_rises": [[cycle, 100.0 + cycle * 2500.0] for cycle in range(cycles)],
+            "reads": words if reads else []}
+
+
+def stand_in_monitor(monkeypatch, module, make_trace):
+    monkeypatch.setattr(logic_loop, "run_cases", lambda cases, folder: [make_trace(case) for case in cases])
+    monkeypatch.setattr(module.fit, "dco_run", lambda where, points, folder, name: [
+        1 / (LOW_PERIOD if code == module.MONITOR_CODE else HIGH_PERIOD) for band, code in points])
+
+
+@pytest.mark.parametrize("count_at, gain_at", [("monitor_ratio7_fraction0.97", "monitor_zero_ratio8_seed5"),
+                                               ("monitor_bound_ratio6_seed12", "monitor_ratio6_fraction0.03")])
+def test_monitor_figures_are_the_worst_over_every_run(monkeypatch, tmp_path, count_at, gain_at):
+    module = bench()
+
+    def make_trace(case):
+        return monitor_trace(case, count_step=(2 if case.name == count_at else 1) * (-1) ** case.seed,
+                             gain_factor=1.08 if case.name == gain_at else 1.0)
+
+    stand_in_monitor(monkeypatch, module, make_trace)
+    parameters = model.parameters_for("tt_0p70v_25c")
+    figures = module.monitor_figures({}, parameters, NOISE, tmp_path)
+    assert figures["monitor_freq_err_pct"] == pytest.approx(200 / 4096, rel=1e-3)
+    case = next(case for case in module.monitor_cases(parameters, NOISE) if case.name == gain_at)
+    gain = monitor_expected_gain(case)
+    assert figures["monitor_gain_err_pct"] == pytest.approx(100 * abs(round(gain * 1.08) - gain) / gain)
+
+
+def monitor_expected_gain(case):
+    from neetick import monitor
+
+    return monitor.expected_gain(LOW_PERIOD * case.period_scale, HIGH_PERIOD * case.period_scale, case.ratio, 400e6)
+
+
+def test_a_monitor_run_without_its_reads_fails(monkeypatch, tmp_path):
+    from neetick import monitor
+
+    module = bench()
+    stand_in_monitor(monkeypatch, module,
+                     lambda case: monitor_trace(case, reads=case.name != "monitor_bound_ratio7_seed9"))
+    with pytest.raises(monitor.MonitorError):
+        module.monitor_figures({}, model.parameters_for("tt_0p70v_25c"), NOISE, tmp_path)

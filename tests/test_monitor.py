@@ -86,6 +86,38 @@ def test_gain_error_of_a_known_difference():
     assert monitor.error_pct(152, 160.0) == pytest.approx(-5.0)
 
 
+# ---------------------------------------------------------------- counting window
+def monitor_states(entry, window_cycles=monitor.SETTLE_CYCLES + monitor.WINDOW_CYCLES, after=20):
+    return [logic_loop.TRACK] * entry + [monitor.MONITOR_STATE] * window_cycles + [logic_loop.ACQUIRE] * after
+
+
+def test_window_starts_after_the_settling_cycles():
+    states = monitor_states(120)
+    assert monitor.frequency_window(states, 117) == (128, 128 + 4096)
+
+
+def test_window_follows_the_request_not_an_earlier_monitor():
+    states = monitor_states(50, 30, 40) + monitor_states(0)
+    assert monitor.frequency_window(states, 100) == (128, 128 + 4096)
+
+
+@pytest.mark.parametrize("states", [monitor_states(120, 4000), [logic_loop.TRACK] * 5000,
+                                    monitor_states(120)[:4200], monitor_states(120)[:-30] + [None] * 30,
+                                    None])
+def test_a_window_cut_short_missing_or_garbled_fails(states):
+    with pytest.raises(monitor.MonitorError):
+        monitor.frequency_window(states, 117)
+
+
+def test_window_frequency_ignores_the_rises_outside_it():
+    # Locked at 2500 ps before the window and 0.25 ps fast inside it
+    rises = [[cycle, cycle * 2500.0] for cycle in range(128)]
+    rises += [[cycle, 128 * 2500.0 + (cycle - 128) * 2499.75] for cycle in range(128, 4300)]
+    first, end = monitor.frequency_window(monitor_states(120), 117)
+    assert monitor.expected_count(monitor.mean_fb_hz(rises, first, end), 400e6) == pytest.approx(4096 * 2500 / 2499.75)
+    assert monitor.expected_count(monitor.mean_fb_hz(rises, 0, 128), 400e6) == pytest.approx(4096)
+
+
 # ---------------------------------------------------------------- held frequency
 def test_held_frequency_of_a_known_edge_train():
     rises = [[cycle, 1000.0 + cycle * 2499.0] for cycle in range(300)]
