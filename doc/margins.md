@@ -12,8 +12,8 @@ The specification's ranges (0.665 to 0.735 V, −40 to 125 °C, passives ±20%) 
 
 Every figure of this record comes from the schematic, and the model rows from the loop model fitted to schematic runs at the same corner and wire scale. The design is the one with the shunt flop (Phase detectors, section 3) and the trimmed fine ladders (DCO design record, section 3).
 
-- The loop and model figures come from the divider with its matched fb and fbb output stage (Clock blocks, section 1) and the loop bench's comparison of that design (Closed loop, section 5). With wire_scale 1 they come from the two-core `.ci/run` on a clean clone at commit 7cb322c, and with wire_scale 2 from the `make wire2` targets at the same commit, six runs at once on six cores. The same figures came out of the command below at commits a034fb8 and e95362b, whose loop code and circuits are those of 7cb322c.
-- The monitor, reference spur and supply ripple rows come from the same two runs.
+- The loop figures come from the divider with its matched fb and fbb output stage (Clock blocks, section 1) and the loop bench's comparison of that design (Closed loop, section 5). With wire_scale 1 they come from the two-core `.ci/run` on a clean clone at commit 7cb322c, and with wire_scale 2 from the `make wire2` targets at the same commit, six runs at once on six cores. The same figures came out of the command below at commits a034fb8 and e95362b, whose loop code and circuits are those of 7cb322c.
+- The model rows, from bandwidth to supply_jitter, come from `signoff sim signoff/neetick.toml model` at commit 5bf1e96 at every corner and both wire scales, two runs at a time. Its plant holds the ring's own staircase about every lock band (Loop model, section 4).
 - The wire_scale 2 figure of the dco_mismatch bench comes from the `make wire2` target at commit 7cb322c, which gave the 15.77% of the earlier run at 3709a44.
 - The dco rows and their wire_scale 2 twins, fine_step_mismatch with wire_scale 1 and fine_step_mismatch_slow_wire2 come from the same command on the trimmed ladders at 8797f12 and f3e857b (DCO design record, section 7.1).
 
@@ -39,20 +39,20 @@ The table below gives each row's figure at both wire scales side by side, and th
 | model_agreement (%) | at most 20 | loop, transistor run against the model | 15.68 | 8.26 | 8.93 | 18.87 | 10.31 | 12.93 | 4.32 (tt) | 1.13 (ss) |
 | loop_code_settles (%) | at most 50 | loop, settling run, schematic | 8.98 | 2.98 | 14.31 | 5.46 | 1.48 | 1.69 | 35.69 (ss) | 44.54 (ss) |
 | limit_cycle_agreement (%) | at most 20 | loop, settling run against the model | 36.26 | 33.43 | 7.73 | 7.22 | 24.90 | 10.41 | −16.26 (tt), missed | −13.43 (tt), missed |
-| bandwidth (MHz) | 7.5 to 12.5 | model | 10.16 | 10.11 | 9.34 | 10.01 | 10.87 | 11.18 | 1.63 (ff) | 1.32 (ff) |
-| peaking (dB) | at most 2 | model | 0.15 | 0.14 | 0.16 | 0.12 | 0.15 | 0.13 | 1.84 (ss) | 1.86 (tt) |
-| lock_time (µs) | at most 3 | model with the logic, worst of 16 seeds a ratio | 2.43 | 2.43 | 2.35 | 2.51 | 2.35 | 2.51 | 0.57 (tt) | 0.49 (ss, ff) |
+| bandwidth (MHz) | 7.5 to 12.5 | model | 10.16 | 10.11 | 9.34 | 10.01 | 10.87 | 11.19 | 1.63 (ff) | 1.31 (ff) |
+| peaking (dB) | at most 2 | model | 0.16 | 0.14 | 0.16 | 0.12 | 0.15 | 0.13 | 1.84 (tt) | 1.86 (tt) |
+| lock_time (µs) | at most 3 | model with the logic, worst of 16 seeds a ratio | 2.35 | 2.35 | 2.35 | 2.43 | 2.35 | 2.43 | 0.65 (every corner) | 0.57 (ss, ff) |
 | track_quiet (%) | at most 1 | model with the logic, worst of 16 seeds | 0 | 0 | 0 | 0 | 0 | 0 | 1.00 | 1.00 |
-| monitor_frequency (%) | at most 0.05 | model with the logic, nine noiseless runs | 0.0251 | 0.0241 | 0.0004 | 0.0249 | 0.0248 | 0.0242 | 0.0249 (tt) | 0.0251 (ss) |
-| monitor_gain (%) | at most 10 | model with the logic against the ring on transistors, nine noiseless runs | 5.54 | 8.69 | 8.43 | 14.51 | 1.43 | 1.29 | 1.57 (ss) | −4.51 (ss), missed |
+| monitor_frequency (%) | at most 0.05 | model with the logic, 105 runs (nine noiseless, 16 seeds a ratio with noise) | 0.0243 | 0.0243 | 0.0243 | 0.0239 | 0.0215 | 0.0239 | 0.0257 (tt) | 0.0257 (tt) |
+| monitor_gain (%) | at most 10 | model with the logic against the ring on transistors, the same 105 runs | 0.98 | 1.27 | 1.22 | 1.38 | 1.40 | 1.56 | 8.60 (ff) | 8.44 (ff) |
 | reference_spur (dBc), stretch | at most −35 | model, kick from the schematic transfer | −56.43 | −53.52 | −54.87 | −53.90 | −55.09 | −60.42 | 19.87 (ss) | 18.48 (tt) |
-| supply_jitter (ps rms), stretch | none | model, worst of 17 runs a frequency | 222.0 | 276.6 | 356.5 | 252.6 | 174.3 | 178.7 | | |
+| supply_jitter (ps rms), stretch | none | model, worst of 17 runs a frequency | 226.8 | 276.6 | 356.5 | 252.6 | 174.3 | 188.9 | | |
 
 loop_code_settles, limit_cycle_agreement and track_quiet are the project's own rows. The power row is judged at tt, and the loop bench printed 0.932 and 2.173 mW at ss and ff with doubled wires (0.915 and 2.189 mW with wire_scale 1).
 
 ### 2.3 Rows that moved
 
-Two rows miss with doubled wires, limit_cycle_agreement as with wire_scale 1 and monitor_gain at ss alone, and one keeps less than a tenth of its limit.
+One row misses with doubled wires, limit_cycle_agreement as with wire_scale 1, and one keeps less than a tenth of its limit.
 
 The divider's output stage matches fbb's fall to fb's rise (fbb pull-down 4 fins, a 3-fin inverter before it), so the flop, which decides where the two cross, no longer moves with the wire while the PFD, which sees fb alone, stays put. fbb's fall comes 0.03 to 1.84 ps before fb's rise at the flop's pins at every corner and wire scale, and ss with doubled wires reads 4.62 ps of static error and a code residual of 5.46%. The stage that came before it missed loop_code_settles there (failure note "fb and fbb drift apart as the wire load grows").
 
@@ -61,8 +61,6 @@ The model bench's eight-phase transfer takes the loop bench's reltol of 1e-3, wi
 model_agreement reads 18.87% at ss with doubled wires, 1.13 points inside its limit, on the −150 ps step. The model's trajectory there comes within 8.4 ps of the transistors' at every cycle, but its fitted loop gain is 23% above theirs (failure note "Comparison's model left out the loop's own fb edge").
 
 limit_cycle_agreement reads 36.26 and 33.43% at tt with wire_scale 1 and 2, and 24.90% at ff with wire_scale 1. A 64-cycle window of a noiseless bang-bang cycle spreads wider than the row allows (failure note "Limit-cycle comparison misses at ss and ff"), and the row stands on signoff/pending.
-
-monitor_gain reads 14.51% at ss with doubled wires. MON_GAIN read 111 to 113 counts at every ratio there, against 129.9 counts from the ring at band 11 (ratio 6), 120.4 at band 6 (ratio 7) and 111.6 at band 2 (ratio 8). At ratio 8 the lock band is the band that the fits measure at every code, and the reading lies within a count of the ring's. At ratios 6 and 7 the plant's fine staircase is the fit band's, scaled by each band's code-16 period, while the ring's own step at those bands is larger, and more so with doubled wires. The monitor therefore reads the plant correctly, and the plant's staircase away from the fit band is what misses. The item stands on signoff/pending (monitor-gain-plant-staircase).
 
 The flop's offset moves little with its wire load, as listed below (loop bench, the runs of section 2.1).
 
@@ -161,5 +159,4 @@ The ref_buffer, divider, out_buffer and dco_stage powers stay far inside their b
 
 - limit_cycle_agreement is missed at tt with both wire scales and at ff with wire_scale 1.
 - model_agreement keeps 1.13 points of its limit at ss with doubled wires (section 2.3).
-- monitor_gain is missed at ss with doubled wires (14.51%), from the plant's fine staircase away from the fit band (section 2.3).
 - The crossings of section 3 ran the divider's output stage as it was before the matched fbb stage, and they have not been run again since.

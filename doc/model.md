@@ -78,6 +78,7 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 |---|---|---|
 | fit_map | the DCO at code 16 in bands 0, 16 and 31, with the dco bench's inverter on ph0 | the period rises with band |
 | fit_bandB | the DCO at codes 0, 31 and 16 of the band nearest 3.2 GHz, with the loop's ph0 load | the period falls with code, and 3.2 GHz lies between codes 2 and 29, else the next band is run (three tries) |
+| fit_lock_bandB | the DCO at codes 0 and 31 of every band within one of a ratio's lock band that fit_bandB did not run, with the loop's ph0 load | the period falls with code at every band, and those bands have all been run after three rounds |
 | divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
 | transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
 | flop | the loop bench's offset search on the bbpd cell with no mismatch, fb and fbb from line drivers | the decision flips once within ±4 ps |
@@ -87,12 +88,12 @@ Each run takes the integration method and maximum step below, and none falls bac
 
 | Run | Method | Maximum step |
 |---|---|---|
-| fit_map, fit_bandB, fit_supply_low, fit_supply_high | trap | 2 ps, as the loop bench's fits |
+| fit_map, fit_bandB, fit_lock_bandB, fit_supply_low, fit_supply_high | trap | 2 ps, as the loop bench's fits |
 | divider | trap | 4 ps |
 | transfer | trap | 2 ps, as the loop bench's comparison |
 | flop | trap, chgtol 1e-16 C | 5 ps, as the loop bench's search |
 
-The ring's period is the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
+The ring's period is close to the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The product rule does not hold for the fine step, which takes a larger share of the period at higher bands, so the staircase it gives falls short of the ring's at the lock bands of ratios 6 and 7. Codes 0 to 31 span 7.29 % of their mean period at the fit band at tt_0p70v_25c (band 11) and 7.64 % at band 21, and 6.52 % at the fit band at ss_0p665v_125c (band 3) and 7.16 % at band 12 (fit_bandB and fit_lock_bandB in the model bench at 5bf1e96). The logic's band search can end one band either side of model.lock_point, so every band within one of a ratio's lock band is run at codes 0 and 31 with the loop's ph0 load (fit_lock_bandB), and the run's points replace the map's at that band. The ring's staircase lies within 0.04 ps of a straight line at code 16 in those runs at tt and ss, so two codes a band are enough. A new row can move a lock point by a band, so model.lock_point is taken again after each run, and the bench fails if a band is still missing after three runs. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
 The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds.
 
@@ -112,8 +113,8 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | track_above_last_gear_pct, track_highest_gear | share of the judged TRACK cycles whose integral gear is faster than GAIN's last gear, and the smallest shift reached (Ki = 2^-shift), worst over 16 seeds, with the ring walk and no fb-edge noise |
 | track_above_last_gear_half_pct, track_highest_gear_half | the same with 0.5 ps rms of fb-edge noise |
 | track_above_last_gear_bound_pct, track_highest_gear_bound | the same with the fb-edge noise at its bound |
-| monitor_freq_err_pct | largest difference between MON_COUNT and the count that the mean fb frequency held before the request would give, worst over ratios and fractions |
-| monitor_gain_err_pct | largest difference between MON_GAIN and the count difference that the ring on transistors gives over the same 16 codes, worst over ratios and fractions |
+| monitor_freq_err_pct | largest difference between MON_COUNT and the count that the mean fb frequency over its own counting window gives, worst over the 105 monitor runs |
+| monitor_gain_err_pct | largest difference between MON_GAIN and the count difference that the ring on transistors gives over the same 16 codes, worst over the 105 monitor runs |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
 | supply_pct_per_mv | the ring's frequency change with its supply at the lock band (section 8) |
@@ -134,6 +135,8 @@ The logic runs use the fitted parameters of the corner, with the plant's period_
 | stress_ratioN_seedS | 6, 7, 8 | 1 to 16 | 1.5 | 0 | reset, band search | 256 cycles of held lock, or 4000 cycles |
 | track_zero_seedS, track_half_seedS, track_bound_seedS | 8 | 1 to 16 | walk | 0, 0.5 and edge | PRESET into TRACK at the lock point, GAIN at reset | 2048 cycles |
 | monitor_ratioN_fractionF | 6, 7, 8 | 1 | 0 | 0 | reset, band search, target at 0.03, 0.5 or 0.97 of a code above the whole code below model.lock_point | 256 cycles of held lock after the counts, or 20000 cycles |
+| monitor_bound_ratioN_seedS | 6, 7, 8 | 1 to 16 | walk | edge | as monitor_ratioN_fractionF, at fraction 0.03, 0.5 or 0.97 for S − 1 modulo 3 equal to 0, 1 or 2 | 256 cycles of held lock after the counts, or 20000 cycles |
+| monitor_zero_ratioN_seedS | 6, 7, 8 | 1 to 16 | walk | 0 | as monitor_bound_ratioN_seedS | 256 cycles of held lock after the counts, or 20000 cycles |
 
 The lock time of a run is held_lock_us, the first cycle of the lock that stays high for 256 cycles to the end of the trace, times 2.5 ns. A lock that rises and falls again does not count, and a run that ends without a held lock raises LogicLoopError. The bench takes the worst seed at each ratio and then the worst ratio (neetick.logic_loop.worst), and prints the cycles that the worst seed of each ratio spent in each state on stderr. The edge blocks' noise is a bound, so the lock time must hold with it at zero as well, where nothing but the ring's walk breaks up the modulator's rests.
 
@@ -149,9 +152,11 @@ In the two-core `.ci/run` at commit 7cb322c the bench read 10.87 MHz at ff_0p735
 
 ### 5.3 Monitor runs
 
-The monitor runs are made in an Icarus session of their own, with registers at their reset values (MON_TARGET 4096, MON_TOL 2, MON_CODE 8). Each run requests the monitor once lock has held 256 cycles and reads MON_COUNT and MON_GAIN when STATUS shows the counts done. The plant carries no noise. The ring's walk of about 0.3 ps a reference cycle adds about 19 ps (0.3 ps × √4096) over a 4096-cycle count, against the 2.5 ns of one count, and 16 seeds of nine runs of 13,000 cycles would cost about 6 CPU minutes a corner.
+The monitor runs are made in an Icarus session of their own, with registers at their reset values (MON_TARGET 4096, MON_TOL 2, MON_CODE 8). Each run starts from reset with period_scale set so that the target lies at a fraction of a code in the lock band of model.lock_point. It requests the monitor once lock has held 256 cycles and reads MON_COUNT and MON_GAIN when STATUS shows the counts done. Nine runs carry no noise. The other 96 carry the ring's walk of the lock-time runs, with the fb-edge noise at its bound or at zero, over seeds 1 to 16 at each ratio (section 5.1). Each figure is the worst over all 105 runs.
 
-The frequency reading is judged against the mean fb frequency over the 256 locked cycles before the request, taken from the fb rise times, as a count over 4096 reference cycles. The gain reading is judged against one transistor run of the ring (neetick.fit.dco_run, trap at 2 ps with the loop's ph0 load, as the fits) at codes 8 and 24 of every band that the runs locked at. The count difference that those periods give at the run's ratio, with the periods scaled by the run's period_scale as the plant's are, is the expected MON_GAIN. The readers are neetick/monitor.py, and a reading that is missing, is not a 16-bit word, or lies more than 50 % from its expected value fails the bench with no figure.
+The frequency reading is judged against the mean fb frequency over its own counting window, taken from the fb rise times, as a count over 4096 reference cycles. The window starts 8 cycles after the state trace first shows MONITOR after the request, and a run whose sequencer leaves MONITOR before the window ends fails the bench (neetick.monitor.frequency_window). The locked stretch before the request is not used, because pfd_en is low in MONITOR. The ring then runs at the frozen code without the proportional kick that it carries in lock, and the mean frequency of the 256 locked cycles before the request lies up to 0.89 counts from that of the window (section 7.2).
+
+The gain reading is judged against one transistor run of the ring (neetick.fit.dco_run, trap at 2 ps with the loop's ph0 load, as the fits) at codes 8 and 24 of every band that the runs locked at. The count difference that those periods give at the run's ratio, with the periods scaled by the run's period_scale as the plant's are, is the expected MON_GAIN. The plant's staircase at those bands also comes from the ring on transistors, but from other codes (0 and 31 in fit_lock_bandB, or 0, 16 and 31 at the fit band, section 4). The row therefore judges the monitor's counting and its drive of codes 8 and 24, together with the straight line that the plant draws between its own ring points, against the ring's step at codes 8 and 24 of that band. The readers are neetick/monitor.py, and a reading that is missing, is not a 16-bit word, or lies more than 50 % from its expected value fails the bench with no figure.
 
 ### 5.4 Reference spur
 
@@ -161,52 +166,58 @@ The ring integrates each kick into a step of phase, and the integral path holds 
 
 ## 6. Lock time and tracking
 
-The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench in the two-core `.ci/run` on a clean clone at commit 7cb322c (model fitted to schematic runs). The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of the random jitter estimate (section 5.1).
+The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench in `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 5bf1e96, one run a corner (model fitted to schematic runs). The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of the random jitter estimate (section 5.1).
 
 | Corner | lock_time_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) |
 |---|---:|---:|---|
-| tt_0p70v_25c | 2.428 | 2.66 | 0, 0, 0 |
+| tt_0p70v_25c | 2.348 | 2.69 | 0, 0, 0 |
 | ss_0p665v_125c | 2.348 | 2.77 | 0, 0, 0 |
 | ff_0p735v_m40c | 2.348 | 2.62 | 0, 0, 0 |
 
-lock_time is met at every corner, with its least margin 0.57 µs at tt. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. Lock rises on the first window in TRACK, so the spread of the lock time lies in the recount of FINE_PRESET and the windows of ACQUIRE. The cycles that the worst seed of each ratio spent in each state are listed in the logic record (section 11.4) for the model bench at commit 43ccaea, which ran the same logic.
+lock_time is met at every corner, with a margin of 0.65 µs at each. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. Lock rises on the first window in TRACK, so the spread of the lock time lies in the recount of FINE_PRESET and the windows of ACQUIRE. The cycles that the worst seed of each ratio spent in each state are listed in the logic record (section 11.4) for the model bench at commit 43ccaea, which ran the same logic.
 
 ## 7. Results
 
-The figures below come from the model bench in the two-core `.ci/run` on a clean clone at commit 7cb322c, with the model fitted to schematic runs. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10), and the figures with doubled wires in the margins record (section 2.2).
+The figures below come from the model bench in `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 5bf1e96, one run a corner, with the model fitted to schematic runs and the logic in Icarus. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10), and the figures with doubled wires in the margins record (section 2.2).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
 | bandwidth_mhz | 10.16 | 9.34 | 10.87 | 7.5 to 12.5 |
-| peaking_db | 0.153 | 0.157 | 0.151 | at most 2 |
-| lock_time_us | 2.428 | 2.348 | 2.348 | at most 3 |
+| peaking_db | 0.158 | 0.157 | 0.151 | at most 2 |
+| lock_time_us | 2.348 | 2.348 | 2.348 | at most 3 |
 | track_above_last_gear_pct | 0 | 0 | 0 | at most 1 (project row track_quiet) |
 | jitter_ps (estimate) | | 1.787 | | at most 5, at ss |
-| monitor_freq_err_pct | 0.0251 | 0.0004 | 0.0248 | at most 0.05 |
-| monitor_gain_err_pct | 5.54 | 8.43 | 1.43 | at most 10 |
+| monitor_freq_err_pct | 0.0243 | 0.0243 | 0.0215 | at most 0.05 |
+| monitor_gain_err_pct | 0.98 | 1.22 | 1.40 | at most 10 |
 | ref_spur_dbc | −56.43 | −54.87 | −55.09 | at most −35 (stretch) |
-| supply_jitter_ps (estimate) | 222.0 | 356.5 | 174.3 | none (stretch) |
-| cpu_minutes | 5.45 | 7.78 | 5.59 | |
+| supply_jitter_ps (estimate) | 226.8 | 356.5 | 174.3 | none (stretch) |
+| cpu_minutes | 10.13 | 12.15 | 9.49 | |
+
+At tt the lock point of ratio 8 lies at band 11, code 22.90, the fit band, since band 10 holds the ring's own row (section 4), and the bandwidth, peaking, TRACK and supply ripple figures are taken there.
 
 ### 7.1 Integration method and CPU time
 
-The model bench took 18.82 CPU minutes over the three corners in that run, against the plan's share of 22, with the jitter estimate at ss, the supply runs and the monitor runs. Every DCO and transfer run takes trap at 2 ps and none falls back to another method, because gear read the ring's periods about 0.6 ps long and put the fitted code at ff about 0.7 code high (failure note "Time step collapse in the band run"). The eight-phase transfer takes the loop bench's reltol of 1e-3, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
+The model bench took 31.77 CPU minutes over the three corners in those runs, with the jitter estimate at ss, the supply runs and the monitor runs, which is above the plan's share of 22. The 105 monitor runs with their ring runs take 3.05 to 3.37 CPU minutes a corner (section 7.2), and the lock band runs of section 4 (16 to 18 ring points a corner) take most of the rest of the growth over the 5.5 to 7.8 CPU minutes a corner that the bench took without either. Every DCO and transfer run takes trap at 2 ps and none falls back to another method, because gear read the ring's periods about 0.6 ps long and put the fitted code at ff about 0.7 code high (failure note "Time step collapse in the band run"). The eight-phase transfer takes the loop bench's reltol of 1e-3, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
 
 ### 7.2 Monitor
 
-The monitor figures of section 7 are each the worst of nine noiseless runs at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97, with the gain judged against transistor runs of the ring (section 5.3). The readings behind them are listed below from `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 073b48c, whose monitor_gain_err_pct is that of the run at 7cb322c at every corner.
+The monitor figures of section 7 are each the worst of the 105 runs of section 5.3. The worst run of each figure is listed below with the largest difference between the count over the window and the count over the 256 locked cycles before the request, from the same runs.
 
-| Corner | Worst gain run | MON_GAIN at ratio 8, read and from the ring | Monitor CPU minutes |
-|---|---|---|---:|
-| tt_0p70v_25c | ratio 6, band 21, 153 against 161.98 | 151 to 152 against 150.92 to 151.25 | 0.90 |
-| ss_0p665v_125c | ratio 6, band 12, 137 against 149.61 | 137 against 136.73 to 137.00 | 0.96 |
-| ff_0p735v_m40c | ratio 7, band 23, 165 against 162.67 | 163 to 165 against 162.34 to 162.73 | 0.92 |
+| Corner | Worst frequency run | Worst gain run | Window against held count (counts) | Monitor CPU minutes (Icarus) |
+|---|---|---|---:|---:|
+| tt_0p70v_25c | monitor_zero_ratio8_seed2, 0.0243 % | monitor_bound_ratio6_seed1, 0.98 % | 0.24 | 3.37 (2.82) |
+| ss_0p665v_125c | monitor_ratio6_fraction0.50, 0.0243 % | monitor_ratio6_fraction0.97, 1.22 % | 0.33 | 3.05 (2.60) |
+| ff_0p735v_m40c | monitor_zero_ratio6_seed1, 0.0215 % | monitor_ratio8_fraction0.03, 1.40 % | 0.89 | 3.22 (2.69) |
 
-Every frequency reading of those runs lay within one count of the held frequency (4095 to 4097 against 4095.97 to 4096.04), which is the counter's own resolution of 0.024 %. The loop returned to ACQUIRE after the counts and locked again in every run.
+Every frequency reading lay within one count of the count over its window, which is the counter's own resolution of 0.024 %, with the ring's walk and the fb-edge noise as with none. The loop returned to ACQUIRE after the counts and locked again in every run. At ff the frozen code runs up to 0.89 counts (0.022 %) away from the locked frequency before the request, and a reading judged against the locked stretch would carry that offset of the ring as an error of the monitor.
 
-At ratio 8 the gain reading lies within the 2 counts of quantization of the ring's own difference, because the lock band is the band that the fits run at all three codes. At ratios 6 and 7 the plant's staircase is the fit band's, scaled by each band's code-16 period (section 4), while the ring's own step at those bands is larger at tt and ss, by 5.5 % at band 21 at tt and 9.2 % at band 12 at ss. monitor_gain_err_pct therefore measures the plant's period map at bands away from the fit band as much as the monitor, and its least margin is 1.57 % at ss. With doubled wires it reads 14.51 % at ss, past its limit (Margins, section 2.3).
+The noiseless runs locked at the bands listed below, and every one of those bands holds ring rows in the plant. MON_GAIN read within 2.3 counts of the ring's own difference at codes 8 and 24 at every ratio and corner.
 
-The monitor runs and the ring run at two codes of each lock band add 0.90 to 0.96 CPU minutes a corner, of which the Icarus session takes 0.34 to 0.39.
+| Corner | Ratio 6: band, MON_GAIN read, from the ring | Ratio 7 | Ratio 8 |
+|---|---|---|---|
+| tt_0p70v_25c | 22, 158 to 159, 158.08 to 158.44 | 16, 160 to 161, 159.61 to 159.96 | 11, 152, 151.05 to 151.40 |
+| ss_0p665v_125c | 12, 150 to 151, 149.19 to 149.51 | 7, 142 to 144, 142.36 to 142.66 | 3, 137, 136.73 to 137.00 |
+| ff_0p735v_m40c | 30, 162 to 164, 161.62 to 162.00 | 23, 163 to 164, 162.31 to 162.69 | 18, 163 to 165, 162.34 to 162.73 |
 
 ## 8. Supply ripple
 
@@ -222,7 +233,7 @@ The figures below come from the model bench, `signoff sim signoff/neetick.toml m
 | ss_0p665v_125c | 3, 17 | 0.1539 | 0.2 | 0.2 to 3.2 | 0.98 |
 | ff_0p735v_m40c | 18, 18 | 0.1036 | 1 | 0.5 to 2 | 0.90 |
 
-The same bench in the two-core `.ci/run` at 7cb322c printed supply_jitter_ps of 222.0, 356.5 and 174.3 ps at tt, ss and ff (section 7).
+The model bench at 5bf1e96 printed supply_jitter_ps of 226.8, 356.5 and 174.3 ps at tt, ss and ff (section 7). At tt its lock point lies at band 11, code 22.90, where the runs above took band 10, code 11, because with the ring's own row at band 10 (section 4) the code there lies further from 16.
 
 The ripple runs at 10 mV gave the figures below at each frequency, as peak error (ps), rms error (ps) and lol events in the 4000 judged cycles, each the worst of the 17 runs.
 
@@ -270,5 +281,4 @@ Lol occurs from 0.5 to 2 MHz at every corner and reaches 0.2 and 3.2 MHz at ss, 
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change. The bandwidth bench takes the recorded noise at every corner, ss_0p665v_125c included.
 - The closed-loop plant does not carry the in-cycle coupling of section 1.1, so lock-time runs whose errors pass d + t_leg see the plain map.
 - In the loop model 10 mV of supply ripple near the loop bandwidth sets lol at every corner (section 8). A supply-regulated or supply-compensated ring is the first design step once the specification stands.
-- The monitor figures are taken with a noiseless plant, not over 16 seeds (section 5.3).
-- monitor_gain_err_pct carries the plant's staircase error at the bands of ratios 6 and 7, up to 8.43 % at ss, and 14.51 % at ss with doubled wires, past its limit (section 7.2).
+- The plant's staircase and the monitor's gain reference both come from the ring on transistors at the same bands, at codes 0 and 31 and at codes 8 and 24 (section 5.3), so monitor_gain_err_pct does not judge the ring's step against any other source.
