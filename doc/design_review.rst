@@ -101,7 +101,10 @@ part is not built yet; every such item is also on the pending list.
      - early is captured on the falling edge of ref, half a cycle after the
        decision, and the flow times it to that edge.
      - The logic's capture flop (built) and the loop bench's cosim, which samples
-       early on that edge. The flow's setup_slack row (pending).
+       early on that edge. The flow bench's setup_slack row, with early's input
+       delay set against the rising edge of ref and captured on the falling edge
+       (0.3332 ns at the slow corner at cc6f284, on the half-cycle path from that
+       flop into the accumulator).
    * - DR8
      - The CPU budget left out the fault reruns and undercounted the loop deck,
        which came to 30 to 39 minutes a corner.
@@ -501,13 +504,15 @@ section 1.
        bandwidth bench that runs only the DCO and transfer fits, held at
        ff_0p735v_m40c where the proportional gain is highest (2.94 CPU
        minutes under the fault). The settling run stops once lock has held
-       64 edges. The flow's fault is to be aimed at a short constraints
-       bench when the flow is built.
+       64 edges. The flow's fault, fault-flow-fb-clock, is aimed at the
+       project row sdc_unconstrained of the constraints bench, which
+       synthesises the logic and reads the SDC in one OpenSTA session.
      - The two-core .ci/run on a clean clone at 7cb322c: 106.22 CPU minutes
        with the three faults, 56 minutes of wall time, the loop bench 13.58
        to 14.50 CPU minutes a corner and no bench over 20 (README, section
-       2.1). The flow and its fault are not built yet and stand on
-       signoff/pending.
+       2.1). The flow bench took 13.51 CPU minutes at cc6f284, over its
+       share of 10, and the constraints bench 0.09, which the fault reruns
+       (38 unconstrained endpoints under the fault).
    * - DR31
      - The comparison's step map took D(e) from a transfer whose fb is a
        source. In the loop fb comes from the ring through the divider, so an

@@ -143,3 +143,19 @@ def test_garbled_power_fails(old, new, message):
     text = case("flow_checks_two_corners.rpt").replace(old, new, 1)
     with pytest.raises(ReportError, match=message):
         flow_reports.power_mw(text, "slow")
+
+
+# ---------------------------------------------------------------- excerpts of the flow bench at cc6f284
+def test_figures_of_a_real_run():
+    text = (FIXTURES / "flow_checks_cc6f284.rpt").read_text()
+    assert flow_reports.setup_slack_ns(text, "slow") == pytest.approx(0.3332459, abs=1e-9)
+    assert flow_reports.hold_slack_ns(text, "fast") == pytest.approx(0.0193547, abs=1e-9)
+    assert flow_reports.unconstrained_endpoints(text) == 0
+    assert flow_reports.power_mw(text, "slow") == pytest.approx(1.02715, abs=1e-6)
+    assert flow_reports.power_mw(text, "fast") == pytest.approx(1.520757, abs=1e-6)
+
+
+def test_route_violations_of_a_real_run():
+    text = (FIXTURES / "flow_route_cc6f284.log").read_text()
+    assert flow_reports.route_violations(text) == 0
+    assert flow_reports.route_violations(text.replace("Number of violations = 0.", "Number of violations = 3.")) == 3

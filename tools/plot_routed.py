@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH  = 900
-HEIGHT = 900
+WIDTH  = 700
+HEIGHT = 700
 
 
 def main():
@@ -26,10 +26,13 @@ def main():
     view.load_layout(str(gds))
     if layers.is_file():
         view.load_layer_props(str(layers))
-    view.max_hier()
     view.zoom_fit()
 
-    # Black on white keeps the file small
+    # Top level only: the routing and the grid, with the cells as outlines
+    view.min_hier_levels = 0
+    view.max_hier_levels = 1
+
+    # A white ground keeps the file small
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")

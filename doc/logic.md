@@ -426,3 +426,81 @@ Less noise is not slower until the noise is gone. With `--noise-ps 0.25 0.4` (co
 The worst cases are set by the recount and by the closed-loop windows. RESET and BAND_SEARCH take a fixed 454 cycles. FINE_PRESET takes 1 cycle where the search kept bit 0 and 261 where it cleared it. The recount is made at every seed for tt divide by 7, ss divide by 6 and ff divide by 6 and 8, and at some seeds for tt divide by 6, and every worst seed above 1000 cycles has it. ACQUIRE and TRACK together took 160 to 384 cycles, where 160 is the least they can take. The budget of 936 cycles in the architecture therefore holds in the recount cases only when ACQUIRE and TRACK take their least, and the worst seed exceeds it by 163 cycles.
 
 The same study on the logic of commit 473218b gave a worst of 1195 cycles (2.99 µs, tt_0p70v_25c, divide by 7, seed 15) at 0.75 ps and 1387 cycles (3.47 µs, ss_0p665v_125c, divide by 6, seed 13) at 1.5 ps, where 12 of 144 runs missed 1200 cycles. That logic waited for a balanced window at every gear of ACQUIRE, which alone took up to 448 cycles at 0.75 ps and 544 at 1.5 ps. The change is described in doc/failures/logic-acquire-correlated-windows.md.
+
+## 12. Implementation
+
+The logic is placed and routed with the kit's stock OpenROAD flow (ORFS, platform asap7). The configuration and the constraints are kept in flow/neetick_ctrl/ (config.mk and constraint.sdc), and the flow itself is run unchanged from $FLOW_HOME with its work folders in the bench's run folder. The RTL is read with read_slang and mapped to the kit's lvt cells (_ASAP7_75t_L), the flavour of the analog blocks' devices.
+
+### 12.1 Flow settings
+
+The settings that differ from the platform's defaults are listed below.
+
+| Setting | Value | Purpose |
+|---|---|---|
+| ASAP7_USE_VT | LVT | lvt cells |
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog front end |
+| CORNER | WC | synthesis at the slow Liberty |
+| CORNERS | slow fast | repair and timing at both corners |
+| SLOW_LIB_FILES | $(WC_NLDM_LIB_FILES) | slow corner |
+| FAST_LIB_FILES | $(BC_NLDM_LIB_FILES) | fast corner |
+| HOLD_SLACK_MARGIN | 20 ps | hold repair margin |
+| CORE_UTILIZATION | 35 % | core of 1829 µm² |
+| PLACE_DENSITY | 0.5 | placement density |
+| CORE_MARGIN | 1 µm | core to die |
+| NUM_CORES | 1 | one thread in every step |
+
+The stock final report gives the worst slack over both corners together. The flow therefore sources flow/neetick_ctrl/final_checks.tcl after its final report (POST_FINAL_REPORT_TCL), which writes 6_neetick_checks.rpt beside the stock reports. It holds the worst setup path of each path group at the slow corner, the worst hold path of each group at the fast corner, the endpoints that check_setup finds unconstrained, and the power of each corner.
+
+### 12.2 Clocks and port budgets
+
+The SDC is in ps and fF. Both clocks are defined at their ports, as listed below.
+
+| Clock | Port | Period | Basis |
+|---|---|---|---|
+| ref | ref | 2500 ps | 400 MHz reference |
+| fb | fb | 1017 ps | fastest DCO frequency over corners, 5.894 GHz at ff_0p735v_m40c (dco bench in the two-core run at 7cb322c), divided by the least ratio 6 |
+
+The fb period of 1017.99 ps is rounded down so that the bound stays on the safe side of the measured frequency. A derate of 5 % is applied to every cell and net (set_timing_derate -early 0.95 and -late 1.05), so the flow's own slack carries it. Every input has a 30 ps transition and every output drives 3 fF, the code lines' wire estimate of the line_driver testbench.
+
+Every port delay is given against the rising edge of ref at its port. The budgets are listed below.
+
+| Ports | Direction | Max delay | Min delay | Exception |
+|---|---|---|---|---|
+| addr, wdata, we | in | 800 ps | 0 | none |
+| rst_n | in | 800 ps | 0 | max delay of 2500 ps, no removal check |
+| early | in | 800 ps | 20 ps | captured on the falling edge of ref |
+| rdata | out | 800 ps | 0 | none |
+| fine, band, run, pfd_en, div_rst_n, div_sel, lock, lol | out | 1000 ps | 0 | none |
+
+early is launched by the BBPD at the rising edge of ref and is sampled on the falling edge (DR7), so the negedge flop has half a reference cycle less its input delay. The bbpd bench resolves 0.1 ps of skew within 122 ps at every corner, and the 800 ps budget leaves room for smaller errors. rdata is combinational from addr, so the host's 800 ps in and 800 ps out leave 900 ps for the decode (failure note "Register read path left 5 ps of setup slack"). rst_n is released through reset_sync, so the port is bounded to one reference period with set_max_delay -ignore_clock_latency and has no removal check.
+
+The two clock domains meet at the frequency counter. The Gray count crosses from fb to ref and the internal reset crosses from ref to fb. Each direction is bounded by one fb period with set_max_delay -ignore_clock_latency, and its hold check is removed with set_false_path -hold. The Gray word changes one bit per fb edge, and the reset is released while the divider holds fb still.
+
+### 12.3 Results
+
+The flow bench (benches/flow.py, command bench flow) runs the whole flow, synthesis to the final GDS, and reads its figures from the flow's reports. A missing report, section or figure fails the bench. The figures of the routed layout below come from `signoff sim signoff/neetick.toml flow --corner tt_0p70v_25c -j 1` at commit cc6f284, run with an empty HOME.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| flow.setup_slack_ns, slow corner | 0.3332 ns | at least 0 | 6_neetick_checks.rpt |
+| flow.hold_slack_ns, fast corner | 0.0194 ns | at least 0 | 6_neetick_checks.rpt |
+| flow.route_violations | 0 | 0 | last iteration in 5_2_route.log |
+| flow.unconstrained_endpoints | 0 | 0 | check_setup in 6_neetick_checks.rpt |
+
+The worst setup path runs from the falling-edge flop of early into the accumulator, which has half a reference cycle. The same run gives the size and power of the logic below. The cell count takes in tap, tie and buffer cells but no fill, and the area is the flow's standard-cell area.
+
+| Quantity | Value |
+|---|---|
+| cells | 6191 (527 flops, 529 tie cells, 392 repair buffers, 396 tap cells) |
+| cell area | 712 µm² |
+| die | 2018 µm², 39 % of the core filled with cells |
+| power, slow corner | 1.027 mW |
+| power, fast corner | 1.521 mW |
+
+The power is OpenSTA's report_power at each corner with its default switching activity, ref at 400 MHz and fb at its SDC period of 1017 ps, which is faster than the 400 MHz that fb runs at in lock. It is stated apart from the power row of the specification, which covers the transistors only. doc/plots/routed_logic.png shows the routed top level, drawn by tools/plot_routed.py from the run's 6_final.gds (`make routed-plot`).
+
+The run took 13.51 CPU minutes (the bench's own count), against a share of 10 in the CPU budget. The detailed router takes about 9 of them (failure note "Logic flow over its CPU share in the detailed router").
+
+### 12.4 Constraints bench
+
+The constraints bench (benches/constraints.py, command bench constraints) synthesises the RTL with Yosys (read_slang, the kit's lvt slow Liberty) and reads the netlist and constraint.sdc in one OpenSTA session. It prints constraints.unconstrained_endpoints from check_setup, and the project row sdc_unconstrained holds it at 0. It read 0 at commit cc6f284 in 0.09 CPU minutes. The planted fault tests/faults/fault-flow-fb-clock.patch removes the fb clock, and on a copy of that commit the bench then read 38 endpoints, the flops of the fb domain.
