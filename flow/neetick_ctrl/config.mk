@@ -24,7 +24,7 @@ export HOLD_SLACK_MARGIN = 20
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
-export PLACE_DENSITY     = 0.5
+export PLACE_DENSITY     = 0.35
 
 # ---------------------------------------------------------------- run
 export NUM_CORES         = 1

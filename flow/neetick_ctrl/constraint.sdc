@@ -52,7 +52,7 @@ set_output_delay -clock ref -min 0    $analog_outputs
 set_input_delay -clock ref -max 800 [get_ports early]
 set_input_delay -clock ref -min 20  [get_ports early]
 
-# ---------------------------------------------------------------- fb to ref crossing
+# ---------------------------------------------------------------- clock crossings
 # The Gray count changes one bit per fb edge, so each bit only has to reach
 # its first synchroniser stage within one fb period.
 set_max_delay $fb_period -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]
