@@ -103,7 +103,7 @@ part is not built yet; every such item is also on the pending list.
      - The logic's capture flop (built) and the loop bench's cosim, which samples
        early on that edge. The flow bench's setup_slack row, with early's input
        delay set against the rising edge of ref and captured on the falling edge
-       (0.3332 ns at the slow corner at cc6f284, on the half-cycle path from that
+       (0.3350 ns at the slow corner at 85cf6af, on the half-cycle path from that
        flop into the accumulator).
    * - DR8
      - The CPU budget left out the fault reruns and undercounted the loop deck,
@@ -510,8 +510,8 @@ section 1.
      - The two-core .ci/run on a clean clone at 7cb322c: 106.22 CPU minutes
        with the three faults, 56 minutes of wall time, the loop bench 13.58
        to 14.50 CPU minutes a corner and no bench over 20 (README, section
-       2.1). The flow bench took 13.51 CPU minutes at cc6f284, over its
-       share of 10, and the constraints bench 0.09, which the fault reruns
+       2.1). The flow bench took 12.91 CPU minutes at 85cf6af, over its
+       share of 10, and the constraints bench 0.08, which the fault reruns
        (38 unconstrained endpoints under the fault).
    * - DR31
      - The comparison's step map took D(e) from a transfer whose fb is a

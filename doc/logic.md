@@ -445,7 +445,7 @@ The settings that differ from the platform's defaults are listed below.
 | FAST_LIB_FILES | $(BC_NLDM_LIB_FILES) | fast corner |
 | HOLD_SLACK_MARGIN | 20 ps | hold repair margin |
 | CORE_UTILIZATION | 35 % | core of 1829 µm² |
-| PLACE_DENSITY | 0.5 | placement density |
+| PLACE_DENSITY | 0.35 | placement density |
 | CORE_MARGIN | 1 µm | core to die |
 | NUM_CORES | 1 | one thread in every step |
 
@@ -478,12 +478,12 @@ The two clock domains meet at the frequency counter. The Gray count crosses from
 
 ### 12.3 Results
 
-The flow bench (benches/flow.py, command bench flow) runs the whole flow, synthesis to the final GDS, and reads its figures from the flow's reports. A missing report, section or figure fails the bench. The figures of the routed layout below come from `signoff sim signoff/neetick.toml flow --corner tt_0p70v_25c -j 1` at commit cc6f284, run with an empty HOME.
+The flow bench (benches/flow.py, command bench flow) runs the whole flow, synthesis to the final GDS, and reads its figures from the flow's reports. A missing report, section or figure fails the bench. The figures of the routed layout below come from `signoff sim signoff/neetick.toml flow --corner tt_0p70v_25c -j 1` at commit 85cf6af, run with an empty HOME.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| flow.setup_slack_ns, slow corner | 0.3332 ns | at least 0 | 6_neetick_checks.rpt |
-| flow.hold_slack_ns, fast corner | 0.0194 ns | at least 0 | 6_neetick_checks.rpt |
+| flow.setup_slack_ns, slow corner | 0.3350 ns | at least 0 | 6_neetick_checks.rpt |
+| flow.hold_slack_ns, fast corner | 0.0192 ns | at least 0 | 6_neetick_checks.rpt |
 | flow.route_violations | 0 | 0 | last iteration in 5_2_route.log |
 | flow.unconstrained_endpoints | 0 | 0 | check_setup in 6_neetick_checks.rpt |
 
@@ -491,16 +491,16 @@ The worst setup path runs from the falling-edge flop of early into the accumulat
 
 | Quantity | Value |
 |---|---|
-| cells | 6191 (527 flops, 529 tie cells, 392 repair buffers, 396 tap cells) |
-| cell area | 712 µm² |
+| cells | 6205 (527 flops, 529 tie cells, 401 repair buffers, 396 tap cells) |
+| cell area | 711.8 µm² |
 | die | 2018 µm², 39 % of the core filled with cells |
-| power, slow corner | 1.027 mW |
-| power, fast corner | 1.521 mW |
+| power, slow corner | 1.038 mW |
+| power, fast corner | 1.535 mW |
 
 The power is OpenSTA's report_power at each corner with its default switching activity, ref at 400 MHz and fb at its SDC period of 1017 ps, which is faster than the 400 MHz that fb runs at in lock. It is stated apart from the power row of the specification, which covers the transistors only. doc/plots/routed_logic.png shows the routed top level, drawn by tools/plot_routed.py from the run's 6_final.gds (`make routed-plot`).
 
-The run took 13.51 CPU minutes (the bench's own count), against a share of 10 in the CPU budget. The detailed router takes about 9 of them (failure note "Logic flow over its CPU share in the detailed router").
+The run took 12.91 CPU minutes (the bench's own count), against a share of 10 in the CPU budget. The detailed router takes about 9 of them (failure note "Logic flow over its CPU share in the detailed router").
 
 ### 12.4 Constraints bench
 
-The constraints bench (benches/constraints.py, command bench constraints) synthesises the RTL with Yosys (read_slang, the kit's lvt slow Liberty) and reads the netlist and constraint.sdc in one OpenSTA session. It prints constraints.unconstrained_endpoints from check_setup, and the project row sdc_unconstrained holds it at 0. It read 0 at commit cc6f284 in 0.09 CPU minutes. The planted fault tests/faults/fault-flow-fb-clock.patch removes the fb clock, and on a copy of that commit the bench then read 38 endpoints, the flops of the fb domain.
+The constraints bench (benches/constraints.py, command bench constraints) synthesises the RTL with Yosys (read_slang, the kit's lvt slow Liberty) and reads the netlist and constraint.sdc in one OpenSTA session. It prints constraints.unconstrained_endpoints from check_setup, and the project row sdc_unconstrained holds it at 0. It read 0 at commit 85cf6af in 0.08 CPU minutes. The planted fault tests/faults/fault-flow-fb-clock.patch removes the fb clock, and on a copy of that commit the bench then read 38 endpoints, the flops of the fb domain.
