@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # plot_routed.py  Picture of the routed logic from its GDS
 # ------------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,22 @@ import klayout.lay as lay
 
 WIDTH  = 700
 HEIGHT = 700
+
+# ASAP7 routing layers, lowest first, and the die boundary
+METALS = (("M1", 19, 0xb0b0b0), ("M2", 20, 0x4a7fd0), ("M3", 30, 0x39a85a), ("M4", 40, 0xe08a2c),
+          ("M5", 50, 0xc8435a), ("M6", 60, 0x8a5cc8))
+BOUNDARY = ("boundary", 235, 0x000000)
+
+
+def layer(view, name, number, colour, solid):
+    props = lay.LayerProperties()
+    props.source = f"{number}/0@1"
+    props.name = name
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 0 if solid else 1
+    props.transparent = False
+    view.insert_layer(view.end_layers(), props)
 
 
 def main():
@@ -20,19 +35,17 @@ def main():
     if not gds.is_file():
         print(f"plot_routed: missing {gds}", file=sys.stderr)
         return 1
-    layers = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
 
     view = lay.LayoutView()
-    view.load_layout(str(gds))
-    if layers.is_file():
-        view.load_layer_props(str(layers))
+    view.load_layout(str(gds), False)
+    view.clear_layers()
+    for name, number, colour in METALS:
+        layer(view, name, number, colour, solid=True)
+    layer(view, *BOUNDARY, solid=False)
+
+    # Every level, so M1 inside the cells shows beside the routing
+    view.max_hier()
     view.zoom_fit()
-
-    # Top level only: the routing and the grid, with the cells as outlines
-    view.min_hier_levels = 0
-    view.max_hier_levels = 1
-
-    # A white ground keeps the file small
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
