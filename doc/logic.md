@@ -497,7 +497,7 @@ The worst setup path runs from the falling-edge flop of early into the accumulat
 | power, slow corner | 1.038 mW |
 | power, fast corner | 1.535 mW |
 
-The power is OpenSTA's report_power at each corner with its default switching activity, ref at 400 MHz and fb at its SDC period of 1017 ps, which is faster than the 400 MHz that fb runs at in lock. It is stated apart from the power row of the specification, which covers the transistors only. doc/plots/routed_logic.png shows the routed top level, drawn by tools/plot_routed.py from the run's 6_final.gds (`make routed-plot`).
+The power is OpenSTA's report_power at each corner with its default switching activity, ref at 400 MHz and fb at its SDC period of 1017 ps, which is faster than the 400 MHz that fb runs at in lock. It is stated apart from the power row of the specification, which covers the transistors only. doc/plots/routed_logic.png shows the routed block, metal layers M1 to M6 over every level of the hierarchy, drawn by tools/plot_routed.py from the run's 6_final.gds (`make routed-plot`).
 
 The run took 12.91 CPU minutes (the bench's own count), against a share of 10 in the CPU budget. The detailed router takes about 9 of them (failure note "Logic flow over its CPU share in the detailed router").
 
