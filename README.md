@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of the two-core `.ci/run` on a clean clone at commit 7cb322c (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model and bandwidth figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. Nothing here is from a layout.
+The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `signoff run --release` on a clean clone at commit abc4d20 (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model and bandwidth figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. The flow rows come from the logic placed and routed by the kit's OpenROAD flow, and sdc_unconstrained from its synthesised netlist. No analog block is laid out, so no analog figure comes from a layout.
 
 | Row | Limit | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---:|---:|---:|---|---|
@@ -40,20 +40,20 @@ The table below gives every row of the specification and of the project with its
 | power | at most 13 mW | loop | 1.422 |  |  | 11.58 (tt) | met |
 | model_agreement | at most 20 % | loop | 15.68 | 8.926 | 10.31 | 4.32 (tt) | met |
 | bandwidth | 7.5 to 12.5 MHz | model | 10.16 | 9.335 | 10.87 | 1.629 (ff) | met |
-| peaking | at most 2 dB | model | 0.1532 | 0.1565 | 0.1515 | 1.843 (ss) | met |
-| lock_time | at most 3 us | model | 2.428 | 2.348 | 2.348 | 0.5725 (tt) | met |
+| peaking | at most 2 dB | model | 0.1583 | 0.1565 | 0.1515 | 1.842 (tt) | met |
+| lock_time | at most 3 us | model | 2.348 | 2.348 | 2.348 | 0.6525 (ff) | met |
 | random_jitter | at most 5 ps | model |  | 1.787 |  | 3.213 (ss) | met |
-| monitor_frequency | at most 0.05 % | model | 0.02508 | 0.0004309 | 0.02481 | 0.02492 (tt) | met |
-| monitor_gain | at most 10 % | model | 5.543 | 8.43 | 1.432 | 1.57 (ss) | met |
+| monitor_frequency | at most 0.05 % | model | 0.02433 | 0.02428 | 0.02153 | 0.02567 (tt) | met |
+| monitor_gain | at most 10 % | model | 0.9815 | 1.216 | 1.396 | 8.604 (ff) | met |
 | reference_spur | at most -35 dBc | model | -56.43 | -54.87 | -55.09 | 19.87 (ss) | met, stretch |
-| supply_jitter | none | model | 222 | 356.5 | 174.3 |  | printed only, stretch |
+| supply_jitter | none | model | 226.8 | 356.5 | 174.3 |  | printed only, stretch |
 | logic_bench | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
 | logic_cases | at least 8 cases | logic | 106 |  |  | 98 (tt) | met |
 | logic_reset | at most 0 outputs | logic | 0 |  |  | 0 (tt) | met |
-| setup_slack | at least 0 ns | flow |  |  |  |  | no figure |
-| hold_slack | at least 0 ns | flow |  |  |  |  | no figure |
-| route_violations | at most 0 violations | flow |  |  |  |  | no figure |
-| unconstrained | at most 0 endpoints | flow |  |  |  |  | no figure |
+| setup_slack | at least 0 ns | flow | 0.335 |  |  | 0.335 (tt) | met |
+| hold_slack | at least 0 ns | flow | 0.0192 |  |  | 0.0192 (tt) | met |
+| route_violations | at most 0 violations | flow | 0 |  |  | 0 (tt) | met |
+| unconstrained | at most 0 endpoints | flow | 0 |  |  | 0 (tt) | met |
 | loop_code_settles | at most 50 % | loop | 8.98 | 14.31 | 1.477 | 35.69 (ss) | met |
 | limit_cycle_agreement | at most 20 % | loop | 36.26 | 7.734 | 24.9 | -16.26 (tt) | missed |
 | track_quiet | at most 1 % | model | 0 | 0 | 0 | 1 (ff) | met |
@@ -62,11 +62,12 @@ The table below gives every row of the specification and of the project with its
 | fine_step_mismatch_slow_wire2 | at most 20 % | dco_mismatch_slow |  | 18.23 |  | 1.77 (ss) | met |
 | bbpd_dead_zone_crossing | at most 0.2 ps | bbpd_crossing | 0 |  |  | 0.2 (tt) | met |
 | fitted_bandwidth | 7.5 to 12.5 MHz | bandwidth |  |  | 10.87 | 1.629 (ff) | met |
-A blank cell is a corner where the row is not judged. The four flow rows have no figure, because the logic has not been through the kit's OpenROAD flow yet, and they stand on signoff/pending. limit_cycle_agreement is missed at tt_0p70v_25c and ff_0p735v_m40c after three recorded attempts (failure note "Limit-cycle comparison misses at ss and ff"). The two stretch rows are printed and gate nothing.
+| sdc_unconstrained | at most 0 endpoints | constraints | 0 |  |  | 0 (tt) | met |
+A blank cell is a corner where the row is not judged. limit_cycle_agreement is missed at tt_0p70v_25c and ff_0p735v_m40c, and after three recorded attempts it is marked out of reach (failure note "Limit-cycle comparison misses at ss and ff", and one note for each attempt). It is still run and printed, and it is the only item that keeps the release back (section 2.1). The two stretch rows are printed and gate nothing.
 
-The self-test monitor is in the logic. A self-clearing request in CTRL, taken in TRACK with lock high, opens the loop, counts fb over 4096 reference cycles with the modulator running on the frozen fraction, then counts at MON_CODE and MON_CODE + 16 with the codes driven straight to the thermometer decoder, and returns to ACQUIRE (Loop logic, section 8). The fb counter and its Gray copy are 13 bits wide. monitor_frequency is the worst of nine noiseless runs a corner at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97, and every reading is the count nearest the held frequency or the next one (one count is 0.024%). monitor_gain is judged against the ring on transistors at the lock band of each run, and at ratios 6 and 7 it carries the model's fine staircase away from the fit band, so its least margin of 1.57 points at ss is the model's more than the monitor's (signoff/pending, monitor-gain-plant-staircase).
+The self-test monitor is in the logic. A self-clearing request in CTRL, taken in TRACK with lock high, opens the loop, counts fb over 4096 reference cycles with the modulator running on the frozen fraction, then counts at MON_CODE and MON_CODE + 16 with the codes driven straight to the thermometer decoder, and returns to ACQUIRE (Loop logic, section 8). The fb counter and its Gray copy are 13 bits wide. Both monitor rows are the worst of 105 runs a corner: nine noiseless runs at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97, and 16 seeds a ratio with the ring's walk, once with the fb-edge noise at its bound and once at zero. MON_COUNT is judged against the mean fb frequency over its own counting window and lay within one count (0.024%) of it in every run. MON_GAIN is judged against transistor runs of the ring at codes 8 and 24 of the band each run locked at, while the plant takes its staircase at those bands from other ring points (codes 0 and 31 of every band within one of each ratio's lock band), and it read within 2.3 counts of the ring everywhere (Loop model, sections 5.3 and 7.2).
 
-The divider's output stage now matches fbb's fall to fb's rise (fbb pull-down 4 fins after a 3-fin inverter), so the flop's crossing no longer moves with the wire load, and with doubled wires the static error at ss is 4.62 ps where it was 9.23 (Margins, section 2.3). The loop model's step map carries the pulse that moves its own fb edge. An UP pulse that outlasts the divider delay speeds the ring up before the ph0 edge that makes fb, so the error decays as 1/(1 + k) rather than 1 − k (Loop model, section 1.1). With it, model_agreement reads 15.68, 8.93 and 10.31% at tt, ss and ff. The settling run now stops once lock has held 64 edges and takes 4.2 to 4.3 CPU minutes a corner, where it took about 10 in the two-core run at ec25a0b.
+The divider's output stage now matches fbb's fall to fb's rise (fbb pull-down 4 fins after a 3-fin inverter), so the flop's crossing no longer moves with the wire load, and with doubled wires the static error at ss is 4.62 ps where it was 9.23 (Margins, section 2.3). The loop model's step map carries the pulse that moves its own fb edge. An UP pulse that outlasts the divider delay speeds the ring up before the ph0 edge that makes fb, so the error decays as 1/(1 + k) rather than 1 − k (Loop model, section 1.1). With it, model_agreement reads 15.68, 8.93 and 10.31% at tt, ss and ff. The settling run stops once lock has held 64 edges and takes 4.2 to 4.3 CPU minutes a corner.
 
 The UP proportional legs stay 21 to 31% stronger than the DN legs (kp_up 0.142, 0.144 and 0.156 against kp_down 0.118, 0.112 and 0.119). The extra UP fins cancel the offset that the PFD's reset pulse pair leaves at zero skew, and a smaller UP leg lowers the ratio faster at ss than at ff, so no single size matches the two sides within 5% at every corner (Closed loop, section 10). The cost is the kick that the pulses leave at lock, 0.47 to 0.56 ps, which puts the reference spur at −56.4 to −54.9 dBc. The split stands on signoff/pending (leg-gain-split).
 
@@ -74,37 +75,45 @@ supply_jitter is the worst rms phase error of the closed loop model under 10 mV 
 
 The random-jitter figure is an estimate, not a simulation of noise. ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). The bandwidth and peaking rows are taken at the σe that the estimate gives at each corner (2.58, 2.69 and 2.52 ps at tt, ss and ff), and the lock-time runs take its ring walk and edge noise. The power row counts every analog block and line driver, and the logic's power is not included. At ss and ff the loop bench printed 0.915 and 2.189 mW.
 
-The project row fitted_bandwidth comes from the bandwidth bench, which runs only the DCO and transfer fits and the jitter transfer at the recorded σe. It is held at ff_0p735v_m40c, where the proportional gain is highest, and the planted fault that doubles the UP leg's fins is aimed at it (17.24 MHz under the fault in the two-core run's rerun, against 10.87).
+The project row fitted_bandwidth comes from the bandwidth bench, which runs only the DCO and transfer fits and the jitter transfer at the recorded σe. It is held at ff_0p735v_m40c, where the proportional gain is highest, and the planted fault that doubles the UP leg's fins is aimed at it (17.24 MHz under the fault in the release run's rerun, against 10.87).
+
+The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (flow/neetick_ctrl/), synthesised at the slow Liberty with read_slang and timed at the slow and fast corners with a 5% derate. The SDC clocks ref at 2.5 ns and fb at 1017 ps, the DCO's fastest frequency over corners divided by 6, captures early on the falling edge of ref (DR7), gives every port toward the analog blocks a delay and a load, and bounds the fb-to-ref Gray crossing by one fb period. The routed block has 6205 cells (527 flops) in 711.8 µm² of cell area on a die of 2018 µm², and its power at the default switching activity is 1.04 mW at the slow corner and 1.54 mW at the fast one, apart from the power row. The flow bench takes 12.53 CPU minutes, above its share of 10, because the detailed router's first iterations take about 7 whatever the floorplan (failure note "Logic flow over its CPU share in the detailed router", signoff/pending flow-cpu-share). The constraints bench synthesises the logic and reads it with the SDC in one OpenSTA session in 0.08 CPU minutes, and the planted fault that drops the fb clock is aimed at it (38 unconstrained endpoints under the fault). The routed block is drawn below (Loop logic, section 12).
+
+![Routed logic, metal layers M1 to M6](doc/plots/routed_logic.png)
 
 The rows lock_typical, lock_corners and static_phase_error come from the settling run at a last gear of 2^-5, a legal GAIN setting and the worst for the limit cycle (Closed loop, section 3). The product resets GAIN to gears of 2^-4 and 2^-12, and the model bench's track_rms_ps gives the error there, from the same run.
 
 | Figure | GAIN gears | Bench, source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---:|---:|---:|
 | loop.lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 9.17 | 5.80 | 8.95 |
-| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.66 | 2.77 | 2.62 |
+| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.69 | 2.77 | 2.62 |
 | model.track_above_last_gear_pct | reset value | model with the logic, worst of 16 seeds, estimated walk, edge noise at zero, 0.5 ps and its bound | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.76 | 1.60 | 2.17 |
+| model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.82 | 1.60 | 2.17 |
 
-### 2.1 Sign-off run
+### 2.1 Release run
 
-The whole `.ci/run` was run on a clean clone at commit 7cb322c under `taskset -c 0,1` with an empty HOME and the specification's folder beside the clone. It exited 0 in 56 minutes of wall time, 869 unit tests passed, and the run ended with SIGNOFF OPEN: 30 of 35 specification and project items met, the other five standing on signoff/pending, the lock comparison passed, and all three planted faults caught. Its bench figures are those of the table above. The command benches took 106.22 CPU minutes with the fault reruns, within the budget of 160, and no bench took more than 14.50 a corner. The two-core run at ec25a0b took 175.22, before the shorter settling run and the bandwidth bench for the UP-leg fault.
+`signoff run signoff/neetick.toml --release` was run once on a clean clone at commit abc4d20, with an empty HOME and the specification's folder beside the clone, on six cores (`taskset -c 2-7`). It took 31 minutes of wall time and ended with SIGNOFF OPEN. The lock comparison passed, all four planted faults were caught, and 35 of the 36 specification and project rows were met. The one item that keeps the release back is limit_cycle_agreement (36.26% at tt against 20), which the run reports as unmet and recorded as out of reach with its three attempts. Every other check was not applicable to a PLL judged by its rows (no Liberty, no rebuilt view, no goal). The table of section 2 comes from this run.
+
+The command benches took 136.13 CPU minutes with the fault reruns, within the budget of 160, and no bench took more than 14.66 a corner.
 
 | Bench | Runs | CPU minutes |
 |---|---|---:|
-| loop | three corners | 42.11 |
-| dco | three corners at wire_scale 1 and 2 | 26.26 |
-| model | three corners, the jitter estimate at ss | 18.82 |
-| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.79 |
-| bandwidth | ff_0p735v_m40c and the UP-leg fault there | 6.11 |
-| dco_mismatch | tt_0p70v_25c | 4.17 |
-| logic | one run and the modulator fault | 1.12 |
-| bbpd_crossing | one run | 0.75 |
+| loop | three corners | 43.86 |
+| model | three corners, the jitter estimate at ss, 105 monitor runs a corner | 33.52 |
+| dco | three corners at wire_scale 1 and 2 | 27.99 |
+| flow | one run | 12.53 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.27 |
+| bandwidth | ff_0p735v_m40c and the UP-leg fault there | 5.58 |
+| dco_mismatch | tt_0p70v_25c | 4.25 |
+| logic | one run and the modulator fault | 1.15 |
+| bbpd_crossing | one run | 0.72 |
+| constraints | one run and the fb-clock fault | 0.17 |
 | bank | three corners and the bank fault at three corners | 0.09 |
-| total | | 106.22 |
+| total | | 136.13 |
 
 Every open item and its reason is in signoff/pending.
 
-The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md, doc/behavioural.md and doc/jitter.md. doc/margins.md holds every margin at both wire scales and the crossings, and doc/design_review.rst holds the review with the test that covers each finding. The DCO's tuning curves, drawn by tools/plot_tuning.py from `make tuning` (DCO design record, section 7.6), are below.
+The datasheet is doc/datasheet.md. The block records are doc/dco.md, doc/blocks-clock.md, doc/blocks-detectors.md, doc/loop.md, doc/model.md, doc/logic.md, doc/behavioural.md and doc/jitter.md. doc/margins.md holds every margin at both wire scales and the crossings, and doc/design_review.rst holds the review with the test that covers each finding. The DCO's tuning curves, drawn by tools/plot_tuning.py from `make tuning` (DCO design record, section 7.6), are below.
 
 ![DCO tuning curves at the three corners](doc/plots/tuning_curves.png)
 
@@ -121,9 +130,9 @@ Two commands do all the set-up on a fresh machine of this kind. Each installs th
 | `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; the loop bench took 14.50 CPU minutes at tt in the two-core run of section 2.1, within the 15 that the main job is held to |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/neetick.toml`); .ci/run calls it and then prints the CPU minutes of every bench run |
 
-`make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, dco_mismatch_slow, bank, loop, model, bandwidth, logic, bbpd_crossing, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes), `make jitter CORNER=NAME` (the random-jitter estimate on the typed-in fits), `make wire2` and `make crossings` (every loop, model and mismatch row with doubled wire loads and every block at the crossings of the ranges, doc/margins.md), `make mismatch-study` (the slow mismatch staircases over 32 seeds, DCO design record), `make tuning` (the DCO's tuning curves at the three corners, drawn to doc/plots/tuning_curves.png) and `make behavioural`.
+`make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, dco_mismatch_slow, bank, loop, model, bandwidth, logic, bbpd_crossing, flow, constraints, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes), `make jitter CORNER=NAME` (the random-jitter estimate on the typed-in fits), `make wire2` and `make crossings` (every loop, model and mismatch row with doubled wire loads and every block at the crossings of the ranges, doc/margins.md), `make mismatch-study` (the slow mismatch staircases over 32 seeds, DCO design record), `make tuning` (the DCO's tuning curves at the three corners, drawn to doc/plots/tuning_curves.png), `make routed-plot` (the flow bench, then doc/plots/routed_logic.png from its GDS) and `make behavioural`.
 
-The project needs these tools, which the machine image carries: ngspice 45 with its XSPICE code models and the Icarus d_cosim bridge, Icarus Verilog 13, the ASAP7 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
+The project needs these tools, which the machine image carries: ngspice 45 with its XSPICE code models and the Icarus d_cosim bridge, Icarus Verilog 13, the ASAP7 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with Yosys (read_slang built in), OpenROAD and OpenSTA, Python 3 with the packages in requirements.txt, the klayout module of $PYTHON_EXE for the routed picture alone, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
 ## 4. Layout
 
@@ -132,6 +141,7 @@ The project needs these tools, which the machine image carries: ngspice 45 with 
 | circuits/ | one subcircuit a file, the dco and neetick levels, and behavioural models in circuits/behavioural/ |
 | benches/ | ngspice decks and command benches, and the d_cosim wrapper in benches/cosim/ |
 | rtl/ | the logic, one module a file |
+| flow/ | the logic's OpenROAD configuration and constraints |
 | neetick/ | measurement code used by the benches |
 | tests/ | unit tests, logic testbenches, test cases in tests/cases/ and files from elsewhere in tests/fixtures/ |
 | signoff/ | the configuration, the locked limits and the pending list |
