@@ -2,9 +2,9 @@
 
 Neetick multiplies a 400 MHz reference by 6, 7 or 8 to 2.4, 2.8 or 3.2 GHz for the clock and strobe timing of an LPDDR-class DRAM PHY. It is built on ASAP7 low-threshold FinFETs at 0.70 V ±5% from −40 to 125 °C. The oscillator is a constant-gain DCO, a ring of three NAND stages whose 31 fine steps are sized to move the period by equal amounts, so the loop's bandwidth and damping hold over code, band and corner. A NAND-based PFD drives proportional legs in every stage for the width of its pulses, and a bang-bang flop feeds a digital accumulator and a first-order ΔΣ modulator on the fine code. A logic block runs start-up, band search, lock detection, a self-test monitor and the register port.
 
-The analog blocks are SPICE subcircuits in circuits/ and the logic is SystemVerilog in rtl/. Every figure in this datasheet comes from one of three sources, and each says which: schematic simulation (ngspice 45, the kit's predictive models, junction areas and estimated wire loads), the sampled loop model fitted at each corner to schematic runs of the blocks, or the logic simulated in Icarus 13. No analog block has been laid out, so no figure comes from an extracted layout.
+The analog blocks are SPICE subcircuits in circuits/ and the logic is SystemVerilog in rtl/. Every figure in this datasheet comes from one of four sources, and each says which: schematic simulation (ngspice 45, the kit's predictive models, junction areas and estimated wire loads), the sampled loop model fitted at each corner to schematic runs of the blocks, the logic simulated in Icarus 13, or the logic placed and routed by the kit's OpenROAD flow and timed by OpenSTA. No analog block has been laid out, so no analog figure comes from an extracted layout.
 
-Unless a table names another run, its figures come from the two-core `.ci/run` on a clean clone at commit 7cb322c, the whole sign-off under `taskset -c 0,1`. The doubled-wire figures come from `make wire2` at the same commit.
+Unless a table names another run, its figures come from `signoff run --release` on a clean clone at commit abc4d20, the whole sign-off on six cores (section 13.1). Its dco, loop, bank and logic figures are the same, digit for digit, as those of the two-core `.ci/run` at commit 7cb322c, whose circuits and benches they share. The doubled-wire figures come from `make wire2` at 7cb322c for the transistor benches and from the model bench at commit 5bf1e96 for the model rows (section 6.3).
 
 ## 1. Features
 
@@ -194,20 +194,20 @@ The table below gives every row of the specification with its figure at each cor
 | power (mW) | at most 13 | loop, transistor run | schematic | 1.422 | | | 11.58 (tt) | met |
 | model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 15.68 | 8.93 | 10.31 | 4.32 (tt) | met |
 | bandwidth (MHz) | 7.5 to 12.5 | model | model | 10.16 | 9.34 | 10.87 | 1.63 (ff) | met |
-| peaking (dB) | at most 2 | model | model | 0.153 | 0.157 | 0.151 | 1.84 (ss) | met |
-| lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.428 | 2.348 | 2.348 | 0.572 (tt) | met |
+| peaking (dB) | at most 2 | model | model | 0.158 | 0.157 | 0.151 | 1.84 (tt) | met |
+| lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.348 | 2.348 | 2.348 | 0.652 (every corner) | met |
 | random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model | | 1.787 | | 3.213 (ss) | met |
-| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.0251 | 0.0004 | 0.0248 | 0.0249 (tt) | met |
-| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 5.54 | 8.43 | 1.43 | 1.57 (ss) | met |
+| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.0243 | 0.0243 | 0.0215 | 0.0257 (tt) | met |
+| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 0.98 | 1.22 | 1.40 | 8.60 (ff) | met |
 | reference_spur (dBc) | at most −35 | model | model, kick from the schematic transfer | −56.43 | −54.87 | −55.09 | 19.87 (ss) | met, stretch |
-| supply_jitter (ps rms) | none | model | estimate from the model | 222.0 | 356.5 | 174.3 | | printed, stretch |
+| supply_jitter (ps rms) | none | model | estimate from the model | 226.8 | 356.5 | 174.3 | | printed, stretch |
 | logic_bench (cases) | at most 0 | logic | logic in Icarus with the typed-in model | 0 | | | 0 (tt) | met |
 | logic_cases (cases) | at least 8 | logic | logic in Icarus | 106 | | | 98 (tt) | met |
 | logic_reset (outputs) | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
-| setup_slack (ns) | at least 0 | flow | routed logic | | | | | section 12 |
-| hold_slack (ns) | at least 0 | flow | routed logic | | | | | section 12 |
-| route_violations | at most 0 | flow | routed logic | | | | | section 12 |
-| unconstrained (endpoints) | at most 0 | flow | routed logic | | | | | section 12 |
+| setup_slack (ns) | at least 0 | flow | routed logic, slow corner | 0.335 | | | 0.335 (tt) | met |
+| hold_slack (ns) | at least 0 | flow | routed logic, fast corner | 0.0192 | | | 0.0192 (tt) | met |
+| route_violations | at most 0 | flow | routed logic | 0 | | | 0 (tt) | met |
+| unconstrained (endpoints) | at most 0 | flow | routed logic | 0 | | | 0 (tt) | met |
 
 The rows are defined as follows, where the name alone does not say it.
 
@@ -218,7 +218,8 @@ The rows are defined as follows, where the name alone does not say it.
 - power is the supply power of every analog block and line driver in lock at 3.2 GHz. The logic's power is not included. The loop bench printed 0.915 and 2.189 mW at ss and ff.
 - model_agreement is the larger of the trajectory difference and the loop-gain difference between the transistor run and the model after reference phase steps of +150 and −150 ps, as a share of the step.
 - random_jitter is integrated from 1 to 200 MHz and includes the modulator's quantization (section 9).
-- monitor_frequency and monitor_gain are the worst of nine noiseless runs a corner (section 11).
+- monitor_frequency and monitor_gain are the worst of 105 runs a corner, nine noiseless and 96 with noise (section 11).
+- The flow rows are judged once, on the routed logic, and signoff files them under tt_0p70v_25c. Setup slack is taken at the slow corner and hold slack at the fast corner, both with a 5% derate (section 12).
 - supply_jitter is the worst rms phase error under 10 mV of supply ripple at 14 frequencies from 0.1 to 100 MHz (section 10).
 
 ### 6.2 Project rows
@@ -235,12 +236,13 @@ The project holds the further rows below, each aimed at a fault or a weakness th
 | fine_step_mismatch_slow_wire2 (%) | worst fine-step deviation over seeds 1 to 8 at band 0 and the lock band, with doubled wires | at most 20 | dco_mismatch_slow | schematic | | 18.23 | | 1.77 (ss) | met |
 | bbpd_dead_zone_crossing (ps) | width of the skews at which the flop's outputs are not split within 1 ns, at ss devices, −40 °C and 0.735 V | at most 0.2 | bbpd_crossing | schematic | 0 | | | 0.2 (tt) | met |
 | fitted_bandwidth (MHz) | bandwidth from the DCO and transfer fits alone | 7.5 to 12.5 | bandwidth | model | | | 10.87 | 1.63 (ff) | met |
+| sdc_unconstrained (endpoints) | timing endpoints that no constraint reaches, in one OpenSTA session on the synthesised netlist and the SDC | at most 0 | constraints | synthesised logic | 0 | | | 0 (tt) | met |
 
 The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c.
 
 ### 6.3 Doubled wire load
 
-The table below gives the rows of the loop bench, the model bench and fine_step_mismatch with every wire load doubled. The figures come from the `make wire2` targets at commit 7cb322c, which run those three benches, and the source of each row is that of its wire_scale 1 row. The dco rows have their wire2 twins in section 6.1.
+The table below gives the rows of the loop bench, the model bench and fine_step_mismatch with every wire load doubled. The loop and mismatch figures come from the `make wire2` targets at commit 7cb322c, and the model rows from `signoff sim signoff/neetick.toml model --corner C --at wire_scale=2 -j 1` at commit 5bf1e96, whose model bench is that of the release run. The source of each row is that of its wire_scale 1 row. The dco rows have their wire2 twins in section 6.1.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---:|---:|---:|---|---|
@@ -251,16 +253,16 @@ The table below gives the rows of the loop bench, the model bench and fine_step_
 | model_agreement (%) | at most 20 | 8.26 | 18.87 | 12.93 | 1.13 (ss) | met |
 | loop_code_settles (%) | at most 50 | 2.98 | 5.46 | 1.69 | 44.54 (ss) | met |
 | limit_cycle_agreement (%) | at most 20 | 33.43 | 7.22 | 10.41 | −13.43 (tt) | missed |
-| bandwidth (MHz) | 7.5 to 12.5 | 10.11 | 10.01 | 11.18 | 1.32 (ff) | met |
+| bandwidth (MHz) | 7.5 to 12.5 | 10.11 | 10.01 | 11.19 | 1.31 (ff) | met |
 | peaking (dB) | at most 2 | 0.14 | 0.12 | 0.13 | 1.86 (tt) | met |
-| lock_time (µs) | at most 3 | 2.43 | 2.51 | 2.51 | 0.49 (ss, ff) | met |
+| lock_time (µs) | at most 3 | 2.35 | 2.43 | 2.43 | 0.57 (ss, ff) | met |
 | track_quiet (%) | at most 1 | 0 | 0 | 0 | 1 (every corner) | met |
-| monitor_frequency (%) | at most 0.05 | 0.0241 | 0.0249 | 0.0242 | 0.0251 (ss) | met |
-| monitor_gain (%) | at most 10 | 8.69 | 14.51 | 1.29 | −4.51 (ss) | missed |
+| monitor_frequency (%) | at most 0.05 | 0.0243 | 0.0239 | 0.0239 | 0.0257 (tt) | met |
+| monitor_gain (%) | at most 10 | 1.27 | 1.38 | 1.56 | 8.44 (ff) | met |
 | reference_spur (dBc) | at most −35 | −53.52 | −53.90 | −60.42 | 18.48 (tt) | met, stretch |
-| supply_jitter (ps rms) | none | 276.6 | 252.6 | 178.7 | | printed, stretch |
+| supply_jitter (ps rms) | none | 276.6 | 252.6 | 188.9 | | printed, stretch |
 
-Two rows miss with doubled wires. limit_cycle_agreement misses for the reason it misses with normal wires (section 13.3). monitor_gain misses at ss because the loop model's fine staircase away from the band it fits is too small there, and the monitor reads the model within a count (section 11). model_agreement keeps 1.13 points of its limit at ss. With normal and with doubled wires the divider's matched output stage holds fbb's fall within 1.84 ps of fb's rise at the flop's pins (loop bench at commits a034fb8 and e95362b). The loop bench printed 0.932 and 2.173 mW at ss and ff.
+One row misses with doubled wires, limit_cycle_agreement, for the reason it misses with normal wires (section 13.3). model_agreement keeps 1.13 points of its limit at ss. With normal and with doubled wires the divider's matched output stage holds fbb's fall within 1.84 ps of fb's rise at the flop's pins (loop bench at commits a034fb8 and e95362b). The loop bench printed 0.932 and 2.173 mW at ss and ff.
 
 The bank, logic, bandwidth and bbpd_crossing benches are not run with doubled wires. The bank bench was run so once (`signoff sim signoff/neetick.toml bank --corner C --at wire_scale=2 -j 1` at commit bf7bb5b, schematic) and read a weight error of 3.104, 4.235 and 2.081% at tt, ss and ff, over the bank_weights limit at ss. The band step DNL stayed at 0.164 LSB there, because the extra wire on every plate is common to every bit.
 
@@ -356,7 +358,7 @@ The tuning curves below were drawn by tools/plot_tuning.py from `make tuning` at
 
 A phase error e at the PFD turns the proportional legs on for the width of its pulses and moves the next fb edge by D(e), the measured transfer of the PFD driving the DCO. The loop model takes D(e) as measured at eight arrival phases and uses the steepest. The integral path adds ±Ki a cycle, and a decision reaches the fine code two reference cycles after the edge that made it. The bandwidth and peaking rows are taken from the jitter transfer of the loop model at GAIN's reset last gear (2^-12), with the flop linearised at the σe of the jitter estimate.
 
-The gains of the proportional path are listed below. kp_up and kp_down are the large-signal gains at +40 and −40 ps from the model bench (`signoff sim signoff/neetick.toml model --corner C -j 1` at commit 5ce66bb, model fitted to schematic runs), and σe, track_rms_ps and quantization_ps come from the model bench in the two-core run at 7cb322c.
+The gains of the proportional path are listed below. kp_up and kp_down are the large-signal gains at +40 and −40 ps, and every figure of the table comes from the model bench in the release run (model fitted to schematic runs).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
@@ -365,8 +367,8 @@ The gains of the proportional path are listed below. kp_up and kp_down are the l
 | kp_up / kp_down | 1.208 | 1.278 | 1.309 |
 | slope of D(e) near lock (de_slope) | 0.152 | 0.138 | 0.161 |
 | σe at the flop (ps) | 2.58 | 2.69 | 2.52 |
-| track_rms_ps, rms error in TRACK at the reset GAIN, worst of 16 seeds | 2.66 | 2.77 | 2.62 |
-| quantization_ps, noiseless loop at the reset GAIN, worst fine fraction | 1.76 | 1.60 | 2.17 |
+| track_rms_ps, rms error in TRACK at the reset GAIN, worst of 16 seeds | 2.69 | 2.77 | 2.62 |
+| quantization_ps, noiseless loop at the reset GAIN, worst fine fraction | 1.82 | 1.60 | 2.17 |
 
 The UP legs are 21 to 31% stronger than the DN legs, so the proportional step is larger for a late fb than for an early one. The bandwidth and peaking rows carry this split, because D(e) holds both sides. The split stands on the pending list (section 13.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
 
@@ -397,7 +399,7 @@ The lock rows lock_typical, lock_corners and static_phase_error come from the lo
 | Figure | GAIN gears | Bench and source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---:|---:|---:|
 | lock error, largest over 64 cycles (ps) | 2^-4 and 2^-5 | loop, settling run, schematic | 9.17 | 5.80 | 8.95 |
-| track_rms_ps, rms about the mean (ps) | 2^-4 and 2^-12 (reset) | model with the logic, worst of 16 seeds | 2.66 | 2.77 | 2.62 |
+| track_rms_ps, rms about the mean (ps) | 2^-4 and 2^-12 (reset) | model with the logic, worst of 16 seeds | 2.69 | 2.77 | 2.62 |
 | track_above_last_gear_pct (%), edge noise at zero, 0.5 ps and its bound | 2^-4 and 2^-12 (reset) | model with the logic, worst of 16 seeds | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 
 The lock transient below was drawn by tools/plot_lock.py from the loop bench at tt_0p70v_25c in the two-core run at 7cb322c. The settling run sets lock at about 130 ns and holds it for 64 edges, with the fine code dithering between 22 and 24 about its settled 22.91. The transistor run, with every block on transistors and started in lock, corrects both reference phase steps of +150 and −150 ps with the right sign.
@@ -418,7 +420,7 @@ The logic bench steps the DCO period in TRACK at the reset GAIN, from PRESET at 
 
 The random jitter is an estimate, not a simulation of noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's phase noise is built from its impulse sensitivity function, taken from charge kicks in a noiseless transient, and from .noise of every device of the ring at 12 operating points across one cycle, each device's flicker taken through its own effective ISF. The loop model's jitter transfer shapes it. The reference buffer, PFD, divider and flop enter as kT/C bounds on every fb edge (0.5 fF a node, an excess factor of 2 and the slow corner's edge rates), not as .noise runs, and the modulator's quantization comes from the loop model run without noise at the worst fine fraction. The figure is integrated from 1 to 200 MHz.
 
-The estimate by source is listed below against the budget of the design. The ss column comes from the model bench (`signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1` at commit b38ebe0), and the tt and ff columns from the same estimate on the typed-in fits (`signoff sim studies/jitter.toml jitter --corner C -j 1` at b38ebe0). All are estimates on the schematic with the loop model fitted to schematic runs. Commit b38ebe0 holds the earlier switch fins of N4, N5, N12, N13, P14 and P15 (2, 2, 2, 2, 1 and 1), and the estimate has not been broken down by source on the present ladders. The random_jitter row is judged at ss alone, where the two-core run at 7cb322c estimated 1.787 ps in total.
+The estimate by source is listed below against the budget of the design. The ss column comes from the model bench (`signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1` at commit b38ebe0), and the tt and ff columns from the same estimate on the typed-in fits (`signoff sim studies/jitter.toml jitter --corner C -j 1` at b38ebe0). All are estimates on the schematic with the loop model fitted to schematic runs. Commit b38ebe0 holds the earlier switch fins of N4, N5, N12, N13, P14 and P15 (2, 2, 2, 2, 1 and 1), and the estimate has not been broken down by source on the present ladders. The random_jitter row is judged at ss alone, where the release run estimated 1.787 ps in total.
 
 | Source, 1 to 200 MHz (ps rms) | Budget, ss | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|---:|
@@ -449,32 +451,32 @@ The estimate leaves out the noise of the reference input and of the supply. It t
 
 ## 10. Supply sensitivity
 
-The ring has no supply rejection, so its frequency follows vdd through the drive of every stage. The sensitivity at the band and code that lock at 3.2 GHz is listed below. The dco bench figures come from the runs of section 7.3 (schematic, ring and lines moved together by ±10 mV), and the model bench figures from its own lock band (`signoff sim signoff/neetick.toml model --corner C -j 1` at commit c532966 at tt, 9db2432 at ss and a985d94 at ff, schematic ring runs).
+The ring has no supply rejection, so its frequency follows vdd through the drive of every stage. The sensitivity at the band and code that lock at 3.2 GHz is listed below. The dco bench figures come from the runs of section 7.3 (schematic, ring and lines moved together by ±10 mV), and the model bench figures from its own lock band in the release run (schematic ring runs at ±10 mV).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
 | dco bench, supply_pct_per_mv (%/mV) | 0.1346 | 0.1530 | 0.1033 |
-| model bench, lock band and code | 10, 11 | 3, 17 | 18, 18 |
-| model bench, supply_pct_per_mv (%/mV) | 0.1347 | 0.1539 | 0.1036 |
+| model bench, lock band and code | 11, 23 | 3, 17 | 18, 18 |
+| model bench, supply_pct_per_mv (%/mV) | 0.1352 | 0.1539 | 0.1036 |
 
-The stretch row supply_jitter (section 6.1) runs the closed loop model in TRACK at the reset GAIN with the ring's period modulated by 10 mV of ripple, 17 runs at each of 14 frequencies (one noiseless and seeds 1 to 16 with the ring's walk and the edge bounds), and takes the worst rms error of the last 4000 of 5000 cycles. It is an estimate from the loop model, not a transistor run, and it gates nothing. The ripple table below comes from the model bench runs above. Each cell gives the worst rms error of the 17 runs in ps and, at 10 mV, the largest count of lol events in the 4000 judged cycles.
+The stretch row supply_jitter (section 6.1) runs the closed loop model in TRACK at the reset GAIN with the ring's period modulated by 10 mV of ripple, 17 runs at each of 14 frequencies (one noiseless and seeds 1 to 16 with the ring's walk and the edge bounds), and takes the worst rms error of the last 4000 of 5000 cycles. It is an estimate from the loop model, not a transistor run, and it gates nothing. The ripple table below comes from the model bench in the release run. Each cell gives the worst rms error of the 17 runs in ps and, at 10 mV, the largest count of lol events in the 4000 judged cycles.
 
 | Ripple (MHz) | tt, 10 mV | ss, 10 mV | ff, 10 mV | tt, 1 mV | ss, 1 mV | ff, 1 mV |
 |---:|---:|---:|---:|---:|---:|---:|
-| 0.1 | 6.3 (0) | 7.7 (0) | 5.6 (0) | 3.4 | 3.8 | 3.4 |
-| 0.2 | 185.2 (0) | 356.7 (1) | 11.4 (0) | 3.9 | 4.4 | 3.9 |
-| 0.5 | 209.8 (2) | 292.6 (3) | 166.6 (3) | 9.0 | 9.7 | 7.1 |
-| 0.8 | 222.0 (4) | 254.8 (3) | 164.4 (4) | 12.5 | 13.4 | 9.7 |
-| 1 | 189.9 (3) | 255.1 (3) | 174.4 (4) | 12.4 | 14.8 | 9.0 |
-| 1.6 | 220.4 (4) | 243.4 (5) | 144.4 (4) | 14.0 | 16.1 | 11.7 |
-| 2 | 200.0 (4) | 232.7 (4) | 146.2 (5) | 16.1 | 20.4 | 11.3 |
-| 3.2 | 200.2 (0) | 229.3 (1) | 134.4 (0) | 19.0 | 22.3 | 13.8 |
-| 5 | 165.3 (0) | 193.5 (0) | 119.4 (0) | 16.4 | 19.2 | 12.1 |
-| 8 | 139.3 (0) | 162.1 (0) | 102.7 (0) | 13.9 | 16.2 | 10.5 |
-| 10 | 124.0 (0) | 143.5 (0) | 92.2 (0) | 12.4 | 14.4 | 9.5 |
-| 20 | 74.7 (0) | 85.7 (0) | 57.2 (0) | 7.8 | 8.9 | 6.3 |
-| 50 | 31.9 (0) | 36.4 (0) | 24.8 (0) | 4.1 | 4.6 | 3.6 |
-| 100 | 16.0 (0) | 18.1 (0) | 12.6 (0) | 3.0 | 3.3 | 2.9 |
+| 0.1 | 6.0 (0) | 7.7 (0) | 5.6 (0) | 3.5 | 3.8 | 3.4 |
+| 0.2 | 185.4 (0) | 356.5 (1) | 10.9 (0) | 4.2 | 4.2 | 3.8 |
+| 0.5 | 222.1 (3) | 293.3 (3) | 166.6 (2) | 8.9 | 10.6 | 7.3 |
+| 0.8 | 221.2 (4) | 255.9 (3) | 166.4 (4) | 13.1 | 13.4 | 9.6 |
+| 1 | 204.2 (3) | 255.2 (3) | 174.3 (4) | 12.9 | 15.4 | 8.7 |
+| 1.6 | 226.8 (4) | 243.4 (5) | 144.4 (4) | 14.0 | 16.3 | 11.1 |
+| 2 | 207.2 (4) | 232.7 (4) | 146.2 (5) | 15.4 | 19.5 | 10.9 |
+| 3.2 | 199.9 (0) | 229.3 (1) | 134.4 (0) | 19.8 | 22.4 | 13.8 |
+| 5 | 165.9 (0) | 193.5 (0) | 119.4 (0) | 16.4 | 19.2 | 12.1 |
+| 8 | 139.8 (0) | 162.1 (0) | 102.7 (0) | 14.0 | 16.2 | 10.5 |
+| 10 | 124.4 (0) | 143.5 (0) | 92.2 (0) | 12.5 | 14.4 | 9.5 |
+| 20 | 75.0 (0) | 85.7 (0) | 57.2 (0) | 7.9 | 8.9 | 6.3 |
+| 50 | 32.0 (0) | 36.4 (0) | 24.9 (0) | 4.2 | 4.6 | 3.6 |
+| 100 | 16.2 (0) | 18.1 (0) | 12.6 (0) | 3.1 | 3.3 | 2.9 |
 
 10 mV of ripple near the loop bandwidth sets lol from 0.5 to 2 MHz at every corner and from 0.2 to 3.2 MHz at ss. With 1 mV the loop holds lock at every frequency, but the error still peaks at 14 to 22 ps rms near 3.2 MHz. A supply-regulated or supply-compensated ring is the first design step after the specification.
 
@@ -490,83 +492,87 @@ The monitor checks the DCO with the loop held open. The host sets the monitor bi
 
 At the end monitor_done is set, and monitor_pass is set when MON_COUNT lies within MON_TOL of MON_TARGET. The loop then returns to ACQUIRE from the frozen accumulator and locks again, and the results are held until the next request. In lock fb runs at the reference rate at every ratio, so a locked loop counts 4096, and one count is 0.024% of the frequency. The fb counter and its Gray copy are 13 bits wide. A div_sel change, a restart, enable low or rst_n during a count returns to RESET, which clears monitor_done and monitor_pass.
 
-The monitor rows of section 6.1 are the worst of nine noiseless runs a corner (ratios 6, 7 and 8, target at fractions 0.03, 0.5 and 0.97 of a code) with the registers at reset values. The frequency reading is judged against the mean fb frequency over the 256 locked cycles before the request, and the gain reading against transistor runs of the ring at codes 8 and 24 of each lock band. The readings of the model bench at commit 073b48c (`signoff sim signoff/neetick.toml model --corner C -j 1`, logic in Icarus driving the model fitted to schematic runs) are listed below.
+The monitor rows of section 6.1 are the worst of 105 runs a corner, with the registers at reset values: nine noiseless runs (ratios 6, 7 and 8, target at fractions 0.03, 0.5 and 0.97 of a code) and, at each ratio, seeds 1 to 16 with the ring's walk, once with the fb-edge noise at its bound and once at zero. The frequency reading is judged against the mean fb frequency over its own counting window. The gain reading is judged against transistor runs of the ring at codes 8 and 24 of the band each run locked at, while the loop model takes its staircase at those bands from other ring points (codes 0 and 31 of every band within one of each ratio's lock band), so the row judges the monitor's counting and code drive against the ring. The worst runs of the release run are listed below (model bench, logic in Icarus driving the model fitted to schematic runs).
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---|---|---|---|
-| MON_COUNT, all runs | 4095 to 4097 | 4095 to 4097 | 4095 to 4097 |
-| MON_GAIN at ratio 8, read and from the ring | 151 to 152, 150.92 to 151.25 | 137, 136.73 to 137.00 | 163 to 165, 162.34 to 162.73 |
-| worst gain run, read and from the ring | ratio 6, band 21, 153 and 161.98 | ratio 6, band 12, 137 and 149.61 | ratio 7, band 23, 165 and 162.67 |
+| Corner | Worst frequency run | Worst gain run |
+|---|---|---|
+| tt_0p70v_25c | 0.0243%, ratio 8, seed 2, edge noise at zero | 0.98%, ratio 6, seed 1, edge noise at its bound |
+| ss_0p665v_125c | 0.0243%, ratio 6, noiseless, fraction 0.5 | 1.22%, ratio 6, noiseless, fraction 0.97 |
+| ff_0p735v_m40c | 0.0215%, ratio 6, seed 1, edge noise at zero | 1.40%, ratio 8, noiseless, fraction 0.03 |
 
-Every frequency reading lay within one count of the held frequency. At ratio 8 the gain reading lies within its 2 counts of quantization of the ring's own difference. At ratios 6 and 7 the loop model's fine staircase is that of the band it fits, scaled by each band's code-16 period, while the ring's own step at those bands is larger, so monitor_gain carries the model's error as much as the monitor's. With doubled wires this misses at ss (section 6.3). The runs are noiseless, and the ring's walk adds about 19 ps over a count against the 2.5 ns of one count.
+Every frequency reading lay within one count (0.024%) of the count over its window, with noise and without. MON_GAIN read within 2.3 counts of the ring's own difference at every ratio and corner, from 137 counts at ratio 8 at ss to 165 at ff. The loop returned to ACQUIRE after the counts and locked again in every run. With the loop open the frozen code runs without the proportional kick that it carries in lock, so the frequency before the request differs from that of the window by up to 0.89 counts at ff. Reading the monitor against a locked stretch would count that as the monitor's error.
 
 The logic bench's monitor cases (the run of section 8.4) requested the monitor after 256 cycles of lock at 2.4, 2.8 and 3.2 GHz with MON_CODE 0, 15 and 8. MON_COUNT read 4096 in every case, MON_GAIN was above 0, the pass bit was set for MON_TARGET 4096 and clear for 4104 with MON_TOL 2, and lock held again 160 to 224 cycles after the counts. A request during the band search was dropped and flagged, and a count cut short by a ratio change, a restart or rst_n left neither done nor pass set.
 
 ## 12. Logic implementation
 
-The logic is synthesised, placed and routed by the kit's stock OpenROAD flow on asap7 through one short script, and timed at the slow and fast corners with a 5% derate. A separate constraints bench runs synthesis and one OpenSTA session on the netlist and the SDC, so that a clock left out of the constraints shows without a rerun of the flow. The figures of both are listed below. The power row of section 6.1 does not include the logic.
+The logic is synthesised, placed and routed by the kit's stock OpenROAD flow on asap7 (flow/neetick_ctrl/), mapped to the kit's lvt cells, and timed at the slow and fast corners with a 5% derate in the SDC. The SDC clocks ref at 2.5 ns and fb at 1017 ps, the DCO's fastest frequency over corners (5.894 GHz at ff) divided by 6. early is captured on the falling edge of ref (Design review, DR7). Every port toward the analog blocks has an input or output delay and a load, and the fb-to-ref Gray crossing and the reset crossing back are each bounded by one fb period. A separate constraints bench synthesises the logic and reads the netlist and the SDC in one OpenSTA session, so that a clock left out of the constraints shows without a rerun of the flow. The figures of both benches in the release run are listed below. The power row of section 6.1 does not include the logic.
 
 | Figure | Limit | Unit | Value |
 |---|---|---|---:|
-| setup slack at the slow corner | at least 0 | ns | FLOW |
-| hold slack at the fast corner | at least 0 | ns | FLOW |
-| route violations | at most 0 | violations | FLOW |
-| unconstrained endpoints, flow | at most 0 | endpoints | FLOW |
-| unconstrained endpoints, constraints bench | at most 0 | endpoints | FLOW |
-| cell count | | cells | FLOW |
-| area | | µm² | FLOW |
-| power at 400 MHz | | mW | FLOW |
+| setup slack at the slow corner | at least 0 | ns | 0.335 |
+| hold slack at the fast corner | at least 0 | ns | 0.0192 |
+| route violations | at most 0 | violations | 0 |
+| unconstrained endpoints, flow | at most 0 | endpoints | 0 |
+| unconstrained endpoints, constraints bench | at most 0 | endpoints | 0 |
+| cells, with taps, ties and buffers, no fill | | cells | 6205 |
+| flops | | cells | 527 |
+| cell area | | µm² | 711.8 |
+| die | | µm² | 2018 |
+| power at the slow corner | | mW | 1.04 |
+| power at the fast corner | | mW | 1.54 |
 
-The routed logic is shown below.
+The worst setup path runs from the falling-edge flop of early into the accumulator, which has half a reference cycle. The power is OpenSTA's at its default switching activity, with ref at 400 MHz and fb at its SDC period of 1017 ps, which is faster than the 400 MHz at which fb runs in lock. The flop count, cell area and die come from the flow bench at commit 85cf6af, whose flow and RTL are those of the release run and whose other figures are the same (Loop logic, section 12). The routed block is shown below, metal layers M1 to M6 over every level of the hierarchy (tools/plot_routed.py, `make routed-plot`).
 
 ![Routed logic](plots/routed_logic.png)
 
 ## 13. Verification status
 
-### 13.1 Sign-off run
+### 13.1 Release run
 
-The whole `.ci/run` at commit 7cb322c exited 0 in 56 minutes of wall time on two cores, and 869 unit tests passed. It ended with SIGNOFF OPEN: 30 of the 35 specification and project rows were met, and the other five stand on the pending list. The lock check passed and all three planted faults of that commit were caught. The benches took the CPU minutes below, fault reruns included.
+`signoff run signoff/neetick.toml --release` was run once on a clean clone at commit abc4d20, with an empty HOME and the specification's folder beside the clone, on six cores. It took 31 minutes of wall time and ended with SIGNOFF OPEN. The lock comparison passed, all four planted faults were caught, and 35 of the 36 specification and project rows were met. The one item that keeps the release back is limit_cycle_agreement, which the run reports as unmet and recorded as out of reach with its three attempts (section 13.3). The other checks do not apply to a PLL judged by its rows (no Liberty, no rebuilt view and no goal). The benches took the CPU minutes below, fault reruns included.
 
 | Bench | Runs | CPU minutes |
 |---|---|---:|
-| loop | three corners | 42.11 |
-| dco | three corners at wire_scale 1 and 2 | 26.26 |
-| model | three corners, the jitter estimate at ss | 18.82 |
-| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.79 |
-| bandwidth | ff_0p735v_m40c and the UP-leg fault there | 6.11 |
-| dco_mismatch | tt_0p70v_25c | 4.17 |
-| logic | one run and the modulator fault | 1.12 |
-| bbpd_crossing | one run | 0.75 |
+| loop | three corners | 43.86 |
+| model | three corners, the jitter estimate at ss, 105 monitor runs a corner | 33.52 |
+| dco | three corners at wire_scale 1 and 2 | 27.99 |
+| flow | one run | 12.53 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.27 |
+| bandwidth | ff_0p735v_m40c and the UP-leg fault there | 5.58 |
+| dco_mismatch | tt_0p70v_25c | 4.25 |
+| logic | one run and the modulator fault | 1.15 |
+| bbpd_crossing | one run | 0.72 |
+| constraints | one run and the fb-clock fault | 0.17 |
 | bank | three corners and the bank fault at three corners | 0.09 |
-| total | | 106.22 |
+| total | | 136.13 |
 
-The whole sign-off is held to 160 CPU minutes with its fault reruns, and no bench on the critical path may take more than 20 a corner. The run took 106.22, and its longest bench was the loop bench at 14.50 a corner (tt). The flow bench, the constraints bench and the fb-clock fault were not in that run.
+The whole sign-off is held to 160 CPU minutes with its fault reruns, and no bench on the critical path may take more than 20 a corner. The run took 136.13, and its longest bench run was the loop bench at 14.66 CPU minutes at tt. The flow bench took 12.53 against its share of 10 (section 13.2).
 
 ### 13.2 Open items
 
-The open items of the sign-off are listed below with their figures and reasons. Each row item is still run and printed.
+The open items of the pending list are summarised below. Each row item is still run and printed, and the list gives every figure with its run.
 
 | Item | Status | Figure and reason |
 |---|---|---|
 | limit_cycle_agreement | missed, out of reach | 36.26, 7.73 and 24.90% at tt, ss and ff (limit 20). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 13.3). |
-| setup_slack, hold_slack, route_violations, unconstrained | not built at 7cb322c | The logic had not been through the kit's OpenROAD flow (section 12). |
-| fault-flow-fb-clock | not built at 7cb322c | The planted fault that leaves the fb clock out of the constraints needs the flow (section 13.4). |
-| typed-in-model-parameters | open | The loop model's typed-in parameters hold fits from before the 2 ps DCO runs, and the ff entry comes from a gear rerun (code 18.03 where trap at 2 ps gives 17.33). The logic bench and the recorded jitter corners use them. |
-| jitter-edge-bounds | open | The reference buffer, PFD, divider and flop enter the jitter estimate as kT/C bounds (0.349, 1.209, 1.209 and 0.987 ps an edge at ss), not .noise runs. They give 0.522 ps of the 1.756 ps estimate at ss (model bench at b38ebe0). |
-| jitter-recorded-corners | open | The ring noise of tt and ff (σe 2.582 and 2.516 ps, walk 0.230 and 0.174 ps a cycle) is typed in from the jitter study at b38ebe0 and not recomputed, because the estimate costs 5.5 to 7.1 CPU minutes a corner. |
-| transfer-bench-outside-ci | open | The eight-skew transfer of the PFD driving the DCO is a study of about 9 CPU minutes a corner (`make transfer`). In the sign-off the model bench measures skews of 3 and 40 ps at 8 phases. |
+| wire2-limit-cycle | missed with doubled wires | 33.43, 7.22 and 10.41% at tt, ss and ff (`make wire2` at 7cb322c), for the same reason. |
+| wire2-bank-weights | missed with doubled wires | bank_weights reads 3.104, 4.235 and 2.081% at tt, ss and ff with doubled wires (bank bench at bf7bb5b), over 3.3% at ss, because every plate carries the same wire estimate. The band step DNL stays at 0.164 LSB, since the error is common to every bit. |
+| leg-gain-split | missed | kp_up / kp_down reads 1.208, 1.278 and 1.309 against a match within 5% at every corner. A smaller UP leg lowers ss fastest, and 18 and 15 fins missed model_agreement at ff (41.56%, loop bench at 7cb94f7). 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so they were not taken. |
+| fine-step-trim | open | Every fine-step row is met, but over 32 seeds at ss with doubled wires (`make mismatch-study` at 9e5eb96) the mean + 3σ reaches 21.27% at band 0, with seed 22 at 20.29%. One switch fin moves a step by 16 to 23% and is the finest trim. |
+| flow-cpu-share | over share | The flow bench takes 12.53 CPU minutes against a share of 10, about 7 of them in the detailed router's first two iterations at every floorplan tried. The whole sign-off stays within its 160. |
+| supply-ripple-lol | open | 10 mV of ripple sets lol at 0.5 to 2 MHz at every corner in the loop model, and at 0.2 to 3.2 MHz at ss (section 10), because the ring moves 0.10 to 0.15% a millivolt. |
+| typed-in-model-parameters | open | The logic bench and the recorded jitter corners use typed-in fits from before the 2 ps DCO runs, and the ff entry comes from a gear rerun (code 18.03 where trap at 2 ps gives 17.33). |
+| jitter-edge-bounds | open | The reference buffer, PFD, divider and flop enter the jitter estimate as kT/C bounds, not .noise runs. They give 0.523 of the 1.788 ps estimate at ss (model bench at 834ffa0). |
+| jitter-recorded-corners | open | The ring noise of tt and ff is typed in from the jitter study at b38ebe0 and not recomputed in the sign-off, because the estimate costs 5.5 to 7.1 CPU minutes a corner. |
+| transfer-bench-outside-ci | open | The eight-skew transfer of the PFD driving the DCO is a study of 7 to 8 CPU minutes a corner (`make transfer`). In the sign-off the model bench measures skews of 3 and 40 ps at 8 phases. |
 | transfer-study-gear-fallback | open | The transfer study outside the sign-off can still fall back to gear after trap. The model and loop benches pass trap alone and fail on a collapsed step. |
 | transistor-run-without-logic | open | The loop bench's transistor run replays the modulator's code sequence from sources instead of running the logic, which would need its 16-cycle reset first. |
-| monitor-noise-seeds | open | The monitor rows come from nine noiseless runs a corner, not the worst of 16 seeds. The ring's walk adds about 19 ps over a 4096-cycle count against 2.5 ns a count, and 16 seeds would add about 6 CPU minutes a corner. |
-| monitor-gain-plant-staircase | open | The loop model's fine staircase away from its fit band sets monitor_gain at ratios 6 and 7. With doubled wires it reads 14.51% at ss (limit 10, make wire2 at 7cb322c). There the ring gives 129.9, 120.4 and 111.6 counts at ratios 6, 7 and 8, and the monitor read the model's own staircase within a count. The next step is to fit the staircase at the lock band of every ratio. |
-| supply-ripple-lol | open | 10 mV of ripple sets lol at 0.5 to 2 MHz at every corner in the loop model (section 10), because the ring moves 0.10 to 0.15% a millivolt. |
-| wire2-limit-cycle | missed with doubled wires | limit_cycle_error_pct reads 33.43, 7.22 and 10.41% at tt, ss and ff with doubled wires, for the reason of limit_cycle_agreement. |
-| leg-gain-split | missed | kp_up / kp_down reads 1.208, 1.278 and 1.309 against a match within 5% at every corner. A smaller UP leg lowers ss fastest, and 18 and 15 fins (0.985, 0.924 and 1.101) missed model_agreement at ff with 41.56% (loop bench at 7cb94f7). 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so they were not taken. |
-| fine-step-trim | open | Every fine-step row is met, but `make mismatch-study` at 9e5eb96 (seeds 1 to 32, ss, wire_scale 2) gives a mean of 16.00%, σ of 1.76% and mean + 3σ of 21.27% at band 0, with seed 22 at 20.29%. One switch fin moves a step by 16 to 23% and is the finest trim. |
+| model-rows-source-label | signoff | signoff's table marks the rows of the model and bandwidth benches as met on the schematic, while they come from the loop model fitted to schematic runs. This datasheet names the source of every row. |
 
 ### 13.3 Row out of reach
 
-limit_cycle_agreement compares the rms phase error about its mean over the settling run's 64 judged cycles with that of the loop model's closed loop started at the same band, preset code and gears (2^-4 and 2^-5), with no noise. The three attempts below were compared with the settling runs of the loop bench at commit b0f324c (failure note "Limit-cycle comparison misses at ss and ff"). Attempt 2 is the bench's own output, attempt 1 at tt is the bench's output at commit 6379815, and the rest were replayed from the saved transfer and settling runs.
+limit_cycle_agreement compares the rms phase error about its mean over the settling run's 64 judged cycles with that of the loop model's closed loop started at the same band, preset code and gears (2^-4 and 2^-5), with no noise. Three versions of the model were compared with the settling runs of the loop bench at commit b0f324c, and each has its own failure note: "Limit-cycle model on the steepest phase's transfer", "Limit-cycle model on the loop's arrival phase" and "Limit-cycle model started at the settling run's entry error". signoff/neetick.toml names those three notes in the row's out_of_reach list. The analysis and every later run of the row are in the failure note "Limit-cycle comparison misses at ss and ff".
 
 | Model | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
@@ -575,15 +581,15 @@ limit_cycle_agreement compares the rms phase error about its mean over the settl
 | 2. D(e) at the loop's arrival phase | 0.7% | 59.8% | 24.8% |
 | 3. as 2, started at the settling run's first error | 29.1% | 59.8% | 32.9% |
 
-In one 2048-cycle model run, successive 64-cycle windows read 2.05 to 3.13 ps at tt, 1.56 to 2.78 ps at ss and 2.00 to 3.08 ps at ff, and moving the flop offset by ±0.3 ps moved the judged window from 2.07 to 2.78 ps at ss. That spread is wider than the ±20% that the row allows, so no model can be shown to meet it from one window. A judged stretch of about 512 cycles would take the settling run from about 4.4 to about 25 CPU minutes a corner, which the CPU budget does not hold. The row is therefore out of reach and stays printed as unmet. Its figure at 7cb322c is 36.26% at tt, and the best worst-corner figure of the attempts is 27.1% (attempt 1).
+In one 2048-cycle model run, successive 64-cycle windows read 2.05 to 3.13 ps at tt, 1.56 to 2.78 ps at ss and 2.00 to 3.08 ps at ff, and moving the flop offset by ±0.3 ps moved the judged window from 2.07 to 2.78 ps at ss. That spread is wider than the ±20% that the row allows, so no model can be shown to meet it from one window. Over the later designs the same corner read from 0.66 to 42.41% at tt, from 1.88 to 59.8% at ss and from 0.04 to 61.62% at ff, in no fixed direction. A judged stretch of about 512 cycles would take the settling run from about 4.3 to about 25 CPU minutes a corner, which the CPU budget does not hold. The row therefore stays printed as unmet. In the release run it reads 36.26% at tt. The best worst-corner figure of the three attempts is 27.1% (attempt 1), and the best of every recorded run is 14.00% at commit 47ca948, a design with the earlier fine ladders.
 
 ### 13.4 Planted faults
 
-Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy, and whose first lines say that it is a deliberate test bug. The faults are listed below with the row each is aimed at and its figure under the fault in the two-core run at 7cb322c.
+Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy, and whose first lines say that it is a deliberate test bug. The faults are listed below with the row each is aimed at and its figure under the fault in the release run.
 
 | Fault | Slip | Aimed at | Figure under the fault | Result |
 |---|---|---|---|---|
 | fault-up-leg-fins | UP proportional leg doubled in every DCO stage | fitted_bandwidth | 17.24 MHz at ff (limit 12.5) | caught |
 | fault-dsm-carry | modulator drops its carry | logic_settled | 59 cases (limit 0) | caught |
 | fault-bank-msb | MSB switch joined to the 8× plate of b3 | bank_weights | 49.512 to 49.538% at the three corners (limit 3.3) | caught |
-| fault-flow-fb-clock | fb clock left out of the SDC | unconstrained endpoints of the constraints bench | FLOW | FLOW |
+| fault-flow-fb-clock | fb clock left out of the SDC | sdc_unconstrained | 38 endpoints, the fb domain's flops (limit 0) | caught |
