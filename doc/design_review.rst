@@ -318,7 +318,7 @@ PLL designer. The table below gives each finding in the same form as section 1.
        rms error at the same gear beside the settling run's.
      - loop.limit_cycle_ps beside loop.limit_cycle_model_ps at every corner
        and the project row limit_cycle_agreement, which is missed at tt and
-       ff (36.26 and 24.90% in the two-core run at 7cb322c), is marked out of
+       ff (36.26 and 24.90% in the release run at abc4d20), is marked out of
        reach with three recorded attempts and stands on signoff/pending;
        model.track_rms_ps gives the error at the reset GAIN.
 
@@ -445,8 +445,9 @@ section 1.
        fine preset take the low 10 bits, so their counts are as before.
      - The logic bench's monitor_pass and monitor_fail cases at ÷6, ÷7 and
        ÷8 (MON_COUNT 4096 in each), tb_monitor (MON_COUNT reads 4096 with
-       fb tied to ref), and model.monitor_freq_err_pct at every corner
-       (0.025, 0.025 and 0.025% at tt, ss and ff, model bench at 073b48c, limit 0.05).
+       fb tied to ref), and model.monitor_freq_err_pct at every corner,
+       worst of 105 runs with noise and without (0.0243, 0.0243 and
+       0.0215% at tt, ss and ff, release run at abc4d20, limit 0.05).
    * - DR27
      - CTRL's mode field was a level, so a monitor left requested would
        enter MONITOR again about 160 cycles after every return to TRACK.
@@ -474,8 +475,8 @@ section 1.
        thermometer decoder directly with the modulator stopped.
      - The logic bench's cases at MON_CODE 0 and 15 (codes 0 and 16, 15 and
        31 on the lines), tb_monitor (MON_CODE 0, 8 and 15), and
-       model.monitor_gain_err_pct at every corner (5.54, 8.43 and 1.43% at
-       tt, ss and ff, model bench at 073b48c, limit 10).
+       model.monitor_gain_err_pct at every corner (0.98, 1.22 and 1.40% at
+       tt, ss and ff, release run at abc4d20, limit 10).
    * - DR29
      - neetick.model.run_loop at ss_0p665v_125c (band 3, code 17.59, divide by
        8, TRACK gear rule, no noise) with the ring's period modulated as a sine
@@ -508,12 +509,12 @@ section 1.
        64 edges. The flow's fault, fault-flow-fb-clock, is aimed at the
        project row sdc_unconstrained of the constraints bench, which
        synthesises the logic and reads the SDC in one OpenSTA session.
-     - The two-core .ci/run on a clean clone at 7cb322c: 106.22 CPU minutes
-       with the three faults, 56 minutes of wall time, the loop bench 13.58
-       to 14.50 CPU minutes a corner and no bench over 20 (README, section
-       2.1). The flow bench took 12.91 CPU minutes at 85cf6af, over its
-       share of 10, and the constraints bench 0.08, which the fault reruns
-       (38 unconstrained endpoints under the fault).
+     - signoff run --release on a clean clone at abc4d20: 136.13 CPU
+       minutes with the four faults and the flow, 31 minutes of wall time
+       on six cores, the loop bench 14.56 to 14.66 CPU minutes a corner and
+       no bench over 20 (README, section 2.1). The flow bench took 12.53,
+       over its share of 10, and the constraints bench 0.08, which the
+       fault reruns in 0.09 (38 unconstrained endpoints under the fault).
    * - DR31
      - The comparison's step map took D(e) from a transfer whose fb is a
        source. In the loop fb comes from the ring through the divider, so an
