@@ -3,7 +3,6 @@
 # constraints.py  Unconstrained endpoints of the synthesised logic
 # ------------------------------------------------------------------------------
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from neetick import flow_reports  # noqa: E402
+from neetick.ngspice import cpu_minutes  # noqa: E402
 
 FLOW     = ROOT / "flow" / "neetick_ctrl"
 SDC      = FLOW / "constraint.sdc"
@@ -28,12 +28,6 @@ COMBINATIONAL = ("asap7sc7p5t_SIMPLE_LVT_SS_nldm_211120.lib.gz",
 
 class BenchError(Exception):
     pass
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def liberty_folder():

@@ -3,7 +3,6 @@
 # flow.py  Loop logic through the kit's OpenROAD flow
 # ------------------------------------------------------------------------------
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from neetick import flow_reports  # noqa: E402
+from neetick.ngspice import cpu_minutes  # noqa: E402
 
 CONFIG   = ROOT / "flow" / "neetick_ctrl" / "config.mk"
 PLATFORM = "asap7"
@@ -21,12 +21,6 @@ VARIANT  = "base"
 
 class BenchError(Exception):
     pass
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # ---------------------------------------------------------------- run
