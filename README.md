@@ -96,6 +96,8 @@ The rows lock_typical, lock_corners and static_phase_error come from the settlin
 
 The command benches took 136.13 CPU minutes with the fault reruns, within the budget of 160, and no bench took more than 14.66 a corner.
 
+The whole `.ci/run` was then run on a clean clone at commit fd0dc3f under `taskset -c 0,1`, with an empty HOME and the specification's folder beside the clone. It exited 0 in 68 minutes of wall time, within the 120 allowed on two cores. 917 unit tests passed, and the sign-off gave the verdict, items and figures of the release run, with every row's figure the same. The benches took 131.30 CPU minutes there, the flow bench 12.70. The commits after fd0dc3f move the flow and constraints benches onto the project's CPU-minute reader, with the same figures in their own runs, and record this run.
+
 | Bench | Runs | CPU minutes |
 |---|---|---:|
 | loop | three corners | 43.86 |

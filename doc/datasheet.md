@@ -547,7 +547,7 @@ The worst setup path runs from the falling-edge flop of early into the accumulat
 | bank | three corners and the bank fault at three corners | 0.09 |
 | total | | 136.13 |
 
-The whole sign-off is held to 160 CPU minutes with its fault reruns, and no bench on the critical path may take more than 20 a corner. The run took 136.13, and its longest bench run was the loop bench at 14.66 CPU minutes at tt. The flow bench took 12.53 against its share of 10 (section 13.2).
+The whole sign-off is held to 160 CPU minutes with its fault reruns, and no bench on the critical path may take more than 20 a corner. The run took 136.13, and its longest bench run was the loop bench at 14.66 CPU minutes at tt. The flow bench took 12.53 against its share of 10 (section 13.2). The whole `.ci/run` on a clean clone at commit fd0dc3f on two cores exited 0 in 68 minutes, within the 120 allowed, with the same verdict and figures and 131.30 CPU minutes.
 
 ### 13.2 Open items
 
