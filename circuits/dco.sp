@@ -7,7 +7,7 @@
 + fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
 + fpb0  fpb1  fpb2  fpb3  fpb4  fpb5  fpb6  fpb7
 + fpb8  fpb9  fpb10 fpb11 fpb12 fpb13 fpb14 fpb15
-+ up upb dn dnb b0 b1 b2 b3 b4 ph0 vdd vss
++ up upb dn dnb b0 b1 b2 b3 b4 ph0 vdco vss
 
 * ---------------------------------------------------------------- ring
 * Only stage 0 is gated. With run low, ph0 is held high and the ring rests
@@ -15,29 +15,29 @@
 Xstage0 ph2 ph0 run
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
 + fpb0 fpb1 fpb2 fpb3 fpb4 fpb5 fpb6 fpb7 fpb8 fpb9 fpb10 fpb11 fpb12 fpb13 fpb14 fpb15
-+ up upb dn dnb vdd vss dco_stage
-Xstage1 ph0 ph1 vdd
++ up upb dn dnb vdco vss dco_stage
+Xstage1 ph0 ph1 vdco
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
 + fpb0 fpb1 fpb2 fpb3 fpb4 fpb5 fpb6 fpb7 fpb8 fpb9 fpb10 fpb11 fpb12 fpb13 fpb14 fpb15
-+ up upb dn dnb vdd vss dco_stage
-Xstage2 ph1 ph2 vdd
++ up upb dn dnb vdco vss dco_stage
+Xstage2 ph1 ph2 vdco
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
 + fpb0 fpb1 fpb2 fpb3 fpb4 fpb5 fpb6 fpb7 fpb8 fpb9 fpb10 fpb11 fpb12 fpb13 fpb14 fpb15
-+ up upb dn dnb vdd vss dco_stage
++ up upb dn dnb vdco vss dco_stage
 
 * ---------------------------------------------------------------- banks
-Xbank0  ph0 b0 b1 b2 b3 b4 vdd vss cap_bank
-Xbank1  ph1 b0 b1 b2 b3 b4 vdd vss cap_bank
-Xbank2  ph2 b0 b1 b2 b3 b4 vdd vss cap_bank
+Xbank0  ph0 b0 b1 b2 b3 b4 vdco vss cap_bank
+Xbank1  ph1 b0 b1 b2 b3 b4 vdco vss cap_bank
+Xbank2  ph2 b0 b1 b2 b3 b4 vdco vss cap_bank
 
 * ---------------------------------------------------------------- dummy loads
 * ph0 drives the divider clock (6 + 6 fins) and the out_buffer input
 * (2 + 2 fins). ph1 and ph2 get the same 8 + 8 fins so the three ring
 * nodes are loaded alike and the phases stay evenly spaced.
 Ndum1n  dum1   ph1    vss    vss  nmos_lvt l=20n nfin=8  $ matches the ph0 load
-Ndum1p  dum1   ph1    vdd    vdd  pmos_lvt l=20n nfin=8  $ matches the ph0 load
+Ndum1p  dum1   ph1    vdco   vdco pmos_lvt l=20n nfin=8  $ matches the ph0 load
 Ndum2n  dum2   ph2    vss    vss  nmos_lvt l=20n nfin=8  $ matches the ph0 load
-Ndum2p  dum2   ph2    vdd    vdd  pmos_lvt l=20n nfin=8  $ matches the ph0 load
+Ndum2p  dum2   ph2    vdco   vdco pmos_lvt l=20n nfin=8  $ matches the ph0 load
 Cdum1   dum1   vss    {0.15f*wire_scale*cap_scale}
 Cdum2   dum2   vss    {0.15f*wire_scale*cap_scale}
 

@@ -59,7 +59,7 @@ def flat_dco():
 
 def _static_lines(band, code):
     found = dco.levels(band, code)
-    lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0",
+    lines = ["vsupply vdco 0 {vdd}", "vground vss 0 0",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
     lines += [f"v{name} {name} 0 {{{found[name]}*vdd}}" for name in dco.FINE_LINES + dco.BAND_LINES]
     return lines
@@ -114,7 +114,7 @@ def noise_deck(where, band, code, samples, devices):
     """
     start, stop, points = NOISE_FREQUENCIES
     lines = ["* dco current noise at points of the cycle", *ngspice.preamble(where), flat_dco(), "",
-             *_static_lines(band, code), "vrun run 0 {vdd}", *fit.PH0_LOAD, ""]
+             *_static_lines(band, code), "vrun run 0 {vdd}", "vload vdd 0 {vdd}", *fit.PH0_LOAD, ""]
     first = samples[0]
     for index, node in enumerate(RING_NODES):
         source = "dc {:.6f} ac 1".format(first[index]) if index == 0 else f"dc {first[index]:.6f}"
