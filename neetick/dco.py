@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from neetick import ngspice, waves
+from neetick import ngspice, supply, waves
 
 FINE_CODES = 32
 BANDS = 32
@@ -18,7 +18,7 @@ HALF_LEGS = 16
 FINE_LINES = [f"fn{i}" for i in range(HALF_LEGS)] + [f"fpb{i}" for i in range(HALF_LEGS)]
 BAND_LINES = [f"b{i}" for i in range(5)]
 PORTS = (["run"] + [f"fn{i}" for i in range(HALF_LEGS)] + [f"fpb{i}" for i in range(HALF_LEGS)]
-         + ["up", "upb", "dn", "dnb"] + BAND_LINES + ["ph0", "vdd", "vss"])
+         + ["up", "upb", "dn", "dnb"] + BAND_LINES + ["ph0", "vdco", "vss"])
 SOURCE_OHMS = 1000
 EDGE = 20e-12
 
@@ -208,8 +208,13 @@ PH0_LOAD = ["Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
             "cloadout loadout 0 {0.15f*wire_scale*cap_scale}"]
 
 
+RUN_RISE_S = 0.7e-9
+RUN_LEAD_S = 300e-12
+
+
 def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase",
-         load=None, max_step=MAX_STEP, steps_per_cycle=40):
+         load=None, max_step=MAX_STEP, steps_per_cycle=40, vdco_v=None, vref_v=supply.VREF_V, vdd_line=None,
+         run_lead_s=RUN_LEAD_S):
     """ngspice deck that steps the DCO through the points; returns (text, holds, stop time).
 
     dco_text replaces the include of circuits/dco.sp, for the mismatch runs.
@@ -217,12 +222,19 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     for the divider and out_buffer inputs).
     The time step is the fastest band's estimated period over
     steps_per_cycle, and at most max_step. method is trap or gear.
+
+    The ring runs on vdco from the regulator with vref at vref_v, or, where
+    vdco_v is given, on an ideal source at vdco_v. vdd_line replaces the
+    source of vdd (vsupply). run rises at RUN_RISE_S and the first hold
+    begins run_lead_s later.
     """
     if not points:
         raise DcoError("no (band, code) points to simulate")
+    if not (math.isfinite(run_lead_s) and run_lead_s > 0):
+        raise DcoError(f"run lead of {run_lead_s!r} s")
     process = where.get("process") or "ss"
     vdd, temp = where.get("vdd"), where.get("temp")
-    start = 1e-9
+    start = RUN_RISE_S + run_lead_s
     holds = schedule(process, points, settle_cycles, measure_cycles, start, vdd, temp)
     stop = holds[-1][2]
     step = min(estimated_period(process, min(band for band, _ in points), vdd, temp) / steps_per_cycle, max_step)
@@ -235,9 +247,13 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
         lines.append(dco_text)
     lines.append("")
 
-    # Supply, run and the proportional legs at rest
-    lines += ["vsupply vdd 0 {vdd}",
-              f"vrun runs 0 pwl(0 0 {start - 300e-12:.4e} 0 {start - 300e-12 + EDGE:.4e} {{vdd}})",
+    # Supplies, run and the proportional legs at rest
+    lines.append(vdd_line or "vsupply vdd 0 {vdd}")
+    if vdco_v is None:
+        lines += supply.regulator_lines(run="run", vdco="vdco", vdd="vdd", vref_v=vref_v)
+    else:
+        lines.append(f"vhold vdco 0 {_positive(vdco_v, 'held vdco'):.6g}")
+    lines += [f"vrun runs 0 pwl(0 0 {RUN_RISE_S:.4e} 0 {RUN_RISE_S + EDGE:.4e} {{vdd}})",
               f"rrun runs run {SOURCE_OHMS}",
               "vup ups 0 0", f"rup ups up {SOURCE_OHMS}",
               "vupb upbs 0 {vdd}", f"rupb upbs upb {SOURCE_OHMS}",

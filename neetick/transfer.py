@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from neetick import dco, ngspice, waves
+from neetick import dco, ngspice, supply, waves
 
 
 class TransferError(Exception):
@@ -180,6 +180,7 @@ def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="tr
 
     # supplies, run and enable
     lines += ["vsupply vdd 0 {vdd}",
+              *supply.regulator_lines(run="run", vdco="vdco", vdd="vdd"),
               "vpfd vddp 0 {vdd}",
               f"vrun runs 0 pwl(0 0 {RUN_AT:.4e} 0 {RUN_AT + SOURCE_EDGE:.4e} {{vdd}})",
               f"rrun runs run {dco.SOURCE_OHMS}",
