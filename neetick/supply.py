@@ -17,16 +17,18 @@ class SupplyError(Exception):
 
 # ---------------------------------------------------------------- deck lines
 def regulator_lines(run="run", vdco="vdco", vdd="vdd", vref_v=VREF_V, instance="xreg"):
-    """vref's source and the regulator instance for a deck whose top level has vdd on its own source.
+    """vref's source, the regulator instance and a nodeset of vdco, for a deck whose top level has vdd on its own source.
 
     vref is driven through VREF_SOURCE_OHMS from an ideal level, as the
-    PHY drives it.
+    PHY drives it. Without the nodeset the operating point of the output
+    capacitance takes about 2000 gmin-stepping iterations.
     """
     if not (isinstance(vref_v, (int, float)) and math.isfinite(vref_v) and 0.3 < vref_v < 0.7):
         raise SupplyError(f"vref of {vref_v!r} V is not a level the regulator can follow")
     return [f"v{instance}_ref {instance}_vref_source 0 {vref_v:.6g}",
             f"r{instance}_ref {instance}_vref_source {instance}_vref {VREF_SOURCE_OHMS:g}",
-            f"{instance} {instance}_vref {vdco} {run} {vdd} 0 regulator"]
+            f"{instance} {instance}_vref {vdco} {run} {vdd} 0 regulator",
+            f".nodeset v({vdco})={vref_v:.6g}"]
 
 
 # ---------------------------------------------------------------- settle check

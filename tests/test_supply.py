@@ -21,6 +21,7 @@ def test_regulator_lines_drive_vref_through_the_source_resistance():
     assert lines[0].split()[-1] == "0.57"
     assert lines[1].split()[-1] == "10000"
     assert lines[2].split() == ["xreg", "xreg_vref", "vdco", "run_node", "vdd", "0", "regulator"]
+    assert lines[3] == ".nodeset v(vdco)=0.57"
 
 
 @pytest.mark.parametrize("level", [0.0, 0.9, float("nan"), "0.57"])
