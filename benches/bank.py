@@ -34,12 +34,12 @@ def main():
         print(f"cap_b{index}_ff = {value * 1e15:.3f}")
 
     # Details for the design record, kept off the figures
-    print(f"worst bit b{bit} at {bank.LEVELS[level]:g} vdd", file=sys.stderr)
+    print(f"worst bit b{bit} at {bank.LEVELS[level]:g} vdco", file=sys.stderr)
     print(f"band step DNL {dnl:.4f} LSB", file=sys.stderr)
     for share, row in zip(bank.LEVELS, rows):
         errors = " ".join(f"{value:+.2f}" for value in bank.weight_errors(row))
         capacitances = " ".join(f"{value * 1e15:.3f}" for value in row)
-        print(f"{share:g} vdd: {capacitances} fF, errors {errors} %", file=sys.stderr)
+        print(f"{share:g} vdco: {capacitances} fF, errors {errors} %", file=sys.stderr)
     print(f"cpu_minutes = {cpu_minutes():.3f}")
     return 0
 

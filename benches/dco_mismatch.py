@@ -17,7 +17,7 @@ FASTEST_BAND = 0
 
 
 # ---------------------------------------------------------------- nominal ends
-def nominal_measure(where, folder):
+def nominal_measure(where, folder, record):
     """measure(points) for dco.lock_band: one deck without mismatch for each call, held by the estimated period."""
     calls = []
     process = where.get("process") or "ss"
@@ -25,15 +25,15 @@ def nominal_measure(where, folder):
     def measure(points):
         calls.append(points)
         periods = [dco.estimated_period(process, band) for band, _ in points]
-        found = dco.staircase_periods(where, points, periods, folder, f"nominal_{len(calls)}")
+        found = dco.staircase_periods(where, points, periods, folder, f"nominal_{len(calls)}", record=record)
         return [1 / period for period in found]
 
     return measure
 
 
-def staircase_bands(where, folder, lock):
+def staircase_bands(where, folder, lock, record):
     """Bands to step under mismatch and the measured ends of each, without mismatch."""
-    measure = nominal_measure(where, folder)
+    measure = nominal_measure(where, folder, record)
     if not lock:
         found = measure([(TYPICAL_BAND, 0), (TYPICAL_BAND, dco.FINE_CODES - 1)])
         return [TYPICAL_BAND], {TYPICAL_BAND: tuple(found)}
@@ -48,8 +48,9 @@ def mismatch_run(where, lock, seeds):
     netlist = where["netlist"].read_text()
     dco_text = (ngspice.ROOT / "circuits" / "dco.sp").read_text()
 
+    record = []
     before = ngspice.cpu_minutes()
-    bands, ends = staircase_bands(where, folder, lock)
+    bands, ends = staircase_bands(where, folder, lock, record)
     print(f"nominal ends: {ngspice.cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
 
     # Every staircase of a seed in one deck
@@ -58,14 +59,16 @@ def mismatch_run(where, lock, seeds):
     deviations = {}
     for seed in seeds:
         text = dco.with_mismatch(netlist, dco_text, seed, SIGMA_V)
-        found = dco.staircase_periods(where, points, periods, folder, f"mismatch_{seed}", dco_text=text)
+        found = dco.staircase_periods(where, points, periods, folder, f"mismatch_{seed}", dco_text=text, record=record)
         for band, deviation in dco.staircase_deviations(found, bands).items():
             deviations[(seed, band)] = deviation
 
     mismatch_study.write_deviations(folder / mismatch_study.DEVIATIONS_FILE, deviations)
     print(f"step_dev_pct = {max(deviations.values()):.2f}")
+    print(f"vdco_settle_mv = {max(reading.deviation_v for reading in record) * 1e3:.3f}")
     for (seed, band), deviation in deviations.items():
         print(f"seed {seed}, band {band}: step deviation {deviation:.2f} %", file=sys.stderr)
+    dco.print_supply(record)
 
 
 # ---------------------------------------------------------------- main

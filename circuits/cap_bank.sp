@@ -6,8 +6,8 @@
 * ---------------------------------------------------------------- fixed load
 * An NMOS and a PMOS capacitor together load the node over the whole swing,
 * so the rising and falling edges see the same load.
-Ncfn    vss    node   vss    vss  nmos_lvt l=20n nfin=1650  $ sets band 0 with the stage and wire load
-Ncfp    vdd    node   vdd    vdd  pmos_lvt l=20n nfin=1650  $ pairs with the NMOS half
+Ncfn    vss    node   vss    vss  nmos_lvt l=20n nfin=1440  $ sets band 0 with the stage and wire load
+Ncfp    vdd    node   vdd    vdd  pmos_lvt l=20n nfin=1440  $ pairs with the NMOS half
 
 * ---------------------------------------------------------------- bit 0, weight 1
 * A transmission gate joins the plate to the node, so an off bit leaves only
@@ -20,8 +20,8 @@ Nib0p   bb0    b0     vdd    vdd  pmos_lvt l=20n nfin=1     $ local inverse of t
 Nsn0    node   b0     pl0    vss  nmos_lvt l=20n nfin=10    $ plate RC near 3 ps, same for every bit
 Nsp0    node   bb0    pl0    vdd  pmos_lvt l=20n nfin=10    $ passes the upper half of the swing
 Nkn0    pl0    bb0    vss    vss  nmos_lvt l=20n nfin=1     $ keeper, an off plate settles within the band hold
-Ncn0    vss    pl0    vss    vss  nmos_lvt l=20n nfin=92    $ 1 x 92-fin unit
-Ncp0    vdd    pl0    vdd    vdd  pmos_lvt l=20n nfin=92    $ 1 x 92-fin unit, loads the low half
+Ncn0    vss    pl0    vss    vss  nmos_lvt l=20n nfin=71    $ 1 x 71-fin unit
+Ncp0    vdd    pl0    vdd    vdd  pmos_lvt l=20n nfin=71    $ 1 x 71-fin unit, loads the low half
 Cbb0    bb0    vss    {0.15f*wire_scale*cap_scale}
 Cpl0    pl0    vss    {0.15f*wire_scale*cap_scale}
 
@@ -31,8 +31,8 @@ Nib1p   bb1    b1     vdd    vdd  pmos_lvt l=20n nfin=1     $ local inverse of t
 Nsn1    node   b1     pl1    vss  nmos_lvt l=20n nfin=20    $ plate RC near 3 ps, same for every bit
 Nsp1    node   bb1    pl1    vdd  pmos_lvt l=20n nfin=20    $ passes the upper half of the swing
 Nkn1    pl1    bb1    vss    vss  nmos_lvt l=20n nfin=2     $ keeper, an off plate settles within the band hold
-Ncn1    vss    pl1    vss    vss  nmos_lvt l=20n nfin=184   $ 2 x 92-fin unit
-Ncp1    vdd    pl1    vdd    vdd  pmos_lvt l=20n nfin=184   $ 2 x 92-fin unit, loads the low half
+Ncn1    vss    pl1    vss    vss  nmos_lvt l=20n nfin=142   $ 2 x 71-fin unit
+Ncp1    vdd    pl1    vdd    vdd  pmos_lvt l=20n nfin=142   $ 2 x 71-fin unit, loads the low half
 Cbb1    bb1    vss    {0.15f*wire_scale*cap_scale}
 Cpl1    pl1    vss    {0.15f*wire_scale*cap_scale}
 
@@ -42,8 +42,8 @@ Nib2p   bb2    b2     vdd    vdd  pmos_lvt l=20n nfin=1     $ local inverse of t
 Nsn2    node   b2     pl2    vss  nmos_lvt l=20n nfin=40    $ plate RC near 3 ps, same for every bit
 Nsp2    node   bb2    pl2    vdd  pmos_lvt l=20n nfin=40    $ passes the upper half of the swing
 Nkn2    pl2    bb2    vss    vss  nmos_lvt l=20n nfin=4     $ keeper, an off plate settles within the band hold
-Ncn2    vss    pl2    vss    vss  nmos_lvt l=20n nfin=368   $ 4 x 92-fin unit
-Ncp2    vdd    pl2    vdd    vdd  pmos_lvt l=20n nfin=368   $ 4 x 92-fin unit, loads the low half
+Ncn2    vss    pl2    vss    vss  nmos_lvt l=20n nfin=284   $ 4 x 71-fin unit
+Ncp2    vdd    pl2    vdd    vdd  pmos_lvt l=20n nfin=284   $ 4 x 71-fin unit, loads the low half
 Cbb2    bb2    vss    {0.15f*wire_scale*cap_scale}
 Cpl2    pl2    vss    {0.15f*wire_scale*cap_scale}
 
@@ -53,8 +53,8 @@ Nib3p   bb3    b3     vdd    vdd  pmos_lvt l=20n nfin=1     $ local inverse of t
 Nsn3    node   b3     pl3    vss  nmos_lvt l=20n nfin=80    $ plate RC near 3 ps, same for every bit
 Nsp3    node   bb3    pl3    vdd  pmos_lvt l=20n nfin=80    $ passes the upper half of the swing
 Nkn3    pl3    bb3    vss    vss  nmos_lvt l=20n nfin=8     $ keeper, an off plate settles within the band hold
-Ncn3    vss    pl3    vss    vss  nmos_lvt l=20n nfin=736   $ 8 x 92-fin unit
-Ncp3    vdd    pl3    vdd    vdd  pmos_lvt l=20n nfin=736   $ 8 x 92-fin unit, loads the low half
+Ncn3    vss    pl3    vss    vss  nmos_lvt l=20n nfin=568   $ 8 x 71-fin unit
+Ncp3    vdd    pl3    vdd    vdd  pmos_lvt l=20n nfin=568   $ 8 x 71-fin unit, loads the low half
 Cbb3    bb3    vss    {0.15f*wire_scale*cap_scale}
 Cpl3    pl3    vss    {0.15f*wire_scale*cap_scale}
 
@@ -64,8 +64,8 @@ Nib4p   bb4    b4     vdd    vdd  pmos_lvt l=20n nfin=1     $ local inverse of t
 Nsn4    node   b4     pl4    vss  nmos_lvt l=20n nfin=160   $ plate RC near 3 ps, same for every bit
 Nsp4    node   bb4    pl4    vdd  pmos_lvt l=20n nfin=160   $ passes the upper half of the swing
 Nkn4    pl4    bb4    vss    vss  nmos_lvt l=20n nfin=16    $ keeper, an off plate settles within the band hold
-Ncn4    vss    pl4    vss    vss  nmos_lvt l=20n nfin=1472  $ 16 x 92-fin unit
-Ncp4    vdd    pl4    vdd    vdd  pmos_lvt l=20n nfin=1472  $ 16 x 92-fin unit, loads the low half
+Ncn4    vss    pl4    vss    vss  nmos_lvt l=20n nfin=1136  $ 16 x 71-fin unit
+Ncp4    vdd    pl4    vdd    vdd  pmos_lvt l=20n nfin=1136  $ 16 x 71-fin unit, loads the low half
 Cbb4    bb4    vss    {0.15f*wire_scale*cap_scale}
 Cpl4    pl4    vss    {0.15f*wire_scale*cap_scale}
 

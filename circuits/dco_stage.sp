@@ -11,9 +11,17 @@
 * ---------------------------------------------------------------- NAND2
 Nna     out    in     nx     vss  nmos_lvt l=20n nfin=128  $ sets R0, against which a two-device half-leg steps near T0/512
 Nnb     nx     run    vss    vss  nmos_lvt l=20n nfin=128  $ run device, matched to the data device
-Npa     out    in     vdd    vdd  pmos_lvt l=20n nfin=64   $ half the pull-down fins, one device instead of two
+Npa     out    in     vdd    vdd  pmos_lvt l=20n nfin=68   $ balances the pull-up steps against the pull-down ones on vdco
 Npb     out    run    vdd    vdd  pmos_lvt l=20n nfin=64   $ holds out high while run is low
 Cnx     nx     vss    {0.15f*wire_scale*cap_scale}
+
+* ---------------------------------------------------------------- leg run device
+* Every NMOS leg returns to vss through this device, so with run low no leg
+* pulls against Npb and the stopped ring draws leakage alone. It carries
+* the legs' current only, and 512 fins keep its drop to about 2% of a
+* pull-down step, nearly the same at every code.
+Nlrun   nleg   run    vss    vss  nmos_lvt l=20n nfin=512  $ 4 x Nnb, so the legs lose about 2% of their step
+Cnleg   nleg   vss    {0.15f*wire_scale*cap_scale}
 
 * ---------------------------------------------------------------- proportional legs
 * Sized from the phase transfer of the PFD driving the ring (make transfer),
@@ -25,11 +33,11 @@ Cnx     nx     vss    {0.15f*wire_scale*cap_scale}
 * at the rails so the inner node waits at the rail and the leg acts from
 * the start of an edge.
 Nupd    out    in     upnx   vss  nmos_lvt l=20n nfin=19   $ adds while up is high
-Nups    upnx   up     vss    vss  nmos_lvt l=20n nfin=19   $ matches its data device
+Nups    upnx   up     nleg   vss  nmos_lvt l=20n nfin=19   $ matches its data device
 Nupq    out    in     uppx   vdd  pmos_lvt l=20n nfin=17   $ pull-up half of the leg
 Nupt    uppx   upb    vdd    vdd  pmos_lvt l=20n nfin=17   $ matches its data device
 Ndnd    out    in     dnnx   vss  nmos_lvt l=20n nfin=16   $ on at rest, off while dn is high
-Ndns    dnnx   dnb    vss    vss  nmos_lvt l=20n nfin=16   $ matches its data device
+Ndns    dnnx   dnb    nleg   vss  nmos_lvt l=20n nfin=16   $ matches its data device
 Ndnq    out    in     dnpx   vdd  pmos_lvt l=20n nfin=14   $ on at rest, off while dn is high
 Ndnt    dnpx   dn     vdd    vdd  pmos_lvt l=20n nfin=14   $ matches its data device
 Cupnx   upnx   vss    {0.15f*wire_scale*cap_scale}
@@ -45,82 +53,82 @@ Cdnpx   dnpx   vss    {0.15f*wire_scale*cap_scale}
 * 16 to 23% in the ring, which is the finest trim the kit allows.
 Nfn0d0  out    in     fn0x0  vss  nmos_lvt l=20n nfin=1  $ N0, 2 x 1 fin
 Nfn0d1  fn0x0  in     fn0x1  vss  nmos_lvt l=20n nfin=1  $ N0 stack
-Nfn0s   fn0x1  fn0    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
+Nfn0s   fn0x1  fn0    nleg   vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn0x0  fn0x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn0x1  fn0x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn1d0  out    in     fn1x0  vss  nmos_lvt l=20n nfin=1  $ N1, 2 x 1 fin
 Nfn1d1  fn1x0  in     fn1x1  vss  nmos_lvt l=20n nfin=1  $ N1 stack
-Nfn1s   fn1x1  fn1    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
+Nfn1s   fn1x1  fn1    nleg   vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn1x0  fn1x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn1x1  fn1x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn2d0  out    in     fn2x0  vss  nmos_lvt l=20n nfin=1  $ N2, 2 x 1 fin
 Nfn2d1  fn2x0  in     fn2x1  vss  nmos_lvt l=20n nfin=1  $ N2 stack
-Nfn2s   fn2x1  fn2    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
+Nfn2s   fn2x1  fn2    nleg   vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn2x0  fn2x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn2x1  fn2x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn3d0  out    in     fn3x0  vss  nmos_lvt l=20n nfin=1  $ N3, 2 x 1 fin
 Nfn3d1  fn3x0  in     fn3x1  vss  nmos_lvt l=20n nfin=1  $ N3 stack
-Nfn3s   fn3x1  fn3    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
+Nfn3s   fn3x1  fn3    nleg   vss  nmos_lvt l=20n nfin=1  $ one fin, the weakest trim
 Cfn3x0  fn3x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn3x1  fn3x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn4d0  out    in     fn4x0  vss  nmos_lvt l=20n nfin=1  $ N4, 2 x 1 fin
 Nfn4d1  fn4x0  in     fn4x1  vss  nmos_lvt l=20n nfin=1  $ N4 stack
-Nfn4s   fn4x1  fn4    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, 2 stepped 14% high at band 0
+Nfn4s   fn4x1  fn4    nleg   vss  nmos_lvt l=20n nfin=1  $ one fin, 2 stepped 14% high at band 0
 Cfn4x0  fn4x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn4x1  fn4x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn5d0  out    in     fn5x0  vss  nmos_lvt l=20n nfin=1  $ N5, 2 x 1 fin
 Nfn5d1  fn5x0  in     fn5x1  vss  nmos_lvt l=20n nfin=1  $ N5 stack
-Nfn5s   fn5x1  fn5    vss    vss  nmos_lvt l=20n nfin=1  $ one fin, 2 stepped 14% high at band 0
+Nfn5s   fn5x1  fn5    nleg   vss  nmos_lvt l=20n nfin=1  $ one fin, 2 stepped 14% high at band 0
 Cfn5x0  fn5x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn5x1  fn5x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn6d0  out    in     fn6x0  vss  nmos_lvt l=20n nfin=1  $ N6, 2 x 1 fin
 Nfn6d1  fn6x0  in     fn6x1  vss  nmos_lvt l=20n nfin=1  $ N6 stack
-Nfn6s   fn6x1  fn6    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N6 to the common target
+Nfn6s   fn6x1  fn6    nleg   vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N6 to the common target
 Cfn6x0  fn6x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn6x1  fn6x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn7d0  out    in     fn7x0  vss  nmos_lvt l=20n nfin=1  $ N7, 2 x 1 fin
 Nfn7d1  fn7x0  in     fn7x1  vss  nmos_lvt l=20n nfin=1  $ N7 stack
-Nfn7s   fn7x1  fn7    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N7 to the common target
+Nfn7s   fn7x1  fn7    nleg   vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N7 to the common target
 Cfn7x0  fn7x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn7x1  fn7x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn8d0  out    in     fn8x0  vss  nmos_lvt l=20n nfin=1  $ N8, 2 x 1 fin
 Nfn8d1  fn8x0  in     fn8x1  vss  nmos_lvt l=20n nfin=1  $ N8 stack
-Nfn8s   fn8x1  fn8    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N8 to the common target
+Nfn8s   fn8x1  fn8    nleg   vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N8 to the common target
 Cfn8x0  fn8x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn8x1  fn8x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn9d0  out    in     fn9x0  vss  nmos_lvt l=20n nfin=1  $ N9, 2 x 1 fin
 Nfn9d1  fn9x0  in     fn9x1  vss  nmos_lvt l=20n nfin=1  $ N9 stack
-Nfn9s   fn9x1  fn9    vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N9 to the common target
+Nfn9s   fn9x1  fn9    nleg   vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N9 to the common target
 Cfn9x0  fn9x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn9x1  fn9x1  vss    {0.15f*wire_scale*cap_scale}
 Nfn10d0  out    in     fn10x0 vss  nmos_lvt l=20n nfin=1  $ N10, 2 x 1 fin
 Nfn10d1  fn10x0 in     fn10x1 vss  nmos_lvt l=20n nfin=1  $ N10 stack
-Nfn10s  fn10x1 fn10   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N10 to the common target
+Nfn10s  fn10x1 fn10   nleg   vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N10 to the common target
 Cfn10x0 fn10x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn10x1 fn10x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn11d0  out    in     fn11x0 vss  nmos_lvt l=20n nfin=1  $ N11, 2 x 1 fin
 Nfn11d1  fn11x0 in     fn11x1 vss  nmos_lvt l=20n nfin=1  $ N11 stack
-Nfn11s  fn11x1 fn11   vss    vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N11 to the common target
+Nfn11s  fn11x1 fn11   nleg   vss  nmos_lvt l=20n nfin=2  $ 2 fins lift the step of N11 to the common target
 Cfn11x0 fn11x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn11x1 fn11x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn12d0  out    in     fn12x0 vss  nmos_lvt l=20n nfin=1  $ N12, 2 x 1 fin
 Nfn12d1  fn12x0 in     fn12x1 vss  nmos_lvt l=20n nfin=1  $ N12 stack
-Nfn12s  fn12x1 fn12   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins, the step falls late in the ladder
+Nfn12s  fn12x1 fn12   nleg   vss  nmos_lvt l=20n nfin=3  $ 3 fins, the step falls late in the ladder
 Cfn12x0 fn12x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn12x1 fn12x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn13d0  out    in     fn13x0 vss  nmos_lvt l=20n nfin=1  $ N13, 2 x 1 fin
 Nfn13d1  fn13x0 in     fn13x1 vss  nmos_lvt l=20n nfin=1  $ N13 stack
-Nfn13s  fn13x1 fn13   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins, the step falls late in the ladder
+Nfn13s  fn13x1 fn13   nleg   vss  nmos_lvt l=20n nfin=3  $ 3 fins, the step falls late in the ladder
 Cfn13x0 fn13x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn13x1 fn13x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn14d0  out    in     fn14x0 vss  nmos_lvt l=20n nfin=1  $ N14, 2 x 1 fin
 Nfn14d1  fn14x0 in     fn14x1 vss  nmos_lvt l=20n nfin=1  $ N14 stack
-Nfn14s  fn14x1 fn14   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins lift the step of N14 to the common target
+Nfn14s  fn14x1 fn14   nleg   vss  nmos_lvt l=20n nfin=3  $ 3 fins lift the step of N14 to the common target
 Cfn14x0 fn14x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn14x1 fn14x1 vss    {0.15f*wire_scale*cap_scale}
 Nfn15d0  out    in     fn15x0 vss  nmos_lvt l=20n nfin=1  $ N15, 2 x 1 fin
 Nfn15d1  fn15x0 in     fn15x1 vss  nmos_lvt l=20n nfin=1  $ N15 stack
-Nfn15s  fn15x1 fn15   vss    vss  nmos_lvt l=20n nfin=3  $ 3 fins lift the step of N15 to the common target
+Nfn15s  fn15x1 fn15   nleg   vss  nmos_lvt l=20n nfin=3  $ 3 fins lift the step of N15 to the common target
 Cfn15x0 fn15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfn15x1 fn15x1 vss    {0.15f*wire_scale*cap_scale}
 
@@ -201,12 +209,12 @@ Cfp13x0 fp13x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp13x1 fp13x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp14d0  out    in     fp14x0 vdd  pmos_lvt l=20n nfin=1  $ P14, 2 x 1 fin
 Nfp14d1  fp14x0 in     fp14x1 vdd  pmos_lvt l=20n nfin=1  $ P14 stack
-Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=2  $ 2 fins, one fin stepped 13% low at band 0
+Nfp14s  fp14x1 fpb14  vdd    vdd  pmos_lvt l=20n nfin=1  $ one fin, two stepped 17 to 19% high at bands 16 and 31
 Cfp14x0 fp14x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp14x1 fp14x1 vss    {0.15f*wire_scale*cap_scale}
 Nfp15d0  out    in     fp15x0 vdd  pmos_lvt l=20n nfin=1  $ P15, 2 x 1 fin
 Nfp15d1  fp15x0 in     fp15x1 vdd  pmos_lvt l=20n nfin=1  $ P15 stack
-Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=2  $ as P14, never on since code 31 stops at P14
+Nfp15s  fp15x1 fpb15  vdd    vdd  pmos_lvt l=20n nfin=1  $ as P14, never on since code 31 stops at P14
 Cfp15x0 fp15x0 vss    {0.15f*wire_scale*cap_scale}
 Cfp15x1 fp15x1 vss    {0.15f*wire_scale*cap_scale}
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
-from neetick import ngspice
+from neetick import ngspice, supply
 
 BITS = 5
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.9)
@@ -16,26 +16,29 @@ class BankError(Exception):
 
 
 # ---------------------------------------------------------------- deck
-def deck(where):
+def deck(where, vdco_v=supply.VREF_V):
     """One .ac run at each bias level over six banks: every bit off, then each bit alone on.
 
     Every bank node hangs on its own zero-volt source from one bias source,
     so the imaginary part of that source's current is the node's capacitance.
-    The levels are the middles of five equal parts of the swing, so their
-    mean is the charge over the swing divided by vdd.
+    The banks sit on vdco_v, as in the ring, and their bits are driven to
+    vdd. The levels are the middles of five equal parts of the ring's swing
+    from 0 to vdco_v, so their mean is the charge over the swing divided by
+    vdco_v.
     """
-    vdd = where["vdd"]
+    if not (isinstance(vdco_v, (int, float)) and 0.3 < vdco_v < 0.8):
+        raise BankError(f"vdco of {vdco_v!r} V is not a ring supply")
     lines = ["* bank testbench: switched capacitance of every bit", *ngspice.preamble(where), "",
-             "vsupply vdd  0 {vdd}",
+             f"vsupply vdco 0 {vdco_v:.6g}",
              "vhigh   high 0 {vdd}",
-             f"vbias   bias 0 dc {LEVELS[0] * vdd:.6g} ac 1", ""]
+             f"vbias   bias 0 dc {LEVELS[0] * vdco_v:.6g} ac 1", ""]
     for state in range(STATES):
         bits = ["high" if state == bit + 1 else "0" for bit in range(BITS)]
         lines.append(f"vm{state} bias n{state} 0")
-        lines.append(f"x{state} n{state} {' '.join(bits)} vdd 0 cap_bank")
+        lines.append(f"x{state} n{state} {' '.join(bits)} vdco 0 cap_bank")
     lines += ["", ".options rshunt=1e9", "", ".control", "set num_threads=1", "option numdgt=8"]
     for level, share in enumerate(LEVELS):
-        lines += [f"alter vbias dc = {share * vdd:.6g}",
+        lines += [f"alter vbias dc = {share * vdco_v:.6g}",
                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
         for state in range(STATES):
             name = f"cap_{level}_{state}"

@@ -6,6 +6,7 @@ import random
 import re
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -136,13 +137,15 @@ def range_ends(ends):
 
 
 # ---------------------------------------------------------------- schedule
-BAND_ZERO_PERIOD  = {"tt": 235e-12, "ss": 300e-12, "ff": 190e-12}
+# band-zero periods of the ring on vdco at 0.57 V
+BAND_ZERO_PERIOD  = {"tt": 262e-12, "ss": 318e-12, "ff": 222e-12}
 # supply and temperature at which each band-zero period holds
 REFERENCE_CORNER  = {"tt": (0.70, 25.0), "ss": (0.665, 125.0), "ff": (0.735, -40.0)}
-PERIOD_PER_BAND   = 0.042
+PERIOD_PER_BAND   = 0.048
 PERIOD_PER_MV     = 0.002
 PERIOD_PER_KELVIN = 0.0015
-MAX_STEP = 6e-12
+# Trap at 6 ps collapsed on the regulator (failure note "Time step collapse with the ring on the regulator")
+MAX_STEP = 5e-12
 BAND_SETTLE = 3
 
 
@@ -211,10 +214,30 @@ PH0_LOAD = ["Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
 RUN_RISE_S = 0.7e-9
 RUN_LEAD_S = 300e-12
 
+# Wait from run rising to the first hold on the regulator, by process letter.
+# With run low the ring draws leakage alone, so vdco starts above its loaded
+# value (6.4 mV at ss, 2.2 mV at tt and 1.6 mV at ff) and the regulator
+# brings it within SETTLE_TOLERANCE_V in 3.9, 1.4 and 1.2 ns. The check
+# window reaches SETTLE_WINDOW_S back into the wait, hence the margin.
+SETTLE_LEAD_S   = {"tt": 2.5e-9, "ss": 5.5e-9, "ff": 2.5e-9}
+SETTLE_WINDOW_S = 1.25e-9
+# the loaded vdco lies 0.9 to 1.3 mV below vref at every corner
+REGULATED_WINDOW_V = 0.010
+
+
+def settle_lead(process):
+    """Wait (s) from run rising to the first hold, for a ring on the regulator at the process letter."""
+    return SETTLE_LEAD_S.get(process, SETTLE_LEAD_S["ss"])
+
+
+def ring_supply(vdco_v=None, vref_v=supply.VREF_V):
+    """Nominal level (V) that the ring swings to: the held vdco, or vref for the regulator."""
+    return _positive(vdco_v if vdco_v is not None else vref_v, "ring supply")
+
 
 def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase",
          load=None, max_step=MAX_STEP, steps_per_cycle=40, vdco_v=None, vref_v=supply.VREF_V, vdd_line=None,
-         run_lead_s=RUN_LEAD_S):
+         run_lead_s=None):
     """ngspice deck that steps the DCO through the points; returns (text, holds, stop time).
 
     dco_text replaces the include of circuits/dco.sp, for the mismatch runs.
@@ -226,19 +249,26 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     The ring runs on vdco from the regulator with vref at vref_v, or, where
     vdco_v is given, on an ideal source at vdco_v. vdd_line replaces the
     source of vdd (vsupply). run rises at RUN_RISE_S and the first hold
-    begins run_lead_s later.
+    begins run_lead_s later, by default settle_lead of the corner on the
+    regulator and RUN_LEAD_S on a held vdco. The deck writes v(ph0) and
+    v(vdco). ring_current is the mean current into the ring while run is
+    low, and running_current its mean over the holds.
     """
     if not points:
         raise DcoError("no (band, code) points to simulate")
-    if not (math.isfinite(run_lead_s) and run_lead_s > 0):
-        raise DcoError(f"run lead of {run_lead_s!r} s")
     process = where.get("process") or "ss"
+    if run_lead_s is None:
+        run_lead_s = RUN_LEAD_S if vdco_v is not None else settle_lead(process)
+    if isinstance(run_lead_s, bool) or not isinstance(run_lead_s, (int, float)) \
+            or not (math.isfinite(run_lead_s) and run_lead_s > 0):
+        raise DcoError(f"run lead of {run_lead_s!r} s")
     vdd, temp = where.get("vdd"), where.get("temp")
     start = RUN_RISE_S + run_lead_s
     holds = schedule(process, points, settle_cycles, measure_cycles, start, vdd, temp)
     stop = holds[-1][2]
     step = min(estimated_period(process, min(band for band, _ in points), vdd, temp) / steps_per_cycle, max_step)
     point_levels = [levels(band, code) for band, code in points]
+    rail = ring_supply(vdco_v, vref_v)
 
     lines = [f"* {title}", *ngspice.preamble(where)]
     if dco_text is None:
@@ -250,10 +280,11 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     # Supplies, run and the proportional legs at rest
     lines.append(vdd_line or "vsupply vdd 0 {vdd}")
     if vdco_v is None:
-        lines += supply.regulator_lines(run="run", vdco="vdco", vdd="vdd", vref_v=vref_v)
+        lines += supply.regulator_lines(run="run", vdco="vdco_out", vdd="vdd", vref_v=vref_v)
     else:
-        lines.append(f"vhold vdco 0 {_positive(vdco_v, 'held vdco'):.6g}")
-    lines += [f"vrun runs 0 pwl(0 0 {RUN_RISE_S:.4e} 0 {RUN_RISE_S + EDGE:.4e} {{vdd}})",
+        lines.append(f"vhold vdco_out 0 {rail:.6g}")
+    lines += ["vring vdco_out vdco 0",
+              f"vrun runs 0 pwl(0 0 {RUN_RISE_S:.4e} 0 {RUN_RISE_S + EDGE:.4e} {{vdd}})",
               f"rrun runs run {SOURCE_OHMS}",
               "vup ups 0 0", f"rup ups up {SOURCE_OHMS}",
               "vupb upbs 0 {vdd}", f"rupb upbs upb {SOURCE_OHMS}",
@@ -268,8 +299,14 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     lines.append("")
 
     # DCO with the divider clock input and out_buffer input on ph0
+    # The operating point with run low failed to converge at ss with doubled
+    # wires, and the transient op that followed left vdco at 0.38 V, so the
+    # supply nodes get a starting value too.
+    nodeset = f"v(ph0)={rail:.6g} v(xdco.ph1)=0 v(xdco.ph2)={rail:.6g}"
+    if vdco_v is None:
+        nodeset += f" v(vdco)={rail:.6g} v(vdco_out)={rail:.6g} v(xreg_vref)={rail:.6g}"
     lines += ["xdco " + " ".join(PORTS[:-1]) + " 0 dco", *(PH0_LOAD if load is None else load), "",
-              ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
+              f".nodeset {nodeset}",
               f".options method={method} rshunt=1e9", ""]
 
     lines += [f".tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}",
@@ -279,15 +316,40 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
               "set wr_vecnames",
               "option numdgt=12",
               "run",
-              "wrdata ph0.dat v(ph0)",
+              "wrdata ph0.dat v(ph0) v(vdco)",
               "let last = length(time) - 1",
               "let reached = time[last]",
               "print reached",
               f"meas tran supply_current avg i(vsupply) from={start:.6e} to={stop:.6e}",
               "print supply_current",
+              f"meas tran ring_current avg i(vring) from={RUN_RISE_S / 4:.6e} to={RUN_RISE_S:.6e}",
+              "print ring_current",
+              f"meas tran running_current avg i(vring) from={start:.6e} to={stop:.6e}",
+              "print running_current",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", holds, stop
+
+
+# ---------------------------------------------------------------- vdco settle
+def vdco_settle(time, ph0, vdco, holds, level, window=SETTLE_WINDOW_S):
+    """(loaded vdco, largest deviation) over the first hold and the window of the wait before it.
+
+    The code and band of the first point are set from the start, so vdco
+    approaches that point's loaded value all through the wait. The window
+    spans the first hold and SETTLE_WINDOW_S before it. With the
+    regulator's time constant of 0.75 ns at ss, an exponential approach
+    that is still SETTLE_TOLERANCE_V from its loaded value at the first
+    hold moves by more than that across the window, at band 0 and band 22
+    alike, and neetick.supply.settled fails.
+    """
+    if not holds:
+        raise DcoError("no holds to check the settle against")
+    begin, _, end = holds[0]
+    if not (math.isfinite(window) and 0 < window < begin - RUN_RISE_S):
+        raise DcoError(f"a settle window of {window!r} s does not lie between run rising and the first hold")
+    edges = rising_edges(time, ph0, level)
+    return supply.settled(time, vdco, edges, begin - window, end)
 
 
 def rising_edges(time, wave, level):
@@ -359,21 +421,73 @@ def frequencies(time, ph0, holds, level, precise=False):
     return found
 
 
-def simulate(where, points, folder, name="dco", dco_text=None, precise=False, **options):
+def simulate(where, points, folder, name="dco", dco_text=None, precise=False, record=None, **options):
     """Run one deck at the corner; return (frequency of each point in Hz, mean supply power in W).
 
     A deck whose time step collapses fails, and is never rerun with another
-    method. precise is passed to frequencies.
+    method. precise is passed to frequencies. Edges are taken at half the
+    ring's supply. On the regulator the deck fails unless vdco has settled
+    before the first hold (vdco_settle). record, where given, is a list to
+    which the deck's RingSupply is appended.
     """
     folder = Path(folder)
     text, holds, stop = deck(where, points, dco_text=dco_text, **options)
     text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
     log = ngspice.run(text, folder, name, end_time=stop)
-    current = ngspice.values(log).get("supply_current")
-    if current is None or not math.isfinite(current):
-        raise ngspice.SimulationError(f"{folder / name}.sp: no supply current measured")
-    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
-    return frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2, precise), -current * where["vdd"]
+    found = ngspice.values(log)
+    for figure in ("supply_current", "ring_current", "running_current"):
+        if figure not in found or not math.isfinite(found[figure]):
+            raise ngspice.SimulationError(f"{folder / name}.sp: no {figure.replace('_', ' ')} measured")
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)", "v(vdco)"])
+    level = ring_supply(options.get("vdco_v"), options.get("vref_v", supply.VREF_V)) / 2
+    reading = checked_supply(name, time, wave["v(ph0)"], wave["v(vdco)"], holds, level, options.get("vdco_v"), found)
+    if record is not None:
+        record.append(reading)
+    return frequencies(time, wave["v(ph0)"], holds, level, precise), -found["supply_current"] * where["vdd"]
+
+
+@dataclass(frozen=True)
+class RingSupply:
+    """vdco and the ring's current in one deck.
+
+    loaded_v and deviation_v come from vdco_settle, or are the held level
+    and None on a held vdco. stopped_a is the current into the ring while
+    run is low and running_a its mean over the holds.
+    """
+    name: str
+    loaded_v: float
+    deviation_v: float
+    stopped_a: float
+    running_a: float
+
+
+def print_supply(record, stream=None):
+    """One line on stream (stderr by default) for each deck of record: loaded vdco, its deviation and the ring's currents."""
+    stream = stream or sys.stderr
+    for reading in record:
+        settle = "held" if reading.deviation_v is None else f"within {reading.deviation_v * 1e3:.3f} mV"
+        print(f"{reading.name}: vdco {reading.loaded_v:.5f} V {settle}, ring {reading.stopped_a * 1e6:.2f} uA "
+              f"with run low, {reading.running_a * 1e3:.4f} mA running", file=stream)
+
+
+def checked_supply(name, time, ph0, vdco, holds, level, held_v, found):
+    """RingSupply of one deck from its waves and measures.
+
+    DcoError where vdco has not settled before the first hold, or where it
+    settled more than REGULATED_WINDOW_V from twice level, the vref that the
+    regulator follows.
+    """
+    if held_v is not None:
+        loaded, deviation = float(held_v), None
+    else:
+        try:
+            loaded, deviation = vdco_settle(time, ph0, vdco, holds, level)
+        except supply.SupplyError as error:
+            raise DcoError(f"{name}: {error}") from None
+        if abs(loaded - 2 * level) > REGULATED_WINDOW_V:
+            raise DcoError(f"{name}: vdco settled at {loaded:.4f} V, not within {REGULATED_WINDOW_V * 1e3:.0f} mV "
+                           f"of vref at {2 * level:.4f} V")
+    return RingSupply(name, loaded, deviation, float(found["ring_current"]), float(found["running_current"]))
 
 
 def measure(where, points, folder, load=None):
@@ -473,17 +587,57 @@ def supply_corners(where, folder):
     return found
 
 
-def supply_runs(where, band, code, folder):
-    """Frequencies at one (band, code) on the corner's supply less and plus SUPPLY_STEP_V.
+def vdco_runs(where, band, code, folder, centre_v, step_v=SUPPLY_STEP_V):
+    """The ring at one (band, code) on a held vdco of centre_v less and plus step_v.
 
-    Returns ((low vdd, low Hz), (high vdd, high Hz)).
+    Returns ((vdco, Hz, running current in A) low, the same high). vdd and
+    the code and band lines stay at the corner supply.
     """
     found = []
-    for name, moved in supply_corners(where, folder):
-        frequencies_hz, _ = simulate(moved, [(band, code)], folder, name, settle_cycles=SUPPLY_SETTLE_CYCLES,
-                                     measure_cycles=SUPPLY_MEASURE_CYCLES, title=f"dco at {moved['vdd']:.3f} V")
-        found.append((moved["vdd"], frequencies_hz[0]))
+    for name, sign in (("vdco_low", -1), ("vdco_high", 1)):
+        held = round(_positive(centre_v, "vdco centre") + sign * step_v, 6)
+        record = []
+        frequencies_hz, _ = simulate(where, [(band, code)], folder, name, settle_cycles=SUPPLY_SETTLE_CYCLES,
+                                     measure_cycles=SUPPLY_MEASURE_CYCLES, vdco_v=held, record=record,
+                                     title=f"dco on vdco of {held:.4f} V")
+        found.append((held, frequencies_hz[0], record[0].running_a))
     return tuple(found)
+
+
+def ring_slope(low, high):
+    """Slope (S) of the ring's current against vdco from two (vdco, Hz, A) runs."""
+    (low_v, _, low_a), (high_v, _, high_a) = low, high
+    for value, what in ((low_a, "low current"), (high_a, "high current")):
+        _positive(value, what)
+    if abs(high_v - low_v) < 1e-6:
+        raise DcoError(f"vdco runs at {low_v} V and {high_v} V are not apart")
+    return float((high_a - low_a) / (high_v - low_v))
+
+
+# ---------------------------------------------------------------- stopped ring
+def stopped_deck(where, band, code, vdco_v=supply.VREF_V):
+    """Operating point of the ring with run low at one (band, code), on a held vdco; prints stopped."""
+    point = levels(band, code)
+    rail = ring_supply(vdco_v)
+    lines = ["* dco stopped", *ngspice.preamble(where), f'.include "{ngspice.ROOT / "circuits" / "dco.sp"}"', "",
+             "vsupply vdd 0 {vdd}", f"vhold vdco_out 0 {rail:.6g}", "vring vdco_out vdco 0",
+             "vrun run 0 0", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {{{point[name]}*vdd}}" for name in FINE_LINES + BAND_LINES]
+    lines += ["", "xdco " + " ".join(PORTS[:-1]) + " 0 dco", *PH0_LOAD, "",
+              f".nodeset v(ph0)={rail:.6g} v(xdco.ph1)=0 v(xdco.ph2)={rail:.6g}",
+              ".options rshunt=1e9", "",
+              ".control", "set num_threads=1", "option numdgt=12", "op", "let stopped = i(vring)", "print stopped",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stopped_current(where, folder, band=0, code=FINE_CODES - 1, vdco_v=supply.VREF_V):
+    """Current (A) into the ring with run low at one (band, code) on a held vdco."""
+    name = f"stopped_{band}_{code}"
+    found = ngspice.values(ngspice.run(stopped_deck(where, band, code, vdco_v), folder, name)).get("stopped")
+    if found is None or not math.isfinite(found):
+        raise ngspice.SimulationError(f"{Path(folder) / name}.sp: no stopped current printed")
+    return float(found)
 
 
 # ---------------------------------------------------------------- mismatch
@@ -535,42 +689,51 @@ def _measured(values, count, what):
     return array
 
 
-def lock_band(measure, target_hz=LOCK_HZ, also=()):
-    """(band, real code, ends) of lock_code's choice, from a bisection on band.
+PROBE_STRIDE = 4
+
+
+def lock_band(measure, target_hz=LOCK_HZ, also=(), stride=PROBE_STRIDE):
+    """(band, real code, ends) of lock_code's choice, from two calls of measure.
 
     measure(points) returns the frequency of each (band, code) point. The
-    bisection at code 16 finds the last band still at or above target_hz;
-    the target's code lies at or below 16 in that band and above 16 in the
-    next, so lock_code on the ends of those two alone picks the band that it
-    would pick from every band. The ends of the bands in also are measured in
-    the same call, and ends holds every band measured.
+    first call takes code 16 at every stride-th band and at band 31, with
+    the ends of the bands in also. The target's code lies at or below 16
+    in the last probed band still at or above target_hz and above 16 in the
+    next probed band, so lock_code on the ends of the bands from one to the
+    other picks the band that it would pick from every band. The second
+    call measures those ends. ends holds every band measured.
     """
     if not (isinstance(target_hz, (int, float)) and math.isfinite(target_hz) and target_hz > 0):
         raise DcoError(f"target frequency {target_hz!r} is not a positive number")
+    if not (isinstance(stride, int) and 1 <= stride < BANDS):
+        raise DcoError(f"probe stride {stride!r} is not a whole number of bands")
     middle = FINE_CODES // 2
+    extra = list(dict.fromkeys(int(band) for band in also))
+    for band in extra:
+        levels(band, 0)
 
-    # Bisection at the middle code
-    probed = {}
-    fast, slow = -1, BANDS
-    while slow - fast > 1:
-        band = (fast + slow) // 2
-        probed[band] = _measured(measure([(band, middle)]), 1, f"band {band}, code {middle}")[0]
-        if probed[band] >= target_hz:
-            fast = band
-        else:
-            slow = band
-    order = sorted(probed)
-    if any(probed[lower] <= probed[higher] for lower, higher in zip(order, order[1:])):
+    # Middle code of every stride-th band, and the ends asked for
+    probes = sorted(set(range(0, BANDS, stride)) | {BANDS - 1})
+    points = [(band, middle) for band in probes] + [(band, code) for band in extra for code in (0, FINE_CODES - 1)]
+    found = _measured(measure(points), len(points), "probes and ends")
+    probed = dict(zip(probes, found[:len(probes)]))
+    ends = {band: (found[len(probes) + 2 * index], found[len(probes) + 2 * index + 1])
+            for index, band in enumerate(extra)}
+    if any(probed[lower] <= probed[higher] for lower, higher in zip(probes, probes[1:])):
         raise DcoError("the frequency at the middle code does not fall with band")
 
-    # Ends of the two bands around the target
-    candidates = [band for band in (fast, slow) if 0 <= band < BANDS]
-    bands = list(dict.fromkeys(candidates + [int(band) for band in also]))
-    points = [(band, code) for band in bands for code in (0, FINE_CODES - 1)]
-    found = _measured(measure(points), len(points), "band ends")
-    ends = {band: (found[2 * index], found[2 * index + 1]) for index, band in enumerate(bands)}
-    if len(candidates) == 2 and not all(ends[fast][i] > ends[slow][i] for i in (0, 1)):
-        raise DcoError(f"band {slow} is not slower than band {fast} at both ends")
+    # Ends of the bands between the two probes around the target
+    fast = max([band for band in probes if probed[band] >= target_hz], default=-1)
+    slow = min([band for band in probes if probed[band] < target_hz], default=BANDS)
+    candidates = list(range(max(fast, 0), min(slow, BANDS - 1) + 1))
+    wanted = [band for band in candidates if band not in ends]
+    if wanted:
+        points = [(band, code) for band in wanted for code in (0, FINE_CODES - 1)]
+        found = _measured(measure(points), len(points), "band ends")
+        ends.update({band: (found[2 * index], found[2 * index + 1]) for index, band in enumerate(wanted)})
+    for faster, slower in zip(candidates, candidates[1:]):
+        if not all(ends[faster][i] > ends[slower][i] for i in (0, 1)):
+            raise DcoError(f"band {slower} is not slower than band {faster} at both ends")
     band, code = lock_code({band: ends[band] for band in candidates}, target_hz)
     return band, code, ends
 
@@ -660,25 +823,41 @@ def retimed(text, points, holds):
         values = [entry[name] for entry in point_levels]
         text = line.sub(lambda _: f"v{name} {name}s 0 pwl({pwl(values, holds)})", text)
     for pattern, replacement in ((r"^(\.tran \S+ )\S+( 0 \S+)$", rf"\g<1>{stop:.6e}\g<2>"),
-                                 (r"^(meas tran supply_current .* to=)\S+$", rf"\g<1>{stop:.6e}")):
+                                 (r"^(meas tran supply_current .* to=)\S+$", rf"\g<1>{stop:.6e}"),
+                                 (r"^(meas tran running_current avg i\(vring\) from=)\S+( to=)\S+$",
+                                  rf"\g<1>{holds[0][0]:.6e}\g<2>{stop:.6e}")):
         text, count = re.subn(pattern, replacement, text, flags=re.M)
         if count != 1:
             raise DcoError(f"the deck has no single line for {pattern}")
     return text, stop
 
 
-def staircase_periods(where, points, periods, folder, name, dco_text=None):
-    """Run one deck through the points with holds sized from periods; return each point's period in s."""
+def staircase_periods(where, points, periods, folder, name, dco_text=None, record=None):
+    """Run one deck through the points with holds sized from periods; return each point's period in s.
+
+    The ring runs on the regulator, and the first hold begins settle_lead
+    after run rises. The deck fails unless vdco has settled before it.
+    record, where given, is a list to which the deck's RingSupply is appended.
+    """
     folder = Path(folder)
-    holds = bounded_holds(points, periods)
-    text, _, _ = deck(where, points, dco_text=dco_text, title="dco mismatch staircase")
+    lead = settle_lead(where.get("process") or "ss")
+    holds = bounded_holds(points, periods, start=RUN_RISE_S + lead)
+    text, _, _ = deck(where, points, dco_text=dco_text, title="dco mismatch staircase", run_lead_s=lead)
     text, stop = retimed(text, points, holds)
-    if text.count("wrdata ph0.dat v(ph0)\n") != 1:
-        raise DcoError("the deck does not write ph0 in one wrdata line")
-    text = text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat {' '.join(RING_NODES)}\n")
-    ngspice.run(text, folder, name, end_time=stop)
-    time, wave = waves.read_wrdata(folder / f"{name}.dat", list(RING_NODES))
-    return hold_periods(time, [wave[node] for node in RING_NODES], holds, where["vdd"] / 2)
+    written = "wrdata ph0.dat v(ph0) v(vdco)\n"
+    if text.count(written) != 1:
+        raise DcoError("the deck does not write ph0 and vdco in one wrdata line")
+    text = text.replace(written, f"wrdata {name}.dat {' '.join(RING_NODES)} v(vdco)\n")
+    found = ngspice.values(ngspice.run(text, folder, name, end_time=stop))
+    for figure in ("ring_current", "running_current"):
+        if figure not in found or not math.isfinite(found[figure]):
+            raise ngspice.SimulationError(f"{folder / name}.sp: no {figure.replace('_', ' ')} measured")
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", [*RING_NODES, "v(vdco)"])
+    level = ring_supply() / 2
+    reading = checked_supply(name, time, wave["v(ph0)"], wave["v(vdco)"], holds, level, None, found)
+    if record is not None:
+        record.append(reading)
+    return hold_periods(time, [wave[node] for node in RING_NODES], holds, level)
 
 
 def staircase_deviations(periods, bands):

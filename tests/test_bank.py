@@ -155,7 +155,15 @@ def test_deck_turns_on_one_bit_a_bank():
     assert "set num_threads=1" in text
     assert "rshunt=1e9" in text
     assert text.count("\nac lin") == len(bank.LEVELS)
-    assert "alter vbias dc = 0.35\n" in text
+    assert "alter vbias dc = 0.285\n" in text
+    assert "vsupply vdco 0 0.57\n" in text and "vhigh   high 0 {vdd}\n" in text
+    assert all(words[-3] == "vdco" for words in banks)
+
+
+@pytest.mark.parametrize("vdco", [0.0, 1.2, "0.57", None])
+def test_deck_off_a_ring_supply_fails(vdco):
+    with pytest.raises(bank.BankError):
+        bank.deck({"header": Path("h.spice"), "netlist": Path("n.spice"), "vdd": 0.7}, vdco)
 
 
 def test_bench_outside_signoff_fails():

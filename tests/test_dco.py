@@ -286,8 +286,8 @@ def test_precise_frequencies_of_two_holds():
 
 
 # ---------------------------------------------------------------- period estimate
-@pytest.mark.parametrize("process, vdd, temp, band_zero", [("tt", 0.70, 25, 235e-12), ("ss", 0.665, 125, 300e-12),
-                                                           ("ff", 0.735, -40, 190e-12)])
+@pytest.mark.parametrize("process, vdd, temp, band_zero", [("tt", 0.70, 25, 262e-12), ("ss", 0.665, 125, 318e-12),
+                                                           ("ff", 0.735, -40, 222e-12)])
 def test_period_estimate_at_the_corners_is_that_of_the_process(process, vdd, temp, band_zero):
     assert dco.estimated_period(process, 0, vdd, temp) == band_zero
     assert dco.estimated_period(process, 20, vdd, temp) == dco.estimated_period(process, 20)
@@ -455,37 +455,41 @@ def test_header_without_one_supply_fails(text):
         dco.with_supply(text, 0.69)
 
 
-def test_supply_runs_from_a_header_of_another_supply_fail(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER)
-    with pytest.raises(dco.DcoError):
-        dco.supply_runs(dict(fake_where(tmp_path), header=header, vdd=0.665), 3, 17, tmp_path)
-
-
-def test_supply_runs_move_the_whole_deck(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER)
+def test_vdco_runs_hold_the_ring_either_side_of_the_centre(tmp_path, monkeypatch):
     texts = []
 
     def run(text, folder, name, end_time=None):
         texts.append(text)
-        return "supply_current = -1e-3\n"
+        held = float(text.split("vhold vdco_out 0 ")[1].split()[0])
+        return f"supply_current = -1e-4\nring_current = 1e-8\nrunning_current = {held * 2e-3}\n"
 
     monkeypatch.setattr(ngspice, "run", run)
-    monkeypatch.setattr(dco.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
+    monkeypatch.setattr(dco.waves, "read_wrdata",
+                        lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2), "v(vdco)": np.zeros(2)}))
     levels = []
-    monkeypatch.setattr(dco, "frequencies", lambda time, wave, holds, level, precise=False: levels.append(level) or [level * 1e10])
-    where = dict(fake_where(tmp_path), header=header, vdd=0.70)
-    low, high = dco.supply_runs(where, 11, 17, tmp_path)
+    monkeypatch.setattr(dco, "frequencies",
+                        lambda time, wave, holds, level, precise=False: levels.append(level) or [level * 1e10])
+    low, high = dco.vdco_runs(fake_where(tmp_path), 11, 17, tmp_path, 0.5690)
 
-    assert low[0] == pytest.approx(0.69) and high[0] == pytest.approx(0.71)
-    assert levels == [pytest.approx(0.345), pytest.approx(0.355)]
+    assert low[0] == pytest.approx(0.559) and high[0] == pytest.approx(0.579)
+    assert levels == [pytest.approx(0.2795), pytest.approx(0.2895)]
     assert low[1] < high[1]
-    for text, vdd in zip(texts, ("0.69", "0.71")):
-        included = text.split('.include "')[1].split('"')[0]
-        assert f".param vdd={vdd}\n" in open(included).read()
-        assert "vsupply vdd 0 {vdd}" in text and "{1*vdd}" in text
-    assert header.read_text() == HEADER
+    assert (low[2], high[2]) == (pytest.approx(0.559 * 2e-3), pytest.approx(0.579 * 2e-3))
+    assert all("xreg" not in text and "{1*vdd}" in text and "vsupply vdd 0 {vdd}" in text for text in texts)
+
+
+def test_ring_slope_of_two_runs_in_either_order():
+    low, high = (0.559, 3.1e9, 0.98e-3), (0.579, 3.2e9, 1.02e-3)
+    assert dco.ring_slope(low, high) == pytest.approx(2e-3, rel=1e-9)
+    assert dco.ring_slope(high, low) == pytest.approx(2e-3, rel=1e-9)
+    assert dco.ring_slope((0.559, 3.2e9, 1.02e-3), (0.579, 3.1e9, 0.98e-3)) == pytest.approx(-2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [((0.57, 3e9, 1e-3), (0.57, 3e9, 1.1e-3)), ((0.56, 3e9, math.nan), (0.58, 3e9, 1e-3)),
+                                       ((0.56, 3e9, -1e-3), (0.58, 3e9, 1e-3)), ((0.56, 3e9, "1e-3"), (0.58, 3e9, 1e-3))])
+def test_garbled_vdco_runs_fail(low, high):
+    with pytest.raises(dco.DcoError):
+        dco.ring_slope(low, high)
 
 
 # ---------------------------------------------------------------- bench
@@ -566,13 +570,22 @@ def ring(lock_band, bumped=None):
 def fake_runs(monkeypatch, frequency, wire_scale=1.0):
     decks = []
 
-    def simulate(where, points, folder, name="dco", **options):
+    def simulate(where, points, folder, name="dco", record=None, **options):
         decks.append((name, list(points), options))
+        if record is not None:
+            record.append(dco.RingSupply(name, 0.5688 + 1e-4 * len(decks), 4e-5 * len(decks), 5e-6, 1e-3))
         return [frequency(band, code) for band, code in points], 1e-3
 
     supply = []
+
+    def vdco_runs(*arguments):
+        supply.append(arguments)
+        centre = arguments[4]
+        return (centre - 0.01, 3.1e9, 0.98e-3), (centre + 0.01, 3.2e9, 1.02e-3)
+
     monkeypatch.setattr(dco, "simulate", simulate)
-    monkeypatch.setattr(dco, "supply_runs", lambda *arguments: supply.append(arguments) or ((0.69, 3.1e9), (0.71, 3.2e9)))
+    monkeypatch.setattr(dco, "vdco_runs", vdco_runs)
+    monkeypatch.setattr(dco, "stopped_current", lambda where, folder: supply.append("stopped") or 2.5e-6)
     return decks, supply
 
 
@@ -596,7 +609,14 @@ def test_lock_band_staircase_enters_the_step_figure(tmp_path, monkeypatch, capsy
     figures = printed(capsys.readouterr().out)
     assert figures["step_dev_pct"] == pytest.approx(dco.step_deviation(staircase), abs=0.01)
     assert figures["step_dev_pct"] > 50
-    assert len(supply) == 1 and supply[0][1:3] == (11, 16)
+    assert supply[0] == "stopped" and supply[1][1:3] == (11, 16)
+    # the vdco runs centre on the mean loaded vdco of the four decks
+    assert supply[1][4] == pytest.approx(0.5688 + 2.5e-4)
+    assert figures["stopped_ring_ua"] == pytest.approx(2.5)
+    assert figures["vdco_pct_per_mv"] == pytest.approx(dco.supply_sensitivity(3.1e9, 3.2e9, 0.559, 0.579), abs=1e-4)
+    assert figures["ring_current_ma"] == pytest.approx(1.0)
+    assert figures["ring_slope_ms"] == pytest.approx(2.0)
+    assert figures["vdco_settle_mv"] == pytest.approx(0.16)
 
 
 def test_lock_band_among_the_staircases_is_not_run_twice(tmp_path, monkeypatch, capsys):
@@ -609,12 +629,14 @@ def test_lock_band_among_the_staircases_is_not_run_twice(tmp_path, monkeypatch, 
                                                     abs=0.01)
 
 
-def test_no_supply_runs_with_doubled_wires(tmp_path, monkeypatch, capsys):
+def test_no_stopped_or_vdco_runs_with_doubled_wires(tmp_path, monkeypatch, capsys):
     bench = bench_module()
     _, supply = fake_runs(monkeypatch, ring(11))
     bench.corner_run(where_at(tmp_path, wire_scale=2.0))
     assert supply == []
-    assert "supply_pct_per_mv" not in printed(capsys.readouterr().out)
+    figures = printed(capsys.readouterr().out)
+    assert "vdco_pct_per_mv" not in figures and "stopped_ring_ua" not in figures
+    assert "vdco_settle_mv" in figures
 
 
 def test_tuning_writes_code_16_of_every_band(tmp_path, monkeypatch, capsys):
@@ -627,4 +649,191 @@ def test_tuning_writes_code_16_of_every_band(tmp_path, monkeypatch, capsys):
     assert all((band, 16) in found for band in range(32))
     assert all((11, code) in found for code in range(32))
     assert supply == []
-    assert "supply_pct_per_mv" not in printed(capsys.readouterr().out)
+    assert "vdco_pct_per_mv" not in printed(capsys.readouterr().out)
+
+
+# ---------------------------------------------------------------- regulated supply
+def deck_where(tmp_path, process="ss"):
+    return {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "process": process, "vdd": 0.665, "temp": 125}
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_first_hold_waits_for_the_regulator_at_its_corner(tmp_path, process):
+    _, holds, _ = dco.deck(deck_where(tmp_path, process), [(0, 0)])
+    assert holds[0][0] == pytest.approx(dco.RUN_RISE_S + dco.SETTLE_LEAD_S[process])
+    _, held, _ = dco.deck(deck_where(tmp_path, process), [(0, 0)], vdco_v=0.57)
+    assert held[0][0] == pytest.approx(dco.RUN_RISE_S + dco.RUN_LEAD_S)
+    _, given, _ = dco.deck(deck_where(tmp_path, process), [(0, 0)], run_lead_s=1e-9)
+    assert given[0][0] == pytest.approx(dco.RUN_RISE_S + 1e-9)
+
+
+def test_the_slow_corner_waits_longest_and_an_unknown_process_waits_as_long():
+    assert dco.settle_lead("ss") > dco.settle_lead("tt") and dco.settle_lead("ss") > dco.settle_lead("ff")
+    assert dco.settle_lead("") == dco.settle_lead("ss")
+
+
+@pytest.mark.parametrize("lead", [0.0, -1e-9, math.nan, "1e-9", True])
+def test_garbled_run_lead_fails(tmp_path, lead):
+    with pytest.raises(dco.DcoError):
+        dco.deck(deck_where(tmp_path), [(0, 0)], run_lead_s=lead)
+
+
+def test_deck_meters_the_ring_and_writes_vdco(tmp_path):
+    text, _, _ = dco.deck(deck_where(tmp_path), [(0, 0)], vref_v=0.5588)
+    assert "xreg xreg_vref vdco_out run vdd 0 regulator" in text
+    assert "vring vdco_out vdco 0" in text and "vxreg_ref xreg_vref_source 0 0.5588" in text
+    assert "wrdata ph0.dat v(ph0) v(vdco)" in text
+    assert "meas tran ring_current avg i(vring) from=1.750000e-10 to=7.000000e-10" in text
+    assert ".nodeset v(ph0)=0.5588 v(xdco.ph1)=0 v(xdco.ph2)=0.5588 v(vdco)=0.5588 v(vdco_out)=0.5588 " in text
+    held, _, _ = dco.deck(deck_where(tmp_path), [(0, 0)], vdco_v=0.559)
+    assert "vhold vdco_out 0 0.559" in held and "regulator" not in held
+    assert ".nodeset v(ph0)=0.559 v(xdco.ph1)=0 v(xdco.ph2)=0.559\n" in held
+
+
+def settling_ring(residual_mv, tau=0.75e-9, period=320e-12, lead=5.5e-9, step=4e-12):
+    """ph0 of a ring from run rising, and a vdco that decays to 0.569 V, residual_mv away at the first hold."""
+    time = np.arange(0, lead + 3e-9, step) + dco.RUN_RISE_S
+    ph0 = 0.285 + 0.285 * np.sin(2 * np.pi * (time - dco.RUN_RISE_S) / period)
+    start = dco.RUN_RISE_S + lead
+    vdco = 0.569 + residual_mv * 1e-3 * np.exp(-(time - start) / tau)
+    holds = [(start, start + 0.5 * period, start + 2.35 * period)]
+    return time, ph0, vdco, holds
+
+
+def test_a_settled_vdco_passes_with_its_loaded_value():
+    time, ph0, vdco, holds = settling_ring(0.01)
+    loaded, deviation = dco.vdco_settle(time, ph0, vdco, holds, 0.285)
+    assert loaded == pytest.approx(0.569, abs=2e-5)
+    assert deviation < 0.02e-3
+
+
+@pytest.mark.parametrize("period", [320e-12, 650e-12])
+def test_a_vdco_still_0p2_mv_out_at_the_first_hold_fails(period):
+    # band 0 and band 22 at ss, with the regulator's time constant there
+    for residual in (0.2, -0.2):
+        time, ph0, vdco, holds = settling_ring(residual, period=period)
+        with pytest.raises(dco.supply.SupplyError):
+            dco.vdco_settle(time, ph0, vdco, holds, 0.285)
+    time, ph0, vdco, holds = settling_ring(0.05, period=period)
+    assert dco.vdco_settle(time, ph0, vdco, holds, 0.285)[1] < 0.2e-3
+
+
+def test_a_settle_window_before_run_rises_fails():
+    time, ph0, vdco, holds = settling_ring(0.01, lead=0.8e-9)
+    with pytest.raises(dco.DcoError):
+        dco.vdco_settle(time, ph0, vdco, holds, 0.285)
+    with pytest.raises(dco.DcoError):
+        dco.vdco_settle(time, ph0, vdco, [], 0.285)
+
+
+def fake_deck_run(monkeypatch, waves_of, found="supply_current = -1e-3\nring_current = 4e-6\nrunning_current = 1e-3\n"):
+    monkeypatch.setattr(ngspice, "run", lambda text, folder, name, end_time=None: found)
+    monkeypatch.setattr(dco.waves, "read_wrdata", lambda path, names: waves_of(names))
+
+
+def test_simulate_fails_where_vdco_has_not_settled(tmp_path, monkeypatch):
+    time, ph0, vdco, holds = settling_ring(0.5)
+    monkeypatch.setattr(dco, "schedule", lambda *arguments: holds)
+    fake_deck_run(monkeypatch, lambda names: (time, {"v(ph0)": ph0, "v(vdco)": vdco}))
+    with pytest.raises(dco.DcoError, match="vdco moves"):
+        dco.simulate(deck_where(tmp_path), [(0, 0)], tmp_path, precise=True)
+
+
+def test_simulate_fails_where_vdco_settles_away_from_vref(tmp_path, monkeypatch):
+    # a regulator stuck at 0.38 V is settled, but not regulated
+    time, ph0, vdco, holds = settling_ring(0.01)
+    monkeypatch.setattr(dco, "schedule", lambda *arguments: holds)
+    fake_deck_run(monkeypatch, lambda names: (time, {"v(ph0)": ph0, "v(vdco)": vdco - 0.186}))
+    with pytest.raises(dco.DcoError, match="not within"):
+        dco.simulate(deck_where(tmp_path), [(0, 0)], tmp_path, precise=True)
+    fake_deck_run(monkeypatch, lambda names: (time, {"v(ph0)": ph0, "v(vdco)": vdco + 0.012}))
+    with pytest.raises(dco.DcoError, match="not within"):
+        dco.simulate(deck_where(tmp_path), [(0, 0)], tmp_path, precise=True)
+
+
+def test_simulate_records_the_settle_and_the_ring_currents(tmp_path, monkeypatch):
+    time, ph0, vdco, holds = settling_ring(0.01)
+    monkeypatch.setattr(dco, "schedule", lambda *arguments: holds)
+    fake_deck_run(monkeypatch, lambda names: (time, {"v(ph0)": ph0, "v(vdco)": vdco}))
+    record = []
+    found, _ = dco.simulate(deck_where(tmp_path), [(0, 0)], tmp_path, name="one", precise=True, record=record)
+    assert found == [pytest.approx(1 / 320e-12, rel=1e-4)]
+    assert record[0].name == "one" and record[0].loaded_v == pytest.approx(0.569, abs=2e-5)
+    assert (record[0].stopped_a, record[0].running_a) == (4e-6, 1e-3)
+
+
+def test_simulate_on_a_held_vdco_needs_no_settle(tmp_path, monkeypatch):
+    time, ph0, vdco, holds = settling_ring(3.0)
+    monkeypatch.setattr(dco, "schedule", lambda *arguments: holds)
+    fake_deck_run(monkeypatch, lambda names: (time, {"v(ph0)": ph0, "v(vdco)": vdco}))
+    record = []
+    dco.simulate(deck_where(tmp_path), [(0, 0)], tmp_path, precise=True, record=record, vdco_v=0.57)
+    assert record[0].deviation_v is None and record[0].loaded_v == 0.57
+
+
+def test_simulate_without_the_ring_current_fails(tmp_path, monkeypatch):
+    time, ph0, vdco, holds = settling_ring(0.01)
+    monkeypatch.setattr(dco, "schedule", lambda *arguments: holds)
+    fake_deck_run(monkeypatch, lambda names: (time, {"v(ph0)": ph0, "v(vdco)": vdco}),
+                  found="supply_current = -1e-3\nrunning_current = 1e-3\n")
+    with pytest.raises(ngspice.SimulationError):
+        dco.simulate(deck_where(tmp_path), [(0, 0)], tmp_path, precise=True)
+
+
+def test_mismatch_deck_waits_for_the_regulator_and_checks_vdco(tmp_path, monkeypatch):
+    texts = []
+
+    def run(text, folder, name, end_time=None):
+        texts.append(text)
+        return "ring_current = 4e-6\nrunning_current = 1e-3\n"
+
+    lead = dco.settle_lead("ss")
+    time, ph0, vdco, _ = settling_ring(0.5, lead=lead)
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(dco.waves, "read_wrdata",
+                        lambda path, names: (time, {"v(ph0)": ph0, "v(xdco.ph1)": ph0, "v(xdco.ph2)": ph0, "v(vdco)": vdco}))
+    points = [(0, 0), (0, 1)]
+    with pytest.raises(dco.DcoError, match="vdco moves"):
+        dco.staircase_periods(deck_where(tmp_path), points, [320e-12] * 2, tmp_path, "seed")
+    assert "wrdata seed.dat v(ph0) v(xdco.ph1) v(xdco.ph2) v(vdco)" in texts[0]
+    first_edge = float(texts[0].split("vfn0 fn0s 0 pwl(")[1].split()[2])
+    assert first_edge > dco.RUN_RISE_S + lead
+
+
+def test_stopped_current_is_read_from_the_operating_point(tmp_path, monkeypatch):
+    texts = []
+    monkeypatch.setattr(ngspice, "run", lambda text, folder, name, end_time=None: texts.append(text) or "stopped = 3.5e-06\n")
+    assert dco.stopped_current(deck_where(tmp_path), tmp_path) == pytest.approx(3.5e-6)
+    assert "vrun run 0 0" in texts[0] and "\nop\n" in texts[0] and "vhold vdco_out 0 0.57" in texts[0]
+    assert "vfn15 fn15 0 {1*vdd}" in texts[0] and "vfpb14 fpb14 0 {0*vdd}" in texts[0]
+    monkeypatch.setattr(ngspice, "run", lambda text, folder, name, end_time=None: "stopped = nan\n")
+    with pytest.raises(ngspice.SimulationError):
+        dco.stopped_current(deck_where(tmp_path), tmp_path)
+    monkeypatch.setattr(ngspice, "run", lambda text, folder, name, end_time=None: "")
+    with pytest.raises(ngspice.SimulationError):
+        dco.stopped_current(deck_where(tmp_path), tmp_path)
+
+
+def test_supply_lines_name_each_deck(capsys):
+    dco.print_supply([dco.RingSupply("bands_0_10", 0.56891, 4.2e-5, 3.1e-6, 1.0123e-3),
+                      dco.RingSupply("vdco_low", 0.559, None, 1e-7, 0.97e-3)])
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == "bands_0_10: vdco 0.56891 V within 0.042 mV, ring 3.10 uA with run low, 1.0123 mA running"
+    assert "held" in lines[1]
+
+
+@pytest.mark.parametrize("setting, expected", [(None, 0.570), ("0.5588", 0.5588), ("0.5812", 0.5812)])
+def test_the_bench_takes_vref_from_signoff(monkeypatch, setting, expected):
+    bench = bench_module()
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    if setting is not None:
+        monkeypatch.setenv("SIGNOFF_VREF", setting)
+    assert bench.corner_vref() == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("setting", ["", "low", "nan", "0.9", "-0.57"])
+def test_a_garbled_vref_setting_fails(monkeypatch, setting):
+    bench = bench_module()
+    monkeypatch.setenv("SIGNOFF_VREF", setting)
+    with pytest.raises(dco.DcoError):
+        bench.corner_vref()

@@ -119,13 +119,27 @@ def test_hold_without_a_whole_cycle_fails():
 
 
 # ---------------------------------------------------------------- lock band search
-@pytest.mark.parametrize("target", [3.2e9, 3.0e9, 2.6e9, 3.4e9, 2.4e9])
-def test_bisection_picks_the_band_that_lock_code_picks_from_every_band(target):
+@pytest.mark.parametrize("target", [3.2e9, 3.0e9, 2.6e9, 3.4e9, 2.4e9, 1.52e9, 1.505e9])
+def test_probes_pick_the_band_that_lock_code_picks_from_every_band(target):
     calls = []
     band, code, ends = dco.lock_band(table_measure(calls), target)
     assert (band, code) == pytest.approx(dco.lock_code(every_band_ends(), target))
-    assert len(calls) <= 7
-    assert sum(len(points) for points in calls) <= 10
+    assert len(calls) == 2
+    assert calls[0] == [(band, 16) for band in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
+    assert len(calls[1]) <= 10
+
+
+def test_ends_asked_for_are_not_measured_twice():
+    calls = []
+    dco.lock_band(table_measure(calls), 3.2e9, also=(0,))
+    assert calls[0][-2:] == [(0, 0), (0, 31)]
+    assert (0, 0) not in calls[1]
+
+
+@pytest.mark.parametrize("stride", [0, 32, 2.5, "4"])
+def test_garbled_probe_stride_fails(stride):
+    with pytest.raises(dco.DcoError):
+        dco.lock_band(table_measure(), stride=stride)
 
 
 def test_slow_corner_table_locks_at_band_3():

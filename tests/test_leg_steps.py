@@ -22,6 +22,7 @@ HEADER = """* tt_0p70v_25c wire_scale=2.0
 .param wire_scale=2.0
 """
 VDD = 0.7
+RAIL = 0.57
 PERIOD0 = 226e-12
 STEP = 0.4e-12
 
@@ -50,13 +51,13 @@ def band_zero_periods(scale=None):
 def run_folder(tmp_path, scale=None, fins=None, cut=0):
     """A dco run folder whose band-0 deck holds a sine of the given period in every hold."""
     points, periods = band_zero_periods(scale)
-    holds = dco.schedule("tt", points, 0.5, 1.85, 1e-9, VDD, 25.0)
+    holds = dco.schedule("tt", points, 0.5, 1.85, dco.RUN_RISE_S + dco.settle_lead("tt"), VDD, 25.0)
     time = np.arange(0, holds[-1][2] + 5e-12, 1e-12)
     frequency = np.full(time.size, 1 / PERIOD0)
     for (begin, _, end), period in zip(holds, periods):
         frequency[(time >= begin) & (time < end)] = 1 / period
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
-    wave = VDD / 2 + VDD / 2 * np.sin(phase)
+    wave = RAIL / 2 + RAIL / 2 * np.sin(phase)
     if cut:
         time, wave = time[:-cut], wave[:-cut]
     (tmp_path / "header.spice").write_text(HEADER)
@@ -95,6 +96,13 @@ def test_a_low_step_reads_below_the_mean(tmp_path):
 
 def test_corner_is_read_from_the_header():
     assert legs.corner_of(HEADER) == ("tt", 0.7, 25.0)
+
+
+def test_vref_is_the_runs_setting_or_the_products():
+    assert legs.vref_of(HEADER) == pytest.approx(0.570)
+    assert legs.vref_of(HEADER + ".param vref=0.5588\n") == pytest.approx(0.5588)
+    with pytest.raises(legs.LegError):
+        legs.vref_of(HEADER + ".param vref=0.5588\n.param vref=0.5812\n")
 
 
 def test_lock_band_has_a_deck_of_its_own():

@@ -30,6 +30,7 @@ _spec.loader.exec_module(bench)
 MODEL_PROCESS = re.compile(r"^\.include\s+\S*7nm_(TT|SS|FF)\.pm\s*$", re.M | re.I)
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
 TEMPERATURE = re.compile(r"^\.temp\s+([-+0-9.eE]+)\s*$", re.M | re.I)
+REFERENCE = re.compile(r"^\.param\s+vref\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
 
 
 class LegError(Exception):
@@ -43,6 +44,14 @@ def corner_of(header_text):
     if any(len(values) != 1 for values in found):
         raise LegError("the header does not give the model corner, vdd and temperature once each")
     return found[0][0].lower(), float(found[1][0]), float(found[2][0])
+
+
+def vref_of(header_text):
+    """vref (V) of a run: the header's vref setting where there is one, else the product's."""
+    found = REFERENCE.findall(header_text)
+    if len(found) > 1:
+        raise LegError("the header sets vref more than once")
+    return float(found[0]) if found else dco.supply.VREF_V
 
 
 def switch_fins(netlist_text):
@@ -72,12 +81,13 @@ def staircase(folder, band):
     header = folder / "header.spice"
     if not header.is_file():
         raise LegError(f"{folder}: no header.spice")
-    process, vdd, temp = corner_of(header.read_text())
+    text = header.read_text()
+    process, vdd, temp = corner_of(text)
     name, points = deck_of(band)
     holds = dco.schedule(process, points, bench.MEASUREMENT["settle_cycles"], bench.MEASUREMENT["measure_cycles"],
-                         1e-9, vdd, temp)
+                         dco.RUN_RISE_S + dco.settle_lead(process), vdd, temp)
     time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
-    found = dco.frequencies(time, wave["v(ph0)"], holds, vdd / 2, precise=True)
+    found = dco.frequencies(time, wave["v(ph0)"], holds, dco.ring_supply(vref_v=vref_of(text)) / 2, precise=True)
     if holds[-1][2] > time[-1] + 1e-12:
         raise LegError(f"{folder / name}.dat ends at {time[-1]:.4g} s, before its last hold")
     by_point = dict(zip(points, found))

@@ -37,8 +37,10 @@ STEP_SCALE = 1.12
 STACK = {"n": 2, "p": 2}
 SWITCH_FINS = tuple(range(1, 17))
 DATA_FINS = (1,)
-SIDES = {"n": ("fn", "nmos_lvt", "vss", "fn{i}", "pull-down"),
-         "p": ("fp", "pmos_lvt", "vdd", "fpb{i}", "pull-up")}
+# prefix, model, rail, gate, title and the switch's source: the NMOS legs
+# return through the stage's leg run device
+SIDES = {"n": ("fn", "nmos_lvt", "vss", "fn{i}", "pull-down", "nleg"),
+         "p": ("fp", "pmos_lvt", "vdd", "fpb{i}", "pull-up", "vdd")}
 
 
 # ---------------------------------------------------------------- menu
@@ -103,7 +105,7 @@ NOTES = {
 def written(text):
     """(notes, reasons) of the stage text: each ladder's note and each switch's (fins, comment)."""
     notes, reasons = {}, {}
-    for side, (prefix, _model, _rail, _gate, title) in SIDES.items():
+    for side, (prefix, _model, _rail, _gate, title, _source) in SIDES.items():
         found = re.search(rf"^\* -+ fine legs, {title}\n((?:\*[^\n]*\n)+)", text, re.M)
         if found:
             notes[side] = found.group(1).rstrip("\n")
@@ -122,7 +124,7 @@ def render(choice, notes=None, reasons=None):
     """
     notes, reasons = notes or {}, reasons or {}
     lines = []
-    for side, (prefix, model, rail, gate, title) in SIDES.items():
+    for side, (prefix, model, rail, gate, title, source) in SIDES.items():
         lines.append(f"* {'-' * 64} fine legs, {title}")
         lines += [notes.get(side, NOTES[side])]
         for leg in range(LEGS):
@@ -140,7 +142,7 @@ def render(choice, notes=None, reasons=None):
             kept = reasons.get((side, leg))
             if kept and kept[0] == switch:
                 reason = kept[1]
-            lines.append(f"{name:<8}{node:<7}{gate.format(i=leg):<7}{rail:<7}{rail}  {model} l=20n nfin={switch}"
+            lines.append(f"{name:<8}{node:<7}{gate.format(i=leg):<7}{source:<7}{rail}  {model} l=20n nfin={switch}"
                          f"  $ {reason}")
             for index in range(stack):
                 inner = f"{prefix}{leg}x{index}"
