@@ -103,7 +103,8 @@ wire2-dco_mismatch-%:
 # ranges. FinFETs at low supply can be slower cold than hot, so ss is run cold
 # at both supply ends.
 BLOCK_BENCHES = ref_buffer dco_stage divider pfd bbpd out_buffer line_driver dco
-CROSSINGS     = cross_ss_cold_0p665 cross_ss_cold_0p735 cross_ff_hot_0p665 cross_ss_passive_0p8 cross_ff_passive_1p2
+CROSSINGS     = cross_ss_cold_0p665 cross_ss_cold_0p735 cross_ff_hot_0p665 cross_ss_passive_0p8 cross_ff_passive_1p2 \
+                cross_ss_vdco_low cross_ff_vdco_high
 CROSS_SIM     = signoff sim $(CONFIG) $(BLOCK_BENCHES) -j 1 --out build/signoff/$@
 
 crossings:
@@ -117,6 +118,16 @@ cross_ss_cold_0p735:
 
 cross_ff_hot_0p665:
 	$(CROSS_SIM) --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
+
+# The dco bench with vref moved by 3 sigma of the regulator's offset, 11.2 mV
+# from 32 seeded operating points at ss, so vdco sits that far off: low at
+# ss, where range_high is tightest, and high at ff, where range_low is.
+# The bench reads the vref setting, and signoff runs both wire scales.
+cross_ss_vdco_low:
+	signoff sim $(CONFIG) dco -j 1 --out build/signoff/$@ --corner ss_0p665v_125c --at vref=0.5588
+
+cross_ff_vdco_high:
+	signoff sim $(CONFIG) dco -j 1 --out build/signoff/$@ --corner ff_0p735v_m40c --at vref=0.5812
 
 # The dco_stage and pfd decks hold no resistor that res_scale reaches, and
 # signoff refuses a setting that a deck never uses, so they take cap_scale alone.

@@ -95,7 +95,7 @@ def corner_run(where, tuning=False):
     print(f"vdco_settle_mv = {max(reading.deviation_v for reading in record) * 1e3:.3f}")
 
     # Details for the design record, kept off the figures
-    print(f"vref {vref:.4f} V, first hold {dco.settle_lead(where.get('process') or 'ss') * 1e9:.2f} ns "
+    print(f"vref {vref:.4f} V, first hold {dco.settle_lead(where.get('temp')) * 1e9:.2f} ns "
           f"after run rises", file=sys.stderr)
     dco.print_supply(record)
     for band, staircase in staircases.items():

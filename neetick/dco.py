@@ -214,20 +214,27 @@ PH0_LOAD = ["Nloadn loadout ph0 0 0 nmos_lvt l=20n nfin=8",
 RUN_RISE_S = 0.7e-9
 RUN_LEAD_S = 300e-12
 
-# Wait from run rising to the first hold on the regulator, by process letter.
-# With run low the ring draws leakage alone, so vdco starts above its loaded
-# value (6.4 mV at ss, 2.2 mV at tt and 1.6 mV at ff) and the regulator
-# brings it within SETTLE_TOLERANCE_V in 3.9, 1.4 and 1.2 ns. The check
-# window reaches SETTLE_WINDOW_S back into the wait, hence the margin.
-SETTLE_LEAD_S   = {"tt": 2.5e-9, "ss": 5.5e-9, "ff": 2.5e-9}
+# Wait from run rising to the first hold on the regulator. With run low the
+# ring draws leakage alone, so vdco starts above its loaded value, by 6 to 7
+# mV at 125 C, where the pass device leaks most, and by under 2.5 mV at 25 C
+# and below. It came within SETTLE_TOLERANCE_V 3.7 to 4.1 ns after run rose
+# at 125 C (ss, ff and ss with passives at 0.8) and 0.5 to 1.4 ns at 25 and
+# -40 C. The check window reaches SETTLE_WINDOW_S back into the wait.
+SETTLE_LEAD_COLD_S = 2.5e-9      # at 25 C and below
+SETTLE_LEAD_HOT_S  = 6.0e-9      # at 125 C, linear in between
 SETTLE_WINDOW_S = 1.25e-9
 # the loaded vdco lies 0.9 to 1.3 mV below vref at every corner
 REGULATED_WINDOW_V = 0.010
 
 
-def settle_lead(process):
-    """Wait (s) from run rising to the first hold, for a ring on the regulator at the process letter."""
-    return SETTLE_LEAD_S.get(process, SETTLE_LEAD_S["ss"])
+def settle_lead(temp):
+    """Wait (s) from run rising to the first hold, for a ring on the regulator at temp (C); hot where temp is None."""
+    if temp is None:
+        return SETTLE_LEAD_HOT_S
+    if isinstance(temp, bool) or not isinstance(temp, (int, float, np.integer, np.floating)) or not math.isfinite(temp):
+        raise DcoError(f"temperature {temp!r} is not a finite number")
+    share = min(max((temp - 25.0) / 100.0, 0.0), 1.0)
+    return SETTLE_LEAD_COLD_S + share * (SETTLE_LEAD_HOT_S - SETTLE_LEAD_COLD_S)
 
 
 def ring_supply(vdco_v=None, vref_v=supply.VREF_V):
@@ -249,8 +256,8 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     The ring runs on vdco from the regulator with vref at vref_v, or, where
     vdco_v is given, on an ideal source at vdco_v. vdd_line replaces the
     source of vdd (vsupply). run rises at RUN_RISE_S and the first hold
-    begins run_lead_s later, by default settle_lead of the corner on the
-    regulator and RUN_LEAD_S on a held vdco. The deck writes v(ph0) and
+    begins run_lead_s later, by default settle_lead at the corner's
+    temperature on the regulator and RUN_LEAD_S on a held vdco. The deck writes v(ph0) and
     v(vdco). ring_current is the mean current into the ring while run is
     low, and running_current its mean over the holds.
     """
@@ -258,7 +265,7 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
         raise DcoError("no (band, code) points to simulate")
     process = where.get("process") or "ss"
     if run_lead_s is None:
-        run_lead_s = RUN_LEAD_S if vdco_v is not None else settle_lead(process)
+        run_lead_s = RUN_LEAD_S if vdco_v is not None else settle_lead(where.get("temp"))
     if isinstance(run_lead_s, bool) or not isinstance(run_lead_s, (int, float)) \
             or not (math.isfinite(run_lead_s) and run_lead_s > 0):
         raise DcoError(f"run lead of {run_lead_s!r} s")
@@ -337,7 +344,7 @@ def vdco_settle(time, ph0, vdco, holds, level, window=SETTLE_WINDOW_S):
 
     The code and band of the first point are set from the start, so vdco
     approaches that point's loaded value all through the wait. The window
-    spans the first hold and SETTLE_WINDOW_S before it. With the
+    spans the first hold and at least SETTLE_WINDOW_S before it. With the
     regulator's time constant of 0.75 ns at ss, an exponential approach
     that is still SETTLE_TOLERANCE_V from its loaded value at the first
     hold moves by more than that across the window, at band 0 and band 22
@@ -349,7 +356,13 @@ def vdco_settle(time, ph0, vdco, holds, level, window=SETTLE_WINDOW_S):
     if not (math.isfinite(window) and 0 < window < begin - RUN_RISE_S):
         raise DcoError(f"a settle window of {window!r} s does not lie between run rising and the first hold")
     edges = rising_edges(time, ph0, level)
-    return supply.settled(time, vdco, edges, begin - window, end)
+
+    # Start on the cycle that holds the window's first instant, so a slow band
+    # reaches back as far as a fast one
+    earlier = edges[(edges <= begin - window) & (edges > RUN_RISE_S)]
+    if earlier.size == 0:
+        raise DcoError(f"no ring cycle begins between run rising and {begin - window:.4g} s")
+    return supply.settled(time, vdco, edges, earlier[-1], end)
 
 
 def rising_edges(time, wave, level):
@@ -840,7 +853,7 @@ def staircase_periods(where, points, periods, folder, name, dco_text=None, recor
     record, where given, is a list to which the deck's RingSupply is appended.
     """
     folder = Path(folder)
-    lead = settle_lead(where.get("process") or "ss")
+    lead = settle_lead(where.get("temp"))
     holds = bounded_holds(points, periods, start=RUN_RISE_S + lead)
     text, _, _ = deck(where, points, dco_text=dco_text, title="dco mismatch staircase", run_lead_s=lead)
     text, stop = retimed(text, points, holds)

@@ -657,19 +657,23 @@ def deck_where(tmp_path, process="ss"):
     return {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "process": process, "vdd": 0.665, "temp": 125}
 
 
-@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
-def test_first_hold_waits_for_the_regulator_at_its_corner(tmp_path, process):
-    _, holds, _ = dco.deck(deck_where(tmp_path, process), [(0, 0)])
-    assert holds[0][0] == pytest.approx(dco.RUN_RISE_S + dco.SETTLE_LEAD_S[process])
-    _, held, _ = dco.deck(deck_where(tmp_path, process), [(0, 0)], vdco_v=0.57)
+@pytest.mark.parametrize("temp, lead", [(25, 2.5e-9), (-40, 2.5e-9), (125, 6.0e-9), (75, 4.25e-9)])
+def test_first_hold_waits_for_the_regulator_at_its_temperature(tmp_path, temp, lead):
+    where = dict(deck_where(tmp_path), temp=temp)
+    _, holds, _ = dco.deck(where, [(0, 0)])
+    assert holds[0][0] == pytest.approx(dco.RUN_RISE_S + lead)
+    _, held, _ = dco.deck(where, [(0, 0)], vdco_v=0.57)
     assert held[0][0] == pytest.approx(dco.RUN_RISE_S + dco.RUN_LEAD_S)
-    _, given, _ = dco.deck(deck_where(tmp_path, process), [(0, 0)], run_lead_s=1e-9)
+    _, given, _ = dco.deck(where, [(0, 0)], run_lead_s=1e-9)
     assert given[0][0] == pytest.approx(dco.RUN_RISE_S + 1e-9)
 
 
-def test_the_slow_corner_waits_longest_and_an_unknown_process_waits_as_long():
-    assert dco.settle_lead("ss") > dco.settle_lead("tt") and dco.settle_lead("ss") > dco.settle_lead("ff")
-    assert dco.settle_lead("") == dco.settle_lead("ss")
+def test_an_unknown_temperature_waits_as_long_as_the_hot_corner():
+    assert dco.settle_lead(None) == dco.settle_lead(125) > dco.settle_lead(25)
+    assert dco.settle_lead(150) == dco.settle_lead(125)
+    for garbled in (math.nan, "25", True):
+        with pytest.raises(dco.DcoError):
+            dco.settle_lead(garbled)
 
 
 @pytest.mark.parametrize("lead", [0.0, -1e-9, math.nan, "1e-9", True])
@@ -690,7 +694,7 @@ def test_deck_meters_the_ring_and_writes_vdco(tmp_path):
     assert ".nodeset v(ph0)=0.559 v(xdco.ph1)=0 v(xdco.ph2)=0.559\n" in held
 
 
-def settling_ring(residual_mv, tau=0.75e-9, period=320e-12, lead=5.5e-9, step=4e-12):
+def settling_ring(residual_mv, tau=0.75e-9, period=320e-12, lead=6.0e-9, step=4e-12):
     """ph0 of a ring from run rising, and a vdco that decays to 0.569 V, residual_mv away at the first hold."""
     time = np.arange(0, lead + 3e-9, step) + dco.RUN_RISE_S
     ph0 = 0.285 + 0.285 * np.sin(2 * np.pi * (time - dco.RUN_RISE_S) / period)
@@ -703,8 +707,8 @@ def settling_ring(residual_mv, tau=0.75e-9, period=320e-12, lead=5.5e-9, step=4e
 def test_a_settled_vdco_passes_with_its_loaded_value():
     time, ph0, vdco, holds = settling_ring(0.01)
     loaded, deviation = dco.vdco_settle(time, ph0, vdco, holds, 0.285)
-    assert loaded == pytest.approx(0.569, abs=2e-5)
-    assert deviation < 0.02e-3
+    assert loaded == pytest.approx(0.569, abs=5e-5)
+    assert deviation < 0.05e-3
 
 
 @pytest.mark.parametrize("period", [320e-12, 650e-12])
@@ -758,7 +762,7 @@ def test_simulate_records_the_settle_and_the_ring_currents(tmp_path, monkeypatch
     record = []
     found, _ = dco.simulate(deck_where(tmp_path), [(0, 0)], tmp_path, name="one", precise=True, record=record)
     assert found == [pytest.approx(1 / 320e-12, rel=1e-4)]
-    assert record[0].name == "one" and record[0].loaded_v == pytest.approx(0.569, abs=2e-5)
+    assert record[0].name == "one" and record[0].loaded_v == pytest.approx(0.569, abs=5e-5)
     assert (record[0].stopped_a, record[0].running_a) == (4e-6, 1e-3)
 
 
@@ -787,7 +791,7 @@ def test_mismatch_deck_waits_for_the_regulator_and_checks_vdco(tmp_path, monkeyp
         texts.append(text)
         return "ring_current = 4e-6\nrunning_current = 1e-3\n"
 
-    lead = dco.settle_lead("ss")
+    lead = dco.settle_lead(125)
     time, ph0, vdco, _ = settling_ring(0.5, lead=lead)
     monkeypatch.setattr(ngspice, "run", run)
     monkeypatch.setattr(dco.waves, "read_wrdata",

@@ -51,7 +51,7 @@ def band_zero_periods(scale=None):
 def run_folder(tmp_path, scale=None, fins=None, cut=0):
     """A dco run folder whose band-0 deck holds a sine of the given period in every hold."""
     points, periods = band_zero_periods(scale)
-    holds = dco.schedule("tt", points, 0.5, 1.85, dco.RUN_RISE_S + dco.settle_lead("tt"), VDD, 25.0)
+    holds = dco.schedule("tt", points, 0.5, 1.85, dco.RUN_RISE_S + dco.settle_lead(25.0), VDD, 25.0)
     time = np.arange(0, holds[-1][2] + 5e-12, 1e-12)
     frequency = np.full(time.size, 1 / PERIOD0)
     for (begin, _, end), period in zip(holds, periods):

@@ -85,7 +85,7 @@ def staircase(folder, band):
     process, vdd, temp = corner_of(text)
     name, points = deck_of(band)
     holds = dco.schedule(process, points, bench.MEASUREMENT["settle_cycles"], bench.MEASUREMENT["measure_cycles"],
-                         dco.RUN_RISE_S + dco.settle_lead(process), vdd, temp)
+                         dco.RUN_RISE_S + dco.settle_lead(temp), vdd, temp)
     time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
     found = dco.frequencies(time, wave["v(ph0)"], holds, dco.ring_supply(vref_v=vref_of(text)) / 2, precise=True)
     if holds[-1][2] > time[-1] + 1e-12:
