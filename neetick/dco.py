@@ -220,7 +220,7 @@ RUN_LEAD_S = 300e-12
 # and below. It came within SETTLE_TOLERANCE_V 3.7 to 4.1 ns after run rose
 # at 125 C (ss, ff and ss with passives at 0.8) and 0.5 to 1.4 ns at 25 and
 # -40 C. The check window reaches SETTLE_WINDOW_S back into the wait.
-SETTLE_LEAD_COLD_S = 2.5e-9      # at 25 C and below
+SETTLE_LEAD_COLD_S = 3.0e-9      # at 25 C and below
 SETTLE_LEAD_HOT_S  = 6.0e-9      # at 125 C, linear in between
 SETTLE_WINDOW_S = 1.25e-9
 # the loaded vdco lies 0.9 to 1.3 mV below vref at every corner

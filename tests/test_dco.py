@@ -657,7 +657,7 @@ def deck_where(tmp_path, process="ss"):
     return {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "process": process, "vdd": 0.665, "temp": 125}
 
 
-@pytest.mark.parametrize("temp, lead", [(25, 2.5e-9), (-40, 2.5e-9), (125, 6.0e-9), (75, 4.25e-9)])
+@pytest.mark.parametrize("temp, lead", [(25, 3.0e-9), (-40, 3.0e-9), (125, 6.0e-9), (75, 4.5e-9)])
 def test_first_hold_waits_for_the_regulator_at_its_temperature(tmp_path, temp, lead):
     where = dict(deck_where(tmp_path), temp=temp)
     _, holds, _ = dco.deck(where, [(0, 0)])
