@@ -5,9 +5,9 @@ CONFIG     ?= signoff/neetick.toml
 CORNER     ?= tt_0p70v_25c
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
-BENCHES     = dco dco_mismatch dco_mismatch_slow bank loop model bandwidth logic bbpd_crossing flow constraints ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
+BENCHES     = dco dco_mismatch dco_mismatch_slow bank loop model bandwidth logic bbpd_crossing flow constraints regulator regulator_ac ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop routed-plot loop-full transfer jitter behavioural wire2 crossings tuning mismatch-study $(CROSSINGS) $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop routed-plot loop-full transfer jitter behavioural wire2 crossings tuning mismatch-study ripple-points $(CROSSINGS) $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -163,3 +163,19 @@ mismatch-study: setup
 $(MISMATCH_RUNS): mismatch-%:
 	signoff sim studies/mismatch.toml mismatch_$* --corner ss_0p665v_125c --at wire_scale=2 -j 1 \
 	    --out $(MISMATCH_OUT)/$@
+
+# ---------------------------------------------------------------- ripple points
+# The regulator bench's 10 MHz ripple check at 1 and 3.2 MHz, two ripple
+# periods each with the regulator and ring on transistors, both at once.
+# About 65 CPU minutes in all, most of it the 1 MHz point.
+RIPPLE_OUT    ?= build/signoff
+RIPPLE_POINTS  = ripple_1mhz ripple_3p2mhz
+RIPPLE_RUNS    = $(addprefix ripple-point-,$(RIPPLE_POINTS))
+
+.PHONY: $(RIPPLE_RUNS)
+
+ripple-points: setup
+	$(MAKE) -k -j 2 -O $(RIPPLE_RUNS)
+
+$(RIPPLE_RUNS): ripple-point-%:
+	signoff sim studies/ripple.toml $* --corner ss_0p665v_125c -j 1 --out $(RIPPLE_OUT)/$*

@@ -18,10 +18,11 @@ RING_LEAD_S        = 10e-12
 RING_SETTLE        = 1             # estimated cycles after run rises before the ring is measured
 RING_MEASURE       = 2
 RING_STEPS         = 40            # time steps an estimated cycle
+RING_SHUNT_OHMS    = 1e8
 POINTS_A_DECADE    = 100
 OFFSET_GROUP       = 8             # seeded regulators in one .op, which converges fastest at about this size
 CELL               = "regulator"
-FILTER_TOLERANCE_V = 20e-6         # filtered vref against its source in an .op, for gate leakage
+FILTER_TOLERANCE_V = 1e-3          # filtered vref against its source in an .op; a bogus .op is off by tenths
 
 
 class RegulatorError(Exception):
@@ -79,7 +80,7 @@ def _load_lines(load, vdd_v, vref_v):
         for name, level in {**dco.levels(load.band, load.code), **rest}.items():
             lines += [f"v{name} {name}s 0 {level * vdd_v:.6g}", f"r{name} {name}s {name} {dco.SOURCE_OHMS}"]
         # The ring's .op converges only with the shunt at every node that the
-        # dco decks use, so the vref source is raised by _source_level.
+        # dco decks use, so the vref source is raised by source_level.
         lines += ["xdco " + " ".join(dco.PORTS[:-1]) + " 0 dco", *dco.PH0_LOAD,
                   ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}", ".options rshunt=1e9"]
         return lines
@@ -265,7 +266,7 @@ OPERATING_POINT = ["op", "let vdco_op = v(vdco)", "let supply_op = i(vsupply)", 
                    "print vdco_op", "print supply_op", "print filter_op"]
 
 
-def _source_level(where, folder, load, vref_v, vdd_v):
+def source_level(where, folder, load, vref_v, vdd_v):
     """Level of the vref source that puts vref_v on the regulator's filtered vref.
 
     It is vref_v itself for a Load. With the stopped ring the shunt that
@@ -285,7 +286,7 @@ def _source_level(where, folder, load, vref_v, vdd_v):
 def loaded_vdco(where, folder, load, vref_v, vdd_v):
     """vdco in V from .op with load on the regulator."""
     name = f"op_{_tag(load)}_{vref_v * 1e3:.2f}mv_{vdd_v * 1e3:.1f}mv"
-    level = _source_level(where, folder, load, vref_v, vdd_v)
+    level = source_level(where, folder, load, vref_v, vdd_v)
     deck = _deck(where, load, vref_v, vdd_v, OPERATING_POINT, "regulator operating point", source_v=level)
     vdco, filtered = _values(_run(deck, folder, name), ["vdco_op", "filter_op"], name)
     if abs(filtered - vref_v) > FILTER_TOLERANCE_V:
@@ -313,7 +314,7 @@ def supply_transfer(where, folder, load, vref_v, vdd_v, frequencies_hz):
     frequencies = _sweep(frequencies_hz)
     name = f"transfer_{_tag(load)}_{vref_v * 1e3:.2f}mv_{vdd_v * 1e3:.1f}mv"
     analysis = [f"ac {_sweep_lines(frequencies)}", f"wrdata {name}.dat v(vdco)"]
-    level = _source_level(where, folder, load, vref_v, vdd_v)
+    level = source_level(where, folder, load, vref_v, vdd_v)
     deck = _deck(where, load, vref_v, vdd_v, analysis, "regulator supply transfer", supply_ac=1, source_v=level)
     _run(deck, folder, name)
     swept, found = read_sweep(Path(folder) / f"{name}.dat", ["v(vdco)"])
@@ -402,7 +403,7 @@ def loop_gain(where, folder, load, vref_v, vdd_v, start_hz=1e3, stop_hz=1e11):
     analysis = [sweep, f"wrdata {name}_v.dat v(amp) v(pass) i(vprobe)",
                 "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
                 sweep, f"wrdata {name}_i.dat v(amp) v(pass) i(vprobe)"]
-    level = _source_level(where, folder, load, vref_v, vdd_v)
+    level = source_level(where, folder, load, vref_v, vdd_v)
     deck = _deck(where, load, vref_v, vdd_v, analysis, "regulator loop gain", probe=True, source_v=level)
     _run(deck, folder, name)
     names = ["v(amp)", "v(pass)", "i(vprobe)"]
@@ -499,7 +500,10 @@ def ring_deck(where, band, code, vdco_v, name, step_s):
 
     A dco deck raises run at RUN_RISE_S for the regulator's sake. With vdco
     held the ring can start at once, so the deck is moved earlier until run
-    rises at RING_START_S, which takes a third off a short run.
+    rises at RING_START_S, which takes a third off a short run. The stopped
+    ring's .op fails now and then with 1 GOhm at every node (band 0, code 0
+    at 0.645 V with vdco at 0.582 V, slow corner), and converges with
+    RING_SHUNT_OHMS, which takes under 0.2% of the ring's current.
     """
     vdco_v = _number(vdco_v, "held vdco", 0.3, 0.8)
     points = [(band, code)]
@@ -513,8 +517,10 @@ def ring_deck(where, band, code, vdco_v, name, step_s):
     except dco.DcoError as error:
         raise RegulatorError(str(error)) from None
     run = re.compile(r"^vrun runs 0 pwl\(.*\)$", re.M)
-    if len(run.findall(text)) != 1 or text.count("wrdata ph0.dat v(ph0)\n") != 1:
-        raise RegulatorError("the ring deck has no single run source or ph0 line")
+    options = re.compile(r"^(\.options method=\w+) rshunt=1e9$", re.M)
+    if len(run.findall(text)) != 1 or len(options.findall(text)) != 1 or text.count("wrdata ph0.dat v(ph0)\n") != 1:
+        raise RegulatorError("the ring deck has no single run source, options line or ph0 line")
+    text = options.sub(rf"\1 rshunt={RING_SHUNT_OHMS:g}", text)
     text = run.sub(f"vrun runs 0 pwl(0 0 {RING_START_S:.4e} 0 {RING_START_S + dco.EDGE:.4e} {{vdd}})", text)
     text = text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat v(ph0) i(vhold)\n")
     return text, holds[0]
@@ -523,15 +529,17 @@ def ring_deck(where, band, code, vdco_v, name, step_s):
 def ring_step(where, band):
     """Time step of the ring runs at band: the estimated period at the corner's vdd plus STEP_V over RING_STEPS.
 
-    Both runs of a pair take it, so the trap's error in the period is the
-    same in both and drops out of their difference.
+    It is at most the dco decks' MAX_STEP, because trap at 14.5 ps collapsed
+    at band 31 (tt, 0.645 V). Both runs of a pair take it, so the trap's
+    error in the period is the same in both and drops out of their
+    difference.
     """
     process = where.get("process") or "ss"
     try:
         period = dco.estimated_period(process, band, where["vdd"] + STEP_V, where.get("temp"))
     except dco.DcoError as error:
         raise RegulatorError(str(error)) from None
-    return period / RING_STEPS
+    return min(period / RING_STEPS, dco.MAX_STEP)
 
 
 def ring_run(where, folder, band, code, vdco_v, name, step_s=None):
@@ -610,3 +618,204 @@ def regulated_sensitivity(transfer, gain_pct_per_mv, direct_pct_per_mv):
     for value, what in ((gain_pct_per_mv, "gain"), (direct_pct_per_mv, "direct path")):
         _number(value, what, -10, 10)
     return np.abs(transfer) * abs(gain_pct_per_mv) + abs(direct_pct_per_mv)
+
+
+# ---------------------------------------------------------------- ring on the regulator
+SETTLE_AFTER_S     = 20e-9         # run rising to the first band-search count
+SETTLE_WINDOW      = 3             # estimated cycles judged after SETTLE_AFTER_S
+FOLLOWED_LEVEL     = re.compile(r"^v(\w+) (\w+)s 0 (?:pwl\(0 \{1\*vdd\}\)|\{vdd\})$", re.M)
+
+
+def _follow_vdd(text):
+    """Deck text in which every code, band, proportional and run line that sits at vdd follows the vdd node.
+
+    The line drivers are on vdd, so under ripple their high level moves with it.
+    """
+    text, count = FOLLOWED_LEVEL.subn(lambda match: f"e{match.group(1)} {match.group(2)}s 0 vdd 0 1", text)
+    run = re.compile(r"^vrun runs 0 pwl\(0 0 (\S+) 0 (\S+) \{vdd\}\)$", re.M)
+    if len(run.findall(text)) != 1 or count == 0:
+        raise RegulatorError("the deck has no single run source or no line at vdd")
+    text = run.sub(r"vrun runlevel 0 pwl(0 0 \1 0 \2 1)\nbrun runs 0 v=v(runlevel)*v(vdd)", text)
+    if re.search(r"^v\w+ \w+s 0 .*\{(1\*)?vdd\}", text, re.M):
+        raise RegulatorError("a line at vdd is left on a fixed level")
+    return text
+
+
+def regulated_deck(where, band, code, vref_v, stop_s, name, vdd_line=None, steps_per_cycle=40, max_step=dco.MAX_STEP):
+    """Deck of the ring on the regulator at one band and code from run rising to stop_s, writing ph0 and vdco.
+
+    vdd_line, where given, replaces the vdd source, and then every line at
+    vdd follows it.
+    """
+    points = [(band, code)]
+    try:
+        text, holds, _ = dco.deck(where, points, settle_cycles=0, measure_cycles=1, vref_v=vref_v,
+                                  vdd_line=vdd_line, steps_per_cycle=steps_per_cycle, max_step=max_step,
+                                  title=f"ring on the regulator, band {band}, code {code}")
+        begin = holds[0][0]
+        if not stop_s > begin:
+            raise RegulatorError(f"the run stops at {stop_s!r} s, before its hold begins")
+        text, _ = dco.retimed(text, points, [(begin, begin, stop_s)])
+    except dco.DcoError as error:
+        raise RegulatorError(str(error)) from None
+    if vdd_line is not None:
+        text = _follow_vdd(text)
+    if text.count("wrdata ph0.dat v(ph0)\n") != 1:
+        raise RegulatorError("the deck does not write ph0 in one wrdata line")
+    return text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat v(ph0) v(vdco)\n")
+
+
+def regulated_run(where, folder, band, code, vref_v, stop_s, name, vdd_line=None, steps_per_cycle=40,
+                  max_step=dco.MAX_STEP):
+    """(time, ph0, vdco, rising edges of ph0 at half the mean vdco) of one run of regulated_deck."""
+    _run(regulated_deck(where, band, code, vref_v, stop_s, name, vdd_line, steps_per_cycle, max_step), folder, name,
+         end_time=stop_s)
+    try:
+        time, wave = waves.read_wrdata(Path(folder) / f"{name}.dat", ["v(ph0)", "v(vdco)"])
+        late = time >= dco.RUN_RISE_S
+        edges = dco.rising_edges(time, wave["v(ph0)"], 0.5 * float(np.mean(wave["v(vdco)"][late])))
+    except (waves.WaveError, dco.DcoError) as error:
+        raise RegulatorError(f"{name}: {error}") from None
+    return time, wave["v(ph0)"], wave["v(vdco)"], edges
+
+
+def settle_deviation(time, vdco, edges, begin, end, loaded=None):
+    """(loaded value, largest deviation, cycles) of the ring-cycle means of vdco over the cycles in begin to end.
+
+    loaded is the value the run should settle to, such as the .op with the
+    ring's load; without it the mean of those cycle means stands in, which
+    a slow tail over a short window can hide.
+    """
+    if not (math.isfinite(begin) and math.isfinite(end) and end > begin):
+        raise RegulatorError(f"window {begin!r} to {end!r} s is empty")
+    try:
+        _, means = supply.cycle_means(time, vdco, edges)
+    except supply.SupplyError as error:
+        raise RegulatorError(str(error)) from None
+    edges = np.asarray(edges, dtype=float)
+    inside = (edges[:-1] >= begin) & (edges[1:] <= end)
+    if np.count_nonzero(inside) < 2:
+        raise RegulatorError(f"fewer than two whole ring cycles between {begin:.4g} and {end:.4g} s")
+    if loaded is None:
+        loaded = float(np.mean(means[inside]))
+    else:
+        loaded = _number(loaded, "loaded vdco", 0.0, 1.0)
+    return loaded, float(np.max(np.abs(means[inside] - loaded))), int(np.count_nonzero(inside))
+
+
+# ---------------------------------------------------------------- ripple
+def ripple_line(vdd_v, ripple_v, frequency_hz, start_s):
+    """vdd source at vdd_v with a sine of ripple_v peak at frequency_hz from start_s on."""
+    _number(vdd_v, "vdd", 0.4, 1.0)
+    _number(ripple_v, "ripple", 0.0, 0.1)
+    _number(frequency_hz, "ripple frequency", 1e3, 1e9)
+    _number(start_s, "ripple start", 0.0, 1.0)
+    return f"vsupply vdd 0 dc {vdd_v:.6g} sin({vdd_v:.6g} {ripple_v:.6g} {frequency_hz:.6g} {start_s:.6e} 0 0)"
+
+
+@dataclass(frozen=True)
+class Demodulated:
+    amplitude: float        # peak fractional frequency change
+    phase_rad: float        # of the frequency change against the sine on vdd
+    residual: float         # rms of what the fit leaves, fractional
+    mean_period_s: float
+    cycles: int
+
+
+def demodulate(edges, frequency_hz, start_s, stop_s):
+    """The ring's frequency modulation at frequency_hz over start_s to stop_s, from its cycle-by-cycle periods.
+
+    Each period T_k between rising edges is placed at its middle, and the
+    fractional frequency mean(T)/T_k - 1 is fitted with a constant, a
+    straight line and a sine and cosine of a sine that starts at start_s.
+    """
+    edges = np.asarray(edges, dtype=float)
+    frequency_hz = _number(frequency_hz, "ripple frequency", 0.0, 1e10)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise RegulatorError("the edges must be finite and rising")
+    if not (math.isfinite(start_s) and math.isfinite(stop_s) and stop_s > start_s):
+        raise RegulatorError(f"window {start_s!r} to {stop_s!r} s is empty")
+    inside = (edges[:-1] >= start_s) & (edges[1:] <= stop_s)
+    periods = np.diff(edges)[inside]
+    middles = 0.5 * (edges[:-1] + edges[1:])[inside]
+    if periods.size < 8:
+        raise RegulatorError(f"{periods.size} ring cycles between {start_s:.4g} and {stop_s:.4g} s, not 8 or more")
+    if (stop_s - start_s) * frequency_hz < 0.99 or periods.sum() * frequency_hz < 0.9:
+        raise RegulatorError("the window holds less than one ripple period of ring cycles")
+    mean = float(np.mean(periods))
+    fraction = mean / periods - 1
+    angle = 2 * np.pi * frequency_hz * (middles - start_s)
+    basis = np.column_stack([np.ones_like(middles), (middles - start_s) / (stop_s - start_s),
+                             np.sin(angle), np.cos(angle)])
+    fit, *_ = np.linalg.lstsq(basis, fraction, rcond=None)
+    residual = fraction - basis @ fit
+    return Demodulated(amplitude=float(math.hypot(fit[2], fit[3])), phase_rad=float(math.atan2(fit[3], fit[2])),
+                       residual=float(np.sqrt(np.mean(residual ** 2))), mean_period_s=mean, cycles=int(periods.size))
+
+
+# ---------------------------------------------------------------- output capacitance
+def decap_devices(netlist_text):
+    """[(name, fins)] of the regulator's MOS capacitors on vdco: gate on vdco, the other three on vss."""
+    found = []
+    for line in _cell_text(netlist_text).split("\n")[1:-1]:
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0][:1] in "Nn" and words[2].lower() == "vdco" \
+                and all(word.lower() == "vss" for word in (words[1], words[3], words[4])):
+            fins = [word for word in words if word.lower().startswith("nfin=")]
+            if len(fins) != 1:
+                raise RegulatorError(f"{words[0]} gives no fin count")
+            found.append((words[0], int(float(fins[0].split("=")[1]))))
+    if not found:
+        raise RegulatorError("the regulator has no MOS capacitor on vdco")
+    return found
+
+
+def decap_capacitance(where, folder, vdco_v, frequency_hz=10e6):
+    """(capacitance in F, fins) of the regulator's MOS capacitors on vdco biased at vdco_v, from .ac at frequency_hz."""
+    devices = decap_devices(Path(where["netlist"]).read_text())
+    text = _cell_text(Path(where["netlist"]).read_text())
+    lines = [line.split("$")[0].rstrip() for line in text.split("\n")[1:-1]]
+    kept = [line for line in lines if line.split() and line.split()[0] in {name for name, _ in devices}]
+    deck = ["* regulator output capacitance", *ngspice.preamble(where), "",
+            f"vbias vdco 0 dc {_number(vdco_v, 'vdco', 0.3, 0.8):.6g} ac 1",
+            *[line.replace(" vss", " 0") for line in kept],
+            "", ".control", "set num_threads=1", "option numdgt=12", f"ac lin 1 {frequency_hz:.6e} {frequency_hz:.6e}",
+            "let decap = -imag(i(vbias)) / (2 * pi * real(frequency))", "print decap", ".endc", ".end"]
+    log = _run("\n".join(deck) + "\n", folder, "decap")
+    capacitance = _values(log, ["decap"], "decap")[0]
+    return _number(capacitance, "output capacitance", 0.0, 1e-6), sum(fins for _, fins in devices)
+
+
+# ---------------------------------------------------------------- load grid
+# The phase-margin bench cannot run the ring, so it takes a grid of loads
+# that holds every ring load the regulator bench measures (codes 0 and 31
+# at bands 0 and 31, at nominal vdco and at +3 sigma) with 25% to spare at
+# both ends, in current and in slope.
+LOAD_GRID = {
+    "tt": ((0.85e-3, 1.15e-3, 1.52e-3), (4.2e-3, 5.6e-3, 7.2e-3)),
+    "ss": ((0.66e-3, 0.90e-3, 1.19e-3), (3.0e-3, 4.0e-3, 5.2e-3)),
+    "ff": ((1.12e-3, 1.55e-3, 2.01e-3), (5.7e-3, 7.5e-3, 9.8e-3)),
+}
+
+
+def grid_loads(process):
+    """Every Load of the process letter's grid, taken at VREF_V."""
+    if process not in LOAD_GRID:
+        raise RegulatorError(f"no load grid for process {process!r}")
+    currents, slopes = LOAD_GRID[process]
+    return [Load(current, slope) for current in currents for slope in slopes]
+
+
+def outside_grid(loads, process, vdco_v):
+    """How many of loads draw a current at vdco_v, or have a slope, outside the process letter's grid."""
+    if process not in LOAD_GRID:
+        raise RegulatorError(f"no load grid for process {process!r}")
+    currents, slopes = LOAD_GRID[process]
+    count = 0
+    for load in loads:
+        if not isinstance(load, Load):
+            raise RegulatorError(f"{load!r} is not a Load")
+        current = load.current_a + load.slope_s * (vdco_v - load.vdco_v)
+        if not (min(currents) <= current <= max(currents) and min(slopes) <= load.slope_s <= max(slopes)):
+            count += 1
+    return count

@@ -2,7 +2,10 @@
 # test_regulator.py  Tests of the regulator runs and their figures
 # ------------------------------------------------------------------------------
 import math
+import os
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -485,3 +488,164 @@ def test_an_operating_point_from_the_transient_fallback_fails(tmp_path, monkeypa
                           "vdco_op = 0.37\nsupply_op = -1e-3\nfilter_op = 0.57\n")
     with pytest.raises(regulator.RegulatorError):
         regulator.loaded_vdco(corner(tmp_path), tmp_path, regulator.Load(0.9e-3, 4e-3), 0.57, 0.665)
+
+
+# ---------------------------------------------------------------- ring on the regulator
+def test_the_regulated_deck_runs_the_ring_on_the_regulator_to_its_stop(tmp_path):
+    text = regulator.regulated_deck(corner(tmp_path), 31, 31, 0.5712, 24e-9, "settle")
+    assert "xreg xreg_vref vdco run vdd 0 regulator" in text and "vxreg_ref xreg_vref_source 0 0.5712" in text
+    assert "vhold" not in text
+    assert re.search(r"^\.tran \S+ 2\.400000e-08 0 ", text, re.M)
+    assert "wrdata settle.dat v(ph0) v(vdco)" in text
+    assert "vfn0 fn0s 0 pwl(0 {1*vdd})" in text
+
+
+def test_under_ripple_every_line_at_vdd_follows_it(tmp_path):
+    line = regulator.ripple_line(0.665, 0.01, 10e6, 23e-9)
+    assert line == "vsupply vdd 0 dc 0.665 sin(0.665 0.01 1e+07 2.300000e-08 0 0)"
+    text = regulator.regulated_deck(corner(tmp_path), 31, 31, 0.57, 123e-9, "ripple", vdd_line=line)
+    assert line in text
+    assert "efn0 fn0s 0 vdd 0 1" in text and "eb4 b4s 0 vdd 0 1" in text and "eupb upbs 0 vdd 0 1" in text
+    assert "vfpb0 fpb0s 0 pwl(0 {0*vdd})" in text and "vup ups 0 0" in text
+    assert "brun runs 0 v=v(runlevel)*v(vdd)" in text and "vrun runlevel 0 pwl(0 0 " in text
+    assert not re.search(r"^v\w+ \w+s 0 .*\{(1\*)?vdd\}", text, re.M)
+
+
+@pytest.mark.parametrize("ripple, frequency, start", [(-0.01, 1e7, 0.0), (0.01, 0.0, 1e-8), (0.01, 1e7, math.nan)])
+def test_a_garbled_ripple_fails(ripple, frequency, start):
+    with pytest.raises(regulator.RegulatorError):
+        regulator.ripple_line(0.665, ripple, frequency, start)
+
+
+def settling(period=300e-12, cycles=100, size=2e-3, tau=2e-9, points=40):
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    edges = np.arange(cycles + 1) * period
+    return time, 0.57 + size * np.exp(-time / tau), edges
+
+
+def test_the_settle_is_the_largest_cycle_mean_from_the_window_mean():
+    time, vdco, edges = settling()
+    begin, end = 20e-9, 29e-9
+    loaded, deviation, cycles = regulator.settle_deviation(time, vdco, edges, begin, end)
+    inside = [(a + b) / 2 for a, b in zip(edges[:-1], edges[1:]) if a >= begin and b <= end]
+    exact = 0.57 + 2e-3 * np.exp(-np.array(inside) / 2e-9)
+    assert cycles == len(inside) >= 29
+    assert loaded == pytest.approx(exact.mean(), abs=1e-8)
+    assert deviation == pytest.approx(np.max(np.abs(exact - exact.mean())), rel=0.01)
+    assert 1e-8 < deviation < 1e-7
+
+
+def test_a_settle_twice_as_large_reads_twice_as_large():
+    time, vdco, edges = settling(size=2e-3)
+    _, one, _ = regulator.settle_deviation(time, vdco, edges, 5e-9, 29e-9)
+    time, vdco, edges = settling(size=4e-3)
+    _, two, _ = regulator.settle_deviation(time, vdco, edges, 5e-9, 29e-9)
+    assert two == pytest.approx(2 * one, rel=1e-6)
+
+
+def test_a_slow_tail_over_a_short_window_shows_against_the_loaded_value():
+    time, vdco, edges = settling(size=2e-3, tau=18e-9)
+    _, own, _ = regulator.settle_deviation(time, vdco, edges, 20e-9, 21e-9)
+    loaded, against, _ = regulator.settle_deviation(time, vdco, edges, 20e-9, 21e-9, loaded=0.57)
+    assert own < 0.05e-3 < 0.2e-3 < against
+    assert loaded == 0.57 and against == pytest.approx(2e-3 * math.exp(-20.15 / 18), rel=0.02)
+
+
+def test_a_settle_window_without_two_cycles_fails():
+    time, vdco, edges = settling()
+    with pytest.raises(regulator.RegulatorError):
+        regulator.settle_deviation(time, vdco, edges, 20e-9, 20.5e-9)
+    with pytest.raises(regulator.RegulatorError):
+        regulator.settle_deviation(time, vdco, edges, 29e-9, 20e-9)
+
+
+def modulated_edges(amplitude, phase, frequency=10e6, period=766e-12, start=20e-9, stop=125e-9, drift=0.0):
+    """Rising edges of a ring at f0 (1 + drift t + amplitude sin(w (t - start) + phase)) from start on."""
+    time = np.linspace(0, stop, 400001)
+    omega = 2 * np.pi * frequency
+    rate = np.where(time < start, 1.0,
+                    1 + drift * (time - start) + amplitude * np.sin(omega * (time - start) + phase)) / period
+    cycles = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (rate[1:] + rate[:-1]))))
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+def test_demodulation_of_a_known_frequency_modulation():
+    found = regulator.demodulate(modulated_edges(6e-4, 0.0), 10e6, 20e-9, 120e-9)
+    assert found.amplitude == pytest.approx(6e-4, rel=0.01)
+    assert abs(found.phase_rad) < 0.03
+    assert found.mean_period_s == pytest.approx(766e-12, rel=1e-3)
+    assert found.cycles > 120 and found.residual < 2e-6
+
+
+def test_demodulation_tells_amplitude_and_sign_apart():
+    double = regulator.demodulate(modulated_edges(1.2e-3, 0.0), 10e6, 20e-9, 120e-9)
+    inverted = regulator.demodulate(modulated_edges(6e-4, math.pi), 10e6, 20e-9, 120e-9)
+    assert double.amplitude == pytest.approx(1.2e-3, rel=0.01)
+    assert abs(abs(inverted.phase_rad) - math.pi) < 0.03
+    drifting = regulator.demodulate(modulated_edges(6e-4, 0.0, drift=2e4), 10e6, 20e-9, 120e-9)
+    assert drifting.amplitude == pytest.approx(6e-4, rel=0.02)
+
+
+def test_demodulation_without_a_ripple_period_of_cycles_fails():
+    edges = modulated_edges(6e-4, 0.0)
+    with pytest.raises(regulator.RegulatorError):
+        regulator.demodulate(edges, 10e6, 20e-9, 60e-9)
+    with pytest.raises(regulator.RegulatorError):
+        regulator.demodulate(edges[::-1], 10e6, 20e-9, 120e-9)
+    with pytest.raises(regulator.RegulatorError):
+        regulator.demodulate(edges[:5], 10e6, 0.0, 120e-9)
+
+
+# ---------------------------------------------------------------- output capacitance and load grid
+def test_the_mos_capacitors_on_vdco_are_found():
+    text = CELL_TEXT.replace("Cgate gate", "Ndecap vss vdco vss vss nmos_lvt l=20n nfin=3700000\nCgate gate")
+    assert regulator.decap_devices(text) == [("Ndecap", 3700000)]
+    with pytest.raises(regulator.RegulatorError):
+        regulator.decap_devices(CELL_TEXT)
+
+
+def test_the_output_capacitance_is_read_from_its_ac_current(tmp_path, monkeypatch):
+    where = corner(tmp_path)
+    decap = "Ndecap vss vdco vss vss nmos_lvt l=20n nfin=370\nCgate gate"
+    where["netlist"].write_text(CELL_TEXT.replace("Cgate gate", decap))
+    decks = fake_log(monkeypatch, "decap = 1.968e-10\n")
+    found, fins = regulator.decap_capacitance(where, tmp_path, 0.57)
+    assert found == pytest.approx(196.8e-12) and fins == 370
+    assert "Ndecap 0 vdco 0 0 nmos_lvt l=20n nfin=370" in decks[0] and "Npass" not in decks[0]
+
+
+def test_loads_inside_and_outside_the_grid():
+    currents, slopes = regulator.LOAD_GRID["ss"]
+    inside = regulator.Load(0.5 * (currents[0] + currents[-1]), 0.5 * (slopes[0] + slopes[-1]))
+    high = regulator.Load(currents[-1] * 1.01, slopes[1])
+    steep = regulator.Load(currents[1], slopes[0] * 0.99)
+    assert regulator.outside_grid([inside], "ss", 0.57) == 0
+    assert regulator.outside_grid([inside, high, steep], "ss", 0.57) == 2
+    assert regulator.outside_grid([steep, high, inside], "ss", 0.57) == 2
+    lifted = regulator.Load(currents[-1] - 0.01e-3, slopes[-1])
+    assert regulator.outside_grid([lifted], "ss", 0.57) == 0
+    assert regulator.outside_grid([lifted], "ss", 0.582) == 1
+
+
+def test_the_grid_holds_nine_loads_and_no_unknown_process():
+    assert len(regulator.grid_loads("tt")) == 9
+    with pytest.raises(regulator.RegulatorError):
+        regulator.grid_loads("nokit")
+    with pytest.raises(regulator.RegulatorError):
+        regulator.outside_grid([regulator.StoppedRing(0, 0)], "ss", 0.57)
+
+
+def test_the_ring_runs_take_the_larger_shunt():
+    text = regulator.ring_deck({"process": "ss", "vdd": 0.665, "temp": 125.0, "header": "h", "netlist": "n"},
+                               0, 0, 0.57, "ring", 6e-12)[0]
+    assert ".options method=trap rshunt=1e+08" in text and "rshunt=1e9" not in text
+
+
+# ---------------------------------------------------------------- bench
+@pytest.mark.parametrize("options", [[], ["--ac"], ["--ripple", "1e6"]])
+def test_the_bench_fails_outside_signoff(tmp_path, options):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ngspice.ROOT / "benches" / "regulator.py"), *options], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
