@@ -22,6 +22,8 @@ RING_SHUNT_OHMS    = 1e8
 POINTS_A_DECADE    = 100
 OFFSET_GROUP       = 8             # seeded regulators in one .op, which converges fastest at about this size
 CELL               = "regulator"
+STOPPED_SHUNTS     = (1e9, 1e8)    # ohms at every node, tried in turn for the stopped ring's .op
+DCO_SHUNT_OHMS     = 1e9
 FILTER_TOLERANCE_V = 1e-3          # filtered vref against its source in an .op; a bogus .op is off by tenths
 
 
@@ -68,7 +70,7 @@ class StoppedRing:
             raise RegulatorError(str(error)) from None
 
 
-def _load_lines(load, vdd_v, vref_v):
+def _load_lines(load, vdd_v, vref_v, shunt=None):
     if isinstance(load, Load):
         offset = load.current_a - load.slope_s * load.vdco_v
         return [f"vrun run 0 {vdd_v:.6g}",
@@ -79,10 +81,11 @@ def _load_lines(load, vdd_v, vref_v):
         rest = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
         for name, level in {**dco.levels(load.band, load.code), **rest}.items():
             lines += [f"v{name} {name}s 0 {level * vdd_v:.6g}", f"r{name} {name}s {name} {dco.SOURCE_OHMS}"]
-        # The ring's .op converges only with the shunt at every node that the
-        # dco decks use, so the vref source is raised by source_level.
+        # The ring's .op converges only with a shunt at every node, as in the
+        # dco decks, so the vref source is raised by stopped_setup.
         lines += ["xdco " + " ".join(dco.PORTS[:-1]) + " 0 dco", *dco.PH0_LOAD,
-                  ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}", ".options rshunt=1e9"]
+                  ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
+                  f".options rshunt={STOPPED_SHUNTS[0] if shunt is None else shunt:g}"]
         return lines
     raise RegulatorError(f"{load!r} is neither a Load nor a StoppedRing")
 
@@ -166,7 +169,8 @@ def _sweep(frequencies_hz):
     return found
 
 
-def _deck(where, load, vref_v, vdd_v, analysis, title, probe=False, supply_ac=0, vref_ac=0, source_v=None):
+def _deck(where, load, vref_v, vdd_v, analysis, title, probe=False, supply_ac=0, vref_ac=0, source_v=None,
+          shunt=None):
     vref_v = _number(vref_v, "vref", 0.3, 0.7)
     vdd_v = _number(vdd_v, "vdd", 0.4, 1.0)
     level = vref_v if source_v is None else source_v
@@ -178,9 +182,14 @@ def _deck(where, load, vref_v, vdd_v, analysis, title, probe=False, supply_ac=0,
         lines.append(probe_cell(Path(where["netlist"]).read_text()))
         regulator[-1] = "xreg xreg_vref vdco run vdd 0 amp pass regulator_probe"
         regulator += ["vprobe pass amp dc 0 ac 1", "iprobe 0 pass dc 0 ac 0"]
-    lines += ["", f"vsupply vdd 0 dc {vdd_v:.6g} ac {supply_ac}", *regulator, *_load_lines(load, vdd_v, vref_v), "",
+    # A stopped ring whose .op does not converge goes to ngspice's short
+    # transient, which would spend a minute and a half on it, so that is cut
+    # to 2 ns and its answer refused by _run.
+    quick = ["optran 1 1 1 1n 2n 0"] if isinstance(load, StoppedRing) else []
+    lines += ["", f"vsupply vdd 0 dc {vdd_v:.6g} ac {supply_ac}", *regulator,
+              *_load_lines(load, vdd_v, vref_v, shunt), "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              *analysis, ".endc", ".end"]
+              *quick, *analysis, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -266,28 +275,46 @@ OPERATING_POINT = ["op", "let vdco_op = v(vdco)", "let supply_op = i(vsupply)", 
                    "print vdco_op", "print supply_op", "print filter_op"]
 
 
-def source_level(where, folder, load, vref_v, vdd_v):
-    """Level of the vref source that puts vref_v on the regulator's filtered vref.
+def stopped_setup(where, folder, load, vref_v, vdd_v, shunts=None):
+    """(vref source level, shunt) that give the stopped ring's .op with vref_v on the regulator's filtered vref.
 
-    It is vref_v itself for a Load. With the stopped ring the shunt that
-    its .op needs (1 GOhm at every node) takes about 1.2 mV off the
-    filter's output, so an .op at vref_v measures the divider and the
-    source is raised to make up for it.
+    A Load needs neither, and gets (vref_v, None). The stopped ring's .op
+    needs a shunt at every node, and the first of shunts (STOPPED_SHUNTS
+    by default) with which it converges is taken. The shunt takes 1.2 mV
+    (1 GOhm) or more off the filter's output, so an .op at vref_v measures
+    the divider and the source is raised to make up for it.
     """
     if not isinstance(load, StoppedRing):
-        return vref_v
-    name = f"level_{_tag(load)}_{vref_v * 1e3:.2f}mv_{vdd_v * 1e3:.1f}mv"
-    deck = _deck(where, load, vref_v, vdd_v, OPERATING_POINT, "regulator filter level")
-    filtered = _number(_values(_run(deck, folder, name), ["filter_op"], name)[0], f"{name}: filtered vref",
-                       0.9 * vref_v, 1.01 * vref_v)
-    return vref_v * vref_v / filtered
+        return vref_v, None
+    failures = []
+    for shunt in STOPPED_SHUNTS if shunts is None else shunts:
+        name = f"level_{_tag(load)}_{vref_v * 1e3:.2f}mv_{vdd_v * 1e3:.1f}mv_{shunt:g}"
+        deck = _deck(where, load, vref_v, vdd_v, OPERATING_POINT, "regulator filter level", shunt=shunt)
+        try:
+            log = _run(deck, folder, name)
+        except RegulatorError as error:
+            failures.append(str(error))
+            continue
+        filtered = _number(_values(log, ["filter_op"], name)[0], f"{name}: filtered vref", 0.8 * vref_v, 1.01 * vref_v)
+        return vref_v * vref_v / filtered, shunt
+    raise RegulatorError(f"the stopped ring's .op converges with no shunt: {'; '.join(failures)}")
+
+
+def source_level(where, folder, load, vref_v, vdd_v, shunt=DCO_SHUNT_OHMS):
+    """Level of the vref source that puts vref_v on the filtered vref with load and shunt ohms at every node.
+
+    The default is the dco decks' shunt, for runs of the ring on the
+    regulator through neetick.dco.deck.
+    """
+    return stopped_setup(where, folder, load, vref_v, vdd_v, [shunt])[0]
 
 
 def loaded_vdco(where, folder, load, vref_v, vdd_v):
     """vdco in V from .op with load on the regulator."""
     name = f"op_{_tag(load)}_{vref_v * 1e3:.2f}mv_{vdd_v * 1e3:.1f}mv"
-    level = source_level(where, folder, load, vref_v, vdd_v)
-    deck = _deck(where, load, vref_v, vdd_v, OPERATING_POINT, "regulator operating point", source_v=level)
+    level, shunt = stopped_setup(where, folder, load, vref_v, vdd_v)
+    deck = _deck(where, load, vref_v, vdd_v, OPERATING_POINT, "regulator operating point", source_v=level,
+                 shunt=shunt)
     vdco, filtered = _values(_run(deck, folder, name), ["vdco_op", "filter_op"], name)
     if abs(filtered - vref_v) > FILTER_TOLERANCE_V:
         raise RegulatorError(f"{name}: the filtered vref is {filtered:.6f} V, not {vref_v:.6f} V")
@@ -314,8 +341,9 @@ def supply_transfer(where, folder, load, vref_v, vdd_v, frequencies_hz):
     frequencies = _sweep(frequencies_hz)
     name = f"transfer_{_tag(load)}_{vref_v * 1e3:.2f}mv_{vdd_v * 1e3:.1f}mv"
     analysis = [f"ac {_sweep_lines(frequencies)}", f"wrdata {name}.dat v(vdco)"]
-    level = source_level(where, folder, load, vref_v, vdd_v)
-    deck = _deck(where, load, vref_v, vdd_v, analysis, "regulator supply transfer", supply_ac=1, source_v=level)
+    level, shunt = stopped_setup(where, folder, load, vref_v, vdd_v)
+    deck = _deck(where, load, vref_v, vdd_v, analysis, "regulator supply transfer", supply_ac=1, source_v=level,
+                 shunt=shunt)
     _run(deck, folder, name)
     swept, found = read_sweep(Path(folder) / f"{name}.dat", ["v(vdco)"])
     return interpolate(swept, found["v(vdco)"], frequencies)
@@ -403,8 +431,9 @@ def loop_gain(where, folder, load, vref_v, vdd_v, start_hz=1e3, stop_hz=1e11):
     analysis = [sweep, f"wrdata {name}_v.dat v(amp) v(pass) i(vprobe)",
                 "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
                 sweep, f"wrdata {name}_i.dat v(amp) v(pass) i(vprobe)"]
-    level = source_level(where, folder, load, vref_v, vdd_v)
-    deck = _deck(where, load, vref_v, vdd_v, analysis, "regulator loop gain", probe=True, source_v=level)
+    level, shunt = stopped_setup(where, folder, load, vref_v, vdd_v)
+    deck = _deck(where, load, vref_v, vdd_v, analysis, "regulator loop gain", probe=True, source_v=level,
+                 shunt=shunt)
     _run(deck, folder, name)
     names = ["v(amp)", "v(pass)", "i(vprobe)"]
     frequency, voltage_run = read_sweep(Path(folder) / f"{name}_v.dat", names)

@@ -424,8 +424,25 @@ def test_the_stopped_ring_raises_vref_for_the_shunt(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", run)
     found = regulator.loaded_vdco(corner(tmp_path), tmp_path, regulator.StoppedRing(0, 0), 0.57, 0.7)
     assert found == pytest.approx(0.5693)
-    assert len(decks) == 2 and "rshunt=1e9" in decks[1]
+    assert len(decks) == 2 and "rshunt=1e+09" in decks[1]
     assert f"vxreg_ref xreg_vref_source 0 {0.57 / 0.998:.6g}" in decks[1]
+
+
+def test_a_stopped_ring_that_does_not_converge_takes_the_next_shunt_throughout(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name, end_time=None, minutes=60):
+        decks.append(deck)
+        if "rshunt=1e+09" in deck:
+            return "Note: Transient op started\nvdco_op = 0.27\nsupply_op = 8e-3\nfilter_op = 0.02\n"
+        return "vdco_op = 0.5693\nsupply_op = -2.1e-03\nfilter_op = 0.5586\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    level, shunt = regulator.stopped_setup(corner(tmp_path), tmp_path, regulator.StoppedRing(0, 0), 0.57, 0.7)
+    assert shunt == 1e8 and level == pytest.approx(0.57 * 0.57 / 0.5586)
+    assert all("optran 1 1 1 1n 2n 0" in deck for deck in decks)
+    with pytest.raises(regulator.RegulatorError):
+        regulator.stopped_setup(corner(tmp_path), tmp_path, regulator.StoppedRing(0, 0), 0.57, 0.7, [1e9])
 
 
 def test_a_filtered_vref_off_its_level_fails(tmp_path, monkeypatch):
