@@ -250,9 +250,9 @@ def interpolate(frequency, values, wanted):
     return np.exp(magnitude + 1j * phase)
 
 
-def _run(deck, folder, name, end_time=None):
+def _run(deck, folder, name, end_time=None, minutes=10):
     try:
-        log = ngspice.run(deck, folder, name, end_time=end_time, minutes=10)
+        log = ngspice.run(deck, folder, name, end_time=end_time, minutes=minutes)
     except ngspice.SimulationError as error:
         raise RegulatorError(str(error)) from None
     # ngspice's last resort for an .op is a short transient, which leaves the
@@ -650,9 +650,10 @@ def regulated_sensitivity(transfer, gain_pct_per_mv, direct_pct_per_mv):
 
 
 # ---------------------------------------------------------------- ring on the regulator
-SETTLE_AFTER_S     = 20e-9         # run rising to the first band-search count
-SETTLE_WINDOW      = 3             # estimated cycles judged after SETTLE_AFTER_S
-FOLLOWED_LEVEL     = re.compile(r"^v(\w+) (\w+)s 0 (?:pwl\(0 \{1\*vdd\}\)|\{vdd\})$", re.M)
+SETTLE_AFTER_S         = 20e-9     # run rising to the first band-search count
+SETTLE_WINDOW          = 3         # estimated cycles judged after SETTLE_AFTER_S
+REGULATED_MINUTES_A_US = 40        # allowed; a simulated microsecond takes about 15 CPU minutes at ss
+FOLLOWED_LEVEL         = re.compile(r"^v(\w+) (\w+)s 0 (?:pwl\(0 \{1\*vdd\}\)|\{vdd\})$", re.M)
 
 
 def _follow_vdd(text):
@@ -696,9 +697,14 @@ def regulated_deck(where, band, code, vref_v, stop_s, name, vdd_line=None, steps
 
 def regulated_run(where, folder, band, code, vref_v, stop_s, name, vdd_line=None, steps_per_cycle=40,
                   max_step=dco.MAX_STEP):
-    """(time, ph0, vdco, rising edges of ph0 at half the mean vdco) of one run of regulated_deck."""
+    """(time, ph0, vdco, rising edges of ph0 at half the mean vdco) of one run of regulated_deck.
+
+    The run may take REGULATED_MINUTES_A_US for every microsecond it
+    simulates, and 10 minutes at least.
+    """
+    minutes = max(10.0, REGULATED_MINUTES_A_US * stop_s * 1e6)
     _run(regulated_deck(where, band, code, vref_v, stop_s, name, vdd_line, steps_per_cycle, max_step), folder, name,
-         end_time=stop_s)
+         end_time=stop_s, minutes=minutes)
     try:
         time, wave = waves.read_wrdata(Path(folder) / f"{name}.dat", ["v(ph0)", "v(vdco)"])
         late = time >= dco.RUN_RISE_S
