@@ -15,7 +15,7 @@ import time as clock
 
 import numpy as np
 
-from neetick import agreement, bbpd, dco, lock, model, ngspice, waves
+from neetick import agreement, bbpd, dco, lock, model, ngspice, supply, waves
 from neetick import fit as blocks
 
 # ---------------------------------------------------------------- run plan
@@ -41,6 +41,9 @@ COARSE_BANDS    = (0, 16, 31)
 FIT_CODES       = (8, 24)
 LEG_CODE        = 16
 WINDOW          = 400e-12           # a reference edge with no fb edge this near is no lock
+FIT_RUN_AT      = 0.7e-9            # fits: run and div_rst_n rise
+FIT_SETTLE      = 1.5e-9            # fits: run rising to the first hold, for vdco to settle
+SETTLE_CYCLES   = 2                 # transistor run: reference cycles before the first step judged for vdco
 SKEW_TOLERANCE  = 1e-12             # pin figures of the two runs must agree this well
 
 RESET_AT        = 4.2e-9            # settling run: rst_n release, just after a falling ref edge
@@ -169,7 +172,8 @@ REST    = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
 DN_ON   = {"up": 0, "upb": 1, "dn": 1, "dnb": 0}
 
 
-RING_ONLY = ("xdco", "xdivider", "xout", "cwire_ph0", "clocal_clk_out")
+RING_ONLY = ("xreg", "xdco", "xdivider", "xout", "cwire_ph0", "cwire_vdco", "cwire_vref", "clocal_clk_out")
+REGULATOR = ("xreg", "cwire_vdco")
 CHARGED   = ("up", "upb", "dn", "dnb", "fn8", "fpb8", "b4")
 
 
@@ -181,7 +185,7 @@ def fit_deck(where, points, legs, ring_only):
     and the PFD's outputs are parked so that the bench drives the legs.
     """
     process = where.get("process") or "ss"
-    start = 1e-9
+    start = FIT_RUN_AT + FIT_SETTLE
     holds = dco.schedule(process, points, 0.5, 4.2, start)
     stop = holds[-1][2]
     _, body = top_level()
@@ -197,27 +201,33 @@ def fit_deck(where, points, legs, ring_only):
 
     lines = ["* loop fit", *ngspice.preamble(where),
              f'.include "{ngspice.ROOT / "circuits/dco.sp"}"', "", *grounded(keep), "",
-             "vsupply vdd 0 {vdd}", *reference_periodic(), ""]
+             "vsupply vdd 0 {vdd}", *supply.vref_lines(), *reference_periodic(), ""]
 
     levels = [dco.levels(band, code) | legs[index] for index, (band, code) in enumerate(points)]
     for name in dco.FINE_LINES + dco.BAND_LINES + ["up", "upb", "dn", "dnb"]:
         values = [entry[name] for entry in levels]
         lines += [f"v{name} {name}_s 0 pwl({dco.pwl(values, holds)})", f"r{name} {name}_s {name} {dco.SOURCE_OHMS}"]
-    fixed = {"run": f"pwl(0 0 {start - 300e-12:.4e} 0 {start - 280e-12:.4e} {{vdd}})",
-             "pfd_en": "0", "div_rst_n": f"pwl(0 0 {start - 300e-12:.4e} 0 {start - 280e-12:.4e} {{vdd}})",
+    rising = f"pwl(0 0 {FIT_RUN_AT:.4e} 0 {FIT_RUN_AT + 20e-12:.4e} {{vdd}})"
+    fixed = {"run": rising, "pfd_en": "0", "div_rst_n": rising,
              "s0": "{vdd}" if DIVIDE_SELECT & 1 else "0", "s1": "{vdd}" if DIVIDE_SELECT & 2 else "0"}
     for name, value in fixed.items():
         lines += [f"v{name} {name}_s 0 {value}", f"r{name} {name}_s {name} {dco.SOURCE_OHMS}"]
 
     lines += ["", "cphy clk_out 0 {20f*cap_scale}",
-              ".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}",
+              f".nodeset v(vdco)={supply.VREF_V} v(ph0)={supply.VREF_V} v(xdco.ph1)=0 v(xdco.ph2)={supply.VREF_V}",
               OPTIONS, "",
               ".control", "set num_threads=1",
               f"tran {SETTLING_STEP / 5:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-              "wrdata fit.txt v(ph0) v(fb) v(fbb) " + " ".join(f"v{name}#branch" for name in CHARGED),
+              "wrdata fit.txt v(ph0) v(fb) v(fbb) v(vdco) " + " ".join(f"v{name}#branch" for name in CHARGED),
               "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
     return "\n".join(lines) + "\n", holds, stop
+
+
+def holds_settled(time, signal, holds, vdd):
+    """Largest deviation (V) of vdco within any hold's measuring part; SupplyError where one exceeds the tolerance."""
+    edges = waves.crossings(time, signal["v(ph0)"], vdd / 2, "rise")
+    return max(supply.settled(time, signal["v(vdco)"], edges, measure_from, end)[1] for _, measure_from, end in holds)
 
 
 def period_fit(where, folder):
@@ -231,7 +241,8 @@ def period_fit(where, folder):
     points = [(band, LEG_CODE) for band in COARSE_BANDS]
     text, holds, stop = fit_deck(where, points, [REST] * len(points), True)
     ngspice.run(text, folder, "fit_bands", end_time=stop, minutes=10)
-    time, signal = waves.read_wrdata(folder / "fit.txt", ["v(ph0)", "vb4#branch"])
+    time, signal = waves.read_wrdata(folder / "fit.txt", ["v(ph0)", "v(vdco)", "vb4#branch"])
+    moved = holds_settled(time, signal, holds, vdd)
     coarse = np.array(dco.frequencies(time, signal["v(ph0)"], holds, vdd / 2))
     bank_load = lock.line_charge(time, signal["vb4#branch"], holds[1][0] - 50e-12, holds[1][0] + 450e-12) / vdd
     say("coarse map " + " ".join(f"band {band} {value / 1e9:.4f} GHz" for band, value in zip(COARSE_BANDS, coarse)))
@@ -241,8 +252,9 @@ def period_fit(where, folder):
         points = [(band, FIT_CODES[0]), (band, FIT_CODES[1]), (band, LEG_CODE), (band, LEG_CODE)]
         text, holds, stop = fit_deck(where, points, [REST, REST, UP_ON, DN_ON], False)
         ngspice.run(text, folder, f"fit_band{band}", end_time=stop, minutes=10)
-        names = ["v(ph0)", "v(fb)", "v(fbb)", *(f"v{name}#branch" for name in CHARGED)]
+        names = ["v(ph0)", "v(fb)", "v(fbb)", "v(vdco)", *(f"v{name}#branch" for name in CHARGED)]
         time, signal = waves.read_wrdata(folder / "fit.txt", names)
+        moved = max(moved, holds_settled(time, signal, holds, vdd))
         low, high, up, down = dco.frequencies(time, signal["v(ph0)"], holds, vdd / 2)
         step = (1 / high - 1 / low) / (FIT_CODES[1] - FIT_CODES[0])
         zero = 1 / low - FIT_CODES[0] * step
@@ -262,9 +274,11 @@ def period_fit(where, folder):
     for name, hold in (("up", 2), ("upb", 2), ("dn", 3), ("dnb", 3), ("fn8", 1), ("fpb8", 1)):
         begin = holds[hold][0]
         loads[name] = lock.line_charge(time, signal[f"v{name}#branch"], begin - 50e-12, begin + 250e-12) / vdd
+    say(f"fits: vdco within {moved * 1e3:.3f} mV of its mean in every measured hold")
     return {"band": band, "code": code, "tzero": zero, "tstep": step,
             "ratios": [float(value) for value in (1 / coarse) / anchor],
-            "kup": up / middle - 1, "kdn": 1 - down / middle, "pins": pins, "loads": loads}
+            "kup": up / middle - 1, "kdn": 1 - down / middle, "pins": pins, "loads": loads,
+            "vdco_moved_v": moved}
 
 
 # ---------------------------------------------------------------- logic
@@ -300,7 +314,7 @@ def settling_deck(where, fit):
     """Transistor reference buffer, PFD, flop and line drivers around the phase model."""
     vdd = where["vdd"]
     _, body = top_level()
-    dropped = ("xdco", "xdivider", "xout", "cwire_ph0")
+    dropped = ("xdco", "xdivider", "xout", "cwire_ph0", *REGULATOR)
     keep = [line for line in body if line.split()[0].lower() not in dropped]
     pins = fit["pins"]
     ratios = dict(zip(("ratio0", "ratio16", "ratio31"), fit["ratios"]))
@@ -326,7 +340,8 @@ def settling_deck(where, fit):
               "+ " + " ".join(f"{name}={value:.6e}" for name, value in parameters.items()),
               ".ends loop_settling", ""]
     lines += logic_lines(vdd, RESET_AT)
-    lines += ["xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 loop_settling",
+    lines += ["xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES))
+              + " vref vdd 0 loop_settling",
               OPTIONS, ""]
     probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", *(f"v(obs_{name})" for name in OBSERVED)]
     lines += [".control", "set num_threads=1",
@@ -341,7 +356,7 @@ def settling_deck(where, fit):
 
 def logic_lines(vdd, reset_at):
     outputs = [f"o{bit}" for bit in range(56)]
-    lines = ["vdd vdd 0 {vdd}", *reference_periodic(),
+    lines = ["vdd vdd 0 {vdd}", *supply.vref_lines(), *reference_periodic(),
              f"vrst rst_n 0 pwl(0 0 {reset_at:.4g} 0 {reset_at + 50e-12:.4g} {{vdd}})", "",
              f".model adc_in adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
              ".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
@@ -411,7 +426,7 @@ def transistor_deck(where, band, code):
     lines = ["* loop transistor run", *ngspice.preamble(where),
              f'.include "{ngspice.ROOT / "circuits/dco.sp"}"',
              f'.include "{ngspice.ROOT / "circuits/neetick.sp"}"', "",
-             "vdd vdd 0 {vdd}", *reference_stepped(edges), ""]
+             "vdd vdd 0 {vdd}", *supply.vref_lines(), *reference_stepped(edges), ""]
 
     # Lines change where the logic would drive them, just after each reference edge.
     changes = np.concatenate([[0.0], edges + 40e-12])
@@ -434,13 +449,15 @@ def transistor_deck(where, band, code):
     for bit in range(OUTPUT_LINES):
         lines.append(ngspice.smooth_source(f"bl{bit}", f"l{bit}", changes, levels[bit], LINE_EDGE))
 
-    lines += ["", "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 neetick",
+    lines += ["", "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES))
+              + " vref vdd 0 neetick",
               "cphy clk_out 0 {20f*cap_scale}",
-              ".nodeset v(xtop.ph0)={vdd} v(xtop.xdco.ph1)=0 v(xtop.xdco.ph2)={vdd}",
+              f".nodeset v(xtop.vdco)={supply.VREF_V} v(xtop.ph0)={supply.VREF_V} v(xtop.xdco.ph1)=0 "
+              f"v(xtop.xdco.ph2)={supply.VREF_V}",
               OPTIONS, ""]
-    probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", "v(xtop.ph0)", "i(vdd)"]
+    probes = ["v(ref)", "v(fb)", "v(xtop.fbb)", "v(xtop.ph0)", "v(xtop.vdco)", "i(vdd)"]
     lines += [".control", "set num_threads=1",
-              "save ref fb xtop.fbb xtop.ph0 vdd#branch",
+              "save ref fb xtop.fbb xtop.ph0 xtop.vdco vdd#branch",
               f"tran {TRANSISTOR_STEP:.3g} {stop:.6g} 0 {TRANSISTOR_STEP:.3g}",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata transistor.txt " + " ".join(probes),
@@ -461,6 +478,10 @@ def transistor_judge(folder, vdd, probes):
     if np.any(counts != RATIO):
         raise waves.WaveError(f"fb came after {sorted(set(counts.tolist()))} ring cycles, not every {RATIO}")
 
+    # vdco must have settled before the first step, or the step's decay carries its drift
+    loaded, moved = supply.settled(time, signal["v(xtop.vdco)"], ring, reference[first - SETTLE_CYCLES],
+                                   reference[first])
+
     errors = waves.phase_errors(reference[START_EDGES + 1:], feedback, WINDOW)
     base = START_EDGES + 1
     up_step = errors[first - base:second - base]
@@ -473,7 +494,8 @@ def transistor_judge(folder, vdd, probes):
     power = -vdd * np.trapezoid(signal["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     pins = lock.pin_figures(time, signal["v(fb)"], signal["v(xtop.fbb)"], vdd, start)
     before = (errors[first - base - 1], errors[second - base - 1])
-    return {"power_mw": power * 1e3}, pins, reference[base:], errors, (up_step, down_step), before
+    figures = {"power_mw": power * 1e3, "vdco_v": loaded, "vdco_moved_mv": moved * 1e3}
+    return figures, pins, reference[base:], errors, (up_step, down_step), before
 
 
 # ---------------------------------------------------------------- comparison
@@ -625,7 +647,8 @@ def main():
     settled, settling_pins, _, _, _ = settling_judge(folder / "settling", where["vdd"], fit, preset_code, flop_offset)
     say("settling run: " + ", ".join(f"{name} {value:.4g}" for name, value in settled.items()))
     figures |= settled | {"flop_offset_ps": flop_offset * 1e12, "band": fit["band"], "target_code": fit["code"],
-                          "preset_code": preset_code, "kup": fit["kup"], "kdn": fit["kdn"]}
+                          "preset_code": preset_code, "kup": fit["kup"], "kdn": fit["kdn"],
+                          "fit_vdco_moved_mv": fit["vdco_moved_v"] * 1e3}
 
     stage("transistor run")
     text, stop, probes = transistor_deck(where, fit["band"], settled["settled_code"])
@@ -634,6 +657,8 @@ def main():
     np.savetxt(folder / "transistor" / "steps.txt", np.column_stack([edges[:errors.size], errors]),
                header="ref_edge_s error_s")
     figures |= measured
+    say(f"transistor run: vdco {measured['vdco_v']:.5f} V over the {SETTLE_CYCLES} cycles before the first step, "
+        f"within {measured['vdco_moved_mv']:.3f} mV")
     for key in ("skew", "fb_rise", "fbb_fall"):
         figures[f"pin_{key}_ps"] = pins[key] * 1e12
         figures[f"pin_{key}_fit_ps"] = settling_pins[key] * 1e12
@@ -690,6 +715,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main()
-    except (ngspice.SimulationError, waves.WaveError, bbpd.OffsetError, dco.DcoError) as error:
+    except (ngspice.SimulationError, waves.WaveError, bbpd.OffsetError, dco.DcoError, supply.SupplyError) as error:
         print(f"loop: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from neetick import bbpd, dco, lock, ngspice, waves
+from neetick import bbpd, dco, lock, ngspice, supply, waves
 
 # ---------------------------------------------------------------- run plan
 REFERENCE_HZ   = 400e6
@@ -109,13 +109,15 @@ def deck(where, stop):
     lines += [f"cobs_{name} obs_{name} 0 1f" for name in OBSERVED]
 
     # the PLL and its output load
-    lines += ["", "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vdd 0 neetick",
+    lines += ["", *supply.vref_lines(),
+              "xtop ref_in clk_out ref fb early " + " ".join(f"l{bit}" for bit in range(OUTPUT_LINES)) + " vref vdd 0 neetick",
               "cphy clk_out 0 {20f*cap_scale}", "",
-              # With run low the ring rests at high, low, high. The cap bank's
+              # With run low the ring rests at high, low, high on vdco. The cap bank's
               # off plates float at DC, which rshunt ties down. The loop runs
               # at ngspice's default reltol, which saves a fifth of its Newton
               # iterations; the DCO bench keeps 1e-4 for its 0.2% steps.
-              ".nodeset v(xtop.ph0)={vdd} v(xtop.xdco.ph1)=0 v(xtop.xdco.ph2)={vdd}",
+              f".nodeset v(xtop.vdco)={supply.VREF_V} v(xtop.ph0)={supply.VREF_V} v(xtop.xdco.ph1)=0 "
+              f"v(xtop.xdco.ph2)={supply.VREF_V}",
               ".options method=trap rshunt=1e9 reltol=1e-3", ""]
 
     probes = ["v(ref)", "v(fb)", *(f"v(obs_{name})" for name in OBSERVED), "i(vdd)"]

@@ -8,8 +8,8 @@
 + ref_in clk_out ref fb early l0 l1 l2 l3 l4 l5 l6
 + l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18
 + l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30
-+ l31 l32 l33 l34 l35 l36 l37 l38 l39 l40 l41 vdd
-+ vss
++ l31 l32 l33 l34 l35 l36 l37 l38 l39 l40 l41 vref
++ vdd vss
 
 * ---------------------------------------------------------------- reference
 xref        ref_in ref vdd vss ref_buffer
@@ -58,12 +58,17 @@ xline39    l39  div_rst_n vdd vss line_driver
 xline40    l40  s0        vdd vss line_driver
 xline41    l41  s1        vdd vss line_driver
 
+* ---------------------------------------------------------------- regulated DCO supply
+* The ring, its banks and its legs are the only load on vdco. Their code,
+* band and leg lines stay on vdd.
+xreg        vref vdco run vdd vss regulator
+
 * ---------------------------------------------------------------- oscillator
 xdco
 + run fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10
 + fn11 fn12 fn13 fn14 fn15 fpb0 fpb1 fpb2 fpb3 fpb4 fpb5 fpb6
 + fpb7 fpb8 fpb9 fpb10 fpb11 fpb12 fpb13 fpb14 fpb15 up upb dn
-+ dnb b0 b1 b2 b3 b4 ph0 vdd vss
++ dnb b0 b1 b2 b3 b4 ph0 vdco vss
 + dco
 
 * ---------------------------------------------------------------- feedback and detectors
@@ -99,7 +104,9 @@ cwire_up         up         vss {2.25f*wire_scale*cap_scale}  $ 15 um, pfd to dc
 cwire_upb        upb        vss {2.25f*wire_scale*cap_scale}  $ 15 um, pfd to dco
 cwire_dn         dn         vss {2.25f*wire_scale*cap_scale}  $ 15 um, pfd to dco
 cwire_dnb        dnb        vss {2.25f*wire_scale*cap_scale}  $ 15 um, pfd to dco
-cwire_run        run        vss {3.00f*wire_scale*cap_scale}  $ 20 um, logic to dco
+cwire_run        run        vss {3.00f*wire_scale*cap_scale}  $ 20 um, logic to dco and regulator
+cwire_vref       vref       vss {3.00f*wire_scale*cap_scale}  $ 20 um, pin to regulator
+cwire_vdco       vdco       vss {4.50f*wire_scale*cap_scale}  $ 30 um, regulator to the three stages
 cwire_pfd_en     pfd_en     vss {3.00f*wire_scale*cap_scale}  $ 20 um, logic to pfd
 cwire_div_rst_n  div_rst_n  vss {3.00f*wire_scale*cap_scale}  $ 20 um, logic to divider
 cwire_s0         s0         vss {3.00f*wire_scale*cap_scale}  $ 20 um, logic to divider

@@ -29,6 +29,14 @@ def regulator_lines(run="run", vdco="vdco", vdd="vdd", vref_v=VREF_V, instance="
             f"{instance} {instance}_vref {vdco} {run} {vdd} 0 regulator"]
 
 
+def vref_lines(vref="vref", vref_v=VREF_V, name="vref"):
+    """vref's source through VREF_SOURCE_OHMS onto the node vref, for a deck whose top level holds the regulator."""
+    if not (isinstance(vref_v, (int, float)) and math.isfinite(vref_v) and 0.3 < vref_v < 0.7):
+        raise SupplyError(f"vref of {vref_v!r} V is not a level the regulator can follow")
+    return [f"v{name} {name}_source 0 {vref_v:.6g}",
+            f"r{name} {name}_source {vref} {VREF_SOURCE_OHMS:g}"]
+
+
 # ---------------------------------------------------------------- settle check
 def cycle_means(time, wave, edges, points=64):
     """(middle of each cycle, mean of wave over it) for the cycles between consecutive edges.

@@ -219,3 +219,63 @@ def test_model_limit_cycle_of_the_typed_in_loop():
 def test_gain_register_holds_both_gears_and_the_thresholds():
     value = bench.gain_register(bench.TRACK_SHIFT)
     assert (value & 0xF, value >> 4 & 0xF, value >> 8 & 0xF, 16 + (value >> 12 & 0xF)) == (4, 5, 8, 28)
+
+
+# ---------------------------------------------------------------- regulated supply
+WHERE = {"name": "tt_0p70v_25c", "process": "tt", "vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+
+
+@pytest.mark.parametrize("ring_only", [True, False])
+def test_fit_decks_run_the_ring_on_the_regulator(ring_only):
+    points = [(0, 16), (16, 16)]
+    text, holds, _ = bench.fit_deck(WHERE, points, [bench.REST] * 2, ring_only)
+    assert "xreg vref vdco run vdd 0 regulator" in " ".join(text.split())
+    assert "rvref vref_source vref 10000" in text and "vvref vref_source 0 0.57" in text
+    assert " ph0 vdco 0 dco" in " ".join(text.split())
+    assert "v(vdco)" in text.split("wrdata fit.txt")[1].split("\n")[0]
+    assert holds[0][0] == pytest.approx(bench.FIT_RUN_AT + bench.FIT_SETTLE)
+    assert f"vrun run_s 0 pwl(0 0 {bench.FIT_RUN_AT:.4e} 0" in text
+
+
+def test_settling_deck_leaves_the_regulator_out_and_drives_vref():
+    fit = {"band": 3, "code": 10.0, "tzero": 3.2e-10, "tstep": -6.5e-13, "ratios": [0.9, 1.5, 2.2],
+           "kup": 0.13, "kdn": 0.11, "loads": {name: 1e-15 for name in ("b4", "up", "upb", "dn", "dnb", "fn8", "fpb8")},
+           "pins": {"fb_delay": 6.8e-11, "fbb_delay": 6.7e-11, "fb_rise": 2.6e-11, "fb_fall": 2e-11,
+                    "fbb_rise": 1.9e-11, "fbb_fall": 2.2e-11}}
+    text, _ = bench.settling_deck(WHERE, fit)
+    names = [line.split()[0].lower() for line in text.split("\n") if line.strip()]
+    assert "xreg" not in names and "cwire_vdco" not in names and "xdco" not in names
+    assert "rvref vref_source vref 10000" in text
+    assert text.count(" vref vdd 0 loop_settling") == 1
+
+
+def test_transistor_deck_saves_vdco_and_drives_vref():
+    text, _, probes = bench.transistor_deck(WHERE, 3, 10.25)
+    assert "rvref vref_source vref 10000" in text and text.count(" vref vdd 0 neetick") == 1
+    assert "v(xtop.vdco)" in probes and " xtop.vdco " in text
+
+
+def ring_wave(vdco, cycles=60, period=300e-12, points=40):
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    return time, {"v(ph0)": 0.285 + 0.285 * np.sin(2 * np.pi * time / period - 1.0), "v(vdco)": vdco(time)}
+
+
+def test_holds_see_a_settled_vdco():
+    time, signal = ring_wave(lambda t: 0.5688 + 0.05e-3 * np.sin(2 * np.pi * t / 5e-9))
+    holds = [(1e-9, 2e-9, 6e-9), (6e-9, 8e-9, 15e-9)]
+    assert bench.holds_settled(time, signal, holds, 0.7) < 0.1e-3
+
+
+@pytest.mark.parametrize("hold", [0, 1])
+def test_a_hold_on_a_moving_vdco_fails(hold):
+    holds = [(1e-9, 2e-9, 6e-9), (6e-9, 8e-9, 15e-9)]
+    begin, end = holds[hold][1], holds[hold][2]
+    time, signal = ring_wave(lambda t: 0.5688 + 1e-3 * np.clip((t - begin) / (end - begin), 0, 1))
+    with pytest.raises(bench.supply.SupplyError):
+        bench.holds_settled(time, signal, holds, 0.7)
+
+
+def test_a_garbled_vdco_fails():
+    time, signal = ring_wave(lambda t: np.where(t > 3e-9, np.nan, 0.5688))
+    with pytest.raises(bench.supply.SupplyError):
+        bench.holds_settled(time, signal, [(1e-9, 2e-9, 6e-9)], 0.7)

@@ -29,6 +29,18 @@ def test_a_vref_level_out_of_reach_fails(level):
         supply.regulator_lines(vref_v=level)
 
 
+def test_vref_lines_drive_a_top_level_pin_through_the_source_resistance():
+    lines = supply.vref_lines(vref="xtop_vref", vref_v=0.581)
+    assert lines[0].split() == ["vvref", "vref_source", "0", "0.581"]
+    assert lines[1].split() == ["rvref", "vref_source", "xtop_vref", "10000"]
+
+
+@pytest.mark.parametrize("level", [0.2, 0.75, float("inf"), None])
+def test_a_vref_pin_level_out_of_reach_fails(level):
+    with pytest.raises(supply.SupplyError):
+        supply.vref_lines(vref_v=level)
+
+
 # ---------------------------------------------------------------- cycle means
 def test_ripple_at_the_ring_frequency_averages_out():
     time, edges = ring()
