@@ -7,11 +7,14 @@ import math
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from neetick import dco, fit, jitter, model, ngspice, ripple, spur, waves  # noqa: E402
+from neetick import dco, fit, jitter, model, ngspice, ripple, spur, supply, waves  # noqa: E402
 
 
 def cpu_minutes():
@@ -273,8 +276,13 @@ def monitor_figures(where, parameters, noise, folder, ring_bands=()):
 JITTER_CORNERS = ("ss_0p665v_125c",)
 
 
-def jitter_figures(where, parameters, folder):
-    """(figures, noise) of the corner: estimated here at JITTER_CORNERS, recorded elsewhere."""
+def jitter_figures(where, parameters, folder, nominal=None):
+    """(figures, noise) of the corner: estimated here at JITTER_CORNERS, recorded elsewhere.
+
+    nominal, the Setting of the regulated supply at nominal vdco, gives the
+    ring's supply for the noise decks and the load of the regulator's noise
+    run at JITTER_CORNERS.
+    """
     if where["name"] not in JITTER_CORNERS:
         noise = jitter.recorded(where["name"])
         note(f"noise of {where['name']} as recorded: sigma_e {noise.sigma_e_s * 1e12:.3f} ps, "
@@ -283,13 +291,17 @@ def jitter_figures(where, parameters, folder):
         note(f"quantization worst at fraction {quantized.fraction:.2f}")
         return {"quantization_ps": quantized.in_band_s * 1e12, "sigma_e_ps": noise.sigma_e_s * 1e12}, noise
 
+    if nominal is None:
+        raise jitter.JitterError("the estimate needs the regulated supply's operating point")
     started = cpu_minutes()
-    estimate, table = jitter.estimate(where, parameters, folder / "jitter")
+    noise = regulator_noise(where, folder / "regulator_noise", nominal)
+    note(f"regulator and vref noise at vdco: {noise_summary(noise)}; {cpu_minutes() - started:.2f} CPU minutes")
+    estimate, table = jitter.estimate(where, parameters, folder / "jitter", nominal.vdco_v, noise)
     jitter.write_table(table, folder / "jitter" / "phase_noise.csv")
     report_estimate(estimate)
-    note(f"jitter estimate: {cpu_minutes() - started:.2f} CPU minutes")
+    note(f"jitter estimate: {cpu_minutes() - started:.2f} CPU minutes with the regulator's noise run")
     figures = {"jitter_ps": estimate.jitter_s * 1e12, "quantization_ps": estimate.quantization_s * 1e12,
-               "sigma_e_ps": estimate.sigma_e_s * 1e12}
+               "sigma_e_ps": estimate.sigma_e_s * 1e12, "regulator_jitter_ps": estimate.regulator_s * 1e12}
     return figures, estimate.noise()
 
 
@@ -310,7 +322,8 @@ def report_estimate(estimate):
     note(f"    1 to 200 MHz: DCO {estimate.dco_s * 1e12:.4f} ps (white {estimate.dco_white_s * 1e12:.4f}, "
          f"flicker {estimate.dco_flicker_s * 1e12:.4f}), "
          f"edges {estimate.edges_out_s * 1e12:.4f} ps, quantization {estimate.quantization_s * 1e12:.4f} ps "
-         f"(fraction {estimate.quantization_fraction:.2f}), total {estimate.jitter_s * 1e12:.4f} ps")
+         f"(fraction {estimate.quantization_fraction:.2f}), regulator and vref {estimate.regulator_s * 1e12:.4f} ps "
+         f"through {estimate.supply_gain_pct_per_mv:.4f} %/mV, total {estimate.jitter_s * 1e12:.4f} ps")
     noise = estimate.noise()
     note(f"    recorded: {estimate.corner!r}: ({noise.sigma_e_s:.4e}, {noise.walk_s:.4e}, {noise.edge_s:.4e}),")
 
@@ -322,10 +335,17 @@ def jitter_main():
         where = ngspice.corner()
         folder = Path(where["folder"])
         folder.mkdir(parents=True, exist_ok=True)
-        estimate, table = jitter.estimate(where, model.parameters_for(where["name"]), folder / "jitter")
+        parameters = model.parameters_for(where["name"])
+        band, code = model.lock_point(parameters, fit.RATIO)
+        nominal = operating_point(where, folder / "regulated", band, round(code))
+        noise = regulator_noise(where, folder / "regulator_noise", nominal)
+        estimate, table = jitter.estimate(where, parameters, folder / "jitter", nominal.vdco_v, noise)
         jitter.write_table(table, folder / "jitter" / "phase_noise.csv")
-    except (ngspice.SimulationError, waves.WaveError, model.ModelError, jitter.JitterError) as error:
+    except (ngspice.SimulationError, waves.WaveError, model.ModelError, jitter.JitterError, ImportError) as error:
         note(f"jitter estimate failed: {error}")
+        return 1
+    except Exception as error:  # the regulator's runs raise their own errors
+        note(f"jitter estimate failed: {type(error).__name__}: {error}")
         return 1
     report_estimate(estimate)
     for name, value in (("jitter_ps", estimate.jitter_s), ("quantization_ps", estimate.quantization_s),
@@ -336,6 +356,129 @@ def jitter_main():
     return 0
 
 
+# ---------------------------------------------------------------- regulated supply
+# Every run of the regulator goes through neetick.regulator, and every call
+# of it is made here. The ring's load and gain are taken at the model's lock
+# band and whole code, with vdco held at vref's level, which lies within a
+# few millivolts of the loaded level.
+OFFSET_SEEDS  = tuple(range(1, 33))
+OFFSET_SIGMAS = 3
+LOW_SUPPLY_V  = 0.655
+NOISE_HZ      = tuple(float(f) for f in np.geomspace(1e3, 200e6, 54))
+
+
+@dataclass
+class Setting:
+    """The regulated supply at one vref and vdd: the ring's load and gains and the regulator's transfer."""
+    label: str
+    vref_v: float
+    vdd_v: float
+    vdco_v: float
+    load: object
+    gain_pct_per_mv: float
+    direct_pct_per_mv: float = math.nan
+    transfer: np.ndarray = None
+
+    def sensitivity(self):
+        """Complex sensitivity of the ring's frequency to vdd, %/mV, at each of ripple.FREQUENCIES_HZ."""
+        return self.gain_pct_per_mv * np.asarray(self.transfer, dtype=complex) + self.direct_pct_per_mv
+
+
+def operating_point(where, folder, band, code, vref_v=supply.VREF_V, vdd_v=None, label="nominal"):
+    """Setting with the ring's load and gain against vdco and the loaded vdco, without transfers."""
+    from neetick import regulator
+
+    vdd_v = where["vdd"] if vdd_v is None else vdd_v
+    load, gain = regulator.ring_load(where, Path(folder) / "load", band, code, vref_v)
+    vdco = float(regulator.loaded_vdco(where, Path(folder) / "loaded", load, vref_v, vdd_v))
+    return Setting(label, vref_v, vdd_v, vdco, load, float(gain))
+
+
+def transfers(where, folder, setting, band, code):
+    """setting with the direct path at its vdco and the vdd-to-vdco transfer at every ripple frequency."""
+    from neetick import regulator
+
+    setting.direct_pct_per_mv = float(regulator.direct_path_pct_per_mv(where, Path(folder) / "direct", band, code,
+                                                                       setting.vdco_v))
+    setting.transfer = np.asarray(regulator.supply_transfer(where, Path(folder) / "transfer", setting.load,
+                                                            setting.vref_v, setting.vdd_v,
+                                                            list(ripple.FREQUENCIES_HZ)), dtype=complex)
+    if setting.transfer.shape != (len(ripple.FREQUENCIES_HZ),) or not np.all(np.isfinite(setting.transfer)):
+        raise ripple.RippleError(f"the supply transfer has {setting.transfer.size} finite values "
+                                 f"for {len(ripple.FREQUENCIES_HZ)} frequencies")
+    return setting
+
+
+def low_supply(where, folder, vdd_v):
+    """where with its header's vdd set to vdd_v, in a header of its own."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(dco.with_supply(Path(where["header"]).read_text(), vdd_v))
+    return dict(where, header=header, vdd=vdd_v)
+
+
+def regulated_supply(where, folder, band, code):
+    """(nominal Setting, +3 sigma Setting, offset sigma in V) at the lock band and whole code.
+
+    The raised setting puts vref 3 sigma of vdco's offset high, with vdd at
+    LOW_SUPPLY_V, where the pass device has least headroom.
+    """
+    from neetick import regulator
+
+    folder = Path(folder)
+    nominal = transfers(where, folder / "nominal", operating_point(where, folder / "nominal", band, code), band, code)
+    sigma = float(regulator.offset_sigma_v(where, folder / "offset", nominal.load, OFFSET_SEEDS))
+    if not (math.isfinite(sigma) and 0 < sigma < 0.05):
+        raise ripple.RippleError(f"an offset sigma of {sigma!r} V is not a regulator's")
+    low = low_supply(where, folder / "raised", LOW_SUPPLY_V)
+    raised = operating_point(low, folder / "raised", band, code, supply.VREF_V + OFFSET_SIGMAS * sigma,
+                             LOW_SUPPLY_V, f"+{OFFSET_SIGMAS} sigma")
+    return nominal, transfers(low, folder / "raised", raised, band, code), sigma
+
+
+def regulator_noise(where, folder, setting):
+    """jitter.SupplyNoise of vdco at the setting's load, vref driven through its source resistance."""
+    from neetick import regulator
+
+    density = regulator.output_noise(where, Path(folder), setting.load, list(NOISE_HZ))
+    return jitter.SupplyNoise(np.array(NOISE_HZ), np.asarray(density, dtype=float), setting.gain_pct_per_mv)
+
+
+def noise_summary(noise):
+    at = [1e6, 10e6, 100e6]
+    values = np.exp(np.interp(np.log(at), np.log(noise.frequency_hz), np.log(np.maximum(noise.density_v, 1e-30))))
+    return ", ".join(f"{value * 1e9:.3f} nV/rtHz at {frequency / 1e6:g} MHz" for frequency, value in zip(at, values))
+
+
+def supply_settings_figures(settings, sigma):
+    figures = {"regulator_offset_sigma_mv": sigma * 1e3}
+    for setting in settings:
+        magnitude = np.abs(setting.sensitivity())
+        suffix = "" if setting is settings[0] else "_3sigma"
+        figures |= {f"vdco{suffix}_v": setting.vdco_v, f"ring_vdco{suffix}_pct_per_mv": setting.gain_pct_per_mv,
+                    f"direct{suffix}_pct_per_mv": setting.direct_pct_per_mv,
+                    f"regulated{suffix}_pct_per_mv": float(np.max(magnitude))}
+        note(f"regulated supply, {setting.label}: vref {setting.vref_v:.5f} V, vdd {setting.vdd_v:.3f} V, vdco "
+             f"{setting.vdco_v:.5f} V, ring {setting.gain_pct_per_mv:.4f} %/mV against vdco, direct "
+             f"{setting.direct_pct_per_mv:.5f} %/mV")
+        for frequency, transfer, value in zip(ripple.FREQUENCIES_HZ, setting.transfer, setting.sensitivity()):
+            note(f"    {frequency / 1e6:g} MHz: vdd to vdco {20 * math.log10(max(abs(transfer), 1e-12)):.2f} dB "
+                 f"at {math.degrees(np.angle(transfer)):.1f} deg, ring {abs(value):.5f} %/mV "
+                 f"at {math.degrees(np.angle(value)):.1f} deg")
+    return figures
+
+
+def edge_figures(where, folder, vdco_v):
+    """(figures, ripple.Edges) of the divider, reference buffer and out_buffer delays against vdd."""
+    found = fit.edge_sensitivities(where, folder, vdco_v)
+    edges = ripple.Edges(divider_s_per_mv=found["divider"], reference_s_per_mv=found["reference"],
+                         output_s_per_mv=found["output"])
+    figures = {f"{name}_ps_per_mv": value * 1e12 for name, value in
+               (("divider", found["divider"]), ("ref_buffer", found["reference"]), ("out_buffer", found["output"]))}
+    return figures, edges
+
+
 # ---------------------------------------------------------------- supply ripple
 def ripple_cases(noise):
     """{name: (seed, fb-edge noise, ring walk)}: noiseless, and 16 seeds with the corner's noise."""
@@ -344,29 +487,36 @@ def ripple_cases(noise):
     return cases
 
 
-def supply_figures(where, parameters, noise, folder):
-    """supply_jitter_ps from the loop model with the ring's period rippled, and the ring's sensitivity."""
+def supply_figures(parameters, noise, settings, edges):
+    """supply_jitter_ps, its output twin and ripple_lol_events from the loop model with the regulated ring rippled.
+
+    Every setting's sensitivity moves the ring's period, and edges move the
+    fb, ref and output edges, at each ripple frequency and amplitude.
+    """
     started = cpu_minutes()
     band, code = model.lock_point(parameters, fit.RATIO)
-    sensitivity = fit.supply_fit(where, folder / "supply", band, round(code))
-    note(f"ring supply sensitivity at band {band}, code {round(code)}: {sensitivity:.4f} %/mV")
-
     cases = ripple_cases(noise)
     figure = {}
-    for ripple_mv in ripple.RIPPLES_MV:
-        for frequency in ripple.FREQUENCIES_HZ:
-            results = {name: ripple.run(parameters, band, code, sensitivity, ripple_mv, frequency, *case)
-                       for name, case in cases.items()}
-            name, found = ripple.worst(results)
-            note(f"ripple {ripple_mv:g} mV at {frequency / 1e6:g} MHz: peak {found.peak_ps:.1f} ps, "
-                 f"rms {found.rms_ps:.2f} ps ({name}), lol events {found.lol_events}, noiseless rms "
-                 f"{results['zero'].rms_ps:.2f} ps")
-            if ripple_mv == ripple.FIGURE_MV:
-                figure[frequency] = found
-    lol = ripple.lol_band(figure)
-    note(f"lol at {ripple.FIGURE_MV:g} mV: " + (f"{lol[0] / 1e6:g} to {lol[1] / 1e6:g} MHz" if lol else "none"))
+    for setting in settings:
+        for ripple_mv in ripple.RIPPLES_MV:
+            for frequency, sensitivity in zip(ripple.FREQUENCIES_HZ, setting.sensitivity()):
+                results = {name: ripple.run(parameters, band, code, sensitivity, ripple_mv, frequency, *case,
+                                            edges=edges)
+                           for name, case in cases.items()}
+                name, found = ripple.worst(results)
+                note(f"ripple {ripple_mv:g} mV at {frequency / 1e6:g} MHz, {setting.label}: peak {found.peak_ps:.1f} ps, "
+                     f"rms {found.rms_ps:.2f} ps ({name}), output rms {found.output_rms_ps:.2f} ps, lol events "
+                     f"{found.lol_events}, noiseless rms {results['zero'].rms_ps:.2f} ps")
+                if ripple_mv == ripple.FIGURE_MV:
+                    figure[(setting.label, frequency)] = found
+        lol = ripple.lol_band({frequency: found for (label, frequency), found in figure.items()
+                               if label == setting.label})
+        note(f"lol at {ripple.FIGURE_MV:g} mV, {setting.label}: "
+             + (f"{lol[0] / 1e6:g} to {lol[1] / 1e6:g} MHz" if lol else "none"))
     note(f"supply ripple runs: {cpu_minutes() - started:.2f} CPU minutes")
-    return {"supply_pct_per_mv": sensitivity, "supply_jitter_ps": max(found.rms_ps for found in figure.values())}
+    return {"supply_jitter_ps": max(found.rms_ps for found in figure.values()),
+            "supply_output_jitter_ps": max(found.output_rms_ps for found in figure.values()),
+            "ripple_lol_events": max(found.lol_events for found in figure.values())}
 
 
 # ---------------------------------------------------------------- bench frame
@@ -457,10 +607,18 @@ def main():
         figures["kp_up"] = parameters.kp_up
         figures["kp_down"] = parameters.kp_down
         figures["de_slope"] = parameters.proportional_gain(0.5e-12)
-        noise_figures, noise = jitter_figures(where, parameters, folder)
+        started = cpu_minutes()
+        settings = regulated_supply(where, folder / "regulated", band, round(code))
+        figures |= supply_settings_figures(settings[:2], settings[2])
+        note(f"regulated supply runs: {cpu_minutes() - started:.2f} CPU minutes")
+        noise_figures, noise = jitter_figures(where, parameters, folder, settings[0])
         figures |= noise_figures
         figures |= loop_figures(parameters, noise.sigma_e_s)
-        figures |= supply_figures(where, parameters, noise, folder)
+        started = cpu_minutes()
+        found, edges = edge_figures(where, folder / "edges", settings[0].vdco_v)
+        figures |= found
+        note(f"edge delay runs: {cpu_minutes() - started:.2f} CPU minutes")
+        figures |= supply_figures(parameters, noise, settings[:2], edges)
         logic, problems = run_logic(parameters, noise, folder)
         figures |= logic
         figures |= monitor_figures(where, parameters, noise, folder, blocks["ring_bands"])

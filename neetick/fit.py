@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from neetick import bbpd, dco, model, ngspice, waves
+from neetick import bbpd, dco, model, ngspice, supply, waves
 
 REFERENCE_HZ  = 400e6
 RATIO         = 8
@@ -70,6 +70,10 @@ FB_LOAD = ["xfit_flop   0 fb fbb fit_early vdd 0 bbpd",
            *(f"cfit_{net:<11} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}"
              for net in ("early", "up", "upb", "dn", "dnb", "fb_load", "fbb_dummy0", "fbb_dummy1", "fbb_dummy2"))]
 
+# run rises this long before the first hold, so that vdco has settled to
+# within supply.SETTLE_TOLERANCE_V when the first hold is measured.
+RUN_LEAD_S    = 1.5e-9
+
 # Clock of the divider deck, as in the divider testbench
 CLOCK_EDGE    = 40e-12
 CLOCK_OHMS    = 400
@@ -85,15 +89,19 @@ class FitError(Exception):
 
 # ---------------------------------------------------------------- DCO
 def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
-    """Frequency of each (band, code) point from one DCO transient.
+    """Frequency of each (band, code) point from one DCO transient on the regulator.
 
     The run takes METHOD at MAX_STEP and nothing else, so a collapsed time
-    step fails the fit. hold_cycles (settle_cycles, measure_cycles) go to dco.deck.
+    step fails the fit, and vdco must lie within supply.SETTLE_TOLERANCE_V
+    of its mean over the measuring part of every hold. hold_cycles
+    (settle_cycles, measure_cycles) go to dco.deck.
     """
     folder = Path(folder)
     text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD,
-                                 max_step=MAX_STEP, **hold_cycles)
-    text = text.replace("wrdata ph0.dat", f"wrdata {name}.dat")
+                                 max_step=MAX_STEP, run_lead_s=RUN_LEAD_S, **hold_cycles)
+    if text.count("wrdata ph0.dat v(ph0)\n") != 1:
+        raise FitError(f"DCO run {name}: the deck does not write ph0 in one wrdata line")
+    text = text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat v(ph0) v(vdco)\n")
     try:
         ngspice.run(text, folder, name, end_time=stop)
     except ngspice.SimulationError as error:
@@ -101,8 +109,15 @@ def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
             raise FitError(f"DCO run {name}: the {METHOD} time step collapsed, and the fit takes no other "
                            f"method ({error})") from None
         raise
-    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)"])
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)", "v(vdco)"])
     (folder / f"{name}.dat").unlink()
+    edges = waves.crossings(time, wave["v(ph0)"], where["vdd"] / 2, "rise")
+    try:
+        moved = max(supply.settled(time, wave["v(vdco)"], edges, measure_from, end)[1]
+                    for _, measure_from, end in holds)
+    except supply.SupplyError as error:
+        raise FitError(f"DCO run {name}: {error}") from None
+    LOG.info("%s: vdco within %.3f mV of its mean in every hold", name, moved * 1e3)
     return dco.frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2)
 
 
@@ -354,23 +369,121 @@ def flop_offset(where, folder):
         raise FitError(f"flop offset: {error}") from None
 
 
-# ---------------------------------------------------------------- supply
-def supply_fit(where, folder, band, code):
-    """Ring frequency change in percent a millivolt at one (band, code), from the corner's supply -+10 mV.
+# ---------------------------------------------------------------- edge delays against vdd
+# The divider, reference buffer and output buffer stay on vdd, so ripple
+# moves their edges. Each is run twice in one deck, on the corner's vdd less
+# and plus EDGE_STEP_V, from one input, with the loads of its block bench on
+# the corner's vdd. ph0 swings to vdco, since the ring runs there.
+EDGE_STEP_V    = 0.010
+EDGE_CLOCK_S   = 1 / 3.2e9
+EDGE_MAX_STEP  = 1e-12
+EDGE_SIDES     = ("low", "high")
+EDGE_LOAD_FB   = [("a", "fb"), ("b", "fb"), ("c", "fbb")]
+EDGE_LOAD_REF  = [("bbpd", 8), ("logic", 2), ("pfd", 2)]
 
-    Both runs take the DCO fit's method, step and ph0 load, with the dco
-    bench's supply holds.
+
+def edge_deck(where, ph0_high_v, stop):
+    """Divider, reference buffer and out_buffer, each on vdd less and plus EDGE_STEP_V."""
+    vdd = where["vdd"]
+    lines = ["* edge delays against vdd", *ngspice.preamble(where), "",
+             "vdd       vdd      0 {vdd}",
+             f"vlow      vdd_low  0 {vdd - EDGE_STEP_V:.6g}",
+             f"vhigh     vdd_high 0 {vdd + EDGE_STEP_V:.6g}", "",
+             "* ph0 at the ring's swing, 40 ps ramps through 400 ohm",
+             f"vck       ck_src   0 pulse({ph0_high_v:.6g} 0 {RELEASE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+             f"{EDGE_CLOCK_S / 2 - CLOCK_EDGE:.6e} {EDGE_CLOCK_S:.6e})",
+             "rck       ck_src   ph0 {400*res_scale}",
+             "cwck      ph0      0 {0.5f*wire_scale*cap_scale}",
+             f"vrst      rst_src  0 pwl(0 {{vdd}} {RELEASE - 0.1e-9:.4e} {{vdd}} {RELEASE - 0.08e-9:.4e} 0)",
+             "xdrst     rst_src  rst_n vdd 0 line_driver", "",
+             "* 400 MHz reference from 50 ohm with 100 ps edges",
+             "vrefs     ref_src  0 pulse(0 {vdd} 0.5n 100p 100p 1.15n 2.5n)",
+             "rrefs     ref_src  ref_in {50*res_scale}",
+             "cwin      ref_in   0 {0.5f*wire_scale*cap_scale}", ""]
+    for side in EDGE_SIDES:
+        supply = f"vdd_{side}"
+        lines += [f"xdiv_{side}  ph0 0 vdd rst_n fb_{side} fbb_{side} {supply} 0 divider",
+                  f"xout_{side}  ph0 out_{side} {supply} 0 out_buffer",
+                  f"xref_{side}  ref_in ref_{side} {supply} 0 ref_buffer",
+                  f"cphy_{side}  out_{side} 0 {{20f*cap_scale}}",
+                  f"cwfb_{side}  fb_{side}  0 {{0.5f*wire_scale*cap_scale}}",
+                  f"cwfbb_{side} fbb_{side} 0 {{0.5f*wire_scale*cap_scale}}",
+                  f"cwref_{side} ref_{side} 0 {{3f*wire_scale*cap_scale}}"]
+        for name, node in EDGE_LOAD_FB:
+            load = f"load_{name}_{side}"
+            lines += [f"Nl{name}n_{side} {load} {node}_{side} 0 0 nmos_lvt l=20n nfin=2",
+                      f"Nl{name}p_{side} {load} {node}_{side} vdd vdd pmos_lvt l=20n nfin=2",
+                      f"c{load} {load} 0 {{0.15f*wire_scale*cap_scale}}"]
+        for name, fins in EDGE_LOAD_REF:
+            load = f"load_{name}_{side}"
+            lines += [f"Nl{name}n_{side} {load} ref_{side} 0 0 nmos_lvt l=20n nfin={fins}",
+                      f"Nl{name}p_{side} {load} ref_{side} vdd vdd pmos_lvt l=20n nfin={fins}",
+                      f"c{load} {load} 0 {{0.15f*wire_scale*cap_scale}}"]
+        lines.append("")
+    probes = ["v(ph0)", "v(ref_in)"] + [f"v({node}_{side})" for side in EDGE_SIDES for node in ("fb", "out", "ref")]
+    lines += [".options method=trap rshunt=1e9", "",
+              f".tran {EDGE_MAX_STEP / 5:.3e} {stop:.6e} 0 {EDGE_MAX_STEP:.3e}",
+              ".control", "set num_threads=1", "run",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "wrdata edges.dat " + " ".join(probes),
+              "let reached = time[length(time) - 1]", "print reached",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def edge_delay(inputs, outputs):
+    """Median delay from the last input edge before each output edge that follows a whole input cycle.
+
+    Fails unless there is one such edge or more, and every delay is under a period.
+    """
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    delays = []
+    for edge in outputs:
+        before = inputs[inputs < edge]
+        if before.size >= 2:
+            delays.append((edge - before[-1], before[-1] - before[-2]))
+    if not delays:
+        raise FitError(f"{inputs.size} input and {outputs.size} output edges give no delay")
+    delays, periods = np.array(delays).T
+    if np.any(delays <= 0) or np.any(delays > 0.9 * periods):
+        raise FitError(f"delays {delays * 1e12} ps are not under a period")
+    return float(np.median(delays))
+
+
+def edge_sensitivities(where, folder, ph0_high_v):
+    """{block: delay change in s a millivolt of vdd} of the divider (fb), reference buffer (ref) and out_buffer.
+
+    The out_buffer's figure is that of its edge, rising or falling, that
+    moves most.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    found = []
-    for name, moved in dco.supply_corners(where, folder):
-        frequencies = dco_run(moved, [(band, code)], folder, f"fit_{name}", settle_cycles=dco.SUPPLY_SETTLE_CYCLES,
-                              measure_cycles=dco.SUPPLY_MEASURE_CYCLES)
-        LOG.info("%s: %.4f GHz at %.3f V", name, frequencies[0] / 1e9, moved["vdd"])
-        found.append((moved["vdd"], frequencies[0]))
-    (low_vdd, low_hz), (high_vdd, high_hz) = found
-    return dco.supply_sensitivity(low_hz, high_hz, low_vdd, high_vdd)
+    if not (isinstance(ph0_high_v, (int, float)) and 0.3 < ph0_high_v < 1.0):
+        raise FitError(f"ph0 swing of {ph0_high_v!r} V")
+    stop = RELEASE + (2 * RATIO + 1.5) * EDGE_CLOCK_S
+    text, probes = edge_deck(where, ph0_high_v, stop)
+    ngspice.run(text, folder, "edges", end_time=stop)
+    time, wave = waves.read_wrdata(folder / "edges.dat", probes)
+    (folder / "edges.dat").unlink()
+    clock = {kind: waves.crossings(time, wave["v(ph0)"], ph0_high_v / 2, kind) for kind in ("rise", "fall")}
+    clock = {kind: edges[edges > RELEASE] for kind, edges in clock.items()}
+    reference = waves.crossings(time, wave["v(ref_in)"], where["vdd"] / 2, "rise")
+    delays = {}
+    for side, supply in zip(EDGE_SIDES, (where["vdd"] - EDGE_STEP_V, where["vdd"] + EDGE_STEP_V)):
+        level = supply / 2
+        fb = waves.crossings(time, wave[f"v(fb_{side})"], level, "rise")
+        delays[("divider", side)] = divider_delay(clock["rise"], fb)
+        delays[("reference", side)] = edge_delay(reference, waves.crossings(time, wave[f"v(ref_{side})"], level, "rise"))
+        out = wave[f"v(out_{side})"]
+        delays[("output_rise", side)] = edge_delay(clock["fall"], waves.crossings(time, out, level, "rise"))
+        delays[("output_fall", side)] = edge_delay(clock["rise"], waves.crossings(time, out, level, "fall"))
+    step_mv = 2 * EDGE_STEP_V * 1e3
+    found = {name: (delays[(name, "high")] - delays[(name, "low")]) / step_mv
+             for name in ("divider", "reference", "output_rise", "output_fall")}
+    for name, value in found.items():
+        LOG.info("%s delay %.3f ps at %.3f V, %.3f ps at %.3f V, %+.4f ps/mV", name, delays[(name, "low")] * 1e12,
+                 where["vdd"] - EDGE_STEP_V, delays[(name, "high")] * 1e12, where["vdd"] + EDGE_STEP_V, value * 1e12)
+    output = max((found["output_rise"], found["output_fall"]), key=abs)
+    return {"divider": found["divider"], "reference": found["reference"], "output": output}
 
 
 # ---------------------------------------------------------------- all blocks

@@ -57,9 +57,11 @@ def flat_dco():
     return "\n".join(lines)
 
 
-def _static_lines(band, code):
+def _static_lines(band, code, vdco_v):
     found = dco.levels(band, code)
-    lines = ["vsupply vdco 0 {vdd}", "vground vss 0 0",
+    if not (isinstance(vdco_v, (int, float)) and math.isfinite(vdco_v) and 0.3 < vdco_v < 1.0):
+        raise JitterError(f"vdco of {vdco_v!r} V is not a ring supply")
+    lines = [f"vsupply vdco 0 {vdco_v:.6g}", "vground vss 0 0",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
     lines += [f"v{name} {name} 0 {{{found[name]}*vdd}}" for name in dco.FINE_LINES + dco.BAND_LINES]
     return lines
@@ -73,8 +75,8 @@ def kick_times(first_rise_s, period_s, kicks=KICKS, spacing=KICK_SPACING):
     return [first_rise_s + 0.5 * period_s / kicks + k * step for k in range(kicks)]
 
 
-def isf_deck(where, band, code, period_s):
-    """Transient of the ring with small charge kicks into ph0; returns (text, kick times, stop)."""
+def isf_deck(where, band, code, period_s, vdco_v):
+    """Transient of the ring on vdco held at vdco_v with small charge kicks into ph0; returns (text, kick times, stop)."""
     start = 1e-9
     first = start + LEAD_CYCLES * period_s
     kicks = kick_times(first, period_s)
@@ -85,13 +87,13 @@ def isf_deck(where, band, code, period_s):
         pairs.append(f"{centre - KICK_WIDTH_S:.6e} 0 {centre:.6e} {peak:.6e} {centre + KICK_WIDTH_S:.6e} 0")
     step = period_s / STEPS_PER_CYCLE
     lines = ["* dco impulse sensitivity", *ngspice.preamble(where), flat_dco(), "",
-             *_static_lines(band, code),
+             *_static_lines(band, code, vdco_v),
              f"vrun run 0 pwl(0 0 {start - 300e-12:.4e} 0 {start - 300e-12 + dco.EDGE:.4e} {{vdd}})", "",
              "* ph0 load on its own supply, so vsupply carries the ring alone",
              "vload vdd_load 0 {vdd}", *separate_load(), "",
              "* charge kicks into ph0",
              "ikick 0 ph0 pwl(" + " ".join(pairs) + ")", "",
-             ".nodeset v(ph0)={vdd} v(ph1)=0 v(ph2)={vdd}",
+             f".nodeset v(ph0)={vdco_v:.6g} v(ph1)=0 v(ph2)={vdco_v:.6g}",
              ".options method=trap rshunt=1e9", "",
              f".tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -105,8 +107,8 @@ def separate_load():
     return [re.sub(r"\bvdd\b", "vdd_load", line) for line in fit.PH0_LOAD]
 
 
-def noise_deck(where, band, code, samples, devices):
-    """.noise and a capacitance .ac with the ring nodes held at each sample's voltages.
+def noise_deck(where, band, code, samples, devices, vdco_v):
+    """.noise and a capacitance .ac with the ring nodes held at each sample's voltages, vdco held at vdco_v.
 
     samples holds (v(ph0), v(ph1), v(ph2)). The held nodes' sources carry
     the current noise, read as volts on a 1 ohm transresistance. Every
@@ -114,7 +116,7 @@ def noise_deck(where, band, code, samples, devices):
     """
     start, stop, points = NOISE_FREQUENCIES
     lines = ["* dco current noise at points of the cycle", *ngspice.preamble(where), flat_dco(), "",
-             *_static_lines(band, code), "vrun run 0 {vdd}", "vload vdd 0 {vdd}", *fit.PH0_LOAD, ""]
+             *_static_lines(band, code, vdco_v), "vrun run 0 {vdd}", "vload vdd 0 {vdd}", *fit.PH0_LOAD, ""]
     first = samples[0]
     for index, node in enumerate(RING_NODES):
         source = "dc {:.6f} ac 1".format(first[index]) if index == 0 else f"dc {first[index]:.6f}"
@@ -649,6 +651,8 @@ class Estimate:
     dco_white_s: float
     dco_flicker_s: float
     edges_out_s: float
+    regulator_s: float
+    supply_gain_pct_per_mv: float
     jitter_s: float
 
     def noise(self):
@@ -669,7 +673,7 @@ def group_of(node, instance, polarity):
     return "pull_up" if polarity == "pmos" else "pull_down"
 
 
-def ring_terms(rises, kicks, time, wave, vdd, band, code, where, folder):
+def ring_terms(rises, kicks, time, wave, vdco_v, band, code, where, folder):
     """ISF of ph0 and the noise of every device on every ring node, summed in power over the devices.
 
     Each device is an independent source on each node it reaches. The
@@ -688,14 +692,14 @@ def ring_terms(rises, kicks, time, wave, vdd, band, code, where, folder):
         raise JitterError(f"{netlist}: no such netlist")
     devices = noise_devices(netlist.read_text(), flat_dco() + "\n" + "\n".join(fit.PH0_LOAD))
     names = sorted(devices)
-    log = ngspice.run(noise_deck(where, band, code, samples, names), folder, "noise")
-    qmax = float(np.mean(capacitances(log, len(samples)))) * vdd
+    log = ngspice.run(noise_deck(where, band, code, samples, names, vdco_v), folder, "noise")
+    qmax = float(np.mean(capacitances(log, len(samples)))) * vdco_v
 
     # Per device, then summed in power
     white_terms, flicker_terms = 0.0, 0.0
     groups = {name: [0.0, 0.0] for name in GROUPS + ("other",)}
     for index, node in enumerate(RING_NODES):
-        node_phases = cycle_phases(time, wave[node], vdd / 2, at)
+        node_phases = cycle_phases(time, wave[node], vdco_v / 2, at)
         whites = np.zeros((len(samples), len(names)))
         flickers = np.zeros_like(whites)
         for number in range(len(samples)):
@@ -733,40 +737,80 @@ class Ring:
     power_w: float
 
 
-def ring_noise(where, parameters, folder, ratio=fit.RATIO):
-    """ISF and .noise runs of the ring at the lock band and the whole code nearest the lock code."""
+def ring_noise(where, parameters, folder, vdco_v, ratio=fit.RATIO):
+    """ISF and .noise runs of the ring at the lock band and the whole code nearest the lock code.
+
+    The ring's supply is held at vdco_v, the regulator's loaded level.
+    """
     folder = Path(folder)
     band, real_code = model.lock_point(parameters, ratio)
     code = int(min(max(round(real_code), 0), model.FINE_CODES - 1))
-    vdd = where["vdd"]
-    text, kicks, stop = isf_deck(where, band, code, parameters.period_s(band, code))
+    text, kicks, stop = isf_deck(where, band, code, parameters.period_s(band, code), vdco_v)
     ngspice.run(text, folder, "isf", end_time=stop)
     columns = [f"v({node})" for node in RING_NODES] + ["i(vsupply)"]
     time, wave = waves.read_wrdata(folder / "isf.dat", columns)
     (folder / "isf.dat").unlink()
     current = wave["i(vsupply)"]
     wave = {node: wave[f"v({node})"] for node in RING_NODES}
-    rises = waves.crossings(time, wave["ph0"], vdd / 2, "rise")
+    rises = waves.crossings(time, wave["ph0"], vdco_v / 2, "rise")
 
     # Ring power over whole cycles before the kicks
     clean = rises[rises < kicks[0] - KICK_WIDTH_S]
     if clean.size < POWER_CYCLES + 1:
         raise JitterError(f"fewer than {POWER_CYCLES} whole cycles before the first kick")
-    power = mean_power_w(time, current, clean[-1 - POWER_CYCLES], clean[-1], vdd)
+    power = mean_power_w(time, current, clean[-1 - POWER_CYCLES], clean[-1], vdco_v)
     frequency = POWER_CYCLES / (clean[-1] - clean[-1 - POWER_CYCLES])
 
-    white, flicker, gamma_rms, gamma_dc, groups, qmax = ring_terms(rises, np.array(kicks), time, wave, vdd, band,
+    white, flicker, gamma_rms, gamma_dc, groups, qmax = ring_terms(rises, np.array(kicks), time, wave, vdco_v, band,
                                                                    code, where, folder)
     return Ring(band, code, white, flicker, gamma_rms, gamma_dc, groups, qmax, frequency, power)
 
 
-def estimate(where, parameters, folder, ratio=fit.RATIO):
+# ---------------------------------------------------------------- regulated supply noise
+@dataclass
+class SupplyNoise:
+    """Noise density of vdco (V/sqrt(Hz)) at rising frequencies, and the ring's frequency gain against vdco."""
+    frequency_hz: np.ndarray
+    density_v: np.ndarray
+    gain_pct_per_mv: float
+
+    def __post_init__(self):
+        self.frequency_hz = np.asarray(self.frequency_hz, dtype=float)
+        self.density_v = np.asarray(self.density_v, dtype=float)
+        if self.frequency_hz.ndim != 1 or self.frequency_hz.shape != self.density_v.shape or self.frequency_hz.size < 2:
+            raise JitterError("the supply noise needs one density at each of two frequencies or more")
+        if not (np.all(np.isfinite(self.frequency_hz)) and np.all(self.frequency_hz > 0)
+                and np.all(np.diff(self.frequency_hz) > 0)):
+            raise JitterError("the supply noise frequencies must be positive and rising")
+        if not (np.all(np.isfinite(self.density_v)) and np.all(self.density_v >= 0)):
+            raise JitterError("a supply noise density is negative or not finite")
+        gain = self.gain_pct_per_mv
+        if isinstance(gain, bool) or not isinstance(gain, (int, float, np.floating)) or not math.isfinite(gain):
+            raise JitterError(f"ring gain {gain!r} %/mV is not a number")
+
+    def timing_density(self, frequency):
+        """Single-sided timing density (s^2/Hz) of the free ring's edges that vdco's noise gives.
+
+        The ring's fractional frequency follows vdco, and the edge time is
+        its integral, so the density falls as 1/f^2 under the noise's own shape.
+        """
+        frequency = np.asarray(frequency, dtype=float)
+        if frequency[0] < self.frequency_hz[0] * (1 - 1e-9) or frequency[-1] > self.frequency_hz[-1] * (1 + 1e-9):
+            raise JitterError(f"the supply noise spans {self.frequency_hz[0]:.3g} to {self.frequency_hz[-1]:.3g} Hz, "
+                              f"not {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+        density = np.exp(np.interp(np.log(frequency), np.log(self.frequency_hz),
+                                   np.log(np.maximum(self.density_v, 1e-30))))
+        per_volt = self.gain_pct_per_mv / 100 * 1e3
+        return (per_volt * density) ** 2 / (2 * math.pi * frequency) ** 2
+
+
+def estimate(where, parameters, folder, vdco_v, supply_noise, ratio=fit.RATIO):
     """Random jitter of the loop at the corner in where; returns (Estimate, table by source)."""
-    return shaped(where, parameters, ring_noise(where, parameters, folder, ratio), ratio)
+    return shaped(where, parameters, ring_noise(where, parameters, folder, vdco_v, ratio), supply_noise, ratio)
 
 
-def shaped(where, parameters, ring, ratio=fit.RATIO):
-    """The ring's noise, the edges' bounds and the quantization through the loop at its own sigma_e."""
+def shaped(where, parameters, ring, supply_noise, ratio=fit.RATIO):
+    """The ring's noise, vdco's noise, the edges' bounds and the quantization through the loop at its own sigma_e."""
     # Free-running ring
     grid = offsets()
     flicker_ratio = phase_noise(grid, 0.0, ring.flicker_terms)
@@ -792,15 +836,17 @@ def shaped(where, parameters, ring, ratio=fit.RATIO):
     for name, sigma in edges.items():
         table[name] = 2 * sigma ** 2 / parameters.reference_hz * closed
     table["quantization"] = error_density(quantized.errors_s, parameters.reference_hz, frequency)
+    table["regulator"] = supply_noise.timing_density(frequency) * error
     dco_white = integrated_rms(frequency, table["dco_white"])
     dco_flicker = integrated_rms(frequency, table["dco_flicker"])
     edges_out = integrated_rms(frequency, sum(table[name] for name in edges))
+    regulator = integrated_rms(frequency, table["regulator"])
     dco = math.sqrt(dco_white ** 2 + dco_flicker ** 2)
-    total = math.sqrt(dco ** 2 + edges_out ** 2 + quantized.in_band_s ** 2)
+    total = math.sqrt(dco ** 2 + edges_out ** 2 + quantized.in_band_s ** 2 + regulator ** 2)
     result = Estimate(where["name"], ring.band, ring.code, ring.gamma_rms, ring.gamma_dc, ring.gamma_dc_groups,
                       ring.qmax_c, ring.frequency_hz, ring.power_w, at_1mhz, merit, ring_bound_db(where["temp"]),
                       walk, edges, sigma_e, quantized.in_band_s, quantized.fraction, quantized.error_s, dco,
-                      dco_white, dco_flicker, edges_out, total)
+                      dco_white, dco_flicker, edges_out, regulator, supply_noise.gain_pct_per_mv, total)
     return result, table
 
 

@@ -236,6 +236,8 @@ class Plant:
     them out. The flop
     reads early while fb is still high at the reference edge, so an fb edge
     more than fb_high_cycles DCO periods ahead of ref is read as late.
+    error_offset_s moves fb against ref at the flop and the PFD alone, as a
+    change of the divider's or reference buffer's delay does.
     """
 
     def __init__(self, parameters, ratio=8, seed=1, jitter_s=0.0, period_jitter_s=0.0):
@@ -249,6 +251,7 @@ class Plant:
         self.jitter_s = jitter_s
         self.period_jitter_s = period_jitter_s
         self.period_scale = 1.0
+        self.error_offset_s = 0.0
         self.cycle_s = 1.0 / parameters.reference_hz
         self._random = np.random.default_rng(seed)
         self._edge = 0                  # reference edges so far
@@ -352,7 +355,7 @@ class Plant:
             self._last_fb = None
             return Step(relative, False, None)
         nearest, waits = self._nearest_fb(stop, period)
-        error = nearest - stop
+        error = nearest - stop + self.error_offset_s
         early = bool(-fb_high_cycles(self.ratio) * self._period < error < parameters.flop_offset_s)
         if pfd_en:
             self._pending = (-parameters.proportional_s(error), waits)
@@ -514,14 +517,15 @@ class LoopRun:
 
 
 def run_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_sign=1, seed=1, jitter_s=0.0,
-             first_shift=FIRST_SHIFT, period_jitter_s=0.0, period_steps=None):
+             first_shift=FIRST_SHIFT, period_jitter_s=0.0, period_steps=None, error_offsets_s=None):
     """Run the plant with the accumulator, modulator, gear rule and latency in Python.
 
     The loop starts running in TRACK at edge 0 with the code given and Ki at
     the last gear, shift. first_shift is GAIN's first gear. period_steps maps
-    a cycle to the scale of the DCO period from that cycle on. flop_sign of
-    -1 swaps the flop's decision. The band is held, so the band step of a
-    clamped integer is not modelled.
+    a cycle to the scale of the DCO period from that cycle on, and
+    error_offsets_s a cycle to the plant's error_offset_s from that cycle on.
+    flop_sign of -1 swaps the flop's decision. The band is held, so the band
+    step of a clamped integer is not modelled.
     """
     if int(cycles) != cycles or cycles < 1:
         raise ModelError(f"cycles {cycles!r} is not a positive whole number")
@@ -529,6 +533,10 @@ def run_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_si
     for cycle, scale in steps.items():
         if not (math.isfinite(scale) and 0.5 < scale < 2.0):
             raise ModelError(f"period scale {scale!r} at cycle {cycle!r} is not near 1")
+    offsets = dict(error_offsets_s or {})
+    for cycle, offset in offsets.items():
+        if not (math.isfinite(offset) and abs(offset) < 1e-9):
+            raise ModelError(f"error offset {offset!r} at cycle {cycle!r} is not within a nanosecond")
 
     plant = Plant(parameters, ratio=ratio, seed=seed, jitter_s=jitter_s, period_jitter_s=period_jitter_s)
     rule = GearRule(first_shift, shift, track=True)
@@ -540,6 +548,8 @@ def run_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_si
     for cycle in range(int(cycles)):
         if cycle in steps:
             plant.period_scale = steps[cycle]
+        if cycle in offsets:
+            plant.error_offset_s = offsets[cycle]
         result = plant.step(band, codes[0], True, True, True)
         errors.append(result.error_s if result.error_s is not None else math.nan)
         used.append(codes[0])
@@ -560,10 +570,10 @@ def run_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_si
 
 
 def closed_loop(parameters, cycles, band, code, ratio=8, shift=TRACK_SHIFT, flop_sign=1, seed=1, jitter_s=0.0,
-                first_shift=FIRST_SHIFT, period_jitter_s=0.0, period_steps=None):
+                first_shift=FIRST_SHIFT, period_jitter_s=0.0, period_steps=None, error_offsets_s=None):
     """Phase errors of run_loop, one a reference cycle."""
     return run_loop(parameters, cycles, band, code, ratio, shift, flop_sign, seed, jitter_s,
-                    first_shift, period_jitter_s, period_steps).errors
+                    first_shift, period_jitter_s, period_steps, error_offsets_s).errors
 
 
 # ---------------------------------------------------------------- proportional path

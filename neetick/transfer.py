@@ -218,7 +218,7 @@ def deck(where, band, code, stop, ref_edges=(), fb_edges=(), load=None, name="tr
               "set wr_vecnames",
               "option numdgt=12",
               "run",
-              f"wrdata {name}.dat v(ph0) v(ref) v(fb) v(up) v(dn)",
+              f"wrdata {name}.dat v(ph0) v(ref) v(fb) v(up) v(dn) v(vdco)",
               "let last = length(time) - 1",
               "let reached = time[last]",
               "print reached",
@@ -417,7 +417,8 @@ def free_run(where, folder, band, code, cycles, settings, probe=False):
 
     With probe, ref and fb pulse once at PROBE_AT, while run is low and the
     PFD is held in reset, so that the buffer delay is read without moving
-    the ring.
+    the ring. vdco must lie within supply.SETTLE_TOLERANCE_V of its mean
+    from the cycle before the first event to the end of the run.
     """
     vdd = where["vdd"]
     estimate = dco.estimated_period(where.get("process") or "ss", band)
@@ -425,10 +426,15 @@ def free_run(where, folder, band, code, cycles, settings, probe=False):
     probes = [(PROBE_AT, PROBE_AT + PROBE_HIGH)] if probe else []
     text = deck(where, band, code, free_stop, probes, probes, name="transfer_free", **settings)
     ngspice.run(text, folder, "transfer_free", end_time=free_stop)
-    time, wave = waves.read_wrdata(folder / "transfer_free.dat", ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
+    time, wave = waves.read_wrdata(folder / "transfer_free.dat",
+                                   ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vdco)"])
     free = waves.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
     if free.size < LEAD_CYCLES + FREE_CYCLES // 2:
         raise TransferError(f"the pulse-free DCO gave only {free.size} edges")
+    try:
+        supply.settled(time, wave["v(vdco)"], free, free[LEAD_CYCLES - 1], free[-1])
+    except supply.SupplyError as error:
+        raise TransferError(f"pulse-free run: {error}") from None
     period = float(np.mean(np.diff(free[LEAD_CYCLES // 2:])))
     if np.max(np.abs(np.diff(free[LEAD_CYCLES // 2:]) - period)) > 1e-3 * period:
         raise TransferError("the pulse-free DCO has not settled to one period")

@@ -6,6 +6,7 @@ import re
 import sys
 import types
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -314,12 +315,42 @@ def test_dco_run_passes_other_failures_on(monkeypatch, tmp_path):
     assert calls == ["fit_map"]
 
 
-def test_dco_run_reads_the_run_it_made(monkeypatch, tmp_path):
-    monkeypatch.setattr(fit.ngspice, "run", lambda text, folder, name, end_time=None: "reached = 1e-8\n")
-    monkeypatch.setattr(fit.waves, "read_wrdata", lambda path, names: (np.zeros(2), {"v(ph0)": np.zeros(2)}))
-    (tmp_path / "fit_map.dat").write_text("")
-    monkeypatch.setattr(fit.dco, "frequencies", lambda time, wave, holds, level: [3.2e9] * len(holds))
-    assert fit.dco_run(where_for_runs(tmp_path), [(0, 16), (16, 16)], tmp_path, "fit_map") == [3.2e9, 3.2e9]
+def fake_ring_run(monkeypatch, vdco, frequency=4.3e9, decks=None):
+    """ngspice.run that writes the ring at frequency and vdco(time) into the deck's wrdata file."""
+    def run(text, folder, name, end_time=None):
+        if decks is not None:
+            decks.append(text)
+        line = next(line for line in text.split("\n") if line.startswith("wrdata "))
+        time = np.arange(0, end_time, 2e-12)
+        columns = {"v(ph0)": 0.285 + 0.285 * np.sin(2 * np.pi * frequency * time), "v(vdco)": vdco(time)}
+        names = line.split()[2:]
+        np.savetxt(Path(folder) / line.split()[1], np.column_stack([time] + [columns[n] for n in names]),
+                   header=" ".join(["time"] + names), comments="")
+        return f"reached = {end_time}\n"
+
+    monkeypatch.setattr(fit.ngspice, "run", run)
+
+
+def test_dco_run_reads_the_ring_once_vdco_has_settled(monkeypatch, tmp_path):
+    decks = []
+    fake_ring_run(monkeypatch, lambda time: 0.5688 + 2e-3 * np.exp(-time / 0.2e-9), decks=decks)
+    found = fit.dco_run(where_for_runs(tmp_path), [(0, 16), (16, 16)], tmp_path, "fit_map")
+    assert found == pytest.approx([4.3e9, 4.3e9], rel=1e-3)
+    assert "wrdata fit_map.dat v(ph0) v(vdco)\n" in decks[0] and "xreg xreg_vref vdco run vdd 0 regulator" in decks[0]
+    _, holds, _ = fit.dco.deck(where_for_runs(tmp_path), [(0, 16), (16, 16)], run_lead_s=fit.RUN_LEAD_S)
+    assert f"vrun runs 0 pwl(0 0 {fit.dco.RUN_RISE_S:.4e}" in decks[0]
+    assert holds[0][0] == pytest.approx(fit.dco.RUN_RISE_S + fit.RUN_LEAD_S)
+    assert f"{holds[-1][2]:.6e}" in decks[0]
+
+
+@pytest.mark.parametrize("hold_at", [0, 1])
+def test_dco_run_fails_while_vdco_still_moves_in_a_hold(monkeypatch, tmp_path, hold_at):
+    text, holds, _ = fit.dco.deck(where_for_runs(tmp_path), [(0, 16), (0, 31)], load=fit.PH0_LOAD,
+                                  method=fit.METHOD, max_step=fit.MAX_STEP, run_lead_s=fit.RUN_LEAD_S)
+    _, begin, end = holds[hold_at]
+    fake_ring_run(monkeypatch, lambda time: 0.5688 + 2e-3 * np.clip((time - begin) / (end - begin), 0, 1))
+    with pytest.raises(fit.FitError, match="vdco moves"):
+        fit.dco_run(where_for_runs(tmp_path), [(0, 16), (0, 31)], tmp_path, "fit_map")
 
 
 # ---------------------------------------------------------------- flop offset
@@ -423,43 +454,94 @@ def test_transfer_at_fails_on_a_garbled_delay(monkeypatch, tmp_path, delay):
         fit.transfer_at({}, tmp_path, 11, 10, delay)
 
 
-# ---------------------------------------------------------------- supply
-def test_supply_fit_moves_the_supply_both_ways_at_the_fit_settings(monkeypatch, tmp_path):
-    (tmp_path / "h.sp").write_text(".lib models tt\n.param vdd=0.7\n")
-    runs = []
-
-    def dco_run(where, points, folder, name, load=fit.PH0_LOAD, **holds):
-        runs.append((name, where["vdd"], points, load, holds))
-        assert f".param vdd={where['vdd']:g}" in where["header"].read_text()
-        return [3.2e9 * (1 + 0.0015 * (where["vdd"] - 0.7) * 1e3)]
-
-    monkeypatch.setattr(fit, "dco_run", dco_run)
-    assert fit.supply_fit(where_for_runs(tmp_path), tmp_path / "supply", 3, 17) == pytest.approx(0.15, rel=1e-6)
-    assert [(name, vdd) for name, vdd, *_ in runs] == [("fit_supply_low", 0.69), ("fit_supply_high", 0.71)]
-    assert all(points == [(3, 17)] and load is fit.PH0_LOAD for _, _, points, load, _ in runs)
-    assert runs[0][4] == {"settle_cycles": fit.dco.SUPPLY_SETTLE_CYCLES, "measure_cycles": fit.dco.SUPPLY_MEASURE_CYCLES}
+# ---------------------------------------------------------------- edge delays against vdd
+EDGE_WHERE = {"name": "tt_0p70v_25c", "vdd": 0.7, "header": "h.sp", "netlist": "n.sp"}
 
 
-def test_supply_fit_reads_a_falling_frequency_as_negative(monkeypatch, tmp_path):
-    (tmp_path / "h.sp").write_text(".param vdd=0.7\n")
-    monkeypatch.setattr(fit, "dco_run", lambda where, *rest, **holds: [3.2e9 * (1 - 0.0015 * (where["vdd"] - 0.7) * 1e3)])
-    assert fit.supply_fit(where_for_runs(tmp_path), tmp_path, 3, 17) == pytest.approx(-0.15, rel=1e-6)
+def square(time, edges_rise, high, low=0.0, ramp=10e-12, start_high=False):
+    """A wave that toggles at each edge time, with straight ramps."""
+    level = np.full(time.size, high if start_high else low)
+    state = start_high
+    for edge in edges_rise:
+        state = not state
+        target, other = (high, low) if state else (low, high)
+        fraction = np.clip((time - edge) / ramp + 0.5, 0, 1)
+        level = np.where(time >= edge - ramp / 2, other + (target - other) * fraction, level)
+    return level
 
 
-@pytest.mark.parametrize("header", [None, ".lib models tt\n", ".param vdd=0.665\n"])
-def test_supply_fit_without_the_corner_supply_fails(monkeypatch, tmp_path, header):
-    if header is not None:
-        (tmp_path / "h.sp").write_text(header)
-    monkeypatch.setattr(fit, "dco_run", lambda *arguments, **holds: [3.2e9])
-    with pytest.raises((fit.dco.DcoError, OSError)):
-        fit.supply_fit(where_for_runs(tmp_path), tmp_path, 3, 17)
+def fake_edge_run(monkeypatch, delays, drop=None):
+    """ngspice.run that writes edges.dat with each block's output delayed as delays[(block, side)] gives."""
+    def run(text, folder, name, end_time=None, minutes=60):
+        assert "vlow      vdd_low  0 0.69" in text and "vhigh     vdd_high 0 0.71" in text
+        assert "pulse(0.5688 0 " in text
+        time = np.arange(0, end_time, 0.25e-12)
+        period = fit.EDGE_CLOCK_S
+        toggles = fit.RELEASE + np.arange(0, 40) * period / 2
+        toggles = toggles[toggles < end_time - 20e-12]
+        columns = {"v(ph0)": square(time, toggles, 0.5688, start_high=True)}
+        reference = np.array([0.55e-9, 1.8e-9, 3.05e-9, 4.3e-9, 5.55e-9])
+        columns["v(ref_in)"] = square(time, reference, 0.7)
+        for side, supply in (("low", 0.69), ("high", 0.71)):
+            rises = toggles[1::2]
+            fb = rises[7::8] + delays[("divider", side)]
+            fb_edges = np.sort(np.concatenate([fb, fb + 4 * period]))
+            columns[f"v(fb_{side})"] = square(time, fb_edges[fb_edges < end_time - 20e-12], supply)
+            out_edges = toggles + delays[("output", side)]
+            columns[f"v(out_{side})"] = square(time, out_edges[out_edges < end_time - 20e-12], supply, start_high=False)
+            columns[f"v(ref_{side})"] = square(time, reference + delays[("reference", side)], supply)
+        if drop:
+            columns.pop(drop)
+        folder.mkdir(parents=True, exist_ok=True)
+        names = list(columns)
+        np.savetxt(folder / "edges.dat", np.column_stack([time] + [columns[n] for n in names]),
+                   header=" ".join(["time"] + names), comments="")
+        return "reached = 1\n"
+
+    monkeypatch.setattr(fit.ngspice, "run", run)
 
 
-def test_supply_fit_fails_on_a_missing_frequency(monkeypatch, tmp_path):
-    (tmp_path / "h.sp").write_text(".param vdd=0.7\n")
-    monkeypatch.setattr(fit, "dco_run", lambda *arguments, **holds: [math.nan])
-    with pytest.raises(fit.dco.DcoError):
-        fit.supply_fit(where_for_runs(tmp_path), tmp_path, 3, 17)
+EDGE_DELAYS = {("divider", "low"): 46e-12, ("divider", "high"): 44e-12,
+               ("output", "low"): 21e-12, ("output", "high"): 20e-12,
+               ("reference", "low"): 30e-12, ("reference", "high"): 30.5e-12}
+
+
+def test_edge_sensitivities_read_each_block_against_vdd(monkeypatch, tmp_path):
+    fake_edge_run(monkeypatch, EDGE_DELAYS)
+    found = fit.edge_sensitivities(EDGE_WHERE, tmp_path, 0.5688)
+    assert found["divider"] == pytest.approx(-0.1e-12, rel=0.02)
+    assert found["output"] == pytest.approx(-0.05e-12, rel=0.05)
+    assert found["reference"] == pytest.approx(0.025e-12, rel=0.05)
+
+
+def test_edge_sensitivities_keep_the_sign_of_a_swapped_supply(monkeypatch, tmp_path):
+    swapped = {(block, side): EDGE_DELAYS[(block, "high" if side == "low" else "low")] for block, side in EDGE_DELAYS}
+    fake_edge_run(monkeypatch, swapped)
+    found = fit.edge_sensitivities(EDGE_WHERE, tmp_path, 0.5688)
+    assert found["divider"] == pytest.approx(0.1e-12, rel=0.02)
+    assert found["reference"] == pytest.approx(-0.025e-12, rel=0.05)
+
+
+@pytest.mark.parametrize("drop", ["v(fb_low)", "v(ref_high)", "v(out_low)"])
+def test_edge_sensitivities_fail_on_a_missing_wave(monkeypatch, tmp_path, drop):
+    fake_edge_run(monkeypatch, EDGE_DELAYS, drop=drop)
+    with pytest.raises((fit.FitError, fit.waves.WaveError)):
+        fit.edge_sensitivities(EDGE_WHERE, tmp_path, 0.5688)
+
+
+@pytest.mark.parametrize("swing", [0.0, 1.5, math.nan, "0.57"])
+def test_edge_sensitivities_refuse_a_garbled_swing(tmp_path, swing):
+    with pytest.raises(fit.FitError):
+        fit.edge_sensitivities(EDGE_WHERE, tmp_path, swing)
+
+
+def test_edge_delay_is_the_median_after_a_whole_cycle():
+    inputs = np.arange(5) * 1e-9
+    assert fit.edge_delay(inputs, inputs + 50e-12) == pytest.approx(50e-12)
+    with pytest.raises(fit.FitError):
+        fit.edge_delay(inputs, inputs + 0.95e-9)
+    with pytest.raises(fit.FitError):
+        fit.edge_delay(inputs[:1], inputs[:1] + 50e-12)
 
 
 # ---------------------------------------------------------------- gain blocks

@@ -406,7 +406,8 @@ def test_decks_hold_the_ring_at_top_level():
     assert "Xstage0 ph2 ph0 run" in flat
     where = {"header": "header.spice", "netlist": "cells.spice"}
     samples = [(0.1, 0.5, 0.6), (0.2, 0.4, 0.6)]
-    deck = jitter.noise_deck(where, 3, 18, samples, ["n.xstage0.npa", "ndum1n"])
+    deck = jitter.noise_deck(where, 3, 18, samples, ["n.xstage0.npa", "ndum1n"], 0.5688)
+    assert "vsupply vdco 0 0.5688\n" in deck and "vload vdd 0 {vdd}" in deck
     assert "klu" not in deck.lower() and ".options rshunt=1e9 sparse" in deck
     assert deck.count("alter vhold") == 6 and deck.count("\nnoise ") == 6
     assert deck.count(" 3.200e+09 1\n") == 6
@@ -414,9 +415,55 @@ def test_decks_hold_the_ring_at_top_level():
                       "onoise_ndum1n onoise_ndum1n_1overf\n") == 6
     assert deck.count("setplot noise1\n") == 6 and "setplot noise3" not in deck
     assert deck.count("destroy all\n") == 8
-    text, kicks, stop = jitter.isf_deck(where, 3, 18, PERIOD)
+    text, kicks, stop = jitter.isf_deck(where, 3, 18, PERIOD, 0.5688)
+    assert "vsupply vdco 0 0.5688\n" in text and ".nodeset v(ph0)=0.5688 v(ph1)=0 v(ph2)=0.5688" in text
     assert len(kicks) == jitter.KICKS and stop > kicks[-1] + jitter.KICK_SPACING * PERIOD
     assert "ikick 0 ph0" in text and "method=trap" in text and "i(vsupply)" in text
     load = jitter.separate_load()
     assert len(load) == len(jitter.fit.PH0_LOAD) and not any(" vdd " in line + " " for line in load)
     assert "vdd_load" in text and all(line in text for line in load)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.2, math.nan, "0.57"])
+def test_decks_refuse_a_ring_supply_out_of_reach(level):
+    with pytest.raises(jitter.JitterError):
+        jitter.isf_deck({"header": "h", "netlist": "n"}, 3, 18, PERIOD, level)
+
+
+# ---------------------------------------------------------------- regulated supply noise
+def white_supply(density_v=2e-9, gain=0.2):
+    return jitter.SupplyNoise(np.geomspace(1e3, 1e9, 61), np.full(61, density_v), gain)
+
+
+def test_white_vdco_noise_integrates_as_frequency_noise():
+    frequency = np.geomspace(1e3, 200e6, 500)
+    rms = jitter.integrated_rms(frequency, white_supply().timing_density(frequency))
+    # 0.2 %/mV is 2 per volt, so 2 nV/rtHz gives 4e-9 /rtHz of fractional frequency
+    expected = 4e-9 / (2 * math.pi) * math.sqrt(1 / 1e6 - 1 / 200e6)
+    assert rms == pytest.approx(expected, rel=0.01)
+    doubled = jitter.integrated_rms(frequency, white_supply(gain=-0.4).timing_density(frequency))
+    assert doubled == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_supply_noise_falls_as_one_over_f_squared():
+    density = white_supply().timing_density(np.array([1e6, 2e6]))
+    assert density[0] / density[1] == pytest.approx(4, rel=1e-6)
+
+
+def test_supply_noise_outside_its_frequencies_fails():
+    with pytest.raises(jitter.JitterError):
+        white_supply().timing_density(np.array([100.0, 1e6]))
+
+
+@pytest.mark.parametrize("frequency, density, gain", [
+    ([1e3, 1e6], [1e-9], 0.2),
+    ([1e6, 1e3], [1e-9, 1e-9], 0.2),
+    ([0.0, 1e6], [1e-9, 1e-9], 0.2),
+    ([1e3, 1e6], [1e-9, -1e-9], 0.2),
+    ([1e3, 1e6], [1e-9, math.nan], 0.2),
+    ([1e3, 1e6], [1e-9, 1e-9], math.nan),
+    ([1e3, 1e6], [1e-9, 1e-9], "0.2"),
+])
+def test_garbled_supply_noise_fails(frequency, density, gain):
+    with pytest.raises(jitter.JitterError):
+        jitter.SupplyNoise(frequency, density, gain)

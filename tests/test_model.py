@@ -419,8 +419,21 @@ def test_swapped_flop_sets_lol_after_repeated_windows_at_the_first_gear(first, l
     assert run.shifts[lol_at] == first and run.states[lol_at] == model.TRACK
 
 
+@pytest.mark.parametrize("offset", [5e-12, -5e-12])
+def test_an_error_offset_moves_the_error_from_its_cycle_on(offset):
+    parameters = model.parameters_for("tt_0p70v_25c")
+    band, code = model.lock_point(parameters, 8)
+    plain = model.run_loop(parameters, 600, band, code)
+    moved = model.run_loop(parameters, 600, band, code, error_offsets_s={300: offset})
+    assert moved.errors[:300] == pytest.approx(plain.errors[:300], abs=1e-18)
+    assert moved.errors[300] - plain.errors[300] == pytest.approx(offset, rel=1e-9)
+    # The bang-bang loop pulls the error it measures back, so the ring's own phase takes the offset
+    assert abs(np.mean(moved.errors[-128:]) - np.mean(plain.errors[-128:])) < 0.3 * abs(offset)
+
+
 @pytest.mark.parametrize("changes", [dict(cycles=0), dict(cycles=12.5), dict(period_steps={10: math.nan}),
-                                     dict(period_steps={10: 0.0}), dict(shift=16), dict(first_shift=8, shift=6)])
+                                     dict(period_steps={10: 0.0}), dict(shift=16), dict(first_shift=8, shift=6),
+                                     dict(error_offsets_s={10: math.nan}), dict(error_offsets_s={10: 2e-9})])
 def test_garbled_loop_inputs_fail(changes):
     parameters = model.parameters_for("tt_0p70v_25c")
     arguments = dict(cycles=100, band=10, code=10.7) | changes

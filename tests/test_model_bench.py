@@ -2,10 +2,16 @@
 # test_model_bench.py  Logic runs and seed figures of the model bench
 # ------------------------------------------------------------------------------
 import importlib.util
+import math
+import sys
+import types
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+import neetick
 from neetick import jitter, logic_loop, model
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
@@ -172,7 +178,7 @@ def short_bench(monkeypatch, tmp_path, corner):
     module = bench()
     monkeypatch.setattr(module.ngspice, "corner", lambda: {"name": corner, "folder": tmp_path})
     monkeypatch.setattr(module.fit, "measure_gain_blocks", lambda where, folder: model.parameters_for("tt_0p70v_25c"))
-    for name in ("measure_blocks", "supply_fit", "divider_fit", "flop_offset"):
+    for name in ("measure_blocks", "edge_sensitivities", "divider_fit", "flop_offset"):
         monkeypatch.setattr(module.fit, name, lambda *arguments: pytest.fail("a run the bandwidth does not need"))
     monkeypatch.setattr(module, "run_logic", lambda *arguments: pytest.fail("logic runs in the bandwidth bench"))
     return module
@@ -207,21 +213,159 @@ def test_ripple_runs_cover_the_noiseless_loop_and_16_seeds():
     assert len(cases) == 17
 
 
-def test_supply_jitter_is_the_worst_rms_at_ten_millivolts(monkeypatch, tmp_path):
+def settings(module, nominal_gain=0.19, raised_gain=0.2):
+    transfer = np.full(len(module.ripple.FREQUENCIES_HZ), 0.05 + 0.02j)
+    return (module.Setting("nominal", 0.57, 0.665, 0.5688, None, nominal_gain, 0.002, transfer),
+            module.Setting("+3 sigma", 0.581, 0.655, 0.5798, None, raised_gain, 0.003, transfer))
+
+
+@pytest.mark.parametrize("lol_in", ["nominal", "+3 sigma"])
+def test_supply_figures_take_the_worst_of_both_settings_and_every_seed(monkeypatch, lol_in):
     module = bench()
-    monkeypatch.setattr(module.fit, "supply_fit", lambda *arguments: 0.15)
     calls = []
 
-    def run(parameters, band, code, sensitivity, ripple_mv, frequency, seed, edge, walk):
-        calls.append((ripple_mv, frequency, seed))
-        rms = ripple_mv * (100 if frequency == 1e6 and seed == 3 and edge > 0 else 10)
-        return module.ripple.Result(peak_ps=3 * rms, rms_ps=rms, lol_events=int(rms > 500))
+    def run(parameters, band, code, sensitivity, ripple_mv, frequency, seed, edge, walk, edges=None):
+        label = "nominal" if abs(sensitivity - (0.19 * (0.05 + 0.02j) + 0.002)) < 1e-12 else "+3 sigma"
+        calls.append((label, ripple_mv, frequency, seed, edges))
+        hit = label == lol_in and frequency == 1e6 and seed == 3 and edge > 0
+        rms = ripple_mv * (100 if hit else 10)
+        return module.ripple.Result(peak_ps=3 * rms, rms_ps=rms, lol_events=2 if hit and ripple_mv == 10 else 0,
+                                    output_rms_ps=rms + (7 if label == "+3 sigma" else 0))
 
     monkeypatch.setattr(module.ripple, "run", run)
-    figures = module.supply_figures({"name": "ss_0p665v_125c"}, model.parameters_for("ss_0p665v_125c"), NOISE,
-                                    tmp_path)
-    assert figures == {"supply_pct_per_mv": 0.15, "supply_jitter_ps": 1000}
-    assert len(calls) == 2 * len(module.ripple.FREQUENCIES_HZ) * 17
+    edges = module.ripple.Edges(divider_s_per_mv=-0.2e-12)
+    figures = module.supply_figures(model.parameters_for("ss_0p665v_125c"), NOISE, settings(module), edges)
+    assert figures == {"supply_jitter_ps": 1000, "supply_output_jitter_ps": 1007 if lol_in == "+3 sigma" else 1000,
+                       "ripple_lol_events": 2}
+    assert len(calls) == 2 * 2 * len(module.ripple.FREQUENCIES_HZ) * 17
+    assert {call[4] for call in calls} == {edges}
+
+
+def test_lol_at_one_millivolt_alone_is_not_a_ripple_lol_event(monkeypatch):
+    module = bench()
+    monkeypatch.setattr(module.ripple, "run", lambda *arguments, edges=None: module.ripple.Result(
+        peak_ps=1, rms_ps=1, lol_events=int(arguments[4] == 1.0), output_rms_ps=1))
+    figures = module.supply_figures(model.parameters_for("tt_0p70v_25c"), NOISE, settings(module),
+                                    module.ripple.Edges())
+    assert figures["ripple_lol_events"] == 0
+
+
+def test_the_regulated_sensitivity_adds_the_direct_path_to_the_ring_through_the_transfer():
+    module = bench()
+    nominal, _ = settings(module)
+    assert nominal.sensitivity() == pytest.approx(np.full(len(module.ripple.FREQUENCIES_HZ),
+                                                          0.19 * (0.05 + 0.02j) + 0.002))
+
+
+# ---------------------------------------------------------------- regulator calls
+@dataclass
+class FakeLoad:
+    current_a: float
+    slope_s: float
+
+
+class FakeRegulatorError(Exception):
+    pass
+
+
+def fake_regulator(monkeypatch, sigma=3.7e-3, fail=None):
+    """A stand-in for neetick.regulator that records its calls and answers with figures of a known shape."""
+    calls = []
+    fake = types.ModuleType("neetick.regulator")
+    fake.Load, fake.RegulatorError = FakeLoad, FakeRegulatorError
+
+    def recorded(name, answer):
+        def call(*arguments):
+            calls.append((name, arguments))
+            if name == fail:
+                raise FakeRegulatorError(f"{name} could not be measured")
+            return answer(*arguments)
+        return call
+
+    fake.ring_load = recorded("ring_load", lambda where, folder, band, code, vdco: (
+        FakeLoad(1e-3 * vdco / 0.57, 2e-3), 0.19 if vdco < 0.575 else 0.21))
+    fake.loaded_vdco = recorded("loaded_vdco", lambda where, folder, load, vref, vdd: vref - 1.2e-3)
+    fake.direct_path_pct_per_mv = recorded("direct_path_pct_per_mv", lambda where, *rest: 0.002 * where["vdd"] / 0.665)
+    fake.supply_transfer = recorded("supply_transfer", lambda where, folder, load, vref, vdd, frequencies: [
+        0.05 * vdd / 0.665 + 0.01j * f / 1e8 for f in frequencies])
+    fake.output_noise = recorded("output_noise", lambda where, folder, load, frequencies: [2.2e-9] * len(frequencies))
+    fake.offset_sigma_v = recorded("offset_sigma_v", lambda where, folder, load, seeds: sigma)
+    monkeypatch.setitem(sys.modules, "neetick.regulator", fake)
+    monkeypatch.setattr(neetick, "regulator", fake, raising=False)
+    return calls
+
+
+def corner_where(tmp_path, vdd=0.665):
+    header = tmp_path / "corner_header.spice"
+    header.write_text(f"* ss_0p665v_125c\n.param vdd={vdd:g}\n.temp 125\n")
+    return {"name": "ss_0p665v_125c", "vdd": vdd, "header": header, "netlist": tmp_path / "cells.spice"}
+
+
+def test_regulated_supply_takes_nominal_and_three_sigma_high_at_the_low_supply(monkeypatch, tmp_path):
+    module = bench()
+    calls = fake_regulator(monkeypatch)
+    nominal, raised, sigma = module.regulated_supply(corner_where(tmp_path), tmp_path / "regulated", 3, 17)
+    assert sigma == pytest.approx(3.7e-3)
+    assert (nominal.vref_v, nominal.vdd_v, nominal.vdco_v) == pytest.approx((0.57, 0.665, 0.5688))
+    assert (raised.vref_v, raised.vdd_v, raised.vdco_v) == pytest.approx((0.5811, 0.655, 0.5799))
+    assert (nominal.gain_pct_per_mv, raised.gain_pct_per_mv) == (0.19, 0.21)
+    assert nominal.direct_pct_per_mv == pytest.approx(0.002)
+    assert raised.direct_pct_per_mv == pytest.approx(0.002 * 0.655 / 0.665)
+    assert raised.transfer[0].real == pytest.approx(0.05 * 0.655 / 0.665)
+
+    # Every run is at the lock band and code, and the raised runs see a header at the low supply
+    assert all(arguments[2:4] == (3, 17) for name, arguments in calls if name in ("ring_load", "direct_path_pct_per_mv"))
+    raised_runs = [arguments[0] for name, arguments in calls if name != "offset_sigma_v"
+                   and arguments[0]["vdd"] == 0.655]
+    assert len(raised_runs) == 4
+    assert all(".param vdd=0.655" in Path(where["header"]).read_text() for where in raised_runs)
+    seeds = next(arguments[3] for name, arguments in calls if name == "offset_sigma_v")
+    assert len(seeds) >= 16 and len(set(seeds)) == len(seeds)
+    frequencies = next(arguments[5] for name, arguments in calls if name == "supply_transfer")
+    assert list(frequencies) == list(module.ripple.FREQUENCIES_HZ)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -1e-3, math.nan, 0.2])
+def test_a_garbled_offset_sigma_fails(monkeypatch, tmp_path, sigma):
+    module = bench()
+    fake_regulator(monkeypatch, sigma=sigma)
+    with pytest.raises(module.ripple.RippleError):
+        module.regulated_supply(corner_where(tmp_path), tmp_path, 3, 17)
+
+
+@pytest.mark.parametrize("fail", ["ring_load", "supply_transfer", "offset_sigma_v", "loaded_vdco"])
+def test_a_regulator_run_that_fails_stops_the_bench(monkeypatch, tmp_path, fail):
+    module = bench()
+    fake_regulator(monkeypatch, fail=fail)
+    with pytest.raises(FakeRegulatorError):
+        module.regulated_supply(corner_where(tmp_path), tmp_path, 3, 17)
+
+
+def test_a_short_transfer_fails(monkeypatch, tmp_path):
+    module = bench()
+    fake_regulator(monkeypatch)
+    sys.modules["neetick.regulator"].supply_transfer = lambda *arguments: [0.05]
+    with pytest.raises(module.ripple.RippleError):
+        module.regulated_supply(corner_where(tmp_path), tmp_path, 3, 17)
+
+
+def test_regulator_noise_runs_at_the_nominal_load_with_the_ring_gain(monkeypatch, tmp_path):
+    module = bench()
+    calls = fake_regulator(monkeypatch)
+    nominal, _ = settings(module)
+    nominal.load = FakeLoad(1e-3, 2e-3)
+    noise = module.regulator_noise(corner_where(tmp_path), tmp_path, nominal)
+    assert noise.gain_pct_per_mv == 0.19 and noise.density_v == pytest.approx(np.full(len(module.NOISE_HZ), 2.2e-9))
+    (name, arguments), = calls
+    assert name == "output_noise" and arguments[2] is nominal.load
+    assert arguments[3][0] <= 1e3 and arguments[3][-1] >= 200e6
+
+
+def test_without_the_regulator_module_the_bench_fails(monkeypatch, tmp_path):
+    module = bench()
+    monkeypatch.setitem(sys.modules, "neetick.regulator", None)
+    with pytest.raises(ImportError):
+        module.regulated_supply(corner_where(tmp_path), tmp_path, 3, 17)
 
 
 # ---------------------------------------------------------------- monitor

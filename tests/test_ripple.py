@@ -125,3 +125,75 @@ def test_one_millivolt_scales_the_error_down():
     band, code = model.lock_point(parameters, 8)
     found = ripple.run(parameters, band, code, 0.153, 1, 5e6)
     assert 12 < found.rms_ps < 30 and found.lol_events == 0
+
+
+# ---------------------------------------------------------------- regulated ring
+def test_a_complex_sensitivity_follows_the_sine_with_its_phase():
+    # A quarter cycle of lag at a quarter of the reference rate moves the first cycle's mean to the second
+    real = ripple.period_scales(1.0, 1, 100e6, 400e6, 4)
+    lagging = ripple.period_scales(-1j, 1, 100e6, 400e6, 4)
+    assert lagging[1] == pytest.approx(real[0], rel=1e-12)
+    assert lagging[0] == pytest.approx(real[3], rel=1e-12)
+
+
+def test_a_complex_sensitivity_scales_by_its_magnitude():
+    scales = ripple.period_scales(0.09 + 0.12j, 10, 1e5, 400e6, 4000)
+    values = np.array(list(scales.values()))
+    assert 1 / values.min() - 1 == pytest.approx(0.015, rel=1e-3)
+    assert ripple.period_scales(-0.15 + 0j, 10, 1e6, 400e6, 10)[0] > 1
+
+
+@pytest.mark.parametrize("sensitivity", [complex(math.nan, 0), complex(0, math.inf)])
+def test_a_garbled_complex_sensitivity_fails(sensitivity):
+    with pytest.raises(ripple.RippleError):
+        ripple.period_scales(sensitivity, 10, 1e6, 400e6, 10)
+
+
+def test_edge_ripple_is_the_sine_at_each_closing_edge():
+    supply = ripple.edge_ripple(10, 100e6, 400e6, 4)
+    assert supply == pytest.approx([10, 0, -10, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["divider_s_per_mv", "reference_s_per_mv", "output_s_per_mv"])
+@pytest.mark.parametrize("value", [math.nan, 2e-12, "0.1e-12"])
+def test_garbled_edge_sensitivities_fail(name, value):
+    with pytest.raises(ripple.RippleError):
+        ripple.Edges(**{name: value})
+
+
+def test_edges_above_the_bandwidth_reach_the_error_and_the_output():
+    parameters = model.parameters_for("tt_0p70v_25c")
+    band, code = model.lock_point(parameters, 8)
+    bare = ripple.run(parameters, band, code, 0.0, 10, 100e6)
+    divider = ripple.run(parameters, band, code, 0.0, 10, 100e6, edges=ripple.Edges(divider_s_per_mv=-0.3e-12))
+    reference = ripple.run(parameters, band, code, 0.0, 10, 100e6, edges=ripple.Edges(reference_s_per_mv=0.3e-12))
+    output = ripple.run(parameters, band, code, 0.0, 10, 100e6, edges=ripple.Edges(output_s_per_mv=-0.3e-12))
+    # 3 ps of sine moves the error by 3/sqrt(2) ps rms where the loop can't follow
+    for found in (divider, reference):
+        assert found.rms_ps ** 2 - bare.rms_ps ** 2 == pytest.approx(4.5, rel=0.3)
+    assert output.rms_ps == pytest.approx(bare.rms_ps, rel=1e-9)
+    assert output.output_rms_ps ** 2 - bare.output_rms_ps ** 2 == pytest.approx(4.5, rel=0.3)
+    assert bare.output_rms_ps == pytest.approx(bare.rms_ps, rel=1e-9)
+
+
+def test_divider_and_reference_delays_that_move_alike_cancel():
+    parameters = model.parameters_for("ff_0p735v_m40c")
+    band, code = model.lock_point(parameters, 8)
+    both = ripple.Edges(divider_s_per_mv=0.2e-12, reference_s_per_mv=0.2e-12)
+    found = ripple.run(parameters, band, code, 0.0, 10, 20e6, edges=both)
+    bare = ripple.run(parameters, band, code, 0.0, 10, 20e6)
+    assert found.rms_ps == pytest.approx(bare.rms_ps, rel=1e-9)
+
+
+def test_the_worst_output_rms_is_taken_in_either_order():
+    small = ripple.Result(peak_ps=90, rms_ps=20, lol_events=2, output_rms_ps=40)
+    large = ripple.Result(peak_ps=50, rms_ps=30, lol_events=0, output_rms_ps=25)
+    for order in ({"a": small, "b": large}, {"b": large, "a": small}):
+        assert ripple.worst(order)[1].output_rms_ps == 40
+
+
+def test_output_errors_of_the_wrong_length_fail():
+    with pytest.raises(ripple.RippleError):
+        ripple.error_figures(np.zeros(10), [], 0, np.zeros(9))
+    with pytest.raises(ripple.RippleError):
+        ripple.error_figures(np.zeros(10), [], 0, np.full(10, np.nan))

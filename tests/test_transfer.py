@@ -391,3 +391,41 @@ def test_measure_at_fails_on_a_collapse_without_another_method(monkeypatch, tmp_
 def test_measure_at_refuses_a_zero_skew(tmp_path):
     with pytest.raises(TransferError):
         transfer.measure_at({"process": "tt", "vdd": VDD}, tmp_path, 0, 16, [-2e-12, 0.0, 2e-12], lambda period: 0.2)
+
+
+# ---------------------------------------------------------------- regulated supply
+def fake_free_run(monkeypatch, vdco, decks):
+    """ngspice.run that writes a pulse-free ring at PERIOD on vdco(time), with ref, fb, up and dn at rest."""
+    def run(text, folder, name, end_time=None):
+        decks.append(text)
+        time = np.arange(0, end_time, 1e-12)
+        ring = 0.285 + 0.285 * np.sin(2 * np.pi * (time - transfer.RUN_AT) / PERIOD)
+        ring = np.where(time > transfer.RUN_AT, ring, 0.285)
+        rest = np.zeros(time.size)
+        columns = [time, ring, rest, rest, rest, rest, vdco(time)]
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(folder / f"{name}.dat", np.column_stack(columns),
+                   header="time v(ph0) v(ref) v(fb) v(up) v(dn) v(vdco)", comments="")
+        return f"reached = {end_time}\n"
+
+    monkeypatch.setattr(transfer.ngspice, "run", run)
+
+
+SETTINGS = {"load": None, "method": "trap", "max_step": 2e-12, "options": "rshunt=1e9"}
+WHERE = {"process": "tt", "vdd": VDD, "header": "h.sp", "netlist": "n.sp"}
+
+
+def test_free_run_takes_the_period_once_vdco_has_settled(monkeypatch, tmp_path):
+    decks = []
+    fake_free_run(monkeypatch, lambda time: 0.5688 + 1e-3 * np.exp(-np.maximum(time - transfer.RUN_AT, 0) / 0.2e-9),
+                  decks)
+    period, reference, _ = transfer.free_run(WHERE, tmp_path, 3, 10, 40, SETTINGS)
+    assert period == pytest.approx(PERIOD, rel=1e-4) and reference.size == 44
+    assert "xreg xreg_vref vdco run vdd 0 regulator" in decks[0] and " v(vdco)\n" in decks[0]
+
+
+def test_free_run_fails_while_vdco_still_moves_at_the_first_event(monkeypatch, tmp_path):
+    late = transfer.RUN_AT + (transfer.LEAD_CYCLES + 1) * PERIOD
+    fake_free_run(monkeypatch, lambda time: 0.5688 + np.where(time > late, 0.0, 0.5e-3), [])
+    with pytest.raises(TransferError, match="vdco moves"):
+        transfer.free_run(WHERE, tmp_path, 3, 10, 40, SETTINGS)
