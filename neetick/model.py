@@ -81,6 +81,7 @@ class Parameters:
             raise ModelError("no DCO period points")
         if any(len(codes) < 2 for codes in bands.values()):
             raise ModelError("every band of the period map needs two codes or more")
+        self._periods = {}
         self._bands = np.array(sorted(bands), dtype=float)
         self._rows = [(np.array(sorted(bands[band])), np.array([bands[band][c] for c in sorted(bands[band])]))
                       for band in sorted(bands)]
@@ -101,10 +102,15 @@ class Parameters:
     # ---------------------------------------------------------------- DCO
     def period_s(self, band, code):
         """DCO period at any band 0..31 and real fine code 0..31."""
+        # The plant asks for a few whole codes every cycle, so each answer is kept
+        key = (band, code)
+        if key in self._periods:
+            return self._periods[key]
         if not (0 <= band <= BANDS - 1 and 0 <= code <= FINE_CODES - 1):
             raise ModelError(f"band {band!r}, code {code!r} outside 0..31")
         by_band = np.array([_line(codes, periods, code) for codes, periods in self._rows])
-        return float(_line(self._bands, by_band, band))
+        self._periods[key] = float(_line(self._bands, by_band, band))
+        return self._periods[key]
 
     def code_step_s(self, band, code):
         """Period taken off by one more fine code, near the given code."""
