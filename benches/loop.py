@@ -203,15 +203,18 @@ def fit_deck(where, points, legs, ring_only):
              f'.include "{ngspice.ROOT / "circuits/dco.sp"}"', "", *grounded(keep), "",
              "vsupply vdd 0 {vdd}", *supply.vref_lines(), *reference_periodic(), ""]
 
+    # Every line is a tanh source with a 0 V sense source behind it, which reads its charge. With PWL
+    # corners at the band change the band run's step collapsed on a bank plate at tt_0p70v_25c.
     levels = [dco.levels(band, code) | legs[index] for index, (band, code) in enumerate(points)]
-    for name in dco.FINE_LINES + dco.BAND_LINES + ["up", "upb", "dn", "dnb"]:
-        values = [entry[name] for entry in levels]
-        lines += [f"v{name} {name}_s 0 pwl({dco.pwl(values, holds)})", f"r{name} {name}_s {name} {dco.SOURCE_OHMS}"]
-    rising = f"pwl(0 0 {FIT_RUN_AT:.4e} 0 {FIT_RUN_AT + 20e-12:.4e} {{vdd}})"
-    fixed = {"run": rising, "pfd_en": "0", "div_rst_n": rising,
-             "s0": "{vdd}" if DIVIDE_SELECT & 1 else "0", "s1": "{vdd}" if DIVIDE_SELECT & 2 else "0"}
-    for name, value in fixed.items():
-        lines += [f"v{name} {name}_s 0 {value}", f"r{name} {name}_s {name} {dco.SOURCE_OHMS}"]
+    changes = [0.0] + [begin - dco.EDGE for begin, _, _ in holds[1:]]
+    rising = ([0.0, FIT_RUN_AT], [0, 1])
+    sources = {name: (changes, [entry[name] for entry in levels])
+               for name in dco.FINE_LINES + dco.BAND_LINES + ["up", "upb", "dn", "dnb"]}
+    sources |= {"run": rising, "div_rst_n": rising, "pfd_en": ([0.0], [0]),
+                "s0": ([0.0], [DIVIDE_SELECT & 1]), "s1": ([0.0], [DIVIDE_SELECT >> 1 & 1])}
+    for name, (times, values) in sources.items():
+        lines += [ngspice.smooth_source(f"b{name}", f"{name}_b", times, values, dco.EDGE),
+                  f"v{name} {name}_b {name}_s 0", f"r{name} {name}_s {name} {dco.SOURCE_OHMS}"]
 
     lines += ["", "cphy clk_out 0 {20f*cap_scale}",
               f".nodeset v(vdco)={supply.VREF_V} v(ph0)={supply.VREF_V} v(xdco.ph1)=0 v(xdco.ph2)={supply.VREF_V}",

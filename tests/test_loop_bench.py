@@ -4,6 +4,7 @@
 import importlib.util
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -234,7 +235,25 @@ def test_fit_decks_run_the_ring_on_the_regulator(ring_only):
     assert " ph0 vdco 0 dco" in " ".join(text.split())
     assert "v(vdco)" in text.split("wrdata fit.txt")[1].split("\n")[0]
     assert holds[0][0] == pytest.approx(bench.FIT_RUN_AT + bench.FIT_SETTLE)
-    assert f"vrun run_s 0 pwl(0 0 {bench.FIT_RUN_AT:.4e} 0" in text
+
+    # run rises at FIT_RUN_AT, and b4 (band 16) rises as the second hold begins
+    sources = source_values(text, np.array([bench.FIT_RUN_AT - 20e-12, bench.FIT_RUN_AT + 40e-12,
+                                             holds[1][0] - 30e-12, holds[1][0] + 10e-12]))
+    assert sources["brun"] == pytest.approx([0, 0.7, 0.7, 0.7], abs=5e-3)
+    assert sources["bb4"] == pytest.approx([0, 0, 0, 0.7], abs=5e-3)
+    assert sources["bb0"] == pytest.approx([0, 0, 0, 0], abs=1e-9)
+    assert "vb4 b4_b b4_s 0" in text and "vb4#branch" in text
+
+
+def source_values(text, time):
+    """{name: value at each of time} of every B source line in a deck, at vdd 0.7 V."""
+    found = {}
+    joined = re.sub(r"\n\+ ?", "", text)
+    for line in joined.split("\n"):
+        if line.startswith("b") and " v=" in line:
+            expression = line.split("v=", 1)[1].replace("{vdd}", "0.7")
+            found[line.split()[0]] = np.broadcast_to(eval(expression, {"tanh": np.tanh, "sin": np.sin, "time": time}), time.shape)
+    return found
 
 
 def test_settling_deck_leaves_the_regulator_out_and_drives_vref():

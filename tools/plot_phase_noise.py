@@ -15,7 +15,8 @@ CARRIER_HZ = 3.2e9
 LABELS = {"dco_white": "DCO thermal, after the loop", "dco_flicker": "DCO flicker, after the loop",
           "ref_buffer": "reference buffer (kT/C bound)", "pfd": "PFD (kT/C bound)",
           "divider": "divider (kT/C bound)", "bbpd": "bang-bang flop (kT/C bound)",
-          "quantization": "quantization, noiseless loop at the worst fraction"}
+          "quantization": "quantization, noiseless loop at the worst fraction",
+          "regulator": "regulator and vref (.noise), through the ring's gain against vdco"}
 
 
 def only(run, name):
