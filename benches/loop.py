@@ -45,6 +45,9 @@ FIT_RUN_AT      = 0.7e-9            # fits: run and div_rst_n rise
 FIT_SETTLE      = 1.5e-9            # fits: run rising to the first hold, for vdco to settle
 SETTLE_CYCLES   = 2                 # transistor run: reference cycles before the first step judged for vdco
 SKEW_TOLERANCE  = 1e-12             # pin figures of the two runs must agree this well
+# The comparison's D(e) spans the errors that the steps reach: the first
+# cycle after the -150 ps step reads about -118 ps and after +150 ps up to 154.
+COMPARISON_SKEWS = tuple(skew * 1e-12 for skew in (-120, -40, -3, 3, 40, 150))
 
 RESET_AT        = 4.2e-9            # settling run: rst_n release, just after a falling ref edge
 SETTLING_LIMIT  = 700e-9            # settling run: end time if held never rises
@@ -519,8 +522,9 @@ def comparison_parameters(where, folder, fit):
     divider delay.
     """
     skews, curve, kp_up, kp_down, measured = blocks.transfer_at(where, folder, fit["band"], int(round(fit["code"])),
-                                                                fit["pins"]["fb_delay"], method=METHOD,
-                                                                max_step=TRANSISTOR_STEP, options=SOLVER)
+                                                                fit["pins"]["fb_delay"], COMPARISON_SKEWS,
+                                                                method=METHOD, max_step=TRANSISTOR_STEP,
+                                                                options=SOLVER)
     landed = " ".join(f"{value:.3f}" for value in np.ravel(measured.arrival))
     say(f"comparison: arrival phase {measured.arrival_phase:.3f} of a period, events landed at {landed}, "
         f"slope about zero {-centre_slope(skews, curve):.4f}")

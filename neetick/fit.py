@@ -338,11 +338,12 @@ def transfer_fit(where, folder, band, code, **settings):
     return leg_gains(measured)
 
 
-def transfer_at(where, folder, band, code, delay_s, **settings):
+def transfer_at(where, folder, band, code, delay_s, skews_s=SKEWS_S, **settings):
     """Transfer curve and both leg gains at the arrival phase of an input delay_s after a ph0 rise.
 
-    settings go to neetick.transfer.measure_at, which takes one method and
-    never falls back to another.
+    The gains are those at the ends of skews_s. settings go to
+    neetick.transfer.measure_at, which takes one method and never falls
+    back to another.
     """
     try:
         from neetick import transfer
@@ -350,7 +351,7 @@ def transfer_at(where, folder, band, code, delay_s, **settings):
         raise FitError(f"the PFD transfer measurement is not available ({error})") from None
     settings = {"method": METHOD, "max_step": MAX_STEP} | settings
     try:
-        measured = transfer.measure_at(where, Path(folder) / "transfer", band, code, list(SKEWS_S),
+        measured = transfer.measure_at(where, Path(folder) / "transfer", band, code, list(skews_s),
                                        lambda period: arrival_phase(delay_s, period), load=PH0_LOAD, **settings)
     except transfer.TransferError as error:
         raise FitError(f"PFD transfer: {error}") from None

@@ -106,6 +106,8 @@ MAX_STEP       = 2e-12      # trap collapsed its step at 5 ps on the ff decks
 
 # One-phase transfer
 DRIFT_SKEW     = 10e-12     # summed |skew| that may come before an event of the same run
+PREDICTED_RUN  = 3          # events a pulsed run holds once the drift before each is predicted
+LARGEST_SKEW   = 160e-12    # the pulse must end well before the ring edge that reads it, two cycles on
 ARRIVAL_SPREAD = 0.02       # periods an event may land off the asked arrival phase
 PROBE_AT       = 0.15e-9    # buffer-delay edge of the pulse-free run, with the ring and PFD held
 PROBE_HIGH     = 0.3e-9
@@ -116,25 +118,31 @@ def event_order(skews_s):
     return sorted(skews_s, key=lambda skew: (abs(skew), skew))
 
 
-def plan(edges, period, skews_s, phases, offset=0.0, fired=None):
+def plan(edges, period, skews_s, phases, offset=0.0, fired=None, drift=None):
     """Event list [(phase, skew index, first input edge time, reference cycle)] on the pulse-free ph0 edges.
 
     The earlier of the two input edges lands phase/phases of a period plus
     offset after the reference run's ph0 rising edge of that cycle. The
     phases run in the inner loop, so that the drift that the pulses leave
     moves all phases of one skew alike. fired, where given, holds the skews
-    of this run, and the skew index still counts in skews_s.
+    of this run, and the skew index still counts in skews_s. drift, where
+    given, gives the shift that an event of each skew leaves on the ring's
+    edges, and every later event is planned on edges moved by the shifts
+    before it.
     """
     order = event_order(list(skews_s if fired is None else fired))
     events = []
     cycle = LEAD_CYCLES
+    moved = 0.0
     for skew in order:
         for phase in range(phases):
             if cycle + SPACING >= edges.size:
                 raise TransferError("the reference run has too few ph0 edges for the events")
-            start = edges[cycle] + period * phase / phases + offset
+            start = edges[cycle] + period * phase / phases + offset + moved
             events.append((phase, list(skews_s).index(skew), start, cycle))
             cycle += SPACING
+            if drift is not None:
+                moved += drift(skew)
     return events
 
 
@@ -153,6 +161,44 @@ def event_groups(skews_s, limit=None):
         groups[-1].append(skew)
         fired += abs(skew)
     return groups
+
+
+def run_groups(skews_s):
+    """Skews of each pulsed run of the one-phase transfer, in firing order.
+
+    The first run holds event_groups' first group, whose drift stays within
+    DRIFT_SKEW. The others hold PREDICTED_RUN events each, planned on the
+    drift that the runs before them measured (predicted_shift).
+    """
+    groups = event_groups(skews_s)
+    rest = [skew for group in groups[1:] for skew in group]
+    return groups[:1] + [rest[index:index + PREDICTED_RUN] for index in range(0, len(rest), PREDICTED_RUN)]
+
+
+def predicted_shift(measured, skew):
+    """Ring shift expected from an event of skew, scaled from the measured {skew: shift} of its sign nearest in size."""
+    same = [known for known in measured if known * skew > 0]
+    if not same:
+        raise TransferError(f"no measured event of the sign of {skew * 1e12:g} ps to predict its drift from")
+    nearest = min(same, key=lambda known: (abs(abs(known) - abs(skew)), known))
+    return measured[nearest] / nearest * skew
+
+
+def planned_runs(reference, period, skews, offset, fire):
+    """[(events, waves)] of every pulsed run of the one-phase transfer.
+
+    fire(index, events, stop) makes one run and returns its waves and the
+    ring shift of each of its events, which plan the later runs.
+    """
+    runs, measured = [], {}
+    for index, group in enumerate(run_groups(skews)):
+        drift = None if index == 0 else (lambda skew: predicted_shift(measured, skew))
+        events = plan(reference, period, skews, 1, offset=offset, fired=group, drift=drift)
+        stop = reference[LEAD_CYCLES + (len(group) + 1) * SPACING] + period
+        waves_of_run, shifts = fire(index, events, stop)
+        measured |= {skews[column]: shift for (_, column, _, _), shift in zip(events, shifts)}
+        runs.append((events, waves_of_run))
+    return runs
 
 
 def source(edge_times, vdd_name="{vdd}"):
@@ -478,8 +524,7 @@ def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_st
     """The probed pulse-free run and one pulsed run per event group; returns the arguments of reduce_at but vdd."""
     vdd = where["vdd"]
     settings = {"load": load, "method": method, "max_step": max_step, "options": options}
-    groups = event_groups(skews)
-    cycles = LEAD_CYCLES + (max(len(group) for group in groups) + 1) * SPACING
+    cycles = LEAD_CYCLES + (max(len(group) for group in run_groups(skews)) + 1) * SPACING
     try:
         period, reference, (time, wave) = free_run(where, folder, band, code, cycles, settings, probe=True)
         for name in ("v(up)", "v(dn)"):
@@ -488,17 +533,16 @@ def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_st
         delay = buffer_delay(time, wave, vdd, PROBE_AT)
         arrival = phase_of(period)
 
-        # events planned so that the earlier input reaches its pin at the arrival phase
-        runs = []
-        for index, group in enumerate(groups):
-            events = plan(reference, period, skews, 1, offset=arrival * period - delay, fired=group)
-            stop = reference[LEAD_CYCLES + (len(group) + 1) * SPACING] + period
+        def fire(index, events, stop):
             ref_times, fb_times = input_times(events, skews, period)
             name = f"transfer_pulsed{index}"
             text = deck(where, band, code, stop, ref_times, fb_times, name=name, **settings)
             ngspice.run(text, folder, name, end_time=stop)
-            runs.append((events, waves.read_wrdata(folder / f"{name}.dat",
-                                                   ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])))
+            found = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
+            return found, read_events(events, period, reference, found, vdd)["shift"]
+
+        # events planned so that the earlier input reaches its pin at the arrival phase
+        runs = planned_runs(reference, period, skews, arrival * period - delay, fire)
     except (ngspice.SimulationError, waves.WaveError) as error:
         raise TransferError(str(error)) from error
 
@@ -513,8 +557,8 @@ def checked_skews(skews_s):
         raise TransferError("skews_s must be two or more finite skews")
     if np.any(np.diff(skews) <= 0) or np.any(np.abs(skews) < 1e-15):
         raise TransferError("skews_s must rise strictly and hold no zero")
-    if np.max(np.abs(skews)) > 100e-12:
-        raise TransferError("a skew over 100 ps would overlap the next cycle of the DCO")
+    if np.max(np.abs(skews)) > LARGEST_SKEW:
+        raise TransferError(f"a skew over {LARGEST_SKEW * 1e12:g} ps would overlap the ring edge that reads it")
     return skews
 
 

@@ -125,8 +125,8 @@ class ArrivalTransfer:
 def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_phase(monkeypatch, tmp_path, delay):
     asked = {}
 
-    def transfer_at(where, folder, band, code, delay_s, **settings):
-        asked.update(band=band, code=code, delay=delay_s, **settings)
+    def transfer_at(where, folder, band, code, delay_s, skews_s, **settings):
+        asked.update(band=band, code=code, delay=delay_s, skews=skews_s, **settings)
         measured = ArrivalTransfer()
         measured.arrival_phase = bench.blocks.arrival_phase(delay_s, measured.period_s)
         return measured.skews_s, measured.shift_s[0], 0.116, 0.104, measured
@@ -134,8 +134,9 @@ def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_p
     monkeypatch.setattr(bench.blocks, "transfer_at", transfer_at)
     fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": delay}}
     parameters = bench.comparison_parameters({"name": "tt_0p70v_25c"}, tmp_path, fit)
-    assert asked == {"band": 11, "code": 23, "delay": delay, "method": bench.METHOD,
+    assert asked == {"band": 11, "code": 23, "delay": delay, "skews": bench.COMPARISON_SKEWS, "method": bench.METHOD,
                      "max_step": bench.TRANSISTOR_STEP, "options": bench.SOLVER}
+    assert min(bench.COMPARISON_SKEWS) <= -118e-12 and max(bench.COMPARISON_SKEWS) >= 150e-12
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
     assert parameters.divider_delay_s == delay
     assert parameters.leg_delay_s == 44e-12
@@ -145,7 +146,7 @@ def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_p
 
 
 def test_comparison_fails_on_a_failed_transfer(monkeypatch, tmp_path):
-    def transfer_at(where, folder, band, code, delay_s, **settings):
+    def transfer_at(where, folder, band, code, delay_s, skews_s, **settings):
         raise bench.blocks.FitError("PFD transfer: events landed up to 0.050 of a period off the arrival phase 0.200")
 
     monkeypatch.setattr(bench.blocks, "transfer_at", transfer_at)

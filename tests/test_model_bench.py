@@ -364,6 +364,7 @@ def test_regulator_noise_runs_at_the_nominal_load_with_the_ring_gain(monkeypatch
 def test_without_the_regulator_module_the_bench_fails(monkeypatch, tmp_path):
     module = bench()
     monkeypatch.setitem(sys.modules, "neetick.regulator", None)
+    monkeypatch.delattr(neetick, "regulator", raising=False)
     with pytest.raises(ImportError):
         module.regulated_supply(corner_where(tmp_path), tmp_path, 3, 17)
 

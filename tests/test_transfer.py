@@ -429,3 +429,69 @@ def test_free_run_fails_while_vdco_still_moves_at_the_first_event(monkeypatch, t
     fake_free_run(monkeypatch, lambda time: 0.5688 + np.where(time > late, 0.0, 0.5e-3), [])
     with pytest.raises(TransferError, match="vdco moves"):
         transfer.free_run(WHERE, tmp_path, 3, 10, 40, SETTINGS)
+
+
+# ---------------------------------------------------------------- large skews, drift predicted
+LARGE = np.array([-120e-12, -40e-12, -3e-12, 3e-12, 40e-12, 150e-12])
+
+
+def saturating_dn(skew):
+    """A DN side that weakens from 0.13 at 40 ps to 0.10 at 120 ps, and a steady UP side."""
+    return 0.12 if skew > 0 else 0.13 - 0.03 * min(max((-skew - 40e-12) / 80e-12, 0.0), 1.0)
+
+
+def synthetic_planned(gain=saturating_dn, arrival=0.2):
+    count = transfer.LEAD_CYCLES + (LARGE.size + 2) * transfer.SPACING
+    reference = 1e-9 + PERIOD * np.arange(count)
+
+    def fire(index, events, stop):
+        shifted = reference.copy()
+        ref_pins, fb_pins = [], []
+        for _, column, start, _ in events:
+            skew = LARGE[column]
+            ref_at = start - min(skew, 0.0) + BUFFER
+            shifted[shifted > min(ref_at, ref_at + skew) + transfer.EARLY_ARRIVAL * PERIOD] += -gain(skew) * skew
+            ref_pins.append(ref_at)
+            fb_pins.append(ref_at + skew)
+        run = pulsed_waves(shifted, ref_pins, fb_pins, reference[-1] + PERIOD)
+        return run, transfer.read_events(events, PERIOD, reference, run, VDD)["shift"]
+
+    return transfer.planned_runs(reference, PERIOD, LARGE, arrival * PERIOD - BUFFER, fire), reference
+
+
+def test_large_skews_share_a_run_once_the_first_has_measured_the_gains():
+    assert transfer.run_groups(LARGE) == [[-3e-12, 3e-12, -40e-12], [40e-12, -120e-12, 150e-12]]
+    assert transfer.run_groups(SKEWS) == [[-2e-12, 2e-12, -10e-12], [10e-12]]
+
+
+def test_large_skews_planned_on_the_predicted_drift_land_on_the_arrival():
+    runs, reference = synthetic_planned()
+    found = transfer.reduce_at(runs, LARGE, 0.2, PERIOD, reference, VDD)
+    expected = [-saturating_dn(skew) * skew for skew in LARGE]
+    assert found.shift_s[0] == pytest.approx(expected, rel=1e-3)
+    assert found.gain(-120e-12) == pytest.approx(0.10, rel=1e-3)
+    assert found.gain(150e-12) == pytest.approx(0.12, rel=1e-3)
+    landed = (found.arrival - 0.2 + 0.5) % 1.0 - 0.5
+    assert np.all(np.abs(landed) < transfer.ARRIVAL_SPREAD)
+
+
+def test_large_skews_planned_without_their_drift_fail(monkeypatch):
+    monkeypatch.setattr(transfer, "predicted_shift", lambda measured, skew: 0.0)
+    runs, reference = synthetic_planned()
+    with pytest.raises(TransferError, match="landed"):
+        transfer.reduce_at(runs, LARGE, 0.2, PERIOD, reference, VDD)
+
+
+def test_predicted_shift_scales_the_nearest_measured_event_of_its_sign():
+    measured = {-40e-12: 5.0e-12, -3e-12: 0.4e-12, 3e-12: -0.35e-12, 40e-12: -4.8e-12}
+    assert transfer.predicted_shift(measured, -120e-12) == pytest.approx(15.0e-12)
+    assert transfer.predicted_shift(measured, 150e-12) == pytest.approx(-18.0e-12)
+    assert transfer.predicted_shift(measured, 2e-12) == pytest.approx(-0.35e-12 * 2 / 3)
+    with pytest.raises(TransferError):
+        transfer.predicted_shift({-3e-12: 0.4e-12}, 40e-12)
+
+
+@pytest.mark.parametrize("skew", [-170e-12, 170e-12])
+def test_a_skew_past_the_largest_fails(skew):
+    with pytest.raises(TransferError):
+        transfer.checked_skews([skew, 3e-12] if skew < 0 else [-3e-12, skew])

@@ -2,15 +2,15 @@
 
 ## 1. Design
 
-The random jitter of Neetick is an estimate, not a simulation of noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the DCO's phase noise is built from two separate runs: the impulse sensitivity function (ISF) of the ring from a noiseless transient with small charge kicks, and the current noise of the ring's devices from .noise at operating points sampled across one cycle. The two are combined in the Hajimiri-Lee form and shaped by the linearised loop model. The reference buffer, PFD, divider and bang-bang flop enter as bounds, and the modulator's quantization comes from the loop model run without noise. The measurement code is neetick/jitter.py, and the model bench (benches/model.py) runs it at ss_0p665v_125c, the only corner of the random_jitter row. A noiseless run's jitter is never given as random jitter.
+The random jitter of Neetick is an estimate, not a simulation of noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the DCO's phase noise is built from two separate runs: the impulse sensitivity function (ISF) of the ring from a noiseless transient with small charge kicks, and the current noise of the ring's devices from .noise at operating points sampled across one cycle. The two are combined in the Hajimiri-Lee form and shaped by the linearised loop model. The reference buffer, PFD, divider and bang-bang flop enter as bounds, the regulator and vref through the regulator's own .noise run, and the modulator's quantization comes from the loop model run without noise. The measurement code is neetick/jitter.py, and the model bench (benches/model.py) runs it at ss_0p665v_125c, the only corner of the random_jitter row. A noiseless run's jitter is never given as random jitter.
 
 Every figure in this record comes from the ASAP7 predictive models in ngspice 45, pre-layout, with the loop model fitted to schematic runs of the blocks.
 
 ### 1.1 ISF of the ring
 
-One transient runs the DCO at the band and the whole fine code nearest the 3.2 GHz lock point, with the model bench's ph0 load and the code lines held by ideal sources. After 8 free cycles, 16 triangular kicks of 0.2 fC and 2 ps base are injected into ph0. The kicks are 4 cycles plus 1/16 of a cycle apart, so each lands at a different phase of the cycle. The run uses trap with a largest step of 1/200 of the period.
+One transient runs the DCO at the band and the whole fine code nearest the 3.2 GHz lock point, with the model bench's ph0 load, the code lines held by ideal sources at vdd and vdco held by an ideal source at the regulator's loaded level (section 1.7). The ring's nodes swing to vdco, so their crossings are taken at half of it. After 8 free cycles, 16 triangular kicks of 0.2 fC and 2 ps base are injected into ph0. The kicks are 4 cycles plus 1/16 of a cycle apart, so each lands at a different phase of the cycle. The run uses trap with a largest step of 1/200 of the period.
 
-The phase shift of a kick is the change, from the last ph0 rise before it to the last ph0 rise before the next kick, of the edge times less whole periods of the free ring. The free period is the median of the periods from two cycles after each kick to the next kick. A kick that moves the edges earlier is a positive shift. The shift per unit charge h(x), in rad/C, against the kick's phase x after the ph0 rise is the ISF divided by q_max. Γ(x) = h(x)·q_max is given with q_max = C·vdd, where C is the capacitance of ph0 at 1 GHz with the other ring nodes held, averaged over the cycle.
+The phase shift of a kick is the change, from the last ph0 rise before it to the last ph0 rise before the next kick, of the edge times less whole periods of the free ring. The free period is the median of the periods from two cycles after each kick to the next kick. A kick that moves the edges earlier is a positive shift. The shift per unit charge h(x), in rad/C, against the kick's phase x after the ph0 rise is the ISF divided by q_max. Γ(x) = h(x)·q_max is given with q_max = C·vdco, where C is the capacitance of ph0 at 1 GHz with the other ring nodes held, averaged over the cycle.
 
 The kick must be small enough for the ring to respond linearly. At ss_0p665v_125c, two runs of the same deck outside the bench (typed-in fits of neetick/model.py, code of commit fe5a429) with kicks of 0.2 and 0.4 fC gave an rms of h of 8.879 and 8.881 rad/pC and a dc value of 0.523 and 0.567 rad/pC.
 
@@ -47,7 +47,7 @@ ph1 and ph2 take the ISF measured on ph0, because the three stages are the same 
 
 The ring's walk over one reference cycle T_ref is σ_w² = c·T_ref with c = L(Δf)·Δf²/f0² for the thermal part, plus the flicker part's timing density integrated through 4·sin²(π·f·T_ref) from 1 kHz to f0/2, where f0 = 3.2 GHz.
 
-The ring's power is the mean power from its own supply over four free cycles before the first kick, in the ISF transient. The ph0 load is on a supply of its own there, so the figure holds the three stages with their proportional and fine legs, the banks and the dummy loads, and the charge the ring puts into the ph0 load's input. The figure of merit at 1 MHz is
+The ring's power is the mean power from its own supply, vdco, over four free cycles before the first kick, in the ISF transient. The ph0 load is on a supply of its own there, so the figure holds the three stages with their proportional and fine legs, the banks and the dummy loads, and the charge the ring puts into the ph0 load's input. The figure of merit at 1 MHz is
 
 FoM = −L(Δf) + 20·log10(f0/Δf) − 10·log10(P/1 mW),
 
@@ -73,6 +73,14 @@ The flop's linearised gain depends on σe, the rms phase error at the flop in TR
 ### 1.6 Quantization
 
 The loop model runs without noise at the reset value of GAIN for 8192 reference cycles at each fine fraction from 0 to 0.95 in steps of 0.05. The DCO period is scaled so that the lock code sits at that fraction above the lock point's whole code. The first 2048 cycles are dropped, and the rms of the phase error within 1 to 200 MHz is taken from its periodogram. quantization_ps is the worst fraction. The noiseless loop's error holds the flop's bang-bang cycle as well as the modulator's, and this run can't separate them. The error sequence of the worst fraction is also written to the phase noise table as a timing density, with each periodogram bin's power spread over its width and summed between neighbouring offsets of the table, so that its power is kept. Below one bin (65 kHz) the column holds no value.
+
+### 1.7 Regulator and vref
+
+The ring runs on vdco, so the regulator's own noise and that of vref's 10 kΩ source move its frequency. The regulator's .noise run (neetick.regulator.output_noise) gives vdco's density S_v(f) at the regulator's bias from 1 kHz to 200 MHz at 54 points, with the ring replaced by its small-signal load at the lock band and vref driven through its source resistance, whose noise is in the run. The ring's frequency follows vdco with the gain K_v (in %/mV) that two ring runs with vdco held 10 mV either side of vref's level give at the lock band and whole code (neetick.regulator.ring_load). A change of vdco is a change of frequency, so the timing density of the free ring's edges is
+
+S_x(f) = (10·K_v)²·S_v(f)/(2π·f)²,
+
+with K_v in %/mV and S_v in V²/Hz, and its phase noise falls as 1/f² under the shape of S_v. It reaches the output through |1 − H|² as the ring's own noise does, is the regulator column of the phase noise table and adds in power to the total. It is left out of σe, where it would add in power to an error of about 2.7 ps.
 
 ## 2. Results at the slow corner
 
@@ -121,7 +129,8 @@ The model bench prints the figures below. jitter_ps appears only at ss_0p665v_12
 
 | Figure | Meaning |
 |---|---|
-| jitter_ps | random jitter from 1 to 200 MHz, root sum of squares of the ring, the edge bounds and quantization_ps (estimate) |
+| jitter_ps | random jitter from 1 to 200 MHz, root sum of squares of the ring, the regulator and vref, the edge bounds and quantization_ps (estimate) |
+| regulator_jitter_ps | the regulator's and vref's part of jitter_ps (section 1.7) |
 | quantization_ps | worst in-band rms of the noiseless loop over the fine fractions |
 | sigma_e_ps | rms phase error at the flop in TRACK, which sets bandwidth_mhz and peaking_db |
 
@@ -136,5 +145,5 @@ The figure rests on the following assumptions and omissions.
 - A device's noise on a second ring node is taken as independent of its noise on the first, because that part was below 2·10⁻⁴ of the second node's total in the one sample checked (ss_0p665v_125c, outside the bench).
 - The operating points are quasi-static, with the ring nodes held, so the densities are those of the stationary circuit at each instant.
 - The reference buffer, PFD, divider and flop are bounds, not .noise runs, and their flicker noise is left out.
-- The reference input's own noise and the supply's noise are not included.
+- The reference input's own noise and the noise of vdd are not included. vdco's noise enters through the ring's static gain against vdco, K_v, at every frequency.
 - The edge bounds are the largest part of σe. Where they are conservative, .noise runs of those blocks would give a smaller σe and a higher bandwidth figure.

@@ -4,20 +4,24 @@
 
 The loop bench (benches/loop.py, signoff bench loop) judges the closed loop at 3.2 GHz at every corner with two runs, because a whole transistor loop took 36 to 41 CPU minutes a corner. The settling run closes the loop around the real logic with a behavioural DCO and divider fitted at the corner, and gives the lock and static phase error. The transistor run has every block on transistors, starts in lock, and gives the power and the response to two reference phase steps. The bench then compares that response with the loop model, and compares the settling run's limit cycle with the model's closed loop started the same way. Every figure names the run that made it, on stderr and in section 6.
 
+The ring, its banks and its legs run on vdco from the regulator (Regulated DCO supply in the architecture, circuits/regulator.sp), which circuits/neetick.sp holds between its pin vref and the ring. Every run of the bench drives vref with 0.570 V through 10 kΩ (neetick.supply.VREF_V and VREF_SOURCE_OHMS), as the PHY drives it. Every transistor run that holds the regulator checks from its own waveform that vdco has settled before it is measured, and the bench fails where it has not.
+
 The bench runs the parts below in order at each corner. All of them are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is kept between corners or runs.
 
 | Part | Simulates | Gives |
 |---|---|---|
-| fits | transistor DCO with its ph0 load, divider with the fb and fbb loads of the top level | period against band and code, leg gains, divider delays and edge times, line loads |
+| fits | regulator and transistor DCO with its ph0 load, divider with the fb and fbb loads of the top level | period against band and code, leg gains, divider delays and edge times, line loads |
 | flop offset | transistor flop, 30 seeded samples of 10 mV σ | \|mean\| + 3σ of the decision offset |
 | settling run | transistor ref_buffer, PFD, flop and line drivers, logic in d_cosim, phase model | lock_error_ps, static_error_ps, code_residual_pct, settled code |
-| transistor run | circuits/neetick.sp with out_buffer and the PHY load | power_mw, phase trajectory, fb count, pin skew and edge times |
-| comparison | transistor PFD driving the transistor DCO at the fitted band and code and the loop's arrival phase, and the loop model | model_error_pct, decay_fitted, decay_model |
+| transistor run | circuits/neetick.sp with the regulator, out_buffer and the PHY load | power_mw, phase trajectory, fb count, pin skew and edge times, vdco before the first step |
+| comparison | transistor PFD driving the transistor DCO on the regulator at the fitted band and code and the loop's arrival phase, and the loop model | model_error_pct, decay_fitted, decay_model |
 | limit cycle | transistor flop without mismatch, and the loop model's closed loop | nominal_flop_offset_ps, limit_cycle_model_ps, limit_cycle_error_pct |
 
 ## 2. Fits
 
-The first fit transient steps the transistor DCO through code 16 of bands 0, 16 and 31 with the ring, divider, out_buffer and ph0 wire of the top level. The band nearest 3.2 GHz in period is taken. The second transient runs codes 8 and 24 of that band, then code 16 with the UP leg held on and with the DN leg held off, on the top level with its line drivers removed and the PFD's outputs parked, so the divider sees the flop, PFD and logic loads on fb and fbb. If the code for 3.2 GHz falls outside 4 to 27, the band steps once and the second transient is run again, three times at most.
+The first fit transient steps the transistor DCO through code 16 of bands 0, 16 and 31 with the regulator, ring, divider, out_buffer and ph0 and vdco wires of the top level. The band nearest 3.2 GHz in period is taken. The second transient runs codes 8 and 24 of that band, then code 16 with the UP leg held on and with the DN leg held off, on the top level with its line drivers removed and the PFD's outputs parked, so the divider sees the flop, PFD and logic loads on fb and fbb. If the code for 3.2 GHz falls outside 4 to 27, the band steps once and the second transient is run again, three times at most.
+
+run and div_rst_n rise at 0.7 ns in both transients, and the first hold begins 1.5 ns later. The ring's current steps when run rises, and vdco must then come back to its loaded value. In each hold's measuring part, the mean of vdco over every whole ring cycle must lie within 0.2 mV of the hold's own mean (neetick.supply.settled), otherwise the bench fails. The loaded value moves a little from hold to hold with the ring's current, so each hold is judged on its own. The bench prints the largest deviation over both transients as fit_vdco_moved_mv. Every code, band, leg and control line is a tanh source with a 20 ps edge behind its 1 kΩ, which sets no breakpoint, because a PWL corner at a band change collapsed the band run's time step on a bank plate at tt_0p70v_25c (failure note "Band run of the loop fit collapses on a bank plate").
 
 The divider's delays and edge times are medians over the fb edges of the second transient. The loads of the up, upb, dn, dnb, fn and fpb lines are the charge each draws through its 1 kΩ source at its step, divided by the supply, and the band lines take the charge of b4 at the first band change. The settling run places these loads on the lines in place of the DCO and divider inputs.
 
@@ -27,7 +31,7 @@ Every run drives ref_in through 50 Ω from a B source with tanh edges, whose 10 
 
 ## 3. Settling run
 
-The settling run is the top level with the DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The reference is the 400 MHz tanh source of section 2, written as one periodic expression. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's first gear at 2^-4 and last gear at 2^-5, and divide by 8. It writes the registers during RESET as a host would.
+The settling run is the top level with the regulator, DCO, divider and out_buffer taken out and circuits/behavioural/phase_model.sp in their place (doc/behavioural.md, section 2). The regulator supplies only the ring, which the phase model stands for, and the model's period law comes from the fits on the regulator. The reference is the 400 MHz tanh source of section 2, written as one periodic expression. The logic wrapper, benches/cosim/loop_logic.sv, is compiled with PRESET at the fitted band and half a code below the fitted code for 3.2 GHz, a start in TRACK, GAIN's first gear at 2^-4 and last gear at 2^-5, and divide by 8. It writes the registers during RESET as a host would.
 
 The wrapper also drives held, which rises once lock has been high at 64 successive reference edges, and the transient stops there (700 ns at most, and the bench fails if held never rises). Those 64 reference edges are judged. Lock rises on the first TRACK window that is not one-sided (Logic record, section 4), which at the fastest gear comes 32 cycles after the start, so the run ends after 96 cycles at every corner and wire scale. The comparison replays the codes of the transistor run (section 5), so its figure no longer moves with the settled code that a shorter run gives (failure note "Model agreement moved with the settled code when lock came sooner"). The figures are listed below.
 
@@ -52,7 +56,7 @@ The flop's offset comes from a search on each of 30 samples, each with a normal 
 
 ## 4. Transistor run
 
-The transistor run simulates circuits/neetick.sp with every block on transistors and 20 fF on clk_out for the PHY's clock input, with trap, a 2 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the loop starts in lock after a start of two cycles. Over the 30 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by tanh sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with the 10 to 90% time of a 20 ps ramp.
+The transistor run simulates circuits/neetick.sp with every block on transistors, the regulator among them, and 20 fF on clk_out for the PHY's clock input, with trap, a 2 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the loop starts in lock after a start of two cycles. Over the 30 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by tanh sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with the 10 to 90% time of a 20 ps ramp.
 
 Four cycles after run rises, the reference source moves its edges 150 ps earlier, and twelve cycles later back. The step is made in the bench's own source, never inside the IP. The run stops 12 cycles after the second step. The bench fails unless every check below holds.
 
@@ -61,8 +65,11 @@ Four cycles after run rises, the reference source moves its edges 150 ps earlier
 | count | every fb period holds exactly 8 rising ph0 edges |
 | correction | after each step the error starts on the side of the step by at least half of it, and each of the next three cycles brings it closer to zero without crossing |
 | pins | the fb − fbb skew (fbb falling minus fb rising) and the 20 to 80% times of fb rising and fbb falling at the flop's inputs lie within 1 ps of the settling run's |
+| vdco | over the two reference cycles before the first step, the mean of vdco over every whole ring cycle lies within 0.2 mV of their common mean |
 
-power_mw is the supply power of every block and line driver from the first fb edge to the end of the run.
+The vdco check stands for the loaded value at the step, a fifth of a fine step at the slow corner. A regulator that settled only to 1% would leave a drift in the step's decay that the constant-drift fit of section 5 can't take out (Design review, DR35). The bench prints the mean as vdco_v and the largest deviation as vdco_moved_mv.
+
+power_mw is the supply power of every block and line driver from the first fb edge to the end of the run. The regulator draws its bias, its amplifier's tail and the ring's current from vdd, so they are all in it.
 
 ## 5. Comparison with the model
 

@@ -82,13 +82,17 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
 | transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
 | flop | the loop bench's offset search on the bbpd cell with no mismatch, fb and fbb from line drivers | the decision flips once within ±4 ps |
-| fit_supply_low, fit_supply_high | the DCO at the lock band and integer code with the loop's ph0 load, the whole deck at the corner's supply less and plus 10 mV | the header sets vdd once to the corner's supply, and both frequencies are finite and positive |
+| regulated supply | neetick.regulator's ring, .op, .ac and .noise runs at the lock band and integer code (section 8.1) | every run ends and gives a finite figure, and the offset σ lies between 0 and 50 mV |
+| edges | the divider, reference buffer and out_buffer, each twice, on the corner's vdd less and plus 10 mV (section 8.2) | fb follows every 8th clock edge with one delay, and every delay is shorter than a period |
+
+Every DCO and transfer run holds the regulator with vref at 0.570 V through 10 kΩ, and run rises 1.5 ns before a DCO run's first hold. In each hold's measuring part, and in the transfer's pulse-free run from the cycle before the first event to its end, the mean of vdco over every whole ring cycle must lie within 0.2 mV of the mean there (neetick.supply.settled), otherwise the fit raises FitError or TransferError and the bench fails.
 
 Each run takes the integration method and maximum step below, and none falls back to another method. A run whose time step collapses, or a transfer run that reports another method, raises FitError, so the bench fails and prints no figure (failure note "Time step collapse in the band run").
 
 | Run | Method | Maximum step |
 |---|---|---|
-| fit_map, fit_bandB, fit_lock_bandB, fit_supply_low, fit_supply_high | trap | 2 ps, as the loop bench's fits |
+| fit_map, fit_bandB, fit_lock_bandB, monitor_gain | trap | 2 ps, as the loop bench's fits |
+| edges | trap | 1 ps |
 | divider | trap | 4 ps |
 | transfer | trap | 2 ps, as the loop bench's comparison |
 | flop | trap, chgtol 1e-16 C | 5 ps, as the loop bench's search |
@@ -117,8 +121,15 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | monitor_gain_err_pct | largest difference between MON_GAIN and the count difference that the ring on transistors gives over the same 16 codes, worst over the 105 monitor runs |
 | kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
 | de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
-| supply_pct_per_mv | the ring's frequency change with its supply at the lock band (section 8) |
-| supply_jitter_ps | worst rms phase error of the loop model under 10 mV of supply ripple (section 8) |
+| vdco_v, vdco_3sigma_v | loaded vdco at nominal and with vref 3σ of the offset high and vdd at 0.655 V (section 8.1) |
+| regulator_offset_sigma_mv | σ of vdco over 32 seeds of 10 mV delvtrand on every regulator device |
+| ring_vdco_pct_per_mv, ring_vdco_3sigma_pct_per_mv | the ring's frequency change against vdco at the lock band, at both settings |
+| direct_pct_per_mv, direct_3sigma_pct_per_mv | the ring's frequency change against vdd with vdco held, at both settings |
+| regulated_pct_per_mv, regulated_3sigma_pct_per_mv | largest magnitude of the regulated sensitivity over the 14 ripple frequencies, at both settings |
+| divider_ps_per_mv, ref_buffer_ps_per_mv, out_buffer_ps_per_mv | delay change of the fb, ref and output edges a millivolt of vdd (section 8.2) |
+| supply_jitter_ps | worst rms phase error of the loop model under 10 mV of supply ripple, over both settings (section 8) |
+| supply_output_jitter_ps | the same for the output edge, with the out_buffer's delay change in it |
+| ripple_lol_events | largest lol count under 10 mV of ripple over every frequency, both settings and every seed (project row ripple_lol) |
 | ref_spur_dbc | first reference sideband of the 3.2 GHz output from the PFD's kick at lock (section 5.4) |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
