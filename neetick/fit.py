@@ -99,9 +99,10 @@ def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
     folder = Path(folder)
     text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD,
                                  max_step=MAX_STEP, run_lead_s=RUN_LEAD_S, **hold_cycles)
-    if text.count("wrdata ph0.dat v(ph0)\n") != 1:
+    text, count = re.subn(r"^wrdata ph0\.dat v\(ph0\)( v\(vdco\))?$", f"wrdata {name}.dat v(ph0) v(vdco)", text,
+                          flags=re.M)
+    if count != 1:
         raise FitError(f"DCO run {name}: the deck does not write ph0 in one wrdata line")
-    text = text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat v(ph0) v(vdco)\n")
     try:
         ngspice.run(text, folder, name, end_time=stop)
     except ngspice.SimulationError as error:

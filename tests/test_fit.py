@@ -618,3 +618,18 @@ def test_a_garbled_lock_band_run_fails(monkeypatch, tmp_path, garble):
     fake_steep_dco(monkeypatch, garble)
     with pytest.raises(fit.FitError):
         fit.lock_band_fit({}, tmp_path, parameters, (band,))
+
+
+@pytest.mark.parametrize("line, accepted", [("wrdata ph0.dat v(ph0)", True), ("wrdata ph0.dat v(ph0) v(vdco)", True),
+                                            ("wrdata other.dat v(ph0)", False), ("", False)])
+def test_dco_run_writes_vdco_beside_ph0_whatever_the_deck_wrote(monkeypatch, tmp_path, line, accepted):
+    holds = [(2.2e-9, 2.9e-9, 3.66e-9)]
+    monkeypatch.setattr(fit.dco, "deck", lambda *arguments, **options: (f"* deck\n{line}\n.end\n", holds, 3.66e-9))
+    decks = []
+    fake_ring_run(monkeypatch, lambda time: np.full(time.size, 0.5688), decks=decks)
+    if accepted:
+        fit.dco_run(where_for_runs(tmp_path), [(0, 16)], tmp_path, "fit_map")
+        assert decks[0].count("wrdata fit_map.dat v(ph0) v(vdco)\n") == 1
+    else:
+        with pytest.raises(fit.FitError):
+            fit.dco_run(where_for_runs(tmp_path), [(0, 16)], tmp_path, "fit_map")
