@@ -73,7 +73,7 @@ power_mw is the supply power of every block and line driver from the first fb ed
 
 ## 5. Comparison with the model
 
-For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The loop model is built from the bench's own fit at the corner and one more block measurement, the transfer of the transistor PFD driving the transistor DCO (neetick.transfer.measure_at through neetick.fit.transfer_at) at the fitted band and whole code, with skews of ±3 and ±40 ps. Every run of the transfer uses the transistor run's method, options and 2 ps step, and a collapsed time step there fails the bench, as it does in every other run of the bench. The proportional path alone acts over the dozen cycles after a step, so the model's response needs only D(e), and the period map comes from the two codes of the fit.
+For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The loop model is built from the bench's own fit at the corner and one more block measurement, the transfer of the transistor PFD driving the transistor DCO on the regulator (neetick.transfer.measure_at through neetick.fit.transfer_at) at the fitted band and whole code, with skews of −120, −40, −3, +3, +40 and +150 ps. They span the errors that the steps reach, about −118 ps and up to +154 ps in the first cycle after each, because on vdco the DN side bends beyond 40 ps and its end segment no longer stands for it (failure note "Model agreement misses once the ring runs on vdco"). Every run of the transfer uses the transistor run's method, options and 2 ps step, and a collapsed time step there fails the bench, as it does in every other run of the bench. The proportional path alone acts over the dozen cycles after a step, so the model's response needs only D(e), and the period map comes from the two codes of the fit.
 
 D(e) is measured at the loop's own arrival phase alone. In the running loop every PFD pulse starts one divider delay after the ph0 edge that made fb, so the pulse always meets the ring at the phase fb_delay / T modulo one period (neetick.fit.arrival_phase). fb_delay comes from the fits and T from the transfer's pulse-free run, so both are known before any pulse is fired. The model bench keeps the steepest of eight phases for its rows, a bound over every divider delay and ratio.
 
@@ -81,13 +81,13 @@ The transfer is made of the three runs listed below, all on the transfer deck of
 
 | Run | Events | Gives |
 |---|---|---|
-| pulse-free | none, and one ref and fb edge at 0.15 ns while run is low and the PFD is held in reset | T, the ph0 edges that the events are planned on, and the delay of the input buffers from source to PFD pin |
+| pulse-free | none, and one ref and fb edge at 0.15 ns while run is low and the PFD is held in reset | T, the ph0 edges that the events are planned on, the delay of the input buffers from source to PFD pin, and the vdco check |
 | first pulsed | −3, +3 and −40 ps, three ring cycles apart | shifts at those skews |
-| second pulsed | +40 ps | shift at +40 ps |
+| second pulsed | +40, −120 and +150 ps | shifts at those skews |
 
-Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps), and every later event of the same run lands that much off its planned phase. No event is therefore fired after more than 10 ps of summed skew in its run, which puts the +40 ps event in a run of its own. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The bench fails unless every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
+Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps and 18 ps for 150 ps), and every later event of the same run would land that much off its planned phase. The first run therefore fires no event after more than 10 ps of summed skew. The second run's events are planned on edges moved by the shifts they are expected to leave, each the shift that the first run measured at the skew of its sign nearest in size, scaled to its own skew (neetick.transfer.planned_runs). At tt that prediction is 2.6 ps long at −120 ps, which puts the +150 ps event about 0.01 of a period off its phase. In the pulse-free run, vdco must lie within 0.2 mV of its mean from the cycle before the first event to the end of the run. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The bench fails unless vdco has settled, every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
 
-tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb.
+tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb. Skews of −120 and +150 ps on a DN side that weakens with the skew land on their phase when planned on the predicted drift, read back their gains, and fail when planned without it, and a pulse-free run whose vdco still moves after the first event's cycle fails.
 
 D(e) at the arrival phase is measured there, not interpolated between phases of the eight-phase transfer.
 

@@ -232,11 +232,47 @@ The noiseless runs locked at the bands listed below, and every one of those band
 
 ## 8. Supply ripple
 
-The ring's frequency follows its supply, so ripple on the supply modulates the DCO period and the loop must track it out. The model bench measures that sensitivity at its own lock band and integer code with two ring runs, fit_supply_low and fit_supply_high, at the corner's supply less and plus 10 mV. They take the DCO fit's trap at 2 ps and the loop's ph0 load, with three cycles to settle and six to measure as in the dco bench's supply runs. The bench then runs neetick.model.run_loop in TRACK at GAIN's reset gears (last gear 2^-12, first gear 2^-4) from the lock point at divide by 8, with the ring's period scaled every reference cycle by the mean of the ripple's sine over that cycle (neetick.ripple). A run lasts 5000 cycles and the last 4000 are judged, which hold a whole number of periods at each of the 14 ripple frequencies from 0.1 to 100 MHz.
+The ring runs on vdco from the regulator, while its code, band, leg and run lines, the divider, the reference buffer and the output buffer stay on vdd. Ripple on vdd therefore reaches the ring's frequency through the regulator, as the ring's gain against vdco K_v times the regulator's vdd-to-vdco transfer H(f), and through the switch gates of the vdd-level lines as the direct path K_d. The regulated sensitivity
 
-Each frequency and amplitude gets 17 runs. One is noiseless, and seeds 1 to 16 carry the corner's ring walk and its fb-edge noise at the bound, those of the logic runs (section 5.1). The worst rms of the 17 is taken, with the largest peak and the largest lol count among them, and lol events are counted within the judged cycles only. supply_jitter_ps is the worst of those rms errors over the frequencies at 10 mV. The bench prints the same three figures at 1 and 10 mV for every frequency on stderr. The figure is an estimate from the loop model fitted to schematic runs, not a transistor run, and the stretch row supply_jitter gates nothing. The linear jitter transfer of section 2 is not used for it, because that transfer holds the flop at σe and the gear at the last one, while 10 mV of ripple takes the error about a hundred σe from lock (Design review, DR29).
+S(f) = K_v·H(f) + K_d
 
-The figures below come from the model bench, `signoff sim signoff/neetick.toml model --corner C -j 1`, at commit 9db2432 for ss_0p665v_125c, c532966 for tt_0p70v_25c and a985d94 for ff_0p735v_m40c, whose model bench code is the same. They are estimates from the loop model fitted to schematic runs. The ring walk and fb-edge noise of the noisy runs were the bench's own estimate at ss (0.305 and 2.005 ps) and the recorded values at tt and ff (0.230 and 1.735 ps, 0.174 and 1.534 ps).
+is complex, in percent a millivolt of vdd, and it moves the DCO period in the loop model. The blocks on vdd move the edges that they time. A change of the divider's delay moves fb at the flop and the PFD, a change of the reference buffer's moves ref there, and a change of the output buffer's moves the output edge, which is outside the loop.
+
+### 8.1 Regulated sensitivity
+
+The bench takes S(f) at its own lock band and whole code through neetick.regulator, at two settings. Nominal has vref at 0.570 V and vdd at the corner's supply. The raised setting puts vref 3σ of vdco's offset high with vdd at 0.655 V, the least headroom of the pass device. σ comes from .op runs of the regulator at the nominal load over seeds 1 to 32, every device with its own normal draw of delvtrand at 10 mV σ. At each setting the runs are listed below, and the raised setting's runs take a copy of the corner header with vdd at 0.655 V.
+
+| Run | Gives |
+|---|---|
+| ring_load | the ring's mean current and its slope against vdco, and K_v, from two ring runs with vdco held 10 mV either side of vref's level |
+| loaded_vdco | vdco from .op with that load in place of the ring |
+| direct_path_pct_per_mv | K_d from two ring runs at vdd less and plus 10 mV with vdco held at the loaded level |
+| supply_transfer | H(f) from .ac of the regulator with the ring's load, at the 14 ripple frequencies |
+| offset_sigma_v | σ of vdco, nominal setting only |
+
+The ring's load and K_v are taken with vdco held at vref's level, which lies within a few millivolts of the loaded level. The lock band and code of the nominal fits serve the raised setting as well, where the ring runs about 2 % faster.
+
+### 8.2 Edge delays
+
+One deck holds the divider, the reference buffer and the output buffer twice each, one copy on the corner's vdd less 10 mV and one on vdd plus 10 mV, each driven from the same input and loaded as in its block testbench (two 2-fin inverters on fb and one on fbb, the 20 fF PHY input on the output, the 8, 2 and 2-fin inverters and 3 fF on ref). The divider and output buffer take ph0 as a 3.2 GHz pulse through 400 Ω with 40 ps ramps, swinging to the loaded vdco as the ring does, and the reference buffer takes the 400 MHz reference from 50 Ω with 100 ps edges at the corner's vdd. Each delay is read at half the copy's own supply, because the blocks that take its edge share that supply, and the sensitivity is the change over the 20 mV. The output buffer's figure is that of its rising or falling edge, whichever moves more. The deck runs trap at 1 ps.
+
+### 8.3 Closed-loop runs
+
+The bench runs neetick.model.run_loop in TRACK at GAIN's reset gears (last gear 2^-12, first gear 2^-4) from the lock point at divide by 8. The ring's period is scaled every reference cycle by the mean over that cycle of |S|·sin(ωt + arg S) (neetick.ripple.period_scales), and the error at each reference edge is moved by (k_div − k_ref)·v, where v is the ripple at that edge and k_div and k_ref are the divider's and reference buffer's delay sensitivities (the plant's error_offset_s). The output edge's error is the ring's own error against the reference, e − (k_div − k_ref)·v, plus k_out·v. A run lasts 5000 cycles and the last 4000 are judged, which hold a whole number of periods at each of the 14 ripple frequencies from 0.1 to 100 MHz.
+
+Each frequency, amplitude (1 and 10 mV) and setting gets 17 runs. One is noiseless, and seeds 1 to 16 carry the corner's ring walk and its fb-edge noise at the bound, those of the logic runs (section 5.1). The worst rms of the 17 is taken, with the largest peak, output rms and lol count among them, and lol events are counted within the judged cycles only. The figures are listed below. The bench prints every frequency's figures at both amplitudes and settings on stderr.
+
+| Figure | Meaning |
+|---|---|
+| supply_jitter_ps | worst rms error at the flop under 10 mV over every frequency and both settings (stretch row supply_jitter) |
+| supply_output_jitter_ps | the same for the output edge |
+| ripple_lol_events | largest lol count under 10 mV over every frequency, both settings and every seed (project row ripple_lol, at most 0 at every corner) |
+
+The figures are estimates from the loop model fitted to schematic runs, not transistor runs. The linear jitter transfer of section 2 is not used for them, because that transfer holds the flop at σe and the gear at the last one, while 10 mV of ripple on the bare ring took the error about a hundred σe from lock (Design review, DR29).
+
+### 8.4 Bare ring
+
+Before the regulator the ring ran on vdd, and the bench measured its sensitivity with two ring runs at the corner's supply less and plus 10 mV and rippled the period by it alone. Those runs are kept below as the reference for the regulated figures. The figures below come from the model bench, `signoff sim signoff/neetick.toml model --corner C -j 1`, at commit 9db2432 for ss_0p665v_125c, c532966 for tt_0p70v_25c and a985d94 for ff_0p735v_m40c, whose model bench code is the same. They are estimates from the loop model fitted to schematic runs. The ring walk and fb-edge noise of the noisy runs were the bench's own estimate at ss (0.305 and 2.005 ps) and the recorded values at tt and ff (0.230 and 1.735 ps, 0.174 and 1.534 ps).
 
 | Corner | Lock band, code | supply_pct_per_mv (%/mV) | Worst ripple frequency (MHz) | Ripple band that sets lol at 10 mV (MHz) | Ripple runs (CPU minutes) |
 |---|---|---:|---:|---|---:|
