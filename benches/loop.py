@@ -52,7 +52,7 @@ COMPARISON_SKEWS = tuple(skew * 1e-12 for skew in (-120, -40, -3, 3, 40, 150))
 RESET_AT        = 4.2e-9            # settling run: rst_n release, just after a falling ref edge
 SETTLING_LIMIT  = 700e-9            # settling run: end time if held never rises
 
-START_EDGES     = 2                 # transistor run: ref edges before run rises
+START_EDGES     = 1                 # transistor run: ref edges before run rises
 STEP_AFTER      = 4                 # cycles after run to the first reference step
 STEP_SPACING    = 12                # cycles between the two steps
 STEP_SIZE       = 150e-12           # reference phase step (s), positive is an earlier edge

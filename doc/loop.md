@@ -56,7 +56,7 @@ The flop's offset comes from a search on each of 30 samples, each with a normal 
 
 ## 4. Transistor run
 
-The transistor run simulates circuits/neetick.sp with every block on transistors, the regulator among them, and 20 fF on clk_out for the PHY's clock input, with trap, a 2 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the third reference edge, so the loop starts in lock after a start of two cycles. Over the 30 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by tanh sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with the 10 to 90% time of a 20 ps ramp.
+The transistor run simulates circuits/neetick.sp with every block on transistors, the regulator among them, and 20 fF on clk_out for the PHY's clock input, with trap, a 2 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the second reference edge, so the loop starts in lock after a start of one cycle. The regulator and the ring sit at their operating point with run low until then, and a second such cycle would add 3% to the run's simulated time. Over the 29 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by tanh sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with the 10 to 90% time of a 20 ps ramp.
 
 Four cycles after run rises, the reference source moves its edges 150 ps earlier, and twelve cycles later back. The step is made in the bench's own source, never inside the IP. The run stops 12 cycles after the second step. The bench fails unless every check below holds.
 
