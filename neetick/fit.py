@@ -103,6 +103,11 @@ def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
                           flags=re.M)
     if count != 1:
         raise FitError(f"DCO run {name}: the deck does not write ph0 in one wrdata line")
+    # With the regulator in the deck, trap collapsed at the corners of the PWL code lines (fit_map at tt,
+    # fit_lock_band at ss), and both decks ran through with minbreak at 1 fs.
+    text, count = re.subn(r"^(\.options method=\w+ rshunt=1e9)$", r"\1 minbreak=1e-15", text, flags=re.M)
+    if count != 1:
+        raise FitError(f"DCO run {name}: the deck has no single options line")
     try:
         ngspice.run(text, folder, name, end_time=stop)
     except ngspice.SimulationError as error:

@@ -336,7 +336,9 @@ def test_dco_run_reads_the_ring_once_vdco_has_settled(monkeypatch, tmp_path):
     fake_ring_run(monkeypatch, lambda time: 0.5688 + 2e-3 * np.exp(-time / 0.2e-9), decks=decks)
     found = fit.dco_run(where_for_runs(tmp_path), [(0, 16), (16, 16)], tmp_path, "fit_map")
     assert found == pytest.approx([4.3e9, 4.3e9], rel=1e-3)
-    assert "wrdata fit_map.dat v(ph0) v(vdco)\n" in decks[0] and "xreg xreg_vref vdco run vdd 0 regulator" in decks[0]
+    assert "wrdata fit_map.dat v(ph0) v(vdco)\n" in decks[0]
+    assert any(line.startswith("xreg ") and line.endswith(" regulator") for line in decks[0].split("\n"))
+    assert "\n.options method=trap rshunt=1e9 minbreak=1e-15\n" in decks[0]
     _, holds, _ = fit.dco.deck(where_for_runs(tmp_path), [(0, 16), (16, 16)], run_lead_s=fit.RUN_LEAD_S)
     assert f"vrun runs 0 pwl(0 0 {fit.dco.RUN_RISE_S:.4e}" in decks[0]
     assert holds[0][0] == pytest.approx(fit.dco.RUN_RISE_S + fit.RUN_LEAD_S)
@@ -624,7 +626,8 @@ def test_a_garbled_lock_band_run_fails(monkeypatch, tmp_path, garble):
                                             ("wrdata other.dat v(ph0)", False), ("", False)])
 def test_dco_run_writes_vdco_beside_ph0_whatever_the_deck_wrote(monkeypatch, tmp_path, line, accepted):
     holds = [(2.2e-9, 2.9e-9, 3.66e-9)]
-    monkeypatch.setattr(fit.dco, "deck", lambda *arguments, **options: (f"* deck\n{line}\n.end\n", holds, 3.66e-9))
+    monkeypatch.setattr(fit.dco, "deck", lambda *arguments, **options: (
+        f"* deck\n.options method=trap rshunt=1e9\n{line}\n.end\n", holds, 3.66e-9))
     decks = []
     fake_ring_run(monkeypatch, lambda time: np.full(time.size, 0.5688), decks=decks)
     if accepted:
@@ -633,3 +636,12 @@ def test_dco_run_writes_vdco_beside_ph0_whatever_the_deck_wrote(monkeypatch, tmp
     else:
         with pytest.raises(fit.FitError):
             fit.dco_run(where_for_runs(tmp_path), [(0, 16)], tmp_path, "fit_map")
+
+
+def test_dco_run_without_one_options_line_fails(monkeypatch, tmp_path):
+    holds = [(2.2e-9, 2.9e-9, 3.66e-9)]
+    monkeypatch.setattr(fit.dco, "deck", lambda *arguments, **options: (
+        "* deck\nwrdata ph0.dat v(ph0)\n.end\n", holds, 3.66e-9))
+    fake_ring_run(monkeypatch, lambda time: np.full(time.size, 0.5688))
+    with pytest.raises(fit.FitError, match="options"):
+        fit.dco_run(where_for_runs(tmp_path), [(0, 16)], tmp_path, "fit_map")
