@@ -596,6 +596,7 @@ def main():
     try:
         where, folder = corner_folder()
         parameters = fit.measure_blocks(where, folder, keep=(blocks := {}))
+        note(f"block fits: {cpu_minutes():.2f} CPU minutes")
         record(parameters)
         for ratio in model.RATIOS:
             band, code = model.lock_point(parameters, ratio)
