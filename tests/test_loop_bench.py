@@ -4,6 +4,7 @@
 import importlib.util
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -124,8 +125,8 @@ class ArrivalTransfer:
 def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_phase(monkeypatch, tmp_path, delay):
     asked = {}
 
-    def transfer_at(where, folder, band, code, delay_s, **settings):
-        asked.update(band=band, code=code, delay=delay_s, **settings)
+    def transfer_at(where, folder, band, code, delay_s, skews_s, **settings):
+        asked.update(band=band, code=code, delay=delay_s, skews=skews_s, **settings)
         measured = ArrivalTransfer()
         measured.arrival_phase = bench.blocks.arrival_phase(delay_s, measured.period_s)
         return measured.skews_s, measured.shift_s[0], 0.116, 0.104, measured
@@ -133,8 +134,9 @@ def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_p
     monkeypatch.setattr(bench.blocks, "transfer_at", transfer_at)
     fit = {"band": 11, "code": 22.71, "tzero": 330e-12, "tstep": -0.75e-12, "pins": {"fb_delay": delay}}
     parameters = bench.comparison_parameters({"name": "tt_0p70v_25c"}, tmp_path, fit)
-    assert asked == {"band": 11, "code": 23, "delay": delay, "method": bench.METHOD,
+    assert asked == {"band": 11, "code": 23, "delay": delay, "skews": bench.COMPARISON_SKEWS, "method": bench.METHOD,
                      "max_step": bench.TRANSISTOR_STEP, "options": bench.SOLVER}
+    assert min(bench.COMPARISON_SKEWS) <= -118e-12 and max(bench.COMPARISON_SKEWS) >= 150e-12
     assert parameters.period_s(11, 8) == pytest.approx(324e-12)
     assert parameters.divider_delay_s == delay
     assert parameters.leg_delay_s == 44e-12
@@ -144,7 +146,7 @@ def test_comparison_model_takes_the_bench_fit_its_run_settings_and_its_arrival_p
 
 
 def test_comparison_fails_on_a_failed_transfer(monkeypatch, tmp_path):
-    def transfer_at(where, folder, band, code, delay_s, **settings):
+    def transfer_at(where, folder, band, code, delay_s, skews_s, **settings):
         raise bench.blocks.FitError("PFD transfer: events landed up to 0.050 of a period off the arrival phase 0.200")
 
     monkeypatch.setattr(bench.blocks, "transfer_at", transfer_at)
@@ -219,3 +221,81 @@ def test_model_limit_cycle_of_the_typed_in_loop():
 def test_gain_register_holds_both_gears_and_the_thresholds():
     value = bench.gain_register(bench.TRACK_SHIFT)
     assert (value & 0xF, value >> 4 & 0xF, value >> 8 & 0xF, 16 + (value >> 12 & 0xF)) == (4, 5, 8, 28)
+
+
+# ---------------------------------------------------------------- regulated supply
+WHERE = {"name": "tt_0p70v_25c", "process": "tt", "vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+
+
+@pytest.mark.parametrize("ring_only", [True, False])
+def test_fit_decks_run_the_ring_on_the_regulator(ring_only):
+    points = [(0, 16), (16, 16)]
+    text, holds, _ = bench.fit_deck(WHERE, points, [bench.REST] * 2, ring_only)
+    assert "xreg vref vdco run vdd 0 regulator" in " ".join(text.split())
+    assert "rvref vref_source vref 10000" in text and "vvref vref_source 0 0.57" in text
+    assert " ph0 vdco 0 dco" in " ".join(text.split())
+    assert "v(vdco)" in text.split("wrdata fit.txt")[1].split("\n")[0]
+    assert holds[0][0] == pytest.approx(bench.FIT_RUN_AT + bench.FIT_SETTLE)
+
+    # run rises at FIT_RUN_AT, and b4 (band 16) rises as the second hold begins
+    sources = source_values(text, np.array([bench.FIT_RUN_AT - 20e-12, bench.FIT_RUN_AT + 40e-12,
+                                             holds[1][0] - 30e-12, holds[1][0] + 10e-12]))
+    assert sources["brun"] == pytest.approx([0, 0.7, 0.7, 0.7], abs=5e-3)
+    assert sources["bb4"] == pytest.approx([0, 0, 0, 0.7], abs=5e-3)
+    assert sources["bb0"] == pytest.approx([0, 0, 0, 0], abs=1e-9)
+    assert "vb4 b4_b b4_s 0" in text and "vb4#branch" in text
+
+
+def source_values(text, time):
+    """{name: value at each of time} of every B source line in a deck, at vdd 0.7 V."""
+    found = {}
+    joined = re.sub(r"\n\+ ?", "", text)
+    for line in joined.split("\n"):
+        if line.startswith("b") and " v=" in line:
+            expression = line.split("v=", 1)[1].replace("{vdd}", "0.7")
+            found[line.split()[0]] = np.broadcast_to(eval(expression, {"tanh": np.tanh, "sin": np.sin, "time": time}), time.shape)
+    return found
+
+
+def test_settling_deck_leaves_the_regulator_out_and_drives_vref():
+    fit = {"band": 3, "code": 10.0, "tzero": 3.2e-10, "tstep": -6.5e-13, "ratios": [0.9, 1.5, 2.2],
+           "kup": 0.13, "kdn": 0.11, "loads": {name: 1e-15 for name in ("b4", "up", "upb", "dn", "dnb", "fn8", "fpb8")},
+           "pins": {"fb_delay": 6.8e-11, "fbb_delay": 6.7e-11, "fb_rise": 2.6e-11, "fb_fall": 2e-11,
+                    "fbb_rise": 1.9e-11, "fbb_fall": 2.2e-11}}
+    text, _ = bench.settling_deck(WHERE, fit)
+    names = [line.split()[0].lower() for line in text.split("\n") if line.strip()]
+    assert "xreg" not in names and "cwire_vdco" not in names and "xdco" not in names
+    assert "rvref vref_source vref 10000" in text
+    assert text.count(" vref vdd 0 loop_settling") == 1
+
+
+def test_transistor_deck_saves_vdco_and_drives_vref():
+    text, _, probes = bench.transistor_deck(WHERE, 3, 10.25)
+    assert "rvref vref_source vref 10000" in text and text.count(" vref vdd 0 neetick") == 1
+    assert "v(xtop.vdco)" in probes and " xtop.vdco " in text
+
+
+def ring_wave(vdco, cycles=60, period=300e-12, points=40):
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    return time, {"v(ph0)": 0.285 + 0.285 * np.sin(2 * np.pi * time / period - 1.0), "v(vdco)": vdco(time)}
+
+
+def test_holds_see_a_settled_vdco():
+    time, signal = ring_wave(lambda t: 0.5688 + 0.05e-3 * np.sin(2 * np.pi * t / 5e-9))
+    holds = [(1e-9, 2e-9, 6e-9), (6e-9, 8e-9, 15e-9)]
+    assert bench.holds_settled(time, signal, holds, 0.7) < 0.1e-3
+
+
+@pytest.mark.parametrize("hold", [0, 1])
+def test_a_hold_on_a_moving_vdco_fails(hold):
+    holds = [(1e-9, 2e-9, 6e-9), (6e-9, 8e-9, 15e-9)]
+    begin, end = holds[hold][1], holds[hold][2]
+    time, signal = ring_wave(lambda t: 0.5688 + 1e-3 * np.clip((t - begin) / (end - begin), 0, 1))
+    with pytest.raises(bench.supply.SupplyError):
+        bench.holds_settled(time, signal, holds, 0.7)
+
+
+def test_a_garbled_vdco_fails():
+    time, signal = ring_wave(lambda t: np.where(t > 3e-9, np.nan, 0.5688))
+    with pytest.raises(bench.supply.SupplyError):
+        bench.holds_settled(time, signal, [(1e-9, 2e-9, 6e-9)], 0.7)
