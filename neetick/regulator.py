@@ -524,6 +524,11 @@ def mean_current(time, current, edges):
     return float((ends[1] - ends[0]) / (edges[-1] - edges[0]))
 
 
+# The dco deck's line that writes the ring's phase and its supply; with
+# vdco held the supply is the source, so the ring runs write its current.
+RING_WRDATA = "wrdata ph0.dat v(ph0) v(vdco)\n"
+
+
 def ring_deck(where, band, code, vdco_v, name, step_s):
     """(deck text, hold) of the ring alone with vdco held at vdco_v, writing ph0 and vdco's current to name.dat.
 
@@ -547,11 +552,11 @@ def ring_deck(where, band, code, vdco_v, name, step_s):
         raise RegulatorError(str(error)) from None
     run = re.compile(r"^vrun runs 0 pwl\(.*\)$", re.M)
     options = re.compile(r"^(\.options method=\w+) rshunt=1e9$", re.M)
-    if len(run.findall(text)) != 1 or len(options.findall(text)) != 1 or text.count("wrdata ph0.dat v(ph0)\n") != 1:
+    if len(run.findall(text)) != 1 or len(options.findall(text)) != 1 or text.count(RING_WRDATA) != 1:
         raise RegulatorError("the ring deck has no single run source, options line or ph0 line")
     text = options.sub(rf"\1 rshunt={RING_SHUNT_OHMS:g}", text)
     text = run.sub(f"vrun runs 0 pwl(0 0 {RING_START_S:.4e} 0 {RING_START_S + dco.EDGE:.4e} {{vdd}})", text)
-    text = text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat v(ph0) i(vhold)\n")
+    text = text.replace(RING_WRDATA, f"wrdata {name}.dat v(ph0) i(vhold)\n")
     return text, holds[0]
 
 
@@ -690,9 +695,9 @@ def regulated_deck(where, band, code, vref_v, stop_s, name, vdd_line=None, steps
         raise RegulatorError(str(error)) from None
     if vdd_line is not None:
         text = _follow_vdd(text)
-    if text.count("wrdata ph0.dat v(ph0)\n") != 1:
+    if text.count(RING_WRDATA) != 1:
         raise RegulatorError("the deck does not write ph0 in one wrdata line")
-    return text.replace("wrdata ph0.dat v(ph0)\n", f"wrdata {name}.dat v(ph0) v(vdco)\n")
+    return text.replace(RING_WRDATA, f"wrdata {name}.dat v(ph0) v(vdco)\n")
 
 
 def regulated_run(where, folder, band, code, vref_v, stop_s, name, vdd_line=None, steps_per_cycle=40,

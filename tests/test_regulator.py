@@ -383,7 +383,7 @@ def test_a_header_that_does_not_set_vdd_fails(tmp_path):
 def test_the_ring_deck_starts_at_once_and_writes_the_held_current(tmp_path):
     where = corner(tmp_path)
     text, (begin, measure_from, end) = regulator.ring_deck(where, 31, 31, 0.57, "ring", 15e-12)
-    assert "vhold vdco 0 0.57" in text
+    assert "vhold vdco_out 0 0.57" in text
     assert f"vrun runs 0 pwl(0 0 {regulator.RING_START_S:.4e} 0" in text
     assert "wrdata ring.dat v(ph0) i(vhold)" in text
     assert begin == pytest.approx(regulator.RING_START_S + regulator.RING_LEAD_S)
@@ -510,7 +510,7 @@ def test_an_operating_point_from_the_transient_fallback_fails(tmp_path, monkeypa
 # ---------------------------------------------------------------- ring on the regulator
 def test_the_regulated_deck_runs_the_ring_on_the_regulator_to_its_stop(tmp_path):
     text = regulator.regulated_deck(corner(tmp_path), 31, 31, 0.5712, 24e-9, "settle")
-    assert "xreg xreg_vref vdco run vdd 0 regulator" in text and "vxreg_ref xreg_vref_source 0 0.5712" in text
+    assert "xreg xreg_vref vdco_out run vdd 0 regulator" in text and "vxreg_ref xreg_vref_source 0 0.5712" in text
     assert "vhold" not in text
     assert re.search(r"^\.tran \S+ 2\.400000e-08 0 ", text, re.M)
     assert "wrdata settle.dat v(ph0) v(vdco)" in text
