@@ -12,7 +12,7 @@
 * ---------------------------------------------------------------- ring
 * Only stage 0 is gated. With run low, ph0 is held high and the ring rests
 * at high, low, high, so exactly one edge starts travelling when run rises.
-Xstage0 ph2 ph0 run
+Xstage0 ph2 ph0 runv
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
 + fpb0 fpb1 fpb2 fpb3 fpb4 fpb5 fpb6 fpb7 fpb8 fpb9 fpb10 fpb11 fpb12 fpb13 fpb14 fpb15
 + up upb dn dnb vdco vss dco_stage
@@ -24,6 +24,17 @@ Xstage2 ph1 ph2 vdco
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
 + fpb0 fpb1 fpb2 fpb3 fpb4 fpb5 fpb6 fpb7 fpb8 fpb9 fpb10 fpb11 fpb12 fpb13 fpb14 fpb15
 + up upb dn dnb vdco vss dco_stage
+
+* ---------------------------------------------------------------- run buffer
+* run comes in at vdd. Two inverters on vdco drive stage 0's run devices
+* (Nnb 128, Npb 64 and Nlrun 512 fins), so no gate in the ring sees vdd and
+* the period does not move with it. A vdd-level input turns the first
+* PMOS fully off, since its gate sits above its source.
+Nrv1n   runb   run    vss    vss  nmos_lvt l=20n nfin=8   $ fan-out near 6 into the second stage
+Nrv1p   runb   run    vdco   vdco pmos_lvt l=20n nfin=8   $ fan-out near 6 into the second stage
+Nrv2n   runv   runb   vss    vss  nmos_lvt l=20n nfin=48  $ fan-out near 7 into 704 fins of run gates
+Nrv2p   runv   runb   vdco   vdco pmos_lvt l=20n nfin=48  $ fan-out near 7 into 704 fins of run gates
+Cwrunv  runv   vss    {2f*wire_scale*cap_scale}  $ 10 um to stage 0
 
 * ---------------------------------------------------------------- banks
 Xbank0  ph0 b0 b1 b2 b3 b4 vdco vss cap_bank

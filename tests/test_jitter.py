@@ -403,7 +403,7 @@ def test_capacitances_need_every_sample_and_the_end():
 def test_decks_hold_the_ring_at_top_level():
     flat = jitter.flat_dco()
     assert ".subckt" not in flat.lower() and ".ends" not in flat.lower()
-    assert "Xstage0 ph2 ph0 run" in flat
+    assert "Xstage0 ph2 ph0 runv" in flat
     where = {"header": "header.spice", "netlist": "cells.spice"}
     samples = [(0.1, 0.5, 0.6), (0.2, 0.4, 0.6)]
     deck = jitter.noise_deck(where, 3, 18, samples, ["n.xstage0.npa", "ndum1n"], 0.5688)
