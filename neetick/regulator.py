@@ -180,7 +180,10 @@ def _deck(where, load, vref_v, vdd_v, analysis, title, probe=False, supply_ac=0,
     lines = [f"* {title}", *ngspice.preamble(where)]
     if probe:
         lines.append(probe_cell(Path(where["netlist"]).read_text()))
-        regulator[-1] = "xreg xreg_vref vdco run vdd 0 amp pass regulator_probe"
+        instance = [line.endswith(" regulator") for line in regulator]
+        if instance.count(True) != 1:
+            raise RegulatorError("the regulator's lines hold no single instance to probe")
+        regulator[instance.index(True)] = "xreg xreg_vref vdco run vdd 0 amp pass regulator_probe"
         regulator += ["vprobe pass amp dc 0 ac 1", "iprobe 0 pass dc 0 ac 0"]
     # A stopped ring whose .op does not converge goes to ngspice's short
     # transient, which would spend a minute and a half on it, so that is cut

@@ -666,3 +666,11 @@ def test_the_bench_fails_outside_signoff(tmp_path, options):
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+def test_the_loop_gain_deck_holds_the_probed_regulator_alone(tmp_path):
+    text = regulator._deck(corner(tmp_path), regulator.Load(0.9e-3, 4e-3), 0.57, 0.665, ["op"], "loop gain",
+                           probe=True)
+    instances = [line for line in text.splitlines() if line.startswith("xreg ")]
+    assert instances == ["xreg xreg_vref vdco run vdd 0 amp pass regulator_probe"]
+    assert ".nodeset v(vdco)=0.57" in text
