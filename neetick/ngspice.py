@@ -52,8 +52,18 @@ def corner():
 
 
 def preamble(where):
-    """The lines that load the corner's models, parameters and the bench's cells."""
-    return [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+    """The lines that load the corner's models, parameters and the bench's cells.
+
+    The cells are those of the bench's netlist with the regulator's unit
+    instances merged (neetick.supply.unit_netlist), where the netlist is
+    there to read; runs that draw each unit's mismatch build their own
+    cells from the netlist itself.
+    """
+    from neetick import supply
+    netlist = Path(where["netlist"])
+    if netlist.is_file():
+        netlist = supply.unit_netlist(netlist)
+    return [f'.include "{where["header"]}"', f'.include "{netlist}"']
 
 
 # ---------------------------------------------------------------- sources

@@ -2,6 +2,9 @@
 # supply.py  Regulated DCO supply: deck lines and the settle check
 # ------------------------------------------------------------------------------
 import math
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -37,6 +40,69 @@ def vref_lines(vref="vref", vref_v=VREF_V, name="vref"):
         raise SupplyError(f"vref of {vref_v!r} V is not a level the regulator can follow")
     return [f"v{name} {name}_source 0 {vref_v:.6g}",
             f"r{name} {name}_source {vref} {VREF_SOURCE_OHMS:g}"]
+
+
+# ---------------------------------------------------------------- unit instances
+# A family of unit instances in the regulator: Nina0 to Nina31 and so on.
+UNIT = re.compile(r"^(N[a-z]+?)(\d+)\s+(.*?)\s*(?:\$.*)?$", re.I)
+
+
+def merged_units(text, cell="regulator"):
+    """text with each family of unit instances in cell as one instance of the family's name with m of its count.
+
+    The error amplifier's units are separate instances so that each can take
+    its own threshold draw (neetick.regulator's offset runs). Without draws
+    they are identical devices in parallel, and one instance with m equal
+    to their count is the same circuit: ngspice gives the same operating
+    point to 1e-10 V and evaluates one device where it evaluated 32. A
+    family merges only when its members are numbered 0 to n - 1 and share
+    their nodes, model and sizes; anything else raises SupplyError.
+    """
+    lines = text.split("\n")
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I)]
+    if len(starts) != 1:
+        raise SupplyError(f"the netlist holds {len(starts)} subcircuits named {cell}")
+    ends = [k for k in range(starts[0], len(lines)) if re.match(rf"\s*\.ends\b", lines[k], re.I)]
+    if not ends:
+        raise SupplyError(f"the subcircuit {cell} has no .ends")
+    body = range(starts[0] + 1, ends[0])
+    families = {}
+    for k in body:
+        found = UNIT.match(lines[k])
+        if found:
+            families.setdefault(found.group(1), []).append((int(found.group(2)), found.group(3), k))
+    merged = list(lines)
+    for name, members in families.items():
+        if len(members) < 2:
+            continue
+        indices = sorted(index for index, _, _ in members)
+        shapes = {" ".join(shape.split()) for _, shape, _ in members}
+        if indices != list(range(len(members))) or len(shapes) != 1 or re.search(r"\bm\s*=", shapes.pop(), re.I):
+            raise SupplyError(f"the units {name}0 to {name}{len(members) - 1} of {cell} are not alike")
+        first = min(k for _, _, k in members)
+        merged[first] = f"{name} {' '.join(members[0][1].split())} m={len(members)}"
+        for _, _, k in members:
+            if k != first:
+                merged[k] = None
+    return "\n".join(line for line in merged if line is not None)
+
+
+def unit_netlist(path, cell="regulator"):
+    """Path of a copy of the netlist at path with cell's units merged (merged_units), or path where it holds no cell.
+
+    The copy is written beside the netlist once, and again whenever the
+    netlist is newer.
+    """
+    path = Path(path)
+    text = path.read_text()
+    if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.I | re.M):
+        return path
+    target = path.with_name(f"{path.stem}_units{path.suffix}")
+    if not target.exists() or target.stat().st_mtime < path.stat().st_mtime:
+        spare = target.with_name(f"{target.name}.{os.getpid()}")
+        spare.write_text(merged_units(text, cell))
+        spare.replace(target)
+    return target
 
 
 # ---------------------------------------------------------------- settle check

@@ -118,3 +118,54 @@ def test_an_empty_window_fails():
         supply.settled(time, wave, edges, 10.2 * PERIOD, 10.8 * PERIOD)
     with pytest.raises(supply.SupplyError):
         supply.settled(time, wave, edges, 20 * PERIOD, 10 * PERIOD)
+
+
+# ---------------------------------------------------------------- unit instances
+UNITS = """* cells
+.subckt other a b
+Nx0 a b 0 0 nmos_lvt l=20n nfin=1
+Nx1 b a 0 0 nmos_lvt l=20n nfin=1
+.ends other
+.subckt regulator vref vdco run vdd vss
+Nina0   x1 vdco tail vss nmos_lvt l=20n nfin=20   $ input unit
+Nina1   x1 vdco tail vss nmos_lvt l=20n nfin=20
+Nina2   x1 vdco tail vss nmos_lvt l=20n nfin=20
+Nlda0   x1 x1 vdd vdd pmos_lvt l=20n nfin=95
+Nlda1   x1 x1 vdd vdd pmos_lvt l=20n nfin=95
+Ntail   tail nb vss vss nmos_lvt l=20n nfin=288
+.ends regulator
+"""
+
+
+def test_units_merge_into_one_instance_of_their_count():
+    text = supply.merged_units(UNITS)
+    lines = text.splitlines()
+    assert "Nina x1 vdco tail vss nmos_lvt l=20n nfin=20 m=3" in lines
+    assert "Nlda x1 x1 vdd vdd pmos_lvt l=20n nfin=95 m=2" in lines
+    assert not any(line.startswith(("Nina0", "Nina1", "Nina2", "Nlda0", "Nlda1")) for line in lines)
+    assert "Ntail   tail nb vss vss nmos_lvt l=20n nfin=288" in lines
+    assert "Nx0 a b 0 0 nmos_lvt l=20n nfin=1" in lines and "Nx1 b a 0 0 nmos_lvt l=20n nfin=1" in lines
+
+
+def test_units_that_differ_or_skip_a_number_do_not_merge():
+    for changed in (UNITS.replace("Nina1   x1 vdco", "Nina1   x2 vdco"),
+                    UNITS.replace("Nina2   x1 vdco tail vss nmos_lvt l=20n nfin=20",
+                                  "Nina2   x1 vdco tail vss nmos_lvt l=20n nfin=21"),
+                    UNITS.replace("Nina2 ", "Nina3 "),
+                    UNITS.replace(".ends regulator", ""),
+                    UNITS.replace(".subckt regulator", ".subckt regulatorx")):
+        with pytest.raises(supply.SupplyError):
+            supply.merged_units(changed)
+
+
+def test_the_unit_netlist_is_written_beside_and_a_netlist_without_the_cell_is_kept(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(UNITS)
+    target = supply.unit_netlist(netlist)
+    assert target == tmp_path / "cells_units.spice"
+    assert "m=3" in target.read_text() and netlist.read_text() == UNITS
+    other = tmp_path / "plain.spice"
+    other.write_text(".subckt other a b\n.ends other\n")
+    assert supply.unit_netlist(other) == other
+    with pytest.raises(FileNotFoundError):
+        supply.unit_netlist(tmp_path / "missing.spice")
