@@ -119,15 +119,16 @@ cross_ss_cold_0p735:
 cross_ff_hot_0p665:
 	$(CROSS_SIM) --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
 
-# The dco bench with vref moved by 3 sigma of the regulator's offset, 11.2 mV
-# from 32 seeded operating points at ss, so vdco sits that far off: low at
-# ss, where range_high is tightest, and high at ff, where range_low is.
+# The dco bench with vref moved by 3 sigma of the regulator's offset, 12.1 mV,
+# the largest over corners (12.03 mV at ss from 32 seeded operating points),
+# so vdco sits that far off: low at ss, where range_high is tightest, and
+# high at ff, where range_low is.
 # The bench reads the vref setting, and signoff runs both wire scales.
 cross_ss_vdco_low:
-	signoff sim $(CONFIG) dco -j 1 --out build/signoff/$@ --corner ss_0p665v_125c --at vref=0.5588
+	signoff sim $(CONFIG) dco -j 1 --out build/signoff/$@ --corner ss_0p665v_125c --at vref=0.5579
 
 cross_ff_vdco_high:
-	signoff sim $(CONFIG) dco -j 1 --out build/signoff/$@ --corner ff_0p735v_m40c --at vref=0.5812
+	signoff sim $(CONFIG) dco -j 1 --out build/signoff/$@ --corner ff_0p735v_m40c --at vref=0.5821
 
 # The dco_stage and pfd decks hold no resistor that res_scale reaches, and
 # signoff refuses a setting that a deck never uses, so they take cap_scale alone.
