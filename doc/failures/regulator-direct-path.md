@@ -10,4 +10,8 @@ At nominal vdco with the corner's vdd the row is met everywhere (0.01085, 0.0125
 
 ## Fix
 
-None in the regulator. In scratch runs at ss, larger pass devices (9000 and 12000 fins) or denser amplifier loads (60 and 75 fins a unit) gained 2.7 to 4.7 dB of static rejection but raised vdco by 1.7 to 3.1 mV through the amplifier's systematic offset, which spends the 2.1 mV left in the headroom budget at ss, and they cannot help at ff. The band, run and proportional switch gates need drivers on vdco, as the architecture's section on the regulated supply anticipates, and the row stays missed until the DCO has them.
+The regulator was not changed. In scratch runs at ss, larger pass devices (9000 and 12000 fins) or denser amplifier loads (60 and 75 fins a unit) gained 2.7 to 4.7 dB of static rejection but raised vdco by 1.7 to 3.1 mV through the amplifier's systematic offset, which spends the 2.1 mV left in the headroom budget at ss, and they cannot help at ff.
+
+The DCO was changed instead, so that no gate in the ring follows vdd. Each bank bit takes a second local inverter on the bank's supply, which drives the NMOS half of the transmission gate in place of the band line, and stage 0's run devices take run through two inverters on vdco. The fine and proportional lines still swing to vdd. In scratch runs at ss, tt and ff before the change, moving the band and run lines to the vdco level took the direct path to +0.0011 to +0.0028 %/mV at every band, and moving every line there as well took it to about zero.
+
+With the change, the regulator bench (`signoff sim signoff/neetick.toml regulator --corner CORNER`, schematic, commit 2571f16) read a direct path of +0.00084 to +0.00229 %/mV over both points, both vref settings and the three corners, and regulated_sensitivity_pct_per_mv 0.00658, 0.00815 and 0.00736 at tt, ss and ff, each the figure at vref + 3σ with vdd 0.655 V.
