@@ -42,7 +42,6 @@ FIT_CODES       = (8, 24)
 LEG_CODE        = 16
 WINDOW          = 400e-12           # a reference edge with no fb edge this near is no lock
 FIT_RUN_AT      = 0.7e-9            # fits: run and div_rst_n rise
-FIT_SETTLE      = 1.5e-9            # fits: run rising to the first hold, for vdco to settle
 SETTLE_CYCLES   = 2                 # transistor run: reference cycles before the first step judged for vdco
 SKEW_TOLERANCE  = 1e-12             # pin figures of the two runs must agree this well
 # The comparison's D(e) spans the errors that the steps reach: the first
@@ -188,7 +187,7 @@ def fit_deck(where, points, legs, ring_only):
     and the PFD's outputs are parked so that the bench drives the legs.
     """
     process = where.get("process") or "ss"
-    start = FIT_RUN_AT + FIT_SETTLE
+    start = FIT_RUN_AT + dco.settle_lead(where.get("temp"))
     holds = dco.schedule(process, points, 0.5, 4.2, start)
     stop = holds[-1][2]
     _, body = top_level()

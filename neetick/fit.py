@@ -70,10 +70,6 @@ FB_LOAD = ["xfit_flop   0 fb fbb fit_early vdd 0 bbpd",
            *(f"cfit_{net:<11} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}"
              for net in ("early", "up", "upb", "dn", "dnb", "fb_load", "fbb_dummy0", "fbb_dummy1", "fbb_dummy2"))]
 
-# run rises this long before the first hold, so that vdco has settled to
-# within supply.SETTLE_TOLERANCE_V when the first hold is measured.
-RUN_LEAD_S    = 1.5e-9
-
 # Clock of the divider deck, as in the divider testbench
 CLOCK_EDGE    = 40e-12
 CLOCK_OHMS    = 400
@@ -98,7 +94,7 @@ def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
     """
     folder = Path(folder)
     text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD,
-                                 max_step=MAX_STEP, run_lead_s=RUN_LEAD_S, **hold_cycles)
+                                 max_step=MAX_STEP, run_lead_s=dco.settle_lead(where.get("temp")), **hold_cycles)
     text, count = re.subn(r"^wrdata ph0\.dat v\(ph0\)( v\(vdco\))?$", f"wrdata {name}.dat v(ph0) v(vdco)", text,
                           flags=re.M)
     if count != 1:

@@ -93,7 +93,7 @@ class Transfer:
 SPACING        = 3          # DCO cycles from one event to the next
 READ_CYCLES    = 2          # DCO cycles from the edge before an event to the one that reads it
 EARLY_ARRIVAL  = 0.2        # periods before a ring edge that an event may come and still follow it
-LEAD_CYCLES    = 6          # ring start-up before the first event
+LEAD_CYCLES    = 20         # ring start-up before the first event, with vdco settled at 125 C
 # The ring has started after three cycles, and its later cycles agree within
 # 1 fs, so eight free cycles give the period.
 FREE_CYCLES    = 8          # pulse-free cycles that give the period
@@ -481,8 +481,8 @@ def free_run(where, folder, band, code, cycles, settings, probe=False):
         supply.settled(time, wave["v(vdco)"], free, free[LEAD_CYCLES - 1], free[-1])
     except supply.SupplyError as error:
         raise TransferError(f"pulse-free run: {error}") from None
-    period = float(np.mean(np.diff(free[LEAD_CYCLES // 2:])))
-    if np.max(np.abs(np.diff(free[LEAD_CYCLES // 2:]) - period)) > 1e-3 * period:
+    period = float(np.mean(np.diff(free[LEAD_CYCLES - 1:])))
+    if np.max(np.abs(np.diff(free[LEAD_CYCLES - 1:]) - period)) > 1e-3 * period:
         raise TransferError("the pulse-free DCO has not settled to one period")
     last = free.size - 1
     reference = free[last] + period * (np.arange(cycles + 4) - last)

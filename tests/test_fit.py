@@ -339,16 +339,16 @@ def test_dco_run_reads_the_ring_once_vdco_has_settled(monkeypatch, tmp_path):
     assert "wrdata fit_map.dat v(ph0) v(vdco)\n" in decks[0]
     assert any(line.startswith("xreg ") and line.endswith(" regulator") for line in decks[0].split("\n"))
     assert "\n.options method=trap rshunt=1e9 minbreak=1e-15\n" in decks[0]
-    _, holds, _ = fit.dco.deck(where_for_runs(tmp_path), [(0, 16), (16, 16)], run_lead_s=fit.RUN_LEAD_S)
+    _, holds, _ = fit.dco.deck(where_for_runs(tmp_path), [(0, 16), (16, 16)], run_lead_s=fit.dco.settle_lead(where_for_runs(tmp_path).get("temp")))
     assert f"vrun runs 0 pwl(0 0 {fit.dco.RUN_RISE_S:.4e}" in decks[0]
-    assert holds[0][0] == pytest.approx(fit.dco.RUN_RISE_S + fit.RUN_LEAD_S)
+    assert holds[0][0] == pytest.approx(fit.dco.RUN_RISE_S + fit.dco.settle_lead(where_for_runs(tmp_path).get("temp")))
     assert f"{holds[-1][2]:.6e}" in decks[0]
 
 
 @pytest.mark.parametrize("hold_at", [0, 1])
 def test_dco_run_fails_while_vdco_still_moves_in_a_hold(monkeypatch, tmp_path, hold_at):
     text, holds, _ = fit.dco.deck(where_for_runs(tmp_path), [(0, 16), (0, 31)], load=fit.PH0_LOAD,
-                                  method=fit.METHOD, max_step=fit.MAX_STEP, run_lead_s=fit.RUN_LEAD_S)
+                                  method=fit.METHOD, max_step=fit.MAX_STEP, run_lead_s=fit.dco.settle_lead(where_for_runs(tmp_path).get("temp")))
     _, begin, end = holds[hold_at]
     fake_ring_run(monkeypatch, lambda time: 0.5688 + 2e-3 * np.clip((time - begin) / (end - begin), 0, 1))
     with pytest.raises(fit.FitError, match="vdco moves"):

@@ -235,7 +235,7 @@ def test_fit_decks_run_the_ring_on_the_regulator(ring_only):
     assert "rvref vref_source vref 10000" in text and "vvref vref_source 0 0.57" in text
     assert " ph0 vdco 0 dco" in " ".join(text.split())
     assert "v(vdco)" in text.split("wrdata fit.txt")[1].split("\n")[0]
-    assert holds[0][0] == pytest.approx(bench.FIT_RUN_AT + bench.FIT_SETTLE)
+    assert holds[0][0] == pytest.approx(bench.FIT_RUN_AT + bench.dco.settle_lead(WHERE.get("temp")))
 
     # run rises at FIT_RUN_AT, and b4 (band 16) rises as the second hold begins
     sources = source_values(text, np.array([bench.FIT_RUN_AT - 20e-12, bench.FIT_RUN_AT + 40e-12,
