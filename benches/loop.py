@@ -43,6 +43,9 @@ LEG_CODE        = 16
 WINDOW          = 400e-12           # a reference edge with no fb edge this near is no lock
 FIT_RUN_AT      = 0.7e-9            # fits: run and div_rst_n rise
 SETTLE_CYCLES   = 2                 # transistor run: reference cycles before the first step judged for vdco
+# The ring's current steps with the band, and at ss vdco was still 0.25 mV
+# off three cycles into band 31 over the fits' 4.2-cycle holds.
+FIT_BAND_SETTLE = 6
 SKEW_TOLERANCE  = 1e-12             # pin figures of the two runs must agree this well
 # The comparison's D(e) spans the errors that the steps reach: the first
 # cycle after the -150 ps step reads about -118 ps and after +150 ps up to 154.
@@ -188,7 +191,7 @@ def fit_deck(where, points, legs, ring_only):
     """
     process = where.get("process") or "ss"
     start = FIT_RUN_AT + dco.settle_lead(where.get("temp"))
-    holds = dco.schedule(process, points, 0.5, 4.2, start)
+    holds = dco.schedule(process, points, 0.5, 4.2, start, band_settle=FIT_BAND_SETTLE)
     stop = holds[-1][2]
     _, body = top_level()
     keep = [line for line in body if not line.split()[0].lower().startswith("xline")]

@@ -172,10 +172,10 @@ def estimated_period(process, band, vdd=None, temp=None):
     return BAND_ZERO_PERIOD[letter] * (1 + PERIOD_PER_BAND * band) * stretch
 
 
-def schedule(process, points, settle_cycles, measure_cycles, start, vdd=None, temp=None):
+def schedule(process, points, settle_cycles, measure_cycles, start, vdd=None, temp=None, band_settle=BAND_SETTLE):
     """Holds for the points, in order: a list of (begin, measure_from, end) times.
 
-    A hold that changes the band settles BAND_SETTLE cycles, because the weak
+    A hold that changes the band settles band_settle cycles, because the weak
     plate pull-ups of the bank take that long to recharge a plate. vdd and
     temp, where given, stretch the period estimate as estimated_period does.
     """
@@ -186,7 +186,7 @@ def schedule(process, points, settle_cycles, measure_cycles, start, vdd=None, te
         levels(band, code)
         period = estimated_period(process, band, vdd, temp)
         begin = time
-        settle = settle_cycles if band == previous else max(settle_cycles, BAND_SETTLE)
+        settle = settle_cycles if band == previous else max(settle_cycles, band_settle)
         previous = band
         measure_from = begin + settle * period
         time = round((measure_from + measure_cycles * period) / 1e-12) * 1e-12

@@ -841,3 +841,13 @@ def test_a_garbled_vref_setting_fails(monkeypatch, setting):
     monkeypatch.setenv("SIGNOFF_VREF", setting)
     with pytest.raises(dco.DcoError):
         bench.corner_vref()
+
+
+def test_a_band_change_settles_the_cycles_asked_for():
+    points = [(0, 16), (16, 16), (16, 8)]
+    holds = dco.schedule("ss", points, 0.5, 2.0, 1e-9, band_settle=6)
+    period = dco.estimated_period("ss", 16)
+    assert holds[1][1] - holds[1][0] == pytest.approx(6 * period, rel=1e-6)
+    assert holds[2][1] - holds[2][0] == pytest.approx(0.5 * period, rel=1e-6)
+    default = dco.schedule("ss", points, 0.5, 2.0, 1e-9)
+    assert default[1][1] - default[1][0] == pytest.approx(dco.BAND_SETTLE * period, rel=1e-6)
