@@ -485,7 +485,7 @@ def free_run(where, folder, band, code, cycles, settings, probe=False):
     if np.max(np.abs(np.diff(free[LEAD_CYCLES - 1:]) - period)) > 1e-3 * period:
         raise TransferError("the pulse-free DCO has not settled to one period")
     last = free.size - 1
-    reference = free[last] + period * (np.arange(cycles + 4) - last)
+    reference = free[last] + period * (np.arange(max(cycles + 4, free.size)) - last)
     reference[:last + 1] = free
     return period, reference, (time, wave)
 

@@ -495,3 +495,10 @@ def test_predicted_shift_scales_the_nearest_measured_event_of_its_sign():
 def test_a_skew_past_the_largest_fails(skew):
     with pytest.raises(TransferError):
         transfer.checked_skews([skew, 3e-12] if skew < 0 else [-3e-12, skew])
+
+
+def test_free_run_keeps_every_edge_when_the_run_holds_more_than_the_events_need(monkeypatch, tmp_path):
+    fake_free_run(monkeypatch, lambda time: 0.5688 + 0.0 * time, [])
+    period, reference, _ = transfer.free_run(WHERE, tmp_path, 3, 10, 8, SETTINGS)
+    assert reference.size > 8 + 4
+    assert np.allclose(np.diff(reference), period, rtol=1e-3)
