@@ -4,6 +4,8 @@ Neetick is a hybrid integer-N PLL for the clock and strobe timing of an LPDDR-cl
 
 The oscillator is a constant-gain DCO: a ring of three NAND stages, each with 16 tri-state legs whose NMOS and PMOS halves switch apart. The recurrence r_i = R_{i-1}²/ΔR − R_{i-1} with ΔR = R0/512 asks each leg to be a little stronger than the one before, so that every one of the 31 fine steps moves the period by the same amount, and the loop's bandwidth and damping hold over code, band and corner. Every device is 20 nm long, so each half-leg is a stack of two one-fin devices over a switch whose fins are trimmed from the period step it gives in the ring. A five-bit bank of MOS capacitors behind transmission gates sets the band. A NAND-based PFD switches a pair of proportional legs in every stage for the width of its pulses, which sets the bandwidth. A StrongARM bang-bang flop feeds a digital accumulator clocked by the reference, whose fraction drives a first-order ΔΣ modulator on the fine code.
 
+The ring, its banks and its legs run on vdco, about 0.57 V, from a low-dropout regulator on the 0.70 V supply (circuits/regulator.sp). It follows vref, a new pin held at 0.570 V by the PHY, through an on-chip low-pass, and its decoupling on vdco is the loop's dominant pole. The bare ring moved 0.10 to 0.15% a millivolt of vdd; on the regulator it moves at most 0.0082% a millivolt, and in the loop model 10 mV of supply ripple no longer sets lol at any of 14 frequencies from 0.1 to 100 MHz. Every gate in the ring is driven from vdco, so only the regulator's transfer carries vdd's ripple to the period.
+
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the registers, the operating conditions and every figure with the run that made it.
 
 ## 1. Block diagram
@@ -15,6 +17,8 @@ ref_in ─► ref_buffer ─ref─┬─────────────► 
                           │                    ▲   │               ▼
                           │          fb ───────┘   └─pfd_en   dco (3 × dco_stage + cap_bank) ─ph0─► out_buffer ─► clk_out
                           └──── fb ◄── divider ÷6/7/8 ◄──────────────────────────────────────ph0
+
+vref ─► regulator ─vdco─► dco (ring, banks and legs)
 ```
 
 Every analog block is a hand-written SPICE subcircuit in circuits/, and the logic is SystemVerilog in rtl/. The logic's outputs reach the analog blocks through line_driver cells that stand for its output stage.
