@@ -4,18 +4,21 @@
 
 No analog block of Neetick is drawn on ASAP7, so every bench carries estimated wire loads instead of extracted ones. Each wire capacitance in a bench or a fit is written as its estimate times wire_scale and cap_scale (0.2 fF/µm, DCO design record, section 6). Running a bench with wire_scale 2 doubles every such load at once, and this stands in for the layout until there is one. The dco rows already have wire_scale 2 twins among the specification's rows. This record gives the same comparison for every other row that is judged at the corners.
 
-The specification's ranges (0.665 to 0.735 V, −40 to 125 °C, passives ±20%) also allow combinations that none of the three corners holds. FinFETs at low supply can be slower cold than hot, and the passives spread independently of the transistors. Each block's shortest bench was therefore run once at the five crossings of section 3. Neither study is part of CI.
+The specification's ranges (0.665 to 0.735 V, −40 to 125 °C, passives ±20%) also allow combinations that none of the three corners holds. FinFETs at low supply can be slower cold than hot, and the passives spread independently of the transistors. Each block's shortest bench was therefore run once at the five crossings of section 3.1, and the dco bench with vdco 3σ of the regulator's offset away from its nominal level (section 3.3). Neither study is part of CI.
 
 ## 2. Doubled wire load
 
 ### 2.1 Runs
 
-Every figure of this record comes from the schematic, and the model rows from the loop model fitted to schematic runs at the same corner and wire scale. The design is the one with the shunt flop (Phase detectors, section 3) and the trimmed fine ladders (DCO design record, section 3).
+Every figure of this record comes from the schematic, and the model rows from the loop model fitted to schematic runs at the same corner and wire scale. The dco and bank rows come from the DCO as built on its regulated supply (DCO design record, section 1). The loop and model rows come from the design before the regulated supply, with the shunt flop (Phase detectors, section 3) and the trimmed fine ladders on vdd, and they have not been run again on the DCO as built.
 
 - The loop figures come from the divider with its matched fb and fbb output stage (Clock blocks, section 1) and the loop bench's comparison of that design (Closed loop, section 5). With wire_scale 1 they come from the two-core `.ci/run` on a clean clone at commit 7cb322c, and with wire_scale 2 from the `make wire2` targets at the same commit, six runs at once on six cores. The same figures came out of the command below at commits a034fb8 and e95362b, whose loop code and circuits are those of 7cb322c.
 - The model rows, from bandwidth to supply_jitter, come from `signoff sim signoff/neetick.toml model` at commit 5bf1e96 at every corner and both wire scales, two runs at a time. Its plant holds the ring's own staircase about every lock band (Loop model, section 4).
-- The wire_scale 2 figure of the dco_mismatch bench comes from the `make wire2` target at commit 7cb322c, which gave the 15.77% of the earlier run at 3709a44.
-- The dco rows and their wire_scale 2 twins, fine_step_mismatch with wire_scale 1 and fine_step_mismatch_slow_wire2 come from the same command on the trimmed ladders at 8797f12 and f3e857b (DCO design record, section 7.1).
+- The dco rows and their wire_scale 2 twins, fine_step_mismatch with wire_scale 1, fine_step_mismatch_slow_wire2 and bank_weights come from the whole sign-off `signoff run signoff/neetick.toml -j 8` at commit c066662, on the DCO on vdco (DCO design record, sections 5.2.1 and 7).
+- The dco_mismatch bench with wire_scale 2 (`make wire2`, 15.77% at commit 7cb322c) and the bank bench with wire_scale 2 have not been run on the DCO as built, so those cells are empty.
+- In the sign-off run at c066662 the loop bench stopped at every corner and the model bench at ss_0p665v_125c, so no loop or model row has a figure of the DCO on vdco (DCO design record, section 9).
+
+The loop and model figures come from the command below.
 
 ```
 signoff sim signoff/neetick.toml BENCH --corner CORNER -j 1
@@ -27,12 +30,13 @@ The table below gives each row's figure at both wire scales side by side, and th
 
 | Row | Limit | Bench, source | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | Least margin, wire 1 | Least margin, wire 2 |
 |---|---|---|---:|---:|---:|---:|---:|---:|---|---|
-| range_low (GHz) | at most 2.4 | dco, schematic | 1.861 | 1.841 | 1.454 | 1.434 | 2.253 | 2.237 | 0.147 (ff) | 0.163 (ff) |
-| range_high (GHz) | at least 3.2 | dco, schematic | 4.814 | 4.681 | 3.729 | 3.591 | 5.894 | 5.783 | 0.529 (ss) | 0.391 (ss) |
-| band_overlap (codes) | at least 4 | dco, schematic | 11.29 | 8.37 | 10.56 | 6.22 | 11.81 | 9.98 | 6.56 (ss) | 2.22 (ss) |
-| fine_step (%) | at most 20 | dco, schematic | 11.73 | 11.80 | 13.62 | 12.59 | 9.74 | 12.60 | 6.38 (ss) | 7.40 (ff) |
-| fine_step_mismatch (%) | at most 20 | dco_mismatch, schematic, 8 seeds | 16.26 | 15.77 |  |  |  |  | 3.74 (tt) | 4.23 (tt) |
-| fine_step_mismatch_slow_wire2 (%) | at most 20 | dco_mismatch_slow, schematic, 8 seeds, bands 0 and 2 |  |  |  | 18.23 |  |  |  | 1.77 (ss) |
+| range_low (GHz) | at most 2.4 | dco, schematic | 1.8322 | 1.8049 | 1.5261 | 1.4981 | 2.1553 | 2.1313 | 0.2447 (ff) | 0.2687 (ff) |
+| range_high (GHz) | at least 3.2 | dco, schematic | 4.3364 | 4.1866 | 3.5745 | 3.4188 | 5.1503 | 5.0201 | 0.3745 (ss) | 0.2188 (ss) |
+| band_overlap (codes) | at least 4 | dco, schematic | 11.67 | 8.86 | 10.77 | 6.12 | 12.27 | 10.65 | 6.77 (ss) | 2.12 (ss) |
+| fine_step (%) | at most 20 | dco, schematic | 11.02 | 16.10 | 8.83 | 14.83 | 13.69 | 17.85 | 6.31 (ff) | 2.15 (ff) |
+| fine_step_mismatch (%) | at most 20 | dco_mismatch, schematic, 8 seeds | 13.33 |  |  |  |  |  | 6.67 (tt) | |
+| fine_step_mismatch_slow_wire2 (%) | at most 20 | dco_mismatch_slow, schematic, 8 seeds, bands 0 and 1 |  |  |  | 24.12 |  |  |  | −4.12 (ss), missed |
+| bank_weights (%) | at most 3.3 | bank, schematic | 2.159 |  | 2.900 |  | 1.522 |  | 0.400 (ss) | |
 | lock_typical, lock_corners (ps) | at most 15 | loop, settling run, schematic | 9.17 | 8.15 | 5.80 | 9.70 | 8.95 | 8.71 | 5.83 (tt) | 5.30 (ss) |
 | static_phase_error (ps) | at most 10 | loop, settling run and flop search, schematic | 2.49 | 4.23 | 2.43 | 4.62 | 2.81 | 3.51 | 7.19 (ff) | 5.38 (ss) |
 | power (mW) | at most 13 | loop, transistor run, schematic | 1.422 | 1.427 |  |  |  |  | 11.58 (tt) | 11.57 (tt) |
@@ -48,11 +52,13 @@ The table below gives each row's figure at both wire scales side by side, and th
 | reference_spur (dBc), stretch | at most −35 | model, kick from the schematic transfer | −56.43 | −53.52 | −54.87 | −53.90 | −55.09 | −60.42 | 19.87 (ss) | 18.48 (tt) |
 | supply_jitter (ps rms), stretch | none | model, worst of 17 runs a frequency | 226.8 | 276.6 | 356.5 | 252.6 | 174.3 | 188.9 | | |
 
-loop_code_settles, limit_cycle_agreement and track_quiet are the project's own rows. The power row is judged at tt, and the loop bench printed 0.932 and 2.173 mW at ss and ff with doubled wires (0.915 and 2.189 mW with wire_scale 1).
+loop_code_settles, limit_cycle_agreement, track_quiet, fine_step_mismatch_slow_wire2 and bank_weights are the project's own rows. The power row is judged at tt, and the loop bench printed 0.932 and 2.173 mW at ss and ff with doubled wires (0.915 and 2.189 mW with wire_scale 1).
 
 ### 2.3 Rows that moved
 
-One row misses with doubled wires, limit_cycle_agreement as with wire_scale 1, and one keeps less than a tenth of its limit.
+Two rows miss with doubled wires, limit_cycle_agreement as with wire_scale 1 and fine_step_mismatch_slow_wire2 on the DCO on vdco. Two keep less than a tenth of their limit, model_agreement and range_high_wire2.
+
+On the DCO on vdco, doubled wires cost the fine step most. Band 0 is the worst staircase of every dco run, and doubled wires take it from 8.83 to 13.69% to 14.83 to 17.85%, because the one-fin pull-up steps fall to 0.79 to 0.84 of the pull-down ones there (DCO design record, section 3.2). fine_step_wire2 keeps 2.15 points at ff. fine_step_mismatch_slow_wire2 steps the same staircase at ss with 10 mV of mismatch on seeds 1 to 8 and reads 24.12% (seed 2), 4.12 points over its limit, with three seeds over 20% (DCO design record, section 7.2.2). range_high_wire2 keeps 0.2188 GHz at ss, and band_overlap_wire2 2.12 codes.
 
 The divider's output stage matches fbb's fall to fb's rise (fbb pull-down 4 fins, a 3-fin inverter before it), so the flop, which decides where the two cross, no longer moves with the wire while the PFD, which sees fb alone, stays put. fbb's fall comes 0.03 to 1.84 ps before fb's rise at the flop's pins at every corner and wire scale, and ss with doubled wires reads 4.62 ps of static error and a code residual of 5.46%. The stage that came before it missed loop_code_settles there (failure note "fb and fbb drift apart as the wire load grows").
 
@@ -94,7 +100,7 @@ The loop and model benches printed the figures below with doubled wires. They ha
 
 ### 3.1 Runs
 
-Each block's shortest bench was run once, outside CI, at the crossings listed below, with the `make crossings` targets at commit 3709a44 on the schematic (wire_scale 1), eight runs at a time beside the wire2 runs. Every run is one `signoff sim signoff/neetick.toml BENCHES -j 1` with the corner and settings given. Several `--at` settings apply together. The dco bench also ran its wire_scale 2 twins at each crossing, because signoff runs the twin rows of a bench it is given. The divider then had its output stage as built, before the matched fbb stage of commit 32ba4b1.
+Each block's shortest bench was run once, outside CI, at the crossings listed below, with the `make crossings` targets at commit 3709a44 on the schematic (wire_scale 1), eight runs at a time beside the wire2 runs. Every run is one `signoff sim signoff/neetick.toml BENCHES -j 1` with the corner and settings given. Several `--at` settings apply together. The dco bench also ran its wire_scale 2 twins at each crossing, because signoff runs the twin rows of a bench it is given. The divider then had its output stage as built, before the matched fbb stage of commit 32ba4b1. The DCO then ran on vdd, before its regulated supply, and none of these five crossings has been run again on the DCO as built. The dco figures of section 3.2 are therefore those of the earlier ring, and the crossings of the regulator's offset on the DCO as built are in section 3.3.
 
 | Crossing | Run folder | Corner | Settings |
 |---|---|---|---|
@@ -151,12 +157,40 @@ The block benches gave the figures below.
 
 The ref_buffer, divider, out_buffer and dco_stage powers stay far inside their budgets (Clock blocks, sections 1 to 4, and DCO design record, section 7.3), and every bbpd offset lies within 0.4 ps of zero, inside its ±3 ps budget. The flop resolved ±0.1 ps within 73 ps at every crossing, well before the falling edge of ref 1250 ps after the decision, where the logic captures early. The shunt between the flop's input nodes keeps it from resting half split at ss cold, 0.735 V (failure note "BBPD latch rests half split when the data edge is late").
 
+### 3.3 vdco at 3σ of the regulator's offset
+
+The regulator's offset moves vdco with vref. The regulator bench gave a 3σ of 12.03, 11.51 and 11.73 mV at ss, tt and ff over 32 seeded operating points (sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, schematic). The dco bench was run with vref 12.1 mV low at ss_0p665v_125c, where range_high is tightest, and 12.1 mV high at ff_0p735v_m40c, where range_low is. Both targets ran at once, at commit 75c18ac, whose circuits and dco bench are those of c066662, and signoff ran both wire scales of each, as listed below.
+
+| Crossing | Run folder | Command |
+|---|---|---|
+| vdco 3σ low at ss | cross_ss_vdco_low | `signoff sim signoff/neetick.toml dco -j 1 --corner ss_0p665v_125c --at vref=0.5579` |
+| vdco 3σ high at ff | cross_ff_vdco_high | `signoff sim signoff/neetick.toml dco -j 1 --corner ff_0p735v_m40c --at vref=0.5821` |
+
+The figures below are those that the dco bench printed, from the schematic. Every dco row and its wire2 twin was met at both crossings.
+
+| Figure | ss, vdco low | ss, vdco low, wire_scale 2 | ff, vdco high | ff, vdco high, wire_scale 2 |
+|---|---:|---:|---:|---:|
+| loaded vdco (V) | 0.55707 to 0.55714 | 0.55706 to 0.55711 | 0.58088 to 0.58090 | 0.58088 to 0.58090 |
+| f_min_ghz (at most 2.4) | 1.4862 | 1.4585 | 2.2160 | 2.1919 |
+| f_max_ghz (at least 3.2) | 3.4809 | 3.3279 | 5.2966 | 5.1647 |
+| overlap_codes (at least 4) | 10.80 | 6.23 | 12.25 | 10.56 |
+| step_dev_pct (at most 20) | 8.87 | 14.41 | 14.52 | 17.75 |
+| lock band, code | 2, 23.96 | 0, 4.08 | 16, 14.74 | 15, 19.68 |
+| vdco_settle_mv | 0.056 | 0.048 | 0.019 | 0.017 |
+| vdco_pct_per_mv | 0.2286 | | 0.2307 | |
+| cpu_minutes | 9.60 | 8.01 | 8.68 | 8.61 |
+
+The least margins are 0.1279 GHz on range_high_wire2 at ss with vdco low, against 0.2188 GHz at nominal vdco, and 0.1840 GHz on range_low at ff with vdco high, against 0.2447 GHz. With doubled wires and vdco low, 3.2 GHz lies at code 4.08 of band 0, the fastest band. The fine step with doubled wires at ff reads 17.75%, against 17.85% at nominal vdco.
+
 ## 4. Running
 
-`make wire2` and `make crossings` run the studies of sections 2 and 3, two benches at a time, and each run leaves its log in build/signoff. Both exit non-zero when a row is missed or a bench fails.
+`make wire2` and `make crossings` run the studies of sections 2 and 3, two benches at a time, and each run leaves its log in build/signoff. `make crossings` runs the five crossings of section 3.1 and the two of section 3.3, which can also be run as `make cross_ss_vdco_low cross_ff_vdco_high`. Both exit non-zero when a row is missed or a bench fails.
 
 ## 5. Open items
 
 - limit_cycle_agreement is missed at tt with both wire scales and at ff with wire_scale 1.
 - model_agreement keeps 1.13 points of its limit at ss with doubled wires (section 2.3).
-- The crossings of section 3 ran the divider's output stage as it was before the matched fbb stage, and they have not been run again since.
+- The crossings of section 3.1 ran the divider's output stage as it was before the matched fbb stage and the DCO on vdd, and they have not been run again since.
+- fine_step_mismatch_slow_wire2 is missed with 24.12% on the DCO on vdco (section 2.3).
+- The loop and model rows have no figure of the DCO on vdco, because those benches stopped in the sign-off run at c066662 (section 2.1).
+- The dco_mismatch and bank benches have not been run with wire_scale 2 on the DCO as built.
