@@ -1,15 +1,16 @@
 # Neetick hybrid integer-N PLL
 
-Neetick multiplies a 400 MHz reference by 6, 7 or 8 to 2.4, 2.8 or 3.2 GHz for the clock and strobe timing of an LPDDR-class DRAM PHY. It is built on ASAP7 low-threshold FinFETs at 0.70 V ±5% from −40 to 125 °C. The oscillator is a constant-gain DCO, a ring of three NAND stages whose 31 fine steps are sized to move the period by equal amounts, so the loop's bandwidth and damping hold over code, band and corner. A NAND-based PFD drives proportional legs in every stage for the width of its pulses, and a bang-bang flop feeds a digital accumulator and a first-order ΔΣ modulator on the fine code. A logic block runs start-up, band search, lock detection, a self-test monitor and the register port.
+Neetick multiplies a 400 MHz reference by 6, 7 or 8 to 2.4, 2.8 or 3.2 GHz for the clock and strobe timing of an LPDDR-class DRAM PHY. It is built on ASAP7 low-threshold FinFETs at 0.70 V ±5% from −40 to 125 °C. The oscillator is a constant-gain DCO, a ring of three NAND stages whose 31 fine steps are sized to move the period by equal amounts, so the loop's bandwidth and damping hold over code, band and corner. The ring, its banks and its legs run on vdco, about 0.57 V from an on-chip low-dropout regulator, so that ripple on vdd reaches the ring attenuated. A NAND-based PFD drives proportional legs in every stage for the width of its pulses, and a bang-bang flop feeds a digital accumulator and a first-order ΔΣ modulator on the fine code. A logic block runs start-up, band search, lock detection, a self-test monitor and the register port.
 
 The analog blocks are SPICE subcircuits in circuits/ and the logic is SystemVerilog in rtl/. Every figure in this datasheet comes from one of four sources, and each says which: schematic simulation (ngspice 45, the kit's predictive models, junction areas and estimated wire loads), the sampled loop model fitted at each corner to schematic runs of the blocks, the logic simulated in Icarus 13, or the logic placed and routed by the kit's OpenROAD flow and timed by OpenSTA. No analog block has been laid out, so no analog figure comes from an extracted layout.
 
-Unless a table names another run, its figures come from `signoff run --release` on a clean clone at commit abc4d20, the whole sign-off on six cores (section 13.1). Its dco, loop, bank and logic figures are the same, digit for digit, as those of the two-core `.ci/run` at commit 7cb322c, whose circuits and benches they share. The doubled-wire figures come from `make wire2` at 7cb322c for the transistor benches and from the model bench at commit 5bf1e96 for the model rows (section 6.3).
+Every table names the runs that made its figures. The rows of section 6, the regulated supply of section 8 and the figures on vdco in sections 10 and 11 come from the whole sign-off at commit c066662 and from reruns of the loop and model benches at commit 75c18ac (section 14.1). Where a table in sections 7, 9, 12 and 13 names no other run, its figures come from `signoff run --release` on a clean clone at commit abc4d20 (section 14.1). Sections 7, 9 and 12 describe the ring as it ran on vdd, before it was re-centred for vdco (section 8.1), and their tables have not been drawn again from the runs on vdco.
 
 ## 1. Features
 
 - Output of 2.4, 2.8 or 3.2 GHz from a 400 MHz reference, with the ratio set by register.
 - Constant-gain DCO with 32 fine codes whose steps are set by a resistance recurrence, and a 5-bit switched MOS capacitor bank of 32 bands.
+- Low-dropout regulator for the ring's supply, vdco, whose reference comes from the pin vref through an on-chip filter.
 - Linear proportional path from the PFD and digital integral path from a StrongARM bang-bang flop.
 - First-order ΔΣ modulator on the fine code, with 5 integer and 14 fraction bits in the accumulator.
 - Start-up sequencer with band search, fine preset, gear-shifted acquisition and lock and loss-of-lock detection.
@@ -34,7 +35,7 @@ The PFD compares ref with the divided clock fb, and its UP and DN pulses switch 
 
 ## 3. Pins
 
-The pins of the IP are listed below. ref_in, clk_out, vdd and vss belong to the analog top level (circuits/neetick.sp), and the others to the logic (rtl/neetick_ctrl.sv).
+The pins of the IP are listed below. ref_in, clk_out, vref, vdd and vss belong to the analog top level (circuits/neetick.sp), and the others to the logic (rtl/neetick_ctrl.sv).
 
 | Pin | Width | Direction | Function |
 |---|---:|---|---|
@@ -47,7 +48,8 @@ The pins of the IP are listed below. ref_in, clk_out, vdd and vss belong to the 
 | rdata | 16 | out | register read data |
 | lock | 1 | out | lock, high only in TRACK |
 | lol | 1 | out | loss of lock |
-| vdd, vss | 1 each | supply | 0.70 V supply of every analog block and line driver |
+| vref | 1 | in | 0.570 V reference of the DCO supply regulator (section 5) |
+| vdd, vss | 1 each | supply | 0.70 V supply of every analog block, the regulator and every line driver |
 
 The logic and the analog top level are joined by the nets below. In the benches a line_driver cell (one inverter of 2 + 2 fins) stands for the logic's output stage on each line into the analog blocks.
 
@@ -59,12 +61,13 @@ The logic and the analog top level are joined by the nets below. In the benches 
 | early | 1 | bbpd | logic | 1 when fb rose first, sampled on the falling edge of ref |
 | fine | 32 | logic | dco | thermometer code, fine[2i] to fn(i) and fine[2i+1] to fpb(i) inverted |
 | band | 5 | logic | dco | cap_bank bits b0 to b4 |
-| run | 1 | logic | dco | ring enable, gates stage 0 alone |
+| run | 1 | logic | dco, regulator | ring enable, gates stage 0 alone and turns the regulator's bleeder off |
 | pfd_en | 1 | logic | pfd | proportional path enable |
 | div_rst_n | 1 | logic | divider | divider reset |
 | div_sel | 2 | logic | divider | ratio select s0 and s1 |
 | up, upb, dn, dnb | 1 each | pfd | dco | proportional pulses |
 | ph0 | 1 | dco | divider, out_buffer | ring output |
+| vdco | 1 | regulator | dco | regulated supply of the ring, its banks and its legs, about 0.57 V (section 8) |
 
 Every logic input and output is synchronous to ref, except fb and early. The register port is sampled on the rising edge of ref, and rdata follows addr without a clock. Writes are accepted from the third rising edge of ref after rst_n is released. run and div_rst_n rise together on the 18th rising edge, so a PRESET written by the 17th edge sets the start of the loop. Every output except rdata comes straight from a flop, and every output is known from the moment rst_n is asserted.
 
@@ -92,7 +95,7 @@ CTRL holds the run controls. The monitor and restart bits clear themselves and r
 |---|---|---:|---|
 | 0 | enable | 1 | 0 holds RESET |
 | 2:1 | div_sel | 2 | ratio, 0 divides by 6, 1 by 7, 2 and 3 by 8 |
-| 3 | monitor | 0 | 1 requests the monitor (section 11) |
+| 3 | monitor | 0 | 1 requests the monitor (section 12) |
 | 4 | restart | 0 | 1 returns to RESET |
 
 A write that changes div_sel, sets restart or clears enable returns the loop to RESET from any state, and a new band search follows. In RESET these writes do not restart the count, so the host can set div_sel during start-up. The new ratio reaches the divider only in RESET, while the divider is held reset.
@@ -169,38 +172,48 @@ The output frequencies are listed below for the 400 MHz reference.
 
 The loop bench drives ref_in through 50 Ω with edges whose 10 to 90% time is 40 ps, with 40 fF on ref_in, and loads clk_out with 20 fF for the PHY's clock input. Every net carries a wire load estimated from its length, and every local net inside a cell carries 0.15 fF. Doubled wire loads (wire_scale 2) stand in for the layout, and their figures are in sections 6.1 and 6.3.
 
-The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are covered by the loop model and the logic. The crossings that the ranges allow outside the three corners (slow and cold at both supplies, fast and hot at low supply, passives against transistors) were run once on every block's shortest bench outside the sign-off (`make crossings` at commit 3709a44, schematic). Every bench passed its own checks there and every dco row and its wire2 twin was met (Margins, section 3).
+The PHY drives vref under the conditions below, and every bench drives it with 0.570 V through 10 kΩ. The regulator filters vref on chip through 2 MΩ and 18 pF (section 8.1), and that filter, not the source, sets the time vref takes to settle. vref must have settled before rst_n is released, because the band search starts 18 reference cycles later and counts the ring on the vdco that vref sets.
+
+| Parameter | Value |
+|---|---|
+| level | 0.570 V |
+| tolerance | ±1% (±5.7 mV) |
+| source resistance | 10 kΩ, whose noise is in the jitter estimate (section 10) |
+| time constant of the on-chip filter | 36 µs with typical passives, 52 µs with the slow corner's (1.2 of each) |
+| settling before rst_n is released, to within 0.2 mV of a 0.570 V step | 288 µs with typical passives, 415 µs with the slow corner's (eight time constants) |
+
+The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are covered by the loop model and the logic. The crossings that the ranges allow outside the three corners (slow and cold at both supplies, fast and hot at low supply, passives against transistors) were run once on every block's shortest bench outside the sign-off (`make crossings` at commit 3709a44, schematic), with the ring still on vdd. Every bench passed its own checks there and every dco row and its wire2 twin was met (Margins, section 3). On the regulator, the targets cross_ss_vdco_low and cross_ff_vdco_high of `make crossings` run the dco bench at both wire scales with vref moved by 12.1 mV, the largest 3σ offset of the regulator over the corners, so that vdco sits 3σ low at ss, where range_high is tightest, and 3σ high at ff, where range_low is. Their figures are in Margins, section 3.
 
 ## 6. Electrical characteristics
 
 ### 6.1 Specification rows
 
-The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 8.3).
+The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, "no figure" marks a corner where the bench stopped before it printed the figure, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. The dco, dco_mismatch, logic and flow figures come from the whole sign-off at commit c066662, and the loop and model figures from the reruns of those two benches at commit 75c18ac (section 14.1). The loop bench at ss_0p665v_125c stopped in its fits on its vdco check, so the loop rows have no figure there. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
 
 | Row | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---:|---:|---:|---|---|
-| range_low (GHz) | at most 2.4 | dco | schematic | 1.861 | 1.454 | 2.253 | 0.147 (ff) | met |
-| range_high (GHz) | at least 3.2 | dco | schematic | 4.814 | 3.729 | 5.894 | 0.529 (ss) | met |
-| band_overlap (codes) | at least 4 | dco | schematic | 11.29 | 10.56 | 11.81 | 6.56 (ss) | met |
-| fine_step (%) | at most 20 | dco | schematic | 11.73 | 13.62 | 9.74 | 6.38 (ss) | met |
-| fine_step_mismatch (%) | at most 20 | dco_mismatch | schematic, 8 seeds | 16.26 | | | 3.74 (tt) | met |
-| range_low_wire2 (GHz) | at most 2.4 | dco | schematic | 1.841 | 1.434 | 2.237 | 0.163 (ff) | met |
-| range_high_wire2 (GHz) | at least 3.2 | dco | schematic | 4.681 | 3.591 | 5.783 | 0.391 (ss) | met |
-| band_overlap_wire2 (codes) | at least 4 | dco | schematic | 8.37 | 6.22 | 9.98 | 2.22 (ss) | met |
-| fine_step_wire2 (%) | at most 20 | dco | schematic | 11.80 | 12.59 | 12.60 | 7.40 (ff) | met |
-| lock_typical (ps) | at most 15 | loop, settling run | schematic | 9.17 | | | 5.83 (tt) | met |
-| lock_corners (ps) | at most 15 | loop, settling run | schematic | 9.17 | 5.80 | 8.95 | 5.83 (tt) | met |
-| static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.49 | 2.43 | 2.81 | 7.19 (ff) | met |
-| power (mW) | at most 13 | loop, transistor run | schematic | 1.422 | | | 11.58 (tt) | met |
-| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 15.68 | 8.93 | 10.31 | 4.32 (tt) | met |
-| bandwidth (MHz) | 7.5 to 12.5 | model | model | 10.16 | 9.34 | 10.87 | 1.63 (ff) | met |
-| peaking (dB) | at most 2 | model | model | 0.158 | 0.157 | 0.151 | 1.84 (tt) | met |
-| lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.348 | 2.348 | 2.348 | 0.652 (every corner) | met |
-| random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model | | 1.787 | | 3.213 (ss) | met |
-| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.0243 | 0.0243 | 0.0215 | 0.0257 (tt) | met |
-| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 0.98 | 1.22 | 1.40 | 8.60 (ff) | met |
-| reference_spur (dBc) | at most −35 | model | model, kick from the schematic transfer | −56.43 | −54.87 | −55.09 | 19.87 (ss) | met, stretch |
-| supply_jitter (ps rms) | none | model | estimate from the model | 226.8 | 356.5 | 174.3 | | printed, stretch |
+| range_low (GHz) | at most 2.4 | dco | schematic | 1.8322 | 1.5261 | 2.1553 | 0.2447 (ff) | met |
+| range_high (GHz) | at least 3.2 | dco | schematic | 4.3364 | 3.5745 | 5.1503 | 0.3745 (ss) | met |
+| band_overlap (codes) | at least 4 | dco | schematic | 11.67 | 10.77 | 12.27 | 6.77 (ss) | met |
+| fine_step (%) | at most 20 | dco | schematic | 11.02 | 8.83 | 13.69 | 6.31 (ff) | met |
+| fine_step_mismatch (%) | at most 20 | dco_mismatch | schematic, 8 seeds | 13.33 | | | 6.67 (tt) | met |
+| range_low_wire2 (GHz) | at most 2.4 | dco | schematic | 1.8049 | 1.4981 | 2.1313 | 0.2687 (ff) | met |
+| range_high_wire2 (GHz) | at least 3.2 | dco | schematic | 4.1866 | 3.4188 | 5.0201 | 0.2188 (ss) | met |
+| band_overlap_wire2 (codes) | at least 4 | dco | schematic | 8.86 | 6.12 | 10.65 | 2.12 (ss) | met |
+| fine_step_wire2 (%) | at most 20 | dco | schematic | 16.10 | 14.83 | 17.85 | 2.15 (ff) | met |
+| lock_typical (ps) | at most 15 | loop, settling run | schematic | 7.87 | | | 7.13 (tt) | met |
+| lock_corners (ps) | at most 15 | loop, settling run | schematic | 7.87 | no figure | 9.10 | 5.90 (ff) | met at tt and ff, not measured at ss |
+| static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.19 | no figure | 2.53 | 7.47 (ff) | met at tt and ff, not measured at ss |
+| power (mW) | at most 13 | loop, transistor run | schematic | 1.810 | | | 11.19 (tt) | met |
+| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 8.63 | no figure | 5.33 | 11.37 (tt) | met at tt and ff, not measured at ss |
+| bandwidth (MHz) | 7.5 to 12.5 | model | model | 9.78 | 9.21 | 10.14 | 1.71 (ss) | met |
+| peaking (dB) | at most 2 | model | model | 0.147 | 0.146 | 0.149 | 1.85 (ff) | met |
+| lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.3475 | 2.5075 | 2.3475 | 0.4925 (ss) | met |
+| random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model | | 1.703 | | 3.297 (ss) | met |
+| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.0242 | 0.0191 | 0.0198 | 0.0258 (tt) | met |
+| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 0.87 | 0.90 | 0.79 | 9.10 (ss) | met |
+| reference_spur (dBc) | at most −35 | model | model, kick from the schematic transfer | −53.72 | −56.28 | −58.31 | 18.72 (tt) | met, stretch |
+| supply_jitter (ps rms) | none | model | estimate from the model | 9.28 | 12.16 | 9.84 | | printed, stretch |
 | logic_bench (cases) | at most 0 | logic | logic in Icarus with the typed-in model | 0 | | | 0 (tt) | met |
 | logic_cases (cases) | at least 8 | logic | logic in Icarus | 106 | | | 98 (tt) | met |
 | logic_reset (outputs) | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
@@ -213,60 +226,50 @@ The rows are defined as follows, where the name alone does not say it.
 
 - band_overlap is the least overlap of two neighbouring bands, in fine steps of the faster band. fine_step is the largest deviation of one period step from the mean step of its band, over bands 0, 16 and 31 and the band that locks at 3.2 GHz.
 - fine_step_mismatch is the worst fine_step at band 16 over seeds 1 to 8 of 10 mV σ threshold mismatch on every device.
-- lock_typical and lock_corners are the largest phase error at the flop's inputs over the 64 judged cycles of the settling run, with lock high at every one. The settling run takes GAIN gears of 2^-4 and 2^-5, not the reset value (section 8.3).
-- static_phase_error is the mean phase error over the same cycles plus the flop's |mean| + 3σ decision offset over 30 mismatch samples (0.75, 1.49 and 1.03 ps at tt, ss and ff).
-- power is the supply power of every analog block and line driver in lock at 3.2 GHz. The logic's power is not included. The loop bench printed 0.915 and 2.189 mW at ss and ff.
+- lock_typical and lock_corners are the largest phase error at the flop's inputs over the 64 judged cycles of the settling run, with lock high at every one. The settling run takes GAIN gears of 2^-4 and 2^-5, not the reset value (section 9.3).
+- static_phase_error is the mean phase error over the same cycles plus the flop's |mean| + 3σ decision offset over 30 mismatch samples (0.75 and 1.03 ps at tt and ff).
+- power is the supply power from vdd of every analog block, the regulator and every line driver in lock at 3.2 GHz. The logic's power is not included. The loop bench printed 2.440 mW at ff.
 - model_agreement is the larger of the trajectory difference and the loop-gain difference between the transistor run and the model after reference phase steps of +150 and −150 ps, as a share of the step.
-- random_jitter is integrated from 1 to 200 MHz and includes the modulator's quantization (section 9).
-- monitor_frequency and monitor_gain are the worst of 105 runs a corner, nine noiseless and 96 with noise (section 11).
-- The flow rows are judged once, on the routed logic, and signoff files them under tt_0p70v_25c. Setup slack is taken at the slow corner and hold slack at the fast corner, both with a 5% derate (section 12).
-- supply_jitter is the worst rms phase error under 10 mV of supply ripple at 14 frequencies from 0.1 to 100 MHz (section 10).
+- random_jitter is integrated from 1 to 200 MHz and includes the modulator's quantization and the regulator's noise (section 10).
+- monitor_frequency and monitor_gain are the worst of 105 runs a corner, nine noiseless and 96 with noise (section 12).
+- The flow rows are judged once, on the routed logic, and signoff files them under tt_0p70v_25c. Setup slack is taken at the slow corner and hold slack at the fast corner, both with a 5% derate (section 13).
+- supply_jitter is the worst rms phase error under 10 mV of vdd ripple at 14 frequencies from 0.1 to 100 MHz, at nominal vref and with vref 3σ high and vdd at 0.655 V (section 11).
 
 ### 6.2 Project rows
 
-The project holds the further rows below, each aimed at a fault or a weakness that the specification's rows would not show.
+The project holds the further rows below, each aimed at a fault or a weakness that the specification's rows would not show. The runs are those of section 6.1, and the regulator rows come from the whole sign-off at commit c066662.
 
 | Row | Measures | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---|---:|---:|---:|---|---|
-| loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 8.98 | 14.31 | 1.48 | 35.69 (ss) | met |
-| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 36.26 | 7.73 | 24.90 | −16.26 (tt) | missed, out of reach (section 13.3) |
+| loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 7.88 | no figure | 2.63 | 42.12 (tt) | met at tt and ff, not measured at ss |
+| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 30.77 | no figure | 31.00 | −11.00 (ff) | missed, out of reach (section 14.3) |
 | track_quiet (%) | share of 1024 TRACK cycles above GAIN's reset last gear, worst of 16 seeds, with the ring's walk and the edge noise at zero | at most 1 | model | model with the logic in Icarus | 0 | 0 | 0 | 1 (every corner) | met |
+| ripple_lol (events) | largest lol count under 10 mV of vdd ripple at 14 frequencies from 0.1 to 100 MHz, 17 runs each, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0 | model | estimate from the model, with the regulator's transfer from the schematic | 0 | 0 | 0 | 0 (every corner) | met |
 | logic_settled (cases) | lock, gear and capture cases whose rms error over the last 128 cycles exceeds σe + 2 ps | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
-| bank_weights (%) | largest deviation of a bank bit's switched capacitance from 2^i times the LSB's, at five bias levels | at most 3.3 | bank | schematic | 1.581 | 2.160 | 1.056 | 1.14 (ss) | met |
-| fine_step_mismatch_slow_wire2 (%) | worst fine-step deviation over seeds 1 to 8 at band 0 and the lock band, with doubled wires | at most 20 | dco_mismatch_slow | schematic | | 18.23 | | 1.77 (ss) | met |
+| bank_weights (%) | largest deviation of a bank bit's switched capacitance from 2^i times the LSB's, at five bias levels | at most 3.3 | bank | schematic | 2.159 | 2.900 | 1.522 | 0.40 (ss) | met |
+| fine_step_mismatch_slow_wire2 (%) | worst fine-step deviation over seeds 1 to 8 at band 0 and the lock band, with doubled wires | at most 20 | dco_mismatch_slow | schematic | | 24.12 | | −4.12 (ss) | missed |
 | bbpd_dead_zone_crossing (ps) | width of the skews at which the flop's outputs are not split within 1 ns, at ss devices, −40 °C and 0.735 V | at most 0.2 | bbpd_crossing | schematic | 0 | | | 0.2 (tt) | met |
-| fitted_bandwidth (MHz) | bandwidth from the DCO and transfer fits alone | 7.5 to 12.5 | bandwidth | model | | | 10.87 | 1.63 (ff) | met |
+| fitted_bandwidth (MHz) | bandwidth from the DCO and transfer fits alone | 7.5 to 12.5 | bandwidth | model | | | 10.1 | 2.4 (ff) | met |
 | sdc_unconstrained (endpoints) | timing endpoints that no constraint reaches, in one OpenSTA session on the synthesised netlist and the SDC | at most 0 | constraints | synthesised logic | 0 | | | 0 (tt) | met |
+| regulator_phase_margin (deg) | least phase margin of the regulator loop broken at the pass gate, over the stopped ring at two points and a grid of running loads | at least 45 | regulator_ac | schematic | 61.04 | 74.25 | 60.65 | 15.65 (ff) | met |
+| regulator_settle (mV) | largest deviation of vdco's ring-cycle mean from its loaded value, from 20 ns after run rises, at band 31, code 31 | at most 0.2 | regulator | schematic | 0.00366 | 0.01241 | 0.00856 | 0.188 (ss) | met |
+| regulated_sensitivity (%/mV) | worst \|H(f)\| × the ring's gain against vdco + \|direct path\|, static and from 0.1 to 100 MHz, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0.015 | regulator | schematic | 0.00658 | 0.00815 | 0.00736 | 0.00685 (ss) | met |
+| ripple_check (dB) | difference between the ring's frequency modulation under 10 mV at 10 MHz on vdd and the .ac prediction, with its phase | at most 3 | regulator | schematic | | 0.015 | | 2.985 (ss) | met |
+| regulator_load_bound (loads) | ring loads of the regulator bench that lie outside the load grid of regulator_ac | at most 0 | regulator | schematic | 0 | 0 | 0 | 0 (every corner) | met |
 
-The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c.
+The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c. The regulator rows and their benches are described in section 8.
+
+fine_step_mismatch_slow_wire2 is missed on the ring as re-centred for vdco. Seed 2 read 24.12% at band 0 and 23.05% at band 1, the lock band, and seeds 4 and 8 read 20.74 and 20.94% at band 0, while the other five seeds lay between 16.92 and 19.71%. The same row read 18.23% on the ring as it ran on vdd (commit f3e857b). The tail of this row is the pending item fine-step-trim (section 14.2).
 
 ### 6.3 Doubled wire load
 
-The table below gives the rows of the loop bench, the model bench and fine_step_mismatch with every wire load doubled. The loop and mismatch figures come from the `make wire2` targets at commit 7cb322c, and the model rows from `signoff sim signoff/neetick.toml model --corner C --at wire_scale=2 -j 1` at commit 5bf1e96, whose model bench is that of the release run. The source of each row is that of its wire_scale 1 row. The dco rows have their wire2 twins in section 6.1.
+The dco rows have their wire2 twins in section 6.1, and fine_step_mismatch_slow_wire2 is judged with doubled wires (section 6.2). The loop bench, the model bench and fine_step_mismatch have not been run with doubled wires since the ring moved to vdco. Their figures with doubled wires on the ring as it ran on vdd, from the `make wire2` targets at commit 7cb322c and the model bench at commit 5bf1e96, are in Margins, section 2, where every row but limit_cycle_agreement was met.
 
-| Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
-|---|---|---:|---:|---:|---|---|
-| fine_step_mismatch (%) | at most 20 | 15.77 | | | 4.23 (tt) | met |
-| lock_typical, lock_corners (ps) | at most 15 | 8.15 | 9.70 | 8.71 | 5.30 (ss) | met |
-| static_phase_error (ps) | at most 10 | 4.23 | 4.62 | 3.51 | 5.38 (ss) | met |
-| power (mW) | at most 13 | 1.427 | | | 11.57 (tt) | met |
-| model_agreement (%) | at most 20 | 8.26 | 18.87 | 12.93 | 1.13 (ss) | met |
-| loop_code_settles (%) | at most 50 | 2.98 | 5.46 | 1.69 | 44.54 (ss) | met |
-| limit_cycle_agreement (%) | at most 20 | 33.43 | 7.22 | 10.41 | −13.43 (tt) | missed |
-| bandwidth (MHz) | 7.5 to 12.5 | 10.11 | 10.01 | 11.19 | 1.31 (ff) | met |
-| peaking (dB) | at most 2 | 0.14 | 0.12 | 0.13 | 1.86 (tt) | met |
-| lock_time (µs) | at most 3 | 2.35 | 2.43 | 2.43 | 0.57 (ss, ff) | met |
-| track_quiet (%) | at most 1 | 0 | 0 | 0 | 1 (every corner) | met |
-| monitor_frequency (%) | at most 0.05 | 0.0243 | 0.0239 | 0.0239 | 0.0257 (tt) | met |
-| monitor_gain (%) | at most 10 | 1.27 | 1.38 | 1.56 | 8.44 (ff) | met |
-| reference_spur (dBc) | at most −35 | −53.52 | −53.90 | −60.42 | 18.48 (tt) | met, stretch |
-| supply_jitter (ps rms) | none | 276.6 | 252.6 | 188.9 | | printed, stretch |
-
-One row misses with doubled wires, limit_cycle_agreement, for the reason it misses with normal wires (section 13.3). model_agreement keeps 1.13 points of its limit at ss. With normal and with doubled wires the divider's matched output stage holds fbb's fall within 1.84 ps of fb's rise at the flop's pins (loop bench at commits a034fb8 and e95362b). The loop bench printed 0.932 and 2.173 mW at ss and ff.
-
-The bank, logic, bandwidth and bbpd_crossing benches are not run with doubled wires. The bank bench was run so once (`signoff sim signoff/neetick.toml bank --corner C --at wire_scale=2 -j 1` at commit bf7bb5b, schematic) and read a weight error of 3.104, 4.235 and 2.081% at tt, ss and ff, over the bank_weights limit at ss. The band step DNL stayed at 0.164 LSB there, because the extra wire on every plate is common to every bit.
+The bank, logic, bandwidth, bbpd_crossing, regulator and regulator_ac benches are not run with doubled wires. The bank bench was run so once, on the bank before it was re-centred (`signoff sim signoff/neetick.toml bank --corner C --at wire_scale=2 -j 1` at commit bf7bb5b, schematic), and read a weight error of 3.104, 4.235 and 2.081% at tt, ss and ff, over the bank_weights limit at ss. The band step DNL stayed at 0.164 LSB there, because the extra wire on every plate is common to every bit.
 
 ## 7. Constant-gain DCO
+
+This section describes the ring as it ran on vdd, with the figures of its runs at the commits named. The ring was re-centred for vdco since, and section 8.1 lists what changed.
 
 ### 7.1 Stage
 
@@ -352,9 +355,64 @@ The tuning curves below were drawn by tools/plot_tuning.py from `make tuning` at
 
 ![DCO tuning curves at the three corners](plots/tuning_curves.png)
 
-## 8. Loop dynamics
+## 8. Regulated DCO supply
 
-### 8.1 Proportional and integral paths
+### 8.1 Design
+
+The ring, its banks and its legs run on vdco, the output of a low-dropout regulator on vdd (circuits/regulator.sp). A five-transistor error amplifier compares vdco with vref and drives the gate of a PMOS pass device of 6000 fins from vdd to vdco. The amplifier's input devices and loads are each 32 unit instances a side, so that their threshold offsets average. 3.7 million fins of NMOS capacitance on vdco set the loop's dominant pole and decouple the ring, and the amplifier's own pole at the pass gate lies above the unity-gain frequency. A bleeder holds the loop in regulation while run is low and the stopped ring draws only leakage.
+
+vref reaches the amplifier through an on-chip low-pass of 2 MΩ and 18 pF, which keeps the noise of vref's source resistance off vdco. Its R·C² is 6.5·10⁻¹⁶ Ω·F² with typical passives and 3.3·10⁻¹⁶ Ω·F² with the fast corner's, above the 2.5·10⁻¹⁶ Ω·F² that the random-jitter budget needs. The same filter sets the time vref needs to settle before rst_n is released (section 5).
+
+vdco is set at 0.570 V by the headroom of the pass device at the lowest supply. The loaded vdco, 3σ of the amplifier's offset, vref's tolerance of 5.7 mV and 10 mV of ripple must together stay at or below 0.600 V, which is 0.665 V less 65 mV of dropout. The rejection and lol rows are therefore judged at nominal vref and again with vref 3σ high and vdd at 0.655 V.
+
+The DCO was re-centred for vdco. Every NMOS leg now returns to vss through a leg run device of 512 fins, so the stopped ring draws leakage alone. The fixed load and the bank unit are 1440 and 71 fins a device, the NAND's pull-up data device is 68 fins, and P14 and P15 take one switch fin. The bank's switch gates and stage 0's run devices are driven by local inverters on vdco, so they do not follow vdd. The fine and proportional lines still swing to vdd, and through their switch gates the ring keeps a small direct path from vdd (section 8.2). Every transistor bench of the DCO and loop holds the regulator and waits for vdco to come within 0.2 mV of its loaded value before its first hold or phase step. Each bench checks this on its own waveform and fails where vdco has not settled.
+
+### 8.2 Regulator figures
+
+The regulator's figures at each corner are listed below, from the regulator and regulator_ac benches in the whole sign-off at commit c066662 (schematic, section 14.1). The ring's load is taken at band 0, code 0 and at band 31, code 31, which draw the least and the most current, and a single figure is the worse of the two points.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| loaded vdco at band 31, code 31 (V) | 0.5698 | 0.5700 | 0.5697 |
+| ring current at band 31, code 31 (mA) | 1.181 | 0.929 | 1.559 |
+| regulator's own current from vdd (mA) | 1.379 | 1.197 | 1.708 |
+| output capacitance (pF) | 237.0 | 196.8 | 297.8 |
+| σ of vdco over 32 mismatch seeds (mV) | 3.838 | 4.011 | 3.909 |
+| 3σ offset (mV) | 11.51 | 12.03 | 11.73 |
+| dropout at vdd 0.655 V with vref 3σ high (mV) | 74.29 | 73.50 | 74.42 |
+| headroom left under 0.600 V (mV) | 3.00 | 2.28 | 2.89 |
+| phase margin with the ring running (deg) | 65.14 | 78.55 | 65.06 |
+| unity-gain frequency with the ring running (MHz) | 324.5 | 168.6 | 431.3 |
+| phase margin with the ring stopped (deg) | 80.57 | 89.98 | 79.75 |
+| regulator_phase_margin, least over the stopped ring and the load grid (deg) | 61.04 | 74.25 | 60.65 |
+| unity-gain frequency of that load (MHz) | 379.9 | 209.4 | 506.2 |
+| ring's gain against vdco (%/mV) | 0.2409 to 0.2414 | 0.2180 to 0.2184 | 0.2384 to 0.2404 |
+| direct path from vdd, nominal (%/mV) | +0.00115 to +0.00167 | +0.00127 to +0.00215 | +0.00084 to +0.00086 |
+| direct path from vdd, vref 3σ high, vdd 0.655 V (%/mV) | +0.00138 to +0.00218 | +0.00128 to +0.00229 | +0.00126 to +0.00194 |
+| static rejection from vdd to vdco, nominal (dB) | 46.04 | 36.64 | 47.94 |
+| static rejection, vref 3σ high, vdd 0.655 V (dB) | 33.77 | 30.87 | 32.06 |
+| least rejection from 0.1 to 100 MHz, both settings (dB) | 33.57 | 30.78 | 31.84 |
+| regulated sensitivity, nominal (%/mV) | 0.00310 | 0.00521 | 0.00208 |
+| regulated sensitivity, vref 3σ high, vdd 0.655 V (%/mV) | 0.00658 | 0.00815 | 0.00736 |
+| settle from 20 ns after run rises (mV) | 0.00366 | 0.01241 | 0.00856 |
+| vdco noise at 1 MHz (nV/√Hz) | 1.806 | 2.359 | 1.557 |
+| vdco noise at 10 MHz (nV/√Hz) | 1.568 | 2.174 | 1.175 |
+| ring loads outside the regulator_ac grid | 0 | 0 | 0 |
+| CPU minutes, regulator and regulator_ac | 2.20, 0.19 | 2.85, 0.24 | 2.21, 0.17 |
+
+The offset is the spread of vdco over 32 seeds with every regulator device given its own threshold draw of 10 mV σ, and the dropout and headroom are taken with vref raised by that 3σ. The phase margin falls as the ring's current grows, because the pass device's gm rises with it. The regulator_ac bench, which runs only .op and .ac, judges the row over the stopped ring at both points and a grid of three currents and three slopes for each process, and every ring load that the regulator bench measured lay inside that grid.
+
+The regulated sensitivity is |H(f)| times the ring's gain against vdco plus the magnitude of the direct path, the worst over the static point and 61 frequencies from 0.1 to 100 MHz, where H is the regulator's transfer from vdd to vdco with the ring's measured load. The worst case lies at vref 3σ high and vdd 0.655 V at every corner, where the pass device has the least headroom. There the regulator's share alone is 0.0044, 0.0059 and 0.0061 %/mV at tt, ss and ff, and the direct path adds the rest.
+
+The settle is the largest deviation of vdco's mean over each ring cycle from its loaded value (the .op with the ring's load), over the cycles from 20 ns after run rises, with the ring and regulator on transistors at band 31, code 31. The noise is the regulator's .noise run at its bias with the ring's load, with vref driven through its 10 kΩ source, and it enters the jitter estimate (section 10).
+
+The ripple check continues the settle run at ss_0p665v_125c with one period of 10 mV at 10 MHz on vdd and demodulates the ring's frequency from its cycle-by-cycle periods. It measured 0.00454 %/mV at −0.3°, against the .ac prediction, gain × H(10 MHz) + direct path taken with its phase, of 0.00454 %/mV at −0.7°, so ripple_check read 0.015 dB. The same check at 1 and 3.2 MHz, two ripple periods each, is `make ripple-points`, outside CI. At commit b6e7c15, whose circuits and benches are those of c066662, it measured 0.00455 %/mV against 0.00454 at both frequencies, 0.030 and 0.029 dB apart, in 23.53 and 8.14 CPU minutes (schematic, ss_0p665v_125c).
+
+With the planted compensation fault, which leaves a tenth of the capacitance on vdco, regulator_ac read 22.89, 33.10 and 22.50° at tt, ss and ff, with the unity-gain frequency at 1.64, 1.13 and 2.18 GHz (section 14.4).
+
+## 9. Loop dynamics
+
+### 9.1 Proportional and integral paths
 
 A phase error e at the PFD turns the proportional legs on for the width of its pulses and moves the next fb edge by D(e), the measured transfer of the PFD driving the DCO. The loop model takes D(e) as measured at eight arrival phases and uses the steepest. The integral path adds ±Ki a cycle, and a decision reaches the fine code two reference cycles after the edge that made it. The bandwidth and peaking rows are taken from the jitter transfer of the loop model at GAIN's reset last gear (2^-12), with the flop linearised at the σe of the jitter estimate.
 
@@ -370,9 +428,9 @@ The gains of the proportional path are listed below. kp_up and kp_down are the l
 | track_rms_ps, rms error in TRACK at the reset GAIN, worst of 16 seeds | 2.69 | 2.77 | 2.62 |
 | quantization_ps, noiseless loop at the reset GAIN, worst fine fraction | 1.82 | 1.60 | 2.17 |
 
-The UP legs are 21 to 31% stronger than the DN legs, so the proportional step is larger for a late fb than for an early one. The bandwidth and peaking rows carry this split, because D(e) holds both sides. The split stands on the pending list (section 13.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
+The UP legs are 21 to 31% stronger than the DN legs, so the proportional step is larger for a late fb than for an early one. The bandwidth and peaking rows carry this split, because D(e) holds both sides. The split stands on the pending list (section 14.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
 
-### 8.2 Start-up and gears
+### 9.2 Start-up and gears
 
 The sequencer runs the states below. Every state change clears the lock detector. The cycle counts are reference cycles of 2.5 ns.
 
@@ -383,7 +441,7 @@ The sequencer runs the states below. Every state change clears the lock detector
 | 2 | FINE_PRESET | open | 1, 0, 1 | fine integer 16 + 7/4 × (256 − count), with one recount of 261 cycles when bit 0 was cleared | a preset is accepted (ACQUIRE) or the target lies beyond the range (CAL_FAIL) |
 | 3 | ACQUIRE | closed | 1, 1, 1 | Ki from the first gear down one gear (a factor of 4) on each window that is not one-sided | the window that brings Ki to the last gear |
 | 4 | TRACK | closed | 1, 1, 1 | gear follows the error, lock set on each window that is not one-sided | lol or a band step (ACQUIRE), a monitor request (MONITOR) |
-| 5 | MONITOR | open | 1, 0, 1 | the three counts of section 11 | the counts are done (ACQUIRE) |
+| 5 | MONITOR | open | 1, 0, 1 | the three counts of section 12 | the counts are done (ACQUIRE) |
 | 6 | CAL_FAIL | open | 0, 0, 0 | cal_fail set | restart, div_sel change, enable low or rst_n |
 
 With the reset GAIN the gears of ACQUIRE are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12 code a cycle, so four windows that are not one-sided reach TRACK. In TRACK a one-sided window with the same sign as the window before it raises Ki by one gear, never past the first. A single one-sided window, or two of opposite sign, hold the gear, because near lock the proportional path's decay of about 0.87 a cycle leaves only about two independent decisions in a window. A balanced window lowers Ki by one gear, never below the last. lock rises at the end of the first TRACK window that is not one-sided and stays high while the gear is raised. lol is set only by a one-sided window at the first gear that follows another one there, and the loop then returns to ACQUIRE. From the last gear a steady frequency error therefore sets lol after seven one-sided windows (224 cycles, 0.56 µs).
@@ -392,7 +450,7 @@ When the accumulator's integer part rests at 30 or at 0 through two successive o
 
 The fixed part of start-up is 18 cycles to run and 436 cycles of search. FINE_PRESET takes 1 cycle, or 261 with the recount, and ACQUIRE and TRACK take at least 160 cycles together. The lock_time row of section 6.1 is the worst of 16 seeds at each of ratios 6, 7 and 8, band search included, with the edge noise both at its bound and at zero.
 
-### 8.3 Lock error at the fastest tracking gear
+### 9.3 Lock error at the fastest tracking gear
 
 The lock rows lock_typical, lock_corners and static_phase_error come from the loop bench's settling run, which closes the loop around the real logic with the transistor reference buffer, PFD, flop and line drivers and a behavioural DCO and divider fitted at the corner. The run writes PRESET half a code below the fitted code for 3.2 GHz, starts in TRACK with GAIN gears of 2^-4 and 2^-5, and stops once lock has held for 64 reference edges. 2^-5 is a legal GAIN setting and the worst for the bang-bang limit cycle, so these rows describe a faster tracking gear than the product's reset value (Design review, DR20). The error at the reset GAIN comes from the model bench, as listed below.
 
@@ -406,7 +464,7 @@ The lock transient below was drawn by tools/plot_lock.py from the loop bench at 
 
 ![Lock transient at the typical corner](plots/lock_transient.png)
 
-### 8.4 Frequency steps
+### 9.4 Frequency steps
 
 The logic bench steps the DCO period in TRACK at the reset GAIN, from PRESET at the 3.2 GHz lock point of each corner (`signoff sim signoff/neetick.toml logic --corner tt_0p70v_25c` at commit 073b48c, logic in Icarus driving the typed-in model of each corner with the typical corner's noise, one fixed seed a case). Steps of 0.015, 0.15 and 1.5% are those of 0.1, 1 and 10 mV of supply at the slow corner. The outcome of each case is listed below.
 
@@ -416,71 +474,88 @@ The logic bench steps the DCO period in TRACK at the reset GAIN, from PRESET at 
 | ±0.15% | 0 | gear raised after two one-sided windows of one sign, lock held, no band step |
 | ±1.5% | 1 | lol after seven one-sided windows, lock held again 422 to 454 cycles after the step |
 
-## 9. Random jitter
+## 10. Random jitter
 
-The random jitter is an estimate, not a simulation of noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's phase noise is built from its impulse sensitivity function, taken from charge kicks in a noiseless transient, and from .noise of every device of the ring at 12 operating points across one cycle, each device's flicker taken through its own effective ISF. The loop model's jitter transfer shapes it. The reference buffer, PFD, divider and flop enter as kT/C bounds on every fb edge (0.5 fF a node, an excess factor of 2 and the slow corner's edge rates), not as .noise runs, and the modulator's quantization comes from the loop model run without noise at the worst fine fraction. The figure is integrated from 1 to 200 MHz.
+The random jitter is an estimate, not a simulation of noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's phase noise is built from its impulse sensitivity function, taken from charge kicks in a noiseless transient, and from .noise of every device of the ring at 12 operating points across one cycle, each device's flicker taken through its own effective ISF. The loop model's jitter transfer shapes it. The reference buffer, PFD, divider and flop enter as kT/C bounds on every fb edge (0.5 fF a node, an excess factor of 2 and the slow corner's edge rates), not as .noise runs, and the modulator's quantization comes from the loop model run without noise at the worst fine fraction. The regulator and vref enter through the regulator's .noise run, with vref driven through its 10 kΩ source, as a change of vdco times the ring's gain against vdco. The figure is integrated from 1 to 200 MHz.
 
-The estimate by source is listed below against the budget of the design. The ss column comes from the model bench (`signoff sim signoff/neetick.toml model --corner ss_0p665v_125c -j 1` at commit b38ebe0), and the tt and ff columns from the same estimate on the typed-in fits (`signoff sim studies/jitter.toml jitter --corner C -j 1` at b38ebe0). All are estimates on the schematic with the loop model fitted to schematic runs. Commit b38ebe0 holds the earlier switch fins of N4, N5, N12, N13, P14 and P15 (2, 2, 2, 2, 1 and 1), and the estimate has not been broken down by source on the present ladders. The random_jitter row is judged at ss alone, where the release run estimated 1.787 ps in total.
+The estimate by source is listed below against the budget of the design. The ss column comes from the model bench with the ring on vdco (`signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2` at commit 75c18ac). The model bench estimates at ss alone, and the tt and ff columns are the estimate on the typed-in fits with the ring on vdd (`signoff sim studies/jitter.toml jitter --corner C -j 1` at commit b38ebe0), whose noise the model bench still takes as recorded at those corners (section 14.2). All are estimates on the schematic with the loop model fitted to schematic runs. The random_jitter row is judged at ss alone.
 
-| Source, 1 to 200 MHz (ps rms) | Budget, ss | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+| Source, 1 to 200 MHz (ps rms) | Budget, ss | tt_0p70v_25c, on vdd | ss_0p665v_125c, on vdco | ff_0p735v_m40c, on vdd |
 |---|---:|---:|---:|---:|
-| DCO thermal and flicker after the loop | 2.5 | 0.449 | 0.617 | 0.335 |
-| ΔΣ quantization, noiseless loop, worst fraction | 1.4 | 1.794 | 1.559 | 1.916 |
-| reference buffer, PFD, divider and flop bounds | 1.1 | 0.474 | 0.522 | 0.434 |
-| total, root sum of squares | 3.1 | 1.909 | 1.756 | 1.993 |
+| DCO thermal and flicker after the loop | 2.5 | 0.449 | 0.740 | 0.335 |
+| ΔΣ quantization, noiseless loop, worst fraction | 1.4 | 1.794 | 1.408 | 1.916 |
+| reference buffer, PFD, divider and flop bounds | 1.1 | 0.474 | 0.519 | 0.434 |
+| regulator and vref | | | 0.322 | |
+| total, root sum of squares | 3.1 | 1.909 | 1.703 | 1.993 |
 
-The budget's lines for the reference buffer, PFD and legs (1.0 ps) and for the divider and flop (0.5 ps) are summed in power in the third line, and the legs' noise is part of the DCO line. Quantization is the largest part at every corner and exceeds its line of the budget, while the total stays within its own. In the run of the plot below most of its power lies in a tone near 25 MHz and its harmonics, the strongest near 50 MHz.
+The budget's lines for the reference buffer, PFD and legs (1.0 ps) and for the divider and flop (0.5 ps) are summed in power in the third line, and the legs' noise is part of the DCO line. Quantization is the largest part at every corner and exceeds its line of the budget, by 0.008 ps at ss, while the total stays within its own. At ss the DCO line is 0.716 ps of thermal and 0.188 ps of flicker noise.
+
+The regulator and vref add 0.322 ps at ss (model.regulator_jitter_ps) through the ring's gain of 0.2175 %/mV against vdco, from a vdco density of 2.358 nV/√Hz at 1 MHz, 2.173 at 10 MHz and 1.981 at 100 MHz. In power it raises the total by 0.031 ps. It is left out of σe, and it is not estimated at tt and ff.
 
 The ring's own figures from the same runs are listed below. The ideal ring's bound is 7.33·kT/P·(f0/Δf)² (Abidi, "Phase noise and jitter in CMOS ring oscillators", IEEE Journal of Solid-State Circuits, 2006).
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+| Figure | tt_0p70v_25c, on vdd | ss_0p665v_125c, on vdco | ff_0p735v_m40c, on vdd |
 |---|---:|---:|---:|
-| band, whole code | 10, 11 | 3, 17 | 18, 18 |
-| L(1 MHz), free ring (dBc/Hz) | −93.73 | −92.12 | −95.34 |
-| ring walk a reference cycle (ps) | 0.230 | 0.311 | 0.174 |
-| ring power (µW) | 1319 | 846 | 2129 |
-| figure of merit at 1 MHz (dB) | 162.68 | 162.95 | 162.21 |
-| below the ideal ring's bound (dB) | 2.52 | 1.00 | 4.06 |
-| flicker corner of the free ring (MHz) | 1.07 | 0.61 | 1.58 |
+| band, whole code | 10, 11 | 2, 14 | 18, 18 |
+| L(1 MHz), free ring (dBc/Hz) | −93.73 | −91.04 | −95.34 |
+| ring walk a reference cycle (ps) | 0.230 | 0.375 | 0.174 |
+| ring power (µW) | 1319 | 503 | 2129 |
+| figure of merit at 1 MHz (dB) | 162.68 | 164.15 | 162.21 |
+| below the ideal ring's bound (dB) | 2.52 | −0.20 | 4.06 |
+| flicker corner of the free ring (MHz) | 1.07 | not printed | 1.58 |
 
-The phase noise by source at the slow corner is drawn below by tools/plot_phase_noise.py from the model bench's run at ss_0p665v_125c in the two-core `.ci/run` at commit 7cb322c. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz. The PFD and divider lines coincide because their bounds are the same, and the total line starts at 65 kHz, the lowest offset of the quantization line.
+At ss the ring on vdco draws 503 µW from vdco, against 846 µW on vdd at commit b38ebe0, while L(1 MHz) rose by only 1.1 dB. Its figure of merit therefore lies 0.20 dB above the ideal ring's bound, which a ring should not pass, so the ring's noise or its power on vdco may be misread in the estimate. The cause has not been traced.
+
+The phase noise by source at the slow corner is drawn below by tools/plot_phase_noise.py from the model bench's run at ss_0p665v_125c in the two-core `.ci/run` at commit 7cb322c, with the ring on vdd, so it holds no regulator line. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz. The PFD and divider lines coincide because their bounds are the same, and the total line starts at 65 kHz, the lowest offset of the quantization line.
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
-The estimate leaves out the noise of the reference input and of the supply. It takes the ISF and device noise at one whole code, while the locked loop dithers between two codes, and it gives ph1 and ph2 the ISF measured on ph0. The edge bounds are the largest part of σe, so .noise runs of those blocks would give a smaller σe where the bounds are conservative.
+The estimate leaves out the noise of the reference input and of vdd itself. vdco's noise enters through the ring's static gain against vdco at every frequency. The estimate takes the ISF and device noise at one whole code, while the locked loop dithers between two codes, and it gives ph1 and ph2 the ISF measured on ph0. The edge bounds are the largest part of σe, so .noise runs of those blocks would give a smaller σe where the bounds are conservative.
 
-## 10. Supply sensitivity
+## 11. Supply sensitivity
 
-The ring has no supply rejection, so its frequency follows vdd through the drive of every stage. The sensitivity at the band and code that lock at 3.2 GHz is listed below. The dco bench figures come from the runs of section 7.3 (schematic, ring and lines moved together by ±10 mV), and the model bench figures from its own lock band in the release run (schematic ring runs at ±10 mV).
+Ripple on vdd reaches the ring's frequency through the regulator, as the ring's gain against vdco times the regulator's transfer from vdd to vdco, and through the switch gates of the fine and proportional lines, which stay on vdd, as the direct path (section 8). The divider and the reference buffer stay on vdd as well, so ripple also moves the fb and ref edges at the flop. The sensitivity at the band and code that lock at 3.2 GHz is listed below against that of the bare ring on vdd.
+
+The bare ring's figures come from the dco bench runs of section 7.3 (schematic, ring and lines moved together by ±10 mV) and from the release run at commit abc4d20. The regulated figures come from the dco bench in the whole sign-off at commit c066662, from the regulator bench in the same run and from the model bench reruns at commit 75c18ac (section 14.1). The model bench takes the ring's gains and the direct path from schematic ring runs at its own lock band and H(f) from the regulator's .ac run, at the 14 ripple frequencies.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| dco bench, supply_pct_per_mv (%/mV) | 0.1346 | 0.1530 | 0.1033 |
-| model bench, lock band and code | 11, 23 | 3, 17 | 18, 18 |
-| model bench, supply_pct_per_mv (%/mV) | 0.1352 | 0.1539 | 0.1036 |
+| bare ring on vdd, dco bench, supply_pct_per_mv (%/mV) | 0.1346 | 0.1530 | 0.1033 |
+| ring's gain against vdco at the lock band, dco bench (%/mV) | 0.2435 | 0.2183 | 0.2393 |
+| model bench, lock band and code | 8, 11.96 | 2, 14.27 | 14, 13.67 |
+| regulated sensitivity at the lock band, nominal, model bench (%/mV) | 0.00291 | 0.00552 | 0.00223 |
+| the same with vref 3σ high and vdd 0.655 V (%/mV) | 0.00628 | 0.00828 | 0.00702 |
+| regulated_sensitivity, both points and settings, regulator bench (%/mV) | 0.00658 | 0.00815 | 0.00736 |
+| divider, reference buffer and output buffer delay (ps/mV) | −0.028, +0.032, −0.076 | −0.051, +0.028, −0.094 | −0.007, +0.037, −0.064 |
+| supply_jitter, bare ring, release run at abc4d20 (ps rms) | 226.8 | 356.5 | 174.3 |
+| supply_jitter, regulated (ps rms) | 9.28 | 12.16 | 9.84 |
+| supply_output_jitter, regulated (ps rms) | 9.38 | 12.25 | 9.96 |
+| ripple_lol, regulated (events) | 0 | 0 | 0 |
 
-The stretch row supply_jitter (section 6.1) runs the closed loop model in TRACK at the reset GAIN with the ring's period modulated by 10 mV of ripple, 17 runs at each of 14 frequencies (one noiseless and seeds 1 to 16 with the ring's walk and the edge bounds), and takes the worst rms error of the last 4000 of 5000 cycles. It is an estimate from the loop model, not a transistor run, and it gates nothing. The ripple table below comes from the model bench in the release run. Each cell gives the worst rms error of the 17 runs in ps and, at 10 mV, the largest count of lol events in the 4000 judged cycles.
+On vdco the ring moves 0.22 to 0.24% a millivolt of vdco, more than the bare ring moved a millivolt of vdd. Through the regulator a millivolt of vdd moves it 28 to 46 times less than it moved the bare ring at nominal vref, and 15 to 21 times less with vref 3σ high and vdd at 0.655 V. supply_output_jitter is the same error taken at the output edge, with the output buffer's delay change in it.
 
-| Ripple (MHz) | tt, 10 mV | ss, 10 mV | ff, 10 mV | tt, 1 mV | ss, 1 mV | ff, 1 mV |
+The stretch row supply_jitter (section 6.1) runs the closed loop model in TRACK at the reset GAIN with the ring's period modulated by the regulated sensitivity under 10 mV of ripple and the fb and ref edges moved by the delay changes, 17 runs at each of 14 frequencies (one noiseless and seeds 1 to 16 with the ring's walk and the edge bounds), at both settings. It takes the worst rms error at the flop of the last 4000 of 5000 cycles. It is an estimate from the loop model, not a transistor run, and it gates nothing. The ripple table below comes from the model bench reruns at commit 75c18ac and gives the worst rms error of the 17 runs in ps under 10 mV, at nominal vref ("nominal") and with vref 3σ high and vdd at 0.655 V ("+3σ").
+
+| Ripple (MHz) | tt, nominal | tt, +3σ | ss, nominal | ss, +3σ | ff, nominal | ff, +3σ |
 |---:|---:|---:|---:|---:|---:|---:|
-| 0.1 | 6.0 (0) | 7.7 (0) | 5.6 (0) | 3.5 | 3.8 | 3.4 |
-| 0.2 | 185.4 (0) | 356.5 (1) | 10.9 (0) | 4.2 | 4.2 | 3.8 |
-| 0.5 | 222.1 (3) | 293.3 (3) | 166.6 (2) | 8.9 | 10.6 | 7.3 |
-| 0.8 | 221.2 (4) | 255.9 (3) | 166.4 (4) | 13.1 | 13.4 | 9.6 |
-| 1 | 204.2 (3) | 255.2 (3) | 174.3 (4) | 12.9 | 15.4 | 8.7 |
-| 1.6 | 226.8 (4) | 243.4 (5) | 144.4 (4) | 14.0 | 16.3 | 11.1 |
-| 2 | 207.2 (4) | 232.7 (4) | 146.2 (5) | 15.4 | 19.5 | 10.9 |
-| 3.2 | 199.9 (0) | 229.3 (1) | 134.4 (0) | 19.8 | 22.4 | 13.8 |
-| 5 | 165.9 (0) | 193.5 (0) | 119.4 (0) | 16.4 | 19.2 | 12.1 |
-| 8 | 139.8 (0) | 162.1 (0) | 102.7 (0) | 14.0 | 16.2 | 10.5 |
-| 10 | 124.4 (0) | 143.5 (0) | 92.2 (0) | 12.5 | 14.4 | 9.5 |
-| 20 | 75.0 (0) | 85.7 (0) | 57.2 (0) | 7.9 | 8.9 | 6.3 |
-| 50 | 32.0 (0) | 36.4 (0) | 24.9 (0) | 4.2 | 4.6 | 3.6 |
-| 100 | 16.2 (0) | 18.1 (0) | 12.6 (0) | 3.1 | 3.3 | 2.9 |
+| 0.1 | 2.83 | 3.17 | 3.41 | 3.53 | 2.68 | 3.04 |
+| 0.2 | 2.94 | 3.49 | 3.69 | 3.99 | 2.85 | 3.36 |
+| 0.5 | 3.68 | 5.46 | 5.59 | 6.88 | 3.32 | 5.71 |
+| 0.8 | 4.27 | 7.14 | 7.03 | 8.55 | 3.65 | 7.15 |
+| 1 | 4.46 | 7.14 | 7.41 | 9.08 | 3.71 | 7.92 |
+| 1.6 | 4.80 | 8.02 | 7.85 | 10.89 | 3.89 | 9.07 |
+| 2 | 4.57 | 8.31 | 8.18 | 10.47 | 3.72 | 8.22 |
+| 3.2 | 4.21 | 9.28 | 8.53 | 12.16 | 3.49 | 9.84 |
+| 5 | 4.01 | 7.84 | 7.36 | 10.72 | 3.38 | 8.47 |
+| 8 | 3.64 | 6.84 | 6.35 | 9.09 | 3.15 | 7.38 |
+| 10 | 3.47 | 6.24 | 5.79 | 8.18 | 3.05 | 6.69 |
+| 20 | 2.93 | 4.33 | 4.14 | 5.36 | 2.67 | 4.58 |
+| 50 | 2.61 | 2.89 | 3.06 | 3.37 | 2.45 | 2.94 |
+| 100 | 2.54 | 2.57 | 2.84 | 2.89 | 2.43 | 2.51 |
 
-10 mV of ripple near the loop bandwidth sets lol from 0.5 to 2 MHz at every corner and from 0.2 to 3.2 MHz at ss. With 1 mV the loop holds lock at every frequency, but the error still peaks at 14 to 22 ps rms near 3.2 MHz. A supply-regulated or supply-compensated ring is the first design step after the specification.
+No run set lol, under 10 mV or 1 mV, at any frequency, corner or setting, so ripple_lol reads 0 at every corner. The bare ring under 10 mV set lol at 0.5 to 2 MHz at every corner and at 0.2 to 3.2 MHz at ss, and its error reached 174 to 357 ps rms. On vdco the error peaks between 1.6 and 3.2 MHz. Its worst is 12.16 ps rms, with a largest single error of 41.8 ps, both at ss with vref 3σ high. Under 1 mV the worst rms error lies between 2.37 and 2.99 ps at every corner, frequency and setting, close to the loop's error without ripple (track_rms_ps 2.49, 2.69 and 2.40 ps at tt, ss and ff).
 
-## 11. Self-test monitor
+## 12. Self-test monitor
 
 The monitor checks the DCO with the loop held open. The host sets the monitor bit of CTRL, and the sequencer takes the request only in TRACK with lock high. A request at any other time is dropped, sets request_dropped and changes nothing else. When the request is taken, monitor_done and monitor_pass clear, MON_COUNT and MON_GAIN read 0, pfd_en falls and the accumulator is frozen. The monitor then makes the three counts below, each of fb over 4096 reference cycles after 8 cycles of settling, so MONITOR lasts 12,312 cycles (30.8 µs).
 
@@ -502,11 +577,11 @@ The monitor rows of section 6.1 are the worst of 105 runs a corner, with the reg
 
 Every frequency reading lay within one count (0.024%) of the count over its window, with noise and without. MON_GAIN read within 2.3 counts of the ring's own difference at every ratio and corner, from 137 counts at ratio 8 at ss to 165 at ff. The loop returned to ACQUIRE after the counts and locked again in every run. With the loop open the frozen code runs without the proportional kick that it carries in lock, so the frequency before the request differs from that of the window by up to 0.89 counts at ff. Reading the monitor against a locked stretch would count that as the monitor's error.
 
-The logic bench's monitor cases (the run of section 8.4) requested the monitor after 256 cycles of lock at 2.4, 2.8 and 3.2 GHz with MON_CODE 0, 15 and 8. MON_COUNT read 4096 in every case, MON_GAIN was above 0, the pass bit was set for MON_TARGET 4096 and clear for 4104 with MON_TOL 2, and lock held again 160 to 224 cycles after the counts. A request during the band search was dropped and flagged, and a count cut short by a ratio change, a restart or rst_n left neither done nor pass set.
+The logic bench's monitor cases (the run of section 9.4) requested the monitor after 256 cycles of lock at 2.4, 2.8 and 3.2 GHz with MON_CODE 0, 15 and 8. MON_COUNT read 4096 in every case, MON_GAIN was above 0, the pass bit was set for MON_TARGET 4096 and clear for 4104 with MON_TOL 2, and lock held again 160 to 224 cycles after the counts. A request during the band search was dropped and flagged, and a count cut short by a ratio change, a restart or rst_n left neither done nor pass set.
 
-## 12. Logic implementation
+## 13. Logic implementation
 
-The logic is synthesised, placed and routed by the kit's stock OpenROAD flow on asap7 (flow/neetick_ctrl/), mapped to the kit's lvt cells, and timed at the slow and fast corners with a 5% derate in the SDC. The SDC clocks ref at 2.5 ns and fb at 1017 ps, the DCO's fastest frequency over corners (5.894 GHz at ff) divided by 6. early is captured on the falling edge of ref (Design review, DR7). Every port toward the analog blocks has an input or output delay and a load, and the fb-to-ref Gray crossing and the reset crossing back are each bounded by one fb period. A separate constraints bench synthesises the logic and reads the netlist and the SDC in one OpenSTA session, so that a clock left out of the constraints shows without a rerun of the flow. The figures of both benches in the release run are listed below. The power row of section 6.1 does not include the logic.
+The logic is synthesised, placed and routed by the kit's stock OpenROAD flow on asap7 (flow/neetick_ctrl/), mapped to the kit's lvt cells, and timed at the slow and fast corners with a 5% derate in the SDC. The SDC clocks ref at 2.5 ns and fb at 1017 ps, the fastest frequency over corners of the ring on vdd (5.894 GHz at ff) divided by 6. The ring on vdco reaches 5.150 GHz at ff (section 6.1), so the SDC's fb clock stays the faster. early is captured on the falling edge of ref (Design review, DR7). Every port toward the analog blocks has an input or output delay and a load, and the fb-to-ref Gray crossing and the reset crossing back are each bounded by one fb period. A separate constraints bench synthesises the logic and reads the netlist and the SDC in one OpenSTA session, so that a clock left out of the constraints shows without a rerun of the flow. The figures of both benches in the release run are listed below. The whole sign-off at commit c066662 printed the same figures, where its benches print them. The power row of section 6.1 does not include the logic.
 
 | Figure | Limit | Unit | Value |
 |---|---|---|---:|
@@ -526,51 +601,66 @@ The worst setup path runs from the falling-edge flop of early into the accumulat
 
 ![Routed logic](plots/routed_logic.png)
 
-## 13. Verification status
+## 14. Verification status
 
-### 13.1 Release run
+### 14.1 Runs
 
-`signoff run signoff/neetick.toml --release` was run once on a clean clone at commit abc4d20, with an empty HOME and the specification's folder beside the clone, on six cores. It took 31 minutes of wall time and ended with SIGNOFF OPEN. The lock comparison passed, all four planted faults were caught, and 35 of the 36 specification and project rows were met. The one item that keeps the release back is limit_cycle_agreement, which the run reports as unmet and recorded as out of reach with its three attempts (section 13.3). The other checks do not apply to a PLL judged by its rows (no Liberty, no rebuilt view and no goal). The benches took the CPU minutes below, fault reruns included.
+The figures of this datasheet for the ring on vdco come from the runs below, all on the schematic, and the model rows from the loop model fitted to schematic runs.
+
+| Run | Command | Commit | Figures |
+|---|---|---|---|
+| whole sign-off | `signoff run signoff/neetick.toml -j 8` | c066662 | dco, dco_mismatch, dco_mismatch_slow, bank, logic, flow, constraints, bbpd_crossing, bandwidth, regulator and regulator_ac at every corner they run, and the five planted faults |
+| loop and model at ss | `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2` | 75c18ac | model at ss_0p665v_125c, with the jitter estimate |
+| loop and model at tt and ff | `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` | 75c18ac | loop and model at tt_0p70v_25c and ff_0p735v_m40c |
+| ripple points | `make ripple-points` | b6e7c15 | ripple check at 1 and 3.2 MHz (section 8.2) |
+
+The whole sign-off ran eight jobs at once beside other runs on the same machine, took 52 minutes of wall time and ended with SIGNOFF FAIL. The lock comparison passed and all five planted faults were caught. fine_step_mismatch_slow_wire2 was missed (24.12%, section 6.2). Its loop and model benches then waited 1.5 ns for vdco before their first hold. At ss the model bench's first fit found vdco 0.203 mV from its loaded value and the loop bench's 0.272 mV, over the 0.2 mV check, and at tt and ff the loop bench stopped in the comparison's transfer run on an array of the wrong length. The model bench ended at tt and ff, and its figures there are taken from the rerun as well. Commit 75c18ac makes the loop and model fits wait for vdco as long as the dco bench does (neetick.dco.settle_lead, 3 ns at 25 °C and below and 6 ns at 125 °C) and starts the transfer runs' ring 20 cycles before their first event. It changes nothing else that these benches run, so the loop and model benches were run again there. Every loop and model bench then ended at tt and ff, and the model bench at ss. The loop bench at ss stopped again in its fits, where vdco moved 0.253 mV from its loaded 0.56896 V at 12.857 ns, so the loop rows have no figure at ss. limit_cycle_agreement was missed at tt and ff (section 14.3).
+
+The benches took the CPU minutes below, fault reruns included. The loop and model figures are those of the reruns at 75c18ac, and the others those of the whole sign-off.
 
 | Bench | Runs | CPU minutes |
 |---|---|---:|
-| loop | three corners | 43.86 |
-| model | three corners, the jitter estimate at ss, 105 monitor runs a corner | 33.52 |
-| dco | three corners at wire_scale 1 and 2 | 27.99 |
-| flow | one run | 12.53 |
-| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 6.27 |
-| bandwidth | ff_0p735v_m40c and the UP-leg fault there | 5.58 |
-| dco_mismatch | tt_0p70v_25c | 4.25 |
-| logic | one run and the modulator fault | 1.15 |
-| bbpd_crossing | one run | 0.72 |
-| constraints | one run and the fb-clock fault | 0.17 |
-| bank | three corners and the bank fault at three corners | 0.09 |
-| total | | 136.13 |
+| dco | three corners at wire_scale 1 and 2 | 57.28 |
+| model | three corners, the jitter estimate at ss, 105 monitor runs a corner | 56.00 |
+| loop | tt_0p70v_25c and ff_0p735v_m40c, ss stopped | 43.30 |
+| flow | one run | 16.97 |
+| dco_mismatch_slow | ss_0p665v_125c, wire_scale 2 | 15.07 |
+| bandwidth | ff_0p735v_m40c and the UP-leg fault there | 13.82 |
+| dco_mismatch | tt_0p70v_25c | 8.89 |
+| regulator | three corners | 7.26 |
+| logic | one run and the modulator fault | 1.54 |
+| regulator_ac | three corners and the compensation fault at three corners | 1.21 |
+| bbpd_crossing | one run | 0.93 |
+| constraints | one run and the fb-clock fault | 0.29 |
+| bank | three corners and the bank fault at three corners | 0.17 |
+| total | | 222.73 |
 
-The whole sign-off is held to 160 CPU minutes with its fault reruns, and no bench on the critical path may take more than 20 a corner. The run took 136.13, and its longest bench run was the loop bench at 14.66 CPU minutes at tt. The flow bench took 12.53 against its share of 10 (section 13.2). The whole `.ci/run` on a clean clone at commit fd0dc3f on two cores exited 0 in 68 minutes, within the 120 allowed, with the same verdict and figures and 131.30 CPU minutes.
+The whole sign-off is held to 160 CPU minutes with its fault reruns, and no bench on the critical path may take more than 20 a corner. Without the loop bench at ss these runs took 222.73 CPU minutes, over the 160. The loop bench took 21.51 and 21.80 CPU minutes at tt and ff and the model bench 21.44 at ss, each over 20, and the model bench took 16.67 and 17.89 at tt and ff. The dco bench took 8.83 to 10.39 a run, where it took about 4.4 before the ring ran on the regulator (failure note "Regulator's unit devices in every ring deck"), and the flow bench took 16.97 against its share of 10.
 
-### 13.2 Open items
+The figures of sections 7, 9, 12 and 13 that name the release run come from `signoff run signoff/neetick.toml --release` on a clean clone at commit abc4d20, with the ring on vdd, on six cores. That run ended with SIGNOFF OPEN in 31 minutes of wall time and 136.13 CPU minutes. Its lock comparison passed, its four planted faults were caught, and limit_cycle_agreement was its one unmet row.
 
-The open items of the pending list are summarised below. Each row item is still run and printed, and the list gives every figure with its run.
+### 14.2 Open items
+
+The open items of the pending list are summarised below with the figures of the runs of section 14.1 where those runs give them. Each row item is still run and printed, and the list gives every figure with its run.
 
 | Item | Status | Figure and reason |
 |---|---|---|
-| limit_cycle_agreement | missed, out of reach | 36.26, 7.73 and 24.90% at tt, ss and ff (limit 20). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 13.3). |
-| wire2-limit-cycle | missed with doubled wires | 33.43, 7.22 and 10.41% at tt, ss and ff (`make wire2` at 7cb322c), for the same reason. |
-| wire2-bank-weights | missed with doubled wires | bank_weights reads 3.104, 4.235 and 2.081% at tt, ss and ff with doubled wires (bank bench at bf7bb5b), over 3.3% at ss, because every plate carries the same wire estimate. The band step DNL stays at 0.164 LSB, since the error is common to every bit. |
-| leg-gain-split | missed | kp_up / kp_down reads 1.208, 1.278 and 1.309 against a match within 5% at every corner. A smaller UP leg lowers ss fastest, and 18 and 15 fins missed model_agreement at ff (41.56%, loop bench at 7cb94f7). 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so they were not taken. |
-| fine-step-trim | open | Every fine-step row is met, but over 32 seeds at ss with doubled wires (`make mismatch-study` at 9e5eb96) the mean + 3σ reaches 21.27% at band 0, with seed 22 at 20.29%. One switch fin moves a step by 16 to 23% and is the finest trim. |
-| flow-cpu-share | over share | The flow bench takes 12.53 CPU minutes against a share of 10, about 7 of them in the detailed router's first two iterations at every floorplan tried. The whole sign-off stays within its 160. |
-| supply-ripple-lol | open | 10 mV of ripple sets lol at 0.5 to 2 MHz at every corner in the loop model, and at 0.2 to 3.2 MHz at ss (section 10), because the ring moves 0.10 to 0.15% a millivolt. |
-| typed-in-model-parameters | open | The logic bench and the recorded jitter corners use typed-in fits from before the 2 ps DCO runs, and the ff entry comes from a gear rerun (code 18.03 where trap at 2 ps gives 17.33). |
-| jitter-edge-bounds | open | The reference buffer, PFD, divider and flop enter the jitter estimate as kT/C bounds, not .noise runs. They give 0.523 of the 1.788 ps estimate at ss (model bench at 834ffa0). |
-| jitter-recorded-corners | open | The ring noise of tt and ff is typed in from the jitter study at b38ebe0 and not recomputed in the sign-off, because the estimate costs 5.5 to 7.1 CPU minutes a corner. |
+| limit_cycle_agreement | missed, out of reach | 30.77 and 31.00% at tt and ff on vdco (limit 20), and no figure at ss, where the loop bench stopped. A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 14.3). |
+| wire2-limit-cycle | missed with doubled wires | 33.43, 7.22 and 10.41% at tt, ss and ff on the ring as it ran on vdd (`make wire2` at 7cb322c), for the same reason. It has not been run on vdco. |
+| wire2-bank-weights | missed with doubled wires | bank_weights read 3.104, 4.235 and 2.081% at tt, ss and ff with doubled wires on the bank before it was re-centred (bank bench at bf7bb5b), over 3.3% at ss, because every plate carries the same wire estimate. The band step DNL stayed at 0.164 LSB, since the error is common to every bit. |
+| leg-gain-split | missed | kp_up / kp_down reads 1.055, 1.094 and 1.087 at tt, ss and ff on vdco (model bench at 75c18ac), against a match within 5% at every corner, where it read 1.208, 1.278 and 1.309 on vdd. On vdd 18 and 15 fins missed model_agreement at ff (41.56%, loop bench at 7cb94f7), and 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so neither was taken. |
+| fine-step-trim | open | fine_step_mismatch_slow_wire2 reads 24.12% at ss with doubled wires on vdco (seed 2, band 0), over its limit of 20 (section 6.2). On vdd, over 32 seeds at ss with doubled wires (`make mismatch-study` at 9e5eb96), the mean + 3σ reached 21.27% at band 0. One switch fin moves a step by 16 to 23% and is the finest trim. |
+| flow-cpu-share | over share | The flow bench took 16.97 CPU minutes in the whole sign-off against a share of 10. In the release run it took 12.53, about 7 of them in the detailed router's first two iterations at every floorplan tried. |
+| supply-ripple-lol | open | On vdd, 10 mV of ripple set lol at 0.5 to 2 MHz at every corner in the loop model, and at 0.2 to 3.2 MHz at ss, because the ring moved 0.10 to 0.15% a millivolt. On vdco no ripple run set lol at any corner, frequency or setting (ripple_lol 0, section 11). |
+| typed-in-model-parameters | open | The logic bench and the recorded jitter corners use typed-in fits from before the 2 ps DCO runs and before the ring ran on vdco, and the ff entry comes from a gear rerun (code 18.03 where trap at 2 ps gives 17.33). |
+| jitter-edge-bounds | open | The reference buffer, PFD, divider and flop enter the jitter estimate as kT/C bounds, not .noise runs. They give 0.519 of the 1.703 ps estimate at ss (model bench at 75c18ac). |
+| jitter-recorded-corners | open | The ring noise of tt and ff is typed in from the jitter study at b38ebe0, with the ring on vdd, and is not recomputed in the sign-off, because the estimate costs 5.5 to 7.1 CPU minutes a corner. |
 | transfer-bench-outside-ci | open | The eight-skew transfer of the PFD driving the DCO is a study of 7 to 8 CPU minutes a corner (`make transfer`). In the sign-off the model bench measures skews of 3 and 40 ps at 8 phases. |
 | transfer-study-gear-fallback | open | The transfer study outside the sign-off can still fall back to gear after trap. The model and loop benches pass trap alone and fail on a collapsed step. |
 | transistor-run-without-logic | open | The loop bench's transistor run replays the modulator's code sequence from sources instead of running the logic, which would need its 16-cycle reset first. |
 | model-rows-source-label | signoff | signoff's table marks the rows of the model and bandwidth benches as met on the schematic, while they come from the loop model fitted to schematic runs. This datasheet names the source of every row. |
 
-### 13.3 Row out of reach
+### 14.3 Row out of reach
 
 limit_cycle_agreement compares the rms phase error about its mean over the settling run's 64 judged cycles with that of the loop model's closed loop started at the same band, preset code and gears (2^-4 and 2^-5), with no noise. Three versions of the model were compared with the settling runs of the loop bench at commit b0f324c, and each has its own failure note: "Limit-cycle model on the steepest phase's transfer", "Limit-cycle model on the loop's arrival phase" and "Limit-cycle model started at the settling run's entry error". signoff/neetick.toml names those three notes in the row's out_of_reach list. The analysis and every later run of the row are in the failure note "Limit-cycle comparison misses at ss and ff".
 
@@ -581,15 +671,16 @@ limit_cycle_agreement compares the rms phase error about its mean over the settl
 | 2. D(e) at the loop's arrival phase | 0.7% | 59.8% | 24.8% |
 | 3. as 2, started at the settling run's first error | 29.1% | 59.8% | 32.9% |
 
-In one 2048-cycle model run, successive 64-cycle windows read 2.05 to 3.13 ps at tt, 1.56 to 2.78 ps at ss and 2.00 to 3.08 ps at ff, and moving the flop offset by ±0.3 ps moved the judged window from 2.07 to 2.78 ps at ss. That spread is wider than the ±20% that the row allows, so no model can be shown to meet it from one window. Over the later designs the same corner read from 0.66 to 42.41% at tt, from 1.88 to 59.8% at ss and from 0.04 to 61.62% at ff, in no fixed direction. A judged stretch of about 512 cycles would take the settling run from about 4.3 to about 25 CPU minutes a corner, which the CPU budget does not hold. The row therefore stays printed as unmet. In the release run it reads 36.26% at tt. The best worst-corner figure of the three attempts is 27.1% (attempt 1), and the best of every recorded run is 14.00% at commit 47ca948, a design with the earlier fine ladders.
+In one 2048-cycle model run, successive 64-cycle windows read 2.05 to 3.13 ps at tt, 1.56 to 2.78 ps at ss and 2.00 to 3.08 ps at ff, and moving the flop offset by ±0.3 ps moved the judged window from 2.07 to 2.78 ps at ss. That spread is wider than the ±20% that the row allows, so no model can be shown to meet it from one window. Over the later designs the same corner read from 0.66 to 42.41% at tt, from 1.88 to 59.8% at ss and from 0.04 to 61.62% at ff, in no fixed direction. A judged stretch of about 512 cycles would take the settling run from about 4.3 to about 25 CPU minutes a corner, which the CPU budget does not hold. The row therefore stays printed as unmet. In the release run it read 36.26% at tt, and on vdco it reads 30.77 and 31.00% at tt and ff (loop bench at 75c18ac). The best worst-corner figure of the three attempts is 27.1% (attempt 1), and the best of every recorded run is 14.00% at commit 47ca948, a design with the earlier fine ladders.
 
-### 13.4 Planted faults
+### 14.4 Planted faults
 
-Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy, and whose first lines say that it is a deliberate test bug. The faults are listed below with the row each is aimed at and its figure under the fault in the release run.
+Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy, and whose first lines say that it is a deliberate test bug. The faults are listed below with the row each is aimed at and its figure under the fault in the whole sign-off at commit c066662.
 
 | Fault | Slip | Aimed at | Figure under the fault | Result |
 |---|---|---|---|---|
-| fault-up-leg-fins | UP proportional leg doubled in every DCO stage | fitted_bandwidth | 17.24 MHz at ff (limit 12.5) | caught |
+| fault-up-leg-fins | UP proportional leg doubled in every DCO stage | fitted_bandwidth | 18.16 MHz at ff (limit 12.5) | caught |
 | fault-dsm-carry | modulator drops its carry | logic_settled | 59 cases (limit 0) | caught |
-| fault-bank-msb | MSB switch joined to the 8× plate of b3 | bank_weights | 49.512 to 49.538% at the three corners (limit 3.3) | caught |
+| fault-bank-msb | MSB switch joined to the 8× plate of b3 | bank_weights | 47.282 to 47.459% at the three corners (limit 3.3) | caught |
 | fault-flow-fb-clock | fb clock left out of the SDC | sdc_unconstrained | 38 endpoints, the fb domain's flops (limit 0) | caught |
+| fault-regulator-compensation | a tenth of the MOS capacitance on vdco | regulator_phase_margin | 22.89, 33.10 and 22.50° at tt, ss and ff (limit 45) | caught |
