@@ -556,3 +556,110 @@ section 1.
      - kp_up and kp_down at every corner in the model bench, and the stretch
        row reference_spur (model.ref_spur_dbc, −56.4, −54.9 and −55.1 dBc
        at 5ce66bb).
+
+6. Review of the plan for the regulated DCO supply
+==================================================
+
+The plan for the regulator on the DCO's supply was reviewed before the
+regulator was built. The table below gives the findings in the same form as
+section 1. The covering figures come from schematic runs, the whole sign-off
+at commit c066662 and the reruns of the loop and model benches at commit
+75c18ac (Datasheet, section 14.1), and the model figures from the loop model
+fitted to schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR33
+     - The plan's dropout budget left nothing for the error amplifier's
+       offset, so at the lowest supply any offset would take the pass device
+       out of regulation.
+     - serious
+     - The headroom is budgeted at the worst case. vdco of 0.570 V, 3σ of the
+       offset (about 12 mV), vref's tolerance of 5.7 mV and 10 mV of ripple
+       must stay at or below 0.600 V, which is 0.665 V less 65 mV of dropout.
+       The amplifier's input devices and loads are 32 unit instances a side,
+       which average the offset. The rejection and lol rows are judged with
+       vref 3σ high and vdd at 0.655 V as well as at nominal.
+     - regulated_sensitivity at nominal and at +3σ at every corner, 0.00310,
+       0.00521 and 0.00208 %/mV nominal and 0.00658, 0.00815 and 0.00736
+       %/mV at +3σ at tt, ss and ff (limit 0.015). The 3σ offset read 11.51,
+       12.03 and 11.73 mV, which left 3.00, 2.28 and 2.89 mV of the headroom
+       (regulator bench at c066662). ripple_lol at nominal and at +3σ at
+       every corner read 0 events at tt, ss and ff (model bench at 75c18ac,
+       an estimate from the loop model).
+   * - DR34
+     - With the regulator's offset, vdco and with it the ring's frequency
+       move at every corner, so the spread that the bank must cover grows
+       beyond that of the corners alone.
+     - moderate
+     - The range rows are held with vdco at the offsets, and the DCO was
+       re-centred for vdco with a leg run device and a lighter fixed load
+       and bank.
+     - range_low, range_high and band_overlap and their wire2 twins at every
+       corner at nominal vdco. range_high read 3.5745 and 3.4188 GHz at ss,
+       range_low 2.1553 and 2.1313 GHz at ff, and band_overlap at least
+       10.77 and 6.12 codes, at wire_scale 1 and 2 (dco bench at c066662).
+       The same rows with vdco 3σ low at ss and 3σ high at ff at both wire
+       scales are the make crossings targets cross_ss_vdco_low and
+       cross_ff_vdco_high (Margins, section 3).
+   * - DR35
+     - The plan took vdco as settled within 1%, 5.7 mV. At the slow corner
+       0.2 mV is a fifth of a fine step, so 1% leaves an error of more than
+       five fine steps in the first band-search count.
+     - serious
+     - vdco must lie within 0.2 mV of its loaded value 20 ns after run
+       rises. Every transistor bench of the DCO and loop waits for that
+       before its first hold or phase step and checks it from its own
+       waveform.
+     - regulator_settle 0.00366, 0.01241 and 0.00856 mV at tt, ss and ff
+       (limit 0.2, regulator bench at c066662). The benches' own checks read
+       at most 0.064 mV in the dco, dco_mismatch and dco_mismatch_slow
+       benches (c066662), 0.098 mV in the loop bench's fits and 0.004 mV in
+       its transistor run at tt and ff, and 0.055 mV in the model bench's
+       DCO runs at every corner (75c18ac). The same checks stopped the loop
+       and model benches at ss in the whole sign-off, when they waited 1.5
+       ns for vdco, and the loop bench at ss again at 75c18ac, where vdco
+       moved 0.253 mV in its fits (Datasheet, section 14.1).
+   * - DR36
+     - Transistor ripple runs of the ring on the regulator at every
+       frequency and corner do not fit the CPU budget.
+     - serious
+     - The rejection row multiplies the regulator's .ac transfer by the
+       ring's gain against vdco and adds the direct path. CI holds that
+       prediction against one transistor ripple run at 10 MHz at ss, and the
+       1 and 3.2 MHz points are make ripple-points. The compensation fault
+       is aimed at regulator_ac, a bench of .op and .ac alone.
+     - ripple_check 0.015 dB at ss (limit 3), with 0.00454 %/mV measured and
+       predicted (regulator bench at c066662). make ripple-points at b6e7c15
+       read 0.030 and 0.029 dB at 1 and 3.2 MHz in 23.53 and 8.14 CPU
+       minutes. The regulator bench took 2.20 to 2.85 CPU minutes a corner
+       and regulator_ac 0.17 to 0.24, and the compensation fault reran
+       regulator_ac in 0.14 to 0.25 a corner (22.89, 33.10 and 22.50° at tt,
+       ss and ff under the fault, limit 45). Every bench prints its CPU
+       minutes. The runs at c066662 and 75c18ac took 222.73 CPU minutes
+       without the loop bench at ss, over the 160 of the budget, and the
+       loop bench at tt and ff and the model bench at ss each took over 20
+       a corner (Datasheet, section 14.1).
+   * - DR37
+     - The noise of vref's source, passed to vdco by the regulator, was
+       about nineteen times its share of the random-jitter budget.
+     - moderate
+     - An on-chip low-pass of 2 MΩ and 18 pF, whose R·C² is 6.5·10⁻¹⁶ Ω·F²
+       with typical passives and 3.3·10⁻¹⁶ Ω·F² with the fast corner's,
+       against at least 2.5·10⁻¹⁶ Ω·F². The 10 kΩ source resistance is in
+       the regulator's .noise run, and vref must settle before rst_n is
+       released.
+     - model.regulator_jitter_ps at ss, 0.322 ps of the 1.703 ps estimate
+       (model bench at 75c18ac, an estimate from .noise and the ISF), from a
+       vdco density of 2.358 nV/√Hz at 1 MHz. The regulator bench read 1.557
+       to 2.359 nV/√Hz at 1 MHz over the corners (c066662). The datasheet
+       gives vref's settling time before rst_n, 288 µs with typical passives
+       and 415 µs with the slow corner's to within 0.2 mV (Datasheet,
+       section 5).
