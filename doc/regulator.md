@@ -8,6 +8,8 @@ vref comes from the PHY's reference through its source resistance (10 kΩ in eve
 
 The amplifier is a five-transistor stage. vdco drives the input on the diode side, so the output rises with vdco and turns the pass device down. Each input device and each load is 32 unit instances with their own threshold draws, so the offset averages over 32 devices a side. The loads run at about the pass device's current density, so the balanced output sits where the pass device carries the ring's current. The pass device is wide enough to stay in weak inversion at the slow corner, where its gm/gds is still about 4 across the dropout.
 
+Where no mismatch is drawn, the benches include the netlist with each family of units as one instance whose m is its count (neetick.supply.unit_netlist), which gives the same operating point and costs far less in the ring's transients. The offset runs build their seeded copies from the netlist itself, so every unit keeps its own draw there (failure note "Regulator's unit devices in every ring deck").
+
 All figures in this record come from schematic simulation (ngspice 45, ASAP7 BSIM-CMG models, pre-layout, estimated wire loads). No block of the IP is laid out.
 
 ## 2. Ports
@@ -40,9 +42,9 @@ Every device is 20 nm long with whole fins. The sizes and their reasons are list
 | Nbleed | 8 fins | about 240 µA at the slow corner, above the pass device's 100 µA leakage at 125 °C |
 | Nrbn, Nrbp | 1 fin each | inverter of run for the bleeder |
 
-No size was changed by the benches of this record. Wider pass devices and denser loads were tried for the rejection row and not taken (section 5.3).
+Wider pass devices and denser loads were tried for the rejection row and not taken (failure note "Regulated sensitivity over its limit from the ring's direct path").
 
-The output capacitance and its area are listed below, from the regulator bench's .ac of Ndecap alone at 10 MHz biased at the loaded vdco. The area is the fins times the fin pitch (27 nm) and the gate pitch (54 nm).
+The output capacitance and its area are listed below, from the regulator bench's .ac of Ndecap alone at 10 MHz biased at the loaded vdco, in the runs of section 5.1. The area is the fins times the fin pitch (27 nm) and the gate pitch (54 nm).
 
 | Corner | Capacitance (pF) | Fins | Area (µm²) |
 |---|---:|---:|---:|
@@ -54,84 +56,146 @@ The budget allows at most 300 pF of MOS capacitance on vdco. The fast corner use
 
 ## 4. The ring as the load
 
-The ring's mean current from vdco and its slope against vdco come from two ring runs with vdco held at 0.560 and 0.580 V (neetick.regulator.ring_load). The same runs give the ring's gain against vdco, and two more with vdco held at 0.570 V and vdd 10 mV either side of the corner's give the direct path from vdd through the switch gates (neetick.regulator.direct_path_pct_per_mv). Codes 0 and 31 at bands 0 and 31 are listed below, from scratch runs of those functions at commit RECHECK.
+The ring's mean current from vdco and its slope against vdco come from two ring runs with vdco held at 0.560 and 0.580 V (neetick.regulator.ring_load). The same runs give the ring's gain against vdco. Two more runs with vdco held at 0.570 V and vdd 10 mV either side of the corner's give the direct path from vdd with vdco held (neetick.regulator.direct_path_pct_per_mv), and at + 3σ the pair is run again with vdco held at vref + 3σ and vdd at 0.655 V less and plus 10 mV. The regulator bench takes code 0 at band 0 and code 31 at band 31, and its figures are listed below from the runs of section 5.1.
 
-RINGTABLE
+| Corner | Band, code | Current (mA) | Slope (mS) | Gain (%/mV) | Direct path (%/mV) | Direct path at + 3σ (%/mV) |
+|---|---|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 0, 0 | 1.0879 | 5.410 | 0.2414 | +0.00167 | +0.00218 |
+| tt_0p70v_25c | 31, 31 | 1.1808 | 5.925 | 0.2409 | +0.00115 | +0.00138 |
+| ss_0p665v_125c | 0, 0 | 0.8555 | 3.930 | 0.2180 | +0.00215 | +0.00229 |
+| ss_0p665v_125c | 31, 31 | 0.9290 | 4.309 | 0.2184 | +0.00127 | +0.00128 |
+| ff_0p735v_m40c | 0, 0 | 1.4376 | 7.406 | 0.2404 | +0.00084 | +0.00194 |
+| ff_0p735v_m40c | 31, 31 | 1.5594 | 8.097 | 0.2384 | +0.00086 | +0.00126 |
 
-Code 0 at band 0 draws the least current with the least slope and code 31 at band 31 the most, at every corner. The benches therefore take those two points. The ring's gain is highest at band 31. The direct path is positive at band 0, where the run device and the DN leg's switch gain drive with vdd, and negative at band 31, where the bank's transmission gates couple more of their plates.
+Code 31 at band 31 draws about 8.5% more current than code 0 at band 0, with about 9.5% more slope, at every corner. The gain against vdco is nearly the same at both points. Every switch gate of the banks and stage 0's run devices are driven from local inverters on vdco, and only the gates on the fine and proportional lines still swing to vdd, so the direct path is small and positive at both points.
 
-With run low the stopped ring draws 0.21 to 0.37 mA at ss, 0.28 to 0.48 mA at tt and 0.37 to 0.64 mA at ff, set by the fine code (code 0 and code 31) and nearly the same at every band. In the phase-margin runs the stopped ring is on transistors, and its .op is a real DC point.
+In the phase-margin runs the stopped ring is on transistors, and its .op is a real DC point.
 
 ## 5. Results
 
 ### 5.1 Regulator bench
 
-The figures below come from `signoff sim signoff/neetick.toml regulator --corner CORNER -j 1` at commit FINAL, from the schematic.
+The figures below come from the regulator bench in the whole sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, from the schematic. Every row of the bench is met at every corner where it is judged.
 
-REGTABLE
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---:|---:|---:|---|
+| vdco_v, loaded at band 31, code 31 | 0.56979 | 0.56999 | 0.56969 | |
+| vdco_sigma_mv | 3.838 | 4.011 | 3.909 | |
+| vdco_3sigma_mv | 11.513 | 12.033 | 11.727 | |
+| dropout_mv | 74.29 | 73.50 | 74.42 | |
+| regulator_current_ma | 1.3789 | 1.1967 | 1.7080 | |
+| regulator_settle_mv | 0.00366 | 0.01241 | 0.00856 | at most 0.2 (regulator_settle) |
+| regulated_sensitivity_pct_per_mv | 0.00658 | 0.00815 | 0.00736 | at most 0.015 (regulated_sensitivity) |
+| regulated_sensitivity_nominal_pct_per_mv | 0.00310 | 0.00521 | 0.00208 | |
+| regulated_sensitivity_3sigma_pct_per_mv | 0.00658 | 0.00815 | 0.00736 | |
+| supply_rejection_db | 33.57 | 30.78 | 31.84 | |
+| vdco_noise_1mhz_nv (nV/√Hz) | 1.806 | 2.359 | 1.557 | |
+| vdco_noise_10mhz_nv (nV/√Hz) | 1.568 | 2.174 | 1.175 | |
+| output_capacitance_pf | 237.0 | 196.8 | 297.8 | |
+| phase_margin_deg, running and stopped ring | 65.14 | 78.55 | 65.06 | |
+| unity_gain_mhz | 324.5 | 168.6 | 431.3 | |
+| ring_loads_outside_grid | 0 | 0 | 0 | at most 0 (regulator_load_bound) |
+| ripple_check_db | | 0.015 | | at most 3 (ripple_check, at ss) |
+| cpu_minutes | 2.20 | 2.85 | 2.21 | |
 
-The 3σ offset is three times the standard deviation of vdco over 32 seeds, every regulator device with its own normal delvtrand draw of 10 mV σ, from .op with the ring's load at band 31, code 31. The dropout is vdd less vdco at vdd 0.655 V with vref at + 3σ. The settle is the largest deviation of the ring-cycle mean of vdco from the .op with the ring's load, over the cycles from 20 ns after run rises to the end of the window, with the ring on transistors at band 31, code 31. The ring's cycle means over that window lie within 0.0001 mV of each other at every corner, so the figure is the difference between the transient and the .op with the ring's load.
+The 3σ offset is three times the standard deviation of vdco over 32 seeds, every regulator device with its own normal delvtrand draw of 10 mV σ, from .op with the ring's load at band 31, code 31. The dropout is vdd less vdco at vdd 0.655 V with vref at + 3σ. The settle is the largest deviation of the ring-cycle mean of vdco from the .op with the ring's load, over the cycles from 20 ns after run rises to the end of the window (3, 2 and 3 cycles at tt, ss and ff), with the ring on transistors at band 31, code 31. The ring's cycle means over that window lie within 0.0001 mV of each other at every corner, so the figure is the difference between the transient and the .op with the ring's load.
 
-The headroom budget as built is listed below, from the same runs.
+The top of vdco is its loaded value plus the 3σ offset, vref's tolerance of ±1% and 10 mV of ripple. It must stay under 0.600 V, which leaves 65 mV across the pass device at the slow corner's 0.665 V. The budget as built is listed below, from the same runs.
 
-HEADROOM
-
-vref's tolerance is ±1% (5.7 mV), and the ripple is 10 mV.
+| Corner | vdco (V) | 3σ offset (mV) | vref tolerance (mV) | Ripple (mV) | Left under 0.600 V (mV) |
+|---|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 0.56979 | 11.51 | 5.7 | 10 | 3.00 |
+| ss_0p665v_125c | 0.56999 | 12.03 | 5.7 | 10 | 2.28 |
+| ff_0p735v_m40c | 0.56969 | 11.73 | 5.7 | 10 | 2.89 |
 
 ### 5.2 Loop gain
 
 The loop is broken at the error amplifier's output, at the gates of the pass device, by Tian's double injection: a voltage source in series with the pass gate and a current source into it, each driven in turn in two .ac runs of the same operating point. The break does not change the loading at the pass gate, because the combination of the two runs returns the loop gain of the closed loop. The phase margin and unity-gain frequency of each load are listed below, from the regulator bench's runs of section 5.1.
 
-PMTABLE
+| Load | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| band 0, code 0, running | 66.36° at 307.4 MHz | 79.75° at 155.7 MHz | 66.34° at 408.6 MHz |
+| band 31, code 31, running | 65.14° at 324.5 MHz | 78.55° at 168.6 MHz | 65.06° at 431.3 MHz |
+| band 0, code 0, stopped | 80.57° at 118.5 MHz | 89.98° at 28.1 MHz | 79.75° at 173.9 MHz |
+| band 31, code 31, stopped | 80.58° at 118.5 MHz | 90.08° at 26.8 MHz | 79.76° at 173.8 MHz |
 
-The phase-margin row is judged on the regulator_ac bench (section 6.2), over the stopped ring at both points and a grid of loads. Its figures are listed below from `signoff sim signoff/neetick.toml regulator_ac --corner CORNER -j 1` at commit FINAL, with the planted compensation fault applied to a copy of the same commit.
+The phase-margin row is judged on the regulator_ac bench (section 6.2), over the stopped ring at both points and a grid of loads. Its figures are listed below from the same sign-off run at commit c066662. The fault columns come from that run's rerun of the bench with the planted compensation fault (fault-regulator-compensation) applied to a copy of the same commit.
 
-ACTABLE
+| Corner | Least margin (°) | Its load | Unity gain (MHz) | Stopped ring (°) | Least margin under the fault (°) | Unity gain under the fault (MHz) |
+|---|---:|---|---:|---|---:|---:|
+| tt_0p70v_25c | 61.04 | 1.52 mA, 4.2 mS | 379.9 | 80.57, 80.58 | 22.89 | 1643.4 |
+| ss_0p665v_125c | 74.25 | 1.19 mA, 3.0 mS | 209.4 | 89.98, 90.08 | 33.10 | 1126.8 |
+| ff_0p735v_m40c | 60.65 | 2.01 mA, 5.7 mS | 506.2 | 79.75, 79.76 | 22.50 | 2183.1 |
 
-The margin falls as the current grows, because the pass device's gm rises with it, and moves by under 0.5° with the slope. With a tenth of the output capacitance the unity-gain frequency rises four to seven times toward the pass gate's pole, and the row fails at every corner.
+The row (at least 45°) is met at every corner without the fault and fails at every corner with it. The margin falls as the current grows, because the pass device's gm rises with it, and moves by under 0.8° with the slope. With a tenth of the output capacitance the unity-gain frequency of the least margin rises 4.3 to 5.4 times toward the pass gate's pole.
 
 ### 5.3 Rejection and regulated sensitivity
 
-The transfer from vdd to vdco comes from .ac with the ring's load in place of the ring. The regulated sensitivity is |H(f)| times the ring's gain against vdco plus the magnitude of the direct path, the worst over 1 Hz (static) and 61 frequencies from 0.1 to 100 MHz, at both points. It is taken at vref 0.570 V with the corner's vdd, and at vref + 3σ with vdd 0.655 V, with the direct path measured again there. The gain at + 3σ is the nominal pair's, which spans 0.560 to 0.580 V and reads 5% high against a pair about + 3σ in a scratch run at tt. The parts are listed below.
+The transfer from vdd to vdco comes from .ac with the ring's load in place of the ring. The regulated sensitivity is |H(f)| times the ring's gain against vdco plus the magnitude of the direct path, the worst over 1 Hz (static) and 61 frequencies from 0.1 to 100 MHz, at both points. It is taken at vref 0.570 V with the corner's vdd, and at vref + 3σ with vdd 0.655 V, with the direct path measured again there. The gain at + 3σ is the nominal pair's, which spans 0.560 to 0.580 V. The parts at the worst frequency of each case are listed below, from the runs of section 5.1.
 
-SENSTABLE
+| Corner | Setting | Band, code | Worst at | \|H\| (dB) | Gain (%/mV) | \|Direct path\| (%/mV) | Sensitivity (%/mV) |
+|---|---|---|---|---:|---:|---:|---:|
+| tt_0p70v_25c | nominal | 0, 0 | 100 MHz | −44.51 | 0.2414 | 0.00167 | 0.00310 |
+| tt_0p70v_25c | nominal | 31, 31 | 100 MHz | −43.93 | 0.2409 | 0.00115 | 0.00269 |
+| tt_0p70v_25c | + 3σ | 0, 0 | 1 MHz | −34.79 | 0.2414 | 0.00218 | 0.00658 |
+| tt_0p70v_25c | + 3σ | 31, 31 | 0.891 MHz | −33.57 | 0.2409 | 0.00138 | 0.00643 |
+| ss_0p665v_125c | nominal | 0, 0 | 0.562 MHz | −37.07 | 0.2180 | 0.00215 | 0.00521 |
+| ss_0p665v_125c | nominal | 31, 31 | 0.708 MHz | −36.50 | 0.2184 | 0.00127 | 0.00454 |
+| ss_0p665v_125c | + 3σ | 0, 0 | 0.316 MHz | −31.41 | 0.2180 | 0.00229 | 0.00815 |
+| ss_0p665v_125c | + 3σ | 31, 31 | 0.355 MHz | −30.78 | 0.2184 | 0.00128 | 0.00759 |
+| ff_0p735v_m40c | nominal | 0, 0 | 100 MHz | −46.11 | 0.2404 | 0.00084 | 0.00203 |
+| ff_0p735v_m40c | nominal | 31, 31 | 100 MHz | −45.80 | 0.2384 | 0.00086 | 0.00208 |
+| ff_0p735v_m40c | + 3σ | 0, 0 | 0.891 MHz | −33.10 | 0.2404 | 0.00194 | 0.00726 |
+| ff_0p735v_m40c | + 3σ | 31, 31 | 0.794 MHz | −31.84 | 0.2384 | 0.00126 | 0.00736 |
 
-The row is met at nominal vref at every corner and missed at + 3σ at every corner, at band 31, code 31. There the direct path alone is 0.0103 to 0.0162 %/mV, and at ff it is past the limit by itself (failure note "Regulated sensitivity over its limit from the ring's direct path"). At band 0 the row is met at + 3σ too. The regulator's own share, |H| times the gain, is at most 0.0063 %/mV, which is 20 dB below the bare ring's 0.10 to 0.15 %/mV and 13 to 14 dB short of the 40 dB aim.
-
-In scratch runs at ss with vdd 0.655 V and vref 0.582 V, 9000 and 12000 pass fins gave −33.8 and −34.9 dB of static rejection against −31.1 dB, 60 and 75 load fins gave −34.6 and −32.5 dB, and 9000 pass fins with 75 load fins gave −35.8 dB. Each raised vdco by 1.1 to 3.1 mV through the amplifier's systematic offset, against the 2.1 mV left in the headroom budget at ss, and none brings the row under its limit at ff. None was taken.
+The row (at most 0.015 %/mV) is met at every corner, both points and both settings. The worst case lies at vref + 3σ with vdd at 0.655 V, where the pass device has the least headroom and the static rejection is 30.9 to 35.0 dB, and reads 0.00658, 0.00815 and 0.00736 %/mV at tt, ss and ff, 0.54 of the limit at most. The regulator's own share there, |H| times the gain, is 0.0044 to 0.0063 %/mV, and the direct path adds 0.0013 to 0.0023 %/mV. At nominal vref the static rejection is 36.6 to 48.4 dB, and at tt and ff the worst frequency is 100 MHz, where |H| has risen by 2.1 to 2.4 dB from its static value.
 
 ### 5.4 Ripple check
 
-At ss_0p665v_125c the regulator bench continues the settle run with one period of 10 mV at 10 MHz on vdd, with the regulator and ring on transistors and every code, band, run and proportional line at vdd following it. The ring's frequency is demodulated at 10 MHz from its cycle-by-cycle periods and held against the .ac prediction gain × H(10 MHz) + direct path, with H complex and the gain and direct path signed. The sum of magnitudes is the rejection row's bound, and the two paths nearly cancel at band 31, so it would read 6.5 dB above the ring (failure note "Ripple check against the sum of magnitudes").
+At ss_0p665v_125c the regulator bench continues the settle run with one period of 10 mV at 10 MHz on vdd, with the regulator and ring on transistors and every code, band, run and proportional line at vdd following it. The ring's frequency is demodulated at 10 MHz from its cycle-by-cycle periods and held against the .ac prediction gain × H(10 MHz) + direct path, with H complex and the gain and direct path signed (failure note "Ripple check against the sum of magnitudes"). The run takes trap at the band's estimated period over 40 (19.8 ps). Its figures at band 31, code 31 are listed below, from the run of section 5.1.
 
-RIPPLETABLE
+| Figure | Value |
+|---|---|
+| measured modulation | 0.00454 %/mV at −0.3° |
+| prediction, gain × H + direct path | 0.00454 %/mV at −0.7° (0.00327 − 0.00005j and +0.00127) |
+| bound, \|H\| × gain + \|direct path\| | 0.00454 %/mV |
+| ripple_check_db | 0.015 (at most 3) |
+| period, modulation of the period | 611.375 ps, 0.2778 ps |
+| cycles fitted, fit residual | 163, 9.31 fs rms |
+| standard error of the amplitude | 0.37% |
 
-The rippled run takes trap at the band's estimated period over 40 (17.3 ps). The table below shows the same run at smaller maximum steps, from scratch runs of neetick.regulator at commits 13341a2 and earlier, with the same deck otherwise. The fit leaves 4.4 to 4.5 fs rms of each period, which makes the standard error of the amplitude 0.12%.
+At 10 MHz H is nearly real and positive, and the direct path is positive at band 31, so the two paths add in phase and the bound equals the prediction. In scratch runs of the same check at commits 13341a2 and earlier, on the ring before its switch gates moved to vdco, maximum steps of 10, 8.6 and 6 ps moved the demodulated amplitude by at most 0.3% and the period by 1 ps against the estimated period over 40, at 1.5 to 2.4 times the CPU time.
 
-| Maximum step (ps) | Measured (%/mV) | Period (ps) | CPU minutes |
-|---:|---:|---:|---:|
-| 17.3 | 0.00592 | 766.66 | 1.78 |
-| 10.0 | 0.00593 | 765.87 | 2.59 |
-| 8.6 | 0.00594 | 765.77 | 3.45 |
-| 6.0 | 0.00594 | 765.62 | 4.34 |
+`make ripple-points` runs the same check at 1 and 3.2 MHz, two ripple periods each, at band 31, code 31. Its results are listed below, from the run at commit b6e7c15 (studies/ripple.toml, ss_0p665v_125c, schematic), whose circuits and regulator code are those of c066662.
 
-The period moves by 1 ps with the step, the same in every cycle, and the demodulated modulation of 0.45 ps by 0.3%.
+| Ripple (MHz) | Measured (%/mV) | Predicted (%/mV) | Difference (dB) | Cycles fitted | Standard error | CPU minutes |
+|---:|---|---|---:|---:|---:|---:|
+| 1 | 0.00455 at −0.0° | 0.00454 at −0.1° | 0.030 | 3271 | 0.08% | 23.53 |
+| 3.2 | 0.00455 at −0.1° | 0.00454 at −0.2° | 0.029 | 1022 | 0.15% | 8.14 |
 
-`make ripple-points` runs the same check at 1 and 3.2 MHz, two ripple periods each. Its results are listed below, from the run at commit cf43974 (studies/ripple.toml, ss_0p665v_125c).
-
-POINTSTABLE
+The measured modulation agrees with the .ac prediction within 0.03 dB at 1, 3.2 and 10 MHz, and the period modulation is 0.278 ps at every frequency. The settle at the start of both runs read 0.01241 mV, as in the bench.
 
 ### 5.5 Noise
 
-The output noise comes from .noise at the regulator's bias with the ring's load, with vref driven through 10 kΩ, so the source resistance is in the run. The density at 1 and 10 MHz is the larger of the two points' and is listed in section 5.1. The random-jitter estimate takes it as a source of its own.
+The output noise comes from .noise at the regulator's bias with the ring's load, with vref driven through 10 kΩ, so the source resistance is in the run. The density at 1 and 10 MHz is the larger of the two points' and is listed in section 5.1. The random-jitter estimate takes the same run at its own lock band as a source of its own (Random jitter estimate, section 1.7).
 
 ### 5.6 CPU time
 
-The CPU minutes of each bench run are listed below, from the runs of sections 5.1 and 5.2.
+The CPU minutes of each part of the bench runs are listed below, from the runs of sections 5.1 and 5.2.
 
-CPUTABLE
+| Part | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| eight ring runs at nominal vref | 0.784 | 0.802 | 0.782 |
+| offset over 32 seeds | 0.113 | 0.043 | 0.150 |
+| four ring runs for the direct path at + 3σ | 0.390 | 0.411 | 0.388 |
+| loop gain | 0.124 | 0.198 | 0.131 |
+| transfer, noise and operating points | 0.004 | 0.004 | 0.004 |
+| ring on the regulator (with the 10 MHz ripple at ss) | 0.779 | 1.390 | 0.748 |
+| regulator bench | 2.20 | 2.85 | 2.21 |
+| regulator_ac bench | 0.19 | 0.24 | 0.17 |
+| regulator_ac bench under the compensation fault | 0.25 | 0.14 | 0.22 |
 
-The regulator bench takes about twice its share of 1 CPU minute a corner, and at ss it takes the 1 minute and the 2.3 minutes of the ripple check together. Twelve ring runs (0.6 to 0.75 CPU minutes with the direct path at + 3σ) and the settle run of 22 ns (0.5 CPU minutes at tt and ff) are most of it. Each ring run starts the ring 50 ps into the deck and measures two estimated cycles after one, which is as short as the figures allow. The stopped ring's .op needs gmin or source stepping, about 5 s at tt. The bench is over its share, and the lead's budget decides what is left out.
+The regulator bench's budget is 1 CPU minute a corner, plus the 10 MHz ripple point at ss. It took 2.20 and 2.21 CPU minutes at tt and ff, 1.2 CPU minutes over. At ss it took 2.85, of which the settle run with its ripple period took 1.39, so the rest took 1.46 against 1. The twelve held-vdco ring runs (1.17 to 1.21 CPU minutes a corner) and the settle run (0.75 to 0.78 CPU minutes at tt and ff) are most of it. Each ring run starts the ring 50 ps into the deck and measures two estimated cycles after one, which is as short as the figures allow.
 
 ## 6. Benches
 
@@ -141,13 +205,13 @@ The regulator bench is the command bench `python3 benches/regulator.py`. It meas
 
 The ring runs hold vdco on an ideal source through neetick.dco.deck, start the ring 50 ps into the deck, and measure two estimated cycles after one, with cubic edges at half of vdco and the current averaged over whole cycles of each edge. Both runs of a pair take one time step, at most 6 ps, so the trap's error in the period drops out of their difference. They take a 100 MΩ shunt at every node (failure note "Held-vdco ring runs that stopped at their first steps").
 
-The stopped ring's .op takes a 1 GΩ shunt at every node, or 100 MΩ where that does not converge, and the vref source is raised to make up for the shunt at the filter's output. ngspice's transient fallback for an .op is cut to 2 ns and any run that reached it is refused (failure note "Stopped ring's operating point out of regulation"). The dco decks raise run at 0.7 ns with the same 1 GΩ shunt, which takes 1.1 to 1.4 mV off vref there. The settle and ripple run raises its vref source by the same measure.
+The stopped ring's .op takes a 1 GΩ shunt at every node, or 100 MΩ where that does not converge, and the vref source is raised to make up for the shunt at the filter's output. ngspice's transient fallback for an .op is cut to 2 ns and any run that reached it is refused (failure note "Stopped ring's operating point out of regulation"). The dco decks raise run at 0.7 ns with the same 1 GΩ shunt, which takes 0.9 to 1.4 mV off vref there. The settle and ripple run raises its vref source by the same measure.
 
 ring_loads_outside_grid counts the loads of both points at nominal vdco and at + 3σ that lie outside regulator_ac's grid, so that the grid cannot go stale when the ring changes.
 
 ### 6.2 regulator_ac
 
-The phase-margin bench is `python3 benches/regulator.py --ac`. It runs only .op and .ac, so the planted compensation fault reruns it at every corner in about 0.2 CPU minutes each. Its loads are the stopped ring at both points and a grid of three currents and three slopes for each process, which holds every ring load of the regulator bench with 25% to spare at both ends. The grid is listed below.
+The phase-margin bench is `python3 benches/regulator.py --ac`. It runs only .op and .ac, so the planted compensation fault reruns it at every corner in about 0.2 CPU minutes each. Its loads are the stopped ring at both points and a grid of three currents and three slopes for each process, which holds every ring load of the regulator bench, at nominal vdco and at + 3σ, with 20% or more to spare at both ends. The grid is listed below.
 
 | Process | Currents (mA) | Slopes (mS) |
 |---|---|---|
@@ -159,7 +223,5 @@ It prints phase_margin_deg, the least over the set, and unity_gain_mhz of that c
 
 ## 7. Open items
 
-- regulated_sensitivity is missed at vref + 3σ with vdd at 0.655 V at every corner, from the ring's direct path at band 31 (section 5.3). It needs the band, run and proportional switch drivers on vdco.
-- The regulator bench takes about 2 CPU minutes a corner against a share of 1 (section 5.6).
-- The DCO is being re-centred. Its loads will move, and ring_loads_outside_grid will show whether the grid still holds them.
-- The dco decks' 1 GΩ shunt takes 1.1 to 1.4 mV off vref in every transient with the regulator (section 6.1).
+- The regulator bench takes 2.2 CPU minutes at tt and ff against its budget of 1 a corner, and at ss 1.46 CPU minutes besides the ripple run against 1 (section 5.6).
+- The dco decks' 1 GΩ shunt takes 0.9 to 1.4 mV off vref in every transient with the regulator (section 6.1).
