@@ -21,7 +21,7 @@ The bench runs the parts below in order at each corner. All of them are simulate
 
 The first fit transient steps the transistor DCO through code 16 of bands 0, 16 and 31 with the regulator, ring, divider, out_buffer and ph0 and vdco wires of the top level. The band nearest 3.2 GHz in period is taken. The second transient runs codes 8 and 24 of that band, then code 16 with the UP leg held on and with the DN leg held off, on the top level with its line drivers removed and the PFD's outputs parked, so the divider sees the flop, PFD and logic loads on fb and fbb. If the code for 3.2 GHz falls outside 4 to 27, the band steps once and the second transient is run again, three times at most.
 
-run and div_rst_n rise at 0.7 ns in both transients, and the first hold begins 1.5 ns later. The ring's current steps when run rises, and vdco must then come back to its loaded value. In each hold's measuring part, the mean of vdco over every whole ring cycle must lie within 0.2 mV of the hold's own mean (neetick.supply.settled), otherwise the bench fails. The loaded value moves a little from hold to hold with the ring's current, so each hold is judged on its own. The bench prints the largest deviation over both transients as fit_vdco_moved_mv. Every code, band, leg and control line is a tanh source with a 20 ps edge behind its 1 kΩ, which sets no breakpoint, because a PWL corner at a band change collapsed the band run's time step on a bank plate at tt_0p70v_25c (failure note "Band run of the loop fit collapses on a bank plate").
+run and div_rst_n rise at 0.7 ns in both transients, and the first hold begins neetick.dco.settle_lead(temp) later, as in the dco bench, which is 3 ns at 25 °C and below and 6 ns at 125 °C, linear in between. The ring's current steps when run rises, and vdco must then come back to its loaded value. At 125 °C the stopped ring draws leakage alone and vdco starts 6 to 7 mV above its loaded value, which a wait of 1.5 ns did not cover at ss_0p665v_125c. In each hold's measuring part, the mean of vdco over every whole ring cycle must lie within 0.2 mV of the hold's own mean (neetick.supply.settled), otherwise the bench fails. The loaded value moves a little from hold to hold with the ring's current, so each hold is judged on its own. The bench prints the largest deviation over both transients as fit_vdco_moved_mv. Every code, band, leg and control line is a tanh source with a 20 ps edge behind its 1 kΩ, which sets no breakpoint, because a PWL corner at a band change collapsed the band run's time step on a bank plate at tt_0p70v_25c (failure note "Band run of the loop fit collapses on a bank plate").
 
 The divider's delays and edge times are medians over the fb edges of the second transient. The loads of the up, upb, dn, dnb, fn and fpb lines are the charge each draws through its 1 kΩ source at its step, divided by the supply, and the band lines take the charge of b4 at the first band change. The settling run places these loads on the lines in place of the DCO and divider inputs.
 
@@ -85,7 +85,7 @@ The transfer is made of the three runs listed below, all on the transfer deck of
 | first pulsed | −3, +3 and −40 ps, three ring cycles apart | shifts at those skews |
 | second pulsed | +40, −120 and +150 ps | shifts at those skews |
 
-Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps and 18 ps for 150 ps), and every later event of the same run would land that much off its planned phase. The first run therefore fires no event after more than 10 ps of summed skew. The second run's events are planned on edges moved by the shifts they are expected to leave, each the shift that the first run measured at the skew of its sign nearest in size, scaled to its own skew (neetick.transfer.planned_runs). At tt that prediction is 2.6 ps long at −120 ps, which puts the +150 ps event about 0.01 of a period off its phase. In the pulse-free run, vdco must lie within 0.2 mV of its mean from the cycle before the first event to the end of the run. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The bench fails unless vdco has settled, every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
+Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps and 18 ps for 150 ps), and every later event of the same run would land that much off its planned phase. The first run therefore fires no event after more than 10 ps of summed skew. The second run's events are planned on edges moved by the shifts they are expected to leave, each the shift that the first run measured at the skew of its sign nearest in size, scaled to its own skew (neetick.transfer.planned_runs). At tt that prediction is 2.6 ps long at −120 ps, which puts the +150 ps event about 0.01 of a period off its phase. The pulse-free run leads 20 ring cycles before the first event (neetick.transfer.LEAD_CYCLES), so that vdco has settled at 125 °C, and vdco must lie within 0.2 mV of its mean from the cycle before the first event to the end of the run. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The bench fails unless vdco has settled, every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
 
 tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb. Skews of −120 and +150 ps on a DN side that weakens with the skew land on their phase when planned on the predicted drift, read back their gains, and fail when planned without it, and a pulse-free run whose vdco still moves after the first event's cycle fails.
 
@@ -121,42 +121,55 @@ The project row limit_cycle_agreement holds limit_cycle_error_pct at 20 or less.
 
 The rms is taken about each run's own mean, not about zero. The mean is the static error, which static_phase_error judges, and in the model it rests on the flop offset and on the pin paths that the model leaves out (the reference buffer and the fb − fbb skew at the flop). An rms about zero would therefore compare offsets more than the integral path.
 
-The settling run's flop has no mismatch, so the model takes the offset of that flop and not the mean of the 30 samples of section 3, which differs from it by a few tenths of a picosecond. The 64-cycle rms is sensitive to the offset, because the offset sets where the dither sits on D(e) and where the judged cycles fall in a limit cycle of about 32 cycles (failure note "Limit-cycle comparison misses at ss and ff"). The search and the model run took 0.07 CPU minutes at tt in the two-core `.ci/run` at 7cb322c.
+The settling run's flop has no mismatch, so the model takes the offset of that flop and not the mean of the 30 samples of section 3, which differs from it by a few tenths of a picosecond. The 64-cycle rms is sensitive to the offset, because the offset sets where the dither sits on D(e) and where the judged cycles fall in a limit cycle of about 32 cycles (failure note "Limit-cycle comparison misses at ss and ff"). The search and the model run took 0.08 CPU minutes at tt and at ff in the runs of section 6.
 
 tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads its rms with or without a mean and after a start transient, and twice the amplitude reads twice. The difference is taken as a share of the settling run in both orders. Fewer than 64 errors, a missing error, or a figure that is not a finite magnitude fails. tests/test_model.py holds the gear rule's cases: balanced windows keep the last gear, one-sided windows of either sign raise it, the gear clips at both ends, lol comes exactly after the second one-sided window at the first gear, a quiet loop stays at the last gear, and a frequency step of 0.15% raises the gear to the first and lets it return without lol.
 
 ## 6. Results
 
-The design as it stands, with the divider's matched fb and fbb stage, the settling run held for 64 edges of lock and the comparison of section 5, gave the figures below from the schematic. The wire_scale 1 columns come from the two-core `.ci/run` on a clean clone at commit 7cb322c, and the wire_scale 2 columns from the `make wire2` targets at the same commit. Both repeated the row figures of `signoff sim signoff/neetick.toml loop --corner C -j 1` (with `--at wire_scale=2` for doubled wires) at a034fb8 for tt and ss with wire_scale 1 and at e95362b for the other four, whose loop bench and circuits are those of 7cb322c. settled_code, pin_skew_ps, the decays and t_leg are taken from those signoff sim runs. Every row is met but limit_cycle_agreement at tt and ff, which stands on signoff/pending. The settling run held lock for its 64 edges 96 cycles after the start in every run.
+The figures below come from the schematic, in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` and `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2`, both at commit 75c18ac. Every row is met at tt and ff but limit_cycle_agreement, which stands on signoff/pending. The settling run held lock for its 64 edges 96 cycles after the start at both corners. The bench gave no figure at ss (section 6.1). Doubled wires were not run at 75c18ac.
 
-| Figure | Run | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
-|---|---|---:|---:|---:|---:|---:|---:|---|
-| lock_error_ps | settling run | 9.17 | 5.80 | 8.95 | 8.15 | 9.70 | 8.71 | at most 15 |
-| static_error_ps | settling run and flop search | 2.49 | 2.43 | 2.81 | 4.23 | 4.62 | 3.51 | at most 10, with 2 ps of margin |
-| code_residual_pct | settling run | 8.98 | 14.31 | 1.48 | 2.98 | 5.46 | 1.69 | at most 50 (project row) |
-| settled_code | settling run | 22.91 | 17.27 | 17.56 | 19.30 | 17.16 | 11.34 | |
-| power_mw | transistor run | 1.422 | 0.915 | 2.189 | 1.427 | 0.932 | 2.173 | at most 13 (tt) |
-| pin_skew_ps | transistor run | −0.78 | −1.67 | −0.13 | −0.53 | −1.84 | −0.03 | |
-| model_error_pct | transistor run and model | 15.68 | 8.93 | 10.31 | 8.26 | 18.87 | 12.93 | at most 20 |
-| decay_fitted, decay_model | transistor run and model | 0.889, 0.893 | 0.903, 0.911 | 0.883, 0.881 | 0.879, 0.885 | 0.905, 0.883 | 0.883, 0.883 | |
-| t_leg (ps) | comparison's transfer | 44.28 | 64.03 | 32.22 | 58.36 | 88.74 | 39.81 | |
-| limit_cycle_error_pct | settling run and model | 36.26 | 7.73 | 24.90 | 33.43 | 7.22 | 10.41 | at most 20 (project row, pending) |
+| Figure | Run | tt_0p70v_25c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---|
+| lock_error_ps | settling run | 7.87 | 9.10 | at most 15 |
+| static_error_ps | settling run and flop search | 2.19 | 2.53 | at most 10, with 2 ps of margin |
+| flop_offset_ps | flop search | 0.75 | 1.03 | |
+| code_residual_pct | settling run | 7.88 | 2.63 | at most 50 (project row) |
+| band, target code | fits | 8, 11.914 | 15, 25.768 | |
+| settled_code | settling run | 11.875 | 25.781 | |
+| kup, kdn | fits | 0.1277, 0.1070 | 0.1273, 0.1067 | |
+| fit_vdco_moved_mv | fits | 0.098 | 0.022 | at most 0.2 (bench check) |
+| power_mw | transistor run | 1.810 | 2.440 | at most 13 (tt) |
+| vdco_v before the first step | transistor run | 0.56873 | 0.56878 | |
+| vdco_moved_mv | transistor run | 0.0030 | 0.0037 | at most 0.2 (bench check) |
+| pin_skew_ps, settling run's | transistor run | −0.78, −0.79 | −0.13, −0.14 | within 1 ps (bench check) |
+| model_error_pct | transistor run and model | 8.63 | 5.33 | at most 20 |
+| decay_fitted, decay_model | transistor run and model | 0.911, 0.908 | 0.890, 0.891 | |
+| t_leg (ps) | comparison's transfer | 44.27 | 32.18 | |
+| limit_cycle_ps, limit_cycle_model_ps | settling run and model | 2.70, 3.53 | 3.53, 2.44 | |
+| nominal_flop_offset_ps | flop search without mismatch | 0.10 | −0.38 | |
+| limit_cycle_error_pct | settling run and model | 30.77 | 31.00 | at most 20 (project row, pending) |
+| cpu_minutes | whole bench | 21.51 | 21.80 | |
 
-The flop offsets of the same runs are in the margins record (section 2.3). The figures of earlier designs are kept in the failure notes that they led to, and the limit-cycle row's runs and attempts in failure note "Limit-cycle comparison misses at ss and ff".
+power_mw holds the regulator's own current, 1.38 mA at tt with the ring's load in its .op (DCO supply regulator, section 5.1), besides the ring and the other blocks.
+
+### 6.1 Slow corner
+
+At ss_0p665v_125c the bench stopped in its second fit transient, on the vdco check of its last hold, code 16 with the DN leg held off. vdco moved 0.253 mV from the hold's mean of 0.56896 V, over the 0.2 mV that the check allows, so no row of the bench has a figure at ss. The cycle means of vdco in that run's waveform (fit/fit.txt) show the cause. Each hold change steps the ring's current, and vdco is still moving at the end of the next hold of about 1.6 ns, while each hold waits only half an estimated ring cycle before it is measured. Over their measured parts vdco moved 0.003 mV in the first hold, after the 6 ns lead, 0.06 mV in the code 24 hold and 0.15 mV in the hold with the UP leg held on, and rose 0.45 mV in the DN hold. The model bench's fits at ss, whose holds step the code alone, passed in the same run (0.022 mV over fit_band2).
 
 ## 7. CPU time
 
-The bench's share of the sign-off is 18 CPU minutes a corner, and no bench on the critical path may take more than 20. In the two-core `.ci/run` on a clean clone at commit 7cb322c the bench took 14.50, 14.03 and 13.58 CPU minutes at tt, ss and ff. The parts at tt are listed below, and `make loop` therefore holds the 15 minutes on one core asked of the main job. With doubled wires the bench took 14.55, 14.39 and 14.66 CPU minutes at e95362b, one run a core with other simulations on the machine.
+The bench's share of the sign-off is 18 CPU minutes a corner, and no bench on the critical path may take more than 20. In the runs of section 6 the bench took 21.51 and 21.80 CPU minutes at tt and ff, over both, with four benches on the machine at once and other simulations beside them. The parts are listed below.
 
-| Part | tt_0p70v_25c (CPU minutes) |
-|---|---:|
-| fits | 1.34 |
-| flop search | 1.47 |
-| settling run | 4.31 |
-| transistor run | 6.21 |
-| comparison | 1.07 |
-| limit cycle | 0.07 |
-| whole bench | 14.50 |
+| Part | tt_0p70v_25c (CPU minutes) | ff_0p735v_m40c (CPU minutes) |
+|---|---:|---:|
+| fits | 2.97 | 3.04 |
+| flop search | 1.63 | 1.63 |
+| settling run | 5.73 | 5.92 |
+| transistor run | 7.93 | 8.31 |
+| comparison | 3.14 | 2.78 |
+| limit cycle | 0.08 | 0.08 |
+| whole bench | 21.51 | 21.80 |
 
 The comparison takes the bench's own fit and the transfer at the arrival phase alone, the transistor run ends 0.2 periods after its last judged reference edge, and the settling run stops once lock has held 64 edges. The transistor run keeps its four cycles before the first step and twelve after each. No run takes a step above 2 ps, which is the most that the trap runs survive at ff_0p735v_m40c (failure note "Loop bench runs above a 2 ps step stop on a collapsed time step").
 
@@ -187,23 +200,23 @@ The loop was also closed on behavioural DCO, divider, PFD and flop models with t
 
 ## 10. Proportional legs and reference spur
 
-The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The figures below come from the model bench, with the model fitted to schematic runs. The leg gains and the kick are those of `signoff sim signoff/neetick.toml model --corner C -j 1` at commit 5ce66bb, whose circuits are those of 7cb322c, and the rows from the two-core `.ci/run` at 7cb322c, where the eight-phase transfer runs at the reltol of 1e-3 taken at e95362b.
+The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The figures below come from the model bench, with the model fitted to schematic runs, in the runs of section 6 at commit 75c18ac, the ss column from the run at that corner.
 
-| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---|---|---:|---:|---:|
-| kp_up | 5ce66bb | 0.1424 | 0.1437 | 0.1556 |
-| kp_down | 5ce66bb | 0.1179 | 0.1124 | 0.1189 |
-| kp_up / kp_down | 5ce66bb | 1.208 | 1.278 | 1.309 |
-| kick at lock (ps, positive when fb comes later) | 5ce66bb | −0.472 | −0.564 | −0.549 |
-| bandwidth_mhz | 7cb322c | 10.16 | 9.34 | 10.87 |
-| peaking_db | 7cb322c | 0.153 | 0.157 | 0.151 |
-| ref_spur_dbc | 7cb322c | −56.43 | −54.87 | −55.09 |
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| kp_up | 0.1324 | 0.1363 | 0.1370 |
+| kp_down | 0.1256 | 0.1245 | 0.1261 |
+| kp_up / kp_down | 1.055 | 1.095 | 1.087 |
+| kick at lock (ps, positive when fb comes later) | +0.644 | +0.479 | +0.380 |
+| bandwidth_mhz | 9.78 | 9.21 | 10.14 |
+| peaking_db | 0.147 | 0.146 | 0.149 |
+| ref_spur_dbc | −53.72 | −56.28 | −58.31 |
 
-The two sides do not match within 5% at any corner. The UP leg was sized to null the shift that the reset pulse pair leaves at zero skew, and a smaller UP leg lowers the ratio faster at ss than at ff, so that with tt within 5% the ratio rises by 0.15 to 0.18 from ss to ff, which neither a whole fin nor a trim of the PFD's pulse widths narrows. The split costs the loop in two ways.
+The two sides do not match within 5% at any corner, and the split costs the loop in two ways.
 
-1. The proportional step is 21 to 31% larger for a late fb than for an early one. The bandwidth and peaking rows carry this, because the model takes D(e) of the steepest phase with both sides in it.
-2. The kick at lock holds the reset pulse pair and the legs' difference, and it sets the reference spur at −54.87 to −56.43 dBc, 19.87 dB or more under the stretch row's −35 dBc. Matching the legs does not lower the spur, which is set by the zero-skew shift of the pulse pair rather than by the gains at ±40 ps.
+1. The proportional step is 5 to 10% larger for a late fb than for an early one. The bandwidth and peaking rows carry this, because the model takes D(e) of the steepest phase with both sides in it.
+2. The kick at lock holds the reset pulse pair and the legs' difference, and it sets the reference spur at −53.72 to −58.31 dBc, 18.72 dB or more under the stretch row's −35 dBc. Matching the legs does not lower the spur, which is set by the zero-skew shift of the pulse pair rather than by the gains at ±40 ps.
 
-UP legs of 18 and 15 fins and of 18 and 16 fins were run through the model and loop benches and not taken (failure note "UP and DN leg gains split across corners"). The split stays on signoff/pending as leg-gain-split.
+UP legs of 18 and 15 fins and of 18 and 16 fins were run through the model and loop benches on the ring before it ran on vdco and not taken (failure note "UP and DN leg gains split across corners"). The split stays on signoff/pending as leg-gain-split.
 
 The loop bench's own fit of the legs (kup and kdn of the fits) is the static frequency shift with one leg held on or off at code 16, which the settling run's phase model takes. It leaves out the common pulse and the ring's response to short pulses, so it does not measure the split above.
