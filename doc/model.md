@@ -36,7 +36,7 @@ D(e) is measured with fb from a source, so a pulse of width e moves the ring by 
 
 For a straight D of slope k this gives e = (p + k·(d + t_leg))/(1 + k), and while the error stays above d + t_leg the decay is 1/(1 + k) per cycle instead of 1 − k. A DN pulse starts at fb and cannot move it, so the negative side keeps the plain map. The kicks k[n] are optional and stand for the fine code of each cycle beyond the mean that c already holds. The loop bench fills them from the codes that its transistor run replays (Closed loop, section 5).
 
-t_leg is read from the comparison's transfer runs, as the delay from ref at the PFD pin to the rise of UP at the legs, averaged over the events with fb late. It was 44.3, 64.0 and 32.2 ps at tt, ss and ff with wire_scale 1, and 58.4, 88.7 and 39.8 ps with wire_scale 2 (loop bench at commits a034fb8 and e95362b, schematic). The closed-loop plant (class Plant) keeps the plain map. Its limit cycle stays within about ±10 ps, far inside d + t_leg, but the errors of an acquisition can reach further, and the lock-time runs do not carry the coupling yet.
+t_leg is read from the comparison's transfer runs, as the delay from ref at the PFD pin to the rise of UP at the legs, averaged over the events with fb late. It was 44.3 and 32.2 ps at tt and ff (loop bench at commit 75c18ac, schematic, Closed loop, section 6), and the loop bench gave no figure at ss there. The closed-loop plant (class Plant) keeps the plain map. Its limit cycle stays within about ±10 ps, far inside d + t_leg, but the errors of an acquisition can reach further, and the lock-time runs do not carry the coupling yet.
 
 tests/test_model.py holds the cases of the step map. A pulse longer than d decays at 1/(1 + k), one within d at 1 − k, a −150 ps step keeps 1 − k, a long pulse crosses from the coupled map into the plain one, t_leg holds the coupling off, and kicks add to the phase of their own cycle.
 
@@ -85,7 +85,7 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | regulated supply | neetick.regulator's ring, .op, .ac and .noise runs at the lock band and integer code (section 8.1) | every run ends and gives a finite figure, and the offset σ lies between 0 and 50 mV |
 | edges | the divider, reference buffer and out_buffer, each twice, on the corner's vdd less and plus 10 mV (section 8.2) | fb follows every 8th clock edge with one delay, and every delay is shorter than a period |
 
-Every DCO and transfer run holds the regulator with vref at 0.570 V through 10 kΩ, and run rises 1.5 ns before a DCO run's first hold. In each hold's measuring part, and in the transfer's pulse-free run from the cycle before the first event to its end, the mean of vdco over every whole ring cycle must lie within 0.2 mV of the mean there (neetick.supply.settled), otherwise the fit raises FitError or TransferError and the bench fails.
+Every DCO and transfer run holds the regulator with vref at 0.570 V through 10 kΩ. run rises neetick.dco.settle_lead(temp) before a DCO run's first hold, as in the dco bench (3 ns at 25 °C and below, 6 ns at 125 °C, linear in between), and the transfer's pulse-free run leads 20 ring cycles before its first event (neetick.transfer.LEAD_CYCLES). At 125 °C the stopped ring draws leakage alone and vdco starts 6 to 7 mV above its loaded value, which a wait of 1.5 ns did not cover at ss_0p665v_125c. In each hold's measuring part, and in the transfer's pulse-free run from the cycle before the first event to its end, the mean of vdco over every whole ring cycle must lie within 0.2 mV of the mean there (neetick.supply.settled), otherwise the fit raises FitError or TransferError and the bench fails.
 
 Each run takes the integration method and maximum step below, and none falls back to another method. A run whose time step collapses, or a transfer run that reports another method, raises FitError, so the bench fails and prints no figure (failure note "Time step collapse in the band run").
 
@@ -97,7 +97,7 @@ Each run takes the integration method and maximum step below, and none falls bac
 | transfer | trap | 2 ps, as the loop bench's comparison |
 | flop | trap, chgtol 1e-16 C | 5 ps, as the loop bench's search |
 
-The ring's period is close to the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The product rule does not hold for the fine step, which takes a larger share of the period at higher bands, so the staircase it gives falls short of the ring's at the lock bands of ratios 6 and 7. Codes 0 to 31 span 7.29 % of their mean period at the fit band at tt_0p70v_25c (band 11) and 7.64 % at band 21, and 6.52 % at the fit band at ss_0p665v_125c (band 3) and 7.16 % at band 12 (fit_bandB and fit_lock_bandB in the model bench at 5bf1e96). The logic's band search can end one band either side of model.lock_point, so every band within one of a ratio's lock band is run at codes 0 and 31 with the loop's ph0 load (fit_lock_bandB), and the run's points replace the map's at that band. The ring's staircase lies within 0.04 ps of a straight line at code 16 in those runs at tt and ss, so two codes a band are enough. A new row can move a lock point by a band, so model.lock_point is taken again after each run, and the bench fails if a band is still missing after three runs. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
+The ring's period is close to the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The product rule does not hold for the fine step, which takes a larger share of the period at higher bands, so the staircase it gives falls short of the ring's at the lock bands of ratios 6 and 7. Codes 0 to 31 span 6.51 % of their mean period at the fit band at tt_0p70v_25c (band 9) and 6.85 % at band 20, and 5.84 % at the fit band at ss_0p665v_125c (band 2) and 6.45 % at band 12 (fit_bandB and fit_lock_bandB in the model bench runs of section 7). The logic's band search can end one band either side of model.lock_point, so every band within one of a ratio's lock band is run at codes 0 and 31 with the loop's ph0 load (fit_lock_bandB), and the run's points replace the map's at that band. The ring's staircase lies within 0.06 ps of a straight line at code 16 at the fit band of every corner in those runs, so two codes a band are enough. A new row can move a lock point by a band, so model.lock_point is taken again after each run, and the bench fails if a band is still missing after three runs. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
 
 The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds.
 
@@ -137,7 +137,7 @@ The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less,
 
 ### 5.1 Logic runs
 
-The logic runs use the fitted parameters of the corner, with the plant's period_jitter_s and white jitter_s as listed. Walk is the ring's walk a reference cycle from the random jitter estimate, and edge the root sum of squares of its fb-edge bounds (0.307 and 2.005 ps at ss_0p665v_125c, 0.225 and 1.735 ps at tt_0p70v_25c, 0.168 and 1.534 ps at ff_0p735v_m40c). They are listed below, and every run is made in one Icarus session (neetick.logic_loop.run_cases), because a session costs about 10 s to start.
+The logic runs use the fitted parameters of the corner, with the plant's period_jitter_s and white jitter_s as listed. Walk is the ring's walk a reference cycle from the random jitter estimate, and edge the root sum of squares of its fb-edge bounds (0.375 and 2.005 ps at ss_0p665v_125c from the bench's own estimate in the run of section 7, 0.230 and 1.735 ps at tt_0p70v_25c and 0.174 and 1.534 ps at ff_0p735v_m40c as recorded). They are listed below, and every run is made in one Icarus session (neetick.logic_loop.run_cases), because a session costs about 10 s to start.
 
 | Runs | Ratios | Seeds | Period jitter (ps rms a cycle) | fb-edge jitter (ps rms) | Start | End |
 |---|---|---|---|---|---|---|
@@ -157,9 +157,9 @@ The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the in
 
 The bandwidth bench (signoff bench bandwidth, `PYTHONPATH=. python3 benches/model.py --fits`) makes only the runs that the jitter transfer needs. These are fit_map, fit_bandB and the transfer run, with the decks, method and step of the model bench (neetick.fit.measure_gain_blocks). The divider deck, the flop search, the jitter estimate, the supply runs and the logic runs are left out. The parameters then keep the model's default divider delay and flop offset, which the transfer does not use, so they must not be taken for anything that times an edge. σe is the corner's recorded value in neetick.jitter at every corner. At ss_0p665v_125c that is the model bench's own estimate at commit 9db2432, typed in, while the model bench itself estimates σe anew there. The bench prints bandwidth_mhz, peaking_db, kp_up, kp_down, de_slope and cpu_minutes.
 
-The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz, the limits of the specification's bandwidth row, at ff_0p735v_m40c alone. The proportional gain and the bandwidth are highest there, so a leg that grew fails there first, and one corner keeps the fault's reruns to about 3 CPU minutes. The specification's bandwidth row still holds every corner through the model bench. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 5 to 8 CPU minutes a corner and a fault reruns its bench at every corner that its row holds.
+The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz, the limits of the specification's bandwidth row, at ff_0p735v_m40c alone. The proportional gain and the bandwidth are highest there, so a leg that grew fails there first, and one corner keeps the fault's reruns to about 8 CPU minutes. The specification's bandwidth row still holds every corner through the model bench. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 17 to 21 CPU minutes a corner and a fault reruns its bench at every corner that its row holds.
 
-In the two-core `.ci/run` at commit 7cb322c the bench read 10.87 MHz at ff_0p735v_m40c in 3.17 CPU minutes, equal to the model bench's own bandwidth_mhz there, since the fits and σe are the same. Under the fault its rerun read 17.24 MHz in 2.94 CPU minutes, and the row failed as it must. The fault also takes kp_down, the gain at −40 ps, to near zero. With the patch applied to a copy of commit a985d94, whose eight-phase transfer still ran at the header's reltol, the bench read kp_up 0.401, 0.439 and 0.409 and kp_down 0.005, −0.039 and 0.030 at tt, ss and ff.
+In the whole sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, whose fits still waited 1.5 ns after run rises, the bench read 10.10 MHz at ff_0p735v_m40c in 6.07 CPU minutes, against the model bench's 10.14 MHz with the 3 ns wait at 75c18ac (section 7). Under the fault its rerun in the same run read 18.16 MHz in 7.75 CPU minutes, and the row failed as it must. The fault also takes kp_down, the gain at −40 ps, to near zero (kp_up 0.348 and kp_down 0.064 under the fault).
 
 ### 5.3 Monitor runs
 
@@ -177,38 +177,54 @@ The ring integrates each kick into a step of phase, and the integral path holds 
 
 ## 6. Lock time and tracking
 
-The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench in `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 5bf1e96, one run a corner (model fitted to schematic runs). The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of the random jitter estimate (section 5.1).
+The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench in the runs of section 7 at commit 75c18ac (model fitted to schematic runs). The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of section 5.1.
 
-| Corner | lock_time_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) |
-|---|---:|---:|---|
-| tt_0p70v_25c | 2.348 | 2.69 | 0, 0, 0 |
-| ss_0p665v_125c | 2.348 | 2.77 | 0, 0, 0 |
-| ff_0p735v_m40c | 2.348 | 2.62 | 0, 0, 0 |
+| Corner | lock_time_us | lock_time_edge_bound_us, lock_time_edge_zero_us, lock_time_stress_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) |
+|---|---:|---|---:|---|
+| tt_0p70v_25c | 2.348 | 2.348, 2.348, 2.508 | 2.49 | 0, 0, 0 |
+| ss_0p665v_125c | 2.508 | 2.428, 2.508, 2.588 | 2.69 | 0, 0, 0 |
+| ff_0p735v_m40c | 2.348 | 2.348, 2.268, 2.508 | 2.40 | 0, 0, 0 |
 
-lock_time is met at every corner, with a margin of 0.65 µs at each. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. Lock rises on the first window in TRACK, so the spread of the lock time lies in the recount of FINE_PRESET and the windows of ACQUIRE. The cycles that the worst seed of each ratio spent in each state are listed in the logic record (section 11.4) for the model bench at commit 43ccaea, which ran the same logic.
+lock_time is met at every corner, with a margin of 0.49 µs at ss and 0.65 µs at tt and ff. The worst run at ss is ratio 6 with the fb-edge noise at zero, which spent 256 cycles in ACQUIRE. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. Lock rises on the first window in TRACK, so the spread of the lock time lies in the recount of FINE_PRESET and the windows of ACQUIRE. The cycles that the worst seed of each ratio spent in each state are listed in the logic record (section 11.4) for the model bench at commit 43ccaea, which ran the same logic.
 
 ## 7. Results
 
-The figures below come from the model bench in `signoff sim signoff/neetick.toml model --corner NAME -j 1` at commit 5bf1e96, one run a corner, with the model fitted to schematic runs and the logic in Icarus. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10), and the figures with doubled wires in the margins record (section 2.2).
+The figures below come from the model bench in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` and `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2`, both at commit 75c18ac, one run a corner, with the model fitted to schematic runs and the logic in Icarus. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10). Doubled wires were not run at 75c18ac.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
-| bandwidth_mhz | 10.16 | 9.34 | 10.87 | 7.5 to 12.5 |
-| peaking_db | 0.158 | 0.157 | 0.151 | at most 2 |
-| lock_time_us | 2.348 | 2.348 | 2.348 | at most 3 |
+| bandwidth_mhz | 9.78 | 9.21 | 10.14 | 7.5 to 12.5 |
+| peaking_db | 0.147 | 0.146 | 0.149 | at most 2 |
+| sigma_e_ps | 2.582 (recorded) | 2.620 | 2.516 (recorded) | |
+| lock_time_us | 2.348 | 2.508 | 2.348 | at most 3 |
 | track_above_last_gear_pct | 0 | 0 | 0 | at most 1 (project row track_quiet) |
-| jitter_ps (estimate) | | 1.787 | | at most 5, at ss |
-| monitor_freq_err_pct | 0.0243 | 0.0243 | 0.0215 | at most 0.05 |
-| monitor_gain_err_pct | 0.98 | 1.22 | 1.40 | at most 10 |
-| ref_spur_dbc | −56.43 | −54.87 | −55.09 | at most −35 (stretch) |
-| supply_jitter_ps (estimate) | 226.8 | 356.5 | 174.3 | none (stretch) |
-| cpu_minutes | 10.13 | 12.15 | 9.49 | |
+| jitter_ps (estimate) | | 1.703 | | at most 5, at ss |
+| regulator_jitter_ps (estimate) | | 0.322 | | |
+| monitor_freq_err_pct | 0.0242 | 0.0191 | 0.0198 | at most 0.05 |
+| monitor_gain_err_pct | 0.87 | 0.90 | 0.79 | at most 10 |
+| ref_spur_dbc | −53.72 | −56.28 | −58.31 | at most −35 (stretch) |
+| supply_jitter_ps (estimate) | 9.28 | 12.16 | 9.84 | none (stretch) |
+| ripple_lol_events | 0 | 0 | 0 | at most 0 (project row ripple_lol) |
+| cpu_minutes | 16.67 | 21.44 | 17.89 | |
 
-At tt the lock point of ratio 8 lies at band 11, code 22.90, the fit band, since band 10 holds the ring's own row (section 4), and the bandwidth, peaking, TRACK and supply ripple figures are taken there.
+The lock point of ratio 8, where the bandwidth, peaking, TRACK and supply ripple figures are taken, lies at band 8, code 11.96 at tt, band 2, code 14.27 at ss and band 14, code 13.67 at ff. At tt and ff it lies one band below the fit band for 3.2 GHz (bands 9 and 15), on the ring's own rows of fit_lock_bandB (section 4).
 
 ### 7.1 Integration method and CPU time
 
-The model bench took 31.77 CPU minutes over the three corners in those runs, with the jitter estimate at ss, the supply runs and the monitor runs, which is above the plan's share of 22. The 105 monitor runs with their ring runs take 3.05 to 3.37 CPU minutes a corner (section 7.2), and the lock band runs of section 4 (16 to 18 ring points a corner) take most of the rest of the growth over the 5.5 to 7.8 CPU minutes a corner that the bench took without either. Every DCO and transfer run takes trap at 2 ps and none falls back to another method, because gear read the ring's periods about 0.6 ps long and put the fitted code at ff about 0.7 code high (failure note "Time step collapse in the band run"). The eight-phase transfer takes the loop bench's reltol of 1e-3, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
+The model bench took 56.00 CPU minutes over the three corners in those runs, against its share of 22, with two or four benches on the machine at once. The parts are listed below.
+
+| Part | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| block fits (section 4) | 10.62 | 11.06 | 11.13 |
+| regulated supply runs (section 8.1) | 0.72 | 0.67 | 0.77 |
+| jitter estimate with the regulator's noise run | | 3.80 | |
+| edge delay runs (section 8.2) | 0.23 | 0.25 | 0.24 |
+| supply ripple runs (section 8.3) | 0.60 | 0.60 | 0.64 |
+| logic runs | 0.64 | 0.71 | 0.78 |
+| monitor runs with their ring runs (Icarus alone) | 3.83 (2.79) | 4.33 (2.90) | 4.31 (2.66) |
+| whole bench | 16.67 | 21.44 | 17.89 |
+
+The block fits are most of the bench. Every DCO and transfer run among them holds the regulator and waits 3 to 6 ns for vdco after run rises, and the lock band runs add 16 to 20 ring points a corner. Every DCO and transfer run takes trap at 2 ps and none falls back to another method, because gear read the ring's periods about 0.6 ps long and put the fitted code at ff about 0.7 code high (failure note "Time step collapse in the band run"). The eight-phase transfer takes the loop bench's reltol of 1e-3, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
 
 ### 7.2 Monitor
 
@@ -216,19 +232,19 @@ The monitor figures of section 7 are each the worst of the 105 runs of section 5
 
 | Corner | Worst frequency run | Worst gain run | Window against held count (counts) | Monitor CPU minutes (Icarus) |
 |---|---|---|---:|---:|
-| tt_0p70v_25c | monitor_zero_ratio8_seed2, 0.0243 % | monitor_bound_ratio6_seed1, 0.98 % | 0.24 | 3.37 (2.82) |
-| ss_0p665v_125c | monitor_ratio6_fraction0.50, 0.0243 % | monitor_ratio6_fraction0.97, 1.22 % | 0.33 | 3.05 (2.60) |
-| ff_0p735v_m40c | monitor_zero_ratio6_seed1, 0.0215 % | monitor_ratio8_fraction0.03, 1.40 % | 0.89 | 3.22 (2.69) |
+| tt_0p70v_25c | monitor_zero_ratio7_seed16, 0.0242 % | monitor_ratio6_fraction0.50, 0.87 % | 0.99 | 3.83 (2.79) |
+| ss_0p665v_125c | monitor_bound_ratio6_seed13, 0.0191 % | monitor_ratio8_fraction0.50, 0.90 % | 0.50 | 4.33 (2.90) |
+| ff_0p735v_m40c | monitor_zero_ratio8_seed2, 0.0198 % | monitor_zero_ratio6_seed3, 0.79 % | 0.46 | 4.31 (2.66) |
 
-Every frequency reading lay within one count of the count over its window, which is the counter's own resolution of 0.024 %, with the ring's walk and the fb-edge noise as with none. The loop returned to ACQUIRE after the counts and locked again in every run. At ff the frozen code runs up to 0.89 counts (0.022 %) away from the locked frequency before the request, and a reading judged against the locked stretch would carry that offset of the ring as an error of the monitor.
+Every frequency reading lay within one count of the count over its window, which is the counter's own resolution of 0.024 %, with the ring's walk and the fb-edge noise as with none. The loop returned to ACQUIRE after the counts and locked again in every run. At tt the frozen code runs up to 0.99 counts (0.024 %) away from the locked frequency before the request, and a reading judged against the locked stretch would carry that offset of the ring as an error of the monitor.
 
-The noiseless runs locked at the bands listed below, and every one of those bands holds ring rows in the plant. MON_GAIN read within 2.3 counts of the ring's own difference at codes 8 and 24 at every ratio and corner.
+The noiseless runs locked at the bands listed below, and every one of those bands holds ring rows in the plant. MON_GAIN read within 1.3 counts of the ring's own difference at codes 8 and 24 at every ratio and corner.
 
 | Corner | Ratio 6: band, MON_GAIN read, from the ring | Ratio 7 | Ratio 8 |
 |---|---|---|---|
-| tt_0p70v_25c | 22, 158 to 159, 158.08 to 158.44 | 16, 160 to 161, 159.61 to 159.96 | 11, 152, 151.05 to 151.40 |
-| ss_0p665v_125c | 12, 150 to 151, 149.19 to 149.51 | 7, 142 to 144, 142.36 to 142.66 | 3, 137, 136.73 to 137.00 |
-| ff_0p735v_m40c | 30, 162 to 164, 161.62 to 162.00 | 23, 163 to 164, 162.31 to 162.69 | 18, 163 to 165, 162.34 to 162.73 |
+| tt_0p70v_25c | 20, 143 to 144, 144.10 to 144.40 | 13, 140, 140.30 to 140.58 | 8, 138, 138.05 to 138.32 |
+| ss_0p665v_125c | 12, 136, 135.59 to 135.86 | 6, 130 to 131, 130.70 to 130.95 | 2, 124 to 125, 123.77 to 123.99 |
+| ff_0p735v_m40c | 27 and 28, 147 to 149, 146.74 to 149.34 | 20 and 21, 144 to 148, 144.54 to 148.04 | 14, 144 to 145, 144.47 to 144.77 |
 
 ## 8. Supply ripple
 
@@ -270,62 +286,71 @@ Each frequency, amplitude (1 and 10 mV) and setting gets 17 runs. One is noisele
 
 The figures are estimates from the loop model fitted to schematic runs, not transistor runs. The linear jitter transfer of section 2 is not used for them, because that transfer holds the flop at σe and the gear at the last one, while 10 mV of ripple on the bare ring took the error about a hundred σe from lock (Design review, DR29).
 
-### 8.4 Bare ring
+### 8.4 Results
 
-Before the regulator the ring ran on vdd, and the bench measured its sensitivity with two ring runs at the corner's supply less and plus 10 mV and rippled the period by it alone. Those runs are kept below as the reference for the regulated figures. The figures below come from the model bench, `signoff sim signoff/neetick.toml model --corner C -j 1`, at commit 9db2432 for ss_0p665v_125c, c532966 for tt_0p70v_25c and a985d94 for ff_0p735v_m40c, whose model bench code is the same. They are estimates from the loop model fitted to schematic runs. The ring walk and fb-edge noise of the noisy runs were the bench's own estimate at ss (0.305 and 2.005 ps) and the recorded values at tt and ff (0.230 and 1.735 ps, 0.174 and 1.534 ps).
+The regulated supply figures are listed below from the model bench runs of section 7 at commit 75c18ac. The regulator runs are schematic runs, and the jitter figures are estimates from the loop model fitted to schematic runs, not transistor runs.
 
-| Corner | Lock band, code | supply_pct_per_mv (%/mV) | Worst ripple frequency (MHz) | Ripple band that sets lol at 10 mV (MHz) | Ripple runs (CPU minutes) |
-|---|---|---:|---:|---|---:|
-| tt_0p70v_25c | 10, 11 | 0.1347 | 0.8 | 0.5 to 2 | 0.84 |
-| ss_0p665v_125c | 3, 17 | 0.1539 | 0.2 | 0.2 to 3.2 | 0.98 |
-| ff_0p735v_m40c | 18, 18 | 0.1036 | 1 | 0.5 to 2 | 0.90 |
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| lock band, whole code | 8, 12 | 2, 14 | 14, 14 |
+| vdco_v, vdco_3sigma_v (V) | 0.56988, 0.58086 | 0.57020, 0.58176 | 0.56975, 0.58070 |
+| regulator_offset_sigma_mv | 3.839 | 4.020 | 3.910 |
+| ring_vdco_pct_per_mv, at + 3σ | 0.2423, 0.2298 | 0.2175, 0.2073 | 0.2380, 0.2236 |
+| direct_pct_per_mv, at + 3σ | 0.00146, 0.00183 | 0.00239, 0.00255 | 0.00105, 0.00169 |
+| regulated_pct_per_mv, at + 3σ | 0.00291, 0.00628 | 0.00552, 0.00828 | 0.00223, 0.00702 |
+| divider_ps_per_mv | −0.0279 | −0.0510 | −0.0070 |
+| ref_buffer_ps_per_mv | +0.0321 | +0.0284 | +0.0373 |
+| out_buffer_ps_per_mv | −0.0763 | −0.0936 | −0.0641 |
+| supply_jitter_ps | 9.28 | 12.16 | 9.84 |
+| supply_output_jitter_ps | 9.38 | 12.25 | 9.96 |
+| ripple_lol_events | 0 | 0 | 0 |
 
-The model bench at 5bf1e96 printed supply_jitter_ps of 226.8, 356.5 and 174.3 ps at tt, ss and ff (section 7). At tt its lock point lies at band 11, code 22.90, where the runs above took band 10, code 11, because with the ring's own row at band 10 (section 4) the code there lies further from 16.
+The magnitude of the regulated sensitivity is 0.0021 to 0.0083 %/mV over the corners, settings and ripple frequencies. It is flat to within 0.5% up to 20 MHz and rises by up to 8% at 100 MHz at nominal vref. The ripple runs at 10 mV gave the figures below at each frequency, as peak error (ps), rms error (ps) and lol events in the 4000 judged cycles, each the worst of the 17 runs.
 
-The ripple runs at 10 mV gave the figures below at each frequency, as peak error (ps), rms error (ps) and lol events in the 4000 judged cycles, each the worst of the 17 runs.
+| Ripple (MHz) | tt, nominal | tt, + 3σ | ss, nominal | ss, + 3σ | ff, nominal | ff, + 3σ |
+|---:|---|---|---|---|---|---|
+| 0.1 | 11, 2.8, 0 | 12, 3.2, 0 | 13, 3.4, 0 | 16, 3.5, 0 | 10, 2.7, 0 | 11, 3.0, 0 |
+| 0.2 | 12, 2.9, 0 | 14, 3.5, 0 | 15, 3.7, 0 | 14, 4.0, 0 | 10, 2.9, 0 | 14, 3.4, 0 |
+| 0.5 | 16, 3.7, 0 | 20, 5.5, 0 | 19, 5.6, 0 | 25, 6.9, 0 | 11, 3.3, 0 | 18, 5.7, 0 |
+| 0.8 | 15, 4.3, 0 | 27, 7.1, 0 | 28, 7.0, 0 | 36, 8.6, 0 | 14, 3.6, 0 | 25, 7.2, 0 |
+| 1 | 17, 4.5, 0 | 28, 7.1, 0 | 29, 7.4, 0 | 36, 9.1, 0 | 13, 3.7, 0 | 28, 7.9, 0 |
+| 1.6 | 18, 4.8, 0 | 30, 8.0, 0 | 28, 7.8, 0 | 39, 10.9, 0 | 14, 3.9, 0 | 28, 9.1, 0 |
+| 2 | 16, 4.6, 0 | 28, 8.3, 0 | 27, 8.2, 0 | 42, 10.5, 0 | 13, 3.7, 0 | 28, 8.2, 0 |
+| 3.2 | 14, 4.2, 0 | 25, 9.3, 0 | 23, 8.5, 0 | 33, 12.2, 0 | 13, 3.5, 0 | 24, 9.8, 0 |
+| 5 | 13, 4.0, 0 | 19, 7.8, 0 | 20, 7.4, 0 | 24, 10.7, 0 | 12, 3.4, 0 | 19, 8.5, 0 |
+| 8 | 13, 3.6, 0 | 19, 6.8, 0 | 18, 6.3, 0 | 24, 9.1, 0 | 11, 3.1, 0 | 18, 7.4, 0 |
+| 10 | 13, 3.5, 0 | 16, 6.2, 0 | 18, 5.8, 0 | 21, 8.2, 0 | 11, 3.0, 0 | 17, 6.7, 0 |
+| 20 | 12, 2.9, 0 | 13, 4.3, 0 | 15, 4.1, 0 | 17, 5.4, 0 | 11, 2.7, 0 | 14, 4.6, 0 |
+| 50 | 12, 2.6, 0 | 11, 2.9, 0 | 12, 3.1, 0 | 13, 3.4, 0 | 9, 2.5, 0 | 10, 2.9, 0 |
+| 100 | 10, 2.5, 0 | 13, 2.6, 0 | 12, 2.8, 0 | 12, 2.9, 0 | 9, 2.4, 0 | 9, 2.5, 0 |
 
-| Ripple frequency (MHz) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---:|---|---|---|
-| 0.1 | 28, 6.3, 0 | 35, 7.7, 0 | 21, 5.6, 0 |
-| 0.2 | 456, 185.2, 0 | 690, 356.7, 1 | 41, 11.4, 0 |
-| 0.5 | 422, 209.8, 2 | 708, 292.6, 3 | 385, 166.6, 3 |
-| 0.8 | 484, 222.0, 4 | 556, 254.8, 3 | 360, 164.4, 4 |
-| 1 | 443, 189.9, 3 | 562, 255.1, 3 | 368, 174.4, 4 |
-| 1.6 | 470, 220.4, 4 | 506, 243.4, 5 | 317, 144.4, 4 |
-| 2 | 418, 200.0, 4 | 494, 232.7, 4 | 296, 146.2, 5 |
-| 3.2 | 404, 200.2, 0 | 478, 229.3, 1 | 263, 134.4, 0 |
-| 5 | 256, 165.3, 0 | 307, 193.5, 0 | 184, 119.4, 0 |
-| 8 | 216, 139.3, 0 | 256, 162.1, 0 | 159, 102.7, 0 |
-| 10 | 193, 124.0, 0 | 228, 143.5, 0 | 144, 92.2, 0 |
-| 20 | 118, 74.7, 0 | 138, 85.7, 0 | 93, 57.2, 0 |
-| 50 | 54, 31.9, 0 | 63, 36.4, 0 | 46, 24.8, 0 |
-| 100 | 32, 16.0, 0 | 37, 18.1, 0 | 27, 12.6, 0 |
+The same runs at 1 mV are listed below in the same form.
 
-The same runs at 1 mV are listed below in the same form. No run at 1 mV set lol.
+| Ripple (MHz) | tt, nominal | tt, + 3σ | ss, nominal | ss, + 3σ | ff, nominal | ff, + 3σ |
+|---:|---|---|---|---|---|---|
+| 0.1 | 10, 2.5, 0 | 12, 2.5, 0 | 13, 2.7, 0 | 12, 2.8, 0 | 9, 2.4, 0 | 9, 2.4, 0 |
+| 0.2 | 10, 2.5, 0 | 11, 2.5, 0 | 12, 2.8, 0 | 12, 2.9, 0 | 9, 2.4, 0 | 9, 2.5, 0 |
+| 0.5 | 10, 2.5, 0 | 11, 2.6, 0 | 11, 2.8, 0 | 12, 2.9, 0 | 10, 2.4, 0 | 10, 2.5, 0 |
+| 0.8 | 11, 2.5, 0 | 11, 2.6, 0 | 12, 2.8, 0 | 13, 3.0, 0 | 9, 2.4, 0 | 9, 2.5, 0 |
+| 1 | 10, 2.5, 0 | 11, 2.6, 0 | 12, 2.8, 0 | 12, 2.9, 0 | 9, 2.4, 0 | 10, 2.5, 0 |
+| 1.6 | 10, 2.5, 0 | 11, 2.6, 0 | 12, 2.9, 0 | 13, 3.0, 0 | 9, 2.4, 0 | 10, 2.5, 0 |
+| 2 | 11, 2.5, 0 | 11, 2.6, 0 | 14, 2.8, 0 | 13, 2.9, 0 | 9, 2.4, 0 | 10, 2.6, 0 |
+| 3.2 | 11, 2.5, 0 | 9, 2.6, 0 | 11, 2.8, 0 | 12, 2.9, 0 | 10, 2.4, 0 | 9, 2.5, 0 |
+| 5 | 9, 2.5, 0 | 10, 2.6, 0 | 13, 2.8, 0 | 11, 2.9, 0 | 10, 2.4, 0 | 10, 2.5, 0 |
+| 8 | 10, 2.5, 0 | 12, 2.5, 0 | 12, 2.8, 0 | 11, 2.9, 0 | 9, 2.4, 0 | 10, 2.5, 0 |
+| 10 | 10, 2.5, 0 | 10, 2.5, 0 | 13, 2.8, 0 | 12, 2.8, 0 | 9, 2.4, 0 | 10, 2.5, 0 |
+| 20 | 10, 2.4, 0 | 10, 2.5, 0 | 13, 2.7, 0 | 12, 2.8, 0 | 9, 2.4, 0 | 10, 2.4, 0 |
+| 50 | 11, 2.5, 0 | 11, 2.5, 0 | 12, 2.7, 0 | 11, 2.7, 0 | 9, 2.4, 0 | 9, 2.4, 0 |
+| 100 | 10, 2.4, 0 | 10, 2.5, 0 | 11, 2.7, 0 | 11, 2.7, 0 | 9, 2.4, 0 | 9, 2.4, 0 |
 
-| Ripple frequency (MHz) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---:|---|---|---|
-| 0.1 | 13, 3.4, 0 | 14, 3.8, 0 | 12, 3.4, 0 |
-| 0.2 | 14, 3.9, 0 | 16, 4.4, 0 | 15, 3.9, 0 |
-| 0.5 | 31, 9.0, 0 | 38, 9.7, 0 | 23, 7.1, 0 |
-| 0.8 | 42, 12.5, 0 | 52, 13.4, 0 | 34, 9.7, 0 |
-| 1 | 48, 12.4, 0 | 59, 14.8, 0 | 35, 9.0, 0 |
-| 1.6 | 52, 14.0, 0 | 53, 16.1, 0 | 39, 11.7, 0 |
-| 2 | 52, 16.1, 0 | 60, 20.4, 0 | 38, 11.3, 0 |
-| 3.2 | 47, 19.0, 0 | 53, 22.3, 0 | 34, 13.8, 0 |
-| 5 | 32, 16.4, 0 | 38, 19.2, 0 | 26, 12.1, 0 |
-| 8 | 28, 13.9, 0 | 33, 16.2, 0 | 25, 10.5, 0 |
-| 10 | 26, 12.4, 0 | 30, 14.4, 0 | 22, 9.5, 0 |
-| 20 | 20, 7.8, 0 | 23, 8.9, 0 | 16, 6.3, 0 |
-| 50 | 13, 4.1, 0 | 15, 4.6, 0 | 12, 3.6, 0 |
-| 100 | 11, 3.0, 0 | 14, 3.3, 0 | 11, 2.9, 0 |
+No run at 10 mV or 1 mV set lol at any frequency, corner or setting, so ripple_lol reads 0 events at every corner. Under 10 mV the error is largest at + 3σ with vdd at 0.655 V, 9.3 to 12.2 ps rms at 3.2 MHz, which is 3.6 to 4.6 times σe. At nominal vref it peaks at 4.8, 8.5 and 3.9 ps rms at tt, ss and ff, near 1.6 to 3.2 MHz. Under 1 mV the rms stays between 2.4 and 3.0 ps at every frequency, close to σe. The output edge's rms lies within 0.12 ps of the error at the flop, because the out_buffer moves the output edge by under 0.1 ps a millivolt. The supply ripple runs cost 0.60 to 0.64 CPU minutes a corner, and the regulated supply runs 0.67 to 0.77.
 
-Lol occurs from 0.5 to 2 MHz at every corner and reaches 0.2 and 3.2 MHz at ss, the corner with the most sensitive ring. Over that band the rms error is 55 to 110 times σe. At 0.2 MHz the outcome depends on the run. At ss the noiseless run lost lock there (292 ps rms), and at tt the worst run reached 185 ps with no lol event inside the judged cycles, while at ff every run held lock (11.4 ps). Ripple at 0.1 MHz is slow enough for the integral path to track, and above the bandwidth the error falls with frequency to 13 to 18 ps rms at 100 MHz. With 1 mV the loop holds lock at every frequency and corner, but the error still peaks at 14 to 22 ps rms near 3.2 MHz, five to eight times σe. The review's own case (typed-in ss fits, 0.153 %/mV, noiseless, 5000 judged cycles) gave 231 to 237 ps rms with 4 to 5 lol events at 0.5 to 2 MHz and 16 to 19 ps at 1 mV and 2 to 5 MHz. The bench's ss runs give 233 to 293 ps with 3 to 5 events and 19 to 22 ps over the same bands. The supply ripple runs cost 0.84 to 0.98 CPU minutes a corner, the two ring runs included.
+Before the regulator the ring ran on vdd at 0.10 to 0.15 %/mV, and in the model bench at 5bf1e96 10 mV of ripple set lol from 0.5 to 2 MHz at every corner, with supply_jitter_ps of 174.3 to 356.5 ps.
 
 ## 9. Open items
 
 - The transfer is fitted from four skews (section 4).
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change. The bandwidth bench takes the recorded noise at every corner, ss_0p665v_125c included.
 - The closed-loop plant does not carry the in-cycle coupling of section 1.1, so lock-time runs whose errors pass d + t_leg see the plain map.
-- In the loop model 10 mV of supply ripple near the loop bandwidth sets lol at every corner (section 8). A supply-regulated or supply-compensated ring is the first design step once the specification stands.
+- The model bench takes 56.00 CPU minutes over the three corners against its share of 22 (section 7.1).
 - The plant's staircase and the monitor's gain reference both come from the ring on transistors at the same bands, at codes 0 and 31 and at codes 8 and 24 (section 5.3), so monitor_gain_err_pct does not judge the ring's step against any other source.
