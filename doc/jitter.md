@@ -80,48 +80,49 @@ The ring runs on vdco, so the regulator's own noise and that of vref's 10 kΩ so
 
 S_x(f) = (10·K_v)²·S_v(f)/(2π·f)²,
 
-with K_v in %/mV and S_v in V²/Hz, and its phase noise falls as 1/f² under the shape of S_v. It reaches the output through |1 − H|² as the ring's own noise does, is the regulator column of the phase noise table and adds in power to the total. It is left out of σe, where it would add in power to an error of about 2.7 ps.
+with K_v in %/mV and S_v in V²/Hz, and its phase noise falls as 1/f² under the shape of S_v. It reaches the output through |1 − H|² as the ring's own noise does, is the regulator column of the phase noise table and adds in power to the total. It is left out of σe, where it would add in power to an error of about 2.6 ps.
 
 ## 2. Results at the slow corner
 
-The model bench estimates the figure at ss_0p665v_125c in every run. In the two-core `.ci/run` on a clean clone at commit 7cb322c it gave model.jitter_ps 1.787 ps against the specification's 5 ps, with σe 2.69 ps and model.quantization_ps 1.60 ps. The parts of the estimate are listed below from the same bench in the two-core `.ci/run` at commit 834ffa0, whose ring, fine ladders and flop are those of 7cb322c and whose total was 1.788 ps. They are estimates from .noise and the ISF on the schematic, with the loop model fitted to schematic runs of the blocks, 16 kicks and 12 instants a cycle. The fits put the lock point at code 17 of band 3, and the worst fraction was 0.90. The budget of the architecture is set beside each source.
+The model bench estimates the figure at ss_0p665v_125c in every run. In `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2` at commit 75c18ac it gave model.jitter_ps 1.703 ps against the specification's 5 ps, with σe 2.620 ps, model.quantization_ps 1.408 ps and model.regulator_jitter_ps 0.322 ps. The parts of the estimate are listed below from that run. They are estimates from .noise and the ISF on the schematic, with the loop model fitted to schematic runs of the blocks, 16 kicks and 12 instants a cycle, and with the regulator's .noise run on the schematic. The fits put the lock point at code 14.27 of band 2, so the ISF and noise runs take code 14, and the worst fraction was 0.05. The budget of the architecture is set beside each source.
 
 | Source, 1 to 200 MHz | Budget (ps rms) | Estimate (ps rms) |
 |---|---:|---:|
-| DCO thermal and flicker after the loop | 2.5 | 0.605 (thermal 0.575, flicker 0.188) |
-| ΔΣ quantization, noiseless loop, worst fraction (0.90) | 1.4 | 1.599 |
-| edge bounds of the reference buffer and PFD (proportional legs in the DCO figure), and of the divider and BBPD | 1.0 and 0.5 | 0.523 together |
-| total, root sum of squares | 3.1 | 1.788 |
+| DCO thermal and flicker after the loop | 2.5 | 0.740 (thermal 0.716, flicker 0.188) |
+| ΔΣ quantization, noiseless loop, worst fraction (0.05) | 1.4 | 1.408 |
+| edge bounds of the reference buffer and PFD (proportional legs in the DCO figure), and of the divider and BBPD | 1.0 and 0.5 | 0.519 together |
+| regulator and vref, through the ring's gain of 0.2175 %/mV against vdco | no line of its own | 0.322 |
+| total, root sum of squares | 3.1 | 1.703 |
 
-Quantization is the largest part and exceeds its budget of 1.4 ps by 0.2 ps, while the total stays within its budget. The ring figures of the same run are in the ss row of section 3. The estimate took 4.41 CPU minutes of that run's model bench.
+Quantization is the largest part, 1.408 ps against its budget of 1.4 ps, while the total stays within its budget. The regulator's .noise run at the lock band and whole code gave a density on vdco of 2.358, 2.173 and 1.981 nV/√Hz at 1, 10 and 100 MHz, with vref driven through its 10 kΩ. The ring figures of the same run are in the ss row of section 3. The estimate took 3.80 CPU minutes of that run's model bench, the regulator's noise run included.
 
-The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the model bench at ss_0p665v_125c in the two-core `.ci/run` at 7cb322c. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and in this run most of its power lies in a tone near 25 MHz and its harmonics, the strongest near 50 MHz. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
+The phase noise by source is drawn below by tools/plot_phase_noise.py from phase_noise.csv of the model bench at ss_0p665v_125c in the two-core `.ci/run` at 7cb322c, before the ring ran on vdco. It has no regulator line, and its ring and quantization lines are those of that run, not of the run above. The output lines are timing densities after the loop, shown as L(f) at 3.2 GHz, and the PFD and divider lines coincide because their bounds are the same. The quantization line is the noiseless loop's error at the worst fraction, and in that run most of its power lay in a tone near 25 MHz and its harmonics, the strongest near 50 MHz. The total line holds every source and starts at 65 kHz, the quantization line's lowest offset. Its tones make log-interpolated integration understate the quantization, so quantization_ps is taken from the periodogram itself (section 1.6).
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
 ## 3. Other corners
 
-The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 3 to 4 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1` and the same command at ff_0p735v_m40c (`make jitter CORNER=...`, the same estimate on the typed-in fits of neetick/model.py) at commit b38ebe0, with 32 kicks and 24 instants a cycle on the first fine ladders (section 1.1). The ss row is the model bench's own estimate at 834ffa0 (section 2). These are estimates from .noise and the ISF on the schematic as well.
+The bench estimates only at ss_0p665v_125c, because the ISF and .noise runs cost 3 to 4 CPU minutes a corner. The noise of tt_0p70v_25c and ff_0p735v_m40c is typed into neetick/jitter.py from `signoff sim studies/jitter.toml jitter --corner tt_0p70v_25c -j 1` and the same command at ff_0p735v_m40c (`make jitter CORNER=...`, the same estimate on the typed-in fits of neetick/model.py) at commit b38ebe0, with 32 kicks and 24 instants a cycle on the first fine ladders (section 1.1), when the ring still ran on vdd, so their totals hold no regulator term. The ss row is the model bench's own estimate at 75c18ac with the ring on vdco (section 2), and its total holds the regulator's 0.322 ps. These are estimates from .noise and the ISF on the schematic as well.
 
 | Corner | Band, code | Γrms | Γdc | Γdc pull-up, pull-down | L(1 MHz) (dBc/Hz) | Walk (ps) | Edges (ps rms an edge) | σe (ps) | DCO thermal, flicker (ps) | DCO, edges, quantization (ps) | Total (ps) | CPU (minutes) |
 |---|---|---:|---:|---|---:|---:|---:|---:|---|---|---:|---:|
 | tt_0p70v_25c | 10, 11 | 1.210 | 0.065 | 0.752, 0.645 | −93.73 | 0.230 | 1.735 | 2.582 | 0.414, 0.174 | 0.449, 0.474, 1.794 | 1.909 | 5.54 |
-| ss_0p665v_125c | 3, 17 | 1.148 | 0.079 | 0.728, 0.597 | −92.26 | 0.305 | 2.005 | 2.692 | 0.575, 0.188 | 0.605, 0.523, 1.599 | 1.788 | 4.41 |
+| ss_0p665v_125c | 2, 14 | 1.108 | 0.077 | 0.721, 0.583 | −91.04 | 0.375 | 2.005 | 2.620 | 0.716, 0.188 | 0.740, 0.519, 1.408 | 1.703 | 3.80 |
 | ff_0p735v_m40c | 18, 18 | 1.277 | 0.047 | 0.774, 0.691 | −95.34 | 0.174 | 1.534 | 2.516 | 0.300, 0.150 | 0.335, 0.434, 1.916 | 1.993 | 7.11 |
 
-The CPU figure of the ss row is that of the estimate within the bench. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. The quantization at tt and ff in this table is taken on the typed-in fits, and the worst fraction is 0.05 at tt and 0.15 at ff.
+The CPU figure of the ss row is that of the estimate within the bench, with the regulator's noise run. σe lies from 2.5 to 2.7 ps, near the top of the 0.5 to 3 ps that the bandwidth and peaking rows took before. The quantization at tt and ff in this table is taken on the typed-in fits, and the worst fraction is 0.05 at tt and 0.15 at ff.
 
 ### 3.1 Figure of merit of the ring
 
-The ring's figure of merit at 1 MHz (section 1.3) is given below at each corner from the estimates of commit b38ebe0 on the first fine ladders (the ss one from the model bench there), with the power from the ring's own supply in the ISF transient of the same run.
+The ring's figure of merit at 1 MHz (section 1.3) is given below at each corner, with the power from the ring's own supply in the ISF transient of the same run. The tt and ff rows come from the estimates of commit b38ebe0 on the first fine ladders, with the ring on vdd, and the ss row from the model bench run of section 2 at 75c18ac, with the ring on vdco at 0.570 V.
 
 | Corner | f0 (GHz) | Ring power (µW) | L(1 MHz) (dBc/Hz) | FoM (dB) | Ideal ring's bound (dB) | Below the bound (dB) |
 |---|---:|---:|---:|---:|---:|---:|
 | tt_0p70v_25c | 3.219 | 1319 | −93.73 | 162.68 | 165.20 | 2.52 |
-| ss_0p665v_125c | 3.200 | 846 | −92.12 | 162.95 | 163.95 | 1.00 |
+| ss_0p665v_125c | 3.208 | 503 | −91.04 | 164.15 | 163.95 | −0.20 |
 | ff_0p735v_m40c | 3.217 | 2129 | −95.34 | 162.21 | 166.27 | 4.06 |
 
-The estimate stays 1.0 to 4.1 dB below the ideal ring's bound at every corner. The free ring's flicker corner is 1.07 MHz at tt_0p70v_25c, 0.61 MHz at ss_0p665v_125c and 1.58 MHz at ff_0p735v_m40c (from the flicker and thermal lines of each run's table), so part of the gap at 1 MHz is flicker, which the bound leaves out. The gap is largest at ff_0p735v_m40c, where the flicker corner is highest and the ring draws the most power.
+The estimates at tt and ff stay 2.5 and 4.1 dB below the ideal ring's bound. At ss the estimate on vdco reads 0.20 dB above the bound, which an ideal long-channel ring does not reach. The ring's power fell from 846 µW on vdd to 503 µW on vdco while L(1 MHz) rose by 1.1 dB. Which of the power, the device densities or the ISF carries the difference has not been traced (section 5). At tt and ff the free ring's flicker corner is 1.07 and 1.58 MHz (from the flicker and thermal lines of each run's table), so part of the gap at 1 MHz is flicker, which the bound leaves out. The gap is largest at ff_0p735v_m40c, where the flicker corner is highest and the ring draws the most power.
 
 ## 4. Use
 
@@ -146,4 +147,5 @@ The figure rests on the following assumptions and omissions.
 - The operating points are quasi-static, with the ring nodes held, so the densities are those of the stationary circuit at each instant.
 - The reference buffer, PFD, divider and flop are bounds, not .noise runs, and their flicker noise is left out.
 - The reference input's own noise and the noise of vdd are not included. vdco's noise enters through the ring's static gain against vdco, K_v, at every frequency.
+- The ring's figure of merit at ss, on vdco, reads 0.20 dB above the ideal ring's bound (section 3.1), and the cause has not been traced.
 - The edge bounds are the largest part of σe. Where they are conservative, .noise runs of those blocks would give a smaller σe and a higher bandwidth figure.
