@@ -8,7 +8,7 @@ vref comes from the PHY's reference through its source resistance (10 kΩ in eve
 
 The amplifier is a five-transistor stage. vdco drives the input on the diode side, so the output rises with vdco and turns the pass device down. Each input device and each load is 32 unit instances with their own threshold draws, so the offset averages over 32 devices a side. The loads run at about the pass device's current density, so the balanced output sits where the pass device carries the ring's current. The pass device is wide enough to stay in weak inversion at the slow corner, where its gm/gds is still about 4 across the dropout.
 
-Where no mismatch is drawn, the benches include the netlist with each family of units as one instance whose m is its count (neetick.supply.unit_netlist), which gives the same operating point and costs far less in the ring's transients. The offset runs build their seeded copies from the netlist itself, so every unit keeps its own draw there (failure note "Regulator's unit devices in every ring deck").
+Where no mismatch is drawn, the benches include the netlist with each family of units as one instance whose m is its count (neetick.supply.unit_netlist), which gives the same operating point to 1e-10 V and takes about a fifth off the CPU time of the ring's transients. The offset runs build their seeded copies from the netlist itself, so every unit keeps its own draw there (failure note "Regulator's unit devices in every ring deck").
 
 All figures in this record come from schematic simulation (ngspice 45, ASAP7 BSIM-CMG models, pre-layout, estimated wire loads). No block of the IP is laid out.
 
