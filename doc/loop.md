@@ -127,7 +127,7 @@ tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads
 
 ## 6. Results
 
-The figures below come from the schematic, in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` and `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2`, both at commit 75c18ac. Every row is met at tt and ff but limit_cycle_agreement, which stands on signoff/pending. The settling run held lock for its 64 edges 96 cycles after the start at both corners. The bench gave no figure at ss (section 6.1). Doubled wires were not run at 75c18ac.
+The figures below come from the schematic, in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` at commit 9ec0502. That commit differs from the bench described here in two ways. The fits wait six estimated cycles after a band change in place of three, and the transfer keeps every edge of a pulse-free run that holds more edges than its events need. Every row is met at tt and ff but limit_cycle_agreement, which stands on signoff/pending. The settling run held lock for its 64 edges 96 cycles after the start at both corners. At ss, `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2` at commit 75c18ac gave no figure (section 6.1). Doubled wires were not run.
 
 | Figure | Run | tt_0p70v_25c | ff_0p735v_m40c | Limit |
 |---|---|---:|---:|---|
@@ -155,7 +155,7 @@ power_mw holds the regulator's own current, 1.38 mA at tt with the ring's load i
 
 ### 6.1 Slow corner
 
-At ss_0p665v_125c the bench stopped in its second fit transient, on the vdco check of its last hold, code 16 with the DN leg held off. vdco moved 0.253 mV from the hold's mean of 0.56896 V, over the 0.2 mV that the check allows, so no row of the bench has a figure at ss. The cycle means of vdco in that run's waveform (fit/fit.txt) show the cause. Each hold change steps the ring's current, and vdco is still moving at the end of the next hold of about 1.6 ns, while each hold waits only half an estimated ring cycle before it is measured. Over their measured parts vdco moved 0.003 mV in the first hold, after the 6 ns lead, 0.06 mV in the code 24 hold and 0.15 mV in the hold with the UP leg held on, and rose 0.45 mV in the DN hold. The model bench's fits at ss, whose holds step the code alone, passed in the same run (0.022 mV over fit_band2).
+At ss_0p665v_125c the bench stopped in its second fit transient, on the vdco check of its last hold, code 16 with the DN leg held off. vdco moved 0.253 mV from the hold's mean of 0.56896 V, over the 0.2 mV that the check allows, so no row of the bench has a figure at ss. That hold keeps band 2 of the hold before it, so the longer wait after a band change at 9ec0502 does not reach it. The cycle means of vdco in that run's waveform (fit/fit.txt) show the cause. Each hold change steps the ring's current, and vdco is still moving at the end of the next hold of about 1.6 ns, while each hold waits only half an estimated ring cycle before it is measured. Over their measured parts vdco moved 0.003 mV in the first hold, after the 6 ns lead, 0.06 mV in the code 24 hold and 0.15 mV in the hold with the UP leg held on, and rose 0.45 mV in the DN hold. The model bench's fits at ss, whose holds step the code alone, passed in the same run (0.022 mV over fit_band2).
 
 ## 7. CPU time
 
@@ -200,7 +200,7 @@ The loop was also closed on behavioural DCO, divider, PFD and flop models with t
 
 ## 10. Proportional legs and reference spur
 
-The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The figures below come from the model bench, with the model fitted to schematic runs, in the runs of section 6 at commit 75c18ac, the ss column from the run at that corner.
+The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The figures below come from the model bench, with the model fitted to schematic runs, in the runs of section 6, at commit 9ec0502 at tt and ff and 75c18ac at ss. The model bench's code is the same at both commits.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|

@@ -36,7 +36,7 @@ D(e) is measured with fb from a source, so a pulse of width e moves the ring by 
 
 For a straight D of slope k this gives e = (p + k·(d + t_leg))/(1 + k), and while the error stays above d + t_leg the decay is 1/(1 + k) per cycle instead of 1 − k. A DN pulse starts at fb and cannot move it, so the negative side keeps the plain map. The kicks k[n] are optional and stand for the fine code of each cycle beyond the mean that c already holds. The loop bench fills them from the codes that its transistor run replays (Closed loop, section 5).
 
-t_leg is read from the comparison's transfer runs, as the delay from ref at the PFD pin to the rise of UP at the legs, averaged over the events with fb late. It was 44.3 and 32.2 ps at tt and ff (loop bench at commit 75c18ac, schematic, Closed loop, section 6), and the loop bench gave no figure at ss there. The closed-loop plant (class Plant) keeps the plain map. Its limit cycle stays within about ±10 ps, far inside d + t_leg, but the errors of an acquisition can reach further, and the lock-time runs do not carry the coupling yet.
+t_leg is read from the comparison's transfer runs, as the delay from ref at the PFD pin to the rise of UP at the legs, averaged over the events with fb late. It was 44.3 and 32.2 ps at tt and ff (loop bench at commit 9ec0502, schematic, Closed loop, section 6), and the loop bench at 75c18ac gave no figure at ss. The closed-loop plant (class Plant) keeps the plain map. Its limit cycle stays within about ±10 ps, far inside d + t_leg, but the errors of an acquisition can reach further, and the lock-time runs do not carry the coupling yet.
 
 tests/test_model.py holds the cases of the step map. A pulse longer than d decays at 1/(1 + k), one within d at 1 − k, a −150 ps step keeps 1 − k, a long pulse crosses from the coupled map into the plain one, t_leg holds the coupling off, and kicks add to the phase of their own cycle.
 
@@ -159,7 +159,7 @@ The bandwidth bench (signoff bench bandwidth, `PYTHONPATH=. python3 benches/mode
 
 The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz, the limits of the specification's bandwidth row, at ff_0p735v_m40c alone. The proportional gain and the bandwidth are highest there, so a leg that grew fails there first, and one corner keeps the fault's reruns to about 8 CPU minutes. The specification's bandwidth row still holds every corner through the model bench. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 17 to 21 CPU minutes a corner and a fault reruns its bench at every corner that its row holds.
 
-In the whole sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, whose fits still waited 1.5 ns after run rises, the bench read 10.10 MHz at ff_0p735v_m40c in 6.07 CPU minutes, against the model bench's 10.14 MHz with the 3 ns wait at 75c18ac (section 7). Under the fault its rerun in the same run read 18.16 MHz in 7.75 CPU minutes, and the row failed as it must. The fault also takes kp_down, the gain at −40 ps, to near zero (kp_up 0.348 and kp_down 0.064 under the fault).
+In the whole sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, whose fits still waited 1.5 ns after run rises, the bench read 10.10 MHz at ff_0p735v_m40c in 6.07 CPU minutes, against the model bench's 10.14 MHz with the 3 ns wait (section 7). Under the fault its rerun in the same run, on a copy of the tree at a84243a with the 3 ns wait, read 18.16 MHz in 7.75 CPU minutes, and the row failed as it must. The fault also takes kp_down, the gain at −40 ps, to near zero (kp_up 0.348 and kp_down 0.064 under the fault).
 
 ### 5.3 Monitor runs
 
@@ -177,7 +177,7 @@ The ring integrates each kick into a step of phase, and the integral path holds 
 
 ## 6. Lock time and tracking
 
-The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench in the runs of section 7 at commit 75c18ac (model fitted to schematic runs). The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of section 5.1.
+The figures below come from the logic on Icarus driving the model fitted at each corner, printed by the model bench in the runs of section 7 (model fitted to schematic runs). The logic raises its TRACK gear only on two one-sided windows of one sign and sets lock on any TRACK window that is not one-sided (Logic record, section 4). The ring's walk and the edge bound are those of section 5.1.
 
 | Corner | lock_time_us | lock_time_edge_bound_us, lock_time_edge_zero_us, lock_time_stress_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) |
 |---|---:|---|---:|---|
@@ -189,7 +189,7 @@ lock_time is met at every corner, with a margin of 0.49 µs at ss and 0.65 µs a
 
 ## 7. Results
 
-The figures below come from the model bench in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` and `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2`, both at commit 75c18ac, one run a corner, with the model fitted to schematic runs and the logic in Icarus. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10). Doubled wires were not run at 75c18ac.
+The figures below come from the model bench in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` at commit 9ec0502 and `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2` at commit 75c18ac, whose model bench code is the same, one run a corner, with the model fitted to schematic runs and the logic in Icarus. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10). Doubled wires were not run.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
@@ -288,7 +288,7 @@ The figures are estimates from the loop model fitted to schematic runs, not tran
 
 ### 8.4 Results
 
-The regulated supply figures are listed below from the model bench runs of section 7 at commit 75c18ac. The regulator runs are schematic runs, and the jitter figures are estimates from the loop model fitted to schematic runs, not transistor runs.
+The regulated supply figures are listed below from the model bench runs of section 7. The regulator runs are schematic runs, and the jitter figures are estimates from the loop model fitted to schematic runs, not transistor runs.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|

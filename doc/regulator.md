@@ -75,7 +75,7 @@ In the phase-margin runs the stopped ring is on transistors, and its .op is a re
 
 ### 5.1 Regulator bench
 
-The figures below come from the regulator bench in the whole sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, from the schematic. Every row of the bench is met at every corner where it is judged.
+The figures below come from the regulator bench in the whole sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, from the schematic. The tree moved to 75c18ac while the run went on, which changes no file that the regulator benches use. Every row of the bench is met at every corner where it is judged.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
@@ -119,7 +119,7 @@ The loop is broken at the error amplifier's output, at the gates of the pass dev
 | band 0, code 0, stopped | 80.57° at 118.5 MHz | 89.98° at 28.1 MHz | 79.75° at 173.9 MHz |
 | band 31, code 31, stopped | 80.58° at 118.5 MHz | 90.08° at 26.8 MHz | 79.76° at 173.8 MHz |
 
-The phase-margin row is judged on the regulator_ac bench (section 6.2), over the stopped ring at both points and a grid of loads. Its figures are listed below from the same sign-off run at commit c066662. The fault columns come from that run's rerun of the bench with the planted compensation fault (fault-regulator-compensation) applied to a copy of the same commit.
+The phase-margin row is judged on the regulator_ac bench (section 6.2), over the stopped ring at both points and a grid of loads. Its figures are listed below from the same sign-off run at commit c066662. The fault columns come from that run's rerun of the bench with the planted compensation fault (fault-regulator-compensation) applied to a copy of the tree at a84243a, whose regulator code and circuits are those of c066662.
 
 | Corner | Least margin (°) | Its load | Unity gain (MHz) | Stopped ring (°) | Least margin under the fault (°) | Unity gain under the fault (MHz) |
 |---|---:|---|---:|---|---:|---:|
