@@ -202,10 +202,10 @@ The table below gives every row of the specification with its figure at each cor
 | band_overlap_wire2 (codes) | at least 4 | dco | schematic | 8.86 | 6.12 | 10.65 | 2.12 (ss) | met |
 | fine_step_wire2 (%) | at most 20 | dco | schematic | 16.10 | 14.83 | 17.85 | 2.15 (ff) | met |
 | lock_typical (ps) | at most 15 | loop, settling run | schematic | 7.87 | | | 7.13 (tt) | met |
-| lock_corners (ps) | at most 15 | loop, settling run | schematic | 7.87 | no figure | 9.10 | 5.90 (ff) | met at tt and ff, not measured at ss |
-| static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.19 | no figure | 2.53 | 7.47 (ff) | met at tt and ff, not measured at ss |
+| lock_corners (ps) | at most 15 | loop, settling run | schematic | 7.87 | 6.72 | 9.10 | 5.90 (ff) | met |
+| static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.19 | 2.68 | 2.53 | 7.32 (ss) | met |
 | power (mW) | at most 13 | loop, transistor run | schematic | 1.810 | | | 11.19 (tt) | met |
-| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 8.63 | no figure | 5.33 | 11.37 (tt) | met at tt and ff, not measured at ss |
+| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 8.63 | 30.01 | 5.33 | −10.01 (ss) | missed at ss |
 | bandwidth (MHz) | 7.5 to 12.5 | model | model | 9.78 | 9.21 | 10.14 | 1.71 (ss) | met |
 | peaking (dB) | at most 2 | model | model | 0.147 | 0.146 | 0.149 | 1.85 (ff) | met |
 | lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.3475 | 2.5075 | 2.3475 | 0.4925 (ss) | met |
@@ -241,8 +241,8 @@ The project holds the further rows below, each aimed at a fault or a weakness th
 
 | Row | Measures | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---|---:|---:|---:|---|---|
-| loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 7.88 | no figure | 2.63 | 42.12 (tt) | met at tt and ff, not measured at ss |
-| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 30.77 | no figure | 31.00 | −11.00 (ff) | missed, out of reach (section 14.3) |
+| loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 7.88 | 8.59 | 2.63 | 41.41 (ss) | met |
+| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 30.77 | 4.42 | 31.00 | −11.00 (ff) | missed at tt and ff, out of reach (section 14.3) |
 | track_quiet (%) | share of 1024 TRACK cycles above GAIN's reset last gear, worst of 16 seeds, with the ring's walk and the edge noise at zero | at most 1 | model | model with the logic in Icarus | 0 | 0 | 0 | 1 (every corner) | met |
 | ripple_lol (events) | largest lol count under 10 mV of vdd ripple at 14 frequencies from 0.1 to 100 MHz, 17 runs each, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0 | model | estimate from the model, with the regulator's transfer from the schematic | 0 | 0 | 0 | 0 (every corner) | met |
 | logic_settled (cases) | lock, gear and capture cases whose rms error over the last 128 cycles exceeds σe + 2 ps | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
