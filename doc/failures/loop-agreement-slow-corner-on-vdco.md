@@ -16,9 +16,10 @@ Each was judged on the run's kept comparison inputs (comparison.json) with the m
 | the +150 ps event with fb, not ref, at the arrival phase, as the ring sets fb in the loop: D(+150 ps) 16.41 ps against 15.93 | about the same | | |
 | nine skews, −120, −80, −40, −3, +3, +40, +80, +120 and +150 ps | 39.45% | 7.27% | 2.27% |
 | divider delay in the step map's early-advance lead set to 0, 50 and 150 ps (95 ps as built) | 37.67, 50.97 and 19.97% | | |
+| the first step 8 reference cycles after run rises in place of 4, so that the start-up error has decayed (a copy of ee6b82a, `signoff sim signoff/neetick.toml loop -j 3`) | 24.11% | 8.66% | 8.44% |
 
-The last row shows that the figure at ss hangs on the first cycle after the +150 ps step, where the error of 171.8 ps exceeds the divider and leg delays (95 and 64 ps) and the model lets the UP pulse advance the ph0 edge that makes fb. At ss the error before the first step is still 26 ps, left from the ring running 1.4% fast while vdco came down from its run-low level of 575.5 mV to 568.9 mV in the first two reference cycles, where tt and ff start within 2.5 mV.
+The divider-delay row shows that the figure at ss hangs on the first cycle after the +150 ps step, where the error of 171.8 ps exceeds the divider and leg delays (95 and 64 ps) and the model lets the UP pulse advance the ph0 edge that makes fb. At ss the error before the first step is still 26 ps, left from the ring running 1.4% fast while vdco came down from its run-low level of 575.5 mV to 568.9 mV in the first two reference cycles, where tt and ff start within 2.5 mV.
 
 ## Fix
 
-None yet. The row is missed at ss and the sign-off fails on it. The next steps are a transistor run that starts the loop after vdco has settled, so the first step starts from the static error, and a check of the step map's early advance against a transistor run of one long UP pulse at ss.
+None yet. The row is missed at ss and the sign-off fails on it. A later first step took ss from 30.01 to 24.11%, so about a third of the miss is the start-up error, and the +150 ps step still decays at 0.8660 on transistors against 0.8921 in the model there. The next step is a check of the step map's early advance against a transistor run of one long UP pulse at ss.
