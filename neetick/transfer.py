@@ -102,6 +102,13 @@ ENABLE_AT      = 0.9e-9     # PFD leaves reset
 SOURCE_EDGE    = 20e-12     # source rise and fall times
 SOURCE_OHMS    = 100
 HIGH_TIME      = 0.55       # input high time, in DCO cycles
+# UP and DN are taken from the flops' set nodes, which are NANDs with their
+# clock, so an input that falls before the clear ends its own pulse early.
+# At ss a +150 ps event on inputs high for 0.55 cycle lost 20 ps of UP and
+# read a gain of 0.106 in place of 0.124. In the loop ref and fb stay high
+# for half a reference period, so the one-phase transfer holds its inputs
+# high until well after the clear.
+LONG_HIGH_TIME = 1.5        # input high time of the one-phase transfer, in DCO cycles
 MAX_STEP       = 2e-12      # trap collapsed its step at 5 ps on the ff decks
 
 # One-phase transfer
@@ -202,7 +209,7 @@ def planned_runs(reference, period, skews, offset, fire):
 
 
 def source(edge_times, vdd_name="{vdd}"):
-    """PWL text of an input that rests low and pulses high at each time, high for HIGH_TIME cycles."""
+    """PWL text of an input that rests low and pulses high over each (rise, fall)."""
     pairs = ["0 0"]
     for rise, fall in edge_times:
         rise, fall = round(rise, 15), round(fall, 15)
@@ -292,11 +299,11 @@ def match_edges(reference, pulsed, period):
     return difference
 
 
-def pulse_widths(time, value, level, starts, window):
-    """Width of the first pulse that rises within window after each start."""
+def pulse_spans(time, value, level, starts, window):
+    """(rise, fall) times of the first pulse that rises within window after each start."""
     rises = waves.crossings(time, value, level, "rise")
     falls = waves.crossings(time, value, level, "fall")
-    widths = []
+    spans = []
     for start in starts:
         rise = rises[(rises >= start) & (rises <= start + window)]
         if rise.size != 1:
@@ -304,8 +311,24 @@ def pulse_widths(time, value, level, starts, window):
         fall = falls[falls > rise[0]]
         if fall.size == 0 or fall[0] > start + window:
             raise TransferError(f"a pulse after {start:.4e} s does not end")
-        widths.append(fall[0] - rise[0])
-    return np.array(widths)
+        spans.append((rise[0], fall[0]))
+    return np.array(spans).reshape(-1, 2)
+
+
+def pulse_widths(time, value, level, starts, window):
+    """Width of the first pulse that rises within window after each start."""
+    spans = pulse_spans(time, value, level, starts, window)
+    return spans[:, 1] - spans[:, 0]
+
+
+def input_falls(time, value, level, rises):
+    """Time of the first fall after each of rises, NaN where the input never falls."""
+    falls = waves.crossings(time, value, level, "fall")
+    following = np.searchsorted(falls, rises, side="right")
+    found = np.full(np.size(rises), np.nan)
+    inside = following < falls.size
+    found[inside] = falls[following[inside]]
+    return found
 
 
 def resample(arrival, values, phases):
@@ -347,8 +370,12 @@ def read_events(events, period, reference, pulsed_run, vdd):
         raise TransferError(f"{ref_edges.size} ref and {fb_edges.size} fb edges for {len(events)} events")
     window = SPACING * period / 2
     starts = np.minimum(ref_edges, fb_edges) - 20e-12
-    up = pulse_widths(time, wave["v(up)"], level, starts, window)
-    dn = pulse_widths(time, wave["v(dn)"], level, starts, window)
+    up_spans = pulse_spans(time, wave["v(up)"], level, starts, window)
+    dn_spans = pulse_spans(time, wave["v(dn)"], level, starts, window)
+    up, dn = up_spans[:, 1] - up_spans[:, 0], dn_spans[:, 1] - dn_spans[:, 0]
+    ended = np.maximum(up_spans[:, 1], dn_spans[:, 1])
+    held = np.minimum(input_falls(time, wave["v(ref)"], level, ref_edges),
+                      input_falls(time, wave["v(fb)"], level, fb_edges)) - ended
 
     # The pulses leave a common drift that moves later events off their
     # planned ring cycle, by more than a period where the legs are unequal.
@@ -372,7 +399,7 @@ def read_events(events, period, reference, pulsed_run, vdd):
     found = following < up_rises.size
     up_delay[found] = up_rises[following[found]] - ref_edges[found]
     return {"shift": difference[after] - difference[before], "up": up, "dn": dn, "up_delay": up_delay,
-            "pin_skew": fb_edges - ref_edges, "arrival": (first - ring[before]) / period}
+            "pin_skew": fb_edges - ref_edges, "arrival": (first - ring[before]) / period, "held": held}
 
 
 def tabled(events, read, shape):
@@ -426,6 +453,11 @@ def reduce_at(runs, skews_s, arrival, period, reference, vdd):
     if not tables or np.any(np.isnan(tables["shift"])):
         raise TransferError("a skew has no event")
     check_pins(tables["pin_skew"], skews_s)
+    held = tables["held"][0]
+    if not np.all(np.isfinite(held) & (held > 0)):
+        cut = [f"{skew * 1e12:g} ps" for skew, value in zip(skews_s, held) if not value > 0]
+        raise TransferError(f"an input fell before the PFD's pulses had ended at {', '.join(cut)}, "
+                            "which cuts the pulse short")
     landed = (tables["arrival"] - arrival + 0.5) % 1.0 - 0.5
     if np.max(np.abs(landed)) > ARRIVAL_SPREAD:
         raise TransferError(f"events landed up to {np.max(np.abs(landed)):.3f} of a period off "
@@ -490,14 +522,23 @@ def free_run(where, folder, band, code, cycles, settings, probe=False):
     return period, reference, (time, wave)
 
 
-def input_times(events, skews, period):
-    """Source (rise, fall) times of ref and fb for the events."""
+def input_times(events, skews, period, high_time=HIGH_TIME):
+    """Source (rise, fall) times of ref and fb for the events, each input high for high_time cycles.
+
+    Every input must fall before the next event's first input rises.
+    """
+    if not (isinstance(high_time, (int, float)) and math.isfinite(high_time) and high_time > 0):
+        raise TransferError(f"an input high time of {high_time!r} cycles is not a positive number")
     ref_times, fb_times = [], []
     for _, column, start, _ in events:
         skew = skews[column]
         ref_at = start - min(skew, 0.0)
-        ref_times.append((ref_at, ref_at + HIGH_TIME * period))
-        fb_times.append((ref_at + skew, ref_at + skew + HIGH_TIME * period))
+        ref_times.append((ref_at, ref_at + high_time * period))
+        fb_times.append((ref_at + skew, ref_at + skew + high_time * period))
+    falls = np.maximum([fall for _, fall in ref_times], [fall for _, fall in fb_times])
+    rises = np.minimum([rise for rise, _ in ref_times], [rise for rise, _ in fb_times])
+    if np.any(falls[:-1] >= rises[1:]):
+        raise TransferError(f"inputs high for {high_time:g} cycles run into the next event")
     return ref_times, fb_times
 
 
@@ -534,7 +575,7 @@ def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_st
         arrival = phase_of(period)
 
         def fire(index, events, stop):
-            ref_times, fb_times = input_times(events, skews, period)
+            ref_times, fb_times = input_times(events, skews, period, LONG_HIGH_TIME)
             name = f"transfer_pulsed{index}"
             text = deck(where, band, code, stop, ref_times, fb_times, name=name, **settings)
             ngspice.run(text, folder, name, end_time=stop)

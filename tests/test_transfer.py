@@ -65,17 +65,23 @@ def synthetic(gain_up=0.13, gain_dn=0.13, phase_scale=(1.0, 1.0), swap_inputs=Fa
     return events, reference, pulsed_waves(shifted, ref_pins, fb_pins, stop, extra_pulse)
 
 
-def pulsed_waves(shifted, ref_pins, fb_pins, stop, extra_pulse=False):
-    """Waves of a pulsed run whose PFD pulses UP by fb - ref and DN by ref - fb, each with the reset width."""
+def pulsed_waves(shifted, ref_pins, fb_pins, stop, extra_pulse=False, high=0.5 * PERIOD):
+    """Waves of a pulsed run whose PFD pulses UP by fb - ref and DN by ref - fb, each with the reset width.
+
+    The inputs stay high for high, and a pulse whose own input falls first
+    ends 10 ps after that fall, as the PFD's set nodes do.
+    """
     up_rises = [min(r, f) + 10e-12 for r, f in zip(ref_pins, fb_pins)]
     pieces = {
         "v(ph0)": square(shifted, PERIOD / 2, stop),
-        "v(ref)": square(ref_pins, 0.5 * PERIOD, stop),
-        "v(fb)": square(fb_pins, 0.5 * PERIOD, stop),
+        "v(ref)": square(ref_pins, high, stop),
+        "v(fb)": square(fb_pins, high, stop),
     }
     up_edges = [start for start in up_rises]
-    up_widths = [max(f - r, 0.0) + RESET for r, f in zip(ref_pins, fb_pins)]
-    dn_widths = [max(r - f, 0.0) + RESET for r, f in zip(ref_pins, fb_pins)]
+    up_widths = [min(max(f - r, 0.0) + RESET, r + high + 10e-12 - start)
+                 for r, f, start in zip(ref_pins, fb_pins, up_rises)]
+    dn_widths = [min(max(r - f, 0.0) + RESET, f + high + 10e-12 - start)
+                 for r, f, start in zip(ref_pins, fb_pins, up_rises)]
     if extra_pulse:
         up_edges.append(up_edges[3] + 100e-12)
         up_widths.append(RESET)
@@ -440,7 +446,7 @@ def saturating_dn(skew):
     return 0.12 if skew > 0 else 0.13 - 0.03 * min(max((-skew - 40e-12) / 80e-12, 0.0), 1.0)
 
 
-def synthetic_planned(gain=saturating_dn, arrival=0.2):
+def synthetic_planned(gain=saturating_dn, arrival=0.2, high=transfer.LONG_HIGH_TIME * PERIOD):
     count = transfer.LEAD_CYCLES + (LARGE.size + 2) * transfer.SPACING
     reference = 1e-9 + PERIOD * np.arange(count)
 
@@ -453,7 +459,7 @@ def synthetic_planned(gain=saturating_dn, arrival=0.2):
             shifted[shifted > min(ref_at, ref_at + skew) + transfer.EARLY_ARRIVAL * PERIOD] += -gain(skew) * skew
             ref_pins.append(ref_at)
             fb_pins.append(ref_at + skew)
-        run = pulsed_waves(shifted, ref_pins, fb_pins, reference[-1] + PERIOD)
+        run = pulsed_waves(shifted, ref_pins, fb_pins, reference[-1] + PERIOD, high=high)
         return run, transfer.read_events(events, PERIOD, reference, run, VDD)["shift"]
 
     return transfer.planned_runs(reference, PERIOD, LARGE, arrival * PERIOD - BUFFER, fire), reference
@@ -473,6 +479,39 @@ def test_large_skews_planned_on_the_predicted_drift_land_on_the_arrival():
     assert found.gain(150e-12) == pytest.approx(0.12, rel=1e-3)
     landed = (found.arrival - 0.2 + 0.5) % 1.0 - 0.5
     assert np.all(np.abs(landed) < transfer.ARRIVAL_SPREAD)
+
+
+def test_large_skews_on_short_inputs_are_cut_and_fail():
+    # inputs high for 0.55 cycle end the +150 ps UP pulse 10 ps after ref falls
+    runs, reference = synthetic_planned(high=transfer.HIGH_TIME * PERIOD)
+    with pytest.raises(TransferError, match="150 ps, which cuts"):
+        transfer.reduce_at(runs, LARGE, 0.2, PERIOD, reference, VDD)
+
+
+def test_inputs_held_long_read_the_whole_pulse():
+    runs, reference = synthetic_planned()
+    found = transfer.reduce_at(runs, LARGE, 0.2, PERIOD, reference, VDD)
+    assert found.up_width_s[0, -1] == pytest.approx(150e-12 + RESET, abs=0.2e-12)
+    assert found.dn_width_s[0, 0] == pytest.approx(120e-12 + RESET, abs=0.2e-12)
+
+
+def test_input_times_hold_each_input_high_for_the_given_cycles():
+    events = [(0, 0, 10e-9, 20), (0, 1, 10e-9 + 3 * PERIOD, 23)]
+    ref_times, fb_times = transfer.input_times(events, [150e-12, -150e-12], PERIOD, transfer.LONG_HIGH_TIME)
+    high = transfer.LONG_HIGH_TIME * PERIOD
+    assert ref_times[0] == pytest.approx((10e-9, 10e-9 + high), abs=1e-18)
+    assert fb_times[0] == pytest.approx((10.15e-9, 10.15e-9 + high), abs=1e-18)
+    assert fb_times[1][0] == pytest.approx(10e-9 + 3 * PERIOD, abs=1e-18)
+    assert ref_times[1][0] == pytest.approx(10.15e-9 + 3 * PERIOD, abs=1e-18)
+    assert transfer.input_times(events, [150e-12, -150e-12], PERIOD)[0][0][1] == pytest.approx(
+        10e-9 + transfer.HIGH_TIME * PERIOD, abs=1e-18)
+
+
+@pytest.mark.parametrize("high_time", [2.6, 0.0, -1.0, float("nan"), "1.5"])
+def test_input_high_times_that_overlap_the_next_event_or_are_garbled_fail(high_time):
+    events = [(0, 0, 10e-9, 20), (0, 1, 10e-9 + 3 * PERIOD, 23)]
+    with pytest.raises(TransferError):
+        transfer.input_times(events, [150e-12, -150e-12], PERIOD, high_time)
 
 
 def test_large_skews_planned_without_their_drift_fail(monkeypatch):
