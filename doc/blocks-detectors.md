@@ -4,7 +4,7 @@
 
 ### 1.1 Design
 
-The PFD (circuits/pfd.sp) is a three-state detector built from two edge-triggered NAND flops with D tied high. The UP flop is clocked by ref and the DN flop by fb. Each flop is the positive-edge NAND flop without its output latch. Its set node (u2 or d2) is low from the rising clock edge until the clear, and an inverter on it gives uq (or dq) for the output drivers. A second, smaller inverter on the same node gives ur (or dr) for the reset gate, so that the gate's switching does not load the output path.
+The PFD (circuits/pfd.sp) is a three-state detector built from two edge-triggered NAND flops with D tied high. The UP flop is clocked by ref and the DN flop by fb. Each flop is the positive-edge NAND flop without its output latch. Its set node (u2 or d2) is low from the rising clock edge until the clear, and an inverter on it gives uq (or dq) for the output drivers. A second, smaller inverter on the same node gives ur (or dr) for the reset gate, so that the gate's switching does not load the output path. The set node is a NAND with its clock, so it also returns high when the clock falls, and a pulse ends early wherever its clock falls before the clear. In the loop ref and fb stay high for half a reference period, far longer than any pulse. A testbench must hold its inputs high until the clear as well (failure note "Model agreement missed at the slow corner on vdco").
 
 One AOI21 gate closes the loop: clra = NOT(ur·dr + enb), where enb is the inverse of en. Its pull-down is two stacks in parallel with ur and dr in opposite order. clra reaches the flops as clrb after six inverters. Once both flops are set, clrb falls and clears both. While en is low, clrb is held low and neither output can rise.
 

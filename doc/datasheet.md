@@ -188,7 +188,7 @@ The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are cover
 
 ### 6.1 Specification rows
 
-The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, "no figure" marks a corner where the bench stopped before it printed the figure, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. The dco, dco_mismatch, logic and flow figures come from the whole sign-off at commit c066662, and the loop and model figures from the reruns of those two benches at commit 75c18ac (section 14.1). The loop bench at ss_0p665v_125c stopped in its fits on its vdco check, so the loop rows have no figure there. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
+The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, "no figure" marks a corner where the bench stopped before it printed the figure, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. The dco, dco_mismatch, logic and flow figures come from the whole sign-off at commit c066662, and the loop and model figures from the reruns of those two benches at commit 75c18ac (section 14.1). The loop rows at every corner come from the loop bench at commit f12fd27 (Closed loop, section 6), whose one-phase transfer holds its inputs high until the PFD's clear. Its fits, settling run and transistor run gave the figures of the reruns at 9ec0502 at every corner. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
 
 | Row | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---:|---:|---:|---|---|
@@ -205,7 +205,7 @@ The table below gives every row of the specification with its figure at each cor
 | lock_corners (ps) | at most 15 | loop, settling run | schematic | 7.87 | 6.72 | 9.10 | 5.90 (ff) | met |
 | static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.19 | 2.68 | 2.53 | 7.32 (ss) | met |
 | power (mW) | at most 13 | loop, transistor run | schematic | 1.810 | | | 11.19 (tt) | met |
-| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 8.63 | 30.01 | 5.33 | −10.01 (ss) | missed at ss |
+| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 7.58 | 7.41 | 2.85 | 12.42 (tt) | met |
 | bandwidth (MHz) | 7.5 to 12.5 | model | model | 9.78 | 9.21 | 10.14 | 1.71 (ss) | met |
 | peaking (dB) | at most 2 | model | model | 0.147 | 0.146 | 0.149 | 1.85 (ff) | met |
 | lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.3475 | 2.5075 | 2.3475 | 0.4925 (ss) | met |
@@ -242,7 +242,7 @@ The project holds the further rows below, each aimed at a fault or a weakness th
 | Row | Measures | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---|---:|---:|---:|---|---|
 | loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 7.88 | 8.59 | 2.63 | 41.41 (ss) | met |
-| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 30.77 | 4.42 | 31.00 | −11.00 (ff) | missed at tt and ff, out of reach (section 14.3) |
+| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 40.54 | 3.61 | 30.99 | −20.54 (tt) | missed at tt and ff, out of reach (section 14.3) |
 | track_quiet (%) | share of 1024 TRACK cycles above GAIN's reset last gear, worst of 16 seeds, with the ring's walk and the edge noise at zero | at most 1 | model | model with the logic in Icarus | 0 | 0 | 0 | 1 (every corner) | met |
 | ripple_lol (events) | largest lol count under 10 mV of vdd ripple at 14 frequencies from 0.1 to 100 MHz, 17 runs each, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0 | model | estimate from the model, with the regulator's transfer from the schematic | 0 | 0 | 0 | 0 (every corner) | met |
 | logic_settled (cases) | lock, gear and capture cases whose rms error over the last 128 cycles exceeds σe + 2 ps | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
@@ -645,7 +645,7 @@ The open items of the pending list are summarised below with the figures of the 
 
 | Item | Status | Figure and reason |
 |---|---|---|
-| limit_cycle_agreement | missed, out of reach | 30.77 and 31.00% at tt and ff on vdco (limit 20), and no figure at ss, where the loop bench stopped. A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 14.3). |
+| limit_cycle_agreement | missed, out of reach | 40.54, 3.61 and 30.99% at tt, ss and ff on vdco (limit 20, loop bench at f12fd27). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 14.3). |
 | wire2-limit-cycle | missed with doubled wires | 33.43, 7.22 and 10.41% at tt, ss and ff on the ring as it ran on vdd (`make wire2` at 7cb322c), for the same reason. It has not been run on vdco. |
 | wire2-bank-weights | missed with doubled wires | bank_weights read 3.104, 4.235 and 2.081% at tt, ss and ff with doubled wires on the bank before it was re-centred (bank bench at bf7bb5b), over 3.3% at ss, because every plate carries the same wire estimate. The band step DNL stayed at 0.164 LSB, since the error is common to every bit. |
 | leg-gain-split | missed | kp_up / kp_down reads 1.055, 1.094 and 1.087 at tt, ss and ff on vdco (model bench at 75c18ac), against a match within 5% at every corner, where it read 1.208, 1.278 and 1.309 on vdd. On vdd 18 and 15 fins missed model_agreement at ff (41.56%, loop bench at 7cb94f7), and 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so neither was taken. |

@@ -85,9 +85,9 @@ The transfer is made of the three runs listed below, all on the transfer deck of
 | first pulsed | −3, +3 and −40 ps, three ring cycles apart | shifts at those skews |
 | second pulsed | +40, −120 and +150 ps | shifts at those skews |
 
-Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps and 18 ps for 150 ps), and every later event of the same run would land that much off its planned phase. The first run therefore fires no event after more than 10 ps of summed skew. The second run's events are planned on edges moved by the shifts they are expected to leave, each the shift that the first run measured at the skew of its sign nearest in size, scaled to its own skew (neetick.transfer.planned_runs). At tt that prediction is 2.6 ps long at −120 ps, which puts the +150 ps event about 0.01 of a period off its phase. The pulse-free run leads 20 ring cycles before the first event (neetick.transfer.LEAD_CYCLES), so that vdco has settled at 125 °C, and vdco must lie within 0.2 mV of its mean from the cycle before the first event to the end of the run. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The bench fails unless vdco has settled, every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
+Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps and 18 ps for 150 ps), and every later event of the same run would land that much off its planned phase. The first run therefore fires no event after more than 10 ps of summed skew. The second run's events are planned on edges moved by the shifts they are expected to leave, each the shift that the first run measured at the skew of its sign nearest in size, scaled to its own skew (neetick.transfer.planned_runs). At tt that prediction is 2.6 ps long at −120 ps, which puts the +150 ps event about 0.01 of a period off its phase. The pulse-free run leads 20 ring cycles before the first event (neetick.transfer.LEAD_CYCLES), so that vdco has settled at 125 °C, and vdco must lie within 0.2 mV of its mean from the cycle before the first event to the end of the run. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The PFD takes UP and DN from its flops' set nodes, which return high when their clock falls (Phase detectors, section 1), so each input of an event is held high for 1.5 ring cycles (neetick.transfer.LONG_HIGH_TIME), as ref and fb stay high in the loop until long after the clear. The eight-phase transfer's 0.55 cycle cut the +150 ps UP pulse at ss by 20 ps, which read a gain of 0.106 where the whole pulse gives 0.124 (failure note "Model agreement missed at the slow corner on vdco"). The bench fails unless vdco has settled, every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, both inputs of every event fall after its UP and DN pulses have ended at the legs, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
 
-tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb. Skews of −120 and +150 ps on a DN side that weakens with the skew land on their phase when planned on the predicted drift, read back their gains, and fail when planned without it, and a pulse-free run whose vdco still moves after the first event's cycle fails.
+tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb. Skews of −120 and +150 ps on a DN side that weakens with the skew land on their phase when planned on the predicted drift, read back their gains, and fail when planned without it, and a pulse-free run whose vdco still moves after the first event's cycle fails. The same skews on inputs high for 0.55 cycle, whose synthetic PFD ends the +150 ps UP pulse 10 ps after ref falls, fail, and on inputs held for 1.5 cycles the UP and DN widths read back the skew plus the reset width. Input times are read back for a +150 and a −150 ps event, and an input high time that runs into the next event or is not a positive number fails.
 
 D(e) at the arrival phase is measured there, not interpolated between phases of the eight-phase transfer.
 
@@ -127,49 +127,51 @@ tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads
 
 ## 6. Results
 
-The figures below come from the schematic, in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` at commit 9ec0502. That commit differs from the bench described here in two ways. The fits wait six estimated cycles after a band change in place of three, and the transfer keeps every edge of a pulse-free run that holds more edges than its events need. Every row is met at tt and ff but limit_cycle_agreement, which stands on signoff/pending. The settling run held lock for its 64 edges 96 cycles after the start at both corners. At ss, `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2` at commit 75c18ac gave no figure (section 6.1). Doubled wires were not run.
+The figures below come from the schematic at commit f12fd27, in `signoff sim signoff/neetick.toml loop --corner ss_0p665v_125c` and `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ff_0p735v_m40c -j 2` on a clone of that commit. Every row is met at every corner but limit_cycle_agreement, which stands on signoff/pending and is met at ss alone. The settling run held lock for its 64 edges 96 cycles after the start at every corner. Doubled wires were not run.
 
-| Figure | Run | tt_0p70v_25c | ff_0p735v_m40c | Limit |
-|---|---|---:|---:|---|
-| lock_error_ps | settling run | 7.87 | 9.10 | at most 15 |
-| static_error_ps | settling run and flop search | 2.19 | 2.53 | at most 10, with 2 ps of margin |
-| flop_offset_ps | flop search | 0.75 | 1.03 | |
-| code_residual_pct | settling run | 7.88 | 2.63 | at most 50 (project row) |
-| band, target code | fits | 8, 11.914 | 15, 25.768 | |
-| settled_code | settling run | 11.875 | 25.781 | |
-| kup, kdn | fits | 0.1277, 0.1070 | 0.1273, 0.1067 | |
-| fit_vdco_moved_mv | fits | 0.098 | 0.022 | at most 0.2 (bench check) |
-| power_mw | transistor run | 1.810 | 2.440 | at most 13 (tt) |
-| vdco_v before the first step | transistor run | 0.56873 | 0.56878 | |
-| vdco_moved_mv | transistor run | 0.0030 | 0.0037 | at most 0.2 (bench check) |
-| pin_skew_ps, settling run's | transistor run | −0.78, −0.79 | −0.13, −0.14 | within 1 ps (bench check) |
-| model_error_pct | transistor run and model | 8.63 | 5.33 | at most 20 |
-| decay_fitted, decay_model | transistor run and model | 0.911, 0.908 | 0.890, 0.891 | |
-| t_leg (ps) | comparison's transfer | 44.27 | 32.18 | |
-| limit_cycle_ps, limit_cycle_model_ps | settling run and model | 2.70, 3.53 | 3.53, 2.44 | |
-| nominal_flop_offset_ps | flop search without mismatch | 0.10 | −0.38 | |
-| limit_cycle_error_pct | settling run and model | 30.77 | 31.00 | at most 20 (project row, pending) |
-| cpu_minutes | whole bench | 21.51 | 21.80 | |
+| Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---:|---:|---:|---|
+| lock_error_ps | settling run | 7.87 | 6.72 | 9.10 | at most 15 |
+| static_error_ps | settling run and flop search | 2.19 | 2.68 | 2.53 | at most 10, with 2 ps of margin |
+| flop_offset_ps | flop search | 0.75 | 1.49 | 1.03 | |
+| code_residual_pct | settling run | 7.88 | 8.59 | 2.63 | at most 50 (project row) |
+| band, target code | fits | 8, 11.914 | 2, 14.230 | 15, 25.768 | |
+| settled_code | settling run | 11.875 | 14.188 | 25.781 | |
+| kup, kdn | fits | 0.1277, 0.1070 | 0.1254, 0.1058 | 0.1273, 0.1067 | |
+| fit_vdco_moved_mv | fits | 0.098 | 0.140 | 0.022 | at most 0.2 (bench check) |
+| power_mw | transistor run | 1.810 | 1.443 | 2.440 | at most 13 (tt) |
+| vdco_v before the first step | transistor run | 0.56873 | 0.56885 | 0.56878 | |
+| vdco_moved_mv | transistor run | 0.0030 | 0.0095 | 0.0037 | at most 0.2 (bench check) |
+| pin_skew_ps, settling run's | transistor run | −0.78, −0.79 | −1.68, −1.69 | −0.13, −0.14 | within 1 ps (bench check) |
+| model_error_pct | transistor run and model | 7.58 | 7.41 | 2.85 | at most 20 |
+| decay_fitted, decay_model | transistor run and model | 0.911, 0.905 | 0.875, 0.879 | 0.890, 0.890 | |
+| t_leg (ps) | comparison's transfer | 44.19 | 63.89 | 32.15 | |
+| limit_cycle_ps, limit_cycle_model_ps | settling run and model | 2.70, 3.80 | 3.03, 2.92 | 3.53, 2.44 | |
+| nominal_flop_offset_ps | flop search without mismatch | 0.10 | 0.58 | −0.38 | |
+| limit_cycle_error_pct | settling run and model | 40.54 | 3.61 | 30.99 | at most 20 (project row, pending) |
+| cpu_minutes | whole bench | 21.06 | 21.19 | 21.31 | |
 
 power_mw holds the regulator's own current, 1.38 mA at tt with the ring's load in its .op (DCO supply regulator, section 5.1), besides the ring and the other blocks.
 
 ### 6.1 Slow corner
 
-At ss_0p665v_125c the bench stopped in its second fit transient, on the vdco check of its last hold, code 16 with the DN leg held off. vdco moved 0.253 mV from the hold's mean of 0.56896 V, over the 0.2 mV that the check allows, so no row of the bench has a figure at ss. That hold keeps band 2 of the hold before it, so the longer wait after a band change at 9ec0502 does not reach it. The cycle means of vdco in that run's waveform (fit/fit.txt) show the cause. Each hold change steps the ring's current, and vdco is still moving at the end of the next hold of about 1.6 ns, while each hold waits only half an estimated ring cycle before it is measured. Over their measured parts vdco moved 0.003 mV in the first hold, after the 6 ns lead, 0.06 mV in the code 24 hold and 0.15 mV in the hold with the UP leg held on, and rose 0.45 mV in the DN hold. The model bench's fits at ss, whose holds step the code alone, passed in the same run (0.022 mV over fit_band2).
+At ss the +150 ps step sets model_error_pct. Its transistor trajectory starts at 171.8 ps and decays at 0.8750 a cycle, and the model follows it within 1 ps at every cycle (0.8788). Before f12fd27 the transfer's inputs fell 0.55 ring cycles after each event, which cut the +150 ps UP pulse by 20 ps, and the model decayed at 0.9039 (30.01% at 485eb77, failure note "Model agreement missed at the slow corner on vdco"). The error before the first step is still 26 ps, because the ring runs fast while vdco comes down from its run-low level in the first two reference cycles. The constant-drift fit takes that in, and the bench's vdco check holds over the two cycles before the step.
+
+limit_cycle_model_ps at tt moved from 3.53 ps at 9ec0502 to 3.80 ps at f12fd27. The transfer's ±3 ps points moved by hundredths of a picosecond with the inputs' later fall. In the model run on the kept comparison inputs of tt, a change of 0.05 ps in either point moves the figure between 3.52 and 4.36 ps, and a change of 0.05 ps in the flop offset moves it to 3.54 ps, the sensitivity that signoff/pending records for that row.
 
 ## 7. CPU time
 
-The bench's share of the sign-off is 18 CPU minutes a corner, and no bench on the critical path may take more than 20. In the runs of section 6 the bench took 21.51 and 21.80 CPU minutes at tt and ff, over both, with four benches on the machine at once and other simulations beside them. The parts are listed below.
+The bench's share of the sign-off is 18 CPU minutes a corner, and no bench on the critical path may take more than 20. In the runs of section 6 the bench took 21.06, 21.19 and 21.31 CPU minutes at tt, ss and ff, over both, with three benches on the machine at once. The parts are listed below.
 
-| Part | tt_0p70v_25c (CPU minutes) | ff_0p735v_m40c (CPU minutes) |
-|---|---:|---:|
-| fits | 2.97 | 3.04 |
-| flop search | 1.63 | 1.63 |
-| settling run | 5.73 | 5.92 |
-| transistor run | 7.93 | 8.31 |
-| comparison | 3.14 | 2.78 |
-| limit cycle | 0.08 | 0.08 |
-| whole bench | 21.51 | 21.80 |
+| Part | tt_0p70v_25c (CPU minutes) | ss_0p665v_125c (CPU minutes) | ff_0p735v_m40c (CPU minutes) |
+|---|---:|---:|---:|
+| fits | 2.81 | 3.32 | 2.98 |
+| flop search | 1.52 | 1.53 | 1.74 |
+| settling run | 4.90 | 4.78 | 4.94 |
+| transistor run | 8.29 | 8.80 | 8.71 |
+| comparison | 3.43 | 2.65 | 2.84 |
+| limit cycle | 0.08 | 0.08 | 0.08 |
+| whole bench | 21.06 | 21.19 | 21.31 |
 
 The comparison takes the bench's own fit and the transfer at the arrival phase alone, the transistor run ends 0.2 periods after its last judged reference edge, and the settling run stops once lock has held 64 edges. The transistor run keeps its four cycles before the first step and twelve after each. No run takes a step above 2 ps, which is the most that the trap runs survive at ff_0p735v_m40c (failure note "Loop bench runs above a 2 ps step stop on a collapsed time step").
 
