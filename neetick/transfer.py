@@ -315,12 +315,6 @@ def pulse_spans(time, value, level, starts, window):
     return np.array(spans).reshape(-1, 2)
 
 
-def pulse_widths(time, value, level, starts, window):
-    """Width of the first pulse that rises within window after each start."""
-    spans = pulse_spans(time, value, level, starts, window)
-    return spans[:, 1] - spans[:, 0]
-
-
 def input_falls(time, value, level, rises):
     """Time of the first fall after each of rises, NaN where the input never falls."""
     falls = waves.crossings(time, value, level, "fall")
