@@ -188,7 +188,7 @@ The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are cover
 
 ### 6.1 Specification rows
 
-The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, "no figure" marks a corner where the bench stopped before it printed the figure, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. The dco, dco_mismatch, logic and flow figures come from the whole sign-off at commit c066662, and the loop and model figures from the reruns of those two benches at commit 75c18ac (section 14.1). The loop rows at every corner come from the loop bench at commit f12fd27 (Closed loop, section 6), whose one-phase transfer holds its inputs high until the PFD's clear. Its fits, settling run and transistor run gave the figures of the reruns at 9ec0502 at every corner. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
+The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, "no figure" marks a corner where the bench stopped before it printed the figure, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. The dco, dco_mismatch, logic and flow figures come from the whole sign-off at commit c066662, and the model figures from the rerun of the model bench at commit 75c18ac (section 14.1). The loop rows at every corner come from the loop bench at commit f12fd27 (Closed loop, section 6), whose one-phase transfer holds its inputs high until the PFD's clear. Its fits, settling run and transistor run gave the figures of the reruns at 9ec0502 at every corner. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
 
 | Row | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---:|---:|---:|---|---|

@@ -127,7 +127,7 @@ tests/test_loop_bench.py holds the figure cases. A sine of known amplitude reads
 
 ## 6. Results
 
-The figures below come from the schematic at commit f12fd27, in `signoff sim signoff/neetick.toml loop --corner ss_0p665v_125c` and `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ff_0p735v_m40c -j 2` on a clone of that commit. Every row is met at every corner but limit_cycle_agreement, which stands on signoff/pending and is met at ss alone. The settling run held lock for its 64 edges 96 cycles after the start at every corner. Doubled wires were not run.
+The figures below come from the schematic at commit f12fd27, in `signoff sim signoff/neetick.toml loop --corner ss_0p665v_125c` and `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ff_0p735v_m40c -j 2` on a clone of that commit. `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 3` at commit aa62805, which drops an unused helper of the transfer, gave every figure the same, in 18.96, 19.53 and 19.23 CPU minutes. Every row is met at every corner but limit_cycle_agreement, which stands on signoff/pending and is met at ss alone. The settling run held lock for its 64 edges 96 cycles after the start at every corner. Doubled wires were not run.
 
 | Figure | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---|---:|---:|---:|---|

@@ -41,6 +41,6 @@ With whole pulses the +150 ps gain of 0.124 lies between the fits' held-on kup o
 
 ## Fix
 
-neetick.transfer.measure_at holds ref and fb high for 1.5 ring cycles on every event (LONG_HIGH_TIME), and reduce_at fails unless both inputs of every event fall after its UP and DN pulses have ended at the legs. The eight-phase transfer of the model bench keeps 0.55 cycles, because its ±40 ps pulses end at the clear. At ss the +40 ps UP pulse ended at the legs 10.9 ps before ref fell at its pin, and a cut would have ended it 77 ps after that fall. At f12fd27 the loop bench read model_error_pct 7.58, 7.41 and 2.85% at tt, ss and ff (`signoff sim signoff/neetick.toml loop --corner ss_0p665v_125c` in this tree and `--corner tt_0p70v_25c,ff_0p735v_m40c -j 2` on a clone of the same commit, schematic), and every other loop row kept its figure but limit_cycle_agreement. That row moved from 30.77 to 40.54% at tt, 4.42 to 3.61% at ss and 31.00 to 30.99% at ff, because the model's limit cycle at tt swings from 3.52 to 4.36 ps with a change of 0.05 ps in either ±3 ps point of the transfer, and those points moved by hundredths of a picosecond with the inputs' later fall. The D(+150 ps) point moved from 15.95 to 18.63 ps at ss, and the ±3 and ±40 ps points there by under 0.01 ps. No circuit changed, so the regulator rows were not rerun.
+neetick.transfer.measure_at holds ref and fb high for 1.5 ring cycles on every event (LONG_HIGH_TIME), and reduce_at fails unless both inputs of every event fall after its UP and DN pulses have ended at the legs. The eight-phase transfer of the model bench keeps 0.55 cycles, because its ±40 ps pulses end at the clear. At ss the +40 ps UP pulse ended at the legs 10.9 ps before ref fell at its pin, and a cut would have ended it 77 ps after that fall. At f12fd27 the loop bench read model_error_pct 7.58, 7.41 and 2.85% at tt, ss and ff (`signoff sim signoff/neetick.toml loop --corner ss_0p665v_125c` in this tree and `--corner tt_0p70v_25c,ff_0p735v_m40c -j 2` on a clone of the same commit, schematic), and every other loop row kept its figure but limit_cycle_agreement. That row moved from 30.77 to 40.54% at tt, 4.42 to 3.61% at ss and 31.00 to 30.99% at ff, because the model's limit cycle at tt swings from 3.52 to 4.36 ps with a change of 0.05 ps in either ±3 ps point of the transfer, and those points moved by hundredths of a picosecond with the inputs' later fall. The D(+150 ps) point moved from 15.95 to 18.63 ps at ss, and the ±3 and ±40 ps points there by under 0.01 ps. No circuit changed, so the regulator rows were not rerun. `signoff sim signoff/neetick.toml loop --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 3` at aa62805, which drops an unused helper of the transfer, gave the same figures at every corner.
 
 The error of 26 ps before the first step at ss, left from vdco's start-up, is still there. With the whole UP pulse the model follows that step without the later first step, so STEP_AFTER stays at 4.
