@@ -6,8 +6,8 @@
 * ---------------------------------------------------------------- fixed load
 * An NMOS and a PMOS capacitor together load the node over the whole swing,
 * so the rising and falling edges see the same load.
-Ncfn    vss    node   vss    vss  nmos_lvt l=20n nfin=1380  $ sets band 0, 60 under 1440 for the heavier fine legs
-Ncfp    vdd    node   vdd    vdd  pmos_lvt l=20n nfin=1380  $ pairs with the NMOS half
+Ncfn    vss    node   vss    vss  nmos_lvt l=20n nfin=1395  $ sets band 0, 45 under 1440 for the wider fine legs
+Ncfp    vdd    node   vdd    vdd  pmos_lvt l=20n nfin=1395  $ pairs with the NMOS half
 
 * ---------------------------------------------------------------- bit 0, weight 1
 * A transmission gate joins the plate to the node, so an off bit leaves only

@@ -14,7 +14,13 @@ SPEC = importlib.util.spec_from_file_location("size_dco_legs", ROOT / "tools" / 
 legs = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(legs)
 
-STAGE = (ROOT / "circuits" / "dco_stage.sp").read_text()
+BUILT = (ROOT / "circuits" / "dco_stage.sp").read_text()
+
+# The picker writes two-device stacks, which the built stage no longer has
+TWO_DEVICE = {("n", leg): (2, 1, 1 if leg < 6 else 2 if leg < 12 else 3) for leg in range(16)}
+TWO_DEVICE.update({("p", leg): (2, 1, 1) for leg in range(16)})
+STAGE = (BUILT[:BUILT.index("* " + "-" * 64 + " fine legs, pull-down")] + legs.render(TWO_DEVICE) + "\n"
+         + BUILT[BUILT.index(".ends dco_stage"):])
 T0 = 512e-12
 TARGET = legs.STEP_SCALE * T0 / 512
 
@@ -49,6 +55,11 @@ def test_new_switch_fins_reach_the_netlist():
     choice = legs.read_choice(STAGE)
     choice[("n", 3)] = (2, 1, 7)
     assert legs.read_choice(legs.with_choice(STAGE, choice))[("n", 3)] == (2, 1, 7)
+
+
+def test_built_stage_with_parallel_data_devices_is_refused():
+    with pytest.raises(ValueError, match="not one series stack"):
+        legs.read_choice(BUILT)
 
 
 def test_half_leg_without_a_switch_fails():

@@ -5,7 +5,8 @@
 """Switch fins of every fine half-leg of dco_stage from its measured period step.
 
 The picks come from one band-16 staircase at tt and are not checked by a
-second run.
+second run. Only series stacks of equal data devices are read and written,
+so the built stage, whose levels hold parallel devices, is refused.
 
 Run from the project root: python3 tools/size_dco_legs.py [--write | --identical]
 """
@@ -87,11 +88,16 @@ def read_choice(text):
     choice = {}
     for side, (prefix, *_rest) in SIDES.items():
         for leg in range(LEGS):
-            data = re.findall(rf"^N{prefix}{leg}d\d+\s.*?nfin=(\d+)", text, re.M)
+            data = re.findall(rf"^N{prefix}{leg}d\d+\s+(\S+)\s+in\s+(\S+)\s.*?nfin=(\d+)", text, re.M)
             switch = re.findall(rf"^N{prefix}{leg}s\s.*?nfin=(\d+)", text, re.M)
-            if not data or len(switch) != 1 or len(set(data)) != 1:
+            if not data or len(switch) != 1 or len({fins for _, _, fins in data}) != 1:
                 raise ValueError(f"half-leg {side.upper()}{leg}: no stack of equal data devices over one switch")
-            choice[(side, leg)] = (len(data), int(data[0]), int(switch[0]))
+
+            # Parallel data devices can't be written back as a stack
+            chain = ["out"] + [f"{prefix}{leg}x{index}" for index in range(len(data))]
+            if [(drain, source) for drain, source, _ in data] != list(zip(chain, chain[1:])):
+                raise ValueError(f"half-leg {side.upper()}{leg}: data devices are not one series stack")
+            choice[(side, leg)] = (len(data), int(data[0][2]), int(switch[0]))
     return choice
 
 
