@@ -6,7 +6,7 @@ The DCO is a ring of three dco_stage cells, each loaded by its own cap_bank. The
 
 A stage is a NAND2 (A = in, B = run) in parallel with 16 pull-down and 16 pull-up fine half-legs and with the UP and DN proportional legs. Every NMOS leg returns to vss through a leg run device, so with run low no leg pulls against the device that holds the output high, and the stopped ring draws leakage alone. Only stage 0 is gated. run reaches it through two inverters on vdco, and the B inputs of stages 1 and 2 are tied to vdco. With run low the ring rests at ph0 high, ph1 low and ph2 high, and exactly one edge starts when run rises.
 
-Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on, so fine[2i] drives fn(i) and fine[2i+1] drives fpb(i) inverted. Each side is a ladder of 16 half-legs. For every step to take the same time off the period, each leg must be a little stronger than the one before, as the recurrence r_i = R_{i-1}²/ΔR − R_{i-1} gives for resistances, with ΔR = R0/512 and R0 the stage resistance (pull-down plus pull-up) at rest. The legs are two-device stacks whose switch fins are trimmed toward a common measured step (section 3). The band (b4 to b0) adds binary-weighted switched MOS capacitance to every ring node. Band 0 is the fastest band and band 31 the slowest.
+Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on, so fine[2i] drives fn(i) and fine[2i+1] drives fpb(i) inverted. Each side is a ladder of 16 half-legs. For every step to take the same time off the period, each leg must be a little stronger than the one before, as the recurrence r_i = R_{i-1}²/ΔR − R_{i-1} gives for resistances, with ΔR = R0/512 and R0 the stage resistance (pull-down plus pull-up) at rest. The legs are two-level stacks of one-fin devices, trimmed by the count of devices in the top level toward a common measured step (section 3). The band (b4 to b0) adds binary-weighted switched MOS capacitance to every ring node. Band 0 is the fastest band and band 31 the slowest.
 
 The ring's frequency moves by 0.22 to 0.24% for each millivolt on vdco, and the regulator holds what reaches it from vdd to 0.0066 to 0.0082% a millivolt at the worst vref (section 7.5). Every bank switch and every run device of the ring takes its gate from vdco or from an inverter on vdco, so that none of them follows vdd. The fine and proportional switches still take their gates from lines at vdd, and they make the direct path that remains.
 
@@ -14,14 +14,15 @@ All figures in this record come from schematic simulation (ngspice 45, ASAP7 BSI
 
 ### 1.1 Sizes for the regulated supply
 
-The devices that were added or resized when the ring moved to vdco are listed below. Every device is 20 nm long.
+The devices that were added or resized when the ring moved to vdco, and the fine legs redrawn for the slow mismatch row on it, are listed below. Every device is 20 nm long.
 
 | Device | Cell | Size (fins) | Reason |
 |---|---|---:|---|
 | Nlrun | dco_stage | 512 | every NMOS leg returns through it, so the stopped ring draws leakage alone. At four times Nnb its drop stays near 2% of a pull-down step at every code. |
 | Npa | dco_stage | 68 | pull-up of the NAND, up from 64, balances the pull-up steps against the pull-down ones on vdco |
-| Nfp14s, Nfp15s | dco_stage | 1 | down from 2, because P14 stepped 18.8% over the mean at band 16 at ss on vdco |
-| Ncfn, Ncfp | cap_bank | 1440 | fixed load, down from 1650, to bring range_high back at ss on the lower supply |
+| Top level of every fine half-leg | dco_stage | 2 to 4 × 1 | one-fin devices in parallel in place of one, so their threshold draws average (section 3) |
+| Nfn0s to Nfn15s, Nfp0s to Nfp15s | dco_stage | 1 | every switch at one fin, since the top devices trim the ladder. N6 to N11 had 2 fins and N12 to N15 had 3. |
+| Ncfn, Ncfp | cap_bank | 1395 | fixed load, down from 1650 to bring range_high back at ss on the lower supply, and from 1440 for the load of the wider fine legs |
 | Ncn0 to Ncn4, Ncp0 to Ncp4 | cap_bank | 71 × 2^i | bank unit, down from 92, to hold the band step against the fine range |
 | Nig0 to Nig4, each half | cap_bank | 1 | second local inverter of each bit, which drives the NMOS switch gate (bn0 to bn4) from the bank's supply |
 | Nrv1n, Nrv1p | dco | 8 | first run inverter on vdco, fan-out near 6 |
@@ -70,80 +71,79 @@ The run buffer is two inverters on vdco (Nrv1 and Nrv2) that drive runv, the run
 
 ### 3.1 Stage and legs
 
-The NAND has 2 × 128 fins in its series pull-down, 68 fins in its data pull-up (Npa) and 64 in its run pull-up (Npb). Every half-leg is two one-fin data devices in series (gates on in) at the output, over a switch at the rail, and every device is 20 nm long. The pull-down switches and the NMOS switches of the proportional legs return to vss through the leg run device Nlrun (512 fins). Nlrun carries the legs' current only, because the NAND's own pull-down returns to vss directly.
+The NAND has 2 × 128 fins in its series pull-down, 68 fins in its data pull-up (Npa) and 64 in its run pull-up (Npb). Every half-leg is a two-level stack of one-fin data devices (gates on in) at the output, over a one-fin switch at the rail. The top level, at the output, holds two to four one-fin devices in parallel, and the bottom level holds one. The pull-down switches and the NMOS switches of the proportional legs return to vss through the leg run device Nlrun (512 fins). Nlrun carries the legs' current only, because the NAND's own pull-down returns to vss directly.
 
-The switch sits at the rail so that the inner nodes wait at their rail and the leg helps from the start of an edge (failure note "Fine steps too small with the switch at the output"). The switch fins trim the leg, because a wider switch takes less of the stack's voltage and makes the leg stronger. Stacks of three and four data devices lost the fine range at band 0, because their inner nodes do not settle within the edge of a fast band (failure note "Fine range lost at band 0 with long leg stacks").
+The top level is built from separate one-fin devices because the project draws the same 10 mV threshold offset on every instance whatever its fins. The top device's draw sets most of a half-leg's spread, and separate devices average their draws, while one wider device would not. The switch sits at the rail so that the inner nodes wait at their rail and the leg helps from the start of an edge (failure note "Fine steps too small with the switch at the output"). Stacks of three and four data levels lost the fine range at band 0, because their inner nodes do not settle within the edge of a fast band (failure note "Fine range lost at band 0 with long leg stacks"), and on vdco their decks found no operating point (failure note "Slow-corner mismatch staircase over its limit on vdco").
 
 ### 3.2 Sizing
 
-A stack does not act in the ring as its DC resistance says, so the legs are trimmed from the period steps that they make in the ring. One more switch fin moves a leg's step by 16 to 23% in the ring, and no leg can be made weaker than a one-fin switch allows, so no choice of whole fins puts every step on the mean. The pull-down switch fins were picked on the ring before its regulated supply, by a search over the staircases that the dco bench runs: band 0 at ss_0p665v_125c and ff_0p735v_m40c with doubled wires, band 16 at ss_0p665v_125c with normal wires and band 16 at ff_0p735v_m40c with doubled wires. Each half-leg's step was scaled by the measured effect of one more fin, and the pick has the least worst deviation over the four staircases with the mean step held within 3% (failure note "Pull-down trim from band 16 overshoots at band 0"). On vdco P14 went back to one fin and Npa to 68 fins (section 1.1). The pull-down ladder has not been searched again on vdco.
+A stack does not act in the ring as its DC current says, so the ladders are judged by the period steps that they make in the ring. For every step to take the same time off the period, each half-leg must be a little stronger than the one before, and at band 0 the step falls by about 1% a half-leg along a ladder of equal legs. The ladders are trimmed by the count of top devices, which moves a step in smaller parts than a switch fin (16 to 23%). The counts were picked from the DC current of each stack, with the step's fall along the ladder and the ratio of the pull-up to the pull-down step taken from the six dco runs at c066662, for the least worst deviation that this estimate gave over their 18 staircases. Both ladders take the same counts.
 
-The switch fins of the ladders as built are listed below.
+The top devices of the ladders as built are listed below. Every bottom level is one device and every switch one fin.
 
-| Half-legs | Switch fins |
+| Half-legs | Top devices |
 |---|---:|
-| N0 to N5 | 1 |
-| N6 to N11 | 2 |
-| N12 to N15 | 3 |
-| P0 to P15 | 1 |
+| N0 to N5, P0 to P5 | 2 |
+| N6 to N10, P6 to P10 | 3 |
+| N11 to N15, P11 to P15 | 4 |
 
-The pull-down switches grow along the ladder because a leg steps less the more legs are already on. P15 is never turned on, because code 31 turns on 31 half-legs.
+P15 is never turned on, because code 31 turns on 31 half-legs. A third top device lifts a step by 8 to 14% in the ring and a fourth by 2 to 7%, against about 7% and 3% in DC current, both read at band 0 with doubled wires. The legs are stronger in the ring than in DC current altogether, so the mean step at band 0 with doubled wires is 0.6238 ps at ss and 0.4786 ps at ff, 44% and 27% above that of the ladders at c066662 (0.4327 and 0.3755 ps), and the fine range grew with it.
 
-The two ladders cannot both be trimmed for every staircase, because the ratio of the pull-up to the pull-down step moves with band, wire load and corner. The table below gives the mean pull-up step over the mean pull-down step of each staircase, printed by `python3 tools/leg_steps.py RUN/spec/dco/CORNER BAND` from the waveforms of the whole sign-off `signoff run signoff/neetick.toml -j 8 --out RUN` at commit c066662 (schematic).
+The two ladders cannot both be trimmed for every staircase, because the ratio of the pull-up to the pull-down step moves with band, wire load and corner. The table below gives the mean pull-up step over the mean pull-down step of each staircase, printed by `python3 tools/leg_steps.py RUN/spec/dco/CORNER BAND` from the waveforms of the dco runs of section 7.1 at commit 7b27ccf (schematic, the earlier run with doubled wires at ss and ff).
 
 | Run | Band 0 | Band 16 | Band 31 |
 |---|---:|---:|---:|
-| tt_0p70v_25c | 0.904 | 0.968 | 0.977 |
-| tt_0p70v_25c, wire_scale 2 | 0.813 | 0.912 | 0.942 |
-| ss_0p665v_125c | 0.947 | 1.026 | 1.040 |
-| ss_0p665v_125c, wire_scale 2 | 0.842 | 0.951 | 0.991 |
-| ff_0p735v_m40c | 0.853 | 0.899 | 0.903 |
-| ff_0p735v_m40c, wire_scale 2 | 0.793 | 0.863 | 0.881 |
+| tt_0p70v_25c | 1.011 | 1.056 | 1.055 |
+| tt_0p70v_25c, wire_scale 2 | 0.952 | 1.021 | 1.034 |
+| ss_0p665v_125c | 1.083 | 1.128 | 1.127 |
+| ss_0p665v_125c, wire_scale 2 | 0.993 | 1.083 | 1.103 |
+| ff_0p735v_m40c | 0.944 | 0.974 | 0.975 |
+| ff_0p735v_m40c, wire_scale 2 | 0.900 | 0.953 | 0.960 |
 
-The pull-up steps fall shortest at band 0 with doubled wires, and that staircase is the worst of every run (section 7.1).
+The ratio spans 0.90 to 1.13, against 0.79 to 1.04 for the ladders at c066662, so the pull-up ladder now sits at the middle of the spread rather than under it. The pull-up steps run largest at ss with normal wires, where the staircase at band 16 is the worst of every run (section 7.1).
 
-tools/size_dco_legs.py, which picks switch fins from one band-16 staircase at tt, is no longer used for the ladders. tools/leg_steps.py reads any staircase back from the waveforms of a dco bench run and names each step by its half-leg and switch fins.
+tools/size_dco_legs.py, which picks switch fins for series stacks from one band-16 staircase at tt, is no longer used for the ladders and refuses the stage as built. tools/leg_steps.py reads any staircase back from the waveforms of a dco bench run and names each step by its half-leg and switch fins, which are now one fin throughout.
 
 ### 3.3 Leg by leg
 
-The table below lists every half-leg in the order that the code turns them on, with its switch fins and its period step in band 0 with doubled wires at ss_0p665v_125c, which the slow mismatch row steps, and at ff_0p735v_m40c, the worst staircase of the six dco runs (17.85%). The steps were read back by tools/leg_steps.py from the waveforms of the sign-off run of section 3.2 (commit c066662, schematic), and they give the deviations that the bench printed.
+The table below lists every half-leg in the order that the code turns them on, with its top devices and its period step in band 0 with doubled wires at ss_0p665v_125c, which the slow mismatch row steps, and at ff_0p735v_m40c, the worst staircase of the six dco runs. The steps were read back by tools/leg_steps.py from the waveforms of the earlier dco run with doubled wires of section 7.1 (commit 7b27ccf, schematic), and they give the deviations that the bench printed.
 
-| Step | Half-leg | Switch fins | ss, band 0, wire_scale 2 (ps) | From mean | ff, band 0, wire_scale 2 (ps) | From mean |
+| Step | Half-leg | Top devices | ss, band 0, wire_scale 2 (ps) | From mean | ff, band 0, wire_scale 2 (ps) | From mean |
 |---:|:---|---:|---:|---:|---:|---:|
-| 1 | N0 | 1 | 0.4504 | +4.09% | 0.4079 | +8.62% |
-| 2 | P0 | 1 | 0.4223 | −2.40% | 0.3472 | −7.55% |
-| 3 | N1 | 1 | 0.4454 | +2.92% | 0.4101 | +9.20% |
-| 4 | P1 | 1 | 0.4177 | −3.49% | 0.3437 | −8.49% |
-| 5 | N2 | 1 | 0.4405 | +1.79% | 0.3982 | +6.04% |
-| 6 | P2 | 1 | 0.4140 | −4.34% | 0.3467 | −7.67% |
-| 7 | N3 | 1 | 0.4362 | +0.79% | 0.3922 | +4.45% |
-| 8 | P3 | 1 | 0.4103 | −5.18% | 0.3463 | −7.79% |
-| 9 | N4 | 1 | 0.4331 | +0.09% | 0.3852 | +2.56% |
-| 10 | P4 | 1 | 0.4052 | −6.36% | 0.3378 | −10.06% |
-| 11 | N5 | 1 | 0.4297 | −0.71% | 0.3867 | +2.98% |
-| 12 | P5 | 1 | 0.4017 | −7.17% | 0.3361 | −10.50% |
-| 13 | N6 | 2 | 0.4969 | +14.83% | 0.4425 | +17.85% |
-| 14 | P6 | 1 | 0.3977 | −8.11% | 0.3281 | −12.62% |
-| 15 | N7 | 2 | 0.4918 | +13.66% | 0.4403 | +17.24% |
-| 16 | P7 | 1 | 0.3938 | −9.01% | 0.3302 | −12.07% |
-| 17 | N8 | 2 | 0.4877 | +12.70% | 0.4344 | +15.68% |
-| 18 | P8 | 1 | 0.3902 | −9.83% | 0.3271 | −12.89% |
-| 19 | N9 | 2 | 0.4826 | +11.51% | 0.4265 | +13.57% |
-| 20 | P9 | 1 | 0.3866 | −10.65% | 0.3284 | −12.54% |
-| 21 | N10 | 2 | 0.4774 | +10.33% | 0.4208 | +12.07% |
-| 22 | P10 | 1 | 0.3834 | −11.39% | 0.3271 | −12.90% |
-| 23 | N11 | 2 | 0.4733 | +9.37% | 0.4149 | +10.47% |
-| 24 | P11 | 1 | 0.3791 | −12.40% | 0.3270 | −12.93% |
-| 25 | N12 | 3 | 0.4948 | +14.34% | 0.4332 | +15.37% |
-| 26 | P12 | 1 | 0.3760 | −13.12% | 0.3147 | −16.20% |
-| 27 | N13 | 3 | 0.4900 | +13.23% | 0.4332 | +15.36% |
-| 28 | P13 | 1 | 0.3724 | −13.94% | 0.3124 | −16.82% |
-| 29 | N14 | 3 | 0.4852 | +12.13% | 0.4288 | +14.18% |
-| 30 | P14 | 1 | 0.3691 | −14.71% | 0.3115 | −17.04% |
-| 31 | N15 | 3 | 0.4805 | +11.04% | 0.4221 | +12.41% |
-| – | P15 | 1 | not reached | | not reached | |
+| 1 | N0 | 2 | 0.6290 | +0.83% | 0.5165 | +7.92% |
+| 2 | P0 | 2 | 0.6053 | −2.97% | 0.4555 | −4.84% |
+| 3 | N1 | 2 | 0.6187 | −0.82% | 0.5101 | +6.58% |
+| 4 | P1 | 2 | 0.5981 | −4.12% | 0.4421 | −7.64% |
+| 5 | N2 | 2 | 0.6115 | −1.97% | 0.5096 | +6.46% |
+| 6 | P2 | 2 | 0.5908 | −5.29% | 0.4444 | −7.16% |
+| 7 | N3 | 2 | 0.6041 | −3.16% | 0.4962 | +3.67% |
+| 8 | P3 | 2 | 0.5833 | −6.49% | 0.4400 | −8.08% |
+| 9 | N4 | 2 | 0.5978 | −4.16% | 0.4898 | +2.33% |
+| 10 | P4 | 2 | 0.5774 | −7.44% | 0.4373 | −8.64% |
+| 11 | N5 | 2 | 0.5908 | −5.29% | 0.4804 | +0.37% |
+| 12 | P5 | 2 | 0.5714 | −8.40% | 0.4348 | −9.17% |
+| 13 | N6 | 3 | 0.6545 | +4.92% | 0.5203 | +8.71% |
+| 14 | P6 | 3 | 0.6526 | +4.61% | 0.4714 | −1.52% |
+| 15 | N7 | 3 | 0.6458 | +3.53% | 0.5201 | +8.67% |
+| 16 | P7 | 3 | 0.6449 | +3.38% | 0.4589 | −4.13% |
+| 17 | N8 | 3 | 0.6376 | +2.21% | 0.5137 | +7.33% |
+| 18 | P8 | 3 | 0.6374 | +2.18% | 0.4594 | −4.02% |
+| 19 | N9 | 3 | 0.6296 | +0.93% | 0.4983 | +4.10% |
+| 20 | P9 | 3 | 0.6300 | +0.99% | 0.4569 | −4.55% |
+| 21 | N10 | 3 | 0.6218 | −0.32% | 0.4979 | +4.03% |
+| 22 | P10 | 3 | 0.6228 | −0.16% | 0.4497 | −6.04% |
+| 23 | N11 | 4 | 0.6511 | +4.38% | 0.5064 | +5.81% |
+| 24 | P11 | 4 | 0.6638 | +6.41% | 0.4693 | −1.95% |
+| 25 | N12 | 4 | 0.6431 | +3.08% | 0.5108 | +6.72% |
+| 26 | P12 | 4 | 0.6562 | +5.19% | 0.4561 | −4.72% |
+| 27 | N13 | 4 | 0.6336 | +1.58% | 0.5008 | +4.62% |
+| 28 | P13 | 4 | 0.6493 | +4.09% | 0.4661 | −2.61% |
+| 29 | N14 | 4 | 0.6258 | +0.32% | 0.4916 | +2.71% |
+| 30 | P14 | 4 | 0.6420 | +2.92% | 0.4485 | −6.31% |
+| 31 | N15 | 4 | 0.6178 | −0.96% | 0.4850 | +1.34% |
+| – | P15 | 4 | not reached | | not reached | |
 
-The mean step is 0.4327 ps at ss (T0 = 305.92 ps) and 0.3755 ps at ff (T0 = 210.84 ps). In both staircases the two- and three-fin pull-down steps N6 to N15 lie 9 to 18% above the mean, and the one-fin pull-up steps fall along the ladder to 15 and 17% below it at P14. N6 sets both figures, at +14.83% and +17.85%. The one-fin pull-down steps N0 to N5 lie near the mean at ss and 3 to 9% above it at ff.
+The mean step is 0.6238 ps at ss (T0 = 307.92 ps) and 0.4786 ps at ff (T0 = 211.39 ps). At ss the two ladders step alike (pull-up over pull-down 0.993), and the worst steps are P5 at −8.40% and P11 at +6.41%, at the two points where the top count changes. At ff the pull-up steps run at 0.90 of the pull-down ones, N6 sets the figure at +8.71% and P5 lies at −9.17%.
 
 ## 4. Proportional legs
 
@@ -157,7 +157,7 @@ The loop sees these legs only for the width of a PFD pulse, and the shift then d
 
 ### 5.1 Corner spread
 
-The fixed load and the bank are MOS capacitance and follow the corner, so the range closes without a starving header. vdco sits at 0.5688 to 0.5690 V in every deck of the dco bench in the sign-off run, at every corner, so the ring no longer sees the corners' own supplies. In the dco bench runs of section 7.1 the ratio of ff_0p735v_m40c to ss_0p665v_125c is 1.44 at band 0, code 31 and 1.41 at band 31, code 0.
+The fixed load and the bank are MOS capacitance and follow the corner, so the range closes without a starving header. vdco sits at 0.5688 to 0.5690 V in every deck of the dco bench in the runs of section 7.1, at every corner, so the ring no longer sees the corners' own supplies. In the dco bench runs of section 7.1 the ratio of ff_0p735v_m40c to ss_0p665v_125c is 1.44 at band 0, code 31 and 1.42 at band 31, code 0.
 
 ### 5.2 Bank
 
@@ -211,7 +211,7 @@ With the fault, b3 also reads 6.3 to 6.7% heavy, because the MSB switch's own ju
 
 ### 5.3 Band placement
 
-The band step was set by the overlap at the slow corner and by the lowest frequency at the fast corner. In the dco bench runs of section 7.1, 3.2 GHz locks at band 8 at tt, band 2 at ss and band 14 at ff with normal wires, and at bands 7, 1 and 14 with doubled wires, below the 12 to 20 that was aimed for. The table below gives, for each corner at wire_scale 1, the period step from band 0 to band 1 at code 0, which sets the least overlap, the fine range at band 0 (the period change from code 0 to code 31 over the code-0 period) and the bands whose range holds 3.2 GHz. The figures are taken from the tuning.csv files of the runs of section 7.6.
+The band step was set by the overlap at the slow corner and by the lowest frequency at the fast corner. In the dco bench runs of section 7.1, 3.2 GHz locks at band 9 at tt, band 2 at ss and band 15 at ff with normal wires, and at bands 8, 1 and 14 with doubled wires, below the 12 to 20 that was aimed for. The table below gives, for the ladders before commit 7b27ccf at each corner at wire_scale 1, the period step from band 0 to band 1 at code 0, which sets the least overlap, the fine range at band 0 (the period change from code 0 to code 31 over the code-0 period) and the bands whose range holds 3.2 GHz. The figures are taken from the tuning.csv files of the runs of section 7.6, which have not been repeated on the legs as built. With those legs the fine range at band 0 is 7.34% at tt, 7.22% at ss and 7.42% at ff (T0 and the mean step read back by tools/leg_steps.py from the runs of section 7.1), and the band step is left nearly as it was by the 45 fins taken off the fixed load.
 
 | Run | Band 0 to 1 step | Fine range at band 0 | 3.2 GHz in |
 |---|---:|---:|---|
@@ -231,52 +231,54 @@ Wire capacitance is estimated at 0.2 fF/µm and scaled by wire_scale and cap_sca
 
 ### 7.1 dco bench
 
-The dco bench (benches/dco.py) gave the figures below in the whole sign-off run `signoff run signoff/neetick.toml -j 8 --out RUN` at commit c066662, from the schematic. Every dco row and its wire2 twin was met.
+The dco bench (benches/dco.py) gave the figures below at commit 7b27ccf, from the schematic, in `signoff sim signoff/neetick.toml dco --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 2`, which runs both wire scales. An earlier `signoff sim signoff/neetick.toml dco --corner ss_0p665v_125c,ff_0p735v_m40c --at wire_scale=2 -j 2` at the same commit gave the same figures with doubled wires, and the leg tables of section 3 are read from its waveforms. Every dco row and its wire2 twin was met.
 
 | Run | f_min_ghz | f_max_ghz | overlap_codes | step_dev_pct | vdco_settle_mv | cpu_minutes |
 |---|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1.8322 | 4.3364 | 11.67 | 11.02 | 0.059 | 9.89 |
-| tt_0p70v_25c, wire_scale 2 | 1.8049 | 4.1866 | 8.86 | 16.10 | 0.058 | 9.20 |
-| ss_0p665v_125c | 1.5261 | 3.5745 | 10.77 | 8.83 | 0.038 | 10.39 |
-| ss_0p665v_125c, wire_scale 2 | 1.4981 | 3.4188 | 6.12 | 14.83 | 0.050 | 9.60 |
-| ff_0p735v_m40c | 2.1553 | 5.1503 | 12.27 | 13.69 | 0.018 | 9.37 |
-| ff_0p735v_m40c, wire_scale 2 | 2.1313 | 5.0201 | 10.65 | 17.85 | 0.016 | 8.83 |
+| tt_0p70v_25c | 1.8288 | 4.3910 | 15.83 | 6.59 | 0.055 | 11.25 |
+| tt_0p70v_25c, wire_scale 2 | 1.8006 | 4.2448 | 14.54 | 8.80 | 0.056 | 10.62 |
+| ss_0p665v_125c | 1.5207 | 3.6171 | 15.85 | 9.91 | 0.037 | 12.09 |
+| ss_0p665v_125c, wire_scale 2 | 1.4909 | 3.4653 | 13.74 | 8.95 | 0.048 | 10.35 |
+| ff_0p735v_m40c | 2.1535 | 5.2155 | 15.82 | 7.08 | 0.017 | 10.74 |
+| ff_0p735v_m40c, wire_scale 2 | 2.1290 | 5.0877 | 15.07 | 9.17 | 0.016 | 9.13 |
 
-The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. The least margins are 0.245 GHz on range_low at ff, 0.3745 GHz on range_high at ss, 6.77 codes on band_overlap at ss and 6.31 points on fine_step at ff, and with doubled wires 0.269 GHz, 0.219 GHz, 2.12 codes and 2.15 points at the same corners. vdco_settle_mv is the largest deviation of vdco over the check window of any deck, against 0.2 mV that the deck itself enforces.
+The specification asks for f_min_ghz at most 2.4, f_max_ghz at least 3.2, overlap_codes at least 4 and step_dev_pct at most 20. The least margins are 0.2465 GHz on range_low at ff, 0.4171 GHz on range_high at ss, 11.82 codes on band_overlap at ff and 10.09 points on fine_step at ss, and with doubled wires 0.271 GHz at ff, 0.2653 GHz at ss, 9.74 codes at ss and 10.83 points at ff. vdco_settle_mv is the largest deviation of vdco over the check window of any deck, against 0.2 mV that the deck itself enforces.
 
 step_dev_pct is the worst of four staircases, at bands 0, 16 and 31 and at the band that locks at 3.2 GHz, whose deviations the bench prints on stderr. They are listed below from the same runs.
 
 | Run | Band 0 (%) | Band 16 (%) | Band 31 (%) | Lock band, code | Lock band (%) |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 11.02 | 7.50 | 7.01 | 8, 9.41 | 8.67 |
-| tt_0p70v_25c, wire_scale 2 | 16.10 | 10.46 | 8.83 | 7, 10.78 | 13.79 |
-| ss_0p665v_125c | 8.83 | 8.24 | 8.66 | 2, 9.88 | 7.96 |
-| ss_0p665v_125c, wire_scale 2 | 14.83 | 8.69 | 6.66 | 1, 10.87 | 14.13 |
-| ff_0p735v_m40c | 13.69 | 11.44 | 11.02 | 14, 12.46 | 12.24 |
-| ff_0p735v_m40c, wire_scale 2 | 17.85 | 13.96 | 12.51 | 14, 20.28 | 14.95 |
+| tt_0p70v_25c | 5.01 | 6.57 | 6.59 | 9, 20.51 | 5.56 |
+| tt_0p70v_25c, wire_scale 2 | 8.80 | 4.79 | 5.41 | 8, 18.51 | 5.55 |
+| ss_0p665v_125c | 8.32 | 9.91 | 9.68 | 2, 10.24 | 8.56 |
+| ss_0p665v_125c, wire_scale 2 | 8.40 | 8.48 | 8.95 | 1, 10.72 | 7.69 |
+| ff_0p735v_m40c | 7.08 | 5.37 | 4.99 | 15, 20.77 | 5.71 |
+| ff_0p735v_m40c, wire_scale 2 | 9.17 | 6.83 | 5.76 | 14, 16.99 | 7.63 |
 
-Band 0 is the worst staircase in every run, and doubled wires add 4.2 to 6.0 points to it (section 3.2). The staircases of the first ladders and of the earlier edge measurement are in failure notes "Pull-down trim from band 16 overshoots at band 0" and "Fine-step figure inflated by the edge measurement".
+With doubled wires band 0 is no longer the worst staircase, because the pull-up and pull-down steps there now lie near each other (section 3.2). At ss with normal wires the pull-up steps run 8 to 13% larger than the pull-down ones, and band 16 sets the figure. The staircases of the ladders at c066662, of the first ladders and of the earlier edge measurement are in failure notes "Slow-corner mismatch staircase over its limit on vdco", "Pull-down trim from band 16 overshoots at band 0" and "Fine-step figure inflated by the edge measurement".
+
+The lock band moved by one band at tt (8 to 9), at tt with doubled wires (7 to 8) and at ff (14 to 15), because the wider fine range puts 3.2 GHz within the slower band's codes. It stayed at band 2 at ss, at band 1 at ss with doubled wires and at band 14 at ff with doubled wires.
 
 The ends of the band range and the middle point are listed below from the same runs.
 
 | Run | Band 0, code 31 (GHz) | Band 31, code 0 (GHz) | Band 16, code 16 (GHz) |
 |---|---:|---:|---:|
-| tt_0p70v_25c | 4.3364 | 1.8322 | 2.6474 |
-| tt_0p70v_25c, wire_scale 2 | 4.1866 | 1.8049 | 2.5910 |
-| ss_0p665v_125c | 3.5745 | 1.5261 | 2.2047 |
-| ss_0p665v_125c, wire_scale 2 | 3.4188 | 1.4981 | 2.1454 |
-| ff_0p735v_m40c | 5.1503 | 2.1553 | 3.1188 |
-| ff_0p735v_m40c, wire_scale 2 | 5.0201 | 2.1313 | 3.0702 |
+| tt_0p70v_25c | 4.3910 | 1.8288 | 2.6631 |
+| tt_0p70v_25c, wire_scale 2 | 4.2448 | 1.8006 | 2.6063 |
+| ss_0p665v_125c | 3.6171 | 1.5207 | 2.2145 |
+| ss_0p665v_125c, wire_scale 2 | 3.4653 | 1.4909 | 2.1542 |
+| ff_0p735v_m40c | 5.2155 | 2.1535 | 3.1395 |
+| ff_0p735v_m40c, wire_scale 2 | 5.0877 | 2.1290 | 3.0906 |
 
 The ring's supply in the same runs at wire_scale 1 is listed below. The loaded vdco is the range over the bench's four decks, each from its own check window. The stopped ring is the .op with run low at band 0, code 31 on a vdco held at 0.570 V, and the other figures come from the two held-vdco decks at the lock point (section 8).
 
 | Run | Loaded vdco (V) | stopped_ring_ua | vdco_pct_per_mv | ring_current_ma | ring_slope_ms |
 |---|---|---:|---:|---:|---:|
-| tt_0p70v_25c | 0.56878 to 0.56880 | 0.648 | 0.2435 | 1.1104 | 5.635 |
-| ss_0p665v_125c | 0.56893 to 0.56900 | 8.149 | 0.2183 | 0.8697 | 3.971 |
-| ff_0p735v_m40c | 0.56887 to 0.56889 | 0.348 | 0.2393 | 1.4801 | 7.707 |
+| tt_0p70v_25c | 0.56878 to 0.56880 | 0.758 | 0.2433 | 1.1520 | 5.801 |
+| ss_0p665v_125c | 0.56893 to 0.56900 | 8.291 | 0.2189 | 0.8742 | 3.981 |
+| ff_0p735v_m40c | 0.56887 to 0.56889 | 0.452 | 0.2394 | 1.5262 | 7.930 |
 
-The loaded vdco lies 1.0 to 1.2 mV under vref, most of it the drop that the decks' 1 GΩ shunt makes at the vref filter (DCO supply regulator, section 6.1). The stopped ring draws 8.1 µA at ss, at 125 °C, and under 0.7 µA at tt and ff.
+The loaded vdco lies 1.0 to 1.2 mV under vref, most of it the drop that the decks' 1 GΩ shunt makes at the vref filter (DCO supply regulator, section 6.1). The stopped ring draws 8.3 µA at ss, at 125 °C, and under 0.8 µA at tt and ff.
 
 ### 7.2 Mismatch
 
@@ -295,15 +297,15 @@ Each point settles for half a cycle (three cycles after a band change), is measu
 
 #### 7.2.2 Results
 
-In the sign-off run at commit c066662 (schematic) the dco_mismatch bench read a worst step deviation of 13.33% against the limit of 20% and met fine_step_mismatch. The dco_mismatch_slow bench found the lock band at band 1, code 10.81, and read 24.12%, so fine_step_mismatch_slow_wire2 was missed by 4.12 points. The deviation of each seed is listed below from the same runs.
+At commit 7b27ccf (schematic) `signoff sim signoff/neetick.toml dco_mismatch --corner tt_0p70v_25c -j 1` read a worst step deviation of 10.99% and met fine_step_mismatch, and `signoff sim signoff/neetick.toml dco_mismatch_slow --corner ss_0p665v_125c --at wire_scale=2 -j 1` found the lock band at band 1, code 10.68, and read 14.50%, so fine_step_mismatch_slow_wire2 was met with 5.50 points to spare. Both limits are 20%. The deviation of each seed is listed below from the same runs.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c, band 16 (%) | 10.97 | 13.33 | 9.26 | 12.44 | 9.33 | 10.40 | 7.84 | 12.68 |
-| ss_0p665v_125c, wire_scale 2, band 0 (%) | 17.95 | 24.12 | 16.92 | 20.74 | 17.90 | 19.71 | 18.23 | 20.94 |
-| ss_0p665v_125c, wire_scale 2, band 1 (%) | 16.59 | 23.05 | 15.77 | 19.81 | 17.13 | 18.56 | 17.23 | 20.29 |
+| tt_0p70v_25c, band 16 (%) | 6.53 | 7.73 | 9.73 | 10.99 | 8.71 | 10.59 | 9.85 | 5.55 |
+| ss_0p665v_125c, wire_scale 2, band 0 (%) | 9.57 | 9.02 | 10.03 | 12.67 | 14.50 | 9.30 | 12.16 | 10.17 |
+| ss_0p665v_125c, wire_scale 2, band 1 (%) | 9.05 | 9.07 | 9.79 | 12.61 | 13.98 | 8.48 | 11.69 | 9.41 |
 
-Three of the eight seeds step more than 20% at band 0 (seeds 2, 4 and 8), and two at band 1. Band 0 is the worse staircase for every seed at ss, as it is without mismatch, where the dco bench reads 14.83% (section 7.1). The seeds add 2.1 to 9.3 points to that staircase. The two benches took 8.89 and 15.07 CPU minutes, of which the nominal decks of dco_mismatch_slow took 1.71. vdco stayed within 0.064 mV over the check window in every deck.
+Band 0 is the worse staircase at ss for every seed, as it is without mismatch, where the dco bench reads 8.40% (section 7.1). The seeds add 0.6 to 6.1 points to that staircase, against 2.1 to 9.3 points with the ladders at c066662, where the row read 24.12% (failure note "Slow-corner mismatch staircase over its limit on vdco"). The two benches took 10.16 and 17.67 CPU minutes, of which the nominal decks of dco_mismatch_slow took 1.85. vdco stayed within 0.067 mV over the check window in every deck.
 
 #### 7.2.3 Swing of ph0
 
@@ -313,19 +315,19 @@ ph0 swings to vdco, not to vdd. In the waveforms of the lock-band decks of the d
 
 The slow row judges the worst of eight seeds, which says little about the tail. `make mismatch-study` runs the dco_mismatch_slow staircases (band 0 and the lock band at ss_0p665v_125c with doubled wires, 10 mV σ) over the fixed seeds 1 to 32, outside CI. studies/mismatch.toml holds four benches of eight seeds each (`benches/dco_mismatch.py --lock-band --seeds 1-8` and so on), which make runs four at a time, each with `-j 1` in its own run folder under MISMATCH_OUT. Each run writes the deviation of every seed and band to step_deviations.csv, and tools/mismatch_study.py then prints the count, mean, sample σ, mean + 3σ and worst over the seeds, for each band and for the worse band of each seed. It fails when a run folder has no deviation file, when a file is garbled, when a seed lies in two runs or when fewer than 32 seeds are read.
 
-The study was last run at commit 9e5eb96, on the ring before its regulated supply, with a 92-fin bank unit, a 1650-fin fixed load and P14 on two fins. It has not been run on the DCO as built. On that ring it gave a mean of 16.00%, a σ of 1.76% and a mean + 3σ of 21.27% at band 0 over 32 seeds, with seed 22 at 20.29%, while its CI row read 18.23% on seeds 1 to 8 (failure note "Mismatch tail at band 0 over the limit with doubled wires"). The DCO as built misses the row on seeds 1 to 8 alone (section 7.2.2).
+The study was last run at commit 9e5eb96, on the ring before its regulated supply, with a 92-fin bank unit, a 1650-fin fixed load and P14 on two fins. It has not been run on the ring on vdco. On that ring it gave a mean of 16.00%, a σ of 1.76% and a mean + 3σ of 21.27% at band 0 over 32 seeds, with seed 22 at 20.29%, while its CI row read 18.23% on seeds 1 to 8 (failure note "Mismatch tail at band 0 over the limit with doubled wires"). The DCO as built reads 14.50% on seeds 1 to 8 (section 7.2.2), and its tail over more seeds has not been measured.
 
 ### 7.3 Power
 
-The ring draws its current from vdco, and the regulator passes it from vdd. The table below gives the ring's current at the lock point from the dco bench (ring_current_ma, mean of the two held-vdco decks) and the regulator's own current from the regulator bench (regulator_current_ma), both from the sign-off run at commit c066662, with each times the corner's vdd.
+The ring draws its current from vdco, and the regulator passes it from vdd. The table below gives the ring's current at the lock point from the dco bench (ring_current_ma, mean of the two held-vdco decks, runs of section 7.1 at commit 7b27ccf) and the regulator's own current from the regulator bench (regulator_current_ma, sign-off run at commit c066662, not run since), with each times the corner's vdd.
 
 | Run | Ring (mA) | Ring from vdd (mW) | Regulator's own (mA) | Regulator from vdd (mW) | Together (mW) |
 |---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 1.1104 | 0.777 | 1.3789 | 0.965 | 1.742 |
-| ss_0p665v_125c | 0.8697 | 0.578 | 1.1967 | 0.796 | 1.374 |
-| ff_0p735v_m40c | 1.4801 | 1.088 | 1.7080 | 1.255 | 2.343 |
+| tt_0p70v_25c | 1.1520 | 0.806 | 1.3789 | 0.965 | 1.772 |
+| ss_0p665v_125c | 0.8742 | 0.581 | 1.1967 | 0.796 | 1.377 |
+| ff_0p735v_m40c | 1.5262 | 1.122 | 1.7080 | 1.255 | 2.377 |
 
-The DCO's budget is 2.5 mW. The ring alone takes at most 1.09 mW of it, and with the regulator the two reach 2.34 mW at ff. The dco_stage bench, which reads the supply power at band 16, code 16, still runs the ring on vdd and has not been run on vdco (section 4). The loop bench's power row holds the whole loop with the regulator, and it gave no figure in the sign-off run (section 9).
+The DCO's budget is 2.5 mW. The ring alone takes at most 1.12 mW of it, and with the regulator the two reach 2.38 mW at ff. The dco_stage bench, which reads the supply power at band 16, code 16, still runs the ring on vdd and has not been run on vdco (section 4). The loop bench's power row holds the whole loop with the regulator, and it gave no figure in the sign-off run (section 9).
 
 ### 7.4 Crossings
 
@@ -340,11 +342,11 @@ The regulator's offset moves vdco with vref. Its 3σ over 32 seeded operating po
 
 With vdco low at ss, f_max_ghz falls by 2.6 and 2.7% from the nominal runs of section 7.1 and keeps 0.281 and 0.128 GHz of margin. With doubled wires 3.2 GHz then lies at code 4.08 of band 0, the fastest band. With vdco high at ff, f_min_ghz rises by 2.8% at both wire scales and keeps 0.184 and 0.208 GHz of margin. The fine step reads 17.75% at ff with doubled wires, against 17.85% at nominal vdco.
 
-The dco bench and the dco_stage bench were run at the crossings of the specification's supply, temperature and passive ranges by `make crossings` at commit 3709a44, on the ring before its regulated supply, and the results are in the margins record, section 3. Those crossings have not been run on the DCO as built.
+The dco bench and the dco_stage bench were run at the crossings of the specification's supply, temperature and passive ranges by `make crossings` at commit 3709a44, on the ring before its regulated supply, and the results are in the margins record, section 3. Those crossings have not been run on the DCO as built, and neither crossing above has been run on the legs of commit 7b27ccf.
 
 ### 7.5 Supply sensitivity
 
-The ring follows vdco through the drive of every stage. The dco bench measures this at the point where the loop will lock at 3.2 GHz, with two decks that hold vdco 10 mV either side of the loaded level, and prints it as vdco_pct_per_mv (0.2435, 0.2183 and 0.2393 %/mV at tt, ss and ff, section 7.1). The figure is positive because the frequency rises with vdco. The regulator bench measures the same gain at band 0, code 0 and band 31, code 31, and the direct path from vdd with vdco held. Its figures from the sign-off run at commit c066662 (`signoff run`, schematic) are listed below.
+The ring follows vdco through the drive of every stage. The dco bench measures this at the point where the loop will lock at 3.2 GHz, with two decks that hold vdco 10 mV either side of the loaded level, and prints it as vdco_pct_per_mv (0.2433, 0.2189 and 0.2394 %/mV at tt, ss and ff, section 7.1). The figure is positive because the frequency rises with vdco. The regulator bench measures the same gain at band 0, code 0 and band 31, code 31, and the direct path from vdd with vdco held. Its figures from the sign-off run at commit c066662 (`signoff run`, schematic), on the ladders before commit 7b27ccf, are listed below. The regulator bench has not been run on the legs as built.
 
 | Run | Gain, band 0 and 31 (%/mV) | Direct path, nominal (%/mV) | Direct path, + 3σ and 0.655 V (%/mV) | supply_rejection_db | Regulated sensitivity, nominal and + 3σ (%/mV) |
 |---|---|---|---|---:|---|
@@ -366,7 +368,7 @@ Every curve falls monotonically with band at code 16 at every corner. The band s
 
 ### 7.7 CPU time
 
-A dco deck takes its time points at the maximum step almost everywhere, so its cost follows the simulated time divided by that step. The dco bench took 9.37 to 10.39 CPU minutes a run at wire_scale 1 and 8.83 to 9.60 with doubled wires in the sign-off run, 57.28 CPU minutes for the six runs. The same bench took 4.10 to 4.67 CPU minutes a run on the ring before its regulated supply (two-core `.ci/run` at 7cb322c). The cost of the typical run at wire_scale 1 is split below by deck, from the ngspice logs of the sign-off run at c066662.
+A dco deck takes its time points at the maximum step almost everywhere, so its cost follows the simulated time divided by that step. The dco bench took 9.37 to 10.39 CPU minutes a run at wire_scale 1 and 8.83 to 9.60 with doubled wires in the sign-off run at c066662, 57.28 CPU minutes for the six runs. With the legs of commit 7b27ccf, whose stage holds 62 more devices, it took 10.74 to 12.09 and 9.13 to 10.62, 64.18 CPU minutes for the six runs of section 7.1. The same bench took 4.10 to 4.67 CPU minutes a run on the ring before its regulated supply (two-core `.ci/run` at 7cb322c). The cost of the typical run at wire_scale 1 is split below by deck, from the ngspice logs of the sign-off run at c066662.
 
 | Deck | Simulated (ns) | Time points |
 |---|---:|---:|
@@ -409,9 +411,8 @@ The DCO decks need simulator settings beyond the usual ones. Every deck sets `.o
 
 ## 9. Open items
 
-- fine_step_mismatch_slow_wire2 is missed. dco_mismatch_slow read 24.12% at ss_0p665v_125c with doubled wires in the sign-off run at commit c066662, with seeds 2, 4 and 8 over 20% at band 0 (section 7.2.2). The staircase without mismatch reads 14.83% there, with the pull-up steps at 0.84 of the pull-down ones (section 3.2).
-- fine_step_wire2 keeps 2.15 points of its limit at ff_0p735v_m40c (17.85%), and 17.75% with vdco 3σ high. With doubled wires band 0 is the worst staircase at every corner (14.83 to 17.85%), because the one-fin pull-up steps fall to 0.79 to 0.84 of the pull-down ones there. The pull-down ladder was trimmed on vdd and has not been searched again on vdco (section 3.2).
-- 3.2 GHz sits in bands 7 and 8 at the typical corner, not 12 to 20, and at code 4.08 of band 0 at ss with doubled wires and vdco 3σ low (sections 5.3 and 7.4).
+- The fine legs were redrawn at commit 7b27ccf (section 3), and the mean fine step at band 0 with doubled wires grew by 44% at ss and 27% at ff. The loop and model benches, which fit the DCO from its own runs, and the crossings of section 7.4 have not been run on these legs, so no loop, model or crossing figure in the project comes from them.
+- 3.2 GHz sits in bands 8 and 9 at the typical corner, not 12 to 20 (section 5.3). On the ladders before commit 7b27ccf it lay at code 4.08 of band 0 at ss with doubled wires and vdco 3σ low (section 7.4).
 - The mismatch study (section 7.2.4), the crossings of the supply, temperature and passive ranges (section 7.4) and the dco_stage bench (sections 4 and 7.3) were last run on the ring before its regulated supply and have not been run on the DCO as built. The dco_stage bench still ties the DCO's vdco port to vdd.
 - The bank bench has not been run with wire_scale 2 on the 71-fin unit. On the 92-fin unit it read 4.235% at ss (commit bf7bb5b), over the limit of 3.3%, and the plate wire is now a larger share of the LSB (section 5.2.1).
 - ph0 swings to 0.53 to 0.56 V, while the divider and out_buffer that it drives run on vdd (section 7.2.3). The divider bench drives its clock to vdd.
