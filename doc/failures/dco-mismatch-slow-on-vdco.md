@@ -37,4 +37,4 @@ Attempt 5 is taken. Every half-leg keeps two levels over a one-fin switch at the
 
 The fixed load went from 1440 to 1395 fins a side for the added load of the wider legs. With `signoff sim signoff/neetick.toml dco_mismatch_slow --corner ss_0p665v_125c --at wire_scale=2 -j 1` at commit 7b27ccf (schematic) the row reads 14.50%, met with 5.50 points to spare. The lock band stays at band 1 (code 10.68), and the seeds read 9.02 to 14.50% at band 0 and 8.48 to 13.98% at band 1. The bench took 17.67 CPU minutes, of which the nominal decks took 1.85. The nominal staircase at ss with doubled wires reads 8.40% at band 0, against 14.83% before, because the two ladders now step alike there.
 
-The legs are stronger in the ring than their DC current says, so the mean step grew by 44% at ss and 27% at ff with doubled wires at band 0 (0.6238 and 0.4786 ps, against 0.4327 and 0.3755 ps), and the fine range with it. The DCO figures of every corner are in the DCO design record, section 7.
+The legs are stronger in the ring than their DC current says, so the mean step grew by 44% at ss and 27% at ff with doubled wires at band 0 (0.6238 and 0.4786 ps, against 0.4327 and 0.3755 ps), and the fine range with it. The lock band moved by one band at tt, at tt with doubled wires and at ff, and stayed at ss at both wire scales and at ff with doubled wires. At the same commit every dco row and its wire2 twin was met at all three corners (fine_step at most 9.91% and fine_step_wire2 at most 9.17%), fine_step_mismatch read 10.99% at tt and bank_weights 2.900% at ss. The figures of every run are in the DCO design record, section 7. The loop and model benches, which fit the DCO from its own runs, have not been run on these legs.
