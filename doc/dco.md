@@ -346,7 +346,7 @@ The dco bench and the dco_stage bench were run at the crossings of the specifica
 
 ### 7.5 Supply sensitivity
 
-The ring follows vdco through the drive of every stage. The dco bench measures this at the point where the loop will lock at 3.2 GHz, with two decks that hold vdco 10 mV either side of the loaded level, and prints it as vdco_pct_per_mv (0.2433, 0.2189 and 0.2394 %/mV at tt, ss and ff, section 7.1). The figure is positive because the frequency rises with vdco. The regulator bench measures the same gain at band 0, code 0 and band 31, code 31, and the direct path from vdd with vdco held. Its figures from the sign-off run at commit c066662 (`signoff run`, schematic), on the ladders before commit 7b27ccf, are listed below. The regulator bench has not been run on the legs as built.
+The ring follows vdco through the drive of every stage. The dco bench measures this at the point where the loop will lock at 3.2 GHz, with two decks that hold vdco 10 mV either side of the loaded level, and prints it as vdco_pct_per_mv (0.2433, 0.2189 and 0.2394 %/mV at tt, ss and ff, section 7.1). The figure is positive because the frequency rises with vdco. The regulator bench measures the same gain at band 0, code 0 and band 31, code 31, and the direct path from vdd with vdco held. Its figures from the sign-off run at commit c066662 (`signoff run`, schematic), on the ladders before commit 7b27ccf, are listed below. With the legs of commit 7b27ccf, `signoff sim signoff/neetick.toml regulator --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 3` (schematic) read a regulated sensitivity of 0.00735, 0.00850 and 0.00821 %/mV at tt, ss and ff at + 3σ (0.00331, 0.00534 and 0.00250 %/mV nominal), supply_rejection_db of 33.34, 30.65 and 31.62, and no ring load outside the grid of regulator_ac, so regulated_sensitivity and regulator_load_bound were met at every corner. The runs took 2.58, 2.95 and 2.54 CPU minutes.
 
 | Run | Gain, band 0 and 31 (%/mV) | Direct path, nominal (%/mV) | Direct path, + 3σ and 0.655 V (%/mV) | supply_rejection_db | Regulated sensitivity, nominal and + 3σ (%/mV) |
 |---|---|---|---|---:|---|
@@ -354,7 +354,7 @@ The ring follows vdco through the drive of every stage. The dco bench measures t
 | ss_0p665v_125c | 0.2180, 0.2184 | +0.00215, +0.00127 | +0.00229, +0.00128 | 30.78 | 0.00521, 0.00815 |
 | ff_0p735v_m40c | 0.2404, 0.2384 | +0.00084, +0.00086 | +0.00194, +0.00126 | 31.84 | 0.00208, 0.00736 |
 
-regulated_sensitivity holds |H(f)| times the ring's gain plus the magnitude of the direct path to at most 0.015 %/mV, and it was met at every corner with 0.00815 %/mV at ss. The direct path is positive at both points, because the fine and proportional switches that take their gates from vdd gain drive with it. Before the bank switches and run devices moved to vdco it was negative at band 31 and put the row over its limit (failure note "Regulated sensitivity over its limit from the ring's direct path"). No row gates vdco_pct_per_mv. The model bench takes the ring's gain against vdco for its supply rows (Loop model).
+regulated_sensitivity holds |H(f)| times the ring's gain plus the magnitude of the direct path to at most 0.015 %/mV, and it was met at every corner, at worst with 0.00815 %/mV at ss at c066662 and 0.00850 %/mV at 7b27ccf. The direct path is positive at both points, because the fine and proportional switches that take their gates from vdd gain drive with it. Before the bank switches and run devices moved to vdco it was negative at band 31 and put the row over its limit (failure note "Regulated sensitivity over its limit from the ring's direct path"). No row gates vdco_pct_per_mv. The model bench takes the ring's gain against vdco for its supply rows (Loop model).
 
 ### 7.6 Tuning curves
 
