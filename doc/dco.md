@@ -8,7 +8,7 @@ A stage is a NAND2 (A = in, B = run) in parallel with 16 pull-down and 16 pull-u
 
 Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on, so fine[2i] drives fn(i) and fine[2i+1] drives fpb(i) inverted. Each side is a ladder of 16 half-legs. For every step to take the same time off the period, each leg must be a little stronger than the one before, as the recurrence r_i = R_{i-1}²/ΔR − R_{i-1} gives for resistances, with ΔR = R0/512 and R0 the stage resistance (pull-down plus pull-up) at rest. The legs are two-level stacks of one-fin devices, trimmed by the count of devices in the top level toward a common measured step (section 3). The band (b4 to b0) adds binary-weighted switched MOS capacitance to every ring node. Band 0 is the fastest band and band 31 the slowest.
 
-The ring's frequency moves by 0.22 to 0.24% for each millivolt on vdco, and the regulator holds what reaches it from vdd to 0.0066 to 0.0082% a millivolt at the worst vref (section 7.5). Every bank switch and every run device of the ring takes its gate from vdco or from an inverter on vdco, so that none of them follows vdd. The fine and proportional switches still take their gates from lines at vdd, and they make the direct path that remains.
+The ring's frequency moves by 0.22 to 0.24% for each millivolt on vdco, and the regulator holds what reaches it from vdd to 0.0074 to 0.0085% a millivolt at the worst vref (section 7.5). Every bank switch and every run device of the ring takes its gate from vdco or from an inverter on vdco, so that none of them follows vdd. The fine and proportional switches still take their gates from lines at vdd, and they make the direct path that remains.
 
 All figures in this record come from schematic simulation (ngspice 45, ASAP7 BSIM-CMG models, pre-layout, estimated wire loads). No block is laid out.
 
@@ -189,7 +189,7 @@ The bench prints the figures below. The measurement is in neetick/bank.py. The b
 
 The project row bank_weights holds weight_error_pct to at most 3.3%. At the carry from band 15 to band 16 the band step is 1 + 16e(4) − 8e(3) − 4e(2) − 2e(1) LSB, where e(i) is the relative error of bit i against 2^i times the LSB, so errors of e on every bit in the worst signs move that step by 30e. A limit of 1/30 keeps every band step between 0 and 2 LSB, and the bands stay monotonic with none missed.
 
-The figures below come from the sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662 (schematic). The row was met at every corner, with 0.40 points to spare at ss.
+The figures below come from the sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662 (schematic). The row was met at every corner, with 0.40 points to spare at ss. `signoff sim signoff/neetick.toml bank --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 1` gave the same figures at commit 7b27ccf, whose bank cells are unchanged but for the fixed load, which the bench subtracts.
 
 | Run | b0 (fF) | b1 (fF) | b2 (fF) | b3 (fF) | b4 (fF) | weight_error_pct | Worst bit | Band step DNL (LSB) | cpu_minutes |
 |---|---:|---:|---:|---:|---:|---:|---|---:|---:|
@@ -358,7 +358,7 @@ regulated_sensitivity holds |H(f)| times the ring's gain plus the magnitude of t
 
 ### 7.6 Tuning curves
 
-`make tuning` runs the dco bench with `--tuning` at the three corners, outside CI, through studies/tuning.toml, two corners at a time. It adds code 16 to every band, leaves out the stopped-ring and held-vdco decks, and writes every point to tuning.csv in its run folder. tools/plot_tuning.py then draws doc/plots/tuning_curves.png from the three files. The plot below was drawn by `make tuning` at commit 75c18ac (schematic, wire_scale 1), whose circuits and dco bench are those of c066662. Its three runs took 9.47, 9.79 and 7.08 CPU minutes at tt, ss and ff. The plot shows the frequency against fine code at bands 0, 16 and 31 and at the lock band, and the frequency against band at code 16.
+`make tuning` runs the dco bench with `--tuning` at the three corners, outside CI, through studies/tuning.toml, two corners at a time. It adds code 16 to every band, leaves out the stopped-ring and held-vdco decks, and writes every point to tuning.csv in its run folder. tools/plot_tuning.py then draws doc/plots/tuning_curves.png from the three files. The plot below was drawn by `make tuning` at commit 75c18ac (schematic, wire_scale 1), whose circuits and dco bench are those of c066662. Its three runs took 9.47, 9.79 and 7.08 CPU minutes at tt, ss and ff. The plot and the band steps below have not been redrawn on the legs of commit 7b27ccf. The plot shows the frequency against fine code at bands 0, 16 and 31 and at the lock band, and the frequency against band at code 16.
 
 ![DCO tuning curves at the three corners](plots/tuning_curves.png)
 
