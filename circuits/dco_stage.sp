@@ -88,42 +88,42 @@ Nfn5d2   fn5x0   in     fn5x1   vss  nmos_lvt l=20n nfin=1
 Nfn5s    fn5x1   fn5    nleg    vss  nmos_lvt l=20n nfin=1
 Cfn5x0   fn5x0   vss    {0.15f*wire_scale*cap_scale}
 Cfn5x1   fn5x1   vss    {0.15f*wire_scale*cap_scale}
-Nfn6d0   out     in     fn6x0   vss  nmos_lvt l=20n nfin=1  $ N6, third top device, step about 7% up
+Nfn6d0   out     in     fn6x0   vss  nmos_lvt l=20n nfin=1  $ N6, third top device, step 8 to 14% up in the ring
 Nfn6d1   out     in     fn6x0   vss  nmos_lvt l=20n nfin=1
 Nfn6d2   out     in     fn6x0   vss  nmos_lvt l=20n nfin=1
 Nfn6d3   fn6x0   in     fn6x1   vss  nmos_lvt l=20n nfin=1
 Nfn6s    fn6x1   fn6    nleg    vss  nmos_lvt l=20n nfin=1  $ down from 2, the top devices trim the step
 Cfn6x0   fn6x0   vss    {0.15f*wire_scale*cap_scale}
 Cfn6x1   fn6x1   vss    {0.15f*wire_scale*cap_scale}
-Nfn7d0   out     in     fn7x0   vss  nmos_lvt l=20n nfin=1  $ N7, third top device, step about 7% up
+Nfn7d0   out     in     fn7x0   vss  nmos_lvt l=20n nfin=1  $ N7, third top device, step 8 to 14% up in the ring
 Nfn7d1   out     in     fn7x0   vss  nmos_lvt l=20n nfin=1
 Nfn7d2   out     in     fn7x0   vss  nmos_lvt l=20n nfin=1
 Nfn7d3   fn7x0   in     fn7x1   vss  nmos_lvt l=20n nfin=1
 Nfn7s    fn7x1   fn7    nleg    vss  nmos_lvt l=20n nfin=1  $ down from 2, the top devices trim the step
 Cfn7x0   fn7x0   vss    {0.15f*wire_scale*cap_scale}
 Cfn7x1   fn7x1   vss    {0.15f*wire_scale*cap_scale}
-Nfn8d0   out     in     fn8x0   vss  nmos_lvt l=20n nfin=1  $ N8, third top device, step about 7% up
+Nfn8d0   out     in     fn8x0   vss  nmos_lvt l=20n nfin=1  $ N8, third top device, step 8 to 14% up in the ring
 Nfn8d1   out     in     fn8x0   vss  nmos_lvt l=20n nfin=1
 Nfn8d2   out     in     fn8x0   vss  nmos_lvt l=20n nfin=1
 Nfn8d3   fn8x0   in     fn8x1   vss  nmos_lvt l=20n nfin=1
 Nfn8s    fn8x1   fn8    nleg    vss  nmos_lvt l=20n nfin=1  $ down from 2, the top devices trim the step
 Cfn8x0   fn8x0   vss    {0.15f*wire_scale*cap_scale}
 Cfn8x1   fn8x1   vss    {0.15f*wire_scale*cap_scale}
-Nfn9d0   out     in     fn9x0   vss  nmos_lvt l=20n nfin=1  $ N9, third top device, step about 7% up
+Nfn9d0   out     in     fn9x0   vss  nmos_lvt l=20n nfin=1  $ N9, third top device, step 8 to 14% up in the ring
 Nfn9d1   out     in     fn9x0   vss  nmos_lvt l=20n nfin=1
 Nfn9d2   out     in     fn9x0   vss  nmos_lvt l=20n nfin=1
 Nfn9d3   fn9x0   in     fn9x1   vss  nmos_lvt l=20n nfin=1
 Nfn9s    fn9x1   fn9    nleg    vss  nmos_lvt l=20n nfin=1  $ down from 2, the top devices trim the step
 Cfn9x0   fn9x0   vss    {0.15f*wire_scale*cap_scale}
 Cfn9x1   fn9x1   vss    {0.15f*wire_scale*cap_scale}
-Nfn10d0  out     in     fn10x0  vss  nmos_lvt l=20n nfin=1  $ N10, third top device, step about 7% up
+Nfn10d0  out     in     fn10x0  vss  nmos_lvt l=20n nfin=1  $ N10, third top device, step 8 to 14% up in the ring
 Nfn10d1  out     in     fn10x0  vss  nmos_lvt l=20n nfin=1
 Nfn10d2  out     in     fn10x0  vss  nmos_lvt l=20n nfin=1
 Nfn10d3  fn10x0  in     fn10x1  vss  nmos_lvt l=20n nfin=1
 Nfn10s   fn10x1  fn10   nleg    vss  nmos_lvt l=20n nfin=1  $ down from 2, the top devices trim the step
 Cfn10x0  fn10x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn10x1  fn10x1  vss    {0.15f*wire_scale*cap_scale}
-Nfn11d0  out     in     fn11x0  vss  nmos_lvt l=20n nfin=1  $ N11, fourth top device, step about 3% up again
+Nfn11d0  out     in     fn11x0  vss  nmos_lvt l=20n nfin=1  $ N11, fourth top device, step 2 to 7% up in the ring
 Nfn11d1  out     in     fn11x0  vss  nmos_lvt l=20n nfin=1
 Nfn11d2  out     in     fn11x0  vss  nmos_lvt l=20n nfin=1
 Nfn11d3  out     in     fn11x0  vss  nmos_lvt l=20n nfin=1
@@ -131,7 +131,7 @@ Nfn11d4  fn11x0  in     fn11x1  vss  nmos_lvt l=20n nfin=1
 Nfn11s   fn11x1  fn11   nleg    vss  nmos_lvt l=20n nfin=1  $ down from 2, the top devices trim the step
 Cfn11x0  fn11x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn11x1  fn11x1  vss    {0.15f*wire_scale*cap_scale}
-Nfn12d0  out     in     fn12x0  vss  nmos_lvt l=20n nfin=1  $ N12, fourth top device, step about 3% up again
+Nfn12d0  out     in     fn12x0  vss  nmos_lvt l=20n nfin=1  $ N12, fourth top device, step 2 to 7% up in the ring
 Nfn12d1  out     in     fn12x0  vss  nmos_lvt l=20n nfin=1
 Nfn12d2  out     in     fn12x0  vss  nmos_lvt l=20n nfin=1
 Nfn12d3  out     in     fn12x0  vss  nmos_lvt l=20n nfin=1
@@ -139,7 +139,7 @@ Nfn12d4  fn12x0  in     fn12x1  vss  nmos_lvt l=20n nfin=1
 Nfn12s   fn12x1  fn12   nleg    vss  nmos_lvt l=20n nfin=1  $ down from 3, the top devices trim the step
 Cfn12x0  fn12x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn12x1  fn12x1  vss    {0.15f*wire_scale*cap_scale}
-Nfn13d0  out     in     fn13x0  vss  nmos_lvt l=20n nfin=1  $ N13, fourth top device, step about 3% up again
+Nfn13d0  out     in     fn13x0  vss  nmos_lvt l=20n nfin=1  $ N13, fourth top device, step 2 to 7% up in the ring
 Nfn13d1  out     in     fn13x0  vss  nmos_lvt l=20n nfin=1
 Nfn13d2  out     in     fn13x0  vss  nmos_lvt l=20n nfin=1
 Nfn13d3  out     in     fn13x0  vss  nmos_lvt l=20n nfin=1
@@ -147,7 +147,7 @@ Nfn13d4  fn13x0  in     fn13x1  vss  nmos_lvt l=20n nfin=1
 Nfn13s   fn13x1  fn13   nleg    vss  nmos_lvt l=20n nfin=1  $ down from 3, the top devices trim the step
 Cfn13x0  fn13x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn13x1  fn13x1  vss    {0.15f*wire_scale*cap_scale}
-Nfn14d0  out     in     fn14x0  vss  nmos_lvt l=20n nfin=1  $ N14, fourth top device, step about 3% up again
+Nfn14d0  out     in     fn14x0  vss  nmos_lvt l=20n nfin=1  $ N14, fourth top device, step 2 to 7% up in the ring
 Nfn14d1  out     in     fn14x0  vss  nmos_lvt l=20n nfin=1
 Nfn14d2  out     in     fn14x0  vss  nmos_lvt l=20n nfin=1
 Nfn14d3  out     in     fn14x0  vss  nmos_lvt l=20n nfin=1
@@ -155,7 +155,7 @@ Nfn14d4  fn14x0  in     fn14x1  vss  nmos_lvt l=20n nfin=1
 Nfn14s   fn14x1  fn14   nleg    vss  nmos_lvt l=20n nfin=1  $ down from 3, the top devices trim the step
 Cfn14x0  fn14x0  vss    {0.15f*wire_scale*cap_scale}
 Cfn14x1  fn14x1  vss    {0.15f*wire_scale*cap_scale}
-Nfn15d0  out     in     fn15x0  vss  nmos_lvt l=20n nfin=1  $ N15, fourth top device, step about 3% up again
+Nfn15d0  out     in     fn15x0  vss  nmos_lvt l=20n nfin=1  $ N15, fourth top device, step 2 to 7% up in the ring
 Nfn15d1  out     in     fn15x0  vss  nmos_lvt l=20n nfin=1
 Nfn15d2  out     in     fn15x0  vss  nmos_lvt l=20n nfin=1
 Nfn15d3  out     in     fn15x0  vss  nmos_lvt l=20n nfin=1
@@ -203,42 +203,42 @@ Nfp5d2   fp5x0   in     fp5x1   vdd  pmos_lvt l=20n nfin=1
 Nfp5s    fp5x1   fpb5   vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp5x0   fp5x0   vss    {0.15f*wire_scale*cap_scale}
 Cfp5x1   fp5x1   vss    {0.15f*wire_scale*cap_scale}
-Nfp6d0   out     in     fp6x0   vdd  pmos_lvt l=20n nfin=1  $ P6, third top device, step about 7% up
+Nfp6d0   out     in     fp6x0   vdd  pmos_lvt l=20n nfin=1  $ P6, third top device, step 8 to 14% up in the ring
 Nfp6d1   out     in     fp6x0   vdd  pmos_lvt l=20n nfin=1
 Nfp6d2   out     in     fp6x0   vdd  pmos_lvt l=20n nfin=1
 Nfp6d3   fp6x0   in     fp6x1   vdd  pmos_lvt l=20n nfin=1
 Nfp6s    fp6x1   fpb6   vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp6x0   fp6x0   vss    {0.15f*wire_scale*cap_scale}
 Cfp6x1   fp6x1   vss    {0.15f*wire_scale*cap_scale}
-Nfp7d0   out     in     fp7x0   vdd  pmos_lvt l=20n nfin=1  $ P7, third top device, step about 7% up
+Nfp7d0   out     in     fp7x0   vdd  pmos_lvt l=20n nfin=1  $ P7, third top device, step 8 to 14% up in the ring
 Nfp7d1   out     in     fp7x0   vdd  pmos_lvt l=20n nfin=1
 Nfp7d2   out     in     fp7x0   vdd  pmos_lvt l=20n nfin=1
 Nfp7d3   fp7x0   in     fp7x1   vdd  pmos_lvt l=20n nfin=1
 Nfp7s    fp7x1   fpb7   vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp7x0   fp7x0   vss    {0.15f*wire_scale*cap_scale}
 Cfp7x1   fp7x1   vss    {0.15f*wire_scale*cap_scale}
-Nfp8d0   out     in     fp8x0   vdd  pmos_lvt l=20n nfin=1  $ P8, third top device, step about 7% up
+Nfp8d0   out     in     fp8x0   vdd  pmos_lvt l=20n nfin=1  $ P8, third top device, step 8 to 14% up in the ring
 Nfp8d1   out     in     fp8x0   vdd  pmos_lvt l=20n nfin=1
 Nfp8d2   out     in     fp8x0   vdd  pmos_lvt l=20n nfin=1
 Nfp8d3   fp8x0   in     fp8x1   vdd  pmos_lvt l=20n nfin=1
 Nfp8s    fp8x1   fpb8   vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp8x0   fp8x0   vss    {0.15f*wire_scale*cap_scale}
 Cfp8x1   fp8x1   vss    {0.15f*wire_scale*cap_scale}
-Nfp9d0   out     in     fp9x0   vdd  pmos_lvt l=20n nfin=1  $ P9, third top device, step about 7% up
+Nfp9d0   out     in     fp9x0   vdd  pmos_lvt l=20n nfin=1  $ P9, third top device, step 8 to 14% up in the ring
 Nfp9d1   out     in     fp9x0   vdd  pmos_lvt l=20n nfin=1
 Nfp9d2   out     in     fp9x0   vdd  pmos_lvt l=20n nfin=1
 Nfp9d3   fp9x0   in     fp9x1   vdd  pmos_lvt l=20n nfin=1
 Nfp9s    fp9x1   fpb9   vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp9x0   fp9x0   vss    {0.15f*wire_scale*cap_scale}
 Cfp9x1   fp9x1   vss    {0.15f*wire_scale*cap_scale}
-Nfp10d0  out     in     fp10x0  vdd  pmos_lvt l=20n nfin=1  $ P10, third top device, step about 7% up
+Nfp10d0  out     in     fp10x0  vdd  pmos_lvt l=20n nfin=1  $ P10, third top device, step 8 to 14% up in the ring
 Nfp10d1  out     in     fp10x0  vdd  pmos_lvt l=20n nfin=1
 Nfp10d2  out     in     fp10x0  vdd  pmos_lvt l=20n nfin=1
 Nfp10d3  fp10x0  in     fp10x1  vdd  pmos_lvt l=20n nfin=1
 Nfp10s   fp10x1  fpb10  vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp10x0  fp10x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp10x1  fp10x1  vss    {0.15f*wire_scale*cap_scale}
-Nfp11d0  out     in     fp11x0  vdd  pmos_lvt l=20n nfin=1  $ P11, fourth top device, step about 3% up again
+Nfp11d0  out     in     fp11x0  vdd  pmos_lvt l=20n nfin=1  $ P11, fourth top device, step 2 to 7% up in the ring
 Nfp11d1  out     in     fp11x0  vdd  pmos_lvt l=20n nfin=1
 Nfp11d2  out     in     fp11x0  vdd  pmos_lvt l=20n nfin=1
 Nfp11d3  out     in     fp11x0  vdd  pmos_lvt l=20n nfin=1
@@ -246,7 +246,7 @@ Nfp11d4  fp11x0  in     fp11x1  vdd  pmos_lvt l=20n nfin=1
 Nfp11s   fp11x1  fpb11  vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp11x0  fp11x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp11x1  fp11x1  vss    {0.15f*wire_scale*cap_scale}
-Nfp12d0  out     in     fp12x0  vdd  pmos_lvt l=20n nfin=1  $ P12, fourth top device, step about 3% up again
+Nfp12d0  out     in     fp12x0  vdd  pmos_lvt l=20n nfin=1  $ P12, fourth top device, step 2 to 7% up in the ring
 Nfp12d1  out     in     fp12x0  vdd  pmos_lvt l=20n nfin=1
 Nfp12d2  out     in     fp12x0  vdd  pmos_lvt l=20n nfin=1
 Nfp12d3  out     in     fp12x0  vdd  pmos_lvt l=20n nfin=1
@@ -254,7 +254,7 @@ Nfp12d4  fp12x0  in     fp12x1  vdd  pmos_lvt l=20n nfin=1
 Nfp12s   fp12x1  fpb12  vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp12x0  fp12x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp12x1  fp12x1  vss    {0.15f*wire_scale*cap_scale}
-Nfp13d0  out     in     fp13x0  vdd  pmos_lvt l=20n nfin=1  $ P13, fourth top device, step about 3% up again
+Nfp13d0  out     in     fp13x0  vdd  pmos_lvt l=20n nfin=1  $ P13, fourth top device, step 2 to 7% up in the ring
 Nfp13d1  out     in     fp13x0  vdd  pmos_lvt l=20n nfin=1
 Nfp13d2  out     in     fp13x0  vdd  pmos_lvt l=20n nfin=1
 Nfp13d3  out     in     fp13x0  vdd  pmos_lvt l=20n nfin=1
@@ -262,7 +262,7 @@ Nfp13d4  fp13x0  in     fp13x1  vdd  pmos_lvt l=20n nfin=1
 Nfp13s   fp13x1  fpb13  vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp13x0  fp13x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp13x1  fp13x1  vss    {0.15f*wire_scale*cap_scale}
-Nfp14d0  out     in     fp14x0  vdd  pmos_lvt l=20n nfin=1  $ P14, fourth top device, step about 3% up again
+Nfp14d0  out     in     fp14x0  vdd  pmos_lvt l=20n nfin=1  $ P14, fourth top device, step 2 to 7% up in the ring
 Nfp14d1  out     in     fp14x0  vdd  pmos_lvt l=20n nfin=1
 Nfp14d2  out     in     fp14x0  vdd  pmos_lvt l=20n nfin=1
 Nfp14d3  out     in     fp14x0  vdd  pmos_lvt l=20n nfin=1
@@ -270,7 +270,7 @@ Nfp14d4  fp14x0  in     fp14x1  vdd  pmos_lvt l=20n nfin=1
 Nfp14s   fp14x1  fpb14  vdd     vdd  pmos_lvt l=20n nfin=1
 Cfp14x0  fp14x0  vss    {0.15f*wire_scale*cap_scale}
 Cfp14x1  fp14x1  vss    {0.15f*wire_scale*cap_scale}
-Nfp15d0  out     in     fp15x0  vdd  pmos_lvt l=20n nfin=1  $ P15, fourth top device, step about 3% up again
+Nfp15d0  out     in     fp15x0  vdd  pmos_lvt l=20n nfin=1  $ P15, as P14, never on since code 31 stops at N15
 Nfp15d1  out     in     fp15x0  vdd  pmos_lvt l=20n nfin=1
 Nfp15d2  out     in     fp15x0  vdd  pmos_lvt l=20n nfin=1
 Nfp15d3  out     in     fp15x0  vdd  pmos_lvt l=20n nfin=1
