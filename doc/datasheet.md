@@ -9,7 +9,7 @@ Every table names the runs that made its figures. The rows of section 6, the reg
 ## 1. Features
 
 - Output of 2.4, 2.8 or 3.2 GHz from a 400 MHz reference, with the ratio set by register.
-- Constant-gain DCO with 32 fine codes whose steps are set by a resistance recurrence, and a 5-bit switched MOS capacitor bank of 32 bands.
+- Constant-gain DCO with 32 fine codes from two ladders of stacked one-fin legs, trimmed by their count of top devices toward equal period steps, and a 5-bit switched MOS capacitor bank of 32 bands.
 - Low-dropout regulator for the ring's supply, vdco, whose reference comes from the pin vref through an on-chip filter.
 - Linear proportional path from the PFD and digital integral path from a StrongARM bang-bang flop.
 - First-order ΔΣ modulator on the fine code, with 5 integer and 14 fraction bits in the accumulator.
@@ -269,89 +269,120 @@ The bank, logic, bandwidth, bbpd_crossing, regulator and regulator_ac benches ar
 
 ## 7. Constant-gain DCO
 
-This section describes the ring as it ran on vdd, with the figures of its runs at the commits named. The ring was re-centred for vdco since, and section 8.1 lists what changed.
+The DCO is a ring of three dco_stage cells, each loaded by its own cap_bank, and the ring, its banks and its legs run on vdco (section 8). This section describes the DCO as built since commit 7b27ccf, whose fine legs and fixed load differ from those of the whole sign-off at commit c066662 that gave the dco rows of section 6. Every figure in it comes from schematic simulation, and each table names its run. The loop and model benches, which fit the DCO from its own runs, and the crossings of the supply, temperature and passive ranges have not been run on the legs of 7b27ccf, so no loop, model or crossing figure in this datasheet comes from them.
 
 ### 7.1 Stage
 
-Each dco_stage is a NAND2 (input A on the ring, input B on run) with 16 pull-down and 16 pull-up fine half-legs and the UP and DN proportional legs in parallel. Only stage 0 is gated by run, so with run low the ring rests at ph0 high, ph1 low and ph2 high and exactly one edge starts when run rises. Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on. Code 31 turns on 31 half-legs, so P15 is never on.
+Each dco_stage is a NAND2 (input A on the ring, input B on run) with 16 pull-down and 16 pull-up fine half-legs and the UP and DN proportional legs in parallel. Every NMOS leg returns to vss through a leg run device, so with run low no leg pulls against the NAND's run pull-up and the stopped ring draws leakage alone. Only stage 0 is gated. run reaches it through two inverters on vdco of 8 and 48 fins a device, and the B inputs of stages 1 and 2 are tied to vdco. With run low the ring rests at ph0 high, ph1 low and ph2 high, and exactly one edge starts when run rises.
 
-The devices of the stage are listed below. Every device is 20 nm long, so a weak device is a stack.
+Fine code k (0 to 31) turns on k half-legs in the order N0, P0, N1, P1 and so on, so fine[2i] drives fn(i) and fine[2i+1] drives fpb(i) inverted. Code 31 turns on 31 half-legs, so P15 is never on.
+
+The devices of the stage are listed below. Every device is 20 nm long, so a weak device is built as a stack of one-fin devices.
 
 | Devices | NMOS fins | PMOS fins | Arrangement |
 |---|---:|---:|---|
 | NAND pull-down | 128 and 128 in series | | data device over the run device |
-| NAND pull-up | | 64 and 64 in parallel | data device and run device |
+| NAND pull-up | | 68 and 64 in parallel | data device and run device |
+| leg run device | 512 | | gate on run, between the source of every NMOS leg and vss |
 | UP leg | 19 and 19 | 17 and 17 | data device over a switch on up (upb), on while up is high |
 | DN leg | 16 and 16 | 14 and 14 | data device over a switch on dnb (dn), off while dn is high |
-| fine half-leg | 1, 1 and 1 to 3 | 1, 1 and 1 or 2 | two one-fin data devices over a switch at the rail (section 7.2) |
+| fine half-leg | 2 to 4 × 1, 1 and 1 | 2 to 4 × 1, 1 and 1 | one-fin data devices in parallel over one one-fin data device and a one-fin switch at the rail (section 7.2) |
 
 ### 7.2 Fine legs
 
-For every step to take the same time off the period, each half-leg must be a little stronger than the one before. The recurrence r_i = R_{i-1}²/ΔR − R_{i-1} gives this for resistances, with ΔR = R0/512, where R0 is the stage resistance with every leg off and R_{i-1} the resistance of that side before the step. A stack does not act in the ring as its DC resistance says, so the switch fins of each half-leg were picked from the period steps measured in the ring. One switch fin moves a step by 16 to 23%, which is the finest trim the kit allows.
+For every step to take the same time off the period, each half-leg must be a little stronger than the one before. The recurrence r_i = R_{i-1}²/ΔR − R_{i-1} gives this for resistances, with ΔR = R0/512, where R0 is the stage resistance (pull-down plus pull-up) at rest and R_{i-1} the resistance of that side before the step.
 
-The switch fins of the ladders are listed below. Every half-leg has two one-fin data devices.
+Every half-leg is a two-level stack of data devices, with their gates on the ring input, over a one-fin switch at the rail. The top level, at the output, holds two to four one-fin devices in parallel, and the bottom level holds one. The project draws the same 10 mV threshold offset on every instance whatever its fins, and the top device's draw sets most of a half-leg's spread, so the top level is built from separate one-fin devices whose draws average. The switch sits at the rail so that the inner nodes wait at their rail and the leg acts from the start of an edge. Stacks of three and four data levels were tried for the slow mismatch row and not taken, because their decks found no operating point on vdco (failure note "Slow-corner mismatch staircase over its limit on vdco").
 
-| Half-legs | Switch fins |
-|---|---:|
-| N0 to N5 | 1 |
-| N6 to N11 | 2 |
-| N12 to N15 | 3 |
-| P0 to P13 | 1 |
-| P14, P15 | 2 |
+A stack does not act in the ring as its DC current says, so the ladders are judged by the period steps that they make in the ring. They are trimmed by the count of top devices, which moves a step in smaller parts than a switch fin. At band 0 with doubled wires a third top device lifts a step by 8 to 14% in the ring and a fourth by 2 to 7%, between neighbouring half-legs of the leg table below. The counts were picked from the DC current of each stack, with the fall of the step along the ladder and the ratio of the pull-up to the pull-down step taken from the six dco runs at commit c066662. Both ladders take the counts below.
 
-The table below gives the period step that each half-leg gives in the ring at ss_0p665v_125c, in two staircases: band 0 with doubled wires, which the slow mismatch row steps, and band 16 with normal wires, the worst staircase of the six dco runs. The target of every step is the mean step of its band, 0.4607 ps at band 0 (T0 = 292.73 ps) and 1.1114 ps at band 16 (T0 = 479.04 ps). The identical-leg columns give the step with every switch at one fin, which shows what the trim changes. The steps were read back by tools/leg_steps.py from `signoff sim signoff/neetick.toml dco --corner ss_0p665v_125c -j 1` at commit f3e857b (schematic), whose devices are those of 7cb322c, and the identical legs from the same command on a copy with every switch at one fin.
+| Half-legs | Top devices | Bottom devices | Switch fins |
+|---|---:|---:|---:|
+| N0 to N5, P0 to P5 | 2 | 1 | 1 |
+| N6 to N10, P6 to P10 | 3 | 1 | 1 |
+| N11 to N15, P11 to P15 | 4 | 1 | 1 |
 
-| Step | Half-leg | Switch fins | Band 0, wire_scale 2 (ps) | From the mean | Identical legs (ps) | Band 16, wire_scale 1 (ps) | From the mean | Identical legs (ps) |
-|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| 1 | N0 | 1 | 0.4578 | −0.62% | 0.4582 | 1.0364 | −6.76% | 1.0374 |
-| 2 | P0 | 1 | 0.4583 | −0.52% | 0.4583 | 1.2241 | +10.14% | 1.2231 |
-| 3 | N1 | 1 | 0.4552 | −1.19% | 0.4560 | 1.0269 | −7.60% | 1.0272 |
-| 4 | P1 | 1 | 0.4535 | −1.55% | 0.4531 | 1.2113 | +8.98% | 1.2114 |
-| 5 | N2 | 1 | 0.4516 | −1.97% | 0.4517 | 1.0173 | −8.47% | 1.0178 |
-| 6 | P2 | 1 | 0.4485 | −2.64% | 0.4488 | 1.2003 | +7.99% | 1.1999 |
-| 7 | N3 | 1 | 0.4482 | −2.69% | 0.4484 | 1.0077 | −9.33% | 1.0082 |
-| 8 | P3 | 1 | 0.4441 | −3.60% | 0.4442 | 1.1880 | +6.89% | 1.1890 |
-| 9 | N4 | 1 | 0.4441 | −3.60% | 0.4445 | 0.9984 | −10.17% | 0.9983 |
-| 10 | P4 | 1 | 0.4402 | −4.43% | 0.4397 | 1.1776 | +5.95% | 1.1773 |
-| 11 | N5 | 1 | 0.4401 | −4.46% | 0.4410 | 0.9885 | −11.06% | 0.9888 |
-| 12 | P5 | 1 | 0.4360 | −5.35% | 0.4358 | 1.1671 | +5.01% | 1.1666 |
-| 13 | N6 | 2 | 0.5162 | +12.07% | 0.4368 | 1.1283 | +1.52% | 0.9801 |
-| 14 | P6 | 1 | 0.4309 | −6.47% | 0.4303 | 1.1578 | +4.17% | 1.1554 |
-| 15 | N7 | 2 | 0.5117 | +11.08% | 0.4344 | 1.1168 | +0.48% | 0.9712 |
-| 16 | P7 | 1 | 0.4262 | −7.49% | 0.4266 | 1.1446 | +2.99% | 1.1448 |
-| 17 | N8 | 2 | 0.5081 | +10.30% | 0.4308 | 1.1061 | −0.48% | 0.9616 |
-| 18 | P8 | 1 | 0.4222 | −8.34% | 0.4226 | 1.1346 | +2.09% | 1.1345 |
-| 19 | N9 | 2 | 0.5028 | +9.16% | 0.4271 | 1.0945 | −1.52% | 0.9531 |
-| 20 | P9 | 1 | 0.4188 | −9.09% | 0.4189 | 1.1237 | +1.10% | 1.1238 |
-| 21 | N10 | 2 | 0.4986 | +8.25% | 0.4232 | 1.0832 | −2.54% | 0.9440 |
-| 22 | P10 | 1 | 0.4143 | −10.07% | 0.4147 | 1.1134 | +0.17% | 1.1146 |
-| 23 | N11 | 2 | 0.4936 | +7.16% | 0.4201 | 1.0716 | −3.59% | 0.9347 |
-| 24 | P11 | 1 | 0.4107 | −10.85% | 0.4109 | 1.1034 | −0.72% | 1.1036 |
-| 25 | N12 | 3 | 0.5185 | +12.57% | 0.4171 | 1.1162 | +0.43% | 0.9272 |
-| 26 | P12 | 1 | 0.4068 | −11.69% | 0.4066 | 1.0935 | −1.61% | 1.0935 |
-| 27 | N13 | 3 | 0.5142 | +11.62% | 0.4133 | 1.1046 | −0.62% | 0.9180 |
-| 28 | P13 | 1 | 0.4026 | −12.59% | 0.4031 | 1.0831 | −2.55% | 1.0844 |
-| 29 | N14 | 3 | 0.5095 | +10.61% | 0.4103 | 1.0923 | −1.72% | 0.9104 |
-| 30 | P14 | 2 | 0.4919 | +6.78% | 0.3991 | 1.2629 | +13.62% | 1.0740 |
-| 31 | N15 | 3 | 0.5050 | +9.63% | 0.4070 | 1.0805 | −2.78% | 0.9016 |
+The table below gives the period step of every half-leg, in the order that the code turns them on, at band 0 with doubled wires at ss_0p665v_125c, which the slow mismatch row steps, and at ff_0p735v_m40c, the worst band-0 staircase of the six dco runs. The steps were read back by tools/leg_steps.py from the waveforms of `signoff sim signoff/neetick.toml dco --corner ss_0p665v_125c,ff_0p735v_m40c --at wire_scale=2 -j 2` at commit 7b27ccf (schematic), and they give the deviations that the bench printed.
 
-With identical legs the pull-down steps fall by 11% along the ladder at band 0 and the pull-up steps by 13%, and the two staircases read 7.20% and 16.04%. The trimmed ladders read 12.59% and 13.62%. The trim cannot bring every staircase much below 12%, because the ratio of the pull-up to the pull-down step moves with band and wire load (the pull-up steps are 11% smaller at band 0 with doubled wires and 9% larger at band 16) and because one fin is the finest trim.
+| Step | Half-leg | Top devices | ss, band 0, wire_scale 2 (ps) | From the mean | ff, band 0, wire_scale 2 (ps) | From the mean |
+|---:|---|---:|---:|---:|---:|---:|
+| 1 | N0 | 2 | 0.6290 | +0.83% | 0.5165 | +7.92% |
+| 2 | P0 | 2 | 0.6053 | −2.97% | 0.4555 | −4.84% |
+| 3 | N1 | 2 | 0.6187 | −0.82% | 0.5101 | +6.58% |
+| 4 | P1 | 2 | 0.5981 | −4.12% | 0.4421 | −7.64% |
+| 5 | N2 | 2 | 0.6115 | −1.97% | 0.5096 | +6.46% |
+| 6 | P2 | 2 | 0.5908 | −5.29% | 0.4444 | −7.16% |
+| 7 | N3 | 2 | 0.6041 | −3.16% | 0.4962 | +3.67% |
+| 8 | P3 | 2 | 0.5833 | −6.49% | 0.4400 | −8.08% |
+| 9 | N4 | 2 | 0.5978 | −4.16% | 0.4898 | +2.33% |
+| 10 | P4 | 2 | 0.5774 | −7.44% | 0.4373 | −8.64% |
+| 11 | N5 | 2 | 0.5908 | −5.29% | 0.4804 | +0.37% |
+| 12 | P5 | 2 | 0.5714 | −8.40% | 0.4348 | −9.17% |
+| 13 | N6 | 3 | 0.6545 | +4.92% | 0.5203 | +8.71% |
+| 14 | P6 | 3 | 0.6526 | +4.61% | 0.4714 | −1.52% |
+| 15 | N7 | 3 | 0.6458 | +3.53% | 0.5201 | +8.67% |
+| 16 | P7 | 3 | 0.6449 | +3.38% | 0.4589 | −4.13% |
+| 17 | N8 | 3 | 0.6376 | +2.21% | 0.5137 | +7.33% |
+| 18 | P8 | 3 | 0.6374 | +2.18% | 0.4594 | −4.02% |
+| 19 | N9 | 3 | 0.6296 | +0.93% | 0.4983 | +4.10% |
+| 20 | P9 | 3 | 0.6300 | +0.99% | 0.4569 | −4.55% |
+| 21 | N10 | 3 | 0.6218 | −0.32% | 0.4979 | +4.03% |
+| 22 | P10 | 3 | 0.6228 | −0.16% | 0.4497 | −6.04% |
+| 23 | N11 | 4 | 0.6511 | +4.38% | 0.5064 | +5.81% |
+| 24 | P11 | 4 | 0.6638 | +6.41% | 0.4693 | −1.95% |
+| 25 | N12 | 4 | 0.6431 | +3.08% | 0.5108 | +6.72% |
+| 26 | P12 | 4 | 0.6562 | +5.19% | 0.4561 | −4.72% |
+| 27 | N13 | 4 | 0.6336 | +1.58% | 0.5008 | +4.62% |
+| 28 | P13 | 4 | 0.6493 | +4.09% | 0.4661 | −2.61% |
+| 29 | N14 | 4 | 0.6258 | +0.32% | 0.4916 | +2.71% |
+| 30 | P14 | 4 | 0.6420 | +2.92% | 0.4485 | −6.31% |
+| 31 | N15 | 4 | 0.6178 | −0.96% | 0.4850 | +1.34% |
+
+The mean step is 0.6238 ps at ss (T0 = 307.92 ps) and 0.4786 ps at ff (T0 = 211.39 ps), 44% and 27% above that of the ladders at commit c066662 (0.4327 and 0.3755 ps), because the legs are stronger in the ring than their DC current says. At ss the two ladders step alike, and the worst steps are P5 at −8.40% and P11 at +6.41%, where the count of top devices changes. At ff the pull-up steps run at 0.90 of the pull-down ones, and N6 at +8.71% and P5 at −9.17% set the figure. Over the 18 staircases of the six dco runs the mean pull-up step lies between 0.90 (ff, band 0, doubled wires) and 1.13 (ss, band 16) times the mean pull-down step (tools/leg_steps.py on the runs at 7b27ccf), against 0.79 to 1.04 for the ladders at c066662. One set of counts therefore cannot suit every staircase.
+
+The deviation of every staircase that the dco bench steps is listed below, from `signoff sim signoff/neetick.toml dco --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 2` at commit 7b27ccf (schematic), which runs both wire scales. The largest figure of each run is its step_dev_pct, held to at most 20% by fine_step and fine_step_wire2.
+
+| Run | Band 0 (%) | Band 16 (%) | Band 31 (%) | Lock band (%) |
+|---|---:|---:|---:|---:|
+| tt_0p70v_25c | 5.01 | 6.57 | 6.59 | 5.56 |
+| tt_0p70v_25c, wire_scale 2 | 8.80 | 4.79 | 5.41 | 5.55 |
+| ss_0p665v_125c | 8.32 | 9.91 | 9.68 | 8.56 |
+| ss_0p665v_125c, wire_scale 2 | 8.40 | 8.48 | 8.95 | 7.69 |
+| ff_0p735v_m40c | 7.08 | 5.37 | 4.99 | 5.71 |
+| ff_0p735v_m40c, wire_scale 2 | 9.17 | 6.83 | 5.76 | 7.63 |
+
+With 10 mV σ of threshold mismatch on every device of the stages and banks, over seeds 1 to 8, the legs meet both mismatch rows at commit 7b27ccf (schematic). `signoff sim signoff/neetick.toml dco_mismatch --corner tt_0p70v_25c -j 1` read 10.99% at band 16 for fine_step_mismatch. `signoff sim signoff/neetick.toml dco_mismatch_slow --corner ss_0p665v_125c --at wire_scale=2 -j 1` found the lock band at band 1, code 10.68, and read 14.50% for fine_step_mismatch_slow_wire2 (seed 5 at band 0), where the ladders at c066662 read 24.12% (section 6.2). Both limits are 20%. The mismatch study over seeds 1 to 32 has not been run on these legs.
 
 ### 7.3 Coarse bank
 
-Every bit of the bank is an NMOS and a PMOS capacitor of equal fins with their gates joined on a plate, which a transmission gate joins to the ring node while the bit is high. While the bit is low a keeper holds the plate at vss. Band 0 is the fastest band and band 31 the slowest. The devices of each bit are listed below in fins, together with the capacitance each bit switches, from the bank bench (`signoff sim signoff/neetick.toml bank --corner C -j 1` at commit bf7bb5b, schematic, mean over five bias levels). The two-core run at 7cb322c gave the same bank_weights figures.
+Every bit of the bank is an NMOS and a PMOS capacitor of equal fins with their gates joined on a plate, which a transmission gate joins to the ring node while the bit is high. While the bit is low a keeper holds the plate at vss, and the node sees only the overlap of the switch. The band bits swing to vdd, and two local inverters of one fin a device on vdco drive the switch gates, so that no switch gate follows vdd. Band 0 is the fastest band and band 31 the slowest.
+
+The devices of each bit are listed below in fins, with the capacitance each bit switches, mean over five bias levels. The capacitances come from the bank bench in `signoff run signoff/neetick.toml -j 8` at commit c066662 (schematic), and `signoff sim signoff/neetick.toml bank --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c -j 1` at commit 7b27ccf gave the same figures, since the bench subtracts the fixed load.
 
 | Bit | Weight | Capacitor, NMOS and PMOS | Switch, each half | Keeper | tt_0p70v_25c (fF) | ss_0p665v_125c (fF) | ff_0p735v_m40c (fF) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| b0 | 1 | 92 | 10 | 1 | 9.470 | 8.396 | 11.262 |
-| b1 | 2 | 184 | 20 | 2 | 18.789 | 16.613 | 22.405 |
-| b2 | 4 | 368 | 40 | 4 | 37.429 | 33.048 | 44.689 |
-| b3 | 8 | 736 | 80 | 8 | 74.707 | 65.922 | 89.258 |
-| b4 | 16 | 1472 | 160 | 16 | 149.260 | 131.686 | 178.390 |
+| b0 | 1 | 71 | 10 | 1 | 6.822 | 6.302 | 7.765 |
+| b1 | 2 | 142 | 20 | 2 | 13.493 | 12.424 | 15.409 |
+| b2 | 4 | 284 | 40 | 4 | 26.836 | 24.666 | 30.698 |
+| b3 | 8 | 568 | 80 | 8 | 53.519 | 49.143 | 61.274 |
+| b4 | 16 | 1136 | 160 | 16 | 106.872 | 98.063 | 122.415 |
 
-A fixed load of an NMOS and a PMOS capacitor of 1650 fins each sits on every ring node. In the dco bench runs of the taken ladders (commit 8797f12 at tt and f3e857b at ss and ff, schematic) 3.2 GHz locks at band 11 at tt, band 3 at ss and band 18 at ff with normal wires, and at bands 10, 2 and 18 with doubled wires.
+A fixed load of an NMOS and a PMOS capacitor of 1395 fins each, with their gates on the node, sits on every ring node and sets band 0 together with the stage and the wire load. It was lightened from 1440 fins at commit 7b27ccf for the added load of the wider fine legs.
 
-The tuning curves below were drawn by tools/plot_tuning.py from `make tuning` at commit 28a486d (schematic, wire_scale 1). That commit holds the first ladders, whose switches differ from section 7.2, and the curves have not been drawn again on the present ladders. In those runs the band step from band 15 to band 16 was 0.61% at tt, 0.71% at ss and 0.67% at ff, against about 3.0% for the steps either side. This is the carry into the bank's MSB, and its cause has not been traced. No row moves with it, but the band search and the logic's straight-line band fit see uneven bands there.
+The ends and middle of the tuning range and the band that locks at 3.2 GHz are listed below, from the dco bench runs at commit 7b27ccf that give the staircases of section 7.2. overlap_codes is the figure of band_overlap (section 6.1).
+
+| Run | Band 0, code 31 (GHz) | Band 31, code 0 (GHz) | Band 16, code 16 (GHz) | overlap_codes | Lock band, code |
+|---|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 4.3910 | 1.8288 | 2.6631 | 15.83 | 9, 20.51 |
+| tt_0p70v_25c, wire_scale 2 | 4.2448 | 1.8006 | 2.6063 | 14.54 | 8, 18.51 |
+| ss_0p665v_125c | 3.6171 | 1.5207 | 2.2145 | 15.85 | 2, 10.24 |
+| ss_0p665v_125c, wire_scale 2 | 3.4653 | 1.4909 | 2.1542 | 13.74 | 1, 10.72 |
+| ff_0p735v_m40c | 5.2155 | 2.1535 | 3.1395 | 15.82 | 15, 20.77 |
+| ff_0p735v_m40c, wire_scale 2 | 5.0877 | 2.1290 | 3.0906 | 15.07 | 14, 16.99 |
+
+Every dco row and its wire2 twin was met in these runs. The fine range at band 0, the period change from code 0 to code 31 over the code-0 period, is 7.34% at tt, 7.22% at ss and 7.42% at ff (tools/leg_steps.py on the same runs), and the wider range moved the lock band one band slower than on the ladders at c066662 at tt at both wire scales and at ff. At tt 3.2 GHz locks at band 9, or band 8 with doubled wires, below the bands 12 to 20 that were aimed for.
+
+The tuning curves below were drawn by tools/plot_tuning.py from `make tuning` at commit 75c18ac (schematic, wire_scale 1), whose circuits are those of c066662. They have not been drawn again on the legs of 7b27ccf. In those runs the band step at code 16 was about 3.8% from band 0 to band 1 and 2.0% from band 30 to band 31, but only 0.52% at tt, 0.22% at ss and 0.66% at ff from band 15 to band 16, against about 2.7% for the steps either side. That step is the carry into the bank's MSB, and the carries into b3 are short as well. The bank bench at c066662 reads a band step DNL of at most 0.123 LSB, so the short steps do not come from the bits' small-signal weights, and their cause has not been traced. No row moves with them, but the band search and the logic's straight-line band fit see uneven bands there.
 
 ![DCO tuning curves at the three corners](plots/tuning_curves.png)
 
