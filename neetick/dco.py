@@ -318,15 +318,16 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
     # DCO with the divider clock input and out_buffer input on ph0
     # The operating point with run low failed to converge at ss with doubled
     # wires, and the transient op that followed left vdco at 0.38 V, so the
-    # supply nodes get a starting value too. The ring's nodes start at half
-    # the rail, because from the stopped ring's own levels gmin and source
-    # stepping both failed at ss on the stacked fine legs (band 3, code 0).
+    # supply nodes get a starting value too. On the stacked fine legs the
+    # stopped ring's own levels failed at ss (band 3, code 0) and half the
+    # rail failed at ff (band 15), so the deck restarts from the other.
     middle = rail / 2
-    nodeset = f"v(ph0)={middle:.6g} v(xdco.ph1)={middle:.6g} v(xdco.ph2)={middle:.6g}"
-    if vdco_v is None:
-        nodeset += f" v(vdco)={rail:.6g} v(vdco_out)={rail:.6g} v(xreg_vref)={rail:.6g}"
+    supplies = f" v(vdco)={rail:.6g} v(vdco_out)={rail:.6g} v(xreg_vref)={rail:.6g}" if vdco_v is None else ""
+    nodeset = f"v(ph0)={rail:.6g} v(xdco.ph1)=0 v(xdco.ph2)={rail:.6g}" + supplies
+    restart = f"v(ph0)={middle:.6g} v(xdco.ph1)={middle:.6g} v(xdco.ph2)={middle:.6g}" + supplies
     lines += ["xdco " + " ".join(PORTS[:-1]) + " 0 dco", *(PH0_LOAD if load is None else load), "",
               f".nodeset {nodeset}",
+              f"* restart: .nodeset {restart}",
               f".options method={method} rshunt=1e9", ""]
 
     lines += [f".tran {step / 5:.3e} {tran_end(stop, step):.6e} 0 {step:.3e}",

@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,12 +106,48 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Too (few|many) parameters for subcircuit", re.M)
 
 
+# A deck may carry a second starting point for its operating point as the
+# comment '* restart: .nodeset ...'. Where the first fails, the deck is run
+# once more from it.
+RESTART = re.compile(r"^\* restart: (\.nodeset .*)$", re.M)
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|initial timepoint")
+
+
+def restarted(deck):
+    """The deck with its '* restart:' starting point in place of its first .nodeset line, or None."""
+    found = RESTART.findall(deck)
+    if not found:
+        return None
+    if len(found) != 1:
+        raise SimulationError("a deck holds more than one restart line")
+    first = re.compile(r"^\.nodeset .*$", re.M)
+    if not first.search(deck):
+        raise SimulationError("a deck's restart line has no .nodeset line to replace")
+    return RESTART.sub("", first.sub(lambda _: found[0], deck, count=1))
+
+
 def run(deck, folder, name, end_time=None, minutes=60):
     """Write deck to folder/name.sp, run ngspice in batch mode there, return the log text.
 
     end_time, where given, must be reached: the deck's control section has to
-    print 'reached = <time>' from the last point of its transient.
+    print 'reached = <time>' from the last point of its transient. Where the
+    operating point fails and the deck has a restart line, the failed deck
+    and log are kept as name_first.sp and .log and the deck runs once more.
     """
+    try:
+        return _run_once(deck, folder, name, end_time, minutes)
+    except SimulationError as error:
+        again = restarted(deck)
+        log = Path(folder) / f"{name}.log"
+        if again is None or not log.is_file() or not OP_FAILED.search(log.read_text(errors="replace")):
+            raise
+        for suffix in (".sp", ".log"):
+            (Path(folder) / f"{name}{suffix}").replace(Path(folder) / f"{name}_first{suffix}")
+        print(f"{name}: operating point failed ({error}), run again from the restart point", file=sys.stderr)
+        return _run_once(again, folder, name, end_time, minutes)
+
+
+def _run_once(deck, folder, name, end_time, minutes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"

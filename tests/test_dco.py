@@ -689,11 +689,13 @@ def test_deck_meters_the_ring_and_writes_vdco(tmp_path):
     assert "vring vdco_out vdco 0" in text and "vxreg_ref xreg_vref_source 0 0.5588" in text
     assert "wrdata ph0.dat v(ph0) v(vdco)" in text
     assert "meas tran ring_current avg i(vring) from=1.750000e-10 to=7.000000e-10" in text
-    assert (".nodeset v(ph0)=0.2794 v(xdco.ph1)=0.2794 v(xdco.ph2)=0.2794 v(vdco)=0.5588 v(vdco_out)=0.5588 "
+    assert ".nodeset v(ph0)=0.5588 v(xdco.ph1)=0 v(xdco.ph2)=0.5588 v(vdco)=0.5588 v(vdco_out)=0.5588 " in text
+    assert ("* restart: .nodeset v(ph0)=0.2794 v(xdco.ph1)=0.2794 v(xdco.ph2)=0.2794 v(vdco)=0.5588 "
             in text)
     held, _, _ = dco.deck(deck_where(tmp_path), [(0, 0)], vdco_v=0.559)
     assert "vhold vdco_out 0 0.559" in held and "regulator" not in held
-    assert ".nodeset v(ph0)=0.2795 v(xdco.ph1)=0.2795 v(xdco.ph2)=0.2795\n" in held
+    assert ".nodeset v(ph0)=0.559 v(xdco.ph1)=0 v(xdco.ph2)=0.559\n" in held
+    assert "* restart: .nodeset v(ph0)=0.2795 v(xdco.ph1)=0.2795 v(xdco.ph2)=0.2795\n" in held
 
 
 def test_transient_ends_half_a_step_past_the_last_hold(tmp_path):
