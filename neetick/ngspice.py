@@ -107,23 +107,21 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 
 
 # A deck may carry a second starting point for its operating point as the
-# comment '* restart: .nodeset ...'. Where the first fails, the deck is run
-# once more from it.
-RESTART = re.compile(r"^\* restart: (\.nodeset .*)$", re.M)
+# comment '* restart: .nodeset ...' on the line after the .nodeset that it
+# replaces. Where the first fails, the deck is run once more from it.
+RESTART = re.compile(r"^(\.nodeset .*)\n\* restart: (\.nodeset .*)$", re.M)
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|initial timepoint")
 
 
 def restarted(deck):
-    """The deck with its '* restart:' starting point in place of its first .nodeset line, or None."""
-    found = RESTART.findall(deck)
-    if not found:
+    """The deck with its '* restart:' starting point in place of the .nodeset line above it, or None."""
+    comments = re.findall(r"^\* restart: ", deck, re.M)
+    if not comments:
         return None
-    if len(found) != 1:
-        raise SimulationError("a deck holds more than one restart line")
-    first = re.compile(r"^\.nodeset .*$", re.M)
-    if not first.search(deck):
-        raise SimulationError("a deck's restart line has no .nodeset line to replace")
-    return RESTART.sub("", first.sub(lambda _: found[0], deck, count=1))
+    found = RESTART.findall(deck)
+    if len(comments) != 1 or len(found) != 1:
+        raise SimulationError("a deck's restart line is not one line after the .nodeset that it replaces")
+    return RESTART.sub(lambda match: match.group(2), deck)
 
 
 def run(deck, folder, name, end_time=None, minutes=60):

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from neetick import ngspice  # noqa: E402
 
-DECK = "* ring\n.nodeset v(ph0)=0.57 v(ph1)=0\n* restart: .nodeset v(ph0)=0.285 v(ph1)=0.285\n.end\n"
+DECK = ("* ring\n.nodeset v(vdco_out)=0.57\nx1 a b ring\n.nodeset v(ph0)=0.57 v(ph1)=0\n"
+        "* restart: .nodeset v(ph0)=0.285 v(ph1)=0.285\n.end\n")
 OP_FAILURE = "Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
 REACHED = "reached = 1.0e-08\n"
 
@@ -31,15 +32,15 @@ def fake_ngspice(monkeypatch, logs):
 # ---------------------------------------------------------------- restart point
 def test_restart_swaps_the_first_nodeset_and_drops_the_comment():
     again = ngspice.restarted(DECK)
-    assert again == "* ring\n.nodeset v(ph0)=0.285 v(ph1)=0.285\n\n.end\n"
+    assert again == "* ring\n.nodeset v(vdco_out)=0.57\nx1 a b ring\n.nodeset v(ph0)=0.285 v(ph1)=0.285\n.end\n"
     assert ngspice.restarted("* ring\n.nodeset v(ph0)=0.57\n.end\n") is None
 
 
-def test_restart_without_a_nodeset_or_with_two_fails():
-    with pytest.raises(ngspice.SimulationError, match="no .nodeset"):
-        ngspice.restarted("* ring\n* restart: .nodeset v(ph0)=0.3\n.end\n")
-    with pytest.raises(ngspice.SimulationError, match="more than one"):
-        ngspice.restarted(DECK + "* restart: .nodeset v(ph0)=0.1\n")
+def test_restart_away_from_its_nodeset_or_twice_fails():
+    with pytest.raises(ngspice.SimulationError, match="not one line after"):
+        ngspice.restarted("* ring\n.nodeset v(ph0)=0.57\nx1 a b ring\n* restart: .nodeset v(ph0)=0.3\n.end\n")
+    with pytest.raises(ngspice.SimulationError, match="not one line after"):
+        ngspice.restarted(DECK + ".nodeset v(ph2)=0\n* restart: .nodeset v(ph2)=0.1\n")
 
 
 # ---------------------------------------------------------------- runs
@@ -48,7 +49,7 @@ def test_failed_operating_point_runs_once_more_from_the_restart(tmp_path, monkey
     log = ngspice.run(DECK, tmp_path, "ring", end_time=1e-8)
     assert log == REACHED
     assert decks[0] == DECK and ".nodeset v(ph0)=0.285 v(ph1)=0.285" in decks[1]
-    assert "restart" not in decks[1]
+    assert "restart" not in decks[1] and ".nodeset v(vdco_out)=0.57" in decks[1] and "v(ph1)=0\n" not in decks[1]
     assert (tmp_path / "ring_first.log").read_text() == OP_FAILURE
     assert (tmp_path / "ring_first.sp").read_text() == DECK
     assert (tmp_path / "ring.sp").read_text() == decks[1]
