@@ -17,8 +17,10 @@ Scratch copies of both decks (ngspice alone, outside the project) showed the sam
 | ff monitor gain | none | collapsed at its stop, as in the bench |
 | ff monitor gain | stop moved 1 ps later | ran to its stop |
 
-The change of the first and fourth rows was then run on the fit decks of ss (band map), tt (band map and band 9) and ff (band map) and on the ff monitor deck, and each converged by dynamic gmin stepping and ran to its stop.
+Both changes together were then run on the fit decks of ss (band map), tt (band map and band 9) and ff (band map) and on the ff monitor deck, and each converged by dynamic gmin stepping and ran to its stop.
 
 ## Fix
 
-Every deck of neetick.dco.deck now starts the ring's three nodes at half the rail, and its transient ends half a maximum step after the last hold, so that the last step is never a remainder. The measurement windows still end at the last hold. The whole sign-off that follows this note runs every dco, fit and monitor deck so.
+Every deck of neetick.dco.deck now ends its transient half a maximum step after the last hold, so that the last step is never a remainder, and the measurement windows still end at the last hold.
+
+Starting the ring's nodes at half the rail in every deck was tried first (commit 9fc9801). In the whole sign-off that followed, the dco bench at ff_0p735v_m40c then stopped on the operating point of its lock-band deck (band 15), which had converged from the stopped ring's own levels in every earlier run, so neither starting point serves every deck. Each deck now starts from the stopped ring's levels and carries half the rail as a restart point. Where the operating point fails, neetick.ngspice.run keeps the failed deck and log beside the run (name_first.sp and .log) and runs the deck once more from the restart point. Any other failure, and a second failure of the operating point, still stops the bench. Run through neetick.ngspice.run, the ss fit deck at band 3 failed from the first point and ran to its stop from the second, and the ff lock-band deck at band 15 ran to its stop from the first.
