@@ -396,7 +396,7 @@ vref reaches the amplifier through an on-chip low-pass of 2 MΩ and 18 pF, which
 
 vdco is set at 0.570 V by the headroom of the pass device at the lowest supply. The loaded vdco, 3σ of the amplifier's offset, vref's tolerance of 5.7 mV and 10 mV of ripple must together stay at or below 0.600 V, which is 0.665 V less 65 mV of dropout. The rejection and lol rows are therefore judged at nominal vref and again with vref 3σ high and vdd at 0.655 V.
 
-The DCO was re-centred for vdco. Every NMOS leg now returns to vss through a leg run device of 512 fins, so the stopped ring draws leakage alone. The fixed load and the bank unit are 1440 and 71 fins a device, the NAND's pull-up data device is 68 fins, and P14 and P15 take one switch fin. The bank's switch gates and stage 0's run devices are driven by local inverters on vdco, so they do not follow vdd. The fine and proportional lines still swing to vdd, and through their switch gates the ring keeps a small direct path from vdd (section 8.2). Every transistor bench of the DCO and loop holds the regulator and waits for vdco to come within 0.2 mV of its loaded value before its first hold or phase step. Each bench checks this on its own waveform and fails where vdco has not settled.
+The DCO was re-centred for vdco. Every NMOS leg now returns to vss through a leg run device of 512 fins, so the stopped ring draws leakage alone. The fixed load and the bank unit are 1395 and 71 fins a device, the NAND's pull-up data device is 68 fins, and every fine half-leg switch is one fin (section 7.2). The bank's switch gates and stage 0's run devices are driven by local inverters on vdco, so they do not follow vdd. The fine and proportional lines still swing to vdd, and through their switch gates the ring keeps a small direct path from vdd (section 8.2). Every transistor bench of the DCO and loop holds the regulator and waits for vdco to come within 0.2 mV of its loaded value before its first hold or phase step. Each bench checks this on its own waveform and fails where vdco has not settled.
 
 ### 8.2 Regulator figures
 
@@ -547,7 +547,7 @@ The estimate leaves out the noise of the reference input and of vdd itself. vdco
 
 Ripple on vdd reaches the ring's frequency through the regulator, as the ring's gain against vdco times the regulator's transfer from vdd to vdco, and through the switch gates of the fine and proportional lines, which stay on vdd, as the direct path (section 8). The divider and the reference buffer stay on vdd as well, so ripple also moves the fb and ref edges at the flop. The sensitivity at the band and code that lock at 3.2 GHz is listed below against that of the bare ring on vdd.
 
-The bare ring's figures come from the dco bench runs of section 7.3 (schematic, ring and lines moved together by ±10 mV) and from the release run at commit abc4d20. The regulated figures come from the dco bench in the whole sign-off at commit c066662, from the regulator bench in the same run and from the model bench reruns at commit 75c18ac (section 14.1). The model bench takes the ring's gains and the direct path from schematic ring runs at its own lock band and H(f) from the regulator's .ac run, at the 14 ripple frequencies.
+The bare ring's figures come from dco bench runs of the ring on vdd before it was re-centred (schematic, ring and lines moved together by ±10 mV) and from the release run at commit abc4d20. The regulated figures come from the dco bench in the whole sign-off at commit c066662, from the regulator bench in the same run and from the model bench reruns at commit 75c18ac (section 14.1). The model bench takes the ring's gains and the direct path from schematic ring runs at its own lock band and H(f) from the regulator's .ac run, at the 14 ripple frequencies.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|

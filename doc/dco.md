@@ -173,7 +173,7 @@ The devices of each bit are listed below in fins. Every device is 20 nm long.
 | b3 | 8 | 568 | 80 | 8 | 1 |
 | b4 | 16 | 1136 | 160 | 16 | 1 |
 
-The switch and keeper scale with the capacitor, so every bit is sized for the same plate time constant, near 3 ps. The fixed load is an NMOS and a PMOS capacitor of 1440 fins each with their gates on the node. It sets band 0 together with the stage and the wire load.
+The switch and keeper scale with the capacitor, so every bit is sized for the same plate time constant, near 3 ps. The fixed load is an NMOS and a PMOS capacitor of 1395 fins each with their gates on the node. It sets band 0 together with the stage and the wire load.
 
 ### 5.2.1 Bank bench
 
