@@ -242,16 +242,6 @@ def ring_supply(vdco_v=None, vref_v=supply.VREF_V):
     return _positive(vdco_v if vdco_v is not None else vref_v, "ring supply")
 
 
-def tran_end(stop, step):
-    """Transient end half a maximum step past stop.
-
-    A run that steps at its maximum onto its own end can be left a remainder
-    of about 1e-24 s there, which ngspice refuses as a collapsed step (the ff
-    monitor run ended so at 22.09 ns).
-    """
-    return stop + step / 2
-
-
 def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, method="trap", title="dco staircase",
          load=None, max_step=MAX_STEP, steps_per_cycle=40, vdco_v=None, vref_v=supply.VREF_V, vdd_line=None,
          run_lead_s=None):
@@ -330,7 +320,7 @@ def deck(where, points, dco_text=None, settle_cycles=0.5, measure_cycles=3.2, me
               f"* restart: .nodeset {restart}",
               f".options method={method} rshunt=1e9", ""]
 
-    lines += [f".tran {step / 5:.3e} {tran_end(stop, step):.6e} 0 {step:.3e}",
+    lines += [f".tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -849,11 +839,7 @@ def retimed(text, points, holds):
             raise DcoError(f"the deck has no single source for {name}")
         values = [entry[name] for entry in point_levels]
         text = line.sub(lambda _: f"v{name} {name}s 0 pwl({pwl(values, holds)})", text)
-    step = re.search(r"^\.tran \S+ \S+ 0 (\S+)$", text, re.M)
-    if step is None:
-        raise DcoError("the deck has no .tran line with a maximum step")
-    end = tran_end(stop, float(step.group(1)))
-    for pattern, replacement in ((r"^(\.tran \S+ )\S+( 0 \S+)$", rf"\g<1>{end:.6e}\g<2>"),
+    for pattern, replacement in ((r"^(\.tran \S+ )\S+( 0 \S+)$", rf"\g<1>{stop:.6e}\g<2>"),
                                  (r"^(meas tran supply_current .* to=)\S+$", rf"\g<1>{stop:.6e}"),
                                  (r"^(meas tran running_current avg i\(vring\) from=)\S+( to=)\S+$",
                                   rf"\g<1>{holds[0][0]:.6e}\g<2>{stop:.6e}")):

@@ -145,6 +145,34 @@ def run(deck, folder, name, end_time=None, minutes=60):
         return _run_once(again, folder, name, end_time, minutes)
 
 
+# ngspice can end a transient one rounding error short of its stop time and
+# then refuse that last step, of about 1e-24 s, as a collapse after every point
+# up to the stop has been written (the model's monitor runs at tt and ff, with
+# 2.5e-24 s). That one refusal, with the lines an aborted batch run prints
+# after it, does not fail the run. Any other collapse still does.
+LAST_STEP = re.compile(r"Timestep too small; time = (\S+), timestep = (\S+):")
+AFTER_ABORT = re.compile(r"simulation\(s\) aborted|Error: incomplete or empty netlist")
+ROUNDING_STEP_S = 1e-20
+
+
+def last_step_only(deck, log, bad):
+    """True where the only failure is the refused rounding step at the deck's .tran stop, with the stop reached."""
+    stop = re.search(r"^\.tran \S+ (\S+)", deck, re.M)
+    steps = [LAST_STEP.search(line) for line in bad]
+    if stop is None or sum(step is not None for step in steps) != 1:
+        return False
+    if any(step is None and not AFTER_ABORT.search(line) for step, line in zip(steps, bad)):
+        return False
+    found = next(step for step in steps if step is not None)
+    try:
+        stop_s, time_s, step_s = float(stop.group(1)), float(found.group(1)), float(found.group(2))
+    except ValueError:
+        return False
+    reached = values(log).get("reached")
+    return (abs(time_s - stop_s) <= 1e-5 * stop_s and 0 < step_s < ROUNDING_STEP_S
+            and reached is not None and reached >= stop_s * (1 - 1e-6))
+
+
 def _run_once(deck, folder, name, end_time, minutes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -160,7 +188,7 @@ def _run_once(deck, folder, name, end_time, minutes):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or bad:
+    if (done.returncode != 0 or bad) and not last_step_only(deck, log, bad):
         raise SimulationError(f"{path}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'})")
     if end_time is not None:
         reached = values(log).get("reached")

@@ -4,7 +4,6 @@
 import importlib.util
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -696,26 +695,6 @@ def test_deck_meters_the_ring_and_writes_vdco(tmp_path):
     assert "vhold vdco_out 0 0.559" in held and "regulator" not in held
     assert ".nodeset v(ph0)=0.559 v(xdco.ph1)=0 v(xdco.ph2)=0.559\n" in held
     assert "* restart: .nodeset v(ph0)=0.2795 v(xdco.ph1)=0.2795 v(xdco.ph2)=0.2795\n" in held
-
-
-def test_transient_ends_half_a_step_past_the_last_hold(tmp_path):
-    text, holds, stop = dco.deck(deck_where(tmp_path), [(0, 0), (0, 31)], vref_v=0.5588)
-    assert stop == holds[-1][2]
-    found = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M)
-    step = float(found.group(3))
-    assert float(found.group(2)) == pytest.approx(stop + step / 2, abs=1e-18)
-    assert re.search(rf"^meas tran supply_current avg i\(vsupply\) from=\S+ to={stop:.6e}$", text, re.M)
-
-    later = [(begin + 1e-9, settle + 1e-9, end + 1e-9) for begin, settle, end in holds]
-    moved, moved_stop = dco.retimed(text, [(0, 0), (0, 31)], later)
-    found = re.search(r"^\.tran \S+ (\S+) 0 \S+$", moved, re.M)
-    assert moved_stop == pytest.approx(stop + 1e-9)
-    assert float(found.group(1)) == pytest.approx(moved_stop + step / 2, abs=1e-18)
-
-
-def test_transient_end_is_past_stop_by_half_the_step():
-    assert dco.tran_end(10e-9, 2e-12) == pytest.approx(10.001e-9)
-    assert dco.tran_end(10e-9, 4e-12) == pytest.approx(10.002e-9)
 
 
 def settling_ring(residual_mv, tau=0.75e-9, period=320e-12, lead=6.0e-9, step=4e-12):

@@ -231,8 +231,7 @@ def test_retimed_deck_moves_lines_stop_and_power_window():
     assert stop == holds[-1][2]
     assert f"vfn0 fn0s 0 pwl({dco.pwl([0, 1, 1], holds)})" in moved
     assert f"vb1 b1s 0 pwl({dco.pwl([0, 0, 1], holds)})" in moved
-    tran = [line for line in moved.split("\n") if line.startswith(".tran")][0]
-    assert tran.split()[2] == f"{stop + float(tran.split()[4]) / 2:.6e}"
+    assert f" {stop:.6e} 0 " in [line for line in moved.split("\n") if line.startswith(".tran")][0]
     assert f"to={stop:.6e}" in moved
     assert moved.count("pwl(") == text.count("pwl(")
 

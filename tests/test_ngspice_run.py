@@ -81,3 +81,40 @@ def test_restarted_run_that_stops_early_fails(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, [OP_FAILURE, "reached = 5.0e-09\n"])
     with pytest.raises(ngspice.SimulationError, match="stopped at"):
         ngspice.run(DECK, tmp_path, "ring", end_time=1e-8)
+
+
+# ---------------------------------------------------------------- last rounding step
+TRAN = "* ring\n.tran 4.000e-13 1.683600e-08 0 2.000e-12\n.end\n"
+ABORT = "\nrun simulation(s) aborted\nError: incomplete or empty netlist\n       or no \".plot\" lines\n"
+
+
+def collapse(time, step, reached="reached = 1.683600000000e-08\n"):
+    return (f'doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = {step}: trouble with node "vring#branch"'
+            + ABORT + reached)
+
+
+def test_refused_rounding_step_at_the_stop_passes(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [collapse("1.6836e-08", "2.5e-24")])
+    log = ngspice.run(TRAN, tmp_path, "ring", end_time=1.6836e-08)
+    assert "reached" in log
+
+
+@pytest.mark.parametrize("log", [
+    collapse("1.2e-08", "2.5e-24", "reached = 1.2e-08\n"),
+    collapse("1.6836e-08", "1e-15"),
+    collapse("1.6836e-08", "2.5e-24", ""),
+    collapse("1.6836e-08", "2.5e-24", "reached = 1.5e-08\n"),
+    collapse("1.6836e-08", "2.5e-24") + "Error: no such vector v(ph0)\n",
+    collapse("1.6836e-08", "2.5e-24") + collapse("1.6836e-08", "2.5e-24"),
+    collapse("garbled", "2.5e-24"),
+])
+def test_any_other_collapse_fails(tmp_path, monkeypatch, log):
+    fake_ngspice(monkeypatch, [log])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(TRAN, tmp_path, "ring")
+
+
+def test_rounding_step_of_a_deck_without_a_transient_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [collapse("1.6836e-08", "2.5e-24")])
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        ngspice.run("* ring\n.end\n", tmp_path, "ring")

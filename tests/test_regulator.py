@@ -388,7 +388,7 @@ def test_the_ring_deck_starts_at_once_and_writes_the_held_current(tmp_path):
     assert "wrdata ring.dat v(ph0) i(vhold)" in text
     assert begin == pytest.approx(regulator.RING_START_S + regulator.RING_LEAD_S)
     assert measure_from > begin and end > measure_from
-    assert re.search(rf"^\.tran \S+ {end + 7.5e-12:.6e} 0 1\.500e-11$", text, re.M)
+    assert re.search(rf"^\.tran \S+ {end:.6e} 0 1\.500e-11$", text, re.M)
 
 
 # ---------------------------------------------------------------- runs through ngspice
@@ -512,8 +512,7 @@ def test_the_regulated_deck_runs_the_ring_on_the_regulator_to_its_stop(tmp_path)
     text = regulator.regulated_deck(corner(tmp_path), 31, 31, 0.5712, 24e-9, "settle")
     assert "xreg xreg_vref vdco_out run vdd 0 regulator" in text and "vxreg_ref xreg_vref_source 0 0.5712" in text
     assert "vhold" not in text
-    found = re.search(r"^\.tran \S+ (\S+) 0 (\S+)$", text, re.M)
-    assert float(found.group(1)) == pytest.approx(24e-9 + float(found.group(2)) / 2, abs=1e-18)
+    assert re.search(r"^\.tran \S+ 2\.400000e-08 0 ", text, re.M)
     assert "wrdata settle.dat v(ph0) v(vdco)" in text
     assert "vfn0 fn0s 0 pwl(0 {1*vdd})" in text
 
