@@ -2,7 +2,7 @@
 
 Neetick is a hybrid integer-N PLL for the clock and strobe timing of an LPDDR-class DRAM PHY. It multiplies a 400 MHz reference by 6, 7 or 8 to 2.4, 2.8 or 3.2 GHz on ASAP7 low-threshold FinFETs at 0.70 V ±5% from −40 to 125 °C. It is a pre-layout design on the kit's predictive models.
 
-The oscillator is a constant-gain DCO: a ring of three NAND stages, each with 16 tri-state legs whose NMOS and PMOS halves switch apart. The recurrence r_i = R_{i-1}²/ΔR − R_{i-1} with ΔR = R0/512 asks each leg to be a little stronger than the one before, so that every one of the 31 fine steps moves the period by the same amount, and the loop's bandwidth and damping hold over code, band and corner. Every device is 20 nm long, so each half-leg is a stack of two one-fin devices over a switch whose fins are trimmed from the period step it gives in the ring. A five-bit bank of MOS capacitors behind transmission gates sets the band. A NAND-based PFD switches a pair of proportional legs in every stage for the width of its pulses, which sets the bandwidth. A StrongARM bang-bang flop feeds a digital accumulator clocked by the reference, whose fraction drives a first-order ΔΣ modulator on the fine code.
+The oscillator is a constant-gain DCO: a ring of three NAND stages, each with 16 tri-state legs whose NMOS and PMOS halves switch apart. The recurrence r_i = R_{i-1}²/ΔR − R_{i-1} with ΔR = R0/512 asks each leg to be a little stronger than the one before, so that every one of the 31 fine steps moves the period by the same amount, and the loop's bandwidth and damping hold over code, band and corner. Every device is 20 nm long, so each half-leg is a stack over a one-fin switch, whose upper level is two to four one-fin devices in parallel. Their count is trimmed from the period step each leg gives in the ring, and as separate devices they average their threshold mismatch. A five-bit bank of MOS capacitors behind transmission gates sets the band. A NAND-based PFD switches a pair of proportional legs in every stage for the width of its pulses, which sets the bandwidth. A StrongARM bang-bang flop feeds a digital accumulator clocked by the reference, whose fraction drives a first-order ΔΣ modulator on the fine code.
 
 The ring, its banks and its legs run on vdco, about 0.57 V, from a low-dropout regulator on the 0.70 V supply (circuits/regulator.sp). It follows vref, a new pin held at 0.570 V by the PHY, through an on-chip low-pass, and its decoupling on vdco is the loop's dominant pole. The bare ring moved 0.10 to 0.15% a millivolt of vdd; on the regulator it moves at most 0.0082% a millivolt, and in the loop model 10 mV of supply ripple no longer sets lol at any of 14 frequencies from 0.1 to 100 MHz. Every gate in the ring is driven from vdco, so only the regulator's transfer carries vdd's ripple to the period.
 
@@ -25,32 +25,32 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `signoff run --release` on a clean clone at commit abc4d20 (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model and bandwidth figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. The flow rows come from the logic placed and routed by the kit's OpenROAD flow, and sdc_unconstrained from its synthesised netlist. No analog block is laid out, so no analog figure comes from a layout.
+The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `.ci/run` on a clean clone at commit 9cc33fa, on seven cores, with the ring on the regulated supply and the stacked fine legs (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model and bandwidth figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. The flow rows come from the logic placed and routed by the kit's OpenROAD flow, and sdc_unconstrained from its synthesised netlist. No analog block is laid out, so no analog figure comes from a layout.
 
 | Row | Limit | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---:|---:|---:|---|---|
-| range_low | at most 2.4 GHz | dco | 1.861 | 1.454 | 2.253 | 0.1465 (ff) | met |
-| range_high | at least 3.2 GHz | dco | 4.814 | 3.729 | 5.894 | 0.5286 (ss) | met |
-| band_overlap | at least 4 codes | dco | 11.29 | 10.56 | 11.81 | 6.56 (ss) | met |
-| fine_step | at most 20 % | dco | 11.73 | 13.62 | 9.74 | 6.38 (ss) | met |
-| fine_step_mismatch | at most 20 % | dco_mismatch | 16.26 |  |  | 3.74 (tt) | met |
-| range_low_wire2 | at most 2.4 GHz | dco | 1.841 | 1.434 | 2.237 | 0.1626 (ff) | met |
-| range_high_wire2 | at least 3.2 GHz | dco | 4.681 | 3.591 | 5.783 | 0.3913 (ss) | met |
-| band_overlap_wire2 | at least 4 codes | dco | 8.37 | 6.22 | 9.98 | 2.22 (ss) | met |
-| fine_step_wire2 | at most 20 % | dco | 11.8 | 12.59 | 12.6 | 7.4 (ff) | met |
-| lock_typical | at most 15 ps | loop | 9.165 |  |  | 5.835 (tt) | met |
-| lock_corners | at most 15 ps | loop | 9.165 | 5.801 | 8.946 | 5.835 (tt) | met |
-| static_phase_error | at most 10 ps | loop | 2.485 | 2.429 | 2.812 | 7.188 (ff) | met |
-| power | at most 13 mW | loop | 1.422 |  |  | 11.58 (tt) | met |
-| model_agreement | at most 20 % | loop | 15.68 | 8.926 | 10.31 | 4.32 (tt) | met |
-| bandwidth | 7.5 to 12.5 MHz | model | 10.16 | 9.335 | 10.87 | 1.629 (ff) | met |
-| peaking | at most 2 dB | model | 0.1583 | 0.1565 | 0.1515 | 1.842 (tt) | met |
-| lock_time | at most 3 us | model | 2.348 | 2.348 | 2.348 | 0.6525 (ff) | met |
-| random_jitter | at most 5 ps | model |  | 1.787 |  | 3.213 (ss) | met |
-| monitor_frequency | at most 0.05 % | model | 0.02433 | 0.02428 | 0.02153 | 0.02567 (tt) | met |
-| monitor_gain | at most 10 % | model | 0.9815 | 1.216 | 1.396 | 8.604 (ff) | met |
-| reference_spur | at most -35 dBc | model | -56.43 | -54.87 | -55.09 | 19.87 (ss) | met, stretch |
-| supply_jitter | none | model | 226.8 | 356.5 | 174.3 |  | printed only, stretch |
+| range_low | at most 2.4 GHz | dco | 1.829 | 1.521 | 2.154 | 0.2465 (ff) | met |
+| range_high | at least 3.2 GHz | dco | 4.391 | 3.617 | 5.215 | 0.4171 (ss) | met |
+| band_overlap | at least 4 codes | dco | 15.83 | 15.85 | 15.82 | 11.82 (ff) | met |
+| fine_step | at most 20 % | dco | 6.59 | 9.91 | 7.08 | 10.09 (ss) | met |
+| fine_step_mismatch | at most 20 % | dco_mismatch | 10.99 |  |  | 9.01 (tt) | met |
+| range_low_wire2 | at most 2.4 GHz | dco | 1.801 | 1.491 | 2.129 | 0.271 (ff) | met |
+| range_high_wire2 | at least 3.2 GHz | dco | 4.245 | 3.465 | 5.088 | 0.2653 (ss) | met |
+| band_overlap_wire2 | at least 4 codes | dco | 14.54 | 13.74 | 15.07 | 9.74 (ss) | met |
+| fine_step_wire2 | at most 20 % | dco | 8.8 | 8.95 | 9.17 | 10.83 (ff) | met |
+| lock_typical | at most 15 ps | loop | 7.722 |  |  | 7.278 (tt) | met |
+| lock_corners | at most 15 ps | loop | 7.722 | 9.406 | 10.08 | 4.92 (ff) | met |
+| static_phase_error | at most 10 ps | loop | 2.123 | 2.555 | 2.754 | 7.246 (ff) | met |
+| power | at most 13 mW | loop | 1.838 |  |  | 11.16 (tt) | met |
+| model_agreement | at most 20 % | loop | 15.37 | 3.607 | 10.17 | 4.627 (tt) | met |
+| bandwidth | 7.5 to 12.5 MHz | model | 9.874 | 8.676 | 10.13 | 1.176 (ss) | met |
+| peaking | at most 2 dB | model | 0.1792 | 0.1933 | 0.1792 | 1.807 (ss) | met |
+| lock_time | at most 3 us | model | 2.587 | 2.348 | 2.268 | 0.4125 (tt) | met |
+| random_jitter | at most 5 ps | model |  | 2.109 |  | 2.891 (ss) | met |
+| monitor_frequency | at most 0.05 % | model | 0.02406 | 0.02208 | 0.02035 | 0.02594 (tt) | met |
+| monitor_gain | at most 10 % | model | 1.134 | 0.862 | 0.6239 | 8.866 (tt) | met |
+| reference_spur | at most -35 dBc | model | -53.84 | -56.6 | -58.36 | 18.84 (tt) | met, stretch |
+| supply_jitter | none | model | 9.473 | 13.25 | 9.849 |  | printed only, stretch |
 | logic_bench | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
 | logic_cases | at least 8 cases | logic | 106 |  |  | 98 (tt) | met |
 | logic_reset | at most 0 outputs | logic | 0 |  |  | 0 (tt) | met |
@@ -58,16 +58,22 @@ The table below gives every row of the specification and of the project with its
 | hold_slack | at least 0 ns | flow | 0.0192 |  |  | 0.0192 (tt) | met |
 | route_violations | at most 0 violations | flow | 0 |  |  | 0 (tt) | met |
 | unconstrained | at most 0 endpoints | flow | 0 |  |  | 0 (tt) | met |
-| loop_code_settles | at most 50 % | loop | 8.98 | 14.31 | 1.477 | 35.69 (ss) | met |
-| limit_cycle_agreement | at most 20 % | loop | 36.26 | 7.734 | 24.9 | -16.26 (tt) | missed |
+| loop_code_settles | at most 50 % | loop | 7.766 | 7.6 | 2.525 | 42.23 (tt) | met |
+| limit_cycle_agreement | at most 20 % | loop | 40.05 | 8.13 | 7.229 | -20.05 (tt) | missed |
 | track_quiet | at most 1 % | model | 0 | 0 | 0 | 1 (ff) | met |
+| ripple_lol | at most 0 events | model | 0 | 0 | 0 | 0 (ff) | met |
 | logic_settled | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
-| bank_weights | at most 3.3 % | bank | 1.581 | 2.16 | 1.056 | 1.14 (ss) | met |
-| fine_step_mismatch_slow_wire2 | at most 20 % | dco_mismatch_slow |  | 18.23 |  | 1.77 (ss) | met |
+| bank_weights | at most 3.3 % | bank | 2.159 | 2.9 | 1.522 | 0.4 (ss) | met |
+| fine_step_mismatch_slow_wire2 | at most 20 % | dco_mismatch_slow |  | 14.5 |  | 5.5 (ss) | met |
 | bbpd_dead_zone_crossing | at most 0.2 ps | bbpd_crossing | 0 |  |  | 0.2 (tt) | met |
-| fitted_bandwidth | 7.5 to 12.5 MHz | bandwidth |  |  | 10.87 | 1.629 (ff) | met |
+| fitted_bandwidth | 7.5 to 12.5 MHz | bandwidth |  |  | 10.13 | 2.366 (ff) | met |
 | sdc_unconstrained | at most 0 endpoints | constraints | 0 |  |  | 0 (tt) | met |
-A blank cell is a corner where the row is not judged. limit_cycle_agreement is missed at tt_0p70v_25c and ff_0p735v_m40c, and after three recorded attempts it is marked out of reach (failure note "Limit-cycle comparison misses at ss and ff", and one note for each attempt). It is still run and printed, and it is the only item that keeps the release back (section 2.1). The two stretch rows are printed and gate nothing.
+| regulator_phase_margin | at least 45 deg | regulator_ac | 61.04 | 74.25 | 60.65 | 15.65 (ff) | met |
+| regulator_settle | at most 0.2 mV | regulator | 0.0032 | 0.01386 | 0.00828 | 0.1861 (ss) | met |
+| regulated_sensitivity | at most 0.015 %/mV | regulator | 0.00735 | 0.0085 | 0.00821 | 0.0065 (ss) | met |
+| ripple_check | at most 3 dB | regulator |  | 0.017 |  | 2.983 (ss) | met |
+| regulator_load_bound | at most 0 loads | regulator | 0 | 0 | 0 | 0 (ff) | met |
+A blank cell is a corner where the row is not judged. limit_cycle_agreement is missed at tt_0p70v_25c, and after three recorded attempts it is marked out of reach (failure note "Limit-cycle comparison misses at ss and ff", and one note for each attempt). It is still run and printed. The two stretch rows are printed and gate nothing. The paragraphs below give the figures of the ring as it ran on vdd, at commit abc4d20, where they name no other run.
 
 The self-test monitor is in the logic. A self-clearing request in CTRL, taken in TRACK with lock high, opens the loop, counts fb over 4096 reference cycles with the modulator running on the frozen fraction, then counts at MON_CODE and MON_CODE + 16 with the codes driven straight to the thermometer decoder, and returns to ACQUIRE (Loop logic, section 8). The fb counter and its Gray copy are 13 bits wide. Both monitor rows are the worst of 105 runs a corner: nine noiseless runs at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97, and 16 seeds a ratio with the ring's walk, once with the fb-edge noise at its bound and once at zero. MON_COUNT is judged against the mean fb frequency over its own counting window and lay within one count (0.024%) of it in every run. MON_GAIN is judged against transistor runs of the ring at codes 8 and 24 of the band each run locked at, while the plant takes its staircase at those bands from other ring points (codes 0 and 31 of every band within one of each ratio's lock band), and it read within 2.3 counts of the ring everywhere (Loop model, sections 5.3 and 7.2).
 
@@ -95,6 +101,8 @@ The rows lock_typical, lock_corners and static_phase_error come from the settlin
 | model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.82 | 1.60 | 2.17 |
 
 ### 2.1 Release run
+
+`.ci/run` was run on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). Its sign-off judged 41 of the 42 specification and project rows met, with limit_cycle_agreement (40.05% at tt) the one unmet row, out of reach after its three attempts, and the lock comparison passed. The table of section 2 comes from this run. The benches took far more than the 160 CPU minutes that the sign-off is held to (loop 24.7 to 24.9 a corner, model 17.7 to 24.0, dco 10.7 to 12.3 a run), and no two-core run has been made on the regulated supply (signoff/pending regulated-supply-cpu-budget). The paragraphs of section 2 after its table, and the runs and CPU table below, give the figures of the ring as it ran on vdd at commits abc4d20 and fd0dc3f, and the datasheet gives the figures on vdco with their runs (Verification status, section 14).
 
 `signoff run signoff/neetick.toml --release` was run once on a clean clone at commit abc4d20, with an empty HOME and the specification's folder beside the clone, on six cores (`taskset -c 2-7`). It took 31 minutes of wall time and ended with SIGNOFF OPEN. The lock comparison passed, all four planted faults were caught, and 35 of the 36 specification and project rows were met. The one item that keeps the release back is limit_cycle_agreement (36.26% at tt against 20), which the run reports as unmet and recorded as out of reach with its three attempts. Every other check was not applicable to a PLL judged by its rows (no Liberty, no rebuilt view, no goal). The table of section 2 comes from this run.
 

@@ -4,7 +4,7 @@ Neetick multiplies a 400 MHz reference by 6, 7 or 8 to 2.4, 2.8 or 3.2 GHz for t
 
 The analog blocks are SPICE subcircuits in circuits/ and the logic is SystemVerilog in rtl/. Every figure in this datasheet comes from one of four sources, and each says which: schematic simulation (ngspice 45, the kit's predictive models, junction areas and estimated wire loads), the sampled loop model fitted at each corner to schematic runs of the blocks, the logic simulated in Icarus 13, or the logic placed and routed by the kit's OpenROAD flow and timed by OpenSTA. No analog block has been laid out, so no analog figure comes from an extracted layout.
 
-Every table names the runs that made its figures. The rows of section 6, the regulated supply of section 8 and the figures on vdco in sections 10 and 11 come from the whole sign-off at commit c066662 and from reruns of the loop and model benches at commit 75c18ac (section 14.1). Where a table in sections 7, 9, 12 and 13 names no other run, its figures come from `signoff run --release` on a clean clone at commit abc4d20 (section 14.1). Sections 7, 9 and 12 describe the ring as it ran on vdd, before it was re-centred for vdco (section 8.1), and their tables have not been drawn again from the runs on vdco.
+Every table names the runs that made its figures. The rows of section 6 come from the whole sign-off in `.ci/run` on a clean clone at commit 9cc33fa (section 14.1). The regulated supply of section 8 and the figures on vdco in sections 10 and 11 come from the whole sign-off at commit c066662 and from reruns of the loop and model benches at commit 75c18ac, on the earlier fine legs. Where a table in sections 9, 12 and 13 names no other run, its figures come from `signoff run --release` on a clean clone at commit abc4d20, with the ring on vdd (section 14.1). Sections 9 and 12 describe the ring as it ran on vdd, and their tables have not been drawn again from the runs on vdco.
 
 ## 1. Features
 
@@ -188,39 +188,39 @@ The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are cover
 
 ### 6.1 Specification rows
 
-The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, "no figure" marks a corner where the bench stopped before it printed the figure, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. The dco, dco_mismatch, logic and flow figures come from the whole sign-off at commit c066662, and the model figures from the rerun of the model bench at commit 75c18ac (section 14.1). The loop rows at every corner come from the loop bench at commit f12fd27 (Closed loop, section 6), whose one-phase transfer holds its inputs high until the PFD's clear. Its fits, settling run and transistor run gave the figures of the reruns at 9ec0502 at every corner. Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
+The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. Every figure comes from the whole sign-off in `.ci/run` on a clean clone at commit 9cc33fa, on the stacked fine legs of commit 7b27ccf (section 14.1). Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
 
 | Row | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---:|---:|---:|---|---|
-| range_low (GHz) | at most 2.4 | dco | schematic | 1.8322 | 1.5261 | 2.1553 | 0.2447 (ff) | met |
-| range_high (GHz) | at least 3.2 | dco | schematic | 4.3364 | 3.5745 | 5.1503 | 0.3745 (ss) | met |
-| band_overlap (codes) | at least 4 | dco | schematic | 11.67 | 10.77 | 12.27 | 6.77 (ss) | met |
-| fine_step (%) | at most 20 | dco | schematic | 11.02 | 8.83 | 13.69 | 6.31 (ff) | met |
-| fine_step_mismatch (%) | at most 20 | dco_mismatch | schematic, 8 seeds | 13.33 | | | 6.67 (tt) | met |
-| range_low_wire2 (GHz) | at most 2.4 | dco | schematic | 1.8049 | 1.4981 | 2.1313 | 0.2687 (ff) | met |
-| range_high_wire2 (GHz) | at least 3.2 | dco | schematic | 4.1866 | 3.4188 | 5.0201 | 0.2188 (ss) | met |
-| band_overlap_wire2 (codes) | at least 4 | dco | schematic | 8.86 | 6.12 | 10.65 | 2.12 (ss) | met |
-| fine_step_wire2 (%) | at most 20 | dco | schematic | 16.10 | 14.83 | 17.85 | 2.15 (ff) | met |
-| lock_typical (ps) | at most 15 | loop, settling run | schematic | 7.87 | | | 7.13 (tt) | met |
-| lock_corners (ps) | at most 15 | loop, settling run | schematic | 7.87 | 6.72 | 9.10 | 5.90 (ff) | met |
-| static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.19 | 2.68 | 2.53 | 7.32 (ss) | met |
-| power (mW) | at most 13 | loop, transistor run | schematic | 1.810 | | | 11.19 (tt) | met |
-| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 7.58 | 7.41 | 2.85 | 12.42 (tt) | met |
-| bandwidth (MHz) | 7.5 to 12.5 | model | model | 9.78 | 9.21 | 10.14 | 1.71 (ss) | met |
-| peaking (dB) | at most 2 | model | model | 0.147 | 0.146 | 0.149 | 1.85 (ff) | met |
-| lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.3475 | 2.5075 | 2.3475 | 0.4925 (ss) | met |
-| random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model | | 1.703 | | 3.297 (ss) | met |
-| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.0242 | 0.0191 | 0.0198 | 0.0258 (tt) | met |
-| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 0.87 | 0.90 | 0.79 | 9.10 (ss) | met |
-| reference_spur (dBc) | at most −35 | model | model, kick from the schematic transfer | −53.72 | −56.28 | −58.31 | 18.72 (tt) | met, stretch |
-| supply_jitter (ps rms) | none | model | estimate from the model | 9.28 | 12.16 | 9.84 | | printed, stretch |
-| logic_bench (cases) | at most 0 | logic | logic in Icarus with the typed-in model | 0 | | | 0 (tt) | met |
-| logic_cases (cases) | at least 8 | logic | logic in Icarus | 106 | | | 98 (tt) | met |
-| logic_reset (outputs) | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
-| setup_slack (ns) | at least 0 | flow | routed logic, slow corner | 0.335 | | | 0.335 (tt) | met |
-| hold_slack (ns) | at least 0 | flow | routed logic, fast corner | 0.0192 | | | 0.0192 (tt) | met |
-| route_violations | at most 0 | flow | routed logic | 0 | | | 0 (tt) | met |
-| unconstrained (endpoints) | at most 0 | flow | routed logic | 0 | | | 0 (tt) | met |
+| range_low (GHz) | at most 2.4 | dco | schematic | 1.829 | 1.521 | 2.154 | 0.2465 (ff) | met |
+| range_high (GHz) | at least 3.2 | dco | schematic | 4.391 | 3.617 | 5.215 | 0.4171 (ss) | met |
+| band_overlap (codes) | at least 4 | dco | schematic | 15.83 | 15.85 | 15.82 | 11.82 (ff) | met |
+| fine_step (%) | at most 20 | dco | schematic | 6.59 | 9.91 | 7.08 | 10.09 (ss) | met |
+| fine_step_mismatch (%) | at most 20 | dco_mismatch | schematic, 8 seeds | 10.99 |  |  | 9.01 (tt) | met |
+| range_low_wire2 (GHz) | at most 2.4 | dco | schematic | 1.801 | 1.491 | 2.129 | 0.271 (ff) | met |
+| range_high_wire2 (GHz) | at least 3.2 | dco | schematic | 4.245 | 3.465 | 5.088 | 0.2653 (ss) | met |
+| band_overlap_wire2 (codes) | at least 4 | dco | schematic | 14.54 | 13.74 | 15.07 | 9.74 (ss) | met |
+| fine_step_wire2 (%) | at most 20 | dco | schematic | 8.8 | 8.95 | 9.17 | 10.83 (ff) | met |
+| lock_typical (ps) | at most 15 | loop, settling run | schematic | 7.722 |  |  | 7.278 (tt) | met |
+| lock_corners (ps) | at most 15 | loop, settling run | schematic | 7.722 | 9.406 | 10.08 | 4.92 (ff) | met |
+| static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.123 | 2.555 | 2.754 | 7.246 (ff) | met |
+| power (mW) | at most 13 | loop, transistor run | schematic | 1.838 |  |  | 11.16 (tt) | met |
+| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 15.37 | 3.607 | 10.17 | 4.627 (tt) | met |
+| bandwidth (MHz) | 7.5 to 12.5 | model | model | 9.874 | 8.676 | 10.13 | 1.176 (ss) | met |
+| peaking (dB) | at most 2 | model | model | 0.1792 | 0.1933 | 0.1792 | 1.807 (ss) | met |
+| lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.587 | 2.348 | 2.268 | 0.4125 (tt) | met |
+| random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model |  | 2.109 |  | 2.891 (ss) | met |
+| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.02406 | 0.02208 | 0.02035 | 0.02594 (tt) | met |
+| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 1.134 | 0.862 | 0.6239 | 8.866 (tt) | met |
+| reference_spur (dBc) | at most −35 | model | model, kick from the schematic transfer | -53.84 | -56.6 | -58.36 | 18.84 (tt) | met, stretch |
+| supply_jitter (ps rms) | none | model | estimate from the model | 9.473 | 13.25 | 9.849 |  | printed, stretch |
+| logic_bench (cases) | at most 0 | logic | logic in Icarus with the typed-in model | 0 |  |  | 0 (tt) | met |
+| logic_cases (cases) | at least 8 | logic | logic in Icarus | 106 |  |  | 98 (tt) | met |
+| logic_reset (outputs) | at most 0 | logic | logic in Icarus | 0 |  |  | 0 (tt) | met |
+| setup_slack (ns) | at least 0 | flow | routed logic, slow corner | 0.335 |  |  | 0.335 (tt) | met |
+| hold_slack (ns) | at least 0 | flow | routed logic, fast corner | 0.0192 |  |  | 0.0192 (tt) | met |
+| route_violations | at most 0 | flow | routed logic | 0 |  |  | 0 (tt) | met |
+| unconstrained (endpoints) | at most 0 | flow | routed logic | 0 |  |  | 0 (tt) | met |
 
 The rows are defined as follows, where the name alone does not say it.
 
@@ -237,29 +237,29 @@ The rows are defined as follows, where the name alone does not say it.
 
 ### 6.2 Project rows
 
-The project holds the further rows below, each aimed at a fault or a weakness that the specification's rows would not show. The runs are those of section 6.1, and the regulator rows come from the whole sign-off at commit c066662.
+The project holds the further rows below, each aimed at a fault or a weakness that the specification's rows would not show. The runs are those of section 6.1.
 
 | Row | Measures | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---|---:|---:|---:|---|---|
-| loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 7.88 | 8.59 | 2.63 | 41.41 (ss) | met |
-| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 40.54 | 3.61 | 30.99 | −20.54 (tt) | missed at tt and ff, out of reach (section 14.3) |
-| track_quiet (%) | share of 1024 TRACK cycles above GAIN's reset last gear, worst of 16 seeds, with the ring's walk and the edge noise at zero | at most 1 | model | model with the logic in Icarus | 0 | 0 | 0 | 1 (every corner) | met |
-| ripple_lol (events) | largest lol count under 10 mV of vdd ripple at 14 frequencies from 0.1 to 100 MHz, 17 runs each, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0 | model | estimate from the model, with the regulator's transfer from the schematic | 0 | 0 | 0 | 0 (every corner) | met |
-| logic_settled (cases) | lock, gear and capture cases whose rms error over the last 128 cycles exceeds σe + 2 ps | at most 0 | logic | logic in Icarus | 0 | | | 0 (tt) | met |
-| bank_weights (%) | largest deviation of a bank bit's switched capacitance from 2^i times the LSB's, at five bias levels | at most 3.3 | bank | schematic | 2.159 | 2.900 | 1.522 | 0.40 (ss) | met |
-| fine_step_mismatch_slow_wire2 (%) | worst fine-step deviation over seeds 1 to 8 at band 0 and the lock band, with doubled wires | at most 20 | dco_mismatch_slow | schematic | | 24.12 | | −4.12 (ss) | missed |
-| bbpd_dead_zone_crossing (ps) | width of the skews at which the flop's outputs are not split within 1 ns, at ss devices, −40 °C and 0.735 V | at most 0.2 | bbpd_crossing | schematic | 0 | | | 0.2 (tt) | met |
-| fitted_bandwidth (MHz) | bandwidth from the DCO and transfer fits alone | 7.5 to 12.5 | bandwidth | model | | | 10.1 | 2.4 (ff) | met |
-| sdc_unconstrained (endpoints) | timing endpoints that no constraint reaches, in one OpenSTA session on the synthesised netlist and the SDC | at most 0 | constraints | synthesised logic | 0 | | | 0 (tt) | met |
+| loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 7.766 | 7.6 | 2.525 | 42.23 (tt) | met |
+| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 40.05 | 8.13 | 7.229 | -20.05 (tt) | missed at tt and ff, out of reach (section 14.3) |
+| track_quiet (%) | share of 1024 TRACK cycles above GAIN's reset last gear, worst of 16 seeds, with the ring's walk and the edge noise at zero | at most 1 | model | model with the logic in Icarus | 0 | 0 | 0 | 1 (ff) | met |
+| ripple_lol (events) | largest lol count under 10 mV of vdd ripple at 14 frequencies from 0.1 to 100 MHz, 17 runs each, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0 | model | estimate from the model, with the regulator's transfer from the schematic | 0 | 0 | 0 | 0 (ff) | met |
+| logic_settled (cases) | lock, gear and capture cases whose rms error over the last 128 cycles exceeds σe + 2 ps | at most 0 | logic | logic in Icarus | 0 |  |  | 0 (tt) | met |
+| bank_weights (%) | largest deviation of a bank bit's switched capacitance from 2^i times the LSB's, at five bias levels | at most 3.3 | bank | schematic | 2.159 | 2.9 | 1.522 | 0.4 (ss) | met |
+| fine_step_mismatch_slow_wire2 (%) | worst fine-step deviation over seeds 1 to 8 at band 0 and the lock band, with doubled wires | at most 20 | dco_mismatch_slow | schematic |  | 14.5 |  | 5.5 (ss) | met |
+| bbpd_dead_zone_crossing (ps) | width of the skews at which the flop's outputs are not split within 1 ns, at ss devices, −40 °C and 0.735 V | at most 0.2 | bbpd_crossing | schematic | 0 |  |  | 0.2 (tt) | met |
+| fitted_bandwidth (MHz) | bandwidth from the DCO and transfer fits alone | 7.5 to 12.5 | bandwidth | model |  |  | 10.13 | 2.366 (ff) | met |
+| sdc_unconstrained (endpoints) | timing endpoints that no constraint reaches, in one OpenSTA session on the synthesised netlist and the SDC | at most 0 | constraints | synthesised logic | 0 |  |  | 0 (tt) | met |
 | regulator_phase_margin (deg) | least phase margin of the regulator loop broken at the pass gate, over the stopped ring at two points and a grid of running loads | at least 45 | regulator_ac | schematic | 61.04 | 74.25 | 60.65 | 15.65 (ff) | met |
-| regulator_settle (mV) | largest deviation of vdco's ring-cycle mean from its loaded value, from 20 ns after run rises, at band 31, code 31 | at most 0.2 | regulator | schematic | 0.00366 | 0.01241 | 0.00856 | 0.188 (ss) | met |
-| regulated_sensitivity (%/mV) | worst \|H(f)\| × the ring's gain against vdco + \|direct path\|, static and from 0.1 to 100 MHz, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0.015 | regulator | schematic | 0.00658 | 0.00815 | 0.00736 | 0.00685 (ss) | met |
-| ripple_check (dB) | difference between the ring's frequency modulation under 10 mV at 10 MHz on vdd and the .ac prediction, with its phase | at most 3 | regulator | schematic | | 0.015 | | 2.985 (ss) | met |
-| regulator_load_bound (loads) | ring loads of the regulator bench that lie outside the load grid of regulator_ac | at most 0 | regulator | schematic | 0 | 0 | 0 | 0 (every corner) | met |
+| regulator_settle (mV) | largest deviation of vdco's ring-cycle mean from its loaded value, from 20 ns after run rises, at band 31, code 31 | at most 0.2 | regulator | schematic | 0.0032 | 0.01386 | 0.00828 | 0.1861 (ss) | met |
+| regulated_sensitivity (%/mV) | worst \|H(f)\| × the ring's gain against vdco + \|direct path\|, static and from 0.1 to 100 MHz, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0.015 | regulator | schematic | 0.00735 | 0.0085 | 0.00821 | 0.0065 (ss) | met |
+| ripple_check (dB) | difference between the ring's frequency modulation under 10 mV at 10 MHz on vdd and the .ac prediction, with its phase | at most 3 | regulator | schematic |  | 0.017 |  | 2.983 (ss) | met |
+| regulator_load_bound (loads) | ring loads of the regulator bench that lie outside the load grid of regulator_ac | at most 0 | regulator | schematic | 0 | 0 | 0 | 0 (ff) | met |
 
 The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c. The regulator rows and their benches are described in section 8.
 
-fine_step_mismatch_slow_wire2 is missed on the ring as re-centred for vdco. Seed 2 read 24.12% at band 0 and 23.05% at band 1, the lock band, and seeds 4 and 8 read 20.74 and 20.94% at band 0, while the other five seeds lay between 16.92 and 19.71%. The same row read 18.23% on the ring as it ran on vdd (commit f3e857b). The tail of this row is the pending item fine-step-trim (section 14.2).
+fine_step_mismatch_slow_wire2 read 24.12% on the ring as first re-centred for vdco (whole sign-off at c066662), with one-fin data devices in every half-leg. With two to four one-fin top devices a half-leg (section 7.2) it reads 14.50%, where it read 18.23% on the ring as it ran on vdd (commit f3e857b).
 
 ### 6.3 Doubled wire load
 
@@ -636,7 +636,9 @@ The worst setup path runs from the falling-edge flop of early into the accumulat
 
 ### 14.1 Runs
 
-The figures of this datasheet for the ring on vdco come from the runs below, all on the schematic, and the model rows from the loop model fitted to schematic runs.
+The rows of section 6 come from `.ci/run` on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). Its sign-off judged 41 of the 42 specification and project rows met, and limit_cycle_agreement was the one unmet row (40.05% at tt, out of reach, section 14.3). The lock comparison passed. The benches took these CPU minutes: dco 10.72 to 12.25 a run, loop 24.73 to 24.86 a corner, model 17.73 to 23.95 a corner, dco_mismatch_slow 16.74, flow 13.70, dco_mismatch 10.57 and bandwidth 8.41, so the whole sign-off is far over its 160 CPU minutes (pending regulated-supply-cpu-budget). No two-core run has been made on the regulated supply.
+
+The other figures of this datasheet for the ring on vdco, on the earlier fine legs, come from the runs below, all on the schematic, and the model rows from the loop model fitted to schematic runs.
 
 | Run | Command | Commit | Figures |
 |---|---|---|---|
@@ -676,13 +678,12 @@ The open items of the pending list are summarised below with the figures of the 
 
 | Item | Status | Figure and reason |
 |---|---|---|
-| limit_cycle_agreement | missed, out of reach | 40.54, 3.61 and 30.99% at tt, ss and ff on vdco (limit 20, loop bench at f12fd27). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 14.3). |
+| limit_cycle_agreement | missed, out of reach | 40.05, 8.13 and 7.23% at tt, ss and ff on the stacked legs (limit 20, `.ci/run` at 9cc33fa). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 14.3). |
 | wire2-limit-cycle | missed with doubled wires | 33.43, 7.22 and 10.41% at tt, ss and ff on the ring as it ran on vdd (`make wire2` at 7cb322c), for the same reason. It has not been run on vdco. |
 | wire2-bank-weights | missed with doubled wires | bank_weights read 3.104, 4.235 and 2.081% at tt, ss and ff with doubled wires on the bank before it was re-centred (bank bench at bf7bb5b), over 3.3% at ss, because every plate carries the same wire estimate. The band step DNL stayed at 0.164 LSB, since the error is common to every bit. |
 | leg-gain-split | missed | kp_up / kp_down reads 1.055, 1.094 and 1.087 at tt, ss and ff on vdco (model bench at 75c18ac), against a match within 5% at every corner, where it read 1.208, 1.278 and 1.309 on vdd. On vdd 18 and 15 fins missed model_agreement at ff (41.56%, loop bench at 7cb94f7), and 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so neither was taken. |
-| fine-step-trim | open | fine_step_mismatch_slow_wire2 reads 24.12% at ss with doubled wires on vdco (seed 2, band 0), over its limit of 20 (section 6.2). On vdd, over 32 seeds at ss with doubled wires (`make mismatch-study` at 9e5eb96), the mean + 3σ reached 21.27% at band 0. One switch fin moves a step by 16 to 23% and is the finest trim. |
+| fine-step-trim | open | The half-legs are trimmed by their count of one-fin top devices (section 7.2). fine_step_mismatch_slow_wire2 reads 14.50% and fine_step_mismatch 10.99% (`.ci/run` at 9cc33fa, schematic). `make mismatch-study`, the crossings, the tuning curves and the dco_stage bench have not been run on these legs, and the finer dithered step is not built. |
 | flow-cpu-share | over share | The flow bench took 16.97 CPU minutes in the whole sign-off against a share of 10. In the release run it took 12.53, about 7 of them in the detailed router's first two iterations at every floorplan tried. |
-| supply-ripple-lol | open | On vdd, 10 mV of ripple set lol at 0.5 to 2 MHz at every corner in the loop model, and at 0.2 to 3.2 MHz at ss, because the ring moved 0.10 to 0.15% a millivolt. On vdco no ripple run set lol at any corner, frequency or setting (ripple_lol 0, section 11). |
 | typed-in-model-parameters | open | The logic bench and the recorded jitter corners use typed-in fits from before the 2 ps DCO runs and before the ring ran on vdco, and the ff entry comes from a gear rerun (code 18.03 where trap at 2 ps gives 17.33). |
 | jitter-edge-bounds | open | The reference buffer, PFD, divider and flop enter the jitter estimate as kT/C bounds, not .noise runs. They give 0.519 of the 1.703 ps estimate at ss (model bench at 75c18ac). |
 | jitter-recorded-corners | open | The ring noise of tt and ff is typed in from the jitter study at b38ebe0, with the ring on vdd, and is not recomputed in the sign-off, because the estimate costs 5.5 to 7.1 CPU minutes a corner. |
