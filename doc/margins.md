@@ -192,5 +192,5 @@ The least margins are 0.1279 GHz on range_high_wire2 at ss with vdco low, agains
 - model_agreement keeps 1.13 points of its limit at ss with doubled wires (section 2.3).
 - The crossings of section 3.1 ran the divider's output stage as it was before the matched fbb stage and the DCO on vdd, and they have not been run again since.
 - fine_step_mismatch_slow_wire2 is missed with 24.12% on the DCO on vdco (section 2.3).
-- The loop and model rows have no figure of the DCO on vdco, because those benches stopped in the sign-off run at c066662 (section 2.1).
+- The loop and model rows on vdco, with the stacked fine legs, come from `.ci/run` at 9cc33fa (datasheet, section 6), where each was met at every corner but limit_cycle_agreement at tt. Their doubled-wire figures have not been run on vdco.
 - The dco_mismatch and bank benches have not been run with wire_scale 2 on the DCO as built.

@@ -36,7 +36,7 @@ D(e) is measured with fb from a source, so a pulse of width e moves the ring by 
 
 For a straight D of slope k this gives e = (p + k·(d + t_leg))/(1 + k), and while the error stays above d + t_leg the decay is 1/(1 + k) per cycle instead of 1 − k. A DN pulse starts at fb and cannot move it, so the negative side keeps the plain map. The kicks k[n] are optional and stand for the fine code of each cycle beyond the mean that c already holds. The loop bench fills them from the codes that its transistor run replays (Closed loop, section 5).
 
-t_leg is read from the comparison's transfer runs, as the delay from ref at the PFD pin to the rise of UP at the legs, averaged over the events with fb late. It was 44.3 and 32.2 ps at tt and ff (loop bench at commit 9ec0502, schematic, Closed loop, section 6), and the loop bench at 75c18ac gave no figure at ss. The closed-loop plant (class Plant) keeps the plain map. Its limit cycle stays within about ±10 ps, far inside d + t_leg, but the errors of an acquisition can reach further, and the lock-time runs do not carry the coupling yet.
+t_leg is read from the comparison's transfer runs, as the delay from ref at the PFD pin to the rise of UP at the legs, averaged over the events with fb late. It was 44.2, 63.9 and 32.2 ps at tt, ss and ff in `.ci/run` at commit 9cc33fa (loop bench, schematic). The closed-loop plant (class Plant) keeps the plain map. Its limit cycle stays within about ±10 ps, far inside d + t_leg, but the errors of an acquisition can reach further, and the lock-time runs do not carry the coupling yet.
 
 tests/test_model.py holds the cases of the step map. A pulse longer than d decays at 1/(1 + k), one within d at 1 − k, a −150 ps step keeps 1 − k, a long pulse crosses from the coupled map into the plain one, t_leg holds the coupling off, and kicks add to the phase of their own cycle.
 
