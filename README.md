@@ -102,7 +102,7 @@ The rows lock_typical, lock_corners and static_phase_error come from the settlin
 
 ### 2.1 Release run
 
-`.ci/run` was run on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). Its sign-off judged 41 of the 42 specification and project rows met, with limit_cycle_agreement (40.05% at tt) the one unmet row, out of reach after its three attempts, and the lock comparison passed. The table of section 2 comes from this run. The benches took far more than the 160 CPU minutes that the sign-off is held to (loop 24.7 to 24.9 a corner, model 17.7 to 24.0, dco 10.7 to 12.3 a run), and no two-core run has been made on the regulated supply (signoff/pending regulated-supply-cpu-budget). The paragraphs of section 2 after its table, and the runs and CPU table below, give the figures of the ring as it ran on vdd at commits abc4d20 and fd0dc3f, and the datasheet gives the figures on vdco with their runs (Verification status, section 14).
+`.ci/run` was run on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). It exited 0 in 52 minutes of wall time with SIGNOFF OPEN, 1168 unit tests passed and all five planted faults were caught. Its sign-off judged 41 of the 42 specification and project rows met, with limit_cycle_agreement (40.05% at tt) the one unmet row, out of reach after its three attempts, and the lock comparison passed. The table of section 2 comes from this run. The benches took 273.29 CPU minutes with the fault reruns, far more than the 160 that the sign-off is held to (loop 24.7 to 24.9 a corner, model 17.7 to 24.0, dco 10.7 to 12.3 a run), and no two-core run has been made on the regulated supply (signoff/pending regulated-supply-cpu-budget). The paragraphs of section 2 after its table, and the runs and CPU table below, give the figures of the ring as it ran on vdd at commits abc4d20 and fd0dc3f, and the datasheet gives the figures on vdco with their runs (Verification status, section 14).
 
 `signoff run signoff/neetick.toml --release` was run once on a clean clone at commit abc4d20, with an empty HOME and the specification's folder beside the clone, on six cores (`taskset -c 2-7`). It took 31 minutes of wall time and ended with SIGNOFF OPEN. The lock comparison passed, all four planted faults were caught, and 35 of the 36 specification and project rows were met. The one item that keeps the release back is limit_cycle_agreement (36.26% at tt against 20), which the run reports as unmet and recorded as out of reach with its three attempts. Every other check was not applicable to a PLL judged by its rows (no Liberty, no rebuilt view, no goal). The table of section 2 comes from this run.
 

@@ -636,7 +636,7 @@ The worst setup path runs from the falling-edge flop of early into the accumulat
 
 ### 14.1 Runs
 
-The rows of section 6 come from `.ci/run` on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). Its sign-off judged 41 of the 42 specification and project rows met, and limit_cycle_agreement was the one unmet row (40.05% at tt, out of reach, section 14.3). The lock comparison passed. The benches took these CPU minutes: dco 10.72 to 12.25 a run, loop 24.73 to 24.86 a corner, model 17.73 to 23.95 a corner, dco_mismatch_slow 16.74, flow 13.70, dco_mismatch 10.57 and bandwidth 8.41, so the whole sign-off is far over its 160 CPU minutes (pending regulated-supply-cpu-budget). No two-core run has been made on the regulated supply.
+The rows of section 6 come from `.ci/run` on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). It exited 0 in 52 minutes of wall time with SIGNOFF OPEN, and all five planted faults were caught. Its sign-off judged 41 of the 42 specification and project rows met, and limit_cycle_agreement was the one unmet row (40.05% at tt, out of reach, section 14.3). The lock comparison passed. The benches took these CPU minutes: dco 10.72 to 12.25 a run, loop 24.73 to 24.86 a corner, model 17.73 to 23.95 a corner, dco_mismatch_slow 16.74, flow 13.70, dco_mismatch 10.57 and bandwidth 8.41, 273.29 in all with the fault reruns, so the whole sign-off is far over its 160 CPU minutes (pending regulated-supply-cpu-budget). No two-core run has been made on the regulated supply.
 
 The other figures of this datasheet for the ring on vdco, on the earlier fine legs, come from the runs below, all on the schematic, and the model rows from the loop model fitted to schematic runs.
 
