@@ -47,7 +47,7 @@ The pins of the IP are listed below. ref_in, clk_out, vref, vdd and vss belong t
 | we | 1 | in | register write enable |
 | rdata | 16 | out | register read data |
 | lock | 1 | out | lock, high only in TRACK |
-| lol | 1 | out | loss of lock |
+| lol | 1 | out | loss of lock from a steady frequency error (section 9.2) |
 | vref | 1 | in | 0.570 V reference of the DCO supply regulator (section 5) |
 | vdd, vss | 1 each | supply | 0.70 V supply of every analog block, the regulator and every line driver |
 
@@ -227,7 +227,7 @@ The rows are defined as follows, where the name alone does not say it.
 - band_overlap is the least overlap of two neighbouring bands, in fine steps of the faster band. fine_step is the largest deviation of one period step from the mean step of its band, over bands 0, 16 and 31 and the band that locks at 3.2 GHz.
 - fine_step_mismatch is the worst fine_step at band 16 over seeds 1 to 8 of 10 mV σ threshold mismatch on every device.
 - lock_typical and lock_corners are the largest phase error at the flop's inputs over the 64 judged cycles of the settling run, with lock high at every one. The settling run takes GAIN gears of 2^-4 and 2^-5, not the reset value (section 9.3).
-- static_phase_error is the mean phase error over the same cycles plus the flop's |mean| + 3σ decision offset over 30 mismatch samples (0.75 and 1.03 ps at tt and ff).
+- static_phase_error is the mean phase error over the same cycles plus the flop's |mean| + 3σ decision offset over 30 mismatch samples (0.75 and 1.03 ps at tt and ff). The 3σ term is the flop's own mismatch with 15 ps input ramps. The edges of the reference buffer and divider, and mismatch in the divider's fb and fbb drivers, make the offset larger.
 - power is the supply power from vdd of every analog block, the regulator and every line driver in lock at 3.2 GHz. The logic's power is not included. The loop bench printed 2.440 mW at ff.
 - model_agreement is the larger of the trajectory difference and the loop-gain difference between the transistor run and the model after reference phase steps of +150 and −150 ps, as a share of the step.
 - random_jitter is integrated from 1 to 200 MHz and includes the modulator's quantization and the regulator's noise (section 10).
@@ -475,7 +475,7 @@ The sequencer runs the states below. Every state change clears the lock detector
 | 5 | MONITOR | open | 1, 0, 1 | the three counts of section 12 | the counts are done (ACQUIRE) |
 | 6 | CAL_FAIL | open | 0, 0, 0 | cal_fail set | restart, div_sel change, enable low or rst_n |
 
-With the reset GAIN the gears of ACQUIRE are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12 code a cycle, so four windows that are not one-sided reach TRACK. In TRACK a one-sided window with the same sign as the window before it raises Ki by one gear, never past the first. A single one-sided window, or two of opposite sign, hold the gear, because near lock the proportional path's decay of about 0.87 a cycle leaves only about two independent decisions in a window. A balanced window lowers Ki by one gear, never below the last. lock rises at the end of the first TRACK window that is not one-sided and stays high while the gear is raised. lol is set only by a one-sided window at the first gear that follows another one there, and the loop then returns to ACQUIRE. From the last gear a steady frequency error therefore sets lol after seven one-sided windows (224 cycles, 0.56 µs).
+With the reset GAIN the gears of ACQUIRE are 2^-4, 2^-6, 2^-8, 2^-10 and 2^-12 code a cycle, so four windows that are not one-sided reach TRACK. In TRACK a one-sided window with the same sign as the window before it raises Ki by one gear, never past the first. A single one-sided window, or two of opposite sign, hold the gear, because near lock the proportional path's decay of about 0.87 a cycle leaves only about two independent decisions in a window. A balanced window lowers Ki by one gear, never below the last. lock rises at the end of the first TRACK window that is not one-sided and stays high while the gear is raised. lol is set only by a one-sided window at the first gear that follows another one there, and the loop then returns to ACQUIRE. From the last gear a steady frequency error therefore sets lol after seven one-sided windows (224 cycles, 0.56 µs). lol flags such a frequency error alone. A divider that an upset leaves outside its Johnson sequence keeps the flop's decisions balanced, so lock stays high and lol is not set. A restart or RESET recovers it.
 
 When the accumulator's integer part rests at 30 or at 0 through two successive one-sided windows, the band steps by one, the accumulator moves by the band step that the search fitted, and the loop returns to ACQUIRE. The band stops at 0 and 31 and never wraps, and band_stuck flags a step that was called for there. CAL_FAIL means the target lies beyond band 0 at fine 30 or beyond band 31 at fine 0.
 

@@ -105,9 +105,9 @@ The band steps when the integer part has rested at 30 or at 0 through two succes
 
 The detector counts early decisions over windows of 32 cycles in ACQUIRE and TRACK. A window is balanced when the counts of the two signs differ by at most the GAIN balanced threshold (8). It is one-sided when either sign has at least the GAIN one-sided threshold (28). The sequencer uses each window as section 4 describes. Every state change clears the window and the record of a one-sided window at the first gear.
 
-A noiseless loop whose resting code falls within a few Ki of a whole code holds that code on every cycle, so the error rests just on one side of the flop until the accumulator has moved far enough for one other code to come out. At Ki = 2^-12 that takes up to sqrt(2/Ki), about 91 cycles, and a target a few hundredths of a code off a whole code leaves the modulator on one code for about 33 cycles at a time. Such rests give single one-sided windows and windows that are neither balanced nor one-sided. Under the TRACK rules of section 4 a single one-sided window moves nothing and a window that is not one-sided sets lock, so the rests neither raise the gear nor hold lock off (doc/failures/logic-gears-noiseless-idle.md, doc/failures/logic-modulator-rest-holds-lock.md). A real loss of lock keeps one sign for far longer, and is flagged 224 cycles (0.56 µs) after it starts.
+A noiseless loop whose resting code falls within a few Ki of a whole code holds that code on every cycle, so the error rests just on one side of the flop until the accumulator has moved far enough for one other code to come out. At Ki = 2^-12 that takes up to sqrt(2/Ki), about 91 cycles, and a target a few hundredths of a code off a whole code leaves the modulator on one code for about 33 cycles at a time. Such rests give single one-sided windows and windows that are neither balanced nor one-sided. Under the TRACK rules of section 4 a single one-sided window moves nothing and a window that is not one-sided sets lock, so the rests neither raise the gear nor hold lock off (doc/failures/logic-gears-noiseless-idle.md, doc/failures/logic-modulator-rest-holds-lock.md). A steady frequency error keeps one sign for far longer, and is flagged 224 cycles (0.56 µs) after it starts. A divider that an upset leaves outside its Johnson sequence keeps the flop's decisions balanced, so lock stays high and lol is not set (Clock blocks, section 1). A restart or RESET recovers it.
 
-lock is high only in TRACK. lol is a status flag. It is set on a loss of lock, stays set through ACQUIRE, and is cleared when lock rises again or in RESET.
+lock is high only in TRACK. lol is a status flag. It is set on a steady frequency error, stays set through ACQUIRE, and is cleared when lock rises again or in RESET.
 
 ## 8. Monitor
 

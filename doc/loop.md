@@ -54,6 +54,8 @@ The lock rows lock_typical, lock_corners and static_phase_error are therefore ta
 
 The flop's offset comes from a search on each of 30 samples, each with a normal draw of delvtrand (σ 10 mV, seeds 1 to 30) on every device of the cell. Each round of the search is one transient of an early lead-in cycle and a few skews inside the sample's interval, which shrinks to the two skews around the flip. The first sample searches ±4 ps in three rounds of four skews, and the others search ±1.5 ps about its flip in one round of nine (doc/failures/loop-flop-shared-transient.md). The tries are placed with the first sample's difference between source and pin skew, and every sample's decisions are read against its own measured pin skews (doc/failures/loop-flop-sample-path.md). The search decks drive refs, fbs and fbbs through 100 Ω from tanh sources with the 10 to 90% time of a 15 ps ramp, with 5 fF on each of the three nodes, and run with trap, a 5 ps maximum step and chgtol = 1e-16 C. The default chgtol of 1e-14 C let the step collapse at ff_0p735v_m40c (failure notes "Flop search stops on the reference source node at ff" and "Loop bench runs above a 2 ps step stop on a collapsed time step").
 
+The 3σ term of static_error_ps is therefore the flop's own mismatch with 15 ps input ramps. The edges of the reference buffer and divider, and mismatch in the divider's fb and fbb drivers, make the offset larger.
+
 ## 4. Transistor run
 
 The transistor run simulates circuits/neetick.sp with every block on transistors, the regulator among them, and 20 fF on clk_out for the PHY's clock input, with trap, a 2 ps maximum step and reltol 1e-3. The code lines start at the settled code, and run, pfd_en and div_rst_n rise 40 ps after the second reference edge, so the loop starts in lock after a start of one cycle. The regulator and the ring sit at their operating point with run low until then, and a second such cycle would add 3% to the run's simulated time. Over the 29 cycles of the run the integral path at the tracking gear of 2^-12 could move the code by less than 0.01, so the logic is not simulated here. Its line inputs are driven by tanh sources that replay the first-order modulator's code sequence for the settled code, each change 40 ps after a reference edge with the 10 to 90% time of a 20 ps ramp.
