@@ -252,8 +252,11 @@ def test_tian_gain_vanishes_into_minus_one_at_the_closed_loop_poles():
               [np.poly1d([-cgd, loop["gp"]]), np.poly1d([loop["co"] + cgd, loop["go"]])]]
     poles = (merged[0][0] * merged[1][1] - merged[0][1] * merged[1][0]).roots
     assert len(poles) == 2 and np.all(poles.real < 0)
-    found = regulator.tian_gain(*probe_runs(poles / (2j * math.pi), cgd))
-    assert np.all(np.abs(1 + found) < 1e-6)
+    # At a pole the probe run is singular, so the solver's rounding decides what it reads
+    # there. 1 + T is read just beside each pole instead, where it must fall with the distance.
+    near = [np.abs(1 + regulator.tian_gain(*probe_runs(poles * (1 + step) / (2j * math.pi), cgd)))
+            for step in (1e-5, 1e-6)]
+    assert np.all(near[1] < 1e-5) and np.allclose(near[0] / near[1], 10, rtol=0.01)
     elsewhere = regulator.tian_gain(*probe_runs(np.array([1e6, 1e8]), cgd))
     assert np.all(np.abs(1 + elsewhere) > 0.5)
 
