@@ -7,7 +7,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 BENCHES     = dco dco_mismatch dco_mismatch_slow bank loop model bandwidth logic bbpd_crossing flow constraints regulator regulator_ac ref_buffer dco_stage divider pfd bbpd out_buffer line_driver
 
-.PHONY: all setup build rtl unit check test loop routed-plot loop-full transfer jitter behavioural wire2 crossings tuning mismatch-study ripple-points $(CROSSINGS) $(addprefix sim-,$(BENCHES))
+.PHONY: all setup build rtl unit check test loop routed-plot loop-full transfer jitter behavioural wire2 crossings tuning mismatch-study ripple-points $(CROSSINGS) $(BANDWIDTH_CROSSINGS) $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -108,7 +108,7 @@ CROSSINGS     = cross_ss_cold_0p665 cross_ss_cold_0p735 cross_ff_hot_0p665 cross
 CROSS_SIM     = signoff sim $(CONFIG) $(BLOCK_BENCHES) -j 1 --out build/signoff/$@
 
 crossings:
-	$(MAKE) -k -j 2 -O $(CROSSINGS)
+	$(MAKE) -k -j 2 -O $(CROSSINGS) $(BANDWIDTH_CROSSINGS)
 
 cross_ss_cold_0p665:
 	$(CROSS_SIM) --corner ss_0p665v_125c --at temp=-40
@@ -118,6 +118,20 @@ cross_ss_cold_0p735:
 
 cross_ff_hot_0p665:
 	$(CROSS_SIM) --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
+
+# The bandwidth bench at the same crossings of supply and temperature. It
+# takes sigma_e recorded for the corner it is started at.
+BANDWIDTH_CROSSINGS = bandwidth_ss_cold_0p665 bandwidth_ss_cold_0p735 bandwidth_ff_hot_0p665
+BANDWIDTH_SIM       = signoff sim $(CONFIG) bandwidth -j 1 --out build/signoff/$@
+
+bandwidth_ss_cold_0p665:
+	$(BANDWIDTH_SIM) --corner ss_0p665v_125c --at temp=-40
+
+bandwidth_ss_cold_0p735:
+	$(BANDWIDTH_SIM) --corner ss_0p665v_125c --at temp=-40 --at vdd=0.735
+
+bandwidth_ff_hot_0p665:
+	$(BANDWIDTH_SIM) --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
 
 # The dco bench with vref moved by 3 sigma of the regulator's offset, 12.1 mV,
 # the largest over corners (12.03 mV at ss from 32 seeded operating points),

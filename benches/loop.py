@@ -519,9 +519,7 @@ def comparison_parameters(where, folder, fit):
     In the running loop every PFD pulse starts one divider delay after the
     ph0 edge that made fb, so the transfer is measured at that arrival phase
     alone. It takes the transistor run's method, options and step, and a
-    collapse of its time step fails the bench rather than falling back. The
-    model bench's rows keep the steepest of eight phases, a bound over every
-    divider delay.
+    collapse of its time step fails the bench rather than falling back.
     """
     skews, curve, kp_up, kp_down, measured = blocks.transfer_at(where, folder, fit["band"], int(round(fit["code"])),
                                                                 fit["pins"]["fb_delay"], COMPARISON_SKEWS,

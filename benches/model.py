@@ -28,9 +28,20 @@ def note(text):
 
 
 # ---------------------------------------------------------------- figures
-def loop_figures(parameters, sigma_e_s):
+def loop_figures(parameters, sigma_e_s, steepest=None):
+    """Bandwidth, peaking and the slope of D(e) near lock, from parameters and, where given, steepest.
+
+    parameters carries D(e) at the loop's own arrival phase, and steepest
+    the steepest of the eight phases, whose bandwidth bounds that of every
+    divider delay.
+    """
     figures = {"bandwidth_mhz": model.bandwidth_mhz(parameters, (sigma_e_s,)),
-               "peaking_db": model.peaking_db(parameters, (sigma_e_s,))}
+               "peaking_db": model.peaking_db(parameters, (sigma_e_s,)),
+               "de_slope": parameters.proportional_gain(0.5e-12)}
+    if steepest is not None:
+        figures |= {"bandwidth_steepest_mhz": model.bandwidth_mhz(steepest, (sigma_e_s,)),
+                    "peaking_steepest_db": model.peaking_db(steepest, (sigma_e_s,)),
+                    "de_slope_steepest": steepest.proportional_gain(0.5e-12)}
     for sigma in model.SIGMA_SWEEP_S:
         note(f"sigma_e {sigma * 1e12:.2f} ps: proportional gain {parameters.proportional_gain(sigma):.4f}, "
              f"bandwidth {model.bandwidth_at(parameters, sigma, fit.RATIO) / 1e6:.3f} MHz, "
@@ -549,12 +560,13 @@ def bandwidth_main():
     status = 0
     try:
         where, folder = corner_folder()
-        parameters = fit.measure_gain_blocks(where, folder)
+        parameters = fit.measure_gain_blocks(where, folder, keep=(blocks := {}))
         band, code = model.lock_point(parameters, fit.RATIO)
         noise = jitter.recorded(where["name"])
         note(f"3.2 GHz at band {band}, code {code:.3f}; recorded sigma_e {noise.sigma_e_s * 1e12:.3f} ps")
         figures = {"kp_up": parameters.kp_up, "kp_down": parameters.kp_down,
-                   "de_slope": parameters.proportional_gain(0.5e-12)}
+                   "arrival_phase": blocks["arrival"].arrival_phase,
+                   "divider_delay_ps": parameters.divider_delay_s * 1e12}
         figures |= loop_figures(parameters, noise.sigma_e_s)
     except BENCH_ERRORS as error:
         note(f"bandwidth bench failed: {error}")
@@ -595,7 +607,7 @@ def main():
     status = 0
     try:
         where, folder = corner_folder()
-        parameters = fit.measure_blocks(where, folder, keep=(blocks := {}))
+        parameters, arrival = fit.measure_blocks(where, folder, keep=(blocks := {}))
         note(f"block fits: {cpu_minutes():.2f} CPU minutes")
         record(parameters)
         for ratio in model.RATIOS:
@@ -605,16 +617,17 @@ def main():
         band, code = model.lock_point(parameters, fit.RATIO)
         note(f"3.2 GHz at band {band}, code {code:.3f}; code step {parameters.code_step_s(band, code) * 1e12:.4f} ps; "
              f"divider delay {parameters.divider_delay_s * 1e12:.2f} ps; flop offset {parameters.flop_offset_s * 1e12:.2f} ps")
-        figures["kp_up"] = parameters.kp_up
-        figures["kp_down"] = parameters.kp_down
-        figures["de_slope"] = parameters.proportional_gain(0.5e-12)
+        figures |= {"kp_up": parameters.kp_up, "kp_down": parameters.kp_down,
+                    "kp_up_arrival": arrival.kp_up, "kp_down_arrival": arrival.kp_down,
+                    "arrival_phase": blocks["arrival"].arrival_phase,
+                    "divider_delay_ps": parameters.divider_delay_s * 1e12}
         started = cpu_minutes()
         settings = regulated_supply(where, folder / "regulated", band, round(code))
         figures |= supply_settings_figures(settings[:2], settings[2])
         note(f"regulated supply runs: {cpu_minutes() - started:.2f} CPU minutes")
         noise_figures, noise = jitter_figures(where, parameters, folder, settings[0])
         figures |= noise_figures
-        figures |= loop_figures(parameters, noise.sigma_e_s)
+        figures |= loop_figures(arrival, noise.sigma_e_s, steepest=parameters)
         started = cpu_minutes()
         found, edges = edge_figures(where, folder / "edges", settings[0].vdco_v)
         figures |= found

@@ -28,6 +28,13 @@ LOCK_BAND_CODES = (0, 31)
 # one skew could no longer be resampled onto an even grid.
 SKEWS_S       = tuple(s * 1e-12 for s in (-40, -3, 3, 40))
 PHASES        = 8
+# The loop meets the ring at one arrival phase alone, so that transfer has
+# room for 3 and 6 ps, which resolve its slope within sigma_e (2.5 to 2.7
+# ps), beside the large-signal 40 ps. Its first pulsed run holds -3 and +3
+# ps alone. With the UP leg doubled each event kicked the ring by about 3
+# ps, and -6 ps after both landed 0.022 of a period off its phase.
+ARRIVAL_SKEWS_S      = tuple(s * 1e-12 for s in (-40, -6, -3, 3, 6, 40))
+ARRIVAL_DRIFT_SKEW_S = 3e-12
 
 # The DCO and transfer runs take the loop bench's trap at a 2 ps maximum step,
 # and no run of the fit takes another method. At 6 ps the ff band run
@@ -70,11 +77,27 @@ FB_LOAD = ["xfit_flop   0 fb fbb fit_early vdd 0 bbpd",
            *(f"cfit_{net:<11} fit_{net} 0 {{0.15f*wire_scale*cap_scale}}"
              for net in ("early", "up", "upb", "dn", "dnb", "fb_load", "fbb_dummy0", "fbb_dummy1", "fbb_dummy2"))]
 
-# Clock of the divider deck, as in the divider testbench
+# The ring drives the divider in the divider run, as in the loop, with the
+# loop's ph0 load and fb and fbb loaded as in the top level. The divider
+# leaves reset through an inverting line driver as run rises. A clock
+# source swinging the whole supply read the delay 2 to 6 ps short of the
+# loop bench's fits (63.9, 89.4 and 47.9 ps against 67.7, 95.0 and 49.9 at
+# tt, ss and ff), because ph0 swings to vdco. The ring runs on vdco held at
+# vref's level, about 1 mV above its loaded value, because the regulator's
+# settling wait doubled the run. The hold starts once fb has risen.
+DIVIDER_FB_RISES  = 2
+RING_DIVIDER_LOAD = ["xfit_div  ph0 0 vdd fit_rst_n fb fbb vdd 0 divider",
+                     f"vfit_rst  fit_rst_src 0 pwl(0 {{vdd}} {dco.RUN_RISE_S:.4e} {{vdd}} {dco.RUN_RISE_S + dco.EDGE:.4e} 0)",
+                     "xfit_drst fit_rst_src fit_rst_n vdd 0 line_driver",
+                     "xfit_out  ph0 fit_clk_out vdd 0 out_buffer",
+                     "cfit_phy  fit_clk_out 0 {20f*cap_scale}",
+                     "cfit_wire ph0         0 {3.75f*wire_scale*cap_scale}",
+                     "cfit_rst  fit_rst_n   0 {3f*wire_scale*cap_scale}",
+                     *FB_LOAD]
+
+# Clock of the edge deck, as in the divider testbench
 CLOCK_EDGE    = 40e-12
-CLOCK_OHMS    = 400
 RELEASE       = 0.3e-9
-DIVIDER_STEP  = 4e-12
 
 LOG = logging.getLogger(__name__)
 
@@ -84,18 +107,21 @@ class FitError(Exception):
 
 
 # ---------------------------------------------------------------- DCO
-def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
-    """Frequency of each (band, code) point from one DCO transient on the regulator.
+def ring_run(where, points, folder, name, load=PH0_LOAD, probes=(), vdco_v=None, **hold_cycles):
+    """(time, waves, holds) of one DCO transient through the points, on the regulator or on vdco held at vdco_v.
 
     The run takes METHOD at MAX_STEP and nothing else, so a collapsed time
     step fails the fit, and vdco must lie within supply.SETTLE_TOLERANCE_V
-    of its mean over the measuring part of every hold. hold_cycles
-    (settle_cycles, measure_cycles) go to dco.deck.
+    of its mean over the measuring part of every hold. The waves hold
+    v(ph0), v(vdco) and the probes. hold_cycles (settle_cycles,
+    measure_cycles) go to dco.deck.
     """
     folder = Path(folder)
+    lead = dco.settle_lead(where.get("temp")) if vdco_v is None else None
     text, holds, stop = dco.deck(where, points, load=load, title=f"model fit {name}", method=METHOD,
-                                 max_step=MAX_STEP, run_lead_s=dco.settle_lead(where.get("temp")), **hold_cycles)
-    text, count = re.subn(r"^wrdata ph0\.dat v\(ph0\)( v\(vdco\))?$", f"wrdata {name}.dat v(ph0) v(vdco)", text,
+                                 max_step=MAX_STEP, run_lead_s=lead, vdco_v=vdco_v, **hold_cycles)
+    names = ["v(ph0)", "v(vdco)", *probes]
+    text, count = re.subn(r"^wrdata ph0\.dat v\(ph0\)( v\(vdco\))?$", f"wrdata {name}.dat {' '.join(names)}", text,
                           flags=re.M)
     if count != 1:
         raise FitError(f"DCO run {name}: the deck does not write ph0 in one wrdata line")
@@ -111,7 +137,7 @@ def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
             raise FitError(f"DCO run {name}: the {METHOD} time step collapsed, and the fit takes no other "
                            f"method ({error})") from None
         raise
-    time, wave = waves.read_wrdata(folder / f"{name}.dat", ["v(ph0)", "v(vdco)"])
+    time, wave = waves.read_wrdata(folder / f"{name}.dat", names)
     (folder / f"{name}.dat").unlink()
     edges = waves.crossings(time, wave["v(ph0)"], where["vdd"] / 2, "rise")
     try:
@@ -120,6 +146,12 @@ def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
     except supply.SupplyError as error:
         raise FitError(f"DCO run {name}: {error}") from None
     LOG.info("%s: vdco within %.3f mV of its mean in every hold", name, moved * 1e3)
+    return time, wave, holds
+
+
+def dco_run(where, points, folder, name, load=PH0_LOAD, **hold_cycles):
+    """Frequency of each (band, code) point from one DCO transient on the regulator (ring_run)."""
+    time, wave, holds = ring_run(where, points, folder, name, load=load, **hold_cycles)
     return dco.frequencies(time, wave["v(ph0)"], holds, where["vdd"] / 2)
 
 
@@ -156,37 +188,28 @@ def divider_delay(ph0, fb):
     return float(np.mean(delays))
 
 
-def divider_deck(where, period, stop):
-    lines = ["* model fit: divider delay with the loop's fb load", *ngspice.preamble(where), "",
-             "vdd   vdd     0 {vdd}",
-             f"vclk  clk_src 0 pulse({{vdd}} 0 {RELEASE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-             f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
-             f"rclk  clk_src clk {{{CLOCK_OHMS}*res_scale}}",
-             f"vrst  rst_src 0 pwl(0 {{vdd}} {RELEASE - 0.1e-9:.4e} {{vdd}} {RELEASE - 0.08e-9:.4e} 0)",
-             "xdrst rst_src rst_n vdd 0 line_driver",
-             "xdut  clk 0 vdd rst_n fb fbb vdd 0 divider",
-             *FB_LOAD,
-             "cwck  clk 0 {0.5f*wire_scale*cap_scale}", "",
-             ".options method=trap rshunt=1e9", "",
-             f".tran {DIVIDER_STEP / 5:.3e} {stop:.6e} 0 {DIVIDER_STEP:.3e}",
-             ".control", "set num_threads=1", "run",
-             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-             "wrdata divider.dat v(clk) v(fb)",
-             "let reached = time[length(time) - 1]", "print reached",
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def ring_divider_delay(where, folder, band, code):
+    """Delay from the ring's rising ph0 to fb rising, with the ring driving the divider at band and code.
 
-
-def divider_fit(where, folder, period):
-    """Delay from clk to fb of the divider dividing by RATIO at the given clock period."""
-    folder = Path(folder)
-    stop = RELEASE + (2 * RATIO + 1.5) * period
-    ngspice.run(divider_deck(where, period, stop), folder, "divider", end_time=stop)
-    time, wave = waves.read_wrdata(folder / "divider.dat", ["v(clk)", "v(fb)"])
-    (folder / "divider.dat").unlink()
-    half = where["vdd"] / 2
-    clock = waves.crossings(time, wave["v(clk)"], half, "rise")
-    return divider_delay(clock[clock > RELEASE], waves.crossings(time, wave["v(fb)"], half, "rise"))
+    fb must follow every RATIO-th ph0 rise over the measured divided cycles
+    with one steady delay (divider_delay), edges taken at half vdd as the
+    loop bench's fits take them.
+    """
+    points = [(int(band), int(round(float(code))))]
+    time, wave, holds = ring_run(where, points, folder, "divider", load=RING_DIVIDER_LOAD, probes=("v(fb)",),
+                                 vdco_v=supply.VREF_V, settle_cycles=RATIO + 1,
+                                 measure_cycles=RATIO * DIVIDER_FB_RISES + 1)
+    level = where["vdd"] / 2
+    ph0 = waves.crossings(time, wave["v(ph0)"], level, "rise")
+    fb = waves.crossings(time, wave["v(fb)"], level, "rise")
+    _, measure_from, end = holds[0]
+    before = fb[fb < measure_from]
+    if before.size == 0:
+        raise FitError(f"fb never rose before the divider run's hold at {measure_from:.4g} s")
+    measured = fb[(fb >= measure_from) & (fb <= end)]
+    if measured.size < DIVIDER_FB_RISES:
+        raise FitError(f"fb rose {measured.size} times in the divider run's hold, not {DIVIDER_FB_RISES}")
+    return divider_delay(ph0[ph0 > before[-1]], measured)
 
 
 def dco_fit(where, folder):
@@ -490,39 +513,70 @@ def edge_sensitivities(where, folder, ph0_high_v):
 
 
 # ---------------------------------------------------------------- all blocks
-def measure_gain_blocks(where, folder, keep=None):
-    """Parameters from the DCO and transfer runs alone.
-
-    The divider delay and flop offset keep the model's defaults, so the
-    result serves the jitter transfer and nothing that times an edge.
-
-    keep, where given, is a dict that takes the measured transfer of every
-    phase under "transfer".
-    """
-    folder = Path(folder)
-    periods, band, code = dco_fit(where, folder / "dco")
+def period_map(where, folder):
+    """(period points, band, code) of dco_fit, logged."""
+    periods, band, code = dco_fit(where, Path(folder))
     LOG.info("3.2 GHz at band %d, code %.3f", band, code)
     LOG.info("period points (band, code, ps): %s",
              " ".join(f"({b}, {c}, {p * 1e12:.3f})" for (b, c), p in sorted(periods.items())))
-    LOG.info("transfer at band %d, code %d", band, int(round(code)))
-    skews, curve, kp_up, kp_down, measured = transfer_fit(where, folder, band, int(round(code)))
-    if keep is not None:
-        keep["transfer"] = measured
-        keep["fit_band"] = band
-    points = tuple((b, c, p) for (b, c), p in sorted(periods.items()))
+    return tuple((b, c, p) for (b, c), p in sorted(periods.items())), band, code
+
+
+def arrival_transfer(where, folder, band, code, delay_s):
+    """transfer_at's result at the loop's own arrival phase, fb delay_s after a ph0 rise, over ARRIVAL_SKEWS_S."""
+    found = transfer_at(where, Path(folder) / "arrival", band, int(round(code)), delay_s, ARRIVAL_SKEWS_S,
+                        options=TRANSFER_OPTIONS, drift_skew=ARRIVAL_DRIFT_SKEW_S)
+    measured = found[-1]
+    LOG.info("transfer at the arrival phase %.3f (fb delay %.2f ps), band %d, code %d: shifts %s ps",
+             measured.arrival_phase, delay_s * 1e12, band, int(round(code)),
+             " ".join(f"{value * 1e12:+.3f}" for value in found[1]))
+    return found
+
+
+def measure_gain_blocks(where, folder, keep=None):
+    """Parameters of the jitter transfer from the DCO, divider and arrival-phase transfer runs alone.
+
+    D(e) is taken at the loop's own arrival phase. The flop offset keeps
+    the model's default, so the result serves the jitter transfer and
+    nothing that times the flop. keep, where given, is a dict that takes
+    the arrival-phase transfer under "arrival".
+    """
+    folder = Path(folder)
+    keep = {} if keep is None else keep
+    points, band, code = period_map(where, folder / "dco")
+    delay = ring_divider_delay(where, folder / "divider", band, code)
+    LOG.info("divider delay %.2f ps", delay * 1e12)
+    skews, curve, kp_up, kp_down, keep["arrival"] = arrival_transfer(where, folder, band, code, delay)
     return model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
-                            transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve), kp_up=kp_up,
-                            kp_down=kp_down)
+                            transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve), divider_delay_s=delay,
+                            kp_up=kp_up, kp_down=kp_down)
 
 
 def measure_blocks(where, folder, keep=None):
-    """Parameters of the loop model from block runs at the corner in where."""
+    """Loop model parameters from block runs at the corner in where, with D(e) in two forms.
+
+    Returns (steepest, arrival). steepest takes D(e) and both gains from
+    the steepest of the eight phases of transfer_fit, and arrival from the
+    loop's own arrival phase (arrival_transfer). Both share every other
+    fit. keep, where given, is a dict that takes the eight-phase transfer
+    under "transfer", the arrival-phase transfer under "arrival", and the
+    bands with ring rows under "ring_bands".
+    """
     folder = Path(folder)
     keep = {} if keep is None else keep
-    gains = measure_gain_blocks(where, folder, keep)
-    gains, keep["ring_bands"] = lock_band_fit(where, folder / "dco", gains, (keep["fit_band"],))
-    delay = divider_fit(where, folder / "divider", TARGET_S)
+    points, band, code = period_map(where, folder / "dco")
+    LOG.info("transfer at band %d, code %d", band, int(round(code)))
+    skews, curve, kp_up, kp_down, keep["transfer"] = transfer_fit(where, folder, band, int(round(code)))
+    steepest = model.Parameters(where["name"], reference_hz=REFERENCE_HZ, period_points=points,
+                                transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve), kp_up=kp_up,
+                                kp_down=kp_down)
+    steepest, keep["ring_bands"] = lock_band_fit(where, folder / "dco", steepest, (band,))
+    delay = ring_divider_delay(where, folder / "divider", band, code)
     LOG.info("divider delay %.2f ps", delay * 1e12)
     offset = flop_offset(where, folder / "flop")
     LOG.info("flop offset %.2f ps", offset * 1e12)
-    return dataclasses.replace(gains, divider_delay_s=delay, flop_offset_s=offset)
+    steepest = dataclasses.replace(steepest, divider_delay_s=delay, flop_offset_s=offset)
+    skews, curve, kp_up, kp_down, keep["arrival"] = arrival_transfer(where, folder, band, code, delay)
+    arrival = dataclasses.replace(steepest, transfer_skews_s=tuple(skews), transfer_shift_s=tuple(curve),
+                                  kp_up=kp_up, kp_down=kp_down)
+    return steepest, arrival

@@ -170,20 +170,33 @@ def event_groups(skews_s, limit=None):
     return groups
 
 
-def run_groups(skews_s):
+def run_groups(skews_s, limit=None):
     """Skews of each pulsed run of the one-phase transfer, in firing order.
 
-    The first run holds event_groups' first group, whose drift stays within
-    DRIFT_SKEW. The others hold PREDICTED_RUN events each, planned on the
-    drift that the runs before them measured (predicted_shift).
+    The first run holds event_groups' first group, whose summed |skew| stays
+    within limit (DRIFT_SKEW by default). The others hold PREDICTED_RUN
+    events each, planned on the drift that the runs before them measured
+    (predicted_shift).
     """
-    groups = event_groups(skews_s)
+    groups = event_groups(skews_s, limit)
     rest = [skew for group in groups[1:] for skew in group]
     return groups[:1] + [rest[index:index + PREDICTED_RUN] for index in range(0, len(rest), PREDICTED_RUN)]
 
 
 def predicted_shift(measured, skew):
-    """Ring shift expected from an event of skew, scaled from the measured {skew: shift} of its sign nearest in size."""
+    """Ring shift expected from an event of skew, from the measured {skew: shift}.
+
+    The shift is read off the straight line through the two measured
+    events nearest in skew, so that the shift which the common part of the
+    UP and DN pulses leaves at zero skew is carried over once. Scaling one
+    event through zero multiplied it, by 6.7 from -6 to -40 ps, and put the
+    events of the arrival-phase transfer 0.028 of a period off at ss, -40 C.
+    With one event measured, the one of the skew's sign is scaled.
+    """
+    if len(measured) >= 2:
+        (first, at_first), (second, at_second) = sorted(measured.items(),
+                                                        key=lambda item: (abs(item[0] - skew), item[0]))[:2]
+        return at_first + (at_second - at_first) * (skew - first) / (second - first)
     same = [known for known in measured if known * skew > 0]
     if not same:
         raise TransferError(f"no measured event of the sign of {skew * 1e12:g} ps to predict its drift from")
@@ -191,14 +204,14 @@ def predicted_shift(measured, skew):
     return measured[nearest] / nearest * skew
 
 
-def planned_runs(reference, period, skews, offset, fire):
+def planned_runs(reference, period, skews, offset, fire, limit=None):
     """[(events, waves)] of every pulsed run of the one-phase transfer.
 
     fire(index, events, stop) makes one run and returns its waves and the
     ring shift of each of its events, which plan the later runs.
     """
     runs, measured = [], {}
-    for index, group in enumerate(run_groups(skews)):
+    for index, group in enumerate(run_groups(skews, limit)):
         drift = None if index == 0 else (lambda skew: predicted_shift(measured, skew))
         events = plan(reference, period, skews, 1, offset=offset, fired=group, drift=drift)
         stop = reference[LEAD_CYCLES + (len(group) + 1) * SPACING] + period
@@ -555,11 +568,11 @@ def simulate(where, folder, band, code, skews, phases, load, cycles, method, max
     return events, skews, phases, period, reference, pulsed
 
 
-def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_step, options):
+def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_step, options, drift_skew=None):
     """The probed pulse-free run and one pulsed run per event group; returns the arguments of reduce_at but vdd."""
     vdd = where["vdd"]
     settings = {"load": load, "method": method, "max_step": max_step, "options": options}
-    cycles = LEAD_CYCLES + (max(len(group) for group in run_groups(skews)) + 1) * SPACING
+    cycles = LEAD_CYCLES + (max(len(group) for group in run_groups(skews, drift_skew)) + 1) * SPACING
     try:
         period, reference, (time, wave) = free_run(where, folder, band, code, cycles, settings, probe=True)
         for name in ("v(up)", "v(dn)"):
@@ -577,7 +590,7 @@ def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_st
             return found, read_events(events, period, reference, found, vdd)["shift"]
 
         # events planned so that the earlier input reaches its pin at the arrival phase
-        runs = planned_runs(reference, period, skews, arrival * period - delay, fire)
+        runs = planned_runs(reference, period, skews, arrival * period - delay, fire, drift_skew)
     except (ngspice.SimulationError, waves.WaveError) as error:
         raise TransferError(str(error)) from error
 
@@ -638,17 +651,19 @@ def measure(where, folder, band, code, skews_s, phases=8, load=None, methods=("t
 
 
 def measure_at(where, folder, band, code, skews_s, phase_of, load=None, method="trap", max_step=MAX_STEP,
-               options="rshunt=1e9"):
+               options="rshunt=1e9", drift_skew=None):
     """Phase transfer of the transistor PFD driving the transistor DCO at one arrival phase.
 
     phase_of takes the pulse-free ring's period and gives the arrival phase,
     at which the earlier input reaches its PFD pin. Every run takes method
-    with max_step and options, and a collapsed time step fails.
+    with max_step and options, and a collapsed time step fails. drift_skew
+    bounds the summed |skew| of the first pulsed run (run_groups).
     """
     skews = checked_skews(skews_s)
     code = int(round(float(code)))
     try:
-        runs = simulate_at(where, Path(folder), band, code, list(skews), phase_of, load, method, max_step, options)
+        runs = simulate_at(where, Path(folder), band, code, list(skews), phase_of, load, method, max_step, options,
+                           drift_skew)
     except TransferError as error:
         if "timestep too small" in str(error).lower():
             raise TransferError(f"the {method} time step collapsed at a {max_step * 1e12:g} ps maximum step, "

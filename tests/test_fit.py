@@ -546,17 +546,147 @@ def test_edge_delay_is_the_median_after_a_whole_cycle():
         fit.edge_delay(inputs[:1], inputs[:1] + 50e-12)
 
 
+# ---------------------------------------------------------------- divider on the ring
+HOLD = (2e-9, 4e-9, 4e-9 + (fit.RATIO * fit.DIVIDER_FB_RISES + 1) * PERIOD)
+
+
+def fake_divider_run(monkeypatch, fb_after=8, delay=DELAY, asked=None, count=60, drop=None):
+    """ring_run whose ph0 rises every PERIOD from 1 ns and whose fb rises delay after every fb_after-th of them."""
+    def ring_run(where, points, folder, name, load=fit.PH0_LOAD, probes=(), **hold_cycles):
+        if asked is not None:
+            asked.append({"points": points, "name": name, "load": load, "probes": probes} | hold_cycles)
+        time = np.arange(0, 1e-9 + count * PERIOD, 0.25e-12)
+        ph0 = 1e-9 + np.arange(count) * PERIOD
+        fb = ph0[fb_after - 1::fb_after] + delay
+        wave = {"v(ph0)": square(time, np.sort(np.concatenate([ph0, ph0 + PERIOD / 2])), 0.57),
+                "v(vdco)": np.full(time.size, 0.57),
+                "v(fb)": square(time, np.sort(np.concatenate([fb, fb + 4 * PERIOD])), 0.7)}
+        if drop:
+            wave.pop(drop)
+        return time, wave, [HOLD]
+
+    monkeypatch.setattr(fit, "ring_run", ring_run)
+
+
+# ph0 swings to vdco and is read at half vdd, as the loop bench's fits read it, so
+# its 10 ps ramp crosses 0.35 V that much after its middle.
+RING_LATE = (0.35 / 0.57 - 0.5) * 10e-12
+
+
+def test_ring_divider_delay_is_read_after_the_ring_edge(monkeypatch, tmp_path):
+    asked = []
+    fake_divider_run(monkeypatch, asked=asked)
+    found = fit.ring_divider_delay({"vdd": 0.7}, tmp_path, 15, 21.6)
+    assert found == pytest.approx(DELAY - RING_LATE, abs=0.05e-12)
+    (call,) = asked
+    assert call["points"] == [(15, 22)] and call["load"] is fit.RING_DIVIDER_LOAD and call["probes"] == ("v(fb)",)
+    assert call["measure_cycles"] >= fit.RATIO * fit.DIVIDER_FB_RISES and call["settle_cycles"] > fit.RATIO
+    assert call["vdco_v"] == pytest.approx(0.570)
+
+
+def test_ring_divider_delay_tells_one_delay_from_its_double(monkeypatch, tmp_path):
+    fake_divider_run(monkeypatch, delay=2 * DELAY)
+    assert fit.ring_divider_delay({"vdd": 0.7}, tmp_path, 15, 22) == pytest.approx(2 * DELAY - RING_LATE, abs=0.05e-12)
+
+
+def test_the_divider_run_loads_fb_as_the_top_level_and_releases_with_run():
+    load = "\n".join(fit.RING_DIVIDER_LOAD)
+    assert "xfit_div  ph0 0 vdd fit_rst_n fb fbb vdd 0 divider" in load
+    assert all(line in fit.RING_DIVIDER_LOAD for line in fit.FB_LOAD)
+    assert "Nfit_ckan" not in load and "xfit_out  ph0" in load
+
+
+@pytest.mark.parametrize("fb_after", [6, 7])
+def test_ring_divider_delay_fails_at_the_wrong_ratio(monkeypatch, tmp_path, fb_after):
+    fake_divider_run(monkeypatch, fb_after=fb_after)
+    with pytest.raises(fit.FitError, match="ph0 rises"):
+        fit.ring_divider_delay({"vdd": 0.7}, tmp_path, 15, 22)
+
+
+def test_ring_divider_delay_fails_without_an_fb_before_the_hold(monkeypatch, tmp_path):
+    fake_divider_run(monkeypatch, count=5)
+    with pytest.raises(fit.FitError, match="before"):
+        fit.ring_divider_delay({"vdd": 0.7}, tmp_path, 15, 22)
+
+
+def test_ring_divider_delay_fails_on_too_few_fb_rises(monkeypatch, tmp_path):
+    fake_divider_run(monkeypatch, count=20)
+    with pytest.raises(fit.FitError, match="times in the divider run"):
+        fit.ring_divider_delay({"vdd": 0.7}, tmp_path, 15, 22)
+
+
+def test_ring_divider_delay_fails_without_fb(monkeypatch, tmp_path):
+    fake_divider_run(monkeypatch, drop="v(fb)")
+    with pytest.raises(KeyError):
+        fit.ring_divider_delay({"vdd": 0.7}, tmp_path, 15, 22)
+
+
 # ---------------------------------------------------------------- gain blocks
-def test_gain_blocks_run_only_the_dco_and_transfer(monkeypatch, tmp_path):
-    periods = {(3, c): 320e-12 - 0.65e-12 * c for c in (0, 16, 31)} | {(16, c): 470e-12 - 0.9e-12 * c for c in (0, 16, 31)}
-    monkeypatch.setattr(fit, "dco_fit", lambda where, folder: (periods, 3, 11.5))
-    curve = (4e-12, 0.4e-12, -0.4e-12, -5e-12)
-    monkeypatch.setattr(fit, "transfer_fit", lambda where, folder, band, code: (fit.SKEWS_S, curve, 0.14, 0.11, None))
-    for name in ("divider_fit", "flop_offset"):
-        monkeypatch.setattr(fit, name, lambda *arguments: pytest.fail("a run the transfer does not need"))
-    parameters = fit.measure_gain_blocks({"name": "tt_0p70v_25c"}, tmp_path)
-    assert parameters.kp_up == 0.14 and parameters.transfer_shift_s == curve
-    assert parameters.period_s(3, 16) == pytest.approx(periods[(3, 16)])
+PERIODS = {(3, c): 320e-12 - 0.65e-12 * c for c in (0, 16, 31)} | {(16, c): 470e-12 - 0.9e-12 * c for c in (0, 16, 31)}
+STEEP   = (4e-12, 0.4e-12, -0.4e-12, -5e-12)
+AT_LOOP = (4e-12, 0.6e-12, 0.3e-12, -0.2e-12, -0.4e-12, -4e-12)
+
+
+@dataclass
+class Arrival:
+    arrival_phase: float
+
+
+def fake_blocks(monkeypatch, runs):
+    def note(name, value):
+        def run(*arguments, **settings):
+            runs.append((name, arguments[3:5] if name == "arrival" else arguments[2:4]))
+            return value
+        return run
+
+    monkeypatch.setattr(fit, "dco_fit", lambda where, folder: runs.append(("dco", ())) or (PERIODS, 3, 11.5))
+    monkeypatch.setattr(fit, "transfer_fit", note("steepest", (fit.SKEWS_S, STEEP, 0.14, 0.11, "eight phases")))
+    monkeypatch.setattr(fit, "transfer_at", note("arrival", (fit.ARRIVAL_SKEWS_S, AT_LOOP, 0.10, 0.09,
+                                                              Arrival(0.16))))
+    monkeypatch.setattr(fit, "ring_divider_delay", note("divider", 50e-12))
+    monkeypatch.setattr(fit, "lock_band_fit", lambda where, folder, parameters, bands: (parameters, (3,)))
+    monkeypatch.setattr(fit, "flop_offset", lambda where, folder: runs.append(("flop", ())) or -1.5e-12)
+
+
+def test_gain_blocks_take_d_at_the_arrival_phase_of_the_ring_driven_divider(monkeypatch, tmp_path):
+    runs, keep = [], {}
+    fake_blocks(monkeypatch, runs)
+    parameters = fit.measure_gain_blocks({"name": "tt_0p70v_25c"}, tmp_path, keep)
+    assert [name for name, _ in runs] == ["dco", "divider", "arrival"]
+    assert dict(runs)["divider"] == (3, 11.5) and dict(runs)["arrival"] == (12, 50e-12)
+    assert parameters.transfer_shift_s == AT_LOOP and parameters.transfer_skews_s == fit.ARRIVAL_SKEWS_S
+    assert parameters.kp_up == 0.10 and parameters.divider_delay_s == 50e-12
+    assert keep["arrival"].arrival_phase == 0.16
+    assert parameters.period_s(3, 16) == pytest.approx(PERIODS[(3, 16)])
+
+
+def test_the_arrival_transfer_fires_the_smallest_pair_alone_first(monkeypatch, tmp_path):
+    asked = []
+    measured = StandIn(np.array(fit.ARRIVAL_SKEWS_S), 1, np.array([-0.13 * np.array(fit.ARRIVAL_SKEWS_S)]))
+    measured.arrival_phase = 0.16
+    fake_transfer_at(monkeypatch, measured, asked=asked)
+    skews, curve, *_ = fit.arrival_transfer({}, tmp_path, 15, 21.6, 50e-12)
+    assert list(skews) == list(fit.ARRIVAL_SKEWS_S)
+    assert asked == [{"method": "trap", "max_step": 2e-12, "options": fit.TRANSFER_OPTIONS,
+                      "drift_skew": fit.ARRIVAL_DRIFT_SKEW_S, "phase": pytest.approx(0.16)}]
+
+
+def test_the_arrival_skews_resolve_the_slope_within_sigma_e():
+    skews = np.abs(np.array(fit.ARRIVAL_SKEWS_S)) * 1e12
+    assert {3.0, 6.0, 40.0} <= set(np.round(skews, 6)) and len(fit.ARRIVAL_SKEWS_S) == 6
+
+
+def test_blocks_give_both_forms_of_d_with_every_other_fit_shared(monkeypatch, tmp_path):
+    runs, keep = [], {}
+    fake_blocks(monkeypatch, runs)
+    steepest, arrival = fit.measure_blocks({"name": "tt_0p70v_25c"}, tmp_path, keep)
+    assert [name for name, _ in runs] == ["dco", "steepest", "divider", "flop", "arrival"]
+    assert steepest.transfer_shift_s == STEEP and arrival.transfer_shift_s == AT_LOOP
+    assert (steepest.kp_up, arrival.kp_up) == (0.14, 0.10)
+    for parameters in (steepest, arrival):
+        assert parameters.divider_delay_s == 50e-12 and parameters.flop_offset_s == -1.5e-12
+        assert parameters.period_points == steepest.period_points
+    assert keep["transfer"] == "eight phases" and keep["arrival"].arrival_phase == 0.16 and keep["ring_bands"] == (3,)
 
 
 # ---------------------------------------------------------------- lock bands

@@ -5,7 +5,7 @@ import importlib.util
 import math
 import sys
 import types
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -167,6 +167,34 @@ def test_recorded_corners_take_their_own_noise(tmp_path):
         model.bandwidth_at(parameters, noise.sigma_e_s) / 1e6)
 
 
+def weaker(parameters, scale):
+    """parameters with D(e) scaled, as a slower arrival phase gives."""
+    return replace(parameters, transfer_shift_s=tuple(scale * value for value in parameters.transfer_shift_s))
+
+
+@pytest.mark.parametrize("arrival_scale, steepest_scale", [(0.7, 1.0), (1.0, 0.7)])
+def test_loop_figures_keep_the_arrival_phase_and_the_steepest_apart(arrival_scale, steepest_scale):
+    module = bench()
+    parameters = model.parameters_for("ff_0p735v_m40c")
+    arrival, steepest = weaker(parameters, arrival_scale), weaker(parameters, steepest_scale)
+    sigma = 2.5e-12
+    figures = module.loop_figures(arrival, sigma, steepest=steepest)
+    assert figures["bandwidth_mhz"] == pytest.approx(model.bandwidth_at(arrival, sigma) / 1e6)
+    assert figures["bandwidth_steepest_mhz"] == pytest.approx(model.bandwidth_at(steepest, sigma) / 1e6)
+    assert figures["peaking_db"] == pytest.approx(model.peaking_at(arrival, sigma))
+    assert figures["peaking_steepest_db"] == pytest.approx(model.peaking_at(steepest, sigma))
+    assert figures["de_slope"] == pytest.approx(arrival.proportional_gain(0.5e-12))
+    assert figures["de_slope_steepest"] == pytest.approx(steepest.proportional_gain(0.5e-12))
+    faster = "bandwidth_mhz" if arrival_scale > steepest_scale else "bandwidth_steepest_mhz"
+    slower = "bandwidth_steepest_mhz" if faster == "bandwidth_mhz" else "bandwidth_mhz"
+    assert figures[faster] > 1.2 * figures[slower]
+
+
+def test_loop_figures_without_the_steepest_phase_print_the_loop_alone():
+    figures = bench().loop_figures(model.parameters_for("tt_0p70v_25c"), 2.5e-12)
+    assert set(figures) == {"bandwidth_mhz", "peaking_db", "de_slope"}
+
+
 def test_a_corner_without_a_recorded_estimate_fails(tmp_path):
     module = bench()
     with pytest.raises(jitter.JitterError):
@@ -174,11 +202,21 @@ def test_a_corner_without_a_recorded_estimate_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- bandwidth bench
+@dataclass
+class Arrival:
+    arrival_phase: float
+
+
 def short_bench(monkeypatch, tmp_path, corner):
     module = bench()
     monkeypatch.setattr(module.ngspice, "corner", lambda: {"name": corner, "folder": tmp_path})
-    monkeypatch.setattr(module.fit, "measure_gain_blocks", lambda where, folder: model.parameters_for("tt_0p70v_25c"))
-    for name in ("measure_blocks", "edge_sensitivities", "divider_fit", "flop_offset"):
+
+    def measure_gain_blocks(where, folder, keep):
+        keep["arrival"] = Arrival(0.16)
+        return model.parameters_for("tt_0p70v_25c")
+
+    monkeypatch.setattr(module.fit, "measure_gain_blocks", measure_gain_blocks)
+    for name in ("measure_blocks", "edge_sensitivities", "transfer_fit", "flop_offset"):
         monkeypatch.setattr(module.fit, name, lambda *arguments: pytest.fail("a run the bandwidth does not need"))
     monkeypatch.setattr(module, "run_logic", lambda *arguments: pytest.fail("logic runs in the bandwidth bench"))
     return module
@@ -196,6 +234,8 @@ def test_the_bandwidth_bench_takes_the_recorded_sigma_e(monkeypatch, tmp_path, c
     parameters = model.parameters_for("tt_0p70v_25c")
     assert figures["bandwidth_mhz"] == pytest.approx(model.bandwidth_at(parameters, sigma) / 1e6, rel=1e-5)
     assert figures["kp_up"] == pytest.approx(parameters.kp_up, rel=1e-5) and "cpu_minutes" in figures
+    assert figures["arrival_phase"] == 0.16
+    assert figures["divider_delay_ps"] == pytest.approx(parameters.divider_delay_s * 1e12, rel=1e-5)
 
 
 def test_the_bandwidth_bench_fails_without_a_recorded_sigma_e(monkeypatch, tmp_path, capsys):

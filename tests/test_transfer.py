@@ -383,7 +383,7 @@ def test_garbled_probe_fails(options):
 def test_measure_at_fails_on_a_collapse_without_another_method(monkeypatch, tmp_path):
     tried = []
 
-    def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_step, options):
+    def simulate_at(where, folder, band, code, skews, phase_of, load, method, max_step, options, drift_skew):
         tried.append((method, max_step, options))
         raise TransferError("transfer_pulsed0.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
 
@@ -446,28 +446,36 @@ def saturating_dn(skew):
     return 0.12 if skew > 0 else 0.13 - 0.03 * min(max((-skew - 40e-12) / 80e-12, 0.0), 1.0)
 
 
-def synthetic_planned(gain=saturating_dn, arrival=0.2, high=transfer.LONG_HIGH_TIME * PERIOD):
-    count = transfer.LEAD_CYCLES + (LARGE.size + 2) * transfer.SPACING
+def synthetic_planned(gain=saturating_dn, arrival=0.2, high=transfer.LONG_HIGH_TIME * PERIOD, skews=LARGE,
+                      kick=0.0, limit=None):
+    """Planned runs on a ring that each event moves by -gain(skew) * skew + kick."""
+    count = transfer.LEAD_CYCLES + (skews.size + 2) * transfer.SPACING
     reference = 1e-9 + PERIOD * np.arange(count)
 
     def fire(index, events, stop):
         shifted = reference.copy()
         ref_pins, fb_pins = [], []
         for _, column, start, _ in events:
-            skew = LARGE[column]
+            skew = skews[column]
             ref_at = start - min(skew, 0.0) + BUFFER
-            shifted[shifted > min(ref_at, ref_at + skew) + transfer.EARLY_ARRIVAL * PERIOD] += -gain(skew) * skew
+            shifted[shifted > min(ref_at, ref_at + skew) + transfer.EARLY_ARRIVAL * PERIOD] += -gain(skew) * skew + kick
             ref_pins.append(ref_at)
             fb_pins.append(ref_at + skew)
         run = pulsed_waves(shifted, ref_pins, fb_pins, reference[-1] + PERIOD, high=high)
         return run, transfer.read_events(events, PERIOD, reference, run, VDD)["shift"]
 
-    return transfer.planned_runs(reference, PERIOD, LARGE, arrival * PERIOD - BUFFER, fire), reference
+    return transfer.planned_runs(reference, PERIOD, skews, arrival * PERIOD - BUFFER, fire, limit), reference
 
 
 def test_large_skews_share_a_run_once_the_first_has_measured_the_gains():
     assert transfer.run_groups(LARGE) == [[-3e-12, 3e-12, -40e-12], [40e-12, -120e-12, 150e-12]]
     assert transfer.run_groups(SKEWS) == [[-2e-12, 2e-12, -10e-12], [10e-12]]
+
+
+def test_a_tighter_drift_limit_keeps_the_first_run_to_the_smallest_pair():
+    skews = [-40e-12, -6e-12, -3e-12, 3e-12, 6e-12, 40e-12]
+    assert transfer.run_groups(skews) == [[-3e-12, 3e-12, -6e-12], [6e-12, -40e-12, 40e-12]]
+    assert transfer.run_groups(skews, 3e-12) == [[-3e-12, 3e-12], [-6e-12, 6e-12, -40e-12], [40e-12]]
 
 
 def test_large_skews_planned_on_the_predicted_drift_land_on_the_arrival():
@@ -521,13 +529,60 @@ def test_large_skews_planned_without_their_drift_fail(monkeypatch):
         transfer.reduce_at(runs, LARGE, 0.2, PERIOD, reference, VDD)
 
 
-def test_predicted_shift_scales_the_nearest_measured_event_of_its_sign():
+def test_predicted_shift_follows_the_line_through_the_two_nearest_events():
     measured = {-40e-12: 5.0e-12, -3e-12: 0.4e-12, 3e-12: -0.35e-12, 40e-12: -4.8e-12}
-    assert transfer.predicted_shift(measured, -120e-12) == pytest.approx(15.0e-12)
-    assert transfer.predicted_shift(measured, 150e-12) == pytest.approx(-18.0e-12)
-    assert transfer.predicted_shift(measured, 2e-12) == pytest.approx(-0.35e-12 * 2 / 3)
+    assert transfer.predicted_shift(measured, -120e-12) == pytest.approx(5.0e-12 + 4.6e-12 * 80 / 37, rel=1e-9)
+    assert transfer.predicted_shift(measured, 150e-12) == pytest.approx(-4.8e-12 - 4.45e-12 * 110 / 37, rel=1e-9)
+    assert transfer.predicted_shift(measured, 2e-12) == pytest.approx(0.025e-12 - 0.125e-12 * 2, rel=1e-9)
+
+
+def test_predicted_shift_carries_the_kick_at_zero_skew_once():
+    # every event moves the ring 1.2 ps on top of 0.13 of its skew
+    measured = {skew: 1.2e-12 - 0.13 * skew for skew in (-6e-12, -3e-12, 3e-12)}
+    assert transfer.predicted_shift(measured, -40e-12) == pytest.approx(1.2e-12 + 5.2e-12, rel=1e-9)
+    assert transfer.predicted_shift(measured, 6e-12) == pytest.approx(1.2e-12 - 0.78e-12, rel=1e-9)
+
+
+def test_predicted_shift_scales_a_lone_event_of_the_same_sign():
+    assert transfer.predicted_shift({-3e-12: 0.4e-12}, -6e-12) == pytest.approx(0.8e-12, rel=1e-9)
     with pytest.raises(TransferError):
         transfer.predicted_shift({-3e-12: 0.4e-12}, 40e-12)
+
+
+ARRIVAL_SKEWS = np.array([-40e-12, -6e-12, -3e-12, 3e-12, 6e-12, 40e-12])
+
+
+def test_skews_of_3_and_6_ps_with_a_kick_land_on_the_arrival():
+    runs, reference = synthetic_planned(skews=ARRIVAL_SKEWS, kick=1.2e-12)
+    found = transfer.reduce_at(runs, ARRIVAL_SKEWS, 0.2, PERIOD, reference, VDD)
+    landed = (found.arrival - 0.2 + 0.5) % 1.0 - 0.5
+    assert np.max(np.abs(landed)) < transfer.ARRIVAL_SPREAD / 2
+    expected = [1.2e-12 - saturating_dn(skew) * skew for skew in ARRIVAL_SKEWS]
+    assert found.shift_s[0] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("limit", [None, 3e-12])
+def test_a_large_kick_lands_only_with_the_smallest_pair_first(limit):
+    # a doubled UP leg kicks the ring by about 3 ps at every event
+    runs, reference = synthetic_planned(skews=ARRIVAL_SKEWS, kick=-3.4e-12, limit=limit)
+    if limit is None:
+        with pytest.raises(TransferError, match="landed"):
+            transfer.reduce_at(runs, ARRIVAL_SKEWS, 0.2, PERIOD, reference, VDD)
+        return
+    found = transfer.reduce_at(runs, ARRIVAL_SKEWS, 0.2, PERIOD, reference, VDD)
+    assert found.shift_s[0] == pytest.approx([-3.4e-12 - saturating_dn(skew) * skew for skew in ARRIVAL_SKEWS],
+                                             rel=1e-3)
+
+
+def test_the_kick_scaled_through_zero_puts_the_arrival_skews_off(monkeypatch):
+    def scaled(measured, skew):
+        nearest = min((known for known in measured if known * skew > 0), key=lambda known: abs(abs(known) - abs(skew)))
+        return measured[nearest] / nearest * skew
+
+    monkeypatch.setattr(transfer, "predicted_shift", scaled)
+    runs, reference = synthetic_planned(skews=ARRIVAL_SKEWS, kick=1.2e-12)
+    with pytest.raises(TransferError, match="landed"):
+        transfer.reduce_at(runs, ARRIVAL_SKEWS, 0.2, PERIOD, reference, VDD)
 
 
 @pytest.mark.parametrize("skew", [-170e-12, 170e-12])
