@@ -32,8 +32,7 @@ def loop_figures(parameters, sigma_e_s, steepest=None):
     """Bandwidth, peaking and the slope of D(e) near lock, from parameters and, where given, steepest.
 
     parameters carries D(e) at the loop's own arrival phase, and steepest
-    the steepest of the eight phases, whose bandwidth bounds that of every
-    divider delay.
+    that of the eight-phase transfer's phase steepest about zero skew.
     """
     figures = {"bandwidth_mhz": model.bandwidth_mhz(parameters, (sigma_e_s,)),
                "peaking_db": model.peaking_db(parameters, (sigma_e_s,)),
