@@ -13,7 +13,8 @@ The plan was reviewed before design work by reviewers with no part in it, who ha
 only the requirements and the plan. They worked concrete cases by hand and with
 small sampled loop models, and reported only faults that they could show. A second
 reading of the plan and the specification added the cases R1 to R4. Nothing in
-either review was simulated on circuits. The table below gives each fault, the fix
+either review was simulated on circuits. A later reading of the model's bandwidth
+rows, with runs of the model's own fits, added R5. The table below gives each fault, the fix
 now in the plan, and the test or run that covers it. "Pending" marks a cover whose
 part is not built yet; every such item is also on the pending list.
 
@@ -153,6 +154,12 @@ part is not built yet; every such item is also on the pending list.
        reading with the frequency held before MONITOR.
      - monitor_frequency row and a logic bench case at a fraction of 0.9
        (pending, monitor not built).
+   * - R5
+     - Bandwidth and peaking took D(e) at the steepest of eight phases; the
+       loop meets one, fb delay over the period.
+     - moderate
+     - D(e) measured at that phase, with ±6 ps skews.
+     - bandwidth row: 8.64, 8.87, 7.69 MHz (.ci/run at 68d98e8).
 
 2. Review of the first transistor loop
 ======================================

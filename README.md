@@ -25,7 +25,7 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and the logi
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `.ci/run` on a clean clone at commit 9cc33fa, on seven cores, with the ring on the regulated supply and the stacked fine legs (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model and bandwidth figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. The flow rows come from the logic placed and routed by the kit's OpenROAD flow, and sdc_unconstrained from its synthesised netlist. No analog block is laid out, so no analog figure comes from a layout.
+The table below gives every row of the specification and of the project with its figure at each corner, its least margin in the row's unit and the corner where that margin falls. It is printed by tools/results_table.py from the bench logs of `.ci/run` on a clean clone at commit 68d98e8, on eight cores, with the ring on the regulated supply and the stacked fine legs (section 2.1). dco, dco_mismatch, dco_mismatch_slow, bank and loop figures are schematic simulation (ngspice 45, ASAP7 predictive models, pre-layout, estimated wire loads), and model and bandwidth figures come from the loop model fitted to schematic runs of the blocks at the same corner. The logic rows come from the logic in Icarus driving the model. The flow rows come from the logic placed and routed by the kit's OpenROAD flow, and sdc_unconstrained from its synthesised netlist. No analog block is laid out, so no analog figure comes from a layout.
 
 | Row | Limit | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---:|---:|---:|---|---|
@@ -42,15 +42,15 @@ The table below gives every row of the specification and of the project with its
 | lock_corners | at most 15 ps | loop | 7.722 | 9.406 | 10.08 | 4.92 (ff) | met |
 | static_phase_error | at most 10 ps | loop | 2.123 | 2.555 | 2.754 | 7.246 (ff) | met |
 | power | at most 13 mW | loop | 1.838 |  |  | 11.16 (tt) | met |
-| model_agreement | at most 20 % | loop | 15.37 | 3.607 | 10.17 | 4.627 (tt) | met |
-| bandwidth | 7.5 to 12.5 MHz | model | 9.874 | 8.676 | 10.13 | 1.176 (ss) | met |
-| peaking | at most 2 dB | model | 0.1792 | 0.1933 | 0.1792 | 1.807 (ss) | met |
+| model_agreement | at most 20 % | loop | 15.44 | 3.092 | 10.17 | 4.556 (tt) | met |
+| bandwidth | 7.5 to 12.5 MHz | model | 8.641 | 8.874 | 7.686 | 0.1858 (ff) | met |
+| peaking | at most 2 dB | model | 0.2267 | 0.1858 | 0.2928 | 1.707 (ff) | met |
 | lock_time | at most 3 us | model | 2.587 | 2.348 | 2.268 | 0.4125 (tt) | met |
-| random_jitter | at most 5 ps | model |  | 2.109 |  | 2.891 (ss) | met |
-| monitor_frequency | at most 0.05 % | model | 0.02406 | 0.02208 | 0.02035 | 0.02594 (tt) | met |
-| monitor_gain | at most 10 % | model | 1.134 | 0.862 | 0.6239 | 8.866 (tt) | met |
+| random_jitter | at most 5 ps | model |  | 2.107 |  | 2.893 (ss) | met |
+| monitor_frequency | at most 0.05 % | model | 0.02412 | 0.02425 | 0.02035 | 0.02575 (ss) | met |
+| monitor_gain | at most 10 % | model | 1.134 | 1.336 | 0.6239 | 8.664 (ss) | met |
 | reference_spur | at most -35 dBc | model | -53.84 | -56.6 | -58.36 | 18.84 (tt) | met, stretch |
-| supply_jitter | none | model | 9.473 | 13.25 | 9.849 |  | printed only, stretch |
+| supply_jitter | none | model | 9.736 | 13.32 | 10.16 |  | printed only, stretch |
 | logic_bench | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
 | logic_cases | at least 8 cases | logic | 106 |  |  | 98 (tt) | met |
 | logic_reset | at most 0 outputs | logic | 0 |  |  | 0 (tt) | met |
@@ -59,21 +59,23 @@ The table below gives every row of the specification and of the project with its
 | route_violations | at most 0 violations | flow | 0 |  |  | 0 (tt) | met |
 | unconstrained | at most 0 endpoints | flow | 0 |  |  | 0 (tt) | met |
 | loop_code_settles | at most 50 % | loop | 7.766 | 7.6 | 2.525 | 42.23 (tt) | met |
-| limit_cycle_agreement | at most 20 % | loop | 40.05 | 8.13 | 7.229 | -20.05 (tt) | missed |
+| limit_cycle_agreement | at most 20 % | loop | 40.05 | 8.117 | 7.228 | -20.05 (tt) | missed |
 | track_quiet | at most 1 % | model | 0 | 0 | 0 | 1 (ff) | met |
 | ripple_lol | at most 0 events | model | 0 | 0 | 0 | 0 (ff) | met |
 | logic_settled | at most 0 cases | logic | 0 |  |  | 0 (tt) | met |
 | bank_weights | at most 3.3 % | bank | 2.159 | 2.9 | 1.522 | 0.4 (ss) | met |
 | fine_step_mismatch_slow_wire2 | at most 20 % | dco_mismatch_slow |  | 14.5 |  | 5.5 (ss) | met |
 | bbpd_dead_zone_crossing | at most 0.2 ps | bbpd_crossing | 0 |  |  | 0.2 (tt) | met |
-| fitted_bandwidth | 7.5 to 12.5 MHz | bandwidth |  |  | 10.13 | 2.366 (ff) | met |
+| bandwidth_steepest_phase | at most 12.5 MHz | model | 9.874 | 8.676 | 10.13 | 2.368 (ff) | met |
+| fitted_bandwidth | 7.5 to 12.5 MHz | bandwidth |  |  | 7.689 | 0.1885 (ff) | met |
 | sdc_unconstrained | at most 0 endpoints | constraints | 0 |  |  | 0 (tt) | met |
 | regulator_phase_margin | at least 45 deg | regulator_ac | 61.04 | 74.25 | 60.65 | 15.65 (ff) | met |
 | regulator_settle | at most 0.2 mV | regulator | 0.0032 | 0.01386 | 0.00828 | 0.1861 (ss) | met |
 | regulated_sensitivity | at most 0.015 %/mV | regulator | 0.00735 | 0.0085 | 0.00821 | 0.0065 (ss) | met |
 | ripple_check | at most 3 dB | regulator |  | 0.017 |  | 2.983 (ss) | met |
 | regulator_load_bound | at most 0 loads | regulator | 0 | 0 | 0 | 0 (ff) | met |
-A blank cell is a corner where the row is not judged. limit_cycle_agreement is missed at tt_0p70v_25c, and after three recorded attempts it is marked out of reach (failure note "Limit-cycle comparison misses at ss and ff", and one note for each attempt). It is still run and printed. The two stretch rows are printed and gate nothing. The paragraphs below give the figures of the ring as it ran on vdd, at commit abc4d20, where they name no other run.
+
+A blank cell is a corner where the row is not judged. limit_cycle_agreement is missed at tt_0p70v_25c, and after three recorded attempts it is marked out of reach (failure note "Limit-cycle comparison misses at ss and ff", and one note for each attempt). It is still run and printed. The two stretch rows are printed and gate nothing. The bandwidth and peaking rows take D(e), the transfer of the PFD driving the DCO, at the phase at which the running loop's pulses meet the ring, the divider delay over the period. The project row bandwidth_steepest_phase gives the same bandwidth with D(e) of the eight-phase transfer's steepest phase, where the proportional path is fastest near lock, and holds it under the upper limit (Loop model, section 3). The paragraphs below give the figures of the ring as it ran on vdd, at commit abc4d20, where they name no other run.
 
 The self-test monitor is in the logic. A self-clearing request in CTRL, taken in TRACK with lock high, opens the loop, counts fb over 4096 reference cycles with the modulator running on the frozen fraction, then counts at MON_CODE and MON_CODE + 16 with the codes driven straight to the thermometer decoder, and returns to ACQUIRE (Loop logic, section 8). The fb counter and its Gray copy are 13 bits wide. Both monitor rows are the worst of 105 runs a corner: nine noiseless runs at ratios 6, 7 and 8 and fractions 0.03, 0.5 and 0.97, and 16 seeds a ratio with the ring's walk, once with the fb-edge noise at its bound and once at zero. MON_COUNT is judged against the mean fb frequency over its own counting window and lay within one count (0.024%) of it in every run. MON_GAIN is judged against transistor runs of the ring at codes 8 and 24 of the band each run locked at, while the plant takes its staircase at those bands from other ring points (codes 0 and 31 of every band within one of each ratio's lock band), and it read within 2.3 counts of the ring everywhere (Loop model, sections 5.3 and 7.2).
 
@@ -83,26 +85,26 @@ The UP proportional legs stay 21 to 31% stronger than the DN legs (kp_up 0.142, 
 
 supply_jitter is the worst rms phase error of the closed loop model under 10 mV of supply ripple at 14 frequencies from 0.1 to 100 MHz, with the ring's df/dVdd measured by the model bench at its lock band. It is an estimate from the model. The ring moves 0.10 to 0.15% a millivolt, so 10 mV near the loop bandwidth sets lol at every corner (Loop model, section 8). A supply-regulated or supply-compensated ring is the first design step after the specification.
 
-The random-jitter figure is an estimate, not a simulation of noise. ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). The bandwidth and peaking rows are taken at the σe that the estimate gives at each corner (2.58, 2.69 and 2.52 ps at tt, ss and ff), and the lock-time runs take its ring walk and edge noise. The power row counts every analog block and line driver, and the logic's power is not included. At ss and ff the loop bench printed 0.915 and 2.189 mW.
+The random-jitter figure is an estimate, not a simulation of noise. ngspice has no periodic noise analysis, so the ring's phase noise comes from .noise at the cycle's bias points and the impulse sensitivity function from charge kicks, shaped by the loop model, with the edge noise of the reference buffer, PFD, divider and flop taken as kT/C bounds (Random jitter estimate, sections 1 and 2). The bandwidth and peaking rows are taken at the σe that the estimate gives at each corner (2.58, 2.90 and 2.52 ps at tt, ss and ff, the model bench in the `.ci/run` of section 2.1, with tt and ff recorded), and the lock-time runs take its ring walk and edge noise. The power row counts every analog block and line driver, and the logic's power is not included. At ss and ff the loop bench printed 0.915 and 2.189 mW.
 
-The project row fitted_bandwidth comes from the bandwidth bench, which runs only the DCO and transfer fits and the jitter transfer at the recorded σe. It is held at ff_0p735v_m40c, where the proportional gain is highest, and the planted fault that doubles the UP leg's fins is aimed at it (17.24 MHz under the fault in the release run's rerun, against 10.87).
+The project row fitted_bandwidth comes from the bandwidth bench, which runs only the DCO fit, the ring driving the divider for its delay, the transfer at the loop's own arrival phase and the jitter transfer at the recorded σe. It is held at ff_0p735v_m40c, where the bandwidth at the loop's own phase is lowest, and the planted fault that doubles the UP leg's fins is aimed at it (13.66 MHz under the fault against 7.689, in the `.ci/run` of section 2.1). At the crossings of supply and temperature the bench read 9.10, 8.91 and 8.55 MHz (Margins, section 3.4).
 
 The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (flow/neetick_ctrl/), synthesised at the slow Liberty with read_slang and timed at the slow and fast corners with a 5% derate. The SDC clocks ref at 2.5 ns and fb at 1017 ps, the DCO's fastest frequency over corners divided by 6, captures early on the falling edge of ref (DR7), gives every port toward the analog blocks a delay and a load, and bounds the fb-to-ref Gray crossing by one fb period. The routed block has 6205 cells (527 flops) in 711.8 µm² of cell area on a die of 2018 µm², and its power at the default switching activity is 1.04 mW at the slow corner and 1.54 mW at the fast one, apart from the power row. The flow bench takes 12.53 CPU minutes, above its share of 10, because the detailed router's first iterations take about 7 whatever the floorplan (failure note "Logic flow over its CPU share in the detailed router", signoff/pending flow-cpu-share). The constraints bench synthesises the logic and reads it with the SDC in one OpenSTA session in 0.08 CPU minutes, and the planted fault that drops the fb clock is aimed at it (38 unconstrained endpoints under the fault). The routed block is drawn below (Loop logic, section 12).
 
 ![Routed logic, metal layers M1 to M6](doc/plots/routed_logic.png)
 
-The rows lock_typical, lock_corners and static_phase_error come from the settling run at a last gear of 2^-5, a legal GAIN setting and the worst for the limit cycle (Closed loop, section 3). The product resets GAIN to gears of 2^-4 and 2^-12, and the model bench's track_rms_ps gives the error there, from the same run.
+The rows lock_typical, lock_corners and static_phase_error come from the settling run at a last gear of 2^-5, a legal GAIN setting and the worst for the limit cycle (Closed loop, section 3). The product resets GAIN to gears of 2^-4 and 2^-12, and the model bench's track_rms_ps gives the error there. Both come from the `.ci/run` of section 2.1.
 
 | Figure | GAIN gears | Bench, source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---:|---:|---:|
-| loop.lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 9.17 | 5.80 | 8.95 |
-| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.69 | 2.77 | 2.62 |
+| loop.lock_error_ps | 2^-4 and 2^-5 | loop, settling run, schematic | 7.72 | 9.41 | 10.08 |
+| model.track_rms_ps | 2^-4 and 2^-12, the reset value, with the TRACK gear rule | model with the logic, worst of 16 seeds, estimated noise | 2.76 | 3.00 | 2.68 |
 | model.track_above_last_gear_pct | reset value | model with the logic, worst of 16 seeds, estimated walk, edge noise at zero, 0.5 ps and its bound | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.82 | 1.60 | 2.17 |
+| model.quantization_ps | reset value, noiseless, worst fine fraction | model | 1.96 | 1.87 | 2.03 |
 
 ### 2.1 Release run
 
-`.ci/run` was run on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). It exited 0 in 52 minutes of wall time with SIGNOFF OPEN, 1168 unit tests passed and all five planted faults were caught. Its sign-off judged 41 of the 42 specification and project rows met, with limit_cycle_agreement (40.05% at tt) the one unmet row, out of reach after its three attempts, and the lock comparison passed. The table of section 2 comes from this run. The benches took 273.29 CPU minutes with the fault reruns, far more than the 160 that the sign-off is held to (loop 24.7 to 24.9 a corner, model 17.7 to 24.0, dco 10.7 to 12.3 a run), and no two-core run has been made on the regulated supply (signoff/pending regulated-supply-cpu-budget). The paragraphs of section 2 after its table, and the runs and CPU table below, give the figures of the ring as it ran on vdd at commits abc4d20 and fd0dc3f, and the datasheet gives the figures on vdco with their runs (Verification status, section 14).
+`.ci/run` was run on a clean clone at commit 68d98e8, with an empty HOME and the specification's folder beside the clone, on all eight cores of the machine. It exited 0 in 56 minutes of wall time with SIGNOFF OPEN, 1189 unit tests passed and all five planted faults were caught. Its sign-off judged 42 of the 43 specification and project rows met, with limit_cycle_agreement (40.05% at tt) the one unmet row, out of reach after its three attempts, and the lock comparison passed. The table of section 2 comes from this run. The benches took 329.62 CPU minutes with the fault reruns, about twice the 160 that the sign-off is held to (model 28.0 to 33.9 a corner, loop 26.2 to 28.4, dco 12.7 to 14.7 a run, dco_mismatch_slow 19.3, flow 15.6, bandwidth 8.6 and its fault rerun 8.0), so a two-core machine would need about 165 minutes, over the 120 that CI allows there (signoff/pending regulated-supply-cpu-budget). The commits after 68d98e8 touch only the documents, signoff/pending, a docstring of the model bench and the description of a row in signoff/neetick.toml. The paragraphs of section 2 after its table, and the runs and CPU table below, give the figures of the ring as it ran on vdd at commits abc4d20 and fd0dc3f where they name no other run, and the datasheet gives the figures on vdco with their runs (Verification status, section 14).
 
 `signoff run signoff/neetick.toml --release` was run once on a clean clone at commit abc4d20, with an empty HOME and the specification's folder beside the clone, on six cores (`taskset -c 2-7`). It took 31 minutes of wall time and ended with SIGNOFF OPEN. The lock comparison passed, all four planted faults were caught, and 35 of the 36 specification and project rows were met. The one item that keeps the release back is limit_cycle_agreement (36.26% at tt against 20), which the run reports as unmet and recorded as out of reach with its three attempts. Every other check was not applicable to a PLL judged by its rows (no Liberty, no rebuilt view, no goal). The table of section 2 comes from this run.
 
@@ -144,7 +146,7 @@ Two commands do all the set-up on a fresh machine of this kind. Each installs th
 | `make loop` | runs the loop bench at the typical corner (settling run, transistor run with two reference phase steps, and the model comparison), prints a progress line every 30 s, then lock, phase error, power and model agreement, and writes doc/plots/lock_transient.png; the loop bench took 14.50 CPU minutes at tt in the two-core run of section 2.1, within the 15 that the main job is held to |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/neetick.toml`); .ci/run calls it and then prints the CPU minutes of every bench run |
 
-`make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, dco_mismatch_slow, bank, loop, model, bandwidth, logic, bbpd_crossing, flow, constraints, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes), `make jitter CORNER=NAME` (the random-jitter estimate on the typed-in fits), `make wire2` and `make crossings` (every loop, model and mismatch row with doubled wire loads and every block at the crossings of the ranges, doc/margins.md), `make mismatch-study` (the slow mismatch staircases over 32 seeds, DCO design record), `make tuning` (the DCO's tuning curves at the three corners, drawn to doc/plots/tuning_curves.png), `make routed-plot` (the flow bench, then doc/plots/routed_logic.png from its GDS) and `make behavioural`.
+`make sim-BENCH CORNER=NAME` runs one bench at one corner (benches: dco, dco_mismatch, dco_mismatch_slow, bank, loop, model, bandwidth, logic, bbpd_crossing, flow, constraints, dco_stage, divider, pfd, bbpd, ref_buffer, out_buffer, line_driver; corners: tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_m40c). Longer studies sit outside CI, and their results are recorded in the block records: `make loop-full CORNER=NAME` (the whole loop on transistors, about 40 CPU minutes), `make transfer CORNER=NAME` (the PFD driving the DCO at eight skews and eight arrival phases, about 9 CPU minutes), `make jitter CORNER=NAME` (the random-jitter estimate on the typed-in fits), `make wire2` and `make crossings` (every loop, model and mismatch row with doubled wire loads and every block, and the bandwidth bench, at the crossings of the ranges, doc/margins.md), `make mismatch-study` (the slow mismatch staircases over 32 seeds, DCO design record), `make tuning` (the DCO's tuning curves at the three corners, drawn to doc/plots/tuning_curves.png), `make routed-plot` (the flow bench, then doc/plots/routed_logic.png from its GDS) and `make behavioural`.
 
 The project needs these tools, which the machine image carries: ngspice 45 with its XSPICE code models and the Icarus d_cosim bridge, Icarus Verilog 13, the ASAP7 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with Yosys (read_slang built in), OpenROAD and OpenSTA, Python 3 with the packages in requirements.txt, the klayout module of $PYTHON_EXE for the routed picture alone, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 

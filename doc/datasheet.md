@@ -188,7 +188,7 @@ The closed loop is run on transistors at 3.2 GHz alone. Ratios 6 and 7 are cover
 
 ### 6.1 Specification rows
 
-The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. Every figure comes from the whole sign-off in `.ci/run` on a clean clone at commit 9cc33fa, on the stacked fine legs of commit 7b27ccf (section 14.1). Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
+The table below gives every row of the specification with its figure at each corner where it is judged, its limit and its least margin in the row's unit. A blank cell is a corner where the row is not judged, and a negative margin is a miss. The wire2 rows are the same dco figures with every wire load doubled. Every figure comes from the whole sign-off in `.ci/run` on a clean clone at commit 68d98e8, on the stacked fine legs of commit 7b27ccf (section 14.1). Every loop and model figure is taken with the registers at their reset values, except those of the settling run (lock_typical, lock_corners, static_phase_error, loop_code_settles and limit_cycle_agreement), which take GAIN gears of 2^-4 and 2^-5 (section 9.3).
 
 | Row | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---:|---:|---:|---|---|
@@ -205,15 +205,15 @@ The table below gives every row of the specification with its figure at each cor
 | lock_corners (ps) | at most 15 | loop, settling run | schematic | 7.722 | 9.406 | 10.08 | 4.92 (ff) | met |
 | static_phase_error (ps) | at most 10 | loop, settling run and flop search | schematic | 2.123 | 2.555 | 2.754 | 7.246 (ff) | met |
 | power (mW) | at most 13 | loop, transistor run | schematic | 1.838 |  |  | 11.16 (tt) | met |
-| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 15.37 | 3.607 | 10.17 | 4.627 (tt) | met |
-| bandwidth (MHz) | 7.5 to 12.5 | model | model | 9.874 | 8.676 | 10.13 | 1.176 (ss) | met |
-| peaking (dB) | at most 2 | model | model | 0.1792 | 0.1933 | 0.1792 | 1.807 (ss) | met |
+| model_agreement (%) | at most 20 | loop, transistor run | schematic against the model | 15.44 | 3.092 | 10.17 | 4.556 (tt) | met |
+| bandwidth (MHz) | 7.5 to 12.5 | model | model | 8.641 | 8.874 | 7.686 | 0.1858 (ff) | met |
+| peaking (dB) | at most 2 | model | model | 0.2267 | 0.1858 | 0.2928 | 1.707 (ff) | met |
 | lock_time (µs) | at most 3 | model | model with the logic in Icarus | 2.587 | 2.348 | 2.268 | 0.4125 (tt) | met |
-| random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model |  | 2.109 |  | 2.891 (ss) | met |
-| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.02406 | 0.02208 | 0.02035 | 0.02594 (tt) | met |
-| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 1.134 | 0.862 | 0.6239 | 8.866 (tt) | met |
+| random_jitter (ps rms) | at most 5 | model | estimate, .noise and ISF with the model |  | 2.107 |  | 2.893 (ss) | met |
+| monitor_frequency (%) | at most 0.05 | model | model with the logic in Icarus | 0.02412 | 0.02425 | 0.02035 | 0.02575 (ss) | met |
+| monitor_gain (%) | at most 10 | model | model with the logic, against the ring on the schematic | 1.134 | 1.336 | 0.6239 | 8.664 (ss) | met |
 | reference_spur (dBc) | at most −35 | model | model, kick from the schematic transfer | -53.84 | -56.6 | -58.36 | 18.84 (tt) | met, stretch |
-| supply_jitter (ps rms) | none | model | estimate from the model | 9.473 | 13.25 | 9.849 |  | printed, stretch |
+| supply_jitter (ps rms) | none | model | estimate from the model | 9.736 | 13.32 | 10.16 |  | printed, stretch |
 | logic_bench (cases) | at most 0 | logic | logic in Icarus with the typed-in model | 0 |  |  | 0 (tt) | met |
 | logic_cases (cases) | at least 8 | logic | logic in Icarus | 106 |  |  | 98 (tt) | met |
 | logic_reset (outputs) | at most 0 | logic | logic in Icarus | 0 |  |  | 0 (tt) | met |
@@ -229,6 +229,7 @@ The rows are defined as follows, where the name alone does not say it.
 - lock_typical and lock_corners are the largest phase error at the flop's inputs over the 64 judged cycles of the settling run, with lock high at every one. The settling run takes GAIN gears of 2^-4 and 2^-5, not the reset value (section 9.3).
 - static_phase_error is the mean phase error over the same cycles plus the flop's |mean| + 3σ decision offset over 30 mismatch samples (0.75 and 1.03 ps at tt and ff). The 3σ term is the flop's own mismatch with 15 ps input ramps. The edges of the reference buffer and divider, and mismatch in the divider's fb and fbb drivers, make the offset larger.
 - power is the supply power from vdd of every analog block, the regulator and every line driver in lock at 3.2 GHz. The logic's power is not included. The loop bench printed 2.440 mW at ff.
+- bandwidth and peaking come from the loop model's jitter transfer at GAIN's reset last gear and the corner's σe, with D(e) measured at the phase at which the running loop's pulses meet the ring, the divider delay over the period (section 9.1).
 - model_agreement is the larger of the trajectory difference and the loop-gain difference between the transistor run and the model after reference phase steps of +150 and −150 ps, as a share of the step.
 - random_jitter is integrated from 1 to 200 MHz and includes the modulator's quantization and the regulator's noise (section 10).
 - monitor_frequency and monitor_gain are the worst of 105 runs a corner, nine noiseless and 96 with noise (section 12).
@@ -242,14 +243,15 @@ The project holds the further rows below, each aimed at a fault or a weakness th
 | Row | Measures | Limit | Bench | Source | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Least margin (corner) | Status |
 |---|---|---|---|---|---:|---:|---:|---|---|
 | loop_code_settles (%) | distance of the settled mean fine code from the fitted code for 3.2 GHz, as a share of the half-code preset offset | at most 50 | loop, settling run | schematic | 7.766 | 7.6 | 2.525 | 42.23 (tt) | met |
-| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 40.05 | 8.13 | 7.229 | -20.05 (tt) | missed at tt and ff, out of reach (section 14.3) |
+| limit_cycle_agreement (%) | difference of the model's rms phase error from the settling run's over the last 64 cycles, at the same gears, band and preset | at most 20 | loop, settling run | schematic against the model | 40.05 | 8.117 | 7.228 | -20.05 (tt) | missed at tt, out of reach (section 14.3) |
 | track_quiet (%) | share of 1024 TRACK cycles above GAIN's reset last gear, worst of 16 seeds, with the ring's walk and the edge noise at zero | at most 1 | model | model with the logic in Icarus | 0 | 0 | 0 | 1 (ff) | met |
 | ripple_lol (events) | largest lol count under 10 mV of vdd ripple at 14 frequencies from 0.1 to 100 MHz, 17 runs each, at nominal vref and with vref 3σ high and vdd at 0.655 V | at most 0 | model | estimate from the model, with the regulator's transfer from the schematic | 0 | 0 | 0 | 0 (ff) | met |
 | logic_settled (cases) | lock, gear and capture cases whose rms error over the last 128 cycles exceeds σe + 2 ps | at most 0 | logic | logic in Icarus | 0 |  |  | 0 (tt) | met |
 | bank_weights (%) | largest deviation of a bank bit's switched capacitance from 2^i times the LSB's, at five bias levels | at most 3.3 | bank | schematic | 2.159 | 2.9 | 1.522 | 0.4 (ss) | met |
 | fine_step_mismatch_slow_wire2 (%) | worst fine-step deviation over seeds 1 to 8 at band 0 and the lock band, with doubled wires | at most 20 | dco_mismatch_slow | schematic |  | 14.5 |  | 5.5 (ss) | met |
 | bbpd_dead_zone_crossing (ps) | width of the skews at which the flop's outputs are not split within 1 ns, at ss devices, −40 °C and 0.735 V | at most 0.2 | bbpd_crossing | schematic | 0 |  |  | 0.2 (tt) | met |
-| fitted_bandwidth (MHz) | bandwidth from the DCO and transfer fits alone | 7.5 to 12.5 | bandwidth | model |  |  | 10.13 | 2.366 (ff) | met |
+| bandwidth_steepest_phase (MHz) | bandwidth with D(e) of the eight-phase transfer's phase steepest about zero skew, where the proportional path is fastest near lock | at most 12.5 | model | model | 9.874 | 8.676 | 10.13 | 2.368 (ff) | met |
+| fitted_bandwidth (MHz) | bandwidth from the DCO, divider and arrival-phase transfer fits alone | 7.5 to 12.5 | bandwidth | model |  |  | 7.689 | 0.1885 (ff) | met |
 | sdc_unconstrained (endpoints) | timing endpoints that no constraint reaches, in one OpenSTA session on the synthesised netlist and the SDC | at most 0 | constraints | synthesised logic | 0 |  |  | 0 (tt) | met |
 | regulator_phase_margin (deg) | least phase margin of the regulator loop broken at the pass gate, over the stopped ring at two points and a grid of running loads | at least 45 | regulator_ac | schematic | 61.04 | 74.25 | 60.65 | 15.65 (ff) | met |
 | regulator_settle (mV) | largest deviation of vdco's ring-cycle mean from its loaded value, from 20 ns after run rises, at band 31, code 31 | at most 0.2 | regulator | schematic | 0.0032 | 0.01386 | 0.00828 | 0.1861 (ss) | met |
@@ -257,7 +259,7 @@ The project holds the further rows below, each aimed at a fault or a weakness th
 | ripple_check (dB) | difference between the ring's frequency modulation under 10 mV at 10 MHz on vdd and the .ac prediction, with its phase | at most 3 | regulator | schematic |  | 0.017 |  | 2.983 (ss) | met |
 | regulator_load_bound (loads) | ring loads of the regulator bench that lie outside the load grid of regulator_ac | at most 0 | regulator | schematic | 0 | 0 | 0 | 0 (ff) | met |
 
-The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c. The regulator rows and their benches are described in section 8.
+bandwidth_steepest_phase reads below the bandwidth row at ss, where the loop's own phase lies near the steepest and the eight-phase transfer, without 6 ps points, misses the bend of D(e) beyond 3 ps (section 9.1). The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c. The regulator rows and their benches are described in section 8.
 
 fine_step_mismatch_slow_wire2 read 24.12% on the ring as first re-centred for vdco (whole sign-off at c066662), with one-fin data devices in every half-leg. With two to four one-fin top devices a half-leg (section 7.2) it reads 14.50%, where it read 18.23% on the ring as it ran on vdd (commit f3e857b).
 
@@ -445,21 +447,26 @@ With the planted compensation fault, which leaves a tenth of the capacitance on 
 
 ### 9.1 Proportional and integral paths
 
-A phase error e at the PFD turns the proportional legs on for the width of its pulses and moves the next fb edge by D(e), the measured transfer of the PFD driving the DCO. The loop model takes D(e) as measured at eight arrival phases and uses the steepest. The integral path adds ±Ki a cycle, and a decision reaches the fine code two reference cycles after the edge that made it. The bandwidth and peaking rows are taken from the jitter transfer of the loop model at GAIN's reset last gear (2^-12), with the flop linearised at the σe of the jitter estimate.
+A phase error e at the PFD turns the proportional legs on for the width of its pulses and moves the next fb edge by D(e), the measured transfer of the PFD driving the DCO. In the running loop every pulse meets the ring one divider delay after the ph0 edge that made fb, so the loop model takes D(e) at that arrival phase, the divider delay over the period, measured with skews of ±3, ±6 and ±40 ps. The slope of D(e) near lock moves about threefold over the ring's period, so the loop's own phase, not the steepest, sets the loop's gain. The integral path adds ±Ki a cycle, and a decision reaches the fine code two reference cycles after the edge that made it. The bandwidth and peaking rows are taken from the jitter transfer of the loop model at GAIN's reset last gear (2^-12), with the flop linearised at the σe of the jitter estimate. The same transfer with D(e) of the phase of the eight-phase transfer steepest about zero skew gives the project row bandwidth_steepest_phase, where the proportional path is fastest near lock. The plant of the lock-time, tracking, monitor and ripple runs, the jitter estimate and the reference spur still take D(e) of that steepest phase (section 14.2).
 
-The gains of the proportional path are listed below. kp_up and kp_down are the large-signal gains at +40 and −40 ps, and every figure of the table comes from the model bench in the release run (model fitted to schematic runs).
+The figures of the proportional path are listed below. kp_up and kp_down are the large-signal gains at +40 and −40 ps, and every figure of the table comes from the model bench in the `.ci/run` of section 14.1 at commit 68d98e8 (model fitted to schematic runs).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| kp_up | 0.142 | 0.144 | 0.156 |
-| kp_down | 0.118 | 0.112 | 0.119 |
-| kp_up / kp_down | 1.208 | 1.278 | 1.309 |
-| slope of D(e) near lock (de_slope) | 0.152 | 0.138 | 0.161 |
-| σe at the flop (ps) | 2.58 | 2.69 | 2.52 |
-| track_rms_ps, rms error in TRACK at the reset GAIN, worst of 16 seeds | 2.69 | 2.77 | 2.62 |
-| quantization_ps, noiseless loop at the reset GAIN, worst fine fraction | 1.82 | 1.60 | 2.17 |
+| divider delay after the ring's ph0 edge (ps) | 67.87 | 95.35 | 49.95 |
+| arrival phase of the pulses (periods) | 0.217 | 0.305 | 0.160 |
+| kp_up, kp_down at the arrival phase | 0.120, 0.126 | 0.122, 0.103 | 0.126, 0.094 |
+| kp_up / kp_down at the arrival phase | 0.956 | 1.178 | 1.331 |
+| kp_up, kp_down, largest of eight phases | 0.133, 0.126 | 0.130, 0.119 | 0.137, 0.126 |
+| kp_up / kp_down, largest of eight phases | 1.054 | 1.097 | 1.087 |
+| slope of D(e) near lock (de_slope), arrival phase and steepest | 0.126, 0.147 | 0.128, 0.130 | 0.108, 0.149 |
+| bandwidth (MHz), arrival phase and steepest | 8.641, 9.874 | 8.874, 8.676 | 7.686, 10.13 |
+| peaking (dB), arrival phase and steepest | 0.227, 0.179 | 0.186, 0.193 | 0.293, 0.179 |
+| σe at the flop (ps) | 2.58 | 2.90 | 2.52 |
+| track_rms_ps, rms error in TRACK at the reset GAIN, worst of 16 seeds | 2.76 | 3.00 | 2.68 |
+| quantization_ps, noiseless loop at the reset GAIN, worst fine fraction | 1.96 | 1.87 | 2.03 |
 
-The UP legs are 21 to 31% stronger than the DN legs, so the proportional step is larger for a late fb than for an early one. The bandwidth and peaking rows carry this split, because D(e) holds both sides. The split stands on the pending list (section 14.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
+The bandwidth is least at ff, 0.19 MHz inside the limit, because the loop's phase there lies furthest from the steepest. At ss the loop's phase lies near the steepest, and the steepest phase reads the lower bandwidth, because the eight-phase transfer has no 6 ps points and misses the bend of D(e) beyond 3 ps. At the loop's own phase the UP leg is 4% weaker than the DN leg at tt and 18 and 33% stronger at ss and ff, where the largest gains over the eight phases differ by 5 to 10%. The split stands on the pending list (section 14.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
 
 ### 9.2 Start-up and gears
 
@@ -636,7 +643,7 @@ The worst setup path runs from the falling-edge flop of early into the accumulat
 
 ### 14.1 Runs
 
-The rows of section 6 come from `.ci/run` on a clean clone at commit 9cc33fa, with an empty HOME and the specification's folder beside the clone, on seven cores (`taskset -c 1-7`). It exited 0 in 52 minutes of wall time with SIGNOFF OPEN, and all five planted faults were caught. Its sign-off judged 41 of the 42 specification and project rows met, and limit_cycle_agreement was the one unmet row (40.05% at tt, out of reach, section 14.3). The lock comparison passed. The benches took these CPU minutes: dco 10.72 to 12.25 a run, loop 24.73 to 24.86 a corner, model 17.73 to 23.95 a corner, dco_mismatch_slow 16.74, flow 13.70, dco_mismatch 10.57 and bandwidth 8.41, 273.29 in all with the fault reruns, so the whole sign-off is far over its 160 CPU minutes (pending regulated-supply-cpu-budget). No two-core run has been made on the regulated supply.
+The rows of section 6 come from `.ci/run` on a clean clone at commit 68d98e8, with an empty HOME and the specification's folder beside the clone, on the machine's eight cores. It exited 0 in 56 minutes of wall time with SIGNOFF OPEN, and all five planted faults were caught. Its sign-off judged 42 of the 43 specification and project rows met, and limit_cycle_agreement was the one unmet row (40.05% at tt, out of reach, section 14.3). The lock comparison passed. The benches took these CPU minutes: model 28.03 to 33.92 a corner, loop 26.19 to 28.37 a corner, dco 12.65 to 14.72 a run, dco_mismatch_slow 19.26, flow 15.58, dco_mismatch 12.38 and bandwidth 8.55, with 7.97 more for its fault rerun, 329.62 in all with the fault reruns, so the whole sign-off is about twice its 160 CPU minutes (pending regulated-supply-cpu-budget). Eight benches shared the machine's eight cores through most of the run, and the dco bench, whose code this commit does not touch, took about a fifth more than in the seven-core run at commit 9cc33fa (10.72 to 12.25 a run, 273.29 CPU minutes in all). The model bench grew by its divider run and its arrival-phase transfer (Loop model, section 7.1).
 
 The other figures of this datasheet for the ring on vdco, on the earlier fine legs, come from the runs below, all on the schematic, and the model rows from the loop model fitted to schematic runs.
 
@@ -678,16 +685,18 @@ The open items of the pending list are summarised below with the figures of the 
 
 | Item | Status | Figure and reason |
 |---|---|---|
-| limit_cycle_agreement | missed, out of reach | 40.05, 8.13 and 7.23% at tt, ss and ff on the stacked legs (limit 20, `.ci/run` at 9cc33fa). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 14.3). |
+| limit_cycle_agreement | missed, out of reach | 40.05, 8.12 and 7.23% at tt, ss and ff on the stacked legs (limit 20, `.ci/run` at 68d98e8). A noiseless bang-bang limit cycle is not periodic over the 64 judged cycles, so one window cannot show agreement within 20% (section 14.3). |
 | wire2-limit-cycle | missed with doubled wires | 33.43, 7.22 and 10.41% at tt, ss and ff on the ring as it ran on vdd (`make wire2` at 7cb322c), for the same reason. It has not been run on vdco. |
 | wire2-bank-weights | missed with doubled wires | bank_weights read 3.104, 4.235 and 2.081% at tt, ss and ff with doubled wires on the bank before it was re-centred (bank bench at bf7bb5b), over 3.3% at ss, because every plate carries the same wire estimate. The band step DNL stayed at 0.164 LSB, since the error is common to every bit. |
-| leg-gain-split | missed | kp_up / kp_down reads 1.055, 1.094 and 1.087 at tt, ss and ff on vdco (model bench at 75c18ac), against a match within 5% at every corner, where it read 1.208, 1.278 and 1.309 on vdd. On vdd 18 and 15 fins missed model_agreement at ff (41.56%, loop bench at 7cb94f7), and 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so neither was taken. |
+| leg-gain-split | missed | The largest gains over eight phases give kp_up / kp_down of 1.054, 1.097 and 1.087 at tt, ss and ff on the stacked legs, and the gains at the loop's own phase 0.956, 1.178 and 1.331 (`.ci/run` at 68d98e8), against a match within 5% at every corner. On vdd the first read 1.208, 1.278 and 1.309. On vdd 18 and 15 fins missed model_agreement at ff (41.56%, loop bench at 7cb94f7), and 18 and 16 fins met the loop rows but stopped the model bench's jitter estimate at ss, so neither was taken. |
 | fine-step-trim | open | The half-legs are trimmed by their count of one-fin top devices (section 7.2). fine_step_mismatch_slow_wire2 reads 14.50% and fine_step_mismatch 10.99% (`.ci/run` at 9cc33fa, schematic). `make mismatch-study`, the crossings, the tuning curves and the dco_stage bench have not been run on these legs, and the finer dithered step is not built. |
 | flow-cpu-share | over share | The flow bench took 16.97 CPU minutes in the whole sign-off against a share of 10. In the release run it took 12.53, about 7 of them in the detailed router's first two iterations at every floorplan tried. |
 | typed-in-model-parameters | open | The logic bench and the recorded jitter corners use typed-in fits from before the 2 ps DCO runs and before the ring ran on vdco, and the ff entry comes from a gear rerun (code 18.03 where trap at 2 ps gives 17.33). |
 | jitter-edge-bounds | open | The reference buffer, PFD, divider and flop enter the jitter estimate as kT/C bounds, not .noise runs. They give 0.519 of the 1.703 ps estimate at ss (model bench at 75c18ac). |
 | jitter-recorded-corners | open | The ring noise of tt and ff is typed in from the jitter study at b38ebe0, with the ring on vdd, and is not recomputed in the sign-off, because the estimate costs 5.5 to 7.1 CPU minutes a corner. |
-| transfer-bench-outside-ci | open | The eight-skew transfer of the PFD driving the DCO is a study of 7 to 8 CPU minutes a corner (`make transfer`). In the sign-off the model bench measures skews of 3 and 40 ps at 8 phases. |
+| transfer-bench-outside-ci | open | The eight-skew transfer of the PFD driving the DCO is a study of 7 to 8 CPU minutes a corner (`make transfer`). In the sign-off the model bench measures skews of 3 and 40 ps at 8 phases, and 3, 6 and 40 ps at the loop's own phase. |
+| model-plant-arrival-phase | open | The bandwidth and peaking rows take D(e) at the loop's own phase, while the plant of the lock-time, tracking, monitor and ripple runs, the jitter estimate and the reference spur take the eight-phase transfer's steepest phase, whose slope near lock is 0.003 to 0.041 steeper. |
+| bandwidth-steepest-phase-skews | open | The eight-phase transfer has no 6 ps points, so its steepest phase reads 8.676 MHz at ss against 8.874 at the loop's own phase, and bandwidth_steepest_phase holds the upper limit at the phase steepest near lock rather than a strict bound over every divider delay. |
 | transfer-study-gear-fallback | open | The transfer study outside the sign-off can still fall back to gear after trap. The model and loop benches pass trap alone and fail on a collapsed step. |
 | transistor-run-without-logic | open | The loop bench's transistor run replays the modulator's code sequence from sources instead of running the logic, which would need its 16-cycle reset first. |
 | model-rows-source-label | signoff | signoff's table marks the rows of the model and bandwidth benches as met on the schematic, while they come from the loop model fitted to schematic runs. This datasheet names the source of every row. |
@@ -707,11 +716,11 @@ In one 2048-cycle model run, successive 64-cycle windows read 2.05 to 3.13 ps at
 
 ### 14.4 Planted faults
 
-Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy, and whose first lines say that it is a deliberate test bug. The faults are listed below with the row each is aimed at and its figure under the fault in the whole sign-off at commit c066662.
+Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy, and whose first lines say that it is a deliberate test bug. The faults are listed below with the row each is aimed at and its figure under the fault in the `.ci/run` at commit 68d98e8 of section 14.1.
 
 | Fault | Slip | Aimed at | Figure under the fault | Result |
 |---|---|---|---|---|
-| fault-up-leg-fins | UP proportional leg doubled in every DCO stage | fitted_bandwidth | 18.16 MHz at ff (limit 12.5) | caught |
+| fault-up-leg-fins | UP proportional leg doubled in every DCO stage | fitted_bandwidth | 13.66 MHz at ff (limit 12.5) | caught |
 | fault-dsm-carry | modulator drops its carry | logic_settled | 59 cases (limit 0) | caught |
 | fault-bank-msb | MSB switch joined to the 8× plate of b3 | bank_weights | 47.282 to 47.459% at the three corners (limit 3.3) | caught |
 | fault-flow-fb-clock | fb clock left out of the SDC | sdc_unconstrained | 38 endpoints, the fb domain's flops (limit 0) | caught |

@@ -77,7 +77,7 @@ power_mw is the supply power of every block and line driver from the first fb ed
 
 For each step the bench fits e[n+1] = a·e[n] + c to the errors from the first stepped cycle on (neetick.agreement.fit_decay). The loop model is built from the bench's own fit at the corner and one more block measurement, the transfer of the transistor PFD driving the transistor DCO on the regulator (neetick.transfer.measure_at through neetick.fit.transfer_at) at the fitted band and whole code, with skews of −120, −40, −3, +3, +40 and +150 ps. They span the errors that the steps reach, about −118 ps and up to +154 ps in the first cycle after each, because on vdco the DN side bends beyond 40 ps and its end segment no longer stands for it (failure note "Model agreement misses once the ring runs on vdco"). Every run of the transfer uses the transistor run's method, options and 2 ps step, and a collapsed time step there fails the bench, as it does in every other run of the bench. The proportional path alone acts over the dozen cycles after a step, so the model's response needs only D(e), and the period map comes from the two codes of the fit.
 
-D(e) is measured at the loop's own arrival phase alone. In the running loop every PFD pulse starts one divider delay after the ph0 edge that made fb, so the pulse always meets the ring at the phase fb_delay / T modulo one period (neetick.fit.arrival_phase). fb_delay comes from the fits and T from the transfer's pulse-free run, so both are known before any pulse is fired. The model bench keeps the steepest of eight phases for its rows, a bound over every divider delay and ratio.
+D(e) is measured at the loop's own arrival phase alone. In the running loop every PFD pulse starts one divider delay after the ph0 edge that made fb, so the pulse always meets the ring at the phase fb_delay / T modulo one period (neetick.fit.arrival_phase). fb_delay comes from the fits and T from the transfer's pulse-free run, so both are known before any pulse is fired. The model bench measures D(e) at its own fits' arrival phase in the same way for the bandwidth and peaking rows (Loop model, section 3).
 
 The transfer is made of the three runs listed below, all on the transfer deck of neetick.transfer with the loop's ph0 load.
 
@@ -87,9 +87,9 @@ The transfer is made of the three runs listed below, all on the transfer deck of
 | first pulsed | −3, +3 and −40 ps, three ring cycles apart | shifts at those skews |
 | second pulsed | +40, −120 and +150 ps | shifts at those skews |
 
-Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps and 18 ps for 150 ps), and every later event of the same run would land that much off its planned phase. The first run therefore fires no event after more than 10 ps of summed skew. The second run's events are planned on edges moved by the shifts they are expected to leave, each the shift that the first run measured at the skew of its sign nearest in size, scaled to its own skew (neetick.transfer.planned_runs). At tt that prediction is 2.6 ps long at −120 ps, which puts the +150 ps event about 0.01 of a period off its phase. The pulse-free run leads 20 ring cycles before the first event (neetick.transfer.LEAD_CYCLES), so that vdco has settled at 125 °C, and vdco must lie within 0.2 mV of its mean from the cycle before the first event to the end of the run. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The PFD takes UP and DN from its flops' set nodes, which return high when their clock falls (Phase detectors, section 1), so each input of an event is held high for 1.5 ring cycles (neetick.transfer.LONG_HIGH_TIME), as ref and fb stay high in the loop until long after the clear. The eight-phase transfer's 0.55 cycle cut the +150 ps UP pulse at ss by 20 ps, which read a gain of 0.106 where the whole pulse gives 0.124 (failure note "Model agreement missed at the slow corner on vdco"). The bench fails unless vdco has settled, every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, both inputs of every event fall after its UP and DN pulses have ended at the legs, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
+Each event is planned so that the earlier input reaches its PFD pin at the arrival phase after a ph0 edge of the pulse-free run. An event moves the ring by about the gain times its skew (about 5 ps for 40 ps and 18 ps for 150 ps), and every later event of the same run would land that much off its planned phase. The first run therefore fires no event after more than 10 ps of summed skew. The second run's events are planned on edges moved by the shifts they are expected to leave, each read off the straight line through the two events of the first run nearest in skew (neetick.transfer.predicted_shift), so that the shift which the pulses' common part leaves at zero skew is carried once (failure note "Arrival-phase transfer events land off their phase"). In `.ci/run` at commit 68d98e8 the events landed within 0.007 of a period of the arrival phase at every corner, the +150 ps event at tt the furthest. The pulse-free run leads 20 ring cycles before the first event (neetick.transfer.LEAD_CYCLES), so that vdco has settled at 125 °C, and vdco must lie within 0.2 mV of its mean from the cycle before the first event to the end of the run. Each event is read from the pulsed ring's own edges, as in the eight-phase transfer, and the shifts are taken as measured, with no fit or interpolation across phases. The PFD takes UP and DN from its flops' set nodes, which return high when their clock falls (Phase detectors, section 1), so each input of an event is held high for 1.5 ring cycles (neetick.transfer.LONG_HIGH_TIME), as ref and fb stay high in the loop until long after the clear. The eight-phase transfer's 0.55 cycle cut the +150 ps UP pulse at ss by 20 ps, which read a gain of 0.106 where the whole pulse gives 0.124 (failure note "Model agreement missed at the slow corner on vdco"). The bench fails unless vdco has settled, every event lands within 0.02 of a period of the arrival phase, the skew at the PFD pins lies within 0.3 ps of the asked skew, both inputs of every event fall after its UP and DN pulses have ended at the legs, no UP or DN pulse appears in the pulse-free run, and fb moves against the skew through zero.
 
-tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb. Skews of −120 and +150 ps on a DN side that weakens with the skew land on their phase when planned on the predicted drift, read back their gains, and fail when planned without it, and a pulse-free run whose vdco still moves after the first event's cycle fails. The same skews on inputs high for 0.55 cycle, whose synthetic PFD ends the +150 ps UP pulse 10 ps after ref falls, fail, and on inputs held for 1.5 cycles the UP and DN widths read back the skew plus the reset width. Input times are read back for a +150 and a −150 ps event, and an input high time that runs into the next event or is not a positive number fails.
+tests/test_transfer.py holds the cases of the one-phase transfer. A known gain is read back at arrival phases of 0.2 and 0.9, and a doubled UP gain shows on the UP side alone. Events planned 12 ps early or late, or fired after a large skew in the same run, fail, and so do swapped inputs, a missing ring edge, a missing or repeated run, a garbled arrival phase and a buffer-delay edge that is missing, doubled or unequal on ref and fb. Skews of −120 and +150 ps on a DN side that weakens with the skew land on their phase when planned on the predicted drift, read back their gains, and fail when planned without it. Skews of ±3, ±6 and ±40 ps on a ring that every event kicks by 1.2 ps land when the drift follows the line through the nearest two events and fail when it is scaled through zero, and with a kick of 3.4 ps they land only when −3 and +3 ps fire alone first. A pulse-free run whose vdco still moves after the first event's cycle fails. The same skews on inputs high for 0.55 cycle, whose synthetic PFD ends the +150 ps UP pulse 10 ps after ref falls, fail, and on inputs held for 1.5 cycles the UP and DN widths read back the skew plus the reset width. Input times are read back for a +150 and a −150 ps event, and an input high time that runs into the next event or is not a positive number fails.
 
 D(e) at the arrival phase is measured there, not interpolated between phases of the eight-phase transfer.
 
@@ -204,22 +204,23 @@ The loop was also closed on behavioural DCO, divider, PFD and flop models with t
 
 ## 10. Proportional legs and reference spur
 
-The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The figures below come from the model bench, with the model fitted to schematic runs, in the runs of section 6, at commit 9ec0502 at tt and ff and 75c18ac at ss. The model bench's code is the same at both commits.
+The UP leg is 19 N and 17 P fins and the DN leg 16 and 14 (Phase detectors, section 2.2). The figures below come from the model bench in `.ci/run` at commit 68d98e8, with the model fitted to schematic runs.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| kp_up | 0.1324 | 0.1363 | 0.1370 |
-| kp_down | 0.1256 | 0.1245 | 0.1261 |
-| kp_up / kp_down | 1.055 | 1.095 | 1.087 |
-| kick at lock (ps, positive when fb comes later) | +0.644 | +0.479 | +0.380 |
-| bandwidth_mhz | 9.78 | 9.21 | 10.14 |
-| peaking_db | 0.147 | 0.146 | 0.149 |
-| ref_spur_dbc | −53.72 | −56.28 | −58.31 |
+| kp_up, largest of eight phases | 0.1330 | 0.1302 | 0.1374 |
+| kp_down, largest of eight phases | 0.1262 | 0.1187 | 0.1264 |
+| kp_up / kp_down, largest of eight phases | 1.054 | 1.097 | 1.087 |
+| kp_up, kp_down at the loop's arrival phase | 0.1201, 0.1255 | 0.1215, 0.1032 | 0.1257, 0.0945 |
+| kick at lock (ps, positive when fb comes later) | +0.635 | +0.462 | +0.377 |
+| bandwidth_mhz, at the loop's arrival phase | 8.641 | 8.874 | 7.686 |
+| peaking_db, at the loop's arrival phase | 0.227 | 0.186 | 0.293 |
+| ref_spur_dbc | −53.84 | −56.60 | −58.36 |
 
-The two sides do not match within 5% at any corner, and the split costs the loop in two ways.
+The two sides match within 5% only at tt at the loop's own arrival phase, and the split costs the loop in two ways.
 
-1. The proportional step is 5 to 10% larger for a late fb than for an early one. The bandwidth and peaking rows carry this, because the model takes D(e) of the steepest phase with both sides in it.
-2. The kick at lock holds the reset pulse pair and the legs' difference, and it sets the reference spur at −53.72 to −58.31 dBc, 18.72 dB or more under the stretch row's −35 dBc. Matching the legs does not lower the spur, which is set by the zero-skew shift of the pulse pair rather than by the gains at ±40 ps.
+1. The proportional step is 5 to 10% larger for a late fb than for an early one over the eight phases, and at the loop's own arrival phase the UP gain is 0.956, 1.178 and 1.331 times the DN gain at tt, ss and ff. The bandwidth and peaking rows carry this, because the model takes D(e) at that phase with both sides in it.
+2. The kick at lock holds the reset pulse pair and the legs' difference, and it sets the reference spur at −53.84 to −58.36 dBc, 18.84 dB or more under the stretch row's −35 dBc. Matching the legs does not lower the spur, which is set by the zero-skew shift of the pulse pair rather than by the gains at ±40 ps.
 
 UP legs of 18 and 15 fins and of 18 and 16 fins were run through the model and loop benches on the ring before it ran on vdco and not taken (failure note "UP and DN leg gains split across corners"). The split stays on signoff/pending as leg-gain-split.
 

@@ -182,9 +182,23 @@ The figures below are those that the dco bench printed, from the schematic. Ever
 
 The least margins are 0.1279 GHz on range_high_wire2 at ss with vdco low, against 0.2188 GHz at nominal vdco, and 0.1840 GHz on range_low at ff with vdco high, against 0.2447 GHz. With doubled wires and vdco low, 3.2 GHz lies at code 4.08 of band 0, the fastest band. The fine step with doubled wires at ff reads 17.75%, against 17.85% at nominal vdco.
 
+### 3.4 Loop bandwidth at the crossings of supply and temperature
+
+The bandwidth row binds at every corner, so the bandwidth bench was run once at the three crossings of supply and temperature of section 3.1, with `make bandwidth_ss_cold_0p665`, `make bandwidth_ss_cold_0p735` and `make bandwidth_ff_hot_0p665` at commit 68d98e8, on the DCO, regulator, divider and PFD as built (schematic fits, model figures). Each takes σe as recorded for the corner it is started at, since the noise estimate is not run there. The figures at the three corners come from the same bench in `.ci/run` at commit 68d98e8 at ff, and from `signoff sim signoff/neetick.toml bandwidth` at tt and ss at commit 30a8e29, whose benches are those of 68d98e8.
+
+| Figure | tt | ss | ff | ss cold, 0.665 V | ss cold, 0.735 V | ff hot, 0.665 V |
+|---|---:|---:|---:|---:|---:|---:|
+| divider delay after ph0 (ps) | 67.87 | 95.35 | 49.95 | 84.12 | 74.62 | 62.75 |
+| arrival phase (periods) | 0.217 | 0.305 | 0.160 | 0.269 | 0.239 | 0.201 |
+| de_slope at the arrival phase | 0.126 | 0.128 | 0.108 | 0.133 | 0.131 | 0.123 |
+| bandwidth_mhz (7.5 to 12.5) | 8.644 | 8.900 | 7.689 | 9.096 | 8.910 | 8.555 |
+| peaking_db (at most 2) | 0.229 | 0.200 | 0.296 | 0.197 | 0.205 | 0.247 |
+
+Every crossing holds both rows. The least bandwidth stays at ff at its own supply and temperature, where the loop's phase lies furthest from the steepest phase of the ring.
+
 ## 4. Running
 
-`make wire2` and `make crossings` run the studies of sections 2 and 3, two benches at a time, and each run leaves its log in build/signoff. `make crossings` runs the five crossings of section 3.1 and the two of section 3.3, which can also be run as `make cross_ss_vdco_low cross_ff_vdco_high`. Both exit non-zero when a row is missed or a bench fails.
+`make wire2` and `make crossings` run the studies of sections 2 and 3, two benches at a time, and each run leaves its log in build/signoff. `make crossings` runs the five crossings of section 3.1, the two of section 3.3, which can also be run as `make cross_ss_vdco_low cross_ff_vdco_high`, and the three bandwidth runs of section 3.4. Both exit non-zero when a row is missed or a bench fails.
 
 ## 5. Open items
 

@@ -46,18 +46,18 @@ The linear model runs at the reference rate. The proportional path acts within t
 
 L(z) = z⁻¹/(1 − z⁻¹) · (K_p(σe) + N·ΔT·Ki·sqrt(2/π)/σe · z⁻²/(1 − z⁻¹)),    H(z) = L/(1 + L),
 
-with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. Both are taken at the corner's σe from the random jitter estimate (Random jitter estimate, section 1.5). The bench still lists both figures over σe from 0.5 to 3 ps in 11 steps on stderr.
+with Ki = 2^-12, the tracking gear. bandwidth_mhz is the −3 dB frequency of H, and peaking_db its largest gain over the DC gain. Both are taken with D(e) at the loop's own arrival phase (section 3) and at the corner's σe from the random jitter estimate (Random jitter estimate, section 1.5). The bench still lists both figures over σe from 0.5 to 3 ps in 11 steps on stderr.
 
 ## 3. Parameters
 
-The parameters of one corner are held in the dataclass Parameters. Each is listed below with the run it comes from in measure_blocks.
+The parameters of one corner are held in the dataclass Parameters. measure_blocks returns two sets, which differ only in D(e) and the two gains. The loop's own set takes D(e) at the phase at which the running loop's pulses meet the ring, φ = t_div/T modulo one, where t_div is the divider delay and T the period (the loop bench measures its comparison's D(e) the same way, Closed loop, section 5). The slope of D(e) near lock moves about threefold over the ring's period, so the loop's phase, not the steepest, sets the loop's gain. The other set takes the phase of the eight-phase transfer that is steepest about zero skew. Another divider delay or ratio moves φ, and the project row bandwidth_steepest_phase holds the upper bandwidth limit with that set, where the proportional path is fastest near lock. That transfer has no 6 ps points, so it misses the bend of D(e) beyond 3 ps and is not a strict bound: at ss, where φ lies near the steepest phase, it reads 0.20 MHz below bandwidth_mhz (section 7). Each parameter is listed below with the run it comes from.
 
 | Parameter | Meaning | Source |
 |---|---|---|
 | period_points | (band, code, period) of the DCO, interpolated in code and in band | two DCO transients (section 4) |
-| transfer_skews_s, transfer_shift_s | D(e) of the steepest arrival phase, as the fb shift (negative when fb comes earlier) | neetick.transfer.measure at the 3.2 GHz band and code, 8 phases |
-| kp_up, kp_down | largest −shift/skew over the phases at +40 ps and −40 ps | the same run |
-| divider_delay_s | rising clk to rising fb at half supply, dividing by 8 | divider deck (section 4) |
+| transfer_skews_s, transfer_shift_s | D(e) as the fb shift (negative when fb comes earlier), at the loop's own arrival phase φ, or of the steepest of eight phases | arrival transfer, or eight-phase transfer (section 4) |
+| kp_up, kp_down | −shift/skew at +40 ps and −40 ps at φ, or the largest over the eight phases | the same runs |
+| divider_delay_s | rising ph0 to rising fb at half supply, the ring driving the divider by 8 | divider run (section 4) |
 | flop_offset_s | skew (fb − ref) at which the flop's decision flips, without mismatch | flop search (section 4) |
 | latency_cycles | decision to fine code | the logic, 2 cycles |
 | reference_hz | reference frequency | 400 MHz |
@@ -79,9 +79,10 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner that s
 | fit_map | the DCO at code 16 in bands 0, 16 and 31, with the dco bench's inverter on ph0 | the period rises with band |
 | fit_bandB | the DCO at codes 0, 31 and 16 of the band nearest 3.2 GHz, with the loop's ph0 load | the period falls with code, and 3.2 GHz lies between codes 2 and 29, else the next band is run (three tries) |
 | fit_lock_bandB | the DCO at codes 0 and 31 of every band within one of a ratio's lock band that fit_bandB did not run, with the loop's ph0 load | the period falls with code at every band, and those bands have all been run after three rounds |
-| divider | the divider dividing by 8, clocked at 3.2 GHz through 400 Ω with 40 ps edges, fb and fbb loaded as in the top level | fb first rises after exactly 8 clock rises and then every 8, with one delay shorter than a period |
-| transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
+| eight-phase transfer | neetick.transfer.measure at that band and code with the loop's ph0 load, skews of ±3 and ±40 ps at 8 phases | the steepest phase moves fb against the skew through zero, and both gains are finite and below 1 |
+| divider | the DCO at that band and whole code driving the divider by 8, with the divider's reset released as run rises, fb and fbb loaded as in the top level, and vdco held at 0.570 V | fb rises before the hold, then twice in it, each after exactly 8 ph0 rises, with one delay shorter than a period |
 | flop | the loop bench's offset search on the bbpd cell with no mismatch, fb and fbb from line drivers | the decision flips once within ±4 ps |
+| arrival transfer | neetick.transfer.measure_at at that band and code with the loop's ph0 load, at φ = t_div/T, skews of ±3, ±6 and ±40 ps | every event lands within 0.02 of a period of φ, both inputs stay high until the pulses have ended, fb moves against the skew through zero, and both gains are finite and below 1 |
 | regulated supply | neetick.regulator's ring, .op, .ac and .noise runs at the lock band and integer code (section 8.1) | every run ends and gives a finite figure, and the offset σ lies between 0 and 50 mV |
 | edges | the divider, reference buffer and out_buffer, each twice, on the corner's vdd less and plus 10 mV (section 8.2) | fb follows every 8th clock edge with one delay, and every delay is shorter than a period |
 
@@ -93,13 +94,13 @@ Each run takes the integration method and maximum step below, and none falls bac
 |---|---|---|
 | fit_map, fit_bandB, fit_lock_bandB, monitor_gain | trap | 2 ps, as the loop bench's fits |
 | edges | trap | 1 ps |
-| divider | trap | 4 ps |
-| transfer | trap | 2 ps, as the loop bench's comparison |
+| divider | trap | 2 ps, as the fits |
+| eight-phase transfer, arrival transfer | trap | 2 ps, as the loop bench's comparison |
 | flop | trap, chgtol 1e-16 C | 5 ps, as the loop bench's search |
 
-The ring's period is close to the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The product rule does not hold for the fine step, which takes a larger share of the period at higher bands, so the staircase it gives falls short of the ring's at the lock bands of ratios 6 and 7. Codes 0 to 31 span 6.51 % of their mean period at the fit band at tt_0p70v_25c (band 9) and 6.85 % at band 20, and 5.84 % at the fit band at ss_0p665v_125c (band 2) and 6.45 % at band 12 (fit_bandB and fit_lock_bandB in the model bench runs of section 7). The logic's band search can end one band either side of model.lock_point, so every band within one of a ratio's lock band is run at codes 0 and 31 with the loop's ph0 load (fit_lock_bandB), and the run's points replace the map's at that band. The ring's staircase lies within 0.06 ps of a straight line at code 16 at the fit band of every corner in those runs, so two codes a band are enough. A new row can move a lock point by a band, so model.lock_point is taken again after each run, and the bench fails if a band is still missing after three runs. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. fb and fbb in the divider deck carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp.
+The ring's period is close to the product of a band term (the node capacitance) and a code term (the stage resistance). The map therefore takes the staircase of the 3.2 GHz band, scales it by each band's code-16 period, and scales every band by the ratio of the loop's load to the inverter load at that band. The product rule does not hold for the fine step, which takes a larger share of the period at higher bands, so the staircase it gives falls short of the ring's at the lock bands of ratios 6 and 7. Codes 0 to 31 span 6.51 % of their mean period at the fit band at tt_0p70v_25c (band 9) and 6.85 % at band 20, and 5.84 % at the fit band at ss_0p665v_125c (band 2) and 6.45 % at band 12 (fit_bandB and fit_lock_bandB in the model bench runs at commits 9ec0502 and 75c18ac). The logic's band search can end one band either side of model.lock_point, so every band within one of a ratio's lock band is run at codes 0 and 31 with the loop's ph0 load (fit_lock_bandB), and the run's points replace the map's at that band. The ring's staircase lies within 0.06 ps of a straight line at code 16 at the fit band of every corner in those runs, so two codes a band are enough. A new row can move a lock point by a band, so model.lock_point is taken again after each run, and the bench fails if a band is still missing after three runs. The loop's ph0 load is the divider's clock buffer with an inverter for its clocked fins, the out_buffer with the PHY input, and 25 µm of wire. The divider itself is left out of the DCO runs, because its switching nearly doubled their cost. The divider run puts it on the ring in place of that stand-in, and its fb and fbb carry the flop, the PFD, a line driver for the logic input, the three fbb dummies and 40 µm of wire each, as in circuits/neetick.sp. ph0 swings to vdco, so a clock from a source that swung the whole supply read the delay 2 to 6 ps short of the loop bench's fits. The ring in the divider run sits on vdco held at vref's level, 1 mV from its loaded value, because the regulator's settling wait doubled the run. Its delay lay within 0.03 ps of the same run on the regulator at every corner.
 
-The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds.
+The transfer run is the bench's largest cost, three DCO cycles an event at a maximum time step of 2 ps, so the bench uses four skews (±3 and ±40 ps) at 8 phases. The curve between 3 and 40 ps is then a straight line. An earlier run with ±2, ±10 and ±100 ps at tt_0p70v_25c (commit 2956b84, before the PFD was changed) showed the line from 3 to 100 ps about 1.2 ps weak at 10 ps, and ±100 ps was dropped when events that large moved the ring too far for the transfer run to resample their arrival phases. The transfer run refuses zero skew and skews over 100 ps, and the model carries D(e) on beyond the ends by their end segments, where the PFD's slope is close to constant. The arrival transfer runs at one phase, so it has room for ±6 ps beside ±3 and ±40 ps, which resolves the slope of D(e) within σe (2.5 to 2.9 ps). Its pulsed runs fire −3 and +3 ps, then −6, +6 and −40 ps, then +40 ps, and each later event is planned on the drift that the straight line through the two measured events nearest in skew predicts (Closed loop, section 5). The first run holds the smallest pair alone, because with the UP leg doubled every event kicked the ring by about 3 ps and −6 ps fired after both landed 0.022 of a period off φ (failure note "Arrival-phase transfer events land off their phase"). The flop offset comes from the loop bench's offset search (neetick.bbpd.bisect_offsets) run on one sample with no mismatch: three rounds of four skews within ±4 ps, which end on an interval of 0.13 ps, in about 10 CPU seconds.
 
 ## 5. Model bench
 
@@ -107,8 +108,10 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 
 | Figure | Meaning |
 |---|---|
-| bandwidth_mhz | −3 dB bandwidth of the jitter transfer at the corner's σe |
-| peaking_db | jitter-transfer peaking at the same σe |
+| bandwidth_mhz | −3 dB bandwidth of the jitter transfer at the corner's σe, with D(e) at the loop's own arrival phase |
+| peaking_db | jitter-transfer peaking at the same σe and D(e) |
+| bandwidth_steepest_mhz, peaking_steepest_db | the same with D(e) of the eight-phase transfer's steepest phase (project row bandwidth_steepest_phase) |
+| arrival_phase, divider_delay_ps | the loop's arrival phase, the divider delay over the period, and that delay from the divider run |
 | sigma_e_ps, quantization_ps, jitter_ps | the corner's σe, the noiseless loop's in-band error and, at ss_0p665v_125c only, the random jitter estimate (Random jitter estimate, section 4) |
 | lock_time_us | release of rst_n to the rise of the lock that holds, band search included, worst over 16 seeds at each of ratios 6, 7 and 8 with the corner's estimated ring walk, the worse of the fb-edge noise at its bound and at zero |
 | lock_time_edge_bound_us, lock_time_edge_zero_us | the same for each fb-edge noise set alone |
@@ -119,8 +122,9 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | track_above_last_gear_bound_pct, track_highest_gear_bound | the same with the fb-edge noise at its bound |
 | monitor_freq_err_pct | largest difference between MON_COUNT and the count that the mean fb frequency over its own counting window gives, worst over the 105 monitor runs |
 | monitor_gain_err_pct | largest difference between MON_GAIN and the count difference that the ring on transistors gives over the same 16 codes, worst over the 105 monitor runs |
-| kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, worst phase |
-| de_slope | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock |
+| kp_up, kp_down | large-signal gain of the legs at +40 ps and −40 ps, largest over the eight phases |
+| kp_up_arrival, kp_down_arrival | the same at the loop's own arrival phase |
+| de_slope, de_slope_steepest | K_p(σe) at σe = 0.5 ps, the small-signal slope of D(e) near lock, at the loop's own arrival phase and at the steepest phase |
 | vdco_v, vdco_3sigma_v | loaded vdco at nominal and with vref 3σ of the offset high and vdd at 0.655 V (section 8.1) |
 | regulator_offset_sigma_mv | σ of vdco over 32 seeds of 10 mV delvtrand on every regulator device |
 | ring_vdco_pct_per_mv, ring_vdco_3sigma_pct_per_mv | the ring's frequency change against vdco at the lock band, at both settings |
@@ -133,11 +137,11 @@ The model bench runs measure_blocks, builds the parameters, runs the logic again
 | ref_spur_dbc | first reference sideband of the 3.2 GHz output from the PFD's kick at lock (section 5.4) |
 | cpu_minutes | CPU time of the whole bench, simulations included |
 
-The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less, lock_time_us at 3 or less, monitor_freq_err_pct at 0.05 or less and monitor_gain_err_pct at 10 or less at every corner, supply_jitter_ps is a stretch row that gates nothing, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
+The specification holds bandwidth_mhz from 7.5 to 12.5, peaking_db at 2 or less, lock_time_us at 3 or less, monitor_freq_err_pct at 0.05 or less and monitor_gain_err_pct at 10 or less at every corner, supply_jitter_ps is a stretch row that gates nothing, and the project row track_quiet holds track_above_last_gear_pct at 1 % or less at every corner, because the bandwidth and peaking rows are taken at the last gear. The project row bandwidth_steepest_phase holds bandwidth_steepest_mhz at 12.5 or less. The other figures have no row. The bench exits non-zero when any run, fit or lock fails, and a logic run that never holds lock, or a trace that is missing, short or holds a value that is not a number, fails the bench and leaves its figure unprinted.
 
 ### 5.1 Logic runs
 
-The logic runs use the fitted parameters of the corner, with the plant's period_jitter_s and white jitter_s as listed. Walk is the ring's walk a reference cycle from the random jitter estimate, and edge the root sum of squares of its fb-edge bounds (0.375 and 2.005 ps at ss_0p665v_125c from the bench's own estimate in the run of section 7, 0.230 and 1.735 ps at tt_0p70v_25c and 0.174 and 1.534 ps at ff_0p735v_m40c as recorded). They are listed below, and every run is made in one Icarus session (neetick.logic_loop.run_cases), because a session costs about 10 s to start.
+The logic runs use the fitted parameters of the corner, with the plant's period_jitter_s and white jitter_s as listed. Walk is the ring's walk a reference cycle from the random jitter estimate, and edge the root sum of squares of its fb-edge bounds (0.375 and 2.005 ps at ss_0p665v_125c from the bench's own estimate in the run at commit 75c18ac, 0.230 and 1.735 ps at tt_0p70v_25c and 0.174 and 1.534 ps at ff_0p735v_m40c as recorded). They are listed below, and every run is made in one Icarus session (neetick.logic_loop.run_cases), because a session costs about 10 s to start.
 
 | Runs | Ratios | Seeds | Period jitter (ps rms a cycle) | fb-edge jitter (ps rms) | Start | End |
 |---|---|---|---|---|---|---|
@@ -155,17 +159,19 @@ The TRACK runs write PRESET with the band of model.lock_point at ratio 8, the in
 
 ### 5.2 Bandwidth bench
 
-The bandwidth bench (signoff bench bandwidth, `PYTHONPATH=. python3 benches/model.py --fits`) makes only the runs that the jitter transfer needs. These are fit_map, fit_bandB and the transfer run, with the decks, method and step of the model bench (neetick.fit.measure_gain_blocks). The divider deck, the flop search, the jitter estimate, the supply runs and the logic runs are left out. The parameters then keep the model's default divider delay and flop offset, which the transfer does not use, so they must not be taken for anything that times an edge. σe is the corner's recorded value in neetick.jitter at every corner. At ss_0p665v_125c that is the model bench's own estimate at commit 9db2432, typed in, while the model bench itself estimates σe anew there. The bench prints bandwidth_mhz, peaking_db, kp_up, kp_down, de_slope and cpu_minutes.
+The bandwidth bench (signoff bench bandwidth, `PYTHONPATH=. python3 benches/model.py --fits`) makes only the runs that the jitter transfer needs. These are fit_map, fit_bandB, the divider run and the arrival transfer, with the decks, method and step of the model bench (neetick.fit.measure_gain_blocks). The eight-phase transfer, the lock band runs, the flop search, the jitter estimate, the supply runs and the logic runs are left out. The parameters then keep the model's default flop offset, which the transfer does not use, so they must not be taken for anything that times the flop. σe is the corner's recorded value in neetick.jitter at every corner. At ss_0p665v_125c that is the model bench's own estimate at commit 9db2432, typed in, while the model bench itself estimates σe anew there. The bench prints bandwidth_mhz, peaking_db, kp_up, kp_down, de_slope, arrival_phase, divider_delay_ps and cpu_minutes, every one at the loop's own arrival phase.
 
-The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz, the limits of the specification's bandwidth row, at ff_0p735v_m40c alone. The proportional gain and the bandwidth are highest there, so a leg that grew fails there first, and one corner keeps the fault's reruns to about 8 CPU minutes. The specification's bandwidth row still holds every corner through the model bench. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 17 to 21 CPU minutes a corner and a fault reruns its bench at every corner that its row holds.
+The project row fitted_bandwidth holds the bench's bandwidth_mhz from 7.5 to 12.5 MHz, the limits of the specification's bandwidth row, at ff_0p735v_m40c alone. At the loop's own phase the bandwidth is lowest there, so the lower limit binds there, and one corner keeps the fault's reruns to one run of the bench. The specification's bandwidth row still holds every corner through the model bench. The planted fault fault-up-leg-fins, which doubles the UP leg's fins in every stage, is aimed at this row, because the model bench costs 28 to 34 CPU minutes a corner and a fault reruns its bench at every corner that its row holds.
 
-In the whole sign-off run `signoff run signoff/neetick.toml -j 8` at commit c066662, whose fits still waited 1.5 ns after run rises, the bench read 10.10 MHz at ff_0p735v_m40c in 6.07 CPU minutes, against the model bench's 10.14 MHz with the 3 ns wait (section 7). Under the fault its rerun in the same run, on a copy of the tree at a84243a with the 3 ns wait, read 18.16 MHz in 7.75 CPU minutes, and the row failed as it must. The fault also takes kp_down, the gain at −40 ps, to near zero (kp_up 0.348 and kp_down 0.064 under the fault).
+In `.ci/run` at commit 68d98e8 the bench read 7.689 MHz at ff_0p735v_m40c in 8.55 CPU minutes, against the model bench's 7.686 MHz there. Under the fault its rerun in the same run read 13.66 MHz in 7.97 CPU minutes, and the row failed as it must. The fault also takes kp_down at the loop's phase, the gain at −40 ps, to 0.006 (kp_up 0.328).
+
+The bench was also run at the crossings of supply and temperature of `make crossings` (Margins, section 3.4).
 
 ### 5.3 Monitor runs
 
 The monitor runs are made in an Icarus session of their own, with registers at their reset values (MON_TARGET 4096, MON_TOL 2, MON_CODE 8). Each run starts from reset with period_scale set so that the target lies at a fraction of a code in the lock band of model.lock_point. It requests the monitor once lock has held 256 cycles and reads MON_COUNT and MON_GAIN when STATUS shows the counts done. Nine runs carry no noise. The other 96 carry the ring's walk of the lock-time runs, with the fb-edge noise at its bound or at zero, over seeds 1 to 16 at each ratio (section 5.1). Each figure is the worst over all 105 runs.
 
-The frequency reading is judged against the mean fb frequency over its own counting window, taken from the fb rise times, as a count over 4096 reference cycles. The window starts 8 cycles after the state trace first shows MONITOR after the request, and a run whose sequencer leaves MONITOR before the window ends fails the bench (neetick.monitor.frequency_window). The locked stretch before the request is not used, because pfd_en is low in MONITOR. The ring then runs at the frozen code without the proportional kick that it carries in lock, and the mean frequency of the 256 locked cycles before the request lies up to 0.89 counts from that of the window (section 7.2).
+The frequency reading is judged against the mean fb frequency over its own counting window, taken from the fb rise times, as a count over 4096 reference cycles. The window starts 8 cycles after the state trace first shows MONITOR after the request, and a run whose sequencer leaves MONITOR before the window ends fails the bench (neetick.monitor.frequency_window). The locked stretch before the request is not used, because pfd_en is low in MONITOR. The ring then runs at the frozen code without the proportional kick that it carries in lock, and the mean frequency of the 256 locked cycles before the request lies up to 1.03 counts from that of the window (section 7.2).
 
 The gain reading is judged against one transistor run of the ring (neetick.fit.dco_run, trap at 2 ps with the loop's ph0 load, as the fits) at codes 8 and 24 of every band that the runs locked at. The count difference that those periods give at the run's ratio, with the periods scaled by the run's period_scale as the plant's are, is the expected MON_GAIN. The plant's staircase at those bands also comes from the ring on transistors, but from other codes (0 and 31 in fit_lock_bandB, or 0, 16 and 31 at the fit band, section 4). The row therefore judges the monitor's counting and its drive of codes 8 and 24, together with the straight line that the plant draws between its own ring points, against the ring's step at codes 8 and 24 of that band. The readers are neetick/monitor.py, and a reading that is missing, is not a 16-bit word, or lies more than 50 % from its expected value fails the bench with no figure.
 
@@ -181,70 +187,76 @@ The figures below come from the logic on Icarus driving the model fitted at each
 
 | Corner | lock_time_us | lock_time_edge_bound_us, lock_time_edge_zero_us, lock_time_stress_us | track_rms_ps | track_above_last_gear_pct (zero, 0.5 ps, bound) |
 |---|---:|---|---:|---|
-| tt_0p70v_25c | 2.348 | 2.348, 2.348, 2.508 | 2.49 | 0, 0, 0 |
-| ss_0p665v_125c | 2.508 | 2.428, 2.508, 2.588 | 2.69 | 0, 0, 0 |
-| ff_0p735v_m40c | 2.348 | 2.348, 2.268, 2.508 | 2.40 | 0, 0, 0 |
+| tt_0p70v_25c | 2.588 | 2.588, 2.588, 2.668 | 2.76 | 0, 0, 0 |
+| ss_0p665v_125c | 2.348 | 2.268, 2.348, 2.588 | 3.00 | 0, 0, 0 |
+| ff_0p735v_m40c | 2.268 | 2.268, 2.268, 2.428 | 2.68 | 0, 0, 0 |
 
-lock_time is met at every corner, with a margin of 0.49 µs at ss and 0.65 µs at tt and ff. The worst run at ss is ratio 6 with the fb-edge noise at zero, which spent 256 cycles in ACQUIRE. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. Lock rises on the first window in TRACK, so the spread of the lock time lies in the recount of FINE_PRESET and the windows of ACQUIRE. The cycles that the worst seed of each ratio spent in each state are listed in the logic record (section 11.4) for the model bench at commit 43ccaea, which ran the same logic.
+lock_time is met at every corner, with a margin of 0.41 µs at tt, 0.65 µs at ss and 0.73 µs at ff. The worst run at tt is ratio 7, seed 1, with the fb-edge noise at its bound and at zero alike, which spent 288 cycles in ACQUIRE. No quiet TRACK run left the last gear with the edge noise at zero, at 0.5 ps or at its bound, so the project row track_quiet reads 0 % at every corner. Lock rises on the first window in TRACK, so the spread of the lock time lies in the recount of FINE_PRESET and the windows of ACQUIRE. The cycles that the worst seed of each ratio spent in each state are listed in the logic record (section 11.4) for the model bench at commit 43ccaea, which ran the same logic.
 
 ## 7. Results
 
-The figures below come from the model bench in `signoff sim signoff/neetick.toml loop model --corner tt_0p70v_25c,ff_0p735v_m40c -j 4` at commit 9ec0502 and `signoff sim signoff/neetick.toml loop model --corner ss_0p665v_125c -j 2` at commit 75c18ac, whose model bench code is the same, one run a corner, with the model fitted to schematic runs and the logic in Icarus. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10). Doubled wires were not run.
+The figures below come from the model bench in `.ci/run` on a clean clone at commit 68d98e8, one run a corner, with the model fitted to schematic runs and the logic in Icarus. Every row of the bench is met at every corner where it is judged, and the two stretch rows are printed. The leg gains and the kick at lock are given in the closed-loop record (section 10). Doubled wires were not run.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
-| bandwidth_mhz | 9.78 | 9.21 | 10.14 | 7.5 to 12.5 |
-| peaking_db | 0.147 | 0.146 | 0.149 | at most 2 |
-| sigma_e_ps | 2.582 (recorded) | 2.620 | 2.516 (recorded) | |
-| lock_time_us | 2.348 | 2.508 | 2.348 | at most 3 |
+| divider_delay_ps | 67.87 | 95.35 | 49.95 | |
+| arrival_phase | 0.217 | 0.305 | 0.160 | |
+| bandwidth_mhz | 8.641 | 8.874 | 7.686 | 7.5 to 12.5 |
+| peaking_db | 0.227 | 0.186 | 0.293 | at most 2 |
+| bandwidth_steepest_mhz | 9.874 | 8.676 | 10.13 | at most 12.5 (project row bandwidth_steepest_phase) |
+| peaking_steepest_db | 0.179 | 0.193 | 0.179 | |
+| sigma_e_ps | 2.582 (recorded) | 2.897 | 2.516 (recorded) | |
+| lock_time_us | 2.588 | 2.348 | 2.268 | at most 3 |
 | track_above_last_gear_pct | 0 | 0 | 0 | at most 1 (project row track_quiet) |
-| jitter_ps (estimate) | | 1.703 | | at most 5, at ss |
-| regulator_jitter_ps (estimate) | | 0.322 | | |
-| monitor_freq_err_pct | 0.0242 | 0.0191 | 0.0198 | at most 0.05 |
-| monitor_gain_err_pct | 0.87 | 0.90 | 0.79 | at most 10 |
-| ref_spur_dbc | −53.72 | −56.28 | −58.31 | at most −35 (stretch) |
-| supply_jitter_ps (estimate) | 9.28 | 12.16 | 9.84 | none (stretch) |
+| jitter_ps (estimate) | | 2.107 | | at most 5, at ss |
+| regulator_jitter_ps (estimate) | | 0.332 | | |
+| monitor_freq_err_pct | 0.0241 | 0.0242 | 0.0203 | at most 0.05 |
+| monitor_gain_err_pct | 1.13 | 1.34 | 0.62 | at most 10 |
+| ref_spur_dbc | −53.84 | −56.60 | −58.36 | at most −35 (stretch) |
+| supply_jitter_ps (estimate) | 9.74 | 13.32 | 10.16 | none (stretch) |
 | ripple_lol_events | 0 | 0 | 0 | at most 0 (project row ripple_lol) |
-| cpu_minutes | 16.67 | 21.44 | 17.89 | |
+| cpu_minutes | 28.03 | 33.92 | 29.37 | |
 
-The lock point of ratio 8, where the bandwidth, peaking, TRACK and supply ripple figures are taken, lies at band 8, code 11.96 at tt, band 2, code 14.27 at ss and band 14, code 13.67 at ff. At tt and ff it lies one band below the fit band for 3.2 GHz (bands 9 and 15), on the ring's own rows of fit_lock_bandB (section 4).
+The bandwidth at the loop's own phase is least at ff, 0.19 MHz inside the limit, where the loop's phase lies furthest from the steepest. At ss the steepest phase reads 0.20 MHz below the loop's own, because the eight-phase transfer has no 6 ps points and misses the bend of D(e) beyond 3 ps, and φ lies near the steepest phase there (section 3).
+
+The lock point of ratio 8, where the bandwidth, peaking, TRACK and supply ripple figures are taken, lies at band 8, code 10.74 at tt, band 2, code 13.54 at ss and band 14, code 11.73 at ff. At tt and ff it lies one band below the fit band for 3.2 GHz (bands 9 and 15), on the ring's own rows of fit_lock_bandB (section 4). The arrival transfer is made at the fit band and whole code (band 9, code 22 at tt, band 3, code 27 at ss and band 15, code 22 at ff), where the period is within half a code step of 312.5 ps.
 
 ### 7.1 Integration method and CPU time
 
-The model bench took 56.00 CPU minutes over the three corners in those runs, against its share of 22, with two or four benches on the machine at once. The parts are listed below.
+The model bench took 91.32 CPU minutes over the three corners in that run, against its share of 22, with eight benches on the machine's eight cores at once for most of it. The parts are listed below.
 
 | Part | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| block fits (section 4) | 10.62 | 11.06 | 11.13 |
-| regulated supply runs (section 8.1) | 0.72 | 0.67 | 0.77 |
-| jitter estimate with the regulator's noise run | | 3.80 | |
-| edge delay runs (section 8.2) | 0.23 | 0.25 | 0.24 |
-| supply ripple runs (section 8.3) | 0.60 | 0.60 | 0.64 |
-| logic runs | 0.64 | 0.71 | 0.78 |
-| monitor runs with their ring runs (Icarus alone) | 3.83 (2.79) | 4.33 (2.90) | 4.31 (2.66) |
-| whole bench | 16.67 | 21.44 | 17.89 |
+| block fits (section 4) | 19.93 | 21.05 | 20.99 |
+| regulated supply runs (section 8.1) | 0.96 | 0.88 | 0.91 |
+| jitter estimate with the regulator's noise run | | 4.69 | |
+| edge delay runs (section 8.2) | 0.25 | 0.26 | 0.24 |
+| supply ripple runs (section 8.3) | 0.75 | 0.73 | 0.71 |
+| logic runs | 0.79 | 0.79 | 0.82 |
+| monitor runs with their ring runs (Icarus alone) | 5.32 (3.86) | 5.51 (3.92) | 5.67 (3.77) |
+| whole bench | 28.03 | 33.92 | 29.37 |
 
-The block fits are most of the bench. Every DCO and transfer run among them holds the regulator and waits 3 to 6 ns for vdco after run rises, and the lock band runs add 16 to 20 ring points a corner. Every DCO and transfer run takes trap at 2 ps and none falls back to another method, because gear read the ring's periods about 0.6 ps long and put the fitted code at ff about 0.7 code high (failure note "Time step collapse in the band run"). The eight-phase transfer takes the loop bench's reltol of 1e-3, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
+The block fits are most of the bench. Every DCO and transfer run among them but the divider run holds the regulator and waits 3 to 6 ns for vdco after run rises, the lock band runs add 16 to 20 ring points a corner, and the divider run and the arrival transfer, added for the bandwidth and peaking rows, cost about 1.5 and 4 CPU minutes of them. Every DCO and transfer run takes trap at 2 ps and none falls back to another method, because gear read the ring's periods about 0.6 ps long and put the fitted code at ff about 0.7 code high (failure note "Time step collapse in the band run"). Both transfers take the loop bench's reltol of 1e-3, because with the header's 1e-4 the ff transfer with doubled wires collapsed its time step (failure note "Model bench's PFD transfer collapses at ff with doubled wires").
 
 ### 7.2 Monitor
 
-The monitor figures of section 7 are each the worst of the 105 runs of section 5.3. The worst run of each figure is listed below with the largest difference between the count over the window and the count over the 256 locked cycles before the request, from the same runs.
+The monitor figures of section 7 are each the worst of the 105 runs of section 5.3. The worst run of each figure is listed below with the largest difference between the count over the window and the count over the 256 locked cycles before the request, over the seeded runs.
 
 | Corner | Worst frequency run | Worst gain run | Window against held count (counts) | Monitor CPU minutes (Icarus) |
 |---|---|---|---:|---:|
-| tt_0p70v_25c | monitor_zero_ratio7_seed16, 0.0242 % | monitor_ratio6_fraction0.50, 0.87 % | 0.99 | 3.83 (2.79) |
-| ss_0p665v_125c | monitor_bound_ratio6_seed13, 0.0191 % | monitor_ratio8_fraction0.50, 0.90 % | 0.50 | 4.33 (2.90) |
-| ff_0p735v_m40c | monitor_zero_ratio8_seed2, 0.0198 % | monitor_zero_ratio6_seed3, 0.79 % | 0.46 | 4.31 (2.66) |
+| tt_0p70v_25c | monitor_zero_ratio6_seed15, 0.0241 % | monitor_ratio6_fraction0.50, 1.13 % | 1.03 | 5.32 (3.86) |
+| ss_0p665v_125c | monitor_ratio7_fraction0.50, 0.0242 % | monitor_ratio7_fraction0.50, 1.34 % | 0.46 | 5.51 (3.92) |
+| ff_0p735v_m40c | monitor_zero_ratio6_seed8, 0.0203 % | monitor_ratio6_fraction0.03, 0.62 % | 0.47 | 5.67 (3.77) |
 
-Every frequency reading lay within one count of the count over its window, which is the counter's own resolution of 0.024 %, with the ring's walk and the fb-edge noise as with none. The loop returned to ACQUIRE after the counts and locked again in every run. At tt the frozen code runs up to 0.99 counts (0.024 %) away from the locked frequency before the request, and a reading judged against the locked stretch would carry that offset of the ring as an error of the monitor.
+Every frequency reading lay within one count of the count over its window, which is the counter's own resolution of 0.024 %, with the ring's walk and the fb-edge noise as with none. The loop returned to ACQUIRE after the counts and locked again in every run. At tt the frozen code runs up to 1.03 counts (0.025 %) away from the locked frequency before the request, and a reading judged against the locked stretch would carry that offset of the ring as an error of the monitor.
 
-The noiseless runs locked at the bands listed below, and every one of those bands holds ring rows in the plant. MON_GAIN read within 1.3 counts of the ring's own difference at codes 8 and 24 at every ratio and corner.
+The noiseless runs locked at the bands listed below, and every one of those bands holds ring rows in the plant. MON_GAIN read within 2.3 counts of the ring's own difference at codes 8 and 24 at every ratio and corner.
 
 | Corner | Ratio 6: band, MON_GAIN read, from the ring | Ratio 7 | Ratio 8 |
 |---|---|---|---|
-| tt_0p70v_25c | 20, 143 to 144, 144.10 to 144.40 | 13, 140, 140.30 to 140.58 | 8, 138, 138.05 to 138.32 |
-| ss_0p665v_125c | 12, 136, 135.59 to 135.86 | 6, 130 to 131, 130.70 to 130.95 | 2, 124 to 125, 123.77 to 123.99 |
-| ff_0p735v_m40c | 27 and 28, 147 to 149, 146.74 to 149.34 | 20 and 21, 144 to 148, 144.54 to 148.04 | 14, 144 to 145, 144.47 to 144.77 |
+| tt_0p70v_25c | 20, 179 to 180, 180.82 to 181.29 | 14, 172 to 173, 172.65 to 173.08 | 9, 170 to 171, 170.64 to 171.06 |
+| ss_0p665v_125c | 12, 175 to 177, 176.27 to 176.71 | 6, 170 to 172, 172.09 to 172.51 | 2, 165 to 166, 165.23 to 165.62 |
+| ff_0p735v_m40c | 27 and 28, 179 to 182, 179.23 to 183.14 | 21, 177, 177.21 to 177.66 | 15, 174, 173.61 to 174.04 |
 
 ## 8. Supply ripple
 
@@ -288,7 +300,7 @@ The figures are estimates from the loop model fitted to schematic runs, not tran
 
 ### 8.4 Results
 
-The regulated supply figures are listed below from the model bench runs of section 7. The regulator runs are schematic runs, and the jitter figures are estimates from the loop model fitted to schematic runs, not transistor runs.
+The regulated supply figures are listed below from the model bench runs at commit 9ec0502 at tt and ff and 75c18ac at ss. The regulator runs are schematic runs, and the jitter figures are estimates from the loop model fitted to schematic runs, not transistor runs.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
@@ -349,8 +361,9 @@ Before the regulator the ring ran on vdd at 0.10 to 0.15 %/mV, and in the model 
 
 ## 9. Open items
 
-- The transfer is fitted from four skews (section 4).
+- The eight-phase transfer is fitted from four skews (section 4), and its steepest phase reads below the loop's own at ss, where it misses the bend of D(e) beyond 3 ps.
+- The plant of the logic, monitor and ripple runs, the jitter estimate and the reference spur take D(e) of the steepest phase, not the loop's own arrival phase, whose slope near lock is 0.003 to 0.041 less (section 7). The bandwidth and peaking rows alone take the loop's own phase.
 - The noise of tt_0p70v_25c and ff_0p735v_m40c is typed in from recorded estimates (Random jitter estimate, section 3), and is not recomputed when the blocks change. The bandwidth bench takes the recorded noise at every corner, ss_0p665v_125c included.
 - The closed-loop plant does not carry the in-cycle coupling of section 1.1, so lock-time runs whose errors pass d + t_leg see the plain map.
-- The model bench takes 56.00 CPU minutes over the three corners against its share of 22 (section 7.1).
+- The model bench takes 91.32 CPU minutes over the three corners against its share of 22 (section 7.1).
 - The plant's staircase and the monitor's gain reference both come from the ring on transistors at the same bands, at codes 0 and 31 and at codes 8 and 24 (section 5.3), so monitor_gain_err_pct does not judge the ring's step against any other source.
