@@ -110,28 +110,22 @@ CROSS_SIM     = signoff sim $(CONFIG) $(BLOCK_BENCHES) -j 1 --out build/signoff/
 crossings:
 	$(MAKE) -k -j 2 -O $(CROSSINGS) $(BANDWIDTH_CROSSINGS)
 
-cross_ss_cold_0p665:
-	$(CROSS_SIM) --corner ss_0p665v_125c --at temp=-40
+# Crossings of supply and temperature
+AT_ss_cold_0p665 = --corner ss_0p665v_125c --at temp=-40
+AT_ss_cold_0p735 = --corner ss_0p665v_125c --at temp=-40 --at vdd=0.735
+AT_ff_hot_0p665  = --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
+SUPPLY_CROSSINGS = ss_cold_0p665 ss_cold_0p735 ff_hot_0p665
 
-cross_ss_cold_0p735:
-	$(CROSS_SIM) --corner ss_0p665v_125c --at temp=-40 --at vdd=0.735
+$(addprefix cross_,$(SUPPLY_CROSSINGS)): cross_%:
+	$(CROSS_SIM) $(AT_$*)
 
-cross_ff_hot_0p665:
-	$(CROSS_SIM) --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
-
-# The bandwidth bench at the same crossings of supply and temperature. It
-# takes sigma_e recorded for the corner it is started at.
-BANDWIDTH_CROSSINGS = bandwidth_ss_cold_0p665 bandwidth_ss_cold_0p735 bandwidth_ff_hot_0p665
+# The bandwidth bench at the same crossings. It takes sigma_e recorded for
+# the corner it is started at.
+BANDWIDTH_CROSSINGS = $(addprefix bandwidth_,$(SUPPLY_CROSSINGS))
 BANDWIDTH_SIM       = signoff sim $(CONFIG) bandwidth -j 1 --out build/signoff/$@
 
-bandwidth_ss_cold_0p665:
-	$(BANDWIDTH_SIM) --corner ss_0p665v_125c --at temp=-40
-
-bandwidth_ss_cold_0p735:
-	$(BANDWIDTH_SIM) --corner ss_0p665v_125c --at temp=-40 --at vdd=0.735
-
-bandwidth_ff_hot_0p665:
-	$(BANDWIDTH_SIM) --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
+$(BANDWIDTH_CROSSINGS): bandwidth_%:
+	$(BANDWIDTH_SIM) $(AT_$*)
 
 # The dco bench with vref moved by 3 sigma of the regulator's offset, 12.1 mV,
 # the largest over corners (12.03 mV at ss from 32 seeded operating points),
