@@ -188,10 +188,9 @@ def predicted_shift(measured, skew):
 
     The shift is read off the straight line through the two measured
     events nearest in skew, so that the shift which the common part of the
-    UP and DN pulses leaves at zero skew is carried over once. Scaling one
-    event through zero multiplied it, by 6.7 from -6 to -40 ps, and put the
-    events of the arrival-phase transfer 0.028 of a period off at ss, -40 C.
-    With one event measured, the one of the skew's sign is scaled.
+    UP and DN pulses leaves at zero skew is carried over once, where
+    scaling one event through zero would multiply it. With one event
+    measured, the one of the skew's sign is scaled.
     """
     if len(measured) >= 2:
         (first, at_first), (second, at_second) = sorted(measured.items(),
