@@ -466,7 +466,7 @@ The figures of the proportional path are listed below. kp_up and kp_down are the
 | track_rms_ps, rms error in TRACK at the reset GAIN, worst of 16 seeds | 2.76 | 3.00 | 2.68 |
 | quantization_ps, noiseless loop at the reset GAIN, worst fine fraction | 1.96 | 1.87 | 2.03 |
 
-The bandwidth is least at ff, 0.19 MHz inside the limit, because the loop's phase there lies furthest from the steepest. At ss the loop's phase lies near the steepest, and the steepest phase reads the lower bandwidth, because the eight-phase transfer has no 6 ps points and misses the bend of D(e) beyond 3 ps. At the loop's own phase the UP leg is 4% weaker than the DN leg at tt and 18 and 33% stronger at ss and ff, where the largest gains over the eight phases differ by 5 to 10%. The split stands on the pending list (section 14.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
+The bandwidth is least at ff, 0.19 MHz inside the limit, where the slope of D(e) at the loop's phase falls furthest below the steepest phase's (0.108 against 0.149). At ss the loop's phase lies near the steepest, and the steepest phase reads the lower bandwidth, because the eight-phase transfer has no 6 ps points and misses the bend of D(e) beyond 3 ps. At the loop's own phase the UP leg is 4% weaker than the DN leg at tt and 18 and 33% stronger at ss and ff, where the largest gains over the eight phases differ by 5 to 10%. The split stands on the pending list (section 14.2). σe at tt and ff is the recorded estimate of the jitter study at commit b38ebe0, and at ss the model bench estimates it in each run.
 
 ### 9.2 Start-up and gears
 

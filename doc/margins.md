@@ -194,7 +194,7 @@ The bandwidth row binds at every corner, so the bandwidth bench was run once at 
 | bandwidth_mhz (7.5 to 12.5) | 8.644 | 8.900 | 7.689 | 9.096 | 8.910 | 8.555 |
 | peaking_db (at most 2) | 0.229 | 0.200 | 0.296 | 0.197 | 0.205 | 0.247 |
 
-Every crossing holds both rows. The least bandwidth stays at ff at its own supply and temperature, where the loop's phase lies furthest from the steepest phase of the ring.
+Every crossing holds both rows. The least bandwidth stays at ff at its own supply and temperature, where the slope of D(e) at the loop's phase is least.
 
 ## 4. Running
 

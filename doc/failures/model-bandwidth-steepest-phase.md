@@ -21,4 +21,4 @@ In `.ci/run` at commit 68d98e8 (model fitted to schematic runs) the figures read
 | bandwidth_steepest_mhz | 9.874 | 8.676 | 10.13 |
 | peaking_db, loop's phase | 0.227 | 0.186 | 0.293 |
 
-Every corner and every crossing of supply and temperature holds the row at the loop's own phase, so the proportional legs were not changed. The bandwidth bench read 9.10, 8.91 and 8.55 MHz at ss with −40 °C at 0.665 and 0.735 V and at ff with 125 °C at 0.665 V (`make bandwidth_ss_cold_0p665`, `bandwidth_ss_cold_0p735` and `bandwidth_ff_hot_0p665` at commit 68d98e8, σe as recorded for the corner started at). The least margin is 0.19 MHz at ff, where the loop's phase lies furthest from the steepest. At ss the steepest phase reads below the loop's, because the eight-phase transfer has no 6 ps points and misses the bend of D(e) beyond 3 ps there.
+Every corner and every crossing of supply and temperature holds the row at the loop's own phase, so the proportional legs were not changed. The bandwidth bench read 9.10, 8.91 and 8.55 MHz at ss with −40 °C at 0.665 and 0.735 V and at ff with 125 °C at 0.665 V (`make bandwidth_ss_cold_0p665`, `bandwidth_ss_cold_0p735` and `bandwidth_ff_hot_0p665` at commit 68d98e8, σe as recorded for the corner started at). The least margin is 0.19 MHz at ff, where the slope at the loop's phase falls furthest below the steepest phase's. At ss the steepest phase reads below the loop's, because the eight-phase transfer has no 6 ps points and misses the bend of D(e) beyond 3 ps there.
