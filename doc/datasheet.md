@@ -259,7 +259,7 @@ The project holds the further rows below, each aimed at a fault or a weakness th
 | ripple_check (dB) | difference between the ring's frequency modulation under 10 mV at 10 MHz on vdd and the .ac prediction, with its phase | at most 3 | regulator | schematic |  | 0.017 |  | 2.983 (ss) | met |
 | regulator_load_bound (loads) | ring loads of the regulator bench that lie outside the load grid of regulator_ac | at most 0 | regulator | schematic | 0 | 0 | 0 | 0 (ff) | met |
 
-bandwidth_steepest_phase reads below the bandwidth row at ss, where the loop's own phase lies near the steepest and the eight-phase transfer, without 6 ps points, misses the bend of D(e) beyond 3 ps (section 9.1). The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c. The regulator rows and their benches are described in section 8.
+The bank_weights limit of 1/30 keeps every band step between 0 and 2 LSB, because an error e on every bit in the worst signs moves the step at the carry into the MSB by 30e. The bbpd_crossing bench runs at its crossing whatever corner starts it, and signoff files its figure under tt_0p70v_25c. The regulator rows and their benches are described in section 8.
 
 fine_step_mismatch_slow_wire2 read 24.12% on the ring as first re-centred for vdco (whole sign-off at c066662), with one-fin data devices in every half-leg. With two to four one-fin top devices a half-leg (section 7.2) it reads 14.50%, where it read 18.23% on the ring as it ran on vdd (commit f3e857b).
 

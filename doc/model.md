@@ -217,7 +217,7 @@ The figures below come from the model bench in `.ci/run` on a clean clone at com
 | ripple_lol_events | 0 | 0 | 0 | at most 0 (project row ripple_lol) |
 | cpu_minutes | 28.03 | 33.92 | 29.37 | |
 
-The bandwidth at the loop's own phase is least at ff, 0.19 MHz inside the limit, where the slope of D(e) at the loop's phase falls furthest below the steepest phase's (0.108 against 0.149). At ss the steepest phase reads 0.20 MHz below the loop's own, because the eight-phase transfer has no 6 ps points and misses the bend of D(e) beyond 3 ps, and φ lies near the steepest phase there (section 3).
+The bandwidth at the loop's own phase is least at ff, 0.19 MHz inside the limit, where the slope of D(e) at the loop's phase falls furthest below the steepest phase's (0.108 against 0.149). At ss the steepest phase reads 0.20 MHz below the loop's own (section 3).
 
 The lock point of ratio 8, where the bandwidth, peaking, TRACK and supply ripple figures are taken, lies at band 8, code 10.74 at tt, band 2, code 13.54 at ss and band 14, code 11.73 at ff. At tt and ff it lies one band below the fit band for 3.2 GHz (bands 9 and 15), on the ring's own rows of fit_lock_bandB (section 4). The arrival transfer is made at the fit band and whole code (band 9, code 22 at tt, band 3, code 27 at ss and band 15, code 22 at ff), where the period is within half a code step of 312.5 ps.
 
